@@ -1,0 +1,34 @@
+# Transmitter slice: benches, tests and sign-off. CORNER picks the corner of a one-corner bench.
+CORNER ?= tt
+PY ?= python3
+
+.PHONY: all test lane channel driver dac outstage serializer clkpre signoff lock plots clean
+
+all: test
+
+test:
+	$(PY) -m pytest -q tests
+
+lane:
+	$(PY) benches/lane.py --corner $(CORNER) --plot
+
+channel:
+	$(PY) benches/channel.py --plot
+
+driver:
+	$(PY) benches/driver.py --corner $(CORNER)
+
+dac outstage serializer clkpre:
+	$(PY) benches/$@.py --corner $(CORNER)
+
+plots: channel
+	$(MAKE) lane CORNER=tt
+
+signoff:
+	signoff run signoff/tx_slice.toml
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

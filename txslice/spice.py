@@ -1,0 +1,141 @@
+"""ngspice runner shared by the benches: corner header, cell netlists, one batch run, its outputs.
+
+Under `signoff` the header and cell netlist come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST; run by hand
+(make targets, tests) the same text is made from the locked limits file's corner table.
+"""
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
+LIMITS = ROOT / "signoff/tx_slice.limits.toml"
+MODEL_FILE = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+
+class SpiceError(RuntimeError):
+    """A simulation that did not run to its end, or whose output is missing or garbled."""
+
+
+def corners():
+    """Corner table of the limits file, by name."""
+    with open(LIMITS, "rb") as f:
+        table = tomllib.load(f)
+    return {c["name"]: c for c in table["corner"]}
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def header(corner=None):
+    """Model include, temperature and corner parameters, as signoff writes them."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if path and corner is None:
+        text = Path(path).read_text()
+        if ".include" not in text:
+            raise SpiceError(f"corner header {path} has no model include")
+        return text
+    name = corner or corner_name()
+    table = corners()
+    if name not in table:
+        raise SpiceError(f"unknown corner {name!r}")
+    c = table[name]
+    params = c.get("params", {})
+    lines = [f"* {name}",
+             f".include {PDK_ROOT}/asap7/models/ngspice/{MODEL_FILE[c['process']]}",
+             f".temp {c['temp']}",
+             f".param vdd={c['vdd']}"]
+    lines += [f".param {k}={v}" for k, v in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def corner_value(key):
+    """vdd, temp, rscale or cscale of the corner in force, as a float."""
+    env = os.environ.get("SIGNOFF_" + key.upper())
+    if env:
+        return float(env)
+    c = corners()[corner_name()]
+    if key in c:
+        return float(c[key])
+    return float(c["params"][key])
+
+
+def cells(names):
+    """`.include` lines for the named cells (signoff's netlist when it supplies one)."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        text = Path(path).read_text()
+        for n in names:
+            if f"/{n}.sp" not in text:
+                raise SpiceError(f"signoff netlist {path} lacks cell {n}")
+        return text
+    return "".join(f'.include "{ROOT}/circuits/{n}.sp"\n' for n in names)
+
+
+_FATAL = re.compile(r"(?im)^(?!.*\bmeas).*(error|timestep too small|simulation interrupted|"
+                    r"no such vector|singular matrix|aborted|fatal|could not find)")
+
+
+def run(deck, workdir, name="deck", timeout=3600):
+    """Run one ngspice batch job in workdir; return its log. Any error, abort or time-out raises."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    if not OSDI.is_file():
+        raise SpiceError(f"missing compact model {OSDI}")
+    # num_threads=1: one core a run, so parallel benches do not oversubscribe the machine
+    (workdir / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+    (workdir / f"{name}.sp").write_text(deck)
+    try:
+        proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True,
+                              text=True, timeout=timeout)
+    except FileNotFoundError as exc:
+        raise SpiceError("ngspice is not installed") from exc
+    except subprocess.TimeoutExpired as exc:
+        raise SpiceError(f"{name}: ngspice ran past {timeout} s") from exc
+    log = proc.stdout + proc.stderr
+    (workdir / f"{name}.log").write_text(log)
+    bad = [m.group(0) for m in _FATAL.finditer(log) if "warning" not in m.group(0).lower()]
+    if proc.returncode != 0 or bad:
+        raise SpiceError(f"{name}: ngspice failed (exit {proc.returncode}): {bad[:3]}; see {workdir}/{name}.log")
+    if "DONE" not in log:
+        raise SpiceError(f"{name}: ngspice did not reach the end of its control block; see {workdir}/{name}.log")
+    return log
+
+
+def measures(log, names):
+    """Values of `meas` or `print` results called name, from a log; a missing or failed one raises."""
+    out = {}
+    for n in names:
+        m = re.search(rf"(?m)^\s*{re.escape(n)}\s*=\s*([-+0-9.eE]+)", log)
+        if not m:
+            raise SpiceError(f"no value for {n} in the log")
+        out[n] = float(m.group(1))
+    return out
+
+
+def read_wrdata(path, names):
+    """Columns of a `wrdata` file written with wr_singlescale and wr_vecnames: time, then names."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"missing simulation output {path}")
+    with open(path) as f:
+        head = f.readline().split()
+        try:
+            data = np.loadtxt(f, ndmin=2)
+        except ValueError as exc:
+            raise SpiceError(f"garbled simulation output {path}: {exc}") from exc
+    if len(head) != len(names) + 1 or data.shape[1] != len(head) or data.shape[0] < 2:
+        raise SpiceError(f"{path}: expected columns {['time'] + list(names)}, found {head}")
+    return data[:, 0], {n: data[:, i + 1] for i, n in enumerate(names)}
+
+
+def wrdata_lines(path, vectors):
+    """Control lines that write vectors (SPICE expressions) into path, one column each after the scale."""
+    return ("set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+            f"wrdata {path} " + " ".join(vectors) + "\n")
