@@ -1,0 +1,330 @@
+"""Driver bench: four clkpre, four cmlmux4, four outsw and idac, term, into 100 ohm differential with pad capacitance.
+Launch swing and de-emphasis at the pads, mux swing and edges at the outsw gates, window boundaries, power."""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from txslice import measure, spice, stimulus  # noqa: E402
+
+UI = 50e-12
+FRAME = 4 * UI
+T0 = 50e-12                  # first ph0 rising 50% crossing at the bench source
+CLOCK_EDGE = 15e-12          # bench phase edges (0-100%), through 50 ohm
+DATA_EDGE = 15e-12           # tapalign stand-in sources: CMOS edges through 100 ohm
+DATA_R = 100
+DATA_SETUP = 80e-12          # tapalign's data edges: 80 ps before window k opens, so 70 ps after it closes
+PAD_C = 150e-15              # pad + ESD, each pad (bench load, unscaled)
+IREF = 50e-6
+MAX_STEP = 0.5e-12
+TAPS = ("pre", "main", "post1", "post2")
+SIZE = {"pre": 1, "main": 4, "post1": 2, "post2": 1}
+UNIT = {"pre": 1, "main": 2, "post1": 2, "post2": 1}     # idac unit: 50 uA x unit a step
+BITS_OF = {"pre": 5, "main": 6, "post1": 5, "post2": 5}
+CURSOR = {"pre": 1, "main": 0, "post1": -1, "post2": -2}  # tap carries b[n + CURSOR]
+TRIM = 64                    # mission trim code of every phase: t6 high, others low
+
+# launch: side taps off. Max de-emphasis: main held at the launch code, both post-cursors at full scale
+# (post1 alone reaches only ~9.5 dB), pre off (it lowers transition and steady levels alike).
+LAUNCH_CODES = {"pre": 0, "main": 60, "post1": 0, "post2": 0}
+DEEMPH_CODES = {"pre": 0, "main": 60, "post1": 31, "post2": 31}
+
+# runs of 1 to 8 bits of both polarities; 8 bits of warm-up before it are not measured
+WARMUP = [0, 1, 0, 0, 1, 1, 0, 0]
+PATTERN = ([1] * 8 + [0] * 8 + [1] * 4 + [0] * 4 + [1] * 5 + [0] * 3 + [1, 0] + [1] * 3 + [0] * 5
+           + [1] * 6 + [0] * 6 + [1, 0, 1, 0] + [1] * 4 + [0] * 4)
+TAIL = [1, 1, 0, 0]
+
+
+def corner_vdd(corner):
+    env = os.environ.get("SIGNOFF_VDD")
+    return float(env) if env else float(spice.corners()[corner]["vdd"])
+
+
+def bits_all():
+    return np.array(WARMUP + PATTERN + TAIL, dtype=int)
+
+
+def tap_bits(bits, tap):
+    """Bit each tap carries in UI n: pre b[n+1], main b[n], post1 b[n-1], post2 b[n-2] (0 beyond the ends)."""
+    shifted = np.zeros_like(bits)
+    c = CURSOR[tap]
+    idx = np.arange(bits.size) + c
+    ok = (idx >= 0) & (idx < bits.size)
+    shifted[ok] = bits[idx[ok]]
+    return shifted
+
+
+def data_launch_time(slot, delay):
+    """Slot k data changes DATA_SETUP before window k opens at the mux (bench edge + predriver delay)."""
+    return T0 + (slot + 1) * UI + delay - DATA_SETUP
+
+
+def clock_sources(lines):
+    for k in range(4):
+        start = T0 + k * UI - CLOCK_EDGE / 2
+        lines.append(f"vclk{k} clksrc{k} 0 pulse(0 {{vdd}} {start:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
+                     f"{FRAME / 2 - CLOCK_EDGE:.4e} {FRAME:.4e})")
+        lines.append(f"rclk{k} clksrc{k} ck{k} 50")
+        lines.append(f"xclk{k} ck{k} " + " ".join(f"trim{b}" for b in range(7)) + f" ph{k} phb{k} vdd vss clkpre")
+    for b in range(7):
+        lines.append(f"vtrim{b} trim{b} vss {{vdd}}" if (TRIM >> b) & 1 else f"vtrim{b} trim{b} vss 0")
+
+
+def delay_deck(corner, vdd):
+    """Short run for the predriver delay that times the data: the four clkpre into one size-8 cmlmux4,
+    the lane's four muxes in parallel, with static data."""
+    lines = ["* clkpre delay for the driver bench", spice.header(None if os.environ.get("SIGNOFF_HEADER") else corner),
+             spice.cells(["clkpre", "cmlmux4"]), "vsupply vdd 0 {vdd}", "vgnd vss 0 0"]
+    clock_sources(lines)
+    lines += ["vhi dhi 0 {vdd}",
+              "xload dhi vss dhi vss vss dhi vss dhi ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 lp ln vdd vss cmlmux4 size=8",
+              ".control",
+              f"tran {MAX_STEP:.3e} {T0 + FRAME / 2 + 150e-12:.4e} 0 {MAX_STEP:.3e}",
+              f"meas tran ph0_fall when v(ph0)={vdd / 2} fall=1",
+              "echo DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def build_deck(corner, vdd, t_stop, delay, wrfile_launch, wrfile_deemph):
+    bits = bits_all()
+    lines = ["* driver bench", spice.header(None if os.environ.get("SIGNOFF_HEADER") else corner),
+             spice.cells(["clkpre", "cmlmux4", "outsw", "idac", "term"]),
+             "vsupply vdd 0 {vdd}",
+             "vgnd vss 0 0               ; slice ground return: power is vdd times this current",
+             "vfar vfar 0 {vdd}          ; far-end termination supply"]
+    clock_sources(lines)
+    phases = "ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3"
+    for tap in TAPS:
+        tb = tap_bits(bits, tap)
+        for k in range(4):
+            levels = tb[k::4] * vdd
+            pts = stimulus.pwl_points(levels, data_launch_time(k, delay), FRAME, DATA_EDGE)
+            pts_b = stimulus.pwl_points(vdd - levels, data_launch_time(k, delay), FRAME, DATA_EDGE)
+            lines.append(f"vd_{tap}{k} dsrc_{tap}{k} 0 {stimulus.pwl(pts)}")
+            lines.append(f"rd_{tap}{k} dsrc_{tap}{k} d_{tap}{k} {DATA_R}")
+            lines.append(f"vdb_{tap}{k} dbsrc_{tap}{k} 0 {stimulus.pwl(pts_b)}")
+            lines.append(f"rdb_{tap}{k} dbsrc_{tap}{k} db_{tap}{k} {DATA_R}")
+        d = " ".join(f"d_{tap}{k}" for k in range(4))
+        db = " ".join(f"db_{tap}{k}" for k in range(4))
+        lines.append(f"xmux_{tap} {d} {db} {phases} {tap}_mp {tap}_mn vdd vss cmlmux4 size={SIZE[tap]}")
+        if tap == "main":
+            # 0 V ammeters on the main pair's drains, for its OFF-side share
+            lines.append("vamp_p padp main_dp 0")
+            lines.append("vamp_n padn main_dn 0")
+            pads = "main_dp main_dn"
+        else:
+            pads = "padn padp"    # side taps cross-wired: negative weight
+        lines.append(f"xsw_{tap} {tap}_mp {tap}_mn {tap}_tail {pads} vdd vss outsw size={SIZE[tap]}")
+        lines.append(f"iref_{tap} vdd iref_{tap} {IREF}")
+        cbits = " ".join(f"c_{tap}{b}" if b < BITS_OF[tap] else "vss" for b in range(6))
+        lines.append(f"xdac_{tap} iref_{tap} {cbits} {tap}_tail vdd vss idac unit={UNIT[tap]}")
+        for b in range(BITS_OF[tap]):
+            lines.append(f"vc_{tap}{b} c_{tap}{b} vss 0")
+    lines += ["xterm padp padn vdd vss term",
+              f"cpad_p padp 0 {PAD_C:.4g}",
+              f"cpad_n padn 0 {PAD_C:.4g}",
+              "rfar_p padp vfar 50        ; far-end receiver termination",
+              "rfar_n padn vfar 50"]
+    vectors = (["v(padp)", "v(padn)"] + [f"v({tap}_m{s})" for tap in TAPS for s in "pn"]
+               + [f"v(ph{k})" for k in range(4)] + [f"v(phb{k})" for k in range(4)]
+               + ["i(vamp_p)", "i(vamp_n)", "i(vgnd)"])
+    lines.append(".control")
+    for codes, wrfile in ((LAUNCH_CODES, wrfile_launch), (DEEMPH_CODES, wrfile_deemph)):
+        for tap in TAPS:
+            for b in range(BITS_OF[tap]):
+                lines.append(f"alter vc_{tap}{b} dc={vdd if (codes[tap] >> b) & 1 else 0}")
+        lines.append(f"tran {MAX_STEP:.3e} {t_stop:.4e} 0 {MAX_STEP:.3e}")
+        lines.append(spice.wrdata_lines(wrfile, vectors).rstrip())
+    lines += ["echo DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n", vectors
+
+
+def nearest(times, target, window):
+    """The time in times closest to target; raises when none lies within window."""
+    i = int(np.argmin(np.abs(times - target)))
+    if abs(times[i] - target) > window:
+        raise measure.MeasureError(f"no edge within {window * 1e12:.0f} ps of {target * 1e12:.1f} ps")
+    return times[i]
+
+
+def boundaries(t, w, vdd, n_ui):
+    """Start of each UI at the mux gates: midpoint of ph(k-1) falling and phb(k-1) rising (window k opens).
+    Also the boundary gap per phase: phb(k) rising minus ph(k) falling (positive = gap, negative = overlap)."""
+    falls = [measure.crossings(t, w[f"v(ph{k})"], vdd / 2, "fall") for k in range(4)]
+    rises = [measure.crossings(t, w[f"v(phb{k})"], vdd / 2, "rise") for k in range(4)]
+    # predriver delay of the falling edge: first ph0 fall after its bench edge
+    delay = falls[0][0] - (T0 + FRAME / 2)
+    if not 0 < delay < FRAME / 2:
+        raise measure.MeasureError(f"ph0 falls {delay * 1e12:.1f} ps after its bench edge")
+    start = np.full(n_ui + 1, np.nan)
+    for n in range(4, n_ui + 1):    # the first frame has no window-0 opening edge yet
+        j = (n - 1) % 4
+        target = T0 + (n + 1) * UI + delay
+        start[n] = 0.5 * (nearest(falls[j], target, UI / 2) + nearest(rises[j], target, UI / 2))
+    gaps = []
+    for k in range(4):
+        pairs = [nearest(rises[k], tf, UI / 2) - tf for tf in falls[k] if tf < t[-1] - UI]
+        gaps.append(float(np.mean(pairs)))
+    return start, gaps
+
+
+def latency(t, v, start):
+    """Median delay from the UI boundaries at the gates to the zero crossings of v."""
+    cross = measure.crossings(t, v, 0.0, "both")
+    lags = []
+    known = start[np.isfinite(start)]
+    for c in cross:
+        before = known[known <= c]
+        if before.size:
+            lags.append(c - before[-1])
+    if not lags:
+        raise measure.MeasureError("no crossing after a UI boundary")
+    return float(np.median(lags))
+
+
+def bit_classes(bits):
+    """Indices of transition bits (first bit after >= 3 opposite bits, run going on, so the pre-cursor
+    matches) and steady bits (4th or later of a run, not its last bit)."""
+    trans, steady = [], []
+    for n in range(3, bits.size - 1):
+        same_next = bits[n + 1] == bits[n]
+        if same_next and all(bits[n - m] != bits[n] for m in (1, 2, 3)):
+            trans.append(n)
+        if same_next and all(bits[n - m] == bits[n] for m in (1, 2, 3)):
+            steady.append(n)
+    return np.array(trans), np.array(steady)
+
+
+def deemphasis_db(levels, bits, measured):
+    """20 log10 of the mean |v| of transition bits over that of steady bits, among the measured UIs."""
+    trans, steady = bit_classes(bits)
+    trans, steady = trans[np.isin(trans, measured)], steady[np.isin(steady, measured)]
+    if trans.size == 0 or steady.size == 0:
+        raise measure.MeasureError("pattern has no transition or no steady-state bit in the measured UIs")
+    a_trans = np.mean(np.abs(levels[trans]))
+    a_steady = np.mean(np.abs(levels[steady]))
+    if a_steady <= 0:
+        raise measure.MeasureError("steady-state amplitude is zero")
+    return 20 * np.log10(a_trans / a_steady)
+
+
+def sample_known(t, v, times):
+    """v at times, NaN where the time is unknown (UIs of the first frame)."""
+    out = np.full(times.size, np.nan)
+    ok = np.isfinite(times)
+    out[ok] = measure.sample(t, v, times[ok])
+    return out
+
+
+def check_polarity(levels, bits, measured, name):
+    sign = np.where(bits[measured] == 1, 1.0, -1.0)
+    wrong = np.count_nonzero(sign * levels[measured] <= 0)
+    if wrong:
+        raise measure.MeasureError(f"{name}: {wrong} UIs with the wrong sign at their centre")
+
+
+def analyse(t, w, vdd):
+    """Figures of one run: pad levels, mux levels and edges, main-pair OFF share, gaps, power."""
+    bits = bits_all()
+    n_ui = bits.size - 1
+    start, gaps = boundaries(t, w, vdd, n_ui)
+    centre_gate = 0.5 * (start[:-1] + start[1:])
+    measured = np.arange(len(WARMUP), len(WARMUP) + len(PATTERN))
+    vpad = w["v(padp)"] - w["v(padn)"]
+    pad_centres = centre_gate + latency(t, vpad, start)
+    pad = sample_known(t, vpad, pad_centres)
+    out = {"pad": pad, "gaps": gaps, "bits": bits, "measured": measured}
+    mux_swing, mux_edge = [], []
+    for tap in TAPS:
+        vm = w[f"v({tap}_mp)"] - w[f"v({tap}_mn)"]
+        tb = tap_bits(bits, tap)
+        levels = sample_known(t, vm, centre_gate + latency(t, vm, start))
+        check_polarity(levels, tb, measured, f"{tap} mux")
+        mux_swing.append(np.min(np.abs(levels[measured])))
+        _, steady = bit_classes(tb)
+        amp = np.median(np.abs(levels[steady[np.isin(steady, measured)]]))
+        window = (t >= start[measured[0]]) & (t <= start[measured[-1] + 1])
+        for edge in ("rise", "fall"):
+            mux_edge.append(np.max(measure.edge_time(t[window], vm[window], -amp, amp, edge)))
+    out["mux_swing"] = min(mux_swing)
+    out["mux_edge"] = max(mux_edge)
+    i_p, i_n = w["i(vamp_p)"], w["i(vamp_n)"]
+    cur_p = measure.sample(t, i_p, pad_centres[measured])
+    cur_n = measure.sample(t, i_n, pad_centres[measured])
+    if np.any(cur_p + cur_n <= 0):
+        raise measure.MeasureError("main pair carries no current at a UI centre")
+    out["off_fraction"] = float(np.max(np.minimum(cur_p, cur_n) / (cur_p + cur_n)))
+    # ngspice i(vgnd) is the current into its + node (vss): the slice's whole return current
+    t_a, t_b = start[measured[0]], start[measured[-1] + 1]
+    out["power_mw"] = measure.energy_pj_per_bit(t, w["i(vgnd)"], vdd, 1 / UI, t_a, t_b) * 1e-12 / UI * 1e3
+    out["start"] = start
+    return out
+
+
+def data_margins(start, delay):
+    """Setup: data edge centre to window open; hold: window close to the next data edge (s)."""
+    setup, hold = [], []
+    n_ui = start.size - 1
+    for n in range(4, n_ui):
+        k, f = n % 4, n // 4
+        launch = data_launch_time(k, delay) + f * FRAME
+        setup.append(start[n] - launch)
+        hold.append(launch + FRAME - start[n + 1])
+    return min(setup), min(hold)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=spice.corner_name())
+    args = parser.parse_args()
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or Path(__file__).resolve().parent.parent / "build/driver" / args.corner)
+    vdd = corner_vdd(args.corner)
+    t_stop = T0 + (bits_all().size + 3) * UI + 2 * UI
+    try:
+        log = spice.run(delay_deck(args.corner, vdd), workdir, "delay")
+        delay = spice.measures(log, ["ph0_fall"])["ph0_fall"] - (T0 + FRAME / 2)
+        if not 0 < delay < FRAME / 2:
+            raise measure.MeasureError(f"predriver delay {delay * 1e12:.1f} ps is outside a half period")
+        deck, vectors = build_deck(args.corner, vdd, t_stop, delay, "launch.dat", "deemph.dat")
+        spice.run(deck, workdir, "driver")
+        t_a, w_a = spice.read_wrdata(workdir / "launch.dat", vectors)
+        t_b, w_b = spice.read_wrdata(workdir / "deemph.dat", vectors)
+        launch = analyse(t_a, w_a, vdd)
+        deemph = analyse(t_b, w_b, vdd)
+        bits, measured = launch["bits"], launch["measured"]
+        check_polarity(launch["pad"], bits, measured, "launch pads")
+        setup, hold = data_margins(launch["start"], delay)
+        if setup < 10e-12 or hold < 10e-12:
+            raise measure.MeasureError(f"bench data edges too near a window: setup {setup * 1e12:.1f} ps, "
+                                       f"hold {hold * 1e12:.1f} ps")
+        fig = {
+            "launch_swing_mvppd": 1e3 * (np.max(launch["pad"][measured]) - np.min(launch["pad"][measured])),
+            "deemphasis_off_db": deemphasis_db(launch["pad"], bits, measured),
+            # DEEMPH_CODES (printed as dm_code_*); bits as bit_classes: transition = first after >= 3 opposite
+            "deemphasis_max_db": deemphasis_db(deemph["pad"], bits, measured),
+            "mux_swing_mv": 1e3 * min(launch["mux_swing"], deemph["mux_swing"]),
+            "mux_edge_ps": 1e12 * max(launch["mux_edge"], deemph["mux_edge"]),
+            "off_fraction_pct": 100 * max(launch["off_fraction"], deemph["off_fraction"]),
+        }
+        for k in range(4):
+            fig[f"boundary_gap_ps_{k}"] = 1e12 * launch["gaps"][k]
+        fig["boundary_worst_ps"] = max(abs(g) for g in launch["gaps"]) * 1e12
+        fig["driver_power_mw"] = launch["power_mw"]     # launch setting: main at 60, side taps off
+        fig["data_setup_margin_ps"] = 1e12 * setup
+        fig["data_hold_margin_ps"] = 1e12 * hold
+        for tap in TAPS:
+            fig[f"dm_code_{tap}"] = DEEMPH_CODES[tap]
+    except (spice.SpiceError, measure.MeasureError) as exc:
+        print(f"driver: {exc}", file=sys.stderr)
+        return 1
+    for name, value in fig.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

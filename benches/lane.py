@@ -1,0 +1,186 @@
+"""Lane bench: the transmitter slice in transistors sends PRBS words through its pads and the long channel,
+with both crosstalk aggressors, into a 50 ohm far end; bits compared, eye, energy per bit."""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from txslice import measure, spice, stimulus  # noqa: E402
+
+UI = 50e-12
+WORD = 20 * UI
+BIT_RATE = 1 / UI
+CLOCK_EDGE = 15e-12          # bench phase edges (0-100%), fed through 50 ohm
+DATA_EDGE = 20e-12           # bench word-source edges, fed through 100 ohm
+WORD_OFFSET = 100e-12        # word changes land midway between ph0 edges, so one load per word takes it clean
+START = 100e-12              # first ph0 rising edge
+CHANNEL_DELAY_BOUND = 6.5e-9 # above the long link's 5.86 ns pulse delay (dev/tap_codes.py)
+PIPELINE_BOUND = 3.5e-9      # div5 settling (<=10 cycles), word hand-over, ser5, tapalign, mux, FIR memory
+ISI_SETTLE = 2e-9            # channel tail from the bits before the first compared one
+MAX_STEP = 1e-12             # ASAP7 needs steps of 1 ps or less
+
+# Tap codes set by hand from the long channel's pulse response (dev/tap_codes.py: widest peak-distortion
+# eye with main at 6 mA) until the training logic exists; pre and post2 50 uA a step, main and post1 100 uA.
+CODES = {"pre": 9, "main": 60, "post1": 30, "post2": 2}
+LSB = {"pre": 50e-6, "main": 100e-6, "post1": 100e-6, "post2": 50e-6}
+BITS_OF = {"pre": 5, "main": 6, "post1": 5, "post2": 5}
+TRIM = [64, 64, 64, 64]      # phase-trim codes at centre until the trim loop exists
+IREF = 50e-6                 # bench reference current into each DAC
+TAPS = ("pre", "main", "post1", "post2")
+SIZE = {"pre": 1, "main": 4, "post1": 2, "post2": 1}
+SLICE_CELLS = ["dff", "clkbuf", "div5", "ser5", "tapalign", "clkpre", "cmlmux4", "outsw", "idac", "term"]
+
+
+def tie(bit):
+    return "vdd" if bit else "vss"
+
+
+def slice_netlist(codes, trim):
+    """The transmitter slice: div5, ser5 x4, tapalign, clkpre x4, cmlmux4 x4, outsw x4, idac x4, term."""
+    lines = ["* transmitter slice",
+             "xdiv5 ck0 clk_word load vdd vss div5",
+             "xlogic_clk clk_word clk_word_b vdd vss clkbuf nf=2   ; stands in for the logic's clock input"]
+    for k in range(4):
+        word_bits = " ".join(f"w{k + 4 * m}" for m in range(5))
+        lines.append(f"xser{k} {word_bits} load ck0 s{k} vdd vss ser5")
+    outs = []
+    for tap in TAPS:
+        outs += [f"{tap}_s{k}" for k in range(4)] + [f"{tap}_s{k}b" for k in range(4)]
+    lines.append("xalign s0 s1 s2 s3 ck0 ck1 ck2 ck3 " + " ".join(outs) + " vdd vss tapalign")
+    for k in range(4):
+        tbits = " ".join(tie((trim[k] >> b) & 1) for b in range(7))
+        lines.append(f"xclk{k} ck{k} {tbits} ph{k} phb{k} vdd vss clkpre")
+    phases = "ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3"
+    for tap in TAPS:
+        d = " ".join(f"{tap}_s{k}" for k in range(4))
+        db = " ".join(f"{tap}_s{k}b" for k in range(4))
+        size = SIZE[tap]
+        lines.append(f"xmux_{tap} {d} {db} {phases} {tap}_mp {tap}_mn vdd vss cmlmux4 size={size}")
+        # side taps cross-wired onto the pads: negative weight
+        pads = "padp padn" if tap == "main" else "padn padp"
+        lines.append(f"xsw_{tap} {tap}_mp {tap}_mn {tap}_tail {pads} vdd vss outsw size={size}")
+        code = codes[tap]
+        if code >= 2 ** BITS_OF[tap]:
+            raise ValueError(f"{tap} code {code} exceeds its {BITS_OF[tap]} bits")
+        cbits = " ".join(tie((code >> b) & 1) for b in range(6))
+        unit = int(round(LSB[tap] / 50e-6))
+        lines.append(f"xdac_{tap} iref_{tap} {cbits} {tap}_tail vdd vss idac unit={unit}")
+    lines.append("xterm padp padn vdd vss term")
+    return "\n".join(lines) + "\n"
+
+
+def bench_netlist(words, agg_bits, codes, trim, t_stop):
+    vdd = spice.corner_value("vdd")
+    lines = ["* bench sources",
+             "vsupply vdd 0 {vdd}",
+             "vgnd vss 0 0              ; slice ground return: energy is vdd times this current",
+             "vfar vfar 0 {vdd}         ; far-end termination supply"]
+    # phases: 5 GHz squares through 50 ohm; clkpre and the flip-flop clock buffers share each one
+    for k in range(4):
+        delay = START + k * UI - CLOCK_EDGE / 2
+        lines.append(f"vph{k} phsrc{k} 0 pulse(0 {{vdd}} {delay:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
+                     f"{100e-12 - CLOCK_EDGE:.4e} 200p)")
+        lines.append(f"rph{k} phsrc{k} ck{k} 50")
+    # words: bit j of every word from its own source with 100 ohm output impedance
+    word_bits = np.asarray(words)
+    for j in range(20):
+        pts = stimulus.pwl_points(word_bits[:, j] * vdd, START + WORD_OFFSET, WORD, DATA_EDGE)
+        lines.append(f"vw{j} wsrc{j} 0 {stimulus.pwl(pts)}")
+        lines.append(f"rw{j} wsrc{j} w{j} 100")
+    for tap in TAPS:
+        lines.append(f"iref_{tap} vdd iref_{tap} {IREF}")
+    lines.append("xlink padp padn rxp rxn agg1p agg1n agg2p agg2n vfar link_long")
+    lines.append("rfarp rxp vfar 50")
+    lines.append("rfarn rxn vfar 50")
+    # aggressors: Thevenin copies of a transmitter with the same taps, independent PRBS, same edge rate
+    taps_a = tuple(codes[t] * LSB[t] for t in TAPS)
+    for a, bits in enumerate(agg_bits, start=1):
+        i_p, i_n = stimulus.fir_current(bits, taps_a, START + 2 * UI, UI, 0)
+        for side, cur in (("p", i_p), ("n", i_n)):
+            pts = stimulus.pwl_points(vdd - 50 * cur, START + 2 * UI, UI, DATA_EDGE)
+            lines.append(f"vagg{a}{side} agg{a}{side}s 0 {stimulus.pwl(pts)}")
+            lines.append(f"ragg{a}{side} agg{a}{side}s agg{a}{side} 50")
+    return "\n".join(lines) + "\n"
+
+
+PROBES = ["v(rxp)", "v(rxn)", "i(vgnd)"]
+
+
+def deck(words, agg_bits, codes, trim, t_stop, cells_text, slice_text):
+    control = (
+        ".option klu\n"   # KLU: about 30% faster than Sparse on this netlist
+        ".control\n"
+        f"tran 0.5p {t_stop:.4e} 0 {MAX_STEP:.1e}\n"
+        + spice.wrdata_lines("lane.txt", PROBES)
+        + "echo DONE\n.endc\n")
+    return ("* lane: transmitter slice, long channel, both aggressors\n" + spice.header() + cells_text
+            + slice_text + bench_netlist(words, agg_bits, codes, trim, t_stop) + control + ".end\n")
+
+
+def analyse(t, vdiff, i_gnd, sent, t_compare, vdd, t_energy):
+    """Decisions at the best phase, latency, errors, eye and energy from the far-end waveform."""
+    n_dec = int((t[-1] - t_compare) / UI) - 2
+    best = None
+    for phase in np.linspace(0, 1, 20, endpoint=False):
+        decided = (measure.ui_levels(t, vdiff, t_compare, UI, n_dec, phase) > 0).astype(int)
+        # decided[k] answers sent[k + latency]
+        latency, errors, compared = measure.align(decided, sent, len(sent) - 400, min_compared=400)
+        if best is None or errors < best[1]:
+            best = (latency, errors, compared, phase)
+    latency, errors, compared, phase = best
+    expected = sent[latency:latency + compared]
+    eye = measure.eye(t, vdiff, t_compare, UI, expected)
+    energy = measure.energy_pj_per_bit(t, i_gnd, vdd, BIT_RATE, t_energy, t[-1])
+    return dict(latency=latency, errors=errors, compared=compared, phase=phase, eye=eye, energy=energy)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--corner", default=None)
+    ap.add_argument("--bits", type=int, default=540, help="bit times simulated after the channel delay")
+    ap.add_argument("--plot", action="store_true", help="write doc/plots/eye_long_<corner>.png")
+    args = ap.parse_args()
+    if args.corner:
+        os.environ["SIGNOFF_CORNER"] = args.corner
+    corner = spice.corner_name()
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build/lane" / corner)
+    vdd = spice.corner_value("vdd")
+
+    t_compare = START + PIPELINE_BOUND + CHANNEL_DELAY_BOUND + ISI_SETTLE
+    t_stop = START + PIPELINE_BOUND + CHANNEL_DELAY_BOUND + args.bits * UI
+    n_words = int(np.ceil(t_stop / WORD)) + 1
+    sent = measure.prbs(15, n_words * 20, seed=0x1d3)
+    words = sent.reshape(n_words, 20)
+    agg_bits = [measure.prbs(15, int(t_stop / UI) + 8, seed=0x5a5),
+                measure.prbs(31, int(t_stop / UI) + 8, seed=0x2b7c1)]
+    cells_text = spice.cells(SLICE_CELLS) + f'.include "{spice.ROOT}/channels/link_long.sp"\n'
+    text = deck(words, agg_bits, CODES, TRIM, t_stop, cells_text, slice_netlist(CODES, TRIM))
+    spice.run(text, workdir, "lane", timeout=3 * 3600)
+    t, v = spice.read_wrdata(workdir / "lane.txt", PROBES)
+    vdiff = v["v(rxp)"] - v["v(rxn)"]
+    i_gnd = v["i(vgnd)"]      # current into vgnd's + node: all the slice returns to ground
+    res = analyse(t, vdiff, i_gnd, sent, t_compare, vdd, START + PIPELINE_BOUND)
+    bits_simulated = int((t[-1] - START - PIPELINE_BOUND) / UI)
+    print(f"bit_errors = {res['errors']}")
+    print(f"bits_compared = {res['compared']}")
+    print(f"bits_simulated = {bits_simulated}")
+    print(f"latency_ui = {res['latency']}")
+    print(f"sample_phase_ui = {res['phase']:.3f}")
+    print(f"eye_height_mv = {res['eye']['height'] * 1e3:.2f}")
+    print(f"eye_width_ui = {res['eye']['width_ui']:.3f}")
+    print(f"energy_pj_per_bit = {res['energy']:.4f}")
+    for tap in TAPS:
+        print(f"code_{tap} = {CODES[tap]}")
+    for k in range(4):
+        print(f"trim_code_ph{k} = {TRIM[k]}")
+    if args.plot:
+        from txslice import plots
+        plots.eye(t, vdiff, t_compare, UI, res, spice.ROOT / f"doc/plots/eye_long_{corner}.png",
+                  f"far-end eye, long channel, both aggressors, {corner}, transistors (schematic)")
+
+
+if __name__ == "__main__":
+    main()

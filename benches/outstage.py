@@ -1,0 +1,161 @@
+"""Output-stage bench: four outsw + idac taps and term into 150 fF pads and a 50 ohm far end, at 20 Gb/s.
+Run A: main alone at code 60 (swing, OFF fraction, gate charge); run B: all taps on (energy, DAC bias power)."""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from txslice import measure, spice, stimulus  # noqa: E402
+
+UI = 50e-12
+BIT_RATE = 1 / UI
+EDGE = 18e-12          # bench source edge, like the mux output's
+T_FIRST = 100e-12      # first bit boundary; the DAC loops start from their operating point
+N_BITS = 40
+GATE_SWING = 0.35      # mux low level is VDD - 0.35 V
+MUX_R_MAIN = 100.0     # mux output resistance at size 4, scaled by 4/size
+C_PAD = 150e-15
+C_WIRE = 0.15e-15      # wire load the driver puts on each gate net
+# name, outsw size, idac unit, DAC bits, data offset (b[n+offset]), sign (+1 main, -1 cross-wired), run-B code
+TAPS = (("pre", 1, 1, 5, 1, -1, 30),
+        ("main", 4, 2, 6, 0, 1, 60),
+        ("post1", 2, 2, 5, -1, -1, 30),
+        ("post2", 1, 1, 5, -2, -1, 30))
+SWING_CODES = {"pre": 0, "main": 60, "post1": 0, "post2": 0}
+ENERGY_CODES = {name: code for name, _, _, _, _, _, code in TAPS}
+
+
+def corner_vdd(corner):
+    env = os.environ.get("SIGNOFF_VDD")
+    return float(env) if env else float(spice.corners()[corner]["vdd"])
+
+
+def tap_bits(bits, offset):
+    """b[n + offset] for the tap's stream; outside the pattern the first or last bit repeats."""
+    idx = np.clip(np.arange(len(bits)) + offset, 0, len(bits) - 1)
+    return np.asarray(bits)[idx]
+
+
+def build_deck(corner, vdd, bits):
+    head = spice.header(None if os.environ.get("SIGNOFF_HEADER") else corner)
+    lines = ["* output stage at 20 Gb/s", head, spice.cells(["outsw", "idac", "term"]),
+             "vsup vdd 0 {vdd}",
+             "vgnd gnd_ip 0 0",              # every IP ground pin returns through here
+             "Xterm padp padn vdd gnd_ip term",
+             f"Cpad_p padp 0 {C_PAD}", f"Cpad_n padn 0 {C_PAD}",
+             "Rfar_p padp vdd 50", "Rfar_n padn vdd 50"]   # far-end termination, a bench load: unscaled
+    for name, size, unit, nbits, offset, sign, _ in TAPS:
+        stream = tap_bits(bits, offset)
+        hi, lo = vdd, vdd - GATE_SWING
+        for side, levels in (("p", np.where(stream == 1, hi, lo)), ("n", np.where(stream == 1, lo, hi))):
+            points = stimulus.pwl_points(levels, T_FIRST, UI, EDGE)
+            lines.append(f"vsrc_{name}_{side} src_{name}_{side} 0 {stimulus.pwl(points)}")
+            lines.append(f"Rsrc_{name}_{side} src_{name}_{side} g_{name}_{side} {MUX_R_MAIN * 4 / size}")
+            lines.append(f"Cw_{name}_{side} g_{name}_{side} 0 {C_WIRE}")
+        outp, outn = ("padp", "padn") if sign > 0 else ("padn", "padp")
+        lines.append(f"Xsw_{name} g_{name}_p g_{name}_n tail_{name} {outp} {outn} vdd gnd_ip outsw size={size}")
+        lines.append(f"vtail_{name} tail_{name} dtail_{name} 0")   # tail current sense
+        lines.append(f"iref_{name} vdd ref_{name} 50u")
+        code_pins = " ".join(f"c{b}_{name}" if b < nbits else "gnd_ip" for b in range(6))
+        lines.append(f"Xdac_{name} ref_{name} {code_pins} dtail_{name} vdd gnd_ip idac unit={unit}")
+        for b in range(nbits):
+            lines.append(f"vcode{b}_{name} c{b}_{name} 0 0")
+    t_stop = T_FIRST + (len(bits) + 1) * UI
+    vectors = ["v(padp)", "v(padn)", "i(vgnd)", "v(g_main_p)", "v(g_main_n)", "i(vsrc_main_p)", "i(vsrc_main_n)",
+               "@n.xsw_main.nsw_p[ids]", "@n.xsw_main.nsw_n[ids]"] + [f"i(vtail_{n})" for n, *_ in TAPS]
+    lines.append(".save " + " ".join(vectors))
+    lines.append(".control")
+    for run, codes in (("swing", SWING_CODES), ("energy", ENERGY_CODES)):
+        for name, _, _, nbits, *_ in TAPS:
+            for b in range(nbits):
+                lines.append(f"alter vcode{b}_{name} dc={vdd if codes[name] >> b & 1 else 0}")
+        lines.append(f"tran 0.5p {t_stop:.4e} 0 0.5p")
+        lines.append(spice.wrdata_lines(f"{run}.txt", vectors).rstrip())
+    lines += ["echo DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+COLUMNS = ["padp", "padn", "i_ground", "g_p", "g_n", "i_src_p", "i_src_n", "i_sw_p", "i_sw_n"] + \
+          [f"i_tail_{n}" for n, *_ in TAPS]
+
+
+def settled_centres(bits):
+    """Indices and levels of UIs whose bit equals the two before it: the pads have settled there."""
+    bits = np.asarray(bits)
+    idx = np.array([k for k in range(2, len(bits)) if bits[k] == bits[k - 1] == bits[k - 2]])
+    if idx.size == 0 or len(set(bits[idx])) < 2:
+        raise measure.MeasureError("pattern has no settled run of both levels")
+    return idx, T_FIRST + (idx + 0.5) * UI
+
+
+def swing_figures(t, d, bits, vdd):
+    idx, times = settled_centres(bits)
+    vdiff = measure.sample(t, d["padp"] - d["padn"], times)
+    level = np.asarray(bits)[idx]
+    high, low = vdiff[level == 1], vdiff[level == 0]
+    if high.mean() <= 0 or low.mean() >= 0:
+        raise measure.MeasureError("pad polarity is inverted: a 1 on the main tap must drive padp above padn")
+    i_p = measure.sample(t, d["i_sw_p"], times)
+    i_n = measure.sample(t, d["i_sw_n"], times)
+    # inp high (bit 1): Nsw_p conducts and Nsw_n is the OFF side; bit 0 the other way
+    off_when_1 = (i_n / (i_p + i_n))[level == 1]
+    off_when_0 = (i_p / (i_p + i_n))[level == 0]
+    # gate charge over each whole UI that holds an edge: the gate has settled at both ends of the UI
+    caps = []
+    for side in ("p", "n"):
+        charges = []
+        for k in range(1, len(bits)):
+            if bits[k] != bits[k - 1]:
+                t0, t1 = T_FIRST + (k - 0.5) * UI, T_FIRST + (k + 0.5) * UI
+                inside = (t > t0) & (t < t1)
+                grid = np.concatenate(([t0], t[inside], [t1]))
+                current = -np.interp(grid, t, d[f"i_src_{side}"])   # source delivers -i(v) into the gate
+                charges.append(abs(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(grid))))
+        caps.append(np.mean(charges) / GATE_SWING - C_WIRE)
+    edges = np.concatenate([measure.edge_time(t, d[g], vdd - GATE_SWING, vdd, e)
+                            for g in ("g_p", "g_n") for e in ("rise", "fall")])
+    return {"launch_swing_mvppd": 1e3 * (high.mean() - low.mean()),
+            "off_fraction_pct": 100 * max(off_when_1.max(), off_when_0.max()),
+            "outsw_gate_ff": 1e15 * max(caps),
+            "outsw_gate_edge_ps": 1e12 * edges.max()}
+
+
+def energy_figures(t, d, bits, vdd):
+    """Output-stage energy from the four tail currents (all the pads' current, far-end share included, goes
+    to ground through them); the rest of the IP's ground current is the DACs' own reference and bias."""
+    t_start, t_stop = T_FIRST + 2 * UI, T_FIRST + (len(bits) - 1) * UI
+    tails = sum(d[f"i_tail_{n}"] for n, *_ in TAPS)
+    energy = measure.energy_pj_per_bit(t, tails, vdd, BIT_RATE, t_start, t_stop)
+    # everything else the IP returns to ground is the DACs' references, bias and OTAs
+    total = measure.energy_pj_per_bit(t, d["i_ground"], vdd, BIT_RATE, t_start, t_stop)
+    return {"energy_pj_per_bit": energy, "dac_ref_uw": (total - energy) * 1e-12 * BIT_RATE * 1e6}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=spice.corner_name())
+    args = parser.parse_args()
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or
+                   Path(__file__).resolve().parent.parent / "build/outstage" / args.corner)
+    vdd = corner_vdd(args.corner)
+    bits = measure.prbs(7, N_BITS)
+    try:
+        spice.run(build_deck(args.corner, vdd, bits), workdir, "outstage")
+        figures = {}
+        t, d = spice.read_wrdata(workdir / "swing.txt", COLUMNS)
+        figures.update(swing_figures(t, d, bits, vdd))
+        t, d = spice.read_wrdata(workdir / "energy.txt", COLUMNS)
+        figures.update(energy_figures(t, d, bits, vdd))
+    except (spice.SpiceError, measure.MeasureError) as exc:
+        print(f"outstage: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,63 @@
+"""Development deck of the lane: the slice replaced by behavioural FIR current sources at the pads, to close
+the bench (channel, aggressors, far end, latency search, eye, energy) before the transistor blocks go in."""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import lane  # noqa: E402
+from txslice import measure, spice, stimulus  # noqa: E402
+
+LATENCY = 1.3e-9   # stands in for the slice's pipeline
+
+
+def behavioural_slice(sent, codes):
+    """FIR currents drawn from the pads by ideal sources, 50 ohm pad terminations: no transistors."""
+    taps = tuple(codes[t] * lane.LSB[t] for t in lane.TAPS)
+    i_p, i_n = stimulus.fir_current(sent, taps, 0, lane.UI, 0)
+    t0 = lane.START + LATENCY
+    lines = ["* behavioural transmitter"]
+    for side, cur in (("p", i_p), ("n", i_n)):
+        pts = stimulus.pwl_points(cur, t0, lane.UI, lane.DATA_EDGE)
+        lines.append(f"itx{side} pad{side} vss {stimulus.pwl(pts)}")
+    lines += ["rtermp padp vdd 50", "rtermn padn vdd 50"]
+    lines += [f"riref_{tap} iref_{tap} vss 1k" for tap in lane.TAPS]  # the bench references need a sink
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--bits", type=int, default=640)
+    ap.add_argument("--plot", action="store_true")
+    args = ap.parse_args()
+    workdir = spice.ROOT / "build/lane_behavioural"
+    vdd = spice.corner_value("vdd")
+    t_compare = lane.START + lane.PIPELINE_BOUND + lane.CHANNEL_DELAY_BOUND + lane.ISI_SETTLE
+    t_stop = lane.START + lane.PIPELINE_BOUND + lane.CHANNEL_DELAY_BOUND + args.bits * lane.UI
+    n_words = int(np.ceil(t_stop / lane.WORD)) + 1
+    sent = measure.prbs(15, n_words * 20, seed=0x1d3)
+    words = sent.reshape(n_words, 20)
+    agg_bits = [measure.prbs(15, int(t_stop / lane.UI) + 8, seed=0x5a5),
+                measure.prbs(31, int(t_stop / lane.UI) + 8, seed=0x2b7c1)]
+    cells = f'.include "{spice.ROOT}/channels/link_long.sp"\n'
+    text = lane.deck(words, agg_bits, lane.CODES, lane.TRIM, t_stop, cells,
+                     behavioural_slice(sent, lane.CODES))
+    spice.run(text, workdir, "lane", timeout=3600)
+    t, v = spice.read_wrdata(workdir / "lane.txt", lane.PROBES)
+    vdiff = v["v(rxp)"] - v["v(rxn)"]
+    res = lane.analyse(t, vdiff, v["i(vgnd)"], sent, t_compare, vdd, lane.START + lane.PIPELINE_BOUND)
+    for key in ("errors", "compared", "latency", "phase", "energy"):
+        print(f"{key} = {res[key]}")
+    print(f"eye_height_mv = {res['eye']['height'] * 1e3:.2f}")
+    print(f"eye_width_ui = {res['eye']['width_ui']:.3f}")
+    if args.plot:
+        from txslice import plots
+        plots.eye(t, vdiff, t_compare, lane.UI, res, workdir / "eye.png", "behavioural transmitter (development deck)")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,34 @@
+Design notes
+============
+
+Each design failure met while building the slice: what failed, its cause, its fix. Figures are from
+schematic runs (ngspice, transistor netlists) unless a line says otherwise.
+
+- measure.eye: an eye centred on the UI edge measured only half its width; cause: with one bit label per UI, the phases past the boundary sample the neighbouring bit under the wrong label, so wrapping the phase ring alone can't join the two halves; fix: a phase p < 0.5 is also read one UI later and p > 0.5 one UI earlier, keeping the more open reading (covers an eye centred anywhere in the UI).
+- measure.edge_time: first cut also tracked falls back through the start level to abandon an edge; cause: redundant, a new pass through the start level always restarts the edge; fix: removed, and the mutation run showed the reset after a completed edge is the part that rejects ringing round the 90% level.
+- test_measure: the stepped-level eye case failed with "sample times outside t"; cause: the synthetic waveform stopped at 95% of the last UI while eye() reads up to phase 1 of it; fix: the waveform holds its end levels to the UI boundaries.
+- channel: a 1 ns ladder holding all of the long channel's skin R had |Zin| 21% off 50 ohm at 110 MHz (the continuous 5.7 ns line itself 10.5% at 20 MHz); cause: R/(wL) of the compressed ladder is 5.7x the line's, plus the skin reactance X = R; fix: low-frequency skin blocks split half in series, half as their Heaviside duals (R' = Z0^2/R, C' = L/Z0^2) to ground, which keeps Z0 and leaves exp(-gamma l) unchanged.
+- channel: plain 4 ps LC cells: 0.57 rad phase error at 15 GHz over 1 ns, 2 ps cells still 0.14 rad; cause: lumped-ladder dispersion (w tau)^3/24 per cell; fix: first- and second-neighbour mutual inductance (M1 = 0.1, M2 = -1/240 of the cell L) cancels it to sixth order, so 6 ps cells hold phase to 30 GHz.
+- channel: first ladder (every skin and dielectric pole in every 12 ps station, 2100 unknowns a line) took 45 s a line for a 35 ns transient at 0.5 ps; cause: unknowns; fix: only the high-frequency poles in every station, the DC R and low-frequency skin poles in balanced lumps every 144 ps (a dual pair does not reflect, so the lumps need no Bragg-safe spacing).
+- channel: pole residues fitted to ~0 (3e-15 ohm blocks) made the MNA solve garbage (197 dB loss); cause: ill-conditioning; fix: fixed corner sets with non-negative least squares and no block below its useful value.
+- channel: the least-squares trim halved the cell L and C (ladder down to 0.55 ns, the rest moved to the T line); cause: a shorter cell has less lumped-loss error; fix: cell delay fixed, only the cell impedance trimmed.
+- dff: clock pin driving the pass gates directly (ckp = clk, one local inverter for ckn) gave no faster clock-to-Q (47.5 vs 46 ps at slow) and a setup requirement of +20 ps; cause: for one stage after the edge only the one-fin NMOS of the master pass gate conducts while the keeper NMOS stack is already on, so the two fight; fix: kept the matched local ckn/ckp pair (setup about -4 ps, hold about +7 ps at slow).
+- tapalign: output splitter with equal n/p fins in its inverter and pass gate left d and db crossing 5 ps apart (db late when d rises, early when d falls) at every corner; cause: the splitter inverter's rising output is slower than the pass gate's falling one and its falling output faster than the pass gate's rising one, and the 1-fin cross-coupled pair (tried up to 3 fins) does not pull them together; fix: P-heavy splitter inverter (main 3n/9p) and P-heavy pass gate (3n/6p), scaled per tap: within 2 ps at tt, slow and fast.
+- tapalign: launching slot k on ph(k+3) leaves only 100 ps minus the launch path for mux setup against the bench phases, and the path (ph pin, clock buffer, dff, splitter, 10 fF output) measures 85-98 ps at slow, 51-58 ps at fast; a trial with slot k on ph(k+2) (pre slot 3 through a ph1-high latch) gave 40-50 ps of setup at the bench phases but would lose hold in the lane; cause: the muxes' windows come from clkpre, whose window edges lag the bench phases by 54-93 ps at tt, 71-127 ps at slow and 42-68 ps at fast over the trim range, so the mux hold is the launch path minus that lag with ph(k+2) (negative); fix: kept ph(k+3) as planned (against clkpre's windows at mid trim: 90-95 ps setup, 31-43 ps hold over tt, slow, fast), and the bench reports the mux margins against both the bench phases and clkpre's windows.
+- serializer bench: with PRBS15 seed 0x2a5b, word bits w15 and w19 were 0 in all four words, so two ser5 D nodes never moved and the margin code had no crossing to measure (the bench stopped with an error, as it should); cause: four words give each bit position only four samples; fix: seed 0x9d, picked so every word bit changes at least once.
+- div5, ser5, tapalign: same-edge (ph0 -> ph0) crossings had 26-30 ps of hold at fast with two plain 1-fin inverters (div5 ring) or the two NANDs of the ser5 mux as the only padding; cause: clock-to-Q is ~24 ps at fast and a 1-fin inverter adds only ~4 ps; fix: two stacked 1-fin inverters on every same-edge path (div5 ring, d0 and load; ser5 shift input; tapalign ph0 inputs): worst hold at fast 25.9 -> 34.5 ps, 45.6 ps at tt.
+- idac: plain and stacked (2-4 high) NMOS mirrors read 10-25% low at a 0.15 V tail and rise 6-17% by 0.5 V; cause: 20 nm devices are not saturated at 0.15 V and DIBL gives ~0.3/V of output conductance; fix: gate-switched mirror under a regulated cascode whose OTA holds the mirror drains at the reference stack's drain voltage.
+- idac: first OTA (single-stage PMOS pair, 1-fin NMOS diode loads) left the mirror drains 20 mV below the reference and the DAC 22% low; cause: the diode loads sat at 0.35 V, above the pair's common source less Vdsat, so the pair ran in triode with a gain of ~13; fix: wide (16-fin) weak-inversion loads, fewer pair fins for a higher Vsg, and a second gain stage.
+- idac: two-stage OTA with single 20 nm loads reached a gain of only ~30 and the DAC read 4% low at slow, 0.15 V; cause: DIBL limits one device's gain to ~6; fix: two-high stacked loads and current sources in both stages.
+- idac: at slow with a 0.15 V tail the cascode gate railed at 0.59 V and the DAC read 2.4% low; cause: 1000-fin cascode could not pass 6 mA with 60 mV across it; fix: 1400 fins and a reference stack that puts the mirror drains at 87 mV instead of 95 mV.
+- outsw: 100 fins per size left the tail at 0.137 V at slow with 12 mA on the pad (below the DAC's 0.15 V) and 1.3% of the tail in the OFF device; cause: high current density, so a large Vgs on the ON side and little Vgs margin on the OFF side; fix: 200 fins per size (tail 0.22-0.27 V at slow, OFF <0.1%, ~27 fF of gate charge at size 4).
+- idac: the regulated cascode held DC within 0.3%, but in the 20 Gb/s bench at slow the main tail current's 100 ps averages swung 5.73-6.04 mA with data; cause: transition-dense stretches pull the tail's mean down 20-45 mV, and above the OTA loop bandwidth the 100 fF on the cascode gate let Cgd couple the tail onto it (output conductance ~1.2/V x I at 100 MHz-1 GHz) while the mirror, at 0.087 V on its drains, was soft; fix: 1 pF x unit on the cascode gate, mirror drains raised to 0.09-0.12 V (10x wider top reference device) and a 1500-fin x unit cascode: ~0.3-0.6/V x I, the mirror drains move <=5 mV (~1% of the current).
+- idac: from code 0 the current took ~300 ns to settle at slow; cause: the OTA's 3 uA second stage slewed the cascode gate's 2.5 pF up from the rail; fix: second stage at ~25 uA (8x): ~150 ns to 1% from code 0; steps between non-zero codes settle in 1-5 ns (major carry) and up to ~55 ns for a half-scale step.
+- clkpre: first cut (one switch and one 0.15 fF wire load per trim bit, 0.2 fF unit, 2 kohm) stepped 1.19 ps at code 63->64 against a 0.31 ps mean at tt; cause: the wire load and switch junction on each bit's bottom-plate net did not scale with the bit, so the off-state residue (unit in series with wire + junction) was proportionally larger on the LSBs and the six LSBs summed to less than the MSB; fix: each bit modelled as 2^i unit cells, its net carrying 2^i x 0.15 fF, so the residue stays binary.
+- clkpre: with per-unit wire load, 0.2 fF units lost half their swing to the residue and the mid node's base delay grew; at slow, codes 126-127 never crossed the first buffer's threshold before ph_in reset the node (ph0 stayed high, meas failed); cause: 2 kohm x (~20 fF of off-state residue + trim caps) put the trimmed edge ~100 ps after its input edge, past the 100 ps half period, and a 4p/3n first buffer switched late on the slow ramp; fix: 0.6 fF units (residue 25%) with 0.66 kohm for the same step, 6p/8n low-threshold first buffer; slow code 127 now ~122 ps.
+- clkpre: phb rose 5.9 ps before ph fell at tt; cause: the transmission-gate branch (20n/28p) of the splitter was faster than the inverter branch; fix: TG 8n/11p, skew now within +-1.5 ps over codes and corners.
+- clkpre: step 0.52 ps at slow with 0.8 kohm (limit 0.5); cause: slow/fast delay-per-cap spread is ~2.3x (rscale x cscale 1.44/0.64 plus PMOS), so the window between the slow step limit and the fast range limit is narrow; fix: 0.66 kohm: slow ~0.42 ps, fast range ~11 ps.
+- clkpre bench: first bench clocks used a pulse delay of -7.5 ps for ph0; the transient operating point failed (timestep too small); cause: negative pulse delay; fix: all phases shifted by +50 ps.
+- driver bench: energy_pj_per_bit refused the ground current as negative; cause: ngspice's i(vgnd) is positive into the + node (vss), the sign was flipped; fix: use i(vgnd) as it is.
+- cmlmux4: first cut (phb(k-1) top, ph(k) middle, data bottom, 100 fins/unit each) left ~100 mV dips on the high output at the four window openings after each transition; cause: a branch that had conducted opens with its data off and shares its discharged stack nodes with the output; through the outsw tail this moved the main pad current by ~1 mA (17%) and put deemphasis_off at -0.52 dB at slow (limit +-0.5); fix: Npre, a 4-fin/unit NMOS from vdd gated by phb(k), recharges the upper stack node while ph(k) is low: dips halved, deemphasis_off +0.12 dB at slow.
+- cmlmux4: tried 84-fin clock devices over a 160-fin data device (same DC swing, 16% less output cap); cause of failure: the larger lower stack node doubled the charge-sharing dips; fix: reverted to 100/100/100 with the precharge device.

@@ -1,0 +1,62 @@
+"""The lane bench's far-end analysis on synthetic waveforms with known latency, errors, eye and energy."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import lane  # noqa: E402
+from txslice import measure  # noqa: E402
+
+UI = lane.UI
+
+
+def far_end(sent, latency_ui, t_first, amplitude=0.1, flips=()):
+    """NRZ with 10 ps linear edges: UI i carries sent[i + latency_ui] (bit 1 -> +amplitude)."""
+    n = len(sent) - latency_ui
+    bits = np.array(sent[latency_ui:latency_ui + n], dtype=float)
+    for k in flips:
+        bits[k] = 1 - bits[k]
+    t = np.linspace(t_first, t_first + n * UI, n * 50 + 1)
+    idx = np.minimum(((t - t_first) / UI).astype(int), n - 1)
+    level = (2 * bits[idx] - 1) * amplitude
+    edge = 10e-12
+    kernel = int(edge / (t[1] - t[0]))
+    v = np.convolve(level, np.ones(kernel) / kernel, mode="same")
+    return t, v
+
+
+def test_known_latency_and_errors():
+    sent = measure.prbs(15, 900, seed=0x1d3)
+    t, v = far_end(sent, 37, 0.0, flips=(100, 300))
+    i_gnd = np.full_like(t, 12e-3)
+    res = lane.analyse(t, v, i_gnd, sent, 0.0, 0.7, 0.0)
+    assert res["latency"] == 37
+    assert res["errors"] == 2
+    assert res["compared"] >= 400
+    assert res["energy"] == pytest.approx(0.42, rel=1e-3)
+
+
+def test_clean_eye_height_and_width():
+    sent = measure.prbs(15, 900, seed=0x1d3)
+    t, v = far_end(sent, 5, 0.0, amplitude=0.05)
+    res = lane.analyse(t, v, np.full_like(t, 6e-3), sent, 0.0, 0.7, 0.0)
+    assert res["errors"] == 0
+    assert res["eye"]["height"] == pytest.approx(0.1, rel=0.02)       # 2 x 50 mV, not 50 or 200
+    assert 0.95 < res["eye"]["width_ui"] <= 1.0      # clean edges cross zero at one instant a UI
+    assert res["energy"] == pytest.approx(0.21, rel=1e-3)
+
+
+def test_inverted_far_end_is_all_errors():
+    sent = measure.prbs(15, 900, seed=0x1d3)
+    t, v = far_end(sent, 5, 0.0)
+    res = lane.analyse(t, -v, np.full_like(t, 6e-3), sent, 0.0, 0.7, 0.0)
+    assert res["errors"] > 100       # a swapped pad pair shows as errors, never as a found polarity
+
+
+def test_too_short_a_run_fails():
+    sent = measure.prbs(15, 300, seed=0x1d3)
+    t, v = far_end(sent, 5, 0.0)
+    with pytest.raises(ValueError):
+        lane.analyse(t, v, np.full_like(t, 6e-3), sent, 0.0, 0.7, 0.0)

@@ -1,0 +1,100 @@
+"""Known-answer and bad-input tests of the serializer bench's own measurements."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import serializer  # noqa: E402
+
+PS = 1e-12
+
+
+def test_setup_hold_known_answer():
+    # data moves at 10, 45 and 130 ps; edges at 50 and 150 ps
+    setup, hold = serializer.setup_hold(np.array([10, 45, 130]) * PS, np.array([50, 150]) * PS)
+    assert setup == pytest.approx(np.array([5, 20]) * PS)
+    assert hold[0] == pytest.approx(80 * PS)
+    assert np.isinf(hold[1])          # nothing moves after the last edge
+
+
+def test_setup_hold_crossing_on_the_edge_is_zero_hold():
+    setup, hold = serializer.setup_hold(np.array([30, 100]) * PS, np.array([100]) * PS)
+    assert setup[0] == pytest.approx(70 * PS)
+    assert hold[0] == pytest.approx(0.0)
+
+
+def test_setup_hold_missing_input_fails():
+    with pytest.raises(ValueError):
+        serializer.setup_hold([], [100 * PS])
+    with pytest.raises(ValueError):
+        serializer.setup_hold([100 * PS], [])
+
+
+def test_window_margins_known_answer():
+    setup, hold = serializer.window_margins(np.array([10, 150]) * PS, [50 * PS], [100 * PS])
+    assert setup[0] == pytest.approx(40 * PS)
+    assert hold[0] == pytest.approx(50 * PS)
+
+
+def test_window_margins_crossing_inside_window_is_negative():
+    setup, hold = serializer.window_margins(np.array([10, 60, 200]) * PS, [50 * PS], [100 * PS])
+    assert setup[0] == pytest.approx(-10 * PS)
+    assert hold[0] == pytest.approx(-40 * PS)
+
+
+def test_window_margins_bad_windows_fail():
+    with pytest.raises(ValueError):
+        serializer.window_margins([10 * PS], [100 * PS], [50 * PS])     # end before start
+    with pytest.raises(ValueError):
+        serializer.window_margins([], [50 * PS], [100 * PS])
+
+
+def test_worst_of_either_order():
+    assert serializer.worst_of({"a": 5.0, "b": 3.0}) == (3.0, "b")
+    assert serializer.worst_of({"b": 3.0, "a": 5.0}) == (3.0, "b")
+    assert serializer.worst_of({"a": 2.0, "b": 3.0}) == (2.0, "a")
+    assert serializer.worst_of({"b": 3.0, "a": 2.0}) == (2.0, "a")
+    with pytest.raises(ValueError):
+        serializer.worst_of({})
+
+
+def test_load_pattern_from_all_ones_start():
+    # ring from 1111: load seen on edges 0, 1, 2, then every fifth edge from 2
+    seen = [1, 1, 1, 0, 0, 0, 0, 1, 0, 0, 0, 0, 1, 0, 0, 0, 0, 1, 0, 0, 0, 0]
+    assert serializer.load_pattern(seen) == 2
+    assert serializer.load_pattern([0, 0, 0] + seen[2:]) == 3
+
+
+def test_load_pattern_rejects_wrong_rate():
+    every_tenth = [1 if i % 10 == 0 else 0 for i in range(40)]
+    with pytest.raises(ValueError):
+        serializer.load_pattern(every_tenth)
+    twice_in_five = [1 if i % 5 in (0, 2) else 0 for i in range(40)]
+    with pytest.raises(ValueError):
+        serializer.load_pattern(twice_in_five)
+    with pytest.raises(ValueError):
+        serializer.load_pattern([0] * 40)             # stuck: no load at all
+
+
+def test_load_pattern_bad_input_fails():
+    with pytest.raises(ValueError):
+        serializer.load_pattern([])
+    with pytest.raises(ValueError):
+        serializer.load_pattern([0, 2, 1])
+    with pytest.raises(ValueError):
+        serializer.load_pattern([1, 0, 0, 0, 0, 1, 0])   # too short to show three periods
+
+
+def test_expected_bit_follows_the_tap_table():
+    bits = np.arange(80)          # bit value = its serial index, so the index is visible
+    # main slot k of window frame 3 carries serial bit k (stream k, frame launched on ph0 edge 2)
+    assert [serializer.expected_bit(bits, "main", k, 3) for k in range(4)] == [0, 1, 2, 3]
+    # pre is one bit ahead: slot 3 of frame 2 takes stream 0 in its own frame (bit 0)
+    assert serializer.expected_bit(bits, "pre", 3, 2) == 0
+    assert serializer.expected_bit(bits, "post1", 1, 4) == 4
+    assert serializer.expected_bit(bits, "post2", 0, 4) == 2
+    assert serializer.expected_bit(bits, "post2", 0, 3) is None    # before the first word
+    assert serializer.expected_bit(bits, "main", 3, 22) == 79
+    assert serializer.expected_bit(bits, "pre", 3, 22) is None     # after the last word
