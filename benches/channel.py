@@ -104,8 +104,8 @@ def plot(curves, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(7.0, 4.5), dpi=100)
-    for label, (freq, s, style) in curves.items():
-        ax.plot(freq / 1e9, 20 * np.log10(np.abs(s)), style, lw=1.2, label=label)
+    for label, (freq, s) in curves.items():
+        ax.plot(freq / 1e9, 20 * np.log10(np.abs(s)), lw=1.2 if "channel" in label else 0.5, label=label)
     ax.axvline(F_LOSS / 1e9, color="k", lw=0.6, ls=":")
     ax.set_xlim(0, 30)
     ax.set_ylim(-60, 2)
@@ -131,11 +131,11 @@ def main():
         for name in ("short", "long"):
             freq, s21, found = through(name, workdir)
             figures.update(found)
-            curves[f"{name} channel"] = (freq, s21, "-")
+            curves[f"{name} channel"] = (freq, s21)
         found = {}
         for k in (1, 2):
             freq, s21, found[k] = fext(k, workdir)
-            curves[f"FEXT, aggressor {k}"] = (freq, s21, "--")
+            curves[f"FEXT, aggressor {k}"] = (freq, s21)
     except (spice.SpiceError, channel.ChannelError, measure.MeasureError) as exc:
         print(f"channel bench failed: {exc}", file=sys.stderr)
         return 1
@@ -146,7 +146,7 @@ def main():
              "short_target_gd_err_ps", "long_target_gd_err_ps", "short_pulse_err_pct", "long_pulse_err_pct",
              "long_delay_ns"]
     for key in order:
-        print(f"{key} = {figures[key]:.4g}")
+        print(f"{key} = {figures[key]:.5g}")
     if args.plot:
         plot(curves, spice.ROOT / "doc/plots/channel_loss.png")
     print(f"channel bench: {time.monotonic() - start:.0f} s", file=sys.stderr)

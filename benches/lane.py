@@ -17,14 +17,14 @@ CLOCK_EDGE = 15e-12          # bench phase edges (0-100%), fed through 50 ohm
 DATA_EDGE = 20e-12           # bench word-source edges, fed through 100 ohm
 WORD_OFFSET = 100e-12        # word changes land midway between ph0 edges, so one load per word takes it clean
 START = 100e-12              # first ph0 rising edge
-CHANNEL_DELAY_BOUND = 6.5e-9 # above the long link's 5.86 ns pulse delay (dev/tap_codes.py)
+CHANNEL_DELAY_BOUND = 6.5e-9 # above the long link's 5.86 ns pulse-peak delay (dev/tap_codes.py)
 PIPELINE_BOUND = 3.5e-9      # div5 settling (<=10 cycles), word hand-over, ser5, tapalign, mux, FIR memory
 ISI_SETTLE = 2e-9            # channel tail from the bits before the first compared one
 MAX_STEP = 1e-12             # ASAP7 needs steps of 1 ps or less
 
 # Tap codes set by hand from the long channel's pulse response (dev/tap_codes.py: widest peak-distortion
 # eye with main at 6 mA) until the training logic exists; pre and post2 50 uA a step, main and post1 100 uA.
-CODES = {"pre": 9, "main": 60, "post1": 30, "post2": 2}
+CODES = {"pre": 10, "main": 60, "post1": 29, "post2": 2}
 LSB = {"pre": 50e-6, "main": 100e-6, "post1": 100e-6, "post2": 50e-6}
 BITS_OF = {"pre": 5, "main": 6, "post1": 5, "post2": 5}
 TRIM = [64, 64, 64, 64]      # phase-trim codes at centre until the trim loop exists
@@ -140,7 +140,7 @@ def analyse(t, vdiff, i_gnd, sent, t_compare, vdd, t_energy):
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--corner", default=None)
-    ap.add_argument("--bits", type=int, default=540, help="bit times simulated after the channel delay")
+    ap.add_argument("--bits", type=int, default=500, help="bit times simulated after the channel delay")
     ap.add_argument("--plot", action="store_true", help="write doc/plots/eye_long_<corner>.png")
     args = ap.parse_args()
     if args.corner:

@@ -19,10 +19,14 @@ LADDER_DELAY = 1.0e-9       # at least 1 ns in the ladder (design review C9), th
 CELL_DELAY = 6e-12
 CELLS_PER_SECTION = 2       # a loss station every 12 ps: its Bragg band sits at 42 GHz, above the 30 GHz band
 LUMP_EVERY = 12             # sections between low-frequency lumps (144 ps)
-SKIN_LF = (3e6, 20e6, 120e6, 600e6)     # corners of the skin blocks held in the lumps
-SKIN_HF = (2.5e9, 12e9)                 # corners of the skin blocks in every station
-DIELECTRIC = (0.8e9, 40e9)              # corners of the series R-C dielectric branches
-FIT_BAND = np.geomspace(1e6, 100e9, 300)
+# pole corners placed (minimax) for the flattest fit: R within 3% of the target's over 10 MHz to 30 GHz,
+# G within 1.5% over 0.3 to 30 GHz (below 200 MHz the dielectric loss is negligible)
+SKIN_LF = (2.7e6, 12.1e6, 66.5e6, 248e6, 1.58e9)    # skin blocks held in the lumps
+SKIN_HF = (7.08e9, 27.1e9)                          # skin blocks in every station
+DIELECTRIC = (0.232e9, 1.254e9, 6.947e9, 45.95e9)   # dielectric branches in every station
+SKIN_BAND = np.geomspace(1e6, 60e9, 300)
+DIELECTRIC_BAND = np.geomspace(200e6, 60e9, 200)
+RESIDUE_SPREAD = 0.05       # the trim may move a residue by about this much (log), so R and G keep their shape
 
 
 def mna(elements, ports):
@@ -99,31 +103,49 @@ def ladder_response(d, f):
 
 
 def _fit_poles(target, f, corners, kind):
-    """Non-negative pole residues (and a free j w term) fitting target over f, relative error."""
+    """Non-negative pole residues (and a free j w term) fitting target over f: real and imaginary parts
+    each to their own relative error, so the loss is fitted as closely as the reactance."""
     s = 2j * np.pi * f
     if kind == "series":      # R s/(s + wk): a parallel R-L block of R, L = R/wk
         cols = [s / (s + 2 * np.pi * fc) for fc in corners] + [s * 1e-9]
     else:                     # C s wk/(s + wk) / wk ...: a series R-C branch, Y = s C / (1 + s R C)
         cols = [s * 1e-12 / (1 + s / (2 * np.pi * fc)) for fc in corners] + [s * 1e-12]
-    a = np.array(cols).T / np.abs(target)[:, None]
-    y = target / np.abs(target)
+    a = np.array(cols).T
+    wr, wi = 1 / np.abs(target.real), 1 / np.abs(target.imag)
     lower = [0.0] * len(corners) + [-np.inf]
-    sol = lsq_linear(np.vstack([a.real, a.imag]), np.concatenate([y.real, y.imag]),
+    sol = lsq_linear(np.vstack([a.real * wr[:, None], a.imag * wi[:, None]]),
+                     np.concatenate([target.real * wr, target.imag * wi]),
                      bounds=(lower, [np.inf] * (len(corners) + 1)))
     return sol.x
+
+
+def series_loss_factor(f):
+    """Loss of a flat series R in the ladder over that of the same R spread along a continuous line: the
+    cell current at a series element runs above the travelling wave's (11% at 30 GHz). Shunt G sees
+    under 0.5% and is left alone."""
+    cells = CELLS_PER_SECTION * int(np.ceil(LADDER_DELAY / CELL_DELAY / CELLS_PER_SECTION))
+    sections = cells // CELLS_PER_SECTION
+    probe = {"cells": cells, "cell_delay": CELL_DELAY, "cells_per_section": CELLS_PER_SECTION,
+             "lump_every": LUMP_EVERY, "end_c": 0.29, "end_l": 0.82, "l_scale": 1.0, "c_scale": 1.0,
+             "skin": [(5.0 / sections, 1.0)], "shunt": [], "lump_r_dc": 1e-9, "lump_skin": [],
+             "lump_shunt": [], "tline_delay": 0.0}
+    fp = np.minimum(f, 45e9)        # near the cells' cutoff (68 GHz) the probe means nothing
+    s21, _ = ladder_response(probe, fp)
+    # below 1 GHz the probe only shows its own mismatch
+    return np.where(f < 1e9, 1.0, -np.log(np.abs(s21)) / (5.0 / (2 * Z0)))
 
 
 def initial_design(target):
     cells = CELLS_PER_SECTION * int(np.ceil(LADDER_DELAY / CELL_DELAY / CELLS_PER_SECTION))
     sections = cells // CELLS_PER_SECTION
     lumps = len([s for s in range(sections) if s % LUMP_EVERY == LUMP_EVERY // 2])
-    z_skin = target.series_impedance(FIT_BAND)
     r_dc = target.series_impedance(0.0).real
-    x = _fit_poles(z_skin - r_dc, FIT_BAND, SKIN_LF + SKIN_HF, "series")
+    z_skin = (target.series_impedance(SKIN_BAND) - r_dc) / series_loss_factor(SKIN_BAND)
+    x = _fit_poles(z_skin, SKIN_BAND, SKIN_LF + SKIN_HF, "series")
     res = x[:-1]
     lf = [(r, r / (2 * np.pi * fc)) for r, fc in zip(res[:len(SKIN_LF)], SKIN_LF)]
     hf = [(r, r / (2 * np.pi * fc)) for r, fc in zip(res[len(SKIN_LF):], SKIN_HF)]
-    y = _fit_poles(target.shunt_admittance(FIT_BAND), FIT_BAND, DIELECTRIC, "shunt")
+    y = _fit_poles(target.shunt_admittance(DIELECTRIC_BAND), DIELECTRIC_BAND, DIELECTRIC, "shunt")
     caps = y[:-1] * 1e-12
     diel = [(1 / (2 * np.pi * fc * c), c) for c, fc in zip(caps, DIELECTRIC)]
     # a residue fitted to zero is no block at all
@@ -197,9 +219,12 @@ def refine(base, target):
     p0 = np.concatenate([p0, [base["end_c"], base["end_l"]]])
     peak = np.max(target_pulse(target, PULSE, 12e-9)[1])
 
+    residues = len(p0) - 3
+
     def cost(p):
         mag_db, gd_err, zin_dev, pulse, _ = _residuals(_scaled(base, p), target, peak)
-        return np.concatenate([mag_db / 0.03, gd_err / 2e-12, zin_dev / 0.02, pulse / 0.001])
+        return np.concatenate([mag_db / 0.03, gd_err / 2e-12, zin_dev / 0.02, pulse / 0.001,
+                               p[:residues] / RESIDUE_SPREAD])
 
     sol = least_squares(cost, p0, diff_step=1e-3, x_scale=0.05, max_nfev=40)
     d = _scaled(base, sol.x)

@@ -49,8 +49,9 @@ Nbit3 x g3 vss vss nmos_lvt l=20n nfin={128*unit} asej={128*unit*7.29e-16} adej=
 Nbit4 x g4 vss vss nmos_lvt l=20n nfin={256*unit} asej={256*unit*7.29e-16} adej={256*unit*7.29e-16} psej={256*unit*5.4e-8} pdej={256*unit*5.4e-8}
 Nbit5 x g5 vss vss nmos_lvt l=20n nfin={512*unit} asej={512*unit*7.29e-16} adej={512*unit*7.29e-16} psej={512*unit*5.4e-8} pdej={512*unit*5.4e-8}
 
-* regulated cascode: 3000 fins (main) so 6.3 mA passes with ~30 mV across it at a 0.15 V tail, slow corner
-Ncas tail gcas x vss nmos_lvt l=20n nfin={1500*unit} asej={1500*unit*7.29e-16} adej={1500*unit*7.29e-16} psej={1500*unit*5.4e-8} pdej={1500*unit*5.4e-8}
+* regulated cascode: 2200 fins (main) pass 6.3 mA at a 0.15 V tail, slow corner (DAC within 0.9%);
+* no wider: its drain capacitance on the tail, pulled at each mux crossing, overshoots the first bit
+Ncas tail gcas x vss nmos_lvt l=20n nfin={1100*unit} asej={1100*unit*7.29e-16} adej={1100*unit*7.29e-16} psej={1100*unit*5.4e-8} pdej={1100*unit*5.4e-8}
 Cgcas gcas vss {1p*unit*cscale}   ; holds the gate against tail moves through Cgd above the loop bandwidth
 
 * OTA bias: ~7 uA from the reference into a PMOS diode. OTA loads and current sources are two-high

@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each design failure met while building the slice: what failed, its cause, its fix. Figures are from
-schematic runs (ngspice, transistor netlists) unless a line says otherwise.
+schematic runs (ngspice, transistor netlists) of the named bench unless a line says otherwise.
 
 - measure.eye: an eye centred on the UI edge measured only half its width; cause: with one bit label per UI, the phases past the boundary sample the neighbouring bit under the wrong label, so wrapping the phase ring alone can't join the two halves; fix: a phase p < 0.5 is also read one UI later and p > 0.5 one UI earlier, keeping the more open reading (covers an eye centred anywhere in the UI).
 - measure.edge_time: first cut also tracked falls back through the start level to abandon an edge; cause: redundant, a new pass through the start level always restarts the edge; fix: removed, and the mutation run showed the reset after a completed edge is the part that rejects ringing round the 90% level.
@@ -12,6 +12,10 @@ schematic runs (ngspice, transistor netlists) unless a line says otherwise.
 - channel: first ladder (every skin and dielectric pole in every 12 ps station, 2100 unknowns a line) took 45 s a line for a 35 ns transient at 0.5 ps; cause: unknowns; fix: only the high-frequency poles in every station, the DC R and low-frequency skin poles in balanced lumps every 144 ps (a dual pair does not reflect, so the lumps need no Bragg-safe spacing).
 - channel: pole residues fitted to ~0 (3e-15 ohm blocks) made the MNA solve garbage (197 dB loss); cause: ill-conditioning; fix: fixed corner sets with non-negative least squares and no block below its useful value.
 - channel: the least-squares trim halved the cell L and C (ladder down to 0.55 ns, the rest moved to the T line); cause: a shorter cell has less lumped-loss error; fix: cell delay fixed, only the cell impedance trimmed.
+- channel: short-channel pulse error 2.3% (limit 2%) with 15 ps edges; cause: the short target above 30 GHz still carries 2.6% of the pulse, where the fit did not reach, and the 1 ns ladder's trapezoidal phase warping at 0.5 ps steps (about w^3 h^2 tau / 12, 0.14 rad at 30 GHz) adds ~1%; fix: fit extended to 45 GHz with a pulse-error term, and the test pulse takes the lane's 20 ps (0-100%) source edges.
+- channel: long-channel pulse error 3.8% after a fit weighted on group delay alone; cause: the fit traded 0.16 dB of loss at 0.3-1 GHz (the pulse's long tail) for delay; fix: the fit minimises the pulse-error bound sum |P (H - H_target)| df directly, with the T line's delay chosen by it (0.3-0.6% after).
+- channel: FEXT from the Python breakout model came out 0.2 dB off in ngspice (-29.8 dB for -30.0); cause: the model leaves out the round trips through the 5.7 ns channels and pads, a ~0.3 dB ripple near 10 GHz; fix: k_l trimmed on ngspice's whole link_long.
+- channel: the calibration loop regenerated the netlists from a stale import of fitted_constants (Python caches modules); cause: import inside a function called repeatedly; fix: load the constants file from disk on each call.
 - dff: clock pin driving the pass gates directly (ckp = clk, one local inverter for ckn) gave no faster clock-to-Q (47.5 vs 46 ps at slow) and a setup requirement of +20 ps; cause: for one stage after the edge only the one-fin NMOS of the master pass gate conducts while the keeper NMOS stack is already on, so the two fight; fix: kept the matched local ckn/ckp pair (setup about -4 ps, hold about +7 ps at slow).
 - tapalign: output splitter with equal n/p fins in its inverter and pass gate left d and db crossing 5 ps apart (db late when d rises, early when d falls) at every corner; cause: the splitter inverter's rising output is slower than the pass gate's falling one and its falling output faster than the pass gate's rising one, and the 1-fin cross-coupled pair (tried up to 3 fins) does not pull them together; fix: P-heavy splitter inverter (main 3n/9p) and P-heavy pass gate (3n/6p), scaled per tap: within 2 ps at tt, slow and fast.
 - tapalign: launching slot k on ph(k+3) leaves only 100 ps minus the launch path for mux setup against the bench phases, and the path (ph pin, clock buffer, dff, splitter, 10 fF output) measures 85-98 ps at slow, 51-58 ps at fast; a trial with slot k on ph(k+2) (pre slot 3 through a ph1-high latch) gave 40-50 ps of setup at the bench phases but would lose hold in the lane; cause: the muxes' windows come from clkpre, whose window edges lag the bench phases by 54-93 ps at tt, 71-127 ps at slow and 42-68 ps at fast over the trim range, so the mux hold is the launch path minus that lag with ph(k+2) (negative); fix: kept ph(k+3) as planned (against clkpre's windows at mid trim: 90-95 ps setup, 31-43 ps hold over tt, slow, fast), and the bench reports the mux margins against both the bench phases and clkpre's windows.
@@ -30,5 +34,10 @@ schematic runs (ngspice, transistor netlists) unless a line says otherwise.
 - clkpre: step 0.52 ps at slow with 0.8 kohm (limit 0.5); cause: slow/fast delay-per-cap spread is ~2.3x (rscale x cscale 1.44/0.64 plus PMOS), so the window between the slow step limit and the fast range limit is narrow; fix: 0.66 kohm: slow ~0.42 ps, fast range ~11 ps.
 - clkpre bench: first bench clocks used a pulse delay of -7.5 ps for ph0; the transient operating point failed (timestep too small); cause: negative pulse delay; fix: all phases shifted by +50 ps.
 - driver bench: energy_pj_per_bit refused the ground current as negative; cause: ngspice's i(vgnd) is positive into the + node (vss), the sign was flipped; fix: use i(vgnd) as it is.
-- cmlmux4: first cut (phb(k-1) top, ph(k) middle, data bottom, 100 fins/unit each) left ~100 mV dips on the high output at the four window openings after each transition; cause: a branch that had conducted opens with its data off and shares its discharged stack nodes with the output; through the outsw tail this moved the main pad current by ~1 mA (17%) and put deemphasis_off at -0.52 dB at slow (limit +-0.5); fix: Npre, a 4-fin/unit NMOS from vdd gated by phb(k), recharges the upper stack node while ph(k) is low: dips halved, deemphasis_off +0.12 dB at slow.
+- cmlmux4: first cut (phb(k-1) top, ph(k) middle, data bottom, 100 fins/unit each) left ~100 mV dips on the high output at the four window openings after each transition, and deemphasis_off read -0.52 dB at slow (limit +-0.5) with the first idac; cause: a branch that had conducted opens with its data off and shares its discharged stack nodes with the output, and through the outsw tail the dips moved the main pad current by up to ~1 mA; fix: Npre, a 4-fin/unit NMOS from vdd gated by phb(k), recharges the upper stack node while ph(k) is low: dips halved, slow mux swing 355 -> 367 mV and edge 39.8 -> 37.2 ps against the same output stage (deemphasis_off itself moved only +0.16 dB; the rest of the change came with the later idac, next notes).
 - cmlmux4: tried 84-fin clock devices over a 160-fin data device (same DC swing, 16% less output cap); cause of failure: the larger lower stack node doubled the charge-sharing dips; fix: reverted to 100/100/100 with the precharge device.
+- clkpre bench: with phases 1-3 from bench pulses (one 70 ps delay for both edges) the code-0 ph/phb skew read -2.1 ps against +0.6 ps with real neighbours; cause: a real clkpre's untrimmed rising edge leads its falling edge by 12-32 ps, and the neighbours' edges couple into phase 0's load through the mux outputs; fix: phases 1-3 from real clkpre at code 64 (the four muxes stay one size-8 cmlmux4, an exact equivalent with equal data).
+- driver bench: data first timed from an assumed 55 ps rising-ph delay + 17 ps clock-to-Q left only 24 ps between window close and the next data edge at slow; cause: the window edges are the trimmed falling edges, 98 ps after the bench edge at slow; fix: a short pre-run measures that delay and the data edges sit 80 ps before each window opens (70 ps after it closes), with both margins printed and held >= 10 ps.
+- driver (output stage with the later idac, 3000-fin cascode on the main tail): deemphasis_off moved from -0.09 (tt) / -0.01 (slow_lowr) to +1.19 / +0.57 dB with the same mux and clkpre; cause: the idac cascode grew from 1400 to 3000 fins (main), and the larger tail capacitance, dragged down at each mux crossing, returns as a ~20% current overshoot on the first bit after a transition; fix: open (output stage); a 4 ps break-before-make gap in clkpre (TG 5n/7p) measured 0.52 -> 0.39 dB at slow_lowr but was not adopted, as it unmatches the boundary.
+- clkpre bench: the trim sweep measured the first falling edge after the operating point, taking the strong reset of mid to make it periodic; at slow it read code 127 3.2 ps late and the range 27.4 ps against 24.9 ps a cycle later; cause: the first cycle starts from the DC state, and the off units' floating bottom plates settle over several cycles (0.5, 0.2, 0.1 ps a cycle at code 64); fix: measure the second falling edge (within ~0.3 ps of the fifth, steps within ~0.05 ps), at about 1.6x the run time.
+- idac + driver: with the regulated cascode at 3000 fins (main), deemphasis_off read +1.11 dB at tt, +0.52 dB at slow_lowr (limit +-0.5 at both slow corners) with the side taps off; cause: the cascode's drain capacitance on the tail node, pulled down as the mux outputs cross, returns as a current overshoot on the first bit after a transition; attempt 1: 1400 fins (main): +0.10 dB at slow_lowr but -0.56 dB at slow and the DAC 3.3% off at slow with a 0.15 V tail (A8 limit 2%); fix (attempt 2): 2200 fins (main, 1100 x unit): -0.24 dB at slow, +0.33 dB at slow_lowr, DAC within 0.9% at slow; +0.82 dB remains at tt and +0.94 dB at fast, where no row applies (driver bench).

@@ -1,0 +1,113 @@
+"""Known-answer and bad-input tests of the figure code in benches/driver.py and benches/clkpre.py."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import clkpre  # noqa: E402
+import driver  # noqa: E402
+from txslice.measure import MeasureError  # noqa: E402
+
+
+def test_trim_figures_known_answer():
+    delay = np.arange(128) * 0.3e-12
+    delay[65:] += 0.2e-12              # one 0.5 ps step at 64 -> 65
+    f = clkpre.trim_figures(delay)
+    assert f["step_max"] == pytest.approx(0.5e-12)
+    assert f["step_min"] == pytest.approx(0.3e-12)
+    assert f["range"] == pytest.approx(64 * 0.3e-12)     # - side is the smaller: 19.2 ps against 19.1 + 0.2
+
+
+def test_trim_range_picks_smaller_side_both_orders():
+    up = np.concatenate([np.linspace(0, 10e-12, 65), 10e-12 + np.linspace(0, 20e-12, 64)[1:]])
+    assert clkpre.trim_figures(up)["range"] == pytest.approx(10e-12)
+    down = np.concatenate([np.linspace(0, 20e-12, 65), 20e-12 + np.linspace(0, 10e-12, 64)[1:]])
+    assert clkpre.trim_figures(down)["range"] == pytest.approx(10e-12)
+
+
+def test_trim_non_monotonic_shows_negative_step():
+    delay = np.arange(128) * 0.3e-12
+    delay[10] -= 0.5e-12
+    assert clkpre.trim_figures(delay)["step_min"] < 0
+
+
+@pytest.mark.parametrize("bad", [[], [1.0, 2.0], [0.0, np.nan, 1.0, 2.0], "abc"])
+def test_trim_figures_bad_input(bad):
+    with pytest.raises((ValueError, TypeError)):
+        clkpre.trim_figures(bad)
+
+
+def test_parse_points_missing_code_fails():
+    line = "trimpoint {} " + " ".join(["1e-10"] * len(clkpre.EVENTS))
+    log = "\n".join(line.format(c) for c in range(127))
+    with pytest.raises(clkpre.spice.SpiceError):
+        clkpre.parse_points(log)
+    with pytest.raises(clkpre.spice.SpiceError):
+        clkpre.parse_points(log + "\ntrimpoint 127 1e-10")
+
+
+def test_tap_bits_cursors():
+    bits = np.array([1, 0, 0, 1, 1, 0])
+    assert list(driver.tap_bits(bits, "main")) == [1, 0, 0, 1, 1, 0]
+    assert list(driver.tap_bits(bits, "pre")) == [0, 0, 1, 1, 0, 0]
+    assert list(driver.tap_bits(bits, "post1")) == [0, 1, 0, 0, 1, 1]
+    assert list(driver.tap_bits(bits, "post2")) == [0, 0, 1, 0, 0, 1]
+
+
+def test_bit_classes():
+    bits = np.array([0, 0, 0, 1, 1, 1, 1, 1, 0, 0])
+    trans, steady = driver.bit_classes(bits)
+    assert list(trans) == [3, 8]
+    assert list(steady) == [6]        # 4th bit of the run; the 5th is its last
+
+
+def test_deemphasis_known_ratio_and_sign():
+    bits = np.array([0, 0, 0, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1])
+    trans, steady = driver.bit_classes(bits)
+    levels = np.where(bits == 1, 1.0, -1.0) * 0.05
+    levels[trans] *= 2.0              # transition twice the steady amplitude: +6.02 dB
+    measured = np.arange(bits.size)
+    assert driver.deemphasis_db(levels, bits, measured) == pytest.approx(6.0206, abs=1e-3)
+    levels = np.where(bits == 1, 1.0, -1.0) * 0.05
+    levels[trans] *= 0.5
+    assert driver.deemphasis_db(levels, bits, measured) == pytest.approx(-6.0206, abs=1e-3)
+
+
+def test_deemphasis_without_steady_bits_fails():
+    bits = np.array([0, 1, 0, 1, 0, 1])
+    with pytest.raises(MeasureError):
+        driver.deemphasis_db(np.ones(6), bits, np.arange(6))
+
+
+def test_polarity_check_catches_swapped_pads():
+    bits = np.array([0, 0, 0, 1, 1, 1, 1])
+    levels = np.where(bits == 1, -0.1, 0.1)
+    with pytest.raises(MeasureError):
+        driver.check_polarity(levels, bits, np.arange(7), "pads")
+
+
+def synthetic_phases(vdd=0.7, delay=70e-12, gap=(0.0, 1e-12, -2e-12, 0.5e-12), step=0.5e-12, frames=6):
+    """ph(k) high from T0 + k*UI + delay for half a frame, 10 ps ramps; phb(k) its complement gap[k] later."""
+    t = np.arange(0.0, frames * driver.FRAME + 200e-12, step)
+    w = {}
+    for k in range(4):
+        ph = np.zeros(t.size)
+        for m in range(frames + 1):
+            rise = driver.T0 + k * driver.UI + delay + m * driver.FRAME
+            ph += np.clip((t - rise) / 10e-12 + 0.5, 0, 1) - np.clip((t - rise - driver.FRAME / 2) / 10e-12 + 0.5, 0, 1)
+        w[f"v(ph{k})"] = vdd * ph
+        w[f"v(phb{k})"] = vdd * (1 - np.interp(t - gap[k], t, ph))
+    return t, w
+
+
+def test_boundaries_gap_sign_and_value():
+    gaps_in = (0.0, 1e-12, -2e-12, 0.5e-12)
+    t, w = synthetic_phases(gap=gaps_in)
+    start, gaps = driver.boundaries(t, w, 0.7, 20)
+    for k in range(4):
+        assert gaps[k] == pytest.approx(gaps_in[k], abs=0.05e-12)
+    # UI n opens 50 ps after UI n-1
+    d = np.diff(start[4:])
+    assert np.all(np.abs(d - driver.UI) < 2e-12)

@@ -1,0 +1,69 @@
+# Channel models
+
+The project's own RLGC ladder models of the two channels, their far-end crosstalk and pads. The netlists
+are generated; edit the fit or the generator, never the `.sp` files.
+
+| file | what |
+|---|---|
+| `fit_channels.py` | fits the ladders to the analytic targets of `txslice/channel.py`, trims the FEXT breakout on ngspice, writes `fitted_constants.py` and runs the generator |
+| `fitted_constants.py` | element values (generated) |
+| `make_channels.py` | writes `link_short.sp` and `link_long.sp` from the constants |
+| `link_short.sp` | `line_short`, `channel_short inp inn outp outn`, `link_short txp txn rxp rxn` |
+| `link_long.sp` | `line_long`, `channel_long inp inn outp outn`, `link_long txp txn rxp rxn agg1p agg1n agg2p agg2n vt` |
+
+Include one file, not both `link_*.sp` and a copy of its channel. Bench models: unscaled, ground node 0.
+
+## Targets (analytic, causal)
+
+H(f) = exp(-a_c c(f) - a_d d(f) - j 2 pi f tau), c = sqrt(2 (f_dc + j f) / 10 GHz) (skin effect with a DC
+floor), d = (j f / 10 GHz) ln((f_hi + j f) / (f_lo + j f)) (wideband Debye dielectric, Djordjevic and
+Sarkar), each scaled to a real part of 1 at 10 GHz. Both exponents keep a non-negative real part over the
+right half plane, so H is causal by construction.
+
+| channel | what | conductor at 10 GHz | f_dc | dielectric at 10 GHz | f_lo, f_hi | tau |
+|---|---|---|---|---|---|---|
+| short | 10 cm board trace with package and breakout routing | 2.3 dB | 10 MHz | 2.7 dB | 0.1 GHz, 1 THz | 1.10 ns |
+| long | board traces and 1 m of twinax | 8.0 dB | 1.5 MHz | 6.0 dB | 0.1 GHz, 1 THz | 5.70 ns |
+
+## Ladder (one single-ended line; a channel is two, p and n, uncoupled)
+
+```
+ in                   section (12 ps) x 84                                     T line, rest of delay
+ o--[R-L skin]--L--+--L--+---- ... ----+--[R-L skin]--L--+--L--+---- ... --+===================o out
+                   |     |             |                 |     |           |  Z0=50 TD=... rel=10
+                   C   C+[R-C diel]    C                 C   C+[R-C diel]   C
+ every 12th section: lump = R_dc + low-frequency skin blocks, half in series, half as shunt duals
+```
+
+- Cells of 6 ps (L = 50 ohm x 6 ps, C = 6 ps / 50 ohm), 168 of them: 1.008 ns in the ladder. Each cell
+  inductor couples to its neighbours (M1 = 0.1, M2 = -1/240 of the cell L), which cancels the lumped
+  ladder's dispersion to sixth order; the end cells are trimmed so either end looks like 50 ohm.
+- Station in every section: skin blocks (parallel R-L, corners 5 and 25 GHz) in series, dielectric
+  branches (series R-C, corners 0.5, 5 and 50 GHz) to ground. 12 ps between stations puts their Bragg
+  band at 42 GHz.
+- Lump every 144 ps: the DC resistance and the skin blocks of 2 MHz to 1.2 GHz, half in series and half as
+  their Heaviside duals to ground (R' = Z0^2/R, C' = L/Z0^2). A dual pair adds loss without reflection, so
+  the lumps need no Bragg-safe spacing, and the 1 ns ladder keeps 50 ohm below 1 GHz although it carries
+  the R of the whole channel (series R alone gives |Zin| 21% off at 110 MHz on the long channel). The
+  shunt G therefore holds a constant part (the duals) beside its dielectric part.
+- A series R in the ladder loses more than the same R spread along a line (11% at 30 GHz: the cell current
+  runs above the wave's); the skin fit is divided by that factor.
+- The fit trims residues (within about 10%), cell impedance and end cells by least squares on the
+  ladder's own response: loss, group delay, |Zin| and a bound on the pulse error.
+
+## Pads and crosstalk
+
+- `link_*`: 150 fF pad + ESD to ground at each end of every line (victim and aggressors).
+- `link_long`: each aggressor has its own `channel_long`; after it, a 48 ps breakout (16 LC cells of
+  3 ps) runs the victim between the two aggressors with mutual C (k_c) and mutual L (k_l > k_c, as on a
+  microstrip), then 150 fF pads and 50 ohm per line to `vt`. The far-end wave, -(k_l - k_c)/2 times the
+  run's delay times d/dt, rises with frequency and comes with the aggressor's own channel delay; each
+  line's ground C is cut by its mutual C so a line beside quiet neighbours still sees 50 ohm.
+  The victim's path is 48 ps longer than `channel_long`.
+
+## Size
+
+| | nodes | circuit equations |
+|---|---|---|
+| one line (ladder) | 568 | 932 |
+| `link_long` (victim, 2 aggressors, breakout) | | 5829 |
