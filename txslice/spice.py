@@ -74,7 +74,7 @@ def cells(names):
         for n in names:
             if f"/{n}.sp" not in text:
                 raise SpiceError(f"signoff netlist {path} lacks cell {n}")
-        return text
+        return text if text.endswith("\n") else text + "\n"   # its last line has no newline
     return "".join(f'.include "{ROOT}/circuits/{n}.sp"\n' for n in names)
 
 

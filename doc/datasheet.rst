@@ -1,0 +1,192 @@
+Datasheet: 20 Gb/s four-tap current-mode transmitter slice (ASAP7 LVT)
+======================================================================
+
+Pre-layout figures from transistor schematics in ngspice 45 (ASAP7 BSIM-CMG models, junction areas,
+0.15 fF on every local net), unless marked *channel model*. Corners: tt (0.70 V, 25 °C), slow (ss, 0.665 V,
+100 °C, R and C +20%), slow_lowr (ss, 0.665 V, 100 °C, R -20%, C +20%), fast (ff, 0.735 V, 0 °C, R and C -20%).
+No mismatch run has been made yet; no layout exists. This sheet covers the data path at its first cut: the
+training logic, sense path and link model are not built yet (signoff/pending).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - dir
+     - what
+   * - w[19:0]
+     - in
+     - parallel word, w[0] sent first; taken on the third ph0 edge after clk_word rises
+   * - clk_word
+     - out
+     - 1 GHz word clock, 20% duty, from div5
+   * - ph0..ph3
+     - in
+     - 5 GHz CMOS phases, 0/50/100/150 ps, 50% duty
+   * - trim_k[6:0]
+     - in
+     - phase trim of ph(k), static, centre code 64
+   * - code_pre[4:0], code_main[5:0], code_post1[4:0], code_post2[4:0]
+     - in
+     - tap DAC codes: 50, 100, 100, 50 µA a step
+   * - iref_pre, iref_main, iref_post1, iref_post2
+     - in
+     - 50 µA reference current into each DAC
+   * - padp, padn
+     - out
+     - differential output, 50 Ω to VDD on each pad
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - what
+     - key sizes
+   * - div5
+     - self-correcting /5 ring on ph0, clk_word and load strobe
+     - recovers from all-0, all-1 and two-hot starts within 3 cycles
+   * - ser5 x4
+     - 5:1 load/shift register, NAND-NAND mux into a master-slave flop
+     - one stream a slot, 5 GHz on ph0
+   * - tapalign
+     - 23 flops: A_j on ph2, B_j on ph0, 16 finals on ph(k+3); matched d/db splitters
+     - crossings 100, 150, 200 ps
+   * - clkpre x4
+     - RC-trimmed predriver, 7-bit binary switched caps (0.6 fF units) on the shared middle node, splitter
+     - 0.66 kΩ trim resistor; outputs 110p/80n fins
+   * - cmlmux4 x4
+     - pseudo-differential 4:1, stacks phb(k-1)/ph(k)/data, precharge of the upper stack node
+     - 100 fins a size unit a device, 150 Ω x 4/size loads; sizes 1/4/2/1
+   * - outsw x4
+     - NMOS current-steering pair, side taps cross-wired
+     - 200 fins a size unit
+   * - idac x4
+     - binary gate-switched mirror under a regulated cascode (two-stage OTA)
+     - 16 fins a 50 µA; cascode 1100 fins a unit
+   * - term
+     - 50 Ω x rscale to VDD on each pad
+     -
+
+Block figures
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - slow_lowr
+     - fast
+     - run
+   * - launch swing, main 6 mA, mVppd (limit >= 250 at slow corners)
+     - 329.2
+     - 348.3
+     - 276.6
+     - 303.0
+     - driver
+   * - de-emphasis, side taps off, dB (limit +-0.5 at slow corners)
+     - +0.82
+     - -0.24
+     - +0.33
+     - +0.94
+     - driver
+   * - de-emphasis, main 60 post1 31 post2 31, dB (limit >= 12 at slow corners)
+     - 18.04
+     - 16.07
+     - 18.01
+     - 18.84
+     - driver
+   * - mux swing at the output pairs, mV
+     - 430
+     - 362
+     - 362
+     - 474
+     - driver
+   * - mux 10-90% edge, ps
+     - 31.6
+     - 38.3
+     - 29.4
+     - 27.1
+     - driver
+   * - OFF-side current, main pair, %
+     - 0.73
+     - 0.72
+     - 0.71
+     - 0.51
+     - driver
+   * - worst window-boundary gap, ps
+     - 0.27
+     - 0.09
+     - 0.38
+     - 0.04
+     - driver
+   * - driver power (launch setting, far end included), mW
+     - 12.5
+     - 10.1
+     - 11.0
+     - 15.5
+     - driver
+   * - DAC worst error, codes >= 4, tail 0.15-0.5 V, %
+     - 0.08
+     - 0.87
+     - 0.87
+     - 0.12
+     - dac
+   * - DAC main current at code 60, mA
+     - 5.997
+     - 5.992
+     - 5.992
+     - 5.997
+     - dac
+   * - output stage alone, 12 mA on, pJ/bit (known answer 0.42 at tt)
+     - 0.418
+     - 0.395
+     - 0.395
+     - 0.440
+     - outstage
+   * - trim step max / min, ps
+     - 0.30 / 0.27
+     - 0.46 / 0.35
+     - 0.35 / 0.28
+     - 0.19 / 0.17
+     - clkpre
+   * - trim range from code 64, +- ps
+     - 17.8
+     - 24.9
+     - 19.1
+     - 11.2
+     - clkpre
+   * - serializer errors / bits; worst crossing setup / hold, ps
+     - 0/320; 71 / 46
+     - 0/320; 59 / 65
+     - not run
+     - 0/320; 79 / 35
+     - serializer
+   * - word hand-over setup / hold, ps
+     - 105 / 486
+     - 60 / 500
+     - not run
+     - 127 / 478
+     - serializer
+
+Runs: ``python3 benches/NAME.py --corner C`` (``make NAME CORNER=C``), schematic, one run a corner. The
+driver figures are with the DAC cascode at 1100 fins a unit (the committed netlist).
+
+Channels (channel model)
+------------------------
+
+Short: 10 cm board, 5.05 dB at 10 GHz. Long: board plus 1 m twinax, 14.08 dB at 10 GHz, 5.75 ns delay. FEXT of
+each aggressor -30.00 dB at 10 GHz. Against the analytic causal target: magnitude within 0.15 dB, group delay
+within 9.7 ps, |Zin| within 6.7% of 50 Ω, pulse within 1.1% of its peak (``benches/channel.py``). No
+compliance with any standard is claimed.
+
+Lane
+----
+
+LANE_FIGURES
