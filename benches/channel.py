@@ -49,28 +49,7 @@ echo DONE
 
 def fext_deck(aggressor):
     """link_long with aggressor k driven differentially and every other port in 50 ohm."""
-    quiet = 2 if aggressor == 1 else 1
-    return f"""* link_long: FEXT from aggressor {aggressor}, all ports 50 ohm per line
-.include "{LINK_FILE["long"]}"
-vap srcp 0 dc 0 ac 0.5
-van srcn 0 dc 0 ac 0.5 180
-rap srcp agg{aggressor}p 50
-ran srcn agg{aggressor}n 50
-rqp agg{quiet}p 0 50
-rqn agg{quiet}n 0 50
-rtp txp 0 50
-rtn txn 0 50
-rrp rxp 0 50
-rrn rxn 0 50
-xlink txp txn rxp rxn agg1p agg1n agg2p agg2n 0 link_long
-.control
-ac lin {AC_POINTS} 10meg 30g
-let fext = 2*(v(rxp)-v(rxn))
-{spice.wrdata_lines("ac.txt", ["re(fext)", "im(fext)"])}
-echo DONE
-.endc
-.end
-"""
+    return channel.fext_deck(LINK_FILE["long"], aggressor, f"lin {AC_POINTS} 10meg 30g", ["re(fext)", "im(fext)"])
 
 
 def through(name, workdir):

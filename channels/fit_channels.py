@@ -13,6 +13,7 @@ sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 
 import make_channels  # noqa: E402
+from txslice import channel  # noqa: E402
 from txslice.channel import F_REF, TARGETS, Z0, Pulse, target_pulse  # noqa: E402
 
 LADDER_DELAY = 1.0e-9       # at least 1 ns in the ladder (design review C9), the rest in the T line
@@ -301,28 +302,8 @@ def ngspice_fext_db(workdir):
     """FEXT of both aggressors at 10 GHz from ngspice on the generated link_long (ports 50 ohm per line)."""
     from txslice import measure, spice
     out = {}
-    for k, quiet in ((1, 2), (2, 1)):
-        deck = f"""* FEXT from aggressor {k} at 10 GHz
-.include "{HERE / 'link_long.sp'}"
-vap srcp 0 dc 0 ac 0.5
-van srcn 0 dc 0 ac 0.5 180
-rap srcp agg{k}p 50
-ran srcn agg{k}n 50
-rqp agg{quiet}p 0 50
-rqn agg{quiet}n 0 50
-rtp txp 0 50
-rtn txn 0 50
-rrp rxp 0 50
-rrn rxn 0 50
-xlink txp txn rxp rxn agg1p agg1n agg2p agg2n 0 link_long
-.control
-ac lin 3 9.99g 10.01g
-let fext = 2*(v(rxp)-v(rxn))
-{spice.wrdata_lines("ac.txt", ["mag(fext)"])}
-echo DONE
-.endc
-.end
-"""
+    for k in (1, 2):
+        deck = channel.fext_deck(HERE / "link_long.sp", k, "lin 3 9.99g 10.01g", ["mag(fext)"])
         spice.run(deck, workdir, f"fext{k}")
         freq, data = spice.read_wrdata(workdir / "ac.txt", ["mag(fext)"])
         out[f"a{k}"] = -measure.loss_db_at(freq, data["mag(fext)"], F_REF)

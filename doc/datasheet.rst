@@ -189,4 +189,43 @@ compliance with any standard is claimed.
 Lane
 ----
 
-LANE_FIGURES
+Whole slice in transistors, PRBS15 words, long channel with both aggressors (PRBS15 and PRBS31, same taps),
+far end 50 Ω to VDD with 150 fF; hand-set taps pre 10, main 60, post1 29, post2 2; trim codes 64. Run: the CI
+run of ``signoff run signoff/tx_slice.toml`` (bench lane), schematic; 630 bits simulated, 458 compared a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - slow_lowr
+     - fast
+   * - bit errors / bits compared
+     - 0 / 458
+     - 0 / 458
+     - 0 / 458
+     - 0 / 458
+   * - eye height, mV (limit >= 30 at slow corners)
+     - 70.7
+     - 79.5
+     - 70.2
+     - 68.4
+   * - eye width, UI (limit >= 0.5 at slow corners)
+     - 0.75
+     - 0.60
+     - 0.67
+     - 0.52
+   * - energy, pJ/bit (limit <= 3.5 at tt; stretch 1.6)
+     - 0.781
+     - 0.645
+     - 0.691
+     - 0.951
+   * - latency found, UI
+     - 109
+     - 108
+     - 109
+     - 109
+
+458 bits show that the lane carries data; they prove no error rate. The eye is the inner eye of those bits
+(no jitter or noise added: ngspice's devices are silent in transient).

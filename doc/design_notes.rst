@@ -16,6 +16,8 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - channel: long-channel pulse error 3.8% after a fit weighted on group delay alone; cause: the fit traded 0.16 dB of loss at 0.3-1 GHz (the pulse's long tail) for delay; fix: the fit minimises the pulse-error bound sum |P (H - H_target)| df directly, with the T line's delay chosen by it (0.3-0.6% after).
 - channel: FEXT from the Python breakout model came out 0.2 dB off in ngspice (-29.8 dB for -30.0); cause: the model leaves out the round trips through the 5.7 ns channels and pads, a ~0.3 dB ripple near 10 GHz; fix: k_l trimmed on ngspice's whole link_long.
 - channel: the calibration loop regenerated the netlists from a stale import of fitted_constants (Python caches modules); cause: import inside a function called repeatedly; fix: load the constants file from disk on each call.
+- channel: the least-squares trim reaches the loss targets by moving loss from G into R above 10 GHz (long channel at 30 GHz: R about 1.5x, G about 0.45x the target's split; total loss within 0.15 dB); cause: the ladder's own loss excess at high frequency (a series R in a ladder loses 11% more at 30 GHz than spread along a line) corrected wherever was cheapest; fix: open: a refit that divides each pole fit by the ladder's excess and holds the trim to ~5% a residue (R ~ sqrt f and G ~ f within 15% to 10 GHz) was tried but is not in this version, whose lane and tap codes were run on the committed fit.
+- channel: link_long costs the lane: a 35 ns transient of the link alone takes about 1-5 CPU-minutes, and ngspice keeps ~2 GB of node vectors for the whole lane; cause: 1 ns of 30 GHz ladder needs 168 coupled cells and 84 loss stations a line, six lines; fix: open: sparse lumps only so far; a .save of the probes is the next step for memory.
 - dff: clock pin driving the pass gates directly (ckp = clk, one local inverter for ckn) gave no faster clock-to-Q (47.5 vs 46 ps at slow) and a setup requirement of +20 ps; cause: for one stage after the edge only the one-fin NMOS of the master pass gate conducts while the keeper NMOS stack is already on, so the two fight; fix: kept the matched local ckn/ckp pair (setup about -4 ps, hold about +7 ps at slow).
 - tapalign: output splitter with equal n/p fins in its inverter and pass gate left d and db crossing 5 ps apart (db late when d rises, early when d falls) at every corner; cause: the splitter inverter's rising output is slower than the pass gate's falling one and its falling output faster than the pass gate's rising one, and the 1-fin cross-coupled pair (tried up to 3 fins) does not pull them together; fix: P-heavy splitter inverter (main 3n/9p) and P-heavy pass gate (3n/6p), scaled per tap: within 2 ps at tt, slow and fast.
 - tapalign: launching slot k on ph(k+3) leaves only 100 ps minus the launch path for mux setup against the bench phases, and the path (ph pin, clock buffer, dff, splitter, 10 fF output) measures 85-98 ps at slow, 51-58 ps at fast; a trial with slot k on ph(k+2) (pre slot 3 through a ph1-high latch) gave 40-50 ps of setup at the bench phases but would lose hold in the lane; cause: the muxes' windows come from clkpre, whose window edges lag the bench phases by 54-93 ps at tt, 71-127 ps at slow and 42-68 ps at fast over the trim range, so the mux hold is the launch path minus that lag with ph(k+2) (negative); fix: kept ph(k+3) as planned (against clkpre's windows at mid trim: 90-95 ps setup, 31-43 ps hold over tt, slow, fast), and the bench reports the mux margins against both the bench phases and clkpre's windows.
@@ -41,3 +43,6 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - driver (output stage with the later idac, 3000-fin cascode on the main tail): deemphasis_off moved from -0.09 (tt) / -0.01 (slow_lowr) to +1.19 / +0.57 dB with the same mux and clkpre; cause: the idac cascode grew from 1400 to 3000 fins (main), and the larger tail capacitance, dragged down at each mux crossing, returns as a ~20% current overshoot on the first bit after a transition; fix: open (output stage); a 4 ps break-before-make gap in clkpre (TG 5n/7p) measured 0.52 -> 0.39 dB at slow_lowr but was not adopted, as it unmatches the boundary.
 - clkpre bench: the trim sweep measured the first falling edge after the operating point, taking the strong reset of mid to make it periodic; at slow it read code 127 3.2 ps late and the range 27.4 ps against 24.9 ps a cycle later; cause: the first cycle starts from the DC state, and the off units' floating bottom plates settle over several cycles (0.5, 0.2, 0.1 ps a cycle at code 64); fix: measure the second falling edge (within ~0.3 ps of the fifth, steps within ~0.05 ps), at about 1.6x the run time.
 - idac + driver: with the regulated cascode at 3000 fins (main), deemphasis_off read +1.11 dB at tt, +0.52 dB at slow_lowr (limit +-0.5 at both slow corners) with the side taps off; cause: the cascode's drain capacitance on the tail node, pulled down as the mux outputs cross, returns as a current overshoot on the first bit after a transition; attempt 1: 1400 fins (main): +0.10 dB at slow_lowr but -0.56 dB at slow and the DAC 3.3% off at slow with a 0.15 V tail (A8 limit 2%); fix (attempt 2): 2200 fins (main, 1100 x unit): -0.24 dB at slow, +0.33 dB at slow_lowr, DAC within 0.9% at slow; +0.82 dB remains at tt and +0.94 dB at fast, where no row applies (driver bench).
+- lane bench: the lane's first run under signoff stopped with 'unknown subckt link_long'; cause: signoff's cell netlist ends without a newline, so the channel's .include joined its last line; fix: spice.cells() ends what it returns with a newline (tests/test_spice.py).
+- lane bench: a 4 ns trial of the whole lane took 237 s with ngspice's Sparse solver; cause: ~1900 BSIM-CMG devices and about 1.6 time steps a picosecond; fix: .option klu (about 30% faster on a 1.5 ns trial, same waveforms); a lane corner now takes about 40-50 CPU-minutes for 35 ns.
+- lane bench: the bench's first energy sign was negated; cause: ngspice's i(vgnd) is positive into the source's + node (the slice's vss); fix: use it as it is (tests/test_lane_analysis.py: 12 mA at 0.7 V reads 0.42 pJ/bit).

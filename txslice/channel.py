@@ -237,3 +237,29 @@ def read_ac(path, names):
     if [h.lower() for h in head[1:]] != [c.lower() for c in columns]:
         raise ChannelError(f"{path}: columns {head[1:]}, expected {columns}")
     return freq, {n: data[f"re({n})"] + 1j * data[f"im({n})"] for n in names}
+
+
+def fext_deck(link_file, aggressor, sweep, vectors):
+    """link_long with aggressor 1 or 2 driven differentially (1 V), every other port 50 ohm per line; the
+    far-end differential FEXT, 2 (v(rxp) - v(rxn)), written by wrdata to ac.txt as `vectors` of `fext`."""
+    quiet = 2 if aggressor == 1 else 1
+    return f"""* link_long: FEXT from aggressor {aggressor}, all ports 50 ohm per line
+.include "{link_file}"
+vap srcp 0 dc 0 ac 0.5
+van srcn 0 dc 0 ac 0.5 180
+rap srcp agg{aggressor}p 50
+ran srcn agg{aggressor}n 50
+rqp agg{quiet}p 0 50
+rqn agg{quiet}n 0 50
+rtp txp 0 50
+rtn txn 0 50
+rrp rxp 0 50
+rrn rxn 0 50
+xlink txp txn rxp rxn agg1p agg1n agg2p agg2n 0 link_long
+.control
+ac {sweep}
+let fext = 2*(v(rxp)-v(rxn))
+{spice.wrdata_lines("ac.txt", vectors)}echo DONE
+.endc
+.end
+"""

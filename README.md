@@ -27,7 +27,61 @@ Every row of `signoff/tx_slice.limits.toml`. Source: *schematic* = transistor ne
 with junction areas and 0.15 fF wire loads), *model* = the Python link model, *channel model* = the RLGC ladders.
 No figure here comes from an extracted layout: ASAP7 has no analog layout in this project.
 
-RESULTS_TABLE
+| row | figure | limit | corners | result | source | run |
+|---|---|---|---|---|---|---|
+| prbs_typical | lane.bit_errors | ≤ 0 bits | tt | met: 0 | schematic | CI: `signoff run`, bench lane |
+| prbs_typical_bits | lane.bits_compared | ≥ 400 | tt | met: 458 compared (630 simulated) | schematic | CI, bench lane |
+| prbs_every_corner | lane.bit_errors | ≤ 0 bits | all four | met: 0 at tt, slow, slow_lowr, fast | schematic | CI, bench lane |
+| prbs_every_corner_bits | lane.bits_compared | ≥ 400 | all four | met: 458 at each | schematic | CI, bench lane |
+| eye_height_long | lane.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 79.5 / 70.2 mV (hand-set taps) | schematic, hand-set taps | CI, bench lane |
+| eye_width_long | lane.eye_width_ui | ≥ 0.5 UI | slow, slow_lowr | met: 0.60 / 0.67 UI (hand-set taps) | schematic, hand-set taps | CI, bench lane |
+| eye_height_long_every_corner (stretch) | lane.eye_height_mv | ≥ 30 mV | all four | met: tt 70.7, fast 68.4 mV (fast width 0.52 UI) | schematic, hand-set taps | CI, bench lane |
+| model_agreement | lane.model_agreement_pct | ≤ 20% | all four | not built (no link model) | | |
+| energy | lane.energy_pj_per_bit | ≤ 3.5 pJ/bit | tt | met: 0.781 | schematic | CI, bench lane |
+| energy_stretch (stretch) | lane.energy_pj_per_bit | ≤ 1.6 pJ/bit | tt | met: 0.781 | schematic | CI, bench lane |
+| launch_swing | driver.launch_swing_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 348.3 / 276.6 | schematic | CI, bench driver |
+| launch_swing_every_corner (stretch) | driver.launch_swing_mvppd | ≥ 250 mVppd | all four | met: tt 329.2, fast 303.0 | schematic | CI, bench driver |
+| deemphasis_off | driver.deemphasis_off_db | ±0.5 dB | slow, slow_lowr | met: -0.24 / +0.33 (tt +0.82, fast +0.94, no row there) | schematic | CI, bench driver |
+| deemphasis_max | driver.deemphasis_max_db | ≥ 12 dB | slow, slow_lowr | met: 16.07 / 18.01 (main 60, post1 31, post2 31, pre 0) | schematic | CI, bench driver |
+| ui_error_trimmed | trim.ui_error_trimmed_ps | ≤ 1.5 ps | all four | not built (trim bench) | | |
+| trim_clock_error | trim.clock_spacing_error_ps | ≥ 4.9 ps | all four | not built | | |
+| trim_untrimmed_error | trim.ui_error_untrimmed_ps | ≥ 4 ps | all four | not built | | |
+| trim_range | trim.range_ps | ≥ 10 ps | all four | not built; clkpre alone, no mismatch: 17.8 / 24.9 / 19.1 / 11.2 (tt, slow, slow_lowr, fast) | schematic | make clkpre |
+| trim_step | trim.step_max_ps | ≤ 0.5 ps | all four | not built; clkpre alone: 0.30 / 0.46 / 0.35 / 0.19 | schematic | make clkpre |
+| trim_monotonic | trim.step_min_ps | ≥ 0 ps | all four | not built; clkpre alone: 0.27 / 0.35 / 0.28 / 0.17 | schematic | make clkpre |
+| trim_seeds | trim.seeds | ≥ 5 | all four | not built | | |
+| sense_offset | sense.offset_mv | ≤ 2 mV | all four | not built (sense path) | | |
+| sense_seeds | sense.seeds | ≥ 5 | all four | not built | | |
+| wire2x_eye_height_long (stretch) | wire2x.eye_height_mv | ≥ 30 mV | slow, slow_lowr | not built | | |
+| wire2x_ui_error_trimmed (stretch) | wire2x.ui_error_trimmed_ps | ≤ 1.5 ps | slow | not built | | |
+| eye_height_short | model.eye_height_short_mv | ≥ 100 mV | all four | not built (link model) | | |
+| train_words_short | model.train_words_short | ≤ 20,000 | all four | not built | | |
+| train_words_long | model.train_words_long | ≤ 20,000 | all four | not built | | |
+| timing_margin (stretch) | model.timing_margin_ui | ≥ 0.3 UI | all four | not built | | |
+| logic_failures | logic.failures | ≤ 0 | tt | not built (logic) | | |
+| logic_cases | logic.cases | ≥ 4 | tt | not built | | |
+| logic_reset_unknown | logic.reset_unknown_outputs | ≤ 0 | tt | not built | | |
+| flow_route_violations | flow.route_violations | ≤ 0 | tt | not built (OpenROAD flow) | | |
+| flow_period | flow.clock_period_ns | ≤ 1.0 ns | tt | not built | | |
+| flow_derate | flow.derate_pct | ≥ 5% | tt | not built | | |
+| flow_setup_slack_slow | flow.setup_slack_slow_ns | ≥ 0 | tt | not built | | |
+| flow_hold_slack_slow | flow.hold_slack_slow_ns | ≥ 0 | tt | not built | | |
+| flow_setup_slack_fast | flow.setup_slack_fast_ns | ≥ 0 | tt | not built | | |
+| flow_hold_slack_fast | flow.hold_slack_fast_ns | ≥ 0 | tt | not built | | |
+| channel_short_loss | channel.short_loss_db | 4.75-5.25 dB | once | met: 5.05 | channel model | CI, bench channel |
+| channel_long_loss | channel.long_loss_db | 13.75-14.25 dB | once | met: 14.08 | channel model | CI, bench channel |
+| channel_fext_strongest | channel.fext_strongest_db | -30.5 to -29.5 dB | once | met: -30.00 | channel model | CI, bench channel |
+| channel_fext_weakest | channel.fext_weakest_db | -30.5 to -29.5 dB | once | met: -30.01 | channel model | CI, bench channel |
+| goal sense.sensitivity_mv_per_ps | | recorded | | not built (sense path) | | |
+
+Tap codes in the lane are set by hand from the long channel's pulse response (`dev/tap_codes.py`: main 60,
+pre 10, post1 29, post2 2) and the phase-trim codes sit at the centre (64), until the training logic exists
+(`signoff/pending`: lane-codes-from-logic, lane-trim-codes-from-logic). No mismatch run has been made yet.
+The lane compares about 500 bits: that shows the lane carries data, and proves no error rate.
+
+Block benches behind the design review's rows, run by `make NAME CORNER=C` (schematic; figures in
+`doc/datasheet.rst`): `serializer` (div5 start states, crossing margins, word hand-over), `dac` (current
+against code, tail 0.15-0.5 V), `outstage` (output stage alone, energy known answer), `clkpre` (trim sweep).
 
 ## Commands
 
@@ -42,7 +96,16 @@ everything that failed stands in `signoff/pending` with its reason. `.ci/run` in
 (`requirements.txt`), runs `make test`, prints `signoff/pending`, then runs `signoff run` on each
 configuration in `signoff/`.
 
-CI_TIME
+The last whole CI run on a clean clone (8 cores, all four corners of the lane in parallel) took 4,563 s
+(76 minutes): tests and channel bench a few minutes, the driver bench 3-4 CPU-minutes a corner, and the lane
+about 70-75 minutes a corner, its time set by ~1,900 BSIM-CMG devices beside the six-line channel ladder. That
+is past the 30 minutes CI aims at; shortening the lane (fewer ladder unknowns, or a lighter serializer) is open.
+That run's verdict was SIGNOFF FAIL on three pending rows (prbs_every_corner, eye_height_long,
+eye_width_long) under which nothing failed any more; they were removed from `signoff/pending` after it, with
+no change to any netlist or bench input, so the run's figures stand.
+
+Eyes from that run: `doc/plots/eye_long_tt.png`, `doc/plots/eye_long_slow.png`; channel loss:
+`doc/plots/channel_loss.png` (`make channel`).
 
 ## Layout of the repository
 

@@ -38,8 +38,8 @@ right half plane, so H is causal by construction.
 - Cells of 6 ps (L = 50 ohm x 6 ps, C = 6 ps / 50 ohm), 168 of them: 1.008 ns in the ladder. Each cell
   inductor couples to its neighbours (M1 = 0.1, M2 = -1/240 of the cell L), which cancels the lumped
   ladder's dispersion to sixth order; the end cells are trimmed so either end looks like 50 ohm.
-- Station in every section: skin blocks (parallel R-L, corners 5 and 25 GHz) in series, dielectric
-  branches (series R-C, corners 0.5, 5 and 50 GHz) to ground. 12 ps between stations puts their Bragg
+- Station in every section: skin blocks (parallel R-L, corners about 7 and 27 GHz) in series, four
+  dielectric branches (series R-C, corners about 0.23, 1.25, 6.9 and 46 GHz on the short channel) to ground. 12 ps between stations puts their Bragg
   band at 42 GHz.
 - Lump every 144 ps: the DC resistance and the skin blocks of 2 MHz to 1.2 GHz, half in series and half as
   their Heaviside duals to ground (R' = Z0^2/R, C' = L/Z0^2). A dual pair adds loss without reflection, so
