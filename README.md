@@ -101,8 +101,10 @@ The last whole CI run on a clean clone (8 cores, all four corners of the lane in
 about 70-75 minutes a corner, its time set by ~1,900 BSIM-CMG devices beside the six-line channel ladder. That
 is past the 30 minutes CI aims at; shortening the lane (fewer ladder unknowns, or a lighter serializer) is open.
 That run's verdict was SIGNOFF FAIL on three pending rows (prbs_every_corner, eye_height_long,
-eye_width_long) under which nothing failed any more; they were removed from `signoff/pending` after it, with
-no change to any netlist or bench input, so the run's figures stand.
+eye_width_long) under which nothing failed any more; they were removed from `signoff/pending` after it. No
+netlist changed after that run; the channel bench's FEXT deck moved into `txslice/channel.py` and was re-run
+with the same figures, and the lane's time limit went from 90 to 110 minutes. The next CI run has not been made
+here.
 
 Eyes from that run: `doc/plots/eye_long_tt.png`, `doc/plots/eye_long_slow.png`; channel loss:
 `doc/plots/channel_loss.png` (`make channel`).
