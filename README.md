@@ -103,8 +103,9 @@ is past the 30 minutes CI aims at; shortening the lane (fewer ladder unknowns, o
 That run's verdict was SIGNOFF FAIL on three pending rows (prbs_every_corner, eye_height_long,
 eye_width_long) under which nothing failed any more; they were removed from `signoff/pending` after it. No
 netlist changed after that run; the channel bench's FEXT deck moved into `txslice/channel.py` and was re-run
-with the same figures, and the lane's time limit went from 90 to 110 minutes. The next CI run has not been made
-here.
+with the same figures, and the lane's time limit went from 90 to 110 minutes. A fresh-clone CI run of the final
+commit was started: its tests (97 passed), lock check, pending list, channel and driver figures matched the run
+above; its four lane corners had not finished when the work stopped, so its verdict is not recorded here.
 
 Eyes from that run: `doc/plots/eye_long_tt.png`, `doc/plots/eye_long_slow.png`; channel loss:
 `doc/plots/channel_loss.png` (`make channel`).
