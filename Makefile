@@ -2,7 +2,7 @@
 CORNER ?= tt
 PY ?= python3
 
-.PHONY: all test lane channel driver dac outstage serializer clkpre signoff lock plots clean
+.PHONY: all test lane channel driver logic flow dac outstage serializer clkpre signoff lock plots clean
 
 all: test
 
@@ -17,6 +17,12 @@ channel:
 
 driver:
 	$(PY) benches/driver.py --corner $(CORNER)
+
+logic:
+	$(PY) benches/logic.py
+
+flow:
+	$(PY) benches/flow.py
 
 dac outstage serializer clkpre:
 	$(PY) benches/$@.py --corner $(CORNER)

@@ -4,8 +4,9 @@ Datasheet: 20 Gb/s four-tap current-mode transmitter slice (ASAP7 LVT)
 Pre-layout figures from transistor schematics in ngspice 45 (ASAP7 BSIM-CMG models, junction areas,
 0.15 fF on every local net), unless marked *channel model*. Corners: tt (0.70 V, 25 °C), slow (ss, 0.665 V,
 100 °C, R and C +20%), slow_lowr (ss, 0.665 V, 100 °C, R -20%, C +20%), fast (ff, 0.735 V, 0 °C, R and C -20%).
-No mismatch run has been made yet; no layout exists. This sheet covers the data path at its first cut: the
-training logic, sense path and link model are not built yet (signoff/pending).
+No mismatch run has been made yet; no layout exists. This sheet covers the data path at its first cut and the
+logic on a first model; the sense path and the model from the corner's block simulations are not built yet
+(signoff/pending).
 
 Pins
 ----
@@ -229,3 +230,62 @@ run of ``signoff run signoff/tx_slice.toml`` (bench lane), schematic; 630 bits s
 
 458 bits show that the lane carries data; they prove no error rate. The eye is the inner eye of those bits
 (no jitter or noise added: ngspice's devices are silent in transient).
+
+Logic
+-----
+
+``tx_logic`` (``rtl/``, SystemVerilog, one 1 GHz clock; 5,193 ASAP7 cells after the flow): registers,
+PRBS7/15/31 generator and checker, training sequencer with time-outs, phase-trim loop, sign-sign LMS of the
+three side taps. Rules, states and the register map: ``doc/logic.rst``. The logic bench (``benches/logic.py``,
+``make logic``) runs it in Icarus 13 under cocotb, its loops closed around the Python model: the sense path's
+averaged pad voltage for the trim loop (``model/sense.py``), and for the taps a bit-by-bit link with both
+aggressors and a far end that adapts its target and returns error signs (``model/link.py``,
+``model/farend.py``). The model's channels are ngspice pulse responses of ``channels/`` driven by an ideal
+50 Ω current-mode stand-in with 22 ps edges: the slice's own edges and nonlinearity are not in it yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case (logic bench)
+     - result
+   * - whole sequence, long channel, both aggressors, bench clocks 55/45/55/45 ps (tt trim table, +1.5 mV
+       offset, 0.3 mV noise)
+     - MISSION; trims 48/81/48 in 6 sweeps, worst UI error 0.21 ps (10.0 untrimmed); taps pre 15, main 60,
+       post1 28, post2 2 after 2,593 words; model eye 65.5 mV (70.0 at the best peak-distortion codes)
+   * - whole sequence, short channel
+     - MISSION; taps 4/60/10/3 after 1,409 words; model eye 197.1 mV (197.1 at the best codes)
+   * - trim loop alone, 14 runs over the cases of the design review (each phase +-5 ps, 5 ps patterns, fast
+       corner clamp, slow corner small errors, noise near a range end, w = +-1 ps, offsets +-2 mV)
+     - worst trimmed UI error 0.60 ps (bound 0.7)
+   * - ph2 25 ps late against +-19 ps of trim
+     - FAIL, cause 1 (trim_fail)
+   * - error sign stuck at 1
+     - FAIL, cause 3 at 30,000 words: never reads as trained
+
+These are model figures (an estimate of the loops' behaviour), not transistor ones; no noise or jitter beyond
+the stated sense-path offset and noise is modelled. The model rows of the specification (short-channel eye,
+train words at each corner, model agreement) wait for the model from the corner's block simulations.
+
+Figures of the logic bench run by ``make logic`` on the committed RTL (the run before the CI run; 33 cases, 0
+failures, one listed miss).
+
+Through the kit's stock OpenROAD flow (``flow/run.sh``, ``benches/flow.py``, ``make flow``; LVT cells, 2
+cores, about 15 minutes): routed with 0 violations; OpenSTA on the routed layout with its parasitics, one corner
+a session, 5% early and late derate on cells and nets, clk_word 1 ns at 20% duty:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow (WC)
+     - fast (BC)
+   * - worst setup slack, ns
+     - +0.131
+     - +0.241
+   * - worst hold slack, ns
+     - +0.043
+     - +0.016
+
+The word reaches its pins 102 ps (fast) to 220 ps (slow) after clk_word rises, inside the 50-400 ps window
+the SDC holds it to (ser5 takes it at 600 ps; the serializer bench passes with the word at 50 and 400 ps).
+

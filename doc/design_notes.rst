@@ -46,3 +46,20 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - lane bench: the lane's first run under signoff stopped with 'unknown subckt link_long'; cause: signoff's cell netlist ends without a newline, so the channel's .include joined its last line; fix: spice.cells() ends what it returns with a newline (tests/test_spice.py).
 - lane bench: a 4 ns trial of the whole lane took 237 s with ngspice's Sparse solver; cause: ~1900 BSIM-CMG devices and about 1.6 time steps a picosecond; fix: .option klu (about 30% faster on a 1.5 ns trial, same waveforms); a lane corner now takes about 40-50 CPU-minutes for 35 ns.
 - lane bench: the bench's first energy sign was negated; cause: ngspice's i(vgnd) is positive into the source's + node (the slice's vss); fix: use it as it is (tests/test_lane_analysis.py: 12 mA at 0.7 V reads 0.42 pJ/bit).
+- logicbench runner: case modules that import txslice or model did not load; cause: cocotb's runner builds the simulator's PYTHONPATH from sys.path and drops the one passed in its environment; fix: the project root goes on sys.path before the run.
+- prbs_chk: "lock when a whole word equals its prediction" locks on an all-zero register, so a dead link reads locked with 0 errors (and a PRBS31 stream from seed 0x53, whose first 20 bits are 0, counts every 1 as an error); cause: zero is a fixed point of the LFSR; fix: lock only with a non-zero register (prbs_chk_cases constant_streams_never_lock).
+- prbs_chk: lock within 2 words cannot hold at PRBS31 with a whole-word match; cause: 31 register bits plus 20 checked bits exceed 40; fix: none needed, it locks on the 3rd word (2nd at PRBS7 and 15), as the cases hold.
+- trim_loop: the plan's rule "trim_fail when a search finds no flip" failed a trimmable phase: true code 1 with a +2 mV offset puts two of the four flips 4.5 codes below code 0 (logic bench, trim_cases noise_codes_near_range_end); cause: a +-2 mV offset always pushes one search of an offset pair past a range end near it; fix: noflip only when both searches of a normal/inverted pair with the same comparator inputs ran off the same end.
+- trim_loop: with the four-flip mean rounded down on every phase, a static model of the rules at 0.5 ps steps and no noise left up to 1.31 ps of UI error (64% of 200 random +-6 ps sets above 0.7 ps); cause: each flip code is the first code above the flip, so every phase's tie lands half a code high and the three add in the mode that moves all boundaries together; fix: ties round up on ph1 and ph3, down on ph2 (worst 0.81 ps, 4% above 0.7 ps, same model; slow_corner_small_errors 0.59 -> 0.34 ps in the RTL); not fixed: quantisation alone can still exceed the 0.7 ps budget without dither (open).
+- trim_loop: Icarus 13 printed "constant selects in always_* processes are not fully supported" for part-selects inside always_comb; cause: a simulator limitation; fix: the search arithmetic in continuous assigns.
+- trim_cases: a per-word await with cocotb's Python clock cost 240 us a word; cause: the Python clock and six reads a word; fix: an event-driven harness and the C clock (115 us a word).
+- ss_lms: code += sign(sum e_k d_k-j) over the 4 samples of a window dithered every code by 1.4-1.7 LSB rms on the long channel, which then never stayed within 1 LSB for 16 updates (no settle in 30,000 words); cause: at the balance point a bare sign moves a code in 63% of updates against a restoring bias of only 0.08-0.15 a sample per LSB; fix: a dead band, a code moves only on a unanimous vote (|sum| >= 4): settled in 3,200 words (long) and 1,472 (short) in lms_cases.
+- ss_lms: with the dead band a stuck error sign settled after 512 words at the start codes (the codes never moved); cause: a unanimous vote among random decisions is rare, so the codes stood still and read as settled; fix: settling also needs both signs of e_k and both values of d_k in the window, and a window with no counted feedback does not count (lms_cases and top_cases stuck-sign cases).
+- lms_cases long_channel_trains (listed miss): trained post2 1 against the peak-distortion optimum 5 (bound 2 LSB), pre and post1 equal; cause: sign-sign settles where E[sign(e_k) d_k-2] = 0, near zero forcing (17/60/26/0), while the peak-distortion eye is flat in post2; the model eye is 67.6 against 70.0 mV; fix: none yet; the case stays in as a listed miss (benches/logic.py LISTED_MISSES).
+- ss_lms main step-down: on the long channel with its post-cursor scaled by 1.4, main stepping from 60 to 51 keeps post1 off its rail but the model eye falls from 53.5 mV (main 60, post1 31) to 44.8 mV; cause: the step-down trades cursor for post1 while the peak-distortion eye is flat in main; fix: open (main_min bounds it: 51.1 mV at main_min 56).
+- model/link best_codes: the victim was scored as crosstalk (best eye -236 mV on the short channel); cause: an identity test against an array the property rebuilds on each access; fix: victim picked by position.
+- model/link load_channel: accepted a response file sampled at UI/8; cause: np.isclose's default absolute tolerance is far above picosecond quantities; fix: atol=0 (tests/test_link_model.py).
+- logic bench: the cocotb logs reached the bench's standard output beside its figures; cause: the runner let the simulator inherit stdout; fix: each build and case run logs to a file in its build folder.
+- flow (stock OpenROAD flow on asap7, RVT cells, utilisation 40%, density 0.60): routed clean but setup slack at slow with the 5% derate was -0.702 ns (fast +0.159 ns); cause: 35-45 cells of logic in one 1 ns cycle at the slow corner: prbs_chk's 20-bit popcount into its 16-bit saturating count, trim_loop's path from the comparator vote through the flip-code sum and clamp to the codes, ss_lms's path from the feedback through the vote to the settle check; fix: pipelining in rtl/ (trim_loop: a decision, a search's end, a phase's end and a sweep's end each take their own word; ss_lms: votes from the registered sums and the settle check in the word after the update; prbs_chk: the count runs two words behind) and, in the flow, LVT cells (the slice's own devices) and no adder map file (next note). The shares of these changes were not measured one by one.
+- flow: with LVT cells (RTL not yet pipelined) the flow's own worst setup slack was still -0.254 ns before derate; cause: Yosys's full-adder extraction mapped the counters and sums into ripple chains of 20-30 carry stages; fix: ADDER_MAP_FILE left empty so that ABC maps that logic for delay. With all fixes: +0.131 / +0.043 ns setup / hold at slow, +0.241 / +0.016 ns at fast (flow bench, 5% derate); with RVT cells and no adder map the setup margin after CTS was only +0.031 ns before derate.
+- flow: detailed routing takes about 11 of the flow's 14-16 minutes on 2 cores, against 5 minutes planned for the whole flow; cause: the router's first passes over ~47,000 vias; tried utilisation 55% and density 0.70 (no gain); fix: none; the flow bench's time limit is 45 minutes.

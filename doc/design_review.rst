@@ -25,14 +25,14 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - blocker
      - a window boundary made of edges from two predrivers leaves ~8 ps of gap or overlap; trim diverges
      - window k = ph(k) AND phb(k-1) from a matched splitter; boundary k/k+1 is ph(k) alone
-     - ``driver`` bench: boundary_gap_ps_0..3 at every corner; logic-on-model case with each phase off by 5 ps:
-       not built yet
+     - ``driver`` bench: boundary_gap_ps_0..3 at every corner; ``logic`` bench, trim_cases
+       each_phase_5ps_early_and_late (each phase +-5 ps in turn, trim loop on the sense model)
    * - B2
      - blocker
      - a one-hot ring of 5 flops starts in 27 of 32 states that never recover
      - self-correcting ring, D0 = NOR(Q0..Q3); logic reset asynchronous assert, synchronous release
      - ``serializer`` bench: div5_loads_ok from all-0, all-1 and two-hot starts (make serializer, slow and fast);
-       logic reset: not built yet
+       ``logic`` bench: top_cases reset_no_unknown_output (row logic_reset_unknown)
    * - B3
      - blocker
      - 50 ps flop-to-flop crossings in ser5/tapalign land a frame late at one corner
@@ -42,7 +42,9 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - major
      - word hand-over on the first ph0 edge after clk_word: 300-330 ps path at slow against 200 ps
      - load on the third ph0 edge after clk_word rises (600 ps)
-     - ``serializer`` bench: word_setup_ps, word_hold_ps; flow report of the word ports: not built yet
+     - ``serializer`` bench: word_setup_ps, word_hold_ps (word at 50 and 400 ps); ``flow`` bench:
+       word_arrival_min_ps, word_arrival_max_ps (102 / 220 ps, inside that window); the serializer at the flow's
+       own arrivals: not run
    * - C1
      - blocker
      - CI CPU of lane, trim seeds, wire2x and faults at every corner: 210-445 CPU-minutes
@@ -58,7 +60,7 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - major
      - a trim bench without model or logic cannot use the logic's codes; a bench that applies no error passes
      - per seed: characterisation, model, trim loop in Icarus, transistor check; spacing error measured
-     - not built yet
+     - not built yet (trim bench); the trim loop itself: ``logic`` bench trim_cases
    * - A3/B5/C6
      - major
      - 41 codes cannot give <= 0.5 ps at slow and +-10 ps at fast
@@ -68,12 +70,14 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - major
      - pulse-width distortion biases the detector by 2w; a repeated ABABA word averages to -20 ps
      - inverted pattern averaged; two-word cycle ABABA/BABAB
-     - not built yet
+     - ``logic`` bench, trim_cases pulse_width_distortion (w = +-1 ps); the harness checks every trim word is a
+       frame of the two-word cycle
    * - A4/B7
      - major
      - a single RC of 4 ns leaves 2-3 ps of ripple error; the stop rule fails under noise
      - 2-3 RC sections, majority of 3, at most 6 sweeps, end-code failure rule, TRIM time-out
-     - not built yet
+     - ``logic`` bench: trim_cases noise_codes_near_range_end (true codes 1 and 39, 0.5 mV noise), top_cases
+       trim_timeout_fails; the averager's ripple on the real pattern: not built yet (sense bench)
    * - A5
      - major
      - one preamp at 0.58 V common mode has gain <= 3.3: ~15 mV pad-referred offset
@@ -97,13 +101,16 @@ the test or run that covers it. "not built yet" marks work of later parts of the
    * - B8
      - major
      - SS-LMS with a fixed target random-walks; per-word updates overshoot; wrong sign runs a code to its rail
-     - far end adapts its target and returns d_k; update every 32 words; settle rule; rail flag
-     - not built yet
+     - far end adapts its target and returns d_k; update every 32 words; settle rule with a +-4 vote dead band;
+       rail flag
+     - ``logic`` bench: lms_cases on both channels, top_cases training_long_channel and training_short_channel;
+       [[fault]] tests/faults/lms_sign.patch (side-tap sign as if not cross-wired) must fail logic_failures
    * - C7
      - major
      - a 20,000-word time-out passes the 20,000 limit unconverged
-     - time-out 30,000 words
-     - not built yet
+     - time-out 30,000 words; a stuck error sign never settles (both signs of e_k and d_k needed)
+     - ``logic`` bench: top_cases stuck_error_sign_times_out (FAIL, cause 3), lms_cases
+       stuck_error_sign_never_trains
    * - C4
      - major
      - FEXT costs 15 mV (32 mV worst peak) over 400 bits; post1 needs 0.44-0.49 of main
@@ -124,7 +131,8 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - minor
      - the ASAP7 flow defaults to the fast corner and SDC in ps; clk_word has 20% duty
      - CORNER = WC, CORNERS = WC BC, period 1000, waveform declared, two-flop synchronisers
-     - not built yet
+     - synchronisers: rtl/tx_logic.sv (cmp_out, fb_toggle with its bus); ``flow`` bench: derate_pct,
+       clock_period_ns and setup and hold slack at the slow and the fast corner, one corner a session
    * - B9
      - minor
      - post2 slot 0 written as s2 delayed one frame: a second pre-cursor
@@ -134,7 +142,7 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - minor
      - sensitivity (V/2) dUI/400 ps gives 0.375 mV/ps, not 0.75
      - V_ppd dUI / 400 ps
-     - not built yet
+     - tests/test_sense_model.py: 0.75 mV/ps at 300 mVppd
    * - A10/C11
      - minor
      - 8 clock nets, not 4; the slice's VDD pin alone misses the far-end termination's 4.2 mW
@@ -146,3 +154,19 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - post1 alone reaches 9.5 dB, not 12
      - the driver bench names its tap codes and the transition bit
      - ``driver`` bench: deemphasis_max_db with its codes printed
+   * - R1
+     - major
+     - fast corner, +-12 ps of trim: ph1 9 ps early, ph2 9 ps late. The first Gauss-Seidel step aims ph1 midway
+       between ph0 and the uncorrected ph2 and needs +13.5 ps; the end code shows no flip and trim_fail is
+       raised, though later sweeps converge (second review of the plan)
+     - a code is clamped at a range end and the sweeps go on; trim_fail only from the last sweep (a pair of
+       searches off the same end, or a code ending at 0 or 127)
+     - ``logic`` bench, trim_cases fast_corner_clamped_first_step (ph1 clamped at 127 in sweep 1, no fail)
+   * - R2
+     - major
+     - slow corner, 0.5 ps steps, ph1..ph3 late by 1.84, 2.20, 1.59 ps: a loop that stops once no code moved by
+       more than 1 LSB stops after one sweep with an interval 1.34 ps long, against a 0.7 ps budget; 0.1 mV of
+       sense residual then reaches 1.54 ps (second review of the plan)
+     - stop only after a whole sweep in which no code moved, or after 6 sweeps; ties of the four-flip mean
+       rounded up on ph1 and ph3 and down on ph2
+     - ``logic`` bench, trim_cases slow_corner_small_errors (0.1 mV residual bias): worst 0.34 ps

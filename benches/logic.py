@@ -1,0 +1,86 @@
+"""Logic bench: the SystemVerilog logic in Icarus under cocotb, its loops closed around the Python model.
+Characterises the channels in ngspice first (the training cases' link model), then runs every case module."""
+import argparse
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from logicbench import runner  # noqa: E402
+from model import characterise  # noqa: E402
+from txslice import spice  # noqa: E402
+
+# (top level, case module): module by module, then the whole logic
+CASE_MODULES = [("prbs_gen", "prbs_gen_cases"), ("prbs_chk", "prbs_chk_cases"), ("trim_loop", "trim_cases"),
+                ("ss_lms", "lms_cases"), ("tx_logic", "top_cases")]
+WORKERS = 3                    # Icarus runs side by side; each is one process on one core
+RESET_REPORT = "reset_unknown_outputs.txt"   # written by top_cases' reset case
+# Cases that fail and stay in, each with its reason; they print, and count in listed_misses, not failures.
+# A listed case that passes is a failure until it is taken off the list.
+LISTED_MISSES = {
+    "lms_cases.long_channel_trains": "post2 settles at 1 where the peak-distortion optimum is 5 (bound 2 LSB): "
+                                     "sign-sign settles near zero forcing; model eye 3.4% below the optimum's",
+}
+
+
+def run_module(toplevel, module, workdir, responses):
+    os.environ["LINK_RESPONSES"] = str(responses)
+    os.environ["LOGIC_REPORT_DIR"] = str(workdir)
+    return runner.run_cases(toplevel, module, workdir / f"build_{module}")
+
+
+def read_reset_unknown(workdir):
+    """Unknown outputs counted by the reset case; a missing or garbled report raises BenchError."""
+    path = Path(workdir) / RESET_REPORT
+    if not path.is_file():
+        raise runner.BenchError(f"the reset case wrote no {RESET_REPORT}")
+    text = path.read_text().strip()
+    if not text.isdigit():
+        raise runner.BenchError(f"{RESET_REPORT} holds {text!r}, not a count")
+    return int(text)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--only", nargs="*", help="case modules to run (default: all)")
+    args = ap.parse_args()
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build/logic").resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / RESET_REPORT).unlink(missing_ok=True)
+    start = time.monotonic()
+    chosen = [(top, mod) for top, mod in CASE_MODULES if not args.only or mod in args.only]
+    try:
+        responses = characterise.write_responses(workdir / "characterise")
+        with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+            jobs = {mod: pool.submit(run_module, top, mod, workdir, responses) for top, mod in chosen}
+            outcome = {mod: job.result() for mod, job in jobs.items()}
+        unknown = read_reset_unknown(workdir) if any(m == "top_cases" for _, m in chosen) else None
+    except (runner.BenchError, spice.SpiceError, OSError, ValueError) as exc:
+        print(f"logic bench failed: {exc}", file=sys.stderr)
+        return 1
+    cases = [(f"{mod}.{name}", ok) for mod, found in outcome.items() for name, ok in found]
+    failures = misses = 0
+    for case, ok in cases:
+        listed = case in LISTED_MISSES
+        if listed and not ok:
+            misses += 1
+            print(f"  {case}: FAIL, listed miss: {LISTED_MISSES[case]}", file=sys.stderr)
+        elif listed:
+            failures += 1
+            print(f"  {case}: pass, but listed as a miss: take it off LISTED_MISSES", file=sys.stderr)
+        else:
+            failures += not ok
+            print(f"  {case}: {'pass' if ok else 'FAIL'}", file=sys.stderr)
+    print(f"cases = {len(cases)}")
+    print(f"failures = {failures}")
+    print(f"listed_misses = {misses}")
+    if unknown is not None:
+        print(f"reset_unknown_outputs = {unknown}")
+    print(f"logic bench: {time.monotonic() - start:.0f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,232 @@
+Logic of the transmitter slice
+==============================
+
+SystemVerilog in ``rtl/``, one module a file, one clock: ``clk_word`` (1 GHz, 20 % duty from div5). Reset
+``rst_n`` asserts asynchronously and releases synchronously (two-flop reset synchroniser in ``tx_logic``).
+Every output is a flop or a constant after reset: no output is unknown.
+
+::
+
+   cmp_out ──2FF──┐                   ┌─────────── tx_regs (bus) ───────────┐
+   fb_toggle ─2FF─┤   ┌───────────┐   │  config ──►            ◄── status   │
+   fb_err,fb_dec ─┴──►│ train_seq │───┴──────┬──────────┬───────────────────┘
+                      │ RESET ... │ start/   │          │
+                      │ MISSION   │ done     ▼          ▼
+                      └───────────┘     trim_loop    ss_lms ──► tap codes ──► idac switches
+                                           │  │
+                 prbs_gen ──┐              │  └──► trim codes ph1..ph3 ──► clkpre caps
+                 pat_word ──┤► word mux ──┴──► word[19:0] ──► ser5
+                            ┘                        chk_word ──► prbs_chk
+
+Modules
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - module
+     - function
+   * - ``prbs_gen``
+     - PRBS7, 15 or 31, 20 bits a cycle; ``word[i]`` is bit 20n+i of ``txslice.measure.prbs(order, n, seed)``
+       (bit 0 first in time, the same sequence as the benches')
+   * - ``prbs_chk``
+     - self-synchronising checker: loads its register from the received bits, locks after a whole word
+       matches (a non-zero register only), then counts bit errors (saturating 16 bits, two words behind)
+   * - ``tx_regs``
+     - 32 x 16-bit registers (map below); write on ``reg_we``, read ``reg_rdata`` one cycle after ``reg_addr``
+   * - ``trim_loop``
+     - phase trim of ph1..ph3 against ph0 (below)
+   * - ``ss_lms``
+     - sign-sign LMS of pre, post1 and post2 (below)
+   * - ``train_seq``
+     - RESET -> DAC_ON -> AUTOZERO -> TRIM -> ADAPT -> MISSION, each with a time-out; FAIL latches a cause
+   * - ``tx_logic``
+     - top: synchronisers, registers, sequencer, word mux (PRBS or trim frames), code mux
+
+Phase trim (``trim_loop``)
+--------------------------
+
+Boundary b_k between UI k and UI k+1 is set by ph(k) alone; ph0 is the reference. Interval k (k = 1, 2, 3)
+compares UI_k with UI_k+1 (UI_4 is UI_0 of the next frame). The main tap alone sends, across a two-word
+cycle (ABABA, BABAB), frame A = slot k alone high and frame B = slot k+1 alone low; the inverted pattern
+swaps high and low. The averaged differential pad voltage is
+
+   V = V_ppd (UI_k - UI_k+1 + 2w) / 400 ps        (normal pattern;  w: pulse-width distortion)
+   V = V_ppd (UI_k+1 - UI_k + 2w) / 400 ps        (inverted pattern)
+
+and the comparator, inputs straight or swapped, adds its offset. With w taken edge by edge, interval 1 sees
+3w rather than 2w (its B frame's low slot sits mid-frame); the inverted pattern cancels either. A larger trim code delays ph(k), so
+UI_k - UI_k+1 rises with the code. The decision ``d = cmp ^ swap ^ inverted`` is then 0 below the flip and 1
+above it in all four searches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - step
+     - rule
+   * - decision
+     - settle ``settle_words`` after any change of code, pattern or swap; then 3 comparator clocks, majority
+   * - search
+     - binary search of the lowest code with d = 1 over 0..127 (8 decisions); 0 or 128 means no flip in range
+   * - one phase
+     - four searches (normal/inverted x straight/swapped); new code = sum of the four flip codes / 4, clamped
+       to 0..127 (offset cancels in each pair, w between the pairs); a tie rounds up on ph1 and ph3 and down on
+       ph2, so that three half-code errors do not add in the mode that moves every boundary together
+   * - sweep
+     - phases 1, 2, 3 in turn, each with the others' current codes (Gauss-Seidel: error halves a sweep)
+   * - stop
+     - after a whole sweep in which no code moved, or after ``max_sweeps`` (6) sweeps
+   * - trim_fail
+     - only from the last sweep: both searches of a normal/inverted pair with the same inputs ran off the same
+       range end (``noflip``), or a code ends at a range end (0 or 127). One search alone off the end is not a
+       failure: a +-2 mV offset pushes one search of a pair past the end of a phase trimmable near it. A code
+       that hits a range end in an earlier sweep is clamped there and the sweeps go on.
+   * - pattern
+     - ``trim_loop`` makes the frames itself (``pat_word``, two-word cycle, word bit i = frame i/4, slot i%4,
+       bit 0 first in time); ``tx_logic`` puts it on the word in TRIM
+
+Tap adaptation (``ss_lms``)
+---------------------------
+
+The far end samples each bit at its cursor, adapts its target level, and returns for one bit k at a time
+(toggle handshake, at most one every 4 words) the error sign e_k (1: y_k above target x d_k) and the
+decisions {d_k+1, d_k, d_k-1, d_k-2}. Side taps are cross-wired (negative weight), so
+
+   code_pre   += sign(sum e_k d_k+1)     code_post1 += sign(sum e_k d_k-1)     code_post2 += sign(sum e_k d_k-2)
+
+with each sum taken over the feedback of one update window (``update_words`` = 32), feedback within
+``blank_words`` (16) of an update not counted (loop latency). A code moves only when its sum reaches +-4 (a
+unanimous vote of the window's 4 samples): a bare sign dithers each code by about 1.5 LSB at the optimum, and
+the long channel then never meets the settle rule. When post1 sits at 31 and its vote is up, main steps down
+by one, not below ``main_min``. Settled: every code within 1 LSB of its value at the settle window's start for
+``settle_updates`` (16) updates that counted feedback and saw both signs of e_k and both values of d_k (a stuck
+error sign never settles); adaptation then stops. A tap pushed against a rail during that window sets its
+``rail`` bit (status only: post2 sits near 0 on the long channel).
+
+Sequencer (``train_seq``)
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - state
+     - action
+     - leaves
+   * - RESET
+     - DACs off, codes at their register values
+     - on ``train_start``
+   * - DAC_ON
+     - DACs on, main alone at its register code
+     - after ``dac_words``
+   * - AUTOZERO
+     - sense path on, ``sense_az`` high
+     - after ``az_words``
+   * - TRIM
+     - ``trim_loop`` runs; side taps off
+     - done (fail: cause 1), or ``trim_timeout`` words (cause 2); skipped by ``skip_trim``
+   * - ADAPT
+     - PRBS on the word, ``ss_lms`` runs
+     - settled, or ``adapt_timeout`` words (30,000: cause 3); skipped by ``skip_adapt``
+   * - MISSION
+     - PRBS (or the checker's loop) on the word, codes frozen, sense off
+     - reset, or ``train_start`` again
+   * - FAIL
+     - codes frozen, ``fail`` and cause latched, PRBS on the word
+     - reset, or ``train_start`` again
+
+Registers (``tx_regs``)
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 14 60
+
+   * - addr
+     - name
+     - reset
+     - bits
+   * - 0x00
+     - CTRL
+     - 0x0010
+     - [0] train_start (self-clearing), [1] skip_trim, [2] skip_adapt, [3] chk_clear (self-clearing),
+       [5:4] prbs order (0: 7, 1: 15, 2: 31)
+   * - 0x01
+     - SEED_LO
+     - 0x01d3
+     - PRBS seed [15:0]
+   * - 0x02
+     - SEED_HI
+     - 0x0000
+     - PRBS seed [30:16]
+   * - 0x03
+     - MAIN
+     - 60
+     - [5:0] main code (6.0 mA)
+   * - 0x04
+     - SIDE
+     - 0
+     - [4:0] pre, [9:5] post1, [14:10] post2: start codes of the adaptation
+   * - 0x05
+     - TRIM_REF
+     - 0x4040
+     - [6:0] ph0 code (reference), [14:8] start code of ph1..ph3
+   * - 0x06
+     - DAC_WORDS
+     - 256
+     - words in DAC_ON
+   * - 0x07
+     - AZ_WORDS
+     - 256
+     - words in AUTOZERO
+   * - 0x08
+     - SETTLE
+     - 0x0630
+     - [7:0] settle_words (48), [10:8] max_sweeps (6)
+   * - 0x09
+     - TRIM_TIMEOUT
+     - 60000
+     - words
+   * - 0x0a
+     - ADAPT_TIMEOUT
+     - 30000
+     - words
+   * - 0x0b
+     - LMS
+     - 0x1020
+     - [7:0] update_words (32), [12:8] settle_updates (16)
+   * - 0x0c
+     - LMS2
+     - 0x2810
+     - [7:0] blank_words (16), [13:8] main_min (40)
+   * - 0x10
+     - STATUS
+     - (ro)
+     - [2:0] state, [3] fail, [5:4] cause, [6] trim_noflip, [7] settled, [10:8] rail (pre, post1, post2),
+       [11] chk_locked, [14:12] sweeps
+   * - 0x11
+     - TRIM_OUT
+     - (ro)
+     - [6:0] ph1 code, [14:8] ph2 code
+   * - 0x12
+     - TRIM_OUT3
+     - (ro)
+     - [6:0] ph3 code
+   * - 0x13
+     - CODES
+     - (ro)
+     - [5:0] main code in use
+   * - 0x14
+     - SIDE_OUT
+     - (ro)
+     - [4:0] pre, [9:5] post1, [14:10] post2 in use
+   * - 0x15
+     - TRAIN_WORDS
+     - (ro)
+     - words from the start of ADAPT until settled
+   * - 0x16
+     - CHK_ERRORS
+     - (ro)
+     - checker bit errors since lock

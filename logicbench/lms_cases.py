@@ -1,0 +1,230 @@
+"""cocotb cases of ss_lms closed round the link model (model/link.py, model/farend.py): training on the long
+and short channels, a stuck error sign, post1 at its rail, outputs known through reset.
+The channel responses come from the npz named by LINK_RESPONSES (written by model/characterise.py)."""
+import os
+import time
+
+import numpy as np
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, FallingEdge, Timer
+
+from model import farend, link
+from txslice import measure
+
+WORD_PS = 1000
+LIMIT_WORDS = 20_000          # the specification's limit on tap training
+TIMEOUT_WORDS = 30_000        # ADAPT's time-out (doc/logic.rst), above the limit so it can't read as settled
+DATA_PRBS = (15, 0x1d3)
+START_CODES = {"pre": 0, "main": 60, "post1": 0, "post2": 0}
+REGISTERS = {"update_words": 32, "blank_words": 16, "settle_updates": 16, "main_min": 40}   # reset values
+CODE_BOUND_LSB = 2            # per tap, trained against best peak-distortion codes (see check_codes)
+EYE_LOSS_BOUND = 0.10         # trained eye within 10% of the eye at the best peak-distortion codes
+SHORT_EYE_LIMIT_V = 0.100     # the specification's short-channel eye height, model
+OUTPUTS = ("code_main", "code_pre", "code_post1", "code_post2", "settled", "words", "rail")
+
+
+def load(name):
+    path = os.environ.get("LINK_RESPONSES")
+    assert path, "LINK_RESPONSES is not set: run model/characterise.py and point it at the npz"
+    return link.load_channel(path, name)
+
+
+def codes_of(dut):
+    return {"pre": int(dut.code_pre.value), "main": int(dut.code_main.value),
+            "post1": int(dut.code_post1.value), "post2": int(dut.code_post2.value)}
+
+
+def show(codes):
+    return f"pre {codes['pre']} main {codes['main']} post1 {codes['post1']} post2 {codes['post2']}"
+
+
+def drive_idle(dut):
+    dut.start.value = 0
+    dut.run.value = 0
+    dut.fb_valid.value = 0
+    dut.fb_err.value = 0
+    dut.fb_dec.value = 0
+    dut.init_main.value = START_CODES["main"]
+    dut.init_pre.value = START_CODES["pre"]
+    dut.init_post1.value = START_CODES["post1"]
+    dut.init_post2.value = START_CODES["post2"]
+    for name, value in REGISTERS.items():
+        getattr(dut, name).value = value
+
+
+async def reset(dut):
+    drive_idle(dut)
+    dut.rst_n.value = 0
+    cocotb.start_soon(Clock(dut.clk, WORD_PS, unit="ps").start())
+    await ClockCycles(dut.clk, 3)
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+    await FallingEdge(dut.clk)
+
+
+async def train(dut, channel, n_words=TIMEOUT_WORDS, stuck_err=None, main_min=REGISTERS["main_min"]):
+    """Start, then run the loop word by word: the codes in force go through the link model, the far end's
+    feedback is pulsed on fb_valid. Stops when settled or after n_words. Returns a summary."""
+    bits = measure.prbs(DATA_PRBS[0], n_words * link.WORD_BITS, DATA_PRBS[1]).reshape(n_words, link.WORD_BITS)
+    line = link.Link(channel, n_words)
+    far = farend.FarEnd()
+    dut.main_min.value = main_min
+    dut.start.value = 1
+    await FallingEdge(dut.clk)
+    dut.start.value = 0
+    dut.run.value = 1
+    trace, lowest_main = [], 63
+    wall = time.perf_counter()
+    sent = 0
+    for w in range(n_words):
+        codes = codes_of(dut)
+        lowest_main = min(lowest_main, codes["main"])
+        if not trace or trace[-1][1] != codes:
+            trace.append((w, codes))
+        feedback = far.word(line.word(bits[w], codes))
+        sent += 1
+        if feedback is None:
+            dut.fb_valid.value = 0
+        else:
+            dut.fb_valid.value = 1
+            dut.fb_err.value = feedback.err if stuck_err is None else stuck_err
+            dut.fb_dec.value = feedback.fb_dec
+        await FallingEdge(dut.clk)
+        if int(dut.settled.value):
+            break
+    dut.fb_valid.value = 0
+    dut.run.value = 0
+    await FallingEdge(dut.clk)
+    final = codes_of(dut)
+    result = {"settled": bool(int(dut.settled.value)), "words": int(dut.words.value), "codes": final,
+              "rail": int(dut.rail.value), "trace": trace, "lowest_main": min(lowest_main, final["main"]),
+              "sent": sent, "wall_s": time.perf_counter() - wall}
+    dut._log.info(f"{'settled' if result['settled'] else 'not settled'} after {result['words']} words "
+                  f"({sent} words simulated, {result['wall_s']:.1f} s wall): {show(final)}, "
+                  f"rail {result['rail']:03b} {{post2, post1, pre}}")
+    for w, codes in trace[:: max(1, len(trace) // 12)]:
+        dut._log.info(f"  word {w:6d}: {show(codes)}")
+    return result
+
+
+def check_codes(dut, channel, result):
+    """Trained codes against the best peak-distortion codes of the same model at the trained main code."""
+    trained = result["codes"]
+    best, best_pd = link.best_codes(channel, trained["main"])
+    zero_forcing = link.zero_forcing_codes(channel, trained["main"])
+    eye_trained = link.eye_height(channel, trained)
+    eye_best = link.eye_height(channel, best)
+    dut._log.info(f"trained codes      {show(trained)}: model eye {eye_trained * 1e3:.1f} mV, "
+                  f"peak-distortion eye {link.peak_distortion_eye(channel, trained) * 1e3:.1f} mV")
+    dut._log.info(f"best peak-dist.    {show(best)}: model eye {eye_best * 1e3:.1f} mV, "
+                  f"peak-distortion eye {best_pd * 1e3:.1f} mV")
+    dut._log.info(f"zero-forcing       {show(zero_forcing)}")
+    assert eye_trained > 0, f"eye closed at the trained codes: {eye_trained * 1e3:.1f} mV"
+    # the settle rule lets a code sit 1 LSB from where the loop's votes balance, and that balance point may
+    # lie 1 LSB from the peak-distortion optimum: 2 LSB a tap
+    off = {tap: abs(trained[tap] - best[tap]) for tap in ("pre", "post1", "post2")}
+    # a trained eye more than 10% below the best codes' would cost more than the code bound suggests
+    eye_ok = eye_trained >= (1 - EYE_LOSS_BOUND) * eye_best
+    assert all(d <= CODE_BOUND_LSB for d in off.values()) and eye_ok, (
+        f"trained codes off the best by {off} LSB (bound {CODE_BOUND_LSB}); eye {eye_trained * 1e3:.1f} "
+        f"against {eye_best * 1e3:.1f} mV (bound {EYE_LOSS_BOUND:.0%} below)")
+    return eye_trained
+
+
+@cocotb.test()
+async def long_channel_trains(dut):
+    """Long channel, both aggressors, from pre 0 post1 0 post2 0 main 60: settled within 20,000 words."""
+    channel = load("long")
+    await reset(dut)
+    result = await train(dut, channel)
+    assert result["settled"], f"not settled in {TIMEOUT_WORDS} words"
+    assert result["words"] <= LIMIT_WORDS, f"settled after {result['words']} words, limit {LIMIT_WORDS}"
+    check_codes(dut, channel, result)
+
+
+@cocotb.test()
+async def short_channel_trains(dut):
+    """Short channel, its own codes: settled within 20,000 words, model eye at least 100 mV."""
+    channel = load("short")
+    await reset(dut)
+    result = await train(dut, channel)
+    assert result["settled"], f"not settled in {TIMEOUT_WORDS} words"
+    assert result["words"] <= LIMIT_WORDS, f"settled after {result['words']} words, limit {LIMIT_WORDS}"
+    eye = link.eye_height(channel, result["codes"])
+    assert eye >= SHORT_EYE_LIMIT_V, f"short-channel model eye {eye * 1e3:.1f} mV, limit 100 mV"
+    check_codes(dut, channel, result)
+
+
+@cocotb.test()
+async def stuck_error_sign_never_trains(dut):
+    """fb_err stuck at 1 on the long channel: never settled, so ADAPT times out at 30,000 words and the
+    training time can't read under the 20,000-word limit."""
+    channel = load("long")
+    await reset(dut)
+    result = await train(dut, channel, stuck_err=1)
+    assert not result["settled"], (f"a stuck error sign read as settled after {result['words']} words at "
+                                   f"{show(result['codes'])}, rail {result['rail']:03b}")
+    assert result["words"] == TIMEOUT_WORDS > LIMIT_WORDS, f"words {result['words']}, expected {TIMEOUT_WORDS}"
+
+
+def post1_hungry_channel(channel, gain=1.4):
+    """The long channel with its post-cursor from one UI after the cursor scaled by gain: post1 then wants
+    about 37 codes at main 60, past its 31."""
+    victim = channel.victim.copy()
+    victim[channel.cursor_index + link.OVERSAMPLE:] *= gain
+    scaled = link.Channel(victim, channel.aggressors, channel.dt_s)
+    assert scaled.cursor_index == channel.cursor_index
+    return scaled
+
+
+@cocotb.test()
+async def post1_at_rail_steps_main(dut):
+    """post1 wants more than 31: main steps down from 60 and never below main_min (40, then 56)."""
+    channel = post1_hungry_channel(load("long"))
+    wanted = link.zero_forcing_currents(channel, START_CODES["main"])["post1"] / link.LSB_A["post1"]
+    dut._log.info(f"zero-forcing post1 at main 60: {wanted:.1f} codes")
+    assert wanted > 31
+    await reset(dut)
+    free = await train(dut, channel, main_min=40)
+    assert free["lowest_main"] < START_CODES["main"], "main never stepped down"
+    assert free["lowest_main"] >= 40, f"main went to {free['lowest_main']}, below main_min 40"
+    assert free["codes"]["post1"] >= 30, f"post1 left its rail: {free['codes']['post1']}"
+    dut._log.info(f"main_min 40: model eye {link.eye_height(channel, free['codes']) * 1e3:.1f} mV")
+    floor = await train(dut, channel, main_min=56)
+    assert floor["lowest_main"] == 56, f"main stopped at {floor['lowest_main']}, main_min 56"
+    # main at its floor and post1 still pushing at 31: a settled loop must flag post1 at its rail
+    assert not floor["settled"] or floor["rail"] & 0b010, "settled with post1 held at 31 but its rail bit clear"
+    dut._log.info(f"main_min 56: model eye {link.eye_height(channel, floor['codes']) * 1e3:.1f} mV")
+
+
+def unknown(dut):
+    return [name for name in OUTPUTS if not getattr(dut, name).value.is_resolvable]
+
+
+@cocotb.test()
+async def outputs_known_through_reset(dut):
+    """Every output known while rst_n is low (inputs and clock still undriven) and each word after release."""
+    dut.rst_n.value = 0
+    await Timer(1, unit="ps")
+    assert not unknown(dut), f"unknown in reset with inputs undriven: {unknown(dut)}"
+    drive_idle(dut)
+    cocotb.start_soon(Clock(dut.clk, WORD_PS, unit="ps").start())
+    for _ in range(4):
+        await FallingEdge(dut.clk)
+        assert not unknown(dut), f"unknown in reset: {unknown(dut)}"
+    dut.rst_n.value = 1
+    rng = np.random.default_rng(7)
+    for w in range(600):
+        dut.start.value = int(w == 10)
+        dut.run.value = int(w > 10)
+        dut.fb_valid.value = int(w % 4 == 0)
+        dut.fb_err.value = int(rng.integers(2))
+        dut.fb_dec.value = int(rng.integers(16))
+        await FallingEdge(dut.clk)
+        assert not unknown(dut), f"unknown {w} words after release: {unknown(dut)}"
+    # a second reset mid-run clears everything at once, without a clock edge
+    await Timer(300, unit="ps")
+    dut.rst_n.value = 0
+    await Timer(1, unit="ps")
+    assert not unknown(dut) and int(dut.words.value) == 0 and int(dut.code_main.value) == 0

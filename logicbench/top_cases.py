@@ -1,0 +1,331 @@
+"""cocotb cases on the whole logic (toplevel tx_logic): reset, register-driven mission, and training
+closed around the sense-path and link models (model/)."""
+import os
+import numpy as np
+import re
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+from txslice.measure import prbs
+
+ROOT = Path(__file__).resolve().parents[1]
+REPORT_DIR = Path(os.environ.get("LOGIC_REPORT_DIR", ROOT / "build/logic"))
+STATES = {0: "RESET", 1: "DAC_ON", 2: "AUTOZERO", 3: "TRIM", 4: "ADAPT", 5: "MISSION", 6: "FAIL"}
+# register addresses (doc/logic.rst)
+CTRL, SEED_LO, MAIN, SIDE, TRIM_REF, DAC_WORDS, AZ_WORDS = 0x00, 0x01, 0x03, 0x04, 0x05, 0x06, 0x07
+STATUS, TRIM_OUT, TRIM_OUT3, CODES, SIDE_OUT, TRAIN_WORDS, CHK_ERRORS = 0x10, 0x11, 0x12, 0x13, 0x14, 0x15, 0x16
+INPUTS = {"reg_we": 0, "reg_addr": 0, "reg_wdata": 0, "cmp_out": 0, "fb_toggle": 0, "fb_err": 0, "fb_dec": 0,
+          "chk_valid": 0, "chk_word": 0}
+
+
+def output_ports():
+    """Names of every output of tx_logic, read from its port list so that none is missed."""
+    text = (ROOT / "rtl/tx_logic.sv").read_text()
+    header = text[text.index("module tx_logic"):text.index(");")]
+    names = []
+    for line in header.splitlines():
+        line = line.split("//")[0]
+        match = re.match(r"\s*output\s+logic\s*(\[[^\]]+\])?\s*(.*)", line)
+        if match:
+            names += [n.strip() for n in match.group(2).split(",") if n.strip()]
+    if not names:
+        raise RuntimeError("no output found in tx_logic's port list")
+    return names
+
+
+def unknown_outputs(dut, names):
+    return {name for name in names if not getattr(dut, name).value.is_resolvable}
+
+
+def value(dut, name):
+    found = getattr(dut, name).value
+    assert found.is_resolvable, f"{name} is {found}"
+    return found.to_unsigned() if hasattr(found, "to_unsigned") else int(found)   # a vector or one bit
+
+
+async def write_reg(dut, addr, data):
+    await FallingEdge(dut.clk_word)
+    dut.reg_we.value = 1
+    dut.reg_addr.value = addr
+    dut.reg_wdata.value = data
+    await FallingEdge(dut.clk_word)
+    dut.reg_we.value = 0
+
+
+async def read_reg(dut, addr):
+    await FallingEdge(dut.clk_word)
+    dut.reg_addr.value = addr
+    await FallingEdge(dut.clk_word)      # reg_rdata is registered: valid after one rising edge
+    return value(dut, "reg_rdata")
+
+
+async def powered_up(dut):
+    """Clock on, inputs idle, reset for 4 cycles and released at a falling edge."""
+    for name, level in INPUTS.items():
+        getattr(dut, name).value = level
+    dut.rst_n_async.value = 0
+    Clock(dut.clk_word, 1000, unit="ps").start()
+    for _ in range(4):
+        await FallingEdge(dut.clk_word)
+    dut.rst_n_async.value = 1
+    for _ in range(3):                  # two-flop reset release
+        await FallingEdge(dut.clk_word)
+
+
+async def wait_state(dut, wanted, limit_words):
+    """Words until state is one of `wanted`; fails past limit_words."""
+    for n in range(limit_words):
+        await FallingEdge(dut.clk_word)
+        if value(dut, "state") in wanted:
+            return n
+    raise AssertionError(f"state {STATES[value(dut, 'state')]} after {limit_words} words, "
+                         f"wanted {[STATES[s] for s in wanted]}")
+
+
+def reference_words(order, count, seed):
+    bits = prbs(order, 20 * count, seed=seed)
+    return [sum(int(b) << i for i, b in enumerate(bits[20 * n:20 * (n + 1)])) for n in range(count)]
+
+
+@cocotb.test()
+async def reset_no_unknown_output(dut):
+    """Every output known from the moment reset asserts (inputs still undriven), and through release."""
+    names = output_ports()
+    seen = set()
+    dut.rst_n_async.value = 0
+    await Timer(1, unit="ps")
+    seen |= unknown_outputs(dut, names)
+    Clock(dut.clk_word, 1000, unit="ps").start()
+    for _ in range(8):                  # clock running, every other input still X
+        await FallingEdge(dut.clk_word)
+        seen |= unknown_outputs(dut, names)
+    for name, level in INPUTS.items():
+        getattr(dut, name).value = level
+    await FallingEdge(dut.clk_word)
+    dut.rst_n_async.value = 1
+    for _ in range(200):
+        await FallingEdge(dut.clk_word)
+        seen |= unknown_outputs(dut, names)
+    REPORT_DIR.mkdir(parents=True, exist_ok=True)
+    (REPORT_DIR / "reset_unknown_outputs.txt").write_text(f"{len(seen)}\n")
+    dut._log.info("outputs checked: %d, unknown: %s", len(names), sorted(seen) or "none")
+    assert not seen, f"outputs unknown in or after reset: {sorted(seen)}"
+    assert value(dut, "state") == 0 and value(dut, "dac_en") == 0, "reset must leave RESET with the DACs off"
+
+
+@cocotb.test()
+async def mission_from_registers(dut):
+    """Training skipped: codes from the registers, PRBS15 from its seed on the word, checker locks with 0
+    errors on the looped-back words and counts exactly the bits flipped."""
+    await powered_up(dut)
+    await write_reg(dut, DAC_WORDS, 8)
+    await write_reg(dut, AZ_WORDS, 8)
+    await write_reg(dut, SIDE, 10 | 29 << 5 | 2 << 10)       # the lane's hand-set codes
+    await write_reg(dut, CTRL, 0x10 | 0b111)                  # PRBS15, skip trim and adaptation, start
+    words = []
+    await wait_state(dut, {1}, 4)
+    assert value(dut, "dac_en") == 1, "DACs on from DAC_ON"
+    await wait_state(dut, {2}, 20)
+    assert value(dut, "sense_az") == 1 and value(dut, "sense_en") == 1, "auto-zero in AUTOZERO"
+    await wait_state(dut, {5}, 20)
+    for _ in range(40):
+        await FallingEdge(dut.clk_word)
+        words.append(value(dut, "word"))
+    codes = [value(dut, n) for n in ("code_main", "code_pre", "code_post1", "code_post2")]
+    assert codes == [60, 10, 29, 2], f"codes {codes}, want the registers' 60/10/29/2"
+    trims = [value(dut, f"trim{k}") for k in range(4)]
+    assert trims == [64] * 4, f"trim codes {trims}, want the centre 64 (no trim run)"
+    assert value(dut, "sense_en") == 0, "sense path off in MISSION"
+    # the word stream is PRBS15 from seed 0x1d3, restarted at the training start
+    reference = reference_words(15, 200, 0x1d3)
+    offsets = [k for k in range(len(reference) - len(words)) if reference[k:k + len(words)] == words]
+    assert offsets, "the mission words are not the PRBS15 sequence of the seed register"
+    # loop the words back into the checker: lock, no error; then 1 + 3 flipped bits
+    dut.chk_valid.value = 1
+    flips = {10: 1 << 4, 14: (1 << 0) | (1 << 9) | (1 << 19)}
+    for n in range(30):
+        await RisingEdge(dut.clk_word)
+        await Timer(100, unit="ps")
+        dut.chk_word.value = value(dut, "word") ^ flips.get(n, 0)
+    await FallingEdge(dut.clk_word)
+    dut.chk_valid.value = 0
+    status = await read_reg(dut, STATUS)
+    errors = await read_reg(dut, CHK_ERRORS)
+    assert status >> 11 & 1, "checker not locked on the looped-back PRBS"
+    assert errors == 4, f"checker counted {errors} bit errors, 4 were flipped"
+
+
+# ---- training closed around the models: sense path for TRIM, link and far end for ADAPT ----
+
+PS = 1e-12
+MV = 1e-3
+TT_TRIM_STEP = 38 * PS / 127          # clkpre at tt: about +-19 ps over the codes
+PAD_LATENCY_WORDS = 3                 # output register, ser5 and tapalign: the pad sees a word this much later
+TRIM_UI_BOUND_PS = 0.7                # the loop's share of the UI error (quantisation at 0.5 ps steps)
+TRAIN_WORDS_LIMIT = 20000             # the specification's limit for training on either channel
+MAX_WORDS = 120000                    # harness bound: a default trim run is ~40k words, adaptation ~30k
+EYE_SHARE_OF_BEST = 0.9               # trained eye against the eye at the best peak-distortion codes (model)
+
+
+class SliceModel:
+    """The slice and its surroundings as the logic sees them, a word at a time: the pad's trim frames
+    through the sense-path model, and the data through the link model and the far end."""
+
+    def __init__(self, clocks, sense_path, channel_name, stuck_err=None):
+        from model import farend, link
+        self.clocks = clocks
+        self.sense = sense_path
+        responses = os.environ.get("LINK_RESPONSES")
+        if not responses:
+            raise RuntimeError("LINK_RESPONSES is not set: the bench characterises the channels first")
+        self.channel = link.load_channel(responses, channel_name)
+        self.link = link.Link(self.channel, MAX_WORDS)
+        self.far_end = farend.FarEnd()
+        self.stuck_err = stuck_err
+        self.words = [0] * PAD_LATENCY_WORDS
+        self.toggle = 0
+        self.last_cmp_clk = 0
+
+    def step(self, dut):
+        """One word: read the logic's outputs, move the models on, drive the logic's inputs."""
+        self.words.append(value(dut, "word"))
+        word = self.words.pop(0)
+        codes = {"main": value(dut, "code_main"), "pre": value(dut, "code_pre"),
+                 "post1": value(dut, "code_post1"), "post2": value(dut, "code_post2")}
+        trims = (value(dut, "trim1"), value(dut, "trim2"), value(dut, "trim3"))
+        if value(dut, "dac_en"):
+            self.sense.step_word(word, trims)
+        cmp_clk = value(dut, "cmp_clk")
+        if cmp_clk and not self.last_cmp_clk:
+            dut.cmp_out.value = int(self.sense.decide(value(dut, "sense_swap")))
+        self.last_cmp_clk = cmp_clk
+        bits = [(word >> i) & 1 for i in range(20)]
+        feedback = self.far_end.word(self.link.word(bits, codes))
+        if feedback is not None and value(dut, "state") == 4:
+            dut.fb_err.value = feedback.err if self.stuck_err is None else self.stuck_err
+            dut.fb_dec.value = feedback.fb_dec
+            self.toggle ^= 1
+            dut.fb_toggle.value = self.toggle     # data and toggle together: the logic takes data 2 flops later
+
+
+async def train(dut, model, limit_words=MAX_WORDS):
+    """Run words until MISSION or FAIL; returns (final state, words)."""
+    for n in range(limit_words):
+        await FallingEdge(dut.clk_word)
+        model.step(dut)
+        if value(dut, "state") in (5, 6):
+            return value(dut, "state"), n
+    raise AssertionError(f"neither MISSION nor FAIL after {limit_words} words")
+
+
+async def read_outcome(dut):
+    status = await read_reg(dut, STATUS)
+    trim_a = await read_reg(dut, TRIM_OUT)
+    trim_b = await read_reg(dut, TRIM_OUT3)
+    side = await read_reg(dut, SIDE_OUT)
+    return {"state": status & 7, "fail": status >> 3 & 1, "cause": status >> 4 & 3,
+            "noflip": status >> 6 & 1, "settled": status >> 7 & 1, "rail": status >> 8 & 7,
+            "sweeps": status >> 12 & 7, "trims": (trim_a & 0x7f, trim_a >> 8 & 0x7f, trim_b & 0x7f),
+            "codes": {"main": await read_reg(dut, CODES), "pre": side & 31, "post1": side >> 5 & 31,
+                      "post2": side >> 10 & 31},
+            "train_words": await read_reg(dut, TRAIN_WORDS)}
+
+
+def trim_model(errors_ps, offset_mv=1.5, noise_mv=0.3, seed=7):
+    from model import sense
+    clocks = sense.PhaseClocks(sense.linear_delay_tables(TT_TRIM_STEP), np.array([0.0, *errors_ps]) * PS)
+    return clocks, sense.SensePath(clocks, v_ppd=0.3, offset_v=offset_mv * MV, noise_v=noise_mv * MV, seed=seed)
+
+
+async def full_training(dut, channel_name):
+    """RESET -> ... -> MISSION on one channel, 5 ps spacing errors on the bench clocks."""
+    await powered_up(dut)
+    clocks, path = trim_model((5.0, -5.0, 5.0))                 # UIs 55/45/55/45 before trim
+    model = SliceModel(clocks, path, channel_name)
+    await write_reg(dut, CTRL, 0x10 | 0b001)                     # PRBS15, train
+    state, words = await train(dut, model)
+    outcome = await read_outcome(dut)
+    ui_err = clocks.ui_errors_ps(outcome["trims"])
+    from model import link
+    eye_v = link.eye_height(model.channel, outcome["codes"])
+    best, _ = link.best_codes(model.channel, outcome["codes"]["main"])
+    best_eye_v = link.eye_height(model.channel, best)
+    dut._log.info(f"{channel_name}: state {STATES[state]} after {words} words, trims {outcome['trims']} "
+                  f"(sweeps {outcome['sweeps']}, worst |UI-50| {ui_err.max():.3f} ps, untrimmed "
+                  f"{clocks.ui_errors_ps((64, 64, 64)).max():.2f} ps), codes {outcome['codes']} "
+                  f"(best peak-distortion codes {best}), train words {outcome['train_words']}, "
+                  f"rail {outcome['rail']:03b}, model eye {eye_v * 1e3:.1f} mV (best codes {best_eye_v * 1e3:.1f} mV)")
+    REPORT_DIR.mkdir(parents=True, exist_ok=True)
+    (REPORT_DIR / f"train_{channel_name}.txt").write_text(
+        " ".join(f"{k}={v}" for k, v in outcome["codes"].items())
+        + f" train_words={outcome['train_words']} trims={','.join(map(str, outcome['trims']))}"
+        + f" eye_mv={eye_v * 1e3:.2f}\n")
+    assert state == 5 and not outcome["fail"], f"training ended in {STATES[state]}, cause {outcome['cause']}"
+    assert ui_err.max() <= TRIM_UI_BOUND_PS, f"trimmed UI error {ui_err.max():.3f} ps"
+    assert outcome["train_words"] <= TRAIN_WORDS_LIMIT, f"{outcome['train_words']} words to settle"
+    # within 10% of the eye at the best peak-distortion codes: taps run to a rail give an open but poorer eye
+    assert eye_v >= EYE_SHARE_OF_BEST * best_eye_v > 0, \
+        f"model eye {eye_v * 1e3:.1f} mV at the trained codes, {best_eye_v * 1e3:.1f} mV at the best"
+
+
+@cocotb.test()
+async def training_long_channel(dut):
+    """The whole sequence on the long channel with both aggressors: trims within the loop's budget,
+    taps settled within 20,000 words, eye open on the model at the trained codes."""
+    await full_training(dut, "long")
+
+
+@cocotb.test()
+async def training_short_channel(dut):
+    """The whole sequence on the short channel, its own taps."""
+    await full_training(dut, "short")
+
+
+@cocotb.test()
+async def calibration_cannot_succeed(dut):
+    """ph2 25 ps late against a +-19 ps trim: FAIL with cause 1 (trim_fail), codes frozen, sense off."""
+    await powered_up(dut)
+    clocks, path = trim_model((0.0, 25.0, 0.0))
+    model = SliceModel(clocks, path, "long")
+    await write_reg(dut, CTRL, 0x10 | 0b001)
+    state, words = await train(dut, model)
+    outcome = await read_outcome(dut)
+    dut._log.info(f"state {STATES[state]} after {words} words, cause {outcome['cause']}, trims {outcome['trims']}")
+    assert state == 6 and outcome["fail"] and outcome["cause"] == 1, \
+        f"ended in {STATES[state]} with cause {outcome['cause']}: an out-of-range phase must fail as trim_fail"
+    assert value(dut, "sense_en") == 0 and value(dut, "fail") == 1
+
+
+@cocotb.test()
+async def stuck_error_sign_times_out(dut):
+    """Error sign stuck at 1 from the far end: adaptation never settles, FAIL with cause 3 at 30,000 words,
+    so a time-out can never read as trained."""
+    await powered_up(dut)
+    clocks, path = trim_model((0.0, 0.0, 0.0))
+    model = SliceModel(clocks, path, "long", stuck_err=1)
+    await write_reg(dut, CTRL, 0x10 | 0b011)                     # skip trim, train
+    state, words = await train(dut, model)
+    outcome = await read_outcome(dut)
+    dut._log.info(f"state {STATES[state]} after {words} words, cause {outcome['cause']}, "
+                  f"codes {outcome['codes']}, rail {outcome['rail']:03b}")
+    assert state == 6 and outcome["cause"] == 3 and not outcome["settled"], \
+        f"ended in {STATES[state]}, cause {outcome['cause']}, settled {outcome['settled']}"
+
+
+@cocotb.test()
+async def trim_timeout_fails(dut):
+    """A TRIM time-out shorter than the loop needs: FAIL with cause 2; a new start clears the flag."""
+    await powered_up(dut)
+    clocks, path = trim_model((5.0, -5.0, 5.0))
+    model = SliceModel(clocks, path, "long")
+    await write_reg(dut, 0x09, 2000)                             # TRIM_TIMEOUT, words
+    await write_reg(dut, CTRL, 0x10 | 0b001)
+    state, _ = await train(dut, model)
+    outcome = await read_outcome(dut)
+    assert state == 6 and outcome["cause"] == 2, f"ended in {STATES[state]}, cause {outcome['cause']}"
+    await write_reg(dut, CTRL, 0x10 | 0b111)                     # start again, nothing to train
+    await wait_state(dut, {1}, 4)
+    assert value(dut, "fail") == 0, "a new start must clear the latched failure"

@@ -1,0 +1,298 @@
+"""cocotb cases for rtl/trim_loop.sv (toplevel trim_loop): the loop closed around the sense-path model."""
+import time
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import First, FallingEdge, ReadOnly, RisingEdge, Timer
+
+from model import sense
+
+PS = 1e-12
+WORD_PS = 1000               # clk_word period
+MV = 1e-3
+# loop's share of the UI error: quantisation at 0.5 ps steps (the specification's 1.5 ps holds with mismatch)
+UI_BOUND_PS = 0.7
+# averager 3 x 3 ns: 32 words = 10.7 tau leaves 1.6e-3 of a step; the largest step in a search (~38 ps of
+# UI difference, 29 mV) then errs by <0.05 mV = 0.06 ps, and the votes 6 and 12 words later by far less
+SETTLE_WORDS = 32
+MAX_SWEEPS = 6
+CMP_WORDS = 3 * 6            # three comparator clocks of 6 words a decision
+
+
+def word_limit(settle_words):
+    """Words of one run at most: 6 sweeps x 3 phases x 4 searches x 8 decisions, and a few to spare."""
+    return MAX_SWEEPS * 3 * 4 * 8 * (settle_words + CMP_WORDS) + 100
+
+
+TT_STEP = 38 * PS / 127       # +-19 ps over the codes
+SLOW_STEP = 0.5 * PS
+FAST_STEP = 24 * PS / 127     # +-12 ps
+
+
+def nonuniform_tables():
+    """Monotonic, about 0.3 ps a code: +-25% ripple in the step, a 0.5 ps step at the MSB, phases 5% apart."""
+    i = np.arange(sense.CODES - 1)
+    step = 0.3 * PS * (1 + 0.25 * np.sin(2 * np.pi * i / 37))
+    step[sense.CENTRE_CODE - 1] = 0.5 * PS
+    row = np.concatenate([[0.0], np.cumsum(step)])
+    row -= row[sense.CENTRE_CODE]
+    return np.array([row * scale for scale in (1.0, 0.95, 1.05, 1.0)])
+
+
+def errors_s(ph1=0.0, ph2=0.0, ph3=0.0):
+    """Clock errors in ps of ph1..ph3 (ph0 is the reference) -> s."""
+    return np.array([0.0, ph1, ph2, ph3]) * PS
+
+
+def frame_words():
+    """Every valid trim word -> (interval k, inverted, odd word)."""
+    words = {}
+    for k in (1, 2, 3):
+        for inverted in (0, 1):
+            frame_a = 1 << k
+            frame_b = 0xF & ~(1 << ((k + 1) % 4))
+            if inverted:
+                frame_a, frame_b = 0xF & ~frame_a, 0xF & ~frame_b
+            for odd in (0, 1):
+                frames = [frame_b if (f % 2 == 1) ^ odd else frame_a for f in range(5)]
+                words[sum(fr << 4 * f for f, fr in enumerate(frames))] = (k, inverted, odd)
+    return words
+
+
+FRAME_WORDS = frame_words()
+PATTERN = {v: w for w, v in FRAME_WORDS.items()}   # (k, inverted, odd word) -> word
+
+
+async def reset(dut):
+    dut.rst_n.value = 0
+    dut.start.value = 0
+    dut.cmp_bit.value = 0
+    dut.init_code.value = 64
+    dut.settle_words.value = SETTLE_WORDS
+    dut.max_sweeps.value = MAX_SWEEPS
+    for _ in range(3):
+        await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+    await FallingEdge(dut.clk)
+
+
+async def drive_later(dut, bit):
+    """The comparator's answer reaches cmp_bit 1.5 words after its clock rose, and holds."""
+    await Timer(WORD_PS * 3 // 2, unit="ps")
+    dut.cmp_bit.value = int(bit)
+
+
+async def trim_run(dut, clocks, path, init_code=64, settle_words=SETTLE_WORDS):
+    """One trim from start to done against `path`; returns the outcome and the committed codes per sweep.
+
+    Event-driven: the harness wakes on a change of a code, swap or cmp_clk (or done) and steps the averager
+    over the words since the last event. The pattern only changes with swap (every search toggles it), so the
+    words in between are the two of the last pattern, alternating; each event checks that against pat_word.
+    """
+    await reset(dut)
+    dut.init_code.value = init_code
+    dut.settle_words.value = settle_words
+    dut.start.value = 1
+    await RisingEdge(dut.clk)
+    dut.start.value = 0
+    await ReadOnly()
+    assert int(dut.busy.value) and not int(dut.done.value), "start must raise busy and clear done at once"
+    t_start = get_sim_time(unit="ps")        # word 0 is the first after the start edge
+    dut_words = 0                            # words stepped into the averager so far
+    cmp_clocks = 0
+    change_word = 0                          # word of the last change of code, pattern or swap
+    rise_word = None
+    state = None                             # (codes, k, inverted, swap) since change_word
+    sweep_trace = []                         # committed codes after each sweep
+    committed = [init_code] * 3
+    limit = word_limit(settle_words)
+    timeout = Timer(limit * WORD_PS, unit="ps")   # restarts at each event: catches a loop that stalls
+    first = True
+    while True:
+        if not first:
+            fired = await First(dut.code1.value_change, dut.code2.value_change, dut.code3.value_change,
+                                dut.swap.value_change, dut.cmp_clk.value_change, RisingEdge(dut.done), timeout)
+            assert fired is not timeout, f"no event for {limit} words"
+            await ReadOnly()
+        first = False
+        now_word = int(get_sim_time(unit="ps") - t_start) // WORD_PS
+        assert now_word <= limit, f"no done after {limit} words"
+        if state is not None:                # the words since the last event carried the last state
+            codes, k, inverted, _ = state
+            while dut_words < now_word:
+                path.step_word(PATTERN[(k, inverted, dut_words % 2)], codes)
+                dut_words += 1
+        if int(dut.done.value):
+            break
+        assert int(dut.busy.value), "busy low before done"
+        word = int(dut.pat_word.value)
+        assert word in FRAME_WORDS, f"word {now_word}: {word:#07x} is not a trim frame word"
+        k, inverted, odd = FRAME_WORDS[word]
+        assert odd == now_word % 2, f"word {now_word}: frames do not alternate across words"
+        codes = (int(dut.code1.value), int(dut.code2.value), int(dut.code3.value))
+        swap = int(dut.swap.value)
+        now = (codes, k, inverted, swap)
+        if state is not None and now[1:3] != state[1:3]:
+            assert swap != state[3], f"word {now_word}: pattern changed without a swap change"
+        if state is not None and k != state[1]:
+            committed[state[1] - 1] = codes[state[1] - 1]     # phase state[1] done: its code is committed
+            if state[1] == 3:
+                sweep_trace.append(tuple(committed))
+        if now != state:
+            change_word = now_word
+        state = now
+        cmp_clk = int(dut.cmp_clk.value)
+        if cmp_clk and rise_word is None:
+            # the first clock after a change waits settle_words; the later votes come 6 words apart
+            assert now_word - change_word >= settle_words, \
+                f"word {now_word}: decision {now_word - change_word} words after a change"
+            cocotb.start_soon(drive_later(dut, path.decide(swap)))
+            cmp_clocks += 1
+            rise_word = now_word
+        elif not cmp_clk and rise_word is not None:
+            assert now_word - rise_word == 2, f"word {now_word}: cmp_clk high {now_word - rise_word} words, not 2"
+            rise_word = None
+    words = now_word
+    codes = (int(dut.code1.value), int(dut.code2.value), int(dut.code3.value))
+    sweep_trace.append(codes)
+    outcome = {"codes": codes, "sweeps": int(dut.sweeps.value), "fail": int(dut.fail.value),
+               "noflip": int(dut.noflip.value), "words": words, "cmp_clocks": cmp_clocks,
+               "ui_err_ps": clocks.ui_errors_ps(codes), "trace": sweep_trace}
+    # done holds, and the codes with it, until the next start
+    for _ in range(4):
+        await FallingEdge(dut.clk)
+        assert int(dut.done.value) and not int(dut.busy.value), "done must hold after the run"
+        assert (int(dut.code1.value), int(dut.code2.value), int(dut.code3.value)) == codes
+    return outcome
+
+
+def report(dut, name, clocks, outcome):
+    untrimmed = clocks.ui_errors_ps((64, 64, 64)).max()
+    dut._log.info(f"{name}: codes {outcome['codes']} sweeps {outcome['sweeps']} fail {outcome['fail']} "
+                  f"noflip {outcome['noflip']} worst |UI-50| {outcome['ui_err_ps'].max():.3f} ps "
+                  f"(untrimmed {untrimmed:.2f} ps) words {outcome['words']} comparator clocks {outcome['cmp_clocks']} "
+                  f"per sweep {outcome['trace']}")
+
+
+async def trimmed_runs(dut, runs):
+    """runs: (name, clocks, path); every run must end with no fail and each |UI - 50 ps| within the bound."""
+    Clock(dut.clk, WORD_PS, unit="ps", impl="gpi").start()   # C clock: the Python one costs most of the run
+    misses = []
+    started = time.perf_counter()
+    total_words = 0
+    for name, clocks, path in runs:
+        outcome = await trim_run(dut, clocks, path)
+        report(dut, name, clocks, outcome)
+        total_words += outcome["words"]
+        if outcome["fail"] or outcome["ui_err_ps"].max() > UI_BOUND_PS:
+            misses.append(f"{name}: fail {outcome['fail']}, worst {outcome['ui_err_ps'].max():.3f} ps")
+    dut._log.info(f"{len(runs)} runs, {total_words} words, {time.perf_counter() - started:.1f} s wall")
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def outputs_known_in_reset(dut):
+    """Every output is 0/1 while rst_n is low, before any clock edge, and holds idle values after it."""
+    dut.rst_n.value = 0
+    dut.start.value = 0
+    dut.cmp_bit.value = 0
+    await Timer(1, unit="ps")
+    outputs = ["cmp_clk", "code1", "code2", "code3", "pat_word", "swap", "busy", "done", "fail", "noflip",
+               "sweeps"]
+    for name in outputs:
+        assert getattr(dut, name).value.is_resolvable, f"{name} is {getattr(dut, name).value} in reset"
+    assert int(dut.busy.value) == 0 and int(dut.done.value) == 0 and int(dut.code1.value) == 64
+
+
+@cocotb.test()
+async def each_phase_5ps_early_and_late(dut):
+    """Case 1: ph1, ph2, ph3 in turn 5 ps early and late, tt table, offset +2 mV: all within the bound."""
+    tables = sense.linear_delay_tables(TT_STEP)
+    runs = []
+    for phase in (1, 2, 3):
+        for error_ps in (-5.0, 5.0):
+            clocks = sense.PhaseClocks(tables, errors_s(**{f"ph{phase}": error_ps}))
+            runs.append((f"ph{phase} {error_ps:+.0f} ps", clocks, sense.SensePath(clocks, offset_v=2 * MV)))
+    await trimmed_runs(dut, runs)
+
+
+@cocotb.test()
+async def five_ps_patterns(dut):
+    """Case 2: UI1/UI2/UI3/UI0 of 55/55/45/45 and 55/45/55/45 on the non-uniform table: within the bound."""
+    tables = nonuniform_tables()
+    runs = []
+    for name, errors in (("55/55/45/45", errors_s(5, 10, 5)), ("55/45/55/45", errors_s(5, 0, 5))):
+        clocks = sense.PhaseClocks(tables, errors)
+        runs.append((name, clocks, sense.SensePath(clocks, offset_v=2 * MV)))
+    await trimmed_runs(dut, runs)
+
+
+@cocotb.test()
+async def fast_corner_clamped_first_step(dut):
+    """Case 3: +-12 ps table, ph1 9 ps early, ph2 9 ps late. Sweep 1 wants +13.5 ps on ph1, clamped at 127;
+    the later sweeps converge: no fail (the clamp came before the last sweep) and within the bound."""
+    clocks = sense.PhaseClocks(sense.linear_delay_tables(FAST_STEP), errors_s(-9, 9, 0))
+    Clock(dut.clk, WORD_PS, unit="ps", impl="gpi").start()   # C clock: the Python one costs most of the run
+    started = time.perf_counter()
+    outcome = await trim_run(dut, clocks, sense.SensePath(clocks, offset_v=2 * MV))
+    report(dut, "fast, ph1 -9 ps, ph2 +9 ps", clocks, outcome)
+    dut._log.info(f"{outcome['words']} words, {time.perf_counter() - started:.1f} s wall")
+    assert outcome["trace"][0][0] == 127, f"sweep 1 should clamp ph1 at 127, left {outcome['trace'][0][0]}"
+    assert not outcome["fail"], "a clamp in an earlier sweep must not fail the trim"
+    assert outcome["ui_err_ps"].max() <= UI_BOUND_PS, f"worst {outcome['ui_err_ps'].max():.3f} ps"
+
+
+@cocotb.test()
+async def slow_corner_small_errors(dut):
+    """Case 4: 0.5 ps steps, ph1..ph3 late by 1.84, 2.20, 1.59 ps, residual bias 0.1 mV, offset 0 (no dither
+    from the offset: the hard case for quantisation). A stop on moves of <= 1 LSB ends a sweep or two early,
+    0.8-1.3 ps off; the stop after a sweep with no move must reach the bound."""
+    clocks = sense.PhaseClocks(sense.linear_delay_tables(SLOW_STEP), errors_s(1.84, 2.20, 1.59))
+    await trimmed_runs(dut, [("slow, 1.84/2.20/1.59 ps late", clocks, sense.SensePath(clocks, bias_v=0.1 * MV))])
+
+
+@cocotb.test()
+async def noise_codes_near_range_end(dut):
+    """Case 5: 0.5 mV rms per decision, offset +2 mV, tt table, true codes 1 (ph1) and 39 (ph2): a code 1 is
+    not at a range end, so no fail, and within the bound. The offset puts two of ph1's flips 4.5 codes lower,
+    below code 0: those searches read 0 and ph1 ends about 2 codes high."""
+    tables = sense.linear_delay_tables(TT_STEP)
+    clocks = sense.PhaseClocks(tables, sense.clock_errors_for_codes(tables, (1, 39, 64)))
+    path = sense.SensePath(clocks, offset_v=2 * MV, noise_v=0.5 * MV, seed=5)
+    await trimmed_runs(dut, [("noise 0.5 mV, true codes 1/39/64", clocks, path)])
+
+
+@cocotb.test()
+async def pulse_width_distortion(dut):
+    """Case 6: w = +1 ps and -1 ps with ph1 +5 ps and ph3 -5 ps: the inverted pattern cancels the w term."""
+    tables = sense.linear_delay_tables(TT_STEP)
+    clocks = sense.PhaseClocks(tables, errors_s(5, 0, -5))
+    runs = [(f"w {w:+.0f} ps", clocks, sense.SensePath(clocks, pwd_s=w * PS, offset_v=2 * MV)) for w in (1, -1)]
+    await trimmed_runs(dut, runs)
+
+
+@cocotb.test()
+async def error_beyond_range_fails(dut):
+    """Case 7: ph2 25 ps late on the +-19 ps table can't be trimmed: done with fail = 1 (ph2 ends at code 0,
+    and both searches of a normal/inverted pair ran off code 0)."""
+    clocks = sense.PhaseClocks(sense.linear_delay_tables(TT_STEP), errors_s(0, 25, 0))
+    Clock(dut.clk, WORD_PS, unit="ps", impl="gpi").start()   # C clock: the Python one costs most of the run
+    started = time.perf_counter()
+    outcome = await trim_run(dut, clocks, sense.SensePath(clocks, offset_v=2 * MV))
+    report(dut, "ph2 +25 ps on +-19 ps", clocks, outcome)
+    ends = [c for c in outcome["codes"] if c in (0, 127)]
+    dut._log.info(f"sub-rules: noflip {outcome['noflip']}, codes at a range end {ends}; "
+                  f"{outcome['words']} words, {time.perf_counter() - started:.1f} s wall")
+    assert outcome["fail"] == 1, "an error beyond the trim range must set fail"
+    assert outcome["noflip"] or ends, "fail must come from a sub-rule"
+
+
+@cocotb.test()
+async def offset_both_signs(dut):
+    """Case 8: offset -2 mV then +2 mV with ph1 +5, ph2 -5, ph3 +5 ps: swapping cancels it either way."""
+    tables = sense.linear_delay_tables(TT_STEP)
+    clocks = sense.PhaseClocks(tables, errors_s(5, -5, 5))
+    runs = [(f"offset {off:+.0f} mV", clocks, sense.SensePath(clocks, offset_v=off * MV)) for off in (-2, 2)]
+    await trimmed_runs(dut, runs)

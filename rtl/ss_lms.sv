@@ -1,0 +1,198 @@
+// Sign-sign LMS of the side-tap codes (pre, post1, post2) from far-end error signs and decisions: one vote a
+// tap each update window, main steps down while post1 is held at 31; settled when every code stays within
+// 1 LSB for settle_updates fed updates that saw both signs of e_k and d_k; adaptation then stops. Votes come
+// from the registered sums (a sample in a window's last word is not counted) and the settle check takes the
+// word after the update, so that no path runs from the feedback to the settle state in one 1 GHz cycle.
+module ss_lms (
+  input  logic       clk, rst_n,
+  input  logic       start,            // pulse: codes <= init, counters cleared
+  input  logic       run,              // adapt while high (ADAPT state); codes hold when low
+  input  logic [5:0] init_main,
+  input  logic [4:0] init_pre, init_post1, init_post2,
+  input  logic [5:0] main_min,
+  input  logic [7:0] update_words,     // 32
+  input  logic [7:0] blank_words,      // 16: feedback this soon after an update is not counted (loop latency)
+  input  logic [4:0] settle_updates,   // 16
+  input  logic       fb_valid,         // one-cycle pulse: a far-end sample (already synchronised in tx_logic)
+  input  logic       fb_err,           // 1: y_k above target * d_k
+  input  logic [3:0] fb_dec,           // {d_k+1, d_k, d_k-1, d_k-2}, 1 = positive
+  output logic [5:0] code_main,
+  output logic [4:0] code_pre, code_post1, code_post2,
+  output logic       settled,          // held once set, until start
+  output logic [15:0] words,           // words since start; frozen when settled; saturating
+  output logic [2:0] rail              // {post2, post1, pre}: pushed against a rail in the settle window
+);
+
+  localparam logic [4:0] SIDE_MAX = 5'd31;
+  // a code moves only when |sum| reaches this: with the default window's 4 samples, a unanimous vote. A bare
+  // sign(sum) dithers every code by +-1.5 LSB at the optimum, so the long channel never meets the settle rule.
+  localparam logic signed [8:0] VOTE_MARGIN = 9'sd4;
+
+  logic [7:0] window_word;                         // word within the update window
+  logic signed [8:0] sum_pre, sum_post1, sum_post2; // sum of e_k d_k-j: at most 255 samples a window
+  logic [8:0] samples;                             // feedback counted in this window
+  logic [5:0] ref_main;                            // codes at the settle window's start
+  logic [4:0] ref_pre, ref_post1, ref_post2;
+  logic [4:0] stable_updates;                      // updates since the settle window's start
+  logic [3:0] seen;                                // {d_k = 1, d_k = 0, e = +1, e = -1} seen in the settle window
+
+
+  logic       checking;                            // the word after an update: settle check of the new codes
+  logic [2:0] pushed_q;                            // rail pushes of that update
+  logic       fed_q;                               // that update's window counted feedback
+
+  // one sample's contribution: e_k d_k-j = +1 when the error sign agrees with that decision
+  logic adapting, counted, window_end;
+  logic signed [8:0] next_pre, next_post1, next_post2;
+  logic agree_pre, agree_post1, agree_post2;
+  assign agree_pre   = fb_err == fb_dec[3];
+  assign agree_post1 = fb_err == fb_dec[1];
+  assign agree_post2 = fb_err == fb_dec[0];
+
+  assign adapting   = run && !settled && !start;
+  assign window_end = adapting && ({1'b0, window_word} + 9'd1 >= {1'b0, update_words});
+  assign counted    = adapting && fb_valid && (window_word >= blank_words) && !window_end;
+
+  always_comb begin
+    next_pre   = sum_pre;
+    next_post1 = sum_post1;
+    next_post2 = sum_post2;
+    if (counted) begin
+      next_pre   = sum_pre   + (agree_pre   ? 9'sd1 : -9'sd1);
+      next_post1 = sum_post1 + (agree_post1 ? 9'sd1 : -9'sd1);
+      next_post2 = sum_post2 + (agree_post2 ? 9'sd1 : -9'sd1);
+    end
+  end
+
+  // votes at the window's end: side taps are cross-wired, so a positive correlation raises the code
+  logic up_pre, down_pre, up_post1, down_post1, up_post2, down_post2;
+  assign up_pre     = sum_pre   >= VOTE_MARGIN;
+  assign down_pre   = sum_pre   <= -VOTE_MARGIN;
+  assign up_post1   = sum_post1 >= VOTE_MARGIN;
+  assign down_post1 = sum_post1 <= -VOTE_MARGIN;
+  assign up_post2   = sum_post2 >= VOTE_MARGIN;
+  assign down_post2 = sum_post2 <= -VOTE_MARGIN;
+
+  logic main_step;                                 // post1 wants more than its range: give up main instead
+  assign main_step = (code_post1 == SIDE_MAX) && up_post1 && (code_main > main_min);
+
+  function automatic logic [4:0] side_step(input logic [4:0] code, input logic up, input logic down);
+    if (up && code != SIDE_MAX) return code + 5'd1;
+    if (down && code != 5'd0)   return code - 5'd1;
+    return code;
+  endfunction
+
+  logic [5:0] new_main;
+  logic [4:0] new_pre, new_post1, new_post2;
+  assign new_main  = main_step ? code_main - 6'd1 : code_main;
+  assign new_pre   = side_step(code_pre,   up_pre,   down_pre);
+  assign new_post1 = side_step(code_post1, up_post1, down_post1);
+  assign new_post2 = side_step(code_post2, up_post2, down_post2);
+
+  // a tap pushed against a rail: post1 at 31 counts only when main can no longer take the push
+  logic [2:0] pushed;
+  assign pushed[0] = (code_pre == SIDE_MAX && up_pre) || (code_pre == 5'd0 && down_pre);
+  assign pushed[1] = (code_post1 == SIDE_MAX && up_post1 && !main_step) || (code_post1 == 5'd0 && down_post1);
+  assign pushed[2] = (code_post2 == SIDE_MAX && up_post2) || (code_post2 == 5'd0 && down_post2);
+
+  function automatic logic beyond_one(input logic [5:0] a, input logic [5:0] b);
+    return ({1'b0, a} > {1'b0, b} + 7'd1) || ({1'b0, b} > {1'b0, a} + 7'd1);
+  endfunction
+
+  logic moved;                                     // in the check word: a code left +-1 LSB of the reference
+  assign moved = beyond_one(code_main, ref_main) || beyond_one({1'b0, code_pre}, {1'b0, ref_pre})
+              || beyond_one({1'b0, code_post1}, {1'b0, ref_post1})
+              || beyond_one({1'b0, code_post2}, {1'b0, ref_post2});
+
+  // a stuck error sign or decision never reads as settled, and an update with no feedback neither settles nor
+  // restarts the settle window
+  logic [3:0] seen_next;
+  assign seen_next = counted ? (seen | {fb_dec[2], !fb_dec[2], fb_err, !fb_err}) : seen;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      code_main      <= '0;
+      code_pre       <= '0;
+      code_post1     <= '0;
+      code_post2     <= '0;
+      settled        <= 1'b0;
+      words          <= '0;
+      rail           <= '0;
+      window_word    <= '0;
+      sum_pre        <= '0;
+      sum_post1      <= '0;
+      sum_post2      <= '0;
+      samples        <= '0;
+      ref_main       <= '0;
+      ref_pre        <= '0;
+      ref_post1      <= '0;
+      ref_post2      <= '0;
+      stable_updates <= '0;
+      seen           <= '0;
+      checking       <= 1'b0;
+      pushed_q       <= '0;
+      fed_q          <= 1'b0;
+    end else if (start) begin
+      code_main      <= init_main;
+      code_pre       <= init_pre;
+      code_post1     <= init_post1;
+      code_post2     <= init_post2;
+      settled        <= 1'b0;
+      words          <= '0;
+      rail           <= '0;
+      window_word    <= '0;
+      sum_pre        <= '0;
+      sum_post1      <= '0;
+      sum_post2      <= '0;
+      samples        <= '0;
+      ref_main       <= init_main;
+      ref_pre        <= init_pre;
+      ref_post1      <= init_post1;
+      ref_post2      <= init_post2;
+      stable_updates <= '0;
+      seen           <= '0;
+      checking       <= 1'b0;
+      pushed_q       <= '0;
+      fed_q          <= 1'b0;
+    end else if (adapting) begin
+      if (words != 16'hffff) words <= words + 16'd1;
+      checking <= window_end;
+      if (window_end) begin                        // update: new codes from the registered votes
+        window_word <= '0;
+        sum_pre     <= '0;
+        sum_post1   <= '0;
+        sum_post2   <= '0;
+        samples     <= '0;
+        code_main   <= new_main;
+        code_pre    <= new_pre;
+        code_post1  <= new_post1;
+        code_post2  <= new_post2;
+        pushed_q    <= pushed;
+        fed_q       <= samples != 9'd0;
+      end else begin
+        window_word <= window_word + 8'd1;
+        sum_pre     <= next_pre;
+        sum_post1   <= next_post1;
+        sum_post2   <= next_post2;
+        if (counted) samples <= samples + 9'd1;
+        seen        <= seen_next;
+        if (checking && fed_q) begin               // settle check of the codes just updated
+          if (moved) begin
+            ref_main       <= code_main;
+            ref_pre        <= code_pre;
+            ref_post1      <= code_post1;
+            ref_post2      <= code_post2;
+            stable_updates <= '0;
+            rail           <= '0;
+            seen           <= '0;
+          end else begin
+            if (stable_updates != 5'd31) stable_updates <= stable_updates + 5'd1;
+            rail <= rail | pushed_q;
+            if ({1'b0, stable_updates} + 6'd1 >= {1'b0, settle_updates} && seen == 4'b1111) settled <= 1'b1;
+          end
+        end
+      end
+    end
+  end
+
+endmodule

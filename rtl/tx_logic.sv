@@ -1,0 +1,143 @@
+// Top of the transmitter slice's logic (1 GHz clk_word): reset and input synchronisers, registers, sequencer,
+// phase-trim loop, sign-sign LMS, PRBS generator and checker, and the registered word and code outputs.
+module tx_logic (
+  input  logic        clk_word,
+  input  logic        rst_n_async,      // asynchronous assert, released through two flops
+  // register bus
+  input  logic        reg_we,
+  input  logic [4:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  output logic [15:0] reg_rdata,
+  // to the analog slice
+  output logic [19:0] word,             // to ser5, word[0] first in time
+  output logic [5:0]  code_main,
+  output logic [4:0]  code_pre, code_post1, code_post2,
+  output logic [6:0]  trim0, trim1, trim2, trim3,
+  output logic        dac_en, sense_en, sense_az, sense_swap, cmp_clk,
+  input  logic        cmp_out,          // StrongARM latch, asynchronous to clk_word
+  // far-end feedback, asynchronous: fb_err and fb_dec are stable before fb_toggle changes
+  input  logic        fb_toggle, fb_err,
+  input  logic [3:0]  fb_dec,           // {d_k+1, d_k, d_k-1, d_k-2}
+  // received words for the PRBS checker
+  input  logic        chk_valid,
+  input  logic [19:0] chk_word,
+  // status pins
+  output logic [2:0]  state,
+  output logic        fail, settled
+);
+  // reset: asynchronous assert, synchronous release
+  logic rst_meta, rst_n;
+  always_ff @(posedge clk_word or negedge rst_n_async)
+    if (!rst_n_async) {rst_n, rst_meta} <= 2'b00;
+    else              {rst_n, rst_meta} <= {rst_meta, 1'b1};
+
+  // two-flop synchronisers; the feedback bus is taken on the synchronised toggle's edge
+  logic [1:0] cmp_sync;
+  logic [2:0] fb_sync;                  // two synchroniser flops and one for the edge
+  logic       fb_valid, fb_err_q;
+  logic [3:0] fb_dec_q;
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n) begin
+      cmp_sync <= 2'b00; fb_sync <= 3'b000;
+      fb_valid <= 1'b0;  fb_err_q <= 1'b0; fb_dec_q <= 4'd0;
+    end else begin
+      cmp_sync <= {cmp_sync[0], cmp_out};
+      fb_sync  <= {fb_sync[1:0], fb_toggle};
+      fb_valid <= fb_sync[2] ^ fb_sync[1];
+      if (fb_sync[2] ^ fb_sync[1]) begin fb_err_q <= fb_err; fb_dec_q <= fb_dec; end
+    end
+
+  // registers
+  logic        train_start, skip_trim, skip_adapt, chk_clear;
+  logic [1:0]  prbs_order;
+  logic [30:0] prbs_seed;
+  logic [5:0]  main_reg, main_min;
+  logic [4:0]  pre_init, post1_init, post2_init, settle_updates;
+  logic [6:0]  trim_ph0, trim_init;
+  logic [15:0] dac_words, az_words, trim_timeout, adapt_timeout, train_words, chk_errors;
+  logic [7:0]  settle_words, update_words, blank_words;
+  logic [2:0]  max_sweeps, sweeps, rail;
+  logic [1:0]  cause;
+  logic        trim_noflip, chk_locked;
+
+  // loops and sequencer
+  logic        trim_start, trim_run, trim_busy, trim_done, trim_fail, trim_swap, trim_cmp_clk;
+  logic [6:0]  loop_code1, loop_code2, loop_code3;
+  logic [19:0] pat_word, prbs_word;
+  logic        lms_start, lms_run, lms_settled, side_off, trimmed, adapted;
+  logic [5:0]  lms_main;
+  logic [4:0]  lms_pre, lms_post1, lms_post2;
+  logic        seq_dac_en, seq_sense_en, seq_sense_az, seq_fail;
+  logic [2:0]  seq_state;
+
+  tx_regs regs (
+    .clk(clk_word), .rst_n, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+    .train_start, .skip_trim, .skip_adapt, .chk_clear, .prbs_order, .prbs_seed,
+    .main_code(main_reg), .pre_init, .post1_init, .post2_init, .trim_ph0, .trim_init,
+    .dac_words, .az_words, .settle_words, .max_sweeps, .trim_timeout, .adapt_timeout,
+    .update_words, .settle_updates, .blank_words, .main_min,
+    .state(seq_state), .fail(seq_fail), .cause, .trim_noflip, .settled(lms_settled), .rail, .chk_locked,
+    .sweeps, .trim1(trim1), .trim2(trim2), .trim3(trim3),
+    .code_main, .code_pre, .code_post1, .code_post2, .train_words, .chk_errors);
+
+  train_seq seq (
+    .clk(clk_word), .rst_n, .train_start, .skip_trim, .skip_adapt,
+    .dac_words, .az_words, .trim_timeout, .adapt_timeout,
+    .trim_done, .trim_fail, .lms_settled,
+    .state(seq_state), .dac_en(seq_dac_en), .sense_en(seq_sense_en), .sense_az(seq_sense_az),
+    .trim_start, .trim_run, .lms_start, .lms_run, .side_off, .trimmed, .adapted,
+    .fail(seq_fail), .cause);
+
+  trim_loop trim (
+    .clk(clk_word), .rst_n, .start(trim_start), .init_code(trim_init),
+    .settle_words, .max_sweeps, .cmp_bit(cmp_sync[1]), .cmp_clk(trim_cmp_clk),
+    .code1(loop_code1), .code2(loop_code2), .code3(loop_code3), .pat_word,
+    .swap(trim_swap), .busy(trim_busy), .done(trim_done), .fail(trim_fail),
+    .noflip(trim_noflip), .sweeps);
+
+  ss_lms lms (
+    .clk(clk_word), .rst_n, .start(lms_start), .run(lms_run),
+    .init_main(main_reg), .init_pre(pre_init), .init_post1(post1_init), .init_post2(post2_init),
+    .main_min, .update_words, .blank_words, .settle_updates,
+    .fb_valid, .fb_err(fb_err_q), .fb_dec(fb_dec_q),
+    .code_main(lms_main), .code_pre(lms_pre), .code_post1(lms_post1), .code_post2(lms_post2),
+    .settled(lms_settled), .words(train_words), .rail);
+
+  // PRBS restarts from its seed at reset release and at each training start
+  logic prbs_loaded;
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n) prbs_loaded <= 1'b0;
+    else        prbs_loaded <= 1'b1;
+
+  prbs_gen gen (
+    .clk(clk_word), .rst_n, .order_sel(prbs_order), .seed(prbs_seed),
+    .load(!prbs_loaded || train_start), .advance(prbs_loaded && !train_start), .word(prbs_word));
+
+  prbs_chk chk (
+    .clk(clk_word), .rst_n, .order_sel(prbs_order), .clear(chk_clear),
+    .valid(chk_valid), .word(chk_word), .locked(chk_locked), .err_count(chk_errors));
+
+  // registered outputs: the word to ser5 and the codes to the DAC and trim switches
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n) begin
+      word <= 20'd0;
+      code_main <= 6'd0; code_pre <= 5'd0; code_post1 <= 5'd0; code_post2 <= 5'd0;
+      trim0 <= 7'd64; trim1 <= 7'd64; trim2 <= 7'd64; trim3 <= 7'd64;
+      dac_en <= 1'b0; sense_en <= 1'b0; sense_az <= 1'b0; sense_swap <= 1'b0; cmp_clk <= 1'b0;
+      state <= 3'd0; fail <= 1'b0; settled <= 1'b0;
+    end else begin
+      word <= trim_run ? pat_word : prbs_word;
+      code_main  <= adapted ? lms_main : main_reg;
+      code_pre   <= side_off ? 5'd0 : (adapted ? lms_pre   : pre_init);
+      code_post1 <= side_off ? 5'd0 : (adapted ? lms_post1 : post1_init);
+      code_post2 <= side_off ? 5'd0 : (adapted ? lms_post2 : post2_init);
+      trim0 <= trim_ph0;
+      trim1 <= trimmed ? loop_code1 : trim_init;
+      trim2 <= trimmed ? loop_code2 : trim_init;
+      trim3 <= trimmed ? loop_code3 : trim_init;
+      dac_en <= seq_dac_en; sense_en <= seq_sense_en; sense_az <= seq_sense_az;
+      sense_swap <= trim_run && trim_swap;
+      cmp_clk <= trim_run && trim_cmp_clk;
+      state <= seq_state; fail <= seq_fail; settled <= lms_settled;
+    end
+endmodule

@@ -1,0 +1,209 @@
+"""Link model and far end: known answers on synthetic pulse responses, word-by-word against block, bad inputs."""
+import numpy as np
+import pytest
+
+from model import characterise, farend, link
+from txslice import spice
+
+UI16 = link.OVERSAMPLE
+MAIN_ONLY = {"pre": 0, "main": 60, "post1": 0, "post2": 0}
+
+
+def pulse(cursors, length=64 * UI16, peak_at=20 * UI16):
+    """Oversampled response whose cursor-phase samples are cursors {n: V/A}, a narrow triangle round each."""
+    r = np.zeros(length)
+    for n, value in cursors.items():
+        i = peak_at + n * UI16
+        r[i - 4:i + 5] += value * (1 - np.abs(np.arange(-4, 5)) / 4)
+    return r
+
+
+def channel(cursors, aggressors=()):
+    return link.Channel(pulse(cursors), tuple(pulse(a) for a in aggressors))
+
+
+def write_npz(path, **overrides):
+    arrays = {"ui_s": link.UI, "dt_s": link.UI / UI16, "t_pulse_s": 0.25e-9, "edge_s": 22e-12,
+              "short_victim": pulse({0: 18.0, 1: 3.0}), "long_victim": pulse({0: 10.0, 1: 4.0}),
+              "long_aggressor1": pulse({0: -0.3}), "long_aggressor2": pulse({1: 0.2})}
+    arrays.update(overrides)
+    np.savez(path, **{k: v for k, v in arrays.items() if v is not None})
+    return path
+
+
+def test_single_tap_pulse_gives_current_times_cursor():
+    ch = channel({0: 10.0})
+    bits = np.tile([1, 0, 0, 1, 1, 0, 1], 40)
+    y, decided = link.far_end_samples(ch, MAIN_ONLY, bits)
+    # y = I_main h(0) b: 6 mA x 10 V/A = 60 mV
+    assert np.allclose(y, 0.060 * (2 * decided - 1), atol=1e-12)
+    assert link.eye_height(ch, MAIN_ONLY, n_bits=2000) == pytest.approx(0.120, abs=1e-12)
+
+
+def test_two_tap_channel_and_post1():
+    ch = channel({0: 10.0, 1: 4.0})
+    codes = {"pre": 0, "main": 50, "post1": 20, "post2": 0}
+    bits = np.tile([1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0], 30)
+    y, decided = link.far_end_samples(ch, codes, bits)
+    b = 2.0 * bits - 1
+    k = np.arange(bits.size)[(np.arange(bits.size) >= 2)]
+    # p(0) = 5 mA x 10, p(1) = 5 mA x 4 - 2 mA x 10, p(2) = -2 mA x 4 (post1 cross-wired)
+    expected = 0.050 * b[k] + (0.020 - 0.020) * b[k - 1] - 0.008 * b[k - 2]
+    first = ch.h.size - ch.n_before - 1
+    assert np.allclose(y, expected[first - 2:first - 2 + y.size], atol=1e-12)
+    assert link.zero_forcing_codes(ch, 50)["post1"] == 20
+
+
+def test_pre_tap_subtracts_the_next_bit_not_the_last():
+    ch = channel({0: 10.0})
+    codes = {"pre": 20, "main": 60, "post1": 0, "post2": 0}
+    bits = np.array([0, 1, 1, 0, 1, 0, 0] * 40)
+    y, decided = link.far_end_samples(ch, codes, bits)
+    first = ch.h.size - ch.n_before - 1
+    nxt = bits[first + 1:first + 1 + y.size]
+    b = 2 * decided - 1
+    # y_k = (I_main b_k - I_pre b_k+1) h(0): 60 mV less 10 mV when the next bit agrees, plus 10 when not
+    assert np.allclose(y, 0.060 * b - 0.010 * (2 * nxt - 1), atol=1e-12)
+
+
+def test_best_and_zero_forcing_codes_null_post1():
+    ch = channel({0: 10.0, 1: 2.5})
+    best, eye = link.best_codes(ch, 60)
+    # p(1) = 6 mA x 2.5 - I_post1 x 10 = 0 at 1.5 mA = 15 codes; pre and post2 would only add ISI
+    assert best == {"pre": 0, "main": 60, "post1": 15, "post2": 0}
+    assert eye == pytest.approx(2 * (0.060 - 0.0015 * 2.5), abs=1e-12)
+    assert link.zero_forcing_codes(ch, 60) == best
+
+
+def test_crosstalk_closes_the_eye_by_its_peak():
+    quiet = channel({0: 10.0})
+    noisy = channel({0: 10.0}, aggressors=({0: 1.0}, {1: -0.5}))
+    assert link.eye_height(quiet, MAIN_ONLY, 4000) == pytest.approx(0.120, abs=1e-12)
+    # each aggressor subtracts 2 |I h_a| in the worst of its PRBS: 12 mV and 6 mV
+    assert link.eye_height(noisy, MAIN_ONLY, 4000) == pytest.approx(0.120 - 0.012 - 0.006, abs=1e-9)
+    assert link.peak_distortion_eye(noisy, MAIN_ONLY) == pytest.approx(0.120 - 0.012 - 0.006, abs=1e-12)
+
+
+@pytest.mark.parametrize("codes", [{"pre": 7, "main": 55, "post1": 12, "post2": 3},
+                                   {"pre": 0, "main": 40, "post1": 31, "post2": 9}])
+def test_word_by_word_matches_block(codes):
+    ch = channel({-1: 1.5, 0: 10.0, 1: 4.0, 2: 1.5, 5: -0.5}, aggressors=({0: 0.4, 1: -0.3}, {-1: 0.2}))
+    words = 40
+    bits = np.random.default_rng(3).integers(0, 2, words * link.WORD_BITS)
+    line = link.Link(ch, words)
+    stream = np.concatenate([line.word(bits[20 * w:20 * w + 20], codes) for w in range(words)])
+    block, _ = link.far_end_samples(ch, codes, bits, link.default_aggressor_bits(bits.size))
+    first = ch.h.size - ch.n_before - 1
+    # stream[j] is bit j - latency; block[i] is bit i + first
+    n = stream.size - line.latency_bits - first
+    assert line.latency_bits == ch.n_before + 1
+    assert np.allclose(stream[line.latency_bits + first:], block[:n], atol=1e-12)
+
+
+def test_codes_change_at_the_word_they_are_given():
+    ch = channel({0: 10.0})
+    line = link.Link(ch, 5)
+    ones = np.ones(20, dtype=int)
+    out = [line.word(ones, MAIN_ONLY), line.word(ones, {"pre": 0, "main": 30, "post1": 0, "post2": 0})]
+    out += [line.word(ones, MAIN_ONLY) for _ in range(3)]
+    y = np.concatenate(out)[line.latency_bits:line.latency_bits + 60]
+    assert np.allclose(y, np.repeat([0.060, 0.030, 0.060], 20), atol=1e-12)
+
+
+def test_load_channel_reads_what_characterise_writes(tmp_path):
+    path = write_npz(tmp_path / "r.npz")
+    long = link.load_channel(path, "long")
+    assert len(long.aggressors) == 2 and long.h[long.n_before] == pytest.approx(10.0)
+    assert link.load_channel(path, "short").aggressors == ()
+
+
+@pytest.mark.parametrize("overrides", [{"long_victim": None}, {"long_aggressor2": None},
+                                       {"long_victim": np.full(64 * UI16, np.nan)},
+                                       {"long_victim": np.zeros((2, 64 * UI16))},
+                                       {"long_aggressor1": pulse({0: 0.1}, length=40 * UI16)},
+                                       {"long_victim": -pulse({0: 10.0})},
+                                       {"dt_s": link.UI / 8}, {"ui_s": None}])
+def test_garbled_response_file_fails(tmp_path, overrides):
+    path = write_npz(tmp_path / "bad.npz", **overrides)
+    with pytest.raises(link.ModelError):
+        link.load_channel(path, "long")
+
+
+def test_missing_or_unreadable_file_fails(tmp_path):
+    with pytest.raises(link.ModelError):
+        link.load_channel(tmp_path / "none.npz", "long")
+    (tmp_path / "text.npz").write_text("not an npz")
+    with pytest.raises(link.ModelError):
+        link.load_channel(tmp_path / "text.npz", "long")
+    with pytest.raises(link.ModelError):
+        link.load_channel(write_npz(tmp_path / "r.npz"), "medium")
+
+
+def test_bad_codes_and_bits_fail():
+    ch = channel({0: 10.0})
+    line = link.Link(ch, 1)
+    with pytest.raises(link.ModelError):
+        line.word(np.ones(20, dtype=int), {"pre": 0, "main": 60, "post1": 0})
+    with pytest.raises(link.ModelError):
+        line.word(np.ones(20, dtype=int), {"pre": 32, "main": 60, "post1": 0, "post2": 0})
+    with pytest.raises(link.ModelError):
+        line.word(np.ones(19, dtype=int), MAIN_ONLY)
+    with pytest.raises(link.ModelError):
+        line.word(np.full(20, 2), MAIN_ONLY)
+    with pytest.raises(link.ModelError):
+        link.far_end_samples(channel({0: 1.0}, aggressors=({0: 0.1},)), MAIN_ONLY, np.ones(400, dtype=int))
+
+
+def test_characterise_fails_when_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "ROOT", tmp_path)      # no channels/ here: the include fails
+    with pytest.raises(spice.SpiceError):
+        characterise.short_victim(tmp_path / "run")
+
+
+# far end
+
+def test_error_sign_against_target_and_decision():
+    cases = [(0.15, 1, 1), (0.05, 1, 0), (-0.15, 0, 0), (-0.05, 0, 1)]   # (y, d, e) with target 0.1 V
+    for y, d, e in cases:
+        far = farend.FarEnd(target_v=0.1, step_v=1e-9)
+        fb = far.word(np.full(20, y))
+        assert (fb.dec, fb.err) == (d, e), y
+
+
+@pytest.mark.parametrize("start_v", [0.0, 0.2])
+def test_target_tracks_the_cursor_from_either_side(start_v):
+    far = farend.FarEnd(target_v=start_v)
+    rng = np.random.default_rng(5)
+    for _ in range(40):
+        far.word(0.08 * (2 * rng.integers(0, 2, 20) - 1) + 0.002 * rng.standard_normal(20))
+    # sign-sign converges on the median |y| = 80 mV and dithers by a step or two
+    assert far.target_v == pytest.approx(0.080, abs=3e-3)
+
+
+def test_feedback_every_fourth_word_with_its_neighbours():
+    far = farend.FarEnd(target_v=0.05)
+    rng = np.random.default_rng(9)
+    words = [rng.integers(0, 2, 20) for _ in range(40)]
+    bits = np.concatenate(words)
+    got = []
+    for w, word in enumerate(words):
+        fb = far.word(0.1 * (2 * word - 1))
+        assert (fb is not None) == (w % 4 == 0)
+        if fb is not None:
+            got.append((w, fb))
+    positions = [fb.position for _, fb in got]
+    assert len(set(positions)) == len(positions) and max(positions) <= 18
+    for w, fb in got[1:]:
+        k = 20 * w + fb.position
+        assert (fb.dec_next, fb.dec, fb.dec_prev1, fb.dec_prev2) == tuple(bits[[k + 1, k, k - 1, k - 2]])
+        assert fb.fb_dec == (bits[k + 1] << 3) | (bits[k] << 2) | (bits[k - 1] << 1) | bits[k - 2]
+
+
+def test_far_end_rejects_a_bad_word():
+    far = farend.FarEnd()
+    with pytest.raises(farend.FarEndError):
+        far.word(np.zeros(19))
+    with pytest.raises(farend.FarEndError):
+        far.word(np.full(20, np.nan))
+    with pytest.raises(farend.FarEndError):
+        far.word(None)
