@@ -17,6 +17,9 @@ CASE_MODULES = [("prbs_gen", "prbs_gen_cases"), ("prbs_chk", "prbs_chk_cases"), 
                 ("ss_lms", "lms_cases"), ("tx_logic", "top_cases")]
 WORKERS = 3                    # Icarus runs side by side; each is one process on one core
 RESET_REPORT = "reset_unknown_outputs.txt"   # written by top_cases' reset case
+# trim cases that are rows of the configuration (design review R1, R2): report file -> figures printed
+CASE_REPORTS = {"trim_clamp_case": ("fail", "ui_error_ps", "first_sweep_code1"),
+                "trim_stop_case": ("fail", "ui_error_ps", "sweeps")}
 # Cases that fail and stay in, each with its reason; they print, and count in listed_misses, not failures.
 # A listed case that passes is a failure until it is taken off the list.
 LISTED_MISSES = {
@@ -42,13 +45,32 @@ def read_reset_unknown(workdir):
     return int(text)
 
 
+def read_case_report(workdir, case):
+    """{key: number} from a case's report; a missing file, key or number raises BenchError."""
+    path = Path(workdir) / f"{case}.txt"
+    if not path.is_file():
+        raise runner.BenchError(f"the case {case} wrote no report")
+    found = {}
+    for item in path.read_text().split():
+        key, _, text = item.partition("=")
+        try:
+            found[key] = float(text)
+        except ValueError:
+            raise runner.BenchError(f"{path.name}: {item!r} is not key=number") from None
+    missing = [k for k in CASE_REPORTS[case] if k not in found]
+    if missing:
+        raise runner.BenchError(f"{path.name} lacks {missing}")
+    return found
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--only", nargs="*", help="case modules to run (default: all)")
     args = ap.parse_args()
     workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build/logic").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / RESET_REPORT).unlink(missing_ok=True)
+    for stale in [RESET_REPORT] + [f"{case}.txt" for case in CASE_REPORTS]:
+        (workdir / stale).unlink(missing_ok=True)
     start = time.monotonic()
     chosen = [(top, mod) for top, mod in CASE_MODULES if not args.only or mod in args.only]
     try:
@@ -57,6 +79,8 @@ def main():
             jobs = {mod: pool.submit(run_module, top, mod, workdir, responses) for top, mod in chosen}
             outcome = {mod: job.result() for mod, job in jobs.items()}
         unknown = read_reset_unknown(workdir) if any(m == "top_cases" for _, m in chosen) else None
+        case_figures = {case: read_case_report(workdir, case) for case in CASE_REPORTS
+                        if any(m == "trim_cases" for _, m in chosen)}
     except (runner.BenchError, spice.SpiceError, OSError, ValueError) as exc:
         print(f"logic bench failed: {exc}", file=sys.stderr)
         return 1
@@ -78,6 +102,9 @@ def main():
     print(f"listed_misses = {misses}")
     if unknown is not None:
         print(f"reset_unknown_outputs = {unknown}")
+    for case, found in case_figures.items():
+        for key in CASE_REPORTS[case]:
+            print(f"{case}_{key} = {found[key]:g}")
     print(f"logic bench: {time.monotonic() - start:.0f} s", file=sys.stderr)
     return 0
 

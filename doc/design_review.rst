@@ -161,7 +161,8 @@ the test or run that covers it. "not built yet" marks work of later parts of the
        raised, though later sweeps converge (second review of the plan)
      - a code is clamped at a range end and the sweeps go on; trim_fail only from the last sweep (a pair of
        searches off the same end, or a code ending at 0 or 127)
-     - ``logic`` bench, trim_cases fast_corner_clamped_first_step (ph1 clamped at 127 in sweep 1, no fail)
+     - ``logic`` bench, trim_cases fast_corner_clamped_first_step (ph1 clamped at 127 in sweep 1, no fail);
+       rows trim_clamp_case_fail, trim_clamp_case_clamped, trim_clamp_case_ui_error (signoff/tx_slice.toml)
    * - R2
      - major
      - slow corner, 0.5 ps steps, ph1..ph3 late by 1.84, 2.20, 1.59 ps: a loop that stops once no code moved by
@@ -169,4 +170,5 @@ the test or run that covers it. "not built yet" marks work of later parts of the
        sense residual then reaches 1.54 ps (second review of the plan)
      - stop only after a whole sweep in which no code moved, or after 6 sweeps; ties of the four-flip mean
        rounded up on ph1 and ph3 and down on ph2
-     - ``logic`` bench, trim_cases slow_corner_small_errors (0.1 mV residual bias): worst 0.34 ps
+     - ``logic`` bench, trim_cases slow_corner_small_errors (0.1 mV residual bias): worst 0.34 ps; rows
+       trim_stop_case_fail, trim_stop_case_ui_error (signoff/tx_slice.toml)

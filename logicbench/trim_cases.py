@@ -1,5 +1,7 @@
 """cocotb cases for rtl/trim_loop.sv (toplevel trim_loop): the loop closed around the sense-path model."""
+import os
 import time
+from pathlib import Path
 
 import cocotb
 import numpy as np
@@ -8,6 +10,9 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import First, FallingEdge, ReadOnly, RisingEdge, Timer
 
 from model import sense
+
+# cases that stand as rows of the sign-off configuration write their outcome here for the logic bench
+REPORT_DIR = Path(os.environ.get("LOGIC_REPORT_DIR", Path(__file__).resolve().parents[1] / "build/logic"))
 
 PS = 1e-12
 WORD_PS = 1000               # clk_word period
@@ -168,6 +173,14 @@ async def trim_run(dut, clocks, path, init_code=64, settle_words=SETTLE_WORDS):
     return outcome
 
 
+def record(case, outcome):
+    """Outcome of a case that is a sign-off row: trim_fail, worst |UI - 50 ps| and the codes per sweep."""
+    REPORT_DIR.mkdir(parents=True, exist_ok=True)
+    (REPORT_DIR / f"{case}.txt").write_text(
+        f"fail={outcome['fail']} ui_error_ps={outcome['ui_err_ps'].max():.4f} "
+        f"first_sweep_code1={outcome['trace'][0][0]} sweeps={outcome['sweeps']}\n")
+
+
 def report(dut, name, clocks, outcome):
     untrimmed = clocks.ui_errors_ps((64, 64, 64)).max()
     dut._log.info(f"{name}: codes {outcome['codes']} sweeps {outcome['sweeps']} fail {outcome['fail']} "
@@ -176,8 +189,9 @@ def report(dut, name, clocks, outcome):
                   f"per sweep {outcome['trace']}")
 
 
-async def trimmed_runs(dut, runs):
-    """runs: (name, clocks, path); every run must end with no fail and each |UI - 50 ps| within the bound."""
+async def trimmed_runs(dut, runs, case=None):
+    """runs: (name, clocks, path); every run must end with no fail and each |UI - 50 ps| within the bound.
+    With case, the one run's outcome is also recorded for the logic bench's row of that name."""
     Clock(dut.clk, WORD_PS, unit="ps", impl="gpi").start()   # C clock: the Python one costs most of the run
     misses = []
     started = time.perf_counter()
@@ -185,6 +199,8 @@ async def trimmed_runs(dut, runs):
     for name, clocks, path in runs:
         outcome = await trim_run(dut, clocks, path)
         report(dut, name, clocks, outcome)
+        if case:
+            record(case, outcome)
         total_words += outcome["words"]
         if outcome["fail"] or outcome["ui_err_ps"].max() > UI_BOUND_PS:
             misses.append(f"{name}: fail {outcome['fail']}, worst {outcome['ui_err_ps'].max():.3f} ps")
@@ -238,6 +254,7 @@ async def fast_corner_clamped_first_step(dut):
     started = time.perf_counter()
     outcome = await trim_run(dut, clocks, sense.SensePath(clocks, offset_v=2 * MV))
     report(dut, "fast, ph1 -9 ps, ph2 +9 ps", clocks, outcome)
+    record("trim_clamp_case", outcome)
     dut._log.info(f"{outcome['words']} words, {time.perf_counter() - started:.1f} s wall")
     assert outcome["trace"][0][0] == 127, f"sweep 1 should clamp ph1 at 127, left {outcome['trace'][0][0]}"
     assert not outcome["fail"], "a clamp in an earlier sweep must not fail the trim"
@@ -250,7 +267,8 @@ async def slow_corner_small_errors(dut):
     from the offset: the hard case for quantisation). A stop on moves of <= 1 LSB ends a sweep or two early,
     0.8-1.3 ps off; the stop after a sweep with no move must reach the bound."""
     clocks = sense.PhaseClocks(sense.linear_delay_tables(SLOW_STEP), errors_s(1.84, 2.20, 1.59))
-    await trimmed_runs(dut, [("slow, 1.84/2.20/1.59 ps late", clocks, sense.SensePath(clocks, bias_v=0.1 * MV))])
+    await trimmed_runs(dut, [("slow, 1.84/2.20/1.59 ps late", clocks, sense.SensePath(clocks, bias_v=0.1 * MV))],
+                       case="trim_stop_case")
 
 
 @cocotb.test()

@@ -1,0 +1,52 @@
+"""The logic bench's readers of the reports its cases write: known answers, missing and garbled files fail."""
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import logic  # noqa: E402
+from logicbench import runner  # noqa: E402
+
+
+def test_case_report_known_answer(tmp_path):
+    (tmp_path / "trim_clamp_case.txt").write_text("fail=0 ui_error_ps=0.1890 first_sweep_code1=127 sweeps=6\n")
+    found = logic.read_case_report(tmp_path, "trim_clamp_case")
+    assert found["ui_error_ps"] == pytest.approx(0.189) and found["first_sweep_code1"] == 127
+    assert found["fail"] == 0
+
+
+@pytest.mark.parametrize("text", ["fail=0 ui_error_ps=abc first_sweep_code1=127", "fail=0 first_sweep_code1=127",
+                                  "garbage", ""])
+def test_case_report_garbled_or_short_fails(tmp_path, text):
+    (tmp_path / "trim_clamp_case.txt").write_text(text)
+    with pytest.raises(runner.BenchError):
+        logic.read_case_report(tmp_path, "trim_clamp_case")
+
+
+def test_case_report_missing_fails(tmp_path):
+    with pytest.raises(runner.BenchError):
+        logic.read_case_report(tmp_path, "trim_stop_case")
+
+
+def test_reset_count(tmp_path):
+    (tmp_path / logic.RESET_REPORT).write_text("2\n")
+    assert logic.read_reset_unknown(tmp_path) == 2
+    (tmp_path / logic.RESET_REPORT).write_text("none\n")
+    with pytest.raises(runner.BenchError):
+        logic.read_reset_unknown(tmp_path)
+    (tmp_path / logic.RESET_REPORT).unlink()
+    with pytest.raises(runner.BenchError):
+        logic.read_reset_unknown(tmp_path)
+
+
+def test_results_file(tmp_path):
+    xml = tmp_path / "r.xml"
+    xml.write_text('<testsuites><testsuite><testcase name="a"/><testcase name="b"><failure/></testcase>'
+                   '</testsuite></testsuites>')
+    assert runner.read_results(xml) == [("a", True), ("b", False)]
+    xml.write_text("<testsuites/>")
+    with pytest.raises(runner.BenchError):
+        runner.read_results(xml)
+    with pytest.raises(runner.BenchError):
+        runner.read_results(tmp_path / "none.xml")

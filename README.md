@@ -89,7 +89,9 @@ model (`model/`) takes the channels from ngspice pulse responses with an ideal 5
 model from the corner's block simulations, which the model rows need, is not built. One case is a listed miss
 that does not count as a failure (`LISTED_MISSES` in `benches/logic.py`): on the long channel the LMS alone
 settles post2 at 1 where the peak-distortion optimum is 5 (bound 2 LSB); its model eye is 3.4% below the
-optimum's. A planted slip in the logic (`tests/faults/lms_sign.patch`, run by signoff as a [[fault]]) must
+optimum's. Two cases of the plan's second review stand as rows of `signoff/tx_slice.toml` itself
+(trim_clamp_case_*: a phase error in range whose first step needs more than the range must not fail;
+trim_stop_case_*: the stop rule must reach 0.7 ps at 0.5 ps steps). A planted slip in the logic (`tests/faults/lms_sign.patch`, run by signoff as a [[fault]]) must
 fail logic_failures. Rules and registers of the logic: `doc/logic.rst`.
 
 Block benches behind the design review's rows, run by `make NAME CORNER=C` (schematic; figures in
