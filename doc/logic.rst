@@ -78,6 +78,9 @@ above it in all four searches.
      - phases 1, 2, 3 in turn, each with the others' current codes (Gauss-Seidel: error halves a sweep)
    * - stop
      - after a whole sweep in which no code moved, or after ``max_sweeps`` (6) sweeps
+   * - timing
+     - a decision, a search's end, a phase's end and a sweep's end each take their own word (states STEP,
+       PHASE, SWEEP), so no path runs from the comparator to the codes in one 1 ns cycle
    * - trim_fail
      - only from the last sweep: both searches of a normal/inverted pair with the same inputs ran off the same
        range end (``noflip``), or a code ends at a range end (0 or 127). One search alone off the end is not a
@@ -99,7 +102,8 @@ decisions {d_k+1, d_k, d_k-1, d_k-2}. Side taps are cross-wired (negative weight
 with each sum taken over the feedback of one update window (``update_words`` = 32), feedback within
 ``blank_words`` (16) of an update not counted (loop latency). A code moves only when its sum reaches +-4 (a
 unanimous vote of the window's 4 samples): a bare sign dithers each code by about 1.5 LSB at the optimum, and
-the long channel then never meets the settle rule. When post1 sits at 31 and its vote is up, main steps down
+the long channel then never meets the settle rule. Votes come from the registered sums (a sample in a window's
+last word is not counted), and the settle check takes the word after each update. When post1 sits at 31 and its vote is up, main steps down
 by one, not below ``main_min``. Settled: every code within 1 LSB of its value at the settle window's start for
 ``settle_updates`` (16) updates that counted feedback and saw both signs of e_k and both values of d_k (a stuck
 error sign never settles); adaptation then stops. A tap pushed against a rail during that window sets its

@@ -113,16 +113,13 @@ everything that failed stands in `signoff/pending` with its reason. `.ci/run` in
 and Yosys are there, runs `make test`, prints `signoff/pending`, then runs `signoff run` on each
 configuration in `signoff/`.
 
-The last whole CI run on a clean clone (8 cores, all four corners of the lane in parallel) took 4,563 s
-(76 minutes): tests and channel bench a few minutes, the driver bench 3-4 CPU-minutes a corner, and the lane
-about 70-75 minutes a corner, its time set by ~1,900 BSIM-CMG devices beside the six-line channel ladder. That
-is past the 30 minutes CI aims at; shortening the lane (fewer ladder unknowns, or a lighter serializer) is open.
-That run's verdict was SIGNOFF FAIL on three pending rows (prbs_every_corner, eye_height_long,
-eye_width_long) under which nothing failed any more; they were removed from `signoff/pending` after it. No
-netlist changed after that run; the channel bench's FEXT deck moved into `txslice/channel.py` and was re-run
-with the same figures, and the lane's time limit went from 90 to 110 minutes. A fresh-clone CI run of the final
-commit was started: its tests (97 passed), lock check, pending list, channel and driver figures matched the run
-above; its four lane corners had not finished when the work stopped, so its verdict is not recorded here.
+The last whole CI run on a clean clone (commit 10b5d92, 8 cores, empty HOME, only `../shared` beside it) took
+3,839 s (64 minutes), verdict SIGNOFF OPEN: every failing item stands in `signoff/pending`. In it: tests 194
+passed; channel bench a few minutes; driver bench 3-4 CPU-minutes a corner; logic bench 223 s (33 cases, 0
+failures, one listed miss); flow bench about 15 minutes on 2 cores; the logic's fault caught in 178 s; and the
+lane about 60-65 minutes a corner, its time set by ~1,900 BSIM-CMG devices beside the six-line channel ladder.
+That is past the 30 minutes CI aims at; shortening the lane (fewer ladder unknowns, or a lighter serializer) is
+open. The lane, driver and channel figures of that run equal those of the run before it, to the digits above.
 
 Eyes from that run: `doc/plots/eye_long_tt.png`, `doc/plots/eye_long_slow.png`; channel loss:
 `doc/plots/channel_loss.png` (`make channel`).
