@@ -266,8 +266,8 @@ These are model figures (an estimate of the loops' behaviour), not transistor on
 the stated sense-path offset and noise is modelled. The model rows of the specification (short-channel eye,
 train words at each corner, model agreement) wait for the model from the corner's block simulations.
 
-Figures of the logic bench run by ``make logic`` on the committed RTL (the run before the CI run; 33 cases, 0
-failures, one listed miss).
+Figures of the logic bench in the clean-clone CI run of commit 10b5d92 (``signoff run``, bench logic; 33 cases,
+0 failures, one listed miss); ``make logic`` on the same RTL gave the same figures.
 
 Through the kit's stock OpenROAD flow (``flow/run.sh``, ``benches/flow.py``, ``make flow``; LVT cells, 2
 cores, about 15 minutes): routed with 0 violations; OpenSTA on the routed layout with its parasitics, one corner
