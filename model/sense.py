@@ -24,13 +24,8 @@ def sensitivity(v_ppd):
 
 
 def _positive(x, name):
-    if x is None or isinstance(x, (bool, np.bool_)):
-        raise SenseError(f"{name} is missing or not a number")
-    try:
-        value = float(x)
-    except (TypeError, ValueError) as exc:
-        raise SenseError(f"{name} is not a number: {exc}") from exc
-    if not np.isfinite(value) or value <= 0:
+    value = _finite(x, name)
+    if value <= 0:
         raise SenseError(f"{name} must be finite and positive, is {value}")
     return value
 

@@ -21,16 +21,8 @@ module prbs_chk
   logic        match, mismatch_valid, errors_valid;   // the count runs two words behind (1 GHz at slow)
 
   always_comb begin
-    case (order_sel)
-      2'd0:    active_mask = 31'h0000_007f;
-      2'd1:    active_mask = 31'h0000_7fff;
-      default: active_mask = 31'h7fff_ffff;
-    endcase
-    case (order_sel)
-      2'd0:    {predicted, state_predicted} = step20(state, 7, 6);
-      2'd1:    {predicted, state_predicted} = step20(state, 15, 14);
-      default: {predicted, state_predicted} = step20(state, 31, 28);
-    endcase
+    active_mask = active_mask_of(order_sel);
+    {predicted, state_predicted} = step20_of(state, order_sel);
     state_received = state << 20;
     for (int i = 0; i < 20; i++) state_received[19-i] = word[i];    // running shift, newest bit in 0
     mismatch = predicted ^ word;

@@ -19,18 +19,10 @@ module prbs_gen
   logic [19:0] bits_next;
 
   always_comb begin
-    case (order_sel)
-      2'd0:    active_mask = 31'h0000_007f;
-      2'd1:    active_mask = 31'h0000_7fff;
-      default: active_mask = 31'h7fff_ffff;
-    endcase
+    active_mask = active_mask_of(order_sel);
     // zero in the active bits (zero seed, or an order change without load) would lock the LFSR at 0
     state_live = ((state & active_mask) == '0) ? 31'd1 : state;
-    case (order_sel)
-      2'd0:    {bits_next, state_next} = step20(state_live, 7, 6);
-      2'd1:    {bits_next, state_next} = step20(state_live, 15, 14);
-      default: {bits_next, state_next} = step20(state_live, 31, 28);
-    endcase
+    {bits_next, state_next} = step20_of(state_live, order_sel);
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
