@@ -234,7 +234,7 @@ run of ``signoff run signoff/tx_slice.toml`` (bench lane), schematic; 630 bits s
 Logic
 -----
 
-``tx_logic`` (``rtl/``, SystemVerilog, one 1 GHz clock; 5,193 ASAP7 cells after the flow): registers,
+``tx_logic`` (``rtl/``, SystemVerilog, one 1 GHz clock; 5,245 ASAP7 cells after the flow): registers,
 PRBS7/15/31 generator and checker, training sequencer with time-outs, phase-trim loop, sign-sign LMS of the
 three side taps. Rules, states and the register map: ``doc/logic.rst``. The logic bench (``benches/logic.py``,
 ``make logic``) runs it in Icarus 13 under cocotb, its loops closed around the Python model: the sense path's
@@ -266,11 +266,11 @@ These are model figures (an estimate of the loops' behaviour), not transistor on
 the stated sense-path offset and noise is modelled. The model rows of the specification (short-channel eye,
 train words at each corner, model agreement) wait for the model from the corner's block simulations.
 
-Figures of the logic bench in the clean-clone CI run of commit 10b5d92 (``signoff run``, bench logic; 33 cases,
+Figures of the logic bench in the clean-clone CI runs of commits 10b5d92 and 392e547 (``signoff run``, bench logic; 33 cases,
 0 failures, one listed miss); ``make logic`` on the same RTL gave the same figures.
 
 Through the kit's stock OpenROAD flow (``flow/run.sh``, ``benches/flow.py``, ``make flow``; LVT cells, 2
-cores, about 15 minutes): routed with 0 violations; OpenSTA on the routed layout with its parasitics, one corner
+cores, about 15 minutes; CI run of commit 392e547): routed with 0 violations; OpenSTA on the routed layout with its parasitics, one corner
 a session, 5% early and late derate on cells and nets, clk_word 1 ns at 20% duty:
 
 .. list-table::
@@ -280,12 +280,12 @@ a session, 5% early and late derate on cells and nets, clk_word 1 ns at 20% duty
      - slow (WC)
      - fast (BC)
    * - worst setup slack, ns
-     - +0.131
-     - +0.241
+     - +0.141
+     - +0.248
    * - worst hold slack, ns
-     - +0.043
-     - +0.016
+     - +0.038
+     - +0.013
 
-The word reaches its pins 102 ps (fast) to 220 ps (slow) after clk_word rises, inside the 50-400 ps window
+The word reaches its pins 104 ps (fast) to 222 ps (slow) after clk_word rises, inside the 50-400 ps window
 the SDC holds it to (ser5 takes it at 600 ps; the serializer bench passes with the word at 50 and 400 ps).
 

@@ -61,7 +61,7 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - model/link load_channel: accepted a response file sampled at UI/8; cause: np.isclose's default absolute tolerance is far above picosecond quantities; fix: atol=0 (tests/test_link_model.py).
 - logic bench: the cocotb logs reached the bench's standard output beside its figures; cause: the runner let the simulator inherit stdout; fix: each build and case run logs to a file in its build folder.
 - flow (stock OpenROAD flow on asap7, RVT cells, utilisation 40%, density 0.60): routed clean but setup slack at slow with the 5% derate was -0.702 ns (fast +0.159 ns); cause: 35-45 cells of logic in one 1 ns cycle at the slow corner: prbs_chk's 20-bit popcount into its 16-bit saturating count, trim_loop's path from the comparator vote through the flip-code sum and clamp to the codes, ss_lms's path from the feedback through the vote to the settle check; fix: pipelining in rtl/ (trim_loop: a decision, a search's end, a phase's end and a sweep's end each take their own word; ss_lms: votes from the registered sums and the settle check in the word after the update; prbs_chk: the count runs two words behind) and, in the flow, LVT cells (the slice's own devices) and no adder map file (next note). The shares of these changes were not measured one by one.
-- flow: with LVT cells (RTL not yet pipelined) the flow's own worst setup slack was still -0.254 ns before derate; cause: Yosys's full-adder extraction mapped the counters and sums into ripple chains of 20-30 carry stages; fix: ADDER_MAP_FILE left empty so that ABC maps that logic for delay. With all fixes: +0.131 / +0.043 ns setup / hold at slow, +0.241 / +0.016 ns at fast (flow bench, 5% derate); with RVT cells and no adder map the setup margin after CTS was only +0.031 ns before derate.
+- flow: with LVT cells (RTL not yet pipelined) the flow's own worst setup slack was still -0.254 ns before derate; cause: Yosys's full-adder extraction mapped the counters and sums into ripple chains of 20-30 carry stages; fix: ADDER_MAP_FILE left empty so that ABC maps that logic for delay. With all fixes: +0.141 / +0.038 ns setup / hold at slow, +0.248 / +0.013 ns at fast (flow bench, 5% derate, CI run of 392e547); with RVT cells and no adder map the setup margin after CTS was only +0.031 ns before derate.
 - flow: detailed routing takes about 11 of the flow's 14-16 minutes on 2 cores, against 5 minutes planned for the whole flow; cause: the router's first passes over ~47,000 vias; tried utilisation 55% and density 0.70 (no gain); fix: none; the flow bench's time limit is 45 minutes.
 - top_cases training_short_channel: passed with the planted LMS sign fault applied (taps run to 0/0/1, model eye 143.8 mV); cause: the case asked only for an open eye, and the short channel is open with no equalisation; fix: the trained eye must be within 10% of the eye at the best peak-distortion codes (the fault then fails both training cases).
 - prbs_chk_cases, after the count was pipelined: the saturation case read one word short (64,516 against 64,522); cause: the harness's flush awaited falling edges right after a Timer that ended on a falling edge's own instant, so one edge was lost; fix: the flush counts rising edges.

@@ -43,7 +43,7 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - word hand-over on the first ph0 edge after clk_word: 300-330 ps path at slow against 200 ps
      - load on the third ph0 edge after clk_word rises (600 ps)
      - ``serializer`` bench: word_setup_ps, word_hold_ps (word at 50 and 400 ps); ``flow`` bench:
-       word_arrival_min_ps, word_arrival_max_ps (102 / 220 ps, inside that window); the serializer at the flow's
+       word_arrival_min_ps, word_arrival_max_ps (104 / 222 ps, inside that window); the serializer at the flow's
        own arrivals: not run
    * - C1
      - blocker

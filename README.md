@@ -66,10 +66,10 @@ No figure here comes from an extracted layout: ASAP7 has no analog layout in thi
 | flow_route_violations | flow.route_violations | ≤ 0 | once | met: 0 | routed layout of the logic (stock OpenROAD flow) | CI, bench flow |
 | flow_period | flow.clock_period_ns | ≤ 1.0 ns | once | met: 1.0 | SDC as read by OpenSTA | CI, bench flow |
 | flow_derate | flow.derate_pct | ≥ 5% | once | met: 5 (early and late, cells and nets) | OpenSTA session | CI, bench flow |
-| flow_setup_slack_slow | flow.setup_slack_slow_ns | ≥ 0 | once | met: +0.131 | routed layout, extracted parasitics | CI, bench flow |
-| flow_hold_slack_slow | flow.hold_slack_slow_ns | ≥ 0 | once | met: +0.043 | routed layout, extracted parasitics | CI, bench flow |
-| flow_setup_slack_fast | flow.setup_slack_fast_ns | ≥ 0 | once | met: +0.241 | routed layout, extracted parasitics | CI, bench flow |
-| flow_hold_slack_fast | flow.hold_slack_fast_ns | ≥ 0 | once | met: +0.016 | routed layout, extracted parasitics | CI, bench flow |
+| flow_setup_slack_slow | flow.setup_slack_slow_ns | ≥ 0 | once | met: +0.141 | routed layout, extracted parasitics | CI, bench flow |
+| flow_hold_slack_slow | flow.hold_slack_slow_ns | ≥ 0 | once | met: +0.038 | routed layout, extracted parasitics | CI, bench flow |
+| flow_setup_slack_fast | flow.setup_slack_fast_ns | ≥ 0 | once | met: +0.248 | routed layout, extracted parasitics | CI, bench flow |
+| flow_hold_slack_fast | flow.hold_slack_fast_ns | ≥ 0 | once | met: +0.013 | routed layout, extracted parasitics | CI, bench flow |
 | channel_short_loss | channel.short_loss_db | 4.75-5.25 dB | once | met: 5.05 | channel model | CI, bench channel |
 | channel_long_loss | channel.long_loss_db | 13.75-14.25 dB | once | met: 14.08 | channel model | CI, bench channel |
 | channel_fext_strongest | channel.fext_strongest_db | -30.5 to -29.5 dB | once | met: -30.00 | channel model | CI, bench channel |
@@ -113,13 +113,14 @@ everything that failed stands in `signoff/pending` with its reason. `.ci/run` in
 and Yosys are there, runs `make test`, prints `signoff/pending`, then runs `signoff run` on each
 configuration in `signoff/`.
 
-The last whole CI run on a clean clone (commit 10b5d92, 8 cores, empty HOME, only `../shared` beside it) took
-3,839 s (64 minutes), verdict SIGNOFF OPEN: every failing item stands in `signoff/pending`. In it: tests 194
-passed; channel bench a few minutes; driver bench 3-4 CPU-minutes a corner; logic bench 223 s (33 cases, 0
-failures, one listed miss); flow bench about 15 minutes on 2 cores; the logic's fault caught in 178 s; and the
-lane about 60-65 minutes a corner, its time set by ~1,900 BSIM-CMG devices beside the six-line channel ladder.
-That is past the 30 minutes CI aims at; shortening the lane (fewer ladder unknowns, or a lighter serializer) is
-open. The lane, driver and channel figures of that run equal those of the run before it, to the digits above.
+The last whole CI run on a clean clone (commit 392e547, 8 cores, empty HOME, only `../shared` beside it) took
+3,716 s (62 minutes), verdict SIGNOFF OPEN: every failing item stands in `signoff/pending`. In it: tests 194
+passed; channel bench a few minutes; driver bench 3-4 CPU-minutes a corner; logic bench about 4 minutes (33
+cases, 0 failures, one listed miss); flow bench about 15 minutes on 2 cores; the logic's fault caught in 177 s;
+and the lane about 60 minutes a corner, its time set by ~1,900 BSIM-CMG devices beside the six-line channel
+ladder. That is past the 30 minutes CI aims at; shortening the lane (fewer ladder unknowns, or a lighter
+serializer) is open. The lane, driver and channel figures equal those of the run of 10b5d92 before it; the flow
+figures in the table are from 392e547 (the PRBS order selection moved into a shared package between the two).
 
 Eyes from that run: `doc/plots/eye_long_tt.png`, `doc/plots/eye_long_slow.png`; channel loss:
 `doc/plots/channel_loss.png` (`make channel`).
