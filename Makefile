@@ -9,11 +9,12 @@ all: test
 test:
 	$(PY) -m pytest -q tests
 
+# benches write under build/; only `make plots` writes doc/plots/
 lane:
-	$(PY) benches/lane.py --corner $(CORNER) --plot
+	$(PY) benches/lane.py --corner $(CORNER)
 
 channel:
-	$(PY) benches/channel.py --plot
+	$(PY) benches/channel.py
 
 driver:
 	$(PY) benches/driver.py --corner $(CORNER)
@@ -27,8 +28,10 @@ flow:
 dac outstage serializer clkpre:
 	$(PY) benches/$@.py --corner $(CORNER)
 
-plots: channel
-	$(MAKE) lane CORNER=tt
+plots:
+	$(PY) benches/channel.py --plot
+	$(PY) benches/lane.py --corner tt --plot
+	$(PY) benches/lane.py --corner slow --plot
 
 signoff:
 	signoff run signoff/tx_slice.toml

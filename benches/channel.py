@@ -90,7 +90,9 @@ def plot(curves, path):
     ax.set_ylim(-60, 2)
     ax.set_xlabel("frequency (GHz)")
     ax.set_ylabel("|S21| (dB)")
-    ax.set_title("Channel models: trace alone (50 ohm ends) and FEXT into the long link's far end", fontsize=9)
+    from txslice.plots import run_label
+    ax.set_title("Channel models: trace alone (50 ohm ends) and FEXT into the long link's far end\n"
+                 f"channel bench (RLGC ladders in ngspice .ac), {run_label()}", fontsize=9)
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=8, loc="lower left")
     fig.tight_layout()
@@ -101,7 +103,7 @@ def plot(curves, path):
 
 def main():
     ap = argparse.ArgumentParser(description="channel models' loss, FEXT and target checks")
-    ap.add_argument("--plot", action="store_true", help="also write doc/plots/channel_loss.png")
+    ap.add_argument("--plot", action="store_true", help="write the loss plot into doc/plots/ (else into the run folder)")
     args = ap.parse_args()
     workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build/channel")
     start = time.monotonic()
@@ -126,8 +128,7 @@ def main():
              "long_delay_ns"]
     for key in order:
         print(f"{key} = {figures[key]:.5g}")
-    if args.plot:
-        plot(curves, spice.ROOT / "doc/plots/channel_loss.png")
+    plot(curves, (spice.ROOT / "doc/plots" if args.plot else workdir) / "channel_loss.png")
     print(f"channel bench: {time.monotonic() - start:.0f} s", file=sys.stderr)
     return 0
 

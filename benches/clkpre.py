@@ -10,13 +10,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from txslice import spice  # noqa: E402
+from txslice.slice import FRAME, TRIM_BITS, TRIM_CENTRE, UI  # noqa: E402
 
-UI = 50e-12
-FRAME = 4 * UI
 T_REF = 80e-12               # the run starts 80 ps after a ph0 rising edge, phases already running
 CLOCK_EDGE = 15e-12          # bench phase edges (0-100%), through 50 ohm
-CENTRE = 64                  # mission code: t6 high, others low
-CODES = 128
+CENTRE = TRIM_CENTRE         # mission code: t6 high, others low
+CODES = 2 ** TRIM_BITS
 # the lane's four muxes (sizes 4, 2, 1, 1) in parallel on each ph/phb net, with the same data and no other
 # load, are exactly one cmlmux4 of size 8
 LOAD_SIZE = 8

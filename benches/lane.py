@@ -9,10 +9,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from txslice import measure, spice, stimulus  # noqa: E402
+from txslice.slice import (BIT_RATE, BITS_OF, IREF, LSB, SIZE, TAPS, TRIM_BITS, TRIM_CENTRE, UI,  # noqa: E402
+                           WORD, dac_unit)
 
-UI = 50e-12
-WORD = 20 * UI
-BIT_RATE = 1 / UI
 CLOCK_EDGE = 15e-12          # bench phase edges (0-100%), fed through 50 ohm
 DATA_EDGE = 20e-12           # bench word-source edges, fed through 100 ohm
 WORD_OFFSET = 100e-12        # word changes land midway between ph0 edges, so one load per word takes it clean
@@ -25,12 +24,7 @@ MAX_STEP = 1e-12             # ASAP7 needs steps of 1 ps or less
 # Tap codes set by hand from the long channel's pulse response (dev/tap_codes.py: widest peak-distortion
 # eye with main at 6 mA) until the training logic exists; pre and post2 50 uA a step, main and post1 100 uA.
 CODES = {"pre": 10, "main": 60, "post1": 29, "post2": 2}
-LSB = {"pre": 50e-6, "main": 100e-6, "post1": 100e-6, "post2": 50e-6}
-BITS_OF = {"pre": 5, "main": 6, "post1": 5, "post2": 5}
-TRIM = [64, 64, 64, 64]      # phase-trim codes at centre until the trim loop exists
-IREF = 50e-6                 # bench reference current into each DAC
-TAPS = ("pre", "main", "post1", "post2")
-SIZE = {"pre": 1, "main": 4, "post1": 2, "post2": 1}
+TRIM = [TRIM_CENTRE] * 4     # phase-trim codes at centre until the trim loop runs on the lane's clocks
 SLICE_CELLS = ["dff", "clkbuf", "div5", "ser5", "tapalign", "clkpre", "cmlmux4", "outsw", "idac", "term"]
 
 
@@ -51,7 +45,7 @@ def slice_netlist(codes, trim):
         outs += [f"{tap}_s{k}" for k in range(4)] + [f"{tap}_s{k}b" for k in range(4)]
     lines.append("xalign s0 s1 s2 s3 ck0 ck1 ck2 ck3 " + " ".join(outs) + " vdd vss tapalign")
     for k in range(4):
-        tbits = " ".join(tie((trim[k] >> b) & 1) for b in range(7))
+        tbits = " ".join(tie((trim[k] >> b) & 1) for b in range(TRIM_BITS))
         lines.append(f"xclk{k} ck{k} {tbits} ph{k} phb{k} vdd vss clkpre")
     phases = "ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3"
     for tap in TAPS:
@@ -66,7 +60,7 @@ def slice_netlist(codes, trim):
         if code >= 2 ** BITS_OF[tap]:
             raise ValueError(f"{tap} code {code} exceeds its {BITS_OF[tap]} bits")
         cbits = " ".join(tie((code >> b) & 1) for b in range(6))
-        unit = int(round(LSB[tap] / 50e-6))
+        unit = dac_unit(tap)
         lines.append(f"xdac_{tap} iref_{tap} {cbits} {tap}_tail vdd vss idac unit={unit}")
     lines.append("xterm padp padn vdd vss term")
     return "\n".join(lines) + "\n"
@@ -141,7 +135,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--corner", default=None)
     ap.add_argument("--bits", type=int, default=500, help="bit times simulated after the channel delay")
-    ap.add_argument("--plot", action="store_true", help="write doc/plots/eye_long_<corner>.png")
+    ap.add_argument("--plot", action="store_true", help="write the eye into doc/plots/ (else into the run folder)")
     args = ap.parse_args()
     if args.corner:
         os.environ["SIGNOFF_CORNER"] = args.corner
@@ -176,10 +170,11 @@ def main():
         print(f"code_{tap} = {CODES[tap]}")
     for k in range(4):
         print(f"trim_code_ph{k} = {TRIM[k]}")
-    if args.plot:
-        from txslice import plots
-        plots.eye(t, vdiff, t_compare, UI, res, spice.ROOT / f"doc/plots/eye_long_{corner}.png",
-                  f"far-end eye, long channel, both aggressors, {corner}, transistors (schematic)")
+    from txslice import plots
+    folder = spice.ROOT / "doc/plots" if args.plot else workdir
+    plots.eye(t, vdiff, t_compare, UI, res, folder / f"eye_long_{corner}.png",
+              f"far-end eye, long channel, both aggressors, {corner}, transistors (schematic)\n"
+              f"lane bench, {bits_simulated} bits simulated, {plots.run_label()}")
 
 
 if __name__ == "__main__":

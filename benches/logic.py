@@ -1,6 +1,7 @@
 """Logic bench: the SystemVerilog logic in Icarus under cocotb, its loops closed around the Python model.
 Characterises the channels in ngspice first (the training cases' link model), then runs every case module."""
 import argparse
+import math
 import os
 import sys
 import time
@@ -24,7 +25,8 @@ CASE_REPORTS = {"trim_clamp_case": ("fail", "ui_error_ps", "first_sweep_code1"),
 # A listed case that passes is a failure until it is taken off the list.
 LISTED_MISSES = {
     "lms_cases.long_channel_trains": "post2 settles at 1 where the peak-distortion optimum is 5 (bound 2 LSB): "
-                                     "sign-sign settles near zero forcing; model eye 3.4% below the optimum's",
+                                     "sign-sign settles near zero forcing; model eye 3.4% below the optimum's, "
+                                     "whose eye is flat in post2 (lms_cases.long_channel_trained_eye bounds the eye)",
 }
 
 
@@ -46,7 +48,7 @@ def read_reset_unknown(workdir):
 
 
 def read_case_report(workdir, case):
-    """{key: number} from a case's report; a missing file, key or number raises BenchError."""
+    """{key: number} from a case's report; a missing file, key or finite number raises BenchError."""
     path = Path(workdir) / f"{case}.txt"
     if not path.is_file():
         raise runner.BenchError(f"the case {case} wrote no report")
@@ -57,6 +59,8 @@ def read_case_report(workdir, case):
             found[key] = float(text)
         except ValueError:
             raise runner.BenchError(f"{path.name}: {item!r} is not key=number") from None
+        if not math.isfinite(found[key]):      # float() takes nan and inf
+            raise runner.BenchError(f"{path.name}: {item!r} is not a finite number")
     missing = [k for k in CASE_REPORTS[case] if k not in found]
     if missing:
         raise runner.BenchError(f"{path.name} lacks {missing}")

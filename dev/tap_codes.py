@@ -7,10 +7,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from txslice import measure, spice, stimulus  # noqa: E402
+from txslice.slice import CODE_MAX, LSB, UI  # noqa: E402
 
-UI = 50e-12
 EDGE = 22e-12         # about the slice's 10-90% output edge, as a 0-100% ramp
-I_MAIN = 6e-3
+MAIN_CODE = 60
+I_MAIN = MAIN_CODE * LSB["main"]
 T0 = 0.2e-9
 
 
@@ -44,12 +45,12 @@ tran 0.5p 16n 0 1p
 
 
 def best_codes(t, v):
-    """Side-tap codes (main fixed at 60) maximising main cursor less the sum of |ISI|, over the phase."""
+    """Side-tap codes (main fixed at MAIN_CODE) maximising main cursor less the sum of |ISI|, over the phase."""
     peak = t[np.argmax(np.abs(v))]
     best = None
-    pre = np.arange(32)[:, None, None] * 50e-6
-    post1 = np.arange(32)[None, :, None] * 100e-6
-    post2 = np.arange(32)[None, None, :] * 50e-6
+    pre = np.arange(CODE_MAX["pre"] + 1)[:, None, None] * LSB["pre"]
+    post1 = np.arange(CODE_MAX["post1"] + 1)[None, :, None] * LSB["post1"]
+    post2 = np.arange(CODE_MAX["post2"] + 1)[None, None, :] * LSB["post2"]
     for phase in np.linspace(-0.5, 0.5, 21):
         ts = peak + (np.arange(-10, 60) + phase) * UI
         p = np.interp(ts, t, v) / 1e-3          # volts per amp of tap current
@@ -72,7 +73,7 @@ def main():
     workdir = spice.ROOT / "build/tap_codes"
     t, v = pulse_response(workdir)
     eye, (pre, post1, post2), phase, unequalised = best_codes(t, v)
-    print(f"codes: pre {pre} main 60 post1 {post1} post2 {post2}")
+    print(f"codes: pre {pre} main {MAIN_CODE} post1 {post1} post2 {post2}")
     print(f"peak-distortion eye {eye * 1e3:.1f} mV (no crosstalk), phase {phase:+.2f} UI from the pulse peak")
     print(f"main-only cursor {unequalised * 1e3:.1f} mV")
     print(f"pulse peak at {t[np.argmax(np.abs(v))] * 1e9:.3f} ns (link delay less {T0 * 1e9 + 0.025:.3f} ns)")

@@ -65,3 +65,8 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - flow: detailed routing takes about 11 of the flow's 14-16 minutes on 2 cores, against 5 minutes planned for the whole flow; cause: the router's first passes over ~47,000 vias; tried utilisation 55% and density 0.70 (no gain); fix: none; the flow bench's time limit is 45 minutes.
 - top_cases training_short_channel: passed with the planted LMS sign fault applied (taps run to 0/0/1, model eye 143.8 mV); cause: the case asked only for an open eye, and the short channel is open with no equalisation; fix: the trained eye must be within 10% of the eye at the best peak-distortion codes (the fault then fails both training cases).
 - prbs_chk_cases, after the count was pipelined: the saturation case read one word short (64,516 against 64,522); cause: the harness's flush awaited falling edges right after a Timer that ended on a falling edge's own instant, so one edge was lost; fix: the flush counts rising edges.
+- ss_lms: one feedback phase never voted and the loop settled untrained (0/60/0/0, model eye -48 mV); cause: a fixed 32-word window counted 15 words, so a feedback every 4th word gave one of the four phases 3 samples and the +-4 vote was out of reach, and updates with no move read as settled; fix: a window closes on the word after its 4th counted sample, and never before `update_words` (lms_cases every_feedback_phase_trains: phases 0-3 at a 4-word rate and 0, 3 at a 6-word rate settle in 2,753-5,334 words, model eye 66.6-69.2 mV).
+- trim_loop: an error 3.4 codes past a range end trimmed to 1.32 ps with no fail, and a phase needing code 126.6 failed; cause: searches clipped at 0 and 127 pulled the four-flip mean inward by about half the offset, and "a code ends at 0 or 127" stood for "beyond the range"; fix: searches run 32 codes past each end by moving the neighbour phases instead (each interval sees 2 b_k - b_k-1 - b_k+1), and trim_fail means the mean flip lies over half a code outside 0..127, or a search ran off -32..159 (trim_cases range_end_just_inside, range_end_just_outside_fails). Left: with a neighbour already at its own range end, a phase just inside can read as failing; a phase beyond the range never reads as passing.
+- tx_logic: after a trim time-out the trim codes moved 76 times in 5,000 words of FAIL, and a register write in FAIL reached the DAC codes; cause: the trim loop kept searching and tx_logic passed its codes and the register values through; fix: every code output is held while the fail flag is latched (top_cases calibration_cannot_succeed and trim_timeout_fails write MAIN, SIDE and TRIM_REF in FAIL and assert no code output moves).
+- logic bench: nan and inf passed as case figures; cause: float() accepts them; fix: a figure must be finite (tests/test_logic_bench.py).
+- trim_loop: a clamp function with part-selects called from always_comb drew Icarus's "constant selects in always_* processes are not fully supported"; cause: a simulator limitation; fix: continuous assigns.

@@ -69,7 +69,9 @@ above it in all four searches.
    * - decision
      - settle ``settle_words`` after any change of code, pattern or swap; then 3 comparator clocks, majority
    * - search
-     - binary search of the lowest code with d = 1 over 0..127 (8 decisions); 0 or 128 means no flip in range
+     - binary search of the lowest code with d = 1 over -32..159 (8 decisions); -32 or 160 means no flip in
+       that span. A probe past a range end holds the phase at the end and moves its neighbours instead (table
+       below), so the offset's push of two searches past an end no longer clips them
    * - one phase
      - four searches (normal/inverted x straight/swapped); new code = sum of the four flip codes / 4, clamped
        to 0..127 (offset cancels in each pair, w between the pairs); a tie rounds up on ph1 and ph3 and down on
@@ -82,13 +84,30 @@ above it in all four searches.
      - a decision, a search's end, a phase's end and a sweep's end each take their own word (states STEP,
        PHASE, SWEEP), so no path runs from the comparator to the codes in one 1 ns cycle
    * - trim_fail
-     - only from the last sweep: both searches of a normal/inverted pair with the same inputs ran off the same
-       range end (``noflip``), or a code ends at a range end (0 or 127). One search alone off the end is not a
-       failure: a +-2 mV offset pushes one search of a pair past the end of a phase trimmable near it. A code
-       that hits a range end in an earlier sweep is clamped there and the sweeps go on.
+     - only from the last sweep: a phase needs a code beyond the trim range, that is its mean flip less 1/2
+       lies more than half a code outside 0..127, or one of its searches ran off -32..159 (``noflip``). A code
+       at 0 or 127 that is the nearest to the need is no failure. A code that hits a range end in an earlier
+       sweep is clamped there and the sweeps go on.
    * - pattern
      - ``trim_loop`` makes the frames itself (``pat_word``, two-word cycle, word bit i = frame i/4, slot i%4,
        bit 0 first in time); ``tx_logic`` puts it on the word in TRIM
+
+Interval k sees 2 b_k - b_k-1 - b_k+1, so a probe x codes past an end is the phase at the end and its
+neighbours moved the other way (ph0 is fixed):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - phase under test
+     - codes at a probe of code -x (x = 1..32; code 127 + x: the signs swap)
+   * - ph1, ph3
+     - phase at 0; ph2 at its code + 2x
+   * - ph2
+     - phase at 0; ph1 and ph3 each at their code + x
+
+A neighbour clamps at 0..127; a clamped neighbour reads a flip further out, never back inside the range. The
+neighbour tables may differ from the phase's by a few per cent, which moves only the part of a flip past the end.
 
 Tap adaptation (``ss_lms``)
 ---------------------------
@@ -99,13 +118,16 @@ decisions {d_k+1, d_k, d_k-1, d_k-2}. Side taps are cross-wired (negative weight
 
    code_pre   += sign(sum e_k d_k+1)     code_post1 += sign(sum e_k d_k-1)     code_post2 += sign(sum e_k d_k-2)
 
-with each sum taken over the feedback of one update window (``update_words`` = 32), feedback within
-``blank_words`` (16) of an update not counted (loop latency). A code moves only when its sum reaches +-4 (a
-unanimous vote of the window's 4 samples): a bare sign dithers each code by about 1.5 LSB at the optimum, and
-the long channel then never meets the settle rule. Votes come from the registered sums (a sample in a window's
-last word is not counted), and the settle check takes the word after each update. When post1 sits at 31 and its vote is up, main steps down
+with each sum taken over one update window: feedback within ``blank_words`` (16) of an update is not counted
+(loop latency), then the next 4 samples are, and the window closes on the word after its 4th sample, but not
+before ``update_words`` (32) words. Every window thus votes on 4 samples, whatever the feedback's rate or its
+phase against the window (a fixed 32-word window counted 4 samples of three phases of a 4-word rate and 3 of
+the fourth, which never voted and settled untrained); feedback that stops stops the updates, and ADAPT times
+out. A code moves only when its sum reaches +-4 (a unanimous vote): a bare sign dithers each code by about
+1.5 LSB at the optimum, and the long channel then never meets the settle rule. Votes come from the registered
+sums, and the settle check takes the word after each update. When post1 sits at 31 and its vote is up, main steps down
 by one, not below ``main_min``. Settled: every code within 1 LSB of its value at the settle window's start for
-``settle_updates`` (16) updates that counted feedback and saw both signs of e_k and both values of d_k (a stuck
+``settle_updates`` (16) updates that saw both signs of e_k and both values of d_k (a stuck
 error sign never settles); adaptation then stops. A tap pushed against a rail during that window sets its
 ``rail`` bit (status only: post2 sits near 0 on the long channel).
 
@@ -138,7 +160,8 @@ Sequencer (``train_seq``)
      - PRBS (or the checker's loop) on the word, codes frozen, sense off
      - reset, or ``train_start`` again
    * - FAIL
-     - codes frozen, ``fail`` and cause latched, PRBS on the word
+     - every code output (taps, trim0..3) held as it was when the failure latched, through register writes;
+       ``fail`` and cause latched, PRBS on the word
      - reset, or ``train_start`` again
 
 Registers (``tx_regs``)
@@ -200,7 +223,7 @@ Registers (``tx_regs``)
    * - 0x0b
      - LMS
      - 0x1020
-     - [7:0] update_words (32), [12:8] settle_updates (16)
+     - [7:0] update_words (32: shortest window), [12:8] settle_updates (16)
    * - 0x0c
      - LMS2
      - 0x2810
@@ -208,8 +231,8 @@ Registers (``tx_regs``)
    * - 0x10
      - STATUS
      - (ro)
-     - [2:0] state, [3] fail, [5:4] cause, [6] trim_noflip, [7] settled, [10:8] rail (pre, post1, post2),
-       [11] chk_locked, [14:12] sweeps
+     - [2:0] state, [3] fail, [5:4] cause, [6] trim_noflip (a search off -32..159), [7] settled,
+       [10:8] rail (pre, post1, post2), [11] chk_locked, [14:12] sweeps
    * - 0x11
      - TRIM_OUT
      - (ro)

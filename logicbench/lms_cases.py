@@ -1,5 +1,6 @@
 """cocotb cases of ss_lms closed round the link model (model/link.py, model/farend.py): training on the long
-and short channels, a stuck error sign, post1 at its rail, outputs known through reset.
+and short channels, every feedback phase and a sparser rate, a stuck error sign, post1 at its rail, outputs
+known through reset.
 The channel responses come from the npz named by LINK_RESPONSES (written by model/characterise.py)."""
 import os
 import time
@@ -20,6 +21,8 @@ START_CODES = {"pre": 0, "main": 60, "post1": 0, "post2": 0}
 REGISTERS = {"update_words": 32, "blank_words": 16, "settle_updates": 16, "main_min": 40}   # reset values
 CODE_BOUND_LSB = 2            # per tap, trained against best peak-distortion codes (see check_codes)
 EYE_LOSS_BOUND = 0.10         # trained eye within 10% of the eye at the best peak-distortion codes
+LONG_EYE_LOSS_BOUND = 0.05    # long channel: its optimum is flat (post2 3 and 5 within 1%), so bound the eye
+SPARSE_FEEDBACK_WORDS = 6     # a sample every 6 words: slower than the handshake's 4, and not a divisor of 32
 SHORT_EYE_LIMIT_V = 0.100     # the specification's short-channel eye height, model
 OUTPUTS = ("code_main", "code_pre", "code_post1", "code_post2", "settled", "words", "rail")
 
@@ -63,12 +66,15 @@ async def reset(dut):
     await FallingEdge(dut.clk)
 
 
-async def train(dut, channel, n_words=TIMEOUT_WORDS, stuck_err=None, main_min=REGISTERS["main_min"]):
+async def train(dut, channel, n_words=TIMEOUT_WORDS, stuck_err=None, main_min=REGISTERS["main_min"],
+                feedback_words=farend.FEEDBACK_WORDS, feedback_phase=0):
     """Start, then run the loop word by word: the codes in force go through the link model, the far end's
-    feedback is pulsed on fb_valid. Stops when settled or after n_words. Returns a summary."""
+    feedback (every feedback_words words, first in word feedback_phase) is pulsed on fb_valid. Stops when
+    settled or after n_words. Returns a summary."""
     bits = measure.prbs(DATA_PRBS[0], n_words * link.WORD_BITS, DATA_PRBS[1]).reshape(n_words, link.WORD_BITS)
     line = link.Link(channel, n_words)
-    far = farend.FarEnd()
+    far = farend.FarEnd(feedback_words=feedback_words)
+    far.words = -feedback_phase          # the far end returns a sample when its word count is 0 mod the rate
     dut.main_min.value = main_min
     dut.start.value = 1
     await FallingEdge(dut.clk)
@@ -141,6 +147,48 @@ async def long_channel_trains(dut):
     assert result["settled"], f"not settled in {TIMEOUT_WORDS} words"
     assert result["words"] <= LIMIT_WORDS, f"settled after {result['words']} words, limit {LIMIT_WORDS}"
     check_codes(dut, channel, result)
+
+
+@cocotb.test()
+async def long_channel_trained_eye(dut):
+    """Long channel as long_channel_trains, bounded on what the codes give: settled within 20,000 words and
+    the model eye within 5% of the eye at the best peak-distortion codes."""
+    channel = load("long")
+    await reset(dut)
+    result = await train(dut, channel)
+    assert result["settled"], f"not settled in {TIMEOUT_WORDS} words"
+    assert result["words"] <= LIMIT_WORDS, f"settled after {result['words']} words, limit {LIMIT_WORDS}"
+    best, _ = link.best_codes(channel, result["codes"]["main"])
+    eye_trained, eye_best = link.eye_height(channel, result["codes"]), link.eye_height(channel, best)
+    dut._log.info(f"trained {show(result['codes'])}: model eye {eye_trained * 1e3:.1f} mV; best peak-dist. "
+                  f"{show(best)}: {eye_best * 1e3:.1f} mV")
+    assert eye_trained >= (1 - LONG_EYE_LOSS_BOUND) * eye_best > 0, (
+        f"model eye {eye_trained * 1e3:.1f} mV at the trained codes, {eye_best * 1e3:.1f} mV at the best "
+        f"(bound {LONG_EYE_LOSS_BOUND:.0%} below)")
+
+
+@cocotb.test()
+async def every_feedback_phase_trains(dut):
+    """Long channel with the far end's feedback in each of the 4 word phases of its 4-word rate, then every
+    6 words: each run settles within 20,000 words with a model eye within 10% of the best peak-distortion
+    codes' (a window that gives one phase fewer samples must not settle it untrained)."""
+    channel = load("long")
+    runs = [(farend.FEEDBACK_WORDS, phase) for phase in range(farend.FEEDBACK_WORDS)]
+    runs += [(SPARSE_FEEDBACK_WORDS, 0), (SPARSE_FEEDBACK_WORDS, 3)]
+    await reset(dut)
+    misses = []
+    for rate, phase in runs:
+        result = await train(dut, channel, feedback_words=rate, feedback_phase=phase)
+        best, _ = link.best_codes(channel, result["codes"]["main"])
+        eye_trained, eye_best = link.eye_height(channel, result["codes"]), link.eye_height(channel, best)
+        line = (f"feedback every {rate} words, phase {phase}: {'settled' if result['settled'] else 'not settled'}"
+                f" after {result['words']} words at {show(result['codes'])}, model eye {eye_trained * 1e3:.1f} mV"
+                f" (best codes {eye_best * 1e3:.1f} mV)")
+        dut._log.info(line)
+        if not (result["settled"] and result["words"] <= LIMIT_WORDS
+                and eye_trained >= (1 - EYE_LOSS_BOUND) * eye_best > 0):
+            misses.append(line)
+    assert not misses, "; ".join(misses)
 
 
 @cocotb.test()

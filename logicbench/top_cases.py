@@ -284,6 +284,30 @@ async def training_short_channel(dut):
     await full_training(dut, "short")
 
 
+CODE_OUTPUTS = ("code_main", "code_pre", "code_post1", "code_post2", "trim0", "trim1", "trim2", "trim3")
+FROZEN_WORDS = 5000           # a trim search step is ~66 words: a loop still running moves a code within this
+
+
+async def codes_frozen(dut, words=FROZEN_WORDS):
+    """In FAIL: every code output holds for `words` words, through writes of MAIN, SIDE and TRIM_REF.
+    Returns a list of the changes seen (empty when frozen)."""
+    held = {name: value(dut, name) for name in CODE_OUTPUTS}
+    changes = []
+    await write_reg(dut, MAIN, 45)
+    await write_reg(dut, SIDE, 7 | 9 << 5 | 3 << 10)
+    await write_reg(dut, TRIM_REF, 0x2050)
+    for n in range(words):
+        await FallingEdge(dut.clk_word)
+        moved = {name: value(dut, name) for name in CODE_OUTPUTS if value(dut, name) != held[name]}
+        if moved:
+            changes.append((n, moved))
+            held.update(moved)
+    assert value(dut, "state") == 6, f"left FAIL for {STATES[value(dut, 'state')]}"
+    if changes:
+        dut._log.info(f"codes moved {len(changes)} times in FAIL, first {changes[:3]}")
+    return changes
+
+
 @cocotb.test()
 async def calibration_cannot_succeed(dut):
     """ph2 25 ps late against a +-19 ps trim: FAIL with cause 1 (trim_fail), codes frozen, sense off."""
@@ -297,6 +321,8 @@ async def calibration_cannot_succeed(dut):
     assert state == 6 and outcome["fail"] and outcome["cause"] == 1, \
         f"ended in {STATES[state]} with cause {outcome['cause']}: an out-of-range phase must fail as trim_fail"
     assert value(dut, "sense_en") == 0 and value(dut, "fail") == 1
+    changes = await codes_frozen(dut)
+    assert not changes, f"codes moved {len(changes)} times in FAIL: {changes[:3]}"
 
 
 @cocotb.test()
@@ -317,7 +343,8 @@ async def stuck_error_sign_times_out(dut):
 
 @cocotb.test()
 async def trim_timeout_fails(dut):
-    """A TRIM time-out shorter than the loop needs: FAIL with cause 2; a new start clears the flag."""
+    """A TRIM time-out shorter than the loop needs: FAIL with cause 2, codes frozen while the loop would still
+    be searching; a new start clears the flag."""
     await powered_up(dut)
     clocks, path = trim_model((5.0, -5.0, 5.0))
     model = SliceModel(clocks, path, "long")
@@ -326,6 +353,8 @@ async def trim_timeout_fails(dut):
     state, _ = await train(dut, model)
     outcome = await read_outcome(dut)
     assert state == 6 and outcome["cause"] == 2, f"ended in {STATES[state]}, cause {outcome['cause']}"
+    changes = await codes_frozen(dut)
+    assert not changes, f"codes moved {len(changes)} times in FAIL after the time-out: {changes[:3]}"
     await write_reg(dut, CTRL, 0x10 | 0b111)                     # start again, nothing to train
     await wait_state(dut, {1}, 4)
     assert value(dut, "fail") == 0, "a new start must clear the latched failure"

@@ -275,7 +275,7 @@ async def slow_corner_small_errors(dut):
 async def noise_codes_near_range_end(dut):
     """Case 5: 0.5 mV rms per decision, offset +2 mV, tt table, true codes 1 (ph1) and 39 (ph2): a code 1 is
     not at a range end, so no fail, and within the bound. The offset puts two of ph1's flips 4.5 codes lower,
-    below code 0: those searches read 0 and ph1 ends about 2 codes high."""
+    below code 0, where the search goes on through ph2."""
     tables = sense.linear_delay_tables(TT_STEP)
     clocks = sense.PhaseClocks(tables, sense.clock_errors_for_codes(tables, (1, 39, 64)))
     path = sense.SensePath(clocks, offset_v=2 * MV, noise_v=0.5 * MV, seed=5)
@@ -293,8 +293,8 @@ async def pulse_width_distortion(dut):
 
 @cocotb.test()
 async def error_beyond_range_fails(dut):
-    """Case 7: ph2 25 ps late on the +-19 ps table can't be trimmed: done with fail = 1 (ph2 ends at code 0,
-    and both searches of a normal/inverted pair ran off code 0)."""
+    """Case 7: ph2 25 ps late on the +-19 ps table can't be trimmed: done with fail = 1 (ph2 needs a code
+    about 10 below 0 once ph1 and ph3 have moved, and ends at code 0)."""
     clocks = sense.PhaseClocks(sense.linear_delay_tables(TT_STEP), errors_s(0, 25, 0))
     Clock(dut.clk, WORD_PS, unit="ps", impl="gpi").start()   # C clock: the Python one costs most of the run
     started = time.perf_counter()
@@ -314,3 +314,35 @@ async def offset_both_signs(dut):
     clocks = sense.PhaseClocks(tables, errors_s(5, -5, 5))
     runs = [(f"offset {off:+.0f} mV", clocks, sense.SensePath(clocks, offset_v=off * MV)) for off in (-2, 2)]
     await trimmed_runs(dut, runs)
+
+
+def needing(phase, code, offset_mv):
+    """(name, clocks, path) on the tt table: `phase` needs `code` (any real, inside the range or not), the
+    other phases need 64."""
+    tables = sense.linear_delay_tables(TT_STEP)
+    clocks = sense.PhaseClocks(tables, errors_s(**{f"ph{phase}": -(code - sense.CENTRE_CODE) * TT_STEP / PS}))
+    return (f"ph{phase} needs {code:g}, offset {offset_mv:+g} mV", clocks,
+            sense.SensePath(clocks, offset_v=offset_mv * MV))
+
+
+@cocotb.test()
+async def range_end_just_inside(dut):
+    """Case 9: a phase needing a code just inside either range end, with the offset pushing two of its
+    searches past that end (a clipped search used to pull the mean inward by half the offset, and a code of
+    127 used to fail): no fail, and within the bound."""
+    await trimmed_runs(dut, [needing(1, 0.6, 2), needing(1, 126.6, 0), needing(3, 126.4, -2), needing(3, 0.6, -2)])
+
+
+@cocotb.test()
+async def range_end_just_outside_fails(dut):
+    """Case 10: a phase needing a code 3.4 codes (1 ps) past either range end, offset pushing two searches
+    back inside: done with fail = 1 in each."""
+    Clock(dut.clk, WORD_PS, unit="ps", impl="gpi").start()   # C clock: the Python one costs most of the run
+    missed = []
+    for name, clocks, path in (needing(1, -3.4, 2), needing(3, 130.4, -2)):
+        outcome = await trim_run(dut, clocks, path)
+        report(dut, name, clocks, outcome)
+        if not outcome["fail"]:
+            missed.append(f"{name}: no fail at codes {outcome['codes']}, worst "
+                          f"{outcome['ui_err_ps'].max():.3f} ps")
+    assert not missed, "; ".join(missed)

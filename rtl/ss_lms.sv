@@ -1,8 +1,7 @@
 // Sign-sign LMS of the side-tap codes (pre, post1, post2) from far-end error signs and decisions: one vote a
-// tap each update window, main steps down while post1 is held at 31; settled when every code stays within
-// 1 LSB for settle_updates fed updates that saw both signs of e_k and d_k; adaptation then stops. Votes come
-// from the registered sums (a sample in a window's last word is not counted) and the settle check takes the
-// word after the update, so that no path runs from the feedback to the settle state in one 1 GHz cycle.
+// tap each update window of VOTE_SAMPLES feedback samples, main steps down while post1 is held at 31; settled
+// when every code stays within 1 LSB for settle_updates updates that saw both signs of e_k and d_k. Votes come
+// from registered sums and the settle check takes the word after the update: no feedback-to-settle path in 1 ns.
 module ss_lms (
   input  logic       clk, rst_n,
   input  logic       start,            // pulse: codes <= init, counters cleared
@@ -10,7 +9,7 @@ module ss_lms (
   input  logic [5:0] init_main,
   input  logic [4:0] init_pre, init_post1, init_post2,
   input  logic [5:0] main_min,
-  input  logic [7:0] update_words,     // 32
+  input  logic [7:0] update_words,     // 32: shortest window, words
   input  logic [7:0] blank_words,      // 16: feedback this soon after an update is not counted (loop latency)
   input  logic [4:0] settle_updates,   // 16
   input  logic       fb_valid,         // one-cycle pulse: a far-end sample (already synchronised in tx_logic)
@@ -24,13 +23,15 @@ module ss_lms (
 );
 
   localparam logic [4:0] SIDE_MAX = 5'd31;
-  // a code moves only when |sum| reaches this: with the default window's 4 samples, a unanimous vote. A bare
-  // sign(sum) dithers every code by +-1.5 LSB at the optimum, so the long channel never meets the settle rule.
-  localparam logic signed [8:0] VOTE_MARGIN = 9'sd4;
+  // every window counts exactly this many samples, whatever the feedback's rate and phase, and a code moves
+  // only on a unanimous vote: a bare sign(sum) dithers every code by +-1.5 LSB at the optimum, so the long
+  // channel never meets the settle rule
+  localparam logic [2:0] VOTE_SAMPLES = 3'd4;
+  localparam logic signed [3:0] VOTE_MARGIN = 4'sd4;
 
-  logic [7:0] window_word;                         // word within the update window
-  logic signed [8:0] sum_pre, sum_post1, sum_post2; // sum of e_k d_k-j: at most 255 samples a window
-  logic [8:0] samples;                             // feedback counted in this window
+  logic [7:0] window_word;                         // words since the last update, saturating
+  logic signed [3:0] sum_pre, sum_post1, sum_post2; // sum of e_k d_k-j over the window's samples
+  logic [2:0] samples;                             // feedback counted in this window
   logic [5:0] ref_main;                            // codes at the settle window's start
   logic [4:0] ref_pre, ref_post1, ref_post2;
   logic [4:0] stable_updates;                      // updates since the settle window's start
@@ -39,28 +40,29 @@ module ss_lms (
 
   logic       checking;                            // the word after an update: settle check of the new codes
   logic [2:0] pushed_q;                            // rail pushes of that update
-  logic       fed_q;                               // that update's window counted feedback
 
   // one sample's contribution: e_k d_k-j = +1 when the error sign agrees with that decision
   logic adapting, counted, window_end;
-  logic signed [8:0] next_pre, next_post1, next_post2;
+  logic signed [3:0] next_pre, next_post1, next_post2;
   logic agree_pre, agree_post1, agree_post2;
   assign agree_pre   = fb_err == fb_dec[3];
   assign agree_post1 = fb_err == fb_dec[1];
   assign agree_post2 = fb_err == fb_dec[0];
 
+  // the window ends on its registered sample count (votes from registered sums), never on a word count alone:
+  // feedback every 4th word gave one of its four phases a sample fewer in a fixed window, and no vote
   assign adapting   = run && !settled && !start;
-  assign window_end = adapting && ({1'b0, window_word} + 9'd1 >= {1'b0, update_words});
-  assign counted    = adapting && fb_valid && (window_word >= blank_words) && !window_end;
+  assign window_end = adapting && samples == VOTE_SAMPLES && ({1'b0, window_word} + 9'd1 >= {1'b0, update_words});
+  assign counted    = adapting && fb_valid && (window_word >= blank_words) && samples != VOTE_SAMPLES;
 
   always_comb begin
     next_pre   = sum_pre;
     next_post1 = sum_post1;
     next_post2 = sum_post2;
     if (counted) begin
-      next_pre   = sum_pre   + (agree_pre   ? 9'sd1 : -9'sd1);
-      next_post1 = sum_post1 + (agree_post1 ? 9'sd1 : -9'sd1);
-      next_post2 = sum_post2 + (agree_post2 ? 9'sd1 : -9'sd1);
+      next_pre   = sum_pre   + (agree_pre   ? 4'sd1 : -4'sd1);
+      next_post1 = sum_post1 + (agree_post1 ? 4'sd1 : -4'sd1);
+      next_post2 = sum_post2 + (agree_post2 ? 4'sd1 : -4'sd1);
     end
   end
 
@@ -104,8 +106,7 @@ module ss_lms (
               || beyond_one({1'b0, code_post1}, {1'b0, ref_post1})
               || beyond_one({1'b0, code_post2}, {1'b0, ref_post2});
 
-  // a stuck error sign or decision never reads as settled, and an update with no feedback neither settles nor
-  // restarts the settle window
+  // a stuck error sign or decision never reads as settled
   logic [3:0] seen_next;
   assign seen_next = counted ? (seen | {fb_dec[2], !fb_dec[2], fb_err, !fb_err}) : seen;
 
@@ -131,7 +132,6 @@ module ss_lms (
       seen           <= '0;
       checking       <= 1'b0;
       pushed_q       <= '0;
-      fed_q          <= 1'b0;
     end else if (start) begin
       code_main      <= init_main;
       code_pre       <= init_pre;
@@ -153,7 +153,6 @@ module ss_lms (
       seen           <= '0;
       checking       <= 1'b0;
       pushed_q       <= '0;
-      fed_q          <= 1'b0;
     end else if (adapting) begin
       if (words != 16'hffff) words <= words + 16'd1;
       checking <= window_end;
@@ -168,15 +167,14 @@ module ss_lms (
         code_post1  <= new_post1;
         code_post2  <= new_post2;
         pushed_q    <= pushed;
-        fed_q       <= samples != 9'd0;
       end else begin
-        window_word <= window_word + 8'd1;
+        if (window_word != 8'hff) window_word <= window_word + 8'd1;
         sum_pre     <= next_pre;
         sum_post1   <= next_post1;
         sum_post2   <= next_post2;
-        if (counted) samples <= samples + 9'd1;
+        if (counted) samples <= samples + 3'd1;
         seen        <= seen_next;
-        if (checking && fed_q) begin               // settle check of the codes just updated
+        if (checking) begin                        // settle check of the codes just updated
           if (moved) begin
             ref_main       <= code_main;
             ref_pre        <= code_pre;

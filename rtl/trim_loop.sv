@@ -1,7 +1,7 @@
 // Phase trim of ph1..ph3 against ph0: per phase four binary searches of the comparator flip (normal/inverted
 // pattern x straight/swapped inputs), new code = sum of the four flips / 4 rounded; Gauss-Seidel sweeps until
-// a sweep moves no code or max_sweeps have run. A decision, a search's end, a phase's end and a sweep's end each
-// take their own word (states STEP, PHASE, SWEEP), so that no path runs from cmp_bit to the codes in one cycle.
+// a sweep moves no code or max_sweeps have run. Searches reach 32 codes past each range end through the
+// neighbour phases, so a clipped flip never pulls the mean inward; see doc/logic.rst.
 module trim_loop (
   input  logic        clk, rst_n,
   input  logic        start,          // pulse: begin with code1..3 = init_code
@@ -16,14 +16,22 @@ module trim_loop (
   output logic        busy,
   output logic        done,           // held from the end of the run until the next start
   output logic        fail,           // valid with done
-  output logic        noflip,         // both searches of a normal/inverted pair of the last sweep ran off one end
+  output logic        noflip,         // a search of the last sweep ran off its extended range
   output logic [2:0]  sweeps          // sweeps run
 );
   typedef enum logic [2:0] {IDLE, SETTLE, COMPARE, STEP, PHASE, SWEEP} state_t;
 
-  localparam logic [7:0] SPAN = 8'd128;       // search outcome 0..128: 0 or 128 is no flip in range
-  localparam logic [6:0] CENTRE = 7'd64;      // first code of every search
+  // a search runs over probe 0..191 = code -32..159; outcome 0 or 192 is no flip in that span. A probe below
+  // code 0 holds the phase at 0 and moves its neighbours instead: interval k sees 2 b_k - b_k-1 - b_k+1, so
+  // one code of ph1 or ph3 is two of ph2, and one code of ph2 is one each of ph1 and ph3
+  localparam int         EXT = 32;            // codes past each range end
+  localparam logic [7:0] SPAN = 8'd192;
+  localparam logic [7:0] PROBE_CENTRE = 8'd96;   // code 64, first probe of every search
+  localparam logic [6:0] CENTRE = 7'd64;
   localparam logic [6:0] CODE_MAX = 7'd127;
+  // flip sum (probe units) of a phase whose mean flip lies over half a code outside 0..127: sum/4 - 1/2
+  // estimates the crossing, so the bounds are sum = 4 x 32 and 4 x (128 + 32)
+  localparam logic [9:0] SUM_LOW = 10'd128, SUM_HIGH = 10'd640;
   localparam logic [2:0] CMP_HIGH = 3'd2;     // cmp_clk high words
   localparam logic [2:0] CMP_PERIOD = 3'd6;   // 2 high + 4 before the read (StrongARM, 2-flop synchroniser)
   localparam logic [1:0] VOTES = 2'd3;
@@ -31,18 +39,19 @@ module trim_loop (
   state_t      state, state_d;
   logic [1:0]  phase, phase_d;         // phase under trim, 1..3
   logic [1:0]  search, search_d;       // [1] inverted pattern, [0] swapped inputs
-  logic [7:0]  lo, lo_d, hi, hi_d;     // the lowest code with d = 1 lies in lo..hi
+  logic [7:0]  lo, lo_d, hi, hi_d;     // the lowest probe with d = 1 lies in lo..hi
   logic [9:0]  flip_sum, flip_sum_d;
   logic [7:0]  word_count, word_count_d;
   logic [2:0]  cmp_word, cmp_word_d;   // word within one comparator clock
   logic [1:0]  vote_count, vote_count_d;
   logic [1:0]  ones, ones_d;           // votes for 1 so far
-  logic [6:0]  start_code, start_code_d;   // code of the phase before its searches
+  logic [7:0]  probe, probe_d;         // probe under test, code + 32
   logic        moved, moved_d;         // a code moved in this sweep
-  logic [3:0]  end_low, end_low_d, end_high, end_high_d;   // search s of this phase ended at 0 / 128
+  logic        off_end, off_end_d;     // a search of this phase ran off its extended range
   logic        sweep_noflip, sweep_noflip_d;
+  logic        sweep_beyond, sweep_beyond_d;   // a phase of this sweep needs a code outside 0..127
   logic        odd_word, odd_word_d;
-  logic [6:0]  code1_d, code2_d, code3_d;
+  logic [6:0]  trim1, trim2, trim3, trim1_d, trim2_d, trim3_d;   // committed codes
   logic        busy_d, done_d, fail_d, noflip_d;
   logic [2:0]  sweeps_d;
 
@@ -62,47 +71,73 @@ module trim_loop (
     return word;
   endfunction
 
-  function automatic logic [6:0] code_of(input logic [1:0] k, input logic [6:0] c1, c2, c3);
-    case (k)
-      2'd1:    code_of = c1;
-      2'd2:    code_of = c2;
-      default: code_of = c3;
-    endcase
-  endfunction
+  // codes on the switches: the committed ones, but while a search runs the phase under test shows its probe,
+  // and past a range end the neighbours move instead (clamped to 0..127: a clamped neighbour only ever reads a
+  // flip further out, never back inside the range)
+  logic       probing;
+  logic [5:0] ext_low, ext_high;       // probe codes below 0 / above 127
+  logic [6:0] probe_code;
+  logic [8:0] near1, near2, near3;     // neighbour codes before clamping, 2's complement
+  assign probing    = busy && state != SWEEP && state != IDLE;
+  assign ext_low    = probe < 8'(EXT) ? 6'(8'(EXT) - probe) : 6'd0;
+  assign ext_high   = probe > 8'(EXT + 127) ? 6'(probe - 8'(EXT + 127)) : 6'd0;
+  assign probe_code = probe < 8'(EXT) ? 7'd0 : (probe > 8'(EXT + 127) ? CODE_MAX : 7'(probe - 8'(EXT)));
+  assign near1 = {2'b00, trim1} + {3'b000, ext_low} - {3'b000, ext_high};
+  assign near3 = {2'b00, trim3} + {3'b000, ext_low} - {3'b000, ext_high};
+  assign near2 = {2'b00, trim2} + {2'b00, ext_low, 1'b0} - {2'b00, ext_high, 1'b0};
+
+  logic [6:0] shown1, shown2, shown3;  // neighbour codes clamped: bit 8 set is negative, bit 7 above 127
+  assign shown1 = near1[8] ? 7'd0 : (near1[7] ? CODE_MAX : near1[6:0]);
+  assign shown2 = near2[8] ? 7'd0 : (near2[7] ? CODE_MAX : near2[6:0]);
+  assign shown3 = near3[8] ? 7'd0 : (near3[7] ? CODE_MAX : near3[6:0]);
+
+  always_comb begin
+    code1 = trim1;
+    code2 = trim2;
+    code3 = trim3;
+    if (probing)
+      case (phase)
+        2'd1:    begin code1 = probe_code; code2 = shown2; end
+        2'd2:    begin code2 = probe_code; code1 = shown1; code3 = shown3; end
+        default: begin code3 = probe_code; code2 = shown2; end
+      endcase
+  end
 
   // decision and search step (continuous assigns: no part-selects inside always_comb for Icarus)
   logic [8:0] mid_sum;
   logic [7:0] mid;
-  logic [6:0] mid_code;
   logic       majority, decision;
   logic [7:0] lo_next, hi_next;
-  logic [9:0] sum_next, round_sum;
+  logic [9:0] round_sum;
   logic       tie_down;
-  logic [6:0] phase_code;              // sum of the four flips / 4, clamped
-  logic [3:0] low_next, high_next;
-  logic       pair_noflip, last_sweep;
+  logic [7:0] estimate;                // sum of the four flips / 4, probe units
+  logic [6:0] phase_code;              // estimate as a code, clamped to 0..127
+  logic       phase_beyond;            // the phase needs a code over half a code outside 0..127
+  logic       last_sweep;
 
   assign mid_sum    = {1'b0, lo} + {1'b0, hi};
-  assign mid        = mid_sum[8:1];
-  assign mid_code   = mid[6:0];                       // next code under test: (lo + hi) / 2 <= 127 while lo < hi
+  assign mid        = mid_sum[8:1];                   // next probe: (lo + hi) / 2 <= 191 while lo < hi
   assign majority   = ({1'b0, ones} + {2'b00, cmp_bit}) >= 3'd2;
   assign decision   = majority ^ swap ^ search[1];    // 0 below the flip, 1 above, in all four searches
   assign lo_next    = decision ? lo : mid + 8'd1;
   assign hi_next    = decision ? mid : hi;
-  assign sum_next   = flip_sum;                       // all four flips, registered by STEP
-  // a flip code is the first code above the flip, so sum/4 - 1/2 estimates it and sum/4 rounds it to the
+  // a flip is the first probe above the crossing, so sum/4 - 1/2 estimates it and sum/4 rounds it to the
   // nearest; a tie (sum a multiple of 4) goes up on ph1 and ph3 and down on ph2, so the three ties do not add
   // up in the mode that moves all boundaries together (the one the neighbour differences see least)
-  assign tie_down   = phase == 2'd2 && sum_next != 10'd0;
-  assign round_sum  = sum_next - {9'd0, tie_down};
-  assign phase_code = round_sum[9:2] > {1'b0, CODE_MAX} ? CODE_MAX : round_sum[8:2];
-  assign low_next   = end_low;                        // registered by STEP at each search's end
-  assign high_next  = end_high;
-  // a normal/inverted pair with the same inputs cancels offset and pulse-width distortion: when both of its
-  // searches ran off the same end, the flip itself is out of range
-  assign pair_noflip = (low_next[0] & low_next[2]) | (high_next[0] & high_next[2]) |
-                       (low_next[1] & low_next[3]) | (high_next[1] & high_next[3]);
-  assign last_sweep  = !moved || ({1'b0, sweeps} + 4'd1 >= {1'b0, max_sweeps});   // in SWEEP, moved is whole
+  assign tie_down     = phase == 2'd2 && flip_sum != 10'd0;
+  assign round_sum    = flip_sum - {9'd0, tie_down};
+  assign estimate     = round_sum[9:2];
+  assign phase_code   = estimate < 8'(EXT) ? 7'd0 : (estimate > 8'(EXT + 127) ? CODE_MAX : 7'(estimate - 8'(EXT)));
+  assign phase_beyond = off_end || flip_sum < SUM_LOW || flip_sum > SUM_HIGH;
+  assign last_sweep   = !moved || ({1'b0, sweeps} + 4'd1 >= {1'b0, max_sweeps});   // in SWEEP, moved is whole
+
+  function automatic logic [6:0] trim_of(input logic [1:0] k, input logic [6:0] c1, c2, c3);
+    case (k)
+      2'd1:    trim_of = c1;
+      2'd2:    trim_of = c2;
+      default: trim_of = c3;
+    endcase
+  endfunction
 
   always_comb begin
     state_d = state;
@@ -115,15 +150,15 @@ module trim_loop (
     cmp_word_d = cmp_word;
     vote_count_d = vote_count;
     ones_d = ones;
-    start_code_d = start_code;
+    probe_d = probe;
     moved_d = moved;
-    end_low_d = end_low;
-    end_high_d = end_high;
+    off_end_d = off_end;
     sweep_noflip_d = sweep_noflip;
+    sweep_beyond_d = sweep_beyond;
     odd_word_d = !odd_word;
-    code1_d = code1;
-    code2_d = code2;
-    code3_d = code3;
+    trim1_d = trim1;
+    trim2_d = trim2;
+    trim3_d = trim3;
     busy_d = busy;
     done_d = done;
     fail_d = fail;
@@ -138,15 +173,15 @@ module trim_loop (
       hi_d = SPAN;
       flip_sum_d = 10'd0;
       word_count_d = 8'd0;
-      start_code_d = init_code;
+      probe_d = PROBE_CENTRE;
       moved_d = 1'b0;
-      end_low_d = 4'd0;
-      end_high_d = 4'd0;
+      off_end_d = 1'b0;
       sweep_noflip_d = 1'b0;
+      sweep_beyond_d = 1'b0;
       odd_word_d = 1'b0;
-      code1_d = CENTRE;                // under test
-      code2_d = init_code;
-      code3_d = init_code;
+      trim1_d = init_code;
+      trim2_d = init_code;
+      trim3_d = init_code;
       busy_d = 1'b1;
       done_d = 1'b0;
       fail_d = 1'b0;
@@ -176,28 +211,19 @@ module trim_loop (
             end
           end
         end
-        STEP: begin                                         // lo, hi registered: next code or search done
+        STEP: begin                                         // lo, hi registered: next probe or search done
           state_d = SETTLE;
           word_count_d = 8'd0;
-          if (lo != hi) begin
-            case (phase)
-              2'd1:    code1_d = mid_code;
-              2'd2:    code2_d = mid_code;
-              default: code3_d = mid_code;
-            endcase
-          end else begin                                    // flip = lo
+          if (lo != hi)
+            probe_d = mid;
+          else begin                                        // flip = lo
             lo_d = 8'd0;
             hi_d = SPAN;
             flip_sum_d = flip_sum + {2'b00, lo};
-            end_low_d = end_low | (lo == 8'd0 ? 4'b0001 << search : 4'b0000);
-            end_high_d = end_high | (lo == SPAN ? 4'b0001 << search : 4'b0000);
+            off_end_d = off_end || lo == 8'd0 || lo == SPAN;
             if (search != 2'd3) begin
               search_d = search + 2'd1;
-              case (phase)
-                2'd1:    code1_d = CENTRE;
-                2'd2:    code2_d = CENTRE;
-                default: code3_d = CENTRE;
-              endcase
+              probe_d = PROBE_CENTRE;
             end else
               state_d = PHASE;
           end
@@ -207,43 +233,39 @@ module trim_loop (
           word_count_d = 8'd0;
           search_d = 2'd0;
           flip_sum_d = 10'd0;
-          end_low_d = 4'd0;
-          end_high_d = 4'd0;
+          off_end_d = 1'b0;
+          probe_d = PROBE_CENTRE;
           case (phase)
-            2'd1:    code1_d = phase_code;
-            2'd2:    code2_d = phase_code;
-            default: code3_d = phase_code;
+            2'd1:    trim1_d = phase_code;
+            2'd2:    trim2_d = phase_code;
+            default: trim3_d = phase_code;
           endcase
-          moved_d = moved || phase_code != start_code;
-          sweep_noflip_d = sweep_noflip || pair_noflip;
-          if (phase != 2'd3) begin
+          moved_d = moved || phase_code != trim_of(phase, trim1, trim2, trim3);
+          sweep_noflip_d = sweep_noflip || off_end;
+          sweep_beyond_d = sweep_beyond || phase_beyond;
+          if (phase != 2'd3)
             phase_d = phase + 2'd1;
-            start_code_d = code_of(phase + 2'd1, code1, code2, code3);
-            if (phase == 2'd1) code2_d = CENTRE;
-            else               code3_d = CENTRE;
-          end else begin
+          else begin
             state_d = SWEEP;
             phase_d = 2'd1;                                 // pattern moves on with the swap, as at every search
           end
         end
-        SWEEP: begin                                        // codes, moved and sweep_noflip are whole
+        SWEEP: begin                                        // codes, moved and the sweep's flags are whole
           sweeps_d = sweeps + 3'd1;
           moved_d = 1'b0;
           sweep_noflip_d = 1'b0;
+          sweep_beyond_d = 1'b0;
           word_count_d = 8'd0;
           if (last_sweep) begin
             state_d = IDLE;
             busy_d = 1'b0;
             done_d = 1'b1;
             noflip_d = sweep_noflip;
-            // trim_fail from the last sweep only: no flip, or a code at a range end
-            fail_d = sweep_noflip || code1 == 7'd0 || code1 == CODE_MAX || code2 == 7'd0 || code2 == CODE_MAX ||
-                     code3 == 7'd0 || code3 == CODE_MAX;
-          end else begin
+            // trim_fail from the last sweep only: a phase needs a code beyond the trim range. A code clamped
+            // in an earlier sweep is no failure: the other phases may still bring it back inside.
+            fail_d = sweep_beyond;
+          end else
             state_d = SETTLE;
-            start_code_d = code1;
-            code1_d = CENTRE;
-          end
         end
         default: ;                                          // IDLE: hold codes and flags
       endcase
@@ -262,15 +284,15 @@ module trim_loop (
       cmp_word <= 3'd0;
       vote_count <= 2'd0;
       ones <= 2'd0;
-      start_code <= CENTRE;
+      probe <= PROBE_CENTRE;
       moved <= 1'b0;
-      end_low <= 4'd0;
-      end_high <= 4'd0;
+      off_end <= 1'b0;
       sweep_noflip <= 1'b0;
+      sweep_beyond <= 1'b0;
       odd_word <= 1'b0;
-      code1 <= CENTRE;
-      code2 <= CENTRE;
-      code3 <= CENTRE;
+      trim1 <= CENTRE;
+      trim2 <= CENTRE;
+      trim3 <= CENTRE;
       busy <= 1'b0;
       done <= 1'b0;
       fail <= 1'b0;
@@ -290,15 +312,15 @@ module trim_loop (
       cmp_word <= cmp_word_d;
       vote_count <= vote_count_d;
       ones <= ones_d;
-      start_code <= start_code_d;
+      probe <= probe_d;
       moved <= moved_d;
-      end_low <= end_low_d;
-      end_high <= end_high_d;
+      off_end <= off_end_d;
       sweep_noflip <= sweep_noflip_d;
+      sweep_beyond <= sweep_beyond_d;
       odd_word <= odd_word_d;
-      code1 <= code1_d;
-      code2 <= code2_d;
-      code3 <= code3_d;
+      trim1 <= trim1_d;
+      trim2 <= trim2_d;
+      trim3 <= trim3_d;
       busy <= busy_d;
       done <= done_d;
       fail <= fail_d;

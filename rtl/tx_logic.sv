@@ -127,14 +127,18 @@ module tx_logic (
       state <= 3'd0; fail <= 1'b0; settled <= 1'b0;
     end else begin
       word <= trim_run ? pat_word : prbs_word;
-      code_main  <= adapted ? lms_main : main_reg;
-      code_pre   <= side_off ? 5'd0 : (adapted ? lms_pre   : pre_init);
-      code_post1 <= side_off ? 5'd0 : (adapted ? lms_post1 : post1_init);
-      code_post2 <= side_off ? 5'd0 : (adapted ? lms_post2 : post2_init);
-      trim0 <= trim_ph0;
-      trim1 <= trimmed ? loop_code1 : trim_init;
-      trim2 <= trimmed ? loop_code2 : trim_init;
-      trim3 <= trimmed ? loop_code3 : trim_init;
+      // FAIL freezes every code as it was when the failure latched: after a time-out the trim loop is still
+      // searching, and a register write must not reach the DACs either
+      if (!seq_fail) begin
+        code_main  <= adapted ? lms_main : main_reg;
+        code_pre   <= side_off ? 5'd0 : (adapted ? lms_pre   : pre_init);
+        code_post1 <= side_off ? 5'd0 : (adapted ? lms_post1 : post1_init);
+        code_post2 <= side_off ? 5'd0 : (adapted ? lms_post2 : post2_init);
+        trim0 <= trim_ph0;
+        trim1 <= trimmed ? loop_code1 : trim_init;
+        trim2 <= trimmed ? loop_code2 : trim_init;
+        trim3 <= trimmed ? loop_code3 : trim_init;
+      end
       dac_en <= seq_dac_en; sense_en <= seq_sense_en; sense_az <= seq_sense_az;
       sense_swap <= trim_run && trim_swap;
       cmp_clk <= trim_run && trim_cmp_clk;

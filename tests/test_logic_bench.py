@@ -17,7 +17,9 @@ def test_case_report_known_answer(tmp_path):
 
 
 @pytest.mark.parametrize("text", ["fail=0 ui_error_ps=abc first_sweep_code1=127", "fail=0 first_sweep_code1=127",
-                                  "garbage", ""])
+                                  "garbage", "", "fail=0 ui_error_ps=nan first_sweep_code1=127",
+                                  "fail=0 ui_error_ps=0.19 first_sweep_code1=inf", "fail=-inf ui_error_ps=0.19 "
+                                  "first_sweep_code1=127", "fail=0 ui_error_ps=NaN first_sweep_code1=127"])
 def test_case_report_garbled_or_short_fails(tmp_path, text):
     (tmp_path / "trim_clamp_case.txt").write_text(text)
     with pytest.raises(runner.BenchError):

@@ -1,9 +1,23 @@
-"""Small PNG plots for the datasheet: the far-end eye."""
+"""Small PNG plots for the datasheet: the far-end eye; every title names the run that made it."""
+import subprocess
+from pathlib import Path
+
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+
+
+def run_label():
+    """The tree a plot came from: its commit, marked when the tree had changes; 'no git' outside a clone."""
+    root = Path(__file__).resolve().parent.parent
+    try:
+        out = subprocess.run(["git", "describe", "--always", "--dirty=+changes"], cwd=root, capture_output=True,
+                             text=True, timeout=30)
+    except (OSError, subprocess.TimeoutExpired):
+        return "no git"
+    return f"commit {out.stdout.strip()}" if out.returncode == 0 and out.stdout.strip() else "no git"
 
 
 def eye(t, v, t_first, ui, result, path, title):

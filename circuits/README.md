@@ -1,0 +1,22 @@
+# Circuits
+
+One block a file, each a hand-written ngspice subcircuit on the kit's LVT devices (`nmos_lvt`, `pmos_lvt`,
+l = 20 nm). Every cell follows the same three conventions:
+
+| what | in the netlist | where it comes from |
+|---|---|---|
+| junctions | `asej = adej = nfin*7.29e-16`, `psej = pdej = nfin*5.4e-8` (m², m) | per fin, a source or drain of one fin pitch by half a gate pitch, 27 nm x 27 nm, and a perimeter of two fin pitches, 54 nm: the pitches of the ASAP7 design rule manual (FIN and GATE rules), taken as the diffusion of a fin shared between two neighbouring gates |
+| wire load | `Cw_<net> <net> vss {0.15f*cscale}` on every local net | the specification's estimated wire load |
+| passives | ideal R and C, `{rscale}` and `{cscale}` | the specification's 20% spread, set by each corner |
+
+| block | what |
+|---|---|
+| `dff`, `clkbuf` | flip-flop and local clock buffer of the serializer |
+| `div5` | word-clock divider on ph0, load strobe |
+| `ser5` | 5:1 load/shift register of one slot stream |
+| `tapalign` | frame delays and retiming of the 16 tap-slot streams, complementary outputs |
+| `clkpre` | clock predriver of one phase with its 7-bit switched-cap trim |
+| `cmlmux4` | pseudo-differential 4:1 CML mux of one tap |
+| `outsw` | current-steering pair of one tap onto the pads |
+| `idac` | tap current DAC |
+| `term` | 50 ohm pad terminations |
