@@ -1,0 +1,163 @@
+"""Model bench: the corner's block simulations, the link model built from them alone, the RTL's tap training
+on it (ss_lms in Icarus under cocotb), the short channel's eye at its trained taps and the estimated
+timing margin at 1e-12 (1 mV rms noise, 0.5 ps rms random jitter assumed). Figures are the model's."""
+import argparse
+import json
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from logicbench import runner  # noqa: E402
+from model import blocks, corner  # noqa: E402
+from txslice import measure, spice  # noqa: E402
+from txslice.slice import TAPS, UI  # noqa: E402
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def agreement(model, workdir, delay):
+    """The output path in transistors driving the real short link with CHECK_PATTERN at CHECK_CODES, against
+    the model's far end for the same bits: (largest error, rms error, largest error at the equalised centre
+    of each bit, the pattern's peak, the inner eye at those centres from the model and from the transistors),
+    all in V."""
+    n = blocks.check_bits().size
+    t_stop = blocks.window_start(n, delay) + 1.5e-9
+    spice.run(blocks.check_deck(delay, t_stop), workdir, "check")
+    t, cols = spice.read_wrdata(Path(workdir) / "check.txt", ["v(rxp)-v(rxn)", "v(padp)-v(padn)"])
+    far = cols["v(rxp)-v(rxn)"]
+    bits = blocks.check_bits()
+    # the transient starts from its operating point with the clocks at rest: no current before bit 0
+    tm, vm = corner.waveform(model, "short", blocks.CHECK_CODES, bits, from_rest=True)
+    t0 = blocks.window_start(0, delay)
+    index = corner.equalised_centre_index(model, "short")
+    inside = (tm > index * corner.DT + (blocks.PULSE_LEAD_UI - 4) * UI) & (tm + t0 < t[-1])
+    transistors = np.interp(tm[inside] + t0, t, far)
+    error = vm[inside] - transistors
+    k = np.arange(blocks.PULSE_LEAD_UI - 2, n)
+    times = index * corner.DT + k * UI
+    model_centre, transistor_centre = np.interp(times, tm, vm), np.interp(times + t0, t, far)
+    ones = bits[k] == 1
+
+    def inner(v):
+        return float(v[ones].min() - v[~ones].max())
+    return (float(np.abs(error).max()), float(np.sqrt(np.mean(error ** 2))),
+            float(np.abs(model_centre - transistor_centre).max()), float(np.abs(transistors).max()),
+            inner(model_centre), inner(transistor_centre))
+
+
+def plots(reports, eyes, corner_name, folder):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    fig, axes = plt.subplots(1, 2, figsize=(10, 3.6), sharey=True)
+    for ax, (channel, report) in zip(axes, reports.items()):
+        trace = report["trace"] + [[report["words"], report["codes"]]]
+        words = [w for w, _ in trace]
+        for tap in TAPS:
+            ax.step(words, [c[tap] for _, c in trace], where="post", label=tap)
+        ax.set_title(f"{channel} channel: settled after {report['words']} words")
+        ax.set_xlabel("words")
+        ax.grid(True, alpha=0.3)
+    axes[0].set_ylabel("code")
+    axes[0].legend(fontsize=8)
+    fig.suptitle(f"tap training, ss_lms RTL on the link model, {corner_name} (model)", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(folder / f"model_training_{corner_name}.png", dpi=90)
+    plt.close(fig)
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    for channel, eye in eyes.items():
+        phase, log_ber = eye["bathtub"]
+        ax.plot(phase, log_ber, label=f"{channel}: {eye['margin_ui']:.3f} UI at 1e-12")
+    ax.axhline(corner.TARGET_LOG10_BER, color="k", lw=0.6)
+    ax.set_ylim(-20, 0)
+    ax.set_xlabel("sampling phase from the equalised centre (UI)")
+    ax.set_ylabel("log10 BER (estimate)")
+    ax.set_title(f"bathtub, {corner_name}, trained taps, 1 mV + 0.5 ps rms assumed (model)", fontsize=9)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(folder / f"model_bathtub_{corner_name}.png", dpi=90)
+    plt.close(fig)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--corner", default=None)
+    ap.add_argument("--plot", action="store_true", help="also write the plots into doc/plots/")
+    ap.add_argument("--check", action="store_true",
+                    help="also run the output path in transistors into the short link and print the model's error")
+    args = ap.parse_args()
+    if args.corner:
+        os.environ["SIGNOFF_CORNER"] = args.corner
+    corner_name = spice.corner_name()
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build/model" / corner_name).resolve()
+    start = time.monotonic()
+    try:
+        result = corner.simulate_blocks(workdir / "blocks")
+        model = corner.build(result, spice.corner_value("rscale"))
+        cpu_blocks = cpu_seconds()
+        reports = corner.train(model, ["short", "long"], workdir / "train")
+        eyes = {channel: corner.channel_eye(model, channel, reports[channel]["codes"])
+                for channel in ("short", "long")}
+        check = agreement(model, workdir / "check", result["delay"]) if args.check else None
+    except (spice.SpiceError, measure.MeasureError, blocks.BlockError, corner.ModelError, runner.BenchError,
+            OSError) as exc:
+        print(f"model bench failed: {exc}", file=sys.stderr)
+        return 1
+    figures = dict(result["figures"])
+    for channel, report in reports.items():
+        figures[f"train_words_{channel}"] = report["words"] if report["settled"] else corner_timeout(report)
+        figures[f"train_settled_{channel}"] = int(report["settled"])
+        for tap in TAPS:
+            figures[f"code_{channel}_{tap}"] = report["codes"][tap]
+        figures[f"sample_offset_ui_{channel}"] = (report["index"] - report["peak"]) / corner.FINE
+        for tap in ("pre", "post1", "post2"):
+            figures[f"pd_code_{channel}_{tap}"] = report["pd_codes"][tap]
+    figures["eye_height_short_mv"] = 1e3 * eyes["short"]["height_v"]
+    figures["eye_width_short_ui"] = eyes["short"]["width_ui"]
+    figures["eye_height_long_mv"] = 1e3 * eyes["long"]["height_v"]
+    figures["eye_width_long_ui"] = eyes["long"]["width_ui"]
+    figures["eye_bits_compared"] = eyes["short"]["bits"]
+    figures["timing_margin_ui"] = eyes["short"]["margin_ui"]
+    figures["timing_margin_long_ui"] = eyes["long"]["margin_ui"]
+    for k, offset in enumerate(eyes["long"]["alignment_ui"]):
+        figures[f"fext_alignment_ui_{k + 1}"] = offset
+    if check:
+        max_error, rms_error, centre_error, peak, inner_model, inner_transistors = check
+        figures["agreement_max_error_pct"] = 100 * max_error / peak
+        figures["agreement_rms_error_mv"] = 1e3 * rms_error
+        figures["agreement_centre_error_mv"] = 1e3 * centre_error
+        figures["agreement_inner_eye_model_mv"] = 1e3 * inner_model
+        figures["agreement_inner_eye_transistors_mv"] = 1e3 * inner_transistors
+    plots(reports, eyes, corner_name, workdir)
+    if args.plot:
+        plots(reports, eyes, corner_name, spice.ROOT / "doc/plots")
+    (workdir / "figures.json").write_text(json.dumps(figures, indent=1))
+    print("# model figures: eyes over one PRBS15 period are model figures, not error rates; the timing margin "
+          "is an estimate at 1e-12 from the bathtub of those bits with 1 mV rms noise and 0.5 ps rms random "
+          "jitter assumed (Gaussian)")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"model bench: {time.monotonic() - start:.0f} s wall, {cpu_seconds():.0f} CPU-s "
+          f"({cpu_blocks:.0f} to the model)", file=sys.stderr)
+    return 0
+
+
+def corner_timeout(report):
+    """An unsettled training reads as its words run, never under the limit."""
+    return max(int(report["words"]), 30_000)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

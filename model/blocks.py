@@ -1,0 +1,438 @@
+"""Block simulations behind the corner's link model: DAC current per code, clkpre delay and trim slope, each
+tap's edges at the pad through the real output path (a lone one and a run of six), slot timing from the clkpre
+edges, the pad's DC levels against the tap currents, the links' .ac, and the output path into the short link."""
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from txslice import measure, spice, stimulus
+from txslice.slice import BITS_OF, FRAME, IREF, SIZE, SLOTS, TAPS, TRIM_CENTRE, TRIM_BITS, UI, dac_unit
+
+T0 = 50e-12                  # first ph0 rising 50% crossing at the bench source
+CLOCK_EDGE = 15e-12          # bench phase edges (0-100%), through 50 ohm
+DATA_EDGE = 15e-12           # tapalign stand-in: CMOS edges through 100 ohm
+DATA_R = 100
+DATA_SETUP = 80e-12          # slot k data changes this long before window k opens at the mux
+PAD_C = 150e-15              # pad + ESD, each pad (bench load, unscaled)
+LINE_R = 50.0                # channel stand-in at the pad: each line's 50 ohm to the far end's VDD
+MAX_STEP = 1e-12             # ASAP7 needs steps of 1 ps or less
+LINK_CHECK_STEP = 0.25e-12   # the linear link's own transient, reference of the .ac-to-pulse check
+CURSOR = {"pre": 1, "main": 0, "post1": -1, "post2": -2}    # tap carries b[n + CURSOR]
+SIGN = {"pre": -1, "main": 1, "post1": -1, "post2": -1}      # side taps cross-wired onto the pads
+# pulse run: side taps at full scale so each pulse stands well above the step-to-step interpolation noise
+PULSE_CODES = {"pre": 31, "main": 60, "post1": 31, "post2": 31}
+PULSE_LEAD_UI = 16           # idle UIs before the first pulse: start-up, then two quiet frames of template
+# each tap sends a lone one, then a run of six ones, each rise after at least 6 UI of zeros: the fall one UI
+# after a rise comes early (the mux output has not settled), and the run of six stands for every longer run
+RUN_STARTS = {1: 0, 6: 8}    # UI from the tap's lone one
+LONG_RUN = 6
+PULSE_SPACING_UI = 21        # 21 = 1 mod 4: the taps' lone ones land in slots 0..3
+PULSE_WINDOW_UI = (-1, 6)    # window kept round each edge, UI from its boundary's nominal time
+PULSE_TAIL_UI = 6
+TRIM_SWEEP = (0, TRIM_CENTRE, 2 ** TRIM_BITS - 1)
+COMPRESSION_SCALE = 1.5    # reference scale swept 0..1.5 of the pulse codes' currents, 1.0 on the grid
+COMPRESSION_POINTS = 4       # 0, 0.5, 1.0, 1.5
+
+
+class BlockError(RuntimeError):
+    """A block simulation whose result the model can't use."""
+
+
+def _vdd():
+    return spice.corner_value("vdd")
+
+
+def _rscale():
+    return spice.corner_value("rscale")
+
+
+def _deck(title, body, control):
+    return f"* {title}\n{spice.header()}{body}.control\n{control}echo DONE\n.endc\n.end\n"
+
+
+# ---- DAC current per code -------------------------------------------------------------------------
+
+DAC_TAIL_V = 0.25            # tail held mid-range (outsw leaves it at 0.22-0.27 V at slow)
+
+
+def dac_codes():
+    """Codes run on every DAC at once: 0, each bit alone, full scale and two mid codes (linearity check)."""
+    return [0] + [1 << b for b in range(6)] + [63, 21, 42]
+
+
+def dac_deck():
+    lines = [spice.cells(["idac"]), "vsupply vdd 0 {vdd}", "vgnd vss 0 0", f"vtail tailnode 0 {DAC_TAIL_V}"]
+    for tap in TAPS:
+        lines.append(f"iref_{tap} vdd iref_{tap} {IREF}")
+        bits = " ".join(f"c_{tap}{b}" if b < BITS_OF[tap] else "vss" for b in range(6))
+        lines.append(f"xdac_{tap} iref_{tap} {bits} tail_{tap} vdd vss idac unit={dac_unit(tap)}")
+        lines.append(f"vam_{tap} tailnode tail_{tap} 0")      # ammeter: current the DAC sinks
+        lines += [f"vc_{tap}{b} c_{tap}{b} 0 0" for b in range(BITS_OF[tap])]
+    control = []
+    vdd = _vdd()
+    for n, code in enumerate(dac_codes()):
+        for tap in TAPS:
+            c = min(code, 2 ** BITS_OF[tap] - 1)
+            control += [f"alter vc_{tap}{b} dc={vdd if (c >> b) & 1 else 0}" for b in range(BITS_OF[tap])]
+        control.append("op")
+        control += [f"let dac_{n}_{tap} = i(vam_{tap})" for tap in TAPS]
+        control += [f"print dac_{n}_{tap}" for tap in TAPS]
+    return _deck("DAC current per code", "\n".join(lines) + "\n", "\n".join(control) + "\n")
+
+
+@dataclass(frozen=True)
+class DacTable:
+    """Current (A) a DAC sinks at each code, from its offset and bit weights at the corner."""
+    offset: dict
+    weights: dict
+    check: dict            # code -> {tap: (measured, from weights)}
+
+    def current(self, tap, code):
+        return self.offset[tap] + sum(w for b, w in enumerate(self.weights[tap]) if (int(code) >> b) & 1)
+
+    def lsb(self, tap):
+        return (self.current(tap, 2 ** BITS_OF[tap] - 1) - self.offset[tap]) / (2 ** BITS_OF[tap] - 1)
+
+    def worst_nonlinearity_lsb(self):
+        return max(abs(m - f) / self.lsb(tap) for row in self.check.values() for tap, (m, f) in row.items())
+
+
+def parse_dac(log):
+    codes = dac_codes()
+    found = spice.measures(log, [f"dac_{n}_{tap}" for n in range(len(codes)) for tap in TAPS])
+    current = {(code, tap): found[f"dac_{n}_{tap}"] for n, code in enumerate(codes) for tap in TAPS}
+    offset = {tap: current[(0, tap)] for tap in TAPS}
+    weights = {tap: [current[(1 << b, tap)] - offset[tap] for b in range(BITS_OF[tap])] for tap in TAPS}
+    for tap in TAPS:
+        if min(weights[tap]) <= 0:
+            raise BlockError(f"{tap} DAC: a bit sinks no current ({weights[tap]}): check the ammeter's sign")
+    table = DacTable(offset, weights, {})
+    check = {code: {tap: (current[(code, tap)], table.current(tap, min(code, 2 ** BITS_OF[tap] - 1)))
+                    for tap in TAPS} for code in (63, 21, 42)}
+    return DacTable(offset, weights, check)
+
+
+# ---- clkpre: falling-edge delay and trim slope ------------------------------------------------------
+
+def clock_lines(trim_node_prefix="trim"):
+    lines = []
+    for k in range(SLOTS):
+        start = T0 + k * UI - CLOCK_EDGE / 2
+        lines.append(f"vclk{k} clksrc{k} 0 pulse(0 {{vdd}} {start:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
+                     f"{FRAME / 2 - CLOCK_EDGE:.4e} {FRAME:.4e})")
+        lines.append(f"rclk{k} clksrc{k} ck{k} 50")
+        lines.append(f"xclk{k} ck{k} " + " ".join(f"{trim_node_prefix}{b}" for b in range(TRIM_BITS))
+                     + f" ph{k} phb{k} vdd vss clkpre")
+    return lines
+
+
+def trim_lines(code, prefix="trim"):
+    return [f"v{prefix}{b} {prefix}{b} vss {{vdd}}" if (code >> b) & 1 else f"v{prefix}{b} {prefix}{b} vss 0"
+            for b in range(TRIM_BITS)]
+
+
+def trim_deck():
+    """Four clkpre at the mission code into a size-8 cmlmux4 (the four muxes in parallel, static data), and
+    a clkpre on ck0 at each other code of TRIM_SWEEP into its own size-8 mux; second falling edge timed."""
+    lines = [spice.cells(["clkpre", "cmlmux4"]), "vsupply vdd 0 {vdd}", "vgnd vss 0 0", "vhi dhi 0 {vdd}"]
+    lines += clock_lines() + trim_lines(TRIM_CENTRE)
+    lines.append("xload dhi vss dhi vss vss dhi vss dhi ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 lp ln vdd vss "
+                 "cmlmux4 size=8")
+    for code in TRIM_SWEEP:
+        if code == TRIM_CENTRE:
+            continue
+        lines += trim_lines(code, f"tr{code}_")
+        lines.append(f"xclk_c{code} ck0 " + " ".join(f"tr{code}_{b}" for b in range(TRIM_BITS))
+                     + f" ph_c{code} phb_c{code} vdd vss clkpre")
+        # load: ph and phb each on a size-8 mux's gates; the other phase pins sit at levels of mid-frame
+        lines.append(f"xload_c{code} dhi vss dhi vss vss dhi vss dhi ph_c{code} ph1 ph2 ph3 phb_c{code} phb1 "
+                     f"phb2 phb3 lp_c{code} ln_c{code} vdd vss cmlmux4 size=8")
+    vdd = _vdd()
+    control = [f"tran {MAX_STEP / 2:.3e} {T0 + 1.5 * FRAME + 150e-12:.4e} 0 {MAX_STEP / 2:.3e}"]
+    for code in TRIM_SWEEP:
+        node = "ph0" if code == TRIM_CENTRE else f"ph_c{code}"
+        control.append(f"meas tran fall_c{code} when v({node})={vdd / 2} fall=2")
+    return _deck("clkpre delay and trim slope", "\n".join(lines) + "\n", "\n".join(control) + "\n")
+
+
+def parse_trim(log):
+    found = spice.measures(log, [f"fall_c{c}" for c in TRIM_SWEEP])
+    bench_fall = T0 + 1.5 * FRAME           # second falling 50% crossing of ck0 at the source
+    delays = {c: found[f"fall_c{c}"] - bench_fall for c in TRIM_SWEEP}
+    if not 0 < delays[TRIM_CENTRE] < FRAME / 2:
+        raise BlockError(f"clkpre delay {delays[TRIM_CENTRE] * 1e12:.1f} ps lies outside half a period")
+    lo, hi = TRIM_SWEEP[0], TRIM_SWEEP[-1]
+    slope = (delays[hi] - delays[lo]) / (hi - lo)
+    if slope <= 0:
+        raise BlockError(f"trim slope {slope * 1e12:.3f} ps/code: a larger code must delay the edge")
+    return delays, slope
+
+
+# ---- output path: per-tap, per-slot pulses at the pad ----------------------------------------------
+
+def pulse_positions():
+    """(tap, slot, UI) of each tap's first pulse (its lone one) in the pulse run, in time order; its runs
+    start RUN_STARTS later."""
+    return [(tap, (PULSE_LEAD_UI + i * PULSE_SPACING_UI) % SLOTS, PULSE_LEAD_UI + i * PULSE_SPACING_UI)
+            for i, tap in enumerate(TAPS)]
+
+
+def pulse_run_length_ui():
+    return pulse_positions()[-1][2] + RUN_STARTS[LONG_RUN] + LONG_RUN + PULSE_TAIL_UI
+
+
+def data_launch_time(n, delay):
+    """UI n's data changes DATA_SETUP before window n opens at the mux (bench edge + clkpre delay)."""
+    return T0 + (n + 1) * UI + delay - DATA_SETUP
+
+
+def window_start(n, delay):
+    """Nominal start of UI n at the mux gates: ph(n-1 mod 4) falling (window n opens)."""
+    return T0 + (n + 1) * UI + delay
+
+
+def output_stage_lines(tap_ui_bits, delay, codes):
+    """clkpre x4 (trim 64), cmlmux4 x4, outsw x4, idac x4, term, pads and the channel stand-in; tap_ui_bits
+    {tap: bits of each UI the tap's mux carries} as PWL sources through 100 ohm, timed by `delay`."""
+    vdd = _vdd()
+    lines = [spice.cells(["clkpre", "cmlmux4", "outsw", "idac", "term"]), "vsupply vdd 0 {vdd}",
+             "vgnd vss 0 0", "vfar vfar 0 {vdd}           ; far-end supply of the channel stand-in"]
+    lines += clock_lines() + trim_lines(TRIM_CENTRE)
+    phases = "ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3"
+    for tap in TAPS:
+        bits = np.asarray(tap_ui_bits[tap], dtype=int)
+        for k in range(SLOTS):
+            levels = bits[k::SLOTS] * vdd
+            first = data_launch_time(k, delay)
+            pts = stimulus.pwl_points(levels, first, FRAME, DATA_EDGE)
+            pts_b = stimulus.pwl_points(vdd - levels, first, FRAME, DATA_EDGE)
+            lines += [f"vd_{tap}{k} dsrc_{tap}{k} 0 {stimulus.pwl(pts)}",
+                      f"rd_{tap}{k} dsrc_{tap}{k} d_{tap}{k} {DATA_R}",
+                      f"vdb_{tap}{k} dbsrc_{tap}{k} 0 {stimulus.pwl(pts_b)}",
+                      f"rdb_{tap}{k} dbsrc_{tap}{k} db_{tap}{k} {DATA_R}"]
+        d = " ".join(f"d_{tap}{k}" for k in range(SLOTS))
+        db = " ".join(f"db_{tap}{k}" for k in range(SLOTS))
+        lines.append(f"xmux_{tap} {d} {db} {phases} {tap}_mp {tap}_mn vdd vss cmlmux4 size={SIZE[tap]}")
+        pads = "padp padn" if SIGN[tap] > 0 else "padn padp"
+        lines.append(f"xsw_{tap} {tap}_mp {tap}_mn {tap}_tail {pads} vdd vss outsw size={SIZE[tap]}")
+        lines.append(f"iref_{tap} vdd iref_{tap} {IREF}")
+        code = codes[tap]
+        cbits = " ".join(("vdd" if (code >> b) & 1 else "vss") if b < BITS_OF[tap] else "vss" for b in range(6))
+        lines.append(f"xdac_{tap} iref_{tap} {cbits} {tap}_tail vdd vss idac unit={dac_unit(tap)}")
+    lines += ["xterm padp padn vdd vss term", f"cpad_p padp 0 {PAD_C:.4g}", f"cpad_n padn 0 {PAD_C:.4g}",
+              f"rline_p padp vfar {LINE_R}", f"rline_n padn vfar {LINE_R}"]
+    return lines
+
+
+PULSE_VECTORS = ["v(padp)", "v(padn)"] + [f"v(ph{k})" for k in range(SLOTS)] + [f"v(phb{k})" for k in range(SLOTS)]
+
+
+def pulse_deck(delay):
+    """The output path at PULSE_CODES, each tap's data low but for its lone one and its run of six."""
+    n_ui = pulse_run_length_ui()
+    pulsed = {tap: np.zeros(n_ui, dtype=int) for tap in TAPS}
+    for tap, _, u in pulse_positions():
+        for n, start in RUN_STARTS.items():
+            pulsed[tap][u + start:u + start + n] = 1
+    t_stop = window_start(n_ui, delay)
+    control = (f"tran {MAX_STEP / 2:.3e} {t_stop:.4e} 0 {MAX_STEP:.3e}\n"
+               + spice.wrdata_lines("pulse.txt", PULSE_VECTORS))
+    return _deck("output path: a lone one and a run of six a tap", "\n".join(output_stage_lines(pulsed, delay, PULSE_CODES))
+                 + "\n", control)
+
+
+def ui_starts(t, waves, delay, n_ui):
+    """Start of each UI n at the mux gates: midpoint of ph(n-1) falling and phb(n-1) rising (window n opens),
+    the edge nearest its nominal time; NaN before the first whole frame or past the record."""
+    vdd = _vdd()
+    falls = [measure.crossings(t, waves[f"v(ph{k})"], vdd / 2, "fall") for k in range(SLOTS)]
+    rises = [measure.crossings(t, waves[f"v(phb{k})"], vdd / 2, "rise") for k in range(SLOTS)]
+    start = np.full(n_ui, np.nan)
+    for n in range(SLOTS, n_ui):
+        target = window_start(n, delay)
+        if target > t[-1] - UI:
+            break
+        j = (n - 1) % SLOTS
+        fall = falls[j][np.argmin(np.abs(falls[j] - target))]
+        rise = rises[j][np.argmin(np.abs(rises[j] - target))]
+        if abs(fall - target) > UI / 2 or abs(rise - target) > UI / 2:
+            raise BlockError(f"no ph{j} fall and phb{j} rise within UI/2 of {target * 1e12:.1f} ps")
+        start[n] = 0.5 * (fall + rise)
+    return start
+
+
+def slot_timing(start, delay):
+    """(offset, width) of each slot, s: its start against the nominal window_start, and its UI, each the
+    mean over the whole frames measured."""
+    n = np.arange(start.size)
+    known = np.isfinite(start[:-1]) & np.isfinite(start[1:])
+    if known.sum() < 2 * SLOTS:
+        raise BlockError(f"only {known.sum()} UIs with both ends measured, need {2 * SLOTS}")
+    width = start[1:] - start[:-1]
+    offset = start - np.array([window_start(i, delay) for i in n])
+    slots = n[:-1] % SLOTS
+    return (np.array([offset[:-1][known & (slots == k)].mean() for k in range(SLOTS)]),
+            np.array([width[known & (slots == k)].mean() for k in range(SLOTS)]))
+
+
+def read_pulse_run(workdir):
+    return spice.read_wrdata(Path(workdir) / "pulse.txt", PULSE_VECTORS)
+
+
+# ---- output stage DC: pad levels against the summed signed tap current -----------------------------
+
+COMPRESSION_STATES = (
+    {"pre": 0, "main": 1, "post1": 0, "post2": 0},    # every tap adds: largest positive sum
+    {"pre": 1, "main": 1, "post1": 1, "post2": 1},    # side taps oppose main: both pads carry current
+)
+
+
+def compression_deck():
+    """Output stage at DC, slot 0 open (ck0, ck1 high, ck2, ck3 low): each tap's data from a static level,
+    codes PULSE_CODES; every reference current scaled together 0..COMPRESSION_SCALE by a bench control source."""
+    vdd = _vdd()
+    lines = [spice.cells(["clkpre", "cmlmux4", "outsw", "idac", "term"]), "vsupply vdd 0 {vdd}",
+             "vgnd vss 0 0", "vfar vfar 0 {vdd}", "vscale scale 0 1"]
+    for k, level in enumerate((1, 1, 0, 0)):
+        lines.append(f"vclk{k} clksrc{k} 0 {vdd if level else 0}")
+        lines.append(f"rclk{k} clksrc{k} ck{k} 50")
+        lines.append(f"xclk{k} ck{k} " + " ".join(f"trim{b}" for b in range(TRIM_BITS))
+                     + f" ph{k} phb{k} vdd vss clkpre")
+    lines += trim_lines(TRIM_CENTRE)
+    phases = "ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3"
+    for tap in TAPS:
+        lines += [f"vd_{tap} dsrc_{tap} 0 0", f"rd_{tap} dsrc_{tap} d_{tap} {DATA_R}",
+                  f"vdb_{tap} dbsrc_{tap} 0 {vdd}", f"rdb_{tap} dbsrc_{tap} db_{tap} {DATA_R}"]
+        d = " ".join([f"d_{tap}"] * SLOTS)
+        db = " ".join([f"db_{tap}"] * SLOTS)
+        lines.append(f"xmux_{tap} {d} {db} {phases} {tap}_mp {tap}_mn vdd vss cmlmux4 size={SIZE[tap]}")
+        pads = "padp padn" if SIGN[tap] > 0 else "padn padp"
+        lines.append(f"vam_{tap} {tap}_tail {tap}_dtail 0")
+        lines.append(f"xsw_{tap} {tap}_mp {tap}_mn {tap}_tail {pads} vdd vss outsw size={SIZE[tap]}")
+        lines.append(f"bref_{tap} vdd iref_{tap} i={IREF}*v(scale)   ; bench reference, scaled with vscale")
+        code = PULSE_CODES[tap]
+        cbits = " ".join(("vdd" if (code >> b) & 1 else "vss") if b < BITS_OF[tap] else "vss" for b in range(6))
+        lines.append(f"xdac_{tap} iref_{tap} {cbits} {tap}_dtail vdd vss idac unit={dac_unit(tap)}")
+    lines += ["xterm padp padn vdd vss term", f"rline_p padp vfar {LINE_R}", f"rline_n padn vfar {LINE_R}"]
+    control = []
+    step = COMPRESSION_SCALE / (COMPRESSION_POINTS - 1)
+    for s, state in enumerate(COMPRESSION_STATES):
+        for tap in TAPS:
+            control.append(f"alter vd_{tap} dc={vdd if state[tap] else 0}")
+            control.append(f"alter vdb_{tap} dc={0 if state[tap] else vdd}")
+        control.append(f"dc vscale 0 {COMPRESSION_SCALE} {step:.6f}")
+        control.append(spice.wrdata_lines(f"dc_{s}.txt", ["v(padp)-v(padn)"] + [f"i(vam_{t})" for t in TAPS])
+                       .rstrip())
+    return _deck("output stage DC compression", "\n".join(lines) + "\n", "\n".join(control) + "\n")
+
+
+def read_compression(workdir):
+    """[(state, scale, v_diff, {tap: tail current})] of each DC sweep; the scale is the sweep variable."""
+    out = []
+    for s, state in enumerate(COMPRESSION_STATES):
+        names = ["v(padp)-v(padn)"] + [f"i(vam_{t})" for t in TAPS]
+        scale, cols = spice.read_wrdata(Path(workdir) / f"dc_{s}.txt", names)
+        if scale.size != COMPRESSION_POINTS:
+            raise BlockError(f"DC sweep {s} has {scale.size} points, expected {COMPRESSION_POINTS}")
+        out.append((state, scale, cols["v(padp)-v(padn)"], {t: cols[f"i(vam_{t})"] for t in TAPS}))
+    return out
+
+
+# ---- links: linear .ac, far-end transimpedance --------------------------------------------------------
+
+AC_DF = 25e6                 # Hz: 40 ns records, ample for the long link's tail
+AC_FMAX = 100e9              # Hz: above it the pulse spectra carry nothing the model keeps
+LINKS = ("short", "long_victim", "long_aggressor1", "long_aggressor2")
+
+
+def ac_frequencies():
+    return np.arange(1, int(round(AC_FMAX / AC_DF)) + 1) * AC_DF
+
+
+def link_ac_deck(which):
+    """Far-end transimpedance (V per A of differential current) of one link path, by .ac.
+
+    The victim is driven by a differential current into its near end, terminated by term (50 ohm x rscale
+    per pad to ac ground); an aggressor by a differential current into 50 ohm per line (the lane's Thevenin
+    aggressor), the victim's near end then quiet on term. Far ends 50 ohm per line; pads inside link_*."""
+    r_term = 50 * _rscale()
+    if which == "short":
+        body = [f'.include "{spice.ROOT}/channels/link_short.sp"',
+                "xlink txp txn rxp rxn link_short"]
+        drive = ("txp", "txn")
+        near = [f"rtp txp 0 {r_term}", f"rtn txn 0 {r_term}"]
+    else:
+        body = [f'.include "{spice.ROOT}/channels/link_long.sp"',
+                "xlink txp txn rxp rxn a1p a1n a2p a2n 0 link_long"]
+        near = [f"rtp txp 0 {r_term}", f"rtn txn 0 {r_term}"]
+        ports = {"long_victim": ("txp", "txn"), "long_aggressor1": ("a1p", "a1n"),
+                 "long_aggressor2": ("a2p", "a2n")}
+        drive = ports[which]
+        for p, n in (("a1p", "a1n"), ("a2p", "a2n")):
+            near += [f"rq{p} {p} 0 50", f"rq{n} {n} 0 50"]
+    lines = body + near + ["rfp rxp 0 50", "rfn rxn 0 50",
+                           f"iacp 0 {drive[0]} dc 0 ac 0.5", f"iacn {drive[1]} 0 dc 0 ac 0.5"]
+    f = ac_frequencies()
+    control = (f"ac lin {f.size} {f[0]:.6e} {f[-1]:.6e}\n"
+               + "let zr = real(v(rxp)-v(rxn))\nlet zi = imag(v(rxp)-v(rxn))\n"
+               + spice.wrdata_lines("ac.txt", ["zr", "zi"]))
+    return (f"* {which}: far-end transimpedance\n" + "\n".join(lines) + "\n.control\n" + control
+            + "echo DONE\n.endc\n.end\n")
+
+
+def read_link_ac(workdir):
+    f, cols = spice.read_wrdata(Path(workdir) / "ac.txt", ["zr", "zi"])
+    want = ac_frequencies()
+    if f.size != want.size or not np.allclose(f, want, rtol=1e-6):
+        raise BlockError(f"{workdir}: .ac frequencies do not match the grid ({f.size} of {want.size})")
+    return cols["zr"] + 1j * cols["zi"]
+
+
+def link_transient_deck(edge, t_pulse, t_stop):
+    """Short link, ideal Thevenin one-UI pulse of 1 mA of differential current into term: the .ac-to-pulse
+    check's reference (a linear network: the 50 ohm stand-in here is the bench's, not the IP's)."""
+    r_term = 50 * _rscale()
+    points = stimulus.pwl_points(np.array([0, 1, 0, 0]), t_pulse - UI, UI, edge)
+    v_line = 0.5e-3 * r_term
+    src_p = stimulus.pwl([(t, v_line * v) for t, v in points])
+    src_n = stimulus.pwl([(t, -v_line * v) for t, v in points])
+    lines = [f'.include "{spice.ROOT}/channels/link_short.sp"', f"vsp sp 0 {src_p}", f"vsn sn 0 {src_n}",
+             f"rsp sp txp {r_term}", f"rsn sn txn {r_term}", "xlink txp txn rxp rxn link_short",
+             "rfp rxp 0 50", "rfn rxn 0 50"]
+    # 0.25 ps steps: at 1 ps the trapezoidal rule's phase error on the 1 ns ladder alone is ~1% of the peak
+    control = (f"tran 0.1p {t_stop:.4e} 0 {LINK_CHECK_STEP:.1e}\n" + spice.wrdata_lines("far.txt", ["v(rxp)-v(rxn)"]))
+    return "* short link: transient pulse\n" + "\n".join(lines) + "\n.control\n" + control + "echo DONE\n.endc\n.end\n"
+
+
+# ---- agreement: the output path driving the real short link ------------------------------------------
+
+CHECK_PATTERN = [1, 0, 0, 0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 1, 0]
+CHECK_CODES = {"pre": 10, "main": 60, "post1": 20, "post2": 4}
+
+
+def check_bits():
+    """Bits of the agreement run: idle zeros, the pattern, zeros; tap streams as the lane's tapalign makes."""
+    return np.array([0] * PULSE_LEAD_UI + CHECK_PATTERN + [0] * 4, dtype=int)
+
+
+def tap_streams(bits):
+    out = {}
+    for tap in TAPS:
+        idx = np.arange(bits.size) + CURSOR[tap]
+        s = np.zeros_like(bits)
+        ok = (idx >= 0) & (idx < bits.size)
+        s[ok] = bits[idx[ok]]
+        out[tap] = s
+    return out
+
+
+def check_deck(delay, t_stop):
+    """The output path (CHECK_CODES) into the short link and a 50 ohm far end instead of the stand-in."""
+    lines = output_stage_lines(tap_streams(check_bits()), delay, CHECK_CODES)
+    lines = [ln for ln in lines if not ln.startswith(("rline_", "cpad_"))]     # the link carries the pads
+    lines += [f'.include "{spice.ROOT}/channels/link_short.sp"', "xlink padp padn rxp rxn link_short",
+              "rfp rxp vfar 50", "rfn rxn vfar 50"]
+    control = (f"tran {MAX_STEP / 2:.3e} {t_stop:.4e} 0 {MAX_STEP:.3e}\n"
+               + spice.wrdata_lines("check.txt", ["v(rxp)-v(rxn)", "v(padp)-v(padn)"]))
+    return _deck("output path into the short link", "\n".join(lines) + "\n", control)

@@ -1,0 +1,882 @@
+"""Link model of one corner, built from that corner's block simulations alone (model/blocks.py).
+
+Near-end Norton waveform of the victim (V at the pad into its 50 ohm pulse-run load), for the bits b_j sent
+(slot s = j mod 4) and the tap codes in force, as a sum of edge responses of each tap T:
+
+    x(t)    = sum_T sum_j [ c_T,j p_T,s(t - t_j) + sign_T |dc_T,j| d_T(t - t_j) + k_T,j q_T(t - t_j) ]
+    c_T,j   = a_j sign_T I_T(code) b_(j + cursor_T)     b = +-1; sign -1 on the cross-wired side taps
+    a_j     = 1 - k_c x_j^2,  x_j the summed signed tap current     the output stage's DC compression
+    p_T,s   = e_T(t - o_s) - e_T(t - o_s - W_s),        e_T = (e_rise + e_fall,6) / 2
+    d_T     = (e_rise - e_fall,6) / 2                   rise/fall asymmetry, per amp of |dc|
+    q_T     = e_fall,1 - e_fall,6                       an edge one UI after the tap's last one (lone bits)
+    k_T,j   = dc_T,j if tap T's symbol changed at j and at j - 1, else 0
+
+and the far end  v_far = x * h_link,  h_link = IFFT{ Z_link(f) / Z_pad(f) }.
+
+e_rise is a tap's step response per amp of signed current after a long dwell, e_fall,n its fall after a run
+of n ones (n = 6 stands for every run of two or more; a rise after a lone zero is taken as the mirror of the
+fall after a lone one), from a lone one and a run of six through the real clkpre, cmlmux4, outsw and idac
+into term, 150 fF pads and 50 ohm lines, settled to the pad's DC transresistance; o_s and W_s are slot s's offset and width from the clkpre
+edges; Z_pad = term || 150 fF || 50 ohm per pad, Z_link the far-end transimpedance of the link from the
+driver's Norton current (.ac of link_short or link_long, term at the near end, 50 ohm far ends).
+I_T(code) is the DAC's offset plus bit weights at the corner. Each aggressor is the lane's Thevenin copy:
+its FIR current with the victim's codes, 20 ps linear edges, through 50 ohm, times its .ac FEXT
+transimpedance.
+
+Left out: the clock feedthrough at the pad (a few mV at 20 GHz, far less at the far end), the driver's
+output capacitance against the link's departure from 50 ohm, any dependence of an edge on the tap's history
+beyond a transition one UI before (the fall after a run of two or three is taken as after six), anything
+slower than the 6 UI edge window, mismatch. Eyes over PRBS bits are
+model figures, not error rates; a rate at 1e-12 is an estimate with the Gaussian noise and jitter it names.
+"""
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy import signal, special
+
+from model import blocks
+from txslice import measure
+from txslice.slice import BITS_OF, CODE_MAX, SLOTS, TAPS, UI, WORD_BITS
+
+FINE = 64                     # samples a UI on the model's grid
+DT = UI / FINE
+N_RECORD = int(round(1 / (blocks.AC_DF * DT)))      # 40 ns record: the .ac grid's resolution
+AGGRESSOR_EDGE = 20e-12       # lane's aggressor sources: linear 0-100% edges
+AGGRESSOR_PRBS = ((15, 0x5a5), (31, 0x2b7c1))
+DATA_PRBS = (15, 0x1d3)
+N_BEFORE = 8                  # pre-cursor UIs kept in sampled kernels
+N_AFTER = {"short": 120, "long": 400}               # post-cursor UIs kept (the long link's tail is slow)
+CHANNELS = {"short": ("short", ()), "long": ("long_victim", ("long_aggressor1", "long_aggressor2"))}
+TAPER = (0.9 * blocks.AC_FMAX, blocks.AC_FMAX)      # raised-cosine roll-off to the .ac grid's end
+AGGRESSOR_OFFSETS = 16        # launch offsets scanned across a UI for the worst FEXT alignment
+
+
+class ModelError(ValueError):
+    """Block results or inputs that the model can't use."""
+
+
+# ---- building blocks ----------------------------------------------------------------------------------
+
+def grid_frequencies():
+    return np.fft.rfftfreq(N_RECORD, DT)
+
+
+def spectrum_on_grid(z_ac):
+    """An .ac result (blocks.ac_frequencies) on the record's FFT bins: DC from the lowest point's magnitude
+    with its real part's sign (at 25 MHz the long link's delay alone turns the phase by 0.9 rad), rolled off
+    over TAPER, zero above."""
+    z_ac = np.asarray(z_ac)
+    n_ac = blocks.ac_frequencies().size
+    if z_ac.shape != (n_ac,) or not np.all(np.isfinite(z_ac)):
+        raise ModelError(f"an .ac result must hold {n_ac} finite points, got shape {z_ac.shape}")
+    f = grid_frequencies()
+    out = np.zeros(f.size, dtype=complex)
+    out[0] = np.copysign(abs(z_ac[0]), z_ac[0].real)
+    out[1:n_ac + 1] = z_ac
+    roll = np.clip((f - TAPER[0]) / (TAPER[1] - TAPER[0]), 0, 1)
+    return out * 0.5 * (1 + np.cos(np.pi * roll))
+
+
+def pad_impedance(rscale):
+    """Z_pad per amp of signed tap current: term (50 ohm x rscale), the 150 fF pad and the 50 ohm line."""
+    w = 2 * np.pi * grid_frequencies()
+    return 1 / (1 / (50 * rscale) + 1 / blocks.LINE_R + 1j * w * blocks.PAD_C)
+
+
+def to_record(t_rel, v):
+    """Samples v at times t_rel (s, from a reference) onto the circular record; negative times wrap."""
+    idx = np.rint(np.asarray(t_rel) / DT).astype(int)
+    if np.any(np.abs(np.diff(idx) - 1) > 0) or idx.size >= N_RECORD:
+        raise ModelError("times must sit on the model grid, one step apart, shorter than the record")
+    out = np.zeros(N_RECORD)
+    out[idx % N_RECORD] = v
+    return out
+
+
+def through(record, transfer):
+    """Circular convolution of a record with a transfer on the FFT bins."""
+    return np.fft.irfft(np.fft.rfft(record) * transfer, N_RECORD)
+
+
+def rect_pulse_spectrum(edge, width=UI):
+    """One unit-high pulse from 0 to width with linear edges of `edge` centred on each boundary, per bin,
+    as a record's spectrum (the DFT of its samples)."""
+    f = grid_frequencies()
+    return width * np.sinc(f * width) * np.sinc(f * edge) * np.exp(-1j * np.pi * f * width) / DT
+
+
+def near_end_edges(t, waves, delay, dac, offsets, dc_ohm):
+    """Edge responses of each tap at the pad, per amp of signed tap current, from the pulse run: the rise
+    after a long dwell, and the fall after each run of n ones it sends (blocks.RUN_STARTS), on times rel from
+    -1 to +6 UI of each boundary's measured instant (nominal + its slot's offset). The run of n ones is
+    p_n(t) = e_rise(t) - e_fall,n(t - n UI), so e_fall,n(t) = e_rise(t + n UI) - p_n(t + n UI). The clock
+    feedthrough is taken out by a template of the quiet frames before the first pulse; each edge is brought
+    over its last two UIs to dc_ohm, the pad's DC transresistance, so a rise and a fall cancel once settled.
+    Returns ({tap: (rise, {n: fall_n})}, rel)."""
+    vdiff = waves["v(padp)"] - waves["v(padn)"]
+    positions = blocks.pulse_positions()
+    q_end = blocks.window_start(positions[0][2], delay) + blocks.PULSE_WINDOW_UI[0] * UI
+    q_start = q_end - 2 * blocks.FRAME
+    if q_start < 0.4e-9:
+        raise ModelError("the pulse run leaves no two quiet frames after start-up")
+    if not dc_ohm > 0:
+        raise ModelError(f"DC transresistance {dc_ohm!r} ohm must be positive")
+    rel = np.arange(blocks.PULSE_WINDOW_UI[0] * FINE, blocks.PULSE_WINDOW_UI[1] * FINE) * DT
+    long_run = blocks.LONG_RUN
+
+    def window(u, shift=0.0):
+        times = blocks.window_start(u, delay) + offsets[u % SLOTS] + rel + shift
+        phase = q_start + np.mod(times - q_start, blocks.FRAME)
+        return measure.sample(t, vdiff, times) - measure.sample(t, vdiff, phase)
+
+    edges = {}
+    for tap, _, u in positions:
+        swing = blocks.SIGN[tap] * 2 * dac.current(tap, blocks.PULSE_CODES[tap])
+        rise = window(u + blocks.RUN_STARTS[long_run]) / swing
+        # held from a UI before the long run's fall, at the mean of the UI before that: it averages out
+        # the mux's window ripple and keeps clear of the fall's own edge
+        hold_from = (long_run - 1) * UI
+        level = rise[(rel >= hold_from - UI) & (rel < hold_from)].mean()
+        rise = _settled(np.where(rel < hold_from, rise, level), rel, dc_ohm)
+        falls = {}
+        for n, start in blocks.RUN_STARTS.items():
+            run = window(u + start, n * UI) / swing            # p_n(t + n UI)
+            falls[n] = _settled(np.interp(rel + n * UI, rel, rise, right=dc_ohm) - run, rel, dc_ohm)
+        for e in [rise] + list(falls.values()):
+            reached = e[-2 * FINE - 1]                           # just before the blend to dc_ohm
+            if not 0.7 * dc_ohm < reached < 1.3 * dc_ohm:
+                raise ModelError(f"{tap}: an edge reaches {reached:.2f} V/A against the pad's "
+                                 f"{dc_ohm:.2f} ohm (a swapped sign or a wrong current)")
+        edges[tap] = (rise, falls)
+    return edges, rel
+
+
+def _settled(e, rel, final):
+    w = 0.5 * (1 - np.cos(np.pi * np.clip((rel - (rel[-1] - 2 * UI)) / (2 * UI), 0, 1)))
+    return e * (1 - w) + final * w
+
+
+def _held(e, rel, x):
+    return np.interp(x, rel, e, left=0.0, right=e[-1])
+
+
+def near_kernels(edges, rel, offsets, widths):
+    """Near-end kernels on times kernel_rel (from -1 UI to 2 UI past the edge window): [tap, slot, :] bit
+    pulses p from the mean edge, the asymmetry d, and the dwell correction q_n of each run in DWELLS, each
+    referred to its UI's nominal start."""
+    kernel_rel = np.arange(rel[0] / DT, rel[-1] / DT + 2 * FINE + 1) * DT
+    shape = (len(TAPS), SLOTS, kernel_rel.size)
+    out = {name: np.zeros(shape) for name in FAMILIES}
+    for i, tap in enumerate(TAPS):
+        rise, falls = edges[tap]
+        fall = falls[blocks.LONG_RUN]
+        mean = 0.5 * (rise + fall)
+        for s in range(SLOTS):
+            x = kernel_rel - offsets[s]
+            out["pulses"][i, s] = _held(mean, rel, x) - _held(mean, rel, x - widths[s])
+            out["asym"][i, s] = np.interp(x, rel, 0.5 * (rise - fall), left=0.0, right=0.0)
+            for n in DWELLS:
+                out[f"dwell{n}"][i, s] = np.interp(x, rel, falls[n] - fall, left=0.0, right=0.0)
+    return kernel_rel, out
+
+
+# ---- the model -------------------------------------------------------------------------------------------
+
+DWELLS = tuple(n for n in blocks.RUN_STARTS if n != blocks.LONG_RUN)   # runs whose fall has its own correction
+FAMILIES = ("pulses", "asym") + tuple(f"dwell{n}" for n in DWELLS)
+
+
+@dataclass
+class CornerModel:
+    """One corner's link model. near[family] is [tap, slot, :] on kernel_rel (V at the pad per A, time 0 at
+    the UI's nominal start at the mux gates); h_link[channel] the far-end response per V at the pad on the
+    model grid; far[channel][family] the same kernels at the far end, on the record (N_RECORD);
+    aggressors[channel] is [k, N_RECORD] per A, time 0 at the aggressor bit's launch boundary;
+    dac_currents[tap][code] in A."""
+    near: dict
+    kernel_rel: np.ndarray
+    h_link: dict
+    far: dict
+    aggressors: dict
+    dac_currents: dict
+    compression: float                     # k_c, 1/A^2
+    pad_latency_s: float                   # pad 50% crossing of the main tap's rise after its boundary
+
+    def currents(self, codes):
+        if codes is None:
+            raise ModelError("codes are missing")
+        out = {}
+        for tap in TAPS:
+            if tap not in codes:
+                raise ModelError(f"code of {tap} is missing")
+            code = codes[tap]
+            if isinstance(code, (bool, np.bool_)) or not isinstance(code, (int, np.integer)):
+                raise ModelError(f"{tap} code must be an integer, got {code!r}")
+            if not 0 <= code <= CODE_MAX[tap]:
+                raise ModelError(f"{tap} code {code} lies outside 0..{CODE_MAX[tap]}")
+            out[tap] = float(self.dac_currents[tap][code])
+        return out
+
+
+def build(blocks_result, rscale):
+    """CornerModel from the block results (benches/model.py: DAC table, slot timing, edge responses,
+    compression, .ac transimpedances)."""
+    kernel_rel, near = near_kernels(blocks_result["edges"], blocks_result["edge_rel"],
+                                    blocks_result["slot_offset"], blocks_result["slot_width"])
+    z_pad = pad_impedance(rscale)
+    h_link, far, aggressors = {}, {}, {}
+    for channel, (victim_key, aggressor_keys) in CHANNELS.items():
+        transfer = spectrum_on_grid(blocks_result["ac"][victim_key]) / z_pad
+        h_link[channel] = np.fft.irfft(transfer, N_RECORD)
+        far[channel] = {name: np.array([[through(to_record(kernel_rel, k[i, s]), transfer) for s in range(SLOTS)]
+                                        for i in range(len(TAPS))]) for name, k in near.items()}
+        if aggressor_keys:
+            source = rect_pulse_spectrum(AGGRESSOR_EDGE)
+            aggressors[channel] = np.array([np.fft.irfft(source * spectrum_on_grid(blocks_result["ac"][k]),
+                                                         N_RECORD) for k in aggressor_keys])
+    rise = blocks_result["edges"]["main"][0]
+    rel = blocks_result["edge_rel"]
+    latency = float(measure.crossings(rel, rise, 0.5 * rise[-1], "rise")[0])
+    dac = blocks_result["dac"]
+    dac_currents = {t: np.array([dac.current(t, c) for c in range(2 ** BITS_OF[t])]) for t in TAPS}
+    return CornerModel(near, kernel_rel, h_link, far, aggressors, dac_currents, blocks_result["compression"],
+                       latency)
+
+
+# ---- sampling and the peak-distortion optimum ----------------------------------------------------------
+
+def sampled(pulses, index, n_before=N_BEFORE, n_after=100):
+    """pulses[..., index + n UI] for n = -n_before..n_after (index on the model grid)."""
+    n = np.arange(-n_before, n_after + 1)
+    idx = index + n * FINE
+    if idx.min() < 0 or idx.max() >= pulses.shape[-1]:
+        raise ModelError("sampled kernel runs off the record")
+    return pulses[..., idx]
+
+
+def cursor_index(model, channel):
+    """Grid index of the main tap's far-end peak (slot-averaged)."""
+    return int(np.argmax(model.far[channel]["pulses"][TAPS.index("main")].mean(axis=0)))
+
+
+def equalised(h_by_tap, currents, n_before):
+    """q(n) = I_main h_main(n) - I_pre h_pre(n+1) - I_post1 h_post1(n-1) - I_post2 h_post2(n-2), the
+    response to one bit b_i; h_by_tap[tap] sampled at n = -n_before.."""
+    q = np.zeros(h_by_tap["main"].shape[-1])
+    for tap in TAPS:
+        shift = blocks.CURSOR[tap]      # bit i rides on tap t at launch j = i - cursor
+        h = _shifted(h_by_tap[tap], shift)
+        q = q + blocks.SIGN[tap] * currents[tap] * h
+    return q
+
+
+def _shifted(h, k):
+    """h(n + k) on the same index grid, zero past the ends."""
+    out = np.zeros_like(h)
+    if k >= 0:
+        out[..., :h.shape[-1] - k] = h[..., k:]
+    else:
+        out[..., -k:] = h[..., :h.shape[-1] + k]
+    return out
+
+
+def best_codes(model, h_by_tap, h_aggressors, main=60, n_before=N_BEFORE):
+    """Side-tap codes with the widest peak-distortion eye at this main code: a search over every fourth code,
+    then every code within 4 of the best; returns (codes, eye in V)."""
+    dac = model.dac_currents
+    hs = {t: np.asarray(h_by_tap[t]) for t in TAPS}
+    victim = {t: _shifted(hs[t], blocks.CURSOR[t]) * blocks.SIGN[t] for t in TAPS}
+    aggs = [{t: _shifted(np.asarray(h), blocks.CURSOR[t]) * blocks.SIGN[t] for t in TAPS} for h in h_aggressors]
+
+    def search(pre_codes, post1_codes, post2_codes):
+        ip = dac["pre"][pre_codes][:, None, None, None]
+        i1 = dac["post1"][post1_codes][None, :, None, None]
+        i2 = dac["post2"][post2_codes][None, None, :, None]
+        im = dac["main"][main]
+        total = 0
+        for r, resp in enumerate([victim] + aggs):
+            q = im * resp["main"] + ip * resp["pre"] + i1 * resp["post1"] + i2 * resp["post2"]
+            if r == 0:
+                cursor = q[..., n_before]
+                total = total + 2 * cursor - 2 * (np.abs(q).sum(axis=-1) - np.abs(cursor))
+            else:
+                total = total - 2 * np.abs(q).sum(axis=-1)
+        i, j, k = np.unravel_index(np.argmax(total), total.shape)
+        return (int(pre_codes[i]), int(post1_codes[j]), int(post2_codes[k])), float(total[i, j, k])
+
+    coarse = np.arange(0, 32, 4)
+    (a, b, c), _ = search(coarse, coarse, coarse)
+    near = lambda x: np.arange(max(0, x - 4), min(31, x + 4) + 1)   # noqa: E731
+    (a, b, c), eye = search(near(a), near(b), near(c))
+    (a, b, c), eye = search(near(a), near(b), near(c))
+    return {"pre": a, "main": int(main), "post1": b, "post2": c}, eye
+
+
+def aggressor_kernel(model, channel, k, index, offset_index, n_before=N_BEFORE, n_after=100):
+    """Aggressor k sampled at the victim's instants `index` when it launches offset_index grid steps after
+    the victim's UI starts at the mux gates."""
+    return sampled(np.roll(model.aggressors[channel][k], offset_index), index, n_before, n_after)
+
+
+def worst_offsets(model, channel, index, codes):
+    """Per aggressor, the launch offset (grid steps, 0..FINE-1 over a UI) with the largest peak FEXT at
+    these codes."""
+    if channel not in model.aggressors:
+        return ()
+    currents = model.currents(codes)
+    steps = np.arange(AGGRESSOR_OFFSETS) * (FINE // AGGRESSOR_OFFSETS)
+    out = []
+    for k in range(model.aggressors[channel].shape[0]):
+        fext = [np.abs(equalised({t: aggressor_kernel(model, channel, k, index, s) for t in TAPS}, currents,
+                                 N_BEFORE)).sum() for s in steps]
+        out.append(int(steps[int(np.argmax(fext))]))
+    return tuple(out)
+
+
+def equalised_centre(model, channel, main=60, span_ui=0.5, step=2):
+    """The sampling instant (grid index) with the widest peak-distortion eye at its own best codes, over
+    +-span_ui round the main pulse's far-end peak, with each aggressor at its worst launch offset.
+    Returns (index, codes, eye, offsets, peak index)."""
+    peak = cursor_index(model, channel)
+    best = None
+    for index in range(peak - int(span_ui * FINE), peak + int(span_ui * FINE) + 1, step):
+        h = {t: sampled(model.far[channel]["pulses"][i].mean(axis=0), index) for i, t in enumerate(TAPS)}
+        codes, _ = best_codes(model, h, (), main)
+        offsets = worst_offsets(model, channel, index, codes)
+        aggs = [aggressor_kernel(model, channel, k, index, s) for k, s in enumerate(offsets)]
+        codes, eye = best_codes(model, h, aggs, main)
+        if best is None or eye > best[2]:
+            best = (index, codes, eye, offsets)
+    return best + (peak,)
+
+
+# ---- word by word, for the logic ------------------------------------------------------------------------
+
+@dataclass
+class Kernels:
+    """Far-end kernels sampled at one instant, m = n + n_before: families[name] is [tap, slot, m] for each of
+    FAMILIES (the terms of the model's equation), aggressors [k, m]; dac[tap] current per code; k_c."""
+    families: dict
+    aggressors: np.ndarray
+    dac: dict
+    compression: float
+    n_before: int = N_BEFORE
+
+    def save(self, path):
+        np.savez(path, aggressors=self.aggressors, compression=self.compression, n_before=self.n_before,
+                 **{f"family_{n}": k for n, k in self.families.items()}, **{f"dac_{t}": self.dac[t] for t in TAPS})
+        return path
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise ModelError(f"no kernel file {path}")
+        try:
+            data = dict(np.load(path, allow_pickle=False))
+        except (OSError, ValueError) as exc:
+            raise ModelError(f"unreadable kernel file {path}: {exc}") from exc
+        keys = ([f"family_{n}" for n in FAMILIES] + ["aggressors", "compression", "n_before"]
+                + [f"dac_{t}" for t in TAPS])
+        missing = [k for k in keys if k not in data]
+        if missing:
+            raise ModelError(f"{path} lacks {missing}")
+        families = {n: data[f"family_{n}"] for n in FAMILIES}
+        shape = families["pulses"].shape
+        if len(shape) != 3 or shape[:2] != (len(TAPS), SLOTS):
+            raise ModelError(f"{path}: pulse kernels garbled, shape {shape}")
+        if any(k.shape != shape or not np.all(np.isfinite(k)) for k in families.values()):
+            raise ModelError(f"{path}: kernel families garbled")
+        if data["aggressors"].ndim != 2 or data["aggressors"].shape[1] != shape[2]:
+            raise ModelError(f"{path}: aggressor kernels garbled")
+        for t in TAPS:
+            if data[f"dac_{t}"].shape != (2 ** BITS_OF[t],):
+                raise ModelError(f"{path}: DAC table of {t} garbled")
+        return cls(families, data["aggressors"], {t: data[f"dac_{t}"] for t in TAPS}, float(data["compression"]),
+                   int(data["n_before"]))
+
+
+def kernels(model, channel, index, offsets, n_after=None):
+    """Kernels of a channel sampled at grid index `index` after each UI's start, aggressors at `offsets`."""
+    n_after = N_AFTER[channel] if n_after is None else n_after
+    fam = {name: sampled(model.far[channel][name], index, N_BEFORE, n_after) for name in FAMILIES}
+    aggs = [aggressor_kernel(model, channel, k, index, s, N_BEFORE, n_after) for k, s in enumerate(offsets)]
+    width = fam["pulses"].shape[-1]
+    return Kernels(fam, np.array(aggs).reshape(len(aggs), width), model.dac_currents, model.compression)
+
+
+def family_weights(c, c_prev, changed_history):
+    """Weights of each family for launched currents c and the currents one bit before, c_prev;
+    changed_history[m] says whether the tap's symbol changed m bits earlier (m = 0: at this bit)."""
+    dc = c - c_prev
+    out = {"pulses": c, "asym": np.abs(dc)}
+    quiet = np.ones_like(changed_history[0])
+    for n in DWELLS:
+        # the last change before this one came exactly n bits earlier
+        out[f"dwell{n}"] = np.where(changed_history[0] & quiet & changed_history[n], dc, 0.0)
+        quiet = quiet & ~changed_history[n]
+    return out
+
+
+def weights(c, symbols):
+    """Per-tap weights of each family from launched currents c [tap, j] and the taps' symbols."""
+    c_prev = np.concatenate((c[:, :1], c[:, :-1]), axis=1)
+    changed = np.diff(symbols, axis=1, prepend=symbols[:, :1]) != 0
+    history = [changed] + [np.concatenate((np.zeros((c.shape[0], m), bool), changed[:, :-m]), axis=1)
+                           for m in range(1, max(DWELLS) + 1)]
+    return family_weights(c, c_prev, history)
+
+
+def tap_symbols(b, j):
+    """Symbol (+-1) each tap carries at bits j: b[j + cursor_tap], from a padded sequence b."""
+    return np.array([b[j + blocks.CURSOR[t]] for t in TAPS])
+
+
+class BlockLink:
+    """The link bit by bit, for the logic: word(bits, codes) launches 20 bits (bit 0 first, slot = bit mod 4)
+    with the codes in force and returns 20 far-end samples, those of the bits launched `latency_bits`
+    earlier. Aggressors send their own PRBS with the same codes, at the kernels' launch offsets."""
+
+    def __init__(self, kern, max_words):
+        if not isinstance(max_words, (int, np.integer)) or max_words < 1:
+            raise ModelError(f"max_words must be a positive integer, got {max_words!r}")
+        self.k = kern
+        self.width = kern.families["pulses"].shape[-1]
+        self.latency_bits = kern.n_before + 1
+        n = max_words * WORD_BITS + 2
+        self._pad = int(np.ceil(self.width / SLOTS)) * SLOTS + SLOTS      # idle line (zeros) before bit 0
+        total = self._pad + n
+        self._b = -np.ones(total)
+        self._agg_b = [np.concatenate((-np.ones(self._pad), 2.0 * measure.prbs(o, n, s) - 1))
+                       for o, s in AGGRESSOR_PRBS[:kern.aggressors.shape[0]]]
+        self._amps = np.zeros((len(TAPS), total))             # DAC current of each tap at each bit, A
+        self._c = np.zeros((len(TAPS), total))                # signed launched current per tap and bit
+        self._sym = -np.ones((len(TAPS), total))
+        self._agg_x = [np.zeros(total) for _ in self._agg_b]
+        n_idx = np.arange(self.width) - kern.n_before
+        cols = np.arange(self.width)
+        # kernel of a sample of slot q: the launching bit k - n sits in slot (q - n) mod 4
+        self._rev = {name: np.stack([kern.families[name][:, (q - n_idx) % SLOTS, cols]
+                                     for q in range(SLOTS)])[..., ::-1] for name in FAMILIES}
+        self._agg_rev = kern.aggressors[:, ::-1]
+        self.words_sent = 0
+        self.max_words = max_words
+
+    def _launch(self, b, first, last, compressed):
+        j = np.arange(first, last)
+        sym = tap_symbols(b, j)
+        c = np.array([blocks.SIGN[t] for t in TAPS])[:, None] * self._amps[:, j] * sym
+        if compressed:
+            c = c * (1 - self.k.compression * c.sum(axis=0) ** 2)
+        return c, sym
+
+    def word(self, bits, codes):
+        if self.words_sent >= self.max_words:
+            raise ModelError(f"more than max_words = {self.max_words} words")
+        if bits is None:
+            raise ModelError("bits are missing")
+        b = np.asarray(bits)
+        if b.shape != (WORD_BITS,) or not np.all((b == 0) | (b == 1)):
+            raise ModelError(f"a word is {WORD_BITS} bits of 0 and 1")
+        if codes is None:
+            raise ModelError("codes are missing")
+        currents = {}
+        for tap in TAPS:
+            code = codes.get(tap)
+            if isinstance(code, (bool, np.bool_)) or not isinstance(code, (int, np.integer)) \
+                    or not 0 <= code <= CODE_MAX[tap]:
+                raise ModelError(f"bad or missing {tap} code {code!r}")
+            currents[tap] = self.k.dac[tap][int(code)]
+        start = self._pad + self.words_sent * WORD_BITS
+        self._b[start:start + WORD_BITS] = 2.0 * b - 1
+        self._amps[:, start:start + WORD_BITS] = np.array([[currents[t]] for t in TAPS])
+        if self.words_sent == 0:
+            self._amps[:, :start] = self._amps[:, [start]]     # the idle line sends zeros at these codes
+            self._c[:, 2:start], self._sym[:, 2:start] = self._launch(self._b, 2, start, True)
+        # bit start + 19 waits for the next word's bit 0 (its pre tap)
+        first, last = start - 1, start + WORD_BITS - 1
+        self._c[:, first:last], self._sym[:, first:last] = self._launch(self._b, first, last, True)
+        for agg_b, agg_x in zip(self._agg_b, self._agg_x):
+            agg_x[first:last] = self._launch(agg_b, first, last, False)[0].sum(axis=0)
+        self.words_sent += 1
+        k0 = start - self.latency_bits
+        n_after = self.width - 1 - self.k.n_before
+        idx = np.arange(k0 - n_after, k0 - n_after + WORD_BITS)[:, None] + np.arange(self.width)[None, :]
+        q = (k0 + np.arange(WORD_BITS) - self._pad) % SLOTS
+        history = [self._sym[:, idx - m] != self._sym[:, idx - m - 1] for m in range(max(DWELLS) + 1)]
+        fam = family_weights(self._c[:, idx], self._c[:, idx - 1], history)
+        y = sum(np.einsum("tsm,stm->s", fam[name], self._rev[name][q]) for name in FAMILIES)
+        for agg_x, h_rev in zip(self._agg_x, self._agg_rev):
+            y = y + agg_x[idx] @ h_rev
+        return y
+
+
+# ---- far-end waveform, eyes and the statistical bathtub -----------------------------------------------
+
+def launched(model, codes, bits, compressed=True):
+    """Signed launched current [tap, j] and the taps' symbols [tap, j] for bits (0/1) with these codes;
+    the line is idle (zeros) before bit 0, and the last bit's pre tap sees it repeated."""
+    b = _bits(bits) * 2.0 - 1
+    currents = model.currents(codes)
+    padded = np.concatenate(([-1.0, -1.0], b, [b[-1]]))
+    sym = tap_symbols(padded, np.arange(b.size) + 2)
+    c = np.array([blocks.SIGN[t] * currents[t] for t in TAPS])[:, None] * sym
+    if compressed:
+        c = c * (1 - model.compression * c.sum(axis=0) ** 2)
+    return c, sym
+
+
+def _bits(bits, name="bits"):
+    if bits is None:
+        raise ModelError(f"{name} are missing")
+    b = np.asarray(bits)
+    if b.ndim != 1 or b.size < 2 or not np.all((b == 0) | (b == 1)):
+        raise ModelError(f"{name} must be a 1-D sequence of 0 and 1")
+    return b.astype(np.int8)
+
+
+IDLE_BITS = 12                # zeros sent before bit 0: longer than the near-end kernels' reach
+
+
+def near_waveform(model, codes, bits, from_rest=False):
+    """Near-end Norton waveform x(t) (V at the pad into the pulse run's load) on the model grid, IDLE_BITS
+    zeros before bit 0 and the idle level held before them (from_rest: no current at all before bit 0, as
+    a transient starting from its operating point with the clocks off), the last bit held after the
+    sequence (as a data source holds its level); time 0 at bit 0's UI start at the mux gates."""
+    b = _bits(bits)
+    idle = 0 if from_rest else IDLE_BITS
+    sent = np.concatenate((np.zeros(idle, dtype=np.int8), b, np.full(IDLE_BITS, b[-1], dtype=np.int8)))
+    c, sym = launched(model, codes, sent)
+    w = weights(c, sym)
+    n_bits = c.shape[1]
+    length = n_bits * FINE + model.kernel_rel.size - 1
+    x = np.zeros(length)
+    for name in FAMILIES:
+        for r in range(len(TAPS)):
+            for s in range(SLOTS):
+                train = np.zeros(n_bits * FINE)
+                train[s * FINE::SLOTS * FINE] = w[name][r, s::SLOTS]
+                x += signal.oaconvolve(train, model.near[name][r, s])
+    t = model.kernel_rel[0] + np.arange(length) * DT - idle * UI
+    if not from_rest:
+        settled = int(np.searchsorted(t, -UI))     # the idle zeros' kernels have all reached here
+        x[:settled] = x[settled]
+    held = int(np.searchsorted(t, (b.size + IDLE_BITS - 1) * UI))
+    x[held:] = x[held]
+    return t, x
+
+
+def waveform(model, channel, codes, bits, aggressor_bits=(), aggressor_delays_s=(), from_rest=False):
+    """Far-end differential waveform (V) on the model grid from time 0, bit 0's UI start at the mux gates;
+    the line sends zeros before bit 0 (from_rest: nothing). Aggressor k's bit 0 launches
+    aggressor_delays_s[k] after that instant, with the victim's codes."""
+    if channel not in model.h_link:
+        raise ModelError(f"no channel {channel!r} in the model")
+    t_near, x = near_waveform(model, codes, bits, from_rest)
+    # idle for a whole record before; after the last bit's kernels, a quarter record for the channel delay
+    x_full = np.concatenate((np.full(N_RECORD, x[0]), x, np.full(N_RECORD // 4, x[-1])))
+    y = signal.oaconvolve(x_full, model.h_link[channel])[:x_full.size]
+    t = t_near[0] + (np.arange(x_full.size) - N_RECORD) * DT
+    start = int(np.searchsorted(t, -DT / 2))
+    t, v = t[start:] - t[start], y[start:]
+    if len(aggressor_bits) != len(aggressor_delays_s):
+        raise ModelError("give one launch delay per aggressor sequence")
+    if aggressor_bits and channel not in model.aggressors:
+        raise ModelError(f"channel {channel!r} has no aggressors")
+    for k, (a_bits, delay) in enumerate(zip(aggressor_bits, aggressor_delays_s)):
+        a = _bits(a_bits, "aggressor bits")
+        xa = launched(model, codes, a, compressed=False)[0].sum(axis=0)
+        shift = int(round(delay / DT))
+        if shift < 0:
+            raise ModelError("an aggressor must launch after the victim's first bit")
+        train = np.zeros(v.size)
+        pos = shift + np.arange(a.size) * FINE
+        inside = pos < v.size
+        train[pos[inside]] = xa[inside]
+        v = v + signal.oaconvolve(train, model.aggressors[channel][k])[:v.size]
+    return t, v
+
+
+def eye_of(t, v, first_index, bits, phases=65):
+    """measure.eye on the waveform, bits[i] with its cursor near grid index first_index + i FINE: the scan
+    runs from half a UI before to half a UI after."""
+    t_first = (first_index - FINE // 2) * DT
+    return measure.eye(t, v, t_first, UI, bits, phases)
+
+
+def bathtub(t, v, first_index, bits, noise_v, jitter_s, phases=129):
+    """Estimated error rate against sampling phase: each bit's level and slope at each phase from the
+    waveform, Gaussian noise_v on the level and jitter_s on the instant, Q of the signed distance to zero,
+    averaged over the bits. Returns (phase in UI from -0.5, log10 BER)."""
+    bits = _bits(bits)
+    if not noise_v > 0 or not jitter_s >= 0:
+        raise ModelError("noise must be positive and jitter not negative")
+    phase = np.linspace(-0.5, 0.5, phases)
+    times = (first_index * DT + (np.arange(bits.size)[None, :] + phase[:, None]) * UI)
+    slope_v = np.gradient(v, DT)
+    level = measure.sample(t, v, times.ravel()).reshape(times.shape)
+    slope = np.interp(times.ravel(), t, slope_v).reshape(times.shape)
+    sign = 2.0 * bits - 1
+    z = sign[None, :] * level / np.sqrt(noise_v ** 2 + (jitter_s * slope) ** 2)
+    log_q = special.log_ndtr(-z)                              # natural log of Q(z)
+    log_ber = special.logsumexp(log_q, axis=1) - np.log(bits.size)
+    return phase, log_ber / np.log(10)
+
+
+def opening(phase, log10_ber, target=-12.0):
+    """Width (UI) of the run of phases round the best one with log10 BER at or below target, its ends
+    interpolated; 0 when none."""
+    phase = np.asarray(phase)
+    y = np.asarray(log10_ber)
+    best = int(np.argmin(y))
+    if y[best] > target:
+        return 0.0
+    left = best
+    while left > 0 and y[left - 1] <= target:
+        left -= 1
+    right = best
+    while right < y.size - 1 and y[right + 1] <= target:
+        right += 1
+    if left == 0 or right == y.size - 1:
+        raise ModelError("the bathtub's opening reaches the end of the scanned phases: scan wider")
+    lo = phase[left - 1] + (phase[left] - phase[left - 1]) * (y[left - 1] - target) / (y[left - 1] - y[left])
+    hi = phase[right] + (phase[right + 1] - phase[right]) * (target - y[right]) / (y[right + 1] - y[right])
+    return float(hi - lo)
+
+
+# ---- from the corner's block simulations to trained codes --------------------------------------------
+
+NOISE_V = 1e-3                # the timing-margin row's assumptions: 1 mV rms noise, 0.5 ps rms random jitter
+JITTER_S = 0.5e-12
+TARGET_LOG10_BER = -12.0
+EYE_BITS = 2 ** 15 - 1        # one PRBS15 period compared
+SKIP_UI = {"short": 60, "long": 300}               # bits sent before the compared ones: the pulse's memory
+
+
+def simulate_blocks(workdir, workers=2):
+    """Run every block simulation of the corner in force under workdir (two ngspice at a time), then parse
+    them (parse_blocks)."""
+    from concurrent.futures import ThreadPoolExecutor
+    from txslice import spice
+    workdir = Path(workdir)
+
+    def run(name, deck):
+        return spice.run(deck, workdir / name, name)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        dac_job = pool.submit(run, "dac", blocks.dac_deck())
+        delays, _ = blocks.parse_trim(pool.submit(run, "trim", blocks.trim_deck()).result())
+        pulse_job = pool.submit(run, "pulse", blocks.pulse_deck(delays[blocks.TRIM_CENTRE]))
+        for key in blocks.LINKS:
+            run(f"ac_{key}", blocks.link_ac_deck(key))
+        run("link_transient", blocks.link_transient_deck(AGGRESSOR_EDGE, LINK_CHECK_T0, LINK_CHECK_STOP))
+        run("compression", blocks.compression_deck())
+        dac_job.result()
+        pulse_job.result()
+    return parse_blocks(workdir)
+
+
+def parse_blocks(workdir):
+    """The blocks result that build() takes, with the figures of each measurement, from the simulations
+    under workdir; a missing or garbled one raises."""
+    workdir = Path(workdir)
+    delays, slope = blocks.parse_trim((workdir / "trim" / "trim.log").read_text())
+    delay = delays[blocks.TRIM_CENTRE]
+    dac = blocks.parse_dac((workdir / "dac" / "dac.log").read_text())
+    linear = {key: blocks.read_link_ac(workdir / f"ac_{key}") for key in blocks.LINKS}
+    t, waves = blocks.read_pulse_run(workdir / "pulse")
+    starts = blocks.ui_starts(t, waves, delay, blocks.pulse_run_length_ui())
+    offsets, widths = blocks.slot_timing(starts, delay)
+    r_dc, k_c, pad_levels = compression_fit(blocks.read_compression(workdir / "compression"), dac)
+    # edges are per amp of the DAC table's current: settle them to the pad's level per table amp
+    edges, rel = near_end_edges(t, waves, delay, dac, offsets, r_dc * pad_levels["dac_in_stage_ratio"])
+    ac_error = ac_pulse_error(linear["short"], workdir / "link_transient")
+    figures = {"clkpre_delay_ps": delay * 1e12, "trim_slope_ps_per_code": slope * 1e12,
+               "dac_nonlinearity_lsb": dac.worst_nonlinearity_lsb(), "pad_dc_ohm": r_dc,
+               "compression_pct_at_pulse_codes": 100 * k_c * pad_levels["full_a"] ** 2,
+               "ac_pulse_error_pct": 100 * ac_error}
+    figures.update({f"dac_lsb_ua_{tap}": 1e6 * dac.lsb(tap) for tap in TAPS})
+    figures.update({f"slot_width_ps_{k}": 1e12 * widths[k] for k in range(SLOTS)})
+    figures["dac_in_stage_error_pct"] = 100 * (pad_levels["dac_in_stage_ratio"] - 1)
+    figures.update({f"pad_dc_mv_{name}": 1e3 * v for name, v in pad_levels.items() if name.startswith("state_")})
+    return {"dac": dac, "delay": delay, "slot_offset": offsets, "slot_width": widths, "edges": edges,
+            "edge_rel": rel, "compression": k_c, "ac": linear, "figures": figures}
+
+
+LINK_CHECK_T0 = 0.25e-9       # the .ac-to-pulse check's transient pulse starts here
+LINK_CHECK_STOP = 4e-9
+
+
+def ac_pulse_error(z_short, workdir):
+    """Largest difference between the .ac-built far-end pulse of the short link and its transient, over the
+    transient's peak."""
+    from txslice import spice
+    t, cols = spice.read_wrdata(Path(workdir) / "far.txt", ["v(rxp)-v(rxn)"])
+    reference = cols["v(rxp)-v(rxn)"] / 1e-3                   # the deck sends 1 mA of signed current
+    built = np.fft.irfft(rect_pulse_spectrum(AGGRESSOR_EDGE) * spectrum_on_grid(z_short), N_RECORD)
+    times = LINK_CHECK_T0 + np.arange(N_RECORD) * DT
+    inside = times <= t[-1]
+    diff = built[inside] - np.interp(times[inside], t, reference)
+    peak = np.abs(reference).max()
+    if not peak > 0:
+        raise ModelError("the link transient has no pulse")
+    return float(np.abs(diff).max() / peak)
+
+
+def compression_fit(rows, dac):
+    """The output stage's DC transfer from the sweeps: pad DC transresistance R (ohm, slope at the lowest
+    currents) and k_c of V = R x (1 - k_c x^2), x the summed signed tap current the tail ammeters read; the
+    DAC's current in the stage at the pulse codes (scale 1) against its table, and the pad levels there.
+    (Against the table's currents the fit would fold in the DAC's offset at a reduced reference, 0.5 mA at
+    fast, which the codes never see.)"""
+    xs, vs, levels = [], [], {}
+    nominal = {t: dac.current(t, blocks.PULSE_CODES[t]) for t in TAPS}
+    full = sum(nominal.values())
+    in_stage = []
+    for state, scale, v, tails in rows:
+        x = sum(blocks.SIGN[t] * (1 if state[t] else -1) * tails[t] for t in TAPS)
+        xs.append(x)
+        vs.append(v)
+        name = "".join(str(state[t]) for t in TAPS)
+        levels[f"state_{name}"] = float(np.interp(1.0, scale, v))
+        in_stage.append(sum(float(np.interp(1.0, scale, tails[t])) for t in TAPS) / full)
+    x, v = np.concatenate(xs), np.concatenate(vs)
+    low = (np.abs(x) > 0.01 * full) & (np.abs(x) <= 0.3 * full)
+    if low.sum() < 2:
+        raise ModelError("the DC sweeps hold too few low-current points for the slope")
+    r_dc = float(np.sum(v[low] * x[low]) / np.sum(x[low] ** 2))
+    big = np.abs(x) > 0.01 * full
+    # v / (R x) - 1 = -k_c x^2, least squares
+    k_c = float(-np.sum((v[big] / (r_dc * x[big]) - 1) * x[big] ** 2) / np.sum(x[big] ** 4))
+    if not 15 < r_dc < 40:
+        raise ModelError(f"pad DC transresistance {r_dc:.2f} ohm is not that of 50 ohm x rscale || 50 ohm")
+    levels["full_a"] = full
+    levels["dac_in_stage_ratio"] = float(np.mean(in_stage))
+    return r_dc, k_c, levels
+
+
+def from_blocks(workdir):
+    """(CornerModel, block figures) at the corner in force."""
+    from txslice import spice
+    result = simulate_blocks(workdir)
+    return build(result, spice.corner_value("rscale")), result["figures"]
+
+
+def train(model, channels, workdir):
+    """The RTL's ss_lms through ADAPT on each channel's model, in Icarus under cocotb; returns
+    {channel: report} with words, settled, codes, trace and the sampling figures."""
+    import json
+    import os
+    from logicbench import runner
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    listed, centres = [], {}
+    for channel in channels:
+        index, codes, eye, offsets, peak = equalised_centre(model, channel)
+        path = kernels(model, channel, index, offsets).save(workdir / f"kernels_{channel}.npz")
+        listed.append(f"{channel}={path}")
+        centres[channel] = {"index": index, "peak": peak, "pd_codes": codes, "pd_eye_v": eye, "offsets": offsets}
+        (workdir / f"train_{channel}.json").unlink(missing_ok=True)
+    os.environ["MODEL_KERNELS"] = ",".join(listed)
+    os.environ["MODEL_REPORT_DIR"] = str(workdir)
+    runner.run_cases("ss_lms", "model_cases", workdir / "build_model_cases")
+    out = {}
+    for channel in channels:
+        path = workdir / f"train_{channel}.json"
+        if not path.is_file():
+            raise ModelError(f"the training case wrote no report for {channel}")
+        report = json.loads(path.read_text())
+        for key in ("settled", "words", "codes", "trace"):
+            if key not in report:
+                raise ModelError(f"{path.name} lacks {key}")
+        report.update(centres[channel])
+        out[channel] = report
+    return out
+
+
+def long_channel_training(workdir):
+    """Block simulations at the corner in force, the model built from them, and the RTL trained on its long
+    channel with both aggressors: returns (codes, model). Codes are the logic's settled codes; a training
+    that does not settle raises ModelError."""
+    model, _ = from_blocks(Path(workdir) / "blocks")
+    report = train(model, ["long"], Path(workdir) / "train")["long"]
+    if not report["settled"]:
+        raise ModelError(f"the logic did not settle on the long channel in {report['words']} words")
+    return {t: int(report["codes"][t]) for t in TAPS}, model
+
+
+def eye_on_bits(model, codes, sent_bits, aggressor_bits, aggressor_delay_ui, n_skip, n_compare,
+                channel="long"):
+    """The model's far-end eye for exactly these bits: victim bits from bit 0, aggressor sequences whose bit
+    0 launches aggressor_delay_ui after the victim's bit 0 crosses its pad (the main tap's rising 50% point),
+    with the victim's codes through the lane's 50 ohm, 20 ps edges. Compared bits n_skip .. n_skip +
+    n_compare - 1, sampled at the best phase over them (measure.eye). Returns {height_v, width_ui,
+    best_phase, width_1e12_ui}: the last an estimate at 1e-12 with NOISE_V and JITTER_S."""
+    sent = _bits(sent_bits)
+    if not isinstance(n_skip, (int, np.integer)) or not isinstance(n_compare, (int, np.integer)) \
+            or n_skip < 0 or n_compare < 2 or n_skip + n_compare + 2 > sent.size:
+        raise ModelError(f"compare window {n_skip}+{n_compare} does not fit {sent.size} bits")
+    delays = [aggressor_delay_ui * UI + model.pad_latency_s] * len(aggressor_bits)
+    t, v = waveform(model, channel, codes, sent, list(aggressor_bits), delays)
+    centre = equalised_centre_index(model, channel)
+    first = centre + n_skip * FINE
+    if first + (n_compare + 1) * FINE >= v.size:
+        raise ModelError("the compared bits run past the waveform")
+    compared = sent[n_skip:n_skip + n_compare]
+    eye = eye_of(t, v, first, compared)
+    phase, log_ber = bathtub(t, v, first, compared, NOISE_V, JITTER_S)
+    return {"height_v": eye["height"], "width_ui": eye["width_ui"], "best_phase": eye["best_phase"],
+            "width_1e12_ui": opening(phase, log_ber, TARGET_LOG10_BER)}
+
+
+def equalised_centre_index(model, channel):
+    """The equalised eye centre's grid index for a channel (cached on the model)."""
+    cache = model.__dict__.setdefault("_centres", {})
+    if channel not in cache:
+        cache[channel] = equalised_centre(model, channel)[0]
+    return cache[channel]
+
+
+def _shift(v, steps):
+    """v delayed by `steps` grid steps (zeros shifted in)."""
+    out = np.zeros_like(v)
+    out[steps:] = v[:v.size - steps]
+    return out
+
+
+def channel_eye(model, channel, codes, n_compare=EYE_BITS):
+    """Eye over n_compare PRBS15 bits (the lane's victim seed) at the given codes, best phase over them; on a
+    channel with aggressors (their lane sequences, the victim's codes) at the worst alignment found among
+    each aggressor's worst peak-FEXT offset and 16 common shifts across a UI. Returns the eye, the
+    estimated bathtub (NOISE_V, JITTER_S) and its opening at 1e-12."""
+    n_skip = SKIP_UI[channel]
+    n = n_skip + n_compare + 8
+    bits = measure.prbs(DATA_PRBS[0], n, DATA_PRBS[1])
+    t, v = waveform(model, channel, codes, bits)
+    index = equalised_centre_index(model, channel)
+    first = index + n_skip * FINE
+    compared = bits[n_skip:n_skip + n_compare]
+    alignment = ()
+    if channel in model.aggressors:
+        a_bits = [measure.prbs(o, n, s) for o, s in AGGRESSOR_PRBS]
+        parts = []
+        for k, a in enumerate(a_bits):
+            xa = launched(model, codes, a, compressed=False)[0].sum(axis=0)
+            train_ = np.zeros(v.size)
+            train_[np.arange(a.size) * FINE] = xa
+            parts.append(signal.oaconvolve(train_, model.aggressors[channel][k])[:v.size])
+        worst = worst_offsets(model, channel, index, codes)
+        candidates = [worst] + [tuple((w + s) % FINE for w in worst) for s in range(0, FINE, FINE // 16)]
+        best = None
+        for cand in candidates:
+            total = v + sum(_shift(p, s) for p, s in zip(parts, cand))
+            height = eye_of(t, total, first, compared)["height"]
+            if best is None or height < best[0]:
+                best = (height, cand, total)
+        _, alignment, v = best
+    eye = eye_of(t, v, first, compared)
+    phase, log_ber = bathtub(t, v, first, compared, NOISE_V, JITTER_S)
+    return {"height_v": eye["height"], "width_ui": eye["width_ui"], "best_phase": eye["best_phase"],
+            "margin_ui": opening(phase, log_ber, TARGET_LOG10_BER), "bathtub": (phase, log_ber),
+            "alignment_ui": tuple(s / FINE for s in alignment), "bits": int(n_compare)}

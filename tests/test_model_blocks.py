@@ -1,0 +1,190 @@
+"""Block measurements of the corner model: DAC table, clkpre trim slope, slot timing, pad compression fit,
+.ac to pulse; known answers, bad inputs."""
+import numpy as np
+import pytest
+
+from model import blocks, corner
+from txslice import spice
+from txslice.slice import BITS_OF, FRAME, SLOTS, TAPS, UI
+
+
+def dac_log(offset=1e-6, lsb=None, bow=0.0):
+    """A log as the DAC deck prints it: currents of each code of blocks.dac_codes()."""
+    lsb = lsb or {t: 50e-6 * blocks.dac_unit(t) for t in TAPS}
+    lines = []
+    for n, code in enumerate(blocks.dac_codes()):
+        for tap in TAPS:
+            c = min(code, 2 ** BITS_OF[tap] - 1)
+            lines.append(f"dac_{n}_{tap} = {offset + c * lsb[tap] + bow * (c == 21) * lsb[tap]:.9e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_dac_table_from_bit_weights():
+    table = blocks.parse_dac(dac_log())
+    assert table.current("main", 60) == pytest.approx(1e-6 + 60 * 100e-6, rel=1e-9)
+    assert table.current("pre", 10) == pytest.approx(1e-6 + 10 * 50e-6, rel=1e-9)
+    assert table.lsb("post1") == pytest.approx(100e-6, rel=1e-9)
+    assert table.worst_nonlinearity_lsb() == pytest.approx(0, abs=1e-6)
+
+
+def test_dac_nonlinearity_is_seen():
+    # code 21 sinks half an LSB more than its bits: the check must show it, not the table
+    table = blocks.parse_dac(dac_log(bow=0.5))
+    assert table.worst_nonlinearity_lsb() == pytest.approx(0.5, rel=1e-6)
+    assert table.current("main", 21) == pytest.approx(1e-6 + 21 * 100e-6, rel=1e-9)
+
+
+def test_dac_bad_logs_fail():
+    with pytest.raises(spice.SpiceError):
+        blocks.parse_dac(dac_log().replace("dac_3_main", "dac_3_xx"))
+    negative = {t: -50e-6 for t in TAPS}                  # ammeter the wrong way round
+    with pytest.raises(blocks.BlockError):
+        blocks.parse_dac(dac_log(lsb=negative))
+
+
+def trim_log(d0, d64, d127):
+    bench = blocks.T0 + 1.5 * FRAME
+    return (f"fall_c0 = {bench + d0:.9e}\nfall_c64 = {bench + d64:.9e}\nfall_c127 = {bench + d127:.9e}\n")
+
+
+def test_trim_slope_and_delay():
+    delays, slope = blocks.parse_trim(trim_log(70e-12, 97e-12, 123e-12))
+    assert delays[64] == pytest.approx(97e-12, abs=1e-15)
+    assert slope == pytest.approx(53e-12 / 127, rel=1e-6)
+
+
+def test_trim_reversed_or_out_of_range_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.parse_trim(trim_log(123e-12, 97e-12, 70e-12))     # a larger code must delay
+    with pytest.raises(blocks.BlockError):
+        blocks.parse_trim(trim_log(70e-12, 120e-12, 130e-12))    # past half a period
+    with pytest.raises(spice.SpiceError):
+        blocks.parse_trim("fall_c0 = 1e-10\n")
+
+
+@pytest.mark.parametrize("widths_ps", [(52.0, 49.0, 50.0, 49.0), (49.0, 50.0, 49.0, 52.0)])
+def test_slot_timing_known_widths(widths_ps):
+    delay = 90e-12
+    n_ui = 40
+    start = np.full(n_ui, np.nan)
+    t = blocks.window_start(4, delay) + 0.3e-12
+    for n in range(4, n_ui - 2):
+        start[n] = t
+        t += widths_ps[n % SLOTS] * 1e-12
+    offsets, widths = blocks.slot_timing(start, delay)
+    assert widths * 1e12 == pytest.approx(widths_ps, abs=1e-6)
+    assert offsets[0] == pytest.approx(0.3e-12, abs=1e-15)
+    assert offsets[1] == pytest.approx(0.3e-12 + (widths_ps[0] - 50) * 1e-12, abs=1e-15)
+
+
+def test_slot_timing_needs_whole_frames():
+    with pytest.raises(blocks.BlockError):
+        blocks.slot_timing(np.full(20, np.nan), 90e-12)
+
+
+def clock_waves(delay, skew, n_ui=24, dt=0.25e-12, vdd=0.7):
+    """ph(k) falls and phb(k) rises at the ends of slot k (0.5 ps edges), slot k's boundary late by skew[k]."""
+    t = np.arange(0, blocks.window_start(n_ui, delay) + 3 * UI, dt)
+    waves = {}
+    for k in range(SLOTS):
+        ph = np.full(t.size, vdd)
+        phb = np.zeros(t.size)
+        for f in range(n_ui // 4 + 2):
+            fall = blocks.T0 + k * UI + FRAME / 2 + f * FRAME + delay + skew[k]
+            rise = fall + FRAME / 2
+            level = np.clip((t - fall) / 0.5e-12 + 0.5, 0, 1) - np.clip((t - rise) / 0.5e-12 + 0.5, 0, 1)
+            ph = ph - vdd * level * ((t >= fall - 1e-12) & (t < rise + 1e-12))
+            phb = phb + vdd * level * ((t >= fall - 1e-12) & (t < rise + 1e-12))
+        waves[f"v(ph{k})"] = np.clip(ph, 0, vdd)
+        waves[f"v(phb{k})"] = np.clip(phb, 0, vdd)
+    return t, waves
+
+
+def test_ui_starts_follow_the_clock_edges(monkeypatch):
+    monkeypatch.setattr(blocks, "_vdd", lambda: 0.7)
+    delay = 95e-12
+    skew = (0.0, 2e-12, -1e-12, 0.5e-12)
+    t, waves = clock_waves(delay, skew)
+    start = blocks.ui_starts(t, waves, delay, 20)
+    for n in range(4, 18):
+        # window n opens on ph(n - 1) falling
+        assert start[n] == pytest.approx(blocks.window_start(n, delay) + skew[(n - 1) % SLOTS], abs=0.05e-12)
+    offsets, widths = blocks.slot_timing(start, delay)
+    assert widths[1] * 1e12 == pytest.approx(50 + (skew[1] - skew[0]) * 1e12, abs=0.05)
+    assert widths[2] * 1e12 == pytest.approx(50 + (skew[2] - skew[1]) * 1e12, abs=0.05)
+
+
+def compression_rows(r_ohm, k_c, dac, leak=0.0):
+    """DC sweeps of a stage whose pad is R x (1 - k_c x^2) of the tail currents; each DAC sinks `leak`
+    (its share of the pulse codes' sum) besides its scaled current."""
+    rows = []
+    scale = np.linspace(0, blocks.COMPRESSION_SCALE, blocks.COMPRESSION_POINTS)
+    for state in blocks.COMPRESSION_STATES:
+        tails = {t: (scale + leak) * dac.current(t, blocks.PULSE_CODES[t]) for t in TAPS}
+        x = sum(blocks.SIGN[t] * (1 if state[t] else -1) * tails[t] for t in TAPS)
+        rows.append((state, scale, r_ohm * x * (1 - k_c * x ** 2), tails))
+    return rows
+
+
+def test_compression_fit_known_answer():
+    dac = blocks.parse_dac(dac_log(offset=0.0))
+    r, k, levels = corner.compression_fit(compression_rows(27.27, 200.0, dac), dac)
+    assert r == pytest.approx(27.27, rel=0.01)
+    assert k == pytest.approx(200.0, rel=0.1)
+    full = levels["full_a"]
+    assert levels["state_0100"] == pytest.approx(27.27 * full * (1 - 200 * full ** 2), rel=1e-6)
+    assert levels["dac_in_stage_ratio"] == pytest.approx(1.0, rel=1e-9)
+    # a linear stage reads no compression, even with DACs that leak at a reduced reference
+    r, k, levels = corner.compression_fit(compression_rows(27.27, 0.0, dac, leak=0.04), dac)
+    assert r == pytest.approx(27.27, rel=1e-9) and abs(k) < 1e-6
+    assert levels["dac_in_stage_ratio"] == pytest.approx(1.04, rel=1e-9)
+
+
+def test_compression_fit_rejects_a_wrong_pad():
+    dac = blocks.parse_dac(dac_log(offset=0.0))
+    with pytest.raises(corner.ModelError):
+        corner.compression_fit(compression_rows(2 * 27.27, 0.0, dac), dac)     # factor of 2
+    with pytest.raises(corner.ModelError):
+        corner.compression_fit(compression_rows(-27.27, 0.0, dac), dac)        # swapped pads
+
+
+def test_ac_to_pulse_known_answer():
+    # a pure delay of 1 ns and 40 ohm: the far-end pulse is the source pulse, 1 ns late, times 40
+    f = blocks.ac_frequencies()
+    z = 40 * np.exp(-2j * np.pi * f * 1e-9)
+    p = np.fft.irfft(corner.rect_pulse_spectrum(20e-12) * corner.spectrum_on_grid(z), corner.N_RECORD)
+    t = np.arange(corner.N_RECORD) * corner.DT
+    # centroid 1 ns + UI/2 (a swapped sign of the exponent puts it 1 ns early, wrapped to the record's end)
+    near = np.abs(t - 1e-9) < 0.5e-9
+    assert np.sum(t[near] * p[near]) / np.sum(p[near]) == pytest.approx(1e-9 + UI / 2, abs=0.5 * corner.DT)
+    assert p.max() == pytest.approx(40, rel=0.01)
+    assert p.sum() * corner.DT == pytest.approx(40 * UI, rel=1e-3)
+
+
+def test_ac_pulse_error_against_a_transient(tmp_path):
+    f = blocks.ac_frequencies()
+    z = 20 * np.exp(-2j * np.pi * f * 1e-9)
+    built = np.fft.irfft(corner.rect_pulse_spectrum(20e-12) * corner.spectrum_on_grid(z), corner.N_RECORD)
+    t = corner.LINK_CHECK_T0 + np.arange(4000) * corner.DT
+
+    def write(v):
+        np.savetxt(tmp_path / "far.txt", np.column_stack((t, v)), header="time v(rxp)-v(rxn)", comments="")
+    write(built[:4000] * 1e-3)
+    assert corner.ac_pulse_error(z, tmp_path) < 1e-3
+    write(2 * built[:4000] * 1e-3)                        # factor of 2
+    assert corner.ac_pulse_error(z, tmp_path) == pytest.approx(0.5, rel=0.01)
+    write(np.zeros(4000))
+    with pytest.raises(corner.ModelError):
+        corner.ac_pulse_error(z, tmp_path)
+    (tmp_path / "far.txt").unlink()
+    with pytest.raises(spice.SpiceError):
+        corner.ac_pulse_error(z, tmp_path)
+
+
+def test_spectrum_on_grid_rejects_a_short_or_broken_result():
+    with pytest.raises(corner.ModelError):
+        corner.spectrum_on_grid(np.ones(10))
+    z = np.ones(blocks.ac_frequencies().size, dtype=complex)
+    z[5] = np.nan
+    with pytest.raises(corner.ModelError):
+        corner.spectrum_on_grid(z)

@@ -1,0 +1,282 @@
+"""Corner link model: edge extraction, the near-end equation, word by word against the block waveform,
+peak-distortion codes, the statistical bathtub; known answers and bad inputs."""
+import numpy as np
+import pytest
+from scipy import special
+
+from model import blocks, corner
+from txslice import measure
+from txslice.slice import BITS_OF, FRAME, LSB, SLOTS, TAPS, UI, WORD_BITS
+
+FINE, DT = corner.FINE, corner.DT
+R_PAD = 27.27
+DELAY_STEPS = 900             # the synthetic link: a pure delay of 900 grid steps and a gain
+
+
+def step(rel, t_edge=0.0, rise=10e-12):
+    """Unit step of the pad per amp: linear ramp of `rise` centred on t_edge, settled to R_PAD."""
+    return R_PAD * np.clip((rel - t_edge) / rise + 0.5, 0, 1)
+
+
+def synthetic_model(rise_shift=0.0, fall_shift=0.0, lone_shift=0.0, gain=0.5, offsets=None, widths=None,
+                    aggressor=False):
+    """A CornerModel whose taps all have ramp edges (rise and the fall after a long run late by their
+    shifts, the fall one UI after a rise by lone_shift) and whose link is gain times a delay of
+    DELAY_STEPS."""
+    rel = np.arange(-FINE, 6 * FINE) * DT
+    falls = {1: step(rel, lone_shift), 6: step(rel, fall_shift)}
+    edges = {t: (step(rel, rise_shift), falls) for t in TAPS}
+    offsets = np.zeros(SLOTS) if offsets is None else np.asarray(offsets)
+    widths = np.full(SLOTS, UI) if widths is None else np.asarray(widths)
+    kernel_rel, near = corner.near_kernels(edges, rel, offsets, widths)
+    h = np.zeros(corner.N_RECORD)
+    h[DELAY_STEPS] = gain
+    far = {"x": {name: np.array([[np.roll(corner.to_record(kernel_rel, k[i, s]), DELAY_STEPS) * gain
+                                  for s in range(SLOTS)] for i in range(len(TAPS))]) for name, k in near.items()}}
+    aggressors = {}
+    if aggressor:
+        a = np.zeros(corner.N_RECORD)
+        a[DELAY_STEPS + FINE // 2] = 0.1
+        aggressors["x"] = np.array([a, 0.5 * np.roll(a, 7)])
+    dac = {t: np.arange(2 ** BITS_OF[t]) * LSB[t] for t in TAPS}
+    return corner.CornerModel(near, kernel_rel, {"x": h}, far, aggressors, dac, 0.0, 0.0)
+
+
+MISSION = {"pre": 8, "main": 60, "post1": 20, "post2": 4}
+
+
+def test_near_waveform_of_ideal_edges_is_r_times_the_current():
+    model = synthetic_model()
+    bits = np.array([0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 1, 0, 1] * 3)
+    t, x = corner.near_waveform(model, MISSION, bits)
+    c, _ = corner.launched(model, MISSION, bits)
+    centres = (np.arange(bits.size - 1) + 0.5) * UI
+    assert np.allclose(np.interp(centres, t, x), R_PAD * c.sum(axis=0)[:-1], atol=1e-9)
+
+
+def test_rise_and_fall_edges_land_where_measured():
+    late_rise = synthetic_model(rise_shift=5e-12, fall_shift=5e-12, lone_shift=5e-12)
+    bits = np.array([0] * 6 + [1] * 6 + [0] * 6)
+    codes = {"pre": 0, "main": 60, "post1": 0, "post2": 0}
+    t, x = corner.near_waveform(late_rise, codes, bits)
+    level = R_PAD * 6e-3
+    assert measure.crossings(t, x, 0.0, "rise")[0] == pytest.approx(6 * UI + 5e-12, abs=DT)
+    # rise 5 ps late, fall on time: the run is 5 ps short, and the asymmetry term makes it so
+    skewed = synthetic_model(rise_shift=5e-12, fall_shift=0.0, lone_shift=0.0)
+    t, x = corner.near_waveform(skewed, codes, bits)
+    rise = measure.crossings(t, x, 0.0, "rise")[0]
+    fall = measure.crossings(t, x, 0.0, "fall")[0]
+    assert rise == pytest.approx(6 * UI + 5e-12, abs=DT)
+    assert fall == pytest.approx(12 * UI, abs=DT)
+    assert np.interp(9 * UI, t, x) == pytest.approx(level, rel=1e-9)
+
+
+def test_runs_of_two_or_more_fall_as_a_long_run():
+    model = synthetic_model(lone_shift=-4e-12, fall_shift=1e-12)
+    codes = {"pre": 0, "main": 60, "post1": 0, "post2": 0}
+    for n, shift in ((1, -4e-12), (2, 1e-12), (3, 1e-12), (9, 1e-12)):
+        bits = np.array([0] * 6 + [1] * n + [0] * 6)
+        t, x = corner.near_waveform(model, codes, bits)
+        assert measure.crossings(t, x, 0.0, "fall")[0] == pytest.approx((6 + n) * UI + shift, abs=DT), n
+
+
+def test_lone_term_only_after_a_one_ui_run():
+    # the fall one UI after a rise comes 4 ps early; a fall after a longer run does not
+    model = synthetic_model(lone_shift=-4e-12)
+    codes = {"pre": 0, "main": 60, "post1": 0, "post2": 0}
+    lone_bit = np.array([0] * 6 + [1] + [0] * 6)
+    t, x = corner.near_waveform(model, codes, lone_bit)
+    assert measure.crossings(t, x, 0.0, "fall")[0] == pytest.approx(7 * UI - 4e-12, abs=DT)
+    two = np.array([0] * 6 + [1, 1] + [0] * 6)
+    t, x = corner.near_waveform(model, codes, two)
+    assert measure.crossings(t, x, 0.0, "fall")[0] == pytest.approx(8 * UI, abs=DT)
+    # and a lone zero (rise one UI after a fall) is its mirror: 4 ps early too
+    lone_zero = np.array([1] * 6 + [0] + [1] * 6)
+    t, x = corner.near_waveform(model, codes, lone_zero)
+    assert measure.crossings(t, x, 0.0, "rise")[-1] == pytest.approx(7 * UI - 4e-12, abs=DT)
+
+
+def test_slot_offsets_and_widths_move_the_boundaries():
+    model = synthetic_model(offsets=[0, 2e-12, 2e-12, 2e-12], widths=[52e-12, 50e-12, 50e-12, 48e-12])
+    codes = {"pre": 0, "main": 60, "post1": 0, "post2": 0}
+    bits = np.array([0] * 8 + [1] + [0] * 7)           # bit 8 sits in slot 0
+    t, x = corner.near_waveform(model, codes, bits)
+    assert measure.crossings(t, x, 0.0, "rise")[0] == pytest.approx(8 * UI, abs=DT)
+    assert measure.crossings(t, x, 0.0, "fall")[0] == pytest.approx(8 * UI + 52e-12, abs=DT)
+
+
+@pytest.mark.parametrize("edges", [(0.0, 0.0, 0.0), (4e-12, -2e-12, -5e-12)])
+def test_word_by_word_matches_the_waveform(edges):
+    model = synthetic_model(*edges, aggressor=True)
+    words = 30
+    bits = measure.prbs(15, words * WORD_BITS, 0x1d3)
+    index = DELAY_STEPS + FINE // 2 + 3
+    kern = corner.kernels(model, "x", index, (0, 10), n_after=60)
+    line = corner.BlockLink(kern, words)
+    codes = [MISSION if w % 7 else {"pre": 3, "main": 50, "post1": 11, "post2": 9} for w in range(words)]
+    stream = np.concatenate([line.word(bits[20 * w:20 * w + 20], codes[w]) for w in range(words)])
+    # the same bits and codes in force through the block waveform; the aggressors' own PRBS
+    n = words * WORD_BITS
+    aggressor_bits = [measure.prbs(o, n + 2, s) for o, s in corner.AGGRESSOR_PRBS]
+    got = stream[line.latency_bits:]
+    # codes change word by word: compare where the block run has the same codes, word by word
+    for w in range(3, words - 1):
+        if codes[w] != codes[w - 1] or codes[w] != codes[w - 2] or codes[w] != codes[w + 1]:
+            continue
+        t, v = corner.waveform(model, "x", codes[w], bits, aggressor_bits, [0.0, 10 * DT])
+        for k in range(20 * w + 3, 20 * w + 17):
+            assert got[k] == pytest.approx(np.interp(index * DT + k * UI, t, v), abs=1e-9), (w, k)
+
+
+def test_block_link_rejects_bad_words():
+    line = corner.BlockLink(corner.kernels(synthetic_model(), "x", DELAY_STEPS + 32, (), n_after=20), 2)
+    with pytest.raises(corner.ModelError):
+        line.word(np.ones(19, dtype=int), MISSION)
+    with pytest.raises(corner.ModelError):
+        line.word(np.full(20, 2), MISSION)
+    with pytest.raises(corner.ModelError):
+        line.word(np.ones(20, dtype=int), {"pre": 32, "main": 60, "post1": 0, "post2": 0})
+    with pytest.raises(corner.ModelError):
+        line.word(np.ones(20, dtype=int), {"main": 60, "post1": 0, "post2": 0})
+    line.word(np.ones(20, dtype=int), MISSION)
+    line.word(np.ones(20, dtype=int), MISSION)
+    with pytest.raises(corner.ModelError):
+        line.word(np.ones(20, dtype=int), MISSION)
+
+
+def test_kernel_file_round_trip_and_garbled(tmp_path):
+    kern = corner.kernels(synthetic_model(aggressor=True), "x", DELAY_STEPS + 32, (0, 5), n_after=20)
+    back = corner.Kernels.load(kern.save(tmp_path / "k.npz"))
+    width = kern.families["pulses"].shape[-1]
+    assert all(np.array_equal(back.families[n], kern.families[n]) for n in corner.FAMILIES)
+    assert back.aggressors.shape == (2, width)
+    np.savez(tmp_path / "bad.npz", family_pulses=kern.families["pulses"])
+    with pytest.raises(corner.ModelError):
+        corner.Kernels.load(tmp_path / "bad.npz")
+    with pytest.raises(corner.ModelError):
+        corner.Kernels.load(tmp_path / "none.npz")
+    (tmp_path / "text.npz").write_text("garbled")
+    with pytest.raises(corner.ModelError):
+        corner.Kernels.load(tmp_path / "text.npz")
+
+
+def test_peak_distortion_codes_null_the_post_cursor():
+    # every tap sees h(0) = 10, h(1) = 2.5 V/A: post1 nulls p(1) at 6 mA x 2.5 / 10 = 1.5 mA = 15 codes
+    h = np.zeros(corner.N_BEFORE + 30)
+    h[corner.N_BEFORE] = 10.0
+    h[corner.N_BEFORE + 1] = 2.5
+    model = synthetic_model()
+    codes, eye = corner.best_codes(model, {t: h for t in TAPS}, (), 60)
+    assert codes == {"pre": 0, "main": 60, "post1": 15, "post2": 0}
+    assert eye == pytest.approx(2 * (0.060 - 0.0015 * 2.5), abs=1e-9)
+    # a pre-cursor of 2 V/A: pre at 6 mA x 2 / 10 = 1.2 mA = 24 codes
+    h[corner.N_BEFORE - 1] = 2.0
+    codes, _ = corner.best_codes(model, {t: h for t in TAPS}, (), 60)
+    assert codes["pre"] in (23, 24, 25) and codes["post1"] in (14, 15, 16)
+
+
+def triangle_waveform(bits, amplitude, half_width):
+    """Each bit a triangle pulse of +-amplitude and half-width half_width, centred mid-UI: no ISI."""
+    t = np.arange((bits.size + 2) * FINE) * DT
+    v = np.zeros(t.size)
+    for i, b in enumerate(bits):
+        centre = (i + 0.5) * UI
+        v += (2 * b - 1) * amplitude * np.clip(1 - np.abs(t - centre) / half_width, 0, None)
+    return t, v
+
+
+@pytest.mark.parametrize("noise_mv", [1.0, 2.0])
+def test_bathtub_of_a_single_cursor_known_margin(noise_mv):
+    bits = measure.prbs(7, 400, 1)
+    amplitude, half_width = 0.050, 0.5 * UI
+    t, v = triangle_waveform(bits, amplitude, half_width)
+    phase, log_ber = corner.bathtub(t, v, FINE // 2, bits, noise_mv * 1e-3, 0.0, phases=401)
+    # BER = Q(A (1 - |phase| UI / hw) / sigma) <= 1e-12 where that argument is >= Q^-1(1e-12)
+    q_inv = -special.ndtri(1e-12)
+    expected = 2 * (half_width / UI) * (1 - q_inv * noise_mv * 1e-3 / amplitude)
+    assert corner.opening(phase, log_ber) == pytest.approx(expected, abs=0.004)
+    assert log_ber.min() < -12
+
+
+def test_bathtub_jitter_follows_the_slope():
+    bits = measure.prbs(7, 400, 1)
+    amplitude, half_width = 0.050, 0.5 * UI
+    t, v = triangle_waveform(bits, amplitude, half_width)
+    jitter = 2e-12
+    phase, log_ber = corner.bathtub(t, v, FINE // 2, bits, 1e-9, jitter, phases=401)
+    # slope A / hw: sigma = jitter x slope; level A (1 - x / hw) >= q sigma  ->  x <= hw - q jitter
+    q_inv = -special.ndtri(1e-12)
+    expected = 2 * (half_width - q_inv * jitter) / UI
+    assert corner.opening(phase, log_ber) == pytest.approx(expected, abs=0.004)
+
+
+def test_bathtub_and_opening_bad_inputs():
+    bits = measure.prbs(7, 100, 1)
+    t, v = triangle_waveform(bits, 0.05, 0.5 * UI)
+    with pytest.raises(corner.ModelError):
+        corner.bathtub(t, v, FINE // 2, bits, 0.0, 0.0)
+    with pytest.raises(corner.ModelError):
+        corner.bathtub(t, v, FINE // 2, None, 1e-3, 0.0)
+    with pytest.raises(corner.ModelError):
+        corner.bathtub(t, v, FINE // 2, np.full(100, 3), 1e-3, 0.0)
+    phase = np.linspace(-0.5, 0.5, 11)
+    assert corner.opening(phase, np.full(11, -5.0)) == 0.0               # never below 1e-12
+    with pytest.raises(corner.ModelError):
+        corner.opening(phase, np.full(11, -20.0))                          # open past the scan
+
+
+def test_eye_on_bits_checks_its_window():
+    model = synthetic_model(aggressor=True)
+    bits = measure.prbs(15, 400, 0x1d3)
+    with pytest.raises(corner.ModelError):
+        corner.eye_on_bits(model, MISSION, bits, [], 2.0, 300, 200, channel="x")
+    with pytest.raises(corner.ModelError):
+        corner.eye_on_bits(model, MISSION, None, [], 2.0, 10, 100, channel="x")
+    with pytest.raises(corner.ModelError):
+        corner.eye_on_bits(model, {"pre": 0, "main": 64, "post1": 0, "post2": 0}, bits, [], 2.0, 10, 100,
+                           channel="x")
+
+
+def pulse_run_waves(edge_of, delay, dac, feedthrough_v=2e-3):
+    """Pad waveforms of the pulse run for given per-tap edge shapes (edge_of(tap, n, x): V/A after the
+    boundary; n = 0 for a rise, else the run it ends), with a frame-periodic feedthrough on top."""
+    n_ui = blocks.pulse_run_length_ui()
+    t = np.arange(0, blocks.window_start(n_ui, delay), 0.5e-12)
+    v = feedthrough_v * np.sin(2 * np.pi * t / FRAME * 4)
+    for tap, _, u in blocks.pulse_positions():
+        swing = blocks.SIGN[tap] * 2 * dac.current(tap, blocks.PULSE_CODES[tap])
+        for n, start in blocks.RUN_STARTS.items():
+            v += swing * edge_of(tap, 0, t - blocks.window_start(u + start, delay))
+            v -= swing * edge_of(tap, n, t - blocks.window_start(u + start + n, delay))
+    return t, {"v(padp)": v / 2, "v(padn)": -v / 2}
+
+
+def test_edges_recovered_from_the_pulse_run():
+    from tests.test_model_blocks import dac_log
+    dac = blocks.parse_dac(dac_log())
+    delay = 95e-12
+    # edges start at their boundary (20 ps ramps); main's 2 ps late; the fall after a run of n, n ps early
+    def edge(tap, n, x):
+        return step(x, (2e-12 if tap == "main" else 0.0) - n * 1e-12 + 10e-12, 20e-12)
+    t, waves = pulse_run_waves(edge, delay, dac)
+    edges, rel = corner.near_end_edges(t, waves, delay, dac, np.zeros(SLOTS), R_PAD)
+    for tap in TAPS:
+        rise, falls = edges[tap]
+        assert np.abs(rise - edge(tap, 0, rel)).max() < 0.01 * R_PAD
+        for n, fall in falls.items():
+            assert np.abs(fall - edge(tap, n, rel)).max() < 0.01 * R_PAD, (tap, n)
+
+
+def test_edges_of_the_wrong_sign_or_size_fail():
+    from tests.test_model_blocks import dac_log
+    dac = blocks.parse_dac(dac_log())
+    delay = 95e-12
+    t, waves = pulse_run_waves(lambda tap, n, x: step(x, 10e-12, 20e-12), delay, dac)
+    swapped = {"v(padp)": waves["v(padn)"], "v(padn)": waves["v(padp)"]}
+    with pytest.raises(corner.ModelError):
+        corner.near_end_edges(t, swapped, delay, dac, np.zeros(SLOTS), R_PAD)
+    with pytest.raises(corner.ModelError):
+        corner.near_end_edges(t, waves, delay, dac, np.zeros(SLOTS), 2.5 * R_PAD)    # a current off by 2.5
+    with pytest.raises(measure.MeasureError):
+        corner.near_end_edges(t[:1000], {k: w[:1000] for k, w in waves.items()}, delay, dac, np.zeros(SLOTS),
+                              R_PAD)
