@@ -1,5 +1,7 @@
 """Lane bench: the transmitter slice in transistors sends PRBS words through its pads and the long channel,
-with both crosstalk aggressors, into a 50 ohm far end; bits compared, eye, energy per bit."""
+with both crosstalk aggressors, into a 50 ohm far end; bits compared, eye, energy per bit. Its tap codes are
+those the RTL settles on for the long channel on this corner's model (built here from the corner's block
+simulations), and the model's eye on the same bits is compared with the transistors'."""
 import argparse
 import os
 import sys
@@ -8,12 +10,15 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import corner as corner_model  # noqa: E402
 from txslice import measure, spice, stimulus  # noqa: E402
 from txslice.slice import (BIT_RATE, BITS_OF, IREF, LSB, SIZE, TAPS, TRIM_BITS, TRIM_CENTRE, UI,  # noqa: E402
                            WORD, dac_unit)
 
-CLOCK_EDGE = 15e-12          # bench phase edges (0-100%), fed through 50 ohm
-DATA_EDGE = 20e-12           # bench word-source edges, fed through 100 ohm
+# Every bench edge (phases, words, aggressors) is 20 ps (0-100%) and centred on a multiple of 50 ps, so the
+# sources' breakpoints fall on the same instants: each breakpoint restarts the time step small.
+CLOCK_EDGE = 20e-12          # bench phase edges, fed through 50 ohm
+DATA_EDGE = 20e-12           # bench word-source and aggressor edges, fed through 100 and 50 ohm
 WORD_OFFSET = 100e-12        # word changes land midway between ph0 edges, so one load per word takes it clean
 START = 100e-12              # first ph0 rising edge
 CHANNEL_DELAY_BOUND = 6.5e-9 # above the long link's 5.86 ns pulse-peak delay (dev/tap_codes.py)
@@ -21,9 +26,7 @@ PIPELINE_BOUND = 3.5e-9      # div5 settling (<=10 cycles), word hand-over, ser5
 ISI_SETTLE = 2e-9            # channel tail from the bits before the first compared one
 MAX_STEP = 1e-12             # ASAP7 needs steps of 1 ps or less
 
-# Tap codes set by hand from the long channel's pulse response (dev/tap_codes.py: widest peak-distortion
-# eye with main at 6 mA) until the training logic exists; pre and post2 50 uA a step, main and post1 100 uA.
-CODES = {"pre": 10, "main": 60, "post1": 29, "post2": 2}
+AGGRESSOR_START = START + 2 * UI   # the aggressors' bit 0 boundary at their near ends
 TRIM = [TRIM_CENTRE] * 4     # phase-trim codes at centre until the trim loop runs on the lane's clocks
 SLICE_CELLS = ["dff", "clkbuf", "div5", "ser5", "tapalign", "clkpre", "cmlmux4", "outsw", "idac", "term"]
 
@@ -92,21 +95,22 @@ def bench_netlist(words, agg_bits, codes, trim, t_stop):
     # aggressors: Thevenin copies of a transmitter with the same taps, independent PRBS, same edge rate
     taps_a = tuple(codes[t] * LSB[t] for t in TAPS)
     for a, bits in enumerate(agg_bits, start=1):
-        i_p, i_n = stimulus.fir_current(bits, taps_a, START + 2 * UI, UI, 0)
+        i_p, i_n = stimulus.fir_current(bits, taps_a, AGGRESSOR_START, UI, 0)
         for side, cur in (("p", i_p), ("n", i_n)):
-            pts = stimulus.pwl_points(vdd - 50 * cur, START + 2 * UI, UI, DATA_EDGE)
+            pts = stimulus.pwl_points(vdd - 50 * cur, AGGRESSOR_START, UI, DATA_EDGE)
             lines.append(f"vagg{a}{side} agg{a}{side}s 0 {stimulus.pwl(pts)}")
             lines.append(f"ragg{a}{side} agg{a}{side}s agg{a}{side} 50")
     return "\n".join(lines) + "\n"
 
 
-PROBES = ["v(rxp)", "v(rxn)", "i(vgnd)"]
+PROBES = ["v(rxp)", "v(rxn)", "v(padp)", "v(padn)", "i(vgnd)"]
 
 
 def deck(words, agg_bits, codes, trim, t_stop, cells_text, slice_text):
     control = (
         ".option klu\n"   # KLU: about 30% faster than Sparse on this netlist
         ".control\n"
+        "save " + " ".join(PROBES) + "\n"   # only the probes: all node vectors of 35 ns take ~2.5 GB
         f"tran 0.5p {t_stop:.4e} 0 {MAX_STEP:.1e}\n"
         + spice.wrdata_lines("lane.txt", PROBES)
         + "echo DONE\n.endc\n")
@@ -131,6 +135,22 @@ def analyse(t, vdiff, i_gnd, sent, t_compare, vdd, t_energy):
     return dict(latency=latency, errors=errors, compared=compared, phase=phase, eye=eye, energy=energy)
 
 
+def model_comparison(link_model, codes, t, vpad, sent, agg_bits, res):
+    """The model's far-end eye on the bits the lane compared, with its aggressor sequences and alignment:
+    the aggressors' bit 0 boundary is placed against the victim's bit 0 at its pad, found on the pad."""
+    t_bit0, pad_errors, _ = measure.launch_time(t, vpad, sent, START + PIPELINE_BOUND + ISI_SETTLE, UI,
+                                                len(sent) - 200)
+    if pad_errors:
+        raise measure.MeasureError(f"{pad_errors} pad UIs disagree with the bits sent")
+    delay_ui = (AGGRESSOR_START - t_bit0) / UI
+    # the model launches an aggressor after the victim's bit 0: drop the aggressor bits sent before it
+    dropped = max(0, int(np.ceil(-delay_ui - 1e-9)))
+    shifted = [bits[dropped:] for bits in agg_bits]
+    found = corner_model.eye_on_bits(link_model, codes, sent, shifted, delay_ui + dropped,
+                                     res["latency"], res["compared"], channel="long")
+    return found, t_bit0
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--corner", default=None)
@@ -143,6 +163,8 @@ def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build/lane" / corner)
     vdd = spice.corner_value("vdd")
 
+    # the codes the logic settles on for the long channel, on this corner's model (benches share no results)
+    codes, link_model = corner_model.long_channel_training(workdir / "model")
     t_compare = START + PIPELINE_BOUND + CHANNEL_DELAY_BOUND + ISI_SETTLE
     t_stop = START + PIPELINE_BOUND + CHANNEL_DELAY_BOUND + args.bits * UI
     n_words = int(np.ceil(t_stop / WORD)) + 1
@@ -151,29 +173,38 @@ def main():
     agg_bits = [measure.prbs(15, int(t_stop / UI) + 8, seed=0x5a5),
                 measure.prbs(31, int(t_stop / UI) + 8, seed=0x2b7c1)]
     cells_text = spice.cells(SLICE_CELLS) + f'.include "{spice.ROOT}/channels/link_long.sp"\n'
-    text = deck(words, agg_bits, CODES, TRIM, t_stop, cells_text, slice_netlist(CODES, TRIM))
+    text = deck(words, agg_bits, codes, TRIM, t_stop, cells_text, slice_netlist(codes, TRIM))
     spice.run(text, workdir, "lane", timeout=3 * 3600)
     t, v = spice.read_wrdata(workdir / "lane.txt", PROBES)
     vdiff = v["v(rxp)"] - v["v(rxn)"]
     i_gnd = v["i(vgnd)"]      # current into vgnd's + node: all the slice returns to ground
     res = analyse(t, vdiff, i_gnd, sent, t_compare, vdd, START + PIPELINE_BOUND)
     bits_simulated = int((t[-1] - START - PIPELINE_BOUND) / UI)
+    model_eye, t_bit0 = model_comparison(link_model, codes, t, v["v(padp)"] - v["v(padn)"], sent, agg_bits, res)
+    height = res["eye"]["height"]
+    if height <= 0:
+        raise measure.MeasureError(f"the transistor eye is closed ({height * 1e3:.1f} mV): no agreement to take")
     print(f"bit_errors = {res['errors']}")
     print(f"bits_compared = {res['compared']}")
     print(f"bits_simulated = {bits_simulated}")
     print(f"latency_ui = {res['latency']}")
     print(f"sample_phase_ui = {res['phase']:.3f}")
-    print(f"eye_height_mv = {res['eye']['height'] * 1e3:.2f}")
+    print(f"eye_height_mv = {height * 1e3:.2f}")
     print(f"eye_width_ui = {res['eye']['width_ui']:.3f}")
     print(f"energy_pj_per_bit = {res['energy']:.4f}")
+    print(f"model_eye_height_mv = {model_eye['height_v'] * 1e3:.2f}")
+    print(f"model_eye_width_ui = {model_eye['width_ui']:.3f}")
+    print(f"model_eye_width_1e12_ui = {model_eye['width_1e12_ui']:.3f}")   # estimate: 1 mV, 0.5 ps rms assumed
+    print(f"model_agreement_pct = {100 * abs(model_eye['height_v'] - height) / height:.2f}")
+    print(f"pad_bit0_ns = {t_bit0 * 1e9:.4f}")
     for tap in TAPS:
-        print(f"code_{tap} = {CODES[tap]}")
+        print(f"code_{tap} = {codes[tap]}")
     for k in range(4):
         print(f"trim_code_ph{k} = {TRIM[k]}")
     from txslice import plots
     folder = spice.ROOT / "doc/plots" if args.plot else workdir
     plots.eye(t, vdiff, t_compare, UI, res, folder / f"eye_long_{corner}.png",
-              f"far-end eye, long channel, both aggressors, {corner}, transistors (schematic)\n"
+              f"far-end eye, long channel, both aggressors, {corner}, transistors (schematic), codes from the logic\n"
               f"lane bench, {bits_simulated} bits simulated, {plots.run_label()}")
 
 

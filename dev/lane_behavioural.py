@@ -13,6 +13,8 @@ import lane  # noqa: E402
 from txslice import measure, spice, stimulus  # noqa: E402
 
 LATENCY = 1.3e-9   # stands in for the slice's pipeline
+# tap codes set by hand from the long channel's pulse response (dev/tap_codes.py)
+HAND_CODES = {"pre": 10, "main": 60, "post1": 29, "post2": 2}
 
 
 def behavioural_slice(sent, codes):
@@ -44,8 +46,8 @@ def main():
     agg_bits = [measure.prbs(15, int(t_stop / lane.UI) + 8, seed=0x5a5),
                 measure.prbs(31, int(t_stop / lane.UI) + 8, seed=0x2b7c1)]
     cells = f'.include "{spice.ROOT}/channels/link_long.sp"\n'
-    text = lane.deck(words, agg_bits, lane.CODES, lane.TRIM, t_stop, cells,
-                     behavioural_slice(sent, lane.CODES))
+    text = lane.deck(words, agg_bits, HAND_CODES, lane.TRIM, t_stop, cells,
+                     behavioural_slice(sent, HAND_CODES))
     spice.run(text, workdir, "lane", timeout=3600)
     t, v = spice.read_wrdata(workdir / "lane.txt", lane.PROBES)
     vdiff = v["v(rxp)"] - v["v(rxn)"]

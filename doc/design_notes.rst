@@ -70,3 +70,10 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - tx_logic: after a trim time-out the trim codes moved 76 times in 5,000 words of FAIL, and a register write in FAIL reached the DAC codes; cause: the trim loop kept searching and tx_logic passed its codes and the register values through; fix: every code output is held while the fail flag is latched (top_cases calibration_cannot_succeed and trim_timeout_fails write MAIN, SIDE and TRIM_REF in FAIL and assert no code output moves).
 - logic bench: nan and inf passed as case figures; cause: float() accepts them; fix: a figure must be finite (tests/test_logic_bench.py).
 - trim_loop: a clamp function with part-selects called from always_comb drew Icarus's "constant selects in always_* processes are not fully supported"; cause: a simulator limitation; fix: continuous assigns.
+- model: a separate baseline run for the tap pulse responses doubled the model bench's CPU (132 s each at slow); cause: none needed, the clock feedthrough at the pad is frame-periodic after 0.5 ns; fix: the baseline is taken from two quiet frames before the first pulse.
+- model: one-UI pulses used as a linear single-bit response gave 10% less area than the DC transresistance (24.4 against 27.27 V/A UI at slow); cause: a fall one UI after a rise comes about 3 ps early (the mux output has not settled); fix: a double-edge model from a lone one and a run of six, per tap.
+- model: edges held at their last quarter UI drifted the model by 0.3 V/A per rise-fall pair (-15 mV over the check pattern); cause: the mux's window ripple (+-1 V/A at the UI rate); fix: hold the mean of a whole UI, then settle every edge to the measured DC transresistance.
+- model spectrum_on_grid: taking DC from the real part at 25 MHz put the long link 40% low; cause: 0.9 rad of delay phase at that point; fix: the magnitude with the sign of the real part (tests: a pure delay keeps its area).
+- model: the .ac-to-pulse check of the short link read 2.18% (limit 2%); cause: the reference transient's own trapezoidal phase error at 1 ps steps; fix: the reference at 0.25 ps steps, 0.14% after.
+- model compression: the fit against the DAC table's currents read 6.4% at fast; cause: the DAC still sinks 0.5 mA at a reduced reference; fix: fit against the tail currents measured in the same run (linear within 0.04%).
+- model: falls after runs of two and three as edges of their own (rises taken as their mirrors) made the transistor check worse, errors up to 32 mV; reverted; open: at slow the model's far-end waveform into the short link misses the transistors' by up to 34% of the peak (inner eye at the bit centres 150.1 against 155.6 mV, -3.5%), positive bits after a short dwell 10-30 mV low (model bench --check).

@@ -178,6 +178,33 @@ def align(sent, decided, max_latency, min_compared=1):
     return best
 
 
+def launch_time(t, v, bits, t_from, ui, max_latency, min_compared=100):
+    """Start of bits[0]'s unit interval on a differential NRZ waveform v (positive for a 1), after t_from.
+
+    The UI grid's phase is the circular mean of v's zero crossings after t_from; the bit each UI carries
+    comes from the alignment of its mid-UI sign with bits (UI k from the grid origin carries bits[k +
+    latency]). Returns (time, errors, compared); errors count mid-UI signs that disagree with bits.
+    """
+    t, v = _waveform(t, v)
+    bits = _bits(bits, "bits")
+    t_from, ui = _scalar(t_from, "t_from"), _scalar(ui, "ui")
+    if ui <= 0:
+        raise MeasureError(f"ui must be positive, got {ui:g}")
+    times = _crossing_times(t, v, 0.0, "both")
+    times = times[times >= t_from]
+    if times.size < 2:
+        raise MeasureError(f"v has fewer than two zero crossings after {t_from:g} s")
+    angle = np.angle(np.mean(np.exp(2j * np.pi * (times - t_from) / ui)))
+    origin = t_from + (angle % (2 * np.pi)) / (2 * np.pi) * ui
+    n = int((t[-1] - origin) / ui) - 1
+    if n < 1:
+        raise MeasureError("no whole UI after the first boundary")
+    decided = (ui_levels(t, v, origin, ui, n, 0.5) > 0).astype(int)
+    # align(sent=decided, decided=bits): bits[i] answers decided[i - latency], so UI k carries bits[k + latency]
+    latency, errors, compared = align(decided, bits, max_latency, min_compared)
+    return origin - latency * ui, errors, compared
+
+
 def _inner_height(levels, bits):
     # worst 1 minus worst 0 at each phase (rows); a reading with no 1 or no 0 can't open an eye
     ones, zeros = bits == 1, bits == 0
