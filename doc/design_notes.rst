@@ -77,3 +77,6 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - model: the .ac-to-pulse check of the short link read 2.18% (limit 2%); cause: the reference transient's own trapezoidal phase error at 1 ps steps; fix: the reference at 0.25 ps steps, 0.14% after.
 - model compression: the fit against the DAC table's currents read 6.4% at fast; cause: the DAC still sinks 0.5 mA at a reduced reference; fix: fit against the tail currents measured in the same run (linear within 0.04%).
 - model: falls after runs of two and three as edges of their own (rises taken as their mirrors) made the transistor check worse, errors up to 32 mV; reverted; open: at slow the model's far-end waveform into the short link misses the transistors' by up to 34% of the peak (inner eye at the bit centres 150.1 against 155.6 mV, -3.5%), positive bits after a short dwell 10-30 mV low (model bench --check).
+- lane bench, simulator settings (tt, the serializer of 0273f6c, hand-set codes, 35 ns, all runs side by side on a loaded machine): a maximum step of 2 ps or 3 ps against 1 ps gave the same 0 errors over 458 bits but an eye of 69.30 and 67.91 mV against 70.68 mV, for 44 CPU-minutes each against 61; cause: truncation error at the larger step (2 ps already misses the 1 mV that a setting may move the eye), and past 2 ps the local truncation error, not the maximum, sets the step, so 3 ps saved nothing more; fix: the maximum step stays 1 ps.
+- lane bench, 3 ns trials at a 2 ps maximum step (tt): reltol 2e-3 cut the Newton iterations by 4%, abstol 1e-9 with vntol 1e-5 by 2% (about 3.6 iterations a time point either way, ~88% of the time in device evaluation); cause: the step, not convergence, sets the work; fix: tolerances left at their defaults. Bench edges moved onto common instants cut the time points by 16% (CPU -10%): each source breakpoint restarts the step at a tenth of its size, and the phase (15 ps) and data (20 ps) edges put breakpoints 2.5 ps apart; fix: every bench edge 20 ps, centred on a multiple of 50 ps. Saving only the probes cut CPU by 9% in 3 ns and the memory of a 35 ns run from ~2.5 GB.
+- lane bench: bench sources as B-source pwl() (no breakpoints at all) stopped with "the abscissa of points must be monotonic" in the whole deck, though each source alone ran; cause: not found; fix: none, the aligned PWL sources stand.
