@@ -1,15 +1,25 @@
-"""DAC bench: main (unit=2, 6 bits) and side (unit=1, 5 bits) idac current against code, tail held at 0.15/0.3/0.5 V."""
+"""DAC bench: main (unit 2, 6 bits) and side (unit 1, 5 bits) idac current against code, tail held at 0.15-0.5 V,
+nominal and over fixed mismatch seeds (delvtrand per device instance, the specification's 10 mV sigma)."""
 import argparse
 import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from txslice import spice  # noqa: E402
+from txslice import mismatch, spice  # noqa: E402
+from txslice.slice import IREF, LSB, BITS_OF, dac_unit  # noqa: E402
 
 TAIL_VOLTS = (0.15, 0.3, 0.5)
-IREF = 50e-6
-MIN_CODE = 4  # below this an LSB of leakage or offset is a large fraction, not a gain error
+MIN_CODE = 4          # nominal error from here up: below it an LSB of leakage is a large fraction, not a gain error
+SEEDS = tuple(range(1, 21))
+REG_LIMIT = 25e-3     # |x - xref| past this at a code >= 1: the regulation loop has lost (nominal: within ~2 mV)
+REG_REF = "xref"      # the reference stack's drain, which the OTA holds the mirror drains x at
+RAIL_MARGIN = 30e-3   # cascode gate within this of a rail: the OTA has run out of range
+DACS = (("main", dac_unit("main"), BITS_OF["main"], LSB["main"]),
+        ("side", dac_unit("pre"), BITS_OF["pre"], LSB["pre"]))   # pre and post2 are alike; post1 is main's unit
+COLUMNS = ["code", "i_main", "i_side", "dx_main", "dx_side", "gcas_main", "gcas_side"]
 
 
 def corner_vdd(corner):
@@ -17,87 +27,141 @@ def corner_vdd(corner):
     return float(env) if env else float(spice.corners()[corner]["vdd"])
 
 
-def build_deck(corner, vdd):
+def build_deck(corner, vdd, table):
+    """Both DACs on one tail source; codes from a stepped bench voltage, a fresh operating point for each
+    code and tail (a DC sweep's continuation loses the regulation loop at some codes), one log line a point."""
     lines = ["* idac against code and tail voltage", spice.header(None if os.environ.get("SIGNOFF_HEADER") else corner),
              spice.cells(["idac"]),
              "vsup vdd 0 {vdd}",
-             # reference current from a bench source at VDD, one per DAC as in the lane
-             f"iref_main vdd ref_main {IREF}",
-             f"iref_side vdd ref_side {IREF}",
-             "vtail_main tail_main 0 0.3",
-             "vtail_side tail_side 0 0.3"]
+             "vtail tail 0 0.3"]
     for b in range(6):
-        lines.append(f"vcode{b} code{b} 0 0")
-    lines += ["Xmain ref_main code0 code1 code2 code3 code4 code5 tail_main vdd 0 idac unit=2",
-              "Xside ref_side code0 code1 code2 code3 code4 0 tail_side vdd 0 idac unit=1",
-              ".control"]
+        lines.append(f"vcode{b} code{b} 0 0")     # bench code level of bit b, at vdd or 0 (static per point)
+    for name, unit, bits, _ in DACS:
+        cbits = " ".join(f"code{b}" if b < bits else "0" for b in range(6))
+        lines += [f"iref_{name} vdd ref_{name} {IREF}",       # bench reference current, one per DAC as in the lane
+                  f"vam_{name} tail t_{name} 0",
+                  f"x{name} ref_{name} {cbits} t_{name} vdd 0 idac unit={unit}"]
+    values = ["i(vam_main)", "i(vam_side)", f"v(xmain.x)-v(xmain.{REG_REF})", f"v(xside.x)-v(xside.{REG_REF})",
+              "v(xmain.gcas)", "v(xside.gcas)"]
+    lines.append(".control")
     for vt in TAIL_VOLTS:
-        lines.append(f"alter vtail_main dc={vt}")
-        lines.append(f"alter vtail_side dc={vt}")
+        lines.append(f"alter vtail dc={vt}")
         for code in range(64):
-            for b in range(6):
-                lines.append(f"alter vcode{b} dc={vdd if code >> b & 1 else 0}")
-            lines += ["op",
-                      "let i_main = -vtail_main#branch",
-                      "let i_side = -vtail_side#branch",
-                      f"echo dacpoint {vt} {code} $&i_main $&i_side"]
+            lines += [f"alter vcode{b} dc={vdd if code >> b & 1 else 0}" for b in range(6)] + ["op"]
+            lets = [f"let p{k} = {v}" for k, v in enumerate(values)]
+            lines += lets + [f"echo {table} {vt} {code} " + " ".join(f"$&p{k}" for k in range(len(values)))]
     lines += ["echo DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def parse_points(log):
-    """{(tail_v, code): (i_main, i_side)} from the dacpoint lines; a short or garbled table raises."""
+def read_points(log, table):
+    """{(tail_v, code): {column: value}} from the deck's log lines; a short, garbled or missing table raises."""
     points = {}
     for line in log.splitlines():
-        if line.startswith("dacpoint"):
-            f = line.split()
-            try:
-                if len(f) != 5:
-                    raise ValueError("wrong field count")
-                points[(float(f[1]), int(f[2]))] = tuple(float(x) for x in f[3:])
-            except ValueError as exc:
-                raise spice.SpiceError(f"garbled line {line!r}: {exc}") from exc
+        f = line.split()
+        if not f or f[0] != table:
+            continue
+        try:
+            if len(f) != 3 + len(COLUMNS) - 1:
+                raise ValueError("wrong field count")
+            vals = [float(x) for x in f[3:]]
+            if not all(np.isfinite(vals)):
+                raise ValueError("not finite")
+            points[(float(f[1]), int(f[2]))] = dict(zip(COLUMNS[1:], vals))
+        except ValueError as exc:
+            raise spice.SpiceError(f"garbled line {line!r}: {exc}") from exc
     if len(points) != 64 * len(TAIL_VOLTS):
-        raise spice.SpiceError(f"expected {64 * len(TAIL_VOLTS)} DAC points, found {len(points)}")
+        raise spice.SpiceError(f"{table}: expected {64 * len(TAIL_VOLTS)} DAC points, found {len(points)}")
     return points
 
 
 def figures(points):
+    """Nominal figures: worst error from MIN_CODE up, tail sensitivity at main 60, main at 60, monotonic."""
     worst_err = 0.0
     monotonic = 1
-    for which, bits, lsb in ((0, 6, 100e-6), (1, 5, 50e-6)):
+    for name, _, bits, lsb in DACS:
         for vt in TAIL_VOLTS:
             prev = None
             for code in range(2 ** bits):
-                i = points[(vt, code)][which]
+                i = points[(vt, code)][f"i_{name}"]
                 if code >= MIN_CODE:
                     worst_err = max(worst_err, abs(i - code * lsb) / (code * lsb))
                 if prev is not None and i <= prev:
                     monotonic = 0
                 prev = i
-    main_60 = [points[(vt, 60)][0] for vt in TAIL_VOLTS]
+    main_60 = [points[(vt, 60)]["i_main"] for vt in TAIL_VOLTS]
     return {"dac_max_error_pct": 100 * worst_err,
-            "dac_tail_sensitivity_pct": 100 * (max(main_60) - min(main_60)) / 6e-3,
-            "dac_main_ma": 1e3 * points[(0.3, 60)][0],
+            "dac_tail_sensitivity_pct": 100 * (max(main_60) - min(main_60)) / (60 * LSB["main"]),
+            "dac_main_ma": 1e3 * points[(TAIL_VOLTS[1], 60)]["i_main"],
             "dac_monotonic": monotonic}
+
+
+def seed_figures(point_sets, vdd):
+    """Over {seed: points}: worst error against nominal at every code >= 1, smallest step, lost regulation."""
+    if not point_sets:
+        raise spice.SpiceError("no seed ran")
+    worst = (0.0, None, None)         # (error, seed, where)
+    step_min = (np.inf, None, None)   # in LSB
+    lost, code60 = [], []
+    for seed, points in sorted(point_sets.items()):
+        seed_lost = False
+        for name, _, bits, lsb in DACS:
+            for vt in TAIL_VOLTS:
+                prev = None
+                for code in range(2 ** bits):
+                    p = points[(vt, code)]
+                    i = p[f"i_{name}"]
+                    if code >= 1:
+                        err = i / (code * lsb) - 1
+                        if abs(err) > abs(worst[0]):
+                            worst = (err, seed, f"{name} code {code} tail {vt}")
+                        gcas = p[f"gcas_{name}"]
+                        if abs(p[f"dx_{name}"]) > REG_LIMIT or not RAIL_MARGIN < gcas < vdd - RAIL_MARGIN:
+                            seed_lost = True
+                    if prev is not None and (i - prev) / lsb < step_min[0]:
+                        step_min = ((i - prev) / lsb, seed, f"{name} code {code - 1}->{code} tail {vt}")
+                    prev = i
+        code60.append(points[(TAIL_VOLTS[1], 60)]["i_main"] / (60 * LSB["main"]) - 1)
+        if seed_lost:
+            lost.append(seed)
+    return {"dac_seeds": len(point_sets),
+            "dac_seed_sigma_mv": 1e3 * mismatch.SIGMA,
+            "dac_seed_error_worst_pct": 100 * worst[0],
+            "dac_seed_error_worst_abs_pct": 100 * abs(worst[0]),
+            "dac_seed_error_worst_seed": worst[1],
+            "dac_seed_main60_sd_pct": 100 * float(np.std(code60)),
+            "dac_seed_step_min_lsb": step_min[0],
+            "dac_seed_monotonic": int(step_min[0] > 0),
+            "dac_seed_lost_regulation": len(lost)}, {"worst_at": worst[2], "step_at": step_min[2], "lost": lost}
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spice.corner_name())
-    parser.add_argument("--table", action="store_true", help="also print every point")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first N of the fixed seeds")
+    parser.add_argument("--table", action="store_true", help="also print every nominal point")
     args = parser.parse_args()
     workdir = Path(os.environ.get("SIGNOFF_DIR") or Path(__file__).resolve().parent.parent / "build/dac" / args.corner)
+    vdd = corner_vdd(args.corner)
     try:
-        log = spice.run(build_deck(args.corner, corner_vdd(args.corner)), workdir, "dac")
-        points = parse_points(log)
-    except spice.SpiceError as exc:
+        deck = build_deck(args.corner, vdd, "nominal")
+        points = read_points(spice.run(deck, workdir, "dac"), "nominal")
+        fig = figures(points)
+        point_sets = {}
+        for seed in SEEDS[:args.seeds]:
+            text, _ = mismatch.apply(build_deck(args.corner, vdd, f"seed{seed}"), seed)
+            point_sets[seed] = read_points(spice.run(text, workdir, f"dac_seed{seed}"), f"seed{seed}")
+        seed_fig, where = seed_figures(point_sets, vdd)
+        fig.update(seed_fig)
+    except (spice.SpiceError, mismatch.MismatchError) as exc:
         print(f"dac: {exc}", file=sys.stderr)
         return 1
     if args.table:
-        for (vt, code), (i_main, i_side) in sorted(points.items()):
-            print(f"# {vt:.2f} {code:2d} {1e3 * i_main:8.4f} {1e3 * i_side:8.4f}")
-    for name, value in figures(points).items():
+        for (vt, code), p in sorted(points.items()):
+            print(f"# {vt:.3f} {code:2d} {1e3 * p['i_main']:8.4f} {1e3 * p['i_side']:8.4f}")
+    print(f"# seeds {SEEDS[0]}..{SEEDS[args.seeds - 1]}, delvtrand N(0, {1e3 * mismatch.SIGMA:g} mV) per device instance; "
+          f"worst error at {where['worst_at']}, smallest step at {where['step_at']}, lost regulation: {where['lost']}")
+    for name, value in fig.items():
         print(f"{name} = {value:.4g}")
     return 0
 

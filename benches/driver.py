@@ -1,5 +1,6 @@
 """Driver bench: four clkpre, four cmlmux4, four outsw and idac, term, into 100 ohm differential with pad capacitance.
-Launch swing and de-emphasis at the pads, mux swing and edges at the outsw gates, window boundaries, power."""
+Launch swing and de-emphasis at the pads, mux swing and edges at the outsw gates, window boundaries, power; the
+pad levels again under fixed mismatch seeds (DC, scaled onto the nominal transient)."""
 import argparse
 import os
 import sys
@@ -8,22 +9,18 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from txslice import measure, spice, stimulus  # noqa: E402
+from txslice import measure, mismatch, spice, stimulus  # noqa: E402
+from txslice.slice import BITS_OF, FRAME, IREF, SIZE, TAPS, UI, dac_unit  # noqa: E402
 
-UI = 50e-12
-FRAME = 4 * UI
 T0 = 50e-12                  # first ph0 rising 50% crossing at the bench source
 CLOCK_EDGE = 15e-12          # bench phase edges (0-100%), through 50 ohm
 DATA_EDGE = 15e-12           # tapalign stand-in sources: CMOS edges through 100 ohm
 DATA_R = 100
 DATA_SETUP = 80e-12          # tapalign's data edges: 80 ps before window k opens, so 70 ps after it closes
 PAD_C = 150e-15              # pad + ESD, each pad (bench load, unscaled)
-IREF = 50e-6
 MAX_STEP = 0.5e-12
-TAPS = ("pre", "main", "post1", "post2")
-SIZE = {"pre": 1, "main": 4, "post1": 2, "post2": 1}
-UNIT = {"pre": 1, "main": 2, "post1": 2, "post2": 1}     # idac unit: 50 uA x unit a step
-BITS_OF = {"pre": 5, "main": 6, "post1": 5, "post2": 5}
+UNIT = {tap: dac_unit(tap) for tap in TAPS}
+SEEDS = (1, 2, 3, 4, 5)      # mismatch seeds: delvtrand per device instance, mismatch.SIGMA
 CURSOR = {"pre": 1, "main": 0, "post1": -1, "post2": -2}  # tap carries b[n + CURSOR]
 TRIM = 64                    # mission trim code of every phase: t6 high, others low
 
@@ -132,6 +129,7 @@ def build_deck(corner, vdd, t_stop, delay, wrfile_launch, wrfile_deemph):
     vectors = (["v(padp)", "v(padn)"] + [f"v({tap}_m{s})" for tap in TAPS for s in "pn"]
                + [f"v(ph{k})" for k in range(4)] + [f"v(phb{k})" for k in range(4)]
                + ["i(vamp_p)", "i(vamp_n)", "i(vgnd)"])
+    lines.append(".options klu          ; KLU: ~15% less CPU than Sparse on this deck, same figures to 4 digits (slow)")
     lines.append(".control")
     for codes, wrfile in ((LAUNCH_CODES, wrfile_launch), (DEEMPH_CODES, wrfile_deemph)):
         for tap in TAPS:
@@ -141,6 +139,99 @@ def build_deck(corner, vdd, t_stop, delay, wrfile_launch, wrfile_deemph):
         lines.append(spice.wrdata_lines(wrfile, vectors).rstrip())
     lines += ["echo DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n", vectors
+
+
+# DC pad states for the seed runs: (codes, bit v, transition?). A transition bit has main and pre at v and both
+# post-cursors at not-v (first bit after >= 3 opposite, run going on); a steady bit has every tap at v.
+DC_STATES = [(LAUNCH_CODES, 1, False), (LAUNCH_CODES, 0, False), (LAUNCH_CODES, 1, True), (LAUNCH_CODES, 0, True),
+             (DEEMPH_CODES, 1, False), (DEEMPH_CODES, 0, False), (DEEMPH_CODES, 1, True), (DEEMPH_CODES, 0, True)]
+
+
+def dc_state_bit(state, tap):
+    _, v, transition = DC_STATES[state]
+    return 1 - v if transition and tap in ("post1", "post2") else v
+
+
+def dc_deck(corner, vdd, wrfile):
+    """The driver's muxes, output stage, DACs and term at DC: window 0 open, every slot of a tap at the state's bit,
+    swept over DC_STATES by one bench voltage (data and code levels follow it: static bench levels)."""
+    lines = ["* driver pad levels at DC", spice.header(None if os.environ.get("SIGNOFF_HEADER") else corner),
+             spice.cells(["cmlmux4", "outsw", "idac", "term"]),
+             "vsupply vdd 0 {vdd}", "vgnd vss 0 0", "vfar vfar 0 {vdd}", "vstate state 0 0"]
+    for k in range(4):
+        # static phases, window 0 open; clkpre carries no DC current and its floating trim plates stall a DC solve
+        lines.append(f"vph{k} phs{k} 0 {'{vdd}' if k == 0 else 0}")
+        lines.append(f"rph{k} phs{k} ph{k} 50")
+        lines.append(f"vphb{k} phbs{k} 0 {0 if k == 0 else '{vdd}'}")
+        lines.append(f"rphb{k} phbs{k} phb{k} 50")
+
+    def level(table):
+        """B-source expression: table[state] for the swept state 0..7."""
+        return "+".join(f"{v:g}*(abs(v(state)-{i})<0.5)" for i, v in enumerate(table) if v) or "0"
+
+    phases = "ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3"
+    for tap in TAPS:
+        bit = [vdd * dc_state_bit(i, tap) for i in range(len(DC_STATES))]
+        for k in range(4):
+            lines.append(f"bd_{tap}{k} dsrc_{tap}{k} 0 v={level(bit)}")
+            lines.append(f"rd_{tap}{k} dsrc_{tap}{k} d_{tap}{k} {DATA_R}")
+            lines.append(f"bdb_{tap}{k} dbsrc_{tap}{k} 0 v={level([vdd - x for x in bit])}")
+            lines.append(f"rdb_{tap}{k} dbsrc_{tap}{k} db_{tap}{k} {DATA_R}")
+        d = " ".join(f"d_{tap}{k}" for k in range(4))
+        db = " ".join(f"db_{tap}{k}" for k in range(4))
+        lines.append(f"xmux_{tap} {d} {db} {phases} {tap}_mp {tap}_mn vdd vss cmlmux4 size={SIZE[tap]}")
+        pads = "padp padn" if tap == "main" else "padn padp"
+        lines.append(f"xsw_{tap} {tap}_mp {tap}_mn {tap}_tail {pads} vdd vss outsw size={SIZE[tap]}")
+        lines.append(f"iref_{tap} vdd iref_{tap} {IREF}")
+        cbits = " ".join(f"c_{tap}{b}" if b < BITS_OF[tap] else "vss" for b in range(6))
+        lines.append(f"xdac_{tap} iref_{tap} {cbits} {tap}_tail vdd vss idac unit={UNIT[tap]}")
+        for b in range(BITS_OF[tap]):
+            lines.append(f"bc_{tap}{b} c_{tap}{b} vss v={level([vdd * (c[tap] >> b & 1) for c, _, _ in DC_STATES])}")
+    lines += ["xterm padp padn vdd vss term",
+              "rfar_p padp vfar 50", "rfar_n padn vfar 50",
+              ".options klu          ; Sparse needs gmin stepping at every state of this deck",
+              ".control", f"dc vstate 0 {len(DC_STATES) - 1} 1",
+              spice.wrdata_lines(wrfile, ["v(padp)-v(padn)"]).rstrip(), "echo DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_dc_levels(path):
+    """Differential pad level of each DC_STATES entry; a short or garbled table raises."""
+    state, cols = spice.read_wrdata(path, ["vpad"])
+    if list(np.rint(state).astype(int)) != list(range(len(DC_STATES))):
+        raise spice.SpiceError(f"{path}: states {state} are not 0..{len(DC_STATES) - 1}")
+    return cols["vpad"]
+
+
+def dc_figures(levels):
+    """Launch swing (steady 1 minus steady 0, launch codes) and de-emphasis off and max, as deemphasis_db takes
+    them (mean |v| of transition bits over that of steady bits), from the eight DC levels."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (len(DC_STATES),) or not np.all(np.isfinite(levels)):
+        raise measure.MeasureError(f"expected {len(DC_STATES)} finite DC levels, got {levels}")
+    if not (levels[0] > 0 > levels[1] and levels[4] > 0 > levels[5]):
+        raise measure.MeasureError(f"DC pad levels have the wrong sign: {levels}")
+
+    def ratio_db(steady, trans):
+        return 20 * np.log10(np.mean(np.abs(levels[list(trans)])) / np.mean(np.abs(levels[list(steady)])))
+    return {"swing": levels[0] - levels[1], "off_db": ratio_db((0, 1), (2, 3)), "max_db": ratio_db((4, 5), (6, 7))}
+
+
+def seed_figures(nominal_fig, dc_nominal, dc_seeds):
+    """Worst seed: the nominal transient figure moved by each seed's DC change (swing as a ratio, de-emphasis
+    in dB); the lowest swing and max de-emphasis, the off de-emphasis farthest from 0 dB."""
+    if not dc_seeds:
+        raise measure.MeasureError("no seed ran")
+    swing = {s: nominal_fig["launch_swing_mvppd"] * d["swing"] / dc_nominal["swing"] for s, d in dc_seeds.items()}
+    dmax = {s: nominal_fig["deemphasis_max_db"] + d["max_db"] - dc_nominal["max_db"] for s, d in dc_seeds.items()}
+    doff = {s: nominal_fig["deemphasis_off_db"] + d["off_db"] - dc_nominal["off_db"] for s, d in dc_seeds.items()}
+    s_swing = min(swing, key=swing.get)
+    s_max = min(dmax, key=dmax.get)
+    s_off = max(doff, key=lambda s: abs(doff[s]))
+    return {"launch_swing_worst_seed_mvppd": swing[s_swing], "launch_swing_worst_seed": s_swing,
+            "deemphasis_max_worst_seed_db": dmax[s_max], "deemphasis_max_worst_seed": s_max,
+            "deemphasis_off_worst_seed_db": doff[s_off], "deemphasis_off_worst_seed": s_off,
+            "seeds": len(dc_seeds), "seed_sigma_mv": 1e3 * mismatch.SIGMA}
 
 
 def nearest(times, target, window):
@@ -318,9 +409,24 @@ def main():
         fig["data_hold_margin_ps"] = 1e12 * hold
         for tap in TAPS:
             fig[f"dm_code_{tap}"] = DEEMPH_CODES[tap]
-    except (spice.SpiceError, measure.MeasureError) as exc:
+        # seeds: pad levels at DC per seed, on the nominal transient
+        spice.run(dc_deck(args.corner, vdd, "dc_nominal.dat"), workdir, "dc_nominal")
+        dc_nominal = dc_figures(read_dc_levels(workdir / "dc_nominal.dat"))
+        dc_seeds = {}
+        for seed in SEEDS:
+            text, _ = mismatch.apply(dc_deck(args.corner, vdd, f"dc_seed{seed}.dat"), seed)
+            spice.run(text, workdir, f"dc_seed{seed}")
+            dc_seeds[seed] = dc_figures(read_dc_levels(workdir / f"dc_seed{seed}.dat"))
+        fig.update(seed_figures(fig, dc_nominal, dc_seeds))
+        fig["dc_launch_swing_mvppd"] = 1e3 * dc_nominal["swing"]
+        fig["dc_deemphasis_max_db"] = dc_nominal["max_db"]
+    except (spice.SpiceError, measure.MeasureError, mismatch.MismatchError) as exc:
         print(f"driver: {exc}", file=sys.stderr)
         return 1
+    print(f"# seeds {', '.join(map(str, SEEDS))}: delvtrand N(0, {1e3 * mismatch.SIGMA:g} mV) on every device of the muxes,"
+          " output stage and DACs; each seed is one DC sweep of the 8 pad states (steady and transition bits, both"
+          " polarities, launch and max de-emphasis codes, window 0 open), and its figure is the nominal transient's"
+          " moved by the seed's DC change against the same DC sweep without mismatch (clkpre, timing only, not in it)")
     for name, value in fig.items():
         print(f"{name} = {value:.4g}")
     return 0

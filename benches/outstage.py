@@ -1,5 +1,6 @@
 """Output-stage bench: four outsw + idac taps and term into 150 fF pads and a 50 ohm far end, at 20 Gb/s.
-Run A: main alone at code 60 (swing, OFF fraction, gate charge); run B: all taps on (energy, DAC bias power)."""
+Run A: main alone at code 60 (swing, OFF fraction, gate charge); run B: all taps on (energy, DAC bias power);
+run C: output impedance against frequency with every tap steered into padn (its lowest level)."""
 import argparse
 import os
 import sys
@@ -26,6 +27,11 @@ TAPS = (("pre", 1, 1, 5, 1, -1, 30),
         ("post2", 1, 1, 5, -2, -1, 30))
 SWING_CODES = {"pre": 0, "main": 60, "post1": 0, "post2": 0}
 ENERGY_CODES = {name: code for name, _, _, _, _, _, code in TAPS}
+# output impedance: every tap at full scale into one pad (12.5 mA, the pad's lowest level), and at the
+# max de-emphasis setting of the driver bench (main 60, post1 and post2 31, pre 0: 10.65 mA)
+ZOUT_CODES = {"full": {"pre": 31, "main": 63, "post1": 31, "post2": 31},
+              "deemph": {"pre": 0, "main": 60, "post1": 31, "post2": 31}}
+ZOUT_FREQS = (1e6, 1e7, 1e8, 3e8, 1e9, 3e9, 1e10, 2e10)   # Hz, the points printed
 
 
 def corner_vdd(corner):
@@ -76,6 +82,59 @@ def build_deck(corner, vdd, bits):
         lines.append(spice.wrdata_lines(f"{run}.txt", vectors).rstrip())
     lines += ["echo DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def zout_deck(corner, vdd, codes):
+    """Static gates (main's inp high, side taps' inn high: all four pull padn), term and far end as in the
+    bench; padn held at its operating level by a source with 1 V ac; the stage's own current through a 0 V
+    ammeter, so Zout = 1 / i(vz) excludes the loads."""
+    head = spice.header(None if os.environ.get("SIGNOFF_HEADER") else corner)
+    lines = ["* output impedance at the lowest pad level", head, spice.cells(["outsw", "idac", "term"]),
+             "vsup vdd 0 {vdd}", "Xterm padp padn vdd 0 term", "Rfar_p padp vdd 50", "Rfar_n padn vdd 50",
+             f"Cpad_p padp 0 {C_PAD}", "vz padn padn_stage 0"]
+    for name, size, unit, nbits, _, sign, _ in TAPS:
+        on_p = sign > 0                        # main: inp high pulls outn = padn; side: inn high pulls outp = padn
+        g_p, g_n = (vdd, vdd - GATE_SWING) if on_p else (vdd - GATE_SWING, vdd)
+        lines += [f"vg_{name}_p g_{name}_p 0 {g_p}", f"vg_{name}_n g_{name}_n 0 {g_n}"]
+        outp, outn = ("padp", "padn_stage") if sign > 0 else ("padn_stage", "padp")
+        lines.append(f"Xsw_{name} g_{name}_p g_{name}_n tail_{name} {outp} {outn} vdd 0 outsw size={size}")
+        lines.append(f"iref_{name} vdd ref_{name} 50u")
+        code_pins = " ".join((f"{{vdd}}" if codes[name] >> b & 1 else "0") if b < nbits else "0" for b in range(6))
+        pins = []
+        for b, level in enumerate(code_pins.split()):
+            pins.append(f"c{b}_{name}")
+            lines.append(f"vcode{b}_{name} c{b}_{name} 0 {level}")
+        lines.append(f"Xdac_{name} ref_{name} {' '.join(pins)} tail_{name} vdd 0 idac unit={unit}")
+    lines += [".control", "op", "let vlow = v(padn)", "echo padlow = $&vlow", "echo DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def zout_ac_deck(op_deck, v_pad, wrfile):
+    """The same stage with padn forced to v_pad (its own operating level) and swept in ac."""
+    body = op_deck.split(".control")[0]
+    lines = [body.rstrip(), f"vpad padn_src 0 {v_pad:.6f} ac 1", "Rsrc padn_src padn 1e-3",
+             ".control", "op", "let vlow = v(padn)", "echo padlow = $&vlow",
+             "let tails = v(tail_main)", "echo tail_main = $&tails",
+             "ac dec 20 1e6 2e10",
+             "let zre = real(1/i(vz))", "let zim = imag(1/i(vz))",
+             spice.wrdata_lines(wrfile, ["zre", "zim"]).rstrip(), "echo DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def zout_figures(freq, zre, zim, load=25.0):
+    """|Zout| at ZOUT_FREQS; its smallest value over 10 MHz-1 GHz, where the stage should be a current source
+    (above, drain and pad capacitance set it), and the signal current it loses into a load (25 ohm: 50 || 50)."""
+    freq, z = np.asarray(freq, float), np.asarray(zre, float) + 1j * np.asarray(zim, float)
+    if freq.size < 10 or not np.all(np.diff(freq) > 0) or not np.all(np.isfinite(z)):
+        raise measure.MeasureError("output impedance sweep is short, unordered or not finite")
+    if freq[0] > ZOUT_FREQS[0] * 1.01 or freq[-1] < ZOUT_FREQS[-1] * 0.99:
+        raise measure.MeasureError(f"sweep {freq[0]:.3g}-{freq[-1]:.3g} Hz does not cover the printed points")
+    mag = np.abs(z)
+    points = {f: float(np.interp(np.log10(f), np.log10(freq), mag)) for f in ZOUT_FREQS}
+    band = (freq >= 1e7 * 0.99) & (freq <= 1e9 * 1.01)     # ngspice's dec grid drifts ~0.2% a decade
+    # a current source far above the load keeps the pad current; the fraction lost is load / (load + Zout)
+    return points, {"zout_min_ohm": float(mag[band].min()), "zout_min_freq_hz": float(freq[band][np.argmin(mag[band])]),
+                    "zout_loss_max_pct": 100 * float(np.max(load / np.abs(load + z[band])))}
 
 
 COLUMNS = ["padp", "padn", "i_ground", "g_p", "g_n", "i_src_p", "i_src_n", "i_sw_p", "i_sw_n"] + \
@@ -149,9 +208,24 @@ def main():
         figures.update(swing_figures(t, d, bits, vdd))
         t, d = spice.read_wrdata(workdir / "energy.txt", COLUMNS)
         figures.update(energy_figures(t, d, bits, vdd))
+        tables = {}
+        for setting, codes in ZOUT_CODES.items():
+            op_deck = zout_deck(args.corner, vdd, codes)
+            log = spice.run(op_deck, workdir, f"zout_op_{setting}")
+            v_low = spice.measures(log, ["padlow"])["padlow"]
+            log = spice.run(zout_ac_deck(op_deck, v_low, f"zout_{setting}.txt"), workdir, f"zout_{setting}")
+            f, z = spice.read_wrdata(workdir / f"zout_{setting}.txt", ["zre", "zim"])
+            points, zfig = zout_figures(f, z["zre"], z["zim"])
+            tables[setting] = points
+            figures[f"pad_low_{setting}_v"] = v_low
+            figures[f"tail_main_{setting}_v"] = spice.measures(log, ["tail_main"])["tail_main"]
+            figures.update({f"{k.replace('zout_', f'zout_{setting}_')}": v for k, v in zfig.items()})
     except (spice.SpiceError, measure.MeasureError) as exc:
         print(f"outstage: {exc}", file=sys.stderr)
         return 1
+    for setting, points in tables.items():
+        print(f"# |Zout| {setting} ({', '.join(f'{t} {c}' for t, c in ZOUT_CODES[setting].items())}): "
+              + ", ".join(f"{f:.0e} Hz {z:.0f} ohm" for f, z in points.items()))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     return 0

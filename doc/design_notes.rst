@@ -80,3 +80,6 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - lane bench, simulator settings (tt, the serializer of 0273f6c, hand-set codes, 35 ns, all runs side by side on a loaded machine): a maximum step of 2 ps or 3 ps against 1 ps gave the same 0 errors over 458 bits but an eye of 69.30 and 67.91 mV against 70.68 mV, for 44 CPU-minutes each against 61; cause: truncation error at the larger step (2 ps already misses the 1 mV that a setting may move the eye), and past 2 ps the local truncation error, not the maximum, sets the step, so 3 ps saved nothing more; fix: the maximum step stays 1 ps.
 - lane bench, 3 ns trials at a 2 ps maximum step (tt): reltol 2e-3 cut the Newton iterations by 4%, abstol 1e-9 with vntol 1e-5 by 2% (about 3.6 iterations a time point either way, ~88% of the time in device evaluation); cause: the step, not convergence, sets the work; fix: tolerances left at their defaults. Bench edges moved onto common instants cut the time points by 16% (CPU -10%): each source breakpoint restarts the step at a tenth of its size, and the phase (15 ps) and data (20 ps) edges put breakpoints 2.5 ps apart; fix: every bench edge 20 ps, centred on a multiple of 50 ps. Saving only the probes cut CPU by 9% in 3 ns and the memory of a 35 ns run from ~2.5 GB.
 - lane bench: bench sources as B-source pwl() (no breakpoints at all) stopped with "the abscissa of points must be monotonic" in the whole deck, though each source alone ran; cause: not found; fix: none, the aligned PWL sources stand.
+- idac under mismatch (the gate-switched mirror of this version): 40 DC copies with 10 mV sigma delvtrand on every device gave sigma = 19% (slow) and 25% (tt) of the main current at code 60, and one tt copy lost regulation (mirror drains at 3.8 mV against 87 mV); cause: the mirror at gm/Id ~12 /V moves a bit ~12% per 10 mV, with one device a bit, one reference device and a single-instance OTA; attempt 1 (not adopted): triode bits with the gate on the code pin (1.4% per 10 mV), four reference instances and an OTA with a 28-instance PMOS pair and resistor loads (79 devices, +25 a DAC): dac bench over 20 seeds, sigma at code 60 3.9 / 4.4 / 4.7 / 5.8% (slow, slow_lowr, tt, fast), worst seed +15.8 to +25.4% against the +-6% aimed at, every seed monotonic, none lost; rejected because its regulation loop settles at ~5 kHz, so a code step (the LMS moves codes every few tens of words) would take tens of microseconds to reach its current, and above 1 MHz the DAC is ~150 ohm at 6.3 mA against the mirror's 777 ohm at 1 MHz and 254 ohm at 10 MHz; the model bench's long-channel eye at slow read ~12 mV lower with it; what remains of its mismatch is the OTA's offset (4-5 mV sigma; 0.8-1.5% of current a mV at the 0.055-0.10 V array drain): ~50 pair instances a side or another architecture would be needed; fix: open, the mirror stays and its mismatch rows stand in signoff/pending.
+- idac attempt 1, steps inside it: a gate servo holding x at a fraction of vdd settled with the reference off (loop polarity), then could not lift the gate above 0.63 V at slow; diode OTA loads shunted by resistors gave a +30 mV systematic offset (the second stage's bias no longer tracked); an 8x second stage for a faster loop was limited by its 2-fin degenerated PMOS mirror (6.16 instead of 6.29 mA at code 63, slow); two parallel second-stage stacks gave sigma 4.05% against 4.2% over 80 copies (no gain).
+- driver bench seed runs: one DC operating point a pad state took gmin stepping at every state (47 s a seed at slow); cause: clkpre's floating trim plates and the muxes' off stacks; fix: the seed runs use static phases from bench sources (timing plays no part in a DC level) and KLU: 8 s a seed.

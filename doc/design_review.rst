@@ -172,3 +172,74 @@ the test or run that covers it. "not built yet" marks work of later parts of the
        rounded up on ph1 and ph3 and down on ph2
      - ``logic`` bench, trim_cases slow_corner_small_errors (0.1 mV residual bias): worst 0.34 ps; rows
        trim_stop_case_fail, trim_stop_case_ui_error (signoff/tx_slice.toml)
+   * - R3
+     - blocker
+     - a lane corner costs 44-49 CPU-minutes (4.5 CPU-seconds a bit); the four lanes alone need ~190 CPU-minutes,
+       so CI on a 2-core machine runs past its 120 minutes (clean-clone run of 0273f6c)
+     - serializer in fewer devices; bench edges on common instants (one breakpoint cluster a UI); only the probes
+       saved; the maximum step held at 1 ps (2 ps moved the eye 1.4 mV); flow and logic bench CPU cut
+     - ``.ci/run`` of a clean clone under ``/usr/bin/time -v`` (README: wall and CPU time)
+   * - R4
+     - major
+     - 40 DC copies of the main DAC under 10 mV sigma delvtrand: sigma 19% (slow) and 25% (tt) of the current, one
+       copy lost regulation; a quarter of dies would miss the 250 mVppd launch swing at slow_lowr
+     - open: a triode-bit DAC (sigma 3.9-5.8%) was built and not adopted (its regulation loop settles at ~5 kHz,
+       too slow for code steps); the gate-switched mirror stays
+     - ``dac`` bench seed loop (make dac, 20 seeds); ``driver`` bench, 5 seeds: rows launch_swing_worst_seed,
+       deemphasis_max_worst_seed (signoff/tx_slice.toml); pending dac-mismatch
+   * - R5
+     - major
+     - slow, full-scale codes on one pad (12.47 mA, pad 0.325 V): the ON switch and the main DAC's cascode are in
+       triode, so above the DAC loop's bandwidth the output stage is no current source
+     - measured: |Zout| 138 ohm at 1 GHz (15.5% of the signal current lost); a cap on the summed codes,
+       2 main + 2 post1 + pre + post2 <= 213 (|Zout| >= 324 ohm), is chosen but not yet in the logic
+     - ``outstage`` bench (make outstage CORNER=slow): zout_full_min_ohm, zout_deemph_min_ohm; pending
+       output-impedance
+   * - R6
+     - major
+     - the link model took its driver from an ideal 50 ohm source and sampled at the unequalised pulse peak
+       (0.06-0.09 UI late on the long channel); its FEXT took zero skew only (an aggressor sweep moved a
+       peak-distortion eye from 56 to 39 mV)
+     - model from the corner's block simulations (tap edges through clkpre, mux, output stage and DAC, slot
+       widths, compression, .ac of the links); sampling at the equalised eye centre from a phase scan; FEXT at
+       its worst alignment over 16 offsets across a UI
+     - ``model`` bench at every corner: eye_height_short_mv, train_words_short, train_words_long,
+       timing_margin_ui; ``lane`` bench: model_agreement_pct on the lane's own bits and alignment
+   * - R7
+     - blocker
+     - ss_lms counted feedback in words 16-30 of a 32-word window: at one of the four feedback phases every window
+       held 3 samples and could never reach the +-4 vote, so it "settled" after 513 words at 0/60/0/0 (model eye
+       -48 mV)
+     - a window closes on the word after its 4th counted sample, never before update_words
+     - ``logic`` bench, lms_cases every_feedback_phase_trains (phases 0-3 at a 4-word rate, 0 and 3 at 6 words;
+       asserts the eye)
+   * - R8
+     - major
+     - trim_loop clipped a search at a range end: ph1 needing code -3.4 with +2 mV offset ended at 1/67/66 with
+       no fail and 1.32 ps of UI error; ph1 needing 126.6 failed
+     - searches run 32 codes past each end by moving the neighbours; trim_fail only for a mean flip over half a
+       code outside 0..127
+     - ``logic`` bench, trim_cases range_end_just_inside, range_end_just_outside_fails
+   * - R9
+     - major
+     - after a trim time-out the codes kept moving in FAIL (trim1..3 changed 151 times over 40,000 words), and
+       calibration_cannot_succeed said "codes frozen" without checking it
+     - every code output held while the fail flag is latched
+     - ``logic`` bench, top_cases calibration_cannot_succeed and trim_timeout_fails (5,000 words in FAIL with
+       register writes: no code output moves)
+   * - R10
+     - minor
+     - the listed miss long_channel_trains bounds post2 within 2 LSB of a flat optimum (post2 3 and 5 within 1%)
+     - stays listed; a case bounded on the trained eye stands beside it
+     - ``logic`` bench, lms_cases long_channel_trained_eye (within 5% of the optimum's eye)
+   * - R11
+     - minor
+     - the logic bench accepted nan and inf as case figures
+     - a figure must be finite
+     - tests/test_logic_bench.py
+   * - R12
+     - minor
+     - the eye plots came from no committed script and named no run; make channel wrote into doc/plots
+     - the benches write their plots into the run folder, doc/plots only by make plots; each title names its
+       bench, corner and commit
+     - make plots; txslice/plots.py run_label

@@ -111,3 +111,59 @@ def test_boundaries_gap_sign_and_value():
     # UI n opens 50 ps after UI n-1
     d = np.diff(start[4:])
     assert np.all(np.abs(d - driver.UI) < 2e-12)
+
+
+def test_dc_states_put_post_cursors_opposite_on_transitions():
+    table = [[driver.dc_state_bit(i, tap) for tap in driver.TAPS] for i in range(len(driver.DC_STATES))]
+    # TAPS order pre, main, post1, post2
+    assert table[:4] == [[1, 1, 1, 1], [0, 0, 0, 0], [1, 1, 0, 0], [0, 0, 1, 1]]
+    assert table[4:] == table[:4]
+    assert all(c is driver.LAUNCH_CODES for c, _, _ in driver.DC_STATES[:4])
+    assert all(c is driver.DEEMPH_CODES for c, _, _ in driver.DC_STATES[4:])
+
+
+def test_dc_figures_known_answers():
+    # launch: +-0.16 / -0.17 steady (swing 0.33), transitions as steady (0 dB);
+    # max: steady +-0.03/-0.05 (mean 0.04), transition 0.3/-0.34 (mean 0.32): 20 log 8 = 18.06 dB
+    levels = [0.16, -0.17, 0.16, -0.17, 0.03, -0.05, 0.30, -0.34]
+    f = driver.dc_figures(levels)
+    assert f["swing"] == pytest.approx(0.33)
+    assert f["off_db"] == pytest.approx(0.0, abs=1e-12)
+    assert f["max_db"] == pytest.approx(20 * np.log10(8), abs=1e-9)
+    levels[2], levels[3] = 0.32, -0.34          # off transitions 2x the steady level: +6.02 dB, sign kept
+    assert driver.dc_figures(levels)["off_db"] == pytest.approx(6.0206, abs=1e-3)
+
+
+@pytest.mark.parametrize("bad", [[0.16, -0.17, 0.16, -0.17, 0.03, -0.05, 0.3],            # one missing
+                                 [-0.16, 0.17, 0.16, -0.17, 0.03, -0.05, 0.3, -0.34],      # pads swapped
+                                 [0.16, -0.17, np.nan, -0.17, 0.03, -0.05, 0.3, -0.34]])
+def test_dc_figures_bad_input(bad):
+    with pytest.raises(MeasureError):
+        driver.dc_figures(bad)
+
+
+def test_seed_figures_scale_the_nominal_and_pick_the_worst_both_orders():
+    nominal = {"launch_swing_mvppd": 300.0, "deemphasis_max_db": 16.0, "deemphasis_off_db": 0.2}
+    dc_nom = {"swing": 0.30, "max_db": 18.0, "off_db": 0.0}
+    low = {"swing": 0.27, "max_db": 18.5, "off_db": -0.3}      # 10% less swing, off moved -0.3 dB
+    weak = {"swing": 0.33, "max_db": 15.0, "off_db": 0.1}      # max de-emphasis 3 dB down
+    for order in ((low, weak), (weak, low)):
+        f = driver.seed_figures(nominal, dc_nom, {7: order[0], 8: order[1]})
+        assert f["launch_swing_worst_seed_mvppd"] == pytest.approx(270.0)
+        assert f["launch_swing_worst_seed"] == (7 if order[0] is low else 8)
+        assert f["deemphasis_max_worst_seed_db"] == pytest.approx(13.0)
+        assert f["deemphasis_off_worst_seed_db"] == pytest.approx(0.3)      # +0.1 moves it furthest from 0
+        assert f["seeds"] == 2 and f["seed_sigma_mv"] == pytest.approx(10)
+    with pytest.raises(MeasureError):
+        driver.seed_figures(nominal, dc_nom, {})
+
+
+def test_dc_level_table_missing_or_short_fails(tmp_path):
+    with pytest.raises(driver.spice.SpiceError):
+        driver.read_dc_levels(tmp_path / "none.dat")
+    path = tmp_path / "short.dat"
+    path.write_text("v-sweep vpad\n" + "".join(f"{i} 0.1\n" for i in range(7)))
+    with pytest.raises(driver.spice.SpiceError):
+        driver.read_dc_levels(path)
+    path.write_text("v-sweep vpad\n" + "".join(f"{i} {0.1 * (i + 1)}\n" for i in range(8)))
+    assert driver.read_dc_levels(path)[7] == pytest.approx(0.8)

@@ -20,13 +20,14 @@ dac = load("dac")
 outstage = load("outstage")
 
 
-def ideal_points(gain_main=1.0, gain_side=1.0, tail_slope=0.0):
+def ideal_points(gain_main=1.0, gain_side=1.0, tail_slope=0.0, dx=0.0, gcas=0.4):
     """DAC table with a gain error and a tail-voltage slope (fraction per volt about 0.3 V)."""
     points = {}
     for vt in dac.TAIL_VOLTS:
         k = 1 + tail_slope * (vt - 0.3)
         for code in range(64):
-            points[(vt, code)] = (code * 100e-6 * gain_main * k, (code % 32) * 50e-6 * gain_side * k)
+            points[(vt, code)] = {"i_main": code * 100e-6 * gain_main * k, "i_side": (code % 32) * 50e-6 * gain_side * k,
+                                  "dx_main": dx, "dx_side": dx, "gcas_main": gcas, "gcas_side": gcas}
     return points
 
 
@@ -52,19 +53,73 @@ def test_dac_tail_slope():
 
 def test_dac_non_monotonic_step():
     points = ideal_points()
-    points[(0.5, 32)] = (points[(0.5, 31)][0] - 1e-6, points[(0.5, 32)][1])   # major-carry step goes down
+    points[(0.5, 32)]["i_main"] = points[(0.5, 31)]["i_main"] - 1e-6   # major-carry step goes down
     assert dac.figures(points)["dac_monotonic"] == 0
 
 
-def test_dac_parse_rejects_short_or_garbled_log():
-    good = "\n".join(f"dacpoint {vt} {c} 1e-3 1e-3" for vt in dac.TAIL_VOLTS for c in range(64))
-    assert len(dac.parse_points(good)) == 192
+def test_seed_worst_error_picked_in_both_orders_with_its_sign():
+    sets = {1: ideal_points(gain_main=0.98), 2: ideal_points(gain_side=1.05)}
+    f, where = dac.seed_figures(sets, 0.7)
+    assert f["dac_seed_error_worst_pct"] == pytest.approx(5.0) and f["dac_seed_error_worst_seed"] == 2
+    assert where["worst_at"].startswith("side")
+    f, _ = dac.seed_figures({1: ideal_points(gain_side=1.05), 2: ideal_points(gain_main=0.9)}, 0.7)
+    assert f["dac_seed_error_worst_pct"] == pytest.approx(-10.0) and f["dac_seed_error_worst_seed"] == 2
+    assert f["dac_seed_error_worst_abs_pct"] == pytest.approx(10.0)
+    assert f["dac_seeds"] == 2 and f["dac_seed_sigma_mv"] == pytest.approx(10)
+
+
+def test_seed_error_counts_code_one():
+    points = ideal_points()
+    points[(0.3, 1)]["i_side"] = 1.2 * 50e-6          # one LSB 20% high: every code counts, not only >= 4
+    f, where = dac.seed_figures({5: ideal_points(), 6: points}, 0.7)
+    assert f["dac_seed_error_worst_pct"] == pytest.approx(20.0)
+    assert where["worst_at"] == "side code 1 tail 0.3"
+
+
+def test_seed_smallest_step_and_monotonic():
+    f, _ = dac.seed_figures({1: ideal_points()}, 0.7)
+    assert f["dac_seed_step_min_lsb"] == pytest.approx(1.0) and f["dac_seed_monotonic"] == 1
+    points = ideal_points()
+    points[(0.15, 32)]["i_main"] = points[(0.15, 31)]["i_main"] - 20e-6        # -0.2 LSB at the major carry
+    f, where = dac.seed_figures({1: ideal_points(), 2: points}, 0.7)
+    assert f["dac_seed_step_min_lsb"] == pytest.approx(-0.2) and f["dac_seed_monotonic"] == 0
+    assert where["step_at"] == "main code 31->32 tail 0.15"
+
+
+def test_seed_lost_regulation_by_offset_or_railed_gate():
+    assert dac.seed_figures({1: ideal_points(dx=5e-3)}, 0.7)[0]["dac_seed_lost_regulation"] == 0
+    lost = ideal_points()
+    lost[(0.3, 12)]["dx_main"] = -80e-3                  # mirror drains far below the reference
+    railed = ideal_points(gcas=0.69)                      # OTA output at the supply
+    f, where = dac.seed_figures({1: ideal_points(), 2: lost, 3: railed}, 0.7)
+    assert f["dac_seed_lost_regulation"] == 2 and where["lost"] == [2, 3]
+
+
+def test_seed_figures_without_seeds_fail():
     with pytest.raises(spice.SpiceError):
-        dac.parse_points("\n".join(good.splitlines()[:-1]))
-    with pytest.raises(spice.SpiceError):
-        dac.parse_points(good + "\ndacpoint 0.3 5 1e-3 1e-3 1e-3")
-    with pytest.raises(spice.SpiceError):
-        dac.parse_points(good.replace("dacpoint 0.3 5 1e-3", "dacpoint 0.3 5 garbage", 1))
+        dac.seed_figures({}, 0.7)
+
+
+def table_log(table, codes, value=1e-3, fields=None):
+    """Log lines as the dac deck echoes them: table, tail, code, then one value a column."""
+    n = fields if fields is not None else len(dac.COLUMNS) - 1
+    return "\n".join(f"{table} {vt} {c} " + " ".join(str(value) for _ in range(n))
+                     for vt in dac.TAIL_VOLTS for c in codes) + "\n"
+
+
+def test_dac_points_read_and_reject_short_or_garbled():
+    points = dac.read_points("noise\n" + table_log("nominal", range(64)), "nominal")
+    assert len(points) == 64 * len(dac.TAIL_VOLTS) and points[(0.5, 63)]["gcas_side"] == 1e-3
+    with pytest.raises(spice.SpiceError):                                    # a code missing
+        dac.read_points(table_log("nominal", range(63)), "nominal")
+    with pytest.raises(spice.SpiceError):                                    # a column missing
+        dac.read_points(table_log("nominal", range(64), fields=len(dac.COLUMNS) - 2), "nominal")
+    with pytest.raises(spice.SpiceError):                                    # garbled value
+        dac.read_points(table_log("nominal", range(64)).replace("0.001", "garbage", 1), "nominal")
+    with pytest.raises(spice.SpiceError):                                    # nan
+        dac.read_points(table_log("nominal", range(64)).replace("0.001", "nan", 1), "nominal")
+    with pytest.raises(spice.SpiceError):                                    # another table's lines only
+        dac.read_points(table_log("seed1", range(64)), "nominal")
 
 
 def synthetic_stage(bits, swing=0.3, off=(1e-3, 2e-3), cap=20e-15, vdd=0.7, step=0.25e-12):
@@ -137,3 +192,44 @@ def test_pattern_without_settled_runs_fails():
 def test_missing_waveform_file_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
         spice.read_wrdata(tmp_path / "swing.txt", outstage.COLUMNS)
+
+
+def rc_impedance(r=300.0, c=0.4e-12, f=None):
+    f = 1e6 * 10 ** (np.arange(87) / 20) if f is None else f    # ngspice's ac dec 20 grid
+    z = r / (1 + 2j * np.pi * f * r * c)
+    return f, z.real, z.imag
+
+
+def test_zout_known_rc():
+    f, zre, zim = rc_impedance()
+    points, fig = outstage.zout_figures(f, zre, zim)
+    assert points[1e6] == pytest.approx(300, rel=1e-3)
+    corner = 1 / (2 * np.pi * 300 * 0.4e-12)                   # 1.33 GHz: |Z| = 300 / sqrt 2
+    assert abs(300 / abs(1 + 1j * 1e9 / corner) - points[1e9]) < 2
+    assert fig["zout_min_freq_hz"] == pytest.approx(1e9, rel=0.01)    # falling RC: the band's top end
+    assert fig["zout_min_ohm"] == pytest.approx(300 / abs(1 + 1j * fig["zout_min_freq_hz"] / corner), rel=1e-3)
+    # a current source of 300 ohm in parallel with 25 ohm loses 25/325 of its current at low frequency
+    f2, zre2, zim2 = rc_impedance(c=1e-18)
+    assert outstage.zout_figures(f2, zre2, zim2)[1]["zout_loss_max_pct"] == pytest.approx(100 * 25 / 325, rel=1e-3)
+
+
+def test_zout_half_the_resistance_reads_half():
+    f, zre, zim = rc_impedance(r=150.0, c=1e-18)
+    assert outstage.zout_figures(f, zre, zim)[1]["zout_min_ohm"] == pytest.approx(150, rel=1e-3)
+
+
+@pytest.mark.parametrize("cut", ["short", "unordered", "nan", "narrow"])
+def test_zout_bad_sweep_fails(cut):
+    f, zre, zim = rc_impedance()
+    if cut == "short":
+        f, zre, zim = f[:5], zre[:5], zim[:5]
+    elif cut == "unordered":
+        f = f[::-1]
+    elif cut == "nan":
+        zre = zre.copy()
+        zre[10] = np.nan
+    else:
+        keep = f < 5e9
+        f, zre, zim = f[keep], zre[keep], zim[keep]
+    with pytest.raises(measure.MeasureError):
+        outstage.zout_figures(f, zre, zim)
