@@ -129,7 +129,9 @@ def main():
     figures["eye_height_long_mv"] = 1e3 * eyes["long"]["height_v"]
     figures["eye_width_long_ui"] = eyes["long"]["width_ui"]
     figures["eye_bits_compared"] = eyes["short"]["bits"]
-    figures["timing_margin_ui"] = eyes["short"]["margin_ui"]
+    # the row's margin is the worse channel's (the specification names none); both are printed
+    figures["timing_margin_ui"] = min(eyes["short"]["margin_ui"], eyes["long"]["margin_ui"])
+    figures["timing_margin_short_ui"] = eyes["short"]["margin_ui"]
     figures["timing_margin_long_ui"] = eyes["long"]["margin_ui"]
     for k, offset in enumerate(eyes["long"]["alignment_ui"]):
         figures[f"fext_alignment_ui_{k + 1}"] = offset
