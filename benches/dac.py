@@ -147,11 +147,15 @@ def main():
         deck = build_deck(args.corner, vdd, "nominal")
         points = read_points(spice.run(deck, workdir, "dac"), "nominal")
         fig = figures(points)
-        point_sets = {}
+        point_sets, failed = {}, {}
         for seed in SEEDS[:args.seeds]:
             text, _ = mismatch.apply(build_deck(args.corner, vdd, f"seed{seed}"), seed)
-            point_sets[seed] = read_points(spice.run(text, workdir, f"dac_seed{seed}"), f"seed{seed}")
+            try:
+                point_sets[seed] = read_points(spice.run(text, workdir, f"dac_seed{seed}"), f"seed{seed}")
+            except spice.SpiceError as exc:
+                failed[seed] = str(exc)     # counted and printed: the bench then fails
         seed_fig, where = seed_figures(point_sets, vdd)
+        seed_fig["dac_seed_runs_failed"] = len(failed)
         fig.update(seed_fig)
     except (spice.SpiceError, mismatch.MismatchError) as exc:
         print(f"dac: {exc}", file=sys.stderr)
@@ -161,8 +165,13 @@ def main():
             print(f"# {vt:.3f} {code:2d} {1e3 * p['i_main']:8.4f} {1e3 * p['i_side']:8.4f}")
     print(f"# seeds {SEEDS[0]}..{SEEDS[args.seeds - 1]}, delvtrand N(0, {1e3 * mismatch.SIGMA:g} mV) per device instance; "
           f"worst error at {where['worst_at']}, smallest step at {where['step_at']}, lost regulation: {where['lost']}")
+    for seed, why in failed.items():
+        print(f"# seed {seed} did not run to its end: {why}")
     for name, value in fig.items():
         print(f"{name} = {value:.4g}")
+    if failed:
+        print(f"dac: {len(failed)} seed runs failed; the figures above cover the others only", file=sys.stderr)
+        return 1
     return 0
 
 
