@@ -9,16 +9,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from txslice import measure, spice, stimulus  # noqa: E402
+from txslice.slice import FRAME, TAPS, WORD  # noqa: E402
 
-FRAME = 200e-12              # one 5 GHz cycle: a frame of four UIs
-WORD = 5 * FRAME
 START = 100e-12              # first ph0 rising edge (50% point) at the pins
 CLOCK_EDGE = 15e-12          # bench phase edges, 0-100%, through 50 ohm
 DATA_EDGE = 20e-12           # word-source edges, 0-100%, through 100 ohm
 ARRIVAL = {"late": 400e-12, "early": 50e-12}    # logic output delay after clk_word rises, both ends
 MAX_STEP = 1e-12
 CELLS = ["clkbuf", "dff", "div5", "ser5", "tapalign", "clkpre"]
-TAPS = ("pre", "main", "post1", "post2")
 TAP_OFFSET = {"pre": 1, "main": 0, "post1": -1, "post2": -2}        # bit b[n + offset]
 MUX_GATE_FINS = {"pre": 62, "main": 250, "post1": 125, "post2": 62}  # 2.5, 10, 5, 2.5 fF of mux data gate
 N_WORDS = 4                  # word 0 loads on ph0 edge 2, then words 1..3 with late/early/late arrival
@@ -27,15 +25,18 @@ DIV5_START = {"all0": "0000", "all1": "1111", "twohot": "1010", "twohot_far": "1
 DIV5_CYCLES = 26
 SETTLE_CYCLES = 10
 
-# tapalign flip-flops: name, D net, clock net (hierarchical ngspice names); slot k launches on ph(k+3)
-SLOT_SOURCES = {"pre": ("s1", "xalign.sd2", "xalign.a3", "s0"),
-                "main": ("s0", "xalign.sd1", "xalign.a2", "xalign.b3"),
-                "post1": ("xalign.b3", "xalign.sd0", "xalign.a1", "xalign.b2"),
-                "post2": ("xalign.b2", "xalign.bd3", "xalign.a0", "xalign.b1")}
-SLOT_CLOCKS = ("xalign.ck3", "xalign.ck0", "xalign.ck1", "xalign.ck2")
+# tapalign flip-flops: name, D net, clock net (hierarchical ngspice names); slot k launches on ph(k).
+# post2 slots 1 and 3 take pre's qb (their outputs are swapped in tapalign)
+SLOT_SOURCES = {"pre": ("xalign.a1", "xalign.a2", "xalign.b3", "s0"),
+                "main": ("xalign.a0", "xalign.a1", "xalign.b2", "xalign.b3"),
+                "post1": ("pre_s2", "xalign.a0", "pre_s0", "xalign.b2"),
+                "post2": ("main_s2", "pre_s2b", "main_s0", "pre_s0b")}
+SLOT_CLOCKS = ("xalign.ck0", "xalign.ck1", "xalign.ck2", "xalign.ck3")
 TAPALIGN_CAPTURES = ([(f"a{j}", f"s{j}", "xalign.ck2") for j in range(4)]
-                     + [(f"b{j}", f"xalign.sd{j}", "xalign.ck0") for j in (1, 2, 3)]
+                     + [(f"b{j}", f"xalign.a{j}", "xalign.ck0") for j in (2, 3)]
                      + [(f"{tap}_{k}", SLOT_SOURCES[tap][k], SLOT_CLOCKS[k]) for tap in TAPS for k in range(4)])
+DIV5_D = ("xdiv.d0", "xdiv.d1", "xdiv.d2", "xdiv.d3")
+DIV5_INVERTED = (False, True, False, True)   # div5 holds its ring as q0, !q1, q2, !q3
 CLKPRE_CODE = 64             # mid trim: the mux windows as the muxes see them
 CLKPRE_LOAD_FINS = 1600      # four muxes' clock gates on each predriver output (~100 fF)
 
@@ -64,8 +65,9 @@ def clocks():
 
 
 def ring_ic(prefix, state, vdd):
-    # q(i) = 1 means the slave node s (which holds D inverted) sits at 0
-    return " ".join(f"v({prefix}.xq{i}.s)={0 if bit == '1' else vdd}" for i, bit in enumerate(state))
+    # a flop holding 1 has its slave node s (D inverted) at 0; flops 1 and 3 hold their q inverted
+    held = [(bit == "1") != inverted for bit, inverted in zip(state, DIV5_INVERTED)]
+    return " ".join(f"v({prefix}.xq{i}.s)={0 if one else vdd}" for i, one in enumerate(held))
 
 
 def div5_deck(state, vdd):
@@ -97,6 +99,15 @@ def load_pattern(load_at_edges, period=5):
         if np.array_equal(loads[first:], expected):
             return int(first)
     raise ValueError("load never settles to one edge in every %d" % period)
+
+
+def run_load_edges(t_stop):
+    """ph0 edges where the ser5 take a word: every fifth from FIRST_LOAD_EDGE with a frame of the run after
+    it, so the one after the last word (it takes that word again) is judged like the others."""
+    first = START + FIRST_LOAD_EDGE * FRAME
+    if t_stop < first + FRAME:
+        raise ValueError("the run ends before its first load edge has a frame after it")
+    return first + WORD * np.arange(int((t_stop - FRAME - first) // WORD) + 1)
 
 
 def setup_hold(data_times, clock_times):
@@ -154,12 +165,12 @@ def outputs():
 
 def probes():
     nets = ["ph0", "ph1", "ph2", "ph3", "clk_word", "load", "s0", "s1", "s2", "s3"]
-    nets += ["xdiv.ck"] + [f"xdiv.d{i}" for i in range(4)]
+    nets += ["xdiv.ck"] + list(DIV5_D)
     for k in range(4):
         nets += [f"xser{k}.ck"] + [f"xser{k}.d{i}" for i in range(5)]
     nets += [f"w{i}" for i in range(20)]
-    nets += [f"xalign.ck{j}" for j in range(4)] + [f"xalign.sd{j}" for j in range(4)]
-    nets += [f"xalign.a{j}" for j in range(4)] + [f"xalign.b{j}" for j in (1, 2, 3)] + ["xalign.bd3"]
+    nets += [f"xalign.ck{j}" for j in range(4)]
+    nets += [f"xalign.a{j}" for j in range(4)] + [f"xalign.b{j}" for j in (2, 3)]
     nets += [f"mph{j}" for j in range(4)] + [f"mphb{j}" for j in range(4)]
     nets += outputs()
     return [f"v({n})" for n in nets] + ["i(vsupply)"]
@@ -186,10 +197,13 @@ def serializer_deck(words, change_times, vdd, t_stop):
             for b in ("", "b"):
                 net = f"{tap}_s{k}{b}"
                 lines.append(gate_load(f"ld_{net}", net, MUX_GATE_FINS[tap]).rstrip())
-    # storage nodes start at 0 (slave node high) except the div5 ring, so no latch starts metastable
+    # storage nodes start at 0 (slave node high, and its complement low in the two-output flops) except
+    # the div5 ring, so every flop starts from a defined state
     flops = [f"xser{k}.xf{i}" for k in range(4) for i in range(5)]
     flops += [f"xalign.x{name}" for name, _, _ in TAPALIGN_CAPTURES]
-    lines.append(f".ic {ring_ic('xdiv', DIV5_START['run'], vdd)} " + " ".join(f"v({f}.s)={vdd}" for f in flops))
+    pairs = [f"xalign.x{tap}_{k}" for tap in TAPS for k in range(4)]
+    lines.append(f".ic {ring_ic('xdiv', DIV5_START['run'], vdd)} " + " ".join(f"v({f}.s)={vdd}" for f in flops)
+                 + " " + " ".join(f"v({f}.sb)=0" for f in pairs))
     # KLU: same waveforms as the default solver on this deck, a third less CPU
     lines += [".options klu", ".control", f"tran 0.5p {t_stop:.4e} 0 {MAX_STEP:.1e}",
               spice.wrdata_lines("serializer.txt", probes()).rstrip(), "echo DONE", ".endc", ".end"]
@@ -238,7 +252,7 @@ def crossing_margins(t, v, vdd, t_from, load_edges):
         return np.min(np.abs(clk[:, None] - load_edges[None, :]), axis=1) < FRAME / 4
 
     for i in range(4):
-        take(f"div5 q{i}", f"xdiv.d{i}", "xdiv.ck", "rise")
+        take(f"div5 q{i}", DIV5_D[i], "xdiv.ck", "rise")
     for k in range(4):
         for i in range(5):
             # setup on the load edge is the word hand-over, reported on its own
@@ -311,14 +325,19 @@ def check_slots(t, v, vdd, bits, start_edges, end_edges, t_from):
 
 
 def pair_skew(t, v, vdd, t_from):
-    """Largest gap between a d crossing and the nearest db crossing: it becomes pulse-width distortion."""
+    """Largest gap between a d crossing and the nearest db crossing: it becomes pulse-width distortion.
+
+    d crossings in the last quarter frame of the run are left out: their db partner may fall after its end."""
+    t_to = t[-1] - FRAME / 4
     skew = 0.0
     for tap in TAPS:
         for k in range(4):
             t_d = measure.crossings(t, v[f"{tap}_s{k}"], vdd / 2, "both")
             t_db = measure.crossings(t, v[f"{tap}_s{k}b"], vdd / 2, "both")
-            late = t_d[t_d > t_from]
-            skew = max(skew, np.max(np.min(np.abs(late[:, None] - t_db[None, :]), axis=1)))
+            judged = t_d[(t_d > t_from) & (t_d < t_to)]
+            if judged.size == 0 or t_db.size == 0:
+                raise spice.SpiceError(f"{tap} slot {k}: no d/db crossings to compare")
+            skew = max(skew, np.max(np.min(np.abs(judged[:, None] - t_db[None, :]), axis=1)))
     return skew
 
 
@@ -339,7 +358,6 @@ def main():
     bits = measure.prbs(15, 20 * N_WORDS, seed=0x9d)
     words = bits.reshape(N_WORDS, 20)
     # word j (j >= 1) follows the clk_word rise after ph0 edge 5j - 1, late and early arrivals in turn
-    load_edges = START + (FIRST_LOAD_EDGE + 5 * np.arange(N_WORDS)) * FRAME
     change_times = []
     for j in range(1, N_WORDS):
         edge = START + (5 * j - 1) * FRAME
@@ -348,6 +366,7 @@ def main():
             raise spice.SpiceError(f"div5 run: no clk_word rise after ph0 edge {5 * j - 1}")
         change_times.append(rise[0] + ARRIVAL["late" if j % 2 else "early"])
     t_stop = START + (FIRST_LOAD_EDGE + 5 * N_WORDS + 2) * FRAME + 3 * FRAME / 4
+    load_edges = run_load_edges(t_stop)
     spice.run(serializer_deck(words, change_times, vdd, t_stop), workdir, "serializer")
     names = [p[2:-1] if p.startswith("v(") else p for p in probes()]
     t, v = spice.read_wrdata(workdir / "serializer.txt", names)

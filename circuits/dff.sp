@@ -1,44 +1,137 @@
-* Static master-slave D flip-flop, rising-edge, transmission-gate type with clocked keepers.
-* Local clock pair (ckn, then ckp one stage later) so the clock pin is one small inverter and the
-* pass gates and keepers switch on matched edges.
+* Dynamic master-slave D flip-flops, rising-edge, transmission-gate type: dff, dffh (same with a slow
+* output for same-edge crossings), dffk (dffh with a slave keeper) and dffc (complementary outputs for the
+* CML mux inputs). Every flop of the serializer runs on a 5 GHz phase all the time, so a storage node
+* floats for 100 ps at most (m while clk is high, s while clk is low); it drifts <= 1.6 mV in 100 ps at
+* slow (ss, 100 C), <= 3.6 mV at ff 100 C, 0.1 mV at fast (transient with the clock stopped, D opposite).
 .subckt dff d clk q vdd vss
-* local clock: 2-fin inverters drive 4 one-fin gates and 0.15 fF wire each
-Nckn_n ckn clk vss vss nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
-Nckn_p ckn clk vdd vdd pmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
-Nckp_n ckp ckn vss vss nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
-Nckp_p ckp ckn vdd vdd pmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
+* one local inverter gives ckn; clk drives the master PMOS and slave NMOS directly (no keeper to fight):
+* clock pin load 4 fin-gates
+Nckn_n ckn clk vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nckn_p ckn clk vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 * master: transparent while clk is low; one-fin pass gate into a one-fin inverter
 Nmtg_n d ckn m vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Nmtg_p d ckp m vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nmtg_p d clk m vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nminv_n mb m vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nminv_p mb m vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-* master keeper: clocked inverter mb -> m, on while clk is high (never fights the pass gate)
-Nmkp_n1 mk_n mb vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Nmkp_n2 m ckp mk_n vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Nmkp_p1 mk_p mb vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Nmkp_p2 m ckn mk_p vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-* slave: transparent while clk is high
-Nstg_n mb ckp s vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+* slave: transparent while clk is high; s holds D inverted
+Nstg_n mb clk s vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nstg_p mb ckn s vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Nsinv_n sb s vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Nsinv_p sb s vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-* slave keeper: clocked inverter sb -> s, on while clk is low
-Nskp_n1 sk_n sb vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Nskp_n2 s ckn sk_n vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Nskp_p1 sk_p sb vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Nskp_p2 s ckp sk_p vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-* output inverter from s (s holds D inverted), 2 fins: drives a few flop inputs and local wire
+* output inverter, 2 fins: a few flop inputs and local wire
 Nqinv_n q s vss vss nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
 Nqinv_p q s vdd vdd pmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
 Cw_ckn ckn vss {0.15f*cscale}
-Cw_ckp ckp vss {0.15f*cscale}
 Cw_m m vss {0.15f*cscale}
 Cw_mb mb vss {0.15f*cscale}
-Cw_mk_n mk_n vss {0.15f*cscale}
-Cw_mk_p mk_p vss {0.15f*cscale}
 Cw_s s vss {0.15f*cscale}
-Cw_sb sb vss {0.15f*cscale}
+Cw_q q vss {0.15f*cscale}
+* the slave node starts holding 0 (s high): with the clocks low at DC it floats, and the operating
+* point needs its value (a bench's own .ic after the instance overrides it)
+.ic v(s)={vdd}
+.ends dff
+
+* dff with a stacked 1-fin output inverter: ~6 ps more clock-to-Q at fast, for the launch end of
+* same-edge (ph0 -> ph0) crossings, where clock-to-Q alone (~14 ps at fast) is short of the 25 ps hold
+.subckt dffh d clk q vdd vss
+Nckn_n ckn clk vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nckn_p ckn clk vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+* master: transparent while clk is low; one-fin pass gate into a one-fin inverter
+Nmtg_n d ckn m vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nmtg_p d clk m vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nminv_n mb m vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nminv_p mb m vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+* slave: transparent while clk is high; s holds D inverted
+Nstg_n mb clk s vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nstg_p mb ckn s vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+* output: stacked 1-fin inverter
+Nqinv_n1 qn s vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nqinv_n2 q s qn vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nqinv_p1 qp s vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nqinv_p2 q s qp vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Cw_ckn ckn vss {0.15f*cscale}
+Cw_m m vss {0.15f*cscale}
+Cw_mb mb vss {0.15f*cscale}
+Cw_s s vss {0.15f*cscale}
+Cw_qn qn vss {0.15f*cscale}
+Cw_qp qp vss {0.15f*cscale}
+Cw_q q vss {0.15f*cscale}
+* the slave node starts holding 0 (s high): with the clocks low at DC it floats, and the operating
+* point needs its value (a bench's own .ic after the instance overrides it)
+.ic v(s)={vdd}
+.ends dffh
+
+* dffh with a keeper on its slave: it holds its state with the clock stopped, so a ring of them (div5,
+* whose NOR feedback inverts) has a DC state instead of a loop closed through the slaves' leakage
+.subckt dffk d clk q vdd vss
+Nckn_n ckn clk vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nckn_p ckn clk vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+* master: transparent while clk is low; one-fin pass gate into a one-fin inverter
+Nmtg_n d ckn m vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nmtg_p d clk m vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nminv_n mb m vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nminv_p mb m vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+* slave: transparent while clk is high; s holds D inverted
+Nstg_n mb clk s vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nstg_p mb ckn s vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+* output: stacked 1-fin inverter
+Nqinv_n1 qn s vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nqinv_n2 q s qn vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nqinv_p1 qp s vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nqinv_p2 q s qp vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+* slave keeper: clocked 1-fin inverter q -> s, on while clk is low (off while the slave pass gate drives s)
+Nskp_n1 sk_n q vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nskp_n2 s ckn sk_n vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nskp_p1 sk_p q vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nskp_p2 s clk sk_p vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Cw_ckn ckn vss {0.15f*cscale}
+Cw_m m vss {0.15f*cscale}
+Cw_mb mb vss {0.15f*cscale}
+Cw_s s vss {0.15f*cscale}
+Cw_qn qn vss {0.15f*cscale}
+Cw_qp qp vss {0.15f*cscale}
+Cw_q q vss {0.15f*cscale}
 Cw_sk_n sk_n vss {0.15f*cscale}
 Cw_sk_p sk_p vss {0.15f*cscale}
+* the slave starts holding 0 (s high), so the operating point starts a ring in one of its states (a
+* bench's own .ic after the instance overrides it)
+.ic v(s)={vdd}
+.ends dffk
+
+* dff with complementary outputs: two slave pass gates, from mb and from mbb, into matched output
+* inverters, so q and qb switch on the same edge through equal paths (no splitter). The q side's charge
+* sharing on mb reaches mbb through mbinv, so mbinv is sized at or above minv (nb >= nd) to keep qb with q.
+* nd master inverter, nb mbb inverter, nt slave pass gates, no/po output inverter n/p, cf ckn inverter.
+* Output N-heavy (no ~ 1.7-1.9 po): the slave NMOS opens one inverter before its PMOS, so s falls early and
+* rises late; the N-heavy output evens q rise against qb fall (within ~1 ps at slow, tt and fast).
+* pre/post2 (2.5 fF): defaults; post1 (5 fF): nd=3 nb=3 nt=2 no=11 po=6; main (10 fF): nd=4 nb=5 nt=3
+* no=20 po=12 cf=2
+.subckt dffc d clk q qb vdd vss params: nd=2 nb=2 nt=1 no=7 po=4 cf=1
+Nckn_n ckn clk vss vss nmos_lvt l=20n nfin={cf} asej={cf*7.29e-16} adej={cf*7.29e-16} psej={cf*5.4e-8} pdej={cf*5.4e-8}
+Nckn_p ckn clk vdd vdd pmos_lvt l=20n nfin={cf} asej={cf*7.29e-16} adej={cf*7.29e-16} psej={cf*5.4e-8} pdej={cf*5.4e-8}
+* master: transparent while clk is low
+Nmtg_n d ckn m vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nmtg_p d clk m vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nminv_n mb m vss vss nmos_lvt l=20n nfin={nd} asej={nd*7.29e-16} adej={nd*7.29e-16} psej={nd*5.4e-8} pdej={nd*5.4e-8}
+Nminv_p mb m vdd vdd pmos_lvt l=20n nfin={nd} asej={nd*7.29e-16} adej={nd*7.29e-16} psej={nd*5.4e-8} pdej={nd*5.4e-8}
+Nmbinv_n mbb mb vss vss nmos_lvt l=20n nfin={nb} asej={nb*7.29e-16} adej={nb*7.29e-16} psej={nb*5.4e-8} pdej={nb*5.4e-8}
+Nmbinv_p mbb mb vdd vdd pmos_lvt l=20n nfin={nb} asej={nb*7.29e-16} adej={nb*7.29e-16} psej={nb*5.4e-8} pdej={nb*5.4e-8}
+* slave: s = mb (D inverted) drives q, sb = mbb (D) drives qb
+Nstg_n mb clk s vss nmos_lvt l=20n nfin={nt} asej={nt*7.29e-16} adej={nt*7.29e-16} psej={nt*5.4e-8} pdej={nt*5.4e-8}
+Nstg_p mb ckn s vdd pmos_lvt l=20n nfin={nt} asej={nt*7.29e-16} adej={nt*7.29e-16} psej={nt*5.4e-8} pdej={nt*5.4e-8}
+Nstgb_n mbb clk sb vss nmos_lvt l=20n nfin={nt} asej={nt*7.29e-16} adej={nt*7.29e-16} psej={nt*5.4e-8} pdej={nt*5.4e-8}
+Nstgb_p mbb ckn sb vdd pmos_lvt l=20n nfin={nt} asej={nt*7.29e-16} adej={nt*7.29e-16} psej={nt*5.4e-8} pdej={nt*5.4e-8}
+Nqinv_n q s vss vss nmos_lvt l=20n nfin={no} asej={no*7.29e-16} adej={no*7.29e-16} psej={no*5.4e-8} pdej={no*5.4e-8}
+Nqinv_p q s vdd vdd pmos_lvt l=20n nfin={po} asej={po*7.29e-16} adej={po*7.29e-16} psej={po*5.4e-8} pdej={po*5.4e-8}
+Nqbinv_n qb sb vss vss nmos_lvt l=20n nfin={no} asej={no*7.29e-16} adej={no*7.29e-16} psej={no*5.4e-8} pdej={no*5.4e-8}
+Nqbinv_p qb sb vdd vdd pmos_lvt l=20n nfin={po} asej={po*7.29e-16} adej={po*7.29e-16} psej={po*5.4e-8} pdej={po*5.4e-8}
+Cw_ckn ckn vss {0.15f*cscale}
+Cw_m m vss {0.15f*cscale}
+Cw_mb mb vss {0.15f*cscale}
+Cw_mbb mbb vss {0.15f*cscale}
+Cw_s s vss {0.15f*cscale}
+Cw_sb sb vss {0.15f*cscale}
 Cw_q q vss {0.15f*cscale}
-.ends dff
+Cw_qb qb vss {0.15f*cscale}
+* the slave node starts holding 0 (s high): with the clocks low at DC it floats, and the operating
+* point needs its value (a bench's own .ic after the instance overrides it)
+.ic v(s)={vdd} v(sb)=0
+.ends dffc

@@ -98,3 +98,74 @@ def test_expected_bit_follows_the_tap_table():
     assert serializer.expected_bit(bits, "post2", 0, 3) is None    # before the first word
     assert serializer.expected_bit(bits, "main", 3, 22) == 79
     assert serializer.expected_bit(bits, "pre", 3, 22) is None     # after the last word
+
+
+def _pair_waves(edges, db_shift=None, t_end=1000 * PS):
+    """d and db of every tap and slot: d toggles at `edges`, db at the same edges plus db_shift[net]."""
+    t = np.arange(0, t_end + 0.25 * PS, 0.5 * PS)
+
+    def square(times):
+        level = np.zeros_like(t)
+        for i, e in enumerate(sorted(times)):
+            ramp = np.clip((t - e) / PS + 0.5, 0, 1)      # 1 ps edge centred on e
+            level = level + ramp if i % 2 == 0 else level - ramp
+        return level
+
+    v = {}
+    for tap in serializer.TAPS:
+        for k in range(4):
+            net = f"{tap}_s{k}"
+            shift = (db_shift or {}).get(net, 0.0)
+            v[net] = square(edges)
+            v[net + "b"] = 1 - square([e + shift for e in edges])
+    return t, v
+
+
+def test_pair_skew_known_answer_either_sign():
+    edges = [200 * PS, 400 * PS, 600 * PS]
+    t, v = _pair_waves(edges, {"main_s2": 3 * PS, "pre_s0": 1 * PS})
+    assert serializer.pair_skew(t, v, 1.0, 100 * PS) == pytest.approx(3 * PS, abs=0.05 * PS)
+    t, v = _pair_waves(edges, {"main_s2": -3 * PS, "pre_s0": 1 * PS})
+    assert serializer.pair_skew(t, v, 1.0, 100 * PS) == pytest.approx(3 * PS, abs=0.05 * PS)
+    t, v = _pair_waves(edges, {"post2_s3": 6 * PS})
+    assert serializer.pair_skew(t, v, 1.0, 100 * PS) == pytest.approx(6 * PS, abs=0.05 * PS)
+
+
+def test_pair_skew_leaves_out_a_partner_past_the_run_end():
+    # d crosses 1 ps before the end; its db partner (2 ps later) lies after the run
+    t, v = _pair_waves([200 * PS, 400 * PS, 999 * PS], {"post1_s2": 2 * PS})
+    assert serializer.pair_skew(t, v, 1.0, 100 * PS) == pytest.approx(2 * PS, abs=0.05 * PS)
+    # but a d crossing before the last quarter frame with no db partner still counts in full
+    t, v = _pair_waves([200 * PS, 400 * PS, 600 * PS])
+    v["post1_s2b"] = 1 - _pair_waves([200 * PS, 400 * PS])[1]["post1_s2"]
+    assert serializer.pair_skew(t, v, 1.0, 100 * PS) == pytest.approx(200 * PS, abs=0.05 * PS)
+
+
+def test_pair_skew_missing_crossings_fail():
+    t, v = _pair_waves([200 * PS, 400 * PS])
+    with pytest.raises(serializer.spice.SpiceError):
+        serializer.pair_skew(t, v, 1.0, 500 * PS)      # no d crossing left to judge
+    v["main_s1b"] = np.ones_like(t)                      # db stuck
+    with pytest.raises(serializer.measure.MeasureError):
+        serializer.pair_skew(t, v, 1.0, 100 * PS)
+
+
+def test_ring_ic_follows_the_held_polarity():
+    # state 1000: q0 = 1 held as 1 (s low); q1 = 0 held inverted as 1 (s low); q2 = 0 (s high);
+    # q3 = 0 held inverted as 1 (s low)
+    text = serializer.ring_ic("xdiv", "1000", 0.7)
+    assert text.split() == ["v(xdiv.xq0.s)=0", "v(xdiv.xq1.s)=0", "v(xdiv.xq2.s)=0.7", "v(xdiv.xq3.s)=0"]
+    text = serializer.ring_ic("xdiv", "0101", 0.7)
+    assert text.split() == ["v(xdiv.xq0.s)=0.7", "v(xdiv.xq1.s)=0.7", "v(xdiv.xq2.s)=0.7", "v(xdiv.xq3.s)=0.7"]
+
+
+def test_run_load_edges_include_the_edge_after_the_last_word():
+    # the bench's run: 4 words, to 24.75 frames after START; loads on ph0 edges 2, 7, 12, 17 and 22
+    t_stop = serializer.START + 24.75 * serializer.FRAME
+    edges = serializer.run_load_edges(t_stop)
+    assert edges == pytest.approx(serializer.START + np.array([2, 7, 12, 17, 22]) * serializer.FRAME)
+    # a run ending less than a frame after edge 22 leaves it out
+    short = serializer.run_load_edges(serializer.START + 22.5 * serializer.FRAME)
+    assert short == pytest.approx(serializer.START + np.array([2, 7, 12, 17]) * serializer.FRAME)
+    with pytest.raises(ValueError):
+        serializer.run_load_edges(serializer.START + 2.5 * serializer.FRAME)
