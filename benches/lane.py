@@ -22,7 +22,7 @@ DATA_EDGE = 20e-12           # bench word-source and aggressor edges, fed throug
 WORD_OFFSET = 100e-12        # word changes land midway between ph0 edges, so one load per word takes it clean
 START = 100e-12              # first ph0 rising edge
 CHANNEL_DELAY_BOUND = 6.5e-9 # above the long link's 5.86 ns pulse-peak delay (dev/tap_codes.py)
-PIPELINE_BOUND = 3.5e-9      # div5 settling (<=10 cycles), word hand-over, ser5, tapalign, mux, FIR memory
+PIPELINE_BOUND = 2.5e-9      # div5 settling (<= 10 cycles, 2 ns; 3 seen), then word to pad (~0.45 ns, pad_bit0_ns)
 ISI_SETTLE = 2e-9            # channel tail from the bits before the first compared one
 MAX_STEP = 1e-12             # ASAP7 needs steps of 1 ps or less
 
@@ -154,7 +154,8 @@ def model_comparison(link_model, codes, t, vpad, sent, agg_bits, res):
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--corner", default=None)
-    ap.add_argument("--bits", type=int, default=500, help="bit times simulated after the channel delay")
+    # 490: 620 bits simulated (channel delay included), 448 compared
+    ap.add_argument("--bits", type=int, default=490, help="bit times simulated after the channel delay")
     ap.add_argument("--plot", action="store_true", help="write the eye into doc/plots/ (else into the run folder)")
     args = ap.parse_args()
     if args.corner:

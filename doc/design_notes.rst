@@ -83,3 +83,10 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - idac under mismatch (the gate-switched mirror of this version): 40 DC copies with 10 mV sigma delvtrand on every device gave sigma = 19% (slow) and 25% (tt) of the main current at code 60, and one tt copy lost regulation (mirror drains at 3.8 mV against 87 mV); cause: the mirror at gm/Id ~12 /V moves a bit ~12% per 10 mV, with one device a bit, one reference device and a single-instance OTA; attempt 1 (not adopted): triode bits with the gate on the code pin (1.4% per 10 mV), four reference instances and an OTA with a 28-instance PMOS pair and resistor loads (79 devices, +25 a DAC): dac bench over 20 seeds, sigma at code 60 3.9 / 4.4 / 4.7 / 5.8% (slow, slow_lowr, tt, fast), worst seed +15.8 to +25.4% against the +-6% aimed at, every seed monotonic, none lost; rejected because its regulation loop settles at ~5 kHz, so a code step (the LMS moves codes every few tens of words) would take tens of microseconds to reach its current, and above 1 MHz the DAC is ~150 ohm at 6.3 mA against the mirror's 777 ohm at 1 MHz and 254 ohm at 10 MHz; the model bench's long-channel eye at slow read ~12 mV lower with it; what remains of its mismatch is the OTA's offset (4-5 mV sigma; 0.8-1.5% of current a mV at the 0.055-0.10 V array drain): ~50 pair instances a side or another architecture would be needed; fix: open, the mirror stays and its mismatch rows stand in signoff/pending.
 - idac attempt 1, steps inside it: a gate servo holding x at a fraction of vdd settled with the reference off (loop polarity), then could not lift the gate above 0.63 V at slow; diode OTA loads shunted by resistors gave a +30 mV systematic offset (the second stage's bias no longer tracked); an 8x second stage for a faster loop was limited by its 2-fin degenerated PMOS mirror (6.16 instead of 6.29 mA at code 63, slow); two parallel second-stage stacks gave sigma 4.05% against 4.2% over 80 copies (no gain).
 - driver bench seed runs: one DC operating point a pad state took gmin stepping at every state (47 s a seed at slow); cause: clkpre's floating trim plates and the muxes' off stacks; fix: the seed runs use static phases from bench sources (timing plays no part in a DC level) and KLU: 8 s a seed.
+- serializer: hold padding by load, a 1-fin flop output into 3-4 fF, gave 28-32 ps of hold at fast, but at slow div5 divided by 6 (its NOR path took over 200 ps) and the ser5 hand-over setup fell to 8.5 ps; cause: a weak driver into a few fF is about 5x slower at slow than at fast; fix: dffh flops (a stacked 1-fin output) plus 1 fF in ser5, and in div5 the ring held in alternating polarity with one stacked inverter a crossing.
+- tapalign: the first dffc (complementary outputs) crossed d and db 7-11 ps apart at slow; cause: the slave NMOS opens one inverter before its PMOS, and the q side's charge sharing on mb delays mbb; fix: N-heavy outputs and mbinv >= minv: within 1.2 ps at every corner (serializer bench).
+- tapalign: with the dynamic flop (launch path ~50 ps at slow against 85-98 ps), launching slot k on ph(k+3) would leave ~0 ps of mux hold against clkpre's windows (an estimate from the measured launch path, not simulated); fix: finals launched on ph(k) with the tap-stream sources re-derived: every crossing 100 or 150 ps, none on the same edge, no padding; mux setup/hold against clkpre's windows 69.8-98.2 / 44.0-72.9 ps over the corners.
+- lane: with the dynamic flops the operating point failed at fast, .nodeset too; cause: floating dynamic slave nodes, and div5's NOR closing an inverting loop through the slaves' leakage; fix: keepers on the div5 flops (dffk) and a .ic on every dynamic slave node inside the cells (a bench's own later .ic still wins).
+- serializer bench: the d/db pair skew read 399 ps from a crossing 1 ps before the end of the run, and the load edge after the last word was judged as a shift edge; fix: crossings in the last quarter frame skipped, and that edge counted as a hand-over edge (tests/test_serializer.py; the old bench fails two of the tests).
+- lane bench, maximum step again with the 772-device serializer (tt, logic's codes 7/60/27/4, 35 ns, loaded machine): 1.5 ps gave 0 errors over 458 bits and an eye of 72.25 mV against 73.46 mV at 1 ps (-1.21 mV), 26.7 against 34.0 CPU-minutes; cause: as at 2 ps, the step's truncation error moves the worst bit by more than the 1 mV a setting may; fix: none, the maximum step stays 1 ps. Model agreement at tt: 9.2% (1 ps run).
+- lane bench: 35.1 ns a corner, of which 3.6 ns before the pipeline bound; the serializer's pipeline from word to pad measures ~0.45 ns (pad_bit0_ns) and div5 settles in 3 cycles; fix: the pipeline bound 2.5 ns (10 cycles of div5 plus the pipeline) and 490 bit times after the channel delay: 620 bits simulated, 448 compared, 33.6 ns.
