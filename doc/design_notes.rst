@@ -90,3 +90,5 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - serializer bench: the d/db pair skew read 399 ps from a crossing 1 ps before the end of the run, and the load edge after the last word was judged as a shift edge; fix: crossings in the last quarter frame skipped, and that edge counted as a hand-over edge (tests/test_serializer.py; the old bench fails two of the tests).
 - lane bench, maximum step again with the 772-device serializer (tt, logic's codes 7/60/27/4, 35 ns, loaded machine): 1.5 ps gave 0 errors over 458 bits and an eye of 72.25 mV against 73.46 mV at 1 ps (-1.21 mV), 26.7 against 34.0 CPU-minutes; cause: as at 2 ps, the step's truncation error moves the worst bit by more than the 1 mV a setting may; fix: none, the maximum step stays 1 ps. Model agreement at tt: 9.2% (1 ps run).
 - lane bench: 35.1 ns a corner, of which 3.6 ns before the pipeline bound; the serializer's pipeline from word to pad measures ~0.45 ns (pad_bit0_ns) and div5 settles in 3 cycles; fix: the pipeline bound 2.5 ns (10 cycles of div5 plus the pipeline) and 490 bit times after the channel delay: 620 bits simulated, 448 compared, 33.6 ns.
+- flow: detailed routing took 29 of the flow's 37.5 CPU-minutes, its first two passes re-routing every net at 6-8 CPU-minutes each; cause: ASAP7 pin access and M2 end-of-line rules on ~5,400 nets, not congestion (global routing peaked at 27% on M2); fix: 2-site cell padding in placement, top routing layer M5, placement density 0.70 and the stage metrics off: 1,291 s user+sys, 0 violations, slack +0.113/+0.037 ns setup/hold at slow and +0.234/+0.013 ns at fast (flow bench). Tried and not kept: one shared tie cell for the flops' set pins (SKIP_REPAIR_TIE_FANOUT), which made the router's first pass slower (one buffered net across the die costs more than 634 short ones).
+- logic bench: its CPU is mostly the channel characterisation (237 s with 2 workers) and the Python link and far-end models, not the cocotb harness; signal reads through cocotb's LogicArray took 40% of a training case's profile; fix: the case modules read the simulator's bit string (logicbench/runner.read_int, which fails on any x or z bit) and use the C clock: top_cases 97 -> 79 s, trim_cases 53 -> 37 s under the same load, same words and results.

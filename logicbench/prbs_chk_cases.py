@@ -36,7 +36,7 @@ def outputs(dut):
 
 async def start(dut, order_sel):
     """Clock on (once per case), then reset."""
-    Clock(dut.clk, 1000, unit="ps").start()
+    Clock(dut.clk, 1000, unit="ps", impl="gpi").start()   # C clock: the Python one costs a share of every word
     await reset(dut, order_sel)
 
 
@@ -88,7 +88,7 @@ async def outputs_known_in_and_after_reset(dut):
     dut.rst_n.value = 0
     await Timer(1, unit="ps")
     assert outputs(dut) == (0, 0), "reset values before any clock edge"
-    Clock(dut.clk, 1000, unit="ps").start()
+    Clock(dut.clk, 1000, unit="ps", impl="gpi").start()
     for _ in range(4):                      # clock running, every other input still X
         await FallingEdge(dut.clk)
         assert outputs(dut) == (0, 0)
@@ -106,7 +106,7 @@ async def outputs_known_in_and_after_reset(dut):
 async def locks_on_clean_stream_each_order(dut):
     """From reset and after random words, a clean stream at any bit phase locks within LOCK_WORDS, then 0 errors."""
     rng = np.random.default_rng(11)
-    Clock(dut.clk, 1000, unit="ps").start()
+    Clock(dut.clk, 1000, unit="ps", impl="gpi").start()
     for order_sel, order in ORDERS.items():
         await reset(dut, order_sel)
         seed = int(rng.integers(1, 1 << order))
@@ -126,7 +126,7 @@ async def locks_on_clean_stream_each_order(dut):
 @cocotb.test()
 async def counts_exactly_the_flipped_bits(dut):
     """1 bit flipped in one word and 3 in another: err_count 1, then 4; errors don't upset the prediction."""
-    Clock(dut.clk, 1000, unit="ps").start()
+    Clock(dut.clk, 1000, unit="ps", impl="gpi").start()
     for order_sel, order in ORDERS.items():
         await reset(dut, order_sel)
         words = stream(order, 40, 0x53)
@@ -144,7 +144,7 @@ async def counts_exactly_the_flipped_bits(dut):
 async def random_words(dut):
     """Random words never lock (chance 2^-20 a word); once locked, random words cost about half their bits."""
     rng = np.random.default_rng(5)
-    Clock(dut.clk, 1000, unit="ps").start()
+    Clock(dut.clk, 1000, unit="ps", impl="gpi").start()
     for order_sel, order in ORDERS.items():
         await reset(dut, order_sel)
         for n, word in enumerate(rng.integers(0, 1 << WORD_BITS, 1500)):
@@ -165,7 +165,7 @@ async def random_words(dut):
 @cocotb.test()
 async def constant_streams_never_lock(dut):
     """A dead link (all zeros) or a stuck-high one must not lock: the zero register predicts all zeros."""
-    Clock(dut.clk, 1000, unit="ps").start()
+    Clock(dut.clk, 1000, unit="ps", impl="gpi").start()
     for order_sel, order in ORDERS.items():
         for constant in (0, (1 << WORD_BITS) - 1):
             await reset(dut, order_sel)

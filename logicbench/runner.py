@@ -1,4 +1,5 @@
-"""Builds one RTL top level in Icarus and runs one cocotb case module on it; reads back each case's result."""
+"""Builds one RTL top level in Icarus and runs one cocotb case module on it; reads back each case's result.
+Also the signal read the case modules share."""
 import argparse
 import sys
 import xml.etree.ElementTree as ET
@@ -12,6 +13,15 @@ SOURCES = ["prbs_pkg.sv", "prbs_gen.sv", "prbs_chk.sv", "tx_regs.sv", "trim_loop
 
 class BenchError(RuntimeError):
     """A build or a run that gave no result for its cases."""
+
+
+def read_int(signal):
+    """Unsigned value of a cocotb signal handle; an x or z bit fails the case. Reads the simulator's bit string
+    directly: building cocotb's LogicArray at every read took 40% of a training case's profile (cocotb 2.1)."""
+    bits = signal._handle.get_signal_val_binstr()
+    if bits.strip("01"):
+        raise AssertionError(f"{signal._name} is {bits}")
+    return int(bits, 2)
 
 
 def run_cases(toplevel, case_module, build_dir, sources=None, seed=1):

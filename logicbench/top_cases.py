@@ -9,6 +9,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
+from logicbench.runner import read_int
 from txslice.measure import prbs
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -41,9 +42,7 @@ def unknown_outputs(dut, names):
 
 
 def value(dut, name):
-    found = getattr(dut, name).value
-    assert found.is_resolvable, f"{name} is {found}"
-    return found.to_unsigned() if hasattr(found, "to_unsigned") else int(found)   # a vector or one bit
+    return read_int(getattr(dut, name))
 
 
 async def write_reg(dut, addr, data):
@@ -67,7 +66,7 @@ async def powered_up(dut):
     for name, level in INPUTS.items():
         getattr(dut, name).value = level
     dut.rst_n_async.value = 0
-    Clock(dut.clk_word, 1000, unit="ps").start()
+    Clock(dut.clk_word, 1000, unit="ps", impl="gpi").start()   # C clock: the Python one costs a share of every word
     for _ in range(4):
         await FallingEdge(dut.clk_word)
     dut.rst_n_async.value = 1
@@ -98,7 +97,7 @@ async def reset_no_unknown_output(dut):
     dut.rst_n_async.value = 0
     await Timer(1, unit="ps")
     seen |= unknown_outputs(dut, names)
-    Clock(dut.clk_word, 1000, unit="ps").start()
+    Clock(dut.clk_word, 1000, unit="ps", impl="gpi").start()
     for _ in range(8):                  # clock running, every other input still X
         await FallingEdge(dut.clk_word)
         seen |= unknown_outputs(dut, names)

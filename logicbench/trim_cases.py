@@ -7,8 +7,9 @@ import cocotb
 import numpy as np
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import First, FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import Event, First, FallingEdge, ReadOnly, RisingEdge, Timer
 
+from logicbench.runner import read_int
 from model import sense
 
 # cases that stand as rows of the sign-off configuration write their outcome here for the logic bench
@@ -89,6 +90,13 @@ async def drive_later(dut, bit):
     dut.cmp_bit.value = int(bit)
 
 
+async def watch(trigger_of, changed):
+    """Sets `changed` at every firing of trigger_of(); one waiting task a signal, kept for the whole run."""
+    while True:
+        await trigger_of()
+        changed.set()
+
+
 async def trim_run(dut, clocks, path, init_code=64, settle_words=SETTLE_WORDS):
     """One trim from start to done against `path`; returns the outcome and the committed codes per sweep.
 
@@ -103,7 +111,7 @@ async def trim_run(dut, clocks, path, init_code=64, settle_words=SETTLE_WORDS):
     await RisingEdge(dut.clk)
     dut.start.value = 0
     await ReadOnly()
-    assert int(dut.busy.value) and not int(dut.done.value), "start must raise busy and clear done at once"
+    assert read_int(dut.busy) and not read_int(dut.done), "start must raise busy and clear done at once"
     t_start = get_sim_time(unit="ps")        # word 0 is the first after the start edge
     dut_words = 0                            # words stepped into the averager so far
     cmp_clocks = 0
@@ -114,11 +122,17 @@ async def trim_run(dut, clocks, path, init_code=64, settle_words=SETTLE_WORDS):
     committed = [init_code] * 3
     limit = word_limit(settle_words)
     timeout = Timer(limit * WORD_PS, unit="ps")   # restarts at each event: catches a loop that stalls
+    # standing watchers instead of a new First over six triggers at each event: that First's tasks cost
+    # a third of the module's CPU time
+    changed = Event()
+    watchers = [cocotb.start_soon(watch(lambda s=signal: s.value_change, changed))
+                for signal in (dut.code1, dut.code2, dut.code3, dut.swap, dut.cmp_clk)]
+    watchers.append(cocotb.start_soon(watch(lambda: RisingEdge(dut.done), changed)))
     first = True
     while True:
         if not first:
-            fired = await First(dut.code1.value_change, dut.code2.value_change, dut.code3.value_change,
-                                dut.swap.value_change, dut.cmp_clk.value_change, RisingEdge(dut.done), timeout)
+            changed.clear()                  # changes in the step just handled are in its state
+            fired = await First(changed.wait(), timeout)
             assert fired is not timeout, f"no event for {limit} words"
             await ReadOnly()
         first = False
@@ -129,15 +143,15 @@ async def trim_run(dut, clocks, path, init_code=64, settle_words=SETTLE_WORDS):
             while dut_words < now_word:
                 path.step_word(PATTERN[(k, inverted, dut_words % 2)], codes)
                 dut_words += 1
-        if int(dut.done.value):
+        if read_int(dut.done):
             break
-        assert int(dut.busy.value), "busy low before done"
-        word = int(dut.pat_word.value)
+        assert read_int(dut.busy), "busy low before done"
+        word = read_int(dut.pat_word)
         assert word in FRAME_WORDS, f"word {now_word}: {word:#07x} is not a trim frame word"
         k, inverted, odd = FRAME_WORDS[word]
         assert odd == now_word % 2, f"word {now_word}: frames do not alternate across words"
-        codes = (int(dut.code1.value), int(dut.code2.value), int(dut.code3.value))
-        swap = int(dut.swap.value)
+        codes = (read_int(dut.code1), read_int(dut.code2), read_int(dut.code3))
+        swap = read_int(dut.swap)
         now = (codes, k, inverted, swap)
         if state is not None and now[1:3] != state[1:3]:
             assert swap != state[3], f"word {now_word}: pattern changed without a swap change"
@@ -148,7 +162,7 @@ async def trim_run(dut, clocks, path, init_code=64, settle_words=SETTLE_WORDS):
         if now != state:
             change_word = now_word
         state = now
-        cmp_clk = int(dut.cmp_clk.value)
+        cmp_clk = read_int(dut.cmp_clk)
         if cmp_clk and rise_word is None:
             # the first clock after a change waits settle_words; the later votes come 6 words apart
             assert now_word - change_word >= settle_words, \
@@ -159,17 +173,19 @@ async def trim_run(dut, clocks, path, init_code=64, settle_words=SETTLE_WORDS):
         elif not cmp_clk and rise_word is not None:
             assert now_word - rise_word == 2, f"word {now_word}: cmp_clk high {now_word - rise_word} words, not 2"
             rise_word = None
+    for watcher in watchers:
+        watcher.cancel()
     words = now_word
-    codes = (int(dut.code1.value), int(dut.code2.value), int(dut.code3.value))
+    codes = (read_int(dut.code1), read_int(dut.code2), read_int(dut.code3))
     sweep_trace.append(codes)
-    outcome = {"codes": codes, "sweeps": int(dut.sweeps.value), "fail": int(dut.fail.value),
-               "noflip": int(dut.noflip.value), "words": words, "cmp_clocks": cmp_clocks,
+    outcome = {"codes": codes, "sweeps": read_int(dut.sweeps), "fail": read_int(dut.fail),
+               "noflip": read_int(dut.noflip), "words": words, "cmp_clocks": cmp_clocks,
                "ui_err_ps": clocks.ui_errors_ps(codes), "trace": sweep_trace}
     # done holds, and the codes with it, until the next start
     for _ in range(4):
         await FallingEdge(dut.clk)
-        assert int(dut.done.value) and not int(dut.busy.value), "done must hold after the run"
-        assert (int(dut.code1.value), int(dut.code2.value), int(dut.code3.value)) == codes
+        assert read_int(dut.done) and not read_int(dut.busy), "done must hold after the run"
+        assert (read_int(dut.code1), read_int(dut.code2), read_int(dut.code3)) == codes
     return outcome
 
 
@@ -219,7 +235,7 @@ async def outputs_known_in_reset(dut):
                "sweeps"]
     for name in outputs:
         assert getattr(dut, name).value.is_resolvable, f"{name} is {getattr(dut, name).value} in reset"
-    assert int(dut.busy.value) == 0 and int(dut.done.value) == 0 and int(dut.code1.value) == 64
+    assert read_int(dut.busy) == 0 and read_int(dut.done) == 0 and read_int(dut.code1) == 64
 
 
 @cocotb.test()

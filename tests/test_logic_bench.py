@@ -52,3 +52,26 @@ def test_results_file(tmp_path):
         runner.read_results(xml)
     with pytest.raises(runner.BenchError):
         runner.read_results(tmp_path / "none.xml")
+
+
+class _Raw:
+    def __init__(self, bits):
+        self.bits = bits
+
+    def get_signal_val_binstr(self):
+        return self.bits
+
+
+class _Signal:
+    def __init__(self, bits):
+        self._handle = _Raw(bits)
+        self._name = "sig"
+
+
+def test_read_int_known_value_and_unknown_bits():
+    from logicbench import runner
+    assert runner.read_int(_Signal("0000101")) == 5
+    assert runner.read_int(_Signal("1000000")) == 64          # MSB first: a swapped order reads 1
+    for bad in ("00x1", "z000", "0X10"):
+        with pytest.raises(AssertionError):
+            runner.read_int(_Signal(bad))
