@@ -4,8 +4,8 @@ Datasheet: 20 Gb/s four-tap current-mode transmitter slice (ASAP7 LVT)
 Pre-layout figures from transistor schematics in ngspice 45 (ASAP7 BSIM-CMG models, junction areas,
 0.15 fF on every local net), unless marked *channel model*. Corners: tt (0.70 V, 25 °C), slow (ss, 0.665 V,
 100 °C, R and C +20%), slow_lowr (ss, 0.665 V, 100 °C, R -20%, C +20%), fast (ff, 0.735 V, 0 °C, R and C -20%).
-No mismatch run has been made yet; no layout exists. This sheet covers the data path at its first cut and the
-logic on a first model; the sense path and the model from the corner's block simulations are not built yet
+Mismatch (10 mV sigma delvtrand per device instance, fixed seeds) is run on the driver (5 seeds) and the DAC
+(20 seeds); no layout exists. The sense path, the trim bench and the wire-load doubling are not built yet
 (signoff/pending).
 
 Pins
@@ -51,12 +51,17 @@ Blocks
    * - div5
      - self-correcting /5 ring on ph0, clk_word and load strobe
      - recovers from all-0, all-1 and two-hot starts within 3 cycles
+   * - dff, dffh, dffk, dffc
+     - dynamic transmission-gate master-slave flops (every flop runs at 5 GHz: a storage node floats <= 100 ps,
+       drifting <= 1.6 mV at slow); dffh with a stacked output, dffk with a slave keeper (div5), dffc with
+       complementary outputs for the muxes
+     - 10, 12, 16 and 16 devices
    * - ser5 x4
-     - 5:1 load/shift register, NAND-NAND mux into a master-slave flop
-     - one stream a slot, 5 GHz on ph0
+     - 5:1 load/shift register, two pass gates a bit into a flop
+     - one stream a slot, 5 GHz on ph0; 85 devices
    * - tapalign
-     - 23 flops: A_j on ph2, B_j on ph0, 16 finals on ph(k+3); matched d/db splitters
-     - crossings 100, 150, 200 ps
+     - 16 finals (dffc) launched on ph(k), intermediate flops on the stream table re-derived for that launch
+     - crossings 100 and 150 ps, none on the same edge; 332 devices (serializer in all: 772)
    * - clkpre x4
      - RC-trimmed predriver, 7-bit binary switched caps (0.6 fF units) on the shared middle node, splitter
      - 0.66 kΩ trim resistor; outputs 110p/80n fins
@@ -164,16 +169,28 @@ Block figures
      - 11.2
      - clkpre
    * - serializer errors / bits; worst crossing setup / hold, ps
-     - 0/320; 71 / 46
-     - 0/320; 59 / 65
-     - not run
-     - 0/320; 79 / 35
+     - 0/320; 73.8 / 43.2
+     - 0/320; 65.8 / 62.2
+     - 0/320; 65.8 / 62.2
+     - 0/320; 78.1 / 30.8
+     - serializer
+   * - mux setup / hold against clkpre's windows, ps
+     - 82.3 / 60.6
+     - 98.2 / 44.0
+     - 86.8 / 55.4
+     - 69.8 / 72.9
      - serializer
    * - word hand-over setup / hold, ps
-     - 105 / 486
-     - 60 / 500
-     - not run
-     - 127 / 478
+     - 140.3 / 492.4
+     - 116.4 / 509.6
+     - 116.4 / 509.6
+     - 153.4 / 482.8
+     - serializer
+   * - d/db pair skew, ps; serializer power, mW
+     - 1.0; 0.344
+     - 1.2; 0.296
+     - 1.2; 0.296
+     - 1.1; 0.418
      - serializer
 
 Runs: ``python3 benches/NAME.py --corner C`` (``make NAME CORNER=C``), schematic, one run a corner. The
