@@ -35,9 +35,9 @@ from pathlib import Path
 import numpy as np
 from scipy import signal, special
 
-from model import blocks
+from model import blocks, link
 from txslice import measure
-from txslice.slice import BITS_OF, CODE_MAX, SLOTS, TAPS, UI, WORD_BITS
+from txslice.slice import BITS_OF, SLOTS, TAPS, UI, WORD_BITS
 
 FINE = 64                     # samples a UI on the model's grid
 DT = UI / FINE
@@ -204,19 +204,8 @@ class CornerModel:
     pad_latency_s: float                   # pad 50% crossing of the main tap's rise after its boundary
 
     def currents(self, codes):
-        if codes is None:
-            raise ModelError("codes are missing")
-        out = {}
-        for tap in TAPS:
-            if tap not in codes:
-                raise ModelError(f"code of {tap} is missing")
-            code = codes[tap]
-            if isinstance(code, (bool, np.bool_)) or not isinstance(code, (int, np.integer)):
-                raise ModelError(f"{tap} code must be an integer, got {code!r}")
-            if not 0 <= code <= CODE_MAX[tap]:
-                raise ModelError(f"{tap} code {code} lies outside 0..{CODE_MAX[tap]}")
-            out[tap] = float(self.dac_currents[tap][code])
-        return out
+        """Tap currents in A at these codes, from the corner's DAC table."""
+        return {tap: float(self.dac_currents[tap][code]) for tap, code in link.checked_codes(codes, ModelError).items()}
 
 
 def build(blocks_result, rscale):
@@ -479,15 +468,7 @@ class BlockLink:
         b = np.asarray(bits)
         if b.shape != (WORD_BITS,) or not np.all((b == 0) | (b == 1)):
             raise ModelError(f"a word is {WORD_BITS} bits of 0 and 1")
-        if codes is None:
-            raise ModelError("codes are missing")
-        currents = {}
-        for tap in TAPS:
-            code = codes.get(tap)
-            if isinstance(code, (bool, np.bool_)) or not isinstance(code, (int, np.integer)) \
-                    or not 0 <= code <= CODE_MAX[tap]:
-                raise ModelError(f"bad or missing {tap} code {code!r}")
-            currents[tap] = self.k.dac[tap][int(code)]
+        currents = {tap: self.k.dac[tap][code] for tap, code in link.checked_codes(codes, ModelError).items()}
         start = self._pad + self.words_sent * WORD_BITS
         self._b[start:start + WORD_BITS] = 2.0 * b - 1
         self._amps[:, start:start + WORD_BITS] = np.array([[currents[t]] for t in TAPS])

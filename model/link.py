@@ -96,21 +96,26 @@ def load_channel(path, name):
     return Channel(victim, aggressors, dt)
 
 
-def tap_currents(codes):
-    """Tap currents in A from codes {pre, main, post1, post2}; a missing or out-of-range code raises."""
+def checked_codes(codes, error=ModelError):
+    """{tap: int} from codes {pre, main, post1, post2}; a missing, non-integer or out-of-range code raises error."""
     if codes is None:
-        raise ModelError("codes are missing")
-    currents = {}
+        raise error("codes are missing")
+    out = {}
     for tap in TAPS:
         if tap not in codes:
-            raise ModelError(f"code of {tap} is missing")
+            raise error(f"code of {tap} is missing")
         code = codes[tap]
         if isinstance(code, (bool, np.bool_)) or not isinstance(code, (int, np.integer)):
-            raise ModelError(f"{tap} code must be an integer, got {code!r}")
+            raise error(f"{tap} code must be an integer, got {code!r}")
         if not 0 <= code <= CODE_MAX[tap]:
-            raise ModelError(f"{tap} code {code} lies outside 0..{CODE_MAX[tap]}")
-        currents[tap] = int(code) * LSB_A[tap]
-    return currents
+            raise error(f"{tap} code {code} lies outside 0..{CODE_MAX[tap]}")
+        out[tap] = int(code)
+    return out
+
+
+def tap_currents(codes):
+    """Tap currents in A from codes {pre, main, post1, post2}; a missing or out-of-range code raises."""
+    return {tap: code * LSB_A[tap] for tap, code in checked_codes(codes).items()}
 
 
 def shifted(h, k):
