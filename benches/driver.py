@@ -86,6 +86,26 @@ def delay_deck(corner, vdd):
     return "\n".join(lines) + "\n"
 
 
+PHASES = "ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3"
+
+
+def tap_path(tap, sources, pads):
+    """One tap from its data to the pads: each slot's true and complement source (element lines driving
+    dsrc_<tap><k> and dbsrc_<tap><k>) through DATA_R, the mux, the output pair onto pads, the DAC on code pins
+    c_<tap><b> and its bench reference."""
+    lines = []
+    for k, (true_source, comp_source) in enumerate(sources):
+        lines += [true_source, f"rd_{tap}{k} dsrc_{tap}{k} d_{tap}{k} {DATA_R}",
+                  comp_source, f"rdb_{tap}{k} dbsrc_{tap}{k} db_{tap}{k} {DATA_R}"]
+    d = " ".join(f"d_{tap}{k}" for k in range(4))
+    db = " ".join(f"db_{tap}{k}" for k in range(4))
+    cbits = " ".join(f"c_{tap}{b}" if b < BITS_OF[tap] else "vss" for b in range(6))
+    return lines + [f"xmux_{tap} {d} {db} {PHASES} {tap}_mp {tap}_mn vdd vss cmlmux4 size={SIZE[tap]}",
+                    f"xsw_{tap} {tap}_mp {tap}_mn {tap}_tail {pads} vdd vss outsw size={SIZE[tap]}",
+                    f"iref_{tap} vdd iref_{tap} {IREF}",
+                    f"xdac_{tap} iref_{tap} {cbits} {tap}_tail vdd vss idac unit={UNIT[tap]}"]
+
+
 def build_deck(corner, vdd, t_stop, delay, wrfile_launch, wrfile_deemph):
     bits = bits_all()
     lines = ["* driver bench", spice.header(None if os.environ.get("SIGNOFF_HEADER") else corner),
@@ -94,20 +114,15 @@ def build_deck(corner, vdd, t_stop, delay, wrfile_launch, wrfile_deemph):
              "vgnd vss 0 0               ; slice ground return: power is vdd times this current",
              "vfar vfar 0 {vdd}          ; far-end termination supply"]
     clock_sources(lines)
-    phases = "ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3"
     for tap in TAPS:
         tb = tap_bits(bits, tap)
+        sources = []
         for k in range(4):
             levels = tb[k::4] * vdd
             pts = stimulus.pwl_points(levels, data_launch_time(k, delay), FRAME, DATA_EDGE)
             pts_b = stimulus.pwl_points(vdd - levels, data_launch_time(k, delay), FRAME, DATA_EDGE)
-            lines.append(f"vd_{tap}{k} dsrc_{tap}{k} 0 {stimulus.pwl(pts)}")
-            lines.append(f"rd_{tap}{k} dsrc_{tap}{k} d_{tap}{k} {DATA_R}")
-            lines.append(f"vdb_{tap}{k} dbsrc_{tap}{k} 0 {stimulus.pwl(pts_b)}")
-            lines.append(f"rdb_{tap}{k} dbsrc_{tap}{k} db_{tap}{k} {DATA_R}")
-        d = " ".join(f"d_{tap}{k}" for k in range(4))
-        db = " ".join(f"db_{tap}{k}" for k in range(4))
-        lines.append(f"xmux_{tap} {d} {db} {phases} {tap}_mp {tap}_mn vdd vss cmlmux4 size={SIZE[tap]}")
+            sources.append((f"vd_{tap}{k} dsrc_{tap}{k} 0 {stimulus.pwl(pts)}",
+                            f"vdb_{tap}{k} dbsrc_{tap}{k} 0 {stimulus.pwl(pts_b)}"))
         if tap == "main":
             # 0 V ammeters on the main pair's drains, for its OFF-side share
             lines.append("vamp_p padp main_dp 0")
@@ -115,10 +130,7 @@ def build_deck(corner, vdd, t_stop, delay, wrfile_launch, wrfile_deemph):
             pads = "main_dp main_dn"
         else:
             pads = "padn padp"    # side taps cross-wired: negative weight
-        lines.append(f"xsw_{tap} {tap}_mp {tap}_mn {tap}_tail {pads} vdd vss outsw size={SIZE[tap]}")
-        lines.append(f"iref_{tap} vdd iref_{tap} {IREF}")
-        cbits = " ".join(f"c_{tap}{b}" if b < BITS_OF[tap] else "vss" for b in range(6))
-        lines.append(f"xdac_{tap} iref_{tap} {cbits} {tap}_tail vdd vss idac unit={UNIT[tap]}")
+        lines += tap_path(tap, sources, pads)
         for b in range(BITS_OF[tap]):
             lines.append(f"vc_{tap}{b} c_{tap}{b} vss 0")
     lines += ["xterm padp padn vdd vss term",
@@ -169,22 +181,11 @@ def dc_deck(corner, vdd, wrfile):
         """B-source expression: table[state] for the swept state 0..7."""
         return "+".join(f"{v:g}*(abs(v(state)-{i})<0.5)" for i, v in enumerate(table) if v) or "0"
 
-    phases = "ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3"
     for tap in TAPS:
         bit = [vdd * dc_state_bit(i, tap) for i in range(len(DC_STATES))]
-        for k in range(4):
-            lines.append(f"bd_{tap}{k} dsrc_{tap}{k} 0 v={level(bit)}")
-            lines.append(f"rd_{tap}{k} dsrc_{tap}{k} d_{tap}{k} {DATA_R}")
-            lines.append(f"bdb_{tap}{k} dbsrc_{tap}{k} 0 v={level([vdd - x for x in bit])}")
-            lines.append(f"rdb_{tap}{k} dbsrc_{tap}{k} db_{tap}{k} {DATA_R}")
-        d = " ".join(f"d_{tap}{k}" for k in range(4))
-        db = " ".join(f"db_{tap}{k}" for k in range(4))
-        lines.append(f"xmux_{tap} {d} {db} {phases} {tap}_mp {tap}_mn vdd vss cmlmux4 size={SIZE[tap]}")
-        pads = "padp padn" if tap == "main" else "padn padp"
-        lines.append(f"xsw_{tap} {tap}_mp {tap}_mn {tap}_tail {pads} vdd vss outsw size={SIZE[tap]}")
-        lines.append(f"iref_{tap} vdd iref_{tap} {IREF}")
-        cbits = " ".join(f"c_{tap}{b}" if b < BITS_OF[tap] else "vss" for b in range(6))
-        lines.append(f"xdac_{tap} iref_{tap} {cbits} {tap}_tail vdd vss idac unit={UNIT[tap]}")
+        sources = [(f"bd_{tap}{k} dsrc_{tap}{k} 0 v={level(bit)}",
+                    f"bdb_{tap}{k} dbsrc_{tap}{k} 0 v={level([vdd - x for x in bit])}") for k in range(4)]
+        lines += tap_path(tap, sources, "padp padn" if tap == "main" else "padn padp")
         for b in range(BITS_OF[tap]):
             lines.append(f"bc_{tap}{b} c_{tap}{b} vss v={level([vdd * (c[tap] >> b & 1) for c, _, _ in DC_STATES])}")
     lines += ["xterm padp padn vdd vss term",
