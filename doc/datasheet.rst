@@ -196,6 +196,48 @@ Block figures
 Runs: ``python3 benches/NAME.py --corner C`` (``make NAME CORNER=C``), schematic, one run a corner. The
 driver figures are with the DAC cascode at 1100 fins a unit (the committed netlist).
 
+Mismatch
+--------
+
+10 mV sigma threshold offset per device instance (BSIM-CMG delvtrand, drawn per flattened instance from fixed
+seeds by ``txslice/mismatch.py``), schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - slow_lowr
+     - run
+   * - launch swing, worst of seeds 1-5, mVppd (row >= 250)
+     - 354.2 (seed 2)
+     - 281.3 (seed 2)
+     - driver
+   * - largest de-emphasis, worst of seeds 1-5, dB (row >= 12)
+     - 9.69 (seed 5)
+     - 11.63 (seed 5)
+     - driver
+   * - DAC, 20 seeds, codes 1-63, tails 0.15/0.3/0.5 V: worst error against nominal; sigma at main code 60
+     - +53.4%; 11.1% (19 seeds ran: seed 9's operating point failed at code 36, tail 0.3 V)
+     - not run
+     - dac
+   * - DAC, smallest step over the seeds, LSB
+     - -5.7 (non-monotonic)
+     - not run
+     - dac
+
+Each driver seed's figure is the nominal transient's moved by that seed's DC change against the same DC
+sweep without mismatch (a DC run cannot see dynamics; clkpre, timing only, is left out of it). The DAC
+bench flags 14 of the 19 seeds as lost regulation by its test (mirror drain more than 25 mV from the
+reference, or the cascode gate at a rail), which for this DAC's single-instance OTA (an offset of ~27 mV
+sigma) counts large offsets too. A triode-bit DAC built against this (sigma 3.9-5.8%) was not adopted: see
+doc/design_notes.rst.
+
+At slow with full-scale codes on one pad (pad at 0.325 V, main tail 0.215 V) the output stage's |Zout| is
+777 Ω at 1 MHz, 254 Ω at 10 MHz and 138 Ω at 1 GHz, 15.5% of the signal current lost into the 25 Ω load; at
+the max de-emphasis codes (0/60/31/31, pad 0.375 V) it is 324 Ω at 1 GHz, 7.3% (``make outstage
+CORNER=slow``).
+
 Channels (channel model)
 ------------------------
 
@@ -207,9 +249,12 @@ compliance with any standard is claimed.
 Lane
 ----
 
-Whole slice in transistors, PRBS15 words, long channel with both aggressors (PRBS15 and PRBS31, same taps),
-far end 50 Ω to VDD with 150 fF; hand-set taps pre 10, main 60, post1 29, post2 2; trim codes 64. Run: the CI
-run of ``signoff run signoff/tx_slice.toml`` (bench lane), schematic; 630 bits simulated, 458 compared a corner.
+Whole slice in transistors, PRBS15 words, long channel with both aggressors (PRBS15 and PRBS31, the victim's
+codes), far end 50 Ω to VDD with 150 fF. Tap codes: those the RTL (ss_lms in Icarus under cocotb) settles on
+for the long channel on the corner's own model, trained inside the lane bench; trim codes 64. Run: the CI run
+of ``signoff run signoff/tx_slice.toml`` named in the README (bench lane), schematic; 620 bits simulated, 448
+compared a corner. The model columns are the model's eye on the same bits, aggressor sequences, alignment and
+sampling rule.
 
 .. list-table::
    :header-rows: 1
@@ -219,46 +264,94 @@ run of ``signoff run signoff/tx_slice.toml`` (bench lane), schematic; 630 bits s
      - slow
      - slow_lowr
      - fast
+   * - tap codes pre / main / post1 / post2 (from the logic on the model)
+     - 7 / 60 / 27 / 4
+     - 9 / 60 / 24 / 7
+     - 6 / 60 / 24 / 6
+     - 5 / 60 / 26 / 5
    * - bit errors / bits compared
-     - 0 / 458
-     - 0 / 458
-     - 0 / 458
-     - 0 / 458
+     - 0 / 448
+     - 0 / 448
+     - 0 / 448
+     - 0 / 448
    * - eye height, mV (limit >= 30 at slow corners)
-     - 70.7
-     - 79.5
-     - 70.2
-     - 68.4
+     - 73.46
+     - 71.53
+     - 66.93
+     - 69.66
    * - eye width, UI (limit >= 0.5 at slow corners)
-     - 0.75
-     - 0.60
-     - 0.67
-     - 0.52
-   * - energy, pJ/bit (limit <= 3.5 at tt; stretch 1.6)
-     - 0.781
-     - 0.645
+     - 0.773
+     - 0.660
      - 0.691
-     - 0.951
+     - 0.571
+   * - model eye on the same bits, mV; agreement, % (limit <= 20)
+     - 66.72; 9.18
+     - 58.49; 18.23
+     - 63.98; 4.41
+     - 71.91; 3.24
+   * - model eye width on the same bits, UI; at an estimated 1e-12 (1 mV, 0.5 ps rms), UI
+     - 0.797; 0.575
+     - 0.664; 0.322
+     - 0.663; 0.409
+     - 0.721; 0.552
+   * - energy, pJ/bit (limit <= 3.5 at tt; stretch 1.6)
+     - 0.765
+     - 0.628
+     - 0.667
+     - 0.928
    * - latency found, UI
-     - 109
-     - 108
-     - 109
-     - 109
+     - 93
+     - 92
+     - 93
+     - 93
 
-458 bits show that the lane carries data; they prove no error rate. The eye is the inner eye of those bits
-(no jitter or noise added: ngspice's devices are silent in transient).
+448 bits show that the lane carries data; they prove no error rate. The eye is the inner eye of those bits
+(no jitter or noise added: ngspice's devices are silent in transient). The 1e-12 widths are model estimates
+with the noise and jitter named.
+
+Model of each corner
+--------------------
+
+``benches/model.py`` (signoff bench model, ``make model``) builds the corner's link model from its own block
+simulations (tap edges through clkpre, cmlmux4, outsw and idac into term and the pads, slot widths, DAC table,
+compression, ``.ac`` of the links), trains ss_lms on it in Icarus on both channels and reads the eyes over one
+PRBS15 period at the equalised centre, the FEXT at its worst alignment. Model figures; the margin is an
+estimate at 1e-12 with 1 mV rms noise and 0.5 ps rms random jitter assumed (Gaussian). Run: ``make model
+CORNER=slow`` (slow column); the CI run named in the README for all four.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (model)
+     - slow
+   * - clkpre delay at code 64, ps; trim slope, ps a code
+     - 97.6; 0.413
+   * - slot widths, ps
+     - 50.15 / 50.02 / 49.98 / 49.99
+   * - pad DC transresistance, Ω; compression at the pulse codes, %
+     - 27.26; 0.02
+   * - words to settle, short / long channel
+     - 2,337 / 2,657
+   * - trained codes short; long
+     - 6/60/9/8; 9/60/24/7
+   * - eye height short / long (32,767 bits), mV
+     - 178.6 / 37.1
+   * - timing margin at 1e-12 (estimate), short / long, UI
+     - 0.643 / 0.017
+   * - CPU time of the bench
+     - 161 s
 
 Logic
 -----
 
-``tx_logic`` (``rtl/``, SystemVerilog, one 1 GHz clock; 5,245 ASAP7 cells after the flow): registers,
+``tx_logic`` (``rtl/``, SystemVerilog, one 1 GHz clock; 5,375 ASAP7 cells after the flow): registers,
 PRBS7/15/31 generator and checker, training sequencer with time-outs, phase-trim loop, sign-sign LMS of the
 three side taps. Rules, states and the register map: ``doc/logic.rst``. The logic bench (``benches/logic.py``,
 ``make logic``) runs it in Icarus 13 under cocotb, its loops closed around the Python model: the sense path's
 averaged pad voltage for the trim loop (``model/sense.py``), and for the taps a bit-by-bit link with both
 aggressors and a far end that adapts its target and returns error signs (``model/link.py``,
-``model/farend.py``). The model's channels are ngspice pulse responses of ``channels/`` driven by an ideal
-50 Ω current-mode stand-in with 22 ps edges: the slice's own edges and nonlinearity are not in it yet.
+``model/farend.py``). This first model's channels are ngspice pulse responses of ``channels/`` driven by an
+ideal 50 Ω current-mode stand-in with 22 ps edges; the model and lane benches use the corner's model (above).
 
 .. list-table::
    :header-rows: 1
@@ -267,10 +360,17 @@ aggressors and a far end that adapts its target and returns error signs (``model
      - result
    * - whole sequence, long channel, both aggressors, bench clocks 55/45/55/45 ps (tt trim table, +1.5 mV
        offset, 0.3 mV noise)
-     - MISSION; trims 48/81/48 in 6 sweeps, worst UI error 0.21 ps (10.0 untrimmed); taps pre 15, main 60,
-       post1 28, post2 2 after 2,593 words; model eye 65.5 mV (70.0 at the best peak-distortion codes)
+     - MISSION; long channel trained after 4,929 words, model eye 68.5 mV (70.0 at the best peak-distortion
+       codes)
    * - whole sequence, short channel
-     - MISSION; taps 4/60/10/3 after 1,409 words; model eye 197.1 mV (197.1 at the best codes)
+     - MISSION; trained after 1,249 words; model eye 197.1 mV (197.1 at the best codes)
+   * - ss_lms alone, feedback every 4th word at phases 0-3, every 6th at phases 0 and 3 (long channel)
+     - settled after 3,201 / 3,041 / 2,753 / 5,090 and 3,315 / 5,334 words; model eyes 66.6-69.2 mV
+   * - trim loop at the range ends (just inside: ph1 needing 0.6 with +2 mV, 126.6; ph3 needing 126.4 and 0.6
+       with -2 mV; just outside: ph1 needing -3.4 with +2 mV, ph3 needing 130.4 with -2 mV)
+     - inside: no fail, worst UI error 0.12-0.30 ps; outside: trim_fail
+   * - 5,000 words in FAIL after a trim time-out, with MAIN, SIDE and TRIM_REF written
+     - no code output moves
    * - trim loop alone, 14 runs over the cases of the design review (each phase +-5 ps, 5 ps patterns, fast
        corner clamp, slow corner small errors, noise near a range end, w = +-1 ps, offsets +-2 mV)
      - worst trimmed UI error 0.60 ps (bound 0.7)
@@ -280,14 +380,14 @@ aggressors and a far end that adapts its target and returns error signs (``model
      - FAIL, cause 3 at 30,000 words: never reads as trained
 
 These are model figures (an estimate of the loops' behaviour), not transistor ones; no noise or jitter beyond
-the stated sense-path offset and noise is modelled. The model rows of the specification (short-channel eye,
-train words at each corner, model agreement) wait for the model from the corner's block simulations.
+the stated sense-path offset and noise is modelled.
 
-Figures of the logic bench in the clean-clone CI runs of commits 10b5d92 and 392e547 (``signoff run``, bench logic; 33 cases,
-0 failures, one listed miss); ``make logic`` on the same RTL gave the same figures.
+Figures of the logic bench (37 cases, 0 failures, one listed miss) from ``SIGNOFF_DIR=... python3
+benches/logic.py`` on the RTL of 9432b58; the clean-clone CI run named in the README runs the same bench.
 
 Through the kit's stock OpenROAD flow (``flow/run.sh``, ``benches/flow.py``, ``make flow``; LVT cells, 2
-cores, about 15 minutes; CI run of commit 392e547): routed with 0 violations; OpenSTA on the routed layout with its parasitics, one corner
+cores, ~13 minutes and ~22 CPU-minutes, cell padding 2 sites, top routing layer M5, density 0.70; a run of the
+flow bench on the RTL and flow of a9f8ce6): routed with 0 violations; OpenSTA on the routed layout with its parasitics, one corner
 a session, 5% early and late derate on cells and nets, clk_word 1 ns at 20% duty:
 
 .. list-table::
@@ -297,10 +397,10 @@ a session, 5% early and late derate on cells and nets, clk_word 1 ns at 20% duty
      - slow (WC)
      - fast (BC)
    * - worst setup slack, ns
-     - +0.141
-     - +0.248
+     - +0.113
+     - +0.234
    * - worst hold slack, ns
-     - +0.038
+     - +0.037
      - +0.013
 
 The word reaches its pins 104 ps (fast) to 222 ps (slow) after clk_word rises, inside the 50-400 ps window

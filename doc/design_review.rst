@@ -36,7 +36,7 @@ the test or run that covers it. "not built yet" marks work of later parts of the
    * - B3
      - blocker
      - 50 ps flop-to-flop crossings in ser5/tapalign land a frame late at one corner
-     - no crossing shorter than 100 ps (tapalign chains of 100, 150 and 200 ps); >= 25 ps setup and hold
+     - no crossing shorter than 100 ps (tapalign chains of 100 and 150 ps, finals on ph(k), none on the same edge); >= 25 ps setup and hold
      - ``serializer`` bench: min_crossing_setup_ps, min_crossing_hold_ps, mux_setup_ps, mux_hold_ps
    * - B4
      - major
