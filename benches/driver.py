@@ -164,7 +164,7 @@ def dc_state_bit(state, tap):
     return 1 - v if transition and tap in ("post1", "post2") else v
 
 
-def dc_deck(corner, vdd, wrfile):
+def dc_deck(corner, vdd, tag):
     """The driver's muxes, output stage, DACs and term at DC: window 0 open, every slot of a tap at the state's bit,
     swept over DC_STATES by one bench voltage (data and code levels follow it: static bench levels)."""
     lines = ["* driver pad levels at DC", spice.header(None if os.environ.get("SIGNOFF_HEADER") else corner),
@@ -191,17 +191,33 @@ def dc_deck(corner, vdd, wrfile):
     lines += ["xterm padp padn vdd vss term",
               "rfar_p padp vfar 50", "rfar_n padn vfar 50",
               ".options klu          ; Sparse needs gmin stepping at every state of this deck",
-              ".control", f"dc vstate 0 {len(DC_STATES) - 1} 1",
-              spice.wrdata_lines(wrfile, ["v(padp)-v(padn)"]).rstrip(), "echo DONE", ".endc", ".end"]
+              ".control"]
+    # a fresh operating point a state: a DC sweep's continuation from the launch to the max de-emphasis codes
+    # lost the DAC's regulation loop at fast
+    for state in range(len(DC_STATES)):
+        lines += [f"alter vstate dc={state}", "op", "let vpad_state = v(padp)-v(padn)",
+                  f"echo {tag} {state} $&vpad_state"]
+    lines += ["echo DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def read_dc_levels(path):
-    """Differential pad level of each DC_STATES entry; a short or garbled table raises."""
-    state, cols = spice.read_wrdata(path, ["vpad"])
-    if list(np.rint(state).astype(int)) != list(range(len(DC_STATES))):
-        raise spice.SpiceError(f"{path}: states {state} are not 0..{len(DC_STATES) - 1}")
-    return cols["vpad"]
+def read_dc_levels(log, tag):
+    """Differential pad level of each DC_STATES entry from the deck's `tag state value` log lines; a missing,
+    repeated or garbled state raises."""
+    levels = {}
+    for line in log.splitlines():
+        f = line.split()
+        if not f or f[0] != tag:
+            continue
+        try:
+            if len(f) != 3 or int(f[1]) in levels:
+                raise ValueError("wrong fields or a repeated state")
+            levels[int(f[1])] = float(f[2])
+        except ValueError as exc:
+            raise spice.SpiceError(f"garbled line {line!r}: {exc}") from exc
+    if sorted(levels) != list(range(len(DC_STATES))):
+        raise spice.SpiceError(f"{tag}: states {sorted(levels)} are not 0..{len(DC_STATES) - 1}")
+    return np.array([levels[k] for k in range(len(DC_STATES))])
 
 
 def dc_figures(levels):
@@ -411,13 +427,13 @@ def main():
         for tap in TAPS:
             fig[f"dm_code_{tap}"] = DEEMPH_CODES[tap]
         # seeds: pad levels at DC per seed, on the nominal transient
-        spice.run(dc_deck(args.corner, vdd, "dc_nominal.dat"), workdir, "dc_nominal")
-        dc_nominal = dc_figures(read_dc_levels(workdir / "dc_nominal.dat"))
+        log = spice.run(dc_deck(args.corner, vdd, "dcnominal"), workdir, "dc_nominal")
+        dc_nominal = dc_figures(read_dc_levels(log, "dcnominal"))
         dc_seeds = {}
         for seed in SEEDS:
-            text, _ = mismatch.apply(dc_deck(args.corner, vdd, f"dc_seed{seed}.dat"), seed)
-            spice.run(text, workdir, f"dc_seed{seed}")
-            dc_seeds[seed] = dc_figures(read_dc_levels(workdir / f"dc_seed{seed}.dat"))
+            text, _ = mismatch.apply(dc_deck(args.corner, vdd, f"dcseed{seed}"), seed)
+            log = spice.run(text, workdir, f"dc_seed{seed}")
+            dc_seeds[seed] = dc_figures(read_dc_levels(log, f"dcseed{seed}"))
         fig.update(seed_figures(fig, dc_nominal, dc_seeds))
         fig["dc_launch_swing_mvppd"] = 1e3 * dc_nominal["swing"]
         fig["dc_deemphasis_max_db"] = dc_nominal["max_db"]

@@ -589,11 +589,12 @@ def eye_of(t, v, first_index, bits, phases=65):
 def bathtub(t, v, first_index, bits, noise_v, jitter_s, phases=129):
     """Estimated error rate against sampling phase: each bit's level and slope at each phase from the
     waveform, Gaussian noise_v on the level and jitter_s on the instant, Q of the signed distance to zero,
-    averaged over the bits. Returns (phase in UI from -0.5, log10 BER)."""
+    averaged over the bits. The scan spans +-1 UI round the centre, so an eye open past half a UI on one side
+    (a centre off the middle) still closes inside it. Returns (phase in UI from -1, log10 BER)."""
     bits = _bits(bits)
     if not noise_v > 0 or not jitter_s >= 0:
         raise ModelError("noise must be positive and jitter not negative")
-    phase = np.linspace(-0.5, 0.5, phases)
+    phase = np.linspace(-1.0, 1.0, 2 * phases - 1)
     times = (first_index * DT + (np.arange(bits.size)[None, :] + phase[:, None]) * UI)
     slope_v = np.gradient(v, DT)
     level = measure.sample(t, v, times.ravel()).reshape(times.shape)

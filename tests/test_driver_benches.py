@@ -158,12 +158,17 @@ def test_seed_figures_scale_the_nominal_and_pick_the_worst_both_orders():
         driver.seed_figures(nominal, dc_nom, {})
 
 
-def test_dc_level_table_missing_or_short_fails(tmp_path):
+def test_dc_level_lines_missing_short_or_garbled_fail():
     with pytest.raises(driver.spice.SpiceError):
-        driver.read_dc_levels(tmp_path / "none.dat")
-    path = tmp_path / "short.dat"
-    path.write_text("v-sweep vpad\n" + "".join(f"{i} 0.1\n" for i in range(7)))
+        driver.read_dc_levels("no levels here\n", "dcnominal")
+    short = "".join(f"dcnominal {i} 0.1\n" for i in range(7))
     with pytest.raises(driver.spice.SpiceError):
-        driver.read_dc_levels(path)
-    path.write_text("v-sweep vpad\n" + "".join(f"{i} {0.1 * (i + 1)}\n" for i in range(8)))
-    assert driver.read_dc_levels(path)[7] == pytest.approx(0.8)
+        driver.read_dc_levels(short, "dcnominal")
+    with pytest.raises(driver.spice.SpiceError):
+        driver.read_dc_levels(short + "dcnominal 7 garbage\n", "dcnominal")
+    with pytest.raises(driver.spice.SpiceError):
+        driver.read_dc_levels(short + "dcnominal 6 0.2\n", "dcnominal")      # a state twice, 7 missing
+    whole = "".join(f"dcnominal {i} {0.1 * (i + 1)}\n" for i in range(8))
+    assert driver.read_dc_levels("noise\n" + whole, "dcnominal")[7] == pytest.approx(0.8)
+    with pytest.raises(driver.spice.SpiceError):
+        driver.read_dc_levels(whole, "dcseed1")                             # another deck's lines only

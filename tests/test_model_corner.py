@@ -175,12 +175,16 @@ def test_peak_distortion_codes_null_the_post_cursor():
     assert codes["pre"] in (23, 24, 25) and codes["post1"] in (14, 15, 16)
 
 
+LEAD = 1     # UIs of idle line before bit 0: the bathtub scans +-1 UI round each centre
+
+
 def triangle_waveform(bits, amplitude, half_width):
-    """Each bit a triangle pulse of +-amplitude and half-width half_width, centred mid-UI: no ISI."""
-    t = np.arange((bits.size + 2) * FINE) * DT
+    """Each bit a triangle pulse of +-amplitude and half-width half_width, centred mid-UI after LEAD idle UIs:
+    no ISI."""
+    t = np.arange((bits.size + 2 + LEAD) * FINE) * DT
     v = np.zeros(t.size)
     for i, b in enumerate(bits):
-        centre = (i + 0.5) * UI
+        centre = (i + 0.5 + LEAD) * UI
         v += (2 * b - 1) * amplitude * np.clip(1 - np.abs(t - centre) / half_width, 0, None)
     return t, v
 
@@ -190,7 +194,7 @@ def test_bathtub_of_a_single_cursor_known_margin(noise_mv):
     bits = measure.prbs(7, 400, 1)
     amplitude, half_width = 0.050, 0.5 * UI
     t, v = triangle_waveform(bits, amplitude, half_width)
-    phase, log_ber = corner.bathtub(t, v, FINE // 2, bits, noise_mv * 1e-3, 0.0, phases=401)
+    phase, log_ber = corner.bathtub(t, v, FINE // 2 + LEAD * FINE, bits, noise_mv * 1e-3, 0.0, phases=401)
     # BER = Q(A (1 - |phase| UI / hw) / sigma) <= 1e-12 where that argument is >= Q^-1(1e-12)
     q_inv = -special.ndtri(1e-12)
     expected = 2 * (half_width / UI) * (1 - q_inv * noise_mv * 1e-3 / amplitude)
@@ -203,7 +207,7 @@ def test_bathtub_jitter_follows_the_slope():
     amplitude, half_width = 0.050, 0.5 * UI
     t, v = triangle_waveform(bits, amplitude, half_width)
     jitter = 2e-12
-    phase, log_ber = corner.bathtub(t, v, FINE // 2, bits, 1e-9, jitter, phases=401)
+    phase, log_ber = corner.bathtub(t, v, FINE // 2 + LEAD * FINE, bits, 1e-9, jitter, phases=401)
     # slope A / hw: sigma = jitter x slope; level A (1 - x / hw) >= q sigma  ->  x <= hw - q jitter
     q_inv = -special.ndtri(1e-12)
     expected = 2 * (half_width - q_inv * jitter) / UI
@@ -214,11 +218,11 @@ def test_bathtub_and_opening_bad_inputs():
     bits = measure.prbs(7, 100, 1)
     t, v = triangle_waveform(bits, 0.05, 0.5 * UI)
     with pytest.raises(corner.ModelError):
-        corner.bathtub(t, v, FINE // 2, bits, 0.0, 0.0)
+        corner.bathtub(t, v, FINE // 2 + LEAD * FINE, bits, 0.0, 0.0)
     with pytest.raises(corner.ModelError):
-        corner.bathtub(t, v, FINE // 2, None, 1e-3, 0.0)
+        corner.bathtub(t, v, FINE // 2 + LEAD * FINE, None, 1e-3, 0.0)
     with pytest.raises(corner.ModelError):
-        corner.bathtub(t, v, FINE // 2, np.full(100, 3), 1e-3, 0.0)
+        corner.bathtub(t, v, FINE // 2 + LEAD * FINE, np.full(100, 3), 1e-3, 0.0)
     phase = np.linspace(-0.5, 0.5, 11)
     assert corner.opening(phase, np.full(11, -5.0)) == 0.0               # never below 1e-12
     with pytest.raises(corner.ModelError):
