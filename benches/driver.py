@@ -190,7 +190,10 @@ def dc_deck(corner, vdd, tag):
             lines.append(f"bc_{tap}{b} c_{tap}{b} vss v={level([vdd * (c[tap] >> b & 1) for c, _, _ in DC_STATES])}")
     lines += ["xterm padp padn vdd vss term",
               "rfar_p padp vfar 50", "rfar_n padn vfar 50",
-              ".options klu          ; Sparse needs gmin stepping at every state of this deck",
+              # KLU: Sparse needs gmin stepping at every state; rshunt: 1 Gohm from every node to ground gives the
+              # muxes' floating off-stack nodes a DC path (the fast corner's op failed without it; pad levels
+              # move < 0.05 mV)
+              ".options klu rshunt=1e9",
               ".control"]
     # a fresh operating point a state: a DC sweep's continuation from the launch to the max de-emphasis codes
     # lost the DAC's regulation loop at fast

@@ -92,3 +92,6 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - lane bench: 35.1 ns a corner, of which 3.6 ns before the pipeline bound; the serializer's pipeline from word to pad measures ~0.45 ns (pad_bit0_ns) and div5 settles in 3 cycles; fix: the pipeline bound 2.5 ns (10 cycles of div5 plus the pipeline) and 490 bit times after the channel delay: 620 bits simulated, 448 compared, 33.6 ns.
 - flow: detailed routing took 29 of the flow's 37.5 CPU-minutes, its first two passes re-routing every net at 6-8 CPU-minutes each; cause: ASAP7 pin access and M2 end-of-line rules on ~5,400 nets, not congestion (global routing peaked at 27% on M2); fix: 2-site cell padding in placement, top routing layer M5, placement density 0.70 and the stage metrics off: 1,291 s user+sys, 0 violations, slack +0.113/+0.037 ns setup/hold at slow and +0.234/+0.013 ns at fast (flow bench). Tried and not kept: one shared tie cell for the flops' set pins (SKIP_REPAIR_TIE_FANOUT), which made the router's first pass slower (one buffered net across the die costs more than 634 short ones).
 - logic bench: its CPU is mostly the channel characterisation (237 s with 2 workers) and the Python link and far-end models, not the cocotb harness; signal reads through cocotb's LogicArray took 40% of a training case's profile; fix: the case modules read the simulator's bit string (logicbench/runner.read_int, which fails on any x or z bit) and use the C clock: top_cases 97 -> 79 s, trim_cases 53 -> 37 s under the same load, same words and results.
+- model bench at fast (clean-clone CI run of d1d39bb): stopped with "the bathtub's opening reaches the end of the scanned phases"; cause: with the gate-switched DAC the fast corner's short-channel eye is open at 1e-12 past +-0.5 UI of the equalised centre, the scan's edge; fix: the bathtub scans +-1 UI (the grid inside +-0.5 UI is unchanged, so no other figure moves): fast then reads 0.83 / 0.47 UI short / long.
+- driver bench at fast (same CI run): the DC seed deck's sweep failed at state 4 (the max de-emphasis codes, "trouble with node ph0"), and so did a fresh operating point at that state; cause: with static phases the muxes' off stacks leave nodes with no DC path, and the DAC's regulation loop does not converge from there at fast; fix: a fresh operating point for each state and rshunt = 1 Gohm on every node of that DC deck (the pad levels move by under 0.05 mV; the transient decks are unchanged).
+- driver bench at fast, after that fix: the nominal DC states converge, but seed 2's operating point at a max de-emphasis state still fails; cause: the gate-switched DAC's regulation loop under mismatch (the dac bench's seed 9 at slow fails the same way); fix: open (pending driver-seeds-fast, with dac-mismatch).

@@ -1,18 +1,19 @@
 # tetratapdriver: 20 Gb/s four-tap current-mode transmitter slice (ASAP7)
 
 A 20 Gb/s NRZ transmitter slice, from a 20-bit parallel word at 1 GHz to the pad, on ASAP7 low-threshold
-FinFETs at 0.7 V ±5% from 0 to 100 °C. Transistor flip-flops serialise the word 5:1 into four 5 GHz streams;
-four pseudo-differential 4:1 CML muxes on four quarter-rate phases (two complementary quadrature pairs, each
-phase with a 7-bit switched-cap trim) drive the current-steering pairs of a four-tap current-summing FIR
+FinFETs at 0.7 V ±5% from 0 to 100 °C. Transistor flip-flops (dynamic transmission-gate master-slave)
+serialise the word 5:1 into four 5 GHz streams; four pseudo-differential 4:1 CML muxes on four quarter-rate phases (two complementary quadrature pairs,
+each phase with a 7-bit switched-cap trim) drive the current-steering pairs of a four-tap current-summing FIR
 (pre, main, post1, post2) whose binary current DACs set 1.5, 6, 3 and 1.5 mA; the taps sum into 50 Ω loads
 at the pad. It is a pre-layout design on the kit's predictive models, written as hand-written ngspice
 subcircuits (`circuits/`), with the project's own channel models (`channels/`) and Python benches
 (`benches/`). Its SystemVerilog logic (`rtl/`: registers, PRBS generator and checker, training sequencer,
-phase-trim loop, sign-sign LMS) runs in Icarus under cocotb against a Python link model (`model/`). No
+phase-trim loop, sign-sign LMS) runs in Icarus under cocotb against a Python link model (`model/`) that each
+corner builds from its own block simulations; the lane runs the tap codes the logic settles on. No
 compliance with any standard is claimed.
 
 ```
- word[19:0] @1 GHz      ser5 x4 (5:1, ph0)     tapalign (frame delays, retime on ph(k+3))
+ word[19:0] @1 GHz      ser5 x4 (5:1, ph0)     tapalign (frame delays, retime on ph(k))
  ----------------> [div5]->[ser5]--s0..s3--> [tapalign] --d[tap][slot], db--+
                      ^ ph0                         ^ ph0..ph3                |
  ph0..ph3 @5 GHz ----+-----> clkpre x4 (7-bit trim) --ph(k), phb(k)--> cmlmux4 x4 (pre, main, post1, post2)
@@ -25,119 +26,164 @@ compliance with any standard is claimed.
 
 ## Results
 
-Every row of `signoff/tx_slice.limits.toml`. Source: *schematic* = transistor netlists in ngspice (pre-layout,
-with junction areas and 0.15 fF wire loads), *model* = the Python link model, *channel model* = the RLGC ladders.
-No figure here comes from an extracted layout: ASAP7 has no analog layout in this project.
+Every row of `signoff/tx_slice.limits.toml`, and the project's own rows of `signoff/tx_slice.toml`. Source:
+*schematic* = transistor netlists in ngspice (pre-layout, junction areas, 0.15 fF wire loads), *model* = the
+Python link model built from the corner's block simulations, *channel model* = the RLGC ladders. No figure
+comes from an extracted layout: ASAP7 has no analog layout in this project. Figures: the clean-clone CI run of
+d1d39bb (`signoff run signoff/tx_slice.toml`), corners tt / slow / slow_lowr / fast.
 
-| row | figure | limit | corners | result | source | run |
-|---|---|---|---|---|---|---|
-| prbs_typical | lane.bit_errors | ≤ 0 bits | tt | met: 0 | schematic | CI: `signoff run`, bench lane |
-| prbs_typical_bits | lane.bits_compared | ≥ 400 | tt | met: 458 compared (630 simulated) | schematic | CI, bench lane |
-| prbs_every_corner | lane.bit_errors | ≤ 0 bits | all four | met: 0 at tt, slow, slow_lowr, fast | schematic | CI, bench lane |
-| prbs_every_corner_bits | lane.bits_compared | ≥ 400 | all four | met: 458 at each | schematic | CI, bench lane |
-| eye_height_long | lane.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 79.5 / 70.2 mV (hand-set taps) | schematic, hand-set taps | CI, bench lane |
-| eye_width_long | lane.eye_width_ui | ≥ 0.5 UI | slow, slow_lowr | met: 0.60 / 0.67 UI (hand-set taps) | schematic, hand-set taps | CI, bench lane |
-| eye_height_long_every_corner (stretch) | lane.eye_height_mv | ≥ 30 mV | all four | met: tt 70.7, fast 68.4 mV (fast width 0.52 UI) | schematic, hand-set taps | CI, bench lane |
-| model_agreement | lane.model_agreement_pct | ≤ 20% | all four | not built (no link model) | | |
-| energy | lane.energy_pj_per_bit | ≤ 3.5 pJ/bit | tt | met: 0.781 | schematic | CI, bench lane |
-| energy_stretch (stretch) | lane.energy_pj_per_bit | ≤ 1.6 pJ/bit | tt | met: 0.781 | schematic | CI, bench lane |
-| launch_swing | driver.launch_swing_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 348.3 / 276.6 | schematic | CI, bench driver |
-| launch_swing_every_corner (stretch) | driver.launch_swing_mvppd | ≥ 250 mVppd | all four | met: tt 329.2, fast 303.0 | schematic | CI, bench driver |
-| deemphasis_off | driver.deemphasis_off_db | ±0.5 dB | slow, slow_lowr | met: -0.24 / +0.33 (tt +0.82, fast +0.94, no row there) | schematic | CI, bench driver |
-| deemphasis_max | driver.deemphasis_max_db | ≥ 12 dB | slow, slow_lowr | met: 16.07 / 18.01 (main 60, post1 31, post2 31, pre 0) | schematic | CI, bench driver |
-| ui_error_trimmed | trim.ui_error_trimmed_ps | ≤ 1.5 ps | all four | not built (trim bench) | | |
-| trim_clock_error | trim.clock_spacing_error_ps | ≥ 4.9 ps | all four | not built | | |
-| trim_untrimmed_error | trim.ui_error_untrimmed_ps | ≥ 4 ps | all four | not built | | |
-| trim_range | trim.range_ps | ≥ 10 ps | all four | not built; clkpre alone, no mismatch: 17.8 / 24.9 / 19.1 / 11.2 (tt, slow, slow_lowr, fast) | schematic | make clkpre |
-| trim_step | trim.step_max_ps | ≤ 0.5 ps | all four | not built; clkpre alone: 0.30 / 0.46 / 0.35 / 0.19 | schematic | make clkpre |
-| trim_monotonic | trim.step_min_ps | ≥ 0 ps | all four | not built; clkpre alone: 0.27 / 0.35 / 0.28 / 0.17 | schematic | make clkpre |
-| trim_seeds | trim.seeds | ≥ 5 | all four | not built | | |
-| sense_offset | sense.offset_mv | ≤ 2 mV | all four | not built (sense path) | | |
-| sense_seeds | sense.seeds | ≥ 5 | all four | not built | | |
-| wire2x_eye_height_long (stretch) | wire2x.eye_height_mv | ≥ 30 mV | slow, slow_lowr | not built | | |
-| wire2x_ui_error_trimmed (stretch) | wire2x.ui_error_trimmed_ps | ≤ 1.5 ps | slow | not built | | |
-| eye_height_short | model.eye_height_short_mv | ≥ 100 mV | all four | not built (link model) | | |
-| train_words_short | model.train_words_short | ≤ 20,000 | all four | not built | | |
-| train_words_long | model.train_words_long | ≤ 20,000 | all four | not built | | |
-| timing_margin (stretch) | model.timing_margin_ui | ≥ 0.3 UI | all four | not built | | |
-| logic_failures | logic.failures | ≤ 0 | once | met: 0 (one listed miss, below) | RTL in Icarus around the model | CI, bench logic |
-| logic_cases | logic.cases | ≥ 4 | once | met: 33 | RTL in Icarus around the model | CI, bench logic |
-| logic_reset_unknown | logic.reset_unknown_outputs | ≤ 0 | once | met: 0 of 18 outputs | RTL in Icarus | CI, bench logic |
-| flow_route_violations | flow.route_violations | ≤ 0 | once | met: 0 | routed layout of the logic (stock OpenROAD flow) | CI, bench flow |
-| flow_period | flow.clock_period_ns | ≤ 1.0 ns | once | met: 1.0 | SDC as read by OpenSTA | CI, bench flow |
-| flow_derate | flow.derate_pct | ≥ 5% | once | met: 5 (early and late, cells and nets) | OpenSTA session | CI, bench flow |
-| flow_setup_slack_slow | flow.setup_slack_slow_ns | ≥ 0 | once | met: +0.141 | routed layout, extracted parasitics | CI, bench flow |
-| flow_hold_slack_slow | flow.hold_slack_slow_ns | ≥ 0 | once | met: +0.038 | routed layout, extracted parasitics | CI, bench flow |
-| flow_setup_slack_fast | flow.setup_slack_fast_ns | ≥ 0 | once | met: +0.248 | routed layout, extracted parasitics | CI, bench flow |
-| flow_hold_slack_fast | flow.hold_slack_fast_ns | ≥ 0 | once | met: +0.013 | routed layout, extracted parasitics | CI, bench flow |
-| channel_short_loss | channel.short_loss_db | 4.75-5.25 dB | once | met: 5.05 | channel model | CI, bench channel |
-| channel_long_loss | channel.long_loss_db | 13.75-14.25 dB | once | met: 14.08 | channel model | CI, bench channel |
-| channel_fext_strongest | channel.fext_strongest_db | -30.5 to -29.5 dB | once | met: -30.00 | channel model | CI, bench channel |
-| channel_fext_weakest | channel.fext_weakest_db | -30.5 to -29.5 dB | once | met: -30.01 | channel model | CI, bench channel |
-| goal sense.sensitivity_mv_per_ps | | recorded | | not built (sense path) | | |
+| row | figure | limit | corners | result | source |
+|---|---|---|---|---|---|
+| prbs_typical | lane.bit_errors | ≤ 0 bits | tt | met: 0 | schematic, logic's codes |
+| prbs_typical_bits | lane.bits_compared | ≥ 400 | tt | met: 448 compared (620 simulated) | schematic |
+| prbs_every_corner | lane.bit_errors | ≤ 0 bits | all four | met: 0 at each | schematic, logic's codes |
+| prbs_every_corner_bits | lane.bits_compared | ≥ 400 | all four | met: 448 at each | schematic |
+| eye_height_long | lane.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 71.53 / 66.93 mV | schematic, logic's codes |
+| eye_width_long | lane.eye_width_ui | ≥ 0.5 UI | slow, slow_lowr | met: 0.660 / 0.691 UI | schematic, logic's codes |
+| eye_height_long_every_corner (stretch) | lane.eye_height_mv | ≥ 30 mV | all four | met: tt 73.46, fast 69.66 mV (widths 0.773, 0.571 UI) | schematic |
+| model_agreement | lane.model_agreement_pct | ≤ 20% | all four | met: 9.2 / 18.2 / 4.4 / 3.2 % | model against schematic, same bits |
+| energy | lane.energy_pj_per_bit | ≤ 3.5 pJ/bit | tt | met: 0.765 | schematic |
+| energy_stretch (stretch) | lane.energy_pj_per_bit | ≤ 1.6 pJ/bit | tt | met: 0.765 | schematic |
+| launch_swing | driver.launch_swing_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 348.3 / 276.6 | schematic |
+| launch_swing_every_corner (stretch) | driver.launch_swing_mvppd | ≥ 250 mVppd | all four | met: tt 329.2; fast not measured: the bench stops at seed 2's DC operating point (pending driver-seeds-fast) | schematic |
+| deemphasis_off | driver.deemphasis_off_db | ±0.5 dB | slow, slow_lowr | met: -0.24 / +0.33 (tt +0.82, no row there; fast not measured) | schematic |
+| deemphasis_max | driver.deemphasis_max_db | ≥ 12 dB | slow, slow_lowr | met: 16.07 / 18.01 (main 60, post1 31, post2 31, pre 0) | schematic |
+| launch_swing_worst_seed (own) | driver.launch_swing_worst_seed_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 354.2 / 281.3, worst of 5 seeds | schematic, mismatch |
+| deemphasis_max_worst_seed (own) | driver.deemphasis_max_worst_seed_db | ≥ 12 dB | slow, slow_lowr | **not met**: 9.69 / 11.63, worst of 5 seeds (pending) | schematic, mismatch |
+| ui_error_trimmed, trim_clock_error, trim_untrimmed_error, trim_range, trim_step, trim_monotonic, trim_seeds | trim.* | | all four | not built (trim bench); clkpre alone, no mismatch, `make clkpre`: range 17.8 / 24.9 / 19.1 / 11.2 ps, largest step 0.30 / 0.46 / 0.35 / 0.19 ps | schematic |
+| sense_offset, sense_seeds | sense.* | | all four | not built (sense path) | |
+| wire2x_* (stretch) | wire2x.* | | | not built | |
+| eye_height_short | model.eye_height_short_mv | ≥ 100 mV | all four | met: 201.4 / 178.6 / 167.4 / 184.3* mV over 32,767 bits | model |
+| train_words_short | model.train_words_short | ≤ 20,000 | all four | met: 1,697 / 2,337 / 2,337 / 1,665* words | model, RTL in Icarus |
+| train_words_long | model.train_words_long | ≤ 20,000 | all four | met: 2,337 / 2,657 / 1,889 / 2,305* words | model, RTL in Icarus |
+| timing_margin (stretch) | model.timing_margin_ui | ≥ 0.3 UI | all four | **not met** at slow and slow_lowr: 0.446 / 0.017 / 0.271 / 0.472* UI, the worse channel's, here the long one (short 0.82 / 0.64 / 0.77 / 0.83*) | model estimate |
+| logic_failures | logic.failures | ≤ 0 | once | met: 0 (one listed miss, below) | RTL in Icarus around the model |
+| logic_cases | logic.cases | ≥ 4 | once | met: 37 | RTL in Icarus around the model |
+| logic_reset_unknown | logic.reset_unknown_outputs | ≤ 0 | once | met: 0 of 18 outputs | RTL in Icarus |
+| trim_clamp_case_*, trim_stop_case_* (own) | logic.trim_* | | once | met: no fail, 0.189 / 0.34 ps (≤ 0.7), first sweep code 127 | RTL in Icarus around the sense model |
+| flow_route_violations | flow.route_violations | ≤ 0 | once | met: 0 | routed layout of the logic (stock OpenROAD flow) |
+| flow_period | flow.clock_period_ns | ≤ 1.0 ns | once | met: 1.0 | SDC as read by OpenSTA |
+| flow_derate | flow.derate_pct | ≥ 5% | once | met: 5 (early and late, cells and nets) | OpenSTA session |
+| flow_setup_slack_slow / _fast | flow.setup_slack_*_ns | ≥ 0 | once | met: +0.113 / +0.234 ns | routed layout, extracted parasitics |
+| flow_hold_slack_slow / _fast | flow.hold_slack_*_ns | ≥ 0 | once | met: +0.037 / +0.013 ns | routed layout, extracted parasitics |
+| channel_short_loss | channel.short_loss_db | 4.75-5.25 dB | once | met: 5.05 | channel model |
+| channel_long_loss | channel.long_loss_db | 13.75-14.25 dB | once | met: 14.08 | channel model |
+| channel_fext_strongest / _weakest | channel.fext_*_db | -30.5 to -29.5 dB | once | met: -30.00 / -30.01 | channel model |
+| goal sense.sensitivity_mv_per_ps | | recorded | | not built (sense path) | |
 
-Tap codes in the lane are set by hand from the long channel's pulse response (`dev/tap_codes.py`: main 60,
-pre 10, post1 29, post2 2) and the phase-trim codes sit at the centre (64): the logic trains on the model in
-the logic bench, but the lane does not run it yet (`signoff/pending`: lane-codes-from-logic,
-lane-trim-codes-from-logic). No mismatch run has been made yet. The lane compares about 500 bits: that shows
-the lane carries data, and proves no error rate.
+**The lane runs the logic's codes.** At each corner the lane bench first builds that corner's model from its
+own block simulations and trains the RTL's ss_lms (Icarus, cocotb) on it for the long channel with both
+aggressors; the transistor lane then runs the settled codes (pre/main/post1/post2): tt 7/60/27/4, slow 9/60/24/7, slow_lowr 6/60/24/6, fast 5/60/26/5. The
+phase-trim codes still sit at 64 (pending lane-trim-codes-from-logic: the sense path and trim bench are not
+built). The lane simulates 620 bits and compares 448: that shows the lane carries data at every corner and
+proves no error rate. Beside each 448-bit eye the lane prints the model's eye on the same bits, aggressor
+sequences and alignment (the victim's bit 0 found on its pad) and sampling rule, whence model_agreement,
+and the model's eye width at an estimated 1e-12 with 1 mV rms noise and 0.5 ps rms jitter assumed:
+0.575 / 0.322 / 0.409 / 0.552 UI against the 448-bit transistor widths above.
 
-The logic bench (`benches/logic.py`, `make logic`) runs 33 cocotb cases: each module alone, then the whole
-`tx_logic` trained through RESET, DAC_ON, AUTOZERO, TRIM, ADAPT and MISSION on both channels, a phase error
-beyond the trim range (must fail as trim_fail), a stuck error sign (must time out) and a trim time-out. Its
-model (`model/`) takes the channels from ngspice pulse responses with an ideal 50 Ω driver stand-in; the
-model from the corner's block simulations, which the model rows need, is not built. One case is a listed miss
-that does not count as a failure (`LISTED_MISSES` in `benches/logic.py`): on the long channel the LMS alone
-settles post2 at 1 where the peak-distortion optimum is 5 (bound 2 LSB); its model eye is 3.4% below the
-optimum's. Two cases of the plan's second review stand as rows of `signoff/tx_slice.toml` itself
-(trim_clamp_case_*: a phase error in range whose first step needs more than the range must not fail;
-trim_stop_case_*: the stop rule must reach 0.7 ps at 0.5 ps steps). A planted slip in the logic (`tests/faults/lms_sign.patch`, run by signoff as a [[fault]]) must
-fail logic_failures. Rules and registers of the logic: `doc/logic.rst`.
+**The model** (`model/corner.py`, `model/blocks.py`, `benches/model.py`, `make model`): tap edge responses
+through the real clkpre, mux, output stage and DAC into term and the pads, the four slot widths, the pad's DC
+compression and the DAC table, all from the corner's own runs, and the links' transimpedances from a linear
+`.ac` (checked against a transient pulse within 0.14%). It samples at the equalised eye centre (a phase
+scan) and puts the FEXT at its worst alignment over 16 offsets across a UI. Its check against the transistor
+output path into the short link at slow (`python3 benches/model.py --corner slow --check`) misses the waveform
+by up to 34% of its peak while the inner eye agrees within 3.5% (pending link-model). The long-channel eye over
+32,767 bits at the worst alignment reads 56.3 / 37.1 / 38.5 / 51.2* mV, and its 1e-12 margin estimate is under the 0.3 UI
+stretch row at every corner.
 
-Block benches behind the design review's rows, run by `make NAME CORNER=C` (schematic; figures in
-`doc/datasheet.rst`): `serializer` (div5 start states, crossing margins, word hand-over), `dac` (current
-against code, tail 0.15-0.5 V), `outstage` (output stage alone, energy known answer), `clkpre` (trim sweep).
+**Mismatch** (`txslice/mismatch.py`: delvtrand drawn from N(0, 10 mV) for every device instance, fixed seeds).
+The driver bench runs seeds 1-5 at every corner; each seed's figure is the nominal transient's moved by the
+seed's DC change. The worst seed keeps the launch swing above 250 mVppd but takes the largest de-emphasis to
+9.69 / 11.63 dB at slow / slow_lowr, under the 12 dB of the project's row: the gate-switched mirror DAC moves
+~12% per 10 mV. `make dac` runs 20 seeds: at slow the worst error is 53% of nominal (sigma 11% at main code
+60), one step is non-monotonic and seed 9's operating point does not converge. A triode-bit DAC with a
+28-instance OTA pair cut sigma to 3.9-5.8% but was not adopted: its regulation loop settles at ~5 kHz, far too
+slow for the LMS's code steps (doc/design_notes.rst; pending dac-mismatch). At slow with full-scale codes the
+output stage's |Zout| falls to 138 Ω at 1 GHz (`make outstage CORNER=slow`); the chosen cap on the summed codes
+is not in the logic yet (pending output-impedance).
+
+**The logic bench** (`benches/logic.py`, `make logic`) runs 37 cocotb cases: each module alone, then the
+whole `tx_logic` trained through RESET to MISSION on both channels, calibration that cannot succeed (codes
+checked frozen in FAIL), a stuck error sign (must time out), range-end trim cases, and an LMS sweep of feedback
+phase and rate that asserts the trained eye. Its loops close around the first model (`model/link.py`,
+`model/farend.py`, `model/sense.py`). One case is a listed miss that does not count as a failure
+(`LISTED_MISSES` in `benches/logic.py`): on the long channel post2 settles at 1 where the peak-distortion
+optimum is 5 (bound 2 LSB); the eye-bounded case beside it passes (67.6 against 70.0 mV). A planted slip in
+the logic (`tests/faults/lms_sign.patch`, run by signoff as a [[fault]]) must fail logic_failures. Rules
+and registers: `doc/logic.rst`.
+
+Eyes of the CI run: `doc/plots/eye_long_tt.png`, `doc/plots/eye_long_slow.png` (each title names its run);
+channel loss: `doc/plots/channel_loss.png`. `signoff/pending` lists every item not met or not built, with
+its reason.
+
+## CI and its cost
+
+`.ci/run` installs the Python packages (`requirements.txt`) and Icarus if missing, checks that ngspice,
+signoff, Icarus, Yosys and OpenROAD are there, runs `make test`, prints `signoff/pending`, then runs
+`signoff run` on each configuration in `signoff/`. Sign-off is the machine's `signoff` command, a tool the
+project needs; its last line is the verdict, and only `SIGNOFF PASS` is signed off: `SIGNOFF OPEN` means
+everything that failed stands in `signoff/pending` with its reason.
+
+The last clean-clone run (commit d1d39bb, 8 cores, empty HOME, only `../shared` beside the clone,
+`/usr/bin/time -v bash .ci/run`): 38 min 44 s (CI time 2,324 s) wall, 206.6 (12,243 s user, 155 s sys) CPU-minutes user+sys, verdict SIGNOFF FAIL.
+In that run two benches stopped at the fast corner, and the verdict was FAIL: the model bench's bathtub
+scan (±0.5 UI) was too narrow for the fast corner's open short-channel eye, and the driver bench's DC seed
+deck lost the DAC's loop on its way to the max de-emphasis codes. Both are fixed after it (the scan now spans
+±1 UI; each seed state gets its own operating point with a 1 GΩ shunt on every node, which moves the pad
+levels by under 0.05 mV). At fast the driver's seed 2 still does not converge, so that bench stops there and
+its stretch row is not measured at fast (pending driver-seeds-fast). Figures marked * come from `python3 benches/model.py --corner fast` and
+`python3 benches/driver.py --corner fast` on the fixed tree; every other figure is from the CI run. Its CPU
+time is over the 190 CPU-minutes that a 2-core machine's 100 minutes allow: each of the four lanes costs
+32-36 CPU-minutes, 3-4 of them its own model and training, against the 15 aimed at. The serializer went
+from 1,756 to 772 devices and the flow from 37.5 to 21.5 CPU-minutes, but the lane's 1 ps maximum step stays:
+1.5 and 2 ps moved its eye by 1.2 and 1.4 mV (doc/design_notes.rst). CPU share in that run, roughly: lanes
+~135, driver ~20, model ~14, flow ~22, logic bench and its fault run ~12, channel and tests ~3.
 
 ## Commands
 
-On a fresh machine (Debian, with the kit under `$PDK_ROOT`):
+What a machine needs (Debian, as root for the installs):
 
-    make lane CORNER=tt        # the whole lane at the typical corner: PRBS through the long channel
-    make test                  # the project's tests (pytest)
-    make logic                 # the logic in Icarus under cocotb, around the model
+| tool | what for | where it comes from here |
+|---|---|---|
+| Python >= 3.11 with `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb 2.1) | benches, model, tests | `.ci/run` runs `pip install -r requirements.txt` |
+| ngspice 45 with OSDI, and the ASAP7 kit under `$PDK_ROOT` (`asap7/models/ngspice/*.pm`, `asap7/models/osdi/bsimcmg.osdi`) | every transistor bench | the machine's own |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the logic under cocotb (logic, model and lane benches) | `apt-get install iverilog` when missing |
+| Yosys with `read_slang` built in, OpenROAD, and OpenROAD-flow-scripts under `$FLOW_HOME` | the logic's flow | the machine's own |
+| `signoff` | sign-off of every configuration in `signoff/` | the machine's own |
 
-Sign-off is the machine's `signoff` command, a tool this project needs (`signoff run signoff/tx_slice.toml`,
-also `make signoff`). Its last line is the verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
-everything that failed stands in `signoff/pending` with its reason. `.ci/run` installs the Python packages
-(`requirements.txt`, cocotb among them) and Icarus if it is missing, checks that ngspice, signoff, Icarus
-and Yosys are there, runs `make test`, prints `signoff/pending`, then runs `signoff run` on each
-configuration in `signoff/`.
+Run `make test` first (pytest, seconds): it needs no simulator for most tests and tells whether the Python
+side is whole. Then, one bench at one corner (`CORNER=tt|slow|slow_lowr|fast`); every bench writes under
+`build/`, only `make plots` writes into `doc/plots/`. CPU times measured on this machine, one core a run:
 
-The last whole CI run on a clean clone (commit 392e547, 8 cores, empty HOME, only `../shared` beside it) took
-3,716 s (62 minutes), verdict SIGNOFF OPEN: every failing item stands in `signoff/pending`. In it: tests 194
-passed; channel bench a few minutes; driver bench 3-4 CPU-minutes a corner; logic bench about 4 minutes (33
-cases, 0 failures, one listed miss); flow bench about 15 minutes on 2 cores; the logic's fault caught in 177 s;
-and the lane about 60 minutes a corner, its time set by ~1,900 BSIM-CMG devices beside the six-line channel
-ladder. That is past the 30 minutes CI aims at; shortening the lane (fewer ladder unknowns, or a lighter
-serializer) is open. The lane, driver and channel figures equal those of the run of 10b5d92 before it; the flow
-figures in the table are from 392e547 (the PRBS order selection moved into a shared package between the two).
-
-Eyes from that run: `doc/plots/eye_long_tt.png`, `doc/plots/eye_long_slow.png`; channel loss:
-`doc/plots/channel_loss.png` (`make channel`).
+| target | what | CPU time |
+|---|---|---|
+| `make test` | the project's tests | ~10 s |
+| `make lane CORNER=C` | the corner's model and training, then the whole slice in transistors through the long channel | 32-36 min (model and training ~3-4 of it) |
+| `make model CORNER=C` | block simulations, the link model, training on both channels, eyes and margin | 3-5 min |
+| `make driver CORNER=C` | output path into 100 ohm: launch swing, de-emphasis, 5 mismatch seeds | 5-6 min |
+| `make dac CORNER=C` | DAC current against code and tail, 20 mismatch seeds | ~26 min at slow |
+| `make outstage CORNER=C` | output stage alone, energy known answer, output impedance against frequency | ~1 min |
+| `make serializer CORNER=C` | div5 start states, crossing margins, word hand-over | 3-4 min |
+| `make clkpre CORNER=C` | trim sweep of one clock predriver over 128 codes | not timed in this version |
+| `make channel` | channel models: loss, FEXT, checks against the target | ~3 min |
+| `make logic` | the logic in Icarus under cocotb, 37 cases | ~3 min wall, 6-8 CPU-min (three workers) |
+| `make flow` | the logic through the stock OpenROAD flow, STA at slow and fast | ~13 min wall on 2 cores, ~22 CPU-min |
+| `make plots` | channel loss and the tt and slow eyes into `doc/plots/` | channel + two lanes |
+| `make signoff` | `signoff run signoff/tx_slice.toml`, every bench at every corner | as CI |
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
-| `circuits/` | one subcircuit a file: dff, clkbuf, div5, ser5, tapalign, clkpre, cmlmux4, outsw, idac, term |
+| `circuits/` | one subcircuit a file: dff (with dffh, dffk, dffc), clkbuf, div5, ser5, tapalign, clkpre, cmlmux4, outsw, idac, term; `circuits/README.md` gives the device conventions |
 | `channels/` | generated RLGC ladder channels and links (generator beside them) |
-| `benches/` | the benches signoff runs (lane, driver, channel) and block benches run by make |
-| `txslice/` | ngspice runner, measurement code, stimulus, channel checks, plots |
+| `benches/` | the benches signoff runs (lane, model, driver, channel, logic, flow) and block benches run by make |
+| `txslice/` | slice constants, ngspice runner, measurement code, mismatch seeds, stimulus, channel checks, plots |
 | `rtl/` | the logic, SystemVerilog, one module a file (top `tx_logic`) |
-| `model/` | Python link model: channel characterisation, bit-by-bit link, far end, sense path |
+| `model/` | Python link models: the corner's model from its block simulations (`blocks.py`, `corner.py`), the first model of the logic bench (`link.py`, `farend.py`, `characterise.py`), the sense path (`sense.py`) |
 | `logicbench/` | cocotb case modules of the logic and their runner |
 | `flow/` | the logic through the kit's stock OpenROAD flow |
-| `dev/` | development decks (behavioural lane) |
-| `tests/` | pytest tests; `tests/cases/` inputs the project wrote |
-| `doc/` | datasheet, design review table, design notes, plots |
+| `dev/` | development scripts (hand tap codes, behavioural lane) |
+| `tests/` | pytest tests; `tests/cases/` inputs the project wrote; `tests/faults/` planted test bugs |
+| `doc/` | datasheet, design review table, design notes, logic rules, plots |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
