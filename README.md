@@ -125,14 +125,15 @@ project needs; its last line is the verdict, and only `SIGNOFF PASS` is signed o
 everything that failed stands in `signoff/pending` with its reason.
 
 The last clean-clone run (commit d1d39bb, 8 cores, empty HOME, only `../shared` beside the clone,
-`/usr/bin/time -v bash .ci/run`): 38 min 44 s (CI time 2,324 s) wall, 206.6 (12,243 s user, 155 s sys) CPU-minutes user+sys, verdict SIGNOFF FAIL.
+`/usr/bin/time -v bash .ci/run`): 38 min 44 s wall (CI time 2,324 s), 206.6 CPU-minutes user+sys (12,243 s
+user, 155 s sys), verdict SIGNOFF FAIL.
 In that run two benches stopped at the fast corner, and the verdict was FAIL: the model bench's bathtub
 scan (±0.5 UI) was too narrow for the fast corner's open short-channel eye, and the driver bench's DC seed
 deck lost the DAC's loop on its way to the max de-emphasis codes. Both are fixed after it (the scan now spans
 ±1 UI; each seed state gets its own operating point with a 1 GΩ shunt on every node, which moves the pad
 levels by under 0.05 mV). At fast the driver's seed 2 still does not converge, so that bench stops there and
-its stretch row is not measured at fast (pending driver-seeds-fast). Figures marked * come from `python3 benches/model.py --corner fast` and
-`python3 benches/driver.py --corner fast` on the fixed tree; every other figure is from the CI run. Its CPU
+its stretch row is not measured at fast (pending driver-seeds-fast). Figures marked * come from
+`python3 benches/model.py --corner fast` on the fixed tree; every other figure is from the CI run. Its CPU
 time is over the 190 CPU-minutes that a 2-core machine's 100 minutes allow: each of the four lanes costs
 32-36 CPU-minutes, 3-4 of them its own model and training, against the 15 aimed at. The serializer went
 from 1,756 to 772 devices and the flow from 37.5 to 21.5 CPU-minutes, but the lane's 1 ps maximum step stays:
