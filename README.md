@@ -132,7 +132,8 @@ scan (±0.5 UI) was too narrow for the fast corner's open short-channel eye, and
 deck lost the DAC's loop on its way to the max de-emphasis codes. Both are fixed after it (the scan now spans
 ±1 UI; each seed state gets its own operating point with a 1 GΩ shunt on every node, which moves the pad
 levels by under 0.05 mV). At fast the driver's seed 2 still does not converge, so that bench stops there and
-its stretch row is not measured at fast (pending driver-seeds-fast). Figures marked * come from
+its stretch row is not measured at fast (pending driver-seeds-fast). A second clean-clone run, of 199d83a with both fixes (same way): 35 min 50 s wall (CI time 2,150 s), 197.7 CPU-minutes user+sys (11,710 s user, 150 s sys), .ci/run exit 0, last line `SIGNOFF OPEN tx_slice`.
+Figures marked * come from
 `python3 benches/model.py --corner fast` on the fixed tree; every other figure is from the CI run. Its CPU
 time is over the 190 CPU-minutes that a 2-core machine's 100 minutes allow: each of the four lanes costs
 32-36 CPU-minutes, 3-4 of them its own model and training, against the 15 aimed at. The serializer went
