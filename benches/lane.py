@@ -24,7 +24,9 @@ START = 100e-12              # first ph0 rising edge
 CHANNEL_DELAY_BOUND = 6.5e-9 # above the long link's 5.86 ns pulse-peak delay (dev/tap_codes.py)
 PIPELINE_BOUND = 2.5e-9      # div5 settling (<= 10 cycles, 2 ns; 3 seen), then word to pad (~0.45 ns, pad_bit0_ns)
 ISI_SETTLE = 2e-9            # channel tail from the bits before the first compared one
-MAX_STEP = 1e-12             # ASAP7 needs steps of 1 ps or less
+# maximum step: at tt 1.2 ps kept 0 errors over 448 bits and moved the eye by -0.35 mV against 1 ps, with 14%
+# fewer time points; 1.5 ps moved it by -1.21 mV, gear at 1.2 ps by -6.1 mV (doc/design_notes.rst)
+MAX_STEP = 1.2e-12
 
 AGGRESSOR_START = START + 2 * UI   # the aggressors' bit 0 boundary at their near ends
 TRIM = [TRIM_CENTRE] * 4     # phase-trim codes at centre until the trim loop runs on the lane's clocks
@@ -111,7 +113,7 @@ def deck(words, agg_bits, codes, trim, t_stop, cells_text, slice_text):
         ".option klu\n"   # KLU: about 30% faster than Sparse on this netlist
         ".control\n"
         "save " + " ".join(PROBES) + "\n"   # only the probes: all node vectors of 35 ns take ~2.5 GB
-        f"tran 0.5p {t_stop:.4e} 0 {MAX_STEP:.1e}\n"
+        f"tran 0.5p {t_stop:.4e} 0 {MAX_STEP:.3e}\n"
         + spice.wrdata_lines("lane.txt", PROBES)
         + "echo DONE\n.endc\n")
     return ("* lane: transmitter slice, long channel, both aggressors\n" + spice.header() + cells_text

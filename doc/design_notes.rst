@@ -95,3 +95,7 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - model bench at fast (clean-clone CI run of d1d39bb): stopped with "the bathtub's opening reaches the end of the scanned phases"; cause: with the gate-switched DAC the fast corner's short-channel eye is open at 1e-12 past +-0.5 UI of the equalised centre, the scan's edge; fix: the bathtub scans +-1 UI (the grid inside +-0.5 UI is unchanged, so no other figure moves): fast then reads 0.83 / 0.47 UI short / long.
 - driver bench at fast (same CI run): the DC seed deck's sweep failed at state 4 (the max de-emphasis codes, "trouble with node ph0"), and so did a fresh operating point at that state; cause: with static phases the muxes' off stacks leave nodes with no DC path, and the DAC's regulation loop does not converge from there at fast; fix: a fresh operating point for each state and rshunt = 1 Gohm on every node of that DC deck (the pad levels move by under 0.05 mV; the transient decks are unchanged).
 - driver bench at fast, after that fix: the nominal DC states converge, but seed 2's operating point at a max de-emphasis state still fails; cause: the gate-switched DAC's regulation loop under mismatch (the dac bench's seed 9 at slow fails the same way); fix: open (pending driver-seeds-fast, with dac-mismatch).
+- logic bench: the channel characterisation took 237 CPU-seconds (four transients of 6-16 ns at 0.5 ps steps); cause: a transient of a passive network where one .ac gives the same response; fix: one .ac of each link (model/blocks.py link_ac_deck, the victim's near end on the driver's 50 ohm) and an inverse FFT of the pulse's spectrum times it (model/characterise.py): 73 CPU-seconds for all four, the short link's pulse within 1% of its peak of a 0.25 ps-step transient (tests/test_link_model.py); logic bench 209 s wall, 7.1 CPU-minutes, same 40 cases and results.
+- lane bench: the lane's model built the short link's .ac-to-transient check (27 CPU-seconds a corner) that only the model bench prints; fix: long_channel_training builds the model without it (corner.from_blocks link_check=False); the model bench keeps it.
+- output stage at slow, full-scale codes on one pad: |Zout| 138 ohm at 1 GHz (15.5% of the signal current lost); cause: the ON switch (Vds 0.110 against Vdsat 0.196 V) and the main cascode (0.092 against 0.127 V) in triode at a 0.325 V pad; fix: the logic caps 2 main + 2 post1 + pre + post2 at 213 (10.65 mA), where |Zout| stays at 323.9 ohm or more at 1 GHz (outstage bench, slow, schematic); ss_lms drops an update's up-steps past it and tx_regs refuses a write past it (logic bench cases training_into_the_code_cap, cap_hungry_channel_trains_at_the_cap, code_cap_refuses_writes). The trained codes sit inside it.
+- lane bench, maximum step and method (tt, codes 7/60/27/4, 620 bits simulated, four runs side by side on a loaded machine): 1 ps trapezoidal (the reference) 0 errors over 448 bits, eye 73.47 mV, width 0.773 UI, 37,632 time points, 35.3 CPU-minutes; 1.2 ps trapezoidal 0 errors, 73.12 mV (-0.35 mV), 0.774 UI, 32,255 points, 33.1 CPU-minutes; gear at 1.2 ps 0 errors but 67.40 mV (-6.07 mV); gear at 1.5 ps 65.47 mV (-8.00 mV); cause of the gear runs' loss: gear's numerical damping of the link's and pads' ringing, not truncation; fix: the maximum step 1.2 ps (within the 1 mV a setting may move the eye), trapezoidal kept. A 1.25 ps trial had been meant: the deck printed the step with two digits, so the run took 1.2 ps, and 1.2 ps is what the bench now sets (printed with four digits).

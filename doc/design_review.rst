@@ -192,9 +192,11 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - slow, full-scale codes on one pad (12.47 mA, pad 0.325 V): the ON switch and the main DAC's cascode are in
        triode, so above the DAC loop's bandwidth the output stage is no current source
      - measured: |Zout| 138 ohm at 1 GHz (15.5% of the signal current lost); a cap on the summed codes,
-       2 main + 2 post1 + pre + post2 <= 213 (|Zout| >= 324 ohm), is chosen but not yet in the logic
-     - ``outstage`` bench (make outstage CORNER=slow): zout_full_min_ohm, zout_deemph_min_ohm; pending
-       output-impedance
+       2 main + 2 post1 + pre + post2 <= 213 (|Zout| >= 324 ohm at 1 GHz), enforced by the logic: ss_lms drops
+       an update's up-steps that would pass it, tx_regs refuses a MAIN or SIDE write past it (doc/logic.rst)
+     - ``outstage`` bench (make outstage CORNER=slow): zout_full_min_ohm 138.1, zout_deemph_min_ohm 323.9 (the
+       cap's codes); ``logic`` bench, lms_cases training_into_the_code_cap and cap_hungry_channel_trains_at_the_cap,
+       top_cases code_cap_refuses_writes
    * - R6
      - major
      - the link model took its driver from an ideal 50 ohm source and sampled at the unequalised pulse peak

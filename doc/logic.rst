@@ -131,6 +131,14 @@ by one, not below ``main_min``. Settled: every code within 1 LSB of its value at
 error sign never settles); adaptation then stops. A tap pushed against a rail during that window sets its
 ``rail`` bit (status only: post2 sits near 0 on the long channel).
 
+Code cap: 2 main + 2 post1 + pre + post2 <= 213 (the summed tap current in 50 uA units, 10.65 mA). Past it,
+at slow with full-scale codes, the output switch and the main DAC's cascode go triode and |Zout| at the pad
+falls to 138 ohm at 1 GHz; at 213 it stays at 324 ohm or more. An update whose steps together would pass the
+cap drops all its up-steps (its down-steps and main's step still go) and sets the ``rail`` bit of each tap
+it held back. A MAIN or SIDE write that would pass it is refused and the register keeps its value, so the
+start codes are inside the cap: lower MAIN before raising SIDE. The trained codes (slow 9/60/24/7: 184) sit
+well inside.
+
 Sequencer (``train_seq``)
 -------------------------
 
@@ -191,11 +199,11 @@ Registers (``tx_regs``)
    * - 0x03
      - MAIN
      - 60
-     - [5:0] main code (6.0 mA)
+     - [5:0] main code (6.0 mA); refused past the code cap
    * - 0x04
      - SIDE
      - 0
-     - [4:0] pre, [9:5] post1, [14:10] post2: start codes of the adaptation
+     - [4:0] pre, [9:5] post1, [14:10] post2: start codes of the adaptation; refused past the code cap
    * - 0x05
      - TRIM_REF
      - 0x4040
@@ -232,7 +240,7 @@ Registers (``tx_regs``)
      - STATUS
      - (ro)
      - [2:0] state, [3] fail, [5:4] cause, [6] trim_noflip (a search off -32..159), [7] settled,
-       [10:8] rail (pre, post1, post2), [11] chk_locked, [14:12] sweeps
+       [10:8] rail (pre, post1, post2: at a rail or held at the cap), [11] chk_locked, [14:12] sweeps
    * - 0x11
      - TRIM_OUT
      - (ro)

@@ -1,6 +1,6 @@
 """cocotb cases of ss_lms closed round the link model (model/link.py, model/farend.py): training on the long
-and short channels, every feedback phase and a sparser rate, a stuck error sign, post1 at its rail, outputs
-known through reset.
+and short channels, every feedback phase and a sparser rate, a stuck error sign, post1 at its rail, training
+into the code cap, outputs known through reset.
 The channel responses come from the npz named by LINK_RESPONSES (written by model/characterise.py)."""
 import os
 import time
@@ -25,6 +25,7 @@ LONG_EYE_LOSS_BOUND = 0.05    # long channel: its optimum is flat (post2 3 and 5
 SPARSE_FEEDBACK_WORDS = 6     # a sample every 6 words: slower than the handshake's 4, and not a divisor of 32
 SHORT_EYE_LIMIT_V = 0.100     # the specification's short-channel eye height, model
 OUTPUTS = ("code_main", "code_pre", "code_post1", "code_post2", "settled", "words", "rail")
+CODE_CAP = 213                # 2 main + 2 post1 + pre + post2, 50 uA units (doc/logic.rst)
 
 
 def load(name):
@@ -244,6 +245,87 @@ async def post1_at_rail_steps_main(dut):
     # main at its floor and post1 still pushing at 31: a settled loop must flag post1 at its rail
     assert not floor["settled"] or floor["rail"] & 0b010, "settled with post1 held at 31 but its rail bit clear"
     dut._log.info(f"main_min 56: model eye {link.eye_height(channel, floor['codes']) * 1e3:.1f} mV")
+
+
+def code_sum(codes):
+    return 2 * codes["main"] + 2 * codes["post1"] + codes["pre"] + codes["post2"]
+
+
+@cocotb.test()
+async def training_into_the_code_cap(dut):
+    """Feedback whose error sign agrees with d_k+1, d_k-1 and d_k-2 on every sample: every side tap votes up
+    every window and they climb together from 0/60/0/0 (+4 a window) to 23/60/23/23 (sum 212), where the next
+    update would reach 216. The sum never passes 213 on any word, the codes settle there, and every tap's
+    rail bit reads the dropped up-steps."""
+    await reset(dut)
+    rng = np.random.default_rng(11)
+    dut.start.value = 1
+    await FallingEdge(dut.clk)
+    dut.start.value = 0
+    dut.run.value = 1
+    highest, over = 0, []
+    for w in range(TIMEOUT_WORDS):
+        codes = codes_of(dut)
+        highest = max(highest, code_sum(codes))
+        if code_sum(codes) > CODE_CAP:
+            over.append((w, codes))
+        if w % farend.FEEDBACK_WORDS == 0:
+            err, dec = int(rng.integers(2)), int(rng.integers(2))     # both signs of e_k and d_k: settle can pass
+            dut.fb_valid.value = 1
+            dut.fb_err.value = err
+            dut.fb_dec.value = err << 3 | dec << 2 | err << 1 | err
+        else:
+            dut.fb_valid.value = 0
+        await FallingEdge(dut.clk)
+        if int(dut.settled.value):
+            break
+    dut.fb_valid.value = 0
+    dut.run.value = 0
+    await FallingEdge(dut.clk)
+    final, rail = codes_of(dut), int(dut.rail.value)
+    dut._log.info(f"{'settled' if int(dut.settled.value) else 'not settled'} after {int(dut.words.value)} words "
+                  f"at {show(final)} (sum {code_sum(final)}, highest {highest}), rail {rail:03b}")
+    assert not over, f"code sum past {CODE_CAP} on {len(over)} words, first {over[:3]}"
+    assert int(dut.settled.value), f"not settled in {TIMEOUT_WORDS} words at the cap"
+    assert final == {"pre": 23, "main": 60, "post1": 23, "post2": 23}, f"settled at {show(final)}"
+    assert rail == 0b111, f"rail {rail:03b}: every tap's up-step was dropped at the cap"
+
+
+def cap_hungry_channel(channel, gains=(1.6, 1.15, 2.3)):
+    """The long channel with its pre-cursor, post1 and later post-cursors scaled by gains: zero forcing then
+    wants 27/60/22/29 (sum 220), past the cap with post1 off its rail."""
+    c, n = channel.cursor_index, link.OVERSAMPLE
+    victim = channel.victim.copy()
+    victim[:c - n // 2] *= gains[0]
+    victim[c + n // 2:c + 3 * n // 2] *= gains[1]
+    victim[c + 3 * n // 2:] *= gains[2]
+    scaled = link.Channel(victim, channel.aggressors, channel.dt_s)
+    assert scaled.cursor_index == c
+    return scaled
+
+
+@cocotb.test()
+async def cap_hungry_channel_trains_at_the_cap(dut):
+    """A channel whose zero-forcing codes pass the cap: the sum never passes 213 on any word, the codes settle
+    within 20,000 words held at the cap (sum 210 or more, a rail bit set), and the model eye is within 10% of
+    the eye at the best peak-distortion codes, which lie past the cap."""
+    channel = cap_hungry_channel(load("long"))
+    wanted = link.zero_forcing_codes(channel, START_CODES["main"])
+    dut._log.info(f"zero-forcing at main 60: {show(wanted)} (sum {code_sum(wanted)})")
+    assert code_sum(wanted) > CODE_CAP
+    await reset(dut)
+    result = await train(dut, channel)
+    over = [(w, codes) for w, codes in result["trace"] if code_sum(codes) > CODE_CAP]   # the trace holds every change
+    final = result["codes"]
+    best, _ = link.best_codes(channel, final["main"])
+    eye_trained, eye_best = link.eye_height(channel, final), link.eye_height(channel, best)
+    dut._log.info(f"trained {show(final)} (sum {code_sum(final)}): model eye {eye_trained * 1e3:.1f} mV; best "
+                  f"peak-dist. {show(best)} (sum {code_sum(best)}): {eye_best * 1e3:.1f} mV")
+    assert not over, f"code sum past {CODE_CAP} from word {over[0][0]}: {show(over[0][1])}"
+    assert result["settled"] and result["words"] <= LIMIT_WORDS, f"settled {result['settled']} after {result['words']} words"
+    assert code_sum(final) >= CODE_CAP - 3 and result["rail"], f"not held at the cap: {show(final)}, rail {result['rail']:03b}"
+    assert eye_trained >= (1 - EYE_LOSS_BOUND) * eye_best > 0, (
+        f"model eye {eye_trained * 1e3:.1f} mV, {eye_best * 1e3:.1f} mV at the best codes")
 
 
 def unknown(dut):

@@ -157,6 +157,41 @@ async def mission_from_registers(dut):
     assert errors == 4, f"checker counted {errors} bit errors, 4 were flipped"
 
 
+def side_word(pre, post1, post2):
+    return pre | post1 << 5 | post2 << 10
+
+
+@cocotb.test()
+async def code_cap_refuses_writes(dut):
+    """A MAIN or SIDE write that would take 2 main + 2 post1 + pre + post2 past 213 is refused and the
+    register keeps its value; a write to exactly 213 is taken; the DACs get the registers' codes."""
+    await powered_up(dut)
+    steps = [(SIDE, side_word(31, 31, 31), False),     # 120 + 62 + 62 = 244
+             (SIDE, side_word(31, 16, 30), True),      # 120 + 32 + 61 = 213, at the cap
+             (SIDE, side_word(31, 16, 31), False),     # 214
+             (MAIN, 61, False),                        # 122 + 93 = 215
+             (MAIN, 59, True),                         # 211
+             (SIDE, side_word(31, 17, 30), True),      # 118 + 34 + 61 = 213
+             (MAIN, 63, False)]                        # 221
+    held = {MAIN: 60, SIDE: 0}
+    wrong = []
+    for addr, data, taken in steps:
+        await write_reg(dut, addr, data)
+        if taken:
+            held[addr] = data
+        got = {a: await read_reg(dut, a) for a in (MAIN, SIDE)}
+        if got != held:
+            wrong.append(f"write {data:#06x} to {addr:#04x}: registers {got}, want {held}")
+    assert not wrong, "; ".join(wrong)
+    await write_reg(dut, DAC_WORDS, 8)
+    await write_reg(dut, AZ_WORDS, 8)
+    await write_reg(dut, CTRL, 0x10 | 0b111)                  # skip trim and adaptation: codes from registers
+    await wait_state(dut, {5}, 40)
+    await FallingEdge(dut.clk_word)
+    codes = [value(dut, n) for n in ("code_main", "code_pre", "code_post1", "code_post2")]
+    assert codes == [59, 31, 17, 30], f"codes {codes} in MISSION, want the registers' 59/31/17/30 (sum 213)"
+
+
 # ---- training closed around the models: sense path for TRIM, link and far end for ADAPT ----
 
 PS = 1e-12

@@ -350,13 +350,14 @@ def ac_frequencies():
     return np.arange(1, int(round(AC_FMAX / AC_DF)) + 1) * AC_DF
 
 
-def link_ac_deck(which):
+def link_ac_deck(which, r_near=None):
     """Far-end transimpedance (V per A of differential current) of one link path, by .ac.
 
     The victim is driven by a differential current into its near end, terminated by term (50 ohm x rscale
-    per pad to ac ground); an aggressor by a differential current into 50 ohm per line (the lane's Thevenin
-    aggressor), the victim's near end then quiet on term. Far ends 50 ohm per line; pads inside link_*."""
-    r_term = 50 * _rscale()
+    per pad to ac ground, or r_near ohm); an aggressor by a differential current into 50 ohm per line (the
+    lane's Thevenin aggressor), the victim's near end then quiet on term. Far ends 50 ohm per line; pads
+    inside link_*."""
+    r_term = 50 * _rscale() if r_near is None else r_near
     if which == "short":
         body = [f'.include "{spice.ROOT}/channels/link_short.sp"',
                 "xlink txp txn rxp rxn link_short"]

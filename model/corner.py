@@ -636,9 +636,9 @@ EYE_BITS = 2 ** 15 - 1        # one PRBS15 period compared
 SKIP_UI = {"short": 60, "long": 300}               # bits sent before the compared ones: the pulse's memory
 
 
-def simulate_blocks(workdir, workers=2):
+def simulate_blocks(workdir, workers=2, link_check=True):
     """Run every block simulation of the corner in force under workdir (two ngspice at a time), then parse
-    them (parse_blocks)."""
+    them (parse_blocks). link_check: also the short link's transient pulse that the .ac is checked against."""
     from concurrent.futures import ThreadPoolExecutor
     from txslice import spice
     workdir = Path(workdir)
@@ -652,16 +652,17 @@ def simulate_blocks(workdir, workers=2):
         pulse_job = pool.submit(run, "pulse", blocks.pulse_deck(delays[blocks.TRIM_CENTRE]))
         for key in blocks.LINKS:
             run(f"ac_{key}", blocks.link_ac_deck(key))
-        run("link_transient", blocks.link_transient_deck(AGGRESSOR_EDGE, LINK_CHECK_T0, LINK_CHECK_STOP))
+        if link_check:
+            run("link_transient", blocks.link_transient_deck(AGGRESSOR_EDGE, LINK_CHECK_T0, LINK_CHECK_STOP))
         run("compression", blocks.compression_deck())
         dac_job.result()
         pulse_job.result()
-    return parse_blocks(workdir)
+    return parse_blocks(workdir, link_check)
 
 
-def parse_blocks(workdir):
+def parse_blocks(workdir, link_check=True):
     """The blocks result that build() takes, with the figures of each measurement, from the simulations
-    under workdir; a missing or garbled one raises."""
+    under workdir; a missing or garbled one raises. Without link_check, no ac_pulse_error_pct figure."""
     workdir = Path(workdir)
     delays, slope = blocks.parse_trim((workdir / "trim" / "trim.log").read_text())
     delay = delays[blocks.TRIM_CENTRE]
@@ -673,11 +674,11 @@ def parse_blocks(workdir):
     r_dc, k_c, pad_levels = compression_fit(blocks.read_compression(workdir / "compression"), dac)
     # edges are per amp of the DAC table's current: settle them to the pad's level per table amp
     edges, rel = near_end_edges(t, waves, delay, dac, offsets, r_dc * pad_levels["dac_in_stage_ratio"])
-    ac_error = ac_pulse_error(linear["short"], workdir / "link_transient")
     figures = {"clkpre_delay_ps": delay * 1e12, "trim_slope_ps_per_code": slope * 1e12,
                "dac_nonlinearity_lsb": dac.worst_nonlinearity_lsb(), "pad_dc_ohm": r_dc,
-               "compression_pct_at_pulse_codes": 100 * k_c * pad_levels["full_a"] ** 2,
-               "ac_pulse_error_pct": 100 * ac_error}
+               "compression_pct_at_pulse_codes": 100 * k_c * pad_levels["full_a"] ** 2}
+    if link_check:
+        figures["ac_pulse_error_pct"] = 100 * ac_pulse_error(linear["short"], workdir / "link_transient")
     figures.update({f"dac_lsb_ua_{tap}": 1e6 * dac.lsb(tap) for tap in TAPS})
     figures.update({f"slot_width_ps_{k}": 1e12 * widths[k] for k in range(SLOTS)})
     figures["dac_in_stage_error_pct"] = 100 * (pad_levels["dac_in_stage_ratio"] - 1)
@@ -738,10 +739,10 @@ def compression_fit(rows, dac):
     return r_dc, k_c, levels
 
 
-def from_blocks(workdir):
+def from_blocks(workdir, link_check=True):
     """(CornerModel, block figures) at the corner in force."""
     from txslice import spice
-    result = simulate_blocks(workdir)
+    result = simulate_blocks(workdir, link_check=link_check)
     return build(result, spice.corner_value("rscale")), result["figures"]
 
 
@@ -781,7 +782,8 @@ def long_channel_training(workdir):
     """Block simulations at the corner in force, the model built from them, and the RTL trained on its long
     channel with both aggressors: returns (codes, model). Codes are the logic's settled codes; a training
     that does not settle raises ModelError."""
-    model, _ = from_blocks(Path(workdir) / "blocks")
+    # the .ac-to-transient check of the links is the model bench's figure; the lane only uses the model
+    model, _ = from_blocks(Path(workdir) / "blocks", link_check=False)
     report = train(model, ["long"], Path(workdir) / "train")["long"]
     if not report["settled"]:
         raise ModelError(f"the logic did not settle on the long channel in {report['words']} words")

@@ -2,6 +2,7 @@
 // tap each update window of VOTE_SAMPLES feedback samples, main steps down while post1 is held at 31; settled
 // when every code stays within 1 LSB for settle_updates updates that saw both signs of e_k and d_k. Votes come
 // from registered sums and the settle check takes the word after the update: no feedback-to-settle path in 1 ns.
+// Codes never pass 2 main + 2 post1 + pre + post2 = CODE_CAP (213) through an update; init codes must not either.
 module ss_lms (
   input  logic       clk, rst_n,
   input  logic       start,            // pulse: codes <= init, counters cleared
@@ -19,10 +20,13 @@ module ss_lms (
   output logic [4:0] code_pre, code_post1, code_post2,
   output logic       settled,          // held once set, until start
   output logic [15:0] words,           // words since start; frozen when settled; saturating
-  output logic [2:0] rail              // {post2, post1, pre}: pushed against a rail in the settle window
+  output logic [2:0] rail              // {post2, post1, pre}: pushed against a rail or the cap in the settle window
 );
 
   localparam logic [4:0] SIDE_MAX = 5'd31;
+  // summed tap current in 50 uA units (main, post1 LSB 100 uA; pre, post2 50 uA): 10.65 mA. Above it the
+  // output switch and main cascode go triode at slow full scale and |Zout| at the pad falls below 324 ohm
+  localparam logic [7:0] CODE_CAP = 8'd213;
   // every window counts exactly this many samples, whatever the feedback's rate and phase, and a code moves
   // only on a unanimous vote: a bare sign(sum) dithers every code by +-1.5 LSB at the optimum, so the long
   // channel never meets the settle rule
@@ -84,18 +88,34 @@ module ss_lms (
     return code;
   endfunction
 
+  function automatic logic [8:0] code_sum(input logic [5:0] main, input logic [4:0] pre, post1, post2);
+    return {2'b0, main, 1'b0} + {3'b0, post1, 1'b0} + {4'b0, pre} + {4'b0, post2};
+  endfunction
+
+  // the cap: when the update's steps together would pass it, its up-steps are all dropped and its down-steps
+  // (and main's) still go, so the sum only falls; one adder, no priority among the taps
   logic [5:0] new_main;
   logic [4:0] new_pre, new_post1, new_post2;
+  logic [4:0] all_pre, all_post1, all_post2;
+  logic       capped;
   assign new_main  = main_step ? code_main - 6'd1 : code_main;
-  assign new_pre   = side_step(code_pre,   up_pre,   down_pre);
-  assign new_post1 = side_step(code_post1, up_post1, down_post1);
-  assign new_post2 = side_step(code_post2, up_post2, down_post2);
+  assign all_pre   = side_step(code_pre,   up_pre,   down_pre);
+  assign all_post1 = side_step(code_post1, up_post1, down_post1);
+  assign all_post2 = side_step(code_post2, up_post2, down_post2);
+  assign capped    = code_sum(new_main, all_pre, all_post1, all_post2) > {1'b0, CODE_CAP};
 
-  // a tap pushed against a rail: post1 at 31 counts only when main can no longer take the push
+  assign new_pre   = capped ? side_step(code_pre,   1'b0, down_pre)   : all_pre;
+  assign new_post1 = capped ? side_step(code_post1, 1'b0, down_post1) : all_post1;
+  assign new_post2 = capped ? side_step(code_post2, 1'b0, down_post2) : all_post2;
+
+  // a tap pushed against a rail, or its up-step dropped at the cap: post1 at 31 counts only when main can no
+  // longer take the push
   logic [2:0] pushed;
-  assign pushed[0] = (code_pre == SIDE_MAX && up_pre) || (code_pre == 5'd0 && down_pre);
-  assign pushed[1] = (code_post1 == SIDE_MAX && up_post1 && !main_step) || (code_post1 == 5'd0 && down_post1);
-  assign pushed[2] = (code_post2 == SIDE_MAX && up_post2) || (code_post2 == 5'd0 && down_post2);
+  assign pushed[0] = (code_pre == SIDE_MAX && up_pre) || (code_pre == 5'd0 && down_pre) || (capped && up_pre);
+  assign pushed[1] = (code_post1 == SIDE_MAX && up_post1 && !main_step) || (code_post1 == 5'd0 && down_post1)
+                  || (capped && up_post1 && code_post1 != SIDE_MAX);
+  assign pushed[2] = (code_post2 == SIDE_MAX && up_post2) || (code_post2 == 5'd0 && down_post2)
+                  || (capped && up_post2);
 
   function automatic logic beyond_one(input logic [5:0] a, input logic [5:0] b);
     return ({1'b0, a} > {1'b0, b} + 7'd1) || ({1'b0, b} > {1'b0, a} + 7'd1);

@@ -1,5 +1,6 @@
 // Register block of the transmitter slice's logic: 32 x 16-bit, map in doc/logic.rst.
 // Writes on reg_we; reg_rdata is registered (valid the cycle after reg_addr). Status registers are read-only.
+// A MAIN or SIDE write that would take 2 main + 2 post1 + pre + post2 past 213 is refused (register kept).
 module tx_regs (
   input  logic        clk, rst_n,
   input  logic        reg_we,
@@ -49,6 +50,18 @@ module tx_regs (
   assign post1_init = side[9:5];
   assign post2_init = side[14:10];
 
+  // the code cap (doc/logic.rst): the codes a MAIN or SIDE write would leave, summed in 50 uA units
+  localparam logic [8:0] CODE_CAP = 9'd213;
+  logic [5:0] main_next;
+  logic [14:0] side_next;
+  logic [8:0] sum_next;
+  logic       codes_ok;
+  assign main_next = reg_addr == MAIN ? reg_wdata[5:0] : main_code;
+  assign side_next = reg_addr == SIDE ? reg_wdata[14:0] : side[14:0];
+  assign sum_next  = {2'b0, main_next, 1'b0} + {3'b0, side_next[9:5], 1'b0} + {4'b0, side_next[4:0]}
+                   + {4'b0, side_next[14:10]};
+  assign codes_ok  = sum_next <= CODE_CAP;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       train_start <= 1'b0;  chk_clear <= 1'b0;
@@ -72,8 +85,8 @@ module tx_regs (
           CTRL:          begin skip_trim <= reg_wdata[1]; skip_adapt <= reg_wdata[2]; prbs_order <= reg_wdata[5:4]; end
           SEED_LO:       seed_lo <= reg_wdata;
           SEED_HI:       seed_hi <= {1'b0, reg_wdata[14:0]};
-          MAIN:          main_code <= reg_wdata[5:0];
-          SIDE:          side <= {1'b0, reg_wdata[14:0]};
+          MAIN:          if (codes_ok) main_code <= reg_wdata[5:0];
+          SIDE:          if (codes_ok) side <= {1'b0, reg_wdata[14:0]};
           TRIM_REF:      begin trim_ph0 <= reg_wdata[6:0]; trim_init <= reg_wdata[14:8]; end
           DAC_WORDS:     dac_words <= reg_wdata;
           AZ_WORDS:      az_words <= reg_wdata;

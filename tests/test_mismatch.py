@@ -110,3 +110,85 @@ def test_ngspice_gives_copies_their_own_current_and_repeats_it(tmp_path):
     assert len(set(first)) == 3 and first == again and first != other
     # a 10 mV offset at gm/Id ~10-20 /V moves a copy by percents, not parts per million
     assert max(abs(i / nominal[0] - 1) for i in first + other) > 0.02
+
+
+UNITS = """* unit-device cell
+.subckt bank d g vss params: unit=2
+Nb d g vss vss nmos_lvt l=20n nfin=1 m={4*unit} asej=7.29e-16   ; bit
+Nr g g vss vss nmos_lvt l=20n nfin=1 m=3
+Nc d g vss vss nmos_lvt l=20n nfin=2 m=1
+.ends bank
+"""
+
+
+def test_device_multiplier_becomes_that_many_devices():
+    text, offsets = mismatch.apply("* d\n" + UNITS + "x1 a b 0 bank\nx2 a b 0 bank unit=1\n.end\n", 4)
+    # m={4*unit}: 8 devices at the default unit=2, 4 where the instance sets unit=1; m=3 literal; m=1 stays one
+    assert sorted(k for k in offsets if k.startswith("x1.nb")) == [f"x1.nb_{k}" for k in range(1, 9)]
+    assert sorted(k for k in offsets if k.startswith("x2.nb")) == [f"x2.nb_{k}" for k in range(1, 5)]
+    assert {k for k in offsets if k.startswith("x1.nr")} == {"x1.nr_1", "x1.nr_2", "x1.nr_3"}
+    assert "x1.nc" in offsets and "x1.nc_1" not in offsets
+    assert len(offsets) == 2 * 4 + 8 + 4 and len(set(offsets.values())) == len(offsets)
+    copy = text.split(".subckt bank__x1")[1].split(".ends")[0]
+    lines = [line for line in copy.splitlines() if line.startswith("Nb_")]
+    assert len(lines) == 8 and not any(re.search(r"(?i)\sm=", line) for line in lines)
+    assert all("nfin=1" in line and "asej=7.29e-16" in line for line in lines)
+    assert f"Nb_3 d g vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 delvtrand={offsets['x1.nb_3']:.6e}" in lines
+    assert "Nc d g vss vss nmos_lvt l=20n nfin=2 m=1 delvtrand=" in copy    # m=1 left as it is
+
+
+def test_expanded_devices_repeat_with_the_seed_and_spread_at_sigma():
+    body = "".join(f"x{k} a b 0 bank unit=25\n" for k in range(10))   # 10 x 100 expanded bits
+    d = "* d\n" + UNITS + body + ".end\n"
+    _, first = mismatch.apply(d, 8)
+    _, again = mismatch.apply(d, 8)
+    _, other = mismatch.apply(d, 9)
+    assert first == again and all(first[k] != other[k] for k in first)
+    bits = np.array([v for k, v in first.items() if ".nb_" in k])
+    assert bits.size == 1000 and np.std(bits) == pytest.approx(0.01, rel=0.1)
+    assert abs(np.mean(bits)) < 0.001           # independent draws: the mean of 100 has 1 mV sigma, not 10
+
+
+def test_top_level_device_multiplier_from_a_param():
+    _, offsets = mismatch.apply("* d\n.param n=3\nN1 d g 0 0 nmos_lvt nfin=1 m={n-1}\n.end\n", 1)
+    assert set(offsets) == {"n1_1", "n1_2"}
+
+
+@pytest.mark.parametrize("m", ["2.5", "{unit/4}", "{nosuch*2}", "0", "-2", "{", "abc"])
+def test_multiplier_that_is_not_a_positive_integer_fails(m):
+    cell = UNITS.replace("m=3", f"m={m}")
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.apply("* d\n" + cell + "x1 a b 0 bank unit=3\n.end\n", 1)
+
+
+def test_expanded_names_that_collide_fail():
+    cell = ".subckt c d g vss\nNa d g vss vss nmos_lvt m=2\nNa_1 d g vss vss nmos_lvt\n.ends c\n"
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.apply("* d\n" + cell + "x1 a b 0 c\n.end\n", 1)
+
+
+def test_ngspice_expanded_multiplier_matches_nominal_and_spreads(tmp_path):
+    """nfin=1 m=8 in ngspice passes the current of nfin=8; expanded under a seed it moves by the mean of
+    eight 10 mV offsets, about a third of one 10 mV device's move."""
+    body = ["* multiplier proof", spice.header("tt"),
+            ".subckt one d g vss\nN1 d g vss vss nmos_lvt l=20n nfin=8\n.ends one",
+            ".subckt eight d g vss\nN1 d g vss vss nmos_lvt l=20n nfin=1 m=8\n.ends eight",
+            "vg g 0 0.35", "vd0 d0 0 0.3", "x0 d0 g 0 one", "vd1 d1 0 0.3", "x1 d1 g 0 eight",
+            ".control", "op", "print vd0#branch", "print vd1#branch", "echo DONE", ".endc", ".end"]
+    plain = "\n".join(body) + "\n"
+
+    def currents(text, name):
+        log = spice.run(text, tmp_path, name)
+        return [spice.measures(log, [f"vd{k}#branch"])[f"vd{k}#branch"] for k in range(2)]
+
+    nominal = currents(plain, "plain")
+    assert nominal[1] == pytest.approx(nominal[0], rel=1e-6)
+    moves = {"one": [], "eight": []}
+    for seed in range(1, 9):
+        text, offsets = mismatch.apply(plain, seed)
+        assert sum(1 for k in offsets if k.startswith("x1.n1_")) == 8
+        one, eight = currents(text, f"seed{seed}")
+        moves["one"].append(one / nominal[0] - 1)
+        moves["eight"].append(eight / nominal[1] - 1)
+    spread_one, spread_eight = np.std(moves["one"]), np.std(moves["eight"])
+    assert spread_one > 0.03 and spread_eight < 0.6 * spread_one

@@ -1,5 +1,8 @@
 """Threshold mismatch for ngspice decks: every flattened device instance gets its own BSIM-CMG delvtrand,
-drawn from N(0, sigma) by a fixed seed and the instance's hierarchical name."""
+drawn from N(0, sigma) by a fixed seed and the instance's hierarchical name. A device line with m=N is N
+physical devices, so it becomes N lines (name_1 .. name_N), each with its own offset."""
+import ast
+import operator
 import re
 import zlib
 from pathlib import Path
@@ -73,49 +76,120 @@ def _subckt_of(tokens):
     return names[-1]
 
 
+_PARAM = re.compile(r"(?i)(?<![\w.])([a-z_]\w*)\s*=\s*(\{[^}]*\}|[^\s{}]+)")
+_MULT = re.compile(r"(?i)(?<=\s)m\s*=\s*(\{[^}]*\}|\S+)")
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+_NUMBER = re.compile(r"(?i)(?<![\w.])((?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?(?![\w.])")
+_OPS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+        ast.USub: operator.neg, ast.UAdd: operator.pos}
+
+
+def _evaluate(text, params):
+    """Value of a SPICE number or {expression} of numbers and known params (+ - * /); None if unknown."""
+    expr = text.strip()
+    if expr.startswith("{") and expr.endswith("}"):
+        expr = expr[1:-1]
+    expr = _NUMBER.sub(lambda m: repr(float(m.group(1)) * _SCALE.get((m.group(2) or "").lower(), 1.0)), expr)
+
+    def value(node):
+        if isinstance(node, ast.Expression):
+            return value(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name) and node.id.lower() in params and params[node.id.lower()] is not None:
+            return params[node.id.lower()]
+        if isinstance(node, ast.BinOp) and type(node.op) in _OPS:
+            return _OPS[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in _OPS:
+            return _OPS[type(node.op)](value(node.operand))
+        raise ValueError(expr)
+    try:
+        return value(ast.parse(expr, mode="eval"))
+    except (SyntaxError, ValueError, ZeroDivisionError):
+        return None
+
+
+def _params(text, context):
+    """{name: value} of the name=value pairs in text, values evaluated in context (None where unknown)."""
+    return {k.lower(): _evaluate(v, context) for k, v in _PARAM.findall(text)}
+
+
+def _multiplier(line, params):
+    """The device line's m as a positive integer (1 without m); an m that is not one raises."""
+    found = _MULT.findall(line.split(";", 1)[0])
+    if not found:
+        return 1
+    value = _evaluate(found[-1], params)
+    if value is None or value < 0.5 or abs(value - round(value)) > 1e-9:
+        raise MismatchError(f"device multiplier m={found[-1]} is not a positive integer here: {line.strip()!r}")
+    return int(round(value))
+
+
 def _offset(seed, path, sigma):
     return float(np.random.default_rng([seed, zlib.crc32(path.encode())]).normal(0.0, sigma))
 
 
-def _device_line(line, path, seed, sigma, offsets):
+def _device_line(line, prefix, seed, sigma, offsets, params):
+    """The device line with its delvtrand; with m=N, N lines name_1 .. name_N without m, one offset each."""
     tokens = line.split()
     if not (tokens[0][0] in "nNmM" and any(DEVICE_MODEL.match(t) for t in tokens[1:7])):
         return line
-    value = _offset(seed, path, sigma)
-    offsets[path] = value
+    count = _multiplier(line, params)
     comment = ""
     if ";" in line:
         line, comment = line.split(";", 1)
         comment = " ;" + comment
     line = re.sub(r"(?i)\s+delvtrand\s*=\s*\S+", "", line.rstrip())
-    return f"{line} delvtrand={value:.6e}{comment}"
+    if count > 1:
+        line = re.sub(r"(?i)\s+m\s*=\s*(\{[^}]*\}|\S+)", "", line).rstrip()
+    name, rest = tokens[0], line.split(None, 1)[1]
+    out = []
+    for k in range(1, count + 1):
+        device = name if count == 1 else f"{name}_{k}"
+        path = f"{prefix}{device.lower()}"
+        if path in offsets:
+            raise MismatchError(f"two devices named {path!r}")
+        offsets[path] = _offset(seed, path, sigma)
+        out.append(f"{device} {rest} delvtrand={offsets[path]:.6e}" + (comment if k == 1 else ""))
+    return "\n".join(out)
 
 
 def apply(deck, seed, sigma=SIGMA):
     """The deck with each device instance under its own delvtrand, and {instance path: offset in V}.
 
     Each instance of a subcircuit becomes a copy of it named after its path (xdac_main -> idac__xdac_main),
-    so two instances of one cell carry different offsets; the same seed gives the same offsets."""
+    so two instances of one cell carry different offsets; the same seed gives the same offsets. A device line
+    with m=N (a number, or an {expression} of the cell's parameters as the instance sets them) becomes N lines
+    name_1 .. name_N, each a physical device of the specification's model with its own 10 mV; an m that does not
+    resolve to a positive integer raises. No m, or m=1, leaves the line as it is but for its delvtrand."""
     if not isinstance(seed, int) or isinstance(seed, bool) or seed < 0:
         raise MismatchError(f"seed must be a non-negative integer, not {seed!r}")
     top, subckts = _split(_expand_includes(_logical_lines(deck)))
     offsets, copies = {}, []
+    # top-level .param values, for the m of top-level devices and the parameters of top-level instances
+    top_params = {}
+    for line in top:
+        if re.match(r"(?i)^\s*\.param\b", line):
+            top_params.update(_params(line.split(None, 1)[1] if len(line.split()) > 1 else "", top_params))
 
-    def instantiate(tokens, prefix):
+    def instantiate(tokens, prefix, context):
         name = _subckt_of(tokens).lower()
         if name not in subckts:
             raise MismatchError(f"unknown subcircuit {name!r} in {' '.join(tokens)!r}")
         path = prefix + tokens[0].lower()
         header, body = subckts[name]
+        params = dict(top_params)
+        params.update(_params(" ".join(header.split()[2:]), top_params))        # the cell's defaults
+        params.update(_params(" ".join(tokens[1:]).split(";", 1)[0], context))  # the instance's values
         copy = f"{name}__{path.replace('.', '__')}"
         head = header.split()
         lines = [" ".join([head[0], copy] + head[2:])]
         for line in body:
             t = line.split()
             if t and t[0][0] in "xX":
-                lines.append(_retarget(line, instantiate(t, path + ".")))
+                lines.append(_retarget(line, instantiate(t, path + ".", params)))
             elif t and not t[0].startswith(("*", ".")):
-                lines.append(_device_line(line, f"{path}.{t[0].lower()}", seed, sigma, offsets))
+                lines.append(_device_line(line, f"{path}.", seed, sigma, offsets, params))
             else:
                 lines.append(line)
         lines.append(".ends " + copy)
@@ -126,9 +200,9 @@ def apply(deck, seed, sigma=SIGMA):
     for line in top:
         t = line.split()
         if t and t[0][0] in "xX":
-            out.append(_retarget(line, instantiate(t, "")))
+            out.append(_retarget(line, instantiate(t, "", top_params)))
         elif t and not t[0].startswith(("*", ".")):
-            out.append(_device_line(line, t[0].lower(), seed, sigma, offsets))
+            out.append(_device_line(line, "", seed, sigma, offsets, top_params))
         else:
             out.append(line)
     # subcircuit copies go before the first top-level line that is not a comment

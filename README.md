@@ -58,7 +58,7 @@ d1d39bb (`signoff run signoff/tx_slice.toml`), corners tt / slow / slow_lowr / f
 | train_words_long | model.train_words_long | ≤ 20,000 | all four | met: 2,337 / 2,657 / 1,889 / 2,305* words | model, RTL in Icarus |
 | timing_margin (stretch) | model.timing_margin_ui | ≥ 0.3 UI | all four | **not met** at slow and slow_lowr: 0.446 / 0.017 / 0.271 / 0.472* UI, the worse channel's, here the long one (short 0.82 / 0.64 / 0.77 / 0.83*) | model estimate |
 | logic_failures | logic.failures | ≤ 0 | once | met: 0 (one listed miss, below) | RTL in Icarus around the model |
-| logic_cases | logic.cases | ≥ 4 | once | met: 37 | RTL in Icarus around the model |
+| logic_cases | logic.cases | ≥ 4 | once | met: 40 | RTL in Icarus around the model |
 | logic_reset_unknown | logic.reset_unknown_outputs | ≤ 0 | once | met: 0 of 18 outputs | RTL in Icarus |
 | trim_clamp_case_*, trim_stop_case_* (own) | logic.trim_* | | once | met: no fail, 0.189 / 0.34 ps (≤ 0.7), first sweep code 127 | RTL in Icarus around the sense model |
 | flow_route_violations | flow.route_violations | ≤ 0 | once | met: 0 | routed layout of the logic (stock OpenROAD flow) |
@@ -99,10 +99,10 @@ seed's DC change. The worst seed keeps the launch swing above 250 mVppd but take
 60), one step is non-monotonic and seed 9's operating point does not converge. A triode-bit DAC with a
 28-instance OTA pair cut sigma to 3.9-5.8% but was not adopted: its regulation loop settles at ~5 kHz, far too
 slow for the LMS's code steps (doc/design_notes.rst; pending dac-mismatch). At slow with full-scale codes the
-output stage's |Zout| falls to 138 Ω at 1 GHz (`make outstage CORNER=slow`); the chosen cap on the summed codes
-is not in the logic yet (pending output-impedance).
+output stage's |Zout| falls to 138 Ω at 1 GHz (`make outstage CORNER=slow`); the logic caps the summed codes at
+2 main + 2 post1 + pre + post2 ≤ 213 (10.65 mA), where |Zout| stays at 324 Ω or more (doc/logic.rst).
 
-**The logic bench** (`benches/logic.py`, `make logic`) runs 37 cocotb cases: each module alone, then the
+**The logic bench** (`benches/logic.py`, `make logic`) runs 40 cocotb cases: each module alone, then the
 whole `tx_logic` trained through RESET to MISSION on both channels, calibration that cannot succeed (codes
 checked frozen in FAIL), a stuck error sign (must time out), range-end trim cases, and an LMS sweep of feedback
 phase and rate that asserts the trained eye. Its loops close around the first model (`model/link.py`,
@@ -168,7 +168,7 @@ side is whole. Then, one bench at one corner (`CORNER=tt|slow|slow_lowr|fast`); 
 | `make serializer CORNER=C` | div5 start states, crossing margins, word hand-over | 3-4 min |
 | `make clkpre CORNER=C` | trim sweep of one clock predriver over 128 codes | not timed in this version |
 | `make channel` | channel models: loss, FEXT, checks against the target | ~3 min |
-| `make logic` | the logic in Icarus under cocotb, 37 cases | ~3 min wall, 6-8 CPU-min (three workers) |
+| `make logic` | the logic in Icarus under cocotb, 40 cases | ~3 min wall, 6-8 CPU-min (three workers) |
 | `make flow` | the logic through the stock OpenROAD flow, STA at slow and fast | ~13 min wall on 2 cores, ~22 CPU-min |
 | `make plots` | channel loss and the tt and slow eyes into `doc/plots/` | channel + two lanes |
 | `make signoff` | `signoff run signoff/tx_slice.toml`, every bench at every corner | as CI |
