@@ -177,14 +177,16 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - a lane corner costs 44-49 CPU-minutes (4.5 CPU-seconds a bit); the four lanes alone need ~190 CPU-minutes,
        so CI on a 2-core machine runs past its 120 minutes (clean-clone run of 0273f6c)
      - serializer in fewer devices; bench edges on common instants (one breakpoint cluster a UI); only the probes
-       saved; the maximum step held at 1 ps (2 ps moved the eye 1.4 mV); flow and logic bench CPU cut
+       saved; the maximum step 1.2 ps (eye -0.35 mV against 1 ps at tt; 1.5 and 2 ps moved it 1.2 and 1.4 mV);
+       the lane's model without the link check; flow CPU cut; the logic bench's channels from one .ac each
      - ``.ci/run`` of a clean clone under ``/usr/bin/time -v`` (README: wall and CPU time)
    * - R4
      - major
      - 40 DC copies of the main DAC under 10 mV sigma delvtrand: sigma 19% (slow) and 25% (tt) of the current, one
        copy lost regulation; a quarter of dies would miss the 250 mVppd launch swing at slow_lowr
      - open: a triode-bit DAC (sigma 3.9-5.8%) was built and not adopted (its regulation loop settles at ~5 kHz,
-       too slow for code steps); the gate-switched mirror stays
+       too slow for code steps); one-fin unit mirror devices (attempt 2: main sigma 0.5-1.6%, side -28.6% from
+       the OTA's offset, 3 seeds at slow) were not adopted either; the gate-switched mirror stays
      - ``dac`` bench seed loop (make dac, 20 seeds); ``driver`` bench, 5 seeds: rows launch_swing_worst_seed,
        deemphasis_max_worst_seed (signoff/tx_slice.toml); pending dac-mismatch
    * - R5

@@ -67,6 +67,13 @@ async def reset(dut):
     await FallingEdge(dut.clk)
 
 
+async def halt(dut):
+    """Feedback off and adaptation stopped, one word for the outputs to settle."""
+    dut.fb_valid.value = 0
+    dut.run.value = 0
+    await FallingEdge(dut.clk)
+
+
 async def train(dut, channel, n_words=TIMEOUT_WORDS, stuck_err=None, main_min=REGISTERS["main_min"],
                 feedback_words=farend.FEEDBACK_WORDS, feedback_phase=0):
     """Start, then run the loop word by word: the codes in force go through the link model, the far end's
@@ -100,9 +107,7 @@ async def train(dut, channel, n_words=TIMEOUT_WORDS, stuck_err=None, main_min=RE
         await FallingEdge(dut.clk)
         if int(dut.settled.value):
             break
-    dut.fb_valid.value = 0
-    dut.run.value = 0
-    await FallingEdge(dut.clk)
+    await halt(dut)
     final = codes_of(dut)
     result = {"settled": bool(int(dut.settled.value)), "words": int(dut.words.value), "codes": final,
               "rail": int(dut.rail.value), "trace": trace, "lowest_main": min(lowest_main, final["main"]),
@@ -279,9 +284,7 @@ async def training_into_the_code_cap(dut):
         await FallingEdge(dut.clk)
         if int(dut.settled.value):
             break
-    dut.fb_valid.value = 0
-    dut.run.value = 0
-    await FallingEdge(dut.clk)
+    await halt(dut)
     final, rail = codes_of(dut), int(dut.rail.value)
     dut._log.info(f"{'settled' if int(dut.settled.value) else 'not settled'} after {int(dut.words.value)} words "
                   f"at {show(final)} (sum {code_sum(final)}, highest {highest}), rail {rail:03b}")

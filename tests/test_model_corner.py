@@ -284,3 +284,20 @@ def test_edges_of_the_wrong_sign_or_size_fail():
     with pytest.raises(measure.MeasureError):
         corner.near_end_edges(t[:1000], {k: w[:1000] for k, w in waves.items()}, delay, dac, np.zeros(SLOTS),
                               R_PAD)
+
+
+@pytest.mark.parametrize("link_check", [True, False])
+def test_link_check_runs_and_parses_the_link_transient_only_when_asked(tmp_path, monkeypatch, link_check):
+    """simulate_blocks: every block deck runs either way; the short link's transient only with link_check, and
+    parse_blocks is told which."""
+    from txslice import spice
+    ran, parsed = [], []
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name, **kw: ran.append(name) or "")
+    monkeypatch.setattr(blocks, "parse_trim", lambda log: ({blocks.TRIM_CENTRE: 60e-12}, 0.2e-12))
+    for name in ("dac_deck", "trim_deck", "pulse_deck", "link_ac_deck", "link_transient_deck", "compression_deck"):
+        monkeypatch.setattr(blocks, name, lambda *a, **k: "* deck\n.end\n")
+    monkeypatch.setattr(corner, "parse_blocks", lambda folder, check: parsed.append(check) or {"figures": {}})
+    corner.simulate_blocks(tmp_path, link_check=link_check)
+    assert sorted(ran) == sorted(["dac", "trim", "pulse", "compression"] + [f"ac_{k}" for k in blocks.LINKS]
+                                 + (["link_transient"] if link_check else []))
+    assert parsed == [link_check]
