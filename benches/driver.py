@@ -164,9 +164,11 @@ def dc_state_bit(state, tap):
     return 1 - v if transition and tap in ("post1", "post2") else v
 
 
-def dc_deck(corner, vdd, tag):
+def dc_deck(corner, vdd, tag, states=None, nodeset=None, dump=False):
     """The driver's muxes, output stage, DACs and term at DC: window 0 open, every slot of a tap at the state's bit,
-    swept over DC_STATES by one bench voltage (data and code levels follow it: static bench levels)."""
+    stepped over DC_STATES (or `states`) by one bench voltage (data and code levels follow it: static bench
+    levels). nodeset: {node: volts} as the operating point's starting guess; dump: every node's voltage after
+    each state's operating point into nodes<state>.txt (read_nodes)."""
     lines = ["* driver pad levels at DC", spice.header(None if os.environ.get("SIGNOFF_HEADER") else corner),
              spice.cells(["cmlmux4", "outsw", "idac", "term"]),
              "vsupply vdd 0 {vdd}", "vgnd vss 0 0", "vfar vfar 0 {vdd}", "vstate state 0 0"]
@@ -193,15 +195,48 @@ def dc_deck(corner, vdd, tag):
               # KLU: Sparse needs gmin stepping at every state; rshunt: 1 Gohm from every node to ground gives the
               # muxes' floating off-stack nodes a DC path (the fast corner's op failed without it; pad levels
               # move < 0.05 mV)
-              ".options klu rshunt=1e9",
-              ".control"]
+              ".options klu rshunt=1e9"]
+    if nodeset:
+        names = sorted(nodeset)
+        lines += [".nodeset " + " ".join(f"v({n})={nodeset[n]:.9e}" for n in names[i:i + 8])
+                  for i in range(0, len(names), 8)]
+    lines.append(".control")
     # a fresh operating point a state: a DC sweep's continuation from the launch to the max de-emphasis codes
     # lost the DAC's regulation loop at fast
-    for state in range(len(DC_STATES)):
+    for state in range(len(DC_STATES)) if states is None else states:
         lines += [f"alter vstate dc={state}", "op", "let vpad_state = v(padp)-v(padn)",
                   f"echo {tag} {state} $&vpad_state"]
+        if dump:
+            lines += ["set width=1000", f"print all > nodes{state}.txt"]
     lines += ["echo DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def read_nodes(path):
+    """{node: volts} from an ngspice `print all` file: branch currents and device-internal nodes (a '#' in the
+    name) are left out; a missing file, an unparsed line or no node at all raises SpiceError."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SpiceError(f"no node dump {path}")
+    nodes = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        f = line.split()
+        try:
+            if len(f) != 3 or f[1] != "=":
+                raise ValueError("not 'name = value'")
+            value = float(f[2])
+            if not np.isfinite(value):
+                raise ValueError("not finite")
+        except ValueError as exc:
+            raise spice.SpiceError(f"{path.name}: unparsed line {line!r}: {exc}") from exc
+        name = f[0][2:-1] if f[0].startswith("v(") and f[0].endswith(")") else f[0]
+        if "#" not in name:
+            nodes[name] = value
+    if not nodes:
+        raise spice.SpiceError(f"{path.name}: no node voltages")
+    return nodes
 
 
 def read_dc_levels(log, tag):
@@ -430,13 +465,21 @@ def main():
         for tap in TAPS:
             fig[f"dm_code_{tap}"] = DEEMPH_CODES[tap]
         # seeds: pad levels at DC per seed, on the nominal transient
-        log = spice.run(dc_deck(args.corner, vdd, "dcnominal"), workdir, "dc_nominal")
+        for stale in workdir.glob("nodes*.txt"):      # a dump is read only from this run
+            stale.unlink()
+        log = spice.run(dc_deck(args.corner, vdd, "dcnominal", dump=True), workdir, "dc_nominal")
         dc_nominal = dc_figures(read_dc_levels(log, "dcnominal"))
+        # each seed's state starts from the nominal solution of that state: from zero, ~500 Newton iterations an
+        # operating point (gmin and source stepping), and some seeds' DAC loops did not converge (tt seed 4,
+        # fast seed 2); from the nominal, ~10. The answer is still the seeded circuit's own operating point
+        guesses = [read_nodes(workdir / f"nodes{k}.txt") for k in range(len(DC_STATES))]
         dc_seeds = {}
         for seed in SEEDS:
-            text, _ = mismatch.apply(dc_deck(args.corner, vdd, f"dcseed{seed}"), seed)
-            log = spice.run(text, workdir, f"dc_seed{seed}")
-            dc_seeds[seed] = dc_figures(read_dc_levels(log, f"dcseed{seed}"))
+            logs = []
+            for k in range(len(DC_STATES)):
+                text, _ = mismatch.apply(dc_deck(args.corner, vdd, f"dcseed{seed}", [k], guesses[k]), seed)
+                logs.append(spice.run(text, workdir, f"dc_seed{seed}_{k}"))
+            dc_seeds[seed] = dc_figures(read_dc_levels("\n".join(logs), f"dcseed{seed}"))
         fig.update(seed_figures(fig, dc_nominal, dc_seeds))
         fig["dc_launch_swing_mvppd"] = 1e3 * dc_nominal["swing"]
         fig["dc_deemphasis_max_db"] = dc_nominal["max_db"]

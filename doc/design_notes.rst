@@ -94,9 +94,11 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - logic bench: its CPU is mostly the channel characterisation (237 s with 2 workers) and the Python link and far-end models, not the cocotb harness; signal reads through cocotb's LogicArray took 40% of a training case's profile; fix: the case modules read the simulator's bit string (logicbench/runner.read_int, which fails on any x or z bit) and use the C clock: top_cases 97 -> 79 s, trim_cases 53 -> 37 s under the same load, same words and results.
 - model bench at fast (clean-clone CI run of d1d39bb): stopped with "the bathtub's opening reaches the end of the scanned phases"; cause: with the gate-switched DAC the fast corner's short-channel eye is open at 1e-12 past +-0.5 UI of the equalised centre, the scan's edge; fix: the bathtub scans +-1 UI (the grid inside +-0.5 UI is unchanged, so no other figure moves): fast then reads 0.83 / 0.47 UI short / long.
 - driver bench at fast (same CI run): the DC seed deck's sweep failed at state 4 (the max de-emphasis codes, "trouble with node ph0"), and so did a fresh operating point at that state; cause: with static phases the muxes' off stacks leave nodes with no DC path, and the DAC's regulation loop does not converge from there at fast; fix: a fresh operating point for each state and rshunt = 1 Gohm on every node of that DC deck (the pad levels move by under 0.05 mV; the transient decks are unchanged).
-- driver bench at fast, after that fix: the nominal DC states converge, but seed 2's operating point at a max de-emphasis state still fails; cause: the gate-switched DAC's regulation loop under mismatch (the dac bench's seed 9 at slow fails the same way); fix: open (pending driver-seeds-fast, with dac-mismatch).
+- driver bench at fast, after that fix: the nominal DC states converge, but seed 2's operating point at a max de-emphasis state still fails; cause: the gate-switched DAC's regulation loop under mismatch (the dac bench's seed 9 at slow fails the same way); fix: each seed's states started from the nominal solution (two notes below).
 - logic bench: the channel characterisation took 237 CPU-seconds (four transients of 6-16 ns at 0.5 ps steps); cause: a transient of a passive network where one .ac gives the same response; fix: one .ac of each link (model/blocks.py link_ac_deck, the victim's near end on the driver's 50 ohm) and an inverse FFT of the pulse's spectrum times it (model/characterise.py): 73 CPU-seconds for all four, the short link's pulse within 1% of its peak of a 0.25 ps-step transient (tests/test_link_model.py); logic bench 209 s wall, 7.1 CPU-minutes, same 40 cases and results.
 - lane bench: the lane's model built the short link's .ac-to-transient check (27 CPU-seconds a corner) that only the model bench prints; fix: long_channel_training builds the model without it (corner.from_blocks link_check=False); the model bench keeps it.
 - output stage at slow, full-scale codes on one pad: |Zout| 138 ohm at 1 GHz (15.5% of the signal current lost); cause: the ON switch (Vds 0.110 against Vdsat 0.196 V) and the main cascode (0.092 against 0.127 V) in triode at a 0.325 V pad; fix: the logic caps 2 main + 2 post1 + pre + post2 at 213 (10.65 mA), where |Zout| stays at 323.9 ohm or more at 1 GHz (outstage bench, slow, schematic); ss_lms drops an update's up-steps past it and tx_regs refuses a write past it (logic bench cases training_into_the_code_cap, cap_hungry_channel_trains_at_the_cap, code_cap_refuses_writes). The trained codes sit inside it.
 - lane bench, maximum step and method (tt, codes 7/60/27/4, 620 bits simulated, four runs side by side on a loaded machine): 1 ps trapezoidal (the reference) 0 errors over 448 bits, eye 73.47 mV, width 0.773 UI, 37,632 time points, 35.3 CPU-minutes; 1.2 ps trapezoidal 0 errors, 73.12 mV (-0.35 mV), 0.774 UI, 32,255 points, 33.1 CPU-minutes; gear at 1.2 ps 0 errors but 67.40 mV (-6.07 mV); gear at 1.5 ps 65.47 mV (-8.00 mV); cause of the gear runs' loss: gear's numerical damping of the link's and pads' ringing, not truncation; fix: the maximum step 1.2 ps (within the 1 mV a setting may move the eye), trapezoidal kept. A 1.25 ps trial had been meant: the deck printed the step with two digits, so the run took 1.2 ps, and 1.2 ps is what the bench now sets (printed with four digits).
 - idac under mismatch, attempt 2 (not adopted): the reference's bottom device and every mirror bit as one-fin unit devices (nfin=1 m=N, 16 a 50 uA unit; nominally the same circuit: ngspice gives nfin=1 m=16 the current of nfin=16), each an instance with its own 10 mV (txslice/mismatch.py expands m=N into N devices). A scratch DC run at slow, tail 0.3 V, codes 1-63, 3 seeds only (a first look, not the 20-seed loop): main sigma 0.5-1.6% over the codes, worst -5.24% (code 1); side sigma 14-16%, worst -28.6%, every code of a seed moved alike; cause: the OTA's offset, x - xref = +42.9 / -56.6 / +8.6 mV on the side DAC (+7.2 / -2.4 / -11.1 mV on main) with the cascode gate inside its range, the mirror moving about 4.5% per 10 mV of it (side, seed 2: -26% at -57 mV); the OTA's single-instance pair and loads are what is left. Cost: 3,150 devices carry offsets in that deck, ~20 CPU-seconds an operating point (200 s a seed for 10 codes), so the driver bench's 5 DC seeds would cost ~17 CPU-minutes a corner against its 6, and the dac bench's 20 seeds of 192 points ~19 CPU-hours. Of that, ngspice's own counts (rusage, one seed, 10 codes): 4,485 Newton iterations against 5,594 for the nominal deck, so each operating point takes ~500 iterations from its zero start (gmin stepping) whatever the offsets, and an iteration costs ~31 ms at 3,150 devices against ~0.7 ms; a start from the nominal solution would cut the first factor; fix: open. circuits/idac.sp keeps one device a bit; the m= expansion stays in txslice/mismatch.py with its tests. What is left to try: an OTA pair and loads of unit instances (about 16 a side for 2.5 mV), and a cheaper seed deck.
+- driver bench at tt (clean-clone CI run of d19de96): seed 4's DC operating point at state 1 failed ("timestep too small" in source stepping), the same deck that had converged in the CI run of 199d83a (the mismatch code's change writes the same deck text: compared); run alone on this run's machine it failed again after 141 s, so it fails the same way each time here; cause: each seeded operating point started from zero and took ~500 Newton iterations of gmin and source stepping through the DAC's regulation loop, a path that ends in a different place with a different processor's arithmetic; fix: each seed's state now starts from the nominal solution of that state (.nodeset of every node from the nominal deck's dump, one deck a state): 8 iterations for that state, 0.14 s; seeds 1-3 at tt read the same eight levels both ways within 1 uV, and all five seeds run at tt (worst de-emphasis 10.55 dB, seed 5; no row at tt). The seed runs then cost seconds a corner instead of ~12 CPU-minutes.
+- driver bench at fast, with each seed's states started from the nominal solution: all five seeds converge (seed 2 had not, from zero, in any earlier run), launch swing 303.0 mVppd nominal and 309.2 at the worst seed, worst de-emphasis 10.66 dB (seed 5; no row at fast); 5.7 CPU-minutes for the whole bench, transients included (make driver CORNER=fast, this machine).

@@ -172,3 +172,30 @@ def test_dc_level_lines_missing_short_or_garbled_fail():
     assert driver.read_dc_levels("noise\n" + whole, "dcnominal")[7] == pytest.approx(0.8)
     with pytest.raises(driver.spice.SpiceError):
         driver.read_dc_levels(whole, "dcseed1")                             # another deck's lines only
+
+
+def test_node_dump_read_and_bad_dumps_fail(tmp_path):
+    dump = tmp_path / "nodes1.txt"
+    dump.write_text("bc_main0#branch = 6.2e-13\nv(padp) = 5.5e-01\nxdac_main.x = 1.1e-01\n"
+                    "xdac_main.nbit4#t = 3.0e-01\n\npadn = 6.25e-01\n")
+    nodes = driver.read_nodes(dump)
+    assert nodes == {"padp": pytest.approx(0.55), "xdac_main.x": pytest.approx(0.11), "padn": pytest.approx(0.625)}
+    with pytest.raises(driver.spice.SpiceError):
+        driver.read_nodes(tmp_path / "nodes2.txt")                         # missing
+    for bad in ("padp = 0.5\nthis line is not a node\n", "padp = nan\n", "padp = 0.5x\n",
+                "bc_main0#branch = 1e-3\n"):                                 # garbled, not finite, no node at all
+        dump.write_text(bad)
+        with pytest.raises(driver.spice.SpiceError):
+            driver.read_nodes(dump)
+
+
+def test_dc_deck_states_nodeset_and_dump():
+    whole = driver.dc_deck("tt", 0.7, "dcnominal", dump=True)
+    assert whole.count("\nop\n") == 8 and all(f"print all > nodes{k}.txt" in whole for k in range(8))
+    assert ".nodeset" not in whole
+    one = driver.dc_deck("tt", 0.7, "dcseed3", [5], {"padp": 0.55, "xdac_main.x": 0.11})
+    assert one.count("\nop\n") == 1 and "alter vstate dc=5\nop\n" in one and "echo dcseed3 5 " in one
+    assert ".nodeset v(padp)=5.500000000e-01 v(xdac_main.x)=1.100000000e-01\n" in one
+    assert "print all" not in one
+    # the nodeset stands before the control block, so the operating point sees it
+    assert one.index(".nodeset") < one.index(".control")
