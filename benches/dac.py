@@ -27,9 +27,20 @@ def corner_vdd(corner):
     return float(env) if env else float(spice.corners()[corner]["vdd"])
 
 
-def build_deck(corner, vdd, table):
+def point_list():
+    """Every (tail volts, code) the bench measures, in its order."""
+    return [(vt, code) for vt in TAIL_VOLTS for code in range(64)]
+
+
+def dump_name(vt, code):
+    return f"nodes_{round(vt * 1000)}_{code}.txt"
+
+
+def build_deck(corner, vdd, table, points=None, nodeset=None, dump=False):
     """Both DACs on one tail source; codes from a stepped bench voltage, a fresh operating point for each
-    code and tail (a DC sweep's continuation loses the regulation loop at some codes), one log line a point."""
+    code and tail (a DC sweep's continuation loses the regulation loop at some codes), one log line a point.
+    points: only these (tail, code); nodeset: {node: volts} starting the operating point; dump: every node's
+    voltage after each point into dump_name(tail, code)."""
     lines = ["* idac against code and tail voltage", spice.header(None if os.environ.get("SIGNOFF_HEADER") else corner),
              spice.cells(["idac"]),
              "vsup vdd 0 {vdd}",
@@ -43,13 +54,15 @@ def build_deck(corner, vdd, table):
                   f"x{name} ref_{name} {cbits} t_{name} vdd 0 idac unit={unit}"]
     values = ["i(vam_main)", "i(vam_side)", f"v(xmain.x)-v(xmain.{REG_REF})", f"v(xside.x)-v(xside.{REG_REF})",
               "v(xmain.gcas)", "v(xside.gcas)"]
+    lines += spice.nodeset_lines(nodeset or {})
     lines.append(".control")
-    for vt in TAIL_VOLTS:
+    for vt, code in point_list() if points is None else points:
         lines.append(f"alter vtail dc={vt}")
-        for code in range(64):
-            lines += [f"alter vcode{b} dc={vdd if code >> b & 1 else 0}" for b in range(6)] + ["op"]
-            lets = [f"let p{k} = {v}" for k, v in enumerate(values)]
-            lines += lets + [f"echo {table} {vt} {code} " + " ".join(f"$&p{k}" for k in range(len(values)))]
+        lines += [f"alter vcode{b} dc={vdd if code >> b & 1 else 0}" for b in range(6)] + ["op"]
+        lets = [f"let p{k} = {v}" for k, v in enumerate(values)]
+        lines += lets + [f"echo {table} {vt} {code} " + " ".join(f"$&p{k}" for k in range(len(values)))]
+        if dump:
+            lines += ["set width=1000", f"print all > {dump_name(vt, code)}"]
     lines += ["echo DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -144,14 +157,23 @@ def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR") or Path(__file__).resolve().parent.parent / "build/dac" / args.corner)
     vdd = corner_vdd(args.corner)
     try:
-        deck = build_deck(args.corner, vdd, "nominal")
+        for stale in workdir.glob("nodes_*.txt"):      # a dump is read only from this run
+            stale.unlink()
+        deck = build_deck(args.corner, vdd, "nominal", dump=True)
         points = read_points(spice.run(deck, workdir, "dac"), "nominal")
         fig = figures(points)
+        # each seeded point starts from the nominal solution of that point, one deck a point: from zero an
+        # operating point takes ~500 Newton iterations and some seeds' loops did not converge (driver bench, the
+        # same loop); the answer is still the seeded circuit's own operating point
+        guesses = {pt: spice.read_nodes(workdir / dump_name(*pt)) for pt in point_list()}
         point_sets, failed = {}, {}
         for seed in SEEDS[:args.seeds]:
-            text, _ = mismatch.apply(build_deck(args.corner, vdd, f"seed{seed}"), seed)
+            logs = []
             try:
-                point_sets[seed] = read_points(spice.run(text, workdir, f"dac_seed{seed}"), f"seed{seed}")
+                for k, pt in enumerate(point_list()):
+                    text, _ = mismatch.apply(build_deck(args.corner, vdd, f"seed{seed}", [pt], guesses[pt]), seed)
+                    logs.append(spice.run(text, workdir / f"seed{seed}", f"dac_seed{seed}_{k}"))
+                point_sets[seed] = read_points("\n".join(logs), f"seed{seed}")
             except spice.SpiceError as exc:
                 failed[seed] = str(exc)     # counted and printed: the bench then fails
         seed_fig, where = seed_figures(point_sets, vdd)

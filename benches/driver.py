@@ -196,10 +196,7 @@ def dc_deck(corner, vdd, tag, states=None, nodeset=None, dump=False):
               # muxes' floating off-stack nodes a DC path (the fast corner's op failed without it; pad levels
               # move < 0.05 mV)
               ".options klu rshunt=1e9"]
-    if nodeset:
-        names = sorted(nodeset)
-        lines += [".nodeset " + " ".join(f"v({n})={nodeset[n]:.9e}" for n in names[i:i + 8])
-                  for i in range(0, len(names), 8)]
+    lines += spice.nodeset_lines(nodeset or {})
     lines.append(".control")
     # a fresh operating point a state: a DC sweep's continuation from the launch to the max de-emphasis codes
     # lost the DAC's regulation loop at fast
@@ -210,33 +207,6 @@ def dc_deck(corner, vdd, tag, states=None, nodeset=None, dump=False):
             lines += ["set width=1000", f"print all > nodes{state}.txt"]
     lines += ["echo DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def read_nodes(path):
-    """{node: volts} from an ngspice `print all` file: branch currents and device-internal nodes (a '#' in the
-    name) are left out; a missing file, an unparsed line or no node at all raises SpiceError."""
-    path = Path(path)
-    if not path.is_file():
-        raise spice.SpiceError(f"no node dump {path}")
-    nodes = {}
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        f = line.split()
-        try:
-            if len(f) != 3 or f[1] != "=":
-                raise ValueError("not 'name = value'")
-            value = float(f[2])
-            if not np.isfinite(value):
-                raise ValueError("not finite")
-        except ValueError as exc:
-            raise spice.SpiceError(f"{path.name}: unparsed line {line!r}: {exc}") from exc
-        name = f[0][2:-1] if f[0].startswith("v(") and f[0].endswith(")") else f[0]
-        if "#" not in name:
-            nodes[name] = value
-    if not nodes:
-        raise spice.SpiceError(f"{path.name}: no node voltages")
-    return nodes
 
 
 def read_dc_levels(log, tag):
@@ -472,7 +442,7 @@ def main():
         # each seed's state starts from the nominal solution of that state: from zero, ~500 Newton iterations an
         # operating point (gmin and source stepping), and some seeds' DAC loops did not converge (tt seed 4,
         # fast seed 2); from the nominal, ~10. The answer is still the seeded circuit's own operating point
-        guesses = [read_nodes(workdir / f"nodes{k}.txt") for k in range(len(DC_STATES))]
+        guesses = [spice.read_nodes(workdir / f"nodes{k}.txt") for k in range(len(DC_STATES))]
         dc_seeds = {}
         for seed in SEEDS:
             logs = []

@@ -24,8 +24,8 @@ CASE_REPORTS = {"trim_clamp_case": ("fail", "ui_error_ps", "first_sweep_code1"),
 # Cases that fail and stay in, each with its reason; they print, and count in listed_misses, not failures.
 # A listed case that passes is a failure until it is taken off the list.
 LISTED_MISSES = {
-    "lms_cases.long_channel_trains": "post2 settles at 1 where the peak-distortion optimum is 5 (bound 2 LSB): "
-                                     "sign-sign settles near zero forcing; model eye 3.4% below the optimum's, "
+    "lms_cases.long_channel_trains": "post2 settles at 0 where the peak-distortion optimum is 4 (bound 2 LSB): "
+                                     "sign-sign settles near zero forcing; model eye 3.3% below the optimum's, "
                                      "whose eye is flat in post2 (lms_cases.long_channel_trained_eye bounds the eye)",
 }
 

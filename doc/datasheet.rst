@@ -227,7 +227,10 @@ seeds by ``txslice/mismatch.py``), schematic.
      - dac
 
 Each driver seed's figure is the nominal transient's moved by that seed's DC change against the same DC
-sweep without mismatch (a DC run cannot see dynamics; clkpre, timing only, is left out of it). The DAC
+sweep without mismatch (a DC run cannot see dynamics; clkpre, timing only, is left out of it); each seed's
+state starts from the nominal solution of that state. At tt and fast, where no row applies, the worst seed
+gives 335.5 / 309.2 mVppd and 10.55 / 10.66 dB (driver bench, clean-clone CI run of 9a6b16c, as the slow
+columns). The DAC
 bench flags 14 of the 19 seeds as lost regulation by its test (mirror drain more than 25 mV from the
 reference, or the cascode gate at a rail), which for this DAC's single-instance OTA (an offset of ~27 mV
 sigma) counts large offsets too. A triode-bit DAC built against this (sigma 3.9-5.8%) was not adopted: see
@@ -275,20 +278,20 @@ sampling rule.
      - 0 / 448
      - 0 / 448
    * - eye height, mV (limit >= 30 at slow corners)
-     - 73.46
-     - 71.53
-     - 66.93
-     - 69.66
+     - 73.12
+     - 71.58
+     - 66.72
+     - 69.47
    * - eye width, UI (limit >= 0.5 at slow corners)
-     - 0.773
-     - 0.660
-     - 0.691
-     - 0.571
+     - 0.774
+     - 0.662
+     - 0.692
+     - 0.573
    * - model eye on the same bits, mV; agreement, % (limit <= 20)
-     - 66.72; 9.18
-     - 58.49; 18.23
-     - 63.98; 4.41
-     - 71.91; 3.24
+     - 66.72; 8.75
+     - 58.49; 18.28
+     - 63.98; 4.10
+     - 71.91; 3.52
    * - model eye width on the same bits, UI; at an estimated 1e-12 (1 mV, 0.5 ps rms), UI
      - 0.797; 0.575
      - 0.664; 0.322
@@ -344,14 +347,15 @@ CORNER=slow`` (slow column); the CI run named in the README for all four.
 Logic
 -----
 
-``tx_logic`` (``rtl/``, SystemVerilog, one 1 GHz clock; 5,375 ASAP7 cells after the flow): registers,
+``tx_logic`` (``rtl/``, SystemVerilog, one 1 GHz clock; 5,734 ASAP7 cells after the flow): registers,
 PRBS7/15/31 generator and checker, training sequencer with time-outs, phase-trim loop, sign-sign LMS of the
 three side taps. Rules, states and the register map: ``doc/logic.rst``. The logic bench (``benches/logic.py``,
 ``make logic``) runs it in Icarus 13 under cocotb, its loops closed around the Python model: the sense path's
 averaged pad voltage for the trim loop (``model/sense.py``), and for the taps a bit-by-bit link with both
 aggressors and a far end that adapts its target and returns error signs (``model/link.py``,
-``model/farend.py``). This first model's channels are ngspice pulse responses of ``channels/`` driven by an
-ideal 50 Ω current-mode stand-in with 22 ps edges; the model and lane benches use the corner's model (above).
+``model/farend.py``). This first model's channels are one ngspice ``.ac`` of each ``channels/`` link and an
+inverse FFT of a one-UI pulse from an ideal 50 Ω current-mode stand-in with 22 ps edges
+(``model/characterise.py``); the model and lane benches use the corner's model (above).
 
 .. list-table::
    :header-rows: 1
@@ -360,12 +364,16 @@ ideal 50 Ω current-mode stand-in with 22 ps edges; the model and lane benches u
      - result
    * - whole sequence, long channel, both aggressors, bench clocks 55/45/55/45 ps (tt trim table, +1.5 mV
        offset, 0.3 mV noise)
-     - MISSION; long channel trained after 4,929 words, model eye 68.5 mV (70.0 at the best peak-distortion
-       codes)
+     - MISSION after 40,352 words; taps trained in 3,361 words at 14/60/25/0, model eye 64.0 mV (67.1 at the
+       best peak-distortion codes 17/60/26/4); trim worst abs(UI - 50) 0.21 ps from 10.0 ps
    * - whole sequence, short channel
-     - MISSION; trained after 1,249 words; model eye 197.1 mV (197.1 at the best codes)
+     - MISSION after 37,952 words; taps at 2/60/10/2
    * - ss_lms alone, feedback every 4th word at phases 0-3, every 6th at phases 0 and 3 (long channel)
-     - settled after 3,201 / 3,041 / 2,753 / 5,090 and 3,315 / 5,334 words; model eyes 66.6-69.2 mV
+     - settled after 3,201 / 3,041 / 3,393 / 3,714 and 5,403 / 4,470 words; model eyes 63.9-68.0 mV (67.1
+       at the best codes)
+   * - ss_lms alone, a start at the code cap, and a channel whose best codes lie past it (sum 218)
+     - the sum never passes 213; settled at the cap (212 and 213), model eye 41.7 mV against 44.4 mV at the
+       best codes past the cap
    * - trim loop at the range ends (just inside: ph1 needing 0.6 with +2 mV, 126.6; ph3 needing 126.4 and 0.6
        with -2 mV; just outside: ph1 needing -3.4 with +2 mV, ph3 needing 130.4 with -2 mV)
      - inside: no fail, worst UI error 0.12-0.30 ps; outside: trim_fail
@@ -382,12 +390,12 @@ ideal 50 Ω current-mode stand-in with 22 ps edges; the model and lane benches u
 These are model figures (an estimate of the loops' behaviour), not transistor ones; no noise or jitter beyond
 the stated sense-path offset and noise is modelled.
 
-Figures of the logic bench (37 cases, 0 failures, one listed miss) from ``SIGNOFF_DIR=... python3
-benches/logic.py`` on the RTL of 9432b58; the clean-clone CI run named in the README runs the same bench.
+Figures of the logic bench (40 cases, 0 failures, one listed miss) from the clean-clone CI run of 9a6b16c
+named in the README (its case logs).
 
 Through the kit's stock OpenROAD flow (``flow/run.sh``, ``benches/flow.py``, ``make flow``; LVT cells, 2
-cores, ~13 minutes and ~22 CPU-minutes, cell padding 2 sites, top routing layer M5, density 0.70; a run of the
-flow bench on the RTL and flow of a9f8ce6): routed with 0 violations; OpenSTA on the routed layout with its parasitics, one corner
+cores, 13-19 minutes run alone, cell padding 2 sites, top routing layer M5, density 0.70; the flow bench in the
+clean-clone CI run of 9a6b16c): routed with 0 violations; OpenSTA on the routed layout with its parasitics, one corner
 a session, 5% early and late derate on cells and nets, clk_word 1 ns at 20% duty:
 
 .. list-table::
@@ -397,12 +405,12 @@ a session, 5% early and late derate on cells and nets, clk_word 1 ns at 20% duty
      - slow (WC)
      - fast (BC)
    * - worst setup slack, ns
-     - +0.113
-     - +0.234
+     - +0.095
+     - +0.229
    * - worst hold slack, ns
-     - +0.037
-     - +0.013
+     - +0.033
+     - +0.012
 
-The word reaches its pins 104 ps (fast) to 222 ps (slow) after clk_word rises, inside the 50-400 ps window
+The word reaches its pins 106 ps (fast) to 251 ps (slow) after clk_word rises, inside the 50-400 ps window
 the SDC holds it to (ser5 takes it at 600 ps; the serializer bench passes with the word at 50 and 400 ps).
 

@@ -102,3 +102,4 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - idac under mismatch, attempt 2 (not adopted): the reference's bottom device and every mirror bit as one-fin unit devices (nfin=1 m=N, 16 a 50 uA unit; nominally the same circuit: ngspice gives nfin=1 m=16 the current of nfin=16), each an instance with its own 10 mV (txslice/mismatch.py expands m=N into N devices). A scratch DC run at slow, tail 0.3 V, codes 1-63, 3 seeds only (a first look, not the 20-seed loop): main sigma 0.5-1.6% over the codes, worst -5.24% (code 1); side sigma 14-16%, worst -28.6%, every code of a seed moved alike; cause: the OTA's offset, x - xref = +42.9 / -56.6 / +8.6 mV on the side DAC (+7.2 / -2.4 / -11.1 mV on main) with the cascode gate inside its range, the mirror moving about 4.5% per 10 mV of it (side, seed 2: -26% at -57 mV); the OTA's single-instance pair and loads are what is left. Cost: 3,150 devices carry offsets in that deck, ~20 CPU-seconds an operating point (200 s a seed for 10 codes), so the driver bench's 5 DC seeds would cost ~17 CPU-minutes a corner against its 6, and the dac bench's 20 seeds of 192 points ~19 CPU-hours. Of that, ngspice's own counts (rusage, one seed, 10 codes): 4,485 Newton iterations against 5,594 for the nominal deck, so each operating point takes ~500 iterations from its zero start (gmin stepping) whatever the offsets, and an iteration costs ~31 ms at 3,150 devices against ~0.7 ms; a start from the nominal solution would cut the first factor; fix: open. circuits/idac.sp keeps one device a bit; the m= expansion stays in txslice/mismatch.py with its tests. What is left to try: an OTA pair and loads of unit instances (about 16 a side for 2.5 mV), and a cheaper seed deck.
 - driver bench at tt (clean-clone CI run of d19de96): seed 4's DC operating point at state 1 failed ("timestep too small" in source stepping), the same deck that had converged in the CI run of 199d83a (the mismatch code's change writes the same deck text: compared); run alone on this run's machine it failed again after 141 s, so it fails the same way each time here; cause: each seeded operating point started from zero and took ~500 Newton iterations of gmin and source stepping through the DAC's regulation loop, a path that ends in a different place with a different processor's arithmetic; fix: each seed's state now starts from the nominal solution of that state (.nodeset of every node from the nominal deck's dump, one deck a state): 8 iterations for that state, 0.14 s; seeds 1-3 at tt read the same eight levels both ways within 1 uV, and all five seeds run at tt (worst de-emphasis 10.55 dB, seed 5; no row at tt). The seed runs then cost seconds a corner instead of ~12 CPU-minutes.
 - driver bench at fast, with each seed's states started from the nominal solution: all five seeds converge (seed 2 had not, from zero, in any earlier run), launch swing 303.0 mVppd nominal and 309.2 at the worst seed, worst de-emphasis 10.66 dB (seed 5; no row at fast); 5.7 CPU-minutes for the whole bench, transients included (make driver CORNER=fast, this machine).
+- lms_cases long_channel_trains (listed miss), with the channels from one .ac each: trained 18/60/25/0 against the peak-distortion optimum 17/60/26/4 (post2 4 LSB off, bound 2), model eye 64.9 against 67.1 mV (-3.3%); with the transient-built channels it had read post2 1 against 5, 67.6 against 70.0 mV; cause: the same (sign-sign settles near zero forcing on a post2 the eye is flat in), the channel responses moving by under 1% of their peak; the listed reason now states these figures (logic bench of the clean-clone CI run of 9a6b16c).

@@ -178,15 +178,15 @@ def test_node_dump_read_and_bad_dumps_fail(tmp_path):
     dump = tmp_path / "nodes1.txt"
     dump.write_text("bc_main0#branch = 6.2e-13\nv(padp) = 5.5e-01\nxdac_main.x = 1.1e-01\n"
                     "xdac_main.nbit4#t = 3.0e-01\n\npadn = 6.25e-01\n")
-    nodes = driver.read_nodes(dump)
+    nodes = driver.spice.read_nodes(dump)
     assert nodes == {"padp": pytest.approx(0.55), "xdac_main.x": pytest.approx(0.11), "padn": pytest.approx(0.625)}
     with pytest.raises(driver.spice.SpiceError):
-        driver.read_nodes(tmp_path / "nodes2.txt")                         # missing
+        driver.spice.read_nodes(tmp_path / "nodes2.txt")                         # missing
     for bad in ("padp = 0.5\nthis line is not a node\n", "padp = nan\n", "padp = 0.5x\n",
                 "bc_main0#branch = 1e-3\n"):                                 # garbled, not finite, no node at all
         dump.write_text(bad)
         with pytest.raises(driver.spice.SpiceError):
-            driver.read_nodes(dump)
+            driver.spice.read_nodes(dump)
 
 
 def test_dc_deck_states_nodeset_and_dump():

@@ -233,3 +233,15 @@ def test_zout_bad_sweep_fails(cut):
         f, zre, zim = f[keep], zre[keep], zim[keep]
     with pytest.raises(measure.MeasureError):
         outstage.zout_figures(f, zre, zim)
+
+
+def test_dac_deck_points_nodeset_and_dump():
+    pts = dac.point_list()
+    assert len(pts) == 64 * len(dac.TAIL_VOLTS) and len(set(pts)) == len(pts)
+    whole = dac.build_deck("tt", 0.7, "nominal", dump=True)
+    assert whole.count("\nop\n") == len(pts) and "print all > nodes_150_63.txt" in whole and ".nodeset" not in whole
+    one = dac.build_deck("tt", 0.7, "seed3", [(0.3, 37)], {"xmain.x": 0.1})
+    assert one.count("\nop\n") == 1 and "alter vtail dc=0.3\n" in one and "echo seed3 0.3 37 " in one
+    assert "alter vcode0 dc=0.7\n" in one and "alter vcode1 dc=0\n" in one and "alter vcode5 dc=0.7\n" in one  # 37 = 100101b
+    assert ".nodeset v(xmain.x)=1.000000000e-01\n" in one and one.index(".nodeset") < one.index(".control")
+    assert "print all" not in one

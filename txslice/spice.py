@@ -139,3 +139,36 @@ def wrdata_lines(path, vectors):
     """Control lines that write vectors (SPICE expressions) into path, one column each after the scale."""
     return ("set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
             f"wrdata {path} " + " ".join(vectors) + "\n")
+
+
+def read_nodes(path):
+    """{node: volts} from an ngspice `print all` file: branch currents and device-internal nodes (a '#' in the
+    name) are left out; a missing file, an unparsed line or no node at all raises SpiceError."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"no node dump {path}")
+    nodes = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        f = line.split()
+        try:
+            if len(f) != 3 or f[1] != "=":
+                raise ValueError("not 'name = value'")
+            value = float(f[2])
+            if not np.isfinite(value):
+                raise ValueError("not finite")
+        except ValueError as exc:
+            raise SpiceError(f"{path.name}: unparsed line {line!r}: {exc}") from exc
+        name = f[0][2:-1] if f[0].startswith("v(") and f[0].endswith(")") else f[0]
+        if "#" not in name:
+            nodes[name] = value
+    if not nodes:
+        raise SpiceError(f"{path.name}: no node voltages")
+    return nodes
+
+
+def nodeset_lines(nodes):
+    """.nodeset lines (eight nodes a line) that start an operating point from {node: volts}."""
+    names = sorted(nodes)
+    return [".nodeset " + " ".join(f"v({n})={nodes[n]:.9e}" for n in names[i:i + 8]) for i in range(0, len(names), 8)]

@@ -30,7 +30,7 @@ Every row of `signoff/tx_slice.limits.toml`, and the project's own rows of `sign
 *schematic* = transistor netlists in ngspice (pre-layout, junction areas, 0.15 fF wire loads), *model* = the
 Python link model built from the corner's block simulations, *channel model* = the RLGC ladders. No figure
 comes from an extracted layout: ASAP7 has no analog layout in this project. Figures: the clean-clone CI run of
-d1d39bb (`signoff run signoff/tx_slice.toml`), corners tt / slow / slow_lowr / fast.
+9a6b16c (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_lowr / fast.
 
 | row | figure | limit | corners | result | source |
 |---|---|---|---|---|---|
@@ -38,25 +38,25 @@ d1d39bb (`signoff run signoff/tx_slice.toml`), corners tt / slow / slow_lowr / f
 | prbs_typical_bits | lane.bits_compared | ≥ 400 | tt | met: 448 compared (620 simulated) | schematic |
 | prbs_every_corner | lane.bit_errors | ≤ 0 bits | all four | met: 0 at each | schematic, logic's codes |
 | prbs_every_corner_bits | lane.bits_compared | ≥ 400 | all four | met: 448 at each | schematic |
-| eye_height_long | lane.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 71.53 / 66.93 mV | schematic, logic's codes |
-| eye_width_long | lane.eye_width_ui | ≥ 0.5 UI | slow, slow_lowr | met: 0.660 / 0.691 UI | schematic, logic's codes |
-| eye_height_long_every_corner (stretch) | lane.eye_height_mv | ≥ 30 mV | all four | met: tt 73.46, fast 69.66 mV (widths 0.773, 0.571 UI) | schematic |
-| model_agreement | lane.model_agreement_pct | ≤ 20% | all four | met: 9.2 / 18.2 / 4.4 / 3.2 % | model against schematic, same bits |
+| eye_height_long | lane.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 71.58 / 66.72 mV | schematic, logic's codes |
+| eye_width_long | lane.eye_width_ui | ≥ 0.5 UI | slow, slow_lowr | met: 0.662 / 0.692 UI | schematic, logic's codes |
+| eye_height_long_every_corner (stretch) | lane.eye_height_mv | ≥ 30 mV | all four | met: tt 73.12, fast 69.47 mV (widths 0.774, 0.573 UI) | schematic |
+| model_agreement | lane.model_agreement_pct | ≤ 20% | all four | met: 8.75 / 18.28 / 4.10 / 3.52 % | model against schematic, same bits |
 | energy | lane.energy_pj_per_bit | ≤ 3.5 pJ/bit | tt | met: 0.765 | schematic |
 | energy_stretch (stretch) | lane.energy_pj_per_bit | ≤ 1.6 pJ/bit | tt | met: 0.765 | schematic |
 | launch_swing | driver.launch_swing_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 348.3 / 276.6 | schematic |
-| launch_swing_every_corner (stretch) | driver.launch_swing_mvppd | ≥ 250 mVppd | all four | met: tt 329.2; fast not measured: the bench stops at seed 2's DC operating point (pending driver-seeds-fast) | schematic |
-| deemphasis_off | driver.deemphasis_off_db | ±0.5 dB | slow, slow_lowr | met: -0.24 / +0.33 (tt +0.82, no row there; fast not measured) | schematic |
+| launch_swing_every_corner (stretch) | driver.launch_swing_mvppd | ≥ 250 mVppd | all four | met: tt 329.2, fast 303.0 | schematic |
+| deemphasis_off | driver.deemphasis_off_db | ±0.5 dB | slow, slow_lowr | met: -0.24 / +0.33 (tt +0.82, fast +0.94, no row there) | schematic |
 | deemphasis_max | driver.deemphasis_max_db | ≥ 12 dB | slow, slow_lowr | met: 16.07 / 18.01 (main 60, post1 31, post2 31, pre 0) | schematic |
 | launch_swing_worst_seed (own) | driver.launch_swing_worst_seed_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 354.2 / 281.3, worst of 5 seeds | schematic, mismatch |
 | deemphasis_max_worst_seed (own) | driver.deemphasis_max_worst_seed_db | ≥ 12 dB | slow, slow_lowr | **not met**: 9.69 / 11.63, worst of 5 seeds (pending) | schematic, mismatch |
 | ui_error_trimmed, trim_clock_error, trim_untrimmed_error, trim_range, trim_step, trim_monotonic, trim_seeds | trim.* | | all four | not built (trim bench); clkpre alone, no mismatch, `make clkpre`: range 17.8 / 24.9 / 19.1 / 11.2 ps, largest step 0.30 / 0.46 / 0.35 / 0.19 ps | schematic |
 | sense_offset, sense_seeds | sense.* | | all four | not built (sense path) | |
 | wire2x_* (stretch) | wire2x.* | | | not built | |
-| eye_height_short | model.eye_height_short_mv | ≥ 100 mV | all four | met: 201.4 / 178.6 / 167.4 / 184.3* mV over 32,767 bits | model |
-| train_words_short | model.train_words_short | ≤ 20,000 | all four | met: 1,697 / 2,337 / 2,337 / 1,665* words | model, RTL in Icarus |
-| train_words_long | model.train_words_long | ≤ 20,000 | all four | met: 2,337 / 2,657 / 1,889 / 2,305* words | model, RTL in Icarus |
-| timing_margin (stretch) | model.timing_margin_ui | ≥ 0.3 UI | all four | **not met** at slow and slow_lowr: 0.446 / 0.017 / 0.271 / 0.472* UI, the worse channel's, here the long one (short 0.82 / 0.64 / 0.77 / 0.83*) | model estimate |
+| eye_height_short | model.eye_height_short_mv | ≥ 100 mV | all four | met: 201.4 / 178.6 / 167.4 / 184.3 mV over 32,767 bits | model |
+| train_words_short | model.train_words_short | ≤ 20,000 | all four | met: 1,697 / 2,337 / 2,337 / 1,665 words | model, RTL in Icarus |
+| train_words_long | model.train_words_long | ≤ 20,000 | all four | met: 2,337 / 2,657 / 1,889 / 2,305 words | model, RTL in Icarus |
+| timing_margin (stretch) | model.timing_margin_ui | ≥ 0.3 UI | all four | **not met** at slow and slow_lowr: 0.446 / 0.017 / 0.271 / 0.472 UI, the worse channel's, here the long one (short 0.82 / 0.64 / 0.77 / 0.83) | model estimate |
 | logic_failures | logic.failures | ≤ 0 | once | met: 0 (one listed miss, below) | RTL in Icarus around the model |
 | logic_cases | logic.cases | ≥ 4 | once | met: 40 | RTL in Icarus around the model |
 | logic_reset_unknown | logic.reset_unknown_outputs | ≤ 0 | once | met: 0 of 18 outputs | RTL in Icarus |
@@ -64,8 +64,8 @@ d1d39bb (`signoff run signoff/tx_slice.toml`), corners tt / slow / slow_lowr / f
 | flow_route_violations | flow.route_violations | ≤ 0 | once | met: 0 | routed layout of the logic (stock OpenROAD flow) |
 | flow_period | flow.clock_period_ns | ≤ 1.0 ns | once | met: 1.0 | SDC as read by OpenSTA |
 | flow_derate | flow.derate_pct | ≥ 5% | once | met: 5 (early and late, cells and nets) | OpenSTA session |
-| flow_setup_slack_slow / _fast | flow.setup_slack_*_ns | ≥ 0 | once | met: +0.113 / +0.234 ns | routed layout, extracted parasitics |
-| flow_hold_slack_slow / _fast | flow.hold_slack_*_ns | ≥ 0 | once | met: +0.037 / +0.013 ns | routed layout, extracted parasitics |
+| flow_setup_slack_slow / _fast | flow.setup_slack_*_ns | ≥ 0 | once | met: +0.095 / +0.229 ns | routed layout, extracted parasitics |
+| flow_hold_slack_slow / _fast | flow.hold_slack_*_ns | ≥ 0 | once | met: +0.033 / +0.012 ns | routed layout, extracted parasitics |
 | channel_short_loss | channel.short_loss_db | 4.75-5.25 dB | once | met: 5.05 | channel model |
 | channel_long_loss | channel.long_loss_db | 13.75-14.25 dB | once | met: 14.08 | channel model |
 | channel_fext_strongest / _weakest | channel.fext_*_db | -30.5 to -29.5 dB | once | met: -30.00 / -30.01 | channel model |
@@ -88,17 +88,19 @@ compression and the DAC table, all from the corner's own runs, and the links' tr
 scan) and puts the FEXT at its worst alignment over 16 offsets across a UI. Its check against the transistor
 output path into the short link at slow (`python3 benches/model.py --corner slow --check`) misses the waveform
 by up to 34% of its peak while the inner eye agrees within 3.5% (pending link-model). The long-channel eye over
-32,767 bits at the worst alignment reads 56.3 / 37.1 / 38.5 / 51.2* mV, and its 1e-12 margin estimate is under the 0.3 UI
-stretch row at every corner.
+32,767 bits at the worst alignment reads 56.3 / 37.1 / 38.5 / 51.2 mV, and its 1e-12 margin estimate is under the 0.3 UI
+stretch row at slow and slow_lowr.
 
 **Mismatch** (`txslice/mismatch.py`: delvtrand drawn from N(0, 10 mV) for every device instance, fixed seeds).
 The driver bench runs seeds 1-5 at every corner; each seed's figure is the nominal transient's moved by the
-seed's DC change. The worst seed keeps the launch swing above 250 mVppd but takes the largest de-emphasis to
-9.69 / 11.63 dB at slow / slow_lowr, under the 12 dB of the project's row: the gate-switched mirror DAC moves
-~12% per 10 mV. `make dac` runs 20 seeds: at slow the worst error is 53% of nominal (sigma 11% at main code
-60), one step is non-monotonic and seed 9's operating point does not converge. A triode-bit DAC with a
-28-instance OTA pair cut sigma to 3.9-5.8% but was not adopted: its regulation loop settles at ~5 kHz, far too
-slow for the LMS's code steps (doc/design_notes.rst; pending dac-mismatch). At slow with full-scale codes the
+seed's DC change, and each seed's DC state starts from the nominal solution of that state (from zero, tt seed 4
+and fast seed 2 did not converge; seeds that converge both ways read the same levels within 1 µV). The worst
+seed keeps the launch swing above 250 mVppd but takes the largest de-emphasis to 9.69 / 11.63 dB at slow /
+slow_lowr (10.55 tt, 10.66 fast), under the 12 dB of the project's row: the gate-switched mirror DAC moves ~12%
+per 10 mV. `make dac` runs 20 seeds (see the datasheet). A triode-bit DAC with a 28-instance OTA pair cut sigma
+to 3.9-5.8% but was not adopted: its regulation loop settles at ~5 kHz, far too slow for the LMS's code steps;
+one-fin unit mirror devices cut the main DAC's sigma to 0.5-1.6% over 3 seeds but left the OTA's offset
+(doc/design_notes.rst; pending dac-mismatch). At slow with full-scale codes the
 output stage's |Zout| falls to 138 Ω at 1 GHz (`make outstage CORNER=slow`); the logic caps the summed codes at
 2 main + 2 post1 + pre + post2 ≤ 213 (10.65 mA), where |Zout| stays at 324 Ω or more (doc/logic.rst).
 
@@ -107,8 +109,8 @@ whole `tx_logic` trained through RESET to MISSION on both channels, calibration 
 checked frozen in FAIL), a stuck error sign (must time out), range-end trim cases, and an LMS sweep of feedback
 phase and rate that asserts the trained eye. Its loops close around the first model (`model/link.py`,
 `model/farend.py`, `model/sense.py`). One case is a listed miss that does not count as a failure
-(`LISTED_MISSES` in `benches/logic.py`): on the long channel post2 settles at 1 where the peak-distortion
-optimum is 5 (bound 2 LSB); the eye-bounded case beside it passes (67.6 against 70.0 mV). A planted slip in
+(`LISTED_MISSES` in `benches/logic.py`): on the long channel post2 settles at 0 where the peak-distortion
+optimum is 4 (bound 2 LSB); the eye-bounded case beside it passes (64.9 against 67.1 mV). A planted slip in
 the logic (`tests/faults/lms_sign.patch`, run by signoff as a [[fault]]) must fail logic_failures. Rules
 and registers: `doc/logic.rst`.
 
@@ -124,22 +126,25 @@ signoff, Icarus, Yosys and OpenROAD are there, runs `make test`, prints `signoff
 project needs; its last line is the verdict, and only `SIGNOFF PASS` is signed off: `SIGNOFF OPEN` means
 everything that failed stands in `signoff/pending` with its reason.
 
-The last clean-clone run (commit d1d39bb, 8 cores, empty HOME, only `../shared` beside the clone,
-`/usr/bin/time -v bash .ci/run`): 38 min 44 s wall (CI time 2,324 s), 206.6 CPU-minutes user+sys (12,243 s
-user, 155 s sys), verdict SIGNOFF FAIL.
-In that run two benches stopped at the fast corner, and the verdict was FAIL: the model bench's bathtub
-scan (±0.5 UI) was too narrow for the fast corner's open short-channel eye, and the driver bench's DC seed
-deck lost the DAC's loop on its way to the max de-emphasis codes. Both are fixed after it (the scan now spans
-±1 UI; each seed state gets its own operating point with a 1 GΩ shunt on every node, which moves the pad
-levels by under 0.05 mV). At fast the driver's seed 2 still does not converge, so that bench stops there and
-its stretch row is not measured at fast (pending driver-seeds-fast). A second clean-clone run, of 199d83a with both fixes (same way): 35 min 50 s wall (CI time 2,150 s), 197.7 CPU-minutes user+sys (11,710 s user, 150 s sys), .ci/run exit 0, last line `SIGNOFF OPEN tx_slice`.
-Figures marked * come from
-`python3 benches/model.py --corner fast` on the fixed tree; every other figure is from the CI run. Its CPU
-time is over the 190 CPU-minutes that a 2-core machine's 100 minutes allow: each of the four lanes costs
-32-36 CPU-minutes, 3-4 of them its own model and training, against the 15 aimed at. The serializer went
-from 1,756 to 772 devices and the flow from 37.5 to 21.5 CPU-minutes, but the lane's 1 ps maximum step stays:
-1.5 and 2 ps moved its eye by 1.2 and 1.4 mV (doc/design_notes.rst). CPU share in that run, roughly: lanes
-~135, driver ~20, model ~14, flow ~22, logic bench and its fault run ~12, channel and tests ~3.
+Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time -v bash .ci/run`):
+
+| commit | machine | wall | CI time | CPU user+sys | exit, last line |
+|---|---|---|---|---|---|
+| 199d83a | 8 cores, alone | 35 min 50 s | 2,150 s | 197.7 CPU-min (11,710 s user, 150 s sys) | 0, `SIGNOFF OPEN tx_slice` |
+| d19de96 | 8 cores, alone | 45 min 16 s | 2,716 s | 272.2 CPU-min (16,114 s user, 215 s sys) | 0, `SIGNOFF OPEN tx_slice` |
+| 9a6b16c | 6 cores (`taskset -c 2-7`), a 2-core run of the same commit on the other two | 54 min 10 s | 3,250 s | 271.5 CPU-min (16,093 s user, 200 s sys) | 0, `SIGNOFF OPEN tx_slice` |
+
+The figures above are from the 6-core run of 9a6b16c. In the d19de96 run the driver bench stopped at tt (seed
+4's DC operating point, from zero, did not converge on that run's machine, though the same deck had in the
+199d83a run); 9a6b16c starts each seed's state from the nominal solution, and the driver then runs at every
+corner. The CPU time is over the 190 CPU-minutes that a 2-core machine's 100 minutes allow. The same benches
+cost more CPU on the machine of the last two runs than on that of 199d83a: the flow alone took 19.0 minutes
+on 2 cores with nothing else running against ~13 earlier, and 23.7-27.5 minutes inside CI; a model bench
+corner 355-439 CPU-seconds against ~210. Each of the four lanes costs ~34-38 CPU-minutes in CI, 4-6 of them
+its own model and training, against the 15 aimed at: the serializer went from 1,756 to 772 devices, the bench
+edges sit on common instants, the maximum step went from 1 to 1.2 ps (eye -0.35 mV at tt; 1.5 ps moved it by
+-1.2 mV, gear by -6 to -8 mV), and the lane's model skips the link check; no setting tried so far brings a
+lane near 15 CPU-minutes without moving its eye by more than 1 mV (doc/design_notes.rst).
 
 ## Commands
 
@@ -159,17 +164,17 @@ side is whole. Then, one bench at one corner (`CORNER=tt|slow|slow_lowr|fast`); 
 
 | target | what | CPU time |
 |---|---|---|
-| `make test` | the project's tests | ~10 s |
-| `make lane CORNER=C` | the corner's model and training, then the whole slice in transistors through the long channel | 32-36 min (model and training ~3-4 of it) |
-| `make model CORNER=C` | block simulations, the link model, training on both channels, eyes and margin | 3-5 min |
-| `make driver CORNER=C` | output path into 100 ohm: launch swing, de-emphasis, 5 mismatch seeds | 5-6 min |
+| `make test` | the project's tests | ~30 s |
+| `make lane CORNER=C` | the corner's model and training, then the whole slice in transistors through the long channel | 33-38 min (model and training 4-6 of it) |
+| `make model CORNER=C` | block simulations, the link model, training on both channels, eyes and margin | 6-7 min |
+| `make driver CORNER=C` | output path into 100 ohm: launch swing, de-emphasis, 5 mismatch seeds | ~6 min (5.7 at fast) |
 | `make dac CORNER=C` | DAC current against code and tail, 20 mismatch seeds | ~26 min at slow |
 | `make outstage CORNER=C` | output stage alone, energy known answer, output impedance against frequency | ~1 min |
 | `make serializer CORNER=C` | div5 start states, crossing margins, word hand-over | 3-4 min |
 | `make clkpre CORNER=C` | trim sweep of one clock predriver over 128 codes | not timed in this version |
 | `make channel` | channel models: loss, FEXT, checks against the target | ~3 min |
 | `make logic` | the logic in Icarus under cocotb, 40 cases | ~3 min wall, 6-8 CPU-min (three workers) |
-| `make flow` | the logic through the stock OpenROAD flow, STA at slow and fast | ~13 min wall on 2 cores, ~22 CPU-min |
+| `make flow` | the logic through the stock OpenROAD flow, STA at slow and fast | 13-19 min wall on 2 cores run alone (two machines), ~22 CPU-min on the faster |
 | `make plots` | channel loss and the tt and slow eyes into `doc/plots/` | channel + two lanes |
 | `make signoff` | `signoff run signoff/tx_slice.toml`, every bench at every corner | as CI |
 
