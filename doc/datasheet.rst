@@ -218,11 +218,11 @@ seeds by ``txslice/mismatch.py``), schematic.
      - 11.63 (seed 5)
      - driver
    * - DAC, 20 seeds, codes 1-63, tails 0.15/0.3/0.5 V: worst error against nominal; sigma at main code 60
-     - +53.4%; 11.1% (19 seeds ran: seed 9's operating point failed at code 36, tail 0.3 V)
+     - +55.7% (seed 9, side code 1, tail 0.5 V); 12.0% (all 20 seeds ran, each point started from the nominal solution)
      - not run
      - dac
    * - DAC, smallest step over the seeds, LSB
-     - -5.7 (non-monotonic)
+     - -5.7 (non-monotonic, main code 31 to 32, tail 0.5 V)
      - not run
      - dac
 
@@ -231,7 +231,7 @@ sweep without mismatch (a DC run cannot see dynamics; clkpre, timing only, is le
 state starts from the nominal solution of that state. At tt and fast, where no row applies, the worst seed
 gives 335.5 / 309.2 mVppd and 10.55 / 10.66 dB (driver bench, clean-clone CI run of 9a6b16c, as the slow
 columns). The DAC
-bench flags 14 of the 19 seeds as lost regulation by its test (mirror drain more than 25 mV from the
+bench flags 15 of the 20 seeds as lost regulation by its test (mirror drain more than 25 mV from the
 reference, or the cascode gate at a rail), which for this DAC's single-instance OTA (an offset of ~27 mV
 sigma) counts large offsets too. A triode-bit DAC built against this (sigma 3.9-5.8%) was not adopted: see
 doc/design_notes.rst.

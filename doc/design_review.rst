@@ -179,7 +179,8 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - serializer in fewer devices; bench edges on common instants (one breakpoint cluster a UI); only the probes
        saved; the maximum step 1.2 ps (eye -0.35 mV against 1 ps at tt; 1.5 and 2 ps moved it 1.2 and 1.4 mV);
        the lane's model without the link check; flow CPU cut; the logic bench's channels from one .ac each
-     - ``.ci/run`` of a clean clone under ``/usr/bin/time -v`` (README: wall and CPU time)
+     - ``.ci/run`` of a clean clone under ``/usr/bin/time -v`` (README: wall and CPU time); open: 266-272
+       CPU-minutes on this machine, a lane ~34-38
    * - R4
      - major
      - 40 DC copies of the main DAC under 10 mV sigma delvtrand: sigma 19% (slow) and 25% (tt) of the current, one

@@ -133,12 +133,13 @@ Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time 
 | 199d83a | 8 cores, alone | 35 min 50 s | 2,150 s | 197.7 CPU-min (11,710 s user, 150 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | d19de96 | 8 cores, alone | 45 min 16 s | 2,716 s | 272.2 CPU-min (16,114 s user, 215 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | 9a6b16c | 6 cores (`taskset -c 2-7`), a 2-core run of the same commit on the other two | 54 min 10 s | 3,250 s | 271.5 CPU-min (16,093 s user, 200 s sys) | 0, `SIGNOFF OPEN tx_slice` |
+| c5295c9 | 6 cores (`taskset -c 2-7`), the 2-core run of 9a6b16c on the other two | 52 min 55 s | 3,175 s | 266.0 CPU-min (15,773 s user, 188 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 
-The figures above are from the 6-core run of 9a6b16c. In the d19de96 run the driver bench stopped at tt (seed
+The figures above are from the 6-core run of 9a6b16c; the run of c5295c9 (the DAC bench's seed start, the listed miss's reason and documents changed) gave every figure of values.csv the same. In the d19de96 run the driver bench stopped at tt (seed
 4's DC operating point, from zero, did not converge on that run's machine, though the same deck had in the
 199d83a run); 9a6b16c starts each seed's state from the nominal solution, and the driver then runs at every
 corner. The CPU time is over the 190 CPU-minutes that a 2-core machine's 100 minutes allow. The same benches
-cost more CPU on the machine of the last two runs than on that of 199d83a: the flow alone took 19.0 minutes
+cost more CPU on the machine of the last three runs than on that of 199d83a: the flow alone took 19.0 minutes
 on 2 cores with nothing else running against ~13 earlier, and 23.7-27.5 minutes inside CI; a model bench
 corner 355-439 CPU-seconds against ~210. Each of the four lanes costs ~34-38 CPU-minutes in CI, 4-6 of them
 its own model and training, against the 15 aimed at: the serializer went from 1,756 to 772 devices, the bench
@@ -168,7 +169,7 @@ side is whole. Then, one bench at one corner (`CORNER=tt|slow|slow_lowr|fast`); 
 | `make lane CORNER=C` | the corner's model and training, then the whole slice in transistors through the long channel | 33-38 min (model and training 4-6 of it) |
 | `make model CORNER=C` | block simulations, the link model, training on both channels, eyes and margin | 6-7 min |
 | `make driver CORNER=C` | output path into 100 ohm: launch swing, de-emphasis, 5 mismatch seeds | ~6 min (5.7 at fast) |
-| `make dac CORNER=C` | DAC current against code and tail, 20 mismatch seeds | ~26 min at slow |
+| `make dac CORNER=C` | DAC current against code and tail, 20 mismatch seeds | ~7.5 min at slow |
 | `make outstage CORNER=C` | output stage alone, energy known answer, output impedance against frequency | ~1 min |
 | `make serializer CORNER=C` | div5 start states, crossing margins, word hand-over | 3-4 min |
 | `make clkpre CORNER=C` | trim sweep of one clock predriver over 128 codes | not timed in this version |
