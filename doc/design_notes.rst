@@ -103,5 +103,5 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - driver bench at tt (clean-clone CI run of d19de96): seed 4's DC operating point at state 1 failed ("timestep too small" in source stepping), the same deck that had converged in the CI run of 199d83a (the mismatch code's change writes the same deck text: compared); run alone on this run's machine it failed again after 141 s, so it fails the same way each time here; cause: each seeded operating point started from zero and took ~500 Newton iterations of gmin and source stepping through the DAC's regulation loop, a path that ends in a different place with a different processor's arithmetic; fix: each seed's state now starts from the nominal solution of that state (.nodeset of every node from the nominal deck's dump, one deck a state): 8 iterations for that state, 0.14 s; seeds 1-3 at tt read the same eight levels both ways within 1 uV, and all five seeds run at tt (worst de-emphasis 10.55 dB, seed 5; no row at tt). The seed runs then cost seconds a corner instead of ~12 CPU-minutes.
 - driver bench at fast, with each seed's states started from the nominal solution: all five seeds converge (seed 2 had not, from zero, in any earlier run), launch swing 303.0 mVppd nominal and 309.2 at the worst seed, worst de-emphasis 10.66 dB (seed 5; no row at fast); 5.7 CPU-minutes for the whole bench, transients included (make driver CORNER=fast, this machine).
 - lms_cases long_channel_trains (listed miss), with the channels from one .ac each: trained 18/60/25/0 against the peak-distortion optimum 17/60/26/4 (post2 4 LSB off, bound 2), model eye 64.9 against 67.1 mV (-3.3%); with the transient-built channels it had read post2 1 against 5, 67.6 against 70.0 mV; cause: the same (sign-sign settles near zero forcing on a post2 the eye is flat in), the channel responses moving by under 1% of their peak; the listed reason now states these figures (logic bench of the clean-clone CI run of 9a6b16c).
-- CI cost on this stop's machine (clean-clone runs): 272.2 CPU-minutes for d19de96 on 8 cores, 271.5 and 266.0 for 9a6b16c and c5295c9 on 6 cores (taskset), against 197.7 for 199d83a on the earlier machine, with the lanes ~10% and the flow and model benches 1.5-2x dearer; cause, as far as measured: the machine (the same flow run alone took 19.0 minutes on 2 cores here against ~13 before, the lane at tt 35.3 CPU-minutes at 1 ps against 34.0); the lanes' ~34-38 CPU-minutes each stay the larger part either way; fix: open (item: the lane's 15 CPU-minutes).
+- CI cost on this stop's machine (clean-clone runs): 272.2 CPU-minutes for d19de96 on 8 cores, 271.5 and 266.0 for 9a6b16c and c5295c9 on 6 cores (taskset), and 249.8 for 9a6b16c on 2 cores (taskset -c 0,1; 2 h 9 min 39 s wall, past CI's 120-minute limit, same figures), against 197.7 for 199d83a on the earlier machine, with the lanes ~10% and the flow and model benches 1.5-2x dearer; cause, as far as measured: the machine (the same flow run alone took 19.0 minutes on 2 cores here against ~13 before, the lane at tt 35.3 CPU-minutes at 1 ps against 34.0); the lanes' ~34-38 CPU-minutes each stay the larger part either way; fix: open (item: the lane's 15 CPU-minutes).
 - dac bench, seeds from the nominal solution (make dac CORNER=slow, this machine): all 20 seeds ran (seed 9's operating point had failed at code 36 from zero), 452 s wall for the nominal and 3,840 seeded points against ~26 minutes before; worst +55.7% (seed 9, side code 1, tail 0.5 V), sigma 12.0% at main code 60, smallest step -5.7 LSB, 15 seeds flagged as lost regulation: the mirror DAC's mismatch as recorded above, unchanged.
