@@ -135,6 +135,7 @@ Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time 
 | 9a6b16c | 6 cores (`taskset -c 2-7`), a 2-core run of the same commit on the other two | 54 min 10 s | 3,250 s | 271.5 CPU-min (16,093 s user, 200 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | c5295c9 | 6 cores (`taskset -c 2-7`), the 2-core run of 9a6b16c on the other two | 52 min 55 s | 3,175 s | 266.0 CPU-min (15,773 s user, 188 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | 9a6b16c | 2 cores (`taskset -c 0,1`), the two 6-core runs beside it | 2 h 9 min 39 s | 7,779 s | 249.8 CPU-min (14,793 s user, 192 s sys) | 0, `SIGNOFF OPEN tx_slice` |
+| f67dbea | 8 cores, alone (the last run, started at 22:08) | not finished when the work stopped: at 22:38 its four lanes had run 26.5 minutes (~25 CPU-minutes each) and the flow was running | not seen | not seen | not seen |
 
 The figures above are from the 6-core run of 9a6b16c; the run of c5295c9 (the DAC bench's seed start, the listed miss's reason and documents changed) gave every figure of values.csv the same. In the d19de96 run the driver bench stopped at tt (seed
 4's DC operating point, from zero, did not converge on that run's machine, though the same deck had in the
