@@ -135,12 +135,12 @@ Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time 
 | 9a6b16c | 6 cores (`taskset -c 2-7`), a 2-core run of the same commit on the other two | 54 min 10 s | 3,250 s | 271.5 CPU-min (16,093 s user, 200 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | c5295c9 | 6 cores (`taskset -c 2-7`), the 2-core run of 9a6b16c on the other two | 52 min 55 s | 3,175 s | 266.0 CPU-min (15,773 s user, 188 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | 9a6b16c | 2 cores (`taskset -c 0,1`), the two 6-core runs beside it | 2 h 9 min 39 s | 7,779 s | 249.8 CPU-min (14,793 s user, 192 s sys) | 0, `SIGNOFF OPEN tx_slice` |
-| f67dbea | 8 cores, alone (the last run, started at 22:08) | not finished when the work stopped: at 22:38 its four lanes had run 26.5 minutes (~25 CPU-minutes each) and the flow was running | not seen | not seen | not seen |
+| f67dbea | 8 cores, alone (the last run) | 36 min 46 s | 2,206 s | 212.6 CPU-min (12,603 s user, 154 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 
 The figures above are from the 6-core run of 9a6b16c; the run of c5295c9 (the DAC bench's seed start, the listed miss's reason and documents changed) gave every figure of values.csv the same. In the d19de96 run the driver bench stopped at tt (seed
 4's DC operating point, from zero, did not converge on that run's machine, though the same deck had in the
 199d83a run); 9a6b16c starts each seed's state from the nominal solution, and the driver then runs at every
-corner. The CPU time is over the 190 CPU-minutes that a 2-core machine's 100 minutes allow, and the 2-core run took
+corner. Every run's CPU time is over the 190 CPU-minutes that a 2-core machine's 100 minutes allow, and the 2-core run took
 2 h 10 min, past CI's 120-minute limit (its figures equal the 6-core run's). The same benches
 cost more CPU on the machine of the last three runs than on that of 199d83a: the flow alone took 19.0 minutes
 on 2 cores with nothing else running against ~13 earlier, and 23.7-27.5 minutes inside CI; a model bench
