@@ -18,7 +18,9 @@ DATA_EDGE = 15e-12           # tapalign stand-in sources: CMOS edges through 100
 DATA_R = 100
 DATA_SETUP = 80e-12          # tapalign stand-in: data 80 ps before window k opens (tapalign itself: 70-98 ps, serializer bench)
 PAD_C = 150e-15              # pad + ESD, each pad (bench load, unscaled)
-MAX_STEP = 0.5e-12
+# against 0.5 ps at slow and slow_lowr: launch swing within 0.1 mV, de-emphasis within 0.01 dB, mux edge within
+# 0.05 ps, half the CPU (doc/design_notes.rst)
+MAX_STEP = 1e-12
 UNIT = {tap: dac_unit(tap) for tap in TAPS}
 SEEDS = (1, 2, 3, 4, 5)      # mismatch seeds: delvtrand per device instance, mismatch.SIGMA
 CURSOR = {"pre": 1, "main": 0, "post1": -1, "post2": -2}  # tap carries b[n + CURSOR]
@@ -60,11 +62,12 @@ def data_launch_time(slot, delay):
     return T0 + (slot + 1) * UI + delay - DATA_SETUP
 
 
-def clock_sources(lines):
+def clock_sources(lines, vdd, t_stop):
+    """Bench phases through 50 ohm into clkpre x4: B sources, whose pwl(time) sets no breakpoints."""
     for k in range(4):
         start = T0 + k * UI - CLOCK_EDGE / 2
-        lines.append(f"vclk{k} clksrc{k} 0 pulse(0 {{vdd}} {start:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
-                     f"{FRAME / 2 - CLOCK_EDGE:.4e} {FRAME:.4e})")
+        pts = stimulus.clock_points(0.0, vdd, start, CLOCK_EDGE, FRAME, t_stop)
+        lines.append(f"bclk{k} clksrc{k} 0 {stimulus.source_pwl(pts)}")
         lines.append(f"rclk{k} clksrc{k} ck{k} 50")
         lines.append(f"xclk{k} ck{k} " + " ".join(f"trim{b}" for b in range(7)) + f" ph{k} phb{k} vdd vss clkpre")
     for b in range(7):
@@ -76,11 +79,12 @@ def delay_deck(corner, vdd):
     the lane's four muxes in parallel, with static data."""
     lines = ["* clkpre delay for the driver bench", spice.header(None if os.environ.get("SIGNOFF_HEADER") else corner),
              spice.cells(["clkpre", "cmlmux4"]), "vsupply vdd 0 {vdd}", "vgnd vss 0 0"]
-    clock_sources(lines)
+    t_stop = T0 + FRAME / 2 + 150e-12
+    clock_sources(lines, vdd, t_stop)
     lines += ["vhi dhi 0 {vdd}",
               "xload dhi vss dhi vss vss dhi vss dhi ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 lp ln vdd vss cmlmux4 size=8",
               ".control",
-              f"tran {MAX_STEP:.3e} {T0 + FRAME / 2 + 150e-12:.4e} 0 {MAX_STEP:.3e}",
+              f"tran {MAX_STEP:.3e} {t_stop:.4e} 0 {MAX_STEP:.3e}",
               f"meas tran ph0_fall when v(ph0)={vdd / 2} fall=1",
               "echo DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -113,7 +117,7 @@ def build_deck(corner, vdd, t_stop, delay, wrfile_launch, wrfile_deemph):
              "vsupply vdd 0 {vdd}",
              "vgnd vss 0 0               ; slice ground return: power is vdd times this current",
              "vfar vfar 0 {vdd}          ; far-end termination supply"]
-    clock_sources(lines)
+    clock_sources(lines, vdd, t_stop)
     for tap in TAPS:
         tb = tap_bits(bits, tap)
         sources = []
@@ -121,8 +125,8 @@ def build_deck(corner, vdd, t_stop, delay, wrfile_launch, wrfile_deemph):
             levels = tb[k::4] * vdd
             pts = stimulus.pwl_points(levels, data_launch_time(k, delay), FRAME, DATA_EDGE)
             pts_b = stimulus.pwl_points(vdd - levels, data_launch_time(k, delay), FRAME, DATA_EDGE)
-            sources.append((f"vd_{tap}{k} dsrc_{tap}{k} 0 {stimulus.pwl(pts)}",
-                            f"vdb_{tap}{k} dbsrc_{tap}{k} 0 {stimulus.pwl(pts_b)}"))
+            sources.append((f"bd_{tap}{k} dsrc_{tap}{k} 0 {stimulus.source_pwl(pts)}",
+                            f"bdb_{tap}{k} dbsrc_{tap}{k} 0 {stimulus.source_pwl(pts_b)}"))
         if tap == "main":
             # 0 V ammeters on the main pair's drains, for its OFF-side share
             lines.append("vamp_p padp main_dp 0")

@@ -15,8 +15,8 @@ from txslice import measure, spice, stimulus  # noqa: E402
 from txslice.slice import (BIT_RATE, BITS_OF, IREF, LSB, SIZE, TAPS, TRIM_BITS, TRIM_CENTRE, UI,  # noqa: E402
                            WORD, dac_unit)
 
-# Every bench edge (phases, words, aggressors) is 20 ps (0-100%) and centred on a multiple of 50 ps, so the
-# sources' breakpoints fall on the same instants: each breakpoint restarts the time step small.
+# Every bench edge (phases, words, aggressors) is 20 ps (0-100%) and centred on a multiple of 50 ps. The sources
+# are B sources with pwl(time): a V source's PWL or pulse corner is a breakpoint, which restarts the step small.
 CLOCK_EDGE = 20e-12          # bench phase edges, fed through 50 ohm
 DATA_EDGE = 20e-12           # bench word-source and aggressor edges, fed through 100 and 50 ohm
 WORD_OFFSET = 100e-12        # word changes land midway between ph0 edges, so one load per word takes it clean
@@ -25,7 +25,8 @@ CHANNEL_DELAY_BOUND = 6.5e-9 # above the long link's 5.86 ns pulse-peak delay (d
 PIPELINE_BOUND = 2.5e-9      # div5 settling (<= 10 cycles, 2 ns; 3 seen), then word to pad (~0.45 ns, pad_bit0_ns)
 ISI_SETTLE = 2e-9            # channel tail from the bits before the first compared one
 # maximum step: at tt 1.2 ps kept 0 errors over 448 bits and moved the eye by -0.35 mV against 1 ps, with 14%
-# fewer time points; 1.5 ps moved it by -1.21 mV, gear at 1.2 ps by -6.1 mV (doc/design_notes.rst)
+# fewer time points; 1.5 ps moved it by -1.21 mV (-1.31 mV with B sources), 2 ps by -4.2 mV, gear at 1.2 ps by
+# -6.1 mV (doc/design_notes.rst)
 MAX_STEP = 1.2e-12
 
 AGGRESSOR_START = START + 2 * UI   # the aggressors' bit 0 boundary at their near ends
@@ -80,14 +81,14 @@ def bench_netlist(words, agg_bits, codes, trim, t_stop):
     # phases: 5 GHz squares through 50 ohm; clkpre and the flip-flop clock buffers share each one
     for k in range(4):
         delay = START + k * UI - CLOCK_EDGE / 2
-        lines.append(f"vph{k} phsrc{k} 0 pulse(0 {{vdd}} {delay:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
-                     f"{100e-12 - CLOCK_EDGE:.4e} 200p)")
+        pts = stimulus.clock_points(0.0, vdd, delay, CLOCK_EDGE, 4 * UI, t_stop)
+        lines.append(f"bph{k} phsrc{k} 0 {stimulus.source_pwl(pts)}")
         lines.append(f"rph{k} phsrc{k} ck{k} 50")
     # words: bit j of every word from its own source with 100 ohm output impedance
     word_bits = np.asarray(words)
     for j in range(20):
         pts = stimulus.pwl_points(word_bits[:, j] * vdd, START + WORD_OFFSET, WORD, DATA_EDGE)
-        lines.append(f"vw{j} wsrc{j} 0 {stimulus.pwl(pts)}")
+        lines.append(f"bw{j} wsrc{j} 0 {stimulus.source_pwl(pts)}")
         lines.append(f"rw{j} wsrc{j} w{j} 100")
     for tap in TAPS:
         lines.append(f"iref_{tap} vdd iref_{tap} {IREF}")
@@ -100,7 +101,7 @@ def bench_netlist(words, agg_bits, codes, trim, t_stop):
         i_p, i_n = stimulus.fir_current(bits, taps_a, AGGRESSOR_START, UI, 0)
         for side, cur in (("p", i_p), ("n", i_n)):
             pts = stimulus.pwl_points(vdd - 50 * cur, AGGRESSOR_START, UI, DATA_EDGE)
-            lines.append(f"vagg{a}{side} agg{a}{side}s 0 {stimulus.pwl(pts)}")
+            lines.append(f"bagg{a}{side} agg{a}{side}s 0 {stimulus.source_pwl(pts)}")
             lines.append(f"ragg{a}{side} agg{a}{side}s agg{a}{side} 50")
     return "\n".join(lines) + "\n"
 
@@ -111,6 +112,8 @@ PROBES = ["v(rxp)", "v(rxn)", "v(padp)", "v(padn)", "i(vgnd)"]
 def deck(words, agg_bits, codes, trim, t_stop, cells_text, slice_text):
     control = (
         ".option klu\n"   # KLU: about 30% faster than Sparse on this netlist
+        # at tt against the default tolerances: same errors, eye +0.01 mV, 9% fewer Newton iterations
+        ".option reltol=3e-3 vntol=1e-5\n"
         ".control\n"
         "save " + " ".join(PROBES) + "\n"   # only the probes: all node vectors of 35 ns take ~2.5 GB
         f"tran 0.5p {t_stop:.4e} 0 {MAX_STEP:.3e}\n"

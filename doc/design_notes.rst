@@ -105,3 +105,5 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - lms_cases long_channel_trains (listed miss), with the channels from one .ac each: trained 18/60/25/0 against the peak-distortion optimum 17/60/26/4 (post2 4 LSB off, bound 2), model eye 64.9 against 67.1 mV (-3.3%); with the transient-built channels it had read post2 1 against 5, 67.6 against 70.0 mV; cause: the same (sign-sign settles near zero forcing on a post2 the eye is flat in), the channel responses moving by under 1% of their peak; the listed reason now states these figures (logic bench of the clean-clone CI run of 9a6b16c).
 - CI cost on this stop's machine (clean-clone runs): 272.2 CPU-minutes for d19de96 on 8 cores, 271.5 and 266.0 for 9a6b16c and c5295c9 on 6 cores (taskset), and 249.8 for 9a6b16c on 2 cores (taskset -c 0,1; 2 h 9 min 39 s wall, past CI's 120-minute limit, same figures), against 197.7 for 199d83a on the earlier machine, with the lanes ~10% and the flow and model benches 1.5-2x dearer; cause, as far as measured: the machine (the same flow run alone took 19.0 minutes on 2 cores here against ~13 before, the lane at tt 35.3 CPU-minutes at 1 ps against 34.0); the lanes' ~34-38 CPU-minutes each stay the larger part either way; fix: open (item: the lane's 15 CPU-minutes).
 - dac bench, seeds from the nominal solution (make dac CORNER=slow, this machine): all 20 seeds ran (seed 9's operating point had failed at code 36 from zero), 452 s wall for the nominal and 3,840 seeded points against ~26 minutes before; worst +55.7% (seed 9, side code 1, tail 0.5 V), sigma 12.0% at main code 60, smallest step -5.7 LSB, 15 seeds flagged as lost regulation: the mirror DAC's mismatch as recorded above, unchanged.
+- lane bench, bench sources and tolerances (tt, codes 7/60/27/4, the whole 33.6 ns deck of the clean-clone CI run of f67dbea, 620 bits simulated, four runs side by side with other work on the machine): the reference (V-source pulse and PWL, 1.2 ps, default tolerances) 0 errors over 448 bits, eye 73.12 mV, width 0.774 UI, 32,255 time points; B sources with pwl(time), which set no breakpoints, 73.12 mV, 0.775 UI, 28,009 points (-13%), 97,187 Newton iterations; the same with reltol 3e-3 and vntol 1e-5, 73.13 mV, 0.775 UI, 88,710 iterations (-9%), 1,716 against 1,880 CPU-seconds; at 1.5 ps with both, 72.16 mV (-0.96 mV against the reference, -1.31 mV against the 1 ps run), 22,410 points; at 2 ps, 69.28 mV (-3.84 mV); 0 errors in every run; cause of the earlier B-source failure (note above, "abscissa must be monotonic") not found again: this version's decks ran; a B source's pwl() extrapolates its last segment, so a word source whose last corner fell before the end ran away (found in the first try of these runs); fix: B sources that hold their last value (stimulus.source_pwl, tests/test_stimulus.py), reltol 3e-3 and vntol 1e-5, the maximum step stays 1.2 ps. The model's block decks take the same B sources (model bench at tt: every figure within 0.03% of the CI run's, the pulse deck 5,132 time points against 5,984). The lane is still about twice its 15 CPU-minutes: 1,236 BSIM-CMG instances at ~8 us an evaluation, ~3.2 Newton iterations a time point and a time point every 1.2 ps over 33.6 ns set it.
+- driver bench, sources and step (make driver at slow and slow_lowr, this machine, other runs beside it): B sources for the phases and the tap data moved no row (boundary gaps by under 0.001 ps) and cut the time points by 10%; a 1 ps maximum step against 0.5 ps then read launch swing 348.3 / 276.7 against 348.3 / 276.6 mVppd, deemphasis_off -0.2383 / +0.3312 against -0.2385 / +0.3304 dB, deemphasis_max 16.06 / 18.00 against 16.07 / 18.01 dB, mux edge +0.05 / +0.03 ps, the worst seed's de-emphasis 9.682 against 9.686 dB at slow, in 157 / 176 against 309 / 300 CPU-seconds; fix: 1 ps (the figures move by under a tenth of any margin), B sources.

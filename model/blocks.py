@@ -115,12 +115,13 @@ def parse_dac(log):
 
 # ---- clkpre: falling-edge delay and trim slope ------------------------------------------------------
 
-def clock_lines(trim_node_prefix="trim"):
+def clock_lines(t_stop, trim_node_prefix="trim"):
+    """The four bench phases through 50 ohm into clkpre x4; B sources, whose pwl(time) sets no breakpoints."""
     lines = []
     for k in range(SLOTS):
         start = T0 + k * UI - CLOCK_EDGE / 2
-        lines.append(f"vclk{k} clksrc{k} 0 pulse(0 {{vdd}} {start:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
-                     f"{FRAME / 2 - CLOCK_EDGE:.4e} {FRAME:.4e})")
+        pts = stimulus.clock_points(0.0, _vdd(), start, CLOCK_EDGE, FRAME, t_stop)
+        lines.append(f"bclk{k} clksrc{k} 0 {stimulus.source_pwl(pts)}")
         lines.append(f"rclk{k} clksrc{k} ck{k} 50")
         lines.append(f"xclk{k} ck{k} " + " ".join(f"{trim_node_prefix}{b}" for b in range(TRIM_BITS))
                      + f" ph{k} phb{k} vdd vss clkpre")
@@ -136,7 +137,8 @@ def trim_deck():
     """Four clkpre at the mission code into a size-8 cmlmux4 (the four muxes in parallel, static data), and
     a clkpre on ck0 at each other code of TRIM_SWEEP into its own size-8 mux; second falling edge timed."""
     lines = [spice.cells(["clkpre", "cmlmux4"]), "vsupply vdd 0 {vdd}", "vgnd vss 0 0", "vhi dhi 0 {vdd}"]
-    lines += clock_lines() + trim_lines(TRIM_CENTRE)
+    t_stop = T0 + 1.5 * FRAME + 150e-12
+    lines += clock_lines(t_stop) + trim_lines(TRIM_CENTRE)
     lines.append("xload dhi vss dhi vss vss dhi vss dhi ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 lp ln vdd vss "
                  "cmlmux4 size=8")
     for code in TRIM_SWEEP:
@@ -149,7 +151,7 @@ def trim_deck():
         lines.append(f"xload_c{code} dhi vss dhi vss vss dhi vss dhi ph_c{code} ph1 ph2 ph3 phb_c{code} phb1 "
                      f"phb2 phb3 lp_c{code} ln_c{code} vdd vss cmlmux4 size=8")
     vdd = _vdd()
-    control = [f"tran {MAX_STEP / 2:.3e} {T0 + 1.5 * FRAME + 150e-12:.4e} 0 {MAX_STEP / 2:.3e}"]
+    control = [f"tran {MAX_STEP / 2:.3e} {t_stop:.4e} 0 {MAX_STEP / 2:.3e}"]
     for code in TRIM_SWEEP:
         node = "ph0" if code == TRIM_CENTRE else f"ph_c{code}"
         control.append(f"meas tran fall_c{code} when v({node})={vdd / 2} fall=2")
@@ -192,13 +194,13 @@ def window_start(n, delay):
     return T0 + (n + 1) * UI + delay
 
 
-def output_stage_lines(tap_ui_bits, delay, codes):
+def output_stage_lines(tap_ui_bits, delay, codes, t_stop):
     """clkpre x4 (trim 64), cmlmux4 x4, outsw x4, idac x4, term, pads and the channel stand-in; tap_ui_bits
     {tap: bits of each UI the tap's mux carries} as PWL sources through 100 ohm, timed by `delay`."""
     vdd = _vdd()
     lines = [spice.cells(["clkpre", "cmlmux4", "outsw", "idac", "term"]), "vsupply vdd 0 {vdd}",
              "vgnd vss 0 0", "vfar vfar 0 {vdd}           ; far-end supply of the channel stand-in"]
-    lines += clock_lines() + trim_lines(TRIM_CENTRE)
+    lines += clock_lines(t_stop) + trim_lines(TRIM_CENTRE)
     phases = "ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3"
     for tap in TAPS:
         bits = np.asarray(tap_ui_bits[tap], dtype=int)
@@ -207,9 +209,9 @@ def output_stage_lines(tap_ui_bits, delay, codes):
             first = data_launch_time(k, delay)
             pts = stimulus.pwl_points(levels, first, FRAME, DATA_EDGE)
             pts_b = stimulus.pwl_points(vdd - levels, first, FRAME, DATA_EDGE)
-            lines += [f"vd_{tap}{k} dsrc_{tap}{k} 0 {stimulus.pwl(pts)}",
+            lines += [f"bd_{tap}{k} dsrc_{tap}{k} 0 {stimulus.source_pwl(pts)}",
                       f"rd_{tap}{k} dsrc_{tap}{k} d_{tap}{k} {DATA_R}",
-                      f"vdb_{tap}{k} dbsrc_{tap}{k} 0 {stimulus.pwl(pts_b)}",
+                      f"bdb_{tap}{k} dbsrc_{tap}{k} 0 {stimulus.source_pwl(pts_b)}",
                       f"rdb_{tap}{k} dbsrc_{tap}{k} db_{tap}{k} {DATA_R}"]
         d = " ".join(f"d_{tap}{k}" for k in range(SLOTS))
         db = " ".join(f"db_{tap}{k}" for k in range(SLOTS))
@@ -238,7 +240,7 @@ def pulse_deck(delay):
     t_stop = window_start(n_ui, delay)
     control = (f"tran {MAX_STEP / 2:.3e} {t_stop:.4e} 0 {MAX_STEP:.3e}\n"
                + spice.wrdata_lines("pulse.txt", PULSE_VECTORS))
-    return _deck("output path: a lone one and a run of six a tap", "\n".join(output_stage_lines(pulsed, delay, PULSE_CODES))
+    return _deck("output path: a lone one and a run of six a tap", "\n".join(output_stage_lines(pulsed, delay, PULSE_CODES, t_stop))
                  + "\n", control)
 
 
@@ -342,7 +344,9 @@ def read_compression(workdir):
 # ---- links: linear .ac, far-end transimpedance --------------------------------------------------------
 
 AC_DF = 25e6                 # Hz: 40 ns records, ample for the long link's tail
-AC_FMAX = 100e9              # Hz: above it the pulse spectra carry nothing the model keeps
+# Hz: the links' 30 GHz ladders cut off near 67 GHz; every path is below -120 dB from 68 GHz (tt), so the
+# grid ends at 75 GHz (it ran to 100 GHz: 25% more .ac points for nothing)
+AC_FMAX = 75e9
 LINKS = ("short", "long_victim", "long_aggressor1", "long_aggressor2")
 
 
@@ -430,7 +434,7 @@ def tap_streams(bits):
 
 def check_deck(delay, t_stop):
     """The output path (CHECK_CODES) into the short link and a 50 ohm far end instead of the stand-in."""
-    lines = output_stage_lines(tap_streams(check_bits()), delay, CHECK_CODES)
+    lines = output_stage_lines(tap_streams(check_bits()), delay, CHECK_CODES, t_stop)
     lines = [ln for ln in lines if not ln.startswith(("rline_", "cpad_"))]     # the link carries the pads
     lines += [f'.include "{spice.ROOT}/channels/link_short.sp"', "xlink padp padn rxp rxn link_short",
               "rfp rxp vfar 50", "rfn rxn vfar 50"]

@@ -149,15 +149,24 @@ def test_compression_fit_rejects_a_wrong_pad():
 
 
 def test_ac_to_pulse_known_answer():
-    # a pure delay of 1 ns and 40 ohm: the far-end pulse is the source pulse, 1 ns late, times 40
+    # 40 ohm, a 1 ns delay and a Gaussian low-pass (sigma 10 ps, -78 dB where the grid's taper starts, as the
+    # links are near their 67 GHz cutoff): the far-end pulse is the source pulse convolved with the Gaussian
+    # in time, 1 ns late, times 40
+    sigma = 10e-12
     f = blocks.ac_frequencies()
-    z = 40 * np.exp(-2j * np.pi * f * 1e-9)
+    z = 40 * np.exp(-2j * np.pi * f * 1e-9) * np.exp(-0.5 * (2 * np.pi * f * sigma) ** 2)
     p = np.fft.irfft(corner.rect_pulse_spectrum(20e-12) * corner.spectrum_on_grid(z), corner.N_RECORD)
     t = np.arange(corner.N_RECORD) * corner.DT
+    # the same in time: the trapezoid (20 ps edges centred on 0 and UI) convolved with the Gaussian
+    tau = np.arange(-200, 201) * corner.DT
+    trapezoid = np.clip(np.minimum(tau + 10e-12, UI + 10e-12 - tau) / 20e-12, 0, 1)
+    kernel = np.exp(-0.5 * (tau / sigma) ** 2)
+    expected = 40 * np.convolve(trapezoid, kernel / kernel.sum(), mode="same")
+    got = np.interp(tau + 1e-9, t, p)
+    assert np.abs(got - expected).max() < 0.005 * 40
     # centroid 1 ns + UI/2 (a swapped sign of the exponent puts it 1 ns early, wrapped to the record's end)
     near = np.abs(t - 1e-9) < 0.5e-9
     assert np.sum(t[near] * p[near]) / np.sum(p[near]) == pytest.approx(1e-9 + UI / 2, abs=0.5 * corner.DT)
-    assert p.max() == pytest.approx(40, rel=0.01)
     assert p.sum() * corner.DT == pytest.approx(40 * UI, rel=1e-3)
 
 

@@ -24,6 +24,33 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
 
+def source_pwl(points, hold=1.0):
+    """B-source text v=pwl(time, ...) from (time, value) pairs. Unlike a V source's PWL it sets no breakpoints,
+    so the time step is not cut short at every corner (doc/design_notes.rst). A B source's pwl() extrapolates
+    its first and last segments, so the first value is held from 0 and the last for `hold` seconds more."""
+    if len(points) < 1 or any(b[0] <= a[0] for a, b in zip(points, points[1:])) or points[0][0] < 0:
+        raise ValueError("PWL times must start at or after 0 and rise strictly")
+    points = list(points)
+    if points[0][0] > 0:
+        points.insert(0, (0.0, points[0][1]))
+    points.append((points[-1][0] + hold, points[-1][1]))
+    return "v=pwl(time, " + ", ".join(f"{t:.6e}, {v:.6g}" for t, v in points) + ")"
+
+
+def clock_points(v_low, v_high, delay, edge, period, t_stop):
+    """(time, value) corners of a 50% square wave up to t_stop: low until delay, then a rising edge of `edge`
+    seconds (0-100%), high for period/2 - edge, a falling edge, and so on (as pulse(v_low v_high delay edge
+    edge period/2-edge period))."""
+    if not 0 < edge < period / 2 or delay < 0 or t_stop <= delay:
+        raise ValueError("a clock needs 0 < edge < period/2 and t_stop after its delay")
+    points = [(0.0, v_low)] if delay > 0 else []
+    t = delay
+    while t < t_stop:
+        points += [(t, v_low), (t + edge, v_high), (t + period / 2, v_high), (t + period / 2 + edge, v_low)]
+        t += period
+    return points
+
+
 def fir_current(bits, taps, t_first, ui, edge):
     """Current of a four-tap FIR into the p pad, as PWL corners, for an aggressor with the victim's taps.
 
