@@ -107,3 +107,5 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - dac bench, seeds from the nominal solution (make dac CORNER=slow, this machine): all 20 seeds ran (seed 9's operating point had failed at code 36 from zero), 452 s wall for the nominal and 3,840 seeded points against ~26 minutes before; worst +55.7% (seed 9, side code 1, tail 0.5 V), sigma 12.0% at main code 60, smallest step -5.7 LSB, 15 seeds flagged as lost regulation: the mirror DAC's mismatch as recorded above, unchanged.
 - lane bench, bench sources and tolerances (tt, codes 7/60/27/4, the whole 33.6 ns deck of the clean-clone CI run of f67dbea, 620 bits simulated, four runs side by side with other work on the machine): the reference (V-source pulse and PWL, 1.2 ps, default tolerances) 0 errors over 448 bits, eye 73.12 mV, width 0.774 UI, 32,255 time points; B sources with pwl(time), which set no breakpoints, 73.12 mV, 0.775 UI, 28,009 points (-13%), 97,187 Newton iterations; the same with reltol 3e-3 and vntol 1e-5, 73.13 mV, 0.775 UI, 88,710 iterations (-9%), 1,716 against 1,880 CPU-seconds; at 1.5 ps with both, 72.16 mV (-0.96 mV against the reference, -1.31 mV against the 1 ps run), 22,410 points; at 2 ps, 69.28 mV (-3.84 mV); 0 errors in every run; cause of the earlier B-source failure (note above, "abscissa must be monotonic") not found again: this version's decks ran; a B source's pwl() extrapolates its last segment, so a word source whose last corner fell before the end ran away (found in the first try of these runs); fix: B sources that hold their last value (stimulus.source_pwl, tests/test_stimulus.py), reltol 3e-3 and vntol 1e-5, the maximum step stays 1.2 ps. The model's block decks take the same B sources (model bench at tt: every figure within 0.03% of the CI run's, the pulse deck 5,132 time points against 5,984). The lane is still about twice its 15 CPU-minutes: 1,236 BSIM-CMG instances at ~8 us an evaluation, ~3.2 Newton iterations a time point and a time point every 1.2 ps over 33.6 ns set it.
 - driver bench, sources and step (make driver at slow and slow_lowr, this machine, other runs beside it): B sources for the phases and the tap data moved no row (boundary gaps by under 0.001 ps) and cut the time points by 10%; a 1 ps maximum step against 0.5 ps then read launch swing 348.3 / 276.7 against 348.3 / 276.6 mVppd, deemphasis_off -0.2383 / +0.3312 against -0.2385 / +0.3304 dB, deemphasis_max 16.06 / 18.00 against 16.07 / 18.01 dB, mux edge +0.05 / +0.03 ps, the worst seed's de-emphasis 9.682 against 9.686 dB at slow, in 157 / 176 against 309 / 300 CPU-seconds; fix: 1 ps (the figures move by under a tenth of any margin), B sources.
+- model blocks, .ac grid: the links' .ac ran to 100 GHz, where the pulse spectra and the links carry nothing (every path below -120 dB from 68 GHz at tt: the ladders' cutoff); fix: the grid ends at 75 GHz, 3,000 points instead of 4,000 for each of the model's four .ac runs and the logic bench's characterisation; model bench at tt: every figure the same to its printed digits (ac_pulse_error_pct 0.140322 both ways). The .ac-to-pulse known answer had been a pure delay, whose pulse at a 75 GHz grid shows 1.1% Gibbs ripple on its peak; the test now takes a 1 ns delay with a Gaussian low-pass (sigma 10 ps) against the same pulse convolved in time (within 0.5% of its peak; a factor of 2 or 20 ps of delay misses by 97% and 61%).
+- lane bench with these settings (make lane CORNER=tt, this machine with other runs beside it): 0 errors over 448 of 620 bits, eye 73.13 mV, width 0.775 UI, model_agreement 8.76%, 29.4 CPU-minutes for the whole bench (its model and training included) against 33-38 in the CI runs of the previous settings.
