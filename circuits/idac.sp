@@ -11,7 +11,9 @@ Nref_b ref_m1 iref ref_m2 vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.
 Nref_c ref_m2 iref ref_m3 vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8} m=32
 Nref_d ref_m3 iref vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8} m=32
 Nref_top iref iref xref vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8} m=32   ; xref 0.09-0.12 V (fast-slow); 32 devices: one alone moved xref up to 13 mV, half the cascode's room at a 0.15 V tail (slow)
-Cbias iref vss {50f*cscale}   ; small: x moves reach the line through the top levels' Cgd and trim the first-bit overshoot (200 fF: deemphasis_off +0.06 dB, slow_lowr)
+Cw_iref iref vss {0.15f*cscale}   ; no hold capacitor: x moves reach the line through the top levels' Cgd
+* and trim the first-bit overshoot: deemphasis_off at slow_lowr 0.40 dB bare, 0.44 with 50 fF, 0.50 with 200 fF
+* (a draft of this cell); the cost is |Zout| at 1 GHz, slow, code cap: 284 ohm bare, 294 with 50 fF
 
 * code switches, minimum size (static): transmission gate passes the bias, pull-down turns the bit off
 Ninv0p cb0 c0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}

@@ -105,3 +105,4 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - lms_cases long_channel_trains (listed miss), with the channels from one .ac each: trained 18/60/25/0 against the peak-distortion optimum 17/60/26/4 (post2 4 LSB off, bound 2), model eye 64.9 against 67.1 mV (-3.3%); with the transient-built channels it had read post2 1 against 5, 67.6 against 70.0 mV; cause: the same (sign-sign settles near zero forcing on a post2 the eye is flat in), the channel responses moving by under 1% of their peak; the listed reason now states these figures (logic bench of the clean-clone CI run of 9a6b16c).
 - CI cost on this stop's machine (clean-clone runs): 272.2 CPU-minutes for d19de96 on 8 cores, 271.5 and 266.0 for 9a6b16c and c5295c9 on 6 cores (taskset), and 249.8 for 9a6b16c on 2 cores (taskset -c 0,1; 2 h 9 min 39 s wall, past CI's 120-minute limit, same figures), against 197.7 for 199d83a on the earlier machine, with the lanes ~10% and the flow and model benches 1.5-2x dearer; cause, as far as measured: the machine (the same flow run alone took 19.0 minutes on 2 cores here against ~13 before, the lane at tt 35.3 CPU-minutes at 1 ps against 34.0); the lanes' ~34-38 CPU-minutes each stay the larger part either way; fix: open (item: the lane's 15 CPU-minutes).
 - dac bench, seeds from the nominal solution (make dac CORNER=slow, this machine): all 20 seeds ran (seed 9's operating point had failed at code 36 from zero), 452 s wall for the nominal and 3,840 seeded points against ~26 minutes before; worst +55.7% (seed 9, side code 1, tail 0.5 V), sigma 12.0% at main code 60, smallest step -5.7 LSB, 15 seeds flagged as lost regulation: the mirror DAC's mismatch as recorded above, unchanged.
+- idac under mismatch, attempt 3 (this version): the reference and every mirror bit as four-high same-gate stacks of unit instances, 32 a level per 50 uA (bit k of 2^k x unit fins, bit 5 64 a level), so the reference and each bit carry 128 offsets (bit 5 256); the bottom two levels switch, the top two sit on the bias line; the reference's top diode as 32 one-fin devices; the OTA's pair (two-high, 64 a level), loads (128 a level), second stage and current sources as unit devices, at ~107 uA an OTA (was ~42); no hold capacitor on the bias line. A stack is one device of its fins over its height (a 32 x 4 stack reads the Vgs, gm/Id and drain sensitivity of 16 x 2 within 4%), so stacking multiplies offsets at a fixed density; it does not shield at 0.09-0.12 V of drain (4-6% per 10 mV of x - xref, slow-fast), hence the OTA's instances. dac bench, seeds 1-20: slow worst +4.28% (seed 15, main code 1, tail 0.5 V), sigma 1.15% at main code 60, smallest step 0.46 LSB, none lost; fast -4.79% (seed 9, side code 1, 0.15 V), 1.52%, 0.23 LSB, none lost; tt -4.06% (seed 9, side code 1, 0.15 V), 1.37%, 0.34 LSB, none lost; slow_lowr not run (its DC is slow's: rscale and cscale reach only Rz and the capacitors); every seed monotonic; nominal within 1.14% (slow), 0.10% (tt), 0.06% (fast) of code x LSB for codes >= 4 over a 0.15-0.5 V tail. driver bench (5 seeds): slow launch 350.2 mVppd (worst seed 344.4), deemphasis_off -0.14 dB, deemphasis_max_worst_seed 15.72 dB (seed 1; was 9.69); slow_lowr launch 277.8 mVppd (worst seed 273.2), deemphasis_off +0.40 dB, deemphasis_max_worst_seed 17.73 dB (seed 1; was 11.63). outstage at slow: |Zout| at 1 GHz 114 ohm full scale, 284 ohm at the code cap (was 138.1 / 323.9). Code steps (scratch bench, main, 0.3 V tail, slow, to 1%): 31->32 12.6 ns, 32->31 9.4, 60->28 7.9, 28->60 19.8, 0->60 50 (the old mirror: 4.2 / 1.9 / 74 / 82 / 167). Steps on the way: a three-high stack of 24 a level left fast side code 1 at -5.9% in a spot check (seed 1); with a single top diode, seeds 7 and 14 at slow railed the cascode gate at a 0.15 V tail and full code (that device's offset put xref 13 mV high, half the cascode's room); with 64 load instances a side the OTA's offset reached +6.6 mV (side, seed 10: +6.45% at fast), the loads, deeper in weak inversion than the pair, weighing most; the 200 fF bias-line capacitor put deemphasis_off at +0.50 dB at slow_lowr (+0.44 with 50 fF, +0.40 without): x's moves reaching the bias line through the top levels' Cgd trim the first-bit overshoot, and cost |Zout| (313 / 294 / 284 ohm at the code cap). Cost: 79 device lines a DAC (was 54) and 1,972 instances under mismatch; the dac bench takes ~70 CPU-minutes a corner (was 7.5) after the mismatch pass went to once a seed, the driver bench ~12 (was 6). Off-state leakage at slow is 1.5 uA (main), +1.5% at code 1.
