@@ -236,10 +236,10 @@ reference, or the cascode gate at a rail), which for this DAC's single-instance 
 sigma) counts large offsets too. A triode-bit DAC built against this (sigma 3.9-5.8%) was not adopted: see
 doc/design_notes.rst.
 
-At slow with full-scale codes on one pad (pad at 0.326 V, main tail 0.215 V) the output stage's |Zout| is
-114 Ω at 1 GHz, 18.1% of the signal current lost into the 25 Ω load; at the max de-emphasis codes
-(0/60/31/31, at the logic's code cap; pad 0.375 V) it is 284 Ω at 1 GHz, 8.2% (``make outstage CORNER=slow``,
-the unit-instance DAC; the earlier mirror DAC gave 138 and 324 Ω).
+At slow with full-scale codes on one pad (pad at 0.325 V, main tail 0.215 V) the output stage's |Zout| is
+777 Ω at 1 MHz, 254 Ω at 10 MHz and 138 Ω at 1 GHz, 15.5% of the signal current lost into the 25 Ω load; at
+the max de-emphasis codes (0/60/31/31, pad 0.375 V) it is 324 Ω at 1 GHz, 7.3% (``make outstage
+CORNER=slow``).
 
 Channels (channel model)
 ------------------------

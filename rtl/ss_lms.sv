@@ -25,7 +25,7 @@ module ss_lms (
 
   localparam logic [4:0] SIDE_MAX = 5'd31;
   // summed tap current in 50 uA units (main, post1 LSB 100 uA; pre, post2 50 uA): 10.65 mA. Above it the
-  // output switch and main cascode go triode at slow full scale and |Zout| at the pad falls below 284 ohm
+  // output switch and main cascode go triode at slow full scale and |Zout| at the pad falls below 324 ohm
   localparam logic [7:0] CODE_CAP = 8'd213;
   // every window counts exactly this many samples, whatever the feedback's rate and phase, and a code moves
   // only on a unanimous vote: a bare sign(sum) dithers every code by +-1.5 LSB at the optimum, so the long

@@ -101,8 +101,8 @@ per 10 mV. `make dac` runs 20 seeds (see the datasheet). A triode-bit DAC with a
 to 3.9-5.8% but was not adopted: its regulation loop settles at ~5 kHz, far too slow for the LMS's code steps;
 one-fin unit mirror devices cut the main DAC's sigma to 0.5-1.6% over 3 seeds but left the OTA's offset
 (doc/design_notes.rst; pending dac-mismatch). At slow with full-scale codes the
-output stage's |Zout| falls to 114 Ω at 1 GHz (`make outstage CORNER=slow`); the logic caps the summed codes at
-2 main + 2 post1 + pre + post2 ≤ 213 (10.65 mA), where |Zout| stays at 284 Ω or more (doc/logic.rst).
+output stage's |Zout| falls to 138 Ω at 1 GHz (`make outstage CORNER=slow`); the logic caps the summed codes at
+2 main + 2 post1 + pre + post2 ≤ 213 (10.65 mA), where |Zout| stays at 324 Ω or more (doc/logic.rst).
 
 **The logic bench** (`benches/logic.py`, `make logic`) runs 40 cocotb cases: each module alone, then the
 whole `tx_logic` trained through RESET to MISSION on both channels, calibration that cannot succeed (codes
@@ -169,9 +169,9 @@ side is whole. Then, one bench at one corner (`CORNER=tt|slow|slow_lowr|fast`); 
 | target | what | CPU time |
 |---|---|---|
 | `make test` | the project's tests | ~30 s |
-| `make lane CORNER=C` | the corner's model and training, then the whole slice in transistors through the long channel | ~29 min at tt with other runs beside it (model and training ~5 of it) |
-| `make model CORNER=C` | block simulations, the link model, training on both channels, eyes and margin | 5-5.5 min (299-326 CPU-s at tt, two ngspice at a time) |
-| `make driver CORNER=C` | output path into 100 ohm: launch swing, de-emphasis, 5 mismatch seeds | ~3 min (157 s at slow, 176 s at slow_lowr) |
+| `make lane CORNER=C` | the corner's model and training, then the whole slice in transistors through the long channel | 33-38 min (model and training 4-6 of it) |
+| `make model CORNER=C` | block simulations, the link model, training on both channels, eyes and margin | 6-7 min |
+| `make driver CORNER=C` | output path into 100 ohm: launch swing, de-emphasis, 5 mismatch seeds | ~6 min (5.7 at fast) |
 | `make dac CORNER=C` | DAC current against code and tail, 20 mismatch seeds | ~7.5 min at slow |
 | `make outstage CORNER=C` | output stage alone, energy known answer, output impedance against frequency | ~1 min |
 | `make serializer CORNER=C` | div5 start states, crossing margins, word hand-over | 3-4 min |
