@@ -67,6 +67,19 @@ def build_deck(corner, vdd, table, points=None, nodeset=None, dump=False):
     return "\n".join(lines) + "\n"
 
 
+def seed_decks(corner, vdd, seed, guesses):
+    """The seed's decks, one a point of point_list(), each from that point's nominal solution (guesses). The
+    mismatch pass runs once a seed, on the circuit alone: a point's .nodeset and control lines pass it unchanged,
+    so each deck is the one mismatch.apply gives for that point (~0.3 s a point saved at ~3,000 devices)."""
+    table = f"seed{seed}"
+    bare, _ = mismatch.apply(build_deck(corner, vdd, table, []), seed)
+    circuit = bare[:bare.index("\n.control\n") + 1]
+    for pt in point_list():
+        deck = build_deck(corner, vdd, table, [pt], guesses[pt])
+        start = min(i for i in (deck.find("\n.nodeset "), deck.find("\n.control\n")) if i >= 0) + 1
+        yield circuit + deck[start:]
+
+
 def read_points(log, table):
     """{(tail_v, code): {column: value}} from the deck's log lines; a short, garbled or missing table raises."""
     points = {}
@@ -170,8 +183,7 @@ def main():
         for seed in SEEDS[:args.seeds]:
             logs = []
             try:
-                for k, pt in enumerate(point_list()):
-                    text, _ = mismatch.apply(build_deck(args.corner, vdd, f"seed{seed}", [pt], guesses[pt]), seed)
+                for k, text in enumerate(seed_decks(args.corner, vdd, seed, guesses)):
                     logs.append(spice.run(text, workdir / f"seed{seed}", f"dac_seed{seed}_{k}"))
                 point_sets[seed] = read_points("\n".join(logs), f"seed{seed}")
             except spice.SpiceError as exc:

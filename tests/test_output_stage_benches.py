@@ -245,3 +245,15 @@ def test_dac_deck_points_nodeset_and_dump():
     assert "alter vcode0 dc=0.7\n" in one and "alter vcode1 dc=0\n" in one and "alter vcode5 dc=0.7\n" in one  # 37 = 100101b
     assert ".nodeset v(xmain.x)=1.000000000e-01\n" in one and one.index(".nodeset") < one.index(".control")
     assert "print all" not in one
+
+
+def test_seed_decks_are_the_mismatch_pass_of_each_point():
+    from txslice import mismatch
+    guesses = {pt: {"xmain.x": 0.1 + 1e-4 * pt[1], "tail": pt[0]} for pt in dac.point_list()}
+    decks = list(dac.seed_decks("tt", 0.7, 4, guesses))
+    assert len(decks) == len(dac.point_list())
+    for k in (0, 37, len(decks) - 1):
+        pt = dac.point_list()[k]
+        direct, _ = mismatch.apply(dac.build_deck("tt", 0.7, "seed4", [pt], guesses[pt]), 4)
+        assert decks[k] == direct
+    assert decks[0] != decks[1]
