@@ -121,16 +121,16 @@ Block figures
      - 27.1
      - driver
    * - OFF-side current, main pair, %
-     - 0.73
+     - 0.77
      - 0.72
      - 0.71
-     - 0.51
+     - 0.79
      - driver
    * - worst window-boundary gap, ps
      - 0.27
      - 0.09
      - 0.38
-     - 0.04
+     - 0.05
      - driver
    * - driver power (launch setting, far end included), mW
      - 12.5
@@ -210,8 +210,8 @@ seeds by ``txslice/mismatch.py``), schematic.
      - slow_lowr
      - run
    * - launch swing, worst of seeds 1-5, mVppd (row >= 250)
-     - 354.2 (seed 2)
-     - 281.3 (seed 2)
+     - 354.3 (seed 2)
+     - 281.4 (seed 2)
      - driver
    * - largest de-emphasis, worst of seeds 1-5, dB (row >= 12)
      - 9.69 (seed 5)
@@ -229,7 +229,7 @@ seeds by ``txslice/mismatch.py``), schematic.
 Each driver seed's figure is the nominal transient's moved by that seed's DC change against the same DC
 sweep without mismatch (a DC run cannot see dynamics; clkpre, timing only, is left out of it); each seed's
 state starts from the nominal solution of that state. At tt and fast, where no row applies, the worst seed
-gives 335.5 / 309.2 mVppd and 10.55 / 10.66 dB (driver bench, clean-clone CI run of 9a6b16c, as the slow
+gives 335.5 / 309.2 mVppd and 10.55 / 10.65 dB (driver bench, clean-clone CI run of 213a3b8, as the slow
 columns). The DAC
 bench flags 15 of the 20 seeds as lost regulation by its test (mirror drain more than 25 mV from the
 reference, or the cascode gate at a rail), which for this DAC's single-instance OTA (an offset of ~27 mV

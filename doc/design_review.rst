@@ -178,16 +178,20 @@ the test or run that covers it. "not built yet" marks work of later parts of the
        so CI on a 2-core machine runs past its 120 minutes (clean-clone run of 0273f6c)
      - serializer in fewer devices; bench edges on common instants (one breakpoint cluster a UI); only the probes
        saved; the maximum step 1.2 ps (eye -0.35 mV against 1 ps at tt; 1.5 and 2 ps moved it 1.2 and 1.4 mV);
-       the lane's model without the link check; flow CPU cut; the logic bench's channels from one .ac each
-     - ``.ci/run`` of a clean clone under ``/usr/bin/time -v`` (README: wall and CPU time); open: 266-272
-       CPU-minutes on this machine, a lane ~34-38
+       the lane's model without the link check; flow CPU cut; the logic bench's channels from one .ac each;
+       bench sources as B-source pwl() (no breakpoints), lane reltol 3e-3 / vntol 1e-5 (eye +0.01 mV at tt),
+       driver step 1 ps, the links' .ac to 75 GHz
+     - ``.ci/run`` of a clean clone under ``/usr/bin/time -v`` (README: wall and CPU time); open: 202.6
+       CPU-minutes on this machine (clean-clone run of 213a3b8), a lane ~29-31
    * - R4
      - major
      - 40 DC copies of the main DAC under 10 mV sigma delvtrand: sigma 19% (slow) and 25% (tt) of the current, one
        copy lost regulation; a quarter of dies would miss the 250 mVppd launch swing at slow_lowr
      - open: a triode-bit DAC (sigma 3.9-5.8%) was built and not adopted (its regulation loop settles at ~5 kHz,
        too slow for code steps); one-fin unit mirror devices (attempt 2: main sigma 0.5-1.6%, side -28.6% from
-       the OTA's offset, 3 seeds at slow) were not adopted either; the gate-switched mirror stays
+       the OTA's offset, 3 seeds at slow) were not adopted either; attempt 3 (four-high unit-instance stacks,
+       unit-instance OTA: worst of 20 seeds within 4.3-4.8% at slow, tt and fast) was not adopted as it moved
+       model_agreement at slow to 21.81% and CI to 238.9 CPU-minutes; the gate-switched mirror stays
      - ``dac`` bench seed loop (make dac, 20 seeds); ``driver`` bench, 5 seeds: rows launch_swing_worst_seed,
        deemphasis_max_worst_seed (signoff/tx_slice.toml); pending dac-mismatch
    * - R5

@@ -30,7 +30,7 @@ Every row of `signoff/tx_slice.limits.toml`, and the project's own rows of `sign
 *schematic* = transistor netlists in ngspice (pre-layout, junction areas, 0.15 fF wire loads), *model* = the
 Python link model built from the corner's block simulations, *channel model* = the RLGC ladders. No figure
 comes from an extracted layout: ASAP7 has no analog layout in this project. Figures: the clean-clone CI run of
-9a6b16c (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_lowr / fast.
+213a3b8 (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_lowr / fast.
 
 | row | figure | limit | corners | result | source |
 |---|---|---|---|---|---|
@@ -38,18 +38,18 @@ comes from an extracted layout: ASAP7 has no analog layout in this project. Figu
 | prbs_typical_bits | lane.bits_compared | ≥ 400 | tt | met: 448 compared (620 simulated) | schematic |
 | prbs_every_corner | lane.bit_errors | ≤ 0 bits | all four | met: 0 at each | schematic, logic's codes |
 | prbs_every_corner_bits | lane.bits_compared | ≥ 400 | all four | met: 448 at each | schematic |
-| eye_height_long | lane.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 71.58 / 66.72 mV | schematic, logic's codes |
+| eye_height_long | lane.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 71.67 / 66.79 mV | schematic, logic's codes |
 | eye_width_long | lane.eye_width_ui | ≥ 0.5 UI | slow, slow_lowr | met: 0.662 / 0.692 UI | schematic, logic's codes |
-| eye_height_long_every_corner (stretch) | lane.eye_height_mv | ≥ 30 mV | all four | met: tt 73.12, fast 69.47 mV (widths 0.774, 0.573 UI) | schematic |
-| model_agreement | lane.model_agreement_pct | ≤ 20% | all four | met: 8.75 / 18.28 / 4.10 / 3.52 % | model against schematic, same bits |
+| eye_height_long_every_corner (stretch) | lane.eye_height_mv | ≥ 30 mV | all four | met: tt 73.13, fast 69.57 mV (widths 0.775, 0.574 UI) | schematic |
+| model_agreement | lane.model_agreement_pct | ≤ 20% | all four | met: 8.76 / 18.39 / 4.19 / 3.39 % | model against schematic, same bits |
 | energy | lane.energy_pj_per_bit | ≤ 3.5 pJ/bit | tt | met: 0.765 | schematic |
 | energy_stretch (stretch) | lane.energy_pj_per_bit | ≤ 1.6 pJ/bit | tt | met: 0.765 | schematic |
-| launch_swing | driver.launch_swing_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 348.3 / 276.6 | schematic |
+| launch_swing | driver.launch_swing_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 348.3 / 276.7 | schematic |
 | launch_swing_every_corner (stretch) | driver.launch_swing_mvppd | ≥ 250 mVppd | all four | met: tt 329.2, fast 303.0 | schematic |
 | deemphasis_off | driver.deemphasis_off_db | ±0.5 dB | slow, slow_lowr | met: -0.24 / +0.33 (tt +0.82, fast +0.94, no row there) | schematic |
-| deemphasis_max | driver.deemphasis_max_db | ≥ 12 dB | slow, slow_lowr | met: 16.07 / 18.01 (main 60, post1 31, post2 31, pre 0) | schematic |
-| launch_swing_worst_seed (own) | driver.launch_swing_worst_seed_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 354.2 / 281.3, worst of 5 seeds | schematic, mismatch |
-| deemphasis_max_worst_seed (own) | driver.deemphasis_max_worst_seed_db | ≥ 12 dB | slow, slow_lowr | **not met**: 9.69 / 11.63, worst of 5 seeds (pending) | schematic, mismatch |
+| deemphasis_max | driver.deemphasis_max_db | ≥ 12 dB | slow, slow_lowr | met: 16.06 / 18.00 (main 60, post1 31, post2 31, pre 0) | schematic |
+| launch_swing_worst_seed (own) | driver.launch_swing_worst_seed_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 354.3 / 281.4, worst of 5 seeds | schematic, mismatch |
+| deemphasis_max_worst_seed (own) | driver.deemphasis_max_worst_seed_db | ≥ 12 dB | slow, slow_lowr | **not met**: 9.68 / 11.63, worst of 5 seeds (pending) | schematic, mismatch |
 | ui_error_trimmed, trim_clock_error, trim_untrimmed_error, trim_range, trim_step, trim_monotonic, trim_seeds | trim.* | | all four | not built (trim bench); clkpre alone, no mismatch, `make clkpre`: range 17.8 / 24.9 / 19.1 / 11.2 ps, largest step 0.30 / 0.46 / 0.35 / 0.19 ps | schematic |
 | sense_offset, sense_seeds | sense.* | | all four | not built (sense path) | |
 | wire2x_* (stretch) | wire2x.* | | | not built | |
@@ -79,7 +79,7 @@ built). The lane simulates 620 bits and compares 448: that shows the lane carrie
 proves no error rate. Beside each 448-bit eye the lane prints the model's eye on the same bits, aggressor
 sequences and alignment (the victim's bit 0 found on its pad) and sampling rule, whence model_agreement,
 and the model's eye width at an estimated 1e-12 with 1 mV rms noise and 0.5 ps rms jitter assumed:
-0.575 / 0.322 / 0.409 / 0.552 UI against the 448-bit transistor widths above.
+0.574 / 0.322 / 0.409 / 0.552 UI against the 448-bit transistor widths above.
 
 **The model** (`model/corner.py`, `model/blocks.py`, `benches/model.py`, `make model`): tap edge responses
 through the real clkpre, mux, output stage and DAC into term and the pads, the four slot widths, the pad's DC
@@ -95,12 +95,15 @@ stretch row at slow and slow_lowr.
 The driver bench runs seeds 1-5 at every corner; each seed's figure is the nominal transient's moved by the
 seed's DC change, and each seed's DC state starts from the nominal solution of that state (from zero, tt seed 4
 and fast seed 2 did not converge; seeds that converge both ways read the same levels within 1 µV). The worst
-seed keeps the launch swing above 250 mVppd but takes the largest de-emphasis to 9.69 / 11.63 dB at slow /
-slow_lowr (10.55 tt, 10.66 fast), under the 12 dB of the project's row: the gate-switched mirror DAC moves ~12%
+seed keeps the launch swing above 250 mVppd but takes the largest de-emphasis to 9.68 / 11.63 dB at slow /
+slow_lowr (10.55 tt, 10.65 fast), under the 12 dB of the project's row: the gate-switched mirror DAC moves ~12%
 per 10 mV. `make dac` runs 20 seeds (see the datasheet). A triode-bit DAC with a 28-instance OTA pair cut sigma
 to 3.9-5.8% but was not adopted: its regulation loop settles at ~5 kHz, far too slow for the LMS's code steps;
-one-fin unit mirror devices cut the main DAC's sigma to 0.5-1.6% over 3 seeds but left the OTA's offset
-(doc/design_notes.rst; pending dac-mismatch). At slow with full-scale codes the
+one-fin unit mirror devices cut the main DAC's sigma to 0.5-1.6% over 3 seeds but left the OTA's offset;
+four-high unit-instance stacks with a unit-instance OTA (attempt 3) held every code within 4.3-4.8% over 20
+seeds at slow, tt and fast and lifted the worst seed's de-emphasis to 15.7 / 17.7 dB, but moved the model's
+agreement at slow to 21.8% (limit 20) and CI to 239 CPU-minutes, and was not adopted (doc/design_notes.rst;
+pending dac-mismatch). At slow with full-scale codes the
 output stage's |Zout| falls to 138 Ω at 1 GHz (`make outstage CORNER=slow`); the logic caps the summed codes at
 2 main + 2 post1 + pre + post2 ≤ 213 (10.65 mA), where |Zout| stays at 324 Ω or more (doc/logic.rst).
 
@@ -135,20 +138,23 @@ Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time 
 | 9a6b16c | 6 cores (`taskset -c 2-7`), a 2-core run of the same commit on the other two | 54 min 10 s | 3,250 s | 271.5 CPU-min (16,093 s user, 200 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | c5295c9 | 6 cores (`taskset -c 2-7`), the 2-core run of 9a6b16c on the other two | 52 min 55 s | 3,175 s | 266.0 CPU-min (15,773 s user, 188 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | 9a6b16c | 2 cores (`taskset -c 0,1`), the two 6-core runs beside it | 2 h 9 min 39 s | 7,779 s | 249.8 CPU-min (14,793 s user, 192 s sys) | 0, `SIGNOFF OPEN tx_slice` |
-| f67dbea | 8 cores, alone (the last run) | 36 min 46 s | 2,206 s | 212.6 CPU-min (12,603 s user, 154 s sys) | 0, `SIGNOFF OPEN tx_slice` |
+| f67dbea | 8 cores, alone | 36 min 46 s | 2,206 s | 212.6 CPU-min (12,603 s user, 154 s sys) | 0, `SIGNOFF OPEN tx_slice` |
+| 0f8206b | 8 cores, one niced dac bench beside it | 40 min 48 s | 2,447 s | 238.9 CPU-min (14,133 s user, 198 s sys) | 1, `SIGNOFF FAIL tx_slice` (model_agreement 21.81% at slow with DAC attempt 3; not adopted) |
+| 213a3b8 | 8 cores, alone (the last run) | 36 min 15 s | 2,175 s | 202.6 CPU-min (11,990 s user, 164 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 
-The figures above are from the 6-core run of 9a6b16c; the run of c5295c9 (the DAC bench's seed start, the listed miss's reason and documents changed) gave every figure of values.csv the same. In the d19de96 run the driver bench stopped at tt (seed
-4's DC operating point, from zero, did not converge on that run's machine, though the same deck had in the
-199d83a run); 9a6b16c starts each seed's state from the nominal solution, and the driver then runs at every
-corner. Every run's CPU time is over the 190 CPU-minutes that a 2-core machine's 100 minutes allow, and the 2-core run took
-2 h 10 min, past CI's 120-minute limit (its figures equal the 6-core run's). The same benches
-cost more CPU on the machine of the last three runs than on that of 199d83a: the flow alone took 19.0 minutes
-on 2 cores with nothing else running against ~13 earlier, and 23.7-27.5 minutes inside CI; a model bench
-corner 355-439 CPU-seconds against ~210. Each of the four lanes costs ~34-38 CPU-minutes in CI, 4-6 of them
-its own model and training, against the 15 aimed at: the serializer went from 1,756 to 772 devices, the bench
-edges sit on common instants, the maximum step went from 1 to 1.2 ps (eye -0.35 mV at tt; 1.5 ps moved it by
--1.2 mV, gear by -6 to -8 mV), and the lane's model skips the link check; no setting tried so far brings a
-lane near 15 CPU-minutes without moving its eye by more than 1 mV (doc/design_notes.rst).
+The figures above are from the run of 213a3b8 (bench sources as B-source pwl(), the lane at reltol 3e-3 and
+vntol 1e-5, the driver at a 1 ps step, the links' .ac to 75 GHz: every row within 0.1 mV, 0.01 dB or 0.2% of
+agreement of the f67dbea run's). The run of 0f8206b carried DAC attempt 3 (unit-instance stacks and OTA):
+it met the DAC's mismatch aim and the driver's worst-seed rows, but model_agreement at slow read 21.81% and
+CI failed; 213a3b8 sets it aside (doc/design_notes.rst). Every run's CPU time is over the 190 CPU-minutes that
+a 2-core machine's 100 minutes allow: the last, 202.6 CPU-minutes, would take about 105 minutes on 2 cores
+(the 2-core run of 9a6b16c took 1.04 times its CPU time over two), past the 100 aimed at though inside CI's
+120. Each of the four lanes costs ~29-31 CPU-minutes in CI, ~5 of them its own model and training, against
+the 15 aimed at: 1,236 BSIM-CMG instances at ~8 us an evaluation, ~3.2 Newton iterations a time point and a
+time point every 1.2 ps over 33.6 ns set it (doc/design_notes.rst); the serializer (772 devices) and the DAC's
+switches (30 a DAC) are what a lane corner near 15 CPU-minutes would have to shrink. The flow costs ~34
+CPU-minutes (detailed routing 28), a driver corner ~3.5, a model corner ~6, the logic bench and its fault run
+~6 each.
 
 ## Commands
 
@@ -169,9 +175,9 @@ side is whole. Then, one bench at one corner (`CORNER=tt|slow|slow_lowr|fast`); 
 | target | what | CPU time |
 |---|---|---|
 | `make test` | the project's tests | ~30 s |
-| `make lane CORNER=C` | the corner's model and training, then the whole slice in transistors through the long channel | 33-38 min (model and training 4-6 of it) |
-| `make model CORNER=C` | block simulations, the link model, training on both channels, eyes and margin | 6-7 min |
-| `make driver CORNER=C` | output path into 100 ohm: launch swing, de-emphasis, 5 mismatch seeds | ~6 min (5.7 at fast) |
+| `make lane CORNER=C` | the corner's model and training, then the whole slice in transistors through the long channel | ~29 min at tt with other runs beside it (model and training ~5 of it) |
+| `make model CORNER=C` | block simulations, the link model, training on both channels, eyes and margin | 5-5.5 min (299-326 CPU-s at tt, two ngspice at a time) |
+| `make driver CORNER=C` | output path into 100 ohm: launch swing, de-emphasis, 5 mismatch seeds | ~3 min (157 s at slow, 176 s at slow_lowr) |
 | `make dac CORNER=C` | DAC current against code and tail, 20 mismatch seeds | ~7.5 min at slow |
 | `make outstage CORNER=C` | output stage alone, energy known answer, output impedance against frequency | ~1 min |
 | `make serializer CORNER=C` | div5 start states, crossing margins, word hand-over | 3-4 min |
