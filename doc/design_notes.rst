@@ -106,7 +106,7 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - CI cost on this stop's machine (clean-clone runs): 272.2 CPU-minutes for d19de96 on 8 cores, 271.5 and 266.0 for 9a6b16c and c5295c9 on 6 cores (taskset), and 249.8 for 9a6b16c on 2 cores (taskset -c 0,1; 2 h 9 min 39 s wall, past CI's 120-minute limit, same figures), against 197.7 for 199d83a on the earlier machine, with the lanes ~10% and the flow and model benches 1.5-2x dearer; cause, as far as measured: the machine (the same flow run alone took 19.0 minutes on 2 cores here against ~13 before, the lane at tt 35.3 CPU-minutes at 1 ps against 34.0); the lanes' ~34-38 CPU-minutes each stay the larger part either way; fix: open (item: the lane's 15 CPU-minutes).
 - dac bench, seeds from the nominal solution (make dac CORNER=slow, this machine): all 20 seeds ran (seed 9's operating point had failed at code 36 from zero), 452 s wall for the nominal and 3,840 seeded points against ~26 minutes before; worst +55.7% (seed 9, side code 1, tail 0.5 V), sigma 12.0% at main code 60, smallest step -5.7 LSB, 15 seeds flagged as lost regulation: the mirror DAC's mismatch as recorded above, unchanged.
 - lane bench, bench sources and tolerances (tt, codes 7/60/27/4, the whole 33.6 ns deck of the clean-clone CI run of f67dbea, 620 bits simulated, four runs side by side with other work on the machine): the reference (V-source pulse and PWL, 1.2 ps, default tolerances) 0 errors over 448 bits, eye 73.12 mV, width 0.774 UI, 32,255 time points; B sources with pwl(time), which set no breakpoints, 73.12 mV, 0.775 UI, 28,009 points (-13%), 97,187 Newton iterations; the same with reltol 3e-3 and vntol 1e-5, 73.13 mV, 0.775 UI, 88,710 iterations (-9%), 1,716 against 1,880 CPU-seconds; at 1.5 ps with both, 72.16 mV (-0.96 mV against the reference, -1.31 mV against the 1 ps run), 22,410 points; at 2 ps, 69.28 mV (-3.84 mV); 0 errors in every run; cause of the earlier B-source failure (note above, "abscissa must be monotonic") not found again: this version's decks ran; a B source's pwl() extrapolates its last segment, so a word source whose last corner fell before the end ran away (found in the first try of these runs); fix: B sources that hold their last value (stimulus.source_pwl, tests/test_stimulus.py), reltol 3e-3 and vntol 1e-5, the maximum step stays 1.2 ps. The model's block decks take the same B sources (model bench at tt: every figure within 0.03% of the CI run's, the pulse deck 5,132 time points against 5,984). The lane is still about twice its 15 CPU-minutes: 1,236 BSIM-CMG instances at ~8 us an evaluation, ~3.2 Newton iterations a time point and a time point every 1.2 ps over 33.6 ns set it.
-- driver bench, sources and step (make driver at slow and slow_lowr, this machine, other runs beside it): B sources for the phases and the tap data moved no row (boundary gaps by under 0.001 ps) and cut the time points by 10%; a 1 ps maximum step against 0.5 ps then read launch swing 348.3 / 276.7 against 348.3 / 276.6 mVppd, deemphasis_off -0.2383 / +0.3312 against -0.2385 / +0.3304 dB, deemphasis_max 16.06 / 18.00 against 16.07 / 18.01 dB, mux edge +0.05 / +0.03 ps, the worst seed's de-emphasis 9.682 against 9.686 dB at slow, in 157 / 176 against 309 / 300 CPU-seconds; fix: 1 ps (the figures move by under a tenth of any margin), B sources.
+- driver bench, sources and step (make driver at slow and slow_lowr, this machine, other runs beside it): B sources for the phases and the tap data moved no row (boundary gaps by under 0.001 ps) and cut the time points by 10%; a 1 ps maximum step against 0.5 ps then read launch swing 348.3 / 276.7 against 348.3 / 276.6 mVppd, deemphasis_off -0.2383 / +0.3312 against -0.2385 / +0.3304 dB, deemphasis_max 16.06 / 18.00 against 16.07 / 18.01 dB, mux edge +0.05 / +0.03 ps, the worst seed's de-emphasis 9.682 against 9.686 dB at slow, in 157 / 176 against 309 / 300 CPU-seconds; fix: 1 ps (the figures move by under a tenth of any margin), B sources. In the CI run of 213a3b8 the OFF-side share of the main pair read 0.79% at fast against 0.51% at 0.5 ps (tt 0.77 against 0.73; a small current's ratio, sampled; no row, the plan's aim 2%).
 - model blocks, .ac grid: the links' .ac ran to 100 GHz, where the pulse spectra and the links carry nothing (every path below -120 dB from 68 GHz at tt: the ladders' cutoff); fix: the grid ends at 75 GHz, 3,000 points instead of 4,000 for each of the model's four .ac runs and the logic bench's characterisation; model bench at tt: every figure the same to its printed digits (ac_pulse_error_pct 0.140322 both ways). The .ac-to-pulse known answer had been a pure delay, whose pulse at a 75 GHz grid shows 1.1% Gibbs ripple on its peak; the test now takes a 1 ns delay with a Gaussian low-pass (sigma 10 ps) against the same pulse convolved in time (within 0.5% of its peak; a factor of 2 or 20 ps of delay misses by 97% and 61%).
 - lane bench with these settings (make lane CORNER=tt, this machine with other runs beside it): 0 errors over 448 of 620 bits, eye 73.13 mV, width 0.775 UI, model_agreement 8.76%, 29.4 CPU-minutes for the whole bench (its model and training included) against 33-38 in the CI runs of the previous settings.
 - idac under mismatch, attempt 3 (built, commit 4e72890; not adopted, see the next note): the reference and every mirror bit as four-high same-gate stacks of unit instances, 32 a level per 50 uA (bit k of 2^k x unit fins, bit 5 64 a level), so the reference and each bit carry 128 offsets (bit 5 256); the bottom two levels switch, the top two sit on the bias line; the reference's top diode as 32 one-fin devices; the OTA's pair (two-high, 64 a level), loads (128 a level), second stage and current sources as unit devices, at ~107 uA an OTA (was ~42); no hold capacitor on the bias line. A stack is one device of its fins over its height (a 32 x 4 stack reads the Vgs, gm/Id and drain sensitivity of 16 x 2 within 4%), so stacking multiplies offsets at a fixed density; it does not shield at 0.09-0.12 V of drain (4-6% per 10 mV of x - xref, slow-fast), hence the OTA's instances. dac bench, seeds 1-20: slow worst +4.28% (seed 15, main code 1, tail 0.5 V), sigma 1.15% at main code 60, smallest step 0.46 LSB, none lost; fast -4.79% (seed 9, side code 1, 0.15 V), 1.52%, 0.23 LSB, none lost; tt -4.06% (seed 9, side code 1, 0.15 V), 1.37%, 0.34 LSB, none lost; slow_lowr not run (its DC is slow's: rscale and cscale reach only Rz and the capacitors); every seed monotonic; nominal within 1.14% (slow), 0.10% (tt), 0.06% (fast) of code x LSB for codes >= 4 over a 0.15-0.5 V tail. driver bench (5 seeds): slow launch 350.2 mVppd (worst seed 344.4), deemphasis_off -0.14 dB, deemphasis_max_worst_seed 15.72 dB (seed 1; was 9.69); slow_lowr launch 277.8 mVppd (worst seed 273.2), deemphasis_off +0.40 dB, deemphasis_max_worst_seed 17.73 dB (seed 1; was 11.63). outstage at slow: |Zout| at 1 GHz 114 ohm full scale, 284 ohm at the code cap (was 138.1 / 323.9). Code steps (scratch bench, main, 0.3 V tail, slow, to 1%): 31->32 12.6 ns, 32->31 9.4, 60->28 7.9, 28->60 19.8, 0->60 50 (the old mirror: 4.2 / 1.9 / 74 / 82 / 167). Steps on the way: a three-high stack of 24 a level left fast side code 1 at -5.9% in a spot check (seed 1); with a single top diode, seeds 7 and 14 at slow railed the cascode gate at a 0.15 V tail and full code (that device's offset put xref 13 mV high, half the cascode's room); with 64 load instances a side the OTA's offset reached +6.6 mV (side, seed 10: +6.45% at fast), the loads, deeper in weak inversion than the pair, weighing most; the 200 fF bias-line capacitor put deemphasis_off at +0.50 dB at slow_lowr (+0.44 with 50 fF, +0.40 without): x's moves reaching the bias line through the top levels' Cgd trim the first-bit overshoot, and cost |Zout| (313 / 294 / 284 ohm at the code cap). Cost: 79 device lines a DAC (was 54) and 1,972 instances under mismatch; the dac bench takes ~70 CPU-minutes a corner (was 7.5) after the mismatch pass went to once a seed, the driver bench ~12 (was 6). Off-state leakage at slow is 1.5 uA (main), +1.5% at code 1.
