@@ -93,7 +93,7 @@ Block figures
    * - launch swing, main 6 mA, mVppd (limit >= 250 at slow corners)
      - 329.2
      - 348.3
-     - 276.6
+     - 276.7
      - 303.0
      - driver
    * - de-emphasis, side taps off, dB (limit +-0.5 at slow corners)
@@ -103,9 +103,9 @@ Block figures
      - +0.94
      - driver
    * - de-emphasis, main 60 post1 31 post2 31, dB (limit >= 12 at slow corners)
-     - 18.04
-     - 16.07
-     - 18.01
+     - 18.03
+     - 16.06
+     - 18.00
      - 18.84
      - driver
    * - mux swing at the output pairs, mV
@@ -278,25 +278,25 @@ sampling rule.
      - 0 / 448
      - 0 / 448
    * - eye height, mV (limit >= 30 at slow corners)
-     - 73.12
-     - 71.58
-     - 66.72
-     - 69.47
+     - 73.13
+     - 71.67
+     - 66.79
+     - 69.57
    * - eye width, UI (limit >= 0.5 at slow corners)
-     - 0.774
+     - 0.775
      - 0.662
      - 0.692
-     - 0.573
+     - 0.574
    * - model eye on the same bits, mV; agreement, % (limit <= 20)
-     - 66.72; 8.75
-     - 58.49; 18.28
-     - 63.98; 4.10
-     - 71.91; 3.52
+     - 66.72; 8.76
+     - 58.49; 18.39
+     - 63.99; 4.19
+     - 71.93; 3.39
    * - model eye width on the same bits, UI; at an estimated 1e-12 (1 mV, 0.5 ps rms), UI
-     - 0.797; 0.575
+     - 0.797; 0.574
      - 0.664; 0.322
      - 0.663; 0.409
-     - 0.721; 0.552
+     - 0.722; 0.552
    * - energy, pJ/bit (limit <= 3.5 at tt; stretch 1.6)
      - 0.765
      - 0.628
