@@ -142,7 +142,7 @@ Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time 
 | 0f8206b | 8 cores, one niced dac bench beside it | 40 min 48 s | 2,447 s | 238.9 CPU-min (14,133 s user, 198 s sys) | 1, `SIGNOFF FAIL tx_slice` (model_agreement 21.81% at slow with DAC attempt 3; not adopted) |
 | 213a3b8 | 8 cores, alone (the last run) | 36 min 15 s | 2,175 s | 202.6 CPU-min (11,990 s user, 164 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 
-The figures above are from the run of 213a3b8 (bench sources as B-source pwl(), the lane at reltol 3e-3 and
+The figures above are from the run of 213a3b8 (after it only documents changed; bench sources as B-source pwl(), the lane at reltol 3e-3 and
 vntol 1e-5, the driver at a 1 ps step, the links' .ac to 75 GHz: every row within 0.1 mV, 0.01 dB or 0.2% of
 agreement of the f67dbea run's). The run of 0f8206b carried DAC attempt 3 (unit-instance stacks and OTA):
 it met the DAC's mismatch aim and the driver's worst-seed rows, but model_agreement at slow read 21.81% and
