@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from txslice import mismatch, spice  # noqa: E402
-from txslice.slice import IREF, LSB, BITS_OF, dac_unit  # noqa: E402
+from txslice.slice import IREF, LSB, BITS_OF, dac_code_nets, dac_unit  # noqa: E402
 
 TAIL_VOLTS = (0.15, 0.3, 0.5)
 MIN_CODE = 4          # nominal error from here up: below it an LSB of leakage is a large fraction, not a gain error
@@ -47,8 +47,9 @@ def build_deck(corner, vdd, table, points=None, nodeset=None, dump=False):
              "vtail tail 0 0.3"]
     for b in range(6):
         lines.append(f"vcode{b} code{b} 0 0")     # bench code level of bit b, at vdd or 0 (static per point)
+        lines.append(f"vcodeb{b} codeb{b} 0 0")   # and its complement
     for name, unit, bits, _ in DACS:
-        cbits = " ".join(f"code{b}" if b < bits else "0" for b in range(6))
+        cbits = dac_code_nets("code", bits, high="vdd", low="0")
         lines += [f"iref_{name} vdd ref_{name} {IREF}",       # bench reference current, one per DAC as in the lane
                   f"vam_{name} tail t_{name} 0",
                   f"x{name} ref_{name} {cbits} t_{name} vdd 0 idac unit={unit}"]
@@ -58,7 +59,8 @@ def build_deck(corner, vdd, table, points=None, nodeset=None, dump=False):
     lines.append(".control")
     for vt, code in point_list() if points is None else points:
         lines.append(f"alter vtail dc={vt}")
-        lines += [f"alter vcode{b} dc={vdd if code >> b & 1 else 0}" for b in range(6)] + ["op"]
+        lines += [f"alter vcode{b} dc={vdd if code >> b & 1 else 0}" for b in range(6)]
+        lines += [f"alter vcodeb{b} dc={0 if code >> b & 1 else vdd}" for b in range(6)] + ["op"]
         lets = [f"let p{k} = {v}" for k, v in enumerate(values)]
         lines += lets + [f"echo {table} {vt} {code} " + " ".join(f"$&p{k}" for k in range(len(values)))]
         if dump:

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from txslice import measure, mismatch, spice, stimulus  # noqa: E402
-from txslice.slice import BITS_OF, FRAME, IREF, SIZE, TAPS, UI, dac_unit  # noqa: E402
+from txslice.slice import BITS_OF, FRAME, IREF, SIZE, TAPS, UI, dac_code_nets, dac_unit  # noqa: E402
 
 T0 = 50e-12                  # first ph0 rising 50% crossing at the bench source
 CLOCK_EDGE = 15e-12          # bench phase edges (0-100%), through 50 ohm
@@ -103,7 +103,7 @@ def tap_path(tap, sources, pads):
                   comp_source, f"rdb_{tap}{k} dbsrc_{tap}{k} db_{tap}{k} {DATA_R}"]
     d = " ".join(f"d_{tap}{k}" for k in range(4))
     db = " ".join(f"db_{tap}{k}" for k in range(4))
-    cbits = " ".join(f"c_{tap}{b}" if b < BITS_OF[tap] else "vss" for b in range(6))
+    cbits = dac_code_nets(f"c_{tap}", BITS_OF[tap])
     return lines + [f"xmux_{tap} {d} {db} {PHASES} {tap}_mp {tap}_mn vdd vss cmlmux4 size={SIZE[tap]}",
                     f"xsw_{tap} {tap}_mp {tap}_mn {tap}_tail {pads} vdd vss outsw size={SIZE[tap]}",
                     f"iref_{tap} vdd iref_{tap} {IREF}",
@@ -137,6 +137,7 @@ def build_deck(corner, vdd, t_stop, delay, wrfile_launch, wrfile_deemph):
         lines += tap_path(tap, sources, pads)
         for b in range(BITS_OF[tap]):
             lines.append(f"vc_{tap}{b} c_{tap}{b} vss 0")
+            lines.append(f"vcb_{tap}{b} c_{tap}b{b} vss {vdd}")
     lines += ["xterm padp padn vdd vss term",
               f"cpad_p padp 0 {PAD_C:.4g}",
               f"cpad_n padn 0 {PAD_C:.4g}",
@@ -150,7 +151,9 @@ def build_deck(corner, vdd, t_stop, delay, wrfile_launch, wrfile_deemph):
     for codes, wrfile in ((LAUNCH_CODES, wrfile_launch), (DEEMPH_CODES, wrfile_deemph)):
         for tap in TAPS:
             for b in range(BITS_OF[tap]):
-                lines.append(f"alter vc_{tap}{b} dc={vdd if (codes[tap] >> b) & 1 else 0}")
+                on = (codes[tap] >> b) & 1
+                lines.append(f"alter vc_{tap}{b} dc={vdd if on else 0}")
+                lines.append(f"alter vcb_{tap}{b} dc={0 if on else vdd}")
         lines.append(f"tran {MAX_STEP:.3e} {t_stop:.4e} 0 {MAX_STEP:.3e}")
         lines.append(spice.wrdata_lines(wrfile, vectors).rstrip())
     lines += ["echo DONE", ".endc", ".end"]
@@ -194,6 +197,7 @@ def dc_deck(corner, vdd, tag, states=None, nodeset=None, dump=False):
         lines += tap_path(tap, sources, "padp padn" if tap == "main" else "padn padp")
         for b in range(BITS_OF[tap]):
             lines.append(f"bc_{tap}{b} c_{tap}{b} vss v={level([vdd * (c[tap] >> b & 1) for c, _, _ in DC_STATES])}")
+            lines.append(f"bcb_{tap}{b} c_{tap}b{b} vss v={level([vdd * (1 - (c[tap] >> b & 1)) for c, _, _ in DC_STATES])}")
     lines += ["xterm padp padn vdd vss term",
               "rfar_p padp vfar 50", "rfar_n padn vfar 50",
               # KLU: Sparse needs gmin stepping at every state; rshunt: 1 Gohm from every node to ground gives the

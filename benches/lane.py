@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import corner as corner_model  # noqa: E402
 from txslice import measure, spice, stimulus  # noqa: E402
 from txslice.slice import (BIT_RATE, BITS_OF, IREF, LSB, SIZE, TAPS, TRIM_BITS, TRIM_CENTRE, UI,  # noqa: E402
-                           WORD, dac_unit)
+                           WORD, dac_code_ties, dac_unit)
 
 # Every bench edge (phases, words, aggressors) is 20 ps (0-100%) and centred on a multiple of 50 ps. The sources
 # are B sources with pwl(time): a V source's PWL or pulse corner is a breakpoint, which restarts the step small.
@@ -22,7 +22,9 @@ DATA_EDGE = 20e-12           # bench word-source and aggressor edges, fed throug
 WORD_OFFSET = 100e-12        # word changes land midway between ph0 edges, so one load per word takes it clean
 START = 100e-12              # first ph0 rising edge
 CHANNEL_DELAY_BOUND = 6.5e-9 # above the long link's 5.86 ns pulse-peak delay (dev/tap_codes.py)
-PIPELINE_BOUND = 2.5e-9      # div5 settling (<= 10 cycles, 2 ns; 3 seen), then word to pad (~0.45 ns, pad_bit0_ns)
+# bits are counted as simulated from START + PIPELINE_BOUND: bit 0 reaches the pad 0.51-0.56 ns after START at
+# every corner (div5 settled and word to pad, pad_bit0_ns); a later bit 0 fails the bench
+PIPELINE_BOUND = 1.0e-9
 ISI_SETTLE = 2e-9            # channel tail from the bits before the first compared one
 # maximum step: at tt 1.2 ps kept 0 errors over 448 bits and moved the eye by -0.35 mV against 1 ps, with 14%
 # fewer time points; 1.5 ps moved it by -1.21 mV (-1.31 mV with B sources), 2 ps by -4.2 mV, gear at 1.2 ps by
@@ -65,7 +67,7 @@ def slice_netlist(codes, trim):
         code = codes[tap]
         if code >= 2 ** BITS_OF[tap]:
             raise ValueError(f"{tap} code {code} exceeds its {BITS_OF[tap]} bits")
-        cbits = " ".join(tie((code >> b) & 1) for b in range(6))
+        cbits = dac_code_ties(code, BITS_OF[tap])
         unit = dac_unit(tap)
         lines.append(f"xdac_{tap} iref_{tap} {cbits} {tap}_tail vdd vss idac unit={unit}")
     lines.append("xterm padp padn vdd vss term")
@@ -147,6 +149,9 @@ def model_comparison(link_model, codes, t, vpad, sent, agg_bits, res):
                                                 len(sent) - 200)
     if pad_errors:
         raise measure.MeasureError(f"{pad_errors} pad UIs disagree with the bits sent")
+    if t_bit0 > START + PIPELINE_BOUND:
+        raise measure.MeasureError(f"bit 0 reaches the pad at {t_bit0 * 1e9:.3f} ns, after the pipeline bound: "
+                                   f"fewer bits were simulated than counted")
     delay_ui = (AGGRESSOR_START - t_bit0) / UI
     # the model launches an aggressor after the victim's bit 0: drop the aggressor bits sent before it
     dropped = max(0, int(np.ceil(-delay_ui - 1e-9)))

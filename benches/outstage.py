@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from txslice import measure, spice, stimulus  # noqa: E402
+from txslice.slice import dac_code_nets, dac_code_ties  # noqa: E402
 
 UI = 50e-12
 BIT_RATE = 1 / UI
@@ -65,10 +66,11 @@ def build_deck(corner, vdd, bits):
         lines.append(f"Xsw_{name} g_{name}_p g_{name}_n tail_{name} {outp} {outn} vdd gnd_ip outsw size={size}")
         lines.append(f"vtail_{name} tail_{name} dtail_{name} 0")   # tail current sense
         lines.append(f"iref_{name} vdd ref_{name} 50u")
-        code_pins = " ".join(f"c{b}_{name}" if b < nbits else "gnd_ip" for b in range(6))
+        code_pins = dac_code_nets(f"c_{name}", nbits, high="vdd", low="gnd_ip")
         lines.append(f"Xdac_{name} ref_{name} {code_pins} dtail_{name} vdd gnd_ip idac unit={unit}")
         for b in range(nbits):
-            lines.append(f"vcode{b}_{name} c{b}_{name} 0 0")
+            lines.append(f"vcode{b}_{name} c_{name}{b} 0 0")
+            lines.append(f"vcodeb{b}_{name} c_{name}b{b} 0 0")
     t_stop = T_FIRST + (len(bits) + 1) * UI
     vectors = ["v(padp)", "v(padn)", "i(vgnd)", "v(g_main_p)", "v(g_main_n)", "i(vsrc_main_p)", "i(vsrc_main_n)",
                "@n.xsw_main.nsw_p[ids]", "@n.xsw_main.nsw_n[ids]"] + [f"i(vtail_{n})" for n, *_ in TAPS]
@@ -78,6 +80,7 @@ def build_deck(corner, vdd, bits):
         for name, _, _, nbits, *_ in TAPS:
             for b in range(nbits):
                 lines.append(f"alter vcode{b}_{name} dc={vdd if codes[name] >> b & 1 else 0}")
+                lines.append(f"alter vcodeb{b}_{name} dc={0 if codes[name] >> b & 1 else vdd}")
         lines.append(f"tran 0.5p {t_stop:.4e} 0 0.5p")
         lines.append(spice.wrdata_lines(f"{run}.txt", vectors).rstrip())
     lines += ["echo DONE", ".endc", ".end"]
@@ -99,12 +102,8 @@ def zout_deck(corner, vdd, codes):
         outp, outn = ("padp", "padn_stage") if sign > 0 else ("padn_stage", "padp")
         lines.append(f"Xsw_{name} g_{name}_p g_{name}_n tail_{name} {outp} {outn} vdd 0 outsw size={size}")
         lines.append(f"iref_{name} vdd ref_{name} 50u")
-        code_pins = " ".join((f"{{vdd}}" if codes[name] >> b & 1 else "0") if b < nbits else "0" for b in range(6))
-        pins = []
-        for b, level in enumerate(code_pins.split()):
-            pins.append(f"c{b}_{name}")
-            lines.append(f"vcode{b}_{name} c{b}_{name} 0 {level}")
-        lines.append(f"Xdac_{name} ref_{name} {' '.join(pins)} tail_{name} vdd 0 idac unit={unit}")
+        pins = dac_code_ties(codes[name], nbits, high="vdd", low="0")
+        lines.append(f"Xdac_{name} ref_{name} {pins} tail_{name} vdd 0 idac unit={unit}")
     lines += [".control", "op", "let vlow = v(padn)", "echo padlow = $&vlow", "echo DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

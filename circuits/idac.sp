@@ -1,7 +1,8 @@
-* idac: 6-bit binary tail-current DAC, code*unit*50 uA sunk from tail; c0 is the LSB.
+* idac: 6-bit binary tail-current DAC, code*unit*50 uA sunk from tail; c0 is the LSB, cb0..cb5 the code's
+* complement (registered apart in the logic).
 * Gate-switched mirror (no series switch) under one regulated cascode: an OTA holds the mirror drains
 * at the reference stack's drain voltage, so the current holds for a tail node down to 0.15 V.
-.subckt idac iref c0 c1 c2 c3 c4 c5 tail vdd vss params: unit=2
+.subckt idac iref c0 c1 c2 c3 c4 c5 cb0 cb1 cb2 cb3 cb4 cb5 tail vdd vss params: unit=2
 
 * reference: 50 uA into a two-high stacked diode; the 10x wider top device puts the bottom one's drain
 * (xref) at 0.09-0.12 V, near saturation in weak inversion, so the mirror is only ~2%/10 mV sensitive to it
@@ -9,36 +10,19 @@ Nref_bot xref iref vss vss nmos_lvt l=20n nfin=16 asej={16*7.29e-16} adej={16*7.
 Nref_top iref iref xref vss nmos_lvt l=20n nfin=160 asej={160*7.29e-16} adej={160*7.29e-16} psej={160*5.4e-8} pdej={160*5.4e-8}
 Cbias iref vss {200f*cscale}   ; holds the gate line while bit gates switch and against kicks through Cgd
 
-* code switches, minimum size (static): transmission gate passes the bias, pull-down turns the bit off
-Ninv0p cb0 c0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Ninv0n cb0 c0 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Ntg0n g0 c0 iref vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Ntg0p g0 cb0 iref vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+* code switches, minimum size (static): an NMOS passes the bias line (it sits at 0.2-0.35 V, so Vgs >= 0.35 V
+* and no PMOS is needed), an NMOS pull-down on the complement turns the bit off
+Npass0 g0 c0 iref vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Noff0 g0 cb0 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Ninv1p cb1 c1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Ninv1n cb1 c1 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Ntg1n g1 c1 iref vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Ntg1p g1 cb1 iref vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Npass1 g1 c1 iref vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Noff1 g1 cb1 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Ninv2p cb2 c2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Ninv2n cb2 c2 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Ntg2n g2 c2 iref vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Ntg2p g2 cb2 iref vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Npass2 g2 c2 iref vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Noff2 g2 cb2 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Ninv3p cb3 c3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Ninv3n cb3 c3 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Ntg3n g3 c3 iref vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Ntg3p g3 cb3 iref vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Npass3 g3 c3 iref vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Noff3 g3 cb3 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Ninv4p cb4 c4 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Ninv4n cb4 c4 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Ntg4n g4 c4 iref vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Ntg4p g4 cb4 iref vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Npass4 g4 c4 iref vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Noff4 g4 cb4 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Ninv5p cb5 c5 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Ninv5n cb5 c5 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Ntg5n g5 c5 iref vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Ntg5p g5 cb5 iref vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Npass5 g5 c5 iref vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Noff5 g5 cb5 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 
 * binary mirror, 16 fins per 50 uA like Nref_bot (~3 uA/fin, weak inversion: lowest Vdsat); drains share x
@@ -91,12 +75,6 @@ Cw_cs cs vss {0.15f*cscale}
 Cw_da da vss {0.15f*cscale}
 Cw_db db vss {0.15f*cscale}
 Cw_tail tail vss {0.15f*cscale}
-Cw_cb0 cb0 vss {0.15f*cscale}
-Cw_cb1 cb1 vss {0.15f*cscale}
-Cw_cb2 cb2 vss {0.15f*cscale}
-Cw_cb3 cb3 vss {0.15f*cscale}
-Cw_cb4 cb4 vss {0.15f*cscale}
-Cw_cb5 cb5 vss {0.15f*cscale}
 Cw_g0 g0 vss {0.15f*cscale}
 Cw_g1 g1 vss {0.15f*cscale}
 Cw_g2 g2 vss {0.15f*cscale}

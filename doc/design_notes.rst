@@ -112,3 +112,5 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - idac under mismatch, attempt 3 (built, commit 4e72890; not adopted, see the next note): the reference and every mirror bit as four-high same-gate stacks of unit instances, 32 a level per 50 uA (bit k of 2^k x unit fins, bit 5 64 a level), so the reference and each bit carry 128 offsets (bit 5 256); the bottom two levels switch, the top two sit on the bias line; the reference's top diode as 32 one-fin devices; the OTA's pair (two-high, 64 a level), loads (128 a level), second stage and current sources as unit devices, at ~107 uA an OTA (was ~42); no hold capacitor on the bias line. A stack is one device of its fins over its height (a 32 x 4 stack reads the Vgs, gm/Id and drain sensitivity of 16 x 2 within 4%), so stacking multiplies offsets at a fixed density; it does not shield at 0.09-0.12 V of drain (4-6% per 10 mV of x - xref, slow-fast), hence the OTA's instances. dac bench, seeds 1-20: slow worst +4.28% (seed 15, main code 1, tail 0.5 V), sigma 1.15% at main code 60, smallest step 0.46 LSB, none lost; fast -4.79% (seed 9, side code 1, 0.15 V), 1.52%, 0.23 LSB, none lost; tt -4.06% (seed 9, side code 1, 0.15 V), 1.37%, 0.34 LSB, none lost; slow_lowr not run (its DC is slow's: rscale and cscale reach only Rz and the capacitors); every seed monotonic; nominal within 1.14% (slow), 0.10% (tt), 0.06% (fast) of code x LSB for codes >= 4 over a 0.15-0.5 V tail. driver bench (5 seeds): slow launch 350.2 mVppd (worst seed 344.4), deemphasis_off -0.14 dB, deemphasis_max_worst_seed 15.72 dB (seed 1; was 9.69); slow_lowr launch 277.8 mVppd (worst seed 273.2), deemphasis_off +0.40 dB, deemphasis_max_worst_seed 17.73 dB (seed 1; was 11.63). outstage at slow: |Zout| at 1 GHz 114 ohm full scale, 284 ohm at the code cap (was 138.1 / 323.9). Code steps (scratch bench, main, 0.3 V tail, slow, to 1%): 31->32 12.6 ns, 32->31 9.4, 60->28 7.9, 28->60 19.8, 0->60 50 (the old mirror: 4.2 / 1.9 / 74 / 82 / 167). Steps on the way: a three-high stack of 24 a level left fast side code 1 at -5.9% in a spot check (seed 1); with a single top diode, seeds 7 and 14 at slow railed the cascode gate at a 0.15 V tail and full code (that device's offset put xref 13 mV high, half the cascode's room); with 64 load instances a side the OTA's offset reached +6.6 mV (side, seed 10: +6.45% at fast), the loads, deeper in weak inversion than the pair, weighing most; the 200 fF bias-line capacitor put deemphasis_off at +0.50 dB at slow_lowr (+0.44 with 50 fF, +0.40 without): x's moves reaching the bias line through the top levels' Cgd trim the first-bit overshoot, and cost |Zout| (313 / 294 / 284 ohm at the code cap). Cost: 79 device lines a DAC (was 54) and 1,972 instances under mismatch; the dac bench takes ~70 CPU-minutes a corner (was 7.5) after the mismatch pass went to once a seed, the driver bench ~12 (was 6). Off-state leakage at slow is 1.5 uA (main), +1.5% at code 1.
 - idac attempt 3 in the lane and CI (clean-clone CI run of 0f8206b, 8 cores, beside one niced dac run): SIGNOFF FAIL, as model_agreement at slow read 21.81% (limit 20; 18.28% with the mirror DAC): the model's eye at slow fell from 58.49 to 54.84 mV while the transistor lane read 70.14 mV (71.58 before), 0 errors at every corner; the driver rows were met (worst seed 344.5 / 273.3 mVppd and 15.72 / 17.73 dB at slow / slow_lowr); and the whole CI took 238.9 CPU-minutes (14,133 s user, 198 s sys; 40 min 48 s wall), as its 79 device lines a DAC add ~9% to the lane and ~22% to the output-path decks of the driver and model benches (216 of ~460 devices there were the DAC's), and the seeded driver decks carry 8,700 device lines each; cause of the model's drop: not found yet (without the bias-line hold capacitor the DAC current moves more with the tail, which the model's superposed tap edges may not carry); fix: not adopted, circuits/idac.sp keeps the mirror DAC and dac-mismatch stays pending (the dac bench at slow_lowr on attempt 3 was stopped after 16 of its 20 seeds when it was set aside; its nominal table matched slow's to six digits). Next: fewer nominal devices (one series switch a bit on a stack whose four levels sit on the bias line, with a replica in the reference, in place of the five switch devices a bit) and the model's agreement at slow with it.
 - flow, ROUTING_LAYER_ADJUSTMENT 0.7 against the platform's 0.5 (one trial run, 2 cores, beside other work): detailed routing's first pass ended with the same 1,351 violations as before and took 12:51 CPU-minutes against 9:36 in CI; cause: the global guides it gave the router were no easier; fix: none, the trial was stopped and the flow's settings stand.
+- idac, lane cost: each bit's gate switch took five devices (an inverter for the complement, a transmission gate, a pull-down), 30 of the DAC's 54, so the lane's four DACs spent 120 BSIM-CMG instances on static codes, and a static instance costs a transistor bench as much as a switching one (scratch transient at tt, 5 ns at 1 ps: 20 switching inverters 5.9 CPU-s, with 400 static inverters beside them 117.5 CPU-s); cause: the complement made inside the DAC, and a PMOS in a pass gate whose bias line sits at 0.2-0.35 V, where the NMOS alone conducts (Vgs >= 0.35 V); fix: the logic registers each code's complement on its own flops (tx_logic code_*_n; top_cases checks them inverted), and a bit switch is one NMOS pass and one NMOS pull-down: 36 devices a DAC, 72 fewer in the lane and in the driver's and model's output-path decks (txslice/slice.dac_code_ties and dac_code_nets, tests/test_slice.py). dac bench at slow (nominal table and seeds 1-2 only): every nominal point within 0.02% of before, largest error 0.88% against 2.41% (the old table's code 17 at a 0.15 V tail was an operating point 4% off, not seen now), seeds 1-2 the same to 0.01%. driver bench at slow: launch swing 346.9 against 348.3 mVppd, deemphasis_off -0.253 against -0.238 dB, deemphasis_max 16.13 against 16.06 dB, worst seed 9.748 against 9.682 dB; its transient deck 93.9 against 111.9 s of ngspice analysis time (both decks side by side). outstage at slow: |Zout| at 1 GHz 132.7 / 316.6 ohm at full scale / the code cap, against 138.1 / 323.9. Flow with the 21 complement outputs (benches/flow.py, one run beside others): 0 route violations, setup slack at slow 47.9 ps (94.6 before), hold 37.3 / 14.4 ps at slow / fast, 5,723 cells. Model bench at slow: the long channel trained to 11/60/28/6 in 5,825 words (9/60/24/7 in 2,657 before; the edges moved by the switches' kick-back change the sign-sign path), eye_height_long 37.21 mV (37.05).
+- lane bench, time before the first counted bit: each corner's 33.6 ns began with a 2.5 ns pipeline bound, ten div5 cycles of settling and the word-to-pad delay, while bit 0 reaches the pad 0.51-0.56 ns after the first ph0 edge at every corner (pad_bit0_ns 0.613-0.664 in the CI run of 213a3b8); cause: a bound set for settling the lane's div5 does not take; fix: the bound is 1.0 ns and the bench fails when bit 0 reaches the pad after it, so each counted bit is on the pad: 620 bits simulated in 32.1 ns (-4.5%), 448 compared, now 1.5 ns earlier in the sequence. Lane at slow with the two-device DAC switches and this bound (one run beside the flow and a serializer run): 0 errors over 448 bits, eye 69.50 mV (71.67 in the CI run of 213a3b8, on other codes and bits), width 0.620 UI (0.662), model_agreement 17.11% (18.39), codes 11/60/28/6, energy 0.642 pJ/bit, 1,545 CPU-seconds with its model.

@@ -13,7 +13,7 @@ set_clock_transition 20 [get_clocks clk_word]          ;# div5's clock buffer ed
 set load_point 600
 set ser5_setup 200
 set ser5_early 50
-set slice_outputs [get_ports {word[*] code_main[*] code_pre[*] code_post1[*] code_post2[*] trim0[*] trim1[*] trim2[*] trim3[*]}]
+set slice_outputs [get_ports {word[*] code_main[*] code_pre[*] code_post1[*] code_post2[*] code_main_n[*] code_pre_n[*] code_post1_n[*] code_post2_n[*] trim0[*] trim1[*] trim2[*] trim3[*]}]
 set_output_delay -max [expr {$period - $load_point + $ser5_setup}] -clock clk_word $slice_outputs
 set_output_delay -min [expr {-$ser5_early}] -clock clk_word $slice_outputs   ;# word at the pins no earlier than 50 ps
 set_load 2 $slice_outputs                              ;# ser5's 2-fin NAND input and a short wire

@@ -45,6 +45,16 @@ def value(dut, name):
     return read_int(getattr(dut, name))
 
 
+CODE_WIDTHS = {"code_main": 6, "code_pre": 5, "code_post1": 5, "code_post2": 5}
+
+
+def assert_complements(dut):
+    """Each DAC code's complement output (its bit switches' pull-downs) is the code inverted."""
+    for name, width in CODE_WIDTHS.items():
+        code, comp = value(dut, name), value(dut, f"{name}_n")
+        assert comp == ~code & (1 << width) - 1, f"{name}_n {comp:#x} is not {name} {code:#x} inverted"
+
+
 async def write_reg(dut, addr, data):
     await FallingEdge(dut.clk_word)
     dut.reg_we.value = 1
@@ -190,6 +200,7 @@ async def code_cap_refuses_writes(dut):
     await FallingEdge(dut.clk_word)
     codes = [value(dut, n) for n in ("code_main", "code_pre", "code_post1", "code_post2")]
     assert codes == [59, 31, 17, 30], f"codes {codes} in MISSION, want the registers' 59/31/17/30 (sum 213)"
+    assert_complements(dut)
 
 
 # ---- training closed around the models: sense path for TRIM, link and far end for ADAPT ----
@@ -303,6 +314,7 @@ async def full_training(dut, channel_name):
     # within 10% of the eye at the best peak-distortion codes: taps run to a rail give an open but poorer eye
     assert eye_v >= EYE_SHARE_OF_BEST * best_eye_v > 0, \
         f"model eye {eye_v * 1e3:.1f} mV at the trained codes, {best_eye_v * 1e3:.1f} mV at the best"
+    assert_complements(dut)
 
 
 @cocotb.test()

@@ -12,6 +12,8 @@ module tx_logic (
   output logic [19:0] word,             // to ser5, word[0] first in time
   output logic [5:0]  code_main,
   output logic [4:0]  code_pre, code_post1, code_post2,
+  output logic [5:0]  code_main_n,      // complements for the DAC's bit switches (pass and pull-down NMOS)
+  output logic [4:0]  code_pre_n, code_post1_n, code_post2_n,
   output logic [6:0]  trim0, trim1, trim2, trim3,
   output logic        dac_en, sense_en, sense_az, sense_swap, cmp_clk,
   input  logic        cmp_out,          // StrongARM latch, asynchronous to clk_word
@@ -117,11 +119,18 @@ module tx_logic (
     .clk(clk_word), .rst_n, .order_sel(prbs_order), .clear(chk_clear),
     .valid(chk_valid), .word(chk_word), .locked(chk_locked), .err_count(chk_errors));
 
-  // registered outputs: the word to ser5 and the codes to the DAC and trim switches
+  // registered outputs: the word to ser5 and the codes (with their complements) to the DAC and trim switches
+  logic [5:0] next_main;
+  logic [4:0] next_pre, next_post1, next_post2;
+  assign next_main  = adapted ? lms_main : main_reg;
+  assign next_pre   = side_off ? 5'd0 : (adapted ? lms_pre   : pre_init);
+  assign next_post1 = side_off ? 5'd0 : (adapted ? lms_post1 : post1_init);
+  assign next_post2 = side_off ? 5'd0 : (adapted ? lms_post2 : post2_init);
   always_ff @(posedge clk_word or negedge rst_n)
     if (!rst_n) begin
       word <= 20'd0;
       code_main <= 6'd0; code_pre <= 5'd0; code_post1 <= 5'd0; code_post2 <= 5'd0;
+      code_main_n <= '1; code_pre_n <= '1; code_post1_n <= '1; code_post2_n <= '1;
       trim0 <= 7'd64; trim1 <= 7'd64; trim2 <= 7'd64; trim3 <= 7'd64;
       dac_en <= 1'b0; sense_en <= 1'b0; sense_az <= 1'b0; sense_swap <= 1'b0; cmp_clk <= 1'b0;
       state <= 3'd0; fail <= 1'b0; settled <= 1'b0;
@@ -130,10 +139,14 @@ module tx_logic (
       // FAIL freezes every code as it was when the failure latched: after a time-out the trim loop is still
       // searching, and a register write must not reach the DACs either
       if (!seq_fail) begin
-        code_main  <= adapted ? lms_main : main_reg;
-        code_pre   <= side_off ? 5'd0 : (adapted ? lms_pre   : pre_init);
-        code_post1 <= side_off ? 5'd0 : (adapted ? lms_post1 : post1_init);
-        code_post2 <= side_off ? 5'd0 : (adapted ? lms_post2 : post2_init);
+        code_main    <= next_main;
+        code_pre     <= next_pre;
+        code_post1   <= next_post1;
+        code_post2   <= next_post2;
+        code_main_n  <= ~next_main;    // own flops: each complement switches with its bit, no glitch
+        code_pre_n   <= ~next_pre;
+        code_post1_n <= ~next_post1;
+        code_post2_n <= ~next_post2;
         trim0 <= trim_ph0;
         trim1 <= trimmed ? loop_code1 : trim_init;
         trim2 <= trimmed ? loop_code2 : trim_init;

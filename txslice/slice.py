@@ -19,3 +19,20 @@ TRIM_CENTRE = 64
 def dac_unit(tap):
     """idac's unit parameter: its LSB in multiples of the 50 uA reference."""
     return int(round(LSB[tap] / IREF))
+
+
+def dac_code_ties(code, bits, high="vdd", low="vss"):
+    """idac's twelve code pins (c0..c5, then the complements cb0..cb5) tied for a static code of `bits` bits;
+    the bits above are off."""
+    if not 0 <= code < 2 ** bits:
+        raise ValueError(f"code {code} does not fit {bits} bits")
+    on = [b < bits and (code >> b) & 1 == 1 for b in range(6)]
+    return " ".join([high if x else low for x in on] + [low if x else high for x in on])
+
+
+def dac_code_nets(prefix, bits, high="vdd", low="vss"):
+    """idac's twelve code pins on bench nets {prefix}{b} and {prefix}b{b} for the `bits` driven bits (the
+    bench drives both polarities); the bits above are tied off."""
+    true = [f"{prefix}{b}" if b < bits else low for b in range(6)]
+    comp = [f"{prefix}b{b}" if b < bits else high for b in range(6)]
+    return " ".join(true + comp)
