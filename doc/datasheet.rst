@@ -32,6 +32,9 @@ Pins
    * - code_pre[4:0], code_main[5:0], code_post1[4:0], code_post2[4:0]
      - in
      - tap DAC codes: 50, 100, 100, 50 µA a step
+   * - code_pre_n, code_main_n, code_post1_n, code_post2_n
+     - in
+     - the codes' complements, from their own flops in the logic (the DAC's bit pull-downs)
    * - iref_pre, iref_main, iref_post1, iref_post2
      - in
      - 50 µA reference current into each DAC
