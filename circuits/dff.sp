@@ -3,11 +3,9 @@
 * CML mux inputs). Every flop of the serializer runs on a 5 GHz phase all the time, so a storage node
 * floats for 100 ps at most (m while clk is high, s while clk is low); it drifts <= 1.6 mV in 100 ps at
 * slow (ss, 100 C), <= 3.6 mV at ff 100 C, 0.1 mV at fast (transient with the clock stopped, D opposite).
-.subckt dff d clk q vdd vss
-* one local inverter gives ckn; clk drives the master PMOS and slave NMOS directly (no keeper to fight):
-* clock pin load 4 fin-gates
-Nckn_n ckn clk vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Nckn_p ckn clk vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+* clk and ckn are pins: the group's clock buffer (clkbufc) drives both, ckn one inverter after clk.
+.subckt dff d clk ckn q vdd vss
+* clk drives the master PMOS and slave NMOS, ckn the master NMOS and slave PMOS: 2 fin-gates on each pin
 * master: transparent while clk is low; one-fin pass gate into a one-fin inverter
 Nmtg_n d ckn m vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nmtg_p d clk m vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
@@ -19,7 +17,6 @@ Nstg_p mb ckn s vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} ps
 * output inverter, 2 fins: a few flop inputs and local wire
 Nqinv_n q s vss vss nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
 Nqinv_p q s vdd vdd pmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
-Cw_ckn ckn vss {0.15f*cscale}
 Cw_m m vss {0.15f*cscale}
 Cw_mb mb vss {0.15f*cscale}
 Cw_s s vss {0.15f*cscale}
@@ -31,9 +28,7 @@ Cw_q q vss {0.15f*cscale}
 
 * dff with a stacked 1-fin output inverter: ~6 ps more clock-to-Q at fast, for the launch end of
 * same-edge (ph0 -> ph0) crossings, where clock-to-Q alone (~14 ps at fast) is short of the 25 ps hold
-.subckt dffh d clk q vdd vss
-Nckn_n ckn clk vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Nckn_p ckn clk vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+.subckt dffh d clk ckn q vdd vss
 * master: transparent while clk is low; one-fin pass gate into a one-fin inverter
 Nmtg_n d ckn m vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nmtg_p d clk m vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
@@ -47,7 +42,6 @@ Nqinv_n1 qn s vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} 
 Nqinv_n2 q s qn vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nqinv_p1 qp s vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nqinv_p2 q s qp vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Cw_ckn ckn vss {0.15f*cscale}
 Cw_m m vss {0.15f*cscale}
 Cw_mb mb vss {0.15f*cscale}
 Cw_s s vss {0.15f*cscale}
@@ -61,9 +55,7 @@ Cw_q q vss {0.15f*cscale}
 
 * dffh with a keeper on its slave: it holds its state with the clock stopped, so a ring of them (div5,
 * whose NOR feedback inverts) has a DC state instead of a loop closed through the slaves' leakage
-.subckt dffk d clk q vdd vss
-Nckn_n ckn clk vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Nckn_p ckn clk vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+.subckt dffk d clk ckn q vdd vss
 * master: transparent while clk is low; one-fin pass gate into a one-fin inverter
 Nmtg_n d ckn m vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nmtg_p d clk m vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
@@ -82,7 +74,6 @@ Nskp_n1 sk_n q vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16}
 Nskp_n2 s ckn sk_n vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nskp_p1 sk_p q vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nskp_p2 s clk sk_p vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Cw_ckn ckn vss {0.15f*cscale}
 Cw_m m vss {0.15f*cscale}
 Cw_mb mb vss {0.15f*cscale}
 Cw_s s vss {0.15f*cscale}
@@ -99,14 +90,12 @@ Cw_sk_p sk_p vss {0.15f*cscale}
 * dff with complementary outputs: two slave pass gates, from mb and from mbb, into matched output
 * inverters, so q and qb switch on the same edge through equal paths (no splitter). The q side's charge
 * sharing on mb reaches mbb through mbinv, so mbinv is sized at or above minv (nb >= nd) to keep qb with q.
-* nd master inverter, nb mbb inverter, nt slave pass gates, no/po output inverter n/p, cf ckn inverter.
+* nd master inverter, nb mbb inverter, nt slave pass gates, no/po output inverter n/p.
 * Output N-heavy (no ~ 1.7-1.9 po): the slave NMOS opens one inverter before its PMOS, so s falls early and
 * rises late; the N-heavy output evens q rise against qb fall (within ~1 ps at slow, tt and fast).
 * pre/post2 (2.5 fF): defaults; post1 (5 fF): nd=3 nb=3 nt=2 no=11 po=6; main (10 fF): nd=4 nb=5 nt=3
-* no=20 po=12 cf=2
-.subckt dffc d clk q qb vdd vss params: nd=2 nb=2 nt=1 no=7 po=4 cf=1
-Nckn_n ckn clk vss vss nmos_lvt l=20n nfin={cf} asej={cf*7.29e-16} adej={cf*7.29e-16} psej={cf*5.4e-8} pdej={cf*5.4e-8}
-Nckn_p ckn clk vdd vdd pmos_lvt l=20n nfin={cf} asej={cf*7.29e-16} adej={cf*7.29e-16} psej={cf*5.4e-8} pdej={cf*5.4e-8}
+* no=20 po=12
+.subckt dffc d clk ckn q qb vdd vss params: nd=2 nb=2 nt=1 no=7 po=4
 * master: transparent while clk is low
 Nmtg_n d ckn m vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nmtg_p d clk m vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
@@ -123,7 +112,6 @@ Nqinv_n q s vss vss nmos_lvt l=20n nfin={no} asej={no*7.29e-16} adej={no*7.29e-1
 Nqinv_p q s vdd vdd pmos_lvt l=20n nfin={po} asej={po*7.29e-16} adej={po*7.29e-16} psej={po*5.4e-8} pdej={po*5.4e-8}
 Nqbinv_n qb sb vss vss nmos_lvt l=20n nfin={no} asej={no*7.29e-16} adej={no*7.29e-16} psej={no*5.4e-8} pdej={no*5.4e-8}
 Nqbinv_p qb sb vdd vdd pmos_lvt l=20n nfin={po} asej={po*7.29e-16} adej={po*7.29e-16} psej={po*5.4e-8} pdej={po*5.4e-8}
-Cw_ckn ckn vss {0.15f*cscale}
 Cw_m m vss {0.15f*cscale}
 Cw_mb mb vss {0.15f*cscale}
 Cw_mbb mbb vss {0.15f*cscale}

@@ -2,14 +2,15 @@
 * state flushes into the one-hot cycle within 5 cycles. clk_word = q0 (1 GHz, 20% duty); load = q2,
 * high before the third ph0 edge after clk_word rises, where the four ser5 take the word.
 .subckt div5 ph0 clk_word load vdd vss
-xck ph0 ck vdd vss clkbuf nf=4
+* clock buffer: 4 flops of 3 fin-gates each on ck and on ckn, and the 3-fin ckn inverter on ck
+xck ph0 ck ckn vdd vss clkbufc nf=4 nfb=3
 * the ring is held in alternating polarity, r0 = q0, r1 = !q1, r2 = q2, r3 = !q3, so each same-edge
 * crossing passes one stacked 1-fin inverter (hold padding, ~10 ps at fast) besides the flop's own slow
 * output (dffk: dffh with a slave keeper, so the ring has a DC state)
-xq0 d0 ck r0 vdd vss dffk
-xq1 d1 ck r1 vdd vss dffk
-xq2 d2 ck r2 vdd vss dffk
-xq3 d3 ck r3 vdd vss dffk
+xq0 d0 ck ckn r0 vdd vss dffk
+xq1 d1 ck ckn r1 vdd vss dffk
+xq2 d2 ck ckn r2 vdd vss dffk
+xq3 d3 ck ckn r3 vdd vss dffk
 * d1 = !q0, d2 = q1, d3 = !q2
 Npd1_n1 pd1_sn r0 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Npd1_n2 d1 r0 pd1_sn vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}

@@ -55,13 +55,13 @@ Blocks
      - dynamic transmission-gate master-slave flops (every flop runs at 5 GHz: a storage node floats <= 100 ps,
        drifting <= 1.6 mV at slow); dffh with a stacked output, dffk with a slave keeper (div5), dffc with
        complementary outputs for the muxes
-     - 10, 12, 16 and 16 devices
+     - 8, 10, 14 and 14 devices (clk and ckn from the group's clock buffer, clkbufc)
    * - ser5 x4
      - 5:1 load/shift register, two pass gates a bit into a flop
-     - one stream a slot, 5 GHz on ph0; 85 devices
+     - one stream a slot, 5 GHz on ph0; 77 devices
    * - tapalign
      - 16 finals (dffc) launched on ph(k), intermediate flops on the stream table re-derived for that launch
-     - crossings 100 and 150 ps, none on the same edge; 332 devices (serializer in all: 772)
+     - crossings 100 and 150 ps, none on the same edge; 296 devices (serializer in all: 698)
    * - clkpre x4
      - RC-trimmed predriver, 7-bit binary switched caps (0.6 fF units) on the shared middle node, splitter
      - 0.66 kΩ trim resistor; outputs 110p/80n fins
@@ -169,28 +169,28 @@ Block figures
      - 11.2
      - clkpre
    * - serializer errors / bits; worst crossing setup / hold, ps
-     - 0/320; 73.8 / 43.2
-     - 0/320; 65.8 / 62.2
-     - 0/320; 65.8 / 62.2
-     - 0/320; 78.1 / 30.8
+     - 0/320; 74.1 / 43.0
+     - 0/320; 66.6 / 60.8
+     - 0/320; 66.6 / 60.8
+     - 0/320; 78.2 / 30.3
      - serializer
    * - mux setup / hold against clkpre's windows, ps
-     - 82.3 / 60.6
-     - 98.2 / 44.0
-     - 86.8 / 55.4
-     - 69.8 / 72.9
+     - 83.0 / 60.0
+     - 99.5 / 42.8
+     - 88.1 / 54.2
+     - 70.3 / 72.5
      - serializer
    * - word hand-over setup / hold, ps
-     - 140.3 / 492.4
-     - 116.4 / 509.6
-     - 116.4 / 509.6
-     - 153.4 / 482.8
+     - 140.4 / 492.3
+     - 116.8 / 509.3
+     - 116.8 / 509.3
+     - 153.5 / 482.8
      - serializer
    * - d/db pair skew, ps; serializer power, mW
-     - 1.0; 0.344
-     - 1.2; 0.296
-     - 1.2; 0.296
-     - 1.1; 0.418
+     - 1.2; 0.319
+     - 1.4; 0.272
+     - 1.4; 0.272
+     - 1.2; 0.393
      - serializer
 
 Runs: ``python3 benches/NAME.py --corner C`` (``make NAME CORNER=C``), schematic, one run a corner. The

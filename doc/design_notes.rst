@@ -112,3 +112,4 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - idac under mismatch, attempt 3 (built, commit 4e72890; not adopted, see the next note): the reference and every mirror bit as four-high same-gate stacks of unit instances, 32 a level per 50 uA (bit k of 2^k x unit fins, bit 5 64 a level), so the reference and each bit carry 128 offsets (bit 5 256); the bottom two levels switch, the top two sit on the bias line; the reference's top diode as 32 one-fin devices; the OTA's pair (two-high, 64 a level), loads (128 a level), second stage and current sources as unit devices, at ~107 uA an OTA (was ~42); no hold capacitor on the bias line. A stack is one device of its fins over its height (a 32 x 4 stack reads the Vgs, gm/Id and drain sensitivity of 16 x 2 within 4%), so stacking multiplies offsets at a fixed density; it does not shield at 0.09-0.12 V of drain (4-6% per 10 mV of x - xref, slow-fast), hence the OTA's instances. dac bench, seeds 1-20: slow worst +4.28% (seed 15, main code 1, tail 0.5 V), sigma 1.15% at main code 60, smallest step 0.46 LSB, none lost; fast -4.79% (seed 9, side code 1, 0.15 V), 1.52%, 0.23 LSB, none lost; tt -4.06% (seed 9, side code 1, 0.15 V), 1.37%, 0.34 LSB, none lost; slow_lowr not run (its DC is slow's: rscale and cscale reach only Rz and the capacitors); every seed monotonic; nominal within 1.14% (slow), 0.10% (tt), 0.06% (fast) of code x LSB for codes >= 4 over a 0.15-0.5 V tail. driver bench (5 seeds): slow launch 350.2 mVppd (worst seed 344.4), deemphasis_off -0.14 dB, deemphasis_max_worst_seed 15.72 dB (seed 1; was 9.69); slow_lowr launch 277.8 mVppd (worst seed 273.2), deemphasis_off +0.40 dB, deemphasis_max_worst_seed 17.73 dB (seed 1; was 11.63). outstage at slow: |Zout| at 1 GHz 114 ohm full scale, 284 ohm at the code cap (was 138.1 / 323.9). Code steps (scratch bench, main, 0.3 V tail, slow, to 1%): 31->32 12.6 ns, 32->31 9.4, 60->28 7.9, 28->60 19.8, 0->60 50 (the old mirror: 4.2 / 1.9 / 74 / 82 / 167). Steps on the way: a three-high stack of 24 a level left fast side code 1 at -5.9% in a spot check (seed 1); with a single top diode, seeds 7 and 14 at slow railed the cascode gate at a 0.15 V tail and full code (that device's offset put xref 13 mV high, half the cascode's room); with 64 load instances a side the OTA's offset reached +6.6 mV (side, seed 10: +6.45% at fast), the loads, deeper in weak inversion than the pair, weighing most; the 200 fF bias-line capacitor put deemphasis_off at +0.50 dB at slow_lowr (+0.44 with 50 fF, +0.40 without): x's moves reaching the bias line through the top levels' Cgd trim the first-bit overshoot, and cost |Zout| (313 / 294 / 284 ohm at the code cap). Cost: 79 device lines a DAC (was 54) and 1,972 instances under mismatch; the dac bench takes ~70 CPU-minutes a corner (was 7.5) after the mismatch pass went to once a seed, the driver bench ~12 (was 6). Off-state leakage at slow is 1.5 uA (main), +1.5% at code 1.
 - idac attempt 3 in the lane and CI (clean-clone CI run of 0f8206b, 8 cores, beside one niced dac run): SIGNOFF FAIL, as model_agreement at slow read 21.81% (limit 20; 18.28% with the mirror DAC): the model's eye at slow fell from 58.49 to 54.84 mV while the transistor lane read 70.14 mV (71.58 before), 0 errors at every corner; the driver rows were met (worst seed 344.5 / 273.3 mVppd and 15.72 / 17.73 dB at slow / slow_lowr); and the whole CI took 238.9 CPU-minutes (14,133 s user, 198 s sys; 40 min 48 s wall), as its 79 device lines a DAC add ~9% to the lane and ~22% to the output-path decks of the driver and model benches (216 of ~460 devices there were the DAC's), and the seeded driver decks carry 8,700 device lines each; cause of the model's drop: not found yet (without the bias-line hold capacitor the DAC current moves more with the tail, which the model's superposed tap edges may not carry); fix: not adopted, circuits/idac.sp keeps the mirror DAC and dac-mismatch stays pending (the dac bench at slow_lowr on attempt 3 was stopped after 16 of its 20 seeds when it was set aside; its nominal table matched slow's to six digits). Next: fewer nominal devices (one series switch a bit on a stack whose four levels sit on the bias line, with a replica in the reference, in place of the five switch devices a bit) and the model's agreement at slow with it.
 - flow, ROUTING_LAYER_ADJUSTMENT 0.7 against the platform's 0.5 (one trial run, 2 cores, beside other work): detailed routing's first pass ended with the same 1,351 violations as before and took 12:51 CPU-minutes against 9:36 in CI; cause: the global guides it gave the router were no easier; fix: none, the trial was stopped and the flow's settings stand.
+- serializer: each of the 46 flops made its own ckn with a 1-fin inverter, 92 of the lane's 1,236 BSIM-CMG instances (serializer 772); cause: the flops took clk alone; fix: clkbufc, the clock buffer with a ckn output (an nfb-fin inverter on y) for each flop group, and clk and ckn as flop pins: serializer 698, lane 1,162 (flattened count of slice_netlist). With nfb as the local inverters' fins (5, 4, 7/5/9/5) the shared ckn lagged clk by 4.9-6.4 ps at slow against 6.6-9.7 ps, and the d/db skew read 1.9 ps at slow (post1: q falls early against qb rising), 0.9 at fast; at 3, 3, 4/3/5/3 fins the lag is 5.5-7.9 ps at slow (less overlap than before, no new race); post1 at no=10 over-corrected (1.9 ps, the other edge). Serializer bench (python3 benches/serializer.py --corner C), before (a8f46b3) / after, tt, slow, slow_lowr, fast: errors 0/320 at every corner both; crossing setup 73.8/74.1, 65.8/66.6, 65.8/66.6, 78.1/78.2 ps; crossing hold 43.2/43.0, 62.2/60.8, 62.2/60.8, 30.8/30.3 ps; mux setup against clkpre's windows 82.3/83.0, 98.2/99.5, 86.8/88.1, 69.8/70.3 ps, hold 60.6/60.0, 44.0/42.8, 55.4/54.2, 72.9/72.5 ps; against the bench phases setup 9.6/10.3, -1.7/-0.4, -1.7/-0.4, 16.1/16.5 ps, hold 135.6/135.0, -50.0/-49.9, -50.0/-49.9, 129.3/129.0 ps (informative: the muxes see clkpre's windows); word setup 140.3/140.4, 116.4/116.8, 116.4/116.8, 153.4/153.5 ps, hold 492.4/492.3, 509.6/509.3, 509.6/509.3, 482.8/482.8 ps; d/db skew 1.0/1.2, 1.2/1.4, 1.2/1.4, 1.1/1.2 ps (worst post1 at slow, main at fast); power 0.344/0.319, 0.296/0.272, 0.296/0.272, 0.418/0.393 mW; 285-313 CPU-s a corner after.

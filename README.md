@@ -151,8 +151,8 @@ a 2-core machine's 100 minutes allow: the last, 202.6 CPU-minutes, would take ab
 (the 2-core run of 9a6b16c took 1.04 times its CPU time over two), past the 100 aimed at though inside CI's
 120. Each of the four lanes costs ~29-31 CPU-minutes in CI, ~5 of them its own model and training, against
 the 15 aimed at: 1,236 BSIM-CMG instances at ~8 us an evaluation, ~3.2 Newton iterations a time point and a
-time point every 1.2 ps over 33.6 ns set it (doc/design_notes.rst); the serializer (772 devices) and the DAC's
-switches (30 a DAC) are what a lane corner near 15 CPU-minutes would have to shrink. The flow costs ~34
+time point every 1.2 ps over 33.6 ns set it (doc/design_notes.rst); the serializer (772 devices then, 698 with its
+flops' ckn from the clock buffers) and the DAC's switches (30 a DAC) are what a lane corner near 15 CPU-minutes would have to shrink. The flow costs ~34
 CPU-minutes (detailed routing 28), a driver corner ~3.5, a model corner ~5.5 (311-344 CPU-s), the logic bench and its fault run
 ~6 each.
 
