@@ -75,8 +75,9 @@ Blocks
      - NMOS current-steering pair, side taps cross-wired
      - 200 fins a size unit
    * - idac x4
-     - binary gate-switched mirror under a regulated cascode (two-stage OTA)
-     - 16 fins a 50 µA; cascode 1100 fins a unit
+     - binary gate-switched mirror under a regulated cascode (two-stage OTA); a bit switches on one NMOS pass
+       and one NMOS pull-down driven by the code and its complement
+     - 16 fins a 50 µA; cascode 1100 fins a unit; 36 devices
    * - term
      - 50 Ω x rscale to VDD on each pad
      -
@@ -213,12 +214,12 @@ seeds by ``txslice/mismatch.py``), schematic.
      - slow_lowr
      - run
    * - launch swing, worst of seeds 1-5, mVppd (row >= 250)
-     - 354.3 (seed 2)
-     - 281.4 (seed 2)
+     - 352.9 (seed 2)
+     - 280.8 (seed 2)
      - driver
    * - largest de-emphasis, worst of seeds 1-5, dB (row >= 12)
-     - 9.69 (seed 5)
-     - 11.63 (seed 5)
+     - 9.75 (seed 5)
+     - 11.66 (seed 5)
      - driver
    * - DAC, 20 seeds, codes 1-63, tails 0.15/0.3/0.5 V: worst error against nominal; sigma at main code 60
      - +55.7% (seed 9, side code 1, tail 0.5 V); 12.0% (all 20 seeds ran, each point started from the nominal solution)
@@ -232,7 +233,7 @@ seeds by ``txslice/mismatch.py``), schematic.
 Each driver seed's figure is the nominal transient's moved by that seed's DC change against the same DC
 sweep without mismatch (a DC run cannot see dynamics; clkpre, timing only, is left out of it); each seed's
 state starts from the nominal solution of that state. At tt and fast, where no row applies, the worst seed
-gives 335.5 / 309.2 mVppd and 10.55 / 10.65 dB (driver bench, clean-clone CI run of 213a3b8, as the slow
+gives 334.9 / 309.0 mVppd and 10.55 / 10.65 dB (driver bench, clean-clone CI run of e25de1e, as the slow
 columns). The DAC
 bench flags 15 of the 20 seeds as lost regulation by its test (mirror drain more than 25 mV from the
 reference, or the cascode gate at a rail), which for this DAC's single-instance OTA (an offset of ~27 mV
@@ -240,9 +241,9 @@ sigma) counts large offsets too. A triode-bit DAC built against this (sigma 3.9-
 doc/design_notes.rst.
 
 At slow with full-scale codes on one pad (pad at 0.325 V, main tail 0.215 V) the output stage's |Zout| is
-777 Ω at 1 MHz, 254 Ω at 10 MHz and 138 Ω at 1 GHz, 15.5% of the signal current lost into the 25 Ω load; at
-the max de-emphasis codes (0/60/31/31, pad 0.375 V) it is 324 Ω at 1 GHz, 7.3% (``make outstage
-CORNER=slow``).
+778 Ω at 1 MHz, 254 Ω at 10 MHz and 133 Ω at 1 GHz, 16.0% of the signal current lost into the 25 Ω load; at
+the max de-emphasis codes (0/60/31/31, pad 0.375 V) it is 317 Ω at 1 GHz, 7.4% (``make outstage
+CORNER=slow``, the two-NMOS bit switches of this version).
 
 Channels (channel model)
 ------------------------
@@ -271,45 +272,45 @@ sampling rule.
      - slow_lowr
      - fast
    * - tap codes pre / main / post1 / post2 (from the logic on the model)
-     - 7 / 60 / 27 / 4
-     - 9 / 60 / 24 / 7
-     - 6 / 60 / 24 / 6
-     - 5 / 60 / 26 / 5
+     - 7 / 60 / 28 / 4
+     - 11 / 60 / 28 / 6
+     - 8 / 60 / 25 / 4
+     - 6 / 60 / 26 / 4
    * - bit errors / bits compared
      - 0 / 448
      - 0 / 448
      - 0 / 448
      - 0 / 448
    * - eye height, mV (limit >= 30 at slow corners)
-     - 73.13
-     - 71.67
-     - 66.79
-     - 69.57
+     - 71.18
+     - 69.56
+     - 68.46
+     - 70.65
    * - eye width, UI (limit >= 0.5 at slow corners)
-     - 0.775
-     - 0.662
-     - 0.692
-     - 0.574
+     - 0.767
+     - 0.620
+     - 0.683
+     - 0.579
    * - model eye on the same bits, mV; agreement, % (limit <= 20)
-     - 66.72; 8.76
-     - 58.49; 18.39
-     - 63.99; 4.19
-     - 71.93; 3.39
+     - 64.98; 8.71
+     - 57.61; 17.19
+     - 66.59; 2.73
+     - 72.85; 3.11
    * - model eye width on the same bits, UI; at an estimated 1e-12 (1 mV, 0.5 ps rms), UI
-     - 0.797; 0.574
-     - 0.664; 0.322
-     - 0.663; 0.409
-     - 0.722; 0.552
+     - 0.788; 0.582
+     - 0.598; 0.281
+     - 0.659; 0.411
+     - 0.739; 0.566
    * - energy, pJ/bit (limit <= 3.5 at tt; stretch 1.6)
-     - 0.765
-     - 0.628
-     - 0.667
-     - 0.928
+     - 0.767
+     - 0.641
+     - 0.669
+     - 0.926
    * - latency found, UI
-     - 93
-     - 92
-     - 93
-     - 93
+     - 63
+     - 62
+     - 63
+     - 63
 
 448 bits show that the lane carries data; they prove no error rate. The eye is the inner eye of those bits
 (no jitter or noise added: ngspice's devices are silent in transient). The 1e-12 widths are model estimates
@@ -322,8 +323,8 @@ Model of each corner
 simulations (tap edges through clkpre, cmlmux4, outsw and idac into term and the pads, slot widths, DAC table,
 compression, ``.ac`` of the links), trains ss_lms on it in Icarus on both channels and reads the eyes over one
 PRBS15 period at the equalised centre, the FEXT at its worst alignment. Model figures; the margin is an
-estimate at 1e-12 with 1 mV rms noise and 0.5 ps rms random jitter assumed (Gaussian). Run: ``make model
-CORNER=slow`` (slow column); the CI run named in the README for all four.
+estimate at 1e-12 with 1 mV rms noise and 0.5 ps rms random jitter assumed (Gaussian). Run: the model bench at
+slow in the CI run named in the README (slow column; the README has all four).
 
 .. list-table::
    :header-rows: 1
@@ -337,20 +338,20 @@ CORNER=slow`` (slow column); the CI run named in the README for all four.
    * - pad DC transresistance, Ω; compression at the pulse codes, %
      - 27.26; 0.02
    * - words to settle, short / long channel
-     - 2,337 / 2,657
+     - 1,825 / 5,825
    * - trained codes short; long
-     - 6/60/9/8; 9/60/24/7
+     - 4/60/7/8; 11/60/28/6
    * - eye height short / long (32,767 bits), mV
-     - 178.6 / 37.1
+     - 174.0 / 37.2
    * - timing margin at 1e-12 (estimate), short / long, UI
-     - 0.643 / 0.017
+     - 0.638 / 0.072
    * - CPU time of the bench
-     - 161 s
+     - 327 s (in CI, beside the other benches)
 
 Logic
 -----
 
-``tx_logic`` (``rtl/``, SystemVerilog, one 1 GHz clock; 5,734 ASAP7 cells after the flow): registers,
+``tx_logic`` (``rtl/``, SystemVerilog, one 1 GHz clock; 5,723 ASAP7 cells after the flow): registers,
 PRBS7/15/31 generator and checker, training sequencer with time-outs, phase-trim loop, sign-sign LMS of the
 three side taps. Rules, states and the register map: ``doc/logic.rst``. The logic bench (``benches/logic.py``,
 ``make logic``) runs it in Icarus 13 under cocotb, its loops closed around the Python model: the sense path's
@@ -398,7 +399,7 @@ named in the README (its case logs).
 
 Through the kit's stock OpenROAD flow (``flow/run.sh``, ``benches/flow.py``, ``make flow``; LVT cells, 2
 cores, 13-19 minutes run alone, cell padding 2 sites, top routing layer M5, density 0.70; the flow bench in the
-clean-clone CI run of 9a6b16c): routed with 0 violations; OpenSTA on the routed layout with its parasitics, one corner
+clean-clone CI run of e25de1e): routed with 0 violations; OpenSTA on the routed layout with its parasitics, one corner
 a session, 5% early and late derate on cells and nets, clk_word 1 ns at 20% duty:
 
 .. list-table::
@@ -408,12 +409,12 @@ a session, 5% early and late derate on cells and nets, clk_word 1 ns at 20% duty
      - slow (WC)
      - fast (BC)
    * - worst setup slack, ns
-     - +0.095
-     - +0.229
+     - +0.048
+     - +0.228
    * - worst hold slack, ns
-     - +0.033
-     - +0.012
+     - +0.037
+     - +0.014
 
-The word reaches its pins 106 ps (fast) to 251 ps (slow) after clk_word rises, inside the 50-400 ps window
+The word reaches its pins 106 ps (fast) to 228 ps (slow) after clk_word rises, inside the 50-400 ps window
 the SDC holds it to (ser5 takes it at 600 ps; the serializer bench passes with the word at 50 and 400 ps).
 

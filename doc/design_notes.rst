@@ -115,3 +115,4 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - idac, lane cost: each bit's gate switch took five devices (an inverter for the complement, a transmission gate, a pull-down), 30 of the DAC's 54, so the lane's four DACs spent 120 BSIM-CMG instances on static codes, and a static instance costs a transistor bench as much as a switching one (scratch transient at tt, 5 ns at 1 ps: 20 switching inverters 5.9 CPU-s, with 400 static inverters beside them 117.5 CPU-s); cause: the complement made inside the DAC, and a PMOS in a pass gate whose bias line sits at 0.2-0.35 V, where the NMOS alone conducts (Vgs >= 0.35 V); fix: the logic registers each code's complement on its own flops (tx_logic code_*_n; top_cases checks them inverted), and a bit switch is one NMOS pass and one NMOS pull-down: 36 devices a DAC, 72 fewer in the lane and in the driver's and model's output-path decks (txslice/slice.dac_code_ties and dac_code_nets, tests/test_slice.py). dac bench at slow (nominal table and seeds 1-2 only): every nominal point within 0.02% of before, largest error 0.88% against 2.41% (the old table's code 17 at a 0.15 V tail was an operating point 4% off, not seen now), seeds 1-2 the same to 0.01%. driver bench at slow: launch swing 346.9 against 348.3 mVppd, deemphasis_off -0.253 against -0.238 dB, deemphasis_max 16.13 against 16.06 dB, worst seed 9.748 against 9.682 dB; its transient deck 93.9 against 111.9 s of ngspice analysis time (both decks side by side). outstage at slow: |Zout| at 1 GHz 132.7 / 316.6 ohm at full scale / the code cap, against 138.1 / 323.9. Flow with the 21 complement outputs (benches/flow.py, one run beside others): 0 route violations, setup slack at slow 47.9 ps (94.6 before), hold 37.3 / 14.4 ps at slow / fast, 5,723 cells. Model bench at slow: the long channel trained to 11/60/28/6 in 5,825 words (9/60/24/7 in 2,657 before; the edges moved by the switches' kick-back change the sign-sign path), eye_height_long 37.21 mV (37.05).
 - lane bench, time before the first counted bit: each corner's 33.6 ns began with a 2.5 ns pipeline bound, ten div5 cycles of settling and the word-to-pad delay, while bit 0 reaches the pad 0.51-0.56 ns after the first ph0 edge at every corner (pad_bit0_ns 0.613-0.664 in the CI run of 213a3b8); cause: a bound set for settling the lane's div5 does not take; fix: the bound is 1.0 ns and the bench fails when bit 0 reaches the pad after it, so each counted bit is on the pad: 620 bits simulated in 32.1 ns (-4.5%), 448 compared, now 1.5 ns earlier in the sequence. Lane at slow with the two-device DAC switches and this bound (one run beside the flow and a serializer run): 0 errors over 448 bits, eye 69.50 mV (71.67 in the CI run of 213a3b8, on other codes and bits), width 0.620 UI (0.662), model_agreement 17.11% (18.39), codes 11/60/28/6, energy 0.642 pJ/bit, 1,545 CPU-seconds with its model.
 - serializer: each of the 46 flops made its own ckn with a 1-fin inverter, 92 of the lane's 1,236 BSIM-CMG instances (serializer 772); cause: the flops took clk alone; fix: clkbufc, the clock buffer with a ckn output (an nfb-fin inverter on y) for each flop group, and clk and ckn as flop pins: serializer 698, lane 1,162 (flattened count of slice_netlist). With nfb as the local inverters' fins (5, 4, 7/5/9/5) the shared ckn lagged clk by 4.9-6.4 ps at slow against 6.6-9.7 ps, and the d/db skew read 1.9 ps at slow (post1: q falls early against qb rising), 0.9 at fast; at 3, 3, 4/3/5/3 fins the lag is 5.5-7.9 ps at slow (less overlap than before, no new race); post1 at no=10 over-corrected (1.9 ps, the other edge). Serializer bench (python3 benches/serializer.py --corner C), before (a8f46b3) / after, tt, slow, slow_lowr, fast: errors 0/320 at every corner both; crossing setup 73.8/74.1, 65.8/66.6, 65.8/66.6, 78.1/78.2 ps; crossing hold 43.2/43.0, 62.2/60.8, 62.2/60.8, 30.8/30.3 ps; mux setup against clkpre's windows 82.3/83.0, 98.2/99.5, 86.8/88.1, 69.8/70.3 ps, hold 60.6/60.0, 44.0/42.8, 55.4/54.2, 72.9/72.5 ps; against the bench phases setup 9.6/10.3, -1.7/-0.4, -1.7/-0.4, 16.1/16.5 ps, hold 135.6/135.0, -50.0/-49.9, -50.0/-49.9, 129.3/129.0 ps (informative: the muxes see clkpre's windows); word setup 140.3/140.4, 116.4/116.8, 116.4/116.8, 153.4/153.5 ps, hold 492.4/492.3, 509.6/509.3, 509.6/509.3, 482.8/482.8 ps; d/db skew 1.0/1.2, 1.2/1.4, 1.2/1.4, 1.1/1.2 ps (worst post1 at slow, main at fast); power 0.344/0.319, 0.296/0.272, 0.296/0.272, 0.418/0.393 mW; 285-313 CPU-s a corner after.
+- lane and CI after the three cuts above (1,090 instances in the lane, 32.1 ns a corner): the lane at fast alone on the merged tree, 0 errors over 448 bits, eye 70.65 mV (69.57 in the CI run of 213a3b8), width 0.579 UI (0.574), model_agreement 3.11% (3.39), codes 6/60/26/4, 1,517 CPU-seconds with its model; the clean-clone CI run of e25de1e (8 cores, nothing else running): exit 0, SIGNOFF OPEN, 32 min 51 s, 183.0 CPU-minutes (10,814 s user, 167 s sys) against 202.6 for 213a3b8, every row as before (lane eyes 71.18 / 69.56 / 68.46 / 70.65 mV, model_agreement 8.71 / 17.19 / 2.73 / 3.11%), model bench 302-327 CPU-s a corner. Not met: a lane corner costs ~25.5 CPU-minutes against 15; what is left is the ~1,090 instances themselves, each evaluated at every Newton iteration whether it switches or not.

@@ -180,9 +180,11 @@ the test or run that covers it. "not built yet" marks work of later parts of the
        saved; the maximum step 1.2 ps (eye -0.35 mV against 1 ps at tt; 1.5 and 2 ps moved it 1.2 and 1.4 mV);
        the lane's model without the link check; flow CPU cut; the logic bench's channels from one .ac each;
        bench sources as B-source pwl() (no breakpoints), lane reltol 3e-3 / vntol 1e-5 (eye +0.01 mV at tt),
-       driver step 1 ps, the links' .ac to 75 GHz
-     - ``.ci/run`` of a clean clone under ``/usr/bin/time -v`` (README: wall and CPU time); open: 202.6
-       CPU-minutes on this machine (clean-clone run of 213a3b8), a lane ~29-31
+       driver step 1 ps, the links' .ac to 75 GHz; the flops' ckn from their clock buffers (clkbufc), two-NMOS
+       DAC bit switches on complements from the logic, the lane's pipeline bound 1.0 ns (1,090 instances, 32.1 ns)
+     - ``.ci/run`` of a clean clone under ``/usr/bin/time -v`` (README: wall and CPU time): 183.0 CPU-minutes,
+       32 min 51 s on 8 cores (clean-clone run of e25de1e), under the 190; open: a lane corner ~25.5
+       CPU-minutes (1,545 / 1,517 CPU-s at slow / fast) against the 15 aimed at
    * - R4
      - major
      - 40 DC copies of the main DAC under 10 mV sigma delvtrand: sigma 19% (slow) and 25% (tt) of the current, one

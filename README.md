@@ -30,7 +30,7 @@ Every row of `signoff/tx_slice.limits.toml`, and the project's own rows of `sign
 *schematic* = transistor netlists in ngspice (pre-layout, junction areas, 0.15 fF wire loads), *model* = the
 Python link model built from the corner's block simulations, *channel model* = the RLGC ladders. No figure
 comes from an extracted layout: ASAP7 has no analog layout in this project. Figures: the clean-clone CI run of
-213a3b8 (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_lowr / fast.
+e25de1e (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_lowr / fast.
 
 | row | figure | limit | corners | result | source |
 |---|---|---|---|---|---|
@@ -38,34 +38,34 @@ comes from an extracted layout: ASAP7 has no analog layout in this project. Figu
 | prbs_typical_bits | lane.bits_compared | ≥ 400 | tt | met: 448 compared (620 simulated) | schematic |
 | prbs_every_corner | lane.bit_errors | ≤ 0 bits | all four | met: 0 at each | schematic, logic's codes |
 | prbs_every_corner_bits | lane.bits_compared | ≥ 400 | all four | met: 448 at each | schematic |
-| eye_height_long | lane.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 71.67 / 66.79 mV | schematic, logic's codes |
-| eye_width_long | lane.eye_width_ui | ≥ 0.5 UI | slow, slow_lowr | met: 0.662 / 0.692 UI | schematic, logic's codes |
-| eye_height_long_every_corner (stretch) | lane.eye_height_mv | ≥ 30 mV | all four | met: tt 73.13, fast 69.57 mV (widths 0.775, 0.574 UI) | schematic |
-| model_agreement | lane.model_agreement_pct | ≤ 20% | all four | met: 8.76 / 18.39 / 4.19 / 3.39 % | model against schematic, same bits |
-| energy | lane.energy_pj_per_bit | ≤ 3.5 pJ/bit | tt | met: 0.765 | schematic |
-| energy_stretch (stretch) | lane.energy_pj_per_bit | ≤ 1.6 pJ/bit | tt | met: 0.765 | schematic |
-| launch_swing | driver.launch_swing_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 348.3 / 276.7 | schematic |
-| launch_swing_every_corner (stretch) | driver.launch_swing_mvppd | ≥ 250 mVppd | all four | met: tt 329.2, fast 303.0 | schematic |
-| deemphasis_off | driver.deemphasis_off_db | ±0.5 dB | slow, slow_lowr | met: -0.24 / +0.33 (tt +0.82, fast +0.94, no row there) | schematic |
-| deemphasis_max | driver.deemphasis_max_db | ≥ 12 dB | slow, slow_lowr | met: 16.06 / 18.00 (main 60, post1 31, post2 31, pre 0) | schematic |
-| launch_swing_worst_seed (own) | driver.launch_swing_worst_seed_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 354.3 / 281.4, worst of 5 seeds | schematic, mismatch |
-| deemphasis_max_worst_seed (own) | driver.deemphasis_max_worst_seed_db | ≥ 12 dB | slow, slow_lowr | **not met**: 9.68 / 11.63, worst of 5 seeds (pending) | schematic, mismatch |
+| eye_height_long | lane.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 69.56 / 68.46 mV | schematic, logic's codes |
+| eye_width_long | lane.eye_width_ui | ≥ 0.5 UI | slow, slow_lowr | met: 0.620 / 0.683 UI | schematic, logic's codes |
+| eye_height_long_every_corner (stretch) | lane.eye_height_mv | ≥ 30 mV | all four | met: tt 71.18, fast 70.65 mV (widths 0.767, 0.579 UI) | schematic |
+| model_agreement | lane.model_agreement_pct | ≤ 20% | all four | met: 8.71 / 17.19 / 2.73 / 3.11 % | model against schematic, same bits |
+| energy | lane.energy_pj_per_bit | ≤ 3.5 pJ/bit | tt | met: 0.767 | schematic |
+| energy_stretch (stretch) | lane.energy_pj_per_bit | ≤ 1.6 pJ/bit | tt | met: 0.767 | schematic |
+| launch_swing | driver.launch_swing_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 346.9 / 276.1 | schematic |
+| launch_swing_every_corner (stretch) | driver.launch_swing_mvppd | ≥ 250 mVppd | all four | met: tt 328.7, fast 302.8 | schematic |
+| deemphasis_off | driver.deemphasis_off_db | ±0.5 dB | slow, slow_lowr | met: -0.25 / +0.32 (tt +0.80, fast +0.94, no row there) | schematic |
+| deemphasis_max | driver.deemphasis_max_db | ≥ 12 dB | slow, slow_lowr | met: 16.13 / 18.04 (main 60, post1 31, post2 31, pre 0) | schematic |
+| launch_swing_worst_seed (own) | driver.launch_swing_worst_seed_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 352.9 / 280.8, worst of 5 seeds | schematic, mismatch |
+| deemphasis_max_worst_seed (own) | driver.deemphasis_max_worst_seed_db | ≥ 12 dB | slow, slow_lowr | **not met**: 9.75 / 11.66, worst of 5 seeds (pending) | schematic, mismatch |
 | ui_error_trimmed, trim_clock_error, trim_untrimmed_error, trim_range, trim_step, trim_monotonic, trim_seeds | trim.* | | all four | not built (trim bench); clkpre alone, no mismatch, `make clkpre`: range 17.8 / 24.9 / 19.1 / 11.2 ps, largest step 0.30 / 0.46 / 0.35 / 0.19 ps | schematic |
 | sense_offset, sense_seeds | sense.* | | all four | not built (sense path) | |
 | wire2x_* (stretch) | wire2x.* | | | not built | |
-| eye_height_short | model.eye_height_short_mv | ≥ 100 mV | all four | met: 201.4 / 178.6 / 167.4 / 184.3 mV over 32,767 bits | model |
-| train_words_short | model.train_words_short | ≤ 20,000 | all four | met: 1,697 / 2,337 / 2,337 / 1,665 words | model, RTL in Icarus |
-| train_words_long | model.train_words_long | ≤ 20,000 | all four | met: 2,337 / 2,657 / 1,889 / 2,305 words | model, RTL in Icarus |
-| timing_margin (stretch) | model.timing_margin_ui | ≥ 0.3 UI | all four | **not met** at slow and slow_lowr: 0.446 / 0.017 / 0.271 / 0.472 UI, the worse channel's, here the long one (short 0.82 / 0.64 / 0.77 / 0.83) | model estimate |
+| eye_height_short | model.eye_height_short_mv | ≥ 100 mV | all four | met: 201.0 / 174.0 / 166.4 / 182.6 mV over 32,767 bits | model |
+| train_words_short | model.train_words_short | ≤ 20,000 | all four | met: 1,697 / 1,825 / 2,337 / 1,089 words | model, RTL in Icarus |
+| train_words_long | model.train_words_long | ≤ 20,000 | all four | met: 2,337 / 5,825 / 2,657 / 2,305 words | model, RTL in Icarus |
+| timing_margin (stretch) | model.timing_margin_ui | ≥ 0.3 UI | all four | **not met** at slow and slow_lowr: 0.435 / 0.072 / 0.263 / 0.486 UI, the worse channel's, here the long one (short 0.81 / 0.64 / 0.77 / 0.81) | model estimate |
 | logic_failures | logic.failures | ≤ 0 | once | met: 0 (one listed miss, below) | RTL in Icarus around the model |
 | logic_cases | logic.cases | ≥ 4 | once | met: 40 | RTL in Icarus around the model |
-| logic_reset_unknown | logic.reset_unknown_outputs | ≤ 0 | once | met: 0 of 18 outputs | RTL in Icarus |
+| logic_reset_unknown | logic.reset_unknown_outputs | ≤ 0 | once | met: 0 of 22 outputs | RTL in Icarus |
 | trim_clamp_case_*, trim_stop_case_* (own) | logic.trim_* | | once | met: no fail, 0.189 / 0.34 ps (≤ 0.7), first sweep code 127 | RTL in Icarus around the sense model |
 | flow_route_violations | flow.route_violations | ≤ 0 | once | met: 0 | routed layout of the logic (stock OpenROAD flow) |
 | flow_period | flow.clock_period_ns | ≤ 1.0 ns | once | met: 1.0 | SDC as read by OpenSTA |
 | flow_derate | flow.derate_pct | ≥ 5% | once | met: 5 (early and late, cells and nets) | OpenSTA session |
-| flow_setup_slack_slow / _fast | flow.setup_slack_*_ns | ≥ 0 | once | met: +0.095 / +0.229 ns | routed layout, extracted parasitics |
-| flow_hold_slack_slow / _fast | flow.hold_slack_*_ns | ≥ 0 | once | met: +0.033 / +0.012 ns | routed layout, extracted parasitics |
+| flow_setup_slack_slow / _fast | flow.setup_slack_*_ns | ≥ 0 | once | met: +0.048 / +0.228 ns | routed layout, extracted parasitics |
+| flow_hold_slack_slow / _fast | flow.hold_slack_*_ns | ≥ 0 | once | met: +0.037 / +0.014 ns | routed layout, extracted parasitics |
 | channel_short_loss | channel.short_loss_db | 4.75-5.25 dB | once | met: 5.05 | channel model |
 | channel_long_loss | channel.long_loss_db | 13.75-14.25 dB | once | met: 14.08 | channel model |
 | channel_fext_strongest / _weakest | channel.fext_*_db | -30.5 to -29.5 dB | once | met: -30.00 / -30.01 | channel model |
@@ -73,13 +73,13 @@ comes from an extracted layout: ASAP7 has no analog layout in this project. Figu
 
 **The lane runs the logic's codes.** At each corner the lane bench first builds that corner's model from its
 own block simulations and trains the RTL's ss_lms (Icarus, cocotb) on it for the long channel with both
-aggressors; the transistor lane then runs the settled codes (pre/main/post1/post2): tt 7/60/27/4, slow 9/60/24/7, slow_lowr 6/60/24/6, fast 5/60/26/5. The
+aggressors; the transistor lane then runs the settled codes (pre/main/post1/post2): tt 7/60/28/4, slow 11/60/28/6, slow_lowr 8/60/25/4, fast 6/60/26/4. The
 phase-trim codes still sit at 64 (pending lane-trim-codes-from-logic: the sense path and trim bench are not
 built). The lane simulates 620 bits and compares 448: that shows the lane carries data at every corner and
 proves no error rate. Beside each 448-bit eye the lane prints the model's eye on the same bits, aggressor
 sequences and alignment (the victim's bit 0 found on its pad) and sampling rule, whence model_agreement,
 and the model's eye width at an estimated 1e-12 with 1 mV rms noise and 0.5 ps rms jitter assumed:
-0.574 / 0.322 / 0.409 / 0.552 UI against the 448-bit transistor widths above.
+0.582 / 0.281 / 0.411 / 0.566 UI against the 448-bit transistor widths above.
 
 **The model** (`model/corner.py`, `model/blocks.py`, `benches/model.py`, `make model`): tap edge responses
 through the real clkpre, mux, output stage and DAC into term and the pads, the four slot widths, the pad's DC
@@ -88,14 +88,14 @@ compression and the DAC table, all from the corner's own runs, and the links' tr
 scan) and puts the FEXT at its worst alignment over 16 offsets across a UI. Its check against the transistor
 output path into the short link at slow (`python3 benches/model.py --corner slow --check`) misses the waveform
 by up to 34% of its peak while the inner eye agrees within 3.5% (pending link-model). The long-channel eye over
-32,767 bits at the worst alignment reads 56.3 / 37.1 / 38.5 / 51.2 mV, and its 1e-12 margin estimate is under the 0.3 UI
+32,767 bits at the worst alignment reads 55.4 / 37.2 / 39.2 / 51.7 mV, and its 1e-12 margin estimate is under the 0.3 UI
 stretch row at slow and slow_lowr.
 
 **Mismatch** (`txslice/mismatch.py`: delvtrand drawn from N(0, 10 mV) for every device instance, fixed seeds).
 The driver bench runs seeds 1-5 at every corner; each seed's figure is the nominal transient's moved by the
 seed's DC change, and each seed's DC state starts from the nominal solution of that state (from zero, tt seed 4
 and fast seed 2 did not converge; seeds that converge both ways read the same levels within 1 µV). The worst
-seed keeps the launch swing above 250 mVppd but takes the largest de-emphasis to 9.68 / 11.63 dB at slow /
+seed keeps the launch swing above 250 mVppd but takes the largest de-emphasis to 9.75 / 11.66 dB at slow /
 slow_lowr (10.55 tt, 10.65 fast), under the 12 dB of the project's row: the gate-switched mirror DAC moves ~12%
 per 10 mV. `make dac` runs 20 seeds (see the datasheet). A triode-bit DAC with a 28-instance OTA pair cut sigma
 to 3.9-5.8% but was not adopted: its regulation loop settles at ~5 kHz, far too slow for the LMS's code steps;
@@ -104,8 +104,8 @@ four-high unit-instance stacks with a unit-instance OTA (attempt 3) held every c
 seeds at slow, tt and fast and lifted the worst seed's de-emphasis to 15.7 / 17.7 dB, but moved the model's
 agreement at slow to 21.8% (limit 20) and CI to 239 CPU-minutes, and was not adopted (doc/design_notes.rst;
 pending dac-mismatch). At slow with full-scale codes the
-output stage's |Zout| falls to 138 Ω at 1 GHz (`make outstage CORNER=slow`); the logic caps the summed codes at
-2 main + 2 post1 + pre + post2 ≤ 213 (10.65 mA), where |Zout| stays at 324 Ω or more (doc/logic.rst).
+output stage's |Zout| falls to 133 Ω at 1 GHz (`make outstage CORNER=slow`, run on this version's DAC); the logic caps the summed codes at
+2 main + 2 post1 + pre + post2 ≤ 213 (10.65 mA), where |Zout| stays at 317 Ω or more (doc/logic.rst).
 
 **The logic bench** (`benches/logic.py`, `make logic`) runs 40 cocotb cases: each module alone, then the
 whole `tx_logic` trained through RESET to MISSION on both channels, calibration that cannot succeed (codes
@@ -140,21 +140,29 @@ Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time 
 | 9a6b16c | 2 cores (`taskset -c 0,1`), the two 6-core runs beside it | 2 h 9 min 39 s | 7,779 s | 249.8 CPU-min (14,793 s user, 192 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | f67dbea | 8 cores, alone | 36 min 46 s | 2,206 s | 212.6 CPU-min (12,603 s user, 154 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | 0f8206b | 8 cores, one niced dac bench beside it | 40 min 48 s | 2,447 s | 238.9 CPU-min (14,133 s user, 198 s sys) | 1, `SIGNOFF FAIL tx_slice` (model_agreement 21.81% at slow with DAC attempt 3; not adopted) |
-| 213a3b8 | 8 cores, alone (the last run) | 36 min 15 s | 2,175 s | 202.6 CPU-min (11,990 s user, 164 s sys) | 0, `SIGNOFF OPEN tx_slice` |
+| 213a3b8 | 8 cores, alone | 36 min 15 s | 2,175 s | 202.6 CPU-min (11,990 s user, 164 s sys) | 0, `SIGNOFF OPEN tx_slice` |
+| e25de1e | 8 cores, alone (the last run) | 32 min 51 s | 1,971 s | 183.0 CPU-min (10,814 s user, 167 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 
-The figures above are from the run of 213a3b8 (after it only documents changed; bench sources as B-source pwl(), the lane at reltol 3e-3 and
-vntol 1e-5, the driver at a 1 ps step, the links' .ac to 75 GHz: every row within 0.1 mV, 0.01 dB or 0.2% of
-agreement of the f67dbea run's). The run of 0f8206b carried DAC attempt 3 (unit-instance stacks and OTA):
-it met the DAC's mismatch aim and the driver's worst-seed rows, but model_agreement at slow read 21.81% and
-CI failed; 213a3b8 sets it aside (doc/design_notes.rst). Every run's CPU time is over the 190 CPU-minutes that
-a 2-core machine's 100 minutes allow: the last, 202.6 CPU-minutes, would take about 105 minutes on 2 cores
-(the 2-core run of 9a6b16c took 1.04 times its CPU time over two), past the 100 aimed at though inside CI's
-120. Each of the four lanes costs ~29-31 CPU-minutes in CI, ~5 of them its own model and training, against
-the 15 aimed at: 1,236 BSIM-CMG instances at ~8 us an evaluation, ~3.2 Newton iterations a time point and a
-time point every 1.2 ps over 33.6 ns set it (doc/design_notes.rst); the serializer (772 devices then, 698 with its
-flops' ckn from the clock buffers) and the DAC's switches (30 a DAC) are what a lane corner near 15 CPU-minutes would have to shrink. The flow costs ~34
-CPU-minutes (detailed routing 28), a driver corner ~3.5, a model corner ~5.5 (311-344 CPU-s), the logic bench and its fault run
-~6 each.
+The figures above are from the run of e25de1e. Against the run of 213a3b8 it carries three cuts of the lane's
+cost, each recorded in doc/design_notes.rst: the serializer's 46 flops take ckn from their clock buffer
+(clkbufc; the serializer 772 -> 698 devices, every margin of the serializer bench re-run at the four
+corners), each DAC bit switches on two NMOS with the code's complement registered in the logic (54 -> 36
+devices a DAC), and the lane counts its 620 simulated bits from a 1.0 ns pipeline bound instead of 2.5 ns
+(32.1 ns a corner), the bench failing if bit 0 reaches the pad later. The lane is 1,090 BSIM-CMG instances
+(1,236 before). The run of 0f8206b carried DAC attempt 3 (unit-instance stacks and OTA): it met the DAC's
+mismatch aim and the driver's worst-seed rows, but model_agreement at slow read 21.81% and CI failed; it is
+set aside (doc/design_notes.rst).
+
+The last run's 183.0 CPU-minutes are under the 190 that a 2-core machine's 100 minutes allow: about 95
+minutes on 2 cores is expected (an estimate from the 2-core run of 9a6b16c, which took 1.04 times its CPU
+time over two; no 2-core run of e25de1e was made). A lane corner is not yet at the 15 CPU-minutes aimed at:
+run with little else on the machine, the lane at slow and at fast took 1,545 and 1,517 CPU-seconds
+(~25.5 CPU-minutes, its own model and training ~3-4 of them); ~1,090 instances at ~8 us an evaluation, ~3.2
+Newton iterations a time point and a time point every 1.2 ps over 32.1 ns set it, and a static instance (a
+DAC's switch or bias device) costs as much as a switching one, since ngspice evaluates every OSDI instance
+at every iteration. The flow costs ~34-38 CPU-minutes (detailed routing ~31; 2,284 CPU-s in one run of this version beside
+other work), a driver corner ~3, a model corner ~5.3 (302-327 CPU-s in CI), the logic bench and its fault run
+~4.5-6 each (266 CPU-s alone).
 
 ## Commands
 
@@ -175,8 +183,8 @@ side is whole. Then, one bench at one corner (`CORNER=tt|slow|slow_lowr|fast`); 
 | target | what | CPU time |
 |---|---|---|
 | `make test` | the project's tests | ~30 s |
-| `make lane CORNER=C` | the corner's model and training, then the whole slice in transistors through the long channel | ~29 min at tt with other runs beside it (model and training ~5 of it) |
-| `make model CORNER=C` | block simulations, the link model, training on both channels, eyes and margin | 5-5.5 min (299-326 CPU-s at tt, two ngspice at a time) |
+| `make lane CORNER=C` | the corner's model and training, then the whole slice in transistors through the long channel | ~25.5 min (1,545 / 1,517 CPU-s at slow / fast; model and training ~3-4 of it) |
+| `make model CORNER=C` | block simulations, the link model, training on both channels, eyes and margin | ~4-5.5 min (220 CPU-s at tt alone, 302-327 in CI; two ngspice at a time) |
 | `make driver CORNER=C` | output path into 100 ohm: launch swing, de-emphasis, 5 mismatch seeds | ~3 min (157 s at slow, 176 s at slow_lowr) |
 | `make dac CORNER=C` | DAC current against code and tail, 20 mismatch seeds | ~7.5 min at slow |
 | `make outstage CORNER=C` | output stage alone, energy known answer, output impedance against frequency | ~1 min |
