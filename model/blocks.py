@@ -21,8 +21,10 @@ MAX_STEP = 1e-12             # ASAP7 needs steps of 1 ps or less
 LINK_CHECK_STEP = 0.25e-12   # the linear link's own transient, reference of the .ac-to-pulse check
 CURSOR = {"pre": 1, "main": 0, "post1": -1, "post2": -2}    # tap carries b[n + CURSOR]
 SIGN = {"pre": -1, "main": 1, "post1": -1, "post2": -1}      # side taps cross-wired onto the pads
-# pulse run: side taps at full scale so each pulse stands well above the step-to-step interpolation noise
-PULSE_CODES = {"pre": 31, "main": 60, "post1": 31, "post2": 31}
+# pulse run: side taps at half scale. A side tap's edge per amp depends on its code (its tail node's charge does
+# not scale with the current: at slow the edge holds ~1.04x the DC transresistance for 4 UI at code 31, ~1.12x at
+# 16, 1.16-1.29x at 6-11), and trained side codes sit below full scale (doc/design_notes.rst)
+PULSE_CODES = {"pre": 16, "main": 60, "post1": 16, "post2": 16}
 PULSE_LEAD_UI = 16           # idle UIs before the first pulse: start-up, then two quiet frames of template
 # each tap sends a lone one, then a run of six ones, each rise after at least 6 UI of zeros: the fall one UI
 # after a rise comes early (the mux output has not settled), and the run of six stands for every longer run

@@ -725,7 +725,8 @@ def compression_fit(rows, dac):
         levels[f"state_{name}"] = float(np.interp(1.0, scale, v))
         in_stage.append(sum(float(np.interp(1.0, scale, tails[t])) for t in TAPS) / full)
     x, v = np.concatenate(xs), np.concatenate(vs)
-    low = (np.abs(x) > 0.01 * full) & (np.abs(x) <= 0.3 * full)
+    # the lowest state's sum, main against half-scale side taps, is 0.30 of full at unit scale
+    low = (np.abs(x) > 0.01 * full) & (np.abs(x) <= 0.4 * full)
     if low.sum() < 2:
         raise ModelError("the DC sweeps hold too few low-current points for the slope")
     r_dc = float(np.sum(v[low] * x[low]) / np.sum(x[low] ** 2))
