@@ -233,7 +233,7 @@ seeds by ``txslice/mismatch.py``), schematic.
 Each driver seed's figure is the nominal transient's moved by that seed's DC change against the same DC
 sweep without mismatch (a DC run cannot see dynamics; clkpre, timing only, is left out of it); each seed's
 state starts from the nominal solution of that state. At tt and fast, where no row applies, the worst seed
-gives 334.9 / 309.0 mVppd and 10.55 / 10.65 dB (driver bench, clean-clone CI run of e25de1e, as the slow
+gives 334.9 / 309.0 mVppd and 10.55 / 10.65 dB (driver bench, clean-clone CI run of b58efe3, as the slow
 columns). The DAC
 bench flags 15 of the 20 seeds as lost regulation by its test (mirror drain more than 25 mV from the
 reference, or the cascode gate at a rail), which for this DAC's single-instance OTA (an offset of ~27 mV
@@ -272,40 +272,40 @@ sampling rule.
      - slow_lowr
      - fast
    * - tap codes pre / main / post1 / post2 (from the logic on the model)
-     - 7 / 60 / 28 / 4
-     - 11 / 60 / 28 / 6
-     - 8 / 60 / 25 / 4
-     - 6 / 60 / 26 / 4
+     - 3 / 60 / 25 / 5
+     - 3 / 60 / 26 / 5
+     - 7 / 60 / 25 / 6
+     - 4 / 60 / 24 / 5
    * - bit errors / bits compared
      - 0 / 448
      - 0 / 448
      - 0 / 448
      - 0 / 448
    * - eye height, mV (limit >= 30 at slow corners)
-     - 71.18
-     - 69.56
-     - 68.46
-     - 70.65
+     - 70.44
+     - 69.50
+     - 69.65
+     - 65.82
    * - eye width, UI (limit >= 0.5 at slow corners)
-     - 0.767
-     - 0.620
+     - 0.788
+     - 0.633
      - 0.683
-     - 0.579
+     - 0.590
    * - model eye on the same bits, mV; agreement, % (limit <= 20)
-     - 64.98; 8.71
-     - 57.61; 17.19
-     - 66.59; 2.73
-     - 72.85; 3.11
+     - 69.46; 1.38
+     - 73.93; 6.37
+     - 70.29; 0.93
+     - 70.77; 7.51
    * - model eye width on the same bits, UI; at an estimated 1e-12 (1 mV, 0.5 ps rms), UI
-     - 0.788; 0.582
-     - 0.598; 0.281
-     - 0.659; 0.411
-     - 0.739; 0.566
+     - 0.823; 0.621
+     - 0.679; 0.487
+     - 0.654; 0.496
+     - 0.746; 0.552
    * - energy, pJ/bit (limit <= 3.5 at tt; stretch 1.6)
-     - 0.767
-     - 0.641
-     - 0.669
-     - 0.926
+     - 0.751
+     - 0.620
+     - 0.671
+     - 0.917
    * - latency found, UI
      - 63
      - 62
@@ -335,18 +335,18 @@ slow in the CI run named in the README (slow column; the README has all four).
      - 97.6; 0.413
    * - slot widths, ps
      - 50.15 / 50.02 / 49.98 / 49.99
-   * - pad DC transresistance, Ω; compression at the pulse codes, %
-     - 27.26; 0.02
+   * - pad DC transresistance, Ω; compression at the pulse codes (side taps at half scale), %
+     - 27.27; 0.008
    * - words to settle, short / long channel
-     - 1,825 / 5,825
+     - 3,297 / 2,273
    * - trained codes short; long
-     - 4/60/7/8; 11/60/28/6
+     - 3/60/9/5; 3/60/26/5
    * - eye height short / long (32,767 bits), mV
-     - 174.0 / 37.2
+     - 199.7 / 46.2
    * - timing margin at 1e-12 (estimate), short / long, UI
-     - 0.638 / 0.072
+     - 0.726 / 0.487
    * - CPU time of the bench
-     - 327 s (in CI, beside the other benches)
+     - 274 s (in CI, beside the other benches)
 
 Logic
 -----
@@ -399,7 +399,7 @@ named in the README (its case logs).
 
 Through the kit's stock OpenROAD flow (``flow/run.sh``, ``benches/flow.py``, ``make flow``; LVT cells, 2
 cores, 13-19 minutes run alone, cell padding 2 sites, top routing layer M5, density 0.70; the flow bench in the
-clean-clone CI run of e25de1e): routed with 0 violations; OpenSTA on the routed layout with its parasitics, one corner
+clean-clone CI run of b58efe3): routed with 0 violations; OpenSTA on the routed layout with its parasitics, one corner
 a session, 5% early and late derate on cells and nets, clk_word 1 ns at 20% duty:
 
 .. list-table::

@@ -117,3 +117,4 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - serializer: each of the 46 flops made its own ckn with a 1-fin inverter, 92 of the lane's 1,236 BSIM-CMG instances (serializer 772); cause: the flops took clk alone; fix: clkbufc, the clock buffer with a ckn output (an nfb-fin inverter on y) for each flop group, and clk and ckn as flop pins: serializer 698, lane 1,162 (flattened count of slice_netlist). With nfb as the local inverters' fins (5, 4, 7/5/9/5) the shared ckn lagged clk by 4.9-6.4 ps at slow against 6.6-9.7 ps, and the d/db skew read 1.9 ps at slow (post1: q falls early against qb rising), 0.9 at fast; at 3, 3, 4/3/5/3 fins the lag is 5.5-7.9 ps at slow (less overlap than before, no new race); post1 at no=10 over-corrected (1.9 ps, the other edge). Serializer bench (python3 benches/serializer.py --corner C), before (a8f46b3) / after, tt, slow, slow_lowr, fast: errors 0/320 at every corner both; crossing setup 73.8/74.1, 65.8/66.6, 65.8/66.6, 78.1/78.2 ps; crossing hold 43.2/43.0, 62.2/60.8, 62.2/60.8, 30.8/30.3 ps; mux setup against clkpre's windows 82.3/83.0, 98.2/99.5, 86.8/88.1, 69.8/70.3 ps, hold 60.6/60.0, 44.0/42.8, 55.4/54.2, 72.9/72.5 ps; against the bench phases setup 9.6/10.3, -1.7/-0.4, -1.7/-0.4, 16.1/16.5 ps, hold 135.6/135.0, -50.0/-49.9, -50.0/-49.9, 129.3/129.0 ps (informative: the muxes see clkpre's windows); word setup 140.3/140.4, 116.4/116.8, 116.4/116.8, 153.4/153.5 ps, hold 492.4/492.3, 509.6/509.3, 509.6/509.3, 482.8/482.8 ps; d/db skew 1.0/1.2, 1.2/1.4, 1.2/1.4, 1.1/1.2 ps (worst post1 at slow, main at fast); power 0.344/0.319, 0.296/0.272, 0.296/0.272, 0.418/0.393 mW; 285-313 CPU-s a corner after.
 - lane and CI after the three cuts above (1,090 instances in the lane, 32.1 ns a corner): the lane at fast alone on the merged tree, 0 errors over 448 bits, eye 70.65 mV (69.57 in the CI run of 213a3b8), width 0.579 UI (0.574), model_agreement 3.11% (3.39), codes 6/60/26/4, 1,517 CPU-seconds with its model; the clean-clone CI run of e25de1e (8 cores, nothing else running): exit 0, SIGNOFF OPEN, 32 min 51 s, 183.0 CPU-minutes (10,814 s user, 167 s sys) against 202.6 for 213a3b8, every row as before (lane eyes 71.18 / 69.56 / 68.46 / 70.65 mV, model_agreement 8.71 / 17.19 / 2.73 / 3.11%), model bench 302-327 CPU-s a corner. Not met: a lane corner costs ~25.5 CPU-minutes against 15; what is left is the ~1,090 instances themselves, each evaluated at every Newton iteration whether it switches or not.
 - model, pulse codes: model_agreement read 17.19% at slow (limit 20) against 2.7-8.7% at the other corners, the model's eye below the transistors'; the check against the transistor output path into the short link at slow (model bench --check) gave a model/transistor ratio of 0.93-0.94 over 4-14 GHz and 0.84 over 0.3-1 GHz, rms error 12.0 mV (6.5 mV at slow_lowr). Cause: a side tap's edge per amp of its current depends on its code, and the pulse run took the side taps at full scale: at slow the edge holds ~1.04x the pad's DC transresistance over 1-4 UI at code 31, 1.11-1.13x at 16, 1.15-1.16x (pre at 11) and 1.27-1.31x (post2 at 6), as the charge its tail node (the switch pair's sources and the DAC cascode's drain) exchanges at each transition does not scale with the current; the model scales one code's edge linearly to every code, so it took the trained side taps (codes 4-11 and 25-28) as too weak, and with them too little high-frequency boost. Scratch runs on the lanes of the CI run of e25de1e (their waveforms, codes and model blocks, the pulse run redone at other codes): agreement at slow 17.19% with the pulse run at 31/60/31/31, 5.94% at the lane's own 11/60/28/6, 4.83% at 16/60/20/16, 2.39% at 16/60/16/16; at 16/60/16/16 tt 7.21% (8.71), slow_lowr 4.46% (2.73), fast 6.69% (3.11). Fix: the pulse run takes the side taps at half scale (PULSE_CODES 16/60/16/16), and the compression fit's low-current band goes to 0.4 of the pulse codes' sum (the lowest state sits at 0.30 at unit scale; at 0.3 the fit found one point and stopped, caught by test_compression_fit_known_answer). Model bench at slow after it (--check): rms error 7.69 mV, largest 21.4% of the peak (24.0), inner eye 165.0 against 168.9 mV (160.9), long channel trained to 3/60/26/5 in 2,273 words, eye_height_long 46.2 mV, timing_margin 0.487 UI (0.072 before); at fast 4/60/24/5, 50.8 mV, 0.543 UI. The fix takes the edges at one code still: an edge family per code range would carry the dependence itself.
+- model, half-scale pulse codes in CI (clean-clone run of b58efe3, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 32 min 57 s, 183.2 CPU-minutes; model_agreement 1.38 / 6.37 / 0.93 / 7.51% at tt / slow / slow_lowr / fast (8.71 / 17.19 / 2.73 / 3.11 with full-scale pulse codes), the model now above the transistors at slow and fast; the logic trained the long channel to 3/60/25/5, 3/60/26/5, 7/60/25/6, 4/60/24/5 in 2,273-2,561 words, and the lane ran them with 0 errors over 448 bits, eyes 70.44 / 69.50 / 69.65 / 65.82 mV; timing_margin (stretch, model estimate) 0.551 / 0.487 / 0.391 / 0.543 UI, met at every corner (0.072 and 0.263 at slow and slow_lowr before). Next: DAC attempt 3 failed CI only by model_agreement at slow (21.81%) under the full-scale pulse run; it has not been re-run under this one.

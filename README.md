@@ -30,7 +30,7 @@ Every row of `signoff/tx_slice.limits.toml`, and the project's own rows of `sign
 *schematic* = transistor netlists in ngspice (pre-layout, junction areas, 0.15 fF wire loads), *model* = the
 Python link model built from the corner's block simulations, *channel model* = the RLGC ladders. No figure
 comes from an extracted layout: ASAP7 has no analog layout in this project. Figures: the clean-clone CI run of
-e25de1e (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_lowr / fast.
+b58efe3 (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_lowr / fast.
 
 | row | figure | limit | corners | result | source |
 |---|---|---|---|---|---|
@@ -38,12 +38,12 @@ e25de1e (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_l
 | prbs_typical_bits | lane.bits_compared | ≥ 400 | tt | met: 448 compared (620 simulated) | schematic |
 | prbs_every_corner | lane.bit_errors | ≤ 0 bits | all four | met: 0 at each | schematic, logic's codes |
 | prbs_every_corner_bits | lane.bits_compared | ≥ 400 | all four | met: 448 at each | schematic |
-| eye_height_long | lane.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 69.56 / 68.46 mV | schematic, logic's codes |
-| eye_width_long | lane.eye_width_ui | ≥ 0.5 UI | slow, slow_lowr | met: 0.620 / 0.683 UI | schematic, logic's codes |
-| eye_height_long_every_corner (stretch) | lane.eye_height_mv | ≥ 30 mV | all four | met: tt 71.18, fast 70.65 mV (widths 0.767, 0.579 UI) | schematic |
-| model_agreement | lane.model_agreement_pct | ≤ 20% | all four | met: 8.71 / 17.19 / 2.73 / 3.11 % | model against schematic, same bits |
-| energy | lane.energy_pj_per_bit | ≤ 3.5 pJ/bit | tt | met: 0.767 | schematic |
-| energy_stretch (stretch) | lane.energy_pj_per_bit | ≤ 1.6 pJ/bit | tt | met: 0.767 | schematic |
+| eye_height_long | lane.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 69.50 / 69.65 mV | schematic, logic's codes |
+| eye_width_long | lane.eye_width_ui | ≥ 0.5 UI | slow, slow_lowr | met: 0.633 / 0.683 UI | schematic, logic's codes |
+| eye_height_long_every_corner (stretch) | lane.eye_height_mv | ≥ 30 mV | all four | met: tt 70.44, fast 65.82 mV (widths 0.788, 0.590 UI) | schematic |
+| model_agreement | lane.model_agreement_pct | ≤ 20% | all four | met: 1.38 / 6.37 / 0.93 / 7.51 % | model against schematic, same bits |
+| energy | lane.energy_pj_per_bit | ≤ 3.5 pJ/bit | tt | met: 0.751 | schematic |
+| energy_stretch (stretch) | lane.energy_pj_per_bit | ≤ 1.6 pJ/bit | tt | met: 0.751 | schematic |
 | launch_swing | driver.launch_swing_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 346.9 / 276.1 | schematic |
 | launch_swing_every_corner (stretch) | driver.launch_swing_mvppd | ≥ 250 mVppd | all four | met: tt 328.7, fast 302.8 | schematic |
 | deemphasis_off | driver.deemphasis_off_db | ±0.5 dB | slow, slow_lowr | met: -0.25 / +0.32 (tt +0.80, fast +0.94, no row there) | schematic |
@@ -53,10 +53,10 @@ e25de1e (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_l
 | ui_error_trimmed, trim_clock_error, trim_untrimmed_error, trim_range, trim_step, trim_monotonic, trim_seeds | trim.* | | all four | not built (trim bench); clkpre alone, no mismatch, `make clkpre`: range 17.8 / 24.9 / 19.1 / 11.2 ps, largest step 0.30 / 0.46 / 0.35 / 0.19 ps | schematic |
 | sense_offset, sense_seeds | sense.* | | all four | not built (sense path) | |
 | wire2x_* (stretch) | wire2x.* | | | not built | |
-| eye_height_short | model.eye_height_short_mv | ≥ 100 mV | all four | met: 201.0 / 174.0 / 166.4 / 182.6 mV over 32,767 bits | model |
-| train_words_short | model.train_words_short | ≤ 20,000 | all four | met: 1,697 / 1,825 / 2,337 / 1,089 words | model, RTL in Icarus |
-| train_words_long | model.train_words_long | ≤ 20,000 | all four | met: 2,337 / 5,825 / 2,657 / 2,305 words | model, RTL in Icarus |
-| timing_margin (stretch) | model.timing_margin_ui | ≥ 0.3 UI | all four | **not met** at slow and slow_lowr: 0.435 / 0.072 / 0.263 / 0.486 UI, the worse channel's, here the long one (short 0.81 / 0.64 / 0.77 / 0.81) | model estimate |
+| eye_height_short | model.eye_height_short_mv | ≥ 100 mV | all four | met: 203.9 / 199.7 / 170.7 / 184.8 mV over 32,767 bits | model |
+| train_words_short | model.train_words_short | ≤ 20,000 | all four | met: 1,569 / 3,297 / 1,889 / 1,089 words | model, RTL in Icarus |
+| train_words_long | model.train_words_long | ≤ 20,000 | all four | met: 2,273 / 2,273 / 2,561 / 2,561 words | model, RTL in Icarus |
+| timing_margin (stretch) | model.timing_margin_ui | ≥ 0.3 UI | all four | met: 0.551 / 0.487 / 0.391 / 0.543 UI, the worse channel's, here the long one (short 0.82 / 0.73 / 0.79 / 0.82) | model estimate |
 | logic_failures | logic.failures | ≤ 0 | once | met: 0 (one listed miss, below) | RTL in Icarus around the model |
 | logic_cases | logic.cases | ≥ 4 | once | met: 40 | RTL in Icarus around the model |
 | logic_reset_unknown | logic.reset_unknown_outputs | ≤ 0 | once | met: 0 of 22 outputs | RTL in Icarus |
@@ -73,13 +73,13 @@ e25de1e (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_l
 
 **The lane runs the logic's codes.** At each corner the lane bench first builds that corner's model from its
 own block simulations and trains the RTL's ss_lms (Icarus, cocotb) on it for the long channel with both
-aggressors; the transistor lane then runs the settled codes (pre/main/post1/post2): tt 7/60/28/4, slow 11/60/28/6, slow_lowr 8/60/25/4, fast 6/60/26/4. The
+aggressors; the transistor lane then runs the settled codes (pre/main/post1/post2): tt 3/60/25/5, slow 3/60/26/5, slow_lowr 7/60/25/6, fast 4/60/24/5. The
 phase-trim codes still sit at 64 (pending lane-trim-codes-from-logic: the sense path and trim bench are not
 built). The lane simulates 620 bits and compares 448: that shows the lane carries data at every corner and
 proves no error rate. Beside each 448-bit eye the lane prints the model's eye on the same bits, aggressor
 sequences and alignment (the victim's bit 0 found on its pad) and sampling rule, whence model_agreement,
 and the model's eye width at an estimated 1e-12 with 1 mV rms noise and 0.5 ps rms jitter assumed:
-0.582 / 0.281 / 0.411 / 0.566 UI against the 448-bit transistor widths above.
+0.621 / 0.487 / 0.496 / 0.552 UI against the 448-bit transistor widths above.
 
 **The model** (`model/corner.py`, `model/blocks.py`, `benches/model.py`, `make model`): tap edge responses
 through the real clkpre, mux, output stage and DAC into term and the pads, the four slot widths, the pad's DC
@@ -87,9 +87,11 @@ compression and the DAC table, all from the corner's own runs, and the links' tr
 `.ac` (checked against a transient pulse within 0.14%). It samples at the equalised eye centre (a phase
 scan) and puts the FEXT at its worst alignment over 16 offsets across a UI. Its check against the transistor
 output path into the short link at slow (`python3 benches/model.py --corner slow --check`) misses the waveform
-by up to 34% of its peak while the inner eye agrees within 3.5% (pending link-model). The long-channel eye over
-32,767 bits at the worst alignment reads 55.4 / 37.2 / 39.2 / 51.7 mV, and its 1e-12 margin estimate is under the 0.3 UI
-stretch row at slow and slow_lowr.
+by up to 21.4% of its peak (rms 7.7 mV) while the inner eye agrees within 2.3% (pending link-model). Its edges are
+taken with the side taps at half scale: a side tap's edge per amp depends on its code, and at full scale the
+model read 17.2% below the transistor lane at slow (doc/design_notes.rst). The long-channel eye over
+32,767 bits at the worst alignment reads 56.1 / 46.2 / 43.9 / 50.8 mV, and its 1e-12 margin estimate meets the 0.3 UI
+stretch row at every corner.
 
 **Mismatch** (`txslice/mismatch.py`: delvtrand drawn from N(0, 10 mV) for every device instance, fixed seeds).
 The driver bench runs seeds 1-5 at every corner; each seed's figure is the nominal transient's moved by the
@@ -102,7 +104,8 @@ to 3.9-5.8% but was not adopted: its regulation loop settles at ~5 kHz, far too 
 one-fin unit mirror devices cut the main DAC's sigma to 0.5-1.6% over 3 seeds but left the OTA's offset;
 four-high unit-instance stacks with a unit-instance OTA (attempt 3) held every code within 4.3-4.8% over 20
 seeds at slow, tt and fast and lifted the worst seed's de-emphasis to 15.7 / 17.7 dB, but moved the model's
-agreement at slow to 21.8% (limit 20) and CI to 239 CPU-minutes, and was not adopted (doc/design_notes.rst;
+agreement at slow to 21.8% (limit 20; with the model's pulse run then at full-scale side codes, which read 17.2% at
+slow for the mirror DAC too; not re-run since) and CI to 239 CPU-minutes, and was not adopted (doc/design_notes.rst;
 pending dac-mismatch). At slow with full-scale codes the
 output stage's |Zout| falls to 133 Ω at 1 GHz (`make outstage CORNER=slow`, run on this version's DAC); the logic caps the summed codes at
 2 main + 2 post1 + pre + post2 ≤ 213 (10.65 mA), where |Zout| stays at 317 Ω or more (doc/logic.rst).
@@ -141,9 +144,12 @@ Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time 
 | f67dbea | 8 cores, alone | 36 min 46 s | 2,206 s | 212.6 CPU-min (12,603 s user, 154 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | 0f8206b | 8 cores, one niced dac bench beside it | 40 min 48 s | 2,447 s | 238.9 CPU-min (14,133 s user, 198 s sys) | 1, `SIGNOFF FAIL tx_slice` (model_agreement 21.81% at slow with DAC attempt 3; not adopted) |
 | 213a3b8 | 8 cores, alone | 36 min 15 s | 2,175 s | 202.6 CPU-min (11,990 s user, 164 s sys) | 0, `SIGNOFF OPEN tx_slice` |
-| e25de1e | 8 cores, alone (the last run) | 32 min 51 s | 1,971 s | 183.0 CPU-min (10,814 s user, 167 s sys) | 0, `SIGNOFF OPEN tx_slice` |
+| e25de1e | 8 cores, alone | 32 min 51 s | 1,971 s | 183.0 CPU-min (10,814 s user, 167 s sys) | 0, `SIGNOFF OPEN tx_slice` |
+| b58efe3 | 8 cores, alone (the last run) | 32 min 57 s | 1,977 s | 183.2 CPU-min (10,824 s user, 168 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 
-The figures above are from the run of e25de1e. Against the run of 213a3b8 it carries three cuts of the lane's
+The figures above are from the run of b58efe3. It differs from e25de1e only in the model's pulse run, whose side
+taps went from full to half scale (model_agreement 8.71 / 17.19 / 2.73 / 3.11% before; driver, flow and logic rows
+the same). Against the run of 213a3b8 the two carry three cuts of the lane's
 cost, each recorded in doc/design_notes.rst: the serializer's 46 flops take ckn from their clock buffer
 (clkbufc; the serializer 772 -> 698 devices, every margin of the serializer bench re-run at the four
 corners), each DAC bit switches on two NMOS with the code's complement registered in the logic (54 -> 36
@@ -153,15 +159,15 @@ devices a DAC), and the lane counts its 620 simulated bits from a 1.0 ns pipelin
 mismatch aim and the driver's worst-seed rows, but model_agreement at slow read 21.81% and CI failed; it is
 set aside (doc/design_notes.rst).
 
-The last run's 183.0 CPU-minutes are under the 190 that a 2-core machine's 100 minutes allow: about 95
+The last run's 183.2 CPU-minutes are under the 190 that a 2-core machine's 100 minutes allow: about 95
 minutes on 2 cores is expected (an estimate from the 2-core run of 9a6b16c, which took 1.04 times its CPU
-time over two; no 2-core run of e25de1e was made). A lane corner is not yet at the 15 CPU-minutes aimed at:
+time over two; no 2-core run of this version was made). A lane corner is not yet at the 15 CPU-minutes aimed at:
 run with little else on the machine, the lane at slow and at fast took 1,545 and 1,517 CPU-seconds
 (~25.5 CPU-minutes, its own model and training ~3-4 of them); ~1,090 instances at ~8 us an evaluation, ~3.2
 Newton iterations a time point and a time point every 1.2 ps over 32.1 ns set it, and a static instance (a
 DAC's switch or bias device) costs as much as a switching one, since ngspice evaluates every OSDI instance
 at every iteration. The flow costs ~34-38 CPU-minutes (detailed routing ~31; 2,284 CPU-s in one run of this version beside
-other work), a driver corner ~3, a model corner ~5.3 (302-327 CPU-s in CI), the logic bench and its fault run
+other work), a driver corner ~3, a model corner ~5 (274-327 CPU-s in the last two CI runs), the logic bench and its fault run
 ~4.5-6 each (266 CPU-s alone).
 
 ## Commands
