@@ -120,8 +120,9 @@ optimum is 4 (bound 2 LSB); the eye-bounded case beside it passes (64.9 against 
 the logic (`tests/faults/lms_sign.patch`, run by signoff as a [[fault]]) must fail logic_failures. Rules
 and registers: `doc/logic.rst`.
 
-Eyes of the CI run: `doc/plots/eye_long_tt.png`, `doc/plots/eye_long_slow.png` (each title names its run);
-channel loss: `doc/plots/channel_loss.png`. `signoff/pending` lists every item not met or not built, with
+Eyes of the CI run of b58efe3: `doc/plots/eye_long_tt.png`, `doc/plots/eye_long_slow.png` (benches/lane.py wrote them
+into that run's lane folders, whence they were copied; each title names its run); channel loss:
+`doc/plots/channel_loss.png` (`make plots`). `signoff/pending` lists every item not met or not built, with
 its reason.
 
 ## CI and its cost
