@@ -195,7 +195,7 @@ side is whole. Then, one bench at one corner (`CORNER=tt|slow|slow_lowr|fast`); 
 | `make driver CORNER=C` | output path into 100 ohm: launch swing, de-emphasis, 5 mismatch seeds | ~3 min (157 s at slow, 176 s at slow_lowr) |
 | `make dac CORNER=C` | DAC current against code and tail, 20 mismatch seeds | ~7.5 min at slow |
 | `make outstage CORNER=C` | output stage alone, energy known answer, output impedance against frequency | ~1 min |
-| `make serializer CORNER=C` | div5 start states, crossing margins, word hand-over | 3-4 min |
+| `make serializer CORNER=C` | div5 start states, crossing margins, word hand-over | ~5 min (285-313 CPU-s, other runs beside it) |
 | `make clkpre CORNER=C` | trim sweep of one clock predriver over 128 codes | not timed in this version |
 | `make channel` | channel models: loss, FEXT, checks against the target | ~3 min |
 | `make logic` | the logic in Icarus under cocotb, 40 cases | ~3 min wall, 6-8 CPU-min (three workers) |
