@@ -184,7 +184,8 @@ the test or run that covers it. "not built yet" marks work of later parts of the
        DAC bit switches on complements from the logic, the lane's pipeline bound 1.0 ns (1,090 instances, 32.1 ns)
      - ``.ci/run`` of a clean clone under ``/usr/bin/time -v`` (README: wall and CPU time): 183.0 CPU-minutes,
        32 min 51 s on 8 cores (clean-clone run of e25de1e; 183.2 and 32 min 57 s for b58efe3), under the 190;
-       on 2 cores (taskset, 2cc6145) 1 h 20 min 11 s and 153.3 CPU-minutes;
+       on 2 cores (taskset, 2cc6145) 1 h 20 min 11 s and 153.3 CPU-minutes; a later 8-core run of the same code
+       (0e1ad51) read 199.5 CPU-minutes, over the 190;
        open: a lane corner ~25.5
        CPU-minutes (1,545 / 1,517 CPU-s at slow / fast) against the 15 aimed at
    * - R4

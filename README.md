@@ -147,7 +147,8 @@ Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time 
 | 213a3b8 | 8 cores, alone | 36 min 15 s | 2,175 s | 202.6 CPU-min (11,990 s user, 164 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | e25de1e | 8 cores, alone | 32 min 51 s | 1,971 s | 183.0 CPU-min (10,814 s user, 167 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | b58efe3 | 8 cores, alone (the last 8-core run) | 32 min 57 s | 1,977 s | 183.2 CPU-min (10,824 s user, 168 s sys) | 0, `SIGNOFF OPEN tx_slice` |
-| 2cc6145 | 2 cores (`taskset -c 0,1`), nothing else running (the last run) | 1 h 20 min 11 s | 4,812 s | 153.3 CPU-min (9,061 s user, 138 s sys) | 0, `SIGNOFF OPEN tx_slice` |
+| 2cc6145 | 2 cores (`taskset -c 0,1`), nothing else running | 1 h 20 min 11 s | 4,812 s | 153.3 CPU-min (9,061 s user, 138 s sys) | 0, `SIGNOFF OPEN tx_slice` |
+| 0e1ad51 | 8 cores, nothing else running (the last run) | 34 min 43 s | 2,083 s | 199.5 CPU-min (11,788 s user, 183 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 
 The figures above are from the run of b58efe3. It differs from e25de1e only in the model's pulse run, whose side
 taps went from full to half scale (model_agreement 8.71 / 17.19 / 2.73 / 3.11% before; driver, flow and logic rows
@@ -161,7 +162,9 @@ devices a DAC), and the lane counts its 620 simulated bits from a 1.0 ns pipelin
 mismatch aim and the driver's worst-seed rows, but model_agreement at slow read 21.81% and CI failed; it is
 set aside (doc/design_notes.rst).
 
-The last 8-core run's 183.2 CPU-minutes are under the 190 that a 2-core machine's 100 minutes allow, and on 2
+The same code (0e1ad51 changed only documents after b58efe3) read 183.2 and then 199.5 CPU-minutes in two
+8-core runs with every figure the same: on 8 cores the CPU time moves by ~9% from run to run, and the last
+run is over the 190 aimed at. On 2
 cores (2cc6145: b58efe3 with only documents and two copied plots after it) CI ended in 1 h 20 min, every figure
 the same as on 8; it took 153.3 CPU-minutes there, as 8 runs side by side cost each other ~20% more CPU time. A lane corner is not yet at the 15 CPU-minutes aimed at:
 run with little else on the machine, the lane at slow and at fast took 1,545 and 1,517 CPU-seconds
