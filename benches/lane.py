@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import corner as corner_model  # noqa: E402
-from txslice import measure, spice, stimulus  # noqa: E402
+from txslice import aggressor, measure, spice, stimulus  # noqa: E402
 from txslice.slice import (BIT_RATE, BITS_OF, IREF, LSB, SIZE, TAPS, TRIM_BITS, TRIM_CENTRE, UI,  # noqa: E402
                            WORD, dac_code_ties, dac_unit)
 
@@ -74,7 +74,7 @@ def slice_netlist(codes, trim):
     return "\n".join(lines) + "\n"
 
 
-def bench_netlist(words, agg_bits, codes, trim, t_stop):
+def bench_netlist(words, agg_bits, codes, trim, t_stop, agg_transfer):
     vdd = spice.corner_value("vdd")
     lines = ["* bench sources",
              "vsupply vdd 0 {vdd}",
@@ -94,24 +94,28 @@ def bench_netlist(words, agg_bits, codes, trim, t_stop):
         lines.append(f"rw{j} wsrc{j} w{j} 100")
     for tap in TAPS:
         lines.append(f"iref_{tap} vdd iref_{tap} {IREF}")
-    lines.append("xlink padp padn rxp rxn agg1p agg1n agg2p agg2n vfar link_long")
+    # the victim's pads, channel and far-end breakout; the aggressors enter the breakout at a{k}c{p,n}
+    lines.append("xlink padp padn rxp rxn a1cp a1cn a2cp a2cn vfar link_long_victim")
     lines.append("rfarp rxp vfar 50")
     lines.append("rfarn rxn vfar 50")
-    # aggressors: Thevenin copies of a transmitter with the same taps, independent PRBS, same edge rate
+    # aggressors: Thevenin copies of a transmitter with the same taps, independent PRBS, same edge rate, each
+    # line carried through its own pad and line_long to the breakout by the line's linear transfer
+    # (txslice/aggressor.py): there it is twice the incident wave behind the T line's 50 ohm
     taps_a = tuple(codes[t] * LSB[t] for t in TAPS)
     for a, bits in enumerate(agg_bits, start=1):
         i_p, i_n = stimulus.fir_current(bits, taps_a, AGGRESSOR_START, UI, 0)
         for side, cur in (("p", i_p), ("n", i_n)):
             pts = stimulus.pwl_points(vdd - 50 * cur, AGGRESSOR_START, UI, DATA_EDGE)
-            lines.append(f"bagg{a}{side} agg{a}{side}s 0 {stimulus.source_pwl(pts)}")
-            lines.append(f"ragg{a}{side} agg{a}{side}s agg{a}{side} 50")
+            far = aggressor.thevenin_points(pts, t_stop, vdd, agg_transfer)
+            lines.append(f"bagg{a}{side} agg{a}{side}s 0 {stimulus.source_pwl(far)}")
+            lines.append(f"ragg{a}{side} agg{a}{side}s a{a}c{side} {aggressor.Z0:g}")
     return "\n".join(lines) + "\n"
 
 
 PROBES = ["v(rxp)", "v(rxn)", "v(padp)", "v(padn)", "i(vgnd)"]
 
 
-def deck(words, agg_bits, codes, trim, t_stop, cells_text, slice_text):
+def deck(words, agg_bits, codes, trim, t_stop, cells_text, slice_text, agg_transfer):
     control = (
         ".option klu\n"   # KLU: about 30% faster than Sparse on this netlist
         # at tt against the default tolerances: same errors, eye +0.01 mV, 9% fewer Newton iterations
@@ -122,7 +126,7 @@ def deck(words, agg_bits, codes, trim, t_stop, cells_text, slice_text):
         + spice.wrdata_lines("lane.txt", PROBES)
         + "echo DONE\n.endc\n")
     return ("* lane: transmitter slice, long channel, both aggressors\n" + spice.header() + cells_text
-            + slice_text + bench_netlist(words, agg_bits, codes, trim, t_stop) + control + ".end\n")
+            + slice_text + bench_netlist(words, agg_bits, codes, trim, t_stop, agg_transfer) + control + ".end\n")
 
 
 def analyse(t, vdiff, i_gnd, sent, t_compare, vdd, t_energy):
@@ -183,8 +187,10 @@ def main():
     words = sent.reshape(n_words, 20)
     agg_bits = [measure.prbs(15, int(t_stop / UI) + 8, seed=0x5a5),
                 measure.prbs(31, int(t_stop / UI) + 8, seed=0x2b7c1)]
-    cells_text = spice.cells(SLICE_CELLS) + f'.include "{spice.ROOT}/channels/link_long.sp"\n'
-    text = deck(words, agg_bits, codes, TRIM, t_stop, cells_text, slice_netlist(codes, TRIM))
+    link_file = spice.ROOT / "channels/link_long.sp"
+    agg_transfer = aggressor.on_record(*aggressor.line_transfer(link_file, workdir / "aggressor"))
+    cells_text = spice.cells(SLICE_CELLS) + f'.include "{link_file}"\n'
+    text = deck(words, agg_bits, codes, TRIM, t_stop, cells_text, slice_netlist(codes, TRIM), agg_transfer)
     spice.run(text, workdir, "lane", timeout=3 * 3600)
     t, v = spice.read_wrdata(workdir / "lane.txt", PROBES)
     vdiff = v["v(rxp)"] - v["v(rxn)"]

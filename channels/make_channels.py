@@ -149,15 +149,13 @@ def link_short_subckt():
                         ".ends link_short"])
 
 
-def link_long_subckt(coupling):
-    body = ["* link_long: victim and two aggressors, each its own channel_long with 150 fF pads at both",
-            "* ends; aggressor k (driven at agg{k}p/n by the bench) ends in 50 ohm per line to vt and",
-            "* couples into the victim's far end in the breakout (FEXT)",
-            ".subckt link_long txp txn rxp rxn agg1p agg1n agg2p agg2n vt"]
-    body += pads(["txp", "txn", "agg1p", "agg1n", "agg2p", "agg2n"])
-    body += ["xvictim txp txn vcp vcn channel_long",
-             "xagg1 agg1p agg1n a1cp a1cn channel_long",
-             "xagg2 agg2p agg2n a2cp a2cn channel_long"]
+def link_long_victim_subckt(coupling):
+    body = ["* link_long_victim: the victim's channel_long with 150 fF pads at both ends, and the far-end",
+            "* breakout where the two aggressors couple in (FEXT): aggressor k enters it at a{k}cp/n (the far",
+            "* end of its own channel_long) and ends in a 150 fF pad and 50 ohm per line to vt",
+            ".subckt link_long_victim txp txn rxp rxn a1cp a1cn a2cp a2cn vt"]
+    body += pads(["txp", "txn"])
+    body += ["xvictim txp txn vcp vcn channel_long"]
     for side in ("p", "n"):
         ends = {"v": (f"vc{side}", f"rx{side}"), "a1": (f"a1c{side}", f"a1f{side}"),
                 "a2": (f"a2c{side}", f"a2f{side}")}
@@ -165,7 +163,20 @@ def link_long_subckt(coupling):
         body += [_element_line(*e) for e in coupled_elements(coupling, ends, side)]
     body += pads(["rxp", "rxn", "a1fp", "a1fn", "a2fp", "a2fn"])
     body += [f"rterm_{n} {n} vt 50" for n in ("a1fp", "a1fn", "a2fp", "a2fn")]
-    body.append(".ends link_long")
+    body.append(".ends link_long_victim")
+    return "\n".join(body)
+
+
+def link_long_subckt():
+    body = ["* link_long: victim and two aggressors, each its own channel_long with 150 fF pads at both",
+            "* ends; aggressor k (driven at agg{k}p/n by the bench) ends in 50 ohm per line to vt and",
+            "* couples into the victim's far end in the breakout (FEXT)",
+            ".subckt link_long txp txn rxp rxn agg1p agg1n agg2p agg2n vt"]
+    body += pads(["agg1p", "agg1n", "agg2p", "agg2n"])
+    body += ["xagg1 agg1p agg1n a1cp a1cn channel_long",
+             "xagg2 agg2p agg2n a2cp a2cn channel_long",
+             "xvictim_side txp txn rxp rxn a1cp a1cn a2cp a2cn vt link_long_victim",
+             ".ends link_long"]
     return "\n".join(body)
 
 
@@ -194,7 +205,8 @@ def main():
                                 "two FEXT aggressors, -30 dB at 10 GHz each."),
                          line_subckt("line_long", long_, "line_long: one 50 ohm line of the long channel"),
                          channel_subckt("channel_long", "line_long"),
-                         link_long_subckt(coupling)],
+                         link_long_victim_subckt(coupling),
+                         link_long_subckt()],
     }
     for name, parts in files.items():
         (HERE / name).write_text("\n\n".join(parts) + "\n")

@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import lane  # noqa: E402
-from txslice import measure, spice, stimulus  # noqa: E402
+from txslice import aggressor, measure, spice, stimulus  # noqa: E402
 
 LATENCY = 1.3e-9   # stands in for the slice's pipeline
 # tap codes set by hand from the long channel's pulse response (dev/tap_codes.py)
@@ -45,9 +45,11 @@ def main():
     words = sent.reshape(n_words, 20)
     agg_bits = [measure.prbs(15, int(t_stop / lane.UI) + 8, seed=0x5a5),
                 measure.prbs(31, int(t_stop / lane.UI) + 8, seed=0x2b7c1)]
-    cells = f'.include "{spice.ROOT}/channels/link_long.sp"\n'
+    link_file = spice.ROOT / "channels/link_long.sp"
+    agg_transfer = aggressor.on_record(*aggressor.line_transfer(link_file, workdir / "aggressor"))
+    cells = f'.include "{link_file}"\n'
     text = lane.deck(words, agg_bits, HAND_CODES, lane.TRIM, t_stop, cells,
-                     behavioural_slice(sent, HAND_CODES))
+                     behavioural_slice(sent, HAND_CODES), agg_transfer)
     spice.run(text, workdir, "lane", timeout=3600)
     t, v = spice.read_wrdata(workdir / "lane.txt", lane.PROBES)
     vdiff = v["v(rxp)"] - v["v(rxn)"]

@@ -181,7 +181,9 @@ the test or run that covers it. "not built yet" marks work of later parts of the
        the lane's model without the link check; flow CPU cut; the logic bench's channels from one .ac each;
        bench sources as B-source pwl() (no breakpoints), lane reltol 3e-3 / vntol 1e-5 (eye +0.01 mV at tt),
        driver step 1 ps, the links' .ac to 75 GHz; the flops' ckn from their clock buffers (clkbufc), two-NMOS
-       DAC bit switches on complements from the logic, the lane's pipeline bound 1.0 ns (1,090 instances, 32.1 ns)
+       DAC bit switches on complements from the logic, the lane's pipeline bound 1.0 ns (1,090 instances, 32.1 ns);
+       the aggressor lines as Thevenin sources at the breakout (txslice/aggressor.py; lane at tt -10% CPU, eye
+       -0.12 mV)
      - ``.ci/run`` of a clean clone under ``/usr/bin/time -v`` (README: wall and CPU time): 183.0 CPU-minutes,
        32 min 51 s on 8 cores (clean-clone run of e25de1e; 183.2 and 32 min 57 s for b58efe3), under the 190;
        on 2 cores (taskset, 2cc6145) 1 h 20 min 11 s and 153.3 CPU-minutes; a later 8-core run of the same code

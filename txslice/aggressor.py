@@ -1,0 +1,124 @@
+"""The lane's crosstalk aggressors as Thevenin sources at the far-end breakout.
+
+Each aggressor line of link_long is linear from its bench source (a transmitter's current into 50 ohm) to
+the breakout: a 150 fF pad and a line_long, whose last part is a matched lossless 50 ohm T line. Seen from
+the breakout, a line ending in a matched lossless line is a source of twice the incident wave behind 50
+ohm, exactly, until a wave sent back from the breakout returns from the ladder and the near end (two line
+delays later, twice through the ladder's loss, reflected only by their small mismatch). The incident wave
+is the line's voltage into a matched 50 ohm load, so
+
+    v_th(t) = vt + h_th * (v_source - vt),   h_th = 2 v(out) / v(source) with 50 ohm at the far end,
+
+with h_th from one .op and one .ac of a single line (all four aggressor lines are the same line_long with
+the same pad) and the convolution on a circular record long enough that the source holds its first value
+for most of a record before t = 0 (the transient's operating point) and the tail has died by its end.
+"""
+from pathlib import Path
+
+import numpy as np
+
+from txslice import spice
+
+Z0 = 50.0                    # ohm: the T line at line_long's far end, and each source's impedance
+PAD_C = 150e-15              # F: link_long's pad at each aggressor near end
+DT = 50e-12 / 64             # s: convolution grid, UI/64
+RECORD = 128e-9              # s: circular record (7.8125 MHz bins)
+F_MAX = 75e9                 # Hz: .ac grid end; the 20 ps source edges and the line leave nothing there
+TAPER = (0.9 * F_MAX, F_MAX) # raised-cosine roll-off to the grid's end
+RETURN = 1e-9                # s: after t_stop the source ramps back to its first value over this
+OUT_EVERY = 2                # B-source points every OUT_EVERY grid steps (UI/32)
+N_RECORD = int(round(RECORD / DT))
+
+
+class AggressorError(ValueError):
+    """A transfer or waveform that the Thevenin aggressor can't use."""
+
+
+def ac_frequencies():
+    return np.arange(1, int(round(F_MAX * RECORD)) + 1) / RECORD
+
+
+def transfer_deck(link_file, line="line_long"):
+    """One aggressor line from a 1 V source (dc and ac) through 50 ohm and the pad, into 50 ohm: h_th at DC
+    by .op (printed as h_dc in the log) and on ac_frequencies() by .ac (ac.txt)."""
+    f = ac_frequencies()
+    return f"""* one aggressor line into a matched load: its Thevenin transfer at the far end
+.include "{link_file}"
+vs src 0 dc 1 ac 1
+rs src near {Z0:g}
+cpad near 0 {PAD_C:.6g}
+xline near out {line}
+rload out 0 {Z0:g}
+.control
+op
+let h_dc = 2*v(out)
+print h_dc
+ac lin {f.size} {f[0]:.6e} {f[-1]:.6e}
+let hr = real(2*v(out))
+let hi = imag(2*v(out))
+{spice.wrdata_lines("ac.txt", ["hr", "hi"])}echo DONE
+.endc
+.end
+"""
+
+
+def read_transfer(log, workdir):
+    """(h_th at DC, h_th on ac_frequencies()) from transfer_deck's log and ac.txt; a missing or garbled value
+    or file raises (spice.SpiceError or AggressorError)."""
+    workdir = Path(workdir)
+    h_dc = spice.measures(log, ["h_dc"])["h_dc"]
+    f, ac = spice.read_wrdata(workdir / "ac.txt", ["hr", "hi"])
+    want = ac_frequencies()
+    if not 0 < h_dc <= 1:
+        raise AggressorError(f"the line's DC transfer {h_dc} lies outside (0, 1]")
+    if f.size != want.size or not np.allclose(f, want, rtol=1e-6):
+        raise AggressorError(f"{workdir}/ac.txt: frequencies do not match the grid ({f.size} of {want.size})")
+    h = ac["hr"] + 1j * ac["hi"]
+    if not np.all(np.isfinite(h)):
+        raise AggressorError(f"{workdir}/ac.txt holds non-finite values")
+    return h_dc, h
+
+
+def line_transfer(link_file, workdir, line="line_long"):
+    """h_th of one aggressor line from ngspice (about a second): (DC value, .ac points)."""
+    log = spice.run(transfer_deck(link_file, line), workdir, "aggressor_line")
+    return read_transfer(log, workdir)
+
+
+def on_record(h0, h_ac):
+    """h_th on the record's rfft bins: DC from the .op, the .ac points above, rolled off over TAPER."""
+    h_ac = np.asarray(h_ac, dtype=complex)
+    n_ac = ac_frequencies().size
+    if h_ac.shape != (n_ac,) or not np.all(np.isfinite(h_ac)) or not np.isfinite(h0):
+        raise AggressorError(f"a transfer needs a finite DC value and {n_ac} finite .ac points")
+    f = np.fft.rfftfreq(N_RECORD, DT)
+    out = np.zeros(f.size, dtype=complex)
+    out[0] = h0
+    out[1:n_ac + 1] = h_ac
+    roll = np.clip((f - TAPER[0]) / (TAPER[1] - TAPER[0]), 0, 1)
+    return out * 0.5 * (1 + np.cos(np.pi * roll))
+
+
+def thevenin_points(points, t_stop, vt, transfer):
+    """(time, value) points of v_th from 0 to t_stop, every OUT_EVERY grid steps, for the source given by its
+    PWL corners `points` (held before the first and after the last): the source is taken to t_stop, ramped
+    back to its first value over RETURN and held there to the record's end."""
+    pts = np.asarray(points, dtype=float)
+    if pts.ndim != 2 or pts.shape[1] != 2 or pts.shape[0] < 1 or not np.all(np.isfinite(pts)):
+        raise AggressorError("source points must be finite (time, value) pairs")
+    if np.any(np.diff(pts[:, 0]) <= 0) or pts[0, 0] < 0:
+        raise AggressorError("source times must start at or after 0 and rise strictly")
+    if not 0 < t_stop < RECORD / 2:
+        raise AggressorError(f"t_stop must lie in (0, {RECORD / 2:g}) s, got {t_stop!r}")
+    transfer = np.asarray(transfer)
+    if transfer.shape != (N_RECORD // 2 + 1,):
+        raise AggressorError(f"the transfer must sit on the record's {N_RECORD // 2 + 1} bins")
+    t = np.arange(N_RECORD) * DT
+    v = np.interp(t, pts[:, 0], pts[:, 1])
+    v_end = np.interp(t_stop, pts[:, 0], pts[:, 1])
+    back = (t > t_stop) & (t < t_stop + RETURN)
+    v[back] = v_end + (pts[0, 1] - v_end) * (t[back] - t_stop) / RETURN
+    v[t >= t_stop + RETURN] = pts[0, 1]
+    out = vt + np.fft.irfft(np.fft.rfft(v - vt) * transfer, N_RECORD)
+    keep = np.arange(0, int(np.ceil(t_stop / DT)) + 1, OUT_EVERY)
+    return list(zip(t[keep], out[keep]))
