@@ -64,10 +64,7 @@ def slice_netlist(codes, trim):
         # side taps cross-wired onto the pads: negative weight
         pads = "padp padn" if tap == "main" else "padn padp"
         lines.append(f"xsw_{tap} {tap}_mp {tap}_mn {tap}_tail {pads} vdd vss outsw size={size}")
-        code = codes[tap]
-        if code >= 2 ** BITS_OF[tap]:
-            raise ValueError(f"{tap} code {code} exceeds its {BITS_OF[tap]} bits")
-        cbits = dac_code_ties(code, BITS_OF[tap])
+        cbits = dac_code_ties(codes[tap], BITS_OF[tap])   # raises for a code that does not fit
         unit = dac_unit(tap)
         lines.append(f"xdac_{tap} iref_{tap} {cbits} {tap}_tail vdd vss idac unit={unit}")
     lines.append("xterm padp padn vdd vss term")
@@ -146,9 +143,9 @@ def analyse(t, vdiff, i_gnd, sent, t_compare, vdd, t_energy):
     return dict(latency=latency, errors=errors, compared=compared, phase=phase, eye=eye, energy=energy)
 
 
-def model_comparison(link_model, codes, t, vpad, sent, agg_bits, res):
-    """The model's far-end eye on the bits the lane compared, with its aggressor sequences and alignment:
-    the aggressors' bit 0 boundary is placed against the victim's bit 0 at its pad, found on the pad."""
+def pad_bit0(t, vpad, sent):
+    """Start of bit 0's UI at the pads; pad UIs that disagree with the bits sent, or a bit 0 later than the
+    pipeline bound (bits counted as simulated that were not), raise."""
     t_bit0, pad_errors, _ = measure.launch_time(t, vpad, sent, START + PIPELINE_BOUND + ISI_SETTLE, UI,
                                                 len(sent) - 200)
     if pad_errors:
@@ -156,13 +153,19 @@ def model_comparison(link_model, codes, t, vpad, sent, agg_bits, res):
     if t_bit0 > START + PIPELINE_BOUND:
         raise measure.MeasureError(f"bit 0 reaches the pad at {t_bit0 * 1e9:.3f} ns, after the pipeline bound: "
                                    f"fewer bits were simulated than counted")
+    return t_bit0
+
+
+def model_comparison(link_model, codes, t_bit0, sent, agg_bits, res):
+    """The model's far-end eye on the bits the lane compared, with its aggressor sequences and alignment:
+    the aggressors' bit 0 boundary is placed against the victim's bit 0 at its pad (t_bit0)."""
     delay_ui = (AGGRESSOR_START - t_bit0) / UI
     # the model launches an aggressor after the victim's bit 0: drop the aggressor bits sent before it
     dropped = max(0, int(np.ceil(-delay_ui - 1e-9)))
     shifted = [bits[dropped:] for bits in agg_bits]
     found = corner_model.eye_on_bits(link_model, codes, sent, shifted, delay_ui + dropped,
                                      res["latency"], res["compared"], channel="long")
-    return found, t_bit0
+    return found
 
 
 def main():
@@ -197,7 +200,8 @@ def main():
     i_gnd = v["i(vgnd)"]      # current into vgnd's + node: all the slice returns to ground
     res = analyse(t, vdiff, i_gnd, sent, t_compare, vdd, START + PIPELINE_BOUND)
     bits_simulated = int((t[-1] - START - PIPELINE_BOUND) / UI)
-    model_eye, t_bit0 = model_comparison(link_model, codes, t, v["v(padp)"] - v["v(padn)"], sent, agg_bits, res)
+    t_bit0 = pad_bit0(t, v["v(padp)"] - v["v(padn)"], sent)
+    model_eye = model_comparison(link_model, codes, t_bit0, sent, agg_bits, res)
     height = res["eye"]["height"]
     if height <= 0:
         raise measure.MeasureError(f"the transistor eye is closed ({height * 1e3:.1f} mV): no agreement to take")

@@ -1,7 +1,6 @@
 """Development deck of the lane: the slice replaced by behavioural FIR current sources at the pads, to close
 the bench (channel, aggressors, far end, latency search, eye, energy) before the transistor blocks go in."""
 import argparse
-import os
 import sys
 from pathlib import Path
 

@@ -60,3 +60,23 @@ def test_too_short_a_run_fails():
     t, v = far_end(sent, 5, 0.0)
     with pytest.raises(ValueError):
         lane.analyse(t, v, np.full_like(t, 6e-3), sent, 0.0, 0.7, 0.0)
+
+
+def test_pad_bit0_found_and_held_to_the_pipeline_bound():
+    sent = measure.prbs(15, 640, seed=0x1d3)
+    early = lane.START + 0.6e-9
+    t, v = far_end(sent, 0, early)
+    assert lane.pad_bit0(t, v, sent) == pytest.approx(early, abs=1e-12)
+    just_in = lane.START + lane.PIPELINE_BOUND - 5e-12
+    t, v = far_end(sent, 0, just_in)
+    assert lane.pad_bit0(t, v, sent) == pytest.approx(just_in, abs=1e-12)
+    t, v = far_end(sent, 0, lane.START + lane.PIPELINE_BOUND + 5e-12)
+    with pytest.raises(measure.MeasureError, match="pipeline bound"):
+        lane.pad_bit0(t, v, sent)
+
+
+def test_pad_bit0_refuses_a_pad_that_disagrees_with_the_bits_sent():
+    sent = measure.prbs(15, 640, seed=0x1d3)
+    t, v = far_end(sent, 0, lane.START + 0.6e-9, flips=(300,))
+    with pytest.raises(measure.MeasureError, match="disagree"):
+        lane.pad_bit0(t, v, sent)
