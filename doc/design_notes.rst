@@ -119,3 +119,4 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - model, pulse codes: model_agreement read 17.19% at slow (limit 20) against 2.7-8.7% at the other corners, the model's eye below the transistors'; the check against the transistor output path into the short link at slow (model bench --check) gave a model/transistor ratio of 0.93-0.94 over 4-14 GHz and 0.84 over 0.3-1 GHz, rms error 12.0 mV (6.5 mV at slow_lowr). Cause: a side tap's edge per amp of its current depends on its code, and the pulse run took the side taps at full scale: at slow the edge holds ~1.04x the pad's DC transresistance over 1-4 UI at code 31, 1.11-1.13x at 16, 1.15-1.16x (pre at 11) and 1.27-1.31x (post2 at 6), as the charge its tail node (the switch pair's sources and the DAC cascode's drain) exchanges at each transition does not scale with the current; the model scales one code's edge linearly to every code, so it took the trained side taps (codes 4-11 and 25-28) as too weak, and with them too little high-frequency boost. Scratch runs on the lanes of the CI run of e25de1e (their waveforms, codes and model blocks, the pulse run redone at other codes): agreement at slow 17.19% with the pulse run at 31/60/31/31, 5.94% at the lane's own 11/60/28/6, 4.83% at 16/60/20/16, 2.39% at 16/60/16/16; at 16/60/16/16 tt 7.21% (8.71), slow_lowr 4.46% (2.73), fast 6.69% (3.11). Fix: the pulse run takes the side taps at half scale (PULSE_CODES 16/60/16/16), and the compression fit's low-current band goes to 0.4 of the pulse codes' sum (the lowest state sits at 0.30 at unit scale; at 0.3 the fit found one point and stopped, caught by test_compression_fit_known_answer). Model bench at slow after it (--check): rms error 7.69 mV, largest 21.4% of the peak (24.0), inner eye 165.0 against 168.9 mV (160.9), long channel trained to 3/60/26/5 in 2,273 words, eye_height_long 46.2 mV, timing_margin 0.487 UI (0.072 before); at fast 4/60/24/5, 50.8 mV, 0.543 UI. The fix takes the edges at one code still: an edge family per code range would carry the dependence itself.
 - model, half-scale pulse codes in CI (clean-clone run of b58efe3, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 32 min 57 s, 183.2 CPU-minutes; model_agreement 1.38 / 6.37 / 0.93 / 7.51% at tt / slow / slow_lowr / fast (8.71 / 17.19 / 2.73 / 3.11 with full-scale pulse codes), the model now above the transistors at slow and fast; the logic trained the long channel to 3/60/25/5, 3/60/26/5, 7/60/25/6, 4/60/24/5 in 2,273-2,561 words, and the lane ran them with 0 errors over 448 bits, eyes 70.44 / 69.50 / 69.65 / 65.82 mV; timing_margin (stretch, model estimate) 0.551 / 0.487 / 0.391 / 0.543 UI, met at every corner (0.072 and 0.263 at slow and slow_lowr before). Next: DAC attempt 3 failed CI only by model_agreement at slow (21.81%) under the full-scale pulse run; it has not been re-run under this one.
 - lane bench, aggressor channels: each aggressor ran its own channel_long (two 2,192-element ladders and two T lines) inside the lane's transient, though they are linear and only carry the bench's Thevenin sources to the breakout; 1.5 ns trials at tt side by side: 68.3 CPU-s for the whole deck, 58.1 without the aggressor channels (their lines joined straight to the breakout), 51.9 with no link at all; cause: ngspice steps every ladder element at 1.2 ps with the transistors' ~3 Newton iterations a point; fix: link_long_victim (the victim's pads, channel and breakout; channels/make_channels.py, link_long instantiates it beside the two aggressor channels, the same elements) and each aggressor line in the lane as a Thevenin source at the breakout, twice its incident wave behind 50 ohm, exact for a line ending in line_long's matched lossless T line until a wave sent back returns from its near end, two line delays and twice the ladder's loss later (txslice/aggressor.py: one .op and one .ac of one line, ~1 CPU-s, and an FFT over a 128 ns record; tests/test_aggressor.py holds it within 1% of the swing of an ngspice transient of line_short). dev/lane_behavioural.py (ideal drivers, 32 ns, the whole link): 0 errors over 597 bits both, eye 76.82 against 76.61 mV, width 0.628 against 0.629 UI, 30.9 against 100.7 CPU-s. The lane at tt, both versions side by side (make lane, codes 3/60/25/5 from the logic both): 0 errors over 448 of 620 bits both, eye 70.32 against 70.44 mV (-0.12 mV), width 0.783 against 0.788 UI, energy 0.7512 pJ/bit both, model_agreement 1.22 against 1.38%, 26,760 time points both (the step sits at its 1.2 ps maximum throughout), 1,074 against 1,198 CPU-s (-10%) for the whole bench, 118 of them its model (block simulations 102, training 15). Not met: the lane's 15 CPU-minutes (17.9 here); what is left is the ~1,090 BSIM-CMG instances at ~3.05 Newton iterations on each of 26,760 points, the victim's link (~9%) and the model (~2 CPU-minutes). Tolerances once more (1.5 ns trials at tt, this deck): reltol 5e-3 and 1e-2 with vntol 1e-4 cut the Newton iterations by 1.3% and 4.0% against reltol 3e-3; not taken, as too little to be worth the looser Newton test.
+- flow, five more trials on the detailed router's CPU time (each beside a baseline run of the unchanged configuration, 2 cores a run, up to three flows at a time): the baseline took 1,281-1,437 CPU-s (detailed routing 1,042-1,162), with the same 1,468 -> 114 -> 65 -> 0 violations over its passes and the same figures every time; 3-site padding with density 0.80 +1%, top routing layer M4 +9%, density 0.85 +16%, utilisation 30% +8%, AO221x1 and OA211x2 also on the don't-use list +10%, each against its own baseline, each routed clean with every slack met; cause: the router re-routes every net in its first three passes whatever the placement (passes 0 and 1 take 13-15 of its 17-19 CPU-minutes), and three candidates left one violation whose repair pass cost 2-3 CPU-minutes; the CUGR global router (GLOBAL_ROUTE_ARGS=-use_cugr) stopped in the repair after global routing (RSZ-0074); the earlier ROUTING_LAYER_ADJUSTMENT trial changed nothing, as on asap7 the platform's fastroute.tcl sets its own 0.25 and the variable is not read (its slower time was the machine's load); fix: none, flow/config.mk stands.

@@ -194,7 +194,7 @@ side is whole. Then, one bench at one corner (`CORNER=tt|slow|slow_lowr|fast`); 
 | target | what | CPU time |
 |---|---|---|
 | `make test` | the project's tests | ~30 s |
-| `make lane CORNER=C` | the corner's model and training, then the whole slice in transistors through the long channel | ~25.5 min (1,545 / 1,517 CPU-s at slow / fast; model and training ~3-4 of it) |
+| `make lane CORNER=C` | the corner's model and training, then the whole slice in transistors through the long channel | ~18 min (1,074 CPU-s at tt beside one other lane run; model and training ~2 of it) |
 | `make model CORNER=C` | block simulations, the link model, training on both channels, eyes and margin | ~4-5.5 min (220 CPU-s at tt alone, 302-327 in CI; two ngspice at a time) |
 | `make driver CORNER=C` | output path into 100 ohm: launch swing, de-emphasis, 5 mismatch seeds | ~3 min (157 s at slow, 176 s at slow_lowr) |
 | `make dac CORNER=C` | DAC current against code and tail, 20 mismatch seeds | ~7.5 min at slow |
