@@ -257,7 +257,8 @@ Lane
 ----
 
 Whole slice in transistors, PRBS15 words, long channel with both aggressors (PRBS15 and PRBS31, the victim's
-codes), far end 50 Ω to VDD with 150 fF. Tap codes: those the RTL (ss_lms in Icarus under cocotb) settles on
+codes; each aggressor line enters the far-end breakout as a Thevenin source from one ``.ac`` of its line, the
+victim's pads and ladders run in the transient), far end 50 Ω to VDD with 150 fF. Tap codes: those the RTL (ss_lms in Icarus under cocotb) settles on
 for the long channel on the corner's own model, trained inside the lane bench; trim codes 64. Run: the CI run
 of ``signoff run signoff/tx_slice.toml`` named in the README (bench lane), schematic; 620 bits simulated, 448
 compared a corner. The model columns are the model's eye on the same bits, aggressor sequences, alignment and
@@ -282,20 +283,20 @@ sampling rule.
      - 0 / 448
      - 0 / 448
    * - eye height, mV (limit >= 30 at slow corners)
-     - 70.44
-     - 69.50
-     - 69.65
-     - 65.82
+     - 70.32
+     - 68.86
+     - 69.45
+     - 64.96
    * - eye width, UI (limit >= 0.5 at slow corners)
-     - 0.788
-     - 0.633
+     - 0.783
+     - 0.635
      - 0.683
-     - 0.590
+     - 0.592
    * - model eye on the same bits, mV; agreement, % (limit <= 20)
-     - 69.46; 1.38
-     - 73.93; 6.37
-     - 70.29; 0.93
-     - 70.77; 7.51
+     - 69.46; 1.22
+     - 73.93; 7.35
+     - 70.29; 1.21
+     - 70.77; 8.94
    * - model eye width on the same bits, UI; at an estimated 1e-12 (1 mV, 0.5 ps rms), UI
      - 0.823; 0.621
      - 0.679; 0.487

@@ -38,10 +38,10 @@ b58efe3 (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_l
 | prbs_typical_bits | lane.bits_compared | ≥ 400 | tt | met: 448 compared (620 simulated) | schematic |
 | prbs_every_corner | lane.bit_errors | ≤ 0 bits | all four | met: 0 at each | schematic, logic's codes |
 | prbs_every_corner_bits | lane.bits_compared | ≥ 400 | all four | met: 448 at each | schematic |
-| eye_height_long | lane.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 69.50 / 69.65 mV | schematic, logic's codes |
-| eye_width_long | lane.eye_width_ui | ≥ 0.5 UI | slow, slow_lowr | met: 0.633 / 0.683 UI | schematic, logic's codes |
-| eye_height_long_every_corner (stretch) | lane.eye_height_mv | ≥ 30 mV | all four | met: tt 70.44, fast 65.82 mV (widths 0.788, 0.590 UI) | schematic |
-| model_agreement | lane.model_agreement_pct | ≤ 20% | all four | met: 1.38 / 6.37 / 0.93 / 7.51 % | model against schematic, same bits |
+| eye_height_long | lane.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 68.86 / 69.45 mV | schematic, logic's codes |
+| eye_width_long | lane.eye_width_ui | ≥ 0.5 UI | slow, slow_lowr | met: 0.635 / 0.683 UI | schematic, logic's codes |
+| eye_height_long_every_corner (stretch) | lane.eye_height_mv | ≥ 30 mV | all four | met: tt 70.32, fast 64.96 mV (widths 0.783, 0.592 UI) | schematic |
+| model_agreement | lane.model_agreement_pct | ≤ 20% | all four | met: 1.22 / 7.35 / 1.21 / 8.94 % | model against schematic, same bits |
 | energy | lane.energy_pj_per_bit | ≤ 3.5 pJ/bit | tt | met: 0.751 | schematic |
 | energy_stretch (stretch) | lane.energy_pj_per_bit | ≤ 1.6 pJ/bit | tt | met: 0.751 | schematic |
 | launch_swing | driver.launch_swing_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 346.9 / 276.1 | schematic |
@@ -80,6 +80,11 @@ proves no error rate. Beside each 448-bit eye the lane prints the model's eye on
 sequences and alignment (the victim's bit 0 found on its pad) and sampling rule, whence model_agreement,
 and the model's eye width at an estimated 1e-12 with 1 mV rms noise and 0.5 ps rms jitter assumed:
 0.621 / 0.487 / 0.496 / 0.552 UI against the 448-bit transistor widths above.
+The victim runs through its own ladders and pads in the lane's transient; each aggressor line enters the
+far-end breakout as a Thevenin source, twice its incident wave behind 50 Ω from one `.ac` of its line
+(`txslice/aggressor.py`; exact for a line ending in a matched lossless T line until a wave returns from its
+near end): against the four aggressor ladders in the transient, the eye at tt moved by -0.12 mV with the
+same errors, for 10% less CPU (doc/design_notes.rst).
 
 **The model** (`model/corner.py`, `model/blocks.py`, `benches/model.py`, `make model`): tap edge responses
 through the real clkpre, mux, output stage and DAC into term and the pads, the four slot widths, the pad's DC
@@ -120,7 +125,7 @@ optimum is 4 (bound 2 LSB); the eye-bounded case beside it passes (64.9 against 
 the logic (`tests/faults/lms_sign.patch`, run by signoff as a [[fault]]) must fail logic_failures. Rules
 and registers: `doc/logic.rst`.
 
-Eyes of the CI run of b58efe3: `doc/plots/eye_long_tt.png`, `doc/plots/eye_long_slow.png` (benches/lane.py wrote them
+Eyes of the CI run of 8e51c4b: `doc/plots/eye_long_tt.png`, `doc/plots/eye_long_slow.png` (benches/lane.py wrote them
 into that run's lane folders, whence they were copied; each title names its run); channel loss:
 `doc/plots/channel_loss.png` (`make plots`). `signoff/pending` lists every item not met or not built, with
 its reason.
@@ -148,32 +153,35 @@ Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time 
 | e25de1e | 8 cores, alone | 32 min 51 s | 1,971 s | 183.0 CPU-min (10,814 s user, 167 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | b58efe3 | 8 cores, alone (the last 8-core run) | 32 min 57 s | 1,977 s | 183.2 CPU-min (10,824 s user, 168 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | 2cc6145 | 2 cores (`taskset -c 0,1`), nothing else running | 1 h 20 min 11 s | 4,812 s | 153.3 CPU-min (9,061 s user, 138 s sys) | 0, `SIGNOFF OPEN tx_slice` |
-| 0e1ad51 | 8 cores, nothing else running (the last run) | 34 min 43 s | 2,083 s | 199.5 CPU-min (11,788 s user, 183 s sys) | 0, `SIGNOFF OPEN tx_slice` |
+| 0e1ad51 | 8 cores, nothing else running | 34 min 43 s | 2,083 s | 199.5 CPU-min (11,788 s user, 183 s sys) | 0, `SIGNOFF OPEN tx_slice` |
+| 8e51c4b | 8 cores, nothing else running (the last run) | 22 min 32 s | 1,353 s | 126.7 CPU-min (7,453 s user, 148 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 
-The figures above are from the run of b58efe3. It differs from e25de1e only in the model's pulse run, whose side
-taps went from full to half scale (model_agreement 8.71 / 17.19 / 2.73 / 3.11% before; driver, flow and logic rows
-the same). Against the run of 213a3b8 the two carry three cuts of the lane's
-cost, each recorded in doc/design_notes.rst: the serializer's 46 flops take ckn from their clock buffer
-(clkbufc; the serializer 772 -> 698 devices, every margin of the serializer bench re-run at the four
-corners), each DAC bit switches on two NMOS with the code's complement registered in the logic (54 -> 36
-devices a DAC), and the lane counts its 620 simulated bits from a 1.0 ns pipeline bound instead of 2.5 ns
-(32.1 ns a corner), the bench failing if bit 0 reaches the pad later. The lane is 1,090 BSIM-CMG instances
-(1,236 before). The run of 0f8206b carried DAC attempt 3 (unit-instance stacks and OTA): it met the DAC's
-mismatch aim and the driver's worst-seed rows, but model_agreement at slow read 21.81% and CI failed; it is
-set aside (doc/design_notes.rst).
+The figures above are from the run of 8e51c4b. Against b58efe3 it changes the lane bench alone: the aggressor
+lines enter the breakout as Thevenin sources instead of running through their own ladders in the lane's
+transient (lane eyes 70.32 / 68.86 / 69.45 / 64.96 mV against 70.44 / 69.50 / 69.65 / 65.82, model_agreement
+1.22 / 7.35 / 1.21 / 8.94% against 1.38 / 6.37 / 0.93 / 7.51, errors, codes and energy the same; every model,
+driver, channel, logic and flow figure the same). Earlier cuts of the lane's cost, each in doc/design_notes.rst:
+the serializer's 46 flops take ckn from their clock buffer (clkbufc; 772 -> 698 devices), each DAC bit switches
+on two NMOS with the code's complement registered in the logic (54 -> 36 devices a DAC), and the 620 simulated
+bits count from a 1.0 ns pipeline bound (32.1 ns a corner), the bench failing if bit 0 reaches the pad later;
+the lane is 1,090 BSIM-CMG instances. The run of 0f8206b carried DAC attempt 3 (unit-instance stacks and OTA):
+it met the DAC's mismatch aim and the driver's worst-seed rows, but model_agreement at slow read 21.81% and CI
+failed; it is set aside (doc/design_notes.rst).
 
-The same code (0e1ad51 changed only documents after b58efe3) read 183.2 and then 199.5 CPU-minutes in two
-8-core runs with every figure the same: on 8 cores the CPU time moves by ~9% from run to run, and the last
-run is over the 190 aimed at. On 2
-cores (2cc6145: b58efe3 with only documents and two copied plots after it) CI ended in 1 h 20 min, every figure
-the same as on 8; it took 153.3 CPU-minutes there, as 8 runs side by side cost each other ~20% more CPU time. A lane corner is not yet at the 15 CPU-minutes aimed at:
-run with little else on the machine, the lane at slow and at fast took 1,545 and 1,517 CPU-seconds
-(~25.5 CPU-minutes, its own model and training ~3-4 of them); ~1,090 instances at ~8 us an evaluation, ~3.2
-Newton iterations a time point and a time point every 1.2 ps over 32.1 ns set it, and a static instance (a
-DAC's switch or bias device) costs as much as a switching one, since ngspice evaluates every OSDI instance
-at every iteration. The flow costs ~34-38 CPU-minutes (detailed routing ~31; 2,284 CPU-s in one run of this version beside
-other work), a driver corner ~3, a model corner ~5 (274-327 CPU-s in the last two CI runs), the logic bench and its fault run
-~4.5-6 each (266 CPU-s alone).
+The CPU time of the same work moves with the machine's load: 0e1ad51 and b58efe3, the same code, read 199.5
+and 183.2 CPU-minutes on 8 cores, and 153.3 on 2 cores (2cc6145), as 8 runs side by side cost each other CPU
+time. The run of 8e51c4b read 126.7 CPU-minutes; its lane change saves ~10% of a lane corner (1,074 against
+1,198 CPU-s at tt, both versions side by side), and the rest of the drop is the machine: the model bench, whose
+code did not change, took 175-187 CPU-s a corner in it against 274-327 in the runs of b58efe3 and 0e1ad51.
+A lane corner is at about the 15 CPU-minutes aimed at only on a quiet machine: 888 CPU-s at slow with two or
+three 2-core flow runs beside it, 1,074 at tt beside a second lane and flow runs, and more when 8 benches share
+the machine; ~1,090 instances at ~3.05 Newton iterations on each of 26,760 time points (the step sits at its
+1.2 ps maximum throughout) set it, and a static instance (a DAC's switch or bias device) costs as much as a
+switching one, since ngspice evaluates every OSDI instance at every iteration. The flow costs ~21-24
+CPU-minutes run alone (detailed routing 17-19; five trials of other settings, none cheaper, in
+doc/design_notes.rst), more in CI; a driver corner ~1.6 (97 CPU-s at slow, run alone), a model corner ~3 (175-187
+CPU-s in the run of 8e51c4b); the logic bench took 101 s wall in that run (three Icarus workers) and its
+fault run 88 s.
 
 ## Commands
 
@@ -194,16 +202,16 @@ side is whole. Then, one bench at one corner (`CORNER=tt|slow|slow_lowr|fast`); 
 | target | what | CPU time |
 |---|---|---|
 | `make test` | the project's tests | ~30 s |
-| `make lane CORNER=C` | the corner's model and training, then the whole slice in transistors through the long channel | ~18 min (1,074 CPU-s at tt beside one other lane run; model and training ~2 of it) |
-| `make model CORNER=C` | block simulations, the link model, training on both channels, eyes and margin | ~4-5.5 min (220 CPU-s at tt alone, 302-327 in CI; two ngspice at a time) |
-| `make driver CORNER=C` | output path into 100 ohm: launch swing, de-emphasis, 5 mismatch seeds | ~3 min (157 s at slow, 176 s at slow_lowr) |
+| `make lane CORNER=C` | the corner's model and training, then the whole slice in transistors through the long channel | ~15-18 min (888 CPU-s at slow, 1,074 at tt beside a second lane run; model and training ~2 of it) |
+| `make model CORNER=C` | block simulations, the link model, training on both channels, eyes and margin | ~3-5.5 min (202 CPU-s at tt alone, 175-187 to 302-327 in CI runs; two ngspice at a time) |
+| `make driver CORNER=C` | output path into 100 ohm: launch swing, de-emphasis, 5 mismatch seeds | ~1.5-3 min (97 CPU-s at slow alone; 157 s at slow, 176 s at slow_lowr on a busier machine) |
 | `make dac CORNER=C` | DAC current against code and tail, 20 mismatch seeds | ~7.5 min at slow |
 | `make outstage CORNER=C` | output stage alone, energy known answer, output impedance against frequency | ~1 min |
 | `make serializer CORNER=C` | div5 start states, crossing margins, word hand-over | ~5 min (285-313 CPU-s, other runs beside it) |
 | `make clkpre CORNER=C` | trim sweep of one clock predriver over 128 codes | not timed in this version |
-| `make channel` | channel models: loss, FEXT, checks against the target | ~3 min |
+| `make channel` | channel models: loss, FEXT, checks against the target | ~1 min (43 s) |
 | `make logic` | the logic in Icarus under cocotb, 40 cases | ~3 min wall, 6-8 CPU-min (three workers) |
-| `make flow` | the logic through the stock OpenROAD flow, STA at slow and fast | 13-19 min wall on 2 cores run alone (two machines), ~22 CPU-min on the faster |
+| `make flow` | the logic through the stock OpenROAD flow, STA at slow and fast | 13-19 min wall on 2 cores run alone (two machines), 21-24 CPU-min (flow/run.sh: 1,281-1,437 CPU-s in four runs) |
 | `make plots` | channel loss and the tt and slow eyes into `doc/plots/` | channel + two lanes |
 | `make signoff` | `signoff run signoff/tx_slice.toml`, every bench at every corner | as CI |
 
