@@ -1,18 +1,5 @@
-"""The lane's crosstalk aggressors as Thevenin sources at the far-end breakout.
-
-Each aggressor line of link_long is linear from its bench source (a transmitter's current into 50 ohm) to
-the breakout: a 150 fF pad and a line_long, whose last part is a matched lossless 50 ohm T line. Seen from
-the breakout, a line ending in a matched lossless line is a source of twice the incident wave behind 50
-ohm, exactly, until a wave sent back from the breakout returns from the ladder and the near end (two line
-delays later, twice through the ladder's loss, reflected only by their small mismatch). The incident wave
-is the line's voltage into a matched 50 ohm load, so
-
-    v_th(t) = vt + h_th * (v_source - vt),   h_th = 2 v(out) / v(source) with 50 ohm at the far end,
-
-with h_th from one .op and one .ac of a single line (all four aggressor lines are the same line_long with
-the same pad) and the convolution on a circular record long enough that the source holds its first value
-for most of a record before t = 0 (the transient's operating point) and the tail has died by its end.
-"""
+"""The lane's crosstalk aggressors as Thevenin sources at the far-end breakout: each aggressor line's linear
+path from its bench source through its pad and line_long, from one .op and one .ac of one line."""
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +15,14 @@ TAPER = (0.9 * F_MAX, F_MAX) # raised-cosine roll-off to the grid's end
 RETURN = 1e-9                # s: after t_stop the source ramps back to its first value over this
 OUT_EVERY = 2                # B-source points every OUT_EVERY grid steps (UI/32)
 N_RECORD = int(round(RECORD / DT))
+
+
+# line_long ends in a matched lossless 50 ohm T line, so seen from the breakout a line is exactly twice its
+# incident wave behind 50 ohm until a wave sent back returns from the ladder and near end (two line delays and
+# twice the ladder's loss later, reflected only by their small mismatch); the incident wave is the line's
+# voltage into 50 ohm:  v_th = vt + h_th * (v_source - vt),  h_th = 2 v(out) / v(source) into 50 ohm.
+# The convolution is circular, on a record long enough that the source holds its first value (the transient's
+# operating point) for most of it before t = 0 and the line's tail has died by its end.
 
 
 class AggressorError(ValueError):
