@@ -141,6 +141,16 @@ def pads(nodes):
     return [f"cpad_{n} {n} 0 {PAD_C:.6g}" for n in nodes]
 
 
+def padded_line_subckt(name, line):
+    """One line with its near-end pad: an aggressor line of link_long, whose Thevenin transfer the lane takes
+    from an .ac of this subcircuit (txslice/aggressor.py)."""
+    return "\n".join([f"* {name}: {line} with the 150 fF pad + ESD at its near end",
+                      f".subckt {name} in out"]
+                     + pads(["in"])
+                     + [f"xline in out {line}",
+                        f".ends {name}"])
+
+
 def link_short_subckt():
     return "\n".join(["* link_short: 150 fF pad + ESD at each end, then channel_short",
                       ".subckt link_short txp txn rxp rxn"]
@@ -152,7 +162,7 @@ def link_short_subckt():
 def link_long_victim_subckt(coupling):
     body = ["* link_long_victim: the victim's channel_long with 150 fF pads at both ends, and the far-end",
             "* breakout where the two aggressors couple in (FEXT): aggressor k enters it at a{k}cp/n (the far",
-            "* end of its own channel_long) and ends in a 150 fF pad and 50 ohm per line to vt",
+            "* end of its own padded_line_long) and ends in a 150 fF pad and 50 ohm per line to vt",
             ".subckt link_long_victim txp txn rxp rxn a1cp a1cn a2cp a2cn vt"]
     body += pads(["txp", "txn"])
     body += ["xvictim txp txn vcp vcn channel_long"]
@@ -168,14 +178,12 @@ def link_long_victim_subckt(coupling):
 
 
 def link_long_subckt():
-    body = ["* link_long: victim and two aggressors, each its own channel_long with 150 fF pads at both",
+    body = ["* link_long: victim and two aggressors, each line its own line_long with 150 fF pads at both",
             "* ends; aggressor k (driven at agg{k}p/n by the bench) ends in 50 ohm per line to vt and",
             "* couples into the victim's far end in the breakout (FEXT)",
             ".subckt link_long txp txn rxp rxn agg1p agg1n agg2p agg2n vt"]
-    body += pads(["agg1p", "agg1n", "agg2p", "agg2n"])
-    body += ["xagg1 agg1p agg1n a1cp a1cn channel_long",
-             "xagg2 agg2p agg2n a2cp a2cn channel_long",
-             "xvictim_side txp txn rxp rxn a1cp a1cn a2cp a2cn vt link_long_victim",
+    body += [f"xagg{k}{side} agg{k}{side} a{k}c{side} padded_line_long" for k in (1, 2) for side in ("p", "n")]
+    body += ["xvictim_side txp txn rxp rxn a1cp a1cn a2cp a2cn vt link_long_victim",
              ".ends link_long"]
     return "\n".join(body)
 
@@ -200,11 +208,13 @@ def main():
         "link_short.sp": [header("Short channel: 10 cm board trace, 5 dB at 10 GHz (trace alone, 50 ohm ends)."),
                           line_subckt("line_short", short, "line_short: one 50 ohm line of the short channel"),
                           channel_subckt("channel_short", "line_short"),
+                          padded_line_subckt("padded_line_short", "line_short"),
                           link_short_subckt()],
         "link_long.sp": [header("Long channel: board traces and 1 m of twinax, 14 dB at 10 GHz (trace alone); "
                                 "two FEXT aggressors, -30 dB at 10 GHz each."),
                          line_subckt("line_long", long_, "line_long: one 50 ohm line of the long channel"),
                          channel_subckt("channel_long", "line_long"),
+                         padded_line_subckt("padded_line_long", "line_long"),
                          link_long_victim_subckt(coupling),
                          link_long_subckt()],
     }

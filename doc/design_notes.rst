@@ -121,3 +121,4 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - lane bench, aggressor channels: each aggressor ran its own channel_long (two 2,192-element ladders and two T lines) inside the lane's transient, though they are linear and only carry the bench's Thevenin sources to the breakout; 1.5 ns trials at tt side by side: 68.3 CPU-s for the whole deck, 58.1 without the aggressor channels (their lines joined straight to the breakout), 51.9 with no link at all; cause: ngspice steps every ladder element at 1.2 ps with the transistors' ~3 Newton iterations a point; fix: link_long_victim (the victim's pads, channel and breakout; channels/make_channels.py, link_long instantiates it beside the two aggressor channels, the same elements) and each aggressor line in the lane as a Thevenin source at the breakout, twice its incident wave behind 50 ohm, exact for a line ending in line_long's matched lossless T line until a wave sent back returns from its near end, two line delays and twice the ladder's loss later (txslice/aggressor.py: one .op and one .ac of one line, ~1 CPU-s, and an FFT over a 128 ns record; tests/test_aggressor.py holds it within 1% of the swing of an ngspice transient of line_short). dev/lane_behavioural.py (ideal drivers, 32 ns, the whole link): 0 errors over 597 bits both, eye 76.82 against 76.61 mV, width 0.628 against 0.629 UI, 30.9 against 100.7 CPU-s. The lane at tt, both versions side by side (make lane, codes 3/60/25/5 from the logic both): 0 errors over 448 of 620 bits both, eye 70.32 against 70.44 mV (-0.12 mV), width 0.783 against 0.788 UI, energy 0.7512 pJ/bit both, model_agreement 1.22 against 1.38%, 26,760 time points both (the step sits at its 1.2 ps maximum throughout), 1,074 against 1,198 CPU-s (-10%) for the whole bench, 118 of them its model (block simulations 102, training 15). Not met: the lane's 15 CPU-minutes (17.9 here); what is left is the ~1,090 BSIM-CMG instances at ~3.05 Newton iterations on each of 26,760 points, the victim's link (~9%) and the model (~2 CPU-minutes). Tolerances once more (1.5 ns trials at tt, this deck): reltol 5e-3 and 1e-2 with vntol 1e-4 cut the Newton iterations by 1.3% and 4.0% against reltol 3e-3; not taken, as too little to be worth the looser Newton test.
 - flow, five more trials on the detailed router's CPU time (each beside a baseline run of the unchanged configuration, 2 cores a run, up to three flows at a time): the baseline took 1,281-1,437 CPU-s (detailed routing 1,042-1,162), with the same 1,468 -> 114 -> 65 -> 0 violations over its passes and the same figures every time; 3-site padding with density 0.80 +1%, top routing layer M4 +9%, density 0.85 +16%, utilisation 30% +8%, AO221x1 and OA211x2 also on the don't-use list +10%, each against its own baseline, each routed clean with every slack met; cause: the router re-routes every net in its first three passes whatever the placement (passes 0 and 1 take 13-15 of its 17-19 CPU-minutes), and three candidates left one violation whose repair pass cost 2-3 CPU-minutes; the CUGR global router (GLOBAL_ROUTE_ARGS=-use_cugr) stopped in the repair after global routing (RSZ-0074); the earlier ROUTING_LAYER_ADJUSTMENT trial changed nothing, as on asap7 the platform's fastroute.tcl sets its own 0.25 and the variable is not read (its slower time was the machine's load); fix: none, flow/config.mk stands.
 - CI with the aggressor lines as Thevenin sources (clean-clone run of 8e51c4b, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 22 min 32 s, CI time 1,353 s, 126.7 CPU-minutes (7,453 s user, 148 s sys) against 183.2 and 199.5 for the same rest of the code (b58efe3, 0e1ad51); lane eyes 70.32 / 68.86 / 69.45 / 64.96 mV at tt / slow / slow_lowr / fast (70.44 / 69.50 / 69.65 / 65.82 before), widths 0.783 / 0.635 / 0.683 / 0.592 UI, 0 errors over 448 bits and the same codes and energy at every corner, model_agreement 1.22 / 7.35 / 1.21 / 8.94% (1.38 / 6.37 / 0.93 / 7.51); every model, driver, channel, logic and flow figure as before. Most of the CPU drop is the machine's, not the change's: the model bench, unchanged, took 175-187 CPU-s a corner against 274-327 in the two earlier runs, and four runs of flow/run.sh read 1,281-1,437 CPU-s on the machine that day against 2,284 CPU-s for one flow bench run of the earlier version beside other work; the change itself is the ~10% of a lane corner measured side by side at tt.
+- aggressor transfer deck: its first form retyped link_long's 150 fF pad beside a bare line_long, a second copy of the generated netlist that a refit of the pads would have left behind; cause: link_long held the aggressors' pads inline; fix: channels/make_channels.py emits padded_line_long (and padded_line_short for the test), link_long is built of four of them, and txslice/aggressor.py takes its .ac of that subcircuit (same elements: the channel bench's figures and the line's transfer, 0.9843 at DC and -14.394 dB at 10 GHz, the same to every printed digit).

@@ -80,21 +80,20 @@ def test_a_garbled_or_missing_transfer_fails(tmp_path):
 
 
 def test_the_thevenin_source_behind_50_ohm_gives_the_lines_own_far_end_voltage(tmp_path):
-    """ngspice: a short line driven through 50 ohm and its pad into 50 ohm, in a transient; the same load
+    """ngspice: a short line with its pad driven through 50 ohm into 50 ohm, in a transient; the same load
     on the Thevenin source from the line's .ac sees the same voltage (the transient's trapezoidal rule at
     0.25 ps is the reference's own error)."""
     link = ROOT / "channels/link_short.sp"
-    transfer = aggressor.on_record(*aggressor.line_transfer(link, tmp_path / "ac", line="line_short"))
+    transfer = aggressor.on_record(*aggressor.line_transfer(link, tmp_path / "ac", line="padded_line_short"))
     levels = np.array([1, 0, 0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 1]) * 0.2 + 0.45
     src = stimulus.pwl_points(levels, 0.2e-9, 50e-12, 20e-12)
     t_stop = 3e-9
-    deck = f"""* line_short driven through 50 ohm and its pad into 50 ohm to vt
+    deck = f"""* padded_line_short driven through 50 ohm into 50 ohm to vt
 .include "{link}"
 vt vt 0 {VT}
 bsrc s 0 {stimulus.source_pwl(src)}
 rs s near 50
-cpad near 0 150f
-xline near out line_short
+xline near out padded_line_short
 rload out vt 50
 .control
 tran 0.1p {t_stop:.3e} 0 0.25p

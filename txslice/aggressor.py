@@ -1,5 +1,5 @@
 """The lane's crosstalk aggressors as Thevenin sources at the far-end breakout: each aggressor line's linear
-path from its bench source through its pad and line_long, from one .op and one .ac of one line."""
+path from its bench source through padded_line_long (its pad and line_long), from one .op and one .ac of it."""
 from pathlib import Path
 
 import numpy as np
@@ -7,7 +7,6 @@ import numpy as np
 from txslice import spice
 
 Z0 = 50.0                    # ohm: the T line at line_long's far end, and each source's impedance
-PAD_C = 150e-15              # F: link_long's pad at each aggressor near end
 DT = 50e-12 / 64             # s: convolution grid, UI/64
 RECORD = 128e-9              # s: circular record (7.8125 MHz bins)
 F_MAX = 75e9                 # Hz: .ac grid end; the 20 ps source edges and the line leave nothing there
@@ -33,15 +32,14 @@ def ac_frequencies():
     return np.arange(1, int(round(F_MAX * RECORD)) + 1) / RECORD
 
 
-def transfer_deck(link_file, line="line_long"):
-    """One aggressor line from a 1 V source (dc and ac) through 50 ohm and the pad, into 50 ohm: h_th at DC
-    by .op (printed as h_dc in the log) and on ac_frequencies() by .ac (ac.txt)."""
+def transfer_deck(link_file, line="padded_line_long"):
+    """One aggressor line (link_long's own subcircuit, pad included) from a 1 V source (dc and ac) through 50
+    ohm into 50 ohm: h_th at DC by .op (printed as h_dc in the log) and on ac_frequencies() by .ac (ac.txt)."""
     f = ac_frequencies()
     return f"""* one aggressor line into a matched load: its Thevenin transfer at the far end
 .include "{link_file}"
 vs src 0 dc 1 ac 1
 rs src near {Z0:g}
-cpad near 0 {PAD_C:.6g}
 xline near out {line}
 rload out 0 {Z0:g}
 .control
@@ -74,7 +72,7 @@ def read_transfer(log, workdir):
     return h_dc, h
 
 
-def line_transfer(link_file, workdir, line="line_long"):
+def line_transfer(link_file, workdir, line="padded_line_long"):
     """h_th of one aggressor line from ngspice (about a second): (DC value, .ac points)."""
     log = spice.run(transfer_deck(link_file, line), workdir, "aggressor_line")
     return read_transfer(log, workdir)

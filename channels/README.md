@@ -8,8 +8,8 @@ are generated; edit the fit or the generator, never the `.sp` files.
 | `fit_channels.py` | fits the ladders to the analytic targets of `txslice/channel.py`, trims the FEXT breakout on ngspice, writes `fitted_constants.py` and runs the generator |
 | `fitted_constants.py` | element values (generated) |
 | `make_channels.py` | writes `link_short.sp` and `link_long.sp` from the constants |
-| `link_short.sp` | `line_short`, `channel_short inp inn outp outn`, `link_short txp txn rxp rxn` |
-| `link_long.sp` | `line_long`, `channel_long inp inn outp outn`, `link_long_victim txp txn rxp rxn a1cp a1cn a2cp a2cn vt` (the victim's pads and channel and the far-end breakout, the aggressors entering it at their channels' far ends), `link_long txp txn rxp rxn agg1p agg1n agg2p agg2n vt` (the aggressors' pads and channels and `link_long_victim`) |
+| `link_short.sp` | `line_short`, `channel_short inp inn outp outn`, `padded_line_short in out` (one line with its near-end pad), `link_short txp txn rxp rxn` |
+| `link_long.sp` | `line_long`, `channel_long inp inn outp outn`, `padded_line_long in out` (one aggressor line with its near-end pad), `link_long_victim txp txn rxp rxn a1cp a1cn a2cp a2cn vt` (the victim's pads and channel and the far-end breakout, the aggressors entering it at their channels' far ends), `link_long txp txn rxp rxn agg1p agg1n agg2p agg2n vt` (four `padded_line_long` and `link_long_victim`) |
 
 Include one file, not both `link_*.sp` and a copy of its channel. Bench models: unscaled, ground node 0.
 
@@ -63,8 +63,8 @@ right half plane, so H is causal by construction.
 - The lane bench runs `link_long_victim` and drives each aggressor line into the breakout from a Thevenin
   source behind 50 ohm (txslice/aggressor.py): a line ending in `line_long`'s matched lossless T line is
   exactly twice its incident wave behind 50 ohm until a wave sent back returns (two line delays and twice
-  the ladder's loss later), and the incident wave is the line's response into 50 ohm, from one .ac of one
-  line. The four aggressor ladders then cost the lane nothing (a 32 ns run of the whole link with ideal
+  the ladder's loss later), and the incident wave is the line's response into 50 ohm, from one .ac of
+  `padded_line_long`, the subcircuit `link_long` itself uses. The four aggressor ladders then cost the lane nothing (a 32 ns run of the whole link with ideal
   drivers, dev/lane_behavioural.py: 100.7 CPU-s with the aggressor channels, 30.9 with their Thevenin
   sources; eye 76.61 against 76.82 mV over 597 bits, widths 0.629 and 0.628 UI).
 
