@@ -122,3 +122,4 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - flow, five more trials on the detailed router's CPU time (each beside a baseline run of the unchanged configuration, 2 cores a run, up to three flows at a time): the baseline took 1,281-1,437 CPU-s (detailed routing 1,042-1,162), with the same 1,468 -> 114 -> 65 -> 0 violations over its passes and the same figures every time; 3-site padding with density 0.80 +1%, top routing layer M4 +9%, density 0.85 +16%, utilisation 30% +8%, AO221x1 and OA211x2 also on the don't-use list +10%, each against its own baseline, each routed clean with every slack met; cause: the router re-routes every net in its first three passes whatever the placement (passes 0 and 1 take 13-15 of its 17-19 CPU-minutes), and three candidates left one violation whose repair pass cost 2-3 CPU-minutes; the CUGR global router (GLOBAL_ROUTE_ARGS=-use_cugr) stopped in the repair after global routing (RSZ-0074); the earlier ROUTING_LAYER_ADJUSTMENT trial changed nothing, as on asap7 the platform's fastroute.tcl sets its own 0.25 and the variable is not read (its slower time was the machine's load); fix: none, flow/config.mk stands.
 - CI with the aggressor lines as Thevenin sources (clean-clone run of 8e51c4b, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 22 min 32 s, CI time 1,353 s, 126.7 CPU-minutes (7,453 s user, 148 s sys) against 183.2 and 199.5 for the same rest of the code (b58efe3, 0e1ad51); lane eyes 70.32 / 68.86 / 69.45 / 64.96 mV at tt / slow / slow_lowr / fast (70.44 / 69.50 / 69.65 / 65.82 before), widths 0.783 / 0.635 / 0.683 / 0.592 UI, 0 errors over 448 bits and the same codes and energy at every corner, model_agreement 1.22 / 7.35 / 1.21 / 8.94% (1.38 / 6.37 / 0.93 / 7.51); every model, driver, channel, logic and flow figure as before. Most of the CPU drop is the machine's, not the change's: the model bench, unchanged, took 175-187 CPU-s a corner against 274-327 in the two earlier runs, and four runs of flow/run.sh read 1,281-1,437 CPU-s on the machine that day against 2,284 CPU-s for one flow bench run of the earlier version beside other work; the change itself is the ~10% of a lane corner measured side by side at tt.
 - aggressor transfer deck: its first form retyped link_long's 150 fF pad beside a bare line_long, a second copy of the generated netlist that a refit of the pads would have left behind; cause: link_long held the aggressors' pads inline; fix: channels/make_channels.py emits padded_line_long (and padded_line_short for the test), link_long is built of four of them, and txslice/aggressor.py takes its .ac of that subcircuit (same elements: the channel bench's figures and the line's transfer, 0.9843 at DC and -14.394 dB at 10 GHz, the same to every printed digit).
+- CI after padded_line_long (clean-clone run of 5144ea5, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 20 min 49 s, CI time 1,249 s, 119.2 CPU-minutes (7,013 s user, 139 s sys); every figure printed by the lane, model, driver, channel, logic and flow benches the same as in the run of 8e51c4b.

@@ -187,8 +187,8 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - ``.ci/run`` of a clean clone under ``/usr/bin/time -v`` (README: wall and CPU time): 183.0 CPU-minutes,
        32 min 51 s on 8 cores (clean-clone run of e25de1e; 183.2 and 32 min 57 s for b58efe3), under the 190;
        on 2 cores (taskset, 2cc6145) 1 h 20 min 11 s and 153.3 CPU-minutes; a later 8-core run of the same code
-       (0e1ad51) read 199.5 CPU-minutes, over the 190; with the aggressor change (8e51c4b) 126.7 CPU-minutes,
-       22 min 32 s on 8 cores, most of the drop the machine's (the unchanged model bench 175-187 against 274-327
+       (0e1ad51) read 199.5 CPU-minutes, over the 190; with the aggressor change 126.7 and 119.2 CPU-minutes
+       (8e51c4b, 5144ea5; 22 min 32 s and 20 min 49 s on 8 cores), most of the drop the machine's (the unchanged model bench 175-187 against 274-327
        CPU-s a corner); open: a lane corner 888 CPU-s at slow and 1,074 at tt run with little or one lane beside
        it, above the 15 CPU-minutes aimed at when the machine is shared
    * - R4

@@ -30,7 +30,8 @@ Every row of `signoff/tx_slice.limits.toml`, and the project's own rows of `sign
 *schematic* = transistor netlists in ngspice (pre-layout, junction areas, 0.15 fF wire loads), *model* = the
 Python link model built from the corner's block simulations, *channel model* = the RLGC ladders. No figure
 comes from an extracted layout: ASAP7 has no analog layout in this project. Figures: the clean-clone CI run of
-b58efe3 (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_lowr / fast.
+5144ea5 (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_lowr / fast; every figure but the
+lane's is also that of the run of b58efe3.
 
 | row | figure | limit | corners | result | source |
 |---|---|---|---|---|---|
@@ -125,7 +126,7 @@ optimum is 4 (bound 2 LSB); the eye-bounded case beside it passes (64.9 against 
 the logic (`tests/faults/lms_sign.patch`, run by signoff as a [[fault]]) must fail logic_failures. Rules
 and registers: `doc/logic.rst`.
 
-Eyes of the CI run of 8e51c4b: `doc/plots/eye_long_tt.png`, `doc/plots/eye_long_slow.png` (benches/lane.py wrote them
+Eyes of the CI run of 5144ea5: `doc/plots/eye_long_tt.png`, `doc/plots/eye_long_slow.png` (benches/lane.py wrote them
 into that run's lane folders, whence they were copied; each title names its run); channel loss:
 `doc/plots/channel_loss.png` (`make plots`). `signoff/pending` lists every item not met or not built, with
 its reason.
@@ -154,9 +155,12 @@ Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time 
 | b58efe3 | 8 cores, alone (the last 8-core run) | 32 min 57 s | 1,977 s | 183.2 CPU-min (10,824 s user, 168 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | 2cc6145 | 2 cores (`taskset -c 0,1`), nothing else running | 1 h 20 min 11 s | 4,812 s | 153.3 CPU-min (9,061 s user, 138 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | 0e1ad51 | 8 cores, nothing else running | 34 min 43 s | 2,083 s | 199.5 CPU-min (11,788 s user, 183 s sys) | 0, `SIGNOFF OPEN tx_slice` |
-| 8e51c4b | 8 cores, nothing else running (the last run) | 22 min 32 s | 1,353 s | 126.7 CPU-min (7,453 s user, 148 s sys) | 0, `SIGNOFF OPEN tx_slice` |
+| 8e51c4b | 8 cores, nothing else running | 22 min 32 s | 1,353 s | 126.7 CPU-min (7,453 s user, 148 s sys) | 0, `SIGNOFF OPEN tx_slice` |
+| 5144ea5 | 8 cores, nothing else running (the last run) | 20 min 49 s | 1,249 s | 119.2 CPU-min (7,013 s user, 139 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 
-The figures above are from the run of 8e51c4b. Against b58efe3 it changes the lane bench alone: the aggressor
+The figures above are from the run of 5144ea5, every one the same as in the run of 8e51c4b (5144ea5 builds
+link_long's aggressor lines from one padded_line_long subcircuit, the same elements). Against b58efe3 they
+change the lane bench alone: the aggressor
 lines enter the breakout as Thevenin sources instead of running through their own ladders in the lane's
 transient (lane eyes 70.32 / 68.86 / 69.45 / 64.96 mV against 70.44 / 69.50 / 69.65 / 65.82, model_agreement
 1.22 / 7.35 / 1.21 / 8.94% against 1.38 / 6.37 / 0.93 / 7.51, errors, codes and energy the same; every model,
@@ -170,7 +174,7 @@ failed; it is set aside (doc/design_notes.rst).
 
 The CPU time of the same work moves with the machine's load: 0e1ad51 and b58efe3, the same code, read 199.5
 and 183.2 CPU-minutes on 8 cores, and 153.3 on 2 cores (2cc6145), as 8 runs side by side cost each other CPU
-time. The run of 8e51c4b read 126.7 CPU-minutes; its lane change saves ~10% of a lane corner (1,074 against
+time. The runs of 8e51c4b and 5144ea5 read 126.7 and 119.2 CPU-minutes; the lane change saves ~10% of a lane corner (1,074 against
 1,198 CPU-s at tt, both versions side by side), and the rest of the drop is the machine: the model bench, whose
 code did not change, took 175-187 CPU-s a corner in it against 274-327 in the runs of b58efe3 and 0e1ad51.
 A lane corner is at about the 15 CPU-minutes aimed at only on a quiet machine: 888 CPU-s at slow with two or
