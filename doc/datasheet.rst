@@ -41,6 +41,14 @@ Pins
    * - padp, padn
      - out
      - differential output, 50 Ω to VDD on each pad
+   * - sense_en, sense_az, sense_swap, cmp_clk
+     - in
+     - sense path from the logic: preamp bias on, auto-zero, inputs swapped, comparator clock (rising edge
+       decides)
+   * - cmp_out
+     - out
+     - comparator decision, 1 when the averaged padp - padn exceeds the offset (swap low); held until the next
+       clock
 
 Blocks
 ------
@@ -81,6 +89,16 @@ Blocks
    * - term
      - 50 Ω x rscale to VDD on each pad
      -
+   * - rcavg
+     - three RC sections on each pad (phase-trim sense path)
+     - 4/12/36 kΩ, 250/83/28 fF: 1 ns a section, slowest loaded pole 3.5 ns at slow; no device
+   * - azpre
+     - input crossbar (transmission gates; both inputs on avgp for auto-zero), four AC-coupled NMOS stages with
+       resistor loads and output offset storage, a replica bias, the stage-by-stage release
+     - 20 fF coupling caps, 40 kΩ loads, 4-fin pairs at ~6 µA; gain ~5 a stage; 79 devices
+   * - strongarm
+     - StrongARM comparator and NAND SR latch
+     - 4-fin input pair and tail; 27 devices
 
 Block figures
 -------------

@@ -123,3 +123,8 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - CI with the aggressor lines as Thevenin sources (clean-clone run of 8e51c4b, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 22 min 32 s, CI time 1,353 s, 126.7 CPU-minutes (7,453 s user, 148 s sys) against 183.2 and 199.5 for the same rest of the code (b58efe3, 0e1ad51); lane eyes 70.32 / 68.86 / 69.45 / 64.96 mV at tt / slow / slow_lowr / fast (70.44 / 69.50 / 69.65 / 65.82 before), widths 0.783 / 0.635 / 0.683 / 0.592 UI, 0 errors over 448 bits and the same codes and energy at every corner, model_agreement 1.22 / 7.35 / 1.21 / 8.94% (1.38 / 6.37 / 0.93 / 7.51); every model, driver, channel, logic and flow figure as before. Most of the CPU drop is the machine's, not the change's: the model bench, unchanged, took 175-187 CPU-s a corner against 274-327 in the two earlier runs, and four runs of flow/run.sh read 1,281-1,437 CPU-s on the machine that day against 2,284 CPU-s for one flow bench run of the earlier version beside other work; the change itself is the ~10% of a lane corner measured side by side at tt.
 - aggressor transfer deck: its first form retyped link_long's 150 fF pad beside a bare line_long, a second copy of the generated netlist that a refit of the pads would have left behind; cause: link_long held the aggressors' pads inline; fix: channels/make_channels.py emits padded_line_long (and padded_line_short for the test), link_long is built of four of them, and txslice/aggressor.py takes its .ac of that subcircuit (same elements: the channel bench's figures and the line's transfer, 0.9843 at DC and -14.394 dB at 10 GHz, the same to every printed digit).
 - CI after padded_line_long (clean-clone run of 5144ea5, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 20 min 49 s, CI time 1,249 s, 119.2 CPU-minutes (7,013 s user, 139 s sys); every figure printed by the lane, model, driver, channel, logic and flow benches the same as in the run of 8e51c4b.
+- sense path, averager: three 2 ns sections (impedance x3 a section) settled slowly once loaded: poles 1.4 / 2.5 / 7.1 ns at slow (RC +44%), a step 3.6% short at 28 ns and 2.0% at the logic's 32 settle words (the sense model assumes three buffered 3 ns sections, 1.6e-3 at 32 words); the sense bench's pattern read 0.717 mV/ps against the 0.75 of the pattern's own area; cause: the sections load each other; fix: 1 ns sections (the capacitors halved): poles 0.7 / 1.2 / 3.5 ns at slow, the averaged pattern 0.7475 mV/ps at slow, ripple on the calibration pattern 33-106 uVpp over the corners (sense bench, schematic).
+- sense bench, pattern deck: with the preamp held in auto-zero both 20 fF input caps hang on avgp (the crossbar's auto-zero state), so the two averagers settle apart: +1.4544 / -1.4893 mV for UI_1 - UI_2 = +-2 ps at slow; fix: the pattern runs with the crossbar straight, as in a trim, its gate nodes started at 0.38 V by .ic (an operating point with them floating does not converge): +1.4912 / -1.4987 mV.
+- sense bench, time step: ngspice stopped with "timestep too small" at 20 and 50 ps maximum steps, at the crossbar's release and at the latch's regeneration, first with the logic pins driven through 200 ohm onto nets with no capacitance (fixed: 0.15 fF on en, az, swap and clk like every other net), then still at 20 ps with trapezoidal or gear, Sparse or KLU, rshunt 1e12-1e13 or trtol 1 (five seeds at fast each: all failed); at 10 ps 1 run of 10 failed, at 5 ps none of 10; cause: not found (a step cut to 1e-23 s does not converge either, so it is not truncation); fix: 10 ps, and a seed whose run stops is run again at 5 ps (the bench prints each seed's step); 14 against 28 CPU-s a seed at fast.
+- sense bench, hold drift: the first hold run started from the ramp's foot, -3 mV at the pads, where stages 3 and 4 sit 100-300 mV off balance; the auto-zero switch of stage 4, at 170 mV across it, pulled its gate node back by 15 mV in 30 us, read as 15-30 mV of drift; cause: the run's state, not the one a decision is made in; fix: the hold starts from the gate nodes at the up ramp's flip with the pads at the offset found. Summing the four stage inputs' changes unreferred then read 1.7-2.1 mV at slow; fix: each change referred to the pads by its stage's gain, measured on the same ramp over the 2 ns before the flip: 0.04-0.69 mV over the four corners, stage 1's own share under 1 uV.
+- sense path, a release-order slip tried by hand (not a [[fault]] entry): the crossbar decoded from the first release a1 instead of the last, ain, so the input switches to the pads while stages 2-4 still hold their inputs; sense bench at tt, seeds 1-2, on a patched copy: no flip inside the +-3 mV ramp, the offset printed as 3 mV (its lower bound) for both seeds, against 0.15 mV on the circuit; as an entry it would cost ~6 CPU-minutes over the four corners beside the logic fault's run, past the faults' 10.

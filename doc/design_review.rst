@@ -77,17 +77,21 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - a single RC of 4 ns leaves 2-3 ps of ripple error; the stop rule fails under noise
      - 2-3 RC sections, majority of 3, at most 6 sweeps, end-code failure rule, TRIM time-out
      - ``logic`` bench: trim_cases noise_codes_near_range_end (true codes 1 and 39, 0.5 mV noise), top_cases
-       trim_timeout_fails; the averager's ripple on the real pattern: not built yet (sense bench)
+       trim_timeout_fails; ``sense`` bench: the averager's ripple on the calibration pattern (33-106 uVpp at
+       the four corners, ~0.1 ps), three 1 ns sections (circuits/rcavg.sp)
    * - A5
      - major
      - one preamp at 0.58 V common mode has gain <= 3.3: ~15 mV pad-referred offset
      - 2-3 AC-coupled auto-zeroed stages, gain >= 25, or an offset-trim DAC
-     - not built yet
+     - four AC-coupled stages with output offset storage (gain ~5 each, their input bias set by the
+       auto-zero switches, not the pads); ``sense`` bench: sense_offset over seeds 1-5 at every corner, found
+       by ramping a 25 ohm pad source up and down through the flip
    * - A6
      - major
      - NMOS switches at 0.58-0.67 V common mode are off
      - PMOS or transmission-gate switches
-     - not built yet
+     - transmission gates in azpre's input crossbar; the auto-zero switches sit at the preamp's own bias
+       (0.37-0.40 V) and are NMOS, off at Vgs -0.4 V; ``sense`` bench (the pattern runs through the crossbar)
    * - A7/C5
      - major
      - slow corner with R +20% is the easy case for swing
