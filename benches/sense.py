@@ -305,11 +305,11 @@ def main():
               f"{1e3 * drift:.4f} mV, time step {step * 1e12:g} ps")
     print(f"# pattern of interval 1, 300 mVppd source, UI_1 - UI_2 = +-{2e12 * PATTERN_DELTA:g} ps: averaged "
           f"{1e3 * avgs[1]['avg']:+.4f} / {1e3 * avgs[-1]['avg']:+.4f} mV, ripple {1e6 * ripple:.1f} uVpp")
-    figures = {"sense.offset_mv": 1e3 * max(worst_early, worst_late),
-               "sense.offset_after_az_mv": 1e3 * worst_early,
-               "sense.seeds": len(results),
-               "sense.sensitivity_mv_per_ps": slope * 1e3 * 1e-12,
-               "sense.ripple_uv": 1e6 * ripple}
+    figures = {"offset_mv": 1e3 * max(worst_early, worst_late),
+               "offset_after_az_mv": 1e3 * worst_early,
+               "seeds": len(results),
+               "sensitivity_mv_per_ps": slope * 1e3 * 1e-12,
+               "ripple_uv": 1e6 * ripple}
     for name, value in figures.items():
         print(f"{name} = {round(value, 9):.4g}")
     return 0

@@ -128,3 +128,5 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - sense bench, time step: ngspice stopped with "timestep too small" at 20 and 50 ps maximum steps, at the crossbar's release and at the latch's regeneration, first with the logic pins driven through 200 ohm onto nets with no capacitance (fixed: 0.15 fF on en, az, swap and clk like every other net), then still at 20 ps with trapezoidal or gear, Sparse or KLU, rshunt 1e12-1e13 or trtol 1 (five seeds at fast each: all failed); at 10 ps 1 run of 10 failed, at 5 ps none of 10; cause: not found (a step cut to 1e-23 s does not converge either, so it is not truncation); fix: 10 ps, and a seed whose run stops is run again at 5 ps (the bench prints each seed's step); 14 against 28 CPU-s a seed at fast.
 - sense bench, hold drift: the first hold run started from the ramp's foot, -3 mV at the pads, where stages 3 and 4 sit 100-300 mV off balance; the auto-zero switch of stage 4, at 170 mV across it, pulled its gate node back by 15 mV in 30 us, read as 15-30 mV of drift; cause: the run's state, not the one a decision is made in; fix: the hold starts from the gate nodes at the up ramp's flip with the pads at the offset found. Summing the four stage inputs' changes unreferred then read 1.7-2.1 mV at slow; fix: each change referred to the pads by its stage's gain, measured on the same ramp over the 2 ns before the flip: 0.04-0.69 mV over the four corners, stage 1's own share under 1 uV.
 - sense path, a release-order slip tried by hand (not a [[fault]] entry): the crossbar decoded from the first release a1 instead of the last, ain, so the input switches to the pads while stages 2-4 still hold their inputs; sense bench at tt, seeds 1-2, on a patched copy: no flip inside the +-3 mV ramp, the offset printed as 3 mV (its lower bound) for both seeds, against 0.15 mV on the circuit; as an entry it would cost ~6 CPU-minutes over the four corners beside the logic fault's run, past the faults' 10.
+- sense bench under signoff (signoff sim ... sense --corner slow): no figure read, as the bench printed its figures as sense.offset_mv and the rest, where signoff reads each bench's own names (offset_mv); fix: the bench's names without the prefix, as the other benches print them; signoff sim at fast then read sense_offset met at 0.6894 mV and sense_seeds 5.
+- wire2x bench at slow, first run: the model refused to build, "clkpre delay 103.8 ps lies outside half a period"; the clock predriver's delay at code 64 is 97.6 ps at slow and 103.8 with every wire load of clkpre and cmlmux4 doubled (91.2 at slow_lowr doubled); cause: the trim deck's guard on the delay was half a frame, though only its record bounds it (the second falling edge must fall inside it) and the block decks place each UI's data and window from the delay itself; fix: the record runs 200 ps past the bench edge and the guard is 0-150 ps (tests/test_model_blocks.py: 155 ps and a negative delay fail, 104 ps passes); the model at every corner takes the same edge as before. wire2x at slow then: codes 6/60/26/3, model eye 44.17 mV, width 0.585 UI, margin 0.419 UI (estimate at 1e-12, 1 mV rms noise, 0.5 ps rms jitter), 137 CPU-s (make wire2x CORNER=slow).

@@ -120,6 +120,11 @@ def parse_dac(log):
 
 # ---- clkpre: falling-edge delay and trim slope ------------------------------------------------------
 
+# the trim deck times the second falling edge, which must lie in its record; the block decks place every UI's
+# data and window from the delay, so nothing else bounds it (97.6 ps at slow, 104 with the wire loads doubled)
+TRIM_DELAY_MAX = 150e-12
+
+
 def clock_lines(t_stop, trim_node_prefix="trim"):
     """The four bench phases through 50 ohm into clkpre x4; B sources, whose pwl(time) sets no breakpoints."""
     lines = []
@@ -142,7 +147,7 @@ def trim_deck():
     """Four clkpre at the mission code into a size-8 cmlmux4 (the four muxes in parallel, static data), and
     a clkpre on ck0 at each other code of TRIM_SWEEP into its own size-8 mux; second falling edge timed."""
     lines = [spice.cells(["clkpre", "cmlmux4"]), "vsupply vdd 0 {vdd}", "vgnd vss 0 0", "vhi dhi 0 {vdd}"]
-    t_stop = T0 + 1.5 * FRAME + 150e-12
+    t_stop = T0 + 1.5 * FRAME + TRIM_DELAY_MAX + 50e-12
     lines += clock_lines(t_stop) + trim_lines(TRIM_CENTRE)
     lines.append("xload dhi vss dhi vss vss dhi vss dhi ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 lp ln vdd vss "
                  "cmlmux4 size=8")
@@ -167,8 +172,9 @@ def parse_trim(log):
     found = spice.measures(log, [f"fall_c{c}" for c in TRIM_SWEEP])
     bench_fall = T0 + 1.5 * FRAME           # second falling 50% crossing of ck0 at the source
     delays = {c: found[f"fall_c{c}"] - bench_fall for c in TRIM_SWEEP}
-    if not 0 < delays[TRIM_CENTRE] < FRAME / 2:
-        raise BlockError(f"clkpre delay {delays[TRIM_CENTRE] * 1e12:.1f} ps lies outside half a period")
+    if not 0 < delays[TRIM_CENTRE] < TRIM_DELAY_MAX:
+        raise BlockError(f"clkpre delay {delays[TRIM_CENTRE] * 1e12:.1f} ps lies outside 0-"
+                         f"{TRIM_DELAY_MAX * 1e12:.0f} ps")
     lo, hi = TRIM_SWEEP[0], TRIM_SWEEP[-1]
     slope = (delays[hi] - delays[lo]) / (hi - lo)
     if slope <= 0:

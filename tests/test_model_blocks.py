@@ -57,7 +57,10 @@ def test_trim_reversed_or_out_of_range_fails():
     with pytest.raises(blocks.BlockError):
         blocks.parse_trim(trim_log(123e-12, 97e-12, 70e-12))     # a larger code must delay
     with pytest.raises(blocks.BlockError):
-        blocks.parse_trim(trim_log(70e-12, 120e-12, 130e-12))    # past half a period
+        blocks.parse_trim(trim_log(70e-12, 155e-12, 170e-12))    # past the record's 150 ps
+    with pytest.raises(blocks.BlockError):
+        blocks.parse_trim(trim_log(-30e-12, -5e-12, 20e-12))     # an edge before the bench's
+    assert blocks.parse_trim(trim_log(82e-12, 104e-12, 125e-12))[0][64] == pytest.approx(104e-12, abs=1e-15)
     with pytest.raises(spice.SpiceError):
         blocks.parse_trim("fall_c0 = 1e-10\n")
 

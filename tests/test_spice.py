@@ -51,3 +51,37 @@ def test_garbled_wrdata_fails(tmp_path):
         spice.read_wrdata(out, ["v(a)"])
     with pytest.raises(spice.SpiceError):
         spice.read_wrdata(tmp_path / "missing.txt", ["v(a)"])
+
+
+def test_scale_wire_loads_known_answer():
+    text = (".subckt a x y vss\nCw_x x vss {0.15f*cscale}\nCtrim x y {1f*cscale}\n.ends a\n"
+            ".subckt b x vss\nCw_x x vss {0.15f*cscale}\n.ends b\n")
+    out = spice.scale_wire_loads(text, {"a": 2})
+    assert "Cw_x x vss {2*(0.15f*cscale)}" in out.split(".ends a")[0]
+    assert "Ctrim x y {1f*cscale}" in out                   # a device capacitor is not a wire load
+    assert out.split(".ends a")[1].count("{0.15f*cscale}") == 1   # cell b untouched
+
+
+def test_scale_wire_loads_bad_input():
+    with pytest.raises(spice.SpiceError):
+        spice.scale_wire_loads(".subckt a x vss\nR1 x vss 1k\n.ends a\n", {"a": 2})     # nothing to scale
+    with pytest.raises(spice.SpiceError):
+        spice.scale_wire_loads(".subckt a x vss\nCw_x x vss 0.15f\n.ends a\n", {"a": 2})  # not {expression}
+    with pytest.raises(spice.SpiceError):
+        spice.scale_wire_loads(".subckt a x vss\nCw_x x vss {0.15f}\n.ends a\n", {"b": 2})  # no such cell
+
+
+def test_cells_with_wire_scale_inline_the_cells(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setattr(spice, "WIRE_LOAD_SCALE", {"cmlmux4": 2})
+    text = spice.cells(["cmlmux4", "term"])
+    assert ".include" not in text
+    mux = text.split(".ends cmlmux4")[0]
+    assert "{2*(0.15f*cscale)}" in mux and "{0.15f*cscale}" not in mux.replace("{2*(0.15f*cscale)}", "")
+    assert "Cw_padp padp vss {0.15f*cscale}" in text       # term keeps its own
+
+
+def test_cells_with_wire_scale_leave_other_decks_alone(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setattr(spice, "WIRE_LOAD_SCALE", {"cmlmux4": 2})
+    assert spice.cells(["idac"]).startswith(".include")      # a deck without the scaled cell

@@ -66,16 +66,53 @@ def corner_value(key):
     return float(c["params"][key])
 
 
+# {cell: factor} on every wire load (Cw_*) of those cells' subcircuits; set by the wire2x bench alone
+WIRE_LOAD_SCALE = {}
+
+
 def cells(names):
-    """`.include` lines for the named cells (signoff's netlist when it supplies one)."""
+    """`.include` lines for the named cells (signoff's netlist when it supplies one); where WIRE_LOAD_SCALE names
+    one of them, the cells' text itself with that cell's wire loads scaled."""
+    factors = {c: f for c, f in WIRE_LOAD_SCALE.items() if c in names}
     path = os.environ.get("SIGNOFF_NETLIST")
     if path:
         text = Path(path).read_text()
         for n in names:
             if f"/{n}.sp" not in text:
                 raise SpiceError(f"signoff netlist {path} lacks cell {n}")
-        return text if text.endswith("\n") else text + "\n"   # its last line has no newline
-    return "".join(f'.include "{ROOT}/circuits/{n}.sp"\n' for n in names)
+        text = text if text.endswith("\n") else text + "\n"   # its last line has no newline
+    elif factors:
+        text = "".join((ROOT / "circuits" / f"{n}.sp").read_text().rstrip("\n") + "\n" for n in names)
+    else:
+        return "".join(f'.include "{ROOT}/circuits/{n}.sp"\n' for n in names)
+    return scale_wire_loads(text, factors) if factors else text
+
+
+_WIRE_LOAD = re.compile(r"(?i)^(Cw_\S+\s+\S+\s+\S+\s+)\{(.+)\}\s*$")
+
+
+def scale_wire_loads(text, factors):
+    """Netlist text with each Cw_ line's value inside the named subcircuits multiplied by its factor. A named
+    subcircuit that is missing, has no wire load, or a wire load not written as {expression} raises."""
+    out, current, found = [], None, {}
+    for line in text.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            current = words[1].lower() if len(words) > 1 else None
+        elif head == ".ends":
+            current = None
+        elif current in factors and head.startswith("cw_"):
+            m = _WIRE_LOAD.match(line.strip())
+            if not m:
+                raise SpiceError(f"wire load in {current} not of the form Cw_x a b {{value}}: {line!r}")
+            line = f"{m.group(1)}{{{factors[current]}*({m.group(2)})}}"
+            found[current] = found.get(current, 0) + 1
+        out.append(line)
+    missing = [c for c in factors if not found.get(c)]
+    if missing:
+        raise SpiceError(f"no wire loads scaled in {missing}")
+    return "\n".join(out) + "\n"
 
 
 _FATAL = re.compile(r"(?im)^(?!.*\bmeas).*(error|timestep too small|simulation interrupted|"

@@ -1,0 +1,59 @@
+"""Wire-load bench: the corner's model rebuilt from block simulations with every wire load of the clock
+predrivers (clkpre) and muxes (cmlmux4) doubled, the RTL trained on its long channel with both aggressors, and
+the eye at the trained taps. Its rows are at slow and slow_lowr; at other corners it runs nothing."""
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from logicbench import runner  # noqa: E402
+from model import blocks, corner  # noqa: E402
+from txslice import measure, spice  # noqa: E402
+from txslice.slice import TAPS  # noqa: E402
+
+DOUBLED = {"clkpre": 2, "cmlmux4": 2}
+ROW_CORNERS = ("slow", "slow_lowr")    # wire2x_eye_height_long's corners
+
+
+def cpu_seconds():
+    own, children = os.times()[:2], os.times()[2:4]
+    return sum(own) + sum(children)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--corner", default=None)
+    args = ap.parse_args()
+    if args.corner:
+        os.environ["SIGNOFF_CORNER"] = args.corner
+    corner_name = spice.corner_name()
+    if corner_name not in ROW_CORNERS:
+        print(f"# wire2x: no row at {corner_name} (rows at {', '.join(ROW_CORNERS)}); nothing simulated")
+        return 0
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build/wire2x" / corner_name).resolve()
+    start = time.monotonic()
+    spice.WIRE_LOAD_SCALE = dict(DOUBLED)
+    try:
+        codes, model = corner.long_channel_training(workdir)
+        eye = corner.channel_eye(model, "long", codes)
+    except (spice.SpiceError, measure.MeasureError, blocks.BlockError, corner.ModelError, runner.BenchError,
+            OSError) as exc:
+        print(f"wire2x bench failed: {exc}", file=sys.stderr)
+        return 1
+    print("# model from block simulations with every wire load (Cw_*) of clkpre and cmlmux4 doubled; the data "
+          "predrivers (tapalign's final flops) are bench sources in the model's block decks and keep theirs; "
+          "eye over one PRBS15 period at the worst FEXT alignment, a model figure")
+    figures = {f"code_{t}": codes[t] for t in TAPS}
+    figures["eye_height_mv"] = 1e3 * eye["height_v"]
+    figures["eye_width_ui"] = eye["width_ui"]
+    figures["timing_margin_ui"] = eye["margin_ui"]
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"wire2x bench: {time.monotonic() - start:.0f} s wall, {cpu_seconds():.0f} CPU-s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
