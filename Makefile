@@ -2,7 +2,7 @@
 CORNER ?= tt
 PY ?= python3
 
-.PHONY: all test lane model channel driver logic flow dac outstage serializer clkpre signoff lock plots clean
+.PHONY: all test lane model channel driver logic flow dac outstage serializer clkpre trim signoff lock plots clean
 
 all: test
 
@@ -25,7 +25,7 @@ logic:
 flow:
 	$(PY) benches/flow.py
 
-model dac outstage serializer clkpre:
+model dac outstage serializer clkpre trim:
 	$(PY) benches/$@.py --corner $(CORNER)
 
 plots:

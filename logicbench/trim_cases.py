@@ -28,8 +28,9 @@ CMP_WORDS = 3 * 6            # three comparator clocks of 6 words a decision
 
 
 def word_limit(settle_words):
-    """Words of one run at most: 6 sweeps x 3 phases x 4 searches x 8 decisions, and a few to spare."""
-    return MAX_SWEEPS * 3 * 4 * 8 * (settle_words + CMP_WORDS) + 100
+    """Words of one run at most: 6 sweeps x 3 phases x 4 searches x 8 decisions, each the settle, three
+    comparator clocks and the step word; a word a phase and a sweep; and a few to spare."""
+    return MAX_SWEEPS * (3 * (4 * 8 * (settle_words + CMP_WORDS + 1) + 1) + 1) + 100
 
 
 TT_STEP = 38 * PS / 127       # +-19 ps over the codes
