@@ -24,13 +24,15 @@ CLOCK_EDGE = 15e-12          # bench phase edges (0-100%), through 50 ohm
 BENCH_EDGE = 15e-12          # data and trim-code bench drivers: CMOS edges through BENCH_R
 BENCH_R = 100
 PAD_C = 150e-15              # pad + ESD, each pad (bench load, unscaled)
-MAIN_CODE = 60               # main DAC at its launch code (6 mA); the side taps are off, so not in the deck
+MAIN_CODE = 60               # main DAC at its launch code (6 mA); the side taps' output pairs and DACs are off, left out
 CODES = 2 ** TRIM_BITS
 SEEDS = (1, 2, 3, 4, 5)
 # phase offsets of the bench sources (ph0 the reference): spacings ph0-ph1, ph1-ph2, ph2-ph3, ph3-ph0
 ERROR_SETS = {"55/55/45/45": (0.0, 5e-12, 10e-12, 5e-12), "55/45/55/45": (0.0, 5e-12, 0.0, 5e-12)}
-# 2 ps: frame-to-frame spread of a settled edge 0.003 ps rms, as at 1 ps (slow, nominal); 3 ps spreads it to 0.03
-MAX_STEP = 2e-12
+# time steps: at 2 ps a settled trimmed edge reads the same frame to frame within 0.003 ps rms, as at 1 ps, and
+# at 3 ps within 0.03 ps (slow, nominal): the tables need 2 ps; the check's UIs read within 0.025 ps of 2 ps at 3
+SWEEP_STEP = 2e-12
+CHECK_STEP = 3e-12
 # the other three taps' muxes (sizes 1, 2, 1) in parallel on each ph/phb net are one cmlmux4 of size 4
 LOAD_SIZE = SIZE["pre"] + SIZE["post1"] + SIZE["post2"]
 # sense model: the main tap alone swings ~300 mVppd; the comparator's pad-referred offset at the specification's
@@ -115,10 +117,10 @@ def bench_lines(corner, vdd, offsets, t_stop, trim_sources, data_sources=None):
         "vfar vfar 0 {vdd}          ; far-end receiver termination", "rfar_p padp vfar 50", "rfar_n padn vfar 50"]
 
 
-def control_lines(t_stop, wrfile, vectors):
-    # numdgt 10: 7 digits of a 50 ns scale would round the time points to 0.01 ps
+def control_lines(t_stop, wrfile, vectors, max_step):
+    # numdgt 10: 7 digits of a 30 ns scale would round the time points to 0.01 ps
     return [".options klu", ".control",
-            f"tran {MAX_STEP:.3e} {t_stop:.4e} 0 {MAX_STEP:.3e}",
+            f"tran {max_step:.3e} {t_stop:.4e} 0 {max_step:.3e}",
             spice.wrdata_lines(wrfile, vectors).rstrip().replace("numdgt=7", "numdgt=10"),
             "echo DONE", ".endc", ".end"]
 
@@ -150,7 +152,7 @@ def sweep_deck(corner, vdd, wrfile):
     t_stop = rise_time(3, offsets) + len(plan) * FRAME + 100e-12
     trims = code_sources([[code] * 4 for code, _ in plan], offsets, vdd)
     lines = bench_lines(corner, vdd, offsets, t_stop, trims)
-    return "\n".join(lines + control_lines(t_stop, wrfile, WAVES_SWEEP)) + "\n"
+    return "\n".join(lines + control_lines(t_stop, wrfile, WAVES_SWEEP, SWEEP_STEP)) + "\n"
 
 
 def first_after(times, t_from, window):
@@ -234,7 +236,7 @@ def check_deck(corner, vdd, offsets, untrimmed, trimmed, centre_delays, wrfile):
         data.append((stimulus.source_pwl(stimulus.pwl_points(levels, first, FRAME, BENCH_EDGE)),
                      stimulus.source_pwl(stimulus.pwl_points(vdd - levels, first, FRAME, BENCH_EDGE))))
     lines = bench_lines(corner, vdd, offsets, t_stop, trims, data)
-    return "\n".join(lines + control_lines(t_stop, wrfile, WAVES_CHECK)) + "\n"
+    return "\n".join(lines + control_lines(t_stop, wrfile, WAVES_CHECK, CHECK_STEP)) + "\n"
 
 
 def pad_boundaries(t, vpad, ck_falls, gate_delays, frames, polarities):
