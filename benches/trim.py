@@ -29,10 +29,9 @@ CODES = 2 ** TRIM_BITS
 SEEDS = (1, 2, 3, 4, 5)
 # phase offsets of the bench sources (ph0 the reference): spacings ph0-ph1, ph1-ph2, ph2-ph3, ph3-ph0
 ERROR_SETS = {"55/55/45/45": (0.0, 5e-12, 10e-12, 5e-12), "55/45/55/45": (0.0, 5e-12, 0.0, 5e-12)}
-# time steps: at 2 ps a settled trimmed edge reads the same frame to frame within 0.003 ps rms, as at 1 ps, and
-# at 3 ps within 0.03 ps (slow, nominal): the tables need 2 ps; the check's UIs read within 0.025 ps of 2 ps at 3
-SWEEP_STEP = 2e-12
-CHECK_STEP = 3e-12
+# time step: at 2 ps a settled trimmed edge reads the same frame to frame within 0.003 ps rms, as at 1 ps, and
+# at 3 ps within 0.03 ps (slow, nominal); at 3 ps the check's UIs moved by up to 0.17 ps at fast against 2 ps
+MAX_STEP = 2e-12
 # the other three taps' muxes (sizes 1, 2, 1) in parallel on each ph/phb net are one cmlmux4 of size 4
 LOAD_SIZE = SIZE["pre"] + SIZE["post1"] + SIZE["post2"]
 # sense model: the main tap alone swings ~300 mVppd; the comparator's pad-referred offset at the specification's
@@ -117,10 +116,10 @@ def bench_lines(corner, vdd, offsets, t_stop, trim_sources, data_sources=None):
         "vfar vfar 0 {vdd}          ; far-end receiver termination", "rfar_p padp vfar 50", "rfar_n padn vfar 50"]
 
 
-def control_lines(t_stop, wrfile, vectors, max_step):
+def control_lines(t_stop, wrfile, vectors):
     # numdgt 10: 7 digits of a 30 ns scale would round the time points to 0.01 ps
     return [".options klu", ".control",
-            f"tran {max_step:.3e} {t_stop:.4e} 0 {max_step:.3e}",
+            f"tran {MAX_STEP:.3e} {t_stop:.4e} 0 {MAX_STEP:.3e}",
             spice.wrdata_lines(wrfile, vectors).rstrip().replace("numdgt=7", "numdgt=10"),
             "echo DONE", ".endc", ".end"]
 
@@ -152,7 +151,7 @@ def sweep_deck(corner, vdd, wrfile):
     t_stop = rise_time(3, offsets) + len(plan) * FRAME + 100e-12
     trims = code_sources([[code] * 4 for code, _ in plan], offsets, vdd)
     lines = bench_lines(corner, vdd, offsets, t_stop, trims)
-    return "\n".join(lines + control_lines(t_stop, wrfile, WAVES_SWEEP, SWEEP_STEP)) + "\n"
+    return "\n".join(lines + control_lines(t_stop, wrfile, WAVES_SWEEP)) + "\n"
 
 
 def first_after(times, t_from, window):
@@ -236,7 +235,7 @@ def check_deck(corner, vdd, offsets, untrimmed, trimmed, centre_delays, wrfile):
         data.append((stimulus.source_pwl(stimulus.pwl_points(levels, first, FRAME, BENCH_EDGE)),
                      stimulus.source_pwl(stimulus.pwl_points(vdd - levels, first, FRAME, BENCH_EDGE))))
     lines = bench_lines(corner, vdd, offsets, t_stop, trims, data)
-    return "\n".join(lines + control_lines(t_stop, wrfile, WAVES_CHECK, CHECK_STEP)) + "\n"
+    return "\n".join(lines + control_lines(t_stop, wrfile, WAVES_CHECK)) + "\n"
 
 
 def pad_boundaries(t, vpad, ck_falls, gate_delays, frames, polarities):
