@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import corner as corner_model  # noqa: E402
 from txslice import aggressor, measure, spice, stimulus  # noqa: E402
-from txslice.slice import (BIT_RATE, BITS_OF, IREF, LSB, SIZE, TAPS, TRIM_BITS, TRIM_CENTRE, UI,  # noqa: E402
+from txslice.slice import (BIT_RATE, BITS_OF, IREF, LSB, SIZE, TAPS, TRIM_BITS, UI,  # noqa: E402
                            WORD, dac_code_ties, dac_unit)
 
 # Every bench edge (phases, words, aggressors) is 20 ps (0-100%) and centred on a multiple of 50 ps. The sources
@@ -32,7 +32,6 @@ ISI_SETTLE = 2e-9            # channel tail from the bits before the first compa
 MAX_STEP = 1.2e-12
 
 AGGRESSOR_START = START + 2 * UI   # the aggressors' bit 0 boundary at their near ends
-TRIM = [TRIM_CENTRE] * 4     # phase-trim codes at centre until the trim loop runs on the lane's clocks
 SLICE_CELLS = ["dff", "clkbuf", "div5", "ser5", "tapalign", "clkpre", "cmlmux4", "outsw", "idac", "term"]
 
 
@@ -181,8 +180,9 @@ def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build/lane" / corner)
     vdd = spice.corner_value("vdd")
 
-    # the codes the logic settles on for the long channel, on this corner's model (benches share no results)
-    codes, link_model = corner_model.long_channel_training(workdir / "model")
+    # the tap codes the logic settles on for the long channel, and the trim codes its trim loop settles on for
+    # the phases, on this corner's model (benches share no results)
+    codes, link_model, trim = corner_model.long_channel_training(workdir / "model", with_trim=True)
     t_compare = START + PIPELINE_BOUND + CHANNEL_DELAY_BOUND + ISI_SETTLE
     t_stop = START + PIPELINE_BOUND + CHANNEL_DELAY_BOUND + args.bits * UI
     n_words = int(np.ceil(t_stop / WORD)) + 1
@@ -193,7 +193,7 @@ def main():
     link_file = spice.ROOT / "channels/link_long.sp"
     agg_transfer = aggressor.on_record(*aggressor.line_transfer(link_file, workdir / "aggressor"))
     cells_text = spice.cells(SLICE_CELLS) + f'.include "{link_file}"\n'
-    text = deck(words, agg_bits, codes, TRIM, t_stop, cells_text, slice_netlist(codes, TRIM), agg_transfer)
+    text = deck(words, agg_bits, codes, trim, t_stop, cells_text, slice_netlist(codes, trim), agg_transfer)
     spice.run(text, workdir, "lane", timeout=3 * 3600)
     t, v = spice.read_wrdata(workdir / "lane.txt", PROBES)
     vdiff = v["v(rxp)"] - v["v(rxn)"]
@@ -221,7 +221,7 @@ def main():
     for tap in TAPS:
         print(f"code_{tap} = {codes[tap]}")
     for k in range(4):
-        print(f"trim_code_ph{k} = {TRIM[k]}")
+        print(f"trim_code_ph{k} = {trim[k]}")
     from txslice import plots
     folder = spice.ROOT / "doc/plots" if args.plot else workdir
     plots.eye(t, vdiff, t_compare, UI, res, folder / f"eye_long_{corner}.png",

@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from clkpre import trim_figures  # noqa: E402
 from logicbench import runner  # noqa: E402
+from logicbench.trim_runs import read_outcomes, run_logic  # noqa: E402,F401
 from model import sense  # noqa: E402
 from txslice import measure, mismatch, spice, stimulus  # noqa: E402
 from txslice.slice import FRAME, IREF, SIZE, TRIM_BITS, TRIM_CENTRE, UI, dac_code_ties, dac_unit  # noqa: E402
@@ -337,46 +338,6 @@ def least_spacing_error(spacing_errors_by_run):
     return min(largest)
 
 
-def run_logic(runs, workdir):
-    """The RTL trim loop (Icarus, cocotb) on each run's sense model; returns {name: outcome}."""
-    if not runs:
-        raise runner.BenchError("no trim run to make")
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    runs_file, report = workdir / "runs.json", workdir / "outcomes.json"
-    runs_file.write_text(json.dumps(runs))
-    report.unlink(missing_ok=True)
-    os.environ["TRIM_RUNS"], os.environ["TRIM_REPORT"] = str(runs_file), str(report)
-    try:
-        results = runner.run_cases("trim_loop", "trim_bench_cases", workdir / "build")
-    except SystemExit as exc:         # cocotb's runner exits when a case fails
-        raise runner.BenchError(f"the trim case failed (exit {exc.code}): see {workdir / 'build'}") from None
-    if not all(ok for _, ok in results):
-        raise runner.BenchError(f"the trim case failed: see {workdir / 'build'}")
-    return read_outcomes(report, [r["name"] for r in runs])
-
-
-def read_outcomes(path, names):
-    """{name: outcome} from the trim case's report; a missing file, run or field raises BenchError."""
-    path = Path(path)
-    if not path.is_file():
-        raise runner.BenchError(f"the trim case wrote no {path.name}")
-    try:
-        found = {item["name"]: item for item in json.loads(path.read_text())}
-    except (ValueError, KeyError, TypeError) as exc:
-        raise runner.BenchError(f"{path.name} is garbled: {exc}") from exc
-    for name in names:
-        item = found.get(name)
-        if item is None:
-            raise runner.BenchError(f"{path.name} has no outcome for {name}")
-        codes = item.get("codes")
-        if (not isinstance(codes, list) or len(codes) != 3
-                or not all(isinstance(c, int) and 0 <= c < CODES for c in codes)
-                or item.get("fail") not in (0, 1)):
-            raise runner.BenchError(f"{path.name}: {name} has no valid codes and fail flag: {item}")
-    return {name: found[name] for name in names}
-
-
 def simulate(deck, seed, workdir, name, waves):
     """The deck under the seed's mismatch, run in its own folder; returns its waveforms."""
     text, _ = mismatch.apply(deck, seed)
@@ -384,6 +345,62 @@ def simulate(deck, seed, workdir, name, waves):
     t, w = spice.read_wrdata(Path(workdir) / f"{name}.dat", waves)
     (Path(workdir) / f"{name}.dat").unlink()     # a few MB a run; nothing reads it again
     return t, w
+
+
+def run_corner(corner, vdd, workdir, seeds=SEEDS):
+    """Characterisation, the logic's trim and the checks for each seed; returns (figures, checks, outcomes,
+    cpu_sweep, cpu_logic). Every simulation or logic failure raises."""
+    with ThreadPoolExecutor(max_workers=SIMULATIONS_AT_ONCE) as pool:
+        jobs = {seed: pool.submit(simulate, sweep_deck(corner, vdd, "sweep.dat"), seed,
+                                  workdir / f"seed{seed}", "sweep", WAVES_SWEEP) for seed in seeds}
+        tables = {seed: sweep_tables(*job.result(), vdd) for seed, job in jobs.items()}
+    # a record of the run's tables for reading by eye; nothing reads it back
+    (workdir / "tables_ps.json").write_text(json.dumps({s: np.round(1e12 * tab, 4).tolist()
+                                                        for s, tab in tables.items()}))
+    cpu_sweep = cpu_seconds()
+    runs = []
+    for seed in seeds:
+        for set_name, offsets in ERROR_SETS.items():
+            runs.append({"name": f"seed {seed} {set_name}", "tables_s": tables[seed].tolist(),
+                         "clock_errors_s": model_clock_errors(offsets, tables[seed]).tolist(),
+                         "v_ppd": SENSE_V_PPD, "pwd_s": 0.0, "offset_v": SENSE_OFFSET_V})
+    outcomes = run_logic(runs, workdir / "logic")
+    cpu_logic = cpu_seconds()
+    checks = {}
+    with ThreadPoolExecutor(max_workers=SIMULATIONS_AT_ONCE) as pool:
+        jobs = {}
+        for seed in seeds:
+            for i, (set_name, offsets) in enumerate(ERROR_SETS.items()):
+                trimmed = [TRIM_CENTRE] + outcomes[f"seed {seed} {set_name}"]["codes"]
+                deck = check_deck(corner, vdd, offsets, [TRIM_CENTRE] * 4, trimmed,
+                                  tables[seed][:, TRIM_CENTRE], "check.dat")
+                jobs[(seed, set_name)] = (pool.submit(simulate, deck, seed, workdir / f"seed{seed}_set{i}",
+                                                      "check", WAVES_CHECK), trimmed)
+        for (seed, set_name), (job, trimmed) in jobs.items():
+            t, w = job.result()
+            checks[(seed, set_name)] = check_figures(t, w, vdd, tables[seed], [TRIM_CENTRE] * 4, trimmed)
+    per_seed = {seed: table_figures(tables[seed]) for seed in seeds}
+    figures = {
+        "ui_error_trimmed_ps": 1e12 * worst_ui_error([c["trimmed"]["ui"] for c in checks.values()]),
+        "clock_spacing_error_ps": 1e12 * least_spacing_error([c["spacing_error"] for c in checks.values()]),
+        "ui_error_untrimmed_ps": 1e12 * worst_ui_error([c["untrimmed"]["ui"] for c in checks.values()]),
+        "range_ps": 1e12 * min(f["range"] for f in per_seed.values()),
+        "step_max_ps": 1e12 * max(f["step_max"] for f in per_seed.values()),
+        "step_min_ps": 1e12 * min(f["step_min"] for f in per_seed.values()),
+        "seeds": len(seeds),
+        "error_sets": len(ERROR_SETS),
+        # the same UIs read with one data polarity: pulse-width distortion included
+        "ui_error_trimmed_one_polarity_ps": 1e12 * worst_ui_error(
+            [c["trimmed"][key] for c in checks.values() for key in ("ui_1010", "ui_0101")]),
+        "pulse_width_distortion_ps": 1e12 * max(float(np.max(np.abs(c["trimmed"]["pwd"])))
+                                                 for c in checks.values()),
+        "model_ui_error_trimmed_ps": max(o["model_ui_error_ps"] for o in outcomes.values()),
+        "trim_fail_runs": sum(o["fail"] for o in outcomes.values()),
+        "sweep_frames_per_seed": len(sweep_plan()),
+        "check_frames_per_run": len(CHECK_PLAN),
+        "logic_words": sum(o["words"] for o in outcomes.values()),
+    }
+    return figures, checks, outcomes, cpu_sweep, cpu_logic
 
 
 def main():
@@ -394,56 +411,7 @@ def main():
     vdd = corner_vdd(args.corner)
     start = time.monotonic()
     try:
-        with ThreadPoolExecutor(max_workers=SIMULATIONS_AT_ONCE) as pool:
-            jobs = {seed: pool.submit(simulate, sweep_deck(args.corner, vdd, "sweep.dat"), seed,
-                                      workdir / f"seed{seed}", "sweep", WAVES_SWEEP) for seed in SEEDS}
-            tables = {seed: sweep_tables(*job.result(), vdd) for seed, job in jobs.items()}
-        # a record of the run's tables for reading by eye; nothing reads it back
-        (workdir / "tables_ps.json").write_text(json.dumps({s: np.round(1e12 * tab, 4).tolist()
-                                                            for s, tab in tables.items()}))
-        cpu_sweep = cpu_seconds()
-        runs = []
-        for seed in SEEDS:
-            for set_name, offsets in ERROR_SETS.items():
-                runs.append({"name": f"seed {seed} {set_name}", "tables_s": tables[seed].tolist(),
-                             "clock_errors_s": model_clock_errors(offsets, tables[seed]).tolist(),
-                             "v_ppd": SENSE_V_PPD, "pwd_s": 0.0, "offset_v": SENSE_OFFSET_V})
-        outcomes = run_logic(runs, workdir / "logic")
-        cpu_logic = cpu_seconds()
-        checks = {}
-        with ThreadPoolExecutor(max_workers=SIMULATIONS_AT_ONCE) as pool:
-            jobs = {}
-            for seed in SEEDS:
-                for i, (set_name, offsets) in enumerate(ERROR_SETS.items()):
-                    trimmed = [TRIM_CENTRE] + outcomes[f"seed {seed} {set_name}"]["codes"]
-                    deck = check_deck(args.corner, vdd, offsets, [TRIM_CENTRE] * 4, trimmed,
-                                      tables[seed][:, TRIM_CENTRE], "check.dat")
-                    jobs[(seed, set_name)] = (pool.submit(simulate, deck, seed, workdir / f"seed{seed}_set{i}",
-                                                          "check", WAVES_CHECK), trimmed)
-            for (seed, set_name), (job, trimmed) in jobs.items():
-                t, w = job.result()
-                checks[(seed, set_name)] = check_figures(t, w, vdd, tables[seed], [TRIM_CENTRE] * 4, trimmed)
-        per_seed = {seed: table_figures(tables[seed]) for seed in SEEDS}
-        figures = {
-            "ui_error_trimmed_ps": 1e12 * worst_ui_error([c["trimmed"]["ui"] for c in checks.values()]),
-            "clock_spacing_error_ps": 1e12 * least_spacing_error([c["spacing_error"] for c in checks.values()]),
-            "ui_error_untrimmed_ps": 1e12 * worst_ui_error([c["untrimmed"]["ui"] for c in checks.values()]),
-            "range_ps": 1e12 * min(f["range"] for f in per_seed.values()),
-            "step_max_ps": 1e12 * max(f["step_max"] for f in per_seed.values()),
-            "step_min_ps": 1e12 * min(f["step_min"] for f in per_seed.values()),
-            "seeds": len(SEEDS),
-            "error_sets": len(ERROR_SETS),
-            # the same UIs read with one data polarity: pulse-width distortion included
-            "ui_error_trimmed_one_polarity_ps": 1e12 * worst_ui_error(
-                [c["trimmed"][key] for c in checks.values() for key in ("ui_1010", "ui_0101")]),
-            "pulse_width_distortion_ps": 1e12 * max(float(np.max(np.abs(c["trimmed"]["pwd"])))
-                                                     for c in checks.values()),
-            "model_ui_error_trimmed_ps": max(o["model_ui_error_ps"] for o in outcomes.values()),
-            "trim_fail_runs": sum(o["fail"] for o in outcomes.values()),
-            "sweep_frames_per_seed": len(sweep_plan()),
-            "check_frames_per_run": len(CHECK_PLAN),
-            "logic_words": sum(o["words"] for o in outcomes.values()),
-        }
+        figures, checks, outcomes, cpu_sweep, cpu_logic = run_corner(args.corner, vdd, workdir)
     except (spice.SpiceError, measure.MeasureError, mismatch.MismatchError, runner.BenchError, sense.SenseError,
             ValueError, OSError) as exc:
         print(f"trim: {exc}", file=sys.stderr)

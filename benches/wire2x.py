@@ -1,6 +1,7 @@
-"""Wire-load bench: the corner's model rebuilt from block simulations with every wire load of the clock
-predrivers (clkpre) and muxes (cmlmux4) doubled, the RTL trained on its long channel with both aggressors, and
-the eye at the trained taps. Its rows are at slow and slow_lowr; at other corners it runs nothing."""
+"""Wire-load bench: every wire load of the clock predrivers (clkpre) and muxes (cmlmux4) doubled. The corner's
+model rebuilt from block simulations, the RTL trained on its long channel with both aggressors, the eye at the
+trained taps (slow, slow_lowr); and at slow the phase-trim bench's run for two of its seeds. At other corners it
+runs nothing."""
 import argparse
 import os
 import sys
@@ -8,6 +9,8 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import trim  # noqa: E402
 from logicbench import runner  # noqa: E402
 from model import blocks, corner  # noqa: E402
 from txslice import measure, spice  # noqa: E402
@@ -15,6 +18,8 @@ from txslice.slice import TAPS  # noqa: E402
 
 DOUBLED = {"clkpre": 2, "cmlmux4": 2}
 ROW_CORNERS = ("slow", "slow_lowr")    # wire2x_eye_height_long's corners
+TRIM_CORNERS = ("slow",)               # wire2x_ui_error_trimmed's corner
+TRIM_SEEDS = (1, 2)                    # two of the trim bench's five, for CPU; each seed's figures are printed
 
 
 def cpu_seconds():
@@ -38,8 +43,11 @@ def main():
     try:
         codes, model = corner.long_channel_training(workdir)
         eye = corner.channel_eye(model, "long", codes)
+        trimmed = None
+        if corner_name in TRIM_CORNERS:
+            trimmed = trim.run_corner(corner_name, trim.corner_vdd(corner_name), workdir / "trim", TRIM_SEEDS)
     except (spice.SpiceError, measure.MeasureError, blocks.BlockError, corner.ModelError, runner.BenchError,
-            OSError) as exc:
+            trim.mismatch.MismatchError, trim.sense.SenseError, ValueError, OSError) as exc:
         print(f"wire2x bench failed: {exc}", file=sys.stderr)
         return 1
     print("# model from block simulations with every wire load (Cw_*) of clkpre and cmlmux4 doubled; the data "
@@ -49,6 +57,16 @@ def main():
     figures["eye_height_mv"] = 1e3 * eye["height_v"]
     figures["eye_width_ui"] = eye["width_ui"]
     figures["timing_margin_ui"] = eye["margin_ui"]
+    if trimmed:
+        trim_figures, checks, outcomes = trimmed[:3]
+        print(f"# phase trim with the wire loads doubled, seeds {', '.join(map(str, TRIM_SEEDS))} (delvtrand, "
+              f"10 mV), both error sets; UIs at the pad averaged over 1010 and 0101, schematic")
+        for (seed, set_name), c in checks.items():
+            print(f"# seed {seed} {set_name}: codes {outcomes[f'seed {seed} {set_name}']['codes']}, UIs trimmed "
+                  f"{' '.join(f'{1e12 * u:.2f}' for u in c['trimmed']['ui'])} ps")
+        for name in ("ui_error_trimmed_ps", "ui_error_untrimmed_ps", "ui_error_trimmed_one_polarity_ps",
+                     "range_ps", "step_max_ps", "trim_fail_runs", "seeds"):
+            figures[name] = trim_figures[name]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"wire2x bench: {time.monotonic() - start:.0f} s wall, {cpu_seconds():.0f} CPU-s", file=sys.stderr)

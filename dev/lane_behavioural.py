@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import lane  # noqa: E402
 from txslice import aggressor, measure, spice, stimulus  # noqa: E402
+from txslice.slice import TRIM_CENTRE  # noqa: E402
 
 LATENCY = 1.3e-9   # stands in for the slice's pipeline
 # tap codes set by hand from the long channel's pulse response (dev/tap_codes.py)
@@ -47,7 +48,7 @@ def main():
     link_file = spice.ROOT / "channels/link_long.sp"
     agg_transfer = aggressor.on_record(*aggressor.line_transfer(link_file, workdir / "aggressor"))
     cells = f'.include "{link_file}"\n'
-    text = lane.deck(words, agg_bits, HAND_CODES, lane.TRIM, t_stop, cells,
+    text = lane.deck(words, agg_bits, HAND_CODES, [TRIM_CENTRE] * 4, t_stop, cells,
                      behavioural_slice(sent, HAND_CODES), agg_transfer)
     spice.run(text, workdir, "lane", timeout=3600)
     t, v = spice.read_wrdata(workdir / "lane.txt", lane.PROBES)

@@ -130,3 +130,11 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - sense path, a release-order slip tried by hand (not a [[fault]] entry): the crossbar decoded from the first release a1 instead of the last, ain, so the input switches to the pads while stages 2-4 still hold their inputs; sense bench at tt, seeds 1-2, on a patched copy: no flip inside the +-3 mV ramp, the offset printed as 3 mV (its lower bound) for both seeds, against 0.15 mV on the circuit; as an entry it would cost ~6 CPU-minutes over the four corners beside the logic fault's run, past the faults' 10.
 - sense bench under signoff (signoff sim ... sense --corner slow): no figure read, as the bench printed its figures as sense.offset_mv and the rest, where signoff reads each bench's own names (offset_mv); fix: the bench's names without the prefix, as the other benches print them; signoff sim at fast then read sense_offset met at 0.6894 mV and sense_seeds 5.
 - wire2x bench at slow, first run: the model refused to build, "clkpre delay 103.8 ps lies outside half a period"; the clock predriver's delay at code 64 is 97.6 ps at slow and 103.8 with every wire load of clkpre and cmlmux4 doubled (91.2 at slow_lowr doubled); cause: the trim deck's guard on the delay was half a frame, though only its record bounds it (the second falling edge must fall inside it) and the block decks place each UI's data and window from the delay itself; fix: the record runs 200 ps past the bench edge and the guard is 0-150 ps (tests/test_model_blocks.py: 155 ps and a negative delay fail, 104 ps passes); the model at every corner takes the same edge as before. wire2x at slow then: codes 6/60/26/3, model eye 44.17 mV, width 0.585 UI, margin 0.419 UI (estimate at 1e-12, 1 mV rms noise, 0.5 ps rms jitter), 137 CPU-s (make wire2x CORNER=slow).
+- trim bench, characterisation: one transient a seed steps every phase's code once a frame (138 frames, 27.8 ns). Codes switched just before the trimmed node's reset gave boundary errors of up to 1.3 ps that died away over frames; cause: a trim unit switched while its cap holds charge; fix: codes change 50 ps after ck(k) rises, while ph_in is high and the node is held low. Switching units off left their plates floating, and the first edge after misread by up to 0.12 ps; fix: every code that is a multiple of 16 is held two frames and read on the second.
+- trim bench, time step (slow and fast, nominal): at 2 ps a settled trimmed edge reads the same frame to frame within 0.003 ps rms, as at 1 ps; at 3 ps within 0.03 ps at slow, but the check's UIs at fast moved by up to 0.17 ps; at 2.5 ps the steps at fast misread by up to 0.13 ps; gear and a looser reltol gave no cut that kept the tables; fix: 2 ps for both the characterisation and the check.
+- trim harness: a run of six full sweeps went 20 words past the harness's word bound of 28,900; cause: the bound left out each decision's step word and the words a phase and a sweep take; fix: logicbench/trim_cases.word_limit counts them (29,500; the RTL's own time-out is 60,000 words); the 11 trim cases pass as before.
+- trim bench, residual: the model's own residual after trim is 0.39-0.64 ps over the corners (quantisation of a 0.27-0.49 ps step and the search), the pad's 0.69-1.08 ps; the rest is the mux's and outsw's offsets at each boundary, which the sense model, built from the clkpre tables at the mux gates, does not carry (up to 0.96 ps between gates and pad at slow). The model's clock errors are the bench offsets plus each seed's predriver offset at code 64 measured at the gates (without that the +-3 ps predriver offsets at slow stay untrimmed).
+- trim bench, pulse-width distortion: with one data polarity (1010 or 0101 alone) the trimmed UIs read 1.71 / 1.79 ps worst at slow / slow_lowr, over the specification's 1.5 ps; cause: 1.58 ps of pulse-width distortion from the output pair's mismatch, which moves rising against falling transitions and which no phase trim corrects; the row's figure is the UI averaged over both polarities, the part the clock spacing sets and the part the sense path's inverted pattern measures; both figures are printed (ui_error_trimmed_ps, ui_error_trimmed_one_polarity_ps) and the README states the choice.
+- trim bench at fast: seed 1 with 55/55/45/45 put ph2 at code 0 and the loop flagged fail, though its UIs lie within 0.54 ps; cause: ph2 carries 10 ps of the bench's error and its own seed's predriver offset, past the 10.51 ps that the worst seed's trim reaches below the centre at fast (range row: >= 10 ps); a correct flag: the logic's failure means an error beyond the trim range. trim_fail_runs prints the count.
+- lane, phase-trim codes: the lane's four clkpre sat at code 64; fix: the lane bench runs the RTL trim loop (logicbench/trim_runs.py, the trim bench's harness) on the corner's sense model, whose phases come from its own block simulations (model/corner.trim_clocks: the trim deck's three codes for the table, the pulse run's slot offsets for the boundaries), and runs the codes it settles on; at slow on a doubled-wire-load model of the same shape, codes 64/64/63/64, 4 s wall.
+- lane at slow with the logic's trim codes (make lane CORNER=slow, beside a wire2x run): trim 64/64/64/65, tap codes 3/60/26/5, 0 errors over 448 of 620 bits, eye 68.70 mV (68.86 at codes 64 in the CI run of 5144ea5), width 0.635 UI, model_agreement 7.62% (7.35), energy 0.620 pJ/bit, 1,008 CPU-s for the whole bench (the trim loop's run ~8 of them).

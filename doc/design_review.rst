@@ -50,7 +50,7 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - CI CPU of lane, trim seeds, wire2x and faults at every corner: 210-445 CPU-minutes
      - each bench states its minutes; characterisation in single runs; wire2x trim at slow only; faults on
        short benches
-     - CI time recorded in README; a 2-core run: not run yet
+     - CI time recorded in README; 2-core runs of earlier versions recorded there
    * - C2
      - major
      - 400 + 100 bits simulated leave <= 340 comparable bits after channel delay, pipeline and ISI memory
@@ -60,12 +60,16 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - major
      - a trim bench without model or logic cannot use the logic's codes; a bench that applies no error passes
      - per seed: characterisation, model, trim loop in Icarus, transistor check; spacing error measured
-     - not built yet (trim bench); the trim loop itself: ``logic`` bench trim_cases
+     - ``trim`` bench: per seed (1-5) the four phases' delay tables on transistors, the RTL trim loop on the sense
+       model built from them, the pad's UIs before and after trim; rows trim_clock_error (5.02 ps measured at
+       the bench clocks' crossings) and trim_untrimmed_error (>= 4 ps) hold the bench to its applied error. The
+       planted fault that flips the loop's sense polarity: not built (faults' CPU budget, signoff/pending)
    * - A3/B5/C6
      - major
      - 41 codes cannot give <= 0.5 ps at slow and +-10 ps at fast
      - 7-bit switched-cap trim; the model uses the measured delay-against-code table
-     - ``clkpre`` bench (make clkpre): trim_step_max_ps, trim_range_ps; rows trim_*: not built yet
+     - ``clkpre`` bench (make clkpre); ``trim`` bench rows trim_range, trim_step, trim_monotonic over seeds
+       1-5 at every corner, the error sets 55/55/45/45 and 55/45/55/45
    * - B6
      - major
      - pulse-width distortion biases the detector by 2w; a repeated ABABA word averages to -20 ps

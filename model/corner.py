@@ -683,8 +683,8 @@ def parse_blocks(workdir, link_check=True):
     figures.update({f"slot_width_ps_{k}": 1e12 * widths[k] for k in range(SLOTS)})
     figures["dac_in_stage_error_pct"] = 100 * (pad_levels["dac_in_stage_ratio"] - 1)
     figures.update({f"pad_dc_mv_{name}": 1e3 * v for name, v in pad_levels.items() if name.startswith("state_")})
-    return {"dac": dac, "delay": delay, "slot_offset": offsets, "slot_width": widths, "edges": edges,
-            "edge_rel": rel, "compression": k_c, "ac": linear, "figures": figures}
+    return {"dac": dac, "delay": delay, "trim_delays": delays, "slot_offset": offsets, "slot_width": widths,
+            "edges": edges, "edge_rel": rel, "compression": k_c, "ac": linear, "figures": figures}
 
 
 LINK_CHECK_T0 = 0.25e-9       # the .ac-to-pulse check's transient pulse starts here
@@ -779,16 +779,58 @@ def train(model, channels, workdir):
     return out
 
 
-def long_channel_training(workdir):
+def long_channel_training(workdir, with_trim=False):
     """Block simulations at the corner in force, the model built from them, and the RTL trained on its long
-    channel with both aggressors: returns (codes, model). Codes are the logic's settled codes; a training
-    that does not settle raises ModelError."""
+    channel with both aggressors: returns (codes, model), and with_trim the trim codes of ph0..ph3 that the
+    RTL's trim loop settles on for the model's phases (codes, model, trim). Codes are the logic's settled
+    codes; a training that does not settle, or a trim that fails, raises ModelError."""
+    from txslice import spice
     # the .ac-to-transient check of the links is the model bench's figure; the lane only uses the model
-    model, _ = from_blocks(Path(workdir) / "blocks", link_check=False)
+    result = simulate_blocks(Path(workdir) / "blocks", link_check=False)
+    model = build(result, spice.corner_value("rscale"))
     report = train(model, ["long"], Path(workdir) / "train")["long"]
     if not report["settled"]:
         raise ModelError(f"the logic did not settle on the long channel in {report['words']} words")
-    return {t: int(report["codes"][t]) for t in TAPS}, model
+    codes = {t: int(report["codes"][t]) for t in TAPS}
+    if not with_trim:
+        return codes, model
+    return codes, model, train_trim(result, Path(workdir) / "trim")
+
+
+# the sense model of the trim: the main tap alone at ~300 mVppd, the comparator's pad-referred offset at the
+# specification's 2 mV bound (the swap cancels it), no pulse-width distortion (the inverted pattern cancels it)
+TRIM_V_PPD = 0.3
+TRIM_OFFSET_V = 2e-3
+
+
+def trim_clocks(result):
+    """sense.PhaseClocks of the corner's phases at their mission code: every phase's delay table through the
+    trim deck's three codes (ph0's clkpre; the four are alike without mismatch), and each boundary's offset
+    from the pulse run's slot timing, ph0's the reference. Boundary k ends slot k: its offset is slot k+1's."""
+    from model import sense
+    delays = result["trim_delays"]
+    points = sorted(delays)
+    if len(points) < 2 or blocks.TRIM_CENTRE not in delays:
+        raise ModelError(f"trim delays at codes {points} do not span the centre code")
+    table = np.interp(np.arange(sense.CODES), points, [delays[c] for c in points])
+    offsets = np.asarray(result["slot_offset"], dtype=float)
+    if offsets.shape != (SLOTS,) or not np.all(np.isfinite(offsets)):
+        raise ModelError("slot offsets must be four finite values")
+    boundary = np.roll(offsets, -1)             # boundary k = start of slot k+1
+    return sense.PhaseClocks(np.tile(table, (SLOTS, 1)), boundary - boundary[0])
+
+
+def train_trim(result, workdir):
+    """Trim codes of ph0..ph3 (ph0 fixed at the centre) from the RTL's trim loop on the corner's sense model;
+    a run that flags fail raises ModelError."""
+    from logicbench.trim_runs import run_logic
+    clocks = trim_clocks(result)
+    run = {"name": "mission", "tables_s": clocks.delay_s.tolist(), "clock_errors_s": clocks.clock_error_s.tolist(),
+           "v_ppd": TRIM_V_PPD, "pwd_s": 0.0, "offset_v": TRIM_OFFSET_V}
+    outcome = run_logic([run], workdir)["mission"]
+    if outcome["fail"]:
+        raise ModelError(f"the trim loop flagged fail on the corner's model (codes {outcome['codes']})")
+    return [blocks.TRIM_CENTRE] + [int(c) for c in outcome["codes"]]
 
 
 def eye_on_bits(model, codes, sent_bits, aggressor_bits, aggressor_delay_ui, n_skip, n_compare,

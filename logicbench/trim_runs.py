@@ -1,0 +1,50 @@
+"""The RTL trim loop (rtl/trim_loop.sv, Icarus under cocotb) run on listed sense models, for the benches that
+take the logic's trim codes (trim, lane): the run file in, the outcomes back."""
+import json
+import os
+from pathlib import Path
+
+from logicbench import runner
+from txslice.slice import TRIM_BITS
+
+CODES = 2 ** TRIM_BITS
+
+
+def run_logic(runs, workdir):
+    """The RTL trim loop (Icarus, cocotb) on each run's sense model; returns {name: outcome}."""
+    if not runs:
+        raise runner.BenchError("no trim run to make")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    runs_file, report = workdir / "runs.json", workdir / "outcomes.json"
+    runs_file.write_text(json.dumps(runs))
+    report.unlink(missing_ok=True)
+    os.environ["TRIM_RUNS"], os.environ["TRIM_REPORT"] = str(runs_file), str(report)
+    try:
+        results = runner.run_cases("trim_loop", "trim_bench_cases", workdir / "build")
+    except SystemExit as exc:         # cocotb's runner exits when a case fails
+        raise runner.BenchError(f"the trim case failed (exit {exc.code}): see {workdir / 'build'}") from None
+    if not all(ok for _, ok in results):
+        raise runner.BenchError(f"the trim case failed: see {workdir / 'build'}")
+    return read_outcomes(report, [r["name"] for r in runs])
+
+
+def read_outcomes(path, names):
+    """{name: outcome} from the trim case's report; a missing file, run or field raises BenchError."""
+    path = Path(path)
+    if not path.is_file():
+        raise runner.BenchError(f"the trim case wrote no {path.name}")
+    try:
+        found = {item["name"]: item for item in json.loads(path.read_text())}
+    except (ValueError, KeyError, TypeError) as exc:
+        raise runner.BenchError(f"{path.name} is garbled: {exc}") from exc
+    for name in names:
+        item = found.get(name)
+        if item is None:
+            raise runner.BenchError(f"{path.name} has no outcome for {name}")
+        codes = item.get("codes")
+        if (not isinstance(codes, list) or len(codes) != 3
+                or not all(isinstance(c, int) and 0 <= c < CODES for c in codes)
+                or item.get("fail") not in (0, 1)):
+            raise runner.BenchError(f"{path.name}: {name} has no valid codes and fail flag: {item}")
+    return {name: found[name] for name in names}

@@ -5,7 +5,8 @@ FinFETs at 0.7 V ±5% from 0 to 100 °C. Transistor flip-flops (dynamic transmis
 serialise the word 5:1 into four 5 GHz streams; four pseudo-differential 4:1 CML muxes on four quarter-rate phases (two complementary quadrature pairs,
 each phase with a 7-bit switched-cap trim) drive the current-steering pairs of a four-tap current-summing FIR
 (pre, main, post1, post2) whose binary current DACs set 1.5, 6, 3 and 1.5 mA; the taps sum into 50 Ω loads
-at the pad. It is a pre-layout design on the kit's predictive models, written as hand-written ngspice
+at the pad. For phase calibration an RC averager, a four-stage auto-zeroed preamplifier and a StrongARM sense the
+pads. It is a pre-layout design on the kit's predictive models, written as hand-written ngspice
 subcircuits (`circuits/`), with the project's own channel models (`channels/`) and Python benches
 (`benches/`). Its SystemVerilog logic (`rtl/`: registers, PRBS generator and checker, training sequencer,
 phase-trim loop, sign-sign LMS) runs in Icarus under cocotb against a Python link model (`model/`) that each
@@ -21,7 +22,9 @@ compliance with any standard is claimed.
                                    iref -> idac x4 --tail--> outsw x4 (side taps cross-wired)
                                                                              | padp/padn (summed drains)
                        term: 50 ohm to VDD each pad -- 150 fF pad -- channel -- 150 fF -- 50 ohm far end
-                                                        ^ FEXT from two aggressor lanes (-30 dB at 10 GHz)
+                                 |                      ^ FEXT from two aggressor lanes (-30 dB at 10 GHz)
+                                 +--> rcavg (3 x RC) --> azpre (crossbar, 4 AC-coupled stages) --> strongarm
+                                      --> cmp_out to the logic's trim loop, which sets clkpre's trim codes
 ```
 
 ## Results
@@ -213,6 +216,9 @@ side is whole. Then, one bench at one corner (`CORNER=tt|slow|slow_lowr|fast`); 
 | `make outstage CORNER=C` | output stage alone, energy known answer, output impedance against frequency | ~1 min |
 | `make serializer CORNER=C` | div5 start states, crossing margins, word hand-over | ~5 min (285-313 CPU-s, other runs beside it) |
 | `make clkpre CORNER=C` | trim sweep of one clock predriver over 128 codes | not timed in this version |
+| `make trim CORNER=C` | phase trim: 5 mismatch seeds, each phase's delay table, the RTL trim loop on the sense model, the pad's UIs before and after | ~5.5-7 min (325-416 CPU-s at slow, 316-455 at tt, in runs beside other work) |
+| `make sense CORNER=C` | sense path: offset after auto-zero over 5 mismatch seeds, hold drift, calibration-pattern sensitivity | ~1.5-2 min (91-118 CPU-s a corner beside other runs) |
+| `make wire2x CORNER=C` | the model with every wire load of clkpre and cmlmux4 doubled, its long-channel eye; at slow also the trim bench for seeds 1-2 | ~2.5 min at slow_lowr (159 CPU-s), ~5.5 at slow (318); nothing at tt and fast |
 | `make channel` | channel models: loss, FEXT, checks against the target | ~1 min (43 s) |
 | `make logic` | the logic in Icarus under cocotb, 40 cases | ~3 min wall, 6-8 CPU-min (three workers) |
 | `make flow` | the logic through the stock OpenROAD flow, STA at slow and fast | 13-19 min wall on 2 cores run alone (two machines), 21-24 CPU-min (flow/run.sh: 1,281-1,437 CPU-s in four runs) |
@@ -223,13 +229,13 @@ side is whole. Then, one bench at one corner (`CORNER=tt|slow|slow_lowr|fast`); 
 
 | folder | what |
 |---|---|
-| `circuits/` | one subcircuit a file: dff (with dffh, dffk, dffc), clkbuf, div5, ser5, tapalign, clkpre, cmlmux4, outsw, idac, term; `circuits/README.md` gives the device conventions |
+| `circuits/` | one subcircuit a file: dff (with dffh, dffk, dffc), clkbuf, div5, ser5, tapalign, clkpre, cmlmux4, outsw, idac, term, and the sense path's rcavg, azpre, strongarm, sense; `circuits/README.md` gives the device conventions |
 | `channels/` | generated RLGC ladder channels and links (generator beside them) |
-| `benches/` | the benches signoff runs (lane, model, driver, channel, logic, flow) and block benches run by make |
+| `benches/` | the benches signoff runs (lane, model, driver, trim, sense, wire2x, channel, logic, flow) and block benches run by make |
 | `txslice/` | slice constants, ngspice runner, measurement code, mismatch seeds, stimulus, channel checks, plots |
 | `rtl/` | the logic, SystemVerilog, one module a file (top `tx_logic`) |
 | `model/` | Python link models: the corner's model from its block simulations (`blocks.py`, `corner.py`), the first model of the logic bench (`link.py`, `farend.py`, `characterise.py`), the sense path (`sense.py`) |
-| `logicbench/` | cocotb case modules of the logic and their runner |
+| `logicbench/` | cocotb case modules of the logic and their runner; `trim_runs.py` runs the RTL trim loop for the trim and lane benches |
 | `flow/` | the logic through the kit's stock OpenROAD flow |
 | `dev/` | development scripts (hand tap codes, behavioural lane) |
 | `tests/` | pytest tests; `tests/cases/` inputs the project wrote; `tests/faults/` planted test bugs |
