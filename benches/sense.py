@@ -4,6 +4,7 @@ the longest trim; the averaged pad voltage per ps of interval difference for the
 import argparse
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -285,6 +286,7 @@ def main():
     args = parser.parse_args()
     workdir = Path(os.environ.get("SIGNOFF_DIR") or Path(__file__).resolve().parent.parent / "build/sense" / args.corner)
     vdd = corner_vdd(args.corner)
+    start = time.monotonic()
     try:
         results = {s: seed_offset(args.corner, vdd, s, workdir) for s in SEEDS}
         avgs = {}
@@ -312,6 +314,8 @@ def main():
                "ripple_uv": 1e6 * ripple}
     for name, value in figures.items():
         print(f"{name} = {round(value, 9):.4g}")
+    used = sum(os.times()[:4])
+    print(f"sense bench: {time.monotonic() - start:.0f} s wall, {used:.0f} CPU-s", file=sys.stderr)
     return 0
 
 

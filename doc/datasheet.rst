@@ -4,9 +4,9 @@ Datasheet: 20 Gb/s four-tap current-mode transmitter slice (ASAP7 LVT)
 Pre-layout figures from transistor schematics in ngspice 45 (ASAP7 BSIM-CMG models, junction areas,
 0.15 fF on every local net), unless marked *channel model*. Corners: tt (0.70 V, 25 °C), slow (ss, 0.665 V,
 100 °C, R and C +20%), slow_lowr (ss, 0.665 V, 100 °C, R -20%, C +20%), fast (ff, 0.735 V, 0 °C, R and C -20%).
-Mismatch (10 mV sigma delvtrand per device instance, fixed seeds) is run on the driver (5 seeds) and the DAC
-(20 seeds); no layout exists. The sense path, the trim bench and the wire-load doubling are not built yet
-(signoff/pending).
+Mismatch (10 mV sigma delvtrand per device instance, fixed seeds) is run on the driver, the phase trim and the
+sense path (5 seeds each) and the DAC (20 seeds); no layout exists: the wire loads of the mux and predrivers are
+doubled instead (wire2x). Items not yet built or met stand in signoff/pending.
 
 Pins
 ----
@@ -263,6 +263,142 @@ At slow with full-scale codes on one pad (pad at 0.325 V, main tail 0.215 V) the
 the max de-emphasis codes (0/60/31/31, pad 0.375 V) it is 317 Ω at 1 GHz, 7.4% (``make outstage
 CORNER=slow``, the two-NMOS bit switches of this version).
 
+Phase trim (mismatch)
+---------------------
+
+The four clkpre with their mux load, bench clocks with 5 ps spacing errors (55/55/45/45 and 55/45/55/45 ps, ph0
+the reference), seeds 1-5. Per seed: each phase's 128-code delay table on transistors, the RTL trim loop
+(Icarus, cocotb) on the sense model built from it (300 mVppd, +2 mV comparator offset), then the pad's UIs
+through the main-tap mux, outsw, idac at code 60, term and the pads, at codes 64 and at the logic's codes. UIs
+are averaged over data 1010 and 0101 (pulse-width distortion cancels, as in the sense pattern); the
+one-polarity figure is printed beside. Run: the trim bench in the CI run named in the README, schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - slow_lowr
+     - fast
+   * - worst |UI - 50 ps| after trim, ps (limit <= 1.5)
+     - 0.733
+     - 1.084
+     - 0.906
+     - 0.692
+   * - the same, one data polarity, ps (no row)
+     - 1.272
+     - 1.712
+     - 1.791
+     - 1.068
+   * - pulse-width distortion, worst, ps
+     - 0.95
+     - 1.58
+     - 1.58
+     - 0.69
+   * - worst |UI - 50 ps| before trim, ps (limit >= 4)
+     - 8.245
+     - 10.02
+     - 8.847
+     - 7.115
+   * - applied spacing error measured at the bench clocks, ps (limit >= 4.9)
+     - 5.023
+     - 5.023
+     - 5.023
+     - 5.023
+   * - trim range from code 64, worst seed, +- ps (limit >= 10)
+     - 16.56
+     - 23.08
+     - 17.47
+     - 10.51
+   * - step max / min, ps (limits <= 0.5, >= 0)
+     - 0.334 / 0.247
+     - 0.492 / 0.311
+     - 0.391 / 0.240
+     - 0.270 / 0.089
+   * - the model's own residual after trim, ps
+     - 0.43
+     - 0.64
+     - 0.58
+     - 0.39
+   * - trim runs the logic flagged fail (of 10)
+     - 0
+     - 0
+     - 0
+     - 1
+
+The fast corner's fail: seed 1 with 55/55/45/45 needs ph2 10 ps early plus its own predriver offset, past the
+10.51 ps its trim reaches; the loop flags it (its UIs there lie within 0.54 ps).
+
+Sense path (mismatch)
+---------------------
+
+rcavg, azpre and strongarm at the pads, pads driven through 25 Ω with 150 fF, the logic's pins through 200 Ω with
+30 ps edges; seeds 1-5. Offset: after auto-zero a pad ramp up and down through the threshold (0.3 mV a
+decision), the mean of both flips; drift: the stage inputs held 30 µs from their state at the flip, each
+stage's change over its gain from the pads. Sensitivity: the calibration pattern of interval 1 from a 300 mVppd
+source, UI_1 - UI_2 = +-2 ps. Run: the sense bench in the CI run named in the README, schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - slow_lowr
+     - fast
+   * - pad-referred offset, worst seed, after a 30 us hold, mV (limit <= 2)
+     - 0.533
+     - 0.785
+     - 0.675
+     - 0.689
+   * - the same right after auto-zero, mV (0.15 mV resolution)
+     - 0.15
+     - 0.30
+     - 0.30
+     - 0.00
+   * - averaged pattern per ps of UI_k - UI_k+1, mV/ps (0.75 by the pattern's area)
+     - 0.7499
+     - 0.7475
+     - 0.7493
+     - 0.7500
+   * - ripple left on the averaged pattern, uVpp
+     - 30
+     - 21
+     - 34
+     - 106
+
+The preamp and its bias draw 56 / 71 / 95 µA at slow / tt / fast with sense_en high and 7 nA with it low (operating
+points, the sense path alone); the comparator takes only its switching charge. The sense path is off in mission.
+
+Wire loads doubled (wire2x)
+---------------------------
+
+Every wire load of clkpre and cmlmux4 doubled (ASAP7 has no analog layout here). ``make wire2x``, this
+version's circuits, schematic blocks and the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - slow_lowr
+   * - clkpre delay at code 64, ps (nominal in brackets)
+     - 103.8 (97.6)
+     - 91.2 (86.1)
+   * - model eye, long channel, trained taps, mV (stretch >= 30)
+     - 44.17 (46.24)
+     - 44.85 (43.92)
+   * - trained codes pre / main / post1 / post2
+     - 6 / 60 / 26 / 3
+     - 6 / 60 / 25 / 3
+   * - trimmed UI error, seeds 1-2, ps (stretch <= 1.5)
+     - 1.095 (1.08)
+     - not run
+   * - trim range / largest step, seeds 1-2, ps
+     - 18.96 / 0.394 (23.08 / 0.488)
+     - not run
+
 Channels (channel model)
 ------------------------
 
@@ -277,7 +413,8 @@ Lane
 Whole slice in transistors, PRBS15 words, long channel with both aggressors (PRBS15 and PRBS31, the victim's
 codes; each aggressor line enters the far-end breakout as a Thevenin source from one ``.ac`` of its line, the
 victim's pads and ladders run in the transient), far end 50 Ω to VDD with 150 fF. Tap codes: those the RTL (ss_lms in Icarus under cocotb) settles on
-for the long channel on the corner's own model, trained inside the lane bench; trim codes 64. Run: the CI run
+for the long channel on the corner's own model, trained inside the lane bench; trim codes those its trim loop settles
+on for that model's phases (the bench clocks carry no spacing error). Run: the CI run
 of ``signoff run signoff/tx_slice.toml`` named in the README (bench lane), schematic; 620 bits simulated, 448
 compared a corner. The model columns are the model's eye on the same bits, aggressor sequences, alignment and
 sampling rule.
@@ -295,6 +432,11 @@ sampling rule.
      - 3 / 60 / 26 / 5
      - 7 / 60 / 25 / 6
      - 4 / 60 / 24 / 5
+   * - trim codes ph0..ph3 (from the logic on the model)
+     - 64 / 64 / 64 / 64
+     - 64 / 64 / 64 / 65
+     - 64 / 64 / 64 / 65
+     - 64 / 64 / 64 / 64
    * - bit errors / bits compared
      - 0 / 448
      - 0 / 448
@@ -302,8 +444,8 @@ sampling rule.
      - 0 / 448
    * - eye height, mV (limit >= 30 at slow corners)
      - 70.32
-     - 68.86
-     - 69.45
+     - 68.70
+     - 69.50
      - 64.96
    * - eye width, UI (limit >= 0.5 at slow corners)
      - 0.783
@@ -312,8 +454,8 @@ sampling rule.
      - 0.592
    * - model eye on the same bits, mV; agreement, % (limit <= 20)
      - 69.46; 1.22
-     - 73.93; 7.35
-     - 70.29; 1.21
+     - 73.93; 7.62
+     - 70.29; 1.14
      - 70.77; 8.94
    * - model eye width on the same bits, UI; at an estimated 1e-12 (1 mV, 0.5 ps rms), UI
      - 0.823; 0.621

@@ -85,3 +85,15 @@ def test_cells_with_wire_scale_leave_other_decks_alone(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     monkeypatch.setattr(spice, "WIRE_LOAD_SCALE", {"cmlmux4": 2})
     assert spice.cells(["idac"]).startswith(".include")      # a deck without the scaled cell
+
+
+def test_cells_with_wire_scale_inline_signoffs_includes(tmp_path, monkeypatch):
+    net = tmp_path / "cells.spice"
+    net.write_text(f'* cells\n.include "{spice.ROOT}/circuits/cmlmux4.sp"\n.include "{spice.ROOT}/circuits/term.sp"')
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(net))
+    monkeypatch.setattr(spice, "WIRE_LOAD_SCALE", {"cmlmux4": 2})
+    text = spice.cells(["cmlmux4", "term"])
+    assert ".include" not in text and "{2*(0.15f*cscale)}" in text
+    net.write_text('.include "/nowhere/circuits/cmlmux4.sp"\n')
+    with pytest.raises(spice.SpiceError):
+        spice.cells(["cmlmux4"])

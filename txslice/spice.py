@@ -81,11 +81,27 @@ def cells(names):
             if f"/{n}.sp" not in text:
                 raise SpiceError(f"signoff netlist {path} lacks cell {n}")
         text = text if text.endswith("\n") else text + "\n"   # its last line has no newline
+        if factors:
+            text = _inline_cell_includes(text)
     elif factors:
         text = "".join((ROOT / "circuits" / f"{n}.sp").read_text().rstrip("\n") + "\n" for n in names)
     else:
         return "".join(f'.include "{ROOT}/circuits/{n}.sp"\n' for n in names)
     return scale_wire_loads(text, factors) if factors else text
+
+
+_INCLUDE = re.compile(r'(?im)^\s*\.include\s+"?([^"\s]+\.sp)"?\s*$')
+
+
+def _inline_cell_includes(text):
+    """Netlist text with each `.include` of a .sp file replaced by that file's text, so its cells can be edited;
+    a missing file raises."""
+    def body(m):
+        path = Path(m.group(1))
+        if not path.is_file():
+            raise SpiceError(f"included cell file {path} not found")
+        return path.read_text().rstrip("\n")
+    return _INCLUDE.sub(body, text)
 
 
 _WIRE_LOAD = re.compile(r"(?i)^(Cw_\S+\s+\S+\s+\S+\s+)\{(.+)\}\s*$")

@@ -33,8 +33,8 @@ Every row of `signoff/tx_slice.limits.toml`, and the project's own rows of `sign
 *schematic* = transistor netlists in ngspice (pre-layout, junction areas, 0.15 fF wire loads), *model* = the
 Python link model built from the corner's block simulations, *channel model* = the RLGC ladders. No figure
 comes from an extracted layout: ASAP7 has no analog layout in this project. Figures: the clean-clone CI run of
-5144ea5 (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_lowr / fast; every figure but the
-lane's is also that of the run of b58efe3.
+e88022a (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_lowr / fast; the wire2x rows, whose
+bench failed in that run (fixed since), from `make wire2x` on the same circuits.
 
 | row | figure | limit | corners | result | source |
 |---|---|---|---|---|---|
@@ -42,10 +42,10 @@ lane's is also that of the run of b58efe3.
 | prbs_typical_bits | lane.bits_compared | ≥ 400 | tt | met: 448 compared (620 simulated) | schematic |
 | prbs_every_corner | lane.bit_errors | ≤ 0 bits | all four | met: 0 at each | schematic, logic's codes |
 | prbs_every_corner_bits | lane.bits_compared | ≥ 400 | all four | met: 448 at each | schematic |
-| eye_height_long | lane.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 68.86 / 69.45 mV | schematic, logic's codes |
+| eye_height_long | lane.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 68.70 / 69.50 mV | schematic, logic's codes |
 | eye_width_long | lane.eye_width_ui | ≥ 0.5 UI | slow, slow_lowr | met: 0.635 / 0.683 UI | schematic, logic's codes |
 | eye_height_long_every_corner (stretch) | lane.eye_height_mv | ≥ 30 mV | all four | met: tt 70.32, fast 64.96 mV (widths 0.783, 0.592 UI) | schematic |
-| model_agreement | lane.model_agreement_pct | ≤ 20% | all four | met: 1.22 / 7.35 / 1.21 / 8.94 % | model against schematic, same bits |
+| model_agreement | lane.model_agreement_pct | ≤ 20% | all four | met: 1.22 / 7.62 / 1.14 / 8.94 % | model against schematic, same bits |
 | energy | lane.energy_pj_per_bit | ≤ 3.5 pJ/bit | tt | met: 0.751 | schematic |
 | energy_stretch (stretch) | lane.energy_pj_per_bit | ≤ 1.6 pJ/bit | tt | met: 0.751 | schematic |
 | launch_swing | driver.launch_swing_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 346.9 / 276.1 | schematic |
@@ -54,9 +54,17 @@ lane's is also that of the run of b58efe3.
 | deemphasis_max | driver.deemphasis_max_db | ≥ 12 dB | slow, slow_lowr | met: 16.13 / 18.04 (main 60, post1 31, post2 31, pre 0) | schematic |
 | launch_swing_worst_seed (own) | driver.launch_swing_worst_seed_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 352.9 / 280.8, worst of 5 seeds | schematic, mismatch |
 | deemphasis_max_worst_seed (own) | driver.deemphasis_max_worst_seed_db | ≥ 12 dB | slow, slow_lowr | **not met**: 9.75 / 11.66, worst of 5 seeds (pending) | schematic, mismatch |
-| ui_error_trimmed, trim_clock_error, trim_untrimmed_error, trim_range, trim_step, trim_monotonic, trim_seeds | trim.* | | all four | not built (trim bench); clkpre alone, no mismatch, `make clkpre`: range 17.8 / 24.9 / 19.1 / 11.2 ps, largest step 0.30 / 0.46 / 0.35 / 0.19 ps | schematic |
-| sense_offset, sense_seeds | sense.* | | all four | not built (sense path) | |
-| wire2x_* (stretch) | wire2x.* | | | not built | |
+| ui_error_trimmed | trim.ui_error_trimmed_ps | ≤ 1.5 ps | all four | met: 0.733 / 1.084 / 0.906 / 0.692 ps, worst of 5 seeds and 2 error sets, UIs averaged over both data polarities (one polarity: 1.272 / **1.712** / **1.791** / 1.068 ps, below) | schematic, mismatch, logic's codes on the model |
+| trim_clock_error | trim.clock_spacing_error_ps | ≥ 4.9 ps | all four | met: 5.023 ps at each | bench clocks, measured at their crossings |
+| trim_untrimmed_error | trim.ui_error_untrimmed_ps | ≥ 4 ps | all four | met: 8.245 / 10.02 / 8.847 / 7.115 ps | schematic, mismatch |
+| trim_range | trim.range_ps | ≥ 10 ps | all four | met: 16.56 / 23.08 / 17.47 / 10.51 ps, worst seed | schematic, mismatch |
+| trim_step | trim.step_max_ps | ≤ 0.5 ps | all four | met: 0.334 / 0.492 / 0.391 / 0.270 ps | schematic, mismatch |
+| trim_monotonic | trim.step_min_ps | ≥ 0 ps | all four | met: 0.247 / 0.311 / 0.240 / 0.089 ps | schematic, mismatch |
+| trim_seeds | trim.seeds | ≥ 5 | all four | met: 5 (seeds 1-5) | bench |
+| sense_offset | sense.offset_mv | ≤ 2 mV | all four | met: 0.533 / 0.785 / 0.675 / 0.689 mV, worst of 5 seeds, after a 30 µs hold (0.15 / 0.30 / 0.30 / 0.00 right after auto-zero) | schematic, mismatch |
+| sense_seeds | sense.seeds | ≥ 5 | all four | met: 5 (seeds 1-5) | bench |
+| wire2x_eye_height_long (stretch) | wire2x.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 44.17 / 44.85 mV (46.24 / 43.92 without the doubling, model bench) | model, wire loads of clkpre and cmlmux4 doubled |
+| wire2x_ui_error_trimmed (stretch) | wire2x.ui_error_trimmed_ps | ≤ 1.5 ps | slow | met: 1.095 ps over seeds 1-2 (1.08 for the same seeds without the doubling, trim bench) | schematic, mismatch, wire loads doubled |
 | eye_height_short | model.eye_height_short_mv | ≥ 100 mV | all four | met: 203.9 / 199.7 / 170.7 / 184.8 mV over 32,767 bits | model |
 | train_words_short | model.train_words_short | ≤ 20,000 | all four | met: 1,569 / 3,297 / 1,889 / 1,089 words | model, RTL in Icarus |
 | train_words_long | model.train_words_long | ≤ 20,000 | all four | met: 2,273 / 2,273 / 2,561 / 2,561 words | model, RTL in Icarus |
@@ -73,13 +81,15 @@ lane's is also that of the run of b58efe3.
 | channel_short_loss | channel.short_loss_db | 4.75-5.25 dB | once | met: 5.05 | channel model |
 | channel_long_loss | channel.long_loss_db | 13.75-14.25 dB | once | met: 14.08 | channel model |
 | channel_fext_strongest / _weakest | channel.fext_*_db | -30.5 to -29.5 dB | once | met: -30.00 / -30.01 | channel model |
-| goal sense.sensitivity_mv_per_ps | | recorded | | not built (sense path) | |
+| goal sense.sensitivity_mv_per_ps | | recorded | all four | 0.7499 / 0.7475 / 0.7493 / 0.7500 mV/ps (300 mVppd pattern source; 0.75 by the pattern's area); the goal itself is pending with a 'tool:' reason: signoff's goals see only spec rows' figures | schematic (sense bench) |
 
 **The lane runs the logic's codes.** At each corner the lane bench first builds that corner's model from its
 own block simulations and trains the RTL's ss_lms (Icarus, cocotb) on it for the long channel with both
-aggressors; the transistor lane then runs the settled codes (pre/main/post1/post2): tt 3/60/25/5, slow 3/60/26/5, slow_lowr 7/60/25/6, fast 4/60/24/5. The
-phase-trim codes still sit at 64 (pending lane-trim-codes-from-logic: the sense path and trim bench are not
-built). The lane simulates 620 bits and compares 448: that shows the lane carries data at every corner and
+aggressors; the transistor lane then runs the settled codes (pre/main/post1/post2): tt 3/60/25/5, slow 3/60/26/5, slow_lowr 7/60/25/6, fast 4/60/24/5.
+It also runs the RTL's trim loop on the same model's phases (the trim deck's delay against code, the pulse run's
+slot boundaries) through the sense model, and sets each clkpre's code to what the loop settles on: ph0..ph3
+64/64/64/64 at tt and fast, 64/64/64/65 at slow and slow_lowr. The lane's bench clocks carry no spacing
+error; the trim bench shows the trim against 5 ps errors. The lane simulates 620 bits and compares 448: that shows the lane carries data at every corner and
 proves no error rate. Beside each 448-bit eye the lane prints the model's eye on the same bits, aggressor
 sequences and alignment (the victim's bit 0 found on its pad) and sampling rule, whence model_agreement,
 and the model's eye width at an estimated 1e-12 with 1 mV rms noise and 0.5 ps rms jitter assumed:
@@ -118,6 +128,45 @@ slow for the mirror DAC too; not re-run since) and CI to 239 CPU-minutes, and wa
 pending dac-mismatch). At slow with full-scale codes the
 output stage's |Zout| falls to 133 Ω at 1 GHz (`make outstage CORNER=slow`, run on this version's DAC); the logic caps the summed codes at
 2 main + 2 post1 + pre + post2 ≤ 213 (10.65 mA), where |Zout| stays at 317 Ω or more (doc/logic.rst).
+
+**The phase trim** (`benches/trim.py`, `make trim`). Per mismatch seed (1-5) one transient steps every
+phase's code once a frame through the four clkpre and their mux load, giving each phase's 128-code delay
+table; the RTL's trim loop (Icarus, cocotb) runs on the sense model built from those tables, the bench
+clocks' spacing errors (55/55/45/45 and 55/45/55/45 ps, ph0 the reference) and each seed's predriver offsets;
+a transient of the four clkpre, the main-tap mux, outsw, idac at code 60, term and the pads then reads the
+pad's UIs at codes 64 and at the logic's codes, each with data 1010 and 0101. The row's figure is the UI
+averaged over both polarities: that is the part the clock spacing sets and the part the sense path's inverted
+pattern measures. With one polarity alone the trimmed UIs read 1.712 / 1.791 ps at slow / slow_lowr, over
+1.5 ps: the output pair's mismatch gives up to 1.58 ps of pulse-width distortion, which no phase trim
+corrects. At fast, seed 1 with 55/55/45/45 puts ph2 at code 0 and the loop flags fail (trim_fail_runs 1): ph2
+carries 10 ps of the applied error plus its seed's offset, past the 10.51 ps its trim reaches below the centre;
+its UIs there lie within 0.54 ps. The model's own residual is 0.39-0.64 ps; the rest at the pad is the
+mux's and outsw's offsets at each boundary, which the sense model does not carry (doc/design_notes.rst).
+
+**The sense path** (`circuits/rcavg.sp`, `azpre.sp`, `strongarm.sp`, `sense.sp`; `benches/sense.py`,
+`make sense`): three 1 ns RC sections on each pad; a transmission-gate crossbar (straight, swapped, or both
+preamp inputs on avgp for auto-zero); four AC-coupled NMOS stages with 40 kΩ loads, gain ~5 each, output
+offset storage on 20 fF caps and their input bias from a replica, released stage by stage through ~1 ns RC
+delays so that each stage's charge injection is stored by the next; a StrongARM with an SR latch. Per seed
+(1-5) the bench auto-zeroes, then ramps a 25 Ω pad source up and down through the comparator's threshold
+(0.3 mV a decision at 1 GHz; the mean of the two flips cancels the averager's lag); a second run holds the
+stage inputs for 30 µs (the longest trim) from their state at the flip, and their change, each referred to
+the pads by its stage's gain measured on the ramp, bounds the drift. The row's figure is the worst |offset|
+plus that drift. The calibration pattern from a 300 mVppd pad source averages to 0.7475-0.7500 mV/ps per ps
+of UI_k - UI_k+1 (0.75 by the pattern's area), with 21-106 µVpp of ripple left. The sense path hangs on the
+pads behind rcavg's 4 kΩ and is off in mission; the lane does not carry it. A planted slip (the crossbar
+released first, `tests/faults/sense_release_order.patch`) must fail sense_offset: it reads 3 mV, the ramp's
+span, at every corner.
+
+**Wire loads doubled** (`benches/wire2x.py`, `make wire2x`): every wire load (Cw_*) of clkpre and cmlmux4
+doubled, at slow and slow_lowr. The model rebuilt from block simulations with them trains the long channel to
+6/60/26/3 and 6/60/25/3 and reads an eye of 44.17 / 44.85 mV against 46.24 / 43.92 mV without the doubling
+(model bench, same run); clkpre's delay at code 64 moves from 97.6 to 103.8 ps at slow. At slow the trim bench
+with the doubled loads, seeds 1-2: trimmed UI error 1.095 ps against 1.08 for the same seeds, trim range 18.96
+ps against 23.08, largest step 0.394 ps against 0.488 (schematic): an off trim unit still loads the node through its
+bottom plate's wire load, 0.12 fF a 0.6 fF unit at 0.15 fF and 0.20 fF at 0.30, so each unit's step falls to
+~0.83 of itself. The data predrivers (tapalign's final flops)
+are bench sources in the model's block decks and keep their loads.
 
 **The logic bench** (`benches/logic.py`, `make logic`) runs 40 cocotb cases: each module alone, then the
 whole `tx_logic` trained through RESET to MISSION on both channels, calibration that cannot succeed (codes
@@ -159,9 +208,16 @@ Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time 
 | 2cc6145 | 2 cores (`taskset -c 0,1`), nothing else running | 1 h 20 min 11 s | 4,812 s | 153.3 CPU-min (9,061 s user, 138 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | 0e1ad51 | 8 cores, nothing else running | 34 min 43 s | 2,083 s | 199.5 CPU-min (11,788 s user, 183 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | 8e51c4b | 8 cores, nothing else running | 22 min 32 s | 1,353 s | 126.7 CPU-min (7,453 s user, 148 s sys) | 0, `SIGNOFF OPEN tx_slice` |
-| 5144ea5 | 8 cores, nothing else running (the last run) | 20 min 49 s | 1,249 s | 119.2 CPU-min (7,013 s user, 139 s sys) | 0, `SIGNOFF OPEN tx_slice` |
+| 5144ea5 | 8 cores, nothing else running | 20 min 49 s | 1,249 s | 119.2 CPU-min (7,013 s user, 139 s sys) | 0, `SIGNOFF OPEN tx_slice` |
+| e88022a | 8 cores, nothing else running | 26 min 59 s | 1,619 s | 154.3 CPU-min (9,099 s user, 162 s sys) | 1, `SIGNOFF FAIL tx_slice` (goals: the locked goal's figure unseen by signoff, now a 'tool:' pending row; the wire2x bench failed on signoff's include-only netlist, fixed since) |
 
-The figures above are from the run of 5144ea5, every one the same as in the run of 8e51c4b (5144ea5 builds
+The figures above are from the run of e88022a. Against 5144ea5 it adds the trim, sense and wire2x benches and
+the sense fault, and the lane runs the logic's trim codes: at tt and fast they are all 64 and every lane
+figure is the same; at slow and slow_lowr ph3 runs at 65 (eye 68.70 / 69.50 mV against 68.86 / 69.45,
+model_agreement 7.62 / 1.14% against 7.35 / 1.21). In that run the trim bench took 379-424 CPU-s a corner
+(its characterisation ~70%), past its 6 CPU-minutes; the model bench 167-187; the sense bench, not timed
+in CI, 91-118 CPU-s a corner in runs by hand.
+Earlier, the run of 5144ea5 read every figure as the run of 8e51c4b (5144ea5 builds
 link_long's aggressor lines from one padded_line_long subcircuit, the same elements). Against b58efe3 they
 change the lane bench alone: the aggressor
 lines enter the breakout as Thevenin sources instead of running through their own ladders in the lane's
