@@ -33,8 +33,8 @@ Every row of `signoff/tx_slice.limits.toml`, and the project's own rows of `sign
 *schematic* = transistor netlists in ngspice (pre-layout, junction areas, 0.15 fF wire loads), *model* = the
 Python link model built from the corner's block simulations, *channel model* = the RLGC ladders. No figure
 comes from an extracted layout: ASAP7 has no analog layout in this project. Figures: the clean-clone CI run of
-e88022a (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_lowr / fast; the wire2x rows, whose
-bench failed in that run (fixed since), from `make wire2x` on the same circuits.
+e08bcf1 (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_lowr / fast; every figure is also
+that of the run of e88022a, but the wire2x rows, whose bench failed there.
 
 | row | figure | limit | corners | result | source |
 |---|---|---|---|---|---|
@@ -152,7 +152,7 @@ delays so that each stage's charge injection is stored by the next; a StrongARM 
 (0.3 mV a decision at 1 GHz; the mean of the two flips cancels the averager's lag); a second run holds the
 stage inputs for 30 µs (the longest trim) from their state at the flip, and their change, each referred to
 the pads by its stage's gain measured on the ramp, bounds the drift. The row's figure is the worst |offset|
-plus that drift. The calibration pattern from a 300 mVppd pad source averages to 0.7475-0.7500 mV/ps per ps
+plus that drift; ngspice's devices are silent in transient, so no noise enters it. The calibration pattern from a 300 mVppd pad source averages to 0.7475-0.7500 mV/ps per ps
 of UI_k - UI_k+1 (0.75 by the pattern's area), with 21-106 µVpp of ripple left. The sense path hangs on the
 pads behind rcavg's 4 kΩ and is off in mission; the lane does not carry it. A planted slip (the crossbar
 released first, `tests/faults/sense_release_order.patch`) must fail sense_offset: it reads 3 mV, the ramp's
@@ -210,13 +210,15 @@ Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time 
 | 8e51c4b | 8 cores, nothing else running | 22 min 32 s | 1,353 s | 126.7 CPU-min (7,453 s user, 148 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | 5144ea5 | 8 cores, nothing else running | 20 min 49 s | 1,249 s | 119.2 CPU-min (7,013 s user, 139 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | e88022a | 8 cores, nothing else running | 26 min 59 s | 1,619 s | 154.3 CPU-min (9,099 s user, 162 s sys) | 1, `SIGNOFF FAIL tx_slice` (goals: the locked goal's figure unseen by signoff, now a 'tool:' pending row; the wire2x bench failed on signoff's include-only netlist, fixed since) |
+| e08bcf1 | 8 cores, nothing else running (the last run) | 27 min 41 s | 1,661 s | 157.6 CPU-min (9,292 s user, 164 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 
-The figures above are from the run of e88022a. Against 5144ea5 it adds the trim, sense and wire2x benches and
+The figures above are from the run of e08bcf1, the same as the run of e88022a's but for the wire2x rows, which
+failed there. Against 5144ea5 these add the trim, sense and wire2x benches and
 the sense fault, and the lane runs the logic's trim codes: at tt and fast they are all 64 and every lane
 figure is the same; at slow and slow_lowr ph3 runs at 65 (eye 68.70 / 69.50 mV against 68.86 / 69.45,
-model_agreement 7.62 / 1.14% against 7.35 / 1.21). In that run the trim bench took 379-424 CPU-s a corner
-(its characterisation ~70%), past its 6 CPU-minutes; the model bench 167-187; the sense bench, not timed
-in CI, 91-118 CPU-s a corner in runs by hand.
+model_agreement 7.62 / 1.14% against 7.35 / 1.21). In the run of e08bcf1 the trim bench took 371-415 CPU-s a
+corner (its characterisation ~65%), past its 6 CPU-minutes (379-424 in the run of e88022a); the sense bench
+84-91; the wire2x bench 246 at slow and 128 at slow_lowr (6.2 CPU-minutes in all); the model bench 138-155.
 Earlier, the run of 5144ea5 read every figure as the run of 8e51c4b (5144ea5 builds
 link_long's aggressor lines from one padded_line_long subcircuit, the same elements). Against b58efe3 they
 change the lane bench alone: the aggressor
@@ -233,7 +235,9 @@ failed; it is set aside (doc/design_notes.rst).
 
 The CPU time of the same work moves with the machine's load: 0e1ad51 and b58efe3, the same code, read 199.5
 and 183.2 CPU-minutes on 8 cores, and 153.3 on 2 cores (2cc6145), as 8 runs side by side cost each other CPU
-time. The runs of 8e51c4b and 5144ea5 read 126.7 and 119.2 CPU-minutes; the lane change saves ~10% of a lane corner (1,074 against
+time. The run of e08bcf1, with the trim, sense and wire2x benches, read 157.6 CPU-minutes, under the 190 that
+keeps a 2-core machine within 100 minutes; it was not run on 2 cores (2cc6145's 153.3 CPU-minutes took 1 h 20 min
+there). The runs of 8e51c4b and 5144ea5 read 126.7 and 119.2 CPU-minutes; the lane change saves ~10% of a lane corner (1,074 against
 1,198 CPU-s at tt, both versions side by side), and the rest of the drop is the machine: the model bench, whose
 code did not change, took 175-187 CPU-s a corner in it against 274-327 in the runs of b58efe3 and 0e1ad51.
 A lane corner is at about the 15 CPU-minutes aimed at only on a quiet machine: 888 CPU-s at slow with two or
