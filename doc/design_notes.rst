@@ -141,3 +141,4 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - CI run of e88022a (clean clone, 8 cores, nothing else running): SIGNOFF FAIL. The spec rows were all met but deemphasis_max_worst_seed (pending), the faults caught (2 of 2, 85 s), but (1) the goal sense.sensitivity_mv_per_ps read "this run measured no figure": signoff's goals see only the run's spec.* figures, and the locked goal names a bench figure with no row; fix: none in the project (the goal is locked), a pending row with a 'tool:' reason, the figure printed by the sense bench and recorded in the README; (2) the wire2x bench stopped at slow and slow_lowr, "no wire loads scaled in ['clkpre', 'cmlmux4']": under signoff the cell netlist is a list of .include lines, not the cells' text; fix: txslice/spice.cells inlines those includes before it scales (tests/test_spice.py: a signoff-style include list scales, a missing include fails); signoff sim ... wire2x --corner slow_lowr then read wire2x_eye_height_long met at 44.85 mV. The run took 26 min 59 s, 154.3 CPU-minutes.
 - sense path supply: an operating point of the whole sense instance read 23 uA with sense_en low; cause: in an operating point the StrongARM's SR latch sits at its metastable point (q = qb = 0.34 V at tt: its .ic acts in a transient only) and its output inverters conduct; not a circuit current (in a transient the latch starts at q = 0); the preamp and bias alone: 56 / 71 / 95 uA at slow / tt / fast with sense_en high, 7 nA with it low.
 - CI after the wire2x fix (clean-clone run of e08bcf1, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 27 min 41 s, CI time 1,661 s, 157.6 CPU-minutes (9,292 s user, 164 s sys); open: deemphasis_max_worst_seed (pending) and the sensitivity goal ('tool:' pending); every figure the same as in the run of e88022a, and wire2x_eye_height_long 44.17 / 44.85 mV, wire2x_ui_error_trimmed 1.095 ps (stretch rows, met). Bench CPU in that run: trim 371-415 CPU-s a corner (past its 6 CPU-minutes), sense 84-91, wire2x 246 + 128, model 138-155.
+- trim bench, tolerances once more (characterisation of seed 1, slow and fast, side by side): reltol 3e-3 with vntol 1e-5 against the defaults cut 6-7% of the CPU (35.9 / 42.7 against 38.3 / 45.7 CPU-s) with the same 13,963 time points (the step sits at its 2 ps maximum), moved the tables by up to 0.006 ps at slow but by 0.068 ps at fast, where the largest and smallest steps read 0.203 / 0.154 against 0.246 / 0.107 ps; not taken. The bench's cost is set by the 2 ps maximum step over 5 x 27.8 ns of characterisation.
