@@ -113,7 +113,8 @@ model read 17.2% below the transistor lane at slow (doc/design_notes.rst). The l
 stretch row at every corner.
 
 **Mismatch** (`txslice/mismatch.py`: delvtrand drawn from N(0, 10 mV) for every device instance, fixed seeds).
-The driver bench runs seeds 1-5 at every corner; each seed's figure is the nominal transient's moved by the
+The driver, trim and sense benches run seeds 1-5 at every corner (the trim and sense figures above); in the
+driver bench each seed's figure is the nominal transient's moved by the
 seed's DC change, and each seed's DC state starts from the nominal solution of that state (from zero, tt seed 4
 and fast seed 2 did not converge; seeds that converge both ways read the same levels within 1 µV). The worst
 seed keeps the launch swing above 250 mVppd but takes the largest de-emphasis to 9.75 / 11.66 dB at slow /
