@@ -211,7 +211,8 @@ Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time 
 | 8e51c4b | 8 cores, nothing else running | 22 min 32 s | 1,353 s | 126.7 CPU-min (7,453 s user, 148 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | 5144ea5 | 8 cores, nothing else running | 20 min 49 s | 1,249 s | 119.2 CPU-min (7,013 s user, 139 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | e88022a | 8 cores, nothing else running | 26 min 59 s | 1,619 s | 154.3 CPU-min (9,099 s user, 162 s sys) | 1, `SIGNOFF FAIL tx_slice` (goals: the locked goal's figure unseen by signoff, now a 'tool:' pending row; the wire2x bench failed on signoff's include-only netlist, fixed since) |
-| e08bcf1 | 8 cores, nothing else running (the last run) | 27 min 41 s | 1,661 s | 157.6 CPU-min (9,292 s user, 164 s sys) | 0, `SIGNOFF OPEN tx_slice` |
+| e08bcf1 | 8 cores, nothing else running | 27 min 41 s | 1,661 s | 157.6 CPU-min (9,292 s user, 164 s sys) | 0, `SIGNOFF OPEN tx_slice` |
+| 3b8477e (documents since e08bcf1) | 2 cores (`taskset -c 0,1`), a few short runs on the other six cores in its first minutes (the last run) | 1 h 23 min 53 s | 5,033 s | 161.1 CPU-min (9,497 s user, 171 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 
 The figures above are from the run of e08bcf1, the same as the run of e88022a's but for the wire2x rows, which
 failed there. Against 5144ea5 these add the trim, sense and wire2x benches and
@@ -237,8 +238,8 @@ failed; it is set aside (doc/design_notes.rst).
 The CPU time of the same work moves with the machine's load: 0e1ad51 and b58efe3, the same code, read 199.5
 and 183.2 CPU-minutes on 8 cores, and 153.3 on 2 cores (2cc6145), as 8 runs side by side cost each other CPU
 time. The run of e08bcf1, with the trim, sense and wire2x benches, read 157.6 CPU-minutes, under the 190 that
-keeps a 2-core machine within 100 minutes; it was not run on 2 cores (2cc6145's 153.3 CPU-minutes took 1 h 20 min
-there). The runs of 8e51c4b and 5144ea5 read 126.7 and 119.2 CPU-minutes; the lane change saves ~10% of a lane corner (1,074 against
+keeps a 2-core machine within 100 minutes; the same code on 2 cores (3b8477e, documents changed since) took
+1 h 23 min 53 s and 161.1 CPU-minutes, with every figure the same as on 8 cores. The runs of 8e51c4b and 5144ea5 read 126.7 and 119.2 CPU-minutes; the lane change saves ~10% of a lane corner (1,074 against
 1,198 CPU-s at tt, both versions side by side), and the rest of the drop is the machine: the model bench, whose
 code did not change, took 175-187 CPU-s a corner in it against 274-327 in the runs of b58efe3 and 0e1ad51.
 A lane corner is at about the 15 CPU-minutes aimed at only on a quiet machine: 888 CPU-s at slow with two or
