@@ -182,7 +182,8 @@ def main():
 
     # the tap codes the logic settles on for the long channel, and the trim codes its trim loop settles on for
     # the phases, on this corner's model (benches share no results)
-    codes, link_model, trim = corner_model.long_channel_training(workdir / "model", with_trim=True)
+    codes, link_model, blocks_result = corner_model.long_channel_training(workdir / "model")
+    trim = corner_model.train_trim(blocks_result, workdir / "model" / "trim")
     t_compare = START + PIPELINE_BOUND + CHANNEL_DELAY_BOUND + ISI_SETTLE
     t_stop = START + PIPELINE_BOUND + CHANNEL_DELAY_BOUND + args.bits * UI
     n_words = int(np.ceil(t_stop / WORD)) + 1

@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from clkpre import trim_figures  # noqa: E402
 from logicbench import runner  # noqa: E402
 from logicbench.trim_runs import read_outcomes, run_logic  # noqa: E402,F401
-from model import sense  # noqa: E402
+from model import corner as corner_model, sense  # noqa: E402
 from txslice import measure, mismatch, spice, stimulus  # noqa: E402
 from txslice.slice import FRAME, IREF, SIZE, TRIM_BITS, TRIM_CENTRE, UI, dac_code_ties, dac_unit  # noqa: E402
 
@@ -35,10 +35,7 @@ ERROR_SETS = {"55/55/45/45": (0.0, 5e-12, 10e-12, 5e-12), "55/45/55/45": (0.0, 5
 MAX_STEP = 2e-12
 # the other three taps' muxes (sizes 1, 2, 1) in parallel on each ph/phb net are one cmlmux4 of size 4
 LOAD_SIZE = SIZE["pre"] + SIZE["post1"] + SIZE["post2"]
-# sense model: the main tap alone swings ~300 mVppd; the comparator's pad-referred offset at the specification's
-# 2 mV bound (the swap cancels it); no pulse-width distortion (the inverted pattern cancels it)
-SENSE_V_PPD = 0.3
-SENSE_OFFSET_V = 2e-3
+# sense model: the lane's (model/corner.py TRIM_V_PPD, TRIM_OFFSET_V)
 SIMULATIONS_AT_ONCE = 2      # ngspice runs side by side, one thread each
 
 
@@ -363,7 +360,8 @@ def run_corner(corner, vdd, workdir, seeds=SEEDS):
         for set_name, offsets in ERROR_SETS.items():
             runs.append({"name": f"seed {seed} {set_name}", "tables_s": tables[seed].tolist(),
                          "clock_errors_s": model_clock_errors(offsets, tables[seed]).tolist(),
-                         "v_ppd": SENSE_V_PPD, "pwd_s": 0.0, "offset_v": SENSE_OFFSET_V})
+                         "v_ppd": corner_model.TRIM_V_PPD, "pwd_s": 0.0,
+                         "offset_v": corner_model.TRIM_OFFSET_V})
     outcomes = run_logic(runs, workdir / "logic")
     cpu_logic = cpu_seconds()
     checks = {}

@@ -41,7 +41,7 @@ def main():
     start = time.monotonic()
     spice.WIRE_LOAD_SCALE = dict(DOUBLED)
     try:
-        codes, model = corner.long_channel_training(workdir)
+        codes, model, _ = corner.long_channel_training(workdir)
         eye = corner.channel_eye(model, "long", codes)
         trimmed = None
         if corner_name in TRIM_CORNERS:

@@ -779,11 +779,10 @@ def train(model, channels, workdir):
     return out
 
 
-def long_channel_training(workdir, with_trim=False):
+def long_channel_training(workdir):
     """Block simulations at the corner in force, the model built from them, and the RTL trained on its long
-    channel with both aggressors: returns (codes, model), and with_trim the trim codes of ph0..ph3 that the
-    RTL's trim loop settles on for the model's phases (codes, model, trim). Codes are the logic's settled
-    codes; a training that does not settle, or a trim that fails, raises ModelError."""
+    channel with both aggressors: returns (codes, model, block results). Codes are the logic's settled codes;
+    a training that does not settle raises ModelError."""
     from txslice import spice
     # the .ac-to-transient check of the links is the model bench's figure; the lane only uses the model
     result = simulate_blocks(Path(workdir) / "blocks", link_check=False)
@@ -791,10 +790,7 @@ def long_channel_training(workdir, with_trim=False):
     report = train(model, ["long"], Path(workdir) / "train")["long"]
     if not report["settled"]:
         raise ModelError(f"the logic did not settle on the long channel in {report['words']} words")
-    codes = {t: int(report["codes"][t]) for t in TAPS}
-    if not with_trim:
-        return codes, model
-    return codes, model, train_trim(result, Path(workdir) / "trim")
+    return {t: int(report["codes"][t]) for t in TAPS}, model, result
 
 
 # the sense model of the trim: the main tap alone at ~300 mVppd, the comparator's pad-referred offset at the
