@@ -143,3 +143,4 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - CI after the wire2x fix (clean-clone run of e08bcf1, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 27 min 41 s, CI time 1,661 s, 157.6 CPU-minutes (9,292 s user, 164 s sys); open: deemphasis_max_worst_seed (pending) and the sensitivity goal ('tool:' pending); every figure the same as in the run of e88022a, and wire2x_eye_height_long 44.17 / 44.85 mV, wire2x_ui_error_trimmed 1.095 ps (stretch rows, met). Bench CPU in that run: trim 371-415 CPU-s a corner (past its 6 CPU-minutes), sense 84-91, wire2x 246 + 128, model 138-155.
 - trim bench, tolerances once more (characterisation of seed 1, slow and fast, side by side): reltol 3e-3 with vntol 1e-5 against the defaults cut 6-7% of the CPU (35.9 / 42.7 against 38.3 / 45.7 CPU-s) with the same 13,963 time points (the step sits at its 2 ps maximum), moved the tables by up to 0.006 ps at slow but by 0.068 ps at fast, where the largest and smallest steps read 0.203 / 0.154 against 0.246 / 0.107 ps; not taken. The bench's cost is set by the 2 ps maximum step over 5 x 27.8 ns of characterisation.
 - CI on 2 cores (clean-clone run of 3b8477e, documents changed since e08bcf1, taskset -c 0,1; the trim-tolerance runs above took the other cores in its first minutes): exit 0, SIGNOFF OPEN, 1 h 23 min 53 s wall, CI time 5,033 s, 161.1 CPU-minutes (9,497 s user, 171 s sys), every figure the same as in the 8-core run of e08bcf1; faults took 327 s there.
+- CI after the last code change (clean-clone run of 056a4b4: the trim sense-model settings in one place, the lane calling train_trim itself; 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 28 min 13 s, CI time 1,693 s, 159.0 CPU-minutes (9,377 s user, 165 s sys), every figure the same as in the run of e08bcf1.

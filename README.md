@@ -33,8 +33,8 @@ Every row of `signoff/tx_slice.limits.toml`, and the project's own rows of `sign
 *schematic* = transistor netlists in ngspice (pre-layout, junction areas, 0.15 fF wire loads), *model* = the
 Python link model built from the corner's block simulations, *channel model* = the RLGC ladders. No figure
 comes from an extracted layout: ASAP7 has no analog layout in this project. Figures: the clean-clone CI run of
-e08bcf1 (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_lowr / fast; every figure is also
-that of the run of e88022a, but the wire2x rows, whose bench failed there.
+e08bcf1 (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_lowr / fast; every figure is the
+same in the last run (056a4b4) and in the run of e88022a, but the wire2x rows, whose bench failed there.
 
 | row | figure | limit | corners | result | source |
 |---|---|---|---|---|---|
@@ -212,7 +212,8 @@ Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time 
 | 5144ea5 | 8 cores, nothing else running | 20 min 49 s | 1,249 s | 119.2 CPU-min (7,013 s user, 139 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | e88022a | 8 cores, nothing else running | 26 min 59 s | 1,619 s | 154.3 CPU-min (9,099 s user, 162 s sys) | 1, `SIGNOFF FAIL tx_slice` (goals: the locked goal's figure unseen by signoff, now a 'tool:' pending row; the wire2x bench failed on signoff's include-only netlist, fixed since) |
 | e08bcf1 | 8 cores, nothing else running | 27 min 41 s | 1,661 s | 157.6 CPU-min (9,292 s user, 164 s sys) | 0, `SIGNOFF OPEN tx_slice` |
-| 3b8477e (documents since e08bcf1) | 2 cores (`taskset -c 0,1`), a few short runs on the other six cores in its first minutes (the last run) | 1 h 23 min 53 s | 5,033 s | 161.1 CPU-min (9,497 s user, 171 s sys) | 0, `SIGNOFF OPEN tx_slice` |
+| 3b8477e (documents since e08bcf1) | 2 cores (`taskset -c 0,1`), a few short runs on the other six cores in its first minutes | 1 h 23 min 53 s | 5,033 s | 161.1 CPU-min (9,497 s user, 171 s sys) | 0, `SIGNOFF OPEN tx_slice` |
+| 056a4b4 | 8 cores, nothing else running (the last run) | 28 min 13 s | 1,693 s | 159.0 CPU-min (9,377 s user, 165 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 
 The figures above are from the run of e08bcf1, the same as the run of e88022a's but for the wire2x rows, which
 failed there. Against 5144ea5 these add the trim, sense and wire2x benches and
