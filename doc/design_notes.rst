@@ -144,3 +144,4 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - trim bench, tolerances once more (characterisation of seed 1, slow and fast, side by side): reltol 3e-3 with vntol 1e-5 against the defaults cut 6-7% of the CPU (35.9 / 42.7 against 38.3 / 45.7 CPU-s) with the same 13,963 time points (the step sits at its 2 ps maximum), moved the tables by up to 0.006 ps at slow but by 0.068 ps at fast, where the largest and smallest steps read 0.203 / 0.154 against 0.246 / 0.107 ps; not taken. The bench's cost is set by the 2 ps maximum step over 5 x 27.8 ns of characterisation.
 - CI on 2 cores (clean-clone run of 3b8477e, documents changed since e08bcf1, taskset -c 0,1; the trim-tolerance runs above took the other cores in its first minutes): exit 0, SIGNOFF OPEN, 1 h 23 min 53 s wall, CI time 5,033 s, 161.1 CPU-minutes (9,497 s user, 171 s sys), every figure the same as in the 8-core run of e08bcf1; faults took 327 s there.
 - CI after the last code change (clean-clone run of 056a4b4: the trim sense-model settings in one place, the lane calling train_trim itself; 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 28 min 13 s, CI time 1,693 s, 159.0 CPU-minutes (9,377 s user, 165 s sys), every figure the same as in the run of e08bcf1.
+- faults, a circuit slip that moves a row of the model (model bench on patched copies): idac's code pins written MSB first in its port list (main code 60 then sinks 15 units) stopped the model bench, "the DC sweeps hold too few low-current points for the slope", at tt; outsw with 20 fins a size unit for 200 stopped it at slow_lowr, "pre: an edge reaches 13.03 V/A against the pad's 9.95 ohm"; both are the model's guards refusing a broken block, and signoff counts a crash as no catch; fix: the entry takes a slip whose effect is graded, the reference diode scaled with the DAC's unit (LSBs of main and post1 50 uA): eye_height_short 91.6 mV at slow_lowr under `signoff sim`, the row missed (tests/faults/dac_reference_unit.patch).

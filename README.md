@@ -110,7 +110,10 @@ by up to 21.4% of its peak (rms 7.7 mV) while the inner eye agrees within 2.3% (
 taken with the side taps at half scale: a side tap's edge per amp depends on its code, and at full scale the
 model read 17.2% below the transistor lane at slow (doc/design_notes.rst). The long-channel eye over
 32,767 bits at the worst alignment reads 56.1 / 46.2 / 43.9 / 50.8 mV, and its 1e-12 margin estimate meets the 0.3 UI
-stretch row at every corner.
+stretch row at every corner. A planted circuit slip (`tests/faults/dac_reference_unit.patch`: the DAC's
+reference diode scaled with the DAC's unit, so main's and post1's LSBs fall to 50 µA) must fail the model's
+eye_height_short: by hand on a patched copy (`signoff sim ... model --corner slow_lowr`) it read 91.6 mV
+against the limit's 100 (170.7 without it), training still settling in 1,697 / 2,337 words.
 
 **Mismatch** (`txslice/mismatch.py`: delvtrand drawn from N(0, 10 mV) for every device instance, fixed seeds).
 The driver, trim and sense benches run seeds 1-5 at every corner (the trim and sense figures above); in the
