@@ -509,6 +509,15 @@ slow in the CI run named in the README (slow column; the README has all four).
    * - CPU time of the bench
      - 274 s (in CI, beside the other benches)
 
+Limits of the model, as measured: it carries no mismatch (the driver, trim, sense and DAC benches run the
+seeds); its edges are taken at one code a tap (main 60, side taps at 16), scaled in proportion to each code's
+current, while a side tap's edge per amp of its current depends on its code (at slow ~1.04x the pad's DC
+transresistance at code 31, 1.11-1.13x at 16, 1.27-1.31x at 6: the charge its tail node exchanges at each
+transition does not scale with the current). Against the output path in transistors into the short link at
+slow (``python3 benches/model.py --corner slow --check``, schematic) its far-end waveform misses by up to
+21.4% of the peak (rms 7.7 mV) while the inner eye at the bit centres agrees within 2.3% (165.0 against
+168.9 mV); on the lane's own bits, codes and alignment, model_agreement reads 1.1-8.9% (limit 20).
+
 Logic
 -----
 

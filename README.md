@@ -106,7 +106,8 @@ compression and the DAC table, all from the corner's own runs, and the links' tr
 `.ac` (checked against a transient pulse within 0.14%). It samples at the equalised eye centre (a phase
 scan) and puts the FEXT at its worst alignment over 16 offsets across a UI. Its check against the transistor
 output path into the short link at slow (`python3 benches/model.py --corner slow --check`) misses the waveform
-by up to 21.4% of its peak (rms 7.7 mV) while the inner eye agrees within 2.3% (pending link-model). Its edges are
+by up to 21.4% of its peak (rms 7.7 mV) while the inner eye agrees within 2.3% (limits of the model: the
+datasheet). Its edges are
 taken with the side taps at half scale: a side tap's edge per amp depends on its code, and at full scale the
 model read 17.2% below the transistor lane at slow (doc/design_notes.rst). The long-channel eye over
 32,767 bits at the worst alignment reads 56.1 / 46.2 / 43.9 / 50.8 mV, and its 1e-12 margin estimate meets the 0.3 UI
