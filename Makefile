@@ -2,7 +2,7 @@
 CORNER ?= tt
 PY ?= python3
 
-.PHONY: all test lane model channel driver logic flow dac outstage serializer clkpre trim sense wire2x signoff lock plots clean
+.PHONY: all test lane model channel driver logic flow flow-pins dac outstage serializer clkpre trim sense wire2x signoff lock plots clean
 
 all: test
 
@@ -24,6 +24,10 @@ logic:
 
 flow:
 	$(PY) benches/flow.py
+
+# the flow as far as pin placement (~1 min), then the pins against their edges
+flow-pins:
+	$(PY) benches/flow.py --pins
 
 model dac outstage serializer clkpre trim sense wire2x:
 	$(PY) benches/$@.py --corner $(CORNER)

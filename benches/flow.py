@@ -1,5 +1,7 @@
 """Flow bench: tx_logic through the stock OpenROAD flow on asap7 (flow/run.sh), then OpenSTA on the routed
-layout at the slow and at the fast corner, one a session, with a 5% early/late derate (flow/sta_corners.tcl)."""
+layout at the slow and at the fast corner, one a session, with a 5% early/late derate (flow/sta_corners.tcl),
+and the pins of the routed layout against their edges; --pins stops the flow once the pins are placed."""
+import argparse
 import os
 import re
 import subprocess
@@ -16,6 +18,24 @@ WORD_BITS = 20
 STA_KEYS = ("derate_pct", "clock_period_ns", "setup_slack_ns", "hold_slack_ns")
 FIGURE = re.compile(r"^([A-Za-z_][\w\[\]]*) = (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)$")
 PHYSICAL_ONLY = ("Fill cell", "Tap cell")             # no logic: left out of cell_count
+FINAL_DEF = f"results/{DESIGN_DIRS}/6_final.def"         # routed layout, written by the final report
+PINS_DEF = f"results/{DESIGN_DIRS}/3_2_place_iop.odb.def"   # layout right after pin placement (run.sh --pins)
+
+# The pin floorplan (flow/pins.tcl) by port, a bus by its name: the east edge faces the analog column.
+PIN_EDGES = {
+    "east": ("word", "code_main", "code_pre", "code_post1", "code_post2",
+             "code_main_n", "code_pre_n", "code_post1_n", "code_post2_n",
+             "trim0", "trim1", "trim2", "trim3",
+             "dac_en", "sense_en", "sense_az", "sense_swap", "cmp_clk", "cmp_out"),
+    "west": ("clk_word", "rst_n_async", "reg_we", "reg_addr", "reg_wdata", "reg_rdata",
+             "fb_toggle", "fb_err", "fb_dec", "chk_valid", "chk_word", "state", "fail", "settled"),
+}
+SUPPLY_USES = ("POWER", "GROUND")                     # the grid's VDD and VSS pins: no edge of their own
+PIN_SHAPE = re.compile(r"LAYER (\S+)(?: MASK \d+)? \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)")
+PIN_PLACEMENT = re.compile(r"(PLACED|FIXED|COVER) \( (-?\d+) (-?\d+) \) (N|S|E|W|FN|FS)")
+# a shape's corner (x, y) about the pin's origin, by orientation (DEF: W is 90 degrees counterclockwise)
+ORIENT = {"N": lambda x, y: (x, y), "S": lambda x, y: (-x, -y), "W": lambda x, y: (-y, x),
+          "E": lambda x, y: (y, -x), "FN": lambda x, y: (-x, y), "FS": lambda x, y: (x, -y)}
 
 
 class FlowError(Exception):
@@ -82,6 +102,94 @@ def read_sta(text):
     return {key: figures[key] for key in STA_KEYS} | arrivals
 
 
+def read_def_pins(text):
+    """Die area and signal pins of a DEF: (x0, y0, x1, y1) and {pin: its shapes in die coordinates, or None if
+    any of its ports is unplaced}. Supply pins are left out; anything the reader doesn't know fails."""
+    die = re.search(r"^DIEAREA ((?:\( -?\d+ -?\d+ \) ?)+);", text, re.M)
+    if not die:
+        raise FlowError("the DEF has no DIEAREA")
+    corners = [int(v) for v in re.findall(r"-?\d+", die[1])]
+    if len(corners) != 4:
+        raise FlowError(f"the die is not a rectangle: DIEAREA {die[1]}")
+    x0, y0, x1, y1 = corners
+    section = re.search(r"^PINS (\d+) ;\n(.*?)^END PINS", text, re.M | re.S)
+    if not section:
+        raise FlowError("the DEF has no PINS section")
+    statements = [s.strip() for s in section[2].split(";") if s.strip()]
+    if len(statements) != int(section[1]):
+        raise FlowError(f"the PINS section declares {section[1]} pins and holds {len(statements)}")
+    pins = {}
+    for statement in statements:
+        fields = [f.strip() for f in " ".join(statement.split()).split(" + ")]
+        head = re.fullmatch(r"- (\S+)", fields[0])
+        if not head:
+            raise FlowError(f"unparsed pin: {statement!r}")
+        name, use, ports = head[1], None, []
+        for field in fields[1:]:
+            shape, placement = PIN_SHAPE.fullmatch(field), PIN_PLACEMENT.fullmatch(field)
+            if field == "PORT":
+                ports.append({"shapes": [], "at": None})
+            elif shape or placement:
+                if not ports:                         # a pin without PORT: one implicit port
+                    ports.append({"shapes": [], "at": None})
+                if shape:
+                    ports[-1]["shapes"].append(tuple(int(v) for v in shape.groups()[1:]))
+                elif ports[-1]["at"] is not None:
+                    raise FlowError(f"pin {name}: a port placed twice")
+                else:
+                    ports[-1]["at"] = (int(placement[2]), int(placement[3]), placement[4])
+            elif re.fullmatch(r"USE (\w+)", field):
+                use = field.split()[1]
+            elif not re.fullmatch(r"NET \S+|SPECIAL|DIRECTION (INPUT|OUTPUT|INOUT|FEEDTHRU)", field):
+                raise FlowError(f"unparsed field {field!r} of pin {name}")
+        if use in SUPPLY_USES:
+            continue
+        if name in pins:
+            raise FlowError(f"pin {name} given twice")
+        if not ports or any(not port["shapes"] for port in ports):
+            raise FlowError(f"pin {name} has a port without a shape")
+        if any(port["at"] is None for port in ports):
+            pins[name] = None
+            continue
+        rects = []
+        for port in ports:
+            px, py, orient = port["at"]
+            for sx0, sy0, sx1, sy1 in port["shapes"]:
+                (ax, ay), (bx, by) = ORIENT[orient](sx0, sy0), ORIENT[orient](sx1, sy1)
+                rects.append((px + min(ax, bx), py + min(ay, by), px + max(ax, bx), py + max(ay, by)))
+        pins[name] = rects
+    return (x0, y0, x1, y1), pins
+
+
+def pin_edges(rects, die):
+    """The die edges that a pin's shapes reach."""
+    x0, y0, x1, y1 = die
+    edges = set()
+    for rx0, ry0, rx1, ry1 in rects:
+        edges |= {edge for edge, reached in (("west", rx0 <= x0), ("east", rx1 >= x1),
+                                             ("south", ry0 <= y0), ("north", ry1 >= y1)) if reached}
+    return edges
+
+
+def count_pins(text, floorplan=PIN_EDGES):
+    """pins_off_edge: signal pins unplaced or not on their port's edge alone; pins_placed: signal pins placed.
+    A pin of no port in the floorplan, or a port of the floorplan with no pin, fails."""
+    edge_of = {port: edge for edge, ports in floorplan.items() for port in ports}
+    die, pins = read_def_pins(text)
+    if not pins:
+        raise FlowError("the DEF has no signal pins")
+    ports = {name: re.sub(r"\[\d+\]$", "", name) for name in pins}
+    unknown = sorted(name for name, port in ports.items() if port not in edge_of)
+    if unknown:
+        raise FlowError(f"pins of no port in the pin floorplan: {', '.join(unknown)}")
+    absent = sorted(set(edge_of) - set(ports.values()))
+    if absent:
+        raise FlowError(f"ports of the pin floorplan with no pin in the DEF: {', '.join(absent)}")
+    off_edge = [name for name, rects in pins.items()
+                if rects is None or pin_edges(rects, die) != {edge_of[ports[name]]}]
+    return {"pins_off_edge": len(off_edge), "pins_placed": sum(rects is not None for rects in pins.values())}
+
+
 def figures(route_violations, cell_count, sta):
     """The bench's figures from the route, the cell table and the STA of each corner. The word window: the
     earliest word bit at the fast corner and the latest at the slow one."""
@@ -114,7 +222,31 @@ def run_logged(command, log, env=None):
         raise FlowError(f"{command[0]} exited with {done.returncode}; end of {log}:\n{tail}")
 
 
+def main_pins():
+    """The flow as far as pin placement, into build/flow-pins; fails unless every pin is on its edge."""
+    work = (ROOT / "build/flow-pins").resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    try:
+        run_logged([str(ROOT / "flow/run.sh"), "--pins", str(work)], work / "flow_run.log")
+        found = count_pins(read_file(work / PINS_DEF))
+    except (FlowError, OSError) as exc:
+        print(f"flow pins failed: {exc}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value}")
+    if found["pins_off_edge"]:
+        print(f"flow pins: {found['pins_off_edge']} of {found['pins_placed']} placed pins off their edge "
+              f"(pin floorplan flow/pins.tcl; {work / PINS_DEF})")
+        return 1
+    print(f"flow pins: all {found['pins_placed']} pins on their edges ({work / PINS_DEF})", file=sys.stderr)
+    return 0
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--pins", action="store_true", help="stop once the pins are placed and count them")
+    if parser.parse_args().pins:
+        return main_pins()
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/flow").resolve()
     work.mkdir(parents=True, exist_ok=True)
     try:
@@ -131,12 +263,13 @@ def main():
             sta[corner] = read_sta(read_file(result))
         found = figures(read_route_violations(read_file(work / ROUTE_LOG)),
                         read_cell_count(read_file(work / REPORT_LOG)), sta)
+        found |= count_pins(read_file(work / FINAL_DEF))
     except (FlowError, OSError) as exc:
         print(f"flow bench failed: {exc}", file=sys.stderr)
         return 1
-    print(f"flow: {flow_seconds / 60:.1f} min on 2 cores; routing from {ROUTE_LOG}, cells from {REPORT_LOG}; "
-          f"STA at slow (SS Liberty) and fast (FF Liberty), logs sta_slow.log and sta_fast.log in {work}",
-          file=sys.stderr)
+    print(f"flow: {flow_seconds / 60:.1f} min on 2 cores; routing from {ROUTE_LOG}, cells from {REPORT_LOG}, "
+          f"pins from {FINAL_DEF}; STA at slow (SS Liberty) and fast (FF Liberty), logs sta_slow.log and "
+          f"sta_fast.log in {work}", file=sys.stderr)
     for name, value in found.items():
         print(f"{name} = {value:g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -28,6 +28,8 @@ export ADDER_MAP_FILE =
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
+# pins on the edge that faces what they connect to (analog column east, digital west)
+export IO_CONSTRAINTS = $(PROJECT_DIR)/flow/pins.tcl
 export PLACE_DENSITY = 0.70   # with the padding below: shorter nets, routing clean one pass sooner than at 0.60
 
 # CPU time of the flow, most of it detailed routing (flow notes in doc/design_notes.rst):

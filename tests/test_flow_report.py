@@ -1,4 +1,5 @@
-"""Known-answer and bad-input tests of the flow bench's readers: route log, cell table and STA figures."""
+"""Known-answer and bad-input tests of the flow bench's readers: route log, cell table, STA figures and pins."""
+import re
 import sys
 from pathlib import Path
 
@@ -7,7 +8,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import flow  # noqa: E402
 
-CASES = Path(__file__).resolve().parent / "cases/flow"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases/flow"
 
 ROUTE_LOG = """\
 [INFO DRT-0195] Start 0th optimization iteration.
@@ -132,3 +134,87 @@ def test_sta_figures_missing_garbled_or_doubled_fail():
         flow.read_sta(text + "derate_pct = 5.0\n")
     with pytest.raises(flow.FlowError):
         flow.read_sta("")
+
+
+# pins.def: a 20 um die; clk_word and state[0] west, cmp_out, word[0] and word[1] east, state[1] on the north
+# edge, state[2] unplaced, and the grid's VDD
+PIN_FLOORPLAN = {"east": ("word", "cmp_out"), "west": ("clk_word", "state")}
+WORD1_EAST = "+ PLACED ( 19958 5096 ) N"
+
+
+def pins_text():
+    return (CASES / "pins.def").read_text()
+
+
+def test_pins_known_answer():
+    # off: state[1] (north) and state[2] (unplaced); the supply pin is no signal pin
+    assert flow.count_pins(pins_text(), PIN_FLOORPLAN) == {"pins_off_edge": 2, "pins_placed": 6}
+
+
+def test_pin_moved_to_the_wrong_edge_counts():
+    text = pins_text()
+    assert WORD1_EAST in text
+    west = text.replace(WORD1_EAST, "+ PLACED ( 42 5096 ) N")
+    assert flow.count_pins(west, PIN_FLOORPLAN)["pins_off_edge"] == 3
+    corner = text.replace(WORD1_EAST, "+ PLACED ( 19958 19988 ) N")   # east and north at once
+    assert flow.count_pins(corner, PIN_FLOORPLAN)["pins_off_edge"] == 3
+
+
+def test_east_and_west_swapped_count():
+    swapped = {"east": PIN_FLOORPLAN["west"], "west": PIN_FLOORPLAN["east"]}
+    assert flow.count_pins(pins_text(), swapped) == {"pins_off_edge": 7, "pins_placed": 6}
+    mirrored = re.sub(r"PLACED \( (\d+) ", lambda m: f"PLACED ( {20000 - int(m[1])} ", pins_text())
+    assert flow.count_pins(mirrored, PIN_FLOORPLAN)["pins_off_edge"] == 7
+
+
+def test_pin_shape_turned_by_its_orientation():
+    # an upright M5 shape turned east reaches the east edge only from 19958 (its half length is 42)
+    text = pins_text().replace("LAYER M4 ( -42 -12 ) ( 42 12 )\n        " + WORD1_EAST,
+                               "LAYER M5 ( -12 -42 ) ( 12 42 )\n        + PLACED ( 19958 5096 ) E")
+    assert flow.count_pins(text, PIN_FLOORPLAN)["pins_off_edge"] == 2
+    text = text.replace("( 19958 5096 ) E", "( 19958 5096 ) N")   # unturned it stops 12 short of the edge
+    assert flow.count_pins(text, PIN_FLOORPLAN)["pins_off_edge"] == 3
+
+
+def test_pins_section_missing_or_short_fails():
+    text = pins_text()
+    with pytest.raises(flow.FlowError):
+        flow.count_pins(re.sub(r"PINS 8 ;.*END PINS\n", "", text, flags=re.S), PIN_FLOORPLAN)
+    with pytest.raises(flow.FlowError):
+        flow.count_pins(text.replace("PINS 8 ;", "PINS 9 ;"), PIN_FLOORPLAN)
+    with pytest.raises(flow.FlowError):
+        flow.count_pins(text.replace("DIEAREA ( 0 0 ) ( 20000 20000 ) ;\n", ""), PIN_FLOORPLAN)
+    with pytest.raises(flow.FlowError):
+        flow.count_pins("", PIN_FLOORPLAN)
+
+
+def test_unparsed_pin_line_fails():
+    text = pins_text()
+    for garbled in (WORD1_EAST.replace("5096", "5O96"), WORD1_EAST.replace(") N", ") FW"),
+                    WORD1_EAST + " + SHIELDNET VSS", "+ PLACED ( 19958 5096 )"):
+        with pytest.raises(flow.FlowError):
+            flow.count_pins(text.replace(WORD1_EAST, garbled), PIN_FLOORPLAN)
+
+
+def test_unknown_or_missing_port_fails():
+    with pytest.raises(flow.FlowError):
+        flow.count_pins(pins_text().replace("cmp_out", "cmp_q"), PIN_FLOORPLAN)
+    with pytest.raises(flow.FlowError):
+        flow.count_pins(pins_text(), PIN_FLOORPLAN | {"west": PIN_FLOORPLAN["west"] + ("fail",)})
+
+
+def test_missing_def_fails(tmp_path):
+    with pytest.raises(flow.FlowError):
+        flow.read_file(tmp_path / "6_final.def")
+
+
+def test_pin_floorplan_names_every_port_of_the_logic_once():
+    header = re.search(r"module tx_logic \((.*?)\);", (ROOT / "rtl/tx_logic.sv").read_text(), re.S)[1]
+    header = re.sub(r"//.*", "", header)
+    ports = set()
+    for declaration in re.split(r"\b(?=input|output)", header):
+        ports |= {name for name in re.findall(r"\b([a-z]\w*)\b", re.sub(r"\[[^]]*\]", "", declaration))
+                  if name not in ("input", "output", "logic")}
+    planned = [port for edge in flow.PIN_EDGES.values() for port in edge]
+    assert len(planned) == len(set(planned))
+    assert set(planned) == ports
