@@ -74,6 +74,7 @@ same in the last run (056a4b4) and in the run of e88022a, but the wire2x rows, w
 | logic_reset_unknown | logic.reset_unknown_outputs | ≤ 0 | once | met: 0 of 22 outputs | RTL in Icarus |
 | trim_clamp_case_*, trim_stop_case_* (own) | logic.trim_* | | once | met: no fail, 0.189 / 0.34 ps (≤ 0.7), first sweep code 127 | RTL in Icarus around the sense model |
 | flow_route_violations | flow.route_violations | ≤ 0 | once | met: 0 | routed layout of the logic (stock OpenROAD flow) |
+| flow_pins_off_edge (own) | flow.pins_off_edge | ≤ 0 pins | once | met: 0 of 168 | routed layout of the logic, pin floorplan flow/pins.tcl |
 | flow_period | flow.clock_period_ns | ≤ 1.0 ns | once | met: 1.0 | SDC as read by OpenSTA |
 | flow_derate | flow.derate_pct | ≥ 5% | once | met: 5 (early and late, cells and nets) | OpenSTA session |
 | flow_setup_slack_slow / _fast | flow.setup_slack_*_ns | ≥ 0 | once | met: +0.048 / +0.228 ns | routed layout, extracted parasitics |
@@ -183,6 +184,15 @@ optimum is 4 (bound 2 LSB); the eye-bounded case beside it passes (64.9 against 
 the logic (`tests/faults/lms_sign.patch`, run by signoff as a [[fault]]) must fail logic_failures. Rules
 and registers: `doc/logic.rst`.
 
+**The logic's layout** (`flow/`, `benches/flow.py`, `make flow`): the stock OpenROAD flow on the kit's LVT
+cells, with a pin floorplan (`flow/pins.tcl`): the ports to and from the analog column (word, tap codes and
+their complements, trims, DAC and sense controls, the comparator's output) on the east edge, the rest on the
+west. The flow bench counts the routed layout's pins that are off their group's edge (`pins_off_edge`, own
+row, 0 of 168). A planted layout slip (`tests/faults/pin_edge.patch`: the DAC codes given the west edge) must
+fail `make flow-pins`, the flow as far as pin placement (~73 CPU-s): 42 of 168 pins off their edge. A pin
+pattern that matches no port, the other slip tried, stops the flow's floorplan step with an error: a crash,
+not a catch.
+
 Eyes of the CI run of 5144ea5: `doc/plots/eye_long_tt.png`, `doc/plots/eye_long_slow.png` (benches/lane.py wrote them
 into that run's lane folders, whence they were copied; each title names its run); channel loss:
 `doc/plots/channel_loss.png` (`make plots`). `signoff/pending` lists every item not met or not built, with
@@ -288,7 +298,8 @@ side is whole. Then, one bench at one corner (`CORNER=tt|slow|slow_lowr|fast`); 
 | `make wire2x CORNER=C` | the model with every wire load of clkpre and cmlmux4 doubled, its long-channel eye; at slow also the trim bench for seeds 1-2 | ~2.5 min at slow_lowr (159 CPU-s), ~5.5 at slow (318); nothing at tt and fast |
 | `make channel` | channel models: loss, FEXT, checks against the target | ~1 min (43 s) |
 | `make logic` | the logic in Icarus under cocotb, 40 cases | ~3 min wall, 6-8 CPU-min (three workers) |
-| `make flow` | the logic through the stock OpenROAD flow, STA at slow and fast | 13-19 min wall on 2 cores run alone (two machines), 21-24 CPU-min (flow/run.sh: 1,281-1,437 CPU-s in four runs) |
+| `make flow` | the logic through the stock OpenROAD flow with its pin floorplan, STA at slow and fast, pins against their edges | 13-19 min wall on 2 cores run alone (two machines), 21-27 CPU-min (flow/run.sh: 1,281-1,437 CPU-s in four runs before the pin floorplan, 1,600 with it) |
+| `make flow-pins` | the flow as far as pin placement, then the pins against their edges; fails on any pin off its edge | ~1.2 CPU-min (72.5 CPU-s) |
 | `make plots` | channel loss and the tt and slow eyes into `doc/plots/` | channel + two lanes |
 | `make signoff` | `signoff run signoff/tx_slice.toml`, every bench at every corner | as CI |
 
