@@ -568,9 +568,10 @@ Figures of the logic bench (40 cases, 0 failures, one listed miss) from the clea
 named in the README (its case logs).
 
 Through the kit's stock OpenROAD flow (``flow/run.sh``, ``benches/flow.py``, ``make flow``; LVT cells, 2
-cores, 13-19 minutes run alone, cell padding 2 sites, top routing layer M5, density 0.70; the flow bench in the
-clean-clone CI run of b58efe3): routed with 0 violations; OpenSTA on the routed layout with its parasitics, one corner
-a session, 5% early and late derate on cells and nets, clk_word 1 ns at 20% duty:
+cores, 13-19 minutes run alone, cell padding 2 sites, top routing layer M5, density 0.70, the pin floorplan of
+``flow/pins.tcl``; the flow bench in the clean-clone CI run named in the README): routed with 0 violations;
+OpenSTA on the routed layout with its parasitics, one corner a session, 5% early and late derate on cells and
+nets, clk_word 1 ns at 20% duty:
 
 .. list-table::
    :header-rows: 1
@@ -579,12 +580,16 @@ a session, 5% early and late derate on cells and nets, clk_word 1 ns at 20% duty
      - slow (WC)
      - fast (BC)
    * - worst setup slack, ns
-     - +0.048
-     - +0.228
+     - +0.079
+     - +0.224
    * - worst hold slack, ns
-     - +0.037
+     - +0.040
      - +0.014
 
-The word reaches its pins 106 ps (fast) to 228 ps (slow) after clk_word rises, inside the 50-400 ps window
+The word reaches its pins 106 ps (fast) to 238 ps (slow) after clk_word rises, inside the 50-400 ps window
 the SDC holds it to (ser5 takes it at 600 ps; the serializer bench passes with the word at 50 and 400 ps).
 
+Pins: the ports to and from the analog column (word, the tap codes and their complements, trim0-3, dac_en,
+sense_en, sense_az, sense_swap, cmp_clk, cmp_out) on the east edge, the rest (clk_word, rst_n_async, the
+register port, the far end's feedback and check word, state, fail, settled) on the west; 0 of 168 pins of the
+routed layout off their edge (flow bench).
