@@ -251,8 +251,8 @@ seeds by ``txslice/mismatch.py``), schematic.
 Each driver seed's figure is the nominal transient's moved by that seed's DC change against the same DC
 sweep without mismatch (a DC run cannot see dynamics; clkpre, timing only, is left out of it); each seed's
 state starts from the nominal solution of that state. At tt and fast, where no row applies, the worst seed
-gives 334.9 / 309.0 mVppd and 10.55 / 10.65 dB (driver bench, clean-clone CI run of b58efe3, as the slow
-columns). The DAC
+gives 334.9 / 309.0 mVppd and 10.55 / 10.65 dB (driver bench, clean-clone CI run of 9ad17ca, as the slow
+columns; the same since b58efe3). The DAC
 bench flags 15 of the 20 seeds as lost regulation by its test (mirror drain more than 25 mV from the
 reference, or the cascode gate at a rail), which for this DAC's single-instance OTA (an offset of ~27 mV
 sigma) counts large offsets too. A triode-bit DAC built against this (sigma 3.9-5.8%) was not adopted: see
@@ -564,8 +564,8 @@ inverse FFT of a one-UI pulse from an ideal 50 Ω current-mode stand-in with 22 
 These are model figures (an estimate of the loops' behaviour), not transistor ones; no noise or jitter beyond
 the stated sense-path offset and noise is modelled.
 
-Figures of the logic bench (40 cases, 0 failures, one listed miss) from the clean-clone CI run of 9a6b16c
-named in the README (its case logs).
+Figures of the logic bench (40 cases, 0 failures, one listed miss) from the clean-clone CI run of 9ad17ca
+(its case logs; the same as in the run of 9a6b16c).
 
 Through the kit's stock OpenROAD flow (``flow/run.sh``, ``benches/flow.py``, ``make flow``; LVT cells, 2
 cores, 13-19 minutes run alone, cell padding 2 sites, top routing layer M5, density 0.70, the pin floorplan of

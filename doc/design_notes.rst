@@ -147,3 +147,4 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - faults, a circuit slip that moves a row of the model (model bench on patched copies): idac's code pins written MSB first in its port list (main code 60 then sinks 15 units) stopped the model bench, "the DC sweeps hold too few low-current points for the slope", at tt; outsw with 20 fins a size unit for 200 stopped it at slow_lowr, "pre: an edge reaches 13.03 V/A against the pad's 9.95 ohm"; both are the model's guards refusing a broken block, and signoff counts a crash as no catch; fix: the entry takes a slip whose effect is graded, the reference diode scaled with the DAC's unit (LSBs of main and post1 50 uA): eye_height_short 91.6 mV at slow_lowr under `signoff sim`, the row missed (tests/faults/dac_reference_unit.patch).
 - flow with the pin floorplan (flow/pins.tcl; one run, 2 cores): detailed routing took 1,380 CPU-s against 1,154 for the unconstrained flow run right after it on the same machine (flow/run.sh 1,600 against 1,396), violations 1199 -> 165 -> 98 -> 1 -> 1 -> 0 against 1468 -> 114 -> 65 -> 0; cause: one M3 spacing violation in the core (the pins are on M4) left after the guided passes, whose stubborn-tiles pass cost 2:22 CPU-minutes, plus ~83 CPU-s in passes 0-3 on the new placement; fix: none, routed clean with every slack met (setup +0.079 / +0.224 ns, hold +0.040 / +0.014 ns at slow / fast); pin order and spacing not tried.
 - pin constraints, a stale port name: a pattern in flow/pins.tcl that matches no port (a lone {wd[*]}, and code_precursor[*] inside the codes' list, two trials on copies) stops the floorplan step with "Error: floorplan.tcl, 158 stoi", so make flow-pins fails as "flow pins failed": a crash, no catch; fix: the planted slip is the DAC codes given the west edge (tests/faults/pin_edge.patch), which make flow-pins catches as 42 of 168 pins off their edge with the flow run through.
+- CI with four faults (clean-clone run of 9ad17ca, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 31 min 1 s, CI time 1,861 s, 164.4 CPU-minutes (9,644 s user, 217 s sys); faults 4 of 4 caught in 219 s (the model fault's eye_height_short 91.1-112.3 mV, two corners under 100); every figure as in 056a4b4 but the flow's (pin floorplan); the faults cost ~19-22 CPU-minutes, past their 10: the model and sense faults rerun their benches at four corners (592 and 331 CPU-s), as signoff reruns a row at every corner; not cut.

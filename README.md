@@ -33,8 +33,9 @@ Every row of `signoff/tx_slice.limits.toml`, and the project's own rows of `sign
 *schematic* = transistor netlists in ngspice (pre-layout, junction areas, 0.15 fF wire loads), *model* = the
 Python link model built from the corner's block simulations, *channel model* = the RLGC ladders. No figure
 comes from an extracted layout: ASAP7 has no analog layout in this project. Figures: the clean-clone CI run of
-e08bcf1 (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_lowr / fast; every figure is the
-same in the last run (056a4b4) and in the run of e88022a, but the wire2x rows, whose bench failed there.
+9ad17ca (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_lowr / fast; every figure but the
+flow's slacks and word arrival (the logic's layout now has its pin floorplan) is the same as in the runs of e08bcf1
+and 056a4b4.
 
 | row | figure | limit | corners | result | source |
 |---|---|---|---|---|---|
@@ -77,8 +78,8 @@ same in the last run (056a4b4) and in the run of e88022a, but the wire2x rows, w
 | flow_pins_off_edge (own) | flow.pins_off_edge | ≤ 0 pins | once | met: 0 of 168 | routed layout of the logic, pin floorplan flow/pins.tcl |
 | flow_period | flow.clock_period_ns | ≤ 1.0 ns | once | met: 1.0 | SDC as read by OpenSTA |
 | flow_derate | flow.derate_pct | ≥ 5% | once | met: 5 (early and late, cells and nets) | OpenSTA session |
-| flow_setup_slack_slow / _fast | flow.setup_slack_*_ns | ≥ 0 | once | met: +0.048 / +0.228 ns | routed layout, extracted parasitics |
-| flow_hold_slack_slow / _fast | flow.hold_slack_*_ns | ≥ 0 | once | met: +0.037 / +0.014 ns | routed layout, extracted parasitics |
+| flow_setup_slack_slow / _fast | flow.setup_slack_*_ns | ≥ 0 | once | met: +0.079 / +0.224 ns | routed layout, extracted parasitics |
+| flow_hold_slack_slow / _fast | flow.hold_slack_*_ns | ≥ 0 | once | met: +0.040 / +0.014 ns | routed layout, extracted parasitics |
 | channel_short_loss | channel.short_loss_db | 4.75-5.25 dB | once | met: 5.05 | channel model |
 | channel_long_loss | channel.long_loss_db | 13.75-14.25 dB | once | met: 14.08 | channel model |
 | channel_fext_strongest / _weakest | channel.fext_*_db | -30.5 to -29.5 dB | once | met: -30.00 / -30.01 | channel model |
@@ -227,10 +228,20 @@ Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time 
 | e88022a | 8 cores, nothing else running | 26 min 59 s | 1,619 s | 154.3 CPU-min (9,099 s user, 162 s sys) | 1, `SIGNOFF FAIL tx_slice` (goals: the locked goal's figure unseen by signoff, now a 'tool:' pending row; the wire2x bench failed on signoff's include-only netlist, fixed since) |
 | e08bcf1 | 8 cores, nothing else running | 27 min 41 s | 1,661 s | 157.6 CPU-min (9,292 s user, 164 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | 3b8477e (documents since e08bcf1) | 2 cores (`taskset -c 0,1`), a few short runs on the other six cores in its first minutes | 1 h 23 min 53 s | 5,033 s | 161.1 CPU-min (9,497 s user, 171 s sys) | 0, `SIGNOFF OPEN tx_slice` |
-| 056a4b4 | 8 cores, nothing else running (the last run) | 28 min 13 s | 1,693 s | 159.0 CPU-min (9,377 s user, 165 s sys) | 0, `SIGNOFF OPEN tx_slice` |
+| 056a4b4 | 8 cores, nothing else running | 28 min 13 s | 1,693 s | 159.0 CPU-min (9,377 s user, 165 s sys) | 0, `SIGNOFF OPEN tx_slice` |
+| 9ad17ca | 8 cores, nothing else running (the last run) | 31 min 1 s | 1,861 s | 164.4 CPU-min (9,644 s user, 217 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught |
 
-The figures above are from the run of e08bcf1, the same as the run of e88022a's but for the wire2x rows, which
-failed there. Against 5144ea5 these add the trim, sense and wire2x benches and
+The figures above are from the run of 9ad17ca. Against 056a4b4 it adds the model's circuit fault
+(dac_reference_unit: eye_height_short 91.1-112.3 mV over the four corners, two under the limit), the logic
+layout's pin floorplan with its row and the layout fault (pin_edge: 42 of 168 pins off their edge), and the
+flow's slacks move (setup +0.079 / +0.224 ns against +0.048 / +0.228, hold +0.040 / +0.014 against +0.037 /
++0.014, word 106-238 ps); every other figure is the same. Its faults took 219 s on 8 cores: the model fault
+reruns the model bench at four corners (130-168 CPU-s each, 592 in all), the sense fault the sense bench
+(76-91, 331 in all), the layout fault runs the flow to pin placement on a clean and on the patched copy (~73
+CPU-s each), and the logic fault the logic bench once: ~19-22 CPU-minutes, past the 10 CPU-minutes that
+faults were given. In it the trim bench took 309-364 CPU-s a corner, the sense bench 74-91, the model bench
+158-185, the wire2x bench 308 at slow and 131 at slow_lowr. The figures of e08bcf1 were the same as the run of
+e88022a's but for the wire2x rows, which failed there. Against 5144ea5 these add the trim, sense and wire2x benches and
 the sense fault, and the lane runs the logic's trim codes: at tt and fast they are all 64 and every lane
 figure is the same; at slow and slow_lowr ph3 runs at 65 (eye 68.70 / 69.50 mV against 68.86 / 69.45,
 model_agreement 7.62 / 1.14% against 7.35 / 1.21). In the run of e08bcf1 the trim bench took 371-415 CPU-s a
@@ -252,8 +263,8 @@ failed; it is set aside (doc/design_notes.rst).
 
 The CPU time of the same work moves with the machine's load: 0e1ad51 and b58efe3, the same code, read 199.5
 and 183.2 CPU-minutes on 8 cores, and 153.3 on 2 cores (2cc6145), as 8 runs side by side cost each other CPU
-time. The run of e08bcf1, with the trim, sense and wire2x benches, read 157.6 CPU-minutes, under the 190 that
-keeps a 2-core machine within 100 minutes; the same code on 2 cores (3b8477e, documents changed since) took
+time. The run of e08bcf1, with the trim, sense and wire2x benches, read 157.6 CPU-minutes, and the run of
+9ad17ca, with four faults, 164.4, under the 190 that keeps a 2-core machine within 100 minutes; the same code on 2 cores (3b8477e, documents changed since) took
 1 h 23 min 53 s and 161.1 CPU-minutes, with every figure the same as on 8 cores. The runs of 8e51c4b and 5144ea5 read 126.7 and 119.2 CPU-minutes; the lane change saves ~10% of a lane corner (1,074 against
 1,198 CPU-s at tt, both versions side by side), and the rest of the drop is the machine: the model bench, whose
 code did not change, took 175-187 CPU-s a corner in it against 274-327 in the runs of b58efe3 and 0e1ad51.
