@@ -4,6 +4,7 @@ pad levels again under fixed mismatch seeds (DC, scaled onto the nominal transie
 import argparse
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -406,6 +407,7 @@ def main():
     parser.add_argument("--corner", default=spice.corner_name())
     args = parser.parse_args()
     workdir = Path(os.environ.get("SIGNOFF_DIR") or Path(__file__).resolve().parent.parent / "build/driver" / args.corner)
+    start = time.monotonic()
     vdd = corner_vdd(args.corner)
     t_stop = T0 + (bits_all().size + 3) * UI + 2 * UI
     try:
@@ -470,6 +472,7 @@ def main():
           " moved by the seed's DC change against the same DC sweep without mismatch (clkpre, timing only, not in it)")
     for name, value in fig.items():
         print(f"{name} = {value:.4g}")
+    print(f"driver bench: {time.monotonic() - start:.0f} s wall, {spice.cpu_seconds():.0f} CPU-s", file=sys.stderr)
     return 0
 
 

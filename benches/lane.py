@@ -5,6 +5,7 @@ simulations), and the model's eye on the same bits is compared with the transist
 import argparse
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -179,11 +180,13 @@ def main():
     corner = spice.corner_name()
     workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build/lane" / corner)
     vdd = spice.corner_value("vdd")
+    start = time.monotonic()
 
     # the tap codes the logic settles on for the long channel, and the trim codes its trim loop settles on for
     # the phases, on this corner's model (benches share no results)
     codes, link_model, blocks_result = corner_model.long_channel_training(workdir / "model")
     trim = corner_model.train_trim(blocks_result, workdir / "model" / "trim")
+    cpu_model = spice.cpu_seconds()
     t_compare = START + PIPELINE_BOUND + CHANNEL_DELAY_BOUND + ISI_SETTLE
     t_stop = START + PIPELINE_BOUND + CHANNEL_DELAY_BOUND + args.bits * UI
     n_words = int(np.ceil(t_stop / WORD)) + 1
@@ -228,6 +231,8 @@ def main():
     plots.eye(t, vdiff, t_compare, UI, res, folder / f"eye_long_{corner}.png",
               f"far-end eye, long channel, both aggressors, {corner}, transistors (schematic), codes from the logic\n"
               f"lane bench, {bits_simulated} bits simulated, {plots.run_label()}")
+    print(f"lane bench: {time.monotonic() - start:.0f} s wall, {spice.cpu_seconds():.0f} CPU-s "
+          f"({cpu_model:.0f} to the model and its training)", file=sys.stderr)
 
 
 if __name__ == "__main__":

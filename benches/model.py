@@ -4,7 +4,6 @@ timing margin at 1e-12 (1 mV rms noise, 0.5 ps rms random jitter assumed). Figur
 import argparse
 import json
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -17,11 +16,6 @@ from model import blocks, corner  # noqa: E402
 from txslice import measure, spice  # noqa: E402
 from txslice.slice import TAPS, UI  # noqa: E402
 
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def agreement(model, workdir, delay):
@@ -106,7 +100,7 @@ def main():
     try:
         result = corner.simulate_blocks(workdir / "blocks")
         model = corner.build(result, spice.corner_value("rscale"))
-        cpu_blocks = cpu_seconds()
+        cpu_blocks = spice.cpu_seconds()
         reports = corner.train(model, ["short", "long"], workdir / "train")
         eyes = {channel: corner.channel_eye(model, channel, reports[channel]["codes"])
                 for channel in ("short", "long")}
@@ -151,7 +145,7 @@ def main():
           "jitter assumed (Gaussian)")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"model bench: {time.monotonic() - start:.0f} s wall, {cpu_seconds():.0f} CPU-s "
+    print(f"model bench: {time.monotonic() - start:.0f} s wall, {spice.cpu_seconds():.0f} CPU-s "
           f"({cpu_blocks:.0f} to the model)", file=sys.stderr)
     return 0
 

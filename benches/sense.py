@@ -314,7 +314,7 @@ def main():
                "ripple_uv": 1e6 * ripple}
     for name, value in figures.items():
         print(f"{name} = {round(value, 9):.4g}")
-    used = sum(os.times()[:4])
+    used = spice.cpu_seconds()
     print(f"sense bench: {time.monotonic() - start:.0f} s wall, {used:.0f} CPU-s", file=sys.stderr)
     return 0
 

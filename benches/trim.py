@@ -4,7 +4,6 @@ RTL trim loop on the sense model built from it, then the UIs at the pad before a
 import argparse
 import json
 import os
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -43,11 +42,6 @@ def corner_vdd(corner):
     env = os.environ.get("SIGNOFF_VDD")
     return float(env) if env else float(spice.corners()[corner]["vdd"])
 
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def rise_time(k, offsets):
@@ -354,7 +348,7 @@ def run_corner(corner, vdd, workdir, seeds=SEEDS):
     # a record of the run's tables for reading by eye; nothing reads it back
     (workdir / "tables_ps.json").write_text(json.dumps({s: np.round(1e12 * tab, 4).tolist()
                                                         for s, tab in tables.items()}))
-    cpu_sweep = cpu_seconds()
+    cpu_sweep = spice.cpu_seconds()
     runs = []
     for seed in seeds:
         for set_name, offsets in ERROR_SETS.items():
@@ -363,7 +357,7 @@ def run_corner(corner, vdd, workdir, seeds=SEEDS):
                          "v_ppd": corner_model.TRIM_V_PPD, "pwd_s": 0.0,
                          "offset_v": corner_model.TRIM_OFFSET_V})
     outcomes = run_logic(runs, workdir / "logic")
-    cpu_logic = cpu_seconds()
+    cpu_logic = spice.cpu_seconds()
     checks = {}
     with ThreadPoolExecutor(max_workers=SIMULATIONS_AT_ONCE) as pool:
         jobs = {}
@@ -425,7 +419,7 @@ def main():
               f"{' '.join(f'{1e12 * u:.2f}' for u in c['trimmed']['ui'])} ps")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"trim bench: {time.monotonic() - start:.0f} s wall, {cpu_seconds():.0f} CPU-s ({cpu_sweep:.0f} to "
+    print(f"trim bench: {time.monotonic() - start:.0f} s wall, {spice.cpu_seconds():.0f} CPU-s ({cpu_sweep:.0f} to "
           f"the characterisation, {cpu_logic - cpu_sweep:.0f} to the logic)", file=sys.stderr)
     return 0
 

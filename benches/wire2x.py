@@ -22,10 +22,6 @@ TRIM_CORNERS = ("slow",)               # wire2x_ui_error_trimmed's corner
 TRIM_SEEDS = (1, 2)                    # two of the trim bench's five, for CPU; each seed's figures are printed
 
 
-def cpu_seconds():
-    own, children = os.times()[:2], os.times()[2:4]
-    return sum(own) + sum(children)
-
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
@@ -69,7 +65,7 @@ def main():
             figures[name] = trim_figures[name]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"wire2x bench: {time.monotonic() - start:.0f} s wall, {cpu_seconds():.0f} CPU-s", file=sys.stderr)
+    print(f"wire2x bench: {time.monotonic() - start:.0f} s wall, {spice.cpu_seconds():.0f} CPU-s", file=sys.stderr)
     return 0
 
 

@@ -97,3 +97,15 @@ def test_cells_with_wire_scale_inline_signoffs_includes(tmp_path, monkeypatch):
     net.write_text('.include "/nowhere/circuits/cmlmux4.sp"\n')
     with pytest.raises(spice.SpiceError):
         spice.cells(["cmlmux4"])
+
+
+def test_cpu_seconds_counts_a_finished_child():
+    # the child spins ~0.4 CPU-s and prints its own count; the parent's figure must rise by that, not twice it
+    import subprocess
+    import sys
+    spin = ("import time\nt = time.process_time()\nx = 0\n"
+            "while time.process_time() - t < 0.4:\n    x += 1\nprint(time.process_time())")
+    before = spice.cpu_seconds()
+    child = float(subprocess.run([sys.executable, "-c", spin], capture_output=True, text=True, check=True).stdout)
+    rise = spice.cpu_seconds() - before
+    assert 0.9 * child <= rise <= 1.5 * child

@@ -135,6 +135,12 @@ _FATAL = re.compile(r"(?im)^(?!.*\bmeas).*(error|timestep too small|simulation i
                     r"no such vector|singular matrix|aborted|fatal|could not find)")
 
 
+def cpu_seconds():
+    """User and system CPU time, s, of this process and of its children that have ended (ngspice, Icarus)."""
+    t = os.times()
+    return t.user + t.system + t.children_user + t.children_system
+
+
 def run(deck, workdir, name="deck", timeout=3600):
     """Run one ngspice batch job in workdir; return its log. Any error, abort or time-out raises."""
     workdir = Path(workdir)
