@@ -229,7 +229,8 @@ Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time 
 | e08bcf1 | 8 cores, nothing else running | 27 min 41 s | 1,661 s | 157.6 CPU-min (9,292 s user, 164 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | 3b8477e (documents since e08bcf1) | 2 cores (`taskset -c 0,1`), a few short runs on the other six cores in its first minutes | 1 h 23 min 53 s | 5,033 s | 161.1 CPU-min (9,497 s user, 171 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | 056a4b4 | 8 cores, nothing else running | 28 min 13 s | 1,693 s | 159.0 CPU-min (9,377 s user, 165 s sys) | 0, `SIGNOFF OPEN tx_slice` |
-| 9ad17ca | 8 cores, nothing else running (the last run) | 31 min 1 s | 1,861 s | 164.4 CPU-min (9,644 s user, 217 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught |
+| 9ad17ca | 8 cores, nothing else running | 31 min 1 s | 1,861 s | 164.4 CPU-min (9,644 s user, 217 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught |
+| 9ad17ca | 2 cores (`taskset -c 0,1`), DAC DC studies on four of the other six cores for most of it (the last run) | 1 h 27 min 7 s | 5,227 s | 168.4 CPU-min (9,881 s user, 225 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 637 s |
 
 The figures above are from the run of 9ad17ca. Against 056a4b4 it adds the model's circuit fault
 (dac_reference_unit: eye_height_short 91.1-112.3 mV over the four corners, two under the limit), the logic
@@ -264,7 +265,8 @@ failed; it is set aside (doc/design_notes.rst).
 The CPU time of the same work moves with the machine's load: 0e1ad51 and b58efe3, the same code, read 199.5
 and 183.2 CPU-minutes on 8 cores, and 153.3 on 2 cores (2cc6145), as 8 runs side by side cost each other CPU
 time. The run of e08bcf1, with the trim, sense and wire2x benches, read 157.6 CPU-minutes, and the run of
-9ad17ca, with four faults, 164.4, under the 190 that keeps a 2-core machine within 100 minutes; the same code on 2 cores (3b8477e, documents changed since) took
+9ad17ca, with four faults, 164.4 (on 2 cores 168.4 CPU-minutes in 1 h 27 min 7 s), under the 190 that
+keeps a 2-core machine within 100 minutes; the same code on 2 cores (3b8477e, documents changed since) took
 1 h 23 min 53 s and 161.1 CPU-minutes, with every figure the same as on 8 cores. The runs of 8e51c4b and 5144ea5 read 126.7 and 119.2 CPU-minutes; the lane change saves ~10% of a lane corner (1,074 against
 1,198 CPU-s at tt, both versions side by side), and the rest of the drop is the machine: the model bench, whose
 code did not change, took 175-187 CPU-s a corner in it against 274-327 in the runs of b58efe3 and 0e1ad51.
