@@ -148,4 +148,4 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - flow with the pin floorplan (flow/pins.tcl; one run, 2 cores): detailed routing took 1,380 CPU-s against 1,154 for the unconstrained flow run right after it on the same machine (flow/run.sh 1,600 against 1,396), violations 1199 -> 165 -> 98 -> 1 -> 1 -> 0 against 1468 -> 114 -> 65 -> 0; cause: one M3 spacing violation in the core (the pins are on M4) left after the guided passes, whose stubborn-tiles pass cost 2:22 CPU-minutes, plus ~83 CPU-s in passes 0-3 on the new placement; fix: none, routed clean with every slack met (setup +0.079 / +0.224 ns, hold +0.040 / +0.014 ns at slow / fast); pin order and spacing not tried.
 - pin constraints, a stale port name: a pattern in flow/pins.tcl that matches no port (a lone {wd[*]}, and code_precursor[*] inside the codes' list, two trials on copies) stops the floorplan step with "Error: floorplan.tcl, 158 stoi", so make flow-pins fails as "flow pins failed": a crash, no catch; fix: the planted slip is the DAC codes given the west edge (tests/faults/pin_edge.patch), which make flow-pins catches as 42 of 168 pins off their edge with the flow run through.
 - CI with four faults (clean-clone run of 9ad17ca, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 31 min 1 s, CI time 1,861 s, 164.4 CPU-minutes (9,644 s user, 217 s sys); faults 4 of 4 caught in 219 s (the model fault's eye_height_short 91.1-112.3 mV, two corners under 100); every figure as in 056a4b4 but the flow's (pin floorplan); the faults cost ~19-22 CPU-minutes, past their 10: the model and sense faults rerun their benches at four corners (592 and 331 CPU-s), as signoff reruns a row at every corner; not cut.
-- CI with four faults on 2 cores (clean-clone run of 9ad17ca, taskset -c 0,1, DAC DC studies on four other cores beside it): exit 0, SIGNOFF OPEN, 1 h 27 min 7 s wall, CI time 5,227 s, 168.4 CPU-minutes (9,881 s user, 225 s sys), every figure as on 8 cores; faults 637 s there (85 s more than the sense fault alone took beside the logic fault's run in the 2-core run of 3b8477e, 327 s, plus the model and layout faults).
+- CI with four faults on 2 cores (clean-clone run of 9ad17ca, taskset -c 0,1, DAC DC studies on four other cores beside it): exit 0, SIGNOFF OPEN, 1 h 27 min 7 s wall, CI time 5,227 s, 168.4 CPU-minutes (9,881 s user, 225 s sys), every figure as on 8 cores; faults 637 s there, against 327 s for the two faults of the 2-core run of 3b8477e.
