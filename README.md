@@ -131,8 +131,11 @@ one-fin unit mirror devices cut the main DAC's sigma to 0.5-1.6% over 3 seeds bu
 four-high unit-instance stacks with a unit-instance OTA (attempt 3) held every code within 4.3-4.8% over 20
 seeds at slow, tt and fast and lifted the worst seed's de-emphasis to 15.7 / 17.7 dB, but moved the model's
 agreement at slow to 21.8% (limit 20; with the model's pulse run then at full-scale side codes, which read 17.2% at
-slow for the mirror DAC too; not re-run since) and CI to 239 CPU-minutes, and was not adopted (doc/design_notes.rst;
-pending dac-mismatch). At slow with full-scale codes the
+slow for the mirror DAC too; not re-run since) and CI to 239 CPU-minutes, and was not adopted; a unit mirror over ideal source resistors with series
+code switches and a unit-instance OTA (attempt 4, 36 device lines a DAC as now) met the DAC's aim in DC at
+slow, tt and fast over 20 seeds (worst +4.28 / -4.31 / -5.31%) and the worst-seed de-emphasis (14.80 / 16.60
+dB), but read deemphasis_off +0.65 dB at slow_lowr (limit ±0.5) and was not adopted either
+(doc/design_notes.rst; pending dac-mismatch). At slow with full-scale codes the
 output stage's |Zout| falls to 133 Ω at 1 GHz (`make outstage CORNER=slow`, run on this version's DAC); the logic caps the summed codes at
 2 main + 2 post1 + pre + post2 ≤ 213 (10.65 mA), where |Zout| stays at 317 Ω or more (doc/logic.rst).
 
