@@ -233,9 +233,15 @@ Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time 
 | 3b8477e (documents since e08bcf1) | 2 cores (`taskset -c 0,1`), a few short runs on the other six cores in its first minutes | 1 h 23 min 53 s | 5,033 s | 161.1 CPU-min (9,497 s user, 171 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | 056a4b4 | 8 cores, nothing else running | 28 min 13 s | 1,693 s | 159.0 CPU-min (9,377 s user, 165 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | 9ad17ca | 8 cores, nothing else running | 31 min 1 s | 1,861 s | 164.4 CPU-min (9,644 s user, 217 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught |
-| 9ad17ca | 2 cores (`taskset -c 0,1`), DAC DC studies on four of the other six cores for most of it (the last run) | 1 h 27 min 7 s | 5,227 s | 168.4 CPU-min (9,881 s user, 225 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 637 s |
+| 9ad17ca | 2 cores (`taskset -c 0,1`), DAC DC studies on four of the other six cores for most of it | 1 h 27 min 7 s | 5,227 s | 168.4 CPU-min (9,881 s user, 225 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 637 s |
+| 2934323 (the benches print their CPU; documents) | 8 cores, nothing else running (the last run) | 28 min 54 s | 1,734 s | 161.1 CPU-min (9,461 s user, 204 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 179 s; every figure as in 9ad17ca |
 
-The figures above are from the run of 9ad17ca. Against 056a4b4 it adds the model's circuit fault
+The figures above are from the run of 9ad17ca; the last run (2934323) read every row the same, and its benches
+printed their CPU time a corner (tt / slow / slow_lowr / fast): the lane 951 / 886 / 910 / 996 CPU-s (99-110
+of it the model and its training), so a lane corner is at its 15 CPU-minutes at slow and slow_lowr and 6-11%
+over it at tt and fast; the driver 83 / 80 / 83 / 94; the trim 377 / 347 / 364 / 398 (over its 6 CPU-minutes
+at tt, slow_lowr and fast by 1-11%); the model 147-183; the sense 77-94; wire2x 283 at slow and 151 at
+slow_lowr. Against 056a4b4 the run of 9ad17ca adds the model's circuit fault
 (dac_reference_unit: eye_height_short 91.1-112.3 mV over the four corners, two under the limit), the logic
 layout's pin floorplan with its row and the layout fault (pin_edge: 42 of 168 pins off their edge), and the
 flow's slacks move (setup +0.079 / +0.224 ns against +0.048 / +0.228, hold +0.040 / +0.014 against +0.037 /
