@@ -238,8 +238,8 @@ Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time 
 
 The figures above are from the run of 9ad17ca; the last run (2934323) read every row the same, and its benches
 printed their CPU time a corner (tt / slow / slow_lowr / fast): the lane 951 / 886 / 910 / 996 CPU-s (99-110
-of it the model and its training), so a lane corner is at its 15 CPU-minutes at slow and slow_lowr and 6-11%
-over it at tt and fast; the driver 83 / 80 / 83 / 94; the trim 377 / 347 / 364 / 398 (over its 6 CPU-minutes
+of it the model and its training), so a lane corner is under its 15 CPU-minutes at slow (886 CPU-s) and 1-11%
+over them at the other three; the driver 83 / 80 / 83 / 94; the trim 377 / 347 / 364 / 398 (over its 6 CPU-minutes
 at tt, slow_lowr and fast by 1-11%); the model 147-183; the sense 77-94; wire2x 283 at slow and 151 at
 slow_lowr. Against 056a4b4 the run of 9ad17ca adds the model's circuit fault
 (dac_reference_unit: eye_height_short 91.1-112.3 mV over the four corners, two under the limit), the logic
