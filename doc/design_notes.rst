@@ -152,3 +152,4 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - idac under mismatch, attempt 4, tries on the way (scratch runs at slow unless named): (1) attempt 2's one-level unit mirror and two- or three-high same-gate stacks of units, judged from the fixed seeds' own offsets (txslice/mismatch.py's draw for every instance name, the mirror alone, one sensitivity a group, no OTA): worst 12.5% (one level), 7.6-10.5% (two-high, 32 a level) and 6.1-7.3% (three-high, 48 a level) at fast; cause: at 0.09-0.12 V of drain a 20 nm device moves 12 / 15 / 18% per 10 mV (slow / tt / fast) at 16 fins a 50 uA (25 at 128 fins, slow, weak inversion), so a 50 uA group of N one-fin instances reads sigma = S x 10 mV / sqrt(N): 3.1-4.4% for 16 bare fins, and a K-high stack at that density about 4.4/K % at fast, so only four-high (attempt 3) fits; the same estimate for attempt 3's 4 x 32 read -4.37% at fast (seed 9, side code 1) where its dac bench read -4.79%; fix: ideal source resistors (36-54 mV fast-slow, no offset) under one level of 128 one-fin instances a 50 uA: 9.2-13.5 /V, 0.8-1.2% a group (slow-fast). (2) OTA loads as two-high stacks over source resistors, pair at 28 uA a side: x - xref -7.4 mV at a 0.15 V tail (main -1.6%); cause: the load diode at 0.295 V left the two-high PMOS pair 0.115 V, and little gain; fix: one-level loads over resistors (0.17 V for the pair): -4.7 mV, -1.0%. (3) The new mirror gate-switched as before: main code 1 read +11 to +13% over seeds 1-4 (side +10 to +13%); cause: 16,000 off mirror fins at Vgs = 0 leak with x on their drains; fix: switches in series at the bits' feet (16 fins a 50 uA, a replica always on in the reference) and every bit's gate on the bias line: +1.6%. (4) Series switches with the off bits' sources floating: the operating point of the output-stage bench's four-DAC deck (full codes) failed at slow, "timestep too small" at padp; a 1 Gohm bleed on each switch node did not help, a 6x top diode or every bit on did; fix: a one-fin clamp on each complement pin from x to the bit's source (no floating node; the off bit then has no drain-source voltage). Still fragile, see the next note.
 - idac under mismatch, attempt 4 (built, commit ab0ddbc; not adopted, see the end of this note): attempt 2's one-line unit mirror devices over ideal source resistors, 128 one-fin instances and 560 ohm + 16 switch fins a 50 uA (bits 0-1 of main 256 instances, bit 5 256), gates on the bias line, switched in series at their feet by the code pins, off sources clamped to x by the complements; the reference the same with its switch always on under a 5x top diode (m=32); the OTA's PMOS pair 64 one-fin instances a side (two-high, 28 uA a side), one-level loads of 128 one-fin instances over 1.5 kohm, second stage 256 fins over 750 ohm against a 56 uA two-high PMOS load; ~130 uA an OTA with its bias by design (was ~42). 36 device lines a DAC (36 before), 12 resistors (1), 3,530 instances under mismatch in the dac bench's deck (72), 7,060 DAC instances in a four-DAC deck. dac bench, seeds 1-20: slow (make dac CORNER=slow) +4.28% (seed 15, main code 1, tail 0.5 V; attempt 3 read the same figure at the same point, with another sigma and step), sigma 1.22% at main code 60, smallest step 0.59 LSB (main 31->32, 0.15 V), none lost, 3,485 CPU-s (58 minutes on one core); fast (the bench's own deck, point and figure functions over three worker processes) -5.31% (seed 14, main code 1, tail 0.15 V), sigma 1.83% at main code 60, smallest step 0.36 LSB (main 31->32, 0.15 V), none lost; tt, same runner, on a copy with four-fin clamps (the one-fin version's nominal operating point at 0.3 V, code 49 failed from zero at tt; the clamps carry no current in either state, and the slow and fast nominal figures read the same to four digits): -4.31% (seed 14, main code 1, 0.15 V), 1.53%, 0.47 LSB, none lost; every seed monotonic; nominal error from code 4 up 1.00 / 0.10 / 0.06% (slow / tt / fast), code 1 +1.6% at slow from the off switches' leakage; OTA offset x - xref at fast 2.0 / 1.7 mV sigma (main / side, 0.3 V, code 60; 4.9 mV worst), against tens of mV for attempt 2. One expanded operating point (a seed deck of make dac at slow, run alone): 0.8-1.2 CPU-s, 5 Newton iterations from the nominal solution, 0.66-1.01 s of ngspice analysis time at 3,530 instances; the dac bench ~58-61 CPU-minutes a corner (3,666 CPU-s at fast, 3,263 at tt over the workers). Code steps (scratch transient, main, 0.3 V tail held, to 1% of the new current; today's mirror in the same bench in brackets): slow 28->60 9.0 ns (83.0), 60->28 5.5 (74.2), 28->31 3.0 (7.8), 31->32 0.0 (6.1), 32->31 0.4 (2.2), 0->60 34.3 (183.4); tt 10.6 / 9.9 / 2.2 / 0.0 / 0.7 / 36.5 ns; overshoot 0.6% on 28->60 and 3.5% on 0->60 at slow. make driver: slow launch 370.5 mVppd (worst seed 363.6), deemphasis_off +0.30 dB, deemphasis_max 16.09 dB, worst seed 14.80 dB (9.75 before), 155 CPU-s; slow_lowr launch 286.2 (280.1), deemphasis_off +0.65 dB against the +-0.5 dB limit (+0.32 before), worst-seed de-emphasis 16.60 dB (11.66). make outstage at slow: |Zout| at 1 GHz 129.2 / 311.1 ohm at full scale / the code cap (132.7 / 316.6). Not adopted: deemphasis_off fails at slow_lowr (cause not analysed; the launch swing also read 370.5 / 286.2 against 346.9 / 276.1 mVppd with the mirror DAC, so the bits after a transition carry more current than before); operating points from zero are fragile (the tt dac deck above; with four-fin clamps every dac point passed at slow, tt and fast but the outstage op at slow failed again); the trim bench's check transients would carry 1,893 DAC instances under mismatch instead of 36 (not run); the dac bench costs ~8x its 7.5 CPU-minutes. tests/faults/dac_reference_unit.patch is rebased on this circuit (the reference's fins, resistor and replica switch scaled with the unit); its catch by the model bench was not re-run.
 - CI after the benches print their CPU (clean-clone run of 2934323, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 28 min 54 s, CI time 1,734 s, 161.1 CPU-minutes, every row as in 9ad17ca, faults 179 s; per corner (tt / slow / slow_lowr / fast) the lane took 951 / 886 / 910 / 996 CPU-s and the trim bench 377 / 347 / 364 / 398, the lane under its 15 CPU-minutes at slow alone, both over their 15 and 6 at three corners by 1-11%; not cut.
+- CI of the last commit (clean-clone run of 2d120b4, documents since 2934323, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 27 min 30 s, CI time 1,649 s, 149.1 CPU-minutes (8,754 s user, 193 s sys), every row as in 9ad17ca, faults 4 of 4 in 208 s; the 12 CPU-minutes against 2934323 are the machine's, as the code is the same.

@@ -234,7 +234,8 @@ Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time 
 | 056a4b4 | 8 cores, nothing else running | 28 min 13 s | 1,693 s | 159.0 CPU-min (9,377 s user, 165 s sys) | 0, `SIGNOFF OPEN tx_slice` |
 | 9ad17ca | 8 cores, nothing else running | 31 min 1 s | 1,861 s | 164.4 CPU-min (9,644 s user, 217 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught |
 | 9ad17ca | 2 cores (`taskset -c 0,1`), DAC DC studies on four of the other six cores for most of it | 1 h 27 min 7 s | 5,227 s | 168.4 CPU-min (9,881 s user, 225 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 637 s |
-| 2934323 (the benches print their CPU; documents) | 8 cores, nothing else running (the last run) | 28 min 54 s | 1,734 s | 161.1 CPU-min (9,461 s user, 204 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 179 s; every figure as in 9ad17ca |
+| 2934323 (the benches print their CPU; documents) | 8 cores, nothing else running | 28 min 54 s | 1,734 s | 161.1 CPU-min (9,461 s user, 204 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 179 s; every figure as in 9ad17ca |
+| 2d120b4 (documents since 2934323) | 8 cores, nothing else running (the last run) | 27 min 30 s | 1,649 s | 149.1 CPU-min (8,754 s user, 193 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 208 s; every figure as in 9ad17ca |
 
 The figures above are from the run of 9ad17ca; the last run (2934323) read every row the same, and its benches
 printed their CPU time a corner (tt / slow / slow_lowr / fast): the lane 951 / 886 / 910 / 996 CPU-s (99-110
