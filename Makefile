@@ -1,5 +1,6 @@
 # Transmitter slice: benches, tests and sign-off. CORNER picks the corner of a one-corner bench.
 CORNER ?= tt
+JOBS ?= 1
 PY ?= python3
 
 .PHONY: all test lane model channel driver logic flow flow-pins dac outstage serializer clkpre trim sense wire2x signoff lock plots clean
@@ -29,8 +30,12 @@ flow:
 flow-pins:
 	$(PY) benches/flow.py --pins
 
-model dac outstage serializer clkpre trim sense wire2x:
+model outstage serializer clkpre trim sense wire2x:
 	$(PY) benches/$@.py --corner $(CORNER)
+
+# the DAC's mismatch seeds, JOBS of them side by side (one core each)
+dac:
+	$(PY) benches/dac.py --corner $(CORNER) --jobs $(JOBS)
 
 plots:
 	$(PY) benches/channel.py --plot

@@ -3,6 +3,7 @@ nominal and over fixed mismatch seeds (delvtrand per device instance, the specif
 import argparse
 import os
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -163,11 +164,23 @@ def seed_figures(point_sets, vdd):
             "dac_seed_lost_regulation": len(lost)}, {"worst_at": worst[2], "step_at": step_min[2], "lost": lost}
 
 
+def run_seed(corner, vdd, seed, guesses, workdir):
+    """One seed's points, each deck in the seed's own folder: (points, None), or (None, why) if a run failed."""
+    logs = []
+    try:
+        for k, text in enumerate(seed_decks(corner, vdd, seed, guesses)):
+            logs.append(spice.run(text, workdir / f"seed{seed}", f"dac_seed{seed}_{k}"))
+        return read_points("\n".join(logs), f"seed{seed}"), None
+    except (spice.SpiceError, mismatch.MismatchError) as exc:
+        return None, str(exc)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spice.corner_name())
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first N of the fixed seeds")
     parser.add_argument("--table", action="store_true", help="also print every nominal point")
+    parser.add_argument("--jobs", type=int, default=1, help="seeds run side by side, one ngspice thread each")
     args = parser.parse_args()
     workdir = Path(os.environ.get("SIGNOFF_DIR") or Path(__file__).resolve().parent.parent / "build/dac" / args.corner)
     vdd = corner_vdd(args.corner)
@@ -182,14 +195,15 @@ def main():
         # same loop); the answer is still the seeded circuit's own operating point
         guesses = {pt: spice.read_nodes(workdir / dump_name(*pt)) for pt in point_list()}
         point_sets, failed = {}, {}
-        for seed in SEEDS[:args.seeds]:
-            logs = []
-            try:
-                for k, text in enumerate(seed_decks(args.corner, vdd, seed, guesses)):
-                    logs.append(spice.run(text, workdir / f"seed{seed}", f"dac_seed{seed}_{k}"))
-                point_sets[seed] = read_points("\n".join(logs), f"seed{seed}")
-            except spice.SpiceError as exc:
-                failed[seed] = str(exc)     # counted and printed: the bench then fails
+        seeds = SEEDS[:args.seeds]
+        with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+            runs = pool.map(run_seed, [args.corner] * len(seeds), [vdd] * len(seeds), seeds,
+                            [guesses] * len(seeds), [workdir] * len(seeds))
+            for seed, (points_or_none, why) in zip(seeds, runs):
+                if points_or_none is None:
+                    failed[seed] = why      # counted and printed: the bench then fails
+                else:
+                    point_sets[seed] = points_or_none
         seed_fig, where = seed_figures(point_sets, vdd)
         seed_fig["dac_seed_runs_failed"] = len(failed)
         fig.update(seed_fig)

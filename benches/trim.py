@@ -36,6 +36,10 @@ MAX_STEP = 2e-12
 LOAD_SIZE = SIZE["pre"] + SIZE["post1"] + SIZE["post2"]
 # sense model: the lane's (model/corner.py TRIM_V_PPD, TRIM_OFFSET_V)
 SIMULATIONS_AT_ONCE = 2      # ngspice runs side by side, one thread each
+# the check runs the DAC at nominal: its offsets move the main tap's static current (dac bench: within 6% at every
+# code over 20 seeds), which the four phases share, and no phase's edge against another's; its 1,893 unit
+# instances each under its own offset made the bench 3.3x dearer (tt: 1,249 CPU-s); doc/design_notes.rst
+CHECK_NOMINAL = ("idac",)
 
 
 def corner_vdd(corner):
@@ -329,9 +333,10 @@ def least_spacing_error(spacing_errors_by_run):
     return min(largest)
 
 
-def simulate(deck, seed, workdir, name, waves):
-    """The deck under the seed's mismatch, run in its own folder; returns its waveforms."""
-    text, _ = mismatch.apply(deck, seed)
+def simulate(deck, seed, workdir, name, waves, nominal=()):
+    """The deck under the seed's mismatch (but for the cells in nominal), run in its own folder; returns its
+    waveforms."""
+    text, _ = mismatch.apply(deck, seed, nominal=nominal)
     spice.run(text, workdir, name)
     t, w = spice.read_wrdata(Path(workdir) / f"{name}.dat", waves)
     (Path(workdir) / f"{name}.dat").unlink()     # a few MB a run; nothing reads it again
@@ -367,7 +372,7 @@ def run_corner(corner, vdd, workdir, seeds=SEEDS):
                 deck = check_deck(corner, vdd, offsets, [TRIM_CENTRE] * 4, trimmed,
                                   tables[seed][:, TRIM_CENTRE], "check.dat")
                 jobs[(seed, set_name)] = (pool.submit(simulate, deck, seed, workdir / f"seed{seed}_set{i}",
-                                                      "check", WAVES_CHECK), trimmed)
+                                                      "check", WAVES_CHECK, CHECK_NOMINAL), trimmed)
         for (seed, set_name), (job, trimmed) in jobs.items():
             t, w = job.result()
             checks[(seed, set_name)] = check_figures(t, w, vdd, tables[seed], [TRIM_CENTRE] * 4, trimmed)
@@ -409,7 +414,7 @@ def main():
         print(f"trim: {exc}", file=sys.stderr)
         return 1
     print(f"# seeds {', '.join(map(str, SEEDS))}: delvtrand N(0, {1e3 * mismatch.SIGMA:g} mV) on every device of "
-          "the clkpre, muxes, outsw and idac; per seed one characterisation run (every phase's code stepped a "
+          "the clkpre, muxes and outsw (the idac nominal, CHECK_NOMINAL); per seed one characterisation run (every phase's code stepped a "
           "frame), the RTL trim loop in Icarus on the sense model, and per error set one check run at the pad "
           "(codes 64, then the logic's codes; data 1010 and 0101, UIs averaged over both). Schematic.")
     for (seed, set_name), c in checks.items():

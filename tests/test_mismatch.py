@@ -192,3 +192,22 @@ def test_ngspice_expanded_multiplier_matches_nominal_and_spreads(tmp_path):
         moves["eight"].append(eight / nominal[1] - 1)
     spread_one, spread_eight = np.std(moves["one"]), np.std(moves["eight"])
     assert spread_one > 0.03 and spread_eight < 0.6 * spread_one
+
+
+def test_nominal_cells_keep_their_definition_and_draw_nothing():
+    text, offsets = mismatch.apply(deck("x1 a b 0 pair\nxo a b 0 outer"), 7, nominal=("outer",))
+    assert set(offsets) == {"x1.n1", "x1.n2"}
+    assert re.search(r"(?m)^xo a b 0 outer$", text)                 # the instance names the cell as written
+    kept = text.split(".subckt outer")[1].split(".ends outer")[0]
+    assert "xa a b vss pair n=2" in kept and "delvtrand" not in kept
+    plain = text.split(".subckt pair ")[1].split(".ends pair")[0]    # pair, under outer, kept too
+    assert "delvtrand=0.5" in plain                                 # as written
+    assert text.count(".subckt outer") == 1 and text.count(".subckt pair ") == 1
+    # the same seed gives x1 the same offsets as without the nominal cell
+    _, all_offsets = mismatch.apply(deck("x1 a b 0 pair\nxo a b 0 outer"), 7)
+    assert all(offsets[p] == all_offsets[p] for p in offsets)
+
+
+def test_nominal_cell_not_in_the_deck_fails():
+    with pytest.raises(mismatch.MismatchError, match="nocell"):
+        mismatch.apply(deck("x1 a b 0 pair"), 7, nominal=("nocell",))

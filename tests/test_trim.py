@@ -318,14 +318,17 @@ def test_read_outcomes_missing_or_garbled_file_fails(tmp_path):
 
 # ---- decks
 
-def test_decks_carry_every_device_under_mismatch():
+def test_decks_carry_every_device_but_the_dac_under_mismatch():
     tables = table_rows()
     sweep = trim.sweep_deck("slow", 0.665, "sweep.dat")
     check = trim.check_deck("slow", 0.665, OFFSETS, [64] * 4, [64, 60, 50, 58], tables[:, 64], "check.dat")
     _, sweep_offsets = mismatch.apply(sweep, 1)
-    _, check_offsets = mismatch.apply(check, 1)
+    check_text, check_offsets = mismatch.apply(check, 1, nominal=trim.CHECK_NOMINAL)
     assert len(sweep_offsets) == 4 * 27 + 32                 # clkpre x4, one size-8 mux
-    assert len(check_offsets) == 4 * 27 + 2 * 32 + 2 + 36    # clkpre x4, two muxes, outsw, idac
+    assert len(check_offsets) == 4 * 27 + 2 * 32 + 2         # clkpre x4, two muxes, outsw; the DAC nominal
+    assert trim.CHECK_NOMINAL == ("idac",) and not any(".xdac" in p or p.startswith("xdac") for p in check_offsets)
+    dac = check_text.split(".subckt idac ")[1].split(".ends idac")[0]
+    assert "delvtrand" not in dac and "m=128" in dac
     # the same seed puts the same offsets on the clkpre in both runs
     clkpre = [p for p in sweep_offsets if p.startswith("xclk")]
     assert len(clkpre) == 4 * 27 and all(sweep_offsets[p] == check_offsets[p] for p in clkpre)

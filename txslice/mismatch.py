@@ -154,17 +154,22 @@ def _device_line(line, prefix, seed, sigma, offsets, params):
     return "\n".join(out)
 
 
-def apply(deck, seed, sigma=SIGMA):
+def apply(deck, seed, sigma=SIGMA, nominal=()):
     """The deck with each device instance under its own delvtrand, and {instance path: offset in V}.
 
     Each instance of a subcircuit becomes a copy of it named after its path (xdac_main -> idac__xdac_main),
     so two instances of one cell carry different offsets; the same seed gives the same offsets. A device line
     with m=N (a number, or an {expression} of the cell's parameters as the instance sets them) becomes N lines
     name_1 .. name_N, each a physical device of the specification's model with its own 10 mV; an m that does not
-    resolve to a positive integer raises. No m, or m=1, leaves the line as it is but for its delvtrand."""
+    resolve to a positive integer raises. No m, or m=1, leaves the line as it is but for its delvtrand.
+    nominal: names of cells whose instances stay as written, with no offset (a name not in the deck raises)."""
     if not isinstance(seed, int) or isinstance(seed, bool) or seed < 0:
         raise MismatchError(f"seed must be a non-negative integer, not {seed!r}")
     top, subckts = _split(_expand_includes(_logical_lines(deck)))
+    nominal = {str(n).lower() for n in nominal}
+    unknown = sorted(nominal - set(subckts))
+    if unknown:
+        raise MismatchError(f"cells to keep nominal are not in the deck: {', '.join(unknown)}")
     offsets, copies = {}, []
     # top-level .param values, for the m of top-level devices and the parameters of top-level instances
     top_params = {}
@@ -172,10 +177,30 @@ def apply(deck, seed, sigma=SIGMA):
         if re.match(r"(?i)^\s*\.param\b", line):
             top_params.update(_params(line.split(None, 1)[1] if len(line.split()) > 1 else "", top_params))
 
+    kept = set()
+
+    def keep(name):
+        """The cell's own definition, and those of the cells under it, once each."""
+        if name in kept:
+            return
+        kept.add(name)
+        header, body = subckts[name]
+        for line in body:
+            t = line.split()
+            if t and t[0][0] in "xX":
+                sub = _subckt_of(t).lower()
+                if sub not in subckts:
+                    raise MismatchError(f"unknown subcircuit {sub!r} in {' '.join(t)!r}")
+                keep(sub)
+        copies.append("\n".join([header] + body + [".ends " + name]))
+
     def instantiate(tokens, prefix, context):
         name = _subckt_of(tokens).lower()
         if name not in subckts:
             raise MismatchError(f"unknown subcircuit {name!r} in {' '.join(tokens)!r}")
+        if name in nominal:
+            keep(name)        # the cell as written: no copy, no offsets in it or under it
+            return name
         path = prefix + tokens[0].lower()
         header, body = subckts[name]
         params = dict(top_params)
