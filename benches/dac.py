@@ -56,6 +56,11 @@ def build_deck(corner, vdd, table, points=None, nodeset=None, dump=False):
                   f"x{name} ref_{name} {cbits} t_{name} vdd 0 idac unit={unit}"]
     values = ["i(vam_main)", "i(vam_side)", f"v(xmain.x)-v(xmain.{REG_REF})", f"v(xside.x)-v(xside.{REG_REF})",
               "v(xmain.gcas)", "v(xside.gcas)"]
+    # 1 Gohm from every node to ground, as the driver bench's DC decks: without it Newton ran to NaN from zero at
+    # tt (0.3 V, code 49) through gmin and source stepping, and KLU alone lost eight points at slow; with it all
+    # 192 points solve at every corner, within 0.02% of the current at every code >= 1 where both solve (slow,
+    # slow_lowr, fast; doc/design_notes.rst)
+    lines.append(".options rshunt=1e9")
     lines += spice.nodeset_lines(nodeset or {})
     lines.append(".control")
     for vt, code in point_list() if points is None else points:

@@ -48,12 +48,13 @@ Nclamp5 x cb5 s5 vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} p
 * no wider: its drain capacitance on the tail, pulled at each mux crossing, overshoots the first bit
 Ncas tail gcas x vss nmos_lvt l=20n nfin={1100*unit} asej={1100*unit*7.29e-16} adej={1100*unit*7.29e-16} psej={1100*unit*5.4e-8} pdej={1100*unit*5.4e-8}
 Cgcas gcas vss {1p*unit*cscale}   ; holds the gate against tail moves through Cgd above the loop bandwidth
-Cboot gcas x {1.25p*unit*cscale}   ; holds the cascode's Vgs through a mux crossing (see below)
-* each mux crossing pulls the tail to ~0.14 V, the cascode goes triode and x falls 15-20 mV (slow_lowr) into the
-* mirror drains (16,000 fins for main); as x recovers the cascode would pass gm times that fall more, ~0.5 mA into
-* the next bit's centre (deemphasis_off +0.65 dB at slow_lowr). With Cboot: +0.34 dB at slow_lowr, -0.31 at
-* slow; 2.5 pF for main balances the two. Cost: the cascode's gain above the OTA's bandwidth falls, |Zout| at 1 GHz 311 -> 217 ohm
-* at the code cap (outstage bench, slow)
+Cx x vss {1.2p*unit*cscale}   ; charge for the cascode through a mux crossing (see below)
+* each mux crossing pulls the tail to ~0.14 V and the cascode goes triode; x falls 15-20 mV (slow_lowr) into the
+* mirror drains (16,000 fins for main), and as x recovers the cascode passes gm times that fall more, ~0.5 mA
+* into the next bit's centre (deemphasis_off +0.65 dB at slow_lowr without Cx). Cx supplies that charge, so x
+* falls less: -0.41 / +0.40 dB at slow / slow_lowr with 2.4 pF for main (2 pF: -0.28 / +0.45, 2.5: -0.44 /
+* +0.38); more pushes slow past -0.5. A capacitor from gcas to x instead met it too but cost the model's
+* long-channel eye at slow 9-12 mV (doc/design_notes.rst). |Zout| at 1 GHz at the code cap: 237 ohm (311 without)
 
 * OTA bias: ~15 uA from the bias line (the reference's density over a resistor) into a PMOS diode. Current
 * sources are two-high stacks (twice the channel length): one 20 nm device has a gain of only ~6 (DIBL)

@@ -83,9 +83,11 @@ Blocks
      - NMOS current-steering pair, side taps cross-wired
      - 200 fins a size unit
    * - idac x4
-     - binary gate-switched mirror under a regulated cascode (two-stage OTA); a bit switches on one NMOS pass
-       and one NMOS pull-down driven by the code and its complement
-     - 16 fins a 50 µA; cascode 1100 fins a unit; 36 devices
+     - binary mirror of one-fin unit instances over ideal source resistors, switched in series at the bits' feet
+       by the code (the complement clamps an off bit's source to the drains), under a regulated cascode (two-stage
+       OTA of unit instances); a capacitor on the cascode's source supplies it through mux crossings
+     - 128 one-fin instances and 560 Ω a 50 µA; cascode 1100 fins a unit; 36 device lines (3,530 instances in
+       main and one side DAC)
    * - term
      - 50 Ω x rscale to VDD on each pad
      -

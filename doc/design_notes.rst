@@ -153,3 +153,7 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - idac under mismatch, attempt 4 (built, commit ab0ddbc; not adopted, see the end of this note): attempt 2's one-line unit mirror devices over ideal source resistors, 128 one-fin instances and 560 ohm + 16 switch fins a 50 uA (bits 0-1 of main 256 instances, bit 5 256), gates on the bias line, switched in series at their feet by the code pins, off sources clamped to x by the complements; the reference the same with its switch always on under a 5x top diode (m=32); the OTA's PMOS pair 64 one-fin instances a side (two-high, 28 uA a side), one-level loads of 128 one-fin instances over 1.5 kohm, second stage 256 fins over 750 ohm against a 56 uA two-high PMOS load; ~130 uA an OTA with its bias by design (was ~42). 36 device lines a DAC (36 before), 12 resistors (1), 3,530 instances under mismatch in the dac bench's deck (72), 7,060 DAC instances in a four-DAC deck. dac bench, seeds 1-20: slow (make dac CORNER=slow) +4.28% (seed 15, main code 1, tail 0.5 V; attempt 3 read the same figure at the same point, with another sigma and step), sigma 1.22% at main code 60, smallest step 0.59 LSB (main 31->32, 0.15 V), none lost, 3,485 CPU-s (58 minutes on one core); fast (the bench's own deck, point and figure functions over three worker processes) -5.31% (seed 14, main code 1, tail 0.15 V), sigma 1.83% at main code 60, smallest step 0.36 LSB (main 31->32, 0.15 V), none lost; tt, same runner, on a copy with four-fin clamps (the one-fin version's nominal operating point at 0.3 V, code 49 failed from zero at tt; the clamps carry no current in either state, and the slow and fast nominal figures read the same to four digits): -4.31% (seed 14, main code 1, 0.15 V), 1.53%, 0.47 LSB, none lost; every seed monotonic; nominal error from code 4 up 1.00 / 0.10 / 0.06% (slow / tt / fast), code 1 +1.6% at slow from the off switches' leakage; OTA offset x - xref at fast 2.0 / 1.7 mV sigma (main / side, 0.3 V, code 60; 4.9 mV worst), against tens of mV for attempt 2. One expanded operating point (a seed deck of make dac at slow, run alone): 0.8-1.2 CPU-s, 5 Newton iterations from the nominal solution, 0.66-1.01 s of ngspice analysis time at 3,530 instances; the dac bench ~58-61 CPU-minutes a corner (3,666 CPU-s at fast, 3,263 at tt over the workers). Code steps (scratch transient, main, 0.3 V tail held, to 1% of the new current; today's mirror in the same bench in brackets): slow 28->60 9.0 ns (83.0), 60->28 5.5 (74.2), 28->31 3.0 (7.8), 31->32 0.0 (6.1), 32->31 0.4 (2.2), 0->60 34.3 (183.4); tt 10.6 / 9.9 / 2.2 / 0.0 / 0.7 / 36.5 ns; overshoot 0.6% on 28->60 and 3.5% on 0->60 at slow. make driver: slow launch 370.5 mVppd (worst seed 363.6), deemphasis_off +0.30 dB, deemphasis_max 16.09 dB, worst seed 14.80 dB (9.75 before), 155 CPU-s; slow_lowr launch 286.2 (280.1), deemphasis_off +0.65 dB against the +-0.5 dB limit (+0.32 before), worst-seed de-emphasis 16.60 dB (11.66). make outstage at slow: |Zout| at 1 GHz 129.2 / 311.1 ohm at full scale / the code cap (132.7 / 316.6). Not adopted: deemphasis_off fails at slow_lowr (cause not analysed; the launch swing also read 370.5 / 286.2 against 346.9 / 276.1 mVppd with the mirror DAC, so the bits after a transition carry more current than before); operating points from zero are fragile (the tt dac deck above; with four-fin clamps every dac point passed at slow, tt and fast but the outstage op at slow failed again); the trim bench's check transients would carry 1,893 DAC instances under mismatch instead of 36 (not run); the dac bench costs ~8x its 7.5 CPU-minutes. tests/faults/dac_reference_unit.patch is rebased on this circuit (the reference's fins, resistor and replica switch scaled with the unit); its catch by the model bench was not re-run.
 - CI after the benches print their CPU (clean-clone run of 2934323, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 28 min 54 s, CI time 1,734 s, 161.1 CPU-minutes, every row as in 9ad17ca, faults 179 s; per corner (tt / slow / slow_lowr / fast) the lane took 951 / 886 / 910 / 996 CPU-s and the trim bench 377 / 347 / 364 / 398, the lane under its 15 CPU-minutes at slow alone, both over their 15 and 6 at three corners by 1-11%; not cut.
 - CI of the last commit (clean-clone run of 2d120b4, documents since 2934323, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 27 min 30 s, CI time 1,649 s, 149.1 CPU-minutes (8,754 s user, 193 s sys), every row as in 9ad17ca, faults 4 of 4 in 208 s; the 12 CPU-minutes against 2934323 are the machine's, as the code is the same.
+- idac attempt 4's deemphasis_off (+0.65 dB at slow_lowr against +-0.5; driver bench): cause, read from the driver deck's launch run with the main DAC's nodes written out (scratch, slow_lowr): each mux crossing pulls the main tail from ~0.26 to ~0.14 V (the outsw gates cross at mid-swing, 0.45 V, and at 3 mA each the pair needs ~0.30 V of Vgs), the cascode goes triode and the pair's current falls to 3.3 mA, and x falls from 0.107 to 0.089 V into the mirror's drains (16,000 fins for main against ~2,000 in the gate-switched mirror; the bias line follows x by about a third through their Cgd); as x recovers over ~100 ps the cascode passes gm times that fall more, so the main pair's current peaks at 6.49 mA against 5.97 steady at the next bit's centre (6.27 with the gate-switched mirror, whose x recovers in ~40 ps). The transient's launch swing (286 mVppd) is its largest sample, the first bit after a transition, against 266 in DC. Tries (launch run alone; deemphasis_off at slow / slow_lowr, main DAC's value, each DAC scaled with its unit unless named): the bias line's capacitor 200 fF -> 5 pF: +0.88 at slow_lowr; 1 pF on the tail +0.80; 1 pF from x to the tail +1.60; the cascode 1,600 fins a unit +0.84, 750 +0.48; a capacitor from the cascode's gate to x, holding its Vgs through the fall (the same value in every DAC): 2 pF -0.23 / +0.39, 3 pF -0.37 / +0.31, 5 pF -0.53 / +0.21, and 2.5 pF (1.25 pF a unit) -0.31 / +0.34 in the driver bench with the worst-seed de-emphasis 14.55 / 16.45 dB, but the model's long-channel eye at slow fell to 29.4 mV (38.3 without it, 46.2 with the gate-switched mirror) and timing_margin at slow to 0.091 UI, under the stretch row's 0.3, for any value from 1.5 pF (29.6 mV) up, and |Zout| at 1 GHz at the code cap fell from 311 to 217 ohm and code steps slowed 2-3x (28->60 20.6 ns against 9.0, main, 0.3 V tail, slow); a clean-clone CI run of that version (2e57f3d) read SIGNOFF OPEN with every row met but those two stretch rows (wire2x_eye_height_long 28.06 mV at slow). Fix: a capacitor from x to ground, which supplies the cascode's deficit so that x falls less: 2 pF -0.28 / +0.45, 2.5 pF -0.44 / +0.38, 3 pF -0.57 / +0.32, 5 pF -0.92 / +0.15, and 2.4 pF (Cx, 1.2 pF a unit) -0.41 / +0.40 dB, the two margins balanced at ~0.1 dB; with it the model's long-channel eye reads 40.9 / 41.6 mV and timing_margin 0.342 / 0.475 UI at slow / slow_lowr, the worst-seed launch swing 379.0 / 284.9 mVppd and de-emphasis 14.39 / 16.44 dB (seed 4), |Zout| at 1 GHz at slow 97.9 ohm at full scale and 237.4 at the code cap (9.8% of the signal current lost; make outstage CORNER=slow), code steps 28->60 8.8 ns, 60->28 12.6, 28->31 3.0, 31->32 0.04. Also tried, not taken: series switches 4x wider (the mirror's drain-source voltage 12-16 mV higher at the same x): long-channel eye 41.6 mV without a capacitor and 44.8 with Cx at 2 pF, but four times the off switches' leakage, which already reads +1.6% at code 1 at slow; the reference's top diode 45 instances instead of 32 (x ~14 mV higher): 35.3 mV. The root is the tail's dip at each crossing, which the DAC can only absorb; a lower crossing swing or a higher crossing point of the outsw gates would remove it (not tried).
+- trim bench with the unit-instance DAC: 1,249 CPU-s at tt (656 s wall; 377 with the gate-switched mirror); cause: the check transients carried the DAC's 1,893 unit instances each under its own offset, against 36 devices; fix: the check runs the DAC at nominal (benches/trim.py CHECK_NOMINAL, txslice/mismatch.py apply(nominal=)), as its offsets move the main tap's static current, which the four phases share, and no phase's edge against another's: at tt ui_error_trimmed read 0.7065 ps with the DAC under mismatch and 0.705 ps without, the untrimmed 8.242 / 8.24 ps; 386 CPU-s. The DAC's own mismatch is judged by the dac bench (every instance, 20 seeds) and the driver bench (5 seeds).
+- dac bench on the unit-instance DAC at tt: the nominal deck stopped at (0.3 V, code 49) with "timestep too small; trouble with node ref_main" after gmin and source stepping and the transient op (attempt 4's note above: the same point); cause: from zero Newton ran every node of both DACs to NaN (the 50 uA bench reference into a gate line that carries nothing at zero volts, under 16,000 fins); tries, that point alone: itl1=500 and gmin=1e-15 failed, KLU solved it but lost eight other points of the slow deck; fix: .options rshunt=1e9 (1 Gohm from every node to ground, as in the driver bench's DC decks): all 192 points solve at tt, slow, slow_lowr and fast, within 0.017% of Sparse without it at every code >= 1 where both solve (slow, slow_lowr, fast; at code 0 the side DAC's 0.76 uA of leakage moves by 6 nA).
+

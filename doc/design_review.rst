@@ -203,21 +203,24 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - major
      - 40 DC copies of the main DAC under 10 mV sigma delvtrand: sigma 19% (slow) and 25% (tt) of the current, one
        copy lost regulation; a quarter of dies would miss the 250 mVppd launch swing at slow_lowr
-     - open: a triode-bit DAC (sigma 3.9-5.8%) was built and not adopted (its regulation loop settles at ~5 kHz,
-       too slow for code steps); one-fin unit mirror devices (attempt 2: main sigma 0.5-1.6%, side -28.6% from
-       the OTA's offset, 3 seeds at slow) were not adopted either; attempt 3 (four-high unit-instance stacks,
-       unit-instance OTA: worst of 20 seeds within 4.3-4.8% at slow, tt and fast) was not adopted as it moved
-       model_agreement at slow to 21.81% and CI to 238.9 CPU-minutes; the gate-switched mirror stays
-     - ``dac`` bench seed loop (make dac, 20 seeds); ``driver`` bench, 5 seeds: rows launch_swing_worst_seed,
-       deemphasis_max_worst_seed (signoff/tx_slice.toml); pending dac-mismatch
+     - a mirror of one-fin unit instances over ideal source resistors (128 instances and 560 ohm a 50 uA; a
+       resistor carries no offset), switched in series at the bits' feet, under a regulated cascode whose OTA is
+       built of unit instances, and a capacitor on the cascode's source against the mux crossings (attempt 5,
+       after a triode-bit DAC, one-fin mirror devices, four-high stacks and attempt 4; doc/design_notes.rst):
+       worst of 20 seeds +4.50 / -4.26 / +4.78 / -5.18% (slow / tt / slow_lowr / fast), sigma at main code 60
+       1.22 / 1.53 / 1.41 / 1.83%, every seed monotonic, none lost; worst-seed de-emphasis 14.4 / 16.4 dB
+     - ``dac`` bench seed loop (make dac JOBS=2 CORNER=C, 20 seeds, every corner); ``driver`` bench, 5 seeds: rows
+       launch_swing_worst_seed, deemphasis_max_worst_seed (signoff/tx_slice.toml)
    * - R5
      - major
      - slow, full-scale codes on one pad (12.47 mA, pad 0.325 V): the ON switch and the main DAC's cascode are in
        triode, so above the DAC loop's bandwidth the output stage is no current source
-     - measured: |Zout| 138 ohm at 1 GHz (15.5% of the signal current lost); a cap on the summed codes,
-       2 main + 2 post1 + pre + post2 <= 213 (|Zout| >= 324 ohm at 1 GHz), enforced by the logic: ss_lms drops
-       an update's up-steps that would pass it, tx_regs refuses a MAIN or SIDE write past it (doc/logic.rst)
-     - ``outstage`` bench (make outstage CORNER=slow): zout_full_min_ohm 138.1, zout_deemph_min_ohm 323.9 (the
+     - measured: |Zout| 138 ohm at 1 GHz (15.5% of the signal current lost) with the gate-switched mirror, 97.9
+       ohm (20.9%) with the unit-instance DAC and its capacitor on x; a cap on the summed codes,
+       2 main + 2 post1 + pre + post2 <= 213 (|Zout| >= 324 ohm at 1 GHz then, 237 ohm now, 9.8% lost), enforced
+       by the logic: ss_lms drops an update's up-steps that would pass it, tx_regs refuses a MAIN or SIDE write
+       past it (doc/logic.rst)
+     - ``outstage`` bench (make outstage CORNER=slow): zout_full_min_ohm 97.9, zout_deemph_min_ohm 237.4 (the
        cap's codes); ``logic`` bench, lms_cases training_into_the_code_cap and cap_hungry_channel_trains_at_the_cap,
        top_cases code_cap_refuses_writes
    * - R6

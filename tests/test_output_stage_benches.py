@@ -257,3 +257,4 @@ def test_seed_decks_are_the_mismatch_pass_of_each_point():
         direct, _ = mismatch.apply(dac.build_deck("tt", 0.7, "seed4", [pt], guesses[pt]), 4)
         assert decks[k] == direct
     assert decks[0] != decks[1]
+    assert all(d.count(".options rshunt=1e9\n") == 1 for d in decks[:3])   # once, before the nodeset
