@@ -115,40 +115,40 @@ Block figures
      - fast
      - run
    * - launch swing, main 6 mA, mVppd (limit >= 250 at slow corners)
-     - 329.2
-     - 348.3
-     - 276.7
-     - 303.0
+     - 356.4
+     - 386.2
+     - 291.1
+     - 320.5
      - driver
    * - de-emphasis, side taps off, dB (limit +-0.5 at slow corners)
-     - +0.82
-     - -0.24
-     - +0.33
-     - +0.94
+     - +1.25
+     - -0.41
+     - +0.40
+     - +1.31
      - driver
    * - de-emphasis, main 60 post1 31 post2 31, dB (limit >= 12 at slow corners)
-     - 18.03
-     - 16.06
-     - 18.00
-     - 18.84
+     - 18.12
+     - 15.69
+     - 17.96
+     - 18.90
      - driver
    * - mux swing at the output pairs, mV
-     - 430
+     - 426
      - 362
-     - 362
-     - 474
+     - 361
+     - 471
      - driver
    * - mux 10-90% edge, ps
-     - 31.6
-     - 38.3
+     - 32.1
+     - 39.1
      - 29.4
-     - 27.1
+     - 27.3
      - driver
    * - OFF-side current, main pair, %
-     - 0.77
-     - 0.72
+     - 0.68
+     - 0.80
+     - 0.60
      - 0.71
-     - 0.79
      - driver
    * - worst window-boundary gap, ps
      - 0.27
@@ -157,28 +157,28 @@ Block figures
      - 0.05
      - driver
    * - driver power (launch setting, far end included), mW
-     - 12.5
-     - 10.1
-     - 11.0
-     - 15.5
+     - 12.8
+     - 10.4
+     - 11.3
+     - 15.8
      - driver
    * - DAC worst error, codes >= 4, tail 0.15-0.5 V, %
-     - 0.08
-     - 0.87
-     - 0.87
-     - 0.12
+     - 0.10
+     - 1.01
+     - 0.57
+     - 0.06
      - dac
    * - DAC main current at code 60, mA
      - 5.997
-     - 5.992
-     - 5.992
+     - 5.991
+     - 5.991
      - 5.997
      - dac
    * - output stage alone, 12 mA on, pJ/bit (known answer 0.42 at tt)
      - 0.418
+     - 0.394
      - 0.395
-     - 0.395
-     - 0.440
+     - 0.439
      - outstage
    * - trim step max / min, ps
      - 0.30 / 0.27
@@ -217,8 +217,9 @@ Block figures
      - 1.2; 0.393
      - serializer
 
-Runs: ``python3 benches/NAME.py --corner C`` (``make NAME CORNER=C``), schematic, one run a corner. The
-driver figures are with the DAC cascode at 1100 fins a unit (the committed netlist).
+Runs: ``python3 benches/NAME.py --corner C`` (``make NAME CORNER=C``), schematic, one run a corner: the driver
+figures from the clean-clone CI run of bb053fe, the dac and outstage figures from make runs on the circuit of
+bb053fe, the clkpre and serializer figures from earlier runs of those benches (neither carries the DAC).
 
 Mismatch
 --------
@@ -234,36 +235,40 @@ seeds by ``txslice/mismatch.py``), schematic.
      - slow_lowr
      - run
    * - launch swing, worst of seeds 1-5, mVppd (row >= 250)
-     - 352.9 (seed 2)
-     - 280.8 (seed 2)
+     - 379.0 (seed 3)
+     - 284.9 (seed 3)
      - driver
    * - largest de-emphasis, worst of seeds 1-5, dB (row >= 12)
-     - 9.75 (seed 5)
-     - 11.66 (seed 5)
+     - 14.39 (seed 4)
+     - 16.44 (seed 4)
      - driver
-   * - DAC, 20 seeds, codes 1-63, tails 0.15/0.3/0.5 V: worst error against nominal; sigma at main code 60
-     - +55.7% (seed 9, side code 1, tail 0.5 V); 12.0% (all 20 seeds ran, each point started from the nominal solution)
-     - not run
+   * - DAC, 20 seeds, codes 1-63, tails 0.15/0.3/0.5 V: worst error against code x LSB; sigma at main code 60
+     - +4.50% (seed 15, main code 1, tail 0.5 V); 1.22%
+     - +4.78% (seed 15, main code 1, tail 0.5 V); 1.41%
      - dac
-   * - DAC, smallest step over the seeds, LSB
-     - -5.7 (non-monotonic, main code 31 to 32, tail 0.5 V)
-     - not run
+   * - DAC, smallest step over the seeds, LSB; seeds losing regulation
+     - 0.59 (main code 31 to 32, tail 0.15 V); 0
+     - 0.54 (main code 31 to 32, tail 0.15 V); 0
      - dac
 
 Each driver seed's figure is the nominal transient's moved by that seed's DC change against the same DC
 sweep without mismatch (a DC run cannot see dynamics; clkpre, timing only, is left out of it); each seed's
 state starts from the nominal solution of that state. At tt and fast, where no row applies, the worst seed
-gives 334.9 / 309.0 mVppd and 10.55 / 10.65 dB (driver bench, clean-clone CI run of 9ad17ca, as the slow
-columns; the same since b58efe3). The DAC
-bench flags 15 of the 20 seeds as lost regulation by its test (mirror drain more than 25 mV from the
-reference, or the cascode gate at a rail), which for this DAC's single-instance OTA (an offset of ~27 mV
-sigma) counts large offsets too. A triode-bit DAC built against this (sigma 3.9-5.8%) was not adopted: see
-doc/design_notes.rst.
+gives 348.4 / 312.3 mVppd and 16.52 / 17.02 dB (driver bench, clean-clone CI run of bb053fe, as the slow
+columns). The DAC bench (``make dac JOBS=2 CORNER=C``, the circuit of bb053fe: its capacitors carry no DC)
+runs every code of the main and a side DAC at each tail voltage, one operating point each from that point's
+nominal solution, on all 3,530 instances: at tt the worst seed reads -4.26% (seed 11, main code 16, tail
+0.15 V), sigma 1.53% at main code 60, smallest step 0.47 LSB; at fast -5.18% (seed 14, main code 1, tail
+0.15 V), 1.83%, 0.36 LSB; at every corner every seed is monotonic and none loses regulation (mirror drains
+within 25 mV of the reference, cascode gate off the rails). Nominal error from code 4 up: 0.10 / 1.01 / 0.57
+/ 0.06% (tt / slow / slow_lowr / fast); at code 1 the off switches' leakage adds ~1.6% at slow. The earlier
+DACs (gate-switched mirror: +55.7% at slow, sigma 12.0%, non-monotonic; a triode-bit DAC; four-high stacks)
+are in doc/design_notes.rst.
 
-At slow with full-scale codes on one pad (pad at 0.325 V, main tail 0.215 V) the output stage's |Zout| is
-778 Ω at 1 MHz, 254 Ω at 10 MHz and 133 Ω at 1 GHz, 16.0% of the signal current lost into the 25 Ω load; at
-the max de-emphasis codes (0/60/31/31, pad 0.375 V) it is 317 Ω at 1 GHz, 7.4% (``make outstage
-CORNER=slow``, the two-NMOS bit switches of this version).
+At slow with full-scale codes on one pad (pad at 0.325 V) the output stage's |Zout| is 1,666 Ω at 1 MHz,
+653 Ω at 10 MHz and 98 Ω at 1 GHz, 20.9% of the signal current lost into the 25 Ω load; at the max
+de-emphasis codes (0/60/31/31) it is 238 Ω at 1 GHz, 9.8% (``make outstage CORNER=slow``). The capacitor on
+the cascode's source costs part of that: without it 129 / 311 Ω; the gate-switched mirror read 133 / 317 Ω.
 
 Phase trim (mismatch)
 ---------------------
@@ -271,7 +276,8 @@ Phase trim (mismatch)
 The four clkpre with their mux load, bench clocks with 5 ps spacing errors (55/55/45/45 and 55/45/55/45 ps, ph0
 the reference), seeds 1-5. Per seed: each phase's 128-code delay table on transistors, the RTL trim loop
 (Icarus, cocotb) on the sense model built from it (300 mVppd, +2 mV comparator offset), then the pad's UIs
-through the main-tap mux, outsw, idac at code 60, term and the pads, at codes 64 and at the logic's codes. UIs
+through the main-tap mux, outsw, idac at code 60 (at nominal: its offsets move no phase against another), term
+and the pads, at codes 64 and at the logic's codes. UIs
 are averaged over data 1010 and 0101 (pulse-width distortion cancels, as in the sense pattern); the
 one-polarity figure is printed beside. Run: the trim bench in the CI run named in the README, schematic.
 
@@ -284,25 +290,25 @@ one-polarity figure is printed beside. Run: the trim bench in the CI run named i
      - slow_lowr
      - fast
    * - worst |UI - 50 ps| after trim, ps (limit <= 1.5)
-     - 0.733
-     - 1.084
-     - 0.906
+     - 0.692
+     - 1.009
+     - 0.877
      - 0.692
    * - the same, one data polarity, ps (no row)
-     - 1.272
-     - 1.712
-     - 1.791
-     - 1.068
+     - 1.292
+     - 1.870
+     - 1.821
+     - 1.110
    * - pulse-width distortion, worst, ps
      - 0.95
-     - 1.58
-     - 1.58
-     - 0.69
+     - 1.66
+     - 1.61
+     - 0.68
    * - worst |UI - 50 ps| before trim, ps (limit >= 4)
-     - 8.245
-     - 10.02
-     - 8.847
-     - 7.115
+     - 8.218
+     - 10.22
+     - 8.841
+     - 7.093
    * - applied spacing error measured at the bench clocks, ps (limit >= 4.9)
      - 5.023
      - 5.023
@@ -330,7 +336,7 @@ one-polarity figure is printed beside. Run: the trim bench in the CI run named i
      - 1
 
 The fast corner's fail: seed 1 with 55/55/45/45 needs ph2 10 ps early plus its own predriver offset, past the
-10.51 ps its trim reaches; the loop flags it (its UIs there lie within 0.54 ps).
+10.51 ps its trim reaches; the loop flags it (its UIs there lie within 0.47 ps).
 
 Sense path (mismatch)
 ---------------------
@@ -376,8 +382,9 @@ points, the sense path alone); the comparator takes only its switching charge. T
 Wire loads doubled (wire2x)
 ---------------------------
 
-Every wire load of clkpre and cmlmux4 doubled (ASAP7 has no analog layout here). ``make wire2x``, this
-version's circuits, schematic blocks and the model.
+Every wire load of clkpre and cmlmux4 doubled (ASAP7 has no analog layout here). ``make wire2x``, schematic
+blocks and the model: the wire2x bench in the clean-clone CI run of bb053fe (nominal in brackets: the model
+and trim benches of that run), but for the clkpre delays, from an earlier run (clkpre carries no DAC).
 
 .. list-table::
    :header-rows: 1
@@ -389,16 +396,16 @@ version's circuits, schematic blocks and the model.
      - 103.8 (97.6)
      - 91.2 (86.1)
    * - model eye, long channel, trained taps, mV (stretch >= 30)
-     - 44.17 (46.24)
-     - 44.85 (43.92)
+     - 35.58 (40.93)
+     - 41.39 (41.56)
    * - trained codes pre / main / post1 / post2
-     - 6 / 60 / 26 / 3
-     - 6 / 60 / 25 / 3
+     - 6 / 60 / 25 / 6
+     - 4 / 60 / 25 / 5
    * - trimmed UI error, seeds 1-2, ps (stretch <= 1.5)
-     - 1.095 (1.08)
+     - 1.033 (seeds 1-5 without the doubling: 1.009)
      - not run
    * - trim range / largest step, seeds 1-2, ps
-     - 18.96 / 0.394 (23.08 / 0.488)
+     - 18.96 / 0.394 (23.08 / 0.492, seeds 1-5)
      - not run
 
 Channels (channel model)
@@ -430,10 +437,10 @@ sampling rule.
      - slow_lowr
      - fast
    * - tap codes pre / main / post1 / post2 (from the logic on the model)
-     - 3 / 60 / 25 / 5
-     - 3 / 60 / 26 / 5
-     - 7 / 60 / 25 / 6
-     - 4 / 60 / 24 / 5
+     - 3 / 60 / 26 / 4
+     - 12 / 60 / 26 / 1
+     - 4 / 60 / 25 / 5
+     - 3 / 60 / 24 / 4
    * - trim codes ph0..ph3 (from the logic on the model)
      - 64 / 64 / 64 / 64
      - 64 / 64 / 64 / 65
@@ -445,30 +452,30 @@ sampling rule.
      - 0 / 448
      - 0 / 448
    * - eye height, mV (limit >= 30 at slow corners)
-     - 70.32
-     - 68.70
-     - 69.50
-     - 64.96
+     - 72.98
+     - 68.37
+     - 66.96
+     - 65.99
    * - eye width, UI (limit >= 0.5 at slow corners)
-     - 0.783
-     - 0.635
-     - 0.683
-     - 0.592
+     - 0.765
+     - 0.694
+     - 0.687
+     - 0.601
    * - model eye on the same bits, mV; agreement, % (limit <= 20)
-     - 69.46; 1.22
-     - 73.93; 7.62
-     - 70.29; 1.14
-     - 70.77; 8.94
+     - 69.70; 4.50
+     - 68.20; 0.26
+     - 68.13; 1.76
+     - 72.39; 9.71
    * - model eye width on the same bits, UI; at an estimated 1e-12 (1 mV, 0.5 ps rms), UI
-     - 0.823; 0.621
-     - 0.679; 0.487
-     - 0.654; 0.496
-     - 0.746; 0.552
+     - 0.794; 0.473
+     - 0.650; 0.417
+     - 0.664; 0.464
+     - 0.740; 0.471
    * - energy, pJ/bit (limit <= 3.5 at tt; stretch 1.6)
-     - 0.751
-     - 0.620
-     - 0.671
-     - 0.917
+     - 0.770
+     - 0.650
+     - 0.683
+     - 0.930
    * - latency found, UI
      - 63
      - 62
@@ -501,15 +508,15 @@ slow in the CI run named in the README (slow column; the README has all four).
    * - pad DC transresistance, Ω; compression at the pulse codes (side taps at half scale), %
      - 27.27; 0.008
    * - words to settle, short / long channel
-     - 3,297 / 2,273
+     - 2,689 / 4,065
    * - trained codes short; long
-     - 3/60/9/5; 3/60/26/5
+     - 5/60/10/6; 12/60/26/1
    * - eye height short / long (32,767 bits), mV
-     - 199.7 / 46.2
+     - 192.1 / 40.9
    * - timing margin at 1e-12 (estimate), short / long, UI
-     - 0.726 / 0.487
+     - 0.680 / 0.342
    * - CPU time of the bench
-     - 274 s (in CI, beside the other benches)
+     - 109 s (in CI, beside the other benches)
 
 Limits of the model, as measured: it carries no mismatch (the driver, trim, sense and DAC benches run the
 seeds); its edges are taken at one code a tap (main 60, side taps at 16), scaled in proportion to each code's
@@ -518,7 +525,8 @@ transresistance at code 31, 1.11-1.13x at 16, 1.27-1.31x at 6: the charge its ta
 transition does not scale with the current). Against the output path in transistors into the short link at
 slow (``python3 benches/model.py --corner slow --check``, schematic) its far-end waveform misses by up to
 21.4% of the peak (rms 7.7 mV) while the inner eye at the bit centres agrees within 2.3% (165.0 against
-168.9 mV); on the lane's own bits, codes and alignment, model_agreement reads 1.1-8.9% (limit 20).
+168.9 mV; that check ran on the gate-switched mirror DAC and was not re-run on this one); on the lane's own
+bits, codes and alignment, model_agreement reads 0.3-9.7% (limit 20).
 
 Logic
 -----
@@ -567,7 +575,7 @@ These are model figures (an estimate of the loops' behaviour), not transistor on
 the stated sense-path offset and noise is modelled.
 
 Figures of the logic bench (40 cases, 0 failures, one listed miss) from the clean-clone CI run of 9ad17ca
-(its case logs; the same as in the run of 9a6b16c).
+(its case logs; the same as in the run of 9a6b16c; the run of bb053fe read the same counts).
 
 Through the kit's stock OpenROAD flow (``flow/run.sh``, ``benches/flow.py``, ``make flow``; LVT cells, 2
 cores, 13-19 minutes run alone, cell padding 2 sites, top routing layer M5, density 0.70, the pin floorplan of

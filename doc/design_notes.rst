@@ -156,4 +156,5 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - idac attempt 4's deemphasis_off (+0.65 dB at slow_lowr against +-0.5; driver bench): cause, read from the driver deck's launch run with the main DAC's nodes written out (scratch, slow_lowr): each mux crossing pulls the main tail from ~0.26 to ~0.14 V (the outsw gates cross at mid-swing, 0.45 V, and at 3 mA each the pair needs ~0.30 V of Vgs), the cascode goes triode and the pair's current falls to 3.3 mA, and x falls from 0.107 to 0.089 V into the mirror's drains (16,000 fins for main against ~2,000 in the gate-switched mirror; the bias line follows x by about a third through their Cgd); as x recovers over ~100 ps the cascode passes gm times that fall more, so the main pair's current peaks at 6.49 mA against 5.97 steady at the next bit's centre (6.27 with the gate-switched mirror, whose x recovers in ~40 ps). The transient's launch swing (286 mVppd) is its largest sample, the first bit after a transition, against 266 in DC. Tries (launch run alone; deemphasis_off at slow / slow_lowr, main DAC's value, each DAC scaled with its unit unless named): the bias line's capacitor 200 fF -> 5 pF: +0.88 at slow_lowr; 1 pF on the tail +0.80; 1 pF from x to the tail +1.60; the cascode 1,600 fins a unit +0.84, 750 +0.48; a capacitor from the cascode's gate to x, holding its Vgs through the fall (the same value in every DAC): 2 pF -0.23 / +0.39, 3 pF -0.37 / +0.31, 5 pF -0.53 / +0.21, and 2.5 pF (1.25 pF a unit) -0.31 / +0.34 in the driver bench with the worst-seed de-emphasis 14.55 / 16.45 dB, but the model's long-channel eye at slow fell to 29.4 mV (38.3 without it, 46.2 with the gate-switched mirror) and timing_margin at slow to 0.091 UI, under the stretch row's 0.3, for any value from 1.5 pF (29.6 mV) up, and |Zout| at 1 GHz at the code cap fell from 311 to 217 ohm and code steps slowed 2-3x (28->60 20.6 ns against 9.0, main, 0.3 V tail, slow); a clean-clone CI run of that version (2e57f3d) read SIGNOFF OPEN with every row met but those two stretch rows (wire2x_eye_height_long 28.06 mV at slow). Fix: a capacitor from x to ground, which supplies the cascode's deficit so that x falls less: 2 pF -0.28 / +0.45, 2.5 pF -0.44 / +0.38, 3 pF -0.57 / +0.32, 5 pF -0.92 / +0.15, and 2.4 pF (Cx, 1.2 pF a unit) -0.41 / +0.40 dB, the two margins balanced at ~0.1 dB; with it the model's long-channel eye reads 40.9 / 41.6 mV and timing_margin 0.342 / 0.475 UI at slow / slow_lowr, the worst-seed launch swing 379.0 / 284.9 mVppd and de-emphasis 14.39 / 16.44 dB (seed 4), |Zout| at 1 GHz at slow 97.9 ohm at full scale and 237.4 at the code cap (9.8% of the signal current lost; make outstage CORNER=slow), code steps 28->60 8.8 ns, 60->28 12.6, 28->31 3.0, 31->32 0.04. Also tried, not taken: series switches 4x wider (the mirror's drain-source voltage 12-16 mV higher at the same x): long-channel eye 41.6 mV without a capacitor and 44.8 with Cx at 2 pF, but four times the off switches' leakage, which already reads +1.6% at code 1 at slow; the reference's top diode 45 instances instead of 32 (x ~14 mV higher): 35.3 mV. The root is the tail's dip at each crossing, which the DAC can only absorb; a lower crossing swing or a higher crossing point of the outsw gates would remove it (not tried).
 - trim bench with the unit-instance DAC: 1,249 CPU-s at tt (656 s wall; 377 with the gate-switched mirror); cause: the check transients carried the DAC's 1,893 unit instances each under its own offset, against 36 devices; fix: the check runs the DAC at nominal (benches/trim.py CHECK_NOMINAL, txslice/mismatch.py apply(nominal=)), as its offsets move the main tap's static current, which the four phases share, and no phase's edge against another's: at tt ui_error_trimmed read 0.7065 ps with the DAC under mismatch and 0.705 ps without, the untrimmed 8.242 / 8.24 ps; 386 CPU-s. The DAC's own mismatch is judged by the dac bench (every instance, 20 seeds) and the driver bench (5 seeds).
 - dac bench on the unit-instance DAC at tt: the nominal deck stopped at (0.3 V, code 49) with "timestep too small; trouble with node ref_main" after gmin and source stepping and the transient op (attempt 4's note above: the same point); cause: from zero Newton ran every node of both DACs to NaN (the 50 uA bench reference into a gate line that carries nothing at zero volts, under 16,000 fins); tries, that point alone: itl1=500 and gmin=1e-15 failed, KLU solved it but lost eight other points of the slow deck; fix: .options rshunt=1e9 (1 Gohm from every node to ground, as in the driver bench's DC decks): all 192 points solve at tt, slow, slow_lowr and fast, within 0.017% of Sparse without it at every code >= 1 where both solve (slow, slow_lowr, fast; at code 0 the side DAC's 0.76 uA of leakage moves by 6 nA).
+- CI with the unit-instance DAC: clean-clone run of 2e57f3d (the capacitor from the cascode's gate to x), 8 cores with the DAC's 20-seed runs at four corners (8 processes) and the DAC studies beside it: exit 0, SIGNOFF OPEN, 56 min 33 s, CI time 3,393 s, 171.0 CPU-minutes, every row met but the stretch rows timing_margin (0.091 UI at slow) and wire2x_eye_height_long (28.06 mV at slow), faults 4 of 4 in 511 s; not kept (the note above). Clean-clone run of bb053fe (Cx on x), 8 cores, the outstage bench at four corners on one core beside it for its first ~5 minutes: exit 0, SIGNOFF OPEN, 29 min 39 s, CI time 1,779 s, 151.3 CPU-minutes (8,863 s user, 215 s sys), 45 of 45 rows and every stretch row met, faults 4 of 4 in 212 s (dac_reference_unit: eye_height_short 106.8 / 111.7 / 89.2 / 89.6 mV); per corner (tt / slow / slow_lowr / fast) the lane took 830 / 747 / 816 / 853 CPU-s and the trim bench 340 / 319 / 324 / 352, both inside their 15 and 6 CPU-minutes at every corner; the faults ~20-22 CPU-minutes, past their 10.
 

@@ -63,7 +63,8 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - ``trim`` bench: per seed (1-5) the four phases' delay tables on transistors, the RTL trim loop on the sense
        model built from them, the pad's UIs before and after trim; rows trim_clock_error (5.02 ps measured at
        the bench clocks' crossings) and trim_untrimmed_error (>= 4 ps) hold the bench to its applied error. The
-       planted fault that flips the loop's sense polarity: not built (faults' CPU budget, signoff/pending)
+       planted fault that flips the loop's sense polarity: not built (the four faults built already take ~20 CPU-minutes
+       against the 10 given)
    * - A3/B5/C6
      - major
      - 41 codes cannot give <= 0.5 ps at slow and +-10 ps at fast
@@ -128,7 +129,8 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - major
      - a 6% launch error or 1 ps of UI error uses 20% of a 30-40 mV eye
      - model from per-tap, per-slot step responses, 16 DC pad levels, per-slot UIs, same bits and eye code
-     - not built yet (row model_agreement pending)
+     - ``lane`` bench: model_agreement_pct at every corner, the model against the transistor lane on the same bits
+       (0.3-9.7% in the CI run of bb053fe, limit 20)
    * - C9
      - major
      - a pulse against the FFT of its own .ac is circular; a log sweep aliases a 5 ns delay; a short ladder's

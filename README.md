@@ -33,9 +33,8 @@ Every row of `signoff/tx_slice.limits.toml`, and the project's own rows of `sign
 *schematic* = transistor netlists in ngspice (pre-layout, junction areas, 0.15 fF wire loads), *model* = the
 Python link model built from the corner's block simulations, *channel model* = the RLGC ladders. No figure
 comes from an extracted layout: ASAP7 has no analog layout in this project. Figures: the clean-clone CI run of
-9ad17ca (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_lowr / fast; every figure but the
-flow's slacks and word arrival (the logic's layout now has its pin floorplan) is the same as in the runs of e08bcf1
-and 056a4b4.
+bb053fe (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_lowr / fast, with the unit-instance
+DAC; the channel, logic and flow figures are the same as in the runs of 9ad17ca to 2d120b4.
 
 | row | figure | limit | corners | result | source |
 |---|---|---|---|---|---|
@@ -43,33 +42,33 @@ and 056a4b4.
 | prbs_typical_bits | lane.bits_compared | ≥ 400 | tt | met: 448 compared (620 simulated) | schematic |
 | prbs_every_corner | lane.bit_errors | ≤ 0 bits | all four | met: 0 at each | schematic, logic's codes |
 | prbs_every_corner_bits | lane.bits_compared | ≥ 400 | all four | met: 448 at each | schematic |
-| eye_height_long | lane.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 68.70 / 69.50 mV | schematic, logic's codes |
-| eye_width_long | lane.eye_width_ui | ≥ 0.5 UI | slow, slow_lowr | met: 0.635 / 0.683 UI | schematic, logic's codes |
-| eye_height_long_every_corner (stretch) | lane.eye_height_mv | ≥ 30 mV | all four | met: tt 70.32, fast 64.96 mV (widths 0.783, 0.592 UI) | schematic |
-| model_agreement | lane.model_agreement_pct | ≤ 20% | all four | met: 1.22 / 7.62 / 1.14 / 8.94 % | model against schematic, same bits |
-| energy | lane.energy_pj_per_bit | ≤ 3.5 pJ/bit | tt | met: 0.751 | schematic |
-| energy_stretch (stretch) | lane.energy_pj_per_bit | ≤ 1.6 pJ/bit | tt | met: 0.751 | schematic |
-| launch_swing | driver.launch_swing_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 346.9 / 276.1 | schematic |
-| launch_swing_every_corner (stretch) | driver.launch_swing_mvppd | ≥ 250 mVppd | all four | met: tt 328.7, fast 302.8 | schematic |
-| deemphasis_off | driver.deemphasis_off_db | ±0.5 dB | slow, slow_lowr | met: -0.25 / +0.32 (tt +0.80, fast +0.94, no row there) | schematic |
-| deemphasis_max | driver.deemphasis_max_db | ≥ 12 dB | slow, slow_lowr | met: 16.13 / 18.04 (main 60, post1 31, post2 31, pre 0) | schematic |
-| launch_swing_worst_seed (own) | driver.launch_swing_worst_seed_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 352.9 / 280.8, worst of 5 seeds | schematic, mismatch |
-| deemphasis_max_worst_seed (own) | driver.deemphasis_max_worst_seed_db | ≥ 12 dB | slow, slow_lowr | **not met**: 9.75 / 11.66, worst of 5 seeds (pending) | schematic, mismatch |
-| ui_error_trimmed | trim.ui_error_trimmed_ps | ≤ 1.5 ps | all four | met: 0.733 / 1.084 / 0.906 / 0.692 ps, worst of 5 seeds and 2 error sets, UIs averaged over both data polarities (one polarity: 1.272 / **1.712** / **1.791** / 1.068 ps, below) | schematic, mismatch, logic's codes on the model |
+| eye_height_long | lane.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 68.37 / 66.96 mV | schematic, logic's codes |
+| eye_width_long | lane.eye_width_ui | ≥ 0.5 UI | slow, slow_lowr | met: 0.694 / 0.687 UI | schematic, logic's codes |
+| eye_height_long_every_corner (stretch) | lane.eye_height_mv | ≥ 30 mV | all four | met: tt 72.98, fast 65.99 mV (widths 0.765, 0.601 UI) | schematic |
+| model_agreement | lane.model_agreement_pct | ≤ 20% | all four | met: 4.50 / 0.26 / 1.76 / 9.71 % | model against schematic, same bits |
+| energy | lane.energy_pj_per_bit | ≤ 3.5 pJ/bit | tt | met: 0.770 | schematic |
+| energy_stretch (stretch) | lane.energy_pj_per_bit | ≤ 1.6 pJ/bit | tt | met: 0.770 | schematic |
+| launch_swing | driver.launch_swing_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 386.2 / 291.1 | schematic |
+| launch_swing_every_corner (stretch) | driver.launch_swing_mvppd | ≥ 250 mVppd | all four | met: tt 356.4, fast 320.5 | schematic |
+| deemphasis_off | driver.deemphasis_off_db | ±0.5 dB | slow, slow_lowr | met: -0.41 / +0.40 (tt +1.25, fast +1.31, no row there) | schematic |
+| deemphasis_max | driver.deemphasis_max_db | ≥ 12 dB | slow, slow_lowr | met: 15.69 / 17.96 (main 60, post1 31, post2 31, pre 0) | schematic |
+| launch_swing_worst_seed (own) | driver.launch_swing_worst_seed_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 379.0 / 284.9, worst of 5 seeds (seed 3) | schematic, mismatch |
+| deemphasis_max_worst_seed (own) | driver.deemphasis_max_worst_seed_db | ≥ 12 dB | slow, slow_lowr | met: 14.39 / 16.44, worst of 5 seeds (seed 4) | schematic, mismatch |
+| ui_error_trimmed | trim.ui_error_trimmed_ps | ≤ 1.5 ps | all four | met: 0.692 / 1.009 / 0.877 / 0.692 ps, worst of 5 seeds and 2 error sets, UIs averaged over both data polarities (one polarity: 1.292 / **1.870** / **1.821** / 1.110 ps, below) | schematic, mismatch (the DAC nominal), logic's codes on the model |
 | trim_clock_error | trim.clock_spacing_error_ps | ≥ 4.9 ps | all four | met: 5.023 ps at each | bench clocks, measured at their crossings |
-| trim_untrimmed_error | trim.ui_error_untrimmed_ps | ≥ 4 ps | all four | met: 8.245 / 10.02 / 8.847 / 7.115 ps | schematic, mismatch |
+| trim_untrimmed_error | trim.ui_error_untrimmed_ps | ≥ 4 ps | all four | met: 8.218 / 10.22 / 8.841 / 7.093 ps | schematic, mismatch |
 | trim_range | trim.range_ps | ≥ 10 ps | all four | met: 16.56 / 23.08 / 17.47 / 10.51 ps, worst seed | schematic, mismatch |
 | trim_step | trim.step_max_ps | ≤ 0.5 ps | all four | met: 0.334 / 0.492 / 0.391 / 0.270 ps | schematic, mismatch |
 | trim_monotonic | trim.step_min_ps | ≥ 0 ps | all four | met: 0.247 / 0.311 / 0.240 / 0.089 ps | schematic, mismatch |
 | trim_seeds | trim.seeds | ≥ 5 | all four | met: 5 (seeds 1-5) | bench |
 | sense_offset | sense.offset_mv | ≤ 2 mV | all four | met: 0.533 / 0.785 / 0.675 / 0.689 mV, worst of 5 seeds, after a 30 µs hold (0.15 / 0.30 / 0.30 / 0.00 right after auto-zero) | schematic, mismatch |
 | sense_seeds | sense.seeds | ≥ 5 | all four | met: 5 (seeds 1-5) | bench |
-| wire2x_eye_height_long (stretch) | wire2x.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 44.17 / 44.85 mV (46.24 / 43.92 without the doubling, model bench) | model, wire loads of clkpre and cmlmux4 doubled |
-| wire2x_ui_error_trimmed (stretch) | wire2x.ui_error_trimmed_ps | ≤ 1.5 ps | slow | met: 1.095 ps over seeds 1-2 (1.08 for the same seeds without the doubling, trim bench) | schematic, mismatch, wire loads doubled |
-| eye_height_short | model.eye_height_short_mv | ≥ 100 mV | all four | met: 203.9 / 199.7 / 170.7 / 184.8 mV over 32,767 bits | model |
-| train_words_short | model.train_words_short | ≤ 20,000 | all four | met: 1,569 / 3,297 / 1,889 / 1,089 words | model, RTL in Icarus |
-| train_words_long | model.train_words_long | ≤ 20,000 | all four | met: 2,273 / 2,273 / 2,561 / 2,561 words | model, RTL in Icarus |
-| timing_margin (stretch) | model.timing_margin_ui | ≥ 0.3 UI | all four | met: 0.551 / 0.487 / 0.391 / 0.543 UI, the worse channel's, here the long one (short 0.82 / 0.73 / 0.79 / 0.82) | model estimate |
+| wire2x_eye_height_long (stretch) | wire2x.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 35.58 / 41.39 mV (40.93 / 41.56 without the doubling, model bench) | model, wire loads of clkpre and cmlmux4 doubled |
+| wire2x_ui_error_trimmed (stretch) | wire2x.ui_error_trimmed_ps | ≤ 1.5 ps | slow | met: 1.033 ps over seeds 1-2 | schematic, mismatch (the DAC nominal), wire loads doubled |
+| eye_height_short | model.eye_height_short_mv | ≥ 100 mV | all four | met: 209.2 / 192.1 / 177.5 / 189.5 mV over 32,767 bits | model |
+| train_words_short | model.train_words_short | ≤ 20,000 | all four | met: 2,433 / 2,689 / 2,177 / 1,089 words | model, RTL in Icarus |
+| train_words_long | model.train_words_long | ≤ 20,000 | all four | met: 1,953 / 4,065 / 2,241 / 1,857 words | model, RTL in Icarus |
+| timing_margin (stretch) | model.timing_margin_ui | ≥ 0.3 UI | all four | met: 0.468 / 0.342 / 0.475 / 0.461 UI, the worse channel's, here the long one (short 0.79 / 0.68 / 0.81 / 0.80) | model estimate |
 | logic_failures | logic.failures | ≤ 0 | once | met: 0 (one listed miss, below) | RTL in Icarus around the model |
 | logic_cases | logic.cases | ≥ 4 | once | met: 40 | RTL in Icarus around the model |
 | logic_reset_unknown | logic.reset_unknown_outputs | ≤ 0 | once | met: 0 of 22 outputs | RTL in Icarus |
@@ -87,7 +86,7 @@ and 056a4b4.
 
 **The lane runs the logic's codes.** At each corner the lane bench first builds that corner's model from its
 own block simulations and trains the RTL's ss_lms (Icarus, cocotb) on it for the long channel with both
-aggressors; the transistor lane then runs the settled codes (pre/main/post1/post2): tt 3/60/25/5, slow 3/60/26/5, slow_lowr 7/60/25/6, fast 4/60/24/5.
+aggressors; the transistor lane then runs the settled codes (pre/main/post1/post2): tt 3/60/26/4, slow 12/60/26/1, slow_lowr 4/60/25/5, fast 3/60/24/4.
 It also runs the RTL's trim loop on the same model's phases (the trim deck's delay against code, the pulse run's
 slot boundaries) through the sense model, and sets each clkpre's code to what the loop settles on: ph0..ph3
 64/64/64/64 at tt and fast, 64/64/64/65 at slow and slow_lowr. The lane's bench clocks carry no spacing
@@ -95,7 +94,7 @@ error; the trim bench shows the trim against 5 ps errors. The lane simulates 620
 proves no error rate. Beside each 448-bit eye the lane prints the model's eye on the same bits, aggressor
 sequences and alignment (the victim's bit 0 found on its pad) and sampling rule, whence model_agreement,
 and the model's eye width at an estimated 1e-12 with 1 mV rms noise and 0.5 ps rms jitter assumed:
-0.621 / 0.487 / 0.496 / 0.552 UI against the 448-bit transistor widths above.
+0.473 / 0.417 / 0.464 / 0.471 UI against the 448-bit transistor widths above.
 The victim runs through its own ladders and pads in the lane's transient; each aggressor line enters the
 far-end breakout as a Thevenin source, twice its incident wave behind 50 Ω from one `.ac` of its line
 (`txslice/aggressor.py`; exact for a line ending in a matched lossless T line until a wave returns from its
@@ -108,49 +107,56 @@ compression and the DAC table, all from the corner's own runs, and the links' tr
 `.ac` (checked against a transient pulse within 0.14%). It samples at the equalised eye centre (a phase
 scan) and puts the FEXT at its worst alignment over 16 offsets across a UI. Its check against the transistor
 output path into the short link at slow (`python3 benches/model.py --corner slow --check`) misses the waveform
-by up to 21.4% of its peak (rms 7.7 mV) while the inner eye agrees within 2.3% (limits of the model: the
-datasheet). Its edges are
+by up to 21.4% of its peak (rms 7.7 mV) while the inner eye agrees within 2.3% (run on the gate-switched
+mirror DAC, not re-run on the present one; limits of the model: the datasheet). Its edges are
 taken with the side taps at half scale: a side tap's edge per amp depends on its code, and at full scale the
 model read 17.2% below the transistor lane at slow (doc/design_notes.rst). The long-channel eye over
-32,767 bits at the worst alignment reads 56.1 / 46.2 / 43.9 / 50.8 mV, and its 1e-12 margin estimate meets the 0.3 UI
+32,767 bits at the worst alignment reads 53.9 / 40.9 / 41.6 / 45.5 mV, and its 1e-12 margin estimate meets the 0.3 UI
 stretch row at every corner. A planted circuit slip (`tests/faults/dac_reference_unit.patch`: the DAC's
-reference diode scaled with the DAC's unit, so main's and post1's LSBs fall to 50 µA) must fail the model's
-eye_height_short: by hand on a patched copy (`signoff sim ... model --corner slow_lowr`) it read 91.6 mV
-against the limit's 100 (170.7 without it), training still settling in 1,697 / 2,337 words.
+reference's fins, resistor and replica switch scaled with the DAC's unit, so main's and post1's LSBs fall to
+50 µA) must fail the model's eye_height_short: in the CI run of bb053fe it read 106.8 / 111.7 / 89.2 / 89.6 mV
+(two under the limit's 100; 209.2 / 192.1 / 177.5 / 189.5 without it), training still settling in 769-1,409
+(short) and 1,857-2,401 (long) words.
 
-**Mismatch** (`txslice/mismatch.py`: delvtrand drawn from N(0, 10 mV) for every device instance, fixed seeds).
-The driver, trim and sense benches run seeds 1-5 at every corner (the trim and sense figures above); in the
-driver bench each seed's figure is the nominal transient's moved by the
-seed's DC change, and each seed's DC state starts from the nominal solution of that state (from zero, tt seed 4
-and fast seed 2 did not converge; seeds that converge both ways read the same levels within 1 µV). The worst
-seed keeps the launch swing above 250 mVppd but takes the largest de-emphasis to 9.75 / 11.66 dB at slow /
-slow_lowr (10.55 tt, 10.65 fast), under the 12 dB of the project's row: the gate-switched mirror DAC moves ~12%
-per 10 mV. `make dac` runs 20 seeds (see the datasheet). A triode-bit DAC with a 28-instance OTA pair cut sigma
-to 3.9-5.8% but was not adopted: its regulation loop settles at ~5 kHz, far too slow for the LMS's code steps;
-one-fin unit mirror devices cut the main DAC's sigma to 0.5-1.6% over 3 seeds but left the OTA's offset;
-four-high unit-instance stacks with a unit-instance OTA (attempt 3) held every code within 4.3-4.8% over 20
-seeds at slow, tt and fast and lifted the worst seed's de-emphasis to 15.7 / 17.7 dB, but moved the model's
-agreement at slow to 21.8% (limit 20; with the model's pulse run then at full-scale side codes, which read 17.2% at
-slow for the mirror DAC too; not re-run since) and CI to 239 CPU-minutes, and was not adopted; a unit mirror over ideal source resistors with series
-code switches and a unit-instance OTA (attempt 4, 36 device lines a DAC as now) met the DAC's aim in DC at
-slow, tt and fast over 20 seeds (worst +4.28 / -4.31 / -5.31%) and the worst-seed de-emphasis (14.80 / 16.60
-dB), but read deemphasis_off +0.65 dB at slow_lowr (limit ±0.5) and was not adopted either
-(doc/design_notes.rst; pending dac-mismatch). At slow with full-scale codes the
-output stage's |Zout| falls to 133 Ω at 1 GHz (`make outstage CORNER=slow`, run on this version's DAC); the logic caps the summed codes at
-2 main + 2 post1 + pre + post2 ≤ 213 (10.65 mA), where |Zout| stays at 317 Ω or more (doc/logic.rst).
+**Mismatch** (`txslice/mismatch.py`: delvtrand drawn from N(0, 10 mV) for every device instance, fixed seeds;
+a device line with m=N is N instances, each with its own offset). The driver, trim and sense benches run seeds
+1-5 at every corner (the trim and sense figures above); in the driver bench each seed's figure is the nominal
+transient's moved by the seed's DC change, and each seed's DC state starts from the nominal solution of that
+state. The DAC (`circuits/idac.sp`) is a binary mirror of one-fin unit instances over ideal source resistors
+(128 instances and 560 Ω a 50 µA: a resistor carries no offset and halves the mirror's threshold sensitivity,
+and 128 instances average their offsets), switched in series at the bits' feet by the code, under a regulated
+cascode whose two-stage OTA is built of unit instances too, with a 1.2 pF a unit capacitor on the cascode's
+source (below). `make dac JOBS=2 CORNER=C` runs 20 seeds at every code, at tails of 0.15, 0.3 and 0.5 V, on
+every instance (3,530 in the main and one side DAC): the worst error against the nominal code × LSB is +4.50 /
+-4.26 / +4.78 / -5.18% at slow / tt / slow_lowr / fast (within the ±6% aimed at; each at main code 1 or 16),
+sigma at main code 60 1.22 / 1.53 / 1.41 / 1.83%, every seed monotonic (smallest step 0.36-0.59 LSB), none
+losing regulation (datasheet). The worst driver seed holds the launch swing above 250 mVppd and the largest
+de-emphasis above 12 dB at both slow corners (the project's rows, table above). Earlier DACs (doc/design_notes.rst):
+the gate-switched mirror (σ 12-25%, worst seed 9.75 dB of de-emphasis), a triode-bit DAC (σ 3.9-5.8%, its loop
+too slow for code steps), one-fin mirror devices with a single OTA (the OTA's offset left), four-high stacks
+(model_agreement 21.8% at slow, CI 239 CPU-minutes), and the present mirror without its capacitor
+(deemphasis_off +0.65 dB at slow_lowr: at each mux crossing the tail dips to ~0.14 V, the cascode goes triode
+and x falls into the mirror's 16,000 fins of drain; as x recovers the cascode passed gm times that fall more into
+the next bit; a capacitor across the cascode's gate and source met the row too but cost the model's
+long-channel eye 9-12 mV at slow). At slow with full-scale codes the output stage's |Zout| falls to 98 Ω at
+1 GHz (`make outstage CORNER=slow`); the logic caps the summed codes at 2 main + 2 post1 + pre + post2 ≤ 213
+(10.65 mA), where |Zout| stays at 237 Ω or more (doc/logic.rst).
 
 **The phase trim** (`benches/trim.py`, `make trim`). Per mismatch seed (1-5) one transient steps every
 phase's code once a frame through the four clkpre and their mux load, giving each phase's 128-code delay
 table; the RTL's trim loop (Icarus, cocotb) runs on the sense model built from those tables, the bench
 clocks' spacing errors (55/55/45/45 and 55/45/55/45 ps, ph0 the reference) and each seed's predriver offsets;
 a transient of the four clkpre, the main-tap mux, outsw, idac at code 60, term and the pads then reads the
-pad's UIs at codes 64 and at the logic's codes, each with data 1010 and 0101. The row's figure is the UI
+pad's UIs at codes 64 and at the logic's codes, each with data 1010 and 0101. That transient keeps the DAC
+at nominal (`CHECK_NOMINAL`): its offsets move the static current that the four phases share, not one phase's
+edge against another's; at tt the row read 0.7065 ps with the DAC's 1,893 instances under mismatch and
+0.705 ps without, for 3.3x the CPU (doc/design_notes.rst). The row's figure is the UI
 averaged over both polarities: that is the part the clock spacing sets and the part the sense path's inverted
-pattern measures. With one polarity alone the trimmed UIs read 1.712 / 1.791 ps at slow / slow_lowr, over
-1.5 ps: the output pair's mismatch gives up to 1.58 ps of pulse-width distortion, which no phase trim
+pattern measures. With one polarity alone the trimmed UIs read 1.870 / 1.821 ps at slow / slow_lowr, over
+1.5 ps: the output pair's mismatch gives up to 1.66 ps of pulse-width distortion, which no phase trim
 corrects. At fast, seed 1 with 55/55/45/45 puts ph2 at code 0 and the loop flags fail (trim_fail_runs 1): ph2
 carries 10 ps of the applied error plus its seed's offset, past the 10.51 ps its trim reaches below the centre;
-its UIs there lie within 0.54 ps. The model's own residual is 0.39-0.64 ps; the rest at the pad is the
+its UIs there lie within 0.47 ps. The model's own residual is 0.39-0.64 ps; the rest at the pad is the
 mux's and outsw's offsets at each boundary, which the sense model does not carry (doc/design_notes.rst).
 
 **The sense path** (`circuits/rcavg.sp`, `azpre.sp`, `strongarm.sp`, `sense.sp`; `benches/sense.py`,
@@ -170,10 +176,10 @@ span, at every corner.
 
 **Wire loads doubled** (`benches/wire2x.py`, `make wire2x`): every wire load (Cw_*) of clkpre and cmlmux4
 doubled, at slow and slow_lowr. The model rebuilt from block simulations with them trains the long channel to
-6/60/26/3 and 6/60/25/3 and reads an eye of 44.17 / 44.85 mV against 46.24 / 43.92 mV without the doubling
+6/60/25/6 and 4/60/25/5 and reads an eye of 35.58 / 41.39 mV against 40.93 / 41.56 mV without the doubling
 (model bench, same run); clkpre's delay at code 64 moves from 97.6 to 103.8 ps at slow. At slow the trim bench
-with the doubled loads, seeds 1-2: trimmed UI error 1.095 ps against 1.08 for the same seeds, trim range 18.96
-ps against 23.08, largest step 0.394 ps against 0.488 (schematic): an off trim unit still loads the node through its
+with the doubled loads, seeds 1-2: trimmed UI error 1.033 ps (1.009 over seeds 1-5 without the doubling), trim
+range 18.96 ps against 23.08, largest step 0.394 ps against 0.492 (schematic): an off trim unit still loads the node through its
 bottom plate's wire load, 0.12 fF a 0.6 fF unit at 0.15 fF and 0.20 fF at 0.30, so each unit's step falls to
 ~0.83 of itself. The data predrivers (tapalign's final flops)
 are bench sources in the model's block decks and keep their loads.
@@ -235,14 +241,21 @@ Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time 
 | 9ad17ca | 8 cores, nothing else running | 31 min 1 s | 1,861 s | 164.4 CPU-min (9,644 s user, 217 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught |
 | 9ad17ca | 2 cores (`taskset -c 0,1`), DAC DC studies on four of the other six cores for most of it | 1 h 27 min 7 s | 5,227 s | 168.4 CPU-min (9,881 s user, 225 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 637 s |
 | 2934323 (the benches print their CPU; documents) | 8 cores, nothing else running | 28 min 54 s | 1,734 s | 161.1 CPU-min (9,461 s user, 204 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 179 s; every figure as in 9ad17ca |
-| 2d120b4 (documents since 2934323) | 8 cores, nothing else running (the last run) | 27 min 30 s | 1,649 s | 149.1 CPU-min (8,754 s user, 193 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 208 s; every figure as in 9ad17ca |
+| 2d120b4 (documents since 2934323) | 8 cores, nothing else running | 27 min 30 s | 1,649 s | 149.1 CPU-min (8,754 s user, 193 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 208 s; every figure as in 9ad17ca |
+| 2e57f3d (the unit-instance DAC with a capacitor from the cascode's gate to its source) | 8 cores, with the DAC's 20-seed runs at four corners (8 processes) and DAC studies beside it | 56 min 33 s | 3,393 s | 171.0 CPU-min (10,019 s user, 238 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 511 s; every row met, but the stretch rows timing_margin (0.091 UI at slow) and wire2x_eye_height_long (28.06 mV at slow) missed: not kept (doc/design_notes.rst) |
+| bb053fe (the unit-instance DAC with its capacitor on the cascode's source) | 8 cores, the outstage bench at four corners on one core beside it for its first ~5 minutes (the last run) | 29 min 39 s | 1,779 s | 151.3 CPU-min (8,863 s user, 215 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 212 s; every row met, every stretch row met |
 
-The figures above are from the run of 9ad17ca; the last run (2934323) read every row the same, and its benches
-printed their CPU time a corner (tt / slow / slow_lowr / fast): the lane 951 / 886 / 910 / 996 CPU-s (99-110
-of it the model and its training), so a lane corner is under its 15 CPU-minutes at slow (886 CPU-s) and 1-11%
-over them at the other three; the driver 83 / 80 / 83 / 94; the trim 377 / 347 / 364 / 398 (over its 6 CPU-minutes
-at tt, slow_lowr and fast by 1-11%); the model 147-183; the sense 77-94; wire2x 283 at slow and 151 at
-slow_lowr. Against 056a4b4 the run of 9ad17ca adds the model's circuit fault
+The figures above are from the run of bb053fe. Its benches' CPU a corner (tt / slow / slow_lowr / fast): the lane
+830 / 747 / 816 / 853 CPU-s (101-107 of it the model and its training), under its 15 CPU-minutes at every
+corner; the trim 340 / 319 / 324 / 352, under its 6 (with the DAC's 1,893 instances under mismatch in its
+check transient it took 1,249 at tt: doc/design_notes.rst); the driver 133 / 128 / 127 / 192; the model
+114 / 109 / 112 / 115; the sense 68 / 69 / 67 / 70; wire2x 187 at slow and 93 at slow_lowr. Its faults: the
+model fault reruns the model bench at four corners (564 CPU-s; eye_height_short 106.8 / 111.7 / 89.2 / 89.6
+mV, two under the limit), the sense fault the sense bench (345 CPU-s; 3 mV at every corner), the layout fault
+the flow to pin placement on a clean and a patched copy, the logic fault the logic bench once (87 s on three
+workers): ~20-22 CPU-minutes
+in all, past the 10 CPU-minutes that faults were given. The run of 2934323 (the gate-switched mirror DAC) read
+the lane at 951 / 886 / 910 / 996 CPU-s and the trim at 377 / 347 / 364 / 398. Against 056a4b4 the run of 9ad17ca adds the model's circuit fault
 (dac_reference_unit: eye_height_short 91.1-112.3 mV over the four corners, two under the limit), the logic
 layout's pin floorplan with its row and the layout fault (pin_edge: 42 of 168 pins off their edge), and the
 flow's slacks move (setup +0.079 / +0.224 ns against +0.048 / +0.228, hold +0.040 / +0.014 against +0.037 /
@@ -272,6 +285,8 @@ the lane is 1,090 BSIM-CMG instances. The run of 0f8206b carried DAC attempt 3 (
 it met the DAC's mismatch aim and the driver's worst-seed rows, but model_agreement at slow read 21.81% and CI
 failed; it is set aside (doc/design_notes.rst).
 
+The last run (bb053fe, the unit-instance DAC) read 151.3 CPU-minutes and 29 min 39 s on 8 cores; it was not
+run on 2 cores, where the runs of 9ad17ca and 3b8477e, at 164-168 CPU-minutes, took 1 h 24-27 min.
 The CPU time of the same work moves with the machine's load: 0e1ad51 and b58efe3, the same code, read 199.5
 and 183.2 CPU-minutes on 8 cores, and 153.3 on 2 cores (2cc6145), as 8 runs side by side cost each other CPU
 time. The run of e08bcf1, with the trim, sense and wire2x benches, read 157.6 CPU-minutes, and the run of
@@ -280,9 +295,9 @@ keeps a 2-core machine within 100 minutes; the same code on 2 cores (3b8477e, do
 1 h 23 min 53 s and 161.1 CPU-minutes, with every figure the same as on 8 cores. The runs of 8e51c4b and 5144ea5 read 126.7 and 119.2 CPU-minutes; the lane change saves ~10% of a lane corner (1,074 against
 1,198 CPU-s at tt, both versions side by side), and the rest of the drop is the machine: the model bench, whose
 code did not change, took 175-187 CPU-s a corner in it against 274-327 in the runs of b58efe3 and 0e1ad51.
-A lane corner is at about the 15 CPU-minutes aimed at only on a quiet machine: 888 CPU-s at slow with two or
-three 2-core flow runs beside it, 1,074 at tt beside a second lane and flow runs, and more when 8 benches share
-the machine; ~1,090 instances at ~3.05 Newton iterations on each of 26,760 time points (the step sits at its
+A lane corner is inside the 15 CPU-minutes aimed at in the run of bb053fe (747-853 CPU-s; 886-996 in the run
+of 2934323 with the gate-switched mirror DAC; 1,074 at tt beside a second lane and flow runs, and more when 8
+benches share the machine); ~1,090 instances at ~3.05 Newton iterations on each of 26,760 time points (the step sits at its
 1.2 ps maximum throughout) set it, and a static instance (a DAC's switch or bias device) costs as much as a
 switching one, since ngspice evaluates every OSDI instance at every iteration. The flow costs ~21-24
 CPU-minutes run alone (detailed routing 17-19; five trials of other settings, none cheaper, in
@@ -309,16 +324,16 @@ side is whole. Then, one bench at one corner (`CORNER=tt|slow|slow_lowr|fast`); 
 | target | what | CPU time |
 |---|---|---|
 | `make test` | the project's tests | ~30 s |
-| `make lane CORNER=C` | the corner's model and training, then the whole slice in transistors through the long channel | ~15-18 min (888 CPU-s at slow, 1,074 at tt beside a second lane run; model and training ~2 of it) |
-| `make model CORNER=C` | block simulations, the link model, training on both channels, eyes and margin | ~3-5.5 min (202 CPU-s at tt alone, 175-187 to 302-327 in CI runs; two ngspice at a time) |
-| `make driver CORNER=C` | output path into 100 ohm: launch swing, de-emphasis, 5 mismatch seeds | ~1.5-3 min (97 CPU-s at slow alone; 157 s at slow, 176 s at slow_lowr on a busier machine) |
-| `make dac CORNER=C` | DAC current against code and tail, 20 mismatch seeds | ~7.5 min at slow |
+| `make lane CORNER=C` | the corner's model and training, then the whole slice in transistors through the long channel | ~12.5-14 min (747-853 CPU-s a corner in the CI run of bb053fe, 101-107 of it the model and training) |
+| `make model CORNER=C` | block simulations, the link model, training on both channels, eyes and margin | ~2 min (109-115 CPU-s a corner in the CI run of bb053fe; two ngspice at a time) |
+| `make driver CORNER=C` | output path into 100 ohm: launch swing, de-emphasis, 5 mismatch seeds | ~2-3 min (127-192 CPU-s a corner in the CI run of bb053fe) |
+| `make dac CORNER=C JOBS=N` | DAC current against code and tail, 20 mismatch seeds on every instance, N seeds side by side | ~56 CPU-minutes a corner (3,390 CPU-s; 54 min with JOBS=2 and the four corners at once on 8 cores) |
 | `make outstage CORNER=C` | output stage alone, energy known answer, output impedance against frequency | ~1 min |
 | `make serializer CORNER=C` | div5 start states, crossing margins, word hand-over | ~5 min (285-313 CPU-s, other runs beside it) |
 | `make clkpre CORNER=C` | trim sweep of one clock predriver over 128 codes | not timed in this version |
-| `make trim CORNER=C` | phase trim: 5 mismatch seeds, each phase's delay table, the RTL trim loop on the sense model, the pad's UIs before and after | ~5.5-7 min (325-416 CPU-s at slow, 316-455 at tt, in runs beside other work) |
-| `make sense CORNER=C` | sense path: offset after auto-zero over 5 mismatch seeds, hold drift, calibration-pattern sensitivity | ~1.5-2 min (91-118 CPU-s a corner beside other runs) |
-| `make wire2x CORNER=C` | the model with every wire load of clkpre and cmlmux4 doubled, its long-channel eye; at slow also the trim bench for seeds 1-2 | ~2.5 min at slow_lowr (159 CPU-s), ~5.5 at slow (318); nothing at tt and fast |
+| `make trim CORNER=C` | phase trim: 5 mismatch seeds, each phase's delay table, the RTL trim loop on the sense model, the pad's UIs before and after | ~5.5-6 min (319-352 CPU-s a corner in the CI run of bb053fe) |
+| `make sense CORNER=C` | sense path: offset after auto-zero over 5 mismatch seeds, hold drift, calibration-pattern sensitivity | ~1-1.5 min (67-70 CPU-s a corner in the CI run of bb053fe) |
+| `make wire2x CORNER=C` | the model with every wire load of clkpre and cmlmux4 doubled, its long-channel eye; at slow also the trim bench for seeds 1-2 | ~1.5 min at slow_lowr (93 CPU-s), ~3 at slow (187; CI run of bb053fe); nothing at tt and fast |
 | `make channel` | channel models: loss, FEXT, checks against the target | ~1 min (43 s) |
 | `make logic` | the logic in Icarus under cocotb, 40 cases | ~3 min wall, 6-8 CPU-min (three workers) |
 | `make flow` | the logic through the stock OpenROAD flow with its pin floorplan, STA at slow and fast, pins against their edges | 13-19 min wall on 2 cores run alone (two machines), 21-27 CPU-min (flow/run.sh: 1,281-1,437 CPU-s in four runs before the pin floorplan, 1,600 with it) |
