@@ -265,7 +265,7 @@ within 25 mV of the reference, cascode gate off the rails). Nominal error from c
 DACs (gate-switched mirror: +55.7% at slow, sigma 12.0%, non-monotonic; a triode-bit DAC; four-high stacks)
 are in doc/design_notes.rst.
 
-At slow with full-scale codes on one pad (pad at 0.325 V) the output stage's |Zout| is 1,666 Ω at 1 MHz,
+At slow with full-scale codes on one pad (pad at 0.325 V) the output stage's \|Zout\| is 1,666 Ω at 1 MHz,
 653 Ω at 10 MHz and 98 Ω at 1 GHz, 20.9% of the signal current lost into the 25 Ω load; at the max
 de-emphasis codes (0/60/31/31) it is 238 Ω at 1 GHz, 9.8% (``make outstage CORNER=slow``). The capacitor on
 the cascode's source costs part of that: without it 129 / 311 Ω; the gate-switched mirror read 133 / 317 Ω.
@@ -289,7 +289,7 @@ one-polarity figure is printed beside. Run: the trim bench in the CI run named i
      - slow
      - slow_lowr
      - fast
-   * - worst |UI - 50 ps| after trim, ps (limit <= 1.5)
+   * - worst \|UI - 50 ps\| after trim, ps (limit <= 1.5)
      - 0.692
      - 1.009
      - 0.877
@@ -304,7 +304,7 @@ one-polarity figure is printed beside. Run: the trim bench in the CI run named i
      - 1.66
      - 1.61
      - 0.68
-   * - worst |UI - 50 ps| before trim, ps (limit >= 4)
+   * - worst \|UI - 50 ps\| before trim, ps (limit >= 4)
      - 8.218
      - 10.22
      - 8.841
@@ -413,7 +413,7 @@ Channels (channel model)
 
 Short: 10 cm board, 5.05 dB at 10 GHz. Long: board plus 1 m twinax, 14.08 dB at 10 GHz, 5.75 ns delay. FEXT of
 each aggressor -30.00 dB at 10 GHz. Against the analytic causal target: magnitude within 0.15 dB, group delay
-within 9.7 ps, |Zin| within 6.7% of 50 Ω, pulse within 1.1% of its peak (``benches/channel.py``). No
+within 9.7 ps, \|Zin\| within 6.7% of 50 Ω, pulse within 1.1% of its peak (``benches/channel.py``). No
 compliance with any standard is claimed.
 
 Lane

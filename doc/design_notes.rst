@@ -7,13 +7,13 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - measure.eye: an eye centred on the UI edge measured only half its width; cause: with one bit label per UI, the phases past the boundary sample the neighbouring bit under the wrong label, so wrapping the phase ring alone can't join the two halves; fix: a phase p < 0.5 is also read one UI later and p > 0.5 one UI earlier, keeping the more open reading (covers an eye centred anywhere in the UI).
 - measure.edge_time: first cut also tracked falls back through the start level to abandon an edge; cause: redundant, a new pass through the start level always restarts the edge; fix: removed, and the mutation run showed the reset after a completed edge is the part that rejects ringing round the 90% level.
 - test_measure: the stepped-level eye case failed with "sample times outside t"; cause: the synthetic waveform stopped at 95% of the last UI while eye() reads up to phase 1 of it; fix: the waveform holds its end levels to the UI boundaries.
-- channel: a 1 ns ladder holding all of the long channel's skin R had |Zin| 21% off 50 ohm at 110 MHz (the continuous 5.7 ns line itself 10.5% at 20 MHz); cause: R/(wL) of the compressed ladder is 5.7x the line's, plus the skin reactance X = R; fix: low-frequency skin blocks split half in series, half as their Heaviside duals (R' = Z0^2/R, C' = L/Z0^2) to ground, which keeps Z0 and leaves exp(-gamma l) unchanged.
+- channel: a 1 ns ladder holding all of the long channel's skin R had \|Zin\| 21% off 50 ohm at 110 MHz (the continuous 5.7 ns line itself 10.5% at 20 MHz); cause: R/(wL) of the compressed ladder is 5.7x the line's, plus the skin reactance X = R; fix: low-frequency skin blocks split half in series, half as their Heaviside duals (R' = Z0^2/R, C' = L/Z0^2) to ground, which keeps Z0 and leaves exp(-gamma l) unchanged.
 - channel: plain 4 ps LC cells: 0.57 rad phase error at 15 GHz over 1 ns, 2 ps cells still 0.14 rad; cause: lumped-ladder dispersion (w tau)^3/24 per cell; fix: first- and second-neighbour mutual inductance (M1 = 0.1, M2 = -1/240 of the cell L) cancels it to sixth order, so 6 ps cells hold phase to 30 GHz.
 - channel: first ladder (every skin and dielectric pole in every 12 ps station, 2100 unknowns a line) took 45 s a line for a 35 ns transient at 0.5 ps; cause: unknowns; fix: only the high-frequency poles in every station, the DC R and low-frequency skin poles in balanced lumps every 144 ps (a dual pair does not reflect, so the lumps need no Bragg-safe spacing).
 - channel: pole residues fitted to ~0 (3e-15 ohm blocks) made the MNA solve garbage (197 dB loss); cause: ill-conditioning; fix: fixed corner sets with non-negative least squares and no block below its useful value.
 - channel: the least-squares trim halved the cell L and C (ladder down to 0.55 ns, the rest moved to the T line); cause: a shorter cell has less lumped-loss error; fix: cell delay fixed, only the cell impedance trimmed.
 - channel: short-channel pulse error 2.3% (limit 2%) with 15 ps edges; cause: the short target above 30 GHz still carries 2.6% of the pulse, where the fit did not reach, and the 1 ns ladder's trapezoidal phase warping at 0.5 ps steps (about w^3 h^2 tau / 12, 0.14 rad at 30 GHz) adds ~1%; fix: fit extended to 45 GHz with a pulse-error term, and the test pulse takes the lane's 20 ps (0-100%) source edges.
-- channel: long-channel pulse error 3.8% after a fit weighted on group delay alone; cause: the fit traded 0.16 dB of loss at 0.3-1 GHz (the pulse's long tail) for delay; fix: the fit minimises the pulse-error bound sum |P (H - H_target)| df directly, with the T line's delay chosen by it (0.3-0.6% after).
+- channel: long-channel pulse error 3.8% after a fit weighted on group delay alone; cause: the fit traded 0.16 dB of loss at 0.3-1 GHz (the pulse's long tail) for delay; fix: the fit minimises the pulse-error bound sum \|P (H - H_target)\| df directly, with the T line's delay chosen by it (0.3-0.6% after).
 - channel: FEXT from the Python breakout model came out 0.2 dB off in ngspice (-29.8 dB for -30.0); cause: the model leaves out the round trips through the 5.7 ns channels and pads, a ~0.3 dB ripple near 10 GHz; fix: k_l trimmed on ngspice's whole link_long.
 - channel: the calibration loop regenerated the netlists from a stale import of fitted_constants (Python caches modules); cause: import inside a function called repeatedly; fix: load the constants file from disk on each call.
 - channel: the least-squares trim reaches the loss targets by moving loss from G into R above 10 GHz (long channel at 30 GHz: R about 1.5x, G about 0.45x the target's split; total loss within 0.15 dB); cause: the ladder's own loss excess at high frequency (a series R in a ladder loses 11% more at 30 GHz than spread along a line) corrected wherever was cheapest; fix: open: a refit that divides each pole fit by the ladder's excess and holds the trim to ~5% a residue (R ~ sqrt f and G ~ f within 15% to 10 GHz) was tried but is not in this version, whose lane and tap codes were run on the committed fit.
@@ -53,7 +53,7 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - trim_loop: with the four-flip mean rounded down on every phase, a static model of the rules at 0.5 ps steps and no noise left up to 1.31 ps of UI error (64% of 200 random +-6 ps sets above 0.7 ps); cause: each flip code is the first code above the flip, so every phase's tie lands half a code high and the three add in the mode that moves all boundaries together; fix: ties round up on ph1 and ph3, down on ph2 (worst 0.81 ps, 4% above 0.7 ps, same model; slow_corner_small_errors 0.59 -> 0.34 ps in the RTL); not fixed: quantisation alone can still exceed the 0.7 ps budget without dither (open).
 - trim_loop: Icarus 13 printed "constant selects in always_* processes are not fully supported" for part-selects inside always_comb; cause: a simulator limitation; fix: the search arithmetic in continuous assigns.
 - trim_cases: a per-word await with cocotb's Python clock cost 240 us a word; cause: the Python clock and six reads a word; fix: an event-driven harness and the C clock (115 us a word).
-- ss_lms: code += sign(sum e_k d_k-j) over the 4 samples of a window dithered every code by 1.4-1.7 LSB rms on the long channel, which then never stayed within 1 LSB for 16 updates (no settle in 30,000 words); cause: at the balance point a bare sign moves a code in 63% of updates against a restoring bias of only 0.08-0.15 a sample per LSB; fix: a dead band, a code moves only on a unanimous vote (|sum| >= 4): settled in 3,200 words (long) and 1,472 (short) in lms_cases.
+- ss_lms: code += sign(sum e_k d_k-j) over the 4 samples of a window dithered every code by 1.4-1.7 LSB rms on the long channel, which then never stayed within 1 LSB for 16 updates (no settle in 30,000 words); cause: at the balance point a bare sign moves a code in 63% of updates against a restoring bias of only 0.08-0.15 a sample per LSB; fix: a dead band, a code moves only on a unanimous vote (\|sum\| >= 4): settled in 3,200 words (long) and 1,472 (short) in lms_cases.
 - ss_lms: with the dead band a stuck error sign settled after 512 words at the start codes (the codes never moved); cause: a unanimous vote among random decisions is rare, so the codes stood still and read as settled; fix: settling also needs both signs of e_k and both values of d_k in the window, and a window with no counted feedback does not count (lms_cases and top_cases stuck-sign cases).
 - lms_cases long_channel_trains (listed miss): trained post2 1 against the peak-distortion optimum 5 (bound 2 LSB), pre and post1 equal; cause: sign-sign settles where E[sign(e_k) d_k-2] = 0, near zero forcing (17/60/26/0), while the peak-distortion eye is flat in post2; the model eye is 67.6 against 70.0 mV; fix: none yet; the case stays in as a listed miss (benches/logic.py LISTED_MISSES).
 - ss_lms main step-down: on the long channel with its post-cursor scaled by 1.4, main stepping from 60 to 51 keeps post1 off its rail but the model eye falls from 53.5 mV (main 60, post1 31) to 44.8 mV; cause: the step-down trades cursor for post1 while the peak-distortion eye is flat in main; fix: open (main_min bounds it: 51.1 mV at main_min 56).
@@ -97,7 +97,7 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - driver bench at fast, after that fix: the nominal DC states converge, but seed 2's operating point at a max de-emphasis state still fails; cause: the gate-switched DAC's regulation loop under mismatch (the dac bench's seed 9 at slow fails the same way); fix: each seed's states started from the nominal solution (two notes below).
 - logic bench: the channel characterisation took 237 CPU-seconds (four transients of 6-16 ns at 0.5 ps steps); cause: a transient of a passive network where one .ac gives the same response; fix: one .ac of each link (model/blocks.py link_ac_deck, the victim's near end on the driver's 50 ohm) and an inverse FFT of the pulse's spectrum times it (model/characterise.py): 73 CPU-seconds for all four, the short link's pulse within 1% of its peak of a 0.25 ps-step transient (tests/test_link_model.py); logic bench 209 s wall, 7.1 CPU-minutes, same 40 cases and results.
 - lane bench: the lane's model built the short link's .ac-to-transient check (27 CPU-seconds a corner) that only the model bench prints; fix: long_channel_training builds the model without it (corner.from_blocks link_check=False); the model bench keeps it.
-- output stage at slow, full-scale codes on one pad: |Zout| 138 ohm at 1 GHz (15.5% of the signal current lost); cause: the ON switch (Vds 0.110 against Vdsat 0.196 V) and the main cascode (0.092 against 0.127 V) in triode at a 0.325 V pad; fix: the logic caps 2 main + 2 post1 + pre + post2 at 213 (10.65 mA), where |Zout| stays at 323.9 ohm or more at 1 GHz (outstage bench, slow, schematic); ss_lms drops an update's up-steps past it and tx_regs refuses a write past it (logic bench cases training_into_the_code_cap, cap_hungry_channel_trains_at_the_cap, code_cap_refuses_writes). The trained codes sit inside it.
+- output stage at slow, full-scale codes on one pad: \|Zout\| 138 ohm at 1 GHz (15.5% of the signal current lost); cause: the ON switch (Vds 0.110 against Vdsat 0.196 V) and the main cascode (0.092 against 0.127 V) in triode at a 0.325 V pad; fix: the logic caps 2 main + 2 post1 + pre + post2 at 213 (10.65 mA), where \|Zout\| stays at 323.9 ohm or more at 1 GHz (outstage bench, slow, schematic); ss_lms drops an update's up-steps past it and tx_regs refuses a write past it (logic bench cases training_into_the_code_cap, cap_hungry_channel_trains_at_the_cap, code_cap_refuses_writes). The trained codes sit inside it.
 - lane bench, maximum step and method (tt, codes 7/60/27/4, 620 bits simulated, four runs side by side on a loaded machine): 1 ps trapezoidal (the reference) 0 errors over 448 bits, eye 73.47 mV, width 0.773 UI, 37,632 time points, 35.3 CPU-minutes; 1.2 ps trapezoidal 0 errors, 73.12 mV (-0.35 mV), 0.774 UI, 32,255 points, 33.1 CPU-minutes; gear at 1.2 ps 0 errors but 67.40 mV (-6.07 mV); gear at 1.5 ps 65.47 mV (-8.00 mV); cause of the gear runs' loss: gear's numerical damping of the link's and pads' ringing, not truncation; fix: the maximum step 1.2 ps (within the 1 mV a setting may move the eye), trapezoidal kept. A 1.25 ps trial had been meant: the deck printed the step with two digits, so the run took 1.2 ps, and 1.2 ps is what the bench now sets (printed with four digits).
 - idac under mismatch, attempt 2 (not adopted): the reference's bottom device and every mirror bit as one-fin unit devices (nfin=1 m=N, 16 a 50 uA unit; nominally the same circuit: ngspice gives nfin=1 m=16 the current of nfin=16), each an instance with its own 10 mV (txslice/mismatch.py expands m=N into N devices). A scratch DC run at slow, tail 0.3 V, codes 1-63, 3 seeds only (a first look, not the 20-seed loop): main sigma 0.5-1.6% over the codes, worst -5.24% (code 1); side sigma 14-16%, worst -28.6%, every code of a seed moved alike; cause: the OTA's offset, x - xref = +42.9 / -56.6 / +8.6 mV on the side DAC (+7.2 / -2.4 / -11.1 mV on main) with the cascode gate inside its range, the mirror moving about 4.5% per 10 mV of it (side, seed 2: -26% at -57 mV); the OTA's single-instance pair and loads are what is left. Cost: 3,150 devices carry offsets in that deck, ~20 CPU-seconds an operating point (200 s a seed for 10 codes), so the driver bench's 5 DC seeds would cost ~17 CPU-minutes a corner against its 6, and the dac bench's 20 seeds of 192 points ~19 CPU-hours. Of that, ngspice's own counts (rusage, one seed, 10 codes): 4,485 Newton iterations against 5,594 for the nominal deck, so each operating point takes ~500 iterations from its zero start (gmin stepping) whatever the offsets, and an iteration costs ~31 ms at 3,150 devices against ~0.7 ms; a start from the nominal solution would cut the first factor; fix: open. circuits/idac.sp keeps one device a bit; the m= expansion stays in txslice/mismatch.py with its tests. What is left to try: an OTA pair and loads of unit instances (about 16 a side for 2.5 mV), and a cheaper seed deck.
 - driver bench at tt (clean-clone CI run of d19de96): seed 4's DC operating point at state 1 failed ("timestep too small" in source stepping), the same deck that had converged in the CI run of 199d83a (the mismatch code's change writes the same deck text: compared); run alone on this run's machine it failed again after 141 s, so it fails the same way each time here; cause: each seeded operating point started from zero and took ~500 Newton iterations of gmin and source stepping through the DAC's regulation loop, a path that ends in a different place with a different processor's arithmetic; fix: each seed's state now starts from the nominal solution of that state (.nodeset of every node from the nominal deck's dump, one deck a state): 8 iterations for that state, 0.14 s; seeds 1-3 at tt read the same eight levels both ways within 1 uV, and all five seeds run at tt (worst de-emphasis 10.55 dB, seed 5; no row at tt). The seed runs then cost seconds a corner instead of ~12 CPU-minutes.
@@ -109,10 +109,10 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - driver bench, sources and step (make driver at slow and slow_lowr, this machine, other runs beside it): B sources for the phases and the tap data moved no row (boundary gaps by under 0.001 ps) and cut the time points by 10%; a 1 ps maximum step against 0.5 ps then read launch swing 348.3 / 276.7 against 348.3 / 276.6 mVppd, deemphasis_off -0.2383 / +0.3312 against -0.2385 / +0.3304 dB, deemphasis_max 16.06 / 18.00 against 16.07 / 18.01 dB, mux edge +0.05 / +0.03 ps, the worst seed's de-emphasis 9.682 against 9.686 dB at slow, in 157 / 176 against 309 / 300 CPU-seconds; fix: 1 ps (the figures move by under a tenth of any margin), B sources. In the CI run of 213a3b8 the OFF-side share of the main pair read 0.79% at fast against 0.51% at 0.5 ps (tt 0.77 against 0.73; a small current's ratio, sampled; no row, the plan's aim 2%).
 - model blocks, .ac grid: the links' .ac ran to 100 GHz, where the pulse spectra and the links carry nothing (every path below -120 dB from 68 GHz at tt: the ladders' cutoff); fix: the grid ends at 75 GHz, 3,000 points instead of 4,000 for each of the model's four .ac runs and the logic bench's characterisation; model bench at tt: every figure the same to its printed digits (ac_pulse_error_pct 0.140322 both ways). The .ac-to-pulse known answer had been a pure delay, whose pulse at a 75 GHz grid shows 1.1% Gibbs ripple on its peak; the test now takes a 1 ns delay with a Gaussian low-pass (sigma 10 ps) against the same pulse convolved in time (within 0.5% of its peak; a factor of 2 or 20 ps of delay misses by 97% and 61%).
 - lane bench with these settings (make lane CORNER=tt, this machine with other runs beside it): 0 errors over 448 of 620 bits, eye 73.13 mV, width 0.775 UI, model_agreement 8.76%, 29.4 CPU-minutes for the whole bench (its model and training included) against 33-38 in the CI runs of the previous settings.
-- idac under mismatch, attempt 3 (built, commit 4e72890; not adopted, see the next note): the reference and every mirror bit as four-high same-gate stacks of unit instances, 32 a level per 50 uA (bit k of 2^k x unit fins, bit 5 64 a level), so the reference and each bit carry 128 offsets (bit 5 256); the bottom two levels switch, the top two sit on the bias line; the reference's top diode as 32 one-fin devices; the OTA's pair (two-high, 64 a level), loads (128 a level), second stage and current sources as unit devices, at ~107 uA an OTA (was ~42); no hold capacitor on the bias line. A stack is one device of its fins over its height (a 32 x 4 stack reads the Vgs, gm/Id and drain sensitivity of 16 x 2 within 4%), so stacking multiplies offsets at a fixed density; it does not shield at 0.09-0.12 V of drain (4-6% per 10 mV of x - xref, slow-fast), hence the OTA's instances. dac bench, seeds 1-20: slow worst +4.28% (seed 15, main code 1, tail 0.5 V), sigma 1.15% at main code 60, smallest step 0.46 LSB, none lost; fast -4.79% (seed 9, side code 1, 0.15 V), 1.52%, 0.23 LSB, none lost; tt -4.06% (seed 9, side code 1, 0.15 V), 1.37%, 0.34 LSB, none lost; slow_lowr not run (its DC is slow's: rscale and cscale reach only Rz and the capacitors); every seed monotonic; nominal within 1.14% (slow), 0.10% (tt), 0.06% (fast) of code x LSB for codes >= 4 over a 0.15-0.5 V tail. driver bench (5 seeds): slow launch 350.2 mVppd (worst seed 344.4), deemphasis_off -0.14 dB, deemphasis_max_worst_seed 15.72 dB (seed 1; was 9.69); slow_lowr launch 277.8 mVppd (worst seed 273.2), deemphasis_off +0.40 dB, deemphasis_max_worst_seed 17.73 dB (seed 1; was 11.63). outstage at slow: |Zout| at 1 GHz 114 ohm full scale, 284 ohm at the code cap (was 138.1 / 323.9). Code steps (scratch bench, main, 0.3 V tail, slow, to 1%): 31->32 12.6 ns, 32->31 9.4, 60->28 7.9, 28->60 19.8, 0->60 50 (the old mirror: 4.2 / 1.9 / 74 / 82 / 167). Steps on the way: a three-high stack of 24 a level left fast side code 1 at -5.9% in a spot check (seed 1); with a single top diode, seeds 7 and 14 at slow railed the cascode gate at a 0.15 V tail and full code (that device's offset put xref 13 mV high, half the cascode's room); with 64 load instances a side the OTA's offset reached +6.6 mV (side, seed 10: +6.45% at fast), the loads, deeper in weak inversion than the pair, weighing most; the 200 fF bias-line capacitor put deemphasis_off at +0.50 dB at slow_lowr (+0.44 with 50 fF, +0.40 without): x's moves reaching the bias line through the top levels' Cgd trim the first-bit overshoot, and cost |Zout| (313 / 294 / 284 ohm at the code cap). Cost: 79 device lines a DAC (was 54) and 1,972 instances under mismatch; the dac bench takes ~70 CPU-minutes a corner (was 7.5) after the mismatch pass went to once a seed, the driver bench ~12 (was 6). Off-state leakage at slow is 1.5 uA (main), +1.5% at code 1.
+- idac under mismatch, attempt 3 (built, commit 4e72890; not adopted, see the next note): the reference and every mirror bit as four-high same-gate stacks of unit instances, 32 a level per 50 uA (bit k of 2^k x unit fins, bit 5 64 a level), so the reference and each bit carry 128 offsets (bit 5 256); the bottom two levels switch, the top two sit on the bias line; the reference's top diode as 32 one-fin devices; the OTA's pair (two-high, 64 a level), loads (128 a level), second stage and current sources as unit devices, at ~107 uA an OTA (was ~42); no hold capacitor on the bias line. A stack is one device of its fins over its height (a 32 x 4 stack reads the Vgs, gm/Id and drain sensitivity of 16 x 2 within 4%), so stacking multiplies offsets at a fixed density; it does not shield at 0.09-0.12 V of drain (4-6% per 10 mV of x - xref, slow-fast), hence the OTA's instances. dac bench, seeds 1-20: slow worst +4.28% (seed 15, main code 1, tail 0.5 V), sigma 1.15% at main code 60, smallest step 0.46 LSB, none lost; fast -4.79% (seed 9, side code 1, 0.15 V), 1.52%, 0.23 LSB, none lost; tt -4.06% (seed 9, side code 1, 0.15 V), 1.37%, 0.34 LSB, none lost; slow_lowr not run (its DC is slow's: rscale and cscale reach only Rz and the capacitors); every seed monotonic; nominal within 1.14% (slow), 0.10% (tt), 0.06% (fast) of code x LSB for codes >= 4 over a 0.15-0.5 V tail. driver bench (5 seeds): slow launch 350.2 mVppd (worst seed 344.4), deemphasis_off -0.14 dB, deemphasis_max_worst_seed 15.72 dB (seed 1; was 9.69); slow_lowr launch 277.8 mVppd (worst seed 273.2), deemphasis_off +0.40 dB, deemphasis_max_worst_seed 17.73 dB (seed 1; was 11.63). outstage at slow: \|Zout\| at 1 GHz 114 ohm full scale, 284 ohm at the code cap (was 138.1 / 323.9). Code steps (scratch bench, main, 0.3 V tail, slow, to 1%): 31->32 12.6 ns, 32->31 9.4, 60->28 7.9, 28->60 19.8, 0->60 50 (the old mirror: 4.2 / 1.9 / 74 / 82 / 167). Steps on the way: a three-high stack of 24 a level left fast side code 1 at -5.9% in a spot check (seed 1); with a single top diode, seeds 7 and 14 at slow railed the cascode gate at a 0.15 V tail and full code (that device's offset put xref 13 mV high, half the cascode's room); with 64 load instances a side the OTA's offset reached +6.6 mV (side, seed 10: +6.45% at fast), the loads, deeper in weak inversion than the pair, weighing most; the 200 fF bias-line capacitor put deemphasis_off at +0.50 dB at slow_lowr (+0.44 with 50 fF, +0.40 without): x's moves reaching the bias line through the top levels' Cgd trim the first-bit overshoot, and cost \|Zout\| (313 / 294 / 284 ohm at the code cap). Cost: 79 device lines a DAC (was 54) and 1,972 instances under mismatch; the dac bench takes ~70 CPU-minutes a corner (was 7.5) after the mismatch pass went to once a seed, the driver bench ~12 (was 6). Off-state leakage at slow is 1.5 uA (main), +1.5% at code 1.
 - idac attempt 3 in the lane and CI (clean-clone CI run of 0f8206b, 8 cores, beside one niced dac run): SIGNOFF FAIL, as model_agreement at slow read 21.81% (limit 20; 18.28% with the mirror DAC): the model's eye at slow fell from 58.49 to 54.84 mV while the transistor lane read 70.14 mV (71.58 before), 0 errors at every corner; the driver rows were met (worst seed 344.5 / 273.3 mVppd and 15.72 / 17.73 dB at slow / slow_lowr); and the whole CI took 238.9 CPU-minutes (14,133 s user, 198 s sys; 40 min 48 s wall), as its 79 device lines a DAC add ~9% to the lane and ~22% to the output-path decks of the driver and model benches (216 of ~460 devices there were the DAC's), and the seeded driver decks carry 8,700 device lines each; cause of the model's drop: not found yet (without the bias-line hold capacitor the DAC current moves more with the tail, which the model's superposed tap edges may not carry); fix: not adopted, circuits/idac.sp keeps the mirror DAC and dac-mismatch stays pending (the dac bench at slow_lowr on attempt 3 was stopped after 16 of its 20 seeds when it was set aside; its nominal table matched slow's to six digits). Next: fewer nominal devices (one series switch a bit on a stack whose four levels sit on the bias line, with a replica in the reference, in place of the five switch devices a bit) and the model's agreement at slow with it.
 - flow, ROUTING_LAYER_ADJUSTMENT 0.7 against the platform's 0.5 (one trial run, 2 cores, beside other work): detailed routing's first pass ended with the same 1,351 violations as before and took 12:51 CPU-minutes against 9:36 in CI; cause: the global guides it gave the router were no easier; fix: none, the trial was stopped and the flow's settings stand.
-- idac, lane cost: each bit's gate switch took five devices (an inverter for the complement, a transmission gate, a pull-down), 30 of the DAC's 54, so the lane's four DACs spent 120 BSIM-CMG instances on static codes, and a static instance costs a transistor bench as much as a switching one (scratch transient at tt, 5 ns at 1 ps: 20 switching inverters 5.9 CPU-s, with 400 static inverters beside them 117.5 CPU-s); cause: the complement made inside the DAC, and a PMOS in a pass gate whose bias line sits at 0.2-0.35 V, where the NMOS alone conducts (Vgs >= 0.35 V); fix: the logic registers each code's complement on its own flops (tx_logic code_*_n; top_cases checks them inverted), and a bit switch is one NMOS pass and one NMOS pull-down: 36 devices a DAC, 72 fewer in the lane and in the driver's and model's output-path decks (txslice/slice.dac_code_ties and dac_code_nets, tests/test_slice.py). dac bench at slow (nominal table and seeds 1-2 only): every nominal point within 0.02% of before, largest error 0.88% against 2.41% (the old table's code 17 at a 0.15 V tail was an operating point 4% off, not seen now), seeds 1-2 the same to 0.01%. driver bench at slow: launch swing 346.9 against 348.3 mVppd, deemphasis_off -0.253 against -0.238 dB, deemphasis_max 16.13 against 16.06 dB, worst seed 9.748 against 9.682 dB; its transient deck 93.9 against 111.9 s of ngspice analysis time (both decks side by side). outstage at slow: |Zout| at 1 GHz 132.7 / 316.6 ohm at full scale / the code cap, against 138.1 / 323.9. Flow with the 21 complement outputs (benches/flow.py, one run beside others): 0 route violations, setup slack at slow 47.9 ps (94.6 before), hold 37.3 / 14.4 ps at slow / fast, 5,723 cells. Model bench at slow: the long channel trained to 11/60/28/6 in 5,825 words (9/60/24/7 in 2,657 before; the edges moved by the switches' kick-back change the sign-sign path), eye_height_long 37.21 mV (37.05).
+- idac, lane cost: each bit's gate switch took five devices (an inverter for the complement, a transmission gate, a pull-down), 30 of the DAC's 54, so the lane's four DACs spent 120 BSIM-CMG instances on static codes, and a static instance costs a transistor bench as much as a switching one (scratch transient at tt, 5 ns at 1 ps: 20 switching inverters 5.9 CPU-s, with 400 static inverters beside them 117.5 CPU-s); cause: the complement made inside the DAC, and a PMOS in a pass gate whose bias line sits at 0.2-0.35 V, where the NMOS alone conducts (Vgs >= 0.35 V); fix: the logic registers each code's complement on its own flops (tx_logic code_*_n; top_cases checks them inverted), and a bit switch is one NMOS pass and one NMOS pull-down: 36 devices a DAC, 72 fewer in the lane and in the driver's and model's output-path decks (txslice/slice.dac_code_ties and dac_code_nets, tests/test_slice.py). dac bench at slow (nominal table and seeds 1-2 only): every nominal point within 0.02% of before, largest error 0.88% against 2.41% (the old table's code 17 at a 0.15 V tail was an operating point 4% off, not seen now), seeds 1-2 the same to 0.01%. driver bench at slow: launch swing 346.9 against 348.3 mVppd, deemphasis_off -0.253 against -0.238 dB, deemphasis_max 16.13 against 16.06 dB, worst seed 9.748 against 9.682 dB; its transient deck 93.9 against 111.9 s of ngspice analysis time (both decks side by side). outstage at slow: \|Zout\| at 1 GHz 132.7 / 316.6 ohm at full scale / the code cap, against 138.1 / 323.9. Flow with the 21 complement outputs (benches/flow.py, one run beside others): 0 route violations, setup slack at slow 47.9 ps (94.6 before), hold 37.3 / 14.4 ps at slow / fast, 5,723 cells. Model bench at slow: the long channel trained to 11/60/28/6 in 5,825 words (9/60/24/7 in 2,657 before; the edges moved by the switches' kick-back change the sign-sign path), eye_height_long 37.21 mV (37.05).
 - lane bench, time before the first counted bit: each corner's 33.6 ns began with a 2.5 ns pipeline bound, ten div5 cycles of settling and the word-to-pad delay, while bit 0 reaches the pad 0.51-0.56 ns after the first ph0 edge at every corner (pad_bit0_ns 0.613-0.664 in the CI run of 213a3b8); cause: a bound set for settling the lane's div5 does not take; fix: the bound is 1.0 ns and the bench fails when bit 0 reaches the pad after it, so each counted bit is on the pad: 620 bits simulated in 32.1 ns (-4.5%), 448 compared, now 1.5 ns earlier in the sequence. Lane at slow with the two-device DAC switches and this bound (one run beside the flow and a serializer run): 0 errors over 448 bits, eye 69.50 mV (71.67 in the CI run of 213a3b8, on other codes and bits), width 0.620 UI (0.662), model_agreement 17.11% (18.39), codes 11/60/28/6, energy 0.642 pJ/bit, 1,545 CPU-seconds with its model.
 - serializer: each of the 46 flops made its own ckn with a 1-fin inverter, 92 of the lane's 1,236 BSIM-CMG instances (serializer 772); cause: the flops took clk alone; fix: clkbufc, the clock buffer with a ckn output (an nfb-fin inverter on y) for each flop group, and clk and ckn as flop pins: serializer 698, lane 1,162 (flattened count of slice_netlist). With nfb as the local inverters' fins (5, 4, 7/5/9/5) the shared ckn lagged clk by 4.9-6.4 ps at slow against 6.6-9.7 ps, and the d/db skew read 1.9 ps at slow (post1: q falls early against qb rising), 0.9 at fast; at 3, 3, 4/3/5/3 fins the lag is 5.5-7.9 ps at slow (less overlap than before, no new race); post1 at no=10 over-corrected (1.9 ps, the other edge). Serializer bench (python3 benches/serializer.py --corner C), before (a8f46b3) / after, tt, slow, slow_lowr, fast: errors 0/320 at every corner both; crossing setup 73.8/74.1, 65.8/66.6, 65.8/66.6, 78.1/78.2 ps; crossing hold 43.2/43.0, 62.2/60.8, 62.2/60.8, 30.8/30.3 ps; mux setup against clkpre's windows 82.3/83.0, 98.2/99.5, 86.8/88.1, 69.8/70.3 ps, hold 60.6/60.0, 44.0/42.8, 55.4/54.2, 72.9/72.5 ps; against the bench phases setup 9.6/10.3, -1.7/-0.4, -1.7/-0.4, 16.1/16.5 ps, hold 135.6/135.0, -50.0/-49.9, -50.0/-49.9, 129.3/129.0 ps (informative: the muxes see clkpre's windows); word setup 140.3/140.4, 116.4/116.8, 116.4/116.8, 153.4/153.5 ps, hold 492.4/492.3, 509.6/509.3, 509.6/509.3, 482.8/482.8 ps; d/db skew 1.0/1.2, 1.2/1.4, 1.2/1.4, 1.1/1.2 ps (worst post1 at slow, main at fast); power 0.344/0.319, 0.296/0.272, 0.296/0.272, 0.418/0.393 mW; 285-313 CPU-s a corner after.
 - lane and CI after the three cuts above (1,090 instances in the lane, 32.1 ns a corner): the lane at fast alone on the merged tree, 0 errors over 448 bits, eye 70.65 mV (69.57 in the CI run of 213a3b8), width 0.579 UI (0.574), model_agreement 3.11% (3.39), codes 6/60/26/4, 1,517 CPU-seconds with its model; the clean-clone CI run of e25de1e (8 cores, nothing else running): exit 0, SIGNOFF OPEN, 32 min 51 s, 183.0 CPU-minutes (10,814 s user, 167 s sys) against 202.6 for 213a3b8, every row as before (lane eyes 71.18 / 69.56 / 68.46 / 70.65 mV, model_agreement 8.71 / 17.19 / 2.73 / 3.11%), model bench 302-327 CPU-s a corner. Not met: a lane corner costs ~25.5 CPU-minutes against 15; what is left is the ~1,090 instances themselves, each evaluated at every Newton iteration whether it switches or not.
@@ -150,10 +150,10 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - CI with four faults (clean-clone run of 9ad17ca, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 31 min 1 s, CI time 1,861 s, 164.4 CPU-minutes (9,644 s user, 217 s sys); faults 4 of 4 caught in 219 s (the model fault's eye_height_short 91.1-112.3 mV, two corners under 100); every figure as in 056a4b4 but the flow's (pin floorplan); the faults cost ~19-22 CPU-minutes, past their 10: the model and sense faults rerun their benches at four corners (592 and 331 CPU-s), as signoff reruns a row at every corner; not cut.
 - CI with four faults on 2 cores (clean-clone run of 9ad17ca, taskset -c 0,1, DAC DC studies on four other cores beside it): exit 0, SIGNOFF OPEN, 1 h 27 min 7 s wall, CI time 5,227 s, 168.4 CPU-minutes (9,881 s user, 225 s sys), every figure as on 8 cores; faults 637 s there, against 327 s for the two faults of the 2-core run of 3b8477e.
 - idac under mismatch, attempt 4, tries on the way (scratch runs at slow unless named): (1) attempt 2's one-level unit mirror and two- or three-high same-gate stacks of units, judged from the fixed seeds' own offsets (txslice/mismatch.py's draw for every instance name, the mirror alone, one sensitivity a group, no OTA): worst 12.5% (one level), 7.6-10.5% (two-high, 32 a level) and 6.1-7.3% (three-high, 48 a level) at fast; cause: at 0.09-0.12 V of drain a 20 nm device moves 12 / 15 / 18% per 10 mV (slow / tt / fast) at 16 fins a 50 uA (25 at 128 fins, slow, weak inversion), so a 50 uA group of N one-fin instances reads sigma = S x 10 mV / sqrt(N): 3.1-4.4% for 16 bare fins, and a K-high stack at that density about 4.4/K % at fast, so only four-high (attempt 3) fits; the same estimate for attempt 3's 4 x 32 read -4.37% at fast (seed 9, side code 1) where its dac bench read -4.79%; fix: ideal source resistors (36-54 mV fast-slow, no offset) under one level of 128 one-fin instances a 50 uA: 9.2-13.5 /V, 0.8-1.2% a group (slow-fast). (2) OTA loads as two-high stacks over source resistors, pair at 28 uA a side: x - xref -7.4 mV at a 0.15 V tail (main -1.6%); cause: the load diode at 0.295 V left the two-high PMOS pair 0.115 V, and little gain; fix: one-level loads over resistors (0.17 V for the pair): -4.7 mV, -1.0%. (3) The new mirror gate-switched as before: main code 1 read +11 to +13% over seeds 1-4 (side +10 to +13%); cause: 16,000 off mirror fins at Vgs = 0 leak with x on their drains; fix: switches in series at the bits' feet (16 fins a 50 uA, a replica always on in the reference) and every bit's gate on the bias line: +1.6%. (4) Series switches with the off bits' sources floating: the operating point of the output-stage bench's four-DAC deck (full codes) failed at slow, "timestep too small" at padp; a 1 Gohm bleed on each switch node did not help, a 6x top diode or every bit on did; fix: a one-fin clamp on each complement pin from x to the bit's source (no floating node; the off bit then has no drain-source voltage). Still fragile, see the next note.
-- idac under mismatch, attempt 4 (built, commit ab0ddbc; not adopted, see the end of this note): attempt 2's one-line unit mirror devices over ideal source resistors, 128 one-fin instances and 560 ohm + 16 switch fins a 50 uA (bits 0-1 of main 256 instances, bit 5 256), gates on the bias line, switched in series at their feet by the code pins, off sources clamped to x by the complements; the reference the same with its switch always on under a 5x top diode (m=32); the OTA's PMOS pair 64 one-fin instances a side (two-high, 28 uA a side), one-level loads of 128 one-fin instances over 1.5 kohm, second stage 256 fins over 750 ohm against a 56 uA two-high PMOS load; ~130 uA an OTA with its bias by design (was ~42). 36 device lines a DAC (36 before), 12 resistors (1), 3,530 instances under mismatch in the dac bench's deck (72), 7,060 DAC instances in a four-DAC deck. dac bench, seeds 1-20: slow (make dac CORNER=slow) +4.28% (seed 15, main code 1, tail 0.5 V; attempt 3 read the same figure at the same point, with another sigma and step), sigma 1.22% at main code 60, smallest step 0.59 LSB (main 31->32, 0.15 V), none lost, 3,485 CPU-s (58 minutes on one core); fast (the bench's own deck, point and figure functions over three worker processes) -5.31% (seed 14, main code 1, tail 0.15 V), sigma 1.83% at main code 60, smallest step 0.36 LSB (main 31->32, 0.15 V), none lost; tt, same runner, on a copy with four-fin clamps (the one-fin version's nominal operating point at 0.3 V, code 49 failed from zero at tt; the clamps carry no current in either state, and the slow and fast nominal figures read the same to four digits): -4.31% (seed 14, main code 1, 0.15 V), 1.53%, 0.47 LSB, none lost; every seed monotonic; nominal error from code 4 up 1.00 / 0.10 / 0.06% (slow / tt / fast), code 1 +1.6% at slow from the off switches' leakage; OTA offset x - xref at fast 2.0 / 1.7 mV sigma (main / side, 0.3 V, code 60; 4.9 mV worst), against tens of mV for attempt 2. One expanded operating point (a seed deck of make dac at slow, run alone): 0.8-1.2 CPU-s, 5 Newton iterations from the nominal solution, 0.66-1.01 s of ngspice analysis time at 3,530 instances; the dac bench ~58-61 CPU-minutes a corner (3,666 CPU-s at fast, 3,263 at tt over the workers). Code steps (scratch transient, main, 0.3 V tail held, to 1% of the new current; today's mirror in the same bench in brackets): slow 28->60 9.0 ns (83.0), 60->28 5.5 (74.2), 28->31 3.0 (7.8), 31->32 0.0 (6.1), 32->31 0.4 (2.2), 0->60 34.3 (183.4); tt 10.6 / 9.9 / 2.2 / 0.0 / 0.7 / 36.5 ns; overshoot 0.6% on 28->60 and 3.5% on 0->60 at slow. make driver: slow launch 370.5 mVppd (worst seed 363.6), deemphasis_off +0.30 dB, deemphasis_max 16.09 dB, worst seed 14.80 dB (9.75 before), 155 CPU-s; slow_lowr launch 286.2 (280.1), deemphasis_off +0.65 dB against the +-0.5 dB limit (+0.32 before), worst-seed de-emphasis 16.60 dB (11.66). make outstage at slow: |Zout| at 1 GHz 129.2 / 311.1 ohm at full scale / the code cap (132.7 / 316.6). Not adopted: deemphasis_off fails at slow_lowr (cause not analysed; the launch swing also read 370.5 / 286.2 against 346.9 / 276.1 mVppd with the mirror DAC, so the bits after a transition carry more current than before); operating points from zero are fragile (the tt dac deck above; with four-fin clamps every dac point passed at slow, tt and fast but the outstage op at slow failed again); the trim bench's check transients would carry 1,893 DAC instances under mismatch instead of 36 (not run); the dac bench costs ~8x its 7.5 CPU-minutes. tests/faults/dac_reference_unit.patch is rebased on this circuit (the reference's fins, resistor and replica switch scaled with the unit); its catch by the model bench was not re-run.
+- idac under mismatch, attempt 4 (built, commit ab0ddbc; not adopted, see the end of this note): attempt 2's one-line unit mirror devices over ideal source resistors, 128 one-fin instances and 560 ohm + 16 switch fins a 50 uA (bits 0-1 of main 256 instances, bit 5 256), gates on the bias line, switched in series at their feet by the code pins, off sources clamped to x by the complements; the reference the same with its switch always on under a 5x top diode (m=32); the OTA's PMOS pair 64 one-fin instances a side (two-high, 28 uA a side), one-level loads of 128 one-fin instances over 1.5 kohm, second stage 256 fins over 750 ohm against a 56 uA two-high PMOS load; ~130 uA an OTA with its bias by design (was ~42). 36 device lines a DAC (36 before), 12 resistors (1), 3,530 instances under mismatch in the dac bench's deck (72), 7,060 DAC instances in a four-DAC deck. dac bench, seeds 1-20: slow (make dac CORNER=slow) +4.28% (seed 15, main code 1, tail 0.5 V; attempt 3 read the same figure at the same point, with another sigma and step), sigma 1.22% at main code 60, smallest step 0.59 LSB (main 31->32, 0.15 V), none lost, 3,485 CPU-s (58 minutes on one core); fast (the bench's own deck, point and figure functions over three worker processes) -5.31% (seed 14, main code 1, tail 0.15 V), sigma 1.83% at main code 60, smallest step 0.36 LSB (main 31->32, 0.15 V), none lost; tt, same runner, on a copy with four-fin clamps (the one-fin version's nominal operating point at 0.3 V, code 49 failed from zero at tt; the clamps carry no current in either state, and the slow and fast nominal figures read the same to four digits): -4.31% (seed 14, main code 1, 0.15 V), 1.53%, 0.47 LSB, none lost; every seed monotonic; nominal error from code 4 up 1.00 / 0.10 / 0.06% (slow / tt / fast), code 1 +1.6% at slow from the off switches' leakage; OTA offset x - xref at fast 2.0 / 1.7 mV sigma (main / side, 0.3 V, code 60; 4.9 mV worst), against tens of mV for attempt 2. One expanded operating point (a seed deck of make dac at slow, run alone): 0.8-1.2 CPU-s, 5 Newton iterations from the nominal solution, 0.66-1.01 s of ngspice analysis time at 3,530 instances; the dac bench ~58-61 CPU-minutes a corner (3,666 CPU-s at fast, 3,263 at tt over the workers). Code steps (scratch transient, main, 0.3 V tail held, to 1% of the new current; today's mirror in the same bench in brackets): slow 28->60 9.0 ns (83.0), 60->28 5.5 (74.2), 28->31 3.0 (7.8), 31->32 0.0 (6.1), 32->31 0.4 (2.2), 0->60 34.3 (183.4); tt 10.6 / 9.9 / 2.2 / 0.0 / 0.7 / 36.5 ns; overshoot 0.6% on 28->60 and 3.5% on 0->60 at slow. make driver: slow launch 370.5 mVppd (worst seed 363.6), deemphasis_off +0.30 dB, deemphasis_max 16.09 dB, worst seed 14.80 dB (9.75 before), 155 CPU-s; slow_lowr launch 286.2 (280.1), deemphasis_off +0.65 dB against the +-0.5 dB limit (+0.32 before), worst-seed de-emphasis 16.60 dB (11.66). make outstage at slow: \|Zout\| at 1 GHz 129.2 / 311.1 ohm at full scale / the code cap (132.7 / 316.6). Not adopted: deemphasis_off fails at slow_lowr (cause not analysed; the launch swing also read 370.5 / 286.2 against 346.9 / 276.1 mVppd with the mirror DAC, so the bits after a transition carry more current than before); operating points from zero are fragile (the tt dac deck above; with four-fin clamps every dac point passed at slow, tt and fast but the outstage op at slow failed again); the trim bench's check transients would carry 1,893 DAC instances under mismatch instead of 36 (not run); the dac bench costs ~8x its 7.5 CPU-minutes. tests/faults/dac_reference_unit.patch is rebased on this circuit (the reference's fins, resistor and replica switch scaled with the unit); its catch by the model bench was not re-run.
 - CI after the benches print their CPU (clean-clone run of 2934323, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 28 min 54 s, CI time 1,734 s, 161.1 CPU-minutes, every row as in 9ad17ca, faults 179 s; per corner (tt / slow / slow_lowr / fast) the lane took 951 / 886 / 910 / 996 CPU-s and the trim bench 377 / 347 / 364 / 398, the lane under its 15 CPU-minutes at slow alone, both over their 15 and 6 at three corners by 1-11%; not cut.
 - CI of the last commit (clean-clone run of 2d120b4, documents since 2934323, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 27 min 30 s, CI time 1,649 s, 149.1 CPU-minutes (8,754 s user, 193 s sys), every row as in 9ad17ca, faults 4 of 4 in 208 s; the 12 CPU-minutes against 2934323 are the machine's, as the code is the same.
-- idac attempt 4's deemphasis_off (+0.65 dB at slow_lowr against +-0.5; driver bench): cause, read from the driver deck's launch run with the main DAC's nodes written out (scratch, slow_lowr): each mux crossing pulls the main tail from ~0.26 to ~0.14 V (the outsw gates cross at mid-swing, 0.45 V, and at 3 mA each the pair needs ~0.30 V of Vgs), the cascode goes triode and the pair's current falls to 3.3 mA, and x falls from 0.107 to 0.089 V into the mirror's drains (16,000 fins for main against ~2,000 in the gate-switched mirror; the bias line follows x by about a third through their Cgd); as x recovers over ~100 ps the cascode passes gm times that fall more, so the main pair's current peaks at 6.49 mA against 5.97 steady at the next bit's centre (6.27 with the gate-switched mirror, whose x recovers in ~40 ps). The transient's launch swing (286 mVppd) is its largest sample, the first bit after a transition, against 266 in DC. Tries (launch run alone; deemphasis_off at slow / slow_lowr, main DAC's value, each DAC scaled with its unit unless named): the bias line's capacitor 200 fF -> 5 pF: +0.88 at slow_lowr; 1 pF on the tail +0.80; 1 pF from x to the tail +1.60; the cascode 1,600 fins a unit +0.84, 750 +0.48; a capacitor from the cascode's gate to x, holding its Vgs through the fall (the same value in every DAC): 2 pF -0.23 / +0.39, 3 pF -0.37 / +0.31, 5 pF -0.53 / +0.21, and 2.5 pF (1.25 pF a unit) -0.31 / +0.34 in the driver bench with the worst-seed de-emphasis 14.55 / 16.45 dB, but the model's long-channel eye at slow fell to 29.4 mV (38.3 without it, 46.2 with the gate-switched mirror) and timing_margin at slow to 0.091 UI, under the stretch row's 0.3, for any value from 1.5 pF (29.6 mV) up, and |Zout| at 1 GHz at the code cap fell from 311 to 217 ohm and code steps slowed 2-3x (28->60 20.6 ns against 9.0, main, 0.3 V tail, slow); a clean-clone CI run of that version (2e57f3d) read SIGNOFF OPEN with every row met but those two stretch rows (wire2x_eye_height_long 28.06 mV at slow). Fix: a capacitor from x to ground, which supplies the cascode's deficit so that x falls less: 2 pF -0.28 / +0.45, 2.5 pF -0.44 / +0.38, 3 pF -0.57 / +0.32, 5 pF -0.92 / +0.15, and 2.4 pF (Cx, 1.2 pF a unit) -0.41 / +0.40 dB, the two margins balanced at ~0.1 dB; with it the model's long-channel eye reads 40.9 / 41.6 mV and timing_margin 0.342 / 0.475 UI at slow / slow_lowr, the worst-seed launch swing 379.0 / 284.9 mVppd and de-emphasis 14.39 / 16.44 dB (seed 4), |Zout| at 1 GHz at slow 97.9 ohm at full scale and 237.4 at the code cap (9.8% of the signal current lost; make outstage CORNER=slow), code steps 28->60 8.8 ns, 60->28 12.6, 28->31 3.0, 31->32 0.04. Also tried, not taken: series switches 4x wider (the mirror's drain-source voltage 12-16 mV higher at the same x): long-channel eye 41.6 mV without a capacitor and 44.8 with Cx at 2 pF, but four times the off switches' leakage, which already reads +1.6% at code 1 at slow; the reference's top diode 45 instances instead of 32 (x ~14 mV higher): 35.3 mV. The root is the tail's dip at each crossing, which the DAC can only absorb; a lower crossing swing or a higher crossing point of the outsw gates would remove it (not tried).
+- idac attempt 4's deemphasis_off (+0.65 dB at slow_lowr against +-0.5; driver bench): cause, read from the driver deck's launch run with the main DAC's nodes written out (scratch, slow_lowr): each mux crossing pulls the main tail from ~0.26 to ~0.14 V (the outsw gates cross at mid-swing, 0.45 V, and at 3 mA each the pair needs ~0.30 V of Vgs), the cascode goes triode and the pair's current falls to 3.3 mA, and x falls from 0.107 to 0.089 V into the mirror's drains (16,000 fins for main against ~2,000 in the gate-switched mirror; the bias line follows x by about a third through their Cgd); as x recovers over ~100 ps the cascode passes gm times that fall more, so the main pair's current peaks at 6.49 mA against 5.97 steady at the next bit's centre (6.27 with the gate-switched mirror, whose x recovers in ~40 ps). The transient's launch swing (286 mVppd) is its largest sample, the first bit after a transition, against 266 in DC. Tries (launch run alone; deemphasis_off at slow / slow_lowr, main DAC's value, each DAC scaled with its unit unless named): the bias line's capacitor 200 fF -> 5 pF: +0.88 at slow_lowr; 1 pF on the tail +0.80; 1 pF from x to the tail +1.60; the cascode 1,600 fins a unit +0.84, 750 +0.48; a capacitor from the cascode's gate to x, holding its Vgs through the fall (the same value in every DAC): 2 pF -0.23 / +0.39, 3 pF -0.37 / +0.31, 5 pF -0.53 / +0.21, and 2.5 pF (1.25 pF a unit) -0.31 / +0.34 in the driver bench with the worst-seed de-emphasis 14.55 / 16.45 dB, but the model's long-channel eye at slow fell to 29.4 mV (38.3 without it, 46.2 with the gate-switched mirror) and timing_margin at slow to 0.091 UI, under the stretch row's 0.3, for any value from 1.5 pF (29.6 mV) up, and \|Zout\| at 1 GHz at the code cap fell from 311 to 217 ohm and code steps slowed 2-3x (28->60 20.6 ns against 9.0, main, 0.3 V tail, slow); a clean-clone CI run of that version (2e57f3d) read SIGNOFF OPEN with every row met but those two stretch rows (wire2x_eye_height_long 28.06 mV at slow). Fix: a capacitor from x to ground, which supplies the cascode's deficit so that x falls less: 2 pF -0.28 / +0.45, 2.5 pF -0.44 / +0.38, 3 pF -0.57 / +0.32, 5 pF -0.92 / +0.15, and 2.4 pF (Cx, 1.2 pF a unit) -0.41 / +0.40 dB, the two margins balanced at ~0.1 dB; with it the model's long-channel eye reads 40.9 / 41.6 mV and timing_margin 0.342 / 0.475 UI at slow / slow_lowr, the worst-seed launch swing 379.0 / 284.9 mVppd and de-emphasis 14.39 / 16.44 dB (seed 4), \|Zout\| at 1 GHz at slow 97.9 ohm at full scale and 237.4 at the code cap (9.8% of the signal current lost; make outstage CORNER=slow), code steps 28->60 8.8 ns, 60->28 12.6, 28->31 3.0, 31->32 0.04. Also tried, not taken: series switches 4x wider (the mirror's drain-source voltage 12-16 mV higher at the same x): long-channel eye 41.6 mV without a capacitor and 44.8 with Cx at 2 pF, but four times the off switches' leakage, which already reads +1.6% at code 1 at slow; the reference's top diode 45 instances instead of 32 (x ~14 mV higher): 35.3 mV. The root is the tail's dip at each crossing, which the DAC can only absorb; a lower crossing swing or a higher crossing point of the outsw gates would remove it (not tried).
 - trim bench with the unit-instance DAC: 1,249 CPU-s at tt (656 s wall; 377 with the gate-switched mirror); cause: the check transients carried the DAC's 1,893 unit instances each under its own offset, against 36 devices; fix: the check runs the DAC at nominal (benches/trim.py CHECK_NOMINAL, txslice/mismatch.py apply(nominal=)), as its offsets move the main tap's static current, which the four phases share, and no phase's edge against another's: at tt ui_error_trimmed read 0.7065 ps with the DAC under mismatch and 0.705 ps without, the untrimmed 8.242 / 8.24 ps; 386 CPU-s. The DAC's own mismatch is judged by the dac bench (every instance, 20 seeds) and the driver bench (5 seeds).
 - dac bench on the unit-instance DAC at tt: the nominal deck stopped at (0.3 V, code 49) with "timestep too small; trouble with node ref_main" after gmin and source stepping and the transient op (attempt 4's note above: the same point); cause: from zero Newton ran every node of both DACs to NaN (the 50 uA bench reference into a gate line that carries nothing at zero volts, under 16,000 fins); tries, that point alone: itl1=500 and gmin=1e-15 failed, KLU solved it but lost eight other points of the slow deck; fix: .options rshunt=1e9 (1 Gohm from every node to ground, as in the driver bench's DC decks): all 192 points solve at tt, slow, slow_lowr and fast, within 0.017% of Sparse without it at every code >= 1 where both solve (slow, slow_lowr, fast; at code 0 the side DAC's 0.76 uA of leakage moves by 6 nA).
 - CI with the unit-instance DAC: clean-clone run of 2e57f3d (the capacitor from the cascode's gate to x), 8 cores with the DAC's 20-seed runs at four corners (8 processes) and the DAC studies beside it: exit 0, SIGNOFF OPEN, 56 min 33 s, CI time 3,393 s, 171.0 CPU-minutes, every row met but the stretch rows timing_margin (0.091 UI at slow) and wire2x_eye_height_long (28.06 mV at slow), faults 4 of 4 in 511 s; not kept (the note above). Clean-clone run of bb053fe (Cx on x), 8 cores, the outstage bench at four corners on one core beside it for its first ~5 minutes: exit 0, SIGNOFF OPEN, 29 min 39 s, CI time 1,779 s, 151.3 CPU-minutes (8,863 s user, 215 s sys), 45 of 45 rows and every stretch row met, faults 4 of 4 in 212 s (dac_reference_unit: eye_height_short 106.8 / 111.7 / 89.2 / 89.6 mV); per corner (tt / slow / slow_lowr / fast) the lane took 830 / 747 / 816 / 853 CPU-s and the trim bench 340 / 319 / 324 / 352, both inside their 15 and 6 CPU-minutes at every corner; the faults ~20-22 CPU-minutes, past their 10.

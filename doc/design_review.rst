@@ -134,9 +134,9 @@ the test or run that covers it. "not built yet" marks work of later parts of the
    * - C9
      - major
      - a pulse against the FFT of its own .ac is circular; a log sweep aliases a 5 ns delay; a short ladder's
-       |Z0| is 76 ohm at 100 MHz
-     - analytic causal target; |Zin| within 10%; >= 1 ns of ladder delay; linear .ac with <= 10 MHz steps
-     - ``channel`` bench: *_target_mag_err_db, *_target_gd_err_ps, *_zin_dev_pct, *_pulse_err_pct
+       \|Z0\| is 76 ohm at 100 MHz
+     - analytic causal target; \|Zin\| within 10%; >= 1 ns of ladder delay; linear .ac with <= 10 MHz steps
+     - ``channel`` bench: ``*_target_mag_err_db``, ``*_target_gd_err_ps``, ``*_zin_dev_pct``, ``*_pulse_err_pct``
    * - B10
      - minor
      - the ASAP7 flow defaults to the fast corner and SDC in ps; clk_word has 20% duty
@@ -217,9 +217,9 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - major
      - slow, full-scale codes on one pad (12.47 mA, pad 0.325 V): the ON switch and the main DAC's cascode are in
        triode, so above the DAC loop's bandwidth the output stage is no current source
-     - measured: |Zout| 138 ohm at 1 GHz (15.5% of the signal current lost) with the gate-switched mirror, 97.9
+     - measured: \|Zout\| 138 ohm at 1 GHz (15.5% of the signal current lost) with the gate-switched mirror, 97.9
        ohm (20.9%) with the unit-instance DAC and its capacitor on x; a cap on the summed codes,
-       2 main + 2 post1 + pre + post2 <= 213 (|Zout| >= 324 ohm at 1 GHz then, 237 ohm now, 9.8% lost), enforced
+       2 main + 2 post1 + pre + post2 <= 213 (\|Zout\| >= 324 ohm at 1 GHz then, 237 ohm now, 9.8% lost), enforced
        by the logic: ss_lms drops an update's up-steps that would pass it, tx_regs refuses a MAIN or SIDE write
        past it (doc/logic.rst)
      - ``outstage`` bench (make outstage CORNER=slow): zout_full_min_ohm 97.9, zout_deemph_min_ohm 237.4 (the
