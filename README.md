@@ -203,7 +203,7 @@ fail `make flow-pins`, the flow as far as pin placement (~73 CPU-s): 42 of 168 p
 pattern that matches no port, the other slip tried, stops the flow's floorplan step with an error: a crash,
 not a catch.
 
-Eyes of the CI run of 5144ea5: `doc/plots/eye_long_tt.png`, `doc/plots/eye_long_slow.png` (benches/lane.py wrote them
+Eyes of the CI run of bb053fe: `doc/plots/eye_long_tt.png`, `doc/plots/eye_long_slow.png` (benches/lane.py wrote them
 into that run's lane folders, whence they were copied; each title names its run); channel loss:
 `doc/plots/channel_loss.png` (`make plots`). `signoff/pending` lists every item not met or not built, with
 its reason.
