@@ -243,7 +243,9 @@ Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time 
 | 2934323 (the benches print their CPU; documents) | 8 cores, nothing else running | 28 min 54 s | 1,734 s | 161.1 CPU-min (9,461 s user, 204 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 179 s; every figure as in 9ad17ca |
 | 2d120b4 (documents since 2934323) | 8 cores, nothing else running | 27 min 30 s | 1,649 s | 149.1 CPU-min (8,754 s user, 193 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 208 s; every figure as in 9ad17ca |
 | 2e57f3d (the unit-instance DAC with a capacitor from the cascode's gate to its source) | 8 cores, with the DAC's 20-seed runs at four corners (8 processes) and DAC studies beside it | 56 min 33 s | 3,393 s | 171.0 CPU-min (10,019 s user, 238 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 511 s; every row met, but the stretch rows timing_margin (0.091 UI at slow) and wire2x_eye_height_long (28.06 mV at slow) missed: not kept (doc/design_notes.rst) |
-| bb053fe (the unit-instance DAC with its capacitor on the cascode's source) | 8 cores, the outstage bench at four corners on one core beside it for its first ~5 minutes (the last run) | 29 min 39 s | 1,779 s | 151.3 CPU-min (8,863 s user, 215 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 212 s; every row met, every stretch row met |
+| bb053fe (the unit-instance DAC with its capacitor on the cascode's source) | 8 cores, the outstage bench at four corners on one core beside it for its first ~5 minutes | 29 min 39 s | 1,779 s | 151.3 CPU-min (8,863 s user, 215 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 212 s; every row met, every stretch row met |
+| dcc1d55 (documents and plots since bb053fe) | 6 cores (`taskset -c 2-7`), a 2-core run of 1680821 on the other two | 38 min 45 s | 2,325 s | 152.8 CPU-min (8,950 s user, 220 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 394 s; every figure the same as in bb053fe |
+| 1680821 (documents since bb053fe) | 2 cores (`taskset -c 0,1`), the 6-core run of dcc1d55 beside it for its first 39 minutes (the last run) | 1 h 17 min 14 s | 4,635 s | 149.6 CPU-min (8,764 s user, 209 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 551 s; every figure the same as in bb053fe |
 
 The figures above are from the run of bb053fe. Its benches' CPU a corner (tt / slow / slow_lowr / fast): the lane
 830 / 747 / 816 / 853 CPU-s (101-107 of it the model and its training), under its 15 CPU-minutes at every
@@ -285,8 +287,9 @@ the lane is 1,090 BSIM-CMG instances. The run of 0f8206b carried DAC attempt 3 (
 it met the DAC's mismatch aim and the driver's worst-seed rows, but model_agreement at slow read 21.81% and CI
 failed; it is set aside (doc/design_notes.rst).
 
-The last run (bb053fe, the unit-instance DAC) read 151.3 CPU-minutes and 29 min 39 s on 8 cores; it was not
-run on 2 cores, where the runs of 9ad17ca and 3b8477e, at 164-168 CPU-minutes, took 1 h 24-27 min.
+With the unit-instance DAC the whole CI read 151.3 CPU-minutes and 29 min 39 s on 8 cores (bb053fe), and
+149.6 CPU-minutes and 1 h 17 min 14 s on 2 cores (1680821, documents since), inside the 100 minutes aimed at
+for a 2-core machine and the 120-minute limit.
 The CPU time of the same work moves with the machine's load: 0e1ad51 and b58efe3, the same code, read 199.5
 and 183.2 CPU-minutes on 8 cores, and 153.3 on 2 cores (2cc6145), as 8 runs side by side cost each other CPU
 time. The run of e08bcf1, with the trim, sense and wire2x benches, read 157.6 CPU-minutes, and the run of
