@@ -158,4 +158,4 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - dac bench on the unit-instance DAC at tt: the nominal deck stopped at (0.3 V, code 49) with "timestep too small; trouble with node ref_main" after gmin and source stepping and the transient op (attempt 4's note above: the same point); cause: from zero Newton ran every node of both DACs to NaN (the 50 uA bench reference into a gate line that carries nothing at zero volts, under 16,000 fins); tries, that point alone: itl1=500 and gmin=1e-15 failed, KLU solved it but lost eight other points of the slow deck; fix: .options rshunt=1e9 (1 Gohm from every node to ground, as in the driver bench's DC decks): all 192 points solve at tt, slow, slow_lowr and fast, within 0.017% of Sparse without it at every code >= 1 where both solve (slow, slow_lowr, fast; at code 0 the side DAC's 0.76 uA of leakage moves by 6 nA).
 - CI with the unit-instance DAC: clean-clone run of 2e57f3d (the capacitor from the cascode's gate to x), 8 cores with the DAC's 20-seed runs at four corners (8 processes) and the DAC studies beside it: exit 0, SIGNOFF OPEN, 56 min 33 s, CI time 3,393 s, 171.0 CPU-minutes, every row met but the stretch rows timing_margin (0.091 UI at slow) and wire2x_eye_height_long (28.06 mV at slow), faults 4 of 4 in 511 s; not kept (the note above). Clean-clone run of bb053fe (Cx on x), 8 cores, the outstage bench at four corners on one core beside it for its first ~5 minutes: exit 0, SIGNOFF OPEN, 29 min 39 s, CI time 1,779 s, 151.3 CPU-minutes (8,863 s user, 215 s sys), 45 of 45 rows and every stretch row met, faults 4 of 4 in 212 s (dac_reference_unit: eye_height_short 106.8 / 111.7 / 89.2 / 89.6 mV); per corner (tt / slow / slow_lowr / fast) the lane took 830 / 747 / 816 / 853 CPU-s and the trim bench 340 / 319 / 324 / 352, both inside their 15 and 6 CPU-minutes at every corner; the faults ~20-22 CPU-minutes, past their 10.
 - CI of the documents after bb053fe, two clean clones side by side: dcc1d55 on 6 cores (taskset -c 2-7): exit 0, SIGNOFF OPEN, 38 min 45 s, CI time 2,325 s, 152.8 CPU-minutes, faults 4 of 4 in 394 s; 1680821 on 2 cores (taskset -c 0,1): exit 0, SIGNOFF OPEN, 1 h 17 min 14 s, CI time 4,635 s, 149.6 CPU-minutes, faults 4 of 4 in 551 s; every figure of both the same as in bb053fe.
-
+- CI of 80689c1 (documents since bb053fe), clean clone, 8 cores, nothing else running: exit 0, SIGNOFF OPEN, 25 min 47 s, CI time 1,547 s, 133.4 CPU-minutes (7,813 s user, 191 s sys), faults 4 of 4 in 183 s, every figure the same as in bb053fe; the drop against bb053fe's 151.3 CPU-minutes is the machine's (the code is the same).

@@ -245,7 +245,8 @@ Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time 
 | 2e57f3d (the unit-instance DAC with a capacitor from the cascode's gate to its source) | 8 cores, with the DAC's 20-seed runs at four corners (8 processes) and DAC studies beside it | 56 min 33 s | 3,393 s | 171.0 CPU-min (10,019 s user, 238 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 511 s; every row met, but the stretch rows timing_margin (0.091 UI at slow) and wire2x_eye_height_long (28.06 mV at slow) missed: not kept (doc/design_notes.rst) |
 | bb053fe (the unit-instance DAC with its capacitor on the cascode's source) | 8 cores, the outstage bench at four corners on one core beside it for its first ~5 minutes | 29 min 39 s | 1,779 s | 151.3 CPU-min (8,863 s user, 215 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 212 s; every row met, every stretch row met |
 | dcc1d55 (documents and plots since bb053fe) | 6 cores (`taskset -c 2-7`), a 2-core run of 1680821 on the other two | 38 min 45 s | 2,325 s | 152.8 CPU-min (8,950 s user, 220 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 394 s; every figure the same as in bb053fe |
-| 1680821 (documents since bb053fe) | 2 cores (`taskset -c 0,1`), the 6-core run of dcc1d55 beside it for its first 39 minutes (the last run) | 1 h 17 min 14 s | 4,635 s | 149.6 CPU-min (8,764 s user, 209 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 551 s; every figure the same as in bb053fe |
+| 1680821 (documents since bb053fe) | 2 cores (`taskset -c 0,1`), the 6-core run of dcc1d55 beside it for its first 39 minutes | 1 h 17 min 14 s | 4,635 s | 149.6 CPU-min (8,764 s user, 209 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 551 s; every figure the same as in bb053fe |
+| 80689c1 (documents since bb053fe) | 8 cores, nothing else running (the last run) | 25 min 47 s | 1,547 s | 133.4 CPU-min (7,813 s user, 191 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 183 s; every figure the same as in bb053fe |
 
 The figures above are from the run of bb053fe. Its benches' CPU a corner (tt / slow / slow_lowr / fast): the lane
 830 / 747 / 816 / 853 CPU-s (101-107 of it the model and its training), under its 15 CPU-minutes at every
