@@ -337,6 +337,31 @@ def deemphasis_db(levels, bits, measured):
     return 20 * np.log10(a_trans / a_steady)
 
 
+def settled_swing(levels, bits, measured, min_run=8, skip=3):
+    """Launch swing from settled levels: the mean level of the bits after the first `skip` of each run of at least
+    min_run equal bits among the measured UIs, ones less zeros (no overshoot of a run's first bits counted)."""
+    levels, bits, measured = np.asarray(levels, dtype=float), np.asarray(bits), np.asarray(measured)
+    if levels.ndim != 1 or levels.size > bits.size or measured.size == 0 or measured.max() >= levels.size:
+        raise measure.MeasureError(f"{levels.size} levels for {bits.size} bits and measured UIs up to "
+                                   f"{measured.max() if measured.size else None}")
+    inside = np.zeros(bits.size, dtype=bool)
+    inside[np.asarray(measured)] = True
+    settled = {0: [], 1: []}
+    n = 0
+    while n < bits.size:
+        end = n
+        while end + 1 < bits.size and bits[end + 1] == bits[n]:
+            end += 1
+        if end - n + 1 >= min_run and inside[n:end + 1].all():
+            settled[int(bits[n])] += list(levels[n + skip:end + 1])
+        n = end + 1
+    if not settled[0] or not settled[1]:
+        raise measure.MeasureError(f"no run of {min_run} equal bits of each polarity among the measured UIs")
+    if not np.all(np.isfinite(settled[0] + settled[1])):
+        raise measure.MeasureError("a settled level is not finite")
+    return float(np.mean(settled[1]) - np.mean(settled[0]))
+
+
 def sample_known(t, v, times):
     """v at times, NaN where the time is unknown (UIs of the first frame)."""
     out = np.full(times.size, np.nan)
@@ -428,7 +453,9 @@ def main():
             raise measure.MeasureError(f"bench data edges too near a window: setup {setup * 1e12:.1f} ps, "
                                        f"hold {hold * 1e12:.1f} ps")
         fig = {
-            "launch_swing_mvppd": 1e3 * (np.max(launch["pad"][measured]) - np.min(launch["pad"][measured])),
+            "launch_swing_mvppd": 1e3 * settled_swing(launch["pad"], bits, measured),
+            # the first bits after each change, as a peak reading takes them: printed beside, judged nowhere
+            "launch_swing_peak_mvppd": 1e3 * (np.max(launch["pad"][measured]) - np.min(launch["pad"][measured])),
             "deemphasis_off_db": deemphasis_db(launch["pad"], bits, measured),
             # DEEMPH_CODES (printed as dm_code_*); bits as bit_classes: transition = first after >= 3 opposite
             "deemphasis_max_db": deemphasis_db(deemph["pad"], bits, measured),

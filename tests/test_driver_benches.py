@@ -199,3 +199,44 @@ def test_dc_deck_states_nodeset_and_dump():
     assert "print all" not in one
     # the nodeset stands before the control block, so the operating point sees it
     assert one.index(".nodeset") < one.index(".control")
+
+
+# ---- launch swing from settled levels
+
+def run_levels(bits, high, low, overshoot):
+    """Pad level per UI: high/low, with the first bit after each change overshooting by `overshoot`."""
+    out = np.where(bits == 1, high, low).astype(float)
+    for n in range(1, bits.size):
+        if bits[n] != bits[n - 1]:
+            out[n] += overshoot if bits[n] else -overshoot
+    return out
+
+
+def test_settled_swing_leaves_out_the_overshoot():
+    bits = driver.bits_all()
+    measured = np.arange(len(driver.WARMUP), len(driver.WARMUP) + len(driver.PATTERN))
+    levels = run_levels(bits, 0.13, -0.12, 0.02)
+    assert driver.settled_swing(levels, bits, measured) == pytest.approx(0.25)
+    # a peak reading would take the overshoot: 0.29
+    assert np.ptp(levels[measured]) == pytest.approx(0.29)
+
+
+def test_settled_swing_halved_levels_and_swapped_polarity():
+    bits = driver.bits_all()
+    measured = np.arange(len(driver.WARMUP), len(driver.WARMUP) + len(driver.PATTERN))
+    assert driver.settled_swing(run_levels(bits, 0.065, -0.06, 0.0), bits, measured) == pytest.approx(0.125)
+    assert driver.settled_swing(run_levels(bits, -0.13, 0.12, 0.0), bits, measured) == pytest.approx(-0.25)
+
+
+def test_settled_swing_needs_long_runs_of_both_polarities_and_clean_input():
+    bits = np.array([1, 0] * 20)
+    with pytest.raises(MeasureError):
+        driver.settled_swing(np.where(bits, 0.1, -0.1), bits, np.arange(40))
+    bits = driver.bits_all()
+    measured = np.arange(len(driver.WARMUP), len(driver.WARMUP) + len(driver.PATTERN))
+    levels = run_levels(bits, 0.13, -0.12, 0.0)
+    levels[measured[5]] = np.nan                    # inside the first run of 8 ones
+    with pytest.raises(MeasureError):
+        driver.settled_swing(levels, bits, measured)
+    with pytest.raises(MeasureError):
+        driver.settled_swing(levels[:measured[-1]], bits, measured)      # the last measured UI has no level
