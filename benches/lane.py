@@ -11,6 +11,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import trim as trim_bench  # noqa: E402
 from model import corner as corner_model  # noqa: E402
 from txslice import aggressor, measure, spice, stimulus  # noqa: E402
 from txslice.slice import (BIT_RATE, BITS_OF, IREF, LSB, SIZE, TAPS, TRIM_BITS, UI,  # noqa: E402
@@ -183,9 +185,12 @@ def main():
     start = time.monotonic()
 
     # the tap codes the logic settles on for the long channel, and the trim codes its trim loop settles on for
-    # the phases, on this corner's model (benches share no results)
+    # the phases, on this corner's model (benches share no results): the trim's sense model from the calibration
+    # patterns' own pad averages in a transistor run of the output path
     codes, link_model, blocks_result = corner_model.long_channel_training(workdir / "model")
-    trim = corner_model.train_trim(blocks_result, workdir / "model" / "trim")
+    patterns = trim_bench.nominal_patterns(corner, vdd, corner_model.trim_tables(blocks_result),
+                                           workdir / "model" / "patterns")
+    trim, trim_outcome = corner_model.train_trim(blocks_result, workdir / "model" / "trim", patterns)
     cpu_model = spice.cpu_seconds()
     t_compare = START + PIPELINE_BOUND + CHANNEL_DELAY_BOUND + ISI_SETTLE
     t_stop = START + PIPELINE_BOUND + CHANNEL_DELAY_BOUND + args.bits * UI
@@ -226,6 +231,7 @@ def main():
         print(f"code_{tap} = {codes[tap]}")
     for k in range(4):
         print(f"trim_code_ph{k} = {trim[k]}")
+    print(f"trim_words = {trim_outcome['words']}")
     from txslice import plots
     folder = spice.ROOT / "doc/plots" if args.plot else workdir
     plots.eye(t, vdiff, t_compare, UI, res, folder / f"eye_long_{corner}.png",

@@ -1,6 +1,7 @@
-"""Model bench: the corner's block simulations, the link model built from them alone, the RTL's tap training
-on it (ss_lms in Icarus under cocotb), the short channel's eye at its trained taps and the estimated
-timing margin at 1e-12 (1 mV rms noise, 0.5 ps rms random jitter assumed). Figures are the model's."""
+"""Model bench: the corner's block simulations, the link model built from them alone, the RTL's phase trim on its
+sense model (the calibration patterns' pad averages from a transistor run) and tap training (ss_lms in Icarus
+under cocotb), the eyes at the trained taps and the estimated timing margin at 1e-12 (1 mV rms noise, 0.5 ps rms
+random jitter assumed). Figures are the model's."""
 import argparse
 import json
 import os
@@ -11,8 +12,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import trim as trim_bench  # noqa: E402
 from logicbench import runner  # noqa: E402
-from model import blocks, corner  # noqa: E402
+from model import blocks, corner, sense  # noqa: E402
 from txslice import measure, spice  # noqa: E402
 from txslice.slice import TAPS, UI  # noqa: E402
 
@@ -101,12 +104,15 @@ def main():
         result = corner.simulate_blocks(workdir / "blocks")
         model = corner.build(result, spice.corner_value("rscale"))
         cpu_blocks = spice.cpu_seconds()
+        patterns = trim_bench.nominal_patterns(corner_name, spice.corner_value("vdd"), corner.trim_tables(result),
+                                               workdir / "patterns")
+        trim_codes, trim_outcome = corner.train_trim(result, workdir / "trim", patterns)
         reports = corner.train(model, ["short", "long"], workdir / "train")
         eyes = {channel: corner.channel_eye(model, channel, reports[channel]["codes"])
                 for channel in ("short", "long")}
         check = agreement(model, workdir / "check", result["delay"]) if args.check else None
     except (spice.SpiceError, measure.MeasureError, blocks.BlockError, corner.ModelError, runner.BenchError,
-            OSError) as exc:
+            ValueError, OSError) as exc:
         print(f"model bench failed: {exc}", file=sys.stderr)
         return 1
     figures = dict(result["figures"])
@@ -118,6 +124,19 @@ def main():
         figures[f"sample_offset_ui_{channel}"] = (report["index"] - report["peak"]) / corner.FINE
         for tap in ("pre", "post1", "post2"):
             figures[f"pd_code_{channel}_{tap}"] = report["pd_codes"][tap]
+    # the sequence trims the phases, then adapts the taps: its words on the worse channel
+    figures["trim_words"] = trim_outcome["words"]
+    figures["training_words_total"] = trim_outcome["words"] + max(figures[f"train_words_{c}"] for c in reports)
+    for k, code in enumerate(trim_codes):
+        figures[f"trim_code_ph{k}"] = code
+    # each target's reading at the pads with nominal devices, every UI 50 ps by the gate-level tables: half the
+    # normal less the inverted pattern's bias over the mean slope, in ps of the pattern's D (the offset the loop
+    # trims out); the common half (pulse-width distortion, DC offset) cancels in the loop
+    for target, slots in sense.PATTERNS.items():
+        normal, inverted = (patterns[sense.pattern_name(p)] for p in (slots, tuple(1 - b for b in slots)))
+        slope = 0.5 * (normal["slope_v_per_s"] + inverted["slope_v_per_s"])
+        figures[f"pattern_offset_ps_{target}"] = 1e12 * 0.5 * (normal["bias_v"] - inverted["bias_v"]) / slope
+        figures[f"pattern_slope_mv_per_ps_{target}"] = 1e-9 * slope
     figures["eye_height_short_mv"] = 1e3 * eyes["short"]["height_v"]
     figures["eye_width_short_ui"] = eyes["short"]["width_ui"]
     figures["eye_height_long_mv"] = 1e3 * eyes["long"]["height_v"]

@@ -112,10 +112,10 @@ def bench_lines(corner, vdd, offsets, t_stop, trim_sources, data_sources=None):
         "vfar vfar 0 {vdd}          ; far-end receiver termination", "rfar_p padp vfar 50", "rfar_n padn vfar 50"]
 
 
-def control_lines(t_stop, wrfile, vectors):
+def control_lines(t_stop, wrfile, vectors, max_step=MAX_STEP):
     # numdgt 10: 7 digits of a 30 ns scale would round the time points to 0.01 ps
     return [".options klu", ".control",
-            f"tran {MAX_STEP:.3e} {t_stop:.4e} 0 {MAX_STEP:.3e}",
+            f"tran {max_step:.3e} {t_stop:.4e} 0 {max_step:.3e}",
             spice.wrdata_lines(wrfile, vectors).rstrip().replace("numdgt=7", "numdgt=10"),
             "echo DONE", ".endc", ".end"]
 
@@ -199,6 +199,99 @@ def model_clock_errors(offsets, tables):
     return np.asarray(offsets, dtype=float) + tables[:, TRIM_CENTRE] - tables[0, TRIM_CENTRE]
 
 
+# ---- calibration patterns at the pads: each pattern's pad average at the centre codes and at a second setting,
+# no clock error; whence the sense model's bias and slope of each pattern (sense.MeasuredPatterns)
+# ph1..ph3 steps of the second setting: every pattern's D moves (0110 by 2 x 16 steps, 1010 by 2 x 8, 1100 by 2 x 24)
+SLOPE_STEPS = (16, 16, -8)
+# frames after a change of pattern or codes before the read: at tt the third frame after a change reads within
+# 0.12 mV of the tenth, the fourth within 0.05 (dev/frames_probe.py, nominal)
+PATTERN_SETTLE = 3
+PATTERN_READ = 2
+# an average needs no edge timed to a fraction of a ps: at 3 ps every pattern read within 0.03 mV of its 2 ps
+# reading, for 20% less CPU (slow, seed 1); the sweep keeps 2 ps (at 3 ps its largest step read 0.501 ps, not 0.492)
+PATTERN_STEP = 3e-12
+
+
+def pattern_settings():
+    """Codes of ph0..ph3 at the two settings."""
+    return [[TRIM_CENTRE] * 4, [TRIM_CENTRE] + [TRIM_CENTRE + s for s in SLOPE_STEPS]]
+
+
+def pattern_plan():
+    """[(setting, slots, read)] a frame: the warm-up at 127 (1010), then every pattern at each setting."""
+    plan = [(None, (1, 0, 1, 0), False)] * WARM_FRAMES
+    for setting in range(len(pattern_settings())):
+        for slots in sense.calibration_patterns():
+            plan += [(setting, slots, False)] * PATTERN_SETTLE + [(setting, slots, True)] * PATTERN_READ
+    return plan
+
+
+def data_sources(frame_slots, offsets, centre_delays, vdd):
+    """True and complement B-source texts of the main tap's four data inputs; frame_slots[n][k] is slot k's bit
+    in frame n. Slot k's data changes DATA_AFTER window k shuts, well before it opens again."""
+    out = []
+    for k in range(4):
+        levels = np.array([vdd * slots[k] for slots in frame_slots])
+        # window k of frame n shuts at ck(k)'s n-th fall plus the predriver delay
+        first = rise_time(k, offsets) + FRAME / 2 + centre_delays[k] + DATA_AFTER - FRAME
+        out.append((stimulus.source_pwl(stimulus.pwl_points(levels, first, FRAME, BENCH_EDGE)),
+                    stimulus.source_pwl(stimulus.pwl_points(vdd - levels, first, FRAME, BENCH_EDGE))))
+    return out
+
+
+def pattern_deck(corner, vdd, centre_delays, wrfile):
+    offsets = (0.0,) * 4
+    plan = pattern_plan()
+    settings = pattern_settings()
+    t_stop = rise_time(3, offsets) + len(plan) * FRAME
+    trims = code_sources([[CODES - 1] * 4 if s is None else settings[s] for s, _, _ in plan], offsets, vdd)
+    data = data_sources([slots for _, slots, _ in plan], offsets, centre_delays, vdd)
+    lines = bench_lines(corner, vdd, offsets, t_stop, trims, data)
+    return "\n".join(lines + control_lines(t_stop, wrfile, WAVES_CHECK, PATTERN_STEP)) + "\n"
+
+
+def pattern_averages(t, w, vdd, centre_delays):
+    """{(setting, slots): V}: the pad difference averaged over each pattern's read frames. The pad shows frame n
+    at ck0's n-th fall plus the predriver (the gate delay, centre_delays[0]) plus the mux and output pair; the
+    window starts a UI before the gate-level end of slot 0, so it ends inside the segment and starts in a
+    settled frame of the same pattern (a frame-periodic pattern averages the same wherever a whole frame
+    starts)."""
+    plan = pattern_plan()
+    ck0_falls = measure.crossings(t, w["v(ck0)"], vdd / 2, "fall")
+    if ck0_falls.size < len(plan):
+        raise measure.MeasureError(f"ck0 falls {ck0_falls.size} times, the plan has {len(plan)} frames")
+    reads = {}
+    for n, (setting, slots, read) in enumerate(plan):
+        if read:
+            reads.setdefault((setting, slots), []).append(n)
+    out = {}
+    for key, frames in reads.items():
+        if frames != list(range(frames[0], frames[0] + len(frames))):
+            raise ValueError(f"the read frames of {key} are not consecutive")
+        t0 = ck0_falls[frames[0]] + centre_delays[0] - UI
+        out[key] = measure.window_average(t, w["v(padp)-v(padn)"], t0, t0 + len(frames) * FRAME)
+    return out
+
+
+def pattern_readings(averages, tables):
+    """Bias and slope of each calibration pattern for sense.MeasuredPatterns, from the two settings' averages:
+    D of each setting from the seed's delay tables and predriver offsets, no clock error."""
+    clocks = sense.PhaseClocks(tables, model_clock_errors((0.0,) * 4, tables))
+    settings = pattern_settings()
+    out = {}
+    for slots in sense.calibration_patterns():
+        d = [sense.interval_difference_s(slots, clocks.unit_intervals_s(settings[s][1:])) for s in (0, 1)]
+        v = [averages[(s, slots)] for s in (0, 1)]
+        if abs(d[1] - d[0]) < 1e-12:
+            raise ValueError(f"pattern {sense.pattern_name(slots)}: the settings move its D by under 1 ps")
+        slope = (v[1] - v[0]) / (d[1] - d[0])
+        if slope <= 0:
+            raise ValueError(f"pattern {sense.pattern_name(slots)} reads {1e3 * v[0]:.3f} / {1e3 * v[1]:.3f} mV at "
+                             f"D {1e12 * d[0]:.2f} / {1e12 * d[1]:.2f} ps: no positive slope")
+        out[sense.pattern_name(slots)] = {"bias_v": v[0] - slope * d[0], "slope_v_per_s": slope}
+    return out
+
+
 # ---- check: the pad's UIs with the untrimmed and then the trimmed codes, data 1010 and 0101 (slot 0 first)
 # frames: (codes, data polarity, role); a read frame's four UIs need the slot-3 edge of the frame before and the
 # slot-0 data of the frame after, so each read frame sits between frames of its own codes and polarity.
@@ -223,13 +316,7 @@ def check_deck(corner, vdd, offsets, untrimmed, trimmed, centre_delays, wrfile):
     frame_codes = [settings[name] for name, _, _ in CHECK_PLAN]
     t_stop = rise_time(3, offsets) + len(CHECK_PLAN) * FRAME
     trims = code_sources(frame_codes, offsets, vdd)
-    data = []
-    for k in range(4):
-        levels = np.array([vdd * slot_level(p, k) for _, p, _ in CHECK_PLAN])
-        # window k of frame n shuts at ck(k)'s n-th fall plus the predriver delay
-        first = rise_time(k, offsets) + FRAME / 2 + centre_delays[k] + DATA_AFTER - FRAME
-        data.append((stimulus.source_pwl(stimulus.pwl_points(levels, first, FRAME, BENCH_EDGE)),
-                     stimulus.source_pwl(stimulus.pwl_points(vdd - levels, first, FRAME, BENCH_EDGE))))
+    data = data_sources([[slot_level(p, k) for k in range(4)] for _, p, _ in CHECK_PLAN], offsets, centre_delays, vdd)
     lines = bench_lines(corner, vdd, offsets, t_stop, trims, data)
     return "\n".join(lines + control_lines(t_stop, wrfile, WAVES_CHECK)) + "\n"
 
@@ -311,7 +398,26 @@ def check_figures(t, w, vdd, tables, untrimmed, trimmed):
         ui_a, ui_b = (np.mean(by_polarity[p], axis=0) for p in (0, 1))
         # slot k carries 1 in polarity 0 for even k: a run of 1s widened by w reads UI + w there, UI - w in 0101
         sign = np.array([1 if slot_level(0, k) else -1 for k in range(4)])
-        out[name] = {"ui": 0.5 * (ui_a + ui_b), "ui_1010": ui_a, "ui_0101": ui_b, "pwd": sign * (ui_a - ui_b) / 2}
+        # each boundary against its own frame's ck0 fall (the bench clocks repeat every frame exactly)
+        relative = {CHECK_PLAN[n][1]: [boundaries[(n, k)] - ck_falls[0][n] for k in range(4)]
+                    for n in reads if CHECK_PLAN[n][0] == name}
+        rise_rise, fall_fall = edge_intervals(relative)
+        out[name] = {"ui": 0.5 * (ui_a + ui_b), "ui_1010": ui_a, "ui_0101": ui_b, "pwd": sign * (ui_a - ui_b) / 2,
+                     "ui_rise": rise_rise, "ui_fall": fall_fall}
+    return out
+
+
+def edge_intervals(relative):
+    """UI_0..UI_3 between boundaries of one edge polarity: (rise to rise, fall to fall). relative[p][k] is
+    boundary k of the polarity-p frame (1010 or 0101) against that frame's start; boundary k falls where slot k
+    carries 1. Slot 0 starts at boundary 3 less a frame."""
+    if sorted(relative) != [0, 1] or any(len(relative[p]) != 4 for p in (0, 1)):
+        raise ValueError("edge intervals need the four boundaries of a 1010 and a 0101 frame")
+    out = []
+    for falling in (False, True):
+        b = np.array([relative[p][k] for k in range(4) for p in (0, 1) if bool(slot_level(p, k)) == falling],
+                     dtype=float)
+        out.append(np.diff(np.concatenate([[b[3] - FRAME], b])))
     return out
 
 
@@ -343,24 +449,46 @@ def simulate(deck, seed, workdir, name, waves, nominal=()):
     return t, w
 
 
+def characterise(corner, vdd, seed, workdir):
+    """One seed's delay tables (the sweep run), then its calibration patterns' pad averages at those delays
+    (the pattern run): (tables, averages)."""
+    tables = sweep_tables(*simulate(sweep_deck(corner, vdd, "sweep.dat"), seed, workdir, "sweep", WAVES_SWEEP), vdd)
+    centre = tables[:, TRIM_CENTRE]
+    t, w = simulate(pattern_deck(corner, vdd, centre, "pattern.dat"), seed, workdir, "pattern", WAVES_CHECK,
+                    CHECK_NOMINAL)
+    return tables, pattern_averages(t, w, vdd, centre)
+
+
+def nominal_patterns(corner, vdd, tables, workdir):
+    """The calibration patterns' readings (pattern_readings) from one pattern run with nominal devices, the
+    delay tables given (4 x 128, s): the sense model of a bench that trims the nominal slice."""
+    tables = np.asarray(tables, dtype=float)
+    centre = tables[:, TRIM_CENTRE]
+    spice.run(pattern_deck(corner, vdd, centre, "pattern.dat"), workdir, "pattern")
+    t, w = spice.read_wrdata(Path(workdir) / "pattern.dat", WAVES_CHECK)
+    (Path(workdir) / "pattern.dat").unlink()
+    return pattern_readings(pattern_averages(t, w, vdd, centre), tables)
+
+
 def run_corner(corner, vdd, workdir, seeds=SEEDS):
     """Characterisation, the logic's trim and the checks for each seed; returns (figures, checks, outcomes,
-    cpu_sweep, cpu_logic). Every simulation or logic failure raises."""
+    readings, cpu_sweep, cpu_logic). Every simulation or logic failure raises."""
     with ThreadPoolExecutor(max_workers=SIMULATIONS_AT_ONCE) as pool:
-        jobs = {seed: pool.submit(simulate, sweep_deck(corner, vdd, "sweep.dat"), seed,
-                                  workdir / f"seed{seed}", "sweep", WAVES_SWEEP) for seed in seeds}
-        tables = {seed: sweep_tables(*job.result(), vdd) for seed, job in jobs.items()}
-    # a record of the run's tables for reading by eye; nothing reads it back
+        jobs = {seed: pool.submit(characterise, corner, vdd, seed, workdir / f"seed{seed}") for seed in seeds}
+        results = {seed: job.result() for seed, job in jobs.items()}
+    tables = {seed: r[0] for seed, r in results.items()}
+    readings = {seed: pattern_readings(r[1], r[0]) for seed, r in results.items()}
+    # a record of the run's tables and pattern readings for reading by eye; nothing reads it back
     (workdir / "tables_ps.json").write_text(json.dumps({s: np.round(1e12 * tab, 4).tolist()
                                                         for s, tab in tables.items()}))
+    (workdir / "patterns.json").write_text(json.dumps(readings, indent=1))
     cpu_sweep = spice.cpu_seconds()
     runs = []
     for seed in seeds:
         for set_name, offsets in ERROR_SETS.items():
             runs.append({"name": f"seed {seed} {set_name}", "tables_s": tables[seed].tolist(),
                          "clock_errors_s": model_clock_errors(offsets, tables[seed]).tolist(),
-                         "v_ppd": corner_model.TRIM_V_PPD, "pwd_s": 0.0,
-                         "offset_v": corner_model.TRIM_OFFSET_V})
+                         "patterns": readings[seed], "offset_v": corner_model.TRIM_OFFSET_V})
     outcomes = run_logic(runs, workdir / "logic")
     cpu_logic = spice.cpu_seconds()
     checks = {}
@@ -378,26 +506,34 @@ def run_corner(corner, vdd, workdir, seeds=SEEDS):
             checks[(seed, set_name)] = check_figures(t, w, vdd, tables[seed], [TRIM_CENTRE] * 4, trimmed)
     per_seed = {seed: table_figures(tables[seed]) for seed in seeds}
     figures = {
-        "ui_error_trimmed_ps": 1e12 * worst_ui_error([c["trimmed"]["ui"] for c in checks.values()]),
+        # every UI a receiver sees: each bit width of 1010 and 0101, rise to rise and fall to fall
+        "ui_error_trimmed_ps": 1e12 * worst_ui_error(
+            [c["trimmed"][key] for c in checks.values() for key in UI_READINGS]),
+        "ui_error_trimmed_polarity_average_ps": 1e12 * worst_ui_error([c["trimmed"]["ui"] for c in checks.values()]),
         "clock_spacing_error_ps": 1e12 * least_spacing_error([c["spacing_error"] for c in checks.values()]),
-        "ui_error_untrimmed_ps": 1e12 * worst_ui_error([c["untrimmed"]["ui"] for c in checks.values()]),
+        "ui_error_untrimmed_ps": 1e12 * worst_ui_error(
+            [c["untrimmed"][key] for c in checks.values() for key in UI_READINGS]),
         "range_ps": 1e12 * min(f["range"] for f in per_seed.values()),
         "step_max_ps": 1e12 * max(f["step_max"] for f in per_seed.values()),
         "step_min_ps": 1e12 * min(f["step_min"] for f in per_seed.values()),
         "seeds": len(seeds),
         "error_sets": len(ERROR_SETS),
-        # the same UIs read with one data polarity: pulse-width distortion included
-        "ui_error_trimmed_one_polarity_ps": 1e12 * worst_ui_error(
-            [c["trimmed"][key] for c in checks.values() for key in ("ui_1010", "ui_0101")]),
         "pulse_width_distortion_ps": 1e12 * max(float(np.max(np.abs(c["trimmed"]["pwd"])))
                                                  for c in checks.values()),
         "model_ui_error_trimmed_ps": max(o["model_ui_error_ps"] for o in outcomes.values()),
         "trim_fail_runs": sum(o["fail"] for o in outcomes.values()),
         "sweep_frames_per_seed": len(sweep_plan()),
+        "pattern_frames_per_seed": len(pattern_plan()),
         "check_frames_per_run": len(CHECK_PLAN),
+        "words_max": max(o["words"] for o in outcomes.values()),
         "logic_words": sum(o["words"] for o in outcomes.values()),
     }
-    return figures, checks, outcomes, cpu_sweep, cpu_logic
+    if all("converged" in o for o in outcomes.values()):
+        figures["unconverged_runs"] = sum(1 - o["converged"] for o in outcomes.values())
+    return figures, checks, outcomes, readings, cpu_sweep, cpu_logic
+
+
+UI_READINGS = ("ui_1010", "ui_0101", "ui_rise", "ui_fall")
 
 
 def main():
@@ -408,20 +544,28 @@ def main():
     vdd = corner_vdd(args.corner)
     start = time.monotonic()
     try:
-        figures, checks, outcomes, cpu_sweep, cpu_logic = run_corner(args.corner, vdd, workdir)
+        figures, checks, outcomes, readings, cpu_sweep, cpu_logic = run_corner(args.corner, vdd, workdir)
     except (spice.SpiceError, measure.MeasureError, mismatch.MismatchError, runner.BenchError, sense.SenseError,
             ValueError, OSError) as exc:
         print(f"trim: {exc}", file=sys.stderr)
         return 1
     print(f"# seeds {', '.join(map(str, SEEDS))}: delvtrand N(0, {1e3 * mismatch.SIGMA:g} mV) on every device of "
-          "the clkpre, muxes and outsw (the idac nominal, CHECK_NOMINAL); per seed one characterisation run (every phase's code stepped a "
-          "frame), the RTL trim loop in Icarus on the sense model, and per error set one check run at the pad "
-          "(codes 64, then the logic's codes; data 1010 and 0101, UIs averaged over both). Schematic.")
+          "the clkpre, muxes and outsw (the idac nominal, CHECK_NOMINAL); per seed one characterisation run (every "
+          "phase's code stepped a frame) and one run of the six calibration patterns at the pads at two code "
+          "settings (the sense model's bias and slope of each), the RTL trim loop in Icarus on that sense model, and "
+          "per error set one check run at the pad (codes 64, then the logic's codes; data 1010 and 0101; the UI "
+          "error is the worst of each bit width, rise to rise and fall to fall). Schematic.")
+    for seed, table in readings.items():
+        print(f"# seed {seed} patterns: " + ", ".join(
+            f"{name} bias {1e3 * r['bias_v']:+.3f} mV slope {1e-9 * r['slope_v_per_s']:.3f} mV/ps"
+            for name, r in table.items()))
     for (seed, set_name), c in checks.items():
-        codes = outcomes[f"seed {seed} {set_name}"]["codes"]
-        print(f"# seed {seed} {set_name}: codes {codes}, UIs untrimmed "
-              f"{' '.join(f'{1e12 * u:.2f}' for u in c['untrimmed']['ui'])} trimmed "
-              f"{' '.join(f'{1e12 * u:.2f}' for u in c['trimmed']['ui'])} ps")
+        o = outcomes[f"seed {seed} {set_name}"]
+        tr = c["trimmed"]
+        print(f"# seed {seed} {set_name}: codes {o['codes']} ({o['words']} words, {o['sweeps']} sweeps), UIs "
+              f"untrimmed {' '.join(f'{1e12 * u:.2f}' for u in c['untrimmed']['ui'])}, trimmed "
+              + "; ".join(f"{key[3:]} {' '.join(f'{1e12 * u:.2f}' for u in tr[key])}" for key in UI_READINGS)
+              + " ps")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"trim bench: {time.monotonic() - start:.0f} s wall, {spice.cpu_seconds():.0f} CPU-s ({cpu_sweep:.0f} to "

@@ -56,11 +56,12 @@ def main():
     if trimmed:
         trim_figures, checks, outcomes = trimmed[:3]
         print(f"# phase trim with the wire loads doubled, seeds {', '.join(map(str, TRIM_SEEDS))} (delvtrand, "
-              f"10 mV), both error sets; UIs at the pad averaged over 1010 and 0101, schematic")
+              f"10 mV), both error sets; the sense model from each seed's calibration patterns on the pads; the UI "
+              f"error the worst of each bit width, rise to rise and fall to fall, schematic")
         for (seed, set_name), c in checks.items():
             print(f"# seed {seed} {set_name}: codes {outcomes[f'seed {seed} {set_name}']['codes']}, UIs trimmed "
-                  f"{' '.join(f'{1e12 * u:.2f}' for u in c['trimmed']['ui'])} ps")
-        for name in ("ui_error_trimmed_ps", "ui_error_untrimmed_ps", "ui_error_trimmed_one_polarity_ps",
+                  f"{' '.join(f'{1e12 * u:.2f}' for u in c['trimmed']['ui'])} ps (polarity average)")
+        for name in ("ui_error_trimmed_ps", "ui_error_untrimmed_ps", "ui_error_trimmed_polarity_average_ps",
                      "range_ps", "step_max_ps", "trim_fail_runs", "seeds"):
             figures[name] = trim_figures[name]
     for name, value in figures.items():

@@ -1,5 +1,5 @@
 """cocotb case of rtl/trim_loop.sv for the phase-trim bench: one trim run a model listed in TRIM_RUNS (a JSON file
-of delay tables, clock errors and sense-path settings); the outcome of each goes to TRIM_REPORT (JSON)."""
+of delay tables, clock errors and the measured calibration patterns); the outcome of each goes to TRIM_REPORT (JSON)."""
 import json
 import os
 from pathlib import Path
@@ -13,11 +13,14 @@ from model import sense
 
 
 def read_runs(path):
-    """[(name, PhaseClocks, SensePath)] from the bench's run file; a missing file or field raises."""
+    """[(name, PhaseClocks, MeasuredSensePath)] from the bench's run file: each run's calibration patterns as
+    transistor runs read them on the pads (bias and slope), never ideal rectangles; a missing file or field
+    raises."""
     runs = []
     for item in json.loads(Path(path).read_text()):
         clocks = sense.PhaseClocks(np.array(item["tables_s"]), np.array(item["clock_errors_s"]))
-        path_model = sense.SensePath(clocks, v_ppd=item["v_ppd"], pwd_s=item["pwd_s"], offset_v=item["offset_v"])
+        path_model = sense.MeasuredSensePath(clocks, sense.MeasuredPatterns(item["patterns"]),
+                                             offset_v=item["offset_v"])
         runs.append((item["name"], clocks, path_model))
     if not runs:
         raise AssertionError(f"{path} lists no run")

@@ -793,40 +793,35 @@ def long_channel_training(workdir):
     return {t: int(report["codes"][t]) for t in TAPS}, model, result
 
 
-# the sense model of the trim: the main tap alone at ~300 mVppd, the comparator's pad-referred offset at the
-# specification's 2 mV bound (the swap cancels it), no pulse-width distortion (the inverted pattern cancels it)
-TRIM_V_PPD = 0.3
+# the sense model of the trim: the calibration patterns' pad averages from a transistor run of the corner (the
+# caller's), and the comparator's pad-referred offset at the specification's 2 mV bound (the swap cancels it)
 TRIM_OFFSET_V = 2e-3
 
 
-def trim_clocks(result):
-    """sense.PhaseClocks of the corner's phases at their mission code: every phase's delay table through the
-    trim deck's three codes (ph0's clkpre; the four are alike without mismatch), and each boundary's offset
-    from the pulse run's slot timing, ph0's the reference. Boundary k ends slot k: its offset is slot k+1's."""
+def trim_tables(result):
+    """Delay-versus-code table of each of the four phases (4 x 128, s): the trim deck's three codes of ph0's
+    clkpre, interpolated; the four are alike without mismatch."""
     from model import sense
     delays = result["trim_delays"]
     points = sorted(delays)
     if len(points) < 2 or blocks.TRIM_CENTRE not in delays:
         raise ModelError(f"trim delays at codes {points} do not span the centre code")
     table = np.interp(np.arange(sense.CODES), points, [delays[c] for c in points])
-    offsets = np.asarray(result["slot_offset"], dtype=float)
-    if offsets.shape != (SLOTS,) or not np.all(np.isfinite(offsets)):
-        raise ModelError("slot offsets must be four finite values")
-    boundary = np.roll(offsets, -1)             # boundary k = start of slot k+1
-    return sense.PhaseClocks(np.tile(table, (SLOTS, 1)), boundary - boundary[0])
+    return np.tile(table, (SLOTS, 1))
 
 
-def train_trim(result, workdir):
-    """Trim codes of ph0..ph3 (ph0 fixed at the centre) from the RTL's trim loop on the corner's sense model;
-    a run that flags fail raises ModelError."""
+def train_trim(result, workdir, patterns):
+    """Trim codes of ph0..ph3 (ph0 fixed at the centre) from the RTL's trim loop on the corner's sense model, and
+    the loop's outcome (words, sweeps). patterns: each calibration pattern's bias and slope from a transistor run
+    at the pads (sense.MeasuredPatterns' readings); their biases carry the boundaries' offsets at the pad, so the
+    model's clocks carry no error of their own. A run that flags fail raises ModelError."""
     from logicbench.trim_runs import run_logic
-    clocks = trim_clocks(result)
-    run = {"name": "mission", "tables_s": clocks.delay_s.tolist(), "clock_errors_s": clocks.clock_error_s.tolist(),
-           "v_ppd": TRIM_V_PPD, "pwd_s": 0.0, "offset_v": TRIM_OFFSET_V}
+    run = {"name": "mission", "tables_s": trim_tables(result).tolist(), "clock_errors_s": [0.0] * SLOTS,
+           "patterns": patterns, "offset_v": TRIM_OFFSET_V}
     outcome = run_logic([run], workdir)["mission"]
     if outcome["fail"]:
         raise ModelError(f"the trim loop flagged fail on the corner's model (codes {outcome['codes']})")
-    return [blocks.TRIM_CENTRE] + [int(c) for c in outcome["codes"]]
+    return [blocks.TRIM_CENTRE] + [int(c) for c in outcome["codes"]], outcome
 
 
 def eye_on_bits(model, codes, sent_bits, aggressor_bits, aggressor_delay_ui, n_skip, n_compare,

@@ -1,5 +1,6 @@
-"""Sense path of the phase trim: boundaries and UIs from the trim codes, pad area of a trim word, the 3-section
-RC averager and the auto-zeroed StrongARM decision. SI units (s, V); a missing or garbled input raises SenseError.
+"""Sense path of the phase trim: boundaries and UIs from the trim codes, pad area of a trim word (ideal
+rectangles, or the calibration patterns' own pad averages measured on transistors), the 3-section RC averager and
+the auto-zeroed StrongARM decision. SI units (s, V); a missing or garbled input raises SenseError.
 """
 import numpy as np
 from scipy.linalg import expm
@@ -11,6 +12,11 @@ WORD_BITS = 20
 WORD_S = WORD_BITS * UI_S     # 1 ns, one clk_word
 CODES = 128                   # 7-bit trim
 CENTRE_CODE = 64              # ph0's fixed code, and the zero of every delay table
+# calibration patterns, slot 0 first; every frame of a word the same. Each reads its high slots' UIs less its low
+# slots' (interval difference D), zero when every UI is 50 ps; the inverted pattern reads -D.
+PATTERNS = {"ph2": (0, 1, 1, 0),           # (UI1+UI2) - (UI3+UI0) = 2 (b2 - b0) - 200 ps
+            "common": (1, 0, 1, 0),        # (UI0+UI2) - (UI1+UI3): ph1 and ph3 moved together
+            "differential": (1, 1, 0, 0)}  # (UI0+UI1) - (UI2+UI3): ph1 against ph3
 
 
 class SenseError(ValueError):
@@ -211,3 +217,86 @@ def clock_errors_for_codes(delay_tables_s, codes):
     phase_codes = PhaseClocks(tables, np.zeros(SLOTS))._codes(codes)
     k = np.arange(SLOTS)
     return tables[k, CENTRE_CODE] - tables[k, phase_codes]
+
+
+def pattern_name(slots):
+    """'0110' from (0, 1, 1, 0): slot 0 first."""
+    return "".join(str(int(b)) for b in slots)
+
+
+def calibration_patterns():
+    """The six calibration patterns (each target's and its inverse) as slot tuples."""
+    out = []
+    for slots in PATTERNS.values():
+        out += [tuple(slots), tuple(1 - b for b in slots)]
+    return out
+
+
+def pattern_word(slots):
+    """20-bit word of five equal frames of a 4-slot pattern (bit i is slot i % 4)."""
+    if len(slots) != SLOTS or any(b not in (0, 1) for b in slots):
+        raise SenseError(f"a pattern is four slots of 0 or 1, got {slots!r}")
+    frame = sum(int(b) << k for k, b in enumerate(slots))
+    return sum(frame << (SLOTS * f) for f in range(WORD_BITS // SLOTS))
+
+
+def word_pattern(word):
+    """The 4-slot pattern of a word whose five frames are equal; any other word raises."""
+    bits = word_bits(word)
+    slots = tuple(bits[:SLOTS])
+    if any(tuple(bits[SLOTS * f:SLOTS * (f + 1)]) != slots for f in range(WORD_BITS // SLOTS)):
+        raise SenseError(f"word {word:#07x} is not five equal frames")
+    return slots
+
+
+def interval_difference_s(slots, ui_s):
+    """D of a pattern: its high slots' UIs less its low slots' (s)."""
+    ui_s = _array(ui_s, "ui_s", (SLOTS,))
+    signs = 2 * np.array(slots, dtype=float) - 1
+    if signs.shape != (SLOTS,) or not np.all(np.abs(signs) == 1):
+        raise SenseError(f"a pattern is four slots of 0 or 1, got {slots!r}")
+    return float(signs @ ui_s)
+
+
+class MeasuredPatterns:
+    """Pad average of each calibration pattern as the transistors give it: v = bias + slope x D(codes), where
+    D comes from the delay tables and clock errors (PhaseClocks), and bias and slope were measured on the pads
+    of a transistor run of that pattern at two code settings. bias carries what the gate-level tables leave out
+    (the mux's and output pair's offset at each boundary, pulse-width distortion, the pattern's own ISI)."""
+
+    def __init__(self, readings):
+        if not isinstance(readings, dict) or not readings:
+            raise SenseError("readings must map pattern names to bias_v and slope_v_per_s")
+        self.bias_v, self.slope = {}, {}
+        for name, item in readings.items():
+            if not isinstance(name, str) or len(name) != SLOTS or set(name) - {"0", "1"}:
+                raise SenseError(f"pattern name {name!r} is not four slots of 0 or 1")
+            if not isinstance(item, dict):
+                raise SenseError(f"pattern {name}: reading is not a table")
+            slots = tuple(int(c) for c in name)
+            self.bias_v[slots] = _finite(item.get("bias_v"), f"{name} bias_v")
+            self.slope[slots] = _positive(item.get("slope_v_per_s"), f"{name} slope_v_per_s")
+
+    def average_v(self, slots, ui_s):
+        if slots not in self.bias_v:
+            raise SenseError(f"pattern {pattern_name(slots)} was not measured")
+        return self.bias_v[slots] + self.slope[slots] * interval_difference_s(slots, ui_s)
+
+
+class MeasuredSensePath(SensePath):
+    """SensePath whose pad average per word is the measured one of its calibration pattern (MeasuredPatterns),
+    not the area of ideal rectangles."""
+
+    def __init__(self, clocks, patterns, offset_v=0.0, bias_v=0.0, noise_v=0.0, seed=1, averager=None):
+        if not isinstance(patterns, MeasuredPatterns):
+            raise SenseError("patterns must be a MeasuredPatterns")
+        super().__init__(clocks, offset_v=offset_v, bias_v=bias_v, noise_v=noise_v, seed=seed, averager=averager)
+        self.patterns = patterns
+
+    def step_word(self, word, codes):
+        """One calibration word on the pad with trim codes (code1, code2, code3); returns v_avg (V)."""
+        key = (word, tuple(codes))
+        if key not in self._area_cache:
+            ui_s = self.clocks.unit_intervals_s(codes)
+            self._area_cache[key] = self.patterns.average_v(word_pattern(word), ui_s)
+        return self.averager.step(self._area_cache[key])

@@ -338,3 +338,30 @@ def test_prbs_bad_inputs_raise():
     for args in ((9, 10), (7, 0), (7, 10.0), (7, 10, 0), (7, 10, 128), (31, 10, -1)):
         with pytest.raises(MeasureError):
             measure.prbs(*args)
+
+
+def test_window_average_known_answer_with_ends_between_points():
+    t = np.linspace(0, 1e-9, 11)                 # 100 ps points
+    v = np.where(t < 0.45e-9, 1.0, -1.0)
+    v = np.interp(np.linspace(0, 1e-9, 1001), t, v)
+    tt = np.linspace(0, 1e-9, 1001)
+    # a ramp from 1 to -1 over 0.4..0.5 ns: the mean over 0.35..0.55 ns is 0, over 0.15..0.35 ns it is 1
+    assert measure.window_average(tt, v, 0.35e-9, 0.55e-9) == pytest.approx(0.0, abs=1e-9)
+    assert measure.window_average(tt, v, 0.153e-9, 0.351e-9) == pytest.approx(1.0)
+    ramp = np.linspace(0, 1, 7)
+    assert measure.window_average(np.linspace(0, 6, 7), ramp, 0.5, 2.5) == pytest.approx(1.5 / 6)
+
+
+@pytest.mark.parametrize("window", [(-1e-12, 1e-10), (5e-10, 2e-9), (3e-10, 3e-10), (3e-10, 2e-10)])
+def test_window_average_window_outside_or_empty_fails(window):
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.window_average(t, np.ones(11), *window)
+
+
+def test_window_average_garbled_input_fails():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.window_average(t, np.ones(10), 1e-10, 2e-10)
+    with pytest.raises(measure.MeasureError):
+        measure.window_average(t, np.r_[np.ones(10), np.nan], 1e-10, 2e-10)

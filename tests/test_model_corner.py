@@ -303,27 +303,17 @@ def test_link_check_runs_and_parses_the_link_transient_only_when_asked(tmp_path,
     assert parsed == [link_check]
 
 
-def test_trim_clocks_known_answer():
-    """The mission-code UIs of the model's phases are the pulse run's slot widths; the table runs through
-    the trim deck's three codes."""
-    from model import sense
+def test_trim_tables_known_answer():
+    """Every phase's table runs through the trim deck's three codes."""
     ps = 1e-12
-    offsets = np.array([0.0, 1.0, -0.5, 0.3]) * ps
-    result = {"trim_delays": {0: 70 * ps, 64: 97 * ps, 127: 123 * ps}, "slot_offset": offsets}
-    clocks = corner.trim_clocks(result)
-    widths = 50 * ps + np.roll(offsets, -1) - offsets          # slot k from its start to slot k+1's
-    assert clocks.unit_intervals_s((64, 64, 64)) == pytest.approx(widths, abs=1e-18)
-    assert clocks.delay_s[2, 0] == pytest.approx(70 * ps) and clocks.delay_s[3, 127] == pytest.approx(123 * ps)
-    assert clocks.delay_s[1, 32] == pytest.approx((70 + 27 * 32 / 64) * ps)
-    # a later phase-2 boundary (a larger code) widens UI 2 and narrows UI 3
-    ui = clocks.unit_intervals_s((64, 65, 64))
-    assert ui[2] > widths[2] and ui[3] < widths[3]
+    tables = corner.trim_tables({"trim_delays": {0: 70 * ps, 64: 97 * ps, 127: 123 * ps}})
+    assert tables.shape == (4, 128)
+    assert tables[2, 0] == pytest.approx(70 * ps) and tables[3, 127] == pytest.approx(123 * ps)
+    assert tables[1, 32] == pytest.approx((70 + 27 * 32 / 64) * ps)
+    assert tables[0, 96] == pytest.approx((97 + 26 * 32 / 63) * ps)
 
 
-@pytest.mark.parametrize("bad", [{"trim_delays": {0: 7e-11, 127: 1.2e-10}, "slot_offset": np.zeros(4)},
-                                 {"trim_delays": {0: 7e-11, 64: 9e-11, 127: 1.2e-10}, "slot_offset": np.zeros(3)},
-                                 {"trim_delays": {0: 7e-11, 64: 9e-11, 127: 1.2e-10},
-                                  "slot_offset": np.array([0, np.nan, 0, 0])}])
-def test_trim_clocks_bad_input(bad):
+@pytest.mark.parametrize("bad", [{"trim_delays": {0: 7e-11, 127: 1.2e-10}}, {"trim_delays": {64: 9e-11}}])
+def test_trim_tables_bad_input(bad):
     with pytest.raises(corner.ModelError):
-        corner.trim_clocks(bad)
+        corner.trim_tables(bad)

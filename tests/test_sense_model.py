@@ -182,3 +182,59 @@ def test_bad_swap_and_missing_clocks_raise():
         settled_path(0.0).decide(2)
     with pytest.raises(SenseError):
         sense.SensePath(None)
+
+
+# ---- calibration patterns and the measured sense path
+
+def test_pattern_words_and_their_frames():
+    assert sense.pattern_word((0, 1, 1, 0)) == 0x66666
+    assert sense.word_pattern(0x66666) == (0, 1, 1, 0)
+    assert sense.word_pattern(sense.pattern_word((1, 1, 0, 0))) == (1, 1, 0, 0)
+    with pytest.raises(sense.SenseError):
+        sense.word_pattern(0x66667)              # one frame differs
+    with pytest.raises(sense.SenseError):
+        sense.pattern_word((0, 1, 2, 0))
+
+
+def test_interval_difference_known_and_signs():
+    ui = np.array([51, 49, 50, 50]) * 1e-12
+    assert sense.interval_difference_s((1, 1, 0, 0), ui) == pytest.approx(0.0)
+    assert sense.interval_difference_s((1, 0, 1, 0), ui) == pytest.approx(2e-12)
+    assert sense.interval_difference_s((0, 1, 0, 1), ui) == pytest.approx(-2e-12)
+    assert sense.interval_difference_s((0, 1, 1, 0), ui) == pytest.approx(-2e-12)
+
+
+def test_measured_path_with_ideal_readings_equals_the_rectangles():
+    tables = sense.linear_delay_tables(0.3e-12)
+    clocks = sense.PhaseClocks(tables, np.array([0, 1.5, -2, 0.5]) * 1e-12)
+    ideal = {sense.pattern_name(p): {"bias_v": 0.0, "slope_v_per_s": 0.3 / 400e-12}
+             for p in sense.calibration_patterns()}
+    measured = sense.MeasuredSensePath(clocks, sense.MeasuredPatterns(ideal))
+    rectangles = sense.SensePath(clocks, v_ppd=0.3)
+    for slots in sense.calibration_patterns():
+        word = sense.pattern_word(slots)
+        for _ in range(40):
+            a, b = measured.step_word(word, (60, 70, 64)), rectangles.step_word(word, (60, 70, 64))
+        assert a == pytest.approx(b, abs=1e-7)
+
+
+def test_measured_path_carries_its_bias_and_refuses_other_words():
+    tables = sense.linear_delay_tables(0.3e-12)
+    clocks = sense.PhaseClocks(tables, np.zeros(4))
+    readings = {"1100": {"bias_v": 1.5e-3, "slope_v_per_s": 0.75e9}}
+    path = sense.MeasuredSensePath(clocks, sense.MeasuredPatterns(readings))
+    for _ in range(60):
+        v = path.step_word(sense.pattern_word((1, 1, 0, 0)), (64, 64, 64))
+    assert v == pytest.approx(1.5e-3, rel=1e-3)
+    with pytest.raises(sense.SenseError):
+        path.step_word(sense.pattern_word((0, 0, 1, 1)), (64, 64, 64))     # not measured
+    with pytest.raises(sense.SenseError):
+        path.step_word(0x12345, (64, 64, 64))                             # not a pattern word
+
+
+@pytest.mark.parametrize("bad", [{}, None, {"110": {"bias_v": 0, "slope_v_per_s": 1e9}},
+                                 {"1100": {"bias_v": 0}}, {"1100": {"bias_v": 0, "slope_v_per_s": -1e9}},
+                                 {"1100": {"bias_v": float("nan"), "slope_v_per_s": 1e9}}])
+def test_measured_patterns_bad_readings(bad):
+    with pytest.raises(sense.SenseError):
+        sense.MeasuredPatterns(bad)

@@ -325,7 +325,8 @@ def test_decks_carry_every_device_but_the_dac_under_mismatch():
     _, sweep_offsets = mismatch.apply(sweep, 1)
     check_text, check_offsets = mismatch.apply(check, 1, nominal=trim.CHECK_NOMINAL)
     assert len(sweep_offsets) == 4 * 27 + 32                 # clkpre x4, one size-8 mux
-    assert len(check_offsets) == 4 * 27 + 2 * 32 + 2         # clkpre x4, two muxes, outsw; the DAC nominal
+    # clkpre x4, two muxes, outsw (two sides of 32 unit devices); the DAC nominal
+    assert len(check_offsets) == 4 * 27 + 2 * 32 + 2 * 32
     assert trim.CHECK_NOMINAL == ("idac",) and not any(".xdac" in p or p.startswith("xdac") for p in check_offsets)
     dac = check_text.split(".subckt idac ")[1].split(".ends idac")[0]
     assert "delvtrand" not in dac and "m=128" in dac
@@ -341,15 +342,47 @@ def test_check_deck_rejects_a_phase_before_the_start():
 
 # ---- the logic on the sense model, in Icarus
 
+def ideal_patterns(v_ppd=0.3, bias_v=0.0):
+    from model import sense
+    return {sense.pattern_name(p): {"bias_v": bias_v, "slope_v_per_s": v_ppd / 400e-12}
+            for p in sense.calibration_patterns()}
+
+
 def test_logic_finds_the_codes_that_cancel_known_errors(tmp_path):
     from model import sense
     tables = sense.linear_delay_tables(0.3 * PS)
     errors = sense.clock_errors_for_codes(tables, (54, 75, 64))   # ph1 3 ps early, ph2 3.3 ps late
-    run = {"name": "known", "tables_s": tables.tolist(), "clock_errors_s": errors.tolist(), "v_ppd": 0.3,
-           "pwd_s": 0.0, "offset_v": 2e-3}
+    run = {"name": "known", "tables_s": tables.tolist(), "clock_errors_s": errors.tolist(),
+           "patterns": ideal_patterns(), "offset_v": 2e-3}
     found = trim.run_logic([run], tmp_path)["known"]
     assert found["fail"] == 0
     assert np.abs(np.array(found["codes"]) - [54, 75, 64]).max() <= 1
+
+
+def test_logic_follows_a_measured_pattern_bias(tmp_path):
+    """A pad-level offset that only the measured patterns carry: 1100 and its inverse read 1.5 mV apart, as a
+    boundary 1 late by 1 ps at the pad does (D = 2 ps); the loop moves b1 - b3 back by about 1 ps (ph1 earlier,
+    ph3 later)."""
+    from model import sense
+    tables = sense.linear_delay_tables(0.3 * PS)
+    patterns = ideal_patterns()
+    patterns["1100"]["bias_v"], patterns["0011"]["bias_v"] = 1.5e-3, -1.5e-3
+    run = {"name": "bias", "tables_s": tables.tolist(), "clock_errors_s": [0.0] * 4, "patterns": patterns,
+           "offset_v": 2e-3}
+    codes = trim.run_logic([run], tmp_path)["bias"]["codes"]
+    assert codes[0] < 64 and codes[2] > 64
+    assert abs((codes[2] - codes[0]) * 0.3 - 1.0) <= 0.45
+
+
+def test_logic_run_without_measured_patterns_fails(tmp_path):
+    """The bench's sense model is the transistors' pattern averages: a run without them is refused, never
+    read as ideal rectangles."""
+    from model import sense
+    tables = sense.linear_delay_tables(0.3 * PS)
+    run = {"name": "rectangles", "tables_s": tables.tolist(), "clock_errors_s": [0.0] * 4, "v_ppd": 0.3,
+           "pwd_s": 0.0, "offset_v": 2e-3}
+    with pytest.raises(runner.BenchError):
+        trim.run_logic([run], tmp_path)
 
 
 def test_logic_with_no_run_fails(tmp_path):
@@ -362,7 +395,7 @@ def test_logic_case_that_fails_is_a_bench_error(tmp_path):
     tables = sense.linear_delay_tables(0.3 * PS)
     # not monotonic: the case's sense model refuses it, so the case fails
     tables[1, 10] = tables[1, 12]
-    run = {"name": "bad", "tables_s": tables.tolist(), "clock_errors_s": [0.0] * 4, "v_ppd": 0.3,
-           "pwd_s": 0.0, "offset_v": 2e-3}
+    run = {"name": "bad", "tables_s": tables.tolist(), "clock_errors_s": [0.0] * 4, "patterns": ideal_patterns(),
+           "offset_v": 2e-3}
     with pytest.raises(runner.BenchError):
         trim.run_logic([run], tmp_path)

@@ -132,6 +132,18 @@ def edge_time(t, v, low, high, edge="rise", frac=(0.1, 0.9)):
     return np.array(widths)
 
 
+def window_average(t, v, t0, t1):
+    """Mean of v over [t0, t1]: the trapezoid area, its ends interpolated, over the window's length."""
+    t, v = _waveform(t, v)
+    t0, t1 = _scalar(t0, "t0"), _scalar(t1, "t1")
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError(f"window {t0:.4e}..{t1:.4e} s is empty or outside the record {t[0]:.4e}..{t[-1]:.4e} s")
+    inside = (t > t0) & (t < t1)
+    ts = np.concatenate([[t0], t[inside], [t1]])
+    vs = np.concatenate([[np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]])
+    return float(np.sum(0.5 * (vs[1:] + vs[:-1]) * np.diff(ts)) / (t1 - t0))
+
+
 def sample(t, v, times):
     """v linearly interpolated at times; raises if any time lies outside t."""
     t, v = _waveform(t, v)
