@@ -159,3 +159,5 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - CI with the unit-instance DAC: clean-clone run of 2e57f3d (the capacitor from the cascode's gate to x), 8 cores with the DAC's 20-seed runs at four corners (8 processes) and the DAC studies beside it: exit 0, SIGNOFF OPEN, 56 min 33 s, CI time 3,393 s, 171.0 CPU-minutes, every row met but the stretch rows timing_margin (0.091 UI at slow) and wire2x_eye_height_long (28.06 mV at slow), faults 4 of 4 in 511 s; not kept (the note above). Clean-clone run of bb053fe (Cx on x), 8 cores, the outstage bench at four corners on one core beside it for its first ~5 minutes: exit 0, SIGNOFF OPEN, 29 min 39 s, CI time 1,779 s, 151.3 CPU-minutes (8,863 s user, 215 s sys), 45 of 45 rows and every stretch row met, faults 4 of 4 in 212 s (dac_reference_unit: eye_height_short 106.8 / 111.7 / 89.2 / 89.6 mV); per corner (tt / slow / slow_lowr / fast) the lane took 830 / 747 / 816 / 853 CPU-s and the trim bench 340 / 319 / 324 / 352, both inside their 15 and 6 CPU-minutes at every corner; the faults ~20-22 CPU-minutes, past their 10.
 - CI of the documents after bb053fe, two clean clones side by side: dcc1d55 on 6 cores (taskset -c 2-7): exit 0, SIGNOFF OPEN, 38 min 45 s, CI time 2,325 s, 152.8 CPU-minutes, faults 4 of 4 in 394 s; 1680821 on 2 cores (taskset -c 0,1): exit 0, SIGNOFF OPEN, 1 h 17 min 14 s, CI time 4,635 s, 149.6 CPU-minutes, faults 4 of 4 in 551 s; every figure of both the same as in bb053fe.
 - CI of 80689c1 (documents since bb053fe), clean clone, 8 cores, nothing else running: exit 0, SIGNOFF OPEN, 25 min 47 s, CI time 1,547 s, 133.4 CPU-minutes (7,813 s user, 191 s sys), faults 4 of 4 in 183 s, every figure the same as in bb053fe; the drop against bb053fe's 151.3 CPU-minutes is the machine's (the code is the same).
+- trim_loop, calibration frames: the frames of interval k ("slot k alone high", "slot k+1 alone low", and their complements, alternating frame to frame) carry 1.8-4.3 mV (2-4 ps) of pattern-dependent bias at slow, nominal devices, in the transistor runs of those frames (not rerun on this change); cause: slots change data from frame to frame and isolated bits sit beside runs, and the hard-switched output pair after the band-limited mux turns that ISI into a DC error that neither the comparator swap nor the inverted frames cancel; fix: duty-cycle patterns that repeat every 200 ps (0110, 1010, 1100 and complements, doc/logic.rst), each read by its own target: ph2, ph1+ph3 common, ph1-ph3 differential.
+- trim_cases fast_corner_clamped_first_step, first form on the new loop (ph1 9 ps early, ph2 9 ps late on the +-12 ps table): code1 112 after sweep 1, and the case's check "sweep 1 puts ph1 at 127" failed; cause: the premise was the coupled per-phase loop, whose first sweep reached past the range through the neighbours; the target loop lands ph1 at 112 in one sweep; fix: the case's nearest meaning, ph1 needing 127.0 (11.9 ps early), where sweep 1 puts it at the end and the differential searches on one side of the offset pass 127 (ph3 goes on alone).

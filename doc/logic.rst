@@ -47,67 +47,81 @@ Modules
 Phase trim (``trim_loop``)
 --------------------------
 
-Boundary b_k between UI k and UI k+1 is set by ph(k) alone; ph0 is the reference. Interval k (k = 1, 2, 3)
-compares UI_k with UI_k+1 (UI_4 is UI_0 of the next frame). The main tap alone sends, across a two-word
-cycle (ABABA, BABAB), frame A = slot k alone high and frame B = slot k+1 alone low; the inverted pattern
-swaps high and low. The averaged differential pad voltage is
-
-   V = V_ppd (UI_k - UI_k+1 + 2w) / 400 ps        (normal pattern;  w: pulse-width distortion)
-   V = V_ppd (UI_k+1 - UI_k + 2w) / 400 ps        (inverted pattern)
-
-and the comparator, inputs straight or swapped, adds its offset. With w taken edge by edge, interval 1 sees
-3w rather than 2w (its B frame's low slot sits mid-frame); the inverted pattern cancels either. A larger trim code delays ph(k), so
-UI_k - UI_k+1 rises with the code. The decision ``d = cmp ^ swap ^ inverted`` is then 0 below the flip and 1
-above it in all four searches.
+Boundary b_k ends slot k and is set by ph(k) alone; ph0 is the reference, ph1..ph3 take 7-bit codes (a larger
+code delays the phase). UI_k = b_k - b_k-1, UI_0 = b_0 + 200 ps - b_3. The main tap alone sends one 4-bit
+pattern in every frame of every word (5 frames a word, ``pat_word`` bit i = slot i % 4, bit 0 first in time),
+so every transition has the same history and the mux's ISI adds no pattern-dependent bias. The averaged pad
+voltage is V_ppd x reading / 400 ps; the inverted pattern reads the negative, and a pulse-width distortion
+adds the same sign to both.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 22 14 10 34 20
+
+   * - target (sweep order)
+     - pattern s0..s3
+     - inverted
+     - reading
+     - probe (delta d from the committed codes)
+   * - ph2 against ph0
+     - 0110
+     - 1001
+     - (UI1+UI2) - (UI3+UI0) = 2(b2 - b0) - 200 ps
+     - code2 + d; rises with d
+   * - ph1 and ph3, common
+     - 1010
+     - 0101
+     - (UI0+UI2) - (UI1+UI3) = 2(b0 + b2 - b1 - b3) + 200 ps
+     - code1 + ceil(d/2), code3 + floor(d/2); falls with d
+   * - ph1 against ph3, differential
+     - 1100
+     - 0011
+     - (UI0+UI1) - (UI2+UI3) = 2(b1 - b3) + 200 ps
+     - code1 + d, code3 - d; rises with d
+
+All three read zero when every UI is 50 ps. The common probe moves in half codes (an odd d moves ph1 alone):
+whole steps on both targets would keep code1 + code3 at the parity of the start codes and leave up to one
+code on a phase. A phase of the pair past 0 or 127 stops there and its partner takes the excess (common: the
+same way, differential: the other), so the reading stays linear in d until both stop. ph2 has no partner: a
+need within the offset of its range end reads as no flip.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
 
    * - step
      - rule
    * - decision
-     - settle ``settle_words`` after any change of code, pattern or swap; then 3 comparator clocks, majority
+     - settle ``settle_words`` after any change of code, pattern or swap; then 3 comparator clocks, majority;
+       ``d = cmp ^ swap ^ inverted`` (and ^ 1 on the common target) is 0 below the flip and 1 above
    * - search
-     - binary search of the lowest code with d = 1 over -32..159 (8 decisions); -32 or 160 means no flip in
-       that span. A probe past a range end holds the phase at the end and moves its neighbours instead (table
-       below), so the offset's push of two searches past an end no longer clips them
-   * - one phase
-     - four searches (normal/inverted x straight/swapped); new code = sum of the four flip codes / 4, clamped
-       to 0..127 (offset cancels in each pair, w between the pairs); a tie rounds up on ph1 and ph3 and down on
-       ph2, so that three half-code errors do not add in the mode that moves every boundary together
+     - binary search of the lowest d with decision 1. Sweep 1: d = -127..127 (8 decisions); a flip at
+       either end of that span is no flip (``noflip``). Later sweeps: d = -15..+16 (5 decisions), and a flip on
+       either end repeats the search over the full span
+   * - one target
+     - four searches (normal/inverted pattern x straight/swapped inputs); new d = sum of the four flips / 4,
+       rounded (offset cancels in each pair, pulse-width distortion between the pairs); a tie rounds down on
+       ph2, up on the pair
    * - sweep
-     - phases 1, 2, 3 in turn, each with the others' current codes (Gauss-Seidel: error halves a sweep)
+     - ph2, then common (it reads b2), then differential; with linear equal tables one sweep lands every code
    * - stop
-     - after a whole sweep in which no code moved, or after ``max_sweeps`` (6) sweeps
-   * - timing
-     - a decision, a search's end, a phase's end and a sweep's end each take their own word (states STEP,
-       PHASE, SWEEP), so no path runs from the comparator to the codes in one 1 ns cycle
+     - converged (``converged`` high at done): a sweep that moves no code, or from the third sweep on one that
+       moves none by more than 1 LSB (comparator noise). ``max_sweeps`` (6) caps the run with ``converged`` low
    * - trim_fail
-     - only from the last sweep: a phase needs a code beyond the trim range, that is its mean flip less 1/2
-       lies more than half a code outside 0..127, or one of its searches ran off -32..159 (``noflip``). A code
-       at 0 or 127 that is the nearest to the need is no failure. A code that hits a range end in an earlier
-       sweep is clamped there and the sweeps go on.
-   * - pattern
-     - ``trim_loop`` makes the frames itself (``pat_word``, two-word cycle, word bit i = frame i/4, slot i%4,
-       bit 0 first in time); ``tx_logic`` puts it on the word in TRIM
+     - from the last sweep only, valid with done: a phase needs a code over half a code outside 0..127 (the
+       rounded d puts it there), or a search found no flip in its whole span (``noflip``)
+   * - abort
+     - level, from ``tx_logic`` in FAIL (a trim time-out): from the next edge busy, ``pat_word``, swap and
+       ``cmp_clk`` low, the codes the committed ones (the start codes where none was committed), sweeps, done,
+       fail, noflip and converged held; a start is ignored while it is high, and the loop stays idle after
+   * - timing
+     - a decision, a search's end, a target's end and a sweep's end each take their own word (states STEP,
+       TARGET, SWEEP), so no path runs from the comparator to the codes in one 1 ns cycle
 
-Interval k sees 2 b_k - b_k-1 - b_k+1, so a probe x codes past an end is the phase at the end and its
-neighbours moved the other way (ph0 is fixed):
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 80
-
-   * - phase under test
-     - codes at a probe of code -x (x = 1..32; code 127 + x: the signs swap)
-   * - ph1, ph3
-     - phase at 0; ph2 at its code + 2x
-   * - ph2
-     - phase at 0; ph1 and ph3 each at their code + x
-
-A neighbour clamps at 0..127; a clamped neighbour reads a flip further out, never back inside the range. The
-neighbour tables may differ from the phase's by a few per cent, which moves only the part of a flip past the end.
+Words at 32 settle words: a decision 51 (settle, 18 for three comparator clocks, the step word); sweep 1
+3 x 4 x 8 decisions = 4,900 words, each later sweep 3 x 4 x 5 = 3,060 (13 decisions a search that falls
+back): two sweeps 7,964 words, three about 11,000, the cap of six about 20,200. At the register default
+(48 settle words) a decision takes 67 words.
 
 Tap adaptation (``ss_lms``)
 ---------------------------
@@ -169,7 +183,7 @@ Sequencer (``train_seq``)
      - reset, or ``train_start`` again
    * - FAIL
      - every code output (taps, trim0..3) held as it was when the failure latched, through register writes;
-       ``fail`` and cause latched, PRBS on the word
+       ``fail`` and cause latched, PRBS on the word; ``trim_loop`` aborted (stopped, codes and flags held)
      - reset, or ``train_start`` again
 
 Registers (``tx_regs``)
@@ -239,8 +253,9 @@ Registers (``tx_regs``)
    * - 0x10
      - STATUS
      - (ro)
-     - [2:0] state, [3] fail, [5:4] cause, [6] trim_noflip (a search off -32..159), [7] settled,
-       [10:8] rail (pre, post1, post2: at a rail or held at the cap), [11] chk_locked, [14:12] sweeps
+     - [2:0] state, [3] fail, [5:4] cause, [6] trim_noflip (a search with no flip in its whole span),
+       [7] settled, [10:8] rail (pre, post1, post2: at a rail or held at the cap), [11] chk_locked,
+       [14:12] sweeps, [15] trim_converged (the trim ended on its stop rule, not on max_sweeps)
    * - 0x11
      - TRIM_OUT
      - (ro)

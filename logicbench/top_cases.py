@@ -211,7 +211,7 @@ TT_TRIM_STEP = 38 * PS / 127          # clkpre at tt: about +-19 ps over the cod
 PAD_LATENCY_WORDS = 3                 # output register, ser5 and tapalign: the pad sees a word this much later
 TRIM_UI_BOUND_PS = 0.7                # the loop's share of the UI error (quantisation at 0.5 ps steps)
 TRAIN_WORDS_LIMIT = 20000             # the specification's limit for training on either channel
-MAX_WORDS = 120000                    # harness bound: a default trim run is ~40k words, adaptation ~30k
+MAX_WORDS = 120000                    # harness bound: a default trim run is ~10-15k words, adaptation ~30k
 EYE_SHARE_OF_BEST = 0.9               # trained eye against the eye at the best peak-distortion codes (model)
 
 
@@ -233,11 +233,13 @@ class SliceModel:
         self.words = [0] * PAD_LATENCY_WORDS
         self.toggle = 0
         self.last_cmp_clk = 0
+        self.trim_words = 0
 
     def step(self, dut):
         """One word: read the logic's outputs, move the models on, drive the logic's inputs."""
         self.words.append(value(dut, "word"))
         word = self.words.pop(0)
+        self.trim_words += value(dut, "state") == 3
         codes = {"main": value(dut, "code_main"), "pre": value(dut, "code_pre"),
                  "post1": value(dut, "code_post1"), "post2": value(dut, "code_post2")}
         trims = (value(dut, "trim1"), value(dut, "trim2"), value(dut, "trim3"))
@@ -273,7 +275,7 @@ async def read_outcome(dut):
     side = await read_reg(dut, SIDE_OUT)
     return {"state": status & 7, "fail": status >> 3 & 1, "cause": status >> 4 & 3,
             "noflip": status >> 6 & 1, "settled": status >> 7 & 1, "rail": status >> 8 & 7,
-            "sweeps": status >> 12 & 7, "trims": (trim_a & 0x7f, trim_a >> 8 & 0x7f, trim_b & 0x7f),
+            "sweeps": status >> 12 & 7, "converged": status >> 15 & 1, "trims": (trim_a & 0x7f, trim_a >> 8 & 0x7f, trim_b & 0x7f),
             "codes": {"main": await read_reg(dut, CODES), "pre": side & 31, "post1": side >> 5 & 31,
                       "post2": side >> 10 & 31},
             "train_words": await read_reg(dut, TRAIN_WORDS)}
@@ -299,7 +301,8 @@ async def full_training(dut, channel_name):
     best, _ = link.best_codes(model.channel, outcome["codes"]["main"])
     best_eye_v = link.eye_height(model.channel, best)
     dut._log.info(f"{channel_name}: state {STATES[state]} after {words} words, trims {outcome['trims']} "
-                  f"(sweeps {outcome['sweeps']}, worst |UI-50| {ui_err.max():.3f} ps, untrimmed "
+                  f"(sweeps {outcome['sweeps']}, converged {outcome['converged']}, {model.trim_words} words in TRIM, "
+                  f"worst |UI-50| {ui_err.max():.3f} ps, untrimmed "
                   f"{clocks.ui_errors_ps((64, 64, 64)).max():.2f} ps), codes {outcome['codes']} "
                   f"(best peak-distortion codes {best}), train words {outcome['train_words']}, "
                   f"rail {outcome['rail']:03b}, model eye {eye_v * 1e3:.1f} mV (best codes {best_eye_v * 1e3:.1f} mV)")
@@ -309,6 +312,7 @@ async def full_training(dut, channel_name):
         + f" train_words={outcome['train_words']} trims={','.join(map(str, outcome['trims']))}"
         + f" eye_mv={eye_v * 1e3:.2f}\n")
     assert state == 5 and not outcome["fail"], f"training ended in {STATES[state]}, cause {outcome['cause']}"
+    assert outcome["converged"], "the trim ended on max_sweeps, not on its stop rule"
     assert ui_err.max() <= TRIM_UI_BOUND_PS, f"trimmed UI error {ui_err.max():.3f} ps"
     assert outcome["train_words"] <= TRAIN_WORDS_LIMIT, f"{outcome['train_words']} words to settle"
     # within 10% of the eye at the best peak-distortion codes: taps run to a rail give an open but poorer eye
@@ -331,7 +335,7 @@ async def training_short_channel(dut):
 
 
 CODE_OUTPUTS = ("code_main", "code_pre", "code_post1", "code_post2", "trim0", "trim1", "trim2", "trim3")
-FROZEN_WORDS = 5000           # a trim search step is ~66 words: a loop still running moves a code within this
+FROZEN_WORDS = 5000           # a trim search step is ~67 words (settle 48): a loop still running moves a code within this
 
 
 async def codes_frozen(dut, words=FROZEN_WORDS):
@@ -389,8 +393,8 @@ async def stuck_error_sign_times_out(dut):
 
 @cocotb.test()
 async def trim_timeout_fails(dut):
-    """A TRIM time-out shorter than the loop needs: FAIL with cause 2, codes frozen while the loop would still
-    be searching; a new start clears the flag."""
+    """A TRIM time-out shorter than the loop needs: FAIL with cause 2, the loop stopped (busy low, pattern zero,
+    sweeps held) and codes frozen while it would still be searching; a new start clears the flag."""
     await powered_up(dut)
     clocks, path = trim_model((5.0, -5.0, 5.0))
     model = SliceModel(clocks, path, "long")
@@ -399,8 +403,15 @@ async def trim_timeout_fails(dut):
     state, _ = await train(dut, model)
     outcome = await read_outcome(dut)
     assert state == 6 and outcome["cause"] == 2, f"ended in {STATES[state]}, cause {outcome['cause']}"
+    loop = dut.trim                                              # the trim_loop instance: abort is FAIL
+    stopped = {"busy": value(loop, "busy"), "pat_word": value(loop, "pat_word"), "cmp_clk": value(loop, "cmp_clk")}
+    assert stopped == {"busy": 0, "pat_word": 0, "cmp_clk": 0}, f"trim loop still running in FAIL: {stopped}"
     changes = await codes_frozen(dut)
     assert not changes, f"codes moved {len(changes)} times in FAIL after the time-out: {changes[:3]}"
+    held = await read_outcome(dut)
+    assert (held["sweeps"], held["trims"]) == (outcome["sweeps"], outcome["trims"]), \
+        f"STATUS sweeps or trim codes moved in FAIL: {outcome['sweeps']} -> {held['sweeps']}, " \
+        f"{outcome['trims']} -> {held['trims']}"
     await write_reg(dut, CTRL, 0x10 | 0b111)                     # start again, nothing to train
     await wait_state(dut, {1}, 4)
     assert value(dut, "fail") == 0, "a new start must clear the latched failure"

@@ -26,7 +26,7 @@ def read_runs(path):
 
 @cocotb.test()
 async def bench_trims(dut):
-    """Every listed run from start to done; codes, fail and the model's residual go to the report."""
+    """Every listed run from start to done; codes, fail, converged and the model's residual go to the report."""
     runs = read_runs(os.environ["TRIM_RUNS"])
     report = Path(os.environ["TRIM_REPORT"])
     Clock(dut.clk, WORD_PS, unit="ps", impl="gpi").start()   # C clock: the Python one costs most of the run
@@ -34,8 +34,10 @@ async def bench_trims(dut):
     for name, clocks, path_model in runs:
         outcome = await trim_run(dut, clocks, path_model)
         outcomes.append({"name": name, "codes": [int(c) for c in outcome["codes"]], "fail": outcome["fail"],
-                         "noflip": outcome["noflip"], "sweeps": outcome["sweeps"], "words": outcome["words"],
+                         "noflip": outcome["noflip"], "converged": outcome["converged"], "sweeps": outcome["sweeps"],
+                         "words": outcome["words"],
                          "model_ui_error_ps": float(outcome["ui_err_ps"].max())})
-        dut._log.info(f"{name}: codes {outcome['codes']} fail {outcome['fail']} sweeps {outcome['sweeps']} "
+        dut._log.info(f"{name}: codes {outcome['codes']} fail {outcome['fail']} converged {outcome['converged']} "
+                      f"sweeps {outcome['sweeps']} "
                       f"words {outcome['words']} model residual {outcome['ui_err_ps'].max():.3f} ps")
     report.write_text(json.dumps(outcomes, indent=1))

@@ -24,13 +24,18 @@ UI_BOUND_PS = 0.7
 # UI difference, 29 mV) then errs by <0.05 mV = 0.06 ps, and the votes 6 and 12 words later by far less
 SETTLE_WORDS = 32
 MAX_SWEEPS = 6
+TRIM_WORD_BUDGET = 15000      # trim plus tap training within 20,000 words
 CMP_WORDS = 3 * 6            # three comparator clocks of 6 words a decision
 
 
 def word_limit(settle_words):
-    """Words of one run at most: 6 sweeps x 3 phases x 4 searches x 8 decisions, each the settle, three
-    comparator clocks and the step word; a word a phase and a sweep; and a few to spare."""
-    return MAX_SWEEPS * (3 * (4 * 8 * (settle_words + CMP_WORDS + 1) + 1) + 1) + 100
+    """Words of one run at most: the first sweep 3 targets x 4 searches x 8 decisions, each later one 5 + 8
+    (a narrow search that falls back to the full span), each decision the settle, three comparator clocks and
+    the step word; a word a target and a sweep; and a few to spare."""
+    decision = settle_words + CMP_WORDS + 1
+    first = 3 * (4 * 8 * decision + 1) + 1
+    later = 3 * (4 * 13 * decision + 1) + 1
+    return first + (MAX_SWEEPS - 1) * later + 100
 
 
 TT_STEP = 38 * PS / 127       # +-19 ps over the codes
@@ -53,28 +58,28 @@ def errors_s(ph1=0.0, ph2=0.0, ph3=0.0):
     return np.array([0.0, ph1, ph2, ph3]) * PS
 
 
-def frame_words():
-    """Every valid trim word -> (interval k, inverted, odd word)."""
+# target -> 4-bit frame in slot order (bit i = slot i): ph2 0110, common 1010, differential 1100 (s0 first)
+TARGET_FRAMES = {0: 0b0110, 1: 0b0101, 2: 0b0011}
+
+
+def pattern_words():
+    """Every valid trim word -> (target, inverted): one frame repeated 5 times, the inverted its complement."""
     words = {}
-    for k in (1, 2, 3):
+    for target, frame in TARGET_FRAMES.items():
         for inverted in (0, 1):
-            frame_a = 1 << k
-            frame_b = 0xF & ~(1 << ((k + 1) % 4))
-            if inverted:
-                frame_a, frame_b = 0xF & ~frame_a, 0xF & ~frame_b
-            for odd in (0, 1):
-                frames = [frame_b if (f % 2 == 1) ^ odd else frame_a for f in range(5)]
-                words[sum(fr << 4 * f for f, fr in enumerate(frames))] = (k, inverted, odd)
+            f = frame ^ 0xF if inverted else frame
+            words[sum(f << 4 * n for n in range(5))] = (target, inverted)
     return words
 
 
-FRAME_WORDS = frame_words()
-PATTERN = {v: w for w, v in FRAME_WORDS.items()}   # (k, inverted, odd word) -> word
+FRAME_WORDS = pattern_words()
+PATTERN = {v: w for w, v in FRAME_WORDS.items()}   # (target, inverted) -> word
 
 
 async def reset(dut):
     dut.rst_n.value = 0
     dut.start.value = 0
+    dut.abort.value = 0
     dut.cmp_bit.value = 0
     dut.init_code.value = 64
     dut.settle_words.value = SETTLE_WORDS
@@ -98,12 +103,13 @@ async def watch(trigger_of, changed):
         changed.set()
 
 
-async def trim_run(dut, clocks, path, init_code=64, settle_words=SETTLE_WORDS):
+async def trim_run(dut, clocks, path, init_code=64, settle_words=SETTLE_WORDS, abort_word=None):
     """One trim from start to done against `path`; returns the outcome and the committed codes per sweep.
 
     Event-driven: the harness wakes on a change of a code, swap or cmp_clk (or done) and steps the averager
     over the words since the last event. The pattern only changes with swap (every search toggles it), so the
-    words in between are the two of the last pattern, alternating; each event checks that against pat_word.
+    words in between carry the last pattern; each event checks that against pat_word.
+    With abort_word, returns at the first event from that word on, busy still high, with "committed".
     """
     await reset(dut)
     dut.init_code.value = init_code
@@ -118,9 +124,9 @@ async def trim_run(dut, clocks, path, init_code=64, settle_words=SETTLE_WORDS):
     cmp_clocks = 0
     change_word = 0                          # word of the last change of code, pattern or swap
     rise_word = None
-    state = None                             # (codes, k, inverted, swap) since change_word
+    state = None                             # (codes, target, inverted, swap) since change_word
     sweep_trace = []                         # committed codes after each sweep
-    committed = [init_code] * 3
+    committed = (init_code,) * 3
     limit = word_limit(settle_words)
     timeout = Timer(limit * WORD_PS, unit="ps")   # restarts at each event: catches a loop that stalls
     # standing watchers instead of a new First over six triggers at each event: that First's tasks cost
@@ -140,29 +146,33 @@ async def trim_run(dut, clocks, path, init_code=64, settle_words=SETTLE_WORDS):
         now_word = int(get_sim_time(unit="ps") - t_start) // WORD_PS
         assert now_word <= limit, f"no done after {limit} words"
         if state is not None:                # the words since the last event carried the last state
-            codes, k, inverted, _ = state
+            codes, target, inverted, _ = state
             while dut_words < now_word:
-                path.step_word(PATTERN[(k, inverted, dut_words % 2)], codes)
+                path.step_word(PATTERN[(target, inverted)], codes)
                 dut_words += 1
         if read_int(dut.done):
             break
         assert read_int(dut.busy), "busy low before done"
         word = read_int(dut.pat_word)
-        assert word in FRAME_WORDS, f"word {now_word}: {word:#07x} is not a trim frame word"
-        k, inverted, odd = FRAME_WORDS[word]
-        assert odd == now_word % 2, f"word {now_word}: frames do not alternate across words"
+        assert word in FRAME_WORDS, f"word {now_word}: {word:#07x} is not a trim pattern word"
+        target, inverted = FRAME_WORDS[word]
         codes = (read_int(dut.code1), read_int(dut.code2), read_int(dut.code3))
         swap = read_int(dut.swap)
-        now = (codes, k, inverted, swap)
+        now = (codes, target, inverted, swap)
         if state is not None and now[1:3] != state[1:3]:
             assert swap != state[3], f"word {now_word}: pattern changed without a swap change"
-        if state is not None and k != state[1]:
-            committed[state[1] - 1] = codes[state[1] - 1]     # phase state[1] done: its code is committed
-            if state[1] == 3:
-                sweep_trace.append(tuple(committed))
+        if state is not None and target != state[1]:
+            committed = codes                # a new target starts at delta 0: the committed codes
+            if state[1] == 2:
+                sweep_trace.append(committed)
         if now != state:
             change_word = now_word
         state = now
+        if abort_word is not None and now_word >= abort_word:
+            for watcher in watchers:
+                watcher.cancel()
+            return {"committed": committed, "word": now_word, "trace": sweep_trace,
+                    "sweeps": read_int(dut.sweeps)}
         cmp_clk = read_int(dut.cmp_clk)
         if cmp_clk and rise_word is None:
             # the first clock after a change waits settle_words; the later votes come 6 words apart
@@ -180,8 +190,8 @@ async def trim_run(dut, clocks, path, init_code=64, settle_words=SETTLE_WORDS):
     codes = (read_int(dut.code1), read_int(dut.code2), read_int(dut.code3))
     sweep_trace.append(codes)
     outcome = {"codes": codes, "sweeps": read_int(dut.sweeps), "fail": read_int(dut.fail),
-               "noflip": read_int(dut.noflip), "words": words, "cmp_clocks": cmp_clocks,
-               "ui_err_ps": clocks.ui_errors_ps(codes), "trace": sweep_trace}
+               "noflip": read_int(dut.noflip), "converged": read_int(dut.converged), "words": words,
+               "cmp_clocks": cmp_clocks, "ui_err_ps": clocks.ui_errors_ps(codes), "trace": sweep_trace}
     # done holds, and the codes with it, until the next start
     for _ in range(4):
         await FallingEdge(dut.clk)
@@ -201,13 +211,14 @@ def record(case, outcome):
 def report(dut, name, clocks, outcome):
     untrimmed = clocks.ui_errors_ps((64, 64, 64)).max()
     dut._log.info(f"{name}: codes {outcome['codes']} sweeps {outcome['sweeps']} fail {outcome['fail']} "
-                  f"noflip {outcome['noflip']} worst |UI-50| {outcome['ui_err_ps'].max():.3f} ps "
+                  f"noflip {outcome['noflip']} converged {outcome['converged']} worst |UI-50| {outcome['ui_err_ps'].max():.3f} ps "
                   f"(untrimmed {untrimmed:.2f} ps) words {outcome['words']} comparator clocks {outcome['cmp_clocks']} "
                   f"per sweep {outcome['trace']}")
 
 
 async def trimmed_runs(dut, runs, case=None):
-    """runs: (name, clocks, path); every run must end with no fail and each |UI - 50 ps| within the bound.
+    """runs: (name, clocks, path); every run must end converged, with no fail and each |UI - 50 ps| within
+    the bound.
     With case, the one run's outcome is also recorded for the logic bench's row of that name."""
     Clock(dut.clk, WORD_PS, unit="ps", impl="gpi").start()   # C clock: the Python one costs most of the run
     misses = []
@@ -219,8 +230,9 @@ async def trimmed_runs(dut, runs, case=None):
         if case:
             record(case, outcome)
         total_words += outcome["words"]
-        if outcome["fail"] or outcome["ui_err_ps"].max() > UI_BOUND_PS:
-            misses.append(f"{name}: fail {outcome['fail']}, worst {outcome['ui_err_ps'].max():.3f} ps")
+        if outcome["fail"] or not outcome["converged"] or outcome["ui_err_ps"].max() > UI_BOUND_PS:
+            misses.append(f"{name}: fail {outcome['fail']}, converged {outcome['converged']}, "
+                          f"worst {outcome['ui_err_ps'].max():.3f} ps")
     dut._log.info(f"{len(runs)} runs, {total_words} words, {time.perf_counter() - started:.1f} s wall")
     assert not misses, "; ".join(misses)
 
@@ -230,10 +242,11 @@ async def outputs_known_in_reset(dut):
     """Every output is 0/1 while rst_n is low, before any clock edge, and holds idle values after it."""
     dut.rst_n.value = 0
     dut.start.value = 0
+    dut.abort.value = 0
     dut.cmp_bit.value = 0
     await Timer(1, unit="ps")
     outputs = ["cmp_clk", "code1", "code2", "code3", "pat_word", "swap", "busy", "done", "fail", "noflip",
-               "sweeps"]
+               "converged", "sweeps"]
     for name in outputs:
         assert getattr(dut, name).value.is_resolvable, f"{name} is {getattr(dut, name).value} in reset"
     assert read_int(dut.busy) == 0 and read_int(dut.done) == 0 and read_int(dut.code1) == 64
@@ -264,25 +277,27 @@ async def five_ps_patterns(dut):
 
 @cocotb.test()
 async def fast_corner_clamped_first_step(dut):
-    """Case 3: +-12 ps table, ph1 9 ps early, ph2 9 ps late. Sweep 1 wants +13.5 ps on ph1, clamped at 127;
-    the later sweeps converge: no fail (the clamp came before the last sweep) and within the bound."""
-    clocks = sense.PhaseClocks(sense.linear_delay_tables(FAST_STEP), errors_s(-9, 9, 0))
+    """Case 3: +-12 ps table, ph1 11.9 ps early (needs code 127.0, the range end), ph2 9 ps late, offset +2 mV.
+    Sweep 1 puts ph1 at 127, and the differential searches on one side of the offset pass 127: ph1 stops there
+    and ph3 goes on alone. No fail (127 is the nearest code to the need), converged and within the bound."""
+    clocks = sense.PhaseClocks(sense.linear_delay_tables(FAST_STEP), errors_s(-63 * FAST_STEP / PS, 9, 0))
     Clock(dut.clk, WORD_PS, unit="ps", impl="gpi").start()   # C clock: the Python one costs most of the run
     started = time.perf_counter()
     outcome = await trim_run(dut, clocks, sense.SensePath(clocks, offset_v=2 * MV))
-    report(dut, "fast, ph1 -9 ps, ph2 +9 ps", clocks, outcome)
+    report(dut, "fast, ph1 -11.9 ps, ph2 +9 ps", clocks, outcome)
     record("trim_clamp_case", outcome)
     dut._log.info(f"{outcome['words']} words, {time.perf_counter() - started:.1f} s wall")
-    assert outcome["trace"][0][0] == 127, f"sweep 1 should clamp ph1 at 127, left {outcome['trace'][0][0]}"
-    assert not outcome["fail"], "a clamp in an earlier sweep must not fail the trim"
+    assert outcome["trace"][0][0] == 127, f"sweep 1 should put ph1 at 127, left {outcome['trace'][0][0]}"
+    assert not outcome["fail"], "a phase at the range end nearest its need must not fail the trim"
+    assert outcome["converged"], "the run must end on the stop rule"
     assert outcome["ui_err_ps"].max() <= UI_BOUND_PS, f"worst {outcome['ui_err_ps'].max():.3f} ps"
 
 
 @cocotb.test()
 async def slow_corner_small_errors(dut):
     """Case 4: 0.5 ps steps, ph1..ph3 late by 1.84, 2.20, 1.59 ps, residual bias 0.1 mV, offset 0 (no dither
-    from the offset: the hard case for quantisation). A stop on moves of <= 1 LSB ends a sweep or two early,
-    0.8-1.3 ps off; the stop after a sweep with no move must reach the bound."""
+    from the offset: the hard case for quantisation). The stop (a sweep with no move, or after the second one
+    with no move over 1 LSB) must leave every UI within the bound."""
     clocks = sense.PhaseClocks(sense.linear_delay_tables(SLOW_STEP), errors_s(1.84, 2.20, 1.59))
     await trimmed_runs(dut, [("slow, 1.84/2.20/1.59 ps late", clocks, sense.SensePath(clocks, bias_v=0.1 * MV))],
                        case="trim_stop_case")
@@ -291,8 +306,8 @@ async def slow_corner_small_errors(dut):
 @cocotb.test()
 async def noise_codes_near_range_end(dut):
     """Case 5: 0.5 mV rms per decision, offset +2 mV, tt table, true codes 1 (ph1) and 39 (ph2): a code 1 is
-    not at a range end, so no fail, and within the bound. The offset puts two of ph1's flips 4.5 codes lower,
-    below code 0, where the search goes on through ph2."""
+    not at a range end, so no fail, and within the bound. The offset puts two of each differential flip 2.2
+    steps lower, ph1 below code 0, where the search goes on through ph3."""
     tables = sense.linear_delay_tables(TT_STEP)
     clocks = sense.PhaseClocks(tables, sense.clock_errors_for_codes(tables, (1, 39, 64)))
     path = sense.SensePath(clocks, offset_v=2 * MV, noise_v=0.5 * MV, seed=5)
@@ -310,8 +325,8 @@ async def pulse_width_distortion(dut):
 
 @cocotb.test()
 async def error_beyond_range_fails(dut):
-    """Case 7: ph2 25 ps late on the +-19 ps table can't be trimmed: done with fail = 1 (ph2 needs a code
-    about 10 below 0 once ph1 and ph3 have moved, and ends at code 0)."""
+    """Case 7: ph2 25 ps late on the +-19 ps table can't be trimmed: done with fail = 1 (ph2 needs code -19:
+    its searches read 1 down to code 0, no flip)."""
     clocks = sense.PhaseClocks(sense.linear_delay_tables(TT_STEP), errors_s(0, 25, 0))
     Clock(dut.clk, WORD_PS, unit="ps", impl="gpi").start()   # C clock: the Python one costs most of the run
     started = time.perf_counter()
@@ -344,9 +359,9 @@ def needing(phase, code, offset_mv):
 
 @cocotb.test()
 async def range_end_just_inside(dut):
-    """Case 9: a phase needing a code just inside either range end, with the offset pushing two of its
-    searches past that end (a clipped search used to pull the mean inward by half the offset, and a code of
-    127 used to fail): no fail, and within the bound."""
+    """Case 9: a phase needing a code just inside either range end, with the offset pushing two of the
+    differential searches past that end (the partner goes on, so no search clips): no fail, converged and
+    within the bound."""
     await trimmed_runs(dut, [needing(1, 0.6, 2), needing(1, 126.6, 0), needing(3, 126.4, -2), needing(3, 0.6, -2)])
 
 
@@ -363,3 +378,92 @@ async def range_end_just_outside_fails(dut):
             missed.append(f"{name}: no fail at codes {outcome['codes']}, worst "
                           f"{outcome['ui_err_ps'].max():.3f} ps")
     assert not missed, "; ".join(missed)
+
+
+@cocotb.test()
+async def slow_table_offset_converges(dut):
+    """Slow table (0.5 ps a code), UIs 55/55/45/45, offset +2 mV: converged within 15,000 words, no fail,
+    within the bound."""
+    clocks = sense.PhaseClocks(sense.linear_delay_tables(SLOW_STEP), errors_s(5, 10, 5))
+    Clock(dut.clk, WORD_PS, unit="ps", impl="gpi").start()   # C clock: the Python one costs most of the run
+    outcome = await trim_run(dut, clocks, sense.SensePath(clocks, offset_v=2 * MV))
+    report(dut, "slow, 55/55/45/45, offset +2 mV", clocks, outcome)
+    missed = []
+    if outcome["fail"] or not outcome["converged"]:
+        missed.append(f"fail {outcome['fail']}, converged {outcome['converged']}")
+    if outcome["words"] > TRIM_WORD_BUDGET:
+        missed.append(f"{outcome['words']} words, budget {TRIM_WORD_BUDGET}")
+    if outcome["ui_err_ps"].max() > UI_BOUND_PS:
+        missed.append(f"worst {outcome['ui_err_ps'].max():.3f} ps")
+    assert not missed, "; ".join(missed)
+
+
+@cocotb.test()
+async def slow_table_noise_converges(dut):
+    """Slow table, UIs 55/55/45/45, offset +2 mV, 0.3 mV rms per decision, equal tables and ph1..ph3 steps
+    5% apart: still ends converged (a sweep after the second with no move over 1 LSB at most), within 15,000
+    words and within the bound."""
+    Clock(dut.clk, WORD_PS, unit="ps", impl="gpi").start()   # C clock: the Python one costs most of the run
+    missed = []
+    equal = sense.linear_delay_tables(SLOW_STEP)
+    apart = equal * np.array([1.0, 0.95, 1.05, 1.0])[:, None]
+    for name, tables, seed in (("equal", equal, 3), ("equal", equal, 4), ("5% apart", apart, 3),
+                               ("5% apart", apart, 4)):
+        clocks = sense.PhaseClocks(tables, errors_s(5, 10, 5))
+        path = sense.SensePath(clocks, offset_v=2 * MV, noise_v=0.3 * MV, seed=seed)
+        outcome = await trim_run(dut, clocks, path)
+        report(dut, f"slow, steps {name}, noise 0.3 mV, seed {seed}", clocks, outcome)
+        if outcome["fail"] or not outcome["converged"] or outcome["words"] > TRIM_WORD_BUDGET \
+                or outcome["ui_err_ps"].max() > UI_BOUND_PS:
+            missed.append(f"seed {seed}: fail {outcome['fail']}, converged {outcome['converged']}, "
+                          f"{outcome['words']} words, worst {outcome['ui_err_ps'].max():.3f} ps")
+    assert not missed, "; ".join(missed)
+
+
+async def rising_checked(dut, held, sweeps, words):
+    """`words` rising edges with the loop stopped: busy low, pattern zero, cmp_clk and swap low, the codes
+    `held`, sweeps and flags as they were. Returns the faults seen."""
+    faults = []
+    for n in range(words):
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        codes = (read_int(dut.code1), read_int(dut.code2), read_int(dut.code3))
+        found = {"busy": read_int(dut.busy), "pat_word": read_int(dut.pat_word), "cmp_clk": read_int(dut.cmp_clk),
+                 "swap": read_int(dut.swap), "done": read_int(dut.done), "fail": read_int(dut.fail),
+                 "noflip": read_int(dut.noflip), "converged": read_int(dut.converged), "sweeps": read_int(dut.sweeps)}
+        wanted = {"busy": 0, "pat_word": 0, "cmp_clk": 0, "swap": 0, "done": 0, "fail": 0, "noflip": 0, "converged": 0,
+                  "sweeps": sweeps}
+        if codes != held or found != wanted:
+            faults.append(f"edge {n}: codes {codes} (held {held}), {found}")
+        await FallingEdge(dut.clk)
+    return faults
+
+
+@cocotb.test()
+async def abort_holds_codes(dut):
+    """abort high during a search (sweep 1 in the common target; sweep 2): from the next edge busy low, pattern
+    zero, cmp_clk low, the committed codes held (init codes where none was committed), sweeps and flags held;
+    a start while abort is high is ignored, and the loop stays stopped when abort falls."""
+    tables = sense.linear_delay_tables(TT_STEP)
+    clocks = sense.PhaseClocks(tables, errors_s(5, -5, 5))
+    Clock(dut.clk, WORD_PS, unit="ps", impl="gpi").start()   # C clock: the Python one costs most of the run
+    faults = []
+    for abort_word, init_code, want_sweeps in ((2500, 60, 0), (6000, 64, 1)):
+        state = await trim_run(dut, clocks, sense.SensePath(clocks, offset_v=2 * MV), init_code=init_code,
+                               abort_word=abort_word)
+        await FallingEdge(dut.clk)
+        held = state["committed"]
+        if want_sweeps == 0 and (held[0], held[2]) != (init_code, init_code):
+            faults.append(f"sweep 1, common target: ph1 and ph3 should still be at {init_code}, are {held}")
+        if read_int(dut.sweeps) != want_sweeps or not read_int(dut.busy):
+            faults.append(f"abort at word {state['word']}: sweeps {read_int(dut.sweeps)}, busy {read_int(dut.busy)}")
+        dut.abort.value = 1
+        faults += await rising_checked(dut, held, want_sweeps, 50)
+        dut.start.value = 1                                 # ignored while abort is high
+        faults += await rising_checked(dut, held, want_sweeps, 1)
+        dut.start.value = 0
+        faults += await rising_checked(dut, held, want_sweeps, 50)
+        dut.abort.value = 0
+        faults += await rising_checked(dut, held, want_sweeps, 50)
+        dut._log.info(f"abort at word {state['word']} (init {init_code}): codes held {held}, sweeps {want_sweeps}")
+    assert not faults, "; ".join(faults[:4])

@@ -45,6 +45,6 @@ def read_outcomes(path, names):
         codes = item.get("codes")
         if (not isinstance(codes, list) or len(codes) != 3
                 or not all(isinstance(c, int) and 0 <= c < CODES for c in codes)
-                or item.get("fail") not in (0, 1)):
-            raise runner.BenchError(f"{path.name}: {name} has no valid codes and fail flag: {item}")
+                or item.get("fail") not in (0, 1) or item.get("converged") not in (0, 1)):
+            raise runner.BenchError(f"{path.name}: {name} has no valid codes, fail and converged flags: {item}")
     return {name: found[name] for name in names}

@@ -1,150 +1,178 @@
-// Phase trim of ph1..ph3 against ph0: per phase four binary searches of the comparator flip (normal/inverted
-// pattern x straight/swapped inputs), new code = sum of the four flips / 4 rounded; Gauss-Seidel sweeps until
-// a sweep moves no code or max_sweeps have run. Searches reach 32 codes past each range end through the
-// neighbour phases, so a clipped flip never pulls the mean inward; see doc/logic.rst.
+// Phase trim of ph1..ph3 against ph0 on duty-cycle patterns: per target (ph2, ph1+ph3 common, ph1-ph3
+// differential) four binary searches of the comparator flip (normal/inverted pattern x straight/swapped
+// inputs), new setting = mean of the four flips rounded; sweeps until converged or max_sweeps. doc/logic.rst.
 module trim_loop (
   input  logic        clk, rst_n,
   input  logic        start,          // pulse: begin with code1..3 = init_code
+  input  logic        abort,          // level: stop at once, committed codes and flags held
   input  logic [6:0]  init_code,
   input  logic [7:0]  settle_words,   // words after any change of code, pattern or swap before the first decision
   input  logic [2:0]  max_sweeps,
   input  logic        cmp_bit,        // comparator output, already synchronised
   output logic        cmp_clk,        // high 2 words per decision; cmp_bit is read 4 words after it falls
   output logic [6:0]  code1, code2, code3,
-  output logic [19:0] pat_word,       // trim frames, word[0] first in time
+  output logic [19:0] pat_word,       // trim pattern, word[0] first in time
   output logic        swap,           // comparator inputs swapped
   output logic        busy,
   output logic        done,           // held from the end of the run until the next start
   output logic        fail,           // valid with done
-  output logic        noflip,         // a search of the last sweep ran off its extended range
+  output logic        noflip,         // a search of the last sweep found no flip in its whole span
+  output logic        converged,      // valid with done: the run ended on the stop rule, not on max_sweeps
   output logic [2:0]  sweeps          // sweeps run
 );
-  typedef enum logic [2:0] {IDLE, SETTLE, COMPARE, STEP, PHASE, SWEEP} state_t;
+  typedef enum logic [2:0] {IDLE, SETTLE, COMPARE, STEP, TARGET, SWEEP} state_t;
+  // targets in sweep order; each pattern reads its target directly (slot order s0..s3, bit i = slot i)
+  localparam logic [1:0] T_PH2 = 2'd0, T_COMMON = 2'd1, T_DIFF = 2'd2;
 
-  // a search runs over probe 0..191 = code -32..159; outcome 0 or 192 is no flip in that span. A probe below
-  // code 0 holds the phase at 0 and moves its neighbours instead: interval k sees 2 b_k - b_k-1 - b_k+1, so
-  // one code of ph1 or ph3 is two of ph2, and one code of ph2 is one each of ph1 and ph3
-  localparam int         EXT = 32;            // codes past each range end
-  localparam logic [7:0] SPAN = 8'd192;
-  localparam logic [7:0] PROBE_CENTRE = 8'd96;   // code 64, first probe of every search
+  // probe index 0..254 is the step delta -127..127 from the committed codes. Full span: flip 0..255, 0 and
+  // 255 are no flip (8 decisions). Narrow span, sweeps after the first: flip 112..143, delta -15..+16
+  // (5 decisions); a flip on either end repeats the search on the full span.
+  localparam logic [7:0] FULL_LO = 8'd0, FULL_HI = 8'd255;
+  localparam logic [7:0] NARROW_LO = 8'd112, NARROW_HI = 8'd143;
+  localparam logic [7:0] PROBE_CENTRE = 8'd127;   // delta 0: (lo + hi) / 2 of both spans
   localparam logic [6:0] CENTRE = 7'd64;
-  localparam logic [6:0] CODE_MAX = 7'd127;
-  // flip sum (probe units) of a phase whose mean flip lies over half a code outside 0..127: sum/4 - 1/2
-  // estimates the crossing, so the bounds are sum = 4 x 32 and 4 x (128 + 32)
-  localparam logic [9:0] SUM_LOW = 10'd128, SUM_HIGH = 10'd640;
-  localparam logic [2:0] CMP_HIGH = 3'd2;     // cmp_clk high words
-  localparam logic [2:0] CMP_PERIOD = 3'd6;   // 2 high + 4 before the read (StrongARM, 2-flop synchroniser)
+  localparam logic [2:0] CMP_HIGH = 3'd2;         // cmp_clk high words
+  localparam logic [2:0] CMP_PERIOD = 3'd6;       // 2 high + 4 before the read (StrongARM, 2-flop synchroniser)
   localparam logic [1:0] VOTES = 2'd3;
+  localparam logic [3:0] CONVERGE_SWEEPS = 4'd3;  // from the third sweep on, moves of <= 1 LSB also end the run
 
   state_t      state, state_d;
-  logic [1:0]  phase, phase_d;         // phase under trim, 1..3
+  logic [1:0]  target, target_d;
   logic [1:0]  search, search_d;       // [1] inverted pattern, [0] swapped inputs
   logic [7:0]  lo, lo_d, hi, hi_d;     // the lowest probe with d = 1 lies in lo..hi
+  logic        narrow, narrow_d;       // this search runs the narrow span
   logic [9:0]  flip_sum, flip_sum_d;
   logic [7:0]  word_count, word_count_d;
   logic [2:0]  cmp_word, cmp_word_d;   // word within one comparator clock
   logic [1:0]  vote_count, vote_count_d;
   logic [1:0]  ones, ones_d;           // votes for 1 so far
-  logic [7:0]  probe, probe_d;         // probe under test, code + 32
+  logic [7:0]  probe, probe_d;
   logic        moved, moved_d;         // a code moved in this sweep
-  logic        off_end, off_end_d;     // a search of this phase ran off its extended range
+  logic        big_move, big_move_d;   // a code moved by more than 1 LSB in this sweep
+  logic        off_end, off_end_d;     // a search of this target found no flip in the full span
   logic        sweep_noflip, sweep_noflip_d;
   logic        sweep_beyond, sweep_beyond_d;   // a phase of this sweep needs a code outside 0..127
-  logic        odd_word, odd_word_d;
   logic [6:0]  trim1, trim2, trim3, trim1_d, trim2_d, trim3_d;   // committed codes
-  logic        busy_d, done_d, fail_d, noflip_d;
+  logic        busy_d, done_d, fail_d, noflip_d, converged_d;
   logic [2:0]  sweeps_d;
 
-  // frames of interval k: A = slot k alone 1, B = slot k+1 alone 0 (inverted: the complement);
-  // even words A B A B A, odd words B A B A B, so the frames alternate across words
-  function automatic logic [19:0] trim_frames(input logic [1:0] k, input logic inverted, input logic odd);
-    logic [3:0]  frame_a, frame_b;
-    logic [19:0] word;
-    frame_a = 4'b0001 << k;
-    frame_b = ~(4'b0001 << 2'(k + 2'd1));
-    if (inverted) begin
-      frame_a = ~frame_a;
-      frame_b = ~frame_b;
-    end
-    for (int f = 0; f < 5; f++)
-      word[4*f +: 4] = ((f % 2 == 1) ^ odd) ? frame_b : frame_a;
-    return word;
+  function automatic logic [19:0] pattern_word(input logic [1:0] tgt, input logic inverted);
+    logic [3:0] frame;
+    case (tgt)
+      T_PH2:    frame = 4'b0110;       // s1 s2 high: (UI1+UI2) - (UI3+UI0)
+      T_COMMON: frame = 4'b0101;       // s0 s2 high: (UI0+UI2) - (UI1+UI3)
+      default:  frame = 4'b0011;       // s0 s1 high: (UI0+UI1) - (UI2+UI3)
+    endcase
+    if (inverted) frame = ~frame;
+    return {5{frame}};
   endfunction
 
-  // codes on the switches: the committed ones, but while a search runs the phase under test shows its probe,
-  // and past a range end the neighbours move instead (clamped to 0..127: a clamped neighbour only ever reads a
-  // flip further out, never back inside the range)
-  logic       probing;
-  logic [5:0] ext_low, ext_high;       // probe codes below 0 / above 127
-  logic [6:0] probe_code;
-  logic [8:0] near1, near2, near3;     // neighbour codes before clamping, 2's complement
-  assign probing    = busy && state != SWEEP && state != IDLE;
-  assign ext_low    = probe < 8'(EXT) ? 6'(8'(EXT) - probe) : 6'd0;
-  assign ext_high   = probe > 8'(EXT + 127) ? 6'(probe - 8'(EXT + 127)) : 6'd0;
-  assign probe_code = probe < 8'(EXT) ? 7'd0 : (probe > 8'(EXT + 127) ? CODE_MAX : 7'(probe - 8'(EXT)));
-  assign near1 = {2'b00, trim1} + {3'b000, ext_low} - {3'b000, ext_high};
-  assign near3 = {2'b00, trim3} + {3'b000, ext_low} - {3'b000, ext_high};
-  assign near2 = {2'b00, trim2} + {2'b00, ext_low, 1'b0} - {2'b00, ext_high, 1'b0};
+  // codes at probe index p of a target, 10-bit two's complement before clamping. Common moves in half codes
+  // (odd deltas move ph1 alone), so code1 + code3 reaches every integer; differential in whole codes keeps
+  // code1 + code3. A phase past a range end stops, and its partner takes its excess on top (common: same
+  // sign, differential: opposite), so the reading stays linear in the delta up to where both stop.
+  function automatic logic [29:0] raw_codes(input logic [1:0] tgt, input logic [7:0] p,
+                                            input logic [6:0] t1, t2, t3);
+    logic signed [9:0] delta, r1, r2, r3;
+    delta = $signed({2'b00, p}) - 10'sd127;
+    r1 = $signed({3'b000, t1});
+    r2 = $signed({3'b000, t2});
+    r3 = $signed({3'b000, t3});
+    case (tgt)
+      T_PH2:    r2 = r2 + delta;
+      T_COMMON: begin r1 = r1 + ((delta + 10'sd1) >>> 1); r3 = r3 + (delta >>> 1); end
+      default:  begin r1 = r1 + delta; r3 = r3 - delta; end
+    endcase
+    return {r3, r2, r1};
+  endfunction
 
-  logic [6:0] shown1, shown2, shown3;  // neighbour codes clamped: bit 8 set is negative, bit 7 above 127
-  assign shown1 = near1[8] ? 7'd0 : (near1[7] ? CODE_MAX : near1[6:0]);
-  assign shown2 = near2[8] ? 7'd0 : (near2[7] ? CODE_MAX : near2[6:0]);
-  assign shown3 = near3[8] ? 7'd0 : (near3[7] ? CODE_MAX : near3[6:0]);
+  function automatic logic signed [9:0] excess(input logic signed [9:0] raw);   // raw - clamp(raw)
+    if (raw < 10'sd0)        excess = raw;
+    else if (raw > 10'sd127) excess = raw - 10'sd127;
+    else                     excess = 10'sd0;
+  endfunction
 
-  always_comb begin
-    code1 = trim1;
-    code2 = trim2;
-    code3 = trim3;
-    if (probing)
-      case (phase)
-        2'd1:    begin code1 = probe_code; code2 = shown2; end
-        2'd2:    begin code2 = probe_code; code1 = shown1; code3 = shown3; end
-        default: begin code3 = probe_code; code2 = shown2; end
-      endcase
-  end
+  function automatic logic [6:0] clamp(input logic signed [9:0] raw);
+    if (raw < 10'sd0)        clamp = 7'd0;
+    else if (raw > 10'sd127) clamp = 7'd127;
+    else                     clamp = raw[6:0];
+  endfunction
+
+  function automatic logic [20:0] shown_codes(input logic [1:0] tgt, input logic [29:0] raw);
+    logic signed [9:0] r1, r2, r3, e1, e3;
+    r1 = raw[9:0];
+    r2 = raw[19:10];
+    r3 = raw[29:20];
+    e1 = excess(r1);
+    e3 = excess(r3);
+    if (tgt == T_COMMON) begin r1 = r1 + e3; r3 = r3 + e1; end
+    else if (tgt == T_DIFF) begin r1 = r1 - e3; r3 = r3 - e1; end
+    return {clamp(r3), clamp(r2), clamp(r1)};
+  endfunction
+
+  function automatic logic beyond_range(input logic [29:0] raw);   // a raw code outside 0..127
+    beyond_range = raw[9] || raw[8:7] != 2'b00 || raw[19] || raw[18:17] != 2'b00 || raw[29] || raw[28:27] != 2'b00;
+  endfunction
 
   // decision and search step (continuous assigns: no part-selects inside always_comb for Icarus)
-  logic [8:0] mid_sum;
-  logic [7:0] mid;
-  logic       majority, decision;
-  logic [7:0] lo_next, hi_next;
-  logic [9:0] round_sum;
-  logic       tie_down;
-  logic [7:0] estimate;                // sum of the four flips / 4, probe units
-  logic [6:0] phase_code;              // estimate as a code, clamped to 0..127
-  logic       phase_beyond;            // the phase needs a code over half a code outside 0..127
-  logic       last_sweep;
+  logic [8:0]  mid_sum;
+  logic [7:0]  mid;
+  logic        majority, decision;
+  logic [7:0]  lo_next, hi_next;
+  logic        tie_down;
+  logic [9:0]  round_sum;
+  logic [7:0]  estimate;               // nearest probe to the crossing: sum/4 - 1/2, rounded
+  logic [29:0] probe_raw, commit_raw;
+  logic [20:0] probe_codes, commit_codes;
+  logic [6:0]  commit1, commit2, commit3;
+  logic        commit_beyond;
+  logic        probing, full_flip_end, narrow_flip_end;
+  logic [7:0]  move1, move2, move3;    // |new - committed| per phase
+  logic        commit_moved, commit_big;
+  logic [3:0]  sweep_number;           // of the sweep ending in SWEEP, 1-based
 
-  assign mid_sum    = {1'b0, lo} + {1'b0, hi};
-  assign mid        = mid_sum[8:1];                   // next probe: (lo + hi) / 2 <= 191 while lo < hi
-  assign majority   = ({1'b0, ones} + {2'b00, cmp_bit}) >= 3'd2;
-  assign decision   = majority ^ swap ^ search[1];    // 0 below the flip, 1 above, in all four searches
-  assign lo_next    = decision ? lo : mid + 8'd1;
-  assign hi_next    = decision ? mid : hi;
-  // a flip is the first probe above the crossing, so sum/4 - 1/2 estimates it and sum/4 rounds it to the
-  // nearest; a tie (sum a multiple of 4) goes up on ph1 and ph3 and down on ph2, so the three ties do not add
-  // up in the mode that moves all boundaries together (the one the neighbour differences see least)
-  assign tie_down     = phase == 2'd2 && flip_sum != 10'd0;
-  assign round_sum    = flip_sum - {9'd0, tie_down};
-  assign estimate     = round_sum[9:2];
-  assign phase_code   = estimate < 8'(EXT) ? 7'd0 : (estimate > 8'(EXT + 127) ? CODE_MAX : 7'(estimate - 8'(EXT)));
-  assign phase_beyond = off_end || flip_sum < SUM_LOW || flip_sum > SUM_HIGH;
-  assign last_sweep   = !moved || ({1'b0, sweeps} + 4'd1 >= {1'b0, max_sweeps});   // in SWEEP, moved is whole
+  assign mid_sum   = {1'b0, lo} + {1'b0, hi};
+  assign mid       = mid_sum[8:1];
+  assign majority  = ({1'b0, ones} + {2'b00, cmp_bit}) >= 3'd2;
+  // 0 below the flip, 1 above, in all four searches; the common reading falls as the codes rise
+  assign decision  = majority ^ swap ^ search[1] ^ (target == T_COMMON);
+  assign lo_next   = decision ? lo : mid + 8'd1;
+  assign hi_next   = decision ? mid : hi;
+  assign full_flip_end   = lo == FULL_LO || lo == FULL_HI;
+  assign narrow_flip_end = lo == NARROW_LO || lo == NARROW_HI;
+  // a flip is the first probe above the crossing, so sum/4 - 1/2 estimates it and sum/4 rounds it; a tie
+  // (sum a multiple of 4) goes down on ph2 and up on the pair, as the old per-phase loop did
+  assign tie_down   = target == T_PH2 && flip_sum != 10'd0;
+  assign round_sum  = flip_sum - {9'd0, tie_down};
+  assign estimate   = round_sum[9:2];
 
-  function automatic logic [6:0] trim_of(input logic [1:0] k, input logic [6:0] c1, c2, c3);
-    case (k)
-      2'd1:    trim_of = c1;
-      2'd2:    trim_of = c2;
-      default: trim_of = c3;
-    endcase
-  endfunction
+  assign probing      = busy && (state == SETTLE || state == COMPARE || state == STEP);
+  assign probe_raw    = raw_codes(target, probe, trim1, trim2, trim3);
+  assign probe_codes  = shown_codes(target, probe_raw);
+  assign commit_raw   = raw_codes(target, estimate, trim1, trim2, trim3);
+  assign commit_codes = shown_codes(target, commit_raw);
+  assign commit1 = commit_codes[6:0];
+  assign commit2 = commit_codes[13:7];
+  assign commit3 = commit_codes[20:14];
+  assign commit_beyond = beyond_range(commit_raw);
+  assign code1 = probing ? probe_codes[6:0]   : trim1;
+  assign code2 = probing ? probe_codes[13:7]  : trim2;
+  assign code3 = probing ? probe_codes[20:14] : trim3;
+
+  assign move1 = commit1 > trim1 ? 8'(commit1 - trim1) : 8'(trim1 - commit1);
+  assign move2 = commit2 > trim2 ? 8'(commit2 - trim2) : 8'(trim2 - commit2);
+  assign move3 = commit3 > trim3 ? 8'(commit3 - trim3) : 8'(trim3 - commit3);
+  assign commit_moved = move1 != 8'd0 || move2 != 8'd0 || move3 != 8'd0;
+  assign commit_big   = move1 > 8'd1 || move2 > 8'd1 || move3 > 8'd1;
+  assign sweep_number = {1'b0, sweeps} + 4'd1;
 
   always_comb begin
     state_d = state;
-    phase_d = phase;
+    target_d = target;
     search_d = search;
     lo_d = lo;
     hi_d = hi;
+    narrow_d = narrow;
     flip_sum_d = flip_sum;
     word_count_d = word_count;
     cmp_word_d = cmp_word;
@@ -152,10 +180,10 @@ module trim_loop (
     ones_d = ones;
     probe_d = probe;
     moved_d = moved;
+    big_move_d = big_move;
     off_end_d = off_end;
     sweep_noflip_d = sweep_noflip;
     sweep_beyond_d = sweep_beyond;
-    odd_word_d = !odd_word;
     trim1_d = trim1;
     trim2_d = trim2;
     trim3_d = trim3;
@@ -163,22 +191,27 @@ module trim_loop (
     done_d = done;
     fail_d = fail;
     noflip_d = noflip;
+    converged_d = converged;
     sweeps_d = sweeps;
 
-    if (start) begin
+    if (abort) begin                                    // stop at once; codes, sweeps and flags held
+      state_d = IDLE;
+      busy_d = 1'b0;
+    end else if (start) begin
       state_d = SETTLE;
-      phase_d = 2'd1;
+      target_d = T_PH2;
       search_d = 2'd0;
-      lo_d = 8'd0;
-      hi_d = SPAN;
+      lo_d = FULL_LO;
+      hi_d = FULL_HI;
+      narrow_d = 1'b0;
       flip_sum_d = 10'd0;
       word_count_d = 8'd0;
       probe_d = PROBE_CENTRE;
       moved_d = 1'b0;
+      big_move_d = 1'b0;
       off_end_d = 1'b0;
       sweep_noflip_d = 1'b0;
       sweep_beyond_d = 1'b0;
-      odd_word_d = 1'b0;
       trim1_d = init_code;
       trim2_d = init_code;
       trim3_d = init_code;
@@ -186,6 +219,7 @@ module trim_loop (
       done_d = 1'b0;
       fail_d = 1'b0;
       noflip_d = 1'b0;
+      converged_d = 1'b0;
       sweeps_d = 3'd0;
     end else begin
       case (state)
@@ -216,56 +250,66 @@ module trim_loop (
           word_count_d = 8'd0;
           if (lo != hi)
             probe_d = mid;
-          else begin                                        // flip = lo
-            lo_d = 8'd0;
-            hi_d = SPAN;
+          else if (narrow && narrow_flip_end) begin         // flip on the narrow span's end: full span
+            narrow_d = 1'b0;
+            lo_d = FULL_LO;
+            hi_d = FULL_HI;
+            probe_d = PROBE_CENTRE;
+          end else begin                                    // flip = lo
             flip_sum_d = flip_sum + {2'b00, lo};
-            off_end_d = off_end || lo == 8'd0 || lo == SPAN;
-            if (search != 2'd3) begin
+            off_end_d = off_end || (!narrow && full_flip_end);
+            narrow_d = sweeps != 3'd0;
+            lo_d = sweeps != 3'd0 ? NARROW_LO : FULL_LO;
+            hi_d = sweeps != 3'd0 ? NARROW_HI : FULL_HI;
+            probe_d = PROBE_CENTRE;
+            if (search != 2'd3)
               search_d = search + 2'd1;
-              probe_d = PROBE_CENTRE;
-            end else
-              state_d = PHASE;
+            else
+              state_d = TARGET;
           end
         end
-        PHASE: begin                                        // four flips summed: commit the phase's code
+        TARGET: begin                                       // four flips summed: commit the target's codes
           state_d = SETTLE;
           word_count_d = 8'd0;
           search_d = 2'd0;
           flip_sum_d = 10'd0;
           off_end_d = 1'b0;
-          probe_d = PROBE_CENTRE;
-          case (phase)
-            2'd1:    trim1_d = phase_code;
-            2'd2:    trim2_d = phase_code;
-            default: trim3_d = phase_code;
-          endcase
-          moved_d = moved || phase_code != trim_of(phase, trim1, trim2, trim3);
+          trim1_d = commit1;
+          trim2_d = commit2;
+          trim3_d = commit3;
+          moved_d = moved || commit_moved;
+          big_move_d = big_move || commit_big;
           sweep_noflip_d = sweep_noflip || off_end;
-          sweep_beyond_d = sweep_beyond || phase_beyond;
-          if (phase != 2'd3)
-            phase_d = phase + 2'd1;
+          sweep_beyond_d = sweep_beyond || commit_beyond;
+          if (target != T_DIFF)
+            target_d = target + 2'd1;
           else begin
             state_d = SWEEP;
-            phase_d = 2'd1;                                 // pattern moves on with the swap, as at every search
+            target_d = T_PH2;                               // pattern moves on with the swap, as at every search
           end
         end
-        SWEEP: begin                                        // codes, moved and the sweep's flags are whole
+        SWEEP: begin                                        // codes, moves and the sweep's flags are whole
           sweeps_d = sweeps + 3'd1;
           moved_d = 1'b0;
+          big_move_d = 1'b0;
           sweep_noflip_d = 1'b0;
           sweep_beyond_d = 1'b0;
           word_count_d = 8'd0;
-          if (last_sweep) begin
+          if (!moved || (sweep_number >= CONVERGE_SWEEPS && !big_move)
+              || sweep_number >= {1'b0, max_sweeps}) begin
             state_d = IDLE;
             busy_d = 1'b0;
             done_d = 1'b1;
+            converged_d = !moved || (sweep_number >= CONVERGE_SWEEPS && !big_move);
             noflip_d = sweep_noflip;
-            // trim_fail from the last sweep only: a phase needs a code beyond the trim range. A code clamped
-            // in an earlier sweep is no failure: the other phases may still bring it back inside.
-            fail_d = sweep_beyond;
-          end else
+            // trim_fail from the last sweep only: a code clamped in an earlier sweep is no failure
+            fail_d = sweep_beyond || sweep_noflip;
+          end else begin
             state_d = SETTLE;
+            narrow_d = 1'b1;                                // sweeps after the first: narrow span
+            lo_d = NARROW_LO;
+            hi_d = NARROW_HI;
+          end
         end
         default: ;                                          // IDLE: hold codes and flags
       endcase
@@ -275,10 +319,11 @@ module trim_loop (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state <= IDLE;
-      phase <= 2'd1;
+      target <= T_PH2;
       search <= 2'd0;
-      lo <= 8'd0;
-      hi <= SPAN;
+      lo <= FULL_LO;
+      hi <= FULL_HI;
+      narrow <= 1'b0;
       flip_sum <= 10'd0;
       word_count <= 8'd0;
       cmp_word <= 3'd0;
@@ -286,10 +331,10 @@ module trim_loop (
       ones <= 2'd0;
       probe <= PROBE_CENTRE;
       moved <= 1'b0;
+      big_move <= 1'b0;
       off_end <= 1'b0;
       sweep_noflip <= 1'b0;
       sweep_beyond <= 1'b0;
-      odd_word <= 1'b0;
       trim1 <= CENTRE;
       trim2 <= CENTRE;
       trim3 <= CENTRE;
@@ -297,16 +342,18 @@ module trim_loop (
       done <= 1'b0;
       fail <= 1'b0;
       noflip <= 1'b0;
+      converged <= 1'b0;
       sweeps <= 3'd0;
       pat_word <= 20'd0;
       swap <= 1'b0;
       cmp_clk <= 1'b0;
     end else begin
       state <= state_d;
-      phase <= phase_d;
+      target <= target_d;
       search <= search_d;
       lo <= lo_d;
       hi <= hi_d;
+      narrow <= narrow_d;
       flip_sum <= flip_sum_d;
       word_count <= word_count_d;
       cmp_word <= cmp_word_d;
@@ -314,10 +361,10 @@ module trim_loop (
       ones <= ones_d;
       probe <= probe_d;
       moved <= moved_d;
+      big_move <= big_move_d;
       off_end <= off_end_d;
       sweep_noflip <= sweep_noflip_d;
       sweep_beyond <= sweep_beyond_d;
-      odd_word <= odd_word_d;
       trim1 <= trim1_d;
       trim2 <= trim2_d;
       trim3 <= trim3_d;
@@ -325,9 +372,10 @@ module trim_loop (
       done <= done_d;
       fail <= fail_d;
       noflip <= noflip_d;
+      converged <= converged_d;
       sweeps <= sweeps_d;
-      pat_word <= busy_d ? trim_frames(phase_d, search_d[1], odd_word_d) : 20'd0;   // PRBS outside TRIM
+      pat_word <= busy_d ? pattern_word(target_d, search_d[1]) : 20'd0;   // PRBS outside TRIM
       swap <= busy_d && search_d[0];
-      cmp_clk <= state_d == COMPARE && cmp_word_d < CMP_HIGH;
+      cmp_clk <= busy_d && state_d == COMPARE && cmp_word_d < CMP_HIGH;
     end
 endmodule

@@ -60,7 +60,7 @@ module tx_logic (
   logic [7:0]  settle_words, update_words, blank_words;
   logic [2:0]  max_sweeps, sweeps, rail;
   logic [1:0]  cause;
-  logic        trim_noflip, chk_locked;
+  logic        trim_noflip, trim_converged, chk_locked;
 
   // loops and sequencer
   logic        trim_start, trim_run, trim_busy, trim_done, trim_fail, trim_swap, trim_cmp_clk;
@@ -78,7 +78,7 @@ module tx_logic (
     .main_code(main_reg), .pre_init, .post1_init, .post2_init, .trim_ph0, .trim_init,
     .dac_words, .az_words, .settle_words, .max_sweeps, .trim_timeout, .adapt_timeout,
     .update_words, .settle_updates, .blank_words, .main_min,
-    .state(seq_state), .fail(seq_fail), .cause, .trim_noflip, .settled(lms_settled), .rail, .chk_locked,
+    .state(seq_state), .fail(seq_fail), .cause, .trim_noflip, .trim_converged, .settled(lms_settled), .rail, .chk_locked,
     .sweeps, .trim1(trim1), .trim2(trim2), .trim3(trim3),
     .code_main, .code_pre, .code_post1, .code_post2, .train_words, .chk_errors);
 
@@ -90,12 +90,13 @@ module tx_logic (
     .trim_start, .trim_run, .lms_start, .lms_run, .side_off, .trimmed, .adapted,
     .fail(seq_fail), .cause);
 
+  // FAIL (train_seq's state 6) stops the loop: after a trim time-out it would still be searching
   trim_loop trim (
-    .clk(clk_word), .rst_n, .start(trim_start), .init_code(trim_init),
+    .clk(clk_word), .rst_n, .start(trim_start), .abort(seq_state == 3'd6), .init_code(trim_init),
     .settle_words, .max_sweeps, .cmp_bit(cmp_sync[1]), .cmp_clk(trim_cmp_clk),
     .code1(loop_code1), .code2(loop_code2), .code3(loop_code3), .pat_word,
     .swap(trim_swap), .busy(trim_busy), .done(trim_done), .fail(trim_fail),
-    .noflip(trim_noflip), .sweeps);
+    .noflip(trim_noflip), .converged(trim_converged), .sweeps);
 
   ss_lms lms (
     .clk(clk_word), .rst_n, .start(lms_start), .run(lms_run),

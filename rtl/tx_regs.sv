@@ -28,7 +28,7 @@ module tx_regs (
   input  logic [2:0]  state,
   input  logic        fail,
   input  logic [1:0]  cause,
-  input  logic        trim_noflip, settled,
+  input  logic        trim_noflip, trim_converged, settled,
   input  logic [2:0]  rail,
   input  logic        chk_locked,
   input  logic [2:0]  sweeps,
@@ -115,7 +115,7 @@ module tx_regs (
       ADAPT_TIMEOUT: read_value = adapt_timeout;
       LMS:           read_value = {3'd0, settle_updates, update_words};
       LMS2:          read_value = {2'd0, main_min, blank_words};
-      STATUS:        read_value = {1'b0, sweeps, chk_locked, rail, settled, trim_noflip, cause, fail, state};
+      STATUS:        read_value = {trim_converged, sweeps, chk_locked, rail, settled, trim_noflip, cause, fail, state};
       TRIM_OUT:      read_value = {1'b0, trim2, 1'b0, trim1};
       TRIM_OUT3:     read_value = {9'd0, trim3};
       CODES:         read_value = {10'd0, code_main};

@@ -287,8 +287,8 @@ def test_least_spacing_error_is_the_smallest_runs_largest():
 # ---- the logic's report
 
 def outcome(name, codes=(60, 50, 58), fail=0):
-    return {"name": name, "codes": list(codes), "fail": fail, "noflip": 0, "sweeps": 2, "words": 900,
-            "model_ui_error_ps": 0.2}
+    return {"name": name, "codes": list(codes), "fail": fail, "noflip": 0, "converged": 1, "sweeps": 2,
+            "words": 900, "model_ui_error_ps": 0.2}
 
 
 def test_read_outcomes_known(tmp_path):
@@ -300,7 +300,9 @@ def test_read_outcomes_known(tmp_path):
 
 @pytest.mark.parametrize("items", [[outcome("a")], [outcome("a"), outcome("b", (1, 2))],
                                    [outcome("a"), outcome("b", (1, 2, 128))], [outcome("a"), outcome("b", fail=2)],
-                                   [outcome("a"), dict(outcome("b"), codes="1 2 3")]])
+                                   [outcome("a"), dict(outcome("b"), codes="1 2 3")],
+                                   [outcome("a"), {k: v for k, v in outcome("b").items() if k != "converged"}],
+                                   [outcome("a"), dict(outcome("b"), converged=2)]])
 def test_read_outcomes_missing_or_bad_run_fails(tmp_path, items):
     path = tmp_path / "outcomes.json"
     path.write_text(json.dumps(items))
