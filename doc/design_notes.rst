@@ -161,3 +161,5 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - CI of 80689c1 (documents since bb053fe), clean clone, 8 cores, nothing else running: exit 0, SIGNOFF OPEN, 25 min 47 s, CI time 1,547 s, 133.4 CPU-minutes (7,813 s user, 191 s sys), faults 4 of 4 in 183 s, every figure the same as in bb053fe; the drop against bb053fe's 151.3 CPU-minutes is the machine's (the code is the same).
 - trim_loop, calibration frames: the frames of interval k ("slot k alone high", "slot k+1 alone low", and their complements, alternating frame to frame) carry 1.8-4.3 mV (2-4 ps) of pattern-dependent bias at slow, nominal devices, in the transistor runs of those frames (not rerun on this change); cause: slots change data from frame to frame and isolated bits sit beside runs, and the hard-switched output pair after the band-limited mux turns that ISI into a DC error that neither the comparator swap nor the inverted frames cancel; fix: duty-cycle patterns that repeat every 200 ps (0110, 1010, 1100 and complements, doc/logic.rst), each read by its own target: ph2, ph1+ph3 common, ph1-ph3 differential.
 - trim_cases fast_corner_clamped_first_step, first form on the new loop (ph1 9 ps early, ph2 9 ps late on the +-12 ps table): code1 112 after sweep 1, and the case's check "sweep 1 puts ph1 at 127" failed; cause: the premise was the coupled per-phase loop, whose first sweep reached past the range through the neighbours; the target loop lands ph1 at 112 in one sweep; fix: the case's nearest meaning, ph1 needing 127.0 (11.9 ps early), where sweep 1 puts it at the end and the differential searches on one side of the offset pass 127 (ph3 goes on alone).
+- trim_loop, differential target in whole steps (code1 + d, code3 - d): slow_corner_small_errors ended at 61/59/60, 0.64 ps (bound 0.7); cause: a whole step reads code1 - code3 to two codes and, with no dither, the flip sits up to one probe above the crossing; fix: the differential probes in half codes (code1 - code3 to one code) and sets the even delta nearest its crossing, which keeps code1 + code3: 60/59/61, 0.39 ps (static model of the rules, 300 random +-6 ps sets at 0.5 ps a code, no offset: worst 0.82 -> 0.66 ps, 5% -> 0% over 0.7 ps).
+- trim_loop, stop rule with moves counted per target: at 1 mV rms noise (trim_cases noise_ends_on_one_lsb_rule, seed 1) sweep 3 moved ph3 by 1 in the common target and 1 more in the differential, 2 codes net, and still ended on "none over 1 LSB"; and a phase beyond its range, moved and moved back within every sweep, ran all 6 sweeps (20,220 words); fix: a move is a code at the sweep's end against its start: seed 1 runs a fourth sweep, and range_end_just_outside_fails ends after 2 sweeps (7,964 words) with fail = 1.

@@ -77,13 +77,16 @@ adds the same sign to both.
      - 1100
      - 0011
      - (UI0+UI1) - (UI2+UI3) = 2(b1 - b3) + 200 ps
-     - code1 + d, code3 - d; rises with d
+     - code1 + ceil(d/2), code3 - floor(d/2); rises with d
 
-All three read zero when every UI is 50 ps. The common probe moves in half codes (an odd d moves ph1 alone):
-whole steps on both targets would keep code1 + code3 at the parity of the start codes and leave up to one
-code on a phase. A phase of the pair past 0 or 127 stops there and its partner takes the excess (common: the
-same way, differential: the other), so the reading stays linear in d until both stop. ph2 has no partner: a
-need within the offset of its range end reads as no flip.
+All three read zero when every UI is 50 ps. Both pair targets probe in half codes (an odd d moves ph1 alone):
+common then sets code1 + code3 to one code, differential reads code1 - code3 to one code and sets the even d
+nearest its crossing, which keeps code1 + code3. Whole steps would keep code1 + code3 at the parity of the
+start codes and read code1 - code3 to two codes (static model of the rules, 300 random +-6 ps sets at 0.5 ps
+a code, no offset: worst 0.82 ps, 5% over 0.7 ps; half codes: 0.66 ps, none over). A phase of the pair past 0
+or 127 stops there and its partner takes the excess (common: the same way, differential: the other), so the
+reading stays linear in d until both stop. ph2 has no partner: a need within the offset of its range end
+reads as no flip.
 
 .. list-table::
    :header-rows: 1
@@ -99,14 +102,17 @@ need within the offset of its range end reads as no flip.
        either end of that span is no flip (``noflip``). Later sweeps: d = -15..+16 (5 decisions), and a flip on
        either end repeats the search over the full span
    * - one target
-     - four searches (normal/inverted pattern x straight/swapped inputs); new d = sum of the four flips / 4,
-       rounded (offset cancels in each pair, pulse-width distortion between the pairs); a tie rounds down on
-       ph2, up on the pair
+     - four searches (normal/inverted pattern x straight/swapped inputs); new d = the nearest to the four
+       flips' mean less 1/2 (a flip is the first d above the crossing; offset cancels in each pair, pulse-width
+       distortion between the pairs); a tie rounds down on ph2, up on common; differential takes the nearest
+       even d
    * - sweep
      - ph2, then common (it reads b2), then differential; with linear equal tables one sweep lands every code
    * - stop
      - converged (``converged`` high at done): a sweep that moves no code, or from the third sweep on one that
-       moves none by more than 1 LSB (comparator noise). ``max_sweeps`` (6) caps the run with ``converged`` low
+       moves none by more than 1 LSB (comparator noise); a move is the code at the sweep's end against its
+       start (targets that undo each other within a sweep, as with a phase beyond its range, are a fixed
+       point). ``max_sweeps`` (6) caps the run with ``converged`` low
    * - trim_fail
      - from the last sweep only, valid with done: a phase needs a code over half a code outside 0..127 (the
        rounded d puts it there), or a search found no flip in its whole span (``noflip``)

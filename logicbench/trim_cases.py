@@ -467,3 +467,30 @@ async def abort_holds_codes(dut):
         faults += await rising_checked(dut, held, want_sweeps, 50)
         dut._log.info(f"abort at word {state['word']} (init {init_code}): codes held {held}, sweeps {want_sweeps}")
     assert not faults, "; ".join(faults[:4])
+
+
+@cocotb.test()
+async def noise_ends_on_one_lsb_rule(dut):
+    """Slow table, UIs 55/55/45/45, offset +2 mV, 1 mV rms per decision: moves of one code go on sweep after
+    sweep, and a sweep after the second with none over 1 LSB ends the run converged, within 15,000 words and
+    within the bound. At least one seed must end on that rule (its last sweep moved a code)."""
+    Clock(dut.clk, WORD_PS, unit="ps", impl="gpi").start()   # C clock: the Python one costs most of the run
+    clocks = sense.PhaseClocks(sense.linear_delay_tables(SLOW_STEP), errors_s(5, 10, 5))
+    missed = []
+    on_rule = 0
+    for seed in range(1, 7):
+        path = sense.SensePath(clocks, offset_v=2 * MV, noise_v=1.0 * MV, seed=seed)
+        outcome = await trim_run(dut, clocks, path)
+        report(dut, f"slow, noise 1 mV, seed {seed}", clocks, outcome)
+        # trace: the codes after each sweep, then the codes at done
+        trace = outcome["trace"]
+        last_move = max(abs(a - b) for a, b in zip(trace[-2], trace[-3])) if len(trace) >= 3 else 0
+        on_rule += outcome["converged"] and outcome["sweeps"] >= 3 and last_move == 1
+        if outcome["fail"] or not outcome["converged"] or outcome["words"] > TRIM_WORD_BUDGET \
+                or outcome["ui_err_ps"].max() > UI_BOUND_PS:
+            missed.append(f"seed {seed}: fail {outcome['fail']}, converged {outcome['converged']}, "
+                          f"{outcome['words']} words, worst {outcome['ui_err_ps'].max():.3f} ps")
+    dut._log.info(f"{on_rule} of 6 seeds ended on the 1 LSB rule")
+    if not on_rule:
+        missed.append("no seed ended on the 1 LSB rule: the case does not test it")
+    assert not missed, "; ".join(missed)

@@ -47,8 +47,7 @@ module trim_loop (
   logic [1:0]  vote_count, vote_count_d;
   logic [1:0]  ones, ones_d;           // votes for 1 so far
   logic [7:0]  probe, probe_d;
-  logic        moved, moved_d;         // a code moved in this sweep
-  logic        big_move, big_move_d;   // a code moved by more than 1 LSB in this sweep
+  logic [6:0]  begin1, begin2, begin3, begin1_d, begin2_d, begin3_d;   // committed codes at the sweep's start
   logic        off_end, off_end_d;     // a search of this target found no flip in the full span
   logic        sweep_noflip, sweep_noflip_d;
   logic        sweep_beyond, sweep_beyond_d;   // a phase of this sweep needs a code outside 0..127
@@ -67,10 +66,11 @@ module trim_loop (
     return {5{frame}};
   endfunction
 
-  // codes at probe index p of a target, 10-bit two's complement before clamping. Common moves in half codes
-  // (odd deltas move ph1 alone), so code1 + code3 reaches every integer; differential in whole codes keeps
-  // code1 + code3. A phase past a range end stops, and its partner takes its excess on top (common: same
-  // sign, differential: opposite), so the reading stays linear in the delta up to where both stop.
+  // codes at probe index p of a target, 10-bit two's complement before clamping. Both pair targets probe in
+  // half codes (an odd delta moves ph1 alone): common then reaches every code1 + code3, and differential
+  // reads code1 - code3 to one code; its setting is an even delta, which keeps code1 + code3. A phase past a
+  // range end stops, and its partner takes its excess on top (common: same sign, differential: opposite), so
+  // the reading stays linear in the delta up to where both stop.
   function automatic logic [29:0] raw_codes(input logic [1:0] tgt, input logic [7:0] p,
                                             input logic [6:0] t1, t2, t3);
     logic signed [9:0] delta, r1, r2, r3;
@@ -81,7 +81,7 @@ module trim_loop (
     case (tgt)
       T_PH2:    r2 = r2 + delta;
       T_COMMON: begin r1 = r1 + ((delta + 10'sd1) >>> 1); r3 = r3 + (delta >>> 1); end
-      default:  begin r1 = r1 + delta; r3 = r3 - delta; end
+      default:  begin r1 = r1 + ((delta + 10'sd1) >>> 1); r3 = r3 - (delta >>> 1); end
     endcase
     return {r3, r2, r1};
   endfunction
@@ -120,15 +120,15 @@ module trim_loop (
   logic        majority, decision;
   logic [7:0]  lo_next, hi_next;
   logic        tie_down;
-  logic [9:0]  round_sum;
-  logic [7:0]  estimate;               // nearest probe to the crossing: sum/4 - 1/2, rounded
+  logic [9:0]  round_sum, even_sum;
+  logic [7:0]  estimate;               // nearest probe to the crossing, sum/4 - 1/2 (differential: even delta)
   logic [29:0] probe_raw, commit_raw;
   logic [20:0] probe_codes, commit_codes;
   logic [6:0]  commit1, commit2, commit3;
   logic        commit_beyond;
   logic        probing, full_flip_end, narrow_flip_end;
-  logic [7:0]  move1, move2, move3;    // |new - committed| per phase
-  logic        commit_moved, commit_big;
+  logic [7:0]  move1, move2, move3;    // |committed - at the sweep's start| per phase
+  logic        moved, big_move;        // over the sweep: a code moved, a code moved by more than 1 LSB
   logic [3:0]  sweep_number;           // of the sweep ending in SWEEP, 1-based
 
   assign mid_sum   = {1'b0, lo} + {1'b0, hi};
@@ -144,7 +144,9 @@ module trim_loop (
   // (sum a multiple of 4) goes down on ph2 and up on the pair, as the old per-phase loop did
   assign tie_down   = target == T_PH2 && flip_sum != 10'd0;
   assign round_sum  = flip_sum - {9'd0, tie_down};
-  assign estimate   = round_sum[9:2];
+  // differential: the odd probe index (even delta) nearest sum/4 - 1/2 is 2 floor((sum - 2)/8) + 1
+  assign even_sum   = flip_sum - 10'd2;
+  assign estimate   = target != T_DIFF ? round_sum[9:2] : (flip_sum < 10'd2 ? 8'd1 : {even_sum[9:3], 1'b1});
 
   assign probing      = busy && (state == SETTLE || state == COMPARE || state == STEP);
   assign probe_raw    = raw_codes(target, probe, trim1, trim2, trim3);
@@ -159,11 +161,12 @@ module trim_loop (
   assign code2 = probing ? probe_codes[13:7]  : trim2;
   assign code3 = probing ? probe_codes[20:14] : trim3;
 
-  assign move1 = commit1 > trim1 ? 8'(commit1 - trim1) : 8'(trim1 - commit1);
-  assign move2 = commit2 > trim2 ? 8'(commit2 - trim2) : 8'(trim2 - commit2);
-  assign move3 = commit3 > trim3 ? 8'(commit3 - trim3) : 8'(trim3 - commit3);
-  assign commit_moved = move1 != 8'd0 || move2 != 8'd0 || move3 != 8'd0;
-  assign commit_big   = move1 > 8'd1 || move2 > 8'd1 || move3 > 8'd1;
+  // moves are net over the sweep: a target undoing another's move within one sweep is a fixed point
+  assign move1 = trim1 > begin1 ? 8'(trim1 - begin1) : 8'(begin1 - trim1);
+  assign move2 = trim2 > begin2 ? 8'(trim2 - begin2) : 8'(begin2 - trim2);
+  assign move3 = trim3 > begin3 ? 8'(trim3 - begin3) : 8'(begin3 - trim3);
+  assign moved    = move1 != 8'd0 || move2 != 8'd0 || move3 != 8'd0;
+  assign big_move = move1 > 8'd1 || move2 > 8'd1 || move3 > 8'd1;
   assign sweep_number = {1'b0, sweeps} + 4'd1;
 
   always_comb begin
@@ -179,8 +182,9 @@ module trim_loop (
     vote_count_d = vote_count;
     ones_d = ones;
     probe_d = probe;
-    moved_d = moved;
-    big_move_d = big_move;
+    begin1_d = begin1;
+    begin2_d = begin2;
+    begin3_d = begin3;
     off_end_d = off_end;
     sweep_noflip_d = sweep_noflip;
     sweep_beyond_d = sweep_beyond;
@@ -207,8 +211,9 @@ module trim_loop (
       flip_sum_d = 10'd0;
       word_count_d = 8'd0;
       probe_d = PROBE_CENTRE;
-      moved_d = 1'b0;
-      big_move_d = 1'b0;
+      begin1_d = init_code;
+      begin2_d = init_code;
+      begin3_d = init_code;
       off_end_d = 1'b0;
       sweep_noflip_d = 1'b0;
       sweep_beyond_d = 1'b0;
@@ -277,8 +282,6 @@ module trim_loop (
           trim1_d = commit1;
           trim2_d = commit2;
           trim3_d = commit3;
-          moved_d = moved || commit_moved;
-          big_move_d = big_move || commit_big;
           sweep_noflip_d = sweep_noflip || off_end;
           sweep_beyond_d = sweep_beyond || commit_beyond;
           if (target != T_DIFF)
@@ -288,10 +291,11 @@ module trim_loop (
             target_d = T_PH2;                               // pattern moves on with the swap, as at every search
           end
         end
-        SWEEP: begin                                        // codes, moves and the sweep's flags are whole
+        SWEEP: begin                                        // codes and the sweep's flags are whole
           sweeps_d = sweeps + 3'd1;
-          moved_d = 1'b0;
-          big_move_d = 1'b0;
+          begin1_d = trim1;
+          begin2_d = trim2;
+          begin3_d = trim3;
           sweep_noflip_d = 1'b0;
           sweep_beyond_d = 1'b0;
           word_count_d = 8'd0;
@@ -330,8 +334,9 @@ module trim_loop (
       vote_count <= 2'd0;
       ones <= 2'd0;
       probe <= PROBE_CENTRE;
-      moved <= 1'b0;
-      big_move <= 1'b0;
+      begin1 <= CENTRE;
+      begin2 <= CENTRE;
+      begin3 <= CENTRE;
       off_end <= 1'b0;
       sweep_noflip <= 1'b0;
       sweep_beyond <= 1'b0;
@@ -360,8 +365,9 @@ module trim_loop (
       vote_count <= vote_count_d;
       ones <= ones_d;
       probe <= probe_d;
-      moved <= moved_d;
-      big_move <= big_move_d;
+      begin1 <= begin1_d;
+      begin2 <= begin2_d;
+      begin3 <= begin3_d;
       off_end <= off_end_d;
       sweep_noflip <= sweep_noflip_d;
       sweep_beyond <= sweep_beyond_d;
