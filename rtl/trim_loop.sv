@@ -122,10 +122,11 @@ module trim_loop (
   logic        tie_down;
   logic [9:0]  round_sum, even_sum;
   logic [7:0]  estimate;               // nearest probe to the crossing, sum/4 - 1/2 (differential: even delta)
-  logic [29:0] probe_raw, commit_raw;
-  logic [20:0] probe_codes, commit_codes;
-  logic [6:0]  commit1, commit2, commit3;
-  logic        commit_beyond;
+  logic [7:0]  code_index;             // probe index shown on the codes, the estimate in TARGET
+  logic [29:0] index_raw;
+  logic [20:0] index_codes;
+  logic [6:0]  index_code1, index_code2, index_code3;
+  logic        index_beyond;
   logic        probing, full_flip_end, narrow_flip_end;
   logic [7:0]  move1, move2, move3;    // |committed - at the sweep's start| per phase
   logic        moved, big_move;        // over the sweep: a code moved, a code moved by more than 1 LSB
@@ -141,7 +142,7 @@ module trim_loop (
   assign full_flip_end   = lo == FULL_LO || lo == FULL_HI;
   assign narrow_flip_end = lo == NARROW_LO || lo == NARROW_HI;
   // a flip is the first probe above the crossing, so sum/4 - 1/2 estimates it and sum/4 rounds it; a tie
-  // (sum a multiple of 4) goes down on ph2 and up on the pair, as the old per-phase loop did
+  // (sum a multiple of 4) goes down on ph2 and up on common
   assign tie_down   = target == T_PH2 && flip_sum != 10'd0;
   assign round_sum  = flip_sum - {9'd0, tie_down};
   // differential: the odd probe index (even delta) nearest sum/4 - 1/2 is 2 floor((sum - 2)/8) + 1
@@ -149,17 +150,17 @@ module trim_loop (
   assign estimate   = target != T_DIFF ? round_sum[9:2] : (flip_sum < 10'd2 ? 8'd1 : {even_sum[9:3], 1'b1});
 
   assign probing      = busy && (state == SETTLE || state == COMPARE || state == STEP);
-  assign probe_raw    = raw_codes(target, probe, trim1, trim2, trim3);
-  assign probe_codes  = shown_codes(target, probe_raw);
-  assign commit_raw   = raw_codes(target, estimate, trim1, trim2, trim3);
-  assign commit_codes = shown_codes(target, commit_raw);
-  assign commit1 = commit_codes[6:0];
-  assign commit2 = commit_codes[13:7];
-  assign commit3 = commit_codes[20:14];
-  assign commit_beyond = beyond_range(commit_raw);
-  assign code1 = probing ? probe_codes[6:0]   : trim1;
-  assign code2 = probing ? probe_codes[13:7]  : trim2;
-  assign code3 = probing ? probe_codes[20:14] : trim3;
+  // one code path for both: the probe while searching, the new setting in TARGET (codes show trim1..3 there)
+  assign code_index   = state == TARGET ? estimate : probe;
+  assign index_raw   = raw_codes(target, code_index, trim1, trim2, trim3);
+  assign index_codes = shown_codes(target, index_raw);
+  assign index_code1 = index_codes[6:0];
+  assign index_code2 = index_codes[13:7];
+  assign index_code3 = index_codes[20:14];
+  assign index_beyond = beyond_range(index_raw);
+  assign code1 = probing ? index_code1 : trim1;
+  assign code2 = probing ? index_code2 : trim2;
+  assign code3 = probing ? index_code3 : trim3;
 
   // moves are net over the sweep: a target undoing another's move within one sweep is a fixed point
   assign move1 = trim1 > begin1 ? 8'(trim1 - begin1) : 8'(begin1 - trim1);
@@ -279,11 +280,11 @@ module trim_loop (
           search_d = 2'd0;
           flip_sum_d = 10'd0;
           off_end_d = 1'b0;
-          trim1_d = commit1;
-          trim2_d = commit2;
-          trim3_d = commit3;
+          trim1_d = index_code1;
+          trim2_d = index_code2;
+          trim3_d = index_code3;
           sweep_noflip_d = sweep_noflip || off_end;
-          sweep_beyond_d = sweep_beyond || commit_beyond;
+          sweep_beyond_d = sweep_beyond || index_beyond;
           if (target != T_DIFF)
             target_d = target + 2'd1;
           else begin
