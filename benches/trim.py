@@ -528,8 +528,7 @@ def run_corner(corner, vdd, workdir, seeds=SEEDS):
         "words_max": max(o["words"] for o in outcomes.values()),
         "logic_words": sum(o["words"] for o in outcomes.values()),
     }
-    if all("converged" in o for o in outcomes.values()):
-        figures["unconverged_runs"] = sum(1 - o["converged"] for o in outcomes.values())
+    figures["unconverged_runs"] = sum(1 - o["converged"] for o in outcomes.values())
     return figures, checks, outcomes, readings, cpu_sweep, cpu_logic
 
 

@@ -315,6 +315,9 @@ async def full_training(dut, channel_name):
     assert outcome["converged"], "the trim ended on max_sweeps, not on its stop rule"
     assert ui_err.max() <= TRIM_UI_BOUND_PS, f"trimmed UI error {ui_err.max():.3f} ps"
     assert outcome["train_words"] <= TRAIN_WORDS_LIMIT, f"{outcome['train_words']} words to settle"
+    sequence_words = model.trim_words + outcome["train_words"]
+    assert sequence_words <= TRAIN_WORDS_LIMIT, \
+        f"trim {model.trim_words} + adaptation {outcome['train_words']} words, over {TRAIN_WORDS_LIMIT}"
     # within 10% of the eye at the best peak-distortion codes: taps run to a rail give an open but poorer eye
     assert eye_v >= EYE_SHARE_OF_BEST * best_eye_v > 0, \
         f"model eye {eye_v * 1e3:.1f} mV at the trained codes, {best_eye_v * 1e3:.1f} mV at the best"
@@ -335,7 +338,7 @@ async def training_short_channel(dut):
 
 
 CODE_OUTPUTS = ("code_main", "code_pre", "code_post1", "code_post2", "trim0", "trim1", "trim2", "trim3")
-FROZEN_WORDS = 5000           # a trim search step is ~67 words (settle 48): a loop still running moves a code within this
+FROZEN_WORDS = 5000           # a trim search step is ~51 words (settle 32): a loop still running moves a code within this
 
 
 async def codes_frozen(dut, words=FROZEN_WORDS):
@@ -391,27 +394,77 @@ async def stuck_error_sign_times_out(dut):
         f"ended in {STATES[state]}, cause {outcome['cause']}, settled {outcome['settled']}"
 
 
-@cocotb.test()
-async def trim_timeout_fails(dut):
-    """A TRIM time-out shorter than the loop needs: FAIL with cause 2, the loop stopped (busy low, pattern zero,
-    sweeps held) and codes frozen while it would still be searching; a new start clears the flag."""
+TRIM_INIT = 64                # TRIM_REF's reset start code of ph1..ph3
+LOOP_OUTPUTS = ("busy", "done", "cmp_clk", "swap", "pat_word", "code1", "code2", "code3", "sweeps")
+
+
+async def loop_stopped(dut, words=FROZEN_WORDS):
+    """In FAIL after a trim time-out: the trim loop idle (busy low, no trim frame, comparator clock or swap), its
+    outputs still, the slice's trim codes at the loop's committed ones, STATUS read every 500 words the same.
+    Returns (committed codes, STATUS, misses)."""
+    misses = []
+    committed = tuple(value(dut.trim, f"trim{k}") for k in (1, 2, 3))
+    status = await read_reg(dut, STATUS)
+    held = {name: value(dut.trim, name) for name in LOOP_OUTPUTS}
+    for n in range(words):
+        await FallingEdge(dut.clk_word)
+        loop = {name: value(dut.trim, name) for name in LOOP_OUTPUTS}
+        if loop["busy"] or loop["pat_word"] or loop["cmp_clk"] or loop["swap"]:
+            misses.append(f"word {n}: loop still running {loop}")
+        if value(dut, "cmp_clk") or value(dut, "sense_swap"):
+            misses.append(f"word {n}: comparator clock or swap at the slice")
+        if loop != held:
+            misses.append(f"word {n}: loop outputs moved {held} -> {loop}")
+            held = loop
+        trims = tuple(value(dut, f"trim{k}") for k in (1, 2, 3))
+        if trims != committed:
+            misses.append(f"word {n}: trim codes {trims}, committed {committed}")
+        if n % 500 == 499:
+            now = await read_reg(dut, STATUS)
+            if now != status:
+                misses.append(f"word {n}: STATUS {status:#06x} -> {now:#06x}")
+                status = now
+        if len(misses) > 10:
+            break
+    return committed, status, misses
+
+
+async def trim_timeout_case(dut, timeout_words):
+    """A TRIM time-out after timeout_words, the loop mid-search: FAIL with cause 2, the loop stopped, the trim
+    codes at its committed ones and every code frozen through register writes; returns the committed codes."""
     await powered_up(dut)
     clocks, path = trim_model((5.0, -5.0, 5.0))
     model = SliceModel(clocks, path, "long")
-    await write_reg(dut, 0x09, 2000)                             # TRIM_TIMEOUT, words
+    await write_reg(dut, 0x09, timeout_words)                    # TRIM_TIMEOUT, words
     await write_reg(dut, CTRL, 0x10 | 0b001)
     state, _ = await train(dut, model)
     outcome = await read_outcome(dut)
     assert state == 6 and outcome["cause"] == 2, f"ended in {STATES[state]}, cause {outcome['cause']}"
-    loop = dut.trim                                              # the trim_loop instance: abort is FAIL
-    stopped = {"busy": value(loop, "busy"), "pat_word": value(loop, "pat_word"), "cmp_clk": value(loop, "cmp_clk")}
-    assert stopped == {"busy": 0, "pat_word": 0, "cmp_clk": 0}, f"trim loop still running in FAIL: {stopped}"
+    committed, status, misses = await loop_stopped(dut)
+    dut._log.info(f"time-out at {timeout_words} words: committed {committed}, STATUS {status:#06x}, "
+                  f"misses {misses[:3]}")
+    assert not misses, "; ".join(misses[:5])
     changes = await codes_frozen(dut)
     assert not changes, f"codes moved {len(changes)} times in FAIL after the time-out: {changes[:3]}"
-    held = await read_outcome(dut)
-    assert (held["sweeps"], held["trims"]) == (outcome["sweeps"], outcome["trims"]), \
-        f"STATUS sweeps or trim codes moved in FAIL: {outcome['sweeps']} -> {held['sweeps']}, " \
-        f"{outcome['trims']} -> {held['trims']}"
     await write_reg(dut, CTRL, 0x10 | 0b111)                     # start again, nothing to train
     await wait_state(dut, {1}, 4)
     assert value(dut, "fail") == 0, "a new start must clear the latched failure"
+    return committed
+
+
+@cocotb.test()
+async def trim_timeout_fails(dut):
+    """A TRIM time-out mid-search, before any target committed: FAIL with cause 2, the loop stopped (busy low, no
+    trim frame, comparator clock or swap), trim codes at trim_init, STATUS still for 5,000 words and every code
+    frozen through register writes; a new start clears the flag."""
+    committed = await trim_timeout_case(dut, 1000)
+    assert committed == (TRIM_INIT,) * 3, f"committed {committed} before the first target ended"
+
+
+@cocotb.test()
+async def trim_timeout_after_commits(dut):
+    """The same with the time-out in the common target's searches, ph2 committed (the first target): ph2 holds its
+    committed code, ph1 and ph3 trim_init (the common probe left the switches)."""
+    committed = await trim_timeout_case(dut, 2700)
+    assert committed[1] != TRIM_INIT and (committed[0], committed[2]) == (TRIM_INIT,) * 2, \
+        f"committed {committed}: ph2 should have moved from {TRIM_INIT}, ph1 and ph3 not yet"

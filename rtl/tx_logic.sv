@@ -137,8 +137,8 @@ module tx_logic (
       state <= 3'd0; fail <= 1'b0; settled <= 1'b0;
     end else begin
       word <= trim_run ? pat_word : prbs_word;
-      // FAIL freezes every code as it was when the failure latched: after a time-out the trim loop is still
-      // searching, and a register write must not reach the DACs either
+      // FAIL freezes every code as it was when the failure latched, and a register write must not reach the
+      // DACs either; the trim loop stops with FAIL (abort), its codes then the last committed ones
       if (!seq_fail) begin
         code_main    <= next_main;
         code_pre     <= next_pre;
@@ -152,6 +152,10 @@ module tx_logic (
         trim1 <= trimmed ? loop_code1 : trim_init;
         trim2 <= trimmed ? loop_code2 : trim_init;
         trim3 <= trimmed ? loop_code3 : trim_init;
+      end else if (trimmed) begin      // one word after a trim time-out: the probe gives way to the committed codes
+        trim1 <= loop_code1;
+        trim2 <= loop_code2;
+        trim3 <= loop_code3;
       end
       dac_en <= seq_dac_en; sense_en <= seq_sense_en; sense_az <= seq_sense_az;
       sense_swap <= trim_run && trim_swap;

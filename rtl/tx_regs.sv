@@ -72,7 +72,7 @@ module tx_regs (
       side <= 16'h0000;
       trim_ph0 <= 7'd64;    trim_init <= 7'd64;  // centre codes
       dac_words <= 16'd256; az_words <= 16'd256;
-      settle_words <= 8'd48; max_sweeps <= 3'd6;
+      settle_words <= 8'd32; max_sweeps <= 3'd6;   // rcavg to 1e-3 in 28 ns at slow, 4 words of pad latency
       trim_timeout <= 16'd60000;
       adapt_timeout <= 16'd30000;              // above the 20,000-word limit: a time-out never reads as settled
       update_words <= 8'd32; settle_updates <= 5'd16;
