@@ -204,9 +204,10 @@ def model_clock_errors(offsets, tables):
 # ph1..ph3 steps of the second setting: every pattern's D moves (0110 by 2 x 16 steps, 1010 by 2 x 8, 1100 by 2 x 24)
 SLOPE_STEPS = (16, 16, -8)
 # frames after a change of pattern or codes before the read: at tt the third frame after a change reads within
-# 0.12 mV of the tenth, the fourth within 0.05 (dev/frames_probe.py, nominal)
+# 0.12 mV of the tenth, the fourth within 0.05 (dev/frames_probe.py, nominal); a frame-periodic pattern averages
+# whole over one frame, and the drift from frame to frame after that is under 0.01 mV
 PATTERN_SETTLE = 3
-PATTERN_READ = 2
+PATTERN_READ = 1
 # an average needs no edge timed to a fraction of a ps: at 3 ps every pattern read within 0.03 mV of its 2 ps
 # reading, for 20% less CPU (slow, seed 1); the sweep keeps 2 ps (at 3 ps its largest step read 0.501 ps, not 0.492)
 PATTERN_STEP = 3e-12
