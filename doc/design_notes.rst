@@ -159,7 +159,11 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - CI with the unit-instance DAC: clean-clone run of 2e57f3d (the capacitor from the cascode's gate to x), 8 cores with the DAC's 20-seed runs at four corners (8 processes) and the DAC studies beside it: exit 0, SIGNOFF OPEN, 56 min 33 s, CI time 3,393 s, 171.0 CPU-minutes, every row met but the stretch rows timing_margin (0.091 UI at slow) and wire2x_eye_height_long (28.06 mV at slow), faults 4 of 4 in 511 s; not kept (the note above). Clean-clone run of bb053fe (Cx on x), 8 cores, the outstage bench at four corners on one core beside it for its first ~5 minutes: exit 0, SIGNOFF OPEN, 29 min 39 s, CI time 1,779 s, 151.3 CPU-minutes (8,863 s user, 215 s sys), 45 of 45 rows and every stretch row met, faults 4 of 4 in 212 s (dac_reference_unit: eye_height_short 106.8 / 111.7 / 89.2 / 89.6 mV); per corner (tt / slow / slow_lowr / fast) the lane took 830 / 747 / 816 / 853 CPU-s and the trim bench 340 / 319 / 324 / 352, both inside their 15 and 6 CPU-minutes at every corner; the faults ~20-22 CPU-minutes, past their 10.
 - CI of the documents after bb053fe, two clean clones side by side: dcc1d55 on 6 cores (taskset -c 2-7): exit 0, SIGNOFF OPEN, 38 min 45 s, CI time 2,325 s, 152.8 CPU-minutes, faults 4 of 4 in 394 s; 1680821 on 2 cores (taskset -c 0,1): exit 0, SIGNOFF OPEN, 1 h 17 min 14 s, CI time 4,635 s, 149.6 CPU-minutes, faults 4 of 4 in 551 s; every figure of both the same as in bb053fe.
 - CI of 80689c1 (documents since bb053fe), clean clone, 8 cores, nothing else running: exit 0, SIGNOFF OPEN, 25 min 47 s, CI time 1,547 s, 133.4 CPU-minutes (7,813 s user, 191 s sys), faults 4 of 4 in 183 s, every figure the same as in bb053fe; the drop against bb053fe's 151.3 CPU-minutes is the machine's (the code is the same).
-- trim_loop, calibration frames: the frames of interval k ("slot k alone high", "slot k+1 alone low", and their complements, alternating frame to frame) carry 1.8-4.3 mV (2-4 ps) of pattern-dependent bias at slow, nominal devices, in the transistor runs of those frames (not rerun on this change); cause: slots change data from frame to frame and isolated bits sit beside runs, and the hard-switched output pair after the band-limited mux turns that ISI into a DC error that neither the comparator swap nor the inverted frames cancel; fix: duty-cycle patterns that repeat every 200 ps (0110, 1010, 1100 and complements, doc/logic.rst), each read by its own target: ph2, ph1+ph3 common, ph1-ph3 differential.
+- trim sense path, calibration frames: the specification's frames of interval k ("slot k alone high" then "slot k+1 alone low", alternating frame to frame, and their complements) read at the pads (whole 400 ps cycles, main tap alone, codes 64, no clock error, nominal devices; ``python3 dev/frames_probe.py --corner slow``) a half normal-less-inverted of +1.83 / +1.76 / +4.01 / +4.32 mV for intervals 0-3 (-0.33 / -0.17 / -0.25 / -0.28 mV at tt), about 2-4 ps at the ~1 mV/ps the pads give, where every pad UI of 1010 read 50.0 ps; the four sum to 12 mV where real interval differences sum to 0. Cause: the frames change slots' data from frame to frame and put isolated bits beside 2-bit runs, and outsw switches hard after a mux whose output has not settled within a UI (the mux edge 39 ps at slow): each transition's crossing moves with the bits before it, and summed over a frame pair's six transitions those shifts (the three-bit correlations of the pattern; one of them, three UIs back, is 2 in every ordering of the two frames) do not cancel; they change sign with the data, so the inverted frame keeps them, and the comparator swap cancels only what lies after the swap. An ordering of the frames cannot help (tried on the correlations for every sequence of up to 8 frames). Fix: patterns that repeat every 200 ps, 0110, 1010 and 1100 with their complements, every transition with the same history; in the same run they read -0.07 / +0.02 / -0.02 mV (1100, 0110, 1010: half normal less inverted) at slow. Each is read by its own target of the loop (ph2; ph1 and ph3 together; ph1 against ph3; doc/logic.rst), so the loop changes with them. The sense model of the trim bench now takes each pattern's bias and slope from that seed's own transistor run at two code settings (sense.MeasuredPatterns); at slow, seeds 1-5, the worst UI of either polarity after trim read 1.304 ps and the polarity average 0.643 ps (trim bench at slow on 463414e, against 1.870 / 1.009 ps on the rectangle model and the old frames in the CI run of bb053fe); a run file without the measured patterns is refused (tests/test_trim.py test_logic_run_without_measured_patterns_fails).
+- trim sense model, rectangles: the sense model built each frame's pad average from ideal rectangles on the gate-level delay tables, so it did not carry the mux's and output pair's offset at each boundary (up to 0.96 ps between gates and pad at slow), the pulse-width distortion or the pattern's own ISI; cause: no transistor run of the calibration frames; fix: the pattern run above, per seed in the trim bench and nominal in the lane and model benches (benches/trim.py nominal_patterns), whose biases carry those offsets; at slow the normal-less-inverted biases of seeds 1-5 read -0.61 to +1.31 mV (0110), -1.64 to +0.19 mV (1010), -0.43 to +0.73 mV (1100), offsets that the loop now trims out.
+- trim bench, pulse-width distortion by edge polarity: with one data polarity the trimmed UIs read 1.870 ps worst at slow (the CI run of bb053fe), over the 1.5 ps; cause: outsw's pair was one 800-fin device a side carrying the full 10 mV offset, which moves rising against falling pad edges; fix: each side 8 unit devices of 25 fins a size (32 at the main tap), whose offsets average; the worst pulse-width distortion at slow fell from 1.66 to 0.72 ps (trim bench at slow on 463414e), and the row's figure is the worst of every UI either polarity gives (each bit width of 1010 and 0101, rise to rise, fall to fall). The lane's deck is unchanged in size (m=8*size is one ngspice device line without mismatch); under mismatch the trim bench's check carries 62 more device instances, the driver's 124.
 - trim_cases fast_corner_clamped_first_step, first form on the new loop (ph1 9 ps early, ph2 9 ps late on the +-12 ps table): code1 112 after sweep 1, and the case's check "sweep 1 puts ph1 at 127" failed; cause: the premise was the coupled per-phase loop, whose first sweep reached past the range through the neighbours; the target loop lands ph1 at 112 in one sweep; fix: the case's nearest meaning, ph1 needing 127.0 (11.9 ps early), where sweep 1 puts it at the end and the differential searches on one side of the offset pass 127 (ph3 goes on alone).
 - trim_loop, differential target in whole steps (code1 + d, code3 - d): slow_corner_small_errors ended at 61/59/60, 0.64 ps (bound 0.7); cause: a whole step reads code1 - code3 to two codes and, with no dither, the flip sits up to one probe above the crossing; fix: the differential probes in half codes (code1 - code3 to one code) and sets the even delta nearest its crossing, which keeps code1 + code3: 60/59/61, 0.39 ps (static model of the rules, 300 random +-6 ps sets at 0.5 ps a code, no offset: worst 0.82 -> 0.66 ps, 5% -> 0% over 0.7 ps).
 - trim_loop, stop rule with moves counted per target: at 1 mV rms noise (trim_cases noise_ends_on_one_lsb_rule, seed 1) sweep 3 moved ph3 by 1 in the common target and 1 more in the differential, 2 codes net, and still ended on "none over 1 LSB"; and a phase beyond its range, moved and moved back within every sweep, ran all 6 sweeps (20,220 words); fix: a move is a code at the sweep's end against its start: seed 1 runs a fourth sweep, and range_end_just_outside_fails ends after 2 sweeps (7,964 words) with fail = 1.
+- trim_loop, FAIL: after a trim time-out the loop kept searching; in a run frozen at the search probe (127, 0, 64) STATUS read 0x2e, 0x102e, 0x202e and 0x306e (sweeps 0-3, noflip set) and the loop's committed codes took 3 values in FAIL; cause: the loop stopped only at its own end, and tx_logic froze its outputs at the word of the failure, probe included; fix: the sequencer's FAIL state holds the loop's ``abort`` (busy low, no frames, comparator clock or swap, committed codes and flags held), and in FAIL tx_logic takes trim1..3 from the stopped loop (top_cases trim_timeout_fails at 1,000 words: trim_init; trim_timeout_after_commits at 2,700 words: ph2 committed, ph1 and ph3 trim_init; STATUS, the loop's outputs and every code still over 5,000 words).
+- trim_loop, words: the slow trim bench's ten runs (commit 142e7de, its sense models re-run through the logic alone) took 14,292-28,992 words, six of them stopping at max_sweeps, and top_cases' whole sequence reached MISSION after 40,352 words (long channel); cause: every sweep ran 12 full 8-decision searches (~4,900 words at settle 32, 6,400 at the register's 48), and the coupled interval readings (2 b_k - b_k-1 - b_k+1) left codes creeping or toggling by one code from sweep to sweep; a first fix on that loop (searches that start at the last flip, over-relaxed moves, a stop on a one-code return) converged the ten runs in 6,870-9,194 words but was not kept, as the loop moved to the duty-cycle targets, which are read directly: at slow the ten runs of the trim bench (463414e) took 7,964-11,028 words, all converged, and the register default settle is 32 words (rcavg to 1e-3 in 28 ns at slow, 4 words of pad latency).
