@@ -1,17 +1,20 @@
 """Sense bench: the phase-trim sense path (rcavg, azpre, strongarm) at the pads. Pad-referred offset after
 auto-zero over fixed mismatch seeds, found by a slow up and down ramp of the pad differential; its drift over
-the longest trim; the averaged pad voltage per ps of interval difference for the calibration pattern."""
+the longest trim; the averaged pad difference per ps of interval difference, with the calibration pattern sent
+by the clock predrivers, main-tap mux and output stage into the pads and the averager (transistors)."""
 import argparse
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from txslice import mismatch, spice  # noqa: E402
-from txslice.slice import FRAME, UI  # noqa: E402
+from txslice import measure, mismatch, spice, stimulus  # noqa: E402
+from txslice.slice import FRAME, TRIM_CENTRE, UI  # noqa: E402
+import trim  # noqa: E402  (benches/ is this script's own folder)
 
 SEEDS = (1, 2, 3, 4, 5)       # delvtrand per device instance, mismatch.SIGMA
 PAD_R = 25                    # each pad: 50 ohm termination beside the line's 50 ohm
@@ -34,10 +37,17 @@ HOLD = 30e-6                  # longest trim: 6 sweeps x 3 phases x 4 searches x
 MAX_STEP = 10e-12
 RETRY_STEP = 5e-12
 OPTIONS = ".option klu"
-PATTERN_DELTA = 1e-12         # interval k longer, k+1 shorter by this: UI_k - UI_k+1 = 2 ps
-PATTERN_EDGE = 15e-12
-PATTERN_CYCLES = 70           # two-frame cycles of 400 ps: 28 ns, the last 6 ns (15 cycles) averaged
-AVERAGE_FROM = 22e-9
+# sensitivity: pattern 0110 (slot 0 first) on the main tap alone, ph2's bench clock 5 ps late or early: boundary 2
+# moves, D = (UI1 + UI2) - (UI3 + UI0) = +-10 ps; the output path with nominal devices, as trim.py builds it
+PATTERN = (0, 1, 1, 0)
+PH2_SHIFT = 5e-12
+SENS_STOP = 5e-9              # the pads' mean over the last ns; the DAC's OTA is still settling (printed)
+SENS_WINDOW = 5 * FRAME       # the last 5 frames: D and the averaged difference
+SENS_STEP = 4e-12             # tt: 0.7925 mV/ps against 0.7920 at 3 ps, 31 against 41 CPU-s the pair of runs
+IDEAL_SLOPE = V_PPD / (2 * FRAME)   # V per s of D: 0.75 mV/ps at 300 mVppd
+STEP_V = 0.01                 # the averager's step response, rcavg alone from an ideal source
+STEP_STOP = 30e-9
+OUTPUT_CELLS = ["clkpre", "cmlmux4", "outsw", "idac", "term"]
 GATE_NODES = [f"g{k}{side}" for k in range(1, 5) for side in "pn"]
 GATE_START = 0.38             # the bias level vb is 0.37-0.40 V over the corners
 RAMP_VECTORS = ["v(cmp_out)", "v(dm)"] + [f"v(xs.xpre.{n})" for n in GATE_NODES]
@@ -121,9 +131,20 @@ def stage_gains(t, stage_diffs, t_end, span, rate):
     return gains
 
 
+def hold_drift(changes, gains):
+    """Pad-referred drift of a hold: each stage input's change over it divided by that stage's gain from the
+    pads, summed in magnitude; a gain not above zero or a non-finite change raises."""
+    if len(changes) != len(gains) or not changes:
+        raise SenseBenchError("one change and one gain a stage")
+    if not all(np.isfinite(c) for c in changes) or not all(g > 0 for g in gains):
+        raise SenseBenchError("stage changes must be finite and gains positive")
+    return float(sum(abs(c) / g for c, g in zip(changes, gains)))
+
+
 def worst_offsets(results):
     """(worst |offset| right after auto-zero, worst |offset| + drift after the hold) over seeds, from
-    {seed: (offset, lag, drift, step)}; a missing or non-finite entry raises."""
+    {seed: (offset, lag, drift, step, ...)}, drift the worse of the seed's holds; a missing or non-finite entry
+    raises."""
     if not results:
         raise SenseBenchError("no seed results")
     early, late = [], []
@@ -135,42 +156,151 @@ def worst_offsets(results):
     return max(early), max(late)
 
 
-def pattern_levels(k, delta, n_cycles):
-    """(durations, levels) of the calibration pattern on one pad pair: frames A (slot k alone high) and B
-    (slot k+1 alone low) alternating, UI_k = 50 ps + delta, UI_k+1 = 50 ps - delta; levels +1 / -1."""
-    if not 0 <= k < 4:
-        raise SenseBenchError(f"interval {k} is not 0..3")
-    if not abs(delta) < UI / 2:
-        raise SenseBenchError("delta must be under half a UI")
-    ui = [UI] * 4
-    ui[k] += delta
-    ui[(k + 1) % 4] -= delta
-    frame_a = [1 if s == k else -1 for s in range(4)]
-    frame_b = [-1 if s == (k + 1) % 4 else 1 for s in range(4)]
-    durations, levels = [], []
-    for _ in range(n_cycles):
-        for frame in (frame_a, frame_b):
-            durations += ui
-            levels += frame
-    return durations, levels
+def pad_intervals(t, v_pad, t_from, t_to):
+    """(D, mean) of the pad difference over its whole periods inside [t_from, t_to]: D the mean high interval
+    (rising to falling zero crossing) less the mean low one, so D = high slots' UIs - low slots' UIs of the
+    pattern; mean its time average over the same periods, from a rising crossing to a later one. Fewer than two
+    whole periods, a non-finite sample or periods that differ by more than a UI raise."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v_pad, dtype=float)
+    if t.ndim != 1 or v.shape != t.shape or t.size < 3 or not np.all(np.isfinite(v)) or np.any(np.diff(t) <= 0):
+        raise SenseBenchError("the pad record needs finite samples in time order")
+    try:
+        rises = measure.crossings(t, v, 0.0, "rise")
+        falls = measure.crossings(t, v, 0.0, "fall")
+    except measure.MeasureError as exc:
+        raise SenseBenchError(f"pad record: {exc}") from None
+    rises = rises[(rises >= t_from) & (rises <= t_to)]
+    if rises.size < 3:
+        raise SenseBenchError("fewer than two whole pad periods in the window")
+    highs, lows = [], []
+    for r0, r1 in zip(rises[:-1], rises[1:]):
+        f = falls[(falls > r0) & (falls < r1)]
+        if f.size != 1:
+            raise SenseBenchError(f"{f.size} falling crossings between rises at {r0 * 1e12:.1f} and {r1 * 1e12:.1f} ps")
+        highs.append(f[0] - r0)
+        lows.append(r1 - f[0])
+    periods = np.diff(rises)
+    if np.ptp(periods) > UI:
+        raise SenseBenchError("the pad periods differ by more than a UI: not one frame-periodic pattern")
+    inside = (t > rises[0]) & (t < rises[-1])
+    tt = np.concatenate([[rises[0]], t[inside], [rises[-1]]])
+    vv = np.concatenate([[0.0], v[inside], [0.0]])
+    mean = np.trapezoid(vv, tt) / (rises[-1] - rises[0])
+    return float(np.mean(highs) - np.mean(lows)), float(mean)
 
 
-def pattern_pwl(durations, levels, v_mid, v_half, edge):
-    """PWL text of one pad: v_mid at the operating point (the pattern's mean), the pattern from `edge` on;
-    level changes ramp over `edge` centred on the boundary."""
-    t, points = edge, [(0.0, v_mid), (edge, v_mid + v_half * levels[0])]
-    for dur, lo, hi in zip(durations[:-1], levels[:-1], levels[1:]):
-        t += dur
-        if hi != lo:
-            points += [(t - edge / 2, v_mid + v_half * lo), (t + edge / 2, v_mid + v_half * hi)]
-    return " ".join(f"{pt:.6e} {pv:.6e}" for pt, pv in points)
+def window_mean(t, v, t_from, t_to):
+    """Time average of v over [t_from, t_to], inside the record."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if v.shape != t.shape or not np.all(np.isfinite(v)) or not t[0] <= t_from < t_to <= t[-1]:
+        raise SenseBenchError("the window lies outside the record or the record is garbled")
+    inside = (t > t_from) & (t < t_to)
+    tt = np.concatenate([[t_from], t[inside], [t_to]])
+    vv = np.concatenate([[np.interp(t_from, t, v)], v[inside], [np.interp(t_to, t, v)]])
+    return float(np.trapezoid(vv, tt) / (t_to - t_from))
 
 
-def averaged_slope(v_plus, v_minus, delta):
-    """Averaged pad differential per s of UI_k - UI_k+1, from the two runs of +delta and -delta."""
-    if not delta > 0 or not np.isfinite(v_plus) or not np.isfinite(v_minus):
-        raise SenseBenchError("slope needs finite averages and a positive delta")
-    return (v_plus - v_minus) / (4 * delta)
+def settled_change(change, start_change, step_fraction):
+    """Settled change of the averager's output between two runs: each run's caps start at its own estimate,
+    so a run reads estimate (1 - s) + settled s at step-response fraction s (the averager is linear); the
+    difference of the runs is solved for the difference of their settled values."""
+    if not 0.5 < step_fraction <= 1.0 + 1e-6 or not np.isfinite(change) or not np.isfinite(start_change):
+        raise SenseBenchError(f"step fraction {step_fraction!r} outside (0.5, 1] or a change not finite")
+    return (change - start_change * (1 - step_fraction)) / step_fraction
+
+
+def transistor_slope(avg_a, avg_b, d_a, d_b):
+    """Averaged pad difference per s of D from two runs, D measured at the pads; D apart by under 2 ps raises."""
+    if not all(np.isfinite(x) for x in (avg_a, avg_b, d_a, d_b)) or abs(d_a - d_b) < 2e-12:
+        raise SenseBenchError("the slope needs finite averages and D at least 2 ps apart")
+    return (avg_a - avg_b) / (d_a - d_b)
+
+
+def clock_lines(lines, vdd, offsets, t_stop):
+    """trim.bench_lines' bench clocks replaced by the same clocks running from before t = 0, so the operating
+    point holds ph1 and ph2 high (window 1 open on its data) rather than every clock low with the output pair
+    balanced; a deck without those clock lines raises."""
+    out = list(lines)
+    for k in range(4):
+        start = trim.rise_time(k, offsets) - trim.CLOCK_EDGE / 2
+        pts = stimulus.clock_points(0.0, vdd, start, trim.CLOCK_EDGE, FRAME, t_stop)[1:]
+        pts = [(p - FRAME, x) for p, x in pts[:4]] + pts          # the cycle before, through t = 0
+        times, levels = [p for p, _ in pts], [x for _, x in pts]
+        pts = [(0.0, float(np.interp(0.0, times, levels)))] + [(p, x) for p, x in pts if p > 0]
+        idx = [n for n, line in enumerate(out) if line.startswith(f"bclk{k} clksrc{k} 0 ")]
+        if len(idx) != 1:
+            raise SenseBenchError(f"the output-path deck has {len(idx)} clock lines for phase {k}")
+        out[idx[0]] = f"bclk{k} clksrc{k} 0 {stimulus.source_pwl(pts)}"
+    return out
+
+
+SENS_VECTORS = ["v(padp)-v(padn)", "v(avgp)-v(avgn)"]
+
+
+def sensitivity_deck(corner, vdd, shift, data_file):
+    """The pattern through the four clkpre (code 64), the main-tap mux, outsw, idac, term and the pads (trim.py's
+    deck, nominal devices) into rcavg; ph2's bench clock `shift` late. The averager's caps start at the ideal
+    answer for the bench's D by .ic; returns (deck, that start difference)."""
+    offsets = (0.0, 0.0, shift, 0.0)
+    trims = trim.code_sources([[TRIM_CENTRE] * 4], offsets, vdd)
+    data = [(stimulus.source_pwl([(0.0, vdd * b)]), stimulus.source_pwl([(0.0, vdd * (1 - b))])) for b in PATTERN]
+    lines = trim.bench_lines(corner, vdd, offsets, SENS_STOP, trims, data)
+    if lines[2] != spice.cells(OUTPUT_CELLS):
+        raise SenseBenchError("trim.bench_lines no longer has its cell netlist third")
+    lines[2] = spice.cells(OUTPUT_CELLS + ["rcavg"])
+    lines = clock_lines(lines, vdd, offsets, SENS_STOP)
+    cm = vdd - V_PPD / 4
+    start = IDEAL_SLOPE * 2 * shift
+    nodes = {"xavg.ap1": cm + start / 2, "xavg.ap2": cm + start / 2, "avgp": cm + start / 2,
+             "xavg.an1": cm - start / 2, "xavg.an2": cm - start / 2, "avgn": cm - start / 2}
+    lines += ["xavg padp padn avgp avgn 0 rcavg",
+              ".ic " + " ".join(f"v({n})={x:.7f}" for n, x in nodes.items()),
+              ".options klu", ".control", f"tran {SENS_STEP:.3e} {SENS_STOP:.4e} 0 {SENS_STEP:.3e}",
+              spice.wrdata_lines(data_file, SENS_VECTORS).rstrip().replace("numdgt=7", "numdgt=10"),
+              "echo DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n", start
+
+
+def step_deck(corner, vdd):
+    """rcavg alone from an ideal differential step of STEP_V at t = 0: its step response, settled DC gain."""
+    cm = vdd - V_PPD / 4
+    lines = ["* rcavg step response", spice.header(None if os.environ.get("SIGNOFF_HEADER") else corner),
+             spice.cells(["rcavg"]),
+             f"vpp padp 0 pwl(0 {cm:.6f} 1p {cm + STEP_V / 2:.6f})", f"vpn padn 0 pwl(0 {cm:.6f} 1p {cm - STEP_V / 2:.6f})",
+             "xavg padp padn avgp avgn 0 rcavg", ".control", f"tran 10p {STEP_STOP:.3e} 0 10p",
+             spice.wrdata_lines("step.dat", ["v(avgp)-v(avgn)"]).rstrip(), "echo DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sensitivity(corner, vdd, workdir):
+    """Averaged pad difference per s of D through the transistor path: rcavg's settled gain (its step run) times
+    the change of the pads' mean difference over the change of D, both read at the pads over the runs' last
+    frames. Also returns the two runs' (D, pad mean, pad mean a window earlier, averaged output, start
+    difference), the step fraction over the window and the settled gain."""
+    spice.run(step_deck(corner, vdd), workdir, "step")
+    ts, ws = spice.read_wrdata(workdir / "step.dat", ["v(avgp)-v(avgn)"])
+    step = ws["v(avgp)-v(avgn)"] / STEP_V
+    fraction = window_mean(ts, step, SENS_STOP - SENS_WINDOW, SENS_STOP)
+    dc_gain = float(np.interp(STEP_STOP * 0.999, ts, step))
+    if not 0.99 < dc_gain < 1.01:
+        raise SenseBenchError(f"rcavg's settled gain {dc_gain:.4f} is not 1")
+    decks = {sign: sensitivity_deck(corner, vdd, sign * PH2_SHIFT, f"sens{sign:+d}.dat") for sign in (1, -1)}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {sign: pool.submit(spice.run, deck, workdir, f"sens{sign:+d}") for sign, (deck, _) in decks.items()}
+        for job in jobs.values():
+            job.result()
+    runs = {}
+    for sign, (_, start) in decks.items():
+        t, w = spice.read_wrdata(workdir / f"sens{sign:+d}.dat", SENS_VECTORS)
+        d, pad_mean = pad_intervals(t, w["v(padp)-v(padn)"], SENS_STOP - SENS_WINDOW - FRAME, SENS_STOP)
+        _, pad_before = pad_intervals(t, w["v(padp)-v(padn)"], SENS_STOP - 2 * SENS_WINDOW - FRAME,
+                                      SENS_STOP - SENS_WINDOW)
+        avg = window_mean(t, w["v(avgp)-v(avgn)"], SENS_STOP - SENS_WINDOW, SENS_STOP)
+        runs[sign] = (d, pad_mean, pad_before, avg, start)
+    slope = dc_gain * transistor_slope(runs[1][1], runs[-1][1], runs[1][0], runs[-1][0])
+    return slope, runs, fraction, dc_gain
 
 
 def deck_head(corner, title):
@@ -219,26 +349,6 @@ def hold_deck(corner, vdd, gate_volts, v_in):
     return "\n".join(lines) + "\n"
 
 
-def pattern_deck(corner, vdd, delta):
-    """The calibration pattern of interval 1 at the pads (300 mVppd source), the crossbar straight (auto-zero would
-    hang both input caps on avgp); the averager's output. The gate nodes start at the bias level."""
-    durations, levels = pattern_levels(1, delta, PATTERN_CYCLES)
-    cm = vdd - V_PPD / 4
-    t_stop = float(np.sum(durations))
-    lines = deck_head(corner, "sense path: calibration pattern at the pads")
-    lines += [f"vpp padp_s 0 pwl({pattern_pwl(durations, levels, cm, V_PPD / 4, PATTERN_EDGE)})", f"rpp padp_s padp {PAD_R}",
-              f"vpn padn_s 0 pwl({pattern_pwl(durations, [-x for x in levels], cm, V_PPD / 4, PATTERN_EDGE)})",
-              f"rpn padn_s padn {PAD_R}", "vaz azs 0 0", f"raz azs az {LOGIC_R}", "vck cks 0 0", f"rck cks clk_cmp {LOGIC_R}",
-              ".ic " + " ".join(f"v(xs.xpre.{n})={GATE_START:.3f}" for n in GATE_NODES),
-              ".control", f"tran {MAX_STEP / 2:.1e} {t_stop:.6e} 0 {MAX_STEP / 2:.1e}",
-              "let davg = v(xs.avgp) - v(xs.avgn)",
-              f"meas tran avg avg davg from={AVERAGE_FROM:.4e} to={t_stop * 0.9999:.6e}",
-              f"meas tran rmax max davg from={AVERAGE_FROM:.4e} to={t_stop * 0.9999:.6e}",
-              f"meas tran rmin min davg from={AVERAGE_FROM:.4e} to={t_stop * 0.9999:.6e}",
-              "echo DONE", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
 def decisions(t, cmp_v, vdd, t_first, t_stop):
     """Clock edges and the comparator's answer SAMPLE_AFTER each."""
     edges = np.arange(t_first, t_stop - SAMPLE_AFTER, CLK_PERIOD)
@@ -246,8 +356,8 @@ def decisions(t, cmp_v, vdd, t_first, t_stop):
 
 
 def seed_offset(corner, vdd, seed, workdir):
-    """Pad-referred offset (V) right after auto-zero, the ramp's lag (V), the hold drift (V) and the time step
-    (s) of the run, for one mismatch seed."""
+    """Pad-referred offset (V) right after auto-zero, the ramp's lag (V), the worse hold drift (V), the time step
+    (s) of the run, and the drifts from the flip and from the ramp's foot (V), for one mismatch seed."""
     sub = workdir / f"seed{seed}"
     for step in (MAX_STEP, RETRY_STEP):
         deck, t_stop = offset_deck(corner, vdd, "ramp.dat", step)
@@ -266,18 +376,19 @@ def seed_offset(corner, vdd, seed, workdir):
     except BeyondRamp as exc:
         # a figure that fails, not a crash: the offset is at least the ramp's span; no hold run
         print(f"# seed {seed}: {exc}; its offset is printed as {RAMP_SPAN * 1e3:g} mV, a lower bound")
-        return RAMP_SPAN, float("nan"), 0.0, step
+        return RAMP_SPAN, float("nan"), 0.0, step, 0.0, 0.0
     offset = 0.5 * (up + down)
-    # the hold starts from the rising flip's clock edge, every stage near balance, the pads at the offset
-    gate_volts = {n: float(np.interp(t_up, t, w[f"v(xs.xpre.{n})"])) for n in GATE_NODES}
     diffs = [w[f"v(xs.xpre.g{k}p)"] - w[f"v(xs.xpre.g{k}n)"] for k in range(1, 5)]
     gains = stage_gains(t, diffs, t_up - CLK_PERIOD, GAIN_SPAN, RAMP_RATE)
-    hold, _ = mismatch.apply(hold_deck(corner, vdd, gate_volts, offset), seed)
-    hold_log = spice.run(hold, sub, "hold")
-    m = spice.measures(hold_log, [f"d{k}" for k in range(1, 5)] + [f"s{k}" for k in range(1, 5)])
-    # each stage input's change over the hold, referred to the pads by its own gain
-    drift = sum(abs(m[f"d{k}"] - m[f"s{k}"]) / gains[k - 1] for k in range(1, 5))
-    return offset, 0.5 * (up - down), drift, step
+    drifts = []
+    # two holds: from the rising flip's clock edge, every stage near balance, the pads at the offset; and from
+    # the ramp's foot, the pads 3 mV below zero and stages 3-4 off balance, as most search decisions leave them
+    for name, t_start, v_in in (("hold", t_up, offset), ("hold_off", RAMP_START, -RAMP_SPAN)):
+        gate_volts = {n: float(np.interp(t_start, t, w[f"v(xs.xpre.{n})"])) for n in GATE_NODES}
+        hold, _ = mismatch.apply(hold_deck(corner, vdd, gate_volts, v_in), seed)
+        m = spice.measures(spice.run(hold, sub, name), [f"d{k}" for k in range(1, 5)] + [f"s{k}" for k in range(1, 5)])
+        drifts.append(hold_drift([m[f"d{k}"] - m[f"s{k}"] for k in range(1, 5)], gains))
+    return offset, 0.5 * (up - down), max(drifts), step, drifts[0], drifts[1]
 
 
 def main():
@@ -288,34 +399,41 @@ def main():
     vdd = corner_vdd(args.corner)
     start = time.monotonic()
     try:
+        slope, runs, fraction, dc_gain = sensitivity(args.corner, vdd, workdir)
+        cpu_sensitivity = spice.cpu_seconds()
         results = {s: seed_offset(args.corner, vdd, s, workdir) for s in SEEDS}
-        avgs = {}
-        for sign in (1, -1):
-            log = spice.run(pattern_deck(args.corner, vdd, sign * PATTERN_DELTA), workdir, f"pattern{sign:+d}")
-            avgs[sign] = spice.measures(log, ["avg", "rmax", "rmin"])
-        slope = averaged_slope(avgs[1]["avg"], avgs[-1]["avg"], PATTERN_DELTA)
-    except (spice.SpiceError, SenseBenchError, mismatch.MismatchError) as exc:
+    except (spice.SpiceError, SenseBenchError, mismatch.MismatchError, measure.MeasureError, ValueError) as exc:
         print(f"sense: {exc}", file=sys.stderr)
         return 1
     worst_early, worst_late = worst_offsets(results)
-    ripple = max(a["rmax"] - a["rmin"] for a in avgs.values())
     print(f"# seeds {', '.join(map(str, SEEDS))}: delvtrand N(0, {1e3 * mismatch.SIGMA:g} mV) on every device of the"
           f" sense path; offset = mean of the up and down ramp flips ({RAMP_RATE * CLK_PERIOD * 1e3:g} mV a decision),"
           " pad-referred")
-    for s, (off, lag, drift, step) in results.items():
+    for s, (off, lag, drift, step, balanced, off_balance) in results.items():
         print(f"# seed {s}: offset {1e3 * off:+.3f} mV (ramp lag {1e3 * lag:.3f} mV), drift over {HOLD * 1e6:g} us "
-              f"{1e3 * drift:.4f} mV, time step {step * 1e12:g} ps")
-    print(f"# pattern of interval 1, 300 mVppd source, UI_1 - UI_2 = +-{2e12 * PATTERN_DELTA:g} ps: averaged "
-          f"{1e3 * avgs[1]['avg']:+.4f} / {1e3 * avgs[-1]['avg']:+.4f} mV, ripple {1e6 * ripple:.1f} uVpp")
+              f"{1e3 * balanced:.4f} mV from the flip, {1e3 * off_balance:.4f} mV from the ramp's foot (-3 mV, stages "
+              f"3-4 off balance), the worse in offset_mv; time step {step * 1e12:g} ps")
+    (d_a, pad_a, before_a, avg_a, start_a), (d_b, pad_b, before_b, avg_b, start_b) = runs[1], runs[-1]
+    change = settled_change(avg_a - avg_b, start_a - start_b, fraction)
+    print(f"# sensitivity: pattern {''.join(map(str, PATTERN))} through clkpre, cmlmux4, outsw, idac, term, pads and rcavg "
+          f"(nominal devices, {SENS_STEP * 1e12:g} ps step, {SENS_STOP * 1e9:g} ns), ph2's bench clock "
+          f"+-{PH2_SHIFT * 1e12:g} ps: D at the pads {d_a * 1e12:+.3f} / {d_b * 1e12:+.3f} ps, pad mean difference "
+          f"{pad_a * 1e3:+.4f} / {pad_b * 1e3:+.4f} mV over the last {SENS_WINDOW * 1e9:g} ns "
+          f"({before_a * 1e3:+.4f} / {before_b * 1e3:+.4f} the ns before), times rcavg's settled gain {dc_gain:.5f}")
+    print(f"# rcavg outputs over the same window {avg_a * 1e3:+.4f} / {avg_b * 1e3:+.4f} mV (caps started at "
+          f"{start_a * 1e3:+.2f} / {start_b * 1e3:+.2f} mV, step fraction {fraction:.4f}): "
+          f"{1e3 * change / (1e12 * (d_a - d_b)):.4f} mV/ps after the start correction, behind the pads' mean as the "
+          f"output path's DAC still settles; pads' slope moved {1e3 * ((pad_a - pad_b) - (before_a - before_b)) / (1e12 * (d_a - d_b)):+.4f} mV/ps "
+          f"over the last ns; equivalent swing {slope * 2 * FRAME * 1e3:.1f} mVppd")
     figures = {"offset_mv": 1e3 * max(worst_early, worst_late),
                "offset_after_az_mv": 1e3 * worst_early,
                "seeds": len(results),
-               "sensitivity_mv_per_ps": slope * 1e3 * 1e-12,
-               "ripple_uv": 1e6 * ripple}
+               "sensitivity_mv_per_ps": slope * 1e3 * 1e-12}
     for name, value in figures.items():
         print(f"{name} = {round(value, 9):.4g}")
     used = spice.cpu_seconds()
-    print(f"sense bench: {time.monotonic() - start:.0f} s wall, {used:.0f} CPU-s", file=sys.stderr)
+    print(f"sense bench: {time.monotonic() - start:.0f} s wall, {used:.0f} CPU-s ({cpu_sensitivity:.0f} to the "
+          "sensitivity)", file=sys.stderr)
     return 0
 
 

@@ -95,6 +95,16 @@ def test_worst_offsets_both_orders():
         assert late == pytest.approx(0.8e-3)           # seed 3: small offset, large drift
 
 
+def test_hold_drift_referred_by_each_gain():
+    assert sense.hold_drift([1e-6, -5e-6, 25e-3, 0.15], [1.0, 5.0, 25.0, 125.0]) == pytest.approx(2.202e-3)
+    with pytest.raises(SenseBenchError):
+        sense.hold_drift([1e-6, 2e-6], [1.0, -5.0])                   # an inverted stage
+    with pytest.raises(SenseBenchError):
+        sense.hold_drift([np.nan], [1.0])
+    with pytest.raises(SenseBenchError):
+        sense.hold_drift([1e-6], [1.0, 2.0])
+
+
 def test_worst_offsets_beyond_ramp_seed_counts():
     r = {1: (0.1e-3, 1e-3, 0.1e-3, 1e-11), 2: (3e-3, np.nan, 0.0, 1e-11)}
     assert sense.worst_offsets(r) == (pytest.approx(3e-3), pytest.approx(3e-3))
@@ -106,44 +116,101 @@ def test_worst_offsets_bad_input(bad):
         sense.worst_offsets(bad)
 
 
-def test_pattern_levels_area_and_sensitivity():
-    """The pattern's mean is V (UI_k - UI_k+1) / 400 ps: 0.75 mV/ps at 300 mVppd, sign with delta."""
-    for k in range(4):
-        for delta in (1e-12, -2e-12):
-            dur, lev = sense.pattern_levels(k, delta, 3)
-            mean = 0.15 * np.dot(dur, lev) / np.sum(dur)          # +-150 mV levels
-            assert mean == pytest.approx(0.3 * 2 * delta / 400e-12, rel=1e-9)
-            assert np.sum(dur) == pytest.approx(3 * 400e-12)
+def pad_wave(d, v_ppd=0.3, offset=0.0, frames=12, edge=15e-12, step=1e-12, t0=37e-12):
+    """Pad difference of a frame-periodic duty pattern: high for (200 ps + d) / 2 of each 200 ps frame, linear
+    edges of `edge`, swing v_ppd, plus a constant offset; mean v_ppd d / 400 ps + offset."""
+    t = np.arange(0, frames * 200e-12, step)
+    high = (200e-12 + d) / 2
+    phase = (t - t0) % 200e-12
+    rise = np.clip((phase + edge / 2) / edge, 0, 1) - np.clip((phase - high + edge / 2) / edge, 0, 1)
+    back = np.clip((phase - 200e-12 + edge / 2) / edge, 0, 1)   # the next frame's rising edge starts before it
+    level = np.clip(rise + back, 0, 1)
+    return t, v_ppd * (level - 0.5) + offset
 
 
-def test_pattern_levels_frames():
-    dur, lev = sense.pattern_levels(1, 1e-12, 1)
-    assert lev == [-1, 1, -1, -1, 1, 1, -1, 1]                    # A: slot 1 alone high; B: slot 2 alone low
-    assert dur[1] == pytest.approx(51e-12) and dur[2] == pytest.approx(49e-12)
+@pytest.mark.parametrize("d", [10e-12, -10e-12, 3e-12])
+def test_pad_intervals_known_d_and_mean(d):
+    t, v = pad_wave(d)
+    got_d, mean = sense.pad_intervals(t, v, 0.3e-9, 2.3e-9)
+    assert got_d == pytest.approx(d, abs=0.02e-12)                  # a swapped sign or a factor 2 misses
+    assert mean == pytest.approx(0.3 * d / 400e-12, abs=2e-6)       # 0.75 mV/ps at 300 mVppd
+
+
+def test_pad_intervals_offset_moves_the_crossings_not_the_sign():
+    t, v = pad_wave(0.0, offset=0.015)                              # 10% of the half swing: crossings move
+    d, mean = sense.pad_intervals(t, v, 0.3e-9, 2.3e-9)
+    assert d == pytest.approx(4 * 0.015 / 0.3 * 15e-12, rel=1e-2)   # each crossing 0.75 ps out: D +3 ps
+    assert mean == pytest.approx(0.015, abs=2e-6)
+
+
+def test_pad_intervals_garbled_or_short_fails():
+    t, v = pad_wave(5e-12)
     with pytest.raises(SenseBenchError):
-        sense.pattern_levels(4, 1e-12, 1)
+        sense.pad_intervals(t, v, 0.3e-9, 0.5e-9)                   # under two whole periods
+    bad = v.copy()
+    bad[700] = np.nan
     with pytest.raises(SenseBenchError):
-        sense.pattern_levels(1, 30e-12, 1)
+        sense.pad_intervals(t, bad, 0.3e-9, 2.3e-9)
+    with pytest.raises(SenseBenchError):
+        sense.pad_intervals(t[:-1], v, 0.3e-9, 2.3e-9)
+    glitch = v.copy()
+    glitch[(t > 0.88e-9) & (t < 0.89e-9)] = -0.15                  # a dip through zero inside a high slot
+    with pytest.raises(SenseBenchError):
+        sense.pad_intervals(t, glitch, 0.3e-9, 2.3e-9)
+    with pytest.raises(SenseBenchError):
+        sense.pad_intervals(t, np.full_like(t, 0.1), 0.3e-9, 2.3e-9)   # no crossing at all
 
 
-def test_pattern_pwl_keeps_the_area():
-    dur, lev = sense.pattern_levels(2, 1e-12, 2)
-    pts = np.array(sense.pattern_pwl(dur, lev, 0.6, 0.075, 15e-12).split(), dtype=float).reshape(-1, 2)
-    assert pts[0, 1] == pytest.approx(0.6)                       # the operating point sits at the mean
-    assert np.all(np.diff(pts[:, 0]) > 0)
-    t_end = np.sum(dur)
-    t = np.append(pts[:, 0], t_end + 15e-12)
-    v = np.append(pts[:, 1], pts[-1, 1])
-    area = np.trapezoid(v - 0.6, t)
-    assert area == pytest.approx(0.075 * np.dot(dur, lev), abs=0.075 * 16e-12)   # the start-up edge's share only
-
-
-def test_averaged_slope_known_answer_and_bad_input():
-    assert sense.averaged_slope(1.5e-3, -1.5e-3, 1e-12) == pytest.approx(0.75e-3 / 1e-12)
-    assert sense.averaged_slope(-1.5e-3, 1.5e-3, 1e-12) < 0
-    for args in ((np.nan, 0.0, 1e-12), (1e-3, -1e-3, 0.0), (1e-3, -1e-3, -1e-12)):
+def test_window_mean_known_answer_and_bad_window():
+    t = np.linspace(0, 10e-9, 1001)
+    assert sense.window_mean(t, 2 * t / 1e-9, 2e-9, 4e-9) == pytest.approx(6.0)
+    for lo, hi in ((-1e-9, 2e-9), (5e-9, 11e-9), (4e-9, 2e-9)):
         with pytest.raises(SenseBenchError):
-            sense.averaged_slope(*args)
+            sense.window_mean(t, t, lo, hi)
+    with pytest.raises(SenseBenchError):
+        sense.window_mean(t, t[:-1], 1e-9, 2e-9)
+
+
+def test_settled_change_solves_the_start():
+    settled, start, s = 15.8e-3, 15e-3, 0.7
+    read = start * (1 - s) + settled * s                             # a linear averager started at `start`
+    assert sense.settled_change(read, start, s) == pytest.approx(settled, rel=1e-12)
+    assert sense.settled_change(-read, -start, s) == pytest.approx(-settled, rel=1e-12)
+    assert sense.settled_change(read, start, 1.0) == pytest.approx(read)
+    for bad in (0.3, 1.2, np.nan):
+        with pytest.raises(SenseBenchError):
+            sense.settled_change(read, start, bad)
+
+
+def test_transistor_slope_known_answer_both_orders_and_bad_input():
+    a, b = 8.0e-3, -7.9e-3
+    assert sense.transistor_slope(a, b, 10e-12, -10e-12) == pytest.approx(15.9e-3 / 20e-12)
+    assert sense.transistor_slope(b, a, -10e-12, 10e-12) == pytest.approx(15.9e-3 / 20e-12)
+    assert sense.transistor_slope(a, b, -10e-12, 10e-12) < 0                 # D's sign swapped shows
+    for args in ((np.nan, b, 10e-12, -10e-12), (a, b, 1e-12, 0.0), (a, b, 10e-12, np.inf)):
+        with pytest.raises(SenseBenchError):
+            sense.transistor_slope(*args)
+
+
+def test_sensitivity_deck_starts_the_averager_and_shifts_ph2():
+    deck, start = sense.sensitivity_deck("tt", 0.7, 5e-12, "s.dat")
+    assert start == pytest.approx(7.5e-3)                             # 0.75 mV/ps x D = +10 ps
+    assert "xavg padp padn avgp avgn 0 rcavg" in deck
+    assert "v(avgp)=0.6287500" in deck and "v(avgn)=0.6212500" in deck
+    for cell in sense.OUTPUT_CELLS + ["rcavg"]:
+        assert f"/{cell}.sp" in deck
+    _, start = sense.sensitivity_deck("tt", 0.7, -5e-12, "s.dat")
+    assert start == pytest.approx(-7.5e-3)
+
+
+def test_clock_lines_run_from_before_zero():
+    lines = [f"bclk{k} clksrc{k} 0 v=0" for k in range(4)] + ["other"]
+    out = sense.clock_lines(lines, 0.7, (0.0,) * 4, 1e-9)
+    firsts = [float(line.split("pwl(time, ")[1].split(",")[1]) for line in out[:4]]
+    assert firsts[1] == pytest.approx(0.7) and firsts[2] == pytest.approx(0.7)   # ph1, ph2 high at t = 0
+    assert firsts[0] == pytest.approx(0.0) and firsts[3] == pytest.approx(0.0)
+    with pytest.raises(SenseBenchError):
+        sense.clock_lines(lines[1:], 0.7, (0.0,) * 4, 1e-9)
 
 
 def test_decisions_sample_after_each_edge():
