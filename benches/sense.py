@@ -48,6 +48,16 @@ IDEAL_SLOPE = V_PPD / (2 * FRAME)   # V per s of D: 0.75 mV/ps at 300 mVppd
 STEP_V = 0.01                 # the averager's step response, rcavg alone from an ideal source
 STEP_STOP = 30e-9
 OUTPUT_CELLS = ["clkpre", "cmlmux4", "outsw", "idac", "term"]
+# trim-like offset run (--trim-seeds): the logic's reset values (rtl/tx_regs.sv az_words, settle_words) and its
+# comparator clock (rtl/trim_loop.sv: cmp_clk high 2 words of a 6-word decision, the answer read 4 words after
+# it falls); the pads carry pattern 0110 with 15 ps edges throughout, the ramp rides on it
+WORD_S = 1e-9
+AZ_WORDS = 256
+SETTLE_WORDS = 48
+CMP_HIGH_WORDS = 2
+CMP_PERIOD_WORDS = 6
+TRIM_SPAN = 1.5e-3            # +-1.5 mV: the fast ramp's offsets are within 0.3 mV; the lag is 0.2 mV at this rate
+TRIM_STEP_V = 0.3e-3          # a decision
 GATE_NODES = [f"g{k}{side}" for k in range(1, 5) for side in "pn"]
 GATE_START = 0.38             # the bias level vb is 0.37-0.40 V over the corners
 RAMP_VECTORS = ["v(cmp_out)", "v(dm)"] + [f"v(xs.xpre.{n})" for n in GATE_NODES]
@@ -349,10 +359,75 @@ def hold_deck(corner, vdd, gate_volts, v_in):
     return "\n".join(lines) + "\n"
 
 
-def decisions(t, cmp_v, vdd, t_first, t_stop):
-    """Clock edges and the comparator's answer SAMPLE_AFTER each."""
-    edges = np.arange(t_first, t_stop - SAMPLE_AFTER, CLK_PERIOD)
-    return edges, np.interp(edges + SAMPLE_AFTER, t, cmp_v) > vdd / 2
+def decisions(t, cmp_v, vdd, t_first, t_stop, period=CLK_PERIOD, sample_after=SAMPLE_AFTER):
+    """Clock edges and the comparator's answer sample_after each."""
+    edges = np.arange(t_first, t_stop - sample_after, period)
+    return edges, np.interp(edges + sample_after, t, cmp_v) > vdd / 2
+
+
+def trim_schedule():
+    """(t_az_end, [(swap, t_first_decision, ramp corners)] for the straight and swapped searches): auto-zero for
+    AZ_WORDS, settle, the straight up/down ramp, swap and settle, the swapped up/down ramp; each ramp a decision
+    period a step of TRIM_STEP_V."""
+    period = CMP_PERIOD_WORDS * WORD_S
+    rate = TRIM_STEP_V / period
+    t_az = AZ_WORDS * WORD_S
+    sections, t = [], t_az + SETTLE_WORDS * WORD_S
+    for swap in (0, 1):
+        ramp = ramp_points(-TRIM_SPAN, TRIM_SPAN, rate, t)
+        sections.append((swap, t, ramp))
+        t = ramp[-1][0] + SETTLE_WORDS * WORD_S
+    return t_az, sections, t
+
+
+def trim_offset_deck(corner, vdd, data_file):
+    """The sense path as a trim drives it: en and az high for AZ_WORDS (the pads carrying the pattern), az low,
+    settle, the comparator clocked at the logic's rate through the straight ramp, swap high, settle, the
+    swapped ramp. The pads: pattern 0110 at 300 mVppd with 15 ps edges plus the ramp."""
+    cm = vdd - V_PPD / 4
+    t_az, sections, t_stop = trim_schedule()
+    period = CMP_PERIOD_WORDS * WORD_S
+    ramp = [(0.0, -TRIM_SPAN)] + [p for _, _, r in sections for p in r[1:]]
+    t_swap = sections[1][1] - SETTLE_WORDS * WORD_S
+    pw = " ".join(f"{t:.6e} {v:.6e}" for t, v in ramp)
+    # pattern 0110 a frame: high from slot 1 to the end of slot 2, edges 15 ps (0-100%)
+    edge = 15e-12
+    lines = [x for x in deck_head(corner, "sense path offset as a trim drives it") if not x.startswith("vsw ")]
+    lines += [f"vsw sws 0 pwl(0 0 {t_swap:.6e} 0 {t_swap + LOGIC_EDGE:.6e} {{vdd}})",
+              f"vpat pat 0 pulse(-1 1 {UI - edge / 2:.4e} {edge:.2e} {edge:.2e} {2 * UI - edge:.4e} {FRAME:.4e})",
+              f"vdm dm 0 pwl({pw})",
+              f"bpp pp 0 v={cm:.6f}+{V_PPD / 4:.4f}*v(pat)+v(dm)/2", f"rpp pp padp {PAD_R}",
+              f"bpn pn 0 v={cm:.6f}-{V_PPD / 4:.4f}*v(pat)-v(dm)/2", f"rpn pn padn {PAD_R}",
+              f"vaz azs 0 pwl(0 {{vdd}} {t_az:.4e} {{vdd}} {t_az + LOGIC_EDGE:.4e} 0)", f"raz azs az {LOGIC_R}",
+              f"vck cks 0 pulse(0 {{vdd}} {sections[0][1]:.4e} {LOGIC_EDGE:.2e} {LOGIC_EDGE:.2e} "
+              f"{CMP_HIGH_WORDS * WORD_S - LOGIC_EDGE:.4e} {period:.4e})", f"rck cks clk_cmp {LOGIC_R}",
+              OPTIONS, ".control", f"tran {MAX_STEP:.1e} {t_stop:.6e} 0 {MAX_STEP:.1e}",
+              spice.wrdata_lines(data_file, ["v(cmp_out)"]).rstrip("\n"), "echo DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n", t_stop
+
+
+def trim_offsets(t, cmp_v, vdd):
+    """Pad differential at the straight and at the swapped flip (each the mean of its up and down flips) from
+    the trim-like run's comparator output; with swap high the answer is inverted, so it is inverted back."""
+    _, sections, _ = trim_schedule()
+    period = CMP_PERIOD_WORDS * WORD_S
+    out = []
+    for swap, t_first, ramp in sections:
+        edges, dec = decisions(t, cmp_v, vdd, t_first, ramp[-1][0], period,
+                               (CMP_PERIOD_WORDS - 0.1) * WORD_S)
+        up, down, _, _ = ramp_flips(edges, ~dec if swap else dec, [p[0] for p in ramp], [p[1] for p in ramp])
+        out.append(0.5 * (up + down))
+    return out[0], out[1]
+
+
+def trim_offset(corner, vdd, seed, workdir):
+    """(straight, swapped) pad-referred flips of one mismatch seed in the trim-like run."""
+    sub = workdir / f"trim_seed{seed}"
+    deck, _ = trim_offset_deck(corner, vdd, "trim.dat")
+    deck, _ = mismatch.apply(deck, seed)
+    spice.run(deck, sub, "trim")
+    t, w = spice.read_wrdata(sub / "trim.dat", ["v(cmp_out)"])
+    return trim_offsets(t, w["v(cmp_out)"], vdd)
 
 
 def seed_offset(corner, vdd, seed, workdir):
@@ -394,6 +469,8 @@ def seed_offset(corner, vdd, seed, workdir):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spice.corner_name())
+    parser.add_argument("--trim-seeds", type=int, nargs="*", default=[],
+                        help="also run these seeds as a trim drives the path (~5 CPU-minutes a seed)")
     args = parser.parse_args()
     workdir = Path(os.environ.get("SIGNOFF_DIR") or Path(__file__).resolve().parent.parent / "build/sense" / args.corner)
     vdd = corner_vdd(args.corner)
@@ -402,6 +479,8 @@ def main():
         slope, runs, fraction, dc_gain = sensitivity(args.corner, vdd, workdir)
         cpu_sensitivity = spice.cpu_seconds()
         results = {s: seed_offset(args.corner, vdd, s, workdir) for s in SEEDS}
+        cpu_fast = spice.cpu_seconds()
+        trim_like = {s: trim_offset(args.corner, vdd, s, workdir) for s in args.trim_seeds}
     except (spice.SpiceError, SenseBenchError, mismatch.MismatchError, measure.MeasureError, ValueError) as exc:
         print(f"sense: {exc}", file=sys.stderr)
         return 1
@@ -425,6 +504,11 @@ def main():
           f"{1e3 * change / (1e12 * (d_a - d_b)):.4f} mV/ps after the start correction, behind the pads' mean as the "
           f"output path's DAC still settles; pads' slope moved {1e3 * ((pad_a - pad_b) - (before_a - before_b)) / (1e12 * (d_a - d_b)):+.4f} mV/ps "
           f"over the last ns; equivalent swing {slope * 2 * FRAME * 1e3:.1f} mVppd")
+    for s, (straight, swapped) in trim_like.items():
+        print(f"# seed {s}, as a trim drives it (az {AZ_WORDS} words, pattern 0110 at the pads, the comparator clocked "
+              f"every {CMP_PERIOD_WORDS} words): flips straight {1e3 * straight:+.3f} mV, swapped {1e3 * swapped:+.3f} "
+              f"mV, midpoint {1e3 * 0.5 * (straight + swapped):+.3f} mV (the fast ramp's offset "
+              f"{1e3 * results[s][0]:+.3f} mV)" if s in results else f"# seed {s}: trim-like flips {straight}, {swapped}")
     figures = {"offset_mv": 1e3 * max(worst_early, worst_late),
                "offset_after_az_mv": 1e3 * worst_early,
                "seeds": len(results),
@@ -433,7 +517,7 @@ def main():
         print(f"{name} = {round(value, 9):.4g}")
     used = spice.cpu_seconds()
     print(f"sense bench: {time.monotonic() - start:.0f} s wall, {used:.0f} CPU-s ({cpu_sensitivity:.0f} to the "
-          "sensitivity)", file=sys.stderr)
+          f"sensitivity, {used - cpu_fast:.0f} to the trim-like runs)", file=sys.stderr)
     return 0
 
 

@@ -219,3 +219,68 @@ def test_decisions_sample_after_each_edge():
     edges, dec = sense.decisions(t, cmp_v, 0.7, 0.5e-9, 9e-9)
     assert edges[0] == pytest.approx(0.5e-9)
     assert list(dec[:4]) == [True, False, True, False]          # 0.5 + 0.8 = 1.3 ns: high; 2.3 ns: low
+
+
+def test_trim_constants_match_the_rtl():
+    import re
+    root = Path(__file__).resolve().parent.parent / "rtl"
+    regs = (root / "tx_regs.sv").read_text()
+    loop = (root / "trim_loop.sv").read_text()
+    assert int(re.search(r"az_words <= 16'd(\d+);", regs).group(1)) == sense.AZ_WORDS
+    assert int(re.search(r"settle_words <= 8'd(\d+);", regs).group(1)) == sense.SETTLE_WORDS
+    assert int(re.search(r"CMP_HIGH = 3'd(\d+);", loop).group(1)) == sense.CMP_HIGH_WORDS
+    assert int(re.search(r"CMP_PERIOD = 3'd(\d+);", loop).group(1)) == sense.CMP_PERIOD_WORDS
+
+
+def trim_record(straight, swapped, lag=0.0):
+    """cmp_out of an ideal comparator behind a delay `lag` in the trim-like run: high when the pad differential
+    exceeds `straight`; with swap high its answer inverted, so high when the differential is below `swapped`."""
+    t_az, sections, t_stop = sense.trim_schedule()
+    tr = [0.0] + [p[0] for _, _, r in sections for p in r[1:]]
+    vr = [-sense.TRIM_SPAN] + [p[1] for _, _, r in sections for p in r[1:]]
+    t = np.arange(0, t_stop, 0.1e-9)
+    v = np.interp(t - lag, tr, vr)
+    swap = t >= sections[1][1] - sense.SETTLE_WORDS * sense.WORD_S
+    return t, np.where(swap, v < swapped, v > straight) * 0.7
+
+
+@pytest.mark.parametrize("straight, swapped", [(0.6e-3, -0.4e-3), (-0.5e-3, 0.7e-3)])
+def test_trim_offsets_known_answer(straight, swapped):
+    t, cmp_v = trim_record(straight, swapped, lag=4e-9)            # the averager's delay cancels up and down
+    got = sense.trim_offsets(t, cmp_v, 0.7)
+    assert got[0] == pytest.approx(straight, abs=0.16e-3)
+    assert got[1] == pytest.approx(swapped, abs=0.16e-3)
+
+
+def test_trim_offsets_missing_flip_fails():
+    t, cmp_v = trim_record(2e-3, -0.4e-3)                           # straight beyond the +-1.5 mV ramp
+    with pytest.raises(sense.BeyondRamp):
+        sense.trim_offsets(t, cmp_v, 0.7)
+    with pytest.raises(SenseBenchError):
+        sense.trim_offsets(t, np.full_like(t, 0.7), 0.7)           # stuck high
+
+
+def test_trim_schedule_az_then_two_searches():
+    t_az, sections, t_stop = sense.trim_schedule()
+    assert t_az == pytest.approx(256e-9)
+    assert sections[0][1] == pytest.approx(304e-9)                   # 48 settle words after auto-zero
+    assert [swap for swap, _, _ in sections] == [0, 1]
+    up = sections[0][2]
+    assert up[2][0] - up[1][0] == pytest.approx(10 * 6e-9)           # 10 decisions of 0.3 mV to the peak
+    assert t_stop == pytest.approx(sections[1][2][-1][0] + 48e-9)
+
+
+def test_main_prints_the_figures(monkeypatch, tmp_path, capsys):
+    """main's report from canned run results: figure names without the bench prefix, the worse hold counted."""
+    runs = {1: (10e-12, 7.9e-3, 7.88e-3, 9.4e-3, 7.5e-3), -1: (-10e-12, -8.0e-3, -7.98e-3, -6.1e-3, -7.5e-3)}
+    monkeypatch.setattr(sense, "sensitivity", lambda *a: (0.795e9, runs, 0.7, 0.99999))
+    monkeypatch.setattr(sense, "seed_offset", lambda c, v, s, w: (0.15e-3 * (-1) ** s, 1.2e-3, 0.8e-3, 1e-11,
+                                                                  0.2e-3, 0.8e-3))
+    monkeypatch.setattr(sense, "trim_offset", lambda *a: (0.15e-3, -0.15e-3))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(sys, "argv", ["sense.py", "--corner", "tt", "--trim-seeds", "4"])
+    assert sense.main() == 0
+    out = capsys.readouterr().out
+    assert "sensitivity_mv_per_ps = 0.795" in out
+    assert "offset_mv = 0.95" in out                                   # 0.15 + the worse hold, 0.8
+    assert "midpoint +0.000 mV" in out

@@ -61,7 +61,7 @@ DAC; the channel, logic and flow figures are the same as in the runs of 9ad17ca 
 | trim_step | trim.step_max_ps | ≤ 0.5 ps | all four | met: 0.334 / 0.492 / 0.391 / 0.270 ps | schematic, mismatch |
 | trim_monotonic | trim.step_min_ps | ≥ 0 ps | all four | met: 0.247 / 0.311 / 0.240 / 0.089 ps | schematic, mismatch |
 | trim_seeds | trim.seeds | ≥ 5 | all four | met: 5 (seeds 1-5) | bench |
-| sense_offset | sense.offset_mv | ≤ 2 mV | all four | met: 0.533 / 0.785 / 0.675 / 0.689 mV, worst of 5 seeds, after a 30 µs hold (0.15 / 0.30 / 0.30 / 0.00 right after auto-zero) | schematic, mismatch |
+| sense_offset | sense.offset_mv | ≤ 2 mV | all four | met at tt and slow_lowr: 0.961 / 1.287 mV, worst of 5 seeds, after the worse of two 30 µs holds, from the flip and from an off-balance start (0.15 / 0.30 right after auto-zero; sense bench of e487db9); slow and fast not rerun since (0.785 / 0.689 mV with the hold from the flip alone) | schematic, mismatch |
 | sense_seeds | sense.seeds | ≥ 5 | all four | met: 5 (seeds 1-5) | bench |
 | wire2x_eye_height_long (stretch) | wire2x.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 35.58 / 41.39 mV (40.93 / 41.56 without the doubling, model bench) | model, wire loads of clkpre and cmlmux4 doubled |
 | wire2x_ui_error_trimmed (stretch) | wire2x.ui_error_trimmed_ps | ≤ 1.5 ps | slow | met: 1.033 ps over seeds 1-2 | schematic, mismatch (the DAC nominal), wire loads doubled |
@@ -82,7 +82,7 @@ DAC; the channel, logic and flow figures are the same as in the runs of 9ad17ca 
 | channel_short_loss | channel.short_loss_db | 4.75-5.25 dB | once | met: 5.05 | channel model |
 | channel_long_loss | channel.long_loss_db | 13.75-14.25 dB | once | met: 14.08 | channel model |
 | channel_fext_strongest / _weakest | channel.fext_*_db | -30.5 to -29.5 dB | once | met: -30.00 / -30.01 | channel model |
-| goal sense.sensitivity_mv_per_ps | | recorded | all four | 0.7499 / 0.7475 / 0.7493 / 0.7500 mV/ps (300 mVppd pattern source; 0.75 by the pattern's area); the goal itself is pending with a 'tool:' reason: signoff's goals see only spec rows' figures | schematic (sense bench) |
+| goal sense.sensitivity_mv_per_ps | | recorded | all four | tt 0.7925, slow_lowr 0.6925 mV/ps (under 0.75: the main tap alone launches ~277 mVppd there) through the output path into rcavg, D read at the pads (sense bench of e487db9); slow and fast not run with it; the goal itself is pending with a 'tool:' reason: signoff's goals see only spec rows' figures | schematic (sense bench) |
 
 **The lane runs the logic's codes.** At each corner the lane bench first builds that corner's model from its
 own block simulations and trains the RTL's ss_lms (Icarus, cocotb) on it for the long channel with both
@@ -168,8 +168,12 @@ delays so that each stage's charge injection is stored by the next; a StrongARM 
 (0.3 mV a decision at 1 GHz; the mean of the two flips cancels the averager's lag); a second run holds the
 stage inputs for 30 µs (the longest trim) from their state at the flip, and their change, each referred to
 the pads by its stage's gain measured on the ramp, bounds the drift. The row's figure is the worst |offset|
-plus that drift; ngspice's devices are silent in transient, so no noise enters it. The calibration pattern from a 300 mVppd pad source averages to 0.7475-0.7500 mV/ps per ps
-of UI_k - UI_k+1 (0.75 by the pattern's area), with 21-106 µVpp of ripple left. The sense path hangs on the
+plus that drift, the worse of a hold from the flip and one from the ramp's foot (the pads 3 mV off, stages 3-4
+off balance, as most search decisions leave them); ngspice's devices are silent in transient, so no noise enters
+it. The sensitivity runs pattern 0110 from the four clkpre (code 64), the main-tap mux, outsw, idac, term and
+the pads (trim.py's deck, nominal devices) into rcavg, with ph2's bench clock 5 ps late and then early; D
+comes from the pad crossings and the figure is rcavg's settled gain (its own step run) times the change of the
+pads' mean difference per ps of D: 0.7925 mV/ps at tt, 0.6925 at slow_lowr (doc/design_notes.rst). The sense path hangs on the
 pads behind rcavg's 4 kΩ and is off in mission; the lane does not carry it. A planted slip (the crossbar
 released first, `tests/faults/sense_release_order.patch`) must fail sense_offset: it reads 3 mV, the ramp's
 span, at every corner.
