@@ -43,7 +43,7 @@ PATTERN = (0, 1, 1, 0)
 PH2_SHIFT = 5e-12
 SENS_STOP = 5e-9              # the pads' mean over the last ns; the DAC's OTA is still settling (printed)
 SENS_WINDOW = 5 * FRAME       # the last 5 frames: D and the averaged difference
-SENS_STEP = 4e-12             # tt: 0.7925 mV/ps against 0.7920 at 3 ps, 31 against 41 CPU-s the pair of runs
+SENS_STEP = 3e-12             # fast: 0.6828 mV/ps against 0.6814 at 2 ps; at 4 ps 0.6708, D at the pads 0.7 ps off
 IDEAL_SLOPE = V_PPD / (2 * FRAME)   # V per s of D: 0.75 mV/ps at 300 mVppd
 STEP_V = 0.01                 # the averager's step response, rcavg alone from an ideal source
 STEP_STOP = 30e-9
@@ -59,7 +59,6 @@ CMP_PERIOD_WORDS = 6
 TRIM_SPAN = 1.5e-3            # +-1.5 mV: the fast ramp's offsets are within 0.3 mV; the lag is 0.2 mV at this rate
 TRIM_STEP_V = 0.3e-3          # a decision
 GATE_NODES = [f"g{k}{side}" for k in range(1, 5) for side in "pn"]
-GATE_START = 0.38             # the bias level vb is 0.37-0.40 V over the corners
 RAMP_VECTORS = ["v(cmp_out)", "v(dm)"] + [f"v(xs.xpre.{n})" for n in GATE_NODES]
 
 
@@ -216,8 +215,8 @@ def settled_change(change, start_change, step_fraction):
     """Settled change of the averager's output between two runs: each run's caps start at its own estimate,
     so a run reads estimate (1 - s) + settled s at step-response fraction s (the averager is linear); the
     difference of the runs is solved for the difference of their settled values."""
-    if not 0.5 < step_fraction <= 1.0 + 1e-6 or not np.isfinite(change) or not np.isfinite(start_change):
-        raise SenseBenchError(f"step fraction {step_fraction!r} outside (0.5, 1] or a change not finite")
+    if not 0.2 < step_fraction <= 1.0 + 1e-6 or not np.isfinite(change) or not np.isfinite(start_change):
+        raise SenseBenchError(f"step fraction {step_fraction!r} outside (0.2, 1] or a change not finite")
     return (change - start_change * (1 - step_fraction)) / step_fraction
 
 
@@ -288,7 +287,8 @@ def sensitivity(corner, vdd, workdir):
     """Averaged pad difference per s of D through the transistor path: rcavg's settled gain (its step run) times
     the change of the pads' mean difference over the change of D, both read at the pads over the runs' last
     frames. Also returns the two runs' (D, pad mean, pad mean a window earlier, averaged output, start
-    difference), the step fraction over the window and the settled gain."""
+    difference), the step fraction over the window, the settled gain and the averager's own start-corrected
+    slope."""
     spice.run(step_deck(corner, vdd), workdir, "step")
     ts, ws = spice.read_wrdata(workdir / "step.dat", ["v(avgp)-v(avgn)"])
     step = ws["v(avgp)-v(avgn)"] / STEP_V
@@ -298,19 +298,22 @@ def sensitivity(corner, vdd, workdir):
         raise SenseBenchError(f"rcavg's settled gain {dc_gain:.4f} is not 1")
     decks = {sign: sensitivity_deck(corner, vdd, sign * PH2_SHIFT, f"sens{sign:+d}.dat") for sign in (1, -1)}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {sign: pool.submit(spice.run, deck, workdir, f"sens{sign:+d}") for sign, (deck, _) in decks.items()}
+        # each run in its own folder: spice.run rewrites the folder's .spiceinit, which the other run may be reading
+        jobs = {sign: pool.submit(spice.run, deck, workdir / f"sens{sign:+d}", "sens") for sign, (deck, _) in decks.items()}
         for job in jobs.values():
             job.result()
     runs = {}
     for sign, (_, start) in decks.items():
-        t, w = spice.read_wrdata(workdir / f"sens{sign:+d}.dat", SENS_VECTORS)
+        t, w = spice.read_wrdata(workdir / f"sens{sign:+d}" / f"sens{sign:+d}.dat", SENS_VECTORS)
         d, pad_mean = pad_intervals(t, w["v(padp)-v(padn)"], SENS_STOP - SENS_WINDOW - FRAME, SENS_STOP)
         _, pad_before = pad_intervals(t, w["v(padp)-v(padn)"], SENS_STOP - 2 * SENS_WINDOW - FRAME,
                                       SENS_STOP - SENS_WINDOW)
         avg = window_mean(t, w["v(avgp)-v(avgn)"], SENS_STOP - SENS_WINDOW, SENS_STOP)
         runs[sign] = (d, pad_mean, pad_before, avg, start)
     slope = dc_gain * transistor_slope(runs[1][1], runs[-1][1], runs[1][0], runs[-1][0])
-    return slope, runs, fraction, dc_gain
+    # the averager's own reading, its start corrected: a cross-check, printed
+    change = settled_change(runs[1][3] - runs[-1][3], runs[1][4] - runs[-1][4], fraction)
+    return slope, runs, fraction, dc_gain, transistor_slope(change, 0.0, runs[1][0], runs[-1][0])
 
 
 def deck_head(corner, title):
@@ -476,7 +479,7 @@ def main():
     vdd = corner_vdd(args.corner)
     start = time.monotonic()
     try:
-        slope, runs, fraction, dc_gain = sensitivity(args.corner, vdd, workdir)
+        slope, runs, fraction, dc_gain, averaged = sensitivity(args.corner, vdd, workdir)
         cpu_sensitivity = spice.cpu_seconds()
         results = {s: seed_offset(args.corner, vdd, s, workdir) for s in SEEDS}
         cpu_fast = spice.cpu_seconds()
@@ -493,7 +496,6 @@ def main():
               f"{1e3 * balanced:.4f} mV from the flip, {1e3 * off_balance:.4f} mV from the ramp's foot (-3 mV, stages "
               f"3-4 off balance), the worse in offset_mv; time step {step * 1e12:g} ps")
     (d_a, pad_a, before_a, avg_a, start_a), (d_b, pad_b, before_b, avg_b, start_b) = runs[1], runs[-1]
-    change = settled_change(avg_a - avg_b, start_a - start_b, fraction)
     print(f"# sensitivity: pattern {''.join(map(str, PATTERN))} through clkpre, cmlmux4, outsw, idac, term, pads and rcavg "
           f"(nominal devices, {SENS_STEP * 1e12:g} ps step, {SENS_STOP * 1e9:g} ns), ph2's bench clock "
           f"+-{PH2_SHIFT * 1e12:g} ps: D at the pads {d_a * 1e12:+.3f} / {d_b * 1e12:+.3f} ps, pad mean difference "
@@ -501,7 +503,7 @@ def main():
           f"({before_a * 1e3:+.4f} / {before_b * 1e3:+.4f} the ns before), times rcavg's settled gain {dc_gain:.5f}")
     print(f"# rcavg outputs over the same window {avg_a * 1e3:+.4f} / {avg_b * 1e3:+.4f} mV (caps started at "
           f"{start_a * 1e3:+.2f} / {start_b * 1e3:+.2f} mV, step fraction {fraction:.4f}): "
-          f"{1e3 * change / (1e12 * (d_a - d_b)):.4f} mV/ps after the start correction, behind the pads' mean as the "
+          f"{averaged * 1e-9:.4f} mV/ps after the start correction, behind the pads' mean as the "
           f"output path's DAC still settles; pads' slope moved {1e3 * ((pad_a - pad_b) - (before_a - before_b)) / (1e12 * (d_a - d_b)):+.4f} mV/ps "
           f"over the last ns; equivalent swing {slope * 2 * FRAME * 1e3:.1f} mVppd")
     for s, (straight, swapped) in trim_like.items():

@@ -159,7 +159,10 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - CI with the unit-instance DAC: clean-clone run of 2e57f3d (the capacitor from the cascode's gate to x), 8 cores with the DAC's 20-seed runs at four corners (8 processes) and the DAC studies beside it: exit 0, SIGNOFF OPEN, 56 min 33 s, CI time 3,393 s, 171.0 CPU-minutes, every row met but the stretch rows timing_margin (0.091 UI at slow) and wire2x_eye_height_long (28.06 mV at slow), faults 4 of 4 in 511 s; not kept (the note above). Clean-clone run of bb053fe (Cx on x), 8 cores, the outstage bench at four corners on one core beside it for its first ~5 minutes: exit 0, SIGNOFF OPEN, 29 min 39 s, CI time 1,779 s, 151.3 CPU-minutes (8,863 s user, 215 s sys), 45 of 45 rows and every stretch row met, faults 4 of 4 in 212 s (dac_reference_unit: eye_height_short 106.8 / 111.7 / 89.2 / 89.6 mV); per corner (tt / slow / slow_lowr / fast) the lane took 830 / 747 / 816 / 853 CPU-s and the trim bench 340 / 319 / 324 / 352, both inside their 15 and 6 CPU-minutes at every corner; the faults ~20-22 CPU-minutes, past their 10.
 - CI of the documents after bb053fe, two clean clones side by side: dcc1d55 on 6 cores (taskset -c 2-7): exit 0, SIGNOFF OPEN, 38 min 45 s, CI time 2,325 s, 152.8 CPU-minutes, faults 4 of 4 in 394 s; 1680821 on 2 cores (taskset -c 0,1): exit 0, SIGNOFF OPEN, 1 h 17 min 14 s, CI time 4,635 s, 149.6 CPU-minutes, faults 4 of 4 in 551 s; every figure of both the same as in bb053fe.
 - CI of 80689c1 (documents since bb053fe), clean clone, 8 cores, nothing else running: exit 0, SIGNOFF OPEN, 25 min 47 s, CI time 1,547 s, 133.4 CPU-minutes (7,813 s user, 191 s sys), faults 4 of 4 in 183 s, every figure the same as in bb053fe; the drop against bb053fe's 151.3 CPU-minutes is the machine's (the code is the same).
-- sense bench, sensitivity through the transistors (pattern 0110 from the four clkpre, the main-tap mux, outsw, idac, term and the pads into rcavg, nominal devices, ph2's bench clock +-5 ps), first form: the rcavg outputs read over the last ns of a 5-6 ns run, the averager's caps started by .ic at the ideal answer (0.75 mV/ps x the bench's D) and the start corrected by rcavg's own step response (fraction 0.70 over that window at tt): 0.747 mV/ps at tt against 0.79 from the pads' own mean in the same runs; cause: the output path had not settled: the idac's mirror drain x falls from 99 mV (the operating point) to 92 mV at the first mux crossings and its OTA brings it back at ~0.6 mV/ns, so the pad swing rose from 168 to 176 mV peak over 5 ns (tt) and the averager, ~2.4 ns behind, read an earlier, smaller swing; starting the bench clocks in their running state (ph1 and ph2 high at the operating point, the pads at full swing, as the bench now does) left the same drift; fix: the figure is rcavg's settled gain (0.99999 at 30 ns, its step run from an ideal source) times the change of the pads' mean difference over the last ns per ps of D, D and the mean both from the pad crossings of the same runs; the averager's start-corrected reading is printed beside it (0.779 / 0.681 mV/ps at tt / slow_lowr against 0.7925 / 0.6925). Residual: the pads' slope still rose 0.0020 / 0.0016 mV/ps over the last ns (tt / slow_lowr), so the figure reads low by that rate times the DAC's remaining settling (in a trim the DAC has had 256 words of DAC_ON; a run long enough to show it was not made: ~6 CPU-s a ns of output path at a 4 ps step). Time step: 4 ps read 0.7925 against 0.7920 mV/ps at 3 ps (tt), 31 against 41 CPU-s for the pair.
-- sense bench, sensitivity at slow_lowr: 0.6925 mV/ps (D +9.924 / -9.829 ps at the pads; an equivalent swing of 277 mVppd with the main tap alone, R -20%) against the goal's 0.75; cause: the launch swing, not the sense path (rcavg's gain is 0.99999); fix: none in the circuits; tt reads 0.7925 (317 mVppd).
-- sense bench, hold drift from an off-balance start (the gate nodes at the ramp's foot, the pads at -3 mV, stages 3-4 off balance) beside the hold from the flip, each stage's change referred to the pads by its own gain: 0.39-0.81 mV over seeds 1-5 at tt and 0.57-0.99 mV at slow_lowr, against 0.10-0.38 and 0.04-0.37 mV from the flip; the 15-30 mV recorded above for such a hold was the sum of unreferred changes. The offset figure now takes the worse of the two holds: 0.961 / 1.287 mV at tt / slow_lowr (was 0.533 / 0.689 at tt / fast), within the row's 2 mV.
+- sense bench, sensitivity through the transistors (pattern 0110 from the four clkpre, the main-tap mux, outsw, idac, term and the pads into rcavg, nominal devices, ph2's bench clock +-5 ps), first form: the rcavg outputs read over the last ns of a 5-6 ns run, the averager's caps started by .ic at the ideal answer (0.75 mV/ps x the bench's D) and the start corrected by rcavg's own step response (fraction 0.70 over that window at tt): 0.747 mV/ps at tt against 0.79 from the pads' own mean in the same runs; cause: the output path had not settled: the idac's mirror drain x falls from 99 mV (the operating point) to 92 mV at the first mux crossings and its OTA brings it back at ~0.6 mV/ns, so the pad swing rose from 168 to 176 mV peak over 5 ns (tt) and the averager, ~2.4 ns behind, read an earlier, smaller swing; starting the bench clocks in their running state (ph1 and ph2 high at the operating point, the pads at full swing, as the bench now does) left the same drift; fix: the figure is rcavg's settled gain (0.99999 at 30 ns, its step run from an ideal source) times the change of the pads' mean difference over the last ns per ps of D, D and the mean both from the pad crossings of the same runs; the averager's start-corrected reading is printed beside it (0.7776 / 0.8613 / 0.6794 / 0.6792 mV/ps at tt / slow / slow_lowr / fast against 0.792 / 0.898 / 0.6911 / 0.6828). Residual: the pads' slope still rose 0.0026 / 0.0071 / 0.0022 / 0.0003 mV/ps over the last ns, so the figure reads low by that rate times the DAC's remaining settling (in a trim the DAC has had 256 words of DAC_ON); the same pair run to 20 ns at tt (4 ps step, 144 CPU-s) read 0.7938 mV/ps from the pads' mean and 0.7936 from the rcavg outputs themselves (step fraction 0.9993), against 0.7925 at 5 ns with that step: the 5 ns figure reads 0.16% low at tt, and the averager passes the pads' mean. The pads' mean moves less than their crossings: 0.792 mV/ps at tt is a 317 mVppd equivalent swing where the pad levels sit at about +-176 mV; with ph2's fall moved, the mux's windows 2 and 3 overlap or part for those 5 ps and the edge's shape changes with its crossing (not measured further).
+- sense bench, sensitivity time step: at 4 ps fast read 0.6708 mV/ps against 0.6814 at 2 ps, D at the pads 0.7 ps off (+10.76 / -10.80 against +10.04 / -9.99 ps) and D varying 0.27-0.44 ps rms period to period (0.09 at tt); fix: 3 ps, 0.6828 at fast (tt 0.7920 against 0.7925 at 4 ps).
+- sense bench, sensitivity runs side by side in one folder: one ngspice found no compact model ("Unknown model type bsimcmg_va") as the other run's spice.run rewrote the folder's .spiceinit while it read it; fix: a folder a run.
+- sense bench, sensitivity under the goal (>= 0.75 mV/ps at every corner), commit after 6f38c68 with the 3 ps step: tt 0.792, slow 0.898, slow_lowr 0.6911, fast 0.6828 mV/ps (equivalent swings 317 / 359 / 276 / 273 mVppd with the main tap alone); cause: the launch swing at slow_lowr (R -20%) and at fast, and the pads' mean moving less than their crossings (note above), not the averager (gain 0.9996-1.0000); fix: none in the circuits.
+- sense bench, hold drift from an off-balance start (the gate nodes at the ramp's foot, the pads at -3 mV, stages 3-4 off balance) beside the hold from the flip, each stage's change referred to the pads by its own gain: 0.39-0.81 / 0.40-0.66 / 0.57-0.99 / 0.76-1.40 mV over seeds 1-5 at tt / slow / slow_lowr / fast, against 0.10-0.38 / 0.04-0.49 / 0.04-0.37 / 0.08-0.69 mV from the flip; the 15-30 mV recorded above for such a hold was the sum of unreferred changes. The offset figure now takes the worse of the two holds: 0.961 / 0.965 / 1.287 / 1.405 mV (was 0.533 / 0.785 / 0.675 / 0.689), within the row's 2 mV; fast's seed 4 is the worst (0.000 + 1.405 mV).
 - sense bench, offset as a trim drives the path (`benches/sense.py --trim-seeds N`, not in the default run): en and az high for the logic's 256 az words from the operating point, az low, 48 settle words, the comparator clocked as rtl/trim_loop.sv does (high 2 words of 6, the answer read before the next decision), a +-1.5 mV ramp at 0.3 mV a decision straight, then swap high, 48 words, the same ramp swapped; the pads carry pattern 0110 (300 mVppd, 15 ps edges) throughout, where the logic sends PRBS during AUTOZERO. Seed 4 (the seed with the largest drift): straight +0.150 / swapped -0.150 mV, midpoint 0.000 mV at tt; +0.300 / -0.300, midpoint 0.000 mV at slow_lowr; the fast ramp read +0.150 / +0.300 mV for the same seed, so the fast ramp's straight offset is the one a trim's straight search sees and the swapped search cancels it (the logic's midpoint), within the 0.3 mV decision step. Cost: 277 / 310 CPU-s a seed (tt / slow_lowr; ~640 ns at a 10 ps step), so the five seeds at every corner would add ~23-26 CPU-minutes a corner against the bench's 2.5; left out of the default run for that reason. Not done: the hold from an off-balance state inside that run, and the other seeds and corners.
+- sense bench CPU after the sensitivity moved to the transistors and the second hold: 200 / 196 / 176 / 182 CPU-s at tt / slow / slow_lowr / fast (48-54 of it the sensitivity pair at 3 ps, ~1.5 a seed the two holds), on a machine whose other jobs held a load of 4-6 on its 8 cores; the bench of 142e7de (ideal pattern source into the sense path) read 189 CPU-s at tt on it at the same time, against the 67-70 recorded in CI, so the 2.5 CPU-minutes a corner could not be checked here; what the budget leaves out: the trim-like offset for every seed (~23-26 CPU-minutes a corner).

@@ -177,7 +177,7 @@ def test_settled_change_solves_the_start():
     assert sense.settled_change(read, start, s) == pytest.approx(settled, rel=1e-12)
     assert sense.settled_change(-read, -start, s) == pytest.approx(-settled, rel=1e-12)
     assert sense.settled_change(read, start, 1.0) == pytest.approx(read)
-    for bad in (0.3, 1.2, np.nan):
+    for bad in (0.1, 1.2, np.nan):
         with pytest.raises(SenseBenchError):
             sense.settled_change(read, start, bad)
 
@@ -273,7 +273,7 @@ def test_trim_schedule_az_then_two_searches():
 def test_main_prints_the_figures(monkeypatch, tmp_path, capsys):
     """main's report from canned run results: figure names without the bench prefix, the worse hold counted."""
     runs = {1: (10e-12, 7.9e-3, 7.88e-3, 9.4e-3, 7.5e-3), -1: (-10e-12, -8.0e-3, -7.98e-3, -6.1e-3, -7.5e-3)}
-    monkeypatch.setattr(sense, "sensitivity", lambda *a: (0.795e9, runs, 0.7, 0.99999))
+    monkeypatch.setattr(sense, "sensitivity", lambda *a: (0.795e9, runs, 0.7, 0.99999, 0.78e9))
     monkeypatch.setattr(sense, "seed_offset", lambda c, v, s, w: (0.15e-3 * (-1) ** s, 1.2e-3, 0.8e-3, 1e-11,
                                                                   0.2e-3, 0.8e-3))
     monkeypatch.setattr(sense, "trim_offset", lambda *a: (0.15e-3, -0.15e-3))

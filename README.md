@@ -61,7 +61,7 @@ DAC; the channel, logic and flow figures are the same as in the runs of 9ad17ca 
 | trim_step | trim.step_max_ps | ≤ 0.5 ps | all four | met: 0.334 / 0.492 / 0.391 / 0.270 ps | schematic, mismatch |
 | trim_monotonic | trim.step_min_ps | ≥ 0 ps | all four | met: 0.247 / 0.311 / 0.240 / 0.089 ps | schematic, mismatch |
 | trim_seeds | trim.seeds | ≥ 5 | all four | met: 5 (seeds 1-5) | bench |
-| sense_offset | sense.offset_mv | ≤ 2 mV | all four | met at tt and slow_lowr: 0.961 / 1.287 mV, worst of 5 seeds, after the worse of two 30 µs holds, from the flip and from an off-balance start (0.15 / 0.30 right after auto-zero; sense bench of e487db9); slow and fast not rerun since (0.785 / 0.689 mV with the hold from the flip alone) | schematic, mismatch |
+| sense_offset | sense.offset_mv | ≤ 2 mV | all four | met: 0.961 / 0.965 / 1.287 / 1.405 mV, worst of 5 seeds, after the worse of two 30 µs holds, from the flip and from an off-balance start (0.15 / 0.30 / 0.30 / 0.00 right after auto-zero; sense bench, make sense, on the sense-bench branch after 6f38c68) | schematic, mismatch |
 | sense_seeds | sense.seeds | ≥ 5 | all four | met: 5 (seeds 1-5) | bench |
 | wire2x_eye_height_long (stretch) | wire2x.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 35.58 / 41.39 mV (40.93 / 41.56 without the doubling, model bench) | model, wire loads of clkpre and cmlmux4 doubled |
 | wire2x_ui_error_trimmed (stretch) | wire2x.ui_error_trimmed_ps | ≤ 1.5 ps | slow | met: 1.033 ps over seeds 1-2 | schematic, mismatch (the DAC nominal), wire loads doubled |
@@ -82,7 +82,7 @@ DAC; the channel, logic and flow figures are the same as in the runs of 9ad17ca 
 | channel_short_loss | channel.short_loss_db | 4.75-5.25 dB | once | met: 5.05 | channel model |
 | channel_long_loss | channel.long_loss_db | 13.75-14.25 dB | once | met: 14.08 | channel model |
 | channel_fext_strongest / _weakest | channel.fext_*_db | -30.5 to -29.5 dB | once | met: -30.00 / -30.01 | channel model |
-| goal sense.sensitivity_mv_per_ps | | recorded | all four | tt 0.7925, slow_lowr 0.6925 mV/ps (under 0.75: the main tap alone launches ~277 mVppd there) through the output path into rcavg, D read at the pads (sense bench of e487db9); slow and fast not run with it; the goal itself is pending with a 'tool:' reason: signoff's goals see only spec rows' figures | schematic (sense bench) |
+| goal sense.sensitivity_mv_per_ps | | recorded | all four | 0.792 / 0.898 / 0.6911 / 0.6828 mV/ps through the output path into rcavg, D read at the pads (slow_lowr and fast under 0.75: equivalent swings of 276 / 273 mVppd with the main tap alone; same runs as sense_offset); the goal itself is pending with a 'tool:' reason: signoff's goals see only spec rows' figures | schematic (sense bench) |
 
 **The lane runs the logic's codes.** At each corner the lane bench first builds that corner's model from its
 own block simulations and trains the RTL's ss_lms (Icarus, cocotb) on it for the long channel with both
@@ -173,7 +173,9 @@ off balance, as most search decisions leave them); ngspice's devices are silent 
 it. The sensitivity runs pattern 0110 from the four clkpre (code 64), the main-tap mux, outsw, idac, term and
 the pads (trim.py's deck, nominal devices) into rcavg, with ph2's bench clock 5 ps late and then early; D
 comes from the pad crossings and the figure is rcavg's settled gain (its own step run) times the change of the
-pads' mean difference per ps of D: 0.7925 mV/ps at tt, 0.6925 at slow_lowr (doc/design_notes.rst). The sense path hangs on the
+pads' mean difference per ps of D: 0.792 / 0.898 / 0.6911 / 0.6828 mV/ps at tt / slow / slow_lowr / fast
+(doc/design_notes.rst). `--trim-seeds N` also runs seed N as a trim drives the path (256 auto-zero words, the
+comparator at the logic's rate, straight and swapped; ~5 CPU-minutes a seed, not in the default run). The sense path hangs on the
 pads behind rcavg's 4 kΩ and is off in mission; the lane does not carry it. A planted slip (the crossbar
 released first, `tests/faults/sense_release_order.patch`) must fail sense_offset: it reads 3 mV, the ramp's
 span, at every corner.
