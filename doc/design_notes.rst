@@ -162,7 +162,7 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - sense bench, sensitivity through the transistors (pattern 0110 from the four clkpre, the main-tap mux, outsw, idac, term and the pads into rcavg, nominal devices, ph2's bench clock +-5 ps), first form: the rcavg outputs read over the last ns of a 5-6 ns run, the averager's caps started by .ic at the ideal answer (0.75 mV/ps x the bench's D) and the start corrected by rcavg's own step response (fraction 0.70 over that window at tt): 0.747 mV/ps at tt against 0.79 from the pads' own mean in the same runs; cause: the output path had not settled: the idac's mirror drain x falls from 99 mV (the operating point) to 92 mV at the first mux crossings and its OTA brings it back at ~0.6 mV/ns, so the pad swing rose from 168 to 176 mV peak over 5 ns (tt) and the averager, ~2.4 ns behind, read an earlier, smaller swing; starting the bench clocks in their running state (ph1 and ph2 high at the operating point, the pads at full swing, as the bench now does) left the same drift; fix: the figure is rcavg's settled gain (0.99999 at 30 ns, its step run from an ideal source) times the change of the pads' mean difference over the last ns per ps of D, D and the mean both from the pad crossings of the same runs; the averager's start-corrected reading is printed beside it (0.7776 / 0.8613 / 0.6794 / 0.6792 mV/ps at tt / slow / slow_lowr / fast against 0.792 / 0.898 / 0.6911 / 0.6828). Residual: the pads' slope still rose 0.0026 / 0.0071 / 0.0022 / 0.0003 mV/ps over the last ns, so the figure reads low by that rate times the DAC's remaining settling (in a trim the DAC has had 256 words of DAC_ON); the same pair run to 20 ns at tt (4 ps step, 144 CPU-s) read 0.7938 mV/ps from the pads' mean and 0.7936 from the rcavg outputs themselves (step fraction 0.9993), against 0.7925 at 5 ns with that step: the 5 ns figure reads 0.16% low at tt, and the averager passes the pads' mean. The pads' mean moves less than their crossings: 0.792 mV/ps at tt is a 317 mVppd equivalent swing where the pad levels sit at about +-176 mV; with ph2's fall moved, the mux's windows 2 and 3 overlap or part for those 5 ps and the edge's shape changes with its crossing (not measured further).
 - sense bench, sensitivity time step: at 4 ps fast read 0.6708 mV/ps against 0.6814 at 2 ps, D at the pads 0.7 ps off (+10.76 / -10.80 against +10.04 / -9.99 ps) and D varying 0.27-0.44 ps rms period to period (0.09 at tt); fix: 3 ps, 0.6828 at fast (tt 0.7920 against 0.7925 at 4 ps).
 - sense bench, sensitivity runs side by side in one folder: one ngspice found no compact model ("Unknown model type bsimcmg_va") as the other run's spice.run rewrote the folder's .spiceinit while it read it; fix: a folder a run.
-- sense bench, sensitivity under the goal (>= 0.75 mV/ps at every corner), commit after 6f38c68 with the 3 ps step: tt 0.792, slow 0.898, slow_lowr 0.6911, fast 0.6828 mV/ps (equivalent swings 317 / 359 / 276 / 273 mVppd with the main tap alone); cause: the launch swing at slow_lowr (R -20%) and at fast, and the pads' mean moving less than their crossings (note above), not the averager (gain 0.9996-1.0000); fix: none in the circuits.
+- sense bench, sensitivity under the goal (>= 0.75 mV/ps at every corner), the sense bench of 9c526ff (3 ps step): tt 0.792, slow 0.898, slow_lowr 0.6911, fast 0.6828 mV/ps (equivalent swings 317 / 359 / 276 / 273 mVppd with the main tap alone); cause: the launch swing at slow_lowr (R -20%) and at fast, and the pads' mean moving less than their crossings (note above), not the averager (gain 0.9996-1.0000); fix: none in the circuits.
 - sense bench, hold drift from an off-balance start (the gate nodes at the ramp's foot, the pads at -3 mV, stages 3-4 off balance) beside the hold from the flip, each stage's change referred to the pads by its own gain: 0.39-0.81 / 0.40-0.66 / 0.57-0.99 / 0.76-1.40 mV over seeds 1-5 at tt / slow / slow_lowr / fast, against 0.10-0.38 / 0.04-0.49 / 0.04-0.37 / 0.08-0.69 mV from the flip; the 15-30 mV recorded above for such a hold was the sum of unreferred changes. The offset figure now takes the worse of the two holds: 0.961 / 0.965 / 1.287 / 1.405 mV (was 0.533 / 0.785 / 0.675 / 0.689), within the row's 2 mV; fast's seed 4 is the worst (0.000 + 1.405 mV).
 - sense bench, offset as a trim drives the path (`benches/sense.py --trim-seeds N`, not in the default run): en and az high for the logic's 256 az words from the operating point, az low, 48 settle words, the comparator clocked as rtl/trim_loop.sv does (high 2 words of 6, the answer read before the next decision), a +-1.5 mV ramp at 0.3 mV a decision straight, then swap high, 48 words, the same ramp swapped; the pads carry pattern 0110 (300 mVppd, 15 ps edges) throughout, where the logic sends PRBS during AUTOZERO. Seed 4 (the seed with the largest drift): straight +0.150 / swapped -0.150 mV, midpoint 0.000 mV at tt; +0.300 / -0.300, midpoint 0.000 mV at slow_lowr; the fast ramp read +0.150 / +0.300 mV for the same seed, so the fast ramp's straight offset is the one a trim's straight search sees and the swapped search cancels it (the logic's midpoint), within the 0.3 mV decision step. Cost: 277 / 310 CPU-s a seed (tt / slow_lowr; ~640 ns at a 10 ps step), so the five seeds at every corner would add ~23-26 CPU-minutes a corner against the bench's 2.5; left out of the default run for that reason. Not done: the hold from an off-balance state inside that run, and the other seeds and corners.
 - sense bench CPU after the sensitivity moved to the transistors and the second hold: 200 / 196 / 176 / 182 CPU-s at tt / slow / slow_lowr / fast (48-54 of it the sensitivity pair at 3 ps, ~1.5 a seed the two holds), on a machine whose other jobs held a load of 4-6 on its 8 cores; the bench of 142e7de (ideal pattern source into the sense path) read 189 CPU-s at tt on it at the same time, against the 67-70 recorded in CI, so the 2.5 CPU-minutes a corner could not be checked here; what the budget leaves out: the trim-like offset for every seed (~23-26 CPU-minutes a corner).

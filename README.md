@@ -61,7 +61,7 @@ DAC; the channel, logic and flow figures are the same as in the runs of 9ad17ca 
 | trim_step | trim.step_max_ps | ≤ 0.5 ps | all four | met: 0.334 / 0.492 / 0.391 / 0.270 ps | schematic, mismatch |
 | trim_monotonic | trim.step_min_ps | ≥ 0 ps | all four | met: 0.247 / 0.311 / 0.240 / 0.089 ps | schematic, mismatch |
 | trim_seeds | trim.seeds | ≥ 5 | all four | met: 5 (seeds 1-5) | bench |
-| sense_offset | sense.offset_mv | ≤ 2 mV | all four | met: 0.961 / 0.965 / 1.287 / 1.405 mV, worst of 5 seeds, after the worse of two 30 µs holds, from the flip and from an off-balance start (0.15 / 0.30 / 0.30 / 0.00 right after auto-zero; sense bench, make sense, on the sense-bench branch after 6f38c68) | schematic, mismatch |
+| sense_offset | sense.offset_mv | ≤ 2 mV | all four | met: 0.961 / 0.965 / 1.287 / 1.405 mV, worst of 5 seeds, after the worse of two 30 µs holds, from the flip and from an off-balance start (0.15 / 0.30 / 0.30 / 0.00 right after auto-zero; the sense bench of 9c526ff, make sense CORNER=...) | schematic, mismatch |
 | sense_seeds | sense.seeds | ≥ 5 | all four | met: 5 (seeds 1-5) | bench |
 | wire2x_eye_height_long (stretch) | wire2x.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 35.58 / 41.39 mV (40.93 / 41.56 without the doubling, model bench) | model, wire loads of clkpre and cmlmux4 doubled |
 | wire2x_ui_error_trimmed (stretch) | wire2x.ui_error_trimmed_ps | ≤ 1.5 ps | slow | met: 1.033 ps over seeds 1-2 | schematic, mismatch (the DAC nominal), wire loads doubled |
