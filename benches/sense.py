@@ -53,7 +53,7 @@ OUTPUT_CELLS = ["clkpre", "cmlmux4", "outsw", "idac", "term"]
 # it falls); the pads carry pattern 0110 with 15 ps edges throughout, the ramp rides on it
 WORD_S = 1e-9
 AZ_WORDS = 256
-SETTLE_WORDS = 48
+SETTLE_WORDS = 32
 CMP_HIGH_WORDS = 2
 CMP_PERIOD_WORDS = 6
 TRIM_SPAN = 1.5e-3            # +-1.5 mV: the fast ramp's offsets are within 0.3 mV; the lag is 0.2 mV at this rate

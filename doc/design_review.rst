@@ -74,9 +74,10 @@ the test or run that covers it. "not built yet" marks work of later parts of the
    * - B6
      - major
      - pulse-width distortion biases the detector by 2w; a repeated ABABA word averages to -20 ps
-     - inverted pattern averaged; two-word cycle ABABA/BABAB
-     - ``logic`` bench, trim_cases pulse_width_distortion (w = +-1 ps); the harness checks every trim word is a
-       frame of the two-word cycle
+     - inverted pattern averaged; the calibration patterns repeat every frame (0110, 1010, 1100: each averages to
+       zero at its target, so no word-rate ripple is left there; R13)
+     - ``logic`` bench, trim_cases pulse_width_distortion (w = +-1 ps); the harness refuses any trim word that is
+       not five equal frames of a calibration pattern (model/sense.py word_pattern)
    * - A4/B7
      - major
      - a single RC of 4 ns leaves 2-3 ps of ripple error; the stop rule fails under noise
@@ -152,7 +153,8 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - minor
      - sensitivity (V/2) dUI/400 ps gives 0.375 mV/ps, not 0.75
      - V_ppd dUI / 400 ps
-     - tests/test_sense_model.py: 0.75 mV/ps at 300 mVppd
+     - tests/test_sense_model.py: 0.75 mV/ps at 300 mVppd; ``sense`` bench: sensitivity through the transistor
+       output path (R14)
    * - A10/C11
      - minor
      - 8 clock nets, not 4; the slice's VDD pin alone misses the far-end termination's 4.2 mW
@@ -169,19 +171,19 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - fast corner, +-12 ps of trim: ph1 9 ps early, ph2 9 ps late. The first Gauss-Seidel step aims ph1 midway
        between ph0 and the uncorrected ph2 and needs +13.5 ps; the end code shows no flip and trim_fail is
        raised, though later sweeps converge (second review of the plan)
-     - a code is clamped at a range end and the sweeps go on; trim_fail only from the last sweep (a pair of
-       searches off the same end, or a code ending at 0 or 127)
-     - ``logic`` bench, trim_cases fast_corner_clamped_first_step (ph1 clamped at 127 in sweep 1, no fail);
+     - a code is clamped at a range end and the sweeps go on; trim_fail only from the last sweep. The loop on the
+       duty-cycle targets (R13) lands ph1 in one sweep; the case now has ph1 needing code 127.0 (11.9 ps early)
+     - ``logic`` bench, trim_cases fast_corner_clamped_first_step (ph1 at 127 after sweep 1, no fail, 0.071 ps);
        rows trim_clamp_case_fail, trim_clamp_case_clamped, trim_clamp_case_ui_error (signoff/tx_slice.toml)
    * - R2
      - major
      - slow corner, 0.5 ps steps, ph1..ph3 late by 1.84, 2.20, 1.59 ps: a loop that stops once no code moved by
        more than 1 LSB stops after one sweep with an interval 1.34 ps long, against a 0.7 ps budget; 0.1 mV of
        sense residual then reaches 1.54 ps (second review of the plan)
-     - stop only after a whole sweep in which no code moved, or after 6 sweeps; ties of the four-flip mean
-       rounded up on ph1 and ph3 and down on ph2
-     - ``logic`` bench, trim_cases slow_corner_small_errors (0.1 mV residual bias): worst 0.34 ps; rows
-       trim_stop_case_fail, trim_stop_case_ui_error (signoff/tx_slice.toml)
+     - the loop on the duty-cycle targets (R13) stops after a sweep with no net move, or from the third sweep one
+       with none over 1 LSB; the differential target probes in half codes
+     - ``logic`` bench, trim_cases slow_corner_small_errors (0.1 mV residual bias): worst 0.39 ps after 2 sweeps;
+       rows trim_stop_case_fail, trim_stop_case_ui_error (signoff/tx_slice.toml)
    * - R3
      - blocker
      - a lane corner costs 44-49 CPU-minutes (4.5 CPU-seconds a bit); the four lanes alone need ~190 CPU-minutes,
@@ -247,14 +249,15 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - major
      - trim_loop clipped a search at a range end: ph1 needing code -3.4 with +2 mV offset ended at 1/67/66 with
        no fail and 1.32 ps of UI error; ph1 needing 126.6 failed
-     - searches run 32 codes past each end by moving the neighbours; trim_fail only for a mean flip over half a
-       code outside 0..127
+     - on the duty-cycle targets a clamped phase's partner (ph1 or ph3) takes the excess, so a flip past a range
+       end is still found; trim_fail only for a need over half a code outside 0..127; ph2 has no partner and fails
+       where its need lies within the comparator offset of a range end
      - ``logic`` bench, trim_cases range_end_just_inside, range_end_just_outside_fails
    * - R9
      - major
      - after a trim time-out the codes kept moving in FAIL (trim1..3 changed 151 times over 40,000 words), and
        calibration_cannot_succeed said "codes frozen" without checking it
-     - every code output held while the fail flag is latched
+     - every code output held while the fail flag is latched; the loop itself stops in FAIL (R19)
      - ``logic`` bench, top_cases calibration_cannot_succeed and trim_timeout_fails (5,000 words in FAIL with
        register writes: no code output moves)
    * - R10
@@ -273,3 +276,75 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - the benches write their plots into the run folder, doc/plots only by make plots; each title names its
        bench, corner and commit
      - make plots; txslice/plots.py run_label
+   * - R13
+     - blocker
+     - the trim closed on an ideal sense model (rectangles on the gate-level delay tables); the specification's
+       frames through the transistors (clkpre, mux, outsw, pads) at slow read 1.8-4.3 mV of pattern bias, nominal,
+       codes 64, where every pad UI is 50.0 ps; a loop that zeroed them left seed 1's UIs at 53.9 / 47.4 / 48.2 /
+       50.6 ps (3.9 ps worst)
+     - calibration patterns that repeat every frame (0110, 1010, 1100 and complements), each read by its own
+       target of the loop (ph2; ph1 and ph3 together; ph1 against ph3): -0.07 / +0.02 / -0.02 mV at slow in the
+       same run; the sense model takes each pattern's bias and slope from a transistor run of the patterns at two
+       code settings, per seed in the trim bench, nominal in the lane and model benches (doc/design_notes.rst)
+     - ``trim`` bench: ui_error_trimmed at every corner with the seed's pattern readings printed (1.304 ps at slow,
+       463414e); ``model`` bench: pattern_offset_ps_* at every corner (the nominal readings in ps: 0.09 / -0.03 /
+       0.09 at slow); tests/test_trim.py test_logic_run_without_measured_patterns_fails and
+       test_logic_follows_a_measured_pattern_bias; dev/frames_probe.py (both pattern sets, one run)
+   * - R14
+     - major
+     - the sense bench's 0.75 mV/ps was an ideal 300 mVppd source's arithmetic into rcavg alone; through the
+       transistors at slow it read 0.965 mV/ps
+     - the sensitivity measured through clkpre, mux, outsw, idac, term and the pads into rcavg, D read at the pads
+     - ``sense`` bench: sensitivity_mv_per_ps, row sense_sensitivity: 0.792 / 0.898 / 0.691 / 0.683 mV/ps at tt /
+       slow / slow_lowr / fast (sense bench of 9c526ff): missed at slow_lowr and fast, in signoff/pending with its
+       cause (the main tap alone swings 273-276 mVppd where R is 20% low)
+   * - R15
+     - major
+     - the sense bench took auto-zero from the operating point, decided with the pads still, clocked the
+       comparator at 1 GHz, never swapped its inputs, and held from the flip only (15 mV once seen off balance)
+     - the hold also from an off-balance start (the pads 3 mV off, stages 3-4 off balance), the worse of the two
+       in the row; a trim-like run (auto-zero for the logic's 256 words in a transient, the comparator at the
+       logic's rate, straight and swapped, a pattern on the pads)
+     - ``sense`` bench: offset_mv, the worse hold: 0.961 / 0.965 / 1.287 / 1.405 mV (9c526ff); the trim-like run
+       behind ``--trim-seeds N`` (seed 4 at tt and slow_lowr: +-0.15 / +-0.30 mV straight and swapped, midpoint
+       0.000), not in CI: ~5 CPU-minutes a seed
+   * - R16
+     - major
+     - the trimmed UIs averaged the two data polarities: one polarity read 1.870 ps at slow (seed 1: falling
+       crossings late by 0.94-1.69 ps), from outsw's pair, one 800-fin device a side under the full 10 mV
+     - outsw as unit devices, 8 of 25 fins a size a side; the row's figure is the worst of every UI of both
+       polarities (each bit width of 1010 and 0101, rise to rise, fall to fall)
+     - ``trim`` bench: ui_error_trimmed_ps (1.304 ps at slow, 463414e), the polarity average beside it (0.643),
+       pulse_width_distortion_ps (0.72, from 1.66)
+   * - R17
+     - major
+     - the trim range at fast was 10.51 ps, where seed 1 with 55/55/45/45 needs 10 ps plus its own predriver
+       offset (1 of 10 fast runs flagged fail); the largest step at slow 0.492 ps against 0.5
+     - open: a hybrid trim cell (half the ideal capacitor, and PMOS gate capacitance, whose value rises at fast
+       against R's fall) met the range on seeds 1-2 at fast (14.19 ps, 13.07 needed) and the step at slow (0.422
+       ps), but added 7-13 ps of delay and doubled the characterisation's CPU: not adopted (doc/design_notes.rst);
+       with the ideal-C cell the loop on the measured patterns flags 3 of 10 fast runs (trim_fails, pending)
+     - ``trim`` bench: rows trim_range, trim_step, trim_fails at every corner
+   * - R18
+     - major
+     - 6 of 10 trim runs at slow stopped at max_sweeps (14,292-28,992 words); the whole sequence passed 20,000
+       words
+     - the loop on the duty-cycle targets, later searches narrow (+-15 codes) around the committed code, a stop
+       that means convergence; settle 32 words at reset
+     - ``trim`` bench: words_max and unconverged_runs (11,028 and 0 at slow); ``model`` bench:
+       training_words_total, row training_words_total (8,965 at slow); ``logic`` bench, top_cases
+       training_long_channel (trim plus adaptation within 20,000 words)
+   * - R19
+     - major
+     - after a trim time-out the loop ran on in FAIL: STATUS stepped through 0x2e, 0x102e, 0x202e, 0x306e and the
+       committed codes took 3 values
+     - the sequencer's FAIL holds the loop's abort; in FAIL tx_logic takes the loop's committed codes
+     - ``logic`` bench, top_cases trim_timeout_fails (trim_init held) and trim_timeout_after_commits (ph2's
+       committed code held): the loop idle, codes at the committed ones, STATUS still over 5,000 words
+   * - R20
+     - major
+     - the launch swing was read as the peak of mid-bit samples, the first bits after each change: 291.1 mVppd at
+       slow_lowr where the settled bits give 263
+     - launch swing from the settled levels of runs of 8 equal bits; the peak printed beside
+     - ``driver`` bench: launch_swing_mvppd 261.0 at slow_lowr (peak 291.1), worst seed 255.4 (8670ff2);
+       tests/test_driver_benches.py settled_swing known answers

@@ -126,8 +126,8 @@ reads as no flip.
 
 Words at 32 settle words: a decision 51 (settle, 18 for three comparator clocks, the step word); sweep 1
 3 x 4 x 8 decisions = 4,900 words, each later sweep 3 x 4 x 5 = 3,060 (13 decisions a search that falls
-back): two sweeps 7,964 words, three about 11,000, the cap of six about 20,200. At the register default
-(48 settle words) a decision takes 67 words.
+back): two sweeps 7,964 words, three about 11,000, the cap of six about 20,200. 32 is the register default
+(rcavg settles to 1e-3 in 28 ns at slow; 4 words of pad latency).
 
 Tap adaptation (``ss_lms``)
 ---------------------------
@@ -239,7 +239,7 @@ Registers (``tx_regs``)
    * - 0x08
      - SETTLE
      - 0x0630
-     - [7:0] settle_words (48), [10:8] max_sweeps (6)
+     - [7:0] settle_words (32), [10:8] max_sweeps (6)
    * - 0x09
      - TRIM_TIMEOUT
      - 60000

@@ -263,11 +263,11 @@ def test_trim_offsets_missing_flip_fails():
 def test_trim_schedule_az_then_two_searches():
     t_az, sections, t_stop = sense.trim_schedule()
     assert t_az == pytest.approx(256e-9)
-    assert sections[0][1] == pytest.approx(304e-9)                   # 48 settle words after auto-zero
+    assert sections[0][1] == pytest.approx(288e-9)                   # 32 settle words after auto-zero
     assert [swap for swap, _, _ in sections] == [0, 1]
     up = sections[0][2]
     assert up[2][0] - up[1][0] == pytest.approx(10 * 6e-9)           # 10 decisions of 0.3 mV to the peak
-    assert t_stop == pytest.approx(sections[1][2][-1][0] + 48e-9)
+    assert t_stop == pytest.approx(sections[1][2][-1][0] + 32e-9)
 
 
 def test_main_prints_the_figures(monkeypatch, tmp_path, capsys):
