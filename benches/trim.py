@@ -281,7 +281,7 @@ def pattern_readings(averages, tables):
     settings = pattern_settings()
     out = {}
     for slots in sense.calibration_patterns():
-        d = [sense.interval_difference_s(slots, clocks.unit_intervals_s(settings[s][1:])) for s in (0, 1)]
+        d = [sense.interval_difference_s(slots, clocks.unit_intervals_s(settings[s])) for s in (0, 1)]
         v = [averages[(s, slots)] for s in (0, 1)]
         if abs(d[1] - d[0]) < 1e-12:
             raise ValueError(f"pattern {sense.pattern_name(slots)}: the settings move its D by under 1 ps")
@@ -497,7 +497,7 @@ def run_corner(corner, vdd, workdir, seeds=SEEDS):
         jobs = {}
         for seed in seeds:
             for i, (set_name, offsets) in enumerate(ERROR_SETS.items()):
-                trimmed = [TRIM_CENTRE] + outcomes[f"seed {seed} {set_name}"]["codes"]
+                trimmed = list(outcomes[f"seed {seed} {set_name}"]["codes"])   # ph0..ph3
                 deck = check_deck(corner, vdd, offsets, [TRIM_CENTRE] * 4, trimmed,
                                   tables[seed][:, TRIM_CENTRE], "check.dat")
                 jobs[(seed, set_name)] = (pool.submit(simulate, deck, seed, workdir / f"seed{seed}_set{i}",

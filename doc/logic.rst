@@ -14,7 +14,7 @@ Every output is a flop or a constant after reset: no output is unknown.
                       │ MISSION   │ done     ▼          ▼
                       └───────────┘     trim_loop    ss_lms ──► tap codes ──► idac switches
                                            │  │
-                 prbs_gen ──┐              │  └──► trim codes ph1..ph3 ──► clkpre caps
+                 prbs_gen ──┐              │  └──► trim codes ph0..ph3 ──► clkpre caps
                  pat_word ──┤► word mux ──┴──► word[19:0] ──► ser5
                             ┘                        chk_word ──► prbs_chk
 
@@ -36,7 +36,7 @@ Modules
    * - ``tx_regs``
      - 32 x 16-bit registers (map below); write on ``reg_we``, read ``reg_rdata`` one cycle after ``reg_addr``
    * - ``trim_loop``
-     - phase trim of ph1..ph3 against ph0 (below)
+     - phase trim of ph0..ph3 (below)
    * - ``ss_lms``
      - sign-sign LMS of pre, post1 and post2 (below)
    * - ``train_seq``
@@ -47,8 +47,10 @@ Modules
 Phase trim (``trim_loop``)
 --------------------------
 
-Boundary b_k ends slot k and is set by ph(k) alone; ph0 is the reference, ph1..ph3 take 7-bit codes (a larger
-code delays the phase). UI_k = b_k - b_k-1, UI_0 = b_0 + 200 ps - b_3. The main tap alone sends one 4-bit
+Boundary b_k ends slot k and is set by ph(k) alone; each phase takes a 7-bit code (a larger code delays the
+phase). UI_k = b_k - b_k-1, UI_0 = b_0 + 200 ps - b_3. Only the intervals matter, so no phase is the reference:
+every target moves a pair against each other or together, and the four codes' common delay stays where the start
+codes put it. The main tap alone sends one 4-bit
 pattern in every frame of every word (5 frames a word, ``pat_word`` bit i = slot i % 4, bit 0 first in time),
 so every transition has the same history and the mux's ISI adds no pattern-dependent bias. The averaged pad
 voltage is V_ppd x reading / 400 ps; the inverted pattern reads the negative, and a pulse-width distortion
@@ -63,11 +65,11 @@ adds the same sign to both.
      - inverted
      - reading
      - probe (delta d from the committed codes)
-   * - ph2 against ph0
+   * - ph2 against ph0, pair
      - 0110
      - 1001
      - (UI1+UI2) - (UI3+UI0) = 2(b2 - b0) - 200 ps
-     - code2 + d; rises with d
+     - code2 + ceil(d/2), code0 - floor(d/2); rises with d
    * - ph1 and ph3, common
      - 1010
      - 0101
@@ -79,14 +81,18 @@ adds the same sign to both.
      - (UI0+UI1) - (UI2+UI3) = 2(b1 - b3) + 200 ps
      - code1 + ceil(d/2), code3 - floor(d/2); rises with d
 
-All three read zero when every UI is 50 ps. Both pair targets probe in half codes (an odd d moves ph1 alone):
-common then sets code1 + code3 to one code, differential reads code1 - code3 to one code and sets the even d
-nearest its crossing, which keeps code1 + code3. Whole steps would keep code1 + code3 at the parity of the
-start codes and read code1 - code3 to two codes (static model of the rules, 300 random +-6 ps sets at 0.5 ps
-a code, no offset: worst 0.82 ps, 5% over 0.7 ps; half codes: 0.66 ps, none over). A phase of the pair past 0
-or 127 stops there and its partner takes the excess (common: the same way, differential: the other), so the
-reading stays linear in d until both stop. ph2 has no partner: a need within the offset of its range end
-reads as no flip.
+All three read zero when every UI is 50 ps. Every target probes in half codes (an odd d moves ph2 or ph1
+alone): common then sets code1 + code3 to one code; pair and differential read code2 - code0 and code1 - code3
+to one code and set the even d nearest the crossing, which keeps code0 + code2 and code1 + code3. The pair thus
+keeps b0 + b2, so 1010's reading does not move with it, and 1100 sees neither b0 nor b2: each target leaves
+the others' readings alone. A relative error of ph2 against ph0 needs half of it from each (10 ps late: 5 ps
+each). Whole steps on the differential would keep code1 + code3 at the parity of the start codes and read
+code1 - code3 to two codes (static model of the ph0-fixed loop, 300 random +-6 ps sets at 0.5 ps a code, no
+offset: worst 0.82 ps, 5% over 0.7 ps; half codes: 0.66 ps, none over). The pair costs little there
+(``python3 dev/trim_static.py``, another draw of 300: ph0 fixed and pair both 0.671 ps worst, none over 0.7,
+mean 0.368 / 0.375 ps). A phase of a pair past 0 or 127 stops
+there and its partner takes the excess (common: the same way, pair and differential: the other), so the
+reading stays linear in d until both stop.
 
 .. list-table::
    :header-rows: 1
@@ -104,10 +110,10 @@ reads as no flip.
    * - one target
      - four searches (normal/inverted pattern x straight/swapped inputs); new d = the nearest to the four
        flips' mean less 1/2 (a flip is the first d above the crossing; offset cancels in each pair, pulse-width
-       distortion between the pairs); a tie rounds down on ph2, up on common; differential takes the nearest
+       distortion between the pairs); a tie rounds up on common; pair and differential take the nearest
        even d
    * - sweep
-     - ph2, then common (it reads b2), then differential; with linear equal tables one sweep lands every code
+     - pair, then common, then differential; with linear equal tables one sweep lands every code
    * - stop
      - converged (``converged`` high at done): a sweep that moves no code, or from the third sweep on one that
        moves none by more than 1 LSB (comparator noise); a move is the code at the sweep's end against its
@@ -227,7 +233,8 @@ Registers (``tx_regs``)
    * - 0x05
      - TRIM_REF
      - 0x4040
-     - [6:0] ph0 code (reference), [14:8] start code of ph1..ph3
+     - [6:0] start code of ph0, [14:8] start code of ph1..ph3: the codes until a trim runs, and with skip_trim;
+       ph0's trimmed code is on the trim0 pins (no register reads it back)
    * - 0x06
      - DAC_WORDS
      - 256

@@ -242,7 +242,7 @@ class SliceModel:
         self.trim_words += value(dut, "state") == 3
         codes = {"main": value(dut, "code_main"), "pre": value(dut, "code_pre"),
                  "post1": value(dut, "code_post1"), "post2": value(dut, "code_post2")}
-        trims = (value(dut, "trim1"), value(dut, "trim2"), value(dut, "trim3"))
+        trims = tuple(value(dut, f"trim{k}") for k in range(4))
         if value(dut, "dac_en"):
             self.sense.step_word(word, trims)
         cmp_clk = value(dut, "cmp_clk")
@@ -269,13 +269,15 @@ async def train(dut, model, limit_words=MAX_WORDS):
 
 
 async def read_outcome(dut):
+    """Status and codes from the registers; ph0's code, which no register reads back, from the trim0 pins."""
     status = await read_reg(dut, STATUS)
     trim_a = await read_reg(dut, TRIM_OUT)
     trim_b = await read_reg(dut, TRIM_OUT3)
     side = await read_reg(dut, SIDE_OUT)
     return {"state": status & 7, "fail": status >> 3 & 1, "cause": status >> 4 & 3,
             "noflip": status >> 6 & 1, "settled": status >> 7 & 1, "rail": status >> 8 & 7,
-            "sweeps": status >> 12 & 7, "converged": status >> 15 & 1, "trims": (trim_a & 0x7f, trim_a >> 8 & 0x7f, trim_b & 0x7f),
+            "sweeps": status >> 12 & 7, "converged": status >> 15 & 1,
+            "trims": (value(dut, "trim0"), trim_a & 0x7f, trim_a >> 8 & 0x7f, trim_b & 0x7f),
             "codes": {"main": await read_reg(dut, CODES), "pre": side & 31, "post1": side >> 5 & 31,
                       "post2": side >> 10 & 31},
             "train_words": await read_reg(dut, TRAIN_WORDS)}
@@ -283,6 +285,7 @@ async def read_outcome(dut):
 
 def trim_model(errors_ps, offset_mv=1.5, noise_mv=0.3, seed=7):
     from model import sense
+    """Sense model on the tt table; errors_ps: clock errors of ph1..ph3, ph0 none."""
     clocks = sense.PhaseClocks(sense.linear_delay_tables(TT_TRIM_STEP), np.array([0.0, *errors_ps]) * PS)
     return clocks, sense.SensePath(clocks, v_ppd=0.3, offset_v=offset_mv * MV, noise_v=noise_mv * MV, seed=seed)
 
@@ -303,7 +306,7 @@ async def full_training(dut, channel_name):
     dut._log.info(f"{channel_name}: state {STATES[state]} after {words} words, trims {outcome['trims']} "
                   f"(sweeps {outcome['sweeps']}, converged {outcome['converged']}, {model.trim_words} words in TRIM, "
                   f"worst |UI-50| {ui_err.max():.3f} ps, untrimmed "
-                  f"{clocks.ui_errors_ps((64, 64, 64)).max():.2f} ps), codes {outcome['codes']} "
+                  f"{clocks.ui_errors_ps((64,) * 4).max():.2f} ps), codes {outcome['codes']} "
                   f"(best peak-distortion codes {best}), train words {outcome['train_words']}, "
                   f"rail {outcome['rail']:03b}, model eye {eye_v * 1e3:.1f} mV (best codes {best_eye_v * 1e3:.1f} mV)")
     REPORT_DIR.mkdir(parents=True, exist_ok=True)
@@ -363,9 +366,10 @@ async def codes_frozen(dut, words=FROZEN_WORDS):
 
 @cocotb.test()
 async def calibration_cannot_succeed(dut):
-    """ph2 25 ps late against a +-19 ps trim: FAIL with cause 1 (trim_fail), codes frozen, sense off."""
+    """ph2 40 ps late against ph0 on a +-19 ps trim (20 ps each for the pair): FAIL with cause 1 (trim_fail),
+    codes frozen, sense off."""
     await powered_up(dut)
-    clocks, path = trim_model((0.0, 25.0, 0.0))
+    clocks, path = trim_model((0.0, 40.0, 0.0))
     model = SliceModel(clocks, path, "long")
     await write_reg(dut, CTRL, 0x10 | 0b001)
     state, words = await train(dut, model)
@@ -394,8 +398,8 @@ async def stuck_error_sign_times_out(dut):
         f"ended in {STATES[state]}, cause {outcome['cause']}, settled {outcome['settled']}"
 
 
-TRIM_INIT = 64                # TRIM_REF's reset start code of ph1..ph3
-LOOP_OUTPUTS = ("busy", "done", "cmp_clk", "swap", "pat_word", "code1", "code2", "code3", "sweeps")
+TRIM_INIT = 64                # TRIM_REF's reset start code of ph0 and of ph1..ph3
+LOOP_OUTPUTS = ("busy", "done", "cmp_clk", "swap", "pat_word", "code0", "code1", "code2", "code3", "sweeps")
 
 
 async def loop_stopped(dut, words=FROZEN_WORDS):
@@ -403,7 +407,7 @@ async def loop_stopped(dut, words=FROZEN_WORDS):
     outputs still, the slice's trim codes at the loop's committed ones, STATUS read every 500 words the same.
     Returns (committed codes, STATUS, misses)."""
     misses = []
-    committed = tuple(value(dut.trim, f"trim{k}") for k in (1, 2, 3))
+    committed = tuple(value(dut.trim, f"trim{k}") for k in range(4))
     status = await read_reg(dut, STATUS)
     held = {name: value(dut.trim, name) for name in LOOP_OUTPUTS}
     for n in range(words):
@@ -416,7 +420,7 @@ async def loop_stopped(dut, words=FROZEN_WORDS):
         if loop != held:
             misses.append(f"word {n}: loop outputs moved {held} -> {loop}")
             held = loop
-        trims = tuple(value(dut, f"trim{k}") for k in (1, 2, 3))
+        trims = tuple(value(dut, f"trim{k}") for k in range(4))
         if trims != committed:
             misses.append(f"word {n}: trim codes {trims}, committed {committed}")
         if n % 500 == 499:
@@ -458,13 +462,15 @@ async def trim_timeout_fails(dut):
     trim frame, comparator clock or swap), trim codes at trim_init, STATUS still for 5,000 words and every code
     frozen through register writes; a new start clears the flag."""
     committed = await trim_timeout_case(dut, 1000)
-    assert committed == (TRIM_INIT,) * 3, f"committed {committed} before the first target ended"
+    assert committed == (TRIM_INIT,) * 4, f"committed {committed} before the first target ended"
 
 
 @cocotb.test()
 async def trim_timeout_after_commits(dut):
-    """The same with the time-out in the common target's searches, ph2 committed (the first target): ph2 holds its
-    committed code, ph1 and ph3 trim_init (the common probe left the switches)."""
+    """The same with the time-out in the common target's searches, the ph0/ph2 pair committed (the first target):
+    ph0 and ph2 hold their committed codes (moved, their sum kept), ph1 and ph3 trim_init (the common probe left
+    the switches)."""
     committed = await trim_timeout_case(dut, 2700)
-    assert committed[1] != TRIM_INIT and (committed[0], committed[2]) == (TRIM_INIT,) * 2, \
-        f"committed {committed}: ph2 should have moved from {TRIM_INIT}, ph1 and ph3 not yet"
+    assert committed[2] != TRIM_INIT and committed[0] + committed[2] == 2 * TRIM_INIT \
+        and (committed[1], committed[3]) == (TRIM_INIT,) * 2, \
+        f"committed {committed}: ph0 and ph2 should have moved from {TRIM_INIT}, their sum kept, ph1 and ph3 not yet"

@@ -29,7 +29,8 @@ def read_runs(path):
 
 @cocotb.test()
 async def bench_trims(dut):
-    """Every listed run from start to done; codes, fail, converged and the model's residual go to the report."""
+    """Every listed run from start to done; codes (ph0..ph3), fail, converged and the model's residual go to the
+    report."""
     runs = read_runs(os.environ["TRIM_RUNS"])
     report = Path(os.environ["TRIM_REPORT"])
     Clock(dut.clk, WORD_PS, unit="ps", impl="gpi").start()   # C clock: the Python one costs most of the run

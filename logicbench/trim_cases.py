@@ -53,12 +53,16 @@ def nonuniform_tables():
     return np.array([row * scale for scale in (1.0, 0.95, 1.05, 1.0)])
 
 
-def errors_s(ph1=0.0, ph2=0.0, ph3=0.0):
-    """Clock errors in ps of ph1..ph3 (ph0 is the reference) -> s."""
-    return np.array([0.0, ph1, ph2, ph3]) * PS
+def errors_s(ph1=0.0, ph2=0.0, ph3=0.0, ph0=0.0):
+    """Clock errors in ps of ph0..ph3 (ph0 0 unless given) -> s."""
+    return np.array([ph0, ph1, ph2, ph3]) * PS
 
 
-# target -> 4-bit frame in slot order (bit i = slot i): ph2 0110, common 1010, differential 1100 (s0 first)
+def dut_codes(dut):
+    return tuple(read_int(c) for c in (dut.code0, dut.code1, dut.code2, dut.code3))
+
+
+# target -> 4-bit frame in slot order (bit i = slot i): ph2-ph0 0110, common 1010, differential 1100 (s0 first)
 TARGET_FRAMES = {0: 0b0110, 1: 0b0101, 2: 0b0011}
 
 
@@ -81,6 +85,7 @@ async def reset(dut):
     dut.start.value = 0
     dut.abort.value = 0
     dut.cmp_bit.value = 0
+    dut.init_code0.value = 64
     dut.init_code.value = 64
     dut.settle_words.value = SETTLE_WORDS
     dut.max_sweeps.value = MAX_SWEEPS
@@ -103,8 +108,9 @@ async def watch(trigger_of, changed):
         changed.set()
 
 
-async def trim_run(dut, clocks, path, init_code=64, settle_words=SETTLE_WORDS, abort_word=None):
-    """One trim from start to done against `path`; returns the outcome and the committed codes per sweep.
+async def trim_run(dut, clocks, path, init_code=64, settle_words=SETTLE_WORDS, abort_word=None, init_code0=None):
+    """One trim from start to done against `path`; returns the outcome and the committed codes (code0..code3)
+    per sweep. init_code starts ph1..ph3, init_code0 ph0 (init_code unless given).
 
     Event-driven: the harness wakes on a change of a code, swap or cmp_clk (or done) and steps the averager
     over the words since the last event. The pattern only changes with swap (every search toggles it), so the
@@ -112,6 +118,8 @@ async def trim_run(dut, clocks, path, init_code=64, settle_words=SETTLE_WORDS, a
     With abort_word, returns at the first event from that word on, busy still high, with "committed".
     """
     await reset(dut)
+    init_code0 = init_code if init_code0 is None else init_code0
+    dut.init_code0.value = init_code0
     dut.init_code.value = init_code
     dut.settle_words.value = settle_words
     dut.start.value = 1
@@ -126,14 +134,14 @@ async def trim_run(dut, clocks, path, init_code=64, settle_words=SETTLE_WORDS, a
     rise_word = None
     state = None                             # (codes, target, inverted, swap) since change_word
     sweep_trace = []                         # committed codes after each sweep
-    committed = (init_code,) * 3
+    committed = (init_code0,) + (init_code,) * 3
     limit = word_limit(settle_words)
     timeout = Timer(limit * WORD_PS, unit="ps")   # restarts at each event: catches a loop that stalls
     # standing watchers instead of a new First over six triggers at each event: that First's tasks cost
     # a third of the module's CPU time
     changed = Event()
     watchers = [cocotb.start_soon(watch(lambda s=signal: s.value_change, changed))
-                for signal in (dut.code1, dut.code2, dut.code3, dut.swap, dut.cmp_clk)]
+                for signal in (dut.code0, dut.code1, dut.code2, dut.code3, dut.swap, dut.cmp_clk)]
     watchers.append(cocotb.start_soon(watch(lambda: RisingEdge(dut.done), changed)))
     first = True
     while True:
@@ -156,7 +164,7 @@ async def trim_run(dut, clocks, path, init_code=64, settle_words=SETTLE_WORDS, a
         word = read_int(dut.pat_word)
         assert word in FRAME_WORDS, f"word {now_word}: {word:#07x} is not a trim pattern word"
         target, inverted = FRAME_WORDS[word]
-        codes = (read_int(dut.code1), read_int(dut.code2), read_int(dut.code3))
+        codes = dut_codes(dut)
         swap = read_int(dut.swap)
         now = (codes, target, inverted, swap)
         if state is not None and now[1:3] != state[1:3]:
@@ -187,7 +195,7 @@ async def trim_run(dut, clocks, path, init_code=64, settle_words=SETTLE_WORDS, a
     for watcher in watchers:
         watcher.cancel()
     words = now_word
-    codes = (read_int(dut.code1), read_int(dut.code2), read_int(dut.code3))
+    codes = dut_codes(dut)
     sweep_trace.append(codes)
     outcome = {"codes": codes, "sweeps": read_int(dut.sweeps), "fail": read_int(dut.fail),
                "noflip": read_int(dut.noflip), "converged": read_int(dut.converged), "words": words,
@@ -196,7 +204,7 @@ async def trim_run(dut, clocks, path, init_code=64, settle_words=SETTLE_WORDS, a
     for _ in range(4):
         await FallingEdge(dut.clk)
         assert read_int(dut.done) and not read_int(dut.busy), "done must hold after the run"
-        assert (read_int(dut.code1), read_int(dut.code2), read_int(dut.code3)) == codes
+        assert dut_codes(dut) == codes
     return outcome
 
 
@@ -205,11 +213,11 @@ def record(case, outcome):
     REPORT_DIR.mkdir(parents=True, exist_ok=True)
     (REPORT_DIR / f"{case}.txt").write_text(
         f"fail={outcome['fail']} ui_error_ps={outcome['ui_err_ps'].max():.4f} "
-        f"first_sweep_code1={outcome['trace'][0][0]} sweeps={outcome['sweeps']}\n")
+        f"first_sweep_code1={outcome['trace'][0][1]} sweeps={outcome['sweeps']}\n")
 
 
 def report(dut, name, clocks, outcome):
-    untrimmed = clocks.ui_errors_ps((64, 64, 64)).max()
+    untrimmed = clocks.ui_errors_ps((64,) * 4).max()
     dut._log.info(f"{name}: codes {outcome['codes']} sweeps {outcome['sweeps']} fail {outcome['fail']} "
                   f"noflip {outcome['noflip']} converged {outcome['converged']} worst |UI-50| {outcome['ui_err_ps'].max():.3f} ps "
                   f"(untrimmed {untrimmed:.2f} ps) words {outcome['words']} comparator clocks {outcome['cmp_clocks']} "
@@ -245,19 +253,19 @@ async def outputs_known_in_reset(dut):
     dut.abort.value = 0
     dut.cmp_bit.value = 0
     await Timer(1, unit="ps")
-    outputs = ["cmp_clk", "code1", "code2", "code3", "pat_word", "swap", "busy", "done", "fail", "noflip",
+    outputs = ["cmp_clk", "code0", "code1", "code2", "code3", "pat_word", "swap", "busy", "done", "fail", "noflip",
                "converged", "sweeps"]
     for name in outputs:
         assert getattr(dut, name).value.is_resolvable, f"{name} is {getattr(dut, name).value} in reset"
-    assert read_int(dut.busy) == 0 and read_int(dut.done) == 0 and read_int(dut.code1) == 64
+    assert read_int(dut.busy) == 0 and read_int(dut.done) == 0 and dut_codes(dut) == (64,) * 4
 
 
 @cocotb.test()
 async def each_phase_5ps_early_and_late(dut):
-    """Case 1: ph1, ph2, ph3 in turn 5 ps early and late, tt table, offset +2 mV: all within the bound."""
+    """Case 1: ph0, ph1, ph2, ph3 in turn 5 ps early and late, tt table, offset +2 mV: all within the bound."""
     tables = sense.linear_delay_tables(TT_STEP)
     runs = []
-    for phase in (1, 2, 3):
+    for phase in (0, 1, 2, 3):
         for error_ps in (-5.0, 5.0):
             clocks = sense.PhaseClocks(tables, errors_s(**{f"ph{phase}": error_ps}))
             runs.append((f"ph{phase} {error_ps:+.0f} ps", clocks, sense.SensePath(clocks, offset_v=2 * MV)))
@@ -277,17 +285,19 @@ async def five_ps_patterns(dut):
 
 @cocotb.test()
 async def fast_corner_clamped_first_step(dut):
-    """Case 3: +-12 ps table, ph1 11.9 ps early (needs code 127.0, the range end), ph2 9 ps late, offset +2 mV.
-    Sweep 1 puts ph1 at 127, and the differential searches on one side of the offset pass 127: ph1 stops there
-    and ph3 goes on alone. No fail (127 is the nearest code to the need), converged and within the bound."""
-    clocks = sense.PhaseClocks(sense.linear_delay_tables(FAST_STEP), errors_s(-63 * FAST_STEP / PS, 9, 0))
+    """Case 3: +-12 ps table, ph2 9 ps late against ph0 (ph0 4.5 ps early, ph2 4.5 ps late, so b0 + b2 is
+    right), ph1 11.9 ps early (needs code 127.0, the range end), offset +2 mV. Sweep 1 puts ph1 at 127, and the
+    differential searches on one side of the offset pass 127: ph1 stops there and ph3 goes on alone. No fail
+    (127 is the nearest code to the need), converged and within the bound."""
+    clocks = sense.PhaseClocks(sense.linear_delay_tables(FAST_STEP),
+                               errors_s(-63 * FAST_STEP / PS, 4.5, 0, ph0=-4.5))
     Clock(dut.clk, WORD_PS, unit="ps", impl="gpi").start()   # C clock: the Python one costs most of the run
     started = time.perf_counter()
     outcome = await trim_run(dut, clocks, sense.SensePath(clocks, offset_v=2 * MV))
-    report(dut, "fast, ph1 -11.9 ps, ph2 +9 ps", clocks, outcome)
+    report(dut, "fast, ph1 -11.9 ps, ph2 - ph0 +9 ps", clocks, outcome)
     record("trim_clamp_case", outcome)
     dut._log.info(f"{outcome['words']} words, {time.perf_counter() - started:.1f} s wall")
-    assert outcome["trace"][0][0] == 127, f"sweep 1 should put ph1 at 127, left {outcome['trace'][0][0]}"
+    assert outcome["trace"][0][1] == 127, f"sweep 1 should put ph1 at 127, left {outcome['trace'][0][1]}"
     assert not outcome["fail"], "a phase at the range end nearest its need must not fail the trim"
     assert outcome["converged"], "the run must end on the stop rule"
     assert outcome["ui_err_ps"].max() <= UI_BOUND_PS, f"worst {outcome['ui_err_ps'].max():.3f} ps"
@@ -305,13 +315,14 @@ async def slow_corner_small_errors(dut):
 
 @cocotb.test()
 async def noise_codes_near_range_end(dut):
-    """Case 5: 0.5 mV rms per decision, offset +2 mV, tt table, true codes 1 (ph1) and 39 (ph2): a code 1 is
-    not at a range end, so no fail, and within the bound. The offset puts two of each differential flip 2.2
-    steps lower, ph1 below code 0, where the search goes on through ph3."""
+    """Case 5: 0.5 mV rms per decision, offset +2 mV, tt table, true codes 76/1/52/64 (ph0..ph3; ph2 24 codes
+    early against ph0, code0 + code2 the start's 128): a code 1 is not at a range end, so no fail, and within
+    the bound. The offset puts two of each differential flip 2.2 steps lower, ph1 below code 0, where the
+    search goes on through ph3."""
     tables = sense.linear_delay_tables(TT_STEP)
-    clocks = sense.PhaseClocks(tables, sense.clock_errors_for_codes(tables, (1, 39, 64)))
+    clocks = sense.PhaseClocks(tables, sense.clock_errors_for_codes(tables, (76, 1, 52, 64)))
     path = sense.SensePath(clocks, offset_v=2 * MV, noise_v=0.5 * MV, seed=5)
-    await trimmed_runs(dut, [("noise 0.5 mV, true codes 1/39/64", clocks, path)])
+    await trimmed_runs(dut, [("noise 0.5 mV, true codes 76/1/52/64", clocks, path)])
 
 
 @cocotb.test()
@@ -325,13 +336,13 @@ async def pulse_width_distortion(dut):
 
 @cocotb.test()
 async def error_beyond_range_fails(dut):
-    """Case 7: ph2 25 ps late on the +-19 ps table can't be trimmed: done with fail = 1 (ph2 needs code -19:
-    its searches read 1 down to code 0, no flip)."""
-    clocks = sense.PhaseClocks(sense.linear_delay_tables(TT_STEP), errors_s(0, 25, 0))
+    """Case 7: ph2 40 ps late against ph0 on the +-19 ps table can't be trimmed: the pair moves each 20 ps, past
+    the 19 ps either reaches (ph2 needs code -3, ph0 131): done with fail = 1."""
+    clocks = sense.PhaseClocks(sense.linear_delay_tables(TT_STEP), errors_s(0, 40, 0))
     Clock(dut.clk, WORD_PS, unit="ps", impl="gpi").start()   # C clock: the Python one costs most of the run
     started = time.perf_counter()
     outcome = await trim_run(dut, clocks, sense.SensePath(clocks, offset_v=2 * MV))
-    report(dut, "ph2 +25 ps on +-19 ps", clocks, outcome)
+    report(dut, "ph2 - ph0 +40 ps on +-19 ps", clocks, outcome)
     ends = [c for c in outcome["codes"] if c in (0, 127)]
     dut._log.info(f"sub-rules: noflip {outcome['noflip']}, codes at a range end {ends}; "
                   f"{outcome['words']} words, {time.perf_counter() - started:.1f} s wall")
@@ -427,7 +438,7 @@ async def rising_checked(dut, held, sweeps, words):
     for n in range(words):
         await RisingEdge(dut.clk)
         await ReadOnly()
-        codes = (read_int(dut.code1), read_int(dut.code2), read_int(dut.code3))
+        codes = dut_codes(dut)
         found = {"busy": read_int(dut.busy), "pat_word": read_int(dut.pat_word), "cmp_clk": read_int(dut.cmp_clk),
                  "swap": read_int(dut.swap), "done": read_int(dut.done), "fail": read_int(dut.fail),
                  "noflip": read_int(dut.noflip), "converged": read_int(dut.converged), "sweeps": read_int(dut.sweeps)}
@@ -441,20 +452,23 @@ async def rising_checked(dut, held, sweeps, words):
 
 @cocotb.test()
 async def abort_holds_codes(dut):
-    """abort high during a search (sweep 1 in the common target; sweep 2): from the next edge busy low, pattern
-    zero, cmp_clk low, the committed codes held (init codes where none was committed), sweeps and flags held;
-    a start while abort is high is ignored, and the loop stays stopped when abort falls."""
+    """abort high during a search (sweep 1 in the common target, ph0 started apart from ph1..ph3; sweep 2): from
+    the next edge busy low, pattern zero, cmp_clk low, the committed codes held (init codes where none was
+    committed), sweeps and flags held; a start while abort is high is ignored, and the loop stays stopped when
+    abort falls."""
     tables = sense.linear_delay_tables(TT_STEP)
     clocks = sense.PhaseClocks(tables, errors_s(5, -5, 5))
     Clock(dut.clk, WORD_PS, unit="ps", impl="gpi").start()   # C clock: the Python one costs most of the run
     faults = []
-    for abort_word, init_code, want_sweeps in ((2500, 60, 0), (6000, 64, 1)):
+    for abort_word, init_code0, init_code, want_sweeps in ((2500, 66, 60, 0), (6000, 64, 64, 1)):
         state = await trim_run(dut, clocks, sense.SensePath(clocks, offset_v=2 * MV), init_code=init_code,
-                               abort_word=abort_word)
+                               abort_word=abort_word, init_code0=init_code0)
         await FallingEdge(dut.clk)
         held = state["committed"]
-        if want_sweeps == 0 and (held[0], held[2]) != (init_code, init_code):
+        if want_sweeps == 0 and (held[1], held[3]) != (init_code, init_code):
             faults.append(f"sweep 1, common target: ph1 and ph3 should still be at {init_code}, are {held}")
+        if want_sweeps == 0 and held[0] + held[2] != init_code0 + init_code:
+            faults.append(f"sweep 1: the pair moved code0 + code2 from {init_code0 + init_code}: {held}")
         if read_int(dut.sweeps) != want_sweeps or not read_int(dut.busy):
             faults.append(f"abort at word {state['word']}: sweeps {read_int(dut.sweeps)}, busy {read_int(dut.busy)}")
         dut.abort.value = 1
@@ -465,7 +479,8 @@ async def abort_holds_codes(dut):
         faults += await rising_checked(dut, held, want_sweeps, 50)
         dut.abort.value = 0
         faults += await rising_checked(dut, held, want_sweeps, 50)
-        dut._log.info(f"abort at word {state['word']} (init {init_code}): codes held {held}, sweeps {want_sweeps}")
+        dut._log.info(f"abort at word {state['word']} (init {init_code0}/{init_code}): codes held {held}, "
+                      f"sweeps {want_sweeps}")
     assert not faults, "; ".join(faults[:4])
 
 
@@ -493,4 +508,26 @@ async def noise_ends_on_one_lsb_rule(dut):
     dut._log.info(f"{on_rule} of 6 seeds ended on the 1 LSB rule")
     if not on_rule:
         missed.append("no seed ended on the 1 LSB rule: the case does not test it")
+    assert not missed, "; ".join(missed)
+
+
+@cocotb.test()
+async def fast_ph2_12ps_late_shared(dut):
+    """+-12 ps table, UIs 55/57/43/45 (55/55/45/45 with ph2 2 ps later: ph2 12 ps late against ph0), offset
+    +2 mV. ph2 alone would need 12 ps, its whole reach; the pair moves ph0 and ph2 about 6 ps each. No fail,
+    converged, within the bound, and code0 and code2 each within 8 ps of their start."""
+    tables = sense.linear_delay_tables(FAST_STEP)
+    clocks = sense.PhaseClocks(tables, errors_s(5, 12, 5))
+    Clock(dut.clk, WORD_PS, unit="ps", impl="gpi").start()   # C clock: the Python one costs most of the run
+    outcome = await trim_run(dut, clocks, sense.SensePath(clocks, offset_v=2 * MV))
+    report(dut, "fast, 55/57/43/45, offset +2 mV", clocks, outcome)
+    moves_ps = [(tables[k][outcome["codes"][k]] - tables[k][sense.CENTRE_CODE]) / PS for k in (0, 2)]
+    dut._log.info(f"ph0 moved {moves_ps[0]:+.2f} ps, ph2 {moves_ps[1]:+.2f} ps")
+    missed = []
+    if outcome["fail"] or not outcome["converged"]:
+        missed.append(f"fail {outcome['fail']}, converged {outcome['converged']}")
+    if outcome["ui_err_ps"].max() > UI_BOUND_PS:
+        missed.append(f"worst {outcome['ui_err_ps'].max():.3f} ps")
+    if max(abs(m) for m in moves_ps) > 8.0:
+        missed.append(f"ph0 moved {moves_ps[0]:+.2f} ps, ph2 {moves_ps[1]:+.2f} ps: over 8 ps")
     assert not missed, "; ".join(missed)

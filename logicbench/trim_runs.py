@@ -43,7 +43,7 @@ def read_outcomes(path, names):
         if item is None:
             raise runner.BenchError(f"{path.name} has no outcome for {name}")
         codes = item.get("codes")
-        if (not isinstance(codes, list) or len(codes) != 3
+        if (not isinstance(codes, list) or len(codes) != 4
                 or not all(isinstance(c, int) and 0 <= c < CODES for c in codes)
                 or item.get("fail") not in (0, 1) or item.get("converged") not in (0, 1)):
             raise runner.BenchError(f"{path.name}: {name} has no valid codes, fail and converged flags: {item}")

@@ -811,7 +811,7 @@ def trim_tables(result):
 
 
 def train_trim(result, workdir, patterns):
-    """Trim codes of ph0..ph3 (ph0 fixed at the centre) from the RTL's trim loop on the corner's sense model, and
+    """Trim codes of ph0..ph3 from the RTL's trim loop on the corner's sense model, and
     the loop's outcome (words, sweeps). patterns: each calibration pattern's bias and slope from a transistor run
     at the pads (sense.MeasuredPatterns' readings); their biases carry the boundaries' offsets at the pad, so the
     model's clocks carry no error of their own. A run that flags fail raises ModelError."""
@@ -821,7 +821,7 @@ def train_trim(result, workdir, patterns):
     outcome = run_logic([run], workdir)["mission"]
     if outcome["fail"]:
         raise ModelError(f"the trim loop flagged fail on the corner's model (codes {outcome['codes']})")
-    return [blocks.TRIM_CENTRE] + [int(c) for c in outcome["codes"]], outcome
+    return [int(c) for c in outcome["codes"]], outcome
 
 
 def eye_on_bits(model, codes, sent_bits, aggressor_bits, aggressor_delay_ui, n_skip, n_compare,

@@ -11,10 +11,10 @@ FRAME_S = SLOTS * UI_S        # 200 ps
 WORD_BITS = 20
 WORD_S = WORD_BITS * UI_S     # 1 ns, one clk_word
 CODES = 128                   # 7-bit trim
-CENTRE_CODE = 64              # ph0's fixed code, and the zero of every delay table
+CENTRE_CODE = 64              # the start code, and the zero of every delay table
 # calibration patterns, slot 0 first; every frame of a word the same. Each reads its high slots' UIs less its low
 # slots' (interval difference D), zero when every UI is 50 ps; the inverted pattern reads -D.
-PATTERNS = {"ph2": (0, 1, 1, 0),           # (UI1+UI2) - (UI3+UI0) = 2 (b2 - b0) - 200 ps
+PATTERNS = {"ph2": (0, 1, 1, 0),           # (UI1+UI2) - (UI3+UI0) = 2 (b2 - b0) - 200 ps: ph2 against ph0
             "common": (1, 0, 1, 0),        # (UI0+UI2) - (UI1+UI3): ph1 and ph3 moved together
             "differential": (1, 1, 0, 0)}  # (UI0+UI1) - (UI2+UI3): ph1 against ph3
 
@@ -65,9 +65,9 @@ def _array(x, name, shape):
 
 
 class PhaseClocks:
-    """Quarter-rate clock phases: boundary b_k ends slot k and is set by ph(k) alone; ph0 is the reference.
+    """Quarter-rate clock phases: boundary b_k ends slot k and is set by ph(k) alone; codes are (code0..code3).
 
-    b_k = k * 50 ps + clock_error_k + delay_k(code_k) - delay_k(64), ph0 at code 64
+    b_k = k * 50 ps + clock_error_k + delay_k(code_k) - delay_k(64)
     UI_k = b_k - b_(k-1) (k = 1, 2, 3),  UI_0 = b_0 + 200 ps - b_3
     """
 
@@ -78,10 +78,10 @@ class PhaseClocks:
         self.clock_error_s = _array(clock_error_s, "clock_error_s", (SLOTS,))
 
     def _codes(self, codes):
-        """(code1, code2, code3) -> codes of ph0..ph3."""
-        if codes is None or len(codes) != SLOTS - 1:
-            raise SenseError(f"codes must be the three trim codes of ph1..ph3, got {codes!r}")
-        out = [CENTRE_CODE]
+        """(code0, code1, code2, code3) -> a list of the four, checked."""
+        if codes is None or len(codes) != SLOTS:
+            raise SenseError(f"codes must be the four trim codes of ph0..ph3, got {codes!r}")
+        out = []
         for code in codes:
             if isinstance(code, (bool, np.bool_)) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
                 raise SenseError(f"trim code {code!r} is not an integer in 0..{CODES - 1}")
@@ -187,7 +187,7 @@ class SensePath:
         self._area_cache = {}       # (word, codes, last_bit) -> V*s: a trim run uses a few hundred
 
     def step_word(self, word, codes):
-        """One word on the pad with trim codes (code1, code2, code3); returns v_avg (V)."""
+        """One word on the pad with trim codes (code0..code3); returns v_avg (V)."""
         key = (word, tuple(codes), self.last_bit)
         if key not in self._area_cache:
             ui_s = self.clocks.unit_intervals_s(codes)
@@ -212,7 +212,8 @@ def linear_delay_tables(step_s, phases=SLOTS):
 
 
 def clock_errors_for_codes(delay_tables_s, codes):
-    """Clock errors of ph0..ph3 (ph0 right) for which the given codes of ph1..ph3 make every UI 50 ps."""
+    """Clock errors of ph0..ph3 for which the given codes of ph0..ph3 make every UI 50 ps (each error the
+    delay its code takes out)."""
     tables = _array(delay_tables_s, "delay_tables_s", (SLOTS, CODES))
     phase_codes = PhaseClocks(tables, np.zeros(SLOTS))._codes(codes)
     k = np.arange(SLOTS)
@@ -294,7 +295,7 @@ class MeasuredSensePath(SensePath):
         self.patterns = patterns
 
     def step_word(self, word, codes):
-        """One calibration word on the pad with trim codes (code1, code2, code3); returns v_avg (V)."""
+        """One calibration word on the pad with trim codes (code0..code3); returns v_avg (V)."""
         key = (word, tuple(codes))
         if key not in self._area_cache:
             ui_s = self.clocks.unit_intervals_s(codes)

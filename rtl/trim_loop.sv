@@ -1,16 +1,16 @@
-// Phase trim of ph1..ph3 against ph0 on duty-cycle patterns: per target (ph2, ph1+ph3 common, ph1-ph3
+// Phase trim of ph0..ph3 on duty-cycle patterns: per target (ph2 against ph0, ph1+ph3 common, ph1-ph3
 // differential) four binary searches of the comparator flip (normal/inverted pattern x straight/swapped
 // inputs), new setting = mean of the four flips rounded; sweeps until converged or max_sweeps. doc/logic.rst.
 module trim_loop (
   input  logic        clk, rst_n,
-  input  logic        start,          // pulse: begin with code1..3 = init_code
+  input  logic        start,          // pulse: begin with code0 = init_code0, code1..3 = init_code
   input  logic        abort,          // level: stop at once, committed codes and flags held
-  input  logic [6:0]  init_code,
+  input  logic [6:0]  init_code0, init_code,
   input  logic [7:0]  settle_words,   // words after any change of code, pattern or swap before the first decision
   input  logic [2:0]  max_sweeps,
   input  logic        cmp_bit,        // comparator output, already synchronised
   output logic        cmp_clk,        // high 2 words per decision; cmp_bit is read 4 words after it falls
-  output logic [6:0]  code1, code2, code3,
+  output logic [6:0]  code0, code1, code2, code3,
   output logic [19:0] pat_word,       // trim pattern, word[0] first in time
   output logic        swap,           // comparator inputs swapped
   output logic        busy,
@@ -21,8 +21,9 @@ module trim_loop (
   output logic [2:0]  sweeps          // sweeps run
 );
   typedef enum logic [2:0] {IDLE, SETTLE, COMPARE, STEP, TARGET, SWEEP} state_t;
-  // targets in sweep order; each pattern reads its target directly (slot order s0..s3, bit i = slot i)
-  localparam logic [1:0] T_PH2 = 2'd0, T_COMMON = 2'd1, T_DIFF = 2'd2;
+  // targets in sweep order; each pattern reads its target directly (slot order s0..s3, bit i = slot i).
+  // T_PAIR moves ph2 against ph0 and keeps code0 + code2, so only the intervals move, never b0 + b2
+  localparam logic [1:0] T_PAIR = 2'd0, T_COMMON = 2'd1, T_DIFF = 2'd2;
 
   // probe index 0..254 is the step delta -127..127 from the committed codes. Full span: flip 0..255, 0 and
   // 255 are no flip (8 decisions). Narrow span, sweeps after the first: flip 112..143, delta -15..+16
@@ -47,18 +48,20 @@ module trim_loop (
   logic [1:0]  vote_count, vote_count_d;
   logic [1:0]  ones, ones_d;           // votes for 1 so far
   logic [7:0]  probe, probe_d;
-  logic [6:0]  begin1, begin2, begin3, begin1_d, begin2_d, begin3_d;   // committed codes at the sweep's start
+  logic [6:0]  begin0, begin1, begin2, begin3;     // committed codes at the sweep's start
+  logic [6:0]  begin0_d, begin1_d, begin2_d, begin3_d;
   logic        off_end, off_end_d;     // a search of this target found no flip in the full span
   logic        sweep_noflip, sweep_noflip_d;
   logic        sweep_beyond, sweep_beyond_d;   // a phase of this sweep needs a code outside 0..127
-  logic [6:0]  trim1, trim2, trim3, trim1_d, trim2_d, trim3_d;   // committed codes
+  logic [6:0]  trim0, trim1, trim2, trim3;         // committed codes
+  logic [6:0]  trim0_d, trim1_d, trim2_d, trim3_d;
   logic        busy_d, done_d, fail_d, noflip_d, converged_d;
   logic [2:0]  sweeps_d;
 
   function automatic logic [19:0] pattern_word(input logic [1:0] tgt, input logic inverted);
     logic [3:0] frame;
     case (tgt)
-      T_PH2:    frame = 4'b0110;       // s1 s2 high: (UI1+UI2) - (UI3+UI0)
+      T_PAIR:   frame = 4'b0110;       // s1 s2 high: (UI1+UI2) - (UI3+UI0)
       T_COMMON: frame = 4'b0101;       // s0 s2 high: (UI0+UI2) - (UI1+UI3)
       default:  frame = 4'b0011;       // s0 s1 high: (UI0+UI1) - (UI2+UI3)
     endcase
@@ -66,24 +69,26 @@ module trim_loop (
     return {5{frame}};
   endfunction
 
-  // codes at probe index p of a target, 10-bit two's complement before clamping. Both pair targets probe in
-  // half codes (an odd delta moves ph1 alone): common then reaches every code1 + code3, and differential
-  // reads code1 - code3 to one code; its setting is an even delta, which keeps code1 + code3. A phase past a
-  // range end stops, and its partner takes its excess on top (common: same sign, differential: opposite), so
-  // the reading stays linear in the delta up to where both stop.
-  function automatic logic [29:0] raw_codes(input logic [1:0] tgt, input logic [7:0] p,
-                                            input logic [6:0] t1, t2, t3);
-    logic signed [9:0] delta, r1, r2, r3;
+  // codes at probe index p of a target, 10-bit two's complement before clamping. Every target moves a pair in
+  // half codes (an odd delta moves ph2 or ph1 alone): common then reaches every code1 + code3, and the pair and
+  // differential read code2 - code0 and code1 - code3 to one code; their setting is an even delta, which
+  // keeps code0 + code2 and code1 + code3. A phase past a range end stops, and its partner takes its excess on
+  // top (common: same sign, pair and differential: opposite), so the reading stays linear in the delta up to
+  // where both stop.
+  function automatic logic [39:0] raw_codes(input logic [1:0] tgt, input logic [7:0] p,
+                                            input logic [6:0] t0, t1, t2, t3);
+    logic signed [9:0] delta, r0, r1, r2, r3;
     delta = $signed({2'b00, p}) - 10'sd127;
+    r0 = $signed({3'b000, t0});
     r1 = $signed({3'b000, t1});
     r2 = $signed({3'b000, t2});
     r3 = $signed({3'b000, t3});
     case (tgt)
-      T_PH2:    r2 = r2 + delta;
+      T_PAIR:   begin r2 = r2 + ((delta + 10'sd1) >>> 1); r0 = r0 - (delta >>> 1); end
       T_COMMON: begin r1 = r1 + ((delta + 10'sd1) >>> 1); r3 = r3 + (delta >>> 1); end
       default:  begin r1 = r1 + ((delta + 10'sd1) >>> 1); r3 = r3 - (delta >>> 1); end
     endcase
-    return {r3, r2, r1};
+    return {r3, r2, r1, r0};
   endfunction
 
   function automatic logic signed [9:0] excess(input logic signed [9:0] raw);   // raw - clamp(raw)
@@ -98,20 +103,28 @@ module trim_loop (
     else                     clamp = raw[6:0];
   endfunction
 
-  function automatic logic [20:0] shown_codes(input logic [1:0] tgt, input logic [29:0] raw);
-    logic signed [9:0] r1, r2, r3, e1, e3;
-    r1 = raw[9:0];
-    r2 = raw[19:10];
-    r3 = raw[29:20];
+  function automatic logic [27:0] shown_codes(input logic [1:0] tgt, input logic [39:0] raw);
+    logic signed [9:0] r0, r1, r2, r3, e0, e1, e2, e3;
+    r0 = raw[9:0];
+    r1 = raw[19:10];
+    r2 = raw[29:20];
+    r3 = raw[39:30];
+    e0 = excess(r0);
     e1 = excess(r1);
+    e2 = excess(r2);
     e3 = excess(r3);
-    if (tgt == T_COMMON) begin r1 = r1 + e3; r3 = r3 + e1; end
-    else if (tgt == T_DIFF) begin r1 = r1 - e3; r3 = r3 - e1; end
-    return {clamp(r3), clamp(r2), clamp(r1)};
+    if (tgt == T_PAIR) begin r0 = r0 - e2; r2 = r2 - e0; end
+    else if (tgt == T_COMMON) begin r1 = r1 + e3; r3 = r3 + e1; end
+    else begin r1 = r1 - e3; r3 = r3 - e1; end
+    return {clamp(r3), clamp(r2), clamp(r1), clamp(r0)};
   endfunction
 
-  function automatic logic beyond_range(input logic [29:0] raw);   // a raw code outside 0..127
-    beyond_range = raw[9] || raw[8:7] != 2'b00 || raw[19] || raw[18:17] != 2'b00 || raw[29] || raw[28:27] != 2'b00;
+  function automatic logic outside(input logic signed [9:0] raw);
+    outside = raw[9] || raw[8:7] != 2'b00;
+  endfunction
+
+  function automatic logic beyond_range(input logic [39:0] raw);   // a raw code outside 0..127
+    beyond_range = outside(raw[9:0]) || outside(raw[19:10]) || outside(raw[29:20]) || outside(raw[39:30]);
   endfunction
 
   // decision and search step (continuous assigns: no part-selects inside always_comb for Icarus)
@@ -119,16 +132,15 @@ module trim_loop (
   logic [7:0]  mid;
   logic        majority, decision;
   logic [7:0]  lo_next, hi_next;
-  logic        tie_down;
-  logic [9:0]  round_sum, even_sum;
-  logic [7:0]  estimate;               // nearest probe to the crossing, sum/4 - 1/2 (differential: even delta)
+  logic [9:0]  even_sum;
+  logic [7:0]  estimate;               // nearest probe to the crossing, sum/4 - 1/2 (pair, differential: even delta)
   logic [7:0]  code_index;             // probe index shown on the codes, the estimate in TARGET
-  logic [29:0] index_raw;
-  logic [20:0] index_codes;
-  logic [6:0]  index_code1, index_code2, index_code3;
+  logic [39:0] index_raw;
+  logic [27:0] index_codes;
+  logic [6:0]  index_code0, index_code1, index_code2, index_code3;
   logic        index_beyond;
   logic        probing, full_flip_end, narrow_flip_end;
-  logic [7:0]  move1, move2, move3;    // |committed - at the sweep's start| per phase
+  logic [7:0]  move0, move1, move2, move3;   // |committed - at the sweep's start| per phase
   logic        moved, big_move;        // over the sweep: a code moved, a code moved by more than 1 LSB
   logic [3:0]  sweep_number;           // of the sweep ending in SWEEP, 1-based
 
@@ -141,33 +153,34 @@ module trim_loop (
   assign hi_next   = decision ? mid : hi;
   assign full_flip_end   = lo == FULL_LO || lo == FULL_HI;
   assign narrow_flip_end = lo == NARROW_LO || lo == NARROW_HI;
-  // a flip is the first probe above the crossing, so sum/4 - 1/2 estimates it and sum/4 rounds it; a tie
-  // (sum a multiple of 4) goes down on ph2 and up on common
-  assign tie_down   = target == T_PH2 && flip_sum != 10'd0;
-  assign round_sum  = flip_sum - {9'd0, tie_down};
-  // differential: the odd probe index (even delta) nearest sum/4 - 1/2 is 2 floor((sum - 2)/8) + 1
+  // a flip is the first probe above the crossing, so sum/4 - 1/2 estimates it and sum/4 rounds it (common; a
+  // tie, sum a multiple of 4, goes up); pair and differential: the odd probe index (even delta) nearest
+  // sum/4 - 1/2 is 2 floor((sum - 2)/8) + 1
   assign even_sum   = flip_sum - 10'd2;
-  assign estimate   = target != T_DIFF ? round_sum[9:2] : (flip_sum < 10'd2 ? 8'd1 : {even_sum[9:3], 1'b1});
+  assign estimate   = target == T_COMMON ? flip_sum[9:2] : (flip_sum < 10'd2 ? 8'd1 : {even_sum[9:3], 1'b1});
 
   assign probing      = busy && (state == SETTLE || state == COMPARE || state == STEP);
-  // one code path for both: the probe while searching, the new setting in TARGET (codes show trim1..3 there)
+  // one code path for both: the probe while searching, the new setting in TARGET (codes show trim0..3 there)
   assign code_index   = state == TARGET ? estimate : probe;
-  assign index_raw   = raw_codes(target, code_index, trim1, trim2, trim3);
+  assign index_raw   = raw_codes(target, code_index, trim0, trim1, trim2, trim3);
   assign index_codes = shown_codes(target, index_raw);
-  assign index_code1 = index_codes[6:0];
-  assign index_code2 = index_codes[13:7];
-  assign index_code3 = index_codes[20:14];
+  assign index_code0 = index_codes[6:0];
+  assign index_code1 = index_codes[13:7];
+  assign index_code2 = index_codes[20:14];
+  assign index_code3 = index_codes[27:21];
   assign index_beyond = beyond_range(index_raw);
+  assign code0 = probing ? index_code0 : trim0;
   assign code1 = probing ? index_code1 : trim1;
   assign code2 = probing ? index_code2 : trim2;
   assign code3 = probing ? index_code3 : trim3;
 
   // moves are net over the sweep: a target undoing another's move within one sweep is a fixed point
+  assign move0 = trim0 > begin0 ? 8'(trim0 - begin0) : 8'(begin0 - trim0);
   assign move1 = trim1 > begin1 ? 8'(trim1 - begin1) : 8'(begin1 - trim1);
   assign move2 = trim2 > begin2 ? 8'(trim2 - begin2) : 8'(begin2 - trim2);
   assign move3 = trim3 > begin3 ? 8'(trim3 - begin3) : 8'(begin3 - trim3);
-  assign moved    = move1 != 8'd0 || move2 != 8'd0 || move3 != 8'd0;
-  assign big_move = move1 > 8'd1 || move2 > 8'd1 || move3 > 8'd1;
+  assign moved    = move0 != 8'd0 || move1 != 8'd0 || move2 != 8'd0 || move3 != 8'd0;
+  assign big_move = move0 > 8'd1 || move1 > 8'd1 || move2 > 8'd1 || move3 > 8'd1;
   assign sweep_number = {1'b0, sweeps} + 4'd1;
 
   always_comb begin
@@ -183,12 +196,14 @@ module trim_loop (
     vote_count_d = vote_count;
     ones_d = ones;
     probe_d = probe;
+    begin0_d = begin0;
     begin1_d = begin1;
     begin2_d = begin2;
     begin3_d = begin3;
     off_end_d = off_end;
     sweep_noflip_d = sweep_noflip;
     sweep_beyond_d = sweep_beyond;
+    trim0_d = trim0;
     trim1_d = trim1;
     trim2_d = trim2;
     trim3_d = trim3;
@@ -204,7 +219,7 @@ module trim_loop (
       busy_d = 1'b0;
     end else if (start) begin
       state_d = SETTLE;
-      target_d = T_PH2;
+      target_d = T_PAIR;
       search_d = 2'd0;
       lo_d = FULL_LO;
       hi_d = FULL_HI;
@@ -212,12 +227,14 @@ module trim_loop (
       flip_sum_d = 10'd0;
       word_count_d = 8'd0;
       probe_d = PROBE_CENTRE;
+      begin0_d = init_code0;
       begin1_d = init_code;
       begin2_d = init_code;
       begin3_d = init_code;
       off_end_d = 1'b0;
       sweep_noflip_d = 1'b0;
       sweep_beyond_d = 1'b0;
+      trim0_d = init_code0;
       trim1_d = init_code;
       trim2_d = init_code;
       trim3_d = init_code;
@@ -280,6 +297,7 @@ module trim_loop (
           search_d = 2'd0;
           flip_sum_d = 10'd0;
           off_end_d = 1'b0;
+          trim0_d = index_code0;
           trim1_d = index_code1;
           trim2_d = index_code2;
           trim3_d = index_code3;
@@ -289,11 +307,12 @@ module trim_loop (
             target_d = target + 2'd1;
           else begin
             state_d = SWEEP;
-            target_d = T_PH2;                               // pattern moves on with the swap, as at every search
+            target_d = T_PAIR;                              // pattern moves on with the swap, as at every search
           end
         end
         SWEEP: begin                                        // codes and the sweep's flags are whole
           sweeps_d = sweeps + 3'd1;
+          begin0_d = trim0;
           begin1_d = trim1;
           begin2_d = trim2;
           begin3_d = trim3;
@@ -324,7 +343,7 @@ module trim_loop (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state <= IDLE;
-      target <= T_PH2;
+      target <= T_PAIR;
       search <= 2'd0;
       lo <= FULL_LO;
       hi <= FULL_HI;
@@ -335,12 +354,14 @@ module trim_loop (
       vote_count <= 2'd0;
       ones <= 2'd0;
       probe <= PROBE_CENTRE;
+      begin0 <= CENTRE;
       begin1 <= CENTRE;
       begin2 <= CENTRE;
       begin3 <= CENTRE;
       off_end <= 1'b0;
       sweep_noflip <= 1'b0;
       sweep_beyond <= 1'b0;
+      trim0 <= CENTRE;
       trim1 <= CENTRE;
       trim2 <= CENTRE;
       trim3 <= CENTRE;
@@ -366,12 +387,14 @@ module trim_loop (
       vote_count <= vote_count_d;
       ones <= ones_d;
       probe <= probe_d;
+      begin0 <= begin0_d;
       begin1 <= begin1_d;
       begin2 <= begin2_d;
       begin3 <= begin3_d;
       off_end <= off_end_d;
       sweep_noflip <= sweep_noflip_d;
       sweep_beyond <= sweep_beyond_d;
+      trim0 <= trim0_d;
       trim1 <= trim1_d;
       trim2 <= trim2_d;
       trim3 <= trim3_d;

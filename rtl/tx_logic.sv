@@ -64,7 +64,7 @@ module tx_logic (
 
   // loops and sequencer
   logic        trim_start, trim_run, trim_busy, trim_done, trim_fail, trim_swap, trim_cmp_clk;
-  logic [6:0]  loop_code1, loop_code2, loop_code3;
+  logic [6:0]  loop_code0, loop_code1, loop_code2, loop_code3;
   logic [19:0] pat_word, prbs_word;
   logic        lms_start, lms_run, lms_settled, side_off, trimmed, adapted;
   logic [5:0]  lms_main;
@@ -92,9 +92,10 @@ module tx_logic (
 
   // FAIL (train_seq's state 6) stops the loop: after a trim time-out it would still be searching
   trim_loop trim (
-    .clk(clk_word), .rst_n, .start(trim_start), .abort(seq_state == 3'd6), .init_code(trim_init),
+    .clk(clk_word), .rst_n, .start(trim_start), .abort(seq_state == 3'd6), .init_code0(trim_ph0),
+    .init_code(trim_init),
     .settle_words, .max_sweeps, .cmp_bit(cmp_sync[1]), .cmp_clk(trim_cmp_clk),
-    .code1(loop_code1), .code2(loop_code2), .code3(loop_code3), .pat_word,
+    .code0(loop_code0), .code1(loop_code1), .code2(loop_code2), .code3(loop_code3), .pat_word,
     .swap(trim_swap), .busy(trim_busy), .done(trim_done), .fail(trim_fail),
     .noflip(trim_noflip), .converged(trim_converged), .sweeps);
 
@@ -148,11 +149,12 @@ module tx_logic (
         code_pre_n   <= ~next_pre;
         code_post1_n <= ~next_post1;
         code_post2_n <= ~next_post2;
-        trim0 <= trim_ph0;
+        trim0 <= trimmed ? loop_code0 : trim_ph0;
         trim1 <= trimmed ? loop_code1 : trim_init;
         trim2 <= trimmed ? loop_code2 : trim_init;
         trim3 <= trimmed ? loop_code3 : trim_init;
       end else if (trimmed) begin      // one word after a trim time-out: the probe gives way to the committed codes
+        trim0 <= loop_code0;
         trim1 <= loop_code1;
         trim2 <= loop_code2;
         trim3 <= loop_code3;

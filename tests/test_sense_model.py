@@ -14,8 +14,11 @@ K2_EVEN, K2_ODD = 0x47474, 0x74747          # interval 2: A = 0100, B = 0111
 K2_INV_EVEN, K2_INV_ODD = 0xB8B8B, 0x8B8B8  # interval 2 inverted: A = 1011, B = 1000
 
 
-def clocks(ph1=0.0, ph2=0.0, ph3=0.0, step=STEP):
-    return sense.PhaseClocks(sense.linear_delay_tables(step), np.array([0.0, ph1, ph2, ph3]) * PS)
+def clocks(ph1=0.0, ph2=0.0, ph3=0.0, step=STEP, ph0=0.0):
+    return sense.PhaseClocks(sense.linear_delay_tables(step), np.array([ph0, ph1, ph2, ph3]) * PS)
+
+
+CENTRE = (64, 64, 64, 64)
 
 
 def two_word_mean(even, odd, ui_s, v_ppd=0.3, pwd_s=0.0):
@@ -38,27 +41,37 @@ def test_sensitivity_rejects_bad_swing(bad):
 
 
 def test_late_ph2_lengthens_ui2_and_shortens_ui3():
-    ui = clocks(ph2=5.0).unit_intervals_s((64, 64, 64)) / PS
+    ui = clocks(ph2=5.0).unit_intervals_s(CENTRE) / PS
     assert ui == pytest.approx([50.0, 50.0, 55.0, 45.0], abs=1e-9)
 
 
 def test_late_ph3_wraps_into_ui0():
-    ui = clocks(ph3=2.0).unit_intervals_s((64, 64, 64)) / PS
+    ui = clocks(ph3=2.0).unit_intervals_s(CENTRE) / PS
     assert ui == pytest.approx([48.0, 50.0, 50.0, 52.0], abs=1e-9)
 
 
 def test_larger_code_delays_its_phase_only():
-    ui = clocks().unit_intervals_s((66, 64, 64)) / PS      # ph1 two codes later: UI1 +0.6 ps, UI2 -0.6 ps
+    ui = clocks().unit_intervals_s((64, 66, 64, 64)) / PS  # ph1 two codes later: UI1 +0.6 ps, UI2 -0.6 ps
     assert ui == pytest.approx([50.0, 50.6, 49.4, 50.0], abs=1e-9)
+    ui = clocks().unit_intervals_s((61, 64, 64, 64)) / PS  # ph0 three codes earlier: UI0 -0.9 ps, UI1 +0.9 ps
+    assert ui == pytest.approx([49.1, 50.9, 50.0, 50.0], abs=1e-9)
+
+
+def test_codes_and_errors_of_ph0_enter_as_the_other_phases_do():
+    # ph0 1.2 ps late, taken out by code0 60 (4 codes earlier): every UI 50 ps; ph0 late alone shortens UI1
+    assert clocks(ph0=1.2).ui_errors_ps((60, 64, 64, 64)) == pytest.approx(np.zeros(4), abs=1e-9)
+    assert clocks(ph0=1.2).unit_intervals_s(CENTRE) / PS == pytest.approx([51.2, 48.8, 50.0, 50.0], abs=1e-9)
+    # the four boundaries' common delay moves no UI
+    assert clocks().unit_intervals_s((70, 70, 70, 70)) == pytest.approx(clocks().unit_intervals_s(CENTRE), abs=1e-18)
 
 
 def test_ui_errors_in_ps_and_codes_that_cancel_the_clock_errors():
     tables = sense.linear_delay_tables(STEP)
-    errors = sense.clock_errors_for_codes(tables, (1, 39, 64))
-    assert errors / PS == pytest.approx([0.0, 63 * 0.3, 25 * 0.3, 0.0], abs=1e-9)
+    errors = sense.clock_errors_for_codes(tables, (70, 1, 39, 64))
+    assert errors / PS == pytest.approx([-6 * 0.3, 63 * 0.3, 25 * 0.3, 0.0], abs=1e-9)
     phases = sense.PhaseClocks(tables, errors)
-    assert phases.ui_errors_ps((1, 39, 64)) == pytest.approx(np.zeros(4), abs=1e-9)
-    assert phases.ui_errors_ps((64, 64, 64)) == pytest.approx([0.0, 18.9, 18.9 - 7.5, 7.5], abs=1e-9)
+    assert phases.ui_errors_ps((70, 1, 39, 64)) == pytest.approx(np.zeros(4), abs=1e-9)
+    assert phases.ui_errors_ps(CENTRE) == pytest.approx([1.8, 18.9 + 1.8, 18.9 - 7.5, 7.5], abs=1e-9)
 
 
 @pytest.mark.parametrize("tables", [
@@ -74,8 +87,8 @@ def test_bad_delay_tables_raise(tables):
         sense.PhaseClocks(tables, np.zeros(4))
 
 
-@pytest.mark.parametrize("codes", [None, (64, 64), (64, 64, 64, 64), (64, 64, 128), (-1, 64, 64),
-                                   (64.5, 64, 64), ("64", 64, 64), (True, 64, 64)])
+@pytest.mark.parametrize("codes", [None, (64, 64, 64), (64, 64, 64, 64, 64), (64, 64, 64, 128), (-1, 64, 64, 64),
+                                   (64, 64.5, 64, 64), (64, "64", 64, 64), (True, 64, 64, 64)])
 def test_bad_codes_raise(codes):
     with pytest.raises(SenseError):
         clocks().unit_intervals_s(codes)
@@ -167,7 +180,7 @@ def test_noise_is_gaussian_and_seeded():
 def test_path_settles_to_the_ui_difference_on_the_real_pattern():
     path = sense.SensePath(clocks(ph1=5.0))                  # UI1 55 ps, UI2 45 ps at the centre codes
     for n in range(40):
-        path.step_word(K1_ODD if n % 2 else K1_EVEN, (64, 64, 64))
+        path.step_word(K1_ODD if n % 2 else K1_EVEN, CENTRE)
     assert path.averager.output_v / MV == pytest.approx(7.5, abs=0.05)
 
 
@@ -214,7 +227,7 @@ def test_measured_path_with_ideal_readings_equals_the_rectangles():
     for slots in sense.calibration_patterns():
         word = sense.pattern_word(slots)
         for _ in range(40):
-            a, b = measured.step_word(word, (60, 70, 64)), rectangles.step_word(word, (60, 70, 64))
+            a, b = measured.step_word(word, (66, 60, 70, 64)), rectangles.step_word(word, (66, 60, 70, 64))
         assert a == pytest.approx(b, abs=1e-7)
 
 
@@ -224,12 +237,12 @@ def test_measured_path_carries_its_bias_and_refuses_other_words():
     readings = {"1100": {"bias_v": 1.5e-3, "slope_v_per_s": 0.75e9}}
     path = sense.MeasuredSensePath(clocks, sense.MeasuredPatterns(readings))
     for _ in range(60):
-        v = path.step_word(sense.pattern_word((1, 1, 0, 0)), (64, 64, 64))
+        v = path.step_word(sense.pattern_word((1, 1, 0, 0)), CENTRE)
     assert v == pytest.approx(1.5e-3, rel=1e-3)
     with pytest.raises(sense.SenseError):
-        path.step_word(sense.pattern_word((0, 0, 1, 1)), (64, 64, 64))     # not measured
+        path.step_word(sense.pattern_word((0, 0, 1, 1)), CENTRE)           # not measured
     with pytest.raises(sense.SenseError):
-        path.step_word(0x12345, (64, 64, 64))                             # not a pattern word
+        path.step_word(0x12345, CENTRE)                                   # not a pattern word
 
 
 @pytest.mark.parametrize("bad", [{}, None, {"110": {"bias_v": 0, "slope_v_per_s": 1e9}},

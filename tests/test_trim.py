@@ -161,6 +161,28 @@ def test_model_clock_errors_add_predriver_offsets_to_bench_offsets():
     assert errors / PS == pytest.approx([0.0, 6.5, 8.0, 5.0])
 
 
+def test_pattern_readings_recover_bias_and_slope_from_the_four_codes():
+    """Averages made from a known bias and slope on the D that the four codes of each setting give (ph2's
+    predriver 1.5 ps late): the readings give them back; a setting that leaves D still is refused."""
+    from model import sense
+    tables = sense.linear_delay_tables(0.3 * PS)
+    tables[2] += 1.5 * PS
+    clocks = sense.PhaseClocks(tables, trim.model_clock_errors((0.0,) * 4, tables))
+    bias = {slots: 0.2e-3 * (k - 2) for k, slots in enumerate(sense.calibration_patterns())}
+    slope = {slots: (0.7 + 0.05 * k) * 1e9 for k, slots in enumerate(sense.calibration_patterns())}
+    averages = {(s, slots): bias[slots] + slope[slots] * sense.interval_difference_s(
+                    slots, clocks.unit_intervals_s(codes))
+                for s, codes in enumerate(trim.pattern_settings()) for slots in sense.calibration_patterns()}
+    found = trim.pattern_readings(averages, tables)
+    for slots in sense.calibration_patterns():
+        item = found[sense.pattern_name(slots)]
+        assert item["bias_v"] == pytest.approx(bias[slots], abs=1e-9)
+        assert item["slope_v_per_s"] == pytest.approx(slope[slots], rel=1e-9)
+    flat = {key: 1e-3 for key in averages}
+    with pytest.raises(ValueError):
+        trim.pattern_readings(flat, tables)       # no positive slope
+
+
 # ---- check run
 
 OFFSETS = (0.0, 5 * PS, 10 * PS, 5 * PS)
@@ -286,21 +308,23 @@ def test_least_spacing_error_is_the_smallest_runs_largest():
 
 # ---- the logic's report
 
-def outcome(name, codes=(60, 50, 58), fail=0):
+def outcome(name, codes=(66, 60, 50, 58), fail=0):
     return {"name": name, "codes": list(codes), "fail": fail, "noflip": 0, "converged": 1, "sweeps": 2,
             "words": 900, "model_ui_error_ps": 0.2}
 
 
 def test_read_outcomes_known(tmp_path):
     path = tmp_path / "outcomes.json"
-    path.write_text(json.dumps([outcome("a"), outcome("b", (1, 2, 3), 1)]))
+    path.write_text(json.dumps([outcome("a"), outcome("b", (4, 1, 2, 3), 1)]))
     found = trim.read_outcomes(path, ["b", "a"])
-    assert found["b"]["codes"] == [1, 2, 3] and found["b"]["fail"] == 1 and found["a"]["codes"] == [60, 50, 58]
+    assert found["b"]["codes"] == [4, 1, 2, 3] and found["b"]["fail"] == 1
+    assert found["a"]["codes"] == [66, 60, 50, 58]
 
 
-@pytest.mark.parametrize("items", [[outcome("a")], [outcome("a"), outcome("b", (1, 2))],
-                                   [outcome("a"), outcome("b", (1, 2, 128))], [outcome("a"), outcome("b", fail=2)],
-                                   [outcome("a"), dict(outcome("b"), codes="1 2 3")],
+@pytest.mark.parametrize("items", [[outcome("a")], [outcome("a"), outcome("b", (1, 2, 3))],
+                                   [outcome("a"), outcome("b", (1, 2, 3, 4, 5))],
+                                   [outcome("a"), outcome("b", (1, 2, 3, 128))], [outcome("a"), outcome("b", fail=2)],
+                                   [outcome("a"), dict(outcome("b"), codes="1 2 3 4")],
                                    [outcome("a"), {k: v for k, v in outcome("b").items() if k != "converged"}],
                                    [outcome("a"), dict(outcome("b"), converged=2)]])
 def test_read_outcomes_missing_or_bad_run_fails(tmp_path, items):
@@ -353,12 +377,13 @@ def ideal_patterns(v_ppd=0.3, bias_v=0.0):
 def test_logic_finds_the_codes_that_cancel_known_errors(tmp_path):
     from model import sense
     tables = sense.linear_delay_tables(0.3 * PS)
-    errors = sense.clock_errors_for_codes(tables, (54, 75, 64))   # ph1 3 ps early, ph2 3.3 ps late
+    # ph1 3 ps early, ph2 3.6 ps early against ph0; code0 + code2 at the start's 128
+    errors = sense.clock_errors_for_codes(tables, (58, 54, 70, 64))
     run = {"name": "known", "tables_s": tables.tolist(), "clock_errors_s": errors.tolist(),
            "patterns": ideal_patterns(), "offset_v": 2e-3}
     found = trim.run_logic([run], tmp_path)["known"]
     assert found["fail"] == 0
-    assert np.abs(np.array(found["codes"]) - [54, 75, 64]).max() <= 1
+    assert np.abs(np.array(found["codes"]) - [58, 54, 70, 64]).max() <= 1
 
 
 def test_logic_follows_a_measured_pattern_bias(tmp_path):
@@ -372,8 +397,8 @@ def test_logic_follows_a_measured_pattern_bias(tmp_path):
     run = {"name": "bias", "tables_s": tables.tolist(), "clock_errors_s": [0.0] * 4, "patterns": patterns,
            "offset_v": 2e-3}
     codes = trim.run_logic([run], tmp_path)["bias"]["codes"]
-    assert codes[0] < 64 and codes[2] > 64
-    assert abs((codes[2] - codes[0]) * 0.3 - 1.0) <= 0.45
+    assert codes[1] < 64 and codes[3] > 64
+    assert abs((codes[3] - codes[1]) * 0.3 - 1.0) <= 0.45
 
 
 def test_logic_run_without_measured_patterns_fails(tmp_path):
