@@ -201,8 +201,9 @@ def model_clock_errors(offsets, tables):
 
 # ---- calibration patterns at the pads: each pattern's pad average at the centre codes and at a second setting,
 # no clock error; whence the sense model's bias and slope of each pattern (sense.MeasuredPatterns)
-# ph1..ph3 steps of the second setting: every pattern's D moves (0110 by 2 x 16 steps, 1010 by 2 x 8, 1100 by 2 x 24)
-SLOPE_STEPS = (16, 16, -8)
+# ph0..ph3 steps of the second setting: every pattern's D moves (0110 by 2 x 32 steps, 1010 by 2 x 8, 1100 by
+# 2 x 24), and ph0 moves as the loop moves it, so its trim's gate-to-pad gain enters the slopes
+SLOPE_STEPS = (-16, 16, 16, -8)
 # frames after a change of pattern or codes before the read: at tt the third frame after a change reads within
 # 0.12 mV of the tenth, the fourth within 0.05 (dev/frames_probe.py, nominal); a frame-periodic pattern averages
 # whole over one frame, and the drift from frame to frame after that is under 0.01 mV
@@ -215,7 +216,7 @@ PATTERN_STEP = 3e-12
 
 def pattern_settings():
     """Codes of ph0..ph3 at the two settings."""
-    return [[TRIM_CENTRE] * 4, [TRIM_CENTRE] + [TRIM_CENTRE + s for s in SLOPE_STEPS]]
+    return [[TRIM_CENTRE] * 4, [TRIM_CENTRE + s for s in SLOPE_STEPS]]
 
 
 def pattern_plan():
