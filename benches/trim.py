@@ -114,7 +114,9 @@ def bench_lines(corner, vdd, offsets, t_stop, trim_sources, data_sources=None):
 
 def control_lines(t_stop, wrfile, vectors, max_step=MAX_STEP):
     # numdgt 10: 7 digits of a 30 ns scale would round the time points to 0.01 ps
-    return [".options klu", ".control",
+    # rshunt: 1 Gohm from every node to ground lets the operating point converge where the DAC's nodes can float
+    # (at tt one seed's op failed on a singular matrix at the DAC without it); 0.7 nA a node at most
+    return [".options klu rshunt=1e9", ".control",
             f"tran {max_step:.3e} {t_stop:.4e} 0 {max_step:.3e}",
             spice.wrdata_lines(wrfile, vectors).rstrip().replace("numdgt=7", "numdgt=10"),
             "echo DONE", ".endc", ".end"]
@@ -245,7 +247,8 @@ def pattern_deck(corner, vdd, centre_delays, wrfile):
     offsets = (0.0,) * 4
     plan = pattern_plan()
     settings = pattern_settings()
-    t_stop = rise_time(3, offsets) + len(plan) * FRAME
+    # one frame past the plan: the last read window ends a UI past ck0's last fall plus the predriver delay
+    t_stop = rise_time(3, offsets) + (len(plan) + 1) * FRAME
     trims = code_sources([[CODES - 1] * 4 if s is None else settings[s] for s, _, _ in plan], offsets, vdd)
     data = data_sources([slots for _, slots, _ in plan], offsets, centre_delays, vdd)
     lines = bench_lines(corner, vdd, offsets, t_stop, trims, data)

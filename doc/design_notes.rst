@@ -176,3 +176,5 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - sense bench CPU after the sensitivity moved to the transistors and the second hold: 200 / 196 / 176 / 182 CPU-s at tt / slow / slow_lowr / fast (48-54 of it the sensitivity pair at 3 ps, ~1.5 a seed the two holds), on a machine whose other jobs held a load of 4-6 on its 8 cores; the bench of 142e7de (ideal pattern source into the sense path) read 189 CPU-s at tt on it at the same time, against the 67-70 recorded in CI, so the 2.5 CPU-minutes a corner could not be checked here; what the budget leaves out: the trim-like offset for every seed (~23-26 CPU-minutes a corner).
 - clkpre, trim range at fast against the step at slow (trim sweep of benches/trim.py, nominal, seed 0, slow / fast, dev/trim_seeds.py on trial netlists): the ideal-C trim read step_max 0.465 ps at slow (mean 0.416) and range 11.19 ps at fast (mean 0.181, seed 1 10.51 against the 12.66 that 10 ps plus its 2.16 ps predriver offset and 0.5 ps need); cause: the step's slow/fast ratio is 2.3 (rscale x cscale 1.44 / 0.64). Missed attempts: (1) a higher first-buffer trip point (Nb1 12p/4n, 0.5 kohm) put the ratio at 2.49, 10p/5n at 2.40, and a lower one (3p/12n) at 2.23: the trip point moves the ratio by a few per cent, not the 30% needed; (2) PMOS gate caps alone (gate on mid, source/drain driven to vdd or vss, 6 fins a cell, no ideal part) gave a ratio of 1.0 (0.153 / 0.154 ps) but the code-64 delay at slow fell from 98.0 to 74.5 ps (fast 52.2), and with 12 fins a cell the fast delay rose to 70.2 ps; (3) the hybrid cell (0.3 fF ideal + 6-fin PMOS cap) with 1-fin inverters for the low bits read step_max 0.596 and step_min 0.055 ps at slow in the sweep, the same at 1 ps and 0.5 ps time steps and gone with every code held two frames (0.365 / 0.273); cause: tb and tg settled too slowly at slow for the 50 ps between a code change and the next input edge; fix: inverter 1 fin and driver 2 fins a cell: 0.370 / 0.230 ps at slow, 13.66 ps of range at fast (6 fins a cell); (4) with 7 fins a cell and each bit's PMOS cap one device (one threshold offset a bit), seeds 1-2 at fast read range 14.19 / 14.26 ps (needs 13.47 / 12.68) but step_max 0.394 / 0.467 and step_min 0.070 / 0.088 ps, all at 63->64; cause: the gate cap over the ramp moves with the device's threshold, and one offset on the 64-cell MSB against six others on the LSBs is a large DNL; fix: each bit's cap as 2^i one-cell instances (m=2^i, one offset each, as unit cells are), 182 instances a clkpre under mismatch (27 before). With it (trim sweep, seeds 1-2, dev/trim_seeds.py): fast range 14.19 ps (seed 1 needs 13.07), step 0.157-0.325 ps; slow step 0.201-0.422 ps, range 18.34 ps. Not adopted: the code-64 delay grew by ~7 ps at slow (seed 1 ph0 93.9 -> 100.7 ps) and ~13 ps at fast (50.8 -> 64.1 ps), the PMOS caps' off-state residue; the characterisation costs ~2x its CPU (760 instances a deck, 280 before); seeds 3-5, tt, slow_lowr and the clkpre bench not run on it; the lane would carry 140 more device lines (4 x 35) and the trim bench over twice the instances in its sweeps, past both benches' CPU budgets, and the later delay was not checked against tapalign's margins. The adopted clkpre is the ideal-C cell: with it the trim bench at fast (96fe766) flags 3 of 10 runs (seeds 1, 2 and 4 with 55/55/45/45, ph2 at code 0), row trim_fails pending. Next: that cell with its delay brought back (a fixed ideal capacitor less, a lower R), or ph0 trimmed against ph2 as ph1 is against ph3, which halves the range a 10 ps spacing error needs (an architecture change).
 - trim_loop, ph0 as the fixed reference: the ph2 target moved ph2 alone, so ph2 had to take all of its error against ph0 (10 ps of the bench's 55/55/45/45 plus its seed's predriver and pad offset), past the 10.51 ps the fast trim reaches (trim_fails, 3 of 10 fast runs); on the model, trim_cases fast_ph2_12ps_late_shared (+-12 ps table, ph2 12 ps late against ph0, +2 mV) ended at code2 0 with fail and noflip on that loop; cause: only the intervals matter, and holding ph0 spent none of its range; fix: the first target moves ph0 and ph2 as a pair (code2 + ceil(d/2), code0 - floor(d/2), even committed step, code0 + code2 kept), so each takes half: the same case ends at codes 96/70/32/69 (ph0 +6.05 ps, ph2 -6.05 ps), 0.181 ps, 2 sweeps, no fail. The trim bench at fast was not re-run with it.
+- trim_loop, common target on ph1 and ph3 alone, found on review of the duty-cycle loop (worked by hand, no run): ph1 and ph3 each needing code 126.6 on the tt table with a +-2 mV offset put both at 127 past the step d = 126, the reading flat at -0.36 mV, two of the four searches run off their span and noflip and trim_fail follow in every sweep with no phase needing a code outside 0..127; and a 12 ps I/Q skew at fast (ph1 and ph3 12 ps early against ph0 and ph2) reaches 20.7 of the 24 ps b1 + b3 needs; cause: the common target spends only ph1's and ph3's range, code0 + code2 pinned. A fix was built and run on the logic bench only: the common target moving all four phases (ph1 and ph3 up, ph0 and ph2 down, one phase a step; where both of one sign stop, the other two take the excess) with noflip only when the normal and inverted searches with the same comparator inputs ran off the same end: both cases trimmed (0.180 ps; 0.094 ps, each phase within 6.05 ps of its start), but the fast clamp case's premise went (ph1 112 after sweep 1, the row trim_clamp_case_clamped missed), two range-end cases turned into listed misses and an even-step form first tried lost 0.3 ps to quantisation (0.34 -> 0.61 ps on slow_corner_small_errors); not adopted in this version, so both cases stay open (doc/design_review.rst R21).
+- trim bench under signoff: at tt seed 2's pattern run stopped on its operating point ("singular matrix: check node n.xdac.npx_a#t", gmin and source stepping failed), and at slow the last pattern window ended 1.02e-8 s, at the record's last point, and was refused; cause: the DAC's op is fragile from zero (as in the dac bench's DC decks) and the run stopped one predriver delay after the last frame; fix: rshunt 1e9 in the trim bench's decks (0.7 nA a node at most; the same seed's pattern run then converged) and one frame more after the plan (the clean-clone CI run of dfa2dfd, which these stopped, SIGNOFF FAIL).

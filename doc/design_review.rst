@@ -348,3 +348,31 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - launch swing from the settled levels of runs of 8 equal bits; the peak printed beside
      - ``driver`` bench: launch_swing_mvppd 261.0 at slow_lowr (peak 291.1), worst seed 255.4 (8670ff2);
        tests/test_driver_benches.py settled_swing known answers
+   * - R21
+     - major
+     - review of the duty-cycle loop: the common target moves ph1 and ph3 alone, code0 + code2 pinned. ph1 and ph3
+       both needing code 126.6 (tt, +-2 mV offset) flatten its reading once both clamp, two searches run off their
+       span and trim_fail follows with no phase out of range; a 12 ps I/Q skew at fast reaches 20.7 of the 24 ps
+       b1 + b3 needs and fails
+     - open: a common target that moves all four phases with a noflip rule that needs both searches of one input
+       order off the same end trimmed both on the model, but changed the clamp case's premise and two range-end
+       cases; not adopted in this version (doc/design_notes.rst)
+     - none yet in the project (the cases are worked by hand); the bench's error sets lie inside the range
+   * - R22
+     - minor
+     - the pattern run's second setting moved no ph0 code, so ph0's trim gain never entered the slopes the pair
+       target uses (about 0.06 ps of b2 - b0 a per cent of gain difference at +-6 ps moves)
+     - second setting (-16, +16, +16, -8) codes on ph0..ph3
+     - ``trim`` bench: the printed pattern slopes; tests/test_trim.py pattern readings known answer
+   * - R23
+     - minor
+     - the DAC's swing still rises ~1% a ns after the pattern run's start, so a pattern and its complement, read
+       0.8 ns apart, see two amplitudes: ~0.05 ps of D from a 1.6 ps pulse-width distortion
+     - none: within the budget; each pattern and its complement are read next to each other
+     - ``trim`` bench: the check run measures the trimmed UIs at the pad, where it would show
+   * - R24
+     - minor
+     - one slot's swing 1% high (mux branch mismatch through outsw's off side) reads as that UI 0.375 ps long, and
+       the loop trims it into a real crossing error; no pad average separates amplitude from timing
+     - none: inherent to an averaging detector; estimated 0.1-0.2 ps at 10 mV sigma, inside the check's figure
+     - ``trim`` bench: ui_error_trimmed at the pad carries it
