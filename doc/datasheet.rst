@@ -114,7 +114,13 @@ Block figures
      - slow_lowr
      - fast
      - run
-   * - launch swing, main 6 mA, mVppd (limit >= 250 at slow corners)
+   * - launch swing, main 6 mA, settled levels of 8-bit runs, mVppd (limit >= 250 at slow corners; CI run of 5ff20d3)
+     - 293.6
+     - 327.7
+     - 261.0
+     - 267.3
+     - driver
+   * - the same, peak of the mid-bit samples (overshoot included), mVppd (no row)
      - 356.4
      - 386.2
      - 291.1
@@ -234,9 +240,9 @@ seeds by ``txslice/mismatch.py``), schematic.
      - slow
      - slow_lowr
      - run
-   * - launch swing, worst of seeds 1-5, mVppd (row >= 250)
-     - 379.0 (seed 3)
-     - 284.9 (seed 3)
+   * - launch swing, settled levels, worst of seeds 1-5, mVppd (row >= 250; CI run of 5ff20d3)
+     - 321.6 (seed 3)
+     - 255.4 (seed 3)
      - driver
    * - largest de-emphasis, worst of seeds 1-5, dB (row >= 12)
      - 14.39 (seed 4)
@@ -273,13 +279,13 @@ the cascode's source costs part of that: without it 129 / 311 Ω; the gate-switc
 Phase trim (mismatch)
 ---------------------
 
-The four clkpre with their mux load, bench clocks with 5 ps spacing errors (55/55/45/45 and 55/45/55/45 ps, ph0
-the reference), seeds 1-5. Per seed: each phase's 128-code delay table on transistors, the RTL trim loop
-(Icarus, cocotb) on the sense model built from it (300 mVppd, +2 mV comparator offset), then the pad's UIs
-through the main-tap mux, outsw, idac at code 60 (at nominal: its offsets move no phase against another), term
-and the pads, at codes 64 and at the logic's codes. UIs
-are averaged over data 1010 and 0101 (pulse-width distortion cancels, as in the sense pattern); the
-one-polarity figure is printed beside. Run: the trim bench in the CI run named in the README, schematic.
+The four clkpre with their mux load, bench clocks with 5 ps spacing errors (55/55/45/45 and 55/45/55/45 ps, ph1..ph3
+against ph0), seeds 1-5. Per seed: each phase's 128-code delay table on transistors; the six calibration
+patterns (0110, 1010, 1100 and complements, each frame the same) through the main-tap mux, outsw, idac at code
+60 (at nominal: its offsets move no phase against another), term and the pads at two code settings, whence each
+pattern's bias and slope; the RTL trim loop (Icarus, cocotb) on that sense model (+2 mV comparator offset); then
+the pad's UIs at codes 64 and at the logic's codes, data 1010 and 0101. The UI error is the worst of every UI
+either polarity gives: each bit width of 1010 and 0101, rise to rise and fall to fall. Run: the trim bench in the clean-clone CI run of 5ff20d3, schematic; the loop trims ph0 against ph2, ph1 and ph3 together, and ph1 against ph3 (doc/logic.rst). With ph0 held as the reference (the CI run of dfa2dfd) 3 of 10 fast runs flagged fail: ph2 alone needed 10 ps plus its offsets.
 
 .. list-table::
    :header-rows: 1
@@ -289,26 +295,26 @@ one-polarity figure is printed beside. Run: the trim bench in the CI run named i
      - slow
      - slow_lowr
      - fast
-   * - worst \|UI - 50 ps\| after trim, ps (limit <= 1.5)
-     - 0.692
-     - 1.009
-     - 0.877
-     - 0.692
-   * - the same, one data polarity, ps (no row)
-     - 1.292
-     - 1.870
-     - 1.821
-     - 1.110
+   * - worst \|UI - 50 ps\| after trim, every UI of both polarities, ps (limit <= 1.5)
+     - 0.5181
+     - 1.208
+     - 0.8865
+     - 0.3652
+   * - the same, UIs averaged over 1010 and 0101, ps (no row)
+     - 0.3512
+     - 0.8337
+     - 0.5425
+     - 0.2354
    * - pulse-width distortion, worst, ps
-     - 0.95
-     - 1.66
-     - 1.61
-     - 0.68
-   * - worst \|UI - 50 ps\| before trim, ps (limit >= 4)
-     - 8.218
-     - 10.22
-     - 8.841
-     - 7.093
+     - 0.34
+     - 0.73
+     - 0.81
+     - 0.22
+   * - worst \|UI - 50 ps\| before trim, every UI, ps (limit >= 4)
+     - 8.356
+     - 10.35
+     - 9.026
+     - 7.221
    * - applied spacing error measured at the bench clocks, ps (limit >= 4.9)
      - 5.023
      - 5.023
@@ -318,34 +324,43 @@ one-polarity figure is printed beside. Run: the trim bench in the CI run named i
      - 16.56
      - 23.08
      - 17.47
-     - 10.51
-   * - step max / min, ps (limits <= 0.5, >= 0)
-     - 0.334 / 0.247
-     - 0.492 / 0.311
-     - 0.391 / 0.240
-     - 0.270 / 0.089
+     - 10.54
+   * - step max, ps (limit <= 0.5)
+     - 0.3342
+     - 0.492
+     - 0.3906
+     - 0.2701
+   * - step min, ps (limit >= 0)
+     - 0.2467
+     - 0.3108
+     - 0.2403
+     - 0.08955
    * - the model's own residual after trim, ps
-     - 0.43
-     - 0.64
-     - 0.58
-     - 0.39
-   * - trim runs the logic flagged fail (of 10)
+     - 0.61
+     - 0.61
+     - 0.77
+     - 0.55
+   * - trim runs the logic flagged fail, of 10 (limit 0)
      - 0
      - 0
      - 0
-     - 1
-
-The fast corner's fail: seed 1 with 55/55/45/45 needs ph2 10 ps early plus its own predriver offset, past the
-10.51 ps its trim reaches; the loop flags it (its UIs there lie within 0.47 ps).
+     - 0
+   * - words of the longest trim run; runs that ended at the sweep cap
+     - 11028; 0
+     - 7964; 0
+     - 11028; 0
+     - 7964; 0
 
 Sense path (mismatch)
 ---------------------
 
 rcavg, azpre and strongarm at the pads, pads driven through 25 Ω with 150 fF, the logic's pins through 200 Ω with
 30 ps edges; seeds 1-5. Offset: after auto-zero a pad ramp up and down through the threshold (0.3 mV a
-decision), the mean of both flips; drift: the stage inputs held 30 µs from their state at the flip, each
-stage's change over its gain from the pads. Sensitivity: the calibration pattern of interval 1 from a 300 mVppd
-source, UI_1 - UI_2 = +-2 ps. Run: the sense bench in the CI run named in the README, schematic.
+decision), the mean of both flips, plus the worse of two 30 µs holds (from the flip, and from the ramp's foot with
+stages 3-4 off balance), each stage's change over its gain from the pads. Sensitivity: pattern 0110 from the four
+clkpre, the main-tap mux, outsw, idac, term and the pads (nominal devices) into rcavg, ph2's bench clock 5 ps late
+and early, D read at the pad crossings; the figure is rcavg's settled gain times the pads' mean change per ps of
+D. Run: the sense bench and (the pattern offsets) the model bench in the clean-clone CI run of 5ff20d3, schematic. At slow_lowr and fast the main tap alone swings the pads 273-276 mVppd (R 20% low), under the 300 mVppd that 0.75 mV/ps needs: the row is pending.
 
 .. list-table::
    :header-rows: 1
@@ -355,26 +370,21 @@ source, UI_1 - UI_2 = +-2 ps. Run: the sense bench in the CI run named in the RE
      - slow
      - slow_lowr
      - fast
-   * - pad-referred offset, worst seed, after a 30 us hold, mV (limit <= 2)
-     - 0.533
-     - 0.785
-     - 0.675
-     - 0.689
-   * - the same right after auto-zero, mV (0.15 mV resolution)
-     - 0.15
-     - 0.30
-     - 0.30
-     - 0.00
-   * - averaged pattern per ps of UI_k - UI_k+1, mV/ps (0.75 by the pattern's area)
-     - 0.7499
-     - 0.7475
-     - 0.7493
-     - 0.7500
-   * - ripple left on the averaged pattern, uVpp
-     - 30
-     - 21
-     - 34
-     - 106
+   * - pad-referred offset, worst seed, after the worse 30 us hold, mV (limit <= 2)
+     - 0.9613
+     - 0.9649
+     - 1.287
+     - 1.405
+   * - averaged pad difference through the output path and rcavg, per ps of D, mV/ps (limit >= 0.75)
+     - 0.792
+     - 0.898
+     - 0.6911
+     - 0.6828
+   * - the nominal patterns' offset at the pads, ps of D: 0110 / 1010 / 1100 (model bench)
+     - 0.073 / -0.037 / 0.073
+     - 0.091 / -0.032 / 0.085
+     - 0.066 / -0.020 / 0.047
+     - 0.179 / -0.184 / 0.031
 
 The preamp and its bias draw 56 / 71 / 95 µA at slow / tt / fast with sense_en high and 7 nA with it low (operating
 points, the sense path alone); the comparator takes only its switching charge. The sense path is off in mission.

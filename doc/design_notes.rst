@@ -178,3 +178,6 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - trim_loop, ph0 as the fixed reference: the ph2 target moved ph2 alone, so ph2 had to take all of its error against ph0 (10 ps of the bench's 55/55/45/45 plus its seed's predriver and pad offset), past the 10.51 ps the fast trim reaches (trim_fails, 3 of 10 fast runs); on the model, trim_cases fast_ph2_12ps_late_shared (+-12 ps table, ph2 12 ps late against ph0, +2 mV) ended at code2 0 with fail and noflip on that loop; cause: only the intervals matter, and holding ph0 spent none of its range; fix: the first target moves ph0 and ph2 as a pair (code2 + ceil(d/2), code0 - floor(d/2), even committed step, code0 + code2 kept), so each takes half: the same case ends at codes 96/70/32/69 (ph0 +6.05 ps, ph2 -6.05 ps), 0.181 ps, 2 sweeps, no fail. The trim bench at fast was not re-run with it.
 - trim_loop, common target on ph1 and ph3 alone, found on review of the duty-cycle loop (worked by hand, no run): ph1 and ph3 each needing code 126.6 on the tt table with a +-2 mV offset put both at 127 past the step d = 126, the reading flat at -0.36 mV, two of the four searches run off their span and noflip and trim_fail follow in every sweep with no phase needing a code outside 0..127; and a 12 ps I/Q skew at fast (ph1 and ph3 12 ps early against ph0 and ph2) reaches 20.7 of the 24 ps b1 + b3 needs; cause: the common target spends only ph1's and ph3's range, code0 + code2 pinned. A fix was built and run on the logic bench only: the common target moving all four phases (ph1 and ph3 up, ph0 and ph2 down, one phase a step; where both of one sign stop, the other two take the excess) with noflip only when the normal and inverted searches with the same comparator inputs ran off the same end: both cases trimmed (0.180 ps; 0.094 ps, each phase within 6.05 ps of its start), but the fast clamp case's premise went (ph1 112 after sweep 1, the row trim_clamp_case_clamped missed), two range-end cases turned into listed misses and an even-step form first tried lost 0.3 ps to quantisation (0.34 -> 0.61 ps on slow_corner_small_errors); not adopted in this version, so both cases stay open (doc/design_review.rst R21).
 - trim bench under signoff: at tt seed 2's pattern run stopped on its operating point ("singular matrix: check node n.xdac.npx_a#t", gmin and source stepping failed), and at slow the last pattern window ended 1.02e-8 s, at the record's last point, and was refused; cause: the DAC's op is fragile from zero (as in the dac bench's DC decks) and the run stopped one predriver delay after the last frame; fix: rshunt 1e9 in the trim bench's decks (0.7 nA a node at most; the same seed's pattern run then converged) and one frame more after the plan (the clean-clone CI run of dfa2dfd, which these stopped, SIGNOFF FAIL).
+- flow on the duty-cycle trim loop: setup slack at slow -4.72 ps (clean-clone CI run of dfa2dfd: trim.target through the probe arithmetic, the code mux and tx_logic's code muxes into trim3), and with ph0 paired against ph2 the detailed router was still repairing after the flow bench's 30 minutes under the CI run's load (clean-clone CI run of 5ff20d3); cause: the loop's code outputs were combinational from its state, so the probe arithmetic and tx_logic's muxes shared one 1 ns cycle; fix: the codes leave the loop through a register (a code reaches the switches a word later; the settle counts that word, and the logic bench's harness reads the committed codes from the loop's own registers).
+- model fault (tests/faults/dac_reference_unit.patch) in the clean-clone CI run of 5ff20d3: the model bench at slow stopped in its compression deck ("Transient op failed, timestep too small" on the DAC's nodes), so the fault read as a crash, not a catch; cause: the DAC's operating point from zero is fragile (as in the trim bench and the dac bench's DC decks); fix: rshunt 1e9 in every deck of the model's block simulations (model/blocks.py).
+- CI of 5ff20d3, clean clone, 8 cores (the logic bench and two flow runs beside it during its last 15 minutes): exit 1, SIGNOFF FAIL, 1 h 8 min 24 s, CI time 4,105 s, 284.6 CPU-minutes (16,870 s user, 207 s sys); every spec row met or pending but the flow's (time-out at 30 minutes, above), the model fault a crash (above), the pin fault stopped by a process kill outside the run. Bench CPU a corner: lane 1,543-1,786 CPU-s, trim 915-973, driver 287-410, model 319-349, sense 143-150, wire2x 578 at slow; the unchanged lane code read 747-853 in the run of bb053fe, so the machine gave about twice the CPU-seconds for the same work. CI of dfa2dfd (6 cores, helpers on the other two, stopped by hand in its faults): the trim bench stopped at tt and slow (the op and window notes above) and the flow's setup slack read -4.72 ps at slow.

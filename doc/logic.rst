@@ -124,11 +124,13 @@ reading stays linear in d until both stop.
        rounded d puts it there), or a search found no flip in its whole span (``noflip``)
    * - abort
      - level, from ``tx_logic`` in FAIL (a trim time-out): from the next edge busy, ``pat_word``, swap and
-       ``cmp_clk`` low, the codes the committed ones (the start codes where none was committed), sweeps, done,
+       ``cmp_clk`` low, from the edge after it the codes the committed ones (the start codes where none was committed), sweeps, done,
        fail, noflip and converged held; a start is ignored while it is high, and the loop stays idle after
    * - timing
      - a decision, a search's end, a target's end and a sweep's end each take their own word (states STEP,
-       TARGET, SWEEP), so no path runs from the comparator to the codes in one 1 ns cycle
+       TARGET, SWEEP), so no path runs from the comparator to the codes in one 1 ns cycle; the codes leave
+       through a register (the probe arithmetic and tx_logic's code muxes read -4.7 ps of setup slack at slow in
+       one cycle), so a code reaches the switches a word after the loop sets it, and the settle counts that word
 
 Words at 32 settle words: a decision 51 (settle, 18 for three comparator clocks, the step word); sweep 1
 3 x 4 x 8 decisions = 4,900 words, each later sweep 3 x 4 x 5 = 3,060 (13 decisions a search that falls

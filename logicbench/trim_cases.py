@@ -170,7 +170,9 @@ async def trim_run(dut, clocks, path, init_code=64, settle_words=SETTLE_WORDS, a
         if state is not None and now[1:3] != state[1:3]:
             assert swap != state[3], f"word {now_word}: pattern changed without a swap change"
         if state is not None and target != state[1]:
-            committed = codes                # a new target starts at delta 0: the committed codes
+            # a new target starts at delta 0 from the committed codes; the loop's own registers hold them (its
+            # code outputs, registered, still show the last probe for a word)
+            committed = tuple(read_int(getattr(dut, f"trim{k}")) for k in range(4))
             if state[1] == 2:
                 sweep_trace.append(committed)
         if now != state:
@@ -431,14 +433,15 @@ async def slow_table_noise_converges(dut):
     assert not missed, "; ".join(missed)
 
 
-async def rising_checked(dut, held, sweeps, words):
+async def rising_checked(dut, held, sweeps, words, codes_from=0):
     """`words` rising edges with the loop stopped: busy low, pattern zero, cmp_clk and swap low, the codes
-    `held`, sweeps and flags as they were. Returns the faults seen."""
+    `held` from edge codes_from on (the code outputs are registered: a word behind), sweeps and flags as they
+    were. Returns the faults seen."""
     faults = []
     for n in range(words):
         await RisingEdge(dut.clk)
         await ReadOnly()
-        codes = dut_codes(dut)
+        codes = dut_codes(dut) if n >= codes_from else held
         found = {"busy": read_int(dut.busy), "pat_word": read_int(dut.pat_word), "cmp_clk": read_int(dut.cmp_clk),
                  "swap": read_int(dut.swap), "done": read_int(dut.done), "fail": read_int(dut.fail),
                  "noflip": read_int(dut.noflip), "converged": read_int(dut.converged), "sweeps": read_int(dut.sweeps)}
@@ -453,7 +456,7 @@ async def rising_checked(dut, held, sweeps, words):
 @cocotb.test()
 async def abort_holds_codes(dut):
     """abort high during a search (sweep 1 in the common target, ph0 started apart from ph1..ph3; sweep 2): from
-    the next edge busy low, pattern zero, cmp_clk low, the committed codes held (init codes where none was
+    the next edge busy low, pattern zero, cmp_clk low, from the edge after it the committed codes held (init codes where none was
     committed), sweeps and flags held; a start while abort is high is ignored, and the loop stays stopped when
     abort falls."""
     tables = sense.linear_delay_tables(TT_STEP)
@@ -472,7 +475,7 @@ async def abort_holds_codes(dut):
         if read_int(dut.sweeps) != want_sweeps or not read_int(dut.busy):
             faults.append(f"abort at word {state['word']}: sweeps {read_int(dut.sweeps)}, busy {read_int(dut.busy)}")
         dut.abort.value = 1
-        faults += await rising_checked(dut, held, want_sweeps, 50)
+        faults += await rising_checked(dut, held, want_sweeps, 50, codes_from=1)
         dut.start.value = 1                                 # ignored while abort is high
         faults += await rising_checked(dut, held, want_sweeps, 1)
         dut.start.value = 0

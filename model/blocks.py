@@ -51,7 +51,10 @@ def _rscale():
 
 
 def _deck(title, body, control):
-    return f"* {title}\n{spice.header()}{body}.control\n{control}echo DONE\n.endc\n.end\n"
+    # rshunt: 1 Gohm from every node to ground lets an operating point converge where the DAC's nodes can float
+    # (the compression deck's op failed at slow with the DAC's reference scaled, the model fault); 0.7 nA a node
+    return (f"* {title}\n{spice.header()}.option rshunt=1e9\n{body}.control\n{control}echo DONE\n.endc\n"
+            ".end\n")
 
 
 # ---- DAC current per code -------------------------------------------------------------------------

@@ -169,10 +169,25 @@ module trim_loop (
   assign index_code2 = index_codes[20:14];
   assign index_code3 = index_codes[27:21];
   assign index_beyond = beyond_range(index_raw);
-  assign code0 = probing ? index_code0 : trim0;
-  assign code1 = probing ? index_code1 : trim1;
-  assign code2 = probing ? index_code2 : trim2;
-  assign code3 = probing ? index_code3 : trim3;
+  // the codes leave through a register: the probe arithmetic and tx_logic's code muxes do not fit one 1 ns cycle
+  // at slow (-4.7 ps); a code reaches the switches a word later, inside the settle
+  logic [6:0] shown0, shown1, shown2, shown3;
+  assign shown0 = probing ? index_code0 : trim0;
+  assign shown1 = probing ? index_code1 : trim1;
+  assign shown2 = probing ? index_code2 : trim2;
+  assign shown3 = probing ? index_code3 : trim3;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      code0 <= CENTRE;
+      code1 <= CENTRE;
+      code2 <= CENTRE;
+      code3 <= CENTRE;
+    end else begin
+      code0 <= shown0;
+      code1 <= shown1;
+      code2 <= shown2;
+      code3 <= shown3;
+    end
 
   // moves are net over the sweep: a target undoing another's move within one sweep is a fixed point
   assign move0 = trim0 > begin0 ? 8'(trim0 - begin0) : 8'(begin0 - trim0);
@@ -248,7 +263,7 @@ module trim_loop (
       case (state)
         SETTLE: begin
           word_count_d = word_count + 8'd1;
-          if ({1'b0, word_count} + 9'd1 >= {1'b0, settle_words}) begin
+          if ({1'b0, word_count} >= {1'b0, settle_words}) begin      // a word more: the codes' register
             state_d = COMPARE;
             cmp_word_d = 3'd0;
             vote_count_d = 2'd0;

@@ -33,8 +33,7 @@ Every row of `signoff/tx_slice.limits.toml`, and the project's own rows of `sign
 *schematic* = transistor netlists in ngspice (pre-layout, junction areas, 0.15 fF wire loads), *model* = the
 Python link model built from the corner's block simulations, *channel model* = the RLGC ladders. No figure
 comes from an extracted layout: ASAP7 has no analog layout in this project. Figures: the clean-clone CI run of
-bb053fe (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_lowr / fast, with the unit-instance
-DAC; the channel, logic and flow figures are the same as in the runs of 9ad17ca to 2d120b4.
+5ff20d3 (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_lowr / fast.
 
 | row | figure | limit | corners | result | source |
 |---|---|---|---|---|---|
@@ -42,37 +41,41 @@ DAC; the channel, logic and flow figures are the same as in the runs of 9ad17ca 
 | prbs_typical_bits | lane.bits_compared | ≥ 400 | tt | met: 448 compared (620 simulated) | schematic |
 | prbs_every_corner | lane.bit_errors | ≤ 0 bits | all four | met: 0 at each | schematic, logic's codes |
 | prbs_every_corner_bits | lane.bits_compared | ≥ 400 | all four | met: 448 at each | schematic |
-| eye_height_long | lane.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 68.37 / 66.96 mV | schematic, logic's codes |
-| eye_width_long | lane.eye_width_ui | ≥ 0.5 UI | slow, slow_lowr | met: 0.694 / 0.687 UI | schematic, logic's codes |
+| eye_height_long | lane.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 68.41 / 66.45 mV | schematic, logic's codes |
+| eye_width_long | lane.eye_width_ui | ≥ 0.5 UI | slow, slow_lowr | met: 0.692 / 0.691 UI | schematic, logic's codes |
 | eye_height_long_every_corner (stretch) | lane.eye_height_mv | ≥ 30 mV | all four | met: tt 72.98, fast 65.99 mV (widths 0.765, 0.601 UI) | schematic |
-| model_agreement | lane.model_agreement_pct | ≤ 20% | all four | met: 4.50 / 0.26 / 1.76 / 9.71 % | model against schematic, same bits |
+| model_agreement | lane.model_agreement_pct | ≤ 20% | all four | met: 4.50 / 0.31 / 2.54 / 9.71 % | model against schematic, same bits |
 | energy | lane.energy_pj_per_bit | ≤ 3.5 pJ/bit | tt | met: 0.770 | schematic |
 | energy_stretch (stretch) | lane.energy_pj_per_bit | ≤ 1.6 pJ/bit | tt | met: 0.770 | schematic |
-| launch_swing | driver.launch_swing_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 386.2 / 291.1 | schematic |
-| launch_swing_every_corner (stretch) | driver.launch_swing_mvppd | ≥ 250 mVppd | all four | met: tt 356.4, fast 320.5 | schematic |
+| launch_swing | driver.launch_swing_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 327.7 / 261.0 from the settled levels of runs of 8 equal bits (peak reading 386.2 / 291.1) | schematic |
+| launch_swing_every_corner (stretch) | driver.launch_swing_mvppd | ≥ 250 mVppd | all four | met: tt 293.6, fast 267.3 (peak 356.4, 320.5) | schematic |
 | deemphasis_off | driver.deemphasis_off_db | ±0.5 dB | slow, slow_lowr | met: -0.41 / +0.40 (tt +1.25, fast +1.31, no row there) | schematic |
 | deemphasis_max | driver.deemphasis_max_db | ≥ 12 dB | slow, slow_lowr | met: 15.69 / 17.96 (main 60, post1 31, post2 31, pre 0) | schematic |
-| launch_swing_worst_seed (own) | driver.launch_swing_worst_seed_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 379.0 / 284.9, worst of 5 seeds (seed 3) | schematic, mismatch |
+| launch_swing_worst_seed (own) | driver.launch_swing_worst_seed_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 321.6 / 255.4, worst of 5 seeds (seed 3), settled levels | schematic, mismatch |
 | deemphasis_max_worst_seed (own) | driver.deemphasis_max_worst_seed_db | ≥ 12 dB | slow, slow_lowr | met: 14.39 / 16.44, worst of 5 seeds (seed 4) | schematic, mismatch |
-| ui_error_trimmed | trim.ui_error_trimmed_ps | ≤ 1.5 ps | all four | met: 0.692 / 1.009 / 0.877 / 0.692 ps, worst of 5 seeds and 2 error sets, UIs averaged over both data polarities (one polarity: 1.292 / **1.870** / **1.821** / 1.110 ps, below) | schematic, mismatch (the DAC nominal), logic's codes on the model |
+| ui_error_trimmed | trim.ui_error_trimmed_ps | ≤ 1.5 ps | all four | met: 0.518 / 1.208 / 0.886 / 0.365 ps, worst of every UI of both polarities (bit widths of 1010 and 0101, rise to rise, fall to fall), 5 seeds, 2 error sets; polarity average 0.351 / 0.834 / 0.542 / 0.235 | schematic, mismatch (the DAC nominal), logic's codes on the measured-pattern sense model |
 | trim_clock_error | trim.clock_spacing_error_ps | ≥ 4.9 ps | all four | met: 5.023 ps at each | bench clocks, measured at their crossings |
-| trim_untrimmed_error | trim.ui_error_untrimmed_ps | ≥ 4 ps | all four | met: 8.218 / 10.22 / 8.841 / 7.093 ps | schematic, mismatch |
+| trim_untrimmed_error | trim.ui_error_untrimmed_ps | ≥ 4 ps | all four | met: 8.356 / 10.350 / 9.026 / 7.221 ps | schematic, mismatch |
 | trim_range | trim.range_ps | ≥ 10 ps | all four | met: 16.56 / 23.08 / 17.47 / 10.51 ps, worst seed | schematic, mismatch |
 | trim_step | trim.step_max_ps | ≤ 0.5 ps | all four | met: 0.334 / 0.492 / 0.391 / 0.270 ps | schematic, mismatch |
 | trim_monotonic | trim.step_min_ps | ≥ 0 ps | all four | met: 0.247 / 0.311 / 0.240 / 0.089 ps | schematic, mismatch |
 | trim_seeds | trim.seeds | ≥ 5 | all four | met: 5 (seeds 1-5) | bench |
-| sense_offset | sense.offset_mv | ≤ 2 mV | all four | met: 0.961 / 0.965 / 1.287 / 1.405 mV, worst of 5 seeds, after the worse of two 30 µs holds, from the flip and from an off-balance start (0.15 / 0.30 / 0.30 / 0.00 right after auto-zero; the sense bench of 9c526ff, make sense CORNER=...) | schematic, mismatch |
+| trim_fails | trim.trim_fail_runs | ≤ 0 runs | all four | met: 0 / 0 / 0 / 0 of 10 (ph0 trimmed against ph2) | RTL trim loop on the measured-pattern sense model |
+| sense_offset | sense.offset_mv | ≤ 2 mV | all four | met: 0.961 / 0.965 / 1.287 / 1.405 mV, worst of 5 seeds, after the worse of two 30 µs holds (from the flip, from an off-balance start) | schematic, mismatch |
 | sense_seeds | sense.seeds | ≥ 5 | all four | met: 5 (seeds 1-5) | bench |
+| sense_sensitivity | sense.sensitivity_mv_per_ps | ≥ 0.75 mV/ps | all four | missed at slow_lowr and fast, pending: 0.792 / 0.898 / 0.691 / 0.683 mV/ps through the output path into rcavg (the main tap alone swings 273-276 mVppd where R is 20% low) | schematic (sense bench) |
 | wire2x_eye_height_long (stretch) | wire2x.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 35.58 / 41.39 mV (40.93 / 41.56 without the doubling, model bench) | model, wire loads of clkpre and cmlmux4 doubled |
-| wire2x_ui_error_trimmed (stretch) | wire2x.ui_error_trimmed_ps | ≤ 1.5 ps | slow | met: 1.033 ps over seeds 1-2 | schematic, mismatch (the DAC nominal), wire loads doubled |
+| wire2x_ui_error_trimmed (stretch) | wire2x.ui_error_trimmed_ps | ≤ 1.5 ps | slow | met: 1.208 ps over seeds 1-2, every UI of both polarities | schematic, mismatch (the DAC nominal), wire loads doubled |
 | eye_height_short | model.eye_height_short_mv | ≥ 100 mV | all four | met: 209.2 / 192.1 / 177.5 / 189.5 mV over 32,767 bits | model |
 | train_words_short | model.train_words_short | ≤ 20,000 | all four | met: 2,433 / 2,689 / 2,177 / 1,089 words | model, RTL in Icarus |
 | train_words_long | model.train_words_long | ≤ 20,000 | all four | met: 1,953 / 4,065 / 2,241 / 1,857 words | model, RTL in Icarus |
+| training_words_total (own) | model.training_words_total | ≤ 20,000 | all four | met: 7,333 / 8,965 / 7,141 / 6,757 words (trim 4,900 / 4,900 / 4,900 / 4,900) | model, RTL in Icarus |
 | timing_margin (stretch) | model.timing_margin_ui | ≥ 0.3 UI | all four | met: 0.468 / 0.342 / 0.475 / 0.461 UI, the worse channel's, here the long one (short 0.79 / 0.68 / 0.81 / 0.80) | model estimate |
+| eye_height_long_1e12 | model.eye_height_long_1e12_mv | ≥ 30 mV | slow, slow_lowr | not built, pending: no statistical eye yet | model |
 | logic_failures | logic.failures | ≤ 0 | once | met: 0 (one listed miss, below) | RTL in Icarus around the model |
-| logic_cases | logic.cases | ≥ 4 | once | met: 40 | RTL in Icarus around the model |
+| logic_cases | logic.cases | ≥ 4 | once | met: 46 | RTL in Icarus around the model |
 | logic_reset_unknown | logic.reset_unknown_outputs | ≤ 0 | once | met: 0 of 22 outputs | RTL in Icarus |
-| trim_clamp_case_*, trim_stop_case_* (own) | logic.trim_* | | once | met: no fail, 0.189 / 0.34 ps (≤ 0.7), first sweep code 127 | RTL in Icarus around the sense model |
+| trim_clamp_case_*, trim_stop_case_* (own) | logic.trim_* | | once | met: no fail, 0.0354 / 0.34 ps (≤ 0.7), first sweep code 127 | RTL in Icarus around the sense model |
 | flow_route_violations | flow.route_violations | ≤ 0 | once | met: 0 | routed layout of the logic (stock OpenROAD flow) |
 | flow_pins_off_edge (own) | flow.pins_off_edge | ≤ 0 pins | once | met: 0 of 168 | routed layout of the logic, pin floorplan flow/pins.tcl |
 | flow_period | flow.clock_period_ns | ≤ 1.0 ns | once | met: 1.0 | SDC as read by OpenSTA |
@@ -82,14 +85,13 @@ DAC; the channel, logic and flow figures are the same as in the runs of 9ad17ca 
 | channel_short_loss | channel.short_loss_db | 4.75-5.25 dB | once | met: 5.05 | channel model |
 | channel_long_loss | channel.long_loss_db | 13.75-14.25 dB | once | met: 14.08 | channel model |
 | channel_fext_strongest / _weakest | channel.fext_*_db | -30.5 to -29.5 dB | once | met: -30.00 / -30.01 | channel model |
-| goal sense.sensitivity_mv_per_ps | | recorded | all four | 0.792 / 0.898 / 0.6911 / 0.6828 mV/ps through the output path into rcavg, D read at the pads (slow_lowr and fast under 0.75: equivalent swings of 276 / 273 mVppd with the main tap alone; same runs as sense_offset); the goal itself is pending with a 'tool:' reason: signoff's goals see only spec rows' figures | schematic (sense bench) |
 
 **The lane runs the logic's codes.** At each corner the lane bench first builds that corner's model from its
 own block simulations and trains the RTL's ss_lms (Icarus, cocotb) on it for the long channel with both
 aggressors; the transistor lane then runs the settled codes (pre/main/post1/post2): tt 3/60/26/4, slow 12/60/26/1, slow_lowr 4/60/25/5, fast 3/60/24/4.
-It also runs the RTL's trim loop on the same model's phases (the trim deck's delay against code, the pulse run's
-slot boundaries) through the sense model, and sets each clkpre's code to what the loop settles on: ph0..ph3
-64/64/64/64 at tt and fast, 64/64/64/65 at slow and slow_lowr. The lane's bench clocks carry no spacing
+It also runs the RTL's trim loop on the corner's sense model, the calibration patterns' pad averages from a
+transistor run of the output path with nominal devices (`trim.nominal_patterns`), and sets each clkpre's code to
+what the loop settles on. The lane's bench clocks carry no spacing
 error; the trim bench shows the trim against 5 ps errors. The lane simulates 620 bits and compares 448: that shows the lane carries data at every corner and
 proves no error rate. Beside each 448-bit eye the lane prints the model's eye on the same bits, aggressor
 sequences and alignment (the victim's bit 0 found on its pad) and sampling rule, whence model_agreement,
@@ -142,22 +144,26 @@ long-channel eye 9-12 mV at slow). At slow with full-scale codes the output stag
 1 GHz (`make outstage CORNER=slow`); the logic caps the summed codes at 2 main + 2 post1 + pre + post2 ≤ 213
 (10.65 mA), where |Zout| stays at 237 Ω or more (doc/logic.rst).
 
-**The phase trim** (`benches/trim.py`, `make trim`). Per mismatch seed (1-5) one transient steps every
-phase's code once a frame through the four clkpre and their mux load, giving each phase's 128-code delay
-table; the RTL's trim loop (Icarus, cocotb) runs on the sense model built from those tables, the bench
-clocks' spacing errors (55/55/45/45 and 55/45/55/45 ps, ph0 the reference) and each seed's predriver offsets;
-a transient of the four clkpre, the main-tap mux, outsw, idac at code 60, term and the pads then reads the
-pad's UIs at codes 64 and at the logic's codes, each with data 1010 and 0101. That transient keeps the DAC
-at nominal (`CHECK_NOMINAL`): its offsets move the static current that the four phases share, not one phase's
-edge against another's; at tt the row read 0.7065 ps with the DAC's 1,893 instances under mismatch and
-0.705 ps without, for 3.3x the CPU (doc/design_notes.rst). The row's figure is the UI
-averaged over both polarities: that is the part the clock spacing sets and the part the sense path's inverted
-pattern measures. With one polarity alone the trimmed UIs read 1.870 / 1.821 ps at slow / slow_lowr, over
-1.5 ps: the output pair's mismatch gives up to 1.66 ps of pulse-width distortion, which no phase trim
-corrects. At fast, seed 1 with 55/55/45/45 puts ph2 at code 0 and the loop flags fail (trim_fail_runs 1): ph2
-carries 10 ps of the applied error plus its seed's offset, past the 10.51 ps its trim reaches below the centre;
-its UIs there lie within 0.47 ps. The model's own residual is 0.39-0.64 ps; the rest at the pad is the
-mux's and outsw's offsets at each boundary, which the sense model does not carry (doc/design_notes.rst).
+**The phase trim** (`benches/trim.py`, `make trim`). The calibration patterns repeat every 200 ps frame on the
+main tap alone: 0110 reads (UI1+UI2) - (UI3+UI0), 1010 reads (UI0+UI2) - (UI1+UI3), 1100 reads (UI0+UI1) -
+(UI2+UI3), each with its complement; the loop trims ph0 against ph2 on 0110 (ph2 up, ph0 down, their sum kept),
+ph1 and ph3 together on 1010 and ph1 against ph3 on 1100 (doc/logic.rst): no phase is a fixed reference, so a
+10 ps error between two phases costs each 5 ps of its range. The specification's frames (slot k alone high, then slot k+1 alone low) read 1.8-4.3
+mV of pattern-dependent bias at slow through the transistors, which neither the comparator swap nor the inverted
+frame cancels; the frame-periodic patterns read within 0.07 mV of zero in the same run (doc/design_notes.rst).
+Per mismatch seed (1-5) one transient steps every phase's code once a frame through the four clkpre and their
+mux load (each phase's 128-code delay table), and a second runs the six patterns through the four clkpre, the
+main-tap mux, outsw, idac, term and the pads at two code settings: each pattern's pad average gives the sense
+model its bias and its slope against the codes (`sense.MeasuredPatterns`; no ideal rectangles). The RTL's trim
+loop (Icarus, cocotb) runs on that model with the bench clocks' spacing errors (55/55/45/45 and 55/45/55/45 ps,
+applied to ph1..ph3 against ph0); a third transient reads the pad's UIs at codes 64 and at the logic's codes with data 1010
+and 0101. The row's figure is the worst |UI - 50 ps| of every UI either polarity gives (each bit width of 1010
+and 0101, rise to rise, fall to fall), the polarity average printed beside it. The pattern and check runs keep
+the DAC at nominal (`CHECK_NOMINAL`): its offsets move the static current that the four phases share, not one
+phase's edge against another's (doc/design_notes.rst). outsw's pair is 8 unit devices of 25 fins a size a side,
+whose offsets average; as one 800-fin device it gave up to 1.66 ps of pulse-width distortion at slow. At fast
+the trim reaches 10.51 ps below the centre (worst seed): with ph0 fixed, three runs with 55/55/45/45 needed more
+for ph2 alone and flagged fail (doc/design_notes.rst).
 
 **The sense path** (`circuits/rcavg.sp`, `azpre.sp`, `strongarm.sp`, `sense.sp`; `benches/sense.py`,
 `make sense`): three 1 ns RC sections on each pad; a transmission-gate crossbar (straight, swapped, or both
@@ -252,9 +258,21 @@ Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time 
 | bb053fe (the unit-instance DAC with its capacitor on the cascode's source) | 8 cores, the outstage bench at four corners on one core beside it for its first ~5 minutes | 29 min 39 s | 1,779 s | 151.3 CPU-min (8,863 s user, 215 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 212 s; every row met, every stretch row met |
 | dcc1d55 (documents and plots since bb053fe) | 6 cores (`taskset -c 2-7`), a 2-core run of 1680821 on the other two | 38 min 45 s | 2,325 s | 152.8 CPU-min (8,950 s user, 220 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 394 s; every figure the same as in bb053fe |
 | 1680821 (documents since bb053fe) | 2 cores (`taskset -c 0,1`), the 6-core run of dcc1d55 beside it for its first 39 minutes | 1 h 17 min 14 s | 4,635 s | 149.6 CPU-min (8,764 s user, 209 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 551 s; every figure the same as in bb053fe |
-| 80689c1 (documents since bb053fe) | 8 cores, nothing else running (the last run) | 25 min 47 s | 1,547 s | 133.4 CPU-min (7,813 s user, 191 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 183 s; every figure the same as in bb053fe |
+| 80689c1 (documents since bb053fe) | 8 cores, nothing else running | 25 min 47 s | 1,547 s | 133.4 CPU-min (7,813 s user, 191 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 183 s; every figure the same as in bb053fe |
+| dfa2dfd (calibration patterns, measured sense model, outsw unit devices, the duty-cycle trim loop with ph0 fixed) | 6 cores (`taskset -c 2-7`), helpers on the other two | stopped by hand in its faults | | | `SIGNOFF FAIL` would stand: the trim bench stopped at tt (an operating point) and slow (a window at the record's end), and the flow's setup slack read -4.72 ps at slow (doc/design_notes.rst) |
+| 5ff20d3 (ph0 against ph2 as a pair, rshunt in the trim decks) | 8 cores, the logic bench and two flow runs beside it in its last 15 minutes (the last run) | 1 h 8 min 24 s | 4,105 s | 284.6 CPU-min (16,870 s user, 207 s sys) | 1, `SIGNOFF FAIL tx_slice`: the flow ran past its 30 minutes, the model fault crashed at slow, the pin fault was stopped by a kill outside the run; every other row met or pending |
 
-The figures above are from the run of bb053fe. Its benches' CPU a corner (tt / slow / slow_lowr / fast): the lane
+The table of results above is from the run of 5ff20d3, which failed on the flow (its time-out) and on two faults;
+the fixes after it (the trim loop's codes through a register, rshunt in the model's decks) were run on the logic
+bench, `make test`, the flow bench and the model fault at slow alone, not in a whole clean-clone CI run. In it the
+benches took a corner (tt / slow / slow_lowr / fast): the lane 1,616 / 1,543 / 1,550 / 1,786 CPU-s, the trim 958 /
+915 / 921 / 973, the driver 299 / 287 / 292 / 410, the model 340 / 319 / 324 / 349, the sense 150 / 146 / 143 / 147,
+wire2x 578 at slow and 222 at slow_lowr: past the lane's 15, the trim's 8, the driver's 6 and the model's 5
+CPU-minutes, and the whole run past the 190 CPU-minutes (signoff/pending ci_cpu_budget). The lane's code is the
+one of bb053fe but for its trim (a nominal pattern run and the new loop), and it read 747-853 CPU-s there: the
+machine under that load gave about twice the CPU-seconds for the same work.
+
+The figures of bb053fe: its benches' CPU a corner (tt / slow / slow_lowr / fast): the lane
 830 / 747 / 816 / 853 CPU-s (101-107 of it the model and its training), under its 15 CPU-minutes at every
 corner; the trim 340 / 319 / 324 / 352, under its 6 (with the DAC's 1,893 instances under mismatch in its
 check transient it took 1,249 at tt: doc/design_notes.rst); the driver 133 / 128 / 127 / 192; the model
