@@ -133,7 +133,7 @@ module trim_loop (
   logic        majority, decision;
   logic [7:0]  lo_next, hi_next;
   logic [9:0]  even_sum;
-  logic [7:0]  estimate;               // nearest probe to the crossing, sum/4 - 1/2 (pair, differential: even delta)
+  logic [7:0]  estimate, estimate_q;   // nearest probe to the crossing, sum/4 - 1/2 (pair, differential: even delta)
   logic [7:0]  code_index;             // probe index shown on the codes, the estimate in TARGET
   logic [39:0] index_raw;
   logic [27:0] index_codes;
@@ -156,12 +156,17 @@ module trim_loop (
   // a flip is the first probe above the crossing, so sum/4 - 1/2 estimates it and sum/4 rounds it (common; a
   // tie, sum a multiple of 4, goes up); pair and differential: the odd probe index (even delta) nearest
   // sum/4 - 1/2 is 2 floor((sum - 2)/8) + 1
-  assign even_sum   = flip_sum - 10'd2;
-  assign estimate   = target == T_COMMON ? flip_sum[9:2] : (flip_sum < 10'd2 ? 8'd1 : {even_sum[9:3], 1'b1});
+  // registered from the sum's next value: in TARGET the estimate comes from a flop, so the rounding is off the
+  // path from the flips to the codes (-2.2 ps of setup slack at slow with it on that path)
+  assign even_sum   = flip_sum_d - 10'd2;
+  assign estimate   = target == T_COMMON ? flip_sum_d[9:2] : (flip_sum_d < 10'd2 ? 8'd1 : {even_sum[9:3], 1'b1});
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) estimate_q <= 8'd0;
+    else        estimate_q <= estimate;
 
   assign probing      = busy && (state == SETTLE || state == COMPARE || state == STEP);
   // one code path for both: the probe while searching, the new setting in TARGET (codes show trim0..3 there)
-  assign code_index   = state == TARGET ? estimate : probe;
+  assign code_index   = state == TARGET ? estimate_q : probe;
   assign index_raw   = raw_codes(target, code_index, trim0, trim1, trim2, trim3);
   assign index_codes = shown_codes(target, index_raw);
   assign index_code0 = index_codes[6:0];

@@ -80,7 +80,7 @@ comes from an extracted layout: ASAP7 has no analog layout in this project. Figu
 | flow_pins_off_edge (own) | flow.pins_off_edge | ≤ 0 pins | once | 0 of 168 in the run of dfa2dfd | routed layout of the logic, pin floorplan flow/pins.tcl |
 | flow_period | flow.clock_period_ns | ≤ 1.0 ns | once | met: 1.0 | SDC as read by OpenSTA |
 | flow_derate | flow.derate_pct | ≥ 5% | once | met: 5 (early and late, cells and nets) | OpenSTA session |
-| flow_setup_slack_slow / _fast | flow.setup_slack_*_ns | ≥ 0 | once | open: the run of 5ff20d3 timed out in routing; in the run of dfa2dfd -0.0047 / +0.231 ns (missed at slow: the trim loop's code path), since fixed by a register on the codes, its flow not run to its end in this version | routed layout, extracted parasitics |
+| flow_setup_slack_slow / _fast | flow.setup_slack_*_ns | ≥ 0 | once | open: -0.0047 / +0.231 ns in the run of dfa2dfd, -0.0022 / +0.2256 ns by make flow on 90a141c (the codes through a register), both missed at slow on the trim loop's code path; the rounded mean since registered too, its flow not run to its end in this version | routed layout, extracted parasitics |
 | flow_hold_slack_slow / _fast | flow.hold_slack_*_ns | ≥ 0 | once | +0.040 / +0.016 ns in the run of dfa2dfd; not measured on the last commit | routed layout, extracted parasitics |
 | channel_short_loss | channel.short_loss_db | 4.75-5.25 dB | once | met: 5.05 | channel model |
 | channel_long_loss | channel.long_loss_db | 13.75-14.25 dB | once | met: 14.08 | channel model |
