@@ -1,0 +1,79 @@
+"""Development run: the sense bench's sensitivity (benches/sense.py sensitivity(), same decks and figure) on a
+variant of the calibration's output path: the main DAC at another code, or circuits/term_trim.sp at a code in place
+of term. The offset runs are left out: their pads come from ideal sources, which neither variant touches."""
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import sense  # noqa: E402
+import trim  # noqa: E402
+from term_trim_dc import code_ties  # noqa: E402  (dev/ is this script's own folder)
+from txslice import spice  # noqa: E402
+from txslice.slice import FRAME  # noqa: E402
+
+# waveforms kept beside the figure's two vectors for the edge analysis (they do not change the runs)
+PROBES = ["v(padp)", "v(padn)", "v(mp)-v(mn)", "v(tail)"]
+
+
+def term_trim_deck(deck, code):
+    """A sensitivity deck with term_trim at `code` in place of term; each edit must hit exactly once."""
+    include = f'.include "{ROOT}/circuits/term.sp"\n'
+    instance = "xterm padp padn vdd vss term\n"
+    if deck.count(include) != 1 or deck.count(instance) != 1:
+        raise SystemExit("the sensitivity deck no longer has one term include and one term instance")
+    deck = deck.replace(include, f'.include "{ROOT}/circuits/term_trim.sp"\n')
+    return deck.replace(instance, f"xterm padp padn {code_ties(code)} vdd vss term_trim\n")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--main-code", type=int, default=trim.MAIN_CODE, help="main DAC code in the calibration")
+    parser.add_argument("--term-code", type=int, help="term_trim at this code in place of term")
+    parser.add_argument("--probes", action="store_true", help="also write pad, mux and tail waveforms")
+    args = parser.parse_args()
+    if not 0 <= args.main_code < 64:
+        raise SystemExit("the main DAC has six bits")
+    if "SIGNOFF_NETLIST" in os.environ:
+        raise SystemExit("a development run by hand: the cells come from circuits/")
+    trim.MAIN_CODE = args.main_code
+    tag = f"main{args.main_code}" + (f"_trim{args.term_code}" if args.term_code is not None else "")
+    if args.term_code is not None:
+        plain = sense.sensitivity_deck
+
+        def with_term_trim(*deck_args):
+            deck, start_difference = plain(*deck_args)
+            return term_trim_deck(deck, args.term_code), start_difference
+        sense.sensitivity_deck = with_term_trim
+    if args.probes:
+        sense.SENS_VECTORS = sense.SENS_VECTORS + PROBES
+    workdir = ROOT / "build/dev/sense_variants" / args.corner / tag
+    vdd = sense.corner_vdd(args.corner)
+    start = time.monotonic()
+    slope, runs, fraction, dc_gain, averaged = sense.sensitivity(args.corner, vdd, workdir)
+    (d_a, pad_a, before_a, *_), (d_b, pad_b, before_b, *_) = runs[1], runs[-1]
+    print(f"# {args.corner}, main code {args.main_code}, "
+          + (f"term_trim code {args.term_code}" if args.term_code is not None else "term")
+          + f": D at the pads {d_a * 1e12:+.3f} / {d_b * 1e12:+.3f} ps, pad mean {pad_a * 1e3:+.4f} / "
+          f"{pad_b * 1e3:+.4f} mV ({before_a * 1e3:+.4f} / {before_b * 1e3:+.4f} the ns before), rcavg gain "
+          f"{dc_gain:.5f}, its own start-corrected reading {averaged * 1e-9:.4f} mV/ps")
+    print(f"sensitivity_mv_per_ps = {slope * 1e-9:.4f}")
+    print(f"equivalent_swing_mvppd = {slope * 2 * FRAME * 1e3:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.0f}  (wall {time.monotonic() - start:.0f} s)")
+    if args.probes:
+        for sign in (1, -1):
+            t, w = spice.read_wrdata(workdir / f"sens{sign:+d}" / f"sens{sign:+d}.dat", sense.SENS_VECTORS)
+            np.savez(workdir / f"probes{sign:+d}.npz", t=t, **{k.replace("(", "_").replace(")", ""): v
+                                                             for k, v in w.items()})
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
