@@ -183,3 +183,6 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - CI of 5ff20d3, clean clone, 8 cores (the logic bench and two flow runs beside it during its last 15 minutes): exit 1, SIGNOFF FAIL, 1 h 8 min 24 s, CI time 4,105 s, 284.6 CPU-minutes (16,870 s user, 207 s sys); every spec row met or pending but the flow's (time-out at 30 minutes, above), the model fault a crash (above), the pin fault stopped by a process kill outside the run. Bench CPU a corner: lane 1,543-1,786 CPU-s, trim 915-973, driver 287-410, model 319-349, sense 143-150, wire2x 578 at slow; the unchanged lane code read 747-853 in the run of bb053fe, so the machine gave about twice the CPU-seconds for the same work. CI of dfa2dfd (6 cores, helpers on the other two, stopped by hand in its faults): the trim bench stopped at tt and slow (the op and window notes above) and the flow's setup slack read -4.72 ps at slow.
 - flow with the codes through a register (make flow on 90a141c, 29.6 min on 2 cores): 0 route violations, hold +0.041 / +0.017 ns, setup +0.226 ns at fast but -0.0022 ns at slow (with CORE_UTILIZATION 30 in place of 40: -0.0111 ns); cause: the path from the four flips' sum (flip_sum) through the rounding of its mean, the code arithmetic and the clamp into the code register; fix: the rounded mean registered from the sum's next value (estimate_q), so TARGET takes the estimate from a flop; the logic bench reads the same figures on it (46 cases, trim_clamp_case 0.0354 ps, trim_stop_case 0.34 ps); its flow was not run to its end in this version.
 
+- sense_sensitivity, attempt 1 (missed): the main DAC at its full scale in the calibration frames, code 63 (6.3 mA) where the register sets 60; ``python3 dev/sense_variants.py --corner C --main-code 63`` (the sense bench's own sensitivity(): the same decks, runs and figure; the offset runs, whose pads come from ideal sources, left out; the tree of 5f81f94): slow_lowr 0.7254, fast 0.7178 mV/ps (290.2 / 287.1 mVppd equivalent), against 0.6911 / 0.6828 with code 60, which the same script reads to the digit of the sense bench's figures (tt 0.7920 too); 42-44 CPU-s a run. Cause: the figure scales with the current, +5% at most, where R 20% low needs +10-11%; tt and slow not run. Not adopted.
+- sense_sensitivity, attempt 2 (met on development runs; not adopted): circuits/term_trim.sp, each pad's termination as a 64 ohm fixed leg and four binary legs (1600 / 800 / 400 / 200 ohm, each scaled by rscale, behind a PMOS LVT switch at VDD of 100 / 200 / 400 / 800 fins, Ron ~5% of its leg at tt, 6.6% at slow), a 4-bit code on the complement pins cb0..cb3. DC run of the cell, each pad held at VDD less 75 mV (``python3 dev/term_trim_dc.py --corner C``): code 7 50.47 ohm at tt, 14 50.17 at slow, 1 49.31 at slow_lowr and at fast (codes 0 / 15 read 64.0 / 40.6 ohm at tt; padn the same to 0.1 mohm; 10 and 150 mV drops within 0.3 ohm of the 75 mV reading). Sensitivity with the cell at that code in place of term (``python3 dev/sense_variants.py --corner C --term-code N``): slow_lowr 0.7723, fast 0.7627, tt 0.7956, slow 0.8244 mV/ps (308.9 / 305.1 / 318.2 / 329.8 mVppd equivalent), 42-46 CPU-s a run; fast holds 1.7% of margin. Cost: the off legs' switch drains load each pad through their resistors, added pad capacitance (.ac of the cell against term at the same code) 52.6 / 54.5 fF at 1 GHz and 48.3 / 49.7 fF at 10 GHz at code 1 (slow_lowr / fast), 30.6 fF at code 7 (tt), 4.1 fF at code 14 (slow), beside the 150 fF of pad and ESD; 1/Re(Y) at 10 GHz falls to 47.0-47.2 ohm at code 1. Half the switch fins would about halve that capacitance for a Ron of 10-13% of a leg (not run). The code is picked here from the cell's own DC run at each corner; a product takes it from a termination calibration against a precision reference, which is not built. Not adopted: the trim changes every bench's output path and figures (lane, driver, trim, model), which this note does not decide; the sense bench keeps term.
+- sense_sensitivity, attempt 3 (met on development runs; not adopted), after a look at the notes' remark that the pads' mean moves less than their crossings (probes of the code-60 runs, pad and tail waveforms beside the figure's): the +-176 mV are the peaks just after each edge, decaying to +-153 mV before the next (tt); the pads' common mode gives the settled current, 5.99 / 5.96 / 6.01 mA at tt / slow_lowr / fast, so the settled swing 2 I (R || 50) is 299.6 / 264.8 / 267.2 mVppd, and the figure's equivalent swing (316.8 / 276.4 / 273.1) lies 5.7 / 4.4 / 2.2% above it, not below. The mean of a frame-periodic pattern follows the settled step at the moved edge (A D / T for any pattern whose D is its high less its low time, T = 4 UI fixed by the four phases), so no pattern, mux edge or outsw switching recovers the 10% that R 20% low takes; only the current and the resistance set it. Built: the term trim of attempt 2 with the main DAC at 63 in the calibration (``python3 dev/sense_variants.py --corner C --term-code N --main-code 63``, the codes of attempt 2): slow_lowr 0.8109, fast 0.7985, tt 0.8355, slow 0.8665 mV/ps (324.4 / 319.4 / 334.2 / 346.6 mVppd), 43-48 CPU-s a run: 6.5% of margin at fast. Cost: the trim's costs above, and calibration at 6.3 mA where data runs at 6 mA (the mux-to-pad delay at the other current not measured). Not adopted, as attempt 2; the row stays pending.

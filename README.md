@@ -63,7 +63,7 @@ comes from an extracted layout: ASAP7 has no analog layout in this project. Figu
 | trim_fails | trim.trim_fail_runs | ≤ 0 runs | all four | met: 0 / 0 / 0 / 0 of 10 (ph0 trimmed against ph2) | RTL trim loop on the measured-pattern sense model |
 | sense_offset | sense.offset_mv | ≤ 2 mV | all four | met: 0.961 / 0.965 / 1.287 / 1.405 mV, worst of 5 seeds, after the worse of two 30 µs holds (from the flip, from an off-balance start) | schematic, mismatch |
 | sense_seeds | sense.seeds | ≥ 5 | all four | met: 5 (seeds 1-5) | bench |
-| sense_sensitivity | sense.sensitivity_mv_per_ps | ≥ 0.75 mV/ps | all four | missed at slow_lowr and fast, pending: 0.792 / 0.898 / 0.691 / 0.683 mV/ps through the output path into rcavg (the main tap alone swings 273-276 mVppd where R is 20% low) | schematic (sense bench) |
+| sense_sensitivity | sense.sensitivity_mv_per_ps | ≥ 0.75 mV/ps | all four | missed at slow_lowr and fast, pending: 0.792 / 0.898 / 0.691 / 0.683 mV/ps through the output path into rcavg (the main tap alone swings 273-276 mVppd where R is 20% low); a termination trim, not adopted, read 0.796 / 0.824 / 0.772 / 0.763 on development runs (doc/design_notes.rst) | schematic (sense bench) |
 | wire2x_eye_height_long (stretch) | wire2x.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 35.58 / 41.39 mV (40.93 / 41.56 without the doubling, model bench) | model, wire loads of clkpre and cmlmux4 doubled |
 | wire2x_ui_error_trimmed (stretch) | wire2x.ui_error_trimmed_ps | ≤ 1.5 ps | slow | met: 1.208 ps over seeds 1-2, every UI of both polarities | schematic, mismatch (the DAC nominal), wire loads doubled |
 | eye_height_short | model.eye_height_short_mv | ≥ 100 mV | all four | met: 209.2 / 192.1 / 177.5 / 189.5 mV over 32,767 bits | model |

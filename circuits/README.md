@@ -20,6 +20,7 @@ l = 20 nm). Every cell follows the same three conventions:
 | `outsw` | current-steering pair of one tap onto the pads |
 | `idac` | tap current DAC |
 | `term` | 50 ohm pad terminations |
+| `term_trim` | pad terminations trimmed to 50 ohm by a 4-bit code (development runs of the sense bench's sensitivity only; the lane and benches use `term`) |
 | `rcavg` | three-section RC averager on each pad (phase-trim sense path) |
 | `azpre` | auto-zeroed preamplifier: input crossbar, four AC-coupled stages, release sequence |
 | `strongarm` | StrongARM comparator with its SR latch |
