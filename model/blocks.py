@@ -51,8 +51,9 @@ def _rscale():
 
 
 def _deck(title, body, control):
-    # rshunt: 1 Gohm from every node to ground lets an operating point converge where the DAC's nodes can float
-    # (the compression deck's op failed at slow with the DAC's reference scaled, the model fault); 0.7 nA a node
+    # rshunt: 1 Gohm from every node to ground, 0.7 nA a node at most, where the DAC's nodes can float; with it
+    # and the compression sweep run downward the model's decks reached their operating points at every corner,
+    # with and without the model fault (the sweep from zero failed at tt with it, at slow without)
     return (f"* {title}\n{spice.header()}.option rshunt=1e9\n{body}.control\n{control}echo DONE\n.endc\n"
             ".end\n")
 
@@ -337,7 +338,10 @@ def compression_deck():
         for tap in TAPS:
             control.append(f"alter vd_{tap} dc={vdd if state[tap] else 0}")
             control.append(f"alter vdb_{tap} dc={0 if state[tap] else vdd}")
-        control.append(f"dc vscale 0 {COMPRESSION_SCALE} {step:.6f}")
+        # swept down from full scale: each point starts from the last, and the zero-current point (the DACs'
+        # nodes nearly floating) is reached by continuation; its operating point from scratch failed at tt
+        # with rshunt and at slow without, the reference scaled by the model fault
+        control.append(f"dc vscale {COMPRESSION_SCALE} 0 {-step:.6f}")
         control.append(spice.wrdata_lines(f"dc_{s}.txt", ["v(padp)-v(padn)"] + [f"i(vam_{t})" for t in TAPS])
                        .rstrip())
     return _deck("output stage DC compression", "\n".join(lines) + "\n", "\n".join(control) + "\n")
@@ -351,7 +355,11 @@ def read_compression(workdir):
         scale, cols = spice.read_wrdata(Path(workdir) / f"dc_{s}.txt", names)
         if scale.size != COMPRESSION_POINTS:
             raise BlockError(f"DC sweep {s} has {scale.size} points, expected {COMPRESSION_POINTS}")
-        out.append((state, scale, cols["v(padp)-v(padn)"], {t: cols[f"i(vam_{t})"] for t in TAPS}))
+        order = np.argsort(scale)          # the sweep runs downward; the fit interpolates on a rising scale
+        if np.any(np.diff(scale[order]) <= 0):
+            raise BlockError(f"DC sweep {s} repeats a scale point")
+        out.append((state, scale[order], cols["v(padp)-v(padn)"][order],
+                    {t: cols[f"i(vam_{t})"][order] for t in TAPS}))
     return out
 
 

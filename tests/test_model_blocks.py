@@ -151,6 +151,43 @@ def test_compression_fit_rejects_a_wrong_pad():
         corner.compression_fit(compression_rows(-27.27, 0.0, dac), dac)        # swapped pads
 
 
+def write_sweep(path, scale, v, tails):
+    cols = [scale, v] + [tails[t] for t in TAPS]
+    head = "v-sweep v(padp)-v(padn) " + " ".join(f"i(vam_{t})" for t in TAPS)
+    path.write_text(head + "\n" + "\n".join(" ".join(f"{c[i]:.7e}" for c in cols) for i in range(len(scale))) + "\n")
+
+
+def test_compression_sweep_read_downward_in_rising_order(tmp_path):
+    # the deck sweeps from full scale down; the rows come back on a rising scale, each column with its point
+    dac = blocks.parse_dac(dac_log(offset=0.0))
+    rows = compression_rows(27.27, 200.0, dac)
+    for s, (state, scale, v, tails) in enumerate(rows):
+        write_sweep(tmp_path / f"dc_{s}.txt", scale[::-1], v[::-1], {t: tails[t][::-1] for t in TAPS})
+    back = blocks.read_compression(tmp_path)
+    for (state, scale, v, tails), (state2, scale2, v2, tails2) in zip(rows, back):
+        assert state2 == state
+        assert np.allclose(scale2, scale, rtol=1e-6)
+        assert np.allclose(v2, v, rtol=1e-6) and all(np.allclose(tails2[t], tails[t], rtol=1e-6) for t in TAPS)
+    r, _, _ = corner.compression_fit(back, dac)
+    assert r == pytest.approx(27.27, rel=0.01)
+
+
+def test_compression_sweep_with_a_repeated_or_missing_point_fails(tmp_path):
+    dac = blocks.parse_dac(dac_log(offset=0.0))
+    rows = compression_rows(27.27, 0.0, dac)
+    for s, (state, scale, v, tails) in enumerate(rows):
+        bad = scale.copy()
+        bad[1] = bad[2]
+        write_sweep(tmp_path / f"dc_{s}.txt", bad, v, tails)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_compression(tmp_path)
+    state, scale, v, tails = rows[0]
+    write_sweep(tmp_path / "dc_0.txt", scale, v, tails)
+    (tmp_path / "dc_1.txt").unlink()
+    with pytest.raises(spice.SpiceError):
+        blocks.read_compression(tmp_path)
+
+
 def test_ac_to_pulse_known_answer():
     # 40 ohm, a 1 ns delay and a Gaussian low-pass (sigma 10 ps, -78 dB where the grid's taper starts, as the
     # links are near their 67 GHz cutoff): the far-end pulse is the source pulse convolved with the Gaussian
