@@ -50,12 +50,8 @@ def _rscale():
     return spice.corner_value("rscale")
 
 
-def _deck(title, body, control):
-    # rshunt: 1 Gohm from every node to ground, 0.7 nA a node at most, where the DAC's nodes can float; with it
-    # and the compression sweep run downward the model's decks reached their operating points at every corner,
-    # with and without the model fault (the sweep from zero failed at tt with it, at slow without)
-    return (f"* {title}\n{spice.header()}.option rshunt=1e9\n{body}.control\n{control}echo DONE\n.endc\n"
-            ".end\n")
+def _deck(title, body, control, options=""):
+    return (f"* {title}\n{spice.header()}{options}{body}.control\n{control}echo DONE\n.endc\n.end\n")
 
 
 # ---- DAC current per code -------------------------------------------------------------------------
@@ -344,7 +340,11 @@ def compression_deck():
         control.append(f"dc vscale {COMPRESSION_SCALE} 0 {-step:.6f}")
         control.append(spice.wrdata_lines(f"dc_{s}.txt", ["v(padp)-v(padn)"] + [f"i(vam_{t})" for t in TAPS])
                        .rstrip())
-    return _deck("output stage DC compression", "\n".join(lines) + "\n", "\n".join(control) + "\n")
+    # rshunt: 1 Gohm from every node to ground (0.7 nA a node at most) where the DACs' nodes can float; with it
+    # and the downward sweep the compression op converged at every corner, with and without the model fault
+    # (in the other decks it broke the faulted DAC deck's op at fast)
+    return _deck("output stage DC compression", "\n".join(lines) + "\n", "\n".join(control) + "\n",
+                 ".option rshunt=1e9\n")
 
 
 def read_compression(workdir):

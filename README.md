@@ -76,12 +76,12 @@ comes from an extracted layout: ASAP7 has no analog layout in this project. Figu
 | logic_cases | logic.cases | ≥ 4 | once | met: 46 | RTL in Icarus around the model |
 | logic_reset_unknown | logic.reset_unknown_outputs | ≤ 0 | once | met: 0 of 22 outputs | RTL in Icarus |
 | trim_clamp_case_*, trim_stop_case_* (own) | logic.trim_* | | once | met: no fail, 0.0354 / 0.34 ps (≤ 0.7), first sweep code 127 | RTL in Icarus around the sense model |
-| flow_route_violations | flow.route_violations | ≤ 0 | once | 0 in the run of dfa2dfd; the run of 5ff20d3 timed out in detailed routing (30 minutes, now 60); not measured on the last commit | routed layout of the logic (stock OpenROAD flow) |
-| flow_pins_off_edge (own) | flow.pins_off_edge | ≤ 0 pins | once | 0 of 168 in the run of dfa2dfd | routed layout of the logic, pin floorplan flow/pins.tcl |
+| flow_route_violations | flow.route_violations | ≤ 0 | once | met: 0 (make flow on 57d10c2, 31.8 min wall, 54 CPU-minutes on 2 threads); the CI run of 5ff20d3 timed out in detailed routing (30 minutes, now 60) | routed layout of the logic (stock OpenROAD flow) |
+| flow_pins_off_edge (own) | flow.pins_off_edge | ≤ 0 pins | once | met: 0 of 168 (make flow on 57d10c2) | routed layout of the logic, pin floorplan flow/pins.tcl |
 | flow_period | flow.clock_period_ns | ≤ 1.0 ns | once | met: 1.0 | SDC as read by OpenSTA |
 | flow_derate | flow.derate_pct | ≥ 5% | once | met: 5 (early and late, cells and nets) | OpenSTA session |
-| flow_setup_slack_slow / _fast | flow.setup_slack_*_ns | ≥ 0 | once | open: -0.0047 / +0.231 ns in the run of dfa2dfd, -0.0022 / +0.2256 ns by make flow on 90a141c (the codes through a register), both missed at slow on the trim loop's code path; the rounded mean since registered too, its flow not run to its end in this version | routed layout, extracted parasitics |
-| flow_hold_slack_slow / _fast | flow.hold_slack_*_ns | ≥ 0 | once | +0.040 / +0.016 ns in the run of dfa2dfd; not measured on the last commit | routed layout, extracted parasitics |
+| flow_setup_slack_slow / _fast | flow.setup_slack_*_ns | ≥ 0 | once | met: +0.0305 / +0.228 ns (make flow on 57d10c2, the rounded mean registered); -0.0022 ns at slow on 90a141c and -0.0047 in the run of dfa2dfd, both on the trim loop's code path | routed layout, extracted parasitics |
+| flow_hold_slack_slow / _fast | flow.hold_slack_*_ns | ≥ 0 | once | met: +0.0386 / +0.0149 ns (make flow on 57d10c2) | routed layout, extracted parasitics |
 | channel_short_loss | channel.short_loss_db | 4.75-5.25 dB | once | met: 5.05 | channel model |
 | channel_long_loss | channel.long_loss_db | 13.75-14.25 dB | once | met: 14.08 | channel model |
 | channel_fext_strongest / _weakest | channel.fext_*_db | -30.5 to -29.5 dB | once | met: -30.00 / -30.01 | channel model |
