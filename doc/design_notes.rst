@@ -180,7 +180,7 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - trim bench under signoff: at tt seed 2's pattern run stopped on its operating point ("singular matrix: check node n.xdac.npx_a#t", gmin and source stepping failed), and at slow the last pattern window ended 1.02e-8 s, at the record's last point, and was refused; cause: the DAC's op is fragile from zero (as in the dac bench's DC decks) and the run stopped one predriver delay after the last frame; fix: rshunt 1e9 in the trim bench's decks (0.7 nA a node at most; the same seed's pattern run then converged) and one frame more after the plan (the clean-clone CI run of dfa2dfd, which these stopped, SIGNOFF FAIL).
 - flow on the duty-cycle trim loop: setup slack at slow -4.72 ps (clean-clone CI run of dfa2dfd: trim.target through the probe arithmetic, the code mux and tx_logic's code muxes into trim3), and with ph0 paired against ph2 the detailed router was still repairing after the flow bench's 30 minutes under the CI run's load (clean-clone CI run of 5ff20d3); cause: the loop's code outputs were combinational from its state, so the probe arithmetic and tx_logic's muxes shared one 1 ns cycle; fix: the codes leave the loop through a register (a code reaches the switches a word later; the settle counts that word, and the logic bench's harness reads the committed codes from the loop's own registers).
 - model fault (tests/faults/dac_reference_unit.patch) in the clean-clone CI run of 5ff20d3: the model bench at slow stopped in its compression deck ("Transient op failed, timestep too small" on the DAC's nodes), so the fault read as a crash, not a catch; cause: the DAC's operating point from zero is fragile (as in the trim bench and the dac bench's DC decks); fix: rshunt 1e9 in every deck of the model's block simulations (model/blocks.py).
-- model bench with rshunt in every block deck (the clean-clone CI run of 57d10c2, SIGNOFF FAIL): at tt the compression deck's operating point failed ("timestep too small, trouble with node xclk0.pu"), so every model row at tt failed and the model fault read "fails without the fault too"; under the fault the DAC deck's op failed at fast as well; cause: the compression sweep started at zero reference current, where the DACs' nodes all but float, and its op from scratch converged or not with rshunt by corner (scratch runs of that deck: 1e9 failed at tt, none or 1e10 failed at slow under the fault, 1e12 passed all eight decks); fix: the sweep runs down from full scale, the zero point reached by continuation, rshunt 1e9 in that deck alone (all eight compression decks, four corners with and without the fault, passed; then the block simulations of the model at every corner, with and without the fault, and the whole model bench at tt, slow_lowr and fast on this commit: 209.2 / 177.5 / 189.5 mV short eyes, as before).
+- model bench with rshunt in every block deck (the clean-clone CI run of 57d10c2, SIGNOFF FAIL): at tt the compression deck's operating point failed ("timestep too small, trouble with node xclk0.pu"), so every model row at tt failed and the model fault read "fails without the fault too"; under the fault the DAC deck's op failed at fast as well; cause: the compression sweep started at zero reference current, where the DACs' nodes all but float, and its op from scratch converged or not with rshunt by corner (scratch runs of that deck: 1e9 failed at tt, none or 1e10 failed at slow under the fault, 1e12 passed all eight decks); fix: the sweep runs down from full scale, the zero point reached by continuation, rshunt 1e9 in that deck alone (all eight compression decks, four corners with and without the fault, passed; then the model's block simulations at every corner, with and without the fault, in this form; the whole model bench at tt with the downward sweep and rshunt still in every deck read the short eye 209.2 mV, as before).
 - CI of 5ff20d3, clean clone, 8 cores (the logic bench and two flow runs beside it during its last 15 minutes): exit 1, SIGNOFF FAIL, 1 h 8 min 24 s, CI time 4,105 s, 284.6 CPU-minutes (16,870 s user, 207 s sys); every spec row met or pending but the flow's (time-out at 30 minutes, above), the model fault a crash (above), the pin fault stopped by a process kill outside the run. Bench CPU a corner: lane 1,543-1,786 CPU-s, trim 915-973, driver 287-410, model 319-349, sense 143-150, wire2x 578 at slow; the unchanged lane code read 747-853 in the run of bb053fe, so the machine gave about twice the CPU-seconds for the same work. CI of dfa2dfd (6 cores, helpers on the other two, stopped by hand in its faults): the trim bench stopped at tt and slow (the op and window notes above) and the flow's setup slack read -4.72 ps at slow.
 - flow with the codes through a register (make flow on 90a141c, 29.6 min on 2 cores): 0 route violations, hold +0.041 / +0.017 ns, setup +0.226 ns at fast but -0.0022 ns at slow (with CORE_UTILIZATION 30 in place of 40: -0.0111 ns); cause: the path from the four flips' sum (flip_sum) through the rounding of its mean, the code arithmetic and the clamp into the code register; fix: the rounded mean registered from the sum's next value (estimate_q), so TARGET takes the estimate from a flop; the logic bench reads the same figures on it (46 cases, trim_clamp_case 0.0354 ps, trim_stop_case 0.34 ps); make flow on 57d10c2 (31.8 min wall, 3,250 CPU-s on 2 threads): 0 route violations, setup +0.0305 / +0.228 ns, hold +0.0386 / +0.0149 ns (slow / fast), 6,808 cells.
 
