@@ -360,7 +360,7 @@ decision), the mean of both flips, plus the worse of two 30 µs holds (from the 
 stages 3-4 off balance), each stage's change over its gain from the pads. Sensitivity: pattern 0110 from the four
 clkpre, the main-tap mux, outsw, idac, term and the pads (nominal devices) into rcavg, ph2's bench clock 5 ps late
 and early, D read at the pad crossings; the figure is rcavg's settled gain times the pads' mean change per ps of
-D. Run: the sense bench and (the pattern offsets) the model bench in the clean-clone CI run of 5ff20d3, schematic. At slow_lowr and fast the main tap alone swings the pads 273-276 mVppd (R 20% low), under the 300 mVppd that 0.75 mV/ps needs: the row is pending.
+D. Run: the sense bench and (the pattern offsets) the model bench in the clean-clone CI run of 5ff20d3, schematic. At slow_lowr and fast the main tap alone swings the pads 273-276 mVppd (R 20% low), under the 300 mVppd that 0.75 mV/ps needs: the row is pending after three design attempts (doc/design_notes.rst): the main DAC at code 63 in calibration read 0.725 / 0.718 mV/ps at slow_lowr / fast; a termination trim (circuits/term_trim.sp, a 64 Ω leg and four PMOS-switched legs a pad, its code from the cell's own DC run) read 0.796 / 0.824 / 0.772 / 0.763 at tt / slow / slow_lowr / fast, and with code 63 as well 0.836 / 0.867 / 0.811 / 0.799 (development runs of the bench's sensitivity decks, dev/sense_variants.py, on 757cae4); the trim is not adopted: its code needs a termination calibration against a precision reference, not built, and it adds 48-55 fF a pad at code 1.
 
 .. list-table::
    :header-rows: 1
