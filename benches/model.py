@@ -1,7 +1,7 @@
 """Model bench: the corner's block simulations, the link model built from them alone, the RTL's phase trim on its
 sense model (the calibration patterns' pad averages from a transistor run) and tap training (ss_lms in Icarus
-under cocotb), the eyes at the trained taps and the estimated timing margin at 1e-12 (1 mV rms noise, 0.5 ps rms
-random jitter assumed). Figures are the model's."""
+under cocotb), the eyes at the trained taps over PRBS15, and the statistical eye at 1e-12 (model/stateye.py: 1 mV rms
+noise, 0.5 ps rms random jitter assumed) with the timing margin from it. Figures are the model's."""
 import argparse
 import json
 import os
@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import trim as trim_bench  # noqa: E402
 from logicbench import runner  # noqa: E402
-from model import blocks, corner, sense  # noqa: E402
+from model import blocks, corner, sense, stateye  # noqa: E402
 from txslice import measure, spice  # noqa: E402
 from txslice.slice import TAPS, UI  # noqa: E402
 
@@ -88,6 +88,71 @@ def plots(reports, eyes, corner_name, folder):
     plt.close(fig)
 
 
+def statistical_eyes(model, reports, eyes, dj_s):
+    """The statistical eye of each channel at its trained codes (long: both aggressors at their joint worst
+    alignment), and its linear pulses' eye over the PRBS15 bits of corner.channel_eye at that eye's alignment,
+    against it: {eyes, figures}."""
+    stat, figures = {}, {}
+    for channel in ("short", "long"):
+        codes = reports[channel]["codes"]
+        stat[channel] = e = stateye.channel_eye(model, channel, codes, corner.NOISE_V, corner.JITTER_S, dj_s)
+        figures[f"eye_height_{channel}_1e12_mv"] = 1e3 * e["height_v"]
+        figures[f"eye_width_{channel}_1e12_ui"] = e["width_ui"]
+        figures[f"stateye_best_phase_ui_{channel}"] = e["best_phase_ui"]
+        figures[f"stateye_span_ui_{channel}"] = e["span"][1] - e["span"][0] + 1
+        figures[f"stateye_left_out_mv_{channel}"] = 1e3 * e["left_out_v"]
+        alignment = tuple(int(round(a * corner.FINE)) for a in eyes[channel]["alignment_ui"])
+        linear = stateye.prbs_eye(model, channel, codes, alignment)
+        figures[f"stateye_prbs_height_{channel}_mv"] = 1e3 * linear
+        figures[f"stateye_prbs_difference_{channel}_mv"] = 1e3 * (linear - eyes[channel]["height_v"])
+    for k, offset in enumerate(stat["long"]["alignment_ui"]):
+        figures[f"fext_joint_alignment_ui_{k + 1}"] = offset
+    # the row's margin is the worse channel's (the specification names none); both widths are printed
+    figures["timing_margin_ui"] = min(stat["short"]["width_ui"], stat["long"]["width_ui"])
+    figures["stateye_dj_ps"] = 1e12 * dj_s
+    return {"eyes": stat, "figures": figures}
+
+
+def stateye_plots(stat, corner_name, folder):
+    """The statistical eye of each channel as log10 BER contours over phase and threshold, and the bathtubs at
+    0 V."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    fig, axes = plt.subplots(1, 2, figsize=(10, 3.8))
+    for ax, (channel, e) in zip(axes, stat.items()):
+        y = np.concatenate((-e["threshold_v"][:0:-1], e["threshold_v"])) * 1e3
+        log_ber = np.concatenate((e["log10_ber"][:, :0:-1], e["log10_ber"]), axis=1)
+        lines = ax.contour(e["phase_ui"], y, log_ber.T, levels=[-15, -12, -9, -6, -3], cmap="viridis")
+        ax.clabel(lines, fontsize=7, fmt="%d")
+        ax.set_xlim(-0.6, 0.6)
+        ax.set_title(f"{channel}: {1e3 * e['height_v']:.1f} mV, {e['width_ui']:.3f} UI at 1e-12", fontsize=9)
+        ax.set_xlabel("sampling phase from the trained centre (UI)")
+        ax.grid(True, alpha=0.3)
+    axes[0].set_ylabel("threshold (mV)")
+    fig.suptitle(f"statistical eye, log10 BER, {corner_name}, trained taps, long with both aggressors (model)",
+                 fontsize=10)
+    fig.tight_layout()
+    fig.savefig(folder / f"model_stateye_{corner_name}.png", dpi=90)
+    plt.close(fig)
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    for channel, e in stat.items():
+        ax.plot(e["phase_ui"], e["log10_ber"][:, 0], label=f"{channel}: {e['width_ui']:.3f} UI at 1e-12")
+    ax.axhline(corner.TARGET_LOG10_BER, color="k", lw=0.6)
+    ax.set_ylim(-16, 0)                  # the FFT's round-off floor lies near 1e-16
+    ax.set_xlabel("sampling phase from the trained centre (UI)")
+    ax.set_ylabel("log10 BER at 0 V")
+    ax.set_title(f"statistical bathtub, {corner_name}, 1 mV + 0.5 ps rms, trimmed UI error as DJ (model)",
+                 fontsize=9)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(folder / f"model_stateye_bathtub_{corner_name}.png", dpi=90)
+    plt.close(fig)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--corner", default=None)
@@ -110,6 +175,9 @@ def main():
         reports = corner.train(model, ["short", "long"], workdir / "train")
         eyes = {channel: corner.channel_eye(model, channel, reports[channel]["codes"])
                 for channel in ("short", "long")}
+        cpu_start = time.process_time()
+        stat = statistical_eyes(model, reports, eyes, stateye.trimmed_ui_error(corner_name))
+        cpu_stat = time.process_time() - cpu_start
         check = agreement(model, workdir / "check", result["delay"]) if args.check else None
     except (spice.SpiceError, measure.MeasureError, blocks.BlockError, corner.ModelError, runner.BenchError,
             ValueError, OSError) as exc:
@@ -142,12 +210,10 @@ def main():
     figures["eye_height_long_mv"] = 1e3 * eyes["long"]["height_v"]
     figures["eye_width_long_ui"] = eyes["long"]["width_ui"]
     figures["eye_bits_compared"] = eyes["short"]["bits"]
-    # the row's margin is the worse channel's (the specification names none); both are printed
-    figures["timing_margin_ui"] = min(eyes["short"]["margin_ui"], eyes["long"]["margin_ui"])
-    figures["timing_margin_short_ui"] = eyes["short"]["margin_ui"]
-    figures["timing_margin_long_ui"] = eyes["long"]["margin_ui"]
     for k, offset in enumerate(eyes["long"]["alignment_ui"]):
         figures[f"fext_alignment_ui_{k + 1}"] = offset
+    figures.update(stat["figures"])
+    figures["trim_model_ui_error_ps"] = trim_outcome["model_ui_error_ps"]
     if check:
         max_error, rms_error, centre_error, peak, inner_model, inner_transistors = check
         figures["agreement_max_error_pct"] = 100 * max_error / peak
@@ -156,16 +222,19 @@ def main():
         figures["agreement_inner_eye_model_mv"] = 1e3 * inner_model
         figures["agreement_inner_eye_transistors_mv"] = 1e3 * inner_transistors
     plots(reports, eyes, corner_name, workdir)
+    stateye_plots(stat["eyes"], corner_name, workdir)
     if args.plot:
         plots(reports, eyes, corner_name, spice.ROOT / "doc/plots")
+        stateye_plots(stat["eyes"], corner_name, spice.ROOT / "doc/plots")
     (workdir / "figures.json").write_text(json.dumps(figures, indent=1))
-    print("# model figures: eyes over one PRBS15 period are model figures, not error rates; the timing margin "
-          "is an estimate at 1e-12 from the bathtub of those bits with 1 mV rms noise and 0.5 ps rms random "
-          "jitter assumed (Gaussian)")
+    print("# model figures: eyes over one PRBS15 period are model figures, not error rates; the 1e-12 eyes and the "
+          "timing margin are estimates from the statistical eye (model/stateye.py: independent symbols, 1 mV rms "
+          "noise and 0.5 ps rms random jitter assumed, the trimmed UI error as a dual Dirac)")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"model bench: {time.monotonic() - start:.0f} s wall, {spice.cpu_seconds():.0f} CPU-s "
           f"({cpu_blocks:.0f} to the model)", file=sys.stderr)
+    print(f"statistical eye: {cpu_stat:.1f} CPU-s", file=sys.stderr)
     return 0
 
 
