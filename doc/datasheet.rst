@@ -502,9 +502,10 @@ Model of each corner
 ``benches/model.py`` (signoff bench model, ``make model``) builds the corner's link model from its own block
 simulations (tap edges through clkpre, cmlmux4, outsw and idac into term and the pads, slot widths, DAC table,
 compression, ``.ac`` of the links), trains ss_lms on it in Icarus on both channels and reads the eyes over one
-PRBS15 period at the equalised centre, the FEXT at its worst alignment. Model figures; the margin is an
-estimate at 1e-12 with 1 mV rms noise and 0.5 ps rms random jitter assumed (Gaussian). Run: the model bench at
-slow in the CI run named in the README (slow column; the README has all four).
+PRBS15 period at the equalised centre, the FEXT at its worst alignment, then the statistical eye at 1e-12
+(below), from which timing_margin_ui now comes. Model figures. Run: the model bench at slow in the CI run named
+in the README (slow column; the README has all four); that run's timing margin was the PRBS15 bathtub's, the
+method before the statistical eye.
 
 .. list-table::
    :header-rows: 1
@@ -523,7 +524,7 @@ slow in the CI run named in the README (slow column; the README has all four).
      - 5/60/10/6; 12/60/26/1
    * - eye height short / long (32,767 bits), mV
      - 192.1 / 40.9
-   * - timing margin at 1e-12 (estimate), short / long, UI
+   * - timing margin at 1e-12 from the PRBS15 bathtub (the method before the statistical eye), short / long, UI
      - 0.680 / 0.342
    * - CPU time of the bench
      - 109 s (in CI, beside the other benches)
@@ -537,6 +538,79 @@ slow (``python3 benches/model.py --corner slow --check``, schematic) its far-end
 21.4% of the peak (rms 7.7 mV) while the inner eye at the bit centres agrees within 2.3% (165.0 against
 168.9 mV; that check ran on the gate-switched mirror DAC and was not re-run on this one); on the lane's own
 bits, codes and alignment, model_agreement reads 0.3-9.7% (limit 20).
+
+Statistical eye at 1e-12
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``model/stateye.py`` reads the eye from independent equiprobable symbols over the whole pulse response, as one
+PRBS15 period (32,767 bits) holds few of the long pulse's rare patterns. At each phase the +1 level's
+distribution is the convolution of every symbol's two-point distribution, victim and aggressors, on 0.05 mV
+bins, with the cursor and 1 mV rms Gaussian noise; the -1 level is its mirror, and a slicer at y errs with
+[P(v < y) + P(v < -y)] / 2. Jitter is an error of the sampling instant, convolved along the phase axis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - takes
+     - leaves out
+   * - the victim's linear 'pulses' family at the trained codes, averaged over the four slots, from the first to
+       the last symbol at 0.1% of the cursor (49-50 UIs short, 195-236 long, inside the model's 120 / 400 UI
+       kernels); each aggressor's FEXT response at the victim's codes, cut where it reaches 0.1% of the victim's
+       cursor
+     - the edge-history families (asym, dwell), the output stage's compression, the slot-to-slot kernels (their
+       timing is the dual Dirac's), mismatch; the pulse past its span: 0.78-0.82 mV short, 0.33-0.53 mV long of
+       sum \|pulse\| at the centre, which moves the height by at most twice that
+   * - both aggressors at their joint worst alignment: 16 x 16 launch offsets across a UI, ranked on the model
+       grid, the four lowest re-read on the refined phases
+     - the alignment between the 16 offsets (4 grid steps apart)
+   * - phases every 0.2 ps (the model grid, 64 a UI, refined 4x by cubic splines: on the grid alone the slow long
+       eye reads 0.05 mV and 0.005 UI less); 0.05 mV bins (0.025 mV reads +0.025 mV, 0.1 mV -0.22 mV)
+     - probabilities under ~1e-16, the FFTs' round-off floor
+   * - 0.5 ps rms Gaussian jitter and a dual Dirac at +-ui_error_trimmed / 2: trim.ui_error_trimmed_ps of the
+       ui_error_trimmed row (trim bench, clean-clone CI run of 5ff20d3: 0.518 / 1.208 / 0.886 / 0.365 ps at tt /
+       slow / slow_lowr / fast), a constant in the module; the model bench's own trim runs nominal devices and
+       reads 6e-15 ps, which carries no polarity's error
+     - jitter that moves each symbol's edge apart from the others (transmit jitter)
+
+Height: the threshold range round 0 V where the BER is at or under 1e-12, at the best phase; width: the phases
+where it is at 0 V; timing_margin_ui is the worse channel's width. The linearisation is bounded by the linear
+pulses' eye over channel_eye's own PRBS15 bits and alignment (no noise or jitter) against channel_eye's eye
+there: at slow it reads 14.8 mV under it on the short channel and 4.9 mV on the long, mostly the lone bit's
+dwell correction (without the dwell family channel_eye's short eye at slow reads 175.5 mV against 192.1).
+Run: the model bench at tt and at slow on commit 7175d27 (``python3 benches/model.py --corner slow --plot``,
+``--corner tt``; worktree runs, not CI). Plots: ``doc/plots/model_stateye_slow.png`` (log10 BER contours),
+``doc/plots/model_stateye_bathtub_slow.png``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (model, statistical eye)
+     - tt
+     - slow
+   * - eye height at 1e-12, short / long, mV (row eye_height_long_1e12 >= 30 at slow, slow_lowr)
+     - 191.7 / 37.3
+     - 162.4 / 19.1
+   * - eye width at 1e-12 = timing margin, short / long, UI (row timing_margin >= 0.3)
+     - 0.792 / 0.490
+     - 0.672 / 0.325
+   * - best phase from the trained centre, short / long, UI
+     - 0.031 / 0.047
+     - 0.035 / 0.004
+   * - joint worst launch offsets of the aggressors, UI
+     - 0.8125, 0.8125
+     - 0.9375, 0.9375
+   * - PRBS15 eye on the same codes (channel_eye), long, mV; the linear pulses there less it, short / long
+     - 53.9; -2.0 / +0.3
+     - 40.9; -14.8 / -4.9
+   * - statistical eye's CPU, s
+     - 10.2
+     - 8.0
+
+At slow, long channel, one term at a time (same run's model): the victim alone reads 51.9 mV with noise only,
+51.7 with both jitters; both aggressors at their joint worst alignment take it to 19.1 (36.8 at their best
+alignment); without the symbols from 10 to 232 UI (between 1% and 0.1% of the cursor) it would read 24.8;
+without the dual Dirac 19.15; without noise or jitter 23.5. At the peak-distortion codes 14/60/30/4 it reads
+25.1 mV.
 
 Logic
 -----

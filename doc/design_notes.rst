@@ -186,3 +186,5 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - sense_sensitivity, attempt 1 (missed): the main DAC at its full scale in the calibration frames, code 63 (6.3 mA) where the register sets 60; ``python3 dev/sense_variants.py --corner C --main-code 63`` (the sense bench's own sensitivity(): the same decks, runs and figure; the offset runs, whose pads come from ideal sources, left out; the tree of 5f81f94): slow_lowr 0.7254, fast 0.7178 mV/ps (290.2 / 287.1 mVppd equivalent), against 0.6911 / 0.6828 with code 60, which the same script reads to the digit of the sense bench's figures (tt 0.7920 too); 42-44 CPU-s a run. Cause: the figure scales with the current, +5% at most, where R 20% low needs +10-11%; tt and slow not run. Not adopted.
 - sense_sensitivity, attempt 2 (met on development runs; not adopted): circuits/term_trim.sp, each pad's termination as a 64 ohm fixed leg and four binary legs (1600 / 800 / 400 / 200 ohm, each scaled by rscale, behind a PMOS LVT switch at VDD of 100 / 200 / 400 / 800 fins, Ron ~5% of its leg at tt, 6.6% at slow), a 4-bit code on the complement pins cb0..cb3. DC run of the cell, each pad held at VDD less 75 mV (``python3 dev/term_trim_dc.py --corner C``): code 7 50.47 ohm at tt, 14 50.17 at slow, 1 49.31 at slow_lowr and at fast (codes 0 / 15 read 64.0 / 40.6 ohm at tt; padn the same to 0.1 mohm; 10 and 150 mV drops within 0.3 ohm of the 75 mV reading). Sensitivity with the cell at that code in place of term (``python3 dev/sense_variants.py --corner C --term-code N``): slow_lowr 0.7723, fast 0.7627, tt 0.7956, slow 0.8244 mV/ps (308.9 / 305.1 / 318.2 / 329.8 mVppd equivalent), 42-46 CPU-s a run; fast holds 1.7% of margin. Cost: the off legs' switch drains load each pad through their resistors, added pad capacitance (.ac of the cell against term at the same code) 52.6 / 54.5 fF at 1 GHz and 48.3 / 49.7 fF at 10 GHz at code 1 (slow_lowr / fast), 30.6 fF at code 7 (tt), 4.1 fF at code 14 (slow), beside the 150 fF of pad and ESD; 1/Re(Y) at 10 GHz falls to 47.0-47.2 ohm at code 1. Half the switch fins would about halve that capacitance for a Ron of 10-13% of a leg (not run). The code is picked here from the cell's own DC run at each corner; a product takes it from a termination calibration against a precision reference, which is not built. Not adopted: the trim changes every bench's output path and figures (lane, driver, trim, model), which this note does not decide; the sense bench keeps term.
 - sense_sensitivity, attempt 3 (met on development runs; not adopted), after a look at the notes' remark that the pads' mean moves less than their crossings (probes of the code-60 runs, pad and tail waveforms beside the figure's): the +-176 mV are the peaks just after each edge, decaying to +-153 mV before the next (tt); the pads' common mode gives the settled current, 5.99 / 5.96 / 6.01 mA at tt / slow_lowr / fast, so the settled swing 2 I (R || 50) is 299.6 / 264.8 / 267.2 mVppd, and the figure's equivalent swing (316.8 / 276.4 / 273.1) lies 5.7 / 4.4 / 2.2% above it, not below. The mean of a frame-periodic pattern follows the settled step at the moved edge (A D / T for any pattern whose D is its high less its low time, T = 4 UI fixed by the four phases), so no pattern, mux edge or outsw switching recovers the 10% that R 20% low takes; only the current and the resistance set it. Built: the term trim of attempt 2 with the main DAC at 63 in the calibration (``python3 dev/sense_variants.py --corner C --term-code N --main-code 63``, the codes of attempt 2): slow_lowr 0.8109, fast 0.7985, tt 0.8355, slow 0.8665 mV/ps (324.4 / 319.4 / 334.2 / 346.6 mVppd), 43-48 CPU-s a run: 6.5% of margin at fast. Cost: the trim's costs above, and calibration at 6.3 mA where data runs at 6 mA (the mux-to-pad delay at the other current not measured). Not adopted, as attempt 2; the row stays pending.
+- eye_height_long_1e12, the statistical eye's first reading (model bench at slow on 7175d27, ``python3 benches/model.py --corner slow --plot``): 19.1 mV against the row's 30 (tt 37.3); timing_margin 0.325 UI (row 0.3, met; tt 0.490). Cause, one term at a time on the same model (long channel, trained codes 12/60/26/1): the victim alone reads 51.7 mV with noise and both jitters; both aggressors' FEXT at their joint worst alignment takes 32.6 mV of it (the same offsets as each one's own worst, 0.9375 UI; their best alignment would leave 36.8 mV); the symbols from 10 to 232 UI, each between 1% and 0.1% of the cursor, 5.7 mV; the trimmed UI error as a dual Dirac 0.07 mV; noise and random jitter 4.4 mV (23.5 mV with neither). The PRBS15 period's 40.9 mV held neither the tail's rare patterns nor the aggressors' joint worst. The trained codes are not the cause (the peak-distortion codes 14/60/30/4 read 25.1 mV), and the method's linear pulses, which read 4.9 mV under the full model on PRBS15 at slow (the lone bit's dwell correction), do not close the 10.9 mV. Not fixed: no design change was made; the FEXT at slow is the term to work on; the row stays pending.
+- statistical eye, CPU of the alignment scan: the first form read all 256 launch-offset pairs on the refined phases, 21 CPU-s for the long channel at slow (the model bench's budget is 5 CPU-minutes a corner); fix: the scan ranks the pairs on the model grid and re-reads the four lowest on the refined phases, 6-8 CPU-s, with the same alignment and height on that code (19.10 mV).
