@@ -297,7 +297,10 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - the sensitivity measured through clkpre, mux, outsw, idac, term and the pads into rcavg, D read at the pads
      - ``sense`` bench: sensitivity_mv_per_ps, row sense_sensitivity: 0.792 / 0.898 / 0.691 / 0.683 mV/ps at tt /
        slow / slow_lowr / fast (sense bench of 9c526ff): missed at slow_lowr and fast, in signoff/pending with its
-       cause (the main tap alone swings 273-276 mVppd where R is 20% low)
+       cause (the main tap alone swings 273-276 mVppd where R is 20% low); three attempts on development runs of
+       the bench's sensitivity decks (dev/sense_variants.py, 757cae4): main code 63 missed (0.725 / 0.718 at
+       slow_lowr / fast), a termination trim (circuits/term_trim.sp) met at every corner (0.763 worst), with code 63
+       too 0.799 worst; the trim not adopted (its code needs a termination calibration, not built)
    * - R15
      - major
      - the sense bench took auto-zero from the operating point, decided with the pads still, clocked the
