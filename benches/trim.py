@@ -116,7 +116,8 @@ def control_lines(t_stop, wrfile, vectors, max_step=MAX_STEP):
     # numdgt 10: 7 digits of a 30 ns scale would round the time points to 0.01 ps
     # rshunt: 1 Gohm from every node to ground lets the operating point converge where the DAC's nodes can float
     # (at tt one seed's op failed on a singular matrix at the DAC without it); 0.7 nA a node at most
-    return [".options klu rshunt=1e9", ".control",
+    # save: only the nodes written out (every node's vector is otherwise kept for the whole run)
+    return [".options klu rshunt=1e9", ".control", spice.save_line(vectors),
             f"tran {max_step:.3e} {t_stop:.4e} 0 {max_step:.3e}",
             spice.wrdata_lines(wrfile, vectors).rstrip().replace("numdgt=7", "numdgt=10"),
             "echo DONE", ".endc", ".end"]

@@ -402,10 +402,46 @@ def link_ac_deck(which, r_near=None):
 
 def read_link_ac(workdir):
     f, cols = spice.read_wrdata(Path(workdir) / "ac.txt", ["zr", "zi"])
+    _check_ac_grid(f, workdir)
+    return cols["zr"] + 1j * cols["zi"]
+
+
+def _check_ac_grid(f, workdir):
     want = ac_frequencies()
     if f.size != want.size or not np.allclose(f, want, rtol=1e-6):
         raise BlockError(f"{workdir}: .ac frequencies do not match the grid ({f.size} of {want.size})")
-    return cols["zr"] + 1j * cols["zi"]
+
+
+# the long link's three paths from one .ac: (path, near-end port, columns written)
+LONG_READS = (("long_victim", ("txp", "txn"), ("vr", "vi")), ("long_aggressor1", ("a1p", "a1n"), ("a1r", "a1i")),
+              ("long_aggressor2", ("a2p", "a2n"), ("a2r", "a2i")))
+
+
+def link_ac_long_deck():
+    """The long link's three far-end transimpedances (link_ac_deck's long_* paths) from one .ac: the same
+    network and terminations, a differential current into the victim's far end instead, read at the victim's
+    and each aggressor's near end. R, L, C, coupled L and a lossless line are reciprocal, so each near-end
+    reading per amp is that path's far-end transimpedance (the three runs' files to every written digit at
+    slow), for one .ac in place of three."""
+    forward = link_ac_deck("long_victim").splitlines()
+    lines = [ln for ln in forward[1:forward.index(".control")] if not ln.startswith(("iacp ", "iacn "))]
+    lines += ["iacp 0 rxp dc 0 ac 0.5", "iacn rxn 0 dc 0 ac 0.5"]
+    f = ac_frequencies()
+    control = [f"ac lin {f.size} {f[0]:.6e} {f[-1]:.6e}"]
+    for _, (p, n), (re_col, im_col) in LONG_READS:
+        control += [f"let {re_col} = real(v({p})-v({n}))", f"let {im_col} = imag(v({p})-v({n}))"]
+    columns = [c for _, _, cols in LONG_READS for c in cols]
+    return ("* long link: near-end transimpedances from the victim's far end\n" + "\n".join(lines)
+            + "\n.control\n" + "\n".join(control) + "\n" + spice.wrdata_lines("ac.txt", columns)
+            + "echo DONE\n.endc\n.end\n")
+
+
+def read_link_ac_long(workdir):
+    """{path: far-end transimpedance} of the long link from link_ac_long_deck's run in workdir."""
+    columns = [c for _, _, cols in LONG_READS for c in cols]
+    f, cols = spice.read_wrdata(Path(workdir) / "ac.txt", columns)
+    _check_ac_grid(f, workdir)
+    return {path: cols[re_col] + 1j * cols[im_col] for path, _, (re_col, im_col) in LONG_READS}
 
 
 def link_transient_deck(edge, t_pulse, t_stop):

@@ -33,8 +33,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy import signal, special
 
+# scipy.signal and scipy.special are imported where used: the logic's cocotb cases import this module inside
+# Icarus, where scipy.signal alone took 9.5 CPU-s to import
 from model import blocks, link
 from txslice import measure
 from txslice.slice import BITS_OF, SLOTS, TAPS, UI, WORD_BITS
@@ -449,6 +450,10 @@ class BlockLink:
         self._rev = {name: np.stack([kern.families[name][:, (q - n_idx) % SLOTS, cols]
                                      for q in range(SLOTS)])[..., ::-1] for name in FAMILIES}
         self._agg_rev = kern.aggressors[:, ::-1]
+        # the slots of a word's 20 samples (the same every word): sample s of a word launched k0 = pad +
+        # 20 w - latency bits after the record's start sits in slot (k0 + s - pad) mod 4
+        slots = (np.arange(WORD_BITS) - self.latency_bits) % SLOTS
+        self._rev_word = {name: np.ascontiguousarray(self._rev[name][slots]) for name in FAMILIES}
         self.words_sent = 0
         self.max_words = max_words
 
@@ -482,15 +487,27 @@ class BlockLink:
             agg_x[first:last] = self._launch(agg_b, first, last, False)[0].sum(axis=0)
         self.words_sent += 1
         k0 = start - self.latency_bits
-        n_after = self.width - 1 - self.k.n_before
-        idx = np.arange(k0 - n_after, k0 - n_after + WORD_BITS)[:, None] + np.arange(self.width)[None, :]
-        q = (k0 + np.arange(WORD_BITS) - self._pad) % SLOTS
-        history = [self._sym[:, idx - m] != self._sym[:, idx - m - 1] for m in range(max(DWELLS) + 1)]
-        fam = family_weights(self._c[:, idx], self._c[:, idx - 1], history)
-        y = sum(np.einsum("tsm,stm->s", fam[name], self._rev[name][q]) for name in FAMILIES)
+        # sample s of the word reads bits first + s + m, m across the kernel (views, not copies)
+        first = k0 - (self.width - 1 - self.k.n_before)
+        deepest = max(DWELLS)
+        near = _windows(self._sym, first - deepest - 1, WORD_BITS + self.width + deepest, 1)[:, 0]
+        changed = near[:, 1:] != near[:, :-1]
+        history = [_windows(changed, deepest - m, self.width) for m in range(deepest + 1)]
+        fam = family_weights(_windows(self._c, first, self.width), _windows(self._c, first - 1, self.width), history)
+        # a word is 20 bits, a multiple of the 4 slots: every word's samples take the same slots
+        y = sum(np.einsum("tsm,stm->s", fam[name], self._rev_word[name]) for name in FAMILIES)
         for agg_x, h_rev in zip(self._agg_x, self._agg_rev):
-            y = y + agg_x[idx] @ h_rev
+            y = y + _windows(agg_x, first, self.width) @ h_rev
         return y
+
+
+def _windows(x, first, width, count=WORD_BITS):
+    """x[..., first + s + m] at [..., s, m] for s < count and m < width: a read-only view."""
+    part = x[..., max(first, 0):first + count + width - 1]
+    if first < 0 or part.shape[-1] != count + width - 1:
+        raise ModelError(f"a window of {count + width - 1} bits from bit {first} runs past the record")
+    return np.lib.stride_tricks.as_strided(part, part.shape[:-1] + (count, width),
+                                           part.strides + part.strides[-1:], writeable=False)
 
 
 # ---- far-end waveform, eyes and the statistical bathtub -----------------------------------------------
@@ -520,6 +537,32 @@ def _bits(bits, name="bits"):
 IDLE_BITS = 12                # zeros sent before bit 0: longer than the near-end kernels' reach
 
 
+def sparse_train_sum(w, kernels, n_bits, length):
+    """sum over family, tap r and slot s of the train of weights w[name][r, s::SLOTS], one a frame at grid
+    index s FINE + m SLOTS FINE, convolved with kernels[name][r, s]; the first `length` samples. A train
+    holds one weight a frame, so each slot's sum is the product of the weights' Toeplitz matrix and the
+    kernels cut into frames: the direct sum, with no FFT of trains that are zero but once a frame."""
+    period = SLOTS * FINE
+    size = next(iter(kernels.values())).shape[-1]
+    frames = -(-size // period)                  # frames a kernel spans
+    x = np.zeros(n_bits * FINE + frames * period)
+    for s in range(SLOTS):
+        columns, rows = [], []
+        for name in FAMILIES:
+            for r in range(len(TAPS)):
+                weights_s = w[name][r, s::SLOTS]
+                padded = np.concatenate((np.zeros(frames - 1), weights_s, np.zeros(frames - 1)))
+                # toeplitz[q, a] = weights_s[q - a]
+                columns.append(np.lib.stride_tricks.sliding_window_view(padded, frames)[:, ::-1])
+                kernel = np.zeros(frames * period)
+                kernel[:size] = kernels[name][r, s]
+                rows.append(kernel.reshape(frames, period))
+        # einsum, not @: numpy's BLAS would spread this over every core of the machine
+        block = np.einsum("qk,kp->qp", np.concatenate(columns, axis=1), np.concatenate(rows, axis=0))
+        x[s * FINE:s * FINE + block.size] += block.ravel()
+    return x[:length]
+
+
 def near_waveform(model, codes, bits, from_rest=False):
     """Near-end Norton waveform x(t) (V at the pad into the pulse run's load) on the model grid, IDLE_BITS
     zeros before bit 0 and the idle level held before them (from_rest: no current at all before bit 0, as
@@ -532,13 +575,7 @@ def near_waveform(model, codes, bits, from_rest=False):
     w = weights(c, sym)
     n_bits = c.shape[1]
     length = n_bits * FINE + model.kernel_rel.size - 1
-    x = np.zeros(length)
-    for name in FAMILIES:
-        for r in range(len(TAPS)):
-            for s in range(SLOTS):
-                train = np.zeros(n_bits * FINE)
-                train[s * FINE::SLOTS * FINE] = w[name][r, s::SLOTS]
-                x += signal.oaconvolve(train, model.near[name][r, s])
+    x = sparse_train_sum(w, model.near, n_bits, length)
     t = model.kernel_rel[0] + np.arange(length) * DT - idle * UI
     if not from_rest:
         settled = int(np.searchsorted(t, -UI))     # the idle zeros' kernels have all reached here
@@ -552,6 +589,7 @@ def waveform(model, channel, codes, bits, aggressor_bits=(), aggressor_delays_s=
     """Far-end differential waveform (V) on the model grid from time 0, bit 0's UI start at the mux gates;
     the line sends zeros before bit 0 (from_rest: nothing). Aggressor k's bit 0 launches
     aggressor_delays_s[k] after that instant, with the victim's codes."""
+    from scipy import signal
     if channel not in model.h_link:
         raise ModelError(f"no channel {channel!r} in the model")
     t_near, x = near_waveform(model, codes, bits, from_rest)
@@ -591,6 +629,7 @@ def bathtub(t, v, first_index, bits, noise_v, jitter_s, phases=129):
     waveform, Gaussian noise_v on the level and jitter_s on the instant, Q of the signed distance to zero,
     averaged over the bits. The scan spans +-1 UI round the centre, so an eye open past half a UI on one side
     (a centre off the middle) still closes inside it. Returns (phase in UI from -1, log10 BER)."""
+    from scipy import special
     bits = _bits(bits)
     if not noise_v > 0 or not jitter_s >= 0:
         raise ModelError("noise must be positive and jitter not negative")
@@ -598,7 +637,7 @@ def bathtub(t, v, first_index, bits, noise_v, jitter_s, phases=129):
     times = (first_index * DT + (np.arange(bits.size)[None, :] + phase[:, None]) * UI)
     slope_v = np.gradient(v, DT)
     level = measure.sample(t, v, times.ravel()).reshape(times.shape)
-    slope = np.interp(times.ravel(), t, slope_v).reshape(times.shape)
+    slope = measure.sample(t, slope_v, times.ravel()).reshape(times.shape)
     sign = 2.0 * bits - 1
     z = sign[None, :] * level / np.sqrt(noise_v ** 2 + (jitter_s * slope) ** 2)
     log_q = special.log_ndtr(-z)                              # natural log of Q(z)
@@ -650,8 +689,8 @@ def simulate_blocks(workdir, workers=2, link_check=True):
         dac_job = pool.submit(run, "dac", blocks.dac_deck())
         delays, _ = blocks.parse_trim(pool.submit(run, "trim", blocks.trim_deck()).result())
         pulse_job = pool.submit(run, "pulse", blocks.pulse_deck(delays[blocks.TRIM_CENTRE]))
-        for key in blocks.LINKS:
-            run(f"ac_{key}", blocks.link_ac_deck(key))
+        run("ac_short", blocks.link_ac_deck("short"))
+        run("ac_long", blocks.link_ac_long_deck())
         if link_check:
             run("link_transient", blocks.link_transient_deck(AGGRESSOR_EDGE, LINK_CHECK_T0, LINK_CHECK_STOP))
         run("compression", blocks.compression_deck())
@@ -667,7 +706,7 @@ def parse_blocks(workdir, link_check=True):
     delays, slope = blocks.parse_trim((workdir / "trim" / "trim.log").read_text())
     delay = delays[blocks.TRIM_CENTRE]
     dac = blocks.parse_dac((workdir / "dac" / "dac.log").read_text())
-    linear = {key: blocks.read_link_ac(workdir / f"ac_{key}") for key in blocks.LINKS}
+    linear = {"short": blocks.read_link_ac(workdir / "ac_short"), **blocks.read_link_ac_long(workdir / "ac_long")}
     t, waves = blocks.read_pulse_run(workdir / "pulse")
     starts = blocks.ui_starts(t, waves, delay, blocks.pulse_run_length_ui())
     offsets, widths = blocks.slot_timing(starts, delay)
@@ -868,6 +907,7 @@ def channel_eye(model, channel, codes, n_compare=EYE_BITS):
     channel with aggressors (their lane sequences, the victim's codes) at the worst alignment found among
     each aggressor's worst peak-FEXT offset and 16 common shifts across a UI. Returns the eye, the
     estimated bathtub (NOISE_V, JITTER_S) and its opening at 1e-12."""
+    from scipy import signal
     n_skip = SKIP_UI[channel]
     n = n_skip + n_compare + 8
     bits = measure.prbs(DATA_PRBS[0], n, DATA_PRBS[1])

@@ -150,6 +150,29 @@ def test_sample_and_ui_levels():
         measure.ui_levels(t, v, 0.0, UI, 0)
 
 
+@pytest.mark.parametrize("descending", [False, True])
+def test_sample_on_an_even_grid_is_the_interpolation(descending):
+    # a model grid (computed intervals) against np.interp's search, times in either order, ends included
+    t = 1e-9 + np.arange(2001) * 0.78125e-12
+    v = np.sin(2 * np.pi * t / 37e-12) + 0.3 * np.cos(2 * np.pi * t / 11e-12)
+    times = np.concatenate([[t[0], t[-1], t[700]], np.random.default_rng(4).uniform(t[0], t[-1], 500)])
+    if descending:
+        times = times[::-1]
+    np.testing.assert_allclose(measure.sample(t, v, times), np.interp(times, t, v), rtol=0, atol=1e-12)
+    ramp = 3.0 * (t - t[0]) / (t[-1] - t[0])            # known answer: a ramp reads its own value
+    np.testing.assert_allclose(measure.sample(t, ramp, [t[0], t[500] + 0.25 * 0.78125e-12, t[-1]]),
+                               [0.0, 3.0 * (500.25 / 2000), 3.0], atol=1e-12)
+    with pytest.raises(MeasureError):
+        measure.sample(t, v, [t[-1] + 1e-15])
+
+
+def test_sample_on_an_uneven_grid_searches():
+    # one step half the others: the even-grid arithmetic would read 15.8 at 4.0 where the data give 16.25
+    t = np.array([0.0, 1.0, 2.0, 2.5, 3.5, 4.5])
+    v = np.array([0.0, 1.0, 2.0, 2.5, 3.5, 4.5]) ** 2
+    np.testing.assert_allclose(measure.sample(t, v, [2.25, 4.0]), [5.125, 16.25])
+
+
 def test_align_finds_latency_and_errors():
     sent = measure.prbs(7, 400)
     for latency in (0, 5, 12):

@@ -200,3 +200,47 @@ def test_spectrum_on_grid_rejects_a_short_or_broken_result():
     z[5] = np.nan
     with pytest.raises(corner.ModelError):
         corner.spectrum_on_grid(z)
+
+
+def test_long_ac_deck_is_the_forward_network_driven_from_the_far_end(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    deck = blocks.link_ac_long_deck()
+    elements = [ln for ln in deck.splitlines()[1:deck.splitlines().index(".control")]]
+    for path in ("long_victim", "long_aggressor1", "long_aggressor2"):
+        forward = blocks.link_ac_deck(path).splitlines()
+        kept = [ln for ln in forward[1:forward.index(".control")] if not ln.startswith(("iacp", "iacn"))]
+        assert [ln for ln in elements if not ln.startswith(("iacp", "iacn"))] == kept
+    assert "iacp 0 rxp dc 0 ac 0.5" in elements and "iacn rxn 0 dc 0 ac 0.5" in elements
+    for port, col in (("txp", "vr"), ("a1p", "a1r"), ("a2p", "a2r")):
+        assert f"let {col} = real(v({port})-v({port[:-1]}n))" in deck
+
+
+def test_long_ac_reader_names_each_path_and_checks_the_grid(tmp_path):
+    f = blocks.ac_frequencies()
+    rows = np.column_stack([f] + [np.full(f.size, float(k)) for k in range(1, 7)])
+    text = " frequency vr vi a1r a1i a2r a2i\n" + "\n".join(" ".join(f"{x:.7e}" for x in r) for r in rows)
+    (tmp_path / "ac.txt").write_text(text + "\n")
+    z = blocks.read_link_ac_long(tmp_path)
+    assert z["long_victim"][0] == 1 + 2j and z["long_aggressor1"][0] == 3 + 4j and z["long_aggressor2"][0] == 5 + 6j
+    (tmp_path / "ac.txt").write_text(" frequency vr vi a1r a1i a2r a2i\n" + "\n".join(text.splitlines()[1:100]))
+    with pytest.raises(blocks.BlockError):
+        blocks.read_link_ac_long(tmp_path)
+    (tmp_path / "ac.txt").write_text(" frequency vr vi\n 1 2 3\n 2 3 4\n")
+    with pytest.raises(spice.SpiceError):
+        blocks.read_link_ac_long(tmp_path)
+
+
+def test_a_coupled_line_network_reads_the_same_from_either_end(tmp_path):
+    """The premise of link_ac_long_deck: R, L, C, coupled L and a lossless line, driven from either port."""
+    net = ["l1 a m 1n", "l2 c 0 1n", "k1 l1 l2 0.3", "r1 m n 20", "c1 n 0 0.2p", "t1 n 0 b 0 z0=50 td=50p",
+           "ra a 0 50", "rb b 0 50", "rc c 0 50"]
+    out = {}
+    for drive, read in (("a", "b"), ("b", "a")):
+        deck = ("* reciprocity\n" + "\n".join(net) + f"\ni1 0 {drive} dc 0 ac 1\n.control\nac lin 50 1e8 2e10\n"
+                f"let zr = real(v({read}))\nlet zi = imag(v({read}))\n" + spice.wrdata_lines("z.txt", ["zr", "zi"])
+                + "echo DONE\n.endc\n.end\n")
+        spice.run(deck, tmp_path / drive, "z")
+        _, cols = spice.read_wrdata(tmp_path / drive / "z.txt", ["zr", "zi"])
+        out[drive] = cols["zr"] + 1j * cols["zi"]
+    assert np.abs(out["a"]).max() > 1
+    np.testing.assert_allclose(out["a"], out["b"], rtol=1e-5, atol=1e-9)

@@ -128,6 +128,41 @@ def test_word_by_word_matches_the_waveform(edges):
             assert got[k] == pytest.approx(np.interp(index * DT + k * UI, t, v), abs=1e-9), (w, k)
 
 
+def test_sparse_train_sum_is_the_sum_of_the_convolutions():
+    # the direct sum against each train convolved by numpy, kernels not a whole number of frames long
+    rng = np.random.default_rng(2)
+    n_bits, size = 37, 2 * SLOTS * FINE + 17
+    w = {name: rng.normal(size=(len(TAPS), n_bits)) for name in corner.FAMILIES}
+    kernels = {name: rng.normal(size=(len(TAPS), SLOTS, size)) for name in corner.FAMILIES}
+    length = n_bits * FINE + size - 1
+    want = np.zeros(length)
+    for name in corner.FAMILIES:
+        for r in range(len(TAPS)):
+            for s in range(SLOTS):
+                train = np.zeros(n_bits * FINE)
+                train[s * FINE::SLOTS * FINE] = w[name][r, s::SLOTS]
+                want += np.convolve(train, kernels[name][r, s])
+    got = corner.sparse_train_sum(w, kernels, n_bits, length)
+    np.testing.assert_allclose(got, want, rtol=0, atol=1e-12)
+    # one weight on bit 5 (slot 1): that slot's kernel, starting 5 UI in, and nothing else
+    lone = {name: np.zeros((len(TAPS), n_bits)) for name in corner.FAMILIES}
+    lone["asym"][2, 5] = 2.0
+    got = corner.sparse_train_sum(lone, kernels, n_bits, length)
+    np.testing.assert_allclose(got[5 * FINE:5 * FINE + size], 2.0 * kernels["asym"][2, 1], atol=1e-12)
+    assert not got[:5 * FINE].any() and not got[5 * FINE + size:].any()
+
+
+def test_windows_known_answer_and_past_the_record():
+    x = np.arange(30.0).reshape(1, 30)
+    view = corner._windows(x, 3, 4, count=2)
+    np.testing.assert_array_equal(view[0], [[3, 4, 5, 6], [4, 5, 6, 7]])
+    assert not view.flags.writeable
+    with pytest.raises(corner.ModelError):
+        corner._windows(x, 26, 4, count=2)
+    with pytest.raises(corner.ModelError):
+        corner._windows(x, -1, 4, count=2)
+
+
 def test_block_link_rejects_bad_words():
     line = corner.BlockLink(corner.kernels(synthetic_model(), "x", DELAY_STEPS + 32, (), n_after=20), 2)
     with pytest.raises(corner.ModelError):
@@ -294,11 +329,12 @@ def test_link_check_runs_and_parses_the_link_transient_only_when_asked(tmp_path,
     ran, parsed = [], []
     monkeypatch.setattr(spice, "run", lambda deck, folder, name, **kw: ran.append(name) or "")
     monkeypatch.setattr(blocks, "parse_trim", lambda log: ({blocks.TRIM_CENTRE: 60e-12}, 0.2e-12))
-    for name in ("dac_deck", "trim_deck", "pulse_deck", "link_ac_deck", "link_transient_deck", "compression_deck"):
+    for name in ("dac_deck", "trim_deck", "pulse_deck", "link_ac_deck", "link_ac_long_deck", "link_transient_deck",
+                 "compression_deck"):
         monkeypatch.setattr(blocks, name, lambda *a, **k: "* deck\n.end\n")
     monkeypatch.setattr(corner, "parse_blocks", lambda folder, check: parsed.append(check) or {"figures": {}})
     corner.simulate_blocks(tmp_path, link_check=link_check)
-    assert sorted(ran) == sorted(["dac", "trim", "pulse", "compression"] + [f"ac_{k}" for k in blocks.LINKS]
+    assert sorted(ran) == sorted(["dac", "trim", "pulse", "compression", "ac_short", "ac_long"]
                                  + (["link_transient"] if link_check else []))
     assert parsed == [link_check]
 

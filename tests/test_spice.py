@@ -1,4 +1,5 @@
 """The ngspice runner: signoff's netlist and header, failed and garbled runs."""
+import numpy as np
 import pytest
 
 from txslice import spice
@@ -109,3 +110,24 @@ def test_cpu_seconds_counts_a_finished_child():
     child = float(subprocess.run([sys.executable, "-c", spin], capture_output=True, text=True, check=True).stdout)
     rise = spice.cpu_seconds() - before
     assert 0.9 * child <= rise <= 1.5 * child
+
+
+def test_save_line_names_each_node_once():
+    line = spice.save_line(["v(ck0)", "v(padp)-v(padn)", "v(padp)", "i(vam_main)"])
+    assert line == "save v(ck0) v(padp) v(padn) i(vam_main)"
+
+
+@pytest.mark.parametrize("bad", [["time"], ["v(a)", "2*3"]])
+def test_save_line_of_a_vector_that_reads_no_node_fails(bad):
+    with pytest.raises(spice.SpiceError):
+        spice.save_line(bad)
+
+
+def test_saved_nodes_still_give_a_difference(tmp_path):
+    # a divider: v(a) - v(b) is 0.5 V with only a and b saved
+    vectors = ["v(a)-v(b)"]
+    deck = ("* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\n" + spice.save_line(vectors) + "\n"
+            "tran 1n 10n\n" + spice.wrdata_lines("d.txt", vectors) + "echo DONE\n.endc\n.end\n")
+    spice.run(deck, tmp_path, "divider")
+    t, w = spice.read_wrdata(tmp_path / "d.txt", vectors)
+    np.testing.assert_allclose(w["v(a)-v(b)"], 0.5, atol=1e-9)

@@ -145,13 +145,20 @@ def window_average(t, v, t0, t1):
 
 
 def sample(t, v, times):
-    """v linearly interpolated at times; raises if any time lies outside t."""
+    """v linearly interpolated at times; raises if any time lies outside t. On an evenly spaced t (a model
+    grid) the interval of each time is computed, not searched: the same values to rounding, for a fraction of
+    np.interp's search over millions of points."""
     t, v = _waveform(t, v)
     times = _vector(np.atleast_1d(times) if times is not None else None, "times")
     if times.min() < t[0] or times.max() > t[-1]:
         raise MeasureError(f"sample times {times.min():g} to {times.max():g} s lie outside t "
                            f"({t[0]:g} to {t[-1]:g} s)")
-    return np.interp(times, t, v)
+    dt = (t[-1] - t[0]) / (t.size - 1)
+    if np.max(np.abs(np.diff(t) - dt)) > 1e-9 * dt:
+        return np.interp(times, t, v)
+    position = (times - t[0]) / dt
+    i = np.clip(np.floor(position).astype(np.int64), 0, t.size - 2)
+    return v[i] + (position - i) * (v[i + 1] - v[i])
 
 
 def ui_levels(t, v, t_first, ui, n, phase=0.5):

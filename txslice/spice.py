@@ -200,6 +200,21 @@ def wrdata_lines(path, vectors):
             f"wrdata {path} " + " ".join(vectors) + "\n")
 
 
+_VECTOR_TERM = re.compile(r"(?i)\b([vi])\(([^()]+)\)")
+
+
+def save_line(vectors):
+    """A `save` line (before the analysis) of the node voltages and branch currents that vectors (SPICE
+    expressions of v(...) and i(...)) read, so ngspice keeps only those; an expression that reads none raises."""
+    terms = []
+    for vector in vectors:
+        found = [f"{kind.lower()}({name.strip()})" for kind, name in _VECTOR_TERM.findall(vector)]
+        if not found:
+            raise SpiceError(f"vector {vector!r} reads no v() or i()")
+        terms += [term for term in found if term not in terms]
+    return "save " + " ".join(terms)
+
+
 def read_nodes(path):
     """{node: volts} from an ngspice `print all` file: branch currents and device-internal nodes (a '#' in the
     name) are left out; a missing file, an unparsed line or no node at all raises SpiceError."""
