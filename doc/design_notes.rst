@@ -183,3 +183,5 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - CI of 5ff20d3, clean clone, 8 cores (the logic bench and two flow runs beside it during its last 15 minutes): exit 1, SIGNOFF FAIL, 1 h 8 min 24 s, CI time 4,105 s, 284.6 CPU-minutes (16,870 s user, 207 s sys); every spec row met or pending but the flow's (time-out at 30 minutes, above), the model fault a crash (above), the pin fault stopped by a process kill outside the run. Bench CPU a corner: lane 1,543-1,786 CPU-s, trim 915-973, driver 287-410, model 319-349, sense 143-150, wire2x 578 at slow; the unchanged lane code read 747-853 in the run of bb053fe, so the machine gave about twice the CPU-seconds for the same work. CI of dfa2dfd (6 cores, helpers on the other two, stopped by hand in its faults): the trim bench stopped at tt and slow (the op and window notes above) and the flow's setup slack read -4.72 ps at slow.
 - flow with the codes through a register (make flow on 90a141c, 29.6 min on 2 cores): 0 route violations, hold +0.041 / +0.017 ns, setup +0.226 ns at fast but -0.0022 ns at slow (with CORE_UTILIZATION 30 in place of 40: -0.0111 ns); cause: the path from the four flips' sum (flip_sum) through the rounding of its mean, the code arithmetic and the clamp into the code register; fix: the rounded mean registered from the sum's next value (estimate_q), so TARGET takes the estimate from a flop; the logic bench reads the same figures on it (46 cases, trim_clamp_case 0.0354 ps, trim_stop_case 0.34 ps); its flow was not run to its end in this version.
 
+- trim bench CPU against its 8 CPU-minutes (`python3 benches/trim.py --corner slow`, this machine, two ngspice at a time): 926 and 818 CPU-s on 57d10c2 (load averages 5.5-7.5 and 2.3-3.5, the same figures both times), 927 and 950 with e03cbd6's trim decks, which save only the written nodes (load 2.6-3.5 and 1.8-2.5; every figure and every output file the same, ngspice 18 MB in place of 68 MB; one deck with and without the save line side by side: sweep 85.1 / 92.4 CPU-s, pattern run 54.4 / 53.9, so the spread is the machine's). Where it goes (seed 1, slow, one deck at a time, ngspice rusage): the sweep 75-85 CPU-s (13,963 time points, every one at the 2 ps maximum step, 3.5 Newton iterations each on 140 BSIM-CMG instances, 89% of it device evaluation), the pattern run 48-54 (3,478 points at 3 ps, 272 instances), a check run 23-24 (1,516 points, 272); the operating points 0.7 / 1.9 / 2.1 s of those. Cause: ngspice evaluates every OSDI instance at every iteration, and the maximum steps set the points. Tried on seed 1 and not kept (a 1 ps run read with cubic crossings as the reference): .options bypass=1 (the same iterations and tables: OSDI devices have no bypass in ngspice-45); abstol 1e-10, vntol 1e-5 (0.5% and 2.7% fewer iterations); the trim pins held constant (no change: the B sources cost nothing); the sweep step: 2 ps reads each step within 0.011 ps of the reference (rms 0.004, 0.0066 of it the crossings' linear interpolation, from the 1 ps run decimated), 2.5 ps within 0.013, 2.5 ps with cubic crossings within 0.0105 (rms 0.0026) for 13% fewer iterations but step_max 0.4808 against 0.4758 (reference 0.4776), 2.857 ps (frame-aligned) 0.021, 3 ps 0.078 (step_max 0.501), 4 ps 0.19 (0.628); a check run at 3 ps, 26% cheaper, read its UIs within 0.062 ps of 2 ps and 0.054 ps of the reference (0.042 with cubic crossings, 0.040 at 2 ps); the pattern run at 4 ps moved a frame average by 0.31 mV and a bias by 0.50 mV (0101), and at 3 ps (the bench's) the averages read within 0.040 mV of 2 ps, the biases within 0.059; the sweep and pattern run as one deck would carry the output path's 132 more instances through the sweep's 138 frames (1.45 CPU-s a frame at 2 ps against 0.58) to save an operating point and two warm-up frames (~3-4 CPU-s a seed): not built; the pattern run's frame averages still move 0.1-0.3 mV from the third to the fourth frame after a change at slow, so the settle frames stay; the runs' tails past their last read (sweep 75 ps, pattern one frame, check 0.8 frame) are 0.3-6% of a run: not cut. The same machine gave bb053fe's trim bench 654 CPU-s at slow (319 in its CI run) and its model bench 245 (109-115): ~2.1x. Fix: open: the trim bench's simulations alone (5 x (80 + 50) + 10 x 23 CPU-s here) are past its 480 CPU-s on this machine; only fewer simulated points (a coarser step, which moves step_max toward its limit, or fewer frames, runs or seeds) would bring it under.
+- model bench CPU against its 5 CPU-minutes (`python3 benches/model.py --corner slow`, this machine): 324 and 312 CPU-s on 57d10c2 (load 5.0-3.4 and 2.3-3.7); against the 109-115 of the CI run of bb053fe what grew is the nominal pattern run (38-43 CPU-s) and the trim loop on the model (7-8); the block decks are the same work (the pulse decks of bb053fe and 57d10c2 run side by side: 55.5 / 57.4 CPU-s, 5,157 points and 16,243 iterations each) and bb053fe's whole bench read 245 CPU-s here: the rest is the machine (note above). Cause of the Python share: np.interp's search over a 4 M-point model grid for 2.1 M sample times (0.6 CPU-s a call, 20 calls for the long channel's eye), the near-end waveform as 48 FFT convolutions of trains zero but once a frame (5-6 s a waveform), BlockLink.word gathering its 20 x 409 windows by fancy indexing (4.5 ms a word on the long channel, 6,754 training words at slow), and scipy.signal's import inside Icarus (9.5 CPU-s of the training case's 14.5 before it starts); and of the blocks, three .ac runs of one long link (13-14 CPU-s each). Fix (e03cbd6): measure.sample computes each time's interval on an evenly spaced grid (np.interp otherwise), the near-end waveform is one direct product a slot (corner.sparse_train_sum), word() reads views of its record, scipy.signal and scipy.special are imported where used, and the long link's three paths come from one .ac driven at the victim's far end (blocks.link_ac_long_deck; reciprocal network, the three runs' files to every written digit at slow and fast). Model bench on e03cbd6: 249 CPU-s at slow (load 2.2-2.5), 274 at fast (load 2.5-2.6; 326 on 57d10c2 at load 2.5-2.6), every printed figure the same at both corners; the stages after the block decks but the pattern run, interleaved runs: 93.7 / 98.5 CPU-s on 57d10c2 against 44.4 / 43.1 (training 44-45 -> 15.5-16.1, eyes 42-47 -> 20.5-20.8). Not done: the trim cases' scipy.linalg import inside Icarus (3.4 CPU-s; expm of the averager), the logic bench's characterisation (model/characterise.py) still runs the three long .ac.
