@@ -189,3 +189,5 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - sense_sensitivity, attempt 3 (met on development runs; not adopted), after a look at the notes' remark that the pads' mean moves less than their crossings (probes of the code-60 runs, pad and tail waveforms beside the figure's): the +-176 mV are the peaks just after each edge, decaying to +-153 mV before the next (tt); the pads' common mode gives the settled current, 5.99 / 5.96 / 6.01 mA at tt / slow_lowr / fast, so the settled swing 2 I (R || 50) is 299.6 / 264.8 / 267.2 mVppd, and the figure's equivalent swing (316.8 / 276.4 / 273.1) lies 5.7 / 4.4 / 2.2% above it, not below. The mean of a frame-periodic pattern follows the settled step at the moved edge (A D / T for any pattern whose D is its high less its low time, T = 4 UI fixed by the four phases), so no pattern, mux edge or outsw switching recovers the 10% that R 20% low takes; only the current and the resistance set it. Built: the term trim of attempt 2 with the main DAC at 63 in the calibration (``python3 dev/sense_variants.py --corner C --term-code N --main-code 63``, the codes of attempt 2): slow_lowr 0.8109, fast 0.7985, tt 0.8355, slow 0.8665 mV/ps (324.4 / 319.4 / 334.2 / 346.6 mVppd), 43-48 CPU-s a run: 6.5% of margin at fast. Cost: the trim's costs above, and calibration at 6.3 mA where data runs at 6 mA (the mux-to-pad delay at the other current not measured). Not adopted, as attempt 2; the row stays pending.
 - eye_height_long_1e12, the statistical eye's first reading (model bench at slow on 7175d27, ``python3 benches/model.py --corner slow --plot``): 19.1 mV against the row's 30 (tt 37.3); timing_margin 0.325 UI (row 0.3, met; tt 0.490). Cause, one term at a time on the same model (long channel, trained codes 12/60/26/1): the victim alone reads 51.7 mV with noise and both jitters; both aggressors' FEXT at their joint worst alignment takes 32.6 mV of it (the same offsets as each one's own worst, 0.9375 UI; their best alignment would leave 36.8 mV); the symbols from 10 to 232 UI, each between 1% and 0.1% of the cursor, 5.7 mV; the trimmed UI error as a dual Dirac 0.07 mV; noise and random jitter 4.4 mV (23.5 mV with neither). The PRBS15 period's 40.9 mV held neither the tail's rare patterns nor the aggressors' joint worst. The trained codes are not the cause (the peak-distortion codes 14/60/30/4 read 25.1 mV), and the method's linear pulses, which read 4.9 mV under the full model on PRBS15 at slow (the lone bit's dwell correction), do not close the 10.9 mV. Not fixed: no design change was made; the FEXT at slow is the term to work on; the row stays pending.
 - statistical eye, CPU of the alignment scan: the first form read all 256 launch-offset pairs on the refined phases, 21 CPU-s for the long channel at slow (the model bench's budget is 5 CPU-minutes a corner); fix: the scan ranks the pairs on the model grid and re-reads the four lowest on the refined phases, 6-8 CPU-s, with the same alignment and height on that code (19.10 mV).
+- trim bench CPU against its 8 CPU-minutes (`python3 benches/trim.py --corner slow`, this machine, two ngspice at a time): 926 and 818 CPU-s on 57d10c2 (load averages 5.5-7.5 and 2.3-3.5, the same figures both times), 927 and 950 with e03cbd6's trim decks, which save only the written nodes (load 2.6-3.5 and 1.8-2.5; every figure and every output file the same, ngspice 18 MB in place of 68 MB; one deck with and without the save line side by side: sweep 85.1 / 92.4 CPU-s, pattern run 54.4 / 53.9, so the spread is the machine's). Where it goes (seed 1, slow, one deck at a time, ngspice rusage): the sweep 75-85 CPU-s (13,963 time points, every one at the 2 ps maximum step, 3.5 Newton iterations each on 140 BSIM-CMG instances, 89% of it device evaluation), the pattern run 48-54 (3,478 points at 3 ps, 272 instances), a check run 23-24 (1,516 points, 272); the operating points 0.7 / 1.9 / 2.1 s of those. Cause: ngspice evaluates every OSDI instance at every iteration, and the maximum steps set the points. Tried on seed 1 and not kept (a 1 ps run read with cubic crossings as the reference): .options bypass=1 (the same iterations and tables: OSDI devices have no bypass in ngspice-45); abstol 1e-10, vntol 1e-5 (0.5% and 2.7% fewer iterations); the trim pins held constant (no change: the B sources cost nothing); the sweep step: 2 ps reads each step within 0.011 ps of the reference (rms 0.004, 0.0066 of it the crossings' linear interpolation, from the 1 ps run decimated), 2.5 ps within 0.013, 2.5 ps with cubic crossings within 0.0105 (rms 0.0026) for 13% fewer iterations but step_max 0.4808 against 0.4758 (reference 0.4776), 2.857 ps (frame-aligned) 0.021, 3 ps 0.078 (step_max 0.501), 4 ps 0.19 (0.628); a check run at 3 ps, 26% cheaper, read its UIs within 0.062 ps of 2 ps and 0.054 ps of the reference (0.042 with cubic crossings, 0.040 at 2 ps); the pattern run at 4 ps moved a frame average by 0.31 mV and a bias by 0.50 mV (0101), and at 3 ps (the bench's) the averages read within 0.040 mV of 2 ps, the biases within 0.059; the sweep and pattern run as one deck would carry the output path's 132 more instances through the sweep's 138 frames (1.45 CPU-s a frame at 2 ps against 0.58) to save an operating point and two warm-up frames (~3-4 CPU-s a seed): not built; the pattern run's frame averages still move 0.1-0.3 mV from the third to the fourth frame after a change at slow, so the settle frames stay; the runs' tails past their last read (sweep 75 ps, pattern one frame, check 0.8 frame) are 0.3-6% of a run: not cut. The same machine gave bb053fe's trim bench 654 CPU-s at slow (319 in its CI run) and its model bench 245 (109-115): ~2.1x. Fix: open: the trim bench's simulations alone (5 x (80 + 50) + 10 x 23 CPU-s here) are past its 480 CPU-s on this machine; only fewer simulated points (a coarser step, which moves step_max toward its limit, or fewer frames, runs or seeds) would bring it under.
+- model bench CPU against its 5 CPU-minutes (`python3 benches/model.py --corner slow`, this machine): 324 and 312 CPU-s on 57d10c2 (load 5.0-3.4 and 2.3-3.7); against the 109-115 of the CI run of bb053fe what grew is the nominal pattern run (38-43 CPU-s) and the trim loop on the model (7-8); the block decks are the same work (the pulse decks of bb053fe and 57d10c2 run side by side: 55.5 / 57.4 CPU-s, 5,157 points and 16,243 iterations each) and bb053fe's whole bench read 245 CPU-s here: the rest is the machine (note above). Cause of the Python share: np.interp's search over a 4 M-point model grid for 2.1 M sample times (0.6 CPU-s a call, 20 calls for the long channel's eye), the near-end waveform as 48 FFT convolutions of trains zero but once a frame (5-6 s a waveform), BlockLink.word gathering its 20 x 409 windows by fancy indexing (4.5 ms a word on the long channel, 6,754 training words at slow), and scipy.signal's import inside Icarus (9.5 CPU-s of the training case's 14.5 before it starts); and of the blocks, three .ac runs of one long link (13-14 CPU-s each). Fix (e03cbd6): measure.sample computes each time's interval on an evenly spaced grid (np.interp otherwise), the near-end waveform is one direct product a slot (corner.sparse_train_sum), word() reads views of its record, scipy.signal and scipy.special are imported where used, and the long link's three paths come from one .ac driven at the victim's far end (blocks.link_ac_long_deck; reciprocal network, the three runs' files to every written digit at slow and fast). Model bench on e03cbd6: 249 CPU-s at slow (load 2.2-2.5), 274 at fast (load 2.5-2.6; 326 on 57d10c2 at load 2.5-2.6), every printed figure the same at both corners; the stages after the block decks but the pattern run, interleaved runs: 93.7 / 98.5 CPU-s on 57d10c2 against 44.4 / 43.1 (training 44-45 -> 15.5-16.1, eyes 42-47 -> 20.5-20.8). Not done: the trim cases' scipy.linalg import inside Icarus (3.4 CPU-s; expm of the averager), the logic bench's characterisation (model/characterise.py) still runs the three long .ac.
