@@ -70,8 +70,8 @@ comes from an extracted layout: ASAP7 has no analog layout in this project. Figu
 | train_words_short | model.train_words_short | ≤ 20,000 | all four | met: 2,433 / 2,689 / 2,177 / 1,089 words | model, RTL in Icarus |
 | train_words_long | model.train_words_long | ≤ 20,000 | all four | met: 1,953 / 4,065 / 2,241 / 1,857 words | model, RTL in Icarus |
 | training_words_total (own) | model.training_words_total | ≤ 20,000 | all four | met: 7,333 / 8,965 / 7,141 / 6,757 words (trim 4,900 / 4,900 / 4,900 / 4,900) | model, RTL in Icarus |
-| timing_margin (stretch) | model.timing_margin_ui | ≥ 0.3 UI | all four | met at tt / slow / slow_lowr: 0.490 / 0.325 / 0.440 UI, the statistical eye's width at 1e-12 on the worse channel, the long one (model bench at tt and slow on 7175d27, at slow_lowr on 8c903a0); fast not run on it (0.461 from the PRBS15 bathtub it replaces) | model estimate: statistical eye, 1 mV + 0.5 ps rms, the trimmed UI error as dual-Dirac DJ |
-| eye_height_long_1e12 | model.eye_height_long_1e12_mv | ≥ 30 mV | slow, slow_lowr | missed, pending: 19.1 / 24.1 mV (tt 37.3, a stretch row there); both aggressors' crosstalk at their joint worst alignment takes 32.6 mV of 51.7 at slow | model estimate: statistical eye |
+| timing_margin (stretch) | model.timing_margin_ui | ≥ 0.3 UI | all four | met: 0.490 / 0.325 / 0.440 / 0.492 UI at tt / slow / slow_lowr / fast, the statistical eye's width at 1e-12 on the worse channel, the long one (model bench at tt and slow on 7175d27, slow_lowr on 8c903a0, fast on the merge of e03cbd6) | model estimate: statistical eye, 1 mV + 0.5 ps rms, the trimmed UI error as dual-Dirac DJ |
+| eye_height_long_1e12 | model.eye_height_long_1e12_mv | ≥ 30 mV | slow, slow_lowr | missed, pending: 19.1 / 24.1 mV (tt 37.3, fast 32.4: the stretch row's corners); both aggressors' crosstalk at their joint worst alignment takes 32.6 mV of 51.7 at slow | model estimate: statistical eye |
 | logic_failures | logic.failures | ≤ 0 | once | met: 0 (one listed miss, below) | RTL in Icarus around the model |
 | logic_cases | logic.cases | ≥ 4 | once | met: 46 | RTL in Icarus around the model |
 | logic_reset_unknown | logic.reset_unknown_outputs | ≤ 0 | once | met: 0 of 22 outputs | RTL in Icarus |
