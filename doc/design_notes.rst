@@ -191,3 +191,5 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - statistical eye, CPU of the alignment scan: the first form read all 256 launch-offset pairs on the refined phases, 21 CPU-s for the long channel at slow (the model bench's budget is 5 CPU-minutes a corner); fix: the scan ranks the pairs on the model grid and re-reads the four lowest on the refined phases, 6-8 CPU-s, with the same alignment and height on that code (19.10 mV).
 - trim bench CPU against its 8 CPU-minutes (`python3 benches/trim.py --corner slow`, this machine, two ngspice at a time): 926 and 818 CPU-s on 57d10c2 (load averages 5.5-7.5 and 2.3-3.5, the same figures both times), 927 and 950 with e03cbd6's trim decks, which save only the written nodes (load 2.6-3.5 and 1.8-2.5; every figure and every output file the same, ngspice 18 MB in place of 68 MB; one deck with and without the save line side by side: sweep 85.1 / 92.4 CPU-s, pattern run 54.4 / 53.9, so the spread is the machine's). Where it goes (seed 1, slow, one deck at a time, ngspice rusage): the sweep 75-85 CPU-s (13,963 time points, every one at the 2 ps maximum step, 3.5 Newton iterations each on 140 BSIM-CMG instances, 89% of it device evaluation), the pattern run 48-54 (3,478 points at 3 ps, 272 instances), a check run 23-24 (1,516 points, 272); the operating points 0.7 / 1.9 / 2.1 s of those. Cause: ngspice evaluates every OSDI instance at every iteration, and the maximum steps set the points. Tried on seed 1 and not kept (a 1 ps run read with cubic crossings as the reference): .options bypass=1 (the same iterations and tables: OSDI devices have no bypass in ngspice-45); abstol 1e-10, vntol 1e-5 (0.5% and 2.7% fewer iterations); the trim pins held constant (no change: the B sources cost nothing); the sweep step: 2 ps reads each step within 0.011 ps of the reference (rms 0.004, 0.0066 of it the crossings' linear interpolation, from the 1 ps run decimated), 2.5 ps within 0.013, 2.5 ps with cubic crossings within 0.0105 (rms 0.0026) for 13% fewer iterations but step_max 0.4808 against 0.4758 (reference 0.4776), 2.857 ps (frame-aligned) 0.021, 3 ps 0.078 (step_max 0.501), 4 ps 0.19 (0.628); a check run at 3 ps, 26% cheaper, read its UIs within 0.062 ps of 2 ps and 0.054 ps of the reference (0.042 with cubic crossings, 0.040 at 2 ps); the pattern run at 4 ps moved a frame average by 0.31 mV and a bias by 0.50 mV (0101), and at 3 ps (the bench's) the averages read within 0.040 mV of 2 ps, the biases within 0.059; the sweep and pattern run as one deck would carry the output path's 132 more instances through the sweep's 138 frames (1.45 CPU-s a frame at 2 ps against 0.58) to save an operating point and two warm-up frames (~3-4 CPU-s a seed): not built; the pattern run's frame averages still move 0.1-0.3 mV from the third to the fourth frame after a change at slow, so the settle frames stay; the runs' tails past their last read (sweep 75 ps, pattern one frame, check 0.8 frame) are 0.3-6% of a run: not cut. The same machine gave bb053fe's trim bench 654 CPU-s at slow (319 in its CI run) and its model bench 245 (109-115): ~2.1x. Fix: open: the trim bench's simulations alone (5 x (80 + 50) + 10 x 23 CPU-s here) are past its 480 CPU-s on this machine; only fewer simulated points (a coarser step, which moves step_max toward its limit, or fewer frames, runs or seeds) would bring it under.
 - model bench CPU against its 5 CPU-minutes (`python3 benches/model.py --corner slow`, this machine): 324 and 312 CPU-s on 57d10c2 (load 5.0-3.4 and 2.3-3.7); against the 109-115 of the CI run of bb053fe what grew is the nominal pattern run (38-43 CPU-s) and the trim loop on the model (7-8); the block decks are the same work (the pulse decks of bb053fe and 57d10c2 run side by side: 55.5 / 57.4 CPU-s, 5,157 points and 16,243 iterations each) and bb053fe's whole bench read 245 CPU-s here: the rest is the machine (note above). Cause of the Python share: np.interp's search over a 4 M-point model grid for 2.1 M sample times (0.6 CPU-s a call, 20 calls for the long channel's eye), the near-end waveform as 48 FFT convolutions of trains zero but once a frame (5-6 s a waveform), BlockLink.word gathering its 20 x 409 windows by fancy indexing (4.5 ms a word on the long channel, 6,754 training words at slow), and scipy.signal's import inside Icarus (9.5 CPU-s of the training case's 14.5 before it starts); and of the blocks, three .ac runs of one long link (13-14 CPU-s each). Fix (e03cbd6): measure.sample computes each time's interval on an evenly spaced grid (np.interp otherwise), the near-end waveform is one direct product a slot (corner.sparse_train_sum), word() reads views of its record, scipy.signal and scipy.special are imported where used, and the long link's three paths come from one .ac driven at the victim's far end (blocks.link_ac_long_deck; reciprocal network, the three runs' files to every written digit at slow and fast). Model bench on e03cbd6: 249 CPU-s at slow (load 2.2-2.5), 274 at fast (load 2.5-2.6; 326 on 57d10c2 at load 2.5-2.6), every printed figure the same at both corners; the stages after the block decks but the pattern run, interleaved runs: 93.7 / 98.5 CPU-s on 57d10c2 against 44.4 / 43.1 (training 44-45 -> 15.5-16.1, eyes 42-47 -> 20.5-20.8). Not done: the trim cases' scipy.linalg import inside Icarus (3.4 CPU-s; expm of the averager), the logic bench's characterisation (model/characterise.py) still runs the three long .ac.
+- ss_lms settle rule, finding: random e_k and d_k read settled after 513 words, and with 20% / 30% of the long channel's error signs flipped the loop settled with the eye at 25.2 / -8.3 mV against 67.1 at the best codes (link model, cases built for it); cause: a step needs a unanimous 4-of-4 vote, so a weak correlation moves a code ~0.1 LSB an update and none at all 1/8 of updates, and "within 1 LSB for 16 updates" reads that as converged; the cursor correlation cannot tell them apart, since the far end's target loop holds E[e_k d_k] at zero. Attempt (not adopted; branch lms-settle, 162c36d): at balance each side tap in turn is kicked 12 LSB towards mid-range and must vote back 9 times with no vote away, settled at the next balance with all three verified. On the logic bench (54 cases, 0 failures, 2 listed misses) random feedback and 30% flipped never settle in 30,000 words, 10% / 20% settle at 63.3 / 63.8 mV; but the model bench at slow read train_words_short 12,545, train_words_long 16,545, training_words_total 21,541 (row <= 20,000; 9,061 with the present rule), timing_margin_ui 0.274 (0.342 then) with codes 17/60/23/5, and two cases (post1_at_rail_steps_main, training_into_the_code_cap) moved off their premise; cause: the corner model's correlations near balance (pre about 0.04 a LSB) are weaker than the link model's, so returns miss and retests cost words, and post1 ended 3 LSB below its balance after its return; next: snap each tap back to its balanced code after its return. Earlier forms on the same branch: all three taps kicked at once never passed on the long channel; all three retested after any miss ran past 30,000 words at slow; an activity count and a step score on a word-level Python model let random feedback settle in 0-60 of 100-200 runs.
+- CI after the compression fix, the statistical eye and the model's CPU work (clean-clone run of 8dc3a45, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 1 h 1 min 30 s, CI time 3,690 s, 306.0 CPU-minutes (18,069 s user, 289 s sys); spec 47 of 49 with sense_sensitivity and eye_height_long_1e12 pending, faults 4 of 4 caught in 395 s (the model fault no longer crashes); the lane, trim, sense and driver figures those of 5ff20d3, the flow's those of make flow on 57d10c2; the statistical eye 37.3 / 19.1 / 24.1 / 32.4 mV and 0.490 / 0.325 / 0.440 / 0.492 UI at tt / slow / slow_lowr / fast; the CPU past its budget (signoff/pending ci_cpu_budget).

@@ -33,7 +33,9 @@ Every row of `signoff/tx_slice.limits.toml`, and the project's own rows of `sign
 *schematic* = transistor netlists in ngspice (pre-layout, junction areas, 0.15 fF wire loads), *model* = the
 Python link model built from the corner's block simulations, *channel model* = the RLGC ladders. No figure
 comes from an extracted layout: ASAP7 has no analog layout in this project. Figures: the clean-clone CI run of
-5ff20d3 (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_lowr / fast.
+8dc3a45 (`signoff run signoff/tx_slice.toml`, below; its lane, trim, sense and driver figures are those of the run
+of 5ff20d3 to every printed digit, and rows citing either name the same figures), corners tt / slow / slow_lowr /
+fast.
 
 | row | figure | limit | corners | result | source |
 |---|---|---|---|---|---|
@@ -261,16 +263,18 @@ Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time 
 | 80689c1 (documents since bb053fe) | 8 cores, nothing else running | 25 min 47 s | 1,547 s | 133.4 CPU-min (7,813 s user, 191 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 183 s; every figure the same as in bb053fe |
 | dfa2dfd (calibration patterns, measured sense model, outsw unit devices, the duty-cycle trim loop with ph0 fixed) | 6 cores (`taskset -c 2-7`), helpers on the other two | stopped by hand in its faults | | | `SIGNOFF FAIL` would stand: the trim bench stopped at tt (an operating point) and slow (a window at the record's end), and the flow's setup slack read -4.72 ps at slow (doc/design_notes.rst) |
 | 5ff20d3 (ph0 against ph2 as a pair, rshunt in the trim decks) | 8 cores, the logic bench and two flow runs beside it in its last 15 minutes (the last run) | 1 h 8 min 24 s | 4,105 s | 284.6 CPU-min (16,870 s user, 207 s sys) | 1, `SIGNOFF FAIL tx_slice`: the flow ran past its 30 minutes, the model fault crashed at slow, the pin fault was stopped by a kill outside the run; every other row met or pending |
+| 8dc3a45 (the compression sweep downward, the statistical eye, the model's CPU work) | 8 cores, nothing else running | 1 h 1 min 30 s | 3,690 s | 306.0 CPU-min (18,069 s user, 289 s sys) | 0, `SIGNOFF OPEN tx_slice`: spec 47 of 49, the two misses pending (sense_sensitivity, eye_height_long_1e12); faults 4 of 4 caught in 395 s |
 
-The table of results above is from the run of 5ff20d3, which failed on the flow (its time-out) and on two faults;
-the fixes after it (the trim loop's codes through a register, rshunt in the model's decks) were run on the logic
-bench, `make test`, the flow bench and the model fault at slow alone, not in a whole clean-clone CI run. In it the
-benches took a corner (tt / slow / slow_lowr / fast): the lane 1,616 / 1,543 / 1,550 / 1,786 CPU-s, the trim 958 /
-915 / 921 / 973, the driver 299 / 287 / 292 / 410, the model 340 / 319 / 324 / 349, the sense 150 / 146 / 143 / 147,
-wire2x 578 at slow and 222 at slow_lowr: past the lane's 15, the trim's 8, the driver's 6 and the model's 5
-CPU-minutes, and the whole run past the 190 CPU-minutes (signoff/pending ci_cpu_budget). The lane's code is the
-one of bb053fe but for its trim (a nominal pattern run and the new loop), and it read 747-853 CPU-s there: the
-machine under that load gave about twice the CPU-seconds for the same work.
+The table of results above is from the clean-clone CI run of 8dc3a45 (exit 0, SIGNOFF OPEN): every lane,
+trim, sense and driver figure as in the run of 5ff20d3, the flow's as make flow on 57d10c2 gave them, the model's
+1e-12 figures new. In it the benches took a corner (tt / slow / slow_lowr / fast): the lane 1,476 / 1,442 / 1,427 /
+1,667 CPU-s (202-211 of it the model and its training), the trim 891 / 844 / 857 / 861, the driver 280 / 266 / 267
+/ 383, the model 250 / 221 / 246 / 261, the sense 134 / 119 / 116 / 121, wire2x 506 at slow and 148 at slow_lowr,
+the flow about 54 CPU-minutes on 2 threads (make flow on 57d10c2: 3,250 CPU-s): past the lane's 15, the trim's 8
+and (at fast) the driver's 6 CPU-minutes, and the whole run past the 190 CPU-minutes (signoff/pending
+ci_cpu_budget); the model is inside its 5 and the sense inside its 2.5 at every corner. The run of 5ff20d3 before
+it failed on the flow (its time-out) and on two faults; its bench CPU: the lane 1,543-1,786, the trim 915-973, the
+model 319-349.
 
 The figures of bb053fe: its benches' CPU a corner (tt / slow / slow_lowr / fast): the lane
 830 / 747 / 816 / 853 CPU-s (101-107 of it the model and its training), under its 15 CPU-minutes at every
