@@ -379,3 +379,23 @@ the test or run that covers it. "not built yet" marks work of later parts of the
        the loop trims it into a real crossing error; no pad average separates amplitude from timing
      - none: inherent to an averaging detector; estimated 0.1-0.2 ps at 10 mV sigma, inside the check's figure
      - ``trim`` bench: ui_error_trimmed at the pad carries it
+   * - R25
+     - major
+     - the 1e-12 margin came from noise and jitter on the 32,767 bits of one PRBS15 period, which miss the rare
+       patterns of the long channel's ~300 UI tail; the worst FEXT alignment was each aggressor's own worst plus 16
+       shared shifts; the trim residual was left out
+     - a statistical eye (model/stateye.py): independent symbols over the equalised pulse's span to 0.1% of the
+       cursor, both aggressors at their joint worst of 16 x 16 launch offsets, 1 mV + 0.5 ps rms, the trimmed UI
+       error as a dual Dirac; the linear pulses' PRBS15 eye printed against the full model's
+     - ``model`` bench: eye_height_long_1e12_mv 37.3 / 19.1 / 24.1 / 32.4 mV and timing_margin_ui 0.490 / 0.325 /
+       0.440 / 0.492 UI at tt / slow / slow_lowr / fast (clean-clone CI run of 8dc3a45): row eye_height_long_1e12
+       missed at both slow corners, in signoff/pending with its causes; tests/test_stateye.py (a cursor with two
+       ISI terms against its closed form)
+   * - R26
+     - major
+     - tap training read slowness as convergence: random feedback settled in 513 words, 30% flipped error signs
+       settled with the eye closed
+     - open: a restoring-force settle test (kick a tap 12 LSB, 9 votes back) never settles on random feedback on
+       the logic bench, but at slow took the whole training to 21,541 words and the margin to 0.274 UI: not
+       adopted (doc/design_notes.rst)
+     - none yet in the project
