@@ -264,6 +264,7 @@ Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time 
 | dfa2dfd (calibration patterns, measured sense model, outsw unit devices, the duty-cycle trim loop with ph0 fixed) | 6 cores (`taskset -c 2-7`), helpers on the other two | stopped by hand in its faults | | | `SIGNOFF FAIL` would stand: the trim bench stopped at tt (an operating point) and slow (a window at the record's end), and the flow's setup slack read -4.72 ps at slow (doc/design_notes.rst) |
 | 5ff20d3 (ph0 against ph2 as a pair, rshunt in the trim decks) | 8 cores, the logic bench and two flow runs beside it in its last 15 minutes (the last run) | 1 h 8 min 24 s | 4,105 s | 284.6 CPU-min (16,870 s user, 207 s sys) | 1, `SIGNOFF FAIL tx_slice`: the flow ran past its 30 minutes, the model fault crashed at slow, the pin fault was stopped by a kill outside the run; every other row met or pending |
 | 8dc3a45 (the compression sweep downward, the statistical eye, the model's CPU work) | 8 cores, nothing else running | 1 h 1 min 30 s | 3,690 s | 306.0 CPU-min (18,069 s user, 289 s sys) | 0, `SIGNOFF OPEN tx_slice`: spec 47 of 49, the two misses pending (sense_sensitivity, eye_height_long_1e12); faults 4 of 4 caught in 395 s |
+| e48d8a2 (documents since 8dc3a45) | 8 cores, nothing else running | 56 min 40 s | 3,401 s | 292.6 CPU-min (17,286 s user, 272 s sys) | 0, `SIGNOFF OPEN tx_slice`: spec 47 of 49, the same two misses pending; faults 4 of 4 caught in 320 s; every figure as in 8dc3a45 |
 
 The table of results above is from the clean-clone CI run of 8dc3a45 (exit 0, SIGNOFF OPEN): every lane,
 trim, sense and driver figure as in the run of 5ff20d3, the flow's as make flow on 57d10c2 gave them, the model's
