@@ -119,20 +119,24 @@ module trim_loop (
     return {clamp(r3), clamp(r2), clamp(r1), clamp(r0)};
   endfunction
 
+  /* verilator lint_off UNUSEDSIGNAL */   // only the sign and the bits above 127 decide
   function automatic logic outside(input logic signed [9:0] raw);
     outside = raw[9] || raw[8:7] != 2'b00;
   endfunction
+  /* verilator lint_on UNUSEDSIGNAL */
 
   function automatic logic beyond_range(input logic [39:0] raw);   // a raw code outside 0..127
     beyond_range = outside(raw[9:0]) || outside(raw[19:10]) || outside(raw[29:20]) || outside(raw[39:30]);
   endfunction
 
   // decision and search step (continuous assigns: no part-selects inside always_comb for Icarus)
+  /* verilator lint_off UNUSEDSIGNAL */   // the sums' low bits fall away in the halving and quartering
   logic [8:0]  mid_sum;
   logic [7:0]  mid;
   logic        majority, decision;
   logic [7:0]  lo_next, hi_next;
   logic [9:0]  even_sum;
+  /* verilator lint_on UNUSEDSIGNAL */
   logic [7:0]  estimate, estimate_q;   // nearest probe to the crossing, sum/4 - 1/2 (pair, differential: even delta)
   logic [7:0]  code_index;             // probe index shown on the codes, the estimate in TARGET
   logic [39:0] index_raw;

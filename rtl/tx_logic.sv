@@ -49,8 +49,24 @@ module tx_logic (
       if (fb_sync[2] ^ fb_sync[1]) begin fb_err_q <= fb_err; fb_dec_q <= fb_dec; end
     end
 
+  // the bus has no acknowledge: fb_err and fb_dec are taken 3 words after the toggle changes, so a sample
+  // that follows its predecessor within 3 words can have overwritten it first. Such edges are counted
+  // (saturating, cleared by train_start); toggles closer than a word cancel in the synchroniser unseen
+  logic [1:0] fb_gap;                  // words since the last toggle edge, saturating at 3
+  logic [7:0] fb_lost;
+  logic       train_start;
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n) begin
+      fb_gap <= 2'd3; fb_lost <= 8'd0;
+    end else begin
+      if (fb_sync[2] ^ fb_sync[1]) fb_gap <= 2'd0;
+      else if (fb_gap != 2'd3)     fb_gap <= fb_gap + 2'd1;
+      if (train_start) fb_lost <= 8'd0;
+      else if ((fb_sync[2] ^ fb_sync[1]) && fb_gap != 2'd3 && fb_lost != 8'hff) fb_lost <= fb_lost + 8'd1;
+    end
+
   // registers
-  logic        train_start, skip_trim, skip_adapt, chk_clear;
+  logic        skip_trim, skip_adapt, chk_clear;
   logic [1:0]  prbs_order;
   logic [30:0] prbs_seed;
   logic [5:0]  main_reg, main_min;
@@ -63,7 +79,10 @@ module tx_logic (
   logic        trim_noflip, trim_converged, chk_locked;
 
   // loops and sequencer
-  logic        trim_start, trim_run, trim_busy, trim_done, trim_fail, trim_swap, trim_cmp_clk;
+  logic        trim_start, trim_run, trim_done, trim_fail, trim_swap, trim_cmp_clk;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic        trim_busy;             // the loop's status for the benches (tx_logic.trim.busy): no logic reads it
+  /* verilator lint_on UNUSEDSIGNAL */
   logic [6:0]  loop_code0, loop_code1, loop_code2, loop_code3;
   logic [19:0] pat_word, prbs_word;
   logic        lms_start, lms_run, lms_settled, side_off, trimmed, adapted;
@@ -80,7 +99,7 @@ module tx_logic (
     .update_words, .settle_updates, .blank_words, .main_min,
     .state(seq_state), .fail(seq_fail), .cause, .trim_noflip, .trim_converged, .settled(lms_settled), .rail, .chk_locked,
     .sweeps, .trim1(trim1), .trim2(trim2), .trim3(trim3),
-    .code_main, .code_pre, .code_post1, .code_post2, .train_words, .chk_errors);
+    .code_main, .code_pre, .code_post1, .code_post2, .train_words, .chk_errors, .fb_lost);
 
   train_seq seq (
     .clk(clk_word), .rst_n, .train_start, .skip_trim, .skip_adapt,

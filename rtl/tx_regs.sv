@@ -36,13 +36,15 @@ module tx_regs (
   input  logic [5:0]  code_main,
   input  logic [4:0]  code_pre, code_post1, code_post2,
   input  logic [15:0] train_words,
-  input  logic [15:0] chk_errors
+  input  logic [15:0] chk_errors,
+  input  logic [7:0]  fb_lost
 );
   localparam logic [4:0] CTRL = 5'h00, SEED_LO = 5'h01, SEED_HI = 5'h02, MAIN = 5'h03, SIDE = 5'h04,
                          TRIM_REF = 5'h05, DAC_WORDS = 5'h06, AZ_WORDS = 5'h07, SETTLE = 5'h08,
                          TRIM_TIMEOUT = 5'h09, ADAPT_TIMEOUT = 5'h0a, LMS = 5'h0b, LMS2 = 5'h0c,
                          STATUS = 5'h10, TRIM_OUT = 5'h11, TRIM_OUT3 = 5'h12, CODES = 5'h13,
-                         SIDE_OUT = 5'h14, TRAIN_WORDS = 5'h15, CHK_ERRORS = 5'h16;
+                         SIDE_OUT = 5'h14, TRAIN_WORDS = 5'h15, CHK_ERRORS = 5'h16,
+                         FB_LOST = 5'h17;
 
   logic [15:0] seed_lo, seed_hi, side;
   assign prbs_seed = {seed_hi[14:0], seed_lo};
@@ -122,6 +124,7 @@ module tx_regs (
       SIDE_OUT:      read_value = {1'b0, code_post2, code_post1, code_pre};
       TRAIN_WORDS:   read_value = train_words;
       CHK_ERRORS:    read_value = chk_errors;
+      FB_LOST:       read_value = {7'd0, fb_lost != 8'd0, fb_lost};
       default:       read_value = 16'h0000;
     endcase
 

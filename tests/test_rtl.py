@@ -44,3 +44,17 @@ def test_a_broken_source_fails(tmp_path, bad):
     source.write_text(bad)
     out = run(["yosys", "-p", f"read_slang {source}"], tmp_path)
     assert out.returncode != 0
+
+
+def test_verilator_lint_is_clean(tmp_path):
+    """verilator -Wall on the whole logic: no warning (a dropped bit is waived in the source with its reason)."""
+    out = run(["verilator", "--lint-only", "-Wall", "--top-module", "tx_logic", *map(str, SOURCES)], tmp_path)
+    warnings = [line for line in (out.stdout + out.stderr).splitlines() if line.startswith("%")]
+    assert out.returncode == 0 and not warnings, "\n".join(warnings) or out.stderr
+
+
+def test_verilator_lint_catches_an_unused_signal(tmp_path):
+    source = tmp_path / "unused.sv"
+    source.write_text("module unused (input logic a, output logic y); logic b; assign b = a; assign y = 1'b0; endmodule\n")
+    out = run(["verilator", "--lint-only", "-Wall", str(source)], tmp_path)
+    assert out.returncode != 0 and "UNUSED" in out.stderr
