@@ -70,6 +70,7 @@ def read_case_report(workdir, case):
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--only", nargs="*", help="case modules to run (default: all)")
+    ap.add_argument("--workers", type=int, default=WORKERS, help=f"Icarus runs side by side (default {WORKERS})")
     args = ap.parse_args()
     workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build/logic").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -78,8 +79,10 @@ def main():
     start = time.monotonic()
     chosen = [(top, mod) for top, mod in CASE_MODULES if not args.only or mod in args.only]
     try:
-        responses = characterise.write_responses(workdir / "characterise")
-        with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        if args.workers < 1:
+            raise ValueError(f"--workers must be at least 1, got {args.workers}")
+        responses = characterise.write_responses(workdir / "characterise", workers=min(3, args.workers))
+        with ProcessPoolExecutor(max_workers=args.workers) as pool:
             jobs = {mod: pool.submit(run_module, top, mod, workdir, responses) for top, mod in chosen}
             outcome = {mod: job.result() for mod, job in jobs.items()}
         unknown = read_reset_unknown(workdir) if any(m == "top_cases" for _, m in chosen) else None

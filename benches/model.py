@@ -53,6 +53,7 @@ def agreement(model, workdir, delay):
 
 def plots(reports, eyes, corner_name, folder):
     import matplotlib
+    from txslice.plots import run_label
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     folder = Path(folder)
@@ -63,12 +64,15 @@ def plots(reports, eyes, corner_name, folder):
         words = [w for w, _ in trace]
         for tap in TAPS:
             ax.step(words, [c[tap] for _, c in trace], where="post", label=tap)
-        ax.set_title(f"{channel} channel: settled after {report['words']} words")
+        state = "settled" if report["settled"] else "not settled"
+        ax.set_title(f"{channel} channel: {state} after {report['words']} words", fontsize=9)
         ax.set_xlabel("words")
         ax.grid(True, alpha=0.3)
     axes[0].set_ylabel("code")
     axes[0].legend(fontsize=8)
-    fig.suptitle(f"tap training, ss_lms RTL on the link model, {corner_name} (model)", fontsize=10)
+    # the 12 LSB spikes at the end are the settle test's probes, each tap in turn below and above its code
+    fig.suptitle(f"tap training, ss_lms RTL on the corner's link model, {corner_name}; spikes: the settle test's "
+                 f"probes\nbenches/model.py --corner {corner_name} --plot, {run_label()}", fontsize=9)
     fig.tight_layout()
     fig.savefig(folder / f"model_training_{corner_name}.png", dpi=90)
     plt.close(fig)

@@ -193,3 +193,7 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - model bench CPU against its 5 CPU-minutes (`python3 benches/model.py --corner slow`, this machine): 324 and 312 CPU-s on 57d10c2 (load 5.0-3.4 and 2.3-3.7); against the 109-115 of the CI run of bb053fe what grew is the nominal pattern run (38-43 CPU-s) and the trim loop on the model (7-8); the block decks are the same work (the pulse decks of bb053fe and 57d10c2 run side by side: 55.5 / 57.4 CPU-s, 5,157 points and 16,243 iterations each) and bb053fe's whole bench read 245 CPU-s here: the rest is the machine (note above). Cause of the Python share: np.interp's search over a 4 M-point model grid for 2.1 M sample times (0.6 CPU-s a call, 20 calls for the long channel's eye), the near-end waveform as 48 FFT convolutions of trains zero but once a frame (5-6 s a waveform), BlockLink.word gathering its 20 x 409 windows by fancy indexing (4.5 ms a word on the long channel, 6,754 training words at slow), and scipy.signal's import inside Icarus (9.5 CPU-s of the training case's 14.5 before it starts); and of the blocks, three .ac runs of one long link (13-14 CPU-s each). Fix (e03cbd6): measure.sample computes each time's interval on an evenly spaced grid (np.interp otherwise), the near-end waveform is one direct product a slot (corner.sparse_train_sum), word() reads views of its record, scipy.signal and scipy.special are imported where used, and the long link's three paths come from one .ac driven at the victim's far end (blocks.link_ac_long_deck; reciprocal network, the three runs' files to every written digit at slow and fast). Model bench on e03cbd6: 249 CPU-s at slow (load 2.2-2.5), 274 at fast (load 2.5-2.6; 326 on 57d10c2 at load 2.5-2.6), every printed figure the same at both corners; the stages after the block decks but the pattern run, interleaved runs: 93.7 / 98.5 CPU-s on 57d10c2 against 44.4 / 43.1 (training 44-45 -> 15.5-16.1, eyes 42-47 -> 20.5-20.8). Not done: the trim cases' scipy.linalg import inside Icarus (3.4 CPU-s; expm of the averager), the logic bench's characterisation (model/characterise.py) still runs the three long .ac.
 - ss_lms settle rule, finding: random e_k and d_k read settled after 513 words, and with 20% / 30% of the long channel's error signs flipped the loop settled with the eye at 25.2 / -8.3 mV against 67.1 at the best codes (link model, cases built for it); cause: a step needs a unanimous 4-of-4 vote, so a weak correlation moves a code ~0.1 LSB an update and none at all 1/8 of updates, and "within 1 LSB for 16 updates" reads that as converged; the cursor correlation cannot tell them apart, since the far end's target loop holds E[e_k d_k] at zero. Attempt (not adopted; branch lms-settle, 162c36d): at balance each side tap in turn is kicked 12 LSB towards mid-range and must vote back 9 times with no vote away, settled at the next balance with all three verified. On the logic bench (54 cases, 0 failures, 2 listed misses) random feedback and 30% flipped never settle in 30,000 words, 10% / 20% settle at 63.3 / 63.8 mV; but the model bench at slow read train_words_short 12,545, train_words_long 16,545, training_words_total 21,541 (row <= 20,000; 9,061 with the present rule), timing_margin_ui 0.274 (0.342 then) with codes 17/60/23/5, and two cases (post1_at_rail_steps_main, training_into_the_code_cap) moved off their premise; cause: the corner model's correlations near balance (pre about 0.04 a LSB) are weaker than the link model's, so returns miss and retests cost words, and post1 ended 3 LSB below its balance after its return; next: snap each tap back to its balanced code after its return. Earlier forms on the same branch: all three taps kicked at once never passed on the long channel; all three retested after any miss ran past 30,000 words at slow; an activity count and a step score on a word-level Python model let random feedback settle in 0-60 of 100-200 runs.
 - CI after the compression fix, the statistical eye and the model's CPU work (clean-clone run of 8dc3a45, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 1 h 1 min 30 s, CI time 3,690 s, 306.0 CPU-minutes (18,069 s user, 289 s sys); spec 47 of 49 with sense_sensitivity and eye_height_long_1e12 pending, faults 4 of 4 caught in 395 s (the model fault no longer crashes); the lane, trim, sense and driver figures those of 5ff20d3, the flow's those of make flow on 57d10c2; the statistical eye 37.3 / 19.1 / 24.1 / 32.4 mV and 0.490 / 0.325 / 0.440 / 0.492 UI at tt / slow / slow_lowr / fast; the CPU past its budget (signoff/pending ci_cpu_budget).
+- ss_lms settle test, attempt 1 (branch lms-converge, not kept): at a balance, a centre leg (every tap's raw sum S = sum e_k d_k-j over 256 samples within +-40, or its rail bit set) and a restoring-force probe of each side tap in turn (128 samples 12 LSB below and 128 above its balanced code, S_below - S_above >= 40; a side a rail or the cap keeps within 6 LSB replaced by the other side twice), the tap then back at its balanced code. Slow corner model (the kernels of the model bench at slow, model_cases): short 6,898 words, long 8,274, the codes of the present rule (5/60/10/6, 12/60/26/1). Logic bench, lms_cases (15 cases): 14 pass, short_channel_trains not settled in 30,000 words (3/60/10/3); cause: the short channel's correlations are steep (0.1-0.3 a sample a LSB on the link model), the dead-band loop stands up to 1 LSB off the balance, and the centre sums read 52-168 of 256 at every balance; fix: a tap past +-40 steps 1 LSB and the centre leg runs again, and a tap that steps back has its balance bracketed within that LSB.
+- ss_lms settle test, attempt 2 (not kept): attempt 1 with that centre step, repeated leg after leg until each tap passes. Logic bench (54 cases): flipped_signs_30_percent settled after 20,562 words (limit 20,000; model eye 64.4 mV); cause: from a false balance at 2/60/9/1 (post1 17 LSB off, its sum 68 of 256 with 30% of the signs flipped) the centre legs walked post1 1 LSB a leg, 1,040 words each, for 10 legs, where the loop itself moves several LSB in that time so far off; fix: a tap that steps the same way twice ends the test, and the loop adapts on from the new codes.
+- ss_lms settle test as kept (doc/logic.rst): attempt 2 with that exit. Logic bench (python3 benches/logic.py --workers 2, on the tree of the commit that adds it): 55 cases, 0 failures, 1 listed miss (long_channel_trains, post2 0 against 4 as before); uncorrelated feedback, three runs (two from 0/60/0/0, one from 15/60/15/15), never settled in 30,000 words; top_cases noise_feedback_times_out: FAIL, cause 3, at the time-out; flipped signs 10% settled after 11,218 words at 17/60/27/0 (65.8 mV against 67.1 at the best codes), 20% after 12,786 (21/60/25/0, 62.9 mV) and 7,602 (second seed, 15/60/24/3, 66.3 mV), 30% after 16,450 (15/60/25/6, 68.9 mV); long 7,410 (18/60/25/0), short 6,306 (2/60/10/2), far starts 7,698 (long, from 31/60/6/20) and 8,866 (short, from 20/60/30/10), feedback phases 7,410-12,251; post1_at_rail_steps_main and training_into_the_code_cap on their premises (main 51 and post1 30 at main_min 40; 23/60/23/23, rail 111). Slow corner model: the codes of the present rule, 2,689 -> 6,898 words (short) and 4,065 -> 8,274 (long). tt corner model (the model bench at tt on attempt 2's tree): long 8,242 words at 5/60/26/4, where E[e_k d_k+1] read +0.121 (1,024 samples; 0.04 a LSB: about 3 LSB below pre's balance, inside the centre leg's resolution of 0.16), and on the same kernels with the exit (model_cases) 11,586 words at 9/60/27/2 (peak-distortion pre 9); short 6,642 at 4/60/7/4. Cost: about 4,200 words a test; the resolution on a weak tap is that of 256 samples.
+- verilator -Wall on tx_logic warned 4 times (trim_busy unread, outside()'s low bits, mid_sum[0], even_sum[2:0]); cause: a status output no logic reads and bits the halving and quartering drop on purpose; fix: lint_off comments with the reason around those declarations, no change of logic; make test runs the lint (tests/test_rtl.py), and .ci/run installs verilator (Debian's 5.032 reads the RTL in the order tests/test_rtl.py lists it; given rtl/*.sv it fails on the package's order).

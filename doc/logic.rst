@@ -154,10 +154,48 @@ the fourth, which never voted and settled untrained); feedback that stops stops 
 out. A code moves only when its sum reaches +-4 (a unanimous vote): a bare sign dithers each code by about
 1.5 LSB at the optimum, and the long channel then never meets the settle rule. Votes come from the registered
 sums, and the settle check takes the word after each update. When post1 sits at 31 and its vote is up, main steps down
-by one, not below ``main_min``. Settled: every code within 1 LSB of its value at the settle window's start for
-``settle_updates`` (16) updates that saw both signs of e_k and both values of d_k (a stuck
-error sign never settles); adaptation then stops. A tap pushed against a rail during that window sets its
-``rail`` bit (status only: post2 sits near 0 on the long channel).
+by one, not below ``main_min``. Balanced: every code within 1 LSB of its value at the window's start for
+``settle_updates`` (16) updates that saw both signs of e_k and both values of d_k (a stuck error sign never
+balances). A tap pushed against a rail or the cap during that window sets its ``rail`` bit.
+
+Balance is not convergence: a unanimous vote is rare under a weak correlation, so a code creeping 0.1 LSB an
+update, or feedback with no correlation at all, stands still long enough to read balanced (random e_k and d_k
+did so after 513 words). At the optimum real feedback looks like noise too, every correlation on the bus near
+zero (E[e_k d_k] included: the far end's target loop holds it there); what noise lacks is a restoring force.
+A balance therefore starts the settle test at the balanced codes, from raw sample sums S = sum e_k d_k-j:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 70
+
+   * - leg
+     - samples
+     - pass
+   * - centre
+     - 256
+     - every tap's \|S\| <= 40 at the balanced codes (2.5 sigma of noise). A tap past it steps 1 LSB through
+       the update path (rails, cap and main's step as in adapting; a step held back sets its ``rail`` bit and
+       counts as passed) and the leg runs again; a tap that steps back has its balance within that LSB and
+       passes; a tap that steps the same way twice ends the test and the loop adapts on from there
+   * - below, above
+     - 128 each
+     - per side tap (pre, post1, post2; the others held): S_below - S_above >= 40 with the tap 12 LSB below and
+       12 above its balanced code (within 0..31 and the cap). A side a rail or the cap keeps within 6 LSB is
+       replaced by the other side measured twice, whose sum must point back by 40. The tap then returns to
+       its balanced code.
+
+Settled when every leg passes, at the balanced codes; adaptation then stops. A probe miss goes back to
+adapting from the balanced codes with a new balance window. Each leg counts its samples after ``blank_words``,
+as an update window does; a test takes about 4 x (256 + 6 x 128) + 7 x 16 = 4,200 words at the 4-word rate,
+each further centre leg 1,040.
+
+Uncorrelated feedback passes a tap's probe with 0.6% (S_below - S_above is the sum of 256 random signs), all
+three taps 2e-7 a test, and ADAPT times out. On the slow corner model the weakest probe is the long channel's
+post2, near its rail (one-sided, above: -0.26 a sample at +12, sum about 67 against the 40); pre's correlation
+there is 0.04 a sample a LSB near the balance, so the centre leg passes pre within about 4 LSB of its balance
+(the resolution is the noise of 256 samples: \|E[e_k d_k-j]\| <= 0.16) and post1 (0.07) within 2 to 3. Error
+signs flipped at random scale every correlation by 1 - 2 x share: the probes then miss more often, and the
+loop adapts on or times out rather than settle elsewhere.
 
 Code cap: 2 main + 2 post1 + pre + post2 <= 213 (the summed tap current in 50 uA units, 10.65 mA). Past it,
 at slow with full-scale codes, the output switch and the main DAC's cascode go triode and \|Zout\| at the pad
@@ -166,6 +204,24 @@ cap drops all its up-steps (its down-steps and main's step still go) and sets th
 it held back. A MAIN or SIDE write that would pass it is refused and the register keeps its value, so the
 start codes are inside the cap: lower MAIN before raising SIDE. The trained codes (slow 9/60/24/7: 184) sit
 well inside.
+
+Feedback bus
+~~~~~~~~~~~~
+
+No acknowledge: ``fb_err`` and ``fb_dec`` are taken 3 words after ``fb_toggle`` changes (two synchroniser
+flops and the edge flop), so the far end must send at most one sample every 4 words. A toggle edge within
+3 words of the one before counts in ``FB_LOST`` (8 bits, saturating at 255, bit 8 set while nonzero, cleared by
+``train_start``): its predecessor's data may have been overwritten before it was taken. Two toggles within one
+word cancel in the synchroniser and are not seen at all.
+
+Register writes during training
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Until ADAPT the tap codes come from the registers (side taps off), so a MAIN write in DAC_ON, AUTOZERO or
+TRIM reaches the main DAC the word after it (mid-trim too: the trim's readings then change amplitude, not
+sign). From ADAPT on, and in MISSION after an adaptation, the codes are the loop's: MAIN and SIDE writes change
+only the registers, which the next training starts from. With ``skip_adapt`` the registers drive the DACs in
+MISSION. FAIL holds every code through writes (below). (top_cases register_writes_during_training.)
 
 Sequencer (``train_seq``)
 -------------------------
@@ -290,8 +346,12 @@ Registers (``tx_regs``)
    * - 0x15
      - TRAIN_WORDS
      - (ro)
-     - words from the start of ADAPT until settled
+     - words from the start of ADAPT until settled (the settle test included)
    * - 0x16
      - CHK_ERRORS
      - (ro)
      - checker bit errors since lock
+   * - 0x17
+     - FB_LOST
+     - (ro)
+     - [7:0] feedback samples within 3 words of the one before since ``train_start`` (saturating), [8] any

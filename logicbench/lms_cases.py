@@ -1,6 +1,6 @@
 """cocotb cases of ss_lms closed round the link model (model/link.py, model/farend.py): training on the long
 and short channels, every feedback phase and a sparser rate, a stuck error sign, post1 at its rail, training
-into the code cap, outputs known through reset.
+into the code cap, outputs known through reset, uncorrelated feedback, flipped error signs, far starts.
 The channel responses come from the npz named by LINK_RESPONSES (written by model/characterise.py)."""
 import os
 import time
@@ -75,10 +75,15 @@ async def halt(dut):
 
 
 async def train(dut, channel, n_words=TIMEOUT_WORDS, stuck_err=None, main_min=REGISTERS["main_min"],
-                feedback_words=farend.FEEDBACK_WORDS, feedback_phase=0):
-    """Start, then run the loop word by word: the codes in force go through the link model, the far end's
-    feedback (every feedback_words words, first in word feedback_phase) is pulsed on fb_valid. Stops when
-    settled or after n_words. Returns a summary."""
+                feedback_words=farend.FEEDBACK_WORDS, feedback_phase=0, start=None, flip=0.0, flip_seed=1):
+    """Start (from `start` codes, else START_CODES), then run the loop word by word: the codes in force go
+    through the link model, the far end's feedback (every feedback_words words, first in word feedback_phase)
+    is pulsed on fb_valid, a share `flip` of its error signs inverted at random. Stops when settled or after
+    n_words. Returns a summary."""
+    codes0 = start or START_CODES
+    for tap in ("pre", "main", "post1", "post2"):
+        getattr(dut, f"init_{tap}").value = codes0[tap]
+    flips = np.random.default_rng(flip_seed).random(n_words) < flip
     bits = measure.prbs(DATA_PRBS[0], n_words * link.WORD_BITS, DATA_PRBS[1]).reshape(n_words, link.WORD_BITS)
     line = link.Link(channel, n_words)
     far = farend.FarEnd(feedback_words=feedback_words)
@@ -102,7 +107,7 @@ async def train(dut, channel, n_words=TIMEOUT_WORDS, stuck_err=None, main_min=RE
             dut.fb_valid.value = 0
         else:
             dut.fb_valid.value = 1
-            dut.fb_err.value = feedback.err if stuck_err is None else stuck_err
+            dut.fb_err.value = (feedback.err ^ int(flips[w])) if stuck_err is None else stuck_err
             dut.fb_dec.value = feedback.fb_dec
         await FallingEdge(dut.clk)
         if int(dut.settled.value):
@@ -361,3 +366,116 @@ async def outputs_known_through_reset(dut):
     dut.rst_n.value = 0
     await Timer(1, unit="ps")
     assert not unknown(dut) and int(dut.words.value) == 0 and int(dut.code_main.value) == 0
+
+
+def eye_against_best(channel, codes):
+    """(model eye at the codes, model eye at the best peak-distortion codes at the same main code), V."""
+    best, _ = link.best_codes(channel, codes["main"])
+    return link.eye_height(channel, codes), link.eye_height(channel, best)
+
+
+# (seed, start codes): from the reset start, and from mid-range where no code sits at a rail
+NOISE_RUNS = ((5, START_CODES), (6, START_CODES), (7, {"pre": 15, "main": 60, "post1": 15, "post2": 15}))
+
+
+@cocotb.test()
+async def uncorrelated_feedback_never_settles(dut):
+    """Error signs and decisions at random, independent of each other and of the codes, at the handshake's
+    rate, three runs: the loop must never read settled, so ADAPT times out at 30,000 words (FAIL, cause 3)."""
+    await reset(dut)
+    settled = []
+    for seed, start in NOISE_RUNS:
+        rng = np.random.default_rng(seed)
+        for tap in ("pre", "main", "post1", "post2"):
+            getattr(dut, f"init_{tap}").value = start[tap]
+        dut.start.value = 1
+        await FallingEdge(dut.clk)
+        dut.start.value = 0
+        dut.run.value = 1
+        for w in range(TIMEOUT_WORDS):
+            dut.fb_valid.value = int(w % farend.FEEDBACK_WORDS == 0)
+            dut.fb_err.value = int(rng.integers(2))
+            dut.fb_dec.value = int(rng.integers(16))
+            await FallingEdge(dut.clk)
+            if int(dut.settled.value):
+                break
+        await halt(dut)
+        words = int(dut.words.value)
+        dut._log.info(f"seed {seed} from {show(start)}: {'settled' if int(dut.settled.value) else 'not settled'} "
+                      f"after {words} words at {show(codes_of(dut))}")
+        if int(dut.settled.value) or words != TIMEOUT_WORDS:
+            settled.append(f"seed {seed}: settled {int(dut.settled.value)} after {words} words")
+    assert not settled, f"uncorrelated feedback read as settled: {settled}"
+
+
+async def flipped_signs_case(dut, share, seeds=(1,)):
+    """Long channel, a share of the far end's error signs inverted (one run a seed of the flips): each run
+    settled within 20,000 words with a model eye within 10% of the best codes' eye, or not settled in 30,000
+    (ADAPT's time-out); never settled on a closed or poor eye."""
+    channel = load("long")
+    await reset(dut)
+    misses = []
+    for seed in seeds:
+        result = await train(dut, channel, flip=share, flip_seed=seed)
+        eye_trained, eye_best = eye_against_best(channel, result["codes"])
+        line = (f"{share:.0%} error signs flipped, seed {seed}: {'settled' if result['settled'] else 'not settled'}"
+                f" after {result['words']} words at {show(result['codes'])}, model eye {eye_trained * 1e3:.1f} mV"
+                f" (best codes {eye_best * 1e3:.1f} mV)")
+        dut._log.info(line)
+        if result["settled"]:
+            ok = result["words"] <= LIMIT_WORDS and eye_trained >= (1 - EYE_LOSS_BOUND) * eye_best > 0
+        else:
+            ok = result["words"] == TIMEOUT_WORDS
+        if not ok:
+            misses.append(line)
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def flipped_signs_10_percent(dut):
+    """10% of the error signs flipped (long channel): settled near the best eye, or not settled."""
+    await flipped_signs_case(dut, 0.10)
+
+
+@cocotb.test()
+async def flipped_signs_20_percent(dut):
+    """20% of the error signs flipped (long channel), two seeds of the flips: each settled near the best eye, or
+    not settled."""
+    await flipped_signs_case(dut, 0.20, seeds=(1, 2))
+
+
+@cocotb.test()
+async def flipped_signs_30_percent(dut):
+    """30% of the error signs flipped (long channel): settled near the best eye, or not settled."""
+    await flipped_signs_case(dut, 0.30)
+
+
+# far from each channel's optimum (long about 17/60/26/1, short 2/60/10/2) on every side tap, inside the cap
+FAR_STARTS = {"long": {"pre": 31, "main": 60, "post1": 6, "post2": 20},      # sum 183
+              "short": {"pre": 20, "main": 60, "post1": 30, "post2": 10}}    # sum 210
+
+
+async def far_start_case(dut, name, eye_bound):
+    channel = load(name)
+    await reset(dut)
+    result = await train(dut, channel, start=FAR_STARTS[name])
+    eye_trained, eye_best = eye_against_best(channel, result["codes"])
+    dut._log.info(f"{name} from {show(FAR_STARTS[name])}: {'settled' if result['settled'] else 'not settled'} "
+                  f"after {result['words']} words at {show(result['codes'])}, model eye {eye_trained * 1e3:.1f} mV "
+                  f"(best codes {eye_best * 1e3:.1f} mV)")
+    assert result["settled"] and result["words"] <= LIMIT_WORDS, \
+        f"settled {result['settled']} after {result['words']} words, limit {LIMIT_WORDS}"
+    assert eye_trained >= (1 - eye_bound) * eye_best > 0, (
+        f"model eye {eye_trained * 1e3:.1f} mV, {eye_best * 1e3:.1f} mV at the best codes (bound {eye_bound:.0%} below)")
+
+
+@cocotb.test()
+async def long_channel_far_start(dut):
+    """Long channel from 31/60/6/20: settled within 20,000 words, model eye within 5% of the best codes'."""
+    await far_start_case(dut, "long", LONG_EYE_LOSS_BOUND)
+
+
+@cocotb.test()
+async def short_channel_far_start(dut):
+    """Short channel from 20/60/30/10: settled within 20,000 words, model eye within 10% of the best codes'."""
+    await far_start_case(dut, "short", EYE_LOSS_BOUND)

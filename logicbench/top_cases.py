@@ -219,7 +219,7 @@ class SliceModel:
     """The slice and its surroundings as the logic sees them, a word at a time: the pad's trim frames
     through the sense-path model, and the data through the link model and the far end."""
 
-    def __init__(self, clocks, sense_path, channel_name, stuck_err=None):
+    def __init__(self, clocks, sense_path, channel_name, stuck_err=None, noise_seed=None):
         from model import farend, link
         self.clocks = clocks
         self.sense = sense_path
@@ -230,6 +230,8 @@ class SliceModel:
         self.link = link.Link(self.channel, MAX_WORDS)
         self.far_end = farend.FarEnd()
         self.stuck_err = stuck_err
+        # noise_seed: the far end's error signs and decisions replaced by random bits (feedback with no correlation)
+        self.noise = None if noise_seed is None else np.random.default_rng(noise_seed)
         self.words = [0] * PAD_LATENCY_WORDS
         self.toggle = 0
         self.last_cmp_clk = 0
@@ -254,6 +256,9 @@ class SliceModel:
         if feedback is not None and value(dut, "state") == 4:
             dut.fb_err.value = feedback.err if self.stuck_err is None else self.stuck_err
             dut.fb_dec.value = feedback.fb_dec
+            if self.noise is not None:
+                dut.fb_err.value = int(self.noise.integers(2))
+                dut.fb_dec.value = int(self.noise.integers(16))
             self.toggle ^= 1
             dut.fb_toggle.value = self.toggle     # data and toggle together: the logic takes data 2 flops later
 
@@ -398,6 +403,24 @@ async def stuck_error_sign_times_out(dut):
         f"ended in {STATES[state]}, cause {outcome['cause']}, settled {outcome['settled']}"
 
 
+@cocotb.test()
+async def noise_feedback_times_out(dut):
+    """Random error signs and decisions from the far end (no correlation with the codes): adaptation never
+    settles, FAIL with cause 3 at the ADAPT time-out, the codes frozen there."""
+    await powered_up(dut)
+    clocks, path = trim_model((0.0, 0.0, 0.0))
+    model = SliceModel(clocks, path, "long", noise_seed=3)
+    await write_reg(dut, CTRL, 0x10 | 0b011)                     # skip trim, train
+    state, words = await train(dut, model)
+    outcome = await read_outcome(dut)
+    dut._log.info(f"state {STATES[state]} after {words} words, cause {outcome['cause']}, "
+                  f"codes {outcome['codes']}, train_words {outcome['train_words']}")
+    assert state == 6 and outcome["cause"] == 3 and not outcome["settled"], \
+        f"ended in {STATES[state]}, cause {outcome['cause']}, settled {outcome['settled']}"
+    changes = await codes_frozen(dut)
+    assert not changes, f"codes moved {len(changes)} times in FAIL: {changes[:3]}"
+
+
 TRIM_INIT = 64                # TRIM_REF's reset start code of ph0 and of ph1..ph3
 LOOP_OUTPUTS = ("busy", "done", "cmp_clk", "swap", "pat_word", "code0", "code1", "code2", "code3", "sweeps")
 
@@ -474,3 +497,74 @@ async def trim_timeout_after_commits(dut):
     assert committed[2] != TRIM_INIT and committed[0] + committed[2] == 2 * TRIM_INIT \
         and (committed[1], committed[3]) == (TRIM_INIT,) * 2, \
         f"committed {committed}: ph0 and ph2 should have moved from {TRIM_INIT}, their sum kept, ph1 and ph3 not yet"
+
+
+FB_LOST = 0x17
+
+
+async def toggles(dut, count, spacing_words):
+    """count feedback samples, one every spacing_words words (data with its toggle, as the far end sends)."""
+    for _ in range(count):
+        dut.fb_err.value = 1 - int(dut.fb_err.value)
+        dut.fb_toggle.value = 1 - int(dut.fb_toggle.value)
+        for _ in range(spacing_words):
+            await FallingEdge(dut.clk_word)
+
+
+@cocotb.test()
+async def fast_feedback_counts_lost_samples(dut):
+    """Feedback at the handshake's rate (every 4 words) loses nothing; every sample within 3 words of the one
+    before counts in FB_LOST (its predecessor's data can be overwritten before the logic takes it), the flag
+    bit with it; the count saturates at 255 and train_start clears it."""
+    await powered_up(dut)
+    await toggles(dut, 20, 4)
+    assert await read_reg(dut, FB_LOST) == 0, "samples every 4 words counted as lost"
+    await toggles(dut, 10, 3)
+    await toggles(dut, 10, 2)
+    await toggles(dut, 1, 6)                 # the last fast sample's edge reaches the counter
+    got = await read_reg(dut, FB_LOST)
+    assert got == (1 << 8 | 20), f"FB_LOST {got:#06x}: 20 samples within 3 words, want 0x0114"
+    await toggles(dut, 300, 2)
+    await toggles(dut, 1, 6)
+    got = await read_reg(dut, FB_LOST)
+    assert got == (1 << 8 | 255), f"FB_LOST {got:#06x}: the count saturates at 255"
+    await write_reg(dut, CTRL, 0x10 | 0b111)
+    await FallingEdge(dut.clk_word)
+    assert await read_reg(dut, FB_LOST) == 0, "train_start clears the lost-sample count"
+
+
+def codes_now(dut):
+    return [value(dut, n) for n in ("code_main", "code_pre", "code_post1", "code_post2")]
+
+
+@cocotb.test()
+async def register_writes_during_training(dut):
+    """Before ADAPT the DACs take MAIN straight from its register (side taps off), so a MAIN write in DAC_ON,
+    AUTOZERO or TRIM reaches the main DAC a word later; from ADAPT on the codes are the loop's and a MAIN or
+    SIDE write changes only the register (the next training's start codes)."""
+    await powered_up(dut)
+    await write_reg(dut, DAC_WORDS, 200)
+    await write_reg(dut, AZ_WORDS, 8)
+    await write_reg(dut, CTRL, 0x10 | 0b001)                     # train, with trim
+    await wait_state(dut, {1}, 4)
+    await write_reg(dut, MAIN, 50)
+    await FallingEdge(dut.clk_word)
+    assert codes_now(dut) == [50, 0, 0, 0], f"codes {codes_now(dut)} in DAC_ON after MAIN 50: the write reaches the DAC"
+    await wait_state(dut, {3}, 400)
+    await write_reg(dut, MAIN, 52)
+    await FallingEdge(dut.clk_word)
+    assert value(dut, "state") == 3 and codes_now(dut) == [52, 0, 0, 0], \
+        f"codes {codes_now(dut)} in TRIM after MAIN 52: the write reaches the main DAC mid-trim"
+    # restart without the trim: ADAPT from MAIN 52 and SIDE 3/20/2, no feedback so the loop holds its start
+    await write_reg(dut, SIDE, side_word(3, 20, 2))
+    await write_reg(dut, CTRL, 0x10 | 0b011)
+    await wait_state(dut, {4}, 400)
+    await FallingEdge(dut.clk_word)
+    assert codes_now(dut) == [52, 3, 20, 2], f"codes {codes_now(dut)} entering ADAPT, want the registers' 52/3/20/2"
+    await write_reg(dut, MAIN, 45)
+    await write_reg(dut, SIDE, side_word(7, 9, 5))
+    for _ in range(100):
+        await FallingEdge(dut.clk_word)
+        assert codes_now(dut) == [52, 3, 20, 2], f"codes {codes_now(dut)} in ADAPT after MAIN/SIDE writes"
+    assert await read_reg(dut, MAIN) == 45 and await read_reg(dut, SIDE) == side_word(7, 9, 5), \
+        "the writes in ADAPT must still reach the registers"

@@ -1,7 +1,10 @@
 // Sign-sign LMS of the side-tap codes (pre, post1, post2) from far-end error signs and decisions: one vote a
-// tap each update window of VOTE_SAMPLES feedback samples, main steps down while post1 is held at 31; settled
-// when every code stays within 1 LSB for settle_updates updates that saw both signs of e_k and d_k. Votes come
-// from registered sums and the settle check takes the word after the update: no feedback-to-settle path in 1 ns.
+// tap each update window of VOTE_SAMPLES feedback samples, main steps down while post1 is held at 31. Balanced
+// when every code stays within 1 LSB for settle_updates updates that saw both signs of e_k and d_k; a balance
+// then starts the settle test at those codes: every tap's correlation over CENTRE_SAMPLES samples near zero,
+// and each side tap in turn set PROBE_LSB below and above must show the restoring force. Settled when all pass,
+// at the balanced codes; a miss goes back to adapting. Votes and tests come from registered sums, each decision
+// the word after its sums: no feedback-to-settle path in 1 ns.
 // Codes never pass 2 main + 2 post1 + pre + post2 = CODE_CAP (213) through an update; init codes must not either.
 module ss_lms (
   input  logic       clk, rst_n,
@@ -30,13 +33,34 @@ module ss_lms (
   // every window counts exactly this many samples, whatever the feedback's rate and phase, and a code moves
   // only on a unanimous vote: a bare sign(sum) dithers every code by +-1.5 LSB at the optimum, so the long
   // channel never meets the settle rule
-  localparam logic [2:0] VOTE_SAMPLES = 3'd4;
-  localparam logic signed [3:0] VOTE_MARGIN = 4'sd4;
+  localparam logic [8:0] VOTE_SAMPLES = 9'd4;
+  localparam logic signed [9:0] VOTE_MARGIN = 10'sd4;
+  // The settle test. A code that stands still is not a loop that converged: under a weak correlation the
+  // unanimous vote is rare, so a code creeping 0.1 LSB an update, or feedback with no correlation at all, holds
+  // still long enough. At the balance, real feedback and noise both show correlations near zero; what noise
+  // lacks is a restoring force. So the test measures, with raw sample sums (not votes):
+  //   centre: every tap's sum over 256 samples at the balanced codes within +-40 (2.5 sigma of noise; slow
+  //     corner model: pre 0.04 a sample a LSB, post1 0.07, the short channel's 0.1-0.3). A tap past it steps
+  //     1 LSB the update path's way (rails, cap and main's step as in adapting) and the leg runs again; a step
+  //     back brackets its balance within 1 LSB (steep correlations: 64 of 256 at 1 LSB off on the short channel).
+  //   restoring force, one side tap at a time, the others held: 128 samples with the tap PROBE_LSB below its
+  //     balanced code, 128 with it above; S_below - S_above >= 40 (2.5 sigma of noise; slow corner model, long
+  //     channel: pre 105, from +0.46 at -12 and -0.37 at +12 a sample). A side that a rail or the cap keeps
+  //     within PROBE_LSB / 2 is replaced by the other side measured twice, whose sum must point back by 40.
+  //   Noise passes a tap's probe with 0.6% (256 random signs, sigma 16), all three 2e-7 a test; the tap then
+  //   goes back to its balanced code.
+  localparam logic [4:0] PROBE_LSB = 5'd12;
+  localparam logic [8:0] CENTRE_SAMPLES = 9'd256;
+  localparam logic [8:0] PROBE_SAMPLES = 9'd128;
+  localparam logic signed [9:0] CENTRE_MAX = 10'sd40;
+  localparam logic signed [10:0] RESTORE_MIN = 11'sd40;
+  localparam logic [1:0] ADAPTING = 2'd0, CENTRE = 2'd1, BELOW = 2'd2, ABOVE = 2'd3;
 
   logic [7:0] window_word;                         // words since the last update, saturating
-  logic signed [3:0] sum_pre, sum_post1, sum_post2; // sum of e_k d_k-j over the window's samples
-  logic [2:0] samples;                             // feedback counted in this window
-  logic [5:0] ref_main;                            // codes at the settle window's start
+  logic signed [9:0] sum_pre, sum_post1, sum_post2; // sum of e_k d_k-j over the window's samples
+  logic [8:0] samples;                             // feedback counted in this window
+  logic [5:0] ref_main;                            // codes at the settle window's start; the balanced codes
+                                                   // in the settle test
   logic [4:0] ref_pre, ref_post1, ref_post2;
   logic [4:0] stable_updates;                      // updates since the settle window's start
   logic [3:0] seen;                                // {d_k = 1, d_k = 0, e = +1, e = -1} seen in the settle window
@@ -44,40 +68,61 @@ module ss_lms (
 
   logic       checking;                            // the word after an update: settle check of the new codes
   logic [2:0] pushed_q;                            // rail pushes of that update
+  logic [1:0] phase;                               // ADAPTING, or the settle test's CENTRE, BELOW, ABOVE leg
+  logic [1:0] probe_tap;                           // side tap under test: 0 pre, 1 post1, 2 post2
+  logic signed [9:0] sum_below;                    // its sum in the BELOW leg
+  logic [2:0] last_up, last_down, bracketed;       // {post2, post1, pre}: centre steps in this test
 
   // one sample's contribution: e_k d_k-j = +1 when the error sign agrees with that decision
-  logic adapting, counted, window_end;
-  logic signed [3:0] next_pre, next_post1, next_post2;
-  logic agree_pre, agree_post1, agree_post2;
+  logic adapting, counted, window_end, testing, leg_end;
+  logic signed [9:0] next_pre, next_post1, next_post2;
+  logic agree_pre, agree_post1, agree_post2, agree_probe;
   assign agree_pre   = fb_err == fb_dec[3];
   assign agree_post1 = fb_err == fb_dec[1];
   assign agree_post2 = fb_err == fb_dec[0];
+  assign agree_probe = probe_tap == 2'd0 ? agree_pre : (probe_tap == 2'd1 ? agree_post1 : agree_post2);
 
   // the window ends on its registered sample count (votes from registered sums), never on a word count alone:
   // feedback every 4th word gave one of its four phases a sample fewer in a fixed window, and no vote
-  assign adapting   = run && !settled && !start;
-  assign window_end = adapting && samples == VOTE_SAMPLES && ({1'b0, window_word} + 9'd1 >= {1'b0, update_words});
-  assign counted    = adapting && fb_valid && (window_word >= blank_words) && samples != VOTE_SAMPLES;
+  // in the settle test a leg counts its samples after the same blanking; in BELOW and ABOVE sum_pre takes the
+  // tested tap's correlation
+  logic [8:0] leg_samples;
+  assign adapting    = run && !settled && !start;
+  assign testing     = phase != ADAPTING;
+  assign leg_samples = phase == CENTRE ? CENTRE_SAMPLES : (testing ? PROBE_SAMPLES : VOTE_SAMPLES);
+  assign window_end  = adapting && !testing && samples == VOTE_SAMPLES
+                    && ({1'b0, window_word} + 9'd1 >= {1'b0, update_words});
+  assign leg_end     = adapting && testing && samples == leg_samples;
+  assign counted     = adapting && fb_valid && (window_word >= blank_words) && samples != leg_samples;
 
   always_comb begin
     next_pre   = sum_pre;
     next_post1 = sum_post1;
     next_post2 = sum_post2;
     if (counted) begin
-      next_pre   = sum_pre   + (agree_pre   ? 4'sd1 : -4'sd1);
-      next_post1 = sum_post1 + (agree_post1 ? 4'sd1 : -4'sd1);
-      next_post2 = sum_post2 + (agree_post2 ? 4'sd1 : -4'sd1);
+      next_pre   = sum_pre   + ((phase == BELOW || phase == ABOVE ? agree_probe : agree_pre) ? 10'sd1 : -10'sd1);
+      next_post1 = sum_post1 + (agree_post1 ? 10'sd1 : -10'sd1);
+      next_post2 = sum_post2 + (agree_post2 ? 10'sd1 : -10'sd1);
     end
   end
 
   // votes at the window's end: side taps are cross-wired, so a positive correlation raises the code
+  // in the settle test's centre leg the same path steps a tap whose sum is past +-CENTRE_MAX, once a leg,
+  // until it reverses: a tap that steps back has its balance within that LSB and votes no more in the test.
+  // A second step the same way means the balance is further off: the loop adapts on, faster there
+  logic signed [9:0] margin;
+  logic [2:0] raw_up, raw_down, reversed, up_v, down_v;
+  assign margin   = testing ? CENTRE_MAX + 10'sd1 : VOTE_MARGIN;
+  assign raw_up   = {sum_post2 >= margin, sum_post1 >= margin, sum_pre >= margin};
+  assign raw_down = {sum_post2 <= -margin, sum_post1 <= -margin, sum_pre <= -margin};
+  assign reversed = testing ? (raw_up & last_down) | (raw_down & last_up) : 3'b000;
+  assign up_v     = raw_up & ~(bracketed | reversed);
+  assign down_v   = raw_down & ~(bracketed | reversed);
+  logic onward;                                    // a centre step the same way as that tap's last
+  assign onward   = |((up_v & last_up) | (down_v & last_down));
   logic up_pre, down_pre, up_post1, down_post1, up_post2, down_post2;
-  assign up_pre     = sum_pre   >= VOTE_MARGIN;
-  assign down_pre   = sum_pre   <= -VOTE_MARGIN;
-  assign up_post1   = sum_post1 >= VOTE_MARGIN;
-  assign down_post1 = sum_post1 <= -VOTE_MARGIN;
-  assign up_post2   = sum_post2 >= VOTE_MARGIN;
-  assign down_post2 = sum_post2 <= -VOTE_MARGIN;
+  assign {up_post2, up_post1, up_pre}       = up_v;
+  assign {down_post2, down_post1, down_pre} = down_v;
 
   logic main_step;                                 // post1 wants more than its range: give up main instead
   assign main_step = (code_post1 == SIDE_MAX) && up_post1 && (code_main > main_min);
@@ -126,6 +171,39 @@ module ss_lms (
               || beyond_one({1'b0, code_post1}, {1'b0, ref_post1})
               || beyond_one({1'b0, code_post2}, {1'b0, ref_post2});
 
+  // settle test. Probe codes from the balanced codes (ref_*): below = ref - PROBE_LSB (0 at least), above =
+  // ref + PROBE_LSB within 31 and the cap (the others at their balanced codes, so the sum stays <= CODE_CAP)
+  logic [8:0] ref_sum, room;
+  logic [4:0] probe_ref, room_tap, below_code, above_code, probe_code;
+  logic       below_free, above_free;
+  assign ref_sum   = code_sum(ref_main, ref_pre, ref_post1, ref_post2);
+  assign room      = ref_sum >= {1'b0, CODE_CAP} ? 9'd0 : {1'b0, CODE_CAP} - ref_sum;
+  assign probe_ref = probe_tap == 2'd0 ? ref_pre : (probe_tap == 2'd1 ? ref_post1 : ref_post2);
+  // post1 counts twice in the sum
+  assign room_tap  = probe_tap == 2'd1 ? (room[8:1] > 8'd31 ? 5'd31 : room[5:1]) : (room > 9'd31 ? 5'd31 : room[4:0]);
+  assign below_code = probe_ref >= PROBE_LSB ? probe_ref - PROBE_LSB : 5'd0;
+  logic [4:0] headroom, up_limit, up_step;
+  assign headroom   = SIDE_MAX - probe_ref;
+  assign up_limit   = headroom < room_tap ? headroom : room_tap;
+  assign up_step    = up_limit < PROBE_LSB ? up_limit : PROBE_LSB;
+  assign above_code = probe_ref + up_step;
+  // a side counts when its probe lies at least PROBE_LSB / 2 away; else the other side is measured twice
+  assign below_free = probe_ref >= (PROBE_LSB >> 1);
+  assign above_free = above_code >= probe_ref + (PROBE_LSB >> 1);
+  assign probe_code = (phase == BELOW ? below_free : !above_free) ? below_code : above_code;
+  logic leg_start;                                 // first word of a probe leg: the tested tap takes its code
+  assign leg_start = adapting && (phase == BELOW || phase == ABOVE) && window_word == 8'd0;
+
+  // centred: the centre leg's update moves no code (every sum within +-CENTRE_MAX, reversed, or held by a rail
+  // or the cap)
+  logic       centred, restoring;
+  logic signed [10:0] restore_sum;
+  assign centred = new_main == code_main && new_pre == code_pre && new_post1 == code_post1 && new_post2 == code_post2;
+  // S_below - S_above; a side replaced by the other: both legs below (S + S) or both above (-S - S)
+  assign restore_sum = !above_free ? 11'(sum_below) + 11'(sum_pre)
+                     : (!below_free ? -11'(sum_below) - 11'(sum_pre) : 11'(sum_below) - 11'(sum_pre));
+  assign restoring = (below_free || above_free) && restore_sum >= RESTORE_MIN;
+
   // a stuck error sign or decision never reads as settled
   logic [3:0] seen_next;
   assign seen_next = counted ? (seen | {fb_dec[2], !fb_dec[2], fb_err, !fb_err}) : seen;
@@ -152,6 +230,12 @@ module ss_lms (
       seen           <= '0;
       checking       <= 1'b0;
       pushed_q       <= '0;
+      phase          <= ADAPTING;
+      probe_tap      <= 2'd0;
+      sum_below      <= '0;
+      last_up        <= '0;
+      last_down      <= '0;
+      bracketed      <= '0;
     end else if (start) begin
       code_main      <= init_main;
       code_pre       <= init_pre;
@@ -173,6 +257,12 @@ module ss_lms (
       seen           <= '0;
       checking       <= 1'b0;
       pushed_q       <= '0;
+      phase          <= ADAPTING;
+      probe_tap      <= 2'd0;
+      sum_below      <= '0;
+      last_up        <= '0;
+      last_down      <= '0;
+      bracketed      <= '0;
     end else if (adapting) begin
       if (words != 16'hffff) words <= words + 16'd1;
       checking <= window_end;
@@ -192,8 +282,65 @@ module ss_lms (
         sum_pre     <= next_pre;
         sum_post1   <= next_post1;
         sum_post2   <= next_post2;
-        if (counted) samples <= samples + 3'd1;
+        if (counted) samples <= samples + 9'd1;
         seen        <= seen_next;
+        if (leg_start)
+          case (probe_tap)
+            2'd0:    code_pre   <= probe_code;
+            2'd1:    code_post1 <= probe_code;
+            default: code_post2 <= probe_code;
+          endcase
+        if (leg_end) begin                         // a leg of the settle test is over: decide on its sums
+          window_word <= '0;
+          sum_pre     <= '0;
+          sum_post1   <= '0;
+          sum_post2   <= '0;
+          samples     <= '0;
+          if (phase == BELOW) sum_below <= sum_pre;
+          if (phase == ABOVE)                      // back to the balanced code
+            case (probe_tap)
+              2'd0:    code_pre   <= ref_pre;
+              2'd1:    code_post1 <= ref_post1;
+              default: code_post2 <= ref_post2;
+            endcase
+          if (phase == CENTRE && centred) begin   // the probes, from the centred codes
+            phase     <= BELOW;
+            rail      <= rail | pushed;
+            ref_main  <= code_main;
+            ref_pre   <= code_pre;
+            ref_post1 <= code_post1;
+            ref_post2 <= code_post2;
+          end else if (phase == CENTRE) begin      // a step towards the balance, then another centre leg
+            code_main  <= new_main;
+            code_pre   <= new_pre;
+            code_post1 <= new_post1;
+            code_post2 <= new_post2;
+            rail       <= rail | pushed;
+            if (onward) begin                      // far off: adapt on from the new codes, a new window
+              phase          <= ADAPTING;
+              ref_main       <= new_main;
+              ref_pre        <= new_pre;
+              ref_post1      <= new_post1;
+              ref_post2      <= new_post2;
+              stable_updates <= '0;
+              rail           <= '0;
+              seen           <= '0;
+            end
+            bracketed  <= bracketed | reversed;
+            last_up    <= {new_post2 > code_post2, new_post1 > code_post1 || new_main < code_main, new_pre > code_pre};
+            last_down  <= {new_post2 < code_post2, new_post1 < code_post1, new_pre < code_pre};
+          end else if (phase == BELOW) phase <= ABOVE;
+          else if (phase == ABOVE && restoring && probe_tap != 2'd2) begin
+            phase     <= BELOW;
+            probe_tap <= probe_tap + 2'd1;
+          end else if (phase == ABOVE && restoring) settled <= 1'b1;
+          else begin                               // a miss: adapt on from the balanced codes, a new window
+            phase          <= ADAPTING;
+            stable_updates <= '0;
+            rail           <= '0;
+            seen           <= '0;
+          end
+        end
         if (checking) begin                        // settle check of the codes just updated
           if (moved) begin
             ref_main       <= code_main;
@@ -206,7 +353,22 @@ module ss_lms (
           end else begin
             if (stable_updates != 5'd31) stable_updates <= stable_updates + 5'd1;
             rail <= rail | pushed_q;
-            if ({1'b0, stable_updates} + 6'd1 >= {1'b0, settle_updates} && seen == 4'b1111) settled <= 1'b1;
+            if ({1'b0, stable_updates} + 6'd1 >= {1'b0, settle_updates} && seen == 4'b1111) begin
+              phase       <= CENTRE;               // balanced: the settle test, from these codes
+              probe_tap   <= 2'd0;
+              last_up     <= '0;
+              last_down   <= '0;
+              bracketed   <= '0;
+              ref_main    <= code_main;
+              ref_pre     <= code_pre;
+              ref_post1   <= code_post1;
+              ref_post2   <= code_post2;
+              window_word <= '0;
+              sum_pre     <= '0;
+              sum_post1   <= '0;
+              sum_post2   <= '0;
+              samples     <= '0;
+            end
           end
         end
       end

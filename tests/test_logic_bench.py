@@ -75,3 +75,11 @@ def test_read_int_known_value_and_unknown_bits():
     for bad in ("00x1", "z000", "0X10"):
         with pytest.raises(AssertionError):
             runner.read_int(_Signal(bad))
+
+
+@pytest.mark.parametrize("workers", ["0", "-1"])
+def test_no_workers_fails_before_any_run(tmp_path, monkeypatch, workers):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(sys, "argv", ["logic.py", "--workers", workers])
+    assert logic.main() == 1
+    assert not (tmp_path / "characterise").exists()
