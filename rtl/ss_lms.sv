@@ -53,7 +53,7 @@ module ss_lms (
   localparam logic [8:0] CENTRE_SAMPLES = 9'd256;
   localparam logic [8:0] PROBE_SAMPLES = 9'd128;
   localparam logic signed [9:0] CENTRE_MAX = 10'sd40;
-  localparam logic signed [10:0] RESTORE_MIN = 11'sd40;
+  localparam logic signed [9:0] RESTORE_MIN = 10'sd40;
   localparam logic [1:0] ADAPTING = 2'd0, CENTRE = 2'd1, BELOW = 2'd2, ABOVE = 2'd3;
 
   logic [7:0] window_word;                         // words since the last update, saturating
@@ -70,8 +70,11 @@ module ss_lms (
   logic [2:0] pushed_q;                            // rail pushes of that update
   logic [1:0] phase;                               // ADAPTING, or the settle test's CENTRE, BELOW, ABOVE leg
   logic [1:0] probe_tap;                           // side tap under test: 0 pre, 1 post1, 2 post2
-  logic signed [9:0] sum_below;                    // its sum in the BELOW leg
+  logic [4:0] probe_high;                          // its code in the ABOVE leg
+  logic       low_first, low_second, testable;     // BELOW / ABOVE leg's code below the balanced code; a side free
   logic [2:0] last_up, last_down, bracketed;       // {post2, post1, pre}: centre steps in this test
+  logic       centre_check, onward_q;              // the word after a centre leg: did a code move, and onward
+  logic [4:0] room_q;                              // the tested tap's room under the cap, LSB
 
   // one sample's contribution: e_k d_k-j = +1 when the error sign agrees with that decision
   logic adapting, counted, window_end, testing, leg_end;
@@ -84,23 +87,25 @@ module ss_lms (
 
   // the window ends on its registered sample count (votes from registered sums), never on a word count alone:
   // feedback every 4th word gave one of its four phases a sample fewer in a fixed window, and no vote
-  // in the settle test a leg counts its samples after the same blanking; in BELOW and ABOVE sum_pre takes the
-  // tested tap's correlation
-  logic [8:0] leg_samples;
-  assign adapting    = run && !settled && !start;
-  assign testing     = phase != ADAPTING;
-  assign leg_samples = phase == CENTRE ? CENTRE_SAMPLES : (testing ? PROBE_SAMPLES : VOTE_SAMPLES);
-  assign window_end  = adapting && !testing && samples == VOTE_SAMPLES
-                    && ({1'b0, window_word} + 9'd1 >= {1'b0, update_words});
-  assign leg_end     = adapting && testing && samples == leg_samples;
-  assign counted     = adapting && fb_valid && (window_word >= blank_words) && samples != leg_samples;
+  // in the settle test a leg counts its samples after the same blanking; through BELOW and ABOVE sum_pre
+  // takes the tested tap's samples signed towards its balanced code (+1: the correlation points back)
+  logic full, probing, back;
+  assign adapting   = run && !settled && !start;
+  assign testing    = phase != ADAPTING;
+  assign probing    = phase == BELOW || phase == ABOVE;
+  assign full       = phase == CENTRE ? samples == CENTRE_SAMPLES : (probing ? samples == PROBE_SAMPLES
+                                                                             : samples == VOTE_SAMPLES);
+  assign window_end = adapting && !testing && full && ({1'b0, window_word} + 9'd1 >= {1'b0, update_words});
+  assign leg_end    = adapting && testing && full;
+  assign counted    = adapting && fb_valid && (window_word >= blank_words) && !full;
+  assign back       = agree_probe == (phase == BELOW ? low_first : low_second);
 
   always_comb begin
     next_pre   = sum_pre;
     next_post1 = sum_post1;
     next_post2 = sum_post2;
     if (counted) begin
-      next_pre   = sum_pre   + ((phase == BELOW || phase == ABOVE ? agree_probe : agree_pre) ? 10'sd1 : -10'sd1);
+      next_pre   = sum_pre   + ((probing ? back : agree_pre) ? 10'sd1 : -10'sd1);
       next_post1 = sum_post1 + (agree_post1 ? 10'sd1 : -10'sd1);
       next_post2 = sum_post2 + (agree_post2 ? 10'sd1 : -10'sd1);
     end
@@ -110,16 +115,20 @@ module ss_lms (
   // in the settle test's centre leg the same path steps a tap whose sum is past +-CENTRE_MAX, once a leg,
   // until it reverses: a tap that steps back has its balance within that LSB and votes no more in the test.
   // A second step the same way means the balance is further off: the loop adapts on, faster there
-  logic signed [9:0] margin;
+  // (no vote in a probe leg: the cap's adder then reads the codes' own sum)
+  function automatic logic [1:0] vote(input logic signed [9:0] sum, input logic centre);
+    return centre ? {sum > CENTRE_MAX, sum < -CENTRE_MAX} : {sum >= VOTE_MARGIN, sum <= -VOTE_MARGIN};
+  endfunction
+  logic [1:0] vote_pre, vote_post1, vote_post2;
   logic [2:0] raw_up, raw_down, reversed, up_v, down_v;
-  assign margin   = testing ? CENTRE_MAX + 10'sd1 : VOTE_MARGIN;
-  assign raw_up   = {sum_post2 >= margin, sum_post1 >= margin, sum_pre >= margin};
-  assign raw_down = {sum_post2 <= -margin, sum_post1 <= -margin, sum_pre <= -margin};
-  assign reversed = testing ? (raw_up & last_down) | (raw_down & last_up) : 3'b000;
-  assign up_v     = raw_up & ~(bracketed | reversed);
-  assign down_v   = raw_down & ~(bracketed | reversed);
-  logic onward;                                    // a centre step the same way as that tap's last
-  assign onward   = |((up_v & last_up) | (down_v & last_down));
+  assign vote_pre   = vote(sum_pre, testing);
+  assign vote_post1 = vote(sum_post1, testing);
+  assign vote_post2 = vote(sum_post2, testing);
+  assign raw_up     = probing ? 3'b000 : {vote_post2[1], vote_post1[1], vote_pre[1]};
+  assign raw_down   = probing ? 3'b000 : {vote_post2[0], vote_post1[0], vote_pre[0]};
+  assign reversed   = testing ? (raw_up & last_down) | (raw_down & last_up) : 3'b000;
+  assign up_v       = raw_up & ~(bracketed | reversed);
+  assign down_v     = raw_down & ~(bracketed | reversed);
   logic up_pre, down_pre, up_post1, down_post1, up_post2, down_post2;
   assign {up_post2, up_post1, up_pre}       = up_v;
   assign {down_post2, down_post1, down_pre} = down_v;
@@ -166,15 +175,19 @@ module ss_lms (
     return ({1'b0, a} > {1'b0, b} + 7'd1) || ({1'b0, b} > {1'b0, a} + 7'd1);
   endfunction
 
+  logic onward;                                    // a centre step the same way as that tap's last
+  assign onward = |(((up_v & last_up) | (down_v & last_down)) & ~pushed);
+
   logic moved;                                     // in the check word: a code left +-1 LSB of the reference
   assign moved = beyond_one(code_main, ref_main) || beyond_one({1'b0, code_pre}, {1'b0, ref_pre})
               || beyond_one({1'b0, code_post1}, {1'b0, ref_post1})
               || beyond_one({1'b0, code_post2}, {1'b0, ref_post2});
 
-  // settle test. Probe codes from the balanced codes (ref_*): below = ref - PROBE_LSB (0 at least), above =
-  // ref + PROBE_LSB within 31 and the cap (the others at their balanced codes, so the sum stays <= CODE_CAP)
+  // settle test probes from the balanced codes (ref_*), the others held there: below = ref - PROBE_LSB (0 at
+  // least), above = ref + PROBE_LSB within 31 and the cap. The room under the cap is registered in the BELOW
+  // leg's first word, the codes set in its second (blanking covers both)
   logic [8:0] ref_sum, room;
-  logic [4:0] probe_ref, room_tap, below_code, above_code, probe_code;
+  logic [4:0] probe_ref, room_tap, below_code, above_code;
   logic       below_free, above_free;
   assign ref_sum   = code_sum(ref_main, ref_pre, ref_post1, ref_post2);
   assign room      = ref_sum >= {1'b0, CODE_CAP} ? 9'd0 : {1'b0, CODE_CAP} - ref_sum;
@@ -184,25 +197,25 @@ module ss_lms (
   assign below_code = probe_ref >= PROBE_LSB ? probe_ref - PROBE_LSB : 5'd0;
   logic [4:0] headroom, up_limit, up_step;
   assign headroom   = SIDE_MAX - probe_ref;
-  assign up_limit   = headroom < room_tap ? headroom : room_tap;
+  assign up_limit   = headroom < room_q ? headroom : room_q;
   assign up_step    = up_limit < PROBE_LSB ? up_limit : PROBE_LSB;
   assign above_code = probe_ref + up_step;
   // a side counts when its probe lies at least PROBE_LSB / 2 away; else the other side is measured twice
   assign below_free = probe_ref >= (PROBE_LSB >> 1);
   assign above_free = above_code >= probe_ref + (PROBE_LSB >> 1);
-  assign probe_code = (phase == BELOW ? below_free : !above_free) ? below_code : above_code;
+  logic [4:0] probe_code;
+  assign probe_code = phase == BELOW ? (below_free ? below_code : above_code) : probe_high;
   logic leg_start;                                 // first word of a probe leg: the tested tap takes its code
-  assign leg_start = adapting && (phase == BELOW || phase == ABOVE) && window_word == 8'd0;
+  assign leg_start = adapting && (phase == BELOW ? window_word == 8'd1 : phase == ABOVE && window_word == 8'd0);
 
   // centred: the centre leg's update moves no code (every sum within +-CENTRE_MAX, reversed, or held by a rail
   // or the cap)
+  // centred, in the word after a centre leg: its step moved no code (every sum within +-CENTRE_MAX, reversed,
+  // or held by a rail or the cap); ref_* hold the codes the leg measured
   logic       centred, restoring;
-  logic signed [10:0] restore_sum;
-  assign centred = new_main == code_main && new_pre == code_pre && new_post1 == code_post1 && new_post2 == code_post2;
-  // S_below - S_above; a side replaced by the other: both legs below (S + S) or both above (-S - S)
-  assign restore_sum = !above_free ? 11'(sum_below) + 11'(sum_pre)
-                     : (!below_free ? -11'(sum_below) - 11'(sum_pre) : 11'(sum_below) - 11'(sum_pre));
-  assign restoring = (below_free || above_free) && restore_sum >= RESTORE_MIN;
+  assign centred   = code_main == ref_main && code_pre == ref_pre && code_post1 == ref_post1 && code_post2 == ref_post2;
+  // over both legs, S_below - S_above (a side replaced by the other: S + S both below, -S - S both above)
+  assign restoring = testable && sum_pre >= RESTORE_MIN;
 
   // a stuck error sign or decision never reads as settled
   logic [3:0] seen_next;
@@ -232,7 +245,13 @@ module ss_lms (
       pushed_q       <= '0;
       phase          <= ADAPTING;
       probe_tap      <= 2'd0;
-      sum_below      <= '0;
+      probe_high     <= '0;
+      low_first      <= 1'b0;
+      low_second     <= 1'b0;
+      testable       <= 1'b0;
+      centre_check   <= 1'b0;
+      onward_q       <= 1'b0;
+      room_q         <= '0;
       last_up        <= '0;
       last_down      <= '0;
       bracketed      <= '0;
@@ -259,7 +278,13 @@ module ss_lms (
       pushed_q       <= '0;
       phase          <= ADAPTING;
       probe_tap      <= 2'd0;
-      sum_below      <= '0;
+      probe_high     <= '0;
+      low_first      <= 1'b0;
+      low_second     <= 1'b0;
+      testable       <= 1'b0;
+      centre_check   <= 1'b0;
+      onward_q       <= 1'b0;
+      room_q         <= '0;
       last_up        <= '0;
       last_down      <= '0;
       bracketed      <= '0;
@@ -290,45 +315,36 @@ module ss_lms (
             2'd1:    code_post1 <= probe_code;
             default: code_post2 <= probe_code;
           endcase
+        if (phase == BELOW && window_word == 8'd0) room_q <= room_tap;
+        if (leg_start && phase == BELOW) begin     // both legs' codes from the balanced codes
+          probe_high <= above_free ? above_code : below_code;
+          low_first  <= below_free;
+          low_second <= !above_free;
+          testable   <= below_free || above_free;
+        end
         if (leg_end) begin                         // a leg of the settle test is over: decide on its sums
           window_word <= '0;
-          sum_pre     <= '0;
+          if (phase != BELOW) sum_pre <= '0;       // BELOW's sum runs on through ABOVE
           sum_post1   <= '0;
           sum_post2   <= '0;
           samples     <= '0;
-          if (phase == BELOW) sum_below <= sum_pre;
           if (phase == ABOVE)                      // back to the balanced code
             case (probe_tap)
               2'd0:    code_pre   <= ref_pre;
               2'd1:    code_post1 <= ref_post1;
               default: code_post2 <= ref_post2;
             endcase
-          if (phase == CENTRE && centred) begin   // the probes, from the centred codes
-            phase     <= BELOW;
-            rail      <= rail | pushed;
-            ref_main  <= code_main;
-            ref_pre   <= code_pre;
-            ref_post1 <= code_post1;
-            ref_post2 <= code_post2;
-          end else if (phase == CENTRE) begin      // a step towards the balance, then another centre leg
-            code_main  <= new_main;
-            code_pre   <= new_pre;
-            code_post1 <= new_post1;
-            code_post2 <= new_post2;
-            rail       <= rail | pushed;
-            if (onward) begin                      // far off: adapt on from the new codes, a new window
-              phase          <= ADAPTING;
-              ref_main       <= new_main;
-              ref_pre        <= new_pre;
-              ref_post1      <= new_post1;
-              ref_post2      <= new_post2;
-              stable_updates <= '0;
-              rail           <= '0;
-              seen           <= '0;
-            end
-            bracketed  <= bracketed | reversed;
-            last_up    <= {new_post2 > code_post2, new_post1 > code_post1 || new_main < code_main, new_pre > code_pre};
-            last_down  <= {new_post2 < code_post2, new_post1 < code_post1, new_pre < code_pre};
+          if (phase == CENTRE) begin               // its step (none when centred), decided the next word
+            code_main    <= new_main;
+            code_pre     <= new_pre;
+            code_post1   <= new_post1;
+            code_post2   <= new_post2;
+            rail         <= rail | pushed;
+            bracketed    <= bracketed | reversed;
+            last_up      <= up_v & ~pushed;
+            last_down    <= down_v & ~pushed;
+            onward_q     <= onward;
+            centre_check <= 1'b1;
           end else if (phase == BELOW) phase <= ABOVE;
           else if (phase == ABOVE && restoring && probe_tap != 2'd2) begin
             phase     <= BELOW;
@@ -336,6 +352,26 @@ module ss_lms (
           end else if (phase == ABOVE && restoring) settled <= 1'b1;
           else begin                               // a miss: adapt on from the balanced codes, a new window
             phase          <= ADAPTING;
+            stable_updates <= '0;
+            rail           <= '0;
+            seen           <= '0;
+          end
+        end
+        if (centre_check) begin                    // the word after a centre leg; the next leg has begun
+          centre_check <= 1'b0;
+          ref_main     <= code_main;
+          ref_pre      <= code_pre;
+          ref_post1    <= code_post1;
+          ref_post2    <= code_post2;
+          if (centred || onward_q) begin           // centred: the probes; onward: far off, adapt on from here
+            phase       <= centred ? BELOW : ADAPTING;
+            window_word <= '0;
+            sum_pre     <= '0;
+            sum_post1   <= '0;
+            sum_post2   <= '0;
+            samples     <= '0;
+          end
+          if (!centred && onward_q) begin          // a new balance window
             stable_updates <= '0;
             rail           <= '0;
             seen           <= '0;
