@@ -195,5 +195,5 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - CI after the compression fix, the statistical eye and the model's CPU work (clean-clone run of 8dc3a45, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 1 h 1 min 30 s, CI time 3,690 s, 306.0 CPU-minutes (18,069 s user, 289 s sys); spec 47 of 49 with sense_sensitivity and eye_height_long_1e12 pending, faults 4 of 4 caught in 395 s (the model fault no longer crashes); the lane, trim, sense and driver figures those of 5ff20d3, the flow's those of make flow on 57d10c2; the statistical eye 37.3 / 19.1 / 24.1 / 32.4 mV and 0.490 / 0.325 / 0.440 / 0.492 UI at tt / slow / slow_lowr / fast; the CPU past its budget (signoff/pending ci_cpu_budget).
 - ss_lms settle test, attempt 1 (branch lms-converge, not kept): at a balance, a centre leg (every tap's raw sum S = sum e_k d_k-j over 256 samples within +-40, or its rail bit set) and a restoring-force probe of each side tap in turn (128 samples 12 LSB below and 128 above its balanced code, S_below - S_above >= 40; a side a rail or the cap keeps within 6 LSB replaced by the other side twice), the tap then back at its balanced code. Slow corner model (the kernels of the model bench at slow, model_cases): short 6,898 words, long 8,274, the codes of the present rule (5/60/10/6, 12/60/26/1). Logic bench, lms_cases (15 cases): 14 pass, short_channel_trains not settled in 30,000 words (3/60/10/3); cause: the short channel's correlations are steep (0.1-0.3 a sample a LSB on the link model), the dead-band loop stands up to 1 LSB off the balance, and the centre sums read 52-168 of 256 at every balance; fix: a tap past +-40 steps 1 LSB and the centre leg runs again, and a tap that steps back has its balance bracketed within that LSB.
 - ss_lms settle test, attempt 2 (not kept): attempt 1 with that centre step, repeated leg after leg until each tap passes. Logic bench (54 cases): flipped_signs_30_percent settled after 20,562 words (limit 20,000; model eye 64.4 mV); cause: from a false balance at 2/60/9/1 (post1 17 LSB off, its sum 68 of 256 with 30% of the signs flipped) the centre legs walked post1 1 LSB a leg, 1,040 words each, for 10 legs, where the loop itself moves several LSB in that time so far off; fix: a tap that steps the same way twice ends the test, and the loop adapts on from the new codes.
-- ss_lms settle test as kept (doc/logic.rst): attempt 2 with that exit, and registered for the flow's 1 ns: the centre leg's step is decided the word after (its codes against the ones it measured, no compare behind the update path), and a probe's room under the cap is registered from the balanced codes' sum in the BELOW leg's first word, its codes set in the second; 62 flops more in tx_logic (ss_lms 98 -> 150, FB_LOST 10), ss_lms 908 -> 1,976 cells and tx_logic 4,937 -> 6,079 in Yosys's generic synthesis (make flow not run on it). Logic bench (python3 benches/logic.py --workers 2, on the tree of the commit that adds it): 55 cases, 0 failures, 1 listed miss (long_channel_trains, post2 0 against 4 as before); uncorrelated feedback, three runs (two from 0/60/0/0, one from 15/60/15/15), never settled in 30,000 words; top_cases noise_feedback_times_out: FAIL, cause 3, at the time-out; flipped signs 10% settled after 11,218 words at 17/60/27/0 (65.8 mV against 67.1 at the best codes), 20% after 12,786 (21/60/25/0, 62.9 mV) and 7,602 (second seed, 15/60/24/3, 66.3 mV), 30% after 16,450 (15/60/25/6, 68.9 mV); long 7,410 (18/60/25/0), short 6,306 (2/60/10/2), far starts 7,698 (long, from 31/60/6/20) and 8,866 (short, from 20/60/30/10), feedback phases 7,410-12,257; post1_at_rail_steps_main and training_into_the_code_cap on their premises (main 51 and post1 30 at main_min 40; 23/60/23/23, rail 111). Slow corner model: the codes of the present rule, 2,689 -> 6,898 words (short) and 4,065 -> 8,274 (long). tt corner model (the model bench at tt on attempt 2's tree): long 8,242 words at 5/60/26/4, where E[e_k d_k+1] read +0.121 (1,024 samples; 0.04 a LSB: about 3 LSB below pre's balance, inside the centre leg's resolution of 0.16), and on the same kernels with the exit (model_cases) 11,586 words at 9/60/27/2 (peak-distortion pre 9); short 6,642 at 4/60/7/4. Model bench at slow on 7f19f35 (python3 benches/model.py --corner slow --plot, 205 CPU-s): train_words_short 6,898, train_words_long 8,274, training_words_total 13,270 (trim 4,996; 9,061 with the old rule), the old rule's codes (long 12/60/26/1) and so its eyes and timing_margin_ui 0.325; the training trace from that run is doc/plots/model_training_slow.png; tt, fast and slow_lowr not run on the kept tree. Cost: about 4,200 words a test; the resolution on a weak tap is that of 256 samples.
+- ss_lms settle test as kept (doc/logic.rst): attempt 2 with that exit, and registered for the flow's 1 ns: the centre leg's step is decided the word after (its codes against the ones it measured, no compare behind the update path), and a probe's room under the cap is registered from the balanced codes' sum in the BELOW leg's first word, its codes set in the second; 62 flops more in tx_logic (ss_lms 98 -> 150, FB_LOST 10), ss_lms 908 -> 1,976 cells and tx_logic 4,937 -> 6,079 in Yosys's generic synthesis (make flow not run on it). Logic bench (python3 benches/logic.py --workers 2, on the tree of the commit that adds it): 55 cases, 0 failures, 1 listed miss (long_channel_trains, post2 0 against 4 as before); uncorrelated feedback, three runs (two from 0/60/0/0, one from 15/60/15/15), never settled in 30,000 words; top_cases noise_feedback_times_out: FAIL, cause 3, at the time-out; flipped signs 10% settled after 11,218 words at 17/60/27/0 (65.8 mV against 67.1 at the best codes), 20% after 12,786 (21/60/25/0, 62.9 mV) and 7,602 (second seed, 15/60/24/3, 66.3 mV), 30% after 16,450 (15/60/25/6, 68.9 mV); long 7,410 (18/60/25/0), short 6,306 (2/60/10/2), far starts 7,698 (long, from 31/60/6/20) and 8,866 (short, from 20/60/30/10), feedback phases 7,410-12,257; post1_at_rail_steps_main and training_into_the_code_cap on their premises (main 51 and post1 30 at main_min 40; 23/60/23/23, rail 111). Slow corner model: the codes of the present rule, 2,689 -> 6,898 words (short) and 4,065 -> 8,274 (long). tt corner model (the model bench at tt on attempt 2's tree): long 8,242 words at 5/60/26/4, where E[e_k d_k+1] read +0.121 (1,024 samples; 0.04 a LSB: about 3 LSB below pre's balance, inside the centre leg's resolution of 0.16), and on the same kernels with the exit (model_cases) 11,586 words at 9/60/27/2 (peak-distortion pre 9); short 6,642 at 4/60/7/4. Model bench at slow on 7f19f35 (python3 benches/model.py --corner slow --plot, 205 CPU-s): train_words_short 6,898, train_words_long 8,274, training_words_total 13,270 (trim 4,996; 9,061 with the old rule), the old rule's codes (long 12/60/26/1) and so its eyes and timing_margin_ui 0.325; the training trace from that run is doc/plots/model_training_slow.png. Model bench at tt on 4ea0fa0: 6,642 and 11,586 words, training_words_total 16,582, codes long 9/60/27/2 (peak-distortion pre 9), eye_height_long_1e12_mv 42.4, timing_margin_ui 0.461; fast and slow_lowr not run on the kept tree. Cost: about 4,200 words a test; the resolution on a weak tap is that of 256 samples.
 - verilator -Wall on tx_logic warned 4 times (trim_busy unread, outside()'s low bits, mid_sum[0], even_sum[2:0]); cause: a status output no logic reads and bits the halving and quartering drop on purpose; fix: lint_off comments with the reason around those declarations, no change of logic; make test runs the lint (tests/test_rtl.py), and .ci/run installs verilator (Debian's 5.032 reads the RTL in the order tests/test_rtl.py lists it; given rtl/*.sv it fails on the package's order).
