@@ -1,7 +1,10 @@
 // Sign-sign LMS of the side-tap codes (pre, post1, post2) from far-end error signs and decisions: one vote a
-// tap each update window of VOTE_SAMPLES feedback samples, main steps down while post1 is held at 31; settled
-// when every code stays within 1 LSB for settle_updates updates that saw both signs of e_k and d_k. Votes come
-// from registered sums and the settle check takes the word after the update: no feedback-to-settle path in 1 ns.
+// tap each update window of VOTE_SAMPLES feedback samples, main steps down while post1 is held at 31. Balanced
+// when every code stays within 1 LSB for settle_updates updates that saw both signs of e_k and d_k; a balance
+// then starts the settle test at those codes: every tap's correlation over CENTRE_SAMPLES samples near zero,
+// and each side tap in turn set PROBE_LSB below and above must show the restoring force. Settled when all pass,
+// at the balanced codes; a miss goes back to adapting. Votes and tests come from registered sums, each decision
+// the word after its sums: no feedback-to-settle path in 1 ns.
 // Codes never pass 2 main + 2 post1 + pre + post2 = CODE_CAP (213) through an update; init codes must not either.
 module ss_lms (
   input  logic       clk, rst_n,
@@ -30,13 +33,34 @@ module ss_lms (
   // every window counts exactly this many samples, whatever the feedback's rate and phase, and a code moves
   // only on a unanimous vote: a bare sign(sum) dithers every code by +-1.5 LSB at the optimum, so the long
   // channel never meets the settle rule
-  localparam logic [2:0] VOTE_SAMPLES = 3'd4;
-  localparam logic signed [3:0] VOTE_MARGIN = 4'sd4;
+  localparam logic [8:0] VOTE_SAMPLES = 9'd4;
+  localparam logic signed [9:0] VOTE_MARGIN = 10'sd4;
+  // The settle test. A code that stands still is not a loop that converged: under a weak correlation the
+  // unanimous vote is rare, so a code creeping 0.1 LSB an update, or feedback with no correlation at all, holds
+  // still long enough. At the balance, real feedback and noise both show correlations near zero; what noise
+  // lacks is a restoring force. So the test measures, with raw sample sums (not votes):
+  //   centre: every tap's sum over 256 samples at the balanced codes within +-40 (2.5 sigma of noise; slow
+  //     corner model: pre 0.04 a sample a LSB, post1 0.07, the short channel's 0.1-0.3). A tap past it steps
+  //     1 LSB the update path's way (rails, cap and main's step as in adapting) and the leg runs again; a step
+  //     back brackets its balance within 1 LSB (steep correlations: 64 of 256 at 1 LSB off on the short channel).
+  //   restoring force, one side tap at a time, the others held: 128 samples with the tap PROBE_LSB below its
+  //     balanced code, 128 with it above; S_below - S_above >= 40 (2.5 sigma of noise; slow corner model, long
+  //     channel: pre 105, from +0.46 at -12 and -0.37 at +12 a sample). A side that a rail or the cap keeps
+  //     within PROBE_LSB / 2 is replaced by the other side measured twice, whose sum must point back by 40.
+  //   Noise passes a tap's probe with 0.6% (256 random signs, sigma 16), all three 2e-7 a test; the tap then
+  //   goes back to its balanced code.
+  localparam logic [4:0] PROBE_LSB = 5'd12;
+  localparam logic [8:0] CENTRE_SAMPLES = 9'd256;
+  localparam logic [8:0] PROBE_SAMPLES = 9'd128;
+  localparam logic signed [9:0] CENTRE_MAX = 10'sd40;
+  localparam logic signed [9:0] RESTORE_MIN = 10'sd40;
+  localparam logic [1:0] ADAPTING = 2'd0, CENTRE = 2'd1, BELOW = 2'd2, ABOVE = 2'd3;
 
   logic [7:0] window_word;                         // words since the last update, saturating
-  logic signed [3:0] sum_pre, sum_post1, sum_post2; // sum of e_k d_k-j over the window's samples
-  logic [2:0] samples;                             // feedback counted in this window
-  logic [5:0] ref_main;                            // codes at the settle window's start
+  logic signed [9:0] sum_pre, sum_post1, sum_post2; // sum of e_k d_k-j over the window's samples
+  logic [8:0] samples;                             // feedback counted in this window
+  logic [5:0] ref_main;                            // codes at the settle window's start; the balanced codes
+                                                   // in the settle test
   logic [4:0] ref_pre, ref_post1, ref_post2;
   logic [4:0] stable_updates;                      // updates since the settle window's start
   logic [3:0] seen;                                // {d_k = 1, d_k = 0, e = +1, e = -1} seen in the settle window
@@ -44,40 +68,70 @@ module ss_lms (
 
   logic       checking;                            // the word after an update: settle check of the new codes
   logic [2:0] pushed_q;                            // rail pushes of that update
+  logic [1:0] phase;                               // ADAPTING, or the settle test's CENTRE, BELOW, ABOVE leg
+  logic [1:0] probe_tap;                           // side tap under test: 0 pre, 1 post1, 2 post2
+  logic [4:0] probe_high;                          // its code in the ABOVE leg
+  logic       low_first, low_second, testable;     // BELOW / ABOVE leg's code below the balanced code; a side free
+  logic [2:0] last_up, last_down, bracketed;       // {post2, post1, pre}: centre steps in this test
+  logic       centre_check, onward_q;              // the word after a centre leg: did a code move, and onward
+  logic [4:0] room_q;                              // the tested tap's room under the cap, LSB
 
   // one sample's contribution: e_k d_k-j = +1 when the error sign agrees with that decision
-  logic adapting, counted, window_end;
-  logic signed [3:0] next_pre, next_post1, next_post2;
-  logic agree_pre, agree_post1, agree_post2;
+  logic adapting, counted, window_end, testing, leg_end;
+  logic signed [9:0] next_pre, next_post1, next_post2;
+  logic agree_pre, agree_post1, agree_post2, agree_probe;
   assign agree_pre   = fb_err == fb_dec[3];
   assign agree_post1 = fb_err == fb_dec[1];
   assign agree_post2 = fb_err == fb_dec[0];
+  assign agree_probe = probe_tap == 2'd0 ? agree_pre : (probe_tap == 2'd1 ? agree_post1 : agree_post2);
 
   // the window ends on its registered sample count (votes from registered sums), never on a word count alone:
   // feedback every 4th word gave one of its four phases a sample fewer in a fixed window, and no vote
+  // in the settle test a leg counts its samples after the same blanking; through BELOW and ABOVE sum_pre
+  // takes the tested tap's samples signed towards its balanced code (+1: the correlation points back)
+  logic full, probing, back;
   assign adapting   = run && !settled && !start;
-  assign window_end = adapting && samples == VOTE_SAMPLES && ({1'b0, window_word} + 9'd1 >= {1'b0, update_words});
-  assign counted    = adapting && fb_valid && (window_word >= blank_words) && samples != VOTE_SAMPLES;
+  assign testing    = phase != ADAPTING;
+  assign probing    = phase == BELOW || phase == ABOVE;
+  assign full       = phase == CENTRE ? samples == CENTRE_SAMPLES : (probing ? samples == PROBE_SAMPLES
+                                                                             : samples == VOTE_SAMPLES);
+  assign window_end = adapting && !testing && full && ({1'b0, window_word} + 9'd1 >= {1'b0, update_words});
+  assign leg_end    = adapting && testing && full;
+  assign counted    = adapting && fb_valid && (window_word >= blank_words) && !full;
+  assign back       = agree_probe == (phase == BELOW ? low_first : low_second);
 
   always_comb begin
     next_pre   = sum_pre;
     next_post1 = sum_post1;
     next_post2 = sum_post2;
     if (counted) begin
-      next_pre   = sum_pre   + (agree_pre   ? 4'sd1 : -4'sd1);
-      next_post1 = sum_post1 + (agree_post1 ? 4'sd1 : -4'sd1);
-      next_post2 = sum_post2 + (agree_post2 ? 4'sd1 : -4'sd1);
+      next_pre   = sum_pre   + ((probing ? back : agree_pre) ? 10'sd1 : -10'sd1);
+      next_post1 = sum_post1 + (agree_post1 ? 10'sd1 : -10'sd1);
+      next_post2 = sum_post2 + (agree_post2 ? 10'sd1 : -10'sd1);
     end
   end
 
   // votes at the window's end: side taps are cross-wired, so a positive correlation raises the code
+  // in the settle test's centre leg the same path steps a tap whose sum is past +-CENTRE_MAX, once a leg,
+  // until it reverses: a tap that steps back has its balance within that LSB and votes no more in the test.
+  // A second step the same way means the balance is further off: the loop adapts on, faster there
+  // (no vote in a probe leg: the cap's adder then reads the codes' own sum)
+  function automatic logic [1:0] vote(input logic signed [9:0] sum, input logic centre);
+    return centre ? {sum > CENTRE_MAX, sum < -CENTRE_MAX} : {sum >= VOTE_MARGIN, sum <= -VOTE_MARGIN};
+  endfunction
+  logic [1:0] vote_pre, vote_post1, vote_post2;
+  logic [2:0] raw_up, raw_down, reversed, up_v, down_v;
+  assign vote_pre   = vote(sum_pre, testing);
+  assign vote_post1 = vote(sum_post1, testing);
+  assign vote_post2 = vote(sum_post2, testing);
+  assign raw_up     = probing ? 3'b000 : {vote_post2[1], vote_post1[1], vote_pre[1]};
+  assign raw_down   = probing ? 3'b000 : {vote_post2[0], vote_post1[0], vote_pre[0]};
+  assign reversed   = testing ? (raw_up & last_down) | (raw_down & last_up) : 3'b000;
+  assign up_v       = raw_up & ~(bracketed | reversed);
+  assign down_v     = raw_down & ~(bracketed | reversed);
   logic up_pre, down_pre, up_post1, down_post1, up_post2, down_post2;
-  assign up_pre     = sum_pre   >= VOTE_MARGIN;
-  assign down_pre   = sum_pre   <= -VOTE_MARGIN;
-  assign up_post1   = sum_post1 >= VOTE_MARGIN;
-  assign down_post1 = sum_post1 <= -VOTE_MARGIN;
-  assign up_post2   = sum_post2 >= VOTE_MARGIN;
-  assign down_post2 = sum_post2 <= -VOTE_MARGIN;
+  assign {up_post2, up_post1, up_pre}       = up_v;
+  assign {down_post2, down_post1, down_pre} = down_v;
 
   logic main_step;                                 // post1 wants more than its range: give up main instead
   assign main_step = (code_post1 == SIDE_MAX) && up_post1 && (code_main > main_min);
@@ -121,10 +175,47 @@ module ss_lms (
     return ({1'b0, a} > {1'b0, b} + 7'd1) || ({1'b0, b} > {1'b0, a} + 7'd1);
   endfunction
 
+  logic onward;                                    // a centre step the same way as that tap's last
+  assign onward = |(((up_v & last_up) | (down_v & last_down)) & ~pushed);
+
   logic moved;                                     // in the check word: a code left +-1 LSB of the reference
   assign moved = beyond_one(code_main, ref_main) || beyond_one({1'b0, code_pre}, {1'b0, ref_pre})
               || beyond_one({1'b0, code_post1}, {1'b0, ref_post1})
               || beyond_one({1'b0, code_post2}, {1'b0, ref_post2});
+
+  // settle test probes from the balanced codes (ref_*), the others held there: below = ref - PROBE_LSB (0 at
+  // least), above = ref + PROBE_LSB within 31 and the cap. The room under the cap is registered in the BELOW
+  // leg's first word, the codes set in its second (blanking covers both)
+  logic [8:0] ref_sum, room;
+  logic [4:0] probe_ref, room_tap, below_code, above_code;
+  logic       below_free, above_free;
+  assign ref_sum   = code_sum(ref_main, ref_pre, ref_post1, ref_post2);
+  assign room      = ref_sum >= {1'b0, CODE_CAP} ? 9'd0 : {1'b0, CODE_CAP} - ref_sum;
+  assign probe_ref = probe_tap == 2'd0 ? ref_pre : (probe_tap == 2'd1 ? ref_post1 : ref_post2);
+  // post1 counts twice in the sum
+  assign room_tap  = probe_tap == 2'd1 ? (room[8:1] > 8'd31 ? 5'd31 : room[5:1]) : (room > 9'd31 ? 5'd31 : room[4:0]);
+  assign below_code = probe_ref >= PROBE_LSB ? probe_ref - PROBE_LSB : 5'd0;
+  logic [4:0] headroom, up_limit, up_step;
+  assign headroom   = SIDE_MAX - probe_ref;
+  assign up_limit   = headroom < room_q ? headroom : room_q;
+  assign up_step    = up_limit < PROBE_LSB ? up_limit : PROBE_LSB;
+  assign above_code = probe_ref + up_step;
+  // a side counts when its probe lies at least PROBE_LSB / 2 away; else the other side is measured twice
+  assign below_free = probe_ref >= (PROBE_LSB >> 1);
+  assign above_free = above_code >= probe_ref + (PROBE_LSB >> 1);
+  logic [4:0] probe_code;
+  assign probe_code = phase == BELOW ? (below_free ? below_code : above_code) : probe_high;
+  logic leg_start;                                 // first word of a probe leg: the tested tap takes its code
+  assign leg_start = adapting && (phase == BELOW ? window_word == 8'd1 : phase == ABOVE && window_word == 8'd0);
+
+  // centred: the centre leg's update moves no code (every sum within +-CENTRE_MAX, reversed, or held by a rail
+  // or the cap)
+  // centred, in the word after a centre leg: its step moved no code (every sum within +-CENTRE_MAX, reversed,
+  // or held by a rail or the cap); ref_* hold the codes the leg measured
+  logic       centred, restoring;
+  assign centred   = code_main == ref_main && code_pre == ref_pre && code_post1 == ref_post1 && code_post2 == ref_post2;
+  // over both legs, S_below - S_above (a side replaced by the other: S + S both below, -S - S both above)
+  assign restoring = testable && sum_pre >= RESTORE_MIN;
 
   // a stuck error sign or decision never reads as settled
   logic [3:0] seen_next;
@@ -152,6 +243,18 @@ module ss_lms (
       seen           <= '0;
       checking       <= 1'b0;
       pushed_q       <= '0;
+      phase          <= ADAPTING;
+      probe_tap      <= 2'd0;
+      probe_high     <= '0;
+      low_first      <= 1'b0;
+      low_second     <= 1'b0;
+      testable       <= 1'b0;
+      centre_check   <= 1'b0;
+      onward_q       <= 1'b0;
+      room_q         <= '0;
+      last_up        <= '0;
+      last_down      <= '0;
+      bracketed      <= '0;
     end else if (start) begin
       code_main      <= init_main;
       code_pre       <= init_pre;
@@ -173,6 +276,18 @@ module ss_lms (
       seen           <= '0;
       checking       <= 1'b0;
       pushed_q       <= '0;
+      phase          <= ADAPTING;
+      probe_tap      <= 2'd0;
+      probe_high     <= '0;
+      low_first      <= 1'b0;
+      low_second     <= 1'b0;
+      testable       <= 1'b0;
+      centre_check   <= 1'b0;
+      onward_q       <= 1'b0;
+      room_q         <= '0;
+      last_up        <= '0;
+      last_down      <= '0;
+      bracketed      <= '0;
     end else if (adapting) begin
       if (words != 16'hffff) words <= words + 16'd1;
       checking <= window_end;
@@ -192,8 +307,76 @@ module ss_lms (
         sum_pre     <= next_pre;
         sum_post1   <= next_post1;
         sum_post2   <= next_post2;
-        if (counted) samples <= samples + 3'd1;
+        if (counted) samples <= samples + 9'd1;
         seen        <= seen_next;
+        if (leg_start)
+          case (probe_tap)
+            2'd0:    code_pre   <= probe_code;
+            2'd1:    code_post1 <= probe_code;
+            default: code_post2 <= probe_code;
+          endcase
+        if (phase == BELOW && window_word == 8'd0) room_q <= room_tap;
+        if (leg_start && phase == BELOW) begin     // both legs' codes from the balanced codes
+          probe_high <= above_free ? above_code : below_code;
+          low_first  <= below_free;
+          low_second <= !above_free;
+          testable   <= below_free || above_free;
+        end
+        if (leg_end) begin                         // a leg of the settle test is over: decide on its sums
+          window_word <= '0;
+          if (phase != BELOW) sum_pre <= '0;       // BELOW's sum runs on through ABOVE
+          sum_post1   <= '0;
+          sum_post2   <= '0;
+          samples     <= '0;
+          if (phase == ABOVE)                      // back to the balanced code
+            case (probe_tap)
+              2'd0:    code_pre   <= ref_pre;
+              2'd1:    code_post1 <= ref_post1;
+              default: code_post2 <= ref_post2;
+            endcase
+          if (phase == CENTRE) begin               // its step (none when centred), decided the next word
+            code_main    <= new_main;
+            code_pre     <= new_pre;
+            code_post1   <= new_post1;
+            code_post2   <= new_post2;
+            rail         <= rail | pushed;
+            bracketed    <= bracketed | reversed;
+            last_up      <= up_v & ~pushed;
+            last_down    <= down_v & ~pushed;
+            onward_q     <= onward;
+            centre_check <= 1'b1;
+          end else if (phase == BELOW) phase <= ABOVE;
+          else if (phase == ABOVE && restoring && probe_tap != 2'd2) begin
+            phase     <= BELOW;
+            probe_tap <= probe_tap + 2'd1;
+          end else if (phase == ABOVE && restoring) settled <= 1'b1;
+          else begin                               // a miss: adapt on from the balanced codes, a new window
+            phase          <= ADAPTING;
+            stable_updates <= '0;
+            rail           <= '0;
+            seen           <= '0;
+          end
+        end
+        if (centre_check) begin                    // the word after a centre leg; the next leg has begun
+          centre_check <= 1'b0;
+          ref_main     <= code_main;
+          ref_pre      <= code_pre;
+          ref_post1    <= code_post1;
+          ref_post2    <= code_post2;
+          if (centred || onward_q) begin           // centred: the probes; onward: far off, adapt on from here
+            phase       <= centred ? BELOW : ADAPTING;
+            window_word <= '0;
+            sum_pre     <= '0;
+            sum_post1   <= '0;
+            sum_post2   <= '0;
+            samples     <= '0;
+          end
+          if (!centred && onward_q) begin          // a new balance window
+            stable_updates <= '0;
+            rail           <= '0;
+            seen           <= '0;
+          end
+        end
         if (checking) begin                        // settle check of the codes just updated
           if (moved) begin
             ref_main       <= code_main;
@@ -206,7 +389,22 @@ module ss_lms (
           end else begin
             if (stable_updates != 5'd31) stable_updates <= stable_updates + 5'd1;
             rail <= rail | pushed_q;
-            if ({1'b0, stable_updates} + 6'd1 >= {1'b0, settle_updates} && seen == 4'b1111) settled <= 1'b1;
+            if ({1'b0, stable_updates} + 6'd1 >= {1'b0, settle_updates} && seen == 4'b1111) begin
+              phase       <= CENTRE;               // balanced: the settle test, from these codes
+              probe_tap   <= 2'd0;
+              last_up     <= '0;
+              last_down   <= '0;
+              bracketed   <= '0;
+              ref_main    <= code_main;
+              ref_pre     <= code_pre;
+              ref_post1   <= code_post1;
+              ref_post2   <= code_post2;
+              window_word <= '0;
+              sum_pre     <= '0;
+              sum_post1   <= '0;
+              sum_post2   <= '0;
+              samples     <= '0;
+            end
           end
         end
       end
