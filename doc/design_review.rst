@@ -394,8 +394,42 @@ the test or run that covers it. "not built yet" marks work of later parts of the
    * - R26
      - major
      - tap training read slowness as convergence: random feedback settled in 513 words, 30% flipped error signs
-       settled with the eye closed
-     - open: a restoring-force settle test (kick a tap 12 LSB, 9 votes back) never settles on random feedback on
-       the logic bench, but at slow took the whole training to 21,541 words and the margin to 0.274 UI: not
-       adopted (doc/design_notes.rst)
-     - none yet in the project
+       settled at 2/60/7/1 with the eye closed (-16.3 mV), one 20% seed at 36.8 mV; at tt the settled 3/60/26/4
+       left pre's correlation at +0.230
+     - a balance starts a settle test (rtl/ss_lms.sv): a centre leg (each tap's sum of e d over 256 samples within
+       +-40, 2.5 sigma of noise; a tap past it steps 1 LSB until it brackets its balance) and a restoring-force
+       probe of each side tap 12 LSB below and above its balanced code (128 + 128 samples, signed towards it, at
+       least 40), the tap then back at its balanced code; noise passes all three probes with ~2e-7 a test. A
+       kick-and-return test without the centre leg and the return to the balanced code (branch lms-settle) cost
+       21,541 words at slow and was not kept (doc/design_notes.rst)
+     - ``logic`` bench (55 cases on the RTL of 7f19f35, 0 failures, 1 listed miss): lms_cases
+       uncorrelated_feedback_never_settles (3 runs, none settles in 30,000 words), flipped_signs_10/20/30_percent
+       (each asserts the eye at the settled codes: 65.8 / 62.9 and 66.3 / 68.9 mV against 67.1 at the best
+       codes), long_channel_far_start and short_channel_far_start; top_cases noise_feedback_times_out (FAIL, cause
+       3); ``model`` bench at slow (7f19f35): training_words_total 13,270, timing_margin_ui 0.325
+   * - R27
+     - minor
+     - the feedback bus has no acknowledge: a far end faster than about one sample each 3 words lost samples
+       silently
+     - FB_LOST (register 0x17) counts feedback toggles within 3 words of the one before (saturating), bit 8 flags
+       any; cleared by train_start
+     - ``logic`` bench, top_cases fast_feedback_counts_lost_samples
+   * - R28
+     - minor
+     - register writes reached the DACs during training, and no case said what happens
+     - no logic change; doc/logic.rst states it: before ADAPT a MAIN write reaches the DAC the next word, from
+       ADAPT on only the registers change
+     - ``logic`` bench, top_cases register_writes_during_training
+   * - R29
+     - minor
+     - ``verilator --lint-only -Wall`` on tx_logic warned (unused trim_busy, mid_sum[0]; with verilator 5.046 also
+       raw[6:0] of outside() and even_sum[2:0])
+     - each warning waived beside its line with its reason (no logic change); .ci/run installs verilator
+     - tests/test_rtl.py test_verilator_lint_is_clean and test_verilator_lint_catches_an_unused_signal, in
+       ``make test`` (a missing verilator fails the test)
+   * - R30
+     - minor
+     - no plot of the tap training: each code against words
+     - ``benches/model.py --plot`` writes doc/plots/model_training_slow.png, titled with its bench, corner and
+       commit
+     - ``model`` bench at slow with --plot on 7f19f35 (6,898 and 8,274 words on the short and long channels)
