@@ -1,7 +1,8 @@
 """Model bench: the corner's block simulations, the link model built from them alone, the RTL's phase trim on its
 sense model (the calibration patterns' pad averages from a transistor run) and tap training (ss_lms in Icarus
-under cocotb), the eyes at the trained taps over PRBS15, and the statistical eye at 1e-12 (model/stateye.py: 1 mV rms
-noise, 0.5 ps rms random jitter assumed) with the timing margin from it. Figures are the model's."""
+under cocotb) at the far end's clock-recovery instant (model/cdr.py), the eyes at the trained taps over PRBS15, and
+the statistical eye at 1e-12 (model/stateye.py: 1 mV rms noise, 0.5 ps rms random jitter assumed) with the timing
+margin from it, all read at that instant. Figures are the model's."""
 import argparse
 import json
 import os
@@ -13,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lane as lane_bench  # noqa: E402
 import trim as trim_bench  # noqa: E402
 from logicbench import runner  # noqa: E402
 from model import blocks, corner, sense, stateye  # noqa: E402
@@ -35,7 +37,7 @@ def agreement(model, workdir, delay):
     # the transient starts from its operating point with the clocks at rest: no current before bit 0
     tm, vm = corner.waveform(model, "short", blocks.CHECK_CODES, bits, from_rest=True)
     t0 = blocks.window_start(0, delay)
-    index = corner.equalised_centre_index(model, "short")
+    index = corner.sampling_index(model, "short", blocks.CHECK_CODES)
     inside = (tm > index * corner.DT + (blocks.PULSE_LEAD_UI - 4) * UI) & (tm + t0 < t[-1])
     transistors = np.interp(tm[inside] + t0, t, far)
     error = vm[inside] - transistors
@@ -49,6 +51,31 @@ def agreement(model, workdir, delay):
     return (float(np.abs(error).max()), float(np.sqrt(np.mean(error ** 2))),
             float(np.abs(model_centre - transistor_centre).max()), float(np.abs(transistors).max()),
             inner(model_centre), inner(transistor_centre))
+
+
+LANE_COMPARED = 448           # the lane's compared bits (its 490 bit times after the channel delay)
+
+
+def lane_window_eye(model, codes):
+    """The model's long-channel eye on the lane bench's window: its bits (PRBS15 from bit 0, both aggressors'
+    sequences from their bit 0 two UIs after its first ph0 edge) compared from the first bit it compares,
+    LANE_COMPARED of them, with bit 0 at the pad at the lane's pipeline bound (the fewest bits before the
+    window that the bench allows). Returns (eye at the receiver's instant, eye at the best phase, the bits
+    sent before the window)."""
+    t_bit0 = lane_bench.START + lane_bench.PIPELINE_BOUND
+    t_compare = lane_bench.START + lane_bench.PIPELINE_BOUND + lane_bench.CHANNEL_DELAY_BOUND + lane_bench.ISI_SETTLE
+    # bit k is sampled at (bit 0's UI start at the mux) + k UI + the instant; the lane's first decision
+    # after t_compare answers the first bit sampled after it
+    instant = corner.sampling_index(model, "long", codes) * corner.DT
+    n_skip = int(np.ceil((t_compare - (t_bit0 - model.pad_latency_s) - instant) / UI))
+    n = n_skip + LANE_COMPARED + 40
+    sent = measure.prbs(corner.DATA_PRBS[0], n, corner.DATA_PRBS[1])
+    delay_ui = (lane_bench.AGGRESSOR_START - t_bit0) / UI
+    dropped = max(0, int(np.ceil(-delay_ui - 1e-9)))
+    aggressors = [measure.prbs(o, n + dropped, s)[dropped:] for o, s in corner.AGGRESSOR_PRBS]
+    found = [corner.eye_on_bits(model, codes, sent, aggressors, delay_ui + dropped, n_skip, LANE_COMPARED,
+                                at_instant=at) for at in (True, False)]
+    return found[0], found[1], n_skip
 
 
 def plots(reports, eyes, corner_name, folder):
@@ -75,10 +102,10 @@ def plots(reports, eyes, corner_name, folder):
     fig, ax = plt.subplots(figsize=(6, 3.6))
     for channel, eye in eyes.items():
         phase, log_ber = eye["bathtub"]
-        ax.plot(phase, log_ber, label=f"{channel}: {eye['margin_ui']:.3f} UI at 1e-12")
+        ax.plot(phase, log_ber, label=f"{channel}: {eye['width_1e12_ui']:.3f} UI at 1e-12")
     ax.axhline(corner.TARGET_LOG10_BER, color="k", lw=0.6)
     ax.set_ylim(-20, 0)
-    ax.set_xlabel("sampling phase from the equalised centre (UI)")
+    ax.set_xlabel("sampling phase from the receiver's instant (UI)")
     ax.set_ylabel("log10 BER (estimate)")
     ax.set_title(f"bathtub, {corner_name}, trained taps, 1 mV + 0.5 ps rms assumed (model)", fontsize=9)
     ax.grid(True, alpha=0.3)
@@ -98,6 +125,9 @@ def statistical_eyes(model, reports, eyes, dj_s):
         stat[channel] = e = stateye.channel_eye(model, channel, codes, corner.NOISE_V, corner.JITTER_S, dj_s)
         figures[f"eye_height_{channel}_1e12_mv"] = 1e3 * e["height_v"]
         figures[f"eye_width_{channel}_1e12_ui"] = e["width_ui"]
+        figures[f"timing_margin_{channel}_ui"] = e["margin_ui"]
+        # the eye at its best phase beside the receiver's: what the instant costs
+        figures[f"eye_height_{channel}_1e12_best_phase_mv"] = 1e3 * e["best_height_v"]
         figures[f"stateye_best_phase_ui_{channel}"] = e["best_phase_ui"]
         figures[f"stateye_span_ui_{channel}"] = e["span"][1] - e["span"][0] + 1
         figures[f"stateye_left_out_mv_{channel}"] = 1e3 * e["left_out_v"]
@@ -107,8 +137,9 @@ def statistical_eyes(model, reports, eyes, dj_s):
         figures[f"stateye_prbs_difference_{channel}_mv"] = 1e3 * (linear - eyes[channel]["height_v"])
     for k, offset in enumerate(stat["long"]["alignment_ui"]):
         figures[f"fext_joint_alignment_ui_{k + 1}"] = offset
-    # the row's margin is the worse channel's (the specification names none); both widths are printed
-    figures["timing_margin_ui"] = min(stat["short"]["width_ui"], stat["long"]["width_ui"])
+    # the row's margin is the worse channel's (the specification names none): twice the distance from the
+    # receiver's instant to the nearer end of the opening at 1e-12 (corner.receiver_margin); both are printed
+    figures["timing_margin_ui"] = min(stat["short"]["margin_ui"], stat["long"]["margin_ui"])
     figures["stateye_dj_ps"] = 1e12 * dj_s
     return {"eyes": stat, "figures": figures}
 
@@ -129,7 +160,7 @@ def stateye_plots(stat, corner_name, folder):
         ax.clabel(lines, fontsize=7, fmt="%d")
         ax.set_xlim(-0.6, 0.6)
         ax.set_title(f"{channel}: {1e3 * e['height_v']:.1f} mV, {e['width_ui']:.3f} UI at 1e-12", fontsize=9)
-        ax.set_xlabel("sampling phase from the trained centre (UI)")
+        ax.set_xlabel("sampling phase from the receiver's instant (UI)")
         ax.grid(True, alpha=0.3)
     axes[0].set_ylabel("threshold (mV)")
     fig.suptitle(f"statistical eye, log10 BER, {corner_name}, trained taps, long with both aggressors (model)",
@@ -142,7 +173,7 @@ def stateye_plots(stat, corner_name, folder):
         ax.plot(e["phase_ui"], e["log10_ber"][:, 0], label=f"{channel}: {e['width_ui']:.3f} UI at 1e-12")
     ax.axhline(corner.TARGET_LOG10_BER, color="k", lw=0.6)
     ax.set_ylim(-16, 0)                  # the FFT's round-off floor lies near 1e-16
-    ax.set_xlabel("sampling phase from the trained centre (UI)")
+    ax.set_xlabel("sampling phase from the receiver's instant (UI)")
     ax.set_ylabel("log10 BER at 0 V")
     ax.set_title(f"statistical bathtub, {corner_name}, 1 mV + 0.5 ps rms, trimmed UI error as DJ (model)",
                  fontsize=9)
@@ -178,6 +209,7 @@ def main():
         cpu_start = time.process_time()
         stat = statistical_eyes(model, reports, eyes, stateye.trimmed_ui_error(corner_name))
         cpu_stat = time.process_time() - cpu_start
+        lane_window = lane_window_eye(model, reports["long"]["codes"])
         check = agreement(model, workdir / "check", result["delay"]) if args.check else None
     except (spice.SpiceError, measure.MeasureError, blocks.BlockError, corner.ModelError, runner.BenchError,
             ValueError, OSError) as exc:
@@ -189,7 +221,13 @@ def main():
         figures[f"train_settled_{channel}"] = int(report["settled"])
         for tap in TAPS:
             figures[f"code_{channel}_{tap}"] = report["codes"][tap]
-        figures[f"sample_offset_ui_{channel}"] = (report["index"] - report["peak"]) / corner.FINE
+        # the receiver's instant (the CDR's lock at the trained codes) from the main pulse's far-end peak and
+        # from the peak-distortion centre that the codes followed before
+        figures[f"sample_offset_ui_{channel}"] = (report["lock"] - report["peak"]) / corner.FINE
+        figures[f"pd_centre_offset_ui_{channel}"] = (report["pd_index"] - report["peak"]) / corner.FINE
+        figures[f"sample_from_pd_centre_ui_{channel}"] = (report["lock"] - report["pd_index"]) / corner.FINE
+        figures[f"cdr_passes_{channel}"] = len(report["passes"])
+        figures[f"cdr_last_move_ui_{channel}"] = (report["lock"] - report["index"]) / corner.FINE
         for tap in ("pre", "post1", "post2"):
             figures[f"pd_code_{channel}_{tap}"] = report["pd_codes"][tap]
     # the sequence trims the phases, then adapts the taps: its words on the worse channel
@@ -209,6 +247,14 @@ def main():
     figures["eye_width_short_ui"] = eyes["short"]["width_ui"]
     figures["eye_height_long_mv"] = 1e3 * eyes["long"]["height_v"]
     figures["eye_width_long_ui"] = eyes["long"]["width_ui"]
+    for channel in ("short", "long"):
+        figures[f"eye_height_{channel}_best_phase_mv"] = 1e3 * eyes[channel]["best_height_v"]
+    # the lane bench's window: a short run from a few tens of UI after the data start, where the long channel's
+    # tail is ~300 UI, and the lane's own aggressor alignment; beside the full-tail eye above
+    figures["eye_height_long_lane_window_mv"] = 1e3 * lane_window[0]["height_v"]
+    figures["eye_height_long_lane_window_best_phase_mv"] = 1e3 * lane_window[1]["height_v"]
+    figures["lane_window_first_bit"] = lane_window[2]
+    figures["lane_window_bits"] = LANE_COMPARED
     figures["eye_bits_compared"] = eyes["short"]["bits"]
     for k, offset in enumerate(eyes["long"]["alignment_ui"]):
         figures[f"fext_alignment_ui_{k + 1}"] = offset

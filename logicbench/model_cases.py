@@ -1,6 +1,7 @@
 """cocotb case of ss_lms trained on the corner's link model (model/corner.py): for each channel named in
-MODEL_KERNELS (name=kernel npz, comma separated), ADAPT from pre 0, main 60, post1 0, post2 0 until settled;
-words, settled codes and the code trace go to MODEL_REPORT_DIR/train_<name>.json."""
+MODEL_KERNELS (name=kernel npz, comma separated), ADAPT from its codes in MODEL_START_CODES (JSON, by channel;
+pre 0, main 60, post1 0, post2 0 where not given) until settled; words, settled codes and the code trace go to
+MODEL_REPORT_DIR/train_<name>.json."""
 import json
 import os
 import time
@@ -10,13 +11,13 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge
 
-from model import corner, farend
+from model import corner, farend, link
 from txslice import measure
 from txslice.slice import TAPS, WORD_BITS
 
 WORD_PS = 1000
 TIMEOUT_WORDS = 30_000        # ADAPT's time-out (doc/logic.rst): above the specification's 20,000
-START_CODES = {"pre": 0, "main": 60, "post1": 0, "post2": 0}
+START_CODES = corner.START_CODES
 REGISTERS = {"update_words": 32, "blank_words": 16, "settle_updates": 16, "main_min": 40}   # reset values
 
 
@@ -29,19 +30,38 @@ def channels():
     return [(name, Path(path)) for name, _, path in pairs]
 
 
+def start_codes(name):
+    """The channel's start codes from MODEL_START_CODES (START_CODES if unset or not listed); garbled fails."""
+    text = os.environ.get("MODEL_START_CODES", "")
+    if not text:
+        return dict(START_CODES)
+    try:
+        listed = json.loads(text)
+    except ValueError as exc:
+        raise AssertionError(f"MODEL_START_CODES is not JSON: {text!r}") from exc
+    if not isinstance(listed, dict):
+        raise AssertionError(f"MODEL_START_CODES must map channels to codes, got {text!r}")
+    if name not in listed:
+        return dict(START_CODES)
+    try:
+        return link.checked_codes(listed[name], ValueError)
+    except ValueError as exc:
+        raise AssertionError(f"MODEL_START_CODES for {name}: {exc}") from exc
+
+
 def codes_of(dut):
     return {"pre": int(dut.code_pre.value), "main": int(dut.code_main.value),
             "post1": int(dut.code_post1.value), "post2": int(dut.code_post2.value)}
 
 
-async def reset(dut):
+async def reset(dut, codes):
     dut.start.value = 0
     dut.run.value = 0
     dut.fb_valid.value = 0
     dut.fb_err.value = 0
     dut.fb_dec.value = 0
     for tap in TAPS:
-        getattr(dut, f"init_{tap}").value = START_CODES[tap]
+        getattr(dut, f"init_{tap}").value = codes[tap]
     for name, value in REGISTERS.items():
         getattr(dut, name).value = value
     dut.rst_n.value = 0
@@ -95,7 +115,7 @@ async def trains_on_model(dut):
     unsettled = []
     for name, path in channels():
         kern = corner.Kernels.load(path)
-        await reset(dut)
+        await reset(dut, start_codes(name))
         result = await adapt(dut, kern)
         dut._log.info(f"{name}: {'settled' if result['settled'] else 'not settled'} after {result['words']} "
                       f"words ({result['wall_s']:.1f} s wall), codes {result['codes']}, rail {result['rail']:03b}")

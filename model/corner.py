@@ -617,11 +617,12 @@ def waveform(model, channel, codes, bits, aggressor_bits=(), aggressor_delays_s=
     return t, v
 
 
-def eye_of(t, v, first_index, bits, phases=65):
-    """measure.eye on the waveform, bits[i] with its cursor near grid index first_index + i FINE: the scan
-    runs from half a UI before to half a UI after."""
+def eye_of(t, v, first_index, bits, phases=65, at_instant=True):
+    """measure.eye on the waveform, bits[i] sampled at grid index first_index + i FINE (the receiver's
+    instant): the scan runs from half a UI before to half a UI after; height and width read at the instant
+    (at_instant) or at the best phase."""
     t_first = (first_index - FINE // 2) * DT
-    return measure.eye(t, v, t_first, UI, bits, phases)
+    return measure.eye(t, v, t_first, UI, bits, phases, at_phase=0.5 if at_instant else None)
 
 
 def bathtub(t, v, first_index, bits, noise_v, jitter_s, phases=129):
@@ -645,14 +646,14 @@ def bathtub(t, v, first_index, bits, noise_v, jitter_s, phases=129):
     return phase, log_ber / np.log(10)
 
 
-def opening(phase, log10_ber, target=-12.0):
-    """Width (UI) of the run of phases round the best one with log10 BER at or below target, its ends
-    interpolated; 0 when none."""
+def opening_edges(phase, log10_ber, target=-12.0, at=None):
+    """(low, high) phase of the run of phases round the best one (or round the scanned phase nearest `at`)
+    with log10 BER at or below target, its ends interpolated; None when that phase is above the target."""
     phase = np.asarray(phase)
     y = np.asarray(log10_ber)
-    best = int(np.argmin(y))
+    best = int(np.argmin(y)) if at is None else int(np.argmin(np.abs(phase - at)))
     if y[best] > target:
-        return 0.0
+        return None
     left = best
     while left > 0 and y[left - 1] <= target:
         left -= 1
@@ -663,7 +664,20 @@ def opening(phase, log10_ber, target=-12.0):
         raise ModelError("the bathtub's opening reaches the end of the scanned phases: scan wider")
     lo = phase[left - 1] + (phase[left] - phase[left - 1]) * (y[left - 1] - target) / (y[left - 1] - y[left])
     hi = phase[right] + (phase[right + 1] - phase[right]) * (target - y[right]) / (y[right + 1] - y[right])
-    return float(hi - lo)
+    return float(lo), float(hi)
+
+
+def opening(phase, log10_ber, target=-12.0, at=None):
+    """Width (UI) of opening_edges' run; 0 when closed."""
+    edges = opening_edges(phase, log10_ber, target, at)
+    return 0.0 if edges is None else edges[1] - edges[0]
+
+
+def receiver_margin(phase, log10_ber, target=-12.0, at=0.0):
+    """Timing margin (UI) of a receiver sampling at phase `at`: twice the distance from it to the nearer end of
+    the open run round it (the full opening when it sits in the middle); 0 when closed there."""
+    edges = opening_edges(phase, log10_ber, target, at)
+    return 0.0 if edges is None else 2 * min(at - edges[0], edges[1] - at)
 
 
 # ---- from the corner's block simulations to trained codes --------------------------------------------
@@ -786,22 +800,43 @@ def from_blocks(workdir, link_check=True):
     return build(result, spice.corner_value("rscale")), result["figures"]
 
 
-def train(model, channels, workdir):
-    """The RTL's ss_lms through ADAPT on each channel's model, in Icarus under cocotb; returns
-    {channel: report} with words, settled, codes, trace and the sampling figures."""
+LOCK_PASSES = 5               # lock-and-train passes before the instant counts as not settling
+START_CODES = {"pre": 0, "main": 60, "post1": 0, "post2": 0}
+
+
+def sampling_lock(model, channel, codes):
+    """The receiver's sampling instant (fractional grid index) at these codes: the far end's clock recovery
+    (model/cdr.py, the bang-bang lock with NOISE_V on its edge samples); cached on the model."""
+    from model import cdr
+    cache = model.__dict__.setdefault("_instants", {})
+    key = (channel,) + tuple(link.checked_codes(codes, ModelError).values())
+    if key not in cache:
+        cache[key] = cdr.lock(model, channel, codes, NOISE_V)
+    return cache[key]
+
+
+def sampling_index(model, channel, codes):
+    """sampling_lock rounded to the model grid: the index the eyes and kernels sample at."""
+    return int(round(sampling_lock(model, channel, codes)))
+
+
+def _train_pass(model, channels, instants, start_codes, workdir):
+    """One run of the RTL's ss_lms through ADAPT on each channel's kernels sampled at instants[channel], from
+    start_codes[channel]: {channel: report}."""
     import json
     import os
     from logicbench import runner
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    listed, centres = [], {}
+    listed = []
     for channel in channels:
-        index, codes, eye, offsets, peak = equalised_centre(model, channel)
+        index = instants[channel]
+        offsets = worst_offsets(model, channel, index, start_codes[channel])
         path = kernels(model, channel, index, offsets).save(workdir / f"kernels_{channel}.npz")
         listed.append(f"{channel}={path}")
-        centres[channel] = {"index": index, "peak": peak, "pd_codes": codes, "pd_eye_v": eye, "offsets": offsets}
         (workdir / f"train_{channel}.json").unlink(missing_ok=True)
     os.environ["MODEL_KERNELS"] = ",".join(listed)
+    os.environ["MODEL_START_CODES"] = json.dumps({c: start_codes[c] for c in channels})
     os.environ["MODEL_REPORT_DIR"] = str(workdir)
     runner.run_cases("ss_lms", "model_cases", workdir / "build_model_cases")
     out = {}
@@ -813,8 +848,50 @@ def train(model, channels, workdir):
         for key in ("settled", "words", "codes", "trace"):
             if key not in report:
                 raise ModelError(f"{path.name} lacks {key}")
-        report.update(centres[channel])
         out[channel] = report
+    return out
+
+
+def train(model, channels, workdir, max_passes=LOCK_PASSES):
+    """Tap training with the far end's clock recovery: the CDR locks at the start codes, the RTL's ss_lms trains
+    through ADAPT (Icarus under cocotb) on kernels sampled at that instant, the CDR re-locks at the trained
+    codes, and the RTL trains on from its codes at the new instant, until the instant moves less than a grid
+    step (at most max_passes runs, else ModelError). Returns {channel: report}: words over every pass, settled
+    (every pass), the final codes, the trace (words counted from the first pass), the instant the codes were
+    trained at and the CDR's lock at them (fractional grid index), each pass's words and instant, the main
+    pulse's peak and the peak-distortion centre (equalised_centre: index, codes, eye)."""
+    workdir = Path(workdir)
+    if not isinstance(max_passes, (int, np.integer)) or max_passes < 1:
+        raise ModelError(f"max_passes must be a positive integer, got {max_passes!r}")
+    codes = {c: dict(START_CODES) for c in channels}
+    locked = {c: sampling_lock(model, c, START_CODES) for c in channels}
+    out = {c: {"words": 0, "settled": True, "trace": [], "passes": []} for c in channels}
+    pending = list(channels)
+    for n in range(max_passes):
+        instants = {c: int(round(locked[c])) for c in pending}
+        reports = _train_pass(model, pending, instants, codes, workdir / f"pass{n}")
+        for c in list(pending):
+            report, total = reports[c], out[c]
+            total["trace"] += [[w + total["words"], k] for w, k in report["trace"]]
+            total["words"] += int(report["words"])
+            total["settled"] = total["settled"] and bool(report["settled"])
+            codes[c] = {t: int(report["codes"][t]) for t in TAPS}
+            new = sampling_lock(model, c, codes[c])
+            total["passes"].append({"words": int(report["words"]), "index": instants[c], "lock": new,
+                                    "codes": codes[c]})
+            total.update({k: report[k] for k in report if k not in ("words", "settled", "trace")})
+            total.update({"codes": codes[c], "index": instants[c], "lock": new})
+            if not report["settled"] or abs(new - instants[c]) < 1:
+                pending.remove(c)
+            locked[c] = new
+        if not pending:
+            break
+    if pending:
+        raise ModelError(f"the sampling instant still moves a grid step or more after {max_passes} passes: "
+                         f"{pending}")
+    for c in channels:
+        index, pd_codes, eye, _, peak = equalised_centre(model, c)
+        out[c].update({"peak": peak, "pd_index": index, "pd_codes": pd_codes, "pd_eye_v": eye})
     return out
 
 
@@ -864,31 +941,32 @@ def train_trim(result, workdir, patterns):
 
 
 def eye_on_bits(model, codes, sent_bits, aggressor_bits, aggressor_delay_ui, n_skip, n_compare,
-                channel="long"):
+                channel="long", at_instant=False):
     """The model's far-end eye for exactly these bits: victim bits from bit 0, aggressor sequences whose bit
     0 launches aggressor_delay_ui after the victim's bit 0 crosses its pad (the main tap's rising 50% point),
     with the victim's codes through the lane's 50 ohm, 20 ps edges. Compared bits n_skip .. n_skip +
-    n_compare - 1, sampled at the best phase over them (measure.eye). Returns {height_v, width_ui,
-    best_phase, width_1e12_ui}: the last an estimate at 1e-12 with NOISE_V and JITTER_S."""
+    n_compare - 1, read at the best phase over them (measure.eye), as the lane reads its transistors, or at the
+    receiver's instant (at_instant). Returns {height_v, width_ui, best_phase, width_1e12_ui}: the last an
+    estimate at 1e-12 with NOISE_V and JITTER_S."""
     sent = _bits(sent_bits)
     if not isinstance(n_skip, (int, np.integer)) or not isinstance(n_compare, (int, np.integer)) \
             or n_skip < 0 or n_compare < 2 or n_skip + n_compare + 2 > sent.size:
         raise ModelError(f"compare window {n_skip}+{n_compare} does not fit {sent.size} bits")
     delays = [aggressor_delay_ui * UI + model.pad_latency_s] * len(aggressor_bits)
     t, v = waveform(model, channel, codes, sent, list(aggressor_bits), delays)
-    centre = equalised_centre_index(model, channel)
+    centre = sampling_index(model, channel, codes)
     first = centre + n_skip * FINE
     if first + (n_compare + 1) * FINE >= v.size:
         raise ModelError("the compared bits run past the waveform")
     compared = sent[n_skip:n_skip + n_compare]
-    eye = eye_of(t, v, first, compared)
+    eye = eye_of(t, v, first, compared, at_instant=at_instant)
     phase, log_ber = bathtub(t, v, first, compared, NOISE_V, JITTER_S)
     return {"height_v": eye["height"], "width_ui": eye["width_ui"], "best_phase": eye["best_phase"],
-            "width_1e12_ui": opening(phase, log_ber, TARGET_LOG10_BER)}
+            "width_1e12_ui": opening(phase, log_ber, TARGET_LOG10_BER, at=0.0 if at_instant else None)}
 
 
 def equalised_centre_index(model, channel):
-    """The equalised eye centre's grid index for a channel (cached on the model)."""
+    """The peak-distortion centre's grid index for a channel (cached on the model)."""
     cache = model.__dict__.setdefault("_centres", {})
     if channel not in cache:
         cache[channel] = equalised_centre(model, channel)[0]
@@ -903,16 +981,18 @@ def _shift(v, steps):
 
 
 def channel_eye(model, channel, codes, n_compare=EYE_BITS):
-    """Eye over n_compare PRBS15 bits (the lane's victim seed) at the given codes, best phase over them; on a
-    channel with aggressors (their lane sequences, the victim's codes) at the worst alignment found among
-    each aggressor's worst peak-FEXT offset and 16 common shifts across a UI. Returns the eye, the
-    estimated bathtub (NOISE_V, JITTER_S) and its opening at 1e-12."""
+    """Eye over n_compare PRBS15 bits (the lane's victim seed) at the given codes, read at the receiver's
+    instant (sampling_index); on a channel with aggressors (their lane sequences, the victim's codes) at the
+    worst alignment found among each aggressor's worst peak-FEXT offset and 16 common shifts across a UI.
+    Returns the eye (height and width at the instant, the best phase's height beside), the estimated bathtub
+    (NOISE_V, JITTER_S, phase from the instant), its opening round the instant at 1e-12 and the receiver's
+    margin there."""
     from scipy import signal
     n_skip = SKIP_UI[channel]
     n = n_skip + n_compare + 8
     bits = measure.prbs(DATA_PRBS[0], n, DATA_PRBS[1])
     t, v = waveform(model, channel, codes, bits)
-    index = equalised_centre_index(model, channel)
+    index = sampling_index(model, channel, codes)
     first = index + n_skip * FINE
     compared = bits[n_skip:n_skip + n_compare]
     alignment = ()
@@ -936,5 +1016,7 @@ def channel_eye(model, channel, codes, n_compare=EYE_BITS):
     eye = eye_of(t, v, first, compared)
     phase, log_ber = bathtub(t, v, first, compared, NOISE_V, JITTER_S)
     return {"height_v": eye["height"], "width_ui": eye["width_ui"], "best_phase": eye["best_phase"],
-            "margin_ui": opening(phase, log_ber, TARGET_LOG10_BER), "bathtub": (phase, log_ber),
+            "best_height_v": float(eye["heights"].max()),
+            "width_1e12_ui": opening(phase, log_ber, TARGET_LOG10_BER, at=0.0),
+            "margin_ui": receiver_margin(phase, log_ber, TARGET_LOG10_BER), "bathtub": (phase, log_ber),
             "alignment_ui": tuple(s / FINE for s in alignment), "bits": int(n_compare)}

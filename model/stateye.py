@@ -1,7 +1,7 @@
 """Statistical eye of the corner link model (model/corner.py): independent equiprobable symbols over the whole
 equalised pulse response of the victim and of each aggressor, Gaussian noise, random and dual-Dirac jitter.
 
-At sampling phase phi (from the trained centre) a +1 symbol's far-end level is
+At sampling phase phi (from the receiver's instant, model/cdr.py) a +1 symbol's far-end level is
 
     v(phi)  = q_phi(0) + sum_(n != 0) b_n q_phi(n) + sum_k sum_n a_k,n g_k,phi - s_k(n) + noise
 
@@ -30,7 +30,7 @@ from txslice.slice import TAPS, UI
 BIN_V = 0.05e-3               # level histograms' bins
 SPAN_FRACTION = 1e-3          # symbols kept: from the first to the last |q| at this fraction of the cursor
 REFINE = 4                    # phase steps a model-grid step: 0.2 ps, finer than the 0.5 ps rms jitter
-PHASE_SPAN_UI = 1.0           # phases scanned either side of the trained centre, as corner.bathtub
+PHASE_SPAN_UI = 1.0           # phases scanned either side of the receiver's instant, as corner.bathtub
 NOISE_REACH = 10              # histogram reach past the worst pattern, in noise rms
 TARGET_LOG10_BER = corner.TARGET_LOG10_BER
 
@@ -251,8 +251,8 @@ def statistical_eye(victim, cursor, aggressors, phase_step_s, noise_v, rj_s, dj_
                     log10_target=TARGET_LOG10_BER):
     """Eye of pulses sampled at equally spaced phases (rows, step phase_step_s, the middle row the reference
     phase) for symbols (columns; the victim's cursor at column `cursor`), aggressors aligned row for row. Returns
-    {phase_ui, threshold_v, log10_ber [phase, threshold >= 0], heights_v, height_v, best_phase_ui, width_ui}:
-    height at the best phase, width at 0 V, both at the target."""
+    {phase_ui, threshold_v, log10_ber [phase, threshold >= 0], heights_v, height_v, best_height_v, best_phase_ui,
+    width_ui, margin_ui}: height at the reference phase and at the best, width at 0 V, all at the target."""
     spectra = LevelSpectra(victim, cursor, aggressors, bin_v)
     n_phase = spectra.victim.shape[0]
     if any(a.shape[0] != n_phase for a in spectra.aggressors):
@@ -267,14 +267,18 @@ def statistical_eye(victim, cursor, aggressors, phase_step_s, noise_v, rj_s, dj_
 
 def readings(ber, phases, reference, phase_step_s, bin_v, log10_target=TARGET_LOG10_BER):
     """The eye's figures from BER_j [phase, y_i = i bin] at phase indices `phases` (reference: the index of
-    phase 0)."""
+    phase 0, the receiver's instant): the height at the instant and at the best phase, the width at 0 V of the
+    open run round the instant and the receiver's margin there (corner.receiver_margin)."""
     phase_ui = (np.asarray(phases) - reference) * phase_step_s / UI
     heights = eye_heights(ber, bin_v, log10_target)
     log_ber = np.log10(np.maximum(ber, 1e-300))
     best = int(np.argmax(heights))
+    at = int(np.argmin(np.abs(phase_ui)))
     return {"phase_ui": phase_ui, "threshold_v": np.arange(ber.shape[1]) * bin_v, "log10_ber": log_ber,
-            "heights_v": heights, "height_v": float(heights[best]), "best_phase_ui": float(phase_ui[best]),
-            "width_ui": corner.opening(phase_ui, log_ber[:, 0], log10_target)}
+            "heights_v": heights, "height_v": float(heights[at]), "best_height_v": float(heights[best]),
+            "best_phase_ui": float(phase_ui[best]),
+            "width_ui": corner.opening(phase_ui, log_ber[:, 0], log10_target, at=0.0),
+            "margin_ui": corner.receiver_margin(phase_ui, log_ber[:, 0], log10_target, at=0.0)}
 
 
 # ---- the corner model's channels ------------------------------------------------------------------------------
@@ -287,7 +291,7 @@ def victim_pulses(model, channel, codes, steps, n_after=None):
     index centre + p for each p in steps: the 'pulses' family averaged over the slots (corner.sampled,
     corner.equalised at the codes' currents)."""
     n_after = corner.N_AFTER[channel] if n_after is None else n_after
-    centre = corner.equalised_centre_index(model, channel)
+    centre = corner.sampling_index(model, channel, codes)
     mean = model.far[channel]["pulses"].mean(axis=1)
     currents = model.currents(codes)
     return np.array([corner.equalised({t: corner.sampled(mean[i], centre + p, N_BEFORE, n_after)
@@ -299,7 +303,7 @@ def aggressor_pulses(model, channel, codes, k, steps, n_after=None):
     victim's instants centre + r for each r in steps (r = phase less launch offset, grid steps;
     corner.aggressor_kernel, corner.equalised)."""
     n_after = corner.N_AFTER[channel] if n_after is None else n_after
-    centre = corner.equalised_centre_index(model, channel)
+    centre = corner.sampling_index(model, channel, codes)
     currents = model.currents(codes)
     return np.array([corner.equalised({t: corner.aggressor_kernel(model, channel, k, centre + r, 0, N_BEFORE,
                                                                   n_after) for t in TAPS}, currents, N_BEFORE)
@@ -318,7 +322,7 @@ def refined(samples, first_step, factor, first, count):
 
 class ChannelPulses:
     """A channel's pulses on the model grid at these codes: the victim at phases -reach..reach grid steps from
-    the trained centre, cut to its span there; each aggressor at every phase less launch offset for the
+    the receiver's instant, cut to its span there; each aggressor at every phase less launch offset for the
     launches given (grid steps), cut to its own span (where any of those rows reaches SPAN_FRACTION of the
     victim's cursor)."""
 
@@ -359,7 +363,7 @@ class ChannelPulses:
         aggressors = [refined(a, self.lowest - 2, refine, lowest, count) for a in self.aggressors]
         spectra = LevelSpectra(victim, self.cursor, aggressors, bin_v)
         if not spectra.victim[n_phase // 2, spectra.cursor] > 0:
-            raise ModelError("the cursor at the trained centre must be positive (a swapped sign?)")
+            raise ModelError("the cursor at the receiver's instant must be positive (a swapped sign?)")
         phases = np.arange(n_phase)
 
         def rows(shifts):
@@ -369,30 +373,33 @@ class ChannelPulses:
 
 
 def alignment_heights(spectra, n_phase, rows, pairs, noise_v, weights, log10_target=TARGET_LOG10_BER):
-    """Eye height at the target, best phase, for each pair of launch offsets; read on the phases where the
-    victim's eye alone is open (aggressors only widen the levels) and the thresholds up to its cursor."""
+    """Eye height at the target at the receiver's instant (the middle phase) for each pair of launch offsets;
+    read on the phases where the victim's eye alone is open (aggressors only widen the levels), the instant
+    among them, and the thresholds up to its cursor."""
     phases = np.arange(n_phase)
-    window = scan_window(spectra, phases, noise_v, weights, log10_target)
     reach = (weights.size - 1) // 2
+    window = scan_window(spectra, phases, noise_v, weights, log10_target, n_phase // 2)
     inner = slice(reach, window.size - reach)
+    at = int(np.nonzero(window[inner] == n_phase // 2)[0][0])
     levels = int(np.ceil(np.abs(spectra.victim[:, spectra.cursor]).max() / spectra.bin_v)) + 2
     out = {}
     for pair in pairs:
         shifted = [r[window] for r in rows(pair)]
         _, ber = error_rates(spectra, window, shifted, noise_v, weights, inner, levels)
-        out[pair] = float(eye_heights(ber, spectra.bin_v, log10_target).max())
+        out[pair] = float(eye_heights(ber, spectra.bin_v, log10_target)[at])
     return out, window[inner]
 
 
-def scan_window(spectra, phases, noise_v, weights, log10_target):
-    """Phase indices where the victim's eye alone is open at the target, with the jitter's reach either side;
-    every phase if it is closed everywhere."""
+def scan_window(spectra, phases, noise_v, weights, log10_target, keep):
+    """Phase indices where the victim's eye alone is open at the target, and the phase `keep`, with the
+    jitter's reach either side; every phase if it is closed everywhere."""
     _, ber = error_rates(spectra, phases, [], noise_v, weights)
     open_ = np.nonzero(eye_heights(ber, spectra.bin_v, log10_target) > 0)[0]
-    if open_.size == 0:
-        return phases
     reach = (weights.size - 1) // 2
-    return phases[max(open_[0] - reach, 0):min(open_[-1] + reach, phases[-1]) + 1]
+    if open_.size == 0 or keep - reach < 0 or keep + reach > phases[-1]:
+        return phases
+    low, high = min(open_[0], keep), max(open_[-1], keep)
+    return phases[max(low - reach, 0):min(high + reach, phases[-1]) + 1]
 
 
 def channel_eye(model, channel, codes, noise_v, rj_s, dj_s, bin_v=BIN_V, refine=REFINE,
@@ -439,9 +446,8 @@ def channel_eye(model, channel, codes, noise_v, rj_s, dj_s, bin_v=BIN_V, refine=
     phases = np.arange(n_phase)
     _, ber = error_rates(fine_spectra, phases, fine_rows(alignment), noise_v, weights)
     out = readings(ber, phases, n_phase // 2, step_s, bin_v, log10_target)
-    best = n_phase // 2 + int(round(out["best_phase_ui"] * FINE * refine))
-    if checked is not None and not checked[0] <= best <= checked[-1]:
-        raise ModelError("the worst alignment's best phase lies outside the phases the scan read")
+    if checked is not None and not checked[0] <= n_phase // 2 <= checked[-1]:
+        raise ModelError("the receiver's instant lies outside the phases the scan read")
     out.update({"span": pulses.span, "left_out_v": pulses.left_out_v,
                 "alignment_ui": tuple(s / FINE for s in alignment), "scan": scan})
     return out
@@ -472,7 +478,7 @@ def prbs_eye(model, channel, codes, alignment=(), n_compare=corner.EYE_BITS, n_s
     for k, ((order, seed), s) in enumerate(zip(corner.AGGRESSOR_PRBS, alignment)):
         a = 2.0 * measure.prbs(order, n, seed) - 1
         v = v + levels(a, pulses.aggressors[k][steps - int(s) - pulses.lowest + 2], pulses.aggressor_first[k])
-    first = corner.equalised_centre_index(model, channel) + n_skip * FINE
+    first = corner.sampling_index(model, channel, codes) + n_skip * FINE
     t = (first - 2 * FINE - half + np.arange(v.size)) * corner.DT
     eye = corner.eye_of(t, v.ravel(), first, bits[n_skip:n_skip + n_compare])
     return eye["height"]

@@ -241,6 +241,22 @@ def test_eye_best_phase_follows_a_skew_both_ways():
         assert result["width_ui"] == pytest.approx(0.8, abs=1e-6)
 
 
+@pytest.mark.parametrize("skew, at, height_fraction", [(0.2 * UI, 0.5, 0.5), (-0.2 * UI, 0.5, 0.5),
+                                                        (0.2 * UI, 0.7, 1.0)])
+def test_eye_read_at_a_given_phase(skew, at, height_fraction):
+    # 40 ps edges, +-5 ps jitter, the eye's peak 0.2 UI off: read 10 ps from it, the height falls by 4 AMP
+    # 10 ps / 40 ps; the width is the same open run
+    t, v, bits = jittered_eye(t_first=skew)
+    result = measure.eye(t, v, 0.0, UI, bits[:-1], at_phase=at)
+    assert result["height"] == pytest.approx(2 * AMP * height_fraction, rel=1e-6)
+    assert result["width_ui"] == pytest.approx(0.8, abs=1e-6)
+    assert result["best_phase"] == pytest.approx(0.5 + skew / UI)
+    with pytest.raises(MeasureError):
+        measure.eye(t, v, 0.0, UI, bits[:-1], at_phase=0.505)     # not a scanned phase
+    with pytest.raises(MeasureError):
+        measure.eye(t, v, 0.0, UI, bits[:-1], at_phase=1.5)
+
+
 def test_eye_with_swapped_sign_is_closed():
     t, v, bits = jittered_eye()
     result = measure.eye(t, -v, 0.0, UI, bits)

@@ -1,4 +1,5 @@
-"""The model training case's inputs: the kernel list it reads from MODEL_KERNELS must be whole."""
+"""The model training case's inputs: the kernel list (MODEL_KERNELS) and the start codes (MODEL_START_CODES) must be
+whole."""
 import pytest
 
 from logicbench import model_cases
@@ -17,3 +18,19 @@ def test_missing_or_garbled_kernel_list_fails(monkeypatch, text):
         monkeypatch.setenv("MODEL_KERNELS", text)
     with pytest.raises(AssertionError):
         model_cases.channels()
+
+
+def test_start_codes_by_channel(monkeypatch):
+    monkeypatch.delenv("MODEL_START_CODES", raising=False)
+    assert model_cases.start_codes("long") == model_cases.START_CODES
+    monkeypatch.setenv("MODEL_START_CODES", '{"long": {"pre": 12, "main": 60, "post1": 26, "post2": 1}}')
+    assert model_cases.start_codes("long") == {"pre": 12, "main": 60, "post1": 26, "post2": 1}
+    assert model_cases.start_codes("short") == model_cases.START_CODES
+
+
+@pytest.mark.parametrize("text", ["{", "[1, 2]", '{"long": {"pre": 12}}', '{"long": {"pre": 99, "main": 60, '
+                                  '"post1": 0, "post2": 0}}'])
+def test_garbled_start_codes_fail(monkeypatch, text):
+    monkeypatch.setenv("MODEL_START_CODES", text)
+    with pytest.raises(AssertionError):
+        model_cases.start_codes("long")

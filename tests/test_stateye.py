@@ -81,6 +81,20 @@ def triangle_pulses(amplitude=0.05, half_width_ui=0.5, step_ui=1 / 256, reach_ui
     return amplitude * (1 - np.abs(phase) / half_width_ui)[:, None], step_ui * UI
 
 
+@pytest.mark.parametrize("skew_ui", [24 / 128, -24 / 128])
+def test_readings_at_an_instant_off_the_best_phase(skew_ui):
+    # the pulse peaks skew_ui from the reference row (the receiver's instant): A (1 - |phase - skew| / 0.5 UI)
+    pulses, step = triangle_pulses()
+    pulses = np.roll(pulses, int(round(skew_ui * 256)), axis=0)
+    eye = stateye.statistical_eye(pulses, 0, (), step, 0.0, 0.0, 0.0)
+    assert eye["best_height_v"] == pytest.approx(0.1, abs=2 * BIN)
+    assert eye["height_v"] == pytest.approx(0.1 * (1 - abs(skew_ui) / 0.5), abs=2 * BIN)
+    assert eye["best_phase_ui"] == pytest.approx(skew_ui, abs=1e-9)
+    # open over the pulse's whole unit interval; the instant 0.19 UI off its middle, 0.31 UI from the nearer end
+    assert eye["width_ui"] == pytest.approx(1.0, abs=0.005)
+    assert eye["margin_ui"] == pytest.approx(2 * (0.5 - abs(skew_ui)), abs=0.005)
+
+
 def test_jitter_moves_the_width_of_a_linear_edge():
     pulses, step = triangle_pulses()
     clean = stateye.statistical_eye(pulses, 0, (), step, 0.0, 0.0, 0.0)

@@ -232,7 +232,7 @@ def _inner_height(levels, bits):
     return levels[:, ones].min(axis=1) - levels[:, zeros].max(axis=1)
 
 
-def eye(t, v, t_first, ui, bits, phases=101):
+def eye(t, v, t_first, ui, bits, phases=101, at_phase=None):
     """Inner eye of a differential NRZ waveform against the expected bits, scanned over the UI.
 
     bits[i] is the bit of the UI starting at t_first + i*ui. heights[k] = min(v | 1) - max(v | 0) at phase
@@ -257,13 +257,19 @@ def eye(t, v, t_first, ui, bits, phases=101):
     heights[late] = np.maximum(heights[late], _inner_height(levels[late, 1:], bits[:-1]))    # p+1: next sample
     heights[early] = np.maximum(heights[early], _inner_height(levels[early, :-1], bits[1:]))  # p-1: previous
     best = int(np.argmax(heights))
-    height = float(heights[best])
+    read = best
+    if at_phase is not None:
+        at_phase = _scalar(at_phase, "at_phase")
+        read = int(round(at_phase * (phases - 1)))
+        if not 0 <= at_phase <= 1 or abs(read - at_phase * (phases - 1)) > 1e-6:
+            raise MeasureError(f"at_phase {at_phase:g} is not one of the {phases} scanned phases")
+    height = float(heights[read])
 
     # ring of phases-1 distinct points; phase 1 is phase 0 of the next UI, so keep the worse of the two
     ring = heights[:-1].copy()
     ring[0] = min(heights[0], heights[-1])
     size, step = ring.size, 1.0 / (phases - 1)
-    start = best % size
+    start = read % size
     if ring[start] <= 0:
         width = 0.0
     elif np.all(ring > 0):
