@@ -11,8 +11,9 @@ from txslice.slice import (BITS_OF, FRAME, IREF, SIZE, SLOTS, TAPS, TRIM_CENTRE,
                            dac_code_ties, dac_unit)
 
 T0 = 50e-12                  # first ph0 rising 50% crossing at the bench source
-CLOCK_EDGE = 15e-12          # bench phase edges (0-100%), through 50 ohm
-DATA_EDGE = 15e-12           # tapalign stand-in: CMOS edges through 100 ohm
+# the lane's bench edges: 20 ps against 15 moved the long eye at slow by +1.0 mV (dev/model_variants.py)
+CLOCK_EDGE = 20e-12          # bench phase edges (0-100%), through 50 ohm
+DATA_EDGE = 20e-12           # tapalign stand-in: CMOS edges through 100 ohm
 DATA_R = 100
 DATA_SETUP = 80e-12          # slot k data changes this long before window k opens at the mux
 PAD_C = 150e-15              # pad + ESD, each pad (bench load, unscaled)

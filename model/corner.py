@@ -146,11 +146,14 @@ def near_end_edges(t, waves, delay, dac, offsets, dc_ohm):
             falls[n] = _settled(np.interp(rel + n * UI, rel, rise, right=dc_ohm) - run, rel, dc_ohm)
         for e in [rise] + list(falls.values()):
             reached = e[-2 * FINE - 1]                           # just before the blend to dc_ohm
-            if not 0.7 * dc_ohm < reached < 1.3 * dc_ohm:
+            if not (1 - EDGE_REACH) * dc_ohm < reached < (1 + EDGE_REACH) * dc_ohm:
                 raise ModelError(f"{tap}: an edge reaches {reached:.2f} V/A against the pad's "
                                  f"{dc_ohm:.2f} ohm (a swapped sign or a wrong current)")
         edges[tap] = (rise, falls)
     return edges, rel
+
+
+EDGE_REACH = 0.3              # an edge must come within this fraction of the pad's DC transresistance
 
 
 def _settled(e, rel, final):
