@@ -1,0 +1,47 @@
+"""The model bench's reading of the lane's window: the first bit it compares, read at the receiver's instant and at
+the best phase, on a synthetic corner model; a channel it lacks fails."""
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import corner
+from txslice.slice import UI
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
+import test_model_corner as synthetic  # noqa: E402
+
+# benches/model.py shares its name with the model package: loaded under another
+_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+model_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(model_bench)
+
+CODES = {"pre": 8, "main": 60, "post1": 20, "post2": 4}
+
+
+def long_model(gain=0.5):
+    m = synthetic.synthetic_model(gain=gain, aggressor=True)
+    for field in ("h_link", "far", "aggressors"):
+        setattr(m, field, {"long": getattr(m, field)["x"]})
+    return m
+
+
+def test_lane_window_starts_where_the_lane_compares():
+    m = long_model()
+    at_instant, best, first = model_bench.lane_window_eye(m, CODES)
+    lane = model_bench.lane_bench
+    # the bits between bit 0 at the pipeline bound and the lane's first decision, less the far-end instant
+    window = lane.CHANNEL_DELAY_BOUND + lane.ISI_SETTLE + m.pad_latency_s
+    assert first == int(np.ceil((window - corner.sampling_index(m, "long", CODES) * corner.DT) / UI))
+    assert 0 < at_instant["height_v"] <= best["height_v"] + 1e-12
+
+
+def test_lane_window_of_a_swapped_link_or_a_missing_channel_fails():
+    with pytest.raises(corner.ModelError):
+        model_bench.lane_window_eye(long_model(gain=-0.5), CODES)     # the CDR finds no positive cursor
+    with pytest.raises(corner.ModelError):
+        model_bench.lane_window_eye(synthetic.synthetic_model(gain=0.5, aggressor=True), CODES)   # 'x' only
