@@ -56,13 +56,14 @@ def agreement(model, workdir, delay):
 LANE_COMPARED = 448           # the lane's compared bits (its 490 bit times after the channel delay)
 
 
-def lane_window_eye(model, codes):
+def lane_window_eye(model, codes, t_bit0=None):
     """The model's long-channel eye on the lane bench's window: its bits (PRBS15 from bit 0, both aggressors'
     sequences from their bit 0 two UIs after its first ph0 edge) compared from the first bit it compares,
-    LANE_COMPARED of them, with bit 0 at the pad at the lane's pipeline bound (the fewest bits before the
-    window that the bench allows). Returns (eye at the receiver's instant, eye at the best phase, the bits
-    sent before the window)."""
-    t_bit0 = lane_bench.START + lane_bench.PIPELINE_BOUND
+    LANE_COMPARED of them, with bit 0 at the pad at t_bit0 (s from the lane's start; by default its pipeline
+    bound, the fewest bits before the window that the bench allows; the lane's own bit 0 sits earlier, which
+    moves the window and the aggressors' alignment). Returns (eye at the receiver's instant, eye at the best
+    phase, the bits sent before the window)."""
+    t_bit0 = lane_bench.START + lane_bench.PIPELINE_BOUND if t_bit0 is None else t_bit0
     t_compare = lane_bench.START + lane_bench.PIPELINE_BOUND + lane_bench.CHANNEL_DELAY_BOUND + lane_bench.ISI_SETTLE
     # bit k is sampled at (bit 0's UI start at the mux) + k UI + the instant; the lane's first decision
     # after t_compare answers the first bit sampled after it

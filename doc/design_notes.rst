@@ -196,4 +196,5 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - model, the sampling instant: the trained codes and every eye followed the model's own choice of instant, the widest peak-distortion eye over +-0.5 UI at its own best codes (corner.equalised_centre), and the eyes were read at their best phase: no receiver samples there. Fix: the far end samples where an edge-sampling bang-bang (Alexander) CDR locks (model/cdr.py): on each transition the edge sample half a UI after the data sample votes b_i sign(v), with 1 mV rms noise on it (erf), over PRBS15 on the victim's slot-averaged linear pulses at the codes in force (crosstalk, edge history, compression and jitter left out); the lock is where the mean vote falls through zero nearest the main pulse's peak, a flat zero run taken at its middle. Mueller-Mueller (q(-1) = q(+1)) was not taken: the sign-sign LMS drives q(-1) and q(+1) to zero at whatever instant it trains at, so with the pre and post taps free its balance sets no instant. The fixed point: the CDR locks at the start codes, the RTL trains (ss_lms in Icarus) on kernels sampled there, the CDR re-locks at the trained codes and the RTL trains on from those codes at the new instant, until the lock moves less than a grid step (0.78 ps), at most 5 passes (ModelError past that); the words are summed over the passes. The PRBS15 eyes, the statistical eye's height and width and timing_margin are read at the instant; timing_margin is now twice the distance from the instant to the nearer end of the 1e-12 opening (the receiver's margin), the opening itself printed as eye_width_*_1e12_ui, and the best phase's heights beside (*_best_phase_mv). Tests: tests/test_cdr.py (a symmetric pulse locks at its peak; skewed pulses lock where q(+-1 UI) or the edge's two bits balance, both orders; a swapped vote settles half a UI off; a negated pulse fails; the pass limit). Model bench on 78d64de (``python3 benches/model.py --corner C``), tt / slow / slow_lowr / fast, against 9be406b: eye_height_long_1e12 33.0 / 8.5 / 28.9 / 36.0 mV (37.3 / 19.1 / 24.1 / 32.4; at the best phase 35.0 / 14.8 / 29.8 / 36.5), timing_margin 0.405 / 0.124 / 0.377 / 0.443 UI (0.490 / 0.325 / 0.440 / 0.492), eye_height_long 49.2 / 29.5 / 44.7 / 48.6 mV (53.9 / 40.9 / 41.5 / 45.5), eye_height_short 204.9 / 190.0 / 175.0 / 185.8 mV (209.2 / 192.1 / 177.5 / 189.5), training_words_total 8,518 / 10,470 / 12,551 / 11,719 (7,429 / 9,061 / 7,237 / 6,853), long codes 14/60/21/9, 23/60/23/3, 9/60/26/2, 8/60/24/6; the instant on the long channel -0.051 / -0.036 / -0.075 / -0.057 UI from the main pulse's far-end peak, +0.074 / +0.058 / +0.019 / +0.036 UI from the peak-distortion centre, reached in 2 / 2 / 3 / 3 passes; 210 / 214 / 231 / 243 CPU-s (these include the 20 ps edges below). The fixed point is not unique at slow: the pre tap and the instant trade against each other (a later instant wants more pre). From the start codes' lock (+0.069 UI, the unequalised signal, as a link comes up) the loop ends at -0.036 UI with 23/60/23/3 and 8.5 mV; started at the peak-distortion centre (-0.094 UI) it holds at -0.063 UI with 13/60/27/5, 23.3 mV and 0.294 UI; started at -0.078 UI it holds there with 8/60/25/6, 16.2 mV and 0.342 UI (from the start codes at that instant, re-locked and retrained as the bench does: two passes and one; the same model, corner._train_pass and the statistical eye run by hand). The bench keeps the start from the start codes' lock, the sequence a link runs; which rule holds the instant while the taps adapt (a frozen phase, a fixed pre tap, an offset on the CDR's lock) is a receiver choice left open; the slow rows fall with it (eye_height_long_1e12 pending, timing_margin a stretch).
 - model against an ideal linear driver, fast, codes 3/60/24/4, long channel, both aggressors, at the CDR instant (``python3 dev/ideal_driver.py --corner fast --blocks B --codes 3,60,24,4``, B the block runs of the model bench at fast on 9be406b): the model's PRBS15 eye 45.5 mV against 42.2 for an ideal driver (each tap's DAC-table current a 10 ps linear-edged pulse into Z_pad and the model's own .ac links; 42.2 with code x the nominal LSB too), statistical eye 32.3 against 27.1 mV. Cause: the output stage's edges overshoot, a transmit-side high-frequency boost that an ideal current source lacks: at the pad, per amp, the main tap's rise reaches 1.07 x its settled level at 0.75 UI and is back at 1.00 by 1.5 UI; pre, post1 and post2 reach 1.18-1.20 at 0.75 UI and hold 1.03-1.04 to 4.5 UI. The model takes its edges from the transistor pulse run, so it carries them; one term at a time made ideal: main's edges 37.2 mV, post1's 39.0, pre's 45.5, post2's 46.8, no compression 45.5, slots on time 45.5. At each driver's own peak-distortion codes the two agree: model (7/60/27/2) 51.2 mV PRBS, 35.1 statistical; ideal (8/60/28/3) 50.4 / 34.6: the same-code comparison favours the driver the codes were trained on. The edge family at the trained codes in place of 16/60/16/16 (below) reads 45.4 / 32.1 mV at fast. Not a model error: no change; the overshoot is the circuits', and the model follows circuits/ through its block runs.
 - model block decks against the lane's conditions (``python3 dev/model_variants.py --corner C --blocks B --codes ...``, eyes at fixed codes, long channel, both aggressors at their worst alignment, at the CDR instant; slow at 22/60/21/4 on the blocks of 14aaf72, fast at 3/60/24/4 on those of 9be406b, both with 15 ps edges): bench edges of 20 ps (the lane's) against 15: slow PRBS15 eye 25.0 -> 25.8 mV, statistical 5.1 -> 6.1 mV, fast 45.5 -> 45.5 and 32.3 -> 32.4 mV, clkpre delay +0.41 / +0.43 ps; adopted (78d64de), at no CPU. The DAC tail held at 0.22 or 0.27 V against 0.25: every eye within 0.1 mV at both corners, and the compression deck's in-stage tail currents at the trained codes match the table within 0.11% on every tap; kept. The edge family at the trained codes against 16/60/16/16 (pulse and compression decks at those codes): slow 26.7 mV PRBS, 6.5 statistical (+1.7 / +1.4), fast 45.4 / 32.1 (-0.1 / -0.2); at slow post2 at code 4 holds 40.0 V/A for 1-4 UI against the pad's 27.24 ohm (1.47 x, past the model's 30% guard, corner.EDGE_REACH, widened to 0.6 for this run; pre at 22 and post1 at 21 1.08-1.09 x; main 1.00) while its DC current matches the table: a side tap's edge per amp does not scale with its code at a few LSB. Not adopted: a second pulse run costs ~100 CPU-s at slow against the bench's 5-minute budget, and the codes come from the model built on the first; open. tapalign's final flops driving the muxes (its four streams from 100 ohm sources 30 ps after ph0 rises, standing in for ser5's flop; ser5 not run) against the ideal sources, one PRBS7 stream of 128 UI at the pulse codes, slow: the pad crossings 0.86 ps earlier on average, by slot -0.87 / -0.83 / -0.97 / -0.78 ps, 0.88 ps rms left over 64 crossings; that slot timing in the model moves the eyes < 0.1 mV. The 0.88 ps rms of pattern-dependent timing is not in the model: taken as random jitter beside the 0.5 ps assumed it would take the slow statistical eye at those codes from 5.1 to 1.5 mV (an upper estimate, from 64 crossings). 460 CPU-s of decks at slow: not in the bench.
-- lane bench window: the lane compares 448 bits from 2 ns after its pipeline and channel-delay bounds, ~54 UI after bit 0, where the long channel's tail is ~300 UI, so its eye (and the model's eye on the same bits, model_agreement) is not the full-tail figure. Not moved (the lane is ~1,500 CPU-s a corner); instead the model bench prints the model's eye on the lane's window, model.eye_height_long_lane_window_mv at the CDR instant and *_best_phase_mv as the lane reads its transistors (the lane's bits and aggressor sequences, bit 0 at the pad at the pipeline bound: the fewest bits before the window the bench allows; lane_window_first_bit), beside model.eye_height_long_mv (32,767 bits after 300 UI, worst alignment). Model bench on 78d64de, tt / slow / slow_lowr / fast: 84.1 / 66.7 / 73.3 / 76.5 mV at the instant and 84.1 / 69.3 / 73.4 / 77.0 at the best phase on the lane's window (first bit 54), against 49.2 / 29.5 / 44.7 / 48.6 mV over the full tail.
+- lane bench window: the lane compares 448 bits from 2 ns after its pipeline and channel-delay bounds, ~54 UI after bit 0, where the long channel's tail is ~300 UI, so its eye (and the model's eye on the same bits, model_agreement) is not the full-tail figure. Not moved (the lane is ~1,500 CPU-s a corner); instead the model bench prints the model's eye on the lane's window, model.eye_height_long_lane_window_mv at the CDR instant and *_best_phase_mv as the lane reads its transistors (the lane's bits and aggressor sequences, bit 0 at the pad at the pipeline bound: the fewest bits before the window the bench allows; lane_window_first_bit), beside model.eye_height_long_mv (32,767 bits after 300 UI, worst alignment). Model bench on 78d64de, tt / slow / slow_lowr / fast: 84.1 / 66.7 / 73.3 / 76.5 mV at the instant and 84.1 / 69.3 / 73.4 / 77.0 at the best phase on the lane's window (first bit 54), against 49.2 / 29.5 / 44.7 / 48.6 mV over the full tail. The window figure depends on where bit 0 sits, which moves the window and the aggressors' alignment: with the lane's own bit 0 at slow (pad_bit0_ns 0.6657 in the lane run below) the same function reads first bit 63, 52.1 mV at the instant and 54.5 at the best phase, against the lane's own model figure of 54.43 on its first bit 62 (lane.model_eye_height_mv, like for like with its transistors).
+- lane at slow with the codes trained at the CDR instant (``python3 benches/lane.py --corner slow`` on c26188f): 0 errors over 448 bits (620 simulated), eye 62.94 mV, width 0.693 UI (68.41 mV, 0.692 UI with 12/60/26/1 in the CI run of e48d8a2), codes 23/60/23/3, model 54.43 mV, model_agreement 13.53%, 1,334 CPU-s.
