@@ -1,8 +1,8 @@
 """Model bench: the corner's block simulations, the link model built from them alone, the RTL's phase trim on its
 sense model (the calibration patterns' pad averages from a transistor run) and tap training (ss_lms in Icarus
-under cocotb) at the far end's clock-recovery instant (model/cdr.py), the eyes at the trained taps over PRBS15, and
-the statistical eye at 1e-12 (model/stateye.py: 1 mV rms noise, 0.5 ps rms random jitter assumed) with the timing
-margin from it, all read at that instant. Figures are the model's."""
+under cocotb) at the peak-distortion centre, the eyes at the trained taps over PRBS15, and the statistical eye at
+1e-12 (model/stateye.py: 1 mV rms noise, 0.5 ps rms random jitter assumed) with the timing margin from it, all read
+at that instant; a bang-bang CDR's lock printed beside (model/cdr.py). Figures are the model's."""
 import argparse
 import json
 import os
@@ -61,7 +61,7 @@ def lane_window_eye(model, codes, t_bit0=None):
     sequences from their bit 0 two UIs after its first ph0 edge) compared from the first bit it compares,
     LANE_COMPARED of them, with bit 0 at the pad at t_bit0 (s from the lane's start; by default its pipeline
     bound, the fewest bits before the window that the bench allows; the lane's own bit 0 sits earlier, which
-    moves the window and the aggressors' alignment). Returns (eye at the receiver's instant, eye at the best
+    moves the window and the aggressors' alignment). Returns (eye at the sampling instant, eye at the best
     phase, the bits sent before the window)."""
     t_bit0 = lane_bench.START + lane_bench.PIPELINE_BOUND if t_bit0 is None else t_bit0
     t_compare = lane_bench.START + lane_bench.PIPELINE_BOUND + lane_bench.CHANNEL_DELAY_BOUND + lane_bench.ISI_SETTLE
@@ -110,7 +110,7 @@ def plots(reports, eyes, corner_name, folder):
         ax.plot(phase, log_ber, label=f"{channel}: {eye['width_1e12_ui']:.3f} UI at 1e-12")
     ax.axhline(corner.TARGET_LOG10_BER, color="k", lw=0.6)
     ax.set_ylim(-20, 0)
-    ax.set_xlabel("sampling phase from the receiver's instant (UI)")
+    ax.set_xlabel("sampling phase from the sampling instant (UI)")
     ax.set_ylabel("log10 BER (estimate)")
     ax.set_title(f"bathtub, {corner_name}, trained taps, 1 mV + 0.5 ps rms assumed (model)", fontsize=9)
     ax.grid(True, alpha=0.3)
@@ -143,7 +143,7 @@ def statistical_eyes(model, reports, eyes, dj_s):
     for k, offset in enumerate(stat["long"]["alignment_ui"]):
         figures[f"fext_joint_alignment_ui_{k + 1}"] = offset
     # the row's margin is the worse channel's (the specification names none): twice the distance from the
-    # receiver's instant to the nearer end of the opening at 1e-12 (corner.receiver_margin); both are printed
+    # sampling instant to the nearer end of the opening at 1e-12 (corner.receiver_margin); both are printed
     figures["timing_margin_ui"] = min(stat["short"]["margin_ui"], stat["long"]["margin_ui"])
     figures["stateye_dj_ps"] = 1e12 * dj_s
     return {"eyes": stat, "figures": figures}
@@ -165,7 +165,7 @@ def stateye_plots(stat, corner_name, folder):
         ax.clabel(lines, fontsize=7, fmt="%d")
         ax.set_xlim(-0.6, 0.6)
         ax.set_title(f"{channel}: {1e3 * e['height_v']:.1f} mV, {e['width_ui']:.3f} UI at 1e-12", fontsize=9)
-        ax.set_xlabel("sampling phase from the receiver's instant (UI)")
+        ax.set_xlabel("sampling phase from the sampling instant (UI)")
         ax.grid(True, alpha=0.3)
     axes[0].set_ylabel("threshold (mV)")
     fig.suptitle(f"statistical eye, log10 BER, {corner_name}, trained taps, long with both aggressors (model)",
@@ -178,7 +178,7 @@ def stateye_plots(stat, corner_name, folder):
         ax.plot(e["phase_ui"], e["log10_ber"][:, 0], label=f"{channel}: {e['width_ui']:.3f} UI at 1e-12")
     ax.axhline(corner.TARGET_LOG10_BER, color="k", lw=0.6)
     ax.set_ylim(-16, 0)                  # the FFT's round-off floor lies near 1e-16
-    ax.set_xlabel("sampling phase from the receiver's instant (UI)")
+    ax.set_xlabel("sampling phase from the sampling instant (UI)")
     ax.set_ylabel("log10 BER at 0 V")
     ax.set_title(f"statistical bathtub, {corner_name}, 1 mV + 0.5 ps rms, trimmed UI error as DJ (model)",
                  fontsize=9)
@@ -226,13 +226,10 @@ def main():
         figures[f"train_settled_{channel}"] = int(report["settled"])
         for tap in TAPS:
             figures[f"code_{channel}_{tap}"] = report["codes"][tap]
-        # the receiver's instant (the CDR's lock at the trained codes) from the main pulse's far-end peak and
-        # from the peak-distortion centre that the codes followed before
-        figures[f"sample_offset_ui_{channel}"] = (report["lock"] - report["peak"]) / corner.FINE
-        figures[f"pd_centre_offset_ui_{channel}"] = (report["pd_index"] - report["peak"]) / corner.FINE
-        figures[f"sample_from_pd_centre_ui_{channel}"] = (report["lock"] - report["pd_index"]) / corner.FINE
-        figures[f"cdr_passes_{channel}"] = len(report["passes"])
-        figures[f"cdr_last_move_ui_{channel}"] = (report["lock"] - report["index"]) / corner.FINE
+        # the instant trained and read at (the peak-distortion centre) from the main pulse's far-end peak, and
+        # where a receiver's bang-bang CDR would lock at the trained codes, from that instant (not used yet)
+        figures[f"sample_offset_ui_{channel}"] = (report["index"] - report["peak"]) / corner.FINE
+        figures[f"cdr_lock_from_instant_ui_{channel}"] = (report["lock"] - report["index"]) / corner.FINE
         for tap in ("pre", "post1", "post2"):
             figures[f"pd_code_{channel}_{tap}"] = report["pd_codes"][tap]
     # the sequence trims the phases, then adapts the taps: its words on the worse channel

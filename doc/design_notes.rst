@@ -202,3 +202,4 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - model block decks against the lane's conditions (``python3 dev/model_variants.py --corner C --blocks B --codes ...``, eyes at fixed codes, long channel, both aggressors at their worst alignment, at the CDR instant; slow at 22/60/21/4 on the blocks of 14aaf72, fast at 3/60/24/4 on those of 9be406b, both with 15 ps edges): bench edges of 20 ps (the lane's) against 15: slow PRBS15 eye 25.0 -> 25.8 mV, statistical 5.1 -> 6.1 mV, fast 45.5 -> 45.5 and 32.3 -> 32.4 mV, clkpre delay +0.41 / +0.43 ps; adopted (78d64de), at no CPU. The DAC tail held at 0.22 or 0.27 V against 0.25: every eye within 0.1 mV at both corners, and the compression deck's in-stage tail currents at the trained codes match the table within 0.11% on every tap; kept. The edge family at the trained codes against 16/60/16/16 (pulse and compression decks at those codes): slow 26.7 mV PRBS, 6.5 statistical (+1.7 / +1.4), fast 45.4 / 32.1 (-0.1 / -0.2); at slow post2 at code 4 holds 40.0 V/A for 1-4 UI against the pad's 27.24 ohm (1.47 x, past the model's 30% guard, corner.EDGE_REACH, widened to 0.6 for this run; pre at 22 and post1 at 21 1.08-1.09 x; main 1.00) while its DC current matches the table: a side tap's edge per amp does not scale with its code at a few LSB. Not adopted: a second pulse run costs ~100 CPU-s at slow against the bench's 5-minute budget, and the codes come from the model built on the first; open. tapalign's final flops driving the muxes (its four streams from 100 ohm sources 30 ps after ph0 rises, standing in for ser5's flop; ser5 not run) against the ideal sources, one PRBS7 stream of 128 UI at the pulse codes, slow: the pad crossings 0.86 ps earlier on average, by slot -0.87 / -0.83 / -0.97 / -0.78 ps, 0.88 ps rms left over 64 crossings; that slot timing in the model moves the eyes < 0.1 mV. The 0.88 ps rms of pattern-dependent timing is not in the model: taken as random jitter beside the 0.5 ps assumed it would take the slow statistical eye at those codes from 5.1 to 1.5 mV (an upper estimate, from 64 crossings). 460 CPU-s of decks at slow: not in the bench.
 - lane bench window: the lane compares 448 bits from 2 ns after its pipeline and channel-delay bounds, ~54 UI after bit 0, where the long channel's tail is ~300 UI, so its eye (and the model's eye on the same bits, model_agreement) is not the full-tail figure. Not moved (the lane is ~1,500 CPU-s a corner); instead the model bench prints the model's eye on the lane's window, model.eye_height_long_lane_window_mv at the CDR instant and *_best_phase_mv as the lane reads its transistors (the lane's bits and aggressor sequences, bit 0 at the pad at the pipeline bound: the fewest bits before the window the bench allows; lane_window_first_bit), beside model.eye_height_long_mv (32,767 bits after 300 UI, worst alignment). Model bench on 78d64de, tt / slow / slow_lowr / fast: 84.1 / 66.7 / 73.3 / 76.5 mV at the instant and 84.1 / 69.3 / 73.4 / 77.0 at the best phase on the lane's window (first bit 54), against 49.2 / 29.5 / 44.7 / 48.6 mV over the full tail. The window figure depends on where bit 0 sits, which moves the window and the aggressors' alignment: with the lane's own bit 0 at slow (pad_bit0_ns 0.6657 in the lane run below) the same function reads first bit 63, 52.1 mV at the instant and 54.5 at the best phase, against the lane's own model figure of 54.43 on its first bit 62 (lane.model_eye_height_mv, like for like with its transistors).
 - lane at slow with the codes trained at the CDR instant (``python3 benches/lane.py --corner slow`` on c26188f): 0 errors over 448 bits (620 simulated), eye 62.94 mV, width 0.693 UI (68.41 mV, 0.692 UI with 12/60/26/1: the README's figures at 9be406b), codes 23/60/23/3, model 54.43 mV, model_agreement 13.53%, 1,334 CPU-s.
+- model, training at the CDR's instant with the settle test (R26) in the RTL (model bench at slow on fee985e, the merge of both): train_words_short 22,644 over two lock-and-train passes (14,178 + 8,466), long 13,892 (8,690 + 5,202), training_words_total 27,640 against the row's 20,000 (met before both changes), eye_height_long_1e12 8.5 mV, timing_margin 0.124 UI. Cause: at the instant locked at the start codes the short channel's pre correlation is weak, so the settle test's centre leg walks pre 1 LSB a leg (~1,040 words: pre 4 -> 8 from word 5,042 to 7,539 of pass 0), and each re-lock repeats the whole test from the codes it reached. Not kept: training and every eye are back at the peak-distortion centre, one pass from the start codes (corner.train, corner.sampling_index), and the bench prints where the CDR would lock at the trained codes beside it (cdr_lock_from_instant_ui_short / _long: +0.018 / +0.018 UI at slow, model bench at slow on the commit after fee985e). There: training_words_total 16,150 at slow (trim 4,996 + long 11,154), 16,582 at tt; eye_height_long_1e12 19.47 / 39.08 mV and timing_margin (now the receiver's margin round the instant, corner.receiver_margin) 0.291 / 0.383 UI at slow / tt. Next: a CDR that tracks inside one training run (the far end's kernels at each instant the lock passes, the lock from the codes in force), whose words are the link's, and a centre leg that costs fewer words on a weak tap; the model-cdr figures above are what the receiver's instant reads until then.

@@ -621,7 +621,7 @@ def waveform(model, channel, codes, bits, aggressor_bits=(), aggressor_delays_s=
 
 
 def eye_of(t, v, first_index, bits, phases=65, at_instant=True):
-    """measure.eye on the waveform, bits[i] sampled at grid index first_index + i FINE (the receiver's
+    """measure.eye on the waveform, bits[i] sampled at grid index first_index + i FINE (the sampling
     instant): the scan runs from half a UI before to half a UI after; height and width read at the instant
     (at_instant) or at the best phase."""
     t_first = (first_index - FINE // 2) * DT
@@ -803,13 +803,14 @@ def from_blocks(workdir, link_check=True):
     return build(result, spice.corner_value("rscale")), result["figures"]
 
 
-LOCK_PASSES = 5               # lock-and-train passes before the instant counts as not settling
 START_CODES = {"pre": 0, "main": 60, "post1": 0, "post2": 0}
 
 
 def sampling_lock(model, channel, codes):
-    """The receiver's sampling instant (fractional grid index) at these codes: the far end's clock recovery
-    (model/cdr.py, the bang-bang lock with NOISE_V on its edge samples); cached on the model."""
+    """Where a receiver's clock recovery would sample at these codes (fractional grid index): the far end's
+    bang-bang lock (model/cdr.py, NOISE_V on its edge samples); cached on the model. Printed beside the
+    bench's instant; training and the eyes do not use it yet (doc/design_notes.rst: at slow, training at this
+    lock took the total past 20,000 words with the settle test)."""
     from model import cdr
     cache = model.__dict__.setdefault("_instants", {})
     key = (channel,) + tuple(link.checked_codes(codes, ModelError).values())
@@ -819,13 +820,16 @@ def sampling_lock(model, channel, codes):
 
 
 def sampling_index(model, channel, codes):
-    """sampling_lock rounded to the model grid: the index the eyes and kernels sample at."""
-    return int(round(sampling_lock(model, channel, codes)))
+    """The grid index the training's kernels and the eyes sample at: the peak-distortion centre
+    (equalised_centre_index), the same for any codes."""
+    if channel not in model.far:
+        raise ModelError(f"no channel {channel!r} in the model")
+    return equalised_centre_index(model, channel)
 
 
-def _train_pass(model, channels, instants, start_codes, workdir):
-    """One run of the RTL's ss_lms through ADAPT on each channel's kernels sampled at instants[channel], from
-    start_codes[channel]: {channel: report}."""
+def _train_pass(model, channels, instants, start_codes, workdir, offsets):
+    """One run of the RTL's ss_lms through ADAPT on each channel's kernels sampled at instants[channel] with
+    the aggressors at offsets[channel], from start_codes[channel]: {channel: report}."""
     import json
     import os
     from logicbench import runner
@@ -833,9 +837,7 @@ def _train_pass(model, channels, instants, start_codes, workdir):
     workdir.mkdir(parents=True, exist_ok=True)
     listed = []
     for channel in channels:
-        index = instants[channel]
-        offsets = worst_offsets(model, channel, index, start_codes[channel])
-        path = kernels(model, channel, index, offsets).save(workdir / f"kernels_{channel}.npz")
+        path = kernels(model, channel, instants[channel], offsets[channel]).save(workdir / f"kernels_{channel}.npz")
         listed.append(f"{channel}={path}")
         (workdir / f"train_{channel}.json").unlink(missing_ok=True)
     os.environ["MODEL_KERNELS"] = ",".join(listed)
@@ -855,47 +857,23 @@ def _train_pass(model, channels, instants, start_codes, workdir):
     return out
 
 
-def train(model, channels, workdir, max_passes=LOCK_PASSES):
-    """Tap training with the far end's clock recovery: the CDR locks at the start codes, the RTL's ss_lms trains
-    through ADAPT (Icarus under cocotb) on kernels sampled at that instant, the CDR re-locks at the trained
-    codes, and the RTL trains on from its codes at the new instant, until the instant moves less than a grid
-    step (at most max_passes runs, else ModelError). Returns {channel: report}: words over every pass, settled
-    (every pass), the final codes, the trace (words counted from the first pass), the instant the codes were
-    trained at and the CDR's lock at them (fractional grid index), each pass's words and instant, the main
-    pulse's peak and the peak-distortion centre (equalised_centre: index, codes, eye)."""
+def train(model, channels, workdir):
+    """The RTL's ss_lms through ADAPT (Icarus under cocotb) on each channel's kernels sampled at the
+    peak-distortion centre, from START_CODES. Returns {channel: report}: words, settled, codes, trace, the
+    instant trained at (index), the CDR's lock at the trained codes (lock, fractional grid index), the main
+    pulse's peak and the peak-distortion centre's own codes and eye."""
     workdir = Path(workdir)
-    if not isinstance(max_passes, (int, np.integer)) or max_passes < 1:
-        raise ModelError(f"max_passes must be a positive integer, got {max_passes!r}")
-    codes = {c: dict(START_CODES) for c in channels}
-    locked = {c: sampling_lock(model, c, START_CODES) for c in channels}
-    out = {c: {"words": 0, "settled": True, "trace": [], "passes": []} for c in channels}
-    pending = list(channels)
-    for n in range(max_passes):
-        instants = {c: int(round(locked[c])) for c in pending}
-        reports = _train_pass(model, pending, instants, codes, workdir / f"pass{n}")
-        for c in list(pending):
-            report, total = reports[c], out[c]
-            total["trace"] += [[w + total["words"], k] for w, k in report["trace"]]
-            total["words"] += int(report["words"])
-            total["settled"] = total["settled"] and bool(report["settled"])
-            codes[c] = {t: int(report["codes"][t]) for t in TAPS}
-            new = sampling_lock(model, c, codes[c])
-            total["passes"].append({"words": int(report["words"]), "index": instants[c], "lock": new,
-                                    "codes": codes[c]})
-            total.update({k: report[k] for k in report if k not in ("words", "settled", "trace")})
-            total.update({"codes": codes[c], "index": instants[c], "lock": new})
-            if not report["settled"] or abs(new - instants[c]) < 1:
-                pending.remove(c)
-            locked[c] = new
-        if not pending:
-            break
-    if pending:
-        raise ModelError(f"the sampling instant still moves a grid step or more after {max_passes} passes: "
-                         f"{pending}")
+    centres = {c: equalised_centre(model, c) for c in channels}
+    model.__dict__.setdefault("_centres", {}).update({c: centres[c][0] for c in channels})
+    instants = {c: centres[c][0] for c in channels}
+    offsets = {c: centres[c][3] for c in channels}
+    reports = _train_pass(model, channels, instants, {c: dict(START_CODES) for c in channels}, workdir, offsets)
     for c in channels:
-        index, pd_codes, eye, _, peak = equalised_centre(model, c)
-        out[c].update({"peak": peak, "pd_index": index, "pd_codes": pd_codes, "pd_eye_v": eye})
-    return out
+        index, pd_codes, eye, _, peak = centres[c]
+        codes = {t: int(reports[c]["codes"][t]) for t in TAPS}
+        reports[c].update({"codes": codes, "index": index, "lock": sampling_lock(model, c, codes), "peak": peak,
+                           "pd_index": index, "pd_codes": pd_codes, "pd_eye_v": eye})
+    return reports
 
 
 def long_channel_training(workdir):
@@ -949,7 +927,7 @@ def eye_on_bits(model, codes, sent_bits, aggressor_bits, aggressor_delay_ui, n_s
     0 launches aggressor_delay_ui after the victim's bit 0 crosses its pad (the main tap's rising 50% point),
     with the victim's codes through the lane's 50 ohm, 20 ps edges. Compared bits n_skip .. n_skip +
     n_compare - 1, read at the best phase over them (measure.eye), as the lane reads its transistors, or at the
-    receiver's instant (at_instant). Returns {height_v, width_ui, best_phase, width_1e12_ui}: the last an
+    sampling instant (at_instant). Returns {height_v, width_ui, best_phase, width_1e12_ui}: the last an
     estimate at 1e-12 with NOISE_V and JITTER_S."""
     sent = _bits(sent_bits)
     if not isinstance(n_skip, (int, np.integer)) or not isinstance(n_compare, (int, np.integer)) \
@@ -984,7 +962,7 @@ def _shift(v, steps):
 
 
 def channel_eye(model, channel, codes, n_compare=EYE_BITS):
-    """Eye over n_compare PRBS15 bits (the lane's victim seed) at the given codes, read at the receiver's
+    """Eye over n_compare PRBS15 bits (the lane's victim seed) at the given codes, read at the sampling
     instant (sampling_index); on a channel with aggressors (their lane sequences, the victim's codes) at the
     worst alignment found among each aggressor's worst peak-FEXT offset and 16 common shifts across a UI.
     Returns the eye (height and width at the instant, the best phase's height beside), the estimated bathtub

@@ -1,7 +1,7 @@
 """Statistical eye of the corner link model (model/corner.py): independent equiprobable symbols over the whole
 equalised pulse response of the victim and of each aggressor, Gaussian noise, random and dual-Dirac jitter.
 
-At sampling phase phi (from the receiver's instant, model/cdr.py) a +1 symbol's far-end level is
+At sampling phase phi (from the sampling instant, corner.sampling_index) a +1 symbol's far-end level is
 
     v(phi)  = q_phi(0) + sum_(n != 0) b_n q_phi(n) + sum_k sum_n a_k,n g_k,phi - s_k(n) + noise
 
@@ -30,7 +30,7 @@ from txslice.slice import TAPS, UI
 BIN_V = 0.05e-3               # level histograms' bins
 SPAN_FRACTION = 1e-3          # symbols kept: from the first to the last |q| at this fraction of the cursor
 REFINE = 4                    # phase steps a model-grid step: 0.2 ps, finer than the 0.5 ps rms jitter
-PHASE_SPAN_UI = 1.0           # phases scanned either side of the receiver's instant, as corner.bathtub
+PHASE_SPAN_UI = 1.0           # phases scanned either side of the sampling instant, as corner.bathtub
 NOISE_REACH = 10              # histogram reach past the worst pattern, in noise rms
 TARGET_LOG10_BER = corner.TARGET_LOG10_BER
 
@@ -267,7 +267,7 @@ def statistical_eye(victim, cursor, aggressors, phase_step_s, noise_v, rj_s, dj_
 
 def readings(ber, phases, reference, phase_step_s, bin_v, log10_target=TARGET_LOG10_BER):
     """The eye's figures from BER_j [phase, y_i = i bin] at phase indices `phases` (reference: the index of
-    phase 0, the receiver's instant): the height at the instant and at the best phase, the width at 0 V of the
+    phase 0, the sampling instant): the height at the instant and at the best phase, the width at 0 V of the
     open run round the instant and the receiver's margin there (corner.receiver_margin)."""
     phase_ui = (np.asarray(phases) - reference) * phase_step_s / UI
     heights = eye_heights(ber, bin_v, log10_target)
@@ -322,7 +322,7 @@ def refined(samples, first_step, factor, first, count):
 
 class ChannelPulses:
     """A channel's pulses on the model grid at these codes: the victim at phases -reach..reach grid steps from
-    the receiver's instant, cut to its span there; each aggressor at every phase less launch offset for the
+    the sampling instant, cut to its span there; each aggressor at every phase less launch offset for the
     launches given (grid steps), cut to its own span (where any of those rows reaches SPAN_FRACTION of the
     victim's cursor)."""
 
@@ -363,7 +363,7 @@ class ChannelPulses:
         aggressors = [refined(a, self.lowest - 2, refine, lowest, count) for a in self.aggressors]
         spectra = LevelSpectra(victim, self.cursor, aggressors, bin_v)
         if not spectra.victim[n_phase // 2, spectra.cursor] > 0:
-            raise ModelError("the cursor at the receiver's instant must be positive (a swapped sign?)")
+            raise ModelError("the cursor at the sampling instant must be positive (a swapped sign?)")
         phases = np.arange(n_phase)
 
         def rows(shifts):
@@ -373,7 +373,7 @@ class ChannelPulses:
 
 
 def alignment_heights(spectra, n_phase, rows, pairs, noise_v, weights, log10_target=TARGET_LOG10_BER):
-    """Eye height at the target at the receiver's instant (the middle phase) for each pair of launch offsets;
+    """Eye height at the target at the sampling instant (the middle phase) for each pair of launch offsets;
     read on the phases where the victim's eye alone is open (aggressors only widen the levels), the instant
     among them, and the thresholds up to its cursor."""
     phases = np.arange(n_phase)
@@ -447,7 +447,7 @@ def channel_eye(model, channel, codes, noise_v, rj_s, dj_s, bin_v=BIN_V, refine=
     _, ber = error_rates(fine_spectra, phases, fine_rows(alignment), noise_v, weights)
     out = readings(ber, phases, n_phase // 2, step_s, bin_v, log10_target)
     if checked is not None and not checked[0] <= n_phase // 2 <= checked[-1]:
-        raise ModelError("the receiver's instant lies outside the phases the scan read")
+        raise ModelError("the sampling instant lies outside the phases the scan read")
     out.update({"span": pulses.span, "left_out_v": pulses.left_out_v,
                 "alignment_ui": tuple(s / FINE for s in alignment), "scan": scan})
     return out

@@ -110,49 +110,30 @@ def test_model_lock_follows_the_codes_and_is_cached():
     # a post1 tap takes the late tail down: the lock moves earlier
     with_post = corner.sampling_lock(model, "x", {"pre": 0, "main": 60, "post1": 25, "post2": 0})
     assert with_post < main_only - 2
-    assert corner.sampling_index(model, "x", corner.START_CODES) == int(round(main_only))
     assert len(model._instants) == 2
 
 
-def fake_training(model, locks, monkeypatch, settled=True):
-    """corner.train with the RTL replaced by a pass that adds one to post1 and the CDR by a table of locks by
-    post1 code."""
+def test_training_runs_once_at_the_peak_distortion_centre_and_reports_the_lock(monkeypatch, tmp_path):
     calls = []
 
-    def one_pass(model_, channels, instants, start, workdir):
-        calls.append({c: (instants[c], dict(start[c])) for c in channels})
-        return {c: {"settled": settled, "words": 100, "trace": [[0, start[c]]],
-                    "codes": {**start[c], "post1": start[c]["post1"] + 1}} for c in channels}
+    def one_pass(model_, channels, instants, start, workdir, offsets):
+        calls.append({c: (instants[c], dict(start[c]), offsets[c]) for c in channels})
+        return {c: {"settled": True, "words": 100, "trace": [[0, start[c]]],
+                    "codes": {**start[c], "post1": 7}} for c in channels}
+
+    class Model:
+        far = {"long": None}
     monkeypatch.setattr(corner, "_train_pass", one_pass)
-    monkeypatch.setattr(corner, "sampling_lock", lambda m, c, codes: locks[min(codes["post1"], len(locks) - 1)])
-    monkeypatch.setattr(corner, "equalised_centre", lambda m, c: (5, dict(corner.START_CODES), 0.1, (), 4))
-    return calls
-
-
-def test_training_retrains_until_the_instant_holds(monkeypatch, tmp_path):
-    calls = fake_training(None, [100.0, 110.2, 104.0, 104.6, 104.9], monkeypatch)
-    report = corner.train(None, ["long"], tmp_path)["long"]
-    # passes at 100, 110, 104 (lock 104.6 moved 0.6 < 1 step from 104): three passes, codes carried on
-    assert [c["long"][0] for c in calls] == [100, 110, 104]
-    assert [c["long"][1]["post1"] for c in calls] == [0, 1, 2]
-    assert report["words"] == 300 and report["settled"] and report["codes"]["post1"] == 3
-    assert report["index"] == 104 and report["lock"] == pytest.approx(104.6)
-    assert [p["words"] for p in report["passes"]] == [100, 100, 100]
-    assert [w for w, _ in report["trace"]] == [0, 100, 200]
-
-
-def test_training_that_never_holds_its_instant_fails(monkeypatch, tmp_path):
-    fake_training(None, [100.0, 110.0, 100.0, 110.0, 100.0, 110.0, 100.0], monkeypatch)
-    with pytest.raises(corner.ModelError):
-        corner.train(None, ["long"], tmp_path, max_passes=5)
-    with pytest.raises(corner.ModelError):
-        corner.train(None, ["long"], tmp_path, max_passes=0)
-
-
-def test_an_unsettled_pass_ends_the_training_unsettled(monkeypatch, tmp_path):
-    fake_training(None, [100.0, 110.0, 100.0], monkeypatch, settled=False)
-    report = corner.train(None, ["long"], tmp_path)["long"]
-    assert not report["settled"] and len(report["passes"]) == 1
+    monkeypatch.setattr(corner, "sampling_lock", lambda m, c, codes: 104.6 + codes["post1"])
+    monkeypatch.setattr(corner, "equalised_centre", lambda m, c: (97, {"pre": 1, "main": 60, "post1": 2, "post2": 3},
+                                                                 0.1, (5, 9), 90))
+    model = Model()
+    report = corner.train(model, ["long"], tmp_path)["long"]
+    assert calls == [{"long": (97, dict(corner.START_CODES), (5, 9))}]
+    assert report["index"] == 97 and report["peak"] == 90
+    assert report["lock"] == pytest.approx(111.6)          # at the trained codes, not the start codes
+    assert report["codes"]["post1"] == 7 and report["words"] == 100
+    assert corner.sampling_index(model, "long", report["codes"]) == 97
 
 
 def test_receiver_margin_and_opening_round_the_instant():

@@ -1,4 +1,4 @@
-"""The model bench's reading of the lane's window: the first bit it compares, read at the receiver's instant and at
+"""The model bench's reading of the lane's window: the first bit it compares, read at the sampling instant and at
 the best phase, on a synthetic corner model; a channel it lacks fails."""
 import importlib.util
 import sys
@@ -42,6 +42,6 @@ def test_lane_window_starts_where_the_lane_compares():
 
 def test_lane_window_of_a_swapped_link_or_a_missing_channel_fails():
     with pytest.raises(corner.ModelError):
-        model_bench.lane_window_eye(long_model(gain=-0.5), CODES)     # the CDR finds no positive cursor
+        model_bench.lane_window_eye(long_model(gain=-0.5), CODES)     # no positive cursor
     with pytest.raises(corner.ModelError):
         model_bench.lane_window_eye(synthetic.synthetic_model(gain=0.5, aggressor=True), CODES)   # 'x' only
