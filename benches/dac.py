@@ -1,7 +1,9 @@
-"""DAC bench: main (unit 2, 6 bits) and side (unit 1, 5 bits) idac current against code, tail held at 0.15-0.5 V,
-nominal and over fixed mismatch seeds (delvtrand per device instance, the specification's 10 mV sigma)."""
+"""DAC bench: main (idac, unit 2, 6 bits) and side (idac5, unit 1, 5 bits) current against code, tail held at 0.15-0.5 V,
+nominal and over fixed mismatch seeds (delvtrand per device instance, the specification's 10 mV sigma); and the
+regulation loop's phase margin (.ac, loop broken at the OTA's input gates) of main, post1 and side at every code."""
 import argparse
 import os
+import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -9,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from txslice import mismatch, spice  # noqa: E402
-from txslice.slice import IREF, LSB, BITS_OF, dac_code_nets, dac_unit  # noqa: E402
+from txslice import measure, mismatch, spice  # noqa: E402
+from txslice.slice import IREF, LSB, BITS_OF, dac_cell, dac_code_nets, dac_unit  # noqa: E402
 
 TAIL_VOLTS = (0.15, 0.3, 0.5)
 MIN_CODE = 4          # nominal error from here up: below it an LSB of leakage is a large fraction, not a gain error
@@ -21,6 +23,13 @@ RAIL_MARGIN = 30e-3   # cascode gate within this of a rail: the OTA has run out 
 DACS = (("main", dac_unit("main"), BITS_OF["main"], LSB["main"]),
         ("side", dac_unit("pre"), BITS_OF["pre"], LSB["pre"]))   # pre and post2 are alike; post1 is main's unit
 COLUMNS = ["code", "i_main", "i_side", "dx_main", "dx_side", "gcas_main", "gcas_side"]
+CELL = {6: "idac", 5: "idac5"}
+# the regulation loop: post1 is idac5 at main's unit, so its loop differs from both
+LOOP_DACS = (("main", dac_cell("main"), dac_unit("main"), BITS_OF["main"]),
+             ("post1", dac_cell("post1"), dac_unit("post1"), BITS_OF["post1"]),
+             ("side", dac_cell("pre"), dac_unit("pre"), BITS_OF["pre"]))
+LOOP_FREQ = (1e3, 1e10, 20)    # Hz: .ac from, to, points a decade
+PM_MIN = 45.0                  # deg, the loop's phase margin aimed at
 
 
 def corner_vdd(corner):
@@ -50,10 +59,10 @@ def build_deck(corner, vdd, table, points=None, nodeset=None, dump=False):
         lines.append(f"vcode{b} code{b} 0 0")     # bench code level of bit b, at vdd or 0 (static per point)
         lines.append(f"vcodeb{b} codeb{b} 0 0")   # and its complement
     for name, unit, bits, _ in DACS:
-        cbits = dac_code_nets("code", bits, high="vdd", low="0")
+        cbits = dac_code_nets("code", bits)
         lines += [f"iref_{name} vdd ref_{name} {IREF}",       # bench reference current, one per DAC as in the lane
                   f"vam_{name} tail t_{name} 0",
-                  f"x{name} ref_{name} {cbits} t_{name} vdd 0 idac unit={unit}"]
+                  f"x{name} ref_{name} {cbits} t_{name} vdd 0 {CELL[bits]} unit={unit}"]
     values = ["i(vam_main)", "i(vam_side)", f"v(xmain.x)-v(xmain.{REG_REF})", f"v(xside.x)-v(xside.{REG_REF})",
               "v(xmain.gcas)", "v(xside.gcas)"]
     # 1 Gohm from every node to ground, as the driver bench's DC decks: without it Newton ran to NaN from zero at
@@ -180,16 +189,122 @@ def run_seed(corner, vdd, seed, guesses, workdir):
         return None, str(exc)
 
 
+def loop_cell(netlist, cell):
+    """The cell's subcircuit as <cell>_loop with one more pin, inj: the OTA's input gates (the two devices whose
+    gate is the mirror drain x) moved to a node xota that a 1 MH inductor ties to x at DC (the operating point
+    holds) and a 1 F capacitor drives from inj above ~1 mHz. The gates draw no current, so the break leaves the
+    loop's impedances but those gates' ~3 fF on x. A cell without exactly two such gates raises."""
+    m = re.search(rf"(?ims)^\.subckt\s+{cell}\s+(.*?)^\.ends\b[^\n]*", netlist)
+    if not m:
+        raise spice.SpiceError(f"no subcircuit {cell} in the netlist")
+    lines = m.group(0).splitlines()
+    head = lines[0].split()
+    if "params:" not in head:
+        raise spice.SpiceError(f"{cell}: no params on its .subckt line")
+    at = head.index("params:")
+    head = [".subckt", f"{cell}_loop"] + head[2:at] + ["inj"] + head[at:]      # inj last, after vss
+    body, moved = [], 0
+    for line in lines[1:-1]:
+        words = line.split()
+        if words and words[0].lower().startswith("npx_") and len(words) > 2 and words[2] == "x":
+            words[2] = "xota"
+            line, moved = " ".join(words), moved + 1
+        body.append(line)
+    if moved != 2:
+        raise spice.SpiceError(f"{cell}: found {moved} OTA input gates on x, expected 2")
+    return "\n".join([" ".join(head)] + body + ["Lbreak x xota 1e6", "Cinject xota inj 1", f".ends {cell}_loop"]) + "\n"
+
+
+LOOP_START = (0.3, 32)    # (tail, code) whose operating point starts every point of the loop deck
+
+
+def loop_deck(corner, vdd, wrfile, points=None, nodeset=None, dump=None):
+    """Each LOOP_DACS cell broken as loop_cell says, on its own tail source, with 1 V ac on inj; the loop gain
+    T = -v(x) / v(xota) of each into wrfile_<tail mV>_<code>.txt (real, imaginary) for every (tail, code >= 1).
+    nodeset: {node: volts} starting each operating point; dump: a file name, and the deck is instead the
+    operating point of LOOP_START alone with every node's voltage written there."""
+    netlist = spice._inline_cell_includes(spice.cells(["idac"]))
+    lines = ["* idac regulation loop gain", spice.header(None if os.environ.get("SIGNOFF_HEADER") else corner),
+             *[loop_cell(netlist, cell) for cell in sorted({c for _, c, _, _ in LOOP_DACS})],
+             "vsup vdd 0 {vdd}", "vtail tail 0 0.3"]
+    for b in range(6):
+        lines += [f"vcode{b} code{b} 0 0", f"vcodeb{b} codeb{b} 0 0"]
+    vectors = []
+    for name, cell, unit, bits in LOOP_DACS:
+        lines += [f"iref_{name} vdd ref_{name} {IREF}", f"vinj_{name} inj_{name} 0 0 ac 1",
+                  f"x{name} ref_{name} {dac_code_nets('code', bits)} tail vdd 0 inj_{name} {cell}_loop unit={unit}"]
+        vectors += [f"t{name}_re", f"t{name}_im"]
+    # rshunt as the DC deck; from zero the op failed at fast (0.5 V, code 63) after gmin and source stepping, so
+    # every point starts from LOOP_START's solution (the OTA's and bias nodes move little with code and tail)
+    lines.append(".options rshunt=1e9")
+    lines += spice.nodeset_lines(nodeset or {})
+    lines.append(".control")
+    if dump:
+        points = [LOOP_START]
+    for vt, code in [(vt, c) for vt in TAIL_VOLTS for c in range(1, 64)] if points is None else points:
+        lines.append(f"alter vtail dc={vt}")
+        lines += [f"alter vcode{b} dc={vdd if code >> b & 1 else 0}" for b in range(6)]
+        lines += [f"alter vcodeb{b} dc={0 if code >> b & 1 else vdd}" for b in range(6)]
+        if dump:
+            lines += ["op", "set width=1000", f"print all > {dump}"]
+            break
+        lines.append(f"ac dec {LOOP_FREQ[2]} {LOOP_FREQ[0]:g} {LOOP_FREQ[1]:g}")
+        for name, *_ in LOOP_DACS:
+            lines += [f"let t{name} = -v(x{name}.x) / v(x{name}.xota)",
+                      f"let t{name}_re = real(t{name})", f"let t{name}_im = imag(t{name})"]
+        lines.append(spice.wrdata_lines(f"{wrfile}_{round(vt * 1000)}_{code}.txt", vectors).rstrip())
+    lines += ["echo DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n", vectors
+
+
+def loop_figures(read):
+    """Worst phase margin of each LOOP_DACS cell over the tails and its codes (5-bit cells: codes 1-31), from
+    read(tail, code) -> (freq, {vector: values}); also the worst over all and the point it lies at."""
+    fig, where = {}, {}
+    for name, _, _, bits in LOOP_DACS:
+        worst = (np.inf, None, None)
+        for vt in TAIL_VOLTS:
+            for code in range(1, 2 ** bits):
+                freq, cols = read(vt, code)
+                pm, fc = measure.phase_margin(freq, cols[f"t{name}_re"] + 1j * cols[f"t{name}_im"])
+                if pm < worst[0]:
+                    worst = (pm, fc, f"code {code} tail {vt}")
+        fig[f"dac_loop_pm_{name}_deg"] = worst[0]
+        fig[f"dac_loop_fc_{name}_mhz"] = worst[1] / 1e6
+        where[name] = worst[2]
+    fig["dac_loop_pm_min_deg"] = min(fig[f"dac_loop_pm_{n}_deg"] for n, *_ in LOOP_DACS)
+    fig["dac_loop_pm_below_min"] = int(fig["dac_loop_pm_min_deg"] < PM_MIN)
+    return fig, where
+
+
+def run_loop(corner, vdd, workdir):
+    deck, _ = loop_deck(corner, vdd, "loop", dump="loop_nodes.txt")
+    spice.run(deck, workdir, "dac_loop_start")
+    deck, vectors = loop_deck(corner, vdd, "loop", nodeset=spice.read_nodes(workdir / "loop_nodes.txt"))
+    spice.run(deck, workdir, "dac_loop")
+    return loop_figures(lambda vt, code: spice.read_wrdata(workdir / f"loop_{round(vt * 1000)}_{code}.txt", vectors))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spice.corner_name())
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first N of the fixed seeds")
     parser.add_argument("--table", action="store_true", help="also print every nominal point")
     parser.add_argument("--jobs", type=int, default=1, help="seeds run side by side, one ngspice thread each")
+    parser.add_argument("--loop-only", action="store_true", help="the regulation loop's phase margin alone")
     args = parser.parse_args()
     workdir = Path(os.environ.get("SIGNOFF_DIR") or Path(__file__).resolve().parent.parent / "build/dac" / args.corner)
     vdd = corner_vdd(args.corner)
     try:
+        for stale in list(workdir.glob("nodes_*.txt")) + list(workdir.glob("loop_*.txt")):   # read from this run alone
+            stale.unlink()
+        loop_fig, loop_where = run_loop(args.corner, vdd, workdir)
+        if args.loop_only:
+            print("# loop broken at the OTA's input gates (1 MH to x, 1 F from 1 V ac); worst margin at "
+                  + ", ".join(f"{n} {w}" for n, w in loop_where.items()))
+            for name, value in loop_fig.items():
+                print(f"{name} = {value:.4g}")
+            return 0
         for stale in workdir.glob("nodes_*.txt"):      # a dump is read only from this run
             stale.unlink()
         deck = build_deck(args.corner, vdd, "nominal", dump=True)
@@ -212,7 +327,8 @@ def main():
         seed_fig, where = seed_figures(point_sets, vdd)
         seed_fig["dac_seed_runs_failed"] = len(failed)
         fig.update(seed_fig)
-    except (spice.SpiceError, mismatch.MismatchError) as exc:
+        fig.update(loop_fig)
+    except (spice.SpiceError, mismatch.MismatchError, measure.MeasureError) as exc:
         print(f"dac: {exc}", file=sys.stderr)
         return 1
     if args.table:
@@ -220,6 +336,7 @@ def main():
             print(f"# {vt:.3f} {code:2d} {1e3 * p['i_main']:8.4f} {1e3 * p['i_side']:8.4f}")
     print(f"# seeds {SEEDS[0]}..{SEEDS[args.seeds - 1]}, delvtrand N(0, {1e3 * mismatch.SIGMA:g} mV) per device instance; "
           f"worst error at {where['worst_at']}, smallest step at {where['step_at']}, lost regulation: {where['lost']}")
+    print("# loop broken at the OTA's input gates; worst phase margin at " + ", ".join(f"{n} {w}" for n, w in loop_where.items()))
     for seed, why in failed.items():
         print(f"# seed {seed} did not run to its end: {why}")
     for name, value in fig.items():

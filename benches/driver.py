@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from txslice import measure, mismatch, spice, stimulus  # noqa: E402
-from txslice.slice import BITS_OF, FRAME, IREF, SIZE, TAPS, UI, dac_code_nets, dac_unit  # noqa: E402
+from txslice.slice import BITS_OF, FRAME, IREF, SIZE, TAPS, UI, dac_cell, dac_code_nets, dac_unit  # noqa: E402
 
 T0 = 50e-12                  # first ph0 rising 50% crossing at the bench source
 CLOCK_EDGE = 15e-12          # bench phase edges (0-100%), through 50 ohm
@@ -108,7 +108,7 @@ def tap_path(tap, sources, pads):
     return lines + [f"xmux_{tap} {d} {db} {PHASES} {tap}_mp {tap}_mn vdd vss cmlmux4 size={SIZE[tap]}",
                     f"xsw_{tap} {tap}_mp {tap}_mn {tap}_tail {pads} vdd vss outsw size={SIZE[tap]}",
                     f"iref_{tap} vdd iref_{tap} {IREF}",
-                    f"xdac_{tap} iref_{tap} {cbits} {tap}_tail vdd vss idac unit={UNIT[tap]}"]
+                    f"xdac_{tap} iref_{tap} {cbits} {tap}_tail vdd vss {dac_cell(tap)} unit={UNIT[tap]}"]
 
 
 def build_deck(corner, vdd, t_stop, delay, wrfile_launch, wrfile_deemph):

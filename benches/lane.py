@@ -16,7 +16,7 @@ import trim as trim_bench  # noqa: E402
 from model import corner as corner_model  # noqa: E402
 from txslice import aggressor, measure, spice, stimulus  # noqa: E402
 from txslice.slice import (BIT_RATE, BITS_OF, IREF, LSB, SIZE, TAPS, TRIM_BITS, UI,  # noqa: E402
-                           WORD, dac_code_ties, dac_unit)
+                           WORD, dac_cell, dac_code_ties, dac_unit)
 
 # Every bench edge (phases, words, aggressors) is 20 ps (0-100%) and centred on a multiple of 50 ps. The sources
 # are B sources with pwl(time): a V source's PWL or pulse corner is a breakpoint, which restarts the step small.
@@ -68,7 +68,7 @@ def slice_netlist(codes, trim):
         lines.append(f"xsw_{tap} {tap}_mp {tap}_mn {tap}_tail {pads} vdd vss outsw size={size}")
         cbits = dac_code_ties(codes[tap], BITS_OF[tap])   # raises for a code that does not fit
         unit = dac_unit(tap)
-        lines.append(f"xdac_{tap} iref_{tap} {cbits} {tap}_tail vdd vss idac unit={unit}")
+        lines.append(f"xdac_{tap} iref_{tap} {cbits} {tap}_tail vdd vss {dac_cell(tap)} unit={unit}")
     lines.append("xterm padp padn vdd vss term")
     return "\n".join(lines) + "\n"
 

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from txslice import measure, spice, stimulus  # noqa: E402
-from txslice.slice import dac_code_nets, dac_code_ties  # noqa: E402
+from txslice.slice import dac_cell, dac_code_nets, dac_code_ties  # noqa: E402
 
 UI = 50e-12
 BIT_RATE = 1 / UI
@@ -29,7 +29,9 @@ TAPS = (("pre", 1, 1, 5, 1, -1, 30),
 SWING_CODES = {"pre": 0, "main": 60, "post1": 0, "post2": 0}
 ENERGY_CODES = {name: code for name, _, _, _, _, _, code in TAPS}
 # output impedance: every tap at full scale into one pad (12.5 mA, the pad's lowest level), and at the
-# max de-emphasis setting of the driver bench (main 60, post1 and post2 31, pre 0: 10.65 mA)
+# max de-emphasis setting of the driver bench (main 60, post1 and post2 31, pre 0: 10.65 mA), which is the
+# logic's code cap (2 main + 2 post1 + pre + post2 = 213); at each, the headroom (Vds - Vdsat) of the ON
+# switches and the DAC cascodes
 ZOUT_CODES = {"full": {"pre": 31, "main": 63, "post1": 31, "post2": 31},
               "deemph": {"pre": 0, "main": 60, "post1": 31, "post2": 31}}
 ZOUT_FREQS = (1e6, 1e7, 1e8, 3e8, 1e9, 3e9, 1e10, 2e10)   # Hz, the points printed
@@ -66,8 +68,8 @@ def build_deck(corner, vdd, bits):
         lines.append(f"Xsw_{name} g_{name}_p g_{name}_n tail_{name} {outp} {outn} vdd gnd_ip outsw size={size}")
         lines.append(f"vtail_{name} tail_{name} dtail_{name} 0")   # tail current sense
         lines.append(f"iref_{name} vdd ref_{name} 50u")
-        code_pins = dac_code_nets(f"c_{name}", nbits, high="vdd", low="gnd_ip")
-        lines.append(f"Xdac_{name} ref_{name} {code_pins} dtail_{name} vdd gnd_ip idac unit={unit}")
+        code_pins = dac_code_nets(f"c_{name}", nbits)
+        lines.append(f"Xdac_{name} ref_{name} {code_pins} dtail_{name} vdd gnd_ip {dac_cell(name)} unit={unit}")
         for b in range(nbits):
             lines.append(f"vcode{b}_{name} c_{name}{b} 0 0")
             lines.append(f"vcodeb{b}_{name} c_{name}b{b} 0 0")
@@ -103,9 +105,44 @@ def zout_deck(corner, vdd, codes):
         lines.append(f"Xsw_{name} g_{name}_p g_{name}_n tail_{name} {outp} {outn} vdd 0 outsw size={size}")
         lines.append(f"iref_{name} vdd ref_{name} 50u")
         pins = dac_code_ties(codes[name], nbits, high="vdd", low="0")
-        lines.append(f"Xdac_{name} ref_{name} {pins} tail_{name} vdd 0 idac unit={unit}")
-    lines += [".control", "op", "let vlow = v(padn)", "echo padlow = $&vlow", "echo DONE", ".endc", ".end"]
+        lines.append(f"Xdac_{name} ref_{name} {pins} tail_{name} vdd 0 {dac_cell(name)} unit={unit}")
+    # 1 Gohm from every node to ground, as the driver's and dac benches' DC decks: with idac5 the forced-pad
+    # deck's operating point at slow failed from zero without it (1 Gohm beside a |Zout| of 100-300 ohm)
+    lines.append(".options rshunt=1e9")
+    lines += [".control", "op", "let vlow = v(padn)", "echo padlow = $&vlow"] + headroom_lines() + ["echo DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def headroom_lines():
+    """Vds - Vdsat of each tap's ON switch (main: Nsw_p on padn; side taps: Nsw_n on padn) and of its DAC's
+    cascode, echoed as sw_<tap> and cas_<tap>: below zero the device is in triode."""
+    lines = []
+    for name, _, _, _, _, sign, _ in TAPS:
+        on = "nsw_p" if sign > 0 else "nsw_n"
+        lines += [f"let sw_{name} = v(padn) - v(tail_{name}) - @n.xsw_{name}.{on}[vdssat]",
+                  f"let cas_{name} = v(tail_{name}) - v(xdac_{name}.x) - @n.xdac_{name}.ncas[vdssat]",
+                  f"echo sw_{name} = $&sw_{name}", f"echo cas_{name} = $&cas_{name}"]
+    return lines
+
+
+HEADROOM = [f"{kind}_{name}" for name, *_ in TAPS for kind in ("sw", "cas")]
+
+
+def headroom_worst(room, codes, kind):
+    """Smallest Vds - Vdsat of one kind of device ("sw": the ON switches, "cas": the DAC cascodes) over the taps
+    that carry current (a tap at code 0 has no saturation to keep); a missing or non-finite value raises."""
+    if kind not in ("sw", "cas"):
+        raise measure.MeasureError(f"no device kind {kind!r}")
+    values = []
+    for name, *_ in TAPS:
+        v = room.get(f"{kind}_{name}")
+        if v is None or not np.isfinite(v):
+            raise measure.MeasureError(f"no headroom figure {kind}_{name}")
+        if codes[name] > 0:
+            values.append(v)
+    if not values:
+        raise measure.MeasureError("every tap is at code 0")
+    return float(min(values))
 
 
 def zout_ac_deck(op_deck, v_pad, wrfile):
@@ -212,6 +249,11 @@ def main():
             op_deck = zout_deck(args.corner, vdd, codes)
             log = spice.run(op_deck, workdir, f"zout_op_{setting}")
             v_low = spice.measures(log, ["padlow"])["padlow"]
+            room = spice.measures(log, HEADROOM)
+            figures[f"headroom_{setting}_switch_main_v"] = room["sw_main"]
+            figures[f"headroom_{setting}_cascode_main_v"] = room["cas_main"]
+            for kind, what in (("sw", "switch"), ("cas", "cascode")):
+                figures[f"headroom_{setting}_{what}_worst_v"] = headroom_worst(room, codes, kind)
             log = spice.run(zout_ac_deck(op_deck, v_low, f"zout_{setting}.txt"), workdir, f"zout_{setting}")
             f, z = spice.read_wrdata(workdir / f"zout_{setting}.txt", ["zre", "zim"])
             points, zfig = zout_figures(f, z["zre"], z["zim"])

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from txslice import measure, spice, stimulus
-from txslice.slice import (BITS_OF, FRAME, IREF, SIZE, SLOTS, TAPS, TRIM_CENTRE, TRIM_BITS, UI, dac_code_nets,
-                           dac_code_ties, dac_unit)
+from txslice.slice import (BITS_OF, FRAME, IREF, SIZE, SLOTS, TAPS, TRIM_CENTRE, TRIM_BITS, UI, dac_cell,
+                           dac_code_nets, dac_code_ties, dac_unit)
 
 T0 = 50e-12                  # first ph0 rising 50% crossing at the bench source
 CLOCK_EDGE = 15e-12          # bench phase edges (0-100%), through 50 ohm
@@ -69,7 +69,7 @@ def dac_deck():
     for tap in TAPS:
         lines.append(f"iref_{tap} vdd iref_{tap} {IREF}")
         bits = dac_code_nets(f"c_{tap}", BITS_OF[tap])
-        lines.append(f"xdac_{tap} iref_{tap} {bits} tail_{tap} vdd vss idac unit={dac_unit(tap)}")
+        lines.append(f"xdac_{tap} iref_{tap} {bits} tail_{tap} vdd vss {dac_cell(tap)} unit={dac_unit(tap)}")
         lines.append(f"vam_{tap} tailnode tail_{tap} 0")      # ammeter: current the DAC sinks
         lines += [f"vc_{tap}{b} c_{tap}{b} 0 0" for b in range(BITS_OF[tap])]
         lines += [f"vcb_{tap}{b} c_{tap}b{b} 0 0" for b in range(BITS_OF[tap])]
@@ -232,7 +232,7 @@ def output_stage_lines(tap_ui_bits, delay, codes, t_stop):
         lines.append(f"iref_{tap} vdd iref_{tap} {IREF}")
         code = codes[tap]
         cbits = dac_code_ties(code, BITS_OF[tap])
-        lines.append(f"xdac_{tap} iref_{tap} {cbits} {tap}_tail vdd vss idac unit={dac_unit(tap)}")
+        lines.append(f"xdac_{tap} iref_{tap} {cbits} {tap}_tail vdd vss {dac_cell(tap)} unit={dac_unit(tap)}")
     lines += ["xterm padp padn vdd vss term", f"cpad_p padp 0 {PAD_C:.4g}", f"cpad_n padn 0 {PAD_C:.4g}",
               f"rline_p padp vfar {LINE_R}", f"rline_n padn vfar {LINE_R}"]
     return lines
@@ -326,7 +326,7 @@ def compression_deck():
         lines.append(f"bref_{tap} vdd iref_{tap} i={IREF}*v(scale)   ; bench reference, scaled with vscale")
         code = PULSE_CODES[tap]
         cbits = dac_code_ties(code, BITS_OF[tap])
-        lines.append(f"xdac_{tap} iref_{tap} {cbits} {tap}_dtail vdd vss idac unit={dac_unit(tap)}")
+        lines.append(f"xdac_{tap} iref_{tap} {cbits} {tap}_dtail vdd vss {dac_cell(tap)} unit={dac_unit(tap)}")
     lines += ["xterm padp padn vdd vss term", f"rline_p padp vfar {LINE_R}", f"rline_n padn vfar {LINE_R}"]
     control = []
     step = COMPRESSION_SCALE / (COMPRESSION_POINTS - 1)

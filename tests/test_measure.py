@@ -388,3 +388,64 @@ def test_window_average_garbled_input_fails():
         measure.window_average(t, np.ones(10), 1e-10, 2e-10)
     with pytest.raises(measure.MeasureError):
         measure.window_average(t, np.r_[np.ones(10), np.nan], 1e-10, 2e-10)
+
+
+def two_pole_loop(freq, a0, p1, p2):
+    s = 1j * np.asarray(freq)
+    return a0 / ((1 + s / p1) * (1 + s / p2))
+
+
+def two_pole_answer(a0, p1, p2):
+    """Unity crossing and margin of a0 / ((1 + jf/p1)(1 + jf/p2)) in closed form: |T|^2 = 1 is a quadratic in f^2."""
+    b, c = 1 / p1 ** 2 + 1 / p2 ** 2, 1 - a0 ** 2
+    f2 = (-b + np.sqrt(b ** 2 - 4 * c / (p1 * p2) ** 2)) / (2 / (p1 * p2) ** 2)
+    fc = np.sqrt(f2)
+    return 180 - np.degrees(np.arctan(fc / p1) + np.arctan(fc / p2)), fc
+
+
+@pytest.mark.parametrize("p2", [2e6, 1e7, 4e7])
+def test_phase_margin_of_a_two_pole_loop(p2):
+    freq = np.logspace(2, 10, 321)
+    pm, fc = measure.phase_margin(freq, two_pole_loop(freq, 1000, 1e4, p2))
+    want_pm, want_fc = two_pole_answer(1000, 1e4, p2)
+    assert pm == pytest.approx(want_pm, abs=0.5) and fc == pytest.approx(want_fc, rel=0.02)
+
+
+def test_phase_margin_sees_a_factor_of_two_in_the_second_pole():
+    freq = np.logspace(2, 10, 321)
+    low, _ = measure.phase_margin(freq, two_pole_loop(freq, 1000, 1e4, 5e6))
+    high, _ = measure.phase_margin(freq, two_pole_loop(freq, 1000, 1e4, 1e7))
+    assert low == pytest.approx(38.8, abs=0.5) and high == pytest.approx(51.9, abs=0.5)
+
+
+def test_phase_margin_takes_the_worst_of_several_crossings():
+    # one pole crossing at 10 MHz (margin 90), then a Q = 8 resonance at 50 MHz lifts |T| over 1 again: the
+    # second fall through 1 has the smaller margin
+    freq = np.logspace(2, 10, 4001)
+    s = 1j * freq
+    f0, q = 5e7, 8
+    t = 1000 / (1 + s / 1e4) / (1 + s / (q * f0) + (s / f0) ** 2)
+    pm, fc = measure.phase_margin(freq, t)
+    db = 20 * np.log10(np.abs(t))
+    falls = np.nonzero((db[:-1] >= 0) & (db[1:] < 0))[0]
+    assert falls.size == 2 and fc > freq[falls[0] + 1]
+    assert pm == pytest.approx(180 + np.degrees(np.unwrap(np.angle(t)))[falls[1]], abs=1.0) and pm < 30
+
+
+def test_phase_margin_refuses_a_positive_feedback_sign():
+    freq = np.logspace(2, 10, 321)
+    with pytest.raises(MeasureError, match="sign"):
+        measure.phase_margin(freq, -two_pole_loop(freq, 1000, 1e4, 1e7))
+
+
+@pytest.mark.parametrize("freq, gain", [
+    (np.logspace(2, 10, 50), two_pole_loop(np.logspace(2, 10, 50), 0.5, 1e4, 1e7)),    # no gain to cross
+    (np.logspace(2, 5, 50), two_pole_loop(np.logspace(2, 5, 50), 1e6, 1e4, 1e7)),      # never falls to 1
+    (np.logspace(10, 2, 50), two_pole_loop(np.logspace(10, 2, 50), 1000, 1e4, 1e7)),   # swapped order
+    (np.logspace(2, 10, 50), None),                                                     # missing
+    (np.logspace(2, 10, 50), np.full(50, np.nan)),                                      # garbled
+    (np.logspace(2, 10, 49), two_pole_loop(np.logspace(2, 10, 50), 1000, 1e4, 1e7)),   # lengths differ
+])
+def test_phase_margin_bad_inputs_raise(freq, gain):
+    with pytest.raises(MeasureError):
+        measure.phase_margin(freq, gain)

@@ -258,3 +258,74 @@ def test_seed_decks_are_the_mismatch_pass_of_each_point():
         assert decks[k] == direct
     assert decks[0] != decks[1]
     assert all(d.count(".options rshunt=1e9\n") == 1 for d in decks[:3])   # once, before the nodeset
+
+
+def test_loop_cell_breaks_both_ota_gates_and_adds_the_injection_pin():
+    text = (ROOT / "circuits" / "idac.sp").read_text()
+    for cell in ("idac", "idac5"):
+        loop = dac.loop_cell(text, cell)
+        head = loop.splitlines()[0].split()
+        assert head[1] == f"{cell}_loop" and head[head.index("params:") - 1] == "inj"
+        gates = [l.split()[2] for l in loop.splitlines() if l.lower().startswith("npx_")]
+        assert gates == ["xota", "xota"]
+        assert "Lbreak x xota 1e6" in loop and "Cinject xota inj 1" in loop
+
+
+def test_loop_cell_without_its_ota_gates_or_cell_fails():
+    text = (ROOT / "circuits" / "idac.sp").read_text()
+    with pytest.raises(spice.SpiceError, match="OTA input gates"):
+        dac.loop_cell(text.replace("Npx_b da x", "Npx_b da xx"), "idac")
+    with pytest.raises(spice.SpiceError, match="no subcircuit"):
+        dac.loop_cell(text, "idac7")
+
+
+def loop_reader(p2_of, bad=None):
+    """read(tail, code) for loop_figures: each DAC a two-pole loop whose second pole p2_of(name, tail, code) sets
+    its margin; bad = (tail, code) gives a garbled sweep there."""
+    freq = np.logspace(3, 10, 141)
+
+    def read(vt, code):
+        cols = {}
+        for name, *_ in dac.LOOP_DACS:
+            t = 1000 / ((1 + 1j * freq / 1e4) * (1 + 1j * freq / p2_of(name, vt, code)))
+            if bad == (vt, code):
+                t = np.full(freq.size, np.nan)
+            cols[f"t{name}_re"], cols[f"t{name}_im"] = t.real, t.imag
+        return freq, cols
+    return read
+
+
+def test_loop_figures_pick_the_worst_code_and_dac_in_both_orders():
+    # margin 38.8 deg where p2 = 5 MHz, 51.9 deg at 10 MHz (closed form, tests/test_measure.py)
+    fig, where = dac.loop_figures(loop_reader(lambda n, vt, c: 5e6 if (n, vt, c) == ("post1", 0.5, 2) else 1e7))
+    assert fig["dac_loop_pm_post1_deg"] == pytest.approx(38.8, abs=0.5) and where["post1"] == "code 2 tail 0.5"
+    assert fig["dac_loop_pm_main_deg"] == pytest.approx(51.9, abs=0.5)
+    assert fig["dac_loop_pm_min_deg"] == pytest.approx(38.8, abs=0.5) and fig["dac_loop_pm_below_min"] == 1
+    fig, where = dac.loop_figures(loop_reader(lambda n, vt, c: 5e6 if (n, vt, c) == ("main", 0.15, 63) else 1e7))
+    assert where["main"] == "code 63 tail 0.15" and fig["dac_loop_pm_min_deg"] == pytest.approx(38.8, abs=0.5)
+    fig, _ = dac.loop_figures(loop_reader(lambda n, vt, c: 1e8))
+    assert fig["dac_loop_pm_below_min"] == 0
+
+
+def test_loop_figures_read_five_bit_dacs_to_31_only_and_fail_on_a_garbled_sweep():
+    # a side-DAC loop past its 31 codes is never read: the poor margin put there does not show
+    fig, _ = dac.loop_figures(loop_reader(lambda n, vt, c: 5e6 if n == "side" and c >= 32 else 1e7))
+    assert fig["dac_loop_pm_side_deg"] == pytest.approx(51.9, abs=0.5)
+    with pytest.raises(measure.MeasureError):
+        dac.loop_figures(loop_reader(lambda n, vt, c: 1e7, bad=(0.3, 17)))
+
+
+def test_headroom_worst_skips_taps_at_code_zero_and_keeps_kinds_apart():
+    room = {f"{k}_{n}": 0.05 for n in ("pre", "main", "post1", "post2") for k in ("sw", "cas")}
+    codes = {"pre": 0, "main": 60, "post1": 31, "post2": 31}
+    assert outstage.headroom_worst(dict(room, sw_pre=-0.2), codes, "sw") == pytest.approx(0.05)   # pre off
+    assert outstage.headroom_worst(dict(room, cas_post2=-0.01), codes, "cas") == pytest.approx(-0.01)
+    assert outstage.headroom_worst(dict(room, cas_post2=-0.01), codes, "sw") == pytest.approx(0.05)
+    assert outstage.headroom_worst(dict(room, sw_main=-0.04, sw_post1=-0.02), codes, "sw") == pytest.approx(-0.04)
+    assert outstage.headroom_worst(dict(room, sw_main=-0.02, sw_post1=-0.04), codes, "sw") == pytest.approx(-0.04)
+    with pytest.raises(measure.MeasureError):
+        outstage.headroom_worst({k: v for k, v in room.items() if k != "cas_main"}, codes, "cas")
+    with pytest.raises(measure.MeasureError):
+        outstage.headroom_worst(dict(room, sw_post1=float("nan")), codes, "sw")
+    with pytest.raises(measure.MeasureError):
+        outstage.headroom_worst(room, codes, "gate")

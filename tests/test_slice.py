@@ -1,7 +1,7 @@
-"""The slice's shared constants and idac's code pins."""
+"""The slice's shared constants and the DACs' code pins (idac 6 bits, idac5 5 bits)."""
 import pytest
 
-from txslice.slice import dac_code_nets, dac_code_ties
+from txslice.slice import dac_cell, dac_code_nets, dac_code_ties
 
 
 def test_code_ties_true_then_complement():
@@ -10,17 +10,34 @@ def test_code_ties_true_then_complement():
                                            "vss", "vdd", "vss", "vdd", "vdd", "vdd"]
 
 
-def test_code_ties_side_dac_top_bit_off():
-    pins = dac_code_ties(31, 5, high="vdd", low="0").split()
-    assert pins[:6] == ["vdd"] * 5 + ["0"] and pins[6:] == ["0"] * 5 + ["vdd"]
+def test_code_ties_side_dac_has_five_bits():
+    # idac5: ten pins, no bit 5 to tie off
+    pins = dac_code_ties(30, 5, high="vdd", low="0").split()
+    assert pins == ["0", "vdd", "vdd", "vdd", "vdd", "vdd", "0", "0", "0", "0"]
 
 
-@pytest.mark.parametrize("code, bits", [(32, 5), (64, 6), (-1, 6)])
+@pytest.mark.parametrize("code, bits", [(32, 5), (64, 6), (-1, 6), (3, 4), (3, 7)])
 def test_code_ties_refuse_codes_past_their_bits(code, bits):
     with pytest.raises(ValueError):
         dac_code_ties(code, bits)
 
 
-def test_code_nets_drive_both_polarities_and_tie_the_rest_off():
-    assert dac_code_nets("c_pre", 5).split() == (
-        [f"c_pre{b}" for b in range(5)] + ["vss"] + [f"c_preb{b}" for b in range(5)] + ["vdd"])
+def test_code_nets_drive_both_polarities():
+    assert dac_code_nets("c_pre", 5).split() == [f"c_pre{b}" for b in range(5)] + [f"c_preb{b}" for b in range(5)]
+    assert dac_code_nets("c_main", 6).split() == [f"c_main{b}" for b in range(6)] + [f"c_mainb{b}" for b in range(6)]
+    with pytest.raises(ValueError):
+        dac_code_nets("c_x", 4)
+
+
+def test_dac_cell_by_bits():
+    assert [dac_cell(t) for t in ("pre", "main", "post1", "post2")] == ["idac5", "idac", "idac5", "idac5"]
+
+
+def test_cells_pins_match_the_code_nets():
+    # each cell's .subckt line: iref, 2 x bits code pins, tail, vdd, vss
+    from txslice.spice import ROOT
+    text = (ROOT / "circuits" / "idac.sp").read_text()
+    for cell, bits in (("idac", 6), ("idac5", 5)):
+        head = next(l for l in text.splitlines() if l.lower().startswith(f".subckt {cell} "))
+        pins = head.split("params:")[0].split()[2:]
+        assert pins == ["iref"] + dac_code_nets("c", bits).split() + ["tail", "vdd", "vss"]

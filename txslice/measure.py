@@ -324,6 +324,39 @@ def loss_db_at(freq, s21, f0):
     return float(-np.interp(f0, freq, 20 * np.log10(magnitude)))
 
 
+def phase_margin(freq, loop_gain):
+    """Phase margin (degrees) and its frequency (Hz) of a negative-feedback loop from its complex loop gain T
+    (the returned signal over the injected one, sign taken so T is positive at DC): 180 + the phase of T where
+    |T| falls through 1, log-log interpolated, the lowest margin where it crosses 1 more than once. A loop whose
+    T starts below 1 or never falls to 1, or whose low-frequency phase is not near 0 (positive feedback or a
+    swapped sign), raises."""
+    freq = _vector(freq, "freq", min_len=3)
+    t = _vector(loop_gain, "loop_gain", dtype=complex, min_len=3)
+    if freq.size != t.size:
+        raise MeasureError(f"freq has {freq.size} points, loop_gain has {t.size}")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("freq is not positive and strictly increasing")
+    mag = np.abs(t)
+    if np.any(mag == 0):
+        raise MeasureError("loop gain is zero at some frequency")
+    phase = np.degrees(np.unwrap(np.angle(t)))
+    if abs(phase[0]) > 45:
+        raise MeasureError(f"loop gain phase {phase[0]:.0f} deg at {freq[0]:g} Hz: not negative feedback (sign?)")
+    if mag[0] <= 1:
+        raise MeasureError(f"loop gain {mag[0]:.3g} at {freq[0]:g} Hz: no gain to cross")
+    db = 20 * np.log10(mag)
+    down = np.nonzero((db[:-1] >= 0) & (db[1:] < 0))[0]
+    if down.size == 0:
+        raise MeasureError(f"loop gain never falls to 1 up to {freq[-1]:g} Hz")
+    margins = []
+    for k in down:
+        frac = db[k] / (db[k] - db[k + 1])
+        lf = np.log10(freq[k]) + frac * (np.log10(freq[k + 1]) - np.log10(freq[k]))
+        margins.append((180 + phase[k] + frac * (phase[k + 1] - phase[k]), 10 ** lf))
+    pm, fc = min(margins)
+    return float(pm), float(fc)
+
+
 # (order, second tap) of x^order + x^tap + 1
 _PRBS_TAPS = {7: 6, 15: 14, 31: 28}
 

@@ -21,18 +21,28 @@ def dac_unit(tap):
     return int(round(LSB[tap] / IREF))
 
 
+def dac_cell(tap):
+    """The DAC subcircuit of a tap: idac (6 bits, main) or idac5 (5 bits, the side taps)."""
+    return {6: "idac", 5: "idac5"}[BITS_OF[tap]]
+
+
+def _check_bits(bits):
+    if bits not in (5, 6):
+        raise ValueError(f"no DAC cell of {bits} bits (idac5 has 5, idac 6)")
+
+
 def dac_code_ties(code, bits, high="vdd", low="vss"):
-    """idac's twelve code pins (c0..c5, then the complements cb0..cb5) tied for a static code of `bits` bits;
-    the bits above are off."""
+    """The DAC's code pins (c0.., then the complements cb0..) tied for a static code: 12 pins for idac (6 bits),
+    10 for idac5 (5 bits)."""
+    _check_bits(bits)
     if not 0 <= code < 2 ** bits:
         raise ValueError(f"code {code} does not fit {bits} bits")
-    on = [b < bits and (code >> b) & 1 == 1 for b in range(6)]
+    on = [(code >> b) & 1 == 1 for b in range(bits)]
     return " ".join([high if x else low for x in on] + [low if x else high for x in on])
 
 
-def dac_code_nets(prefix, bits, high="vdd", low="vss"):
-    """idac's twelve code pins on bench nets {prefix}{b} and {prefix}b{b} for the `bits` driven bits (the
-    bench drives both polarities); the bits above are tied off."""
-    true = [f"{prefix}{b}" if b < bits else low for b in range(6)]
-    comp = [f"{prefix}b{b}" if b < bits else high for b in range(6)]
-    return " ".join(true + comp)
+def dac_code_nets(prefix, bits):
+    """The DAC's code pins on bench nets {prefix}{b} and {prefix}b{b}, b < bits (the bench drives both
+    polarities): 12 for idac, 10 for idac5."""
+    _check_bits(bits)
+    return " ".join([f"{prefix}{b}" for b in range(bits)] + [f"{prefix}b{b}" for b in range(bits)])

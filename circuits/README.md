@@ -18,7 +18,7 @@ l = 20 nm). Every cell follows the same three conventions:
 | `clkpre` | clock predriver of one phase with its 7-bit switched-cap trim |
 | `cmlmux4` | pseudo-differential 4:1 CML mux of one tap |
 | `outsw` | current-steering pair of one tap onto the pads |
-| `idac` | tap current DAC |
+| `idac`, `idac5` | tap current DACs: `idac` 6 bits (main), `idac5` 5 bits (pre, post1, post2), one file |
 | `term` | 50 ohm pad terminations |
 | `term_trim` | pad terminations trimmed to 50 ohm by a 4-bit code (development runs of the sense bench's sensitivity only; the lane and benches use `term`) |
 | `rcavg` | three-section RC averager on each pad (phase-trim sense path) |
