@@ -195,5 +195,5 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - CI after the compression fix, the statistical eye and the model's CPU work (clean-clone run of 8dc3a45, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 1 h 1 min 30 s, CI time 3,690 s, 306.0 CPU-minutes (18,069 s user, 289 s sys); spec 47 of 49 with sense_sensitivity and eye_height_long_1e12 pending, faults 4 of 4 caught in 395 s (the model fault no longer crashes); the lane, trim, sense and driver figures those of 5ff20d3, the flow's those of make flow on 57d10c2; the statistical eye 37.3 / 19.1 / 24.1 / 32.4 mV and 0.490 / 0.325 / 0.440 / 0.492 UI at tt / slow / slow_lowr / fast; the CPU past its budget (signoff/pending ci_cpu_budget).
 - idac + outsw, the tail's dip at each mux crossing (deemphasis_off +1.25 / +1.31 dB at tt / fast on 9be406b; the locked row holds the slow corners only), launch runs probed at tt (a scratch script around benches/driver.py's deck: the launch transient alone, with the main tail, the mirror drain x and the pair's drain currents written; the tree of 9be406b unless named): at each crossing the outsw gates meet at ~0.36 V (the mux's low level 0.15-0.18 V, its falling edge faster than its rising one), the main tail falls 0.32 -> 0.11 V within ~10 ps, the pair passes only 1.2 mA there while the tail's capacitance (~160-240 fF: outsw sources and the cascode's drain) feeds the DAC, and as the tail climbs back the pair passes 6.6-7.05 mA into the first bit (DC 6.0); x falls 0.099 -> 0.085 V with Cx (0.068 without). Cause: the crossing level, Vc - Vgs(I/2) = 0.11 V, far below the cascode's compliance (x + Vdsat ~0.16 V at tt); the overshoot is the tail's recharge through the pads plus the cascode's gm times x's fall. Tries (deemphasis_off at tt unless named): an ideal 6 mA tail in place of the DAC (diagnosis only) +0.27 dB, the part of the pair's own source capacitance and the mux's window dips; the cascode 550 / 300 fins a unit +0.76 / +0.24, but at slow_lowr the 300 reads a settled launch swing of 252.6 mVppd (x 0.089 V, the cascode gate at 0.544 V, out of the OTA's range); Cx removed +1.29 (fast +0.61 with the 300-fin cascode); outsw 400 fins a size +1.36 (tail +44 mV on average, its floor +10 mV, the mux edge 31.5 -> 36.5 ps); a cross-coupled PMOS pair on the outsw gates (20 / 40 fins a size, a mux load in effect) +1.36 / +1.16 with the mux edge at 25.5 / 23.9 ps; none holds +-0.5 dB at tt and fast, and only the gates' crossing level reaches the cause. Scratch copies of cmlmux4 (the mux is not changed here) with the stack devices at 60 / 40 fins a size (100 now), which lift its low level: tail floor 0.157 / 0.214 V and deemphasis_off +0.69 / +0.33 dB at tt (9be406b's DAC); on the DAC of this change (idac5, Cc 2 pF) 50 fins read +0.50 dB at tt (floor 0.182 V, mux swing 385 mV), and 40 fins with Cx removed +0.32 / +0.21 / -0.08 / +0.23 dB at tt / slow / slow_lowr / fast, but its mux swing falls to 343 / 277 / 205 / 375 mV (the plan's 0.35 V at slow_lowr), its edge to 21.2 / 26.7 / 21.0 / 16.1 ps and the slow_lowr launch swing to 251.1 mVppd: the mux needs its own design for a higher low level (a tail source, or a swing set apart from its stack). Fix: open (the mux's output levels); Cx stays until then. The tt and fast rows stand in signoff/tx_slice.toml (deemphasis_off_tt_fast) and in signoff/pending. Driver bench on 04ed8b3 (``python3 benches/driver.py --corner C``), tt / slow / slow_lowr / fast: deemphasis_off +1.24 / -0.40 / +0.39 / +1.30 dB, launch swing 293.4 / 327.6 / 260.9 / 267.0 mVppd (worst seed 286.9 / 321.5 / 255.3 / 260.2), deemphasis_max 18.31 / 15.44 / 17.87 / 18.89 dB (worst seed 16.72 / 14.15 / 16.36 / 17.02), mux edge 32.0 / 39.0 / 29.4 / 27.2 ps; the CI run of 5ff20d3 read 293.6 / 327.7 / 261.0 / 267.3 mVppd and 15.69 / 17.96 dB at the slow corners (14.39 / 16.44 worst seed): deemphasis_max lies 0.09-0.25 dB lower at the slow corners with the side DACs changed (cause not isolated).
 - idac, the regulation loop's phase margin (dac bench --loop-only, new: .ac with the loop broken at the OTA's two input gates, a 1 MH inductor holding the operating point and 1 F driving the gates from 1 V ac, T = -v(x) / v(xota), every code of main, post1 and a side DAC at tails 0.15 / 0.3 / 0.5 V; measure.phase_margin reads 180 + the phase where \|T\| falls through 1): with Cc 1 pF the main loop read 34.7 deg at code 1 at fast (0.3 V; 38.2 at 0.15 V), ~79 MHz crossover, the gcas node's pole (second stage ~56 uA into ~2.5 pF) and the x node's (the cascode's gm at 100 uA into Cx and 16,000 mirror drains) both near it, the margin falling with code as the cascode's gm does. Tries at fast: Cx removed 45.0 deg at code 1 (0.5 V); Rz 4 kohm (a left-half-plane zero near the crossover) 52.4 deg and ~100 MHz, but deemphasis_off at slow -0.44 dB (driver bench; -0.40 with Cc 2 pF) and the model bench at slow with it and idac5 read eye_height_long_1e12 14.4 mV; Cc 2 pF: 64.2 deg at ~49 MHz (fast). Fix: Cc 2 pF in idac (main); idac5 keeps 1 pF (half the cascode and gate capacitor: 63.0 deg at post1 code 1, fast). Worst margins on 04ed8b3 (``python3 benches/dac.py --corner C --loop-only``), main / post1 / side, all at code 1, 0.5 V: tt 70.2 / 69.1 / 81.9, slow 74.3 / 73.5 / 83.7, slow_lowr 71.2 / 70.5 / 79.1, fast 64.2 / 63.0 / 77.3 deg. Its cost, code steps of main at a held 0.3 V tail to 1% of the new current (a scratch transient, 04ed8b3 against 9be406b): slow 60->28 11.6 ns (12.6), 28->60 18.4 (8.8), 31->32 0.0 (0.0), 0->60 47.6 (34.3); fast 6.1 (7.1), 4.8 (7.6), 0.2 (0.2), 22.8 (23.0); an update of the tap loop moves a code by one LSB every 32 words.
-- idac5: post1, pre and post2 instantiated idac with bit 5 tied off, 18,432 idle fins on x (bit 5's 4096 x unit mirror fins and 512 x unit switch fins); fix: idac5 in circuits/idac.sp, bits 0-4 with its cascode, gate capacitor and Cx at idac's density for 31 LSB (550 x unit fins, 0.5 pF and 0.6 pF x unit), ten code pins (txslice/slice.dac_cell, dac_code_ties and dac_code_nets; every bench, the model's decks and the fault patch). dac bench at slow on 04ed8b3, the nominal table and seed 1 only (``python3 benches/dac.py --corner slow --seeds 1``; the side DAC is now idac5 at unit 1): largest error from code 4 up 1.007% over the 0.15-0.5 V tail (1.00% before), tail sensitivity 0.78%, monotonic, seed 1 worst -2.26%, smallest step 0.90 LSB, regulation held; seeds 2-20 and the other corners not run. Its cost to the model: the bench at slow (``python3 benches/model.py --corner slow``) read eye_height_long_1e12 18.15 mV and timing_margin 0.339 UI on 04ed8b3's circuits, against 19.1 / 0.325 on 9be406b; the long channel trained to 7/60/27/5 (12/60/26/1 before). Variants run the same way: idac5 with idac's cascode sizing and the old loop (only the idle bit gone) 14.58 mV / 0.346 UI (codes 8/60/25/4), the same with Cc 2 pF in both cells 21.27 / 0.310 (13/60/27/2), halved idac5 with the old loop 16.50 / 0.346, halved with Rz 4 kohm 14.40 / 0.369 (4/60/26/4): both figures move with the trained pre code (4-13) more than with any of these circuits, and no variant raised both. At slow_lowr on 04ed8b3 (``python3 benches/model.py --corner slow_lowr``): 30.6 mV and 0.404 UI (24.1 mV on 8c903a0, 0.440 UI in the CI run of 8dc3a45), codes 8/60/28/3.
+- idac5: post1, pre and post2 instantiated idac with bit 5 tied off, 18,432 idle fins on x (bit 5's 4096 x unit mirror fins and 512 x unit switch fins); fix: idac5 in circuits/idac.sp, bits 0-4 with its cascode, gate capacitor and Cx at idac's density for 31 LSB (550 x unit fins, 0.5 pF and 0.6 pF x unit), ten code pins (txslice/slice.dac_cell, dac_code_ties and dac_code_nets; every bench, the model's decks and the fault patch). dac bench at slow on 04ed8b3, the nominal table and seed 1 only (``python3 benches/dac.py --corner slow --seeds 1``; the side DAC is now idac5 at unit 1): largest error from code 4 up 1.007% over the 0.15-0.5 V tail (1.00% before), tail sensitivity 0.78%, monotonic, seed 1 worst -2.26%, smallest step 0.90 LSB, regulation held; seeds 2-20 and the other corners not run. Its cost to the model: the bench at slow (``python3 benches/model.py --corner slow``) read eye_height_long_1e12 18.15 mV and timing_margin 0.339 UI on 04ed8b3's circuits, against 19.1 / 0.325 on 9be406b; the long channel trained to 7/60/27/5 (12/60/26/1 before). Variants run the same way: idac5 with idac's cascode sizing and the old loop (only the idle bit gone) 14.58 mV / 0.346 UI (codes 8/60/25/4), the same with Cc 2 pF in both cells 21.27 / 0.310 (13/60/27/2), halved idac5 with the old loop 16.50 / 0.346, halved with Rz 4 kohm 14.40 / 0.369 (4/60/26/4): both figures move with the trained pre code (4-13) more than with any of these circuits, and no variant raised both. At slow_lowr on 04ed8b3 (``python3 benches/model.py --corner slow_lowr``): 30.6 mV and 0.404 UI (24.1 mV on 8c903a0, 0.440 UI in the CI run of 8dc3a45), codes 8/60/28/3. Lane bench at slow on 04ed8b3 (``python3 benches/lane.py --corner slow``, 1,232 CPU-s): 0 errors in 448 bits, eye 70.78 mV and 0.665 UI (68.41 mV, 0.692 UI in the README's CI figures), model agreement 1.42% (0.31), codes 7/60/27/5; the lane at the other corners not run.
 - output stage at the code cap (213, the max de-emphasis setting; make outstage CORNER=slow on 04ed8b3, the new headroom figures, Vds - Vdsat from the op): main ON switch -47 mV, main cascode -0.3 mV, post1 and post2 switches -46 mV and cascodes -5 mV: triode. A scratch sweep of the sum at slow (main 60, post1 then post2 raised; the bench's op deck): main switch +17 / -10 / -47 mV at sums 160 / 182 / 213 (pad 0.447 / 0.417 / 0.375 V), main cascode +20 / +13 / -0.3 mV, so the main switch and every cascode stay saturated up to a sum of about 170 (8.5 mA); a side switch at a low code reads below zero at any sum (post2 at 10: -61 mV at 192), its small current leaving its tail within ~40 mV of the pad, beside a saturated cascode. The switch's saturation wants the pad above its gate's high level less a threshold (pad >= vdd - Vt), so neither its width nor the DAC sets it: only a lower gate level (the mux) or a lower cap. Fix: open (the cap lives in the logic).
