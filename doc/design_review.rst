@@ -433,3 +433,70 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - ``benches/model.py --plot`` writes doc/plots/model_training_slow.png, titled with its bench, corner and
        commit
      - ``model`` bench at slow with --plot on 7f19f35 (6,898 and 8,274 words on the short and long channels)
+   * - R31
+     - major
+     - the trained codes and every eye followed the model's own best peak-distortion instant, which no receiver's
+       clock recovery reproduces (at slow the best pre runs from 4 at -0.31 UI to 21 at 0 UI)
+     - open: an edge-sampling bang-bang CDR on the model (model/cdr.py; Mueller-Mueller not taken, as the sign-sign
+       LMS zero-forces q(-1) and q(+1) at any instant) with lock-and-retrain to a fixed point read 8.5 mV and
+       0.124 UI at slow, and with the settle test (R26) 27,640 training words against 20,000: not kept; training
+       and the eyes stay at the peak-distortion centre, the CDR's lock at the trained codes printed beside; the
+       fixed point at slow is not unique (doc/design_notes.rst)
+     - ``model`` bench: cdr_lock_from_instant_ui_short / _long (+0.018 / +0.018 UI at slow); tests/test_cdr.py
+       (symmetric and skewed pulses, both orders, a swapped vote, a negated pulse)
+   * - R32
+     - minor
+     - at fast the model beat an ideal linear driver on the same codes and termination (45.5 against 41.0 mV)
+     - none needed in the model: the output stage's edge overshoot, which the model takes from its transistor
+       runs (main 1.07x its settled level at 0.75 UI, side taps 1.18-1.20x, then 1.03-1.04x to 4.5 UI); with
+       ideal main edges the model reads 37.2 mV; at each driver's own best codes the two agree (51.2 against
+       50.4 mV)
+     - ``python3 dev/ideal_driver.py --corner fast`` and ``dev/model_variants.py`` (model-cdr, 78d64de)
+   * - R33
+     - minor
+     - the model's block decks took 15 ps bench clock edges where the lane takes 20, a DAC tail held at 0.25 V,
+       ideal data sources in place of tapalign, and edges measured at 16/60/16/16 for every code
+     - 20 ps edges taken (+0.8 mV PRBS, +1.0 mV statistical at slow); the tail at 0.22 / 0.27 V and tapalign
+       driving the muxes each move the eye under 0.1 mV (tapalign's 0.88 ps rms pattern-dependent timing left
+       out, at most 3.6 mV at slow taken as random jitter); edges at the trained codes +1.4 mV at slow, not
+       taken (a second pulse run, ~100 CPU-s)
+     - ``python3 dev/model_variants.py --corner slow`` / ``--corner fast`` (doc/design_notes.rst)
+   * - R34
+     - minor
+     - the lane compares bits from ~54 UI after bit 0 while the long channel's tail is ~300 UI; on an ideal
+       driver that window alone reads 65.9 against 53.9 mV
+     - the model bench prints its eye on the lane's window (eye_height_long_lane_window_mv and its best phase)
+       beside the eye over the whole tail, so the lane's figure says what it is
+     - ``model`` bench at every corner; tests/test_model_bench.py (the window's first bit, a missing channel)
+   * - R35
+     - major
+     - each mux crossing pulls the DAC tail down and the first bit after it carries the recharge:
+       deemphasis_off +1.25 dB at tt and +1.31 at fast; Cx, which held the slow corners, cost ~10 degrees of the
+       DAC loop's phase margin
+     - open: tries in the output stage and DAC (the cascode at a quarter of its fins, outsw twice as wide, Cx
+       removed, a cross-coupled PMOS pair on the gates) did not hold +-0.5 dB at tt and fast; the mux's low
+       level is the cause (doc/design_notes.rst)
+     - ``driver`` bench at four corners; project row deemphasis_off_tt_fast (signoff/tx_slice.toml), pending
+   * - R36
+     - major
+     - the DAC loop's phase margin was 35 degrees at code 1 (main, fast), 43 at code 2 (post1), and no bench
+       printed it
+     - main's Miller capacitor 1 -> 2 pF; the 5-bit cells' cascode at half of main's (R38); the cost: a 28 -> 60
+       step at slow settles to 1% in 18.4 ns (8.8 before), against an update every 32 words
+     - ``python3 benches/dac.py --corner C --loop-only``: an .ac loop gain broken at the OTA's input gates,
+       every tap, code and tail 0.15 / 0.3 / 0.5 V; worst 69.1 / 73.5 / 70.5 / 63.0 degrees at tt / slow /
+       slow_lowr / fast (04ed8b3); tests/test_measure.py phase_margin on two-pole loops against closed form
+   * - R37
+     - major
+     - at the code cap (213) at slow the ON switch and the main cascode sit in triode (Vds 0.132 V against
+       Vdsat 0.179 V)
+     - open: printed, not fixed; a scratch sweep keeps every switch and cascode saturated to a code sum of ~170
+       (8.5 mA); only a lower cap or a lower gate level fixes it
+     - ``outstage`` bench: headroom_* figures at the cap (main switch -47 mV, main cascode -0.3 mV, side
+       switches -46 mV, side cascodes -5 mV at slow, 04ed8b3)
+   * - R38
+     - minor
+     - pre, post1 and post2 are 5-bit but instantiated the 6-bit cell with bit 5 tied off: 18,432 idle fins on x
+     - idac5 (circuits/idac.sp): no bit 5, the cascode, its gate capacitor and Cx half of idac's
+     - tests/test_slice.py (pins against the cells, the cell by bits); ``driver``, ``model``, ``lane`` (slow) and
+       ``dac`` (slow, seed 1) benches on 04ed8b3
