@@ -193,3 +193,7 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - model bench CPU against its 5 CPU-minutes (`python3 benches/model.py --corner slow`, this machine): 324 and 312 CPU-s on 57d10c2 (load 5.0-3.4 and 2.3-3.7); against the 109-115 of the CI run of bb053fe what grew is the nominal pattern run (38-43 CPU-s) and the trim loop on the model (7-8); the block decks are the same work (the pulse decks of bb053fe and 57d10c2 run side by side: 55.5 / 57.4 CPU-s, 5,157 points and 16,243 iterations each) and bb053fe's whole bench read 245 CPU-s here: the rest is the machine (note above). Cause of the Python share: np.interp's search over a 4 M-point model grid for 2.1 M sample times (0.6 CPU-s a call, 20 calls for the long channel's eye), the near-end waveform as 48 FFT convolutions of trains zero but once a frame (5-6 s a waveform), BlockLink.word gathering its 20 x 409 windows by fancy indexing (4.5 ms a word on the long channel, 6,754 training words at slow), and scipy.signal's import inside Icarus (9.5 CPU-s of the training case's 14.5 before it starts); and of the blocks, three .ac runs of one long link (13-14 CPU-s each). Fix (e03cbd6): measure.sample computes each time's interval on an evenly spaced grid (np.interp otherwise), the near-end waveform is one direct product a slot (corner.sparse_train_sum), word() reads views of its record, scipy.signal and scipy.special are imported where used, and the long link's three paths come from one .ac driven at the victim's far end (blocks.link_ac_long_deck; reciprocal network, the three runs' files to every written digit at slow and fast). Model bench on e03cbd6: 249 CPU-s at slow (load 2.2-2.5), 274 at fast (load 2.5-2.6; 326 on 57d10c2 at load 2.5-2.6), every printed figure the same at both corners; the stages after the block decks but the pattern run, interleaved runs: 93.7 / 98.5 CPU-s on 57d10c2 against 44.4 / 43.1 (training 44-45 -> 15.5-16.1, eyes 42-47 -> 20.5-20.8). Not done: the trim cases' scipy.linalg import inside Icarus (3.4 CPU-s; expm of the averager), the logic bench's characterisation (model/characterise.py) still runs the three long .ac.
 - ss_lms settle rule, finding: random e_k and d_k read settled after 513 words, and with 20% / 30% of the long channel's error signs flipped the loop settled with the eye at 25.2 / -8.3 mV against 67.1 at the best codes (link model, cases built for it); cause: a step needs a unanimous 4-of-4 vote, so a weak correlation moves a code ~0.1 LSB an update and none at all 1/8 of updates, and "within 1 LSB for 16 updates" reads that as converged; the cursor correlation cannot tell them apart, since the far end's target loop holds E[e_k d_k] at zero. Attempt (not adopted; branch lms-settle, 162c36d): at balance each side tap in turn is kicked 12 LSB towards mid-range and must vote back 9 times with no vote away, settled at the next balance with all three verified. On the logic bench (54 cases, 0 failures, 2 listed misses) random feedback and 30% flipped never settle in 30,000 words, 10% / 20% settle at 63.3 / 63.8 mV; but the model bench at slow read train_words_short 12,545, train_words_long 16,545, training_words_total 21,541 (row <= 20,000; 9,061 with the present rule), timing_margin_ui 0.274 (0.342 then) with codes 17/60/23/5, and two cases (post1_at_rail_steps_main, training_into_the_code_cap) moved off their premise; cause: the corner model's correlations near balance (pre about 0.04 a LSB) are weaker than the link model's, so returns miss and retests cost words, and post1 ended 3 LSB below its balance after its return; next: snap each tap back to its balanced code after its return. Earlier forms on the same branch: all three taps kicked at once never passed on the long channel; all three retested after any miss ran past 30,000 words at slow; an activity count and a step score on a word-level Python model let random feedback settle in 0-60 of 100-200 runs.
 - CI after the compression fix, the statistical eye and the model's CPU work (clean-clone run of 8dc3a45, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 1 h 1 min 30 s, CI time 3,690 s, 306.0 CPU-minutes (18,069 s user, 289 s sys); spec 47 of 49 with sense_sensitivity and eye_height_long_1e12 pending, faults 4 of 4 caught in 395 s (the model fault no longer crashes); the lane, trim, sense and driver figures those of 5ff20d3, the flow's those of make flow on 57d10c2; the statistical eye 37.3 / 19.1 / 24.1 / 32.4 mV and 0.490 / 0.325 / 0.440 / 0.492 UI at tt / slow / slow_lowr / fast; the CPU past its budget (signoff/pending ci_cpu_budget).
+- eye_height_long_1e12 at slow, which term an edge moves (read on the model bench's slow blocks of 9be406b, scratch scripts on model/corner.py and model/stateye.py): the model's aggressors are the lane's Thevenin copies, 20 ps linear edges carrying the victim's FIR currents, so the driver's edge moves the victim's ISI alone and the FEXT only through the codes it trains to; a larger current scales the FEXT with the signal. Every tap edge of the pulse run through (1 + s 20 ps) / (1 + s tau): tau 15 ps read 33.7 mV at the trained codes 12/60/26/1 (19.1 without), 10 ps 41.3 mV, 30 ps 8.6 mV at its own peak-distortion codes. .ac of the main mux's output at slow (high side, window open): 54 fF of the stack's own drains, 11 fF more with the outsw pair, R 180 ohm (150 x rscale). Cause: the mux's output pole; fix: the attempts below.
+- eye_height_long_1e12, attempt 1 (not kept): clkpre's output drivers 1.5x (165p/120n): mux edge 37.76 against 39.05 ps at slow (the driver bench's transient deck alone on a scratch tree, seeds not run), boundary gap 2.26 against 0.09 ps; cause: the clock edge (ph fall 17 ps, phb rise 21 ps 10-90 at slow) is a small part of the mux edge, and the drivers load the splitter's inverter and transmission-gate branches unequally; the same drivers with the splitter 1.5x, beside attempt 3's 100 ohm loads, stopped the model's block parse at slow_lowr (the pulse run's last window read 0.2 ps past the run's end, which ends at the nominal window); not built further.
+- eye_height_long_1e12, attempt 2 (not kept): the stack's fins moved off the output for the same DC stack resistance, 60/150/150 a size unit (opener/closer/data) for 100/100/100: mux edge 43.05 ps at slow, boundary gap 7.50 ps; 70/130/130 with a 4-fin precharge on the lower node too: 40.06 ps, gap 4.41 ps (same transient deck); cause: the opening branch's upper node rides with the output while its opener is on, so the larger inner nodes slow the edge, and the phb and ph loads no longer match.
+- eye_height_long_1e12, attempt 3 (kept, 9e38579): cmlmux4's loads 100 ohm x 4/size for 150 (main ~4.7 mA at tt, 1.5x): driver bench at slow / slow_lowr / tt / fast (``python3 benches/driver.py --corner C``): mux edge 28.95 / 24.68 / 23.81 / 18.79 ps (39.05 / 29.4 / 32.1 / 27.3 before), launch swing 323.6 / 260.6 / 293.1 / 266.6 mVppd (worst seed 317.6 / 255.1 / 286.6 / 259.8), deemphasis_off +0.22 / +0.16 / +0.73 / +0.64 dB (-0.41 / +0.40 / +1.25 / +1.31), deemphasis_max 17.12 / 17.93 / 18.36 / 18.75 dB (worst seed 15.82 / 16.42 / 16.77 / 16.87), mux swing 359 / 306 / 432 / 466 mV, OFF share 0.49-0.83%, driver power 11.24 / 11.87 / 14.01 / 17.66 mW (10.4 / 11.3 / 12.8 / 15.8). Model bench (``python3 benches/model.py --corner C``): eye_height_long_1e12 35.64 mV at slow (19.09 on 9be406b the same day), 29.27 at slow_lowr (24.1 in the CI run of 8dc3a45), codes 2/60/28/3 and 5/60/27/3, timing margin 0.463 / 0.441 UI, PRBS15 long eye 55.7 / 41.9 mV, short 1e-12 eye 193.6 / 162.5 mV, training_words_total 7,237 / 7,461. At slow_lowr the victim alone reads 61.5 mV with noise and jitter and both aggressors' FEXT takes 32.2 mV of it. The load against the swing at slow_lowr (model blocks on scratch trees, eye at the fixed codes 5/60/27/3 / at each tree's peak-distortion codes): 80 ohm 27.16 / 29.23 mV (mux swing 0.27 V), 110 ohm 29.65 / 31.07, 100 ohm with 115 fins 29.63 / 31.38, 110 ohm with 115 fins 29.61 / 31.32, 100 ohm with 130 fins 29.44 / 31.12; 110 ohm through the whole model bench trained to 5/60/26/3 and read 27.78 mV, so 100 ohm stays. Trim bench at slow (``python3 benches/trim.py --corner slow``): ui_error_trimmed 1.005 ps (1.208 in the CI run of 5ff20d3), untrimmed 9.77, range 23.04, step max / min 0.4914 / 0.3023 ps, 0 trim fails. The sense path's sensitivity (``python3 dev/sense_variants.py --corner C``, main code 60) fell with the edge: 0.7716 / 0.8527 / 0.6753 / 0.6844 mV/ps at tt / slow / slow_lowr / fast against 0.792 / 0.898 / 0.6911 / 0.6828 (sense bench of 9c526ff), as the pads' mean now follows the settled swing more closely (equivalent swing 308.6 mVppd at tt against 316.8, where an earlier note reads the settled swing 299.6); its row stays pending at slow_lowr and fast, met at tt and slow. At slow the victim alone now reads 67.7 mV with noise and jitter (51.7 before), the FEXT takes 32.0 mV, the 10-232 UI tail 5.1 mV. Left open: slow_lowr 0.73 mV short of the row; its 40 ohm termination lowers the victim against aggressors whose level does not scale with it, and the load no longer moves the eye there.
