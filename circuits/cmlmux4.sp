@@ -1,11 +1,11 @@
 * cmlmux4: pseudo-differential 4:1 CML mux of one FIR tap, resistor loads to vdd.
 * Slot k conducts in window ph(k) AND phb(k-1); outp is pulled down by the db inputs, outn by d,
-* so outp - outn > 0 for a selected 1. size scales current (size 4 = main tap, ~4.7 mA at tt).
+* so outp - outn > 0 for a selected 1. size scales current (size 4 = main tap, ~4.5 mA at tt).
 .subckt cmlmux4 d0 d1 d2 d3 d0b d1b d2b d3b ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b outp outn vdd vss params: size=4
-* 100 ohm x 4/size: the load sets the output pole (~65 fF of stack drains and outsw gates): 29 ps edge at slow
+* 105 ohm x 4/size: the load sets the output pole (~65 fF of stack drains and outsw gates): 30 ps edge at slow
 * against 39 ps with 150 ohm; swing ~0.31 V at slow_lowr (R -20%), where 80 ohm (0.27 V) softens the outsw switching
-Rloadp vdd outp {100*rscale*4/size}
-Rloadn vdd outn {100*rscale*4/size}
+Rloadp vdd outp {105*rscale*4/size}
+Rloadn vdd outn {105*rscale*4/size}
 Cw_outp outp vss {0.15f*cscale}
 Cw_outn outn vss {0.15f*cscale}
 * Each branch: phb(k-1) on top (opening edge, source already discharged: crisp turn-on),

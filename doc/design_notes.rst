@@ -196,4 +196,6 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - eye_height_long_1e12 at slow, which term an edge moves (read on the model bench's slow blocks of 9be406b, scratch scripts on model/corner.py and model/stateye.py): the model's aggressors are the lane's Thevenin copies, 20 ps linear edges carrying the victim's FIR currents, so the driver's edge moves the victim's ISI alone and the FEXT only through the codes it trains to; a larger current scales the FEXT with the signal. Every tap edge of the pulse run through (1 + s 20 ps) / (1 + s tau): tau 15 ps read 33.7 mV at the trained codes 12/60/26/1 (19.1 without), 10 ps 41.3 mV, 30 ps 8.6 mV at its own peak-distortion codes. .ac of the main mux's output at slow (high side, window open): 54 fF of the stack's own drains, 11 fF more with the outsw pair, R 180 ohm (150 x rscale). Cause: the mux's output pole; fix: the attempts below.
 - eye_height_long_1e12, attempt 1 (not kept): clkpre's output drivers 1.5x (165p/120n): mux edge 37.76 against 39.05 ps at slow (the driver bench's transient deck alone on a scratch tree, seeds not run), boundary gap 2.26 against 0.09 ps; cause: the clock edge (ph fall 17 ps, phb rise 21 ps 10-90 at slow) is a small part of the mux edge, and the drivers load the splitter's inverter and transmission-gate branches unequally; the same drivers with the splitter 1.5x, beside attempt 3's 100 ohm loads, stopped the model's block parse at slow_lowr (the pulse run's last window read 0.2 ps past the run's end, which ends at the nominal window); not built further.
 - eye_height_long_1e12, attempt 2 (not kept): the stack's fins moved off the output for the same DC stack resistance, 60/150/150 a size unit (opener/closer/data) for 100/100/100: mux edge 43.05 ps at slow, boundary gap 7.50 ps; 70/130/130 with a 4-fin precharge on the lower node too: 40.06 ps, gap 4.41 ps (same transient deck); cause: the opening branch's upper node rides with the output while its opener is on, so the larger inner nodes slow the edge, and the phb and ph loads no longer match.
-- eye_height_long_1e12, attempt 3 (kept, 9e38579): cmlmux4's loads 100 ohm x 4/size for 150 (main ~4.7 mA at tt, 1.5x): driver bench at slow / slow_lowr / tt / fast (``python3 benches/driver.py --corner C``): mux edge 28.95 / 24.68 / 23.81 / 18.79 ps (39.05 / 29.4 / 32.1 / 27.3 before), launch swing 323.6 / 260.6 / 293.1 / 266.6 mVppd (worst seed 317.6 / 255.1 / 286.6 / 259.8), deemphasis_off +0.22 / +0.16 / +0.73 / +0.64 dB (-0.41 / +0.40 / +1.25 / +1.31), deemphasis_max 17.12 / 17.93 / 18.36 / 18.75 dB (worst seed 15.82 / 16.42 / 16.77 / 16.87), mux swing 359 / 306 / 432 / 466 mV, OFF share 0.49-0.83%, driver power 11.24 / 11.87 / 14.01 / 17.66 mW (10.4 / 11.3 / 12.8 / 15.8). Model bench (``python3 benches/model.py --corner C``): eye_height_long_1e12 35.64 mV at slow (19.09 on 9be406b the same day), 29.27 at slow_lowr (24.1 in the CI run of 8dc3a45), codes 2/60/28/3 and 5/60/27/3, timing margin 0.463 / 0.441 UI, PRBS15 long eye 55.7 / 41.9 mV, short 1e-12 eye 193.6 / 162.5 mV, training_words_total 7,237 / 7,461. At slow_lowr the victim alone reads 61.5 mV with noise and jitter and both aggressors' FEXT takes 32.2 mV of it. The load against the swing at slow_lowr (model blocks on scratch trees, eye at the fixed codes 5/60/27/3 / at each tree's peak-distortion codes): 80 ohm 27.16 / 29.23 mV (mux swing 0.27 V), 110 ohm 29.65 / 31.07, 100 ohm with 115 fins 29.63 / 31.38, 110 ohm with 115 fins 29.61 / 31.32, 100 ohm with 130 fins 29.44 / 31.12; 110 ohm through the whole model bench trained to 5/60/26/3 and read 27.78 mV, so 100 ohm stays. Trim bench at slow (``python3 benches/trim.py --corner slow``): ui_error_trimmed 1.005 ps (1.208 in the CI run of 5ff20d3), untrimmed 9.77, range 23.04, step max / min 0.4914 / 0.3023 ps, 0 trim fails. The sense path's sensitivity (``python3 dev/sense_variants.py --corner C``, main code 60) fell with the edge: 0.7716 / 0.8527 / 0.6753 / 0.6844 mV/ps at tt / slow / slow_lowr / fast against 0.792 / 0.898 / 0.6911 / 0.6828 (sense bench of 9c526ff), as the pads' mean now follows the settled swing more closely (equivalent swing 308.6 mVppd at tt against 316.8, where an earlier note reads the settled swing 299.6); its row stays pending at slow_lowr and fast, met at tt and slow. At slow the victim alone now reads 67.7 mV with noise and jitter (51.7 before), the FEXT takes 32.0 mV, the 10-232 UI tail 5.1 mV. Left open: slow_lowr 0.73 mV short of the row; its 40 ohm termination lowers the victim against aggressors whose level does not scale with it, and the load no longer moves the eye there.
+- eye_height_long_1e12, attempt 3 (100 ohm: built, 9e38579, then moved to 105 ohm, the last note): cmlmux4's loads 100 ohm x 4/size for 150 (main ~4.7 mA at tt, 1.5x): driver bench at slow / slow_lowr / tt / fast (``python3 benches/driver.py --corner C``): mux edge 28.95 / 24.68 / 23.81 / 18.79 ps (39.05 / 29.4 / 32.1 / 27.3 before), launch swing 323.6 / 260.6 / 293.1 / 266.6 mVppd (worst seed 317.6 / 255.1 / 286.6 / 259.8), deemphasis_off +0.22 / +0.16 / +0.73 / +0.64 dB (-0.41 / +0.40 / +1.25 / +1.31), deemphasis_max 17.12 / 17.93 / 18.36 / 18.75 dB (worst seed 15.82 / 16.42 / 16.77 / 16.87), mux swing 359 / 306 / 432 / 466 mV, OFF share 0.49-0.83%, driver power 11.24 / 11.87 / 14.01 / 17.66 mW (10.4 / 11.3 / 12.8 / 15.8). Model bench (``python3 benches/model.py --corner C``): eye_height_long_1e12 35.64 mV at slow (19.09 on 9be406b the same day), 29.27 at slow_lowr (24.1 in the CI run of 8dc3a45), codes 2/60/28/3 and 5/60/27/3, timing margin 0.463 / 0.441 UI, PRBS15 long eye 55.7 / 41.9 mV, short 1e-12 eye 193.6 / 162.5 mV, training_words_total 7,237 / 7,461. At slow_lowr the victim alone reads 61.5 mV with noise and jitter and both aggressors' FEXT takes 32.2 mV of it. The load against the swing at slow_lowr (model blocks on scratch trees, eye at the fixed codes 5/60/27/3 / at each tree's peak-distortion codes): 80 ohm 27.16 / 29.23 mV (mux swing 0.27 V), 110 ohm 29.65 / 31.07, 100 ohm with 115 fins 29.63 / 31.38, 110 ohm with 115 fins 29.61 / 31.32, 100 ohm with 130 fins 29.44 / 31.12; 110 ohm through the whole model bench trained to 5/60/26/3 and read 27.78 mV. Trim bench at slow (``python3 benches/trim.py --corner slow``): ui_error_trimmed 1.005 ps (1.208 in the CI run of 5ff20d3), untrimmed 9.77, range 23.04, step max / min 0.4914 / 0.3023 ps, 0 trim fails. The sense path's sensitivity (``python3 dev/sense_variants.py --corner C``, main code 60) fell with the edge: 0.7716 / 0.8527 / 0.6753 / 0.6844 mV/ps at tt / slow / slow_lowr / fast against 0.792 / 0.898 / 0.6911 / 0.6828 (sense bench of 9c526ff), as the pads' mean now follows the settled swing more closely (equivalent swing 308.6 mVppd at tt against 316.8, where an earlier note reads the settled swing 299.6); its row stays pending at slow_lowr and fast, met at tt and slow. At slow the victim alone now reads 67.7 mV with noise and jitter (51.7 before), the FEXT takes 32.0 mV, the 10-232 UI tail 5.1 mV. The model bench at tt then stopped: the compression deck's second DC state (every tap's data high) found no operating point (gmin and source stepping failed, "trouble with node ck0"; 1 min 51 s of CPU before the error), where 150 ohm and 105 ohm converge in 6-15 s at every corner (the same deck on scratch trees); cause: a fragile operating point of the static-clock deck, not a circuit fault, but a row the bench can't read is missed; fix: 105 ohm (the last note).
+- eye_height_long_1e12 at slow_lowr, attempt 4 (not kept): on the 100 ohm mux, a cross-coupled NMOS pair across each mux's outputs with its sources joined by a capacitor and held at DC by resistors (a negative capacitance at the edge, loop gain under (Rload / Rneg)^2 at DC). 12 fins a size unit, 600 ohm x 4/size, 20 fF x size/4: mux swing 327 against 306 mV, edge 23.66 against 24.68 ps, deemphasis_off +0.25 dB, launch swing 262.5 mVppd, driver power 12.44 against 11.87 mW (driver transient deck alone at slow_lowr, scratch tree); its model blocks read 30.80 mV at the codes 5/60/27/3 and 32.58 at its peak-distortion codes (29.27 / 30.87 without the pair). 16 fins, 400 ohm, 30 fF: 31.43 / 32.22 mV, and the whole model bench at slow_lowr (``python3 benches/model.py --corner slow_lowr``, the tree of b6cacbc with the pair) trained to 3/60/27/3 and read 29.63 mV, PRBS15 long eye 45.8 mV, timing margin 0.458 UI. Cause of the miss: the trained pre-cursor code (3 where the fixed-code reading took 5) gives back most of the 2.2 mV the pair adds at fixed codes; not kept, as the row is still missed, the slow corner and the driver, trim and lane benches were not run on it, and it adds a device pair and 0.57 mW of driver power at 12 fins (the 16-fin pair's not measured); the next step for slow_lowr if the row is to be met in the mux.
+- eye_height_long_1e12, attempt 3 at 105 ohm (kept): cmlmux4's loads 105 ohm x 4/size (main ~4.5 mA at tt). Model bench (``python3 benches/model.py --corner C``, the tree of b6cacbc at 105 ohm): eye_height_long_1e12 33.97 mV at slow (row met), 26.57 at slow_lowr (row missed, 24.1 before), 41.05 at tt, 34.21 at fast (37.3 / 32.4 before), codes 4/60/27/3, 6/60/25/4, 3/60/26/2, 1/60/26/2; timing margin 0.462 / 0.438 / 0.510 / 0.497 UI; short eye 211.1 / 175.2 / 205.8 / 185.9 mV; training words long 2,273 / 2,561 / 2,145 / 1,857. The slow_lowr figure moves with the trained codes more than with the load (100 / 105 / 110 ohm: 29.27 / 26.57 / 27.78 mV at 5/60/27/3, 6/60/25/4, 5/60/26/3). Driver bench at slow / slow_lowr / tt / fast: mux edge 29.89 / 25.15 / 24.57 / 19.53 ps, launch swing 323.9 / 260.7 / 293.1 / 266.7 mVppd (worst seed 317.9 / 255.2 / 286.6 / 259.8), deemphasis_off +0.21 / +0.19 / +0.81 / +0.71 dB, deemphasis_max 17.02 / 17.96 / 18.38 / 18.78 dB (worst seed 15.72 / 16.44 / 16.79 / 16.91), mux swing 362 / 315 / 436 / 470 mV, driver power 11.15 / 11.82 / 13.86 / 17.43 mW. Lane bench at slow (``python3 benches/lane.py --corner slow``): 0 errors over 448 of 620 bits, eye 79.77 mV, width 0.603 UI, model agreement 3.57%, codes 4/60/27/3, trim codes 64 x 4, energy 0.677 pJ/bit (0.620 in the slow lane note above); 1,331 CPU-s. Trim bench at slow (``python3 benches/trim.py --corner slow``): ui_error_trimmed 1.007 ps, untrimmed 9.80, range 23.05, step max / min 0.4891 / 0.3028 ps, 0 trim fails. The sense path's sensitivity was read at 100 ohm only (attempt 3 above), not at 105. Left open: slow_lowr short of the row (best bench reading 29.63 mV, attempt 4; 29.27 at 100 ohm); its 40 ohm termination lowers the victim against aggressors whose level does not scale with it, the FEXT takes ~32 mV there, and the trained pre-cursor code moves the figure by 2-3 mV.
