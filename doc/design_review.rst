@@ -500,3 +500,14 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - idac5 (circuits/idac.sp): no bit 5, the cascode, its gate capacitor and Cx half of idac's
      - tests/test_slice.py (pins against the cells, the cell by bits); ``driver``, ``model``, ``lane`` (slow) and
        ``dac`` (slow, seed 1) benches on 04ed8b3
+   * - R39
+     - major
+     - at slow the model's long eye was 40.9 mV where an ideal linear driver on the same codes reads 66.2 mV:
+       the mux's 150 ohm load against ~65 fF (its stack drains and the outsw gates) made a 39 ps mux edge, and
+       eye_height_long_1e12 read 19.1 / 24.1 mV at slow / slow_lowr against 30
+     - cmlmux4 loads 105 ohm x 4/size (mux edge 29.9 ps at slow); tried and not kept (doc/design_notes.rst):
+       stronger clkpre drivers, the stack's fins moved off the output, loads of 80-150 ohm (100 ohm left the
+       model's compression deck at tt without an operating point), a negative-capacitance pair on the mux
+       outputs (29.63 mV at slow_lowr); slow_lowr still misses (pending)
+     - ``model`` bench at four corners (eye_height_long_1e12_mv), ``driver`` bench at four corners (mux_edge_ps,
+       deemphasis_off_db), ``trim`` and ``lane`` benches at slow (slow-edge, 3a98252)
