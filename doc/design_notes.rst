@@ -213,4 +213,4 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - eye_height_long_1e12, attempt 3 (100 ohm: built, 9e38579, then moved to 105 ohm, the last note): cmlmux4's loads 100 ohm x 4/size for 150 (main ~4.7 mA at tt, 1.5x): driver bench at slow / slow_lowr / tt / fast (``python3 benches/driver.py --corner C``): mux edge 28.95 / 24.68 / 23.81 / 18.79 ps (39.05 / 29.4 / 32.1 / 27.3 before), launch swing 323.6 / 260.6 / 293.1 / 266.6 mVppd (worst seed 317.6 / 255.1 / 286.6 / 259.8), deemphasis_off +0.22 / +0.16 / +0.73 / +0.64 dB (-0.41 / +0.40 / +1.25 / +1.31), deemphasis_max 17.12 / 17.93 / 18.36 / 18.75 dB (worst seed 15.82 / 16.42 / 16.77 / 16.87), mux swing 359 / 306 / 432 / 466 mV, OFF share 0.49-0.83%, driver power 11.24 / 11.87 / 14.01 / 17.66 mW (10.4 / 11.3 / 12.8 / 15.8). Model bench (``python3 benches/model.py --corner C``): eye_height_long_1e12 35.64 mV at slow (19.09 on 9be406b the same day), 29.27 at slow_lowr (24.1 in the CI run of 8dc3a45), codes 2/60/28/3 and 5/60/27/3, timing margin 0.463 / 0.441 UI, PRBS15 long eye 55.7 / 41.9 mV, short 1e-12 eye 193.6 / 162.5 mV, training_words_total 7,237 / 7,461. At slow_lowr the victim alone reads 61.5 mV with noise and jitter and both aggressors' FEXT takes 32.2 mV of it. The load against the swing at slow_lowr (model blocks on scratch trees, eye at the fixed codes 5/60/27/3 / at each tree's peak-distortion codes): 80 ohm 27.16 / 29.23 mV (mux swing 0.27 V), 110 ohm 29.65 / 31.07, 100 ohm with 115 fins 29.63 / 31.38, 110 ohm with 115 fins 29.61 / 31.32, 100 ohm with 130 fins 29.44 / 31.12; 110 ohm through the whole model bench trained to 5/60/26/3 and read 27.78 mV. Trim bench at slow (``python3 benches/trim.py --corner slow``): ui_error_trimmed 1.005 ps (1.208 in the CI run of 5ff20d3), untrimmed 9.77, range 23.04, step max / min 0.4914 / 0.3023 ps, 0 trim fails. The sense path's sensitivity (``python3 dev/sense_variants.py --corner C``, main code 60) fell with the edge: 0.7716 / 0.8527 / 0.6753 / 0.6844 mV/ps at tt / slow / slow_lowr / fast against 0.792 / 0.898 / 0.6911 / 0.6828 (sense bench of 9c526ff), as the pads' mean now follows the settled swing more closely (equivalent swing 308.6 mVppd at tt against 316.8, where an earlier note reads the settled swing 299.6); its row stays pending at slow_lowr and fast, met at tt and slow. At slow the victim alone now reads 67.7 mV with noise and jitter (51.7 before), the FEXT takes 32.0 mV, the 10-232 UI tail 5.1 mV. The model bench at tt then stopped: the compression deck's second DC state (every tap's data high) found no operating point (gmin and source stepping failed, "trouble with node ck0"; 1 min 51 s of CPU before the error), where 150 ohm and 105 ohm converge in 6-15 s at every corner (the same deck on scratch trees); cause: a fragile operating point of the static-clock deck, not a circuit fault, but a row the bench can't read is missed; fix: 105 ohm (the last note).
 - eye_height_long_1e12 at slow_lowr, attempt 4 (not kept): on the 100 ohm mux, a cross-coupled NMOS pair across each mux's outputs with its sources joined by a capacitor and held at DC by resistors (a negative capacitance at the edge, loop gain under (Rload / Rneg)^2 at DC). 12 fins a size unit, 600 ohm x 4/size, 20 fF x size/4: mux swing 327 against 306 mV, edge 23.66 against 24.68 ps, deemphasis_off +0.25 dB, launch swing 262.5 mVppd, driver power 12.44 against 11.87 mW (driver transient deck alone at slow_lowr, scratch tree); its model blocks read 30.80 mV at the codes 5/60/27/3 and 32.58 at its peak-distortion codes (29.27 / 30.87 without the pair). 16 fins, 400 ohm, 30 fF: 31.43 / 32.22 mV, and the whole model bench at slow_lowr (``python3 benches/model.py --corner slow_lowr``, the tree of b6cacbc with the pair) trained to 3/60/27/3 and read 29.63 mV, PRBS15 long eye 45.8 mV, timing margin 0.458 UI. Cause of the miss: the trained pre-cursor code (3 where the fixed-code reading took 5) gives back most of the 2.2 mV the pair adds at fixed codes; not kept, as the row is still missed, the slow corner and the driver, trim and lane benches were not run on it, and it adds a device pair and 0.57 mW of driver power at 12 fins (the 16-fin pair's not measured); the next step for slow_lowr if the row is to be met in the mux.
 - eye_height_long_1e12, attempt 3 at 105 ohm (kept): cmlmux4's loads 105 ohm x 4/size (main ~4.5 mA at tt). Model bench (``python3 benches/model.py --corner C``, the tree of b6cacbc at 105 ohm): eye_height_long_1e12 33.97 mV at slow (row met), 26.57 at slow_lowr (row missed, 24.1 before), 41.05 at tt, 34.21 at fast (37.3 / 32.4 before), codes 4/60/27/3, 6/60/25/4, 3/60/26/2, 1/60/26/2; timing margin 0.462 / 0.438 / 0.510 / 0.497 UI; short eye 211.1 / 175.2 / 205.8 / 185.9 mV; training words long 2,273 / 2,561 / 2,145 / 1,857. The slow_lowr figure moves with the trained codes more than with the load (100 / 105 / 110 ohm: 29.27 / 26.57 / 27.78 mV at 5/60/27/3, 6/60/25/4, 5/60/26/3). Driver bench at slow / slow_lowr / tt / fast: mux edge 29.89 / 25.15 / 24.57 / 19.53 ps, launch swing 323.9 / 260.7 / 293.1 / 266.7 mVppd (worst seed 317.9 / 255.2 / 286.6 / 259.8), deemphasis_off +0.21 / +0.19 / +0.81 / +0.71 dB, deemphasis_max 17.02 / 17.96 / 18.38 / 18.78 dB (worst seed 15.72 / 16.44 / 16.79 / 16.91), mux swing 362 / 315 / 436 / 470 mV, driver power 11.15 / 11.82 / 13.86 / 17.43 mW. Lane bench at slow (``python3 benches/lane.py --corner slow``): 0 errors over 448 of 620 bits, eye 79.77 mV, width 0.603 UI, model agreement 3.57%, codes 4/60/27/3, trim codes 64 x 4, energy 0.677 pJ/bit (0.620 in the slow lane note above); 1,331 CPU-s. Trim bench at slow (``python3 benches/trim.py --corner slow``): ui_error_trimmed 1.007 ps, untrimmed 9.80, range 23.05, step max / min 0.4891 / 0.3028 ps, 0 trim fails. The sense path's sensitivity was read at 100 ohm only (attempt 3 above), not at 105. Left open: slow_lowr short of the row (best bench reading 29.63 mV, attempt 4; 29.27 at 100 ohm); its 40 ohm termination lowers the victim against aggressors whose level does not scale with it, the FEXT takes ~32 mV there, and the trained pre-cursor code moves the figure by 2-3 mV.
-- deemphasis_off at tt and fast with the 105 ohm mux and idac5 (driver bench on a121b2f, ``python3 benches/driver.py --corner C``): +0.81 / +0.21 / +0.19 / +0.70 dB at tt / slow / slow_lowr / fast (+1.24 / -0.40 / +0.39 / +1.30 with the 150 ohm mux), launch swing 293.0 / 323.9 / 260.7 / 266.5 mVppd, deemphasis_max 18.51 / 16.94 / 17.90 / 18.66 dB; the mux's higher low level took 0.4-0.6 dB of the tail's dip. Try: Cx 1.5x and 2x (1.8 / 2.4 pF a unit on main, the side cells' in step), scratch copies of a121b2f: tt +0.72 / +0.65 dB, slow +0.03 / -0.08; cause: at tt the first bit's excess is not x's charge, which Cx supplies, but the tail's own capacitance recharging through the pads; not kept (Cx stays 1.2 pF a unit). The project row deemphasis_off_tt_fast stays pending.
+- deemphasis_off at tt and fast with the 105 ohm mux and idac5 (driver bench on a121b2f, ``python3 benches/driver.py --corner C``): +0.81 / +0.21 / +0.19 / +0.70 dB at tt / slow / slow_lowr / fast (+1.24 / -0.40 / +0.39 / +1.30 with the 150 ohm mux), launch swing 293.0 / 323.9 / 260.7 / 266.5 mVppd, deemphasis_max 18.51 / 16.94 / 17.90 / 18.66 dB; the mux's higher low level took 0.4-0.6 dB of the tail's dip. Try: Cx 1.5x and 2x (1.8 / 2.4 pF a unit on main, the side cells' in step), scratch copies of a121b2f: tt +0.72 / +0.65 dB, slow +0.03 / -0.08; so at tt the first bit's excess is not x's charge, which Cx supplies (the dip's note above puts it in the tail's own capacitance recharging through the pads); not kept (Cx stays 1.2 pF a unit). The project row deemphasis_off_tt_fast stays pending.
