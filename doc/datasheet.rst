@@ -78,16 +78,18 @@ Blocks
      - 0.66 kΩ trim resistor; outputs 110p/80n fins
    * - cmlmux4 x4
      - pseudo-differential 4:1, stacks phb(k-1)/ph(k)/data, precharge of the upper stack node
-     - 100 fins a size unit a device, 150 Ω x 4/size loads; sizes 1/4/2/1
+     - 100 fins a size unit a device, 105 Ω x 4/size loads (the output pole sets the mux edge: 29.9 ps at slow);
+       sizes 1/4/2/1
    * - outsw x4
      - NMOS current-steering pair, side taps cross-wired
      - 200 fins a size unit
-   * - idac x4
+   * - idac (main), idac5 x3 (pre, post1, post2)
      - binary mirror of one-fin unit instances over ideal source resistors, switched in series at the bits' feet
        by the code (the complement clamps an off bit's source to the drains), under a regulated cascode (two-stage
-       OTA of unit instances); a capacitor on the cascode's source supplies it through mux crossings
-     - 128 one-fin instances and 560 Ω a 50 µA; cascode 1100 fins a unit; 36 device lines (3,530 instances in
-       main and one side DAC)
+       OTA of unit instances, 2 pF Miller capacitor in main); a capacitor on the cascode's source supplies it
+       through mux crossings; idac5 is the same cell without bit 5
+     - 128 one-fin instances and 560 Ω a 50 µA; cascode 1100 fins a unit (idac5 550); loop phase margin at
+       least 63° at every tap, code and tail (dac bench --loop-only on 04ed8b3)
    * - term
      - 50 Ω x rscale to VDD on each pad
      -

@@ -108,8 +108,11 @@ same errors, for 10% less CPU (doc/design_notes.rst).
 **The model** (`model/corner.py`, `model/blocks.py`, `benches/model.py`, `make model`): tap edge responses
 through the real clkpre, mux, output stage and DAC into term and the pads, the four slot widths, the pad's DC
 compression and the DAC table, all from the corner's own runs, and the links' transimpedances from a linear
-`.ac` (checked against a transient pulse within 0.14%). It samples at the equalised eye centre (a phase
-scan) and puts the FEXT at its worst alignment over 16 offsets across a UI. Its check against the transistor
+`.ac` (checked against a transient pulse within 0.14%). Training and the eyes sample at the equalised eye
+centre (a phase scan, the peak-distortion optimum), with the FEXT at its worst alignment over 16 offsets across
+a UI; beside it the bench prints where an edge-sampling bang-bang CDR would lock at the trained codes
+(`model/cdr.py`, cdr_lock_from_instant_ui_*): training at that lock is not kept yet (doc/design_review.rst R31,
+signoff/pending cdr_sampling_instant). The block decks take the lane's 20 ps bench clock edges. Its check against the transistor
 output path into the short link at slow (`python3 benches/model.py --corner slow --check`) misses the waveform
 by up to 21.4% of its peak (rms 7.7 mV) while the inner eye agrees within 2.3% (run on the gate-switched
 mirror DAC, not re-run on the present one; limits of the model: the datasheet). Its edges are
@@ -130,7 +133,9 @@ state. The DAC (`circuits/idac.sp`) is a binary mirror of one-fin unit instances
 (128 instances and 560 Ω a 50 µA: a resistor carries no offset and halves the mirror's threshold sensitivity,
 and 128 instances average their offsets), switched in series at the bits' feet by the code, under a regulated
 cascode whose two-stage OTA is built of unit instances too, with a 1.2 pF a unit capacitor on the cascode's
-source (below). `make dac JOBS=2 CORNER=C` runs 20 seeds at every code, at tails of 0.15, 0.3 and 0.5 V, on
+source (below); pre, post1 and post2 use a 5-bit cell (`idac5`, no bit 5, half the cascode), and
+`python3 benches/dac.py --corner C --loop-only` prints the regulation loop's phase margin at every tap, code and
+tail (.ac, the loop broken at the OTA's input gates). `make dac JOBS=2 CORNER=C` runs 20 seeds at every code, at tails of 0.15, 0.3 and 0.5 V, on
 every instance (3,530 in the main and one side DAC): the worst error against the nominal code × LSB is +4.50 /
 -4.26 / +4.78 / -5.18% at slow / tt / slow_lowr / fast (within the ±6% aimed at; each at main code 1 or 16),
 sigma at main code 60 1.22 / 1.53 / 1.41 / 1.83%, every seed monotonic (smallest step 0.36-0.59 LSB), none
@@ -198,10 +203,13 @@ bottom plate's wire load, 0.12 fF a 0.6 fF unit at 0.15 fF and 0.20 fF at 0.30, 
 ~0.83 of itself. The data predrivers (tapalign's final flops)
 are bench sources in the model's block decks and keep their loads.
 
-**The logic bench** (`benches/logic.py`, `make logic`) runs 40 cocotb cases: each module alone, then the
+**The logic bench** (`benches/logic.py`, `make logic`) runs 55 cocotb cases: each module alone, then the
 whole `tx_logic` trained through RESET to MISSION on both channels, calibration that cannot succeed (codes
 checked frozen in FAIL), a stuck error sign (must time out), range-end trim cases, and an LMS sweep of feedback
-phase and rate that asserts the trained eye. Its loops close around the first model (`model/link.py`,
+phase and rate that asserts the trained eye, and the LMS settle test's cases (noise feedback that never
+settles and ends in FAIL, 10 / 20 / 30% flipped error signs each asserting the eye at the settled codes, far
+starts on both channels, feedback faster than the bus takes counted in FB_LOST, register writes during
+training). `make test` runs `verilator --lint-only -Wall` on tx_logic (clean, waivers with their reasons). Its loops close around the first model (`model/link.py`,
 `model/farend.py`, `model/sense.py`). One case is a listed miss that does not count as a failure
 (`LISTED_MISSES` in `benches/logic.py`): on the long channel post2 settles at 0 where the peak-distortion
 optimum is 4 (bound 2 LSB); the eye-bounded case beside it passes (64.9 against 67.1 mV). A planted slip in
@@ -224,8 +232,8 @@ its reason.
 
 ## CI and its cost
 
-`.ci/run` installs the Python packages (`requirements.txt`) and Icarus if missing, checks that ngspice,
-signoff, Icarus, Yosys and OpenROAD are there, runs `make test`, prints `signoff/pending`, then runs
+`.ci/run` installs the Python packages (`requirements.txt`) and Icarus and Verilator if missing, checks that
+ngspice, signoff, Icarus, Verilator, Yosys and OpenROAD are there, runs `make test`, prints `signoff/pending`, then runs
 `signoff run` on each configuration in `signoff/`. Sign-off is the machine's `signoff` command, a tool the
 project needs; its last line is the verdict, and only `SIGNOFF PASS` is signed off: `SIGNOFF OPEN` means
 everything that failed stands in `signoff/pending` with its reason.
