@@ -33,9 +33,7 @@ Every row of `signoff/tx_slice.limits.toml`, and the project's own rows of `sign
 *schematic* = transistor netlists in ngspice (pre-layout, junction areas, 0.15 fF wire loads), *model* = the
 Python link model built from the corner's block simulations, *channel model* = the RLGC ladders. No figure
 comes from an extracted layout: ASAP7 has no analog layout in this project. Figures: the clean-clone CI run of
-8dc3a45 (`signoff run signoff/tx_slice.toml`, below; its lane, trim, sense and driver figures are those of the run
-of 5ff20d3 to every printed digit, and rows citing either name the same figures), corners tt / slow / slow_lowr /
-fast.
+a8ad40c (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_lowr / fast.
 
 | row | figure | limit | corners | result | source |
 |---|---|---|---|---|---|
@@ -43,54 +41,55 @@ fast.
 | prbs_typical_bits | lane.bits_compared | ≥ 400 | tt | met: 448 compared (620 simulated) | schematic |
 | prbs_every_corner | lane.bit_errors | ≤ 0 bits | all four | met: 0 at each | schematic, logic's codes |
 | prbs_every_corner_bits | lane.bits_compared | ≥ 400 | all four | met: 448 at each | schematic |
-| eye_height_long | lane.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 68.41 / 66.45 mV | schematic, logic's codes |
-| eye_width_long | lane.eye_width_ui | ≥ 0.5 UI | slow, slow_lowr | met: 0.692 / 0.691 UI | schematic, logic's codes |
-| eye_height_long_every_corner (stretch) | lane.eye_height_mv | ≥ 30 mV | all four | met: tt 72.98, fast 65.99 mV (widths 0.765, 0.601 UI) | schematic |
-| model_agreement | lane.model_agreement_pct | ≤ 20% | all four | met: 4.50 / 0.31 / 2.54 / 9.71 % | model against schematic, same bits |
-| energy | lane.energy_pj_per_bit | ≤ 3.5 pJ/bit | tt | met: 0.770 | schematic |
-| energy_stretch (stretch) | lane.energy_pj_per_bit | ≤ 1.6 pJ/bit | tt | met: 0.770 | schematic |
-| launch_swing | driver.launch_swing_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 327.7 / 261.0 from the settled levels of runs of 8 equal bits (peak reading 386.2 / 291.1) | schematic |
-| launch_swing_every_corner (stretch) | driver.launch_swing_mvppd | ≥ 250 mVppd | all four | met: tt 293.6, fast 267.3 (peak 356.4, 320.5) | schematic |
-| deemphasis_off | driver.deemphasis_off_db | ±0.5 dB | slow, slow_lowr | met: -0.41 / +0.40 (tt +1.25, fast +1.31, no row there) | schematic |
-| deemphasis_max | driver.deemphasis_max_db | ≥ 12 dB | slow, slow_lowr | met: 15.69 / 17.96 (main 60, post1 31, post2 31, pre 0) | schematic |
-| launch_swing_worst_seed (own) | driver.launch_swing_worst_seed_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 321.6 / 255.4, worst of 5 seeds (seed 3), settled levels | schematic, mismatch |
-| deemphasis_max_worst_seed (own) | driver.deemphasis_max_worst_seed_db | ≥ 12 dB | slow, slow_lowr | met: 14.39 / 16.44, worst of 5 seeds (seed 4) | schematic, mismatch |
-| ui_error_trimmed | trim.ui_error_trimmed_ps | ≤ 1.5 ps | all four | met: 0.518 / 1.208 / 0.886 / 0.365 ps, worst of every UI of both polarities (bit widths of 1010 and 0101, rise to rise, fall to fall), 5 seeds, 2 error sets; polarity average 0.351 / 0.834 / 0.542 / 0.235 | schematic, mismatch (the DAC nominal), logic's codes on the measured-pattern sense model |
+| eye_height_long | lane.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 82.64 / 70.90 mV | schematic, logic's codes |
+| eye_width_long | lane.eye_width_ui | ≥ 0.5 UI | slow, slow_lowr | met: 0.595 / 0.676 UI | schematic, logic's codes |
+| eye_height_long_every_corner (stretch) | lane.eye_height_mv | ≥ 30 mV | all four | met: tt 72.88, fast 67.92 mV (widths 0.789, 0.551 UI) | schematic |
+| model_agreement | lane.model_agreement_pct | ≤ 20% | all four | met: 1.19 / 1.34 / 6.64 / 8.76 % | model against schematic, same bits |
+| energy | lane.energy_pj_per_bit | ≤ 3.5 pJ/bit | tt | met: 0.824 | schematic |
+| energy_stretch (stretch) | lane.energy_pj_per_bit | ≤ 1.6 pJ/bit | tt | met: 0.824 | schematic |
+| launch_swing | driver.launch_swing_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 323.9 / 260.7 from the settled levels of runs of 8 equal bits (peak reading 362.9 / 273.4) | schematic |
+| launch_swing_every_corner (stretch) | driver.launch_swing_mvppd | ≥ 250 mVppd | all four | met: tt 293.0, fast 266.5 (peak 328.2, 293.7) | schematic |
+| deemphasis_off | driver.deemphasis_off_db | ±0.5 dB | slow, slow_lowr | met: +0.21 / +0.19 | schematic |
+| deemphasis_max | driver.deemphasis_max_db | ≥ 12 dB | slow, slow_lowr | met: 16.94 / 17.90 (main 60, post1 31, post2 31, pre 0) | schematic |
+| launch_swing_worst_seed (own) | driver.launch_swing_worst_seed_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 317.9 / 255.2, worst of 5 seeds (seed 3), settled levels | schematic, mismatch |
+| deemphasis_off_tt_fast (own) | driver.deemphasis_off_db | ±0.5 dB | tt, fast | missed, pending: +0.81 / +0.70 dB (the tail's recharge after each mux crossing; doc/design_review.rst R35) | schematic |
+| deemphasis_max_worst_seed (own) | driver.deemphasis_max_worst_seed_db | ≥ 12 dB | slow, slow_lowr | met: 15.65 / 16.40, worst of 5 seeds (seed 4) | schematic, mismatch |
+| ui_error_trimmed | trim.ui_error_trimmed_ps | ≤ 1.5 ps | all four | met: 0.713 / 1.007 / 0.897 / 0.686 ps, worst of every UI of both polarities (bit widths of 1010 and 0101, rise to rise, fall to fall), 5 seeds, 2 error sets; polarity average 0.472 / 0.601 / 0.359 / 0.357 | schematic, mismatch (the DAC nominal), logic's codes on the measured-pattern sense model |
 | trim_clock_error | trim.clock_spacing_error_ps | ≥ 4.9 ps | all four | met: 5.023 ps at each | bench clocks, measured at their crossings |
-| trim_untrimmed_error | trim.ui_error_untrimmed_ps | ≥ 4 ps | all four | met: 8.356 / 10.350 / 9.026 / 7.221 ps | schematic, mismatch |
-| trim_range | trim.range_ps | ≥ 10 ps | all four | met: 16.56 / 23.08 / 17.47 / 10.51 ps, worst seed | schematic, mismatch |
-| trim_step | trim.step_max_ps | ≤ 0.5 ps | all four | met: 0.334 / 0.492 / 0.391 / 0.270 ps | schematic, mismatch |
-| trim_monotonic | trim.step_min_ps | ≥ 0 ps | all four | met: 0.247 / 0.311 / 0.240 / 0.089 ps | schematic, mismatch |
+| trim_untrimmed_error | trim.ui_error_untrimmed_ps | ≥ 4 ps | all four | met: 8.090 / 9.803 / 8.834 / 6.976 ps | schematic, mismatch |
+| trim_range | trim.range_ps | ≥ 10 ps | all four | met: 16.57 / 23.05 / 17.47 / 10.53 ps, worst seed | schematic, mismatch |
+| trim_step | trim.step_max_ps | ≤ 0.5 ps | all four | met: 0.335 / 0.489 / 0.392 / 0.280 ps | schematic, mismatch |
+| trim_monotonic | trim.step_min_ps | ≥ 0 ps | all four | met: 0.247 / 0.303 / 0.243 / 0.086 ps | schematic, mismatch |
 | trim_seeds | trim.seeds | ≥ 5 | all four | met: 5 (seeds 1-5) | bench |
 | trim_fails | trim.trim_fail_runs | ≤ 0 runs | all four | met: 0 / 0 / 0 / 0 of 10 (ph0 trimmed against ph2) | RTL trim loop on the measured-pattern sense model |
 | sense_offset | sense.offset_mv | ≤ 2 mV | all four | met: 0.961 / 0.965 / 1.287 / 1.405 mV, worst of 5 seeds, after the worse of two 30 µs holds (from the flip, from an off-balance start) | schematic, mismatch |
 | sense_seeds | sense.seeds | ≥ 5 | all four | met: 5 (seeds 1-5) | bench |
-| sense_sensitivity | sense.sensitivity_mv_per_ps | ≥ 0.75 mV/ps | all four | missed at slow_lowr and fast, pending: 0.792 / 0.898 / 0.691 / 0.683 mV/ps through the output path into rcavg (the main tap alone swings 273-276 mVppd where R is 20% low); a termination trim, not adopted, read 0.796 / 0.824 / 0.772 / 0.763 on development runs (doc/design_notes.rst) | schematic (sense bench) |
-| wire2x_eye_height_long (stretch) | wire2x.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 35.58 / 41.39 mV (40.93 / 41.56 without the doubling, model bench) | model, wire loads of clkpre and cmlmux4 doubled |
-| wire2x_ui_error_trimmed (stretch) | wire2x.ui_error_trimmed_ps | ≤ 1.5 ps | slow | met: 1.208 ps over seeds 1-2, every UI of both polarities | schematic, mismatch (the DAC nominal), wire loads doubled |
-| eye_height_short | model.eye_height_short_mv | ≥ 100 mV | all four | met: 209.2 / 192.1 / 177.5 / 189.5 mV over 32,767 bits | model |
-| train_words_short | model.train_words_short | ≤ 20,000 | all four | met: 2,433 / 2,689 / 2,177 / 1,089 words | model, RTL in Icarus |
-| train_words_long | model.train_words_long | ≤ 20,000 | all four | met: 1,953 / 4,065 / 2,241 / 1,857 words | model, RTL in Icarus |
-| training_words_total (own) | model.training_words_total | ≤ 20,000 | all four | met: 7,333 / 8,965 / 7,141 / 6,757 words (trim 4,900 / 4,900 / 4,900 / 4,900) | model, RTL in Icarus |
-| timing_margin (stretch) | model.timing_margin_ui | ≥ 0.3 UI | all four | met: 0.490 / 0.325 / 0.440 / 0.492 UI at tt / slow / slow_lowr / fast, the statistical eye's width at 1e-12 on the worse channel, the long one (model bench at tt and slow on 7175d27, slow_lowr on 8c903a0, fast on the merge of e03cbd6) | model estimate: statistical eye, 1 mV + 0.5 ps rms, the trimmed UI error as dual-Dirac DJ |
-| eye_height_long_1e12 | model.eye_height_long_1e12_mv | ≥ 30 mV | slow, slow_lowr | missed, pending: 19.1 / 24.1 mV (tt 37.3, fast 32.4: the stretch row's corners); both aggressors' crosstalk at their joint worst alignment takes 32.6 mV of 51.7 at slow | model estimate: statistical eye |
+| sense_sensitivity | sense.sensitivity_mv_per_ps | ≥ 0.75 mV/ps | all four | missed at slow_lowr and fast, pending: 0.772 / 0.855 / 0.677 / 0.683 mV/ps through the output path into rcavg (the main tap alone swings 273-276 mVppd where R is 20% low); a termination trim, not adopted, read 0.796 / 0.824 / 0.772 / 0.763 on development runs with the 150 ohm mux (doc/design_notes.rst) | schematic (sense bench) |
+| wire2x_eye_height_long (stretch) | wire2x.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 55.87 / 43.71 mV | model, wire loads of clkpre and cmlmux4 doubled |
+| wire2x_ui_error_trimmed (stretch) | wire2x.ui_error_trimmed_ps | ≤ 1.5 ps | slow | met: 1.198 ps over seeds 1-2, every UI of both polarities | schematic, mismatch (the DAC nominal), wire loads doubled |
+| eye_height_short | model.eye_height_short_mv | ≥ 100 mV | all four | met: 207.7 / 212.6 / 169.0 / 188.1 mV over 32,767 bits | model |
+| train_words_short | model.train_words_short | ≤ 20,000 | all four | met: 5,298 / 7,298 / 7,330 / 6,818 words (the settle test included) | model, RTL in Icarus |
+| train_words_long | model.train_words_long | ≤ 20,000 | all four | met: 14,354 / 11,570 / 12,850 / 7,490 words | model, RTL in Icarus |
+| training_words_total (own) | model.training_words_total | ≤ 20,000 | all four | met: 19,350 / 16,566 / 17,846 / 12,486 words (trim 4,996 at each) | model, RTL in Icarus |
+| timing_margin (stretch) | model.timing_margin_ui | ≥ 0.3 UI | all four | met: 0.477 / 0.354 / 0.349 / 0.392 UI, the receiver's margin round the sampling instant (the peak-distortion centre) at 1e-12 on the long channel | model estimate: statistical eye, 1 mV + 0.5 ps rms, the trimmed UI error as dual-Dirac DJ |
+| eye_height_long_1e12 | model.eye_height_long_1e12_mv | ≥ 30 mV | slow, slow_lowr | met at slow (35.71 mV), missed at slow_lowr (29.995 mV), pending after four recorded attempts (tt 45.00, fast 33.07: the stretch row's corners) | model estimate: statistical eye |
 | logic_failures | logic.failures | ≤ 0 | once | met: 0 (one listed miss, below) | RTL in Icarus around the model |
-| logic_cases | logic.cases | ≥ 4 | once | met: 46 | RTL in Icarus around the model |
+| logic_cases | logic.cases | ≥ 4 | once | met: 55 | RTL in Icarus around the model |
 | logic_reset_unknown | logic.reset_unknown_outputs | ≤ 0 | once | met: 0 of 22 outputs | RTL in Icarus |
 | trim_clamp_case_*, trim_stop_case_* (own) | logic.trim_* | | once | met: no fail, 0.0354 / 0.34 ps (≤ 0.7), first sweep code 127 | RTL in Icarus around the sense model |
-| flow_route_violations | flow.route_violations | ≤ 0 | once | met: 0 (make flow on 57d10c2, 31.8 min wall, 54 CPU-minutes on 2 threads); the CI run of 5ff20d3 timed out in detailed routing (30 minutes, now 60) | routed layout of the logic (stock OpenROAD flow) |
-| flow_pins_off_edge (own) | flow.pins_off_edge | ≤ 0 pins | once | met: 0 of 168 (make flow on 57d10c2) | routed layout of the logic, pin floorplan flow/pins.tcl |
+| flow_route_violations | flow.route_violations | ≤ 0 | once | met: 0 (35.4 min on 2 threads in the CI run of a8ad40c) | routed layout of the logic (stock OpenROAD flow) |
+| flow_pins_off_edge (own) | flow.pins_off_edge | ≤ 0 pins | once | met: 0 of 168 | routed layout of the logic, pin floorplan flow/pins.tcl |
 | flow_period | flow.clock_period_ns | ≤ 1.0 ns | once | met: 1.0 | SDC as read by OpenSTA |
 | flow_derate | flow.derate_pct | ≥ 5% | once | met: 5 (early and late, cells and nets) | OpenSTA session |
-| flow_setup_slack_slow / _fast | flow.setup_slack_*_ns | ≥ 0 | once | met: +0.0305 / +0.228 ns (make flow on 57d10c2, the rounded mean registered); -0.0022 ns at slow on 90a141c and -0.0047 in the run of dfa2dfd, both on the trim loop's code path | routed layout, extracted parasitics |
-| flow_hold_slack_slow / _fast | flow.hold_slack_*_ns | ≥ 0 | once | met: +0.0386 / +0.0149 ns (make flow on 57d10c2) | routed layout, extracted parasitics |
+| flow_setup_slack_slow / _fast | flow.setup_slack_*_ns | ≥ 0 | once | met: +0.0021 / +0.2155 ns (7,839 cells with the LMS settle test; +0.0305 / +0.228 on 57d10c2 before it); -0.0022 ns at slow on 90a141c and -0.0047 in the run of dfa2dfd, both on the trim loop's code path | routed layout, extracted parasitics |
+| flow_hold_slack_slow / _fast | flow.hold_slack_*_ns | ≥ 0 | once | met: +0.0376 / +0.0153 ns | routed layout, extracted parasitics |
 | channel_short_loss | channel.short_loss_db | 4.75-5.25 dB | once | met: 5.05 | channel model |
 | channel_long_loss | channel.long_loss_db | 13.75-14.25 dB | once | met: 14.08 | channel model |
 | channel_fext_strongest / _weakest | channel.fext_*_db | -30.5 to -29.5 dB | once | met: -30.00 / -30.01 | channel model |
 
 **The lane runs the logic's codes.** At each corner the lane bench first builds that corner's model from its
 own block simulations and trains the RTL's ss_lms (Icarus, cocotb) on it for the long channel with both
-aggressors; the transistor lane then runs the settled codes (pre/main/post1/post2): tt 3/60/26/4, slow 12/60/26/1, slow_lowr 4/60/25/5, fast 3/60/24/4.
+aggressors; the transistor lane then runs the settled codes (pre/main/post1/post2): tt 5/60/28/0, slow 6/60/28/2, slow_lowr 6/60/29/0, fast 2/60/27/1.
 It also runs the RTL's trim loop on the corner's sense model, the calibration patterns' pad averages from a
 transistor run of the output path with nominal devices (`trim.nominal_patterns`), and sets each clkpre's code to
 what the loop settles on. The lane's bench clocks carry no spacing
@@ -98,7 +97,7 @@ error; the trim bench shows the trim against 5 ps errors. The lane simulates 620
 proves no error rate. Beside each 448-bit eye the lane prints the model's eye on the same bits, aggressor
 sequences and alignment (the victim's bit 0 found on its pad) and sampling rule, whence model_agreement,
 and the model's eye width at an estimated 1e-12 with 1 mV rms noise and 0.5 ps rms jitter assumed:
-0.473 / 0.417 / 0.464 / 0.471 UI against the 448-bit transistor widths above.
+0.556 / 0.492 / 0.480 / 0.507 UI against the 448-bit transistor widths above.
 The victim runs through its own ladders and pads in the lane's transient; each aggressor line enters the
 far-end breakout as a Thevenin source, twice its incident wave behind 50 Ω from one `.ac` of its line
 (`txslice/aggressor.py`; exact for a line ending in a matched lossless T line until a wave returns from its
@@ -118,7 +117,7 @@ by up to 21.4% of its peak (rms 7.7 mV) while the inner eye agrees within 2.3% (
 mirror DAC, not re-run on the present one; limits of the model: the datasheet). Its edges are
 taken with the side taps at half scale: a side tap's edge per amp depends on its code, and at full scale the
 model read 17.2% below the transistor lane at slow (doc/design_notes.rst). The long-channel eye over
-32,767 bits at the worst alignment reads 53.9 / 40.9 / 41.6 / 45.5 mV, and its 1e-12 margin estimate meets the 0.3 UI
+32,767 bits at the worst alignment reads 59.9 / 58.4 / 43.9 / 49.4 mV, and its 1e-12 margin estimate meets the 0.3 UI
 stretch row at every corner. A planted circuit slip (`tests/faults/dac_reference_unit.patch`: the DAC's
 reference's fins, resistor and replica switch scaled with the DAC's unit, so main's and post1's LSBs fall to
 50 µA) must fail the model's eye_height_short: in the CI run of bb053fe it read 106.8 / 111.7 / 89.2 / 89.6 mV
@@ -273,17 +272,14 @@ Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time 
 | 5ff20d3 (ph0 against ph2 as a pair, rshunt in the trim decks) | 8 cores, the logic bench and two flow runs beside it in its last 15 minutes (the last run) | 1 h 8 min 24 s | 4,105 s | 284.6 CPU-min (16,870 s user, 207 s sys) | 1, `SIGNOFF FAIL tx_slice`: the flow ran past its 30 minutes, the model fault crashed at slow, the pin fault was stopped by a kill outside the run; every other row met or pending |
 | 8dc3a45 (the compression sweep downward, the statistical eye, the model's CPU work) | 8 cores, nothing else running | 1 h 1 min 30 s | 3,690 s | 306.0 CPU-min (18,069 s user, 289 s sys) | 0, `SIGNOFF OPEN tx_slice`: spec 47 of 49, the two misses pending (sense_sensitivity, eye_height_long_1e12); faults 4 of 4 caught in 395 s |
 | e48d8a2 (documents since 8dc3a45) | 8 cores, nothing else running | 56 min 40 s | 3,401 s | 292.6 CPU-min (17,286 s user, 272 s sys) | 0, `SIGNOFF OPEN tx_slice`: spec 47 of 49, the same two misses pending; faults 4 of 4 caught in 320 s; every figure as in 8dc3a45 |
+| a8ad40c (the LMS settle test, idac5 and the DAC loop's phase margin, cmlmux4 at 105 ohm, the CDR's lock printed, the lane-window eye) | 8 cores, a niced logic-bench run of the LMS fault beside it for its first ~45 minutes | 1 h 10 min 47 s | 4,248 s | 331.8 CPU-min (19,585 s user, 325 s sys) | 0, `SIGNOFF OPEN tx_slice`: spec 47 of 50, the three misses pending (sense_sensitivity, eye_height_long_1e12 at slow_lowr, deemphasis_off_tt_fast); faults 4 of 4 caught in 564 s |
 
-The table of results above is from the clean-clone CI run of 8dc3a45 (exit 0, SIGNOFF OPEN): every lane,
-trim, sense and driver figure as in the run of 5ff20d3, the flow's as make flow on 57d10c2 gave them, the model's
-1e-12 figures new. In it the benches took a corner (tt / slow / slow_lowr / fast): the lane 1,476 / 1,442 / 1,427 /
-1,667 CPU-s (202-211 of it the model and its training), the trim 891 / 844 / 857 / 861, the driver 280 / 266 / 267
-/ 383, the model 250 / 221 / 246 / 261, the sense 134 / 119 / 116 / 121, wire2x 506 at slow and 148 at slow_lowr,
-the flow about 54 CPU-minutes on 2 threads (make flow on 57d10c2: 3,250 CPU-s): past the lane's 15, the trim's 8
-and (at fast) the driver's 6 CPU-minutes, and the whole run past the 190 CPU-minutes (signoff/pending
-ci_cpu_budget); the model is inside its 5 and the sense inside its 2.5 at every corner. The run of 5ff20d3 before
-it failed on the flow (its time-out) and on two faults; its bench CPU: the lane 1,543-1,786, the trim 915-973, the
-model 319-349.
+The table of results above is from the clean-clone CI run of a8ad40c (exit 0, SIGNOFF OPEN). In it the benches
+took a corner (tt / slow / slow_lowr / fast): the lane 1,440 / 1,466 / 1,385 / 1,572 CPU-s, the trim 823 / 807 /
+782 / 883, the driver 231 / 224 / 212 / 636, the model 301 / 273 / 268 / 293, the sense 118 / 108 / 104 / 149,
+wire2x 522 at slow and 166 at slow_lowr, the flow 35.4 min on 2 threads: past the lane's 15, the trim's 8, the
+driver's 6 (at fast) and the model's 5 (at tt, by 1 CPU-s) CPU-minutes, and the whole run past the 190
+CPU-minutes (signoff/pending ci_cpu_budget); the sense is inside its 2.5 at every corner.
 
 The figures of bb053fe: its benches' CPU a corner (tt / slow / slow_lowr / fast): the lane
 830 / 747 / 816 / 853 CPU-s (101-107 of it the model and its training), under its 15 CPU-minutes at every
