@@ -72,7 +72,7 @@ a8ad40c (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_l
 | train_words_long | model.train_words_long | ≤ 20,000 | all four | met: 14,354 / 11,570 / 12,850 / 7,490 words | model, RTL in Icarus |
 | training_words_total (own) | model.training_words_total | ≤ 20,000 | all four | met: 19,350 / 16,566 / 17,846 / 12,486 words (trim 4,996 at each) | model, RTL in Icarus |
 | timing_margin (stretch) | model.timing_margin_ui | ≥ 0.3 UI | all four | met: 0.477 / 0.354 / 0.349 / 0.392 UI, the receiver's margin round the sampling instant (the peak-distortion centre) at 1e-12 on the long channel | model estimate: statistical eye, 1 mV + 0.5 ps rms, the trimmed UI error as dual-Dirac DJ |
-| eye_height_long_1e12 | model.eye_height_long_1e12_mv | ≥ 30 mV | slow, slow_lowr | met at slow (35.71 mV), missed at slow_lowr (29.995 mV), pending after four recorded attempts (tt 45.00, fast 33.07: the stretch row's corners) | model estimate: statistical eye |
+| eye_height_long_1e12 | model.eye_height_long_1e12_mv | ≥ 30 mV | slow, slow_lowr | met at slow (35.71 mV), missed at slow_lowr (29.995 mV), pending after four recorded attempts (tt 45.00, fast 33.07: the stretch row's corners); read at the peak-distortion centre, kinder than a receiver's clock recovery, whose lock the bench prints beside and does not use yet (signoff/pending cdr_sampling_instant; at that lock slow read 8.5 mV) | model estimate: statistical eye |
 | logic_failures | logic.failures | ≤ 0 | once | met: 0 (one listed miss, below) | RTL in Icarus around the model |
 | logic_cases | logic.cases | ≥ 4 | once | met: 55 | RTL in Icarus around the model |
 | logic_reset_unknown | logic.reset_unknown_outputs | ≤ 0 | once | met: 0 of 22 outputs | RTL in Icarus |
