@@ -36,8 +36,8 @@ TARGET_LOG10_BER = corner.TARGET_LOG10_BER
 
 # the dual Dirac's width: trim.ui_error_trimmed_ps, the worst trimmed UI of either polarity (rise to rise, fall
 # to fall, bit widths of 1010 and 0101) over 5 seeds and 2 error sets, ui_error_trimmed row, trim bench in the
-# clean-clone CI run of 5ff20d3. The model bench's own trim runs nominal devices and reads no UI error.
-UI_ERROR_TRIMMED_S = {"tt": 0.518e-12, "slow": 1.208e-12, "slow_lowr": 0.886e-12, "fast": 0.365e-12}
+# clean-clone CI run of a8ad40c. The model bench's own trim runs nominal devices and reads no UI error.
+UI_ERROR_TRIMMED_S = {"tt": 0.7125e-12, "slow": 1.007e-12, "slow_lowr": 0.8974e-12, "fast": 0.6857e-12}
 
 
 def trimmed_ui_error(corner_name):

@@ -1,0 +1,307 @@
+"""Writes doc/figures.rst (every figure each bench printed at each corner in one sign-off run, with the rows that
+hold it) and the datasheet's generated tables, from the run's bench logs (build/signoff/tx_slice/spec/<bench>/
+<corner>/command.log) and the limits."""
+import argparse
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "slow", "slow_lowr", "fast"]
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+COST = re.compile(r"^(\w+) bench: (\d+) s wall, (\d+) CPU-s")
+
+
+class TableError(Exception):
+    pass
+
+
+# The datasheet's generated tables: (corners, [(label, cell)]). A cell names figures as {bench.figure}; {x?} reads
+# 'not run' where the bench printed no such figure at that corner; any other missing figure fails.
+ALL = CORNERS
+SLOW = ["slow", "slow_lowr"]
+CODES_LONG = "{model.code_long_pre} / {model.code_long_main} / {model.code_long_post1} / {model.code_long_post2}"
+CODES_SHORT = "{model.code_short_pre} / {model.code_short_main} / {model.code_short_post1} / {model.code_short_post2}"
+TABLES = {
+    "driver": (ALL, [
+        ("launch swing, main 6 mA, settled levels of 8-bit runs, mVppd (row >= 250 at slow corners, stretch at all)",
+         "{driver.launch_swing_mvppd}"),
+        ("the same, peak of the mid-bit samples (overshoot included), mVppd (no row)", "{driver.launch_swing_peak_mvppd}"),
+        ("the same from a DC run, mVppd", "{driver.dc_launch_swing_mvppd}"),
+        ("de-emphasis, side taps off, dB (row +-0.5 at slow corners; project row at tt and fast)",
+         "{driver.deemphasis_off_db}"),
+        ("largest de-emphasis (codes pre/main/post1/post2), dB (row >= 12 at slow corners)",
+         "{driver.deemphasis_max_db} ({driver.dm_code_pre}/{driver.dm_code_main}/{driver.dm_code_post1}/"
+         "{driver.dm_code_post2})"),
+        ("mux swing at the output pairs, mV", "{driver.mux_swing_mv}"),
+        ("mux 10-90% edge, ps", "{driver.mux_edge_ps}"),
+        ("OFF-side current, main pair, %", "{driver.off_fraction_pct}"),
+        ("worst window-boundary gap, ps", "{driver.boundary_worst_ps}"),
+        ("data setup / hold margin at the muxes, ps", "{driver.data_setup_margin_ps} / {driver.data_hold_margin_ps}"),
+        ("driver power (launch setting, far end included), mW", "{driver.driver_power_mw}"),
+        ("launch swing, worst of the seeds, mVppd (seed) (row >= 250 at slow corners)",
+         "{driver.launch_swing_worst_seed_mvppd} ({driver.launch_swing_worst_seed})"),
+        ("largest de-emphasis, worst of the seeds, dB (seed) (row >= 12 at slow corners)",
+         "{driver.deemphasis_max_worst_seed_db} ({driver.deemphasis_max_worst_seed})"),
+        ("de-emphasis side taps off, worst of the seeds, dB (seed)",
+         "{driver.deemphasis_off_worst_seed_db} ({driver.deemphasis_off_worst_seed})"),
+        ("bench CPU, s", "{driver.cpu_s}"),
+    ]),
+    "trim": (ALL, [
+        ("worst \\|UI - 50 ps\\| after trim, every UI of both polarities, ps (row <= 1.5)", "{trim.ui_error_trimmed_ps}"),
+        ("the same, UIs averaged over 1010 and 0101, ps (no row)", "{trim.ui_error_trimmed_polarity_average_ps}"),
+        ("pulse-width distortion, worst, ps", "{trim.pulse_width_distortion_ps}"),
+        ("worst \\|UI - 50 ps\\| before trim, every UI, ps (row >= 4)", "{trim.ui_error_untrimmed_ps}"),
+        ("applied spacing error measured at the bench clocks, ps (row >= 4.9)", "{trim.clock_spacing_error_ps}"),
+        ("trim range from code 64, worst seed, +- ps (row >= 10)", "{trim.range_ps}"),
+        ("step max / min, ps (rows <= 0.5, >= 0)", "{trim.step_max_ps} / {trim.step_min_ps}"),
+        ("the model's own residual after trim, ps", "{trim.model_ui_error_trimmed_ps}"),
+        ("runs the logic flagged fail, of seeds x error sets (row 0)", "{trim.trim_fail_runs}"),
+        ("words of the longest trim run; runs that did not converge", "{trim.words_max}; {trim.unconverged_runs}"),
+        ("bench CPU, s", "{trim.cpu_s}"),
+    ]),
+    "sense": (ALL, [
+        ("pad-referred offset, worst seed, after the worse 30 us hold, mV (row <= 2)", "{sense.offset_mv}"),
+        ("averaged pad difference through the output path and rcavg, per ps of D, mV/ps (row >= 0.75)",
+         "{sense.sensitivity_mv_per_ps}"),
+        ("the nominal calibration patterns' offset at the pads, ph2 / common / differential, ps (model bench)",
+         "{model.pattern_offset_ps_ph2} / {model.pattern_offset_ps_common} / {model.pattern_offset_ps_differential}"),
+        ("bench CPU, s", "{sense.cpu_s}"),
+    ]),
+    "wire2x": (SLOW, [
+        ("trained codes pre / main / post1 / post2", "{wire2x.code_pre} / {wire2x.code_main} / {wire2x.code_post1} / "
+         "{wire2x.code_post2}"),
+        ("model eye, long channel, both aggressors, mV (stretch >= 30)", "{wire2x.eye_height_mv}"),
+        ("model eye width, UI; timing margin at 1e-12, UI", "{wire2x.eye_width_ui}; {wire2x.timing_margin_ui}"),
+        ("trimmed UI error, ps (stretch <= 1.5)", "{wire2x.ui_error_trimmed_ps?}"),
+        ("trim range / largest step, ps", "{wire2x.range_ps?} / {wire2x.step_max_ps?}"),
+        ("bench CPU, s", "{wire2x.cpu_s}"),
+    ]),
+    "lane": (ALL, [
+        ("tap codes pre / main / post1 / post2 (the logic on the model)",
+         "{lane.code_pre} / {lane.code_main} / {lane.code_post1} / {lane.code_post2}"),
+        ("trim codes ph0..ph3 (the logic on the model)",
+         "{lane.trim_code_ph0} / {lane.trim_code_ph1} / {lane.trim_code_ph2} / {lane.trim_code_ph3}"),
+        ("bit errors / bits compared (bits simulated)", "{lane.bit_errors} / {lane.bits_compared} ({lane.bits_simulated})"),
+        ("eye height, mV (row >= 30 at slow corners)", "{lane.eye_height_mv}"),
+        ("eye width, UI (row >= 0.5 at slow corners)", "{lane.eye_width_ui}"),
+        ("model eye on the same bits, mV; agreement, % (row <= 20)",
+         "{lane.model_eye_height_mv}; {lane.model_agreement_pct}"),
+        ("model eye width on the same bits, UI; at an estimated 1e-12 (1 mV, 0.5 ps rms), UI",
+         "{lane.model_eye_width_ui}; {lane.model_eye_width_1e12_ui}"),
+        ("energy, pJ/bit (row <= 3.5 at tt; stretch 1.6)", "{lane.energy_pj_per_bit}"),
+        ("latency found, UI; bit 0 at the pad, ns", "{lane.latency_ui}; {lane.pad_bit0_ns}"),
+        ("bench CPU, s", "{lane.cpu_s}"),
+    ]),
+    "model": (ALL, [
+        ("clkpre delay at code 64, ps; trim slope, ps a code", "{model.clkpre_delay_ps}; {model.trim_slope_ps_per_code}"),
+        ("slot widths, ps", "{model.slot_width_ps_0} / {model.slot_width_ps_1} / {model.slot_width_ps_2} / "
+         "{model.slot_width_ps_3}"),
+        ("pad DC transresistance, ohm; compression at the pulse codes, %",
+         "{model.pad_dc_ohm}; {model.compression_pct_at_pulse_codes}"),
+        ("training words: trim, short, long; total (row <= 20,000)",
+         "{model.trim_words}, {model.train_words_short}, {model.train_words_long}; {model.training_words_total}"),
+        ("trained codes, short channel", CODES_SHORT),
+        ("trained codes, long channel", CODES_LONG),
+        ("peak-distortion best side codes, long: pre / post1 / post2",
+         "{model.pd_code_long_pre} / {model.pd_code_long_post1} / {model.pd_code_long_post2}"),
+        ("PRBS15 eye (32,767 bits) short / long, mV", "{model.eye_height_short_mv} / {model.eye_height_long_mv}"),
+        ("long eye on the lane's window, mV", "{model.eye_height_long_lane_window_mv}"),
+        ("statistical eye height at 1e-12, short / long, mV (row eye_height_long_1e12 >= 30 at slow corners)",
+         "{model.eye_height_short_1e12_mv} / {model.eye_height_long_1e12_mv}"),
+        ("the same at the best phase, short / long, mV",
+         "{model.eye_height_short_1e12_best_phase_mv} / {model.eye_height_long_1e12_best_phase_mv}"),
+        ("eye width at 1e-12, short / long, UI", "{model.eye_width_short_1e12_ui} / {model.eye_width_long_1e12_ui}"),
+        ("timing margin round the instant, UI (stretch >= 0.3)", "{model.timing_margin_ui}"),
+        ("aggressors' joint worst launch offsets, UI", "{model.fext_joint_alignment_ui_1}, "
+         "{model.fext_joint_alignment_ui_2}"),
+        ("the linear pulses' PRBS15 eye less the full model's, short / long, mV",
+         "{model.stateye_prbs_difference_short_mv} / {model.stateye_prbs_difference_long_mv}"),
+        ("where a bang-bang CDR would lock at the trained codes, short / long, UI from the instant",
+         "{model.cdr_lock_from_instant_ui_short} / {model.cdr_lock_from_instant_ui_long}"),
+        ("dual Dirac width taken (trim bench's ui_error_trimmed), ps", "{model.stateye_dj_ps}"),
+        ("bench CPU, s", "{model.cpu_s}"),
+    ]),
+    "logic": (["tt"], [
+        ("cases / failures / listed misses", "{logic.cases} / {logic.failures} / {logic.listed_misses}"),
+        ("outputs unknown after reset (Icarus)", "{logic.reset_unknown_outputs}"),
+        ("trim at the clamp: fail flag, trimmed UI error ps, first sweep code",
+         "{logic.trim_clamp_case_fail}, {logic.trim_clamp_case_ui_error_ps}, {logic.trim_clamp_case_first_sweep_code1}"),
+        ("trim stopped at its sweep cap: fail flag, trimmed UI error ps, sweeps",
+         "{logic.trim_stop_case_fail}, {logic.trim_stop_case_ui_error_ps}, {logic.trim_stop_case_sweeps}"),
+    ]),
+    "flow": (["tt"], [
+        ("route violations; cells", "{flow.route_violations}; {flow.cell_count}"),
+        ("worst setup / hold slack at slow (WC), ns", "{flow.setup_slack_slow_ns} / {flow.hold_slack_slow_ns}"),
+        ("worst setup / hold slack at fast (BC), ns", "{flow.setup_slack_fast_ns} / {flow.hold_slack_fast_ns}"),
+        ("word at its pins after clk_word rises, min / max, ps", "{flow.word_arrival_min_ps} / {flow.word_arrival_max_ps}"),
+        ("pins off their edge, of placed", "{flow.pins_off_edge} of {flow.pins_placed}"),
+    ]),
+}
+BEGIN = re.compile(r"^\.\. table generated by dev/figures_table\.py \((\w+)\) from (.+?); not edited by hand$")
+END = ".. end of generated table"
+FIELD = re.compile(r"\{(\w+)\.(\w+)(\?)?\}")
+
+
+def read_run(build):
+    """{bench: {corner: {figure: text}}}, the CPU-s as figure cpu_s."""
+    if not build.is_dir():
+        raise TableError(f"no sign-off run at {build}")
+    run = {}
+    for bench_dir in sorted(p for p in build.iterdir() if p.is_dir()):
+        for c in sorted(p for p in bench_dir.iterdir() if p.is_dir()):
+            figures, cpu = read_log(c / "command.log")
+            if cpu is not None:
+                figures["cpu_s"] = str(cpu)
+            run.setdefault(bench_dir.name, {})[c.name] = figures
+    if not run:
+        raise TableError(f"no bench logs under {build}")
+    return run
+
+
+def cell(template, run, corner, name):
+    def value(m):
+        bench, figure, optional = m.groups()
+        found = run.get(bench, {}).get(corner, {}).get(figure)
+        if found is None:
+            if optional:
+                return "not run"
+            raise TableError(f"table {name}: no {bench}.{figure} at {corner}")
+        return found
+    return FIELD.sub(value, template)
+
+
+def generated_table(name, run):
+    corners, rows = TABLES[name]
+    out = [".. list-table::", "   :header-rows: 1", "", "   * - figure"] + [f"     - {c}" for c in corners]
+    for label, template in rows:
+        out.append(f"   * - {label}")
+        out += [f"     - {cell(template, run, c, name)}" for c in corners]
+    return out
+
+
+def fill_datasheet(path, run, run_name):
+    """Rewrites each generated table of the datasheet; every table of TABLES must appear once."""
+    lines = path.read_text().splitlines()
+    out, seen, i = [], [], 0
+    while i < len(lines):
+        m = BEGIN.match(lines[i])
+        if not m:
+            out.append(lines[i])
+            i += 1
+            continue
+        name = m.group(1)
+        if name not in TABLES or name in seen:
+            raise TableError(f"{path}:{i + 1}: unknown or repeated generated table {name!r}")
+        try:
+            end = lines.index(END, i)
+        except ValueError:
+            raise TableError(f"{path}:{i + 1}: table {name} has no end line") from None
+        out += [f".. table generated by dev/figures_table.py ({name}) from {run_name}; not edited by hand", ""]
+        out += generated_table(name, run) + ["", END]
+        seen.append(name)
+        i = end + 1
+    missing = [n for n in TABLES if n not in seen]
+    if missing:
+        raise TableError(f"{path}: no place for the generated tables {missing}")
+    path.write_text("\n".join(out) + "\n")
+    return seen
+
+
+def read_log(path):
+    """Figures ({name: text}) and CPU-s of one bench log, as signoff reads its 'name = value' lines."""
+    if not path.is_file():
+        raise TableError(f"no bench log at {path}")
+    figures, cpu = {}, None
+    for line in path.read_text().splitlines():
+        m = FIGURE.match(line.strip())
+        if m:
+            try:
+                float(m.group(2))
+            except ValueError:
+                raise TableError(f"{path}: figure {m.group(1)} is not a number: {m.group(2)!r}") from None
+            figures[m.group(1)] = m.group(2)
+            continue
+        c = COST.match(line.strip())
+        if c:
+            cpu = int(c.group(3))
+    if not figures:
+        raise TableError(f"{path}: no figures")
+    return figures, cpu
+
+
+def read_rows(config):
+    """{bench.figure: [row text]} from the configuration and the limits file it includes."""
+    rows = {}
+    files = [config]
+    top = tomllib.loads(config.read_text())
+    if "include" in top:
+        files.append(ROOT / top["include"])
+    for f in files:
+        for spec in tomllib.loads(f.read_text()).get("spec", []):
+            bound = []
+            if "min" in spec:
+                bound.append(f">= {spec['min']:g}")
+            if "max" in spec:
+                bound.append(f"<= {spec['max']:g}")
+            where = ",".join(spec.get("corners", [])) or "all"
+            tag = " (stretch)" if spec.get("stretch") else ""
+            rows.setdefault(spec["figure"], []).append(f"{spec['name']} {' '.join(bound)} [{where}]{tag}")
+    return rows
+
+
+def bench_table(bench, logs, rows):
+    corners = [c for c in CORNERS if c in logs] + sorted(c for c in logs if c not in CORNERS)
+    names = []
+    for c in corners:
+        names += [n for n in logs[c][0] if n not in names]
+    out = [bench, "-" * len(bench), "", ".. list-table::", "   :header-rows: 1", "",
+           "   * - figure"] + [f"     - {c}" for c in corners] + ["     - rows"]
+    for n in names:
+        out.append(f"   * - {n}")
+        out += [f"     - {logs[c][0].get(n, '')}" for c in corners]
+        out.append(f"     - {'; '.join(rows.get(f'{bench}.{n}', []))}")
+    out.append("   * - CPU-s")
+    out += [f"     - {logs[c][1] if logs[c][1] is not None else ''}" for c in corners]
+    out += ["     -", ""]
+    return out
+
+
+def write(build, run, config, out):
+    if not build.is_dir():
+        raise TableError(f"no sign-off run at {build}")
+    rows = read_rows(config)
+    text = ["Bench figures", "=============", "",
+            f"Generated by dev/figures_table.py from {run}: every figure each bench printed, by corner, schematic",
+            "(no block is drawn). The rows column names the limit rows that hold a figure, with their corners.", ""]
+    benches = 0
+    for bench_dir in sorted(p for p in build.iterdir() if p.is_dir()):
+        logs = {c.name: read_log(c / "command.log") for c in sorted(bench_dir.iterdir()) if c.is_dir()}
+        if logs:
+            text += bench_table(bench_dir.name, logs, rows)
+            benches += 1
+    if benches == 0:
+        raise TableError(f"no bench logs under {build}")
+    out.write_text("\n".join(text))
+    return benches
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--build", type=Path, default=ROOT / "build/signoff/tx_slice/spec")
+    parser.add_argument("--run", required=True, help="the run, e.g. 'the clean-clone CI run of abc1234'")
+    parser.add_argument("--config", type=Path, default=ROOT / "signoff/tx_slice.toml")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc/figures.rst")
+    parser.add_argument("--datasheet", type=Path, default=ROOT / "doc/datasheet.rst")
+    args = parser.parse_args()
+    try:
+        n = write(args.build, args.run, args.config, args.out)
+        tables = fill_datasheet(args.datasheet, read_run(args.build), args.run)
+    except TableError as err:
+        sys.exit(f"figures_table: {err}")
+    print(f"{args.out}: {n} benches; {args.datasheet}: tables {', '.join(tables)}")
+
+
+if __name__ == "__main__":
+    main()
