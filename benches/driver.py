@@ -172,11 +172,11 @@ def dc_state_bit(state, tap):
     return 1 - v if transition and tap in ("post1", "post2") else v
 
 
-def dc_deck(corner, vdd, tag, states=None, nodeset=None, dump=False):
+def dc_deck(corner, vdd, tag, states=None, nodeset=None, dump=None):
     """The driver's muxes, output stage, DACs and term at DC: window 0 open, every slot of a tap at the state's bit,
     stepped over DC_STATES (or `states`) by one bench voltage (data and code levels follow it: static bench
-    levels). nodeset: {node: volts} as the operating point's starting guess; dump: every node's voltage after
-    each state's operating point into nodes<state>.txt (read_nodes)."""
+    levels). nodeset: {node: volts} as the operating point's starting guess; dump: a file prefix, every node's
+    voltage after each state's operating point into <dump><state>.txt (read_nodes)."""
     lines = ["* driver pad levels at DC", spice.header(None if os.environ.get("SIGNOFF_HEADER") else corner),
              spice.cells(["cmlmux4", "outsw", "idac", "term"]),
              "vsupply vdd 0 {vdd}", "vgnd vss 0 0", "vfar vfar 0 {vdd}", "vstate state 0 0"]
@@ -213,9 +213,30 @@ def dc_deck(corner, vdd, tag, states=None, nodeset=None, dump=False):
         lines += [f"alter vstate dc={state}", "op", "let vpad_state = v(padp)-v(padn)",
                   f"echo {tag} {state} $&vpad_state"]
         if dump:
-            lines += ["set width=1000", f"print all > nodes{state}.txt"]
+            lines += ["set width=1000", f"print all > {dump}{state}.txt"]
     lines += ["echo DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def seed_guess(state, nominal, solved):
+    """Starting guess {node: V} of a seed's operating point at `state`: the seed's own solution of the last
+    solved state with the same codes, moved by the nominal's change between the two states; the nominal
+    solution where the seed has solved no state of those codes. nominal[k] and solved[k] are node dumps.
+
+    From the nominal alone, at fast seeds 2, 3 and 5 took dynamic gmin stepping (~300 Newton iterations, 25-50
+    CPU-s) at each launch state: with the side DACs at code 0 their OTAs hold no current, so whether one rails
+    or regulates rests on its offset, and Newton does not cross from one to the other. The seed's own code-0
+    solution carries that choice into its other launch states. The answer is still the seeded circuit's own
+    operating point; only its starting guess moves."""
+    codes = DC_STATES[state][0]
+    earlier = [k for k in solved if k < state and DC_STATES[k][0] == codes]
+    if not earlier:
+        return dict(nominal[state])
+    base = max(earlier)
+    missing = set(nominal[state]) ^ set(nominal[base]) | set(nominal[base]) ^ set(solved[base])
+    if missing:
+        raise spice.SpiceError(f"node dumps of states {base} and {state} list different nodes: {sorted(missing)[:3]}")
+    return {n: solved[base][n] + nominal[state][n] - nominal[base][n] for n in nominal[state]}
 
 
 def read_dc_levels(log, tag):
@@ -472,20 +493,22 @@ def main():
         for tap in TAPS:
             fig[f"dm_code_{tap}"] = DEEMPH_CODES[tap]
         # seeds: pad levels at DC per seed, on the nominal transient
-        for stale in workdir.glob("nodes*.txt"):      # a dump is read only from this run
-            stale.unlink()
-        log = spice.run(dc_deck(args.corner, vdd, "dcnominal", dump=True), workdir, "dc_nominal")
+        for stale in list(workdir.glob("nodes*.txt")) + list(workdir.glob("seed*_nodes*.txt")):
+            stale.unlink()                            # a dump is read only from this run
+        log = spice.run(dc_deck(args.corner, vdd, "dcnominal", dump="nodes"), workdir, "dc_nominal")
         dc_nominal = dc_figures(read_dc_levels(log, "dcnominal"))
-        # each seed's state starts from the nominal solution of that state: from zero, ~500 Newton iterations an
-        # operating point (gmin and source stepping), and some seeds' DAC loops did not converge (tt seed 4,
-        # fast seed 2); from the nominal, ~10. The answer is still the seeded circuit's own operating point
-        guesses = [spice.read_nodes(workdir / f"nodes{k}.txt") for k in range(len(DC_STATES))]
+        nominal_nodes = [spice.read_nodes(workdir / f"nodes{k}.txt") for k in range(len(DC_STATES))]
         dc_seeds = {}
         for seed in SEEDS:
-            logs = []
+            # a seed's state starts from a solved guess: from zero, ~500 Newton iterations an operating point (gmin
+            # and source stepping), and some seeds' DAC loops did not converge (tt seed 4, fast seed 2)
+            logs, solved = [], {}
             for k in range(len(DC_STATES)):
-                text, _ = mismatch.apply(dc_deck(args.corner, vdd, f"dcseed{seed}", [k], guesses[k]), seed)
+                guess = seed_guess(k, nominal_nodes, solved)
+                deck = dc_deck(args.corner, vdd, f"dcseed{seed}", [k], guess, dump=f"seed{seed}_nodes")
+                text, _ = mismatch.apply(deck, seed)
                 logs.append(spice.run(text, workdir, f"dc_seed{seed}_{k}"))
+                solved[k] = spice.read_nodes(workdir / f"seed{seed}_nodes{k}.txt")
             dc_seeds[seed] = dc_figures(read_dc_levels("\n".join(logs), f"dcseed{seed}"))
         fig.update(seed_figures(fig, dc_nominal, dc_seeds))
         fig["dc_launch_swing_mvppd"] = 1e3 * dc_nominal["swing"]

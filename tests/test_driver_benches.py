@@ -190,7 +190,7 @@ def test_node_dump_read_and_bad_dumps_fail(tmp_path):
 
 
 def test_dc_deck_states_nodeset_and_dump():
-    whole = driver.dc_deck("tt", 0.7, "dcnominal", dump=True)
+    whole = driver.dc_deck("tt", 0.7, "dcnominal", dump="nodes")
     assert whole.count("\nop\n") == 8 and all(f"print all > nodes{k}.txt" in whole for k in range(8))
     assert ".nodeset" not in whole
     one = driver.dc_deck("tt", 0.7, "dcseed3", [5], {"padp": 0.55, "xdac_main.x": 0.11})
@@ -199,6 +199,27 @@ def test_dc_deck_states_nodeset_and_dump():
     assert "print all" not in one
     # the nodeset stands before the control block, so the operating point sees it
     assert one.index(".nodeset") < one.index(".control")
+
+
+def test_seed_guess_moves_the_seeds_own_solution_by_the_nominal_change():
+    names = ("padp", "xdac_post1.gcas")
+    nominal = [{"padp": 0.60 + 0.01 * k, "xdac_post1.gcas": 0.075 + (0.3 if k >= 4 else 0.0)} for k in range(8)]
+    # first state of each code group: the nominal solution itself (a copy)
+    assert driver.seed_guess(0, nominal, {}) == nominal[0] and driver.seed_guess(0, nominal, {}) is not nominal[0]
+    solved = {0: {"padp": 0.58, "xdac_post1.gcas": 0.133}}
+    guess = driver.seed_guess(3, nominal, solved)
+    assert guess["padp"] == pytest.approx(0.61) and guess["xdac_post1.gcas"] == pytest.approx(0.133)
+    # the max de-emphasis codes take nothing from a launch state's solution
+    assert driver.seed_guess(4, nominal, solved) == nominal[4]
+    # the last solved state of the codes, not the first
+    solved[2] = {"padp": 0.70, "xdac_post1.gcas": 0.140}
+    assert driver.seed_guess(3, nominal, solved)["padp"] == pytest.approx(0.71)
+    solved[4] = {"padp": 0.50, "xdac_post1.gcas": 0.30}
+    assert driver.seed_guess(6, nominal, solved)["xdac_post1.gcas"] == pytest.approx(0.30)
+    # dumps that list different nodes fail
+    with pytest.raises(driver.spice.SpiceError):
+        driver.seed_guess(1, nominal, {0: {"padp": 0.58}})
+    assert set(guess) == set(names)
 
 
 # ---- launch swing from settled levels
