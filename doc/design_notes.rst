@@ -215,4 +215,5 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - eye_height_long_1e12, attempt 3 at 105 ohm (kept): cmlmux4's loads 105 ohm x 4/size (main ~4.5 mA at tt). Model bench (``python3 benches/model.py --corner C``, the tree of b6cacbc at 105 ohm): eye_height_long_1e12 33.97 mV at slow (row met), 26.57 at slow_lowr (row missed, 24.1 before), 41.05 at tt, 34.21 at fast (37.3 / 32.4 before), codes 4/60/27/3, 6/60/25/4, 3/60/26/2, 1/60/26/2; timing margin 0.462 / 0.438 / 0.510 / 0.497 UI; short eye 211.1 / 175.2 / 205.8 / 185.9 mV; training words long 2,273 / 2,561 / 2,145 / 1,857. The slow_lowr figure moves with the trained codes more than with the load (100 / 105 / 110 ohm: 29.27 / 26.57 / 27.78 mV at 5/60/27/3, 6/60/25/4, 5/60/26/3). Driver bench at slow / slow_lowr / tt / fast: mux edge 29.89 / 25.15 / 24.57 / 19.53 ps, launch swing 323.9 / 260.7 / 293.1 / 266.7 mVppd (worst seed 317.9 / 255.2 / 286.6 / 259.8), deemphasis_off +0.21 / +0.19 / +0.81 / +0.71 dB, deemphasis_max 17.02 / 17.96 / 18.38 / 18.78 dB (worst seed 15.72 / 16.44 / 16.79 / 16.91), mux swing 362 / 315 / 436 / 470 mV, driver power 11.15 / 11.82 / 13.86 / 17.43 mW. Lane bench at slow (``python3 benches/lane.py --corner slow``): 0 errors over 448 of 620 bits, eye 79.77 mV, width 0.603 UI, model agreement 3.57%, codes 4/60/27/3, trim codes 64 x 4, energy 0.677 pJ/bit (0.620 in the slow lane note above); 1,331 CPU-s. Trim bench at slow (``python3 benches/trim.py --corner slow``): ui_error_trimmed 1.007 ps, untrimmed 9.80, range 23.05, step max / min 0.4891 / 0.3028 ps, 0 trim fails. The sense path's sensitivity was read at 100 ohm only (attempt 3 above), not at 105. Left open: slow_lowr short of the row (best bench reading 29.63 mV, attempt 4; 29.27 at 100 ohm); its 40 ohm termination lowers the victim against aggressors whose level does not scale with it, the FEXT takes ~32 mV there, and the trained pre-cursor code moves the figure by 2-3 mV.
 - deemphasis_off at tt and fast with the 105 ohm mux and idac5 (driver bench on a121b2f, ``python3 benches/driver.py --corner C``): +0.81 / +0.21 / +0.19 / +0.70 dB at tt / slow / slow_lowr / fast (+1.24 / -0.40 / +0.39 / +1.30 with the 150 ohm mux), launch swing 293.0 / 323.9 / 260.7 / 266.5 mVppd, deemphasis_max 18.51 / 16.94 / 17.90 / 18.66 dB; the mux's higher low level took 0.4-0.6 dB of the tail's dip. Try: Cx 1.5x and 2x (1.8 / 2.4 pF a unit on main, the side cells' in step), scratch copies of a121b2f: tt +0.72 / +0.65 dB, slow +0.03 / -0.08; so at tt the first bit's excess is not x's charge, which Cx supplies (the dip's note above puts it in the tail's own capacitance recharging through the pads); not kept (Cx stays 1.2 pF a unit). The project row deemphasis_off_tt_fast stays pending.
 - CI of the settle test, idac5, the 105 ohm mux and the CDR's lock printed (clean-clone run of a8ad40c, 8 cores, a niced logic-bench run of the LMS fault beside it for its first ~45 minutes): exit 0, SIGNOFF OPEN, 1 h 10 min 47 s, CI time 4,248 s, 331.8 CPU-minutes (19,585 s user, 325 s sys); spec 47 of 50, the misses pending (sense_sensitivity 0.677 / 0.683 mV/ps at slow_lowr / fast, eye_height_long_1e12 29.995 mV at slow_lowr, deemphasis_off_tt_fast +0.81 / +0.70 dB); faults 4 of 4 caught in 564 s. The run before it (19e8899) was stopped by hand in its flow: tests/faults/lms_sign.patch no longer applied to the settle test's ss_lms.sv; fix: the patch rebased, and tests/test_fault_patches.py checks that every planted fault applies (the rebased fault, run by hand on the logic bench: 10 failures of 55 cases).
-- driver bench CPU at fast: 694 CPU-s (``make driver CORNER=fast`` on 85591ac, this machine; 636 in the clean-clone CI run of a8ad40c) against 212-231 at the other corners; cause: 14 of the 40 seeded operating points (seeds 2, 3 and 5 at every launch state, seed 5 at two de-emphasis states) fell back to dynamic gmin stepping, ~300 Newton iterations and 25-50 CPU-s each on the 1 MB seeded deck, where the others took 2-3 s: with the side DACs at code 0 each OTA holds no current, so whether it rails (gcas 0.075 V, the nominal) or regulates (0.12-0.13 V, seed 2) turns on its offset, and Newton from the nominal solution does not cross from one to the other (seed 2, state 0: 1,000 iterations without converging; from its own solution, 4; with the side DACs nominal, 6). Fix: a seed's state starts from the seed's own solution of the last state with the same codes, moved by the nominal's change between the two states (benches/driver.py seed_guess), so only the first state of each code group starts from the nominal: 348 CPU-s (350 s wall, the same command and machine); every printed figure the same but deemphasis_off_worst_seed, seed 3 (0.7045 dB) in place of seed 2 (0.7046 dB): seed 2's level at state 1 moved by 1 uV (-0.134319 against -0.134318 V), within Newton's tolerance, where the two seeds stood 0.0001 dB apart.
+- driver bench CPU at fast: 694 CPU-s (``make driver CORNER=fast`` on 85591ac, this machine; 636 in the clean-clone CI run of a8ad40c) against 212-231 at the other corners; cause: 14 of the 40 seeded operating points (seeds 2, 3 and 5 at every launch state, seed 5 at two de-emphasis states) fell back to dynamic gmin stepping, ~300 Newton iterations and 25-50 CPU-s each on the 1 MB seeded deck, where the others took 2-3 s: with the side DACs at code 0 each OTA holds no current, so whether it rails (gcas 0.075 V, the nominal) or regulates (0.12-0.13 V, seed 2) turns on its offset, and Newton from the nominal solution does not cross from one to the other (seed 2, state 0: 1,000 iterations without converging; from its own solution, 4; with the side DACs nominal, 6). Fix: a seed's state starts from the seed's own solution of the last state with the same codes, moved by the nominal's change between the two states (benches/driver.py seed_guess), so only the first state of each code group starts from the nominal: 348 CPU-s (350 s wall, the same command and machine, the tree of 5fc3238); at tt / slow / slow_lowr 194 / 192 / 244 against 259 / 197 / 269 CPU-s (``python3 benches/driver.py --corner C``, new and old tree one after the other; every printed figure the same, four seeded levels of 120 moved by 0.1-1 uV); at fast every printed figure the same but deemphasis_off_worst_seed, seed 3 (0.7045 dB) in place of seed 2 (0.7046 dB): seed 2's level at state 1 moved by 1 uV (-0.134319 against -0.134318 V), within Newton's tolerance, where the two seeds stood 0.0001 dB apart.
+- trim bench CPU against its 8 CPU-minutes, again (``python3 benches/trim.py --corner fast`` on 85591ac, this machine, two ngspice at a time, other benches beside it, load 5-6 on 8 cores): 775 CPU-s, 456 s wall (883 in the clean-clone CI run of a8ad40c): sweeps 64-86 CPU-s a seed (387), pattern runs 33-53 (221), checks 12.8-19.0 a run (151), the logic 13, Python ~3 (tt, seed 1, one deck at a time: the sweep's 13,963 points and the pattern run's 3,478 all at the maximum step, none rejected, 3.8 and 4.1 Newton iterations a point). Two cuts tried, neither kept. (1) Pattern run in the order pattern by pattern, the centre codes then the second setting, one frame to settle after a change of codes alone (38 frames in place of 50): at tt (seed 1, six frames after each change) the second frame after a code change read within 0.15 mV of the sixth, the frames' own spread at 3 ps; in the bench at fast, with the same command, the pattern runs took 40-45 CPU-s (211 in all, while the unchanged sweeps read 472 against 387: the machine's load), and ui_error_trimmed (0.6857 ps), range and the steps stayed, but the codes moved by one in 5 of 10 runs, the polarity-averaged UI error read 0.3828 against 0.3573 ps, the model's 0.5841 against 0.6306, biases moved by up to 0.25 mV and one slope from 0.577 to 0.759 mV/ps (seed 3, 0101, whose second setting moves D by only 16 steps); cause: a 1010-family slope rests on ~3 ps of D, so a 0.1-0.25 mV change in one average moves it by tens of per cent; not kept. (2) An interpolated sweep, checked on the fast tables of that run (5 seeds x 4 phases) with every third code kept (44 of 128) and a fit of a degree-5 or 7 polynomial in the binary-weighted code with each bit's weight free: largest table error 0.061 ps, step_max read 0.028-0.060 ps low and step_min 0.03-0.08 ps high (tt, seed 1: 0.02-0.03 ps and 0.005-0.016 ps low); cause: the measured steps carry the bits' own mismatch and a ripple of about 7 codes (the trimmed edge's place on the 2 ps time grid, 0.28 ps a code), which no smooth model holds; not kept. What stands: every deck's points are set by its maximum step, every instance is evaluated at each (OSDI has no bypass), and no run or frame is read twice, so the 480 CPU-s needs one of the changes already turned down (a coarser step, fewer frames or a fitted table) or a different bench: open.
