@@ -33,6 +33,16 @@ ISI_SETTLE = 2e-9            # channel tail from the bits before the first compa
 # fewer time points; 1.5 ps moved it by -1.21 mV (-1.31 mV with B sources), 2 ps by -4.2 mV, gear at 1.2 ps by
 # -6.1 mV (doc/design_notes.rst)
 MAX_STEP = 1.2e-12
+# the slice's run ends once the last compared bit has left the pads: the far end up to t_stop depends on the pads
+# only up to t_stop less the link's delay, so a run of the link alone, its pads driven by the slice run's pad
+# waveforms, carries the far end on (the same network and sources beyond the pads: the same far end, to
+# interpolation of the pad record). The bound is below the link's first arrival, which lies between 5.7 and 5.8 ns
+# (a record cut 5.7 ns before the end moved the far end by 0.01 uV, 5.8 ns by 126 uV: tests/test_lane_split.py)
+LINK_DELAY_FLOOR = 5.5e-9
+# maximum step of the slice run: the step's eye loss above is the link's (trapezoidal dispersion of its ladder),
+# which the link run keeps at MAX_STEP; the slice at 2 ps moved the far end by at most 0.50 mV against 1.2 ps on
+# the same link run (3 ns trial at tt), with 40% fewer time points and 30% fewer Newton iterations (design notes)
+SLICE_MAX_STEP = 2.0e-12
 
 AGGRESSOR_START = START + 2 * UI   # the aggressors' bit 0 boundary at their near ends
 SLICE_CELLS = ["dff", "clkbuf", "div5", "ser5", "tapalign", "clkpre", "cmlmux4", "outsw", "idac", "term"]
@@ -77,8 +87,7 @@ def bench_netlist(words, agg_bits, codes, trim, t_stop, agg_transfer):
     vdd = spice.corner_value("vdd")
     lines = ["* bench sources",
              "vsupply vdd 0 {vdd}",
-             "vgnd vss 0 0              ; slice ground return: energy is vdd times this current",
-             "vfar vfar 0 {vdd}         ; far-end termination supply"]
+             "vgnd vss 0 0              ; slice ground return: energy is vdd times this current"]
     # phases: 5 GHz squares through 50 ohm; clkpre and the flip-flop clock buffers share each one
     for k in range(4):
         delay = START + k * UI - CLOCK_EDGE / 2
@@ -93,6 +102,14 @@ def bench_netlist(words, agg_bits, codes, trim, t_stop, agg_transfer):
         lines.append(f"rw{j} wsrc{j} w{j} 100")
     for tap in TAPS:
         lines.append(f"iref_{tap} vdd iref_{tap} {IREF}")
+    return "\n".join(lines) + "\n" + link_netlist(agg_bits, codes, t_stop, agg_transfer)
+
+
+def link_netlist(agg_bits, codes, t_stop, agg_transfer):
+    """Everything beyond the pads: the victim's link, its 50 ohm far end and both aggressors' sources."""
+    vdd = spice.corner_value("vdd")
+    lines = ["* link and aggressors",
+             "vfar vfar 0 {vdd}         ; far-end termination supply"]
     # the victim's pads, channel and far-end breakout; the aggressors enter the breakout at a{k}c{p,n}
     lines.append("xlink padp padn rxp rxn a1cp a1cn a2cp a2cn vfar link_long_victim")
     lines.append("rfarp rxp vfar 50")
@@ -112,24 +129,56 @@ def bench_netlist(words, agg_bits, codes, trim, t_stop, agg_transfer):
 
 
 PROBES = ["v(rxp)", "v(rxn)", "v(padp)", "v(padn)", "i(vgnd)"]
+SLICE_PROBES = ["v(padp)", "v(padn)", "i(vgnd)"]
+FAR_PROBES = ["v(rxp)", "v(rxn)"]
 
 
-def deck(words, agg_bits, codes, trim, t_stop, cells_text, slice_text, agg_transfer):
-    control = (
+def control(t_run, probes, output, digits=7, max_step=MAX_STEP):
+    return (
         ".option klu\n"   # KLU: about 30% faster than Sparse on this netlist
         # at tt against the default tolerances: same errors, eye +0.01 mV, 9% fewer Newton iterations
         ".option reltol=3e-3 vntol=1e-5\n"
         ".control\n"
-        "save " + " ".join(PROBES) + "\n"   # only the probes: all node vectors of 35 ns take ~2.5 GB
-        f"tran 0.5p {t_stop:.4e} 0 {MAX_STEP:.3e}\n"
-        + spice.wrdata_lines("lane.txt", PROBES)
+        "save " + " ".join(probes) + "\n"   # only the probes: all node vectors of 35 ns take ~2.5 GB
+        f"tran 0.5p {t_run:.4e} 0 {max_step:.3e}\n"
+        "rusage all\n"   # time points, rejected steps, Newton iterations and solver time into the log
+        + spice.wrdata_lines(output, probes, digits)
         + "echo DONE\n.endc\n")
+
+
+def deck(words, agg_bits, codes, trim, t_stop, cells_text, slice_text, agg_transfer, t_run=None, probes=PROBES,
+         max_step=MAX_STEP):
+    """The whole lane; run to t_run (t_stop unless given) with every source defined to t_stop."""
+    t_run = t_stop if t_run is None else t_run
     return ("* lane: transmitter slice, long channel, both aggressors\n" + spice.header() + cells_text
-            + slice_text + bench_netlist(words, agg_bits, codes, trim, t_stop, agg_transfer) + control + ".end\n")
+            + slice_text + bench_netlist(words, agg_bits, codes, trim, t_stop, agg_transfer)
+            + control(t_run, probes, "lane.txt", 12, max_step) + ".end\n")   # 12 digits: the link run's pad times
 
 
-def analyse(t, vdiff, i_gnd, sent, t_compare, vdd, t_energy):
-    """Decisions at the best phase, latency, errors, eye and energy from the far-end waveform."""
+def pad_source(name, node, t, v):
+    """B source holding node at the recorded waveform (t, v), held at its last value past the record. Times
+    carry 13 digits, so no two of a run's steps print alike; a record whose times do not rise raises."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2 or not np.all(np.isfinite(v)) or t[0] != 0:
+        raise measure.MeasureError(f"{node}: a pad record needs finite values from time 0")
+    if np.any(np.diff(t) <= 0):
+        raise measure.MeasureError(f"{node}: pad record times do not rise")
+    pairs = ", ".join(f"{a:.12e}, {b:.9e}" for a, b in zip(t, v))
+    return f"{name} {node} 0 v=pwl(time, {pairs}, {t[-1] + 1.0:.12e}, {v[-1]:.9e})"
+
+
+def far_end_deck(t_pad, v_padp, v_padn, agg_bits, codes, t_stop, link_file, agg_transfer):
+    """The link alone from the slice run's pad waveforms to t_stop: the victim's far end with both aggressors."""
+    text = ("* lane far end: the long channel from the slice run's pads, both aggressors\n" + spice.header()
+            + f'.include "{link_file}"\n'
+            + pad_source("bpadp", "padp", t_pad, v_padp) + "\n" + pad_source("bpadn", "padn", t_pad, v_padn) + "\n"
+            + link_netlist(agg_bits, codes, t_stop, agg_transfer))
+    return text + control(t_stop, FAR_PROBES, "far.txt") + ".end\n"
+
+
+def analyse(t, vdiff, i_gnd, sent, t_compare, vdd, t_energy, t_supply=None):
+    """Decisions at the best phase, latency, errors, eye and energy from the far-end waveform; i_gnd on
+    t_supply where given (the slice run's record), else on t, its energy from t_energy to the record's end."""
     n_dec = int((t[-1] - t_compare) / UI) - 2
     best = None
     for phase in np.linspace(0, 1, 20, endpoint=False):
@@ -141,7 +190,8 @@ def analyse(t, vdiff, i_gnd, sent, t_compare, vdd, t_energy):
     latency, errors, compared, phase = best
     expected = sent[latency:latency + compared]
     eye = measure.eye(t, vdiff, t_compare, UI, expected)
-    energy = measure.energy_pj_per_bit(t, i_gnd, vdd, BIT_RATE, t_energy, t[-1])
+    t_supply = t if t_supply is None else t_supply
+    energy = measure.energy_pj_per_bit(t_supply, i_gnd, vdd, BIT_RATE, t_energy, t_supply[-1])
     return dict(latency=latency, errors=errors, compared=compared, phase=phase, eye=eye, energy=energy)
 
 
@@ -202,14 +252,22 @@ def main():
     link_file = spice.ROOT / "channels/link_long.sp"
     agg_transfer = aggressor.on_record(*aggressor.line_transfer(link_file, workdir / "aggressor"))
     cells_text = spice.cells(SLICE_CELLS) + f'.include "{link_file}"\n'
-    text = deck(words, agg_bits, codes, trim, t_stop, cells_text, slice_netlist(codes, trim), agg_transfer)
+    t_slice = t_stop - LINK_DELAY_FLOOR
+    text = deck(words, agg_bits, codes, trim, t_stop, cells_text, slice_netlist(codes, trim), agg_transfer,
+                t_run=t_slice, probes=SLICE_PROBES, max_step=SLICE_MAX_STEP)
     spice.run(text, workdir, "lane", timeout=3 * 3600)
-    t, v = spice.read_wrdata(workdir / "lane.txt", PROBES)
-    vdiff = v["v(rxp)"] - v["v(rxn)"]
+    t_pad, v = spice.read_wrdata(workdir / "lane.txt", SLICE_PROBES)
+    if t_pad[-1] < t_slice * (1 - 1e-6):
+        raise measure.MeasureError(f"the slice run ends at {t_pad[-1] * 1e9:.3f} ns, short of {t_slice * 1e9:.3f}")
+    vpad = v["v(padp)"] - v["v(padn)"]
     i_gnd = v["i(vgnd)"]      # current into vgnd's + node: all the slice returns to ground
-    res = analyse(t, vdiff, i_gnd, sent, t_compare, vdd, START + PIPELINE_BOUND)
+    spice.run(far_end_deck(t_pad, v["v(padp)"], v["v(padn)"], agg_bits, codes, t_stop, link_file, agg_transfer),
+              workdir, "far", timeout=3600)
+    t, far = spice.read_wrdata(workdir / "far.txt", FAR_PROBES)
+    vdiff = far["v(rxp)"] - far["v(rxn)"]
+    res = analyse(t, vdiff, i_gnd, sent, t_compare, vdd, START + PIPELINE_BOUND, t_supply=t_pad)
     bits_simulated = int((t[-1] - START - PIPELINE_BOUND) / UI)
-    t_bit0 = pad_bit0(t, v["v(padp)"] - v["v(padn)"], sent)
+    t_bit0 = pad_bit0(t_pad, vpad, sent)
     model_eye = model_comparison(link_model, codes, t_bit0, sent, agg_bits, res)
     height = res["eye"]["height"]
     if height <= 0:

@@ -194,9 +194,10 @@ def read_wrdata(path, names):
     return data[:, 0], {n: data[:, i + 1] for i, n in enumerate(names)}
 
 
-def wrdata_lines(path, vectors):
-    """Control lines that write vectors (SPICE expressions) into path, one column each after the scale."""
-    return ("set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+def wrdata_lines(path, vectors, digits=7):
+    """Control lines that write vectors (SPICE expressions) into path, one column each after the scale, with
+    digits significant digits."""
+    return (f"set wr_singlescale\nset wr_vecnames\noption numdgt={digits}\n"
             f"wrdata {path} " + " ".join(vectors) + "\n")
 
 
