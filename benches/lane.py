@@ -40,9 +40,10 @@ MAX_STEP = 1.2e-12
 # (a record cut 5.7 ns before the end moved the far end by 0.01 uV, 5.8 ns by 126 uV: tests/test_lane_split.py)
 LINK_DELAY_FLOOR = 5.5e-9
 # maximum step of the slice run: the step's eye loss above is the link's (trapezoidal dispersion of its ladder),
-# which the link run keeps at MAX_STEP; the slice at 2 ps moved the far end by at most 0.50 mV against 1.2 ps on
-# the same link run (3 ns trial at tt), with 40% fewer time points and 30% fewer Newton iterations (design notes)
-SLICE_MAX_STEP = 2.0e-12
+# which the link run keeps at MAX_STEP; against 1.2 ps on the same link run (3 ns trial at tt) the slice at 2 ps
+# moved the far end by at most 0.50 mV with 30% fewer Newton iterations, at 2.4 ps by 0.84 mV with 40% fewer
+# (doc/design_notes.rst: the lane's eye at both)
+SLICE_MAX_STEP = 2.4e-12
 
 AGGRESSOR_START = START + 2 * UI   # the aggressors' bit 0 boundary at their near ends
 SLICE_CELLS = ["dff", "clkbuf", "div5", "ser5", "tapalign", "clkpre", "cmlmux4", "outsw", "idac", "term"]
