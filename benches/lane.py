@@ -1,5 +1,6 @@
 """Lane bench: the transmitter slice in transistors sends PRBS words through its pads and the long channel,
-with both crosstalk aggressors, into a 50 ohm far end; bits compared, eye, energy per bit. Its tap codes are
+with both crosstalk aggressors, into a 50 ohm far end (read from a second run, of the link alone, driven by the
+slice run's pad record); bits compared, eye, energy per bit. Its tap codes are
 those the RTL settles on for the long channel on this corner's model (built here from the corner's block
 simulations), and the model's eye on the same bits is compared with the transistors'."""
 import argparse
@@ -29,9 +30,9 @@ CHANNEL_DELAY_BOUND = 6.5e-9 # above the long link's 5.86 ns pulse-peak delay (d
 # every corner (div5 settled and word to pad, pad_bit0_ns); a later bit 0 fails the bench
 PIPELINE_BOUND = 1.0e-9
 ISI_SETTLE = 2e-9            # channel tail from the bits before the first compared one
-# maximum step: at tt 1.2 ps kept 0 errors over 448 bits and moved the eye by -0.35 mV against 1 ps, with 14%
-# fewer time points; 1.5 ps moved it by -1.21 mV (-1.31 mV with B sources), 2 ps by -4.2 mV, gear at 1.2 ps by
-# -6.1 mV (doc/design_notes.rst)
+# maximum step of the link run (measured on the whole lane in one run): at tt 1.2 ps kept 0 errors over 448 bits
+# and moved the eye by -0.35 mV against 1 ps, with 14% fewer time points; 1.5 ps moved it by -1.21 mV (-1.31 mV
+# with B sources), 2 ps by -4.2 mV, gear at 1.2 ps by -6.1 mV (doc/design_notes.rst)
 MAX_STEP = 1.2e-12
 # the slice's run ends once the last compared bit has left the pads: the far end up to t_stop depends on the pads
 # only up to t_stop less the link's delay, so a run of the link alone, its pads driven by the slice run's pad

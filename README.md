@@ -102,7 +102,11 @@ The victim runs through its own ladders and pads in the lane's transient; each a
 far-end breakout as a Thevenin source, twice its incident wave behind 50 Ω from one `.ac` of its line
 (`txslice/aggressor.py`; exact for a line ending in a matched lossless T line until a wave returns from its
 near end): against the four aggressor ladders in the transient, the eye at tt moved by -0.12 mV with the
-same errors, for 10% less CPU (doc/design_notes.rst).
+same errors, for 10% less CPU (doc/design_notes.rst). The lane is two runs: the slice with the link and
+aggressors at a 2.4 ps maximum step to 5.5 ns before the end (the link's first arrival is 5.7-5.8 ns), then the
+link alone at 1.2 ps from the slice run's pad record to the end, whose far end is read; at tt the eye moved
++0.07 mV and the width -0.002 UI against one run at 1.2 ps, with the same errors, for 832 against 1,430 CPU-s
+(doc/design_notes.rst).
 
 **The model** (`model/corner.py`, `model/blocks.py`, `benches/model.py`, `make model`): tap edge responses
 through the real clkpre, mux, output stage and DAC into term and the pads, the four slot widths, the pad's DC
@@ -361,7 +365,7 @@ side is whole. Then, one bench at one corner (`CORNER=tt|slow|slow_lowr|fast`); 
 | target | what | CPU time |
 |---|---|---|
 | `make test` | the project's tests | ~30 s |
-| `make lane CORNER=C` | the corner's model and training, then the whole slice in transistors through the long channel | ~12.5-14 min (747-853 CPU-s a corner in the CI run of bb053fe, 101-107 of it the model and training) |
+| `make lane CORNER=C` | the corner's model and training, then the whole slice in transistors through the long channel, then the link alone from its pads | ~14 min (832 / 834 CPU-s at tt / fast on bf16969, 159-197 of it the model and training) |
 | `make model CORNER=C` | block simulations, the link model, training on both channels, eyes and margin | ~2 min (109-115 CPU-s a corner in the CI run of bb053fe; two ngspice at a time) |
 | `make driver CORNER=C` | output path into 100 ohm: launch swing, de-emphasis, 5 mismatch seeds | ~2-3 min (127-192 CPU-s a corner in the CI run of bb053fe) |
 | `make dac CORNER=C JOBS=N` | DAC current against code and tail, 20 mismatch seeds on every instance, N seeds side by side | ~56 CPU-minutes a corner (3,390 CPU-s; 54 min with JOBS=2 and the four corners at once on 8 cores) |
