@@ -217,4 +217,4 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - CI of the settle test, idac5, the 105 ohm mux and the CDR's lock printed (clean-clone run of a8ad40c, 8 cores, a niced logic-bench run of the LMS fault beside it for its first ~45 minutes): exit 0, SIGNOFF OPEN, 1 h 10 min 47 s, CI time 4,248 s, 331.8 CPU-minutes (19,585 s user, 325 s sys); spec 47 of 50, the misses pending (sense_sensitivity 0.677 / 0.683 mV/ps at slow_lowr / fast, eye_height_long_1e12 29.995 mV at slow_lowr, deemphasis_off_tt_fast +0.81 / +0.70 dB); faults 4 of 4 caught in 564 s. The run before it (19e8899) was stopped by hand in its flow: tests/faults/lms_sign.patch no longer applied to the settle test's ss_lms.sv; fix: the patch rebased, and tests/test_fault_patches.py checks that every planted fault applies (the rebased fault, run by hand on the logic bench: 10 failures of 55 cases).
 - lane bench, where a corner's CPU goes (``make lane CORNER=tt`` on 85591ac with ``rusage all`` after the transient, other work on the machine): 1,430 CPU-s, 181 of them the model and its training (its block decks rerun alone: pulse 83, ac_long 12.5, trim 11.3, compression 10.2, dac 5.0, ac_short 1.9 CPU-s; the RTL's training 27 s wall for 14,354 words; the trim patterns' run ~29 s); the transient 1,264 s: 26,759 time points, every one at the 1.2 ps maximum and none rejected, 84,813 Newton iterations (3.17 a point), 1,106 s of them loading the 1,090 BSIM-CMG instances (13 ms an iteration), factor, solve and truncation ~8%, 5,316 equations. The link alone with the same sources (3 ns trial): 2.0 iterations a point at 0.2 ms each, ~1.5% of the lane's load. reltol 1e-2 against 3e-3 cut the iterations by 2.6% (3 ns trial at 1.2 ps); vntol 1e-4 with abstol 1e-9 by 5.6% at 2 ps, but the operating point took 1,687 iterations against 279: neither taken.
 - lane bench, time no compared bit needs: each corner's last 5.86 ns (the link's delay) ran the whole slice only to carry the last compared bits through the linear link; fix: two runs. The slice run (slice, link and both aggressors) stops 5.5 ns before t_stop and records the pads; the link run (the same link, far end and aggressor sources, the pads held at the slice run's record by B sources) runs to t_stop and gives the far end. Beyond the pads it is the same network with the same sources, so up to t_stop it gives the same far end as one run, as long as the record is cut less than the link's first arrival before the end: on a 7.5 ns test deck (tests/test_lane_split.py) a record cut 5.0 to 5.7 ns before the end moved the far end by 0.01 uV, 5.8 ns by 126 uV, 6.5 ns by over 5 mV. The pad record of the 85591ac tt run above cut 5.5 ns before its end, through the link run: the far end the same to 0.0001 mV, eye 72.875 mV and width 0.7887 UI as the whole run's, 34 CPU-s for the link run. The energy is read over the slice run (1.1-26.6 ns against 1.1-32.1 ns: 0.8232 against 0.8237 pJ/bit on that record).
-- lane bench, the slice run's step: the step's eye loss noted above (1.5 ps -0.96 mV, 2 ps -3.84 mV) is the link's: on the pads of a 3 ns tt trial at 1.2 ps, a link run at 2 ps moved the far end by up to 4.03 mV and at 0.6 ps by up to 1.59 mV against 1.2 ps (the ladder's trapezoidal dispersion), while under a link run at 1.2 ps the slice at 2 ps moved it by at most 0.50 mV (its far end ~0.5% smaller) and at 2.4 ps by 0.84 mV, with 5,514 and 4,735 Newton iterations against 7,836 (1,510 and 1,260 time points against 2,509). Fix: the slice run at a 2.4 ps maximum step, the link run at 1.2 ps. Like for like at tt (``make lane CORNER=tt``, the same codes 5/60/28/0 and trim codes 64 x 4 in every run), one run at 1.2 ps on 85591ac / the two runs with the slice at 2 ps (4dcbfa6) / at 2.4 ps (bf16969): 0 errors over 448 of 620 bits in each, eye 72.88 / 72.90 / 72.95 mV, width 0.789 / 0.788 / 0.787 UI, energy 0.8237 / 0.8234 / 0.8235 pJ/bit, model_agreement 1.19 / 1.22 / 1.29%, pad_bit0 0.6326 / 0.6327 / 0.6328 ns; the far end moved by up to 0.54 / 0.88 mV (0.24 / 0.40 mV rms) over the compared window against the one run; Newton iterations 84,813 / 49,773 / 42,804 in the slice (26,759 / 13,310 / 11,094 time points), plus 53,516 in the link run (26-41 s); the bench 1,430 / 882 / 832 CPU-s, of which the model and training, the same work in each, 181 / 153 / 197 (the machine's load moves a figure by ~15%). At 2 ps fast read 927 CPU-s (144 the model), 0 errors, eye 67.70 mV (67.92 in the CI run of a8ad40c on the same codes 2/60/27/1), width 0.554 UI (0.551), model_agreement 9.12% (8.76); slow 849 CPU-s (175), 0 errors, eye 82.45 mV (82.64), width 0.597 UI (0.595), model_agreement 1.56% (1.34), codes 6/60/28/2 as in that run; hence 2.4 ps. At 2.4 ps (``python3 benches/lane.py --corner C`` on bf16969, the same codes as that CI run, trim codes 64 x 4), against the CI run of a8ad40c: slow 884 CPU-s (188 the model), 0 errors, eye 82.31 mV (82.64), width 0.598 UI (0.595), model_agreement 1.29% (1.34), energy 0.6796 pJ/bit, 39,377 slice iterations after a 3,396-iteration operating point; fast 834 CPU-s (159), 0 errors, eye 67.59 mV (67.92), width 0.557 UI (0.551), model_agreement 8.41% (8.76), 45,070 slice iterations. A 1.6 ps slice run at tt was stopped unfinished to keep to two cores.
+- lane bench, the slice run's step: the step's eye loss noted above (1.5 ps -0.96 mV, 2 ps -3.84 mV) is the link's: on the pads of a 3 ns tt trial at 1.2 ps, a link run at 2 ps moved the far end by up to 4.03 mV and at 0.6 ps by up to 1.59 mV against 1.2 ps (the ladder's trapezoidal dispersion), while under a link run at 1.2 ps the slice at 2 ps moved it by at most 0.50 mV (its far end ~0.5% smaller) and at 2.4 ps by 0.84 mV, with 5,514 and 4,735 Newton iterations against 7,836 (1,510 and 1,260 time points against 2,509). Fix: the slice run at a 2.4 ps maximum step, the link run at 1.2 ps. Like for like at tt (``make lane CORNER=tt``, the same codes 5/60/28/0 and trim codes 64 x 4 in every run), one run at 1.2 ps on 85591ac / the two runs with the slice at 2 ps (4dcbfa6) / at 2.4 ps (bf16969): 0 errors over 448 of 620 bits in each, eye 72.88 / 72.90 / 72.95 mV, width 0.789 / 0.788 / 0.787 UI, energy 0.8237 / 0.8234 / 0.8235 pJ/bit, model_agreement 1.19 / 1.22 / 1.29%, pad_bit0 0.6326 / 0.6327 / 0.6328 ns; the far end moved by up to 0.54 / 0.88 mV (0.24 / 0.40 mV rms) over the compared window against the one run; Newton iterations 84,813 / 49,773 / 42,804 in the slice (26,759 / 13,310 / 11,094 time points), plus 53,516 in the link run (26-41 s); the bench 1,430 / 882 / 832 CPU-s, of which the model and training, the same work in each, 181 / 153 / 197 (the machine's load moves a figure by ~15%). At 2 ps fast read 927 CPU-s (144 the model), 0 errors, eye 67.70 mV (67.92 in the CI run of a8ad40c on the same codes 2/60/27/1), width 0.554 UI (0.551), model_agreement 9.12% (8.76); slow 849 CPU-s (175), 0 errors, eye 82.45 mV (82.64), width 0.597 UI (0.595), model_agreement 1.56% (1.34), codes 6/60/28/2 as in that run; hence 2.4 ps. At 2.4 ps (``python3 benches/lane.py --corner C`` on bf16969, the same codes as that CI run, trim codes 64 x 4), against the CI run of a8ad40c: slow 884 CPU-s (188 the model), 0 errors, eye 82.31 mV (82.64), width 0.598 UI (0.595), model_agreement 1.29% (1.34), energy 0.6796 pJ/bit, 39,377 slice iterations after a 3,396-iteration operating point; fast 834 CPU-s (159), 0 errors, eye 67.59 mV (67.92), width 0.557 UI (0.551), model_agreement 8.41% (8.76), 45,070 slice iterations; slow_lowr 804 CPU-s (201), 0 errors, eye 70.83 mV (70.90), width 0.675 UI (0.676), model_agreement 6.55% (6.64). A 1.6 ps slice run at tt was stopped unfinished to keep to two cores.
