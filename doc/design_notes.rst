@@ -217,3 +217,6 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - CI of the settle test, idac5, the 105 ohm mux and the CDR's lock printed (clean-clone run of a8ad40c, 8 cores, a niced logic-bench run of the LMS fault beside it for its first ~45 minutes): exit 0, SIGNOFF OPEN, 1 h 10 min 47 s, CI time 4,248 s, 331.8 CPU-minutes (19,585 s user, 325 s sys); spec 47 of 50, the misses pending (sense_sensitivity 0.677 / 0.683 mV/ps at slow_lowr / fast, eye_height_long_1e12 29.995 mV at slow_lowr, deemphasis_off_tt_fast +0.81 / +0.70 dB); faults 4 of 4 caught in 564 s. The run before it (19e8899) was stopped by hand in its flow: tests/faults/lms_sign.patch no longer applied to the settle test's ss_lms.sv; fix: the patch rebased, and tests/test_fault_patches.py checks that every planted fault applies (the rebased fault, run by hand on the logic bench: 10 failures of 55 cases).
 - driver bench CPU at fast: 694 CPU-s (``make driver CORNER=fast`` on 85591ac, this machine; 636 in the clean-clone CI run of a8ad40c) against 212-231 at the other corners; cause: 14 of the 40 seeded operating points (seeds 2, 3 and 5 at every launch state, seed 5 at two de-emphasis states) fell back to dynamic gmin stepping, ~300 Newton iterations and 25-50 CPU-s each on the 1 MB seeded deck, where the others took 2-3 s: with the side DACs at code 0 each OTA holds no current, so whether it rails (gcas 0.075 V, the nominal) or regulates (0.12-0.13 V, seed 2) turns on its offset, and Newton from the nominal solution does not cross from one to the other (seed 2, state 0: 1,000 iterations without converging; from its own solution, 4; with the side DACs nominal, 6). Fix: a seed's state starts from the seed's own solution of the last state with the same codes, moved by the nominal's change between the two states (benches/driver.py seed_guess), so only the first state of each code group starts from the nominal: 348 CPU-s (350 s wall, the same command and machine, the tree of 5fc3238); at tt / slow / slow_lowr 194 / 192 / 244 against 259 / 197 / 269 CPU-s (``python3 benches/driver.py --corner C``, new and old tree one after the other; every printed figure the same, four seeded levels of 120 moved by 0.1-1 uV); at fast every printed figure the same but deemphasis_off_worst_seed, seed 3 (0.7045 dB) in place of seed 2 (0.7046 dB): seed 2's level at state 1 moved by 1 uV (-0.134319 against -0.134318 V), within Newton's tolerance, where the two seeds stood 0.0001 dB apart.
 - trim bench CPU against its 8 CPU-minutes, again (``python3 benches/trim.py --corner fast`` on 85591ac, this machine, two ngspice at a time, other benches beside it, load 5-6 on 8 cores): 775 CPU-s, 456 s wall (883 in the clean-clone CI run of a8ad40c): sweeps 64-86 CPU-s a seed (387), pattern runs 33-53 (221), checks 12.8-19.0 a run (151), the logic 13, Python ~3 (tt, seed 1, one deck at a time: the sweep's 13,963 points and the pattern run's 3,478 all at the maximum step, none rejected, 3.8 and 4.1 Newton iterations a point). Two cuts tried, neither kept. (1) Pattern run in the order pattern by pattern, the centre codes then the second setting, one frame to settle after a change of codes alone (38 frames in place of 50): at tt (seed 1, six frames after each change) the second frame after a code change read within 0.15 mV of the sixth, the frames' own spread at 3 ps; in the bench at fast, with the same command, the pattern runs took 40-45 CPU-s (211 in all, while the unchanged sweeps read 472 against 387: the machine's load), and ui_error_trimmed (0.6857 ps), range and the steps stayed, but the codes moved by one in 5 of 10 runs, the polarity-averaged UI error read 0.3828 against 0.3573 ps, the model's 0.5841 against 0.6306, biases moved by up to 0.25 mV and one slope from 0.577 to 0.759 mV/ps (seed 3, 0101, whose second setting moves D by only 16 steps); cause: a 1010-family slope rests on ~3 ps of D, so a 0.1-0.25 mV change in one average moves it by tens of per cent; not kept. (2) An interpolated sweep, checked on the fast tables of that run (5 seeds x 4 phases) with every third code kept (44 of 128) and a fit of a degree-5 or 7 polynomial in the binary-weighted code with each bit's weight free: largest table error 0.061 ps, step_max read 0.028-0.060 ps low and step_min 0.03-0.08 ps high (tt, seed 1: 0.02-0.03 ps and 0.005-0.016 ps low); cause: the measured steps carry the bits' own mismatch and a ripple of about 7 codes (the trimmed edge's place on the 2 ps time grid, 0.28 ps a code), which no smooth model holds; not kept. What stands: every deck's points are set by its maximum step, every instance is evaluated at each (OSDI has no bypass), and no run or frame is read twice, so the 480 CPU-s needs one of the changes already turned down (a coarser step, fewer frames or a fitted table) or a different bench: open.
+- lane bench, where a corner's CPU goes (``make lane CORNER=tt`` on 85591ac with ``rusage all`` after the transient, other work on the machine): 1,430 CPU-s, 181 of them the model and its training (its block decks rerun alone: pulse 83, ac_long 12.5, trim 11.3, compression 10.2, dac 5.0, ac_short 1.9 CPU-s; the RTL's training 27 s wall for 14,354 words; the trim patterns' run ~29 s); the transient 1,264 s: 26,759 time points, every one at the 1.2 ps maximum and none rejected, 84,813 Newton iterations (3.17 a point), 1,106 s of them loading the 1,090 BSIM-CMG instances (13 ms an iteration), factor, solve and truncation ~8%, 5,316 equations. The link alone with the same sources (3 ns trial): 2.0 iterations a point at 0.2 ms each, ~1.5% of the lane's load. reltol 1e-2 against 3e-3 cut the iterations by 2.6% (3 ns trial at 1.2 ps); vntol 1e-4 with abstol 1e-9 by 5.6% at 2 ps, but the operating point took 1,687 iterations against 279: neither taken.
+- lane bench, time no compared bit needs: each corner's last 5.86 ns (the link's delay) ran the whole slice only to carry the last compared bits through the linear link; fix: two runs. The slice run (slice, link and both aggressors) stops 5.5 ns before t_stop and records the pads; the link run (the same link, far end and aggressor sources, the pads held at the slice run's record by B sources) runs to t_stop and gives the far end. Beyond the pads it is the same network with the same sources, so up to t_stop it gives the same far end as one run, as long as the record is cut less than the link's first arrival before the end: on a 7.5 ns test deck (tests/test_lane_split.py) a record cut 5.0 to 5.7 ns before the end moved the far end by 0.01 uV, 5.8 ns by 126 uV, 6.5 ns by over 5 mV. The pad record of the 85591ac tt run above cut 5.5 ns before its end, through the link run: the far end the same to 0.0001 mV, eye 72.875 mV and width 0.7887 UI as the whole run's, 34 CPU-s for the link run. The energy is read over the slice run (1.1-26.6 ns against 1.1-32.1 ns: 0.8232 against 0.8237 pJ/bit on that record).
+- lane bench, the slice run's step: the step's eye loss noted above (1.5 ps -0.96 mV, 2 ps -3.84 mV) is the link's: on the pads of a 3 ns tt trial at 1.2 ps, a link run at 2 ps moved the far end by up to 4.03 mV and at 0.6 ps by up to 1.59 mV against 1.2 ps (the ladder's trapezoidal dispersion), while under a link run at 1.2 ps the slice at 2 ps moved it by at most 0.50 mV (its far end ~0.5% smaller) and at 2.4 ps by 0.84 mV, with 5,514 and 4,735 Newton iterations against 7,836 (1,510 and 1,260 time points against 2,509). Fix: the slice run at a 2.4 ps maximum step, the link run at 1.2 ps. Like for like at tt (``make lane CORNER=tt``, the same codes 5/60/28/0 and trim codes 64 x 4 in every run), one run at 1.2 ps on 85591ac / the two runs with the slice at 2 ps (4dcbfa6) / at 2.4 ps (bf16969): 0 errors over 448 of 620 bits in each, eye 72.88 / 72.90 / 72.95 mV, width 0.789 / 0.788 / 0.787 UI, energy 0.8237 / 0.8234 / 0.8235 pJ/bit, model_agreement 1.19 / 1.22 / 1.29%, pad_bit0 0.6326 / 0.6327 / 0.6328 ns; the far end moved by up to 0.54 / 0.88 mV (0.24 / 0.40 mV rms) over the compared window against the one run; Newton iterations 84,813 / 49,773 / 42,804 in the slice (26,759 / 13,310 / 11,094 time points), plus 53,516 in the link run (26-41 s); the bench 1,430 / 882 / 832 CPU-s, of which the model and training, the same work in each, 181 / 153 / 197 (the machine's load moves a figure by ~15%). At 2 ps fast read 927 CPU-s (144 the model), 0 errors, eye 67.70 mV (67.92 in the CI run of a8ad40c on the same codes 2/60/27/1), width 0.554 UI (0.551), model_agreement 9.12% (8.76); slow 849 CPU-s (175), 0 errors, eye 82.45 mV (82.64), width 0.597 UI (0.595), model_agreement 1.56% (1.34), codes 6/60/28/2 as in that run; hence 2.4 ps. At 2.4 ps (``python3 benches/lane.py --corner C`` on bf16969, the same codes as that CI run, trim codes 64 x 4), against the CI run of a8ad40c: slow 884 CPU-s (188 the model), 0 errors, eye 82.31 mV (82.64), width 0.598 UI (0.595), model_agreement 1.29% (1.34), energy 0.6796 pJ/bit, 39,377 slice iterations after a 3,396-iteration operating point; fast 834 CPU-s (159), 0 errors, eye 67.59 mV (67.92), width 0.557 UI (0.551), model_agreement 8.41% (8.76), 45,070 slice iterations; slow_lowr 804 CPU-s (201), 0 errors, eye 70.83 mV (70.90), width 0.675 UI (0.676), model_agreement 6.55% (6.64). A 1.6 ps slice run at tt was stopped unfinished to keep to two cores.
