@@ -11,7 +11,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from txslice import measure, mismatch, spice, stimulus  # noqa: E402
-from txslice.slice import BITS_OF, FRAME, IREF, SIZE, TAPS, UI, dac_cell, dac_code_nets, dac_unit  # noqa: E402
+from txslice.slice import (BITS_OF, FRAME, IREF, SIZE, TAPS, UI, code_cap, code_sum, dac_cell,  # noqa: E402
+                           dac_code_nets, dac_unit)
 
 T0 = 50e-12                  # first ph0 rising 50% crossing at the bench source
 CLOCK_EDGE = 15e-12          # bench phase edges (0-100%), through 50 ohm
@@ -27,10 +28,12 @@ SEEDS = (1, 2, 3, 4, 5)      # mismatch seeds: delvtrand per device instance, mi
 CURSOR = {"pre": 1, "main": 0, "post1": -1, "post2": -2}  # tap carries b[n + CURSOR]
 TRIM = 64                    # mission trim code of every phase: t6 high, others low
 
-# launch: side taps off. Max de-emphasis: main held at the launch code, both post-cursors at full scale
-# (post1 alone reaches only ~9.5 dB), pre off (it lowers transition and steady levels alike).
+# launch: side taps off. Max de-emphasis at the logic's code cap (170): the ratio has no bound short of the
+# steady level's sign flip (main 60 leaves 7.7 dB; post1 and post2 at 31 need main 38, steady -17 units), so the
+# steady level is held at the old 0/60/31/31 setting's (26 units against 27: 2 main - 2 post1 - post2) and the
+# cap goes to the transition; post1 = post2 as before, pre off (it lowers transition and steady levels alike).
 LAUNCH_CODES = {"pre": 0, "main": 60, "post1": 0, "post2": 0}
-DEEMPH_CODES = {"pre": 0, "main": 60, "post1": 31, "post2": 31}
+DEEMPH_CODES = {"pre": 0, "main": 49, "post1": 24, "post2": 24}
 
 # runs of 1 to 8 bits of both polarities; 8 bits of warm-up before it are not measured
 WARMUP = [0, 1, 0, 0, 1, 1, 0, 0]
@@ -448,6 +451,13 @@ def data_margins(start, delay):
     return min(setup), min(hold)
 
 
+def check_within_cap(codes_list, cap):
+    """Raises MeasureError when a setting the bench drives passes the logic's code cap (it could not be written)."""
+    over = [codes for codes in codes_list if code_sum(codes) > cap]
+    if over:
+        raise measure.MeasureError(f"codes {over} pass the logic's code cap {cap}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spice.corner_name())
@@ -457,6 +467,7 @@ def main():
     vdd = corner_vdd(args.corner)
     t_stop = T0 + (bits_all().size + 3) * UI + 2 * UI
     try:
+        check_within_cap((LAUNCH_CODES, DEEMPH_CODES), code_cap())
         log = spice.run(delay_deck(args.corner, vdd), workdir, "delay")
         delay = spice.measures(log, ["ph0_fall"])["ph0_fall"] - (T0 + FRAME / 2)
         if not 0 < delay < FRAME / 2:

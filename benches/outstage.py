@@ -9,8 +9,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import driver  # noqa: E402
 from txslice import measure, spice, stimulus  # noqa: E402
-from txslice.slice import dac_cell, dac_code_nets, dac_code_ties  # noqa: E402
+from txslice.slice import code_cap, code_sum, dac_cell, dac_code_nets, dac_code_ties  # noqa: E402
 
 UI = 50e-12
 BIT_RATE = 1 / UI
@@ -28,12 +30,24 @@ TAPS = (("pre", 1, 1, 5, 1, -1, 30),
         ("post2", 1, 1, 5, -2, -1, 30))
 SWING_CODES = {"pre": 0, "main": 60, "post1": 0, "post2": 0}
 ENERGY_CODES = {name: code for name, _, _, _, _, _, code in TAPS}
-# output impedance: every tap at full scale into one pad (12.5 mA, the pad's lowest level), and at the
-# max de-emphasis setting of the driver bench (main 60, post1 and post2 31, pre 0: 10.65 mA), which is the
-# logic's code cap (2 main + 2 post1 + pre + post2 = 213); at each, the headroom (Vds - Vdsat) of the ON
-# switches and the DAC cascodes
+# output impedance: every tap at full scale into one pad (12.5 mA, the pad's lowest level), and two settings at
+# the logic's code cap (rtl CODE_CAP): the driver bench's max de-emphasis codes, and main at its launch code 60
+# with the long channel's trained shape (post1 > post2 > pre) filling the rest; at each, the headroom
+# (Vds - Vdsat) of the ON switches and the DAC cascodes
 ZOUT_CODES = {"full": {"pre": 31, "main": 63, "post1": 31, "post2": 31},
-              "deemph": {"pre": 0, "main": 60, "post1": 31, "post2": 31}}
+              "deemph": driver.DEEMPH_CODES,
+              "cap_main60": {"pre": 2, "main": 60, "post1": 21, "post2": 6}}
+AT_CAP = ("deemph", "cap_main60")
+
+
+def check_cap_settings(codes_of=ZOUT_CODES, cap=None):
+    """Raises MeasureError unless every AT_CAP setting sums to the logic's code cap."""
+    cap = code_cap() if cap is None else cap
+    off = {s: code_sum(codes_of[s]) for s in AT_CAP if code_sum(codes_of[s]) != cap}
+    if off:
+        raise measure.MeasureError(f"settings {off} do not sum to the code cap {cap}")
+
+
 ZOUT_FREQS = (1e6, 1e7, 1e8, 3e8, 1e9, 3e9, 1e10, 2e10)   # Hz, the points printed
 
 
@@ -238,6 +252,7 @@ def main():
     vdd = corner_vdd(args.corner)
     bits = measure.prbs(7, N_BITS)
     try:
+        check_cap_settings()
         spice.run(build_deck(args.corner, vdd, bits), workdir, "outstage")
         figures = {}
         t, d = spice.read_wrdata(workdir / "swing.txt", COLUMNS)

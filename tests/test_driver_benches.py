@@ -261,3 +261,13 @@ def test_settled_swing_needs_long_runs_of_both_polarities_and_clean_input():
         driver.settled_swing(levels, bits, measured)
     with pytest.raises(MeasureError):
         driver.settled_swing(levels[:measured[-1]], bits, measured)      # the last measured UI has no level
+
+
+def test_bench_codes_lie_within_the_logic_cap_and_one_past_it_fails():
+    driver.check_within_cap((driver.LAUNCH_CODES, driver.DEEMPH_CODES), driver.code_cap())
+    assert driver.code_sum(driver.DEEMPH_CODES) == driver.code_cap()       # max de-emphasis sits at the cap
+    driver.check_within_cap(({"pre": 0, "main": 60, "post1": 31, "post2": 31},), 213)
+    with pytest.raises(MeasureError):
+        driver.check_within_cap((driver.LAUNCH_CODES, {"pre": 0, "main": 60, "post1": 31, "post2": 31}), 212)
+    with pytest.raises(MeasureError):
+        driver.check_within_cap(({"pre": 1, "main": 49, "post1": 24, "post2": 24}, driver.LAUNCH_CODES), 170)

@@ -1,7 +1,7 @@
 """The slice's shared constants and the DACs' code pins (idac 6 bits, idac5 5 bits)."""
 import pytest
 
-from txslice.slice import dac_cell, dac_code_nets, dac_code_ties
+from txslice.slice import code_cap, code_sum, dac_cell, dac_code_nets, dac_code_ties
 
 
 def test_code_ties_true_then_complement():
@@ -41,3 +41,31 @@ def test_cells_pins_match_the_code_nets():
         head = next(l for l in text.splitlines() if l.lower().startswith(f".subckt {cell} "))
         pins = head.split("params:")[0].split()[2:]
         assert pins == ["iref"] + dac_code_nets("c", bits).split() + ["tail", "vdd", "vss"]
+
+
+def write_rtl(folder, caps):
+    for name, cap in zip(("tx_regs.sv", "ss_lms.sv"), caps):
+        (folder / name).write_text(f"module m;\n  localparam logic [8:0] CODE_CAP = 9'd{cap};\nendmodule\n")
+
+
+def test_code_sum_counts_main_and_post1_twice():
+    assert code_sum({"pre": 1, "main": 10, "post1": 100, "post2": 1000}) == 1 + 20 + 200 + 1000
+    assert code_sum({"pre": 0, "main": 60, "post1": 31, "post2": 31}) == 213
+
+
+def test_code_cap_reads_the_rtl_and_fails_on_a_disagreement_or_a_missing_file(tmp_path):
+    assert code_cap() == 170
+    write_rtl(tmp_path, (150, 150))
+    assert code_cap(tmp_path) == 150
+    write_rtl(tmp_path, (150, 151))
+    with pytest.raises(ValueError, match="differs"):
+        code_cap(tmp_path)
+    write_rtl(tmp_path, (151, 150))
+    with pytest.raises(ValueError, match="differs"):
+        code_cap(tmp_path)
+    (tmp_path / "ss_lms.sv").write_text("module m;\n  localparam logic [8:0] CAP = 9'd150;\nendmodule\n")
+    with pytest.raises(ValueError, match="not one"):
+        code_cap(tmp_path)
+    (tmp_path / "ss_lms.sv").unlink()
+    with pytest.raises(ValueError, match="missing"):
+        code_cap(tmp_path)

@@ -1,4 +1,6 @@
 """Constants of the transmitter slice, shared by the benches, the model and the dev scripts."""
+import re
+from pathlib import Path
 
 UI = 50e-12                      # s, 20 Gb/s
 BIT_RATE = 1 / UI
@@ -14,6 +16,30 @@ LSB = {"pre": 50e-6, "main": 100e-6, "post1": 100e-6, "post2": 50e-6}   # A a DA
 IREF = 50e-6                     # A, reference current into each DAC
 TRIM_BITS = 7                    # phase-trim code of each clock predriver
 TRIM_CENTRE = 64
+RTL = Path(__file__).resolve().parent.parent / "rtl"
+CAP_FILES = ("tx_regs.sv", "ss_lms.sv")   # each holds the logic's CODE_CAP localparam
+
+
+def code_sum(codes):
+    """The summed tap current in 50 uA units, as the logic's code cap counts it: 2 main + 2 post1 + pre + post2."""
+    return sum(dac_unit(tap) * codes[tap] for tap in TAPS)
+
+
+def code_cap(rtl=RTL):
+    """The logic's code cap (CODE_CAP in tx_regs.sv and ss_lms.sv); raises ValueError when a file lacks it or
+    the two differ."""
+    found = {}
+    for name in CAP_FILES:
+        path = Path(rtl) / name
+        if not path.is_file():
+            raise ValueError(f"{path} is missing")
+        hits = re.findall(r"localparam\s+logic\s*\[\d+:0\]\s*CODE_CAP\s*=\s*\d+'d(\d+)\s*;", path.read_text())
+        if len(hits) != 1:
+            raise ValueError(f"{path} holds {len(hits)} CODE_CAP localparams, not one")
+        found[name] = int(hits[0])
+    if len(set(found.values())) != 1:
+        raise ValueError(f"the code cap differs between files: {found}")
+    return found[CAP_FILES[0]]
 
 
 def dac_unit(tap):
