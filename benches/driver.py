@@ -28,12 +28,11 @@ SEEDS = (1, 2, 3, 4, 5)      # mismatch seeds: delvtrand per device instance, mi
 CURSOR = {"pre": 1, "main": 0, "post1": -1, "post2": -2}  # tap carries b[n + CURSOR]
 TRIM = 64                    # mission trim code of every phase: t6 high, others low
 
-# launch: side taps off. Max de-emphasis at the logic's code cap (170): the ratio has no bound short of the
-# steady level's sign flip (main 60 leaves 7.7 dB; post1 and post2 at 31 need main 38, steady -17 units), so the
-# steady level is held at the old 0/60/31/31 setting's (26 units against 27: 2 main - 2 post1 - post2) and the
-# cap goes to the transition; post1 = post2 as before, pre off (it lowers transition and steady levels alike).
+# launch: side taps off. Max de-emphasis: main held at the launch code, both post-cursors at full scale
+# (post1 alone reaches only ~9.5 dB), pre off (it lowers transition and steady levels alike); 213, the logic's
+# code cap (at a cap of 170, 0/49/24/24: doc/design_notes.rst)
 LAUNCH_CODES = {"pre": 0, "main": 60, "post1": 0, "post2": 0}
-DEEMPH_CODES = {"pre": 0, "main": 49, "post1": 24, "post2": 24}
+DEEMPH_CODES = {"pre": 0, "main": 60, "post1": 31, "post2": 31}
 
 # runs of 1 to 8 bits of both polarities; 8 bits of warm-up before it are not measured
 WARMUP = [0, 1, 0, 0, 1, 1, 0, 0]

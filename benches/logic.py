@@ -24,19 +24,9 @@ CASE_REPORTS = {"trim_clamp_case": ("fail", "ui_error_ps", "first_sweep_code1"),
 # Cases that fail and stay in, each with its reason; they print, and count in listed_misses, not failures.
 # A listed case that passes is a failure until it is taken off the list.
 LISTED_MISSES = {
-    "lms_cases.long_channel_trains": "at the code cap 170 the long channel does not settle in 30,000 words "
-                                     "(9/60/20/1, sum 170): main held at 60, the side taps below their balance",
-    "lms_cases.long_channel_trained_eye": "not settled in 30,000 words at the cap 170 (9/60/20/1), model eye "
-                                          "43.1 mV against 67.1 at the best codes",
-    "lms_cases.every_feedback_phase_trains": "4 of 6 feedback phases not settled in 30,000 words at the cap 170",
-    "lms_cases.post1_at_rail_steps_main": "post1 reaches 31 at main 60 only past the cap 170 (main 54 at most): "
-                                          "post1 held at 24, main never steps",
-    "lms_cases.cap_hungry_channel_trains_at_the_cap": "settled at 9/60/13/15 (sum 170), model eye -31.0 mV "
-                                                      "against 44.4 at the best codes past the cap",
-    "lms_cases.long_channel_far_start": "from 31/60/4/11 not settled in 30,000 words at the cap 170",
-    "top_cases.mission_from_registers": "the lane's hand-set codes 10/60/29/2 (sum 190) pass the cap 170: the "
-                                        "SIDE write is refused",
-    "top_cases.training_long_channel": "20,288 training words against 20,000 at the cap 170",
+    "lms_cases.long_channel_trains": "post2 settles at 0 where the peak-distortion optimum is 4 (bound 2 LSB): "
+                                     "sign-sign settles near zero forcing; model eye 3.3% below the optimum's, "
+                                     "whose eye is flat in post2 (lms_cases.long_channel_trained_eye bounds the eye)",
 }
 
 

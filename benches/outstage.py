@@ -30,14 +30,12 @@ TAPS = (("pre", 1, 1, 5, 1, -1, 30),
         ("post2", 1, 1, 5, -2, -1, 30))
 SWING_CODES = {"pre": 0, "main": 60, "post1": 0, "post2": 0}
 ENERGY_CODES = {name: code for name, _, _, _, _, _, code in TAPS}
-# output impedance: every tap at full scale into one pad (12.5 mA, the pad's lowest level), and two settings at
-# the logic's code cap (rtl CODE_CAP): the driver bench's max de-emphasis codes, and main at its launch code 60
-# with the long channel's trained shape (post1 > post2 > pre) filling the rest; at each, the headroom
-# (Vds - Vdsat) of the ON switches and the DAC cascodes
+# output impedance: every tap at full scale into one pad (12.5 mA, the pad's lowest level), and at the driver
+# bench's max de-emphasis codes (main 60, post1 and post2 31, pre 0: 10.65 mA), which sit on the logic's code
+# cap (rtl CODE_CAP, 213); at each, the headroom (Vds - Vdsat) of the ON switches and the DAC cascodes
 ZOUT_CODES = {"full": {"pre": 31, "main": 63, "post1": 31, "post2": 31},
-              "deemph": driver.DEEMPH_CODES,
-              "cap_main60": {"pre": 2, "main": 60, "post1": 21, "post2": 6}}
-AT_CAP = ("deemph", "cap_main60")
+              "deemph": driver.DEEMPH_CODES}
+AT_CAP = ("deemph",)
 
 
 def check_cap_settings(codes_of=ZOUT_CODES, cap=None):

@@ -217,3 +217,4 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - CI of the settle test, idac5, the 105 ohm mux and the CDR's lock printed (clean-clone run of a8ad40c, 8 cores, a niced logic-bench run of the LMS fault beside it for its first ~45 minutes): exit 0, SIGNOFF OPEN, 1 h 10 min 47 s, CI time 4,248 s, 331.8 CPU-minutes (19,585 s user, 325 s sys); spec 47 of 50, the misses pending (sense_sensitivity 0.677 / 0.683 mV/ps at slow_lowr / fast, eye_height_long_1e12 29.995 mV at slow_lowr, deemphasis_off_tt_fast +0.81 / +0.70 dB); faults 4 of 4 caught in 564 s. The run before it (19e8899) was stopped by hand in its flow: tests/faults/lms_sign.patch no longer applied to the settle test's ss_lms.sv; fix: the patch rebased, and tests/test_fault_patches.py checks that every planted fault applies (the rebased fault, run by hand on the logic bench: 10 failures of 55 cases).
 - driver bench CPU at fast: 694 CPU-s (``make driver CORNER=fast`` on 85591ac, this machine; 636 in the clean-clone CI run of a8ad40c) against 212-231 at the other corners; cause: 14 of the 40 seeded operating points (seeds 2, 3 and 5 at every launch state, seed 5 at two de-emphasis states) fell back to dynamic gmin stepping, ~300 Newton iterations and 25-50 CPU-s each on the 1 MB seeded deck, where the others took 2-3 s: with the side DACs at code 0 each OTA holds no current, so whether it rails (gcas 0.075 V, the nominal) or regulates (0.12-0.13 V, seed 2) turns on its offset, and Newton from the nominal solution does not cross from one to the other (seed 2, state 0: 1,000 iterations without converging; from its own solution, 4; with the side DACs nominal, 6). Fix: a seed's state starts from the seed's own solution of the last state with the same codes, moved by the nominal's change between the two states (benches/driver.py seed_guess), so only the first state of each code group starts from the nominal: 348 CPU-s (350 s wall, the same command and machine, the tree of 5fc3238); at tt / slow / slow_lowr 194 / 192 / 244 against 259 / 197 / 269 CPU-s (``python3 benches/driver.py --corner C``, new and old tree one after the other; every printed figure the same, four seeded levels of 120 moved by 0.1-1 uV); at fast every printed figure the same but deemphasis_off_worst_seed, seed 3 (0.7045 dB) in place of seed 2 (0.7046 dB): seed 2's level at state 1 moved by 1 uV (-0.134319 against -0.134318 V), within Newton's tolerance, where the two seeds stood 0.0001 dB apart.
 - trim bench CPU against its 8 CPU-minutes, again (``python3 benches/trim.py --corner fast`` on 85591ac, this machine, two ngspice at a time, other benches beside it, load 5-6 on 8 cores): 775 CPU-s, 456 s wall (883 in the clean-clone CI run of a8ad40c): sweeps 64-86 CPU-s a seed (387), pattern runs 33-53 (221), checks 12.8-19.0 a run (151), the logic 13, Python ~3 (tt, seed 1, one deck at a time: the sweep's 13,963 points and the pattern run's 3,478 all at the maximum step, none rejected, 3.8 and 4.1 Newton iterations a point). Two cuts tried, neither kept. (1) Pattern run in the order pattern by pattern, the centre codes then the second setting, one frame to settle after a change of codes alone (38 frames in place of 50): at tt (seed 1, six frames after each change) the second frame after a code change read within 0.15 mV of the sixth, the frames' own spread at 3 ps; in the bench at fast, with the same command, the pattern runs took 40-45 CPU-s (211 in all, while the unchanged sweeps read 472 against 387: the machine's load), and ui_error_trimmed (0.6857 ps), range and the steps stayed, but the codes moved by one in 5 of 10 runs, the polarity-averaged UI error read 0.3828 against 0.3573 ps, the model's 0.5841 against 0.6306, biases moved by up to 0.25 mV and one slope from 0.577 to 0.759 mV/ps (seed 3, 0101, whose second setting moves D by only 16 steps); cause: a 1010-family slope rests on ~3 ps of D, so a 0.1-0.25 mV change in one average moves it by tens of per cent; not kept. (2) An interpolated sweep, checked on the fast tables of that run (5 seeds x 4 phases) with every third code kept (44 of 128) and a fit of a degree-5 or 7 polynomial in the binary-weighted code with each bit's weight free: largest table error 0.061 ps, step_max read 0.028-0.060 ps low and step_min 0.03-0.08 ps high (tt, seed 1: 0.02-0.03 ps and 0.005-0.016 ps low); cause: the measured steps carry the bits' own mismatch and a ripple of about 7 codes (the trimmed edge's place on the 2 ps time grid, 0.28 ps a code), which no smooth model holds; not kept. What stands: every deck's points are set by its maximum step, every instance is evaluated at each (OSDI has no bypass), and no run or frame is read twice, so the 480 CPU-s needs one of the changes already turned down (a coarser step, fewer frames or a fitted table) or a different bench: open.
+- code cap 170 (design review R37: at 213 the main ON switch and cascode at slow sit in triode; the trial is commit 7b765f5, run on this machine with other benches beside): CODE_CAP 170 in tx_regs and ss_lms, the benches reading it from the RTL (txslice.slice.code_cap). Logic bench (``python3 benches/logic.py --only lms_cases top_cases --workers 1``, lms_cases again with starts inside the cap): 27 cases, 8 fail at the new cap: on the long channel the loop holds main at 60 and the side taps at the cap, below their balance, and does not settle in 30,000 words (9/60/20/1, sum 170, model eye 43.1 mV against 67.1 at the best codes; 4 of 6 feedback phases; from 31/60/4/11 too); post1_at_rail_steps_main, post1 held at 24 (31 at main 60 needs 182), so main never steps; the cap-hungry channel settles at 9/60/13/15 with a closed model eye (-31.0 mV, 44.4 at the best codes); the lane's hand-set 10/60/29/2 (sum 190) is refused; the whole sequence takes 20,288 training words on the long channel. training_into_the_code_cap reads the new cap's answer, 12/60/12/12 (sum 168). Model bench, 170 against 213 (``make model CORNER=slow`` / ``slow_lowr``; 213 on 9fc293a, the same machine): long channel not settled (30,000 words) against settled after 11,570 / 12,850, codes 0/60/24/0 and 1/60/24/1 against 6/60/28/2 and 6/60/29/0, eye_height_long_mv 32.10 / 32.03 against 58.36 / 43.87, eye_height_long_1e12_mv 14.38 / 13.72 against 35.85 / 29.98, timing_margin_ui 0.242 / 0.270 against 0.384 / 0.348, training_words_total 34,996 against 16,566 / 17,846; the short channel unchanged (4/60/8/4, 212.6 mV at slow). Eyes at fixed codes (scratch, the slow run's blocks, corner.channel_eye and stateye.channel_eye; it reads the bench's own 35.85 and 14.38 mV at their codes): every setting at main 60 inside 170 tried reads 13.3-17.5 mV at 1e-12 (4/60/21/4, 6/60/20/4, 2/60/22/4, 4/60/22/2), while the trained codes scaled into the cap with main read 33.04 mV (6/55/26/2, PRBS eye 53.0 mV), 35.35 (6/54/27/2, 46.8) and 30.02 (5/56/25/3, 52.8). Driver bench (``make driver CORNER=slow`` / ``slow_lowr``): inside 170 main 60 leaves 7.7 dB and post1 and post2 at 31 need main 38, whose steady level is of the wrong sign; the ratio has no bound short of that, so the bench's codes hold the old steady current (2 main - 2 post1 - post2: 26 against 27 units) with post1 = post2: 0/49/24/24. deemphasis_max 15.98 / 16.55 dB against 16.94 / 17.90 at 0/60/31/31, worst seed 14.94 / 15.33 against 15.65 / 16.40 (seed 4), launch swing 323.9 / 260.7 mVppd either way (worst seed 317.9 / 255.2). Outstage bench at slow (``make outstage CORNER=slow``): at 0/49/24/24 the main switch reads -4.7 mV, the main cascode +44.8 mV and every cascode as much, \|Zout\| 673 ohm at 1 GHz; at 2/60/21/6 (main 60 on the cap) the main switch +4.3 mV, every cascode +17.2 mV or more, the pre switch at code 2 -72.7 mV, 622 ohm; at 213 (0/60/31/31, 9fc293a) -46.9 / -0.3 mV, side cascodes -5.2 mV, 252 ohm. Cause: at main 60 the long channel needs post1 near 28, past what 170 leaves, and the loop gives up main only at post1's rail; at 170 the main switch still sits within 5 mV of triode, as pad >= gate high - Vt says, whatever the split. Not adopted: the cap stays 213; the flow was not run (the eye row missed at slow). A lower cap needs a loop that lowers main at the cap (the scaled codes meet 30 mV at slow in the model) and the lane's codes inside it.

@@ -490,10 +490,13 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - major
      - at the code cap (213) at slow the ON switch and the main cascode sit in triode (Vds 0.132 V against
        Vdsat 0.179 V)
-     - open: printed, not fixed; a scratch sweep keeps every switch and cascode saturated to a code sum of ~170
-       (8.5 mA); only a lower cap or a lower gate level fixes it
-     - ``outstage`` bench: headroom_* figures at the cap (main switch -47 mV, main cascode -0.3 mV, side
-       switches -46 mV, side cascodes -5 mV at slow, 04ed8b3)
+     - open: printed, not fixed. A cap of 170 was run (doc/design_notes.rst) and not adopted: at main 60 it
+       starves the long channel's taps and the loop gives up main only at post1's rail, so training times out
+       (30,000 words) and the model's 1e-12 long eye reads 14.4 / 13.7 mV at slow / slow_lowr; the main
+       switch still sits within 5 mV of triode there (-4.7 mV at 0/49/24/24, +4.3 at 2/60/21/6). A lower cap
+       needs a loop that lowers main at the cap; a lower gate level is the other fix
+     - ``outstage`` bench: headroom_* figures at the cap (main switch -46.9 mV, main cascode -0.3 mV, side
+       cascodes -5.2 mV at slow, 9fc293a; at 170 on 7b765f5 every cascode +17 mV or more)
    * - R38
      - minor
      - pre, post1 and post2 are 5-bit but instantiated the 6-bit cell with bit 5 tied off: 18,432 idle fins on x

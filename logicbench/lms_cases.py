@@ -264,8 +264,8 @@ def code_sum(codes):
 @cocotb.test()
 async def training_into_the_code_cap(dut):
     """Feedback whose error sign agrees with d_k+1, d_k-1 and d_k-2 on every sample: every side tap votes up
-    every window and they climb together from 0/60/0/0 (+4 a window, +16 on the sum) to 12/60/12/12 (sum 168),
-    where the next update would reach 184. The sum never passes the cap on any word, the codes settle there, and every tap's
+    every window and they climb together from 0/60/0/0 (+4 a window) to 23/60/23/23 (sum 212), where the next
+    update would reach 216. The sum never passes 213 on any word, the codes settle there, and every tap's
     rail bit reads the dropped up-steps."""
     await reset(dut)
     rng = np.random.default_rng(11)
@@ -295,7 +295,7 @@ async def training_into_the_code_cap(dut):
                   f"at {show(final)} (sum {code_sum(final)}, highest {highest}), rail {rail:03b}")
     assert not over, f"code sum past {CODE_CAP} on {len(over)} words, first {over[:3]}"
     assert int(dut.settled.value), f"not settled in {TIMEOUT_WORDS} words at the cap"
-    assert final == {"pre": 12, "main": 60, "post1": 12, "post2": 12}, f"settled at {show(final)}"
+    assert final == {"pre": 23, "main": 60, "post1": 23, "post2": 23}, f"settled at {show(final)}"
     assert rail == 0b111, f"rail {rail:03b}: every tap's up-step was dropped at the cap"
 
 
@@ -314,8 +314,8 @@ def cap_hungry_channel(channel, gains=(1.6, 1.15, 2.3)):
 
 @cocotb.test()
 async def cap_hungry_channel_trains_at_the_cap(dut):
-    """A channel whose zero-forcing codes pass the cap: the sum never passes the cap on any word, the codes settle
-    within 20,000 words held at the cap (within 3 of it, a rail bit set), and the model eye is within 10% of
+    """A channel whose zero-forcing codes pass the cap: the sum never passes 213 on any word, the codes settle
+    within 20,000 words held at the cap (sum 210 or more, a rail bit set), and the model eye is within 10% of
     the eye at the best peak-distortion codes, which lie past the cap."""
     channel = cap_hungry_channel(load("long"))
     wanted = link.zero_forcing_codes(channel, START_CODES["main"])
@@ -375,7 +375,7 @@ def eye_against_best(channel, codes):
 
 
 # (seed, start codes): from the reset start, and from mid-range where no code sits at a rail
-NOISE_RUNS = ((5, START_CODES), (6, START_CODES), (7, {"pre": 10, "main": 60, "post1": 10, "post2": 10}))
+NOISE_RUNS = ((5, START_CODES), (6, START_CODES), (7, {"pre": 15, "main": 60, "post1": 15, "post2": 15}))
 
 
 @cocotb.test()
@@ -451,8 +451,8 @@ async def flipped_signs_30_percent(dut):
 
 
 # far from each channel's optimum (long about 17/60/26/1, short 2/60/10/2) on every side tap, inside the cap
-FAR_STARTS = {"long": {"pre": 31, "main": 60, "post1": 4, "post2": 11},      # sum 170, at the cap
-              "short": {"pre": 20, "main": 60, "post1": 5, "post2": 20}}     # sum 170
+FAR_STARTS = {"long": {"pre": 31, "main": 60, "post1": 6, "post2": 20},      # sum 183
+              "short": {"pre": 20, "main": 60, "post1": 30, "post2": 10}}    # sum 210
 
 
 async def far_start_case(dut, name, eye_bound):
@@ -471,11 +471,11 @@ async def far_start_case(dut, name, eye_bound):
 
 @cocotb.test()
 async def long_channel_far_start(dut):
-    """Long channel from 31/60/4/11: settled within 20,000 words, model eye within 5% of the best codes'."""
+    """Long channel from 31/60/6/20: settled within 20,000 words, model eye within 5% of the best codes'."""
     await far_start_case(dut, "long", LONG_EYE_LOSS_BOUND)
 
 
 @cocotb.test()
 async def short_channel_far_start(dut):
-    """Short channel from 20/60/5/20: settled within 20,000 words, model eye within 10% of the best codes'."""
+    """Short channel from 20/60/30/10: settled within 20,000 words, model eye within 10% of the best codes'."""
     await far_start_case(dut, "short", EYE_LOSS_BOUND)

@@ -173,16 +173,16 @@ def side_word(pre, post1, post2):
 
 @cocotb.test()
 async def code_cap_refuses_writes(dut):
-    """A MAIN or SIDE write that would take 2 main + 2 post1 + pre + post2 past 170 is refused and the
-    register keeps its value; a write to exactly 170 is taken; the DACs get the registers' codes."""
+    """A MAIN or SIDE write that would take 2 main + 2 post1 + pre + post2 past 213 is refused and the
+    register keeps its value; a write to exactly 213 is taken; the DACs get the registers' codes."""
     await powered_up(dut)
-    steps = [(SIDE, side_word(31, 31, 31), False),     # 120 + 31 + 62 + 31 = 244
-             (SIDE, side_word(20, 10, 10), True),      # 120 + 20 + 20 + 10 = 170, at the cap
-             (SIDE, side_word(20, 10, 11), False),     # 171
-             (MAIN, 61, False),                        # 122 + 50 = 172
-             (MAIN, 59, True),                         # 168
-             (SIDE, side_word(20, 11, 10), True),      # 118 + 20 + 22 + 10 = 170
-             (MAIN, 63, False)]                        # 178
+    steps = [(SIDE, side_word(31, 31, 31), False),     # 120 + 62 + 62 = 244
+             (SIDE, side_word(31, 16, 30), True),      # 120 + 32 + 61 = 213, at the cap
+             (SIDE, side_word(31, 16, 31), False),     # 214
+             (MAIN, 61, False),                        # 122 + 93 = 215
+             (MAIN, 59, True),                         # 211
+             (SIDE, side_word(31, 17, 30), True),      # 118 + 34 + 61 = 213
+             (MAIN, 63, False)]                        # 221
     held = {MAIN: 60, SIDE: 0}
     wrong = []
     for addr, data, taken in steps:
@@ -199,7 +199,7 @@ async def code_cap_refuses_writes(dut):
     await wait_state(dut, {5}, 40)
     await FallingEdge(dut.clk_word)
     codes = [value(dut, n) for n in ("code_main", "code_pre", "code_post1", "code_post2")]
-    assert codes == [59, 20, 11, 10], f"codes {codes} in MISSION, want the registers' 59/20/11/10 (sum 170)"
+    assert codes == [59, 31, 17, 30], f"codes {codes} in MISSION, want the registers' 59/31/17/30 (sum 213)"
     assert_complements(dut)
 
 

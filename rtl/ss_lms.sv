@@ -5,7 +5,7 @@
 // and each side tap in turn set PROBE_LSB below and above must show the restoring force. Settled when all pass,
 // at the balanced codes; a miss goes back to adapting. Votes and tests come from registered sums, each decision
 // the word after its sums: no feedback-to-settle path in 1 ns.
-// Codes never pass 2 main + 2 post1 + pre + post2 = CODE_CAP (170) through an update; init codes must not either.
+// Codes never pass 2 main + 2 post1 + pre + post2 = CODE_CAP (213) through an update; init codes must not either.
 module ss_lms (
   input  logic       clk, rst_n,
   input  logic       start,            // pulse: codes <= init, counters cleared
@@ -29,7 +29,7 @@ module ss_lms (
   localparam logic [4:0] SIDE_MAX = 5'd31;
   // summed tap current in 50 uA units (main, post1 LSB 100 uA; pre, post2 50 uA): 10.65 mA. Above it the
   // output switch and main cascode go triode at slow full scale and |Zout| at the pad falls below 324 ohm
-  localparam logic [7:0] CODE_CAP = 8'd170;
+  localparam logic [7:0] CODE_CAP = 8'd213;
   // every window counts exactly this many samples, whatever the feedback's rate and phase, and a code moves
   // only on a unanimous vote: a bare sign(sum) dithers every code by +-1.5 LSB at the optimum, so the long
   // channel never meets the settle rule

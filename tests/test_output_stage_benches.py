@@ -335,7 +335,9 @@ def test_cap_settings_sum_to_the_logic_cap_and_a_setting_off_it_fails():
     outstage.check_cap_settings()
     assert outstage.ZOUT_CODES["deemph"] is outstage.driver.DEEMPH_CODES
     cap = {"pre": 0, "main": 49, "post1": 24, "post2": 24}                 # 98 + 48 + 24 = 170
-    outstage.check_cap_settings({"deemph": cap, "cap_main60": cap}, cap=170)
-    for low, high in ((dict(cap, post2=23), cap), (cap, dict(cap, post1=25))):
+    outstage.check_cap_settings({"deemph": cap}, cap=170)
+    for off in (dict(cap, post2=23), dict(cap, post1=25)):
         with pytest.raises(measure.MeasureError):
-            outstage.check_cap_settings({"deemph": low, "cap_main60": high}, cap=170)
+            outstage.check_cap_settings({"deemph": off}, cap=170)
+    with pytest.raises(measure.MeasureError):
+        outstage.check_cap_settings({"deemph": cap}, cap=213)
