@@ -11,7 +11,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from txslice import measure, mismatch, spice, stimulus  # noqa: E402
-from txslice.slice import BITS_OF, FRAME, IREF, SIZE, TAPS, UI, dac_cell, dac_code_nets, dac_unit  # noqa: E402
+from txslice.slice import (BITS_OF, FRAME, IREF, SIZE, TAPS, UI, code_cap, code_sum, dac_cell,  # noqa: E402
+                           dac_code_nets, dac_unit)
 
 T0 = 50e-12                  # first ph0 rising 50% crossing at the bench source
 CLOCK_EDGE = 15e-12          # bench phase edges (0-100%), through 50 ohm
@@ -28,7 +29,8 @@ CURSOR = {"pre": 1, "main": 0, "post1": -1, "post2": -2}  # tap carries b[n + CU
 TRIM = 64                    # mission trim code of every phase: t6 high, others low
 
 # launch: side taps off. Max de-emphasis: main held at the launch code, both post-cursors at full scale
-# (post1 alone reaches only ~9.5 dB), pre off (it lowers transition and steady levels alike).
+# (post1 alone reaches only ~9.5 dB), pre off (it lowers transition and steady levels alike); 213, the logic's
+# code cap (at a cap of 170, 0/49/24/24: doc/design_notes.rst)
 LAUNCH_CODES = {"pre": 0, "main": 60, "post1": 0, "post2": 0}
 DEEMPH_CODES = {"pre": 0, "main": 60, "post1": 31, "post2": 31}
 
@@ -448,6 +450,13 @@ def data_margins(start, delay):
     return min(setup), min(hold)
 
 
+def check_within_cap(codes_list, cap):
+    """Raises MeasureError when a setting the bench drives passes the logic's code cap (it could not be written)."""
+    over = [codes for codes in codes_list if code_sum(codes) > cap]
+    if over:
+        raise measure.MeasureError(f"codes {over} pass the logic's code cap {cap}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spice.corner_name())
@@ -457,6 +466,7 @@ def main():
     vdd = corner_vdd(args.corner)
     t_stop = T0 + (bits_all().size + 3) * UI + 2 * UI
     try:
+        check_within_cap((LAUNCH_CODES, DEEMPH_CODES), code_cap())
         log = spice.run(delay_deck(args.corner, vdd), workdir, "delay")
         delay = spice.measures(log, ["ph0_fall"])["ph0_fall"] - (T0 + FRAME / 2)
         if not 0 < delay < FRAME / 2:

@@ -220,3 +220,4 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - lane bench, where a corner's CPU goes (``make lane CORNER=tt`` on 85591ac with ``rusage all`` after the transient, other work on the machine): 1,430 CPU-s, 181 of them the model and its training (its block decks rerun alone: pulse 83, ac_long 12.5, trim 11.3, compression 10.2, dac 5.0, ac_short 1.9 CPU-s; the RTL's training 27 s wall for 14,354 words; the trim patterns' run ~29 s); the transient 1,264 s: 26,759 time points, every one at the 1.2 ps maximum and none rejected, 84,813 Newton iterations (3.17 a point), 1,106 s of them loading the 1,090 BSIM-CMG instances (13 ms an iteration), factor, solve and truncation ~8%, 5,316 equations. The link alone with the same sources (3 ns trial): 2.0 iterations a point at 0.2 ms each, ~1.5% of the lane's load. reltol 1e-2 against 3e-3 cut the iterations by 2.6% (3 ns trial at 1.2 ps); vntol 1e-4 with abstol 1e-9 by 5.6% at 2 ps, but the operating point took 1,687 iterations against 279: neither taken.
 - lane bench, time no compared bit needs: each corner's last 5.86 ns (the link's delay) ran the whole slice only to carry the last compared bits through the linear link; fix: two runs. The slice run (slice, link and both aggressors) stops 5.5 ns before t_stop and records the pads; the link run (the same link, far end and aggressor sources, the pads held at the slice run's record by B sources) runs to t_stop and gives the far end. Beyond the pads it is the same network with the same sources, so up to t_stop it gives the same far end as one run, as long as the record is cut less than the link's first arrival before the end: on a 7.5 ns test deck (tests/test_lane_split.py) a record cut 5.0 to 5.7 ns before the end moved the far end by 0.01 uV, 5.8 ns by 126 uV, 6.5 ns by over 5 mV. The pad record of the 85591ac tt run above cut 5.5 ns before its end, through the link run: the far end the same to 0.0001 mV, eye 72.875 mV and width 0.7887 UI as the whole run's, 34 CPU-s for the link run. The energy is read over the slice run (1.1-26.6 ns against 1.1-32.1 ns: 0.8232 against 0.8237 pJ/bit on that record).
 - lane bench, the slice run's step: the step's eye loss noted above (1.5 ps -0.96 mV, 2 ps -3.84 mV) is the link's: on the pads of a 3 ns tt trial at 1.2 ps, a link run at 2 ps moved the far end by up to 4.03 mV and at 0.6 ps by up to 1.59 mV against 1.2 ps (the ladder's trapezoidal dispersion), while under a link run at 1.2 ps the slice at 2 ps moved it by at most 0.50 mV (its far end ~0.5% smaller) and at 2.4 ps by 0.84 mV, with 5,514 and 4,735 Newton iterations against 7,836 (1,510 and 1,260 time points against 2,509). Fix: the slice run at a 2.4 ps maximum step, the link run at 1.2 ps. Like for like at tt (``make lane CORNER=tt``, the same codes 5/60/28/0 and trim codes 64 x 4 in every run), one run at 1.2 ps on 85591ac / the two runs with the slice at 2 ps (4dcbfa6) / at 2.4 ps (bf16969): 0 errors over 448 of 620 bits in each, eye 72.88 / 72.90 / 72.95 mV, width 0.789 / 0.788 / 0.787 UI, energy 0.8237 / 0.8234 / 0.8235 pJ/bit, model_agreement 1.19 / 1.22 / 1.29%, pad_bit0 0.6326 / 0.6327 / 0.6328 ns; the far end moved by up to 0.54 / 0.88 mV (0.24 / 0.40 mV rms) over the compared window against the one run; Newton iterations 84,813 / 49,773 / 42,804 in the slice (26,759 / 13,310 / 11,094 time points), plus 53,516 in the link run (26-41 s); the bench 1,430 / 882 / 832 CPU-s, of which the model and training, the same work in each, 181 / 153 / 197 (the machine's load moves a figure by ~15%). At 2 ps fast read 927 CPU-s (144 the model), 0 errors, eye 67.70 mV (67.92 in the CI run of a8ad40c on the same codes 2/60/27/1), width 0.554 UI (0.551), model_agreement 9.12% (8.76); slow 849 CPU-s (175), 0 errors, eye 82.45 mV (82.64), width 0.597 UI (0.595), model_agreement 1.56% (1.34), codes 6/60/28/2 as in that run; hence 2.4 ps. At 2.4 ps (``python3 benches/lane.py --corner C`` on bf16969, the same codes as that CI run, trim codes 64 x 4), against the CI run of a8ad40c: slow 884 CPU-s (188 the model), 0 errors, eye 82.31 mV (82.64), width 0.598 UI (0.595), model_agreement 1.29% (1.34), energy 0.6796 pJ/bit, 39,377 slice iterations after a 3,396-iteration operating point; fast 834 CPU-s (159), 0 errors, eye 67.59 mV (67.92), width 0.557 UI (0.551), model_agreement 8.41% (8.76), 45,070 slice iterations; slow_lowr 804 CPU-s (201), 0 errors, eye 70.83 mV (70.90), width 0.675 UI (0.676), model_agreement 6.55% (6.64). A 1.6 ps slice run at tt was stopped unfinished to keep to two cores.
+- code cap 170 (design review R37: at 213 the main ON switch and cascode at slow sit in triode; the trial is commit 7b765f5, run on this machine with other benches beside): CODE_CAP 170 in tx_regs and ss_lms, the benches reading it from the RTL (txslice.slice.code_cap). Logic bench (``python3 benches/logic.py --only lms_cases top_cases --workers 1``, lms_cases again with starts inside the cap): 27 cases, 8 fail at the new cap: on the long channel the loop holds main at 60 and the side taps at the cap, below their balance, and does not settle in 30,000 words (9/60/20/1, sum 170, model eye 43.1 mV against 67.1 at the best codes; 4 of 6 feedback phases; from 31/60/4/11 too); post1_at_rail_steps_main, post1 held at 24 (31 at main 60 needs 182), so main never steps; the cap-hungry channel settles at 9/60/13/15 with a closed model eye (-31.0 mV, 44.4 at the best codes); the lane's hand-set 10/60/29/2 (sum 190) is refused; the whole sequence takes 20,288 training words on the long channel. training_into_the_code_cap reads the new cap's answer, 12/60/12/12 (sum 168). Model bench, 170 against 213 (``make model CORNER=slow`` / ``slow_lowr``; 213 on 9fc293a, the same machine): long channel not settled (30,000 words) against settled after 11,570 / 12,850, codes 0/60/24/0 and 1/60/24/1 against 6/60/28/2 and 6/60/29/0, eye_height_long_mv 32.10 / 32.03 against 58.36 / 43.87, eye_height_long_1e12_mv 14.38 / 13.72 against 35.85 / 29.98, timing_margin_ui 0.242 / 0.270 against 0.384 / 0.348, training_words_total 34,996 against 16,566 / 17,846; the short channel unchanged (4/60/8/4, 212.6 mV at slow). Eyes at fixed codes (scratch, the slow run's blocks, corner.channel_eye and stateye.channel_eye; it reads the bench's own 35.85 and 14.38 mV at their codes): every setting at main 60 inside 170 tried reads 13.3-17.5 mV at 1e-12 (4/60/21/4, 6/60/20/4, 2/60/22/4, 4/60/22/2), while the trained codes scaled into the cap with main read 33.04 mV (6/55/26/2, PRBS eye 53.0 mV), 35.35 (6/54/27/2, 46.8) and 30.02 (5/56/25/3, 52.8). Driver bench (``make driver CORNER=slow`` / ``slow_lowr``): inside 170 main 60 leaves 7.7 dB and post1 and post2 at 31 need main 38, whose steady level is of the wrong sign; the ratio has no bound short of that, so the bench's codes hold the old steady current (2 main - 2 post1 - post2: 26 against 27 units) with post1 = post2: 0/49/24/24. deemphasis_max 15.98 / 16.55 dB against 16.94 / 17.90 at 0/60/31/31, worst seed 14.94 / 15.33 against 15.65 / 16.40 (seed 4), launch swing 323.9 / 260.7 mVppd either way (worst seed 317.9 / 255.2). Outstage bench at slow (``make outstage CORNER=slow``): at 0/49/24/24 the main switch reads -4.7 mV, the main cascode +44.8 mV and every cascode as much, \|Zout\| 673 ohm at 1 GHz; at 2/60/21/6 (main 60 on the cap) the main switch +4.3 mV, every cascode +17.2 mV or more, the pre switch at code 2 -72.7 mV, 622 ohm; at 213 (0/60/31/31, 9fc293a) -46.9 / -0.3 mV, side cascodes -5.2 mV, 252 ohm. Cause: at main 60 the long channel needs post1 near 28, past what 170 leaves, and the loop gives up main only at post1's rail; at 170 the main switch still sits within 5 mV of triode, as pad >= gate high - Vt says, whatever the split. Not adopted: the cap stays 213; the flow was not run (the eye row missed at slow). A lower cap needs a loop that lowers main at the cap (the scaled codes meet 30 mV at slow in the model) and the lane's codes inside it.

@@ -11,7 +11,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, Timer
 
 from model import farend, link
-from txslice import measure
+from txslice import measure, slice as txslice_constants
 
 WORD_PS = 1000
 LIMIT_WORDS = 20_000          # the specification's limit on tap training
@@ -25,7 +25,7 @@ LONG_EYE_LOSS_BOUND = 0.05    # long channel: its optimum is flat (post2 3 and 5
 SPARSE_FEEDBACK_WORDS = 6     # a sample every 6 words: slower than the handshake's 4, and not a divisor of 32
 SHORT_EYE_LIMIT_V = 0.100     # the specification's short-channel eye height, model
 OUTPUTS = ("code_main", "code_pre", "code_post1", "code_post2", "settled", "words", "rail")
-CODE_CAP = 213                # 2 main + 2 post1 + pre + post2, 50 uA units (doc/logic.rst)
+CODE_CAP = txslice_constants.code_cap()   # 2 main + 2 post1 + pre + post2, 50 uA units, from the RTL
 
 
 def load(name):
