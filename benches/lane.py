@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import trim as trim_bench  # noqa: E402
+from model import cdr  # noqa: E402
 from model import corner as corner_model  # noqa: E402
 from txslice import aggressor, measure, spice, stimulus  # noqa: E402
 from txslice.slice import (BIT_RATE, BITS_OF, IREF, LSB, SIZE, TAPS, TRIM_BITS, UI,  # noqa: E402
@@ -128,8 +129,12 @@ def deck(words, agg_bits, codes, trim, t_stop, cells_text, slice_text, agg_trans
             + slice_text + bench_netlist(words, agg_bits, codes, trim, t_stop, agg_transfer) + control + ".end\n")
 
 
+LOCK_PHASES = 64              # the bang-bang lock's eye is read on a 1/64 UI grid
+
+
 def analyse(t, vdiff, i_gnd, sent, t_compare, vdd, t_energy):
-    """Decisions at the best phase, latency, errors, eye and energy from the far-end waveform."""
+    """Decisions at the best phase, latency, errors, eye and energy from the far-end waveform, and the eye at
+    a bang-bang CDR's lock on it (lock_phase, UI from t_compare; lock_eye; None on a closed eye)."""
     n_dec = int((t[-1] - t_compare) / UI) - 2
     best = None
     for phase in np.linspace(0, 1, 20, endpoint=False):
@@ -141,8 +146,16 @@ def analyse(t, vdiff, i_gnd, sent, t_compare, vdd, t_energy):
     latency, errors, compared, phase = best
     expected = sent[latency:latency + compared]
     eye = measure.eye(t, vdiff, t_compare, UI, expected)
+    # beside the best phase: where a receiver's bang-bang CDR would sample this waveform, on the 1/64 UI grid
+    # (a closed eye, the bench's failure, has no lock to read)
+    lock, at_lock = None, None
+    if eye["height"] > 0:
+        lock = cdr.waveform_lock(t, vdiff, t_compare, UI, expected, eye["best_phase"])
+        at_lock = measure.eye(t, vdiff, t_compare, UI, expected, phases=LOCK_PHASES + 1,
+                              at_phase=(round(lock * LOCK_PHASES) % LOCK_PHASES) / LOCK_PHASES)
     energy = measure.energy_pj_per_bit(t, i_gnd, vdd, BIT_RATE, t_energy, t[-1])
-    return dict(latency=latency, errors=errors, compared=compared, phase=phase, eye=eye, energy=energy)
+    return dict(latency=latency, errors=errors, compared=compared, phase=phase, eye=eye, energy=energy,
+                lock_phase=lock, lock_eye=at_lock)
 
 
 def pad_bit0(t, vpad, sent):
@@ -221,6 +234,9 @@ def main():
     print(f"sample_phase_ui = {res['phase']:.3f}")
     print(f"eye_height_mv = {height * 1e3:.2f}")
     print(f"eye_width_ui = {res['eye']['width_ui']:.3f}")
+    print(f"bang_bang_phase_ui = {res['lock_phase'] % 1:.3f}")
+    print(f"eye_height_bang_bang_mv = {res['lock_eye']['height'] * 1e3:.2f}")
+    print(f"eye_best_phase_ui = {res['eye']['best_phase']:.3f}")
     print(f"energy_pj_per_bit = {res['energy']:.4f}")
     print(f"model_eye_height_mv = {model_eye['height_v'] * 1e3:.2f}")
     print(f"model_eye_width_ui = {model_eye['width_ui']:.3f}")

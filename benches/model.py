@@ -96,6 +96,12 @@ def plots(reports, eyes, corner_name, folder):
         ax.set_title(f"{channel} channel: {state} after {report['words']} words", fontsize=9)
         ax.set_xlabel("words")
         ax.grid(True, alpha=0.3)
+        # the tracking CDR's phase (every 16th word) against the peak-distortion centre, on its own axis
+        phase = ax.twinx()
+        phase.plot(16 * np.arange(len(report["phase_trace"])),
+                   (np.array(report["phase_trace"]) - report["pd_index"]) / corner.FINE, color="k", lw=0.5)
+        phase.set_ylim(-0.3, 0.3)
+        phase.set_ylabel("CDR phase from the peak-distortion centre (UI)", fontsize=7)
     axes[0].set_ylabel("code")
     axes[0].legend(fontsize=8)
     # the 12 LSB spikes at the end are the settle test's probes, each tap in turn below and above its code
@@ -226,12 +232,17 @@ def main():
         figures[f"train_settled_{channel}"] = int(report["settled"])
         for tap in TAPS:
             figures[f"code_{channel}_{tap}"] = report["codes"][tap]
-        # the instant trained and read at (the peak-distortion centre) from the main pulse's far-end peak, and
-        # where a receiver's bang-bang CDR would lock at the trained codes, from that instant (not used yet)
-        figures[f"sample_offset_ui_{channel}"] = (report["index"] - report["peak"]) / corner.FINE
-        figures[f"cdr_lock_from_instant_ui_{channel}"] = (report["lock"] - report["index"]) / corner.FINE
+        # the instant trained and read at: the tracking CDR's lock at the run's end (its mean phase over the
+        # last words), from the main pulse's far-end peak and from the peak-distortion centre; beside it the
+        # bang-bang lock with the trained codes held on the slot-averaged linear pulses (no crosstalk)
+        figures[f"sample_offset_ui_{channel}"] = (report["lock"] - report["peak"]) / corner.FINE
+        figures[f"cdr_instant_from_pd_centre_ui_{channel}"] = (report["lock"] - report["pd_index"]) / corner.FINE
+        figures[f"cdr_static_lock_from_instant_ui_{channel}"] = (report["static_lock"] - report["lock"]) / corner.FINE
+        figures[f"cdr_phase_final_ui_{channel}"] = (report["phase_final"] - report["peak"]) / corner.FINE
         for tap in ("pre", "post1", "post2"):
             figures[f"pd_code_{channel}_{tap}"] = report["pd_codes"][tap]
+    figures["cdr_step_ui"] = report["cdr"]["step"] / corner.FINE
+    figures["cdr_update_words"] = report["cdr"]["update_words"]
     # the sequence trims the phases, then adapts the taps: its words on the worse channel
     figures["trim_words"] = trim_outcome["words"]
     figures["training_words_total"] = trim_outcome["words"] + max(figures[f"train_words_{c}"] for c in reports)

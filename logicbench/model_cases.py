@@ -1,7 +1,8 @@
 """cocotb case of ss_lms trained on the corner's link model (model/corner.py): for each channel named in
 MODEL_KERNELS (name=kernel npz, comma separated), ADAPT from its codes in MODEL_START_CODES (JSON, by channel;
 pre 0, main 60, post1 0, post2 0 where not given) until settled; words, settled codes and the code trace go to
-MODEL_REPORT_DIR/train_<name>.json."""
+MODEL_REPORT_DIR/train_<name>.json. A channel listed in MODEL_CDR (JSON, by channel: phase, step,
+update_words) names a kernel bank, and the far end samples where its tracking CDR (model/cdr.py) stands."""
 import json
 import os
 import time
@@ -11,7 +12,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge
 
-from model import corner, farend, link
+from model import cdr, corner, farend, link
 from txslice import measure
 from txslice.slice import TAPS, WORD_BITS
 
@@ -49,6 +50,28 @@ def start_codes(name):
         raise AssertionError(f"MODEL_START_CODES for {name}: {exc}") from exc
 
 
+def cdr_settings(name):
+    """The channel's tracking CDR from MODEL_CDR ({phase, step, update_words}), or None if it is not listed;
+    a garbled entry fails the case."""
+    text = os.environ.get("MODEL_CDR", "")
+    if not text:
+        return None
+    try:
+        listed = json.loads(text)
+    except ValueError as exc:
+        raise AssertionError(f"MODEL_CDR is not JSON: {text!r}") from exc
+    if not isinstance(listed, dict):
+        raise AssertionError(f"MODEL_CDR must map channels to settings, got {text!r}")
+    if name not in listed:
+        return None
+    entry = listed[name]
+    keys = ("phase", "step", "update_words")
+    if not isinstance(entry, dict) or set(entry) != set(keys) \
+            or not all(isinstance(entry[k], int) and not isinstance(entry[k], bool) for k in keys):
+        raise AssertionError(f"MODEL_CDR for {name} must give integer {keys}, got {entry!r}")
+    return {k: entry[k] for k in keys}
+
+
 def codes_of(dut):
     return {"pre": int(dut.code_pre.value), "main": int(dut.code_main.value),
             "post1": int(dut.code_post1.value), "post2": int(dut.code_post2.value)}
@@ -72,12 +95,47 @@ async def reset(dut, codes):
     await FallingEdge(dut.clk)
 
 
-async def adapt(dut, kern):
-    """Start, then one word a cycle: the codes in force through the link model, the far end's feedback
-    pulsed on fb_valid, until settled or TIMEOUT_WORDS."""
+class Sampler:
+    """The far end's samples of each word: at one instant (kernels), or where a tracking CDR stands (a kernel
+    bank and the CDR's settings): data samples at its phase, edge samples half a UI later, the CDR updated
+    from both."""
+
+    def __init__(self, kern, settings=None):
+        self.cdr = None
+        if settings is None:
+            self.line = corner.BlockLink(kern, TIMEOUT_WORDS)
+            return
+        self.bank = kern
+        self.cdr = cdr.TrackingCdr(settings["phase"], settings["step"], settings["update_words"])
+        self.line = corner.BlockLink(kern.at(settings["phase"]), TIMEOUT_WORDS)
+        self._readers = {}
+
+    def _reader(self, index):
+        if index not in self._readers:
+            self._readers[index] = self.line.reader(self.bank.at(index))
+        return self._readers[index]
+
+    def word(self, bits, codes):
+        if self.cdr is None:
+            return self.line.word(bits, codes)
+        phase = self.cdr.phase
+        data, edge = self.line.word_at(bits, codes, [self._reader(phase), self._reader(phase + corner.FINE // 2)])
+        self.cdr.word(data, edge)
+        return data
+
+    def report(self):
+        """The CDR's phase every 16 words, its last phase and its lock (LOCK_WORDS' mean); {} without one."""
+        if self.cdr is None:
+            return {}
+        return {"phase_trace": self.cdr.history[::16], "phase_final": self.cdr.phase, "lock": self.cdr.lock()}
+
+
+async def adapt(dut, kern, settings=None):
+    """Start, then one word a cycle: the codes in force through the link model (sampled at the tracking CDR's
+    phase if settings are given), the far end's feedback pulsed on fb_valid, until settled or TIMEOUT_WORDS."""
     bits = measure.prbs(corner.DATA_PRBS[0], TIMEOUT_WORDS * WORD_BITS, corner.DATA_PRBS[1])
     bits = bits.reshape(TIMEOUT_WORDS, WORD_BITS)
-    line = corner.BlockLink(kern, TIMEOUT_WORDS)
+    line = Sampler(kern, settings)
     far = farend.FarEnd()
     dut.start.value = 1
     await FallingEdge(dut.clk)
@@ -104,7 +162,7 @@ async def adapt(dut, kern):
     await FallingEdge(dut.clk)
     return {"settled": bool(int(dut.settled.value)), "words": int(dut.words.value), "codes": codes_of(dut),
             "rail": int(dut.rail.value), "trace": trace, "wall_s": time.perf_counter() - wall,
-            "target_mv": 1e3 * far.target_v}
+            "target_mv": 1e3 * far.target_v, **line.report()}
 
 
 @cocotb.test()
@@ -114,9 +172,10 @@ async def trains_on_model(dut):
     report_dir.mkdir(parents=True, exist_ok=True)
     unsettled = []
     for name, path in channels():
-        kern = corner.Kernels.load(path)
+        settings = cdr_settings(name)
+        kern = corner.Kernels.load(path) if settings is None else corner.KernelBank.load(path)
         await reset(dut, start_codes(name))
-        result = await adapt(dut, kern)
+        result = await adapt(dut, kern, settings)
         dut._log.info(f"{name}: {'settled' if result['settled'] else 'not settled'} after {result['words']} "
                       f"words ({result['wall_s']:.1f} s wall), codes {result['codes']}, rail {result['rail']:03b}")
         (report_dir / f"train_{name}.json").write_text(json.dumps(result))

@@ -13,10 +13,9 @@ whatever instant it trains at, so with the pre and post taps free the rule's bal
 sets none.
 """
 import numpy as np
-from scipy import special
 
 from model import blocks
-from model.corner import DATA_PRBS, FINE, N_AFTER, N_BEFORE, ModelError
+from model.corner import DATA_PRBS, FINE, N_AFTER, N_BEFORE, NOISE_V, ModelError
 from txslice import measure
 from txslice.slice import TAPS
 
@@ -101,6 +100,7 @@ def bang_bang_detector(q, bits, data_indices, noise_v, n_before=N_BEFORE, n_afte
     edge = np.fft.irfft(np.fft.rfft(b)[None, :] * np.fft.rfft(kernel, axis=1), b.size, axis=1)
     transition = b != np.roll(b, -1)
     level = edge[:, transition]
+    from scipy import special           # here, not at the top: the tracking loop runs inside Icarus
     vote = np.sign(level) if noise_v == 0 else special.erf(level / (np.sqrt(2) * noise_v))
     return (b[transition][None, :] * vote).mean(axis=1)
 
@@ -129,6 +129,28 @@ def mueller_muller_lock(q, peak=None):
     return _nearest_lock(q, scan, detector, peak, "Mueller-Mueller")
 
 
+def waveform_lock(t, v, t_first, ui, bits, centre, steps=FINE):
+    """The Alexander detector's lock on a sampled far-end waveform (the lane's), in UI from t_first: bits[i]
+    is the bit of the UI from t_first + i ui; at each data phase p from centre - 0.5 to centre + 0.5 UI (steps
+    a UI) each transition bits[i] != bits[i+1] votes b_i sign(v) at t_first + (i + p + 1/2) ui, hard votes
+    (the waveform's own noise); the lock is where the mean vote falls through zero nearest centre, a flat zero
+    run at its middle."""
+    b = 2.0 * measure._bits(bits, "bits", min_len=8) - 1
+    if not ui > 0 or not np.isfinite(centre) or not isinstance(steps, (int, np.integer)) or steps < 4:
+        raise ModelError(f"ui {ui!r} must be positive, centre {centre!r} finite and steps {steps!r} at least 4")
+    scan = centre + np.arange(-(steps // 2), steps // 2 + 1) / steps
+    i = np.arange(1, b.size - 2)                    # clear of the record's ends at either end of the scan
+    edges = i[b[i] != b[i + 1]]
+    times = t_first + (edges[None, :] + scan[:, None] + 0.5) * ui
+    level = measure.sample(t, v, times.ravel()).reshape(times.shape)
+    detector = (b[edges][None, :] * np.sign(level)).mean(axis=1)
+    locks = _zero_downward(scan, detector, DEAD_ZONE)
+    if not locks:
+        raise ModelError("the bang-bang detector has no lock point on the waveform within half a UI of "
+                         f"{centre:.3f} UI (an inverted pair?)")
+    return float(min(locks, key=lambda x: abs(x - centre)))
+
+
 def lock(model, channel, codes, noise_v):
     """The receiver's data-sampler index on the model grid (fractional) at these codes: the Alexander lock on
     the victim's equalised pulse, searched round the main tap's far-end peak."""
@@ -136,3 +158,65 @@ def lock(model, channel, codes, noise_v):
     peak = int(np.argmax(model.far[channel]["pulses"][TAPS.index("main")].mean(axis=0)))
     # a channel other than the two (a test's) takes the longer tail
     return bang_bang_lock(q, noise_v, peak=peak, n_after=N_AFTER.get(channel, N_AFTER["long"]))
+
+
+# ---- the loop a receiver runs, word by word inside tap training ------------------------------------------
+
+STEP = 1                      # grid steps a phase update: a 64-step phase interpolator, 1/64 UI (0.78 ps)
+UPDATE_WORDS = 1              # words of votes summed to one update: one decision a word (1 ns)
+LOCK_WORDS = 512              # the lock read at the end of a run: the mean phase over its last this many words
+
+
+class TrackingCdr:
+    """First-order bang-bang (Alexander) loop on the far end's own samples. Each word brings the data samples
+    y_k at the phase in force and the edge samples half a UI later; on each transition d_k != d_k+1 of the
+    decisions (the last bit of a word waits for the next word's first) the edge sample, with noise_v rms
+    Gaussian noise, votes b_k sign(v_edge) (+1: it still reads bit k, the clock is early). Every update_words
+    words the summed votes move the phase `step` grid steps later when positive, earlier when negative, and
+    hold it at zero. The phase is the data sampler's grid index."""
+
+    def __init__(self, phase, step=STEP, update_words=UPDATE_WORDS, noise_v=NOISE_V, seed=1):
+        if not isinstance(phase, (int, np.integer)):
+            raise ModelError(f"the CDR's phase is a grid index, got {phase!r}")
+        if not isinstance(step, (int, np.integer)) or step < 1:
+            raise ModelError(f"the CDR's step must be a positive number of grid steps, got {step!r}")
+        if not isinstance(update_words, (int, np.integer)) or update_words < 1:
+            raise ModelError(f"update_words must be a positive integer, got {update_words!r}")
+        if not noise_v >= 0:
+            raise ModelError(f"noise {noise_v!r} V must be zero or positive")
+        self.phase, self.step, self.update_words, self.noise_v = int(phase), int(step), int(update_words), noise_v
+        self._rng = np.random.default_rng(seed)
+        self._carry = None            # (decision, edge sample) of the previous word's last bit
+        self._votes = 0
+        self.words = 0
+        self.history = []             # phase in force at each word
+
+    def word(self, data, edge):
+        """One word's data and edge samples (V, bit 0 first, 20 each); returns the phase for the next word."""
+        if data is None or edge is None:
+            raise ModelError("data or edge samples are missing")
+        y, v = np.asarray(data, dtype=float), np.asarray(edge, dtype=float)
+        if y.ndim != 1 or y.size < 2 or v.shape != y.shape or not np.all(np.isfinite(y)) \
+                or not np.all(np.isfinite(v)):
+            raise ModelError(f"a word's data and edge samples are two finite vectors of one length, got "
+                             f"{y.shape} and {v.shape}")
+        self.history.append(self.phase)
+        b = np.where(y > 0, 1, -1)
+        v = v + self.noise_v * self._rng.standard_normal(v.size) if self.noise_v else v
+        if self._carry is not None:
+            b = np.concatenate(([self._carry[0]], b))
+            v = np.concatenate(([self._carry[1]], v))
+        transition = b[:-1] != b[1:]
+        self._votes += int(np.sum(b[:-1][transition] * np.sign(v[:-1][transition])))
+        self._carry = (b[-1], v[-1])
+        self.words += 1
+        if self.words % self.update_words == 0:
+            self.phase += self.step * int(np.sign(self._votes))
+            self._votes = 0
+        return self.phase
+
+    def lock(self, words=LOCK_WORDS):
+        """The mean phase (fractional grid index) over the last `words` words (all of them if fewer)."""
+        if not self.history:
+            raise ModelError("the CDR has run no words")
+        return float(np.mean(self.history[-int(words):]))

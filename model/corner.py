@@ -390,6 +390,74 @@ class Kernels:
                    int(data["n_before"]))
 
 
+@dataclass
+class KernelBank:
+    """Kernels of one channel at every grid index first .. first + count - 1, the aggressors at fixed launch
+    offsets: the instants a tracking clock recovery may sample at. families[name] is [index, tap, slot, m],
+    aggressors [index, k, m]; at(index) is the Kernels of one instant."""
+    first: int
+    families: dict
+    aggressors: np.ndarray
+    dac: dict
+    compression: float
+    n_before: int = N_BEFORE
+
+    @property
+    def last(self):
+        return self.first + self.families["pulses"].shape[0] - 1
+
+    def at(self, index):
+        if not isinstance(index, (int, np.integer)) or not self.first <= index <= self.last:
+            raise ModelError(f"instant {index!r} outside the kernel bank's {self.first} .. {self.last}")
+        k = int(index) - self.first
+        return Kernels({n: f[k] for n, f in self.families.items()}, self.aggressors[k], self.dac, self.compression,
+                       self.n_before)
+
+    def save(self, path):
+        np.savez(path, first=self.first, aggressors=self.aggressors, compression=self.compression,
+                 n_before=self.n_before, **{f"family_{n}": k for n, k in self.families.items()},
+                 **{f"dac_{t}": self.dac[t] for t in TAPS})
+        return path
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise ModelError(f"no kernel bank {path}")
+        try:
+            data = dict(np.load(path, allow_pickle=False))
+        except (OSError, ValueError) as exc:
+            raise ModelError(f"unreadable kernel bank {path}: {exc}") from exc
+        keys = ([f"family_{n}" for n in FAMILIES] + ["first", "aggressors", "compression", "n_before"]
+                + [f"dac_{t}" for t in TAPS])
+        missing = [k for k in keys if k not in data]
+        if missing:
+            raise ModelError(f"{path} lacks {missing}")
+        families = {n: data[f"family_{n}"] for n in FAMILIES}
+        shape = families["pulses"].shape
+        if len(shape) != 4 or shape[0] < 1 or shape[1:3] != (len(TAPS), SLOTS):
+            raise ModelError(f"{path}: pulse kernels garbled, shape {shape}")
+        if any(k.shape != shape or not np.all(np.isfinite(k)) for k in families.values()):
+            raise ModelError(f"{path}: kernel families garbled")
+        aggs = data["aggressors"]
+        if aggs.ndim != 3 or aggs.shape[0] != shape[0] or aggs.shape[2] != shape[3]:
+            raise ModelError(f"{path}: aggressor kernels garbled")
+        for t in TAPS:
+            if data[f"dac_{t}"].shape != (2 ** BITS_OF[t],):
+                raise ModelError(f"{path}: DAC table of {t} garbled")
+        return cls(int(data["first"]), families, aggs, {t: data[f"dac_{t}"] for t in TAPS},
+                   float(data["compression"]), int(data["n_before"]))
+
+
+def kernel_bank(model, channel, first, last, offsets, n_after=None):
+    """KernelBank of a channel at grid indices first..last, aggressors at `offsets`."""
+    if last < first:
+        raise ModelError(f"an empty kernel bank ({first} .. {last})")
+    each = [kernels(model, channel, index, offsets, n_after) for index in range(first, last + 1)]
+    return KernelBank(int(first), {n: np.stack([k.families[n] for k in each]) for n in FAMILIES},
+                      np.stack([k.aggressors for k in each]), model.dac_currents, model.compression)
+
+
 def kernels(model, channel, index, offsets, n_after=None):
     """Kernels of a channel sampled at grid index `index` after each UI's start, aggressors at `offsets`."""
     n_after = N_AFTER[channel] if n_after is None else n_after
@@ -447,18 +515,26 @@ class BlockLink:
         self._c = np.zeros((len(TAPS), total))                # signed launched current per tap and bit
         self._sym = -np.ones((len(TAPS), total))
         self._agg_x = [np.zeros(total) for _ in self._agg_b]
+        self._own = self.reader(kern)
+        self.words_sent = 0
+        self.max_words = max_words
+
+    def reader(self, kern):
+        """The reversed kernels that read one instant's samples (word_at): kern sampled at that instant, of
+        this link's width, pre-cursors and aggressors."""
+        if kern.families["pulses"].shape[-1] != self.width or kern.n_before != self.k.n_before \
+                or kern.aggressors.shape[0] != self.k.aggressors.shape[0]:
+            raise ModelError("kernels of another width, pre-cursor count or aggressor count than the link's")
         n_idx = np.arange(self.width) - kern.n_before
         cols = np.arange(self.width)
         # kernel of a sample of slot q: the launching bit k - n sits in slot (q - n) mod 4
-        self._rev = {name: np.stack([kern.families[name][:, (q - n_idx) % SLOTS, cols]
-                                     for q in range(SLOTS)])[..., ::-1] for name in FAMILIES}
-        self._agg_rev = kern.aggressors[:, ::-1]
+        rev = {name: np.stack([kern.families[name][:, (q - n_idx) % SLOTS, cols]
+                               for q in range(SLOTS)])[..., ::-1] for name in FAMILIES}
         # the slots of a word's 20 samples (the same every word): sample s of a word launched k0 = pad +
         # 20 w - latency bits after the record's start sits in slot (k0 + s - pad) mod 4
         slots = (np.arange(WORD_BITS) - self.latency_bits) % SLOTS
-        self._rev_word = {name: np.ascontiguousarray(self._rev[name][slots]) for name in FAMILIES}
-        self.words_sent = 0
-        self.max_words = max_words
+        return ({name: np.ascontiguousarray(rev[name][slots]) for name in FAMILIES},
+                np.ascontiguousarray(kern.aggressors[:, ::-1]))
 
     def _launch(self, b, first, last, compressed):
         j = np.arange(first, last)
@@ -469,6 +545,10 @@ class BlockLink:
         return c, sym
 
     def word(self, bits, codes):
+        return self.word_at(bits, codes, [self._own])[0]
+
+    def word_at(self, bits, codes, readers):
+        """word(bits, codes) read at each of readers' instants (reader()): one 20-sample array each."""
         if self.words_sent >= self.max_words:
             raise ModelError(f"more than max_words = {self.max_words} words")
         if bits is None:
@@ -497,11 +577,15 @@ class BlockLink:
         changed = near[:, 1:] != near[:, :-1]
         history = [_windows(changed, deepest - m, self.width) for m in range(deepest + 1)]
         fam = family_weights(_windows(self._c, first, self.width), _windows(self._c, first - 1, self.width), history)
-        # a word is 20 bits, a multiple of the 4 slots: every word's samples take the same slots
-        y = sum(np.einsum("tsm,stm->s", fam[name], self._rev_word[name]) for name in FAMILIES)
-        for agg_x, h_rev in zip(self._agg_x, self._agg_rev):
-            y = y + _windows(agg_x, first, self.width) @ h_rev
-        return y
+        agg = [_windows(agg_x, first, self.width) for agg_x in self._agg_x]
+        out = []
+        for rev_word, agg_rev in readers:
+            # a word is 20 bits, a multiple of the 4 slots: every word's samples take the same slots
+            y = sum(np.einsum("tsm,stm->s", fam[name], rev_word[name]) for name in FAMILIES)
+            for window, h_rev in zip(agg, agg_rev):
+                y = y + window @ h_rev
+            out.append(y)
+        return out
 
 
 def _windows(x, first, width, count=WORD_BITS):
@@ -807,10 +891,9 @@ START_CODES = {"pre": 0, "main": 60, "post1": 0, "post2": 0}
 
 
 def sampling_lock(model, channel, codes):
-    """Where a receiver's clock recovery would sample at these codes (fractional grid index): the far end's
-    bang-bang lock (model/cdr.py, NOISE_V on its edge samples); cached on the model. Printed beside the
-    bench's instant; training and the eyes do not use it yet (doc/design_notes.rst: at slow, training at this
-    lock took the total past 20,000 words with the settle test)."""
+    """Where a receiver's clock recovery settles at these codes held (fractional grid index): the far end's
+    bang-bang lock on the slot-averaged linear pulses (model/cdr.py, NOISE_V on its edge samples); cached on
+    the model."""
     from model import cdr
     cache = model.__dict__.setdefault("_instants", {})
     key = (channel,) + tuple(link.checked_codes(codes, ModelError).values())
@@ -820,16 +903,22 @@ def sampling_lock(model, channel, codes):
 
 
 def sampling_index(model, channel, codes):
-    """The grid index the training's kernels and the eyes sample at: the peak-distortion centre
-    (equalised_centre_index), the same for any codes."""
+    """The grid index the eyes sample at: at the codes training ended on, the tracking CDR's lock at the end
+    of that run (train); at any other codes, the bang-bang lock with those codes held (sampling_lock),
+    rounded."""
     if channel not in model.far:
         raise ModelError(f"no channel {channel!r} in the model")
-    return equalised_centre_index(model, channel)
+    key = tuple(link.checked_codes(codes, ModelError).values())
+    tracked = model.__dict__.get("_tracked", {}).get(channel)
+    if tracked is not None and tracked[0] == key:
+        return tracked[1]
+    return int(round(sampling_lock(model, channel, codes)))
 
 
-def _train_pass(model, channels, instants, start_codes, workdir, offsets):
-    """One run of the RTL's ss_lms through ADAPT on each channel's kernels sampled at instants[channel] with
-    the aggressors at offsets[channel], from start_codes[channel]: {channel: report}."""
+def _train_pass(model, channels, banks, start_codes, workdir, settings):
+    """One run of the RTL's ss_lms through ADAPT on each channel's kernel bank (banks[channel]), from
+    start_codes[channel], the far end sampling where its tracking CDR (settings[channel]: phase, step,
+    update_words; model/cdr.py) stands: {channel: report}."""
     import json
     import os
     from logicbench import runner
@@ -837,11 +926,12 @@ def _train_pass(model, channels, instants, start_codes, workdir, offsets):
     workdir.mkdir(parents=True, exist_ok=True)
     listed = []
     for channel in channels:
-        path = kernels(model, channel, instants[channel], offsets[channel]).save(workdir / f"kernels_{channel}.npz")
+        path = banks[channel].save(workdir / f"kernels_{channel}.npz")
         listed.append(f"{channel}={path}")
         (workdir / f"train_{channel}.json").unlink(missing_ok=True)
     os.environ["MODEL_KERNELS"] = ",".join(listed)
     os.environ["MODEL_START_CODES"] = json.dumps({c: start_codes[c] for c in channels})
+    os.environ["MODEL_CDR"] = json.dumps({c: settings[c] for c in channels})
     os.environ["MODEL_REPORT_DIR"] = str(workdir)
     runner.run_cases("ss_lms", "model_cases", workdir / "build_model_cases")
     out = {}
@@ -850,29 +940,44 @@ def _train_pass(model, channels, instants, start_codes, workdir, offsets):
         if not path.is_file():
             raise ModelError(f"the training case wrote no report for {channel}")
         report = json.loads(path.read_text())
-        for key in ("settled", "words", "codes", "trace"):
+        for key in ("settled", "words", "codes", "trace", "lock", "phase_final", "phase_trace"):
             if key not in report:
                 raise ModelError(f"{path.name} lacks {key}")
         out[channel] = report
     return out
 
 
-def train(model, channels, workdir):
-    """The RTL's ss_lms through ADAPT (Icarus under cocotb) on each channel's kernels sampled at the
-    peak-distortion centre, from START_CODES. Returns {channel: report}: words, settled, codes, trace, the
-    instant trained at (index), the CDR's lock at the trained codes (lock, fractional grid index), the main
-    pulse's peak and the peak-distortion centre's own codes and eye."""
+BANK_SPAN = (-FINE // 2, FINE // 2)     # data instants a bank holds, grid steps from the main pulse's peak
+
+
+def train(model, channels, workdir, step=None, update_words=None):
+    """The RTL's ss_lms through ADAPT (Icarus under cocotb) on each channel from START_CODES, one run, the far
+    end sampling where its tracking bang-bang CDR stands (model/cdr.py TrackingCdr, `step` grid steps every
+    `update_words` words, from the main pulse's far-end peak), the aggressors at the peak-distortion centre's
+    worst launch offsets. Returns {channel: report}: words, settled, codes, trace, the CDR's phase trace, the
+    instant the eyes read at (index: the CDR's lock at the run's end, rounded; lock, fractional), the
+    bang-bang lock with the trained codes held (static_lock), the main pulse's peak and the peak-distortion
+    centre's instant, codes and eye."""
+    from model import cdr
+    step = cdr.STEP if step is None else step
+    update_words = cdr.UPDATE_WORDS if update_words is None else update_words
     workdir = Path(workdir)
     centres = {c: equalised_centre(model, c) for c in channels}
     model.__dict__.setdefault("_centres", {}).update({c: centres[c][0] for c in channels})
-    instants = {c: centres[c][0] for c in channels}
-    offsets = {c: centres[c][3] for c in channels}
-    reports = _train_pass(model, channels, instants, {c: dict(START_CODES) for c in channels}, workdir, offsets)
+    peaks = {c: centres[c][4] for c in channels}
+    banks = {c: kernel_bank(model, c, peaks[c] + BANK_SPAN[0], peaks[c] + BANK_SPAN[1] + FINE // 2,
+                            centres[c][3]) for c in channels}
+    settings = {c: {"phase": int(peaks[c]), "step": int(step), "update_words": int(update_words)} for c in channels}
+    reports = _train_pass(model, channels, banks, {c: dict(START_CODES) for c in channels}, workdir, settings)
+    tracked = model.__dict__.setdefault("_tracked", {})
     for c in channels:
         index, pd_codes, eye, _, peak = centres[c]
         codes = {t: int(reports[c]["codes"][t]) for t in TAPS}
-        reports[c].update({"codes": codes, "index": index, "lock": sampling_lock(model, c, codes), "peak": peak,
-                           "pd_index": index, "pd_codes": pd_codes, "pd_eye_v": eye})
+        lock = float(reports[c]["lock"])
+        tracked[c] = (tuple(codes[t] for t in TAPS), int(round(lock)))
+        reports[c].update({"codes": codes, "index": int(round(lock)), "lock": lock,
+                           "static_lock": sampling_lock(model, c, codes), "peak": peak, "pd_index": index,
+                           "pd_codes": pd_codes, "pd_eye_v": eye, "cdr": settings[c]})
     return reports
 
 

@@ -1,5 +1,6 @@
-"""The far end's clock recovery (model/cdr.py) and the lock-and-train fixed point (corner.train): known locks of
-symmetric and skewed pulses, a swapped sign or vote, the pass limit."""
+"""The far end's clock recovery (model/cdr.py) and training with it tracking (corner.train): known locks of
+symmetric and skewed pulses, the tracking loop from either side, its rate and step, a swapped sign or vote,
+missing input."""
 import numpy as np
 import pytest
 
@@ -113,27 +114,55 @@ def test_model_lock_follows_the_codes_and_is_cached():
     assert len(model._instants) == 2
 
 
-def test_training_runs_once_at_the_peak_distortion_centre_and_reports_the_lock(monkeypatch, tmp_path):
+def test_training_runs_once_with_the_cdr_tracking_and_the_eyes_read_at_its_lock(monkeypatch, tmp_path):
     calls = []
 
-    def one_pass(model_, channels, instants, start, workdir, offsets):
-        calls.append({c: (instants[c], dict(start[c]), offsets[c]) for c in channels})
-        return {c: {"settled": True, "words": 100, "trace": [[0, start[c]]],
-                    "codes": {**start[c], "post1": 7}} for c in channels}
+    def one_pass(model_, channels, banks, start, workdir, settings):
+        calls.append({c: (banks[c], dict(start[c]), settings[c]) for c in channels})
+        return {c: {"settled": True, "words": 100, "trace": [[0, start[c]]], "phase_trace": [90, 95],
+                    "phase_final": 96, "lock": 95.6, "codes": {**start[c], "post1": 7}} for c in channels}
 
     class Model:
         far = {"long": None}
     monkeypatch.setattr(corner, "_train_pass", one_pass)
+    monkeypatch.setattr(corner, "kernel_bank", lambda m, c, first, last, offsets: (first, last, offsets))
     monkeypatch.setattr(corner, "sampling_lock", lambda m, c, codes: 104.6 + codes["post1"])
     monkeypatch.setattr(corner, "equalised_centre", lambda m, c: (97, {"pre": 1, "main": 60, "post1": 2, "post2": 3},
                                                                  0.1, (5, 9), 90))
     model = Model()
-    report = corner.train(model, ["long"], tmp_path)["long"]
-    assert calls == [{"long": (97, dict(corner.START_CODES), (5, 9))}]
-    assert report["index"] == 97 and report["peak"] == 90
-    assert report["lock"] == pytest.approx(111.6)          # at the trained codes, not the start codes
+    report = corner.train(model, ["long"], tmp_path, step=2, update_words=3)["long"]
+    # the bank spans half a UI either side of the main pulse's peak, and the edge sampler half a UI past it
+    assert calls == [{"long": ((90 - FINE // 2, 90 + FINE, (5, 9)), dict(corner.START_CODES),
+                               {"phase": 90, "step": 2, "update_words": 3})}]
+    assert report["lock"] == pytest.approx(95.6) and report["index"] == 96
+    assert report["static_lock"] == pytest.approx(111.6)       # at the trained codes held
+    assert report["peak"] == 90 and report["pd_index"] == 97
     assert report["codes"]["post1"] == 7 and report["words"] == 100
-    assert corner.sampling_index(model, "long", report["codes"]) == 97
+    # the eyes read at the tracked lock at the trained codes, at the codes-held lock at any others
+    assert corner.sampling_index(model, "long", report["codes"]) == 96
+    assert corner.sampling_index(model, "long", {**report["codes"], "post1": 9}) == 114
+    with pytest.raises(corner.ModelError):
+        corner.sampling_index(model, "short", report["codes"])
+
+
+def test_training_report_without_the_cdr_fails(monkeypatch, tmp_path):
+    import json
+    from logicbench import runner
+
+    def no_cdr(kind, cases, build):
+        for c in ("long",):
+            (tmp_path / f"train_{c}.json").write_text(json.dumps({"settled": True, "words": 5, "codes": {},
+                                                                    "trace": []}))
+    monkeypatch.setattr(runner, "run_cases", no_cdr)
+    for name in ("MODEL_KERNELS", "MODEL_START_CODES", "MODEL_CDR", "MODEL_REPORT_DIR"):
+        monkeypatch.setenv(name, "")             # restored after: _train_pass sets them
+
+    class Bank:
+        def save(self, path):
+            return path
+    with pytest.raises(corner.ModelError):
+        corner._train_pass(None, ["long"], {"long": Bank()}, {"long": dict(corner.START_CODES)}, tmp_path,
+                           {"long": {"phase": 1, "step": 1, "update_words": 1}})
 
 
 def test_receiver_margin_and_opening_round_the_instant():
@@ -148,3 +177,77 @@ def test_receiver_margin_and_opening_round_the_instant():
     assert corner.receiver_margin(phase, log_ber, -12.0, at=0.4) == pytest.approx(0.2, abs=0.02)
     assert corner.receiver_margin(phase, log_ber, -12.0, at=0.7) == 0.0
     assert corner.opening(phase, log_ber, -12.0, at=0.7) == 0.0
+
+
+def run_loop(q, start, words, step=1, update_words=1, swap=False, noise_v=1e-3):
+    """TrackingCdr on pulse q's own samples: word w carries bits 20w .. 20w + 19 of PRBS15, each data sample
+    sum_n b_k-n q[phase + n UI] at the phase in force, each edge sample half a UI later (negated if swap)."""
+    b = 2.0 * corner.measure.prbs(15, words * 20 + 64, 0x1d3) - 1
+    loop = cdr.TrackingCdr(start, step, update_words, noise_v)
+    n = np.arange(-4, 8)
+
+    def level(k, index):
+        return float(np.dot(b[k - n], q[index + n * FINE]))
+    for w in range(words):
+        ks = 32 + 20 * w + np.arange(20)
+        data = [level(k, loop.phase) for k in ks]
+        edge = [(-1 if swap else 1) * level(k, loop.phase + FINE // 2) for k in ks]
+        loop.word(data, edge)
+    return loop
+
+
+@pytest.mark.parametrize("rise_ui, fall_ui", [(0.75, 1.5), (1.5, 0.75)])
+@pytest.mark.parametrize("start", [-20, +20])
+def test_tracking_loop_locks_where_the_detector_balances_from_either_side(rise_ui, fall_ui, start):
+    q = triangle(rise_ui, fall_ui)
+    static = cdr.bang_bang_lock(q, 1e-3)
+    first = int(round(static)) + start
+    loop = run_loop(q, first, 300)
+    # far from the lock every word's votes agree: one step a word towards it, then a step or two round it
+    assert loop.history[:10] == [first - np.sign(start) * w for w in range(10)]
+    assert loop.lock(200) == pytest.approx(static, abs=1.0)
+    assert max(abs(p - static) for p in loop.history[-200:]) <= 3
+    # past half a UI off, the edge sampler reads the eye's centre and the loop slips to the next bit's lock
+    slipped = run_loop(q, int(round(static)) - 36, 300)
+    assert slipped.lock(200) == pytest.approx(static - FINE, abs=1.0)
+
+
+def test_tracking_loop_rate_and_step():
+    q = triangle(1.25, 1.25)
+    # 24 steps early: the loop moves later by `step` every update_words words while every vote says early
+    slow = run_loop(q, PEAK - 24, 40, step=1, update_words=4)
+    assert slow.history[-1] == PEAK - 24 + 9 and slow.phase == PEAK - 24 + 10
+    coarse = run_loop(q, PEAK - 24, 6, step=2)
+    assert coarse.history == [PEAK - 24 + 2 * w for w in range(6)]
+
+
+def test_tracking_loop_with_a_swapped_edge_runs_to_the_eye_edge():
+    q = triangle(0.75, 1.5)
+    static = cdr.bang_bang_lock(q, 1e-3)
+    loop = run_loop(q, int(round(static)), 300, swap=True)
+    assert abs(loop.lock(100) - static) > 0.35 * FINE
+
+
+def test_tracking_loop_votes_the_transition_across_words():
+    for edge_sign, moved in ((+1, +1), (-1, -1)):
+        loop = cdr.TrackingCdr(100, update_words=2, noise_v=0.0)
+        # no transition inside either word; bit 19 -> next bit 0 is one, its edge sample in the first word
+        loop.word(np.ones(20), np.r_[np.ones(19), edge_sign])
+        loop.word(-np.ones(20), -np.ones(20))
+        assert loop.phase == 100 + moved
+    loop = cdr.TrackingCdr(100, noise_v=0.0)
+    loop.word(np.ones(20), np.ones(20))
+    assert loop.phase == 100                     # no votes: the phase holds
+
+
+def test_tracking_loop_bad_input_fails():
+    loop = cdr.TrackingCdr(100)
+    with pytest.raises(corner.ModelError):
+        loop.lock()
+    for data, edge in ((None, np.ones(20)), (np.ones(20), None), (np.ones(20), np.ones(19)),
+                       (np.r_[np.ones(19), np.nan], np.ones(20)), (np.ones(1), np.ones(1))):
+        with pytest.raises(corner.ModelError):
+            loop.word(data, edge)
+    for args in ((100.5,), (100, 0), (100, 1, 0), (100, 1, 1, -1e-3)):
+        with pytest.raises(corner.ModelError):
+            cdr.TrackingCdr(*args)

@@ -80,3 +80,45 @@ def test_pad_bit0_refuses_a_pad_that_disagrees_with_the_bits_sent():
     t, v = far_end(sent, 0, lane.START + 0.6e-9, flips=(300,))
     with pytest.raises(measure.MeasureError, match="disagree"):
         lane.pad_bit0(t, v, sent)
+
+
+@pytest.mark.parametrize("t_first_ui, lock_ui", [(-0.3, 0.2), (-0.7, 0.8)])
+def test_bang_bang_lock_on_the_waveform(t_first_ui, lock_ui):
+    # clean NRZ whose UIs start t_first_ui off the compare grid: the edges cross at t_first_ui (mod 1), so the
+    # edge sampler balances there and the data sampler half a UI away, whichever side the offset lies
+    sent = measure.prbs(15, 900, seed=0x1d3)
+    t, v = far_end(sent, 5, t_first_ui * UI, amplitude=0.05)
+    res = lane.analyse(t, v, np.full_like(t, 6e-3), sent, 0.0, 0.7, 0.0)
+    assert res["lock_phase"] % 1 == pytest.approx(lock_ui, abs=0.02)
+    assert res["lock_eye"]["height"] == pytest.approx(0.1, rel=0.05)
+
+
+def test_bang_bang_lock_reads_the_eye_there_not_at_the_best_phase():
+    # a slow first-order edge (tau 0.4 UI): the eye opens late in the UI, the lock sits half a UI from the
+    # crossings, and the two heights differ
+    sent = measure.prbs(15, 900, seed=0x1d3)
+    t, v = far_end(sent, 5, -0.5 * UI, amplitude=0.05)
+    dt = t[1] - t[0]
+    tau = 0.4 * UI
+    kernel = np.exp(-np.arange(0, 6 * tau, dt) / tau)
+    v = np.convolve(v, kernel / kernel.sum())[:v.size]
+    res = lane.analyse(t, v, np.full_like(t, 6e-3), sent, 0.0, 0.7, 0.0)
+    at = (round(res["lock_phase"] * lane.LOCK_PHASES) % lane.LOCK_PHASES) / lane.LOCK_PHASES
+    expected = sent[res["latency"]:res["latency"] + res["compared"]]
+    direct = measure.eye(t, v, 0.0, UI, expected, phases=lane.LOCK_PHASES + 1, at_phase=at)
+    assert res["lock_eye"]["height"] == pytest.approx(direct["height"], abs=1e-12)
+    assert res["lock_eye"]["height"] < res["eye"]["height"] - 2e-3
+    assert abs(res["lock_phase"] % 1 - res["eye"]["best_phase"]) > 0.05
+
+
+def test_bang_bang_lock_on_an_inverted_or_missing_waveform_fails():
+    sent = measure.prbs(15, 900, seed=0x1d3)
+    t, v = far_end(sent, 5, -0.3 * UI, amplitude=0.05)
+    with pytest.raises(lane.cdr.ModelError):
+        lane.cdr.waveform_lock(t, -v, 0.0, UI, sent[5:800], 0.2)
+    with pytest.raises(lane.cdr.ModelError):
+        lane.cdr.waveform_lock(t, v, 0.0, UI, sent[5:800], float("nan"))
+    with pytest.raises(measure.MeasureError):
+        lane.cdr.waveform_lock(t, v, 0.0, UI, None, 0.2)
+    with pytest.raises(measure.MeasureError):
+        lane.cdr.waveform_lock(t[:100], v[:100], 0.0, UI, sent[5:800], 0.2)

@@ -1,5 +1,5 @@
-"""The model training case's inputs: the kernel list (MODEL_KERNELS) and the start codes (MODEL_START_CODES) must be
-whole."""
+"""The model training case's inputs: the kernel list (MODEL_KERNELS), the start codes (MODEL_START_CODES) and the
+tracking CDR's settings (MODEL_CDR) must be whole."""
 import pytest
 
 from logicbench import model_cases
@@ -34,3 +34,21 @@ def test_garbled_start_codes_fail(monkeypatch, text):
     monkeypatch.setenv("MODEL_START_CODES", text)
     with pytest.raises(AssertionError):
         model_cases.start_codes("long")
+
+
+def test_cdr_settings_by_channel(monkeypatch):
+    monkeypatch.delenv("MODEL_CDR", raising=False)
+    assert model_cases.cdr_settings("long") is None
+    monkeypatch.setenv("MODEL_CDR", '{"long": {"phase": 7480, "step": 1, "update_words": 4}}')
+    assert model_cases.cdr_settings("long") == {"phase": 7480, "step": 1, "update_words": 4}
+    assert model_cases.cdr_settings("short") is None
+
+
+@pytest.mark.parametrize("text", ["{", "[1]", '{"long": {"phase": 7480, "step": 1}}',
+                                  '{"long": {"phase": 7480.5, "step": 1, "update_words": 4}}',
+                                  '{"long": {"phase": 7480, "step": true, "update_words": 4}}',
+                                  '{"long": [7480, 1, 4]}'])
+def test_garbled_cdr_settings_fail(monkeypatch, text):
+    monkeypatch.setenv("MODEL_CDR", text)
+    with pytest.raises(AssertionError):
+        model_cases.cdr_settings("long")

@@ -353,3 +353,59 @@ def test_trim_tables_known_answer():
 def test_trim_tables_bad_input(bad):
     with pytest.raises(corner.ModelError):
         corner.trim_tables(bad)
+
+
+def test_kernel_bank_reads_each_instant_as_its_own_kernels(tmp_path):
+    model = synthetic_model(aggressor=True)
+    first = DELAY_STEPS + 20
+    bank = corner.kernel_bank(model, "x", first, first + 6, (0, 10), n_after=20)
+    back = corner.KernelBank.load(bank.save(tmp_path / "bank.npz"))
+    assert (back.first, back.last) == (first, first + 6)
+    for index in (first, first + 4, first + 6):
+        own = corner.kernels(model, "x", index, (0, 10), n_after=20)
+        at = back.at(index)
+        assert all(np.array_equal(at.families[n], own.families[n]) for n in corner.FAMILIES)
+        assert np.array_equal(at.aggressors, own.aggressors)
+    for index in (first - 1, first + 7, float(first)):
+        with pytest.raises(corner.ModelError):
+            back.at(index)
+    with pytest.raises(corner.ModelError):
+        corner.kernel_bank(model, "x", first, first - 1, (0, 10), n_after=20)
+
+
+def test_kernel_bank_garbled_or_missing_fails(tmp_path):
+    bank = corner.kernel_bank(synthetic_model(aggressor=True), "x", DELAY_STEPS, DELAY_STEPS + 2, (0, 5), n_after=20)
+    path = bank.save(tmp_path / "bank.npz")
+    data = dict(np.load(path))
+    np.savez(tmp_path / "flat.npz", **{**data, "family_pulses": data["family_pulses"][0]})
+    np.savez(tmp_path / "short_aggressors.npz", **{**data, "aggressors": data["aggressors"][:2]})
+    np.savez(tmp_path / "no_first.npz", **{k: v for k, v in data.items() if k != "first"})
+    for name in ("flat", "short_aggressors", "no_first", "none"):
+        with pytest.raises(corner.ModelError):
+            corner.KernelBank.load(tmp_path / f"{name}.npz")
+    # a single-instant kernel file is not a bank
+    kern = corner.kernels(synthetic_model(aggressor=True), "x", DELAY_STEPS, (0, 5), n_after=20)
+    with pytest.raises(corner.ModelError):
+        corner.KernelBank.load(kern.save(tmp_path / "one.npz"))
+
+
+def test_word_at_reads_other_instants_of_the_same_bits():
+    model = synthetic_model(4e-12, -2e-12, -5e-12, aggressor=True)
+    words = 12
+    bits = measure.prbs(15, words * WORD_BITS, 0x1d3)
+    base = DELAY_STEPS + FINE // 2
+    bank = corner.kernel_bank(model, "x", base, base + FINE // 2, (0, 10), n_after=60)
+    line = corner.BlockLink(bank.at(base), words)
+    early, late = line.reader(bank.at(base + 3)), line.reader(bank.at(base + FINE // 2))
+    ones = [corner.BlockLink(bank.at(i), words) for i in (base + 3, base + FINE // 2)]
+    for w in range(words):
+        word = bits[20 * w:20 * w + 20]
+        got = line.word_at(word, MISSION, [early, late])
+        assert got[0] == pytest.approx(ones[0].word(word, MISSION), abs=1e-12)
+        assert got[1] == pytest.approx(ones[1].word(word, MISSION), abs=1e-12)
+    # a half-UI later read differs: the instant is not ignored
+    assert not np.allclose(got[0], got[1])
+    with pytest.raises(corner.ModelError):
+        line.reader(corner.kernels(model, "x", base, (0, 10), n_after=20))
+    with pytest.raises(corner.ModelError):
+        line.reader(corner.kernels(model, "x", base, (), n_after=60))
