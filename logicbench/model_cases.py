@@ -110,16 +110,13 @@ class Sampler:
         self.line = corner.BlockLink(kern.at(settings["phase"]), TIMEOUT_WORDS)
         self._readers = {}
 
-    def _reader(self, index):
-        if index not in self._readers:
-            self._readers[index] = self.line.reader(self.bank.at(index))
-        return self._readers[index]
-
     def word(self, bits, codes):
         if self.cdr is None:
             return self.line.word(bits, codes)
         phase = self.cdr.phase
-        data, edge = self.line.word_at(bits, codes, [self._reader(phase), self._reader(phase + corner.FINE // 2)])
+        if phase not in self._readers:
+            self._readers[phase] = self.line.reader(self.bank.at(phase), self.bank.at(phase + corner.FINE // 2))
+        data, edge = self.line.word_at(bits, codes, self._readers[phase])
         self.cdr.word(data, edge)
         return data
 

@@ -519,22 +519,28 @@ class BlockLink:
         self.words_sent = 0
         self.max_words = max_words
 
-    def reader(self, kern):
-        """The reversed kernels that read one instant's samples (word_at): kern sampled at that instant, of
-        this link's width, pre-cursors and aggressors."""
-        if kern.families["pulses"].shape[-1] != self.width or kern.n_before != self.k.n_before \
-                or kern.aggressors.shape[0] != self.k.aggressors.shape[0]:
-            raise ModelError("kernels of another width, pre-cursor count or aggressor count than the link's")
-        n_idx = np.arange(self.width) - kern.n_before
-        cols = np.arange(self.width)
-        # kernel of a sample of slot q: the launching bit k - n sits in slot (q - n) mod 4
-        rev = {name: np.stack([kern.families[name][:, (q - n_idx) % SLOTS, cols]
-                               for q in range(SLOTS)])[..., ::-1] for name in FAMILIES}
-        # the slots of a word's 20 samples (the same every word): sample s of a word launched k0 = pad +
-        # 20 w - latency bits after the record's start sits in slot (k0 + s - pad) mod 4
-        slots = (np.arange(WORD_BITS) - self.latency_bits) % SLOTS
-        return ({name: np.ascontiguousarray(rev[name][slots]) for name in FAMILIES},
-                np.ascontiguousarray(kern.aggressors[:, ::-1]))
+    def reader(self, *kerns):
+        """The reversed kernels that read the samples of one or more instants (word_at): each of kerns sampled at
+        its instant, of this link's width, pre-cursors and aggressors; stacked, so one pass reads them all."""
+        if not kerns:
+            raise ModelError("a reader needs kernels of at least one instant")
+        families, aggressors = {name: [] for name in FAMILIES}, []
+        for kern in kerns:
+            if kern.families["pulses"].shape[-1] != self.width or kern.n_before != self.k.n_before \
+                    or kern.aggressors.shape[0] != self.k.aggressors.shape[0]:
+                raise ModelError("kernels of another width, pre-cursor count or aggressor count than the link's")
+            n_idx = np.arange(self.width) - kern.n_before
+            cols = np.arange(self.width)
+            # the slots of a word's 20 samples (the same every word): sample s of a word launched k0 = pad +
+            # 20 w - latency bits after the record's start sits in slot (k0 + s - pad) mod 4; the kernel of a
+            # sample of slot q: the launching bit k - n sits in slot (q - n) mod 4
+            slots = (np.arange(WORD_BITS) - self.latency_bits) % SLOTS
+            for name in FAMILIES:
+                rev = np.stack([kern.families[name][:, (q - n_idx) % SLOTS, cols] for q in range(SLOTS)])[..., ::-1]
+                families[name].append(rev[slots])
+            aggressors.append(kern.aggressors[:, ::-1])
+        return ({name: np.ascontiguousarray(np.stack(f)) for name, f in families.items()},
+                np.ascontiguousarray(np.stack(aggressors)))
 
     def _launch(self, b, first, last, compressed):
         j = np.arange(first, last)
@@ -545,10 +551,10 @@ class BlockLink:
         return c, sym
 
     def word(self, bits, codes):
-        return self.word_at(bits, codes, [self._own])[0]
+        return self.word_at(bits, codes, self._own)[0]
 
-    def word_at(self, bits, codes, readers):
-        """word(bits, codes) read at each of readers' instants (reader()): one 20-sample array each."""
+    def word_at(self, bits, codes, reader):
+        """word(bits, codes) read at each of a reader's instants (reader()): [instant, 20] samples."""
         if self.words_sent >= self.max_words:
             raise ModelError(f"more than max_words = {self.max_words} words")
         if bits is None:
@@ -577,15 +583,12 @@ class BlockLink:
         changed = near[:, 1:] != near[:, :-1]
         history = [_windows(changed, deepest - m, self.width) for m in range(deepest + 1)]
         fam = family_weights(_windows(self._c, first, self.width), _windows(self._c, first - 1, self.width), history)
-        agg = [_windows(agg_x, first, self.width) for agg_x in self._agg_x]
-        out = []
-        for rev_word, agg_rev in readers:
-            # a word is 20 bits, a multiple of the 4 slots: every word's samples take the same slots
-            y = sum(np.einsum("tsm,stm->s", fam[name], rev_word[name]) for name in FAMILIES)
-            for window, h_rev in zip(agg, agg_rev):
-                y = y + window @ h_rev
-            out.append(y)
-        return out
+        rev_word, agg_rev = reader
+        # a word is 20 bits, a multiple of the 4 slots: every word's samples take the same slots
+        y = sum(np.einsum("tsm,rstm->rs", fam[name], rev_word[name]) for name in FAMILIES)
+        for k, agg_x in enumerate(self._agg_x):
+            y = y + (_windows(agg_x, first, self.width) @ agg_rev[:, k].T).T
+        return y
 
 
 def _windows(x, first, width, count=WORD_BITS):

@@ -396,16 +396,19 @@ def test_word_at_reads_other_instants_of_the_same_bits():
     base = DELAY_STEPS + FINE // 2
     bank = corner.kernel_bank(model, "x", base, base + FINE // 2, (0, 10), n_after=60)
     line = corner.BlockLink(bank.at(base), words)
-    early, late = line.reader(bank.at(base + 3)), line.reader(bank.at(base + FINE // 2))
+    both = line.reader(bank.at(base + 3), bank.at(base + FINE // 2))
     ones = [corner.BlockLink(bank.at(i), words) for i in (base + 3, base + FINE // 2)]
     for w in range(words):
         word = bits[20 * w:20 * w + 20]
-        got = line.word_at(word, MISSION, [early, late])
+        got = line.word_at(word, MISSION, both)
+        assert got.shape == (2, 20)
         assert got[0] == pytest.approx(ones[0].word(word, MISSION), abs=1e-12)
         assert got[1] == pytest.approx(ones[1].word(word, MISSION), abs=1e-12)
     # a half-UI later read differs: the instant is not ignored
     assert not np.allclose(got[0], got[1])
     with pytest.raises(corner.ModelError):
-        line.reader(corner.kernels(model, "x", base, (0, 10), n_after=20))
+        line.reader(bank.at(base), corner.kernels(model, "x", base, (0, 10), n_after=20))
     with pytest.raises(corner.ModelError):
         line.reader(corner.kernels(model, "x", base, (), n_after=60))
+    with pytest.raises(corner.ModelError):
+        line.reader()
