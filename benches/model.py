@@ -1,8 +1,9 @@
 """Model bench: the corner's block simulations, the link model built from them alone, the RTL's phase trim on its
 sense model (the calibration patterns' pad averages from a transistor run) and tap training (ss_lms in Icarus
-under cocotb) at the peak-distortion centre, the eyes at the trained taps over PRBS15, and the statistical eye at
-1e-12 (model/stateye.py: 1 mV rms noise, 0.5 ps rms random jitter assumed) with the timing margin from it, all read
-at that instant; a bang-bang CDR's lock printed beside (model/cdr.py). Figures are the model's."""
+under cocotb) with the far end sampling where its tracking bang-bang CDR stands (model/cdr.py), the eyes at the
+trained taps over PRBS15, and the statistical eye at 1e-12 (model/stateye.py: 1 mV rms noise, 0.5 ps rms random
+jitter assumed) with the timing margin from it, all read at the CDR's lock at the run's end. Figures are the
+model's."""
 import argparse
 import json
 import os

@@ -437,13 +437,18 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - major
      - the trained codes and every eye followed the model's own best peak-distortion instant, which no receiver's
        clock recovery reproduces (at slow the best pre runs from 4 at -0.31 UI to 21 at 0 UI)
-     - open: an edge-sampling bang-bang CDR on the model (model/cdr.py; Mueller-Mueller not taken, as the sign-sign
-       LMS zero-forces q(-1) and q(+1) at any instant) with lock-and-retrain to a fixed point read 8.5 mV and
-       0.124 UI at slow, and with the settle test (R26) 27,640 training words against 20,000: not kept; training
-       and the eyes stay at the peak-distortion centre, the CDR's lock at the trained codes printed beside; the
-       fixed point at slow is not unique (doc/design_notes.rst)
-     - ``model`` bench: cdr_lock_from_instant_ui_short / _long (+0.018 / +0.018 UI at slow); tests/test_cdr.py
-       (symmetric and skewed pulses, both orders, a swapped vote, a negated pulse)
+     - an edge-sampling bang-bang CDR (model/cdr.py; Mueller-Mueller not taken, as the sign-sign LMS zero-forces
+       q(-1) and q(+1) at any instant) that tracks inside the one training run: the far end's data and edge
+       samples at its phase, one 1/64 UI step a word from its own votes on the codes in force, far faster than
+       the LMS, so the instant is the lock of the codes in force; the eyes and timing_margin read at its lock at
+       the run's end, the best phase beside. Training within 20,000 words and timing_margin over 0.3 UI at
+       every corner, eye_height_long_1e12 over 30 mV at tt, slow and fast; at slow_lowr it reads 25.97 mV (the
+       LMS's balance at the receiver's instant, post1 25, not the instant: the centre's codes read 30.06 mV
+       there; doc/design_notes.rst)
+     - ``model`` bench at every corner on aec4182: training_words_total 17,174 / 19,510 / 11,910 / 17,174,
+       eye_height_long_1e12 41.46 / 39.50 / 25.97 / 36.38 mV, timing_margin_ui 0.452 / 0.378 / 0.339 / 0.446
+       (tt / slow / slow_lowr / fast); ``dev/cdr_tracking.py`` (loop rates at slow and slow_lowr);
+       tests/test_cdr.py (the tracking loop from either side, its rate, a swapped edge, missing input)
    * - R32
      - minor
      - at fast the model beat an ideal linear driver on the same codes and termination (45.5 against 41.0 mV)

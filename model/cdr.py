@@ -1,12 +1,14 @@
-"""The far end's clock recovery on the link model: the instant a receiver samples at, from the victim's equalised
-pulse response at the codes in force. The model's rule is an edge-sampling bang-bang (Alexander) phase detector;
-a Mueller-Mueller rule, q(-1) = q(+1), is kept beside it for comparison.
+"""The far end's clock recovery on the link model: an edge-sampling bang-bang (Alexander) loop that tracks word by
+word inside tap training (TrackingCdr, the instant training and the eyes use), its lock with the codes held on the
+victim's equalised pulse response (bang_bang_lock) and on a sampled waveform (waveform_lock, the lane's); a
+Mueller-Mueller rule, q(-1) = q(+1), is kept beside it for comparison.
 
 Alexander: the edge sampler sits half a UI after the data sampler; on each transition b_i != b_i+1 it votes
 b_i sign(v_edge) (+1: the edge sample still reads bit i, the clock is early). The loop settles where the mean vote
 over PRBS15 is zero with a negative slope, the data sampler half a UI before it. The votes take Gaussian noise on
-the edge sample (E[sign(v + n)] = erf(v / (sqrt2 sigma))). Left out: crosstalk, the edge-history families, the
-output stage's compression, the slot-to-slot timing (the slot-averaged linear pulses only), jitter.
+the edge sample (E[sign(v + n)] = erf(v / (sqrt2 sigma))). The lock with the codes held leaves out crosstalk, the
+edge-history families, the output stage's compression and the slot-to-slot timing (the slot-averaged linear pulses
+only); the tracking loop reads the whole block model, aggressors included. Both leave out jitter.
 
 Mueller-Mueller is not the model's rule: the transmitter's sign-sign LMS drives q(-1) and q(+1) to zero at
 whatever instant it trains at, so with the pre and post taps free the rule's balance holds at every instant and

@@ -67,12 +67,12 @@ a8ad40c (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_l
 | sense_sensitivity | sense.sensitivity_mv_per_ps | ≥ 0.75 mV/ps | all four | missed at slow_lowr and fast, pending: 0.772 / 0.855 / 0.677 / 0.683 mV/ps through the output path into rcavg (the main tap alone swings 273-276 mVppd where R is 20% low); a termination trim, not adopted, read 0.796 / 0.824 / 0.772 / 0.763 on development runs with the 150 ohm mux (doc/design_notes.rst) | schematic (sense bench) |
 | wire2x_eye_height_long (stretch) | wire2x.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 55.87 / 43.71 mV | model, wire loads of clkpre and cmlmux4 doubled |
 | wire2x_ui_error_trimmed (stretch) | wire2x.ui_error_trimmed_ps | ≤ 1.5 ps | slow | met: 1.198 ps over seeds 1-2, every UI of both polarities | schematic, mismatch (the DAC nominal), wire loads doubled |
-| eye_height_short | model.eye_height_short_mv | ≥ 100 mV | all four | met: 207.7 / 212.6 / 169.0 / 188.1 mV over 32,767 bits | model |
-| train_words_short | model.train_words_short | ≤ 20,000 | all four | met: 5,298 / 7,298 / 7,330 / 6,818 words (the settle test included) | model, RTL in Icarus |
-| train_words_long | model.train_words_long | ≤ 20,000 | all four | met: 14,354 / 11,570 / 12,850 / 7,490 words | model, RTL in Icarus |
-| training_words_total (own) | model.training_words_total | ≤ 20,000 | all four | met: 19,350 / 16,566 / 17,846 / 12,486 words (trim 4,996 at each) | model, RTL in Icarus |
-| timing_margin (stretch) | model.timing_margin_ui | ≥ 0.3 UI | all four | met: 0.477 / 0.354 / 0.349 / 0.392 UI, the receiver's margin round the sampling instant (the peak-distortion centre) at 1e-12 on the long channel | model estimate: statistical eye, 1 mV + 0.5 ps rms, the trimmed UI error as dual-Dirac DJ |
-| eye_height_long_1e12 | model.eye_height_long_1e12_mv | ≥ 30 mV | slow, slow_lowr | met at slow (35.71 mV), missed at slow_lowr (29.995 mV), pending after four recorded attempts (tt 45.00, fast 33.07: the stretch row's corners); read at the peak-distortion centre, kinder than a receiver's clock recovery, whose lock the bench prints beside and does not use yet (signoff/pending cdr_sampling_instant; at that lock slow read 8.5 mV) | model estimate: statistical eye |
+| eye_height_short | model.eye_height_short_mv | ≥ 100 mV | all four | met: 194.9 / 208.3 / 165.4 / 181.0 mV over 32,767 bits at the tracking CDR's lock | model |
+| train_words_short | model.train_words_short | ≤ 20,000 | all four | met: 5,778 / 6,386 / 6,914 / 7,682 words (the settle test and the CDR's acquisition included) | model, RTL in Icarus |
+| train_words_long | model.train_words_long | ≤ 20,000 | all four | met: 12,178 / 14,514 / 6,674 / 12,178 words | model, RTL in Icarus |
+| training_words_total (own) | model.training_words_total | ≤ 20,000 | all four | met: 17,174 / 19,510 / 11,910 / 17,174 words (trim 4,996 at each) | model, RTL in Icarus |
+| timing_margin (stretch) | model.timing_margin_ui | ≥ 0.3 UI | all four | met: 0.452 / 0.378 / 0.339 / 0.446 UI, the receiver's margin round the sampling instant (the tracking CDR's lock) at 1e-12 on the long channel | model estimate: statistical eye, 1 mV + 0.5 ps rms, the trimmed UI error as dual-Dirac DJ |
+| eye_height_long_1e12 | model.eye_height_long_1e12_mv | ≥ 30 mV | slow, slow_lowr | met at slow (39.50 mV), missed at slow_lowr (25.97 mV; 28.07 at the best phase) (tt 41.46, fast 36.38: the stretch row's corners); read at the lock of a bang-bang CDR that tracks inside the training run; at slow_lowr the sign-sign LMS balances at post1 25 at that instant, where the peak-distortion centre's codes read 30.06 mV (doc/design_notes.rst) | model estimate: statistical eye |
 | logic_failures | logic.failures | ≤ 0 | once | met: 0 (one listed miss, below) | RTL in Icarus around the model |
 | logic_cases | logic.cases | ≥ 4 | once | met: 55 | RTL in Icarus around the model |
 | logic_reset_unknown | logic.reset_unknown_outputs | ≤ 0 | once | met: 0 of 22 outputs | RTL in Icarus |
@@ -107,17 +107,17 @@ same errors, for 10% less CPU (doc/design_notes.rst).
 **The model** (`model/corner.py`, `model/blocks.py`, `benches/model.py`, `make model`): tap edge responses
 through the real clkpre, mux, output stage and DAC into term and the pads, the four slot widths, the pad's DC
 compression and the DAC table, all from the corner's own runs, and the links' transimpedances from a linear
-`.ac` (checked against a transient pulse within 0.14%). Training and the eyes sample at the equalised eye
-centre (a phase scan, the peak-distortion optimum), with the FEXT at its worst alignment over 16 offsets across
-a UI; beside it the bench prints where an edge-sampling bang-bang CDR would lock at the trained codes
-(`model/cdr.py`, cdr_lock_from_instant_ui_*): training at that lock is not kept yet (doc/design_review.rst R31,
-signoff/pending cdr_sampling_instant). The block decks take the lane's 20 ps bench clock edges. Its check against the transistor
+`.ac` (checked against a transient pulse within 0.14%). The far end samples where an edge-sampling bang-bang
+CDR stands (`model/cdr.py`): it tracks inside the one training run, one 1/64 UI step a word from its own edge
+votes on the codes in force, and the eyes, with the FEXT at its worst alignment over 16 offsets across a UI,
+are read at its lock at the run's end, the best phase beside (doc/design_review.rst R31, signoff/pending
+cdr_sampling_instant). The block decks take the lane's 20 ps bench clock edges. Its check against the transistor
 output path into the short link at slow (`python3 benches/model.py --corner slow --check`) misses the waveform
 by up to 21.4% of its peak (rms 7.7 mV) while the inner eye agrees within 2.3% (run on the gate-switched
 mirror DAC, not re-run on the present one; limits of the model: the datasheet). Its edges are
 taken with the side taps at half scale: a side tap's edge per amp depends on its code, and at full scale the
 model read 17.2% below the transistor lane at slow (doc/design_notes.rst). The long-channel eye over
-32,767 bits at the worst alignment reads 59.9 / 58.4 / 43.9 / 49.4 mV, and its 1e-12 margin estimate meets the 0.3 UI
+32,767 bits at the worst alignment reads 59.7 / 57.5 / 40.3 / 51.3 mV, and its 1e-12 margin estimate meets the 0.3 UI
 stretch row at every corner. A planted circuit slip (`tests/faults/dac_reference_unit.patch`: the DAC's
 reference's fins, resistor and replica switch scaled with the DAC's unit, so main's and post1's LSBs fall to
 50 µA) must fail the model's eye_height_short: in the CI run of bb053fe it read 106.8 / 111.7 / 89.2 / 89.6 mV
