@@ -133,15 +133,21 @@ def mueller_muller_lock(q, peak=None):
 
 def waveform_lock(t, v, t_first, ui, bits, centre, steps=FINE):
     """The Alexander detector's lock on a sampled far-end waveform (the lane's), in UI from t_first: bits[i]
-    is the bit of the UI from t_first + i ui; at each data phase p from centre - 0.5 to centre + 0.5 UI (steps
-    a UI) each transition bits[i] != bits[i+1] votes b_i sign(v) at t_first + (i + p + 1/2) ui, hard votes
-    (the waveform's own noise); the lock is where the mean vote falls through zero nearest centre, a flat zero
-    run at its middle."""
+    is the bit of the UI from t_first + i ui, read near data phase `centre` (UI), or a whole UI either side of
+    it where they read more open there (measure.eye's phase wraps round the UI); at each data phase p from
+    that centre - 0.5 to + 0.5 UI (steps a UI) each transition bits[i] != bits[i+1] votes b_i sign(v) at
+    t_first + (i + p + 1/2) ui, hard votes (the waveform's own noise); the lock is where the mean vote falls
+    through zero nearest the centre, a flat zero run at its middle."""
     b = 2.0 * measure._bits(bits, "bits", min_len=8) - 1
     if not ui > 0 or not np.isfinite(centre) or not isinstance(steps, (int, np.integer)) or steps < 4:
         raise ModelError(f"ui {ui!r} must be positive, centre {centre!r} finite and steps {steps!r} at least 4")
+    i = np.arange(2, b.size - 3)                    # clear of the record's ends at either end of the scan
+
+    def inner(p):
+        level = measure.sample(t, v, t_first + (i + p) * ui)
+        return level[b[i] > 0].min() - level[b[i] < 0].max()
+    centre = max((centre - 1, centre, centre + 1), key=inner)
     scan = centre + np.arange(-(steps // 2), steps // 2 + 1) / steps
-    i = np.arange(1, b.size - 2)                    # clear of the record's ends at either end of the scan
     edges = i[b[i] != b[i + 1]]
     times = t_first + (edges[None, :] + scan[:, None] + 0.5) * ui
     level = measure.sample(t, v, times.ravel()).reshape(times.shape)

@@ -93,15 +93,18 @@ def test_bang_bang_lock_on_the_waveform(t_first_ui, lock_ui):
     assert res["lock_eye"]["height"] == pytest.approx(0.1, rel=0.05)
 
 
-def test_bang_bang_lock_reads_the_eye_there_not_at_the_best_phase():
-    # a slow first-order edge (tau 0.4 UI): the eye opens late in the UI, the lock sits half a UI from the
-    # crossings, and the two heights differ
-    sent = measure.prbs(15, 900, seed=0x1d3)
-    t, v = far_end(sent, 5, -0.5 * UI, amplitude=0.05)
-    dt = t[1] - t[0]
+def slow_edge(sent, t_first_ui):
+    """far_end through a first-order edge of tau 0.4 UI: the eye opens late in the UI."""
+    t, v = far_end(sent, 5, t_first_ui * UI, amplitude=0.05)
     tau = 0.4 * UI
-    kernel = np.exp(-np.arange(0, 6 * tau, dt) / tau)
-    v = np.convolve(v, kernel / kernel.sum())[:v.size]
+    kernel = np.exp(-np.arange(0, 6 * tau, t[1] - t[0]) / tau)
+    return t, np.convolve(v, kernel / kernel.sum())[:v.size]
+
+
+def test_bang_bang_lock_reads_the_eye_there_not_at_the_best_phase():
+    # the lock sits half a UI from the crossings, before the late eye's best phase, and the two heights differ
+    sent = measure.prbs(15, 900, seed=0x1d3)
+    t, v = slow_edge(sent, -0.5)
     res = lane.analyse(t, v, np.full_like(t, 6e-3), sent, 0.0, 0.7, 0.0)
     at = (round(res["lock_phase"] * lane.LOCK_PHASES) % lane.LOCK_PHASES) / lane.LOCK_PHASES
     expected = sent[res["latency"]:res["latency"] + res["compared"]]
@@ -109,6 +112,31 @@ def test_bang_bang_lock_reads_the_eye_there_not_at_the_best_phase():
     assert res["lock_eye"]["height"] == pytest.approx(direct["height"], abs=1e-12)
     assert res["lock_eye"]["height"] < res["eye"]["height"] - 2e-3
     assert abs(res["lock_phase"] % 1 - res["eye"]["best_phase"]) > 0.05
+
+
+def test_bang_bang_lock_where_the_best_phase_reads_the_ui_before():
+    # the eye's best phase 0.72 reads each bit one UI early (measure.eye's wrap, as the lane's own slow run
+    # did): the lock is found all the same, as far from the best phase as without the wrap
+    sent = measure.prbs(15, 900, seed=0x1d3)
+    t, v = slow_edge(sent, -0.5)
+    plain = lane.analyse(t, v, np.full_like(t, 6e-3), sent, 0.0, 0.7, 0.0)
+    t, v = slow_edge(sent, -1.2)
+    wrapped = lane.analyse(t, v, np.full_like(t, 6e-3), sent, 0.0, 0.7, 0.0)
+    best = wrapped["eye"]["best_phase"]
+    assert best == pytest.approx(0.72, abs=0.011)
+    b = 2.0 * sent[wrapped["latency"]:wrapped["latency"] + wrapped["compared"]] - 1
+    i = np.arange(2, b.size - 2)
+
+    def inner(p):
+        level = measure.sample(t, v, (i + p) * UI)
+        return level[b[i] > 0].min() - level[b[i] < 0].max()
+    assert inner(best) < 0 < inner(best - 1)
+    gap = plain["eye"]["best_phase"] - plain["lock_phase"] % 1
+    assert gap > 0.1
+    assert best - wrapped["lock_phase"] % 1 == pytest.approx(gap, abs=0.02)
+    # the same lock from the centre the bits are read at, a UI before the best phase's
+    lock = lane.cdr.waveform_lock(t, v, 0.0, UI, (b + 1) / 2, best - 1)
+    assert lock == pytest.approx(wrapped["lock_phase"], abs=1e-9)
 
 
 def test_bang_bang_lock_on_an_inverted_or_missing_waveform_fails():
