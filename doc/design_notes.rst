@@ -215,5 +215,5 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - eye_height_long_1e12, attempt 3 at 105 ohm (kept): cmlmux4's loads 105 ohm x 4/size (main ~4.5 mA at tt). Model bench (``python3 benches/model.py --corner C``, the tree of b6cacbc at 105 ohm): eye_height_long_1e12 33.97 mV at slow (row met), 26.57 at slow_lowr (row missed, 24.1 before), 41.05 at tt, 34.21 at fast (37.3 / 32.4 before), codes 4/60/27/3, 6/60/25/4, 3/60/26/2, 1/60/26/2; timing margin 0.462 / 0.438 / 0.510 / 0.497 UI; short eye 211.1 / 175.2 / 205.8 / 185.9 mV; training words long 2,273 / 2,561 / 2,145 / 1,857. The slow_lowr figure moves with the trained codes more than with the load (100 / 105 / 110 ohm: 29.27 / 26.57 / 27.78 mV at 5/60/27/3, 6/60/25/4, 5/60/26/3). Driver bench at slow / slow_lowr / tt / fast: mux edge 29.89 / 25.15 / 24.57 / 19.53 ps, launch swing 323.9 / 260.7 / 293.1 / 266.7 mVppd (worst seed 317.9 / 255.2 / 286.6 / 259.8), deemphasis_off +0.21 / +0.19 / +0.81 / +0.71 dB, deemphasis_max 17.02 / 17.96 / 18.38 / 18.78 dB (worst seed 15.72 / 16.44 / 16.79 / 16.91), mux swing 362 / 315 / 436 / 470 mV, driver power 11.15 / 11.82 / 13.86 / 17.43 mW. Lane bench at slow (``python3 benches/lane.py --corner slow``): 0 errors over 448 of 620 bits, eye 79.77 mV, width 0.603 UI, model agreement 3.57%, codes 4/60/27/3, trim codes 64 x 4, energy 0.677 pJ/bit (0.620 in the slow lane note above); 1,331 CPU-s. Trim bench at slow (``python3 benches/trim.py --corner slow``): ui_error_trimmed 1.007 ps, untrimmed 9.80, range 23.05, step max / min 0.4891 / 0.3028 ps, 0 trim fails. The sense path's sensitivity was read at 100 ohm only (attempt 3 above), not at 105. Left open: slow_lowr short of the row (best bench reading 29.63 mV, attempt 4; 29.27 at 100 ohm); its 40 ohm termination lowers the victim against aggressors whose level does not scale with it, the FEXT takes ~32 mV there, and the trained pre-cursor code moves the figure by 2-3 mV.
 - deemphasis_off at tt and fast with the 105 ohm mux and idac5 (driver bench on a121b2f, ``python3 benches/driver.py --corner C``): +0.81 / +0.21 / +0.19 / +0.70 dB at tt / slow / slow_lowr / fast (+1.24 / -0.40 / +0.39 / +1.30 with the 150 ohm mux), launch swing 293.0 / 323.9 / 260.7 / 266.5 mVppd, deemphasis_max 18.51 / 16.94 / 17.90 / 18.66 dB; the mux's higher low level took 0.4-0.6 dB of the tail's dip. Try: Cx 1.5x and 2x (1.8 / 2.4 pF a unit on main, the side cells' in step), scratch copies of a121b2f: tt +0.72 / +0.65 dB, slow +0.03 / -0.08; so at tt the first bit's excess is not x's charge, which Cx supplies (the dip's note above puts it in the tail's own capacitance recharging through the pads); not kept (Cx stays 1.2 pF a unit). The project row deemphasis_off_tt_fast stays pending.
 - CI of the settle test, idac5, the 105 ohm mux and the CDR's lock printed (clean-clone run of a8ad40c, 8 cores, a niced logic-bench run of the LMS fault beside it for its first ~45 minutes): exit 0, SIGNOFF OPEN, 1 h 10 min 47 s, CI time 4,248 s, 331.8 CPU-minutes (19,585 s user, 325 s sys); spec 47 of 50, the misses pending (sense_sensitivity 0.677 / 0.683 mV/ps at slow_lowr / fast, eye_height_long_1e12 29.995 mV at slow_lowr, deemphasis_off_tt_fast +0.81 / +0.70 dB); faults 4 of 4 caught in 564 s. The run before it (19e8899) was stopped by hand in its flow: tests/faults/lms_sign.patch no longer applied to the settle test's ss_lms.sv; fix: the patch rebased, and tests/test_fault_patches.py checks that every planted fault applies (the rebased fault, run by hand on the logic bench: 10 failures of 55 cases).
-- model, a CDR that tracks inside the one training run (kept; the next step the note on training at the CDR's instant named): the far end's data samples are taken at the CDR's phase and its edge samples half a UI later, word by word on the codes in force, from a bank of far-end kernels at every grid index from half a UI before the main pulse's far-end peak to a UI after it (corner.KernelBank; the aggressors at the peak-distortion centre's worst launch offsets); the error signs the RTL's ss_lms adapts on come from those data samples. Rule (model/cdr.py TrackingCdr): an Alexander detector on the far end's own decisions, each transition d_k != d_k+1 voting b_k sign(v_edge) with 1 mV rms Gaussian noise on the edge sample (the last bit of a word voted with the next word's first), the word's votes summed, and the phase moved one grid step (1/64 UI, 0.78 ps: a 64-step phase interpolator) later on a positive sum, earlier on a negative, held at zero: a first-order bang-bang loop updated once a word (1 ns), slewing up to 780 ppm. It starts at the main pulse's far-end peak with the start codes and acquires inside the run (its words are the link's; one run, no second pass). The eyes (PRBS15, statistical, timing_margin round the instant, the lane-window eye) are read at its lock at the run's end, the mean phase over the last 512 words rounded to the grid, the best-phase heights beside; the bench also prints the bang-bang lock with the trained codes held on the slot-averaged linear pulses (cdr_static_lock_from_instant_ui_*: +0.011 to +0.026 UI, the crosstalk and compression the tracking loop sees and that lock leaves out). What holds the instant while the taps adapt: the CDR's loop far faster than the LMS's, as a receiver's is (it tracks its reference offset and wander; the LMS moves a code at most 1 LSB a 32-word window), so the instant is at every moment the edge lock of the codes in force and the joint fixed point is reached continuously. Shown on the block runs of the model bench at slow and slow_lowr (``python3 dev/cdr_tracking.py --corner C --loop 1,1 --loop 1,4 --loop 1,64 --loop 1,256``, long channel; step 1, an update every 1 / 4 / 64 / 256 words): slow 14,514 / 14,514 / 13,730 / 12,434 words, 8/60/29/0, 9/60/28/0, 10/60/28/0, 8/60/29/0, the instant -0.117 / -0.107 / -0.102 / -0.117 UI from the main pulse's peak, eye_height_long_1e12 39.50 / 36.77 / 38.19 / 37.23 mV; slow_lowr 6,674 / 6,674 / 7,650 / 7,522 words, 8/60/25/4, 8/60/25/3, 8/60/25/4, 9/60/26/3, -0.088 / -0.087 / -0.086 / -0.086 UI, 25.97 / 26.04 / 27.39 / 28.89 mV. The loop's rate moves the instant by 0.015 UI at slow and 0.002 at slow_lowr: on the present circuits the fixed point is unique (the lock-and-retrain spread above, pre 8 to 23 at slow on 78d64de, does not recur), and at slow_lowr training with the CDR frozen from the start codes at -6 / -4 / -2 grid steps from the peak (scratch, corner._train_pass on the bank) gives codes whose own lock sits +0.010 / -0.019 / -0.033 UI from that instant: a single crossing near -5.4 steps, where tracking ends (-5.6). Not taken: a loop slower than the LMS (one step in 256 words tracks 3 ppm, which no receiver can run in mission mode, and the settle test can pass while the instant still moves); a fixed phase offset between the data sampler and the lock (the LMS re-centres the pulse behind it: at slow_lowr, a scratch edit of the case with the data sampler 2 or 4 grid steps before the lock moved the instant 0.037 / 0.082 UI earlier and read 24.41 / 21.63 mV, 2 steps after it 0.045 UI later and 24.87 mV); pre frozen until lock (an RTL change, and nothing here for it to fix). Model bench on aec4182 (``make model CORNER=C``), tt / slow / slow_lowr / fast, against the peak-distortion centre on 85591ac: training_words_total 17,174 / 19,510 / 11,910 / 17,174 (at the centre 16,566 at slow on 85591ac, 16,582 at tt on 4ea0fa0), train_words_short 5,778 / 6,386 / 6,914 / 7,682, train_words_long 12,178 / 14,514 / 6,674 / 12,178 (trim 4,996 each); long codes 5/60/26/2, 8/60/29/0, 8/60/25/4, 5/60/26/4, short 2/60/8/4, 2/60/10/4, 1/60/10/4, 1/60/9/3; the long channel's instant -0.087 / -0.116 / -0.088 / -0.091 UI from the main pulse's far-end peak, +0.006 / +0.009 / +0.037 / +0.034 UI from the peak-distortion centre (short -0.071 / -0.082 / -0.076 / -0.108); eye_height_long_1e12 41.46 / 39.50 / 25.97 / 36.38 mV (at the best phase 42.99 / 39.92 / 28.07 / 37.51; 45.00 / 35.71 / 29.995 / 33.07 at the centre), timing_margin_ui 0.452 / 0.378 / 0.339 / 0.446 (the long channel's; short 0.785 / 0.724 / 0.782 / 0.805), eye_height_short_1e12 176.8 / 177.7 / 150.4 / 166.1 mV (best phase 195.7 / 193.9 / 163.1 / 173.4), eye_height_long 59.73 / 57.49 / 40.33 / 51.35 mV, eye_height_short 194.9 / 208.3 / 165.4 / 181.0 mV; 250 / 243 / 220 / 304 CPU-s (129 / 122 / 126 / 172 of them the block runs, which vary with the machine's load: 148 at slow on 85591ac); on 6cf8b23 (the word's two instants read in one stacked pass) every corner prints the same figures, in 214 / 303 / 195 / 222 CPU-s (125 / 184 / 120 / 121 the block runs). At slow the words are 2,944 above the centre's: at the CDR's instant pre's correlation is weak and the settle test's centre leg walked pre 5 -> 7 and 7 -> 9, 1,040 words a step, before the balance held (490 words under the row). The lane (benches/lane.py) now prints beside its best-of-20 decision phase the eye at a bang-bang lock read on its transistor waveform (bang_bang_phase_ui, eye_height_bang_bang_mv: the same detector, hard votes, on the compared bits, read on a 1/64 UI grid); the lane was not run on it. Tests: tests/test_cdr.py (the tracking loop locks where the detector balances from either side on skewed pulses of both orders, slips to the next bit's lock from past half a UI, its rate and step, a swapped edge runs to the eye's edge, the transition across words, missing or garbled samples and settings fail; the training's report without the CDR fails), tests/test_model_corner.py (the bank reads each instant as its own kernels, garbled or single-instant files fail, the stacked read against one read each), tests/test_model_cases.py (MODEL_CDR), tests/test_lane_analysis.py (the lock on a clean waveform offset either way, the eye there against the best phase on a slow edge, an inverted or short waveform fails).
+- model, a CDR that tracks inside the one training run (kept; the next step the note on training at the CDR's instant named): the far end's data samples are taken at the CDR's phase and its edge samples half a UI later, word by word on the codes in force, from a bank of far-end kernels at every grid index from half a UI before the main pulse's far-end peak to a UI after it (corner.KernelBank; the aggressors at the peak-distortion centre's worst launch offsets); the error signs the RTL's ss_lms adapts on come from those data samples. Rule (model/cdr.py TrackingCdr): an Alexander detector on the far end's own decisions, each transition d_k != d_k+1 voting b_k sign(v_edge) with 1 mV rms Gaussian noise on the edge sample (the last bit of a word voted with the next word's first), the word's votes summed, and the phase moved one grid step (1/64 UI, 0.78 ps: a 64-step phase interpolator) later on a positive sum, earlier on a negative, held at zero: a first-order bang-bang loop updated once a word (1 ns), slewing up to 780 ppm. It starts at the main pulse's far-end peak with the start codes and acquires inside the run (its words are the link's; one run, no second pass). The eyes (PRBS15, statistical, timing_margin round the instant, the lane-window eye) are read at its lock at the run's end, the mean phase over the last 512 words rounded to the grid, the best-phase heights beside; the bench also prints the bang-bang lock with the trained codes held on the slot-averaged linear pulses (cdr_static_lock_from_instant_ui_*: +0.011 to +0.026 UI, the crosstalk and compression the tracking loop sees and that lock leaves out). What holds the instant while the taps adapt: the CDR's loop far faster than the LMS's, as a receiver's is (it tracks its reference offset and wander; the LMS moves a code at most 1 LSB a 32-word window), so the instant is at every moment the edge lock of the codes in force and the joint fixed point is reached continuously. Shown on the block runs of the model bench at slow and slow_lowr (``python3 dev/cdr_tracking.py --corner C --loop 1,1 --loop 1,4 --loop 1,64 --loop 1,256``, long channel; step 1, an update every 1 / 4 / 64 / 256 words): slow 14,514 / 14,514 / 13,730 / 12,434 words, 8/60/29/0, 9/60/28/0, 10/60/28/0, 8/60/29/0, the instant -0.117 / -0.107 / -0.102 / -0.117 UI from the main pulse's peak, eye_height_long_1e12 39.50 / 36.77 / 38.19 / 37.23 mV; slow_lowr 6,674 / 6,674 / 7,650 / 7,522 words, 8/60/25/4, 8/60/25/3, 8/60/25/4, 9/60/26/3, -0.088 / -0.087 / -0.086 / -0.086 UI, 25.97 / 26.04 / 27.39 / 28.89 mV. The loop's rate moves the instant by 0.015 UI at slow and 0.002 at slow_lowr: on the present circuits the fixed point is unique (the lock-and-retrain spread above, pre 8 to 23 at slow on 78d64de, does not recur), and at slow_lowr training with the CDR frozen from the start codes at -6 / -4 / -2 grid steps from the peak (scratch, corner._train_pass on the bank) gives codes whose own lock sits +0.010 / -0.019 / -0.033 UI from that instant: a single crossing near -5.4 steps, where tracking ends (-5.6). Not taken: a loop slower than the LMS (one step in 256 words tracks 3 ppm, which no receiver can run in mission mode, and the settle test can pass while the instant still moves); a fixed phase offset between the data sampler and the lock (the LMS re-centres the pulse behind it: at slow_lowr, a scratch edit of the case with the data sampler 2 or 4 grid steps before the lock moved the instant 0.037 / 0.082 UI earlier and read 24.41 / 21.63 mV, 2 steps after it 0.045 UI later and 24.87 mV); pre frozen until lock (an RTL change, and nothing here for it to fix). Model bench on aec4182 (``make model CORNER=C``), tt / slow / slow_lowr / fast, against the peak-distortion centre on 85591ac: training_words_total 17,174 / 19,510 / 11,910 / 17,174 (at the centre 16,566 at slow on 85591ac, 16,582 at tt on 4ea0fa0), train_words_short 5,778 / 6,386 / 6,914 / 7,682, train_words_long 12,178 / 14,514 / 6,674 / 12,178 (trim 4,996 each); long codes 5/60/26/2, 8/60/29/0, 8/60/25/4, 5/60/26/4, short 2/60/8/4, 2/60/10/4, 1/60/10/4, 1/60/9/3; the long channel's instant -0.087 / -0.116 / -0.088 / -0.091 UI from the main pulse's far-end peak, +0.006 / +0.009 / +0.037 / +0.034 UI from the peak-distortion centre (short -0.071 / -0.082 / -0.076 / -0.108); eye_height_long_1e12 41.46 / 39.50 / 25.97 / 36.38 mV (at the best phase 42.99 / 39.92 / 28.07 / 37.51; 45.00 / 35.71 / 29.995 / 33.07 at the centre), timing_margin_ui 0.452 / 0.378 / 0.339 / 0.446 (the long channel's; short 0.785 / 0.724 / 0.782 / 0.805), eye_height_short_1e12 176.8 / 177.7 / 150.4 / 166.1 mV (best phase 195.7 / 193.9 / 163.1 / 173.4), eye_height_long 59.73 / 57.49 / 40.33 / 51.35 mV, eye_height_short 194.9 / 208.3 / 165.4 / 181.0 mV; 250 / 243 / 220 / 304 CPU-s (129 / 122 / 126 / 172 of them the block runs, which vary with the machine's load: 148 at slow on 85591ac); on 6cf8b23 (the word's two instants read in one stacked pass) every corner prints the same figures, in 214 / 303 / 195 / 222 CPU-s (125 / 184 / 120 / 121 the block runs). At slow the words are 2,944 above the centre's: at the CDR's instant pre's correlation is weak and the settle test's centre leg walked pre 5 -> 7 and 7 -> 9, 1,040 words a step, before the balance held (490 words under the row). The lane (benches/lane.py) now prints beside its best-of-20 decision phase the eye at a bang-bang lock read on its transistor waveform (bang_bang_phase_ui, eye_height_bang_bang_mv: the same detector, hard votes, on the compared bits, read on a 1/64 UI grid). Its first run (lane at slow on bbc887e) stopped in that analysis: the eye's best phase, 0.74 UI, reads each bit one UI early (measure.eye's phase wraps round the UI), and the detector scanned round 0.74 found no lock; fix: the lock's scan is centred a whole UI either side of the best phase where the bits read open there (d225b70, a test with a wrapped eye). Lane at slow on d225b70 (``make lane CORNER=slow``, 1,376 CPU-s): 0 errors over 448 bits, codes 8/60/29/0 from the tracking run, eye 81.77 mV at the best of 20 phases (best phase 0.740 UI), width 0.589 UI, at the bang-bang lock on the waveform (0.760 UI) 78.69 mV; the model's eye on the same bits 81.72 mV (model_agreement 0.06%); not run at the other corners. Tests: tests/test_cdr.py (the tracking loop locks where the detector balances from either side on skewed pulses of both orders, slips to the next bit's lock from past half a UI, its rate and step, a swapped edge runs to the eye's edge, the transition across words, missing or garbled samples and settings fail; the training's report without the CDR fails), tests/test_model_corner.py (the bank reads each instant as its own kernels, garbled or single-instant files fail, the stacked read against one read each), tests/test_model_cases.py (MODEL_CDR), tests/test_lane_analysis.py (the lock on a clean waveform offset either way, the eye there against the best phase on a slow edge, an inverted or short waveform fails).
 - eye_height_long_1e12 at slow_lowr with the tracking CDR (row missed: 25.97 mV against 30; 29.995 at the peak-distortion centre): cause, the codes the sign-sign LMS balances at from the receiver's instant, not the instant itself. At the instant the tracking run ends at (-0.088 UI from the peak, +0.037 from the centre), the codes trained at the centre (6/60/29/0, 12,850 words with the CDR frozen there; they read 29.99 mV there, as the bench on 85591ac) read 30.06 mV, the peak-distortion codes 7/60/30/2 28.0, and the codes trained at the instant, 8/60/25/4, 25.97 (28.07 at their best phase; scratch stateye.channel_eye on the bench's slow_lowr blocks). The LMS zero-forces q(-1), q(+1) and q(+2) at its own instant; 0.03-0.04 UI later on the falling pulse q(+1) is smaller and post1 balances at 25-26 (26 frozen at the same instant from the start codes), where the 1e-12 eye, both aggressors' FEXT at their joint worst and the whole tail summed, wants 29-30. Tried: loop rates of 1 to 256 words a step (25.97-28.89 mV), data-sampler offsets of -4, -2 and +2 grid steps (21.63-24.87 mV, the last note); none reaches 30. At slow the same effect runs the other way: the codes trained at the instant (8/60/29/0) read 39.50 mV there against 36.65 for the centre-trained 6/60/28/2. Open: moving the LMS's balance towards the 1e-12 optimum is a logic change (its error target or a post1 weighting), not made; the row stays missed at slow_lowr.

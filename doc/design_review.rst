@@ -447,7 +447,8 @@ the test or run that covers it. "not built yet" marks work of later parts of the
        there; doc/design_notes.rst)
      - ``model`` bench at every corner on aec4182: training_words_total 17,174 / 19,510 / 11,910 / 17,174,
        eye_height_long_1e12 41.46 / 39.50 / 25.97 / 36.38 mV, timing_margin_ui 0.452 / 0.378 / 0.339 / 0.446
-       (tt / slow / slow_lowr / fast); ``dev/cdr_tracking.py`` (loop rates at slow and slow_lowr);
+       (tt / slow / slow_lowr / fast); ``dev/cdr_tracking.py`` (loop rates at slow and slow_lowr); ``lane`` at
+       slow on d225b70 (78.69 mV at a bang-bang lock on its waveform, 81.77 at the best phase);
        tests/test_cdr.py (the tracking loop from either side, its rate, a swapped edge, missing input)
    * - R32
      - minor
