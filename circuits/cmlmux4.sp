@@ -1,16 +1,23 @@
 * cmlmux4: pseudo-differential 4:1 CML mux of one FIR tap, resistor loads to vdd.
 * Slot k conducts in window ph(k) AND phb(k-1); outp is pulled down by the db inputs, outn by d,
-* so outp - outn > 0 for a selected 1. size scales current (size 4 = main tap, ~4.5 mA at tt).
+* so outp - outn > 0 for a selected 1. size scales current (size 4 = main tap, ~6.4 mA at tt).
 .subckt cmlmux4 d0 d1 d2 d3 d0b d1b d2b d3b ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b outp outn vdd vss params: size=4
-* 105 ohm x 4/size: the load sets the output pole (~65 fF of stack drains and outsw gates): 30 ps edge at slow
-* against 39 ps with 150 ohm; swing ~0.31 V at slow_lowr (R -20%), where 80 ohm (0.27 V) softens the outsw switching
-Rloadp vdd outp {105*rscale*4/size}
-Rloadn vdd outn {105*rscale*4/size}
+* 90 ohm x 4/size: the load and the output's capacitance (stack drains, clamp sources, outsw gates) set the rising
+* edge, the slower one; 105 ohm left the outsw gates crossing lower (deemphasis_off +0.49 against +0.42 dB at tt)
+Rloadp vdd outp {90*rscale*4/size}
+Rloadn vdd outn {90*rscale*4/size}
+* Nlim: an NMOS from vdd, gate at vdd, on each output, 128 fins a size unit. It conducts as the output falls past
+* vdd - Vt, so the low level sits a clamp's Vgs below vdd where the stack is strong (swing 0.30 V at tt and 0.33 V
+* at fast, 0.44 / 0.47 V without) and the load still sets it at slow_lowr (0.24 V): the outsw gates then cross
+* higher and the main tail dips ~105 mV at a crossing at tt, not ~160, so its recharge in the first bit is smaller
+Nlim_p vdd vdd outp vss nmos_lvt l=20n nfin={128*size} asej={128*size*7.29e-16} adej={128*size*7.29e-16} psej={128*size*5.4e-8} pdej={128*size*5.4e-8}
+Nlim_n vdd vdd outn vss nmos_lvt l=20n nfin={128*size} asej={128*size*7.29e-16} adej={128*size*7.29e-16} psej={128*size*5.4e-8} pdej={128*size*5.4e-8}
 Cw_outp outp vss {0.15f*cscale}
 Cw_outn outn vss {0.15f*cscale}
 * Each branch: phb(k-1) on top (opening edge, source already discharged: crisp turn-on),
 * ph(k) in the middle (closing edge), data at the bottom (it changes only while the window is shut).
-* 100 fins per size unit each: stack Ron ~ 1/1.1 of the load at slow_lowr, so the low level holds.
+* 100 fins per size unit each: stack Ron ~90 ohm at slow_lowr, 1.3x its 72 ohm load, which with the clamp leaves
+* a 0.24 V swing there (fewer fins: less, and the outsw OFF side conducts more).
 * Npre (4 fins/unit, gate phb(k)) recharges the upper stack node while ph(k) is low: a branch that
 * conducted and now opens with its data off no longer dumps that charge onto the high output
 * (halves the ~100 mV dips after each transition that kicked the outsw tail).
