@@ -78,8 +78,8 @@ Blocks
      - 0.66 kΩ trim resistor; outputs 110p/80n fins
    * - cmlmux4 x4
      - pseudo-differential 4:1, stacks phb(k-1)/ph(k)/data, precharge of the upper stack node
-     - 100 fins a size unit a device, 105 Ω x 4/size loads (the output pole sets the mux edge: 29.9 ps at slow);
-       sizes 1/4/2/1
+     - 100 fins a size unit a device, 90 Ω x 4/size loads, an NMOS clamp from VDD on each output (128 fins a size
+       unit: holds the low level, so the outsw gates cross higher; mux edge 29.7 ps at slow); sizes 1/4/2/1
    * - outsw x4
      - NMOS current-steering pair, side taps cross-wired
      - 200 fins a size unit
@@ -116,59 +116,59 @@ Block figures
      - slow_lowr
      - fast
      - run
-   * - launch swing, main 6 mA, settled levels of 8-bit runs, mVppd (limit >= 250 at slow corners; CI run of 5ff20d3)
-     - 293.6
-     - 327.7
-     - 261.0
-     - 267.3
+   * - launch swing, main 6 mA, settled levels of 8-bit runs, mVppd (limit >= 250 at slow corners; the driver rows from here to its power: driver bench on 1aa10ba)
+     - 292.4
+     - 320.1
+     - 257.7
+     - 266.2
      - driver
    * - the same, peak of the mid-bit samples (overshoot included), mVppd (no row)
-     - 356.4
-     - 386.2
-     - 291.1
-     - 320.5
+     - 310.9
+     - 338.6
+     - 265.3
+     - 282.8
      - driver
-   * - de-emphasis, side taps off, dB (limit +-0.5 at slow corners)
-     - +1.25
-     - -0.41
-     - +0.40
-     - +1.31
+   * - de-emphasis, side taps off, dB (limit +-0.5 at slow corners; the project's row at tt and fast)
+     - +0.42
+     - -0.10
+     - +0.04
+     - +0.41
      - driver
    * - de-emphasis, main 60 post1 31 post2 31, dB (limit >= 12 at slow corners)
-     - 18.12
-     - 15.69
-     - 17.96
-     - 18.90
+     - 18.21
+     - 16.99
+     - 17.65
+     - 18.37
      - driver
    * - mux swing at the output pairs, mV
-     - 426
-     - 362
-     - 361
-     - 471
+     - 302
+     - 251
+     - 244
+     - 325
      - driver
    * - mux 10-90% edge, ps
-     - 32.1
-     - 39.1
-     - 29.4
-     - 27.3
+     - 22.5
+     - 29.7
+     - 23.4
+     - 17.9
      - driver
    * - OFF-side current, main pair, %
-     - 0.68
-     - 0.80
-     - 0.60
-     - 0.71
+     - 0.34
+     - 1.48
+     - 1.62
+     - 0.12
      - driver
    * - worst window-boundary gap, ps
-     - 0.27
-     - 0.09
-     - 0.38
-     - 0.05
+     - 0.66
+     - 0.36
+     - 0.51
+     - 0.41
      - driver
    * - driver power (launch setting, far end included), mW
-     - 12.8
-     - 10.4
-     - 11.3
-     - 15.8
+     - 15.5
+     - 12.0
+     - 12.1
+     - 20.3
      - driver
    * - DAC worst error, codes >= 4, tail 0.15-0.5 V, %
      - 0.10

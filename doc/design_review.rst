@@ -473,10 +473,14 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - each mux crossing pulls the DAC tail down and the first bit after it carries the recharge:
        deemphasis_off +1.25 dB at tt and +1.31 at fast; Cx, which held the slow corners, cost ~10 degrees of the
        DAC loop's phase margin
-     - open: tries in the output stage and DAC (the cascode at a quarter of its fins, outsw twice as wide, Cx
-       removed, a cross-coupled PMOS pair on the gates) did not hold +-0.5 dB at tt and fast; the mux's low
-       level is the cause (doc/design_notes.rst)
-     - ``driver`` bench at four corners; project row deemphasis_off_tt_fast (signoff/tx_slice.toml), pending
+     - cmlmux4: an NMOS clamp from VDD on each output (128 fins a size unit) holds the low level where the stack
+       is strong, and 90 Ω x 4/size loads speed the rising edge, so the outsw gates cross higher and the main
+       tail dips ~105 mV at tt, not ~160: deemphasis_off +0.42 / -0.10 / +0.04 / +0.41 dB at tt / slow /
+       slow_lowr / fast; its cost 1.6 mW at tt, and at slow_lowr a 244 mV mux swing, 1.6% in the OFF side and
+       eye_height_long_1e12 26.9 mV (30.0 before; slow 32.6 against 35.7). Tries in the output stage and DAC and
+       other clamps and loads did not hold the row (doc/design_notes.rst)
+     - ``driver`` bench at four corners, ``model`` at slow and slow_lowr (1aa10ba); project row
+       deemphasis_off_tt_fast (signoff/tx_slice.toml)
    * - R36
      - major
      - the DAC loop's phase margin was 35 degrees at code 1 (main, fast), 43 at code 2 (post1), and no bench
@@ -490,8 +494,10 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - major
      - at the code cap (213) at slow the ON switch and the main cascode sit in triode (Vds 0.132 V against
        Vdsat 0.179 V)
-     - open: printed, not fixed; a scratch sweep keeps every switch and cascode saturated to a code sum of ~170
-       (8.5 mA); only a lower cap or a lower gate level fixes it
+     - open: printed, not fixed; the ON switch and the cascode share the pad's height over the mirror drains,
+       and a gate level, a width or a cascode size moves room between them or adds tail capacitance (R35); a
+       scratch sweep keeps the main switch and every cascode saturated to a code sum of 170 at slow (1aa10ba,
+       doc/design_notes.rst); the cap is the logic's
      - ``outstage`` bench: headroom_* figures at the cap (main switch -47 mV, main cascode -0.3 mV, side
        switches -46 mV, side cascodes -5 mV at slow, 04ed8b3)
    * - R38
