@@ -10,10 +10,11 @@ Rloadn vdd outn {90*rscale*4/size}
 * vdd - Vt, so the low level sits a clamp's Vgs below vdd where the stack is strong (swing 0.30 V at tt and 0.33 V
 * at fast, 0.44 / 0.47 V without) and the load still sets it at slow_lowr (0.24 V): the outsw gates then cross
 * higher and the main tail dips ~105 mV at a crossing at tt, not ~160, so its recharge in the first bit is smaller
-* Each clamp is 8 unit devices of 16 fins a size unit: its offset moves its side's low level one for one, and one
-* device's 10 mV put 1.59 ps of pulse-width distortion at the pads (trim bench, slow: ui_error_trimmed 1.76 ps)
-Nlim_p vdd vdd outp vss nmos_lvt l=20n nfin=16 asej={16*7.29e-16} adej={16*7.29e-16} psej={16*5.4e-8} pdej={16*5.4e-8} m={8*size}
-Nlim_n vdd vdd outn vss nmos_lvt l=20n nfin=16 asej={16*7.29e-16} adej={16*7.29e-16} psej={16*5.4e-8} pdej={16*5.4e-8} m={8*size}
+* Each clamp is 4 unit devices of 32 fins a size unit: its offset moves its side's low level one for one, and one
+* device's 10 mV put 1.59 ps of pulse-width distortion at the pads (trim bench, slow: ui_error_trimmed 1.76 ps);
+* 8 of 16 fins left the driver's DC deck without an operating point at tt and slow_lowr
+Nlim_p vdd vdd outp vss nmos_lvt l=20n nfin=32 asej={32*7.29e-16} adej={32*7.29e-16} psej={32*5.4e-8} pdej={32*5.4e-8} m={4*size}
+Nlim_n vdd vdd outn vss nmos_lvt l=20n nfin=32 asej={32*7.29e-16} adej={32*7.29e-16} psej={32*5.4e-8} pdej={32*5.4e-8} m={4*size}
 Cw_outp outp vss {0.15f*cscale}
 Cw_outn outn vss {0.15f*cscale}
 * Each branch: phb(k-1) on top (opening edge, source already discharged: crisp turn-on),

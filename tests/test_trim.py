@@ -350,10 +350,10 @@ def test_decks_carry_every_device_but_the_dac_under_mismatch():
     check = trim.check_deck("slow", 0.665, OFFSETS, [64] * 4, [64, 60, 50, 58], tables[:, 64], "check.dat")
     _, sweep_offsets = mismatch.apply(sweep, 1)
     check_text, check_offsets = mismatch.apply(check, 1, nominal=trim.CHECK_NOMINAL)
-    # clkpre x4, one size-8 mux (32 stack and precharge devices, two clamps of 64 unit devices)
-    assert len(sweep_offsets) == 4 * 27 + 32 + 2 * 64
-    # clkpre x4, two size-4 muxes (clamps of 32 unit devices), outsw (two sides of 32 unit devices); the DAC nominal
-    assert len(check_offsets) == 4 * 27 + 2 * (32 + 2 * 32) + 2 * 32
+    # clkpre x4, one size-8 mux (32 stack and precharge devices, two clamps of 32 unit devices)
+    assert len(sweep_offsets) == 4 * 27 + 32 + 2 * 32
+    # clkpre x4, two size-4 muxes (clamps of 16 unit devices), outsw (two sides of 32 unit devices); the DAC nominal
+    assert len(check_offsets) == 4 * 27 + 2 * (32 + 2 * 16) + 2 * 32
     assert trim.CHECK_NOMINAL == ("idac",) and not any(".xdac" in p or p.startswith("xdac") for p in check_offsets)
     dac = check_text.split(".subckt idac ")[1].split(".ends idac")[0]
     assert "delvtrand" not in dac and "m=128" in dac
