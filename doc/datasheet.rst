@@ -78,8 +78,9 @@ Blocks
      - 0.66 kΩ trim resistor; outputs 110p/80n fins
    * - cmlmux4 x4
      - pseudo-differential 4:1, stacks phb(k-1)/ph(k)/data, precharge of the upper stack node
-     - 100 fins a size unit a device, 90 Ω x 4/size loads, an NMOS clamp from VDD on each output (128 fins a size
-       unit: holds the low level, so the outsw gates cross higher; mux edge 29.7 ps at slow); sizes 1/4/2/1
+     - 100 fins a size unit a device, 90 Ω x 4/size loads, an NMOS clamp from VDD on each output (4 unit devices of
+       32 fins a size unit: holds the low level, so the outsw gates cross higher; mux edge 29.7 ps at slow); sizes
+       1/4/2/1
    * - outsw x4
      - NMOS current-steering pair, side taps cross-wired
      - 200 fins a size unit
@@ -116,7 +117,7 @@ Block figures
      - slow_lowr
      - fast
      - run
-   * - launch swing, main 6 mA, settled levels of 8-bit runs, mVppd (limit >= 250 at slow corners; the driver rows from here to its power: driver bench on 1aa10ba)
+   * - launch swing, main 6 mA, settled levels of 8-bit runs, mVppd (limit >= 250 at slow corners; the driver rows from here to its power: driver bench on 310de2f)
      - 292.4
      - 320.1
      - 257.7

@@ -47,13 +47,13 @@ a8ad40c (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_l
 | model_agreement | lane.model_agreement_pct | ≤ 20% | all four | met: 1.19 / 1.34 / 6.64 / 8.76 % | model against schematic, same bits |
 | energy | lane.energy_pj_per_bit | ≤ 3.5 pJ/bit | tt | met: 0.824 | schematic |
 | energy_stretch (stretch) | lane.energy_pj_per_bit | ≤ 1.6 pJ/bit | tt | met: 0.824 | schematic |
-| launch_swing | driver.launch_swing_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 320.1 / 257.7 from the settled levels of runs of 8 equal bits (peak reading 338.6 / 265.3; driver bench of 1aa10ba) | schematic |
-| launch_swing_every_corner (stretch) | driver.launch_swing_mvppd | ≥ 250 mVppd | all four | met: tt 292.4, fast 266.2 (peak 310.9, 282.8; 1aa10ba) | schematic |
-| deemphasis_off | driver.deemphasis_off_db | ±0.5 dB | slow, slow_lowr | met: -0.10 / +0.04 (1aa10ba) | schematic |
-| deemphasis_max | driver.deemphasis_max_db | ≥ 12 dB | slow, slow_lowr | met: 16.99 / 17.65 (main 60, post1 31, post2 31, pre 0; 1aa10ba) | schematic |
-| launch_swing_worst_seed (own) | driver.launch_swing_worst_seed_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 314.1 / 252.3, worst of 5 seeds (seed 3), settled levels (1aa10ba) | schematic, mismatch |
-| deemphasis_off_tt_fast (own) | driver.deemphasis_off_db | ±0.5 dB | tt, fast | met on the driver bench of 1aa10ba: +0.42 / +0.41 dB (the mux's clamped low level; +0.81 / +0.70 in the CI run of a8ad40c; doc/design_review.rst R35) | schematic |
-| deemphasis_max_worst_seed (own) | driver.deemphasis_max_worst_seed_db | ≥ 12 dB | slow, slow_lowr | met: 15.71 / 16.18, worst of 5 seeds (seed 4; 1aa10ba) | schematic, mismatch |
+| launch_swing | driver.launch_swing_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 320.1 / 257.7 from the settled levels of runs of 8 equal bits (peak reading 338.6 / 265.3; driver bench of 310de2f) | schematic |
+| launch_swing_every_corner (stretch) | driver.launch_swing_mvppd | ≥ 250 mVppd | all four | met: tt 292.4, fast 266.2 (peak 310.9, 282.8; 310de2f) | schematic |
+| deemphasis_off | driver.deemphasis_off_db | ±0.5 dB | slow, slow_lowr | met: -0.10 / +0.04 (310de2f) | schematic |
+| deemphasis_max | driver.deemphasis_max_db | ≥ 12 dB | slow, slow_lowr | met: 16.99 / 17.65 (main 60, post1 31, post2 31, pre 0; 310de2f) | schematic |
+| launch_swing_worst_seed (own) | driver.launch_swing_worst_seed_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 314.1 / 252.2, worst of 5 seeds (seed 3), settled levels (310de2f) | schematic, mismatch |
+| deemphasis_off_tt_fast (own) | driver.deemphasis_off_db | ±0.5 dB | tt, fast | met on the driver bench of 310de2f: +0.42 / +0.41 dB (the mux's clamped low level; +0.81 / +0.70 in the CI run of a8ad40c; doc/design_review.rst R35) | schematic |
+| deemphasis_max_worst_seed (own) | driver.deemphasis_max_worst_seed_db | ≥ 12 dB | slow, slow_lowr | met: 15.71 / 16.18, worst of 5 seeds (seed 4; 310de2f) | schematic, mismatch |
 | ui_error_trimmed | trim.ui_error_trimmed_ps | ≤ 1.5 ps | all four | met: 0.713 / 1.007 / 0.897 / 0.686 ps, worst of every UI of both polarities (bit widths of 1010 and 0101, rise to rise, fall to fall), 5 seeds, 2 error sets; polarity average 0.472 / 0.601 / 0.359 / 0.357 | schematic, mismatch (the DAC nominal), logic's codes on the measured-pattern sense model |
 | trim_clock_error | trim.clock_spacing_error_ps | ≥ 4.9 ps | all four | met: 5.023 ps at each | bench clocks, measured at their crossings |
 | trim_untrimmed_error | trim.ui_error_untrimmed_ps | ≥ 4 ps | all four | met: 8.090 / 9.803 / 8.834 / 6.976 ps | schematic, mismatch |
@@ -72,7 +72,7 @@ a8ad40c (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_l
 | train_words_long | model.train_words_long | ≤ 20,000 | all four | met: 14,354 / 11,570 / 12,850 / 7,490 words | model, RTL in Icarus |
 | training_words_total (own) | model.training_words_total | ≤ 20,000 | all four | met: 19,350 / 16,566 / 17,846 / 12,486 words (trim 4,996 at each) | model, RTL in Icarus |
 | timing_margin (stretch) | model.timing_margin_ui | ≥ 0.3 UI | all four | met: 0.477 / 0.354 / 0.349 / 0.392 UI, the receiver's margin round the sampling instant (the peak-distortion centre) at 1e-12 on the long channel | model estimate: statistical eye, 1 mV + 0.5 ps rms, the trimmed UI error as dual-Dirac DJ |
-| eye_height_long_1e12 | model.eye_height_long_1e12_mv | ≥ 30 mV | slow, slow_lowr | met at slow (32.60 mV), missed at slow_lowr (26.94 mV), pending (model bench of 1aa10ba, the clamped mux; 35.71 / 29.995 before it, in the CI run of a8ad40c, after four recorded attempts; tt 45.00, fast 33.07 there: the stretch row's corners); read at the peak-distortion centre, kinder than a receiver's clock recovery, whose lock the bench prints beside and does not use yet (signoff/pending cdr_sampling_instant; at that lock slow read 8.5 mV) | model estimate: statistical eye |
+| eye_height_long_1e12 | model.eye_height_long_1e12_mv | ≥ 30 mV | slow, slow_lowr | met at slow (32.60 mV), missed at slow_lowr (26.94 mV), pending (model bench of 310de2f, the clamped mux; 35.71 / 29.995 before it, in the CI run of a8ad40c, after four recorded attempts; tt 45.00, fast 33.07 there: the stretch row's corners); read at the peak-distortion centre, kinder than a receiver's clock recovery, whose lock the bench prints beside and does not use yet (signoff/pending cdr_sampling_instant; at that lock slow read 8.5 mV) | model estimate: statistical eye |
 | logic_failures | logic.failures | ≤ 0 | once | met: 0 (one listed miss, below) | RTL in Icarus around the model |
 | logic_cases | logic.cases | ≥ 4 | once | met: 55 | RTL in Icarus around the model |
 | logic_reset_unknown | logic.reset_unknown_outputs | ≤ 0 | once | met: 0 of 22 outputs | RTL in Icarus |
