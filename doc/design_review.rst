@@ -479,7 +479,7 @@ the test or run that covers it. "not built yet" marks work of later parts of the
        slow_lowr / fast; its cost 1.6 mW at tt, and at slow_lowr a 244 mV mux swing, 1.6% in the OFF side and
        eye_height_long_1e12 26.9 mV (30.0 before; slow 32.6 against 35.7). Tries in the output stage and DAC and
        other clamps and loads did not hold the row (doc/design_notes.rst)
-     - ``driver`` bench at four corners, ``model`` at slow and slow_lowr, ``trim`` at slow (310de2f); project row
+     - ``driver`` bench at four corners, ``model`` and ``trim`` at slow and slow_lowr (310de2f); project row
        deemphasis_off_tt_fast (signoff/tx_slice.toml)
    * - R36
      - major
