@@ -78,8 +78,9 @@ Blocks
      - 0.66 kΩ trim resistor; outputs 110p/80n fins
    * - cmlmux4 x4
      - pseudo-differential 4:1, stacks phb(k-1)/ph(k)/data, precharge of the upper stack node
-     - 100 fins a size unit a device, 105 Ω x 4/size loads (the output pole sets the mux edge: 29.9 ps at slow);
-       sizes 1/4/2/1
+     - 100 fins a size unit a device, 90 Ω x 4/size loads, an NMOS clamp from VDD on each output (4 unit devices of
+       32 fins a size unit: holds the low level, so the outsw gates cross higher; mux edge 29.7 ps at slow); sizes
+       1/4/2/1
    * - outsw x4
      - NMOS current-steering pair, side taps cross-wired
      - 200 fins a size unit

@@ -47,13 +47,13 @@ a8ad40c (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_l
 | model_agreement | lane.model_agreement_pct | ≤ 20% | all four | met: 1.19 / 1.34 / 6.64 / 8.76 % | model against schematic, same bits |
 | energy | lane.energy_pj_per_bit | ≤ 3.5 pJ/bit | tt | met: 0.824 | schematic |
 | energy_stretch (stretch) | lane.energy_pj_per_bit | ≤ 1.6 pJ/bit | tt | met: 0.824 | schematic |
-| launch_swing | driver.launch_swing_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 323.9 / 260.7 from the settled levels of runs of 8 equal bits (peak reading 362.9 / 273.4) | schematic |
-| launch_swing_every_corner (stretch) | driver.launch_swing_mvppd | ≥ 250 mVppd | all four | met: tt 293.0, fast 266.5 (peak 328.2, 293.7) | schematic |
-| deemphasis_off | driver.deemphasis_off_db | ±0.5 dB | slow, slow_lowr | met: +0.21 / +0.19 | schematic |
-| deemphasis_max | driver.deemphasis_max_db | ≥ 12 dB | slow, slow_lowr | met: 16.94 / 17.90 (main 60, post1 31, post2 31, pre 0) | schematic |
-| launch_swing_worst_seed (own) | driver.launch_swing_worst_seed_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 317.9 / 255.2, worst of 5 seeds (seed 3), settled levels | schematic, mismatch |
-| deemphasis_off_tt_fast (own) | driver.deemphasis_off_db | ±0.5 dB | tt, fast | missed, pending: +0.81 / +0.70 dB (the tail's recharge after each mux crossing; doc/design_review.rst R35) | schematic |
-| deemphasis_max_worst_seed (own) | driver.deemphasis_max_worst_seed_db | ≥ 12 dB | slow, slow_lowr | met: 15.65 / 16.40, worst of 5 seeds (seed 4) | schematic, mismatch |
+| launch_swing | driver.launch_swing_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 320.1 / 257.7 from the settled levels of runs of 8 equal bits (peak reading 338.6 / 265.3; driver bench of 310de2f) | schematic |
+| launch_swing_every_corner (stretch) | driver.launch_swing_mvppd | ≥ 250 mVppd | all four | met: tt 292.4, fast 266.2 (peak 310.9, 282.8; 310de2f) | schematic |
+| deemphasis_off | driver.deemphasis_off_db | ±0.5 dB | slow, slow_lowr | met: -0.10 / +0.04 (310de2f) | schematic |
+| deemphasis_max | driver.deemphasis_max_db | ≥ 12 dB | slow, slow_lowr | met: 16.99 / 17.65 (main 60, post1 31, post2 31, pre 0; 310de2f) | schematic |
+| launch_swing_worst_seed (own) | driver.launch_swing_worst_seed_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 314.1 / 252.2, worst of 5 seeds (seed 3), settled levels (310de2f) | schematic, mismatch |
+| deemphasis_off_tt_fast (own) | driver.deemphasis_off_db | ±0.5 dB | tt, fast | met on the driver bench of 310de2f: +0.42 / +0.41 dB (the mux's clamped low level; +0.81 / +0.70 in the CI run of a8ad40c; doc/design_review.rst R35) | schematic |
+| deemphasis_max_worst_seed (own) | driver.deemphasis_max_worst_seed_db | ≥ 12 dB | slow, slow_lowr | met: 15.71 / 16.18, worst of 5 seeds (seed 4; 310de2f) | schematic, mismatch |
 | ui_error_trimmed | trim.ui_error_trimmed_ps | ≤ 1.5 ps | all four | met: 0.713 / 1.007 / 0.897 / 0.686 ps, worst of every UI of both polarities (bit widths of 1010 and 0101, rise to rise, fall to fall), 5 seeds, 2 error sets; polarity average 0.472 / 0.601 / 0.359 / 0.357 | schematic, mismatch (the DAC nominal), logic's codes on the measured-pattern sense model |
 | trim_clock_error | trim.clock_spacing_error_ps | ≥ 4.9 ps | all four | met: 5.023 ps at each | bench clocks, measured at their crossings |
 | trim_untrimmed_error | trim.ui_error_untrimmed_ps | ≥ 4 ps | all four | met: 8.090 / 9.803 / 8.834 / 6.976 ps | schematic, mismatch |
