@@ -31,21 +31,30 @@ def channels():
     return [(name, Path(path)) for name, _, path in pairs]
 
 
-def start_codes(name):
-    """The channel's start codes from MODEL_START_CODES (START_CODES if unset or not listed); garbled fails."""
-    text = os.environ.get("MODEL_START_CODES", "")
+def listed_for(variable, name, what):
+    """The channel's entry in the JSON map held by the environment variable, None if unset or not listed;
+    garbled JSON fails the case."""
+    text = os.environ.get(variable, "")
     if not text:
-        return dict(START_CODES)
+        return None
     try:
         listed = json.loads(text)
     except ValueError as exc:
-        raise AssertionError(f"MODEL_START_CODES is not JSON: {text!r}") from exc
+        raise AssertionError(f"{variable} is not JSON: {text!r}") from exc
     if not isinstance(listed, dict):
-        raise AssertionError(f"MODEL_START_CODES must map channels to codes, got {text!r}")
-    if name not in listed:
+        raise AssertionError(f"{variable} must map channels to {what}, got {text!r}")
+    if name in listed and listed[name] is None:
+        raise AssertionError(f"{variable} lists {name} with no {what}")
+    return listed.get(name)
+
+
+def start_codes(name):
+    """The channel's start codes from MODEL_START_CODES (START_CODES if unset or not listed); garbled fails."""
+    listed = listed_for("MODEL_START_CODES", name, "codes")
+    if listed is None:
         return dict(START_CODES)
     try:
-        return link.checked_codes(listed[name], ValueError)
+        return link.checked_codes(listed, ValueError)
     except ValueError as exc:
         raise AssertionError(f"MODEL_START_CODES for {name}: {exc}") from exc
 
@@ -53,18 +62,9 @@ def start_codes(name):
 def cdr_settings(name):
     """The channel's tracking CDR from MODEL_CDR ({phase, step, update_words}), or None if it is not listed;
     a garbled entry fails the case."""
-    text = os.environ.get("MODEL_CDR", "")
-    if not text:
+    entry = listed_for("MODEL_CDR", name, "settings")
+    if entry is None:
         return None
-    try:
-        listed = json.loads(text)
-    except ValueError as exc:
-        raise AssertionError(f"MODEL_CDR is not JSON: {text!r}") from exc
-    if not isinstance(listed, dict):
-        raise AssertionError(f"MODEL_CDR must map channels to settings, got {text!r}")
-    if name not in listed:
-        return None
-    entry = listed[name]
     keys = ("phase", "step", "update_words")
     if not isinstance(entry, dict) or set(entry) != set(keys) \
             or not all(isinstance(entry[k], int) and not isinstance(entry[k], bool) for k in keys):

@@ -346,6 +346,23 @@ def equalised_centre(model, channel, main=60, span_ui=0.5, step=2):
 
 # ---- word by word, for the logic ------------------------------------------------------------------------
 
+def _load_kernel_file(path, what, extra_keys):
+    """(path, arrays) of a saved kernel file or bank, every key present; a missing or unreadable file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"no {what} {path}")
+    try:
+        data = dict(np.load(path, allow_pickle=False))
+    except (OSError, ValueError) as exc:
+        raise ModelError(f"unreadable {what} {path}: {exc}") from exc
+    keys = ([f"family_{n}" for n in FAMILIES] + extra_keys + ["aggressors", "compression", "n_before"]
+            + [f"dac_{t}" for t in TAPS])
+    missing = [k for k in keys if k not in data]
+    if missing:
+        raise ModelError(f"{path} lacks {missing}")
+    return path, data
+
+
 @dataclass
 class Kernels:
     """Far-end kernels sampled at one instant, m = n + n_before: families[name] is [tap, slot, m] for each of
@@ -363,18 +380,7 @@ class Kernels:
 
     @classmethod
     def load(cls, path):
-        path = Path(path)
-        if not path.is_file():
-            raise ModelError(f"no kernel file {path}")
-        try:
-            data = dict(np.load(path, allow_pickle=False))
-        except (OSError, ValueError) as exc:
-            raise ModelError(f"unreadable kernel file {path}: {exc}") from exc
-        keys = ([f"family_{n}" for n in FAMILIES] + ["aggressors", "compression", "n_before"]
-                + [f"dac_{t}" for t in TAPS])
-        missing = [k for k in keys if k not in data]
-        if missing:
-            raise ModelError(f"{path} lacks {missing}")
+        path, data = _load_kernel_file(path, "kernel file", [])
         families = {n: data[f"family_{n}"] for n in FAMILIES}
         shape = families["pulses"].shape
         if len(shape) != 3 or shape[:2] != (len(TAPS), SLOTS):
@@ -421,18 +427,7 @@ class KernelBank:
 
     @classmethod
     def load(cls, path):
-        path = Path(path)
-        if not path.is_file():
-            raise ModelError(f"no kernel bank {path}")
-        try:
-            data = dict(np.load(path, allow_pickle=False))
-        except (OSError, ValueError) as exc:
-            raise ModelError(f"unreadable kernel bank {path}: {exc}") from exc
-        keys = ([f"family_{n}" for n in FAMILIES] + ["first", "aggressors", "compression", "n_before"]
-                + [f"dac_{t}" for t in TAPS])
-        missing = [k for k in keys if k not in data]
-        if missing:
-            raise ModelError(f"{path} lacks {missing}")
+        path, data = _load_kernel_file(path, "kernel bank", ["first"])
         families = {n: data[f"family_{n}"] for n in FAMILIES}
         shape = families["pulses"].shape
         if len(shape) != 4 or shape[0] < 1 or shape[1:3] != (len(TAPS), SLOTS):
