@@ -138,7 +138,10 @@ FAR_PROBES = ["v(rxp)", "v(rxn)"]
 
 def control(t_run, probes, output, digits=7, max_step=MAX_STEP):
     return (
-        ".option klu\n"   # KLU: about 30% faster than Sparse on this netlist
+        # KLU: about 30% faster than Sparse on this netlist; rshunt: 1 Gohm from every node to ground gives the
+        # muxes' and DACs' floating off-state nodes a DC path (the clamped mux's operating point at fast failed
+        # without it, as the driver and trim decks did)
+        ".option klu rshunt=1e9\n"
         # at tt against the default tolerances: same errors, eye +0.01 mV, 9% fewer Newton iterations
         ".option reltol=3e-3 vntol=1e-5\n"
         ".control\n"
