@@ -226,3 +226,4 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - deemphasis_off at tt and fast, the mux's low level (kept: cmlmux4 on 310de2f): probed on the driver bench's transient deck alone (scratch copies of 85591ac, the main tail, x and the gates' common mode written), the outsw gates' common mode fell from 0.445 V (median) to 0.406 V at each crossing at tt while the gates swung 436 mV from vdd: the gates crossed ~140 mV above their 0.26 V low level, a third of the swing, as the falling output (the stack pulling) is much faster than the rising one (the load), and the main tail fell 0.299 -> 0.141 V. Fix: an NMOS from vdd with its gate at vdd on each mux output (Nlim, 128 fins a size unit), which conducts as the output falls past vdd - Vt and so holds the low level near a clamp's Vgs below vdd where the stack is strong, with the loads at 90 ohm x 4/size (105) for a faster rising edge: at tt the gates' common mode falls only to 0.482 V (median 0.520), the tail to 0.200 V (median 0.305). Driver bench on 310de2f (``python3 benches/driver.py --corner C``), tt / slow / slow_lowr / fast: deemphasis_off +0.42 / -0.10 / +0.04 / +0.41 dB (+0.81 / +0.21 / +0.19 / +0.70 on a121b2f), launch swing 292.4 / 320.1 / 257.7 / 266.2 mVppd (worst seed 285.9 / 314.1 / 252.2 / 259.4), deemphasis_max 18.21 / 16.99 / 17.65 / 18.37 dB (worst seed 16.62 / 15.71 / 16.18 / 16.49), mux swing 302 / 251 / 244 / 325 mV, mux edge 22.5 / 29.7 / 23.4 / 17.9 ps (24.6 / 29.9 / 25.2 / 19.5), main pair OFF share 0.34 / 1.48 / 1.62 / 0.12%, driver power 15.48 / 11.95 / 12.08 / 20.26 mW; 207 / 189 / 169 / 589 CPU-s. The cost: 1.62 mW of driver power at tt (13.86 -> 15.48 mW, ~2.3 mA more from vdd: the clamps' current in the four muxes; about +0.08 pJ/bit on the lane's 0.824, the lane not run), the mux swing at slow_lowr (315 -> 244 mV) and with it the main pair's OFF share at the slow corners (0.60-0.80% in the CI run of 5ff20d3 -> 1.48 / 1.62%) and the model's compression at the pulse codes (0.17 -> 1.19%, slow_lowr); the model bench (``python3 benches/model.py --corner C`` on 310de2f) reads eye_height_long_1e12 32.60 mV at slow (35.71 on a121b2f; row met) and 26.94 at slow_lowr (29.995; the row stays missed, pending), codes 8/60/27/2 and 6/60/28/0, timing margin 0.319 / 0.364 UI; 229 / 180 CPU-s. At fixed codes on the slow_lowr blocks of both trees (85591ac against 1aa10ba's, whose nominal circuit is 310de2f's): 6/60/28/0 28.3 -> 26.9 mV, 8/60/29/2 28.3 -> 28.1, 5/60/27/3 26.8 -> 25.0; main's edge keeps its shape (0.93 of its settled level at 0.5 UI in both) but its settled transresistance falls 2% (22.1 -> 21.7 ohm, pad_dc_ohm 22.19 -> 21.88): the OFF side's share at the smaller gate swing, against aggressors whose FEXT does not fall with it. Left open: the slow_lowr eye wants the gates' swing back there, the dip wants it smaller at tt and fast. Steps on the way (the transient deck alone, scratch trees; deemphasis_off at tt unless named): a clamp gated from the opposite output (off on the side that falls until the other rises) at 105 ohm, 64 / 128 fins a unit: +0.66 / +0.65 dB, mux edge 20.3 / 19.6 ps, swing 366 / 335 mV, the gates' common mode at 0.424 V at its lowest with 128 (0.452 with the vdd-gated clamp at 64): the falling side keeps its speed and the crossing stays low; not kept. The vdd-gated clamp at 105 ohm, 64 fins: +0.555 (slow_lowr +0.13, launch 259.7 mVppd); 128: +0.493, fast +0.501, slow_lowr +0.087 (258.7 mVppd): on the row's edge. 128 at 140 ohm: +0.548, edge 31.5 ps (the slower rise lowers the crossing again); 128 at 105 ohm with the openers at 60 fins a unit: +0.491, edge 22.3 ps, boundary gap -1.2 ps (no gain); 128 at 105 ohm with Cx 2x (2.4 pF a unit): +0.392, fast +0.446, the DAC loop's worst margin at fast 57.4 / 56.3 / 70.2 deg (main / post1 / side; ``python3 benches/dac.py --corner fast --loop-only``, 106 CPU-s): Cx trims tt more than fast, and costs margin; 128 at 80 ohm: +0.355, slow_lowr -0.006 but launch 256.3 mVppd at a 234 mV mux swing, too near 250 for the worst seed (5-6 mV below the nominal there); 128 at 90 ohm with Cx 1.5x +0.376, at 85 ohm with Cx 1.5x +0.349 and fast +0.362, the slow corners not run: more margin at tt and fast, for slow_lowr's launch swing and eye and the DAC loop's margin; not kept.
 - output stage at the code cap (R37), no circuit fix (analysis and a sweep, nothing built): at the cap at slow the main ON switch and its DAC cascode share pad - x = 0.375 - 0.10 V against the two Vdsat's ~0.18 + ~0.14 V. A lower gate high level moves room from the cascode to the switch one for one (the tail follows the gate), a wider switch moves it back (the switch's own Vds - Vdsat stays pad - vdd + Vt whatever its width, the tail rises), and a wider cascode or switch adds the tail capacitance whose recharge is the note above: nothing short of ~15% less Vdsat on both, or a lower sum, keeps both saturated. The sum at slow (the outstage bench's op deck, scratch script, main 60, post1 then post2 raised; outsw and idac as 85591ac): main switch +17 / +4 / -10 / -34 / -47 mV at sums 160 / 170 / 182 / 202 / 213, main cascode +20 / +17 / +13 / +5 / -0.3 mV, post1's cascode +71 / +42 / +9 / 0 / -5 mV: the main switch is the first out, at ~172; every cascode stays saturated to ~202; post1's switch reads -1 / -4 / -9 mV at 160 / 170 / 182 (codes 20-31), and post2's below zero at any code (-75 mV at code 4, sum 186: a small current leaves its tail near the pad, as the 04ed8b3 note reads). So the main switch and every cascode stay saturated to a sum of 170 at slow, post1's switch within 4 mV of it there. ``make outstage CORNER=slow`` on 1aa10ba (53 CPU-s; outsw and idac unchanged): at the cap the main switch -46.9 mV, main cascode -0.3 mV, worst side cascode -5.2 mV, \|Zout\| 252 ohm at 1 GHz, as on 04ed8b3. The cap (logic) is not changed here.
 - cmlmux4's clamp, pulse-width distortion: with the clamp as one device a side (1aa10ba) the trim bench at slow (``python3 benches/trim.py --corner slow``, 775 CPU-s) read ui_error_trimmed 1.762 ps against 1.5 (1.208 in the CI run of 5ff20d3, 1.007 on a121b2f) and a pulse-width distortion of 1.593 ps (0.73), ones longer than zeros in four of five seeds; at fast 0.967 ps, range 10.48 ps, distortion 0.872 ps (0.22; 826 CPU-s); cause: the clamp's offset moves its side's low level one for one, where the stack's offsets, in triode under a load, moved it a fraction, so one 512-fin device's 10 mV (main) skews rising against falling edges, as outsw's single devices did; fix: unit devices whose offsets average. 8 of 16 fins a size unit (b3d1530): 1.016 ps and 0.848 ps at slow (1,351 CPU-s: 128 instances more a mux under mismatch), but the driver bench's DC deck found no operating point at tt and slow_lowr (state 2, gmin stepping failed on the mux nodes; the nominal transient is unchanged, m=N being one device line); 4 of 32 fins (310de2f): the DC deck solves at every corner in 6-8 s, the trim bench at slow reads ui_error_trimmed 1.017 ps, distortion 0.850 ps, range 22.99 ps, step max 0.4903 ps, untrimmed 9.81 ps, 0 trim fails (1,018 CPU-s), and the driver's and model's figures are 1aa10ba's (the worst seeds within 0.1 mVppd); at slow_lowr the trim bench reads 1.020 ps, distortion 0.83 ps (0.81 in the CI run of 5ff20d3), range 17.47 ps, untrimmed 8.80 ps, 0 trim fails (757 CPU-s); the trim bench at tt and fast not run on 310de2f, the lane and sense benches not run on the clamped mux.
+- lane at fast with the clamped mux (clean-clone CI run of 23ac96f, stopped by hand after it): the slice deck's transient operating point failed (dynamic and true gmin stepping and source stepping all failed, "timestep too small" at div5's clock node), so the lane at fast printed no figure; the lane at tt and slow had run on the merged tree beside it (tt 690 CPU-s before the clamp's merge, slow 784 CPU-s after it: 0 errors, eye 79.27 mV); cause: the clamps' added devices on nodes whose DC path runs only through off devices (the muxes' off stacks, the DACs' off bits), as the driver's DC deck and the trim decks had met before; fix: ``.option rshunt=1e9`` on the lane's decks as on theirs (1 Gohm from every node to ground): the same deck's ``op`` at fast converges in 16 CPU-s with dynamic gmin stepping and fails without it (the deck of that CI run, op alone, both variants side by side).

@@ -80,3 +80,26 @@ def test_datasheet_holds_every_generated_table():
     names = [m.group(1) for m in map(figures_table.BEGIN.match, text) if m]
     assert sorted(names) == sorted(figures_table.TABLES)
     assert text.count(figures_table.END) == len(figures_table.TABLES)
+
+
+def test_worst_corner_either_order_and_both_bounds():
+    low = {"min": 250}
+    assert figures_table.worst(low, {"slow": 260.7, "tt": 293.0})[:2] == ("slow", 260.7)
+    assert figures_table.worst(low, {"tt": 293.0, "slow": 260.7})[:2] == ("slow", 260.7)
+    band = {"min": -0.5, "max": 0.5}
+    corner, value, margin = figures_table.worst(band, {"tt": 0.42, "fast": -0.45})
+    assert (corner, value) == ("fast", -0.45) and margin == pytest.approx(0.05)
+    assert figures_table.worst({"max": 0.5}, {"tt": 0.81})[2] == pytest.approx(-0.31)   # a miss reads negative
+
+
+def test_results_table_reads_every_row_or_fails(tmp_path):
+    build = make_run(tmp_path, {("driver", "tt"): LOG})
+    run = figures_table.read_run(build)
+    with pytest.raises(figures_table.TableError, match="no lane.bit_errors"):
+        figures_table.results_table(run, figures_table.ROOT / "signoff/tx_slice.toml", set(), "results")
+
+
+def test_readme_holds_the_results_table():
+    text = (figures_table.ROOT / "README.md").read_text().splitlines()
+    assert sum(bool(figures_table.MD_BEGIN.match(l)) for l in text) == 1
+    assert text.count(figures_table.MD_END) == 1

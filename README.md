@@ -32,72 +32,26 @@ compliance with any standard is claimed.
 Every row of `signoff/tx_slice.limits.toml`, and the project's own rows of `signoff/tx_slice.toml`. Source:
 *schematic* = transistor netlists in ngspice (pre-layout, junction areas, 0.15 fF wire loads), *model* = the
 Python link model built from the corner's block simulations, *channel model* = the RLGC ladders. No figure
-comes from an extracted layout: ASAP7 has no analog layout in this project. Figures: the clean-clone CI run of
-a8ad40c (`signoff run signoff/tx_slice.toml`, below), corners tt / slow / slow_lowr / fast.
+comes from an extracted layout: ASAP7 has no analog layout in this project. Each row's worst corner and its
+margin to the limit (negative: missed), from the clean-clone CI run named on the table's first line; every figure
+at every corner: doc/datasheet.rst and doc/figures.rst, generated from the same run.
 
-| row | figure | limit | corners | result | source |
-|---|---|---|---|---|---|
-| prbs_typical | lane.bit_errors | ≤ 0 bits | tt | met: 0 | schematic, logic's codes |
-| prbs_typical_bits | lane.bits_compared | ≥ 400 | tt | met: 448 compared (620 simulated) | schematic |
-| prbs_every_corner | lane.bit_errors | ≤ 0 bits | all four | met: 0 at each | schematic, logic's codes |
-| prbs_every_corner_bits | lane.bits_compared | ≥ 400 | all four | met: 448 at each | schematic |
-| eye_height_long | lane.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 82.64 / 70.90 mV | schematic, logic's codes |
-| eye_width_long | lane.eye_width_ui | ≥ 0.5 UI | slow, slow_lowr | met: 0.595 / 0.676 UI | schematic, logic's codes |
-| eye_height_long_every_corner (stretch) | lane.eye_height_mv | ≥ 30 mV | all four | met: tt 72.88, fast 67.92 mV (widths 0.789, 0.551 UI) | schematic |
-| model_agreement | lane.model_agreement_pct | ≤ 20% | all four | met: 1.19 / 1.34 / 6.64 / 8.76 % | model against schematic, same bits |
-| energy | lane.energy_pj_per_bit | ≤ 3.5 pJ/bit | tt | met: 0.824 | schematic |
-| energy_stretch (stretch) | lane.energy_pj_per_bit | ≤ 1.6 pJ/bit | tt | met: 0.824 | schematic |
-| launch_swing | driver.launch_swing_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 320.1 / 257.7 from the settled levels of runs of 8 equal bits (peak reading 338.6 / 265.3; driver bench of 310de2f) | schematic |
-| launch_swing_every_corner (stretch) | driver.launch_swing_mvppd | ≥ 250 mVppd | all four | met: tt 292.4, fast 266.2 (peak 310.9, 282.8; 310de2f) | schematic |
-| deemphasis_off | driver.deemphasis_off_db | ±0.5 dB | slow, slow_lowr | met: -0.10 / +0.04 (310de2f) | schematic |
-| deemphasis_max | driver.deemphasis_max_db | ≥ 12 dB | slow, slow_lowr | met: 16.99 / 17.65 (main 60, post1 31, post2 31, pre 0; 310de2f) | schematic |
-| launch_swing_worst_seed (own) | driver.launch_swing_worst_seed_mvppd | ≥ 250 mVppd | slow, slow_lowr | met: 314.1 / 252.2, worst of 5 seeds (seed 3), settled levels (310de2f) | schematic, mismatch |
-| deemphasis_off_tt_fast (own) | driver.deemphasis_off_db | ±0.5 dB | tt, fast | met on the driver bench of 310de2f: +0.42 / +0.41 dB (the mux's clamped low level; +0.81 / +0.70 in the CI run of a8ad40c; doc/design_review.rst R35) | schematic |
-| deemphasis_max_worst_seed (own) | driver.deemphasis_max_worst_seed_db | ≥ 12 dB | slow, slow_lowr | met: 15.71 / 16.18, worst of 5 seeds (seed 4; 310de2f) | schematic, mismatch |
-| ui_error_trimmed | trim.ui_error_trimmed_ps | ≤ 1.5 ps | all four | met: 0.713 / 1.007 / 0.897 / 0.686 ps, worst of every UI of both polarities (bit widths of 1010 and 0101, rise to rise, fall to fall), 5 seeds, 2 error sets; polarity average 0.472 / 0.601 / 0.359 / 0.357 | schematic, mismatch (the DAC nominal), logic's codes on the measured-pattern sense model |
-| trim_clock_error | trim.clock_spacing_error_ps | ≥ 4.9 ps | all four | met: 5.023 ps at each | bench clocks, measured at their crossings |
-| trim_untrimmed_error | trim.ui_error_untrimmed_ps | ≥ 4 ps | all four | met: 8.090 / 9.803 / 8.834 / 6.976 ps | schematic, mismatch |
-| trim_range | trim.range_ps | ≥ 10 ps | all four | met: 16.57 / 23.05 / 17.47 / 10.53 ps, worst seed | schematic, mismatch |
-| trim_step | trim.step_max_ps | ≤ 0.5 ps | all four | met: 0.335 / 0.489 / 0.392 / 0.280 ps | schematic, mismatch |
-| trim_monotonic | trim.step_min_ps | ≥ 0 ps | all four | met: 0.247 / 0.303 / 0.243 / 0.086 ps | schematic, mismatch |
-| trim_seeds | trim.seeds | ≥ 5 | all four | met: 5 (seeds 1-5) | bench |
-| trim_fails | trim.trim_fail_runs | ≤ 0 runs | all four | met: 0 / 0 / 0 / 0 of 10 (ph0 trimmed against ph2) | RTL trim loop on the measured-pattern sense model |
-| sense_offset | sense.offset_mv | ≤ 2 mV | all four | met: 0.961 / 0.965 / 1.287 / 1.405 mV, worst of 5 seeds, after the worse of two 30 µs holds (from the flip, from an off-balance start) | schematic, mismatch |
-| sense_seeds | sense.seeds | ≥ 5 | all four | met: 5 (seeds 1-5) | bench |
-| sense_sensitivity | sense.sensitivity_mv_per_ps | ≥ 0.75 mV/ps | all four | missed at slow_lowr and fast, pending: 0.772 / 0.855 / 0.677 / 0.683 mV/ps through the output path into rcavg (the main tap alone swings 273-276 mVppd where R is 20% low); a termination trim, not adopted, read 0.796 / 0.824 / 0.772 / 0.763 on development runs with the 150 ohm mux (doc/design_notes.rst) | schematic (sense bench) |
-| wire2x_eye_height_long (stretch) | wire2x.eye_height_mv | ≥ 30 mV | slow, slow_lowr | met: 55.87 / 43.71 mV | model, wire loads of clkpre and cmlmux4 doubled |
-| wire2x_ui_error_trimmed (stretch) | wire2x.ui_error_trimmed_ps | ≤ 1.5 ps | slow | met: 1.198 ps over seeds 1-2, every UI of both polarities | schematic, mismatch (the DAC nominal), wire loads doubled |
-| eye_height_short | model.eye_height_short_mv | ≥ 100 mV | all four | met: 194.9 / 208.3 / 165.4 / 181.0 mV over 32,767 bits at the tracking CDR's lock | model |
-| train_words_short | model.train_words_short | ≤ 20,000 | all four | met: 5,778 / 6,386 / 6,914 / 7,682 words (the settle test and the CDR's acquisition included) | model, RTL in Icarus |
-| train_words_long | model.train_words_long | ≤ 20,000 | all four | met: 12,178 / 14,514 / 6,674 / 12,178 words | model, RTL in Icarus |
-| training_words_total (own) | model.training_words_total | ≤ 20,000 | all four | met: 17,174 / 19,510 / 11,910 / 17,174 words (trim 4,996 at each) | model, RTL in Icarus |
-| timing_margin (stretch) | model.timing_margin_ui | ≥ 0.3 UI | all four | met: 0.452 / 0.378 / 0.339 / 0.446 UI, the receiver's margin round the sampling instant (the tracking CDR's lock) at 1e-12 on the long channel | model estimate: statistical eye, 1 mV + 0.5 ps rms, the trimmed UI error as dual-Dirac DJ |
-| eye_height_long_1e12 | model.eye_height_long_1e12_mv | ≥ 30 mV | slow, slow_lowr | met at slow (39.50 mV), missed at slow_lowr (25.97 mV; 28.07 at the best phase) (tt 41.46, fast 36.38: the stretch row's corners); read at the lock of a bang-bang CDR that tracks inside the training run; at slow_lowr the sign-sign LMS balances at post1 25 at that instant, where the peak-distortion centre's codes read 30.06 mV (doc/design_notes.rst) | model estimate: statistical eye |
-| logic_failures | logic.failures | ≤ 0 | once | met: 0 (one listed miss, below) | RTL in Icarus around the model |
-| logic_cases | logic.cases | ≥ 4 | once | met: 55 | RTL in Icarus around the model |
-| logic_reset_unknown | logic.reset_unknown_outputs | ≤ 0 | once | met: 0 of 22 outputs | RTL in Icarus |
-| trim_clamp_case_*, trim_stop_case_* (own) | logic.trim_* | | once | met: no fail, 0.0354 / 0.34 ps (≤ 0.7), first sweep code 127 | RTL in Icarus around the sense model |
-| flow_route_violations | flow.route_violations | ≤ 0 | once | met: 0 (35.4 min on 2 threads in the CI run of a8ad40c) | routed layout of the logic (stock OpenROAD flow) |
-| flow_pins_off_edge (own) | flow.pins_off_edge | ≤ 0 pins | once | met: 0 of 168 | routed layout of the logic, pin floorplan flow/pins.tcl |
-| flow_period | flow.clock_period_ns | ≤ 1.0 ns | once | met: 1.0 | SDC as read by OpenSTA |
-| flow_derate | flow.derate_pct | ≥ 5% | once | met: 5 (early and late, cells and nets) | OpenSTA session |
-| flow_setup_slack_slow / _fast | flow.setup_slack_*_ns | ≥ 0 | once | met: +0.0021 / +0.2155 ns (7,839 cells with the LMS settle test; +0.0305 / +0.228 on 57d10c2 before it); -0.0022 ns at slow on 90a141c and -0.0047 in the run of dfa2dfd, both on the trim loop's code path | routed layout, extracted parasitics |
-| flow_hold_slack_slow / _fast | flow.hold_slack_*_ns | ≥ 0 | once | met: +0.0376 / +0.0153 ns | routed layout, extracted parasitics |
-| channel_short_loss | channel.short_loss_db | 4.75-5.25 dB | once | met: 5.05 | channel model |
-| channel_long_loss | channel.long_loss_db | 13.75-14.25 dB | once | met: 14.08 | channel model |
-| channel_fext_strongest / _weakest | channel.fext_*_db | -30.5 to -29.5 dB | once | met: -30.00 / -30.01 | channel model |
+<!-- table generated by dev/figures_table.py (results) from RUN; not edited by hand -->
+<!-- end of generated table -->
 
 **The lane runs the logic's codes.** At each corner the lane bench first builds that corner's model from its
 own block simulations and trains the RTL's ss_lms (Icarus, cocotb) on it for the long channel with both
-aggressors; the transistor lane then runs the settled codes (pre/main/post1/post2): tt 5/60/28/0, slow 6/60/28/2, slow_lowr 6/60/29/0, fast 2/60/27/1.
+aggressors; the transistor lane then runs the settled codes (pre/main/post1/post2; per corner in the datasheet's
+lane table).
 It also runs the RTL's trim loop on the corner's sense model, the calibration patterns' pad averages from a
 transistor run of the output path with nominal devices (`trim.nominal_patterns`), and sets each clkpre's code to
 what the loop settles on. The lane's bench clocks carry no spacing
 error; the trim bench shows the trim against 5 ps errors. The lane simulates 620 bits and compares 448: that shows the lane carries data at every corner and
 proves no error rate. Beside each 448-bit eye the lane prints the model's eye on the same bits, aggressor
 sequences and alignment (the victim's bit 0 found on its pad) and sampling rule, whence model_agreement,
-and the model's eye width at an estimated 1e-12 with 1 mV rms noise and 0.5 ps rms jitter assumed:
-0.556 / 0.492 / 0.480 / 0.507 UI against the 448-bit transistor widths above.
+and the model's eye width at an estimated 1e-12 with 1 mV rms noise and 0.5 ps rms jitter assumed (the
+datasheet's lane table), and the transistor eye at a bang-bang CDR's lock read on the far-end waveform beside
+the best phase's.
 The victim runs through its own ladders and pads in the lane's transient; each aggressor line enters the
 far-end breakout as a Thevenin source, twice its incident wave behind 50 Ω from one `.ac` of its line
 (`txslice/aggressor.py`; exact for a line ending in a matched lossless T line until a wave returns from its
@@ -114,15 +68,13 @@ compression and the DAC table, all from the corner's own runs, and the links' tr
 `.ac` (checked against a transient pulse within 0.14%). The far end samples where an edge-sampling bang-bang
 CDR stands (`model/cdr.py`): it tracks inside the one training run, one 1/64 UI step a word from its own edge
 votes on the codes in force, and the eyes, with the FEXT at its worst alignment over 16 offsets across a UI,
-are read at its lock at the run's end, the best phase beside (doc/design_review.rst R31, signoff/pending
-cdr_sampling_instant). The block decks take the lane's 20 ps bench clock edges. Its check against the transistor
+are read at its lock at the run's end, the best phase beside (doc/design_review.rst R31). The block decks take the lane's 20 ps bench clock edges. Its check against the transistor
 output path into the short link at slow (`python3 benches/model.py --corner slow --check`) misses the waveform
 by up to 21.4% of its peak (rms 7.7 mV) while the inner eye agrees within 2.3% (run on the gate-switched
 mirror DAC, not re-run on the present one; limits of the model: the datasheet). Its edges are
 taken with the side taps at half scale: a side tap's edge per amp depends on its code, and at full scale the
-model read 17.2% below the transistor lane at slow (doc/design_notes.rst). The long-channel eye over
-32,767 bits at the worst alignment reads 59.7 / 57.5 / 40.3 / 51.3 mV, and its 1e-12 margin estimate meets the 0.3 UI
-stretch row at every corner. A planted circuit slip (`tests/faults/dac_reference_unit.patch`: the DAC's
+model read 17.2% below the transistor lane at slow (doc/design_notes.rst). Its per-corner figures (the PRBS15 eye over 32,767 bits at the
+worst alignment, the statistical eye at 1e-12, the trained codes and words) are in the datasheet's model table. A planted circuit slip (`tests/faults/dac_reference_unit.patch`: the DAC's
 reference's fins, resistor and replica switch scaled with the DAC's unit, so main's and post1's LSBs fall to
 50 µA) must fail the model's eye_height_short: in the CI run of bb053fe it read 106.8 / 111.7 / 89.2 / 89.6 mV
 (two under the limit's 100; 209.2 / 192.1 / 177.5 / 189.5 without it), training still settling in 769-1,409
@@ -197,13 +149,10 @@ released first, `tests/faults/sense_release_order.patch`) must fail sense_offset
 span, at every corner.
 
 **Wire loads doubled** (`benches/wire2x.py`, `make wire2x`): every wire load (Cw_*) of clkpre and cmlmux4
-doubled, at slow and slow_lowr. The model rebuilt from block simulations with them trains the long channel to
-6/60/25/6 and 4/60/25/5 and reads an eye of 35.58 / 41.39 mV against 40.93 / 41.56 mV without the doubling
-(model bench, same run); clkpre's delay at code 64 moves from 97.6 to 103.8 ps at slow. At slow the trim bench
-with the doubled loads, seeds 1-2: trimmed UI error 1.033 ps (1.009 over seeds 1-5 without the doubling), trim
-range 18.96 ps against 23.08, largest step 0.394 ps against 0.492 (schematic): an off trim unit still loads the node through its
-bottom plate's wire load, 0.12 fF a 0.6 fF unit at 0.15 fF and 0.20 fF at 0.30, so each unit's step falls to
-~0.83 of itself. The data predrivers (tapalign's final flops)
+doubled, at slow and slow_lowr: the model rebuilt from block simulations with them, trained by the logic, and at
+slow the trim bench's seeds 1-2 with the doubled loads (figures: the datasheet's wire2x table). An off trim unit
+still loads the node through its bottom plate's wire load, 0.12 fF a 0.6 fF unit at 0.15 fF and 0.20 fF at 0.30,
+so each unit's step falls to ~0.83 of itself. The data predrivers (tapalign's final flops)
 are bench sources in the model's block decks and keep their loads.
 
 **The logic bench** (`benches/logic.py`, `make logic`) runs 55 cocotb cases: each module alone, then the
