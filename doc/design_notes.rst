@@ -227,3 +227,4 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - output stage at the code cap (R37), no circuit fix (analysis and a sweep, nothing built): at the cap at slow the main ON switch and its DAC cascode share pad - x = 0.375 - 0.10 V against the two Vdsat's ~0.18 + ~0.14 V. A lower gate high level moves room from the cascode to the switch one for one (the tail follows the gate), a wider switch moves it back (the switch's own Vds - Vdsat stays pad - vdd + Vt whatever its width, the tail rises), and a wider cascode or switch adds the tail capacitance whose recharge is the note above: nothing short of ~15% less Vdsat on both, or a lower sum, keeps both saturated. The sum at slow (the outstage bench's op deck, scratch script, main 60, post1 then post2 raised; outsw and idac as 85591ac): main switch +17 / +4 / -10 / -34 / -47 mV at sums 160 / 170 / 182 / 202 / 213, main cascode +20 / +17 / +13 / +5 / -0.3 mV, post1's cascode +71 / +42 / +9 / 0 / -5 mV: the main switch is the first out, at ~172; every cascode stays saturated to ~202; post1's switch reads -1 / -4 / -9 mV at 160 / 170 / 182 (codes 20-31), and post2's below zero at any code (-75 mV at code 4, sum 186: a small current leaves its tail near the pad, as the 04ed8b3 note reads). So the main switch and every cascode stay saturated to a sum of 170 at slow, post1's switch within 4 mV of it there. ``make outstage CORNER=slow`` on 1aa10ba (53 CPU-s; outsw and idac unchanged): at the cap the main switch -46.9 mV, main cascode -0.3 mV, worst side cascode -5.2 mV, \|Zout\| 252 ohm at 1 GHz, as on 04ed8b3. The cap (logic) is not changed here.
 - cmlmux4's clamp, pulse-width distortion: with the clamp as one device a side (1aa10ba) the trim bench at slow (``python3 benches/trim.py --corner slow``, 775 CPU-s) read ui_error_trimmed 1.762 ps against 1.5 (1.208 in the CI run of 5ff20d3, 1.007 on a121b2f) and a pulse-width distortion of 1.593 ps (0.73), ones longer than zeros in four of five seeds; at fast 0.967 ps, range 10.48 ps, distortion 0.872 ps (0.22; 826 CPU-s); cause: the clamp's offset moves its side's low level one for one, where the stack's offsets, in triode under a load, moved it a fraction, so one 512-fin device's 10 mV (main) skews rising against falling edges, as outsw's single devices did; fix: unit devices whose offsets average. 8 of 16 fins a size unit (b3d1530): 1.016 ps and 0.848 ps at slow (1,351 CPU-s: 128 instances more a mux under mismatch), but the driver bench's DC deck found no operating point at tt and slow_lowr (state 2, gmin stepping failed on the mux nodes; the nominal transient is unchanged, m=N being one device line); 4 of 32 fins (310de2f): the DC deck solves at every corner in 6-8 s, the trim bench at slow reads ui_error_trimmed 1.017 ps, distortion 0.850 ps, range 22.99 ps, step max 0.4903 ps, untrimmed 9.81 ps, 0 trim fails (1,018 CPU-s), and the driver's and model's figures are 1aa10ba's (the worst seeds within 0.1 mVppd); at slow_lowr the trim bench reads 1.020 ps, distortion 0.83 ps (0.81 in the CI run of 5ff20d3), range 17.47 ps, untrimmed 8.80 ps, 0 trim fails (757 CPU-s); the trim bench at tt and fast not run on 310de2f, the lane and sense benches not run on the clamped mux.
 - lane at fast with the clamped mux (clean-clone CI run of 23ac96f, stopped by hand after it): the slice deck's transient operating point failed (dynamic and true gmin stepping and source stepping all failed, "timestep too small" at div5's clock node), so the lane at fast printed no figure; the lane at tt and slow had run on the merged tree beside it (tt 690 CPU-s before the clamp's merge, slow 784 CPU-s after it: 0 errors, eye 79.27 mV); cause: the clamps' added devices on nodes whose DC path runs only through off devices (the muxes' off stacks, the DACs' off bits), as the driver's DC deck and the trim decks had met before; fix: ``.option rshunt=1e9`` on the lane's decks as on theirs (1 Gohm from every node to ground): the same deck's ``op`` at fast converges in 16 CPU-s with dynamic gmin stepping and fails without it (the deck of that CI run, op alone, both variants side by side).
+- CI of the clamped mux, the tracking CDR and the two-run lane (clean-clone run of 4c7198c, 8 cores): the trim bench at fast was stopped by its bench time-out (20 minutes of wall in signoff/tx_slice.toml) and printed no figure, so every trim row at fast failed; at tt / slow / slow_lowr it took 19.7 / 19.1 / 19.2 minutes of wall (1,416 / 1,338 / 1,356 CPU-s) beside the other benches, against 601 s wall and 1,039 CPU-s run alone at fast on c58550b (ui_error_trimmed 0.639 ps, range 10.53 ps, 0 trim fails); cause: the clamps' unit devices (128 instances more a mux under mismatch) raised the bench's CPU ~25%, and CI's load the rest; fix: the bench's time-out at 30 minutes, a hang guard and no figure's bound; not yet run through CI.
