@@ -288,7 +288,7 @@ Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time 
 | e48d8a2 (documents since 8dc3a45) | 8 cores, nothing else running | 56 min 40 s | 3,401 s | 292.6 CPU-min (17,286 s user, 272 s sys) | 0, `SIGNOFF OPEN tx_slice`: spec 47 of 49, the same two misses pending; faults 4 of 4 caught in 320 s; every figure as in 8dc3a45 |
 | a8ad40c (the LMS settle test, idac5 and the DAC loop's phase margin, cmlmux4 at 105 ohm, the CDR's lock printed, the lane-window eye) | 8 cores, a niced logic-bench run of the LMS fault beside it for its first ~45 minutes | 1 h 10 min 47 s | 4,248 s | 331.8 CPU-min (19,585 s user, 325 s sys) | 0, `SIGNOFF OPEN tx_slice`: spec 47 of 50, the three misses pending (sense_sensitivity, eye_height_long_1e12 at slow_lowr, deemphasis_off_tt_fast); faults 4 of 4 caught in 564 s |
 | 23ac96f (the clamped mux, the tracking CDR, the two-run lane, the driver's seeded operating points) | 8 cores, nothing else running | stopped by hand after ~60 min | | | would fail: the lane's transient operating point at fast failed (no rshunt on the lane decks; fixed in 4c7198c) |
-| 4c7198c (rshunt on the lane decks) | 8 cores, nothing else running | not read (the faults still running when written); spec 3,764 s | | | `ERROR spec 40 of 50`: the trim bench at fast stopped by its 20-minute time-out (19.1-19.7 min at the other corners under the run's load), so every trim row at fast failed; every other row met or pending (eye_height_long_1e12 at slow_lowr, sense_sensitivity); flow 33.1 min on 2 cores, 0 violations, slack as before; the time-out is 30 minutes since (c5faf7d), not yet run through CI |
+| 4c7198c (rshunt on the lane decks) | 8 cores, nothing else running | 1 h 15 min 19 s | 4,520 s | 354.7 CPU-min (20,930 s user, 351 s sys) | 1, `SIGNOFF FAIL tx_slice`, `ERROR spec 40 of 50`: the trim bench at fast stopped by its 20-minute time-out (19.1-19.7 min at the other corners under the run's load), so every trim row at fast failed; every other row met or pending (eye_height_long_1e12 at slow_lowr, sense_sensitivity); flow 33.1 min on 2 cores, 0 violations, slack as before; the time-out is 30 minutes since (c5faf7d), not yet run through CI |
 
 The table of results above is from the clean-clone CI run of 4c7198c, its trim bench at fast from a run alone
 (the table's first line says so). In that run the benches took a corner (tt / slow / slow_lowr / fast): the lane
