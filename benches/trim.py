@@ -40,6 +40,11 @@ SIMULATIONS_AT_ONCE = 2      # ngspice runs side by side, one thread each
 # code over 20 seeds), which the four phases share, and no phase's edge against another's; its 1,893 unit
 # instances each under its own offset made the bench 3.3x dearer (tt: 1,249 CPU-s); doc/design_notes.rst
 CHECK_NOMINAL = ("idac",)
+# the load mux's clamps sit on its own outputs (lp, ln), which drive nothing here: their offsets move no ph/phb
+# edge (sweep at tt, seed 1: every delay within 0.004 ps, range and steps within 0.001 ps of the clamps under
+# mismatch), and their 4 x size unit devices a side were 64 of the sweep deck's 204 instances (92 against 128
+# CPU-s); the load's stack devices, whose gates load ph and phb, keep their offsets
+LOAD_NOMINAL = ("xload.nlim_p", "xload.nlim_n")
 
 
 def corner_vdd(corner):
@@ -446,9 +451,9 @@ def least_spacing_error(spacing_errors_by_run):
 
 
 def simulate(deck, seed, workdir, name, waves, nominal=()):
-    """The deck under the seed's mismatch (but for the cells in nominal), run in its own folder; returns its
-    waveforms."""
-    text, _ = mismatch.apply(deck, seed, nominal=nominal)
+    """The deck under the seed's mismatch (but for the cells in nominal and the load mux's clamps), run in its
+    own folder; returns its waveforms."""
+    text, _ = mismatch.apply(deck, seed, nominal=nominal, nominal_devices=LOAD_NOMINAL)
     spice.run(text, workdir, name)
     t, w = spice.read_wrdata(Path(workdir) / f"{name}.dat", waves)
     (Path(workdir) / f"{name}.dat").unlink()     # a few MB a run; nothing reads it again
@@ -555,7 +560,7 @@ def main():
         print(f"trim: {exc}", file=sys.stderr)
         return 1
     print(f"# seeds {', '.join(map(str, SEEDS))}: delvtrand N(0, {1e3 * mismatch.SIGMA:g} mV) on every device of "
-          "the clkpre, muxes and outsw (the idac nominal, CHECK_NOMINAL); per seed one characterisation run (every "
+          "the clkpre, muxes and outsw (the idac and the load mux's clamps nominal); per seed one characterisation run (every "
           "phase's code stepped a frame) and one run of the six calibration patterns at the pads at two code "
           "settings (the sense model's bias and slope of each), the RTL trim loop in Icarus on that sense model, and "
           "per error set one check run at the pad (codes 64, then the logic's codes; data 1010 and 0101; the UI "

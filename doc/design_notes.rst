@@ -228,3 +228,5 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - cmlmux4's clamp, pulse-width distortion: with the clamp as one device a side (1aa10ba) the trim bench at slow (``python3 benches/trim.py --corner slow``, 775 CPU-s) read ui_error_trimmed 1.762 ps against 1.5 (1.208 in the CI run of 5ff20d3, 1.007 on a121b2f) and a pulse-width distortion of 1.593 ps (0.73), ones longer than zeros in four of five seeds; at fast 0.967 ps, range 10.48 ps, distortion 0.872 ps (0.22; 826 CPU-s); cause: the clamp's offset moves its side's low level one for one, where the stack's offsets, in triode under a load, moved it a fraction, so one 512-fin device's 10 mV (main) skews rising against falling edges, as outsw's single devices did; fix: unit devices whose offsets average. 8 of 16 fins a size unit (b3d1530): 1.016 ps and 0.848 ps at slow (1,351 CPU-s: 128 instances more a mux under mismatch), but the driver bench's DC deck found no operating point at tt and slow_lowr (state 2, gmin stepping failed on the mux nodes; the nominal transient is unchanged, m=N being one device line); 4 of 32 fins (310de2f): the DC deck solves at every corner in 6-8 s, the trim bench at slow reads ui_error_trimmed 1.017 ps, distortion 0.850 ps, range 22.99 ps, step max 0.4903 ps, untrimmed 9.81 ps, 0 trim fails (1,018 CPU-s), and the driver's and model's figures are 1aa10ba's (the worst seeds within 0.1 mVppd); at slow_lowr the trim bench reads 1.020 ps, distortion 0.83 ps (0.81 in the CI run of 5ff20d3), range 17.47 ps, untrimmed 8.80 ps, 0 trim fails (757 CPU-s); the trim bench at tt and fast not run on 310de2f, the lane and sense benches not run on the clamped mux.
 - lane at fast with the clamped mux (clean-clone CI run of 23ac96f, stopped by hand after it): the slice deck's transient operating point failed (dynamic and true gmin stepping and source stepping all failed, "timestep too small" at div5's clock node), so the lane at fast printed no figure; the lane at tt and slow had run on the merged tree beside it (tt 690 CPU-s before the clamp's merge, slow 784 CPU-s after it: 0 errors, eye 79.27 mV); cause: the clamps' added devices on nodes whose DC path runs only through off devices (the muxes' off stacks, the DACs' off bits), as the driver's DC deck and the trim decks had met before; fix: ``.option rshunt=1e9`` on the lane's decks as on theirs (1 Gohm from every node to ground): the same deck's ``op`` at fast converges in 16 CPU-s with dynamic gmin stepping and fails without it (the deck of that CI run, op alone, both variants side by side).
 - CI of the clamped mux, the tracking CDR and the two-run lane (clean-clone run of 4c7198c, 8 cores): the trim bench at fast was stopped by its bench time-out (20 minutes of wall in signoff/tx_slice.toml) and printed no figure, so every trim row at fast failed; at tt / slow / slow_lowr it took 19.7 / 19.1 / 19.2 minutes of wall (1,416 / 1,338 / 1,356 CPU-s) beside the other benches, against 601 s wall and 1,039 CPU-s run alone at fast on c58550b (ui_error_trimmed 0.639 ps, range 10.53 ps, 0 trim fails); cause: the clamps' unit devices (128 instances more a mux under mismatch) raised the bench's CPU ~25%, and CI's load the rest; fix: the bench's time-out at 30 minutes, a hang guard and no figure's bound; not yet run through CI.
+- trim bench CPU, the load mux's clamps: at tt (seed 1, each deck run alone, scratch script over benches/trim.py's decks) the sweep took 128.0 CPU-s for 13,963 time points (the 2 ps maximum step binds throughout), the pattern run 65.6 and a check 28.7; of the sweep deck's 204 device instances 64 were the size-8 load mux's clamps, expanded into their unit devices by the mismatch pass; cause: the clamps of the mux that stands for the lane's other loads on ph and phb carry their own offsets although they sit on that mux's own outputs, which drive nothing in the bench; fix: the load mux's clamps nominal (benches/trim.py LOAD_NOMINAL, txslice/mismatch.py apply(nominal_devices=)), its stack devices, whose gates load ph and phb, still under mismatch. Sweep at tt, seed 1: 91.9 CPU-s, every centre delay within 0.004 ps, range and steps within 0.001 ps (the load mux wholly nominal: 81.8 CPU-s but the centre delays 0.03-0.04 ps off, not taken). Whole bench at slow (``python3 benches/trim.py --corner slow``, alone): 865 CPU-s (647 to the characterisation), every figure within 0.01 ps of the clean-clone CI run of 4c7198c (ui_error_trimmed 1.016 against 1.017 ps, range 22.98 against 22.99, step_max 0.4903, untrimmed 9.813 against 9.812) and every seed's trimmed codes the same; still past the bench's 8 CPU-minutes.
+- faults, CPU: the DAC reference fault and the sense release-order fault reran the model bench and the sense bench at four corners (1,175 and 605 CPU-s in the clean-clone CI run of 4c7198c; the fault runs read eye_height_short 94.9 / 110.2 / 87.2 / 89.4 mV at tt / slow / slow_lowr / fast, and offset 3 mV at every corner); cause: a fault reruns its row at each of the row's corners; fix: each fault's row is a project row at tt alone on the locked row's figure and bound (signoff/tx_slice.toml eye_height_short_tt, sense_offset_tt), where the fault fails it with margin (94.9 against 100 mV, clean 179.8; 3 against 2 mV, clean 1.41). The LMS fault still reruns the logic bench (510 CPU-s alone: ``/usr/bin/time python3 benches/logic.py``, 4 min 4 s wall on 3 workers) and the pin fault the flow to pin placement, so the faults stay past their 10 CPU-minutes.

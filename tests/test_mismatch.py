@@ -211,3 +211,22 @@ def test_nominal_cells_keep_their_definition_and_draw_nothing():
 def test_nominal_cell_not_in_the_deck_fails():
     with pytest.raises(mismatch.MismatchError, match="nocell"):
         mismatch.apply(deck("x1 a b 0 pair"), 7, nominal=("nocell",))
+
+
+def test_nominal_devices_keep_their_line_and_draw_nothing():
+    body = "x1 a b 0 pair n=2\nx2 a b 0 pair\nN3 a b 0 0 nmos_lvt l=20n nfin=4 m=3"
+    text, offsets = mismatch.apply(deck(body), 7, nominal_devices=("x1.n1", "N3"))
+    assert set(offsets) == {"x1.n2", "x2.n1", "x2.n2"}               # x2.n1 keeps its offset: only x1's is kept
+    copy = text.split(".subckt pair__x1")[1].split(".ends")[0]
+    assert re.search(r"(?m)^N1 d g vss vss nmos_lvt l=20n nfin=\{n\}\s+; input$", copy)   # as written
+    assert "N3 a b 0 0 nmos_lvt l=20n nfin=4 m=3" in text and "N3_1" not in text        # m not expanded
+    # the other devices draw what they draw without the nominal ones
+    _, all_offsets = mismatch.apply(deck(body), 7)
+    assert all(offsets[p] == all_offsets[p] for p in offsets) and len(all_offsets) == 7   # N3 as three
+
+
+def test_nominal_device_not_in_the_deck_fails():
+    with pytest.raises(mismatch.MismatchError, match="x1.n9"):
+        mismatch.apply(deck("x1 a b 0 pair"), 7, nominal_devices=("x1.n9",))
+    with pytest.raises(mismatch.MismatchError, match="x1.r1"):          # a resistor is no device to keep
+        mismatch.apply(deck("x1 a b 0 pair"), 7, nominal_devices=("x1.r1",))

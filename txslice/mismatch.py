@@ -129,11 +129,17 @@ def _offset(seed, path, sigma):
     return float(np.random.default_rng([seed, zlib.crc32(path.encode())]).normal(0.0, sigma))
 
 
+def _is_device(line):
+    """A FinFET instance line of the kit's models."""
+    tokens = line.split()
+    return tokens[0][0] in "nNmM" and any(DEVICE_MODEL.match(t) for t in tokens[1:7])
+
+
 def _device_line(line, prefix, seed, sigma, offsets, params):
     """The device line with its delvtrand; with m=N, N lines name_1 .. name_N without m, one offset each."""
-    tokens = line.split()
-    if not (tokens[0][0] in "nNmM" and any(DEVICE_MODEL.match(t) for t in tokens[1:7])):
+    if not _is_device(line):
         return line
+    tokens = line.split()
     count = _multiplier(line, params)
     comment = ""
     if ";" in line:
@@ -154,7 +160,7 @@ def _device_line(line, prefix, seed, sigma, offsets, params):
     return "\n".join(out)
 
 
-def apply(deck, seed, sigma=SIGMA, nominal=()):
+def apply(deck, seed, sigma=SIGMA, nominal=(), nominal_devices=()):
     """The deck with each device instance under its own delvtrand, and {instance path: offset in V}.
 
     Each instance of a subcircuit becomes a copy of it named after its path (xdac_main -> idac__xdac_main),
@@ -162,7 +168,9 @@ def apply(deck, seed, sigma=SIGMA, nominal=()):
     with m=N (a number, or an {expression} of the cell's parameters as the instance sets them) becomes N lines
     name_1 .. name_N, each a physical device of the specification's model with its own 10 mV; an m that does not
     resolve to a positive integer raises. No m, or m=1, leaves the line as it is but for its delvtrand.
-    nominal: names of cells whose instances stay as written, with no offset (a name not in the deck raises)."""
+    nominal: names of cells whose instances stay as written, with no offset (a name not in the deck raises).
+    nominal_devices: flattened device paths (xload.nlim_p) whose lines stay as written, m and all, with no offset;
+    a path that names no device of the deck raises."""
     if not isinstance(seed, int) or isinstance(seed, bool) or seed < 0:
         raise MismatchError(f"seed must be a non-negative integer, not {seed!r}")
     top, subckts = _split(_expand_includes(_logical_lines(deck)))
@@ -171,6 +179,8 @@ def apply(deck, seed, sigma=SIGMA, nominal=()):
     if unknown:
         raise MismatchError(f"cells to keep nominal are not in the deck: {', '.join(unknown)}")
     offsets, copies = {}, []
+    keep_devices = {str(d).lower() for d in nominal_devices}
+    found_devices = set()
     # top-level .param values, for the m of top-level devices and the parameters of top-level instances
     top_params = {}
     for line in top:
@@ -194,6 +204,13 @@ def apply(deck, seed, sigma=SIGMA, nominal=()):
                 keep(sub)
         copies.append("\n".join([header] + body + [".ends " + name]))
 
+    def device(line, prefix, params):
+        path = prefix + line.split()[0].lower()
+        if path in keep_devices and _is_device(line):
+            found_devices.add(path)
+            return line
+        return _device_line(line, prefix, seed, sigma, offsets, params)
+
     def instantiate(tokens, prefix, context):
         name = _subckt_of(tokens).lower()
         if name not in subckts:
@@ -214,7 +231,7 @@ def apply(deck, seed, sigma=SIGMA, nominal=()):
             if t and t[0][0] in "xX":
                 lines.append(_retarget(line, instantiate(t, path + ".", params)))
             elif t and not t[0].startswith(("*", ".")):
-                lines.append(_device_line(line, f"{path}.", seed, sigma, offsets, params))
+                lines.append(device(line, f"{path}.", params))
             else:
                 lines.append(line)
         lines.append(".ends " + copy)
@@ -227,9 +244,12 @@ def apply(deck, seed, sigma=SIGMA, nominal=()):
         if t and t[0][0] in "xX":
             out.append(_retarget(line, instantiate(t, "", top_params)))
         elif t and not t[0].startswith(("*", ".")):
-            out.append(_device_line(line, "", seed, sigma, offsets, top_params))
+            out.append(device(line, "", top_params))
         else:
             out.append(line)
+    missing = sorted(keep_devices - found_devices)
+    if missing:
+        raise MismatchError(f"devices to keep nominal are not in the deck: {', '.join(missing)}")
     # subcircuit copies go before the first top-level line that is not a comment
     first = next((i for i, line in enumerate(out) if line.strip() and not line.lstrip().startswith("*")), len(out))
     text = "\n".join(out[:first] + [f"* mismatch: seed {seed}, sigma {sigma * 1e3:g} mV per device"] + copies
