@@ -42,7 +42,7 @@ class FarEnd:
         self.feedback_words = int(feedback_words)
         self.words = 0
         self.position = 0
-        self._last = np.zeros(2, dtype=int)      # d of the previous word's last two bits
+        self._last = [0, 0]                      # d of the previous word's last two bits
 
     def word(self, samples):
         """Decide one word of far-end samples (V, bit 0 first); returns a Feedback or None."""
@@ -51,18 +51,22 @@ class FarEnd:
         y = np.asarray(samples, dtype=float)
         if y.shape != (WORD_BITS,) or not np.all(np.isfinite(y)):
             raise FarEndError(f"a word is {WORD_BITS} finite samples, got shape {y.shape}")
-        d = (y > 0).astype(int)
-        err = np.empty(WORD_BITS, dtype=int)
-        for k in range(WORD_BITS):
-            err[k] = int(y[k] > self.target_v * (2 * d[k] - 1))
+        # Python floats and ints bit by bit: the same IEEE arithmetic as numpy scalars, a tenth of the time
+        samples = y.tolist()
+        d = [int(v > 0) for v in samples]
+        err = [0] * WORD_BITS
+        target, step = self.target_v, self.step_v
+        for k, v in enumerate(samples):
+            err[k] = int(v > target * (2 * d[k] - 1))
             # |y_k| above target moves it up: e_k == d_k exactly when |y_k| > target
-            self.target_v += self.step_v if err[k] == d[k] else -self.step_v
-        history = np.concatenate((self._last, d))      # history[k + 2] = d_k
-        self._last = d[-2:].copy()
+            target += step if err[k] == d[k] else -step
+        self.target_v = target
+        history = self._last + d                       # history[k + 2] = d_k
+        self._last = d[-2:]
         feedback = None
         if self.words % self.feedback_words == 0:
             k = self.position
-            feedback = Feedback(int(err[k]), int(d[k + 1]), int(d[k]), int(history[k + 1]), int(history[k]), k)
+            feedback = Feedback(err[k], d[k + 1], d[k], history[k + 1], history[k], k)
             self.position = (self.position + POSITION_STRIDE) % (WORD_BITS - 1)
         self.words += 1
         return feedback

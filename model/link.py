@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from numpy.lib.stride_tricks import sliding_window_view
 
 from txslice import measure
 
@@ -263,15 +264,18 @@ class Link:
         self._x = np.zeros(self._pad + n)                # launched victim symbol of each bit, A
         self._agg_x = [np.zeros(self._pad + n) for _ in self._agg_b]
         self._h_rev = self.h[::-1]
+        # row m of a window view is x[m : m + h.size]: views of the buffers, which word() fills in place
+        self._x_rows = sliding_window_view(self._x, self.h.size)
+        self._agg_rows = [sliding_window_view(agg_x, self.h.size) for agg_x in self._agg_x]
         self._agg_rev = [h_a[::-1] for h_a in self.h_aggressors]
         self.words_sent = 0
         self.max_words = max_words
 
     def _launch(self, b, first, last):
         # x_k = I_main b_k - I_pre b_(k+1) - I_post1 b_(k-1) - I_post2 b_(k-2), codes of bit k's word
-        k = np.arange(first, last)
-        i = self._currents[:, k]
-        return i[1] * b[k] - i[0] * b[k + 1] - i[2] * b[k - 1] - i[3] * b[k - 2]
+        i = self._currents[:, first:last]
+        return (i[1] * b[first:last] - i[0] * b[first + 1:last + 1] - i[2] * b[first - 1:last - 1]
+                - i[3] * b[first - 2:last - 2])
 
     def word(self, bits, codes):
         """Far-end samples (V) of one word's time; bits are the 20 bits launched now, bit 0 first."""
@@ -295,8 +299,10 @@ class Link:
         # y_k = sum_n h(n) x_(k-n) for k = start - latency .. + 19: needs x up to k + n_before = last - 1
         k0 = start - self.latency_bits
         n_after = self.h.size - 1 - self.channel.n_before
-        idx = np.arange(k0 - n_after, k0 - n_after + WORD_BITS)[:, None] + np.arange(self.h.size)[None, :]
-        y = self._x[idx] @ self._h_rev
-        for agg_x, h_rev in zip(self._agg_x, self._agg_rev):
-            y = y + agg_x[idx] @ h_rev
+        # rows x[k0 - n_after + j : + h.size] for j = 0..19, copied whole from the window view (the same matrix
+        # and product as an index gather, without building the index)
+        rows = slice(k0 - n_after, k0 - n_after + WORD_BITS)
+        y = np.ascontiguousarray(self._x_rows[rows]) @ self._h_rev
+        for agg_rows, h_rev in zip(self._agg_rows, self._agg_rev):
+            y = y + np.ascontiguousarray(agg_rows[rows]) @ h_rev
         return y
