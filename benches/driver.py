@@ -28,12 +28,11 @@ SEEDS = (1, 2, 3, 4, 5)      # mismatch seeds: delvtrand per device instance, mi
 CURSOR = {"pre": 1, "main": 0, "post1": -1, "post2": -2}  # tap carries b[n + CURSOR]
 TRIM = 64                    # mission trim code of every phase: t6 high, others low
 
-# launch: side taps off. Max de-emphasis at the logic's code cap (163): both post-cursors equal (post1 alone
-# reaches only ~9.5 dB), pre off (it lowers transition and steady levels alike), and the steady level near
-# the old 0/60/31/31 setting's (2 main - 2 post1 - post2: 25 units against 27), the rest to the transition;
-# the ratio has no bound short of the steady level's sign flip (doc/design_notes.rst)
+# launch: side taps off. Max de-emphasis: main held at the launch code, both post-cursors at full scale
+# (post1 alone reaches only ~9.5 dB), pre off (it lowers transition and steady levels alike); 213, the logic's
+# code cap (at a cap of 170, 0/49/24/24: doc/design_notes.rst)
 LAUNCH_CODES = {"pre": 0, "main": 60, "post1": 0, "post2": 0}
-DEEMPH_CODES = {"pre": 0, "main": 47, "post1": 23, "post2": 23}
+DEEMPH_CODES = {"pre": 0, "main": 60, "post1": 31, "post2": 31}
 
 # runs of 1 to 8 bits of both polarities; 8 bits of warm-up before it are not measured
 WARMUP = [0, 1, 0, 0, 1, 1, 0, 0]

@@ -31,8 +31,8 @@ TAPS = (("pre", 1, 1, 5, 1, -1, 30),
 SWING_CODES = {"pre": 0, "main": 60, "post1": 0, "post2": 0}
 ENERGY_CODES = {name: code for name, _, _, _, _, _, code in TAPS}
 # output impedance: every tap at full scale into one pad (12.5 mA, the pad's lowest level), and at the driver
-# bench's max de-emphasis codes (0/47/23/23: 8.15 mA), which sit on the logic's code cap (rtl CODE_CAP, 163);
-# at each, the headroom (Vds - Vdsat) of the ON switches and the DAC cascodes
+# bench's max de-emphasis codes (main 60, post1 and post2 31, pre 0: 10.65 mA), which sit on the logic's code
+# cap (rtl CODE_CAP, 213); at each, the headroom (Vds - Vdsat) of the ON switches and the DAC cascodes
 ZOUT_CODES = {"full": {"pre": 31, "main": 63, "post1": 31, "post2": 31},
               "deemph": driver.DEEMPH_CODES}
 AT_CAP = ("deemph",)

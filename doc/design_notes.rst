@@ -221,6 +221,7 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - lane bench, time no compared bit needs: each corner's last 5.86 ns (the link's delay) ran the whole slice only to carry the last compared bits through the linear link; fix: two runs. The slice run (slice, link and both aggressors) stops 5.5 ns before t_stop and records the pads; the link run (the same link, far end and aggressor sources, the pads held at the slice run's record by B sources) runs to t_stop and gives the far end. Beyond the pads it is the same network with the same sources, so up to t_stop it gives the same far end as one run, as long as the record is cut less than the link's first arrival before the end: on a 7.5 ns test deck (tests/test_lane_split.py) a record cut 5.0 to 5.7 ns before the end moved the far end by 0.01 uV, 5.8 ns by 126 uV, 6.5 ns by over 5 mV. The pad record of the 85591ac tt run above cut 5.5 ns before its end, through the link run: the far end the same to 0.0001 mV, eye 72.875 mV and width 0.7887 UI as the whole run's, 34 CPU-s for the link run. The energy is read over the slice run (1.1-26.6 ns against 1.1-32.1 ns: 0.8232 against 0.8237 pJ/bit on that record).
 - lane bench, the slice run's step: the step's eye loss noted above (1.5 ps -0.96 mV, 2 ps -3.84 mV) is the link's: on the pads of a 3 ns tt trial at 1.2 ps, a link run at 2 ps moved the far end by up to 4.03 mV and at 0.6 ps by up to 1.59 mV against 1.2 ps (the ladder's trapezoidal dispersion), while under a link run at 1.2 ps the slice at 2 ps moved it by at most 0.50 mV (its far end ~0.5% smaller) and at 2.4 ps by 0.84 mV, with 5,514 and 4,735 Newton iterations against 7,836 (1,510 and 1,260 time points against 2,509). Fix: the slice run at a 2.4 ps maximum step, the link run at 1.2 ps. Like for like at tt (``make lane CORNER=tt``, the same codes 5/60/28/0 and trim codes 64 x 4 in every run), one run at 1.2 ps on 85591ac / the two runs with the slice at 2 ps (4dcbfa6) / at 2.4 ps (bf16969): 0 errors over 448 of 620 bits in each, eye 72.88 / 72.90 / 72.95 mV, width 0.789 / 0.788 / 0.787 UI, energy 0.8237 / 0.8234 / 0.8235 pJ/bit, model_agreement 1.19 / 1.22 / 1.29%, pad_bit0 0.6326 / 0.6327 / 0.6328 ns; the far end moved by up to 0.54 / 0.88 mV (0.24 / 0.40 mV rms) over the compared window against the one run; Newton iterations 84,813 / 49,773 / 42,804 in the slice (26,759 / 13,310 / 11,094 time points), plus 53,516 in the link run (26-41 s); the bench 1,430 / 882 / 832 CPU-s, of which the model and training, the same work in each, 181 / 153 / 197 (the machine's load moves a figure by ~15%). At 2 ps fast read 927 CPU-s (144 the model), 0 errors, eye 67.70 mV (67.92 in the CI run of a8ad40c on the same codes 2/60/27/1), width 0.554 UI (0.551), model_agreement 9.12% (8.76); slow 849 CPU-s (175), 0 errors, eye 82.45 mV (82.64), width 0.597 UI (0.595), model_agreement 1.56% (1.34), codes 6/60/28/2 as in that run; hence 2.4 ps. At 2.4 ps (``python3 benches/lane.py --corner C`` on bf16969, the same codes as that CI run, trim codes 64 x 4), against the CI run of a8ad40c: slow 884 CPU-s (188 the model), 0 errors, eye 82.31 mV (82.64), width 0.598 UI (0.595), model_agreement 1.29% (1.34), energy 0.6796 pJ/bit, 39,377 slice iterations after a 3,396-iteration operating point; fast 834 CPU-s (159), 0 errors, eye 67.59 mV (67.92), width 0.557 UI (0.551), model_agreement 8.41% (8.76), 45,070 slice iterations; slow_lowr 804 CPU-s (201), 0 errors, eye 70.83 mV (70.90), width 0.675 UI (0.676), model_agreement 6.55% (6.64). A 1.6 ps slice run at tt was stopped unfinished to keep to two cores.
 - code cap 170 (design review R37: at 213 the main ON switch and cascode at slow sit in triode; the trial is commit 7b765f5, run on this machine with other benches beside): CODE_CAP 170 in tx_regs and ss_lms, the benches reading it from the RTL (txslice.slice.code_cap). Logic bench (``python3 benches/logic.py --only lms_cases top_cases --workers 1``, lms_cases again with starts inside the cap): 27 cases, 8 fail at the new cap: on the long channel the loop holds main at 60 and the side taps at the cap, below their balance, and does not settle in 30,000 words (9/60/20/1, sum 170, model eye 43.1 mV against 67.1 at the best codes; 4 of 6 feedback phases; from 31/60/4/11 too); post1_at_rail_steps_main, post1 held at 24 (31 at main 60 needs 182), so main never steps; the cap-hungry channel settles at 9/60/13/15 with a closed model eye (-31.0 mV, 44.4 at the best codes); the lane's hand-set 10/60/29/2 (sum 190) is refused; the whole sequence takes 20,288 training words on the long channel. training_into_the_code_cap reads the new cap's answer, 12/60/12/12 (sum 168). Model bench, 170 against 213 (``make model CORNER=slow`` / ``slow_lowr``; 213 on 9fc293a, the same machine): long channel not settled (30,000 words) against settled after 11,570 / 12,850, codes 0/60/24/0 and 1/60/24/1 against 6/60/28/2 and 6/60/29/0, eye_height_long_mv 32.10 / 32.03 against 58.36 / 43.87, eye_height_long_1e12_mv 14.38 / 13.72 against 35.85 / 29.98, timing_margin_ui 0.242 / 0.270 against 0.384 / 0.348, training_words_total 34,996 against 16,566 / 17,846; the short channel unchanged (4/60/8/4, 212.6 mV at slow). Eyes at fixed codes (scratch, the slow run's blocks, corner.channel_eye and stateye.channel_eye; it reads the bench's own 35.85 and 14.38 mV at their codes): every setting at main 60 inside 170 tried reads 13.3-17.5 mV at 1e-12 (4/60/21/4, 6/60/20/4, 2/60/22/4, 4/60/22/2), while the trained codes scaled into the cap with main read 33.04 mV (6/55/26/2, PRBS eye 53.0 mV), 35.35 (6/54/27/2, 46.8) and 30.02 (5/56/25/3, 52.8). Driver bench (``make driver CORNER=slow`` / ``slow_lowr``): inside 170 main 60 leaves 7.7 dB and post1 and post2 at 31 need main 38, whose steady level is of the wrong sign; the ratio has no bound short of that, so the bench's codes hold the old steady current (2 main - 2 post1 - post2: 26 against 27 units) with post1 = post2: 0/49/24/24. deemphasis_max 15.98 / 16.55 dB against 16.94 / 17.90 at 0/60/31/31, worst seed 14.94 / 15.33 against 15.65 / 16.40 (seed 4), launch swing 323.9 / 260.7 mVppd either way (worst seed 317.9 / 255.2). Outstage bench at slow (``make outstage CORNER=slow``): at 0/49/24/24 the main switch reads -4.7 mV, the main cascode +44.8 mV and every cascode as much, \|Zout\| 673 ohm at 1 GHz; at 2/60/21/6 (main 60 on the cap) the main switch +4.3 mV, every cascode +17.2 mV or more, the pre switch at code 2 -72.7 mV, 622 ohm; at 213 (0/60/31/31, 9fc293a) -46.9 / -0.3 mV, side cascodes -5.2 mV, 252 ohm. Cause: at main 60 the long channel needs post1 near 28, past what 170 leaves, and the loop gives up main only at post1's rail; at 170 the main switch still sits within 5 mV of triode, as pad >= gate high - Vt says, whatever the split. Not adopted: the cap stays 213; the flow was not run (the eye row missed at slow). A lower cap needs a loop that lowers main at the cap (the scaled codes meet 30 mV at slow in the model) and the lane's codes inside it.
+- code cap 163 with main stepping down at the cap (design review R37; the trial is commit 22b1bea, run on this machine with other benches beside): ss_lms gives up one main step (not below main_min) in an update whose up-steps the cap drops (decided from the votes alone; the cap's compare picks the main code as it picks the side codes), such a push sets a rail bit only with main at main_min, and the settle test's probe above takes the room it needs under the cap from main (main down by half the units past the cap's own room, not below main_min, back with the tap): a balance on the cap leaves a tap near 0 (post2 at 0-4) neither side free, and the test then never passes; CODE_CAP 163 in tx_regs and ss_lms. The cap: the highest at which the outstage bench's op deck at slow keeps every ON switch and cascode saturated at the driver bench's max de-emphasis on the cap (post1 = post2, pre 0, the steady level 2 main - 2 post1 - post2 near 0/60/31/31's 27 units; scratch sweep of that deck, main switch / worst side switch): +5.8 / +3.1 mV at 0/47/22/22 (160), +4.3 / +0.6 at 0/48/22/22 (162), +2.1 / +1.2 at 0/47/23/23 (163), -0.0 / +1.8 at 0/46/24/24 and +0.9 / -0.0 at 0/47/23/24 (164), +0.5 / -1.3 at 0/48/23/23 (165), -4.7 / -5.6 at 0/49/24/24 (170), every cascode +49 mV or more; at the long channel's shape on 163 (7/52/25/2) the main switch +6.5 mV, the pre and post2 switches at their small codes -39.5 / -67.2 mV (below zero at any sum, as above). ``make outstage CORNER=slow`` on 22b1bea: at 0/47/23/23 main switch +2.1 mV, main cascode +51.9 mV, worst switch +1.2 mV, worst cascode +51.9 mV, \|Zout\| 755 ohm at 1 GHz. Model bench (``python3 benches/model.py --corner slow`` / ``--corner slow_lowr``, 22b1bea's RTL): the long channel settled after 7,554 / 6,674 words at 7/53/22/4 and 7/55/22/2, training_words_total 12,550 / 13,974, eye_height_long_1e12_mv 26.58 / 17.54 against 30 (34.59 / 22.56 at 213 on c58550b), timing_margin_long_ui 0.325 / 0.261, eye_height_long_mv 43.80 / 31.33; the short channel 3/60/10/4 at slow; 237 / 275 CPU-s. Cause: the taps do not keep their ratios on the cap. post1, two units a step, climbs only as main yields one step per capped update while pre and post2 take the room a unit at a time (the slow training trace: post1 18 at main 60 on the cap, then 22 at main 53, pre 4 -> 7, post2 2 -> 4), and the balance at post1 / main 0.42 (28/60 = 0.47 at 213) passes the settle test: post1's correlation at slow (0.07 a sample a LSB) lets the centre leg pass it ~3 LSB low. Fixed codes on the slow run's blocks (scratch, stateye.channel_eye at the peak-distortion centre; it reads the trained codes 27.54 mV against the bench's 26.58 at the CDR's lock): 5/53/25/2 31.86, 6/52/25/2 31.66, 5/52/25/3 31.23, 6/53/24/3 30.88, 6/51/26/2 29.57, 7/50/27/2 24.84 mV, so even at the taps' ratios 163 leaves 1-2 mV over 30 at slow, and the split on the cap moves the eye by 7 mV. Logic bench (``python3 benches/logic.py --workers 2`` on 22b1bea, 315 s): 56 cases, 2 failures, 1 listed miss; long_channel_trained_eye 15/51/21/0 at 54.5 mV against 58.0 at the best codes at main 51 (6.0% below, bound 5%: post2 at 0 costs more at main 51 than at 60), flipped_signs_20_percent settled at 11/54/22/0 and 10/54/22/1 (main 54, the taps squeezed on the cap) at 54.2 / 55.1 mV against 61.6 at main 54's best codes, which lie past the cap; the cap's cases passed at the new cap's answers (training_into_the_code_cap 20/40/20/20, main at main_min, rail 111; a new case, main_steps_down_at_the_code_cap: first main step at post1 18, settled 15/51/21/0; post1_at_rail_steps_main with the post-cursor gain 1.8, since at 1.4 the cap now holds post1 below its rail; cap_hungry_channel_trains_at_the_cap 19/44/15/22, 32.1 against 31.0 mV), top_cases.training_long_channel 16,831 words. At a cap of 160 (scratch tree) long_channel_trained_eye, every_feedback_phase_trains and flipped_signs_20_percent passed (13/50/21/1, 56.4 against 57.5 mV), but a lower cap only lowers the model's eye. Not adopted: the cap stays 213 and the loop as before; the driver bench and the flow were not run on it. Next: a loop that trades main for the taps in proportion on the cap (or a settle test that reads the taps' summed pull there); 163 is the highest cap the headroom allows, so the eye at slow has ~1.5 mV to give at best.
 - model, a CDR that tracks inside the one training run (kept; the next step the note on training at the CDR's instant named): the far end's data samples are taken at the CDR's phase and its edge samples half a UI later, word by word on the codes in force, from a bank of far-end kernels at every grid index from half a UI before the main pulse's far-end peak to a UI after it (corner.KernelBank; the aggressors at the peak-distortion centre's worst launch offsets); the error signs the RTL's ss_lms adapts on come from those data samples. Rule (model/cdr.py TrackingCdr): an Alexander detector on the far end's own decisions, each transition d_k != d_k+1 voting b_k sign(v_edge) with 1 mV rms Gaussian noise on the edge sample (the last bit of a word voted with the next word's first), the word's votes summed, and the phase moved one grid step (1/64 UI, 0.78 ps: a 64-step phase interpolator) later on a positive sum, earlier on a negative, held at zero: a first-order bang-bang loop updated once a word (1 ns), slewing up to 780 ppm. It starts at the main pulse's far-end peak with the start codes and acquires inside the run (its words are the link's; one run, no second pass). The eyes (PRBS15, statistical, timing_margin round the instant, the lane-window eye) are read at its lock at the run's end, the mean phase over the last 512 words rounded to the grid, the best-phase heights beside; the bench also prints the bang-bang lock with the trained codes held on the slot-averaged linear pulses (cdr_static_lock_from_instant_ui_*: +0.011 to +0.026 UI, the crosstalk and compression the tracking loop sees and that lock leaves out). What holds the instant while the taps adapt: the CDR's loop far faster than the LMS's, as a receiver's is (it tracks its reference offset and wander; the LMS moves a code at most 1 LSB a 32-word window), so the instant is at every moment the edge lock of the codes in force and the joint fixed point is reached continuously. Shown on the block runs of the model bench at slow and slow_lowr (``python3 dev/cdr_tracking.py --corner C --loop 1,1 --loop 1,4 --loop 1,64 --loop 1,256``, long channel; step 1, an update every 1 / 4 / 64 / 256 words): slow 14,514 / 14,514 / 13,730 / 12,434 words, 8/60/29/0, 9/60/28/0, 10/60/28/0, 8/60/29/0, the instant -0.117 / -0.107 / -0.102 / -0.117 UI from the main pulse's peak, eye_height_long_1e12 39.50 / 36.77 / 38.19 / 37.23 mV; slow_lowr 6,674 / 6,674 / 7,650 / 7,522 words, 8/60/25/4, 8/60/25/3, 8/60/25/4, 9/60/26/3, -0.088 / -0.087 / -0.086 / -0.086 UI, 25.97 / 26.04 / 27.39 / 28.89 mV. The loop's rate moves the instant by 0.015 UI at slow and 0.002 at slow_lowr: on the present circuits the fixed point is unique (the lock-and-retrain spread above, pre 8 to 23 at slow on 78d64de, does not recur), and at slow_lowr training with the CDR frozen from the start codes at -6 / -4 / -2 grid steps from the peak (scratch, corner._train_pass on the bank) gives codes whose own lock sits +0.010 / -0.019 / -0.033 UI from that instant: a single crossing near -5.4 steps, where tracking ends (-5.6). Not taken: a loop slower than the LMS (one step in 256 words tracks 3 ppm, which no receiver can run in mission mode, and the settle test can pass while the instant still moves); a fixed phase offset between the data sampler and the lock (the LMS re-centres the pulse behind it: at slow_lowr, a scratch edit of the case with the data sampler 2 or 4 grid steps before the lock moved the instant 0.037 / 0.082 UI earlier and read 24.41 / 21.63 mV, 2 steps after it 0.045 UI later and 24.87 mV); pre frozen until lock (an RTL change, and nothing here for it to fix). Model bench on aec4182 (``make model CORNER=C``), tt / slow / slow_lowr / fast, against the peak-distortion centre on 85591ac: training_words_total 17,174 / 19,510 / 11,910 / 17,174 (at the centre 16,566 at slow on 85591ac, 16,582 at tt on 4ea0fa0), train_words_short 5,778 / 6,386 / 6,914 / 7,682, train_words_long 12,178 / 14,514 / 6,674 / 12,178 (trim 4,996 each); long codes 5/60/26/2, 8/60/29/0, 8/60/25/4, 5/60/26/4, short 2/60/8/4, 2/60/10/4, 1/60/10/4, 1/60/9/3; the long channel's instant -0.087 / -0.116 / -0.088 / -0.091 UI from the main pulse's far-end peak, +0.006 / +0.009 / +0.037 / +0.034 UI from the peak-distortion centre (short -0.071 / -0.082 / -0.076 / -0.108); eye_height_long_1e12 41.46 / 39.50 / 25.97 / 36.38 mV (at the best phase 42.99 / 39.92 / 28.07 / 37.51; 45.00 / 35.71 / 29.995 / 33.07 at the centre), timing_margin_ui 0.452 / 0.378 / 0.339 / 0.446 (the long channel's; short 0.785 / 0.724 / 0.782 / 0.805), eye_height_short_1e12 176.8 / 177.7 / 150.4 / 166.1 mV (best phase 195.7 / 193.9 / 163.1 / 173.4), eye_height_long 59.73 / 57.49 / 40.33 / 51.35 mV, eye_height_short 194.9 / 208.3 / 165.4 / 181.0 mV; 250 / 243 / 220 / 304 CPU-s (129 / 122 / 126 / 172 of them the block runs, which vary with the machine's load: 148 at slow on 85591ac); on 6cf8b23 (the word's two instants read in one stacked pass) every corner prints the same figures, in 214 / 303 / 195 / 222 CPU-s (125 / 184 / 120 / 121 the block runs). At slow the words are 2,944 above the centre's: at the CDR's instant pre's correlation is weak and the settle test's centre leg walked pre 5 -> 7 and 7 -> 9, 1,040 words a step, before the balance held (490 words under the row). The lane (benches/lane.py) now prints beside its best-of-20 decision phase the eye at a bang-bang lock read on its transistor waveform (bang_bang_phase_ui, eye_height_bang_bang_mv: the same detector, hard votes, on the compared bits, read on a 1/64 UI grid). Its first run (lane at slow on bbc887e) stopped in that analysis: the eye's best phase, 0.74 UI, reads each bit one UI early (measure.eye's phase wraps round the UI), and the detector scanned round 0.74 found no lock; fix: the lock's scan is centred a whole UI either side of the best phase where the bits read open there (d225b70, a test with a wrapped eye). Lane at slow on d225b70 (``make lane CORNER=slow``, 1,376 CPU-s): 0 errors over 448 bits, codes 8/60/29/0 from the tracking run, eye 81.77 mV at the best of 20 phases (best phase 0.740 UI), width 0.589 UI, at the bang-bang lock on the waveform (0.760 UI) 78.69 mV; the model's eye on the same bits 81.72 mV (model_agreement 0.06%); not run at the other corners. Tests: tests/test_cdr.py (the tracking loop locks where the detector balances from either side on skewed pulses of both orders, slips to the next bit's lock from past half a UI, its rate and step, a swapped edge runs to the eye's edge, the transition across words, missing or garbled samples and settings fail; the training's report without the CDR fails), tests/test_model_corner.py (the bank reads each instant as its own kernels, garbled or single-instant files fail, the stacked read against one read each), tests/test_model_cases.py (MODEL_CDR), tests/test_lane_analysis.py (the lock on a clean waveform offset either way, the eye there against the best phase on a slow edge, an inverted or short waveform fails).
 - eye_height_long_1e12 at slow_lowr with the tracking CDR (row missed: 25.97 mV against 30; 29.995 at the peak-distortion centre): cause, the codes the sign-sign LMS balances at from the receiver's instant, not the instant itself. At the instant the tracking run ends at (-0.088 UI from the peak, +0.037 from the centre), the codes trained at the centre (6/60/29/0, 12,850 words with the CDR frozen there; they read 29.99 mV there, as the bench on 85591ac) read 30.06 mV, the peak-distortion codes 7/60/30/2 28.0, and the codes trained at the instant, 8/60/25/4, 25.97 (28.07 at their best phase; scratch stateye.channel_eye on the bench's slow_lowr blocks). The LMS zero-forces q(-1), q(+1) and q(+2) at its own instant; 0.03-0.04 UI later on the falling pulse q(+1) is smaller and post1 balances at 25-26 (26 frozen at the same instant from the start codes), where the 1e-12 eye, both aggressors' FEXT at their joint worst and the whole tail summed, wants 29-30. Tried: loop rates of 1 to 256 words a step (25.97-28.89 mV), data-sampler offsets of -4, -2 and +2 grid steps (21.63-24.87 mV, the last note); none reaches 30. At slow the same effect runs the other way: the codes trained at the instant (8/60/29/0) read 39.50 mV there against 36.65 for the centre-trained 6/60/28/2. Open: moving the LMS's balance towards the 1e-12 optimum is a logic change (its error target or a post1 weighting), not made; the row stays missed at slow_lowr.
 - deemphasis_off at tt and fast, the mux's low level (kept: cmlmux4 on 310de2f): probed on the driver bench's transient deck alone (scratch copies of 85591ac, the main tail, x and the gates' common mode written), the outsw gates' common mode fell from 0.445 V (median) to 0.406 V at each crossing at tt while the gates swung 436 mV from vdd: the gates crossed ~140 mV above their 0.26 V low level, a third of the swing, as the falling output (the stack pulling) is much faster than the rising one (the load), and the main tail fell 0.299 -> 0.141 V. Fix: an NMOS from vdd with its gate at vdd on each mux output (Nlim, 128 fins a size unit), which conducts as the output falls past vdd - Vt and so holds the low level near a clamp's Vgs below vdd where the stack is strong, with the loads at 90 ohm x 4/size (105) for a faster rising edge: at tt the gates' common mode falls only to 0.482 V (median 0.520), the tail to 0.200 V (median 0.305). Driver bench on 310de2f (``python3 benches/driver.py --corner C``), tt / slow / slow_lowr / fast: deemphasis_off +0.42 / -0.10 / +0.04 / +0.41 dB (+0.81 / +0.21 / +0.19 / +0.70 on a121b2f), launch swing 292.4 / 320.1 / 257.7 / 266.2 mVppd (worst seed 285.9 / 314.1 / 252.2 / 259.4), deemphasis_max 18.21 / 16.99 / 17.65 / 18.37 dB (worst seed 16.62 / 15.71 / 16.18 / 16.49), mux swing 302 / 251 / 244 / 325 mV, mux edge 22.5 / 29.7 / 23.4 / 17.9 ps (24.6 / 29.9 / 25.2 / 19.5), main pair OFF share 0.34 / 1.48 / 1.62 / 0.12%, driver power 15.48 / 11.95 / 12.08 / 20.26 mW; 207 / 189 / 169 / 589 CPU-s. The cost: 1.62 mW of driver power at tt (13.86 -> 15.48 mW, ~2.3 mA more from vdd: the clamps' current in the four muxes; about +0.08 pJ/bit on the lane's 0.824, the lane not run), the mux swing at slow_lowr (315 -> 244 mV) and with it the main pair's OFF share at the slow corners (0.60-0.80% in the CI run of 5ff20d3 -> 1.48 / 1.62%) and the model's compression at the pulse codes (0.17 -> 1.19%, slow_lowr); the model bench (``python3 benches/model.py --corner C`` on 310de2f) reads eye_height_long_1e12 32.60 mV at slow (35.71 on a121b2f; row met) and 26.94 at slow_lowr (29.995; the row stays missed, pending), codes 8/60/27/2 and 6/60/28/0, timing margin 0.319 / 0.364 UI; 229 / 180 CPU-s. At fixed codes on the slow_lowr blocks of both trees (85591ac against 1aa10ba's, whose nominal circuit is 310de2f's): 6/60/28/0 28.3 -> 26.9 mV, 8/60/29/2 28.3 -> 28.1, 5/60/27/3 26.8 -> 25.0; main's edge keeps its shape (0.93 of its settled level at 0.5 UI in both) but its settled transresistance falls 2% (22.1 -> 21.7 ohm, pad_dc_ohm 22.19 -> 21.88): the OFF side's share at the smaller gate swing, against aggressors whose FEXT does not fall with it. Left open: the slow_lowr eye wants the gates' swing back there, the dip wants it smaller at tt and fast. Steps on the way (the transient deck alone, scratch trees; deemphasis_off at tt unless named): a clamp gated from the opposite output (off on the side that falls until the other rises) at 105 ohm, 64 / 128 fins a unit: +0.66 / +0.65 dB, mux edge 20.3 / 19.6 ps, swing 366 / 335 mV, the gates' common mode at 0.424 V at its lowest with 128 (0.452 with the vdd-gated clamp at 64): the falling side keeps its speed and the crossing stays low; not kept. The vdd-gated clamp at 105 ohm, 64 fins: +0.555 (slow_lowr +0.13, launch 259.7 mVppd); 128: +0.493, fast +0.501, slow_lowr +0.087 (258.7 mVppd): on the row's edge. 128 at 140 ohm: +0.548, edge 31.5 ps (the slower rise lowers the crossing again); 128 at 105 ohm with the openers at 60 fins a unit: +0.491, edge 22.3 ps, boundary gap -1.2 ps (no gain); 128 at 105 ohm with Cx 2x (2.4 pF a unit): +0.392, fast +0.446, the DAC loop's worst margin at fast 57.4 / 56.3 / 70.2 deg (main / post1 / side; ``python3 benches/dac.py --corner fast --loop-only``, 106 CPU-s): Cx trims tt more than fast, and costs margin; 128 at 80 ohm: +0.355, slow_lowr -0.006 but launch 256.3 mVppd at a 234 mV mux swing, too near 250 for the worst seed (5-6 mV below the nominal there); 128 at 90 ohm with Cx 1.5x +0.376, at 85 ohm with Cx 1.5x +0.349 and fast +0.362, the slow corners not run: more margin at tt and fast, for slow_lowr's launch swing and eye and the DAC loop's margin; not kept.

@@ -506,10 +506,15 @@ the test or run that covers it. "not built yet" marks work of later parts of the
        cap of 170 was run (doc/design_notes.rst) and not adopted: at main 60 it starves the long channel's taps
        and the loop gives up main only at post1's rail, so training times out (30,000 words) and the model's
        1e-12 long eye reads 14.4 / 13.7 mV at slow / slow_lowr; the main switch still sits within 5 mV of
-       triode there (-4.7 mV at 0/49/24/24, +4.3 at 2/60/21/6). A lower cap needs a loop that lowers main at
-       the cap
+       triode there (-4.7 mV at 0/49/24/24, +4.3 at 2/60/21/6). A cap of 163 with main stepping down at the
+       cap was run (22b1bea, not adopted): 163 is the highest cap that keeps every ON switch and cascode
+       saturated at slow at max de-emphasis on the cap, but the loop settles post1 low against main there
+       (7/53/22/4) and the 1e-12 long eye reads 26.6 / 17.5 mV at slow / slow_lowr (the taps at their ratios
+       read 30.9-31.9 mV at slow)
      - ``outstage`` bench: headroom_* figures at the cap (main switch -46.9 mV, main cascode -0.3 mV, side
-       cascodes -5.2 mV at slow, 9fc293a and 1aa10ba; at 170 on 7b765f5 every cascode +17 mV or more)
+       cascodes -5.2 mV at slow, 9fc293a and 1aa10ba; at 170 on 7b765f5 every cascode +17 mV or more; at 163 on
+       22b1bea main switch +2.1 mV, worst switch +1.2 mV, cascodes +51.9 mV); ``model`` bench at slow and
+       slow_lowr on 22b1bea
    * - R38
      - minor
      - pre, post1 and post2 are 5-bit but instantiated the 6-bit cell with bit 5 tied off: 18,432 idle fins on x

@@ -1,7 +1,6 @@
 """cocotb cases of ss_lms closed round the link model (model/link.py, model/farend.py): training on the long
 and short channels, every feedback phase and a sparser rate, a stuck error sign, post1 at its rail, training
-into the code cap, main stepping down at the cap, outputs known through reset, uncorrelated feedback, flipped
-error signs, far starts.
+into the code cap, outputs known through reset, uncorrelated feedback, flipped error signs, far starts.
 The channel responses come from the npz named by LINK_RESPONSES (written by model/characterise.py)."""
 import os
 import time
@@ -228,9 +227,9 @@ async def stuck_error_sign_never_trains(dut):
     assert result["words"] == TIMEOUT_WORDS > LIMIT_WORDS, f"words {result['words']}, expected {TIMEOUT_WORDS}"
 
 
-def post1_hungry_channel(channel, gain=1.8):
+def post1_hungry_channel(channel, gain=1.4):
     """The long channel with its post-cursor from one UI after the cursor scaled by gain: post1 then wants
-    about 48 codes at main 60, and more than its 31 at every main code that fits it under the cap."""
+    about 37 codes at main 60, past its 31."""
     victim = channel.victim.copy()
     victim[channel.cursor_index + link.OVERSAMPLE:] *= gain
     scaled = link.Channel(victim, channel.aggressors, channel.dt_s)
@@ -238,28 +237,13 @@ def post1_hungry_channel(channel, gain=1.8):
     return scaled
 
 
-def highest_main_within_cap(channel, post1=None):
-    """Highest main code whose zero-forcing side codes (post1 held at `post1` when given) fit under the cap."""
-    for main in range(63, -1, -1):
-        codes = link.zero_forcing_codes(channel, main)
-        if post1 is not None:
-            codes["post1"] = post1
-        if code_sum(codes) <= CODE_CAP:
-            return main
-    raise AssertionError("no main code fits its zero-forcing codes under the cap")
-
-
 @cocotb.test()
 async def post1_at_rail_steps_main(dut):
-    """post1 wants more than 31, at main 60 and at the highest main that fits post1 at 31 under the cap: main
-    steps down from 60 and never below main_min (40, then 56)."""
+    """post1 wants more than 31: main steps down from 60 and never below main_min (40, then 56)."""
     channel = post1_hungry_channel(load("long"))
-    fit = highest_main_within_cap(channel, post1=31)
-    wanted = {m: link.zero_forcing_currents(channel, m)["post1"] / link.LSB_A["post1"]
-              for m in (START_CODES["main"], fit)}
-    dut._log.info(f"zero-forcing post1: {wanted[START_CODES['main']]:.1f} codes at main 60, {wanted[fit]:.1f} at "
-                  f"main {fit}, the highest main that fits post1 at 31 under the cap")
-    assert min(wanted.values()) > 31
+    wanted = link.zero_forcing_currents(channel, START_CODES["main"])["post1"] / link.LSB_A["post1"]
+    dut._log.info(f"zero-forcing post1 at main 60: {wanted:.1f} codes")
+    assert wanted > 31
     await reset(dut)
     free = await train(dut, channel, main_min=40)
     assert free["lowest_main"] < START_CODES["main"], "main never stepped down"
@@ -280,10 +264,8 @@ def code_sum(codes):
 @cocotb.test()
 async def training_into_the_code_cap(dut):
     """Feedback whose error sign agrees with d_k+1, d_k-1 and d_k-2 on every sample: every side tap votes up
-    every window and they climb together from 0/60/0/0 (+4 a window) to the cap (163); from there each update
-    whose up-steps the cap drops gives up one main step, so main falls to main_min (40) as the taps climb, and
-    they end at 20/40/20/20 (sum 160), where the next update would reach 164 with main at its floor. The sum
-    never passes the cap on any word, main never goes below main_min, the codes settle there, and every tap's
+    every window and they climb together from 0/60/0/0 (+4 a window) to 23/60/23/23 (sum 212), where the next
+    update would reach 216. The sum never passes 213 on any word, the codes settle there, and every tap's
     rail bit reads the dropped up-steps."""
     await reset(dut)
     rng = np.random.default_rng(11)
@@ -291,11 +273,10 @@ async def training_into_the_code_cap(dut):
     await FallingEdge(dut.clk)
     dut.start.value = 0
     dut.run.value = 1
-    highest, over, lowest_main = 0, [], 63
+    highest, over = 0, []
     for w in range(TIMEOUT_WORDS):
         codes = codes_of(dut)
         highest = max(highest, code_sum(codes))
-        lowest_main = min(lowest_main, codes["main"])
         if code_sum(codes) > CODE_CAP:
             over.append((w, codes))
         if w % farend.FEEDBACK_WORDS == 0:
@@ -313,47 +294,9 @@ async def training_into_the_code_cap(dut):
     dut._log.info(f"{'settled' if int(dut.settled.value) else 'not settled'} after {int(dut.words.value)} words "
                   f"at {show(final)} (sum {code_sum(final)}, highest {highest}), rail {rail:03b}")
     assert not over, f"code sum past {CODE_CAP} on {len(over)} words, first {over[:3]}"
-    assert lowest_main == REGISTERS["main_min"], f"main went to {lowest_main}, main_min {REGISTERS['main_min']}"
     assert int(dut.settled.value), f"not settled in {TIMEOUT_WORDS} words at the cap"
-    assert final == {"pre": 20, "main": 40, "post1": 20, "post2": 20}, f"settled at {show(final)}"
+    assert final == {"pre": 23, "main": 60, "post1": 23, "post2": 23}, f"settled at {show(final)}"
     assert rail == 0b111, f"rail {rail:03b}: every tap's up-step was dropped at the cap"
-
-
-@cocotb.test()
-async def main_steps_down_at_the_code_cap(dut):
-    """Long channel from 0/60/0/0, whose zero-forcing codes at main 60 pass the cap: the dropped up-steps give
-    up main before post1 nears its rail, so main steps down, never below main_min, and no further than the
-    cap needs (the zero-forcing codes two main steps higher pass the cap); the sum never passes the cap on any
-    word, the codes settle within 20,000 words and the model eye is within 10% of the best peak-distortion
-    codes' at the trained main. With main_min 56 main stops there and the taps are held at the cap: never
-    settled with every rail bit clear."""
-    channel = load("long")
-    wanted = link.zero_forcing_codes(channel, START_CODES["main"])
-    dut._log.info(f"zero-forcing at main 60: {show(wanted)} (sum {code_sum(wanted)})")
-    assert code_sum(wanted) > CODE_CAP and wanted["post1"] < 31
-    await reset(dut)
-    free = await train(dut, channel)
-    final = free["codes"]
-    over = [(w, codes) for w, codes in free["trace"] if code_sum(codes) > CODE_CAP]
-    first_step = next(codes for _, codes in free["trace"] if codes["main"] < START_CODES["main"])
-    above = link.zero_forcing_codes(channel, final["main"] + 2)
-    eye_trained, eye_best = eye_against_best(channel, final)
-    dut._log.info(f"first main step at {show(first_step)}; trained {show(final)} (sum {code_sum(final)}): model "
-                  f"eye {eye_trained * 1e3:.1f} mV, best codes {eye_best * 1e3:.1f} mV; zero-forcing two steps "
-                  f"higher {show(above)} (sum {code_sum(above)})")
-    assert not over, f"code sum past {CODE_CAP} from word {over[0][0]}: {show(over[0][1])}"
-    assert first_step["post1"] < 30, f"main first stepped with post1 at {first_step['post1']}: not the cap's step"
-    assert REGISTERS["main_min"] <= free["lowest_main"] and final["main"] < START_CODES["main"], \
-        f"main {final['main']}, lowest {free['lowest_main']}, main_min {REGISTERS['main_min']}"
-    assert code_sum(above) > CODE_CAP, f"main {final['main']} lower than the cap needs: {show(above)} fits"
-    assert free["settled"] and free["words"] <= LIMIT_WORDS, f"settled {free['settled']} after {free['words']} words"
-    assert eye_trained >= (1 - EYE_LOSS_BOUND) * eye_best > 0, (
-        f"model eye {eye_trained * 1e3:.1f} mV, {eye_best * 1e3:.1f} mV at the best codes")
-    floor = await train(dut, channel, main_min=56)
-    over = [(w, codes) for w, codes in floor["trace"] if code_sum(codes) > CODE_CAP]
-    assert not over, f"main_min 56: code sum past {CODE_CAP} from word {over[0][0]}: {show(over[0][1])}"
-    assert floor["lowest_main"] == 56, f"main stopped at {floor['lowest_main']}, main_min 56"
-    assert not floor["settled"] or floor["rail"], "settled held at the cap with main at its floor, rail bits clear"
 
 
 def cap_hungry_channel(channel, gains=(1.6, 1.15, 2.3)):
@@ -371,10 +314,9 @@ def cap_hungry_channel(channel, gains=(1.6, 1.15, 2.3)):
 
 @cocotb.test()
 async def cap_hungry_channel_trains_at_the_cap(dut):
-    """A channel whose zero-forcing codes pass the cap until main is down by a quarter: the sum never passes
-    the cap on any word, the codes settle within 20,000 words with main stepped down, never below main_min and
-    no further than the cap needs (the zero-forcing codes two main steps higher pass it), and the model eye is
-    within 10% of the eye at the best peak-distortion codes at the trained main."""
+    """A channel whose zero-forcing codes pass the cap: the sum never passes 213 on any word, the codes settle
+    within 20,000 words held at the cap (sum 210 or more, a rail bit set), and the model eye is within 10% of
+    the eye at the best peak-distortion codes, which lie past the cap."""
     channel = cap_hungry_channel(load("long"))
     wanted = link.zero_forcing_codes(channel, START_CODES["main"])
     dut._log.info(f"zero-forcing at main 60: {show(wanted)} (sum {code_sum(wanted)})")
@@ -389,10 +331,7 @@ async def cap_hungry_channel_trains_at_the_cap(dut):
                   f"peak-dist. {show(best)} (sum {code_sum(best)}): {eye_best * 1e3:.1f} mV")
     assert not over, f"code sum past {CODE_CAP} from word {over[0][0]}: {show(over[0][1])}"
     assert result["settled"] and result["words"] <= LIMIT_WORDS, f"settled {result['settled']} after {result['words']} words"
-    above = link.zero_forcing_codes(channel, final["main"] + 2)
-    assert REGISTERS["main_min"] <= result["lowest_main"] and final["main"] < START_CODES["main"], \
-        f"main {final['main']}, lowest {result['lowest_main']}, main_min {REGISTERS['main_min']}"
-    assert code_sum(above) > CODE_CAP, f"main {final['main']} lower than the cap needs: {show(above)} fits"
+    assert code_sum(final) >= CODE_CAP - 3 and result["rail"], f"not held at the cap: {show(final)}, rail {result['rail']:03b}"
     assert eye_trained >= (1 - EYE_LOSS_BOUND) * eye_best > 0, (
         f"model eye {eye_trained * 1e3:.1f} mV, {eye_best * 1e3:.1f} mV at the best codes")
 
@@ -436,7 +375,7 @@ def eye_against_best(channel, codes):
 
 
 # (seed, start codes): from the reset start, and from mid-range where no code sits at a rail
-NOISE_RUNS = ((5, START_CODES), (6, START_CODES), (7, {"pre": 10, "main": 60, "post1": 8, "post2": 10}))
+NOISE_RUNS = ((5, START_CODES), (6, START_CODES), (7, {"pre": 15, "main": 60, "post1": 15, "post2": 15}))
 
 
 @cocotb.test()
@@ -511,10 +450,9 @@ async def flipped_signs_30_percent(dut):
     await flipped_signs_case(dut, 0.30)
 
 
-# far from each channel's optimum (long about 15/51/21/0 under the cap, short 2/60/10/2) on every side tap,
-# on the cap (163)
-FAR_STARTS = {"long": {"pre": 31, "main": 60, "post1": 0, "post2": 12},
-              "short": {"pre": 12, "main": 60, "post1": 0, "post2": 31}}
+# far from each channel's optimum (long about 17/60/26/1, short 2/60/10/2) on every side tap, inside the cap
+FAR_STARTS = {"long": {"pre": 31, "main": 60, "post1": 6, "post2": 20},      # sum 183
+              "short": {"pre": 20, "main": 60, "post1": 30, "post2": 10}}    # sum 210
 
 
 async def far_start_case(dut, name, eye_bound):
@@ -533,11 +471,11 @@ async def far_start_case(dut, name, eye_bound):
 
 @cocotb.test()
 async def long_channel_far_start(dut):
-    """Long channel from 31/60/0/12: settled within 20,000 words, model eye within 5% of the best codes'."""
+    """Long channel from 31/60/6/20: settled within 20,000 words, model eye within 5% of the best codes'."""
     await far_start_case(dut, "long", LONG_EYE_LOSS_BOUND)
 
 
 @cocotb.test()
 async def short_channel_far_start(dut):
-    """Short channel from 12/60/0/31: settled within 20,000 words, model eye within 10% of the best codes'."""
+    """Short channel from 20/60/30/10: settled within 20,000 words, model eye within 10% of the best codes'."""
     await far_start_case(dut, "short", EYE_LOSS_BOUND)

@@ -132,8 +132,7 @@ async def mission_from_registers(dut):
     await powered_up(dut)
     await write_reg(dut, DAC_WORDS, 8)
     await write_reg(dut, AZ_WORDS, 8)
-    await write_reg(dut, MAIN, 52)                            # main first: the SIDE write must fit the cap
-    await write_reg(dut, SIDE, 6 | 25 << 5 | 2 << 10)        # the long channel's shape, sum 162
+    await write_reg(dut, SIDE, 10 | 29 << 5 | 2 << 10)       # the lane's hand-set codes
     await write_reg(dut, CTRL, 0x10 | 0b111)                  # PRBS15, skip trim and adaptation, start
     words = []
     await wait_state(dut, {1}, 4)
@@ -145,7 +144,7 @@ async def mission_from_registers(dut):
         await FallingEdge(dut.clk_word)
         words.append(value(dut, "word"))
     codes = [value(dut, n) for n in ("code_main", "code_pre", "code_post1", "code_post2")]
-    assert codes == [52, 6, 25, 2], f"codes {codes}, want the registers' 52/6/25/2"
+    assert codes == [60, 10, 29, 2], f"codes {codes}, want the registers' 60/10/29/2"
     trims = [value(dut, f"trim{k}") for k in range(4)]
     assert trims == [64] * 4, f"trim codes {trims}, want the centre 64 (no trim run)"
     assert value(dut, "sense_en") == 0, "sense path off in MISSION"
@@ -174,16 +173,16 @@ def side_word(pre, post1, post2):
 
 @cocotb.test()
 async def code_cap_refuses_writes(dut):
-    """A MAIN or SIDE write that would take 2 main + 2 post1 + pre + post2 past 163 is refused and the
-    register keeps its value; a write to exactly 163 is taken; the DACs get the registers' codes."""
+    """A MAIN or SIDE write that would take 2 main + 2 post1 + pre + post2 past 213 is refused and the
+    register keeps its value; a write to exactly 213 is taken; the DACs get the registers' codes."""
     await powered_up(dut)
     steps = [(SIDE, side_word(31, 31, 31), False),     # 120 + 62 + 62 = 244
-             (SIDE, side_word(31, 4, 4), True),        # 120 + 8 + 35 = 163, at the cap
-             (SIDE, side_word(31, 4, 5), False),       # 164
-             (MAIN, 61, False),                        # 122 + 43 = 165
-             (MAIN, 59, True),                         # 161
-             (SIDE, side_word(31, 5, 4), True),        # 118 + 10 + 35 = 163
-             (MAIN, 63, False)]                        # 171
+             (SIDE, side_word(31, 16, 30), True),      # 120 + 32 + 61 = 213, at the cap
+             (SIDE, side_word(31, 16, 31), False),     # 214
+             (MAIN, 61, False),                        # 122 + 93 = 215
+             (MAIN, 59, True),                         # 211
+             (SIDE, side_word(31, 17, 30), True),      # 118 + 34 + 61 = 213
+             (MAIN, 63, False)]                        # 221
     held = {MAIN: 60, SIDE: 0}
     wrong = []
     for addr, data, taken in steps:
@@ -200,7 +199,7 @@ async def code_cap_refuses_writes(dut):
     await wait_state(dut, {5}, 40)
     await FallingEdge(dut.clk_word)
     codes = [value(dut, n) for n in ("code_main", "code_pre", "code_post1", "code_post2")]
-    assert codes == [59, 31, 5, 4], f"codes {codes} in MISSION, want the registers' 59/31/5/4 (sum 163)"
+    assert codes == [59, 31, 17, 30], f"codes {codes} in MISSION, want the registers' 59/31/17/30 (sum 213)"
     assert_complements(dut)
 
 

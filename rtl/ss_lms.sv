@@ -1,12 +1,11 @@
 // Sign-sign LMS of the side-tap codes (pre, post1, post2) from far-end error signs and decisions: one vote a
-// tap each update window of VOTE_SAMPLES feedback samples, main steps down while post1 is held at 31 or the
-// code cap drops a side tap's up-step. Balanced
+// tap each update window of VOTE_SAMPLES feedback samples, main steps down while post1 is held at 31. Balanced
 // when every code stays within 1 LSB for settle_updates updates that saw both signs of e_k and d_k; a balance
 // then starts the settle test at those codes: every tap's correlation over CENTRE_SAMPLES samples near zero,
 // and each side tap in turn set PROBE_LSB below and above must show the restoring force. Settled when all pass,
 // at the balanced codes; a miss goes back to adapting. Votes and tests come from registered sums, each decision
 // the word after its sums: no feedback-to-settle path in 1 ns.
-// Codes never pass 2 main + 2 post1 + pre + post2 = CODE_CAP (163) through an update; init codes must not either.
+// Codes never pass 2 main + 2 post1 + pre + post2 = CODE_CAP (213) through an update; init codes must not either.
 module ss_lms (
   input  logic       clk, rst_n,
   input  logic       start,            // pulse: codes <= init, counters cleared
@@ -28,9 +27,9 @@ module ss_lms (
 );
 
   localparam logic [4:0] SIDE_MAX = 5'd31;
-  // summed tap current in 50 uA units (main, post1 LSB 100 uA; pre, post2 50 uA): 8.15 mA. Above it an ON
-  // switch goes triode at slow (outstage bench, max de-emphasis 0/47/23/23)
-  localparam logic [7:0] CODE_CAP = 8'd163;
+  // summed tap current in 50 uA units (main, post1 LSB 100 uA; pre, post2 50 uA): 10.65 mA. Above it the
+  // output switch and main cascode go triode at slow full scale and |Zout| at the pad falls below 324 ohm
+  localparam logic [7:0] CODE_CAP = 8'd213;
   // every window counts exactly this many samples, whatever the feedback's rate and phase, and a code moves
   // only on a unanimous vote: a bare sign(sum) dithers every code by +-1.5 LSB at the optimum, so the long
   // channel never meets the settle rule
@@ -75,9 +74,7 @@ module ss_lms (
   logic       low_first, low_second, testable;     // BELOW / ABOVE leg's code below the balanced code; a side free
   logic [2:0] last_up, last_down, bracketed;       // {post2, post1, pre}: centre steps in this test
   logic       centre_check, onward_q;              // the word after a centre leg: did a code move, and onward
-  logic [4:0] room_q;                              // the tested tap's room under the cap, LSB, main's included
-  logic [4:0] cap_room_q;                          // the cap's own room, units, at most 31
-  logic [5:0] main_high;                           // main in the ABOVE leg
+  logic [4:0] room_q;                              // the tested tap's room under the cap, LSB
 
   // one sample's contribution: e_k d_k-j = +1 when the error sign agrees with that decision
   logic adapting, counted, window_end, testing, leg_end;
@@ -136,15 +133,8 @@ module ss_lms (
   assign {up_post2, up_post1, up_pre}       = up_v;
   assign {down_post2, down_post1, down_pre} = down_v;
 
-  logic main_free, main_step;                      // post1 wants more than its range: give up main instead
-  assign main_free = code_main > main_min;
-  assign main_step = (code_post1 == SIDE_MAX) && up_post1 && main_free;
-  // a side tap's up-step that the cap drops gives up main instead, one step an update, so the taps keep their
-  // ratios under the cap. Decided from the votes alone; the cap's compare only picks the main code, as it
-  // picks the side codes, so the update path gains no level
-  logic cap_yield;
-  assign cap_yield = main_free && !main_step && ((up_pre && code_pre != SIDE_MAX)
-                  || (up_post1 && code_post1 != SIDE_MAX) || (up_post2 && code_post2 != SIDE_MAX));
+  logic main_step;                                 // post1 wants more than its range: give up main instead
+  assign main_step = (code_post1 == SIDE_MAX) && up_post1 && (code_main > main_min);
 
   function automatic logic [4:0] side_step(input logic [4:0] code, input logic up, input logic down);
     if (up && code != SIDE_MAX) return code + 5'd1;
@@ -156,35 +146,30 @@ module ss_lms (
     return {2'b0, main, 1'b0} + {3'b0, post1, 1'b0} + {4'b0, pre} + {4'b0, post2};
   endfunction
 
-  // the cap: when the update's steps together would pass it, its up-steps are all dropped, its down-steps
-  // (and main's) still go and main steps down for a dropped up-step, so the sum only falls; one adder, no
-  // priority among the taps
-  logic [5:0] main_down, free_main, new_main;
+  // the cap: when the update's steps together would pass it, its up-steps are all dropped and its down-steps
+  // (and main's) still go, so the sum only falls; one adder, no priority among the taps
+  logic [5:0] new_main;
   logic [4:0] new_pre, new_post1, new_post2;
   logic [4:0] all_pre, all_post1, all_post2;
   logic       capped;
-  assign main_down = code_main - 6'd1;
-  assign free_main = main_step ? main_down : code_main;
+  assign new_main  = main_step ? code_main - 6'd1 : code_main;
   assign all_pre   = side_step(code_pre,   up_pre,   down_pre);
   assign all_post1 = side_step(code_post1, up_post1, down_post1);
   assign all_post2 = side_step(code_post2, up_post2, down_post2);
-  assign capped    = code_sum(free_main, all_pre, all_post1, all_post2) > {1'b0, CODE_CAP};
+  assign capped    = code_sum(new_main, all_pre, all_post1, all_post2) > {1'b0, CODE_CAP};
 
   assign new_pre   = capped ? side_step(code_pre,   1'b0, down_pre)   : all_pre;
   assign new_post1 = capped ? side_step(code_post1, 1'b0, down_post1) : all_post1;
   assign new_post2 = capped ? side_step(code_post2, 1'b0, down_post2) : all_post2;
-  assign new_main  = capped && cap_yield ? main_down : free_main;
 
-  // a tap pushed against a rail, or its up-step dropped at the cap: post1 at 31 and a dropped up-step count
-  // only when main can no longer take the push
+  // a tap pushed against a rail, or its up-step dropped at the cap: post1 at 31 counts only when main can no
+  // longer take the push
   logic [2:0] pushed;
-  logic       held;
-  assign held      = capped && !cap_yield;
-  assign pushed[0] = (code_pre == SIDE_MAX && up_pre) || (code_pre == 5'd0 && down_pre) || (held && up_pre);
+  assign pushed[0] = (code_pre == SIDE_MAX && up_pre) || (code_pre == 5'd0 && down_pre) || (capped && up_pre);
   assign pushed[1] = (code_post1 == SIDE_MAX && up_post1 && !main_step) || (code_post1 == 5'd0 && down_post1)
-                  || (held && up_post1 && code_post1 != SIDE_MAX);
+                  || (capped && up_post1 && code_post1 != SIDE_MAX);
   assign pushed[2] = (code_post2 == SIDE_MAX && up_post2) || (code_post2 == 5'd0 && down_post2)
-                  || (held && up_post2);
+                  || (capped && up_post2);
 
   function automatic logic beyond_one(input logic [5:0] a, input logic [5:0] b);
     return ({1'b0, a} > {1'b0, b} + 7'd1) || ({1'b0, b} > {1'b0, a} + 7'd1);
@@ -199,18 +184,13 @@ module ss_lms (
               || beyond_one({1'b0, code_post2}, {1'b0, ref_post2});
 
   // settle test probes from the balanced codes (ref_*), the others held there: below = ref - PROBE_LSB (0 at
-  // least), above = ref + PROBE_LSB within 31 and the cap, main giving up what the cap needs (not below
-  // main_min), as at the cap in adapting: a balance under the cap leaves little room, and a tap near 0 then has
-  // neither side free. The room is registered in the BELOW leg's first word, the codes set in its second
-  // (blanking covers both)
-  logic [8:0] ref_sum, cap_room, room;
-  logic [6:0] main_room;
+  // least), above = ref + PROBE_LSB within 31 and the cap. The room under the cap is registered in the BELOW
+  // leg's first word, the codes set in its second (blanking covers both)
+  logic [8:0] ref_sum, room;
   logic [4:0] probe_ref, room_tap, below_code, above_code;
   logic       below_free, above_free;
   assign ref_sum   = code_sum(ref_main, ref_pre, ref_post1, ref_post2);
-  assign cap_room  = ref_sum >= {1'b0, CODE_CAP} ? 9'd0 : {1'b0, CODE_CAP} - ref_sum;
-  assign main_room = ref_main > main_min ? {ref_main - main_min, 1'b0} : 7'd0;
-  assign room      = cap_room + {2'b0, main_room};
+  assign room      = ref_sum >= {1'b0, CODE_CAP} ? 9'd0 : {1'b0, CODE_CAP} - ref_sum;
   assign probe_ref = probe_tap == 2'd0 ? ref_pre : (probe_tap == 2'd1 ? ref_post1 : ref_post2);
   // post1 counts twice in the sum
   assign room_tap  = probe_tap == 2'd1 ? (room[8:1] > 8'd31 ? 5'd31 : room[5:1]) : (room > 9'd31 ? 5'd31 : room[4:0]);
@@ -225,11 +205,6 @@ module ss_lms (
   assign above_free = above_code >= probe_ref + (PROBE_LSB >> 1);
   logic [4:0] probe_code;
   assign probe_code = phase == BELOW ? (below_free ? below_code : above_code) : probe_high;
-  // main in a leg whose code lies above: down by half the units the step takes past the cap's own room
-  logic [5:0] step_units, past_cap, main_above;
-  assign step_units = probe_tap == 2'd1 ? {up_step, 1'b0} : {1'b0, up_step};
-  assign past_cap   = step_units > {1'b0, cap_room_q} ? step_units - {1'b0, cap_room_q} : 6'd0;
-  assign main_above = ref_main - ((past_cap + 6'd1) >> 1);
   logic leg_start;                                 // first word of a probe leg: the tested tap takes its code
   assign leg_start = adapting && (phase == BELOW ? window_word == 8'd1 : phase == ABOVE && window_word == 8'd0);
 
@@ -277,8 +252,6 @@ module ss_lms (
       centre_check   <= 1'b0;
       onward_q       <= 1'b0;
       room_q         <= '0;
-      cap_room_q     <= '0;
-      main_high      <= '0;
       last_up        <= '0;
       last_down      <= '0;
       bracketed      <= '0;
@@ -312,8 +285,6 @@ module ss_lms (
       centre_check   <= 1'b0;
       onward_q       <= 1'b0;
       room_q         <= '0;
-      cap_room_q     <= '0;
-      main_high      <= '0;
       last_up        <= '0;
       last_down      <= '0;
       bracketed      <= '0;
@@ -338,21 +309,15 @@ module ss_lms (
         sum_post2   <= next_post2;
         if (counted) samples <= samples + 9'd1;
         seen        <= seen_next;
-        if (leg_start) begin
+        if (leg_start)
           case (probe_tap)
             2'd0:    code_pre   <= probe_code;
             2'd1:    code_post1 <= probe_code;
             default: code_post2 <= probe_code;
           endcase
-          code_main <= phase == BELOW ? (below_free ? ref_main : main_above) : main_high;
-        end
-        if (phase == BELOW && window_word == 8'd0) begin
-          room_q     <= room_tap;
-          cap_room_q <= cap_room > 9'd31 ? 5'd31 : cap_room[4:0];
-        end
+        if (phase == BELOW && window_word == 8'd0) room_q <= room_tap;
         if (leg_start && phase == BELOW) begin     // both legs' codes from the balanced codes
           probe_high <= above_free ? above_code : below_code;
-          main_high  <= above_free ? main_above : ref_main;
           low_first  <= below_free;
           low_second <= !above_free;
           testable   <= below_free || above_free;
@@ -363,14 +328,12 @@ module ss_lms (
           sum_post1   <= '0;
           sum_post2   <= '0;
           samples     <= '0;
-          if (phase == ABOVE) begin                // back to the balanced codes
+          if (phase == ABOVE)                      // back to the balanced code
             case (probe_tap)
               2'd0:    code_pre   <= ref_pre;
               2'd1:    code_post1 <= ref_post1;
               default: code_post2 <= ref_post2;
             endcase
-            code_main <= ref_main;
-          end
           if (phase == CENTRE) begin               // its step (none when centred), decided the next word
             code_main    <= new_main;
             code_pre     <= new_pre;

@@ -1,6 +1,6 @@
 // Register block of the transmitter slice's logic: 32 x 16-bit, map in doc/logic.rst.
 // Writes on reg_we; reg_rdata is registered (valid the cycle after reg_addr). Status registers are read-only.
-// A MAIN or SIDE write that would take 2 main + 2 post1 + pre + post2 past CODE_CAP (163) is refused (register kept).
+// A MAIN or SIDE write that would take 2 main + 2 post1 + pre + post2 past 213 is refused (register kept).
 module tx_regs (
   input  logic        clk, rst_n,
   input  logic        reg_we,
@@ -53,7 +53,7 @@ module tx_regs (
   assign post2_init = side[14:10];
 
   // the code cap (doc/logic.rst): the codes a MAIN or SIDE write would leave, summed in 50 uA units
-  localparam logic [8:0] CODE_CAP = 9'd163;
+  localparam logic [8:0] CODE_CAP = 9'd213;
   logic [5:0] main_next;
   logic [14:0] side_next;
   logic [8:0] sum_next;

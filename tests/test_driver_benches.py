@@ -270,4 +270,4 @@ def test_bench_codes_lie_within_the_logic_cap_and_one_past_it_fails():
     with pytest.raises(MeasureError):
         driver.check_within_cap((driver.LAUNCH_CODES, {"pre": 0, "main": 60, "post1": 31, "post2": 31}), 212)
     with pytest.raises(MeasureError):
-        driver.check_within_cap(({"pre": 1, "main": 47, "post1": 23, "post2": 23}, driver.LAUNCH_CODES), 163)
+        driver.check_within_cap(({"pre": 1, "main": 49, "post1": 24, "post2": 24}, driver.LAUNCH_CODES), 170)

@@ -340,4 +340,4 @@ def test_cap_settings_sum_to_the_logic_cap_and_a_setting_off_it_fails():
         with pytest.raises(measure.MeasureError):
             outstage.check_cap_settings({"deemph": off}, cap=170)
     with pytest.raises(measure.MeasureError):
-        outstage.check_cap_settings({"deemph": cap}, cap=163)
+        outstage.check_cap_settings({"deemph": cap}, cap=213)

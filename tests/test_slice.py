@@ -54,7 +54,7 @@ def test_code_sum_counts_main_and_post1_twice():
 
 
 def test_code_cap_reads_the_rtl_and_fails_on_a_disagreement_or_a_missing_file(tmp_path):
-    assert code_cap() == 163
+    assert code_cap() == 213
     write_rtl(tmp_path, (150, 150))
     assert code_cap(tmp_path) == 150
     write_rtl(tmp_path, (150, 151))
