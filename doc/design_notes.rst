@@ -230,6 +230,7 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - lane at fast with the clamped mux (clean-clone CI run of 23ac96f, stopped by hand after it): the slice deck's transient operating point failed (dynamic and true gmin stepping and source stepping all failed, "timestep too small" at div5's clock node), so the lane at fast printed no figure; the lane at tt and slow had run on the merged tree beside it (tt 690 CPU-s before the clamp's merge, slow 784 CPU-s after it: 0 errors, eye 79.27 mV); cause: the clamps' added devices on nodes whose DC path runs only through off devices (the muxes' off stacks, the DACs' off bits), as the driver's DC deck and the trim decks had met before; fix: ``.option rshunt=1e9`` on the lane's decks as on theirs (1 Gohm from every node to ground): the same deck's ``op`` at fast converges in 16 CPU-s with dynamic gmin stepping and fails without it (the deck of that CI run, op alone, both variants side by side).
 - CI of the clamped mux, the tracking CDR and the two-run lane (clean-clone run of 4c7198c, 8 cores): the trim bench at fast was stopped by its bench time-out (20 minutes of wall in signoff/tx_slice.toml) and printed no figure, so every trim row at fast failed; at tt / slow / slow_lowr it took 19.7 / 19.1 / 19.2 minutes of wall (1,416 / 1,338 / 1,356 CPU-s) beside the other benches, against 601 s wall and 1,039 CPU-s run alone at fast on c58550b (ui_error_trimmed 0.639 ps, range 10.53 ps, 0 trim fails); cause: the clamps' unit devices (128 instances more a mux under mismatch) raised the bench's CPU ~25%, and CI's load the rest; fix: the bench's time-out at 30 minutes, a hang guard and no figure's bound; not yet run through CI.
 - trim bench CPU, the load mux's clamps: at tt (seed 1, each deck run alone, scratch script over benches/trim.py's decks) the sweep took 128.0 CPU-s for 13,963 time points (the 2 ps maximum step binds throughout), the pattern run 65.6 and a check 28.7; of the sweep deck's 204 device instances 64 were the size-8 load mux's clamps, expanded into their unit devices by the mismatch pass; cause: the clamps of the mux that stands for the lane's other loads on ph and phb carry their own offsets although they sit on that mux's own outputs, which drive nothing in the bench; fix: the load mux's clamps nominal (benches/trim.py LOAD_NOMINAL, txslice/mismatch.py apply(nominal_devices=)), its stack devices, whose gates load ph and phb, still under mismatch. Sweep at tt, seed 1: 91.9 CPU-s, every centre delay within 0.004 ps, range and steps within 0.001 ps (the load mux wholly nominal: 81.8 CPU-s but the centre delays 0.03-0.04 ps off, not taken). Whole bench at slow (``python3 benches/trim.py --corner slow``, alone): 865 CPU-s (647 to the characterisation), every figure within 0.01 ps of the clean-clone CI run of 4c7198c (ui_error_trimmed 1.016 against 1.017 ps, range 22.98 against 22.99, step_max 0.4903, untrimmed 9.813 against 9.812) and every seed's trimmed codes the same; still past the bench's 8 CPU-minutes.
-- faults, CPU: the DAC reference fault and the sense release-order fault reran the model bench and the sense bench at four corners (1,175 and 605 CPU-s in the clean-clone CI run of 4c7198c; the fault runs read eye_height_short 94.9 / 110.2 / 87.2 / 89.4 mV at tt / slow / slow_lowr / fast, and offset 3 mV at every corner); cause: a fault reruns its row at each of the row's corners; fix: each fault's row is a project row at tt alone on the locked row's figure and bound (signoff/tx_slice.toml eye_height_short_tt, sense_offset_tt), where the fault fails it with margin (94.9 against 100 mV, clean 179.8; 3 against 2 mV, clean 1.41). The LMS fault still reruns the logic bench (510 CPU-s alone: ``/usr/bin/time python3 benches/logic.py``, 4 min 4 s wall on 3 workers) and the pin fault the flow to pin placement, so the faults stay past their 10 CPU-minutes.
+- faults, CPU: the DAC reference fault and the sense release-order fault reran the model bench and the sense bench at four corners (1,175 and 605 CPU-s in the clean-clone CI run of 4c7198c; the fault runs read eye_height_short 94.9 / 110.2 / 87.2 / 89.4 mV at tt / slow / slow_lowr / fast, and offset 3 mV at every corner); cause: a fault reruns its row at each of the row's corners; fix: each fault's row is a project row at tt alone on the locked row's figure and bound (signoff/tx_slice.toml eye_height_short_tt, sense_offset_tt), where the fault fails it with margin (94.9 against 100 mV, clean 195.5 at tt in the clean-clone CI runs of 4c7198c and c2c727b; 3 against 2 mV, clean 0.96). The LMS fault still reruns the logic bench (510 CPU-s alone: ``/usr/bin/time python3 benches/logic.py``, 4 min 4 s wall on 3 workers) and the pin fault the flow to pin placement, so the faults stay past their 10 CPU-minutes.
 - CI cost, this machine against the one the budgets were set on: the trim bench of 2934323, unchanged, took 524 CPU-s at slow run alone here (``python3 benches/trim.py --corner slow`` in a worktree of that commit, 307 s wall), against 347 CPU-s at slow inside the clean-clone CI run of 2934323 under that run's 8-way load (161.1 CPU-minutes for the whole run); eight copies of one ngspice deck side by side here read 7% above one alone (the model's trim block deck, 12.7 against 11.9 CPU-s), so the run's load explains little of it; cause: the machine gives ~1.5-2x the CPU-seconds for the same work that it gave then; fix: none on the project's side; the whole run stays past its 190 CPU-minutes (signoff/pending ci_cpu_budget).
 - logic bench CPU: 510 CPU-s alone (``/usr/bin/time python3 benches/logic.py``, 55 cases), rerun whole by the LMS fault; a profile of one LMS case (stuck_error_sign_never_trains, 30,000 words) put 18.3 of its 49 s in model/link.py Link.word, which built a 20 x 320 index array and gathered it three times a word, and 9.0 s in model/farend.py FarEnd.word, which stepped numpy scalars bit by bit; cause: per-word Python overhead, not arithmetic; fix: the link reads its windows from views of its buffers made once (the same matrix copied and the same product, so the same samples to the last bit: 3,000 random words of both channels compared against the old code, identical), and the far end steps Python floats (the same IEEE operations). Link and far end 302 against 601 us a word (long channel); the logic bench 341 CPU-s, every case's words, codes and figures the same as before (its case logs compared); the model bench at tt the same figures (its training runs on the corner's own link, model/corner.py BlockLink, which this leaves as it was).
+- CI of the trim load-mux clamps, the one-corner fault rows and the link model's word cost (clean-clone run of c2c727b, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 51 min 28 s, CI time 3,088 s, 228.7 CPU-minutes (13,475 s user, 244 s sys); spec 50 of 52, the two misses pending (sense_sensitivity 0.663 / 0.674 mV/ps at slow_lowr / fast, eye_height_long_1e12 22.56 mV at slow_lowr), faults 4 of 4 caught in 281 s (eye_height_short_tt 94.9 mV, sense_offset_tt 3 mV, logic_failures 10, 42 pins off their edge); every figure as in the run of 4c7198c within the trim's 0.01 ps, and the trim rows at fast met (ui_error_trimmed 0.639 ps, range 10.53 ps). Bench CPU a corner (tt / slow / slow_lowr / fast): lane 813 / 729 / 739 / 833, trim 770 / 762 / 735 / 806, driver 211 / 200 / 202 / 320, model 226 / 230 / 224 / 245, sense 129 / 126 / 126 / 125, wire2x 453 / 141 at slow / slow_lowr, flow 2,842 CPU-s in 27.6 min; the same code but for the three cuts read 25-45% more a bench in the run of 4c7198c the day before, so most of the drop is the machine's; still past the 190 CPU-minutes: the trim bench ~19 and the flow ~22 CPU-minutes past their shares (signoff/pending ci_cpu_budget).
