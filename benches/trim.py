@@ -32,6 +32,11 @@ ERROR_SETS = {"55/55/45/45": (0.0, 5e-12, 10e-12, 5e-12), "55/45/55/45": (0.0, 5
 # time step: at 2 ps a settled trimmed edge reads the same frame to frame within 0.003 ps rms, as at 1 ps, and
 # at 3 ps within 0.03 ps (slow, nominal); at 3 ps the check's UIs moved by up to 0.17 ps at fast against 2 ps
 MAX_STEP = 2e-12
+# the sweep's step by corner, against runs of seed 1 at finer steps: at tt and slow a 2 ps step reads every delay
+# step within 0.018 / 0.007 ps of a 1 ps run, but at fast 2 ps misreads steps by up to 0.072 ps (the largest step
+# 0.257 against 0.192 ps, the smallest 0.108 against 0.162) where 1 ps reads within 0.003 ps of 0.5 ps; the
+# check's UIs at fast read within 0.04 ps of a 0.5 ps run at 2 ps, so the check keeps 2 ps
+SWEEP_STEP = {"fast": 1e-12}
 # the other three taps' muxes (sizes 1, 2, 1) in parallel on each ph/phb net are one cmlmux4 of size 4
 LOAD_SIZE = SIZE["pre"] + SIZE["post1"] + SIZE["post2"]
 # sense model: the lane's (model/corner.py TRIM_V_PPD, TRIM_OFFSET_V)
@@ -155,7 +160,7 @@ def sweep_deck(corner, vdd, wrfile):
     t_stop = rise_time(3, offsets) + len(plan) * FRAME + 100e-12
     trims = code_sources([[code] * 4 for code, _ in plan], offsets, vdd)
     lines = bench_lines(corner, vdd, offsets, t_stop, trims)
-    return "\n".join(lines + control_lines(t_stop, wrfile, WAVES_SWEEP)) + "\n"
+    return "\n".join(lines + control_lines(t_stop, wrfile, WAVES_SWEEP, SWEEP_STEP.get(corner, MAX_STEP))) + "\n"
 
 
 def first_after(times, t_from, window):

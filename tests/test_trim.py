@@ -348,12 +348,15 @@ def test_decks_carry_every_device_but_the_dac_under_mismatch():
     tables = table_rows()
     sweep = trim.sweep_deck("slow", 0.665, "sweep.dat")
     check = trim.check_deck("slow", 0.665, OFFSETS, [64] * 4, [64, 60, 50, 58], tables[:, 64], "check.dat")
-    _, sweep_offsets = mismatch.apply(sweep, 1)
-    check_text, check_offsets = mismatch.apply(check, 1, nominal=trim.CHECK_NOMINAL)
-    # clkpre x4, one size-8 mux (32 stack and precharge devices, two clamps of 32 unit devices)
-    assert len(sweep_offsets) == 4 * 27 + 32 + 2 * 32
-    # clkpre x4, two size-4 muxes (clamps of 16 unit devices), outsw (two sides of 32 unit devices); the DAC nominal
-    assert len(check_offsets) == 4 * 27 + 2 * (32 + 2 * 16) + 2 * 32
+    sweep_text, sweep_offsets = mismatch.apply(sweep, 1, nominal_devices=trim.LOAD_NOMINAL)
+    check_text, check_offsets = mismatch.apply(check, 1, nominal=trim.CHECK_NOMINAL, nominal_devices=trim.LOAD_NOMINAL)
+    # clkpre x4, one size-8 load mux (32 stack and precharge devices; its two clamps nominal, one line each)
+    assert len(sweep_offsets) == 4 * 27 + 32
+    assert not any(p.startswith("xload.nlim") for p in sweep_offsets) and sweep_text.count("nfin=32 ") >= 2
+    # clkpre x4, the main mux (clamps of 16 unit devices), the load mux's stacks, outsw (two sides of 32 unit
+    # devices); the DAC nominal
+    assert len(check_offsets) == 4 * 27 + (32 + 2 * 16) + 32 + 2 * 32
+    assert sum(p.startswith("xmux.nlim") for p in check_offsets) == 2 * 16
     assert trim.CHECK_NOMINAL == ("idac",) and not any(".xdac" in p or p.startswith("xdac") for p in check_offsets)
     dac = check_text.split(".subckt idac ")[1].split(".ends idac")[0]
     assert "delvtrand" not in dac and "m=128" in dac
@@ -427,3 +430,11 @@ def test_logic_case_that_fails_is_a_bench_error(tmp_path):
            "offset_v": 2e-3}
     with pytest.raises(runner.BenchError):
         trim.run_logic([run], tmp_path)
+
+
+def test_sweep_step_is_finer_at_fast_alone():
+    def step(corner):
+        line = next(l for l in trim.sweep_deck(corner, 0.7, "sweep.dat").splitlines() if l.startswith("tran "))
+        return float(line.split()[-1])
+    assert step("fast") == pytest.approx(1e-12) and step("slow") == pytest.approx(2e-12)
+    assert step("tt") == pytest.approx(2e-12) and step("slow_lowr") == pytest.approx(2e-12)
