@@ -51,9 +51,9 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - each bench states its minutes; characterisation in single runs; wire2x trim at slow only; faults on
        short benches
      - CI time recorded in README; 2-core runs of earlier versions recorded there; the clean-clone run of
-       c2c727b took 228.7 CPU-minutes, past 190: the trim bench (735-806 CPU-s a corner against 480) and the
-       flow (2,842 CPU-s) past their shares, the faults ~14 CPU-minutes on one-corner rows (signoff/pending
-       ci_cpu_budget, faults_cpu)
+       c2c727b took 228.7 CPU-minutes and that of 9c04e98 250.3 (the trim's 1 ps sweep at fast and the machine),
+       past 190: the trim bench (739-1,164 CPU-s a corner against 480) and the flow (3,122 CPU-s) past their
+       shares, the faults ~13 CPU-minutes on one-corner rows (signoff/pending ci_cpu_budget, faults_cpu)
    * - C2
      - major
      - 400 + 100 bits simulated leave <= 340 comparable bits after channel delay, pipeline and ISI memory
