@@ -293,6 +293,7 @@ Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time 
 | 4c7198c (rshunt on the lane decks) | 8 cores, nothing else running | 1 h 15 min 19 s | 4,520 s | 354.7 CPU-min (20,930 s user, 351 s sys) | 1, `SIGNOFF FAIL tx_slice`, `ERROR spec 40 of 50`: the trim bench at fast stopped by its 20-minute time-out (19.1-19.7 min at the other corners under the run's load), so every trim row at fast failed; every other row met or pending (eye_height_long_1e12 at slow_lowr, sense_sensitivity); flow 33.1 min on 2 cores, 0 violations, slack as before; the time-out is 30 minutes since (c5faf7d), not yet run through CI |
 | c2c727b (the trim bench's load-mux clamps nominal, the faults on one-corner rows, the link model's per-word cost halved, the trim time-out at 30 minutes) | 8 cores, nothing else running | 51 min 28 s | 3,088 s | 228.7 CPU-min (13,475 s user, 244 s sys) | 0, `SIGNOFF OPEN tx_slice`: spec 50 of 52, the two misses pending (sense_sensitivity at slow_lowr and fast, eye_height_long_1e12 at slow_lowr); faults 4 of 4 caught in 281 s; flow 27.6 min on 2 cores, 0 violations, slack as before |
 | 9c04e98 (the trim sweep at 1 ps at fast; documents since c2c727b) | 8 cores, nothing else running | 56 min 59 s | 3,419 s | 250.3 CPU-min (14,751 s user, 269 s sys) | 0, `SIGNOFF OPEN tx_slice`: spec 50 of 52, the same two misses pending; faults 4 of 4 caught in 313 s; every figure as in c2c727b but the trim's at fast (step_max 0.199 against 0.273 ps, step_min 0.163 against 0.089, ui_error_trimmed 0.602 against 0.640) |
+| 1d34844 (documents since 9c04e98) | 8 cores, nothing else running | 58 min 52 s | 3,532 s | 260.3 CPU-min (15,352 s user, 264 s sys) | 0, `SIGNOFF OPEN tx_slice`: spec 50 of 52, the same two misses pending; faults 4 of 4 caught in 296 s; every figure as in 9c04e98 |
 
 The table of results above is from the clean-clone CI run of 9c04e98 (8 cores, nothing else running). In that
 run the benches took a corner (tt / slow / slow_lowr / fast): the lane 801 / 733 / 724 / 861 CPU-s, the trim 768 /
