@@ -30,7 +30,11 @@ flow:
 flow-pins:
 	$(PY) benches/flow.py --pins
 
-model outstage serializer clkpre trim sense wire2x:
+# the corner's link model: benches/corner_model.py (benches/model.py would shadow the model package)
+model:
+	$(PY) benches/corner_model.py --corner $(CORNER)
+
+outstage serializer clkpre trim sense wire2x:
 	$(PY) benches/$@.py --corner $(CORNER)
 
 # the DAC's mismatch seeds, JOBS of them side by side (one core each)

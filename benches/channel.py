@@ -8,8 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from txslice import channel, measure, spice  # noqa: E402
+from txslice import channel, measure, spice
 
 LINK_FILE = {"short": spice.ROOT / "channels/link_short.sp", "long": spice.ROOT / "channels/link_long.sp"}
 AC_POINTS = 3000             # 10 MHz to 30 GHz in 10 MHz steps

@@ -8,9 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from txslice import spice  # noqa: E402
-from txslice.slice import FRAME, TRIM_BITS, TRIM_CENTRE, UI  # noqa: E402
+from txslice import spice
+from txslice.slice import FRAME, TRIM_BITS, TRIM_CENTRE, UI
 
 T_REF = 80e-12               # the run starts 80 ps after a ph0 rising edge, phases already running
 CLOCK_EDGE = 15e-12          # bench phase edges (0-100%), through 50 ohm

@@ -10,9 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from txslice import measure, mismatch, spice  # noqa: E402
-from txslice.slice import IREF, LSB, BITS_OF, dac_cell, dac_code_nets, dac_unit  # noqa: E402
+from txslice import measure, mismatch, spice
+from txslice.slice import IREF, LSB, BITS_OF, dac_cell, dac_code_nets, dac_unit
 
 TAIL_VOLTS = (0.15, 0.3, 0.5)
 MIN_CODE = 4          # nominal error from here up: below it an LSB of leakage is a large fraction, not a gain error

@@ -9,9 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from txslice import measure, mismatch, spice, stimulus  # noqa: E402
-from txslice.slice import (BITS_OF, FRAME, IREF, SIZE, TAPS, UI, code_cap, code_sum, dac_cell,  # noqa: E402
+from txslice import measure, mismatch, spice, stimulus
+from txslice.slice import (BITS_OF, FRAME, IREF, SIZE, TAPS, UI, code_cap, code_sum, dac_cell,
                            dac_code_nets, dac_unit)
 
 T0 = 50e-12                  # first ph0 rising 50% crossing at the bench source

@@ -11,13 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import trim as trim_bench  # noqa: E402
-from model import cdr  # noqa: E402
-from model import corner as corner_model  # noqa: E402
-from txslice import aggressor, measure, spice, stimulus  # noqa: E402
-from txslice.slice import (BIT_RATE, BITS_OF, IREF, LSB, SIZE, TAPS, TRIM_BITS, UI,  # noqa: E402
+from benches import trim as trim_bench
+from model import cdr
+from model import corner as corner_model
+from txslice import aggressor, measure, spice, stimulus
+from txslice.slice import (BIT_RATE, BITS_OF, IREF, LSB, SIZE, TAPS, TRIM_BITS, UI,
                            WORD, dac_cell, dac_code_ties, dac_unit)
 
 # Every bench edge (phases, words, aggressors) is 20 ps (0-100%) and centred on a multiple of 50 ps. The sources

@@ -8,10 +8,9 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from logicbench import runner  # noqa: E402
-from model import characterise  # noqa: E402
-from txslice import spice  # noqa: E402
+from logicbench import runner
+from model import characterise
+from txslice import spice
 
 # (top level, case module): module by module, then the whole logic
 CASE_MODULES = [("prbs_gen", "prbs_gen_cases"), ("prbs_chk", "prbs_chk_cases"), ("trim_loop", "trim_cases"),

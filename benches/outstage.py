@@ -8,11 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import driver  # noqa: E402
-from txslice import measure, spice, stimulus  # noqa: E402
-from txslice.slice import code_cap, code_sum, dac_cell, dac_code_nets, dac_code_ties  # noqa: E402
+from benches import driver
+from txslice import measure, spice, stimulus
+from txslice.slice import code_cap, code_sum, dac_cell, dac_code_nets, dac_code_ties
 
 UI = 50e-12
 BIT_RATE = 1 / UI

@@ -11,10 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from txslice import measure, mismatch, spice, stimulus  # noqa: E402
-from txslice.slice import FRAME, TRIM_CENTRE, UI  # noqa: E402
-import trim  # noqa: E402  (benches/ is this script's own folder)
+from txslice import measure, mismatch, spice, stimulus
+from txslice.slice import FRAME, TRIM_CENTRE, UI
+from benches import trim
 
 SEEDS = (1, 2, 3, 4, 5)       # delvtrand per device instance, mismatch.SIGMA
 PAD_R = 25                    # each pad: 50 ohm termination beside the line's 50 ohm

@@ -7,9 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from txslice import measure, spice, stimulus  # noqa: E402
-from txslice.slice import FRAME, TAPS, WORD  # noqa: E402
+from txslice import measure, spice, stimulus
+from txslice.slice import FRAME, TAPS, WORD
 
 START = 100e-12              # first ph0 rising edge (50% point) at the pins
 CLOCK_EDGE = 15e-12          # bench phase edges, 0-100%, through 50 ohm

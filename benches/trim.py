@@ -11,13 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from clkpre import trim_figures  # noqa: E402
-from logicbench import runner  # noqa: E402
-from logicbench.trim_runs import read_outcomes, run_logic  # noqa: E402,F401
-from model import corner as corner_model, sense  # noqa: E402
-from txslice import measure, mismatch, spice, stimulus  # noqa: E402
-from txslice.slice import FRAME, IREF, SIZE, TRIM_BITS, TRIM_CENTRE, UI, dac_code_ties, dac_unit  # noqa: E402
+from benches.clkpre import trim_figures
+from logicbench import runner
+from logicbench.trim_runs import read_outcomes, run_logic  # noqa: F401
+from model import corner as corner_model, sense
+from txslice import measure, mismatch, spice, stimulus
+from txslice.slice import FRAME, IREF, SIZE, TRIM_BITS, TRIM_CENTRE, UI, dac_code_ties, dac_unit
 
 T0 = 60e-12                  # ph0's first rising 50% point at its bench source
 CLOCK_EDGE = 15e-12          # bench phase edges (0-100%), through 50 ohm

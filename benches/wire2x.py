@@ -8,13 +8,11 @@ import sys
 import time
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import trim  # noqa: E402
-from logicbench import runner  # noqa: E402
-from model import blocks, corner  # noqa: E402
-from txslice import measure, spice  # noqa: E402
-from txslice.slice import TAPS  # noqa: E402
+from benches import trim
+from logicbench import runner
+from model import blocks, corner
+from txslice import measure, spice
+from txslice.slice import TAPS
 
 DOUBLED = {"clkpre": 2, "cmlmux4": 2}
 ROW_CORNERS = ("slow", "slow_lowr")    # wire2x_eye_height_long's corners

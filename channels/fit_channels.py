@@ -1,6 +1,5 @@
 """Fit of the channel ladders to their analytic targets (txslice/channel.py) and of the FEXT breakout to
 -30 dB at 10 GHz; writes channels/fitted_constants.py, then the netlists through make_channels.py."""
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -8,13 +7,11 @@ import scipy.sparse as sp
 import scipy.sparse.linalg as sla
 from scipy.optimize import least_squares, lsq_linear
 
-HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE.parent))
-sys.path.insert(0, str(HERE))
+from channels import make_channels
+from txslice import channel
+from txslice.channel import F_REF, TARGETS, Z0, Pulse, target_pulse
 
-import make_channels  # noqa: E402
-from txslice import channel  # noqa: E402
-from txslice.channel import F_REF, TARGETS, Z0, Pulse, target_pulse  # noqa: E402
+HERE = Path(__file__).resolve().parent
 
 LADDER_DELAY = 1.0e-9       # at least 1 ns in the ladder (design review C9), the rest in the T line
 CELL_DELAY = 6e-12

@@ -1,13 +1,11 @@
 """Channel netlist generator: writes channels/link_short.sp and channels/link_long.sp (RLGC ladders, pads,
 FEXT breakout) from the element values in channels/fitted_constants.py."""
 import importlib.util
-import sys
 from pathlib import Path
 
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE.parent))
 
 Z0 = 50.0
 PAD_C = 150e-15     # pad + ESD at each end of every line

@@ -4,14 +4,11 @@ the long channel's statistical eye at the CDR's lock and at its best phase."""
 import argparse
 import json
 import os
-import sys
 import time
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import corner, stateye  # noqa: E402
-from txslice import spice  # noqa: E402
-from txslice.slice import TAPS  # noqa: E402
+from model import corner, stateye
+from txslice import spice
+from txslice.slice import TAPS
 
 
 def main():

@@ -2,16 +2,13 @@
 idac, term, pads), each pattern's whole-cycle pad average against the UIs from the pad crossings."""
 import argparse
 import json
-import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import trim  # noqa: E402
-from txslice import measure, spice, stimulus  # noqa: E402
-from txslice.slice import FRAME, UI  # noqa: E402
+from benches import trim
+from txslice import measure, spice, stimulus
+from txslice.slice import FRAME, UI
 
 CYCLES = 8          # repeats of a pattern's cycle a segment
 AVERAGED = 4        # last cycles averaged

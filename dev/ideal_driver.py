@@ -2,15 +2,13 @@
 a 10 ps linear-edged pulse into Z_pad and the model's own .ac links. Prints both eyes and the terms that part them."""
 import argparse
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import blocks, corner, stateye  # noqa: E402
-from txslice import spice  # noqa: E402
-from txslice.slice import LSB, SLOTS, TAPS, UI  # noqa: E402
+from model import blocks, corner, stateye
+from txslice import spice
+from txslice.slice import LSB, SLOTS, TAPS, UI
 
 IDEAL_EDGE = 10e-12
 

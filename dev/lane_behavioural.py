@@ -1,16 +1,12 @@
 """Development deck of the lane: the slice replaced by behavioural FIR current sources at the pads, to close
 the bench (channel, aggressors, far end, latency search, eye, energy) before the transistor blocks go in."""
 import argparse
-import sys
-from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import lane  # noqa: E402
-from txslice import aggressor, measure, spice, stimulus  # noqa: E402
-from txslice.slice import TRIM_CENTRE  # noqa: E402
+from benches import lane
+from txslice import aggressor, measure, spice, stimulus
+from txslice.slice import TRIM_CENTRE
 
 LATENCY = 1.3e-9   # stands in for the slice's pipeline
 # tap codes set by hand from the long channel's pulse response (dev/tap_codes.py)

@@ -5,15 +5,13 @@ slot timing at the pads put into the model); prints the long channel's eyes at f
 figures that moved."""
 import argparse
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import blocks, corner, stateye  # noqa: E402
-from txslice import measure, spice, stimulus  # noqa: E402
-from txslice.slice import BITS_OF, FRAME, IREF, SIZE, SLOTS, TAPS, UI, dac_code_ties, dac_unit  # noqa: E402
+from model import blocks, corner, stateye
+from txslice import measure, spice, stimulus
+from txslice.slice import BITS_OF, FRAME, IREF, SIZE, SLOTS, TAPS, UI, dac_code_ties, dac_unit
 
 STREAM_LEAD_UI = 16           # idle UIs before the stream: start-up of the flops and the output path
 STREAM_UI = 128

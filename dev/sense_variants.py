@@ -9,14 +9,12 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import sense, trim
+from dev.term_trim_dc import code_ties
+from txslice import spice
+from txslice.slice import FRAME
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-import sense  # noqa: E402
-import trim  # noqa: E402
-from term_trim_dc import code_ties  # noqa: E402  (dev/ is this script's own folder)
-from txslice import spice  # noqa: E402
-from txslice.slice import FRAME  # noqa: E402
 
 # waveforms kept beside the figure's two vectors for the edge analysis (they do not change the runs)
 PROBES = ["v(padp)", "v(padn)", "v(mp)-v(mn)", "v(tail)"]

@@ -1,13 +1,11 @@
 """Tap codes by hand from the long link's pulse response: simulate one transmitter-like pulse through
 link_long (pads, channel, far-end 50 ohm), then pick the side-tap codes with the widest peak-distortion eye."""
-import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from txslice import measure, spice, stimulus  # noqa: E402
-from txslice.slice import CODE_MAX, LSB, UI  # noqa: E402
+from txslice import measure, spice, stimulus
+from txslice.slice import CODE_MAX, LSB, UI
 
 EDGE = 22e-12         # about the slice's 10-90% output edge, as a 0-100% ramp
 MAIN_CODE = 60

@@ -7,8 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from txslice import spice  # noqa: E402
+from txslice import spice
 
 CODES = 16
 TARGET = 50.0

@@ -7,11 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import trim  # noqa: E402
-from txslice import measure, spice  # noqa: E402
-from txslice.slice import TRIM_CENTRE  # noqa: E402
+from benches import trim
+from txslice import measure, spice
+from txslice.slice import TRIM_CENTRE
 
 
 def run_seed(corner, vdd, seed, workdir, cell):

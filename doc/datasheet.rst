@@ -564,7 +564,7 @@ with the noise and jitter named.
 Model of each corner
 --------------------
 
-``benches/model.py`` (signoff bench model, ``make model``) builds the corner's link model from its own block
+``benches/corner_model.py`` (signoff bench model, ``make model``) builds the corner's link model from its own block
 simulations (tap edges through clkpre, cmlmux4, outsw and idac into term and the pads, slot widths, DAC table,
 compression, ``.ac`` of the links), trains ss_lms on it in Icarus on both channels and reads the eyes over one
 PRBS15 period at the equalised centre, the FEXT at its worst alignment, then the statistical eye at 1e-12
@@ -687,7 +687,7 @@ seeds); its edges are taken at one code a tap (main 60, side taps at 16), scaled
 current, while a side tap's edge per amp of its current depends on its code (at slow ~1.04x the pad's DC
 transresistance at code 31, 1.11-1.13x at 16, 1.27-1.31x at 6: the charge its tail node exchanges at each
 transition does not scale with the current). Against the output path in transistors into the short link at
-slow (``python3 benches/model.py --corner slow --check``, schematic) its far-end waveform misses by up to
+slow (``python3 benches/corner_model.py --corner slow --check``, schematic) its far-end waveform misses by up to
 21.4% of the peak (rms 7.7 mV) while the inner eye at the bit centres agrees within 2.3% (165.0 against
 168.9 mV; that check ran on the gate-switched mirror DAC and was not re-run on this one); on the lane's own
 bits, codes and alignment, model_agreement reads 0.3-9.7% (limit 20).

@@ -433,7 +433,7 @@ the test or run that covers it. "not built yet" marks work of later parts of the
    * - R30
      - minor
      - no plot of the tap training: each code against words
-     - ``benches/model.py --plot`` writes doc/plots/model_training_slow.png, titled with its bench, corner and
+     - ``benches/corner_model.py --plot`` writes doc/plots/model_training_slow.png, titled with its bench, corner and
        commit
      - ``model`` bench at slow with --plot on 7f19f35 (6,898 and 8,274 words on the short and long channels)
    * - R31

@@ -197,7 +197,7 @@ there is 0.04 a sample a LSB near the balance, so the centre leg passes pre with
 signs flipped at random scale every correlation by 1 - 2 x share: the probes then miss more often, and the
 loop adapts on or times out rather than settle elsewhere.
 The training trace at slow, each code against words on both channels with the probes at the end, is
-doc/plots/model_training_slow.png (``python3 benches/model.py --corner slow --plot``).
+doc/plots/model_training_slow.png (``python3 benches/corner_model.py --corner slow --plot``).
 
 Code cap: 2 main + 2 post1 + pre + post2 <= 213 (the summed tap current in 50 uA units, 10.65 mA). Past it,
 at slow with full-scale codes, the output switch and the main DAC's cascode go triode and \|Zout\| at the pad

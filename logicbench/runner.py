@@ -33,8 +33,6 @@ def run_cases(toplevel, case_module, build_dir, sources=None, seed=1):
     runner.build(sources=files, hdl_toplevel=toplevel, build_dir=build_dir, build_args=["-g2012"],
                  timescale=("1ps", "1ps"), always=True, log_file=build_dir / "build.log")
     results = build_dir / f"{case_module}.xml"
-    if str(ROOT) not in sys.path:     # cocotb's runner builds the simulator's PYTHONPATH from sys.path
-        sys.path.insert(0, str(ROOT))
     results.unlink(missing_ok=True)
     runner.test(hdl_toplevel=toplevel, test_module=case_module, build_dir=build_dir,
                 test_dir=Path(__file__).parent, results_xml=results, seed=seed,

@@ -1,14 +1,12 @@
 """Tests of txslice/aggressor.py: the lane's aggressor lines as Thevenin sources at the breakout."""
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from txslice import aggressor, spice, stimulus
 
-from txslice import aggressor, spice, stimulus  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 VT = 0.7
 

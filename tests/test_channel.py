@@ -1,16 +1,14 @@
 """Known answers for the channel checks (txslice/channel.py) and the generated ladders' structure."""
-import sys
 from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "channels"))
+from channels import fitted_constants, make_channels
+from txslice import channel, measure, spice
 
-from txslice import channel, measure, spice  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 F = np.arange(1, 3001) * 10e6
 DELAY_ONLY = channel.Target(conductor_np=0.0, dc_corner=1e6, dielectric_np=0.0,
@@ -130,8 +128,6 @@ let zin = 50*v(a)/(1-v(a))
 
 
 def test_generated_ladders_hold_a_nanosecond_and_say_they_are_generated():
-    import fitted_constants
-    import make_channels
     for name, d in fitted_constants.DESIGNS.items():
         assert d["cells"] * d["cell_delay"] * np.sqrt(d["l_scale"] * d["c_scale"]) >= 1e-9
         elements = make_channels.line_elements(d)

@@ -1,14 +1,10 @@
 """Known-answer and bad-input tests of the figure code in benches/driver.py and benches/clkpre.py."""
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import clkpre  # noqa: E402
-import driver  # noqa: E402
-from txslice.measure import MeasureError  # noqa: E402
+from benches import clkpre, driver
+from txslice.measure import MeasureError
 
 
 def test_trim_figures_known_answer():

@@ -1,11 +1,8 @@
 """dev/figures_table.py: the bench logs' figures by corner, the rows that hold them, and logs it must refuse."""
-import sys
-from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "dev"))
-import figures_table  # noqa: E402
+from dev import figures_table
 
 LOG = """driver bench: 252 s wall, 231 CPU-s
 # a comment line the parser skips

@@ -1,12 +1,10 @@
 """Known-answer and bad-input tests of the flow bench's readers: route log, cell table, STA figures and pins."""
 import re
-import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import flow  # noqa: E402
+from benches import flow
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/flow"

@@ -1,13 +1,10 @@
 """The lane bench's far-end analysis on synthetic waveforms with known latency, errors, eye and energy."""
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import lane  # noqa: E402
-from txslice import measure  # noqa: E402
+from benches import lane
+from txslice import measure
 
 UI = lane.UI
 

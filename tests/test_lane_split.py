@@ -1,16 +1,14 @@
 """The lane's two runs: the slice run's pad record as B sources, and the link run from it, which must give the
 far end of the whole network up to t_stop when the record ends LINK_DELAY_FLOOR before it."""
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from benches import lane
+from txslice import aggressor, measure, spice, stimulus
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-import lane  # noqa: E402
-from txslice import aggressor, measure, spice, stimulus  # noqa: E402
 
 LINK = ROOT / "channels/link_long.sp"
 CODES = {"pre": 4, "main": 60, "post1": 26, "post2": 3}

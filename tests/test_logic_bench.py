@@ -1,12 +1,10 @@
 """The logic bench's readers of the reports its cases write: known answers, missing and garbled files fail."""
 import sys
-from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import logic  # noqa: E402
-from logicbench import runner  # noqa: E402
+from benches import logic
+from logicbench import runner
 
 
 def test_case_report_known_answer(tmp_path):

@@ -1,24 +1,12 @@
 """The model bench's reading of the lane's window: the first bit it compares, read at the sampling instant and at
 the best phase, on a synthetic corner model; a channel it lacks fails."""
-import importlib.util
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+import test_model_corner as synthetic
+from benches import corner_model as model_bench
 from model import corner
 from txslice.slice import UI
-
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "tests"))
-import test_model_corner as synthetic  # noqa: E402
-
-# benches/model.py shares its name with the model package: loaded under another
-_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-model_bench = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(model_bench)
 
 CODES = {"pre": 8, "main": 60, "post1": 20, "post2": 4}
 

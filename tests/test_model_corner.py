@@ -291,7 +291,7 @@ def pulse_run_waves(edge_of, delay, dac, feedthrough_v=2e-3):
 
 
 def test_edges_recovered_from_the_pulse_run():
-    from tests.test_model_blocks import dac_log
+    from test_model_blocks import dac_log
     dac = blocks.parse_dac(dac_log())
     delay = 95e-12
     # edges start at their boundary (20 ps ramps); main's 2 ps late; the fall after a run of n, n ps early
@@ -307,7 +307,7 @@ def test_edges_recovered_from_the_pulse_run():
 
 
 def test_edges_of_the_wrong_sign_or_size_fail():
-    from tests.test_model_blocks import dac_log
+    from test_model_blocks import dac_log
     dac = blocks.parse_dac(dac_log())
     delay = 95e-12
     t, waves = pulse_run_waves(lambda tap, n, x: step(x, 10e-12, 20e-12), delay, dac)

@@ -1,23 +1,11 @@
 """Known-answer and bad-input tests of the figure code in benches/dac.py and benches/outstage.py."""
-import importlib.util
-
 import numpy as np
 import pytest
 
+from benches import dac, outstage
 from txslice import measure, spice
 
 ROOT = spice.ROOT
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-dac = load("dac")
-outstage = load("outstage")
 
 
 def ideal_points(gain_main=1.0, gain_side=1.0, tail_slope=0.0, dx=0.0, gcas=0.4):

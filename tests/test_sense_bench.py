@@ -5,9 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import sense  # noqa: E402
-from sense import SenseBenchError  # noqa: E402
+from benches import sense
+from benches.sense import SenseBenchError
 
 RATE = 0.3e-3 / 1e-9
 

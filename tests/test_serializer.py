@@ -1,12 +1,9 @@
 """Known-answer and bad-input tests of the serializer bench's own measurements."""
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import serializer  # noqa: E402
+from benches import serializer
 
 PS = 1e-12
 

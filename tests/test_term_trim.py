@@ -1,13 +1,10 @@
 """Known-answer and bad-input tests of dev/term_trim_dc.py's reading of circuits/term_trim.sp, and one DC run."""
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "dev"))
-import term_trim_dc  # noqa: E402
-from term_trim_dc import TermTrimError  # noqa: E402
+from dev import term_trim_dc
+from dev.term_trim_dc import TermTrimError
 
 
 def test_pad_resistances_known_answer():

@@ -1,16 +1,13 @@
 """Known-answer and bad-input tests of the phase-trim bench's measurements (benches/trim.py)."""
 import json
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import trim  # noqa: E402
-from logicbench import runner  # noqa: E402
-from txslice import mismatch  # noqa: E402
-from txslice.measure import MeasureError  # noqa: E402
+from benches import trim
+from logicbench import runner
+from txslice import mismatch
+from txslice.measure import MeasureError
 
 PS = 1e-12
 VDD = 0.7

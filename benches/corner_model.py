@@ -13,14 +13,12 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import lane as lane_bench  # noqa: E402
-import trim as trim_bench  # noqa: E402
-from logicbench import runner  # noqa: E402
-from model import blocks, corner, sense, stateye  # noqa: E402
-from txslice import measure, spice  # noqa: E402
-from txslice.slice import TAPS, UI  # noqa: E402
+from benches import lane as lane_bench
+from benches import trim as trim_bench
+from logicbench import runner
+from model import blocks, corner, sense, stateye
+from txslice import measure, spice
+from txslice.slice import TAPS, UI
 
 
 
@@ -107,7 +105,7 @@ def plots(reports, eyes, corner_name, folder):
     axes[0].legend(fontsize=8)
     # the 12 LSB spikes at the end are the settle test's probes, each tap in turn below and above its code
     fig.suptitle(f"tap training, ss_lms RTL on the corner's link model, {corner_name}; spikes: the settle test's "
-                 f"probes\nbenches/model.py --corner {corner_name} --plot, {run_label()}", fontsize=9)
+                 f"probes\nbenches/corner_model.py --corner {corner_name} --plot, {run_label()}", fontsize=9)
     fig.tight_layout()
     fig.savefig(folder / f"model_training_{corner_name}.png", dpi=90)
     plt.close(fig)

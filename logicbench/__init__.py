@@ -1,0 +1,1 @@
+"""cocotb case modules of the logic and their runner (Icarus)."""

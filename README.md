@@ -125,14 +125,14 @@ link alone at 1.2 ps from the slice run's pad record to the end, whose far end i
 +0.07 mV and the width -0.002 UI against one run at 1.2 ps, with the same errors, for 832 against 1,430 CPU-s
 (doc/design_notes.rst).
 
-**The model** (`model/corner.py`, `model/blocks.py`, `benches/model.py`, `make model`): tap edge responses
+**The model** (`model/corner.py`, `model/blocks.py`, `benches/corner_model.py`, `make model`): tap edge responses
 through the real clkpre, mux, output stage and DAC into term and the pads, the four slot widths, the pad's DC
 compression and the DAC table, all from the corner's own runs, and the links' transimpedances from a linear
 `.ac` (checked against a transient pulse within 0.14%). The far end samples where an edge-sampling bang-bang
 CDR stands (`model/cdr.py`): it tracks inside the one training run, one 1/64 UI step a word from its own edge
 votes on the codes in force, and the eyes, with the FEXT at its worst alignment over 16 offsets across a UI,
 are read at its lock at the run's end, the best phase beside (doc/design_review.rst R31). The block decks take the lane's 20 ps bench clock edges. Its check against the transistor
-output path into the short link at slow (`python3 benches/model.py --corner slow --check`) misses the waveform
+output path into the short link at slow (`python3 benches/corner_model.py --corner slow --check`) misses the waveform
 by up to 21.4% of its peak (rms 7.7 mV) while the inner eye agrees within 2.3% (run on the gate-switched
 mirror DAC, not re-run on the present one; limits of the model: the datasheet). Its edges are
 taken with the side taps at half scale: a side tap's edge per amp depends on its code, and at full scale the
@@ -376,13 +376,15 @@ What a machine needs (Debian, as root for the installs):
 
 | tool | what for | where it comes from here |
 |---|---|---|
-| Python >= 3.11 with `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb 2.1) | benches, model, tests | `.ci/run` runs `pip install -r requirements.txt` |
+| Python >= 3.11 with `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb 2.1) | benches, model, tests | `.ci/run` runs `pip install -r requirements.txt`, then `pip install -e .` (the packages of `pyproject.toml`) |
 | ngspice 45 with OSDI, and the ASAP7 kit under `$PDK_ROOT` (`asap7/models/ngspice/*.pm`, `asap7/models/osdi/bsimcmg.osdi`) | every transistor bench | the machine's own |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the logic under cocotb (logic, model and lane benches) | `apt-get install iverilog` when missing |
 | Yosys with `read_slang` built in, OpenROAD, and OpenROAD-flow-scripts under `$FLOW_HOME` | the logic's flow | the machine's own |
 | `signoff` | sign-off of every configuration in `signoff/` | the machine's own |
 
-Run `make test` first (pytest, seconds): it needs no simulator for most tests and tells whether the Python
+Install the Python side once, from the checkout: `python3 -m pip install -r requirements.txt` and
+`python3 -m pip install -e .` (txslice, model, benches, logicbench, channels and dev as packages, so every
+import works from any folder; benches still run as `python3 benches/NAME.py`). Run `make test` first (pytest, seconds): it needs no simulator for most tests and tells whether the Python
 side is whole. Then, one bench at one corner (`CORNER=tt|slow|slow_lowr|fast`); every bench writes under
 `build/`, only `make plots` writes into `doc/plots/`. CPU times measured on this machine, one core a run:
 
