@@ -16,7 +16,8 @@ import numpy as np
 from benches import lane as lane_bench
 from benches import trim as trim_bench
 from logicbench import runner
-from model import blocks, corner, sense, stateye
+from benches import blocks
+from model import corner, sense, stateye
 from txslice import measure, spice
 from txslice.slice import TAPS, UI
 

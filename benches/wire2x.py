@@ -10,7 +10,8 @@ from pathlib import Path
 
 from benches import trim
 from logicbench import runner
-from model import blocks, corner
+from benches import blocks
+from model import corner
 from txslice import measure, spice
 from txslice.slice import TAPS
 

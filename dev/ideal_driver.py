@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import blocks, corner, stateye
+from benches import blocks
+from model import corner, stateye
 from txslice import spice
 from txslice.slice import LSB, SLOTS, TAPS, UI
 

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import blocks, corner, stateye
+from benches import blocks
+from model import corner, stateye
 from txslice import measure, spice, stimulus
 from txslice.slice import BITS_OF, FRAME, IREF, SIZE, SLOTS, TAPS, UI, dac_code_ties, dac_unit
 

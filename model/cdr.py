@@ -16,7 +16,7 @@ sets none.
 """
 import numpy as np
 
-from model import blocks
+from benches import blocks
 from model.corner import DATA_PRBS, FINE, N_AFTER, N_BEFORE, NOISE_V, ModelError
 from txslice import measure
 from txslice.slice import TAPS

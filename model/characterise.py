@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import blocks, corner
+from benches import blocks
+from model import corner
 from txslice import spice, stimulus
 
 UI = 50e-12                  # s

@@ -36,7 +36,8 @@ import numpy as np
 
 # scipy.signal and scipy.special are imported where used: the logic's cocotb cases import this module inside
 # Icarus, where scipy.signal alone took 9.5 CPU-s to import
-from model import blocks, link
+from benches import blocks
+from model import link
 from txslice import measure
 from txslice.slice import BITS_OF, SLOTS, TAPS, UI, WORD_BITS
 

@@ -4,7 +4,8 @@ missing input."""
 import numpy as np
 import pytest
 
-from model import blocks, cdr, corner
+from benches import blocks
+from model import cdr, corner
 from txslice.slice import BITS_OF, LSB, TAPS
 
 FINE = corner.FINE

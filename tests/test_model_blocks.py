@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from model import blocks, corner
+from benches import blocks
+from model import corner
 from txslice import spice
 from txslice.slice import BITS_OF, FRAME, SLOTS, TAPS, UI
 

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 from scipy import special
 
-from model import blocks, corner
+from benches import blocks
+from model import corner
 from txslice import measure
 from txslice.slice import BITS_OF, FRAME, LSB, SLOTS, TAPS, UI, WORD_BITS
 
