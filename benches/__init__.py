@@ -1,1 +1,1 @@
-"""Transistor benches of the slice, each run as `python3 benches/NAME.py`; signoff/tx_slice.toml runs those it signs off."""
+"""Transistor benches of the slice, each run as `python3 benches/NAME.py`; signoff/tx_slice.toml runs its own."""

@@ -6,9 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
+from model.corner import LINE_R, LONG_RUN, PAD_C, ac_frequencies   # the model's .ac grid, pad load and long run
 from txslice import measure, spice, stimulus
-from txslice.slice import (BITS_OF, FRAME, IREF, SIZE, SLOTS, TAPS, TRIM_CENTRE, TRIM_BITS, UI, dac_cell,
-                           dac_code_nets, dac_code_ties, dac_unit)
+from txslice.slice import (BITS_OF, CURSOR, FRAME, IREF, SIGN, SIZE, SLOTS, TAPS, TRIM_CENTRE, TRIM_BITS, UI,
+                           dac_cell, dac_code_nets, dac_code_ties, dac_unit)
 
 T0 = 50e-12                  # first ph0 rising 50% crossing at the bench source
 # the lane's bench edges: 20 ps against 15 moved the long eye at slow by +1.0 mV (dev/model_variants.py)
@@ -16,12 +17,8 @@ CLOCK_EDGE = 20e-12          # bench phase edges (0-100%), through 50 ohm
 DATA_EDGE = 20e-12           # tapalign stand-in: CMOS edges through 100 ohm
 DATA_R = 100
 DATA_SETUP = 80e-12          # slot k data changes this long before window k opens at the mux
-PAD_C = 150e-15              # pad + ESD, each pad (bench load, unscaled)
-LINE_R = 50.0                # channel stand-in at the pad: each line's 50 ohm to the far end's VDD
 MAX_STEP = 1e-12             # ASAP7 needs steps of 1 ps or less
 LINK_CHECK_STEP = 0.25e-12   # the linear link's own transient, reference of the .ac-to-pulse check
-CURSOR = {"pre": 1, "main": 0, "post1": -1, "post2": -2}    # tap carries b[n + CURSOR]
-SIGN = {"pre": -1, "main": 1, "post1": -1, "post2": -1}      # side taps cross-wired onto the pads
 # pulse run: side taps at half scale. A side tap's edge per amp depends on its code (its tail node's charge does
 # not scale with the current: at slow the edge holds ~1.04x the DC transresistance for 4 UI at code 31, ~1.12x at
 # 16, 1.16-1.29x at 6-11), and trained side codes sit below full scale (doc/design_notes.rst)
@@ -29,8 +26,7 @@ PULSE_CODES = {"pre": 16, "main": 60, "post1": 16, "post2": 16}
 PULSE_LEAD_UI = 16           # idle UIs before the first pulse: start-up, then two quiet frames of template
 # each tap sends a lone one, then a run of six ones, each rise after at least 6 UI of zeros: the fall one UI
 # after a rise comes early (the mux output has not settled), and the run of six stands for every longer run
-RUN_STARTS = {1: 0, 6: 8}    # UI from the tap's lone one
-LONG_RUN = 6
+RUN_STARTS = {1: 0, 6: 8}    # UI from the tap's lone one, for each of the model's RUNS
 PULSE_SPACING_UI = 21        # 21 = 1 mod 4: the taps' lone ones land in slots 0..3
 PULSE_WINDOW_UI = (-1, 6)    # window kept round each edge, UI from its boundary's nominal time
 PULSE_TAIL_UI = 6
@@ -366,15 +362,7 @@ def read_compression(workdir):
 
 # ---- links: linear .ac, far-end transimpedance --------------------------------------------------------
 
-AC_DF = 25e6                 # Hz: 40 ns records, ample for the long link's tail
-# Hz: the links' 30 GHz ladders cut off near 67 GHz; every path is below -120 dB from 68 GHz (tt), so the
-# grid ends at 75 GHz (it ran to 100 GHz: 25% more .ac points for nothing)
-AC_FMAX = 75e9
 LINKS = ("short", "long_victim", "long_aggressor1", "long_aggressor2")
-
-
-def ac_frequencies():
-    return np.arange(1, int(round(AC_FMAX / AC_DF)) + 1) * AC_DF
 
 
 def link_ac_deck(which, r_near=None):

@@ -13,10 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import lane as lane_bench
-from benches import trim as trim_bench
+from benches import blocks, corner_run, lane as lane_bench, trim as trim_bench
 from logicbench import runner
-from benches import blocks
 from model import corner, sense, stateye
 from txslice import measure, spice
 from txslice.slice import TAPS, UI
@@ -208,13 +206,13 @@ def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build/model" / corner_name).resolve()
     start = time.monotonic()
     try:
-        result = corner.simulate_blocks(workdir / "blocks")
+        result = corner_run.simulate_blocks(workdir / "blocks")
         model = corner.build(result, spice.corner_value("rscale"))
         cpu_blocks = spice.cpu_seconds()
-        patterns = trim_bench.nominal_patterns(corner_name, spice.corner_value("vdd"), corner.trim_tables(result),
+        patterns = trim_bench.nominal_patterns(corner_name, spice.corner_value("vdd"), corner_run.trim_tables(result),
                                                workdir / "patterns")
-        trim_codes, trim_outcome = corner.train_trim(result, workdir / "trim", patterns)
-        reports = corner.train(model, ["short", "long"], workdir / "train")
+        trim_codes, trim_outcome = corner_run.train_trim(result, workdir / "trim", patterns)
+        reports = corner_run.train(model, ["short", "long"], workdir / "train")
         eyes = {channel: corner.channel_eye(model, channel, reports[channel]["codes"])
                 for channel in ("short", "long")}
         cpu_start = time.process_time()

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import trim as trim_bench
+from benches import corner_run, trim as trim_bench
 from model import cdr
 from model import corner as corner_model
 from txslice import aggressor, measure, spice, stimulus
@@ -253,10 +253,10 @@ def main():
     # the tap codes the logic settles on for the long channel, and the trim codes its trim loop settles on for
     # the phases, on this corner's model (benches share no results): the trim's sense model from the calibration
     # patterns' own pad averages in a transistor run of the output path
-    codes, link_model, blocks_result = corner_model.long_channel_training(workdir / "model")
-    patterns = trim_bench.nominal_patterns(corner, vdd, corner_model.trim_tables(blocks_result),
+    codes, link_model, blocks_result = corner_run.long_channel_training(workdir / "model")
+    patterns = trim_bench.nominal_patterns(corner, vdd, corner_run.trim_tables(blocks_result),
                                            workdir / "model" / "patterns")
-    trim, trim_outcome = corner_model.train_trim(blocks_result, workdir / "model" / "trim", patterns)
+    trim, trim_outcome = corner_run.train_trim(blocks_result, workdir / "model" / "trim", patterns)
     cpu_model = spice.cpu_seconds()
     t_compare = START + PIPELINE_BOUND + CHANNEL_DELAY_BOUND + ISI_SETTLE
     t_stop = START + PIPELINE_BOUND + CHANNEL_DELAY_BOUND + args.bits * UI

@@ -8,8 +8,8 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from benches import characterise
 from logicbench import runner
-from model import characterise
 from txslice import spice
 
 # (top level, case module): module by module, then the whole logic

@@ -11,10 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import corner_run
 from benches.clkpre import trim_figures
 from logicbench import runner
 from logicbench.trim_runs import read_outcomes, run_logic  # noqa: F401
-from model import corner as corner_model, sense
+from model import sense
 from txslice import measure, mismatch, spice, stimulus
 from txslice.slice import FRAME, IREF, SIZE, TRIM_BITS, TRIM_CENTRE, UI, dac_code_ties, dac_unit
 
@@ -38,7 +39,7 @@ MAX_STEP = 2e-12
 SWEEP_STEP = {"fast": 1e-12}
 # the other three taps' muxes (sizes 1, 2, 1) in parallel on each ph/phb net are one cmlmux4 of size 4
 LOAD_SIZE = SIZE["pre"] + SIZE["post1"] + SIZE["post2"]
-# sense model: the lane's (model/corner.py TRIM_V_PPD, TRIM_OFFSET_V)
+# sense model: the lane's (benches/corner_run.py TRIM_OFFSET_V)
 SIMULATIONS_AT_ONCE = 2      # ngspice runs side by side, one thread each
 # the check runs the DAC at nominal: its offsets move the main tap's static current (dac bench: within 6% at every
 # code over 20 seeds), which the four phases share, and no phase's edge against another's; its 1,893 unit
@@ -503,7 +504,7 @@ def run_corner(corner, vdd, workdir, seeds=SEEDS):
         for set_name, offsets in ERROR_SETS.items():
             runs.append({"name": f"seed {seed} {set_name}", "tables_s": tables[seed].tolist(),
                          "clock_errors_s": model_clock_errors(offsets, tables[seed]).tolist(),
-                         "patterns": readings[seed], "offset_v": corner_model.TRIM_OFFSET_V})
+                         "patterns": readings[seed], "offset_v": corner_run.TRIM_OFFSET_V})
     outcomes = run_logic(runs, workdir / "logic")
     cpu_logic = spice.cpu_seconds()
     checks = {}

@@ -8,9 +8,8 @@ import sys
 import time
 from pathlib import Path
 
-from benches import trim
+from benches import blocks, corner_run, trim
 from logicbench import runner
-from benches import blocks
 from model import corner
 from txslice import measure, spice
 from txslice.slice import TAPS
@@ -36,7 +35,7 @@ def main():
     start = time.monotonic()
     spice.WIRE_LOAD_SCALE = dict(DOUBLED)
     try:
-        codes, model, _ = corner.long_channel_training(workdir)
+        codes, model, _ = corner_run.long_channel_training(workdir)
         eye = corner.channel_eye(model, "long", codes)
         trimmed = None
         if corner_name in TRIM_CORNERS:

@@ -6,6 +6,7 @@ import json
 import os
 import time
 
+from benches import corner_run
 from model import corner, stateye
 from txslice import spice
 from txslice.slice import TAPS
@@ -20,13 +21,13 @@ def main():
     args = ap.parse_args()
     os.environ["SIGNOFF_CORNER"] = args.corner
     root = spice.ROOT / "build/model" / args.corner
-    model = corner.build(corner.parse_blocks(root / "blocks", link_check=False), spice.corner_value("rscale"))
+    model = corner.build(corner_run.parse_blocks(root / "blocks", link_check=False), spice.corner_value("rscale"))
     dj = stateye.trimmed_ui_error(args.corner)
     channels = args.channels.split(",")
     for loop in args.loop:
         step, update_words = (int(x) for x in loop.split(","))
         start = time.process_time()
-        reports = corner.train(model, channels, root / f"cdr_dev_{step}_{update_words}", step, update_words)
+        reports = corner_run.train(model, channels, root / f"cdr_dev_{step}_{update_words}", step, update_words)
         for c in channels:
             r = reports[c]
             e = stateye.channel_eye(model, c, r["codes"], corner.NOISE_V, corner.JITTER_S, dj)

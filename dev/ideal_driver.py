@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import blocks
+from benches import blocks, corner_run
 from model import corner, stateye
 from txslice import spice
 from txslice.slice import LSB, SLOTS, TAPS, UI
@@ -52,7 +52,7 @@ def main():
     os.environ["SIGNOFF_CORNER"] = args.corner
     codes = dict(zip(TAPS, (int(c) for c in args.codes.split(","))))
     workdir = spice.ROOT / "build/dev_ideal" / args.corner
-    result = corner.parse_blocks(args.blocks) if args.blocks else corner.simulate_blocks(workdir / "blocks")
+    result = corner_run.parse_blocks(args.blocks) if args.blocks else corner_run.simulate_blocks(workdir / "blocks")
     rscale = spice.corner_value("rscale")
     model = corner.build(result, rscale)
     rel = result["edge_rel"]

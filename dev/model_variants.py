@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import blocks
+from benches import blocks, corner_run
 from model import corner, stateye
 from txslice import measure, spice, stimulus
 from txslice.slice import BITS_OF, FRAME, IREF, SIZE, SLOTS, TAPS, UI, dac_code_ties, dac_unit
@@ -27,7 +27,7 @@ def variant_settings(name, codes):
     if name == "trained_codes":
         # a side tap at a few LSB reaches ~1.4x the pad's DC transresistance per table amp at slow: past the
         # bench's 30% guard, which the dev run widens to read it
-        return {"PULSE_CODES": dict(codes), "corner.EDGE_REACH": 0.6}, ("pulse", "compression")
+        return {"PULSE_CODES": dict(codes), "corner_run.EDGE_REACH": 0.6}, ("pulse", "compression")
     if name.startswith("edges_") and name.endswith("ps"):
         edge = float(name[6:-2]) * 1e-12
         return {"CLOCK_EDGE": edge, "DATA_EDGE": edge}, ("trim", "pulse")
@@ -38,7 +38,7 @@ def variant_settings(name, codes):
 
 def run_variant(name, codes, base, workdir):
     settings, rerun = variant_settings(name, codes)
-    owner = {k: (corner, k[7:]) if k.startswith("corner.") else (blocks, k) for k in settings}
+    owner = {k: (corner_run, k[11:]) if k.startswith("corner_run.") else (blocks, k) for k in settings}
     saved = {k: getattr(*owner[k]) for k in settings}
     workdir.mkdir(parents=True, exist_ok=True)
     for deck in DECKS:
@@ -57,7 +57,7 @@ def run_variant(name, codes, base, workdir):
             spice.run(blocks.pulse_deck(delays[blocks.TRIM_CENTRE]), workdir / "pulse", "pulse")
         if "compression" in rerun:
             spice.run(blocks.compression_deck(), workdir / "compression", "compression")
-        result = corner.parse_blocks(workdir)
+        result = corner_run.parse_blocks(workdir)
         rel = result["edge_rel"]
         for tap in TAPS:
             rise = result["edges"][tap][0]
@@ -179,7 +179,7 @@ def main():
     rscale = spice.corner_value("rscale")
     dj_s = stateye.trimmed_ui_error(args.corner)
     workdir = spice.ROOT / "build/dev_variants" / args.corner
-    base = corner.parse_blocks(args.blocks)
+    base = corner_run.parse_blocks(args.blocks)
     print(f"# {args.corner}, eyes at codes {codes}, both aggressors at their worst alignment (model)")
     print(f"blocks as the model bench runs them: {eyes(base, codes, rscale, dj_s)}")
     for name in args.variants.split(","):

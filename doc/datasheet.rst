@@ -752,7 +752,7 @@ averaged pad voltage for the trim loop (``model/sense.py``), and for the taps a 
 aggressors and a far end that adapts its target and returns error signs (``model/link.py``,
 ``model/farend.py``). This first model's channels are one ngspice ``.ac`` of each ``channels/`` link and an
 inverse FFT of a one-UI pulse from an ideal 50 Ω current-mode stand-in with 22 ps edges
-(``model/characterise.py``); the model and lane benches use the corner's model (above).
+(``benches/characterise.py``); the model and lane benches use the corner's model (above).
 
 .. list-table::
    :header-rows: 1

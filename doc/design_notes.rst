@@ -95,8 +95,8 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - model bench at fast (clean-clone CI run of d1d39bb): stopped with "the bathtub's opening reaches the end of the scanned phases"; cause: with the gate-switched DAC the fast corner's short-channel eye is open at 1e-12 past +-0.5 UI of the equalised centre, the scan's edge; fix: the bathtub scans +-1 UI (the grid inside +-0.5 UI is unchanged, so no other figure moves): fast then reads 0.83 / 0.47 UI short / long.
 - driver bench at fast (same CI run): the DC seed deck's sweep failed at state 4 (the max de-emphasis codes, "trouble with node ph0"), and so did a fresh operating point at that state; cause: with static phases the muxes' off stacks leave nodes with no DC path, and the DAC's regulation loop does not converge from there at fast; fix: a fresh operating point for each state and rshunt = 1 Gohm on every node of that DC deck (the pad levels move by under 0.05 mV; the transient decks are unchanged).
 - driver bench at fast, after that fix: the nominal DC states converge, but seed 2's operating point at a max de-emphasis state still fails; cause: the gate-switched DAC's regulation loop under mismatch (the dac bench's seed 9 at slow fails the same way); fix: each seed's states started from the nominal solution (two notes below).
-- logic bench: the channel characterisation took 237 CPU-seconds (four transients of 6-16 ns at 0.5 ps steps); cause: a transient of a passive network where one .ac gives the same response; fix: one .ac of each link (model/blocks.py link_ac_deck, the victim's near end on the driver's 50 ohm) and an inverse FFT of the pulse's spectrum times it (model/characterise.py): 73 CPU-seconds for all four, the short link's pulse within 1% of its peak of a 0.25 ps-step transient (tests/test_link_model.py); logic bench 209 s wall, 7.1 CPU-minutes, same 40 cases and results.
-- lane bench: the lane's model built the short link's .ac-to-transient check (27 CPU-seconds a corner) that only the model bench prints; fix: long_channel_training builds the model without it (corner.from_blocks link_check=False); the model bench keeps it.
+- logic bench: the channel characterisation took 237 CPU-seconds (four transients of 6-16 ns at 0.5 ps steps); cause: a transient of a passive network where one .ac gives the same response; fix: one .ac of each link (benches/blocks.py link_ac_deck, the victim's near end on the driver's 50 ohm) and an inverse FFT of the pulse's spectrum times it (benches/characterise.py): 73 CPU-seconds for all four, the short link's pulse within 1% of its peak of a 0.25 ps-step transient (tests/test_link_model.py); logic bench 209 s wall, 7.1 CPU-minutes, same 40 cases and results.
+- lane bench: the lane's model built the short link's .ac-to-transient check (27 CPU-seconds a corner) that only the model bench prints; fix: long_channel_training builds the model without it (corner_run.from_blocks link_check=False); the model bench keeps it.
 - output stage at slow, full-scale codes on one pad: \|Zout\| 138 ohm at 1 GHz (15.5% of the signal current lost); cause: the ON switch (Vds 0.110 against Vdsat 0.196 V) and the main cascode (0.092 against 0.127 V) in triode at a 0.325 V pad; fix: the logic caps 2 main + 2 post1 + pre + post2 at 213 (10.65 mA), where \|Zout\| stays at 323.9 ohm or more at 1 GHz (outstage bench, slow, schematic); ss_lms drops an update's up-steps past it and tx_regs refuses a write past it (logic bench cases training_into_the_code_cap, cap_hungry_channel_trains_at_the_cap, code_cap_refuses_writes). The trained codes sit inside it.
 - lane bench, maximum step and method (tt, codes 7/60/27/4, 620 bits simulated, four runs side by side on a loaded machine): 1 ps trapezoidal (the reference) 0 errors over 448 bits, eye 73.47 mV, width 0.773 UI, 37,632 time points, 35.3 CPU-minutes; 1.2 ps trapezoidal 0 errors, 73.12 mV (-0.35 mV), 0.774 UI, 32,255 points, 33.1 CPU-minutes; gear at 1.2 ps 0 errors but 67.40 mV (-6.07 mV); gear at 1.5 ps 65.47 mV (-8.00 mV); cause of the gear runs' loss: gear's numerical damping of the link's and pads' ringing, not truncation; fix: the maximum step 1.2 ps (within the 1 mV a setting may move the eye), trapezoidal kept. A 1.25 ps trial had been meant: the deck printed the step with two digits, so the run took 1.2 ps, and 1.2 ps is what the bench now sets (printed with four digits).
 - idac under mismatch, attempt 2 (not adopted): the reference's bottom device and every mirror bit as one-fin unit devices (nfin=1 m=N, 16 a 50 uA unit; nominally the same circuit: ngspice gives nfin=1 m=16 the current of nfin=16), each an instance with its own 10 mV (txslice/mismatch.py expands m=N into N devices). A scratch DC run at slow, tail 0.3 V, codes 1-63, 3 seeds only (a first look, not the 20-seed loop): main sigma 0.5-1.6% over the codes, worst -5.24% (code 1); side sigma 14-16%, worst -28.6%, every code of a seed moved alike; cause: the OTA's offset, x - xref = +42.9 / -56.6 / +8.6 mV on the side DAC (+7.2 / -2.4 / -11.1 mV on main) with the cascode gate inside its range, the mirror moving about 4.5% per 10 mV of it (side, seed 2: -26% at -57 mV); the OTA's single-instance pair and loads are what is left. Cost: 3,150 devices carry offsets in that deck, ~20 CPU-seconds an operating point (200 s a seed for 10 codes), so the driver bench's 5 DC seeds would cost ~17 CPU-minutes a corner against its 6, and the dac bench's 20 seeds of 192 points ~19 CPU-hours. Of that, ngspice's own counts (rusage, one seed, 10 codes): 4,485 Newton iterations against 5,594 for the nominal deck, so each operating point takes ~500 iterations from its zero start (gmin stepping) whatever the offsets, and an iteration costs ~31 ms at 3,150 devices against ~0.7 ms; a start from the nominal solution would cut the first factor; fix: open. circuits/idac.sp keeps one device a bit; the m= expansion stays in txslice/mismatch.py with its tests. What is left to try: an OTA pair and loads of unit instances (about 16 a side for 2.5 mV), and a cheaper seed deck.
@@ -129,7 +129,7 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - sense bench, hold drift: the first hold run started from the ramp's foot, -3 mV at the pads, where stages 3 and 4 sit 100-300 mV off balance; the auto-zero switch of stage 4, at 170 mV across it, pulled its gate node back by 15 mV in 30 us, read as 15-30 mV of drift; cause: the run's state, not the one a decision is made in; fix: the hold starts from the gate nodes at the up ramp's flip with the pads at the offset found. Summing the four stage inputs' changes unreferred then read 1.7-2.1 mV at slow; fix: each change referred to the pads by its stage's gain, measured on the same ramp over the 2 ns before the flip: 0.04-0.69 mV over the four corners, stage 1's own share under 1 uV.
 - sense path, a release-order slip tried by hand (not a [[fault]] entry): the crossbar decoded from the first release a1 instead of the last, ain, so the input switches to the pads while stages 2-4 still hold their inputs; sense bench at tt, seeds 1-2, on a patched copy: no flip inside the +-3 mV ramp, the offset printed as 3 mV (its lower bound) for both seeds, against 0.15 mV on the circuit; as an entry it would cost ~6 CPU-minutes over the four corners beside the logic fault's run, past the faults' 10.
 - sense bench under signoff (signoff sim ... sense --corner slow): no figure read, as the bench printed its figures as sense.offset_mv and the rest, where signoff reads each bench's own names (offset_mv); fix: the bench's names without the prefix, as the other benches print them; signoff sim at fast then read sense_offset met at 0.6894 mV and sense_seeds 5.
-- wire2x bench at slow, first run: the model refused to build, "clkpre delay 103.8 ps lies outside half a period"; the clock predriver's delay at code 64 is 97.6 ps at slow and 103.8 with every wire load of clkpre and cmlmux4 doubled (91.2 at slow_lowr doubled); cause: the trim deck's guard on the delay was half a frame, though only its record bounds it (the second falling edge must fall inside it) and the block decks place each UI's data and window from the delay itself; fix: the record runs 200 ps past the bench edge and the guard is 0-150 ps (tests/test_model_blocks.py: 155 ps and a negative delay fail, 104 ps passes); the model at every corner takes the same edge as before. wire2x at slow then: codes 6/60/26/3, model eye 44.17 mV, width 0.585 UI, margin 0.419 UI (estimate at 1e-12, 1 mV rms noise, 0.5 ps rms jitter), 137 CPU-s (make wire2x CORNER=slow).
+- wire2x bench at slow, first run: the model refused to build, "clkpre delay 103.8 ps lies outside half a period"; the clock predriver's delay at code 64 is 97.6 ps at slow and 103.8 with every wire load of clkpre and cmlmux4 doubled (91.2 at slow_lowr doubled); cause: the trim deck's guard on the delay was half a frame, though only its record bounds it (the second falling edge must fall inside it) and the block decks place each UI's data and window from the delay itself; fix: the record runs 200 ps past the bench edge and the guard is 0-150 ps (tests/test_blocks.py: 155 ps and a negative delay fail, 104 ps passes); the model at every corner takes the same edge as before. wire2x at slow then: codes 6/60/26/3, model eye 44.17 mV, width 0.585 UI, margin 0.419 UI (estimate at 1e-12, 1 mV rms noise, 0.5 ps rms jitter), 137 CPU-s (make wire2x CORNER=slow).
 - trim bench, characterisation: one transient a seed steps every phase's code once a frame (138 frames, 27.8 ns). Codes switched just before the trimmed node's reset gave boundary errors of up to 1.3 ps that died away over frames; cause: a trim unit switched while its cap holds charge; fix: codes change 50 ps after ck(k) rises, while ph_in is high and the node is held low. Switching units off left their plates floating, and the first edge after misread by up to 0.12 ps; fix: every code that is a multiple of 16 is held two frames and read on the second.
 - trim bench, time step (slow and fast, nominal): at 2 ps a settled trimmed edge reads the same frame to frame within 0.003 ps rms, as at 1 ps; at 3 ps within 0.03 ps at slow, but the check's UIs at fast moved by up to 0.17 ps; at 2.5 ps the steps at fast misread by up to 0.13 ps; gear and a looser reltol gave no cut that kept the tables; fix: 2 ps for both the characterisation and the check.
 - trim harness: a run of six full sweeps went 20 words past the harness's word bound of 28,900; cause: the bound left out each decision's step word and the words a phase and a sweep take; fix: logicbench/trim_cases.word_limit counts them (29,500; the RTL's own time-out is 60,000 words); the 11 trim cases pass as before.
@@ -179,7 +179,7 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - trim_loop, common target on ph1 and ph3 alone, found on review of the duty-cycle loop (worked by hand, no run): ph1 and ph3 each needing code 126.6 on the tt table with a +-2 mV offset put both at 127 past the step d = 126, the reading flat at -0.36 mV, two of the four searches run off their span and noflip and trim_fail follow in every sweep with no phase needing a code outside 0..127; and a 12 ps I/Q skew at fast (ph1 and ph3 12 ps early against ph0 and ph2) reaches 20.7 of the 24 ps b1 + b3 needs; cause: the common target spends only ph1's and ph3's range, code0 + code2 pinned. A fix was built and run on the logic bench only: the common target moving all four phases (ph1 and ph3 up, ph0 and ph2 down, one phase a step; where both of one sign stop, the other two take the excess) with noflip only when the normal and inverted searches with the same comparator inputs ran off the same end: both cases trimmed (0.180 ps; 0.094 ps, each phase within 6.05 ps of its start), but the fast clamp case's premise went (ph1 112 after sweep 1, the row trim_clamp_case_clamped missed), two range-end cases turned into listed misses and an even-step form first tried lost 0.3 ps to quantisation (0.34 -> 0.61 ps on slow_corner_small_errors); not adopted in this version, so both cases stay open (doc/design_review.rst R21).
 - trim bench under signoff: at tt seed 2's pattern run stopped on its operating point ("singular matrix: check node n.xdac.npx_a#t", gmin and source stepping failed), and at slow the last pattern window ended 1.02e-8 s, at the record's last point, and was refused; cause: the DAC's op is fragile from zero (as in the dac bench's DC decks) and the run stopped one predriver delay after the last frame; fix: rshunt 1e9 in the trim bench's decks (0.7 nA a node at most; the same seed's pattern run then converged) and one frame more after the plan (the clean-clone CI run of dfa2dfd, which these stopped, SIGNOFF FAIL).
 - flow on the duty-cycle trim loop: setup slack at slow -4.72 ps (clean-clone CI run of dfa2dfd: trim.target through the probe arithmetic, the code mux and tx_logic's code muxes into trim3), and with ph0 paired against ph2 the detailed router was still repairing after the flow bench's 30 minutes under the CI run's load (clean-clone CI run of 5ff20d3); cause: the loop's code outputs were combinational from its state, so the probe arithmetic and tx_logic's muxes shared one 1 ns cycle; fix: the codes leave the loop through a register (a code reaches the switches a word later; the settle counts that word, and the logic bench's harness reads the committed codes from the loop's own registers).
-- model fault (tests/faults/dac_reference_unit.patch) in the clean-clone CI run of 5ff20d3: the model bench at slow stopped in its compression deck ("Transient op failed, timestep too small" on the DAC's nodes), so the fault read as a crash, not a catch; cause: the DAC's operating point from zero is fragile (as in the trim bench and the dac bench's DC decks); fix: rshunt 1e9 in every deck of the model's block simulations (model/blocks.py).
+- model fault (tests/faults/dac_reference_unit.patch) in the clean-clone CI run of 5ff20d3: the model bench at slow stopped in its compression deck ("Transient op failed, timestep too small" on the DAC's nodes), so the fault read as a crash, not a catch; cause: the DAC's operating point from zero is fragile (as in the trim bench and the dac bench's DC decks); fix: rshunt 1e9 in every deck of the model's block simulations (benches/blocks.py).
 - model bench with rshunt in every block deck (the clean-clone CI run of 57d10c2, SIGNOFF FAIL): at tt the compression deck's operating point failed ("timestep too small, trouble with node xclk0.pu"), so every model row at tt failed and the model fault read "fails without the fault too"; under the fault the DAC deck's op failed at fast as well; cause: the compression sweep started at zero reference current, where the DACs' nodes all but float, and its op from scratch converged or not with rshunt by corner (scratch runs of that deck: 1e9 failed at tt, none or 1e10 failed at slow under the fault, 1e12 passed all eight decks); fix: the sweep runs down from full scale, the zero point reached by continuation, rshunt 1e9 in that deck alone (all eight compression decks, four corners with and without the fault, passed; then the model's block simulations at every corner, with and without the fault, in this form; the whole model bench at tt with the downward sweep and rshunt still in every deck read the short eye 209.2 mV, as before).
 - CI of 5ff20d3, clean clone, 8 cores (the logic bench and two flow runs beside it during its last 15 minutes): exit 1, SIGNOFF FAIL, 1 h 8 min 24 s, CI time 4,105 s, 284.6 CPU-minutes (16,870 s user, 207 s sys); every spec row met or pending but the flow's (time-out at 30 minutes, above), the model fault a crash (above), the pin fault stopped by a process kill outside the run. Bench CPU a corner: lane 1,543-1,786 CPU-s, trim 915-973, driver 287-410, model 319-349, sense 143-150, wire2x 578 at slow; the unchanged lane code read 747-853 in the run of bb053fe, so the machine gave about twice the CPU-seconds for the same work. CI of dfa2dfd (6 cores, helpers on the other two, stopped by hand in its faults): the trim bench stopped at tt and slow (the op and window notes above) and the flow's setup slack read -4.72 ps at slow.
 - flow with the codes through a register (make flow on 90a141c, 29.6 min on 2 cores): 0 route violations, hold +0.041 / +0.017 ns, setup +0.226 ns at fast but -0.0022 ns at slow (with CORE_UTILIZATION 30 in place of 40: -0.0111 ns); cause: the path from the four flips' sum (flip_sum) through the rounding of its mean, the code arithmetic and the clamp into the code register; fix: the rounded mean registered from the sum's next value (estimate_q), so TARGET takes the estimate from a flop; the logic bench reads the same figures on it (46 cases, trim_clamp_case 0.0354 ps, trim_stop_case 0.34 ps); make flow on 57d10c2 (31.8 min wall, 3,250 CPU-s on 2 threads): 0 route violations, setup +0.0305 / +0.228 ns, hold +0.0386 / +0.0149 ns (slow / fast), 6,808 cells.
@@ -190,19 +190,19 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - eye_height_long_1e12, the statistical eye's first reading (model bench at slow on 7175d27, ``python3 benches/model.py --corner slow --plot``): 19.1 mV against the row's 30 (tt 37.3); timing_margin 0.325 UI (row 0.3, met; tt 0.490). Cause, one term at a time on the same model (long channel, trained codes 12/60/26/1): the victim alone reads 51.7 mV with noise and both jitters; both aggressors' FEXT at their joint worst alignment takes 32.6 mV of it (the same offsets as each one's own worst, 0.9375 UI; their best alignment would leave 36.8 mV); the symbols from 10 to 232 UI, each between 1% and 0.1% of the cursor, 5.7 mV; the trimmed UI error as a dual Dirac 0.07 mV; noise and random jitter 4.4 mV (23.5 mV with neither). The PRBS15 period's 40.9 mV held neither the tail's rare patterns nor the aggressors' joint worst. The trained codes are not the cause (the peak-distortion codes 14/60/30/4 read 25.1 mV), and the method's linear pulses, which read 4.9 mV under the full model on PRBS15 at slow (the lone bit's dwell correction), do not close the 10.9 mV. Not fixed: no design change was made; the FEXT at slow is the term to work on; the row stays pending.
 - statistical eye, CPU of the alignment scan: the first form read all 256 launch-offset pairs on the refined phases, 21 CPU-s for the long channel at slow (the model bench's budget is 5 CPU-minutes a corner); fix: the scan ranks the pairs on the model grid and re-reads the four lowest on the refined phases, 6-8 CPU-s, with the same alignment and height on that code (19.10 mV).
 - trim bench CPU against its 8 CPU-minutes (`python3 benches/trim.py --corner slow`, this machine, two ngspice at a time): 926 and 818 CPU-s on 57d10c2 (load averages 5.5-7.5 and 2.3-3.5, the same figures both times), 927 and 950 with e03cbd6's trim decks, which save only the written nodes (load 2.6-3.5 and 1.8-2.5; every figure and every output file the same, ngspice 18 MB in place of 68 MB; one deck with and without the save line side by side: sweep 85.1 / 92.4 CPU-s, pattern run 54.4 / 53.9, so the spread is the machine's). Where it goes (seed 1, slow, one deck at a time, ngspice rusage): the sweep 75-85 CPU-s (13,963 time points, every one at the 2 ps maximum step, 3.5 Newton iterations each on 140 BSIM-CMG instances, 89% of it device evaluation), the pattern run 48-54 (3,478 points at 3 ps, 272 instances), a check run 23-24 (1,516 points, 272); the operating points 0.7 / 1.9 / 2.1 s of those. Cause: ngspice evaluates every OSDI instance at every iteration, and the maximum steps set the points. Tried on seed 1 and not kept (a 1 ps run read with cubic crossings as the reference): .options bypass=1 (the same iterations and tables: OSDI devices have no bypass in ngspice-45); abstol 1e-10, vntol 1e-5 (0.5% and 2.7% fewer iterations); the trim pins held constant (no change: the B sources cost nothing); the sweep step: 2 ps reads each step within 0.011 ps of the reference (rms 0.004, 0.0066 of it the crossings' linear interpolation, from the 1 ps run decimated), 2.5 ps within 0.013, 2.5 ps with cubic crossings within 0.0105 (rms 0.0026) for 13% fewer iterations but step_max 0.4808 against 0.4758 (reference 0.4776), 2.857 ps (frame-aligned) 0.021, 3 ps 0.078 (step_max 0.501), 4 ps 0.19 (0.628); a check run at 3 ps, 26% cheaper, read its UIs within 0.062 ps of 2 ps and 0.054 ps of the reference (0.042 with cubic crossings, 0.040 at 2 ps); the pattern run at 4 ps moved a frame average by 0.31 mV and a bias by 0.50 mV (0101), and at 3 ps (the bench's) the averages read within 0.040 mV of 2 ps, the biases within 0.059; the sweep and pattern run as one deck would carry the output path's 132 more instances through the sweep's 138 frames (1.45 CPU-s a frame at 2 ps against 0.58) to save an operating point and two warm-up frames (~3-4 CPU-s a seed): not built; the pattern run's frame averages still move 0.1-0.3 mV from the third to the fourth frame after a change at slow, so the settle frames stay; the runs' tails past their last read (sweep 75 ps, pattern one frame, check 0.8 frame) are 0.3-6% of a run: not cut. The same machine gave bb053fe's trim bench 654 CPU-s at slow (319 in its CI run) and its model bench 245 (109-115): ~2.1x. Fix: open: the trim bench's simulations alone (5 x (80 + 50) + 10 x 23 CPU-s here) are past its 480 CPU-s on this machine; only fewer simulated points (a coarser step, which moves step_max toward its limit, or fewer frames, runs or seeds) would bring it under.
-- model bench CPU against its 5 CPU-minutes (`python3 benches/model.py --corner slow`, this machine): 324 and 312 CPU-s on 57d10c2 (load 5.0-3.4 and 2.3-3.7); against the 109-115 of the CI run of bb053fe what grew is the nominal pattern run (38-43 CPU-s) and the trim loop on the model (7-8); the block decks are the same work (the pulse decks of bb053fe and 57d10c2 run side by side: 55.5 / 57.4 CPU-s, 5,157 points and 16,243 iterations each) and bb053fe's whole bench read 245 CPU-s here: the rest is the machine (note above). Cause of the Python share: np.interp's search over a 4 M-point model grid for 2.1 M sample times (0.6 CPU-s a call, 20 calls for the long channel's eye), the near-end waveform as 48 FFT convolutions of trains zero but once a frame (5-6 s a waveform), BlockLink.word gathering its 20 x 409 windows by fancy indexing (4.5 ms a word on the long channel, 6,754 training words at slow), and scipy.signal's import inside Icarus (9.5 CPU-s of the training case's 14.5 before it starts); and of the blocks, three .ac runs of one long link (13-14 CPU-s each). Fix (e03cbd6): measure.sample computes each time's interval on an evenly spaced grid (np.interp otherwise), the near-end waveform is one direct product a slot (corner.sparse_train_sum), word() reads views of its record, scipy.signal and scipy.special are imported where used, and the long link's three paths come from one .ac driven at the victim's far end (blocks.link_ac_long_deck; reciprocal network, the three runs' files to every written digit at slow and fast). Model bench on e03cbd6: 249 CPU-s at slow (load 2.2-2.5), 274 at fast (load 2.5-2.6; 326 on 57d10c2 at load 2.5-2.6), every printed figure the same at both corners; the stages after the block decks but the pattern run, interleaved runs: 93.7 / 98.5 CPU-s on 57d10c2 against 44.4 / 43.1 (training 44-45 -> 15.5-16.1, eyes 42-47 -> 20.5-20.8). Not done: the trim cases' scipy.linalg import inside Icarus (3.4 CPU-s; expm of the averager), the logic bench's characterisation (model/characterise.py) still runs the three long .ac.
+- model bench CPU against its 5 CPU-minutes (`python3 benches/model.py --corner slow`, this machine): 324 and 312 CPU-s on 57d10c2 (load 5.0-3.4 and 2.3-3.7); against the 109-115 of the CI run of bb053fe what grew is the nominal pattern run (38-43 CPU-s) and the trim loop on the model (7-8); the block decks are the same work (the pulse decks of bb053fe and 57d10c2 run side by side: 55.5 / 57.4 CPU-s, 5,157 points and 16,243 iterations each) and bb053fe's whole bench read 245 CPU-s here: the rest is the machine (note above). Cause of the Python share: np.interp's search over a 4 M-point model grid for 2.1 M sample times (0.6 CPU-s a call, 20 calls for the long channel's eye), the near-end waveform as 48 FFT convolutions of trains zero but once a frame (5-6 s a waveform), BlockLink.word gathering its 20 x 409 windows by fancy indexing (4.5 ms a word on the long channel, 6,754 training words at slow), and scipy.signal's import inside Icarus (9.5 CPU-s of the training case's 14.5 before it starts); and of the blocks, three .ac runs of one long link (13-14 CPU-s each). Fix (e03cbd6): measure.sample computes each time's interval on an evenly spaced grid (np.interp otherwise), the near-end waveform is one direct product a slot (corner.sparse_train_sum), word() reads views of its record, scipy.signal and scipy.special are imported where used, and the long link's three paths come from one .ac driven at the victim's far end (blocks.link_ac_long_deck; reciprocal network, the three runs' files to every written digit at slow and fast). Model bench on e03cbd6: 249 CPU-s at slow (load 2.2-2.5), 274 at fast (load 2.5-2.6; 326 on 57d10c2 at load 2.5-2.6), every printed figure the same at both corners; the stages after the block decks but the pattern run, interleaved runs: 93.7 / 98.5 CPU-s on 57d10c2 against 44.4 / 43.1 (training 44-45 -> 15.5-16.1, eyes 42-47 -> 20.5-20.8). Not done: the trim cases' scipy.linalg import inside Icarus (3.4 CPU-s; expm of the averager), the logic bench's characterisation (benches/characterise.py) still runs the three long .ac.
 - ss_lms settle rule, finding: random e_k and d_k read settled after 513 words, and with 20% / 30% of the long channel's error signs flipped the loop settled with the eye at 25.2 / -8.3 mV against 67.1 at the best codes (link model, cases built for it); cause: a step needs a unanimous 4-of-4 vote, so a weak correlation moves a code ~0.1 LSB an update and none at all 1/8 of updates, and "within 1 LSB for 16 updates" reads that as converged; the cursor correlation cannot tell them apart, since the far end's target loop holds E[e_k d_k] at zero. Attempt (not adopted; branch lms-settle, 162c36d): at balance each side tap in turn is kicked 12 LSB towards mid-range and must vote back 9 times with no vote away, settled at the next balance with all three verified. On the logic bench (54 cases, 0 failures, 2 listed misses) random feedback and 30% flipped never settle in 30,000 words, 10% / 20% settle at 63.3 / 63.8 mV; but the model bench at slow read train_words_short 12,545, train_words_long 16,545, training_words_total 21,541 (row <= 20,000; 9,061 with the present rule), timing_margin_ui 0.274 (0.342 then) with codes 17/60/23/5, and two cases (post1_at_rail_steps_main, training_into_the_code_cap) moved off their premise; cause: the corner model's correlations near balance (pre about 0.04 a LSB) are weaker than the link model's, so returns miss and retests cost words, and post1 ended 3 LSB below its balance after its return; next: snap each tap back to its balanced code after its return. Earlier forms on the same branch: all three taps kicked at once never passed on the long channel; all three retested after any miss ran past 30,000 words at slow; an activity count and a step score on a word-level Python model let random feedback settle in 0-60 of 100-200 runs.
 - CI after the compression fix, the statistical eye and the model's CPU work (clean-clone run of 8dc3a45, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 1 h 1 min 30 s, CI time 3,690 s, 306.0 CPU-minutes (18,069 s user, 289 s sys); spec 47 of 49 with sense_sensitivity and eye_height_long_1e12 pending, faults 4 of 4 caught in 395 s (the model fault no longer crashes); the lane, trim, sense and driver figures those of 5ff20d3, the flow's those of make flow on 57d10c2; the statistical eye 37.3 / 19.1 / 24.1 / 32.4 mV and 0.490 / 0.325 / 0.440 / 0.492 UI at tt / slow / slow_lowr / fast; the CPU past its budget (signoff/pending ci_cpu_budget).
 - ss_lms settle test, attempt 1 (branch lms-converge, not kept): at a balance, a centre leg (every tap's raw sum S = sum e_k d_k-j over 256 samples within +-40, or its rail bit set) and a restoring-force probe of each side tap in turn (128 samples 12 LSB below and 128 above its balanced code, S_below - S_above >= 40; a side a rail or the cap keeps within 6 LSB replaced by the other side twice), the tap then back at its balanced code. Slow corner model (the kernels of the model bench at slow, model_cases): short 6,898 words, long 8,274, the codes of the present rule (5/60/10/6, 12/60/26/1). Logic bench, lms_cases (15 cases): 14 pass, short_channel_trains not settled in 30,000 words (3/60/10/3); cause: the short channel's correlations are steep (0.1-0.3 a sample a LSB on the link model), the dead-band loop stands up to 1 LSB off the balance, and the centre sums read 52-168 of 256 at every balance; fix: a tap past +-40 steps 1 LSB and the centre leg runs again, and a tap that steps back has its balance bracketed within that LSB.
 - ss_lms settle test, attempt 2 (not kept): attempt 1 with that centre step, repeated leg after leg until each tap passes. Logic bench (54 cases): flipped_signs_30_percent settled after 20,562 words (limit 20,000; model eye 64.4 mV); cause: from a false balance at 2/60/9/1 (post1 17 LSB off, its sum 68 of 256 with 30% of the signs flipped) the centre legs walked post1 1 LSB a leg, 1,040 words each, for 10 legs, where the loop itself moves several LSB in that time so far off; fix: a tap that steps the same way twice ends the test, and the loop adapts on from the new codes.
 - ss_lms settle test as kept (doc/logic.rst): attempt 2 with that exit, and registered for the flow's 1 ns: the centre leg's step is decided the word after (its codes against the ones it measured, no compare behind the update path), and a probe's room under the cap is registered from the balanced codes' sum in the BELOW leg's first word, its codes set in the second; 62 flops more in tx_logic (ss_lms 98 -> 150, FB_LOST 10), ss_lms 908 -> 1,976 cells and tx_logic 4,937 -> 6,079 in Yosys's generic synthesis (make flow not run on it). Logic bench (python3 benches/logic.py --workers 2, on the tree of the commit that adds it): 55 cases, 0 failures, 1 listed miss (long_channel_trains, post2 0 against 4 as before); uncorrelated feedback, three runs (two from 0/60/0/0, one from 15/60/15/15), never settled in 30,000 words; top_cases noise_feedback_times_out: FAIL, cause 3, at the time-out; flipped signs 10% settled after 11,218 words at 17/60/27/0 (65.8 mV against 67.1 at the best codes), 20% after 12,786 (21/60/25/0, 62.9 mV) and 7,602 (second seed, 15/60/24/3, 66.3 mV), 30% after 16,450 (15/60/25/6, 68.9 mV); long 7,410 (18/60/25/0), short 6,306 (2/60/10/2), far starts 7,698 (long, from 31/60/6/20) and 8,866 (short, from 20/60/30/10), feedback phases 7,410-12,257; post1_at_rail_steps_main and training_into_the_code_cap on their premises (main 51 and post1 30 at main_min 40; 23/60/23/23, rail 111). Slow corner model: the codes of the present rule, 2,689 -> 6,898 words (short) and 4,065 -> 8,274 (long). tt corner model (the model bench at tt on attempt 2's tree): long 8,242 words at 5/60/26/4, where E[e_k d_k+1] read +0.121 (1,024 samples; 0.04 a LSB: about 3 LSB below pre's balance, inside the centre leg's resolution of 0.16), and on the same kernels with the exit (model_cases) 11,586 words at 9/60/27/2 (peak-distortion pre 9); short 6,642 at 4/60/7/4. Model bench at slow on 7f19f35 (python3 benches/model.py --corner slow --plot, 205 CPU-s): train_words_short 6,898, train_words_long 8,274, training_words_total 13,270 (trim 4,996; 9,061 with the old rule), the old rule's codes (long 12/60/26/1) and so its eyes and timing_margin_ui 0.325; the training trace from that run is doc/plots/model_training_slow.png. Model bench at tt on 4ea0fa0: 6,642 and 11,586 words, training_words_total 16,582, codes long 9/60/27/2 (peak-distortion pre 9), eye_height_long_1e12_mv 42.4, timing_margin_ui 0.461; fast and slow_lowr not run on the kept tree. Cost: about 4,200 words a test; the resolution on a weak tap is that of 256 samples.
 - verilator -Wall on tx_logic warned 4 times (trim_busy unread, outside()'s low bits, mid_sum[0], even_sum[2:0]); cause: a status output no logic reads and bits the halving and quartering drop on purpose; fix: lint_off comments with the reason around those declarations, no change of logic; make test runs the lint (tests/test_rtl.py), and .ci/run installs verilator (Debian's 5.032 reads the RTL in the order tests/test_rtl.py lists it; given rtl/*.sv it fails on the package's order).
-- model, the sampling instant: the trained codes and every eye followed the model's own choice of instant, the widest peak-distortion eye over +-0.5 UI at its own best codes (corner.equalised_centre), and the eyes were read at their best phase: no receiver samples there. Fix: the far end samples where an edge-sampling bang-bang (Alexander) CDR locks (model/cdr.py): on each transition the edge sample half a UI after the data sample votes b_i sign(v), with 1 mV rms noise on it (erf), over PRBS15 on the victim's slot-averaged linear pulses at the codes in force (crosstalk, edge history, compression and jitter left out); the lock is where the mean vote falls through zero nearest the main pulse's peak, a flat zero run taken at its middle. Mueller-Mueller (q(-1) = q(+1)) was not taken: the sign-sign LMS drives q(-1) and q(+1) to zero at whatever instant it trains at, so with the pre and post taps free its balance sets no instant. The fixed point: the CDR locks at the start codes, the RTL trains (ss_lms in Icarus) on kernels sampled there, the CDR re-locks at the trained codes and the RTL trains on from those codes at the new instant, until the lock moves less than a grid step (0.78 ps), at most 5 passes (ModelError past that); the words are summed over the passes. The PRBS15 eyes, the statistical eye's height and width and timing_margin are read at the instant; timing_margin is now twice the distance from the instant to the nearer end of the 1e-12 opening (the receiver's margin), the opening itself printed as eye_width_*_1e12_ui, and the best phase's heights beside (*_best_phase_mv). Tests: tests/test_cdr.py (a symmetric pulse locks at its peak; skewed pulses lock where q(+-1 UI) or the edge's two bits balance, both orders; a swapped vote settles half a UI off; a negated pulse fails; the pass limit). Model bench on 78d64de (``python3 benches/model.py --corner C``), tt / slow / slow_lowr / fast, against 9be406b: eye_height_long_1e12 33.0 / 8.5 / 28.9 / 36.0 mV (37.3 / 19.1 / 24.1 / 32.4; at the best phase 35.0 / 14.8 / 29.8 / 36.5), timing_margin 0.405 / 0.124 / 0.377 / 0.443 UI (0.490 / 0.325 / 0.440 / 0.492), eye_height_long 49.2 / 29.5 / 44.7 / 48.6 mV (53.9 / 40.9 / 41.5 / 45.5), eye_height_short 204.9 / 190.0 / 175.0 / 185.8 mV (209.2 / 192.1 / 177.5 / 189.5), training_words_total 8,518 / 10,470 / 12,551 / 11,719 (7,429 / 9,061 / 7,237 / 6,853), long codes 14/60/21/9, 23/60/23/3, 9/60/26/2, 8/60/24/6; the instant on the long channel -0.051 / -0.036 / -0.075 / -0.057 UI from the main pulse's far-end peak, +0.074 / +0.058 / +0.019 / +0.036 UI from the peak-distortion centre, reached in 2 / 2 / 3 / 3 passes; 210 / 214 / 231 / 243 CPU-s (these include the 20 ps edges below). The fixed point is not unique at slow: the pre tap and the instant trade against each other (a later instant wants more pre). From the start codes' lock (+0.069 UI, the unequalised signal, as a link comes up) the loop ends at -0.036 UI with 23/60/23/3 and 8.5 mV; started at the peak-distortion centre (-0.094 UI) it holds at -0.063 UI with 13/60/27/5, 23.3 mV and 0.294 UI; started at -0.078 UI it holds there with 8/60/25/6, 16.2 mV and 0.342 UI (from the start codes at that instant, re-locked and retrained as the bench does: two passes and one; the same model, corner._train_pass and the statistical eye run by hand). The bench keeps the start from the start codes' lock, the sequence a link runs; which rule holds the instant while the taps adapt (a frozen phase, a fixed pre tap, an offset on the CDR's lock) is a receiver choice left open; the slow rows fall with it (eye_height_long_1e12 pending, timing_margin a stretch).
+- model, the sampling instant: the trained codes and every eye followed the model's own choice of instant, the widest peak-distortion eye over +-0.5 UI at its own best codes (corner.equalised_centre), and the eyes were read at their best phase: no receiver samples there. Fix: the far end samples where an edge-sampling bang-bang (Alexander) CDR locks (model/cdr.py): on each transition the edge sample half a UI after the data sample votes b_i sign(v), with 1 mV rms noise on it (erf), over PRBS15 on the victim's slot-averaged linear pulses at the codes in force (crosstalk, edge history, compression and jitter left out); the lock is where the mean vote falls through zero nearest the main pulse's peak, a flat zero run taken at its middle. Mueller-Mueller (q(-1) = q(+1)) was not taken: the sign-sign LMS drives q(-1) and q(+1) to zero at whatever instant it trains at, so with the pre and post taps free its balance sets no instant. The fixed point: the CDR locks at the start codes, the RTL trains (ss_lms in Icarus) on kernels sampled there, the CDR re-locks at the trained codes and the RTL trains on from those codes at the new instant, until the lock moves less than a grid step (0.78 ps), at most 5 passes (ModelError past that); the words are summed over the passes. The PRBS15 eyes, the statistical eye's height and width and timing_margin are read at the instant; timing_margin is now twice the distance from the instant to the nearer end of the 1e-12 opening (the receiver's margin), the opening itself printed as eye_width_*_1e12_ui, and the best phase's heights beside (*_best_phase_mv). Tests: tests/test_cdr.py (a symmetric pulse locks at its peak; skewed pulses lock where q(+-1 UI) or the edge's two bits balance, both orders; a swapped vote settles half a UI off; a negated pulse fails; the pass limit). Model bench on 78d64de (``python3 benches/model.py --corner C``), tt / slow / slow_lowr / fast, against 9be406b: eye_height_long_1e12 33.0 / 8.5 / 28.9 / 36.0 mV (37.3 / 19.1 / 24.1 / 32.4; at the best phase 35.0 / 14.8 / 29.8 / 36.5), timing_margin 0.405 / 0.124 / 0.377 / 0.443 UI (0.490 / 0.325 / 0.440 / 0.492), eye_height_long 49.2 / 29.5 / 44.7 / 48.6 mV (53.9 / 40.9 / 41.5 / 45.5), eye_height_short 204.9 / 190.0 / 175.0 / 185.8 mV (209.2 / 192.1 / 177.5 / 189.5), training_words_total 8,518 / 10,470 / 12,551 / 11,719 (7,429 / 9,061 / 7,237 / 6,853), long codes 14/60/21/9, 23/60/23/3, 9/60/26/2, 8/60/24/6; the instant on the long channel -0.051 / -0.036 / -0.075 / -0.057 UI from the main pulse's far-end peak, +0.074 / +0.058 / +0.019 / +0.036 UI from the peak-distortion centre, reached in 2 / 2 / 3 / 3 passes; 210 / 214 / 231 / 243 CPU-s (these include the 20 ps edges below). The fixed point is not unique at slow: the pre tap and the instant trade against each other (a later instant wants more pre). From the start codes' lock (+0.069 UI, the unequalised signal, as a link comes up) the loop ends at -0.036 UI with 23/60/23/3 and 8.5 mV; started at the peak-distortion centre (-0.094 UI) it holds at -0.063 UI with 13/60/27/5, 23.3 mV and 0.294 UI; started at -0.078 UI it holds there with 8/60/25/6, 16.2 mV and 0.342 UI (from the start codes at that instant, re-locked and retrained as the bench does: two passes and one; the same model, corner_run._train_pass and the statistical eye run by hand). The bench keeps the start from the start codes' lock, the sequence a link runs; which rule holds the instant while the taps adapt (a frozen phase, a fixed pre tap, an offset on the CDR's lock) is a receiver choice left open; the slow rows fall with it (eye_height_long_1e12 pending, timing_margin a stretch).
 - model against an ideal linear driver, fast, codes 3/60/24/4, long channel, both aggressors, at the CDR instant (``python3 dev/ideal_driver.py --corner fast --blocks B --codes 3,60,24,4``, B the block runs of the model bench at fast on 9be406b): the model's PRBS15 eye 45.5 mV against 42.2 for an ideal driver (each tap's DAC-table current a 10 ps linear-edged pulse into Z_pad and the model's own .ac links; 42.2 with code x the nominal LSB too), statistical eye 32.3 against 27.1 mV. Cause: the output stage's edges overshoot, a transmit-side high-frequency boost that an ideal current source lacks: at the pad, per amp, the main tap's rise reaches 1.07 x its settled level at 0.75 UI and is back at 1.00 by 1.5 UI; pre, post1 and post2 reach 1.18-1.20 at 0.75 UI and hold 1.03-1.04 to 4.5 UI. The model takes its edges from the transistor pulse run, so it carries them; one term at a time made ideal: main's edges 37.2 mV, post1's 39.0, pre's 45.5, post2's 46.8, no compression 45.5, slots on time 45.5. At each driver's own peak-distortion codes the two agree: model (7/60/27/2) 51.2 mV PRBS, 35.1 statistical; ideal (8/60/28/3) 50.4 / 34.6: the same-code comparison favours the driver the codes were trained on. The edge family at the trained codes in place of 16/60/16/16 (below) reads 45.4 / 32.1 mV at fast. Not a model error: no change; the overshoot is the circuits', and the model follows circuits/ through its block runs.
-- model block decks against the lane's conditions (``python3 dev/model_variants.py --corner C --blocks B --codes ...``, eyes at fixed codes, long channel, both aggressors at their worst alignment, at the CDR instant; slow at 22/60/21/4 on the blocks of 14aaf72, fast at 3/60/24/4 on those of 9be406b, both with 15 ps edges): bench edges of 20 ps (the lane's) against 15: slow PRBS15 eye 25.0 -> 25.8 mV, statistical 5.1 -> 6.1 mV, fast 45.5 -> 45.5 and 32.3 -> 32.4 mV, clkpre delay +0.41 / +0.43 ps; adopted (78d64de), at no CPU. The DAC tail held at 0.22 or 0.27 V against 0.25: every eye within 0.1 mV at both corners, and the compression deck's in-stage tail currents at the trained codes match the table within 0.11% on every tap; kept. The edge family at the trained codes against 16/60/16/16 (pulse and compression decks at those codes): slow 26.7 mV PRBS, 6.5 statistical (+1.7 / +1.4), fast 45.4 / 32.1 (-0.1 / -0.2); at slow post2 at code 4 holds 40.0 V/A for 1-4 UI against the pad's 27.24 ohm (1.47 x, past the model's 30% guard, corner.EDGE_REACH, widened to 0.6 for this run; pre at 22 and post1 at 21 1.08-1.09 x; main 1.00) while its DC current matches the table: a side tap's edge per amp does not scale with its code at a few LSB. Not adopted: a second pulse run costs ~100 CPU-s at slow against the bench's 5-minute budget, and the codes come from the model built on the first; open. tapalign's final flops driving the muxes (its four streams from 100 ohm sources 30 ps after ph0 rises, standing in for ser5's flop; ser5 not run) against the ideal sources, one PRBS7 stream of 128 UI at the pulse codes, slow: the pad crossings 0.86 ps earlier on average, by slot -0.87 / -0.83 / -0.97 / -0.78 ps, 0.88 ps rms left over 64 crossings; that slot timing in the model moves the eyes < 0.1 mV. The 0.88 ps rms of pattern-dependent timing is not in the model: taken as random jitter beside the 0.5 ps assumed it would take the slow statistical eye at those codes from 5.1 to 1.5 mV (an upper estimate, from 64 crossings). 460 CPU-s of decks at slow: not in the bench.
+- model block decks against the lane's conditions (``python3 dev/model_variants.py --corner C --blocks B --codes ...``, eyes at fixed codes, long channel, both aggressors at their worst alignment, at the CDR instant; slow at 22/60/21/4 on the blocks of 14aaf72, fast at 3/60/24/4 on those of 9be406b, both with 15 ps edges): bench edges of 20 ps (the lane's) against 15: slow PRBS15 eye 25.0 -> 25.8 mV, statistical 5.1 -> 6.1 mV, fast 45.5 -> 45.5 and 32.3 -> 32.4 mV, clkpre delay +0.41 / +0.43 ps; adopted (78d64de), at no CPU. The DAC tail held at 0.22 or 0.27 V against 0.25: every eye within 0.1 mV at both corners, and the compression deck's in-stage tail currents at the trained codes match the table within 0.11% on every tap; kept. The edge family at the trained codes against 16/60/16/16 (pulse and compression decks at those codes): slow 26.7 mV PRBS, 6.5 statistical (+1.7 / +1.4), fast 45.4 / 32.1 (-0.1 / -0.2); at slow post2 at code 4 holds 40.0 V/A for 1-4 UI against the pad's 27.24 ohm (1.47 x, past the model's 30% guard, corner_run.EDGE_REACH, widened to 0.6 for this run; pre at 22 and post1 at 21 1.08-1.09 x; main 1.00) while its DC current matches the table: a side tap's edge per amp does not scale with its code at a few LSB. Not adopted: a second pulse run costs ~100 CPU-s at slow against the bench's 5-minute budget, and the codes come from the model built on the first; open. tapalign's final flops driving the muxes (its four streams from 100 ohm sources 30 ps after ph0 rises, standing in for ser5's flop; ser5 not run) against the ideal sources, one PRBS7 stream of 128 UI at the pulse codes, slow: the pad crossings 0.86 ps earlier on average, by slot -0.87 / -0.83 / -0.97 / -0.78 ps, 0.88 ps rms left over 64 crossings; that slot timing in the model moves the eyes < 0.1 mV. The 0.88 ps rms of pattern-dependent timing is not in the model: taken as random jitter beside the 0.5 ps assumed it would take the slow statistical eye at those codes from 5.1 to 1.5 mV (an upper estimate, from 64 crossings). 460 CPU-s of decks at slow: not in the bench.
 - lane bench window: the lane compares 448 bits from 2 ns after its pipeline and channel-delay bounds, ~54 UI after bit 0, where the long channel's tail is ~300 UI, so its eye (and the model's eye on the same bits, model_agreement) is not the full-tail figure. Not moved (the lane is ~1,500 CPU-s a corner); instead the model bench prints the model's eye on the lane's window, model.eye_height_long_lane_window_mv at the CDR instant and *_best_phase_mv as the lane reads its transistors (the lane's bits and aggressor sequences, bit 0 at the pad at the pipeline bound: the fewest bits before the window the bench allows; lane_window_first_bit), beside model.eye_height_long_mv (32,767 bits after 300 UI, worst alignment). Model bench on 78d64de, tt / slow / slow_lowr / fast: 84.1 / 66.7 / 73.3 / 76.5 mV at the instant and 84.1 / 69.3 / 73.4 / 77.0 at the best phase on the lane's window (first bit 54), against 49.2 / 29.5 / 44.7 / 48.6 mV over the full tail. The window figure depends on where bit 0 sits, which moves the window and the aggressors' alignment: with the lane's own bit 0 at slow (pad_bit0_ns 0.6657 in the lane run below) the same function reads first bit 63, 52.1 mV at the instant and 54.5 at the best phase, against the lane's own model figure of 54.43 on its first bit 62 (lane.model_eye_height_mv, like for like with its transistors).
 - lane at slow with the codes trained at the CDR instant (``python3 benches/lane.py --corner slow`` on c26188f): 0 errors over 448 bits (620 simulated), eye 62.94 mV, width 0.693 UI (68.41 mV, 0.692 UI with 12/60/26/1: the README's figures at 9be406b), codes 23/60/23/3, model 54.43 mV, model_agreement 13.53%, 1,334 CPU-s.
-- model, training at the CDR's instant with the settle test (R26) in the RTL (model bench at slow on fee985e, the merge of both): train_words_short 22,644 over two lock-and-train passes (14,178 + 8,466), long 13,892 (8,690 + 5,202), training_words_total 27,640 against the row's 20,000 (met before both changes), eye_height_long_1e12 8.5 mV, timing_margin 0.124 UI. Cause: at the instant locked at the start codes the short channel's pre correlation is weak, so the settle test's centre leg walks pre 1 LSB a leg (~1,040 words: pre 4 -> 8 from word 5,042 to 7,539 of pass 0), and each re-lock repeats the whole test from the codes it reached. Not kept: training and every eye are back at the peak-distortion centre, one pass from the start codes (corner.train, corner.sampling_index), and the bench prints where the CDR would lock at the trained codes beside it (cdr_lock_from_instant_ui_short / _long: +0.018 / +0.018 UI at slow, model bench at slow on the commit after fee985e). There: training_words_total 16,150 at slow (trim 4,996 + long 11,154), 16,582 at tt; eye_height_long_1e12 19.47 / 39.08 mV and timing_margin (now the receiver's margin round the instant, corner.receiver_margin) 0.291 / 0.383 UI at slow / tt. Next: a CDR that tracks inside one training run (the far end's kernels at each instant the lock passes, the lock from the codes in force), whose words are the link's, and a centre leg that costs fewer words on a weak tap; the model-cdr figures above are what the receiver's instant reads until then.
+- model, training at the CDR's instant with the settle test (R26) in the RTL (model bench at slow on fee985e, the merge of both): train_words_short 22,644 over two lock-and-train passes (14,178 + 8,466), long 13,892 (8,690 + 5,202), training_words_total 27,640 against the row's 20,000 (met before both changes), eye_height_long_1e12 8.5 mV, timing_margin 0.124 UI. Cause: at the instant locked at the start codes the short channel's pre correlation is weak, so the settle test's centre leg walks pre 1 LSB a leg (~1,040 words: pre 4 -> 8 from word 5,042 to 7,539 of pass 0), and each re-lock repeats the whole test from the codes it reached. Not kept: training and every eye are back at the peak-distortion centre, one pass from the start codes (corner_run.train, corner.sampling_index), and the bench prints where the CDR would lock at the trained codes beside it (cdr_lock_from_instant_ui_short / _long: +0.018 / +0.018 UI at slow, model bench at slow on the commit after fee985e). There: training_words_total 16,150 at slow (trim 4,996 + long 11,154), 16,582 at tt; eye_height_long_1e12 19.47 / 39.08 mV and timing_margin (now the receiver's margin round the instant, corner.receiver_margin) 0.291 / 0.383 UI at slow / tt. Next: a CDR that tracks inside one training run (the far end's kernels at each instant the lock passes, the lock from the codes in force), whose words are the link's, and a centre leg that costs fewer words on a weak tap; the model-cdr figures above are what the receiver's instant reads until then.
 - idac + outsw, the tail's dip at each mux crossing (deemphasis_off +1.25 / +1.31 dB at tt / fast on 9be406b; the locked row holds the slow corners only), launch runs probed at tt (a scratch script around benches/driver.py's deck: the launch transient alone, with the main tail, the mirror drain x and the pair's drain currents written; the tree of 9be406b unless named): at each crossing the outsw gates meet at ~0.36 V (the mux's low level 0.15-0.18 V, its falling edge faster than its rising one), the main tail falls 0.32 -> 0.11 V within ~10 ps, the pair passes only 1.2 mA there while the tail's capacitance (~160-240 fF: outsw sources and the cascode's drain) feeds the DAC, and as the tail climbs back the pair passes 6.6-7.05 mA into the first bit (DC 6.0); x falls 0.099 -> 0.085 V with Cx (0.068 without). Cause: the crossing level, Vc - Vgs(I/2) = 0.11 V, far below the cascode's compliance (x + Vdsat ~0.16 V at tt); the overshoot is the tail's recharge through the pads plus the cascode's gm times x's fall. Tries (deemphasis_off at tt unless named): an ideal 6 mA tail in place of the DAC (diagnosis only) +0.27 dB, the part of the pair's own source capacitance and the mux's window dips; the cascode 550 / 300 fins a unit +0.76 / +0.24, but at slow_lowr the 300 reads a settled launch swing of 252.6 mVppd (x 0.089 V, the cascode gate at 0.544 V, out of the OTA's range); Cx removed +1.29 (fast +0.61 with the 300-fin cascode); outsw 400 fins a size +1.36 (tail +44 mV on average, its floor +10 mV, the mux edge 31.5 -> 36.5 ps); a cross-coupled PMOS pair on the outsw gates (20 / 40 fins a size, a mux load in effect) +1.36 / +1.16 with the mux edge at 25.5 / 23.9 ps; none holds +-0.5 dB at tt and fast, and only the gates' crossing level reaches the cause. Scratch copies of cmlmux4 (the mux is not changed here) with the stack devices at 60 / 40 fins a size (100 now), which lift its low level: tail floor 0.157 / 0.214 V and deemphasis_off +0.69 / +0.33 dB at tt (9be406b's DAC); on the DAC of this change (idac5, Cc 2 pF) 50 fins read +0.50 dB at tt (floor 0.182 V, mux swing 385 mV), and 40 fins with Cx removed +0.32 / +0.21 / -0.08 / +0.23 dB at tt / slow / slow_lowr / fast, but its mux swing falls to 343 / 277 / 205 / 375 mV (the plan's 0.35 V at slow_lowr), its edge to 21.2 / 26.7 / 21.0 / 16.1 ps and the slow_lowr launch swing to 251.1 mVppd: the mux needs its own design for a higher low level (a tail source, or a swing set apart from its stack). Fix: open (the mux's output levels); Cx stays until then. The tt and fast rows stand in signoff/tx_slice.toml (deemphasis_off_tt_fast) and in signoff/pending. Driver bench on 04ed8b3 (``python3 benches/driver.py --corner C``), tt / slow / slow_lowr / fast: deemphasis_off +1.24 / -0.40 / +0.39 / +1.30 dB, launch swing 293.4 / 327.6 / 260.9 / 267.0 mVppd (worst seed 286.9 / 321.5 / 255.3 / 260.2), deemphasis_max 18.31 / 15.44 / 17.87 / 18.89 dB (worst seed 16.72 / 14.15 / 16.36 / 17.02), mux edge 32.0 / 39.0 / 29.4 / 27.2 ps; the CI run of 5ff20d3 read 293.6 / 327.7 / 261.0 / 267.3 mVppd and 15.69 / 17.96 dB at the slow corners (14.39 / 16.44 worst seed): deemphasis_max lies 0.09-0.25 dB lower at the slow corners with the side DACs changed (cause not isolated).
 - idac, the regulation loop's phase margin (dac bench --loop-only, new: .ac with the loop broken at the OTA's two input gates, a 1 MH inductor holding the operating point and 1 F driving the gates from 1 V ac, T = -v(x) / v(xota), every code of main, post1 and a side DAC at tails 0.15 / 0.3 / 0.5 V; measure.phase_margin reads 180 + the phase where \|T\| falls through 1): with Cc 1 pF the main loop read 34.7 deg at code 1 at fast (0.3 V; 38.2 at 0.15 V), ~79 MHz crossover, the gcas node's pole (second stage ~56 uA into ~2.5 pF) and the x node's (the cascode's gm at 100 uA into Cx and 16,000 mirror drains) both near it, the margin falling with code as the cascode's gm does. Tries at fast: Cx removed 45.0 deg at code 1 (0.5 V); Rz 4 kohm (a left-half-plane zero near the crossover) 52.4 deg and ~100 MHz, but deemphasis_off at slow -0.44 dB (driver bench; -0.40 with Cc 2 pF) and the model bench at slow with it and idac5 read eye_height_long_1e12 14.4 mV; Cc 2 pF: 64.2 deg at ~49 MHz (fast). Fix: Cc 2 pF in idac (main); idac5 keeps 1 pF (half the cascode and gate capacitor: 63.0 deg at post1 code 1, fast). Worst margins on 04ed8b3 (``python3 benches/dac.py --corner C --loop-only``), main / post1 / side, all at code 1, 0.5 V: tt 70.2 / 69.1 / 81.9, slow 74.3 / 73.5 / 83.7, slow_lowr 71.2 / 70.5 / 79.1, fast 64.2 / 63.0 / 77.3 deg. Its cost, code steps of main at a held 0.3 V tail to 1% of the new current (a scratch transient, 04ed8b3 against 9be406b): slow 60->28 11.6 ns (12.6), 28->60 18.4 (8.8), 31->32 0.0 (0.0), 0->60 47.6 (34.3); fast 6.1 (7.1), 4.8 (7.6), 0.2 (0.2), 22.8 (23.0); an update of the tap loop moves a code by one LSB every 32 words.
 - idac5: post1, pre and post2 instantiated idac with bit 5 tied off, 18,432 idle fins on x (bit 5's 4096 x unit mirror fins and 512 x unit switch fins); fix: idac5 in circuits/idac.sp, bits 0-4 with its cascode, gate capacitor and Cx at idac's density for 31 LSB (550 x unit fins, 0.5 pF and 0.6 pF x unit), ten code pins (txslice/slice.dac_cell, dac_code_ties and dac_code_nets; every bench, the model's decks and the fault patch). dac bench at slow on 04ed8b3, the nominal table and seed 1 only (``python3 benches/dac.py --corner slow --seeds 1``; the side DAC is now idac5 at unit 1): largest error from code 4 up 1.007% over the 0.15-0.5 V tail (1.00% before), tail sensitivity 0.78%, monotonic, seed 1 worst -2.26%, smallest step 0.90 LSB, regulation held; seeds 2-20 and the other corners not run. Its cost to the model: the bench at slow (``python3 benches/model.py --corner slow``) read eye_height_long_1e12 18.15 mV and timing_margin 0.339 UI on 04ed8b3's circuits, against 19.1 / 0.325 on 9be406b; the long channel trained to 7/60/27/5 (12/60/26/1 before). Variants run the same way: idac5 with idac's cascode sizing and the old loop (only the idle bit gone) 14.58 mV / 0.346 UI (codes 8/60/25/4), the same with Cc 2 pF in both cells 21.27 / 0.310 (13/60/27/2), halved idac5 with the old loop 16.50 / 0.346, halved with Rz 4 kohm 14.40 / 0.369 (4/60/26/4): both figures move with the trained pre code (4-13) more than with any of these circuits, and no variant raised both. At slow_lowr on 04ed8b3 (``python3 benches/model.py --corner slow_lowr``): 30.6 mV and 0.404 UI (24.1 mV on 8c903a0, 0.440 UI in the CI run of 8dc3a45), codes 8/60/28/3. Lane bench at slow on 04ed8b3 (``python3 benches/lane.py --corner slow``, 1,232 CPU-s): 0 errors in 448 bits, eye 70.78 mV and 0.665 UI (68.41 mV, 0.692 UI in the README's CI figures), model agreement 1.42% (0.31), codes 7/60/27/5; the lane at the other corners not run.
@@ -222,7 +222,7 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - lane bench, the slice run's step: the step's eye loss noted above (1.5 ps -0.96 mV, 2 ps -3.84 mV) is the link's: on the pads of a 3 ns tt trial at 1.2 ps, a link run at 2 ps moved the far end by up to 4.03 mV and at 0.6 ps by up to 1.59 mV against 1.2 ps (the ladder's trapezoidal dispersion), while under a link run at 1.2 ps the slice at 2 ps moved it by at most 0.50 mV (its far end ~0.5% smaller) and at 2.4 ps by 0.84 mV, with 5,514 and 4,735 Newton iterations against 7,836 (1,510 and 1,260 time points against 2,509). Fix: the slice run at a 2.4 ps maximum step, the link run at 1.2 ps. Like for like at tt (``make lane CORNER=tt``, the same codes 5/60/28/0 and trim codes 64 x 4 in every run), one run at 1.2 ps on 85591ac / the two runs with the slice at 2 ps (4dcbfa6) / at 2.4 ps (bf16969): 0 errors over 448 of 620 bits in each, eye 72.88 / 72.90 / 72.95 mV, width 0.789 / 0.788 / 0.787 UI, energy 0.8237 / 0.8234 / 0.8235 pJ/bit, model_agreement 1.19 / 1.22 / 1.29%, pad_bit0 0.6326 / 0.6327 / 0.6328 ns; the far end moved by up to 0.54 / 0.88 mV (0.24 / 0.40 mV rms) over the compared window against the one run; Newton iterations 84,813 / 49,773 / 42,804 in the slice (26,759 / 13,310 / 11,094 time points), plus 53,516 in the link run (26-41 s); the bench 1,430 / 882 / 832 CPU-s, of which the model and training, the same work in each, 181 / 153 / 197 (the machine's load moves a figure by ~15%). At 2 ps fast read 927 CPU-s (144 the model), 0 errors, eye 67.70 mV (67.92 in the CI run of a8ad40c on the same codes 2/60/27/1), width 0.554 UI (0.551), model_agreement 9.12% (8.76); slow 849 CPU-s (175), 0 errors, eye 82.45 mV (82.64), width 0.597 UI (0.595), model_agreement 1.56% (1.34), codes 6/60/28/2 as in that run; hence 2.4 ps. At 2.4 ps (``python3 benches/lane.py --corner C`` on bf16969, the same codes as that CI run, trim codes 64 x 4), against the CI run of a8ad40c: slow 884 CPU-s (188 the model), 0 errors, eye 82.31 mV (82.64), width 0.598 UI (0.595), model_agreement 1.29% (1.34), energy 0.6796 pJ/bit, 39,377 slice iterations after a 3,396-iteration operating point; fast 834 CPU-s (159), 0 errors, eye 67.59 mV (67.92), width 0.557 UI (0.551), model_agreement 8.41% (8.76), 45,070 slice iterations; slow_lowr 804 CPU-s (201), 0 errors, eye 70.83 mV (70.90), width 0.675 UI (0.676), model_agreement 6.55% (6.64). A 1.6 ps slice run at tt was stopped unfinished to keep to two cores.
 - code cap 170 (design review R37: at 213 the main ON switch and cascode at slow sit in triode; the trial is commit 7b765f5, run on this machine with other benches beside): CODE_CAP 170 in tx_regs and ss_lms, the benches reading it from the RTL (txslice.slice.code_cap). Logic bench (``python3 benches/logic.py --only lms_cases top_cases --workers 1``, lms_cases again with starts inside the cap): 27 cases, 8 fail at the new cap: on the long channel the loop holds main at 60 and the side taps at the cap, below their balance, and does not settle in 30,000 words (9/60/20/1, sum 170, model eye 43.1 mV against 67.1 at the best codes; 4 of 6 feedback phases; from 31/60/4/11 too); post1_at_rail_steps_main, post1 held at 24 (31 at main 60 needs 182), so main never steps; the cap-hungry channel settles at 9/60/13/15 with a closed model eye (-31.0 mV, 44.4 at the best codes); the lane's hand-set 10/60/29/2 (sum 190) is refused; the whole sequence takes 20,288 training words on the long channel. training_into_the_code_cap reads the new cap's answer, 12/60/12/12 (sum 168). Model bench, 170 against 213 (``make model CORNER=slow`` / ``slow_lowr``; 213 on 9fc293a, the same machine): long channel not settled (30,000 words) against settled after 11,570 / 12,850, codes 0/60/24/0 and 1/60/24/1 against 6/60/28/2 and 6/60/29/0, eye_height_long_mv 32.10 / 32.03 against 58.36 / 43.87, eye_height_long_1e12_mv 14.38 / 13.72 against 35.85 / 29.98, timing_margin_ui 0.242 / 0.270 against 0.384 / 0.348, training_words_total 34,996 against 16,566 / 17,846; the short channel unchanged (4/60/8/4, 212.6 mV at slow). Eyes at fixed codes (scratch, the slow run's blocks, corner.channel_eye and stateye.channel_eye; it reads the bench's own 35.85 and 14.38 mV at their codes): every setting at main 60 inside 170 tried reads 13.3-17.5 mV at 1e-12 (4/60/21/4, 6/60/20/4, 2/60/22/4, 4/60/22/2), while the trained codes scaled into the cap with main read 33.04 mV (6/55/26/2, PRBS eye 53.0 mV), 35.35 (6/54/27/2, 46.8) and 30.02 (5/56/25/3, 52.8). Driver bench (``make driver CORNER=slow`` / ``slow_lowr``): inside 170 main 60 leaves 7.7 dB and post1 and post2 at 31 need main 38, whose steady level is of the wrong sign; the ratio has no bound short of that, so the bench's codes hold the old steady current (2 main - 2 post1 - post2: 26 against 27 units) with post1 = post2: 0/49/24/24. deemphasis_max 15.98 / 16.55 dB against 16.94 / 17.90 at 0/60/31/31, worst seed 14.94 / 15.33 against 15.65 / 16.40 (seed 4), launch swing 323.9 / 260.7 mVppd either way (worst seed 317.9 / 255.2). Outstage bench at slow (``make outstage CORNER=slow``): at 0/49/24/24 the main switch reads -4.7 mV, the main cascode +44.8 mV and every cascode as much, \|Zout\| 673 ohm at 1 GHz; at 2/60/21/6 (main 60 on the cap) the main switch +4.3 mV, every cascode +17.2 mV or more, the pre switch at code 2 -72.7 mV, 622 ohm; at 213 (0/60/31/31, 9fc293a) -46.9 / -0.3 mV, side cascodes -5.2 mV, 252 ohm. Cause: at main 60 the long channel needs post1 near 28, past what 170 leaves, and the loop gives up main only at post1's rail; at 170 the main switch still sits within 5 mV of triode, as pad >= gate high - Vt says, whatever the split. Not adopted: the cap stays 213; the flow was not run (the eye row missed at slow). A lower cap needs a loop that lowers main at the cap (the scaled codes meet 30 mV at slow in the model) and the lane's codes inside it.
 - code cap 163 with main stepping down at the cap (design review R37; the trial is commit 22b1bea, run on this machine with other benches beside): ss_lms gives up one main step (not below main_min) in an update whose up-steps the cap drops (decided from the votes alone; the cap's compare picks the main code as it picks the side codes), such a push sets a rail bit only with main at main_min, and the settle test's probe above takes the room it needs under the cap from main (main down by half the units past the cap's own room, not below main_min, back with the tap): a balance on the cap leaves a tap near 0 (post2 at 0-4) neither side free, and the test then never passes; CODE_CAP 163 in tx_regs and ss_lms. The cap: the highest at which the outstage bench's op deck at slow keeps every ON switch and cascode saturated at the driver bench's max de-emphasis on the cap (post1 = post2, pre 0, the steady level 2 main - 2 post1 - post2 near 0/60/31/31's 27 units; scratch sweep of that deck, main switch / worst side switch): +5.8 / +3.1 mV at 0/47/22/22 (160), +4.3 / +0.6 at 0/48/22/22 (162), +2.1 / +1.2 at 0/47/23/23 (163), -0.0 / +1.8 at 0/46/24/24 and +0.9 / -0.0 at 0/47/23/24 (164), +0.5 / -1.3 at 0/48/23/23 (165), -4.7 / -5.6 at 0/49/24/24 (170), every cascode +49 mV or more; at the long channel's shape on 163 (7/52/25/2) the main switch +6.5 mV, the pre and post2 switches at their small codes -39.5 / -67.2 mV (below zero at any sum, as above). ``make outstage CORNER=slow`` on 22b1bea: at 0/47/23/23 main switch +2.1 mV, main cascode +51.9 mV, worst switch +1.2 mV, worst cascode +51.9 mV, \|Zout\| 755 ohm at 1 GHz. Model bench (``python3 benches/model.py --corner slow`` / ``--corner slow_lowr``, 22b1bea's RTL): the long channel settled after 7,554 / 6,674 words at 7/53/22/4 and 7/55/22/2, training_words_total 12,550 / 13,974, eye_height_long_1e12_mv 26.58 / 17.54 against 30 (34.59 / 22.56 at 213 on c58550b), timing_margin_long_ui 0.325 / 0.261, eye_height_long_mv 43.80 / 31.33; the short channel 3/60/10/4 at slow; 237 / 275 CPU-s. Cause: the taps do not keep their ratios on the cap. post1, two units a step, climbs only as main yields one step per capped update while pre and post2 take the room a unit at a time (the slow training trace: post1 18 at main 60 on the cap, then 22 at main 53, pre 4 -> 7, post2 2 -> 4), and the balance at post1 / main 0.42 (28/60 = 0.47 at 213) passes the settle test: post1's correlation at slow (0.07 a sample a LSB) lets the centre leg pass it ~3 LSB low. Fixed codes on the slow run's blocks (scratch, stateye.channel_eye at the peak-distortion centre; it reads the trained codes 27.54 mV against the bench's 26.58 at the CDR's lock): 5/53/25/2 31.86, 6/52/25/2 31.66, 5/52/25/3 31.23, 6/53/24/3 30.88, 6/51/26/2 29.57, 7/50/27/2 24.84 mV, so even at the taps' ratios 163 leaves 1-2 mV over 30 at slow, and the split on the cap moves the eye by 7 mV. Logic bench (``python3 benches/logic.py --workers 2`` on 22b1bea, 315 s): 56 cases, 2 failures, 1 listed miss; long_channel_trained_eye 15/51/21/0 at 54.5 mV against 58.0 at the best codes at main 51 (6.0% below, bound 5%: post2 at 0 costs more at main 51 than at 60), flipped_signs_20_percent settled at 11/54/22/0 and 10/54/22/1 (main 54, the taps squeezed on the cap) at 54.2 / 55.1 mV against 61.6 at main 54's best codes, which lie past the cap; the cap's cases passed at the new cap's answers (training_into_the_code_cap 20/40/20/20, main at main_min, rail 111; a new case, main_steps_down_at_the_code_cap: first main step at post1 18, settled 15/51/21/0; post1_at_rail_steps_main with the post-cursor gain 1.8, since at 1.4 the cap now holds post1 below its rail; cap_hungry_channel_trains_at_the_cap 19/44/15/22, 32.1 against 31.0 mV), top_cases.training_long_channel 16,831 words. At a cap of 160 (scratch tree) long_channel_trained_eye, every_feedback_phase_trains and flipped_signs_20_percent passed (13/50/21/1, 56.4 against 57.5 mV), but a lower cap only lowers the model's eye. Not adopted: the cap stays 213 and the loop as before; the driver bench and the flow were not run on it. Next: a loop that trades main for the taps in proportion on the cap (or a settle test that reads the taps' summed pull there); 163 is the highest cap the headroom allows, so the eye at slow has ~1.5 mV to give at best.
-- model, a CDR that tracks inside the one training run (kept; the next step the note on training at the CDR's instant named): the far end's data samples are taken at the CDR's phase and its edge samples half a UI later, word by word on the codes in force, from a bank of far-end kernels at every grid index from half a UI before the main pulse's far-end peak to a UI after it (corner.KernelBank; the aggressors at the peak-distortion centre's worst launch offsets); the error signs the RTL's ss_lms adapts on come from those data samples. Rule (model/cdr.py TrackingCdr): an Alexander detector on the far end's own decisions, each transition d_k != d_k+1 voting b_k sign(v_edge) with 1 mV rms Gaussian noise on the edge sample (the last bit of a word voted with the next word's first), the word's votes summed, and the phase moved one grid step (1/64 UI, 0.78 ps: a 64-step phase interpolator) later on a positive sum, earlier on a negative, held at zero: a first-order bang-bang loop updated once a word (1 ns), slewing up to 780 ppm. It starts at the main pulse's far-end peak with the start codes and acquires inside the run (its words are the link's; one run, no second pass). The eyes (PRBS15, statistical, timing_margin round the instant, the lane-window eye) are read at its lock at the run's end, the mean phase over the last 512 words rounded to the grid, the best-phase heights beside; the bench also prints the bang-bang lock with the trained codes held on the slot-averaged linear pulses (cdr_static_lock_from_instant_ui_*: +0.011 to +0.026 UI, the crosstalk and compression the tracking loop sees and that lock leaves out). What holds the instant while the taps adapt: the CDR's loop far faster than the LMS's, as a receiver's is (it tracks its reference offset and wander; the LMS moves a code at most 1 LSB a 32-word window), so the instant is at every moment the edge lock of the codes in force and the joint fixed point is reached continuously. Shown on the block runs of the model bench at slow and slow_lowr (``python3 dev/cdr_tracking.py --corner C --loop 1,1 --loop 1,4 --loop 1,64 --loop 1,256``, long channel; step 1, an update every 1 / 4 / 64 / 256 words): slow 14,514 / 14,514 / 13,730 / 12,434 words, 8/60/29/0, 9/60/28/0, 10/60/28/0, 8/60/29/0, the instant -0.117 / -0.107 / -0.102 / -0.117 UI from the main pulse's peak, eye_height_long_1e12 39.50 / 36.77 / 38.19 / 37.23 mV; slow_lowr 6,674 / 6,674 / 7,650 / 7,522 words, 8/60/25/4, 8/60/25/3, 8/60/25/4, 9/60/26/3, -0.088 / -0.087 / -0.086 / -0.086 UI, 25.97 / 26.04 / 27.39 / 28.89 mV. The loop's rate moves the instant by 0.015 UI at slow and 0.002 at slow_lowr: on the present circuits the fixed point is unique (the lock-and-retrain spread above, pre 8 to 23 at slow on 78d64de, does not recur), and at slow_lowr training with the CDR frozen from the start codes at -6 / -4 / -2 grid steps from the peak (scratch, corner._train_pass on the bank) gives codes whose own lock sits +0.010 / -0.019 / -0.033 UI from that instant: a single crossing near -5.4 steps, where tracking ends (-5.6). Not taken: a loop slower than the LMS (one step in 256 words tracks 3 ppm, which no receiver can run in mission mode, and the settle test can pass while the instant still moves); a fixed phase offset between the data sampler and the lock (the LMS re-centres the pulse behind it: at slow_lowr, a scratch edit of the case with the data sampler 2 or 4 grid steps before the lock moved the instant 0.037 / 0.082 UI earlier and read 24.41 / 21.63 mV, 2 steps after it 0.045 UI later and 24.87 mV); pre frozen until lock (an RTL change, and nothing here for it to fix). Model bench on aec4182 (``make model CORNER=C``), tt / slow / slow_lowr / fast, against the peak-distortion centre on 85591ac: training_words_total 17,174 / 19,510 / 11,910 / 17,174 (at the centre 16,566 at slow on 85591ac, 16,582 at tt on 4ea0fa0), train_words_short 5,778 / 6,386 / 6,914 / 7,682, train_words_long 12,178 / 14,514 / 6,674 / 12,178 (trim 4,996 each); long codes 5/60/26/2, 8/60/29/0, 8/60/25/4, 5/60/26/4, short 2/60/8/4, 2/60/10/4, 1/60/10/4, 1/60/9/3; the long channel's instant -0.087 / -0.116 / -0.088 / -0.091 UI from the main pulse's far-end peak, +0.006 / +0.009 / +0.037 / +0.034 UI from the peak-distortion centre (short -0.071 / -0.082 / -0.076 / -0.108); eye_height_long_1e12 41.46 / 39.50 / 25.97 / 36.38 mV (at the best phase 42.99 / 39.92 / 28.07 / 37.51; 45.00 / 35.71 / 29.995 / 33.07 at the centre), timing_margin_ui 0.452 / 0.378 / 0.339 / 0.446 (the long channel's; short 0.785 / 0.724 / 0.782 / 0.805), eye_height_short_1e12 176.8 / 177.7 / 150.4 / 166.1 mV (best phase 195.7 / 193.9 / 163.1 / 173.4), eye_height_long 59.73 / 57.49 / 40.33 / 51.35 mV, eye_height_short 194.9 / 208.3 / 165.4 / 181.0 mV; 250 / 243 / 220 / 304 CPU-s (129 / 122 / 126 / 172 of them the block runs, which vary with the machine's load: 148 at slow on 85591ac); on 6cf8b23 (the word's two instants read in one stacked pass) every corner prints the same figures, in 214 / 303 / 195 / 222 CPU-s (125 / 184 / 120 / 121 the block runs). At slow the words are 2,944 above the centre's: at the CDR's instant pre's correlation is weak and the settle test's centre leg walked pre 5 -> 7 and 7 -> 9, 1,040 words a step, before the balance held (490 words under the row). The lane (benches/lane.py) now prints beside its best-of-20 decision phase the eye at a bang-bang lock read on its transistor waveform (bang_bang_phase_ui, eye_height_bang_bang_mv: the same detector, hard votes, on the compared bits, read on a 1/64 UI grid). Its first run (lane at slow on bbc887e) stopped in that analysis: the eye's best phase, 0.74 UI, reads each bit one UI early (measure.eye's phase wraps round the UI), and the detector scanned round 0.74 found no lock; fix: the lock's scan is centred a whole UI either side of the best phase where the bits read open there (d225b70, a test with a wrapped eye). Lane at slow on d225b70 (``make lane CORNER=slow``, 1,376 CPU-s): 0 errors over 448 bits, codes 8/60/29/0 from the tracking run, eye 81.77 mV at the best of 20 phases (best phase 0.740 UI), width 0.589 UI, at the bang-bang lock on the waveform (0.760 UI) 78.69 mV; the model's eye on the same bits 81.72 mV (model_agreement 0.06%); not run at the other corners. Tests: tests/test_cdr.py (the tracking loop locks where the detector balances from either side on skewed pulses of both orders, slips to the next bit's lock from past half a UI, its rate and step, a swapped edge runs to the eye's edge, the transition across words, missing or garbled samples and settings fail; the training's report without the CDR fails), tests/test_model_corner.py (the bank reads each instant as its own kernels, garbled or single-instant files fail, the stacked read against one read each), tests/test_model_cases.py (MODEL_CDR), tests/test_lane_analysis.py (the lock on a clean waveform offset either way, the eye there against the best phase on a slow edge, an inverted or short waveform fails).
+- model, a CDR that tracks inside the one training run (kept; the next step the note on training at the CDR's instant named): the far end's data samples are taken at the CDR's phase and its edge samples half a UI later, word by word on the codes in force, from a bank of far-end kernels at every grid index from half a UI before the main pulse's far-end peak to a UI after it (corner.KernelBank; the aggressors at the peak-distortion centre's worst launch offsets); the error signs the RTL's ss_lms adapts on come from those data samples. Rule (model/cdr.py TrackingCdr): an Alexander detector on the far end's own decisions, each transition d_k != d_k+1 voting b_k sign(v_edge) with 1 mV rms Gaussian noise on the edge sample (the last bit of a word voted with the next word's first), the word's votes summed, and the phase moved one grid step (1/64 UI, 0.78 ps: a 64-step phase interpolator) later on a positive sum, earlier on a negative, held at zero: a first-order bang-bang loop updated once a word (1 ns), slewing up to 780 ppm. It starts at the main pulse's far-end peak with the start codes and acquires inside the run (its words are the link's; one run, no second pass). The eyes (PRBS15, statistical, timing_margin round the instant, the lane-window eye) are read at its lock at the run's end, the mean phase over the last 512 words rounded to the grid, the best-phase heights beside; the bench also prints the bang-bang lock with the trained codes held on the slot-averaged linear pulses (cdr_static_lock_from_instant_ui_*: +0.011 to +0.026 UI, the crosstalk and compression the tracking loop sees and that lock leaves out). What holds the instant while the taps adapt: the CDR's loop far faster than the LMS's, as a receiver's is (it tracks its reference offset and wander; the LMS moves a code at most 1 LSB a 32-word window), so the instant is at every moment the edge lock of the codes in force and the joint fixed point is reached continuously. Shown on the block runs of the model bench at slow and slow_lowr (``python3 dev/cdr_tracking.py --corner C --loop 1,1 --loop 1,4 --loop 1,64 --loop 1,256``, long channel; step 1, an update every 1 / 4 / 64 / 256 words): slow 14,514 / 14,514 / 13,730 / 12,434 words, 8/60/29/0, 9/60/28/0, 10/60/28/0, 8/60/29/0, the instant -0.117 / -0.107 / -0.102 / -0.117 UI from the main pulse's peak, eye_height_long_1e12 39.50 / 36.77 / 38.19 / 37.23 mV; slow_lowr 6,674 / 6,674 / 7,650 / 7,522 words, 8/60/25/4, 8/60/25/3, 8/60/25/4, 9/60/26/3, -0.088 / -0.087 / -0.086 / -0.086 UI, 25.97 / 26.04 / 27.39 / 28.89 mV. The loop's rate moves the instant by 0.015 UI at slow and 0.002 at slow_lowr: on the present circuits the fixed point is unique (the lock-and-retrain spread above, pre 8 to 23 at slow on 78d64de, does not recur), and at slow_lowr training with the CDR frozen from the start codes at -6 / -4 / -2 grid steps from the peak (scratch, corner_run._train_pass on the bank) gives codes whose own lock sits +0.010 / -0.019 / -0.033 UI from that instant: a single crossing near -5.4 steps, where tracking ends (-5.6). Not taken: a loop slower than the LMS (one step in 256 words tracks 3 ppm, which no receiver can run in mission mode, and the settle test can pass while the instant still moves); a fixed phase offset between the data sampler and the lock (the LMS re-centres the pulse behind it: at slow_lowr, a scratch edit of the case with the data sampler 2 or 4 grid steps before the lock moved the instant 0.037 / 0.082 UI earlier and read 24.41 / 21.63 mV, 2 steps after it 0.045 UI later and 24.87 mV); pre frozen until lock (an RTL change, and nothing here for it to fix). Model bench on aec4182 (``make model CORNER=C``), tt / slow / slow_lowr / fast, against the peak-distortion centre on 85591ac: training_words_total 17,174 / 19,510 / 11,910 / 17,174 (at the centre 16,566 at slow on 85591ac, 16,582 at tt on 4ea0fa0), train_words_short 5,778 / 6,386 / 6,914 / 7,682, train_words_long 12,178 / 14,514 / 6,674 / 12,178 (trim 4,996 each); long codes 5/60/26/2, 8/60/29/0, 8/60/25/4, 5/60/26/4, short 2/60/8/4, 2/60/10/4, 1/60/10/4, 1/60/9/3; the long channel's instant -0.087 / -0.116 / -0.088 / -0.091 UI from the main pulse's far-end peak, +0.006 / +0.009 / +0.037 / +0.034 UI from the peak-distortion centre (short -0.071 / -0.082 / -0.076 / -0.108); eye_height_long_1e12 41.46 / 39.50 / 25.97 / 36.38 mV (at the best phase 42.99 / 39.92 / 28.07 / 37.51; 45.00 / 35.71 / 29.995 / 33.07 at the centre), timing_margin_ui 0.452 / 0.378 / 0.339 / 0.446 (the long channel's; short 0.785 / 0.724 / 0.782 / 0.805), eye_height_short_1e12 176.8 / 177.7 / 150.4 / 166.1 mV (best phase 195.7 / 193.9 / 163.1 / 173.4), eye_height_long 59.73 / 57.49 / 40.33 / 51.35 mV, eye_height_short 194.9 / 208.3 / 165.4 / 181.0 mV; 250 / 243 / 220 / 304 CPU-s (129 / 122 / 126 / 172 of them the block runs, which vary with the machine's load: 148 at slow on 85591ac); on 6cf8b23 (the word's two instants read in one stacked pass) every corner prints the same figures, in 214 / 303 / 195 / 222 CPU-s (125 / 184 / 120 / 121 the block runs). At slow the words are 2,944 above the centre's: at the CDR's instant pre's correlation is weak and the settle test's centre leg walked pre 5 -> 7 and 7 -> 9, 1,040 words a step, before the balance held (490 words under the row). The lane (benches/lane.py) now prints beside its best-of-20 decision phase the eye at a bang-bang lock read on its transistor waveform (bang_bang_phase_ui, eye_height_bang_bang_mv: the same detector, hard votes, on the compared bits, read on a 1/64 UI grid). Its first run (lane at slow on bbc887e) stopped in that analysis: the eye's best phase, 0.74 UI, reads each bit one UI early (measure.eye's phase wraps round the UI), and the detector scanned round 0.74 found no lock; fix: the lock's scan is centred a whole UI either side of the best phase where the bits read open there (d225b70, a test with a wrapped eye). Lane at slow on d225b70 (``make lane CORNER=slow``, 1,376 CPU-s): 0 errors over 448 bits, codes 8/60/29/0 from the tracking run, eye 81.77 mV at the best of 20 phases (best phase 0.740 UI), width 0.589 UI, at the bang-bang lock on the waveform (0.760 UI) 78.69 mV; the model's eye on the same bits 81.72 mV (model_agreement 0.06%); not run at the other corners. Tests: tests/test_cdr.py (the tracking loop locks where the detector balances from either side on skewed pulses of both orders, slips to the next bit's lock from past half a UI, its rate and step, a swapped edge runs to the eye's edge, the transition across words, missing or garbled samples and settings fail; the training's report without the CDR fails), tests/test_model_corner.py (the bank reads each instant as its own kernels, garbled or single-instant files fail, the stacked read against one read each), tests/test_model_cases.py (MODEL_CDR), tests/test_lane_analysis.py (the lock on a clean waveform offset either way, the eye there against the best phase on a slow edge, an inverted or short waveform fails).
 - eye_height_long_1e12 at slow_lowr with the tracking CDR (row missed: 25.97 mV against 30; 29.995 at the peak-distortion centre): cause, the codes the sign-sign LMS balances at from the receiver's instant, not the instant itself. At the instant the tracking run ends at (-0.088 UI from the peak, +0.037 from the centre), the codes trained at the centre (6/60/29/0, 12,850 words with the CDR frozen there; they read 29.99 mV there, as the bench on 85591ac) read 30.06 mV, the peak-distortion codes 7/60/30/2 28.0, and the codes trained at the instant, 8/60/25/4, 25.97 (28.07 at their best phase; scratch stateye.channel_eye on the bench's slow_lowr blocks). The LMS zero-forces q(-1), q(+1) and q(+2) at its own instant; 0.03-0.04 UI later on the falling pulse q(+1) is smaller and post1 balances at 25-26 (26 frozen at the same instant from the start codes), where the 1e-12 eye, both aggressors' FEXT at their joint worst and the whole tail summed, wants 29-30. Tried: loop rates of 1 to 256 words a step (25.97-28.89 mV), data-sampler offsets of -4, -2 and +2 grid steps (21.63-24.87 mV, the last note); none reaches 30. At slow the same effect runs the other way: the codes trained at the instant (8/60/29/0) read 39.50 mV there against 36.65 for the centre-trained 6/60/28/2. Open: moving the LMS's balance towards the 1e-12 optimum is a logic change (its error target or a post1 weighting), not made; the row stays missed at slow_lowr.
 - deemphasis_off at tt and fast, the mux's low level (kept: cmlmux4 on 310de2f): probed on the driver bench's transient deck alone (scratch copies of 85591ac, the main tail, x and the gates' common mode written), the outsw gates' common mode fell from 0.445 V (median) to 0.406 V at each crossing at tt while the gates swung 436 mV from vdd: the gates crossed ~140 mV above their 0.26 V low level, a third of the swing, as the falling output (the stack pulling) is much faster than the rising one (the load), and the main tail fell 0.299 -> 0.141 V. Fix: an NMOS from vdd with its gate at vdd on each mux output (Nlim, 128 fins a size unit), which conducts as the output falls past vdd - Vt and so holds the low level near a clamp's Vgs below vdd where the stack is strong, with the loads at 90 ohm x 4/size (105) for a faster rising edge: at tt the gates' common mode falls only to 0.482 V (median 0.520), the tail to 0.200 V (median 0.305). Driver bench on 310de2f (``python3 benches/driver.py --corner C``), tt / slow / slow_lowr / fast: deemphasis_off +0.42 / -0.10 / +0.04 / +0.41 dB (+0.81 / +0.21 / +0.19 / +0.70 on a121b2f), launch swing 292.4 / 320.1 / 257.7 / 266.2 mVppd (worst seed 285.9 / 314.1 / 252.2 / 259.4), deemphasis_max 18.21 / 16.99 / 17.65 / 18.37 dB (worst seed 16.62 / 15.71 / 16.18 / 16.49), mux swing 302 / 251 / 244 / 325 mV, mux edge 22.5 / 29.7 / 23.4 / 17.9 ps (24.6 / 29.9 / 25.2 / 19.5), main pair OFF share 0.34 / 1.48 / 1.62 / 0.12%, driver power 15.48 / 11.95 / 12.08 / 20.26 mW; 207 / 189 / 169 / 589 CPU-s. The cost: 1.62 mW of driver power at tt (13.86 -> 15.48 mW, ~2.3 mA more from vdd: the clamps' current in the four muxes; about +0.08 pJ/bit on the lane's 0.824, the lane not run), the mux swing at slow_lowr (315 -> 244 mV) and with it the main pair's OFF share at the slow corners (0.60-0.80% in the CI run of 5ff20d3 -> 1.48 / 1.62%) and the model's compression at the pulse codes (0.17 -> 1.19%, slow_lowr); the model bench (``python3 benches/model.py --corner C`` on 310de2f) reads eye_height_long_1e12 32.60 mV at slow (35.71 on a121b2f; row met) and 26.94 at slow_lowr (29.995; the row stays missed, pending), codes 8/60/27/2 and 6/60/28/0, timing margin 0.319 / 0.364 UI; 229 / 180 CPU-s. At fixed codes on the slow_lowr blocks of both trees (85591ac against 1aa10ba's, whose nominal circuit is 310de2f's): 6/60/28/0 28.3 -> 26.9 mV, 8/60/29/2 28.3 -> 28.1, 5/60/27/3 26.8 -> 25.0; main's edge keeps its shape (0.93 of its settled level at 0.5 UI in both) but its settled transresistance falls 2% (22.1 -> 21.7 ohm, pad_dc_ohm 22.19 -> 21.88): the OFF side's share at the smaller gate swing, against aggressors whose FEXT does not fall with it. Left open: the slow_lowr eye wants the gates' swing back there, the dip wants it smaller at tt and fast. Steps on the way (the transient deck alone, scratch trees; deemphasis_off at tt unless named): a clamp gated from the opposite output (off on the side that falls until the other rises) at 105 ohm, 64 / 128 fins a unit: +0.66 / +0.65 dB, mux edge 20.3 / 19.6 ps, swing 366 / 335 mV, the gates' common mode at 0.424 V at its lowest with 128 (0.452 with the vdd-gated clamp at 64): the falling side keeps its speed and the crossing stays low; not kept. The vdd-gated clamp at 105 ohm, 64 fins: +0.555 (slow_lowr +0.13, launch 259.7 mVppd); 128: +0.493, fast +0.501, slow_lowr +0.087 (258.7 mVppd): on the row's edge. 128 at 140 ohm: +0.548, edge 31.5 ps (the slower rise lowers the crossing again); 128 at 105 ohm with the openers at 60 fins a unit: +0.491, edge 22.3 ps, boundary gap -1.2 ps (no gain); 128 at 105 ohm with Cx 2x (2.4 pF a unit): +0.392, fast +0.446, the DAC loop's worst margin at fast 57.4 / 56.3 / 70.2 deg (main / post1 / side; ``python3 benches/dac.py --corner fast --loop-only``, 106 CPU-s): Cx trims tt more than fast, and costs margin; 128 at 80 ohm: +0.355, slow_lowr -0.006 but launch 256.3 mVppd at a 234 mV mux swing, too near 250 for the worst seed (5-6 mV below the nominal there); 128 at 90 ohm with Cx 1.5x +0.376, at 85 ohm with Cx 1.5x +0.349 and fast +0.362, the slow corners not run: more margin at tt and fast, for slow_lowr's launch swing and eye and the DAC loop's margin; not kept.
 - output stage at the code cap (R37), no circuit fix (analysis and a sweep, nothing built): at the cap at slow the main ON switch and its DAC cascode share pad - x = 0.375 - 0.10 V against the two Vdsat's ~0.18 + ~0.14 V. A lower gate high level moves room from the cascode to the switch one for one (the tail follows the gate), a wider switch moves it back (the switch's own Vds - Vdsat stays pad - vdd + Vt whatever its width, the tail rises), and a wider cascode or switch adds the tail capacitance whose recharge is the note above: nothing short of ~15% less Vdsat on both, or a lower sum, keeps both saturated. The sum at slow (the outstage bench's op deck, scratch script, main 60, post1 then post2 raised; outsw and idac as 85591ac): main switch +17 / +4 / -10 / -34 / -47 mV at sums 160 / 170 / 182 / 202 / 213, main cascode +20 / +17 / +13 / +5 / -0.3 mV, post1's cascode +71 / +42 / +9 / 0 / -5 mV: the main switch is the first out, at ~172; every cascode stays saturated to ~202; post1's switch reads -1 / -4 / -9 mV at 160 / 170 / 182 (codes 20-31), and post2's below zero at any code (-75 mV at code 4, sum 186: a small current leaves its tail near the pad, as the 04ed8b3 note reads). So the main switch and every cascode stay saturated to a sum of 170 at slow, post1's switch within 4 mV of it there. ``make outstage CORNER=slow`` on 1aa10ba (53 CPU-s; outsw and idac unchanged): at the cap the main switch -46.9 mV, main cascode -0.3 mV, worst side cascode -5.2 mV, \|Zout\| 252 ohm at 1 GHz, as on 04ed8b3. The cap (logic) is not changed here.

@@ -1,7 +1,7 @@
 """cocotb cases of ss_lms closed round the link model (model/link.py, model/farend.py): training on the long
 and short channels, every feedback phase and a sparser rate, a stuck error sign, post1 at its rail, training
 into the code cap, outputs known through reset, uncorrelated feedback, flipped error signs, far starts.
-The channel responses come from the npz named by LINK_RESPONSES (written by model/characterise.py)."""
+The channel responses come from the npz named by LINK_RESPONSES (written by benches/characterise.py)."""
 import os
 import time
 
@@ -30,7 +30,7 @@ CODE_CAP = txslice_constants.code_cap()   # 2 main + 2 post1 + pre + post2, 50 u
 
 def load(name):
     path = os.environ.get("LINK_RESPONSES")
-    assert path, "LINK_RESPONSES is not set: run model/characterise.py and point it at the npz"
+    assert path, "LINK_RESPONSES is not set: run benches/characterise.py and point it at the npz"
     return link.load_channel(path, name)
 
 

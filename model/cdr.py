@@ -16,10 +16,9 @@ sets none.
 """
 import numpy as np
 
-from benches import blocks
 from model.corner import DATA_PRBS, FINE, N_AFTER, N_BEFORE, NOISE_V, ModelError
 from txslice import measure
-from txslice.slice import TAPS
+from txslice.slice import CURSOR, SIGN, TAPS
 
 LOCK_SPAN = FINE              # data-sampler phases scanned either side of the pulse's peak, grid steps
 
@@ -34,7 +33,7 @@ def equalised_wave(model, channel, codes):
     currents = model.currents(codes)
     q = np.zeros(mean.shape[-1])
     for i, tap in enumerate(TAPS):
-        q = q + blocks.SIGN[tap] * currents[tap] * np.roll(mean[i], -blocks.CURSOR[tap] * FINE)
+        q = q + SIGN[tap] * currents[tap] * np.roll(mean[i], -CURSOR[tap] * FINE)
     return q
 
 

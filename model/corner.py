@@ -1,4 +1,5 @@
-"""Link model of one corner, built from that corner's block simulations alone (model/blocks.py).
+"""Link model of one corner, built from that corner's block simulations alone (benches/blocks.py decks, read by
+benches/corner_run.py).
 
 Near-end Norton waveform of the victim (V at the pad into its 50 ohm pulse-run load), for the bits b_j sent
 (slot s = j mod 4) and the tap codes in force, as a sum of edge responses of each tap T:
@@ -36,21 +37,28 @@ import numpy as np
 
 # scipy.signal and scipy.special are imported where used: the logic's cocotb cases import this module inside
 # Icarus, where scipy.signal alone took 9.5 CPU-s to import
-from benches import blocks
 from model import link
 from txslice import measure
-from txslice.slice import BITS_OF, SLOTS, TAPS, UI, WORD_BITS
+from txslice.slice import BITS_OF, CURSOR, SIGN, SLOTS, TAPS, UI, WORD_BITS
 
+AC_DF = 25e6                 # Hz: 40 ns records, ample for the long link's tail
+# Hz: the links' 30 GHz ladders cut off near 67 GHz; every path is below -120 dB from 68 GHz (tt), so the
+# grid ends at 75 GHz (it ran to 100 GHz: 25% more .ac points for nothing)
+AC_FMAX = 75e9
+PAD_C = 150e-15              # the pulse run's load at each pad (pad + ESD), in Z_pad
+LINE_R = 50.0                # and each line's 50 ohm to the far end's VDD
+RUNS = (1, 6)                # runs of ones whose falls the edges hold: a lone one, and six for every longer run
+LONG_RUN = 6
 FINE = 64                     # samples a UI on the model's grid
 DT = UI / FINE
-N_RECORD = int(round(1 / (blocks.AC_DF * DT)))      # 40 ns record: the .ac grid's resolution
+N_RECORD = int(round(1 / (AC_DF * DT)))      # 40 ns record: the .ac grid's resolution
 AGGRESSOR_EDGE = 20e-12       # lane's aggressor sources: linear 0-100% edges
 AGGRESSOR_PRBS = ((15, 0x5a5), (31, 0x2b7c1))
 DATA_PRBS = (15, 0x1d3)
 N_BEFORE = 8                  # pre-cursor UIs kept in sampled kernels
 N_AFTER = {"short": 120, "long": 400}               # post-cursor UIs kept (the long link's tail is slow)
 CHANNELS = {"short": ("short", ()), "long": ("long_victim", ("long_aggressor1", "long_aggressor2"))}
-TAPER = (0.9 * blocks.AC_FMAX, blocks.AC_FMAX)      # raised-cosine roll-off to the .ac grid's end
+TAPER = (0.9 * AC_FMAX, AC_FMAX)      # raised-cosine roll-off to the .ac grid's end
 AGGRESSOR_OFFSETS = 16        # launch offsets scanned across a UI for the worst FEXT alignment
 
 
@@ -60,16 +68,21 @@ class ModelError(ValueError):
 
 # ---- building blocks ----------------------------------------------------------------------------------
 
+def ac_frequencies():
+    """The .ac grid the block decks run the links on: AC_DF to AC_FMAX."""
+    return np.arange(1, int(round(AC_FMAX / AC_DF)) + 1) * AC_DF
+
+
 def grid_frequencies():
     return np.fft.rfftfreq(N_RECORD, DT)
 
 
 def spectrum_on_grid(z_ac):
-    """An .ac result (blocks.ac_frequencies) on the record's FFT bins: DC from the lowest point's magnitude
+    """An .ac result (ac_frequencies) on the record's FFT bins: DC from the lowest point's magnitude
     with its real part's sign (at 25 MHz the long link's delay alone turns the phase by 0.9 rad), rolled off
     over TAPER, zero above."""
     z_ac = np.asarray(z_ac)
-    n_ac = blocks.ac_frequencies().size
+    n_ac = ac_frequencies().size
     if z_ac.shape != (n_ac,) or not np.all(np.isfinite(z_ac)):
         raise ModelError(f"an .ac result must hold {n_ac} finite points, got shape {z_ac.shape}")
     f = grid_frequencies()
@@ -83,7 +96,7 @@ def spectrum_on_grid(z_ac):
 def pad_impedance(rscale):
     """Z_pad per amp of signed tap current: term (50 ohm x rscale), the 150 fF pad and the 50 ohm line."""
     w = 2 * np.pi * grid_frequencies()
-    return 1 / (1 / (50 * rscale) + 1 / blocks.LINE_R + 1j * w * blocks.PAD_C)
+    return 1 / (1 / (50 * rscale) + 1 / LINE_R + 1j * w * PAD_C)
 
 
 def to_record(t_rel, v):
@@ -108,60 +121,6 @@ def rect_pulse_spectrum(edge, width=UI):
     return width * np.sinc(f * width) * np.sinc(f * edge) * np.exp(-1j * np.pi * f * width) / DT
 
 
-def near_end_edges(t, waves, delay, dac, offsets, dc_ohm):
-    """Edge responses of each tap at the pad, per amp of signed tap current, from the pulse run: the rise
-    after a long dwell, and the fall after each run of n ones it sends (blocks.RUN_STARTS), on times rel from
-    -1 to +6 UI of each boundary's measured instant (nominal + its slot's offset). The run of n ones is
-    p_n(t) = e_rise(t) - e_fall,n(t - n UI), so e_fall,n(t) = e_rise(t + n UI) - p_n(t + n UI). The clock
-    feedthrough is taken out by a template of the quiet frames before the first pulse; each edge is brought
-    over its last two UIs to dc_ohm, the pad's DC transresistance, so a rise and a fall cancel once settled.
-    Returns ({tap: (rise, {n: fall_n})}, rel)."""
-    vdiff = waves["v(padp)"] - waves["v(padn)"]
-    positions = blocks.pulse_positions()
-    q_end = blocks.window_start(positions[0][2], delay) + blocks.PULSE_WINDOW_UI[0] * UI
-    q_start = q_end - 2 * blocks.FRAME
-    if q_start < 0.4e-9:
-        raise ModelError("the pulse run leaves no two quiet frames after start-up")
-    if not dc_ohm > 0:
-        raise ModelError(f"DC transresistance {dc_ohm!r} ohm must be positive")
-    rel = np.arange(blocks.PULSE_WINDOW_UI[0] * FINE, blocks.PULSE_WINDOW_UI[1] * FINE) * DT
-    long_run = blocks.LONG_RUN
-
-    def window(u, shift=0.0):
-        times = blocks.window_start(u, delay) + offsets[u % SLOTS] + rel + shift
-        phase = q_start + np.mod(times - q_start, blocks.FRAME)
-        return measure.sample(t, vdiff, times) - measure.sample(t, vdiff, phase)
-
-    edges = {}
-    for tap, _, u in positions:
-        swing = blocks.SIGN[tap] * 2 * dac.current(tap, blocks.PULSE_CODES[tap])
-        rise = window(u + blocks.RUN_STARTS[long_run]) / swing
-        # held from a UI before the long run's fall, at the mean of the UI before that: it averages out
-        # the mux's window ripple and keeps clear of the fall's own edge
-        hold_from = (long_run - 1) * UI
-        level = rise[(rel >= hold_from - UI) & (rel < hold_from)].mean()
-        rise = _settled(np.where(rel < hold_from, rise, level), rel, dc_ohm)
-        falls = {}
-        for n, start in blocks.RUN_STARTS.items():
-            run = window(u + start, n * UI) / swing            # p_n(t + n UI)
-            falls[n] = _settled(np.interp(rel + n * UI, rel, rise, right=dc_ohm) - run, rel, dc_ohm)
-        for e in [rise] + list(falls.values()):
-            reached = e[-2 * FINE - 1]                           # just before the blend to dc_ohm
-            if not (1 - EDGE_REACH) * dc_ohm < reached < (1 + EDGE_REACH) * dc_ohm:
-                raise ModelError(f"{tap}: an edge reaches {reached:.2f} V/A against the pad's "
-                                 f"{dc_ohm:.2f} ohm (a swapped sign or a wrong current)")
-        edges[tap] = (rise, falls)
-    return edges, rel
-
-
-EDGE_REACH = 0.3              # an edge must come within this fraction of the pad's DC transresistance
-
-
-def _settled(e, rel, final):
-    w = 0.5 * (1 - np.cos(np.pi * np.clip((rel - (rel[-1] - 2 * UI)) / (2 * UI), 0, 1)))
-    return e * (1 - w) + final * w
-
-
 def _held(e, rel, x):
     return np.interp(x, rel, e, left=0.0, right=e[-1])
 
@@ -175,7 +134,7 @@ def near_kernels(edges, rel, offsets, widths):
     out = {name: np.zeros(shape) for name in FAMILIES}
     for i, tap in enumerate(TAPS):
         rise, falls = edges[tap]
-        fall = falls[blocks.LONG_RUN]
+        fall = falls[LONG_RUN]
         mean = 0.5 * (rise + fall)
         for s in range(SLOTS):
             x = kernel_rel - offsets[s]
@@ -188,7 +147,7 @@ def near_kernels(edges, rel, offsets, widths):
 
 # ---- the model -------------------------------------------------------------------------------------------
 
-DWELLS = tuple(n for n in blocks.RUN_STARTS if n != blocks.LONG_RUN)   # runs whose fall has its own correction
+DWELLS = tuple(n for n in RUNS if n != LONG_RUN)   # runs whose fall has its own correction
 FAMILIES = ("pulses", "asym") + tuple(f"dwell{n}" for n in DWELLS)
 
 
@@ -214,7 +173,7 @@ class CornerModel:
 
 
 def build(blocks_result, rscale):
-    """CornerModel from the block results (benches/model.py: DAC table, slot timing, edge responses,
+    """CornerModel from the block results (benches/corner_run.py: DAC table, slot timing, edge responses,
     compression, .ac transimpedances)."""
     kernel_rel, near = near_kernels(blocks_result["edges"], blocks_result["edge_rel"],
                                     blocks_result["slot_offset"], blocks_result["slot_width"])
@@ -259,9 +218,9 @@ def equalised(h_by_tap, currents, n_before):
     response to one bit b_i; h_by_tap[tap] sampled at n = -n_before.."""
     q = np.zeros(h_by_tap["main"].shape[-1])
     for tap in TAPS:
-        shift = blocks.CURSOR[tap]      # bit i rides on tap t at launch j = i - cursor
+        shift = CURSOR[tap]      # bit i rides on tap t at launch j = i - cursor
         h = _shifted(h_by_tap[tap], shift)
-        q = q + blocks.SIGN[tap] * currents[tap] * h
+        q = q + SIGN[tap] * currents[tap] * h
     return q
 
 
@@ -280,8 +239,8 @@ def best_codes(model, h_by_tap, h_aggressors, main=60, n_before=N_BEFORE):
     then every code within 4 of the best; returns (codes, eye in V)."""
     dac = model.dac_currents
     hs = {t: np.asarray(h_by_tap[t]) for t in TAPS}
-    victim = {t: _shifted(hs[t], blocks.CURSOR[t]) * blocks.SIGN[t] for t in TAPS}
-    aggs = [{t: _shifted(np.asarray(h), blocks.CURSOR[t]) * blocks.SIGN[t] for t in TAPS} for h in h_aggressors]
+    victim = {t: _shifted(hs[t], CURSOR[t]) * SIGN[t] for t in TAPS}
+    aggs = [{t: _shifted(np.asarray(h), CURSOR[t]) * SIGN[t] for t in TAPS} for h in h_aggressors]
 
     def search(pre_codes, post1_codes, post2_codes):
         ip = dac["pre"][pre_codes][:, None, None, None]
@@ -487,7 +446,7 @@ def weights(c, symbols):
 
 def tap_symbols(b, j):
     """Symbol (+-1) each tap carries at bits j: b[j + cursor_tap], from a padded sequence b."""
-    return np.array([b[j + blocks.CURSOR[t]] for t in TAPS])
+    return np.array([b[j + CURSOR[t]] for t in TAPS])
 
 
 class BlockLink:
@@ -541,7 +500,7 @@ class BlockLink:
     def _launch(self, b, first, last, compressed):
         j = np.arange(first, last)
         sym = tap_symbols(b, j)
-        c = np.array([blocks.SIGN[t] for t in TAPS])[:, None] * self._amps[:, j] * sym
+        c = np.array([SIGN[t] for t in TAPS])[:, None] * self._amps[:, j] * sym
         if compressed:
             c = c * (1 - self.k.compression * c.sum(axis=0) ** 2)
         return c, sym
@@ -605,7 +564,7 @@ def launched(model, codes, bits, compressed=True):
     currents = model.currents(codes)
     padded = np.concatenate(([-1.0, -1.0], b, [b[-1]]))
     sym = tap_symbols(padded, np.arange(b.size) + 2)
-    c = np.array([blocks.SIGN[t] * currents[t] for t in TAPS])[:, None] * sym
+    c = np.array([SIGN[t] * currents[t] for t in TAPS])[:, None] * sym
     if compressed:
         c = c * (1 - model.compression * c.sum(axis=0) ** 2)
     return c, sym
@@ -775,117 +734,6 @@ EYE_BITS = 2 ** 15 - 1        # one PRBS15 period compared
 SKIP_UI = {"short": 60, "long": 300}               # bits sent before the compared ones: the pulse's memory
 
 
-def simulate_blocks(workdir, workers=2, link_check=True):
-    """Run every block simulation of the corner in force under workdir (two ngspice at a time), then parse
-    them (parse_blocks). link_check: also the short link's transient pulse that the .ac is checked against."""
-    from concurrent.futures import ThreadPoolExecutor
-    from txslice import spice
-    workdir = Path(workdir)
-
-    def run(name, deck):
-        return spice.run(deck, workdir / name, name)
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        dac_job = pool.submit(run, "dac", blocks.dac_deck())
-        delays, _ = blocks.parse_trim(pool.submit(run, "trim", blocks.trim_deck()).result())
-        pulse_job = pool.submit(run, "pulse", blocks.pulse_deck(delays[blocks.TRIM_CENTRE]))
-        run("ac_short", blocks.link_ac_deck("short"))
-        run("ac_long", blocks.link_ac_long_deck())
-        if link_check:
-            run("link_transient", blocks.link_transient_deck(AGGRESSOR_EDGE, LINK_CHECK_T0, LINK_CHECK_STOP))
-        run("compression", blocks.compression_deck())
-        dac_job.result()
-        pulse_job.result()
-    return parse_blocks(workdir, link_check)
-
-
-def parse_blocks(workdir, link_check=True):
-    """The blocks result that build() takes, with the figures of each measurement, from the simulations
-    under workdir; a missing or garbled one raises. Without link_check, no ac_pulse_error_pct figure."""
-    workdir = Path(workdir)
-    delays, slope = blocks.parse_trim((workdir / "trim" / "trim.log").read_text())
-    delay = delays[blocks.TRIM_CENTRE]
-    dac = blocks.parse_dac((workdir / "dac" / "dac.log").read_text())
-    linear = {"short": blocks.read_link_ac(workdir / "ac_short"), **blocks.read_link_ac_long(workdir / "ac_long")}
-    t, waves = blocks.read_pulse_run(workdir / "pulse")
-    starts = blocks.ui_starts(t, waves, delay, blocks.pulse_run_length_ui())
-    offsets, widths = blocks.slot_timing(starts, delay)
-    r_dc, k_c, pad_levels = compression_fit(blocks.read_compression(workdir / "compression"), dac)
-    # edges are per amp of the DAC table's current: settle them to the pad's level per table amp
-    edges, rel = near_end_edges(t, waves, delay, dac, offsets, r_dc * pad_levels["dac_in_stage_ratio"])
-    figures = {"clkpre_delay_ps": delay * 1e12, "trim_slope_ps_per_code": slope * 1e12,
-               "dac_nonlinearity_lsb": dac.worst_nonlinearity_lsb(), "pad_dc_ohm": r_dc,
-               "compression_pct_at_pulse_codes": 100 * k_c * pad_levels["full_a"] ** 2}
-    if link_check:
-        figures["ac_pulse_error_pct"] = 100 * ac_pulse_error(linear["short"], workdir / "link_transient")
-    figures.update({f"dac_lsb_ua_{tap}": 1e6 * dac.lsb(tap) for tap in TAPS})
-    figures.update({f"slot_width_ps_{k}": 1e12 * widths[k] for k in range(SLOTS)})
-    figures["dac_in_stage_error_pct"] = 100 * (pad_levels["dac_in_stage_ratio"] - 1)
-    figures.update({f"pad_dc_mv_{name}": 1e3 * v for name, v in pad_levels.items() if name.startswith("state_")})
-    return {"dac": dac, "delay": delay, "trim_delays": delays, "slot_offset": offsets, "slot_width": widths,
-            "edges": edges, "edge_rel": rel, "compression": k_c, "ac": linear, "figures": figures}
-
-
-LINK_CHECK_T0 = 0.25e-9       # the .ac-to-pulse check's transient pulse starts here
-LINK_CHECK_STOP = 4e-9
-
-
-def ac_pulse_error(z_short, workdir):
-    """Largest difference between the .ac-built far-end pulse of the short link and its transient, over the
-    transient's peak."""
-    from txslice import spice
-    t, cols = spice.read_wrdata(Path(workdir) / "far.txt", ["v(rxp)-v(rxn)"])
-    reference = cols["v(rxp)-v(rxn)"] / 1e-3                   # the deck sends 1 mA of signed current
-    built = np.fft.irfft(rect_pulse_spectrum(AGGRESSOR_EDGE) * spectrum_on_grid(z_short), N_RECORD)
-    times = LINK_CHECK_T0 + np.arange(N_RECORD) * DT
-    inside = times <= t[-1]
-    diff = built[inside] - np.interp(times[inside], t, reference)
-    peak = np.abs(reference).max()
-    if not peak > 0:
-        raise ModelError("the link transient has no pulse")
-    return float(np.abs(diff).max() / peak)
-
-
-def compression_fit(rows, dac):
-    """The output stage's DC transfer from the sweeps: pad DC transresistance R (ohm, slope at the lowest
-    currents) and k_c of V = R x (1 - k_c x^2), x the summed signed tap current the tail ammeters read; the
-    DAC's current in the stage at the pulse codes (scale 1) against its table, and the pad levels there.
-    (Against the table's currents the fit would fold in the DAC's offset at a reduced reference, 0.5 mA at
-    fast, which the codes never see.)"""
-    xs, vs, levels = [], [], {}
-    nominal = {t: dac.current(t, blocks.PULSE_CODES[t]) for t in TAPS}
-    full = sum(nominal.values())
-    in_stage = []
-    for state, scale, v, tails in rows:
-        x = sum(blocks.SIGN[t] * (1 if state[t] else -1) * tails[t] for t in TAPS)
-        xs.append(x)
-        vs.append(v)
-        name = "".join(str(state[t]) for t in TAPS)
-        levels[f"state_{name}"] = float(np.interp(1.0, scale, v))
-        in_stage.append(sum(float(np.interp(1.0, scale, tails[t])) for t in TAPS) / full)
-    x, v = np.concatenate(xs), np.concatenate(vs)
-    # the lowest state's sum, main against half-scale side taps, is 0.30 of full at unit scale
-    low = (np.abs(x) > 0.01 * full) & (np.abs(x) <= 0.4 * full)
-    if low.sum() < 2:
-        raise ModelError("the DC sweeps hold too few low-current points for the slope")
-    r_dc = float(np.sum(v[low] * x[low]) / np.sum(x[low] ** 2))
-    big = np.abs(x) > 0.01 * full
-    # v / (R x) - 1 = -k_c x^2, least squares
-    k_c = float(-np.sum((v[big] / (r_dc * x[big]) - 1) * x[big] ** 2) / np.sum(x[big] ** 4))
-    if not 15 < r_dc < 40:
-        raise ModelError(f"pad DC transresistance {r_dc:.2f} ohm is not that of 50 ohm x rscale || 50 ohm")
-    levels["full_a"] = full
-    levels["dac_in_stage_ratio"] = float(np.mean(in_stage))
-    return r_dc, k_c, levels
-
-
-def from_blocks(workdir, link_check=True):
-    """(CornerModel, block figures) at the corner in force."""
-    from txslice import spice
-    result = simulate_blocks(workdir, link_check=link_check)
-    return build(result, spice.corner_value("rscale")), result["figures"]
-
-
 START_CODES = {"pre": 0, "main": 60, "post1": 0, "post2": 0}
 
 
@@ -912,117 +760,6 @@ def sampling_index(model, channel, codes):
     if tracked is not None and tracked[0] == key:
         return tracked[1]
     return int(round(sampling_lock(model, channel, codes)))
-
-
-def _train_pass(model, channels, banks, start_codes, workdir, settings):
-    """One run of the RTL's ss_lms through ADAPT on each channel's kernel bank (banks[channel]), from
-    start_codes[channel], the far end sampling where its tracking CDR (settings[channel]: phase, step,
-    update_words; model/cdr.py) stands: {channel: report}."""
-    import json
-    import os
-    from logicbench import runner
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    listed = []
-    for channel in channels:
-        path = banks[channel].save(workdir / f"kernels_{channel}.npz")
-        listed.append(f"{channel}={path}")
-        (workdir / f"train_{channel}.json").unlink(missing_ok=True)
-    os.environ["MODEL_KERNELS"] = ",".join(listed)
-    os.environ["MODEL_START_CODES"] = json.dumps({c: start_codes[c] for c in channels})
-    os.environ["MODEL_CDR"] = json.dumps({c: settings[c] for c in channels})
-    os.environ["MODEL_REPORT_DIR"] = str(workdir)
-    runner.run_cases("ss_lms", "model_cases", workdir / "build_model_cases")
-    out = {}
-    for channel in channels:
-        path = workdir / f"train_{channel}.json"
-        if not path.is_file():
-            raise ModelError(f"the training case wrote no report for {channel}")
-        report = json.loads(path.read_text())
-        for key in ("settled", "words", "codes", "trace", "lock", "phase_final", "phase_trace"):
-            if key not in report:
-                raise ModelError(f"{path.name} lacks {key}")
-        out[channel] = report
-    return out
-
-
-BANK_SPAN = (-FINE // 2, FINE // 2)     # data instants a bank holds, grid steps from the main pulse's peak
-
-
-def train(model, channels, workdir, step=None, update_words=None):
-    """The RTL's ss_lms through ADAPT (Icarus under cocotb) on each channel from START_CODES, one run, the far
-    end sampling where its tracking bang-bang CDR stands (model/cdr.py TrackingCdr, `step` grid steps every
-    `update_words` words, from the main pulse's far-end peak), the aggressors at the peak-distortion centre's
-    worst launch offsets. Returns {channel: report}: words, settled, codes, trace, the CDR's phase trace, the
-    instant the eyes read at (index: the CDR's lock at the run's end, rounded; lock, fractional), the
-    bang-bang lock with the trained codes held (static_lock), the main pulse's peak and the peak-distortion
-    centre's instant, codes and eye."""
-    from model import cdr
-    step = cdr.STEP if step is None else step
-    update_words = cdr.UPDATE_WORDS if update_words is None else update_words
-    workdir = Path(workdir)
-    centres = {c: equalised_centre(model, c) for c in channels}
-    model.__dict__.setdefault("_centres", {}).update({c: centres[c][0] for c in channels})
-    peaks = {c: centres[c][4] for c in channels}
-    banks = {c: kernel_bank(model, c, peaks[c] + BANK_SPAN[0], peaks[c] + BANK_SPAN[1] + FINE // 2,
-                            centres[c][3]) for c in channels}
-    settings = {c: {"phase": int(peaks[c]), "step": int(step), "update_words": int(update_words)} for c in channels}
-    reports = _train_pass(model, channels, banks, {c: dict(START_CODES) for c in channels}, workdir, settings)
-    tracked = model.__dict__.setdefault("_tracked", {})
-    for c in channels:
-        index, pd_codes, eye, _, peak = centres[c]
-        codes = {t: int(reports[c]["codes"][t]) for t in TAPS}
-        lock = float(reports[c]["lock"])
-        tracked[c] = (tuple(codes[t] for t in TAPS), int(round(lock)))
-        reports[c].update({"codes": codes, "index": int(round(lock)), "lock": lock,
-                           "static_lock": sampling_lock(model, c, codes), "peak": peak, "pd_index": index,
-                           "pd_codes": pd_codes, "pd_eye_v": eye, "cdr": settings[c]})
-    return reports
-
-
-def long_channel_training(workdir):
-    """Block simulations at the corner in force, the model built from them, and the RTL trained on its long
-    channel with both aggressors: returns (codes, model, block results). Codes are the logic's settled codes;
-    a training that does not settle raises ModelError."""
-    from txslice import spice
-    # the .ac-to-transient check of the links is the model bench's figure; the lane only uses the model
-    result = simulate_blocks(Path(workdir) / "blocks", link_check=False)
-    model = build(result, spice.corner_value("rscale"))
-    report = train(model, ["long"], Path(workdir) / "train")["long"]
-    if not report["settled"]:
-        raise ModelError(f"the logic did not settle on the long channel in {report['words']} words")
-    return {t: int(report["codes"][t]) for t in TAPS}, model, result
-
-
-# the sense model of the trim: the calibration patterns' pad averages from a transistor run of the corner (the
-# caller's), and the comparator's pad-referred offset at the specification's 2 mV bound (the swap cancels it)
-TRIM_OFFSET_V = 2e-3
-
-
-def trim_tables(result):
-    """Delay-versus-code table of each of the four phases (4 x 128, s): the trim deck's three codes of ph0's
-    clkpre, interpolated; the four are alike without mismatch."""
-    from model import sense
-    delays = result["trim_delays"]
-    points = sorted(delays)
-    if len(points) < 2 or blocks.TRIM_CENTRE not in delays:
-        raise ModelError(f"trim delays at codes {points} do not span the centre code")
-    table = np.interp(np.arange(sense.CODES), points, [delays[c] for c in points])
-    return np.tile(table, (SLOTS, 1))
-
-
-def train_trim(result, workdir, patterns):
-    """Trim codes of ph0..ph3 from the RTL's trim loop on the corner's sense model, and
-    the loop's outcome (words, sweeps). patterns: each calibration pattern's bias and slope from a transistor run
-    at the pads (sense.MeasuredPatterns' readings); their biases carry the boundaries' offsets at the pad, so the
-    model's clocks carry no error of their own. A run that flags fail raises ModelError."""
-    from logicbench.trim_runs import run_logic
-    run = {"name": "mission", "tables_s": trim_tables(result).tolist(), "clock_errors_s": [0.0] * SLOTS,
-           "patterns": patterns, "offset_v": TRIM_OFFSET_V}
-    outcome = run_logic([run], workdir)["mission"]
-    if outcome["fail"]:
-        raise ModelError(f"the trim loop flagged fail on the corner's model (codes {outcome['codes']})")
-    return [int(c) for c in outcome["codes"]], outcome
 
 
 def eye_on_bits(model, codes, sent_bits, aggressor_bits, aggressor_delay_ui, n_skip, n_compare,

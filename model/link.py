@@ -70,7 +70,7 @@ def _checked_array(data, key):
 
 
 def load_channel(path, name):
-    """Channel "short" or "long" from an npz written by model.characterise; a bad file raises ModelError."""
+    """Channel "short" or "long" from an npz written by benches/characterise.py; a bad file raises ModelError."""
     if name not in RESPONSE_KEYS:
         raise ModelError(f"channel must be one of {sorted(RESPONSE_KEYS)}, got {name!r}")
     path = Path(path)

@@ -1,10 +1,9 @@
-"""The far end's clock recovery (model/cdr.py) and training with it tracking (corner.train): known locks of
-symmetric and skewed pulses, the tracking loop from either side, its rate and step, a swapped sign or vote,
-missing input."""
+"""The far end's clock recovery (model/cdr.py): known locks of symmetric and skewed pulses, the tracking loop from
+either side, its rate and step, a swapped sign or vote, missing input (training with it tracking:
+tests/test_corner_run.py)."""
 import numpy as np
 import pytest
 
-from benches import blocks
 from model import cdr, corner
 from txslice.slice import BITS_OF, LSB, TAPS
 
@@ -113,57 +112,6 @@ def test_model_lock_follows_the_codes_and_is_cached():
     with_post = corner.sampling_lock(model, "x", {"pre": 0, "main": 60, "post1": 25, "post2": 0})
     assert with_post < main_only - 2
     assert len(model._instants) == 2
-
-
-def test_training_runs_once_with_the_cdr_tracking_and_the_eyes_read_at_its_lock(monkeypatch, tmp_path):
-    calls = []
-
-    def one_pass(model_, channels, banks, start, workdir, settings):
-        calls.append({c: (banks[c], dict(start[c]), settings[c]) for c in channels})
-        return {c: {"settled": True, "words": 100, "trace": [[0, start[c]]], "phase_trace": [90, 95],
-                    "phase_final": 96, "lock": 95.6, "codes": {**start[c], "post1": 7}} for c in channels}
-
-    class Model:
-        far = {"long": None}
-    monkeypatch.setattr(corner, "_train_pass", one_pass)
-    monkeypatch.setattr(corner, "kernel_bank", lambda m, c, first, last, offsets: (first, last, offsets))
-    monkeypatch.setattr(corner, "sampling_lock", lambda m, c, codes: 104.6 + codes["post1"])
-    monkeypatch.setattr(corner, "equalised_centre", lambda m, c: (97, {"pre": 1, "main": 60, "post1": 2, "post2": 3},
-                                                                 0.1, (5, 9), 90))
-    model = Model()
-    report = corner.train(model, ["long"], tmp_path, step=2, update_words=3)["long"]
-    # the bank spans half a UI either side of the main pulse's peak, and the edge sampler half a UI past it
-    assert calls == [{"long": ((90 - FINE // 2, 90 + FINE, (5, 9)), dict(corner.START_CODES),
-                               {"phase": 90, "step": 2, "update_words": 3})}]
-    assert report["lock"] == pytest.approx(95.6) and report["index"] == 96
-    assert report["static_lock"] == pytest.approx(111.6)       # at the trained codes held
-    assert report["peak"] == 90 and report["pd_index"] == 97
-    assert report["codes"]["post1"] == 7 and report["words"] == 100
-    # the eyes read at the tracked lock at the trained codes, at the codes-held lock at any others
-    assert corner.sampling_index(model, "long", report["codes"]) == 96
-    assert corner.sampling_index(model, "long", {**report["codes"], "post1": 9}) == 114
-    with pytest.raises(corner.ModelError):
-        corner.sampling_index(model, "short", report["codes"])
-
-
-def test_training_report_without_the_cdr_fails(monkeypatch, tmp_path):
-    import json
-    from logicbench import runner
-
-    def no_cdr(kind, cases, build):
-        for c in ("long",):
-            (tmp_path / f"train_{c}.json").write_text(json.dumps({"settled": True, "words": 5, "codes": {},
-                                                                    "trace": []}))
-    monkeypatch.setattr(runner, "run_cases", no_cdr)
-    for name in ("MODEL_KERNELS", "MODEL_START_CODES", "MODEL_CDR", "MODEL_REPORT_DIR"):
-        monkeypatch.setenv(name, "")             # restored after: _train_pass sets them
-
-    class Bank:
-        def save(self, path):
-            return path
-    with pytest.raises(corner.ModelError):
-        corner._train_pass(None, ["long"], {"long": Bank()}, {"long": dict(corner.START_CODES)}, tmp_path,
-                           {"long": {"phase": 1, "step": 1, "update_words": 1}})
 
 
 def test_receiver_margin_and_opening_round_the_instant():

@@ -3,8 +3,8 @@ the channel characterisation's .ac pulses against a closed form and a transient.
 import numpy as np
 import pytest
 
-from benches import blocks
-from model import characterise, corner, farend, link
+from benches import blocks, characterise
+from model import corner, farend, link
 from txslice import spice
 
 UI16 = link.OVERSAMPLE

@@ -1,13 +1,12 @@
-"""Corner link model: edge extraction, the near-end equation, word by word against the block waveform,
+"""Corner link model: the near-end equation, word by word against the block waveform,
 peak-distortion codes, the statistical bathtub; known answers and bad inputs."""
 import numpy as np
 import pytest
 from scipy import special
 
-from benches import blocks
 from model import corner
 from txslice import measure
-from txslice.slice import BITS_OF, FRAME, LSB, SLOTS, TAPS, UI, WORD_BITS
+from txslice.slice import BITS_OF, LSB, SLOTS, TAPS, UI, WORD_BITS
 
 FINE, DT = corner.FINE, corner.DT
 R_PAD = 27.27
@@ -275,85 +274,6 @@ def test_eye_on_bits_checks_its_window():
     with pytest.raises(corner.ModelError):
         corner.eye_on_bits(model, {"pre": 0, "main": 64, "post1": 0, "post2": 0}, bits, [], 2.0, 10, 100,
                            channel="x")
-
-
-def pulse_run_waves(edge_of, delay, dac, feedthrough_v=2e-3):
-    """Pad waveforms of the pulse run for given per-tap edge shapes (edge_of(tap, n, x): V/A after the
-    boundary; n = 0 for a rise, else the run it ends), with a frame-periodic feedthrough on top."""
-    n_ui = blocks.pulse_run_length_ui()
-    t = np.arange(0, blocks.window_start(n_ui, delay), 0.5e-12)
-    v = feedthrough_v * np.sin(2 * np.pi * t / FRAME * 4)
-    for tap, _, u in blocks.pulse_positions():
-        swing = blocks.SIGN[tap] * 2 * dac.current(tap, blocks.PULSE_CODES[tap])
-        for n, start in blocks.RUN_STARTS.items():
-            v += swing * edge_of(tap, 0, t - blocks.window_start(u + start, delay))
-            v -= swing * edge_of(tap, n, t - blocks.window_start(u + start + n, delay))
-    return t, {"v(padp)": v / 2, "v(padn)": -v / 2}
-
-
-def test_edges_recovered_from_the_pulse_run():
-    from test_model_blocks import dac_log
-    dac = blocks.parse_dac(dac_log())
-    delay = 95e-12
-    # edges start at their boundary (20 ps ramps); main's 2 ps late; the fall after a run of n, n ps early
-    def edge(tap, n, x):
-        return step(x, (2e-12 if tap == "main" else 0.0) - n * 1e-12 + 10e-12, 20e-12)
-    t, waves = pulse_run_waves(edge, delay, dac)
-    edges, rel = corner.near_end_edges(t, waves, delay, dac, np.zeros(SLOTS), R_PAD)
-    for tap in TAPS:
-        rise, falls = edges[tap]
-        assert np.abs(rise - edge(tap, 0, rel)).max() < 0.01 * R_PAD
-        for n, fall in falls.items():
-            assert np.abs(fall - edge(tap, n, rel)).max() < 0.01 * R_PAD, (tap, n)
-
-
-def test_edges_of_the_wrong_sign_or_size_fail():
-    from test_model_blocks import dac_log
-    dac = blocks.parse_dac(dac_log())
-    delay = 95e-12
-    t, waves = pulse_run_waves(lambda tap, n, x: step(x, 10e-12, 20e-12), delay, dac)
-    swapped = {"v(padp)": waves["v(padn)"], "v(padn)": waves["v(padp)"]}
-    with pytest.raises(corner.ModelError):
-        corner.near_end_edges(t, swapped, delay, dac, np.zeros(SLOTS), R_PAD)
-    with pytest.raises(corner.ModelError):
-        corner.near_end_edges(t, waves, delay, dac, np.zeros(SLOTS), 2.5 * R_PAD)    # a current off by 2.5
-    with pytest.raises(measure.MeasureError):
-        corner.near_end_edges(t[:1000], {k: w[:1000] for k, w in waves.items()}, delay, dac, np.zeros(SLOTS),
-                              R_PAD)
-
-
-@pytest.mark.parametrize("link_check", [True, False])
-def test_link_check_runs_and_parses_the_link_transient_only_when_asked(tmp_path, monkeypatch, link_check):
-    """simulate_blocks: every block deck runs either way; the short link's transient only with link_check, and
-    parse_blocks is told which."""
-    from txslice import spice
-    ran, parsed = [], []
-    monkeypatch.setattr(spice, "run", lambda deck, folder, name, **kw: ran.append(name) or "")
-    monkeypatch.setattr(blocks, "parse_trim", lambda log: ({blocks.TRIM_CENTRE: 60e-12}, 0.2e-12))
-    for name in ("dac_deck", "trim_deck", "pulse_deck", "link_ac_deck", "link_ac_long_deck", "link_transient_deck",
-                 "compression_deck"):
-        monkeypatch.setattr(blocks, name, lambda *a, **k: "* deck\n.end\n")
-    monkeypatch.setattr(corner, "parse_blocks", lambda folder, check: parsed.append(check) or {"figures": {}})
-    corner.simulate_blocks(tmp_path, link_check=link_check)
-    assert sorted(ran) == sorted(["dac", "trim", "pulse", "compression", "ac_short", "ac_long"]
-                                 + (["link_transient"] if link_check else []))
-    assert parsed == [link_check]
-
-
-def test_trim_tables_known_answer():
-    """Every phase's table runs through the trim deck's three codes."""
-    ps = 1e-12
-    tables = corner.trim_tables({"trim_delays": {0: 70 * ps, 64: 97 * ps, 127: 123 * ps}})
-    assert tables.shape == (4, 128)
-    assert tables[2, 0] == pytest.approx(70 * ps) and tables[3, 127] == pytest.approx(123 * ps)
-    assert tables[1, 32] == pytest.approx((70 + 27 * 32 / 64) * ps)
-    assert tables[0, 96] == pytest.approx((97 + 26 * 32 / 63) * ps)
-
-
-@pytest.mark.parametrize("bad", [{"trim_delays": {0: 7e-11, 127: 1.2e-10}}, {"trim_delays": {64: 9e-11}}])
-def test_trim_tables_bad_input(bad):
-    with pytest.raises(corner.ModelError):
-        corner.trim_tables(bad)
 
 
 def test_kernel_bank_reads_each_instant_as_its_own_kernels(tmp_path):

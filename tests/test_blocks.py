@@ -1,5 +1,5 @@
-"""Block measurements of the corner model: DAC table, clkpre trim slope, slot timing, pad compression fit,
-.ac to pulse; known answers, bad inputs."""
+"""The corner model's block decks and their readers (benches/blocks.py): DAC table, clkpre trim slope, slot
+timing, the DC sweeps, the links' .ac; known answers, bad inputs."""
 import numpy as np
 import pytest
 
@@ -118,77 +118,6 @@ def test_ui_starts_follow_the_clock_edges(monkeypatch):
     assert widths[2] * 1e12 == pytest.approx(50 + (skew[2] - skew[1]) * 1e12, abs=0.05)
 
 
-def compression_rows(r_ohm, k_c, dac, leak=0.0):
-    """DC sweeps of a stage whose pad is R x (1 - k_c x^2) of the tail currents; each DAC sinks `leak`
-    (its share of the pulse codes' sum) besides its scaled current."""
-    rows = []
-    scale = np.linspace(0, blocks.COMPRESSION_SCALE, blocks.COMPRESSION_POINTS)
-    for state in blocks.COMPRESSION_STATES:
-        tails = {t: (scale + leak) * dac.current(t, blocks.PULSE_CODES[t]) for t in TAPS}
-        x = sum(blocks.SIGN[t] * (1 if state[t] else -1) * tails[t] for t in TAPS)
-        rows.append((state, scale, r_ohm * x * (1 - k_c * x ** 2), tails))
-    return rows
-
-
-def test_compression_fit_known_answer():
-    dac = blocks.parse_dac(dac_log(offset=0.0))
-    r, k, levels = corner.compression_fit(compression_rows(27.27, 200.0, dac), dac)
-    assert r == pytest.approx(27.27, rel=0.01)
-    assert k == pytest.approx(200.0, rel=0.1)
-    full = levels["full_a"]
-    assert levels["state_0100"] == pytest.approx(27.27 * full * (1 - 200 * full ** 2), rel=1e-6)
-    assert levels["dac_in_stage_ratio"] == pytest.approx(1.0, rel=1e-9)
-    # a linear stage reads no compression, even with DACs that leak at a reduced reference
-    r, k, levels = corner.compression_fit(compression_rows(27.27, 0.0, dac, leak=0.04), dac)
-    assert r == pytest.approx(27.27, rel=1e-9) and abs(k) < 1e-6
-    assert levels["dac_in_stage_ratio"] == pytest.approx(1.04, rel=1e-9)
-
-
-def test_compression_fit_rejects_a_wrong_pad():
-    dac = blocks.parse_dac(dac_log(offset=0.0))
-    with pytest.raises(corner.ModelError):
-        corner.compression_fit(compression_rows(2 * 27.27, 0.0, dac), dac)     # factor of 2
-    with pytest.raises(corner.ModelError):
-        corner.compression_fit(compression_rows(-27.27, 0.0, dac), dac)        # swapped pads
-
-
-def write_sweep(path, scale, v, tails):
-    cols = [scale, v] + [tails[t] for t in TAPS]
-    head = "v-sweep v(padp)-v(padn) " + " ".join(f"i(vam_{t})" for t in TAPS)
-    path.write_text(head + "\n" + "\n".join(" ".join(f"{c[i]:.7e}" for c in cols) for i in range(len(scale))) + "\n")
-
-
-def test_compression_sweep_read_downward_in_rising_order(tmp_path):
-    # the deck sweeps from full scale down; the rows come back on a rising scale, each column with its point
-    dac = blocks.parse_dac(dac_log(offset=0.0))
-    rows = compression_rows(27.27, 200.0, dac)
-    for s, (state, scale, v, tails) in enumerate(rows):
-        write_sweep(tmp_path / f"dc_{s}.txt", scale[::-1], v[::-1], {t: tails[t][::-1] for t in TAPS})
-    back = blocks.read_compression(tmp_path)
-    for (state, scale, v, tails), (state2, scale2, v2, tails2) in zip(rows, back):
-        assert state2 == state
-        assert np.allclose(scale2, scale, rtol=1e-6)
-        assert np.allclose(v2, v, rtol=1e-6) and all(np.allclose(tails2[t], tails[t], rtol=1e-6) for t in TAPS)
-    r, _, _ = corner.compression_fit(back, dac)
-    assert r == pytest.approx(27.27, rel=0.01)
-
-
-def test_compression_sweep_with_a_repeated_or_missing_point_fails(tmp_path):
-    dac = blocks.parse_dac(dac_log(offset=0.0))
-    rows = compression_rows(27.27, 0.0, dac)
-    for s, (state, scale, v, tails) in enumerate(rows):
-        bad = scale.copy()
-        bad[1] = bad[2]
-        write_sweep(tmp_path / f"dc_{s}.txt", bad, v, tails)
-    with pytest.raises(blocks.BlockError):
-        blocks.read_compression(tmp_path)
-    state, scale, v, tails = rows[0]
-    write_sweep(tmp_path / "dc_0.txt", scale, v, tails)
-    (tmp_path / "dc_1.txt").unlink()
-    with pytest.raises(spice.SpiceError):
-        blocks.read_compression(tmp_path)
-
-
 def test_ac_to_pulse_known_answer():
     # 40 ohm, a 1 ns delay and a Gaussian low-pass (sigma 10 ps, -78 dB where the grid's taper starts, as the
     # links are near their 67 GHz cutoff): the far-end pulse is the source pulse convolved with the Gaussian
@@ -209,26 +138,6 @@ def test_ac_to_pulse_known_answer():
     near = np.abs(t - 1e-9) < 0.5e-9
     assert np.sum(t[near] * p[near]) / np.sum(p[near]) == pytest.approx(1e-9 + UI / 2, abs=0.5 * corner.DT)
     assert p.sum() * corner.DT == pytest.approx(40 * UI, rel=1e-3)
-
-
-def test_ac_pulse_error_against_a_transient(tmp_path):
-    f = blocks.ac_frequencies()
-    z = 20 * np.exp(-2j * np.pi * f * 1e-9)
-    built = np.fft.irfft(corner.rect_pulse_spectrum(20e-12) * corner.spectrum_on_grid(z), corner.N_RECORD)
-    t = corner.LINK_CHECK_T0 + np.arange(4000) * corner.DT
-
-    def write(v):
-        np.savetxt(tmp_path / "far.txt", np.column_stack((t, v)), header="time v(rxp)-v(rxn)", comments="")
-    write(built[:4000] * 1e-3)
-    assert corner.ac_pulse_error(z, tmp_path) < 1e-3
-    write(2 * built[:4000] * 1e-3)                        # factor of 2
-    assert corner.ac_pulse_error(z, tmp_path) == pytest.approx(0.5, rel=0.01)
-    write(np.zeros(4000))
-    with pytest.raises(corner.ModelError):
-        corner.ac_pulse_error(z, tmp_path)
-    (tmp_path / "far.txt").unlink()
-    with pytest.raises(spice.SpiceError):
-        corner.ac_pulse_error(z, tmp_path)
 
 
 def test_spectrum_on_grid_rejects_a_short_or_broken_result():
@@ -282,3 +191,12 @@ def test_a_coupled_line_network_reads_the_same_from_either_end(tmp_path):
         out[drive] = cols["zr"] + 1j * cols["zi"]
     assert np.abs(out["a"]).max() > 1
     np.testing.assert_allclose(out["a"], out["b"], rtol=1e-5, atol=1e-9)
+
+
+def test_the_pulse_run_sends_the_runs_the_model_holds():
+    # every run length whose fall the model's edge families hold has its place in the pulse run, and no other
+    assert sorted(blocks.RUN_STARTS) == sorted(corner.RUNS)
+    assert corner.LONG_RUN == max(corner.RUNS) and blocks.LONG_RUN == corner.LONG_RUN
+    starts = sorted(blocks.RUN_STARTS.items(), key=lambda item: item[1])
+    # each run starts after the last one and 6 UI of zeros (the rise after a long dwell)
+    assert all(s1 >= s0 + n0 + 6 for (n0, s0), (_, s1) in zip(starts, starts[1:]))

@@ -1,6 +1,6 @@
 """Channel responses for the link model: far-end differential volts per amp of link_short, link_long and each
 link_long aggressor for a one-UI differential pulse of tap current, every UI/16, in an npz. Each is one .ac
-of the network (model/blocks.py) and an inverse FFT of the pulse's spectrum times it (model/corner.py)."""
+of the network (benches/blocks.py) and an inverse FFT of the pulse's spectrum times it (model/corner.py)."""
 import argparse
 from concurrent.futures import ThreadPoolExecutor
 import resource

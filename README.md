@@ -125,7 +125,7 @@ link alone at 1.2 ps from the slice run's pad record to the end, whose far end i
 +0.07 mV and the width -0.002 UI against one run at 1.2 ps, with the same errors, for 832 against 1,430 CPU-s
 (doc/design_notes.rst).
 
-**The model** (`model/corner.py`, `model/blocks.py`, `benches/corner_model.py`, `make model`): tap edge responses
+**The model** (`model/corner.py`; its block decks `benches/blocks.py`, read and trained on by `benches/corner_run.py`; `benches/corner_model.py`, `make model`): tap edge responses
 through the real clkpre, mux, output stage and DAC into term and the pads, the four slot widths, the pad's DC
 compression and the DAC table, all from the corner's own runs, and the links' transimpedances from a linear
 `.ac` (checked against a transient pulse within 0.14%). The far end samples where an edge-sampling bang-bang
@@ -414,10 +414,10 @@ side is whole. Then, one bench at one corner (`CORNER=tt|slow|slow_lowr|fast`); 
 |---|---|
 | `circuits/` | one subcircuit a file: dff (with dffh, dffk, dffc), clkbuf, div5, ser5, tapalign, clkpre, cmlmux4, outsw, idac, term, and the sense path's rcavg, azpre, strongarm, sense; `circuits/README.md` gives the device conventions |
 | `channels/` | generated RLGC ladder channels and links (generator beside them) |
-| `benches/` | the benches signoff runs (lane, model, driver, trim, sense, wire2x, channel, logic, flow) and block benches run by make |
+| `benches/` | the benches signoff runs (lane, corner_model, driver, trim, sense, wire2x, channel, logic, flow), block benches run by make, and the model's block decks and runs: `blocks.py` (the decks), `corner_run.py` (their reading, and the RTL trained on the model), `characterise.py` (the logic bench's channel pulses) |
 | `txslice/` | slice constants, ngspice runner, measurement code, mismatch seeds, stimulus, channel checks, plots |
 | `rtl/` | the logic, SystemVerilog, one module a file (top `tx_logic`) |
-| `model/` | Python link models: the corner's model from its block simulations (`blocks.py`, `corner.py`), the first model of the logic bench (`link.py`, `farend.py`, `characterise.py`), the sense path (`sense.py`) |
+| `model/` | the Python link model's equations, no tool runs: the corner's model from its block results (`corner.py`), the statistical eye (`stateye.py`), the far end's CDR (`cdr.py`), the first model of the logic bench (`link.py`, `farend.py`), the sense path (`sense.py`) |
 | `logicbench/` | cocotb case modules of the logic and their runner; `trim_runs.py` runs the RTL trim loop for the trim and lane benches |
 | `flow/` | the logic through the kit's stock OpenROAD flow |
 | `dev/` | development scripts (hand tap codes, behavioural lane) |
