@@ -237,3 +237,4 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - trim bench, the sweep's time step at each corner (seed 1, the sweep deck alone at 0.5, 1, 2 and 3 ps, scratch script over benches/trim.py's deck; every delay table against the finest run): at fast a 2 ps step misread adjacent steps by up to 0.072 ps and delays by 0.31 ps (largest step 0.257 against 0.192 ps, smallest 0.108 against 0.162) where 1 ps read within 0.003 ps of 0.5 ps; at tt and slow 2 ps read within 0.018 and 0.007 ps of 1 ps; 3 ps misread steps by 0.21 ps at fast, and a cubic crossing in place of the linear one moved none of these by more than 0.006 ps, so the error is the integration's, not the interpolation's; the check's UIs at fast read within 0.04 ps of a 0.5 ps run at 2 ps. Cause: the fast corner's trimmed edges are the sharpest, and the note on steps above judged 2 ps by frame-to-frame repeatability, not against a finer step; the rows' readings at fast were conservative for this seed (step_max high, step_min low). Fix: the sweep at 1 ps at fast (benches/trim.py SWEEP_STEP; 112 against 68 CPU-s a seed), 2 ps elsewhere and in every check.
 - CI of the trim sweep at 1 ps at fast (clean-clone run of 9c04e98, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 56 min 59 s, CI time 3,419 s, 250.3 CPU-minutes (14,751 s user, 269 s sys); spec 50 of 52 with the same two misses pending, faults 4 of 4 caught in 313 s; every figure as in the run of c2c727b but the trim bench's at fast: step_max 0.1987 ps (0.2734), step_min 0.1628 (0.0893), ui_error_trimmed 0.602 (0.640), range 10.54 (10.53), pulse-width distortion 0.436 (0.431), six trimmed codes moved by one. The trim bench at fast took 1,164 CPU-s (806); the other benches read 0-25% above their figures in the run of c2c727b an hour before on the same code (the model 285-307 against 224-245 CPU-s), the machine's variation.
 - Python packages (pyproject.toml, `pip install -e .`): with the path patches gone, tests/test_model_corner.py's `from tests.test_model_blocks import` failed when pytest ran from another folder; cause: `tests` imported only because `python3 -m pytest` puts the current folder on sys.path; fix: the test imports its sibling as pytest's own test folder gives it (`from test_model_blocks import`). benches/model.py could no longer be run as a script beside the package `model` (its own folder comes first on sys.path, so `import model` found the bench); fix: the bench is benches/corner_model.py (signoff bench `model` and `make model` keep their names). The logic runner's sys.path insert for cocotb's simulator is gone: the installed package's finder loads in the simulator's Python too.
+- one link model (model/link.py's Link and its own eye, best-codes and file-loading code taken out; the logic bench's lms and top cases on corner.BlockLink with the ideal channels as kernels, link.kernels): the first BlockLink run read up to 71 mV off Link on the same words; cause: BlockLink's idle line sends zeros (symbol -1) before bit 0, so the post taps of the first bits carried current, where Link sent nothing; fix: BlockLink(from_rest=True), no tap current for a bit before bit 0. It then matched Link to the last bit but cost 164 against 84 us a word on the long channel (per-tap launch, the edge families and their history read every word); fix: kernels of one pulse for every tap and slot and no edge family are read as Link read them, the taps' currents summed first (main first, so the sum is the same to the bit) and one product a word, 77 against 78 us, every training word and code of the logic bench the same. Link's eye height, from a convolution of its equalised pulse, dropped the pulse's last samples through the post taps and its first through the pre tap: 0.03-0.05 mV on the long channel (66.48 against 66.53 mV at the trained codes, the same with the pulse padded by 3 UI of zeros); the eyes now read the same samples the loop trained on (corner.sampled_eye), so four printed eyes of lms_cases move by 0.1 mV and train_long's eye_mv by 0.05.

@@ -1,6 +1,7 @@
-"""cocotb cases of ss_lms closed round the link model (model/link.py, model/farend.py): training on the long
-and short channels, every feedback phase and a sparser rate, a stuck error sign, post1 at its rail, training
-into the code cap, outputs known through reset, uncorrelated feedback, flipped error signs, far starts.
+"""cocotb cases of ss_lms closed round the corner model's link (corner.BlockLink) on the ideal channels of
+model/link.py and the far end of model/farend.py: training on the long and short channels, every feedback phase
+and a sparser rate, a stuck error sign, post1 at its rail, training into the code cap, outputs known through
+reset, uncorrelated feedback, flipped error signs, far starts.
 The channel responses come from the npz named by LINK_RESPONSES (written by benches/characterise.py)."""
 import os
 import time
@@ -10,8 +11,9 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, Timer
 
-from model import farend, link
+from model import corner, farend, link
 from txslice import measure, slice as txslice_constants
+from txslice.slice import LSB, WORD_BITS
 
 WORD_PS = 1000
 LIMIT_WORDS = 20_000          # the specification's limit on tap training
@@ -84,8 +86,8 @@ async def train(dut, channel, n_words=TIMEOUT_WORDS, stuck_err=None, main_min=RE
     for tap in ("pre", "main", "post1", "post2"):
         getattr(dut, f"init_{tap}").value = codes0[tap]
     flips = np.random.default_rng(flip_seed).random(n_words) < flip
-    bits = measure.prbs(DATA_PRBS[0], n_words * link.WORD_BITS, DATA_PRBS[1]).reshape(n_words, link.WORD_BITS)
-    line = link.Link(channel, n_words)
+    bits = measure.prbs(DATA_PRBS[0], n_words * WORD_BITS, DATA_PRBS[1]).reshape(n_words, WORD_BITS)
+    line = corner.BlockLink(link.kernels(channel), n_words, from_rest=True)
     far = farend.FarEnd(feedback_words=feedback_words)
     far.words = -feedback_phase          # the far end returns a sample when its word count is 0 mod the rate
     dut.main_min.value = main_min
@@ -241,7 +243,7 @@ def post1_hungry_channel(channel, gain=1.4):
 async def post1_at_rail_steps_main(dut):
     """post1 wants more than 31: main steps down from 60 and never below main_min (40, then 56)."""
     channel = post1_hungry_channel(load("long"))
-    wanted = link.zero_forcing_currents(channel, START_CODES["main"])["post1"] / link.LSB_A["post1"]
+    wanted = link.zero_forcing_currents(channel, START_CODES["main"])["post1"] / LSB["post1"]
     dut._log.info(f"zero-forcing post1 at main 60: {wanted:.1f} codes")
     assert wanted > 31
     await reset(dut)

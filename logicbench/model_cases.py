@@ -12,7 +12,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge
 
-from model import cdr, corner, farend, link
+from model import cdr, corner, farend
 from txslice import measure
 from txslice.slice import TAPS, WORD_BITS
 
@@ -54,7 +54,7 @@ def start_codes(name):
     if listed is None:
         return dict(START_CODES)
     try:
-        return link.checked_codes(listed, ValueError)
+        return corner.checked_codes(listed, ValueError)
     except ValueError as exc:
         raise AssertionError(f"MODEL_START_CODES for {name}: {exc}") from exc
 

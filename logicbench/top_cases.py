@@ -220,14 +220,14 @@ class SliceModel:
     through the sense-path model, and the data through the link model and the far end."""
 
     def __init__(self, clocks, sense_path, channel_name, stuck_err=None, noise_seed=None):
-        from model import farend, link
+        from model import corner, farend, link
         self.clocks = clocks
         self.sense = sense_path
         responses = os.environ.get("LINK_RESPONSES")
         if not responses:
             raise RuntimeError("LINK_RESPONSES is not set: the bench characterises the channels first")
         self.channel = link.load_channel(responses, channel_name)
-        self.link = link.Link(self.channel, MAX_WORDS)
+        self.link = corner.BlockLink(link.kernels(self.channel), MAX_WORDS, from_rest=True)
         self.far_end = farend.FarEnd()
         self.stuck_err = stuck_err
         # noise_seed: the far end's error signs and decisions replaced by random bits (feedback with no correlation)

@@ -34,12 +34,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from numpy.lib.stride_tricks import sliding_window_view
 
 # scipy.signal and scipy.special are imported where used: the logic's cocotb cases import this module inside
 # Icarus, where scipy.signal alone took 9.5 CPU-s to import
-from model import link
 from txslice import measure
-from txslice.slice import BITS_OF, CURSOR, SIGN, SLOTS, TAPS, UI, WORD_BITS
+from txslice.slice import BITS_OF, CODE_MAX, CURSOR, SIGN, SLOTS, TAPS, UI, WORD_BITS
 
 AC_DF = 25e6                 # Hz: 40 ns records, ample for the long link's tail
 # Hz: the links' 30 GHz ladders cut off near 67 GHz; every path is below -120 dB from 68 GHz (tt), so the
@@ -64,6 +64,23 @@ AGGRESSOR_OFFSETS = 16        # launch offsets scanned across a UI for the worst
 
 class ModelError(ValueError):
     """Block results or inputs that the model can't use."""
+
+
+def checked_codes(codes, error=ModelError):
+    """{tap: int} from codes {pre, main, post1, post2}; a missing, non-integer or out-of-range code raises error."""
+    if codes is None:
+        raise error("codes are missing")
+    out = {}
+    for tap in TAPS:
+        if tap not in codes:
+            raise error(f"code of {tap} is missing")
+        code = codes[tap]
+        if isinstance(code, (bool, np.bool_)) or not isinstance(code, (int, np.integer)):
+            raise error(f"{tap} code must be an integer, got {code!r}")
+        if not 0 <= code <= CODE_MAX[tap]:
+            raise error(f"{tap} code {code} lies outside 0..{CODE_MAX[tap]}")
+        out[tap] = int(code)
+    return out
 
 
 # ---- building blocks ----------------------------------------------------------------------------------
@@ -169,7 +186,7 @@ class CornerModel:
 
     def currents(self, codes):
         """Tap currents in A at these codes, from the corner's DAC table."""
-        return {tap: float(self.dac_currents[tap][code]) for tap, code in link.checked_codes(codes, ModelError).items()}
+        return {tap: float(self.dac_currents[tap][code]) for tap, code in checked_codes(codes).items()}
 
 
 def build(blocks_result, rscale):
@@ -234,35 +251,68 @@ def _shifted(h, k):
     return out
 
 
-def best_codes(model, h_by_tap, h_aggressors, main=60, n_before=N_BEFORE):
-    """Side-tap codes with the widest peak-distortion eye at this main code: a search over every fourth code,
-    then every code within 4 of the best; returns (codes, eye in V)."""
-    dac = model.dac_currents
-    hs = {t: np.asarray(h_by_tap[t]) for t in TAPS}
-    victim = {t: _shifted(hs[t], CURSOR[t]) * SIGN[t] for t in TAPS}
-    aggs = [{t: _shifted(np.asarray(h), CURSOR[t]) * SIGN[t] for t in TAPS} for h in h_aggressors]
+def _signed_responses(h_by_tap, h_aggressors):
+    """The victim's and each aggressor's responses of each tap, shifted to the bit it carries and signed."""
+    victim = {t: _shifted(np.asarray(h_by_tap[t]), CURSOR[t]) * SIGN[t] for t in TAPS}
+    return [victim] + [{t: _shifted(np.asarray(h), CURSOR[t]) * SIGN[t] for t in TAPS} for h in h_aggressors]
+
+
+def _pd_eyes(dac, responses, main, pre_codes, post1_codes, post2_codes, n_before):
+    """peak_distortion_eyes on _signed_responses."""
+    ip = dac["pre"][pre_codes][:, None, None, None]
+    i1 = dac["post1"][post1_codes][None, :, None, None]
+    i2 = dac["post2"][post2_codes][None, None, :, None]
+    im = dac["main"][main]
+    total = 0
+    for r, resp in enumerate(responses):
+        q = im * resp["main"] + ip * resp["pre"] + i1 * resp["post1"] + i2 * resp["post2"]
+        if r == 0:
+            cursor = q[..., n_before]
+            total = total + 2 * cursor - 2 * (np.abs(q).sum(axis=-1) - np.abs(cursor))
+        else:
+            total = total - 2 * np.abs(q).sum(axis=-1)
+    return total
+
+
+def peak_distortion_eyes(dac, h_by_tap, h_aggressors, main, pre_codes, post1_codes, post2_codes,
+                         n_before=N_BEFORE):
+    """2 (q(0) - sum over n != 0 of |q(n)| - sum over aggressors and n of |q_a(n)|), the worst-case eye, at every
+    side-tap code combination given ([pre, post1, post2] in V); dac[tap] is the current per code, h_by_tap[tap]
+    and each aggressor's response sampled at n = -n_before.."""
+    return _pd_eyes(dac, _signed_responses(h_by_tap, h_aggressors), main, pre_codes, post1_codes, post2_codes,
+                    n_before)
+
+
+def peak_distortion_eye(dac, h_by_tap, h_aggressors, codes, n_before=N_BEFORE):
+    """peak_distortion_eyes at one set of codes, V."""
+    c = checked_codes(codes)
+    return float(peak_distortion_eyes(dac, h_by_tap, h_aggressors, c["main"], [c["pre"]], [c["post1"]], [c["post2"]],
+                                      n_before)[0, 0, 0])
+
+
+def best_codes(dac, h_by_tap, h_aggressors, main=60, n_before=N_BEFORE, exhaustive=False):
+    """Side-tap codes with the widest peak-distortion eye at this main code: a search over every fourth code, then
+    every code within 4 of the best, or (exhaustive) over every code; returns (codes, eye in V)."""
+    responses = _signed_responses(h_by_tap, h_aggressors)
 
     def search(pre_codes, post1_codes, post2_codes):
-        ip = dac["pre"][pre_codes][:, None, None, None]
-        i1 = dac["post1"][post1_codes][None, :, None, None]
-        i2 = dac["post2"][post2_codes][None, None, :, None]
-        im = dac["main"][main]
-        total = 0
-        for r, resp in enumerate([victim] + aggs):
-            q = im * resp["main"] + ip * resp["pre"] + i1 * resp["post1"] + i2 * resp["post2"]
-            if r == 0:
-                cursor = q[..., n_before]
-                total = total + 2 * cursor - 2 * (np.abs(q).sum(axis=-1) - np.abs(cursor))
-            else:
-                total = total - 2 * np.abs(q).sum(axis=-1)
+        total = _pd_eyes(dac, responses, main, pre_codes, post1_codes, post2_codes, n_before)
         i, j, k = np.unravel_index(np.argmax(total), total.shape)
         return (int(pre_codes[i]), int(post1_codes[j]), int(post2_codes[k])), float(total[i, j, k])
 
-    coarse = np.arange(0, 32, 4)
-    (a, b, c), _ = search(coarse, coarse, coarse)
-    near = lambda x: np.arange(max(0, x - 4), min(31, x + 4) + 1)   # noqa: E731
-    (a, b, c), eye = search(near(a), near(b), near(c))
-    (a, b, c), eye = search(near(a), near(b), near(c))
+    if exhaustive:
+        every, found = np.arange(32), None
+        for pre in every:          # a pre code at a time: 32^3 x 320 samples of the long pulse are 84 MB an array
+            codes, eye = search(every[pre:pre + 1], every, every)
+            if found is None or eye > found[1]:
+                found = (codes, eye)
+        (a, b, c), eye = found
+    else:
+        coarse = np.arange(0, 32, 4)
+        (a, b, c), _ = search(coarse, coarse, coarse)
+        near = lambda x: np.arange(max(0, x - 4), min(31, x + 4) + 1)   # noqa: E731
+        (a, b, c), eye = search(near(a), near(b), near(c))
+        (a, b, c), eye = search(near(a), near(b), near(c))
     return {"pre": a, "main": int(main), "post1": b, "post2": c}, eye
 
 
@@ -295,10 +345,10 @@ def equalised_centre(model, channel, main=60, span_ui=0.5, step=2):
     best = None
     for index in range(peak - int(span_ui * FINE), peak + int(span_ui * FINE) + 1, step):
         h = {t: sampled(model.far[channel]["pulses"][i].mean(axis=0), index) for i, t in enumerate(TAPS)}
-        codes, _ = best_codes(model, h, (), main)
+        codes, _ = best_codes(model.dac_currents, h, (), main)
         offsets = worst_offsets(model, channel, index, codes)
         aggs = [aggressor_kernel(model, channel, k, index, s) for k, s in enumerate(offsets)]
-        codes, eye = best_codes(model, h, aggs, main)
+        codes, eye = best_codes(model.dac_currents, h, aggs, main)
         if best is None or eye > best[2]:
             best = (index, codes, eye, offsets)
     return best + (peak,)
@@ -306,8 +356,8 @@ def equalised_centre(model, channel, main=60, span_ui=0.5, step=2):
 
 # ---- word by word, for the logic ------------------------------------------------------------------------
 
-def _load_kernel_file(path, what, extra_keys):
-    """(path, arrays) of a saved kernel file or bank, every key present; a missing or unreadable file fails."""
+def load_npz(path, what, keys):
+    """(path, arrays) of a saved npz, every key present; a missing, unreadable or short file raises ModelError."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"no {what} {path}")
@@ -315,12 +365,17 @@ def _load_kernel_file(path, what, extra_keys):
         data = dict(np.load(path, allow_pickle=False))
     except (OSError, ValueError) as exc:
         raise ModelError(f"unreadable {what} {path}: {exc}") from exc
-    keys = ([f"family_{n}" for n in FAMILIES] + extra_keys + ["aggressors", "compression", "n_before"]
-            + [f"dac_{t}" for t in TAPS])
     missing = [k for k in keys if k not in data]
     if missing:
         raise ModelError(f"{path} lacks {missing}")
     return path, data
+
+
+def _load_kernel_file(path, what, extra_keys):
+    """(path, arrays) of a saved kernel file or bank, every key present; a missing or unreadable file fails."""
+    keys = ([f"family_{n}" for n in FAMILIES] + extra_keys + ["aggressors", "compression", "n_before"]
+            + [f"dac_{t}" for t in TAPS])
+    return load_npz(path, what, keys)
 
 
 @dataclass
@@ -449,27 +504,53 @@ def tap_symbols(b, j):
     return np.array([b[j + CURSOR[t]] for t in TAPS])
 
 
+# main, then the side taps: the same sum to the bit as _launch's rows in TAPS order (-pre + main is main - pre)
+SUM_ORDER = ("main",) + tuple(t for t in TAPS if t != "main")
+
+
+def _one_pulse(kern):
+    """One pulse for every tap and slot, and no edge family: kernels of an ideal driver."""
+    pulses = kern.families["pulses"]
+    return bool(np.all(pulses == pulses[0, 0])
+                and not any(np.any(kern.families[name]) for name in FAMILIES if name != "pulses"))
+
+
 class BlockLink:
     """The link bit by bit, for the logic: word(bits, codes) launches 20 bits (bit 0 first, slot = bit mod 4)
     with the codes in force and returns 20 far-end samples, those of the bits launched `latency_bits`
-    earlier. Aggressors send their own PRBS with the same codes, at the kernels' launch offsets."""
+    earlier. Aggressors send their own PRBS with the same codes, at the kernels' launch offsets. Before bit 0
+    the line sends zeros at the first word's codes, or (from_rest) nothing: no tap carries current for a bit
+    before bit 0."""
 
-    def __init__(self, kern, max_words):
+    def __init__(self, kern, max_words, from_rest=False):
         if not isinstance(max_words, (int, np.integer)) or max_words < 1:
             raise ModelError(f"max_words must be a positive integer, got {max_words!r}")
         self.k = kern
+        self.from_rest = bool(from_rest)
         self.width = kern.families["pulses"].shape[-1]
+        # one pulse for every tap and slot and no edge families (an ideal driver): the sum over taps comes out,
+        # y_k = sum_n h(n) x_(k-n) with x the summed launched current, one product a word
+        self._shared = _one_pulse(kern)
         self.latency_bits = kern.n_before + 1
         n = max_words * WORD_BITS + 2
         self._pad = int(np.ceil(self.width / SLOTS)) * SLOTS + SLOTS      # idle line (zeros) before bit 0
         total = self._pad + n
-        self._b = -np.ones(total)
-        self._agg_b = [np.concatenate((-np.ones(self._pad), 2.0 * measure.prbs(o, n, s) - 1))
+        idle = 0.0 if self.from_rest else -1.0       # the symbol of every bit before bit 0
+        # past the idle bits every buffer is written before it is read: zeros, which take no memory until then
+        self._b = np.zeros(total)
+        self._b[:self._pad] = idle
+        self._agg_b = [np.concatenate((np.full(self._pad, idle), 2.0 * measure.prbs(o, n, s) - 1))
                        for o, s in AGGRESSOR_PRBS[:kern.aggressors.shape[0]]]
         self._amps = np.zeros((len(TAPS), total))             # DAC current of each tap at each bit, A
         self._c = np.zeros((len(TAPS), total))                # signed launched current per tap and bit
-        self._sym = -np.ones((len(TAPS), total))
+        self._sym = np.zeros((len(TAPS), total))
+        self._sym[:, :self._pad] = -1.0
         self._agg_x = [np.zeros(total) for _ in self._agg_b]
+        self._x = np.zeros(total)                             # summed launched current per bit (shared pulse)
+        self._sign = np.array([SIGN[t] for t in TAPS])[:, None]
+        if self._shared:
+            # row m of a window view is x[m : m + width]: views of the buffers, which each word fills in place
+            self._x_rows = [sliding_window_view(x, self.width) for x in [self._x] + self._agg_x]
         self._own = self.reader(kern)
         self.words_sent = 0
         self.max_words = max_words
@@ -484,6 +565,11 @@ class BlockLink:
             if kern.families["pulses"].shape[-1] != self.width or kern.n_before != self.k.n_before \
                     or kern.aggressors.shape[0] != self.k.aggressors.shape[0]:
                 raise ModelError("kernels of another width, pre-cursor count or aggressor count than the link's")
+        if self._shared:
+            if not all(_one_pulse(kern) for kern in kerns):
+                raise ModelError("kernels of more than one pulse on a link that sums its taps")
+            return [[kern.families["pulses"][0, 0][::-1]] + [a[::-1] for a in kern.aggressors] for kern in kerns]
+        for kern in kerns:
             n_idx = np.arange(self.width) - kern.n_before
             cols = np.arange(self.width)
             # the slots of a word's 20 samples (the same every word): sample s of a word launched k0 = pad +
@@ -497,11 +583,21 @@ class BlockLink:
         return ({name: np.ascontiguousarray(np.stack(f)) for name, f in families.items()},
                 np.ascontiguousarray(np.stack(aggressors)))
 
+    def _summed(self, b, first, last):
+        """The launched currents summed over the taps without compression, main first (I_main b_k - I_pre b_k+1
+        - I_post1 b_k-1 - I_post2 b_k-2): the sum of _launch's rows to the last bit, as its first two terms
+        commute."""
+        x = None
+        for tap in SUM_ORDER:
+            i, cursor = TAPS.index(tap), CURSOR[tap]
+            term = self._amps[i, first:last] * b[first + cursor:last + cursor]
+            x = (term if SIGN[tap] > 0 else -term) if x is None else (x + term if SIGN[tap] > 0 else x - term)
+        return x
+
     def _launch(self, b, first, last, compressed):
-        j = np.arange(first, last)
-        sym = tap_symbols(b, j)
-        c = np.array([SIGN[t] for t in TAPS])[:, None] * self._amps[:, j] * sym
-        if compressed:
+        sym = np.array([b[first + CURSOR[t]:last + CURSOR[t]] for t in TAPS])
+        c = self._sign * self._amps[:, first:last] * sym
+        if compressed and self.k.compression:          # a factor of exactly 1 without compression
             c = c * (1 - self.k.compression * c.sum(axis=0) ** 2)
         return c, sym
 
@@ -510,29 +606,17 @@ class BlockLink:
 
     def word_at(self, bits, codes, reader):
         """word(bits, codes) read at each of a reader's instants (reader()): [instant, 20] samples."""
-        if self.words_sent >= self.max_words:
-            raise ModelError(f"more than max_words = {self.max_words} words")
-        if bits is None:
-            raise ModelError("bits are missing")
-        b = np.asarray(bits)
-        if b.shape != (WORD_BITS,) or not np.all((b == 0) | (b == 1)):
-            raise ModelError(f"a word is {WORD_BITS} bits of 0 and 1")
-        currents = {tap: self.k.dac[tap][code] for tap, code in link.checked_codes(codes, ModelError).items()}
-        start = self._pad + self.words_sent * WORD_BITS
-        self._b[start:start + WORD_BITS] = 2.0 * b - 1
-        self._amps[:, start:start + WORD_BITS] = np.array([[currents[t]] for t in TAPS])
-        if self.words_sent == 0:
-            self._amps[:, :start] = self._amps[:, [start]]     # the idle line sends zeros at these codes
-            self._c[:, 2:start], self._sym[:, 2:start] = self._launch(self._b, 2, start, True)
-        # bit start + 19 waits for the next word's bit 0 (its pre tap)
-        first, last = start - 1, start + WORD_BITS - 1
-        self._c[:, first:last], self._sym[:, first:last] = self._launch(self._b, first, last, True)
-        for agg_b, agg_x in zip(self._agg_b, self._agg_x):
-            agg_x[first:last] = self._launch(agg_b, first, last, False)[0].sum(axis=0)
-        self.words_sent += 1
-        k0 = start - self.latency_bits
-        # sample s of the word reads bits first + s + m, m across the kernel (views, not copies)
-        first = k0 - (self.width - 1 - self.k.n_before)
+        first = self._send(bits, codes)
+        if self._shared:
+            rows = slice(first, first + WORD_BITS)
+            windows = [np.ascontiguousarray(x_rows[rows]) for x_rows in self._x_rows]
+            out = []
+            for revs in reader:
+                y = windows[0] @ revs[0]
+                for window, rev in zip(windows[1:], revs[1:]):
+                    y = y + window @ rev
+                out.append(y)
+            return np.array(out)
         deepest = max(DWELLS)
         near = _windows(self._sym, first - deepest - 1, WORD_BITS + self.width + deepest, 1)[:, 0]
         changed = near[:, 1:] != near[:, :-1]
@@ -544,6 +628,75 @@ class BlockLink:
         for k, agg_x in enumerate(self._agg_x):
             y = y + (_windows(agg_x, first, self.width) @ agg_rev[:, k].T).T
         return y
+
+    def run(self, bits, codes):
+        """Whole words of bits (a multiple of 20) at fixed codes: the samples word() gives word by word (to the
+        rounding), in one convolution where the pulse is shared."""
+        if not self._shared:
+            return np.concatenate([self.word(w, codes) for w in np.asarray(bits).reshape(-1, WORD_BITS)])
+        first = self._send(bits, codes, np.size(bits) // WORD_BITS)
+        # sample s is sum_m x[first + s + m] rev[m]: the valid part of x convolved with the pulse
+        segment = slice(first, first + np.size(bits) + self.width - 1)
+        revs = self._own[0]
+        y = np.convolve(self._x[segment], revs[0][::-1], "valid")
+        for agg_x, rev in zip(self._agg_x, revs[1:]):
+            y = y + np.convolve(agg_x[segment], rev[::-1], "valid")
+        return y
+
+    def _launch_range(self, first, last):
+        """The victim's bits first .. last - 1: each tap's current and symbol, or with one shared pulse and no
+        compression their sum alone."""
+        if self._shared and not self.k.compression:
+            self._x[first:last] = self._summed(self._b, first, last)
+            return
+        self._c[:, first:last], self._sym[:, first:last] = self._launch(self._b, first, last, True)
+        if self._shared:
+            self._x[first:last] = self._c[:, first:last].sum(axis=0)
+
+    def _send(self, bits, codes, n_words=1):
+        """Launch n_words words; returns the first bit their samples read (sample s reads bits first + s + m, m
+        across the kernel)."""
+        if self.words_sent + n_words > self.max_words:
+            raise ModelError(f"more than max_words = {self.max_words} words")
+        if bits is None:
+            raise ModelError("bits are missing")
+        b = np.asarray(bits)
+        n = n_words * WORD_BITS
+        if n_words < 1 or b.shape != (n,) or not np.all((b == 0) | (b == 1)):
+            raise ModelError(f"a word is {WORD_BITS} bits of 0 and 1")
+        currents = {tap: self.k.dac[tap][code] for tap, code in checked_codes(codes).items()}
+        start = self._pad + self.words_sent * WORD_BITS
+        self._b[start:start + n] = 2.0 * b - 1
+        self._amps[:, start:start + n] = np.array([[currents[t]] for t in TAPS])
+        if self.words_sent == 0 and not self.from_rest:
+            self._amps[:, :start] = self._amps[:, [start]]     # the idle line sends zeros at these codes
+            self._launch_range(2, start)
+        # the last bit waits for the next word's bit 0 (its pre tap)
+        first, last = start - 1, start + n - 1
+        self._launch_range(first, last)
+        for agg_b, agg_x in zip(self._agg_b, self._agg_x):
+            agg_x[first:last] = (self._summed(agg_b, first, last) if self._shared
+                                 else self._launch(agg_b, first, last, False)[0].sum(axis=0))
+        self.words_sent += n_words
+        return start - self.latency_bits - (self.width - 1 - self.k.n_before)
+
+
+def sampled_eye(kern, codes, n_bits=20000, seed=DATA_PRBS[1]):
+    """Inner eye at the kernels' instant over PRBS15 data with fixed codes, the aggressors on their own PRBS:
+    min y over the ones less max y over the zeros, the samples of BlockLink from rest, over the bits whose whole
+    pulse lies inside the sequence."""
+    if n_bits % WORD_BITS:
+        raise ModelError(f"{n_bits} bits is not a whole number of {WORD_BITS}-bit words")
+    bits = measure.prbs(DATA_PRBS[0], n_bits, seed)
+    line = BlockLink(kern, n_bits // WORD_BITS, from_rest=True)
+    y = line.run(bits, codes)
+    # y[i] decides bit i - latency; the first bits' pulses reach back before bit 0
+    first = line.width - 1 - kern.n_before
+    if n_bits - line.latency_bits - first < 2:
+        raise ModelError(f"{n_bits} bits don't cover the pulse's {line.width} UI")
+    decided = bits[first:n_bits - line.latency_bits]
+    y = y[first + line.latency_bits:]
+    return float(y[decided == 1].min() - y[decided == 0].max())
 
 
 def _windows(x, first, width, count=WORD_BITS):
@@ -743,7 +896,7 @@ def sampling_lock(model, channel, codes):
     the model."""
     from model import cdr
     cache = model.__dict__.setdefault("_instants", {})
-    key = (channel,) + tuple(link.checked_codes(codes, ModelError).values())
+    key = (channel,) + tuple(checked_codes(codes).values())
     if key not in cache:
         cache[key] = cdr.lock(model, channel, codes, NOISE_V)
     return cache[key]
@@ -755,7 +908,7 @@ def sampling_index(model, channel, codes):
     rounded."""
     if channel not in model.far:
         raise ModelError(f"no channel {channel!r} in the model")
-    key = tuple(link.checked_codes(codes, ModelError).values())
+    key = tuple(checked_codes(codes).values())
     tracked = model.__dict__.get("_tracked", {}).get(channel)
     if tracked is not None and tracked[0] == key:
         return tracked[1]

@@ -1,11 +1,13 @@
-"""Link model and far end: known answers on synthetic pulse responses, word-by-word against block, bad inputs;
-the channel characterisation's .ac pulses against a closed form and a transient."""
+"""Ideal channels through the corner model's link, and the far end: known answers on synthetic pulse responses,
+word by word against the convolution, bad inputs; the channel characterisation's .ac pulses against a closed form
+and a transient."""
 import numpy as np
 import pytest
 
 from benches import blocks, characterise
 from model import corner, farend, link
-from txslice import spice
+from txslice import measure, spice
+from txslice.slice import LSB, TAPS, UI, WORD_BITS
 
 UI16 = link.OVERSAMPLE
 MAIN_ONLY = {"pre": 0, "main": 60, "post1": 0, "post2": 0}
@@ -25,7 +27,7 @@ def channel(cursors, aggressors=()):
 
 
 def write_npz(path, **overrides):
-    arrays = {"ui_s": link.UI, "dt_s": link.UI / UI16, "t_pulse_s": 0.25e-9, "edge_s": 22e-12,
+    arrays = {"ui_s": UI, "dt_s": UI / UI16, "t_pulse_s": 0.25e-9, "edge_s": 22e-12,
               "short_victim": pulse({0: 18.0, 1: 3.0}), "long_victim": pulse({0: 10.0, 1: 4.0}),
               "long_aggressor1": pulse({0: -0.3}), "long_aggressor2": pulse({1: 0.2})}
     arrays.update(overrides)
@@ -33,10 +35,19 @@ def write_npz(path, **overrides):
     return path
 
 
+def far_end(ch, codes, bits):
+    """(samples, the bits they decide) of the channel through the corner model's link from rest, over the bits
+    whose whole pulse lies inside the sequence (a multiple of 20)."""
+    line = corner.BlockLink(link.kernels(ch), bits.size // WORD_BITS, from_rest=True)
+    y = line.run(bits, codes)
+    first = line.width - 1 - ch.n_before
+    return y[first + line.latency_bits:], bits[first:bits.size - line.latency_bits]
+
+
 def test_single_tap_pulse_gives_current_times_cursor():
     ch = channel({0: 10.0})
     bits = np.tile([1, 0, 0, 1, 1, 0, 1], 40)
-    y, decided = link.far_end_samples(ch, MAIN_ONLY, bits)
+    y, decided = far_end(ch, MAIN_ONLY, bits)
     # y = I_main h(0) b: 6 mA x 10 V/A = 60 mV
     assert np.allclose(y, 0.060 * (2 * decided - 1), atol=1e-12)
     assert link.eye_height(ch, MAIN_ONLY, n_bits=2000) == pytest.approx(0.120, abs=1e-12)
@@ -45,8 +56,8 @@ def test_single_tap_pulse_gives_current_times_cursor():
 def test_two_tap_channel_and_post1():
     ch = channel({0: 10.0, 1: 4.0})
     codes = {"pre": 0, "main": 50, "post1": 20, "post2": 0}
-    bits = np.tile([1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0], 30)
-    y, decided = link.far_end_samples(ch, codes, bits)
+    bits = np.tile([1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0], 40)
+    y, decided = far_end(ch, codes, bits)
     b = 2.0 * bits - 1
     k = np.arange(bits.size)[(np.arange(bits.size) >= 2)]
     # p(0) = 5 mA x 10, p(1) = 5 mA x 4 - 2 mA x 10, p(2) = -2 mA x 4 (post1 cross-wired)
@@ -60,7 +71,7 @@ def test_pre_tap_subtracts_the_next_bit_not_the_last():
     ch = channel({0: 10.0})
     codes = {"pre": 20, "main": 60, "post1": 0, "post2": 0}
     bits = np.array([0, 1, 1, 0, 1, 0, 0] * 40)
-    y, decided = link.far_end_samples(ch, codes, bits)
+    y, decided = far_end(ch, codes, bits)
     first = ch.h.size - ch.n_before - 1
     nxt = bits[first + 1:first + 1 + y.size]
     b = 2 * decided - 1
@@ -77,6 +88,18 @@ def test_best_and_zero_forcing_codes_null_post1():
     assert link.zero_forcing_codes(ch, 60) == best
 
 
+def test_exhaustive_search_finds_what_the_coarse_one_misses():
+    # the exhaustive search is the best of the whole 32 x 32 x 32 grid of side-tap codes
+    ch = channel({0: 10.0, 1: 2.3, 2: -0.9})
+    dac, h = link.dac_table(), {t: ch.h for t in TAPS}
+    every = np.arange(32)
+    eyes = corner.peak_distortion_eyes(dac, h, (), 60, every, every, every, ch.n_before)
+    best, eye = link.best_codes(ch, 60)
+    assert eye == pytest.approx(eyes.max(), abs=1e-15)
+    assert (best["pre"], best["post1"], best["post2"]) == np.unravel_index(np.argmax(eyes), eyes.shape)
+    assert corner.peak_distortion_eye(dac, h, (), best, ch.n_before) == pytest.approx(eye, abs=1e-15)
+
+
 def test_crosstalk_closes_the_eye_by_its_peak():
     quiet = channel({0: 10.0})
     noisy = channel({0: 10.0}, aggressors=({0: 1.0}, {1: -0.5}))
@@ -88,28 +111,54 @@ def test_crosstalk_closes_the_eye_by_its_peak():
 
 @pytest.mark.parametrize("codes", [{"pre": 7, "main": 55, "post1": 12, "post2": 3},
                                    {"pre": 0, "main": 40, "post1": 31, "post2": 9}])
-def test_word_by_word_matches_block(codes):
+def test_word_by_word_is_the_sum_of_kernels_times_symbols(codes):
     ch = channel({-1: 1.5, 0: 10.0, 1: 4.0, 2: 1.5, 5: -0.5}, aggressors=({0: 0.4, 1: -0.3}, {-1: 0.2}))
     words = 40
-    bits = np.random.default_rng(3).integers(0, 2, words * link.WORD_BITS)
-    line = link.Link(ch, words)
+    bits = np.random.default_rng(3).integers(0, 2, words * WORD_BITS)
+    line = corner.BlockLink(link.kernels(ch), words, from_rest=True)
     stream = np.concatenate([line.word(bits[20 * w:20 * w + 20], codes) for w in range(words)])
-    block, _ = link.far_end_samples(ch, codes, bits, link.default_aggressor_bits(bits.size))
-    first = ch.h.size - ch.n_before - 1
-    # stream[j] is bit j - latency; block[i] is bit i + first
-    n = stream.size - line.latency_bits - first
     assert line.latency_bits == ch.n_before + 1
-    assert np.allclose(stream[line.latency_bits + first:], block[:n], atol=1e-12)
+    # y_k = sum_n h(n) x_(k-n) + FEXT, x_k = I_main b_k - I_pre b_k+1 - I_post1 b_k-1 - I_post2 b_k-2, nothing
+    # before bit 0 (the last bit's pre tap waits for the next word)
+    i = {t: codes[t] * LSB[t] for t in TAPS}
+
+    def launched(b):
+        s = np.concatenate(([0.0, 0.0], 2.0 * b - 1, [0.0]))
+        x = i["main"] * s[2:-1] - i["pre"] * s[3:] - i["post1"] * s[1:-2] - i["post2"] * s[:-3]
+        x[-1] = 0.0
+        return x
+
+    def through(x, h):
+        return np.convolve(x, h)[ch.n_before:ch.n_before + x.size]
+    expected = through(launched(bits), ch.h)
+    for h_a, (order, seed) in zip(ch.h_aggressors, corner.AGGRESSOR_PRBS):
+        expected += through(launched(measure.prbs(order, bits.size, seed)), h_a)
+    # stream[j] is bit j - latency
+    assert np.allclose(stream[line.latency_bits:], expected[:stream.size - line.latency_bits], atol=1e-12)
+    again = corner.BlockLink(link.kernels(ch), words, from_rest=True)
+    assert np.allclose(again.run(bits, codes), stream, rtol=0, atol=1e-15)   # all words at once: the same samples
 
 
 def test_codes_change_at_the_word_they_are_given():
     ch = channel({0: 10.0})
-    line = link.Link(ch, 5)
+    line = corner.BlockLink(link.kernels(ch), 5, from_rest=True)
     ones = np.ones(20, dtype=int)
     out = [line.word(ones, MAIN_ONLY), line.word(ones, {"pre": 0, "main": 30, "post1": 0, "post2": 0})]
     out += [line.word(ones, MAIN_ONLY) for _ in range(3)]
     y = np.concatenate(out)[line.latency_bits:line.latency_bits + 60]
     assert np.allclose(y, np.repeat([0.060, 0.030, 0.060], 20), atol=1e-12)
+
+
+def test_from_rest_sends_nothing_before_bit_0():
+    # the corner model's idle line sends zeros at the first word's codes; from rest, no current at all
+    ch = channel({0: 10.0, 3: 2.0})
+    ones = np.ones(20, dtype=int)
+    rest, idle = (corner.BlockLink(link.kernels(ch), 3, from_rest=r) for r in (True, False))
+    y_rest, y_idle = (np.concatenate([line.word(ones, MAIN_ONLY) for _ in range(3)]) for line in (rest, idle))
+    latency = rest.latency_bits
+    assert np.allclose(y_rest[:latency], 0.0, atol=1e-15)
+    # bit 0 reads 60 mV either way; bits 0..2 see the idle zeros' post-cursor (-12 mV) only when not from rest
+    assert y_rest[latency] == pytest.approx(0.060) and y_idle[latency] == pytest.approx(0.060 - 0.012)
 
 
 def test_load_channel_reads_what_characterise_writes(tmp_path):
@@ -124,36 +173,38 @@ def test_load_channel_reads_what_characterise_writes(tmp_path):
                                        {"long_victim": np.zeros((2, 64 * UI16))},
                                        {"long_aggressor1": pulse({0: 0.1}, length=40 * UI16)},
                                        {"long_victim": -pulse({0: 10.0})},
-                                       {"dt_s": link.UI / 8}, {"ui_s": None}])
+                                       {"dt_s": UI / 8}, {"ui_s": None}, {"ui_s": np.array([UI, UI])}])
 def test_garbled_response_file_fails(tmp_path, overrides):
     path = write_npz(tmp_path / "bad.npz", **overrides)
-    with pytest.raises(link.ModelError):
+    with pytest.raises(corner.ModelError):
         link.load_channel(path, "long")
 
 
 def test_missing_or_unreadable_file_fails(tmp_path):
-    with pytest.raises(link.ModelError):
+    with pytest.raises(corner.ModelError):
         link.load_channel(tmp_path / "none.npz", "long")
     (tmp_path / "text.npz").write_text("not an npz")
-    with pytest.raises(link.ModelError):
+    with pytest.raises(corner.ModelError):
         link.load_channel(tmp_path / "text.npz", "long")
-    with pytest.raises(link.ModelError):
+    with pytest.raises(corner.ModelError):
         link.load_channel(write_npz(tmp_path / "r.npz"), "medium")
 
 
 def test_bad_codes_and_bits_fail():
     ch = channel({0: 10.0})
-    line = link.Link(ch, 1)
-    with pytest.raises(link.ModelError):
+    line = corner.BlockLink(link.kernels(ch), 1, from_rest=True)
+    with pytest.raises(corner.ModelError):
         line.word(np.ones(20, dtype=int), {"pre": 0, "main": 60, "post1": 0})
-    with pytest.raises(link.ModelError):
+    with pytest.raises(corner.ModelError):
         line.word(np.ones(20, dtype=int), {"pre": 32, "main": 60, "post1": 0, "post2": 0})
-    with pytest.raises(link.ModelError):
+    with pytest.raises(corner.ModelError):
         line.word(np.ones(19, dtype=int), MAIN_ONLY)
-    with pytest.raises(link.ModelError):
+    with pytest.raises(corner.ModelError):
         line.word(np.full(20, 2), MAIN_ONLY)
-    with pytest.raises(link.ModelError):
-        link.far_end_samples(channel({0: 1.0}, aggressors=({0: 0.1},)), MAIN_ONLY, np.ones(400, dtype=int))
+    with pytest.raises(corner.ModelError):
+        line.run(np.ones(40, dtype=int), MAIN_ONLY)                 # two words on a one-word link
+    with pytest.raises(corner.ModelError):
+        corner.sampled_eye(link.kernels(ch), MAIN_ONLY, n_bits=2010)  # not whole words
 
 
 def test_characterise_fails_when_ngspice_fails(tmp_path, monkeypatch):

@@ -201,12 +201,12 @@ def test_peak_distortion_codes_null_the_post_cursor():
     h[corner.N_BEFORE] = 10.0
     h[corner.N_BEFORE + 1] = 2.5
     model = synthetic_model()
-    codes, eye = corner.best_codes(model, {t: h for t in TAPS}, (), 60)
+    codes, eye = corner.best_codes(model.dac_currents, {t: h for t in TAPS}, (), 60)
     assert codes == {"pre": 0, "main": 60, "post1": 15, "post2": 0}
     assert eye == pytest.approx(2 * (0.060 - 0.0015 * 2.5), abs=1e-9)
     # a pre-cursor of 2 V/A: pre at 6 mA x 2 / 10 = 1.2 mA = 24 codes
     h[corner.N_BEFORE - 1] = 2.0
-    codes, _ = corner.best_codes(model, {t: h for t in TAPS}, (), 60)
+    codes, _ = corner.best_codes(model.dac_currents, {t: h for t in TAPS}, (), 60)
     assert codes["pre"] in (23, 24, 25) and codes["post1"] in (14, 15, 16)
 
 
@@ -310,15 +310,37 @@ def test_kernel_bank_garbled_or_missing_fails(tmp_path):
         corner.KernelBank.load(kern.save(tmp_path / "one.npz"))
 
 
-def test_word_at_reads_other_instants_of_the_same_bits():
+def bank_and_bits(words):
+    """(bits, base, bank): PRBS15 words, and a kernel bank of the synthetic model from mid-UI (base) over half
+    a UI, the aggressors at launch offsets 0 and 10."""
     model = synthetic_model(4e-12, -2e-12, -5e-12, aggressor=True)
-    words = 12
-    bits = measure.prbs(15, words * WORD_BITS, 0x1d3)
     base = DELAY_STEPS + FINE // 2
     bank = corner.kernel_bank(model, "x", base, base + FINE // 2, (0, 10), n_after=60)
-    line = corner.BlockLink(bank.at(base), words)
-    both = line.reader(bank.at(base + 3), bank.at(base + FINE // 2))
-    ones = [corner.BlockLink(bank.at(i), words) for i in (base + 3, base + FINE // 2)]
+    return measure.prbs(15, words * WORD_BITS, 0x1d3), base, bank
+
+
+def test_a_link_of_one_pulse_sums_its_taps_and_reads_other_instants():
+    words = 6
+    bits, base, bank = bank_and_bits(words)
+    # mid-UI every tap's and slot's pulse is the same and no edge family reads
+    shared, general = corner.BlockLink(bank.at(base), words), corner.BlockLink(bank.at(base + FINE // 2), words)
+    reader = general.reader(bank.at(base), bank.at(base + 3))
+    both = shared.reader(bank.at(base), bank.at(base + 3))
+    for w in range(words):
+        word = bits[20 * w:20 * w + 20]
+        assert shared.word_at(word, MISSION, both) == pytest.approx(general.word_at(word, MISSION, reader), abs=1e-12)
+    with pytest.raises(corner.ModelError):
+        shared.reader(bank.at(base + FINE // 2))          # kernels of more than one pulse
+
+
+def test_word_at_reads_other_instants_of_the_same_bits():
+    words = 12
+    bits, base, bank = bank_and_bits(words)
+    model = synthetic_model(4e-12, -2e-12, -5e-12, aggressor=True)
+    # half a UI later the edges' asymmetry reads: kernels of every family, read tap by tap
+    line = corner.BlockLink(bank.at(base + FINE // 2), words)
+    both = line.reader(bank.at(base + 3), bank.at(base))
+    ones = [corner.BlockLink(bank.at(i), words) for i in (base + 3, base)]
     for w in range(words):
         word = bits[20 * w:20 * w + 20]
         got = line.word_at(word, MISSION, both)

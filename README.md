@@ -224,8 +224,8 @@ checked frozen in FAIL), a stuck error sign (must time out), range-end trim case
 phase and rate that asserts the trained eye, and the LMS settle test's cases (noise feedback that never
 settles and ends in FAIL, 10 / 20 / 30% flipped error signs each asserting the eye at the settled codes, far
 starts on both channels, feedback faster than the bus takes counted in FB_LOST, register writes during
-training). `make test` runs `verilator --lint-only -Wall` on tx_logic (clean, waivers with their reasons). Its loops close around the first model (`model/link.py`,
-`model/farend.py`, `model/sense.py`). One case is a listed miss that does not count as a failure
+training). `make test` runs `verilator --lint-only -Wall` on tx_logic (clean, waivers with their reasons). Its loops close around the corner model's bit-by-bit link (`model/corner.py`
+BlockLink) on ideal channels (`model/link.py`), the far end (`model/farend.py`) and the sense model (`model/sense.py`). One case is a listed miss that does not count as a failure
 (`LISTED_MISSES` in `benches/logic.py`): on the long channel post2 settles at 0 where the peak-distortion
 optimum is 4 (bound 2 LSB); the eye-bounded case beside it passes (64.9 against 67.1 mV). A planted slip in
 the logic (`tests/faults/lms_sign.patch`, run by signoff as a [[fault]]) must fail logic_failures. Rules
@@ -417,7 +417,7 @@ side is whole. Then, one bench at one corner (`CORNER=tt|slow|slow_lowr|fast`); 
 | `benches/` | the benches signoff runs (lane, corner_model, driver, trim, sense, wire2x, channel, logic, flow), block benches run by make, and the model's block decks and runs: `blocks.py` (the decks), `corner_run.py` (their reading, and the RTL trained on the model), `characterise.py` (the logic bench's channel pulses) |
 | `txslice/` | slice constants, ngspice runner, measurement code, mismatch seeds, stimulus, channel checks, plots |
 | `rtl/` | the logic, SystemVerilog, one module a file (top `tx_logic`) |
-| `model/` | the Python link model's equations, no tool runs: the corner's model from its block results (`corner.py`), the statistical eye (`stateye.py`), the far end's CDR (`cdr.py`), the first model of the logic bench (`link.py`, `farend.py`), the sense path (`sense.py`) |
+| `model/` | the Python link model's equations, no tool runs: the corner's model from its block results (`corner.py`), the statistical eye (`stateye.py`), the far end's CDR (`cdr.py`), the logic bench's ideal channels as the corner model's kernels (`link.py`) and its far end (`farend.py`), the sense path (`sense.py`) |
 | `logicbench/` | cocotb case modules of the logic and their runner; `trim_runs.py` runs the RTL trim loop for the trim and lane benches |
 | `flow/` | the logic through the kit's stock OpenROAD flow |
 | `dev/` | development scripts (hand tap codes, behavioural lane) |
