@@ -3,7 +3,7 @@ CORNER ?= tt
 JOBS ?= 1
 PY ?= python3
 
-.PHONY: all test lane model channel driver logic flow flow-pins dac outstage serializer clkpre trim sense wire2x signoff lock plots clean
+.PHONY: all test lane model channel driver logic flow flow-pins dac outstage serializer clkpre trim sense wire2x ibis signoff lock plots clean
 
 all: test
 
@@ -36,6 +36,14 @@ model outstage serializer clkpre trim sense wire2x:
 # the DAC's mismatch seeds, JOBS of them side by side (one core each)
 dac:
 	$(PY) benches/dac.py --corner $(CORNER) --jobs $(JOBS)
+
+# the IBIS-AMI model: at tt, slow and fast the block simulations, the long-channel training and the buffer runs
+# (~1 CPU-min a corner), then the generator (ibis/), then the executable from source; the kit lands in build/ibis
+ibis:
+	for c in tt slow fast; do $(PY) ibis/sources.py --corner $$c --out build/ibis/$$c || exit 1; done
+	$(PY) ibis/generate.py --run build/ibis --out ibis
+	$(CC) -O2 -fPIC -shared -I ibis ibis/tx_slice_ami.c ibis/tx_slice_tables.c -o build/ibis/tx_slice_ami.so -lm
+	cp ibis/tx_slice.ibs ibis/tx_slice.ami build/ibis/
 
 plots:
 	$(PY) benches/channel.py --plot

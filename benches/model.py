@@ -16,6 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lane as lane_bench  # noqa: E402
+from ibis import ami_check  # noqa: E402
 import trim as trim_bench  # noqa: E402
 from logicbench import runner  # noqa: E402
 from model import blocks, corner, sense, stateye  # noqa: E402
@@ -222,9 +223,13 @@ def main():
         stat = statistical_eyes(model, reports, eyes, stateye.trimmed_ui_error(corner_name))
         cpu_stat = time.process_time() - cpu_start
         lane_window = lane_window_eye(model, reports["long"]["codes"])
+        # the IBIS-AMI executable built from this corner's tables against the model's long-channel pulse
+        cpu_start = spice.cpu_seconds()
+        ami = ami_check.bench_figures(model, reports["long"]["codes"], corner_name, workdir / "ami")
+        cpu_ami = spice.cpu_seconds() - cpu_start
         check = agreement(model, workdir / "check", result["delay"]) if args.check else None
     except (spice.SpiceError, measure.MeasureError, blocks.BlockError, corner.ModelError, runner.BenchError,
-            ValueError, OSError) as exc:
+            ami_check.CheckError, ValueError, OSError) as exc:
         print(f"model bench failed: {exc}", file=sys.stderr)
         return 1
     figures = dict(result["figures"])
@@ -274,6 +279,7 @@ def main():
         figures[f"fext_alignment_ui_{k + 1}"] = offset
     figures.update(stat["figures"])
     figures["trim_model_ui_error_ps"] = trim_outcome["model_ui_error_ps"]
+    figures.update(ami)
     if check:
         max_error, rms_error, centre_error, peak, inner_model, inner_transistors = check
         figures["agreement_max_error_pct"] = 100 * max_error / peak
@@ -295,6 +301,7 @@ def main():
     print(f"model bench: {time.monotonic() - start:.0f} s wall, {spice.cpu_seconds():.0f} CPU-s "
           f"({cpu_blocks:.0f} to the model)", file=sys.stderr)
     print(f"statistical eye: {cpu_stat:.1f} CPU-s", file=sys.stderr)
+    print(f"AMI step: {cpu_ami:.1f} CPU-s", file=sys.stderr)
     return 0
 
 

@@ -236,3 +236,5 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - CI of the trim load-mux clamps, the one-corner fault rows and the link model's word cost (clean-clone run of c2c727b, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 51 min 28 s, CI time 3,088 s, 228.7 CPU-minutes (13,475 s user, 244 s sys); spec 50 of 52, the two misses pending (sense_sensitivity 0.663 / 0.674 mV/ps at slow_lowr / fast, eye_height_long_1e12 22.56 mV at slow_lowr), faults 4 of 4 caught in 281 s (eye_height_short_tt 94.9 mV, sense_offset_tt 3 mV, logic_failures 10, 42 pins off their edge); every figure as in the run of 4c7198c within the trim's 0.01 ps, and the trim rows at fast met (ui_error_trimmed 0.639 ps, range 10.53 ps). Bench CPU a corner (tt / slow / slow_lowr / fast): lane 813 / 729 / 739 / 833, trim 770 / 762 / 735 / 806, driver 211 / 200 / 202 / 320, model 226 / 230 / 224 / 245, sense 129 / 126 / 126 / 125, wire2x 453 / 141 at slow / slow_lowr, flow 2,842 CPU-s in 27.6 min; the same code but for the three cuts read 25-45% more a bench in the run of 4c7198c the day before, so most of the drop is the machine's; still past the 190 CPU-minutes: the trim bench ~19 and the flow ~22 CPU-minutes past their shares (signoff/pending ci_cpu_budget).
 - trim bench, the sweep's time step at each corner (seed 1, the sweep deck alone at 0.5, 1, 2 and 3 ps, scratch script over benches/trim.py's deck; every delay table against the finest run): at fast a 2 ps step misread adjacent steps by up to 0.072 ps and delays by 0.31 ps (largest step 0.257 against 0.192 ps, smallest 0.108 against 0.162) where 1 ps read within 0.003 ps of 0.5 ps; at tt and slow 2 ps read within 0.018 and 0.007 ps of 1 ps; 3 ps misread steps by 0.21 ps at fast, and a cubic crossing in place of the linear one moved none of these by more than 0.006 ps, so the error is the integration's, not the interpolation's; the check's UIs at fast read within 0.04 ps of a 0.5 ps run at 2 ps. Cause: the fast corner's trimmed edges are the sharpest, and the note on steps above judged 2 ps by frame-to-frame repeatability, not against a finer step; the rows' readings at fast were conservative for this seed (step_max high, step_min low). Fix: the sweep at 1 ps at fast (benches/trim.py SWEEP_STEP; 112 against 68 CPU-s a seed), 2 ps elsewhere and in every check.
 - CI of the trim sweep at 1 ps at fast (clean-clone run of 9c04e98, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 56 min 59 s, CI time 3,419 s, 250.3 CPU-minutes (14,751 s user, 269 s sys); spec 50 of 52 with the same two misses pending, faults 4 of 4 caught in 313 s; every figure as in the run of c2c727b but the trim bench's at fast: step_max 0.1987 ps (0.2734), step_min 0.1628 (0.0893), ui_error_trimmed 0.602 (0.640), range 10.54 (10.53), pulse-width distortion 0.436 (0.431), six trimmed codes moved by one. The trim bench at fast took 1,164 CPU-s (806); the other benches read 0-25% above their figures in the run of c2c727b an hour before on the same code (the model 285-307 against 224-245 CPU-s), the machine's variation.
+- IBIS buffer tables: the generator refused the first slow run (``python3 ibis/sources.py --corner slow``: "the low sweep -0.732..1.389 V misses the table"); cause: each corner swept its pad over -1.1 to 2.1 times its own VDD, while the tables' voltages are the typical corner's -VDD to 2 VDD (-0.7 to 1.4 V) and a pullup's pin voltage is each corner's VDD less the table's; fix: one sweep, -0.8 to 1.5 V, at every corner (benches/ibis_buffer.py SWEEP), and the generator still refuses a sweep that misses its table.
+- tests of the IBIS-AMI checks: the trim tests' cocotb cases died on import ("cannot import name 'corner' from partially initialized module 'model'") when run after tests that imported ibis/sources.py; cause: it put benches/ at the front of sys.path, cocotb's runner builds the simulator's PYTHONPATH from sys.path, and benches/model.py then hid the model package in the Icarus child; fix: ibis/sources.py and benches/ibis_buffer.py append benches/ after the project root.

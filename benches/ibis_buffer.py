@@ -1,0 +1,185 @@
+"""IBIS buffer bench: the output stage (four outsw + idac taps, term, 150 fF pads) with the main tap alone at a
+code: padp's I-V in each drive state (DC sweep of the pad), its admittance at 5 GHz (C_comp), and its rising and
+falling V-t into the IBIS fixture, 50 ohm to VDD on each pad. Gates swing from bench sources through the mux's
+output resistance, with real edges, as in benches/outstage.py."""
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+if str(Path(__file__).resolve().parent) not in sys.path:
+    # after the root, never before it: benches/model.py would hide the model package (and cocotb's children
+    # take this path)
+    sys.path.append(str(Path(__file__).resolve().parent))
+import outstage  # noqa: E402
+from txslice import measure, spice, stimulus  # noqa: E402
+from txslice.slice import UI, dac_cell, dac_code_ties  # noqa: E402
+
+PAD_C = outstage.C_PAD
+R_FIXTURE = 50.0                 # IBIS fixture: 50 ohm to VDD, the far end of this CML output
+SWEEP = (-0.8, 1.5, 0.01)        # V: pad sweep past -VDD .. 2 VDD of every corner; tables interpolate it
+C_COMP_FREQ = 5e9                # Hz: C_comp from Im(Y) here, far below the stage's own poles
+C_COMP_BELOW_VDD = 0.15          # V: the pad's bias for C_comp, mid-swing of the main tap's levels
+VT_T0 = 100e-12                  # first data boundary of the V-t run
+VT_BITS = (0,) * 4 + (1,) * 8 + (0,) * 8     # rising edge at bit 4, falling at bit 12: 8 UI to settle
+VT_BEFORE = 40e-12               # V-t window from 40 ps before each boundary ...
+VT_AFTER = 320e-12               # ... to 320 ps after (the pad settles within ~150 ps)
+VT_POINTS = 91
+STATES = ("low", "high")         # padp low: main's inn high (Nsw_n pulls outp = padp); high: the other side
+
+
+class BufferError(RuntimeError):
+    """A buffer run whose result can't be used."""
+
+
+def stage_lines(vdd, main_code, gates):
+    """The output stage with the main tap at main_code and the side taps at code 0; gates[tap] = (node or level
+    of the p gate, of the n gate): a float ties the gate to that level through the mux resistance."""
+    lines = [spice.cells(["outsw", "idac", "term"]), "vsup vdd 0 {vdd}", "vgnd gnd_ip 0 0",
+             "Xterm padp padn vdd gnd_ip term", f"Cpad_p padp 0 {PAD_C}", f"Cpad_n padn 0 {PAD_C}"]
+    for name, size, unit, nbits, _, sign, _ in outstage.TAPS:
+        code = main_code if name == "main" else 0
+        for side, level in zip(("p", "n"), gates[name]):
+            source = f"vg_{name}_{side} src_{name}_{side} 0 "
+            lines.append(source + (f"{level:.6g}" if isinstance(level, float) else level))
+            lines.append(f"Rsrc_{name}_{side} src_{name}_{side} g_{name}_{side} {outstage.MUX_R_MAIN * 4 / size}")
+            lines.append(f"Cw_{name}_{side} g_{name}_{side} 0 {outstage.C_WIRE}")
+        outp, outn = ("padp", "padn") if sign > 0 else ("padn", "padp")
+        lines.append(f"Xsw_{name} g_{name}_p g_{name}_n tail_{name} {outp} {outn} vdd gnd_ip outsw size={size}")
+        lines.append(f"iref_{name} vdd ref_{name} 50u")
+        pins = dac_code_ties(code, nbits, high="vdd", low="gnd_ip")
+        lines.append(f"Xdac_{name} ref_{name} {pins} tail_{name} vdd gnd_ip {dac_cell(name)} unit={unit}")
+    return lines
+
+
+def static_gates(vdd, state):
+    """Gate levels that hold padp in a state: main steers into padp (low) or padn (high); the side taps, at
+    code 0, steer their offset current the way they would on a long run of the same bit."""
+    high, low = vdd, vdd - outstage.GATE_SWING
+    bit = 1 if state == "high" else 0
+    return {name: ((high, low) if bit else (low, high)) for name, *_ in outstage.TAPS}
+
+
+def iv_deck(vdd, main_code, state):
+    """padp forced by a DC source swept over SWEEP; padn into its 50 ohm fixture. Writes the current into the pin, then the pin's admittance at C_COMP_FREQ at mid-swing."""
+    if state not in STATES:
+        raise BufferError(f"no drive state {state!r}")
+    lines = [f"* output buffer I-V, padp {state}", spice.header().rstrip()]
+    lines += stage_lines(vdd, main_code, static_gates(vdd, state))
+    lines += [f"Rfix_n padn vdd {R_FIXTURE}", "vpad padp 0 dc 0 ac 1",
+              # 1 Gohm from every node to ground, as outstage's forced-pad deck: the sweep's far ends start cleanly
+              ".options rshunt=1e9", ".control",
+              "dc vpad {} {} {}".format(*SWEEP),
+              "let ipin = -i(vpad)",
+              spice.wrdata_lines(f"iv_{state}.txt", ["ipin"]).rstrip(),
+              f"alter vpad dc={vdd - C_COMP_BELOW_VDD:.4f}",
+              f"ac lin 1 {C_COMP_FREQ:.4e} {C_COMP_FREQ:.4e}",
+              "let cpin = imag(-i(vpad)) / (2 * pi * frequency)",
+              "let cpin_real = real(cpin)",
+              "echo cpin = $&cpin_real", "echo DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def vt_deck(vdd, main_code):
+    """The main tap sends VT_BITS from bench sources with real edges; padp and padn each into 50 ohm to VDD."""
+    high, low = vdd, vdd - outstage.GATE_SWING
+    bits = np.array(VT_BITS)
+    gates = static_gates(vdd, "low")
+    wave = {}
+    for side, levels in (("p", np.where(bits == 1, high, low)), ("n", np.where(bits == 1, low, high))):
+        wave[side] = stimulus.pwl(stimulus.pwl_points(levels, VT_T0, UI, outstage.EDGE))
+    gates["main"] = (wave["p"], wave["n"])
+    t_stop = VT_T0 + len(VT_BITS) * UI
+    lines = ["* output buffer V-t into the 50 ohm fixture", spice.header().rstrip()]
+    lines += stage_lines(vdd, main_code, gates)
+    lines += [f"Rfix_p padp vdd {R_FIXTURE}", f"Rfix_n padn vdd {R_FIXTURE}", ".control",
+              f"tran 0.5p {t_stop:.4e} 0 0.5p",
+              spice.wrdata_lines("vt.txt", ["v(padp)"]).rstrip(), "echo DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def vt_windows(t, v):
+    """(rising, falling) V-t of padp: VT_POINTS samples from VT_BEFORE before to VT_AFTER after each main-tap
+    boundary, time from the window's start. A wave that does not rise then fall raises."""
+    rise_at = VT_T0 + VT_BITS.index(1) * UI
+    fall_at = VT_T0 + (len(VT_BITS) - VT_BITS[::-1].index(1)) * UI
+    times = np.linspace(0, VT_BEFORE + VT_AFTER, VT_POINTS)
+    out = []
+    for boundary in (rise_at, fall_at):
+        if boundary + VT_AFTER > t[-1]:
+            raise BufferError("the V-t run ends inside a window")
+        out.append(measure.sample(t, v, boundary - VT_BEFORE + times))
+    rising, falling = out
+    if not (rising[-1] - rising[0] > 0.05 and falling[0] - falling[-1] > 0.05):
+        raise BufferError(f"padp does not rise and fall: {rising[0]:.3f} -> {rising[-1]:.3f} V, "
+                          f"{falling[0]:.3f} -> {falling[-1]:.3f} V")
+    return times, rising, falling
+
+
+def read_iv(path):
+    v, cols = spice.read_wrdata(path, ["ipin"])
+    if not np.all(np.diff(v) > 0) or not np.all(np.isfinite(cols["ipin"])):
+        raise BufferError(f"{path}: the pad sweep is not increasing or not finite")
+    return v, cols["ipin"]
+
+
+def run(vdd, main_code, workdir):
+    """Both I-V sweeps, C_comp and the V-t run at the corner in force: {iv: {state: (v_pin, i_into_pin)},
+    c_comp_f, vt: (t, rising, falling)}, arrays as lists."""
+    workdir = Path(workdir)
+    out = {"iv": {}, "c_comp": {}}
+    for state in STATES:
+        log = spice.run(iv_deck(vdd, main_code, state), workdir, f"iv_{state}")
+        v, i = read_iv(workdir / f"iv_{state}.txt")
+        out["iv"][state] = (v.tolist(), i.tolist())
+        out["c_comp"][state] = spice.measures(log, ["cpin"])["cpin"]
+    c_comp = float(np.mean(list(out["c_comp"].values())))
+    if not PAD_C < c_comp < 3 * PAD_C:
+        raise BufferError(f"C_comp {1e15 * c_comp:.1f} fF is not the {1e15 * PAD_C:.0f} fF pad and a stage")
+    spice.run(vt_deck(vdd, main_code), workdir, "vt")
+    t, cols = spice.read_wrdata(workdir / "vt.txt", ["v(padp)"])
+    times, rising, falling = vt_windows(t, cols["v(padp)"])
+    out.update({"c_comp_f": c_comp, "vt": (times.tolist(), rising.tolist(), falling.tolist()),
+                "vdd": vdd, "main_code": int(main_code)})
+    return out
+
+
+def figures(result):
+    """Printed figures of one run: C_comp, the pad's levels into the fixture and the 20-80% edge times."""
+    times, rising, falling = (np.asarray(x) for x in result["vt"])
+    f = {"c_comp_ff": 1e15 * result["c_comp_f"], "pad_high_v": rising[-1], "pad_low_v": falling[-1]}
+    for name, wave, kind in (("rise", rising, "rise"), ("fall", falling, "fall")):
+        lo, hi = (wave[0], wave[-1]) if kind == "rise" else (wave[-1], wave[0])
+        t20 = measure.crossings(times, wave, lo + 0.2 * (hi - lo), kind)[0]
+        t80 = measure.crossings(times, wave, lo + 0.8 * (hi - lo), kind)[0]
+        f[f"{name}_20_80_ps"] = 1e12 * abs(t80 - t20)
+    return f
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--main-code", type=int, default=60)
+    args = parser.parse_args()
+    if args.corner:
+        os.environ["SIGNOFF_CORNER"] = args.corner
+    corner = spice.corner_name()
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build/ibis_buffer" / corner)
+    try:
+        result = run(spice.corner_value("vdd"), args.main_code, workdir)
+    except (spice.SpiceError, measure.MeasureError, BufferError) as exc:
+        print(f"ibis_buffer: {exc}", file=sys.stderr)
+        return 1
+    (workdir / "buffer.json").write_text(json.dumps(result))
+    for name, value in figures(result).items():
+        print(f"{name} = {value:.4g}")
+    print(f"ibis_buffer: {spice.cpu_seconds():.0f} CPU-s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
