@@ -741,6 +741,116 @@ alignment); without the symbols from 10 to 232 UI (between 1% and 0.1% of the cu
 without the dual Dirac 19.15; without noise or jitter 23.5. At the peak-distortion codes 14/60/30/4 it reads
 25.1 mV.
 
+IBIS-AMI model
+--------------
+
+For a channel simulator: ``ibis/`` holds an IBIS 7.0 file with an ``[Algorithmic Model]``, its ``.ami``
+parameter file and the C source of its executable, all from the corner's own simulations; typ / min / max =
+tt / slow / fast (slow_lowr is not in it). ``make ibis`` runs, at each of the three corners, the block
+simulations, the link model built from them and the logic's long-channel training (``ibis/sources.py``), and
+the output stage's buffer runs at the trained main code (``benches/ibis_buffer.py``), then ``ibis/generate.py``
+writes the generated files from that run, and ``cc -O2 -fPIC -shared`` builds ``build/ibis/tx_slice_ami.so``
+beside copies of the ``.ibs`` and ``.ami``: 190 CPU-s (2 min 34 s on two cores) on fb90b58, whose run wrote the
+committed files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - what it holds
+   * - ``tx_slice.ibs`` (generated)
+     - component tx_slice, pins padp and padn (a ``[Diff Pin]`` pair) on ``[Model] tx_cml``, Output. C_comp
+       216 / 227 / 216 fF: the 150 fF pad with the stage's drains and wire loads (Im Y of padp at 5 GHz, 0.15 V
+       below VDD). ``[Pulldown]`` and ``[Pullup]``: padp swept from -VDD to 2 VDD in each drive state, with
+       term's 50 Ω to VDD and the current-steering pairs in both tables (the main tap alone at its trained code
+       60, side taps at code 0: the FIR is the algorithmic model's). ``[Ramp]`` and the rising and falling V-t:
+       the main tap switching from bench sources with 18 ps edges through the mux's output resistance, into the
+       fixture, 50 Ω to VDD on each pad (V_fixture each corner's VDD); 20-80% rise 12.1 / 12.0 / 12.0 ps, fall
+       6.1 / 7.7 / 5.4 ps, 150 / 163 / 133 mV into the fixture. No package model and no clamp tables: die pads,
+       no ESD devices in the circuits
+   * - ``tx_slice.ami`` (generated)
+     - reserved: AMI_Version 7.0, Init_Returns_Impulse True, GetWave_Exists False, Max_Init_Aggressors 0;
+       model-specific: tx_corner (Format Corner tt / slow / fast), pre 0-31, main 0-63, post1 0-31, post2
+       0-31 (Range, defaults the logic's codes trained at tt, 6 / 60 / 26 / 2), code_cap 213 (2 main + 2 post1
+       + pre + post2), bit_rate_gbps 20, trained_codes at each corner (tt 6/60/26/2, slow 7/60/27/2, fast
+       4/60/27/1)
+   * - ``tx_slice_tables.c`` (generated), ``tx_slice_ami.c``, ``tx_slice_ami.h``
+     - per corner the DAC table (A a code, the model's) and each tap's step response at the pad per A (its
+       slot-averaged bit pulses summed, on the model's 0.78 ps grid); AMI_Init and AMI_Close, no AMI_GetWave
+   * - ``reference_tt.txt``, ``_slow``, ``_fast`` (generated)
+     - the long channel's impulse response (far end per volt at the pad) and the link model's pulse of a lone
+       one at the trained codes, every UI / 16, with the model's sampling instant and peak-distortion eye
+
+AMI_Init convolves the victim row with the transmitter: the pad's response to a unit step of the ±0.5 V
+stimulus is 2 Σ sign_T I_T(code_T) S_T(t - 2 UI + cursor_T UI), I_T from the DAC table, S_T the tap's step
+response, sign -1 on the cross-wired side taps, pre one UI early and post1 and post2 one and two UI late; the
+whole response runs 2 UI late, so that the pre tap is causal. The impulse it takes is the channel's response
+per volt at the pad (in the link model Z_link / Z_pad): the executable carries the swing, the edges and the
+taps. A code out of range or not an integer, codes over the cap, a bit_time other than 50 ps, fewer than 8
+samples a UI, an unknown parameter or corner or an unparsed string return 0 with the reason in msg
+("tx_slice error: ...") and the row zeroed, never a clipped code.
+
+Loading it (pyibis-ami, ``impulse`` the channel in 1/s every 3.125 ps):
+
+.. code-block:: python
+
+   from pyibisami.ami.configurator import AMIParamConfigurator
+   from pyibisami.ami.model import AMIModel
+
+   config = AMIParamConfigurator(open("build/ibis/tx_slice.ami").read())
+   config.sim_corner = "typ"                                 # tt; "min" slow, "max" fast
+   params = dict(config.input_ami_params, post1=24)          # codes other than the defaults
+   model = AMIModel("build/ibis/tx_slice_ami.so")
+   model.initialize(config.get_init(50e-12, 50e-12 / 16, impulse, ami_params=params))
+   response = model.initOut                                  # the channel through the transmitter, 1/s
+
+Against the link model (model figures: the C executable against the model it was built from, the long
+channel, the codes the logic trained, the eye by peak distortion at the model's sampling instant, victim
+alone): ``make test`` builds the executable from source and runs AMI_Init through pyibis-ami on the committed
+references of the run of fb90b58, every UI / 16; the model bench's AMI step (``python3 benches/model.py
+--corner tt`` on fb90b58, 0.3 CPU-s) builds it from the corner's fresh tables and compares on the model's grid.
+Rows ami_pulse_agreement (2% of the cursor at any sample) and ami_eye_agreement (5%) hold the bench's figures at
+tt, slow and fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - codes pre / main / post1 / post2
+     - model eye, peak distortion
+     - pulse error, make test
+     - eye error, make test
+     - pulse / eye error, model bench
+   * - tt
+     - 6 / 60 / 26 / 2
+     - 72.78 mV
+     - 0.038%
+     - 0.10%
+     - 0.0058% / 0.0077%
+   * - slow
+     - 7 / 60 / 27 / 2
+     - 66.77 mV
+     - 0.028%
+     - 0.50%
+     - not run
+   * - fast
+     - 4 / 60 / 27 / 1
+     - 67.59 mV
+     - 0.021%
+     - 0.54%
+     - not run
+
+The make-test errors are the UI / 16 sampling's (the eye read between samples); on the model's grid the
+executable gives the model's pulse to 0.006%.
+
+Left out: jitter and noise (no Tx_Rj, Tx_Dj or Tx_DCD); AMI_GetWave, so no time-domain run and no
+bit-by-bit behaviour; aggressors (their rows are returned as given; Max_Init_Aggressors 0); everything not
+linear and time-invariant in the link model: the output stage's compression (0.05 / 1.1 / 0.003% at the
+largest level of the trained codes at tt / slow / fast), the edge-history terms (asym, dwell) and the four
+slots' own timing (averaged); mismatch; a package. A side tap's response per amp is taken at code 16 and scaled
+with the DAC's current, as in the link model. A simulator whose analog channel also holds C_comp counts the
+pad's pole (150 fF with term and the 50 Ω line, already in the tap responses) twice. Only 20 Gb/s.
+
 Logic
 -----
 

@@ -400,6 +400,7 @@ side is whole. Then, one bench at one corner (`CORNER=tt|slow|slow_lowr|fast`); 
 | `make sense CORNER=C` | sense path: offset after auto-zero over 5 mismatch seeds, hold drift, calibration-pattern sensitivity | ~1-1.5 min (67-70 CPU-s a corner in the CI run of bb053fe) |
 | `make wire2x CORNER=C` | the model with every wire load of clkpre and cmlmux4 doubled, its long-channel eye; at slow also the trim bench for seeds 1-2 | ~1.5 min at slow_lowr (93 CPU-s), ~3 at slow (187; CI run of bb053fe); nothing at tt and fast |
 | `make channel` | channel models: loss, FEXT, checks against the target | ~1 min (43 s) |
+| `make ibis` | the IBIS-AMI model: at tt, slow and fast the block simulations, the long-channel training and the output stage's buffer runs, then `ibis/generate.py` and the executable from source into `build/ibis/` | ~3 CPU-min (190 CPU-s, 2 min 34 s on two cores, on fb90b58) |
 | `make logic` | the logic in Icarus under cocotb, 40 cases | ~3 min wall, 6-8 CPU-min (three workers) |
 | `make flow` | the logic through the stock OpenROAD flow with its pin floorplan, STA at slow and fast, pins against their edges | 13-19 min wall on 2 cores run alone (two machines), 21-27 CPU-min (flow/run.sh: 1,281-1,437 CPU-s in four runs before the pin floorplan, 1,600 with it) |
 | `make flow-pins` | the flow as far as pin placement, then the pins against their edges; fails on any pin off its edge | ~1.2 CPU-min (72.5 CPU-s) |
@@ -421,4 +422,5 @@ side is whole. Then, one bench at one corner (`CORNER=tt|slow|slow_lowr|fast`); 
 | `dev/` | development scripts (hand tap codes, behavioural lane) |
 | `tests/` | pytest tests; `tests/cases/` inputs the project wrote; `tests/faults/` planted test bugs |
 | `doc/` | datasheet, design review table, design notes, logic rules, plots |
+| `ibis/` | the IBIS-AMI model: its generator and the files it wrote (`.ibs`, `.ami`, C tables, the link model's reference pulses), the AMI executable's C source, its checks through pyibis-ami |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
