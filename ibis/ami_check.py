@@ -95,10 +95,8 @@ def run_init(library, config, corner, impulse, sample_interval, bit_time=UI, **c
     config.sim_corner = SIM_CORNER[corner]
     params = dict(config.input_ami_params)
     params.update(codes)
-    init = AMIModelInitializer(params, info_params=config.info_ami_params, bit_time=bit_time,
-                               sample_interval=sample_interval)
-    init.bit_time = bit_time
-    init.sample_interval = sample_interval
+    init = AMIModelInitializer(params, info_params=config.info_ami_params)
+    init.bit_time, init.sample_interval = bit_time, sample_interval
     init.channel_response = impulse
     model = AMIModel(str(library))
     model.initialize(init)

@@ -121,11 +121,6 @@ def load_corner(workdir):
     return data
 
 
-def bench_errors():
-    """Errors the model bench catches around its AMI step."""
-    return (SourceError, corner.ModelError, spice.SpiceError)
-
-
 if __name__ == "__main__":
     import argparse
     ap = argparse.ArgumentParser(description="one corner's run for the IBIS-AMI model")
