@@ -808,7 +808,7 @@ Against the link model (model figures: the C executable against the model it was
 channel, the codes the logic trained, the eye by peak distortion at the model's sampling instant, victim
 alone): ``make test`` builds the executable from source and runs AMI_Init through pyibis-ami on the committed
 references of the run of fb90b58, every UI / 16; the model bench's AMI step (``python3 benches/model.py
---corner C``, tt on fb90b58, slow and fast on fa225aa, 0.3 CPU-s of 93-98 a corner, every other model figure as in the
+--corner C``, tt on fb90b58, slow and fast on 9bc0f1b, 0.3 CPU-s of 93-95 a corner, every other model figure as in the
 CI run of 9c04e98) builds it from the corner's fresh tables and compares on the model's grid.
 Rows ami_pulse_agreement (2% of the cursor at any sample) and ami_eye_agreement (5%) hold the bench's figures at
 tt, slow and fast.
