@@ -11,6 +11,9 @@ doubled instead (wire2x). Items not yet built or met stand in signoff/pending.
 Pins
 ----
 
+The slice is one subcircuit, ``tx_slice`` (``circuits/tx_slice.sp``), with these pins in this order; each bit of
+a bus is a pin of its own: ``w7``, ``trim2_3`` (bit 3 of trim_2), ``code_post1_4``, ``code_main_n5``.
+
 .. list-table::
    :header-rows: 1
 
@@ -26,15 +29,16 @@ Pins
    * - ph0..ph3
      - in
      - 5 GHz CMOS phases, 0/50/100/150 ps, 50% duty
-   * - trim_k[6:0]
+   * - trim_0[6:0] .. trim_3[6:0]
      - in
-     - phase trim of ph(k), static, centre code 64
+     - phase trim of ph(k), static, centre code 64; no complement (each trim bit drives its own switch gate)
    * - code_pre[4:0], code_main[5:0], code_post1[4:0], code_post2[4:0]
      - in
      - tap DAC codes: 50, 100, 100, 50 µA a step
-   * - code_pre_n, code_main_n, code_post1_n, code_post2_n
+   * - code_pre_n[4:0], code_main_n[5:0], code_post1_n[4:0], code_post2_n[4:0]
      - in
-     - the codes' complements, from their own flops in the logic (the DAC's bit pull-downs)
+     - the codes' complements, from their own flops in the logic (the DAC's bit pull-downs): pins of the slice, as
+       an inverter in the slice would give each bit a skew and a supply the logic's flop does not
    * - iref_pre, iref_main, iref_post1, iref_post2
      - in
      - 50 µA reference current into each DAC
@@ -49,6 +53,44 @@ Pins
      - out
      - comparator decision, 1 when the averaged padp - padn exceeds the offset (swap low); held until the next
        clock
+   * - vdd, vss
+     - supply
+     - 0.7 V ±5%, one supply for every block
+
+Its levels, each a subcircuit of its own, so that a bench instantiates the slice or one level and writes no
+connection between blocks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - level
+     - file
+     - holds
+     - pins
+   * - ``tx_slice``
+     - ``tx_slice.sp``
+     - tx_serpath, tx_clkpath, tx_outpath, sense (on the pads, off with sense_en low)
+     - the table above
+   * - ``tx_serpath``
+     - ``tx_serpath.sp``
+     - div5, ser5 x4, tapalign
+     - w[19:0], clk_word, ph0..ph3; out the 16 tap-slot streams and their complements (tapalign's order)
+   * - ``tx_clkpath``
+     - ``tx_clkpath.sp``
+     - clkpre x4
+     - ph0..ph3, trim_0..3; out the mux phases mph0..3, mphb0..3
+   * - ``tx_outpath``
+     - ``tx_outpath.sp``
+     - tx_tap5 (pre, size 1, unit 1), tx_tap (main, 4, 2), tx_tap5 (post1, 2, 2; post2, 1, 1), term
+     - the streams, the mux phases, the codes and complements, iref_*, padp/padn
+   * - ``tx_tap``, ``tx_tap5``
+     - ``tx_tap.sp``
+     - cmlmux4, outsw, idac (tx_tap, 6 bits) or idac5 (tx_tap5, 5 bits); size and unit as parameters
+     - d0..d3, d0b..d3b, the mux phases, the code and its complement, iref, outp/outn (the pair's drains)
+   * - ``sense``
+     - ``sense.sp``
+     - rcavg, azpre, strongarm
+     - padp, padn, sense_en, sense_az, sense_swap, cmp_clk, cmp_out
 
 Blocks
 ------

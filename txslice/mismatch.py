@@ -135,8 +135,9 @@ def _is_device(line):
     return tokens[0][0] in "nNmM" and any(DEVICE_MODEL.match(t) for t in tokens[1:7])
 
 
-def _device_line(line, prefix, seed, sigma, offsets, params):
-    """The device line with its delvtrand; with m=N, N lines name_1 .. name_N without m, one offset each."""
+def _device_line(line, prefix, seed, sigma, offsets, params, seed_prefix=None, drawn=None):
+    """The device line with its delvtrand; with m=N, N lines name_1 .. name_N without m, one offset each. The
+    offset is drawn by the device's path under seed_prefix (its instance's seed name; prefix unless given)."""
     if not _is_device(line):
         return line
     tokens = line.split()
@@ -153,14 +154,19 @@ def _device_line(line, prefix, seed, sigma, offsets, params):
     for k in range(1, count + 1):
         device = name if count == 1 else f"{name}_{k}"
         path = f"{prefix}{device.lower()}"
+        seed_path = f"{prefix if seed_prefix is None else seed_prefix}{device.lower()}"
         if path in offsets:
             raise MismatchError(f"two devices named {path!r}")
-        offsets[path] = _offset(seed, path, sigma)
+        if drawn is not None:
+            if seed_path in drawn:
+                raise MismatchError(f"two devices seeded as {seed_path!r}")
+            drawn.add(seed_path)
+        offsets[path] = _offset(seed, seed_path, sigma)
         out.append(f"{device} {rest} delvtrand={offsets[path]:.6e}" + (comment if k == 1 else ""))
     return "\n".join(out)
 
 
-def apply(deck, seed, sigma=SIGMA, nominal=(), nominal_devices=()):
+def apply(deck, seed, sigma=SIGMA, nominal=(), nominal_devices=(), seed_names=None):
     """The deck with each device instance under its own delvtrand, and {instance path: offset in V}.
 
     Each instance of a subcircuit becomes a copy of it named after its path (xdac_main -> idac__xdac_main),
@@ -170,7 +176,11 @@ def apply(deck, seed, sigma=SIGMA, nominal=(), nominal_devices=()):
     resolve to a positive integer raises. No m, or m=1, leaves the line as it is but for its delvtrand.
     nominal: names of cells whose instances stay as written, with no offset (a name not in the deck raises).
     nominal_devices: flattened device paths (xload.nlim_p) whose lines stay as written, m and all, with no offset;
-    a path that names no device of the deck raises."""
+    a path that names no device of the deck raises.
+    seed_names: {instance path: name} under which that instance's devices draw their offsets (xout.xmain.xmux:
+    xmux_main draws xout.xmain.xmux.nopen_p0 as xmux_main.nopen_p0), so a netlist put under a level keeps the
+    offsets it had flat; the offsets returned stay keyed by the real paths. A path that names no instance of the
+    deck, or two devices drawn under one name, raises."""
     if not isinstance(seed, int) or isinstance(seed, bool) or seed < 0:
         raise MismatchError(f"seed must be a non-negative integer, not {seed!r}")
     top, subckts = _split(_expand_includes(_logical_lines(deck)))
@@ -181,6 +191,18 @@ def apply(deck, seed, sigma=SIGMA, nominal=(), nominal_devices=()):
     offsets, copies = {}, []
     keep_devices = {str(d).lower() for d in nominal_devices}
     found_devices = set()
+    renames = {str(k).lower(): str(v).lower() for k, v in (seed_names or {}).items()}
+    renamed = set()
+    drawn = set()
+
+    def seed_prefix(prefix):
+        """The device prefix (an instance path and '.') with its longest renamed instance path replaced."""
+        path = prefix[:-1]
+        while path:
+            if path in renames:
+                return renames[path] + prefix[len(path):]
+            path = path.rpartition(".")[0]
+        return prefix
     # top-level .param values, for the m of top-level devices and the parameters of top-level instances
     top_params = {}
     for line in top:
@@ -196,7 +218,7 @@ def apply(deck, seed, sigma=SIGMA, nominal=(), nominal_devices=()):
         kept.add(name)
         header, body = subckts[name]
         for line in body:
-            t = line.split()
+            t = line.split(";", 1)[0].split()
             if t and t[0][0] in "xX":
                 sub = _subckt_of(t).lower()
                 if sub not in subckts:
@@ -209,12 +231,14 @@ def apply(deck, seed, sigma=SIGMA, nominal=(), nominal_devices=()):
         if path in keep_devices and _is_device(line):
             found_devices.add(path)
             return line
-        return _device_line(line, prefix, seed, sigma, offsets, params)
+        return _device_line(line, prefix, seed, sigma, offsets, params, seed_prefix(prefix), drawn)
 
     def instantiate(tokens, prefix, context):
         name = _subckt_of(tokens).lower()
         if name not in subckts:
             raise MismatchError(f"unknown subcircuit {name!r} in {' '.join(tokens)!r}")
+        if prefix + tokens[0].lower() in renames:
+            renamed.add(prefix + tokens[0].lower())
         if name in nominal:
             keep(name)        # the cell as written: no copy, no offsets in it or under it
             return name
@@ -229,6 +253,7 @@ def apply(deck, seed, sigma=SIGMA, nominal=(), nominal_devices=()):
         for line in body:
             t = line.split()
             if t and t[0][0] in "xX":
+                t = line.split(";", 1)[0].split()
                 lines.append(_retarget(line, instantiate(t, path + ".", params)))
             elif t and not t[0].startswith(("*", ".")):
                 lines.append(device(line, f"{path}.", params))
@@ -242,6 +267,7 @@ def apply(deck, seed, sigma=SIGMA, nominal=(), nominal_devices=()):
     for line in top:
         t = line.split()
         if t and t[0][0] in "xX":
+            t = line.split(";", 1)[0].split()
             out.append(_retarget(line, instantiate(t, "", top_params)))
         elif t and not t[0].startswith(("*", ".")):
             out.append(device(line, "", top_params))
@@ -250,6 +276,9 @@ def apply(deck, seed, sigma=SIGMA, nominal=(), nominal_devices=()):
     missing = sorted(keep_devices - found_devices)
     if missing:
         raise MismatchError(f"devices to keep nominal are not in the deck: {', '.join(missing)}")
+    unused = sorted(set(renames) - renamed)
+    if unused:
+        raise MismatchError(f"seed names for instances not in the deck: {', '.join(unused)}")
     # subcircuit copies go before the first top-level line that is not a comment
     first = next((i for i, line in enumerate(out) if line.strip() and not line.lstrip().startswith("*")), len(out))
     text = "\n".join(out[:first] + [f"* mismatch: seed {seed}, sigma {sigma * 1e3:g} mV per device"] + copies

@@ -72,3 +72,53 @@ def dac_code_nets(prefix, bits):
     polarities): 12 for idac, 10 for idac5."""
     _check_bits(bits)
     return " ".join([f"{prefix}{b}" for b in range(bits)] + [f"{prefix}b{b}" for b in range(bits)])
+
+
+# ---- pins of the slice's levels (circuits/tx_slice.sp and the levels under it), in their netlists' order
+
+def stream_pins():
+    """The 32 tap-slot stream pins, tapalign's outputs and tx_outpath's inputs: {tap}_s0..s3, then {tap}_s0b..s3b."""
+    return [f"{tap}_s{k}{b}" for tap in TAPS for b in ("", "b") for k in range(SLOTS)]
+
+
+def slice_code_ties(codes, high="vdd", low="vss"):
+    """tx_outpath's (and tx_slice's) 42 code pins tied for static codes: every tap's code bits (pre, main, post1,
+    post2, LSB first), then every tap's complements; a code that does not fit its DAC raises."""
+    ties = [dac_code_ties(codes[tap], BITS_OF[tap], high, low).split() for tap in TAPS]
+    return " ".join([t for tap, x in zip(TAPS, ties) for t in x[:BITS_OF[tap]]]
+                    + [t for tap, x in zip(TAPS, ties) for t in x[BITS_OF[tap]:]])
+
+
+def slice_code_nets(prefix="c_"):
+    """tx_outpath's code pins on bench nets {prefix}{tap}{b} and complements {prefix}{tap}b{b}, in the level's order."""
+    nets = [dac_code_nets(f"{prefix}{tap}", BITS_OF[tap]).split() for tap in TAPS]
+    return " ".join([n for tap, x in zip(TAPS, nets) for n in x[:BITS_OF[tap]]]
+                    + [n for tap, x in zip(TAPS, nets) for n in x[BITS_OF[tap]:]])
+
+
+def trim_ties(trims, high="vdd", low="vss"):
+    """tx_clkpath's 28 trim pins tied for static codes, phase 0 first, each phase's bit 0 first."""
+    if len(trims) != SLOTS:
+        raise ValueError(f"{len(trims)} trim codes for {SLOTS} phases")
+    for code in trims:
+        if not 0 <= code < 2 ** TRIM_BITS:
+            raise ValueError(f"trim code {code} does not fit {TRIM_BITS} bits")
+    return " ".join(high if (code >> b) & 1 else low for code in trims for b in range(TRIM_BITS))
+
+
+# Each device's mismatch offset is drawn by its name in the flat decks the benches wrote before the levels
+# (xmux_main.nopen_p0, xclk2.nin_p): txslice/mismatch.apply's seed_names, so every seed draws the offsets it did.
+
+def outpath_seed_names(instance):
+    """{device path prefix: flat name} of a tx_outpath instance's taps: xout.xmain.xmux -> xmux_main."""
+    return {f"{instance}.x{tap}.x{part}": f"x{part}_{tap}" for tap in TAPS for part in ("mux", "sw", "dac")}
+
+
+def clkpath_seed_names(instance):
+    """{device path prefix: flat name} of a tx_clkpath instance's predrivers: xclkpath.xclk0 -> xclk0."""
+    return {f"{instance}.xclk{k}": f"xclk{k}" for k in range(SLOTS)}
+
+
+def tap_seed_names(instance, flat_suffix=""):
+    """{device path prefix: flat name} of a lone tx_tap: xmain.xmux -> xmux{flat_suffix}."""
+    return {f"{instance}.x{part}": f"x{part}{flat_suffix}" for part in ("mux", "sw", "dac")}

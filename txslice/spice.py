@@ -70,9 +70,53 @@ def corner_value(key):
 WIRE_LOAD_SCALE = {}
 
 
+def _subckt_files():
+    """{subcircuit: cell file stem} of every .subckt in circuits/ (idac5 lives in idac.sp)."""
+    found = {}
+    for path in sorted((ROOT / "circuits").glob("*.sp")):
+        for m in re.finditer(r"(?im)^\s*\.subckt\s+(\S+)", path.read_text()):
+            found[m.group(1).lower()] = path.stem
+    return found
+
+
+def _instantiated(path):
+    """Subcircuit names of the X lines in a cell file (continuations joined, comments and parameters left out)."""
+    text = re.sub(r"\n\s*\+", " ", path.read_text())
+    names = []
+    for line in text.splitlines():
+        words = [w for w in line.split(";", 1)[0].split() if "=" not in w and w.lower() != "params:"]
+        if words and words[0][0] in "xX" and len(words) > 1:
+            names.append(words[-1].lower())
+    return names
+
+
+def cell_files(names):
+    """The cell files the named cells need, as circuits/ stems: each named cell's, then those of the cells it
+    instantiates, down to the leaf blocks, each once (tx_slice brings every block of the slice). A name that no
+    file of circuits/ defines raises."""
+    files = _subckt_files()
+    out = []
+
+    def add(name):
+        name = name.lower()
+        if name not in files:
+            raise SpiceError(f"no cell file in circuits/ defines {name!r}")
+        stem = files[name]
+        if stem in out:
+            return
+        out.append(stem)
+        for sub in _instantiated(ROOT / "circuits" / f"{stem}.sp"):
+            add(sub)
+    for n in names:
+        add(n)
+    return out
+
+
 def cells(names):
-    """`.include` lines for the named cells (signoff's netlist when it supplies one); where WIRE_LOAD_SCALE names
-    one of them, the cells' text itself with that cell's wire loads scaled."""
+    """`.include` lines for the named cells and every cell under them (cell_files; signoff's netlist when it
+    supplies one); where WIRE_LOAD_SCALE names one of them, the cells' text itself with that cell's wire loads
+    scaled."""
+    names = cell_files(names)
     factors = {c: f for c, f in WIRE_LOAD_SCALE.items() if c in names}
     path = os.environ.get("SIGNOFF_NETLIST")
     if path:

@@ -25,3 +25,16 @@ l = 20 nm). Every cell follows the same three conventions:
 | `azpre` | auto-zeroed preamplifier: input crossbar, four AC-coupled stages, release sequence |
 | `strongarm` | StrongARM comparator with its SR latch |
 | `sense` | the sense path at the pads: rcavg, azpre and strongarm |
+
+The slice and its levels, each a subcircuit of its own file: the benches instantiate these (or a leaf block
+alone, or one as a load that drives nothing) and write no connection between blocks; `tests/test_wiring.py`
+checks every bench deck for it. A level adds no device and no wire load: each net between blocks carries the wire
+load of the block that drives it. Pins: the datasheet's Pins table.
+
+| level | what |
+|---|---|
+| `tx_slice` | the slice: `tx_serpath`, `tx_clkpath`, `tx_outpath` and `sense` on the pads (off in mission, sense_en low) |
+| `tx_serpath` | div5, ser5 x4 and tapalign: the word in, the 16 tap-slot streams and complements out |
+| `tx_clkpath` | the four clkpre: the bench phases in, the trimmed mux phases out |
+| `tx_outpath` | the four taps cross-wired onto the pads (main straight, side taps crossed) and term |
+| `tx_tap`, `tx_tap5` | one tap: cmlmux4, outsw and idac (main, 6 bits) or idac5 (side taps, 5 bits), size and unit as parameters; one file |
