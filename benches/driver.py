@@ -11,8 +11,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from txslice import measure, mismatch, spice, stimulus  # noqa: E402
-from txslice.slice import (BITS_OF, FRAME, IREF, SIZE, TAPS, UI, code_cap, code_sum, dac_cell,  # noqa: E402
-                           dac_code_nets, dac_unit)
+from txslice.slice import (BITS_OF, FRAME, IREF, SIZE, TAPS, UI, code_cap, code_sum,  # noqa: E402
+                           outpath_seed_names, slice_code_nets, stream_pins)
 
 T0 = 50e-12                  # first ph0 rising 50% crossing at the bench source
 CLOCK_EDGE = 15e-12          # bench phase edges (0-100%), through 50 ohm
@@ -23,10 +23,10 @@ PAD_C = 150e-15              # pad + ESD, each pad (bench load, unscaled)
 # against 0.5 ps at slow and slow_lowr: launch swing within 0.1 mV, de-emphasis within 0.01 dB, mux edge within
 # 0.05 ps, half the CPU (doc/design_notes.rst)
 MAX_STEP = 1e-12
-UNIT = {tap: dac_unit(tap) for tap in TAPS}
 SEEDS = (1, 2, 3, 4, 5)      # mismatch seeds: delvtrand per device instance, mismatch.SIGMA
 CURSOR = {"pre": 1, "main": 0, "post1": -1, "post2": -2}  # tap carries b[n + CURSOR]
 TRIM = 64                    # mission trim code of every phase: t6 high, others low
+PHASES = "ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3"
 
 # launch: side taps off. Max de-emphasis: main held at the launch code, both post-cursors at full scale
 # (post1 alone reaches only ~9.5 dB), pre off (it lowers transition and steady levels alike); 213, the logic's
@@ -66,13 +66,15 @@ def data_launch_time(slot, delay):
 
 
 def clock_sources(lines, vdd, t_stop):
-    """Bench phases through 50 ohm into clkpre x4: B sources, whose pwl(time) sets no breakpoints."""
+    """Bench phases through 50 ohm into the clock path (tx_clkpath, every phase's trim on nets trim0..6): B
+    sources, whose pwl(time) sets no breakpoints."""
     for k in range(4):
         start = T0 + k * UI - CLOCK_EDGE / 2
         pts = stimulus.clock_points(0.0, vdd, start, CLOCK_EDGE, FRAME, t_stop)
         lines.append(f"bclk{k} clksrc{k} 0 {stimulus.source_pwl(pts)}")
         lines.append(f"rclk{k} clksrc{k} ck{k} 50")
-        lines.append(f"xclk{k} ck{k} " + " ".join(f"trim{b}" for b in range(7)) + f" ph{k} phb{k} vdd vss clkpre")
+    lines.append("xclkpath ck0 ck1 ck2 ck3 " + " ".join(f"trim{b}" for k in range(4) for b in range(7))
+                 + f" {PHASES} vdd vss tx_clkpath")
     for b in range(7):
         lines.append(f"vtrim{b} trim{b} vss {{vdd}}" if (TRIM >> b) & 1 else f"vtrim{b} trim{b} vss 0")
 
@@ -81,7 +83,7 @@ def delay_deck(corner, vdd):
     """Short run for the predriver delay that times the data: the four clkpre into one size-8 cmlmux4,
     the lane's four muxes in parallel, with static data."""
     lines = ["* clkpre delay for the driver bench", spice.header(None if os.environ.get("SIGNOFF_HEADER") else corner),
-             spice.cells(["clkpre", "cmlmux4"]), "vsupply vdd 0 {vdd}", "vgnd vss 0 0"]
+             spice.cells(["tx_clkpath", "cmlmux4"]), "vsupply vdd 0 {vdd}", "vgnd vss 0 0"]
     t_stop = T0 + FRAME / 2 + 150e-12
     clock_sources(lines, vdd, t_stop)
     lines += ["vhi dhi 0 {vdd}",
@@ -93,30 +95,41 @@ def delay_deck(corner, vdd):
     return "\n".join(lines) + "\n"
 
 
-PHASES = "ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3"
 
-
-def tap_path(tap, sources, pads):
-    """One tap from its data to the pads: each slot's true and complement source (element lines driving
-    dsrc_<tap><k> and dbsrc_<tap><k>) through DATA_R, the mux, the output pair onto pads, the DAC on code pins
-    c_<tap><b> and its bench reference."""
+def tap_sources(tap, sources):
+    """One tap's data: each slot's true and complement source (element lines driving dsrc_<tap><k> and
+    dbsrc_<tap><k>) through DATA_R onto the output path's stream pins, d_<tap><k> and db_<tap><k>; and the
+    tap's bench reference."""
     lines = []
     for k, (true_source, comp_source) in enumerate(sources):
         lines += [true_source, f"rd_{tap}{k} dsrc_{tap}{k} d_{tap}{k} {DATA_R}",
                   comp_source, f"rdb_{tap}{k} dbsrc_{tap}{k} db_{tap}{k} {DATA_R}"]
-    d = " ".join(f"d_{tap}{k}" for k in range(4))
-    db = " ".join(f"db_{tap}{k}" for k in range(4))
-    cbits = dac_code_nets(f"c_{tap}", BITS_OF[tap])
-    return lines + [f"xmux_{tap} {d} {db} {PHASES} {tap}_mp {tap}_mn vdd vss cmlmux4 size={SIZE[tap]}",
-                    f"xsw_{tap} {tap}_mp {tap}_mn {tap}_tail {pads} vdd vss outsw size={SIZE[tap]}",
-                    f"iref_{tap} vdd iref_{tap} {IREF}",
-                    f"xdac_{tap} iref_{tap} {cbits} {tap}_tail vdd vss {dac_cell(tap)} unit={UNIT[tap]}"]
+    return lines + [f"iref_{tap} vdd iref_{tap} {IREF}"]
+
+
+# the output path's stream pins on the bench's data nets
+STREAM_NETS = {f"{tap}_s{k}": f"d_{tap}{k}" for tap in TAPS for k in range(4)}
+STREAM_NETS.update({f"{tap}_s{k}b": f"db_{tap}{k}" for tap in TAPS for k in range(4)})
+# the main pair's drain currents, for its OFF-side share: each side is 8 x size unit devices (outsw); ids is one
+# unit device's channel current
+MAIN_PAIR = {"p": "@n.xout.xmain.xsw.nsw_n[ids]", "n": "@n.xout.xmain.xsw.nsw_p[ids]"}
+MAIN_PAIR_UNITS = 8 * SIZE["main"]
+MUX_OUT = {tap: {s: f"v(xout.x{tap}.m{s})" for s in "pn"} for tap in TAPS}    # each tap's mux outputs
+# the devices draw their mismatch offsets by their names in the flat deck (xmux_main, xsw_post1, ...)
+SEED_NAMES = outpath_seed_names("xout")
+
+
+def outpath_line():
+    """The output path (tx_outpath) from the bench data nets and phases onto the pads, codes on c_<tap><b>."""
+    irefs = " ".join(f"iref_{tap}" for tap in TAPS)
+    return (f"xout {' '.join(STREAM_NETS[s] for s in stream_pins())} {PHASES} {slice_code_nets()} {irefs} "
+            "padp padn vdd vss tx_outpath")
 
 
 def build_deck(corner, vdd, t_stop, delay, wrfile_launch, wrfile_deemph):
     bits = bits_all()
     lines = ["* driver bench", spice.header(None if os.environ.get("SIGNOFF_HEADER") else corner),
-             spice.cells(["clkpre", "cmlmux4", "outsw", "idac", "term"]),
+             spice.cells(["tx_clkpath", "tx_outpath"]),
              "vsupply vdd 0 {vdd}",
              "vgnd vss 0 0               ; slice ground return: power is vdd times this current",
              "vfar vfar 0 {vdd}          ; far-end termination supply"]
@@ -130,27 +143,21 @@ def build_deck(corner, vdd, t_stop, delay, wrfile_launch, wrfile_deemph):
             pts_b = stimulus.pwl_points(vdd - levels, data_launch_time(k, delay), FRAME, DATA_EDGE)
             sources.append((f"bd_{tap}{k} dsrc_{tap}{k} 0 {stimulus.source_pwl(pts)}",
                             f"bdb_{tap}{k} dbsrc_{tap}{k} 0 {stimulus.source_pwl(pts_b)}"))
-        if tap == "main":
-            # 0 V ammeters on the main pair's drains, for its OFF-side share
-            lines.append("vamp_p padp main_dp 0")
-            lines.append("vamp_n padn main_dn 0")
-            pads = "main_dp main_dn"
-        else:
-            pads = "padn padp"    # side taps cross-wired: negative weight
-        lines += tap_path(tap, sources, pads)
+        lines += tap_sources(tap, sources)
         for b in range(BITS_OF[tap]):
             lines.append(f"vc_{tap}{b} c_{tap}{b} vss 0")
             lines.append(f"vcb_{tap}{b} c_{tap}b{b} vss {vdd}")
-    lines += ["xterm padp padn vdd vss term",
+    lines += [outpath_line(),
               f"cpad_p padp 0 {PAD_C:.4g}",
               f"cpad_n padn 0 {PAD_C:.4g}",
               "rfar_p padp vfar 50        ; far-end receiver termination",
               "rfar_n padn vfar 50"]
-    vectors = (["v(padp)", "v(padn)"] + [f"v({tap}_m{s})" for tap in TAPS for s in "pn"]
+    vectors = (["v(padp)", "v(padn)"] + [MUX_OUT[tap][s] for tap in TAPS for s in "pn"]
                + [f"v(ph{k})" for k in range(4)] + [f"v(phb{k})" for k in range(4)]
-               + ["i(vamp_p)", "i(vamp_n)", "i(vgnd)"])
+               + [MAIN_PAIR["p"], MAIN_PAIR["n"], "i(vgnd)"])
     lines.append(".options klu          ; KLU: ~15% less CPU than Sparse on this deck, same figures to 4 digits (slow)")
     lines.append(".control")
+    lines.append(f"save all {MAIN_PAIR['p']} {MAIN_PAIR['n']}")     # a device's current is kept only when named
     for codes, wrfile in ((LAUNCH_CODES, wrfile_launch), (DEEMPH_CODES, wrfile_deemph)):
         for tap in TAPS:
             for b in range(BITS_OF[tap]):
@@ -180,7 +187,7 @@ def dc_deck(corner, vdd, tag, states=None, nodeset=None, dump=None):
     levels). nodeset: {node: volts} as the operating point's starting guess; dump: a file prefix, every node's
     voltage after each state's operating point into <dump><state>.txt (read_nodes)."""
     lines = ["* driver pad levels at DC", spice.header(None if os.environ.get("SIGNOFF_HEADER") else corner),
-             spice.cells(["cmlmux4", "outsw", "idac", "term"]),
+             spice.cells(["tx_outpath"]),
              "vsupply vdd 0 {vdd}", "vgnd vss 0 0", "vfar vfar 0 {vdd}", "vstate state 0 0"]
     for k in range(4):
         # static phases, window 0 open; clkpre carries no DC current and its floating trim plates stall a DC solve
@@ -197,11 +204,11 @@ def dc_deck(corner, vdd, tag, states=None, nodeset=None, dump=None):
         bit = [vdd * dc_state_bit(i, tap) for i in range(len(DC_STATES))]
         sources = [(f"bd_{tap}{k} dsrc_{tap}{k} 0 v={level(bit)}",
                     f"bdb_{tap}{k} dbsrc_{tap}{k} 0 v={level([vdd - x for x in bit])}") for k in range(4)]
-        lines += tap_path(tap, sources, "padp padn" if tap == "main" else "padn padp")
+        lines += tap_sources(tap, sources)
         for b in range(BITS_OF[tap]):
             lines.append(f"bc_{tap}{b} c_{tap}{b} vss v={level([vdd * (c[tap] >> b & 1) for c, _, _ in DC_STATES])}")
             lines.append(f"bcb_{tap}{b} c_{tap}b{b} vss v={level([vdd * (1 - (c[tap] >> b & 1)) for c, _, _ in DC_STATES])}")
-    lines += ["xterm padp padn vdd vss term",
+    lines += [outpath_line(),
               "rfar_p padp vfar 50", "rfar_n padn vfar 50",
               # KLU: Sparse needs gmin stepping at every state; rshunt: 1 Gohm from every node to ground gives the
               # muxes' floating off-stack nodes a DC path (the fast corner's op failed without it; pad levels
@@ -413,7 +420,7 @@ def analyse(t, w, vdd):
     out = {"pad": pad, "gaps": gaps, "bits": bits, "measured": measured}
     mux_swing, mux_edge = [], []
     for tap in TAPS:
-        vm = w[f"v({tap}_mp)"] - w[f"v({tap}_mn)"]
+        vm = w[MUX_OUT[tap]["p"]] - w[MUX_OUT[tap]["n"]]
         tb = tap_bits(bits, tap)
         levels = sample_known(t, vm, centre_gate + latency(t, vm, start))
         check_polarity(levels, tb, measured, f"{tap} mux")
@@ -425,7 +432,7 @@ def analyse(t, w, vdd):
             mux_edge.append(np.max(measure.edge_time(t[window], vm[window], -amp, amp, edge)))
     out["mux_swing"] = min(mux_swing)
     out["mux_edge"] = max(mux_edge)
-    i_p, i_n = w["i(vamp_p)"], w["i(vamp_n)"]
+    i_p, i_n = MAIN_PAIR_UNITS * w[MAIN_PAIR["p"]], MAIN_PAIR_UNITS * w[MAIN_PAIR["n"]]
     cur_p = measure.sample(t, i_p, pad_centres[measured])
     cur_n = measure.sample(t, i_n, pad_centres[measured])
     if np.any(cur_p + cur_n <= 0):
@@ -516,7 +523,7 @@ def main():
             for k in range(len(DC_STATES)):
                 guess = seed_guess(k, nominal_nodes, solved)
                 deck = dc_deck(args.corner, vdd, f"dcseed{seed}", [k], guess, dump=f"seed{seed}_nodes")
-                text, _ = mismatch.apply(deck, seed)
+                text, _ = mismatch.apply(deck, seed, seed_names=SEED_NAMES)
                 logs.append(spice.run(text, workdir, f"dc_seed{seed}_{k}"))
                 solved[k] = spice.read_nodes(workdir / f"seed{seed}_nodes{k}.txt")
             dc_seeds[seed] = dc_figures(read_dc_levels("\n".join(logs), f"dcseed{seed}"))

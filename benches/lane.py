@@ -17,8 +17,7 @@ import trim as trim_bench  # noqa: E402
 from model import cdr  # noqa: E402
 from model import corner as corner_model  # noqa: E402
 from txslice import aggressor, measure, spice, stimulus  # noqa: E402
-from txslice.slice import (BIT_RATE, BITS_OF, IREF, LSB, SIZE, TAPS, TRIM_BITS, UI,  # noqa: E402
-                           WORD, dac_cell, dac_code_ties, dac_unit)
+from txslice.slice import BIT_RATE, IREF, LSB, TAPS, UI, WORD, slice_code_ties, trim_ties  # noqa: E402
 
 # Every bench edge (phases, words, aggressors) is 20 ps (0-100%) and centred on a multiple of 50 ps. The sources
 # are B sources with pwl(time): a V source's PWL or pulse corner is a breakpoint, which restarts the step small.
@@ -48,42 +47,20 @@ LINK_DELAY_FLOOR = 5.5e-9
 SLICE_MAX_STEP = 2.4e-12
 
 AGGRESSOR_START = START + 2 * UI   # the aggressors' bit 0 boundary at their near ends
-SLICE_CELLS = ["dff", "clkbuf", "div5", "ser5", "tapalign", "clkpre", "cmlmux4", "outsw", "idac", "term"]
-
-
-def tie(bit):
-    return "vdd" if bit else "vss"
+SLICE_CELLS = ["tx_slice", "clkbuf"]
 
 
 def slice_netlist(codes, trim):
-    """The transmitter slice: div5, ser5 x4, tapalign, clkpre x4, cmlmux4 x4, outsw x4, idac x4, term."""
-    lines = ["* transmitter slice",
-             "xdiv5 ck0 clk_word load vdd vss div5",
-             "xlogic_clk clk_word clk_word_b vdd vss clkbuf nf=2   ; stands in for the logic's clock input"]
-    for k in range(4):
-        word_bits = " ".join(f"w{k + 4 * m}" for m in range(5))
-        lines.append(f"xser{k} {word_bits} load ck0 s{k} vdd vss ser5")
-    outs = []
-    for tap in TAPS:
-        outs += [f"{tap}_s{k}" for k in range(4)] + [f"{tap}_s{k}b" for k in range(4)]
-    lines.append("xalign s0 s1 s2 s3 ck0 ck1 ck2 ck3 " + " ".join(outs) + " vdd vss tapalign")
-    for k in range(4):
-        tbits = " ".join(tie((trim[k] >> b) & 1) for b in range(TRIM_BITS))
-        lines.append(f"xclk{k} ck{k} {tbits} ph{k} phb{k} vdd vss clkpre")
-    phases = "ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3"
-    for tap in TAPS:
-        d = " ".join(f"{tap}_s{k}" for k in range(4))
-        db = " ".join(f"{tap}_s{k}b" for k in range(4))
-        size = SIZE[tap]
-        lines.append(f"xmux_{tap} {d} {db} {phases} {tap}_mp {tap}_mn vdd vss cmlmux4 size={size}")
-        # side taps cross-wired onto the pads: negative weight
-        pads = "padp padn" if tap == "main" else "padn padp"
-        lines.append(f"xsw_{tap} {tap}_mp {tap}_mn {tap}_tail {pads} vdd vss outsw size={size}")
-        cbits = dac_code_ties(codes[tap], BITS_OF[tap])   # raises for a code that does not fit
-        unit = dac_unit(tap)
-        lines.append(f"xdac_{tap} iref_{tap} {cbits} {tap}_tail vdd vss {dac_cell(tap)} unit={unit}")
-    lines.append("xterm padp padn vdd vss term")
-    return "\n".join(lines) + "\n"
+    """The transmitter slice (circuits/tx_slice.sp) at static tap and trim codes, its sense path off as in mission
+    (sense_en, sense_az, sense_swap and cmp_clk low), and a clock buffer on clk_word for the logic's clock input."""
+    words = " ".join(f"w{j}" for j in range(20))
+    phases = "ck0 ck1 ck2 ck3"
+    codes_text = slice_code_ties(codes)       # raises for a code that does not fit
+    irefs = " ".join(f"iref_{tap}" for tap in TAPS)
+    return ("* transmitter slice\n"
+            f"xslice {words} clk_word {phases} {trim_ties(trim)} {codes_text} {irefs} padp padn "
+            "vss vss vss vss cmp_out vdd vss tx_slice\n"
+            "xlogic_clk clk_word clk_word_b vdd vss clkbuf nf=2   ; stands in for the logic's clock input\n")
 
 
 def bench_netlist(words, agg_bits, codes, trim, t_stop, agg_transfer):

@@ -47,7 +47,7 @@ SENS_STEP = 3e-12             # fast: 0.6828 mV/ps against 0.6814 at 2 ps; at 4 
 IDEAL_SLOPE = V_PPD / (2 * FRAME)   # V per s of D: 0.75 mV/ps at 300 mVppd
 STEP_V = 0.01                 # the averager's step response, rcavg alone from an ideal source
 STEP_STOP = 30e-9
-OUTPUT_CELLS = ["clkpre", "cmlmux4", "outsw", "idac", "term"]
+OUTPUT_CELLS = ["tx_clkpath", "cmlmux4", "tx_tap", "term"]   # trim.bench_lines' cells with data
 # trim-like offset run (--trim-seeds): the logic's reset values (rtl/tx_regs.sv az_words, settle_words) and its
 # comparator clock (rtl/trim_loop.sv: cmp_clk high 2 words of a 6-word decision, the answer read 4 words after
 # it falls); the pads carry pattern 0110 with 15 ps edges throughout, the ramp rides on it

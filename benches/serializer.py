@@ -16,7 +16,7 @@ CLOCK_EDGE = 15e-12          # bench phase edges, 0-100%, through 50 ohm
 DATA_EDGE = 20e-12           # word-source edges, 0-100%, through 100 ohm
 ARRIVAL = {"late": 400e-12, "early": 50e-12}    # logic output delay after clk_word rises, both ends
 MAX_STEP = 1e-12
-CELLS = ["clkbuf", "dff", "div5", "ser5", "tapalign", "clkpre"]
+CELLS = ["tx_serpath", "tx_clkpath"]
 TAP_OFFSET = {"pre": 1, "main": 0, "post1": -1, "post2": -2}        # bit b[n + offset]
 MUX_GATE_FINS = {"pre": 62, "main": 250, "post1": 125, "post2": 62}  # 2.5, 10, 5, 2.5 fF of mux data gate
 N_WORDS = 4                  # word 0 loads on ph0 edge 2, then words 1..3 with late/early/late arrival
@@ -163,7 +163,20 @@ def outputs():
     return [f"{tap}_s{k}{b}" for tap in TAPS for b in ("", "b") for k in range(4)]
 
 
-def probes():
+# the serializer path is one tx_serpath, xser: its div5 xdiv5, ser5 xser0..3, tapalign xalign, and its load strobe
+# and slot streams are nets inside it. The bench names them as it did when it wrote the blocks itself.
+INSIDE = {"xdiv": "xser.xdiv5", "load": "xser.load", "xalign": "xser.xalign"}
+INSIDE.update({f"xser{k}": f"xser.xser{k}" for k in range(4)})
+INSIDE.update({f"s{k}": f"xser.s{k}" for k in range(4)})
+
+
+def inside(net):
+    """The ngspice name of a bench net name: xdiv.d0 is xser.xdiv5.d0, s2 is xser.s2; the pins keep theirs."""
+    head, dot, rest = net.partition(".")
+    return INSIDE[head] + dot + rest if head in INSIDE else net
+
+
+def probe_nets():
     nets = ["ph0", "ph1", "ph2", "ph3", "clk_word", "load", "s0", "s1", "s2", "s3"]
     nets += ["xdiv.ck"] + list(DIV5_D)
     for k in range(4):
@@ -173,23 +186,25 @@ def probes():
     nets += [f"xalign.a{j}" for j in range(4)] + [f"xalign.b{j}" for j in (2, 3)]
     nets += [f"mph{j}" for j in range(4)] + [f"mphb{j}" for j in range(4)]
     nets += outputs()
-    return [f"v({n})" for n in nets] + ["i(vsupply)"]
+    return nets + ["i(vsupply)"]
+
+
+def probes():
+    return [f"v({inside(n)})" for n in probe_nets()[:-1]] + ["i(vsupply)"]
 
 
 def serializer_deck(words, change_times, vdd, t_stop):
     lines = ["* serializer: div5, ser5 x4, tapalign", spice.header(), spice.cells(CELLS),
              "vsupply vdd 0 {vdd}", "vbench vdd_bench 0 {vdd}", "vgnd vss 0 0", clocks(),
              word_sources(words, change_times, vdd),
-             "xdiv ph0 clk_word load vdd vss div5"]
-    for k in range(4):
-        # stream k takes word bits k, k+4, ..., k+16 (w[0] goes first)
-        lines.append(f"xser{k} " + " ".join(f"w{k + 4 * m}" for m in range(5)) + f" load ph0 s{k} vdd vss ser5")
-    lines.append("xalign s0 s1 s2 s3 ph0 ph1 ph2 ph3 " + " ".join(outputs()) + " vdd vss tapalign")
+             "xser " + " ".join(f"w{j}" for j in range(20)) + " clk_word ph0 ph1 ph2 ph3 " + " ".join(outputs())
+             + " vdd vss tx_serpath"]
     lines.append(inv("logic_ck", "clk_word", "logic_ckb", 2, "vdd_bench").rstrip())
-    # the muxes' clocks: clkpre at mid trim on the same phases, its own supply, stand-in mux clock gates
-    trim = " ".join("vdd_bench" if CLKPRE_CODE >> b & 1 else "vss" for b in range(7))
+    # the muxes' clocks: the clock path at mid trim on the same phases, its own supply, stand-in mux clock gates
+    trim = " ".join("vdd_bench" if CLKPRE_CODE >> b & 1 else "vss" for k in range(4) for b in range(7))
+    lines.append(f"xclkpath ph0 ph1 ph2 ph3 {trim} " + " ".join(f"mph{k}" for k in range(4)) + " "
+                 + " ".join(f"mphb{k}" for k in range(4)) + " vdd_bench vss tx_clkpath")
     for k in range(4):
-        lines.append(f"xclkpre{k} ph{k} {trim} mph{k} mphb{k} vdd_bench vss clkpre")
         lines.append(gate_load(f"ld_mph{k}", f"mph{k}", CLKPRE_LOAD_FINS).rstrip())
         lines.append(gate_load(f"ld_mphb{k}", f"mphb{k}", CLKPRE_LOAD_FINS).rstrip())
     for tap in TAPS:
@@ -202,8 +217,8 @@ def serializer_deck(words, change_times, vdd, t_stop):
     flops = [f"xser{k}.xf{i}" for k in range(4) for i in range(5)]
     flops += [f"xalign.x{name}" for name, _, _ in TAPALIGN_CAPTURES]
     pairs = [f"xalign.x{tap}_{k}" for tap in TAPS for k in range(4)]
-    lines.append(f".ic {ring_ic('xdiv', DIV5_START['run'], vdd)} " + " ".join(f"v({f}.s)={vdd}" for f in flops)
-                 + " " + " ".join(f"v({f}.sb)=0" for f in pairs))
+    lines.append(f".ic {ring_ic(inside('xdiv'), DIV5_START['run'], vdd)} "
+                 + " ".join(f"v({inside(f)}.s)={vdd}" for f in flops) + " " + " ".join(f"v({inside(f)}.sb)=0" for f in pairs))
     # KLU: same waveforms as the default solver on this deck, a third less CPU
     lines += [".options klu", ".control", f"tran 0.5p {t_stop:.4e} 0 {MAX_STEP:.1e}",
               spice.wrdata_lines("serializer.txt", probes()).rstrip(), "echo DONE", ".endc", ".end"]
@@ -368,7 +383,7 @@ def main():
     t_stop = START + (FIRST_LOAD_EDGE + 5 * N_WORDS + 2) * FRAME + 3 * FRAME / 4
     load_edges = run_load_edges(t_stop)
     spice.run(serializer_deck(words, change_times, vdd, t_stop), workdir, "serializer")
-    names = [p[2:-1] if p.startswith("v(") else p for p in probes()]
+    names = probe_nets()          # the bench's names, the columns in probes()' order
     t, v = spice.read_wrdata(workdir / "serializer.txt", names)
 
     # clk_word in the full run must match the div5 run the word timing came from

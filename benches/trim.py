@@ -17,7 +17,8 @@ from logicbench import runner  # noqa: E402
 from logicbench.trim_runs import read_outcomes, run_logic  # noqa: E402,F401
 from model import corner as corner_model, sense  # noqa: E402
 from txslice import measure, mismatch, spice, stimulus  # noqa: E402
-from txslice.slice import FRAME, IREF, SIZE, TRIM_BITS, TRIM_CENTRE, UI, dac_code_ties, dac_unit  # noqa: E402
+from txslice.slice import (FRAME, IREF, SIZE, TRIM_BITS, TRIM_CENTRE, UI, clkpath_seed_names,  # noqa: E402
+                           dac_code_ties, dac_unit, tap_seed_names)
 
 T0 = 60e-12                  # ph0's first rising 50% point at its bench source
 CLOCK_EDGE = 15e-12          # bench phase edges (0-100%), through 50 ohm
@@ -50,6 +51,9 @@ CHECK_NOMINAL = ("idac",)
 # mismatch), and their 4 x size unit devices a side were 64 of the sweep deck's 204 instances (92 against 128
 # CPU-s); the load's stack devices, whose gates load ph and phb, keep their offsets
 LOAD_NOMINAL = ("xload.nlim_p", "xload.nlim_n")
+# each device draws its mismatch offset by its name in the flat decks (xclk0, and the main tap's xmux, xsw, xdac)
+SWEEP_SEED_NAMES = clkpath_seed_names("xclkpath")
+PAD_SEED_NAMES = {**SWEEP_SEED_NAMES, **tap_seed_names("xmain")}
 
 
 def corner_vdd(corner):
@@ -88,8 +92,9 @@ def bench_lines(corner, vdd, offsets, t_stop, trim_sources, data_sources=None):
     trim_sources[k][b] and data_sources[k] (true, complement) are B-source texts, each behind BENCH_R. With
     data_sources the main-tap mux carries that data into outsw, its idac, term and the pads, and a size-4 mux
     with static data is the side taps' gate load; without, one size-8 mux with static data is the lane's whole
-    load, as the clkpre bench has it (the characterisation run)."""
-    cells = ["clkpre", "cmlmux4"] + (["outsw", "idac", "term"] if data_sources else [])
+    load, as the clkpre bench has it (the characterisation run). The clock path is tx_clkpath, the main tap
+    tx_tap; the load muxes stand for the gates of the taps the bench leaves out."""
+    cells = ["tx_clkpath", "cmlmux4"] + (["tx_tap", "term"] if data_sources else [])
     lines = ["* phase-trim bench", spice.header(None if os.environ.get("SIGNOFF_HEADER") else corner),
              spice.cells(cells), "vsupply vdd 0 {vdd}", "vgnd vss 0 0"]
     for k in range(4):
@@ -100,9 +105,9 @@ def bench_lines(corner, vdd, offsets, t_stop, trim_sources, data_sources=None):
         lines += [f"bclk{k} clksrc{k} 0 {stimulus.source_pwl(pts)}", f"rclk{k} clksrc{k} ck{k} 50"]
         for b in range(TRIM_BITS):
             lines += [f"btr{k}_{b} trs{k}_{b} 0 {trim_sources[k][b]}", f"rtr{k}_{b} trs{k}_{b} tr{k}_{b} {BENCH_R}"]
-        pins = " ".join(f"tr{k}_{b}" for b in range(TRIM_BITS))
-        lines.append(f"xclk{k} ck{k} {pins} ph{k} phb{k} vdd vss clkpre")
     phases = "ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3"
+    trims = " ".join(f"tr{k}_{b}" for k in range(4) for b in range(TRIM_BITS))
+    lines.append(f"xclkpath ck0 ck1 ck2 ck3 {trims} {phases} vdd vss tx_clkpath")
     # load muxes: static data 1, 0, 1, 0, so each side's stacks conduct in two windows
     lines.append("vhi dhi 0 {vdd}")
     if not data_sources:
@@ -112,11 +117,10 @@ def bench_lines(corner, vdd, offsets, t_stop, trim_sources, data_sources=None):
         lines += [f"bd{k} ds{k} 0 {true}", f"rd{k} ds{k} d{k} {BENCH_R}",
                   f"bdb{k} dbs{k} 0 {comp}", f"rdb{k} dbs{k} db{k} {BENCH_R}"]
     return lines + [
-        f"xmux d0 d1 d2 d3 db0 db1 db2 db3 {phases} mp mn vdd vss cmlmux4 size={SIZE['main']}",
+        f"xmain d0 d1 d2 d3 db0 db1 db2 db3 {phases} {dac_code_ties(MAIN_CODE, 6, 'vdd', 'vss')} iref padp padn "
+        f"vdd vss tx_tap size={SIZE['main']} unit={dac_unit('main')}",
         f"xload dhi vss dhi vss vss dhi vss dhi {phases} lp ln vdd vss cmlmux4 size={LOAD_SIZE}",
-        f"xsw mp mn tail padp padn vdd vss outsw size={SIZE['main']}",
         f"iref vdd iref {IREF}",
-        f"xdac iref {dac_code_ties(MAIN_CODE, 6, 'vdd', 'vss')} tail vdd vss idac unit={dac_unit('main')}",
         "xterm padp padn vdd vss term",
         f"cpad_p padp 0 {PAD_C:.4g}", f"cpad_n padn 0 {PAD_C:.4g}",
         "vfar vfar 0 {vdd}          ; far-end receiver termination", "rfar_p padp vfar 50", "rfar_n padn vfar 50"]
@@ -455,10 +459,10 @@ def least_spacing_error(spacing_errors_by_run):
     return min(largest)
 
 
-def simulate(deck, seed, workdir, name, waves, nominal=()):
+def simulate(deck, seed, workdir, name, waves, nominal=(), seed_names=PAD_SEED_NAMES):
     """The deck under the seed's mismatch (but for the cells in nominal and the load mux's clamps), run in its
     own folder; returns its waveforms."""
-    text, _ = mismatch.apply(deck, seed, nominal=nominal, nominal_devices=LOAD_NOMINAL)
+    text, _ = mismatch.apply(deck, seed, nominal=nominal, nominal_devices=LOAD_NOMINAL, seed_names=seed_names)
     spice.run(text, workdir, name)
     t, w = spice.read_wrdata(Path(workdir) / f"{name}.dat", waves)
     (Path(workdir) / f"{name}.dat").unlink()     # a few MB a run; nothing reads it again
@@ -468,7 +472,8 @@ def simulate(deck, seed, workdir, name, waves, nominal=()):
 def characterise(corner, vdd, seed, workdir):
     """One seed's delay tables (the sweep run), then its calibration patterns' pad averages at those delays
     (the pattern run): (tables, averages)."""
-    tables = sweep_tables(*simulate(sweep_deck(corner, vdd, "sweep.dat"), seed, workdir, "sweep", WAVES_SWEEP), vdd)
+    tables = sweep_tables(*simulate(sweep_deck(corner, vdd, "sweep.dat"), seed, workdir, "sweep", WAVES_SWEEP,
+                                    seed_names=SWEEP_SEED_NAMES), vdd)
     centre = tables[:, TRIM_CENTRE]
     t, w = simulate(pattern_deck(corner, vdd, centre, "pattern.dat"), seed, workdir, "pattern", WAVES_CHECK,
                     CHECK_NOMINAL)

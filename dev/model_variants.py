@@ -82,7 +82,7 @@ def tapalign_deck(delay, codes, t_stop):
     does in the lane; tapalign's clock pins on the bench phases, as in the lane."""
     vdd = spice.corner_value("vdd")
     bits = stream_bits()
-    lines = [spice.cells(["dff", "clkbuf", "tapalign", "clkpre", "cmlmux4", "outsw", "idac", "term"]),
+    lines = [spice.cells(["dff", "clkbuf", "tapalign", "tx_clkpath", "cmlmux4", "outsw", "idac", "term"]),
              "vsupply vdd 0 {vdd}", "vgnd vss 0 0", "vfar vfar 0 {vdd}"]
     lines += blocks.clock_lines(t_stop) + blocks.trim_lines(blocks.TRIM_CENTRE)
     for k in range(SLOTS):

@@ -22,7 +22,7 @@ def run_seed(corner, vdd, seed, workdir, cell):
         spice.run(deck, workdir, "sweep")
         t, w = spice.read_wrdata(Path(workdir) / "sweep.dat", trim.WAVES_SWEEP)
     else:
-        t, w = trim.simulate(deck, seed, workdir, "sweep", trim.WAVES_SWEEP)
+        t, w = trim.simulate(deck, seed, workdir, "sweep", trim.WAVES_SWEEP, seed_names=trim.SWEEP_SEED_NAMES)
     tables = trim.sweep_tables(t, w, vdd)
     # ph0's falling-edge 20-80% at code 64 (last read frame of 64): the output edge the muxes see
     return tables, t, w

@@ -8,7 +8,7 @@ import numpy as np
 
 from txslice import measure, spice, stimulus
 from txslice.slice import (BITS_OF, FRAME, IREF, SIZE, SLOTS, TAPS, TRIM_CENTRE, TRIM_BITS, UI, dac_cell,
-                           dac_code_nets, dac_code_ties, dac_unit)
+                           dac_code_nets, dac_unit, slice_code_ties, stream_pins)
 
 T0 = 50e-12                  # first ph0 rising 50% crossing at the bench source
 # the lane's bench edges: 20 ps against 15 moved the long eye at slow by +1.0 mV (dev/model_variants.py)
@@ -127,16 +127,29 @@ TRIM_DELAY_MAX = 150e-12
 
 
 def clock_lines(t_stop, trim_node_prefix="trim"):
-    """The four bench phases through 50 ohm into clkpre x4; B sources, whose pwl(time) sets no breakpoints."""
+    """The four bench phases through 50 ohm into the clock path (tx_clkpath, every phase's trim on the same
+    nets); B sources, whose pwl(time) sets no breakpoints."""
     lines = []
     for k in range(SLOTS):
         start = T0 + k * UI - CLOCK_EDGE / 2
         pts = stimulus.clock_points(0.0, _vdd(), start, CLOCK_EDGE, FRAME, t_stop)
         lines.append(f"bclk{k} clksrc{k} 0 {stimulus.source_pwl(pts)}")
         lines.append(f"rclk{k} clksrc{k} ck{k} 50")
-        lines.append(f"xclk{k} ck{k} " + " ".join(f"{trim_node_prefix}{b}" for b in range(TRIM_BITS))
-                     + f" ph{k} phb{k} vdd vss clkpre")
+    lines.append("xclkpath ck0 ck1 ck2 ck3 " + " ".join(f"{trim_node_prefix}{b}" for k in range(SLOTS)
+                                                       for b in range(TRIM_BITS)) + f" {PHASES} vdd vss tx_clkpath")
     return lines
+
+
+PHASES = "ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3"
+# the output path's stream pins on the block decks' data nets
+STREAM_NETS = {f"{tap}_s{k}{b}": f"d{b}_{tap}{k}" for tap in TAPS for k in range(SLOTS) for b in ("", "b")}
+
+
+def outpath_line(codes, streams=STREAM_NETS):
+    """The output path (tx_outpath) from the data nets and the phases onto the pads at static codes."""
+    irefs = " ".join(f"iref_{tap}" for tap in TAPS)
+    return (f"xout {' '.join(streams[s] for s in stream_pins())} {PHASES} {slice_code_ties(codes)} {irefs} "
+            "padp padn vdd vss tx_outpath")
 
 
 def trim_lines(code, prefix="trim"):
@@ -147,7 +160,7 @@ def trim_lines(code, prefix="trim"):
 def trim_deck():
     """Four clkpre at the mission code into a size-8 cmlmux4 (the four muxes in parallel, static data), and
     a clkpre on ck0 at each other code of TRIM_SWEEP into its own size-8 mux; second falling edge timed."""
-    lines = [spice.cells(["clkpre", "cmlmux4"]), "vsupply vdd 0 {vdd}", "vgnd vss 0 0", "vhi dhi 0 {vdd}"]
+    lines = [spice.cells(["tx_clkpath", "cmlmux4"]), "vsupply vdd 0 {vdd}", "vgnd vss 0 0", "vhi dhi 0 {vdd}"]
     t_stop = T0 + 1.5 * FRAME + TRIM_DELAY_MAX + 50e-12
     lines += clock_lines(t_stop) + trim_lines(TRIM_CENTRE)
     lines.append("xload dhi vss dhi vss vss dhi vss dhi ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 lp ln vdd vss "
@@ -210,10 +223,9 @@ def output_stage_lines(tap_ui_bits, delay, codes, t_stop):
     """clkpre x4 (trim 64), cmlmux4 x4, outsw x4, idac x4, term, pads and the channel stand-in; tap_ui_bits
     {tap: bits of each UI the tap's mux carries} as PWL sources through 100 ohm, timed by `delay`."""
     vdd = _vdd()
-    lines = [spice.cells(["clkpre", "cmlmux4", "outsw", "idac", "term"]), "vsupply vdd 0 {vdd}",
+    lines = [spice.cells(["tx_clkpath", "tx_outpath"]), "vsupply vdd 0 {vdd}",
              "vgnd vss 0 0", "vfar vfar 0 {vdd}           ; far-end supply of the channel stand-in"]
     lines += clock_lines(t_stop) + trim_lines(TRIM_CENTRE)
-    phases = "ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3"
     for tap in TAPS:
         bits = np.asarray(tap_ui_bits[tap], dtype=int)
         for k in range(SLOTS):
@@ -225,16 +237,8 @@ def output_stage_lines(tap_ui_bits, delay, codes, t_stop):
                       f"rd_{tap}{k} dsrc_{tap}{k} d_{tap}{k} {DATA_R}",
                       f"bdb_{tap}{k} dbsrc_{tap}{k} 0 {stimulus.source_pwl(pts_b)}",
                       f"rdb_{tap}{k} dbsrc_{tap}{k} db_{tap}{k} {DATA_R}"]
-        d = " ".join(f"d_{tap}{k}" for k in range(SLOTS))
-        db = " ".join(f"db_{tap}{k}" for k in range(SLOTS))
-        lines.append(f"xmux_{tap} {d} {db} {phases} {tap}_mp {tap}_mn vdd vss cmlmux4 size={SIZE[tap]}")
-        pads = "padp padn" if SIGN[tap] > 0 else "padn padp"
-        lines.append(f"xsw_{tap} {tap}_mp {tap}_mn {tap}_tail {pads} vdd vss outsw size={SIZE[tap]}")
         lines.append(f"iref_{tap} vdd iref_{tap} {IREF}")
-        code = codes[tap]
-        cbits = dac_code_ties(code, BITS_OF[tap])
-        lines.append(f"xdac_{tap} iref_{tap} {cbits} {tap}_tail vdd vss {dac_cell(tap)} unit={dac_unit(tap)}")
-    lines += ["xterm padp padn vdd vss term", f"cpad_p padp 0 {PAD_C:.4g}", f"cpad_n padn 0 {PAD_C:.4g}",
+    lines += [outpath_line(codes), f"cpad_p padp 0 {PAD_C:.4g}", f"cpad_n padn 0 {PAD_C:.4g}",
               f"rline_p padp vfar {LINE_R}", f"rline_n padn vfar {LINE_R}"]
     return lines
 
@@ -306,30 +310,25 @@ def compression_deck():
     """Output stage at DC, slot 0 open (ck0, ck1 high, ck2, ck3 low): each tap's data from a static level,
     codes PULSE_CODES; every reference current scaled together 0..COMPRESSION_SCALE by a bench control source."""
     vdd = _vdd()
-    lines = [spice.cells(["clkpre", "cmlmux4", "outsw", "idac", "term"]), "vsupply vdd 0 {vdd}",
+    lines = [spice.cells(["tx_clkpath", "tx_outpath"]), "vsupply vdd 0 {vdd}",
              "vgnd vss 0 0", "vfar vfar 0 {vdd}", "vscale scale 0 1"]
     for k, level in enumerate((1, 1, 0, 0)):
         lines.append(f"vclk{k} clksrc{k} 0 {vdd if level else 0}")
         lines.append(f"rclk{k} clksrc{k} ck{k} 50")
-        lines.append(f"xclk{k} ck{k} " + " ".join(f"trim{b}" for b in range(TRIM_BITS))
-                     + f" ph{k} phb{k} vdd vss clkpre")
+    lines.append("xclkpath ck0 ck1 ck2 ck3 " + " ".join(f"trim{b}" for k in range(SLOTS) for b in range(TRIM_BITS))
+                 + f" {PHASES} vdd vss tx_clkpath")
     lines += trim_lines(TRIM_CENTRE)
-    phases = "ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3"
     for tap in TAPS:
         lines += [f"vd_{tap} dsrc_{tap} 0 0", f"rd_{tap} dsrc_{tap} d_{tap} {DATA_R}",
                   f"vdb_{tap} dbsrc_{tap} 0 {vdd}", f"rdb_{tap} dbsrc_{tap} db_{tap} {DATA_R}"]
-        d = " ".join([f"d_{tap}"] * SLOTS)
-        db = " ".join([f"db_{tap}"] * SLOTS)
-        lines.append(f"xmux_{tap} {d} {db} {phases} {tap}_mp {tap}_mn vdd vss cmlmux4 size={SIZE[tap]}")
-        pads = "padp padn" if SIGN[tap] > 0 else "padn padp"
-        lines.append(f"vam_{tap} {tap}_tail {tap}_dtail 0")
-        lines.append(f"xsw_{tap} {tap}_mp {tap}_mn {tap}_tail {pads} vdd vss outsw size={SIZE[tap]}")
         lines.append(f"bref_{tap} vdd iref_{tap} i={IREF}*v(scale)   ; bench reference, scaled with vscale")
-        code = PULSE_CODES[tap]
-        cbits = dac_code_ties(code, BITS_OF[tap])
-        lines.append(f"xdac_{tap} iref_{tap} {cbits} {tap}_dtail vdd vss {dac_cell(tap)} unit={dac_unit(tap)}")
-    lines += ["xterm padp padn vdd vss term", f"rline_p padp vfar {LINE_R}", f"rline_n padn vfar {LINE_R}"]
-    control = []
+    # every slot of a tap on its one static level
+    lines.append(outpath_line(PULSE_CODES, {f"{tap}_s{k}{b}": f"d{b}_{tap}" for tap in TAPS for k in range(SLOTS)
+                                            for b in ("", "b")}))
+    lines += [f"rline_p padp vfar {LINE_R}", f"rline_n padn vfar {LINE_R}"]
+    # each tap's tail current: its pair's two sides, 8 x size unit devices each (outsw); ids is one unit's
+    pair = {tap: [f"@n.xout.x{tap}.xsw.nsw_{side}[ids]" for side in "pn"] for tap in TAPS}
+    control = ["save all " + " ".join(v for tap in TAPS for v in pair[tap])]
     step = COMPRESSION_SCALE / (COMPRESSION_POINTS - 1)
     for s, state in enumerate(COMPRESSION_STATES):
         for tap in TAPS:
@@ -339,7 +338,8 @@ def compression_deck():
         # nodes nearly floating) is reached by continuation; its operating point from scratch failed at tt
         # with rshunt and at slow without, the reference scaled by the model fault
         control.append(f"dc vscale {COMPRESSION_SCALE} 0 {-step:.6f}")
-        control.append(spice.wrdata_lines(f"dc_{s}.txt", ["v(padp)-v(padn)"] + [f"i(vam_{t})" for t in TAPS])
+        control += [f"let tail_{t} = {8 * SIZE[t]}*({pair[t][0]} + {pair[t][1]})" for t in TAPS]
+        control.append(spice.wrdata_lines(f"dc_{s}.txt", ["v(padp)-v(padn)"] + [f"tail_{t}" for t in TAPS])
                        .rstrip())
     # rshunt: 1 Gohm from every node to ground (0.7 nA a node at most) where the DACs' nodes can float; with it
     # and the downward sweep the compression op converged at every corner, with and without the model fault
@@ -352,7 +352,7 @@ def read_compression(workdir):
     """[(state, scale, v_diff, {tap: tail current})] of each DC sweep; the scale is the sweep variable."""
     out = []
     for s, state in enumerate(COMPRESSION_STATES):
-        names = ["v(padp)-v(padn)"] + [f"i(vam_{t})" for t in TAPS]
+        names = ["v(padp)-v(padn)"] + [f"tail_{t}" for t in TAPS]
         scale, cols = spice.read_wrdata(Path(workdir) / f"dc_{s}.txt", names)
         if scale.size != COMPRESSION_POINTS:
             raise BlockError(f"DC sweep {s} has {scale.size} points, expected {COMPRESSION_POINTS}")
@@ -360,7 +360,7 @@ def read_compression(workdir):
         if np.any(np.diff(scale[order]) <= 0):
             raise BlockError(f"DC sweep {s} repeats a scale point")
         out.append((state, scale[order], cols["v(padp)-v(padn)"][order],
-                    {t: cols[f"i(vam_{t})"][order] for t in TAPS}))
+                    {t: cols[f"tail_{t}"][order] for t in TAPS}))
     return out
 
 
