@@ -58,8 +58,8 @@ def slice_netlist(codes, trim):
     codes_text = slice_code_ties(codes)       # raises for a code that does not fit
     irefs = " ".join(f"iref_{tap}" for tap in TAPS)
     return ("* transmitter slice\n"
-            f"xslice {words} clk_word {phases} {trim_ties(trim)} {codes_text} {irefs} padp padn "
-            "vss vss vss vss cmp_out vdd vss tx_slice\n"
+            f"xslice vdd vss {words} clk_word {phases} {trim_ties(trim)} {codes_text} {irefs} padp padn "
+            "vss vss vss vss cmp_out tx_slice\n"
             "xlogic_clk clk_word clk_word_b vdd vss clkbuf nf=2   ; stands in for the logic's clock input\n")
 
 

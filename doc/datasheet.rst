@@ -11,8 +11,10 @@ doubled instead (wire2x). Items not yet built or met stand in signoff/pending.
 Pins
 ----
 
-The slice is one subcircuit, ``tx_slice`` (``circuits/tx_slice.sp``), with these pins in this order; each bit of
-a bus is a pin of its own: ``w7``, ``trim2_3`` (bit 3 of trim_2), ``code_post1_4``, ``code_main_n5``.
+The slice is one subcircuit, ``tx_slice`` (``circuits/tx_slice.sp``), with these pins in this order but for the
+supplies, which come first (ngspice reads a node past an instance's 99th that names a parameter, vdd, as that
+parameter; the slice has 108); each bit of a bus is a pin of its own: ``w7``, ``trim2_3`` (bit 3 of trim_2),
+``code_post1_4``, ``code_main_n5``.
 
 .. list-table::
    :header-rows: 1

@@ -131,13 +131,15 @@ def test_slice_pins_are_the_datasheets():
     for name in ("w[19:0]", "clk_word", "ph0..ph3", "trim_3[6:0]", "code_pre_n[4:0]", "iref_post2", "padp, padn",
                  "sense_en", "cmp_clk", "cmp_out", "tx_slice", "tx_outpath", "tx_tap5"):
         assert name in table
+    assert pins[:2] == ["vdd", "vss"]          # first: past the 99th node ngspice reads vdd as the parameter
+    pins = pins[2:]
     assert pins[:25] == [f"w{j}" for j in range(20)] + ["clk_word"] + [f"ph{k}" for k in range(4)]
     assert pins[25:53] == [f"trim{k}_{b}" for k in range(4) for b in range(7)]
     codes = pins[53:95]
     assert codes[:5] == [f"code_pre{b}" for b in range(5)] and codes[21:26] == [f"code_pre_n{b}" for b in range(5)]
     assert len(codes) == 2 * sum(BITS_OF.values())
     assert pins[95:] == [f"iref_{t}" for t in TAPS] + ["padp", "padn", "sense_en", "sense_az", "sense_swap",
-                                                        "cmp_clk", "cmp_out", "vdd", "vss"]
+                                                        "cmp_clk", "cmp_out"]
     # the output path takes tapalign's outputs in tapalign's order
     assert subckts["tx_outpath"][0][:32] == subckts["tapalign"][0][8:40] == stream_pins()
 
@@ -239,3 +241,17 @@ def test_signoff_gives_each_bench_the_cells_its_decks_include(decks):
         used = {m for n in names for m in re.findall(r"/circuits/(\w+)\.sp", decks[n])}
         assert used and used <= listed[bench], (bench, used - listed[bench])
     assert all(cells[name] == f"circuits/{name}.sp" for name in netlist.LEVELS if name != "tx_tap5")
+
+
+def test_a_param_named_node_past_the_99th_fails():
+    pins = [f"a{i}" for i in range(99)] + ["vdd", "vss"]
+    cell = ".subckt wide " + " ".join(pins) + "\nrx vdd vss 1k\n.ends wide\n"
+    late = ".param vdd=0.7\n" + cell + "x1 " + " ".join(f"n{i}" for i in range(99)) + " vdd vss wide\n"
+    assert netlist.node_limit_faults(late) == ["top: x1 has vdd past node 99"]
+    early = ".param vdd=0.7\n" + cell.replace(" ".join(pins), " ".join(pins[-2:] + pins[:-2])) + \
+        "x1 vdd vss " + " ".join(f"n{i}" for i in range(99)) + " wide\n"
+    assert netlist.node_limit_faults(early) == []
+    # inside a subcircuit too
+    nested = (".param vdd=0.7\n" + cell + ".subckt top vdd vss\nx1 " + " ".join(f"n{i}" for i in range(99))
+              + " vdd vss wide\n.ends top\nxt vdd vss top\n")
+    assert netlist.node_limit_faults(nested) == ["top: x1 has vdd past node 99"]

@@ -177,6 +177,32 @@ def compare(text_a, text_b, renames_b=None, left_out_b=()):
     return out
 
 
+# ngspice (45) reads the nodes of an instance past its 99th as parameter text: one that names a .param (vdd) becomes
+# a node of its own, "{vdd}", unconnected, with no error (the lane's slice ran unpowered with vdd its 107th pin)
+NODE_LIMIT = 99
+
+
+def node_limit_faults(text):
+    """X lines (top level and in subcircuits) with a node past the NODE_LIMIT-th that names a parameter: [message]."""
+    top, subckts = read(text)
+    params = set()
+    for line in top:
+        if line.lower().startswith(".param"):
+            params |= {k.lower() for k in re.findall(r"(\w+)\s*=", line[len(".param"):])}
+    for _, defaults, _ in subckts.values():
+        params |= set(defaults)
+    faults = []
+    bodies = [("", top)] + [(name, body) for name, (_, _, body) in subckts.items()]
+    for where, lines in bodies:
+        for line in lines:
+            if line.split()[0][0] in "xX":
+                name, _, pins, _ = instance(line, subckts)
+                late = [n for n in list(pins.values())[NODE_LIMIT:] if n in params]
+                if late:
+                    faults.append(f"{where or 'top'}: {name} has {', '.join(late)} past node {NODE_LIMIT}")
+    return faults
+
+
 # ---- wiring: a bench instantiates the slice or its levels, and writes no connection a netlist holds
 
 # the slice and its documented levels (circuits/README.md)
@@ -236,8 +262,9 @@ def wiring_faults(text, cells):
             touches.setdefault(net.lower(), []).append(words[0].lower())
     if not blocks:
         raise NetlistError("the deck instantiates no block of circuits/")
+    limit = node_limit_faults(text)
     if len({cell for _, cell, _ in blocks}) == 1 and blocks[0][1] not in LEVELS:
-        return []
+        return limit
 
     def outputs(pins, cell):
         return {pins[p] for p in OUTPUTS[cell]} - SUPPLIES
@@ -264,4 +291,4 @@ def wiring_faults(text, cells):
             hit = sorted(set(driven.get(net, [])) - {name})
             if hit:
                 faults.append(f"{name} ({cell}) takes {pin} from {', '.join(hit)} on {net}")
-    return faults
+    return faults + limit
