@@ -236,3 +236,7 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - CI of the trim load-mux clamps, the one-corner fault rows and the link model's word cost (clean-clone run of c2c727b, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 51 min 28 s, CI time 3,088 s, 228.7 CPU-minutes (13,475 s user, 244 s sys); spec 50 of 52, the two misses pending (sense_sensitivity 0.663 / 0.674 mV/ps at slow_lowr / fast, eye_height_long_1e12 22.56 mV at slow_lowr), faults 4 of 4 caught in 281 s (eye_height_short_tt 94.9 mV, sense_offset_tt 3 mV, logic_failures 10, 42 pins off their edge); every figure as in the run of 4c7198c within the trim's 0.01 ps, and the trim rows at fast met (ui_error_trimmed 0.639 ps, range 10.53 ps). Bench CPU a corner (tt / slow / slow_lowr / fast): lane 813 / 729 / 739 / 833, trim 770 / 762 / 735 / 806, driver 211 / 200 / 202 / 320, model 226 / 230 / 224 / 245, sense 129 / 126 / 126 / 125, wire2x 453 / 141 at slow / slow_lowr, flow 2,842 CPU-s in 27.6 min; the same code but for the three cuts read 25-45% more a bench in the run of 4c7198c the day before, so most of the drop is the machine's; still past the 190 CPU-minutes: the trim bench ~19 and the flow ~22 CPU-minutes past their shares (signoff/pending ci_cpu_budget).
 - trim bench, the sweep's time step at each corner (seed 1, the sweep deck alone at 0.5, 1, 2 and 3 ps, scratch script over benches/trim.py's deck; every delay table against the finest run): at fast a 2 ps step misread adjacent steps by up to 0.072 ps and delays by 0.31 ps (largest step 0.257 against 0.192 ps, smallest 0.108 against 0.162) where 1 ps read within 0.003 ps of 0.5 ps; at tt and slow 2 ps read within 0.018 and 0.007 ps of 1 ps; 3 ps misread steps by 0.21 ps at fast, and a cubic crossing in place of the linear one moved none of these by more than 0.006 ps, so the error is the integration's, not the interpolation's; the check's UIs at fast read within 0.04 ps of a 0.5 ps run at 2 ps. Cause: the fast corner's trimmed edges are the sharpest, and the note on steps above judged 2 ps by frame-to-frame repeatability, not against a finer step; the rows' readings at fast were conservative for this seed (step_max high, step_min low). Fix: the sweep at 1 ps at fast (benches/trim.py SWEEP_STEP; 112 against 68 CPU-s a seed), 2 ps elsewhere and in every check.
 - CI of the trim sweep at 1 ps at fast (clean-clone run of 9c04e98, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 56 min 59 s, CI time 3,419 s, 250.3 CPU-minutes (14,751 s user, 269 s sys); spec 50 of 52 with the same two misses pending, faults 4 of 4 caught in 313 s; every figure as in the run of c2c727b but the trim bench's at fast: step_max 0.1987 ps (0.2734), step_min 0.1628 (0.0893), ui_error_trimmed 0.602 (0.640), range 10.54 (10.53), pulse-width distortion 0.436 (0.431), six trimmed codes moved by one. The trim bench at fast took 1,164 CPU-s (806); the other benches read 0-25% above their figures in the run of c2c727b an hour before on the same code (the model 285-307 against 224-245 CPU-s), the machine's variation.
+- slice netlist, ngspice's node limit: the lane on tx_slice (its 108 pins in the datasheet's order, vdd the 107th) failed at tt with 86 pad UIs against the bits sent; both pads sat at 0.445 V, the ground current read 10.1 mA against 25.6, every internal swing ~0.43 V; cause: ngspice 45 reads the nodes of an instance past its 99th as parameter text, so the node vdd, a .param name, became a node of its own, ``{vdd}``, left unconnected with no error or warning (a 101-pin test cell: the node at 100 braced, one at 102 connected as written); fix: tx_slice's supplies first (a 101-pin cell reads every node right when none past the 99th names a parameter), and the wiring test fails an instance with a parameter-named node past its 99th (txslice/netlist.py node_limit_faults).
+- driver bench, the main pair's OFF-side share with the output path as one level: the 0 V sources on the main pair's drains sat between tx_outpath's taps and its pads and had to go; the share read from the OFF device's channel current (ids of the unit devices, outsw's 8 x size a side) is 0.02878% at tt against 0.3353% through the sources; cause: at a UI centre the pads still move, and the drains' junction and wire capacitance carry ~18 uA of displacement current through the sources, ten times the OFF device's own conduction; the figure now reads the conduction, which is what its name says (driver bench at tt: every other figure the same to its printed digit, 93 against 89 CPU-s).
+- model bench, the compression deck's tail currents: its four 0 V sources between each tap's pair and its DAC sit inside tx_tap now; the tail current read as the pair's channel currents agrees with the sources within the DC sweep's Newton tolerance (pre at scale 1.0: 0.79999 against 0.79981 mA, main 5.99669 against 5.99665 mA; at scale 0 0.358 against 0.356 uA), and the fitted compression moved 0.048 to 0.060% at the pulse codes, the pad's DC resistance 24.996 to 25.000 ohm; at tt the long-channel training then settled post2 at 3, not 2 (eye_height_long 58.20 against 58.87 mV, eye_height_long_1e12 40.20 against 40.95, timing_margin 0.450 against 0.477 UI; short eye 195.31 against 195.52 mV); at slow_lowr the codes held and every figure moved in its fourth digit or later (timing_margin 0.3161 against 0.3158 UI); model bench at tt and slow_lowr on 7bbb8ee against 2a27b53; the wire2x bench at slow read its eye at 50.5215 against 50.5219 mV, its codes and every trim figure the same. At tt the lane trained post2 to 3 as well: 0 errors over 448 bits, eye 68.80 mV (70.12 on 2a27b53), energy 0.9008 pJ/bit (0.8991), model_agreement 0.36% (0.22); at 2a27b53's codes 6/60/26/2 it read 69.51 mV and 0.8991 pJ/bit, the sense path's own part. Cause: the training's choice at tt sits within the DC sweep's tolerance of its edge; a deck that ngspice solves along another path moves it. Not changed: the training or the sweep.
+- mismatch pass, instance lines with a comment: an X line ending in ``; comment`` gave the comment's last word as its subcircuit (tx_serpath's ``; slot 0: w[0], ... w[16]`` read ``w[16]``); cause: the subcircuit name is the last word before the parameters, taken from the whole line; fix: the comment is cut before the line is read (txslice/mismatch.py), as _retarget already did.

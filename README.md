@@ -7,8 +7,9 @@ each phase with a 7-bit switched-cap trim) drive the current-steering pairs of a
 (pre, main, post1, post2) whose binary current DACs set 1.5, 6, 3 and 1.5 mA; the taps sum into 50 Ω loads
 at the pad. For phase calibration an RC averager, a four-stage auto-zeroed preamplifier and a StrongARM sense the
 pads. It is a pre-layout design on the kit's predictive models, written as hand-written ngspice
-subcircuits (`circuits/`), with the project's own channel models (`channels/`) and Python benches
-(`benches/`). Its SystemVerilog logic (`rtl/`: registers, PRBS generator and checker, training sequencer,
+subcircuits (`circuits/`; the slice itself is one, `tx_slice`, over its levels `tx_serpath`, `tx_clkpath`,
+`tx_outpath`, `tx_tap` and `sense`, and every bench instantiates the slice or a level: `tests/test_wiring.py`),
+with the project's own channel models (`channels/`) and Python benches (`benches/`). Its SystemVerilog logic (`rtl/`: registers, PRBS generator and checker, training sequencer,
 phase-trim loop, sign-sign LMS) runs in Icarus under cocotb against a Python link model (`model/`) that each
 corner builds from its own block simulations; the lane runs the tap codes the logic settles on. No
 compliance with any standard is claimed.
@@ -144,7 +145,9 @@ reference's fins, resistor and replica switch scaled with the DAC's unit, so mai
 (short) and 1,857-2,401 (long) words.
 
 **Mismatch** (`txslice/mismatch.py`: delvtrand drawn from N(0, 10 mV) for every device instance, fixed seeds;
-a device line with m=N is N instances, each with its own offset). The driver, trim and sense benches run seeds
+a device line with m=N is N instances, each with its own offset; a device draws its offset by its name in the flat
+slice, `xout.xmain.xmux.nopen_p0` as `xmux_main.nopen_p0`, so the levels left every seed's offsets as they were:
+`dev/deck_compare.py`). The driver, trim and sense benches run seeds
 1-5 at every corner (the trim and sense figures above); in the driver bench each seed's figure is the nominal
 transient's moved by the seed's DC change, and each seed's DC state starts from the nominal solution of that
 state. The DAC (`circuits/idac.sp`) is a binary mirror of one-fin unit instances over ideal source resistors
@@ -207,7 +210,11 @@ comes from the pad crossings and the figure is rcavg's settled gain (its own ste
 pads' mean difference per ps of D: 0.792 / 0.898 / 0.6911 / 0.6828 mV/ps at tt / slow / slow_lowr / fast
 (doc/design_notes.rst). `--trim-seeds N` also runs seed N as a trim drives the path (256 auto-zero words, the
 comparator at the logic's rate, straight and swapped; ~5 CPU-minutes a seed, not in the default run). The sense path hangs on the
-pads behind rcavg's 4 kΩ and is off in mission; the lane does not carry it. A planted slip (the crossbar
+pads behind rcavg's 4 kΩ and is off in mission; the lane carries it so, as part of tx_slice (sense_en, sense_az,
+sense_swap and cmp_clk low): at tt and the same codes its eye read 69.51 against 70.12 mV without it, width 0.808
+against 0.809 UI, energy 0.8991 pJ/bit both (lane bench on ed532e0 with its codes set to those of 2a27b53's run,
+6/60/26/2, schematic), for 337 against 327 CPU-s (the slice's transient 253.8 against 244.0 s: its 115 BSIM-CMG
+instances, off, are evaluated at every iteration like the other 1,089). A planted slip (the crossbar
 released first, `tests/faults/sense_release_order.patch`) must fail sense_offset: it reads 3 mV, the ramp's
 span, at every corner.
 
@@ -410,7 +417,7 @@ side is whole. Then, one bench at one corner (`CORNER=tt|slow|slow_lowr|fast`); 
 
 | folder | what |
 |---|---|
-| `circuits/` | one subcircuit a file: dff (with dffh, dffk, dffc), clkbuf, div5, ser5, tapalign, clkpre, cmlmux4, outsw, idac, term, and the sense path's rcavg, azpre, strongarm, sense; `circuits/README.md` gives the device conventions |
+| `circuits/` | one subcircuit a file: dff (with dffh, dffk, dffc), clkbuf, div5, ser5, tapalign, clkpre, cmlmux4, outsw, idac, term, and the sense path's rcavg, azpre, strongarm, sense; the slice `tx_slice` and its levels `tx_serpath`, `tx_clkpath`, `tx_outpath`, `tx_tap`; `circuits/README.md` gives the device conventions and the levels |
 | `channels/` | generated RLGC ladder channels and links (generator beside them) |
 | `benches/` | the benches signoff runs (lane, model, driver, trim, sense, wire2x, channel, logic, flow) and block benches run by make |
 | `txslice/` | slice constants, ngspice runner, measurement code, mismatch seeds, stimulus, channel checks, plots |
