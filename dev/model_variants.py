@@ -12,7 +12,7 @@ import numpy as np
 from benches import blocks, corner_run
 from model import corner, stateye
 from txslice import measure, spice, stimulus
-from txslice.slice import BITS_OF, FRAME, IREF, SIZE, SLOTS, TAPS, UI, dac_code_ties, dac_unit
+from txslice.slice import BITS_OF, CURSOR, FRAME, IREF, SIGN, SIZE, SLOTS, TAPS, UI, dac_code_ties, dac_unit
 
 STREAM_LEAD_UI = 16           # idle UIs before the stream: start-up of the flops and the output path
 STREAM_UI = 128
@@ -81,7 +81,7 @@ def tapalign_deck(delay, codes, t_stop):
     does in the lane; tapalign's clock pins on the bench phases, as in the lane."""
     vdd = spice.corner_value("vdd")
     bits = stream_bits()
-    lines = [spice.cells(["dff", "clkbuf", "tapalign", "clkpre", "cmlmux4", "outsw", "idac", "term"]),
+    lines = [spice.cells(["dff", "clkbuf", "tapalign", "tx_clkpath", "cmlmux4", "outsw", "idac", "term"]),
              "vsupply vdd 0 {vdd}", "vgnd vss 0 0", "vfar vfar 0 {vdd}"]
     lines += blocks.clock_lines(t_stop) + blocks.trim_lines(blocks.TRIM_CENTRE)
     for k in range(SLOTS):
@@ -96,7 +96,7 @@ def tapalign_deck(delay, codes, t_stop):
         d = " ".join(f"{tap}_s{k}" for k in range(SLOTS))
         db = " ".join(f"{tap}_s{k}b" for k in range(SLOTS))
         lines.append(f"xmux_{tap} {d} {db} {phases} {tap}_mp {tap}_mn vdd vss cmlmux4 size={SIZE[tap]}")
-        pads = "padp padn" if blocks.SIGN[tap] > 0 else "padn padp"
+        pads = "padp padn" if SIGN[tap] > 0 else "padn padp"
         lines.append(f"xsw_{tap} {tap}_mp {tap}_mn {tap}_tail {pads} vdd vss outsw size={SIZE[tap]}")
         lines.append(f"iref_{tap} vdd iref_{tap} {IREF}")
         lines.append(f"xdac_{tap} iref_{tap} {dac_code_ties(codes[tap], BITS_OF[tap])} {tap}_tail vdd vss idac "
@@ -113,8 +113,8 @@ def ideal_stream_deck(delay, codes, t_stop, latency_frames):
     stream latency_frames later."""
     bits = stream_bits()
     n = np.arange(bits.size) - SLOTS * latency_frames
-    tap_bits = {t: np.where((n + blocks.CURSOR[t] >= 0) & (n + blocks.CURSOR[t] < bits.size),
-                            bits[np.clip(n + blocks.CURSOR[t], 0, bits.size - 1)], 0) for t in TAPS}
+    tap_bits = {t: np.where((n + CURSOR[t] >= 0) & (n + CURSOR[t] < bits.size),
+                            bits[np.clip(n + CURSOR[t], 0, bits.size - 1)], 0) for t in TAPS}
     control = (f"tran {blocks.MAX_STEP / 2:.3e} {t_stop:.4e} 0 {blocks.MAX_STEP:.3e}\n"
                + spice.wrdata_lines("pulse.txt", blocks.PULSE_VECTORS))
     return blocks._deck("output path, the stream from ideal sources",

@@ -240,3 +240,7 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - one link model (model/link.py's Link and its own eye, best-codes and file-loading code taken out; the logic bench's lms and top cases on corner.BlockLink with the ideal channels as kernels, link.kernels): the first BlockLink run read up to 71 mV off Link on the same words; cause: BlockLink's idle line sends zeros (symbol -1) before bit 0, so the post taps of the first bits carried current, where Link sent nothing; fix: BlockLink(from_rest=True), no tap current for a bit before bit 0. It then matched Link to the last bit but cost 164 against 84 us a word on the long channel (per-tap launch, the edge families and their history read every word); fix: kernels of one pulse for every tap and slot and no edge family are read as Link read them, the taps' currents summed first (main first, so the sum is the same to the bit) and one product a word, 77 against 78 us, every training word and code of the logic bench the same. Link's eye height, from a convolution of its equalised pulse, dropped the pulse's last samples through the post taps and its first through the pre tap: 0.03-0.05 mV on the long channel (66.48 against 66.53 mV at the trained codes, the same with the pulse padded by 3 UI of zeros); the eyes now read the same samples the loop trained on (corner.sampled_eye), so four printed eyes of lms_cases move by 0.1 mV and train_long's eye_mv by 0.05.
 - IBIS buffer tables: the generator refused the first slow run (``python3 ibis/sources.py --corner slow``: "the low sweep -0.732..1.389 V misses the table"); cause: each corner swept its pad over -1.1 to 2.1 times its own VDD, while the tables' voltages are the typical corner's -VDD to 2 VDD (-0.7 to 1.4 V) and a pullup's pin voltage is each corner's VDD less the table's; fix: one sweep, -0.8 to 1.5 V, at every corner (benches/ibis_buffer.py SWEEP), and the generator still refuses a sweep that misses its table.
 - tests of the IBIS-AMI checks: the trim tests' cocotb cases died on import ("cannot import name 'corner' from partially initialized module 'model'") when run after tests that imported ibis/sources.py; cause: it put benches/ at the front of sys.path, cocotb's runner builds the simulator's PYTHONPATH from sys.path, and benches/model.py then hid the model package in the Icarus child; fix: ibis/sources.py and benches/ibis_buffer.py appended benches/ after the project root; since the package install (pyproject.toml) neither patches sys.path.
+- slice netlist, ngspice's node limit: the lane on tx_slice (its 108 pins in the datasheet's order, vdd the 107th) failed at tt with 86 pad UIs against the bits sent; both pads sat at 0.445 V, the ground current read 10.1 mA against 25.6, every internal swing ~0.43 V; cause: ngspice 45 reads the nodes of an instance past its 99th as parameter text, so the node vdd, a .param name, became a node of its own, ``{vdd}``, left unconnected with no error or warning (a 101-pin test cell: the node at 100 braced, one at 102 connected as written); fix: tx_slice's supplies first (a 101-pin cell reads every node right when none past the 99th names a parameter), and the wiring test fails an instance with a parameter-named node past its 99th (txslice/netlist.py node_limit_faults).
+- driver bench, the main pair's OFF-side share with the output path as one level: the 0 V sources on the main pair's drains sat between tx_outpath's taps and its pads and had to go; the share read from the OFF device's channel current (ids of the unit devices, outsw's 8 x size a side) is 0.02878% at tt against 0.3353% through the sources; cause: at a UI centre the pads still move, and the drains' junction and wire capacitance carry ~18 uA of displacement current through the sources, ten times the OFF device's own conduction; the figure now reads the conduction, which is what its name says (driver bench at tt: every other figure the same to its printed digit, 93 against 89 CPU-s).
+- model bench, the compression deck's tail currents: its four 0 V sources between each tap's pair and its DAC sit inside tx_tap now; the tail current read as the pair's channel currents agrees with the sources within the DC sweep's Newton tolerance (pre at scale 1.0: 0.79999 against 0.79981 mA, main 5.99669 against 5.99665 mA; at scale 0 0.358 against 0.356 uA), and the fitted compression moved 0.048 to 0.060% at the pulse codes, the pad's DC resistance 24.996 to 25.000 ohm; at tt the long-channel training then settled post2 at 3, not 2 (eye_height_long 58.20 against 58.87 mV, eye_height_long_1e12 40.20 against 40.95, timing_margin 0.450 against 0.477 UI; short eye 195.31 against 195.52 mV); at slow_lowr the codes held and every figure moved in its fourth digit or later (timing_margin 0.3161 against 0.3158 UI); model bench at tt and slow_lowr on 7bbb8ee against 2a27b53; the wire2x bench at slow read its eye at 50.5215 against 50.5219 mV, its codes and every trim figure the same. At tt the lane trained post2 to 3 as well: 0 errors over 448 bits, eye 68.80 mV (70.12 on 2a27b53), energy 0.9008 pJ/bit (0.8991), model_agreement 0.36% (0.22); at 2a27b53's codes 6/60/26/2 it read 69.51 mV and 0.8991 pJ/bit, the sense path's own part. Cause: the training's choice at tt sits within the DC sweep's tolerance of its edge; a deck that ngspice solves along another path moves it. Not changed: the training or the sweep.
+- mismatch pass, instance lines with a comment: an X line ending in ``; comment`` gave the comment's last word as its subcircuit (tx_serpath's ``; slot 0: w[0], ... w[16]`` read ``w[16]``); cause: the subcircuit name is the last word before the parameters, taken from the whole line; fix: the comment is cut before the line is read (txslice/mismatch.py), as _retarget already did.

@@ -12,7 +12,7 @@ from model import corner
 from test_blocks import dac_log
 from test_model_corner import R_PAD, step
 from txslice import measure, spice
-from txslice.slice import FRAME, SLOTS, TAPS
+from txslice.slice import FRAME, SIGN, SLOTS, TAPS
 
 FINE = corner.FINE
 
@@ -24,7 +24,7 @@ def pulse_run_waves(edge_of, delay, dac, feedthrough_v=2e-3):
     t = np.arange(0, blocks.window_start(n_ui, delay), 0.5e-12)
     v = feedthrough_v * np.sin(2 * np.pi * t / FRAME * 4)
     for tap, _, u in blocks.pulse_positions():
-        swing = blocks.SIGN[tap] * 2 * dac.current(tap, blocks.PULSE_CODES[tap])
+        swing = SIGN[tap] * 2 * dac.current(tap, blocks.PULSE_CODES[tap])
         for n, start in blocks.RUN_STARTS.items():
             v += swing * edge_of(tap, 0, t - blocks.window_start(u + start, delay))
             v -= swing * edge_of(tap, n, t - blocks.window_start(u + start + n, delay))
@@ -149,7 +149,7 @@ def compression_rows(r_ohm, k_c, dac, leak=0.0):
     scale = np.linspace(0, blocks.COMPRESSION_SCALE, blocks.COMPRESSION_POINTS)
     for state in blocks.COMPRESSION_STATES:
         tails = {t: (scale + leak) * dac.current(t, blocks.PULSE_CODES[t]) for t in TAPS}
-        x = sum(blocks.SIGN[t] * (1 if state[t] else -1) * tails[t] for t in TAPS)
+        x = sum(SIGN[t] * (1 if state[t] else -1) * tails[t] for t in TAPS)
         rows.append((state, scale, r_ohm * x * (1 - k_c * x ** 2), tails))
     return rows
 
