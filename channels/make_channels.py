@@ -1,5 +1,6 @@
 """Channel netlist generator: writes channels/link_short.sp and channels/link_long.sp (RLGC ladders, pads,
 FEXT breakout) from the element values in channels/fitted_constants.py."""
+import argparse
 import importlib.util
 import sys
 from pathlib import Path
@@ -201,7 +202,8 @@ def load_constants():
     return module
 
 
-def main():
+def main(out=HERE):
+    """Writes the netlists into folder out (the channels folder itself unless told)."""
     fitted = load_constants()
     short, long_, coupling = fitted.DESIGNS["short"], fitted.DESIGNS["long"], fitted.COUPLING
     files = {
@@ -219,9 +221,11 @@ def main():
                          link_long_subckt()],
     }
     for name, parts in files.items():
-        (HERE / name).write_text("\n\n".join(parts) + "\n")
-        print(f"wrote channels/{name}")
+        (out / name).write_text("\n\n".join(parts) + "\n")
+        print(f"wrote {out / name}")
 
 
 if __name__ == "__main__":
-    main()
+    parser = argparse.ArgumentParser(description="writes channels/link_short.sp and link_long.sp")
+    parser.add_argument("--out", type=Path, default=HERE, help="folder to write into (default: channels/)")
+    main(parser.parse_args().out)
