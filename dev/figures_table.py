@@ -339,10 +339,11 @@ MD_END = "<!-- end of generated table -->"
 
 
 def spec_rows(config):
-    """Every [[spec]] row of the configuration and the limits file it includes, locked rows first."""
+    """Every [[spec]] row of the configuration and the limits file it includes, locked rows first, each as
+    (row, locked)."""
     top = tomllib.loads(config.read_text())
-    files = ([ROOT / top["include"]] if "include" in top else []) + [config]
-    return [spec for f in files for spec in tomllib.loads(f.read_text()).get("spec", [])]
+    files = ([(ROOT / top["include"], True)] if "include" in top else []) + [(config, "include" not in top)]
+    return [(spec, locked) for f, locked in files for spec in tomllib.loads(f.read_text()).get("spec", [])]
 
 
 def worst(row, values):
@@ -358,34 +359,53 @@ def worst(row, values):
     return corner, values[corner], margin(values[corner])
 
 
+def judge(row, run, config, pending_keys, name):
+    """(corners, worst corner, value, margin, status) of one row in the run; a missing figure fails."""
+    bench, figure = row["figure"].split(".", 1)
+    at = run.get(bench, {})
+    corners = row.get("corners") or [c for c in CORNERS if c in at] or sorted(at)
+    values = {}
+    for c in corners:
+        text = at.get(c, {}).get(figure)
+        if text is None:
+            raise TableError(f"table {name}: no {row['figure']} at {c} for row {row['name']}")
+        values[c] = float(text)
+    corner, value, margin = worst(row, values)
+    status = "met" if margin >= 0 else "missed"
+    if row.get("stretch"):
+        status += " (stretch)"
+    if f"{config.stem}:spec:{row['name']}" in pending_keys:
+        status += ", pending"
+    return (corners if len(at) > 1 else None), corner, value, margin, status
+
+
 def results_table(run, config, pending_keys, name):
+    """The README's results: a line for each locked row (the specification's limits), then one sentence on the
+    configuration's own rows; a configuration with no include has every row in the table."""
     out = ["| row | figure | limit | corners | worst: value (corner) | margin | status | source |",
            "|---|---|---|---|---|---|---|---|"]
-    for row in spec_rows(config):
-        bench, figure = row["figure"].split(".", 1)
-        at = run.get(bench, {})
-        corners = row.get("corners") or [c for c in CORNERS if c in at] or sorted(at)
-        values = {}
-        for c in corners:
-            text = at.get(c, {}).get(figure)
-            if text is None:
-                raise TableError(f"table {name}: no {row['figure']} at {c} for row {row['name']}")
-            values[c] = float(text)
-        corner, value, margin = worst(row, values)
+    own = []
+    for row, locked in spec_rows(config):
+        corners, corner, value, margin, status = judge(row, run, config, pending_keys, name)
+        if not locked:
+            own.append((row["name"], status, value, corner if corners else None))
+            continue
         bound = " and ".join(([f">= {row['min']:g}"] if "min" in row else []) + ([f"<= {row['max']:g}"] if "max" in row else []))
-        where = ", ".join(corners) if len(at) > 1 else "once"
-        status = "met" if margin >= 0 else "missed"
-        if row.get("stretch"):
-            status += " (stretch)"
-        if f"{config.stem}:spec:{row['name']}" in pending_keys:
-            status += ", pending"
+        where = ", ".join(corners) if corners else "once"
         source = row.get("about", "").split(":")[0]
         if len(source) > 60:
             source = source.split(",")[0]
-        value_text = f"{value:g}" + ("" if where == "once" else f" ({corner})")
+        value_text = f"{value:g}" + ("" if corners is None else f" ({corner})")
         margin_text = f"{margin:+,.0f}" if abs(margin) >= 1000 else f"{margin:+.4g}"
         out.append(f"| {row['name']} | {row['figure']} | {bound} {row.get('unit', '')} | {where} | {value_text} "
                    f"| {margin_text} | {status} | {source} |")
+    if own:
+        met = [n for n, status, _, _ in own if status.startswith("met")]
+        missed = [f"{n} ({v:g}{f' at {c}' if c else ''}, {status})" for n, status, v, c in own if not status.startswith("met")]
+        where = config.resolve().relative_to(ROOT) if config.resolve().is_relative_to(ROOT) else config.name
+        out += ["", f"The project's own rows ({where}), {len(met)} of {len(own)} met: {', '.join(met) or 'none'}"
+                + (f"; missed: {', '.join(missed)}." if missed else "."),
+                "Their figures by corner: doc/datasheet.rst and doc/figures.rst."]
     return out
 
 

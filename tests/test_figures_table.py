@@ -125,7 +125,8 @@ def copy_case(tmp_path):
 
 def test_results_of_the_fixture_run_are_its_known_answer():
     # worst at the middle corner (launch_swing), the last (deemphasis_off, the band's lower side) and the first
-    # (mux_edge_tt_fast); a miss reads negative and pending; the stretch row reads tt alone (fast would miss)
+    # (mux_edge_tt_fast); a miss reads negative and pending; the stretch row reads tt alone (fast would miss);
+    # the project's own rows in one sentence below, the miss with its corner
     assert fixture_table() == (CASE / "expected.md").read_text().splitlines()
 
 
@@ -135,10 +136,12 @@ def test_results_worst_follows_the_values_not_the_corner_order(tmp_path):
     slow_text, fast_text = slow.read_text(), fast.read_text()
     slow.write_text(fast_text)
     fast.write_text(slow_text)
-    rows = {line.split(" | ")[0][2:]: line.split(" | ") for line in fixture_table(spec)[2:]}
+    table = fixture_table(spec)
+    rows = {line.split(" | ")[0][2:]: line.split(" | ") for line in table if line.startswith("| ")}
     assert rows["launch_swing"][4:6] == ["260.7 (fast)", "+10.7"]
     assert rows["deemphasis_off"][4:6] == ["-0.45 (slow)", "+0.05"]
     assert rows["mux_edge"][4:7] == ["41.2 (fast)", "-1.2", "missed, pending"]
+    assert "missed: power_every_corner (11.2 at slow, missed)." in table[-2]
 
 
 def test_results_fail_on_a_missing_figure_or_corner(tmp_path):
@@ -156,7 +159,7 @@ def test_results_fail_on_a_missing_figure_or_corner(tmp_path):
 def test_results_not_pending_reads_missed_alone(tmp_path):
     empty = tmp_path / "pending"
     empty.write_text("")
-    rows = {line.split(" | ")[0][2:]: line.split(" | ") for line in fixture_table(pending=empty)[2:]}
+    rows = {line.split(" | ")[0][2:]: line.split(" | ") for line in fixture_table(pending=empty) if line.startswith("| ")}
     assert rows["mux_edge"][6] == "missed"
 
 

@@ -45,3 +45,11 @@ figure = "flow.cell_count"
 min = 1000
 unit = "cells"
 about = "logic through the flow: cells placed"
+
+[[spec]]
+name = "mux_edge_tt_fast"
+figure = "driver.mux_edge_ps"
+max = 40
+corners = ["tt", "fast"]
+unit = "ps"
+about = "transistors (schematic): mux edge at tt and fast"

@@ -1,10 +1,16 @@
-# A small configuration for tests/test_figures_table.py: the limits file it includes and one project row.
+# A small configuration for tests/test_figures_table.py: the limits file it includes and two project rows.
 include = "tests/cases/figures_results/fixture.limits.toml"
 
 [[spec]]
-name = "mux_edge_tt_fast"
-figure = "driver.mux_edge_ps"
-max = 40
-corners = ["tt", "fast"]
-unit = "ps"
-about = "transistors (schematic): the project's row at tt and fast"
+name = "power_every_corner"
+figure = "driver.driver_power_mw"
+max = 10
+unit = "mW"
+about = "transistors (schematic): the project's row, missed at fast"
+
+[[spec]]
+name = "cells_project"
+figure = "flow.cell_count"
+min = 10000
+unit = "cells"
+about = "logic through the flow: the project's row, met"

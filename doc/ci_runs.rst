@@ -1,0 +1,314 @@
+CI runs
+=======
+
+Every clean-clone run of ``.ci/run``, newest first: the commit, the machine and what else ran on it, wall time,
+the time ``.ci/run`` printed, CPU time (``/usr/bin/time -v``: user + sys), the exit code and the verdict line.
+Each ran in a fresh clone with an empty HOME and only ``../shared`` beside it; a run stopped before its end
+is listed with what it had shown. Design failures met in these runs: doc/design_notes.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 8 6 16 40
+
+   * - commit
+     - machine
+     - wall
+     - CI time
+     - CPU user+sys
+     - exit, last line
+   * - 1d34844 (documents since 9c04e98)
+     - 8 cores, nothing else running
+     - 58 min 52 s
+     - 3,532 s
+     - 260.3 CPU-min (15,352 s user, 264 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``: spec 50 of 52, the same two misses pending; faults 4 of 4 caught in 296 s; every figure as in 9c04e98
+   * - 9c04e98 (the trim sweep at 1 ps at fast; documents since c2c727b)
+     - 8 cores, nothing else running
+     - 56 min 59 s
+     - 3,419 s
+     - 250.3 CPU-min (14,751 s user, 269 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``: spec 50 of 52, the same two misses pending; faults 4 of 4 caught in 313 s; every figure as in c2c727b but the trim's at fast (step_max 0.199 against 0.273 ps, step_min 0.163 against 0.089, ui_error_trimmed 0.602 against 0.640)
+   * - c2c727b (the trim bench's load-mux clamps nominal, the faults on one-corner rows, the link model's per-word cost halved, the trim time-out at 30 minutes)
+     - 8 cores, nothing else running
+     - 51 min 28 s
+     - 3,088 s
+     - 228.7 CPU-min (13,475 s user, 244 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``: spec 50 of 52, the two misses pending (sense_sensitivity at slow_lowr and fast, eye_height_long_1e12 at slow_lowr); faults 4 of 4 caught in 281 s; flow 27.6 min on 2 cores, 0 violations, slack as before
+   * - 4c7198c (rshunt on the lane decks)
+     - 8 cores, nothing else running
+     - 1 h 15 min 19 s
+     - 4,520 s
+     - 354.7 CPU-min (20,930 s user, 351 s sys)
+     - 1, ``SIGNOFF FAIL tx_slice``, ``ERROR spec 40 of 50``: the trim bench at fast stopped by its 20-minute time-out (19.1-19.7 min at the other corners under the run's load), so every trim row at fast failed; every other row met or pending (eye_height_long_1e12 at slow_lowr, sense_sensitivity); flow 33.1 min on 2 cores, 0 violations, slack as before; the time-out is 30 minutes since (c5faf7d), not yet run through CI
+   * - 23ac96f (the clamped mux, the tracking CDR, the two-run lane, the driver's seeded operating points)
+     - 8 cores, nothing else running
+     - stopped after ~60 min, unfinished
+     -
+     -
+     - would fail: the lane's transient operating point at fast failed (no rshunt on the lane decks; fixed in 4c7198c)
+   * - a8ad40c (the LMS settle test, idac5 and the DAC loop's phase margin, cmlmux4 at 105 ohm, the CDR's lock printed, the lane-window eye)
+     - 8 cores, a niced logic-bench run of the LMS fault beside it for its first ~45 minutes
+     - 1 h 10 min 47 s
+     - 4,248 s
+     - 331.8 CPU-min (19,585 s user, 325 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``: spec 47 of 50, the three misses pending (sense_sensitivity, eye_height_long_1e12 at slow_lowr, deemphasis_off_tt_fast); faults 4 of 4 caught in 564 s
+   * - e48d8a2 (documents since 8dc3a45)
+     - 8 cores, nothing else running
+     - 56 min 40 s
+     - 3,401 s
+     - 292.6 CPU-min (17,286 s user, 272 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``: spec 47 of 49, the same two misses pending; faults 4 of 4 caught in 320 s; every figure as in 8dc3a45
+   * - 8dc3a45 (the compression sweep downward, the statistical eye, the model's CPU work)
+     - 8 cores, nothing else running
+     - 1 h 1 min 30 s
+     - 3,690 s
+     - 306.0 CPU-min (18,069 s user, 289 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``: spec 47 of 49, the two misses pending (sense_sensitivity, eye_height_long_1e12); faults 4 of 4 caught in 395 s
+   * - 5ff20d3 (ph0 against ph2 as a pair, rshunt in the trim decks)
+     - 8 cores, the logic bench and two flow runs beside it in its last 15 minutes (the last run)
+     - 1 h 8 min 24 s
+     - 4,105 s
+     - 284.6 CPU-min (16,870 s user, 207 s sys)
+     - 1, ``SIGNOFF FAIL tx_slice``: the flow ran past its 30 minutes, the model fault crashed at slow, the pin fault was stopped by a kill outside the run; every other row met or pending
+   * - dfa2dfd (calibration patterns, measured sense model, outsw unit devices, the duty-cycle trim loop with ph0 fixed)
+     - 6 cores (``taskset -c 2-7``), other runs on the other two
+     - stopped in its faults, unfinished
+     -
+     -
+     - ``SIGNOFF FAIL`` would stand: the trim bench stopped at tt (an operating point) and slow (a window at the record's end), and the flow's setup slack read -4.72 ps at slow (doc/design_notes.rst)
+   * - 80689c1 (documents since bb053fe)
+     - 8 cores, nothing else running
+     - 25 min 47 s
+     - 1,547 s
+     - 133.4 CPU-min (7,813 s user, 191 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``; faults 4 of 4 caught in 183 s; every figure the same as in bb053fe
+   * - 1680821 (documents since bb053fe)
+     - 2 cores (``taskset -c 0,1``), the 6-core run of dcc1d55 beside it for its first 39 minutes
+     - 1 h 17 min 14 s
+     - 4,635 s
+     - 149.6 CPU-min (8,764 s user, 209 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``; faults 4 of 4 caught in 551 s; every figure the same as in bb053fe
+   * - dcc1d55 (documents and plots since bb053fe)
+     - 6 cores (``taskset -c 2-7``), a 2-core run of 1680821 on the other two
+     - 38 min 45 s
+     - 2,325 s
+     - 152.8 CPU-min (8,950 s user, 220 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``; faults 4 of 4 caught in 394 s; every figure the same as in bb053fe
+   * - bb053fe (the unit-instance DAC with its capacitor on the cascode's source)
+     - 8 cores, the outstage bench at four corners on one core beside it for its first ~5 minutes
+     - 29 min 39 s
+     - 1,779 s
+     - 151.3 CPU-min (8,863 s user, 215 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``; faults 4 of 4 caught in 212 s; every row met, every stretch row met
+   * - 2e57f3d (the unit-instance DAC with a capacitor from the cascode's gate to its source)
+     - 8 cores, with the DAC's 20-seed runs at four corners (8 processes) and DAC studies beside it
+     - 56 min 33 s
+     - 3,393 s
+     - 171.0 CPU-min (10,019 s user, 238 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``; faults 4 of 4 caught in 511 s; every row met, but the stretch rows timing_margin (0.091 UI at slow) and wire2x_eye_height_long (28.06 mV at slow) missed: not kept (doc/design_notes.rst)
+   * - 2d120b4 (documents since 2934323)
+     - 8 cores, nothing else running
+     - 27 min 30 s
+     - 1,649 s
+     - 149.1 CPU-min (8,754 s user, 193 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``; faults 4 of 4 caught in 208 s; every figure as in 9ad17ca
+   * - 2934323 (the benches print their CPU; documents)
+     - 8 cores, nothing else running
+     - 28 min 54 s
+     - 1,734 s
+     - 161.1 CPU-min (9,461 s user, 204 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``; faults 4 of 4 caught in 179 s; every figure as in 9ad17ca
+   * - 9ad17ca
+     - 2 cores (``taskset -c 0,1``), DAC DC studies on four of the other six cores for most of it
+     - 1 h 27 min 7 s
+     - 5,227 s
+     - 168.4 CPU-min (9,881 s user, 225 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``; faults 4 of 4 caught in 637 s
+   * - 9ad17ca
+     - 8 cores, nothing else running
+     - 31 min 1 s
+     - 1,861 s
+     - 164.4 CPU-min (9,644 s user, 217 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``; faults 4 of 4 caught
+   * - 056a4b4
+     - 8 cores, nothing else running
+     - 28 min 13 s
+     - 1,693 s
+     - 159.0 CPU-min (9,377 s user, 165 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``
+   * - 3b8477e (documents since e08bcf1)
+     - 2 cores (``taskset -c 0,1``), a few short runs on the other six cores in its first minutes
+     - 1 h 23 min 53 s
+     - 5,033 s
+     - 161.1 CPU-min (9,497 s user, 171 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``
+   * - e08bcf1
+     - 8 cores, nothing else running
+     - 27 min 41 s
+     - 1,661 s
+     - 157.6 CPU-min (9,292 s user, 164 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``
+   * - e88022a
+     - 8 cores, nothing else running
+     - 26 min 59 s
+     - 1,619 s
+     - 154.3 CPU-min (9,099 s user, 162 s sys)
+     - 1, ``SIGNOFF FAIL tx_slice`` (goals: the locked goal's figure unseen by signoff, now a 'tool:' pending row; the wire2x bench failed on signoff's include-only netlist, fixed since)
+   * - 5144ea5
+     - 8 cores, nothing else running
+     - 20 min 49 s
+     - 1,249 s
+     - 119.2 CPU-min (7,013 s user, 139 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``
+   * - 8e51c4b
+     - 8 cores, nothing else running
+     - 22 min 32 s
+     - 1,353 s
+     - 126.7 CPU-min (7,453 s user, 148 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``
+   * - 0e1ad51
+     - 8 cores, nothing else running
+     - 34 min 43 s
+     - 2,083 s
+     - 199.5 CPU-min (11,788 s user, 183 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``
+   * - 2cc6145
+     - 2 cores (``taskset -c 0,1``), nothing else running
+     - 1 h 20 min 11 s
+     - 4,812 s
+     - 153.3 CPU-min (9,061 s user, 138 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``
+   * - b58efe3
+     - 8 cores, alone (the last 8-core run)
+     - 32 min 57 s
+     - 1,977 s
+     - 183.2 CPU-min (10,824 s user, 168 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``
+   * - e25de1e
+     - 8 cores, alone
+     - 32 min 51 s
+     - 1,971 s
+     - 183.0 CPU-min (10,814 s user, 167 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``
+   * - 213a3b8
+     - 8 cores, alone
+     - 36 min 15 s
+     - 2,175 s
+     - 202.6 CPU-min (11,990 s user, 164 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``
+   * - 0f8206b
+     - 8 cores, one niced dac bench beside it
+     - 40 min 48 s
+     - 2,447 s
+     - 238.9 CPU-min (14,133 s user, 198 s sys)
+     - 1, ``SIGNOFF FAIL tx_slice`` (model_agreement 21.81% at slow with DAC attempt 3; not adopted)
+   * - f67dbea
+     - 8 cores, alone
+     - 36 min 46 s
+     - 2,206 s
+     - 212.6 CPU-min (12,603 s user, 154 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``
+   * - 9a6b16c
+     - 2 cores (``taskset -c 0,1``), the two 6-core runs beside it
+     - 2 h 9 min 39 s
+     - 7,779 s
+     - 249.8 CPU-min (14,793 s user, 192 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``
+   * - c5295c9
+     - 6 cores (``taskset -c 2-7``), the 2-core run of 9a6b16c on the other two
+     - 52 min 55 s
+     - 3,175 s
+     - 266.0 CPU-min (15,773 s user, 188 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``
+   * - 9a6b16c
+     - 6 cores (``taskset -c 2-7``), a 2-core run of the same commit on the other two
+     - 54 min 10 s
+     - 3,250 s
+     - 271.5 CPU-min (16,093 s user, 200 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``
+   * - d19de96
+     - 8 cores, alone
+     - 45 min 16 s
+     - 2,716 s
+     - 272.2 CPU-min (16,114 s user, 215 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``
+   * - 199d83a
+     - 8 cores, alone
+     - 35 min 50 s
+     - 2,150 s
+     - 197.7 CPU-min (11,710 s user, 150 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``
+
+CPU by bench
+------------
+
+The README's results are from the clean-clone CI run of 9c04e98 (8 cores, nothing else running). In that run
+the benches took a corner (tt / slow / slow_lowr / fast): the lane 801 / 733 / 724 / 861 CPU-s, the trim 768 / 739
+/ 741 / 1,164 (its sweep at 1 ps at fast), the driver 225 / 221 / 214 / 309, the model 293 / 300 / 285 / 307, the
+sense 145 / 144 / 145 / 153, wire2x 568 at slow and 179 at slow_lowr, the flow 30.1 min on 2 threads (3,122 CPU-s,
+2,679 of them detailed routing), the faults 313 s of wall (the model bench at tt 232 CPU-s, the sense bench at tt
+127, the logic bench once, the flow to pin placement). The lane and driver stand within their 15 and 6 CPU-minutes
+at every corner, the model and sense within their 5 and 2.5 but at fast (307 and 153 CPU-s; 245 and 125 in the run
+of c2c727b the hour before, on the same code); the trim (8) and the faults (10 in all) do not, and the whole run,
+250.3 CPU-minutes, stands past its 190 (signoff/pending ci_cpu_budget), most of the excess the trim bench's ~27 and
+the flow's ~27 CPU-minutes past their shares. The machine's speed moves: the same code read 228.7 CPU-minutes in
+the run of c2c727b (but for the trim's 1 ps sweep at fast, ~6 CPU-minutes), 354.7 in the run of 4c7198c the day
+before (but for three cuts worth ~25), and the same trim bench of 2934323 took 524 CPU-s at slow run alone against
+347 in that commit's own CI run (doc/design_notes.rst).
+
+The figures of bb053fe: its benches' CPU a corner (tt / slow / slow_lowr / fast): the lane 830 / 747 / 816 / 853
+CPU-s (101-107 of it the model and its training), under its 15 CPU-minutes at every corner; the trim 340 / 319 /
+324 / 352, under its 6 (with the DAC's 1,893 instances under mismatch in its check transient it took 1,249 at tt:
+doc/design_notes.rst); the driver 133 / 128 / 127 / 192; the model 114 / 109 / 112 / 115; the sense 68 / 69 / 67 /
+70; wire2x 187 at slow and 93 at slow_lowr. Its faults: the model fault reruns the model bench at four corners (564
+CPU-s; eye_height_short 106.8 / 111.7 / 89.2 / 89.6 mV, two under the limit), the sense fault the sense bench (345
+CPU-s; 3 mV at every corner), the layout fault the flow to pin placement on a clean and a patched copy, the logic
+fault the logic bench once (87 s on three workers): ~20-22 CPU-minutes in all, past the 10 CPU-minutes that faults
+were given. The run of 2934323 (the gate-switched mirror DAC) read the lane at 951 / 886 / 910 / 996 CPU-s and the
+trim at 377 / 347 / 364 / 398. Against 056a4b4 the run of 9ad17ca adds the model's circuit fault
+(dac_reference_unit: eye_height_short 91.1-112.3 mV over the four corners, two under the limit), the logic layout's
+pin floorplan with its row and the layout fault (pin_edge: 42 of 168 pins off their edge), and the flow's slacks
+move (setup +0.079 / +0.224 ns against +0.048 / +0.228, hold +0.040 / +0.014 against +0.037 / +0.014, word 106-238
+ps); every other figure is the same. Its faults took 219 s on 8 cores: the model fault reruns the model bench at
+four corners (130-168 CPU-s each, 592 in all), the sense fault the sense bench (76-91, 331 in all), the layout
+fault runs the flow to pin placement on a clean and on the patched copy (~73 CPU-s each), and the logic fault the
+logic bench once: ~19-22 CPU-minutes, past the 10 CPU-minutes that faults were given. In it the trim bench took
+309-364 CPU-s a corner, the sense bench 74-91, the model bench 158-185, the wire2x bench 308 at slow and 131 at
+slow_lowr. The figures of e08bcf1 were the same as the run of e88022a's but for the wire2x rows, which failed
+there. Against 5144ea5 these add the trim, sense and wire2x benches and the sense fault, and the lane runs the
+logic's trim codes: at tt and fast they are all 64 and every lane figure is the same; at slow and slow_lowr ph3
+runs at 65 (eye 68.70 / 69.50 mV against 68.86 / 69.45, model_agreement 7.62 / 1.14% against 7.35 / 1.21). In the
+run of e08bcf1 the trim bench took 371-415 CPU-s a corner (its characterisation ~65%), past its 6 CPU-minutes
+(379-424 in the run of e88022a); the sense bench 84-91; the wire2x bench 246 at slow and 128 at slow_lowr (6.2
+CPU-minutes in all); the model bench 138-155. Earlier, the run of 5144ea5 read every figure as the run of 8e51c4b
+(5144ea5 builds link_long's aggressor lines from one padded_line_long subcircuit, the same elements). Against
+b58efe3 they change the lane bench alone: the aggressor lines enter the breakout as Thevenin sources instead of
+running through their own ladders in the lane's transient (lane eyes 70.32 / 68.86 / 69.45 / 64.96 mV against 70.44
+/ 69.50 / 69.65 / 65.82, model_agreement 1.22 / 7.35 / 1.21 / 8.94% against 1.38 / 6.37 / 0.93 / 7.51, errors,
+codes and energy the same; every model, driver, channel, logic and flow figure the same). Earlier cuts of the
+lane's cost, each in doc/design_notes.rst: the serializer's 46 flops take ckn from their clock buffer (clkbufc; 772
+-> 698 devices), each DAC bit switches on two NMOS with the code's complement registered in the logic (54 -> 36
+devices a DAC), and the 620 simulated bits count from a 1.0 ns pipeline bound (32.1 ns a corner), the bench failing
+if bit 0 reaches the pad later; the lane is 1,090 BSIM-CMG instances. The run of 0f8206b carried DAC attempt 3
+(unit-instance stacks and OTA): it met the DAC's mismatch aim and the driver's worst-seed rows, but model_agreement
+at slow read 21.81% and CI failed; it is set aside (doc/design_notes.rst).
+
+With the unit-instance DAC the whole CI read 151.3 CPU-minutes and 29 min 39 s on 8 cores (bb053fe), and 149.6
+CPU-minutes and 1 h 17 min 14 s on 2 cores (1680821, documents since), inside the 100 minutes aimed at for a 2-core
+machine and the 120-minute limit. The CPU time of the same work moves with the machine's load: 0e1ad51 and b58efe3,
+the same code, read 199.5 and 183.2 CPU-minutes on 8 cores, and 153.3 on 2 cores (2cc6145), as 8 runs side by side
+cost each other CPU time. The run of e08bcf1, with the trim, sense and wire2x benches, read 157.6 CPU-minutes, and
+the run of 9ad17ca, with four faults, 164.4 (on 2 cores 168.4 CPU-minutes in 1 h 27 min 7 s), under the 190 that
+keeps a 2-core machine within 100 minutes; the same code on 2 cores (3b8477e, documents changed since) took 1 h 23
+min 53 s and 161.1 CPU-minutes, with every figure the same as on 8 cores. The runs of 8e51c4b and 5144ea5 read
+126.7 and 119.2 CPU-minutes; the lane change saves ~10% of a lane corner (1,074 against 1,198 CPU-s at tt, both
+versions side by side), and the rest of the drop is the machine: the model bench, whose code did not change, took
+175-187 CPU-s a corner in it against 274-327 in the runs of b58efe3 and 0e1ad51. A lane corner is inside the 15
+CPU-minutes aimed at in the run of bb053fe (747-853 CPU-s; 886-996 in the run of 2934323 with the gate-switched
+mirror DAC; 1,074 at tt beside a second lane and flow runs, and more when 8 benches share the machine); ~1,090
+instances at ~3.05 Newton iterations on each of 26,760 time points (the step sits at its 1.2 ps maximum throughout)
+set it, and a static instance (a DAC's switch or bias device) costs as much as a switching one, since ngspice
+evaluates every OSDI instance at every iteration. The flow costs ~21-24 CPU-minutes run alone (detailed routing
+17-19; five trials of other settings, none cheaper, in doc/design_notes.rst), more in CI; a driver corner ~1.6 (97
+CPU-s at slow, run alone), a model corner ~3 (175-187 CPU-s in the run of 8e51c4b); the logic bench took 101 s wall
+in that run (three Icarus workers) and its fault run 88 s.

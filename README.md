@@ -1,17 +1,15 @@
 # tetratapdriver: 20 Gb/s four-tap current-mode transmitter slice (ASAP7)
 
-A 20 Gb/s NRZ transmitter slice, from a 20-bit parallel word at 1 GHz to the pad, on ASAP7 low-threshold
-FinFETs at 0.7 V ±5% from 0 to 100 °C. Transistor flip-flops (dynamic transmission-gate master-slave)
-serialise the word 5:1 into four 5 GHz streams; four pseudo-differential 4:1 CML muxes on four quarter-rate phases (two complementary quadrature pairs,
-each phase with a 7-bit switched-cap trim) drive the current-steering pairs of a four-tap current-summing FIR
-(pre, main, post1, post2) whose binary current DACs set 1.5, 6, 3 and 1.5 mA; the taps sum into 50 Ω loads
-at the pad. For phase calibration an RC averager, a four-stage auto-zeroed preamplifier and a StrongARM sense the
-pads. It is a pre-layout design on the kit's predictive models, written as hand-written ngspice
-subcircuits (`circuits/`), with the project's own channel models (`channels/`) and Python benches
-(`benches/`). Its SystemVerilog logic (`rtl/`: registers, PRBS generator and checker, training sequencer,
-phase-trim loop, sign-sign LMS) runs in Icarus under cocotb against a Python link model (`model/`) that each
-corner builds from its own block simulations; the lane runs the tap codes the logic settles on. No
-compliance with any standard is claimed.
+A 20 Gb/s NRZ transmitter slice, from a 20-bit parallel word at 1 GHz to the pad, on ASAP7 low-threshold FinFETs
+at 0.7 V ±5% from 0 to 100 °C. Transistor flip-flops serialise the word 5:1 into four 5 GHz streams; four
+pseudo-differential 4:1 CML muxes on four quarter-rate phases (each with a 7-bit switched-cap trim) drive the
+current-steering pairs of a four-tap FIR (pre, main, post1, post2) whose binary DACs set 1.5, 6, 3 and 1.5 mA into
+50 Ω loads at the pad. For phase calibration an RC averager, an auto-zeroed preamplifier and a StrongARM sense the
+pads. SystemVerilog logic (registers, PRBS generator and checker, training sequencer, phase-trim loop, sign-sign
+LMS) trains the taps and trims against a Python link model built from each corner's block simulations. Pre-layout:
+hand-written ngspice subcircuits on the kit's predictive models; the slice is one subcircuit with its levels
+(`circuits/tx_slice.sp`), which every bench instantiates. An IBIS-AMI model of the transmitter comes from the same
+block simulations (`make ibis`). No compliance with any standard is claimed.
 
 ```
  word[19:0] @1 GHz      ser5 x4 (5:1, ph0)     tapalign (frame delays, retime on ph(k))
@@ -27,14 +25,31 @@ compliance with any standard is claimed.
                                       --> cmp_out to the logic's trim loop, which sets clkpre's trim codes
 ```
 
+## Quick start
+
+A machine needs Python 3.11 or later, ngspice 45 with OSDI and the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13
+and Verilator, Yosys with `read_slang`, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`, the
+sign-off command (below); `.ci/run` installs the Debian and Python packages and fails on any tool it lacks.
+
+```
+export PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow   # the defaults .ci/run takes
+python3 -m pip install -r requirements.txt          # numpy, scipy, matplotlib, pytest, cocotb, pyibis-ami
+python3 -m pip install -e .                         # the project's own packages (pyproject.toml)
+make test                                           # pytest, ~40 s; most tests need no simulator
+make driver CORNER=slow                             # one bench at one corner, into build/driver/slow/
+bash .ci/run                                        # the main job: the above, then signoff run signoff/tx_slice.toml
+```
+
+Benches print their figures as `name = value` lines and write under `build/` (only `make plots` writes
+`doc/plots/`); run one bench at one corner at a time, `CORNER=tt|slow|slow_lowr|fast`.
+
 ## Results
 
-Every row of `signoff/tx_slice.limits.toml`, and the project's own rows of `signoff/tx_slice.toml`. Source:
-*schematic* = transistor netlists in ngspice (pre-layout, junction areas, 0.15 fF wire loads), *model* = the
-Python link model built from the corner's block simulations, *channel model* = the RLGC ladders. No figure
-comes from an extracted layout: ASAP7 has no analog layout in this project. Each row's worst corner and its
-margin to the limit (negative: missed), from the clean-clone CI run named on the table's first line; every figure
-at every corner: doc/datasheet.rst and doc/figures.rst, generated from the same run.
+A line for each row of the specification's limits (`signoff/tx_slice.limits.toml`), with its worst corner and
+the margin to its limit (negative: missed; a stretch row gates nothing), then the project's own rows. *schematic*:
+transistor netlists in ngspice (junction areas, 0.15 fF wire loads); *model*: the link model from the corner's
+block simulations; *channel model*: the RLGC ladders; no figure comes from an extracted layout. Every figure at
+every corner: doc/datasheet.rst and doc/figures.rst, generated from the same run by `dev/figures_table.py`.
 
 <!-- table generated by dev/figures_table.py (results) from the clean-clone CI run of 9c04e98; not edited by hand -->
 
@@ -87,338 +102,73 @@ at every corner: doc/datasheet.rst and doc/figures.rst, generated from the same 
 | channel_long_loss | channel.long_loss_db | >= 13.75 and <= 14.25 dB | once | 14.08 | +0.17 | met | channel model |
 | channel_fext_strongest | channel.fext_strongest_db | >= -30.5 and <= -29.5 dB | once | -30.004 | +0.496 | met | channel model |
 | channel_fext_weakest | channel.fext_weakest_db | >= -30.5 and <= -29.5 dB | once | -30.005 | +0.495 | met | channel model |
-| launch_swing_worst_seed | driver.launch_swing_worst_seed_mvppd | >= 250 mVppd | slow, slow_lowr | 252.2 (slow_lowr) | +2.2 | met | transistors (schematic) with mismatch |
-| deemphasis_off_tt_fast | driver.deemphasis_off_db | >= -0.5 and <= 0.5 dB | tt, fast | 0.419 (tt) | +0.081 | met | transistors (schematic) |
-| deemphasis_max_worst_seed | driver.deemphasis_max_worst_seed_db | >= 12 dB | slow, slow_lowr | 15.71 (slow) | +3.71 | met | transistors (schematic) with mismatch |
-| training_words_total | model.training_words_total | <= 20000 words | tt, slow, slow_lowr, fast | 16598 (fast) | +3,402 | met | model driven by the logic |
-| eye_height_short_tt | model.eye_height_short_mv | >= 100 mV | tt | 195.522 (tt) | +95.52 | met | model |
-| sense_offset_tt | sense.offset_mv | <= 2 mV | tt | 0.9613 (tt) | +1.039 | met | transistors (schematic) with mismatch |
-| trim_clamp_case_fail | logic.trim_clamp_case_fail | <= 0 flag | once | 0 | +0 | met | trim loop on the sense model |
-| trim_clamp_case_clamped | logic.trim_clamp_case_first_sweep_code1 | >= 127 code | once | 127 | +0 | met | the same case |
-| trim_clamp_case_ui_error | logic.trim_clamp_case_ui_error_ps | <= 0.7 ps | once | 0.0354 | +0.6646 | met | the same case |
-| trim_stop_case_fail | logic.trim_stop_case_fail | <= 0 flag | once | 0 | +0 | met | trim loop on the sense model |
-| trim_stop_case_ui_error | logic.trim_stop_case_ui_error_ps | <= 0.7 ps | once | 0.34 | +0.36 | met | the same case |
-| flow_pins_off_edge | flow.pins_off_edge | <= 0 pins | once | 0 | +0 | met | routed layout of the logic |
+
+The project's own rows (signoff/tx_slice.toml), 12 of 12 met: launch_swing_worst_seed, deemphasis_off_tt_fast, deemphasis_max_worst_seed, training_words_total, eye_height_short_tt, sense_offset_tt, trim_clamp_case_fail, trim_clamp_case_clamped, trim_clamp_case_ui_error, trim_stop_case_fail, trim_stop_case_ui_error, flow_pins_off_edge.
+Their figures by corner: doc/datasheet.rst and doc/figures.rst.
 
 <!-- end of generated table -->
 
-**The lane runs the logic's codes.** At each corner the lane bench first builds that corner's model from its
-own block simulations and trains the RTL's ss_lms (Icarus, cocotb) on it for the long channel with both
-aggressors; the transistor lane then runs the settled codes (pre/main/post1/post2; per corner in the datasheet's
-lane table).
-It also runs the RTL's trim loop on the corner's sense model, the calibration patterns' pad averages from a
-transistor run of the output path with nominal devices (`trim.nominal_patterns`), and sets each clkpre's code to
-what the loop settles on. The lane's bench clocks carry no spacing
-error; the trim bench shows the trim against 5 ps errors. The lane simulates 620 bits and compares 448: that shows the lane carries data at every corner and
-proves no error rate. Beside each 448-bit eye the lane prints the model's eye on the same bits, aggressor
-sequences and alignment (the victim's bit 0 found on its pad) and sampling rule, whence model_agreement,
-and the model's eye width at an estimated 1e-12 with 1 mV rms noise and 0.5 ps rms jitter assumed (the
-datasheet's lane table), and the transistor eye at a bang-bang CDR's lock read on the far-end waveform beside
-the best phase's.
-The victim runs through its own ladders and pads in the lane's transient; each aggressor line enters the
-far-end breakout as a Thevenin source, twice its incident wave behind 50 Ω from one `.ac` of its line
-(`txslice/aggressor.py`; exact for a line ending in a matched lossless T line until a wave returns from its
-near end): against the four aggressor ladders in the transient, the eye at tt moved by -0.12 mV with the
-same errors, for 10% less CPU (doc/design_notes.rst). The lane is two runs: the slice with the link and
-aggressors at a 2.4 ps maximum step to 5.5 ns before the end (the link's first arrival is 5.7-5.8 ns), then the
-link alone at 1.2 ps from the slice run's pad record to the end, whose far end is read; at tt the eye moved
-+0.07 mV and the width -0.002 UI against one run at 1.2 ps, with the same errors, for 832 against 1,430 CPU-s
-(doc/design_notes.rst).
+The lane runs the tap and trim codes that the RTL settles on the corner's own model. It simulates 620 bits and
+compares 448 with those sent: that shows it carries data at every corner and proves no error rate (ngspice's
+devices are silent in transient). The 1e-12 figures are model estimates with 1 mV rms noise and 0.5 ps rms random
+jitter assumed.
 
-**The model** (`model/corner.py`, `model/blocks.py`, `benches/model.py`, `make model`): tap edge responses
-through the real clkpre, mux, output stage and DAC into term and the pads, the four slot widths, the pad's DC
-compression and the DAC table, all from the corner's own runs, and the links' transimpedances from a linear
-`.ac` (checked against a transient pulse within 0.14%). The far end samples where an edge-sampling bang-bang
-CDR stands (`model/cdr.py`): it tracks inside the one training run, one 1/64 UI step a word from its own edge
-votes on the codes in force, and the eyes, with the FEXT at its worst alignment over 16 offsets across a UI,
-are read at its lock at the run's end, the best phase beside (doc/design_review.rst R31). The block decks take the lane's 20 ps bench clock edges. Its check against the transistor
-output path into the short link at slow (`python3 benches/model.py --corner slow --check`) misses the waveform
-by up to 21.4% of its peak (rms 7.7 mV) while the inner eye agrees within 2.3% (run on the gate-switched
-mirror DAC, not re-run on the present one; limits of the model: the datasheet). Its edges are
-taken with the side taps at half scale: a side tap's edge per amp depends on its code, and at full scale the
-model read 17.2% below the transistor lane at slow (doc/design_notes.rst). Its per-corner figures (the PRBS15 eye over 32,767 bits at the
-worst alignment, the statistical eye at 1e-12, the trained codes and words) are in the datasheet's model table. A planted circuit slip (`tests/faults/dac_reference_unit.patch`: the DAC's
-reference's fins, resistor and replica switch scaled with the DAC's unit, so main's and post1's LSBs fall to
-50 µA) must fail the model's eye_height_short: in the CI run of bb053fe it read 106.8 / 111.7 / 89.2 / 89.6 mV
-(two under the limit's 100; 209.2 / 192.1 / 177.5 / 189.5 without it), training still settling in 769-1,409
-(short) and 1,857-2,401 (long) words.
+## Targets and their cost
 
-**Mismatch** (`txslice/mismatch.py`: delvtrand drawn from N(0, 10 mV) for every device instance, fixed seeds;
-a device line with m=N is N instances, each with its own offset). The driver, trim and sense benches run seeds
-1-5 at every corner (the trim and sense figures above); in the driver bench each seed's figure is the nominal
-transient's moved by the seed's DC change, and each seed's DC state starts from the nominal solution of that
-state. The DAC (`circuits/idac.sp`) is a binary mirror of one-fin unit instances over ideal source resistors
-(128 instances and 560 Ω a 50 µA: a resistor carries no offset and halves the mirror's threshold sensitivity,
-and 128 instances average their offsets), switched in series at the bits' feet by the code, under a regulated
-cascode whose two-stage OTA is built of unit instances too, with a 1.2 pF a unit capacitor on the cascode's
-source (below); pre, post1 and post2 use a 5-bit cell (`idac5`, no bit 5, half the cascode), and
-`python3 benches/dac.py --corner C --loop-only` prints the regulation loop's phase margin at every tap, code and
-tail (.ac, the loop broken at the OTA's input gates). `make dac JOBS=2 CORNER=C` runs 20 seeds at every code, at tails of 0.15, 0.3 and 0.5 V, on
-every instance (3,530 in the main and one side DAC): the worst error against the nominal code × LSB is +4.50 /
--4.26 / +4.78 / -5.18% at slow / tt / slow_lowr / fast (within the ±6% aimed at; each at main code 1 or 16),
-sigma at main code 60 1.22 / 1.53 / 1.41 / 1.83%, every seed monotonic (smallest step 0.36-0.59 LSB), none
-losing regulation (datasheet). The worst driver seed holds the launch swing above 250 mVppd and the largest
-de-emphasis above 12 dB at both slow corners (the project's rows, table above). Earlier DACs (doc/design_notes.rst):
-the gate-switched mirror (σ 12-25%, worst seed 9.75 dB of de-emphasis), a triode-bit DAC (σ 3.9-5.8%, its loop
-too slow for code steps), one-fin mirror devices with a single OTA (the OTA's offset left), four-high stacks
-(model_agreement 21.8% at slow, CI 239 CPU-minutes), and the present mirror without its capacitor
-(deemphasis_off +0.65 dB at slow_lowr: at each mux crossing the tail dips to ~0.14 V, the cascode goes triode
-and x falls into the mirror's 16,000 fins of drain; as x recovers the cascode passed gm times that fall more into
-the next bit; a capacitor across the cascode's gate and source met the row too but cost the model's
-long-channel eye 9-12 mV at slow). At slow with full-scale codes the output stage's |Zout| falls to 98 Ω at
-1 GHz (`make outstage CORNER=slow`); the logic caps the summed codes at 2 main + 2 post1 + pre + post2 ≤ 213
-(10.65 mA), where |Zout| stays at 237 Ω or more (doc/logic.rst).
+CPU a corner, one core a bench, from the clean-clone CI run of 9c04e98 (8 cores, nothing else running) unless a row
+names another run; the same code's CPU has moved by up to ~1.5x from one day to the next on that machine (doc/ci_runs.rst).
 
-**The phase trim** (`benches/trim.py`, `make trim`). The calibration patterns repeat every 200 ps frame on the
-main tap alone: 0110 reads (UI1+UI2) - (UI3+UI0), 1010 reads (UI0+UI2) - (UI1+UI3), 1100 reads (UI0+UI1) -
-(UI2+UI3), each with its complement; the loop trims ph0 against ph2 on 0110 (ph2 up, ph0 down, their sum kept),
-ph1 and ph3 together on 1010 and ph1 against ph3 on 1100 (doc/logic.rst): no phase is a fixed reference, so a
-10 ps error between two phases costs each 5 ps of its range. The specification's frames (slot k alone high, then slot k+1 alone low) read 1.8-4.3
-mV of pattern-dependent bias at slow through the transistors, which neither the comparator swap nor the inverted
-frame cancels; the frame-periodic patterns read within 0.07 mV of zero in the same run (doc/design_notes.rst).
-Per mismatch seed (1-5) one transient steps every phase's code once a frame through the four clkpre and their
-mux load (each phase's 128-code delay table), and a second runs the six patterns through the four clkpre, the
-main-tap mux, outsw, idac, term and the pads at two code settings: each pattern's pad average gives the sense
-model its bias and its slope against the codes (`sense.MeasuredPatterns`; no ideal rectangles). The RTL's trim
-loop (Icarus, cocotb) runs on that model with the bench clocks' spacing errors (55/55/45/45 and 55/45/55/45 ps,
-applied to ph1..ph3 against ph0); a third transient reads the pad's UIs at codes 64 and at the logic's codes with data 1010
-and 0101. The row's figure is the worst |UI - 50 ps| of every UI either polarity gives (each bit width of 1010
-and 0101, rise to rise, fall to fall), the polarity average printed beside it. The pattern and check runs keep
-the DAC at nominal (`CHECK_NOMINAL`): its offsets move the static current that the four phases share, not one
-phase's edge against another's (doc/design_notes.rst). outsw's pair is 8 unit devices of 25 fins a size a side,
-whose offsets average; as one 800-fin device it gave up to 1.66 ps of pulse-width distortion at slow. At fast
-the trim reaches 10.51 ps below the centre (worst seed): with ph0 fixed, three runs with 55/55/45/45 needed more
-for ph2 alone and flagged fail (doc/design_notes.rst).
-
-**The sense path** (`circuits/rcavg.sp`, `azpre.sp`, `strongarm.sp`, `sense.sp`; `benches/sense.py`,
-`make sense`): three 1 ns RC sections on each pad; a transmission-gate crossbar (straight, swapped, or both
-preamp inputs on avgp for auto-zero); four AC-coupled NMOS stages with 40 kΩ loads, gain ~5 each, output
-offset storage on 20 fF caps and their input bias from a replica, released stage by stage through ~1 ns RC
-delays so that each stage's charge injection is stored by the next; a StrongARM with an SR latch. Per seed
-(1-5) the bench auto-zeroes, then ramps a 25 Ω pad source up and down through the comparator's threshold
-(0.3 mV a decision at 1 GHz; the mean of the two flips cancels the averager's lag); a second run holds the
-stage inputs for 30 µs (the longest trim) from their state at the flip, and their change, each referred to
-the pads by its stage's gain measured on the ramp, bounds the drift. The row's figure is the worst |offset|
-plus that drift, the worse of a hold from the flip and one from the ramp's foot (the pads 3 mV off, stages 3-4
-off balance, as most search decisions leave them); ngspice's devices are silent in transient, so no noise enters
-it. The sensitivity runs pattern 0110 from the four clkpre (code 64), the main-tap mux, outsw, idac, term and
-the pads (trim.py's deck, nominal devices) into rcavg, with ph2's bench clock 5 ps late and then early; D
-comes from the pad crossings and the figure is rcavg's settled gain (its own step run) times the change of the
-pads' mean difference per ps of D: 0.792 / 0.898 / 0.6911 / 0.6828 mV/ps at tt / slow / slow_lowr / fast
-(doc/design_notes.rst). `--trim-seeds N` also runs seed N as a trim drives the path (256 auto-zero words, the
-comparator at the logic's rate, straight and swapped; ~5 CPU-minutes a seed, not in the default run). The sense path hangs on the
-pads behind rcavg's 4 kΩ and is off in mission; the lane does not carry it. A planted slip (the crossbar
-released first, `tests/faults/sense_release_order.patch`) must fail sense_offset: it reads 3 mV, the ramp's
-span, at every corner.
-
-**Wire loads doubled** (`benches/wire2x.py`, `make wire2x`): every wire load (Cw_*) of clkpre and cmlmux4
-doubled, at slow and slow_lowr: the model rebuilt from block simulations with them, trained by the logic, and at
-slow the trim bench's seeds 1-2 with the doubled loads (figures: the datasheet's wire2x table). An off trim unit
-still loads the node through its bottom plate's wire load, 0.12 fF a 0.6 fF unit at 0.15 fF and 0.20 fF at 0.30,
-so each unit's step falls to ~0.83 of itself. The data predrivers (tapalign's final flops)
-are bench sources in the model's block decks and keep their loads.
-
-**The logic bench** (`benches/logic.py`, `make logic`) runs 55 cocotb cases: each module alone, then the
-whole `tx_logic` trained through RESET to MISSION on both channels, calibration that cannot succeed (codes
-checked frozen in FAIL), a stuck error sign (must time out), range-end trim cases, and an LMS sweep of feedback
-phase and rate that asserts the trained eye, and the LMS settle test's cases (noise feedback that never
-settles and ends in FAIL, 10 / 20 / 30% flipped error signs each asserting the eye at the settled codes, far
-starts on both channels, feedback faster than the bus takes counted in FB_LOST, register writes during
-training). `make test` runs `verilator --lint-only -Wall` on tx_logic (clean, waivers with their reasons). Its loops close around the first model (`model/link.py`,
-`model/farend.py`, `model/sense.py`). One case is a listed miss that does not count as a failure
-(`LISTED_MISSES` in `benches/logic.py`): on the long channel post2 settles at 0 where the peak-distortion
-optimum is 4 (bound 2 LSB); the eye-bounded case beside it passes (64.9 against 67.1 mV). A planted slip in
-the logic (`tests/faults/lms_sign.patch`, run by signoff as a [[fault]]) must fail logic_failures. Rules
-and registers: `doc/logic.rst`.
-
-**The logic's layout** (`flow/`, `benches/flow.py`, `make flow`): the stock OpenROAD flow on the kit's LVT
-cells, with a pin floorplan (`flow/pins.tcl`): the ports to and from the analog column (word, tap codes and
-their complements, trims, DAC and sense controls, the comparator's output) on the east edge, the rest on the
-west. The flow bench counts the routed layout's pins that are off their group's edge (`pins_off_edge`, own
-row, 0 of 168). A planted layout slip (`tests/faults/pin_edge.patch`: the DAC codes given the west edge) must
-fail `make flow-pins`, the flow as far as pin placement (~73 CPU-s): 42 of 168 pins off their edge. A pin
-pattern that matches no port, the other slip tried, stops the flow's floorplan step with an error: a crash,
-not a catch.
-
-Eyes of the CI run of bb053fe: `doc/plots/eye_long_tt.png`, `doc/plots/eye_long_slow.png` (benches/lane.py wrote them
-into that run's lane folders, whence they were copied; each title names its run); channel loss:
-`doc/plots/channel_loss.png` (`make plots`). `signoff/pending` lists every item not met or not built, with
-its reason.
-
-## CI and its cost
-
-`.ci/run` installs the Python packages (`requirements.txt`) and Icarus and Verilator if missing, checks that
-ngspice, signoff, Icarus, Verilator, Yosys and OpenROAD are there, runs `make test`, prints `signoff/pending`, then runs
-`signoff run` on each configuration in `signoff/`. Sign-off is the machine's `signoff` command, a tool the
-project needs; its last line is the verdict, and only `SIGNOFF PASS` is signed off: `SIGNOFF OPEN` means
-everything that failed stands in `signoff/pending` with its reason.
-
-Clean-clone runs (empty HOME, only `../shared` beside the clone, `/usr/bin/time -v bash .ci/run`):
-
-| commit | machine | wall | CI time | CPU user+sys | exit, last line |
-|---|---|---|---|---|---|
-| 199d83a | 8 cores, alone | 35 min 50 s | 2,150 s | 197.7 CPU-min (11,710 s user, 150 s sys) | 0, `SIGNOFF OPEN tx_slice` |
-| d19de96 | 8 cores, alone | 45 min 16 s | 2,716 s | 272.2 CPU-min (16,114 s user, 215 s sys) | 0, `SIGNOFF OPEN tx_slice` |
-| 9a6b16c | 6 cores (`taskset -c 2-7`), a 2-core run of the same commit on the other two | 54 min 10 s | 3,250 s | 271.5 CPU-min (16,093 s user, 200 s sys) | 0, `SIGNOFF OPEN tx_slice` |
-| c5295c9 | 6 cores (`taskset -c 2-7`), the 2-core run of 9a6b16c on the other two | 52 min 55 s | 3,175 s | 266.0 CPU-min (15,773 s user, 188 s sys) | 0, `SIGNOFF OPEN tx_slice` |
-| 9a6b16c | 2 cores (`taskset -c 0,1`), the two 6-core runs beside it | 2 h 9 min 39 s | 7,779 s | 249.8 CPU-min (14,793 s user, 192 s sys) | 0, `SIGNOFF OPEN tx_slice` |
-| f67dbea | 8 cores, alone | 36 min 46 s | 2,206 s | 212.6 CPU-min (12,603 s user, 154 s sys) | 0, `SIGNOFF OPEN tx_slice` |
-| 0f8206b | 8 cores, one niced dac bench beside it | 40 min 48 s | 2,447 s | 238.9 CPU-min (14,133 s user, 198 s sys) | 1, `SIGNOFF FAIL tx_slice` (model_agreement 21.81% at slow with DAC attempt 3; not adopted) |
-| 213a3b8 | 8 cores, alone | 36 min 15 s | 2,175 s | 202.6 CPU-min (11,990 s user, 164 s sys) | 0, `SIGNOFF OPEN tx_slice` |
-| e25de1e | 8 cores, alone | 32 min 51 s | 1,971 s | 183.0 CPU-min (10,814 s user, 167 s sys) | 0, `SIGNOFF OPEN tx_slice` |
-| b58efe3 | 8 cores, alone (the last 8-core run) | 32 min 57 s | 1,977 s | 183.2 CPU-min (10,824 s user, 168 s sys) | 0, `SIGNOFF OPEN tx_slice` |
-| 2cc6145 | 2 cores (`taskset -c 0,1`), nothing else running | 1 h 20 min 11 s | 4,812 s | 153.3 CPU-min (9,061 s user, 138 s sys) | 0, `SIGNOFF OPEN tx_slice` |
-| 0e1ad51 | 8 cores, nothing else running | 34 min 43 s | 2,083 s | 199.5 CPU-min (11,788 s user, 183 s sys) | 0, `SIGNOFF OPEN tx_slice` |
-| 8e51c4b | 8 cores, nothing else running | 22 min 32 s | 1,353 s | 126.7 CPU-min (7,453 s user, 148 s sys) | 0, `SIGNOFF OPEN tx_slice` |
-| 5144ea5 | 8 cores, nothing else running | 20 min 49 s | 1,249 s | 119.2 CPU-min (7,013 s user, 139 s sys) | 0, `SIGNOFF OPEN tx_slice` |
-| e88022a | 8 cores, nothing else running | 26 min 59 s | 1,619 s | 154.3 CPU-min (9,099 s user, 162 s sys) | 1, `SIGNOFF FAIL tx_slice` (goals: the locked goal's figure unseen by signoff, now a 'tool:' pending row; the wire2x bench failed on signoff's include-only netlist, fixed since) |
-| e08bcf1 | 8 cores, nothing else running | 27 min 41 s | 1,661 s | 157.6 CPU-min (9,292 s user, 164 s sys) | 0, `SIGNOFF OPEN tx_slice` |
-| 3b8477e (documents since e08bcf1) | 2 cores (`taskset -c 0,1`), a few short runs on the other six cores in its first minutes | 1 h 23 min 53 s | 5,033 s | 161.1 CPU-min (9,497 s user, 171 s sys) | 0, `SIGNOFF OPEN tx_slice` |
-| 056a4b4 | 8 cores, nothing else running | 28 min 13 s | 1,693 s | 159.0 CPU-min (9,377 s user, 165 s sys) | 0, `SIGNOFF OPEN tx_slice` |
-| 9ad17ca | 8 cores, nothing else running | 31 min 1 s | 1,861 s | 164.4 CPU-min (9,644 s user, 217 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught |
-| 9ad17ca | 2 cores (`taskset -c 0,1`), DAC DC studies on four of the other six cores for most of it | 1 h 27 min 7 s | 5,227 s | 168.4 CPU-min (9,881 s user, 225 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 637 s |
-| 2934323 (the benches print their CPU; documents) | 8 cores, nothing else running | 28 min 54 s | 1,734 s | 161.1 CPU-min (9,461 s user, 204 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 179 s; every figure as in 9ad17ca |
-| 2d120b4 (documents since 2934323) | 8 cores, nothing else running | 27 min 30 s | 1,649 s | 149.1 CPU-min (8,754 s user, 193 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 208 s; every figure as in 9ad17ca |
-| 2e57f3d (the unit-instance DAC with a capacitor from the cascode's gate to its source) | 8 cores, with the DAC's 20-seed runs at four corners (8 processes) and DAC studies beside it | 56 min 33 s | 3,393 s | 171.0 CPU-min (10,019 s user, 238 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 511 s; every row met, but the stretch rows timing_margin (0.091 UI at slow) and wire2x_eye_height_long (28.06 mV at slow) missed: not kept (doc/design_notes.rst) |
-| bb053fe (the unit-instance DAC with its capacitor on the cascode's source) | 8 cores, the outstage bench at four corners on one core beside it for its first ~5 minutes | 29 min 39 s | 1,779 s | 151.3 CPU-min (8,863 s user, 215 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 212 s; every row met, every stretch row met |
-| dcc1d55 (documents and plots since bb053fe) | 6 cores (`taskset -c 2-7`), a 2-core run of 1680821 on the other two | 38 min 45 s | 2,325 s | 152.8 CPU-min (8,950 s user, 220 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 394 s; every figure the same as in bb053fe |
-| 1680821 (documents since bb053fe) | 2 cores (`taskset -c 0,1`), the 6-core run of dcc1d55 beside it for its first 39 minutes | 1 h 17 min 14 s | 4,635 s | 149.6 CPU-min (8,764 s user, 209 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 551 s; every figure the same as in bb053fe |
-| 80689c1 (documents since bb053fe) | 8 cores, nothing else running | 25 min 47 s | 1,547 s | 133.4 CPU-min (7,813 s user, 191 s sys) | 0, `SIGNOFF OPEN tx_slice`; faults 4 of 4 caught in 183 s; every figure the same as in bb053fe |
-| dfa2dfd (calibration patterns, measured sense model, outsw unit devices, the duty-cycle trim loop with ph0 fixed) | 6 cores (`taskset -c 2-7`), helpers on the other two | stopped by hand in its faults | | | `SIGNOFF FAIL` would stand: the trim bench stopped at tt (an operating point) and slow (a window at the record's end), and the flow's setup slack read -4.72 ps at slow (doc/design_notes.rst) |
-| 5ff20d3 (ph0 against ph2 as a pair, rshunt in the trim decks) | 8 cores, the logic bench and two flow runs beside it in its last 15 minutes (the last run) | 1 h 8 min 24 s | 4,105 s | 284.6 CPU-min (16,870 s user, 207 s sys) | 1, `SIGNOFF FAIL tx_slice`: the flow ran past its 30 minutes, the model fault crashed at slow, the pin fault was stopped by a kill outside the run; every other row met or pending |
-| 8dc3a45 (the compression sweep downward, the statistical eye, the model's CPU work) | 8 cores, nothing else running | 1 h 1 min 30 s | 3,690 s | 306.0 CPU-min (18,069 s user, 289 s sys) | 0, `SIGNOFF OPEN tx_slice`: spec 47 of 49, the two misses pending (sense_sensitivity, eye_height_long_1e12); faults 4 of 4 caught in 395 s |
-| e48d8a2 (documents since 8dc3a45) | 8 cores, nothing else running | 56 min 40 s | 3,401 s | 292.6 CPU-min (17,286 s user, 272 s sys) | 0, `SIGNOFF OPEN tx_slice`: spec 47 of 49, the same two misses pending; faults 4 of 4 caught in 320 s; every figure as in 8dc3a45 |
-| a8ad40c (the LMS settle test, idac5 and the DAC loop's phase margin, cmlmux4 at 105 ohm, the CDR's lock printed, the lane-window eye) | 8 cores, a niced logic-bench run of the LMS fault beside it for its first ~45 minutes | 1 h 10 min 47 s | 4,248 s | 331.8 CPU-min (19,585 s user, 325 s sys) | 0, `SIGNOFF OPEN tx_slice`: spec 47 of 50, the three misses pending (sense_sensitivity, eye_height_long_1e12 at slow_lowr, deemphasis_off_tt_fast); faults 4 of 4 caught in 564 s |
-| 23ac96f (the clamped mux, the tracking CDR, the two-run lane, the driver's seeded operating points) | 8 cores, nothing else running | stopped by hand after ~60 min | | | would fail: the lane's transient operating point at fast failed (no rshunt on the lane decks; fixed in 4c7198c) |
-| 4c7198c (rshunt on the lane decks) | 8 cores, nothing else running | 1 h 15 min 19 s | 4,520 s | 354.7 CPU-min (20,930 s user, 351 s sys) | 1, `SIGNOFF FAIL tx_slice`, `ERROR spec 40 of 50`: the trim bench at fast stopped by its 20-minute time-out (19.1-19.7 min at the other corners under the run's load), so every trim row at fast failed; every other row met or pending (eye_height_long_1e12 at slow_lowr, sense_sensitivity); flow 33.1 min on 2 cores, 0 violations, slack as before; the time-out is 30 minutes since (c5faf7d), not yet run through CI |
-| c2c727b (the trim bench's load-mux clamps nominal, the faults on one-corner rows, the link model's per-word cost halved, the trim time-out at 30 minutes) | 8 cores, nothing else running | 51 min 28 s | 3,088 s | 228.7 CPU-min (13,475 s user, 244 s sys) | 0, `SIGNOFF OPEN tx_slice`: spec 50 of 52, the two misses pending (sense_sensitivity at slow_lowr and fast, eye_height_long_1e12 at slow_lowr); faults 4 of 4 caught in 281 s; flow 27.6 min on 2 cores, 0 violations, slack as before |
-| 9c04e98 (the trim sweep at 1 ps at fast; documents since c2c727b) | 8 cores, nothing else running | 56 min 59 s | 3,419 s | 250.3 CPU-min (14,751 s user, 269 s sys) | 0, `SIGNOFF OPEN tx_slice`: spec 50 of 52, the same two misses pending; faults 4 of 4 caught in 313 s; every figure as in c2c727b but the trim's at fast (step_max 0.199 against 0.273 ps, step_min 0.163 against 0.089, ui_error_trimmed 0.602 against 0.640) |
-| 1d34844 (documents since 9c04e98) | 8 cores, nothing else running | 58 min 52 s | 3,532 s | 260.3 CPU-min (15,352 s user, 264 s sys) | 0, `SIGNOFF OPEN tx_slice`: spec 50 of 52, the same two misses pending; faults 4 of 4 caught in 296 s; every figure as in 9c04e98 |
-
-The table of results above is from the clean-clone CI run of 9c04e98 (8 cores, nothing else running). In that
-run the benches took a corner (tt / slow / slow_lowr / fast): the lane 801 / 733 / 724 / 861 CPU-s, the trim 768 /
-739 / 741 / 1,164 (its sweep at 1 ps at fast), the driver 225 / 221 / 214 / 309, the model 293 / 300 / 285 / 307,
-the sense 145 / 144 / 145 / 153, wire2x 568 at slow and 179 at slow_lowr, the flow 30.1 min on 2 threads (3,122
-CPU-s, 2,679 of them detailed routing), the faults 313 s of wall (the model bench at tt 232 CPU-s, the sense bench
-at tt 127, the logic bench once, the flow to pin placement). The lane and driver stand within their 15 and 6
-CPU-minutes at every corner, the model and sense within their 5 and 2.5 but at fast (307 and 153 CPU-s; 245 and
-125 in the run of c2c727b the hour before, on the same code); the trim (8) and the faults (10 in all) do not, and
-the whole run, 250.3 CPU-minutes, stands past its 190 (signoff/pending ci_cpu_budget), most of the excess the trim
-bench's ~27 and the flow's ~27 CPU-minutes past their shares. This machine's speed moves: the same code read 228.7
-CPU-minutes in the run of c2c727b (but for the trim's 1 ps sweep at fast, ~6 CPU-minutes), 354.7 in the run of
-4c7198c the day before (but for three cuts worth ~25), and the same trim bench of 2934323 took 524 CPU-s at slow run
-alone against 347 in that commit's own CI run (doc/design_notes.rst).
-
-The figures of bb053fe: its benches' CPU a corner (tt / slow / slow_lowr / fast): the lane
-830 / 747 / 816 / 853 CPU-s (101-107 of it the model and its training), under its 15 CPU-minutes at every
-corner; the trim 340 / 319 / 324 / 352, under its 6 (with the DAC's 1,893 instances under mismatch in its
-check transient it took 1,249 at tt: doc/design_notes.rst); the driver 133 / 128 / 127 / 192; the model
-114 / 109 / 112 / 115; the sense 68 / 69 / 67 / 70; wire2x 187 at slow and 93 at slow_lowr. Its faults: the
-model fault reruns the model bench at four corners (564 CPU-s; eye_height_short 106.8 / 111.7 / 89.2 / 89.6
-mV, two under the limit), the sense fault the sense bench (345 CPU-s; 3 mV at every corner), the layout fault
-the flow to pin placement on a clean and a patched copy, the logic fault the logic bench once (87 s on three
-workers): ~20-22 CPU-minutes
-in all, past the 10 CPU-minutes that faults were given. The run of 2934323 (the gate-switched mirror DAC) read
-the lane at 951 / 886 / 910 / 996 CPU-s and the trim at 377 / 347 / 364 / 398. Against 056a4b4 the run of 9ad17ca adds the model's circuit fault
-(dac_reference_unit: eye_height_short 91.1-112.3 mV over the four corners, two under the limit), the logic
-layout's pin floorplan with its row and the layout fault (pin_edge: 42 of 168 pins off their edge), and the
-flow's slacks move (setup +0.079 / +0.224 ns against +0.048 / +0.228, hold +0.040 / +0.014 against +0.037 /
-+0.014, word 106-238 ps); every other figure is the same. Its faults took 219 s on 8 cores: the model fault
-reruns the model bench at four corners (130-168 CPU-s each, 592 in all), the sense fault the sense bench
-(76-91, 331 in all), the layout fault runs the flow to pin placement on a clean and on the patched copy (~73
-CPU-s each), and the logic fault the logic bench once: ~19-22 CPU-minutes, past the 10 CPU-minutes that
-faults were given. In it the trim bench took 309-364 CPU-s a corner, the sense bench 74-91, the model bench
-158-185, the wire2x bench 308 at slow and 131 at slow_lowr. The figures of e08bcf1 were the same as the run of
-e88022a's but for the wire2x rows, which failed there. Against 5144ea5 these add the trim, sense and wire2x benches and
-the sense fault, and the lane runs the logic's trim codes: at tt and fast they are all 64 and every lane
-figure is the same; at slow and slow_lowr ph3 runs at 65 (eye 68.70 / 69.50 mV against 68.86 / 69.45,
-model_agreement 7.62 / 1.14% against 7.35 / 1.21). In the run of e08bcf1 the trim bench took 371-415 CPU-s a
-corner (its characterisation ~65%), past its 6 CPU-minutes (379-424 in the run of e88022a); the sense bench
-84-91; the wire2x bench 246 at slow and 128 at slow_lowr (6.2 CPU-minutes in all); the model bench 138-155.
-Earlier, the run of 5144ea5 read every figure as the run of 8e51c4b (5144ea5 builds
-link_long's aggressor lines from one padded_line_long subcircuit, the same elements). Against b58efe3 they
-change the lane bench alone: the aggressor
-lines enter the breakout as Thevenin sources instead of running through their own ladders in the lane's
-transient (lane eyes 70.32 / 68.86 / 69.45 / 64.96 mV against 70.44 / 69.50 / 69.65 / 65.82, model_agreement
-1.22 / 7.35 / 1.21 / 8.94% against 1.38 / 6.37 / 0.93 / 7.51, errors, codes and energy the same; every model,
-driver, channel, logic and flow figure the same). Earlier cuts of the lane's cost, each in doc/design_notes.rst:
-the serializer's 46 flops take ckn from their clock buffer (clkbufc; 772 -> 698 devices), each DAC bit switches
-on two NMOS with the code's complement registered in the logic (54 -> 36 devices a DAC), and the 620 simulated
-bits count from a 1.0 ns pipeline bound (32.1 ns a corner), the bench failing if bit 0 reaches the pad later;
-the lane is 1,090 BSIM-CMG instances. The run of 0f8206b carried DAC attempt 3 (unit-instance stacks and OTA):
-it met the DAC's mismatch aim and the driver's worst-seed rows, but model_agreement at slow read 21.81% and CI
-failed; it is set aside (doc/design_notes.rst).
-
-With the unit-instance DAC the whole CI read 151.3 CPU-minutes and 29 min 39 s on 8 cores (bb053fe), and
-149.6 CPU-minutes and 1 h 17 min 14 s on 2 cores (1680821, documents since), inside the 100 minutes aimed at
-for a 2-core machine and the 120-minute limit.
-The CPU time of the same work moves with the machine's load: 0e1ad51 and b58efe3, the same code, read 199.5
-and 183.2 CPU-minutes on 8 cores, and 153.3 on 2 cores (2cc6145), as 8 runs side by side cost each other CPU
-time. The run of e08bcf1, with the trim, sense and wire2x benches, read 157.6 CPU-minutes, and the run of
-9ad17ca, with four faults, 164.4 (on 2 cores 168.4 CPU-minutes in 1 h 27 min 7 s), under the 190 that
-keeps a 2-core machine within 100 minutes; the same code on 2 cores (3b8477e, documents changed since) took
-1 h 23 min 53 s and 161.1 CPU-minutes, with every figure the same as on 8 cores. The runs of 8e51c4b and 5144ea5 read 126.7 and 119.2 CPU-minutes; the lane change saves ~10% of a lane corner (1,074 against
-1,198 CPU-s at tt, both versions side by side), and the rest of the drop is the machine: the model bench, whose
-code did not change, took 175-187 CPU-s a corner in it against 274-327 in the runs of b58efe3 and 0e1ad51.
-A lane corner is inside the 15 CPU-minutes aimed at in the run of bb053fe (747-853 CPU-s; 886-996 in the run
-of 2934323 with the gate-switched mirror DAC; 1,074 at tt beside a second lane and flow runs, and more when 8
-benches share the machine); ~1,090 instances at ~3.05 Newton iterations on each of 26,760 time points (the step sits at its
-1.2 ps maximum throughout) set it, and a static instance (a DAC's switch or bias device) costs as much as a
-switching one, since ngspice evaluates every OSDI instance at every iteration. The flow costs ~21-24
-CPU-minutes run alone (detailed routing 17-19; five trials of other settings, none cheaper, in
-doc/design_notes.rst), more in CI; a driver corner ~1.6 (97 CPU-s at slow, run alone), a model corner ~3 (175-187
-CPU-s in the run of 8e51c4b); the logic bench took 101 s wall in that run (three Icarus workers) and its
-fault run 88 s.
-
-## Commands
-
-What a machine needs (Debian, as root for the installs):
-
-| tool | what for | where it comes from here |
+| target | what | CPU |
 |---|---|---|
-| Python >= 3.11 with `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb 2.1) | benches, model, tests | `.ci/run` runs `pip install -r requirements.txt` |
-| ngspice 45 with OSDI, and the ASAP7 kit under `$PDK_ROOT` (`asap7/models/ngspice/*.pm`, `asap7/models/osdi/bsimcmg.osdi`) | every transistor bench | the machine's own |
-| Icarus Verilog 13 (`iverilog`, `vvp`) | the logic under cocotb (logic, model and lane benches) | `apt-get install iverilog` when missing |
-| Yosys with `read_slang` built in, OpenROAD, and OpenROAD-flow-scripts under `$FLOW_HOME` | the logic's flow | the machine's own |
-| `signoff` | sign-off of every configuration in `signoff/` | the machine's own |
+| `make test` | the project's tests | ~40 s wall on 2 cores (2c8bac1) |
+| `make lane CORNER=C` | the corner's model and training, then the slice in transistors through the long channel | 724-861 CPU-s |
+| `make model CORNER=C` | block simulations, link model, training on both channels, eyes, statistical eye | 285-307 CPU-s |
+| `make driver CORNER=C` | output path into 100 Ω: launch swing, de-emphasis, 5 mismatch seeds | 214-309 CPU-s |
+| `make trim CORNER=C` | phase trim over 5 mismatch seeds with the RTL trim loop | 739-1,164 CPU-s |
+| `make sense CORNER=C` | sense path: offset after auto-zero over 5 seeds, sensitivity | 144-153 CPU-s |
+| `make wire2x CORNER=C` | the model (and at slow the trim) with the mux's and predrivers' wire loads doubled | 568 / 179 CPU-s at slow / slow_lowr |
+| `make channel` | channel models: loss, FEXT, checks against the targets | 24 CPU-s (alone, 2a27b53) |
+| `make logic` | the logic in Icarus under cocotb, 55 cases | 341 CPU-s (alone, 05b02de) |
+| `make flow` | the logic through the stock OpenROAD flow, STA at slow and fast | 3,122 CPU-s, 30.1 min on 2 threads |
+| `make flow-pins` | the flow as far as pin placement, the pins against their edges | ~73 CPU-s (CI run of 9ad17ca) |
+| `make ibis` | the IBIS-AMI model from block simulations at tt, slow and fast | not timed in the runs named here |
+| `make dac`, `outstage`, `serializer`, `clkpre` | block benches outside CI (their runs: the datasheet) | not timed on the present circuits |
+| `make plots` | channel loss and the tt and slow eyes into `doc/plots/` | the channel bench and two lane corners |
 
-Run `make test` first (pytest, seconds): it needs no simulator for most tests and tells whether the Python
-side is whole. Then, one bench at one corner (`CORNER=tt|slow|slow_lowr|fast`); every bench writes under
-`build/`, only `make plots` writes into `doc/plots/`. CPU times measured on this machine, one core a run:
+## Layout
 
-| target | what | CPU time |
-|---|---|---|
-| `make test` | the project's tests | ~30 s |
-| `make lane CORNER=C` | the corner's model and training, then the whole slice in transistors through the long channel, then the link alone from its pads | ~14 min (832 / 834 CPU-s at tt / fast on bf16969, 159-197 of it the model and training) |
-| `make model CORNER=C` | block simulations, the link model, training on both channels, eyes and margin | ~2 min (109-115 CPU-s a corner in the CI run of bb053fe; two ngspice at a time) |
-| `make driver CORNER=C` | output path into 100 ohm: launch swing, de-emphasis, 5 mismatch seeds | ~2-3 min (127-192 CPU-s a corner in the CI run of bb053fe) |
-| `make dac CORNER=C JOBS=N` | DAC current against code and tail, 20 mismatch seeds on every instance, N seeds side by side | ~56 CPU-minutes a corner (3,390 CPU-s; 54 min with JOBS=2 and the four corners at once on 8 cores) |
-| `make outstage CORNER=C` | output stage alone, energy known answer, output impedance against frequency | ~1 min |
-| `make serializer CORNER=C` | div5 start states, crossing margins, word hand-over | ~5 min (285-313 CPU-s, other runs beside it) |
-| `make clkpre CORNER=C` | trim sweep of one clock predriver over 128 codes | not timed in this version |
-| `make trim CORNER=C` | phase trim: 5 mismatch seeds, each phase's delay table, the RTL trim loop on the sense model, the pad's UIs before and after | ~5.5-6 min (319-352 CPU-s a corner in the CI run of bb053fe) |
-| `make sense CORNER=C` | sense path: offset after auto-zero over 5 mismatch seeds, hold drift, calibration-pattern sensitivity | ~1-1.5 min (67-70 CPU-s a corner in the CI run of bb053fe) |
-| `make wire2x CORNER=C` | the model with every wire load of clkpre and cmlmux4 doubled, its long-channel eye; at slow also the trim bench for seeds 1-2 | ~1.5 min at slow_lowr (93 CPU-s), ~3 at slow (187; CI run of bb053fe); nothing at tt and fast |
-| `make channel` | channel models: loss, FEXT, checks against the target | ~1 min (43 s) |
-| `make logic` | the logic in Icarus under cocotb, 40 cases | ~3 min wall, 6-8 CPU-min (three workers) |
-| `make flow` | the logic through the stock OpenROAD flow with its pin floorplan, STA at slow and fast, pins against their edges | 13-19 min wall on 2 cores run alone (two machines), 21-27 CPU-min (flow/run.sh: 1,281-1,437 CPU-s in four runs before the pin floorplan, 1,600 with it) |
-| `make flow-pins` | the flow as far as pin placement, then the pins against their edges; fails on any pin off its edge | ~1.2 CPU-min (72.5 CPU-s) |
-| `make plots` | channel loss and the tt and slow eyes into `doc/plots/` | channel + two lanes |
-| `make signoff` | `signoff run signoff/tx_slice.toml`, every bench at every corner | as CI |
+ASAP7 has no analog layout here: the slice is pre-layout, and `make wire2x` doubles the mux's and predrivers' wire
+loads instead. The logic is laid out: `flow/` takes `tx_logic` through the kit's stock OpenROAD flow on LVT cells
+with a pin floorplan (`flow/pins.tcl`: the analog column's ports east, the rest west) and runs OpenSTA at slow and
+fast with a 5% derate; `benches/flow.py` prints violations, slack and pins off their edge (rows flow_*).
 
-## Layout of the repository
+## Sign-off
 
-| folder | what |
-|---|---|
-| `circuits/` | one subcircuit a file: dff (with dffh, dffk, dffc), clkbuf, div5, ser5, tapalign, clkpre, cmlmux4, outsw, idac, term, and the sense path's rcavg, azpre, strongarm, sense; `circuits/README.md` gives the device conventions |
-| `channels/` | generated RLGC ladder channels and links (generator beside them) |
-| `benches/` | the benches signoff runs (lane, model, driver, trim, sense, wire2x, channel, logic, flow) and block benches run by make |
-| `txslice/` | slice constants, ngspice runner, measurement code, mismatch seeds, stimulus, channel checks, plots |
-| `rtl/` | the logic, SystemVerilog, one module a file (top `tx_logic`) |
-| `model/` | Python link models: the corner's model from its block simulations (`blocks.py`, `corner.py`), the first model of the logic bench (`link.py`, `farend.py`, `characterise.py`), the sense path (`sense.py`) |
-| `logicbench/` | cocotb case modules of the logic and their runner; `trim_runs.py` runs the RTL trim loop for the trim and lane benches |
-| `flow/` | the logic through the kit's stock OpenROAD flow |
-| `dev/` | development scripts (hand tap codes, behavioural lane) |
-| `tests/` | pytest tests; `tests/cases/` inputs the project wrote; `tests/faults/` planted test bugs |
-| `doc/` | datasheet, design review table, design notes, logic rules, plots |
-| `signoff/` | sign-off configuration, the locked limits, the pending list |
+`signoff` is a tool the project needs (the machine's own; the project holds none of its checks). `.ci/run` runs
+`make test`, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/`. The last line is
+the verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure stands in `signoff/pending`
+with its reason. The last clean-clone run, of 1d34844, read `SIGNOFF OPEN tx_slice` in 58 min 52 s and 260.3
+CPU-minutes on 8 cores; every run: doc/ci_runs.rst. Four planted faults (`tests/faults/*.patch`, applied to a
+copy) must each fail a row: the DAC reference scaled with its unit (eye_height_short_tt), the auto-zero released
+crossbar first (sense_offset_tt), the LMS error sign flipped (logic_failures), the DAC codes' pins on the wrong
+edge (`make flow-pins`); that run caught 4 of 4. `signoff/pending` holds the two missed rows (eye_height_long_1e12,
+sense_sensitivity), the faults' CPU past their 10 minutes, the trim-polarity fault (not built), the LMS listed
+miss, the trim loop's common target, the serializer at the flow's word arrivals (not run), the run's CPU past
+190 minutes and the headroom at the code cap.
+
+## Known limits
+
+- Pre-layout on predictive models; mismatch as 10 mV sigma threshold offsets from fixed seeds.
+- The lane's bench clocks carry no spacing error (the trim bench applies 5 ps errors); the sense path is off in
+  mission; the code sum is capped at 213 (2 main + 2 post1 + pre + post2), where at slow the main switch and cascode sit just inside triode.
+- The channels are the project's own RLGC models; no 25 Gb/s mode is built.
+
+## Pointers
+
+doc/datasheet.rst (pins, every figure by corner, the model, mismatch, the logic), doc/figures.rst (every bench
+figure of the run above), doc/design_review.rst (failing cases, fixes, covering runs), doc/design_notes.rst (each
+design failure and each attempt not adopted, cause and fix), doc/ci_runs.rst (every CI run), doc/logic.rst (the
+logic's rules and registers). Folders: `circuits/` (one subcircuit a file; `circuits/README.md`), `channels/`
+(ladders and their generator), `benches/`, `model/` (the link model), `rtl/`, `logicbench/` (cocotb cases),
+`flow/`, `txslice/` (shared bench code), `dev/` (development scripts), `tests/` (with `cases/` and `faults/`),
+`signoff/` (configuration, locked limits, pending list).
