@@ -201,11 +201,11 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - model against an ideal linear driver, fast, codes 3/60/24/4, long channel, both aggressors, at the CDR instant (``python3 dev/ideal_driver.py --corner fast --blocks B --codes 3,60,24,4``, B the block runs of the model bench at fast on 9be406b): the model's PRBS15 eye 45.5 mV against 42.2 for an ideal driver (each tap's DAC-table current a 10 ps linear-edged pulse into Z_pad and the model's own .ac links; 42.2 with code x the nominal LSB too), statistical eye 32.3 against 27.1 mV. Cause: the output stage's edges overshoot, a transmit-side high-frequency boost that an ideal current source lacks: at the pad, per amp, the main tap's rise reaches 1.07 x its settled level at 0.75 UI and is back at 1.00 by 1.5 UI; pre, post1 and post2 reach 1.18-1.20 at 0.75 UI and hold 1.03-1.04 to 4.5 UI. The model takes its edges from the transistor pulse run, so it carries them; one term at a time made ideal: main's edges 37.2 mV, post1's 39.0, pre's 45.5, post2's 46.8, no compression 45.5, slots on time 45.5. At each driver's own peak-distortion codes the two agree: model (7/60/27/2) 51.2 mV PRBS, 35.1 statistical; ideal (8/60/28/3) 50.4 / 34.6: the same-code comparison favours the driver the codes were trained on. The edge family at the trained codes in place of 16/60/16/16 (below) reads 45.4 / 32.1 mV at fast. Not a model error: no change; the overshoot is the circuits', and the model follows circuits/ through its block runs.
 - model block decks against the lane's conditions (``python3 dev/model_variants.py --corner C --blocks B --codes ...``, eyes at fixed codes, long channel, both aggressors at their worst alignment, at the CDR instant; slow at 22/60/21/4 on the blocks of 14aaf72, fast at 3/60/24/4 on those of 9be406b, both with 15 ps edges): bench edges of 20 ps (the lane's) against 15: slow PRBS15 eye 25.0 -> 25.8 mV, statistical 5.1 -> 6.1 mV, fast 45.5 -> 45.5 and 32.3 -> 32.4 mV, clkpre delay +0.41 / +0.43 ps; adopted (78d64de), at no CPU. The DAC tail held at 0.22 or 0.27 V against 0.25: every eye within 0.1 mV at both corners, and the compression deck's in-stage tail currents at the trained codes match the table within 0.11% on every tap; kept. The edge family at the trained codes against 16/60/16/16 (pulse and compression decks at those codes): slow 26.7 mV PRBS, 6.5 statistical (+1.7 / +1.4), fast 45.4 / 32.1 (-0.1 / -0.2); at slow post2 at code 4 holds 40.0 V/A for 1-4 UI against the pad's 27.24 ohm (1.47 x, past the model's 30% guard, corner.EDGE_REACH, widened to 0.6 for this run; pre at 22 and post1 at 21 1.08-1.09 x; main 1.00) while its DC current matches the table: a side tap's edge per amp does not scale with its code at a few LSB. Not adopted: a second pulse run costs ~100 CPU-s at slow against the bench's 5-minute budget, and the codes come from the model built on the first; open. tapalign's final flops driving the muxes (its four streams from 100 ohm sources 30 ps after ph0 rises, standing in for ser5's flop; ser5 not run) against the ideal sources, one PRBS7 stream of 128 UI at the pulse codes, slow: the pad crossings 0.86 ps earlier on average, by slot -0.87 / -0.83 / -0.97 / -0.78 ps, 0.88 ps rms left over 64 crossings; that slot timing in the model moves the eyes < 0.1 mV. The 0.88 ps rms of pattern-dependent timing is not in the model: taken as random jitter beside the 0.5 ps assumed it would take the slow statistical eye at those codes from 5.1 to 1.5 mV (an upper estimate, from 64 crossings). 460 CPU-s of decks at slow: not in the bench.
 - lane bench window: the lane compares 448 bits from 2 ns after its pipeline and channel-delay bounds, ~54 UI after bit 0, where the long channel's tail is ~300 UI, so its eye (and the model's eye on the same bits, model_agreement) is not the full-tail figure. Not moved (the lane is ~1,500 CPU-s a corner); instead the model bench prints the model's eye on the lane's window, model.eye_height_long_lane_window_mv at the CDR instant and *_best_phase_mv as the lane reads its transistors (the lane's bits and aggressor sequences, bit 0 at the pad at the pipeline bound: the fewest bits before the window the bench allows; lane_window_first_bit), beside model.eye_height_long_mv (32,767 bits after 300 UI, worst alignment). Model bench on 78d64de, tt / slow / slow_lowr / fast: 84.1 / 66.7 / 73.3 / 76.5 mV at the instant and 84.1 / 69.3 / 73.4 / 77.0 at the best phase on the lane's window (first bit 54), against 49.2 / 29.5 / 44.7 / 48.6 mV over the full tail. The window figure depends on where bit 0 sits, which moves the window and the aggressors' alignment: with the lane's own bit 0 at slow (pad_bit0_ns 0.6657 in the lane run below) the same function reads first bit 63, 52.1 mV at the instant and 54.5 at the best phase, against the lane's own model figure of 54.43 on its first bit 62 (lane.model_eye_height_mv, like for like with its transistors).
-- lane at slow with the codes trained at the CDR instant (``python3 benches/lane.py --corner slow`` on c26188f): 0 errors over 448 bits (620 simulated), eye 62.94 mV, width 0.693 UI (68.41 mV, 0.692 UI with 12/60/26/1: the README's figures at 9be406b), codes 23/60/23/3, model 54.43 mV, model_agreement 13.53%, 1,334 CPU-s.
+- lane at slow with the codes trained at the CDR instant (``python3 benches/lane.py --corner slow`` on c26188f): 0 errors over 448 bits (620 simulated), eye 62.94 mV, width 0.693 UI (68.41 mV, 0.692 UI with 12/60/26/1 in the clean-clone CI run of 8dc3a45), codes 23/60/23/3, model 54.43 mV, model_agreement 13.53%, 1,334 CPU-s.
 - model, training at the CDR's instant with the settle test (R26) in the RTL (model bench at slow on fee985e, the merge of both): train_words_short 22,644 over two lock-and-train passes (14,178 + 8,466), long 13,892 (8,690 + 5,202), training_words_total 27,640 against the row's 20,000 (met before both changes), eye_height_long_1e12 8.5 mV, timing_margin 0.124 UI. Cause: at the instant locked at the start codes the short channel's pre correlation is weak, so the settle test's centre leg walks pre 1 LSB a leg (~1,040 words: pre 4 -> 8 from word 5,042 to 7,539 of pass 0), and each re-lock repeats the whole test from the codes it reached. Not kept: training and every eye are back at the peak-distortion centre, one pass from the start codes (corner.train, corner.sampling_index), and the bench prints where the CDR would lock at the trained codes beside it (cdr_lock_from_instant_ui_short / _long: +0.018 / +0.018 UI at slow, model bench at slow on the commit after fee985e). There: training_words_total 16,150 at slow (trim 4,996 + long 11,154), 16,582 at tt; eye_height_long_1e12 19.47 / 39.08 mV and timing_margin (now the receiver's margin round the instant, corner.receiver_margin) 0.291 / 0.383 UI at slow / tt. Next: a CDR that tracks inside one training run (the far end's kernels at each instant the lock passes, the lock from the codes in force), whose words are the link's, and a centre leg that costs fewer words on a weak tap; the model-cdr figures above are what the receiver's instant reads until then.
 - idac + outsw, the tail's dip at each mux crossing (deemphasis_off +1.25 / +1.31 dB at tt / fast on 9be406b; the locked row holds the slow corners only), launch runs probed at tt (a scratch script around benches/driver.py's deck: the launch transient alone, with the main tail, the mirror drain x and the pair's drain currents written; the tree of 9be406b unless named): at each crossing the outsw gates meet at ~0.36 V (the mux's low level 0.15-0.18 V, its falling edge faster than its rising one), the main tail falls 0.32 -> 0.11 V within ~10 ps, the pair passes only 1.2 mA there while the tail's capacitance (~160-240 fF: outsw sources and the cascode's drain) feeds the DAC, and as the tail climbs back the pair passes 6.6-7.05 mA into the first bit (DC 6.0); x falls 0.099 -> 0.085 V with Cx (0.068 without). Cause: the crossing level, Vc - Vgs(I/2) = 0.11 V, far below the cascode's compliance (x + Vdsat ~0.16 V at tt); the overshoot is the tail's recharge through the pads plus the cascode's gm times x's fall. Tries (deemphasis_off at tt unless named): an ideal 6 mA tail in place of the DAC (diagnosis only) +0.27 dB, the part of the pair's own source capacitance and the mux's window dips; the cascode 550 / 300 fins a unit +0.76 / +0.24, but at slow_lowr the 300 reads a settled launch swing of 252.6 mVppd (x 0.089 V, the cascode gate at 0.544 V, out of the OTA's range); Cx removed +1.29 (fast +0.61 with the 300-fin cascode); outsw 400 fins a size +1.36 (tail +44 mV on average, its floor +10 mV, the mux edge 31.5 -> 36.5 ps); a cross-coupled PMOS pair on the outsw gates (20 / 40 fins a size, a mux load in effect) +1.36 / +1.16 with the mux edge at 25.5 / 23.9 ps; none holds +-0.5 dB at tt and fast, and only the gates' crossing level reaches the cause. Scratch copies of cmlmux4 (the mux is not changed here) with the stack devices at 60 / 40 fins a size (100 now), which lift its low level: tail floor 0.157 / 0.214 V and deemphasis_off +0.69 / +0.33 dB at tt (9be406b's DAC); on the DAC of this change (idac5, Cc 2 pF) 50 fins read +0.50 dB at tt (floor 0.182 V, mux swing 385 mV), and 40 fins with Cx removed +0.32 / +0.21 / -0.08 / +0.23 dB at tt / slow / slow_lowr / fast, but its mux swing falls to 343 / 277 / 205 / 375 mV (the plan's 0.35 V at slow_lowr), its edge to 21.2 / 26.7 / 21.0 / 16.1 ps and the slow_lowr launch swing to 251.1 mVppd: the mux needs its own design for a higher low level (a tail source, or a swing set apart from its stack). Fix: open (the mux's output levels); Cx stays until then. The tt and fast rows stand in signoff/tx_slice.toml (deemphasis_off_tt_fast) and in signoff/pending. Driver bench on 04ed8b3 (``python3 benches/driver.py --corner C``), tt / slow / slow_lowr / fast: deemphasis_off +1.24 / -0.40 / +0.39 / +1.30 dB, launch swing 293.4 / 327.6 / 260.9 / 267.0 mVppd (worst seed 286.9 / 321.5 / 255.3 / 260.2), deemphasis_max 18.31 / 15.44 / 17.87 / 18.89 dB (worst seed 16.72 / 14.15 / 16.36 / 17.02), mux edge 32.0 / 39.0 / 29.4 / 27.2 ps; the CI run of 5ff20d3 read 293.6 / 327.7 / 261.0 / 267.3 mVppd and 15.69 / 17.96 dB at the slow corners (14.39 / 16.44 worst seed): deemphasis_max lies 0.09-0.25 dB lower at the slow corners with the side DACs changed (cause not isolated).
 - idac, the regulation loop's phase margin (dac bench --loop-only, new: .ac with the loop broken at the OTA's two input gates, a 1 MH inductor holding the operating point and 1 F driving the gates from 1 V ac, T = -v(x) / v(xota), every code of main, post1 and a side DAC at tails 0.15 / 0.3 / 0.5 V; measure.phase_margin reads 180 + the phase where \|T\| falls through 1): with Cc 1 pF the main loop read 34.7 deg at code 1 at fast (0.3 V; 38.2 at 0.15 V), ~79 MHz crossover, the gcas node's pole (second stage ~56 uA into ~2.5 pF) and the x node's (the cascode's gm at 100 uA into Cx and 16,000 mirror drains) both near it, the margin falling with code as the cascode's gm does. Tries at fast: Cx removed 45.0 deg at code 1 (0.5 V); Rz 4 kohm (a left-half-plane zero near the crossover) 52.4 deg and ~100 MHz, but deemphasis_off at slow -0.44 dB (driver bench; -0.40 with Cc 2 pF) and the model bench at slow with it and idac5 read eye_height_long_1e12 14.4 mV; Cc 2 pF: 64.2 deg at ~49 MHz (fast). Fix: Cc 2 pF in idac (main); idac5 keeps 1 pF (half the cascode and gate capacitor: 63.0 deg at post1 code 1, fast). Worst margins on 04ed8b3 (``python3 benches/dac.py --corner C --loop-only``), main / post1 / side, all at code 1, 0.5 V: tt 70.2 / 69.1 / 81.9, slow 74.3 / 73.5 / 83.7, slow_lowr 71.2 / 70.5 / 79.1, fast 64.2 / 63.0 / 77.3 deg. Its cost, code steps of main at a held 0.3 V tail to 1% of the new current (a scratch transient, 04ed8b3 against 9be406b): slow 60->28 11.6 ns (12.6), 28->60 18.4 (8.8), 31->32 0.0 (0.0), 0->60 47.6 (34.3); fast 6.1 (7.1), 4.8 (7.6), 0.2 (0.2), 22.8 (23.0); an update of the tap loop moves a code by one LSB every 32 words.
-- idac5: post1, pre and post2 instantiated idac with bit 5 tied off, 18,432 idle fins on x (bit 5's 4096 x unit mirror fins and 512 x unit switch fins); fix: idac5 in circuits/idac.sp, bits 0-4 with its cascode, gate capacitor and Cx at idac's density for 31 LSB (550 x unit fins, 0.5 pF and 0.6 pF x unit), ten code pins (txslice/slice.dac_cell, dac_code_ties and dac_code_nets; every bench, the model's decks and the fault patch). dac bench at slow on 04ed8b3, the nominal table and seed 1 only (``python3 benches/dac.py --corner slow --seeds 1``; the side DAC is now idac5 at unit 1): largest error from code 4 up 1.007% over the 0.15-0.5 V tail (1.00% before), tail sensitivity 0.78%, monotonic, seed 1 worst -2.26%, smallest step 0.90 LSB, regulation held; seeds 2-20 and the other corners not run. Its cost to the model: the bench at slow (``python3 benches/model.py --corner slow``) read eye_height_long_1e12 18.15 mV and timing_margin 0.339 UI on 04ed8b3's circuits, against 19.1 / 0.325 on 9be406b; the long channel trained to 7/60/27/5 (12/60/26/1 before). Variants run the same way: idac5 with idac's cascode sizing and the old loop (only the idle bit gone) 14.58 mV / 0.346 UI (codes 8/60/25/4), the same with Cc 2 pF in both cells 21.27 / 0.310 (13/60/27/2), halved idac5 with the old loop 16.50 / 0.346, halved with Rz 4 kohm 14.40 / 0.369 (4/60/26/4): both figures move with the trained pre code (4-13) more than with any of these circuits, and no variant raised both. At slow_lowr on 04ed8b3 (``python3 benches/model.py --corner slow_lowr``): 30.6 mV and 0.404 UI (24.1 mV on 8c903a0, 0.440 UI in the CI run of 8dc3a45), codes 8/60/28/3. Lane bench at slow on 04ed8b3 (``python3 benches/lane.py --corner slow``, 1,232 CPU-s): 0 errors in 448 bits, eye 70.78 mV and 0.665 UI (68.41 mV, 0.692 UI in the README's CI figures), model agreement 1.42% (0.31), codes 7/60/27/5; the lane at the other corners not run.
+- idac5: post1, pre and post2 instantiated idac with bit 5 tied off, 18,432 idle fins on x (bit 5's 4096 x unit mirror fins and 512 x unit switch fins); fix: idac5 in circuits/idac.sp, bits 0-4 with its cascode, gate capacitor and Cx at idac's density for 31 LSB (550 x unit fins, 0.5 pF and 0.6 pF x unit), ten code pins (txslice/slice.dac_cell, dac_code_ties and dac_code_nets; every bench, the model's decks and the fault patch). dac bench at slow on 04ed8b3, the nominal table and seed 1 only (``python3 benches/dac.py --corner slow --seeds 1``; the side DAC is now idac5 at unit 1): largest error from code 4 up 1.007% over the 0.15-0.5 V tail (1.00% before), tail sensitivity 0.78%, monotonic, seed 1 worst -2.26%, smallest step 0.90 LSB, regulation held; seeds 2-20 and the other corners not run. Its cost to the model: the bench at slow (``python3 benches/model.py --corner slow``) read eye_height_long_1e12 18.15 mV and timing_margin 0.339 UI on 04ed8b3's circuits, against 19.1 / 0.325 on 9be406b; the long channel trained to 7/60/27/5 (12/60/26/1 before). Variants run the same way: idac5 with idac's cascode sizing and the old loop (only the idle bit gone) 14.58 mV / 0.346 UI (codes 8/60/25/4), the same with Cc 2 pF in both cells 21.27 / 0.310 (13/60/27/2), halved idac5 with the old loop 16.50 / 0.346, halved with Rz 4 kohm 14.40 / 0.369 (4/60/26/4): both figures move with the trained pre code (4-13) more than with any of these circuits, and no variant raised both. At slow_lowr on 04ed8b3 (``python3 benches/model.py --corner slow_lowr``): 30.6 mV and 0.404 UI (24.1 mV on 8c903a0, 0.440 UI in the CI run of 8dc3a45), codes 8/60/28/3. Lane bench at slow on 04ed8b3 (``python3 benches/lane.py --corner slow``, 1,232 CPU-s): 0 errors in 448 bits, eye 70.78 mV and 0.665 UI (68.41 mV, 0.692 UI in the clean-clone CI run of 8dc3a45), model agreement 1.42% (0.31), codes 7/60/27/5; the lane at the other corners not run.
 - output stage at the code cap (213, the max de-emphasis setting; make outstage CORNER=slow on 04ed8b3, the new headroom figures, Vds - Vdsat from the op): main ON switch -47 mV, main cascode -0.3 mV, post1 and post2 switches -46 mV and cascodes -5 mV: triode. A scratch sweep of the sum at slow (main 60, post1 then post2 raised; the bench's op deck): main switch +17 / -10 / -47 mV at sums 160 / 182 / 213 (pad 0.447 / 0.417 / 0.375 V), main cascode +20 / +13 / -0.3 mV, so the main switch and every cascode stay saturated up to a sum of about 170 (8.5 mA); a side switch at a low code reads below zero at any sum (post2 at 10: -61 mV at 192), its small current leaving its tail within ~40 mV of the pad, beside a saturated cascode. The switch's saturation wants the pad above its gate's high level less a threshold (pad >= vdd - Vt), so neither its width nor the DAC sets it: only a lower gate level (the mux) or a lower cap. Fix: open (the cap lives in the logic).
 - eye_height_long_1e12 at slow, which term an edge moves (read on the model bench's slow blocks of 9be406b, scratch scripts on model/corner.py and model/stateye.py): the model's aggressors are the lane's Thevenin copies, 20 ps linear edges carrying the victim's FIR currents, so the driver's edge moves the victim's ISI alone and the FEXT only through the codes it trains to; a larger current scales the FEXT with the signal. Every tap edge of the pulse run through (1 + s 20 ps) / (1 + s tau): tau 15 ps read 33.7 mV at the trained codes 12/60/26/1 (19.1 without), 10 ps 41.3 mV, 30 ps 8.6 mV at its own peak-distortion codes. .ac of the main mux's output at slow (high side, window open): 54 fF of the stack's own drains, 11 fF more with the outsw pair, R 180 ohm (150 x rscale). Cause: the mux's output pole; fix: the attempts below.
 - eye_height_long_1e12, attempt 1 (not kept): clkpre's output drivers 1.5x (165p/120n): mux edge 37.76 against 39.05 ps at slow (the driver bench's transient deck alone on a scratch tree, seeds not run), boundary gap 2.26 against 0.09 ps; cause: the clock edge (ph fall 17 ps, phb rise 21 ps 10-90 at slow) is a small part of the mux edge, and the drivers load the splitter's inverter and transmission-gate branches unequally; the same drivers with the splitter 1.5x, beside attempt 3's 100 ohm loads, stopped the model's block parse at slow_lowr (the pulse run's last window read 0.2 ps past the run's end, which ends at the nominal window); not built further.

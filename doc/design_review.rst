@@ -50,7 +50,7 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - CI CPU of lane, trim seeds, wire2x and faults at every corner: 210-445 CPU-minutes
      - each bench states its minutes; characterisation in single runs; wire2x trim at slow only; faults on
        short benches
-     - CI time recorded in README; 2-core runs of earlier versions recorded there; the clean-clone run of
+     - CI time of every clean-clone run, 2-core runs among them, in doc/ci_runs.rst; the clean-clone run of
        c2c727b took 228.7 CPU-minutes and that of 9c04e98 250.3 (the trim's 1 ps sweep at fast and the machine),
        past 190: the trim bench (739-1,164 CPU-s a corner against 480) and the flow (3,122 CPU-s) past their
        shares, the faults ~13 CPU-minutes on one-corner rows (signoff/pending ci_cpu_budget, faults_cpu)
@@ -199,7 +199,7 @@ the test or run that covers it. "not built yet" marks work of later parts of the
        DAC bit switches on complements from the logic, the lane's pipeline bound 1.0 ns (1,090 instances, 32.1 ns);
        the aggressor lines as Thevenin sources at the breakout (txslice/aggressor.py; lane at tt -10% CPU, eye
        -0.12 mV)
-     - ``.ci/run`` of a clean clone under ``/usr/bin/time -v`` (README: wall and CPU time): 183.0 CPU-minutes,
+     - ``.ci/run`` of a clean clone under ``/usr/bin/time -v`` (doc/ci_runs.rst: wall and CPU time): 183.0 CPU-minutes,
        32 min 51 s on 8 cores (clean-clone run of e25de1e; 183.2 and 32 min 57 s for b58efe3), under the 190;
        on 2 cores (taskset, 2cc6145) 1 h 20 min 11 s and 153.3 CPU-minutes; a later 8-core run of the same code
        (0e1ad51) read 199.5 CPU-minutes, over the 190; with the aggressor change 126.7 and 119.2 CPU-minutes
