@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan's review: one round, worked by hand on the specification and the plan (no circuit simulated), by
-reviewers who had no part in the plan. Each row is a failing case they showed, the fix now in the design, and
-the test or run that covers it. "not built yet" marks work of later parts of the specification.
+Failing cases worked through the architecture at its worst corner (headroom, range, stability and start-up with
+real loads and parasitics, the logic's sequences, the CPU of the longest run): rows A, B and C on the specification
+and the architecture before any circuit was simulated, rows R on later changes of the architecture and on
+results. Each row gives the failing case, its severity, the fix now in the design or the reason for none, and the
+test or run that covers it; "not built" marks work not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -109,8 +111,10 @@ the test or run that covers it. "not built yet" marks work of later parts of the
    * - A8
      - major
      - a plain mirror DAC reads 3-14% low and moves ~0.24 mA with the tail node
-     - cascoded mirror DAC, within 2% for a tail node of 0.15-0.5 V
-     - ``dac`` bench (make dac), every corner: dac_max_error_pct, dac_tail_sensitivity_pct
+     - regulated-cascode mirror DAC, aimed within 2% for a tail node of 0.15-0.5 V
+     - ``dac`` bench (make dac), every corner: dac_max_error_pct, dac_tail_sensitivity_pct; on the circuit of
+       bb053fe (schematic) the nominal error from code 4 up read 0.10 / 1.01 / 0.57 / 0.06% at tt / slow /
+       slow_lowr / fast (datasheet, Mismatch)
    * - B8
      - major
      - SS-LMS with a fixed target random-walks; per-word updates overshoot; wrong sign runs a code to its rail
@@ -173,7 +177,7 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - major
      - fast corner, +-12 ps of trim: ph1 9 ps early, ph2 9 ps late. The first Gauss-Seidel step aims ph1 midway
        between ph0 and the uncorrected ph2 and needs +13.5 ps; the end code shows no flip and trim_fail is
-       raised, though later sweeps converge (second review of the plan)
+       raised, though later sweeps converge (worked through the trim loop's rules, no run)
      - a code is clamped at a range end and the sweeps go on; trim_fail only from the last sweep. The loop on the
        duty-cycle targets (R13) lands ph1 in one sweep; the case now has ph1 needing code 127.0 (11.9 ps early)
      - ``logic`` bench, trim_cases fast_corner_clamped_first_step (ph1 at 127 after sweep 1, no fail, 0.071 ps);
@@ -182,7 +186,7 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - major
      - slow corner, 0.5 ps steps, ph1..ph3 late by 1.84, 2.20, 1.59 ps: a loop that stops once no code moved by
        more than 1 LSB stops after one sweep with an interval 1.34 ps long, against a 0.7 ps budget; 0.1 mV of
-       sense residual then reaches 1.54 ps (second review of the plan)
+       sense residual then reaches 1.54 ps (worked through the trim loop's rules, no run)
      - the loop on the duty-cycle targets (R13) stops after a sweep with no net move, or from the third sweep one
        with none over 1 LSB; the differential target probes in half codes
      - ``logic`` bench, trim_cases slow_corner_small_errors (0.1 mV residual bias): worst 0.39 ps after 2 sweeps;
@@ -329,7 +333,9 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - open: a hybrid trim cell (half the ideal capacitor, and PMOS gate capacitance, whose value rises at fast
        against R's fall) met the range on seeds 1-2 at fast (14.19 ps, 13.07 needed) and the step at slow (0.422
        ps), but added 7-13 ps of delay and doubled the characterisation's CPU: not adopted (doc/design_notes.rst);
-       with the ideal-C cell the loop on the measured patterns flags 3 of 10 fast runs (trim_fails, pending)
+       with the ideal-C cell and ph0 fixed the loop on the measured patterns flagged 3 of 10 fast runs (clean-clone
+       CI run of dfa2dfd); with ph0 and ph2 trimmed as a pair none fails (trim_fails 0 at every corner, clean-clone
+       CI run of 9c04e98)
      - ``trim`` bench: rows trim_range, trim_step, trim_fails at every corner
    * - R18
      - major
@@ -356,14 +362,14 @@ the test or run that covers it. "not built yet" marks work of later parts of the
        tests/test_driver_benches.py settled_swing known answers
    * - R21
      - major
-     - review of the duty-cycle loop: the common target moves ph1 and ph3 alone, code0 + code2 pinned. ph1 and ph3
+     - the duty-cycle loop: the common target moves ph1 and ph3 alone, code0 + code2 pinned. ph1 and ph3
        both needing code 126.6 (tt, +-2 mV offset) flatten its reading once both clamp, two searches run off their
        span and trim_fail follows with no phase out of range; a 12 ps I/Q skew at fast reaches 20.7 of the 24 ps
        b1 + b3 needs and fails
      - open: a common target that moves all four phases with a noflip rule that needs both searches of one input
        order off the same end trimmed both on the model, but changed the clamp case's premise and two range-end
        cases; not adopted in this version (doc/design_notes.rst)
-     - none yet in the project (the cases are worked by hand); the bench's error sets lie inside the range
+     - none yet in the project (the cases are worked through the loop's rules, no run); the bench's error sets lie inside the range
    * - R22
      - minor
      - the pattern run's second setting moved no ph0 code, so ph0's trim gain never entered the slopes the pair
