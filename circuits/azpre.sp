@@ -1,16 +1,15 @@
 * azpre: auto-zeroed preamplifier of the phase-trim sense path: input crossbar (straight, swapped, or
 * both inputs on avgp for auto-zero), four AC-coupled resistor-loaded NMOS stages with output offset
 * storage, and the release sequence that opens the auto-zero switches stage by stage.
-* one gain stage: gain 4.9 at slow, 6.5 at fast (gm/Id ~ 18 x 0.3 V across RL); 4 fins a side keep
-* the pair in moderate inversion at ~6 uA; the resistor tail needs no headroom (diff gain gm RL)
+* one gain stage: gain 4.9 at slow, 6.5 at fast (gm/Id ~ 18 x 0.3 V across RL)
 .subckt azstage inp inn outp outn en vdd vss
-Rlp outp vdd {40k*rscale}
+Rlp outp vdd {40k*rscale}   ; 0.3 V across RL at ~6 uA
 Rln outn vdd {40k*rscale}
-N1 outn inp s vss nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*5.4e-8} pdej={4*5.4e-8}
+N1 outn inp s vss nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*5.4e-8} pdej={4*5.4e-8}   ; 4 fins: moderate inversion at ~6 uA
 N2 outp inn s vss nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*5.4e-8} pdej={4*5.4e-8}
 * tail off with en low (sense path off in mission)
 Nen s en t vss nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*5.4e-8} pdej={4*5.4e-8}
-Rt t vss {5k*rscale}
+Rt t vss {5k*rscale}   ; resistor tail: no headroom needed (differential gain gm RL)
 Cw_outp outp vss {0.15f*cscale}
 Cw_outn outn vss {0.15f*cscale}
 Cw_s s vss {0.15f*cscale}
@@ -24,8 +23,7 @@ Rl vb vdd {40k*rscale}
 Nd vb vb s vss nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*5.4e-8} pdej={4*5.4e-8}
 Nen s en t vss nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
 Rt t vss {10k*rscale}
-* 200 fF holds vb still while eight switch nodes charge from it at the start of auto-zero
-Cdec vb vss {200f*cscale}
+Cdec vb vss {200f*cscale}   ; holds vb while eight switch nodes charge from it at the start of auto-zero
 Cw_s s vss {0.15f*cscale}
 Cw_t t vss {0.15f*cscale}
 Cw_vb vb vss {0.15f*cscale}
@@ -40,10 +38,10 @@ Nazb_n azn az vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} 
 Nazb_p azn az vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nazbuf_n a1 azn vss vss nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
 Nazbuf_p a1 azn vdd vdd pmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
-* delay 1: 50 kohm x 20 fF, ~1 ns
+* delay 1
 Ndl1a_n dl1b a1 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Ndl1a_p dl1b a1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Rdl1 dl1b dl1r {50k*rscale}
+Rdl1 dl1b dl1r {50k*rscale}   ; 50 kohm x 20 fF: ~1 ns between releases
 Cdl1 dl1r vss {20f*cscale}
 Ndl1c_n dl1d dl1r vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Ndl1c_p dl1d dl1r vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
@@ -108,41 +106,37 @@ Ndy_pa dy_m swapn vdd vdd pmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-
 Ndy_pb y ain dy_m vdd pmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
 Ndyi_n yb y vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Ndyi_p yb y vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-* transmission gates: pads' common mode 0.58-0.67 V needs the PMOS; 1 fin each, into 20 fF plates
-Nxpp_n avgp yb cp vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Nxpp_p avgp y cp vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+* transmission gates into the 20 fF plates
+Nxpp_n avgp yb cp vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}   ; 1 fin each: 20 fF plates
+Nxpp_p avgp y cp vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}   ; the pads' common mode, 0.58-0.67 V, needs the PMOS
 Nxnn_n avgn x cn vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nxnn_p avgn xb cn vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nxpn_n avgp xb cn vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nxpn_p avgp x cn vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nxnp_n avgn y cp vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nxnp_p avgn yb cp vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-* coupling caps 20 fF: ~2% lost into the ~0.4 fF gate node; a leak of 1 fA moves it 1.5 uV in 30 us
-Cin_p cp g1p {20f*cscale}
+* coupling caps
+Cin_p cp g1p {20f*cscale}   ; ~2% lost into the ~0.4 fF gate node; 1 fA of leak moves it 1.5 uV in 30 us
 Cin_n cn g1n {20f*cscale}
-* stage 1: auto-zero switch NMOS 2 fins from vb (on at Vgs 0.28-0.32 V; off with its gate at 0,
-* Vgs -0.4 V: the stored offset holds through a whole trim)
-Naz1p g1p a1 vb vss nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
+* stage 1: auto-zero switches from vb, then the stage
+Naz1p g1p a1 vb vss nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}   ; on at Vgs 0.28-0.32 V; off at Vgs -0.4 V, holds through a trim
 Naz1n g1n a1 vb vss nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
 xs1 g1p g1n o1p o1n en vdd vss azstage
 Cc1p o1p g2p {20f*cscale}
 Cc1n o1n g2n {20f*cscale}
-* stage 2: auto-zero switch NMOS 2 fins from vb (on at Vgs 0.28-0.32 V; off with its gate at 0,
-* stage 2
+* stage 2: auto-zero switches as stage 1's, then the stage
 Naz2p g2p a2 vb vss nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
 Naz2n g2n a2 vb vss nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
 xs2 g2p g2n o2p o2n en vdd vss azstage
 Cc2p o2p g3p {20f*cscale}
 Cc2n o2n g3n {20f*cscale}
-* stage 3: auto-zero switch NMOS 2 fins from vb (on at Vgs 0.28-0.32 V; off with its gate at 0,
-* stage 3
+* stage 3: auto-zero switches as stage 1's, then the stage
 Naz3p g3p a3 vb vss nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
 Naz3n g3n a3 vb vss nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
 xs3 g3p g3n o3p o3n en vdd vss azstage
 Cc3p o3p g4p {20f*cscale}
 Cc3n o3n g4n {20f*cscale}
-* stage 4: auto-zero switch NMOS 2 fins from vb (on at Vgs 0.28-0.32 V; off with its gate at 0,
-* stage 4
+* stage 4: auto-zero switches as stage 1's, then the stage
 Naz4p g4p a4 vb vss nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
 Naz4n g4n a4 vb vss nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
 xs4 g4p g4n outp outn en vdd vss azstage

@@ -2,33 +2,22 @@
 * Slot k conducts in window ph(k) AND phb(k-1); outp is pulled down by the db inputs, outn by d,
 * so outp - outn > 0 for a selected 1. size scales current (size 4 = main tap, ~6.4 mA at tt).
 .subckt cmlmux4 d0 d1 d2 d3 d0b d1b d2b d3b ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b outp outn vdd vss params: size=4
-* 90 ohm x 4/size: the load and the output's capacitance (stack drains, clamp sources, outsw gates) set the rising
-* edge, the slower one; 105 ohm left the outsw gates crossing lower (deemphasis_off +0.49 against +0.42 dB at tt)
-Rloadp vdd outp {90*rscale*4/size}
+* loads: with the output's capacitance (stack drains, clamp sources, outsw gates) they set the slower, rising edge
+Rloadp vdd outp {90*rscale*4/size}   ; 105 ohm left the outsw gates crossing lower (deemphasis_off +0.49 against +0.42 dB, tt)
 Rloadn vdd outn {90*rscale*4/size}
-* Nlim: an NMOS from vdd, gate at vdd, on each output, 128 fins a size unit. It conducts as the output falls past
-* vdd - Vt, so the low level sits a clamp's Vgs below vdd where the stack is strong (swing 0.30 V at tt and 0.33 V
-* at fast, 0.44 / 0.47 V without) and the load still sets it at slow_lowr (0.24 V): the outsw gates then cross
-* higher and the main tail dips ~105 mV at a crossing at tt, not ~160, so its recharge in the first bit is smaller
-* Each clamp is 4 unit devices of 32 fins a size unit: its offset moves its side's low level one for one, and one
-* device's 10 mV put 1.59 ps of pulse-width distortion at the pads (trim bench, slow: ui_error_trimmed 1.76 ps);
-* 8 of 16 fins left the driver's DC deck without an operating point at tt and slow_lowr
-Nlim_p vdd vdd outp vss nmos_lvt l=20n nfin=32 asej={32*7.29e-16} adej={32*7.29e-16} psej={32*5.4e-8} pdej={32*5.4e-8} m={4*size}
-Nlim_n vdd vdd outn vss nmos_lvt l=20n nfin=32 asej={32*7.29e-16} adej={32*7.29e-16} psej={32*5.4e-8} pdej={32*5.4e-8} m={4*size}
+* clamps (gate at vdd): the low level sits a Vgs below vdd where the stack is strong (swing 0.30 V at tt, 0.33 at fast,
+* 0.44 / 0.47 without) and the load still sets it at slow_lowr (0.24 V); the main tail dips ~105 mV at a crossing, not ~160
+Nlim_p vdd vdd outp vss nmos_lvt l=20n nfin=32 asej={32*7.29e-16} adej={32*7.29e-16} psej={32*5.4e-8} pdej={32*5.4e-8} m={4*size}   ; 128 fins a size unit (16 gave the DC deck no operating point)
+Nlim_n vdd vdd outn vss nmos_lvt l=20n nfin=32 asej={32*7.29e-16} adej={32*7.29e-16} psej={32*5.4e-8} pdej={32*5.4e-8} m={4*size}   ; 4 instances: one device's 10 mV gave 1.59 ps of PWD
 Cw_outp outp vss {0.15f*cscale}
 Cw_outn outn vss {0.15f*cscale}
-* Each branch: phb(k-1) on top (opening edge, source already discharged: crisp turn-on),
-* ph(k) in the middle (closing edge), data at the bottom (it changes only while the window is shut).
-* 100 fins per size unit each: stack Ron ~90 ohm at slow_lowr, 1.3x its 72 ohm load, which with the clamp leaves
-* a 0.24 V swing there (fewer fins: less, and the outsw OFF side conducts more).
-* Npre (4 fins/unit, gate phb(k)) recharges the upper stack node while ph(k) is low: a branch that
-* conducted and now opens with its data off no longer dumps that charge onto the high output
-* (halves the ~100 mV dips after each transition that kicked the outsw tail).
+* branches, the same sizes in each: 100 fins a size unit give a stack Ron ~90 ohm at slow_lowr, 1.3x its 72 ohm load,
+* and with the clamp a 0.24 V swing there (fewer fins: less, and the outsw OFF side conducts more)
 * side outp: pulled down by d0b..d3b
-Nopen_p0 outp ph3b sp0_top vss nmos_lvt l=20n nfin={100*size} asej={100*size*7.29e-16} adej={100*size*7.29e-16} psej={100*size*5.4e-8} pdej={100*size*5.4e-8}
-Nclose_p0 sp0_top ph0 sp0_bot vss nmos_lvt l=20n nfin={100*size} asej={100*size*7.29e-16} adej={100*size*7.29e-16} psej={100*size*5.4e-8} pdej={100*size*5.4e-8}
-Npre_p0 vdd ph0b sp0_top vss nmos_lvt l=20n nfin={4*size} asej={4*size*7.29e-16} adej={4*size*7.29e-16} psej={4*size*5.4e-8} pdej={4*size*5.4e-8}
-Ndata_p0 sp0_bot d0b vss vss nmos_lvt l=20n nfin={100*size} asej={100*size*7.29e-16} adej={100*size*7.29e-16} psej={100*size*5.4e-8} pdej={100*size*5.4e-8}
+Nopen_p0 outp ph3b sp0_top vss nmos_lvt l=20n nfin={100*size} asej={100*size*7.29e-16} adej={100*size*7.29e-16} psej={100*size*5.4e-8} pdej={100*size*5.4e-8}   ; phb(k-1) on top: opens on a discharged source
+Nclose_p0 sp0_top ph0 sp0_bot vss nmos_lvt l=20n nfin={100*size} asej={100*size*7.29e-16} adej={100*size*7.29e-16} psej={100*size*5.4e-8} pdej={100*size*5.4e-8}   ; ph(k) in the middle: the closing edge
+Npre_p0 vdd ph0b sp0_top vss nmos_lvt l=20n nfin={4*size} asej={4*size*7.29e-16} adej={4*size*7.29e-16} psej={4*size*5.4e-8} pdej={4*size*5.4e-8}   ; recharges the top node while ph(k) is low: halves the dips after a transition
+Ndata_p0 sp0_bot d0b vss vss nmos_lvt l=20n nfin={100*size} asej={100*size*7.29e-16} adej={100*size*7.29e-16} psej={100*size*5.4e-8} pdej={100*size*5.4e-8}   ; data at the bottom: changes only while the window is shut
 Cw_sp0_top sp0_top vss {0.15f*cscale}
 Cw_sp0_bot sp0_bot vss {0.15f*cscale}
 Nopen_p1 outp ph0b sp1_top vss nmos_lvt l=20n nfin={100*size} asej={100*size*7.29e-16} adej={100*size*7.29e-16} psej={100*size*5.4e-8} pdej={100*size*5.4e-8}

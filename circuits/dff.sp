@@ -14,8 +14,8 @@ Nminv_p mb m vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} p
 * slave: transparent while clk is high; s holds D inverted
 Nstg_n mb clk s vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nstg_p mb ckn s vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-* output inverter, 2 fins: a few flop inputs and local wire
-Nqinv_n q s vss vss nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
+* output inverter
+Nqinv_n q s vss vss nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}   ; 2 fins: a few flop inputs and local wire
 Nqinv_p q s vdd vdd pmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
 Cw_m m vss {0.15f*cscale}
 Cw_mb mb vss {0.15f*cscale}
@@ -38,7 +38,7 @@ Nminv_p mb m vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} p
 Nstg_n mb clk s vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nstg_p mb ckn s vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 * output: stacked 1-fin inverter
-Nqinv_n1 qn s vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nqinv_n1 qn s vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}   ; stacked: ~6 ps more clock-to-Q at fast
 Nqinv_n2 q s qn vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nqinv_p1 qp s vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nqinv_p2 q s qp vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
@@ -65,12 +65,12 @@ Nminv_p mb m vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} p
 Nstg_n mb clk s vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nstg_p mb ckn s vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 * output: stacked 1-fin inverter
-Nqinv_n1 qn s vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nqinv_n1 qn s vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}   ; stacked: ~6 ps more clock-to-Q at fast
 Nqinv_n2 q s qn vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nqinv_p1 qp s vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nqinv_p2 q s qp vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-* slave keeper: clocked 1-fin inverter q -> s, on while clk is low (off while the slave pass gate drives s)
-Nskp_n1 sk_n q vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+* slave keeper: clocked inverter q -> s, on while clk is low (off while the slave pass gate drives s)
+Nskp_n1 sk_n q vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}   ; 1 fin: holds s, loses to the pass gate
 Nskp_n2 s ckn sk_n vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nskp_p1 sk_p q vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nskp_p2 s clk sk_p vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
@@ -90,26 +90,22 @@ Cw_sk_p sk_p vss {0.15f*cscale}
 * dff with complementary outputs: two slave pass gates, from mb and from mbb, into matched output
 * inverters, so q and qb switch on the same edge through equal paths (no splitter). The q side's charge
 * sharing on mb reaches mbb through mbinv, so mbinv is sized at or above minv (nb >= nd) to keep qb with q.
-* nd master inverter, nb mbb inverter, nt slave pass gates, no/po output inverter n/p.
-* Output N-heavy (no ~ 1.7-1.9 po): the slave NMOS opens one inverter before its PMOS, so s falls early and
-* rises late; the N-heavy output evens q rise against qb fall (within ~1 ps at slow, tt and fast).
-* pre/post2 (2.5 fF): defaults; post1 (5 fF): nd=3 nb=3 nt=2 no=11 po=6; main (10 fF): nd=4 nb=5 nt=3
-* no=20 po=12
+* pre/post2 (2.5 fF): defaults; post1 (5 fF): nd=3 nb=3 nt=2 no=11 po=6; main (10 fF): nd=4 nb=5 nt=3 no=20 po=12
 .subckt dffc d clk ckn q qb vdd vss params: nd=2 nb=2 nt=1 no=7 po=4
 * master: transparent while clk is low
 Nmtg_n d ckn m vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nmtg_p d clk m vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Nminv_n mb m vss vss nmos_lvt l=20n nfin={nd} asej={nd*7.29e-16} adej={nd*7.29e-16} psej={nd*5.4e-8} pdej={nd*5.4e-8}
+Nminv_n mb m vss vss nmos_lvt l=20n nfin={nd} asej={nd*7.29e-16} adej={nd*7.29e-16} psej={nd*5.4e-8} pdej={nd*5.4e-8}   ; nd: master inverter
 Nminv_p mb m vdd vdd pmos_lvt l=20n nfin={nd} asej={nd*7.29e-16} adej={nd*7.29e-16} psej={nd*5.4e-8} pdej={nd*5.4e-8}
-Nmbinv_n mbb mb vss vss nmos_lvt l=20n nfin={nb} asej={nb*7.29e-16} adej={nb*7.29e-16} psej={nb*5.4e-8} pdej={nb*5.4e-8}
+Nmbinv_n mbb mb vss vss nmos_lvt l=20n nfin={nb} asej={nb*7.29e-16} adej={nb*7.29e-16} psej={nb*5.4e-8} pdej={nb*5.4e-8}   ; nb at least nd: q's charge sharing on mb reaches mbb
 Nmbinv_p mbb mb vdd vdd pmos_lvt l=20n nfin={nb} asej={nb*7.29e-16} adej={nb*7.29e-16} psej={nb*5.4e-8} pdej={nb*5.4e-8}
 * slave: s = mb (D inverted) drives q, sb = mbb (D) drives qb
-Nstg_n mb clk s vss nmos_lvt l=20n nfin={nt} asej={nt*7.29e-16} adej={nt*7.29e-16} psej={nt*5.4e-8} pdej={nt*5.4e-8}
+Nstg_n mb clk s vss nmos_lvt l=20n nfin={nt} asej={nt*7.29e-16} adej={nt*7.29e-16} psej={nt*5.4e-8} pdej={nt*5.4e-8}   ; nt: slave pass gates
 Nstg_p mb ckn s vdd pmos_lvt l=20n nfin={nt} asej={nt*7.29e-16} adej={nt*7.29e-16} psej={nt*5.4e-8} pdej={nt*5.4e-8}
 Nstgb_n mbb clk sb vss nmos_lvt l=20n nfin={nt} asej={nt*7.29e-16} adej={nt*7.29e-16} psej={nt*5.4e-8} pdej={nt*5.4e-8}
 Nstgb_p mbb ckn sb vdd pmos_lvt l=20n nfin={nt} asej={nt*7.29e-16} adej={nt*7.29e-16} psej={nt*5.4e-8} pdej={nt*5.4e-8}
-Nqinv_n q s vss vss nmos_lvt l=20n nfin={no} asej={no*7.29e-16} adej={no*7.29e-16} psej={no*5.4e-8} pdej={no*5.4e-8}
-Nqinv_p q s vdd vdd pmos_lvt l=20n nfin={po} asej={po*7.29e-16} adej={po*7.29e-16} psej={po*5.4e-8} pdej={po*5.4e-8}
+Nqinv_n q s vss vss nmos_lvt l=20n nfin={no} asej={no*7.29e-16} adej={no*7.29e-16} psej={no*5.4e-8} pdej={no*5.4e-8}   ; no ~1.7-1.9 po: the slave NMOS opens
+Nqinv_p q s vdd vdd pmos_lvt l=20n nfin={po} asej={po*7.29e-16} adej={po*7.29e-16} psej={po*5.4e-8} pdej={po*5.4e-8}   ; first, so N-heavy evens q rise and qb fall (~1 ps)
 Nqbinv_n qb sb vss vss nmos_lvt l=20n nfin={no} asej={no*7.29e-16} adej={no*7.29e-16} psej={no*5.4e-8} pdej={no*5.4e-8}
 Nqbinv_p qb sb vdd vdd pmos_lvt l=20n nfin={po} asej={po*7.29e-16} adej={po*7.29e-16} psej={po*5.4e-8} pdej={po*5.4e-8}
 Cw_m m vss {0.15f*cscale}

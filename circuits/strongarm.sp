@@ -1,14 +1,14 @@
 * strongarm: StrongARM comparator with an SR latch: cmp_out = 1 when inp > inn at the rising clk edge,
 * held through the precharge phase until the next decision.
 .subckt strongarm inp inn clk cmp_out vdd vss
-* clock buffer: the logic's cmp_clk sees one 1-fin inverter
-Nckb_n clkn clk vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+* clock buffer
+Nckb_n clkn clk vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}   ; the logic's cmp_clk sees one 1-fin inverter
 Nckb_p clkn clk vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nck_n ck clkn vss vss nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*5.4e-8} pdej={4*5.4e-8}
 Nck_p ck clkn vdd vdd pmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*5.4e-8} pdej={4*5.4e-8}
-* tail 4 fins; input pair 4 fins at the preamp's 0.34-0.37 V output level
+* tail and input pair
 Ntail t ck vss vss nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*5.4e-8} pdej={4*5.4e-8}
-Nin1 x1 inp t vss nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*5.4e-8} pdej={4*5.4e-8}
+Nin1 x1 inp t vss nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*5.4e-8} pdej={4*5.4e-8}   ; 4 fins at the preamp's 0.34-0.37 V output level
 Nin2 x2 inn t vss nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={4*5.4e-8} pdej={4*5.4e-8}
 * cross-coupled pair: o1 falls first when inp > inn
 Nl1n o1 o2 x1 vss nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
@@ -29,10 +29,10 @@ Nsb_n1 qb o2 sb_m vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} 
 Nsb_n2 sb_m q vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nsb_p1 qb o2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nsb_p2 qb q vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-* output: 2 inverters, 2 fins, into the logic's synchroniser and local wire
+* output: two inverters into the logic's synchroniser
 Nob_n qo q vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nob_p qo q vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-No_n cmp_out qo vss vss nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
+No_n cmp_out qo vss vss nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}   ; 2 fins: the synchroniser's input and local wire
 No_p cmp_out qo vdd vdd pmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
 Cw_clk clk vss {0.15f*cscale}
 Cw_clkn clkn vss {0.15f*cscale}

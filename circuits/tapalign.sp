@@ -2,8 +2,8 @@
 * for the CML muxes. Slot k launches on ph(k), 50 ps before its window at the bench phases (the mux sees it
 * later by its clock predriver's delay). Frame delays as the architecture's tap-stream table.
 .subckt tapalign s0 s1 s2 s3 ph0 ph1 ph2 ph3 pre_s0 pre_s1 pre_s2 pre_s3 pre_s0b pre_s1b pre_s2b pre_s3b main_s0 main_s1 main_s2 main_s3 main_s0b main_s1b main_s2b main_s3b post1_s0 post1_s1 post1_s2 post1_s3 post1_s0b post1_s1b post1_s2b post1_s3b post2_s0 post2_s1 post2_s2 post2_s3 post2_s0b post2_s1b post2_s2b post2_s3b vdd vss
-* clock buffers: flop clk pins of 22, 18, 26, 18 fin-gates on ph0-ph3 and the ckn inverter (4, 3, 5, 3
-* fins, into as many fin-gates of ckn pins as of clk pins), about one driver fin per 3.3 fin-gates
+* clock buffers, about one driver fin per 3.3 fin-gates: flop clk pins of 22, 18, 26, 18 fin-gates on ph0-ph3
+* and ckn inverters of 4, 3, 5, 3 fins (into as many fin-gates of ckn pins as of clk pins)
 xck0 ph0 ck0 ckn0 vdd vss clkbufc nf=9 nfb=4
 xck1 ph1 ck1 ckn1 vdd vss clkbufc nf=7 nfb=3
 xck2 ph2 ck2 ckn2 vdd vss clkbufc nf=11 nfb=5

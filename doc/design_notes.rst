@@ -100,10 +100,10 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - output stage at slow, full-scale codes on one pad: \|Zout\| 138 ohm at 1 GHz (15.5% of the signal current lost); cause: the ON switch (Vds 0.110 against Vdsat 0.196 V) and the main cascode (0.092 against 0.127 V) in triode at a 0.325 V pad; fix: the logic caps 2 main + 2 post1 + pre + post2 at 213 (10.65 mA), where \|Zout\| stays at 323.9 ohm or more at 1 GHz (outstage bench, slow, schematic); ss_lms drops an update's up-steps past it and tx_regs refuses a write past it (logic bench cases training_into_the_code_cap, cap_hungry_channel_trains_at_the_cap, code_cap_refuses_writes). The trained codes sit inside it.
 - lane bench, maximum step and method (tt, codes 7/60/27/4, 620 bits simulated, four runs side by side on a loaded machine): 1 ps trapezoidal (the reference) 0 errors over 448 bits, eye 73.47 mV, width 0.773 UI, 37,632 time points, 35.3 CPU-minutes; 1.2 ps trapezoidal 0 errors, 73.12 mV (-0.35 mV), 0.774 UI, 32,255 points, 33.1 CPU-minutes; gear at 1.2 ps 0 errors but 67.40 mV (-6.07 mV); gear at 1.5 ps 65.47 mV (-8.00 mV); cause of the gear runs' loss: gear's numerical damping of the link's and pads' ringing, not truncation; fix: the maximum step 1.2 ps (within the 1 mV a setting may move the eye), trapezoidal kept. A 1.25 ps trial had been meant: the deck printed the step with two digits, so the run took 1.2 ps, and 1.2 ps is what the bench now sets (printed with four digits).
 - idac under mismatch, attempt 2 (not adopted): the reference's bottom device and every mirror bit as one-fin unit devices (nfin=1 m=N, 16 a 50 uA unit; nominally the same circuit: ngspice gives nfin=1 m=16 the current of nfin=16), each an instance with its own 10 mV (txslice/mismatch.py expands m=N into N devices). A scratch DC run at slow, tail 0.3 V, codes 1-63, 3 seeds only (a first look, not the 20-seed loop): main sigma 0.5-1.6% over the codes, worst -5.24% (code 1); side sigma 14-16%, worst -28.6%, every code of a seed moved alike; cause: the OTA's offset, x - xref = +42.9 / -56.6 / +8.6 mV on the side DAC (+7.2 / -2.4 / -11.1 mV on main) with the cascode gate inside its range, the mirror moving about 4.5% per 10 mV of it (side, seed 2: -26% at -57 mV); the OTA's single-instance pair and loads are what is left. Cost: 3,150 devices carry offsets in that deck, ~20 CPU-seconds an operating point (200 s a seed for 10 codes), so the driver bench's 5 DC seeds would cost ~17 CPU-minutes a corner against its 6, and the dac bench's 20 seeds of 192 points ~19 CPU-hours. Of that, ngspice's own counts (rusage, one seed, 10 codes): 4,485 Newton iterations against 5,594 for the nominal deck, so each operating point takes ~500 iterations from its zero start (gmin stepping) whatever the offsets, and an iteration costs ~31 ms at 3,150 devices against ~0.7 ms; a start from the nominal solution would cut the first factor; fix: open. circuits/idac.sp keeps one device a bit; the m= expansion stays in txslice/mismatch.py with its tests. What is left to try: an OTA pair and loads of unit instances (about 16 a side for 2.5 mV), and a cheaper seed deck.
-- driver bench at tt (clean-clone CI run of d19de96): seed 4's DC operating point at state 1 failed ("timestep too small" in source stepping), the same deck that had converged in the CI run of 199d83a (the mismatch code's change writes the same deck text: compared); run alone on this run's machine it failed again after 141 s, so it fails the same way each time here; cause: each seeded operating point started from zero and took ~500 Newton iterations of gmin and source stepping through the DAC's regulation loop, a path that ends in a different place with a different processor's arithmetic; fix: each seed's state now starts from the nominal solution of that state (.nodeset of every node from the nominal deck's dump, one deck a state): 8 iterations for that state, 0.14 s; seeds 1-3 at tt read the same eight levels both ways within 1 uV, and all five seeds run at tt (worst de-emphasis 10.55 dB, seed 5; no row at tt). The seed runs then cost seconds a corner instead of ~12 CPU-minutes.
+- driver bench at tt (clean-clone CI run of d19de96): seed 4's DC operating point at state 1 failed ("timestep too small" in source stepping), the same deck that had converged in the CI run of 199d83a (the mismatch code's change writes the same deck text: compared); run alone on the machine of that CI run it failed again after 141 s, so it fails the same way each time here; cause: each seeded operating point started from zero and took ~500 Newton iterations of gmin and source stepping through the DAC's regulation loop, a path that ends in a different place with a different processor's arithmetic; fix: each seed's state now starts from the nominal solution of that state (.nodeset of every node from the nominal deck's dump, one deck a state): 8 iterations for that state, 0.14 s; seeds 1-3 at tt read the same eight levels both ways within 1 uV, and all five seeds run at tt (worst de-emphasis 10.55 dB, seed 5; no row at tt). The seed runs then cost seconds a corner instead of ~12 CPU-minutes.
 - driver bench at fast, with each seed's states started from the nominal solution: all five seeds converge (seed 2 had not, from zero, in any earlier run), launch swing 303.0 mVppd nominal and 309.2 at the worst seed, worst de-emphasis 10.66 dB (seed 5; no row at fast); 5.7 CPU-minutes for the whole bench, transients included (make driver CORNER=fast, this machine).
 - lms_cases long_channel_trains (listed miss), with the channels from one .ac each: trained 18/60/25/0 against the peak-distortion optimum 17/60/26/4 (post2 4 LSB off, bound 2), model eye 64.9 against 67.1 mV (-3.3%); with the transient-built channels it had read post2 1 against 5, 67.6 against 70.0 mV; cause: the same (sign-sign settles near zero forcing on a post2 the eye is flat in), the channel responses moving by under 1% of their peak; the listed reason now states these figures (logic bench of the clean-clone CI run of 9a6b16c).
-- CI cost on this stop's machine (clean-clone runs): 272.2 CPU-minutes for d19de96 on 8 cores, 271.5 and 266.0 for 9a6b16c and c5295c9 on 6 cores (taskset), and 249.8 for 9a6b16c on 2 cores (taskset -c 0,1; 2 h 9 min 39 s wall, past CI's 120-minute limit, same figures), against 197.7 for 199d83a on the earlier machine, with the lanes ~10% and the flow and model benches 1.5-2x dearer; cause, as far as measured: the machine (the same flow run alone took 19.0 minutes on 2 cores here against ~13 before, the lane at tt 35.3 CPU-minutes at 1 ps against 34.0); the lanes' ~34-38 CPU-minutes each stay the larger part either way; fix: open (item: the lane's 15 CPU-minutes).
+- CI cost on the machine of the runs of d19de96 to c5295c9 (clean-clone runs): 272.2 CPU-minutes for d19de96 on 8 cores, 271.5 and 266.0 for 9a6b16c and c5295c9 on 6 cores (taskset), and 249.8 for 9a6b16c on 2 cores (taskset -c 0,1; 2 h 9 min 39 s wall, past CI's 120-minute limit, same figures), against 197.7 for 199d83a on the earlier machine, with the lanes ~10% and the flow and model benches 1.5-2x dearer; cause, as far as measured: the machine (the same flow run alone took 19.0 minutes on 2 cores on that machine against ~13 on the earlier one, the lane at tt 35.3 CPU-minutes at 1 ps against 34.0); the lanes' ~34-38 CPU-minutes each stay the larger part either way; fix: open (the lane's 15 CPU-minutes a corner).
 - dac bench, seeds from the nominal solution (make dac CORNER=slow, this machine): all 20 seeds ran (seed 9's operating point had failed at code 36 from zero), 452 s wall for the nominal and 3,840 seeded points against ~26 minutes before; worst +55.7% (seed 9, side code 1, tail 0.5 V), sigma 12.0% at main code 60, smallest step -5.7 LSB, 15 seeds flagged as lost regulation: the mirror DAC's mismatch as recorded above, unchanged.
 - lane bench, bench sources and tolerances (tt, codes 7/60/27/4, the whole 33.6 ns deck of the clean-clone CI run of f67dbea, 620 bits simulated, four runs side by side with other work on the machine): the reference (V-source pulse and PWL, 1.2 ps, default tolerances) 0 errors over 448 bits, eye 73.12 mV, width 0.774 UI, 32,255 time points; B sources with pwl(time), which set no breakpoints, 73.12 mV, 0.775 UI, 28,009 points (-13%), 97,187 Newton iterations; the same with reltol 3e-3 and vntol 1e-5, 73.13 mV, 0.775 UI, 88,710 iterations (-9%), 1,716 against 1,880 CPU-seconds; at 1.5 ps with both, 72.16 mV (-0.96 mV against the reference, -1.31 mV against the 1 ps run), 22,410 points; at 2 ps, 69.28 mV (-3.84 mV); 0 errors in every run; cause of the earlier B-source failure (note above, "abscissa must be monotonic") not found again: this version's decks ran; a B source's pwl() extrapolates its last segment, so a word source whose last corner fell before the end ran away (found in the first try of these runs); fix: B sources that hold their last value (stimulus.source_pwl, tests/test_stimulus.py), reltol 3e-3 and vntol 1e-5, the maximum step stays 1.2 ps. The model's block decks take the same B sources (model bench at tt: every figure within 0.03% of the CI run's, the pulse deck 5,132 time points against 5,984). The lane is still about twice its 15 CPU-minutes: 1,236 BSIM-CMG instances at ~8 us an evaluation, ~3.2 Newton iterations a time point and a time point every 1.2 ps over 33.6 ns set it.
 - driver bench, sources and step (make driver at slow and slow_lowr, this machine, other runs beside it): B sources for the phases and the tap data moved no row (boundary gaps by under 0.001 ps) and cut the time points by 10%; a 1 ps maximum step against 0.5 ps then read launch swing 348.3 / 276.7 against 348.3 / 276.6 mVppd, deemphasis_off -0.2383 / +0.3312 against -0.2385 / +0.3304 dB, deemphasis_max 16.06 / 18.00 against 16.07 / 18.01 dB, mux edge +0.05 / +0.03 ps, the worst seed's de-emphasis 9.682 against 9.686 dB at slow, in 157 / 176 against 309 / 300 CPU-seconds; fix: 1 ps (the figures move by under a tenth of any margin), B sources. In the CI run of 213a3b8 the OFF-side share of the main pair read 0.79% at fast against 0.51% at 0.5 ps (tt 0.77 against 0.73; a small current's ratio, sampled; no row, the plan's aim 2%).
@@ -127,7 +127,7 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - sense bench, pattern deck: with the preamp held in auto-zero both 20 fF input caps hang on avgp (the crossbar's auto-zero state), so the two averagers settle apart: +1.4544 / -1.4893 mV for UI_1 - UI_2 = +-2 ps at slow; fix: the pattern runs with the crossbar straight, as in a trim, its gate nodes started at 0.38 V by .ic (an operating point with them floating does not converge): +1.4912 / -1.4987 mV.
 - sense bench, time step: ngspice stopped with "timestep too small" at 20 and 50 ps maximum steps, at the crossbar's release and at the latch's regeneration, first with the logic pins driven through 200 ohm onto nets with no capacitance (fixed: 0.15 fF on en, az, swap and clk like every other net), then still at 20 ps with trapezoidal or gear, Sparse or KLU, rshunt 1e12-1e13 or trtol 1 (five seeds at fast each: all failed); at 10 ps 1 run of 10 failed, at 5 ps none of 10; cause: not found (a step cut to 1e-23 s does not converge either, so it is not truncation); fix: 10 ps, and a seed whose run stops is run again at 5 ps (the bench prints each seed's step); 14 against 28 CPU-s a seed at fast.
 - sense bench, hold drift: the first hold run started from the ramp's foot, -3 mV at the pads, where stages 3 and 4 sit 100-300 mV off balance; the auto-zero switch of stage 4, at 170 mV across it, pulled its gate node back by 15 mV in 30 us, read as 15-30 mV of drift; cause: the run's state, not the one a decision is made in; fix: the hold starts from the gate nodes at the up ramp's flip with the pads at the offset found. Summing the four stage inputs' changes unreferred then read 1.7-2.1 mV at slow; fix: each change referred to the pads by its stage's gain, measured on the same ramp over the 2 ns before the flip: 0.04-0.69 mV over the four corners, stage 1's own share under 1 uV.
-- sense path, a release-order slip tried by hand (not a [[fault]] entry): the crossbar decoded from the first release a1 instead of the last, ain, so the input switches to the pads while stages 2-4 still hold their inputs; sense bench at tt, seeds 1-2, on a patched copy: no flip inside the +-3 mV ramp, the offset printed as 3 mV (its lower bound) for both seeds, against 0.15 mV on the circuit; as an entry it would cost ~6 CPU-minutes over the four corners beside the logic fault's run, past the faults' 10.
+- sense path, a release-order slip tried on a copy (not a [[fault]] entry): the crossbar decoded from the first release a1 instead of the last, ain, so the input switches to the pads while stages 2-4 still hold their inputs; sense bench at tt, seeds 1-2, on a patched copy: no flip inside the +-3 mV ramp, the offset printed as 3 mV (its lower bound) for both seeds, against 0.15 mV on the circuit; as an entry it would cost ~6 CPU-minutes over the four corners beside the logic fault's run, past the faults' 10.
 - sense bench under signoff (signoff sim ... sense --corner slow): no figure read, as the bench printed its figures as sense.offset_mv and the rest, where signoff reads each bench's own names (offset_mv); fix: the bench's names without the prefix, as the other benches print them; signoff sim at fast then read sense_offset met at 0.6894 mV and sense_seeds 5.
 - wire2x bench at slow, first run: the model refused to build, "clkpre delay 103.8 ps lies outside half a period"; the clock predriver's delay at code 64 is 97.6 ps at slow and 103.8 with every wire load of clkpre and cmlmux4 doubled (91.2 at slow_lowr doubled); cause: the trim deck's guard on the delay was half a frame, though only its record bounds it (the second falling edge must fall inside it) and the block decks place each UI's data and window from the delay itself; fix: the record runs 200 ps past the bench edge and the guard is 0-150 ps (tests/test_model_blocks.py: 155 ps and a negative delay fail, 104 ps passes); the model at every corner takes the same edge as before. wire2x at slow then: codes 6/60/26/3, model eye 44.17 mV, width 0.585 UI, margin 0.419 UI (estimate at 1e-12, 1 mV rms noise, 0.5 ps rms jitter), 137 CPU-s (make wire2x CORNER=slow).
 - trim bench, characterisation: one transient a seed steps every phase's code once a frame (138 frames, 27.8 ns). Codes switched just before the trimmed node's reset gave boundary errors of up to 1.3 ps that died away over frames; cause: a trim unit switched while its cap holds charge; fix: codes change 50 ps after ck(k) rises, while ph_in is high and the node is held low. Switching units off left their plates floating, and the first edge after misread by up to 0.12 ps; fix: every code that is a multiple of 16 is held two frames and read on the second.
@@ -176,12 +176,12 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - sense bench CPU after the sensitivity moved to the transistors and the second hold: 200 / 196 / 176 / 182 CPU-s at tt / slow / slow_lowr / fast (48-54 of it the sensitivity pair at 3 ps, ~1.5 a seed the two holds), on a machine whose other jobs held a load of 4-6 on its 8 cores; the bench of 142e7de (ideal pattern source into the sense path) read 189 CPU-s at tt on it at the same time, against the 67-70 recorded in CI, so the 2.5 CPU-minutes a corner could not be checked here; what the budget leaves out: the trim-like offset for every seed (~23-26 CPU-minutes a corner).
 - clkpre, trim range at fast against the step at slow (trim sweep of benches/trim.py, nominal, seed 0, slow / fast, dev/trim_seeds.py on trial netlists): the ideal-C trim read step_max 0.465 ps at slow (mean 0.416) and range 11.19 ps at fast (mean 0.181, seed 1 10.51 against the 12.66 that 10 ps plus its 2.16 ps predriver offset and 0.5 ps need); cause: the step's slow/fast ratio is 2.3 (rscale x cscale 1.44 / 0.64). Missed attempts: (1) a higher first-buffer trip point (Nb1 12p/4n, 0.5 kohm) put the ratio at 2.49, 10p/5n at 2.40, and a lower one (3p/12n) at 2.23: the trip point moves the ratio by a few per cent, not the 30% needed; (2) PMOS gate caps alone (gate on mid, source/drain driven to vdd or vss, 6 fins a cell, no ideal part) gave a ratio of 1.0 (0.153 / 0.154 ps) but the code-64 delay at slow fell from 98.0 to 74.5 ps (fast 52.2), and with 12 fins a cell the fast delay rose to 70.2 ps; (3) the hybrid cell (0.3 fF ideal + 6-fin PMOS cap) with 1-fin inverters for the low bits read step_max 0.596 and step_min 0.055 ps at slow in the sweep, the same at 1 ps and 0.5 ps time steps and gone with every code held two frames (0.365 / 0.273); cause: tb and tg settled too slowly at slow for the 50 ps between a code change and the next input edge; fix: inverter 1 fin and driver 2 fins a cell: 0.370 / 0.230 ps at slow, 13.66 ps of range at fast (6 fins a cell); (4) with 7 fins a cell and each bit's PMOS cap one device (one threshold offset a bit), seeds 1-2 at fast read range 14.19 / 14.26 ps (needs 13.47 / 12.68) but step_max 0.394 / 0.467 and step_min 0.070 / 0.088 ps, all at 63->64; cause: the gate cap over the ramp moves with the device's threshold, and one offset on the 64-cell MSB against six others on the LSBs is a large DNL; fix: each bit's cap as 2^i one-cell instances (m=2^i, one offset each, as unit cells are), 182 instances a clkpre under mismatch (27 before). With it (trim sweep, seeds 1-2, dev/trim_seeds.py): fast range 14.19 ps (seed 1 needs 13.07), step 0.157-0.325 ps; slow step 0.201-0.422 ps, range 18.34 ps. Not adopted: the code-64 delay grew by ~7 ps at slow (seed 1 ph0 93.9 -> 100.7 ps) and ~13 ps at fast (50.8 -> 64.1 ps), the PMOS caps' off-state residue; the characterisation costs ~2x its CPU (760 instances a deck, 280 before); seeds 3-5, tt, slow_lowr and the clkpre bench not run on it; the lane would carry 140 more device lines (4 x 35) and the trim bench over twice the instances in its sweeps, past both benches' CPU budgets, and the later delay was not checked against tapalign's margins. The adopted clkpre is the ideal-C cell: with it the trim bench at fast (96fe766) flags 3 of 10 runs (seeds 1, 2 and 4 with 55/55/45/45, ph2 at code 0), row trim_fails pending. Next: that cell with its delay brought back (a fixed ideal capacitor less, a lower R), or ph0 trimmed against ph2 as ph1 is against ph3, which halves the range a 10 ps spacing error needs (an architecture change).
 - trim_loop, ph0 as the fixed reference: the ph2 target moved ph2 alone, so ph2 had to take all of its error against ph0 (10 ps of the bench's 55/55/45/45 plus its seed's predriver and pad offset), past the 10.51 ps the fast trim reaches (trim_fails, 3 of 10 fast runs); on the model, trim_cases fast_ph2_12ps_late_shared (+-12 ps table, ph2 12 ps late against ph0, +2 mV) ended at code2 0 with fail and noflip on that loop; cause: only the intervals matter, and holding ph0 spent none of its range; fix: the first target moves ph0 and ph2 as a pair (code2 + ceil(d/2), code0 - floor(d/2), even committed step, code0 + code2 kept), so each takes half: the same case ends at codes 96/70/32/69 (ph0 +6.05 ps, ph2 -6.05 ps), 0.181 ps, 2 sweeps, no fail. The trim bench at fast was not re-run with it.
-- trim_loop, common target on ph1 and ph3 alone, found on review of the duty-cycle loop (worked by hand, no run): ph1 and ph3 each needing code 126.6 on the tt table with a +-2 mV offset put both at 127 past the step d = 126, the reading flat at -0.36 mV, two of the four searches run off their span and noflip and trim_fail follow in every sweep with no phase needing a code outside 0..127; and a 12 ps I/Q skew at fast (ph1 and ph3 12 ps early against ph0 and ph2) reaches 20.7 of the 24 ps b1 + b3 needs; cause: the common target spends only ph1's and ph3's range, code0 + code2 pinned. A fix was built and run on the logic bench only: the common target moving all four phases (ph1 and ph3 up, ph0 and ph2 down, one phase a step; where both of one sign stop, the other two take the excess) with noflip only when the normal and inverted searches with the same comparator inputs ran off the same end: both cases trimmed (0.180 ps; 0.094 ps, each phase within 6.05 ps of its start), but the fast clamp case's premise went (ph1 112 after sweep 1, the row trim_clamp_case_clamped missed), two range-end cases turned into listed misses and an even-step form first tried lost 0.3 ps to quantisation (0.34 -> 0.61 ps on slow_corner_small_errors); not adopted in this version, so both cases stay open (doc/design_review.rst R21).
+- trim_loop, common target on ph1 and ph3 alone, found by working cases through the duty-cycle loop's rules (no run): ph1 and ph3 each needing code 126.6 on the tt table with a +-2 mV offset put both at 127 past the step d = 126, the reading flat at -0.36 mV, two of the four searches run off their span and noflip and trim_fail follow in every sweep with no phase needing a code outside 0..127; and a 12 ps I/Q skew at fast (ph1 and ph3 12 ps early against ph0 and ph2) reaches 20.7 of the 24 ps b1 + b3 needs; cause: the common target spends only ph1's and ph3's range, code0 + code2 pinned. A fix was built and run on the logic bench only: the common target moving all four phases (ph1 and ph3 up, ph0 and ph2 down, one phase a step; where both of one sign stop, the other two take the excess) with noflip only when the normal and inverted searches with the same comparator inputs ran off the same end: both cases trimmed (0.180 ps; 0.094 ps, each phase within 6.05 ps of its start), but the fast clamp case's premise went (ph1 112 after sweep 1, the row trim_clamp_case_clamped missed), two range-end cases turned into listed misses and an even-step form first tried lost 0.3 ps to quantisation (0.34 -> 0.61 ps on slow_corner_small_errors); not adopted in this version, so both cases stay open (doc/design_review.rst R21).
 - trim bench under signoff: at tt seed 2's pattern run stopped on its operating point ("singular matrix: check node n.xdac.npx_a#t", gmin and source stepping failed), and at slow the last pattern window ended 1.02e-8 s, at the record's last point, and was refused; cause: the DAC's op is fragile from zero (as in the dac bench's DC decks) and the run stopped one predriver delay after the last frame; fix: rshunt 1e9 in the trim bench's decks (0.7 nA a node at most; the same seed's pattern run then converged) and one frame more after the plan (the clean-clone CI run of dfa2dfd, which these stopped, SIGNOFF FAIL).
 - flow on the duty-cycle trim loop: setup slack at slow -4.72 ps (clean-clone CI run of dfa2dfd: trim.target through the probe arithmetic, the code mux and tx_logic's code muxes into trim3), and with ph0 paired against ph2 the detailed router was still repairing after the flow bench's 30 minutes under the CI run's load (clean-clone CI run of 5ff20d3); cause: the loop's code outputs were combinational from its state, so the probe arithmetic and tx_logic's muxes shared one 1 ns cycle; fix: the codes leave the loop through a register (a code reaches the switches a word later; the settle counts that word, and the logic bench's harness reads the committed codes from the loop's own registers).
 - model fault (tests/faults/dac_reference_unit.patch) in the clean-clone CI run of 5ff20d3: the model bench at slow stopped in its compression deck ("Transient op failed, timestep too small" on the DAC's nodes), so the fault read as a crash, not a catch; cause: the DAC's operating point from zero is fragile (as in the trim bench and the dac bench's DC decks); fix: rshunt 1e9 in every deck of the model's block simulations (model/blocks.py).
 - model bench with rshunt in every block deck (the clean-clone CI run of 57d10c2, SIGNOFF FAIL): at tt the compression deck's operating point failed ("timestep too small, trouble with node xclk0.pu"), so every model row at tt failed and the model fault read "fails without the fault too"; under the fault the DAC deck's op failed at fast as well; cause: the compression sweep started at zero reference current, where the DACs' nodes all but float, and its op from scratch converged or not with rshunt by corner (scratch runs of that deck: 1e9 failed at tt, none or 1e10 failed at slow under the fault, 1e12 passed all eight decks); fix: the sweep runs down from full scale, the zero point reached by continuation, rshunt 1e9 in that deck alone (all eight compression decks, four corners with and without the fault, passed; then the model's block simulations at every corner, with and without the fault, in this form; the whole model bench at tt with the downward sweep and rshunt still in every deck read the short eye 209.2 mV, as before).
-- CI of 5ff20d3, clean clone, 8 cores (the logic bench and two flow runs beside it during its last 15 minutes): exit 1, SIGNOFF FAIL, 1 h 8 min 24 s, CI time 4,105 s, 284.6 CPU-minutes (16,870 s user, 207 s sys); every spec row met or pending but the flow's (time-out at 30 minutes, above), the model fault a crash (above), the pin fault stopped by a process kill outside the run. Bench CPU a corner: lane 1,543-1,786 CPU-s, trim 915-973, driver 287-410, model 319-349, sense 143-150, wire2x 578 at slow; the unchanged lane code read 747-853 in the run of bb053fe, so the machine gave about twice the CPU-seconds for the same work. CI of dfa2dfd (6 cores, helpers on the other two, stopped by hand in its faults): the trim bench stopped at tt and slow (the op and window notes above) and the flow's setup slack read -4.72 ps at slow.
+- CI of 5ff20d3, clean clone, 8 cores (the logic bench and two flow runs beside it during its last 15 minutes): exit 1, SIGNOFF FAIL, 1 h 8 min 24 s, CI time 4,105 s, 284.6 CPU-minutes (16,870 s user, 207 s sys); every spec row met or pending but the flow's (time-out at 30 minutes, above), the model fault a crash (above), the pin fault stopped by a process kill outside the run. Bench CPU a corner: lane 1,543-1,786 CPU-s, trim 915-973, driver 287-410, model 319-349, sense 143-150, wire2x 578 at slow; the unchanged lane code read 747-853 in the run of bb053fe, so the machine gave about twice the CPU-seconds for the same work. CI of dfa2dfd (6 cores, other runs on the other two, stopped in its faults, unfinished): the trim bench stopped at tt and slow (the op and window notes above) and the flow's setup slack read -4.72 ps at slow.
 - flow with the codes through a register (make flow on 90a141c, 29.6 min on 2 cores): 0 route violations, hold +0.041 / +0.017 ns, setup +0.226 ns at fast but -0.0022 ns at slow (with CORE_UTILIZATION 30 in place of 40: -0.0111 ns); cause: the path from the four flips' sum (flip_sum) through the rounding of its mean, the code arithmetic and the clamp into the code register; fix: the rounded mean registered from the sum's next value (estimate_q), so TARGET takes the estimate from a flop; the logic bench reads the same figures on it (46 cases, trim_clamp_case 0.0354 ps, trim_stop_case 0.34 ps); make flow on 57d10c2 (31.8 min wall, 3,250 CPU-s on 2 threads): 0 route violations, setup +0.0305 / +0.228 ns, hold +0.0386 / +0.0149 ns (slow / fast), 6,808 cells.
 
 - sense_sensitivity, attempt 1 (missed): the main DAC at its full scale in the calibration frames, code 63 (6.3 mA) where the register sets 60; ``python3 dev/sense_variants.py --corner C --main-code 63`` (the sense bench's own sensitivity(): the same decks, runs and figure; the offset runs, whose pads come from ideal sources, left out; the tree of 5f81f94): slow_lowr 0.7254, fast 0.7178 mV/ps (290.2 / 287.1 mVppd equivalent), against 0.6911 / 0.6828 with code 60, which the same script reads to the digit of the sense bench's figures (tt 0.7920 too); 42-44 CPU-s a run. Cause: the figure scales with the current, +5% at most, where R 20% low needs +10-11%; tt and slow not run. Not adopted.
@@ -197,7 +197,7 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - ss_lms settle test, attempt 2 (not kept): attempt 1 with that centre step, repeated leg after leg until each tap passes. Logic bench (54 cases): flipped_signs_30_percent settled after 20,562 words (limit 20,000; model eye 64.4 mV); cause: from a false balance at 2/60/9/1 (post1 17 LSB off, its sum 68 of 256 with 30% of the signs flipped) the centre legs walked post1 1 LSB a leg, 1,040 words each, for 10 legs, where the loop itself moves several LSB in that time so far off; fix: a tap that steps the same way twice ends the test, and the loop adapts on from the new codes.
 - ss_lms settle test as kept (doc/logic.rst): attempt 2 with that exit, and registered for the flow's 1 ns: the centre leg's step is decided the word after (its codes against the ones it measured, no compare behind the update path), and a probe's room under the cap is registered from the balanced codes' sum in the BELOW leg's first word, its codes set in the second; 62 flops more in tx_logic (ss_lms 98 -> 150, FB_LOST 10), ss_lms 908 -> 1,976 cells and tx_logic 4,937 -> 6,079 in Yosys's generic synthesis (make flow not run on it). Logic bench (python3 benches/logic.py --workers 2, on the tree of the commit that adds it): 55 cases, 0 failures, 1 listed miss (long_channel_trains, post2 0 against 4 as before); uncorrelated feedback, three runs (two from 0/60/0/0, one from 15/60/15/15), never settled in 30,000 words; top_cases noise_feedback_times_out: FAIL, cause 3, at the time-out; flipped signs 10% settled after 11,218 words at 17/60/27/0 (65.8 mV against 67.1 at the best codes), 20% after 12,786 (21/60/25/0, 62.9 mV) and 7,602 (second seed, 15/60/24/3, 66.3 mV), 30% after 16,450 (15/60/25/6, 68.9 mV); long 7,410 (18/60/25/0), short 6,306 (2/60/10/2), far starts 7,698 (long, from 31/60/6/20) and 8,866 (short, from 20/60/30/10), feedback phases 7,410-12,257; post1_at_rail_steps_main and training_into_the_code_cap on their premises (main 51 and post1 30 at main_min 40; 23/60/23/23, rail 111). Slow corner model: the codes of the present rule, 2,689 -> 6,898 words (short) and 4,065 -> 8,274 (long). tt corner model (the model bench at tt on attempt 2's tree): long 8,242 words at 5/60/26/4, where E[e_k d_k+1] read +0.121 (1,024 samples; 0.04 a LSB: about 3 LSB below pre's balance, inside the centre leg's resolution of 0.16), and on the same kernels with the exit (model_cases) 11,586 words at 9/60/27/2 (peak-distortion pre 9); short 6,642 at 4/60/7/4. Model bench at slow on 7f19f35 (python3 benches/model.py --corner slow --plot, 205 CPU-s): train_words_short 6,898, train_words_long 8,274, training_words_total 13,270 (trim 4,996; 9,061 with the old rule), the old rule's codes (long 12/60/26/1) and so its eyes and timing_margin_ui 0.325; the training trace from that run is doc/plots/model_training_slow.png. Model bench at tt on 4ea0fa0: 6,642 and 11,586 words, training_words_total 16,582, codes long 9/60/27/2 (peak-distortion pre 9), eye_height_long_1e12_mv 42.4, timing_margin_ui 0.461; fast and slow_lowr not run on the kept tree. Cost: about 4,200 words a test; the resolution on a weak tap is that of 256 samples.
 - verilator -Wall on tx_logic warned 4 times (trim_busy unread, outside()'s low bits, mid_sum[0], even_sum[2:0]); cause: a status output no logic reads and bits the halving and quartering drop on purpose; fix: lint_off comments with the reason around those declarations, no change of logic; make test runs the lint (tests/test_rtl.py), and .ci/run installs verilator (Debian's 5.032 reads the RTL in the order tests/test_rtl.py lists it; given rtl/*.sv it fails on the package's order).
-- model, the sampling instant: the trained codes and every eye followed the model's own choice of instant, the widest peak-distortion eye over +-0.5 UI at its own best codes (corner.equalised_centre), and the eyes were read at their best phase: no receiver samples there. Fix: the far end samples where an edge-sampling bang-bang (Alexander) CDR locks (model/cdr.py): on each transition the edge sample half a UI after the data sample votes b_i sign(v), with 1 mV rms noise on it (erf), over PRBS15 on the victim's slot-averaged linear pulses at the codes in force (crosstalk, edge history, compression and jitter left out); the lock is where the mean vote falls through zero nearest the main pulse's peak, a flat zero run taken at its middle. Mueller-Mueller (q(-1) = q(+1)) was not taken: the sign-sign LMS drives q(-1) and q(+1) to zero at whatever instant it trains at, so with the pre and post taps free its balance sets no instant. The fixed point: the CDR locks at the start codes, the RTL trains (ss_lms in Icarus) on kernels sampled there, the CDR re-locks at the trained codes and the RTL trains on from those codes at the new instant, until the lock moves less than a grid step (0.78 ps), at most 5 passes (ModelError past that); the words are summed over the passes. The PRBS15 eyes, the statistical eye's height and width and timing_margin are read at the instant; timing_margin is now twice the distance from the instant to the nearer end of the 1e-12 opening (the receiver's margin), the opening itself printed as eye_width_*_1e12_ui, and the best phase's heights beside (*_best_phase_mv). Tests: tests/test_cdr.py (a symmetric pulse locks at its peak; skewed pulses lock where q(+-1 UI) or the edge's two bits balance, both orders; a swapped vote settles half a UI off; a negated pulse fails; the pass limit). Model bench on 78d64de (``python3 benches/model.py --corner C``), tt / slow / slow_lowr / fast, against 9be406b: eye_height_long_1e12 33.0 / 8.5 / 28.9 / 36.0 mV (37.3 / 19.1 / 24.1 / 32.4; at the best phase 35.0 / 14.8 / 29.8 / 36.5), timing_margin 0.405 / 0.124 / 0.377 / 0.443 UI (0.490 / 0.325 / 0.440 / 0.492), eye_height_long 49.2 / 29.5 / 44.7 / 48.6 mV (53.9 / 40.9 / 41.5 / 45.5), eye_height_short 204.9 / 190.0 / 175.0 / 185.8 mV (209.2 / 192.1 / 177.5 / 189.5), training_words_total 8,518 / 10,470 / 12,551 / 11,719 (7,429 / 9,061 / 7,237 / 6,853), long codes 14/60/21/9, 23/60/23/3, 9/60/26/2, 8/60/24/6; the instant on the long channel -0.051 / -0.036 / -0.075 / -0.057 UI from the main pulse's far-end peak, +0.074 / +0.058 / +0.019 / +0.036 UI from the peak-distortion centre, reached in 2 / 2 / 3 / 3 passes; 210 / 214 / 231 / 243 CPU-s (these include the 20 ps edges below). The fixed point is not unique at slow: the pre tap and the instant trade against each other (a later instant wants more pre). From the start codes' lock (+0.069 UI, the unequalised signal, as a link comes up) the loop ends at -0.036 UI with 23/60/23/3 and 8.5 mV; started at the peak-distortion centre (-0.094 UI) it holds at -0.063 UI with 13/60/27/5, 23.3 mV and 0.294 UI; started at -0.078 UI it holds there with 8/60/25/6, 16.2 mV and 0.342 UI (from the start codes at that instant, re-locked and retrained as the bench does: two passes and one; the same model, corner._train_pass and the statistical eye run by hand). The bench keeps the start from the start codes' lock, the sequence a link runs; which rule holds the instant while the taps adapt (a frozen phase, a fixed pre tap, an offset on the CDR's lock) is a receiver choice left open; the slow rows fall with it (eye_height_long_1e12 pending, timing_margin a stretch).
+- model, the sampling instant: the trained codes and every eye followed the model's own choice of instant, the widest peak-distortion eye over +-0.5 UI at its own best codes (corner.equalised_centre), and the eyes were read at their best phase: no receiver samples there. Fix: the far end samples where an edge-sampling bang-bang (Alexander) CDR locks (model/cdr.py): on each transition the edge sample half a UI after the data sample votes b_i sign(v), with 1 mV rms noise on it (erf), over PRBS15 on the victim's slot-averaged linear pulses at the codes in force (crosstalk, edge history, compression and jitter left out); the lock is where the mean vote falls through zero nearest the main pulse's peak, a flat zero run taken at its middle. Mueller-Mueller (q(-1) = q(+1)) was not taken: the sign-sign LMS drives q(-1) and q(+1) to zero at whatever instant it trains at, so with the pre and post taps free its balance sets no instant. The fixed point: the CDR locks at the start codes, the RTL trains (ss_lms in Icarus) on kernels sampled there, the CDR re-locks at the trained codes and the RTL trains on from those codes at the new instant, until the lock moves less than a grid step (0.78 ps), at most 5 passes (ModelError past that); the words are summed over the passes. The PRBS15 eyes, the statistical eye's height and width and timing_margin are read at the instant; timing_margin is now twice the distance from the instant to the nearer end of the 1e-12 opening (the receiver's margin), the opening itself printed as eye_width_*_1e12_ui, and the best phase's heights beside (*_best_phase_mv). Tests: tests/test_cdr.py (a symmetric pulse locks at its peak; skewed pulses lock where q(+-1 UI) or the edge's two bits balance, both orders; a swapped vote settles half a UI off; a negated pulse fails; the pass limit). Model bench on 78d64de (``python3 benches/model.py --corner C``), tt / slow / slow_lowr / fast, against 9be406b: eye_height_long_1e12 33.0 / 8.5 / 28.9 / 36.0 mV (37.3 / 19.1 / 24.1 / 32.4; at the best phase 35.0 / 14.8 / 29.8 / 36.5), timing_margin 0.405 / 0.124 / 0.377 / 0.443 UI (0.490 / 0.325 / 0.440 / 0.492), eye_height_long 49.2 / 29.5 / 44.7 / 48.6 mV (53.9 / 40.9 / 41.5 / 45.5), eye_height_short 204.9 / 190.0 / 175.0 / 185.8 mV (209.2 / 192.1 / 177.5 / 189.5), training_words_total 8,518 / 10,470 / 12,551 / 11,719 (7,429 / 9,061 / 7,237 / 6,853), long codes 14/60/21/9, 23/60/23/3, 9/60/26/2, 8/60/24/6; the instant on the long channel -0.051 / -0.036 / -0.075 / -0.057 UI from the main pulse's far-end peak, +0.074 / +0.058 / +0.019 / +0.036 UI from the peak-distortion centre, reached in 2 / 2 / 3 / 3 passes; 210 / 214 / 231 / 243 CPU-s (these include the 20 ps edges below). The fixed point is not unique at slow: the pre tap and the instant trade against each other (a later instant wants more pre). From the start codes' lock (+0.069 UI, the unequalised signal, as a link comes up) the loop ends at -0.036 UI with 23/60/23/3 and 8.5 mV; started at the peak-distortion centre (-0.094 UI) it holds at -0.063 UI with 13/60/27/5, 23.3 mV and 0.294 UI; started at -0.078 UI it holds there with 8/60/25/6, 16.2 mV and 0.342 UI (from the start codes at that instant, re-locked and retrained as the bench does: two passes and one; the same model, corner._train_pass and the statistical eye run from a script outside the bench). The bench keeps the start from the start codes' lock, the sequence a link runs; which rule holds the instant while the taps adapt (a frozen phase, a fixed pre tap, an offset on the CDR's lock) is a receiver choice left open; the slow rows fall with it (eye_height_long_1e12 pending, timing_margin a stretch).
 - model against an ideal linear driver, fast, codes 3/60/24/4, long channel, both aggressors, at the CDR instant (``python3 dev/ideal_driver.py --corner fast --blocks B --codes 3,60,24,4``, B the block runs of the model bench at fast on 9be406b): the model's PRBS15 eye 45.5 mV against 42.2 for an ideal driver (each tap's DAC-table current a 10 ps linear-edged pulse into Z_pad and the model's own .ac links; 42.2 with code x the nominal LSB too), statistical eye 32.3 against 27.1 mV. Cause: the output stage's edges overshoot, a transmit-side high-frequency boost that an ideal current source lacks: at the pad, per amp, the main tap's rise reaches 1.07 x its settled level at 0.75 UI and is back at 1.00 by 1.5 UI; pre, post1 and post2 reach 1.18-1.20 at 0.75 UI and hold 1.03-1.04 to 4.5 UI. The model takes its edges from the transistor pulse run, so it carries them; one term at a time made ideal: main's edges 37.2 mV, post1's 39.0, pre's 45.5, post2's 46.8, no compression 45.5, slots on time 45.5. At each driver's own peak-distortion codes the two agree: model (7/60/27/2) 51.2 mV PRBS, 35.1 statistical; ideal (8/60/28/3) 50.4 / 34.6: the same-code comparison favours the driver the codes were trained on. The edge family at the trained codes in place of 16/60/16/16 (below) reads 45.4 / 32.1 mV at fast. Not a model error: no change; the overshoot is the circuits', and the model follows circuits/ through its block runs.
 - model block decks against the lane's conditions (``python3 dev/model_variants.py --corner C --blocks B --codes ...``, eyes at fixed codes, long channel, both aggressors at their worst alignment, at the CDR instant; slow at 22/60/21/4 on the blocks of 14aaf72, fast at 3/60/24/4 on those of 9be406b, both with 15 ps edges): bench edges of 20 ps (the lane's) against 15: slow PRBS15 eye 25.0 -> 25.8 mV, statistical 5.1 -> 6.1 mV, fast 45.5 -> 45.5 and 32.3 -> 32.4 mV, clkpre delay +0.41 / +0.43 ps; adopted (78d64de), at no CPU. The DAC tail held at 0.22 or 0.27 V against 0.25: every eye within 0.1 mV at both corners, and the compression deck's in-stage tail currents at the trained codes match the table within 0.11% on every tap; kept. The edge family at the trained codes against 16/60/16/16 (pulse and compression decks at those codes): slow 26.7 mV PRBS, 6.5 statistical (+1.7 / +1.4), fast 45.4 / 32.1 (-0.1 / -0.2); at slow post2 at code 4 holds 40.0 V/A for 1-4 UI against the pad's 27.24 ohm (1.47 x, past the model's 30% guard, corner.EDGE_REACH, widened to 0.6 for this run; pre at 22 and post1 at 21 1.08-1.09 x; main 1.00) while its DC current matches the table: a side tap's edge per amp does not scale with its code at a few LSB. Not adopted: a second pulse run costs ~100 CPU-s at slow against the bench's 5-minute budget, and the codes come from the model built on the first; open. tapalign's final flops driving the muxes (its four streams from 100 ohm sources 30 ps after ph0 rises, standing in for ser5's flop; ser5 not run) against the ideal sources, one PRBS7 stream of 128 UI at the pulse codes, slow: the pad crossings 0.86 ps earlier on average, by slot -0.87 / -0.83 / -0.97 / -0.78 ps, 0.88 ps rms left over 64 crossings; that slot timing in the model moves the eyes < 0.1 mV. The 0.88 ps rms of pattern-dependent timing is not in the model: taken as random jitter beside the 0.5 ps assumed it would take the slow statistical eye at those codes from 5.1 to 1.5 mV (an upper estimate, from 64 crossings). 460 CPU-s of decks at slow: not in the bench.
 - lane bench window: the lane compares 448 bits from 2 ns after its pipeline and channel-delay bounds, ~54 UI after bit 0, where the long channel's tail is ~300 UI, so its eye (and the model's eye on the same bits, model_agreement) is not the full-tail figure. Not moved (the lane is ~1,500 CPU-s a corner); instead the model bench prints the model's eye on the lane's window, model.eye_height_long_lane_window_mv at the CDR instant and *_best_phase_mv as the lane reads its transistors (the lane's bits and aggressor sequences, bit 0 at the pad at the pipeline bound: the fewest bits before the window the bench allows; lane_window_first_bit), beside model.eye_height_long_mv (32,767 bits after 300 UI, worst alignment). Model bench on 78d64de, tt / slow / slow_lowr / fast: 84.1 / 66.7 / 73.3 / 76.5 mV at the instant and 84.1 / 69.3 / 73.4 / 77.0 at the best phase on the lane's window (first bit 54), against 49.2 / 29.5 / 44.7 / 48.6 mV over the full tail. The window figure depends on where bit 0 sits, which moves the window and the aggressors' alignment: with the lane's own bit 0 at slow (pad_bit0_ns 0.6657 in the lane run below) the same function reads first bit 63, 52.1 mV at the instant and 54.5 at the best phase, against the lane's own model figure of 54.43 on its first bit 62 (lane.model_eye_height_mv, like for like with its transistors).
@@ -214,7 +214,7 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - eye_height_long_1e12 at slow_lowr, attempt 4 (not kept): on the 100 ohm mux, a cross-coupled NMOS pair across each mux's outputs with its sources joined by a capacitor and held at DC by resistors (a negative capacitance at the edge, loop gain under (Rload / Rneg)^2 at DC). 12 fins a size unit, 600 ohm x 4/size, 20 fF x size/4: mux swing 327 against 306 mV, edge 23.66 against 24.68 ps, deemphasis_off +0.25 dB, launch swing 262.5 mVppd, driver power 12.44 against 11.87 mW (driver transient deck alone at slow_lowr, scratch tree); its model blocks read 30.80 mV at the codes 5/60/27/3 and 32.58 at its peak-distortion codes (29.27 / 30.87 without the pair). 16 fins, 400 ohm, 30 fF: 31.43 / 32.22 mV, and the whole model bench at slow_lowr (``python3 benches/model.py --corner slow_lowr``, the tree of b6cacbc with the pair) trained to 3/60/27/3 and read 29.63 mV, PRBS15 long eye 45.8 mV, timing margin 0.458 UI. Cause of the miss: the trained pre-cursor code (3 where the fixed-code reading took 5) gives back most of the 2.2 mV the pair adds at fixed codes; not kept, as the row is still missed, the slow corner and the driver, trim and lane benches were not run on it, and it adds a device pair and 0.57 mW of driver power at 12 fins (the 16-fin pair's not measured); the next step for slow_lowr if the row is to be met in the mux.
 - eye_height_long_1e12, attempt 3 at 105 ohm (kept): cmlmux4's loads 105 ohm x 4/size (main ~4.5 mA at tt). Model bench (``python3 benches/model.py --corner C``, the tree of b6cacbc at 105 ohm): eye_height_long_1e12 33.97 mV at slow (row met), 26.57 at slow_lowr (row missed, 24.1 before), 41.05 at tt, 34.21 at fast (37.3 / 32.4 before), codes 4/60/27/3, 6/60/25/4, 3/60/26/2, 1/60/26/2; timing margin 0.462 / 0.438 / 0.510 / 0.497 UI; short eye 211.1 / 175.2 / 205.8 / 185.9 mV; training words long 2,273 / 2,561 / 2,145 / 1,857. The slow_lowr figure moves with the trained codes more than with the load (100 / 105 / 110 ohm: 29.27 / 26.57 / 27.78 mV at 5/60/27/3, 6/60/25/4, 5/60/26/3). Driver bench at slow / slow_lowr / tt / fast: mux edge 29.89 / 25.15 / 24.57 / 19.53 ps, launch swing 323.9 / 260.7 / 293.1 / 266.7 mVppd (worst seed 317.9 / 255.2 / 286.6 / 259.8), deemphasis_off +0.21 / +0.19 / +0.81 / +0.71 dB, deemphasis_max 17.02 / 17.96 / 18.38 / 18.78 dB (worst seed 15.72 / 16.44 / 16.79 / 16.91), mux swing 362 / 315 / 436 / 470 mV, driver power 11.15 / 11.82 / 13.86 / 17.43 mW. Lane bench at slow (``python3 benches/lane.py --corner slow``): 0 errors over 448 of 620 bits, eye 79.77 mV, width 0.603 UI, model agreement 3.57%, codes 4/60/27/3, trim codes 64 x 4, energy 0.677 pJ/bit (0.620 in the slow lane note above); 1,331 CPU-s. Trim bench at slow (``python3 benches/trim.py --corner slow``): ui_error_trimmed 1.007 ps, untrimmed 9.80, range 23.05, step max / min 0.4891 / 0.3028 ps, 0 trim fails. The sense path's sensitivity was read at 100 ohm only (attempt 3 above), not at 105. Left open: slow_lowr short of the row (best bench reading 29.63 mV, attempt 4; 29.27 at 100 ohm); its 40 ohm termination lowers the victim against aggressors whose level does not scale with it, the FEXT takes ~32 mV there, and the trained pre-cursor code moves the figure by 2-3 mV.
 - deemphasis_off at tt and fast with the 105 ohm mux and idac5 (driver bench on a121b2f, ``python3 benches/driver.py --corner C``): +0.81 / +0.21 / +0.19 / +0.70 dB at tt / slow / slow_lowr / fast (+1.24 / -0.40 / +0.39 / +1.30 with the 150 ohm mux), launch swing 293.0 / 323.9 / 260.7 / 266.5 mVppd, deemphasis_max 18.51 / 16.94 / 17.90 / 18.66 dB; the mux's higher low level took 0.4-0.6 dB of the tail's dip. Try: Cx 1.5x and 2x (1.8 / 2.4 pF a unit on main, the side cells' in step), scratch copies of a121b2f: tt +0.72 / +0.65 dB, slow +0.03 / -0.08; so at tt the first bit's excess is not x's charge, which Cx supplies (the dip's note above puts it in the tail's own capacitance recharging through the pads); not kept (Cx stays 1.2 pF a unit). The project row deemphasis_off_tt_fast stays pending.
-- CI of the settle test, idac5, the 105 ohm mux and the CDR's lock printed (clean-clone run of a8ad40c, 8 cores, a niced logic-bench run of the LMS fault beside it for its first ~45 minutes): exit 0, SIGNOFF OPEN, 1 h 10 min 47 s, CI time 4,248 s, 331.8 CPU-minutes (19,585 s user, 325 s sys); spec 47 of 50, the misses pending (sense_sensitivity 0.677 / 0.683 mV/ps at slow_lowr / fast, eye_height_long_1e12 29.995 mV at slow_lowr, deemphasis_off_tt_fast +0.81 / +0.70 dB); faults 4 of 4 caught in 564 s. The run before it (19e8899) was stopped by hand in its flow: tests/faults/lms_sign.patch no longer applied to the settle test's ss_lms.sv; fix: the patch rebased, and tests/test_fault_patches.py checks that every planted fault applies (the rebased fault, run by hand on the logic bench: 10 failures of 55 cases).
+- CI of the settle test, idac5, the 105 ohm mux and the CDR's lock printed (clean-clone run of a8ad40c, 8 cores, a niced logic-bench run of the LMS fault beside it for its first ~45 minutes): exit 0, SIGNOFF OPEN, 1 h 10 min 47 s, CI time 4,248 s, 331.8 CPU-minutes (19,585 s user, 325 s sys); spec 47 of 50, the misses pending (sense_sensitivity 0.677 / 0.683 mV/ps at slow_lowr / fast, eye_height_long_1e12 29.995 mV at slow_lowr, deemphasis_off_tt_fast +0.81 / +0.70 dB); faults 4 of 4 caught in 564 s. The run before it (19e8899) was stopped in its flow, unfinished: tests/faults/lms_sign.patch no longer applied to the settle test's ss_lms.sv; fix: the patch rebased, and tests/test_fault_patches.py checks that every planted fault applies (the rebased fault, applied to a copy and run on the logic bench: 10 failures of 55 cases).
 - driver bench CPU at fast: 694 CPU-s (``make driver CORNER=fast`` on 85591ac, this machine; 636 in the clean-clone CI run of a8ad40c) against 212-231 at the other corners; cause: 14 of the 40 seeded operating points (seeds 2, 3 and 5 at every launch state, seed 5 at two de-emphasis states) fell back to dynamic gmin stepping, ~300 Newton iterations and 25-50 CPU-s each on the 1 MB seeded deck, where the others took 2-3 s: with the side DACs at code 0 each OTA holds no current, so whether it rails (gcas 0.075 V, the nominal) or regulates (0.12-0.13 V, seed 2) turns on its offset, and Newton from the nominal solution does not cross from one to the other (seed 2, state 0: 1,000 iterations without converging; from its own solution, 4; with the side DACs nominal, 6). Fix: a seed's state starts from the seed's own solution of the last state with the same codes, moved by the nominal's change between the two states (benches/driver.py seed_guess), so only the first state of each code group starts from the nominal: 348 CPU-s (350 s wall, the same command and machine, the tree of 5fc3238); at tt / slow / slow_lowr 194 / 192 / 244 against 259 / 197 / 269 CPU-s (``python3 benches/driver.py --corner C``, new and old tree one after the other; every printed figure the same, four seeded levels of 120 moved by 0.1-1 uV); at fast every printed figure the same but deemphasis_off_worst_seed, seed 3 (0.7045 dB) in place of seed 2 (0.7046 dB): seed 2's level at state 1 moved by 1 uV (-0.134319 against -0.134318 V), within Newton's tolerance, where the two seeds stood 0.0001 dB apart.
 - trim bench CPU against its 8 CPU-minutes, again (``python3 benches/trim.py --corner fast`` on 85591ac, this machine, two ngspice at a time, other benches beside it, load 5-6 on 8 cores): 775 CPU-s, 456 s wall (883 in the clean-clone CI run of a8ad40c): sweeps 64-86 CPU-s a seed (387), pattern runs 33-53 (221), checks 12.8-19.0 a run (151), the logic 13, Python ~3 (tt, seed 1, one deck at a time: the sweep's 13,963 points and the pattern run's 3,478 all at the maximum step, none rejected, 3.8 and 4.1 Newton iterations a point). Two cuts tried, neither kept. (1) Pattern run in the order pattern by pattern, the centre codes then the second setting, one frame to settle after a change of codes alone (38 frames in place of 50): at tt (seed 1, six frames after each change) the second frame after a code change read within 0.15 mV of the sixth, the frames' own spread at 3 ps; in the bench at fast, with the same command, the pattern runs took 40-45 CPU-s (211 in all, while the unchanged sweeps read 472 against 387: the machine's load), and ui_error_trimmed (0.6857 ps), range and the steps stayed, but the codes moved by one in 5 of 10 runs, the polarity-averaged UI error read 0.3828 against 0.3573 ps, the model's 0.5841 against 0.6306, biases moved by up to 0.25 mV and one slope from 0.577 to 0.759 mV/ps (seed 3, 0101, whose second setting moves D by only 16 steps); cause: a 1010-family slope rests on ~3 ps of D, so a 0.1-0.25 mV change in one average moves it by tens of per cent; not kept. (2) An interpolated sweep, checked on the fast tables of that run (5 seeds x 4 phases) with every third code kept (44 of 128) and a fit of a degree-5 or 7 polynomial in the binary-weighted code with each bit's weight free: largest table error 0.061 ps, step_max read 0.028-0.060 ps low and step_min 0.03-0.08 ps high (tt, seed 1: 0.02-0.03 ps and 0.005-0.016 ps low); cause: the measured steps carry the bits' own mismatch and a ripple of about 7 codes (the trimmed edge's place on the 2 ps time grid, 0.28 ps a code), which no smooth model holds; not kept. What stands: every deck's points are set by its maximum step, every instance is evaluated at each (OSDI has no bypass), and no run or frame is read twice, so the 480 CPU-s needs one of the changes already turned down (a coarser step, fewer frames or a fitted table) or a different bench: open.
 - lane bench, where a corner's CPU goes (``make lane CORNER=tt`` on 85591ac with ``rusage all`` after the transient, other work on the machine): 1,430 CPU-s, 181 of them the model and its training (its block decks rerun alone: pulse 83, ac_long 12.5, trim 11.3, compression 10.2, dac 5.0, ac_short 1.9 CPU-s; the RTL's training 27 s wall for 14,354 words; the trim patterns' run ~29 s); the transient 1,264 s: 26,759 time points, every one at the 1.2 ps maximum and none rejected, 84,813 Newton iterations (3.17 a point), 1,106 s of them loading the 1,090 BSIM-CMG instances (13 ms an iteration), factor, solve and truncation ~8%, 5,316 equations. The link alone with the same sources (3 ns trial): 2.0 iterations a point at 0.2 ms each, ~1.5% of the lane's load. reltol 1e-2 against 3e-3 cut the iterations by 2.6% (3 ns trial at 1.2 ps); vntol 1e-4 with abstol 1e-9 by 5.6% at 2 ps, but the operating point took 1,687 iterations against 279: neither taken.
@@ -227,7 +227,7 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - deemphasis_off at tt and fast, the mux's low level (kept: cmlmux4 on 310de2f): probed on the driver bench's transient deck alone (scratch copies of 85591ac, the main tail, x and the gates' common mode written), the outsw gates' common mode fell from 0.445 V (median) to 0.406 V at each crossing at tt while the gates swung 436 mV from vdd: the gates crossed ~140 mV above their 0.26 V low level, a third of the swing, as the falling output (the stack pulling) is much faster than the rising one (the load), and the main tail fell 0.299 -> 0.141 V. Fix: an NMOS from vdd with its gate at vdd on each mux output (Nlim, 128 fins a size unit), which conducts as the output falls past vdd - Vt and so holds the low level near a clamp's Vgs below vdd where the stack is strong, with the loads at 90 ohm x 4/size (105) for a faster rising edge: at tt the gates' common mode falls only to 0.482 V (median 0.520), the tail to 0.200 V (median 0.305). Driver bench on 310de2f (``python3 benches/driver.py --corner C``), tt / slow / slow_lowr / fast: deemphasis_off +0.42 / -0.10 / +0.04 / +0.41 dB (+0.81 / +0.21 / +0.19 / +0.70 on a121b2f), launch swing 292.4 / 320.1 / 257.7 / 266.2 mVppd (worst seed 285.9 / 314.1 / 252.2 / 259.4), deemphasis_max 18.21 / 16.99 / 17.65 / 18.37 dB (worst seed 16.62 / 15.71 / 16.18 / 16.49), mux swing 302 / 251 / 244 / 325 mV, mux edge 22.5 / 29.7 / 23.4 / 17.9 ps (24.6 / 29.9 / 25.2 / 19.5), main pair OFF share 0.34 / 1.48 / 1.62 / 0.12%, driver power 15.48 / 11.95 / 12.08 / 20.26 mW; 207 / 189 / 169 / 589 CPU-s. The cost: 1.62 mW of driver power at tt (13.86 -> 15.48 mW, ~2.3 mA more from vdd: the clamps' current in the four muxes; about +0.08 pJ/bit on the lane's 0.824, the lane not run), the mux swing at slow_lowr (315 -> 244 mV) and with it the main pair's OFF share at the slow corners (0.60-0.80% in the CI run of 5ff20d3 -> 1.48 / 1.62%) and the model's compression at the pulse codes (0.17 -> 1.19%, slow_lowr); the model bench (``python3 benches/model.py --corner C`` on 310de2f) reads eye_height_long_1e12 32.60 mV at slow (35.71 on a121b2f; row met) and 26.94 at slow_lowr (29.995; the row stays missed, pending), codes 8/60/27/2 and 6/60/28/0, timing margin 0.319 / 0.364 UI; 229 / 180 CPU-s. At fixed codes on the slow_lowr blocks of both trees (85591ac against 1aa10ba's, whose nominal circuit is 310de2f's): 6/60/28/0 28.3 -> 26.9 mV, 8/60/29/2 28.3 -> 28.1, 5/60/27/3 26.8 -> 25.0; main's edge keeps its shape (0.93 of its settled level at 0.5 UI in both) but its settled transresistance falls 2% (22.1 -> 21.7 ohm, pad_dc_ohm 22.19 -> 21.88): the OFF side's share at the smaller gate swing, against aggressors whose FEXT does not fall with it. Left open: the slow_lowr eye wants the gates' swing back there, the dip wants it smaller at tt and fast. Steps on the way (the transient deck alone, scratch trees; deemphasis_off at tt unless named): a clamp gated from the opposite output (off on the side that falls until the other rises) at 105 ohm, 64 / 128 fins a unit: +0.66 / +0.65 dB, mux edge 20.3 / 19.6 ps, swing 366 / 335 mV, the gates' common mode at 0.424 V at its lowest with 128 (0.452 with the vdd-gated clamp at 64): the falling side keeps its speed and the crossing stays low; not kept. The vdd-gated clamp at 105 ohm, 64 fins: +0.555 (slow_lowr +0.13, launch 259.7 mVppd); 128: +0.493, fast +0.501, slow_lowr +0.087 (258.7 mVppd): on the row's edge. 128 at 140 ohm: +0.548, edge 31.5 ps (the slower rise lowers the crossing again); 128 at 105 ohm with the openers at 60 fins a unit: +0.491, edge 22.3 ps, boundary gap -1.2 ps (no gain); 128 at 105 ohm with Cx 2x (2.4 pF a unit): +0.392, fast +0.446, the DAC loop's worst margin at fast 57.4 / 56.3 / 70.2 deg (main / post1 / side; ``python3 benches/dac.py --corner fast --loop-only``, 106 CPU-s): Cx trims tt more than fast, and costs margin; 128 at 80 ohm: +0.355, slow_lowr -0.006 but launch 256.3 mVppd at a 234 mV mux swing, too near 250 for the worst seed (5-6 mV below the nominal there); 128 at 90 ohm with Cx 1.5x +0.376, at 85 ohm with Cx 1.5x +0.349 and fast +0.362, the slow corners not run: more margin at tt and fast, for slow_lowr's launch swing and eye and the DAC loop's margin; not kept.
 - output stage at the code cap (R37), no circuit fix (analysis and a sweep, nothing built): at the cap at slow the main ON switch and its DAC cascode share pad - x = 0.375 - 0.10 V against the two Vdsat's ~0.18 + ~0.14 V. A lower gate high level moves room from the cascode to the switch one for one (the tail follows the gate), a wider switch moves it back (the switch's own Vds - Vdsat stays pad - vdd + Vt whatever its width, the tail rises), and a wider cascode or switch adds the tail capacitance whose recharge is the note above: nothing short of ~15% less Vdsat on both, or a lower sum, keeps both saturated. The sum at slow (the outstage bench's op deck, scratch script, main 60, post1 then post2 raised; outsw and idac as 85591ac): main switch +17 / +4 / -10 / -34 / -47 mV at sums 160 / 170 / 182 / 202 / 213, main cascode +20 / +17 / +13 / +5 / -0.3 mV, post1's cascode +71 / +42 / +9 / 0 / -5 mV: the main switch is the first out, at ~172; every cascode stays saturated to ~202; post1's switch reads -1 / -4 / -9 mV at 160 / 170 / 182 (codes 20-31), and post2's below zero at any code (-75 mV at code 4, sum 186: a small current leaves its tail near the pad, as the 04ed8b3 note reads). So the main switch and every cascode stay saturated to a sum of 170 at slow, post1's switch within 4 mV of it there. ``make outstage CORNER=slow`` on 1aa10ba (53 CPU-s; outsw and idac unchanged): at the cap the main switch -46.9 mV, main cascode -0.3 mV, worst side cascode -5.2 mV, \|Zout\| 252 ohm at 1 GHz, as on 04ed8b3. The cap (logic) is not changed here.
 - cmlmux4's clamp, pulse-width distortion: with the clamp as one device a side (1aa10ba) the trim bench at slow (``python3 benches/trim.py --corner slow``, 775 CPU-s) read ui_error_trimmed 1.762 ps against 1.5 (1.208 in the CI run of 5ff20d3, 1.007 on a121b2f) and a pulse-width distortion of 1.593 ps (0.73), ones longer than zeros in four of five seeds; at fast 0.967 ps, range 10.48 ps, distortion 0.872 ps (0.22; 826 CPU-s); cause: the clamp's offset moves its side's low level one for one, where the stack's offsets, in triode under a load, moved it a fraction, so one 512-fin device's 10 mV (main) skews rising against falling edges, as outsw's single devices did; fix: unit devices whose offsets average. 8 of 16 fins a size unit (b3d1530): 1.016 ps and 0.848 ps at slow (1,351 CPU-s: 128 instances more a mux under mismatch), but the driver bench's DC deck found no operating point at tt and slow_lowr (state 2, gmin stepping failed on the mux nodes; the nominal transient is unchanged, m=N being one device line); 4 of 32 fins (310de2f): the DC deck solves at every corner in 6-8 s, the trim bench at slow reads ui_error_trimmed 1.017 ps, distortion 0.850 ps, range 22.99 ps, step max 0.4903 ps, untrimmed 9.81 ps, 0 trim fails (1,018 CPU-s), and the driver's and model's figures are 1aa10ba's (the worst seeds within 0.1 mVppd); at slow_lowr the trim bench reads 1.020 ps, distortion 0.83 ps (0.81 in the CI run of 5ff20d3), range 17.47 ps, untrimmed 8.80 ps, 0 trim fails (757 CPU-s); the trim bench at tt and fast not run on 310de2f, the lane and sense benches not run on the clamped mux.
-- lane at fast with the clamped mux (clean-clone CI run of 23ac96f, stopped by hand after it): the slice deck's transient operating point failed (dynamic and true gmin stepping and source stepping all failed, "timestep too small" at div5's clock node), so the lane at fast printed no figure; the lane at tt and slow had run on the merged tree beside it (tt 690 CPU-s before the clamp's merge, slow 784 CPU-s after it: 0 errors, eye 79.27 mV); cause: the clamps' added devices on nodes whose DC path runs only through off devices (the muxes' off stacks, the DACs' off bits), as the driver's DC deck and the trim decks had met before; fix: ``.option rshunt=1e9`` on the lane's decks as on theirs (1 Gohm from every node to ground): the same deck's ``op`` at fast converges in 16 CPU-s with dynamic gmin stepping and fails without it (the deck of that CI run, op alone, both variants side by side).
+- lane at fast with the clamped mux (clean-clone CI run of 23ac96f, stopped after it, unfinished): the slice deck's transient operating point failed (dynamic and true gmin stepping and source stepping all failed, "timestep too small" at div5's clock node), so the lane at fast printed no figure; the lane at tt and slow had run on the merged tree beside it (tt 690 CPU-s before the clamp's merge, slow 784 CPU-s after it: 0 errors, eye 79.27 mV); cause: the clamps' added devices on nodes whose DC path runs only through off devices (the muxes' off stacks, the DACs' off bits), as the driver's DC deck and the trim decks had met before; fix: ``.option rshunt=1e9`` on the lane's decks as on theirs (1 Gohm from every node to ground): the same deck's ``op`` at fast converges in 16 CPU-s with dynamic gmin stepping and fails without it (the deck of that CI run, op alone, both variants side by side).
 - CI of the clamped mux, the tracking CDR and the two-run lane (clean-clone run of 4c7198c, 8 cores): the trim bench at fast was stopped by its bench time-out (20 minutes of wall in signoff/tx_slice.toml) and printed no figure, so every trim row at fast failed; at tt / slow / slow_lowr it took 19.7 / 19.1 / 19.2 minutes of wall (1,416 / 1,338 / 1,356 CPU-s) beside the other benches, against 601 s wall and 1,039 CPU-s run alone at fast on c58550b (ui_error_trimmed 0.639 ps, range 10.53 ps, 0 trim fails); cause: the clamps' unit devices (128 instances more a mux under mismatch) raised the bench's CPU ~25%, and CI's load the rest; fix: the bench's time-out at 30 minutes, a hang guard and no figure's bound; not yet run through CI.
 - trim bench CPU, the load mux's clamps: at tt (seed 1, each deck run alone, scratch script over benches/trim.py's decks) the sweep took 128.0 CPU-s for 13,963 time points (the 2 ps maximum step binds throughout), the pattern run 65.6 and a check 28.7; of the sweep deck's 204 device instances 64 were the size-8 load mux's clamps, expanded into their unit devices by the mismatch pass; cause: the clamps of the mux that stands for the lane's other loads on ph and phb carry their own offsets although they sit on that mux's own outputs, which drive nothing in the bench; fix: the load mux's clamps nominal (benches/trim.py LOAD_NOMINAL, txslice/mismatch.py apply(nominal_devices=)), its stack devices, whose gates load ph and phb, still under mismatch. Sweep at tt, seed 1: 91.9 CPU-s, every centre delay within 0.004 ps, range and steps within 0.001 ps (the load mux wholly nominal: 81.8 CPU-s but the centre delays 0.03-0.04 ps off, not taken). Whole bench at slow (``python3 benches/trim.py --corner slow``, alone): 865 CPU-s (647 to the characterisation), every figure within 0.01 ps of the clean-clone CI run of 4c7198c (ui_error_trimmed 1.016 against 1.017 ps, range 22.98 against 22.99, step_max 0.4903, untrimmed 9.813 against 9.812) and every seed's trimmed codes the same; still past the bench's 8 CPU-minutes.
 - faults, CPU: the DAC reference fault and the sense release-order fault reran the model bench and the sense bench at four corners (1,175 and 605 CPU-s in the clean-clone CI run of 4c7198c; the fault runs read eye_height_short 94.9 / 110.2 / 87.2 / 89.4 mV at tt / slow / slow_lowr / fast, and offset 3 mV at every corner); cause: a fault reruns its row at each of the row's corners; fix: each fault's row is a project row at tt alone on the locked row's figure and bound (signoff/tx_slice.toml eye_height_short_tt, sense_offset_tt), where the fault fails it with margin (94.9 against 100 mV, clean 195.5 at tt in the clean-clone CI runs of 4c7198c and c2c727b; 3 against 2 mV, clean 0.96). The LMS fault still reruns the logic bench (510 CPU-s alone: ``/usr/bin/time python3 benches/logic.py``, 4 min 4 s wall on 3 workers) and the pin fault the flow to pin placement, so the faults stay past their 10 CPU-minutes.
@@ -236,3 +236,4 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - CI of the trim load-mux clamps, the one-corner fault rows and the link model's word cost (clean-clone run of c2c727b, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 51 min 28 s, CI time 3,088 s, 228.7 CPU-minutes (13,475 s user, 244 s sys); spec 50 of 52, the two misses pending (sense_sensitivity 0.663 / 0.674 mV/ps at slow_lowr / fast, eye_height_long_1e12 22.56 mV at slow_lowr), faults 4 of 4 caught in 281 s (eye_height_short_tt 94.9 mV, sense_offset_tt 3 mV, logic_failures 10, 42 pins off their edge); every figure as in the run of 4c7198c within the trim's 0.01 ps, and the trim rows at fast met (ui_error_trimmed 0.639 ps, range 10.53 ps). Bench CPU a corner (tt / slow / slow_lowr / fast): lane 813 / 729 / 739 / 833, trim 770 / 762 / 735 / 806, driver 211 / 200 / 202 / 320, model 226 / 230 / 224 / 245, sense 129 / 126 / 126 / 125, wire2x 453 / 141 at slow / slow_lowr, flow 2,842 CPU-s in 27.6 min; the same code but for the three cuts read 25-45% more a bench in the run of 4c7198c the day before, so most of the drop is the machine's; still past the 190 CPU-minutes: the trim bench ~19 and the flow ~22 CPU-minutes past their shares (signoff/pending ci_cpu_budget).
 - trim bench, the sweep's time step at each corner (seed 1, the sweep deck alone at 0.5, 1, 2 and 3 ps, scratch script over benches/trim.py's deck; every delay table against the finest run): at fast a 2 ps step misread adjacent steps by up to 0.072 ps and delays by 0.31 ps (largest step 0.257 against 0.192 ps, smallest 0.108 against 0.162) where 1 ps read within 0.003 ps of 0.5 ps; at tt and slow 2 ps read within 0.018 and 0.007 ps of 1 ps; 3 ps misread steps by 0.21 ps at fast, and a cubic crossing in place of the linear one moved none of these by more than 0.006 ps, so the error is the integration's, not the interpolation's; the check's UIs at fast read within 0.04 ps of a 0.5 ps run at 2 ps. Cause: the fast corner's trimmed edges are the sharpest, and the note on steps above judged 2 ps by frame-to-frame repeatability, not against a finer step; the rows' readings at fast were conservative for this seed (step_max high, step_min low). Fix: the sweep at 1 ps at fast (benches/trim.py SWEEP_STEP; 112 against 68 CPU-s a seed), 2 ps elsewhere and in every check.
 - CI of the trim sweep at 1 ps at fast (clean-clone run of 9c04e98, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 56 min 59 s, CI time 3,419 s, 250.3 CPU-minutes (14,751 s user, 269 s sys); spec 50 of 52 with the same two misses pending, faults 4 of 4 caught in 313 s; every figure as in the run of c2c727b but the trim bench's at fast: step_max 0.1987 ps (0.2734), step_min 0.1628 (0.0893), ui_error_trimmed 0.602 (0.640), range 10.54 (10.53), pulse-width distortion 0.436 (0.431), six trimmed codes moved by one. The trim bench at fast took 1,164 CPU-s (806); the other benches read 0-25% above their figures in the run of c2c727b an hour before on the same code (the model 285-307 against 224-245 CPU-s), the machine's variation.
+- size reasons moved beside their devices (comments only; every non-comment line of circuits/*.sp compared before and after, comments stripped, equal): tests/test_cmlmux4.py then failed on the two output clamps; cause: it split whole lines into tokens, so each clamp's own end-of-line comment read as a size difference; fix: the test drops a line's ``;`` comment first. tests/faults/sense_release_order.patch no longer applied (tests/test_fault_patches.py); cause: its last context line was the transmission gates' comment above them; fix: the patch rebuilt on the new azpre.sp, the same four lines changed. ``python3 benches/sense.py --corner tt`` and ``python3 benches/driver.py --corner tt`` on the moved comments read every figure as the clean-clone CI run of 9c04e98 at tt (58 and 92 CPU-s, two cores).

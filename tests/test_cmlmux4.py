@@ -2,7 +2,7 @@
 from txslice.spice import ROOT
 
 LINES = (ROOT / "circuits" / "cmlmux4.sp").read_text().splitlines()
-DEVICES = [line.split() for line in LINES if line[:1] in "Nn"]
+DEVICES = [line.split(";", 1)[0].split() for line in LINES if line[:1] in "Nn"]   # end-of-line comments dropped
 
 
 def test_each_output_has_one_clamp_from_vdd():
