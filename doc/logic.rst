@@ -130,7 +130,7 @@ reading stays linear in d until both stop.
      - a decision, a search's end, a target's end and a sweep's end each take their own word (states STEP,
        TARGET, SWEEP), so no path runs from the comparator to the codes in one 1 ns cycle; the codes leave
        through a register (the probe arithmetic and tx_logic's code muxes read -4.7 ps of setup slack at slow in
-       one cycle), so a code reaches the switches a word after the loop sets it, and the settle counts that word
+       one cycle, the flow in the clean-clone CI run of dfa2dfd), so a code reaches the switches a word after the loop sets it, and the settle counts that word
 
 Words at 32 settle words: a decision 51 (settle, 18 for three comparator clocks, the step word); sweep 1
 3 x 4 x 8 decisions = 4,900 words, each later sweep 3 x 4 x 5 = 3,060 (13 decisions a search that falls
@@ -201,7 +201,7 @@ doc/plots/model_training_slow.png (``python3 benches/model.py --corner slow --pl
 
 Code cap: 2 main + 2 post1 + pre + post2 <= 213 (the summed tap current in 50 uA units, 10.65 mA). Past it,
 at slow with full-scale codes, the output switch and the main DAC's cascode go triode and \|Zout\| at the pad
-falls to 98 ohm at 1 GHz; at 213 it stays at 237 ohm or more (make outstage CORNER=slow). An update whose steps together would pass the
+falls to 98 ohm at 1 GHz; at 213 it stays at 237 ohm or more (make outstage CORNER=slow on the circuit of bb053fe, schematic). An update whose steps together would pass the
 cap drops all its up-steps (its down-steps and main's step still go) and sets the ``rail`` bit of each tap
 it held back. A MAIN or SIDE write that would pass it is refused and the register keeps its value, so the
 start codes are inside the cap: lower MAIN before raising SIDE. The trained codes (slow 9/60/24/7: 184) sit
