@@ -1,5 +1,5 @@
 """Flow bench: tx_logic through the stock OpenROAD flow on asap7 (flow/run.sh), then OpenSTA on the routed
-layout at the slow and at the fast corner, one a session, with a 5% early/late derate (flow/sta_corners.tcl),
+layout at the slow and at the fast corner, one OpenSTA run each, with a 5% early/late derate (flow/sta_corners.tcl),
 and the pins of the routed layout against their edges; --pins stops the flow once the pins are placed."""
 import argparse
 import os

@@ -13,7 +13,7 @@ from txslice import aggressor, measure, spice, stimulus  # noqa: E402
 from txslice.slice import TRIM_CENTRE  # noqa: E402
 
 LATENCY = 1.3e-9   # stands in for the slice's pipeline
-# tap codes set by hand from the long channel's pulse response (dev/tap_codes.py)
+# tap codes from the long channel's pulse response (dev/tap_codes.py)
 HAND_CODES = {"pre": 10, "main": 60, "post1": 29, "post2": 2}
 
 

@@ -42,7 +42,7 @@ def main():
     if not 0 <= args.main_code < 64:
         raise SystemExit("the main DAC has six bits")
     if "SIGNOFF_NETLIST" in os.environ:
-        raise SystemExit("a development run by hand: the cells come from circuits/")
+        raise SystemExit("a development run outside signoff: the cells come from circuits/")
     trim.MAIN_CODE = args.main_code
     tag = f"main{args.main_code}" + (f"_trim{args.term_code}" if args.term_code is not None else "")
     if args.term_code is not None:

@@ -1,4 +1,4 @@
-"""Tap codes by hand from the long link's pulse response: simulate one transmitter-like pulse through
+"""Tap codes from the long link's pulse response: simulate one transmitter-like pulse through
 link_long (pads, channel, far-end 50 ohm), then pick the side-tap codes with the widest peak-distortion eye."""
 import sys
 from pathlib import Path

@@ -150,7 +150,7 @@ test or run that covers it; "not built" marks work not built yet.
      - the ASAP7 flow defaults to the fast corner and SDC in ps; clk_word has 20% duty
      - CORNER = WC, CORNERS = WC BC, period 1000, waveform declared, two-flop synchronisers
      - synchronisers: rtl/tx_logic.sv (cmp_out, fb_toggle with its bus); ``flow`` bench: derate_pct,
-       clock_period_ns and setup and hold slack at the slow and the fast corner, one corner a session
+       clock_period_ns and setup and hold slack at the slow and the fast corner, one OpenSTA run a corner
    * - B9
      - minor
      - post2 slot 0 written as s2 delayed one frame: a second pre-cursor

@@ -1,4 +1,4 @@
-# Sign-off timing of the routed tx_logic at one corner a session (STA_CORNER = slow or fast): that corner's
+# Sign-off timing of the routed tx_logic at one corner an OpenSTA run (STA_CORNER = slow or fast): that corner's
 # Liberty, the flow's extracted SPEF, the project's SDC, propagated clocks and a 5% early/late derate.
 # Writes FLOW_WORK/sta_CORNER.txt as `name = number` lines; any missing input is an error.
 set derate_pct 5.0

@@ -8,7 +8,7 @@ from model.sense import SenseError
 PS = 1e-12
 MV = 1e-3
 STEP = 0.3 * PS
-# trim words written out by hand, nibble f = frame f, bit s of a nibble = slot s (bit 0 first in time)
+# trim words written out literally, nibble f = frame f, bit s of a nibble = slot s (bit 0 first in time)
 K1_EVEN, K1_ODD = 0x2B2B2, 0xB2B2B          # interval 1: A = 0010 (slot 1 high), B = 1011 (slot 2 low)
 K2_EVEN, K2_ODD = 0x47474, 0x74747          # interval 2: A = 0100, B = 0111
 K2_INV_EVEN, K2_INV_ODD = 0xB8B8B, 0x8B8B8  # interval 2 inverted: A = 1011, B = 1000

@@ -1,6 +1,6 @@
 """ngspice runner shared by the benches: corner header, cell netlists, one batch run, its outputs.
 
-Under `signoff` the header and cell netlist come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST; run by hand
+Under `signoff` the header and cell netlist come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST; run outside signoff
 (make targets, tests) the same text is made from the locked limits file's corner table.
 """
 import os
