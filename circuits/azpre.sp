@@ -119,7 +119,7 @@ Nxnp_p avgn yb cp vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} 
 Cin_p cp g1p {20f*cscale}   ; ~2% lost into the ~0.4 fF gate node; 1 fA of leak moves it 1.5 uV in 30 us
 Cin_n cn g1n {20f*cscale}
 * stage 1: auto-zero switches from vb, then the stage
-Naz1p g1p a1 vb vss nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}   ; on at Vgs 0.28-0.32 V; off at Vgs -0.4 V, holds through a trim
+Naz1p g1p a1 vb vss nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}   ; 2 fins from vb: on at Vgs 0.28-0.32 V, off at -0.4 V (gate at 0): the offset holds through a trim
 Naz1n g1n a1 vb vss nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
 xs1 g1p g1n o1p o1n en vdd vss azstage
 Cc1p o1p g2p {20f*cscale}
