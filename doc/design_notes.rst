@@ -196,11 +196,11 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - ss_lms settle test, attempt 1 (branch lms-converge, not kept): at a balance, a centre leg (every tap's raw sum S = sum e_k d_k-j over 256 samples within +-40, or its rail bit set) and a restoring-force probe of each side tap in turn (128 samples 12 LSB below and 128 above its balanced code, S_below - S_above >= 40; a side a rail or the cap keeps within 6 LSB replaced by the other side twice), the tap then back at its balanced code. Slow corner model (the kernels of the model bench at slow, model_cases): short 6,898 words, long 8,274, the codes of the present rule (5/60/10/6, 12/60/26/1). Logic bench, lms_cases (15 cases): 14 pass, short_channel_trains not settled in 30,000 words (3/60/10/3); cause: the short channel's correlations are steep (0.1-0.3 a sample a LSB on the link model), the dead-band loop stands up to 1 LSB off the balance, and the centre sums read 52-168 of 256 at every balance; fix: a tap past +-40 steps 1 LSB and the centre leg runs again, and a tap that steps back has its balance bracketed within that LSB.
 - ss_lms settle test, attempt 2 (not kept): attempt 1 with that centre step, repeated leg after leg until each tap passes. Logic bench (54 cases): flipped_signs_30_percent settled after 20,562 words (limit 20,000; model eye 64.4 mV); cause: from a false balance at 2/60/9/1 (post1 17 LSB off, its sum 68 of 256 with 30% of the signs flipped) the centre legs walked post1 1 LSB a leg, 1,040 words each, for 10 legs, where the loop itself moves several LSB in that time so far off; fix: a tap that steps the same way twice ends the test, and the loop adapts on from the new codes.
 - ss_lms settle test as kept (doc/logic.rst): attempt 2 with that exit, and registered for the flow's 1 ns: the centre leg's step is decided the word after (its codes against the ones it measured, no compare behind the update path), and a probe's room under the cap is registered from the balanced codes' sum in the BELOW leg's first word, its codes set in the second; 62 flops more in tx_logic (ss_lms 98 -> 150, FB_LOST 10), ss_lms 908 -> 1,976 cells and tx_logic 4,937 -> 6,079 in Yosys's generic synthesis (make flow not run on it). Logic bench (python3 benches/logic.py --workers 2, on the tree of the commit that adds it): 55 cases, 0 failures, 1 listed miss (long_channel_trains, post2 0 against 4 as before); uncorrelated feedback, three runs (two from 0/60/0/0, one from 15/60/15/15), never settled in 30,000 words; top_cases noise_feedback_times_out: FAIL, cause 3, at the time-out; flipped signs 10% settled after 11,218 words at 17/60/27/0 (65.8 mV against 67.1 at the best codes), 20% after 12,786 (21/60/25/0, 62.9 mV) and 7,602 (second seed, 15/60/24/3, 66.3 mV), 30% after 16,450 (15/60/25/6, 68.9 mV); long 7,410 (18/60/25/0), short 6,306 (2/60/10/2), far starts 7,698 (long, from 31/60/6/20) and 8,866 (short, from 20/60/30/10), feedback phases 7,410-12,257; post1_at_rail_steps_main and training_into_the_code_cap on their premises (main 51 and post1 30 at main_min 40; 23/60/23/23, rail 111). Slow corner model: the codes of the present rule, 2,689 -> 6,898 words (short) and 4,065 -> 8,274 (long). tt corner model (the model bench at tt on attempt 2's tree): long 8,242 words at 5/60/26/4, where E[e_k d_k+1] read +0.121 (1,024 samples; 0.04 a LSB: about 3 LSB below pre's balance, inside the centre leg's resolution of 0.16), and on the same kernels with the exit (model_cases) 11,586 words at 9/60/27/2 (peak-distortion pre 9); short 6,642 at 4/60/7/4. Model bench at slow on 7f19f35 (python3 benches/model.py --corner slow --plot, 205 CPU-s): train_words_short 6,898, train_words_long 8,274, training_words_total 13,270 (trim 4,996; 9,061 with the old rule), the old rule's codes (long 12/60/26/1) and so its eyes and timing_margin_ui 0.325; the training trace from that run is doc/plots/model_training_slow.png. Model bench at tt on 4ea0fa0: 6,642 and 11,586 words, training_words_total 16,582, codes long 9/60/27/2 (peak-distortion pre 9), eye_height_long_1e12_mv 42.4, timing_margin_ui 0.461; fast and slow_lowr not run on the kept tree. Cost: about 4,200 words a test; the resolution on a weak tap is that of 256 samples.
-- verilator -Wall on tx_logic warned 4 times (trim_busy unread, outside()'s low bits, mid_sum[0], even_sum[2:0]); cause: a status output no logic reads and bits the halving and quartering drop on purpose; fix: lint_off comments with the reason around those declarations, no change of logic; make test runs the lint (tests/test_rtl.py), and .ci/run installs verilator (Debian's 5.032 reads the RTL in the order tests/test_rtl.py lists it; given rtl/*.sv it fails on the package's order).
-- model, the sampling instant: the trained codes and every eye followed the model's own choice of instant, the widest peak-distortion eye over +-0.5 UI at its own best codes (corner.equalised_centre), and the eyes were read at their best phase: no receiver samples there. Fix: the far end samples where an edge-sampling bang-bang (Alexander) CDR locks (model/cdr.py): on each transition the edge sample half a UI after the data sample votes b_i sign(v), with 1 mV rms noise on it (erf), over PRBS15 on the victim's slot-averaged linear pulses at the codes in force (crosstalk, edge history, compression and jitter left out); the lock is where the mean vote falls through zero nearest the main pulse's peak, a flat zero run taken at its middle. Mueller-Mueller (q(-1) = q(+1)) was not taken: the sign-sign LMS drives q(-1) and q(+1) to zero at whatever instant it trains at, so with the pre and post taps free its balance sets no instant. The fixed point: the CDR locks at the start codes, the RTL trains (ss_lms in Icarus) on kernels sampled there, the CDR re-locks at the trained codes and the RTL trains on from those codes at the new instant, until the lock moves less than a grid step (0.78 ps), at most 5 passes (ModelError past that); the words are summed over the passes. The PRBS15 eyes, the statistical eye's height and width and timing_margin are read at the instant; timing_margin is now twice the distance from the instant to the nearer end of the 1e-12 opening (the receiver's margin), the opening itself printed as eye_width_*_1e12_ui, and the best phase's heights beside (*_best_phase_mv). Tests: tests/test_cdr.py (a symmetric pulse locks at its peak; skewed pulses lock where q(+-1 UI) or the edge's two bits balance, both orders; a swapped vote settles half a UI off; a negated pulse fails; the pass limit). Model bench on 78d64de (``python3 benches/model.py --corner C``), tt / slow / slow_lowr / fast, against 9be406b: eye_height_long_1e12 33.0 / 8.5 / 28.9 / 36.0 mV (37.3 / 19.1 / 24.1 / 32.4; at the best phase 35.0 / 14.8 / 29.8 / 36.5), timing_margin 0.405 / 0.124 / 0.377 / 0.443 UI (0.490 / 0.325 / 0.440 / 0.492), eye_height_long 49.2 / 29.5 / 44.7 / 48.6 mV (53.9 / 40.9 / 41.5 / 45.5), eye_height_short 204.9 / 190.0 / 175.0 / 185.8 mV (209.2 / 192.1 / 177.5 / 189.5), training_words_total 8,518 / 10,470 / 12,551 / 11,719 (7,429 / 9,061 / 7,237 / 6,853), long codes 14/60/21/9, 23/60/23/3, 9/60/26/2, 8/60/24/6; the instant on the long channel -0.051 / -0.036 / -0.075 / -0.057 UI from the main pulse's far-end peak, +0.074 / +0.058 / +0.019 / +0.036 UI from the peak-distortion centre, reached in 2 / 2 / 3 / 3 passes; 210 / 214 / 231 / 243 CPU-s (these include the 20 ps edges below). The fixed point is not unique at slow: the pre tap and the instant trade against each other (a later instant wants more pre). From the start codes' lock (+0.069 UI, the unequalised signal, as a link comes up) the loop ends at -0.036 UI with 23/60/23/3 and 8.5 mV; started at the peak-distortion centre (-0.094 UI) it holds at -0.063 UI with 13/60/27/5, 23.3 mV and 0.294 UI; started at -0.078 UI it holds there with 8/60/25/6, 16.2 mV and 0.342 UI (from the start codes at that instant, re-locked and retrained as the bench does: two passes and one; the same model, corner._train_pass and the statistical eye run from a script outside the bench). The bench keeps the start from the start codes' lock, the sequence a link runs; which rule holds the instant while the taps adapt (a frozen phase, a fixed pre tap, an offset on the CDR's lock) is a receiver choice left open; the slow rows fall with it (eye_height_long_1e12 pending, timing_margin a stretch).
+- verilator -Wall on tx_logic warned 4 times (trim_busy unread, outside()'s low bits, mid_sum[0], even_sum[2:0]); cause: a status output no logic reads and bits the halving and quartering drop on purpose; fix: lint_off comments with the reason around those declarations, no change of logic; make test runs the lint (tests/test_rtl.py), and .ci/run installs verilator (Debian's 5.032 reads the RTL in the order tests/test_rtl.py lists it; given ``rtl/*.sv`` it fails on the package's order).
+- model, the sampling instant: the trained codes and every eye followed the model's own choice of instant, the widest peak-distortion eye over +-0.5 UI at its own best codes (corner.equalised_centre), and the eyes were read at their best phase: no receiver samples there. Fix: the far end samples where an edge-sampling bang-bang (Alexander) CDR locks (model/cdr.py): on each transition the edge sample half a UI after the data sample votes b_i sign(v), with 1 mV rms noise on it (erf), over PRBS15 on the victim's slot-averaged linear pulses at the codes in force (crosstalk, edge history, compression and jitter left out); the lock is where the mean vote falls through zero nearest the main pulse's peak, a flat zero run taken at its middle. Mueller-Mueller (q(-1) = q(+1)) was not taken: the sign-sign LMS drives q(-1) and q(+1) to zero at whatever instant it trains at, so with the pre and post taps free its balance sets no instant. The fixed point: the CDR locks at the start codes, the RTL trains (ss_lms in Icarus) on kernels sampled there, the CDR re-locks at the trained codes and the RTL trains on from those codes at the new instant, until the lock moves less than a grid step (0.78 ps), at most 5 passes (ModelError past that); the words are summed over the passes. The PRBS15 eyes, the statistical eye's height and width and timing_margin are read at the instant; timing_margin is now twice the distance from the instant to the nearer end of the 1e-12 opening (the receiver's margin), the opening itself printed as ``eye_width_*_1e12_ui``, and the best phase's heights beside (``*_best_phase_mv``). Tests: tests/test_cdr.py (a symmetric pulse locks at its peak; skewed pulses lock where q(+-1 UI) or the edge's two bits balance, both orders; a swapped vote settles half a UI off; a negated pulse fails; the pass limit). Model bench on 78d64de (``python3 benches/model.py --corner C``), tt / slow / slow_lowr / fast, against 9be406b: eye_height_long_1e12 33.0 / 8.5 / 28.9 / 36.0 mV (37.3 / 19.1 / 24.1 / 32.4; at the best phase 35.0 / 14.8 / 29.8 / 36.5), timing_margin 0.405 / 0.124 / 0.377 / 0.443 UI (0.490 / 0.325 / 0.440 / 0.492), eye_height_long 49.2 / 29.5 / 44.7 / 48.6 mV (53.9 / 40.9 / 41.5 / 45.5), eye_height_short 204.9 / 190.0 / 175.0 / 185.8 mV (209.2 / 192.1 / 177.5 / 189.5), training_words_total 8,518 / 10,470 / 12,551 / 11,719 (7,429 / 9,061 / 7,237 / 6,853), long codes 14/60/21/9, 23/60/23/3, 9/60/26/2, 8/60/24/6; the instant on the long channel -0.051 / -0.036 / -0.075 / -0.057 UI from the main pulse's far-end peak, +0.074 / +0.058 / +0.019 / +0.036 UI from the peak-distortion centre, reached in 2 / 2 / 3 / 3 passes; 210 / 214 / 231 / 243 CPU-s (these include the 20 ps edges below). The fixed point is not unique at slow: the pre tap and the instant trade against each other (a later instant wants more pre). From the start codes' lock (+0.069 UI, the unequalised signal, as a link comes up) the loop ends at -0.036 UI with 23/60/23/3 and 8.5 mV; started at the peak-distortion centre (-0.094 UI) it holds at -0.063 UI with 13/60/27/5, 23.3 mV and 0.294 UI; started at -0.078 UI it holds there with 8/60/25/6, 16.2 mV and 0.342 UI (from the start codes at that instant, re-locked and retrained as the bench does: two passes and one; the same model, corner._train_pass and the statistical eye run from a script outside the bench). The bench keeps the start from the start codes' lock, the sequence a link runs; which rule holds the instant while the taps adapt (a frozen phase, a fixed pre tap, an offset on the CDR's lock) is a receiver choice left open; the slow rows fall with it (eye_height_long_1e12 pending, timing_margin a stretch).
 - model against an ideal linear driver, fast, codes 3/60/24/4, long channel, both aggressors, at the CDR instant (``python3 dev/ideal_driver.py --corner fast --blocks B --codes 3,60,24,4``, B the block runs of the model bench at fast on 9be406b): the model's PRBS15 eye 45.5 mV against 42.2 for an ideal driver (each tap's DAC-table current a 10 ps linear-edged pulse into Z_pad and the model's own .ac links; 42.2 with code x the nominal LSB too), statistical eye 32.3 against 27.1 mV. Cause: the output stage's edges overshoot, a transmit-side high-frequency boost that an ideal current source lacks: at the pad, per amp, the main tap's rise reaches 1.07 x its settled level at 0.75 UI and is back at 1.00 by 1.5 UI; pre, post1 and post2 reach 1.18-1.20 at 0.75 UI and hold 1.03-1.04 to 4.5 UI. The model takes its edges from the transistor pulse run, so it carries them; one term at a time made ideal: main's edges 37.2 mV, post1's 39.0, pre's 45.5, post2's 46.8, no compression 45.5, slots on time 45.5. At each driver's own peak-distortion codes the two agree: model (7/60/27/2) 51.2 mV PRBS, 35.1 statistical; ideal (8/60/28/3) 50.4 / 34.6: the same-code comparison favours the driver the codes were trained on. The edge family at the trained codes in place of 16/60/16/16 (below) reads 45.4 / 32.1 mV at fast. Not a model error: no change; the overshoot is the circuits', and the model follows circuits/ through its block runs.
 - model block decks against the lane's conditions (``python3 dev/model_variants.py --corner C --blocks B --codes ...``, eyes at fixed codes, long channel, both aggressors at their worst alignment, at the CDR instant; slow at 22/60/21/4 on the blocks of 14aaf72, fast at 3/60/24/4 on those of 9be406b, both with 15 ps edges): bench edges of 20 ps (the lane's) against 15: slow PRBS15 eye 25.0 -> 25.8 mV, statistical 5.1 -> 6.1 mV, fast 45.5 -> 45.5 and 32.3 -> 32.4 mV, clkpre delay +0.41 / +0.43 ps; adopted (78d64de), at no CPU. The DAC tail held at 0.22 or 0.27 V against 0.25: every eye within 0.1 mV at both corners, and the compression deck's in-stage tail currents at the trained codes match the table within 0.11% on every tap; kept. The edge family at the trained codes against 16/60/16/16 (pulse and compression decks at those codes): slow 26.7 mV PRBS, 6.5 statistical (+1.7 / +1.4), fast 45.4 / 32.1 (-0.1 / -0.2); at slow post2 at code 4 holds 40.0 V/A for 1-4 UI against the pad's 27.24 ohm (1.47 x, past the model's 30% guard, corner.EDGE_REACH, widened to 0.6 for this run; pre at 22 and post1 at 21 1.08-1.09 x; main 1.00) while its DC current matches the table: a side tap's edge per amp does not scale with its code at a few LSB. Not adopted: a second pulse run costs ~100 CPU-s at slow against the bench's 5-minute budget, and the codes come from the model built on the first; open. tapalign's final flops driving the muxes (its four streams from 100 ohm sources 30 ps after ph0 rises, standing in for ser5's flop; ser5 not run) against the ideal sources, one PRBS7 stream of 128 UI at the pulse codes, slow: the pad crossings 0.86 ps earlier on average, by slot -0.87 / -0.83 / -0.97 / -0.78 ps, 0.88 ps rms left over 64 crossings; that slot timing in the model moves the eyes < 0.1 mV. The 0.88 ps rms of pattern-dependent timing is not in the model: taken as random jitter beside the 0.5 ps assumed it would take the slow statistical eye at those codes from 5.1 to 1.5 mV (an upper estimate, from 64 crossings). 460 CPU-s of decks at slow: not in the bench.
-- lane bench window: the lane compares 448 bits from 2 ns after its pipeline and channel-delay bounds, ~54 UI after bit 0, where the long channel's tail is ~300 UI, so its eye (and the model's eye on the same bits, model_agreement) is not the full-tail figure. Not moved (the lane is ~1,500 CPU-s a corner); instead the model bench prints the model's eye on the lane's window, model.eye_height_long_lane_window_mv at the CDR instant and *_best_phase_mv as the lane reads its transistors (the lane's bits and aggressor sequences, bit 0 at the pad at the pipeline bound: the fewest bits before the window the bench allows; lane_window_first_bit), beside model.eye_height_long_mv (32,767 bits after 300 UI, worst alignment). Model bench on 78d64de, tt / slow / slow_lowr / fast: 84.1 / 66.7 / 73.3 / 76.5 mV at the instant and 84.1 / 69.3 / 73.4 / 77.0 at the best phase on the lane's window (first bit 54), against 49.2 / 29.5 / 44.7 / 48.6 mV over the full tail. The window figure depends on where bit 0 sits, which moves the window and the aggressors' alignment: with the lane's own bit 0 at slow (pad_bit0_ns 0.6657 in the lane run below) the same function reads first bit 63, 52.1 mV at the instant and 54.5 at the best phase, against the lane's own model figure of 54.43 on its first bit 62 (lane.model_eye_height_mv, like for like with its transistors).
+- lane bench window: the lane compares 448 bits from 2 ns after its pipeline and channel-delay bounds, ~54 UI after bit 0, where the long channel's tail is ~300 UI, so its eye (and the model's eye on the same bits, model_agreement) is not the full-tail figure. Not moved (the lane is ~1,500 CPU-s a corner); instead the model bench prints the model's eye on the lane's window, model.eye_height_long_lane_window_mv at the CDR instant and ``*_best_phase_mv`` as the lane reads its transistors (the lane's bits and aggressor sequences, bit 0 at the pad at the pipeline bound: the fewest bits before the window the bench allows; lane_window_first_bit), beside model.eye_height_long_mv (32,767 bits after 300 UI, worst alignment). Model bench on 78d64de, tt / slow / slow_lowr / fast: 84.1 / 66.7 / 73.3 / 76.5 mV at the instant and 84.1 / 69.3 / 73.4 / 77.0 at the best phase on the lane's window (first bit 54), against 49.2 / 29.5 / 44.7 / 48.6 mV over the full tail. The window figure depends on where bit 0 sits, which moves the window and the aggressors' alignment: with the lane's own bit 0 at slow (pad_bit0_ns 0.6657 in the lane run below) the same function reads first bit 63, 52.1 mV at the instant and 54.5 at the best phase, against the lane's own model figure of 54.43 on its first bit 62 (lane.model_eye_height_mv, like for like with its transistors).
 - lane at slow with the codes trained at the CDR instant (``python3 benches/lane.py --corner slow`` on c26188f): 0 errors over 448 bits (620 simulated), eye 62.94 mV, width 0.693 UI (68.41 mV, 0.692 UI with 12/60/26/1 in the clean-clone CI run of 8dc3a45), codes 23/60/23/3, model 54.43 mV, model_agreement 13.53%, 1,334 CPU-s.
 - model, training at the CDR's instant with the settle test (R26) in the RTL (model bench at slow on fee985e, the merge of both): train_words_short 22,644 over two lock-and-train passes (14,178 + 8,466), long 13,892 (8,690 + 5,202), training_words_total 27,640 against the row's 20,000 (met before both changes), eye_height_long_1e12 8.5 mV, timing_margin 0.124 UI. Cause: at the instant locked at the start codes the short channel's pre correlation is weak, so the settle test's centre leg walks pre 1 LSB a leg (~1,040 words: pre 4 -> 8 from word 5,042 to 7,539 of pass 0), and each re-lock repeats the whole test from the codes it reached. Not kept: training and every eye are back at the peak-distortion centre, one pass from the start codes (corner.train, corner.sampling_index), and the bench prints where the CDR would lock at the trained codes beside it (cdr_lock_from_instant_ui_short / _long: +0.018 / +0.018 UI at slow, model bench at slow on the commit after fee985e). There: training_words_total 16,150 at slow (trim 4,996 + long 11,154), 16,582 at tt; eye_height_long_1e12 19.47 / 39.08 mV and timing_margin (now the receiver's margin round the instant, corner.receiver_margin) 0.291 / 0.383 UI at slow / tt. Next: a CDR that tracks inside one training run (the far end's kernels at each instant the lock passes, the lock from the codes in force), whose words are the link's, and a centre leg that costs fewer words on a weak tap; the model-cdr figures above are what the receiver's instant reads until then.
 - idac + outsw, the tail's dip at each mux crossing (deemphasis_off +1.25 / +1.31 dB at tt / fast on 9be406b; the locked row holds the slow corners only), launch runs probed at tt (a scratch script around benches/driver.py's deck: the launch transient alone, with the main tail, the mirror drain x and the pair's drain currents written; the tree of 9be406b unless named): at each crossing the outsw gates meet at ~0.36 V (the mux's low level 0.15-0.18 V, its falling edge faster than its rising one), the main tail falls 0.32 -> 0.11 V within ~10 ps, the pair passes only 1.2 mA there while the tail's capacitance (~160-240 fF: outsw sources and the cascode's drain) feeds the DAC, and as the tail climbs back the pair passes 6.6-7.05 mA into the first bit (DC 6.0); x falls 0.099 -> 0.085 V with Cx (0.068 without). Cause: the crossing level, Vc - Vgs(I/2) = 0.11 V, far below the cascode's compliance (x + Vdsat ~0.16 V at tt); the overshoot is the tail's recharge through the pads plus the cascode's gm times x's fall. Tries (deemphasis_off at tt unless named): an ideal 6 mA tail in place of the DAC (diagnosis only) +0.27 dB, the part of the pair's own source capacitance and the mux's window dips; the cascode 550 / 300 fins a unit +0.76 / +0.24, but at slow_lowr the 300 reads a settled launch swing of 252.6 mVppd (x 0.089 V, the cascode gate at 0.544 V, out of the OTA's range); Cx removed +1.29 (fast +0.61 with the 300-fin cascode); outsw 400 fins a size +1.36 (tail +44 mV on average, its floor +10 mV, the mux edge 31.5 -> 36.5 ps); a cross-coupled PMOS pair on the outsw gates (20 / 40 fins a size, a mux load in effect) +1.36 / +1.16 with the mux edge at 25.5 / 23.9 ps; none holds +-0.5 dB at tt and fast, and only the gates' crossing level reaches the cause. Scratch copies of cmlmux4 (the mux is not changed here) with the stack devices at 60 / 40 fins a size (100 now), which lift its low level: tail floor 0.157 / 0.214 V and deemphasis_off +0.69 / +0.33 dB at tt (9be406b's DAC); on the DAC of this change (idac5, Cc 2 pF) 50 fins read +0.50 dB at tt (floor 0.182 V, mux swing 385 mV), and 40 fins with Cx removed +0.32 / +0.21 / -0.08 / +0.23 dB at tt / slow / slow_lowr / fast, but its mux swing falls to 343 / 277 / 205 / 375 mV (the plan's 0.35 V at slow_lowr), its edge to 21.2 / 26.7 / 21.0 / 16.1 ps and the slow_lowr launch swing to 251.1 mVppd: the mux needs its own design for a higher low level (a tail source, or a swing set apart from its stack). Fix: open (the mux's output levels); Cx stays until then. The tt and fast rows stand in signoff/tx_slice.toml (deemphasis_off_tt_fast) and in signoff/pending. Driver bench on 04ed8b3 (``python3 benches/driver.py --corner C``), tt / slow / slow_lowr / fast: deemphasis_off +1.24 / -0.40 / +0.39 / +1.30 dB, launch swing 293.4 / 327.6 / 260.9 / 267.0 mVppd (worst seed 286.9 / 321.5 / 255.3 / 260.2), deemphasis_max 18.31 / 15.44 / 17.87 / 18.89 dB (worst seed 16.72 / 14.15 / 16.36 / 17.02), mux edge 32.0 / 39.0 / 29.4 / 27.2 ps; the CI run of 5ff20d3 read 293.6 / 327.7 / 261.0 / 267.3 mVppd and 15.69 / 17.96 dB at the slow corners (14.39 / 16.44 worst seed): deemphasis_max lies 0.09-0.25 dB lower at the slow corners with the side DACs changed (cause not isolated).
@@ -236,4 +236,4 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - CI of the trim load-mux clamps, the one-corner fault rows and the link model's word cost (clean-clone run of c2c727b, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 51 min 28 s, CI time 3,088 s, 228.7 CPU-minutes (13,475 s user, 244 s sys); spec 50 of 52, the two misses pending (sense_sensitivity 0.663 / 0.674 mV/ps at slow_lowr / fast, eye_height_long_1e12 22.56 mV at slow_lowr), faults 4 of 4 caught in 281 s (eye_height_short_tt 94.9 mV, sense_offset_tt 3 mV, logic_failures 10, 42 pins off their edge); every figure as in the run of 4c7198c within the trim's 0.01 ps, and the trim rows at fast met (ui_error_trimmed 0.639 ps, range 10.53 ps). Bench CPU a corner (tt / slow / slow_lowr / fast): lane 813 / 729 / 739 / 833, trim 770 / 762 / 735 / 806, driver 211 / 200 / 202 / 320, model 226 / 230 / 224 / 245, sense 129 / 126 / 126 / 125, wire2x 453 / 141 at slow / slow_lowr, flow 2,842 CPU-s in 27.6 min; the same code but for the three cuts read 25-45% more a bench in the run of 4c7198c the day before, so most of the drop is the machine's; still past the 190 CPU-minutes: the trim bench ~19 and the flow ~22 CPU-minutes past their shares (signoff/pending ci_cpu_budget).
 - trim bench, the sweep's time step at each corner (seed 1, the sweep deck alone at 0.5, 1, 2 and 3 ps, scratch script over benches/trim.py's deck; every delay table against the finest run): at fast a 2 ps step misread adjacent steps by up to 0.072 ps and delays by 0.31 ps (largest step 0.257 against 0.192 ps, smallest 0.108 against 0.162) where 1 ps read within 0.003 ps of 0.5 ps; at tt and slow 2 ps read within 0.018 and 0.007 ps of 1 ps; 3 ps misread steps by 0.21 ps at fast, and a cubic crossing in place of the linear one moved none of these by more than 0.006 ps, so the error is the integration's, not the interpolation's; the check's UIs at fast read within 0.04 ps of a 0.5 ps run at 2 ps. Cause: the fast corner's trimmed edges are the sharpest, and the note on steps above judged 2 ps by frame-to-frame repeatability, not against a finer step; the rows' readings at fast were conservative for this seed (step_max high, step_min low). Fix: the sweep at 1 ps at fast (benches/trim.py SWEEP_STEP; 112 against 68 CPU-s a seed), 2 ps elsewhere and in every check.
 - CI of the trim sweep at 1 ps at fast (clean-clone run of 9c04e98, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 56 min 59 s, CI time 3,419 s, 250.3 CPU-minutes (14,751 s user, 269 s sys); spec 50 of 52 with the same two misses pending, faults 4 of 4 caught in 313 s; every figure as in the run of c2c727b but the trim bench's at fast: step_max 0.1987 ps (0.2734), step_min 0.1628 (0.0893), ui_error_trimmed 0.602 (0.640), range 10.54 (10.53), pulse-width distortion 0.436 (0.431), six trimmed codes moved by one. The trim bench at fast took 1,164 CPU-s (806); the other benches read 0-25% above their figures in the run of c2c727b an hour before on the same code (the model 285-307 against 224-245 CPU-s), the machine's variation.
-- size reasons moved beside their devices (comments only; every non-comment line of circuits/*.sp compared before and after, comments stripped, equal): tests/test_cmlmux4.py then failed on the two output clamps; cause: it split whole lines into tokens, so each clamp's own end-of-line comment read as a size difference; fix: the test drops a line's ``;`` comment first. tests/faults/sense_release_order.patch no longer applied (tests/test_fault_patches.py); cause: its last context line was the transmission gates' comment above them; fix: the patch rebuilt on the new azpre.sp, the same four lines changed. ``python3 benches/sense.py --corner tt`` and ``python3 benches/driver.py --corner tt`` on the moved comments read every figure as the clean-clone CI run of 9c04e98 at tt (58 and 92 CPU-s, two cores).
+- size reasons moved beside their devices (comments only; every non-comment line of ``circuits/*.sp`` compared before and after, comments stripped, equal): tests/test_cmlmux4.py then failed on the two output clamps; cause: it split whole lines into tokens, so each clamp's own end-of-line comment read as a size difference; fix: the test drops a line's ``;`` comment first. tests/faults/sense_release_order.patch no longer applied (tests/test_fault_patches.py); cause: its last context line was the transmission gates' comment above them; fix: the patch rebuilt on the new azpre.sp, the same four lines changed. ``python3 benches/sense.py --corner tt`` and ``python3 benches/driver.py --corner tt`` on the moved comments read every figure as the clean-clone CI run of 9c04e98 at tt (58 and 92 CPU-s, two cores).

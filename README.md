@@ -134,6 +134,7 @@ names another run; the same code's CPU has moved by up to ~1.5x from one day to 
 | `make ibis` | the IBIS-AMI model from block simulations at tt, slow and fast | not timed in the runs named here |
 | `make dac`, `outstage`, `serializer`, `clkpre` | block benches outside CI (their runs: the datasheet) | not timed on the present circuits |
 | `make plots` | channel loss and the tt and slow eyes into `doc/plots/` | the channel bench and two lane corners |
+| `make signoff` | `signoff run signoff/tx_slice.toml`: every bench at every corner, the faults | 250.3 CPU-minutes, 56 min 59 s on 8 cores (whole CI) |
 
 ## Layout
 
