@@ -232,16 +232,16 @@ Other block figures
      - 0.439
      - outstage
    * - trim step max / min, ps
-     - 0.30 / 0.27
-     - 0.46 / 0.35
-     - 0.35 / 0.28
-     - 0.19 / 0.17
+     - 0.299 / 0.272
+     - 0.445 / 0.345
+     - 0.346 / 0.282
+     - 0.188 / 0.174
      - clkpre
    * - trim range from code 64, +- ps
-     - 17.8
-     - 24.9
-     - 19.1
-     - 11.2
+     - 17.71
+     - 24.51
+     - 19.07
+     - 11.20
      - clkpre
    * - serializer errors / bits; worst crossing setup / hold, ps
      - 0/320; 74.1 / 43.0
@@ -270,8 +270,9 @@ Other block figures
 
 Runs: ``python3 benches/NAME.py --corner C`` (``make NAME CORNER=C``), schematic, one run a corner: the dac and
 outstage figures from make runs on the circuit of bb053fe, the serializer figures from make serializer on bd85d5f
-(its circuits unchanged since; at tt every figure the same on f7c23f2), the clkpre figures as recorded in 18286c7,
-before the mux load's later changes (neither bench carries the DAC). The dac, outstage, clkpre and serializer benches are not in CI.
+(its circuits unchanged since; at tt every figure the same on f7c23f2), the clkpre figures from make clkpre on
+e806c5f (one clkpre over 128 codes into the four muxes' load; 238-256 CPU-s a corner at slow, slow_lowr and fast, one core each; before, as
+recorded in 18286c7 on the earlier mux, the range read 17.8 / 24.9 / 19.1 / 11.2 ps). Neither bench carries the DAC. The dac, outstage, clkpre and serializer benches are not in CI.
 
 Mismatch
 --------

@@ -132,7 +132,8 @@ names another run; the same code's CPU has moved by up to ~1.5x from one day to 
 | `make flow` | the logic through the stock OpenROAD flow, STA at slow and fast | 3,122 CPU-s, 30.1 min on 2 threads |
 | `make flow-pins` | the flow as far as pin placement, the pins against their edges | ~73 CPU-s (CI run of 9ad17ca) |
 | `make ibis` | the IBIS-AMI model from block simulations at tt, slow and fast | not timed in the runs named here |
-| `make dac`, `outstage`, `serializer`, `clkpre` | block benches outside CI (their runs: the datasheet) | not timed on the present circuits |
+| `make clkpre CORNER=C` | one clkpre's trim over 128 codes into the muxes' load | 238-256 CPU-s at slow, slow_lowr, fast (alone, e806c5f) |
+| `make dac`, `outstage`, `serializer` | block benches outside CI (their runs: the datasheet) | not timed on the present circuits |
 | `make plots` | channel loss and the tt and slow eyes into `doc/plots/` | the channel bench and two lane corners |
 | `make signoff` | `signoff run signoff/tx_slice.toml`: every bench at every corner, the faults | 250.3 CPU-minutes, 56 min 59 s on 8 cores (whole CI) |
 
@@ -169,7 +170,9 @@ miss, the trim loop's common target, the serializer at the flow's word arrivals 
 doc/datasheet.rst (pins, every figure by corner, the model, mismatch, the logic), doc/figures.rst (every bench
 figure of the run above), doc/design_review.rst (failing cases, fixes, covering runs), doc/design_notes.rst (each
 design failure and each attempt not adopted, cause and fix), doc/ci_runs.rst (every CI run), doc/logic.rst (the
-logic's rules and registers). Folders: `circuits/` (one subcircuit a file; `circuits/README.md`), `channels/`
+logic's rules and registers), `doc/plots/` (channel loss on 2a27b53; the lane's tt and slow eyes from the CI
+run of bb053fe, before the clamped mux and the tracking CDR; the model's statistical eye and training at slow;
+each title names its run). Folders: `circuits/` (one subcircuit a file; `circuits/README.md`), `channels/`
 (ladders and their generator), `benches/`, `model/` (the link model), `rtl/`, `logicbench/` (cocotb cases),
 `flow/`, `txslice/` (shared bench code), `dev/` (development scripts), `tests/` (with `cases/` and `faults/`),
 `signoff/` (configuration, locked limits, pending list).
