@@ -66,10 +66,11 @@ test or run that covers it; "not built" marks work not built yet.
      - a trim bench without model or logic cannot use the logic's codes; a bench that applies no error passes
      - per seed: characterisation, model, trim loop in Icarus, transistor check; spacing error measured
      - ``trim`` bench: per seed (1-5) the four phases' delay tables on transistors, the RTL trim loop on the sense
-       model built from them, the pad's UIs before and after trim; rows trim_clock_error (5.02 ps measured at
-       the bench clocks' crossings) and trim_untrimmed_error (>= 4 ps) hold the bench to its applied error. The
-       planted fault that flips the loop's sense polarity: not built (the four faults built already take ~20 CPU-minutes
-       against the 10 given)
+       model built from them, the pad's UIs before and after trim; rows trim_clock_error (5.023 ps worst, measured
+       at the bench clocks' crossings in the clean-clone CI run of 9c04e98) and trim_untrimmed_error (>= 4 ps) hold
+       the bench to its applied error. The planted fault that flips the loop's sense polarity: not built (the four
+       faults built already take past the 10 CPU-minutes given: signoff/pending faults_cpu,
+       fault_trim_sense_polarity)
    * - A3/B5/C6
      - major
      - 41 codes cannot give <= 0.5 ps at slow and +-10 ps at fast
@@ -180,7 +181,8 @@ test or run that covers it; "not built" marks work not built yet.
        raised, though later sweeps converge (worked through the trim loop's rules, no run)
      - a code is clamped at a range end and the sweeps go on; trim_fail only from the last sweep. The loop on the
        duty-cycle targets (R13) lands ph1 in one sweep; the case now has ph1 needing code 127.0 (11.9 ps early)
-     - ``logic`` bench, trim_cases fast_corner_clamped_first_step (ph1 at 127 after sweep 1, no fail, 0.071 ps);
+     - ``logic`` bench, trim_cases fast_corner_clamped_first_step (ph1 at 127 after sweep 1, no fail, 0.0354 ps in the
+       clean-clone CI run of 9c04e98);
        rows trim_clamp_case_fail, trim_clamp_case_clamped, trim_clamp_case_ui_error (signoff/tx_slice.toml)
    * - R2
      - major
@@ -189,7 +191,8 @@ test or run that covers it; "not built" marks work not built yet.
        sense residual then reaches 1.54 ps (worked through the trim loop's rules, no run)
      - the loop on the duty-cycle targets (R13) stops after a sweep with no net move, or from the third sweep one
        with none over 1 LSB; the differential target probes in half codes
-     - ``logic`` bench, trim_cases slow_corner_small_errors (0.1 mV residual bias): worst 0.39 ps after 2 sweeps;
+     - ``logic`` bench, trim_cases slow_corner_small_errors (0.1 mV residual bias): worst 0.34 ps after 2 sweeps in
+       the clean-clone CI run of 9c04e98;
        rows trim_stop_case_fail, trim_stop_case_ui_error (signoff/tx_slice.toml)
    * - R3
      - blocker
@@ -343,9 +346,9 @@ test or run that covers it; "not built" marks work not built yet.
        words
      - the loop on the duty-cycle targets, later searches narrow (+-15 codes) around the committed code, a stop
        that means convergence; settle 32 words at reset
-     - ``trim`` bench: words_max and unconverged_runs (11,028 and 0 at slow); ``model`` bench:
-       training_words_total, row training_words_total (8,965 at slow); ``logic`` bench, top_cases
-       training_long_channel (trim plus adaptation within 20,000 words)
+     - ``trim`` bench: words_max and unconverged_runs; ``model`` bench: training_words_total, row
+       training_words_total (at slow 11,244 and 0, and 12,518, in the clean-clone CI run of 9c04e98); ``logic``
+       bench, top_cases training_long_channel (trim plus adaptation within 20,000 words)
    * - R19
      - major
      - after a trim time-out the loop ran on in FAIL: STATUS stepped through 0x2e, 0x102e, 0x202e, 0x306e and the
