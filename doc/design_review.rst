@@ -234,8 +234,9 @@ test or run that covers it; "not built" marks work not built yet.
        2 main + 2 post1 + pre + post2 <= 213 (\|Zout\| >= 324 ohm at 1 GHz then, 237 ohm now, 9.8% lost), enforced
        by the logic: ss_lms drops an update's up-steps that would pass it, tx_regs refuses a MAIN or SIDE write
        past it (doc/logic.rst)
-     - ``outstage`` bench (make outstage CORNER=slow): zout_full_min_ohm 97.9, zout_deemph_min_ohm 237.4 (the
-       cap's codes); ``logic`` bench, lms_cases training_into_the_code_cap and cap_hungry_channel_trains_at_the_cap,
+     - ``outstage`` bench (make outstage CORNER=slow on bb053fe, schematic): zout_full_min_ohm 97.9,
+       zout_deemph_min_ohm 237.4 (the cap's codes; 138 and 324 ohm from the same bench on the gate-switched
+       mirror before it); ``logic`` bench, lms_cases training_into_the_code_cap and cap_hungry_channel_trains_at_the_cap,
        top_cases code_cap_refuses_writes
    * - R6
      - major
@@ -481,8 +482,8 @@ test or run that covers it; "not built" marks work not built yet.
      - ``python3 dev/model_variants.py --corner slow`` / ``--corner fast`` (doc/design_notes.rst)
    * - R34
      - minor
-     - the lane compares bits from ~54 UI after bit 0 while the long channel's tail is ~300 UI; on an ideal
-       driver that window alone reads 65.9 against 53.9 mV
+     - the lane compares bits from ~54 UI after bit 0 while the long channel's tail is ~300 UI, so its window
+       leaves out most of the tail's patterns and reads a more open eye than the whole tail (on an ideal driver)
      - the model bench prints its eye on the lane's window (eye_height_long_lane_window_mv and its best phase)
        beside the eye over the whole tail, so the lane's figure says what it is
      - ``model`` bench at every corner; tests/test_model_bench.py (the window's first bit, a missing channel)
