@@ -300,7 +300,7 @@ The driver's seeds are in the driver table above: each seed's figure is the nomi
 seed's DC change against the same DC sweep without mismatch (a DC run cannot see dynamics; clkpre, timing only,
 is left out of it); each seed's state starts from the nominal solution of that state. The DAC bench (``make dac
 JOBS=2 CORNER=C``, the circuit of bb053fe: its capacitors carry no DC; the side taps' idac5 and main's 2 pF Miller
-capacitor came after it, and the seeds have not been rerun on them)
+capacitor came after it, and the seeds have not been rerun on them: signoff/pending dac_mismatch_rerun)
 runs every code of the main and a side DAC at each tail voltage, one operating point each from that point's
 nominal solution, on all 3,530 instances: at tt the worst seed reads -4.26% (seed 11, main code 16, tail
 0.15 V), sigma 1.53% at main code 60, smallest step 0.47 LSB; at fast -5.18% (seed 14, main code 1, tail
@@ -694,7 +694,7 @@ current, while a side tap's edge per amp of its current depends on its code (at 
 transresistance at code 31, 1.11-1.13x at 16, 1.27-1.31x at 6, the model bench's pulse runs at slow on b58efe3:
 the charge its tail node exchanges at each transition does not scale with the current). Against the output path
 in transistors into the short link at slow (``python3 benches/model.py --corner slow --check`` on b58efe3,
-schematic, with the gate-switched mirror DAC; not re-run on the present DAC) its far-end waveform missed by up to
+schematic, with the gate-switched mirror DAC; not re-run on the present DAC: signoff/pending model_check_rerun) its far-end waveform missed by up to
 21.4% of the peak (rms 7.7 mV) while the inner eye at the bit centres agreed within 2.3% (165.0 against
 168.9 mV); on the lane's own bits, codes and alignment, model_agreement reads 0.22 / 0.88 / 5.24 / 9.52% at tt /
 slow / slow_lowr / fast (limit 20; the clean-clone CI run of 9c04e98).
