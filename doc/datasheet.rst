@@ -693,10 +693,10 @@ seeds); its edges are taken at one code a tap (main 60, side taps at 16), scaled
 current, while a side tap's edge per amp of its current depends on its code (at slow ~1.04x the pad's DC
 transresistance at code 31, 1.11-1.13x at 16, 1.27-1.31x at 6, the model bench's pulse runs at slow on b58efe3:
 the charge its tail node exchanges at each transition does not scale with the current). Against the output path
-in transistors into the short link at slow (``python3 benches/model.py --corner slow --check`` on b58efe3,
-schematic, with the gate-switched mirror DAC; not re-run on the present DAC: signoff/pending model_check_rerun) its far-end waveform missed by up to
-21.4% of the peak (rms 7.7 mV) while the inner eye at the bit centres agreed within 2.3% (165.0 against
-168.9 mV); on the lane's own bits, codes and alignment, model_agreement reads 0.22 / 0.88 / 5.24 / 9.52% at tt /
+in transistors into the short link at slow (``python3 benches/model.py --corner slow --check`` on 490c8d0,
+schematic, 113 CPU-s, every other model figure at slow as in the clean-clone CI run of 9c04e98) its far-end waveform
+misses by up to 11.9% of the peak (rms 5.4 mV) while the inner eye at the bit centres agrees within 0.4% (170.20
+against 170.85 mV; on b58efe3 with the gate-switched mirror DAC: 21.4%, 7.7 mV rms, 2.3%); on the lane's own bits, codes and alignment, model_agreement reads 0.22 / 0.88 / 5.24 / 9.52% at tt /
 slow / slow_lowr / fast (limit 20; the clean-clone CI run of 9c04e98).
 
 Statistical eye at 1e-12
