@@ -184,3 +184,12 @@ def test_readme_datasheet_and_figures_name_one_run():
     assert [m.group(1) for m in map(figures_table.MD_BEGIN.match, readme) if m] == [run]
     sheet = (figures_table.ROOT / "doc/datasheet.rst").read_text().splitlines()
     assert {m.group(2) for m in map(figures_table.BEGIN.match, sheet) if m} == {run}
+
+
+def test_results_of_a_configuration_without_include_hold_every_row(tmp_path):
+    config = tmp_path / "alone.toml"
+    config.write_text('[[spec]]\nname = "swing"\nfigure = "driver.launch_swing_mvppd"\nmin = 250\nunit = "mVppd"\n'
+                      'about = "transistors (schematic): launch swing"\n')
+    table = figures_table.results_table(figures_table.read_run(CASE / "spec"), config, set(), "results")
+    assert table[2:] == ["| swing | driver.launch_swing_mvppd | >= 250 mVppd | tt, slow, fast | 260.7 (slow) | +10.7 | met "
+                         "| transistors (schematic) |"]
