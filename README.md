@@ -116,7 +116,8 @@ jitter assumed.
 ## Targets and their cost
 
 CPU a corner, one core a bench, from the clean-clone CI run of 9c04e98 (8 cores, nothing else running) unless a row
-names another run; the same code's CPU has moved by up to ~1.5x from one day to the next on that machine (doc/ci_runs.rst).
+names another run; the same code's CPU has moved by up to ~1.5x from one day to the next on that machine
+(doc/ci_runs.rst).
 
 | target | what | CPU |
 |---|---|---|
@@ -162,7 +163,8 @@ made on the present design (the serializer at the flow's word arrivals, the DAC'
 
 - Pre-layout on predictive models; mismatch as 10 mV sigma threshold offsets from fixed seeds.
 - The lane's bench clocks carry no spacing error (the trim bench applies 5 ps errors); the sense path is off in
-  mission; the code sum is capped at 213 (2 main + 2 post1 + pre + post2), where at slow the main switch and cascode sit just inside triode.
+  mission; the code sum is capped at 213 (2 main + 2 post1 + pre + post2), where at slow the main switch and
+  cascode sit just inside triode.
 - The channels are the project's own RLGC models; no 25 Gb/s mode is built.
 
 ## Pointers
