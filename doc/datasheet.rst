@@ -299,8 +299,10 @@ seeds by ``txslice/mismatch.py``), schematic.
 The driver's seeds are in the driver table above: each seed's figure is the nominal transient's moved by that
 seed's DC change against the same DC sweep without mismatch (a DC run cannot see dynamics; clkpre, timing only,
 is left out of it); each seed's state starts from the nominal solution of that state. The DAC bench (``make dac
-JOBS=2 CORNER=C``, the circuit of bb053fe: its capacitors carry no DC; the side taps' idac5 and main's 2 pF Miller
-capacitor came after it, and the seeds have not been rerun on them: signoff/pending dac_mismatch_rerun)
+JOBS=2 CORNER=C``, the circuit of bb053fe; re-run on the present DAC, idac5 as the side DAC, on 2731fc8 at tt and
+slow_lowr and on cfe3050 at slow, schematic, ~1,830-1,870 CPU-s a corner: every figure below the same to its last
+digit shown; at fast the present bench stops at its nominal deck's operating point, so the fast figures are
+bb053fe's: signoff/pending dac_mismatch_rerun)
 runs every code of the main and a side DAC at each tail voltage, one operating point each from that point's
 nominal solution, on all 3,530 instances: at tt the worst seed reads -4.26% (seed 11, main code 16, tail
 0.15 V), sigma 1.53% at main code 60, smallest step 0.47 LSB; at fast -5.18% (seed 14, main code 1, tail

@@ -237,3 +237,4 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - trim bench, the sweep's time step at each corner (seed 1, the sweep deck alone at 0.5, 1, 2 and 3 ps, scratch script over benches/trim.py's deck; every delay table against the finest run): at fast a 2 ps step misread adjacent steps by up to 0.072 ps and delays by 0.31 ps (largest step 0.257 against 0.192 ps, smallest 0.108 against 0.162) where 1 ps read within 0.003 ps of 0.5 ps; at tt and slow 2 ps read within 0.018 and 0.007 ps of 1 ps; 3 ps misread steps by 0.21 ps at fast, and a cubic crossing in place of the linear one moved none of these by more than 0.006 ps, so the error is the integration's, not the interpolation's; the check's UIs at fast read within 0.04 ps of a 0.5 ps run at 2 ps. Cause: the fast corner's trimmed edges are the sharpest, and the note on steps above judged 2 ps by frame-to-frame repeatability, not against a finer step; the rows' readings at fast were conservative for this seed (step_max high, step_min low). Fix: the sweep at 1 ps at fast (benches/trim.py SWEEP_STEP; 112 against 68 CPU-s a seed), 2 ps elsewhere and in every check.
 - CI of the trim sweep at 1 ps at fast (clean-clone run of 9c04e98, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 56 min 59 s, CI time 3,419 s, 250.3 CPU-minutes (14,751 s user, 269 s sys); spec 50 of 52 with the same two misses pending, faults 4 of 4 caught in 313 s; every figure as in the run of c2c727b but the trim bench's at fast: step_max 0.1987 ps (0.2734), step_min 0.1628 (0.0893), ui_error_trimmed 0.602 (0.640), range 10.54 (10.53), pulse-width distortion 0.436 (0.431), six trimmed codes moved by one. The trim bench at fast took 1,164 CPU-s (806); the other benches read 0-25% above their figures in the run of c2c727b an hour before on the same code (the model 285-307 against 224-245 CPU-s), the machine's variation.
 - size reasons moved beside their devices (comments only; every non-comment line of ``circuits/*.sp`` compared before and after, comments stripped, equal): tests/test_cmlmux4.py then failed on the two output clamps; cause: it split whole lines into tokens, so each clamp's own end-of-line comment read as a size difference; fix: the test drops a line's ``;`` comment first. tests/faults/sense_release_order.patch no longer applied (tests/test_fault_patches.py); cause: its last context line was the transmission gates' comment above them; fix: the patch rebuilt on the new azpre.sp, the same four lines changed. ``python3 benches/sense.py --corner tt`` and ``python3 benches/driver.py --corner tt`` on the moved comments read every figure as the clean-clone CI run of 9c04e98 at tt (58 and 92 CPU-s, two cores).
+- dac bench on the present DAC (idac5 as the side DAC, main's 2 pF Miller capacitor; ``python3 benches/dac.py --corner C --jobs 2`` on 2731fc8, slow on cfe3050): at tt, slow and slow_lowr every figure read as on bb053fe's circuit (worst seed -4.264 / +4.498 / +4.777%, sigma at main code 60 1.527 / 1.22 / 1.412%, smallest step 0.474 / 0.592 / 0.537 LSB, none losing regulation; nominal error from code 4 up 0.095 / 1.007 / 0.573%; loop phase margin 69.1 / 73.5 / 70.5 degrees; 1,828-1,874 CPU-s, ~16 min wall a corner); at fast the nominal deck stopped at its operating point ("timestep too small; trouble with node ref_main", singular matrix at xmain's OTA and bit nodes, after gmin and source stepping) with 191 of its 192 points solved, 72 CPU-s in; cause: not analysed (the node of the tt failure above that rshunt fixed); fix: open (signoff/pending dac_mismatch_rerun), the fast seed figures stay bb053fe's.

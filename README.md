@@ -134,7 +134,8 @@ names another run; the same code's CPU has moved by up to ~1.5x from one day to 
 | `make flow-pins` | the flow as far as pin placement, the pins against their edges | ~73 CPU-s (CI run of 9ad17ca) |
 | `make ibis` | the IBIS-AMI model from block simulations at tt, slow and fast | not timed in the runs named here |
 | `make clkpre CORNER=C` | one clkpre's trim over 128 codes into the muxes' load | 238-256 CPU-s at slow, slow_lowr, fast (alone, e806c5f) |
-| `make dac`, `outstage`, `serializer` | block benches outside CI (their runs: the datasheet) | not timed on the present circuits |
+| `make dac CORNER=C JOBS=2` | DAC current against code and tail, 20 mismatch seeds on every instance | 1,828-1,874 CPU-s, ~16 min wall at tt, slow, slow_lowr (alone, 2731fc8); at fast it stops (pending) |
+| `make outstage`, `serializer` | block benches outside CI (their runs: the datasheet) | not timed on the present circuits |
 | `make plots` | channel loss and the tt and slow eyes into `doc/plots/` | the channel bench and two lane corners |
 | `make signoff` | `signoff run signoff/tx_slice.toml`: every bench at every corner, the faults | 250.3 CPU-minutes, 56 min 59 s on 8 cores (whole CI) |
 
@@ -157,7 +158,8 @@ crossbar first (sense_offset_tt), the LMS error sign flipped (logic_failures), t
 edge (`make flow-pins`); that run caught 4 of 4. `signoff/pending` holds the two missed rows (eye_height_long_1e12,
 sense_sensitivity), the faults' CPU past their 10 minutes, the trim-polarity fault (not built), the LMS listed
 miss, the trim loop's common target, the run's CPU past 190 minutes, the headroom at the code cap, and two runs not
-made on the present design (the serializer at the flow's word arrivals, the DAC's mismatch seeds).
+made on the present design (the serializer at the flow's word arrivals, the DAC's seeds at fast, where its bench
+stops at its operating point).
 
 ## Known limits
 
