@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan's review: one round, worked by hand on the specification and the plan (no circuit simulated), by
-reviewers who had no part in the plan. Each row is a failing case they showed, the fix now in the design, and
-the test or run that covers it. "not built yet" marks work of later parts of the specification.
+Failing cases worked through the architecture at its worst corner (headroom, range, stability and start-up with
+real loads and parasitics, the logic's sequences, the CPU of the longest run): rows A, B and C on the specification
+and the architecture before any circuit was simulated, rows R on later changes of the architecture and on
+results. Each row gives the failing case, its severity, the fix now in the design or the reason for none, and the
+test or run that covers it; "not built" marks work not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -43,14 +45,14 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - word hand-over on the first ph0 edge after clk_word: 300-330 ps path at slow against 200 ps
      - load on the third ph0 edge after clk_word rises (600 ps)
      - ``serializer`` bench: word_setup_ps, word_hold_ps (word at 50 and 400 ps); ``flow`` bench:
-       word_arrival_min_ps, word_arrival_max_ps (104 / 222 ps, inside that window); the serializer at the flow's
-       own arrivals: not run
+       word_arrival_min_ps, word_arrival_max_ps (105.07 / 217.94 ps in the clean-clone CI run of 9c04e98, inside
+       that window); the serializer at the flow's own arrivals: not run (signoff/pending serializer_flow_arrivals)
    * - C1
      - blocker
      - CI CPU of lane, trim seeds, wire2x and faults at every corner: 210-445 CPU-minutes
      - each bench states its minutes; characterisation in single runs; wire2x trim at slow only; faults on
        short benches
-     - CI time recorded in README; 2-core runs of earlier versions recorded there; the clean-clone run of
+     - CI time of every clean-clone run, 2-core runs among them, in doc/ci_runs.rst; the clean-clone run of
        c2c727b took 228.7 CPU-minutes and that of 9c04e98 250.3 (the trim's 1 ps sweep at fast and the machine),
        past 190: the trim bench (739-1,164 CPU-s a corner against 480) and the flow (3,122 CPU-s) past their
        shares, the faults ~13 CPU-minutes on one-corner rows (signoff/pending ci_cpu_budget, faults_cpu)
@@ -64,10 +66,11 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - a trim bench without model or logic cannot use the logic's codes; a bench that applies no error passes
      - per seed: characterisation, model, trim loop in Icarus, transistor check; spacing error measured
      - ``trim`` bench: per seed (1-5) the four phases' delay tables on transistors, the RTL trim loop on the sense
-       model built from them, the pad's UIs before and after trim; rows trim_clock_error (5.02 ps measured at
-       the bench clocks' crossings) and trim_untrimmed_error (>= 4 ps) hold the bench to its applied error. The
-       planted fault that flips the loop's sense polarity: not built (the four faults built already take ~20 CPU-minutes
-       against the 10 given)
+       model built from them, the pad's UIs before and after trim; rows trim_clock_error (5.023 ps worst, measured
+       at the bench clocks' crossings in the clean-clone CI run of 9c04e98) and trim_untrimmed_error (>= 4 ps) hold
+       the bench to its applied error. The planted fault that flips the loop's sense polarity: not built (the four
+       faults built already take past the 10 CPU-minutes given: signoff/pending faults_cpu,
+       fault_trim_sense_polarity)
    * - A3/B5/C6
      - major
      - 41 codes cannot give <= 0.5 ps at slow and +-10 ps at fast
@@ -109,8 +112,10 @@ the test or run that covers it. "not built yet" marks work of later parts of the
    * - A8
      - major
      - a plain mirror DAC reads 3-14% low and moves ~0.24 mA with the tail node
-     - cascoded mirror DAC, within 2% for a tail node of 0.15-0.5 V
-     - ``dac`` bench (make dac), every corner: dac_max_error_pct, dac_tail_sensitivity_pct
+     - regulated-cascode mirror DAC, aimed within 2% for a tail node of 0.15-0.5 V
+     - ``dac`` bench (make dac), every corner: dac_max_error_pct, dac_tail_sensitivity_pct; on the circuit of
+       bb053fe (schematic) the nominal error from code 4 up read 0.10 / 1.01 / 0.57 / 0.06% at tt / slow /
+       slow_lowr / fast (datasheet, Mismatch)
    * - B8
      - major
      - SS-LMS with a fixed target random-walks; per-word updates overshoot; wrong sign runs a code to its rail
@@ -146,7 +151,7 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - the ASAP7 flow defaults to the fast corner and SDC in ps; clk_word has 20% duty
      - CORNER = WC, CORNERS = WC BC, period 1000, waveform declared, two-flop synchronisers
      - synchronisers: rtl/tx_logic.sv (cmp_out, fb_toggle with its bus); ``flow`` bench: derate_pct,
-       clock_period_ns and setup and hold slack at the slow and the fast corner, one corner a session
+       clock_period_ns and setup and hold slack at the slow and the fast corner, one OpenSTA run a corner
    * - B9
      - minor
      - post2 slot 0 written as s2 delayed one frame: a second pre-cursor
@@ -173,19 +178,21 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - major
      - fast corner, +-12 ps of trim: ph1 9 ps early, ph2 9 ps late. The first Gauss-Seidel step aims ph1 midway
        between ph0 and the uncorrected ph2 and needs +13.5 ps; the end code shows no flip and trim_fail is
-       raised, though later sweeps converge (second review of the plan)
+       raised, though later sweeps converge (worked through the trim loop's rules, no run)
      - a code is clamped at a range end and the sweeps go on; trim_fail only from the last sweep. The loop on the
        duty-cycle targets (R13) lands ph1 in one sweep; the case now has ph1 needing code 127.0 (11.9 ps early)
-     - ``logic`` bench, trim_cases fast_corner_clamped_first_step (ph1 at 127 after sweep 1, no fail, 0.071 ps);
+     - ``logic`` bench, trim_cases fast_corner_clamped_first_step (ph1 at 127 after sweep 1, no fail, 0.0354 ps in the
+       clean-clone CI run of 9c04e98);
        rows trim_clamp_case_fail, trim_clamp_case_clamped, trim_clamp_case_ui_error (signoff/tx_slice.toml)
    * - R2
      - major
      - slow corner, 0.5 ps steps, ph1..ph3 late by 1.84, 2.20, 1.59 ps: a loop that stops once no code moved by
        more than 1 LSB stops after one sweep with an interval 1.34 ps long, against a 0.7 ps budget; 0.1 mV of
-       sense residual then reaches 1.54 ps (second review of the plan)
+       sense residual then reaches 1.54 ps (worked through the trim loop's rules, no run)
      - the loop on the duty-cycle targets (R13) stops after a sweep with no net move, or from the third sweep one
        with none over 1 LSB; the differential target probes in half codes
-     - ``logic`` bench, trim_cases slow_corner_small_errors (0.1 mV residual bias): worst 0.39 ps after 2 sweeps;
+     - ``logic`` bench, trim_cases slow_corner_small_errors (0.1 mV residual bias): worst 0.34 ps after 2 sweeps in
+       the clean-clone CI run of 9c04e98;
        rows trim_stop_case_fail, trim_stop_case_ui_error (signoff/tx_slice.toml)
    * - R3
      - blocker
@@ -199,7 +206,7 @@ the test or run that covers it. "not built yet" marks work of later parts of the
        DAC bit switches on complements from the logic, the lane's pipeline bound 1.0 ns (1,090 instances, 32.1 ns);
        the aggressor lines as Thevenin sources at the breakout (txslice/aggressor.py; lane at tt -10% CPU, eye
        -0.12 mV)
-     - ``.ci/run`` of a clean clone under ``/usr/bin/time -v`` (README: wall and CPU time): 183.0 CPU-minutes,
+     - ``.ci/run`` of a clean clone under ``/usr/bin/time -v`` (doc/ci_runs.rst: wall and CPU time): 183.0 CPU-minutes,
        32 min 51 s on 8 cores (clean-clone run of e25de1e; 183.2 and 32 min 57 s for b58efe3), under the 190;
        on 2 cores (taskset, 2cc6145) 1 h 20 min 11 s and 153.3 CPU-minutes; a later 8-core run of the same code
        (0e1ad51) read 199.5 CPU-minutes, over the 190; with the aggressor change 126.7 and 119.2 CPU-minutes
@@ -227,8 +234,9 @@ the test or run that covers it. "not built yet" marks work of later parts of the
        2 main + 2 post1 + pre + post2 <= 213 (\|Zout\| >= 324 ohm at 1 GHz then, 237 ohm now, 9.8% lost), enforced
        by the logic: ss_lms drops an update's up-steps that would pass it, tx_regs refuses a MAIN or SIDE write
        past it (doc/logic.rst)
-     - ``outstage`` bench (make outstage CORNER=slow): zout_full_min_ohm 97.9, zout_deemph_min_ohm 237.4 (the
-       cap's codes); ``logic`` bench, lms_cases training_into_the_code_cap and cap_hungry_channel_trains_at_the_cap,
+     - ``outstage`` bench (make outstage CORNER=slow on bb053fe, schematic): zout_full_min_ohm 97.9,
+       zout_deemph_min_ohm 237.4 (the cap's codes; 138 and 324 ohm from the same bench on the gate-switched
+       mirror before it); ``logic`` bench, lms_cases training_into_the_code_cap and cap_hungry_channel_trains_at_the_cap,
        top_cases code_cap_refuses_writes
    * - R6
      - major
@@ -329,7 +337,9 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - open: a hybrid trim cell (half the ideal capacitor, and PMOS gate capacitance, whose value rises at fast
        against R's fall) met the range on seeds 1-2 at fast (14.19 ps, 13.07 needed) and the step at slow (0.422
        ps), but added 7-13 ps of delay and doubled the characterisation's CPU: not adopted (doc/design_notes.rst);
-       with the ideal-C cell the loop on the measured patterns flags 3 of 10 fast runs (trim_fails, pending)
+       with the ideal-C cell and ph0 fixed the loop on the measured patterns flagged 3 of 10 fast runs (clean-clone
+       CI run of dfa2dfd); with ph0 and ph2 trimmed as a pair none fails (trim_fails 0 at every corner, clean-clone
+       CI run of 9c04e98)
      - ``trim`` bench: rows trim_range, trim_step, trim_fails at every corner
    * - R18
      - major
@@ -337,9 +347,9 @@ the test or run that covers it. "not built yet" marks work of later parts of the
        words
      - the loop on the duty-cycle targets, later searches narrow (+-15 codes) around the committed code, a stop
        that means convergence; settle 32 words at reset
-     - ``trim`` bench: words_max and unconverged_runs (11,028 and 0 at slow); ``model`` bench:
-       training_words_total, row training_words_total (8,965 at slow); ``logic`` bench, top_cases
-       training_long_channel (trim plus adaptation within 20,000 words)
+     - ``trim`` bench: words_max and unconverged_runs; ``model`` bench: training_words_total, row
+       training_words_total (at slow 11,244 and 0, and 12,518, in the clean-clone CI run of 9c04e98); ``logic``
+       bench, top_cases training_long_channel (trim plus adaptation within 20,000 words)
    * - R19
      - major
      - after a trim time-out the loop ran on in FAIL: STATUS stepped through 0x2e, 0x102e, 0x202e, 0x306e and the
@@ -356,14 +366,14 @@ the test or run that covers it. "not built yet" marks work of later parts of the
        tests/test_driver_benches.py settled_swing known answers
    * - R21
      - major
-     - review of the duty-cycle loop: the common target moves ph1 and ph3 alone, code0 + code2 pinned. ph1 and ph3
+     - the duty-cycle loop: the common target moves ph1 and ph3 alone, code0 + code2 pinned. ph1 and ph3
        both needing code 126.6 (tt, +-2 mV offset) flatten its reading once both clamp, two searches run off their
        span and trim_fail follows with no phase out of range; a 12 ps I/Q skew at fast reaches 20.7 of the 24 ps
        b1 + b3 needs and fails
      - open: a common target that moves all four phases with a noflip rule that needs both searches of one input
        order off the same end trimmed both on the model, but changed the clamp case's premise and two range-end
        cases; not adopted in this version (doc/design_notes.rst)
-     - none yet in the project (the cases are worked by hand); the bench's error sets lie inside the range
+     - none yet in the project (the cases are worked through the loop's rules, no run); the bench's error sets lie inside the range
    * - R22
      - minor
      - the pattern run's second setting moved no ph0 code, so ph0's trim gain never entered the slopes the pair
@@ -472,8 +482,8 @@ the test or run that covers it. "not built yet" marks work of later parts of the
      - ``python3 dev/model_variants.py --corner slow`` / ``--corner fast`` (doc/design_notes.rst)
    * - R34
      - minor
-     - the lane compares bits from ~54 UI after bit 0 while the long channel's tail is ~300 UI; on an ideal
-       driver that window alone reads 65.9 against 53.9 mV
+     - the lane compares bits from ~54 UI after bit 0 while the long channel's tail is ~300 UI, so its window
+       leaves out most of the tail's patterns and reads a more open eye than the whole tail (on an ideal driver)
      - the model bench prints its eye on the lane's window (eye_height_long_lane_window_mv and its best phase)
        beside the eye over the whole tail, so the lane's figure says what it is
      - ``model`` bench at every corner; tests/test_model_bench.py (the window's first bit, a missing channel)
