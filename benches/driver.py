@@ -64,16 +64,17 @@ def data_launch_time(slot, delay):
     return T0 + (slot + 1) * UI + delay - DATA_SETUP
 
 
-def clock_sources(lines, vdd, t_stop):
+def clock_sources(lines, vdd, t_stop, ground="vss"):
     """Bench phases through 50 ohm into the clock path (tx_clkpath, every phase's trim on nets trim0..6): B
-    sources, whose pwl(time) sets no breakpoints."""
+    sources, whose pwl(time) sets no breakpoints. ground: the clock path's vss net (a bench that reads the
+    output path's ground current alone gives the clock path a return of its own)."""
     for k in range(4):
         start = T0 + k * UI - CLOCK_EDGE / 2
         pts = stimulus.clock_points(0.0, vdd, start, CLOCK_EDGE, FRAME, t_stop)
         lines.append(f"bclk{k} clksrc{k} 0 {stimulus.source_pwl(pts)}")
         lines.append(f"rclk{k} clksrc{k} ck{k} 50")
     lines.append("xclkpath ck0 ck1 ck2 ck3 " + " ".join(f"trim{b}" for k in range(4) for b in range(7))
-                 + f" {PHASES} vdd vss tx_clkpath")
+                 + f" {PHASES} vdd {ground} tx_clkpath")
     for b in range(7):
         lines.append(f"vtrim{b} trim{b} vss {{vdd}}" if (TRIM >> b) & 1 else f"vtrim{b} trim{b} vss 0")
 
@@ -125,14 +126,10 @@ def outpath_line():
             "padp padn vdd vss tx_outpath")
 
 
-def build_deck(corner, vdd, t_stop, delay, wrfile_launch, wrfile_deemph):
-    bits = bits_all()
-    lines = ["* driver bench", spice.header(None if os.environ.get("SIGNOFF_HEADER") else corner),
-             spice.cells(["tx_clkpath", "tx_outpath"]),
-             "vsupply vdd 0 {vdd}",
-             "vgnd vss 0 0               ; slice ground return: power is vdd times this current",
-             "vfar vfar 0 {vdd}          ; far-end termination supply"]
-    clock_sources(lines, vdd, t_stop)
+def stream_sources(bits, vdd, delay):
+    """Every tap's slot streams of bits (tap_bits), timed to the windows, and its code sources vc_<tap><b> and
+    vcb_<tap><b> at code 0 (the control block alters them)."""
+    lines = []
     for tap in TAPS:
         tb = tap_bits(bits, tap)
         sources = []
@@ -146,6 +143,18 @@ def build_deck(corner, vdd, t_stop, delay, wrfile_launch, wrfile_deemph):
         for b in range(BITS_OF[tap]):
             lines.append(f"vc_{tap}{b} c_{tap}{b} vss 0")
             lines.append(f"vcb_{tap}{b} c_{tap}b{b} vss {vdd}")
+    return lines
+
+
+def build_deck(corner, vdd, t_stop, delay, wrfile_launch, wrfile_deemph):
+    bits = bits_all()
+    lines = ["* driver bench", spice.header(None if os.environ.get("SIGNOFF_HEADER") else corner),
+             spice.cells(["tx_clkpath", "tx_outpath"]),
+             "vsupply vdd 0 {vdd}",
+             "vgnd vss 0 0               ; slice ground return: power is vdd times this current",
+             "vfar vfar 0 {vdd}          ; far-end termination supply"]
+    clock_sources(lines, vdd, t_stop)
+    lines += stream_sources(bits, vdd, delay)
     lines += [outpath_line(),
               f"cpad_p padp 0 {PAD_C:.4g}",
               f"cpad_n padn 0 {PAD_C:.4g}",

@@ -1,7 +1,8 @@
-"""IBIS buffer bench: the output stage (four outsw + idac taps, term, 150 fF pads) with the main tap alone at a
-code: padp's I-V in each drive state (DC sweep of the pad), its admittance at 5 GHz (C_comp), and its rising and
-falling V-t into the IBIS fixture, 50 ohm to VDD on each pad. Gates swing from bench sources through the mux's
-output resistance, with real edges, as in benches/outstage.py."""
+"""IBIS buffer bench: the output path (tx_outpath: the four taps' muxes, pairs and DACs, term) and 150 fF pads with
+the main tap alone at a code: padp's I-V in each drive state (DC sweep of the pad), its admittance at 5 GHz
+(C_comp), and its rising and falling V-t into the IBIS fixture, 50 ohm to VDD on each pad. Window 0 held open;
+every tap's data static from bench sources, the main tap's stepping for the V-t, through the driver's data
+resistance with its CMOS edges."""
 import argparse
 import json
 import os
@@ -10,9 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import outstage
+from benches import driver, outstage
 from txslice import measure, spice, stimulus
-from txslice.slice import UI, dac_cell, dac_code_ties
+from txslice.slice import TAPS, UI
 
 PAD_C = outstage.C_PAD
 R_FIXTURE = 50.0                 # IBIS fixture: 50 ohm to VDD, the far end of this CML output
@@ -24,47 +25,35 @@ VT_BITS = (0,) * 4 + (1,) * 8 + (0,) * 8     # rising edge at bit 4, falling at 
 VT_BEFORE = 40e-12               # V-t window from 40 ps before each boundary ...
 VT_AFTER = 320e-12               # ... to 320 ps after (the pad settles within ~150 ps)
 VT_POINTS = 91
-STATES = ("low", "high")         # padp low: main's inn high (Nsw_n pulls outp = padp); high: the other side
+STATES = ("low", "high")         # padp low: main's data 0 (its outp = padp pulled); high: data 1
 
 
 class BufferError(RuntimeError):
     """A buffer run whose result can't be used."""
 
 
-def stage_lines(vdd, main_code, gates):
-    """The output stage with the main tap at main_code and the side taps at code 0; gates[tap] = (node or level
-    of the p gate, of the n gate): a float ties the gate to that level through the mux resistance."""
-    lines = [spice.cells(["outsw", "idac", "term"]), "vsup vdd 0 {vdd}", "vgnd gnd_ip 0 0",
-             "Xterm padp padn vdd gnd_ip term", f"Cpad_p padp 0 {PAD_C}", f"Cpad_n padn 0 {PAD_C}"]
-    for name, size, unit, nbits, _, sign, _ in outstage.TAPS:
-        code = main_code if name == "main" else 0
-        for side, level in zip(("p", "n"), gates[name]):
-            source = f"vg_{name}_{side} src_{name}_{side} 0 "
-            lines.append(source + (f"{level:.6g}" if isinstance(level, float) else level))
-            lines.append(f"Rsrc_{name}_{side} src_{name}_{side} g_{name}_{side} {outstage.MUX_R_MAIN * 4 / size}")
-            lines.append(f"Cw_{name}_{side} g_{name}_{side} 0 {outstage.C_WIRE}")
-        outp, outn = ("padp", "padn") if sign > 0 else ("padn", "padp")
-        lines.append(f"Xsw_{name} g_{name}_p g_{name}_n tail_{name} {outp} {outn} vdd gnd_ip outsw size={size}")
-        lines.append(f"iref_{name} vdd ref_{name} 50u")
-        pins = dac_code_ties(code, nbits, high="vdd", low="gnd_ip")
-        lines.append(f"Xdac_{name} ref_{name} {pins} tail_{name} vdd gnd_ip {dac_cell(name)} unit={unit}")
-    return lines
+def stage_lines(vdd, main_code, bit_of):
+    """The output path with the main tap at main_code and the side taps at code 0, every tap's data static at
+    bit_of[tap] (0 or 1), into the pads' 150 fF."""
+    codes = {tap: main_code if tap == "main" else 0 for tap in TAPS}
+    return ([spice.cells(["tx_outpath"]), "vsup vdd 0 {vdd}", "vgnd vss 0 0",
+             f"Cpad_p padp 0 {PAD_C}", f"Cpad_n padn 0 {PAD_C}"]
+            + outstage.static_outpath(vdd, codes, bit_of))
 
 
-def static_gates(vdd, state):
-    """Gate levels that hold padp in a state: main steers into padp (low) or padn (high); the side taps, at
+def static_bits(state):
+    """Every tap's bit that holds padp in a state: main steers into padp (low) or padn (high); the side taps, at
     code 0, steer their offset current the way they would on a long run of the same bit."""
-    high, low = vdd, vdd - outstage.GATE_SWING
-    bit = 1 if state == "high" else 0
-    return {name: ((high, low) if bit else (low, high)) for name, *_ in outstage.TAPS}
+    if state not in STATES:
+        raise BufferError(f"no drive state {state!r}")
+    return {tap: 1 if state == "high" else 0 for tap in TAPS}
 
 
 def iv_deck(vdd, main_code, state):
-    """padp forced by a DC source swept over SWEEP; padn into its 50 ohm fixture. Writes the current into the pin, then the pin's admittance at C_COMP_FREQ at mid-swing."""
-    if state not in STATES:
-        raise BufferError(f"no drive state {state!r}")
+    """padp forced by a DC source swept over SWEEP; padn into its 50 ohm fixture. Writes the current into the pin,
+    then the pin's admittance at C_COMP_FREQ at mid-swing."""
     lines = [f"* output buffer I-V, padp {state}", spice.header().rstrip()]
-    lines += stage_lines(vdd, main_code, static_gates(vdd, state))
+    lines += stage_lines(vdd, main_code, static_bits(state))
     lines += [f"Rfix_n padn vdd {R_FIXTURE}", "vpad padp 0 dc 0 ac 1",
               # 1 Gohm from every node to ground, as outstage's forced-pad deck: the sweep's far ends start cleanly
               ".options rshunt=1e9", ".control",
@@ -80,17 +69,17 @@ def iv_deck(vdd, main_code, state):
 
 
 def vt_deck(vdd, main_code):
-    """The main tap sends VT_BITS from bench sources with real edges; padp and padn each into 50 ohm to VDD."""
-    high, low = vdd, vdd - outstage.GATE_SWING
+    """The main tap's data steps through VT_BITS (every slot alike, window 0 open: the mux's data devices switch
+    its output), side taps static as in the low state; padp and padn each into 50 ohm to VDD."""
     bits = np.array(VT_BITS)
-    gates = static_gates(vdd, "low")
-    wave = {}
-    for side, levels in (("p", np.where(bits == 1, high, low)), ("n", np.where(bits == 1, low, high))):
-        wave[side] = stimulus.pwl(stimulus.pwl_points(levels, VT_T0, UI, outstage.EDGE))
-    gates["main"] = (wave["p"], wave["n"])
     t_stop = VT_T0 + len(VT_BITS) * UI
     lines = ["* output buffer V-t into the 50 ohm fixture", spice.header().rstrip()]
-    lines += stage_lines(vdd, main_code, gates)
+    lines += stage_lines(vdd, main_code, static_bits("low"))
+    wave = {name: stimulus.source_pwl(stimulus.pwl_points(levels, VT_T0, UI, driver.DATA_EDGE))
+            for name, levels in (("d", bits * vdd), ("db", (1 - bits) * vdd))}
+    for k in range(4):     # the main tap's static sources give way to the stepping ones
+        lines = [ln for ln in lines if not ln.startswith((f"vd_main{k} ", f"vdb_main{k} "))]
+        lines += [f"bd_main{k} dsrc_main{k} 0 {wave['d']}", f"bdb_main{k} dbsrc_main{k} 0 {wave['db']}"]
     lines += [f"Rfix_p padp vdd {R_FIXTURE}", f"Rfix_n padn vdd {R_FIXTURE}", ".control",
               f"tran 0.5p {t_stop:.4e} 0 0.5p",
               spice.wrdata_lines("vt.txt", ["v(padp)"]).rstrip(), "echo DONE", ".endc", ".end"]

@@ -1,6 +1,7 @@
-"""Output-stage bench: four outsw + idac taps and term into 150 fF pads and a 50 ohm far end, at 20 Gb/s.
-Run A: main alone at code 60 (swing, OFF fraction, gate charge); run B: all taps on (energy, DAC bias power);
-run C: output impedance against frequency with every tap steered into padn (its lowest level)."""
+"""Output-stage bench: the output path (tx_outpath: the four taps' muxes, pairs and DACs, term) into 150 fF pads and a
+50 ohm far end, at 20 Gb/s from bench data through the clock path. Run A: main alone at code 60 (swing, OFF
+fraction, gate charge); run B: all taps on (energy, DAC bias power); run C: output impedance against frequency
+with every tap steered into padn (its lowest level), data static."""
 import argparse
 import os
 import sys
@@ -9,31 +10,28 @@ from pathlib import Path
 import numpy as np
 
 from benches import driver
-from txslice import measure, spice, stimulus
-from txslice.slice import code_cap, code_sum, dac_cell, dac_code_nets, dac_code_ties
+from txslice import measure, spice
+from txslice.slice import BITS_OF, SIGN, SIZE, TAPS, code_cap, code_sum, slice_code_ties, stream_pins
 
-UI = 50e-12
+UI = driver.UI
 BIT_RATE = 1 / UI
-EDGE = 18e-12          # bench source edge, like the mux output's
-T_FIRST = 100e-12      # first bit boundary; the DAC loops start from their operating point
-N_BITS = 40
-GATE_SWING = 0.35      # bench gate swing (the clamped mux swings 0.24-0.33 V over the corners, driver bench)
-MUX_R_MAIN = 100.0     # mux output resistance at size 4, scaled by 4/size
+N_BITS = 40            # PRBS7 bits measured, after the driver's warm-up bits
 C_PAD = 150e-15
-C_WIRE = 0.15e-15      # wire load the driver puts on each gate net
-# name, outsw size, idac unit, DAC bits, data offset (b[n+offset]), sign (+1 main, -1 cross-wired), run-B code
-TAPS = (("pre", 1, 1, 5, 1, -1, 30),
-        ("main", 4, 2, 6, 0, 1, 60),
-        ("post1", 2, 2, 5, -1, -1, 30),
-        ("post2", 1, 1, 5, -2, -1, 30))
+TERM_R = 50.0          # term's resistance a pad, times rscale
+TERM_C = 0.15e-15      # term's wire load a pad, times cscale
 SWING_CODES = {"pre": 0, "main": 60, "post1": 0, "post2": 0}
-ENERGY_CODES = {name: code for name, _, _, _, _, _, code in TAPS}
+ENERGY_CODES = {"pre": 30, "main": 60, "post1": 30, "post2": 30}
 # output impedance: every tap at full scale into one pad (12.5 mA, the pad's lowest level), and at the driver
 # bench's max de-emphasis codes (main 60, post1 and post2 31, pre 0: 10.65 mA), which sit on the logic's code
 # cap (rtl CODE_CAP, 213); at each, the headroom (Vds - Vdsat) of the ON switches and the DAC cascodes
 ZOUT_CODES = {"full": {"pre": 31, "main": 63, "post1": 31, "post2": 31},
               "deemph": driver.DEEMPH_CODES}
 AT_CAP = ("deemph",)
+# the devices a figure reads inside the output path: each outsw side is 8 x size unit devices, and ids and qg
+# are one unit device's; a mux's ground current is its eight data devices' (one device each)
+PAIR = {tap: {s: f"@n.xout.x{tap}.xsw.nsw_{s}" for s in "pn"} for tap in TAPS}
+MUX_DATA = {tap: [f"@n.xout.x{tap}.xmux.ndata_{s}{k}[ids]" for s in "pn" for k in range(4)] for tap in TAPS}
+GATE = {s: f"v(xout.xmain.m{s})" for s in "pn"}       # the main pair's gates: its mux's outputs
 
 
 def check_cap_settings(codes_of=ZOUT_CODES, cap=None):
@@ -52,74 +50,107 @@ def corner_vdd(corner):
     return float(env) if env else float(spice.corners()[corner]["vdd"])
 
 
-def tap_bits(bits, offset):
-    """b[n + offset] for the tap's stream; outside the pattern the first or last bit repeats."""
-    idx = np.clip(np.arange(len(bits)) + offset, 0, len(bits) - 1)
-    return np.asarray(bits)[idx]
+def corner_scale(corner, key):
+    """rscale or cscale of the corner (signoff's value when it sets one)."""
+    env = os.environ.get("SIGNOFF_" + key.upper())
+    return float(env) if env else float(spice.corners()[corner]["params"][key])
 
 
-def build_deck(corner, vdd, bits):
-    head = spice.header(None if os.environ.get("SIGNOFF_HEADER") else corner)
-    lines = ["* output stage at 20 Gb/s", head, spice.cells(["outsw", "idac", "term"]),
+def bits_all():
+    """The driver's warm-up bits, N_BITS of PRBS7 (the measured UIs) and the driver's tail."""
+    return np.concatenate([driver.WARMUP, measure.prbs(7, N_BITS), driver.TAIL]).astype(int)
+
+
+def measured_uis():
+    return np.arange(len(driver.WARMUP), len(driver.WARMUP) + N_BITS)
+
+
+def ui_starts(bits, delay):
+    """Start of each UI at the mux outputs: window n opens one UI after ph(n) rises at the bench, plus the clock
+    path's delay (driver.boundaries reads the same edges from the phases)."""
+    return driver.T0 + (np.arange(len(bits) + 1) + 1) * UI + delay
+
+
+def stop_time(bits):
+    return driver.T0 + (len(bits) + 3) * UI
+
+
+def header(corner):
+    return spice.header(None if os.environ.get("SIGNOFF_HEADER") else corner)
+
+
+def build_deck(corner, vdd, bits, delay):
+    """Runs A and B: bench phases into the clock path and bench data into the output path, timed as the driver
+    bench's; the clock path returns to ground through vgnd_clk, so i(vgnd) is the output path's alone."""
+    lines = ["* output stage at 20 Gb/s", header(corner), spice.cells(["tx_clkpath", "tx_outpath"]),
              "vsup vdd 0 {vdd}",
-             "vgnd gnd_ip 0 0",              # every IP ground pin returns through here
-             "Xterm padp padn vdd gnd_ip term",
-             f"Cpad_p padp 0 {C_PAD}", f"Cpad_n padn 0 {C_PAD}",
-             "Rfar_p padp vdd 50", "Rfar_n padn vdd 50"]   # far-end termination, a bench load: unscaled
-    for name, size, unit, nbits, offset, sign, _ in TAPS:
-        stream = tap_bits(bits, offset)
-        hi, lo = vdd, vdd - GATE_SWING
-        for side, levels in (("p", np.where(stream == 1, hi, lo)), ("n", np.where(stream == 1, lo, hi))):
-            points = stimulus.pwl_points(levels, T_FIRST, UI, EDGE)
-            lines.append(f"vsrc_{name}_{side} src_{name}_{side} 0 {stimulus.pwl(points)}")
-            lines.append(f"Rsrc_{name}_{side} src_{name}_{side} g_{name}_{side} {MUX_R_MAIN * 4 / size}")
-            lines.append(f"Cw_{name}_{side} g_{name}_{side} 0 {C_WIRE}")
-        outp, outn = ("padp", "padn") if sign > 0 else ("padn", "padp")
-        lines.append(f"Xsw_{name} g_{name}_p g_{name}_n tail_{name} {outp} {outn} vdd gnd_ip outsw size={size}")
-        lines.append(f"vtail_{name} tail_{name} dtail_{name} 0")   # tail current sense
-        lines.append(f"iref_{name} vdd ref_{name} 50u")
-        code_pins = dac_code_nets(f"c_{name}", nbits)
-        lines.append(f"Xdac_{name} ref_{name} {code_pins} dtail_{name} vdd gnd_ip {dac_cell(name)} unit={unit}")
-        for b in range(nbits):
-            lines.append(f"vcode{b}_{name} c_{name}{b} 0 0")
-            lines.append(f"vcodeb{b}_{name} c_{name}b{b} 0 0")
-    t_stop = T_FIRST + (len(bits) + 1) * UI
-    vectors = ["v(padp)", "v(padn)", "i(vgnd)", "v(g_main_p)", "v(g_main_n)", "i(vsrc_main_p)", "i(vsrc_main_n)",
-               "@n.xsw_main.nsw_p[ids]", "@n.xsw_main.nsw_n[ids]"] + [f"i(vtail_{n})" for n, *_ in TAPS]
-    lines.append(".save " + " ".join(vectors))
-    lines.append(".control")
+             "vgnd vss 0 0              ; the output path's ground return",
+             "vgnd_clk vss_clk 0 0      ; the clock path's"]
+    driver.clock_sources(lines, vdd, stop_time(bits), ground="vss_clk")
+    lines += driver.stream_sources(bits, vdd, delay)
+    lines += [driver.outpath_line(),
+              f"Cpad_p padp 0 {C_PAD}", f"Cpad_n padn 0 {C_PAD}",
+              "Rfar_p padp vdd 50", "Rfar_n padn vdd 50"]   # far-end termination, a bench load: unscaled
+    devices = ([PAIR["main"][s] + "[qg]" for s in "pn"]
+               + [PAIR[tap][s] + "[ids]" for tap in TAPS for s in "pn"])
+    nodes = ["v(padp)", "v(padn)", "i(vgnd)", GATE["p"], GATE["n"]]
+    lines += [".control", spice.save_line(nodes) + " " + " ".join(devices)]
+    lets = [f"let i_sw_p = {8 * SIZE['main']} * {PAIR['main']['p']}[ids]",
+            f"let i_sw_n = {8 * SIZE['main']} * {PAIR['main']['n']}[ids]",
+            f"let q_p = {8 * SIZE['main']} * {PAIR['main']['p']}[qg]",
+            f"let q_n = {8 * SIZE['main']} * {PAIR['main']['n']}[qg]"]
+    for tap in TAPS:
+        lets.append(f"let i_tail_{tap} = {8 * SIZE[tap]} * ({PAIR[tap]['p']}[ids] + {PAIR[tap]['n']}[ids])")
+    vectors = nodes + ["i_sw_p", "i_sw_n", "q_p", "q_n"] + [f"i_tail_{tap}" for tap in TAPS]
     for run, codes in (("swing", SWING_CODES), ("energy", ENERGY_CODES)):
-        for name, _, _, nbits, *_ in TAPS:
-            for b in range(nbits):
-                lines.append(f"alter vcode{b}_{name} dc={vdd if codes[name] >> b & 1 else 0}")
-                lines.append(f"alter vcodeb{b}_{name} dc={0 if codes[name] >> b & 1 else vdd}")
-        lines.append(f"tran 0.5p {t_stop:.4e} 0 0.5p")
+        for tap in TAPS:
+            for b in range(BITS_OF[tap]):
+                on = codes[tap] >> b & 1
+                lines.append(f"alter vc_{tap}{b} dc={vdd if on else 0}")
+                lines.append(f"alter vcb_{tap}{b} dc={0 if on else vdd}")
+        lines.append(f"tran 0.5p {stop_time(bits):.4e} 0 0.5p")
+        lines += lets
         lines.append(spice.wrdata_lines(f"{run}.txt", vectors).rstrip())
     lines += ["echo DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def static_outpath(vdd, codes, bit_of, padp="padp", padn="padn"):
+    """The output path held static: window 0 open (phases from bench sources through 50 ohm, as the driver's DC
+    deck), every slot of a tap at bit_of[tap] from bench sources through the driver's data resistance, so that
+    each tap's mux steers fully; codes tied, 50 uA into each DAC."""
+    lines = []
+    for k in range(4):
+        lines += [f"vph{k} phs{k} 0 {vdd if k == 0 else 0}", f"rph{k} phs{k} ph{k} 50",
+                  f"vphb{k} phbs{k} 0 {0 if k == 0 else vdd}", f"rphb{k} phbs{k} phb{k} 50"]
+    for tap in TAPS:
+        level = vdd * bit_of[tap]
+        lines += driver.tap_sources(tap, [(f"vd_{tap}{k} dsrc_{tap}{k} 0 {level:.6g}",
+                                           f"vdb_{tap}{k} dbsrc_{tap}{k} 0 {vdd - level:.6g}") for k in range(4)])
+    irefs = " ".join(f"iref_{tap}" for tap in TAPS)
+    lines.append(f"xout {' '.join(driver.STREAM_NETS[s] for s in stream_pins())} {driver.PHASES} "
+                 f"{slice_code_ties(codes, high='vdd', low='vss')} {irefs} {padp} {padn} vdd vss tx_outpath")
+    return lines
+
+
+# every tap pulls padn: main's inp high (bit 1, Nsw_p onto outn = padn); a side tap's inn high (bit 0, Nsw_n onto
+# outp, which the cross-wiring puts on padn)
+PULL_PADN = {tap: 1 if SIGN[tap] > 0 else 0 for tap in TAPS}
+
+
 def zout_deck(corner, vdd, codes):
-    """Static gates (main's inp high, side taps' inn high: all four pull padn), term and far end as in the
-    bench; padn held at its operating level by a source with 1 V ac; the stage's own current through a 0 V
-    ammeter, so Zout = 1 / i(vz) excludes the loads."""
-    head = spice.header(None if os.environ.get("SIGNOFF_HEADER") else corner)
-    lines = ["* output impedance at the lowest pad level", head, spice.cells(["outsw", "idac", "term"]),
-             "vsup vdd 0 {vdd}", "Xterm padp padn vdd 0 term", "Rfar_p padp vdd 50", "Rfar_n padn vdd 50",
-             f"Cpad_p padp 0 {C_PAD}", "vz padn padn_stage 0"]
-    for name, size, unit, nbits, _, sign, _ in TAPS:
-        on_p = sign > 0                        # main: inp high pulls outn = padn; side: inn high pulls outp = padn
-        g_p, g_n = (vdd, vdd - GATE_SWING) if on_p else (vdd - GATE_SWING, vdd)
-        lines += [f"vg_{name}_p g_{name}_p 0 {g_p}", f"vg_{name}_n g_{name}_n 0 {g_n}"]
-        outp, outn = ("padp", "padn_stage") if sign > 0 else ("padn_stage", "padp")
-        lines.append(f"Xsw_{name} g_{name}_p g_{name}_n tail_{name} {outp} {outn} vdd 0 outsw size={size}")
-        lines.append(f"iref_{name} vdd ref_{name} 50u")
-        pins = dac_code_ties(codes[name], nbits, high="vdd", low="0")
-        lines.append(f"Xdac_{name} ref_{name} {pins} tail_{name} vdd 0 {dac_cell(name)} unit={unit}")
+    """Every tap steered into padn, data static; term and far end as in the bench; the current into the output
+    path's padn pin through a 0 V ammeter (stage and term: the term's ideal 50 ohm and wire load come off it in
+    zout_stage)."""
+    lines = ["* output impedance at the lowest pad level", header(corner), spice.cells(["tx_outpath"]),
+             "vsup vdd 0 {vdd}", "vgnd vss 0 0", "Rfar_p padp vdd 50", "Rfar_n padn_load vdd 50",
+             f"Cpad_p padp 0 {C_PAD}", "vz padn_load padn 0"]
+    lines += static_outpath(vdd, codes, PULL_PADN)
     # 1 Gohm from every node to ground, as the driver's and dac benches' DC decks: with idac5 the forced-pad
     # deck's operating point at slow failed from zero without it (1 Gohm beside a |Zout| of 100-300 ohm)
     lines.append(".options rshunt=1e9")
-    lines += [".control", "op", "let vlow = v(padn)", "echo padlow = $&vlow"] + headroom_lines() + ["echo DONE", ".endc", ".end"]
+    lines += [".control", "op", "let vlow = v(padn)", "echo padlow = $&vlow"] + headroom_lines() + \
+        ["echo DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -127,15 +158,15 @@ def headroom_lines():
     """Vds - Vdsat of each tap's ON switch (main: Nsw_p on padn; side taps: Nsw_n on padn) and of its DAC's
     cascode, echoed as sw_<tap> and cas_<tap>: below zero the device is in triode."""
     lines = []
-    for name, _, _, _, _, sign, _ in TAPS:
-        on = "nsw_p" if sign > 0 else "nsw_n"
-        lines += [f"let sw_{name} = v(padn) - v(tail_{name}) - @n.xsw_{name}.{on}[vdssat]",
-                  f"let cas_{name} = v(tail_{name}) - v(xdac_{name}.x) - @n.xdac_{name}.ncas[vdssat]",
-                  f"echo sw_{name} = $&sw_{name}", f"echo cas_{name} = $&cas_{name}"]
+    for tap in TAPS:
+        on = "p" if SIGN[tap] > 0 else "n"
+        lines += [f"let sw_{tap} = v(padn) - v(xout.x{tap}.tail) - {PAIR[tap][on]}[vdssat]",
+                  f"let cas_{tap} = v(xout.x{tap}.tail) - v(xout.x{tap}.xdac.x) - @n.xout.x{tap}.xdac.ncas[vdssat]",
+                  f"echo sw_{tap} = $&sw_{tap}", f"echo cas_{tap} = $&cas_{tap}"]
     return lines
 
 
-HEADROOM = [f"{kind}_{name}" for name, *_ in TAPS for kind in ("sw", "cas")]
+HEADROOM = [f"{kind}_{tap}" for tap in TAPS for kind in ("sw", "cas")]
 
 
 def headroom_worst(room, codes, kind):
@@ -144,7 +175,7 @@ def headroom_worst(room, codes, kind):
     if kind not in ("sw", "cas"):
         raise measure.MeasureError(f"no device kind {kind!r}")
     values = []
-    for name, *_ in TAPS:
+    for name in TAPS:
         v = room.get(f"{kind}_{name}")
         if v is None or not np.isfinite(v):
             raise measure.MeasureError(f"no headroom figure {kind}_{name}")
@@ -156,15 +187,32 @@ def headroom_worst(room, codes, kind):
 
 
 def zout_ac_deck(op_deck, v_pad, wrfile):
-    """The same stage with padn forced to v_pad (its own operating level) and swept in ac."""
+    """The same stage with padn's load side forced to v_pad (its own operating level) and swept in ac: the
+    current into the output path's pin and the pin's voltage, real and imaginary."""
     body = op_deck.split(".control")[0]
-    lines = [body.rstrip(), f"vpad padn_src 0 {v_pad:.6f} ac 1", "Rsrc padn_src padn 1e-3",
+    lines = [body.rstrip(), f"vpad padn_src 0 {v_pad:.6f} ac 1", "Rsrc padn_src padn_load 1e-3",
              ".control", "op", "let vlow = v(padn)", "echo padlow = $&vlow",
-             "let tails = v(tail_main)", "echo tail_main = $&tails",
+             "let tails = v(xout.xmain.tail)", "echo tail_main = $&tails",
              "ac dec 20 1e6 2e10",
-             "let zre = real(1/i(vz))", "let zim = imag(1/i(vz))",
-             spice.wrdata_lines(wrfile, ["zre", "zim"]).rstrip(), "echo DONE", ".endc", ".end"]
+             "let ire = real(i(vz))", "let iim = imag(i(vz))", "let vre = real(v(padn))", "let vim = imag(v(padn))",
+             spice.wrdata_lines(wrfile, ZAC_COLUMNS).rstrip(), "echo DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+ZAC_COLUMNS = ["ire", "iim", "vre", "vim"]
+
+
+def zout_stage(freq, cols, rscale, cscale):
+    """(Re, Im) of the stage's own output impedance: the pin's admittance less term's ideal resistor to VDD
+    (an ac ground) and its wire load."""
+    freq = np.asarray(freq, float)
+    i_pin = np.asarray(cols["ire"], float) + 1j * np.asarray(cols["iim"], float)
+    v_pin = np.asarray(cols["vre"], float) + 1j * np.asarray(cols["vim"], float)
+    if np.any(np.abs(v_pin) < 0.5):
+        raise measure.MeasureError("the forced pad's ac voltage is not its 1 V source's")
+    y = i_pin / v_pin - 1 / (TERM_R * rscale) - 2j * np.pi * freq * TERM_C * cscale
+    z = 1 / y
+    return z.real, z.imag
 
 
 def zout_figures(freq, zre, zim, load=25.0):
@@ -183,60 +231,93 @@ def zout_figures(freq, zre, zim, load=25.0):
                     "zout_loss_max_pct": 100 * float(np.max(load / np.abs(load + z[band])))}
 
 
-COLUMNS = ["padp", "padn", "i_ground", "g_p", "g_n", "i_src_p", "i_src_n", "i_sw_p", "i_sw_n"] + \
-          [f"i_tail_{n}" for n, *_ in TAPS]
+COLUMNS = ["padp", "padn", "i_ground", "g_p", "g_n", "i_sw_p", "i_sw_n", "q_p", "q_n"] + \
+          [f"i_tail_{tap}" for tap in TAPS]
 
 
-def settled_centres(bits):
-    """Indices and levels of UIs whose bit equals the two before it: the pads have settled there."""
+def settled_centres(bits, measured=None):
+    """Measured UIs whose bit equals the two before it: the pads have settled there."""
     bits = np.asarray(bits)
-    idx = np.array([k for k in range(2, len(bits)) if bits[k] == bits[k - 1] == bits[k - 2]])
+    measured = range(2, len(bits)) if measured is None else measured
+    idx = np.array([k for k in measured if k >= 2 and bits[k] == bits[k - 1] == bits[k - 2]])
     if idx.size == 0 or len(set(bits[idx])) < 2:
         raise measure.MeasureError("pattern has no settled run of both levels")
-    return idx, T_FIRST + (idx + 0.5) * UI
+    return idx
 
 
-def swing_figures(t, d, bits, vdd):
-    idx, times = settled_centres(bits)
-    vdiff = measure.sample(t, d["padp"] - d["padn"], times)
-    level = np.asarray(bits)[idx]
+def swing_figures(t, d, bits, start, measured):
+    """Swing, OFF fraction, gate charge and gate edges of the main tap alone; start[n]: UI n's start at the mux
+    outputs, measured: the UIs read. Pads and currents are read at the pads' UI centres, the gates at theirs."""
+    bits = np.asarray(bits)
+    idx = settled_centres(bits, measured)
+    vpad = d["padp"] - d["padn"]
+    vgate = d["g_p"] - d["g_n"]
+    centres = 0.5 * (start[:-1] + start[1:])
+    pad_times = centres[idx] + driver.latency(t, vpad, start)
+    gate_centres = centres + driver.latency(t, vgate, start)
+    vdiff = measure.sample(t, vpad, pad_times)
+    level = bits[idx]
     high, low = vdiff[level == 1], vdiff[level == 0]
     if high.mean() <= 0 or low.mean() >= 0:
         raise measure.MeasureError("pad polarity is inverted: a 1 on the main tap must drive padp above padn")
-    i_p = measure.sample(t, d["i_sw_p"], times)
-    i_n = measure.sample(t, d["i_sw_n"], times)
+    i_p = measure.sample(t, d["i_sw_p"], pad_times)
+    i_n = measure.sample(t, d["i_sw_n"], pad_times)
     # inp high (bit 1): Nsw_p conducts and Nsw_n is the OFF side; bit 0 the other way
     off_when_1 = (i_n / (i_p + i_n))[level == 1]
     off_when_0 = (i_p / (i_p + i_n))[level == 0]
-    # gate charge over each whole UI that holds an edge: the gate has settled at both ends of the UI
-    caps = []
+    # gate charge over each whole UI that holds an edge, centre to centre of the gate's UIs: the devices' own
+    # gate charge (qg) over the gate's own step, so the mux's load and wire carry none of it
+    caps, edges = [], []
     for side in ("p", "n"):
-        charges = []
-        for k in range(1, len(bits)):
-            if bits[k] != bits[k - 1]:
-                t0, t1 = T_FIRST + (k - 0.5) * UI, T_FIRST + (k + 0.5) * UI
-                inside = (t > t0) & (t < t1)
-                grid = np.concatenate(([t0], t[inside], [t1]))
-                current = -np.interp(grid, t, d[f"i_src_{side}"])   # source delivers -i(v) into the gate
-                charges.append(abs(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(grid))))
-        caps.append(np.mean(charges) / GATE_SWING - C_WIRE)
-    edges = np.concatenate([measure.edge_time(t, d[g], vdd - GATE_SWING, vdd, e)
-                            for g in ("g_p", "g_n") for e in ("rise", "fall")])
+        ratios = []
+        for k in measured:
+            if k >= 1 and bits[k] != bits[k - 1]:
+                t0, t1 = gate_centres[k - 1], gate_centres[k]
+                dq = np.diff(measure.sample(t, d[f"q_{side}"], [t0, t1]))[0]
+                dv = np.diff(measure.sample(t, d[f"g_{side}"], [t0, t1]))[0]
+                ratios.append(abs(dq / dv))
+        caps.append(np.mean(ratios))
+        # 10-90% edges between the gate's settled levels (the mux's clamped low and its load's high)
+        g = measure.sample(t, d[f"g_{side}"], gate_centres[idx])
+        on = level == 1 if side == "p" else level == 0
+        lo, hi = g[~on].mean(), g[on].mean()
+        window = (t >= start[measured[0]]) & (t <= start[measured[-1] + 1])
+        edges += [measure.edge_time(t[window], d[f"g_{side}"][window], lo, hi, e) for e in ("rise", "fall")]
     return {"launch_swing_mvppd": 1e3 * (high.mean() - low.mean()),
             "off_fraction_pct": 100 * max(off_when_1.max(), off_when_0.max()),
             "outsw_gate_ff": 1e15 * max(caps),
-            "outsw_gate_edge_ps": 1e12 * edges.max()}
+            "outsw_gate_edge_ps": 1e12 * np.concatenate(edges).max()}
 
 
-def energy_figures(t, d, bits, vdd):
-    """Output-stage energy from the four tail currents (all the pads' current, far-end share included, goes
-    to ground through them); the rest of the IP's ground current is the DACs' own reference and bias."""
-    t_start, t_stop = T_FIRST + 2 * UI, T_FIRST + (len(bits) - 1) * UI
-    tails = sum(d[f"i_tail_{n}"] for n, *_ in TAPS)
-    energy = measure.energy_pj_per_bit(t, tails, vdd, BIT_RATE, t_start, t_stop)
-    # everything else the IP returns to ground is the DACs' references, bias and OTAs
-    total = measure.energy_pj_per_bit(t, d["i_ground"], vdd, BIT_RATE, t_start, t_stop)
-    return {"energy_pj_per_bit": energy, "dac_ref_uw": (total - energy) * 1e-12 * BIT_RATE * 1e6}
+def energy_figures(t, d, start, measured, vdd):
+    """Output-stage energy from the four tail currents (the pairs' channel currents: all the pads' current, far-end
+    share included, goes to ground through them)."""
+    t_start, t_stop = start[measured[0]], start[measured[-1] + 1]
+    tails = sum(d[f"i_tail_{tap}"] for tap in TAPS)
+    return {"energy_pj_per_bit": measure.energy_pj_per_bit(t, tails, vdd, BIT_RATE, t_start, t_stop)}
+
+
+def bias_deck(corner, vdd, codes):
+    """The DACs' own reference and bias current at the run-B codes, data static (every tap at 1): the output
+    path's ground current less the pairs' and the muxes' (their data devices') channel currents. At DC each
+    is its devices' conduction; in the clocked run the muxes' terminals carry ~0.1 mA their channels do not
+    (doc/design_notes.rst)."""
+    tails = " + ".join(f"{8 * SIZE[tap]} * ({PAIR[tap]['p']}[ids] + {PAIR[tap]['n']}[ids])" for tap in TAPS)
+    muxes = " + ".join(m for tap in TAPS for m in MUX_DATA[tap])
+    lines = ["* the DACs' bias current", header(corner), spice.cells(["tx_outpath"]), "vsup vdd 0 {vdd}",
+             "vgnd vss 0 0", f"Cpad_p padp 0 {C_PAD}", f"Cpad_n padn 0 {C_PAD}",
+             "Rfar_p padp vdd 50", "Rfar_n padn vdd 50"]
+    lines += static_outpath(vdd, codes, {tap: 1 for tap in TAPS})
+    lines += [".options rshunt=1e9", ".control", "op", f"let bias = i(vgnd) - ({tails}) - ({muxes})",
+              "echo dacbias = $&bias", "echo DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def dac_bias_figure(current, vdd):
+    """The DACs' reference and bias power, uW, from bias_deck's current; a current at or below zero raises."""
+    if not np.isfinite(current) or current <= 0:
+        raise measure.MeasureError(f"the DACs' bias current reads {current!r} A")
+    return {"dac_ref_uw": 1e6 * vdd * current}
 
 
 def main():
@@ -246,15 +327,22 @@ def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR") or
                    Path(__file__).resolve().parent.parent / "build/outstage" / args.corner)
     vdd = corner_vdd(args.corner)
-    bits = measure.prbs(7, N_BITS)
+    bits, measured = bits_all(), measured_uis()
     try:
         check_cap_settings()
-        spice.run(build_deck(args.corner, vdd, bits), workdir, "outstage")
+        log = spice.run(driver.delay_deck(args.corner, vdd), workdir, "delay")
+        delay = spice.measures(log, ["ph0_fall"])["ph0_fall"] - (driver.T0 + driver.FRAME / 2)
+        if not 0 < delay < driver.FRAME / 2:
+            raise measure.MeasureError(f"predriver delay {delay * 1e12:.1f} ps is outside a half period")
+        start = ui_starts(bits, delay)
+        spice.run(build_deck(args.corner, vdd, bits, delay), workdir, "outstage")
         figures = {}
         t, d = spice.read_wrdata(workdir / "swing.txt", COLUMNS)
-        figures.update(swing_figures(t, d, bits, vdd))
+        figures.update(swing_figures(t, d, bits, start, measured))
         t, d = spice.read_wrdata(workdir / "energy.txt", COLUMNS)
-        figures.update(energy_figures(t, d, bits, vdd))
+        figures.update(energy_figures(t, d, start, measured, vdd))
+        log = spice.run(bias_deck(args.corner, vdd, ENERGY_CODES), workdir, "bias")
+        figures.update(dac_bias_figure(spice.measures(log, ["dacbias"])["dacbias"], vdd))
         tables = {}
         for setting, codes in ZOUT_CODES.items():
             op_deck = zout_deck(args.corner, vdd, codes)
@@ -266,8 +354,9 @@ def main():
             for kind, what in (("sw", "switch"), ("cas", "cascode")):
                 figures[f"headroom_{setting}_{what}_worst_v"] = headroom_worst(room, codes, kind)
             log = spice.run(zout_ac_deck(op_deck, v_low, f"zout_{setting}.txt"), workdir, f"zout_{setting}")
-            f, z = spice.read_wrdata(workdir / f"zout_{setting}.txt", ["zre", "zim"])
-            points, zfig = zout_figures(f, z["zre"], z["zim"])
+            f, cols = spice.read_wrdata(workdir / f"zout_{setting}.txt", ZAC_COLUMNS)
+            zre, zim = zout_stage(f, cols, corner_scale(args.corner, "rscale"), corner_scale(args.corner, "cscale"))
+            points, zfig = zout_figures(f, zre, zim)
             tables[setting] = points
             figures[f"pad_low_{setting}_v"] = v_low
             figures[f"tail_main_{setting}_v"] = spice.measures(log, ["tail_main"])["tail_main"]
@@ -280,6 +369,7 @@ def main():
               + ", ".join(f"{f:.0e} Hz {z:.0f} ohm" for f, z in points.items()))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    print(f"outstage: {spice.cpu_seconds():.0f} CPU-s", file=sys.stderr)
     return 0
 
 

@@ -244,3 +244,4 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - driver bench, the main pair's OFF-side share with the output path as one level: the 0 V sources on the main pair's drains sat between tx_outpath's taps and its pads and had to go; the share read from the OFF device's channel current (ids of the unit devices, outsw's 8 x size a side) is 0.02878% at tt against 0.3353% through the sources; cause: at a UI centre the pads still move, and the drains' junction and wire capacitance carry ~18 uA of displacement current through the sources, ten times the OFF device's own conduction; the figure now reads the conduction, which is what its name says (driver bench at tt: every other figure the same to its printed digit, 93 against 89 CPU-s).
 - model bench, the compression deck's tail currents: its four 0 V sources between each tap's pair and its DAC sit inside tx_tap now; the tail current read as the pair's channel currents agrees with the sources within the DC sweep's Newton tolerance (pre at scale 1.0: 0.79999 against 0.79981 mA, main 5.99669 against 5.99665 mA; at scale 0 0.358 against 0.356 uA), and the fitted compression moved 0.048 to 0.060% at the pulse codes, the pad's DC resistance 24.996 to 25.000 ohm; at tt the long-channel training then settled post2 at 3, not 2 (eye_height_long 58.20 against 58.87 mV, eye_height_long_1e12 40.20 against 40.95, timing_margin 0.450 against 0.477 UI; short eye 195.31 against 195.52 mV); at slow_lowr the codes held and every figure moved in its fourth digit or later (timing_margin 0.3161 against 0.3158 UI); model bench at tt and slow_lowr on 7bbb8ee against 2a27b53; the wire2x bench at slow read its eye at 50.5215 against 50.5219 mV, its codes and every trim figure the same. At tt the lane trained post2 to 3 as well: 0 errors over 448 bits, eye 68.80 mV (70.12 on 2a27b53), energy 0.9008 pJ/bit (0.8991), model_agreement 0.36% (0.22); at 2a27b53's codes 6/60/26/2 it read 69.51 mV and 0.8991 pJ/bit, the sense path's own part. Cause: the training's choice at tt sits within the DC sweep's tolerance of its edge; a deck that ngspice solves along another path moves it. Not changed: the training or the sweep.
 - mismatch pass, instance lines with a comment: an X line ending in ``; comment`` gave the comment's last word as its subcircuit (tx_serpath's ``; slot 0: w[0], ... w[16]`` read ``w[16]``); cause: the subcircuit name is the last word before the parameters, taken from the whole line; fix: the comment is cut before the line is read (txslice/mismatch.py), as _retarget already did.
+- output-stage and IBIS buffer benches on the output path (tx_outpath; each tap's mux now drives its pair's gates, where bench sources 0.35 V apart had driven them through 100 ohm x 4/size): the outstage bench at slow read the DACs' bias power as the clocked run's ground current less the pairs' and muxes' channel currents (ids of the pairs' unit devices, of the muxes' data devices), 409.8 uW against 476.5 through the former bench's 0 V tail sources; the main DAC's loop held steady through the run (its second stage's Nst2 1.57-1.67 uA, gcas within 2 mV), and a static operating point at the same codes reads 719.48 uA of bias on the output path and 719.48 on the former bench's stage; cause: in the clocked run the muxes' terminals return ~0.1 mA to ground that their channels do not carry (not traced further); fix: the figure from that operating point (benches/outstage.py bias_deck), 478.5 uW at slow. The former bench on 6dafd1b printed no figure at tt or fast: its full-scale output-impedance operating point failed ("Transient op failed, timestep too small"); on the output path the bench runs at all four corners.

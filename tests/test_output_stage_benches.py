@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from benches import dac, outstage
-from txslice import measure, spice
+from txslice import measure, spice, stimulus
 
 ROOT = spice.ROOT
 
@@ -110,71 +110,86 @@ def test_dac_points_read_and_reject_short_or_garbled():
         dac.read_points(table_log("seed1", range(64)), "nominal")
 
 
+T_FIRST = 100e-12      # first UI boundary of the synthetic stage
+EDGE = 18e-12
+SWING = 0.35           # gate swing of the synthetic stage
+
+
 def synthetic_stage(bits, swing=0.3, off=(1e-3, 2e-3), cap=20e-15, vdd=0.7, step=0.25e-12):
-    """Pads, switch currents and gate-source currents of an ideal output stage driving bits.
+    """Pads, gates, the main pair's currents and gate charge, tails and mux currents of an ideal output stage
+    driving bits from T_FIRST, and its UI starts.
 
     off = OFF fraction when the bit is 1 and when it is 0; cap = gate capacitance on each side."""
-    ui, t_first, edge = outstage.UI, outstage.T_FIRST, outstage.EDGE
-    t = np.arange(0, t_first + (len(bits) + 1) * ui, step)
-    level = np.interp(t, [p[0] for p in outstage.stimulus.pwl_points(bits, t_first, ui, edge)],
-                      [p[1] for p in outstage.stimulus.pwl_points(bits, t_first, ui, edge)])
-    g_p = vdd - outstage.GATE_SWING * (1 - level)
-    g_n = vdd - outstage.GATE_SWING * level
-    total_cap = cap + outstage.C_WIRE
+    ui = outstage.UI
+    t = np.arange(0, T_FIRST + (len(bits) + 1) * ui, step)
+    points = stimulus.pwl_points(bits, T_FIRST, ui, EDGE)
+    level = np.interp(t, [p[0] for p in points], [p[1] for p in points])
+    g_p = vdd - SWING * (1 - level)
+    g_n = vdd - SWING * level
     d = {"padp": vdd - swing / 4 + swing / 2 * (level - 0.5), "padn": vdd - swing / 4 - swing / 2 * (level - 0.5),
-         "g_p": g_p, "g_n": g_n,
-         # ngspice reports the source's current into its + terminal: minus what it pushes into the gate
-         "i_src_p": -total_cap * np.gradient(g_p, t), "i_src_n": -total_cap * np.gradient(g_n, t),
+         "g_p": g_p, "g_n": g_n, "q_p": cap * g_p, "q_n": cap * g_n,
          "i_sw_p": 6e-3 * np.where(level > 0.5, 1 - off[0], off[1]),
          "i_sw_n": 6e-3 * np.where(level > 0.5, off[0], 1 - off[1]),
          "i_ground": np.full(t.size, 12.4e-3)}
-    for name, *_ in outstage.TAPS:
+    for name in outstage.TAPS:
         d[f"i_tail_{name}"] = np.full(t.size, 3e-3)
-    return t, d
+    return t, d, T_FIRST + np.arange(len(bits) + 1) * ui
 
 
-BITS = measure.prbs(7, outstage.N_BITS)
+BITS = outstage.bits_all()
+MEASURED = outstage.measured_uis()
 
 
 def test_swing_off_fraction_and_gate_cap_known_answers():
-    t, d = synthetic_stage(BITS)
-    f = outstage.swing_figures(t, d, BITS, 0.7)
+    t, d, start = synthetic_stage(BITS)
+    f = outstage.swing_figures(t, d, BITS, start, MEASURED)
     assert f["launch_swing_mvppd"] == pytest.approx(300, rel=1e-3)
     assert f["off_fraction_pct"] == pytest.approx(0.2, rel=1e-6)
     assert f["outsw_gate_ff"] == pytest.approx(20, rel=0.02)
-    assert 10 < f["outsw_gate_edge_ps"] < 18      # 10-90% of an 18 ps linear edge is 14.4 ps
+    assert f["outsw_gate_edge_ps"] == pytest.approx(0.8 * EDGE * 1e12, rel=0.02)   # 10-90% of a linear edge
 
 
 def test_off_fraction_worst_side_in_both_orders():
-    t, d = synthetic_stage(BITS, off=(0.02, 0.005))
-    assert outstage.swing_figures(t, d, BITS, 0.7)["off_fraction_pct"] == pytest.approx(2.0)
-    t, d = synthetic_stage(BITS, off=(0.005, 0.02))
-    assert outstage.swing_figures(t, d, BITS, 0.7)["off_fraction_pct"] == pytest.approx(2.0)
+    t, d, start = synthetic_stage(BITS, off=(0.02, 0.005))
+    assert outstage.swing_figures(t, d, BITS, start, MEASURED)["off_fraction_pct"] == pytest.approx(2.0)
+    t, d, start = synthetic_stage(BITS, off=(0.005, 0.02))
+    assert outstage.swing_figures(t, d, BITS, start, MEASURED)["off_fraction_pct"] == pytest.approx(2.0)
 
 
 def test_gate_cap_factor_two_and_swapped_pads():
-    t, d = synthetic_stage(BITS, cap=40e-15)
-    assert outstage.swing_figures(t, d, BITS, 0.7)["outsw_gate_ff"] == pytest.approx(40, rel=0.02)
-    t, d = synthetic_stage(BITS)
+    t, d, start = synthetic_stage(BITS, cap=40e-15)
+    assert outstage.swing_figures(t, d, BITS, start, MEASURED)["outsw_gate_ff"] == pytest.approx(40, rel=0.02)
+    t, d, start = synthetic_stage(BITS)
     d["padp"], d["padn"] = d["padn"], d["padp"]
     with pytest.raises(measure.MeasureError):
-        outstage.swing_figures(t, d, BITS, 0.7)
+        outstage.swing_figures(t, d, BITS, start, MEASURED)
 
 
 def test_energy_known_answer_and_bad_sign():
-    t, d = synthetic_stage(BITS)
-    f = outstage.energy_figures(t, d, BITS, 0.7)
+    t, d, start = synthetic_stage(BITS)
+    f = outstage.energy_figures(t, d, start, MEASURED, 0.7)
     assert f["energy_pj_per_bit"] == pytest.approx(12e-3 * 0.7 / 20e9 * 1e12)    # 0.42 pJ/bit
-    assert f["dac_ref_uw"] == pytest.approx(0.4e-3 * 0.7 * 1e6)                   # 280 uW
-    for name, *_ in outstage.TAPS:
+    for name in outstage.TAPS:
         d[f"i_tail_{name}"] = -d[f"i_tail_{name}"]
     with pytest.raises(measure.MeasureError):
-        outstage.energy_figures(t, d, BITS, 0.7)
+        outstage.energy_figures(t, d, start, MEASURED, 0.7)
+
+
+def test_dac_bias_known_answer_and_bad_current():
+    assert outstage.dac_bias_figure(0.4e-3, 0.7)["dac_ref_uw"] == pytest.approx(280)
+    assert outstage.dac_bias_figure(0.8e-3, 0.7)["dac_ref_uw"] == pytest.approx(560)
+    for bad in (0.0, -0.4e-3, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            outstage.dac_bias_figure(bad, 0.7)
+    deck = outstage.bias_deck("tt", 0.7, outstage.ENERGY_CODES)
+    assert "echo dacbias" in deck and "tx_outpath" in deck
 
 
 def test_pattern_without_settled_runs_fails():
     with pytest.raises(measure.MeasureError):
         outstage.settled_centres([0, 1] * 20)
+    with pytest.raises(measure.MeasureError):                     # settled runs only outside the measured UIs
+        outstage.settled_centres([0, 0, 0, 1, 1, 1] + [0, 1] * 20, measured=range(6, 46))
 
 
 def test_missing_waveform_file_fails(tmp_path):
@@ -199,6 +214,22 @@ def test_zout_known_rc():
     # a current source of 300 ohm in parallel with 25 ohm loses 25/325 of its current at low frequency
     f2, zre2, zim2 = rc_impedance(c=1e-18)
     assert outstage.zout_figures(f2, zre2, zim2)[1]["zout_loss_max_pct"] == pytest.approx(100 * 25 / 325, rel=1e-3)
+
+
+def test_zout_stage_takes_off_term_and_reads_the_stage():
+    f, zre, zim = rc_impedance()
+    z_stage = zre + 1j * zim
+    v = np.full(f.size, 1.0 + 0.01j)
+    rscale, cscale = 1.2, 0.8
+    i_pin = v * (1 / z_stage + 1 / (outstage.TERM_R * rscale) + 2j * np.pi * f * outstage.TERM_C * cscale)
+    cols = {"ire": i_pin.real, "iim": i_pin.imag, "vre": v.real, "vim": v.imag}
+    re_, im_ = outstage.zout_stage(f, cols, rscale, cscale)
+    assert np.allclose(re_ + 1j * im_, z_stage, rtol=1e-9)
+    # the term at another scale leaves its admittance in: 300 ohm beside 50 reads far below 300 at 1 MHz
+    re_, im_ = outstage.zout_stage(f, cols, 2.0, cscale)
+    assert abs(re_[0] + 1j * im_[0]) < 150
+    with pytest.raises(measure.MeasureError):                     # the pin's ac voltage lost
+        outstage.zout_stage(f, dict(cols, vre=np.zeros(f.size), vim=np.zeros(f.size)), rscale, cscale)
 
 
 def test_zout_half_the_resistance_reads_half():

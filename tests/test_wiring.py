@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import blocks, clkpre, driver, lane, sense, serializer, trim
+from benches import blocks, clkpre, driver, ibis_buffer, lane, outstage, sense, serializer, trim
 from txslice import mismatch, netlist, spice
 from txslice.slice import (BITS_OF, TAPS, outpath_seed_names, slice_code_ties, stream_pins, tap_seed_names,
                            trim_ties)
@@ -45,6 +45,14 @@ def bench_decks():
         "model pulse": blocks.pulse_deck(60e-12),
         "model compression": blocks.compression_deck(),
         "model check": blocks.check_deck(60e-12, 3e-9),
+        "outstage transient": outstage.build_deck("tt", vdd, outstage.bits_all(), 60e-12),
+        "outstage zout": outstage.zout_deck("tt", vdd, outstage.ZOUT_CODES["full"]),
+        "outstage bias": outstage.bias_deck("tt", vdd, outstage.ENERGY_CODES),
+        "outstage zout ac": outstage.zout_ac_deck(outstage.zout_deck("tt", vdd, outstage.ZOUT_CODES["deemph"]),
+                                                  0.37, "z.txt"),
+        "ibis buffer iv low": ibis_buffer.iv_deck(vdd, 60, "low"),
+        "ibis buffer iv high": ibis_buffer.iv_deck(vdd, 60, "high"),
+        "ibis buffer vt": ibis_buffer.vt_deck(vdd, 60),
     }
 
 
@@ -67,7 +75,12 @@ def test_slice_benches_instantiate_the_levels(decks):
         assert {"tx_clkpath", "tx_outpath"} <= uses[name]
     # no bench names a leaf of the signal path (a mux into a pair, a DAC) beside a level
     assert {"tx_serpath", "tx_clkpath"} <= uses["serializer"]
-    for name in ("lane slice", "driver transient", "driver dc", "model pulse", "model check", "serializer"):
+    assert {"tx_clkpath", "tx_outpath"} <= uses["outstage transient"]
+    output_stage = ("outstage zout", "outstage bias", "outstage zout ac", "ibis buffer iv low", "ibis buffer iv high", "ibis buffer vt")
+    for name in output_stage:
+        assert uses[name] == {"tx_outpath"}
+    for name in ("lane slice", "driver transient", "driver dc", "model pulse", "model check", "serializer",
+                 "outstage transient") + output_stage:
         assert not uses[name] & {"cmlmux4", "outsw", "idac", "idac5", "clkpre", "div5", "ser5", "tapalign"}
 
 

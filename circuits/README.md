@@ -28,9 +28,8 @@ l = 20 nm). Every cell follows the same three conventions:
 
 The slice and its levels, each a subcircuit of its own file: the benches instantiate these (or a leaf block
 alone, or one as a load that drives nothing) and write no connection between blocks; `tests/test_wiring.py`
-checks every deck of the lane, driver, trim, sense, model, serializer and clkpre benches for it. The output-stage
-bench (`benches/outstage.py`: outsw over idac with bench gate drive, no mux) still writes its pairs onto their
-DACs: no level holds a tap without its mux. A level adds no device and no wire load: each net between blocks carries the wire
+checks every deck of the lane, driver, trim, sense, model, serializer, clkpre, output-stage and IBIS buffer
+benches for it. A level adds no device and no wire load: each net between blocks carries the wire
 load of the block that drives it. Pins: the datasheet's Pins table.
 
 | level | what |
