@@ -273,9 +273,9 @@ Other block figures
      - 5.997
      - dac
    * - output stage alone, 12 mA on, pJ/bit (known answer 0.42 at tt)
-     - 0.418
-     - 0.394
-     - 0.395
+     - 0.417
+     - 0.388
+     - 0.393
      - 0.439
      - outstage
    * - trim step max / min, ps
@@ -315,9 +315,10 @@ Other block figures
      - 1.2; 0.393
      - serializer
 
-Runs: ``python3 benches/NAME.py --corner C`` (``make NAME CORNER=C``), schematic, one run a corner: the dac and
-outstage figures from make runs on the circuit of bb053fe, the clkpre and serializer figures from earlier runs
-of those benches (neither carries the DAC). The dac, outstage, clkpre and serializer benches are not in CI.
+Runs: ``python3 benches/NAME.py --corner C`` (``make NAME CORNER=C``), schematic, one run a corner: the dac
+figures from make runs on the circuit of bb053fe, the outstage figures from runs on e21eaf4 (the output path
+with its muxes, tx_outpath), the clkpre and serializer figures from earlier runs of those benches (neither
+carries the DAC). The dac, outstage, clkpre and serializer benches are not in CI.
 
 Mismatch
 --------
@@ -355,10 +356,15 @@ within 25 mV of the reference, cascode gate off the rails). Nominal error from c
 DACs (gate-switched mirror: +55.7% at slow, sigma 12.0%, non-monotonic; a triode-bit DAC; four-high stacks)
 are in doc/design_notes.rst.
 
-At slow with full-scale codes on one pad (pad at 0.325 V) the output stage's \|Zout\| is 1,666 Ω at 1 MHz,
-653 Ω at 10 MHz and 98 Ω at 1 GHz, 20.9% of the signal current lost into the 25 Ω load; at the max
-de-emphasis codes (0/60/31/31) it is 238 Ω at 1 GHz, 9.8% (``make outstage CORNER=slow``). The capacitor on
-the cascode's source costs part of that: without it 129 / 311 Ω; the gate-switched mirror read 133 / 317 Ω.
+At slow with full-scale codes on one pad (pad at 0.328 V) the output stage's \|Zout\| (the output path's pin
+less term's 50 Ω, each tap's mux holding its pair's gates, data static) is 569 Ω at 1 MHz, 322 Ω at 10 MHz
+and 98 Ω at 1 GHz, 20.8% of the signal current lost into the 25 Ω load; at the max de-emphasis codes
+(0/60/31/31) it is 242 Ω at 1 GHz, 9.6% (``make outstage CORNER=slow`` on e21eaf4, schematic). Below 100 MHz
+that is about a third of what bench gates 0.35 V apart gave (1,493 / 415 Ω at 1 / 10 MHz on 6dafd1b): the
+mux's clamped low level sits 0.307 V under its high at slow, each OFF device carries 0.82-0.84% of its tail,
+and its subthreshold conductance on the tail, which the triode ON switch ties to the pad, adds to the
+stage's. The capacitor on the cascode's source costs part of the 1 GHz figure: without it 129 / 311 Ω (bench
+gates); the gate-switched mirror read 133 / 317 Ω.
 
 Phase trim (mismatch)
 ---------------------
@@ -797,7 +803,7 @@ tt / slow / fast (slow_lowr is not in it). ``make ibis`` runs, at each of the th
 simulations, the link model built from them and the logic's long-channel training (``ibis/sources.py``), and
 the output stage's buffer runs at the trained main code (``benches/ibis_buffer.py``), then ``ibis/generate.py``
 writes the generated files from that run, and ``cc -O2 -fPIC -shared`` builds ``build/ibis/tx_slice_ami.so``
-beside copies of the ``.ibs`` and ``.ami``: 190 CPU-s (2 min 34 s on two cores) on fb90b58, whose run wrote the
+beside copies of the ``.ibs`` and ``.ami``: 190 CPU-s (2 min 38 s on two cores) on e21eaf4, whose run wrote the
 committed files.
 
 .. list-table::
@@ -809,18 +815,21 @@ committed files.
      - component tx_slice, pins padp and padn (a ``[Diff Pin]`` pair) on ``[Model] tx_cml``, Output. C_comp
        216 / 227 / 216 fF: the 150 fF pad with the stage's drains and wire loads (Im Y of padp at 5 GHz, 0.15 V
        below VDD). ``[Pulldown]`` and ``[Pullup]``: padp swept from -VDD to 2 VDD in each drive state, with
-       term's 50 Ω to VDD and the current-steering pairs in both tables (the main tap alone at its trained code
-       60, side taps at code 0: the FIR is the algorithmic model's). ``[Ramp]`` and the rising and falling V-t:
-       the main tap switching from bench sources with 18 ps edges through the mux's output resistance, into the
-       fixture, 50 Ω to VDD on each pad (V_fixture each corner's VDD); 20-80% rise 12.1 / 12.0 / 12.0 ps, fall
-       6.1 / 7.7 / 5.4 ps, 150 / 163 / 133 mV into the fixture. No package model and no clamp tables: die pads,
-       no ESD devices in the circuits
+       term's 50 Ω to VDD and the current-steering pairs in both tables, each pair's gates held by its tap's mux
+       (the output path, ``tx_outpath``, window 0 open, data static; the main tap alone at its trained code 60,
+       side taps at code 0: the FIR is the algorithmic model's). ``[Ramp]`` and the rising and falling V-t: the
+       main tap's data stepping through its open mux (bench sources with 15 ps edges through 100 Ω, the driver
+       bench's), into the fixture, 50 Ω to VDD on each pad (V_fixture each corner's VDD); 20-80% rise 9.7 / 11.4
+       / 8.1 ps, fall 8.4 / 14.3 / 6.1 ps, 150 / 163 / 133 mV into the fixture (schematic). The pad falls as the
+       mux's output rises through its load, the mux's slower edge: bench gate sources with 18 ps edges through
+       100 Ω x 4 / size read rise 12.1 / 12.0 / 12.0 ps and fall 6.1 / 7.7 / 5.4 ps (make ibis on fb90b58). No
+       package model and no clamp tables: die pads, no ESD devices in the circuits
    * - ``tx_slice.ami`` (generated)
      - reserved: AMI_Version 7.0, Init_Returns_Impulse True, GetWave_Exists False, Max_Init_Aggressors 0;
        model-specific: tx_corner (Format Corner tt / slow / fast), pre 0-31, main 0-63, post1 0-31, post2
-       0-31 (Range, defaults the logic's codes trained at tt, 6 / 60 / 26 / 2), code_cap 213 (2 main + 2 post1
-       + pre + post2), bit_rate_gbps 20, trained_codes at each corner (tt 6/60/26/2, slow 7/60/27/2, fast
-       4/60/27/1)
+       0-31 (Range, defaults the logic's codes trained at tt, 6 / 60 / 26 / 3), code_cap 213 (2 main + 2 post1
+       + pre + post2), bit_rate_gbps 20, trained_codes at each corner (tt 6/60/26/3, slow 7/60/27/2, fast
+       7/60/28/2)
    * - ``tx_slice_tables.c`` (generated), ``tx_slice_ami.c``, ``tx_slice_ami.h``
      - per corner the DAC table (A a code, the model's) and each tap's step response at the pad per A (its
        slot-averaged bit pulses summed, on the model's 0.78 ps grid); AMI_Init and AMI_Close, no AMI_GetWave
@@ -857,7 +866,8 @@ ami_eye_agreement (5%) hold the shipped executable's figures at tt, slow and fas
 moves the model past them fails until ``make ibis`` is run again. ``make test`` parses the committed files
 through pyibis-ami, builds the executable and runs it on a made-up exponential channel (main alone scales with
 its code, the corner parameter selects its tables) and with bad parameters. Figures of the model bench on the
-runs named (tt on fb90b58, slow and fast on 9bc0f1b; tables from the make ibis run of fb90b58):
+runs named (tt on e21eaf4 against the tables of its make ibis run; slow and fast on 9bc0f1b against the tables
+of the make ibis run of fb90b58, not rerun on the present tables, whose run trained fast to 7 / 60 / 28 / 2):
 
 .. list-table::
    :header-rows: 1
@@ -867,9 +877,9 @@ runs named (tt on fb90b58, slow and fast on 9bc0f1b; tables from the make ibis r
      - model eye, peak distortion
      - pulse / eye error
    * - tt
-     - 6 / 60 / 26 / 2
-     - 72.78 mV
-     - 0.0058% / 0.0077%
+     - 6 / 60 / 26 / 3
+     - 72.68 mV
+     - 0.0058% / 0.0071%
    * - slow
      - 7 / 60 / 27 / 2
      - 66.77 mV

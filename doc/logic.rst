@@ -201,8 +201,8 @@ doc/plots/model_training_slow.png (``python3 benches/corner_model.py --corner sl
 
 Code cap: 2 main + 2 post1 + pre + post2 <= 213 (the summed tap current in 50 uA units, 10.65 mA). Past it,
 at slow with full-scale codes, the output switch and the main DAC's cascode go triode and \|Zout\| at the pad
-falls to 98 ohm at 1 GHz; at 213 it stays at 237 ohm or more (make outstage CORNER=slow). An update whose steps together would pass the
-cap drops all its up-steps (its down-steps and main's step still go) and sets the ``rail`` bit of each tap
+falls to 98 ohm at 1 GHz; at 213 it stays at 242 ohm or more (make outstage CORNER=slow on e21eaf4). An update
+whose steps together would pass the cap drops all its up-steps (its down-steps and main's step still go) and sets the ``rail`` bit of each tap
 it held back. A MAIN or SIDE write that would pass it is refused and the register keeps its value, so the
 start codes are inside the cap: lower MAIN before raising SIDE. The trained codes (slow 9/60/24/7: 184) sit
 well inside.

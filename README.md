@@ -169,8 +169,8 @@ too slow for code steps), one-fin mirror devices with a single OTA (the OTA's of
 and x falls into the mirror's 16,000 fins of drain; as x recovers the cascode passed gm times that fall more into
 the next bit; a capacitor across the cascode's gate and source met the row too but cost the model's
 long-channel eye 9-12 mV at slow). At slow with full-scale codes the output stage's |Zout| falls to 98 Ω at
-1 GHz (`make outstage CORNER=slow`); the logic caps the summed codes at 2 main + 2 post1 + pre + post2 ≤ 213
-(10.65 mA), where |Zout| stays at 237 Ω or more (doc/logic.rst).
+1 GHz (`make outstage CORNER=slow` on e21eaf4); the logic caps the summed codes at 2 main + 2 post1 + pre +
+post2 ≤ 213 (10.65 mA), where |Zout| stays at 242 Ω or more (doc/logic.rst).
 
 **The phase trim** (`benches/trim.py`, `make trim`). The calibration patterns repeat every 200 ps frame on the
 main tap alone: 0110 reads (UI1+UI2) - (UI3+UI0), 1010 reads (UI0+UI2) - (UI1+UI3), 1100 reads (UI0+UI1) -
@@ -409,7 +409,7 @@ side is whole. Then, one bench at one corner (`CORNER=tt|slow|slow_lowr|fast`); 
 | `make sense CORNER=C` | sense path: offset after auto-zero over 5 mismatch seeds, hold drift, calibration-pattern sensitivity | ~1-1.5 min (67-70 CPU-s a corner in the CI run of bb053fe) |
 | `make wire2x CORNER=C` | the model with every wire load of clkpre and cmlmux4 doubled, its long-channel eye; at slow also the trim bench for seeds 1-2 | ~1.5 min at slow_lowr (93 CPU-s), ~3 at slow (187; CI run of bb053fe); nothing at tt and fast |
 | `make channel` | channel models: loss, FEXT, checks against the target | ~1 min (43 s) |
-| `make ibis` | the IBIS-AMI model: at tt, slow and fast the block simulations, the long-channel training and the output stage's buffer runs, then `ibis/generate.py` and the executable from source into `build/ibis/` | ~3 CPU-min (190 CPU-s, 2 min 34 s on two cores, on fb90b58) |
+| `make ibis` | the IBIS-AMI model: at tt, slow and fast the block simulations, the long-channel training and the output stage's buffer runs, then `ibis/generate.py` and the executable from source into `build/ibis/` | ~3 CPU-min (190 CPU-s, 2 min 38 s on two cores, on e21eaf4) |
 | `make logic` | the logic in Icarus under cocotb, 40 cases | ~3 min wall, 6-8 CPU-min (three workers) |
 | `make flow` | the logic through the stock OpenROAD flow with its pin floorplan, STA at slow and fast, pins against their edges | 13-19 min wall on 2 cores run alone (two machines), 21-27 CPU-min (flow/run.sh: 1,281-1,437 CPU-s in four runs before the pin floorplan, 1,600 with it) |
 | `make flow-pins` | the flow as far as pin placement, then the pins against their edges; fails on any pin off its edge | ~1.2 CPU-min (72.5 CPU-s) |
