@@ -132,10 +132,11 @@ names another run; the same code's CPU has moved by up to ~1.5x from one day to 
 | `make logic` | the logic in Icarus under cocotb, 55 cases | 341 CPU-s (alone, 05b02de) |
 | `make flow` | the logic through the stock OpenROAD flow, STA at slow and fast | 3,122 CPU-s, 30.1 min on 2 threads |
 | `make flow-pins` | the flow as far as pin placement, the pins against their edges | ~73 CPU-s (CI run of 9ad17ca) |
-| `make ibis` | the IBIS-AMI model (`ibis/`): block simulations, training and the output stage's I-V and V-t at tt, slow and fast, then the generator and the executable | 190 CPU-s, 2 min 34 s on 2 cores (fb90b58) |
+| `make ibis` | the IBIS-AMI model (`ibis/`): block simulations, training and the output stage's I-V and V-t at tt, slow and fast, then the generator and the executable | 190 CPU-s, 2 min 38 s on 2 cores (e21eaf4) |
 | `make clkpre CORNER=C` | one clkpre's trim over 128 codes into the muxes' load | 238-256 CPU-s at slow, slow_lowr, fast (alone, e806c5f) |
 | `make dac CORNER=C JOBS=2` | DAC current against code and tail, 20 mismatch seeds on every instance | 1,828-1,874 CPU-s, ~16 min wall at tt, slow, slow_lowr (alone, 2731fc8); at fast it stops (pending) |
-| `make outstage`, `serializer` | block benches outside CI (their runs: the datasheet) | not timed on the present circuits |
+| `make outstage CORNER=C` | output stage on the output path: energy, output impedance, headroom at the code cap | ~70 CPU-s a corner (e21eaf4) |
+| `make serializer CORNER=C` | div5 start states, crossing margins, word hand-over | 285-313 CPU-s a corner (bd85d5f) |
 | `make plots` | channel loss and the tt and slow eyes into `doc/plots/` | the channel bench and two lane corners |
 | `make signoff` | `signoff run signoff/tx_slice.toml`: every bench at every corner, the faults | 250.3 CPU-minutes, 56 min 59 s on 8 cores (whole CI) |
 
