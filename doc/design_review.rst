@@ -524,8 +524,9 @@ test or run that covers it; "not built" marks work not built yet.
        saturated at slow at max de-emphasis on the cap, but the loop settles post1 low against main there
        (7/53/22/4) and the 1e-12 long eye reads 26.6 / 17.5 mV at slow / slow_lowr (the taps at their ratios
        read 30.9-31.9 mV at slow)
-     - ``outstage`` bench: headroom_* figures at the cap (main switch -46.9 mV, main cascode -0.3 mV, side
-       cascodes -5.2 mV at slow, 9fc293a and 1aa10ba; at 170 on 7b765f5 every cascode +17 mV or more; at 163 on
+     - ``outstage`` bench: headroom_* figures at the cap (main switch -46.3 mV, main cascode +0.3 mV, side
+       cascodes -4.5 mV at slow on e21eaf4 with the muxes driving the pairs; -46.9 / -0.3 / -5.2 mV with bench
+       sources on the gates, 9fc293a and 1aa10ba; at 170 on 7b765f5 every cascode +17 mV or more; at 163 on
        22b1bea main switch +2.1 mV, worst switch +1.2 mV, cascodes +51.9 mV); ``model`` bench at slow and
        slow_lowr on 22b1bea
    * - R38
@@ -545,3 +546,33 @@ test or run that covers it; "not built" marks work not built yet.
        outputs (29.63 mV at slow_lowr); slow_lowr still misses (pending)
      - ``model`` bench at four corners (eye_height_long_1e12_mv), ``driver`` bench at four corners (mux_edge_ps,
        deemphasis_off_db), ``trim`` and ``lane`` benches at slow (slow-edge, 3a98252)
+   * - R40
+     - major
+     - the slice wired in Python in five benches (lane, driver, trim, sense and the model's block decks): a change
+       of connection made in one and not the others gives benches that test different slices
+     - circuits/tx_slice.sp and its levels (tx_serpath, tx_clkpath, tx_outpath, tx_tap / tx_tap5, sense), which
+       every bench that wires the slice or a part of it instantiates; each device keeps its flat-deck mismatch
+       offset (txslice/mismatch.py seed_names)
+     - tests/test_wiring.py (every bench deck: no leaf block wired to another in Python); dev/deck_compare.py
+       (each deck device for device against the flat one, offsets included); lane, driver, trim, sense,
+       serializer, model and wire2x benches on 7bbb8ee
+   * - R41
+     - major
+     - ngspice 45 reads an instance's nodes past its 99th as parameter text: with vdd as tx_slice's 107th pin the
+       lane ran the slice unpowered, with no error (86 pad UIs wrong at tt)
+     - the supplies are tx_slice's first pins
+     - tests/test_wiring.py (a parameter-named node past an instance's 99th fails); ``lane`` bench at tt on
+       ed532e0 (0 errors over 448 bits)
+   * - R42
+     - minor
+     - a link designer has no view of the transmitter for a channel simulator
+     - an IBIS-AMI model (ibis/: IBIS 7.0 buffer from the output path's transistor runs, .ami, a C executable
+       applying the four-tap FIR of the corner's DAC table and tap step responses) from ``make ibis``
+     - the model bench at tt, slow and fast (rows ami_pulse_agreement, ami_eye_agreement: the shipped executable
+       against the fresh link model); tests/test_ibis_model.py, tests/test_ibis_checks.py (pyibis-ami parsers,
+       bad parameters)
+   * - R43
+     - minor
+     - the logic drives dac_en (low in RESET), but the slice has no such pin: its DACs cannot be powered down
+     - not built (signoff/pending slice_dac_enable)
+     - none yet

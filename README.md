@@ -158,9 +158,9 @@ copy) must each fail a row: the DAC reference scaled with its unit (eye_height_s
 crossbar first (sense_offset_tt), the LMS error sign flipped (logic_failures), the DAC codes' pins on the wrong
 edge (`make flow-pins`); that run caught 4 of 4. `signoff/pending` holds the two missed rows (eye_height_long_1e12,
 sense_sensitivity), the faults' CPU past their 10 minutes, the trim-polarity fault (not built), the LMS listed
-miss, the trim loop's common target, the run's CPU past 190 minutes, the headroom at the code cap, and two runs not
+miss, the trim loop's common target, the run's CPU past 190 minutes, the headroom at the code cap, two runs not
 made on the present design (the serializer at the flow's word arrivals, the DAC's seeds at fast, where its bench
-stops at its operating point).
+stops at its operating point), and the DACs' enable pin, not built.
 
 ## Known limits
 
