@@ -20,6 +20,8 @@ RESET_REPORT = "reset_unknown_outputs.txt"   # written by top_cases' reset case
 # trim cases that are rows of the configuration (design review R1, R2): report file -> figures printed
 CASE_REPORTS = {"trim_clamp_case": ("fail", "ui_error_ps", "first_sweep_code1"),
                 "trim_stop_case": ("fail", "ui_error_ps", "sweeps")}
+REPORT_CASES = {"trim_clamp_case": "trim_cases.fast_corner_clamped_first_step",     # the case that writes it
+                "trim_stop_case": "trim_cases.slow_corner_small_errors"}
 # Cases that fail and stay in, each with its reason; they print, and count in listed_misses, not failures.
 # A listed case that passes is a failure until it is taken off the list.
 LISTED_MISSES = {
@@ -66,6 +68,21 @@ def read_case_report(workdir, case):
     return found
 
 
+def case_figures(workdir, results):
+    """{report: figures} of the trim cases' reports; results {case: passed}. A case that failed before writing
+    its report leaves its figures out (its rows then read no figure, and the case counts in failures); a
+    missing report of a case that passed, or of a case that did not run, raises BenchError."""
+    found = {}
+    for report, case in REPORT_CASES.items():
+        if case not in results:
+            raise runner.BenchError(f"the case {case} did not run, so {report} has no figures")
+        if not results[case] and not (Path(workdir) / f"{report}.txt").is_file():
+            print(f"  {report}: no report, its case {case} failed", file=sys.stderr)
+            continue
+        found[report] = read_case_report(workdir, report)
+    return found
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--only", nargs="*", help="case modules to run (default: all)")
@@ -85,8 +102,8 @@ def main():
             jobs = {mod: pool.submit(run_module, top, mod, workdir, responses) for top, mod in chosen}
             outcome = {mod: job.result() for mod, job in jobs.items()}
         unknown = read_reset_unknown(workdir) if any(m == "top_cases" for _, m in chosen) else None
-        case_figures = {case: read_case_report(workdir, case) for case in CASE_REPORTS
-                        if any(m == "trim_cases" for _, m in chosen)}
+        results = {f"{mod}.{name}": ok for mod, found in outcome.items() for name, ok in found}
+        figures = case_figures(workdir, results) if any(m == "trim_cases" for _, m in chosen) else {}
     except (runner.BenchError, spice.SpiceError, OSError, ValueError) as exc:
         print(f"logic bench failed: {exc}", file=sys.stderr)
         return 1
@@ -108,7 +125,7 @@ def main():
     print(f"listed_misses = {misses}")
     if unknown is not None:
         print(f"reset_unknown_outputs = {unknown}")
-    for case, found in case_figures.items():
+    for case, found in figures.items():
         for key in CASE_REPORTS[case]:
             print(f"{case}_{key} = {found[key]:g}")
     print(f"logic bench: {time.monotonic() - start:.0f} s", file=sys.stderr)

@@ -16,6 +16,20 @@ is listed with what it had shown. Design failures met in these runs: doc/design_
      - CI time
      - CPU user+sys
      - exit, last line
+   * - 44ec1d1 (the slice as one subcircuit with its levels, the output path's benches on them, one Python
+       package and one link model, the IBIS-AMI model and its rows, the README for a newcomer)
+     - 8 cores, nothing else running
+     - 22 min 11 s
+     - 1,331 s
+     - 98.5 CPU-min (5,819 s user, 90 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``: spec 52 of 54 (the two new ami rows met), the same two misses pending;
+       faults 4 of 4 caught in 110 s; the trim and sense figures as in 9c04e98, the driver's within 0.0002 dB or ps
+       but off_fraction_pct (now the OFF device's own current, 0.029 against 0.335% at tt), wire2x's eyes within
+       0.001 mV; the model's compression deck reads the pairs' currents in place of 0 V sources, and the codes
+       trained move at tt (6/60/26/3 against 6/60/26/2) and fast (7/60/28/2 against 4/60/27/1): lane eyes 68.80 /
+       78.76 / 60.35 / 68.76 mV at tt / slow / slow_lowr / fast (70.12 / 79.26 / 61.01 / 66.39), model_agreement
+       0.36 / 1.52 / 6.39 / 3.72%; the same benches read ~2.5-3x less CPU than on the day before on unchanged code
+       (doc/design_notes.rst)
    * - 1d34844 (documents since 9c04e98)
      - 8 cores, nothing else running
      - 58 min 52 s

@@ -247,3 +247,5 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - size reasons moved beside their devices (comments only; every non-comment line of ``circuits/*.sp`` compared before and after, comments stripped, equal): tests/test_cmlmux4.py then failed on the two output clamps; cause: it split whole lines into tokens, so each clamp's own end-of-line comment read as a size difference; fix: the test drops a line's ``;`` comment first. tests/faults/sense_release_order.patch no longer applied (tests/test_fault_patches.py); cause: its last context line was the transmission gates' comment above them; fix: the patch rebuilt on the new azpre.sp, the same four lines changed. ``python3 benches/sense.py --corner tt`` and ``python3 benches/driver.py --corner tt`` on the moved comments read every figure as the clean-clone CI run of 9c04e98 at tt (58 and 92 CPU-s, two cores).
 - dac bench on the present DAC (idac5 as the side DAC, main's 2 pF Miller capacitor; ``python3 benches/dac.py --corner C --jobs 2`` on 2731fc8, slow on cfe3050): at tt, slow and slow_lowr every figure read as on bb053fe's circuit (worst seed -4.264 / +4.498 / +4.777%, sigma at main code 60 1.527 / 1.22 / 1.412%, smallest step 0.474 / 0.592 / 0.537 LSB, none losing regulation; nominal error from code 4 up 0.095 / 1.007 / 0.573%; loop phase margin 69.1 / 73.5 / 70.5 degrees; 1,828-1,874 CPU-s, ~16 min wall a corner); at fast the nominal deck stopped at its operating point ("timestep too small; trouble with node ref_main", singular matrix at xmain's OTA and bit nodes, after gmin and source stepping) with 191 of its 192 points solved, 72 CPU-s in; cause: not analysed (the node of the tt failure above that rshunt fixed); fix: open (signoff/pending dac_mismatch_rerun), the fast seed figures stay bb053fe's.
 - output-stage and IBIS buffer benches on the output path (tx_outpath; each tap's mux now drives its pair's gates, where bench sources 0.35 V apart had driven them through 100 ohm x 4/size): the outstage bench at slow read the DACs' bias power as the clocked run's ground current less the pairs' and muxes' channel currents (ids of the pairs' unit devices, of the muxes' data devices), 409.8 uW against 476.5 through the former bench's 0 V tail sources; the main DAC's loop held steady through the run (its second stage's Nst2 1.57-1.67 uA, gcas within 2 mV), and a static operating point at the same codes reads 719.48 uA of bias on the output path and 719.48 on the former bench's stage; cause: in the clocked run the muxes' terminals return ~0.1 mA to ground that their channels do not carry (not traced further); fix: the figure from that operating point (benches/outstage.py bias_deck), 478.5 uW at slow. The former bench on 6dafd1b printed no figure at tt or fast: its full-scale output-impedance operating point failed ("Transient op failed, timestep too small"); on the output path the bench runs at all four corners.
+- trim-polarity fault (tests/faults/trim_sense_polarity.patch, the loop's decision inverted, on a patched copy of 44ec1d1): the logic bench stopped, "the case trim_stop_case wrote no report", so the fault read as a crash, not a catch; cause: the case's run failed before it recorded its outcome, and the bench read every trim report as required; fix: a report missing where its case failed leaves that report's figures out (its rows then read no figure) and the case counts in failures; a report missing where its case passed or did not run still stops the bench (benches/logic.py case_figures, tests/test_logic_bench.py). The patched copy then read 18 failures of 55 cases (every trim case, trim_clamp_case_first_sweep_code1 0: the searches walk to a range end), the LMS listed miss as before.
+- CI cost of the levels and the package (clean-clone run of 44ec1d1, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 22 min 11 s, CI time 1,331 s, 98.5 CPU-minutes (5,819 s user, 90 s sys), against 250.3 for 9c04e98 the day before; the same benches on unchanged code read ~3x less CPU on this day's machine (the model bench of 2a27b53 at tt 94 CPU-s alone against 285 in the run of 9c04e98), so the drop is the machine's, not the design's. Per corner (tt / slow / slow_lowr / fast): lane 355 / 332 / 328 / 375 CPU-s, trim 335 / 318 / 317 / 464, driver 86 / 85 / 84 / 129, model 88 / 92 / 85 / 96, sense 55 / 54 / 52 / 56; wire2x 189 / 53 at slow / slow_lowr. The faults' benches alone on the same machine: model at tt 85 CPU-s and sense at tt 51 (their fault runs), the logic bench 124 and flow-pins 52 (/usr/bin/time, 44ec1d1): ~5.2 CPU-minutes for the four, ~7.3 with the trim-polarity fault's logic rerun.

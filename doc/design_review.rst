@@ -53,9 +53,9 @@ test or run that covers it; "not built" marks work not built yet.
      - each bench states its minutes; characterisation in single runs; wire2x trim at slow only; faults on
        short benches
      - CI time of every clean-clone run, 2-core runs among them, in doc/ci_runs.rst; the clean-clone run of
-       c2c727b took 228.7 CPU-minutes and that of 9c04e98 250.3 (the trim's 1 ps sweep at fast and the machine),
-       past 190: the trim bench (739-1,164 CPU-s a corner against 480) and the flow (3,122 CPU-s) past their
-       shares, the faults ~13 CPU-minutes on one-corner rows (signoff/pending ci_cpu_budget, faults_cpu)
+       44ec1d1 took 98.5 CPU-minutes (22 min 11 s on 8 cores), every bench within its share a corner (trim
+       317-464 CPU-s against 480), the faults' benches ~7 CPU-minutes; the same code read ~2.5x that on the
+       machine of the run of 9c04e98 (250.3 CPU-minutes, doc/design_notes.rst)
    * - C2
      - major
      - 400 + 100 bits simulated leave <= 340 comparable bits after channel delay, pipeline and ISI memory
@@ -68,9 +68,8 @@ test or run that covers it; "not built" marks work not built yet.
      - ``trim`` bench: per seed (1-5) the four phases' delay tables on transistors, the RTL trim loop on the sense
        model built from them, the pad's UIs before and after trim; rows trim_clock_error (5.023 ps worst, measured
        at the bench clocks' crossings in the clean-clone CI run of 9c04e98) and trim_untrimmed_error (>= 4 ps) hold
-       the bench to its applied error. The planted fault that flips the loop's sense polarity: not built (the four
-       faults built already take past the 10 CPU-minutes given: signoff/pending faults_cpu,
-       fault_trim_sense_polarity)
+       the bench to its applied error. The planted fault tests/faults/trim_sense_polarity.patch (the loop's
+       decision inverted) must fail logic_failures: 18 of 55 cases fail on a patched copy of 44ec1d1
    * - A3/B5/C6
      - major
      - 41 codes cannot give <= 0.5 ps at slow and +-10 ps at fast

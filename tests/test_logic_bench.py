@@ -29,6 +29,33 @@ def test_case_report_missing_fails(tmp_path):
         logic.read_case_report(tmp_path, "trim_stop_case")
 
 
+CLAMP = "fail=0 ui_error_ps=0.1890 first_sweep_code1=127\n"
+
+
+def test_a_failed_case_without_its_report_leaves_its_figures_out(tmp_path):
+    (tmp_path / "trim_clamp_case.txt").write_text(CLAMP)
+    results = {logic.REPORT_CASES["trim_clamp_case"]: True, logic.REPORT_CASES["trim_stop_case"]: False}
+    found = logic.case_figures(tmp_path, results)
+    assert list(found) == ["trim_clamp_case"] and found["trim_clamp_case"]["first_sweep_code1"] == 127
+
+
+def test_a_passed_or_missing_case_without_its_report_fails(tmp_path):
+    (tmp_path / "trim_clamp_case.txt").write_text(CLAMP)
+    with pytest.raises(runner.BenchError):       # the stop case passed but wrote nothing
+        logic.case_figures(tmp_path, {c: True for c in logic.REPORT_CASES.values()})
+    with pytest.raises(runner.BenchError):       # the stop case did not run at all
+        logic.case_figures(tmp_path, {logic.REPORT_CASES["trim_clamp_case"]: True})
+
+
+def test_report_cases_are_cases_of_the_trim_module():
+    from pathlib import Path
+    text = (Path(logic.__file__).resolve().parent.parent / "logicbench/trim_cases.py").read_text()
+    for report, case in logic.REPORT_CASES.items():
+        module, name = case.split(".")
+        assert module == "trim_cases" and f"async def {name}(" in text
+        assert f'"{report}"' in text
+
+
 def test_reset_count(tmp_path):
     (tmp_path / logic.RESET_REPORT).write_text("2\n")
     assert logic.read_reset_unknown(tmp_path) == 2
