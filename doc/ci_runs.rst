@@ -16,6 +16,16 @@ is listed with what it had shown. Design failures met in these runs: doc/design_
      - CI time
      - CPU user+sys
      - exit, last line
+   * - e32996e (the trim-polarity fault, the logic bench's reading of a failed case's report; documents
+       generated from 44ec1d1)
+     - 8 cores, nothing else running
+     - 22 min 45 s
+     - 1,366 s
+     - 104.0 CPU-min (6,144 s user, 93 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``: spec 52 of 54, the same two misses pending; faults 5 of 5 caught in 116 s;
+       every figure as in 44ec1d1 but CPU (per corner, tt / slow / slow_lowr / fast: lane 371 / 349 / 353 / 393,
+       trim 356 / 341 / 340 / 494, driver 90 / 88 / 87 / 134, model 89 / 94 / 87 / 97, sense 58 / 57 / 56 / 60;
+       wire2x 196 / 56 at slow / slow_lowr)
    * - 44ec1d1 (the slice as one subcircuit with its levels, the output path's benches on them, one Python
        package and one link model, the IBIS-AMI model and its rows, the README for a newcomer)
      - 8 cores, nothing else running
