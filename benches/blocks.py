@@ -9,7 +9,7 @@ import numpy as np
 from model.corner import LINE_R, LONG_RUN, PAD_C, ac_frequencies   # the model's .ac grid, pad load and long run
 from txslice import measure, spice, stimulus
 from txslice.slice import (BITS_OF, CURSOR, FRAME, IREF, SIZE, SLOTS, TAPS, TRIM_CENTRE, TRIM_BITS, UI, dac_cell,
-                           dac_code_nets, dac_unit, slice_code_ties, stream_pins)
+                           dac_code_nets, dac_unit, outpath_line as outpath_instance, slice_code_ties, stream_pins)
 
 T0 = 50e-12                  # first ph0 rising 50% crossing at the bench source
 # the lane's bench edges: 20 ps against 15 moved the long eye at slow by +1.0 mV (dev/model_variants.py)
@@ -41,10 +41,6 @@ class BlockError(RuntimeError):
 
 def _vdd():
     return spice.corner_value("vdd")
-
-
-def _rscale():
-    return spice.corner_value("rscale")
 
 
 def _deck(title, body, control, options=""):
@@ -141,11 +137,10 @@ PHASES = "ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3"
 STREAM_NETS = {f"{tap}_s{k}{b}": f"d{b}_{tap}{k}" for tap in TAPS for k in range(SLOTS) for b in ("", "b")}
 
 
-def outpath_line(codes, streams=STREAM_NETS):
-    """The output path (tx_outpath) from the data nets and the phases onto the pads at static codes."""
-    irefs = " ".join(f"iref_{tap}" for tap in TAPS)
-    return (f"xout {' '.join(streams[s] for s in stream_pins())} {PHASES} {slice_code_ties(codes)} {irefs} "
-            "padp padn vdd vss tx_outpath")
+def outpath_line(codes, term_code, streams=STREAM_NETS):
+    """The output path (tx_outpath) from the data nets and the phases onto the pads at static tap codes and the
+    termination code."""
+    return outpath_instance([streams[s] for s in stream_pins()], PHASES, slice_code_ties(codes), term_code)
 
 
 def trim_lines(code, prefix="trim"):
@@ -215,9 +210,10 @@ def window_start(n, delay):
     return T0 + (n + 1) * UI + delay
 
 
-def output_stage_lines(tap_ui_bits, delay, codes, t_stop):
-    """clkpre x4 (trim 64), cmlmux4 x4, outsw x4, idac x4, term, pads and the channel stand-in; tap_ui_bits
-    {tap: bits of each UI the tap's mux carries} as PWL sources through 100 ohm, timed by `delay`."""
+def output_stage_lines(tap_ui_bits, delay, codes, t_stop, term_code):
+    """clkpre x4 (trim 64), cmlmux4 x4, outsw x4, idac x4, the terminations at term_code, pads and the channel
+    stand-in; tap_ui_bits {tap: bits of each UI the tap's mux carries} as PWL sources through 100 ohm, timed by
+    `delay`."""
     vdd = _vdd()
     lines = [spice.cells(["tx_clkpath", "tx_outpath"]), "vsupply vdd 0 {vdd}",
              "vgnd vss 0 0", "vfar vfar 0 {vdd}           ; far-end supply of the channel stand-in"]
@@ -234,7 +230,7 @@ def output_stage_lines(tap_ui_bits, delay, codes, t_stop):
                       f"bdb_{tap}{k} dbsrc_{tap}{k} 0 {stimulus.source_pwl(pts_b)}",
                       f"rdb_{tap}{k} dbsrc_{tap}{k} db_{tap}{k} {DATA_R}"]
         lines.append(f"iref_{tap} vdd iref_{tap} {IREF}")
-    lines += [outpath_line(codes), f"cpad_p padp 0 {PAD_C:.4g}", f"cpad_n padn 0 {PAD_C:.4g}",
+    lines += [outpath_line(codes, term_code), f"cpad_p padp 0 {PAD_C:.4g}", f"cpad_n padn 0 {PAD_C:.4g}",
               f"rline_p padp vfar {LINE_R}", f"rline_n padn vfar {LINE_R}"]
     return lines
 
@@ -242,8 +238,9 @@ def output_stage_lines(tap_ui_bits, delay, codes, t_stop):
 PULSE_VECTORS = ["v(padp)", "v(padn)"] + [f"v(ph{k})" for k in range(SLOTS)] + [f"v(phb{k})" for k in range(SLOTS)]
 
 
-def pulse_deck(delay):
-    """The output path at PULSE_CODES, each tap's data low but for its lone one and its run of six."""
+def pulse_deck(delay, term_code):
+    """The output path at PULSE_CODES and the termination code, each tap's data low but for its lone one and its
+    run of six."""
     n_ui = pulse_run_length_ui()
     pulsed = {tap: np.zeros(n_ui, dtype=int) for tap in TAPS}
     for tap, _, u in pulse_positions():
@@ -252,8 +249,8 @@ def pulse_deck(delay):
     t_stop = window_start(n_ui, delay)
     control = (f"tran {MAX_STEP / 2:.3e} {t_stop:.4e} 0 {MAX_STEP:.3e}\n"
                + spice.wrdata_lines("pulse.txt", PULSE_VECTORS))
-    return _deck("output path: a lone one and a run of six a tap", "\n".join(output_stage_lines(pulsed, delay, PULSE_CODES, t_stop))
-                 + "\n", control)
+    lines = output_stage_lines(pulsed, delay, PULSE_CODES, t_stop, term_code)
+    return _deck("output path: a lone one and a run of six a tap", "\n".join(lines) + "\n", control)
 
 
 def ui_starts(t, waves, delay, n_ui):
@@ -302,9 +299,10 @@ COMPRESSION_STATES = (
 )
 
 
-def compression_deck():
+def compression_deck(term_code):
     """Output stage at DC, slot 0 open (ck0, ck1 high, ck2, ck3 low): each tap's data from a static level,
-    codes PULSE_CODES; every reference current scaled together 0..COMPRESSION_SCALE by a bench control source."""
+    codes PULSE_CODES, the terminations at term_code; every reference current scaled together
+    0..COMPRESSION_SCALE by a bench control source."""
     vdd = _vdd()
     lines = [spice.cells(["tx_clkpath", "tx_outpath"]), "vsupply vdd 0 {vdd}",
              "vgnd vss 0 0", "vfar vfar 0 {vdd}", "vscale scale 0 1"]
@@ -319,8 +317,8 @@ def compression_deck():
                   f"vdb_{tap} dbsrc_{tap} 0 {vdd}", f"rdb_{tap} dbsrc_{tap} db_{tap} {DATA_R}"]
         lines.append(f"bref_{tap} vdd iref_{tap} i={IREF}*v(scale)   ; bench reference, scaled with vscale")
     # every slot of a tap on its one static level
-    lines.append(outpath_line(PULSE_CODES, {f"{tap}_s{k}{b}": f"d{b}_{tap}" for tap in TAPS for k in range(SLOTS)
-                                            for b in ("", "b")}))
+    lines.append(outpath_line(PULSE_CODES, term_code, {f"{tap}_s{k}{b}": f"d{b}_{tap}" for tap in TAPS
+                                                       for k in range(SLOTS) for b in ("", "b")}))
     lines += [f"rline_p padp vfar {LINE_R}", f"rline_n padn vfar {LINE_R}"]
     # each tap's tail current: its pair's two sides, 8 x size unit devices each (outsw); ids is one unit's
     pair = {tap: [f"@n.xout.x{tap}.xsw.nsw_{side}[ids]" for side in "pn"] for tap in TAPS}
@@ -365,23 +363,24 @@ def read_compression(workdir):
 LINKS = ("short", "long_victim", "long_aggressor1", "long_aggressor2")
 
 
-def link_ac_deck(which, r_near=None):
+def link_ac_deck(which, r_near):
     """Far-end transimpedance (V per A of differential current) of one link path, by .ac.
 
-    The victim is driven by a differential current into its near end, terminated by term (50 ohm x rscale
-    per pad to ac ground, or r_near ohm); an aggressor by a differential current into 50 ohm per line (the
-    lane's Thevenin aggressor), the victim's near end then quiet on term. Far ends 50 ohm per line; pads
+    The victim is driven by a differential current into its near end, terminated by r_near ohm per pad to ac
+    ground (the corner's calibrated termination); an aggressor by a differential current into 50 ohm per line
+    (the lane's Thevenin aggressor), the victim's near end then quiet on r_near. Far ends 50 ohm per line; pads
     inside link_*."""
-    r_term = 50 * _rscale() if r_near is None else r_near
+    if not r_near > 0:
+        raise BlockError(f"near-end termination {r_near!r} ohm must be positive")
     if which == "short":
         body = [f'.include "{spice.ROOT}/channels/link_short.sp"',
                 "xlink txp txn rxp rxn link_short"]
         drive = ("txp", "txn")
-        near = [f"rtp txp 0 {r_term}", f"rtn txn 0 {r_term}"]
+        near = [f"rtp txp 0 {r_near:.6g}", f"rtn txn 0 {r_near:.6g}"]
     else:
         body = [f'.include "{spice.ROOT}/channels/link_long.sp"',
                 "xlink txp txn rxp rxn a1p a1n a2p a2n 0 link_long"]
-        near = [f"rtp txp 0 {r_term}", f"rtn txn 0 {r_term}"]
+        near = [f"rtp txp 0 {r_near:.6g}", f"rtn txn 0 {r_near:.6g}"]
         ports = {"long_victim": ("txp", "txn"), "long_aggressor1": ("a1p", "a1n"),
                  "long_aggressor2": ("a2p", "a2n")}
         drive = ports[which]
@@ -414,13 +413,13 @@ LONG_READS = (("long_victim", ("txp", "txn"), ("vr", "vi")), ("long_aggressor1",
               ("long_aggressor2", ("a2p", "a2n"), ("a2r", "a2i")))
 
 
-def link_ac_long_deck():
-    """The long link's three far-end transimpedances (link_ac_deck's long_* paths) from one .ac: the same
-    network and terminations, a differential current into the victim's far end instead, read at the victim's
-    and each aggressor's near end. R, L, C, coupled L and a lossless line are reciprocal, so each near-end
-    reading per amp is that path's far-end transimpedance (the three runs' files to every written digit at
-    slow), for one .ac in place of three."""
-    forward = link_ac_deck("long_victim").splitlines()
+def link_ac_long_deck(r_near):
+    """The long link's three far-end transimpedances (link_ac_deck's long_* paths, the victim's near end on
+    r_near ohm a pad) from one .ac: the same network and terminations, a differential current into the victim's
+    far end instead, read at the victim's and each aggressor's near end. R, L, C, coupled L and a lossless line
+    are reciprocal, so each near-end reading per amp is that path's far-end transimpedance (the three runs' files
+    to every written digit at slow), for one .ac in place of three."""
+    forward = link_ac_deck("long_victim", r_near).splitlines()
     lines = [ln for ln in forward[1:forward.index(".control")] if not ln.startswith(("iacp ", "iacn "))]
     lines += ["iacp 0 rxp dc 0 ac 0.5", "iacn rxn 0 dc 0 ac 0.5"]
     f = ac_frequencies()
@@ -441,16 +440,18 @@ def read_link_ac_long(workdir):
     return {path: cols[re_col] + 1j * cols[im_col] for path, _, (re_col, im_col) in LONG_READS}
 
 
-def link_transient_deck(edge, t_pulse, t_stop):
-    """Short link, ideal Thevenin one-UI pulse of 1 mA of differential current into term: the .ac-to-pulse
-    check's reference (a linear network: the 50 ohm stand-in here is the bench's, not the IP's)."""
-    r_term = 50 * _rscale()
+def link_transient_deck(edge, t_pulse, t_stop, r_near):
+    """Short link, ideal Thevenin one-UI pulse of 1 mA of differential current into r_near ohm a pad (the
+    calibrated termination's DC value): the .ac-to-pulse check's reference (a linear network: the stand-in here
+    is the bench's, not the IP's)."""
+    if not r_near > 0:
+        raise BlockError(f"near-end termination {r_near!r} ohm must be positive")
     points = stimulus.pwl_points(np.array([0, 1, 0, 0]), t_pulse - UI, UI, edge)
-    v_line = 0.5e-3 * r_term
+    v_line = 0.5e-3 * r_near
     src_p = stimulus.pwl([(t, v_line * v) for t, v in points])
     src_n = stimulus.pwl([(t, -v_line * v) for t, v in points])
     lines = [f'.include "{spice.ROOT}/channels/link_short.sp"', f"vsp sp 0 {src_p}", f"vsn sn 0 {src_n}",
-             f"rsp sp txp {r_term}", f"rsn sn txn {r_term}", "xlink txp txn rxp rxn link_short",
+             f"rsp sp txp {r_near:.6g}", f"rsn sn txn {r_near:.6g}", "xlink txp txn rxp rxn link_short",
              "rfp rxp 0 50", "rfn rxn 0 50"]
     # 0.25 ps steps: at 1 ps the trapezoidal rule's phase error on the 1 ns ladder alone is ~1% of the peak
     control = (f"tran 0.1p {t_stop:.4e} 0 {LINK_CHECK_STEP:.1e}\n" + spice.wrdata_lines("far.txt", ["v(rxp)-v(rxn)"]))
@@ -479,9 +480,10 @@ def tap_streams(bits):
     return out
 
 
-def check_deck(delay, t_stop):
-    """The output path (CHECK_CODES) into the short link and a 50 ohm far end instead of the stand-in."""
-    lines = output_stage_lines(tap_streams(check_bits()), delay, CHECK_CODES, t_stop)
+def check_deck(delay, t_stop, term_code):
+    """The output path (CHECK_CODES, the terminations at term_code) into the short link and a 50 ohm far end
+    instead of the stand-in."""
+    lines = output_stage_lines(tap_streams(check_bits()), delay, CHECK_CODES, t_stop, term_code)
     lines = [ln for ln in lines if not ln.startswith(("rline_", "cpad_"))]     # the link carries the pads
     lines += [f'.include "{spice.ROOT}/channels/link_short.sp"', "xlink padp padn rxp rxn link_short",
               "rfp rxp vfar 50", "rfn rxn vfar 50"]

@@ -1,9 +1,9 @@
-"""Model bench: the corner's block simulations, the link model built from them alone, the RTL's phase trim on its
-sense model (the calibration patterns' pad averages from a transistor run) and tap training (ss_lms in Icarus
-under cocotb) with the far end sampling where its tracking bang-bang CDR stands (model/cdr.py), the eyes at the
-trained taps over PRBS15, and the statistical eye at 1e-12 (model/stateye.py: 1 mV rms noise, 0.5 ps rms random
-jitter assumed) with the timing margin from it, all read at the CDR's lock at the run's end. Figures are the
-model's."""
+"""Model bench: the termination's calibration at the corner, the corner's block simulations at its code, the link
+model built from them alone, the RTL's phase trim on its sense model (the calibration patterns' pad averages from a
+transistor run) and tap training (ss_lms in Icarus under cocotb) with the far end sampling where its tracking
+bang-bang CDR stands (model/cdr.py), the eyes at the trained taps over PRBS15, and the statistical eye at 1e-12
+(model/stateye.py: 1 mV rms noise, 0.5 ps rms random jitter assumed) with the timing margin from it, all read at
+the CDR's lock at the run's end. Figures are the model's."""
 import argparse
 import json
 import os
@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import blocks, corner_run, lane as lane_bench, trim as trim_bench
+from benches import blocks, corner_run, lane as lane_bench, termcal_run, trim as trim_bench
 from ibis import ami_check
 from logicbench import runner
 from model import corner, sense, stateye
@@ -22,14 +22,15 @@ from txslice.slice import TAPS, UI
 
 
 
-def agreement(model, workdir, delay):
-    """The output path in transistors driving the real short link with CHECK_PATTERN at CHECK_CODES, against
+def agreement(model, workdir, delay, term_code):
+    """The output path in transistors (its terminations at term_code) driving the real short link with
+    CHECK_PATTERN at CHECK_CODES, against
     the model's far end for the same bits: (largest error, rms error, largest error at the equalised centre
     of each bit, the pattern's peak, the inner eye at those centres from the model and from the transistors),
     all in V."""
     n = blocks.check_bits().size
     t_stop = blocks.window_start(n, delay) + 1.5e-9
-    spice.run(blocks.check_deck(delay, t_stop), workdir, "check")
+    spice.run(blocks.check_deck(delay, t_stop, term_code), workdir, "check")
     t, cols = spice.read_wrdata(Path(workdir) / "check.txt", ["v(rxp)-v(rxn)", "v(padp)-v(padn)"])
     far = cols["v(rxp)-v(rxn)"]
     bits = blocks.check_bits()
@@ -207,11 +208,15 @@ def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build/model" / corner_name).resolve()
     start = time.monotonic()
     try:
-        result = corner_run.simulate_blocks(workdir / "blocks")
-        model = corner.build(result, spice.corner_value("rscale"))
+        # the termination's calibration at this corner (benches share no results): its code in every deck of
+        # the output path, its pad resistance the model's near end
+        term = termcal_run.calibrated(workdir / "termcal")
+        cpu_term = spice.cpu_seconds()
+        result = corner_run.simulate_blocks(workdir / "blocks", term)
+        model = corner.build(result, term["r_pad"])
         cpu_blocks = spice.cpu_seconds()
         patterns = trim_bench.nominal_patterns(corner_name, spice.corner_value("vdd"), corner_run.trim_tables(result),
-                                               workdir / "patterns")
+                                               workdir / "patterns", term["code"])
         trim_codes, trim_outcome = corner_run.train_trim(result, workdir / "trim", patterns)
         reports = corner_run.train(model, ["short", "long"], workdir / "train")
         eyes = {channel: corner.channel_eye(model, channel, reports[channel]["codes"])
@@ -224,12 +229,13 @@ def main():
         cpu_start = spice.cpu_seconds()
         ami = ami_check.bench_figures(model, reports["long"]["codes"], corner_name, workdir / "ami")
         cpu_ami = spice.cpu_seconds() - cpu_start
-        check = agreement(model, workdir / "check", result["delay"]) if args.check else None
+        check = agreement(model, workdir / "check", result["delay"], term["code"]) if args.check else None
     except (spice.SpiceError, measure.MeasureError, blocks.BlockError, corner.ModelError, runner.BenchError,
-            ami_check.CheckError, ValueError, OSError) as exc:
+            ami_check.CheckError, termcal_run.TermCalError, ValueError, OSError) as exc:
         print(f"model bench failed: {exc}", file=sys.stderr)
         return 1
-    figures = dict(result["figures"])
+    figures = dict(term["figures"])
+    figures.update(result["figures"])
     for channel, report in reports.items():
         figures[f"train_words_{channel}"] = report["words"] if report["settled"] else corner_timeout(report)
         figures[f"train_settled_{channel}"] = int(report["settled"])
@@ -296,7 +302,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"model bench: {time.monotonic() - start:.0f} s wall, {spice.cpu_seconds():.0f} CPU-s "
-          f"({cpu_blocks:.0f} to the model)", file=sys.stderr)
+          f"({cpu_blocks:.0f} to the model, {cpu_term:.0f} of them to the termination's calibration)", file=sys.stderr)
     print(f"statistical eye: {cpu_stat:.1f} CPU-s", file=sys.stderr)
     print(f"AMI step: {cpu_ami:.1f} CPU-s", file=sys.stderr)
     return 0

@@ -14,7 +14,7 @@ from logicbench.trim_runs import run_logic
 from model import cdr, corner, sense
 from model.corner import DT, FINE, N_RECORD, ModelError
 from txslice import measure, spice
-from txslice.slice import SIGN, SLOTS, TAPS, UI
+from txslice.slice import SIGN, SLOTS, TAPS, TERM_BITS, UI
 
 
 def near_end_edges(t, waves, delay, dac, offsets, dc_ohm):
@@ -71,10 +71,18 @@ def _settled(e, rel, final):
     return e * (1 - w) + final * w
 
 
-def simulate_blocks(workdir, workers=2, link_check=True):
-    """Run every block simulation of the corner in force under workdir (two ngspice at a time), then parse
-    them (parse_blocks). link_check: also the short link's transient pulse that the .ac is checked against."""
+TERM_FILE = "term.json"      # the calibration the block decks ran at, beside them
+
+
+def simulate_blocks(workdir, term, workers=2, link_check=True):
+    """Run every block simulation of the corner in force under workdir (two ngspice at a time), the output path's
+    terminations at the calibration's code and the links' near ends on its pad resistance (term: a
+    benches/termcal_run.py result), then parse them (parse_blocks). link_check: also the short link's transient
+    pulse that the .ac is checked against."""
     workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    code, r_pad = checked_term(term)
+    (workdir / TERM_FILE).write_text(json.dumps({"code": code, "r_pad": r_pad}))
 
     def run(name, deck):
         return spice.run(deck, workdir / name, name)
@@ -82,21 +90,49 @@ def simulate_blocks(workdir, workers=2, link_check=True):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         dac_job = pool.submit(run, "dac", blocks.dac_deck())
         delays, _ = blocks.parse_trim(pool.submit(run, "trim", blocks.trim_deck()).result())
-        pulse_job = pool.submit(run, "pulse", blocks.pulse_deck(delays[blocks.TRIM_CENTRE]))
-        run("ac_short", blocks.link_ac_deck("short"))
-        run("ac_long", blocks.link_ac_long_deck())
+        pulse_job = pool.submit(run, "pulse", blocks.pulse_deck(delays[blocks.TRIM_CENTRE], code))
+        run("ac_short", blocks.link_ac_deck("short", r_pad))
+        run("ac_long", blocks.link_ac_long_deck(r_pad))
         if link_check:
-            run("link_transient", blocks.link_transient_deck(corner.AGGRESSOR_EDGE, LINK_CHECK_T0, LINK_CHECK_STOP))
-        run("compression", blocks.compression_deck())
+            run("link_transient", blocks.link_transient_deck(corner.AGGRESSOR_EDGE, LINK_CHECK_T0, LINK_CHECK_STOP,
+                                                             r_pad))
+        run("compression", blocks.compression_deck(code))
         dac_job.result()
         pulse_job.result()
     return parse_blocks(workdir, link_check)
 
 
+def checked_term(term):
+    """(code, pad resistance) of a calibration result; a code outside 0..31 or a resistance that is not a
+    termination's raises ModelError."""
+    try:
+        code, r_pad = term["code"], float(term["r_pad"])
+    except (KeyError, TypeError, ValueError) as exc:
+        raise ModelError(f"not a calibration result: {term!r}") from exc
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 2 ** TERM_BITS:
+        raise ModelError(f"termination code {code!r} is not one of 0..{2 ** TERM_BITS - 1}")
+    if not 20 < r_pad < 100:
+        raise ModelError(f"pad resistance {r_pad!r} ohm is not a termination's")
+    return int(code), r_pad
+
+
+def read_term(workdir):
+    """The calibration the block runs under workdir were made at: {code, r_pad}; missing or garbled raises."""
+    path = Path(workdir) / TERM_FILE
+    try:
+        found = json.loads(path.read_text())
+    except (OSError, ValueError) as exc:
+        raise ModelError(f"no readable calibration beside the block runs: {path}: {exc}") from exc
+    code, r_pad = checked_term(found)
+    return {"code": code, "r_pad": r_pad}
+
+
 def parse_blocks(workdir, link_check=True):
     """The blocks result that build() takes, with the figures of each measurement, from the simulations
-    under workdir; a missing or garbled one raises. Without link_check, no ac_pulse_error_pct figure."""
+    under workdir; a missing or garbled one raises. Without link_check, no ac_pulse_error_pct figure. "term"
+    holds the calibration the decks ran at (code, r_pad: the model's near-end termination)."""
     workdir = Path(workdir)
+    term = read_term(workdir)
     delays, slope = blocks.parse_trim((workdir / "trim" / "trim.log").read_text())
     delay = delays[blocks.TRIM_CENTRE]
     dac = blocks.parse_dac((workdir / "dac" / "dac.log").read_text())
@@ -117,7 +153,7 @@ def parse_blocks(workdir, link_check=True):
     figures["dac_in_stage_error_pct"] = 100 * (pad_levels["dac_in_stage_ratio"] - 1)
     figures.update({f"pad_dc_mv_{name}": 1e3 * v for name, v in pad_levels.items() if name.startswith("state_")})
     return {"dac": dac, "delay": delay, "trim_delays": delays, "slot_offset": offsets, "slot_width": widths,
-            "edges": edges, "edge_rel": rel, "compression": k_c, "ac": linear, "figures": figures}
+            "edges": edges, "edge_rel": rel, "compression": k_c, "ac": linear, "figures": figures, "term": term}
 
 
 LINK_CHECK_T0 = 0.25e-9       # the .ac-to-pulse check's transient pulse starts here
@@ -168,16 +204,16 @@ def compression_fit(rows, dac):
     # v / (R x) - 1 = -k_c x^2, least squares
     k_c = float(-np.sum((v[big] / (r_dc * x[big]) - 1) * x[big] ** 2) / np.sum(x[big] ** 4))
     if not 15 < r_dc < 40:
-        raise ModelError(f"pad DC transresistance {r_dc:.2f} ohm is not that of 50 ohm x rscale || 50 ohm")
+        raise ModelError(f"pad DC transresistance {r_dc:.2f} ohm is not that of a ~50 ohm termination || 50 ohm")
     levels["full_a"] = full
     levels["dac_in_stage_ratio"] = float(np.mean(in_stage))
     return r_dc, k_c, levels
 
 
-def from_blocks(workdir, link_check=True):
-    """(CornerModel, block figures) at the corner in force."""
-    result = simulate_blocks(workdir, link_check=link_check)
-    return corner.build(result, spice.corner_value("rscale")), result["figures"]
+def from_blocks(workdir, term, link_check=True):
+    """(CornerModel, block figures) at the corner in force and the calibration term."""
+    result = simulate_blocks(workdir, term, link_check=link_check)
+    return corner.build(result, result["term"]["r_pad"]), result["figures"]
 
 
 def _train_pass(model, channels, banks, start_codes, workdir, settings):
@@ -242,13 +278,13 @@ def train(model, channels, workdir, step=None, update_words=None):
     return reports
 
 
-def long_channel_training(workdir):
-    """Block simulations at the corner in force, the model built from them, and the RTL trained on its long
-    channel with both aggressors: returns (codes, model, block results). Codes are the logic's settled codes;
-    a training that does not settle raises ModelError."""
+def long_channel_training(workdir, term):
+    """Block simulations at the corner in force and the calibration term (the caller's), the model built from
+    them, and the RTL trained on its long channel with both aggressors: returns (codes, model, block results).
+    Codes are the logic's settled codes; a training that does not settle raises ModelError."""
     # the .ac-to-transient check of the links is the model bench's figure; the lane only uses the model
-    result = simulate_blocks(Path(workdir) / "blocks", link_check=False)
-    model = corner.build(result, spice.corner_value("rscale"))
+    result = simulate_blocks(Path(workdir) / "blocks", term, link_check=False)
+    model = corner.build(result, result["term"]["r_pad"])
     report = train(model, ["long"], Path(workdir) / "train")["long"]
     if not report["settled"]:
         raise ModelError(f"the logic did not settle on the long channel in {report['words']} words")

@@ -1,6 +1,7 @@
-"""Driver bench: four clkpre, four cmlmux4, four outsw and idac, term, into 100 ohm differential with pad capacitance.
-Launch swing and de-emphasis at the pads, mux swing and edges at the outsw gates, window boundaries, power; the
-pad levels again under fixed mismatch seeds (DC, scaled onto the nominal transient)."""
+"""Driver bench: four clkpre, four cmlmux4, four outsw and idac, the pads' terminations at the code of the
+termination's calibration at the corner, into 100 ohm differential with pad capacitance. Launch swing and
+de-emphasis at the pads, mux swing and edges at the outsw gates, window boundaries, power; the pad levels again
+under fixed mismatch seeds (DC, scaled onto the nominal transient), each seed's terminations at its own code."""
 import argparse
 import os
 import sys
@@ -9,9 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import termcal_run
+from logicbench import runner
 from txslice import measure, mismatch, spice, stimulus
-from txslice.slice import (BITS_OF, FRAME, IREF, SIZE, TAPS, UI, code_cap, code_sum, outpath_seed_names,
-                           slice_code_nets, stream_pins)
+from txslice.slice import (BITS_OF, FRAME, IREF, SIZE, TAPS, UI, code_cap, code_sum, outpath_line as outpath_instance,
+                           outpath_seed_names, slice_code_nets, stream_pins)
 
 T0 = 50e-12                  # first ph0 rising 50% crossing at the bench source
 CLOCK_EDGE = 15e-12          # bench phase edges (0-100%), through 50 ohm
@@ -119,11 +122,10 @@ MUX_OUT = {tap: {s: f"v(xout.x{tap}.m{s})" for s in "pn"} for tap in TAPS}    # 
 SEED_NAMES = outpath_seed_names("xout")
 
 
-def outpath_line():
-    """The output path (tx_outpath) from the bench data nets and phases onto the pads, codes on c_<tap><b>."""
-    irefs = " ".join(f"iref_{tap}" for tap in TAPS)
-    return (f"xout {' '.join(STREAM_NETS[s] for s in stream_pins())} {PHASES} {slice_code_nets()} {irefs} "
-            "padp padn vdd vss tx_outpath")
+def outpath_line(term_code):
+    """The output path (tx_outpath) from the bench data nets and phases onto the pads, codes on c_<tap><b>, the
+    terminations at term_code."""
+    return outpath_instance([STREAM_NETS[s] for s in stream_pins()], PHASES, slice_code_nets(), term_code)
 
 
 def stream_sources(bits, vdd, delay):
@@ -146,7 +148,7 @@ def stream_sources(bits, vdd, delay):
     return lines
 
 
-def build_deck(corner, vdd, t_stop, delay, wrfile_launch, wrfile_deemph):
+def build_deck(corner, vdd, t_stop, delay, wrfile_launch, wrfile_deemph, term_code):
     bits = bits_all()
     lines = ["* driver bench", spice.header(None if os.environ.get("SIGNOFF_HEADER") else corner),
              spice.cells(["tx_clkpath", "tx_outpath"]),
@@ -155,7 +157,7 @@ def build_deck(corner, vdd, t_stop, delay, wrfile_launch, wrfile_deemph):
              "vfar vfar 0 {vdd}          ; far-end termination supply"]
     clock_sources(lines, vdd, t_stop)
     lines += stream_sources(bits, vdd, delay)
-    lines += [outpath_line(),
+    lines += [outpath_line(term_code),
               f"cpad_p padp 0 {PAD_C:.4g}",
               f"cpad_n padn 0 {PAD_C:.4g}",
               "rfar_p padp vfar 50        ; far-end receiver termination",
@@ -189,8 +191,8 @@ def dc_state_bit(state, tap):
     return 1 - v if transition and tap in ("post1", "post2") else v
 
 
-def dc_deck(corner, vdd, tag, states=None, nodeset=None, dump=None):
-    """The driver's muxes, output stage, DACs and term at DC: window 0 open, every slot of a tap at the state's bit,
+def dc_deck(corner, vdd, tag, term_code, states=None, nodeset=None, dump=None):
+    """The driver's muxes, output stage, DACs and terminations (at term_code) at DC: window 0 open, every slot of a tap at the state's bit,
     stepped over DC_STATES (or `states`) by one bench voltage (data and code levels follow it: static bench
     levels). nodeset: {node: volts} as the operating point's starting guess; dump: a file prefix, every node's
     voltage after each state's operating point into <dump><state>.txt (read_nodes)."""
@@ -216,7 +218,7 @@ def dc_deck(corner, vdd, tag, states=None, nodeset=None, dump=None):
         for b in range(BITS_OF[tap]):
             lines.append(f"bc_{tap}{b} c_{tap}{b} vss v={level([vdd * (c[tap] >> b & 1) for c, _, _ in DC_STATES])}")
             lines.append(f"bcb_{tap}{b} c_{tap}b{b} vss v={level([vdd * (1 - (c[tap] >> b & 1)) for c, _, _ in DC_STATES])}")
-    lines += [outpath_line(),
+    lines += [outpath_line(term_code),
               "rfar_p padp vfar 50", "rfar_n padn vfar 50",
               # KLU: Sparse needs gmin stepping at every state; rshunt: 1 Gohm from every node to ground gives the
               # muxes' floating off-stack nodes a DC path (the fast corner's op failed without it; pad levels
@@ -480,13 +482,19 @@ def main():
     start = time.monotonic()
     vdd = corner_vdd(args.corner)
     t_stop = T0 + (bits_all().size + 3) * UI + 2 * UI
+    os.environ["SIGNOFF_CORNER"] = args.corner      # the calibration runs at the corner in force
     try:
         check_within_cap((LAUNCH_CODES, DEEMPH_CODES), code_cap())
+        # the termination's calibration at this corner (benches share no results): nominal devices for the
+        # nominal runs, and each seed's own code from its replica for that seed's runs
+        term = termcal_run.calibrated(workdir / "termcal")
+        seed_terms = termcal_run.calibrate(workdir / "termcal", SEEDS)
+        cpu_term = spice.cpu_seconds()
         log = spice.run(delay_deck(args.corner, vdd), workdir, "delay")
         delay = spice.measures(log, ["ph0_fall"])["ph0_fall"] - (T0 + FRAME / 2)
         if not 0 < delay < FRAME / 2:
             raise measure.MeasureError(f"predriver delay {delay * 1e12:.1f} ps is outside a half period")
-        deck, vectors = build_deck(args.corner, vdd, t_stop, delay, "launch.dat", "deemph.dat")
+        deck, vectors = build_deck(args.corner, vdd, t_stop, delay, "launch.dat", "deemph.dat", term["code"])
         spice.run(deck, workdir, "driver")
         t_a, w_a = spice.read_wrdata(workdir / "launch.dat", vectors)
         t_b, w_b = spice.read_wrdata(workdir / "deemph.dat", vectors)
@@ -520,7 +528,7 @@ def main():
         # seeds: pad levels at DC per seed, on the nominal transient
         for stale in list(workdir.glob("nodes*.txt")) + list(workdir.glob("seed*_nodes*.txt")):
             stale.unlink()                            # a dump is read only from this run
-        log = spice.run(dc_deck(args.corner, vdd, "dcnominal", dump="nodes"), workdir, "dc_nominal")
+        log = spice.run(dc_deck(args.corner, vdd, "dcnominal", term["code"], dump="nodes"), workdir, "dc_nominal")
         dc_nominal = dc_figures(read_dc_levels(log, "dcnominal"))
         nominal_nodes = [spice.read_nodes(workdir / f"nodes{k}.txt") for k in range(len(DC_STATES))]
         dc_seeds = {}
@@ -530,7 +538,8 @@ def main():
             logs, solved = [], {}
             for k in range(len(DC_STATES)):
                 guess = seed_guess(k, nominal_nodes, solved)
-                deck = dc_deck(args.corner, vdd, f"dcseed{seed}", [k], guess, dump=f"seed{seed}_nodes")
+                deck = dc_deck(args.corner, vdd, f"dcseed{seed}", seed_terms[seed]["code"], [k], guess,
+                               dump=f"seed{seed}_nodes")
                 text, _ = mismatch.apply(deck, seed, seed_names=SEED_NAMES)
                 logs.append(spice.run(text, workdir, f"dc_seed{seed}_{k}"))
                 solved[k] = spice.read_nodes(workdir / f"seed{seed}_nodes{k}.txt")
@@ -538,16 +547,21 @@ def main():
         fig.update(seed_figures(fig, dc_nominal, dc_seeds))
         fig["dc_launch_swing_mvppd"] = 1e3 * dc_nominal["swing"]
         fig["dc_deemphasis_max_db"] = dc_nominal["max_db"]
-    except (spice.SpiceError, measure.MeasureError, mismatch.MismatchError) as exc:
+        fig.update(term["figures"])
+        fig.update({f"{name}_seed{seed}": value for seed, r in seed_terms.items()
+                    for name, value in r["figures"].items()})
+    except (spice.SpiceError, measure.MeasureError, mismatch.MismatchError, termcal_run.TermCalError,
+            runner.BenchError) as exc:
         print(f"driver: {exc}", file=sys.stderr)
         return 1
     print(f"# seeds {', '.join(map(str, SEEDS))}: delvtrand N(0, {1e3 * mismatch.SIGMA:g} mV) on every device of the muxes,"
-          " output stage and DACs; each seed is one DC sweep of the 8 pad states (steady and transition bits, both"
+          " output stage, DACs and terminations, the terminations at the seed's own code; each seed is one DC sweep of the 8 pad states (steady and transition bits, both"
           " polarities, launch and max de-emphasis codes, window 0 open), and its figure is the nominal transient's"
           " moved by the seed's DC change against the same DC sweep without mismatch (clkpre, timing only, not in it)")
     for name, value in fig.items():
         print(f"{name} = {value:.4g}")
-    print(f"driver bench: {time.monotonic() - start:.0f} s wall, {spice.cpu_seconds():.0f} CPU-s", file=sys.stderr)
+    print(f"driver bench: {time.monotonic() - start:.0f} s wall, {spice.cpu_seconds():.0f} CPU-s ({cpu_term:.0f} to "
+          "the termination's calibration)", file=sys.stderr)
     return 0
 
 

@@ -1,5 +1,5 @@
-"""IBIS buffer bench: the output path (tx_outpath: the four taps' muxes, pairs and DACs, term) and 150 fF pads with
-the main tap alone at a code: padp's I-V in each drive state (DC sweep of the pad), its admittance at 5 GHz
+"""IBIS buffer bench: the output path (tx_outpath: the four taps' muxes, pairs and DACs, the terminations at the
+code of the termination's calibration at the corner) and 150 fF pads with the main tap alone at a code: padp's I-V in each drive state (DC sweep of the pad), its admittance at 5 GHz
 (C_comp), and its rising and falling V-t into the IBIS fixture, 50 ohm to VDD on each pad. Window 0 held open;
 every tap's data static from bench sources, the main tap's stepping for the V-t, through the driver's data
 resistance with its CMOS edges."""
@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import driver, outstage
+from benches import driver, outstage, termcal_run
+from logicbench import runner
 from txslice import measure, spice, stimulus
 from txslice.slice import TAPS, UI
 
@@ -32,13 +33,13 @@ class BufferError(RuntimeError):
     """A buffer run whose result can't be used."""
 
 
-def stage_lines(vdd, main_code, bit_of):
-    """The output path with the main tap at main_code and the side taps at code 0, every tap's data static at
-    bit_of[tap] (0 or 1), into the pads' 150 fF."""
+def stage_lines(vdd, main_code, bit_of, term_code):
+    """The output path with the main tap at main_code and the side taps at code 0, the terminations at term_code,
+    every tap's data static at bit_of[tap] (0 or 1), into the pads' 150 fF."""
     codes = {tap: main_code if tap == "main" else 0 for tap in TAPS}
     return ([spice.cells(["tx_outpath"]), "vsup vdd 0 {vdd}", "vgnd vss 0 0",
              f"Cpad_p padp 0 {PAD_C}", f"Cpad_n padn 0 {PAD_C}"]
-            + outstage.static_outpath(vdd, codes, bit_of))
+            + outstage.static_outpath(vdd, codes, bit_of, term_code))
 
 
 def static_bits(state):
@@ -49,11 +50,11 @@ def static_bits(state):
     return {tap: 1 if state == "high" else 0 for tap in TAPS}
 
 
-def iv_deck(vdd, main_code, state):
+def iv_deck(vdd, main_code, state, term_code):
     """padp forced by a DC source swept over SWEEP; padn into its 50 ohm fixture. Writes the current into the pin,
     then the pin's admittance at C_COMP_FREQ at mid-swing."""
     lines = [f"* output buffer I-V, padp {state}", spice.header().rstrip()]
-    lines += stage_lines(vdd, main_code, static_bits(state))
+    lines += stage_lines(vdd, main_code, static_bits(state), term_code)
     lines += [f"Rfix_n padn vdd {R_FIXTURE}", "vpad padp 0 dc 0 ac 1",
               # 1 Gohm from every node to ground, as outstage's forced-pad deck: the sweep's far ends start cleanly
               ".options rshunt=1e9", ".control",
@@ -68,13 +69,13 @@ def iv_deck(vdd, main_code, state):
     return "\n".join(lines) + "\n"
 
 
-def vt_deck(vdd, main_code):
+def vt_deck(vdd, main_code, term_code):
     """The main tap's data steps through VT_BITS (every slot alike, window 0 open: the mux's data devices switch
     its output), side taps static as in the low state; padp and padn each into 50 ohm to VDD."""
     bits = np.array(VT_BITS)
     t_stop = VT_T0 + len(VT_BITS) * UI
     lines = ["* output buffer V-t into the 50 ohm fixture", spice.header().rstrip()]
-    lines += stage_lines(vdd, main_code, static_bits("low"))
+    lines += stage_lines(vdd, main_code, static_bits("low"), term_code)
     wave = {name: stimulus.source_pwl(stimulus.pwl_points(levels, VT_T0, UI, driver.DATA_EDGE))
             for name, levels in (("d", bits * vdd), ("db", (1 - bits) * vdd))}
     for k in range(4):     # the main tap's static sources give way to the stepping ones
@@ -111,24 +112,25 @@ def read_iv(path):
     return v, cols["ipin"]
 
 
-def run(vdd, main_code, workdir):
-    """Both I-V sweeps, C_comp and the V-t run at the corner in force: {iv: {state: (v_pin, i_into_pin)},
-    c_comp_f, vt: (t, rising, falling)}, arrays as lists."""
+def run(vdd, main_code, workdir, term_code):
+    """Both I-V sweeps, C_comp and the V-t run at the corner in force, the terminations at term_code (the caller's
+    calibration): {iv: {state: (v_pin, i_into_pin)}, c_comp_f, vt: (t, rising, falling), term_code}, arrays as
+    lists."""
     workdir = Path(workdir)
     out = {"iv": {}, "c_comp": {}}
     for state in STATES:
-        log = spice.run(iv_deck(vdd, main_code, state), workdir, f"iv_{state}")
+        log = spice.run(iv_deck(vdd, main_code, state, term_code), workdir, f"iv_{state}")
         v, i = read_iv(workdir / f"iv_{state}.txt")
         out["iv"][state] = (v.tolist(), i.tolist())
         out["c_comp"][state] = spice.measures(log, ["cpin"])["cpin"]
     c_comp = float(np.mean(list(out["c_comp"].values())))
     if not PAD_C < c_comp < 3 * PAD_C:
         raise BufferError(f"C_comp {1e15 * c_comp:.1f} fF is not the {1e15 * PAD_C:.0f} fF pad and a stage")
-    spice.run(vt_deck(vdd, main_code), workdir, "vt")
+    spice.run(vt_deck(vdd, main_code, term_code), workdir, "vt")
     t, cols = spice.read_wrdata(workdir / "vt.txt", ["v(padp)"])
     times, rising, falling = vt_windows(t, cols["v(padp)"])
     out.update({"c_comp_f": c_comp, "vt": (times.tolist(), rising.tolist(), falling.tolist()),
-                "vdd": vdd, "main_code": int(main_code)})
+                "vdd": vdd, "main_code": int(main_code), "term_code": int(term_code)})
     return out
 
 
@@ -154,12 +156,14 @@ def main():
     corner = spice.corner_name()
     workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build/ibis_buffer" / corner)
     try:
-        result = run(spice.corner_value("vdd"), args.main_code, workdir)
-    except (spice.SpiceError, measure.MeasureError, BufferError) as exc:
+        # the termination's calibration at this corner, nominal devices (benches share no results)
+        term = termcal_run.calibrated(workdir / "termcal")
+        result = run(spice.corner_value("vdd"), args.main_code, workdir, term["code"])
+    except (spice.SpiceError, measure.MeasureError, BufferError, termcal_run.TermCalError, runner.BenchError) as exc:
         print(f"ibis_buffer: {exc}", file=sys.stderr)
         return 1
     (workdir / "buffer.json").write_text(json.dumps(result))
-    for name, value in figures(result).items():
+    for name, value in {**figures(result), **term["figures"]}.items():
         print(f"{name} = {value:.4g}")
     print(f"ibis_buffer: {spice.cpu_seconds():.0f} CPU-s", file=sys.stderr)
     return 0

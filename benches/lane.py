@@ -1,8 +1,9 @@
 """Lane bench: the transmitter slice in transistors sends PRBS words through its pads and the long channel,
 with both crosstalk aggressors, into a 50 ohm far end (read from a second run, of the link alone, driven by the
-slice run's pad record); bits compared, eye, energy per bit. Its tap codes are
-those the RTL settles on for the long channel on this corner's model (built here from the corner's block
-simulations), and the model's eye on the same bits is compared with the transistors'."""
+slice run's pad record); bits compared, eye, energy per bit. Its termination code is the one the logic's
+calibration finds at the corner, its tap codes those the RTL settles on for the long channel on this corner's
+model (built here from the corner's block simulations at that code), and the model's eye on the same bits is
+compared with the transistors'."""
 import argparse
 import os
 import sys
@@ -11,11 +12,12 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import corner_run, trim as trim_bench
+from benches import corner_run, termcal_run, trim as trim_bench
 from model import cdr
 from model import corner as corner_model
 from txslice import aggressor, measure, spice, stimulus
-from txslice.slice import BIT_RATE, IREF, LSB, TAPS, UI, WORD, slice_code_ties, trim_ties
+from txslice.slice import (BIT_RATE, IREF, IREF_NETS, LSB, SLICE_HIGH_TIE, TAPS, UI, WORD, slice_code_ties,
+                           slice_term_pins, trim_ties)
 
 # Every bench edge (phases, words, aggressors) is 20 ps (0-100%) and centred on a multiple of 50 ps. The sources
 # are B sources with pwl(time): a V source's PWL or pulse corner is a breakpoint, which restarts the step small.
@@ -48,16 +50,19 @@ AGGRESSOR_START = START + 2 * UI   # the aggressors' bit 0 boundary at their nea
 SLICE_CELLS = ["tx_slice", "clkbuf"]
 
 
-def slice_netlist(codes, trim):
-    """The transmitter slice (circuits/tx_slice.sp) at static tap and trim codes, its sense path off as in mission
-    (sense_en, sense_az, sense_swap and cmp_clk low), and a clock buffer on clk_word for the logic's clock input."""
+def slice_netlist(codes, trim, term_code):
+    """The transmitter slice (circuits/tx_slice.sp) at static tap, trim and termination codes, its sense path off as
+    in mission (sense_en, sense_az, sense_swap and cmp_clk low), the termination's calibration off (the replica's
+    legs off, tcal_en low) with the external precision resistor on zq, and a clock buffer on clk_word for the
+    logic's clock input."""
     words = " ".join(f"w{j}" for j in range(20))
     phases = "ck0 ck1 ck2 ck3"
     codes_text = slice_code_ties(codes)       # raises for a code that does not fit
-    irefs = " ".join(f"iref_{tap}" for tap in TAPS)
     return ("* transmitter slice\n"
-            f"xslice vdd vss {words} clk_word {phases} {trim_ties(trim)} {codes_text} {irefs} padp padn "
-            "vss vss vss vss cmp_out tx_slice\n"
+            f"xslice vdd vss {words} clk_word {phases} {trim_ties(trim)} {codes_text} {IREF_NETS} padp padn "
+            f"vss vss vss vss cmp_out {slice_term_pins(term_code)} tx_slice\n"
+            f"v{SLICE_HIGH_TIE} {SLICE_HIGH_TIE} vdd 0   ; the high tie of the slice's pins past its 99th node\n"
+            f"rzq zq 0 {termcal_run.EXT_R:g}   ; the board's precision resistor on zq\n"
             "xlogic_clk clk_word clk_word_b vdd vss clkbuf nf=2   ; stands in for the logic's clock input\n")
 
 
@@ -227,12 +232,14 @@ def main():
     vdd = spice.corner_value("vdd")
     start = time.monotonic()
 
-    # the tap codes the logic settles on for the long channel, and the trim codes its trim loop settles on for
-    # the phases, on this corner's model (benches share no results): the trim's sense model from the calibration
-    # patterns' own pad averages in a transistor run of the output path
-    codes, link_model, blocks_result = corner_run.long_channel_training(workdir / "model")
+    # the termination code the logic's calibration finds at this corner, then the tap codes the logic settles on
+    # for the long channel and the trim codes its trim loop settles on for the phases, on this corner's model at
+    # that code (benches share no results): the trim's sense model from the calibration patterns' own pad averages
+    # in a transistor run of the output path
+    term = termcal_run.calibrated(workdir / "termcal")
+    codes, link_model, blocks_result = corner_run.long_channel_training(workdir / "model", term)
     patterns = trim_bench.nominal_patterns(corner, vdd, corner_run.trim_tables(blocks_result),
-                                           workdir / "model" / "patterns")
+                                           workdir / "model" / "patterns", term["code"])
     trim, trim_outcome = corner_run.train_trim(blocks_result, workdir / "model" / "trim", patterns)
     cpu_model = spice.cpu_seconds()
     t_compare = START + PIPELINE_BOUND + CHANNEL_DELAY_BOUND + ISI_SETTLE
@@ -246,8 +253,8 @@ def main():
     agg_transfer = aggressor.on_record(*aggressor.line_transfer(link_file, workdir / "aggressor"))
     cells_text = spice.cells(SLICE_CELLS) + f'.include "{link_file}"\n'
     t_slice = t_stop - LINK_DELAY_FLOOR
-    text = deck(words, agg_bits, codes, trim, t_stop, cells_text, slice_netlist(codes, trim), agg_transfer,
-                t_run=t_slice, probes=SLICE_PROBES, max_step=SLICE_MAX_STEP)
+    text = deck(words, agg_bits, codes, trim, t_stop, cells_text, slice_netlist(codes, trim, term["code"]),
+                agg_transfer, t_run=t_slice, probes=SLICE_PROBES, max_step=SLICE_MAX_STEP)
     spice.run(text, workdir, "lane", timeout=3 * 3600)
     t_pad, v = spice.read_wrdata(workdir / "lane.txt", SLICE_PROBES)
     if t_pad[-1] < t_slice * (1 - 1e-6):
@@ -286,6 +293,8 @@ def main():
     for k in range(4):
         print(f"trim_code_ph{k} = {trim[k]}")
     print(f"trim_words = {trim_outcome['words']}")
+    for name, value in term["figures"].items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     from txslice import plots
     folder = spice.ROOT / "doc/plots" if args.plot else workdir
     plots.eye(t, vdiff, t_compare, UI, res, folder / f"eye_long_{corner}.png",

@@ -14,7 +14,7 @@ from txslice import spice
 
 # (top level, case module): module by module, then the whole logic
 CASE_MODULES = [("prbs_gen", "prbs_gen_cases"), ("prbs_chk", "prbs_chk_cases"), ("trim_loop", "trim_cases"),
-                ("ss_lms", "lms_cases"), ("tx_logic", "top_cases")]
+                ("term_cal", "term_cases"), ("ss_lms", "lms_cases"), ("tx_logic", "top_cases")]
 WORKERS = 3                    # Icarus runs side by side; each is one process on one core
 RESET_REPORT = "reset_unknown_outputs.txt"   # written by top_cases' reset case
 # trim cases that are rows of the configuration (design review R1, R2): report file -> figures printed

@@ -1,7 +1,8 @@
-"""Output-stage bench: the output path (tx_outpath: the four taps' muxes, pairs and DACs, term) into 150 fF pads and a
-50 ohm far end, at 20 Gb/s from bench data through the clock path. Run A: main alone at code 60 (swing, OFF
-fraction, gate charge); run B: all taps on (energy, DAC bias power); run C: output impedance against frequency
-with every tap steered into padn (its lowest level), data static."""
+"""Output-stage bench: the output path (tx_outpath: the four taps' muxes, pairs and DACs, the terminations at the
+code of the termination's calibration at the corner) into 150 fF pads and a 50 ohm far end, at 20 Gb/s from bench
+data through the clock path. Run A: main alone at code 60 (swing, OFF fraction, gate charge); run B: all taps on
+(energy, DAC bias power); run C: output impedance against frequency with every tap steered into padn (its lowest
+level), data static, the termination's own admittance (term_leg alone at that level) taken off."""
 import argparse
 import os
 import sys
@@ -9,16 +10,16 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import driver
+from benches import driver, termcal_run
+from logicbench import runner
 from txslice import measure, spice
-from txslice.slice import BITS_OF, SIGN, SIZE, TAPS, code_cap, code_sum, slice_code_ties, stream_pins
+from txslice.slice import (BITS_OF, SIGN, SIZE, TAPS, code_cap, code_sum, outpath_line, slice_code_ties, stream_pins,
+                           term_code_ties)
 
 UI = driver.UI
 BIT_RATE = 1 / UI
 N_BITS = 40            # PRBS7 bits measured, after the driver's warm-up bits
 C_PAD = 150e-15
-TERM_R = 50.0          # term's resistance a pad, times rscale
-TERM_C = 0.15e-15      # term's wire load a pad, times cscale
 SWING_CODES = {"pre": 0, "main": 60, "post1": 0, "post2": 0}
 ENERGY_CODES = {"pre": 30, "main": 60, "post1": 30, "post2": 30}
 # output impedance: every tap at full scale into one pad (12.5 mA, the pad's lowest level), and at the driver
@@ -50,12 +51,6 @@ def corner_vdd(corner):
     return float(env) if env else float(spice.corners()[corner]["vdd"])
 
 
-def corner_scale(corner, key):
-    """rscale or cscale of the corner (signoff's value when it sets one)."""
-    env = os.environ.get("SIGNOFF_" + key.upper())
-    return float(env) if env else float(spice.corners()[corner]["params"][key])
-
-
 def bits_all():
     """The driver's warm-up bits, N_BITS of PRBS7 (the measured UIs) and the driver's tail."""
     return np.concatenate([driver.WARMUP, measure.prbs(7, N_BITS), driver.TAIL]).astype(int)
@@ -79,16 +74,17 @@ def header(corner):
     return spice.header(None if os.environ.get("SIGNOFF_HEADER") else corner)
 
 
-def build_deck(corner, vdd, bits, delay):
-    """Runs A and B: bench phases into the clock path and bench data into the output path, timed as the driver
-    bench's; the clock path returns to ground through vgnd_clk, so i(vgnd) is the output path's alone."""
+def build_deck(corner, vdd, bits, delay, term_code):
+    """Runs A and B: bench phases into the clock path and bench data into the output path (its terminations at
+    term_code), timed as the driver bench's; the clock path returns to ground through vgnd_clk, so i(vgnd) is the
+    output path's alone."""
     lines = ["* output stage at 20 Gb/s", header(corner), spice.cells(["tx_clkpath", "tx_outpath"]),
              "vsup vdd 0 {vdd}",
              "vgnd vss 0 0              ; the output path's ground return",
              "vgnd_clk vss_clk 0 0      ; the clock path's"]
     driver.clock_sources(lines, vdd, stop_time(bits), ground="vss_clk")
     lines += driver.stream_sources(bits, vdd, delay)
-    lines += [driver.outpath_line(),
+    lines += [driver.outpath_line(term_code),
               f"Cpad_p padp 0 {C_PAD}", f"Cpad_n padn 0 {C_PAD}",
               "Rfar_p padp vdd 50", "Rfar_n padn vdd 50"]   # far-end termination, a bench load: unscaled
     devices = ([PAIR["main"][s] + "[qg]" for s in "pn"]
@@ -115,10 +111,10 @@ def build_deck(corner, vdd, bits, delay):
     return "\n".join(lines) + "\n"
 
 
-def static_outpath(vdd, codes, bit_of, padp="padp", padn="padn"):
+def static_outpath(vdd, codes, bit_of, term_code, padp="padp", padn="padn"):
     """The output path held static: window 0 open (phases from bench sources through 50 ohm, as the driver's DC
     deck), every slot of a tap at bit_of[tap] from bench sources through the driver's data resistance, so that
-    each tap's mux steers fully; codes tied, 50 uA into each DAC."""
+    each tap's mux steers fully; codes and the termination code tied, 50 uA into each DAC."""
     lines = []
     for k in range(4):
         lines += [f"vph{k} phs{k} 0 {vdd if k == 0 else 0}", f"rph{k} phs{k} ph{k} 50",
@@ -127,9 +123,8 @@ def static_outpath(vdd, codes, bit_of, padp="padp", padn="padn"):
         level = vdd * bit_of[tap]
         lines += driver.tap_sources(tap, [(f"vd_{tap}{k} dsrc_{tap}{k} 0 {level:.6g}",
                                            f"vdb_{tap}{k} dbsrc_{tap}{k} 0 {vdd - level:.6g}") for k in range(4)])
-    irefs = " ".join(f"iref_{tap}" for tap in TAPS)
-    lines.append(f"xout {' '.join(driver.STREAM_NETS[s] for s in stream_pins())} {driver.PHASES} "
-                 f"{slice_code_ties(codes, high='vdd', low='vss')} {irefs} {padp} {padn} vdd vss tx_outpath")
+    lines.append(outpath_line([driver.STREAM_NETS[s] for s in stream_pins()], driver.PHASES,
+                              slice_code_ties(codes, high="vdd", low="vss"), term_code, pads=f"{padp} {padn}"))
     return lines
 
 
@@ -138,14 +133,14 @@ def static_outpath(vdd, codes, bit_of, padp="padp", padn="padn"):
 PULL_PADN = {tap: 1 if SIGN[tap] > 0 else 0 for tap in TAPS}
 
 
-def zout_deck(corner, vdd, codes):
-    """Every tap steered into padn, data static; term and far end as in the bench; the current into the output
-    path's padn pin through a 0 V ammeter (stage and term: the term's ideal 50 ohm and wire load come off it in
-    zout_stage)."""
+def zout_deck(corner, vdd, codes, term_code):
+    """Every tap steered into padn, data static; terminations (at term_code) and far end as in the bench; the
+    current into the output path's padn pin through a 0 V ammeter (stage and termination: the termination's own
+    admittance, term_deck's, comes off it in zout_stage)."""
     lines = ["* output impedance at the lowest pad level", header(corner), spice.cells(["tx_outpath"]),
              "vsup vdd 0 {vdd}", "vgnd vss 0 0", "Rfar_p padp vdd 50", "Rfar_n padn_load vdd 50",
              f"Cpad_p padp 0 {C_PAD}", "vz padn_load padn 0"]
-    lines += static_outpath(vdd, codes, PULL_PADN)
+    lines += static_outpath(vdd, codes, PULL_PADN, term_code)
     # 1 Gohm from every node to ground, as the driver's and dac benches' DC decks: with idac5 the forced-pad
     # deck's operating point at slow failed from zero without it (1 Gohm beside a |Zout| of 100-300 ohm)
     lines.append(".options rshunt=1e9")
@@ -202,15 +197,34 @@ def zout_ac_deck(op_deck, v_pad, wrfile):
 ZAC_COLUMNS = ["ire", "iim", "vre", "vim"]
 
 
-def zout_stage(freq, cols, rscale, cscale):
-    """(Re, Im) of the stage's own output impedance: the pin's admittance less term's ideal resistor to VDD
-    (an ac ground) and its wire load."""
-    freq = np.asarray(freq, float)
+def term_deck(corner, v_pad, term_code, wrfile):
+    """One pad's termination alone (term_leg at term_code) with its pad forced to v_pad, swept in ac as
+    zout_ac_deck: the current into its pad pin and the pin's voltage, real and imaginary."""
+    lines = ["* the termination's admittance at the pad's level", header(corner), spice.cells(["term_leg"]),
+             "vsup vdd 0 {vdd}", "vgnd vss 0 0", f"vpad pad 0 {v_pad:.6f} ac 1",
+             f"xterm_n pad {term_code_ties(term_code)} vdd vss term_leg", ".control", "ac dec 20 1e6 2e10",
+             # the current into the termination is the current out of the source's + node: -i(v)
+             "let ire = real(-i(vpad))", "let iim = imag(-i(vpad))", "let vre = real(v(pad))", "let vim = imag(v(pad))",
+             spice.wrdata_lines(wrfile, ZAC_COLUMNS).rstrip(), "echo DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def admittance(cols, what):
+    """Complex admittance (S) of an ac run's columns, current over voltage; a pin voltage lost raises."""
     i_pin = np.asarray(cols["ire"], float) + 1j * np.asarray(cols["iim"], float)
     v_pin = np.asarray(cols["vre"], float) + 1j * np.asarray(cols["vim"], float)
-    if np.any(np.abs(v_pin) < 0.5):
-        raise measure.MeasureError("the forced pad's ac voltage is not its 1 V source's")
-    y = i_pin / v_pin - 1 / (TERM_R * rscale) - 2j * np.pi * freq * TERM_C * cscale
+    if i_pin.shape != v_pin.shape or np.any(np.abs(v_pin) < 0.5):
+        raise measure.MeasureError(f"{what}: the forced pad's ac voltage is not its 1 V source's")
+    return i_pin / v_pin
+
+
+def zout_stage(freq, cols, term_freq, term_cols):
+    """(Re, Im) of the stage's own output impedance: the pin's admittance (zout_ac_deck) less the termination's
+    on the same grid (term_deck); grids that differ raise."""
+    freq, term_freq = np.asarray(freq, float), np.asarray(term_freq, float)
+    if freq.shape != term_freq.shape or not np.allclose(freq, term_freq, rtol=1e-9):
+        raise measure.MeasureError("the stage's and the termination's ac sweeps are not on one grid")
+    y = admittance(cols, "stage") - admittance(term_cols, "termination")
     z = 1 / y
     return z.real, z.imag
 
@@ -297,7 +311,7 @@ def energy_figures(t, d, start, measured, vdd):
     return {"energy_pj_per_bit": measure.energy_pj_per_bit(t, tails, vdd, BIT_RATE, t_start, t_stop)}
 
 
-def bias_deck(corner, vdd, codes):
+def bias_deck(corner, vdd, codes, term_code):
     """The DACs' own reference and bias current at the run-B codes, data static (every tap at 1): the output
     path's ground current less the pairs' and the muxes' (their data devices') channel currents. At DC each
     is its devices' conduction; in the clocked run the muxes' terminals carry ~0.1 mA their channels do not
@@ -307,7 +321,7 @@ def bias_deck(corner, vdd, codes):
     lines = ["* the DACs' bias current", header(corner), spice.cells(["tx_outpath"]), "vsup vdd 0 {vdd}",
              "vgnd vss 0 0", f"Cpad_p padp 0 {C_PAD}", f"Cpad_n padn 0 {C_PAD}",
              "Rfar_p padp vdd 50", "Rfar_n padn vdd 50"]
-    lines += static_outpath(vdd, codes, {tap: 1 for tap in TAPS})
+    lines += static_outpath(vdd, codes, {tap: 1 for tap in TAPS}, term_code)
     lines += [".options rshunt=1e9", ".control", "op", f"let bias = i(vgnd) - ({tails}) - ({muxes})",
               "echo dacbias = $&bias", "echo DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -328,24 +342,28 @@ def main():
                    Path(__file__).resolve().parent.parent / "build/outstage" / args.corner)
     vdd = corner_vdd(args.corner)
     bits, measured = bits_all(), measured_uis()
+    os.environ["SIGNOFF_CORNER"] = args.corner      # the calibration runs at the corner in force
     try:
         check_cap_settings()
+        # the termination's calibration at this corner, nominal devices (benches share no results)
+        term = termcal_run.calibrated(workdir / "termcal")
+        code = term["code"]
         log = spice.run(driver.delay_deck(args.corner, vdd), workdir, "delay")
         delay = spice.measures(log, ["ph0_fall"])["ph0_fall"] - (driver.T0 + driver.FRAME / 2)
         if not 0 < delay < driver.FRAME / 2:
             raise measure.MeasureError(f"predriver delay {delay * 1e12:.1f} ps is outside a half period")
         start = ui_starts(bits, delay)
-        spice.run(build_deck(args.corner, vdd, bits, delay), workdir, "outstage")
+        spice.run(build_deck(args.corner, vdd, bits, delay, code), workdir, "outstage")
         figures = {}
         t, d = spice.read_wrdata(workdir / "swing.txt", COLUMNS)
         figures.update(swing_figures(t, d, bits, start, measured))
         t, d = spice.read_wrdata(workdir / "energy.txt", COLUMNS)
         figures.update(energy_figures(t, d, start, measured, vdd))
-        log = spice.run(bias_deck(args.corner, vdd, ENERGY_CODES), workdir, "bias")
+        log = spice.run(bias_deck(args.corner, vdd, ENERGY_CODES, code), workdir, "bias")
         figures.update(dac_bias_figure(spice.measures(log, ["dacbias"])["dacbias"], vdd))
         tables = {}
         for setting, codes in ZOUT_CODES.items():
-            op_deck = zout_deck(args.corner, vdd, codes)
+            op_deck = zout_deck(args.corner, vdd, codes, code)
             log = spice.run(op_deck, workdir, f"zout_op_{setting}")
             v_low = spice.measures(log, ["padlow"])["padlow"]
             room = spice.measures(log, HEADROOM)
@@ -355,13 +373,16 @@ def main():
                 figures[f"headroom_{setting}_{what}_worst_v"] = headroom_worst(room, codes, kind)
             log = spice.run(zout_ac_deck(op_deck, v_low, f"zout_{setting}.txt"), workdir, f"zout_{setting}")
             f, cols = spice.read_wrdata(workdir / f"zout_{setting}.txt", ZAC_COLUMNS)
-            zre, zim = zout_stage(f, cols, corner_scale(args.corner, "rscale"), corner_scale(args.corner, "cscale"))
+            spice.run(term_deck(args.corner, v_low, code, f"term_{setting}.txt"), workdir, f"term_{setting}")
+            f_term, term_cols = spice.read_wrdata(workdir / f"term_{setting}.txt", ZAC_COLUMNS)
+            zre, zim = zout_stage(f, cols, f_term, term_cols)
             points, zfig = zout_figures(f, zre, zim)
             tables[setting] = points
             figures[f"pad_low_{setting}_v"] = v_low
             figures[f"tail_main_{setting}_v"] = spice.measures(log, ["tail_main"])["tail_main"]
             figures.update({f"{k.replace('zout_', f'zout_{setting}_')}": v for k, v in zfig.items()})
-    except (spice.SpiceError, measure.MeasureError) as exc:
+        figures.update(term["figures"])
+    except (spice.SpiceError, measure.MeasureError, termcal_run.TermCalError, runner.BenchError) as exc:
         print(f"outstage: {exc}", file=sys.stderr)
         return 1
     for setting, points in tables.items():

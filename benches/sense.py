@@ -1,7 +1,8 @@
 """Sense bench: the phase-trim sense path (rcavg, azpre, strongarm) at the pads. Pad-referred offset after
 auto-zero over fixed mismatch seeds, found by a slow up and down ramp of the pad differential; its drift over
 the longest trim; the averaged pad difference per ps of interval difference, with the calibration pattern sent
-by the clock predrivers, main-tap mux and output stage into the pads and the averager (transistors)."""
+by the clock predrivers, main-tap mux and output stage into the pads (their terminations at the code of the
+termination's calibration at the corner) and the averager (transistors)."""
 import argparse
 import os
 import sys
@@ -11,9 +12,10 @@ from pathlib import Path
 
 import numpy as np
 
+from logicbench import runner
 from txslice import measure, mismatch, spice, stimulus
 from txslice.slice import FRAME, TRIM_CENTRE, UI
-from benches import trim
+from benches import termcal_run, trim
 
 SEEDS = (1, 2, 3, 4, 5)       # delvtrand per device instance, mismatch.SIGMA
 PAD_R = 25                    # each pad: 50 ohm termination beside the line's 50 ohm
@@ -46,7 +48,7 @@ SENS_STEP = 3e-12             # fast: 0.6828 mV/ps against 0.6814 at 2 ps; at 4 
 IDEAL_SLOPE = V_PPD / (2 * FRAME)   # V per s of D: 0.75 mV/ps at 300 mVppd
 STEP_V = 0.01                 # the averager's step response, rcavg alone from an ideal source
 STEP_STOP = 30e-9
-OUTPUT_CELLS = ["tx_clkpath", "cmlmux4", "tx_tap", "term"]   # trim.bench_lines' cells with data
+OUTPUT_CELLS = ["tx_clkpath", "cmlmux4", "tx_tap", "term_leg"]   # trim.bench_lines' cells with data
 # trim-like offset run (--trim-seeds): the logic's reset values (rtl/tx_regs.sv az_words, settle_words) and its
 # comparator clock (rtl/trim_loop.sv: cmp_clk high 2 words of a 6-word decision, the answer read 4 words after
 # it falls); the pads carry pattern 0110 with 15 ps edges throughout, the ramp rides on it
@@ -247,14 +249,14 @@ def clock_lines(lines, vdd, offsets, t_stop):
 SENS_VECTORS = ["v(padp)-v(padn)", "v(avgp)-v(avgn)"]
 
 
-def sensitivity_deck(corner, vdd, shift, data_file):
-    """The pattern through the four clkpre (code 64), the main-tap mux, outsw, idac, term and the pads (trim.py's
-    deck, nominal devices) into rcavg; ph2's bench clock `shift` late. The averager's caps start at the ideal
-    answer for the bench's D by .ic; returns (deck, that start difference)."""
+def sensitivity_deck(corner, vdd, shift, data_file, term_code):
+    """The pattern through the four clkpre (code 64), the main-tap mux, outsw, idac, the terminations at term_code
+    and the pads (trim.py's deck, nominal devices) into rcavg; ph2's bench clock `shift` late. The averager's caps
+    start at the ideal answer for the bench's D by .ic; returns (deck, that start difference)."""
     offsets = (0.0, 0.0, shift, 0.0)
     trims = trim.code_sources([[TRIM_CENTRE] * 4], offsets, vdd)
     data = [(stimulus.source_pwl([(0.0, vdd * b)]), stimulus.source_pwl([(0.0, vdd * (1 - b))])) for b in PATTERN]
-    lines = trim.bench_lines(corner, vdd, offsets, SENS_STOP, trims, data)
+    lines = trim.bench_lines(corner, vdd, offsets, SENS_STOP, trims, data, term_code)
     if lines[2] != spice.cells(OUTPUT_CELLS):
         raise SenseBenchError("trim.bench_lines no longer has its cell netlist third")
     lines[2] = spice.cells(OUTPUT_CELLS + ["rcavg"])
@@ -282,8 +284,9 @@ def step_deck(corner, vdd):
     return "\n".join(lines) + "\n"
 
 
-def sensitivity(corner, vdd, workdir):
-    """Averaged pad difference per s of D through the transistor path: rcavg's settled gain (its step run) times
+def sensitivity(corner, vdd, workdir, term_code):
+    """Averaged pad difference per s of D through the transistor path (the pads' terminations at term_code):
+    rcavg's settled gain (its step run) times
     the change of the pads' mean difference over the change of D, both read at the pads over the runs' last
     frames. Also returns the two runs' (D, pad mean, pad mean a window earlier, averaged output, start
     difference), the step fraction over the window, the settled gain and the averager's own start-corrected
@@ -295,7 +298,8 @@ def sensitivity(corner, vdd, workdir):
     dc_gain = float(np.interp(STEP_STOP * 0.999, ts, step))
     if not 0.99 < dc_gain < 1.01:
         raise SenseBenchError(f"rcavg's settled gain {dc_gain:.4f} is not 1")
-    decks = {sign: sensitivity_deck(corner, vdd, sign * PH2_SHIFT, f"sens{sign:+d}.dat") for sign in (1, -1)}
+    decks = {sign: sensitivity_deck(corner, vdd, sign * PH2_SHIFT, f"sens{sign:+d}.dat", term_code)
+             for sign in (1, -1)}
     with ThreadPoolExecutor(max_workers=2) as pool:
         # each run in its own folder: spice.run rewrites the folder's .spiceinit, which the other run may be reading
         jobs = {sign: pool.submit(spice.run, deck, workdir / f"sens{sign:+d}", "sens") for sign, (deck, _) in decks.items()}
@@ -477,13 +481,19 @@ def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR") or Path(__file__).resolve().parent.parent / "build/sense" / args.corner)
     vdd = corner_vdd(args.corner)
     start = time.monotonic()
+    os.environ["SIGNOFF_CORNER"] = args.corner      # the calibration runs at the corner in force
     try:
-        slope, runs, fraction, dc_gain, averaged = sensitivity(args.corner, vdd, workdir)
+        # the termination's calibration at this corner, nominal devices as the sensitivity runs (benches share no
+        # results); the offset runs' pads come from bench sources and take no code
+        term = termcal_run.calibrated(workdir / "termcal")
+        cpu_term = spice.cpu_seconds()
+        slope, runs, fraction, dc_gain, averaged = sensitivity(args.corner, vdd, workdir, term["code"])
         cpu_sensitivity = spice.cpu_seconds()
         results = {s: seed_offset(args.corner, vdd, s, workdir) for s in SEEDS}
         cpu_fast = spice.cpu_seconds()
         trim_like = {s: trim_offset(args.corner, vdd, s, workdir) for s in args.trim_seeds}
-    except (spice.SpiceError, SenseBenchError, mismatch.MismatchError, measure.MeasureError, ValueError) as exc:
+    except (spice.SpiceError, SenseBenchError, mismatch.MismatchError, measure.MeasureError, ValueError,
+            termcal_run.TermCalError, runner.BenchError) as exc:
         print(f"sense: {exc}", file=sys.stderr)
         return 1
     worst_early, worst_late = worst_offsets(results)
@@ -495,7 +505,8 @@ def main():
               f"{1e3 * balanced:.4f} mV from the flip, {1e3 * off_balance:.4f} mV from the ramp's foot (-3 mV, stages "
               f"3-4 off balance), the worse in offset_mv; time step {step * 1e12:g} ps")
     (d_a, pad_a, before_a, avg_a, start_a), (d_b, pad_b, before_b, avg_b, start_b) = runs[1], runs[-1]
-    print(f"# sensitivity: pattern {''.join(map(str, PATTERN))} through clkpre, cmlmux4, outsw, idac, term, pads and rcavg "
+    print(f"# sensitivity: pattern {''.join(map(str, PATTERN))} through clkpre, cmlmux4, outsw, idac, the terminations "
+          f"at code {term['code']} ({term['r_pad']:.2f} ohm), pads and rcavg "
           f"(nominal devices, {SENS_STEP * 1e12:g} ps step, {SENS_STOP * 1e9:g} ns), ph2's bench clock "
           f"+-{PH2_SHIFT * 1e12:g} ps: D at the pads {d_a * 1e12:+.3f} / {d_b * 1e12:+.3f} ps, pad mean difference "
           f"{pad_a * 1e3:+.4f} / {pad_b * 1e3:+.4f} mV over the last {SENS_WINDOW * 1e9:g} ns "
@@ -514,11 +525,13 @@ def main():
                "offset_after_az_mv": 1e3 * worst_early,
                "seeds": len(results),
                "sensitivity_mv_per_ps": slope * 1e3 * 1e-12}
+    figures.update(term["figures"])
     for name, value in figures.items():
         print(f"{name} = {round(value, 9):.4g}")
     used = spice.cpu_seconds()
-    print(f"sense bench: {time.monotonic() - start:.0f} s wall, {used:.0f} CPU-s ({cpu_sensitivity:.0f} to the "
-          f"sensitivity, {used - cpu_fast:.0f} to the trim-like runs)", file=sys.stderr)
+    print(f"sense bench: {time.monotonic() - start:.0f} s wall, {used:.0f} CPU-s ({cpu_term:.0f} to the "
+          f"termination's calibration, {cpu_sensitivity - cpu_term:.0f} to the sensitivity, {used - cpu_fast:.0f} to "
+          "the trim-like runs)", file=sys.stderr)
     return 0
 
 

@@ -1,6 +1,7 @@
-"""Phase-trim bench: the four clkpre and the main-tap cmlmux4 into outsw, idac, term and the pads, 5 ps spacing
-errors on the bench clocks, mismatch seeds 1-5. Per seed: each phase's delay-versus-code table on transistors, the
-RTL trim loop on the sense model built from it, then the UIs at the pad before and after trim on transistors."""
+"""Phase-trim bench: the four clkpre and the main-tap cmlmux4 into outsw, idac, the pads' terminations and the
+pads, 5 ps spacing errors on the bench clocks, mismatch seeds 1-5. Per seed: the termination's calibration (its
+code on the pads), each phase's delay-versus-code table on transistors, the RTL trim loop on the sense model built
+from it, then the UIs at the pad before and after trim on transistors."""
 import argparse
 import json
 import os
@@ -11,21 +12,21 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import corner_run
+from benches import corner_run, termcal_run
 from benches.clkpre import trim_figures
 from logicbench import runner
 from logicbench.trim_runs import read_outcomes, run_logic  # noqa: F401
 from model import sense
 from txslice import measure, mismatch, spice, stimulus
 from txslice.slice import (FRAME, IREF, SIZE, TRIM_BITS, TRIM_CENTRE, UI, clkpath_seed_names, dac_code_ties,
-                           dac_unit, tap_seed_names)
+                           dac_unit, tap_seed_names, term_code_ties, trim_main_code)
 
 T0 = 60e-12                  # ph0's first rising 50% point at its bench source
 CLOCK_EDGE = 15e-12          # bench phase edges (0-100%), through 50 ohm
 BENCH_EDGE = 15e-12          # data and trim-code bench drivers: CMOS edges through BENCH_R
 BENCH_R = 100
 PAD_C = 150e-15              # pad + ESD, each pad (bench load, unscaled)
-MAIN_CODE = 60               # main DAC at its launch code (6 mA); the side taps' output pairs and DACs are off, left out
+MAIN_CODE = trim_main_code()  # the logic's main code through TRIM (63: full scale); side taps' pairs and DACs off, left out
 CODES = 2 ** TRIM_BITS
 SEEDS = (1, 2, 3, 4, 5)
 # phase offsets of the bench sources (ph0 the reference): spacings ph0-ph1, ph1-ph2, ph2-ph3, ph3-ph0
@@ -51,9 +52,10 @@ CHECK_NOMINAL = ("idac",)
 # mismatch), and their 4 x size unit devices a side were 64 of the sweep deck's 204 instances (92 against 128
 # CPU-s); the load's stack devices, whose gates load ph and phb, keep their offsets
 LOAD_NOMINAL = ("xload.nlim_p", "xload.nlim_n")
-# each device draws its mismatch offset by its name in the flat decks (xclk0, and the main tap's xmux, xsw, xdac)
+# each device draws its mismatch offset by its name in the flat decks (xclk0, and the main tap's xmux, xsw, xdac);
+# the terminations by their names in the output path, as the calibration draws them (termcal_run.SEED_NAMES)
 SWEEP_SEED_NAMES = clkpath_seed_names("xclkpath")
-PAD_SEED_NAMES = {**SWEEP_SEED_NAMES, **tap_seed_names("xmain")}
+PAD_SEED_NAMES = {**SWEEP_SEED_NAMES, **tap_seed_names("xmain"), "xterm_p": "xout.xterm_p", "xterm_n": "xout.xterm_n"}
 
 
 def corner_vdd(corner):
@@ -86,15 +88,18 @@ def code_sources(frame_codes, offsets, vdd):
     return sources
 
 
-def bench_lines(corner, vdd, offsets, t_stop, trim_sources, data_sources=None):
+def bench_lines(corner, vdd, offsets, t_stop, trim_sources, data_sources=None, term_code=None):
     """The bench clocks through 50 ohm, the trim-code drivers, the four clkpre and their loads.
 
     trim_sources[k][b] and data_sources[k] (true, complement) are B-source texts, each behind BENCH_R. With
-    data_sources the main-tap mux carries that data into outsw, its idac, term and the pads, and a size-4 mux
-    with static data is the side taps' gate load; without, one size-8 mux with static data is the lane's whole
-    load, as the clkpre bench has it (the characterisation run). The clock path is tx_clkpath, the main tap
-    tx_tap; the load muxes stand for the gates of the taps the bench leaves out."""
-    cells = ["tx_clkpath", "cmlmux4"] + (["tx_tap", "term"] if data_sources else [])
+    data_sources the main-tap mux carries that data into outsw, its idac, the pads' terminations (term_leg at
+    term_code, which data_sources needs) and the pads, and a size-4 mux with static data is the side taps' gate
+    load; without, one size-8 mux with static data is the lane's whole load, as the clkpre bench has it (the
+    characterisation run). The clock path is tx_clkpath, the main tap tx_tap; the load muxes stand for the gates
+    of the taps the bench leaves out."""
+    if data_sources and term_code is None:
+        raise ValueError("the pads' terminations need a termination code")
+    cells = ["tx_clkpath", "cmlmux4"] + (["tx_tap", "term_leg"] if data_sources else [])
     lines = ["* phase-trim bench", spice.header(None if os.environ.get("SIGNOFF_HEADER") else corner),
              spice.cells(cells), "vsupply vdd 0 {vdd}", "vgnd vss 0 0"]
     for k in range(4):
@@ -121,7 +126,8 @@ def bench_lines(corner, vdd, offsets, t_stop, trim_sources, data_sources=None):
         f"vdd vss tx_tap size={SIZE['main']} unit={dac_unit('main')}",
         f"xload dhi vss dhi vss vss dhi vss dhi {phases} lp ln vdd vss cmlmux4 size={LOAD_SIZE}",
         f"iref vdd iref {IREF}",
-        "xterm padp padn vdd vss term",
+        f"xterm_p padp {term_code_ties(term_code)} vdd vss term_leg",
+        f"xterm_n padn {term_code_ties(term_code)} vdd vss term_leg",
         f"cpad_p padp 0 {PAD_C:.4g}", f"cpad_n padn 0 {PAD_C:.4g}",
         "vfar vfar 0 {vdd}          ; far-end receiver termination", "rfar_p padp vfar 50", "rfar_n padn vfar 50"]
 
@@ -258,7 +264,7 @@ def data_sources(frame_slots, offsets, centre_delays, vdd):
     return out
 
 
-def pattern_deck(corner, vdd, centre_delays, wrfile):
+def pattern_deck(corner, vdd, centre_delays, wrfile, term_code):
     offsets = (0.0,) * 4
     plan = pattern_plan()
     settings = pattern_settings()
@@ -266,7 +272,7 @@ def pattern_deck(corner, vdd, centre_delays, wrfile):
     t_stop = rise_time(3, offsets) + (len(plan) + 1) * FRAME
     trims = code_sources([[CODES - 1] * 4 if s is None else settings[s] for s, _, _ in plan], offsets, vdd)
     data = data_sources([slots for _, slots, _ in plan], offsets, centre_delays, vdd)
-    lines = bench_lines(corner, vdd, offsets, t_stop, trims, data)
+    lines = bench_lines(corner, vdd, offsets, t_stop, trims, data, term_code)
     return "\n".join(lines + control_lines(t_stop, wrfile, WAVES_CHECK, PATTERN_STEP)) + "\n"
 
 
@@ -329,15 +335,15 @@ def slot_level(polarity, k):
     return int((k % 2 == 0) != bool(polarity))
 
 
-def check_deck(corner, vdd, offsets, untrimmed, trimmed, centre_delays, wrfile):
+def check_deck(corner, vdd, offsets, untrimmed, trimmed, centre_delays, wrfile, term_code):
     """The check run: untrimmed and trimmed are the codes of ph0..ph3; centre_delays the characterised trimmed-
-    edge delays at code 64, which time the data edges."""
+    edge delays at code 64, which time the data edges; term_code the pads' termination code."""
     settings = {"warm": [CODES - 1] * 4, "untrimmed": list(untrimmed), "trimmed": list(trimmed)}
     frame_codes = [settings[name] for name, _, _ in CHECK_PLAN]
     t_stop = rise_time(3, offsets) + len(CHECK_PLAN) * FRAME
     trims = code_sources(frame_codes, offsets, vdd)
     data = data_sources([[slot_level(p, k) for k in range(4)] for _, p, _ in CHECK_PLAN], offsets, centre_delays, vdd)
-    lines = bench_lines(corner, vdd, offsets, t_stop, trims, data)
+    lines = bench_lines(corner, vdd, offsets, t_stop, trims, data, term_code)
     return "\n".join(lines + control_lines(t_stop, wrfile, WAVES_CHECK)) + "\n"
 
 
@@ -469,33 +475,40 @@ def simulate(deck, seed, workdir, name, waves, nominal=(), seed_names=PAD_SEED_N
     return t, w
 
 
-def characterise(corner, vdd, seed, workdir):
+def characterise(corner, vdd, seed, workdir, term_code):
     """One seed's delay tables (the sweep run), then its calibration patterns' pad averages at those delays
-    (the pattern run): (tables, averages)."""
+    (the pattern run, the pads at the seed's termination code): (tables, averages)."""
     tables = sweep_tables(*simulate(sweep_deck(corner, vdd, "sweep.dat"), seed, workdir, "sweep", WAVES_SWEEP,
                                     seed_names=SWEEP_SEED_NAMES), vdd)
     centre = tables[:, TRIM_CENTRE]
-    t, w = simulate(pattern_deck(corner, vdd, centre, "pattern.dat"), seed, workdir, "pattern", WAVES_CHECK,
-                    CHECK_NOMINAL)
+    t, w = simulate(pattern_deck(corner, vdd, centre, "pattern.dat", term_code), seed, workdir, "pattern",
+                    WAVES_CHECK, CHECK_NOMINAL)
     return tables, pattern_averages(t, w, vdd, centre)
 
 
-def nominal_patterns(corner, vdd, tables, workdir):
+def nominal_patterns(corner, vdd, tables, workdir, term_code):
     """The calibration patterns' readings (pattern_readings) from one pattern run with nominal devices, the
-    delay tables given (4 x 128, s): the sense model of a bench that trims the nominal slice."""
+    delay tables given (4 x 128, s), the pads at the caller's termination code: the sense model of a bench that
+    trims the nominal slice."""
     tables = np.asarray(tables, dtype=float)
     centre = tables[:, TRIM_CENTRE]
-    spice.run(pattern_deck(corner, vdd, centre, "pattern.dat"), workdir, "pattern")
+    spice.run(pattern_deck(corner, vdd, centre, "pattern.dat", term_code), workdir, "pattern")
     t, w = spice.read_wrdata(Path(workdir) / "pattern.dat", WAVES_CHECK)
     (Path(workdir) / "pattern.dat").unlink()
     return pattern_readings(pattern_averages(t, w, vdd, centre), tables)
 
 
-def run_corner(corner, vdd, workdir, seeds=SEEDS):
-    """Characterisation, the logic's trim and the checks for each seed; returns (figures, checks, outcomes,
-    readings, cpu_sweep, cpu_logic). Every simulation or logic failure raises."""
+def run_corner(corner, vdd, workdir, terms, seeds=SEEDS):
+    """Characterisation, the logic's trim and the checks for each seed, the pads at the seed's own termination
+    code (terms: {seed: its calibration, termcal_run.calibrate}); returns (figures, checks, outcomes, readings,
+    cpu_sweep, cpu_logic). A seed without its calibration, and every simulation or logic failure, raises."""
+    missing = [seed for seed in seeds if seed not in terms]
+    if missing:
+        raise ValueError(f"seeds {missing} have no termination calibration")
+    codes = {seed: terms[seed]["code"] for seed in seeds}
     with ThreadPoolExecutor(max_workers=SIMULATIONS_AT_ONCE) as pool:
-        jobs = {seed: pool.submit(characterise, corner, vdd, seed, workdir / f"seed{seed}") for seed in seeds}
+        jobs = {seed: pool.submit(characterise, corner, vdd, seed, workdir / f"seed{seed}", codes[seed])
+                for seed in seeds}
         results = {seed: job.result() for seed, job in jobs.items()}
     tables = {seed: r[0] for seed, r in results.items()}
     readings = {seed: pattern_readings(r[1], r[0]) for seed, r in results.items()}
@@ -519,7 +532,7 @@ def run_corner(corner, vdd, workdir, seeds=SEEDS):
             for i, (set_name, offsets) in enumerate(ERROR_SETS.items()):
                 trimmed = list(outcomes[f"seed {seed} {set_name}"]["codes"])   # ph0..ph3
                 deck = check_deck(corner, vdd, offsets, [TRIM_CENTRE] * 4, trimmed,
-                                  tables[seed][:, TRIM_CENTRE], "check.dat")
+                                  tables[seed][:, TRIM_CENTRE], "check.dat", codes[seed])
                 jobs[(seed, set_name)] = (pool.submit(simulate, deck, seed, workdir / f"seed{seed}_set{i}",
                                                       "check", WAVES_CHECK, CHECK_NOMINAL), trimmed)
         for (seed, set_name), (job, trimmed) in jobs.items():
@@ -556,6 +569,11 @@ def run_corner(corner, vdd, workdir, seeds=SEEDS):
 UI_READINGS = ("ui_1010", "ui_0101", "ui_rise", "ui_fall")
 
 
+def seed_term_figures(terms):
+    """Each seed's calibration figures (term_code, term_r_pad_ohm, ...) named with its seed: term_code_seed1."""
+    return {f"{name}_seed{seed}": value for seed, r in terms.items() for name, value in r["figures"].items()}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spice.corner_name())
@@ -563,15 +581,21 @@ def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build/trim" / args.corner).resolve()
     vdd = corner_vdd(args.corner)
     start = time.monotonic()
+    os.environ["SIGNOFF_CORNER"] = args.corner      # the calibration runs at the corner in force
     try:
-        figures, checks, outcomes, readings, cpu_sweep, cpu_logic = run_corner(args.corner, vdd, workdir)
+        # each seed's own termination code, from the logic's calibration on that seed's replica (benches share no
+        # results)
+        terms = termcal_run.calibrate(workdir / "termcal", SEEDS)
+        cpu_term = spice.cpu_seconds()
+        figures, checks, outcomes, readings, cpu_sweep, cpu_logic = run_corner(args.corner, vdd, workdir, terms)
     except (spice.SpiceError, measure.MeasureError, mismatch.MismatchError, runner.BenchError, sense.SenseError,
-            ValueError, OSError) as exc:
+            termcal_run.TermCalError, ValueError, OSError) as exc:
         print(f"trim: {exc}", file=sys.stderr)
         return 1
     print(f"# seeds {', '.join(map(str, SEEDS))}: delvtrand N(0, {1e3 * mismatch.SIGMA:g} mV) on every device of "
-          "the clkpre, muxes and outsw (the idac and the load mux's clamps nominal); per seed one characterisation run (every "
-          "phase's code stepped a frame) and one run of the six calibration patterns at the pads at two code "
+          "the clkpre, muxes, outsw and terminations (the idac and the load mux's clamps nominal); per seed the "
+          "termination's calibration by the logic on the seed's replica, its code on the pads, one characterisation "
+          "run (every phase's code stepped a frame) and one run of the six calibration patterns at the pads at two code "
           "settings (the sense model's bias and slope of each), the RTL trim loop in Icarus on that sense model, and "
           "per error set one check run at the pad (codes 64, then the logic's codes; data 1010 and 0101; the UI "
           "error is the worst of each bit width, rise to rise and fall to fall). Schematic.")
@@ -586,10 +610,12 @@ def main():
               f"untrimmed {' '.join(f'{1e12 * u:.2f}' for u in c['untrimmed']['ui'])}, trimmed "
               + "; ".join(f"{key[3:]} {' '.join(f'{1e12 * u:.2f}' for u in tr[key])}" for key in UI_READINGS)
               + " ps")
+    figures.update(seed_term_figures(terms))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"trim bench: {time.monotonic() - start:.0f} s wall, {spice.cpu_seconds():.0f} CPU-s ({cpu_sweep:.0f} to "
-          f"the characterisation, {cpu_logic - cpu_sweep:.0f} to the logic)", file=sys.stderr)
+    print(f"trim bench: {time.monotonic() - start:.0f} s wall, {spice.cpu_seconds():.0f} CPU-s ({cpu_term:.0f} to "
+          f"the termination's calibration, {cpu_sweep - cpu_term:.0f} to the characterisation, "
+          f"{cpu_logic - cpu_sweep:.0f} to the logic)", file=sys.stderr)
     return 0
 
 

@@ -1,14 +1,15 @@
-"""Wire-load bench: every wire load of the clock predrivers (clkpre) and muxes (cmlmux4) doubled. The corner's
-model rebuilt from block simulations, the RTL trained on its long channel with both aggressors, the eye at the
-trained taps (slow, slow_lowr); and at slow the phase-trim bench's run for two of its seeds. At other corners it
-runs nothing."""
+"""Wire-load bench: every wire load of the clock predrivers (clkpre) and muxes (cmlmux4) doubled. The
+termination's calibration at the corner, the corner's model rebuilt from block simulations at its code, the RTL
+trained on its long channel with both aggressors, the eye at the trained taps (slow, slow_lowr); and at slow the
+phase-trim bench's run for two of its seeds, each at its own termination code. At other corners it runs
+nothing."""
 import argparse
 import os
 import sys
 import time
 from pathlib import Path
 
-from benches import blocks, corner_run, trim
+from benches import blocks, corner_run, termcal_run, trim
 from logicbench import runner
 from model import corner
 from txslice import measure, spice
@@ -35,13 +36,19 @@ def main():
     start = time.monotonic()
     spice.WIRE_LOAD_SCALE = dict(DOUBLED)
     try:
-        codes, model, _ = corner_run.long_channel_training(workdir)
+        # the termination's calibration at this corner (benches share no results; its decks hold no clkpre or
+        # cmlmux4, so the doubled loads leave it alone): nominal devices for the model, each trim seed's own
+        term = termcal_run.calibrated(workdir / "termcal")
+        codes, model, _ = corner_run.long_channel_training(workdir, term)
         eye = corner.channel_eye(model, "long", codes)
-        trimmed = None
+        trimmed, seed_terms = None, {}
         if corner_name in TRIM_CORNERS:
-            trimmed = trim.run_corner(corner_name, trim.corner_vdd(corner_name), workdir / "trim", TRIM_SEEDS)
+            seed_terms = termcal_run.calibrate(workdir / "termcal", TRIM_SEEDS)
+            trimmed = trim.run_corner(corner_name, trim.corner_vdd(corner_name), workdir / "trim", seed_terms,
+                                      TRIM_SEEDS)
     except (spice.SpiceError, measure.MeasureError, blocks.BlockError, corner.ModelError, runner.BenchError,
-            trim.mismatch.MismatchError, trim.sense.SenseError, ValueError, OSError) as exc:
+            trim.mismatch.MismatchError, trim.sense.SenseError, termcal_run.TermCalError, ValueError,
+            OSError) as exc:
         print(f"wire2x bench failed: {exc}", file=sys.stderr)
         return 1
     print("# model from block simulations with every wire load (Cw_*) of clkpre and cmlmux4 doubled; the data "
@@ -62,6 +69,8 @@ def main():
         for name in ("ui_error_trimmed_ps", "ui_error_untrimmed_ps", "ui_error_trimmed_polarity_average_ps",
                      "range_ps", "step_max_ps", "trim_fail_runs", "seeds"):
             figures[name] = trim_figures[name]
+    figures.update(term["figures"])
+    figures.update(trim.seed_term_figures(seed_terms))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"wire2x bench: {time.monotonic() - start:.0f} s wall, {spice.cpu_seconds():.0f} CPU-s", file=sys.stderr)

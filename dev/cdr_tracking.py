@@ -21,7 +21,8 @@ def main():
     args = ap.parse_args()
     os.environ["SIGNOFF_CORNER"] = args.corner
     root = spice.ROOT / "build/model" / args.corner
-    model = corner.build(corner_run.parse_blocks(root / "blocks", link_check=False), spice.corner_value("rscale"))
+    result = corner_run.parse_blocks(root / "blocks", link_check=False)
+    model = corner.build(result, result["term"]["r_pad"])     # the calibrated pads the block runs were made at
     dj = stateye.trimmed_ui_error(args.corner)
     channels = args.channels.split(",")
     for loop in args.loop:

@@ -12,6 +12,7 @@ CORNER = "tt"
 SEEDS = (1, 3)
 CODES = {"pre": 7, "main": 45, "post1": 19, "post2": 3}
 TRIM = [64, 61, 70, 66]
+TERM_CODE = 14               # the pads' termination code, in a checkout whose output path takes one
 
 
 def dump(root, out):
@@ -28,23 +29,27 @@ def dump(root, out):
     else:                                   # a checkout from before the block decks moved to benches/
         from model import blocks
     from txslice import mismatch, spice
+    from txslice import slice as slice_constants
     out.mkdir(parents=True, exist_ok=True)
     vdd = spice.corner_value("vdd")
     new = hasattr(trim, "SWEEP_SEED_NAMES")
+    # a checkout whose output path carries the calibrated terminations takes their code in its decks
+    term = (TERM_CODE,) if hasattr(slice_constants, "term_code_ties") else ()
     decks = {}
     decks["lane_slice"] = (spice.header() + spice.cells(lane.SLICE_CELLS) + "vsupply vdd 0 {vdd}\nvgnd vss 0 0\n"
-                           + lane.slice_netlist(CODES, TRIM))
+                           + lane.slice_netlist(CODES, TRIM, *term))
     decks["driver_delay"] = driver.delay_deck(CORNER, vdd)
-    decks["driver_tran"] = driver.build_deck(CORNER, vdd, 3e-9, 60e-12, "a.dat", "b.dat")[0]
-    decks["driver_dc"] = driver.dc_deck(CORNER, vdd, "dcnominal")
+    decks["driver_tran"] = driver.build_deck(CORNER, vdd, 3e-9, 60e-12, "a.dat", "b.dat", *term)[0]
+    decks["driver_dc"] = driver.dc_deck(CORNER, vdd, "dcnominal", *term)
     for seed in SEEDS:
         names = {"seed_names": driver.SEED_NAMES} if new else {}
-        decks[f"driver_dc_seed{seed}"] = mismatch.apply(driver.dc_deck(CORNER, vdd, "dcseed", [2]), seed, **names)[0]
+        decks[f"driver_dc_seed{seed}"] = mismatch.apply(driver.dc_deck(CORNER, vdd, "dcseed", *term, [2]), seed,
+                                                        **names)[0]
     centre = np.full(4, 60e-12)
     decks["trim_sweep"] = trim.sweep_deck(CORNER, vdd, "sweep.dat")
-    decks["trim_pattern"] = trim.pattern_deck(CORNER, vdd, centre, "pattern.dat")
+    decks["trim_pattern"] = trim.pattern_deck(CORNER, vdd, centre, "pattern.dat", *term)
     decks["trim_check"] = trim.check_deck(CORNER, vdd, (0.0, 5e-12, 10e-12, 5e-12), [64] * 4, TRIM, centre,
-                                          "check.dat")
+                                          "check.dat", *term)
     for seed in SEEDS:
         for name, nominal in (("sweep", ()), ("pattern", trim.CHECK_NOMINAL), ("check", trim.CHECK_NOMINAL)):
             names = {}
@@ -52,14 +57,14 @@ def dump(root, out):
                 names = {"seed_names": trim.SWEEP_SEED_NAMES if name == "sweep" else trim.PAD_SEED_NAMES}
             decks[f"trim_{name}_seed{seed}"] = mismatch.apply(decks[f"trim_{name}"], seed, nominal=nominal,
                                                              nominal_devices=trim.LOAD_NOMINAL, **names)[0]
-    decks["sense_sensitivity"] = sense.sensitivity_deck(CORNER, vdd, 5e-12, "sens.dat")[0]
+    decks["sense_sensitivity"] = sense.sensitivity_deck(CORNER, vdd, 5e-12, "sens.dat", *term)[0]
     words = np.arange(80).reshape(4, 20) % 3 % 2
     decks["serializer"] = serializer.serializer_deck(words, [1.0e-9, 2.1e-9, 3.0e-9], vdd, 4e-9)
     decks["blocks_dac"] = blocks.dac_deck()
     decks["blocks_trim"] = blocks.trim_deck()
-    decks["blocks_pulse"] = blocks.pulse_deck(60e-12)
-    decks["blocks_compression"] = blocks.compression_deck()
-    decks["blocks_check"] = blocks.check_deck(60e-12, 3e-9)
+    decks["blocks_pulse"] = blocks.pulse_deck(60e-12, *term)
+    decks["blocks_compression"] = blocks.compression_deck(*term)
+    decks["blocks_check"] = blocks.check_deck(60e-12, 3e-9, *term)
     for name, text in decks.items():
         (out / f"{name}.sp").write_text(text)
     (out / "names.json").write_text(json.dumps(sorted(decks)))
@@ -79,7 +84,7 @@ def renames():
     ser = {f"xser.xser{k}": f"xser{k}" for k in range(4)}
     ser.update({"xser.xdiv5": "xdiv", "xser.xalign": "xalign"})
     ser.update({f"xclkpath.xclk{k}": f"xclkpre{k}" for k in range(4)})
-    table = {"lane_slice": (lane, ("xslice.xsense",)), "driver_delay": (clk, ()), "driver_tran": ({**clk, **out_p}, ()),
+    table = {"lane_slice": (lane, ("xslice.xsense", "xslice.xtcal")), "driver_delay": (clk, ()), "driver_tran": ({**clk, **out_p}, ()),
              "blocks_trim": (clk, ()), "blocks_dac": ({}, ()), "serializer": (ser, ())}
     for name in ("driver_dc", "driver_dc_seed1", "driver_dc_seed3"):
         table[name] = (out_p, ())

@@ -70,6 +70,19 @@ TABLES = {
          "{model.pattern_offset_ps_ph2} / {model.pattern_offset_ps_common} / {model.pattern_offset_ps_differential}"),
         ("bench CPU, s", "{sense.cpu_s}"),
     ]),
+    "term": (ALL, [
+        ("code on the pads, nominal devices (rounded code of 50 ohm)", "{term.code_nominal}"),
+        ("pad resistance at it, nominal devices, ohm", "{term.r_pad_nominal_ohm}"),
+        ("worst |R - 50 ohm| / 50 ohm, either pad, seeds 1-5, external resistor at +-1%, comparator offset +-2 mV, "
+         "% (row <= 5)", "{term.resistance_error_pct}"),
+        ("calibration comparator's wrong decisions at the code +-3, nominal and 5 seeds (row 0)",
+         "{term.comparator_decisions_wrong}"),
+        ("|S22| of pad and termination at 5 / 10 GHz, dB", "{term.s22_db_5ghz} / {term.s22_db_10ghz}"),
+        ("the same with an ideal resistor of the pad's DC value, dB", "{term.s22_ideal_db_5ghz} / {term.s22_ideal_db_10ghz}"),
+        ("the legs' capacitance at 10 GHz, fF a pad", "{term.legs_c_ff_10ghz}"),
+        ("calibration, words", "{term.words_max}"),
+        ("bench CPU, s", "{term.cpu_s}"),
+    ]),
     "wire2x": (SLOW, [
         ("trained codes pre / main / post1 / post2", "{wire2x.code_pre} / {wire2x.code_main} / {wire2x.code_post1} / "
          "{wire2x.code_post2}"),

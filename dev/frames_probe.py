@@ -1,12 +1,14 @@
 """Development run: calibration frames through the trim bench's transistor path (clkpre, main-tap mux, outsw,
-idac, term, pads), each pattern's whole-cycle pad average against the UIs from the pad crossings."""
+idac, the pads' terminations, pads), each pattern's whole-cycle pad average against the UIs from the pad
+crossings."""
 import argparse
 import json
+import os
 from pathlib import Path
 
 import numpy as np
 
-from benches import trim
+from benches import termcal_run, trim
 from txslice import measure, spice, stimulus
 from txslice.slice import FRAME, UI
 
@@ -34,7 +36,7 @@ def patterns():
     return out
 
 
-def build(corner, vdd, offsets, codes, delay, wrfile):
+def build(corner, vdd, offsets, codes, delay, wrfile, term_code):
     plan = []                       # (segment name, frame bits)
     for name, cycle in patterns().items():
         for _ in range(CYCLES):
@@ -48,7 +50,7 @@ def build(corner, vdd, offsets, codes, delay, wrfile):
         first = trim.rise_time(k, offsets) + FRAME / 2 + delay + trim.DATA_AFTER - FRAME
         data.append((stimulus.source_pwl(stimulus.pwl_points(levels, first, FRAME, trim.BENCH_EDGE)),
                      stimulus.source_pwl(stimulus.pwl_points(vdd - levels, first, FRAME, trim.BENCH_EDGE))))
-    lines = trim.bench_lines(corner, vdd, offsets, t_stop, trims, data)
+    lines = trim.bench_lines(corner, vdd, offsets, t_stop, trims, data, term_code)
     return "\n".join(lines + trim.control_lines(t_stop, wrfile, trim.WAVES_CHECK)) + "\n", plan
 
 
@@ -88,12 +90,17 @@ def main():
     p.add_argument("--codes", default="64,64,64,64")
     p.add_argument("--delay", type=float, default=85.0)
     p.add_argument("--out", default="build/frames_probe")
+    p.add_argument("--term-code", type=int, help="the pads' terminations at this code, not the seed's calibration")
     a = p.parse_args()
+    os.environ["SIGNOFF_CORNER"] = a.corner
     vdd = float(spice.corners()[a.corner]["vdd"])
     offsets = tuple(float(x) * 1e-12 for x in a.offsets.split(","))
     codes = [int(c) for c in a.codes.split(",")]
     workdir = Path(a.out) / f"{a.corner}_s{a.seed}"
-    deck, plan = build(a.corner, vdd, offsets, codes, a.delay * 1e-12, "frames.dat")
+    term_code = a.term_code
+    if term_code is None:
+        term_code = termcal_run.calibrated(workdir / "termcal", a.seed or None)["code"]
+    deck, plan = build(a.corner, vdd, offsets, codes, a.delay * 1e-12, "frames.dat", term_code)
     if a.seed:
         t, w = trim.simulate(deck, a.seed, workdir, "frames", trim.WAVES_CHECK, trim.CHECK_NOMINAL)
     else:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import blocks, corner_run
+from benches import blocks, corner_run, termcal_run
 from model import corner, stateye
 from txslice import spice
 from txslice.slice import LSB, SLOTS, TAPS, UI
@@ -14,12 +14,12 @@ from txslice.slice import LSB, SLOTS, TAPS, UI
 IDEAL_EDGE = 10e-12
 
 
-def ideal_result(result, rscale, per_code_lsb=False):
+def ideal_result(result, r_term, per_code_lsb=False):
     """A copy of the block results whose taps are ideal: every edge the pad's response to a 10 ps current ramp
     (per amp, so Z_pad's 150 fF pole kept), no asymmetry or dwell, no compression, slots on time; per_code_lsb:
     the DAC table replaced by code x the nominal LSB."""
     rel = result["edge_rel"]
-    z_pad = corner.pad_impedance(rscale)
+    z_pad = corner.pad_impedance(r_term)
     step = np.fft.irfft(corner.rect_pulse_spectrum(IDEAL_EDGE, width=corner.N_RECORD * corner.DT / 2) * z_pad,
                         corner.N_RECORD)
     # the half-record pulse's rise, from its start at t = 0, read on rel (times before 0 wrap to the record's end)
@@ -52,13 +52,17 @@ def main():
     os.environ["SIGNOFF_CORNER"] = args.corner
     codes = dict(zip(TAPS, (int(c) for c in args.codes.split(","))))
     workdir = spice.ROOT / "build/dev_ideal" / args.corner
-    result = corner_run.parse_blocks(args.blocks) if args.blocks else corner_run.simulate_blocks(workdir / "blocks")
-    rscale = spice.corner_value("rscale")
-    model = corner.build(result, rscale)
+    if args.blocks:
+        result = corner_run.parse_blocks(args.blocks)
+    else:
+        result = corner_run.simulate_blocks(workdir / "blocks", termcal_run.calibrated(workdir / "termcal"))
+    r_term = result["term"]["r_pad"]          # the calibrated pads the block runs were made at
+    model = corner.build(result, r_term)
     rel = result["edge_rel"]
     r_dc = result["figures"]["pad_dc_ohm"]
     print(f"# {args.corner}, codes {codes}; long channel, both aggressors, PRBS15 and statistical eye (no DJ)")
-    print(f"pad DC transresistance {r_dc:.2f} ohm (50 x {rscale} || 50 = {1 / (1 / (50 * rscale) + 1 / 50):.2f})")
+    print(f"pad DC transresistance {r_dc:.2f} ohm (the calibrated {r_term:.2f} ohm || 50 = "
+          f"{1 / (1 / r_term + 1 / 50):.2f}, code {result['term']['code']})")
     for tap in TAPS:
         rise, falls = result["edges"][tap]
         settled = rise[-2 * corner.FINE - 1]
@@ -67,19 +71,19 @@ def main():
         print(f"{tap}: rise peak {rise.max() / settled:.3f} x settled, at {rel[np.argmax(rise)] / UI:.2f} UI; "
               f"lone one's peak {lone.max() / settled:.3f} x settled")
     cases = {"model": model,
-             "ideal (DAC table currents)": corner.build(ideal_result(result, rscale), rscale),
-             "ideal (code x nominal LSB)": corner.build(ideal_result(result, rscale, True), rscale)}
+             "ideal (DAC table currents)": corner.build(ideal_result(result, r_term), r_term),
+             "ideal (code x nominal LSB)": corner.build(ideal_result(result, r_term, True), r_term)}
     # the model with one term at a time made ideal
     no_dyn = dict(result, compression=0.0)
-    cases["model, no compression"] = corner.build(no_dyn, rscale)
+    cases["model, no compression"] = corner.build(no_dyn, r_term)
     timing = dict(result, slot_offset=np.zeros(SLOTS), slot_width=np.full(SLOTS, UI))
-    cases["model, slots on time"] = corner.build(timing, rscale)
-    ideal = ideal_result(result, rscale)
+    cases["model, slots on time"] = corner.build(timing, r_term)
+    ideal = ideal_result(result, r_term)
     for tap in TAPS:
         mixed = dict(result, edges={**result["edges"], tap: ideal["edges"][tap]})
-        cases[f"model, {tap} edges ideal"] = corner.build(mixed, rscale)
+        cases[f"model, {tap} edges ideal"] = corner.build(mixed, r_term)
     mean_edges = {t: (0.5 * (r + f[6]), {n: 0.5 * (r + f[6]) for n in f}) for t, (r, f) in result["edges"].items()}
-    cases["model, mean edge (no asym, no dwell)"] = corner.build(dict(result, edges=mean_edges), rscale)
+    cases["model, mean edge (no asym, no dwell)"] = corner.build(dict(result, edges=mean_edges), r_term)
     for name in ("model", "ideal (DAC table currents)"):
         m = cases[name]
         _, own, pd_eye, _, _ = corner.equalised_centre(m, "long")

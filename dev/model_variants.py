@@ -12,7 +12,8 @@ import numpy as np
 from benches import blocks, corner_run
 from model import corner, stateye
 from txslice import measure, spice, stimulus
-from txslice.slice import BITS_OF, CURSOR, FRAME, IREF, SIGN, SIZE, SLOTS, TAPS, UI, dac_code_ties, dac_unit
+from txslice.slice import (BITS_OF, CURSOR, FRAME, IREF, SIGN, SIZE, SLOTS, TAPS, UI, dac_code_ties, dac_unit,
+                           term_code_ties)
 
 STREAM_LEAD_UI = 16           # idle UIs before the stream: start-up of the flops and the output path
 STREAM_UI = 128
@@ -41,10 +42,12 @@ def run_variant(name, codes, base, workdir):
     owner = {k: (corner_run, k[11:]) if k.startswith("corner_run.") else (blocks, k) for k in settings}
     saved = {k: getattr(*owner[k]) for k in settings}
     workdir.mkdir(parents=True, exist_ok=True)
-    for deck in DECKS:
+    # the base runs' calibration: the reruns take its termination code, and parse_blocks reads it beside them
+    for deck in DECKS + (corner_run.TERM_FILE,):
         link = workdir / deck
         if deck not in rerun and not link.exists():
             link.symlink_to((base / deck).resolve())
+    term_code = corner_run.read_term(base)["code"]
     try:
         for k, v in settings.items():
             setattr(*owner[k], v)
@@ -54,9 +57,9 @@ def run_variant(name, codes, base, workdir):
             spice.run(blocks.trim_deck(), workdir / "trim", "trim")
         delays, _ = blocks.parse_trim((workdir / "trim" / "trim.log").read_text())
         if "pulse" in rerun:
-            spice.run(blocks.pulse_deck(delays[blocks.TRIM_CENTRE]), workdir / "pulse", "pulse")
+            spice.run(blocks.pulse_deck(delays[blocks.TRIM_CENTRE], term_code), workdir / "pulse", "pulse")
         if "compression" in rerun:
-            spice.run(blocks.compression_deck(), workdir / "compression", "compression")
+            spice.run(blocks.compression_deck(term_code), workdir / "compression", "compression")
         result = corner_run.parse_blocks(workdir)
         rel = result["edge_rel"]
         for tap in TAPS:
@@ -75,13 +78,13 @@ def stream_bits():
     return bits
 
 
-def tapalign_deck(delay, codes, t_stop):
+def tapalign_deck(delay, codes, t_stop, term_code):
     """The model's output path with tapalign's final flops driving the muxes, its four slot streams s_k (bit
     4 m + k in frame m) from sources through 100 ohm changing STREAM_SOURCE_DELAY after ph0 rises, as ser5's flop
     does in the lane; tapalign's clock pins on the bench phases, as in the lane."""
     vdd = spice.corner_value("vdd")
     bits = stream_bits()
-    lines = [spice.cells(["dff", "clkbuf", "tapalign", "tx_clkpath", "cmlmux4", "outsw", "idac", "term"]),
+    lines = [spice.cells(["dff", "clkbuf", "tapalign", "tx_clkpath", "cmlmux4", "outsw", "idac", "term_leg"]),
              "vsupply vdd 0 {vdd}", "vgnd vss 0 0", "vfar vfar 0 {vdd}"]
     lines += blocks.clock_lines(t_stop) + blocks.trim_lines(blocks.TRIM_CENTRE)
     for k in range(SLOTS):
@@ -101,14 +104,16 @@ def tapalign_deck(delay, codes, t_stop):
         lines.append(f"iref_{tap} vdd iref_{tap} {IREF}")
         lines.append(f"xdac_{tap} iref_{tap} {dac_code_ties(codes[tap], BITS_OF[tap])} {tap}_tail vdd vss idac "
                      f"unit={dac_unit(tap)}")
-    lines += ["xterm padp padn vdd vss term", f"cpad_p padp 0 {blocks.PAD_C:.4g}", f"cpad_n padn 0 {blocks.PAD_C:.4g}",
+    lines += [f"xterm_p padp {term_code_ties(term_code)} vdd vss term_leg",
+              f"xterm_n padn {term_code_ties(term_code)} vdd vss term_leg",
+              f"cpad_p padp 0 {blocks.PAD_C:.4g}", f"cpad_n padn 0 {blocks.PAD_C:.4g}",
               f"rline_p padp vfar {blocks.LINE_R}", f"rline_n padn vfar {blocks.LINE_R}"]
     control = (f"tran {blocks.MAX_STEP / 2:.3e} {t_stop:.4e} 0 {blocks.MAX_STEP:.3e}\n"
                + spice.wrdata_lines("pulse.txt", blocks.PULSE_VECTORS))
     return blocks._deck("output path driven by tapalign", "\n".join(lines) + "\n", control)
 
 
-def ideal_stream_deck(delay, codes, t_stop, latency_frames):
+def ideal_stream_deck(delay, codes, t_stop, latency_frames, term_code):
     """The same stream through the model decks' ideal data sources: tap T carries b[n + cursor_T] at UI n, the
     stream latency_frames later."""
     bits = stream_bits()
@@ -118,7 +123,7 @@ def ideal_stream_deck(delay, codes, t_stop, latency_frames):
     control = (f"tran {blocks.MAX_STEP / 2:.3e} {t_stop:.4e} 0 {blocks.MAX_STEP:.3e}\n"
                + spice.wrdata_lines("pulse.txt", blocks.PULSE_VECTORS))
     return blocks._deck("output path, the stream from ideal sources",
-                        "\n".join(blocks.output_stage_lines(tap_bits, delay, codes, t_stop)) + "\n", control)
+                        "\n".join(blocks.output_stage_lines(tap_bits, delay, codes, t_stop, term_code)) + "\n", control)
 
 
 def pad_crossings(workdir, t_from):
@@ -133,13 +138,15 @@ def run_tapalign(base, codes, workdir):
     lines them up found first): the per-slot mean shift, s, and the rms of what is left."""
     delays, _ = blocks.parse_trim((base / "trim" / "trim.log").read_text())
     delay = delays[blocks.TRIM_CENTRE]
+    term_code = corner_run.read_term(base)["code"]
     t_stop = blocks.window_start(STREAM_LEAD_UI + STREAM_UI + 4 * SLOTS, delay)
-    spice.run(tapalign_deck(delay, blocks.PULSE_CODES, t_stop), workdir / "tapalign", "pulse")
+    spice.run(tapalign_deck(delay, blocks.PULSE_CODES, t_stop, term_code), workdir / "tapalign", "pulse")
     t_from = blocks.window_start(STREAM_LEAD_UI - 2, delay)        # the lead's start-up left out
     driven = pad_crossings(workdir / "tapalign", t_from)
     best = None
     for frames in range(4):
-        spice.run(ideal_stream_deck(delay, blocks.PULSE_CODES, t_stop, frames), workdir / f"ideal{frames}", "pulse")
+        spice.run(ideal_stream_deck(delay, blocks.PULSE_CODES, t_stop, frames, term_code), workdir / f"ideal{frames}",
+                  "pulse")
         ideal = pad_crossings(workdir / f"ideal{frames}", t_from)
         if ideal.size != driven.size:
             continue
@@ -157,8 +164,8 @@ def run_tapalign(base, codes, workdir):
     return frames, per_slot, float(np.sqrt(np.mean(left ** 2))), int(shift.size)
 
 
-def eyes(result, codes, rscale, dj_s):
-    model = corner.build(result, rscale)
+def eyes(result, codes, dj_s):
+    model = corner.build(result, result["term"]["r_pad"])     # the calibrated pads the block runs were made at
     prbs = corner.channel_eye(model, "long", codes)
     stat = stateye.channel_eye(model, "long", codes, corner.NOISE_V, corner.JITTER_S, dj_s)
     peak = corner.cursor_index(model, "long")
@@ -176,12 +183,11 @@ def main():
     args = ap.parse_args()
     os.environ["SIGNOFF_CORNER"] = args.corner
     codes = dict(zip(TAPS, (int(c) for c in args.codes.split(","))))
-    rscale = spice.corner_value("rscale")
     dj_s = stateye.trimmed_ui_error(args.corner)
     workdir = spice.ROOT / "build/dev_variants" / args.corner
     base = corner_run.parse_blocks(args.blocks)
     print(f"# {args.corner}, eyes at codes {codes}, both aggressors at their worst alignment (model)")
-    print(f"blocks as the model bench runs them: {eyes(base, codes, rscale, dj_s)}")
+    print(f"blocks as the model bench runs them: {eyes(base, codes, dj_s)}")
     for name in args.variants.split(","):
         cpu = spice.cpu_seconds()
         if name == "tapalign":
@@ -190,12 +196,12 @@ def main():
             moved = dict(base, slot_offset=base["slot_offset"] + per_slot - per_slot.mean())
             print(f"tapalign ({spice.cpu_seconds() - cpu:.0f} CPU-s of decks; latency {frames} frames, {count} pad "
                   f"crossings): shift by slot {', '.join(f'{1e12 * x:+.2f}' for x in per_slot)} ps, rms left "
-                  f"{1e12 * rms:.2f} ps; with its slot timing: {eyes(moved, codes, rscale, dj_s)}")
+                  f"{1e12 * rms:.2f} ps; with its slot timing: {eyes(moved, codes, dj_s)}")
             continue
         result = run_variant(name, codes, args.blocks, workdir / name)
         moved = {k: (base["figures"][k], v) for k, v in result["figures"].items()
                  if k in base["figures"] and abs(v - base["figures"][k]) > 1e-3 * max(abs(v), 1e-9)}
-        print(f"{name} ({spice.cpu_seconds() - cpu:.0f} CPU-s of decks): {eyes(result, codes, rscale, dj_s)}")
+        print(f"{name} ({spice.cpu_seconds() - cpu:.0f} CPU-s of decks): {eyes(result, codes, dj_s)}")
         for k, (before, after) in moved.items():
             print(f"    {k}: {before:.4g} -> {after:.4g}")
 

@@ -1,6 +1,7 @@
 """Development run: the sense bench's sensitivity (benches/sense.py sensitivity(), same decks and figure) on a
-variant of the calibration's output path: the main DAC at another code, or circuits/term_trim.sp at a code in place
-of term. The offset runs are left out: their pads come from ideal sources, which neither variant touches."""
+variant of the calibration's output path: the main DAC at another code, or the pads' terminations at another code
+than the one the termination's calibration finds. The offset runs are left out: their pads come from bench
+sources, which neither variant touches."""
 import argparse
 import os
 import sys
@@ -9,10 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import sense, trim
-from dev.term_trim_dc import code_ties
+from benches import sense, termcal_run, trim
 from txslice import spice
-from txslice.slice import FRAME
+from txslice.slice import FRAME, TERM_BITS
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -20,45 +20,35 @@ ROOT = Path(__file__).resolve().parent.parent
 PROBES = ["v(padp)", "v(padn)", "v(mp)-v(mn)", "v(tail)"]
 
 
-def term_trim_deck(deck, code):
-    """A sensitivity deck with term_trim at `code` in place of term; each edit must hit exactly once."""
-    include = f'.include "{ROOT}/circuits/term.sp"\n'
-    instance = "xterm padp padn vdd vss term\n"
-    if deck.count(include) != 1 or deck.count(instance) != 1:
-        raise SystemExit("the sensitivity deck no longer has one term include and one term instance")
-    deck = deck.replace(include, f'.include "{ROOT}/circuits/term_trim.sp"\n')
-    return deck.replace(instance, f"xterm padp padn {code_ties(code)} vdd vss term_trim\n")
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", required=True)
     parser.add_argument("--main-code", type=int, default=trim.MAIN_CODE, help="main DAC code in the calibration")
-    parser.add_argument("--term-code", type=int, help="term_trim at this code in place of term")
+    parser.add_argument("--term-code", type=int, help="the pads' terminations at this code, not the calibration's")
     parser.add_argument("--probes", action="store_true", help="also write pad, mux and tail waveforms")
     args = parser.parse_args()
     if not 0 <= args.main_code < 64:
         raise SystemExit("the main DAC has six bits")
+    if args.term_code is not None and not 0 <= args.term_code < 2 ** TERM_BITS:
+        raise SystemExit(f"the termination code has {TERM_BITS} bits")
     if "SIGNOFF_NETLIST" in os.environ:
         raise SystemExit("a development run outside signoff: the cells come from circuits/")
+    os.environ["SIGNOFF_CORNER"] = args.corner
     trim.MAIN_CODE = args.main_code
-    tag = f"main{args.main_code}" + (f"_trim{args.term_code}" if args.term_code is not None else "")
-    if args.term_code is not None:
-        plain = sense.sensitivity_deck
-
-        def with_term_trim(*deck_args):
-            deck, start_difference = plain(*deck_args)
-            return term_trim_deck(deck, args.term_code), start_difference
-        sense.sensitivity_deck = with_term_trim
+    workdir = ROOT / "build/dev/sense_variants" / args.corner
+    term_code = args.term_code
+    if term_code is None:
+        term_code = termcal_run.calibrated(workdir / "termcal")["code"]
+    tag = f"main{args.main_code}_term{term_code}"
+    workdir = workdir / tag
     if args.probes:
         sense.SENS_VECTORS = sense.SENS_VECTORS + PROBES
-    workdir = ROOT / "build/dev/sense_variants" / args.corner / tag
     vdd = sense.corner_vdd(args.corner)
     start = time.monotonic()
-    slope, runs, fraction, dc_gain, averaged = sense.sensitivity(args.corner, vdd, workdir)
+    slope, runs, fraction, dc_gain, averaged = sense.sensitivity(args.corner, vdd, workdir, term_code)
     (d_a, pad_a, before_a, *_), (d_b, pad_b, before_b, *_) = runs[1], runs[-1]
-    print(f"# {args.corner}, main code {args.main_code}, "
-          + (f"term_trim code {args.term_code}" if args.term_code is not None else "term")
+    print(f"# {args.corner}, main code {args.main_code}, termination code {term_code}"
+          + (" (given)" if args.term_code is not None else " (calibrated)")
           + f": D at the pads {d_a * 1e12:+.3f} / {d_b * 1e12:+.3f} ps, pad mean {pad_a * 1e3:+.4f} / "
           f"{pad_b * 1e3:+.4f} mV ({before_a * 1e3:+.4f} / {before_b * 1e3:+.4f} the ns before), rcavg gain "
           f"{dc_gain:.5f}, its own start-corrected reading {averaged * 1e-9:.4f} mV/ps")

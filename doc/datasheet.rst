@@ -13,7 +13,7 @@ Pins
 
 The slice is one subcircuit, ``tx_slice`` (``circuits/tx_slice.sp``), with these pins in this order but for the
 supplies, which come first (ngspice reads a node past an instance's 99th that names a parameter, vdd, as that
-parameter; the slice has 108); each bit of a bus is a pin of its own: ``w7``, ``trim2_3`` (bit 3 of trim_2),
+parameter; the slice has 122); each bit of a bus is a pin of its own: ``w7``, ``trim2_3`` (bit 3 of trim_2),
 ``code_post1_4``, ``code_main_n5``.
 
 .. list-table::
@@ -46,7 +46,7 @@ parameter; the slice has 108); each bit of a bus is a pin of its own: ``w7``, ``
      - 50 µA reference current into each DAC
    * - padp, padn
      - out
-     - differential output, 50 Ω to VDD on each pad
+     - differential output, a calibrated 50 Ω (term_leg) to VDD on each pad
    * - sense_en, sense_az, sense_swap, cmp_clk
      - in
      - sense path from the logic: preamp bias on, auto-zero, inputs swapped, comparator clock (rising edge
@@ -55,6 +55,23 @@ parameter; the slice has 108); each bit of a bus is a pin of its own: ``w7``, ``
      - out
      - comparator decision, 1 when the averaged padp - padn exceeds the offset (swap low); held until the next
        clock
+   * - tcb[4:0]
+     - in
+     - both pads' termination code, active low (a low bit turns its leg on), static: the logic's calibrated code
+   * - rcb[4:0]
+     - in
+     - the calibration replica's code, active low; all high (every leg off) outside TERMCAL
+   * - tcal_en, tcal_en_n
+     - in
+     - termination calibration on (replica's fixed leg, reference divider, its preamp); high in AUTOZERO and
+       TERMCAL only; its comparator shares sense_az, sense_swap and cmp_clk
+   * - zq
+     - analog
+     - external precision resistor to ground, 2 kΩ ±1%, supplied by the board (bench)
+   * - tcal_out
+     - out
+     - calibration comparator's decision, 1 when the replica reads below its target (v(zq) above the reference,
+       swap low)
    * - vdd, vss
      - supply
      - 0.7 V ±5%, one supply for every block
@@ -71,7 +88,8 @@ connection between blocks:
      - pins
    * - ``tx_slice``
      - ``tx_slice.sp``
-     - tx_serpath, tx_clkpath, tx_outpath, sense (on the pads, off with sense_en low)
+     - tx_serpath, tx_clkpath, tx_outpath, sense (on the pads, off with sense_en low), termcal (off with tcal_en
+       low)
      - the table above
    * - ``tx_serpath``
      - ``tx_serpath.sp``
@@ -83,8 +101,9 @@ connection between blocks:
      - ph0..ph3, trim_0..3; out the mux phases mph0..3, mphb0..3
    * - ``tx_outpath``
      - ``tx_outpath.sp``
-     - tx_tap5 (pre, size 1, unit 1), tx_tap (main, 4, 2), tx_tap5 (post1, 2, 2; post2, 1, 1), term
-     - the streams, the mux phases, the codes and complements, iref_*, padp/padn
+     - tx_tap5 (pre, size 1, unit 1), tx_tap (main, 4, 2), tx_tap5 (post1, 2, 2; post2, 1, 1), term_leg on each
+       pad
+     - the streams, the mux phases, the codes and complements, iref_*, tcb[4:0], padp/padn
    * - ``tx_tap``, ``tx_tap5``
      - ``tx_tap.sp``
      - cmlmux4, outsw, idac (tx_tap, 6 bits) or idac5 (tx_tap5, 5 bits); size and unit as parameters
@@ -93,6 +112,10 @@ connection between blocks:
      - ``sense.sp``
      - rcavg, azpre, strongarm
      - padp, padn, sense_en, sense_az, sense_swap, cmp_clk, cmp_out
+   * - ``termcal``
+     - ``termcal.sp``
+     - termrep, azpre, strongarm
+     - rcb[4:0], tcal_en, tcal_en_n, sense_az, sense_swap, cmp_clk, zq, tcal_out
 
 Blocks
 ------
@@ -135,9 +158,19 @@ Blocks
        through mux crossings; idac5 is the same cell without bit 5
      - 128 one-fin instances and 560 Ω a 50 µA; cascode 1100 fins a unit (idac5 550); loop phase margin at
        least 63° at every tap, code and tail (dac bench --loop-only on 04ed8b3)
-   * - term
-     - 50 Ω x rscale to VDD on each pad
-     -
+   * - term_leg x2
+     - one pad's termination to VDD: a fixed leg and five binary legs, each leg's PMOS switch at VDD behind its
+       resistor, code active low
+     - 67 Ω x rscale fixed; 2.4 kΩ .. 150 Ω x rscale legs with 16 .. 256 fins (Ron ~20% of a leg); LSB ~1.7% of
+       50 Ω's conductance at tt; 0.8-1.2 rscale at codes ~3-28
+   * - termrep
+     - calibration replica, 1/8 of term_leg, from VDD into zq, and a divider reference at the balance with the
+       external 2 kΩ (0.8345 VDD: 50 Ω less half an LSB, so the last code below the flip is the rounded one)
+     - every resistor x8, every switch /8; fixed leg's 1600-fin enable switch (4.4 Ω off its resistor); divider
+       3.97 k / 20 kΩ x rscale with a 256-fin NMOS footer, 200 fF on the reference
+   * - termcal
+     - termrep into its own azpre and StrongARM (the sense path's sit behind the pads' averager)
+     - the sense path's cells
    * - rcavg
      - three RC sections on each pad (phase-trim sense path)
      - 4/12/36 kΩ, 250/83/28 fF: 1 ns a section, slowest loaded pole 3.5 ns at slow; no device
@@ -362,7 +395,7 @@ DACs (gate-switched mirror: +55.7% at slow, sigma 12.0%, non-monotonic; a triode
 are in doc/design_notes.rst.
 
 At slow with full-scale codes on one pad (pad at 0.328 V) the output stage's \|Zout\| (the output path's pin
-less term's 50 Ω, each tap's mux holding its pair's gates, data static) is 569 Ω at 1 MHz, 322 Ω at 10 MHz
+less term_leg's admittance at its code, each tap's mux holding its pair's gates, data static) is 569 Ω at 1 MHz, 322 Ω at 10 MHz
 and 98 Ω at 1 GHz, 20.8% of the signal current lost into the 25 Ω load; at the max de-emphasis codes
 (0/60/31/31) it is 242 Ω at 1 GHz, 9.6% (``make outstage CORNER=slow`` on e21eaf4, schematic). Below 100 MHz
 that is about a third of what bench gates 0.35 V apart gave (1,493 / 415 Ω at 1 / 10 MHz on 6dafd1b): the
@@ -377,7 +410,7 @@ Phase trim (mismatch)
 The four clkpre with their mux load, bench clocks with 5 ps spacing errors (55/55/45/45 and 55/45/55/45 ps, ph1..ph3
 against ph0), seeds 1-5. Per seed: each phase's 128-code delay table on transistors; the six calibration
 patterns (0110, 1010, 1100 and complements, each frame the same) through the main-tap mux, outsw, idac at code
-60 (at nominal: its offsets move no phase against another), term and the pads at two code settings, whence each
+63 (at nominal: its offsets move no phase against another), term_leg at the calibrated code and the pads at two code settings, whence each
 pattern's bias and slope; the RTL trim loop (Icarus, cocotb) on that sense model (+2 mV comparator offset); then
 the pad's UIs at codes 64 and at the logic's codes, data 1010 and 0101. The UI error is the worst of every UI
 either polarity gives: each bit width of 1010 and 0101, rise to rise and fall to fall. Run: the trim bench in CI (the clean-clone CI run of 9c04e98), schematic; the loop trims ph0 against ph2, ph1 and ph3 together, and ph1 against ph3 (doc/logic.rst). With ph0 held as the reference (the CI run of dfa2dfd) 3 of 10 fast runs flagged fail: ph2 alone needed 10 ps plus its offsets.
@@ -457,9 +490,13 @@ rcavg, azpre and strongarm at the pads, pads driven through 25 Ω with 150 fF, t
 30 ps edges; seeds 1-5. Offset: after auto-zero a pad ramp up and down through the threshold (0.3 mV a
 decision), the mean of both flips, plus the worse of two 30 µs holds (from the flip, and from the ramp's foot with
 stages 3-4 off balance), each stage's change over its gain from the pads. Sensitivity: pattern 0110 from the four
-clkpre, the main-tap mux, outsw, idac, term and the pads (nominal devices) into rcavg, ph2's bench clock 5 ps late
-and early, D read at the pad crossings; the figure is rcavg's settled gain times the pads' mean change per ps of
-D. Run: the sense bench and (the pattern offsets) the model bench in CI (the clean-clone CI run of 9c04e98), schematic. At slow_lowr and fast the main tap alone swings the pads 273-276 mVppd (clean-clone CI run of 5ff20d3) (R 20% low), under the 300 mVppd that 0.75 mV/ps needs: the row is pending after three design attempts (doc/design_notes.rst): the main DAC at code 63 in calibration read 0.725 / 0.718 mV/ps at slow_lowr / fast; a termination trim (circuits/term_trim.sp, a 64 Ω leg and four PMOS-switched legs a pad, its code from the cell's own DC run) read 0.796 / 0.824 / 0.772 / 0.763 at tt / slow / slow_lowr / fast, and with code 63 as well 0.836 / 0.867 / 0.811 / 0.799 (development runs of the bench's sensitivity decks, dev/sense_variants.py, on 757cae4); the trim is not adopted: its code needs a termination calibration against a precision reference, not built, and it adds 48-55 fF a pad at code 1.
+clkpre, the main-tap mux at code 63 (the logic's trim_main, full scale through TRIM), outsw, idac, term_leg at
+the bench's own calibrated code and the pads (nominal devices) into rcavg, ph2's bench clock 5 ps late and early,
+D read at the pad crossings; the figure is rcavg's settled gain times the pads' mean change per ps of D. Run: the
+sense bench and (the pattern offsets) the model bench in CI, schematic. Before the calibrated termination the
+pads sat at 40 Ω where R runs 20% low and the row missed at slow_lowr and fast (0.663 / 0.674 mV/ps, clean-clone
+CI run of e32996e); with it and main at 60 slow_lowr read 0.7416, at 63 0.7765 (fast 0.7926; development runs
+of the sense bench, doc/design_notes.rst).
 
 .. table generated by dev/figures_table.py (sense) from the clean-clone CI run of e32996e; not edited by hand
 
@@ -496,6 +533,21 @@ D. Run: the sense bench and (the pattern offsets) the model bench in CI (the cle
 
 The preamp and its bias draw 56 / 71 / 95 µA at slow / tt / fast with sense_en high and 7 nA with it low (operating
 points, the sense path alone, on e357972, schematic; its cells unchanged since); the comparator takes only its switching charge. The sense path is off in mission.
+
+Termination (mismatch)
+----------------------
+
+Each pad's term_leg at the code the logic's term_cal found on termrep's DC table (every code, one DC run, the pads
+held 75 mV below VDD), against the bench's external 2 kΩ on zq at both ends of its ±1%, with the comparator's
+offset in the logic's model at ±2 mV (the sense path's bound after auto-zero, which the straight and swapped
+searches cancel); seeds 1-5 on the replica and both pads. termcal's comparator (azpre and StrongARM) is run in
+transient from auto-zero at the found code ±3, straight and swapped, nominal and each seed. |S22| is the pad's
+termination and 150 fF alone in 50 Ω (the output pairs' drains add the same to both readings). Run: the term
+bench in CI (the clean-clone CI run named below), schematic.
+
+.. table generated by dev/figures_table.py (term) from the clean-clone CI run of e32996e; not edited by hand
+
+.. end of generated table
 
 Wire loads doubled (wire2x)
 ---------------------------
@@ -626,7 +678,7 @@ Model of each corner
 --------------------
 
 ``benches/corner_model.py`` (signoff bench model, ``make model``) builds the corner's link model from its own block
-simulations (tap edges through clkpre, cmlmux4, outsw and idac into term and the pads, slot widths, DAC table,
+simulations (tap edges through clkpre, cmlmux4, outsw and idac into term_leg at the calibrated code and the pads, slot widths, DAC table,
 compression, ``.ac`` of the links), trains ss_lms on it in Icarus on both channels and reads the eyes over one
 PRBS15 period at the equalised centre, the FEXT at its worst alignment, then the statistical eye at 1e-12
 (below), from which timing_margin_ui comes. Model figures; run: the model bench in CI (the clean-clone CI run of
@@ -824,7 +876,7 @@ committed files.
      - component tx_slice, pins padp and padn (a ``[Diff Pin]`` pair) on ``[Model] tx_cml``, Output. C_comp
        216 / 227 / 216 fF: the 150 fF pad with the stage's drains and wire loads (Im Y of padp at 5 GHz, 0.15 V
        below VDD). ``[Pulldown]`` and ``[Pullup]``: padp swept from -VDD to 2 VDD in each drive state, with
-       term's 50 Ω to VDD and the current-steering pairs in both tables, each pair's gates held by its tap's mux
+       term_leg at its calibrated code to VDD and the current-steering pairs in both tables, each pair's gates held by its tap's mux
        (the output path, ``tx_outpath``, window 0 open, data static; the main tap alone at its trained code 60,
        side taps at code 0: the FIR is the algorithmic model's). ``[Ramp]`` and the rising and falling V-t: the
        main tap's data stepping through its open mux (bench sources with 15 ps edges through 100 Ω, the driver
@@ -904,7 +956,7 @@ linear and time-invariant in the link model: the output stage's compression (0.0
 largest level of the trained codes at tt / slow / fast), the edge-history terms (asym, dwell) and the four
 slots' own timing (averaged); mismatch; a package. A side tap's response per amp is taken at code 16 and scaled
 with the DAC's current, as in the link model. A simulator whose analog channel also holds C_comp counts the
-pad's pole (150 fF with term and the 50 Ω line, already in the tap responses) twice. Only 20 Gb/s.
+pad's pole (150 fF with term_leg and the 50 Ω line, already in the tap responses) twice. Only 20 Gb/s.
 
 Logic
 -----

@@ -249,3 +249,13 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - output-stage and IBIS buffer benches on the output path (tx_outpath; each tap's mux now drives its pair's gates, where bench sources 0.35 V apart had driven them through 100 ohm x 4/size): the outstage bench at slow read the DACs' bias power as the clocked run's ground current less the pairs' and muxes' channel currents (ids of the pairs' unit devices, of the muxes' data devices), 409.8 uW against 476.5 through the former bench's 0 V tail sources; the main DAC's loop held steady through the run (its second stage's Nst2 1.57-1.67 uA, gcas within 2 mV), and a static operating point at the same codes reads 719.48 uA of bias on the output path and 719.48 on the former bench's stage; cause: in the clocked run the muxes' terminals return ~0.1 mA to ground that their channels do not carry (not traced further); fix: the figure from that operating point (benches/outstage.py bias_deck), 478.5 uW at slow. The former bench on 6dafd1b printed no figure at tt or fast: its full-scale output-impedance operating point failed ("Transient op failed, timestep too small"); on the output path the bench runs at all four corners.
 - trim-polarity fault (tests/faults/trim_sense_polarity.patch, the loop's decision inverted, on a patched copy of 44ec1d1): the logic bench stopped, "the case trim_stop_case wrote no report", so the fault read as a crash, not a catch; cause: the case's run failed before it recorded its outcome, and the bench read every trim report as required; fix: a report missing where its case failed leaves that report's figures out (its rows then read no figure) and the case counts in failures; a report missing where its case passed or did not run still stops the bench (benches/logic.py case_figures, tests/test_logic_bench.py). The patched copy then read 18 failures of 55 cases (every trim case, trim_clamp_case_first_sweep_code1 0: the searches walk to a range end), the LMS listed miss as before.
 - CI cost of the levels and the package (clean-clone run of 44ec1d1, 8 cores, nothing else running): exit 0, SIGNOFF OPEN, 22 min 11 s, CI time 1,331 s, 98.5 CPU-minutes (5,819 s user, 90 s sys), against 250.3 for 9c04e98 the day before; the same benches on unchanged code read ~3x less CPU on this day's machine (the model bench of 2a27b53 at tt 94 CPU-s alone against 285 in the run of 9c04e98), so the drop is the machine's, not the design's. Per corner (tt / slow / slow_lowr / fast): lane 355 / 332 / 328 / 375 CPU-s, trim 335 / 318 / 317 / 464, driver 86 / 85 / 84 / 129, model 88 / 92 / 85 / 96, sense 55 / 54 / 52 / 56; wire2x 189 / 53 at slow / slow_lowr. The faults' benches alone on the same machine: model at tt 85 CPU-s and sense at tt 51 (their fault runs), the logic bench 124 and flow-pins 52 (/usr/bin/time, 44ec1d1): ~5.2 CPU-minutes for the four, ~7.3 with the trim-polarity fault's logic rerun.
+- termcal's DC table: an operating point of 32 termcal instances (replica, azpre, StrongARM each) in one deck had not converged after 12 minutes, and one instance with az low not after 5; cause: with az low the AC-coupled stages' gates float at DC, and the latches are bistable; fix: the replica and its reference are a block of their own (termrep), whose DC run at every code (one instance, codes by alter, 32 operating points) takes ~1 CPU-s, and the comparator is run in transient from auto-zero (az high at the operating point) in the term bench.
+- term_leg's first sizing (from circuits/term_trim.sp: four legs of 3% of 50 ohm's conductance, switches at 5% of a leg, a 64 ohm fixed leg) reached rscale 0.8 at code 0, 51.2 ohm, and at rscale 1.2 left under a code to spare; cause: four 3% bits span 45% of the conductance, where 0.8-1.2 needs 50% with room at both ends; fix: five binary legs of ~1.7% (tt) on a 67 ohm fixed leg: the rounded code is 3-4 at fast and slow_lowr, 14-15 at tt and 27-28 at slow (term bench), and the switches at ~20% of a leg (half the fins) cut the legs' pad capacitance to 3.5-18 fF.
+- termrep's reference: with the divider's NMOS footer at 64 fins the divider read 0.4-0.7% low in ratio (footer 83-111 ohm against 20 kohm), which moves the calibrated resistance the same; fix: 256 fins (20.5 ohm at tt and fast, 28 at slow), 21 ohm taken off the lower resistor.
+- term bench's S22 deck: ``ac lin 2 5e9 10e9`` printed one row; cause: not found (ngspice 45 gave one data row for that sweep); fix: ``ac lin 6`` and ``meas ac ... find ... at=`` at 5 and 10 GHz, each read by name (a missing one fails).
+- the slice's new pins (tcb, rcb, tcal_en, tcal_en_n, zq, tcal_out) sit past its 99th node, where ngspice 45 reads a node named after a parameter (vdd) as the parameter: the lane ties them high on a net of its own (vdd_tie, a 0 V source from vdd) rather than on vdd.
+- sense_sensitivity with the calibrated termination alone (main code 60 in the calibration): 0.7416 mV/ps at slow_lowr (sense bench on the uncommitted tree, schematic); cause: the pads at 49.5 ohm beside the line's 50 give V_ppd 0.297 V, and the averaged difference is V_ppd / 400 ps; fix: the main DAC at 63 from DAC_ON through TRIM (trim_main): 0.7765 at slow_lowr, 0.7926 at fast (same runs); the post2 tap in phase was not needed and is not built.
+- eye_height_long_1e12 at slow with the calibrated termination: 28.10 mV (model bench at slow, uncommitted tree; 34.59 in the clean-clone CI run of e32996e at 60 ohm); cause: the pads at 49.2 ohm cut the swing ~8% while the ideal aggressors keep theirs, and the sign-sign LMS settles at 7/60/26/3; dev/long_eye_codes.py on the same blocks reads 32.54 mV at 10/60/29/2, the best of 336 code sets (pre 5-10, post1 24-31, post2 0-6, main 60); open (signoff/pending).
+- eye_height_long_1e12 at slow, attempt: the LMS started from the best code set of dev/long_eye_codes.py (10/60/29/2, START_CODES in a scratch copy of the uncommitted tree, model bench at slow): it settles back at 7/60/27/1 in 6,770 words and reads 29.06 mV; cause: sign-sign LMS balances the pre-cursor's error correlation at the recovered clock's instant, which is not where the 1e-12 eye with both aggressors peaks (pre 10); not kept.
+- eye_height_long_1e12 at slow, attempt: the main tap at full scale (63) in mission (START_CODES main 63, scratch copy, model bench at slow): 7/63/27/4, 29.49 mV; cause: 5% more cursor against the same aggressors and ISI gains 1.4 mV, not 1.9; not kept (6.3 mA is past the specification's 6 mA main tap).
+- logic flow with the termination calibration (another register window, the TERM_OUT read-back): setup slack at slow -14.2 ps on the first run; cause: the code-cap check of a MAIN or SIDE write summed the register's new value behind the address decode, ~200 ps of hold buffers on reg_addr before it; fix: each write is checked against the room the other register leaves, computed from flops, so the address only gates the enable (the same writes are refused): +40.4 ps at slow, +214.3 at fast, hold +41.1 / +14.2 ps (benches/flow.py's readers on the uncommitted tree).

@@ -575,3 +575,62 @@ test or run that covers it; "not built" marks work not built yet.
      - the logic drives dac_en (low in RESET), but the slice has no such pin: its DACs cannot be powered down
      - not built (signoff/pending slice_dac_enable)
      - none yet
+   * - R44
+     - major
+     - the pads' terminations follow the resistors: at slow_lowr (R 20% low) each pad is 40 ohm beside the line's
+       50, the long channel's 1e-12 eye read 22.56 mV (clean-clone CI run of e32996e) and no code set under the
+       cap reaches 30 mV; at slow (R 20% high) 60 ohm
+     - every pad's termination is calibrated: term_leg (a fixed leg and five binary legs switched at VDD, code
+       active low on tcb0..4) on both pads, termcal (termrep: a 1/8 replica into the bench's external 2 kohm
+       +-1% on zq and a divider reference at the balance; its own azpre and StrongARM) and term_cal in the logic
+       (SAR straight and swapped, midpoint, state TERMCAL before TRIM, time-out and FAIL); every bench of the
+       output path runs the calibration at its corner and takes its code, the model its pad resistance
+     - ``term`` bench at every corner (rows term_error, term_seeds, term_comparator_decisions); ``logic`` bench
+       (term_cases, top_cases through TERMCAL and its FAIL); ``model`` bench (eye_height_long_1e12); fault
+       term_replica_leg_order (row term_error_tt)
+   * - R45
+     - major
+     - the replica's balance moves 1.3-1.8 mV a code at the comparator, where a bare StrongARM's offset is tens of
+       mV (10 mV sigma a device): an uncancelled offset walks the code to a range end
+     - the replica's own comparator is azpre (auto-zeroed with the sense path in AUTOZERO, <= 2 mV after it) into a
+       StrongARM, and the logic takes the midpoint of the straight and swapped searches (the offset cancels); the
+       sense path's comparator is not switched over, as its averager hangs on the pads
+     - ``term`` bench: the comparator in transistors at the found code +-3, nominal and every seed (row
+       term_comparator_decisions); ``logic`` bench: term_cases at each corner's table with +-2 mV offsets
+   * - R46
+     - major
+     - sense_sensitivity missed at slow_lowr and fast (0.663 / 0.674 mV/ps): the main tap alone at code 60 swings
+       the pads 262 mVppd into 40 ohm beside 50; at exactly 50 ohm it reads 0.750, no margin
+     - the calibrated termination and the main DAC at full scale (63) from DAC_ON through TRIM (register trim_main,
+       reset 63; benches/trim.py reads it from the RTL), so the calibration pattern swings the pads ~315 mVppd
+     - ``sense`` bench at every corner (sensitivity_mv_per_ps); ``trim`` bench (its patterns at the same code)
+   * - R47
+     - minor
+     - a trimmed termination's legs load the pad: circuits/term_trim.sp added 48-55 fF a pad at code 1
+     - term_leg's switches sit at VDD behind their leg resistors with half-sized fins (Ron ~20% of a leg, which
+       the replica tracks over PVT): 3.5-18 fF a pad over the corners' codes, |S22| of pad and termination
+       -11.9 against -12.8 dB at 10 GHz with an ideal resistor
+     - ``term`` bench: s22_db_5ghz, s22_db_10ghz, legs_c_ff_* beside the ideal resistor's, every corner
+   * - R48
+     - major
+     - at slow the calibration lowers the terminations from 60 toward 50 ohm: the swing falls ~8% while the
+       aggressors (an ideal 50 ohm source with 20 ps edges at every corner) do not, and the long channel's 1e-12
+       eye falls from 34.59 to ~28 mV at the trained codes
+     - not yet: code sets under the cap reach 32.5 mV at slow on the same model (10/60/29/2 against the
+       sign-sign LMS's 7/60/26/3), so the shortfall lies in where the training settles and in the aggressors'
+       launch (signoff/pending eye_height_long_1e12, aggressor_launch)
+     - ``model`` bench at slow and slow_lowr; dev/long_eye_codes.py on the model bench's block runs
+   * - R49
+     - minor
+     - a replica left powered draws ~0.28 mA through the external resistor in mission, its divider ~30 uA
+     - the replica's fixed leg has its own enable switch (1600 fins, its 4.4 ohm taken off the resistor), its
+       legs are off with rep_code_n all high, the divider has an NMOS footer (its 21 ohm taken off the lower
+       resistor); tcal_en low outside AUTOZERO and TERMCAL
+     - ``lane`` bench (energy with the calibration off); ``logic`` bench top_cases (tcal_en, rep_code_n in
+       MISSION and FAIL)
+   * - R50
+     - major
+     - with 50 ohm at slow_lowr the pads sit lower: at the code cap the main switch moves into triode there too
+       (-23.6 mV, outstage bench at slow_lowr on the calibrated termination; +1.3 mV before)
+     - not yet (signoff/pending code_cap_headroom)
+     - ``outstage`` bench at slow and slow_lowr

@@ -7,16 +7,19 @@ Every output is a flop or a constant after reset: no output is unknown.
 
 ::
 
-   cmp_out ──2FF──┐                   ┌─────────── tx_regs (bus) ───────────┐
-   fb_toggle ─2FF─┤   ┌───────────┐   │  config ──►            ◄── status   │
-   fb_err,fb_dec ─┴──►│ train_seq │───┴──────┬──────────┬───────────────────┘
-                      │ RESET ... │ start/   │          │
-                      │ MISSION   │ done     ▼          ▼
-                      └───────────┘     trim_loop    ss_lms ──► tap codes ──► idac switches
-                                           │  │
-                 prbs_gen ──┐              │  └──► trim codes ph0..ph3 ──► clkpre caps
-                 pat_word ──┤► word mux ──┴──► word[19:0] ──► ser5
-                            ┘                        chk_word ──► prbs_chk
+   cmp_out ──2FF──┐                   ┌────────────────── tx_regs (bus) ───────────────────┐
+   tcal_out ─2FF──┤                   │  config ──►                           ◄── status   │
+   fb_toggle ─2FF─┤   ┌───────────┐   │                                                    │
+   fb_err,fb_dec ─┴──►│ train_seq │───┴────┬────────────┬─────────────┬────────────────────┘
+                      │ RESET ... │ start/ │            │             │
+                      │ MISSION   │ done   ▼            ▼             ▼
+                      └───────────┘     term_cal     trim_loop      ss_lms ──► tap codes ──► idac switches
+                                          │  │         │  │
+         termcal replica ◄── rep_code_n ──┘  │         │  └──► trim codes ph0..ph3 ──► clkpre caps
+        pads' terminations ◄── term_code_n ──┘         │
+                 prbs_gen ──┐                          │
+                 pat_word ──┤► word mux ───────────────┴──► word[19:0] ──► ser5
+                            ┘                                 chk_word ──► prbs_chk
 
 Modules
 -------
@@ -35,14 +38,74 @@ Modules
        matches (a non-zero register only), then counts bit errors (saturating 16 bits, two words behind)
    * - ``tx_regs``
      - 32 x 16-bit registers (map below); write on ``reg_we``, read ``reg_rdata`` one cycle after ``reg_addr``
+   * - ``term_cal``
+     - termination calibration: two 5-bit SAR searches of termcal's replica code (below)
    * - ``trim_loop``
      - phase trim of ph0..ph3 (below)
    * - ``ss_lms``
      - sign-sign LMS of pre, post1 and post2 (below)
    * - ``train_seq``
-     - RESET -> DAC_ON -> AUTOZERO -> TRIM -> ADAPT -> MISSION, each with a time-out; FAIL latches a cause
+     - RESET -> DAC_ON -> AUTOZERO -> TERMCAL -> TRIM -> ADAPT -> MISSION, each with a time-out; FAIL latches a
+       cause
    * - ``tx_logic``
      - top: synchronisers, registers, sequencer, word mux (PRBS or trim frames), code mux
+
+Termination calibration (``term_cal``)
+--------------------------------------
+
+termcal (``circuits/termcal.sp``) drives zq from a 1/8-scale replica of a pad's termination (a fixed leg and five
+binary legs from VDD, ``rep_code_n`` active low); the bench puts an external 2 kohm +-1% resistor from zq to
+ground. Its own comparator (azpre + StrongARM, auto-zeroed in AUTOZERO on the shared ``sense_az``) sets
+``tcal_out`` = 1 when v(zq) > ref with swap low: the replica's resistance is too low, the code too high. The
+reference sits at 50 ohm less half an LSB of conductance, so the largest code reading 0 is the rounded code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - step
+     - rule
+   * - decision
+     - settle ``settle_words`` after any change of code or swap; 3 comparator clocks as the trim's (``cmp_clk``
+       2 words high in 6, read 4 words after it falls), majority; too high = majority ^ swap
+   * - search
+     - SAR from 16: set the bit under test, clear it if too high, 5 decisions; first straight (swap 0), then
+       swapped (swap 1)
+   * - result
+     - code = (straight + swapped + 1) >> 1: the offset moves the two flips the same distance opposite ways
+   * - fail
+     - valid with done: a search ended at 0 or 31 (``noflip``: its five decisions alike, so no flip was seen;
+       a stuck comparator, or no code reaches 50 ohm)
+   * - abort
+     - level, from ``tx_logic`` in FAIL (a TERMCAL time-out): from the next edge busy, ``cmp_clk`` and swap low,
+       code and flags held; a start is ignored while it is high
+   * - timing
+     - the majority is registered before its step (STEP), the midpoint's 6-bit add has its own word (COMMIT),
+       ``rep_code`` is a flop and ``tx_logic`` registers it again (the settle counts that word)
+
+A run is 10 x (``settle_words`` + 20) + 1 words: 521 at 32, 2,751 at 255 (``TERM_TIMEOUT``: 4,000). On the
+corners' tables (``tests/cases/termcal_tables.json``, transistor DC runs) the rounded codes are 14 / 27 / 4 / 3 at
+tt / slow / slow_lowr / fast; with a +-2 mV offset the midpoint reads 15 / 28 / 4 / 3 (each search's code is the
+floor of its flip, and an odd sum rounds up), within the 1 LSB the cases allow (``term_cases``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - pin
+     - function
+   * - ``term_code_n[4:0]``
+     - both pads' termination code, active low, its own flops: ``term_init`` (TERM) from reset, the calibrated
+       code from the word ``term_cal`` commits it (the last of TERMCAL, so TRIM starts on it) until the next
+       ``train_start``; ``term_init`` with ``skip_term``; held in FAIL through register writes
+   * - ``rep_code_n[4:0]``
+     - the replica's code, active low: the probe in TERMCAL, all ones (every leg off) in every other state
+   * - ``tcal_en``, ``tcal_en_n``
+     - termcal's replica, reference and comparator on: AUTOZERO and TERMCAL only (no divider current in mission)
+   * - ``tcal_out``
+     - termcal's comparator, asynchronous: a two-flop synchroniser
+   * - ``sense_swap``, ``cmp_clk``
+     - shared by both comparators: ``trim_loop``'s in TRIM, ``term_cal``'s in TERMCAL
 
 Phase trim (``trim_loop``)
 --------------------------
@@ -219,11 +282,14 @@ word cancel in the synchroniser and are not seen at all.
 Register writes during training
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Until ADAPT the tap codes come from the registers (side taps off), so a MAIN write in DAC_ON, AUTOZERO or
-TRIM reaches the main DAC the word after it (mid-trim too: the trim's readings then change amplitude, not
-sign). From ADAPT on, and in MISSION after an adaptation, the codes are the loop's: MAIN and SIDE writes change
-only the registers, which the next training starts from. With ``skip_adapt`` the registers drive the DACs in
-MISSION. FAIL holds every code through writes (below). (top_cases register_writes_during_training.)
+Until ADAPT the side taps are off and the main DAC takes TRIM_MAIN (63, full scale: the trim's patterns swing
+the pads at 300 mVppd or more), so a TRIM_MAIN write in DAC_ON, AUTOZERO, TERMCAL or TRIM reaches the main DAC
+the word after it (mid-trim too: the trim's readings then change amplitude, not sign); a MAIN write there changes
+only the register, ADAPT's start code. From ADAPT on, and in MISSION after an adaptation, the codes are the
+loop's: MAIN and SIDE writes change only the registers, which the next training starts from. With
+``skip_adapt`` the registers (MAIN, SIDE) drive the DACs in MISSION. The code cap leaves TRIM_MAIN out: with the
+side taps off, 2 x 63 = 126. FAIL holds every code through writes (below). (top_cases
+register_writes_during_training.)
 
 Sequencer (``train_seq``)
 -------------------------
@@ -239,11 +305,14 @@ Sequencer (``train_seq``)
      - DACs off, codes at their register values
      - on ``train_start``
    * - DAC_ON
-     - DACs on, main alone at its register code
+     - DACs on, main alone at TRIM_MAIN
      - after ``dac_words``
    * - AUTOZERO
-     - sense path on, ``sense_az`` high
+     - sense path and termcal on (``tcal_en``), ``sense_az`` high: both comparators auto-zero
      - after ``az_words``
+   * - TERMCAL (7)
+     - ``term_cal`` runs on termcal's replica; sense path kept on (it holds its auto-zero for TRIM)
+     - done (fail: cause 4), or ``term_timeout`` words (cause 5); skipped by ``skip_term``
    * - TRIM
      - ``trim_loop`` runs; side taps off
      - done (fail: cause 1), or ``trim_timeout`` words (cause 2); skipped by ``skip_trim``
@@ -254,8 +323,9 @@ Sequencer (``train_seq``)
      - PRBS (or the checker's loop) on the word, codes frozen, sense off
      - reset, or ``train_start`` again
    * - FAIL
-     - every code output (taps, trim0..3) held as it was when the failure latched, through register writes;
-       ``fail`` and cause latched, PRBS on the word; ``trim_loop`` aborted (stopped, codes and flags held)
+     - every code output (taps, trim0..3, ``term_code_n``) held as it was when the failure latched, through
+       register writes; replica and termcal off; ``fail`` and cause latched, PRBS on the word; ``trim_loop`` and
+       ``term_cal`` aborted (stopped, codes and flags held)
      - reset, or ``train_start`` again
 
 Registers (``tx_regs``)
@@ -273,7 +343,7 @@ Registers (``tx_regs``)
      - CTRL
      - 0x0010
      - [0] train_start (self-clearing), [1] skip_trim, [2] skip_adapt, [3] chk_clear (self-clearing),
-       [5:4] prbs order (0: 7, 1: 15, 2: 31)
+       [5:4] prbs order (0: 7, 1: 15, 2: 31), [6] skip_term
    * - 0x01
      - SEED_LO
      - 0x01d3
@@ -323,10 +393,23 @@ Registers (``tx_regs``)
      - LMS2
      - 0x2810
      - [7:0] blank_words (16), [13:8] main_min (40)
+   * - 0x0d
+     - TERM
+     - 15
+     - [4:0] term_init: the pads' termination code until a TERMCAL succeeds, and with skip_term
+   * - 0x0e
+     - TERM_TIMEOUT
+     - 4000
+     - words in TERMCAL (a run is 521 at settle 32, 2,751 at 255)
+   * - 0x0f
+     - TRIM_MAIN
+     - 63
+     - [5:0] main code in DAC_ON, AUTOZERO, TERMCAL and TRIM (side taps off); outside the code cap
    * - 0x10
      - STATUS
      - (ro)
-     - [2:0] state, [3] fail, [5:4] cause, [6] trim_noflip (a search with no flip in its whole span),
+     - [2:0] state, [3] fail, [5:4] cause 1..3 (0 with fail set: a termination cause, TERM_OUT), [6] trim_noflip
+       (a search with no flip in its whole span),
        [7] settled, [10:8] rail (pre, post1, post2: at a rail or held at the cap), [11] chk_locked,
        [14:12] sweeps, [15] trim_converged (the trim ended on its stop rule, not on max_sweeps)
    * - 0x11
@@ -357,3 +440,9 @@ Registers (``tx_regs``)
      - FB_LOST
      - (ro)
      - [7:0] feedback samples within 3 words of the one before since ``train_start`` (saturating), [8] any
+   * - 0x18
+     - TERM_OUT
+     - (ro)
+     - [4:0] termination code on the pads, [5] term_fail, [6] term_noflip, [7] TERMCAL ran since
+       ``train_start``, [10:8] cause (1: trim_fail, 2: trim time-out, 3: adaptation time-out, 4: term_fail,
+       5: TERMCAL time-out)

@@ -18,8 +18,9 @@ set_output_delay -max [expr {$period - $load_point + $ser5_setup}] -clock clk_wo
 set_output_delay -min [expr {-$ser5_early}] -clock clk_word $slice_outputs   ;# word at the pins no earlier than 50 ps
 set_load 2 $slice_outputs                              ;# ser5's 2-fin NAND input and a short wire
 
-# Sense-path controls, register read-back and status: taken by clk_word logic elsewhere, 20% of the period outside
-set other_outputs [get_ports {dac_en sense_en sense_az sense_swap cmp_clk reg_rdata[*] state[*] fail settled}]
+# Sense-path and termination-calibration controls, register read-back and status: static or taken by clk_word
+# logic elsewhere, 20% of the period outside
+set other_outputs [get_ports {dac_en sense_en sense_az sense_swap cmp_clk term_code_n[*] rep_code_n[*] tcal_en tcal_en_n reg_rdata[*] state[*] fail settled}]
 set_output_delay -max 200 -clock clk_word $other_outputs
 set_output_delay -min 0 -clock clk_word $other_outputs   ;# no change at the pins before the edge
 set_load 2 $other_outputs
@@ -28,15 +29,16 @@ set_load 2 $other_outputs
 set sync_inputs [get_ports {reg_we reg_addr[*] reg_wdata[*] chk_valid chk_word[*]}]
 set_input_delay -max 200 -clock clk_word $sync_inputs
 set_input_delay -min 0 -clock clk_word $sync_inputs    ;# no credit for the outside clock-to-Q: hold repaired here
-set async_inputs [get_ports {cmp_out fb_toggle fb_err fb_dec[*] rst_n_async}]
+set async_inputs [get_ports {cmp_out tcal_out fb_toggle fb_err fb_dec[*] rst_n_async}]
 set_input_delay 0 -clock clk_word $async_inputs        ;# reference only: the bounds below replace the cycle check
 set_input_transition 20 [concat $sync_inputs $async_inputs]   ;# edges of a small buffer outside
 
-# cmp_out (StrongARM latch) and fb_toggle (far-end handshake) change at any time and enter two-flop synchronisers:
+# cmp_out and tcal_out (StrongARM latches) and fb_toggle (far-end handshake) change at any time and enter two-flop
+# synchronisers:
 # no cycle relation exists, so the cycle check goes; the bound keeps the wire to the first flop short and its
 # latency known.
-set_max_delay -ignore_clock_latency 300 -from [get_ports {cmp_out fb_toggle}]
-set_false_path -hold -from [get_ports {cmp_out fb_toggle}]
+set_max_delay -ignore_clock_latency 300 -from [get_ports {cmp_out tcal_out fb_toggle}]
+set_false_path -hold -from [get_ports {cmp_out tcal_out fb_toggle}]
 # fb_err and fb_dec are stable before fb_toggle changes and are taken two or more cycles after the toggle is
 # seen: a bound under one period keeps them settled at their flops by then, with no cycle check needed.
 set_max_delay -ignore_clock_latency 300 -from [get_ports {fb_err fb_dec[*]}]

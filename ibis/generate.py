@@ -164,7 +164,7 @@ def ibs_file(datas, run_label, date):
              f"[Date]          {date}",
              "[Source]        ngspice transistor runs of the output stage (benches/ibis_buffer.py) and the link",
              "                model of the corner's block simulations, pre-layout, kit predictive models",
-             "[Notes]         CML output: term's 50 ohm to VDD and the current-steering pairs in both tables, main",
+             "[Notes]         CML output: term_leg at its calibrated code to VDD and the current-steering pairs in both tables, main",
              "                tap alone at its trained code (side taps at code 0); the FIR is the algorithmic",
              "                model's. Corners: typ tt, min slow, max fast. Fixture 50 ohm to VDD.",
              "                No package model and no clamp tables: die pads, no ESD devices in the circuits.",

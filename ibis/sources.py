@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import corner_run, ibis_buffer
+from benches import corner_run, ibis_buffer, termcal_run
+from logicbench import runner
 from model import corner
 from txslice import spice
 from txslice.slice import CURSOR, SIGN, TAPS, UI
@@ -86,14 +87,17 @@ def corner_data(model, codes, corner_name):
 
 
 def run_corner(corner_name, workdir):
-    """Block simulations, the model and the logic's long-channel training at one corner, then the output stage's
-    buffer runs at the trained main code; writes workdir/corner.json and returns its dict."""
+    """The termination's calibration, block simulations at its code, the model and the logic's long-channel
+    training at one corner, then the output stage's buffer runs at the trained main code and the same termination
+    code; writes workdir/corner.json and returns its dict."""
     os.environ["SIGNOFF_CORNER"] = corner_name
     workdir = Path(workdir).resolve()
     cpu = spice.cpu_seconds()
-    codes, model, _ = corner_run.long_channel_training(workdir / "model")
+    term = termcal_run.calibrated(workdir / "termcal")
+    codes, model, _ = corner_run.long_channel_training(workdir / "model", term)
     data = corner_data(model, codes, corner_name)
-    data["buffer"] = ibis_buffer.run(spice.corner_value("vdd"), codes["main"], workdir / "buffer")
+    data["buffer"] = ibis_buffer.run(spice.corner_value("vdd"), codes["main"], workdir / "buffer", term["code"])
+    data["term"] = {"code": term["code"], "r_pad": term["r_pad"]}
     data["temp"] = spice.corner_value("temp")
     data["commit"] = commit()
     data["cpu_s"] = spice.cpu_seconds() - cpu
@@ -124,7 +128,9 @@ if __name__ == "__main__":
     args = ap.parse_args()
     try:
         result = run_corner(args.corner, args.out)
-    except (SourceError, corner.ModelError, spice.SpiceError, ibis_buffer.BufferError, OSError) as exc:
+    except (SourceError, corner.ModelError, spice.SpiceError, ibis_buffer.BufferError, termcal_run.TermCalError,
+            runner.BenchError, OSError) as exc:
         print(f"ibis run at {args.corner} failed: {exc}", file=sys.stderr)
         sys.exit(1)
-    print(f"{args.corner}: codes {result['codes']}, {result['cpu_s']:.0f} CPU-s", file=sys.stderr)
+    print(f"{args.corner}: codes {result['codes']}, termination code {result['term']['code']} "
+          f"({result['term']['r_pad']:.2f} ohm), {result['cpu_s']:.0f} CPU-s", file=sys.stderr)

@@ -1,6 +1,8 @@
 """Builds one RTL top level in Icarus and runs one cocotb case module on it; reads back each case's result.
 Also the signal read the case modules share."""
 import argparse
+import json
+import os
 import sys
 import xml.etree.ElementTree as ET
 from pathlib import Path
@@ -8,7 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 # every module of the logic; Icarus elaborates only what the top level reaches
-SOURCES = ["prbs_pkg.sv", "prbs_gen.sv", "prbs_chk.sv", "tx_regs.sv", "trim_loop.sv", "ss_lms.sv", "train_seq.sv", "tx_logic.sv"]
+SOURCES = ["prbs_pkg.sv", "prbs_gen.sv", "prbs_chk.sv", "tx_regs.sv", "trim_loop.sv", "term_cal.sv", "ss_lms.sv",
+           "train_seq.sv", "tx_logic.sv"]
 
 
 class BenchError(RuntimeError):
@@ -38,6 +41,27 @@ def run_cases(toplevel, case_module, build_dir, sources=None, seed=1):
                 test_dir=Path(__file__).parent, results_xml=results, seed=seed,
                 log_file=build_dir / f"{case_module}.log")   # the cases' log stays out of the bench's figures
     return read_results(results)
+
+
+def run_listed(toplevel, case_module, runs, env_prefix, workdir, what):
+    """Write runs to workdir/runs.json, run the case module on the top level with {env_prefix}_RUNS and
+    {env_prefix}_REPORT naming that file and its report, and return the report's path (workdir/outcomes.json,
+    removed first, so a case that writes none leaves none). A failed or crashed case raises BenchError."""
+    if not runs:
+        raise BenchError(f"no {what} run to make")
+    workdir = Path(workdir).resolve()     # the simulator runs in the build folder
+    workdir.mkdir(parents=True, exist_ok=True)
+    runs_file, report = workdir / "runs.json", workdir / "outcomes.json"
+    runs_file.write_text(json.dumps(runs))
+    report.unlink(missing_ok=True)
+    os.environ[f"{env_prefix}_RUNS"], os.environ[f"{env_prefix}_REPORT"] = str(runs_file), str(report)
+    try:
+        results = run_cases(toplevel, case_module, workdir / "build")
+    except SystemExit as exc:         # cocotb's runner exits when a case fails
+        raise BenchError(f"the {what} case failed (exit {exc.code}): see {workdir / 'build'}") from None
+    if not all(ok for _, ok in results):
+        raise BenchError(f"the {what} case failed: see {workdir / 'build'}")
+    return report
 
 
 def read_results(path):

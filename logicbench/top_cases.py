@@ -1,5 +1,6 @@
 """cocotb cases on the whole logic (toplevel tx_logic): reset, register-driven mission, and training
-closed around the sense-path and link models (model/)."""
+closed around the termination's replica, sense-path and link models (model/)."""
+import json
 import os
 import numpy as np
 import re
@@ -14,12 +15,16 @@ from txslice.measure import prbs
 
 ROOT = Path(__file__).resolve().parents[1]
 REPORT_DIR = Path(os.environ.get("LOGIC_REPORT_DIR", ROOT / "build/logic"))
-STATES = {0: "RESET", 1: "DAC_ON", 2: "AUTOZERO", 3: "TRIM", 4: "ADAPT", 5: "MISSION", 6: "FAIL"}
+STATES = {0: "RESET", 1: "DAC_ON", 2: "AUTOZERO", 3: "TRIM", 4: "ADAPT", 5: "MISSION", 6: "FAIL", 7: "TERMCAL"}
 # register addresses (doc/logic.rst)
 CTRL, SEED_LO, MAIN, SIDE, TRIM_REF, DAC_WORDS, AZ_WORDS = 0x00, 0x01, 0x03, 0x04, 0x05, 0x06, 0x07
+TERM, TERM_TIMEOUT, TRIM_MAIN = 0x0d, 0x0e, 0x0f
 STATUS, TRIM_OUT, TRIM_OUT3, CODES, SIDE_OUT, TRAIN_WORDS, CHK_ERRORS = 0x10, 0x11, 0x12, 0x13, 0x14, 0x15, 0x16
+TERM_OUT = 0x18
+SKIP_TERM = 1 << 6            # CTRL bit
 INPUTS = {"reg_we": 0, "reg_addr": 0, "reg_wdata": 0, "cmp_out": 0, "fb_toggle": 0, "fb_err": 0, "fb_dec": 0,
-          "chk_valid": 0, "chk_word": 0}
+          "chk_valid": 0, "chk_word": 0, "tcal_out": 0}
+TERM_TABLES = json.loads((ROOT / "tests/cases/termcal_tables.json").read_text())["corners"]
 
 
 def output_ports():
@@ -133,7 +138,9 @@ async def mission_from_registers(dut):
     await write_reg(dut, DAC_WORDS, 8)
     await write_reg(dut, AZ_WORDS, 8)
     await write_reg(dut, SIDE, 10 | 29 << 5 | 2 << 10)       # the lane's hand-set codes
-    await write_reg(dut, CTRL, 0x10 | 0b111)                  # PRBS15, skip trim and adaptation, start
+    # PRBS15, skip trim and adaptation, start; skip TERMCAL too: this case is the register path (its own cases
+    # run the termination, and no replica drives tcal_out here)
+    await write_reg(dut, CTRL, SKIP_TERM | 0x10 | 0b111)
     words = []
     await wait_state(dut, {1}, 4)
     assert value(dut, "dac_en") == 1, "DACs on from DAC_ON"
@@ -195,7 +202,8 @@ async def code_cap_refuses_writes(dut):
     assert not wrong, "; ".join(wrong)
     await write_reg(dut, DAC_WORDS, 8)
     await write_reg(dut, AZ_WORDS, 8)
-    await write_reg(dut, CTRL, 0x10 | 0b111)                  # skip trim and adaptation: codes from registers
+    # skip trim and adaptation: codes from registers; skip TERMCAL, which this case is not about
+    await write_reg(dut, CTRL, SKIP_TERM | 0x10 | 0b111)
     await wait_state(dut, {5}, 40)
     await FallingEdge(dut.clk_word)
     codes = [value(dut, n) for n in ("code_main", "code_pre", "code_post1", "code_post2")]
@@ -213,16 +221,29 @@ TRIM_UI_BOUND_PS = 0.7                # the loop's share of the UI error (quanti
 TRAIN_WORDS_LIMIT = 20000             # the specification's limit for training on either channel
 MAX_WORDS = 120000                    # harness bound: a default trim run is ~10-15k words, adaptation ~30k
 EYE_SHARE_OF_BEST = 0.9               # trained eye against the eye at the best peak-distortion codes (model)
+TERM_OFFSET_V = 1.5 * MV              # termcal's comparator offset in the training cases, inside the 2 mV bound
+
+
+def replica_model(offset_v=TERM_OFFSET_V):
+    """termcal's comparator on the tt replica table (noise-free: the calibrated code is then a known answer)."""
+    from model.termcal import ReplicaComparator
+    return ReplicaComparator(TERM_TABLES["tt"], offset_v)
+
+
+def term_code_now(dut):
+    """The pads' termination code (legs on) from its active-low pins."""
+    return ~value(dut, "term_code_n") & 31
 
 
 class SliceModel:
-    """The slice and its surroundings as the logic sees them, a word at a time: the pad's trim frames
-    through the sense-path model, and the data through the link model and the far end."""
+    """The slice and its surroundings as the logic sees them, a word at a time: termcal's replica comparator,
+    the pad's trim frames through the sense-path model, and the data through the link model and the far end."""
 
     def __init__(self, clocks, sense_path, channel_name, stuck_err=None, noise_seed=None):
         from model import corner, farend, link
         self.clocks = clocks
         self.sense = sense_path
+        self.replica = replica_model()          # termcal's comparator
         responses = os.environ.get("LINK_RESPONSES")
         if not responses:
             raise RuntimeError("LINK_RESPONSES is not set: the bench characterises the channels first")
@@ -235,12 +256,14 @@ class SliceModel:
         self.words = [0] * PAD_LATENCY_WORDS
         self.toggle = 0
         self.last_cmp_clk = 0
+        self.term_words = 0
         self.trim_words = 0
 
     def step(self, dut):
         """One word: read the logic's outputs, move the models on, drive the logic's inputs."""
         self.words.append(value(dut, "word"))
         word = self.words.pop(0)
+        self.term_words += value(dut, "state") == 7
         self.trim_words += value(dut, "state") == 3
         codes = {"main": value(dut, "code_main"), "pre": value(dut, "code_pre"),
                  "post1": value(dut, "code_post1"), "post2": value(dut, "code_post2")}
@@ -249,7 +272,12 @@ class SliceModel:
             self.sense.step_word(word, trims)
         cmp_clk = value(dut, "cmp_clk")
         if cmp_clk and not self.last_cmp_clk:
-            dut.cmp_out.value = int(self.sense.decide(value(dut, "sense_swap")))
+            # one clock pin for both comparators: termcal's answers while it is on (TERMCAL), the sense path's
+            # otherwise (its model draws its noise only where the trim reads it)
+            if value(dut, "tcal_en"):
+                dut.tcal_out.value = self.replica.decide(~value(dut, "rep_code_n") & 31, value(dut, "sense_swap"))
+            else:
+                dut.cmp_out.value = int(self.sense.decide(value(dut, "sense_swap")))
         self.last_cmp_clk = cmp_clk
         bits = [(word >> i) & 1 for i in range(20)]
         feedback = self.far_end.word(self.link.word(bits, codes))
@@ -310,6 +338,7 @@ async def full_training(dut, channel_name):
     best_eye_v = link.eye_height(model.channel, best)
     dut._log.info(f"{channel_name}: state {STATES[state]} after {words} words, trims {outcome['trims']} "
                   f"(sweeps {outcome['sweeps']}, converged {outcome['converged']}, {model.trim_words} words in TRIM, "
+                  f"termination code {term_code_now(dut)} after {model.term_words} words in TERMCAL, "
                   f"worst |UI-50| {ui_err.max():.3f} ps, untrimmed "
                   f"{clocks.ui_errors_ps((64,) * 4).max():.2f} ps), codes {outcome['codes']} "
                   f"(best peak-distortion codes {best}), train words {outcome['train_words']}, "
@@ -323,9 +352,10 @@ async def full_training(dut, channel_name):
     assert outcome["converged"], "the trim ended on max_sweeps, not on its stop rule"
     assert ui_err.max() <= TRIM_UI_BOUND_PS, f"trimmed UI error {ui_err.max():.3f} ps"
     assert outcome["train_words"] <= TRAIN_WORDS_LIMIT, f"{outcome['train_words']} words to settle"
-    sequence_words = model.trim_words + outcome["train_words"]
+    sequence_words = model.term_words + model.trim_words + outcome["train_words"]
     assert sequence_words <= TRAIN_WORDS_LIMIT, \
-        f"trim {model.trim_words} + adaptation {outcome['train_words']} words, over {TRAIN_WORDS_LIMIT}"
+        f"termination {model.term_words} + trim {model.trim_words} + adaptation {outcome['train_words']} words, " \
+        f"over {TRAIN_WORDS_LIMIT}"
     # within 10% of the eye at the best peak-distortion codes: taps run to a rail give an open but poorer eye
     assert eye_v >= EYE_SHARE_OF_BEST * best_eye_v > 0, \
         f"model eye {eye_v * 1e3:.1f} mV at the trained codes, {best_eye_v * 1e3:.1f} mV at the best"
@@ -345,24 +375,31 @@ async def training_short_channel(dut):
     await full_training(dut, "short")
 
 
-CODE_OUTPUTS = ("code_main", "code_pre", "code_post1", "code_post2", "trim0", "trim1", "trim2", "trim3")
+CODE_OUTPUTS = ("code_main", "code_pre", "code_post1", "code_post2", "trim0", "trim1", "trim2", "trim3",
+                "term_code_n")
+REPLICA_OFF = {"rep_code_n": 31, "tcal_en": 0, "tcal_en_n": 1}   # every replica leg off, termcal's comparator off
 FROZEN_WORDS = 5000           # a trim search step is ~51 words (settle 32): a loop still running moves a code within this
 
 
 async def codes_frozen(dut, words=FROZEN_WORDS):
-    """In FAIL: every code output holds for `words` words, through writes of MAIN, SIDE and TRIM_REF.
-    Returns a list of the changes seen (empty when frozen)."""
+    """In FAIL: every code output holds for `words` words, through writes of MAIN, SIDE, TRIM_REF, TERM and
+    TRIM_MAIN, and the replica stays off. Returns a list of the changes seen (empty when frozen)."""
     held = {name: value(dut, name) for name in CODE_OUTPUTS}
     changes = []
     await write_reg(dut, MAIN, 45)
     await write_reg(dut, SIDE, 7 | 9 << 5 | 3 << 10)
     await write_reg(dut, TRIM_REF, 0x2050)
+    await write_reg(dut, TERM, 27)
+    await write_reg(dut, TRIM_MAIN, 33)
     for n in range(words):
         await FallingEdge(dut.clk_word)
         moved = {name: value(dut, name) for name in CODE_OUTPUTS if value(dut, name) != held[name]}
         if moved:
             changes.append((n, moved))
             held.update(moved)
+        replica = {name: value(dut, name) for name in REPLICA_OFF}
+        if replica != REPLICA_OFF:
+            changes.append((n, replica))
     assert value(dut, "state") == 6, f"left FAIL for {STATES[value(dut, 'state')]}"
     if changes:
         dut._log.info(f"codes moved {len(changes)} times in FAIL, first {changes[:3]}")
@@ -539,32 +576,179 @@ def codes_now(dut):
 
 @cocotb.test()
 async def register_writes_during_training(dut):
-    """Before ADAPT the DACs take MAIN straight from its register (side taps off), so a MAIN write in DAC_ON,
-    AUTOZERO or TRIM reaches the main DAC a word later; from ADAPT on the codes are the loop's and a MAIN or
-    SIDE write changes only the register (the next training's start codes)."""
+    """Before ADAPT the main DAC takes TRIM_MAIN straight from its register (side taps off), so a TRIM_MAIN write in
+    DAC_ON or TRIM reaches the main DAC a word later, and a MAIN write there changes only the register (ADAPT's start
+    code); from ADAPT on the codes are the loop's and a MAIN or SIDE write changes only the register (the next
+    training's start codes). TERMCAL skipped: this case is the register path (its own cases run the termination,
+    and no replica drives tcal_out here)."""
     await powered_up(dut)
     await write_reg(dut, DAC_WORDS, 200)
     await write_reg(dut, AZ_WORDS, 8)
-    await write_reg(dut, CTRL, 0x10 | 0b001)                     # train, with trim
+    await write_reg(dut, CTRL, SKIP_TERM | 0x10 | 0b001)         # train, with trim
     await wait_state(dut, {1}, 4)
-    await write_reg(dut, MAIN, 50)
     await FallingEdge(dut.clk_word)
-    assert codes_now(dut) == [50, 0, 0, 0], f"codes {codes_now(dut)} in DAC_ON after MAIN 50: the write reaches the DAC"
+    assert codes_now(dut) == [63, 0, 0, 0], f"codes {codes_now(dut)} in DAC_ON: want TRIM_MAIN's reset 63 alone"
+    await write_reg(dut, TRIM_MAIN, 50)
+    await FallingEdge(dut.clk_word)
+    assert codes_now(dut) == [50, 0, 0, 0], \
+        f"codes {codes_now(dut)} in DAC_ON after TRIM_MAIN 50: the write reaches the DAC"
+    await write_reg(dut, MAIN, 45)
+    for _ in range(4):
+        await FallingEdge(dut.clk_word)
+        assert codes_now(dut) == [50, 0, 0, 0], f"codes {codes_now(dut)} in DAC_ON after MAIN 45: ADAPT's start only"
     await wait_state(dut, {3}, 400)
-    await write_reg(dut, MAIN, 52)
+    await write_reg(dut, TRIM_MAIN, 52)
     await FallingEdge(dut.clk_word)
     assert value(dut, "state") == 3 and codes_now(dut) == [52, 0, 0, 0], \
-        f"codes {codes_now(dut)} in TRIM after MAIN 52: the write reaches the main DAC mid-trim"
+        f"codes {codes_now(dut)} in TRIM after TRIM_MAIN 52: the write reaches the main DAC mid-trim"
     # restart without the trim: ADAPT from MAIN 52 and SIDE 3/20/2, no feedback so the loop holds its start
+    await write_reg(dut, MAIN, 52)
     await write_reg(dut, SIDE, side_word(3, 20, 2))
-    await write_reg(dut, CTRL, 0x10 | 0b011)
+    await write_reg(dut, CTRL, SKIP_TERM | 0x10 | 0b011)
     await wait_state(dut, {4}, 400)
     await FallingEdge(dut.clk_word)
     assert codes_now(dut) == [52, 3, 20, 2], f"codes {codes_now(dut)} entering ADAPT, want the registers' 52/3/20/2"
     await write_reg(dut, MAIN, 45)
     await write_reg(dut, SIDE, side_word(7, 9, 5))
+    await write_reg(dut, TRIM_MAIN, 40)
     for _ in range(100):
         await FallingEdge(dut.clk_word)
-        assert codes_now(dut) == [52, 3, 20, 2], f"codes {codes_now(dut)} in ADAPT after MAIN/SIDE writes"
+        assert codes_now(dut) == [52, 3, 20, 2], f"codes {codes_now(dut)} in ADAPT after MAIN/SIDE/TRIM_MAIN writes"
     assert await read_reg(dut, MAIN) == 45 and await read_reg(dut, SIDE) == side_word(7, 9, 5), \
         "the writes in ADAPT must still reach the registers"
+    assert await read_reg(dut, TRIM_MAIN) == 40, "TRIM_MAIN must read back its write"
+
+
+# ---- termination calibration: term_cal in the sequence, its code on the pads
+
+TERM_INIT = 12                # a TERM register start code apart from the reset 15 and from every corner's result
+
+
+async def read_term_out(dut):
+    word = await read_reg(dut, TERM_OUT)
+    return {"code": word & 31, "fail": word >> 5 & 1, "noflip": word >> 6 & 1, "ran": word >> 7 & 1,
+            "cause": word >> 8 & 7}
+
+
+def replica_faults(dut, state):
+    """The replica's pins against the state on the pins (both registered from the sequencer): legs on only in
+    TERMCAL, termcal's comparator on only in AUTOZERO and TERMCAL, tcal_en_n its complement."""
+    found = {name: value(dut, name) for name in ("rep_code_n", "tcal_en", "tcal_en_n")}
+    faults = []
+    if state != 7 and found["rep_code_n"] != 31:
+        faults.append(f"replica legs {found['rep_code_n']:05b} on in {STATES[state]}")
+    if found["tcal_en"] != (state in (2, 7)) or found["tcal_en_n"] != 1 - found["tcal_en"]:
+        faults.append(f"tcal_en {found['tcal_en']} / tcal_en_n {found['tcal_en_n']} in {STATES[state]}")
+    return faults
+
+
+@cocotb.test()
+async def termcal_code_on_pads_through_mission(dut):
+    """The sequence through TERMCAL and TRIM (adaptation skipped) on the tt replica table, offset +1.5 mV, TERM 12:
+    the pads at 12 until term_cal commits, then the calibrated code (the reference search's midpoint) from the
+    last word of TERMCAL, before TRIM's first, through TRIM and 1,000 words of MISSION, a TERM write there too;
+    replica legs on only in TERMCAL, termcal's comparator only in AUTOZERO and TERMCAL; TERM_OUT reads the code,
+    TERMCAL run and no fail."""
+    from logicbench.term_cases import reference_codes, rounded_code
+    await powered_up(dut)
+    clocks, path = trim_model((5.0, -5.0, 5.0))
+    model = SliceModel(clocks, path, "long")
+    straight, swapped, wanted = reference_codes(model.replica)
+    assert wanted != TERM_INIT and abs(wanted - rounded_code(TERM_TABLES["tt"])) <= 1
+    await write_reg(dut, TERM, TERM_INIT)
+    await write_reg(dut, CTRL, 0x10 | 0b101)                     # PRBS15, skip adaptation, train
+    faults, states, changes = [], [], []
+    last_code = term_code_now(dut)
+    mission_words = 0
+    for n in range(MAX_WORDS):
+        await FallingEdge(dut.clk_word)
+        model.step(dut)
+        state, code = value(dut, "state"), term_code_now(dut)
+        if not states or states[-1] != state:
+            states.append(state)
+            if state == 3 and code != wanted:
+                faults.append(f"word {n}: TRIM's first word with the pads at {code}, calibrated {wanted}")
+        if code != last_code:
+            changes.append((n, STATES[state], code))
+            last_code = code
+        faults += replica_faults(dut, state)
+        if state in (6, 4):
+            break
+        if state == 5:
+            mission_words += 1
+            if mission_words == 500:
+                await write_reg(dut, TERM, 20)                  # TERM is the start code: the pads keep theirs
+            if mission_words >= 1000:
+                break
+    term_out = await read_term_out(dut)
+    dut._log.info(f"states {[STATES[s] for s in states]}, pad code changes {changes}, calibrated {wanted} "
+                  f"(searches {straight} / {swapped}, rounded {rounded_code(TERM_TABLES['tt'])}), "
+                  f"{model.term_words} words in TERMCAL, TERM_OUT {term_out}")
+    assert [s for s in states if s != 0] == [1, 2, 7, 3, 5], f"states {[STATES[s] for s in states]}"
+    assert len(changes) == 1 and changes[0][1:] == ("TERMCAL", wanted), \
+        f"pad code changes {changes}: want one, in TERMCAL, from {TERM_INIT} to {wanted}"
+    assert term_out == {"code": wanted, "fail": 0, "noflip": 0, "ran": 1, "cause": 0}, f"TERM_OUT {term_out}"
+    assert not faults, "; ".join(faults[:5])
+
+
+@cocotb.test()
+async def termcal_stuck_comparator_fails(dut):
+    """tcal_out stuck at 0, then at 1: each search runs to a range end, FAIL with cause 4 (term_fail; STATUS's
+    2-bit cause field reads 0, TERM_OUT the whole cause), noflip, the pads' code frozen at TERM's 12 through
+    register writes and the replica off; a new start clears the failure."""
+    await powered_up(dut)
+    await write_reg(dut, DAC_WORDS, 8)
+    await write_reg(dut, AZ_WORDS, 8)
+    for level in (0, 1):
+        dut.tcal_out.value = level
+        await write_reg(dut, TERM, TERM_INIT)
+        await write_reg(dut, CTRL, 0x10 | 0b001)
+        await wait_state(dut, {1}, 4)
+        assert value(dut, "fail") == 0, "a new start must clear the latched failure"
+        words = await wait_state(dut, {6}, 1000)
+        term_out = await read_term_out(dut)
+        status = await read_reg(dut, STATUS)
+        dut._log.info(f"stuck at {level}: FAIL after {words} words, TERM_OUT {term_out}, STATUS {status:#06x}, "
+                      f"searches {value(dut.term, 'straight')} / {value(dut.term, 'swapped')}")
+        assert term_out == {"code": TERM_INIT, "fail": 1, "noflip": 1, "ran": 1, "cause": 4}, f"TERM_OUT {term_out}"
+        assert status & 7 == 6 and status >> 3 & 1 and status >> 4 & 3 == 0, f"STATUS {status:#06x}"
+        assert term_code_now(dut) == TERM_INIT
+        changes = await codes_frozen(dut)
+        assert not changes, f"stuck at {level}: codes moved or the replica came on in FAIL: {changes[:3]}"
+
+
+@cocotb.test()
+async def termcal_timeout_fails(dut):
+    """TERM_TIMEOUT 300 words, under the search's 521: FAIL with cause 5 at 300 words of TERMCAL, term_fail low (the
+    search never ended), term_cal stopped (busy, comparator clock and swap low), the pads at TERM's 12 and frozen."""
+    await powered_up(dut)
+    replica = replica_model()
+    await write_reg(dut, DAC_WORDS, 8)
+    await write_reg(dut, AZ_WORDS, 8)
+    await write_reg(dut, TERM, TERM_INIT)
+    await write_reg(dut, TERM_TIMEOUT, 300)
+    await write_reg(dut, CTRL, 0x10 | 0b001)
+    last_clk, term_words = 0, 0
+    for _ in range(2000):
+        await FallingEdge(dut.clk_word)
+        cmp_clk = value(dut, "cmp_clk")
+        if cmp_clk and not last_clk and value(dut, "tcal_en"):
+            dut.tcal_out.value = replica.decide(~value(dut, "rep_code_n") & 31, value(dut, "sense_swap"))
+        last_clk = cmp_clk
+        term_words += value(dut, "state") == 7
+        if value(dut, "state") == 6:
+            break
+    term_out = await read_term_out(dut)
+    dut._log.info(f"{term_words} words in TERMCAL, TERM_OUT {term_out}")
+    assert value(dut, "state") == 6 and term_out == {"code": TERM_INIT, "fail": 0, "noflip": 0, "ran": 1, "cause": 5}, \
+        f"state {STATES[value(dut, 'state')]}, TERM_OUT {term_out}"
+    assert abs(term_words - 300) <= 2, f"{term_words} words in TERMCAL, time-out 300"
+    stopped = []
+    for n in range(500):
+        await FallingEdge(dut.clk_word)
+        if value(dut.term, "busy") or value(dut, "cmp_clk") or value(dut, "sense_swap"):
+            stopped.append(f"word {n}: term_cal busy {value(dut.term, 'busy')}, cmp_clk {value(dut, 'cmp_clk')}, "
+                           f"swap {value(dut, 'sense_swap')}")
+    assert not stopped, "; ".join(stopped[:4])
+    changes = await codes_frozen(dut)
+    assert not changes, f"codes moved or the replica came on in FAIL after the time-out: {changes[:3]}"

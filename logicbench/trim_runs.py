@@ -1,7 +1,6 @@
 """The RTL trim loop (rtl/trim_loop.sv, Icarus under cocotb) run on listed sense models, for the benches that
 take the logic's trim codes (trim, lane): the run file in, the outcomes back."""
 import json
-import os
 from pathlib import Path
 
 from logicbench import runner
@@ -12,20 +11,7 @@ CODES = 2 ** TRIM_BITS
 
 def run_logic(runs, workdir):
     """The RTL trim loop (Icarus, cocotb) on each run's sense model; returns {name: outcome}."""
-    if not runs:
-        raise runner.BenchError("no trim run to make")
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    runs_file, report = workdir / "runs.json", workdir / "outcomes.json"
-    runs_file.write_text(json.dumps(runs))
-    report.unlink(missing_ok=True)
-    os.environ["TRIM_RUNS"], os.environ["TRIM_REPORT"] = str(runs_file), str(report)
-    try:
-        results = runner.run_cases("trim_loop", "trim_bench_cases", workdir / "build")
-    except SystemExit as exc:         # cocotb's runner exits when a case fails
-        raise runner.BenchError(f"the trim case failed (exit {exc.code}): see {workdir / 'build'}") from None
-    if not all(ok for _, ok in results):
-        raise runner.BenchError(f"the trim case failed: see {workdir / 'build'}")
+    report = runner.run_listed("trim_loop", "trim_bench_cases", runs, "TRIM", workdir, "trim")
     return read_outcomes(report, [r["name"] for r in runs])
 
 

@@ -17,9 +17,10 @@ and the far end  v_far = x * h_link,  h_link = IFFT{ Z_link(f) / Z_pad(f) }.
 e_rise is a tap's step response per amp of signed current after a long dwell, e_fall,n its fall after a run
 of n ones (n = 6 stands for every run of two or more; a rise after a lone zero is taken as the mirror of the
 fall after a lone one), from a lone one and a run of six through the real clkpre, cmlmux4, outsw and idac
-into term, 150 fF pads and 50 ohm lines, settled to the pad's DC transresistance; o_s and W_s are slot s's offset and width from the clkpre
-edges; Z_pad = term || 150 fF || 50 ohm per pad, Z_link the far-end transimpedance of the link from the
-driver's Norton current (.ac of link_short or link_long, term at the near end, 50 ohm far ends).
+into the calibrated terminations (term_leg at the corner's code), 150 fF pads and 50 ohm lines, settled to the
+pad's DC transresistance; o_s and W_s are slot s's offset and width from the clkpre edges; Z_pad = R_term || 150
+fF || 50 ohm per pad, R_term the calibrated pads' DC resistance, Z_link the far-end transimpedance of the link from
+the driver's Norton current (.ac of link_short or link_long, R_term at the near end, 50 ohm far ends).
 I_T(code) is the DAC's offset plus bit weights at the corner. Each aggressor is the lane's Thevenin copy:
 its FIR current with the victim's codes, 20 ps linear edges, through 50 ohm, times its .ac FEXT
 transimpedance.
@@ -110,10 +111,13 @@ def spectrum_on_grid(z_ac):
     return out * 0.5 * (1 + np.cos(np.pi * roll))
 
 
-def pad_impedance(rscale):
-    """Z_pad per amp of signed tap current: term (50 ohm x rscale), the 150 fF pad and the 50 ohm line."""
+def pad_impedance(r_term):
+    """Z_pad per amp of signed tap current: the calibrated termination (r_term ohm, its DC resistance), the 150 fF
+    pad and the 50 ohm line."""
+    if not r_term > 0:
+        raise ModelError(f"termination {r_term!r} ohm must be positive")
     w = 2 * np.pi * grid_frequencies()
-    return 1 / (1 / (50 * rscale) + 1 / LINE_R + 1j * w * PAD_C)
+    return 1 / (1 / r_term + 1 / LINE_R + 1j * w * PAD_C)
 
 
 def to_record(t_rel, v):
@@ -189,12 +193,13 @@ class CornerModel:
         return {tap: float(self.dac_currents[tap][code]) for tap, code in checked_codes(codes).items()}
 
 
-def build(blocks_result, rscale):
+def build(blocks_result, r_term):
     """CornerModel from the block results (benches/corner_run.py: DAC table, slot timing, edge responses,
-    compression, .ac transimpedances)."""
+    compression, .ac transimpedances) and the near-end termination they ran at, r_term ohm a pad (the corner's
+    calibrated pad resistance)."""
     kernel_rel, near = near_kernels(blocks_result["edges"], blocks_result["edge_rel"],
                                     blocks_result["slot_offset"], blocks_result["slot_width"])
-    z_pad = pad_impedance(rscale)
+    z_pad = pad_impedance(r_term)
     h_link, far, aggressors = {}, {}, {}
     for channel, (victim_key, aggressor_keys) in CHANNELS.items():
         transfer = spectrum_on_grid(blocks_result["ac"][victim_key]) / z_pad

@@ -1,5 +1,6 @@
 // Top of the transmitter slice's logic (1 GHz clk_word): reset and input synchronisers, registers, sequencer,
-// phase-trim loop, sign-sign LMS, PRBS generator and checker, and the registered word and code outputs.
+// termination calibration, phase-trim loop, sign-sign LMS, PRBS generator and checker, and the registered word and
+// code outputs.
 module tx_logic (
   input  logic        clk_word,
   input  logic        rst_n_async,      // asynchronous assert, released through two flops
@@ -15,8 +16,13 @@ module tx_logic (
   output logic [5:0]  code_main_n,      // complements for the DAC's bit switches (pass and pull-down NMOS)
   output logic [4:0]  code_pre_n, code_post1_n, code_post2_n,
   output logic [6:0]  trim0, trim1, trim2, trim3,
-  output logic        dac_en, sense_en, sense_az, sense_swap, cmp_clk,
+  output logic        dac_en, sense_en, sense_az, sense_swap, cmp_clk,   // swap and clock shared with termcal
   input  logic        cmp_out,          // StrongARM latch, asynchronous to clk_word
+  // termination: both pads' code and termcal's replica, active low (a low bit turns its leg on)
+  output logic [4:0]  term_code_n,
+  output logic [4:0]  rep_code_n,       // all ones (every leg off) outside TERMCAL
+  output logic        tcal_en, tcal_en_n,
+  input  logic        tcal_out,         // termcal's StrongARM, asynchronous: 1 = replica resistance too low
   // far-end feedback, asynchronous: fb_err and fb_dec are stable before fb_toggle changes
   input  logic        fb_toggle, fb_err,
   input  logic [3:0]  fb_dec,           // {d_k+1, d_k, d_k-1, d_k-2}
@@ -34,16 +40,17 @@ module tx_logic (
     else              {rst_n, rst_meta} <= {rst_meta, 1'b1};
 
   // two-flop synchronisers; the feedback bus is taken on the synchronised toggle's edge
-  logic [1:0] cmp_sync;
+  logic [1:0] cmp_sync, tcal_sync;
   logic [2:0] fb_sync;                  // two synchroniser flops and one for the edge
   logic       fb_valid, fb_err_q;
   logic [3:0] fb_dec_q;
   always_ff @(posedge clk_word or negedge rst_n)
     if (!rst_n) begin
-      cmp_sync <= 2'b00; fb_sync <= 3'b000;
+      cmp_sync <= 2'b00; tcal_sync <= 2'b00; fb_sync <= 3'b000;
       fb_valid <= 1'b0;  fb_err_q <= 1'b0; fb_dec_q <= 4'd0;
     end else begin
       cmp_sync <= {cmp_sync[0], cmp_out};
+      tcal_sync <= {tcal_sync[0], tcal_out};
       fb_sync  <= {fb_sync[1:0], fb_toggle};
       fb_valid <= fb_sync[2] ^ fb_sync[1];
       if (fb_sync[2] ^ fb_sync[1]) begin fb_err_q <= fb_err; fb_dec_q <= fb_dec; end
@@ -66,19 +73,25 @@ module tx_logic (
     end
 
   // registers
-  logic        skip_trim, skip_adapt, chk_clear;
+  logic        skip_term, skip_trim, skip_adapt, chk_clear;
   logic [1:0]  prbs_order;
   logic [30:0] prbs_seed;
-  logic [5:0]  main_reg, main_min;
-  logic [4:0]  pre_init, post1_init, post2_init, settle_updates;
+  logic [5:0]  main_reg, trim_main, main_min;
+  logic [4:0]  pre_init, post1_init, post2_init, settle_updates, term_init;
   logic [6:0]  trim_ph0, trim_init;
-  logic [15:0] dac_words, az_words, trim_timeout, adapt_timeout, train_words, chk_errors;
+  logic [15:0] dac_words, az_words, term_timeout, trim_timeout, adapt_timeout, train_words, chk_errors;
   logic [7:0]  settle_words, update_words, blank_words;
   logic [2:0]  max_sweeps, sweeps, rail;
-  logic [1:0]  cause;
+  logic [2:0]  cause;
   logic        trim_noflip, trim_converged, chk_locked;
 
   // loops and sequencer
+  logic        term_start, term_run, term_ran, term_done, term_fail, term_noflip, term_swap, term_cmp_clk;
+  logic        seq_tcal_en;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic        term_busy;             // the search's status for the benches (tx_logic.term.busy): no logic reads it
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [4:0]  term_probe, term_result;
   logic        trim_start, trim_run, trim_done, trim_fail, trim_swap, trim_cmp_clk;
   /* verilator lint_off UNUSEDSIGNAL */
   logic        trim_busy;             // the loop's status for the benches (tx_logic.trim.busy): no logic reads it
@@ -93,21 +106,30 @@ module tx_logic (
 
   tx_regs regs (
     .clk(clk_word), .rst_n, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-    .train_start, .skip_trim, .skip_adapt, .chk_clear, .prbs_order, .prbs_seed,
-    .main_code(main_reg), .pre_init, .post1_init, .post2_init, .trim_ph0, .trim_init,
+    .train_start, .skip_term, .skip_trim, .skip_adapt, .chk_clear, .prbs_order, .prbs_seed,
+    .main_code(main_reg), .trim_main, .term_init, .term_timeout,
+    .pre_init, .post1_init, .post2_init, .trim_ph0, .trim_init,
     .dac_words, .az_words, .settle_words, .max_sweeps, .trim_timeout, .adapt_timeout,
     .update_words, .settle_updates, .blank_words, .main_min,
     .state(seq_state), .fail(seq_fail), .cause, .trim_noflip, .trim_converged, .settled(lms_settled), .rail, .chk_locked,
     .sweeps, .trim1(trim1), .trim2(trim2), .trim3(trim3),
-    .code_main, .code_pre, .code_post1, .code_post2, .train_words, .chk_errors, .fb_lost);
+    .code_main, .code_pre, .code_post1, .code_post2, .train_words, .chk_errors, .fb_lost,
+    .term_code(~term_code_n), .term_fail, .term_noflip, .term_ran);
 
   train_seq seq (
-    .clk(clk_word), .rst_n, .train_start, .skip_trim, .skip_adapt,
-    .dac_words, .az_words, .trim_timeout, .adapt_timeout,
-    .trim_done, .trim_fail, .lms_settled,
+    .clk(clk_word), .rst_n, .train_start, .skip_term, .skip_trim, .skip_adapt,
+    .dac_words, .az_words, .term_timeout, .trim_timeout, .adapt_timeout,
+    .term_done, .term_fail, .trim_done, .trim_fail, .lms_settled,
     .state(seq_state), .dac_en(seq_dac_en), .sense_en(seq_sense_en), .sense_az(seq_sense_az),
-    .trim_start, .trim_run, .lms_start, .lms_run, .side_off, .trimmed, .adapted,
+    .tcal_en(seq_tcal_en), .term_start, .term_run,
+    .trim_start, .trim_run, .lms_start, .lms_run, .side_off, .term_ran, .trimmed, .adapted,
     .fail(seq_fail), .cause);
+
+  // FAIL (train_seq's state 6) stops the search as it stops the trim loop
+  term_cal term (
+    .clk(clk_word), .rst_n, .start(term_start), .abort(seq_state == 3'd6), .settle_words,
+    .cmp_bit(tcal_sync[1]), .cmp_clk(term_cmp_clk), .rep_code(term_probe), .code(term_result),
+    .swap(term_swap), .busy(term_busy), .done(term_done), .fail(term_fail), .noflip(term_noflip));
 
   // FAIL (train_seq's state 6) stops the loop: after a trim time-out it would still be searching
   trim_loop trim (
@@ -142,16 +164,23 @@ module tx_logic (
 
   // registered outputs: the word to ser5 and the codes (with their complements) to the DAC and trim switches
   logic [5:0] next_main;
-  logic [4:0] next_pre, next_post1, next_post2;
-  assign next_main  = adapted ? lms_main : main_reg;
+  logic [4:0] next_pre, next_post1, next_post2, next_term;
+  logic       term_ok;
+  // full-scale main until ADAPT: the trim's patterns swing the pads at 300 mVppd or more
+  assign next_main  = adapted ? lms_main : (side_off ? trim_main : main_reg);
   assign next_pre   = side_off ? 5'd0 : (adapted ? lms_pre   : pre_init);
   assign next_post1 = side_off ? 5'd0 : (adapted ? lms_post1 : post1_init);
   assign next_post2 = side_off ? 5'd0 : (adapted ? lms_post2 : post2_init);
+  // the calibrated code from the word term_cal commits it (done clears a cycle after its start), so the pads
+  // have it as TRIM begins; term_init until then, and with skip_term
+  assign term_ok    = term_ran && term_done && !term_fail && !term_start;
+  assign next_term  = term_ok ? term_result : term_init;
   always_ff @(posedge clk_word or negedge rst_n)
     if (!rst_n) begin
       word <= 20'd0;
       code_main <= 6'd0; code_pre <= 5'd0; code_post1 <= 5'd0; code_post2 <= 5'd0;
       code_main_n <= '1; code_pre_n <= '1; code_post1_n <= '1; code_post2_n <= '1;
+      term_code_n <= ~5'd15; rep_code_n <= '1; tcal_en <= 1'b0; tcal_en_n <= 1'b1;   // term_init's reset code
       trim0 <= 7'd64; trim1 <= 7'd64; trim2 <= 7'd64; trim3 <= 7'd64;
       dac_en <= 1'b0; sense_en <= 1'b0; sense_az <= 1'b0; sense_swap <= 1'b0; cmp_clk <= 1'b0;
       state <= 3'd0; fail <= 1'b0; settled <= 1'b0;
@@ -168,6 +197,7 @@ module tx_logic (
         code_pre_n   <= ~next_pre;
         code_post1_n <= ~next_post1;
         code_post2_n <= ~next_post2;
+        term_code_n  <= ~next_term;
         trim0 <= trimmed ? loop_code0 : trim_ph0;
         trim1 <= trimmed ? loop_code1 : trim_init;
         trim2 <= trimmed ? loop_code2 : trim_init;
@@ -179,8 +209,12 @@ module tx_logic (
         trim3 <= loop_code3;
       end
       dac_en <= seq_dac_en; sense_en <= seq_sense_en; sense_az <= seq_sense_az;
-      sense_swap <= trim_run && trim_swap;
-      cmp_clk <= trim_run && trim_cmp_clk;
+      // the replica and its comparator only in AUTOZERO and TERMCAL; off in FAIL (no legs, no divider current)
+      rep_code_n <= term_run ? ~term_probe : '1;
+      tcal_en <= seq_tcal_en; tcal_en_n <= !seq_tcal_en;
+      // comparator swap and clock: one pin each for both comparators, the trim's in TRIM, term_cal's in TERMCAL
+      sense_swap <= (trim_run && trim_swap) || (term_run && term_swap);
+      cmp_clk <= (trim_run && trim_cmp_clk) || (term_run && term_cmp_clk);
       state <= seq_state; fail <= seq_fail; settled <= lms_settled;
     end
 endmodule

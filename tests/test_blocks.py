@@ -151,15 +151,34 @@ def test_spectrum_on_grid_rejects_a_short_or_broken_result():
 
 def test_long_ac_deck_is_the_forward_network_driven_from_the_far_end(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "slow")
-    deck = blocks.link_ac_long_deck()
+    deck = blocks.link_ac_long_deck(49.3)
     elements = [ln for ln in deck.splitlines()[1:deck.splitlines().index(".control")]]
     for path in ("long_victim", "long_aggressor1", "long_aggressor2"):
-        forward = blocks.link_ac_deck(path).splitlines()
+        forward = blocks.link_ac_deck(path, 49.3).splitlines()
         kept = [ln for ln in forward[1:forward.index(".control")] if not ln.startswith(("iacp", "iacn"))]
         assert [ln for ln in elements if not ln.startswith(("iacp", "iacn"))] == kept
     assert "iacp 0 rxp dc 0 ac 0.5" in elements and "iacn rxn 0 dc 0 ac 0.5" in elements
     for port, col in (("txp", "vr"), ("a1p", "a1r"), ("a2p", "a2r")):
         assert f"let {col} = real(v({port})-v({port[:-1]}n))" in deck
+
+
+def test_link_decks_terminate_the_victims_near_end_on_the_calibrated_resistance():
+    # the victim's near end is the calibrated pad resistance the caller gives, not 50 ohm x rscale; an
+    # aggressor's stays the lane's 50 ohm Thevenin source
+    for which in ("short", "long_victim"):
+        deck = blocks.link_ac_deck(which, 47.25)
+        assert "rtp txp 0 47.25" in deck and "rtn txn 0 47.25" in deck
+    assert "rqa1p a1p 0 50" in blocks.link_ac_deck("long_aggressor1", 47.25)
+    assert "rtp txp 0 51.5" in blocks.link_ac_long_deck(51.5)
+    pulse = blocks.link_transient_deck(20e-12, 0.25e-9, 4e-9, 47.25)
+    assert "rsp sp txp 47.25" in pulse and "rsn sn txn 47.25" in pulse
+    # the Thevenin source of 1 mA into the termination: 0.5 mA x 47.25 ohm a line at the pulse's top
+    assert " 0.023625 " in pulse.split("vsp ")[1].splitlines()[0]
+    for bad in (0.0, -50.0, float("nan")):
+        with pytest.raises(blocks.BlockError):
+            blocks.link_ac_deck("short", bad)
+        with pytest.raises(blocks.BlockError):
+            blocks.link_transient_deck(20e-12, 0.25e-9, 4e-9, bad)
 
 
 def test_long_ac_reader_names_each_path_and_checks_the_grid(tmp_path):

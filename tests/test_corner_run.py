@@ -60,21 +60,52 @@ def test_edges_of_the_wrong_sign_or_size_fail():
                                   R_PAD)
 
 
+TERM = {"code": 17, "r_pad": 49.62, "r_p": 49.6, "r_n": 49.64, "fail": 0, "figures": {}}
+
+
 @pytest.mark.parametrize("link_check", [True, False])
 def test_link_check_runs_and_parses_the_link_transient_only_when_asked(tmp_path, monkeypatch, link_check):
     """simulate_blocks: every block deck runs either way; the short link's transient only with link_check, and
-    parse_blocks is told which."""
-    ran, parsed = [], []
+    parse_blocks is told which. The output path's decks take the calibration's code, the links' its pad
+    resistance, and the calibration is written beside the runs."""
+    ran, parsed, given = [], [], {}
     monkeypatch.setattr(spice, "run", lambda deck, folder, name, **kw: ran.append(name) or "")
     monkeypatch.setattr(blocks, "parse_trim", lambda log: ({blocks.TRIM_CENTRE: 60e-12}, 0.2e-12))
     for name in ("dac_deck", "trim_deck", "pulse_deck", "link_ac_deck", "link_ac_long_deck", "link_transient_deck",
                  "compression_deck"):
-        monkeypatch.setattr(blocks, name, lambda *a, **k: "* deck\n.end\n")
+        monkeypatch.setattr(blocks, name, lambda *a, name=name, **k: given.setdefault(name, []).append(a)
+                            or "* deck\n.end\n")
     monkeypatch.setattr(corner_run, "parse_blocks", lambda folder, check: parsed.append(check) or {"figures": {}})
-    corner_run.simulate_blocks(tmp_path, link_check=link_check)
+    corner_run.simulate_blocks(tmp_path, TERM, link_check=link_check)
     assert sorted(ran) == sorted(["dac", "trim", "pulse", "compression", "ac_short", "ac_long"]
                                  + (["link_transient"] if link_check else []))
     assert parsed == [link_check]
+    assert given["pulse_deck"] == [(60e-12, 17)] and given["compression_deck"] == [(17,)]
+    assert given["link_ac_deck"] == [("short", 49.62)] and given["link_ac_long_deck"] == [(49.62,)]
+    assert [a[-1] for a in given.get("link_transient_deck", [])] == ([49.62] if link_check else [])
+    assert corner_run.read_term(tmp_path) == {"code": 17, "r_pad": 49.62}
+
+
+@pytest.mark.parametrize("bad", [{"code": 32, "r_pad": 50.0}, {"code": -1, "r_pad": 50.0}, {"code": 3.0, "r_pad": 50.0},
+                                 {"code": True, "r_pad": 50.0}, {"code": 4, "r_pad": 5.0}, {"code": 4, "r_pad": "x"},
+                                 {"code": 4, "r_pad": float("nan")}, {"code": 4}, None])
+def test_a_calibration_without_a_code_or_a_terminations_resistance_fails(tmp_path, bad):
+    with pytest.raises(corner.ModelError):
+        corner_run.checked_term(bad)
+    with pytest.raises(corner.ModelError):
+        corner_run.simulate_blocks(tmp_path, bad)
+
+
+def test_block_runs_without_their_calibration_fail_to_parse(tmp_path):
+    with pytest.raises(corner.ModelError):
+        corner_run.read_term(tmp_path)                               # none beside the runs
+    (tmp_path / corner_run.TERM_FILE).write_text("{garbled")
+    with pytest.raises(corner.ModelError):
+        corner_run.read_term(tmp_path)
+    with pytest.raises(corner.ModelError):
+        corner_run.parse_blocks(tmp_path)
+    (tmp_path / corner_run.TERM_FILE).write_text(json.dumps({"code": 9, "r_pad": 50.3}))
+    assert corner_run.read_term(tmp_path) == {"code": 9, "r_pad": 50.3}
 
 
 def test_trim_tables_known_answer():

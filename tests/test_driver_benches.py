@@ -186,15 +186,18 @@ def test_node_dump_read_and_bad_dumps_fail(tmp_path):
 
 
 def test_dc_deck_states_nodeset_and_dump():
-    whole = driver.dc_deck("tt", 0.7, "dcnominal", dump="nodes")
+    whole = driver.dc_deck("tt", 0.7, "dcnominal", 13, dump="nodes")
     assert whole.count("\nop\n") == 8 and all(f"print all > nodes{k}.txt" in whole for k in range(8))
     assert ".nodeset" not in whole
-    one = driver.dc_deck("tt", 0.7, "dcseed3", [5], {"padp": 0.55, "xdac_main.x": 0.11})
+    one = driver.dc_deck("tt", 0.7, "dcseed3", 6, [5], {"padp": 0.55, "xdac_main.x": 0.11})
     assert one.count("\nop\n") == 1 and "alter vstate dc=5\nop\n" in one and "echo dcseed3 5 " in one
     assert ".nodeset v(padp)=5.500000000e-01 v(xdac_main.x)=1.100000000e-01\n" in one
     assert "print all" not in one
     # the nodeset stands before the control block, so the operating point sees it
     assert one.index(".nodeset") < one.index(".control")
+    # each run's terminations at its own code, on the output path's tcb pins (a set bit low)
+    assert "iref_post2 vss vdd vss vss vdd padp padn vdd vss tx_outpath" in whole          # 13 = 01101
+    assert "iref_post2 vdd vss vss vdd vdd padp padn vdd vss tx_outpath" in one            # 6 = 00110
 
 
 def test_seed_guess_moves_the_seeds_own_solution_by_the_nominal_change():

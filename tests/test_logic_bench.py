@@ -108,3 +108,46 @@ def test_no_workers_fails_before_any_run(tmp_path, monkeypatch, workers):
     monkeypatch.setattr(sys, "argv", ["logic.py", "--workers", workers])
     assert logic.main() == 1
     assert not (tmp_path / "characterise").exists()
+
+
+# ---- the termination calibration's report (logicbench/term_runs.py)
+
+def term_outcome(name, code=14, fail=0, words=521):
+    return {"name": name, "code": code, "fail": fail, "noflip": fail, "words": words}
+
+
+def test_term_outcomes_known(tmp_path):
+    import json
+    from logicbench import term_runs
+    path = tmp_path / "outcomes.json"
+    path.write_text(json.dumps([term_outcome("a"), term_outcome("b", 31, 1, 600)]))
+    found = term_runs.read_outcomes(path, ["b", "a"])
+    assert found == {"b": {"code": 31, "fail": 1, "words": 600}, "a": {"code": 14, "fail": 0, "words": 521}}
+
+
+@pytest.mark.parametrize("items", [[term_outcome("a")], [term_outcome("a"), term_outcome("b", code=32)],
+                                   [term_outcome("a"), term_outcome("b", code=-1)],
+                                   [term_outcome("a"), term_outcome("b", code=3.0)],
+                                   [term_outcome("a"), term_outcome("b", fail=2)],
+                                   [term_outcome("a"), term_outcome("b", fail=True)],
+                                   [term_outcome("a"), term_outcome("b", words=0)],
+                                   [term_outcome("a"), {k: v for k, v in term_outcome("b").items() if k != "words"}],
+                                   [term_outcome("a"), {"code": 4}]])
+def test_term_outcomes_missing_or_bad_run_fails(tmp_path, items):
+    import json
+    from logicbench import term_runs
+    path = tmp_path / "outcomes.json"
+    path.write_text(json.dumps(items))
+    with pytest.raises(runner.BenchError):
+        term_runs.read_outcomes(path, ["a", "b"])
+
+
+def test_term_outcomes_missing_or_garbled_file_fails(tmp_path):
+    from logicbench import term_runs
+    with pytest.raises(runner.BenchError):
+        term_runs.read_outcomes(tmp_path / "none.json", ["a"])
+    (tmp_path / "bad.json").write_text("[{")
+    with pytest.raises(runner.BenchError):
+        term_runs.read_outcomes(tmp_path / "bad.json", ["a"])
+    with pytest.raises(runner.BenchError):
+        term_runs.run_logic([], tmp_path / "none")

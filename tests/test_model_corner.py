@@ -355,3 +355,40 @@ def test_word_at_reads_other_instants_of_the_same_bits():
         line.reader(corner.kernels(model, "x", base, (), n_after=60))
     with pytest.raises(corner.ModelError):
         line.reader()
+
+
+def test_pad_impedance_is_the_calibrated_termination_beside_the_line_and_pad():
+    z = corner.pad_impedance(50.0)
+    f = corner.grid_frequencies()
+    assert z[0] == pytest.approx(25.0)                                   # 50 ohm || the line's 50 at DC
+    assert corner.pad_impedance(40.0)[0] == pytest.approx(1 / (1 / 40 + 1 / 50))
+    k = int(np.argmin(np.abs(f - 10e9)))
+    assert z[k] == pytest.approx(1 / (1 / 50 + 1 / corner.LINE_R + 2j * np.pi * f[k] * corner.PAD_C))
+    for bad in (0.0, -50.0, float("nan")):
+        with pytest.raises(corner.ModelError):
+            corner.pad_impedance(bad)
+
+
+def blocks_result():
+    """Block results for build(): ramp edges settled to R_PAD, slots on time, flat .ac transimpedances."""
+    from benches.blocks import DacTable
+    rel = np.arange(-FINE, 6 * FINE) * DT
+    edges = {t: (step(rel), {1: step(rel), 6: step(rel)}) for t in TAPS}
+    n_ac = corner.ac_frequencies().size
+    ac = {k: np.full(n_ac, 10.0 + 0j) for k in ("short", "long_victim", "long_aggressor1", "long_aggressor2")}
+    dac = DacTable({t: 0.0 for t in TAPS}, {t: [LSB[t] * 2 ** b for b in range(BITS_OF[t])] for t in TAPS}, {})
+    return {"edges": edges, "edge_rel": rel, "slot_offset": np.zeros(SLOTS), "slot_width": np.full(SLOTS, UI),
+            "ac": ac, "dac": dac, "compression": 0.0}
+
+
+def test_build_refers_the_link_to_the_pad_at_the_termination_given():
+    # h_link = Z_link / Z_pad: at DC a 40 ohm termination's pad (22.2 ohm) against a 50 ohm one's (25 ohm)
+    result = blocks_result()
+    at_50, at_40 = corner.build(result, 50.0), corner.build(result, 40.0)
+    dc_50, dc_40 = at_50.h_link["short"].sum(), at_40.h_link["short"].sum()
+    assert dc_50 == pytest.approx(10.0 / 25.0, rel=1e-6)
+    assert dc_40 / dc_50 == pytest.approx(25.0 / (1 / (1 / 40 + 1 / 50)), rel=1e-6)
+    # the aggressors' FEXT is a Thevenin source's, not the victim's pad: the termination leaves it alone
+    assert np.allclose(at_50.aggressors["long"], at_40.aggressors["long"])
+    with pytest.raises(corner.ModelError):
+        corner.build(result, -50.0)

@@ -181,7 +181,7 @@ def test_dac_bias_known_answer_and_bad_current():
     for bad in (0.0, -0.4e-3, float("nan")):
         with pytest.raises(measure.MeasureError):
             outstage.dac_bias_figure(bad, 0.7)
-    deck = outstage.bias_deck("tt", 0.7, outstage.ENERGY_CODES)
+    deck = outstage.bias_deck("tt", 0.7, outstage.ENERGY_CODES, 15)
     assert "echo dacbias" in deck and "tx_outpath" in deck
 
 
@@ -216,20 +216,43 @@ def test_zout_known_rc():
     assert outstage.zout_figures(f2, zre2, zim2)[1]["zout_loss_max_pct"] == pytest.approx(100 * 25 / 325, rel=1e-3)
 
 
-def test_zout_stage_takes_off_term_and_reads_the_stage():
+def ac_columns(f, y, v):
+    """An ac run's columns: the current y v into a pin at voltage v."""
+    i_pin = y * v
+    return {"ire": i_pin.real, "iim": i_pin.imag, "vre": v.real, "vim": v.imag}
+
+
+def test_zout_stage_takes_off_the_termination_and_reads_the_stage():
     f, zre, zim = rc_impedance()
     z_stage = zre + 1j * zim
+    # the termination as its own run reads it: 49.5 ohm and its legs' capacitance, each run at its own ac level
+    y_term = 1 / 49.5 + 2j * np.pi * f * 6e-15
     v = np.full(f.size, 1.0 + 0.01j)
-    rscale, cscale = 1.2, 0.8
-    i_pin = v * (1 / z_stage + 1 / (outstage.TERM_R * rscale) + 2j * np.pi * f * outstage.TERM_C * cscale)
-    cols = {"ire": i_pin.real, "iim": i_pin.imag, "vre": v.real, "vim": v.imag}
-    re_, im_ = outstage.zout_stage(f, cols, rscale, cscale)
+    cols = ac_columns(f, 1 / z_stage + y_term, v)
+    term = ac_columns(f, y_term, np.full(f.size, 1.0 + 0j))
+    re_, im_ = outstage.zout_stage(f, cols, f, term)
     assert np.allclose(re_ + 1j * im_, z_stage, rtol=1e-9)
-    # the term at another scale leaves its admittance in: 300 ohm beside 50 reads far below 300 at 1 MHz
-    re_, im_ = outstage.zout_stage(f, cols, 2.0, cscale)
+    # a termination read at another resistance leaves its admittance in: 300 ohm beside 50 reads far below 300
+    other = ac_columns(f, y_term * 49.5 / 99.0, np.full(f.size, 1.0 + 0j))
+    re_, im_ = outstage.zout_stage(f, cols, f, other)
     assert abs(re_[0] + 1j * im_[0]) < 150
     with pytest.raises(measure.MeasureError):                     # the pin's ac voltage lost
-        outstage.zout_stage(f, dict(cols, vre=np.zeros(f.size), vim=np.zeros(f.size)), rscale, cscale)
+        outstage.zout_stage(f, dict(cols, vre=np.zeros(f.size), vim=np.zeros(f.size)), f, term)
+    with pytest.raises(measure.MeasureError):                     # the termination run's lost
+        outstage.zout_stage(f, cols, f, dict(term, vre=np.zeros(f.size), vim=np.zeros(f.size)))
+    with pytest.raises(measure.MeasureError):                     # the two runs on different grids
+        outstage.zout_stage(f, cols, f * 1.01, term)
+    with pytest.raises(measure.MeasureError):
+        outstage.zout_stage(f, cols, f[:-1], {k: x[:-1] for k, x in term.items()})
+
+
+def test_term_deck_forces_one_term_leg_at_the_code_and_level():
+    deck = outstage.term_deck("tt", 0.3712, 21, "t.txt")
+    assert "vpad pad 0 0.371200 ac 1" in deck
+    assert "xterm_n pad vss vdd vss vdd vss vdd vss term_leg" in deck      # 21 = 10101, a set bit low
+    assert "ac dec 20 1e6 2e10" in deck and "ac dec 20 1e6 2e10" in outstage.zout_ac_deck(
+        outstage.zout_deck("tt", 0.7, outstage.ZOUT_CODES["full"], 21), 0.37, "z.txt")
+    assert "let ire = real(-i(vpad))" in deck
 
 
 def test_zout_half_the_resistance_reads_half():

@@ -7,7 +7,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / name for name in
-           ("prbs_pkg.sv", "prbs_gen.sv", "prbs_chk.sv", "tx_regs.sv", "trim_loop.sv", "ss_lms.sv", "train_seq.sv", "tx_logic.sv")]
+           ("prbs_pkg.sv", "prbs_gen.sv", "prbs_chk.sv", "tx_regs.sv", "trim_loop.sv", "term_cal.sv", "ss_lms.sv",
+            "train_seq.sv", "tx_logic.sv")]
 
 
 def run(cmd, tmp_path):

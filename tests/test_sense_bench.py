@@ -192,13 +192,14 @@ def test_transistor_slope_known_answer_both_orders_and_bad_input():
 
 
 def test_sensitivity_deck_starts_the_averager_and_shifts_ph2():
-    deck, start = sense.sensitivity_deck("tt", 0.7, 5e-12, "s.dat")
+    deck, start = sense.sensitivity_deck("tt", 0.7, 5e-12, "s.dat", 4)
     assert start == pytest.approx(7.5e-3)                             # 0.75 mV/ps x D = +10 ps
     assert "xavg padp padn avgp avgn 0 rcavg" in deck
     assert "v(avgp)=0.6287500" in deck and "v(avgn)=0.6212500" in deck
     for cell in sense.OUTPUT_CELLS + ["rcavg"]:
         assert f"/{cell}.sp" in deck
-    _, start = sense.sensitivity_deck("tt", 0.7, -5e-12, "s.dat")
+    assert "xterm_n padn vdd vdd vss vdd vdd vdd vss term_leg" in deck              # code 4: leg 2 on
+    _, start = sense.sensitivity_deck("tt", 0.7, -5e-12, "s.dat", 4)
     assert start == pytest.approx(-7.5e-3)
 
 

@@ -1,7 +1,9 @@
-"""The slice's shared constants and the DACs' code pins (idac 6 bits, idac5 5 bits)."""
+"""The slice's shared constants, the DACs' code pins (idac 6 bits, idac5 5 bits) and the pads' termination code
+pins (term_leg's 5 bits, active low)."""
+import numpy as np
 import pytest
 
-from txslice.slice import code_cap, code_sum, dac_cell, dac_code_nets, dac_code_ties
+from txslice.slice import TERM_BITS, code_cap, code_sum, dac_cell, dac_code_nets, dac_code_ties, term_code_ties
 
 
 def test_code_ties_true_then_complement():
@@ -41,6 +43,32 @@ def test_cells_pins_match_the_code_nets():
         head = next(l for l in text.splitlines() if l.lower().startswith(f".subckt {cell} "))
         pins = head.split("params:")[0].split()[2:]
         assert pins == ["iref"] + dac_code_nets("c", bits).split() + ["tail", "vdd", "vss"]
+
+
+def test_term_code_ties_put_a_set_bit_low_lsb_first():
+    # a set bit turns its legs' PMOS switch on: its pin low
+    assert term_code_ties(0).split() == ["vdd"] * 5
+    assert term_code_ties(1).split() == ["vss", "vdd", "vdd", "vdd", "vdd"]
+    assert term_code_ties(22, high="hi", low="lo").split() == ["hi", "lo", "lo", "hi", "lo"]    # 10110
+    assert term_code_ties(31).split() == ["vss"] * 5
+    assert term_code_ties(np.int64(4)) == term_code_ties(4)
+
+
+@pytest.mark.parametrize("code", [32, -1, 2.0, True, "3", None])
+def test_term_code_ties_refuse_a_code_past_five_bits_or_not_an_integer(code):
+    with pytest.raises(ValueError):
+        term_code_ties(code)
+
+
+def test_term_code_ties_agree_with_the_calibrations_and_term_leg_pins():
+    from benches import termcal_run
+    from txslice.spice import ROOT
+    assert termcal_run.TERM_BITS == TERM_BITS
+    for code in range(2 ** TERM_BITS):
+        assert termcal_run.code_ties(code) == term_code_ties(code)
+    head = next(l for l in (ROOT / "circuits/term_leg.sp").read_text().splitlines()
+                if l.lower().startswith(".subckt term_leg "))
+    assert head.split()[2:] == ["pad"] + [f"cb{b}" for b in range(TERM_BITS)] + ["vdd", "vss"]
 
 
 def write_rtl(folder, caps):

@@ -75,11 +75,11 @@ def test_scale_wire_loads_bad_input():
 def test_cells_with_wire_scale_inline_the_cells(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     monkeypatch.setattr(spice, "WIRE_LOAD_SCALE", {"cmlmux4": 2})
-    text = spice.cells(["cmlmux4", "term"])
+    text = spice.cells(["cmlmux4", "term_leg"])
     assert ".include" not in text
     mux = text.split(".ends cmlmux4")[0]
     assert "{2*(0.15f*cscale)}" in mux and "{0.15f*cscale}" not in mux.replace("{2*(0.15f*cscale)}", "")
-    assert "Cw_padp padp vss {0.15f*cscale}" in text       # term keeps its own
+    assert "Cw_pad pad vss {0.15f*cscale}" in text       # term_leg keeps its own
 
 
 def test_cells_with_wire_scale_leave_other_decks_alone(monkeypatch):
@@ -90,10 +90,10 @@ def test_cells_with_wire_scale_leave_other_decks_alone(monkeypatch):
 
 def test_cells_with_wire_scale_inline_signoffs_includes(tmp_path, monkeypatch):
     net = tmp_path / "cells.spice"
-    net.write_text(f'* cells\n.include "{spice.ROOT}/circuits/cmlmux4.sp"\n.include "{spice.ROOT}/circuits/term.sp"')
+    net.write_text(f'* cells\n.include "{spice.ROOT}/circuits/cmlmux4.sp"\n.include "{spice.ROOT}/circuits/term_leg.sp"')
     monkeypatch.setenv("SIGNOFF_NETLIST", str(net))
     monkeypatch.setattr(spice, "WIRE_LOAD_SCALE", {"cmlmux4": 2})
-    text = spice.cells(["cmlmux4", "term"])
+    text = spice.cells(["cmlmux4", "term_leg"])
     assert ".include" not in text and "{2*(0.15f*cscale)}" in text
     net.write_text('.include "/nowhere/circuits/cmlmux4.sp"\n')
     with pytest.raises(spice.SpiceError):

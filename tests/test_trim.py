@@ -344,7 +344,7 @@ def test_read_outcomes_missing_or_garbled_file_fails(tmp_path):
 def test_decks_carry_every_device_but_the_dac_under_mismatch():
     tables = table_rows()
     sweep = trim.sweep_deck("slow", 0.665, "sweep.dat")
-    check = trim.check_deck("slow", 0.665, OFFSETS, [64] * 4, [64, 60, 50, 58], tables[:, 64], "check.dat")
+    check = trim.check_deck("slow", 0.665, OFFSETS, [64] * 4, [64, 60, 50, 58], tables[:, 64], "check.dat", 11)
     sweep_text, sweep_offsets = mismatch.apply(sweep, 1, nominal_devices=trim.LOAD_NOMINAL,
                                                seed_names=trim.SWEEP_SEED_NAMES)
     check_text, check_offsets = mismatch.apply(check, 1, nominal=trim.CHECK_NOMINAL, nominal_devices=trim.LOAD_NOMINAL,
@@ -353,8 +353,8 @@ def test_decks_carry_every_device_but_the_dac_under_mismatch():
     assert len(sweep_offsets) == 4 * 27 + 32
     assert not any(p.startswith("xload.nlim") for p in sweep_offsets) and sweep_text.count("nfin=32 ") >= 2
     # clkpre x4, the main mux (clamps of 16 unit devices), the load mux's stacks, outsw (two sides of 32 unit
-    # devices); the DAC nominal
-    assert len(check_offsets) == 4 * 27 + (32 + 2 * 16) + 32 + 2 * 32
+    # devices), both pads' term_leg (five switches each); the DAC nominal
+    assert len(check_offsets) == 4 * 27 + (32 + 2 * 16) + 32 + 2 * 32 + 2 * 5
     assert sum(p.startswith("xmain.xmux.nlim") for p in check_offsets) == 2 * 16
     assert trim.CHECK_NOMINAL == ("idac",) and not any(".xdac" in p or p.startswith("xdac") for p in check_offsets)
     dac = check_text.split(".subckt idac ")[1].split(".ends idac")[0]
@@ -362,11 +362,28 @@ def test_decks_carry_every_device_but_the_dac_under_mismatch():
     # the same seed puts the same offsets on the clkpre in both runs
     clkpre = [p for p in sweep_offsets if p.startswith("xclkpath.xclk")]
     assert len(clkpre) == 4 * 27 and all(sweep_offsets[p] == check_offsets[p] for p in clkpre)
+    # the pads' switches carry the offsets the seed's calibration put on them: its code is theirs
+    from benches import termcal_run
+    _, calibrated = mismatch.apply(termcal_run.dc_deck(corner="slow"), 1, seed_names=termcal_run.SEED_NAMES)
+    pads = [p for p in check_offsets if p.startswith(("xterm_p.", "xterm_n."))]
+    assert len(pads) == 10 and all(check_offsets[p] == calibrated[p] for p in pads)
+    assert "xterm_p padp vss vss vdd vss vdd vdd vss term_leg" in check          # code 11 = 01011
+
+
+def test_pad_decks_need_a_termination_code():
+    tables = table_rows()
+    with pytest.raises(TypeError):
+        trim.check_deck("slow", 0.665, OFFSETS, [64] * 4, [64] * 4, tables[:, 64], "check.dat")
+    with pytest.raises(ValueError):
+        trim.check_deck("slow", 0.665, OFFSETS, [64] * 4, [64] * 4, tables[:, 64], "check.dat", 32)
+    with pytest.raises(ValueError):
+        trim.bench_lines("slow", 0.665, OFFSETS, 1e-9, trim.code_sources([[64] * 4], OFFSETS, 0.665),
+                         trim.data_sources([[1, 0, 1, 0]], OFFSETS, tables[:, 64], 0.665))
 
 
 def test_check_deck_rejects_a_phase_before_the_start():
     with pytest.raises(ValueError):
-        trim.check_deck("slow", 0.665, (0.0, -120 * PS, 0, 0), [64] * 4, [64] * 4, table_rows()[:, 64], "c.dat")
+        trim.check_deck("slow", 0.665, (0.0, -120 * PS, 0, 0), [64] * 4, [64] * 4, table_rows()[:, 64], "c.dat", 9)
 
 
 # ---- the logic on the sense model, in Icarus

@@ -206,18 +206,18 @@ def node_limit_faults(text):
 # ---- wiring: a bench instantiates the slice or its levels, and writes no connection a netlist holds
 
 # the slice and its documented levels (circuits/README.md)
-LEVELS = ("tx_slice", "tx_serpath", "tx_clkpath", "tx_outpath", "tx_tap", "tx_tap5", "sense")
+LEVELS = ("tx_slice", "tx_serpath", "tx_clkpath", "tx_outpath", "tx_tap", "tx_tap5", "sense", "termcal")
 _STREAMS = [f"{tap}_s{k}{b}" for tap in ("pre", "main", "post1", "post2") for b in ("", "b") for k in range(4)]
 # output pins of every subcircuit of circuits/; a cell missing here fails the wiring check
 OUTPUTS = {
     "dff": ("q",), "dffh": ("q",), "dffk": ("q",), "dffc": ("q", "qb"), "clkbuf": ("y",), "clkbufc": ("y", "yb"),
     "div5": ("clk_word", "load"), "ser5": ("s",), "tapalign": tuple(_STREAMS), "clkpre": ("ph", "phb"),
-    "cmlmux4": ("outp", "outn"), "outsw": ("outp", "outn"), "idac": ("tail",), "idac5": ("tail",), "term": (),
-    "term_trim": (), "rcavg": ("avgp", "avgn"), "azstage": ("outp", "outn"), "azbias": ("vb",),
-    "azpre": ("outp", "outn"), "strongarm": ("cmp_out",), "sense": ("cmp_out",),
+    "cmlmux4": ("outp", "outn"), "outsw": ("outp", "outn"), "idac": ("tail",), "idac5": ("tail",), "term_leg": (),
+    "termrep": ("zq", "ref"), "termcal": ("cmp_out",), "rcavg": ("avgp", "avgn"), "azstage": ("outp", "outn"),
+    "azbias": ("vb",), "azpre": ("outp", "outn"), "strongarm": ("cmp_out",), "sense": ("cmp_out",),
     "tx_tap": ("outp", "outn"), "tx_tap5": ("outp", "outn"), "tx_outpath": ("padp", "padn"),
     "tx_clkpath": tuple(f"mph{k}" for k in range(4)) + tuple(f"mphb{k}" for k in range(4)),
-    "tx_serpath": ("clk_word",) + tuple(_STREAMS), "tx_slice": ("clk_word", "padp", "padn", "cmp_out"),
+    "tx_serpath": ("clk_word",) + tuple(_STREAMS), "tx_slice": ("clk_word", "padp", "padn", "cmp_out", "tcal_out"),
 }
 SUPPLIES = {"vdd", "vss", "0", "gnd"}
 
@@ -235,8 +235,8 @@ def wiring_faults(text, cells):
 
     The deck's top-level instances of cells (circuits/) are read; one cell alone (dac.py's four idacs) may be
     instantiated freely. Otherwise a leaf block (a cell that is not the slice or one of its levels) passes only
-    as a load, its outputs on nets nothing else touches (the trim bench's load mux for the taps it leaves out, term
-    on the pads, the lane's clock buffer for the logic), or as a lone block whose outputs drive only loads and
+    as a load, its outputs on nets nothing else touches (the trim bench's load mux for the taps it leaves out,
+    term_leg on the pads, the lane's clock buffer for the logic), or as a lone block whose outputs drive only loads and
     whose inputs no block drives (the model's extra clkpre at other codes). A deck that instantiates no cell, an
     unknown subcircuit, a wrong pin count or a cell without its outputs listed raises NetlistError."""
     top, subckts = read(text)

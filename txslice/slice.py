@@ -1,4 +1,5 @@
 """Constants of the transmitter slice, shared by the benches, the model and the dev scripts."""
+import numbers
 import re
 from pathlib import Path
 
@@ -18,6 +19,8 @@ LSB = {"pre": 50e-6, "main": 100e-6, "post1": 100e-6, "post2": 50e-6}   # A a DA
 IREF = 50e-6                     # A, reference current into each DAC
 TRIM_BITS = 7                    # phase-trim code of each clock predriver
 TRIM_CENTRE = 64
+TERM_BITS = 5                    # the pads' termination code (term_leg's cb0..cb4, termcal's replica rcb0..rcb4)
+IREF_NETS = " ".join(f"iref_{tap}" for tap in TAPS)    # the benches' nets of the DACs' references
 RTL = Path(__file__).resolve().parent.parent / "rtl"
 CAP_FILES = ("tx_regs.sv", "ss_lms.sv")   # each holds the logic's CODE_CAP localparam
 
@@ -42,6 +45,18 @@ def code_cap(rtl=RTL):
     if len(set(found.values())) != 1:
         raise ValueError(f"the code cap differs between files: {found}")
     return found[CAP_FILES[0]]
+
+
+def trim_main_code(rtl=RTL):
+    """The main code the logic holds from DAC_ON through TRIM (tx_regs.sv's reset value of trim_main), which the
+    phase trim's calibration patterns swing the pads with; raises ValueError when the file lacks it."""
+    path = Path(rtl) / "tx_regs.sv"
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    hits = re.findall(r"\btrim_main\s*<=\s*6'd(\d+)\s*;", path.read_text())
+    if len(hits) != 1:
+        raise ValueError(f"{path} holds {len(hits)} reset values of trim_main, not one")
+    return int(hits[0])
 
 
 def dac_unit(tap):
@@ -96,6 +111,38 @@ def slice_code_nets(prefix="c_"):
     nets = [dac_code_nets(f"{prefix}{tap}", BITS_OF[tap]).split() for tap in TAPS]
     return " ".join([n for tap, x in zip(TAPS, nets) for n in x[:BITS_OF[tap]]]
                     + [n for tap, x in zip(TAPS, nets) for n in x[BITS_OF[tap]:]])
+
+
+def term_code_ties(code, high="vdd", low="vss"):
+    """tx_outpath's (and tx_slice's) five tcb pins tied for a termination code, LSB first: a set bit's pin low
+    (its legs' PMOS switches on); a code that does not fit TERM_BITS raises."""
+    if isinstance(code, bool) or not isinstance(code, numbers.Integral) or not 0 <= code < 2 ** TERM_BITS:
+        raise ValueError(f"termination code {code!r} is not an integer in 0..{2 ** TERM_BITS - 1}")
+    return " ".join(low if (code >> b) & 1 else high for b in range(TERM_BITS))
+
+
+def outpath_line(streams, phases, code_pins, term_code, pads="padp padn", irefs=IREF_NETS, name="xout"):
+    """A tx_outpath instance: the 32 stream nets in stream_pins' order, the 8 phase nets, the 42 code pins
+    (slice_code_ties or slice_code_nets), the DACs' references, the termination code tied (term_code_ties), the
+    pads."""
+    streams = list(streams)
+    if len(streams) != 4 * 2 * SLOTS or len(phases.split()) != 2 * SLOTS or len(code_pins.split()) != 42:
+        raise ValueError(f"{len(streams)} streams, {len(phases.split())} phases, {len(code_pins.split())} code "
+                         "pins: tx_outpath takes 32, 8 and 42")
+    return (f"{name} {' '.join(streams)} {phases} {code_pins} {irefs} {term_code_ties(term_code)} {pads} vdd vss "
+            "tx_outpath")
+
+
+# tx_slice's pins past its 99th node cannot be tied to vdd by name (ngspice 45 reads such a node naming a
+# parameter as that parameter): a bench ties them high on this net, linked to vdd by a 0 V source
+SLICE_HIGH_TIE = "vdd_tie"
+
+
+def slice_term_pins(term_code, zq="zq", tcal_out="tcal_out", high=SLICE_HIGH_TIE, low="vss"):
+    """tx_slice's pins after cmp_out as in mission: the pads' termination code tied, the replica's legs off (rcb
+    high), the calibration off (tcal_en low, tcal_en_n high), then zq (the external resistor's pin) and the
+    calibration comparator's output. They lie past the slice's 99th node: high must not name a parameter."""
+    return " ".join([term_code_ties(term_code, high, low)] + [high] * TERM_BITS + [low, high, zq, tcal_out])
 
 
 def trim_ties(trims, high="vdd", low="vss"):

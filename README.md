@@ -1,15 +1,17 @@
 # tetratapdriver: 20 Gb/s four-tap current-mode transmitter slice (ASAP7)
 
-A 20 Gb/s NRZ transmitter slice, from a 20-bit parallel word at 1 GHz to the pad, on ASAP7 low-threshold FinFETs
-at 0.7 V ±5% from 0 to 100 °C. Transistor flip-flops serialise the word 5:1 into four 5 GHz streams; four
+A 20 Gb/s NRZ transmitter slice, from a 20-bit parallel word at 1 GHz to the pad, on ASAP7 low-threshold FinFETs at
+0.7 V ±5% from 0 to 100 °C. Transistor flip-flops serialise the word 5:1 into four 5 GHz streams; four
 pseudo-differential 4:1 CML muxes on four quarter-rate phases (each with a 7-bit switched-cap trim) drive the
 current-steering pairs of a four-tap FIR (pre, main, post1, post2) whose binary DACs set 1.5, 6, 3 and 1.5 mA into
-50 Ω loads at the pad. For phase calibration an RC averager, an auto-zeroed preamplifier and a StrongARM sense the
-pads. SystemVerilog logic (registers, PRBS generator and checker, training sequencer, phase-trim loop, sign-sign
-LMS) trains the taps and trims against a Python link model built from each corner's block simulations. Pre-layout:
-hand-written ngspice subcircuits on the kit's predictive models; the slice is one subcircuit with its levels
-(`circuits/tx_slice.sp`), which every bench instantiates. An IBIS-AMI model of the transmitter comes from the same
-block simulations (`make ibis`). No compliance with any standard is claimed.
+50 Ω loads at the pad, each pad's termination calibrated by the logic against an external 2 kΩ precision resistor
+through a 1/8 replica and a comparator of its own. For phase calibration an RC averager, an auto-zeroed
+preamplifier and a StrongARM sense the pads. SystemVerilog logic (registers, PRBS generator and checker, training
+sequencer, termination calibration, phase-trim loop, sign-sign LMS) trains the taps and trims against a Python link
+model built from each corner's block simulations. Pre-layout: hand-written ngspice subcircuits on the kit's
+predictive models; the slice is one subcircuit with its levels (`circuits/tx_slice.sp`), which every bench
+instantiates. An IBIS-AMI model of the transmitter comes from the same block simulations (`make ibis`). No
+compliance with any standard is claimed.
 
 ```
  word[19:0] @1 GHz      ser5 x4 (5:1, ph0)     tapalign (frame delays, retime on ph(k))
@@ -19,10 +21,12 @@ block simulations (`make ibis`). No compliance with any standard is claimed.
  (bench, 50 ohm)                                                             | outp/outn
                                    iref -> idac x4 --tail--> outsw x4 (side taps cross-wired)
                                                                              | padp/padn (summed drains)
-                       term: 50 ohm to VDD each pad -- 150 fF pad -- channel -- 150 fF -- 50 ohm far end
+                   term_leg: 50 ohm to VDD each pad -- 150 fF pad -- channel -- 150 fF -- 50 ohm far end
                                  |                      ^ FEXT from two aggressor lanes (-30 dB at 10 GHz)
                                  +--> rcavg (3 x RC) --> azpre (crossbar, 4 AC-coupled stages) --> strongarm
                                       --> cmp_out to the logic's trim loop, which sets clkpre's trim codes
+   zq (2 kohm +-1% to ground, board) <-- termrep (1/8 replica of term_leg, reference) --> azpre --> strongarm
+                                      --> tcal_out to the logic's term_cal, which sets both pads' code tcb[4:0]
 ```
 
 ## Quick start

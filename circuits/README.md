@@ -19,8 +19,8 @@ l = 20 nm). Every cell follows the same three conventions:
 | `cmlmux4` | pseudo-differential 4:1 CML mux of one tap |
 | `outsw` | current-steering pair of one tap onto the pads |
 | `idac`, `idac5` | tap current DACs: `idac` 6 bits (main), `idac5` 5 bits (pre, post1, post2), one file |
-| `term` | 50 ohm pad terminations |
-| `term_trim` | pad terminations trimmed to 50 ohm by a 4-bit code (development runs of the sense bench's sensitivity only; the lane and benches use `term`) |
+| `term_leg` | one pad's termination to VDD: a fixed 67 ohm x rscale leg and five binary legs with PMOS switches at VDD, code cb0..cb4 active low; ~50 ohm at the calibrated code |
+| `termrep` | the termination calibration's front: a 1/8-scale replica of `term_leg` into the external 2 kohm on zq, and the divider reference at the balance level; off with en low |
 | `rcavg` | three-section RC averager on each pad (phase-trim sense path) |
 | `azpre` | auto-zeroed preamplifier: input crossbar, four AC-coupled stages, release sequence |
 | `strongarm` | StrongARM comparator with its SR latch |
@@ -34,8 +34,9 @@ load of the block that drives it. Pins: the datasheet's Pins table.
 
 | level | what |
 |---|---|
-| `tx_slice` | the slice: `tx_serpath`, `tx_clkpath`, `tx_outpath` and `sense` on the pads (off in mission, sense_en low) |
+| `tx_slice` | the slice: `tx_serpath`, `tx_clkpath`, `tx_outpath`, `sense` on the pads (off in mission, sense_en low) and `termcal` on zq (off in mission, tcal_en low; it shares the sense path's az, swap and comparator clock) |
 | `tx_serpath` | div5, ser5 x4 and tapalign: the word in, the 16 tap-slot streams and complements out |
 | `tx_clkpath` | the four clkpre: the bench phases in, the trimmed mux phases out |
-| `tx_outpath` | the four taps cross-wired onto the pads (main straight, side taps crossed) and term |
+| `tx_outpath` | the four taps cross-wired onto the pads (main straight, side taps crossed) and a `term_leg` on each pad, both at the termination code tcb0..tcb4 |
+| `termcal` | the termination calibration: `termrep`, and its own `azpre` and `strongarm` deciding v(zq) against the reference; the logic's term_cal searches the replica's code (rcb0..rcb4) with straight and swapped inputs and puts the midpoint on tcb |
 | `tx_tap`, `tx_tap5` | one tap: cmlmux4, outsw and idac (main, 6 bits) or idac5 (side taps, 5 bits), size and unit as parameters; one file |
