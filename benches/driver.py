@@ -191,11 +191,14 @@ def dc_state_bit(state, tap):
     return 1 - v if transition and tap in ("post1", "post2") else v
 
 
-def dc_deck(corner, vdd, tag, term_code, states=None, nodeset=None, dump=None):
+def dc_deck(corner, vdd, tag, term_code, states=None, nodeset=None, dump=None, solver="klu"):
     """The driver's muxes, output stage, DACs and terminations (at term_code) at DC: window 0 open, every slot of a tap at the state's bit,
     stepped over DC_STATES (or `states`) by one bench voltage (data and code levels follow it: static bench
     levels). nodeset: {node: volts} as the operating point's starting guess; dump: a file prefix, every node's
-    voltage after each state's operating point into <dump><state>.txt (read_nodes)."""
+    voltage after each state's operating point into <dump><state>.txt (read_nodes). solver: "klu", or "sparse"
+    for a deck whose operating point KLU does not find (run_dc)."""
+    if solver not in ("klu", "sparse"):
+        raise ValueError(f"unknown solver {solver!r}")
     lines = ["* driver pad levels at DC", spice.header(None if os.environ.get("SIGNOFF_HEADER") else corner),
              spice.cells(["tx_outpath"]),
              "vsupply vdd 0 {vdd}", "vgnd vss 0 0", "vfar vfar 0 {vdd}", "vstate state 0 0"]
@@ -223,7 +226,7 @@ def dc_deck(corner, vdd, tag, term_code, states=None, nodeset=None, dump=None):
               # KLU: Sparse needs gmin stepping at every state; rshunt: 1 Gohm from every node to ground gives the
               # muxes' floating off-stack nodes a DC path (the fast corner's op failed without it; pad levels
               # move < 0.05 mV)
-              ".options klu rshunt=1e9"]
+              ".options klu rshunt=1e9" if solver == "klu" else ".options rshunt=1e9"]
     lines += spice.nodeset_lines(nodeset or {})
     lines.append(".control")
     # a fresh operating point a state: a DC sweep's continuation from the launch to the max de-emphasis codes
@@ -235,6 +238,21 @@ def dc_deck(corner, vdd, tag, term_code, states=None, nodeset=None, dump=None):
             lines += ["set width=1000", f"print all > {dump}{state}.txt"]
     lines += ["echo DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+OP_FAILED = ("timestep too small", "operating point could not be simulated")   # ngspice's words, any case
+
+
+def run_dc(workdir, name, make_deck):
+    """Run the DC deck make_deck(solver) with KLU, and once more with Sparse where KLU finds no operating point
+    (at fast with the calibrated termination, one launch state's op failed under KLU and solved under Sparse with
+    every other state's level the same to the digit): (log, solver)."""
+    try:
+        return spice.run(make_deck("klu"), workdir, name), "klu"
+    except spice.SpiceError as exc:
+        if not any(text in str(exc).lower() for text in OP_FAILED):
+            raise
+    return spice.run(make_deck("sparse"), workdir, name), "sparse"
 
 
 def seed_guess(state, nominal, solved):
@@ -528,7 +546,10 @@ def main():
         # seeds: pad levels at DC per seed, on the nominal transient
         for stale in list(workdir.glob("nodes*.txt")) + list(workdir.glob("seed*_nodes*.txt")):
             stale.unlink()                            # a dump is read only from this run
-        log = spice.run(dc_deck(args.corner, vdd, "dcnominal", term["code"], dump="nodes"), workdir, "dc_nominal")
+        log, solver = run_dc(workdir, "dc_nominal",
+                             lambda solver: dc_deck(args.corner, vdd, "dcnominal", term["code"], dump="nodes",
+                                                    solver=solver))
+        solvers = {"nominal": solver}
         dc_nominal = dc_figures(read_dc_levels(log, "dcnominal"))
         nominal_nodes = [spice.read_nodes(workdir / f"nodes{k}.txt") for k in range(len(DC_STATES))]
         dc_seeds = {}
@@ -538,10 +559,12 @@ def main():
             logs, solved = [], {}
             for k in range(len(DC_STATES)):
                 guess = seed_guess(k, nominal_nodes, solved)
-                deck = dc_deck(args.corner, vdd, f"dcseed{seed}", seed_terms[seed]["code"], [k], guess,
-                               dump=f"seed{seed}_nodes")
-                text, _ = mismatch.apply(deck, seed, seed_names=SEED_NAMES)
-                logs.append(spice.run(text, workdir, f"dc_seed{seed}_{k}"))
+                def seeded(solver, seed=seed, k=k, guess=guess):
+                    deck = dc_deck(args.corner, vdd, f"dcseed{seed}", seed_terms[seed]["code"], [k], guess,
+                                   dump=f"seed{seed}_nodes", solver=solver)
+                    return mismatch.apply(deck, seed, seed_names=SEED_NAMES)[0]
+                log, solvers[f"seed{seed}_{k}"] = run_dc(workdir, f"dc_seed{seed}_{k}", seeded)
+                logs.append(log)
                 solved[k] = spice.read_nodes(workdir / f"seed{seed}_nodes{k}.txt")
             dc_seeds[seed] = dc_figures(read_dc_levels("\n".join(logs), f"dcseed{seed}"))
         fig.update(seed_figures(fig, dc_nominal, dc_seeds))
@@ -554,6 +577,8 @@ def main():
             runner.BenchError) as exc:
         print(f"driver: {exc}", file=sys.stderr)
         return 1
+    sparse = sorted(name for name, solver in solvers.items() if solver == "sparse")
+    print(f"# DC operating points solved with Sparse where KLU found none: {', '.join(sparse) or 'none'}")
     print(f"# seeds {', '.join(map(str, SEEDS))}: delvtrand N(0, {1e3 * mismatch.SIGMA:g} mV) on every device of the muxes,"
           " output stage, DACs and terminations, the terminations at the seed's own code; each seed is one DC sweep of the 8 pad states (steady and transition bits, both"
           " polarities, launch and max de-emphasis codes, window 0 open), and its figure is the nominal transient's"

@@ -270,3 +270,31 @@ def test_bench_codes_lie_within_the_logic_cap_and_one_past_it_fails():
         driver.check_within_cap((driver.LAUNCH_CODES, {"pre": 0, "main": 60, "post1": 31, "post2": 31}), 212)
     with pytest.raises(MeasureError):
         driver.check_within_cap(({"pre": 1, "main": 49, "post1": 24, "post2": 24}, driver.LAUNCH_CODES), 170)
+
+
+def test_run_dc_falls_back_to_sparse_only_where_klu_finds_no_op(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_run(deck, workdir, name):
+        calls.append(deck)
+        if deck == "klu" and name == "stalls":
+            raise driver.spice.SpiceError("stalls: ngspice failed (exit 0): ['Error: Transient op failed, timestep "
+                                          "too small']")
+        if name == "broken":
+            raise driver.spice.SpiceError("broken: ngspice failed (exit 0): ['Error: unknown subckt']")
+        return f"log of {deck}"
+
+    monkeypatch.setattr(driver.spice, "run", fake_run)
+    assert driver.run_dc(tmp_path, "fine", lambda solver: solver) == ("log of klu", "klu")
+    assert calls == ["klu"]
+    assert driver.run_dc(tmp_path, "stalls", lambda solver: solver) == ("log of sparse", "sparse")
+    with pytest.raises(driver.spice.SpiceError):      # another error is not retried
+        driver.run_dc(tmp_path, "broken", lambda solver: solver)
+
+
+def test_dc_deck_solver_options():
+    klu = driver.dc_deck("tt", 0.7, "t", 15, states=[0], solver="klu")
+    sparse = driver.dc_deck("tt", 0.7, "t", 15, states=[0], solver="sparse")
+    assert ".options klu rshunt=1e9" in klu and ".options rshunt=1e9" in sparse and "klu" not in sparse.lower()
+    with pytest.raises(ValueError):
+        driver.dc_deck("tt", 0.7, "t", 15, states=[0], solver="umfpack")

@@ -130,10 +130,11 @@ names another run; the same code's CPU has moved by up to ~2.5x from one day to 
 | `make model CORNER=C` | block simulations, link model, training on both channels, eyes, statistical eye, the IBIS-AMI executable against the model | 85-96 CPU-s |
 | `make driver CORNER=C` | output path into 100 Ω: launch swing, de-emphasis, 5 mismatch seeds | 84-129 CPU-s |
 | `make trim CORNER=C` | phase trim over 5 mismatch seeds with the RTL trim loop | 317-464 CPU-s (494 at fast in the run of e32996e) |
-| `make sense CORNER=C` | sense path: offset after auto-zero over 5 seeds, sensitivity | 52-56 CPU-s |
+| `make sense CORNER=C` | sense path: offset after auto-zero over 5 seeds, sensitivity | 64-81 CPU-s (development runs on the calibrated termination, before e86e844) |
+| `make term CORNER=C` | termination: the logic's calibration on the replica over 5 seeds, the resistor's ends and the offset's signs, the comparator in transistors, \|S22\| | 48-49 CPU-s at tt and slow_lowr (development runs before e86e844) |
 | `make wire2x CORNER=C` | the model (and at slow the trim) with the mux's and predrivers' wire loads doubled | 189 / 53 CPU-s at slow / slow_lowr |
 | `make channel` | channel models: loss, FEXT, checks against the targets | 24 CPU-s (alone, 2a27b53) |
-| `make logic` | the logic in Icarus under cocotb, 55 cases | 124 CPU-s, 51 s on three workers (alone, 44ec1d1) |
+| `make logic` | the logic in Icarus under cocotb, 65 cases | 145 CPU-s, 59 s on three workers (development run before e86e844) |
 | `make flow` | the logic through the stock OpenROAD flow, STA at slow and fast | 1,222 CPU-s in the flow's stages (detailed routing 1,050, 9 min on 2 threads) |
 | `make flow-pins` | the flow as far as pin placement, the pins against their edges | 52 CPU-s (alone, 44ec1d1) |
 | `make ibis` | the IBIS-AMI model (`ibis/`): block simulations, training and the output stage's I-V and V-t at tt, slow and fast, then the generator and the executable | 190 CPU-s, 2 min 38 s on 2 cores (e21eaf4) |
@@ -172,6 +173,8 @@ stops at its operating point), and the DACs' enable pin, not built.
 ## Known limits
 
 - Pre-layout on predictive models; mismatch as 10 mV sigma threshold offsets from fixed seeds.
+- The terminations are calibrated once, at DC, in the training sequence (TERMCAL) against the board's 2 kΩ ±1%
+  on zq; the code is held in mission (no tracking of the switches' drift with temperature after training).
 - The lane's bench clocks carry no spacing error (the trim bench applies 5 ps errors); the sense path is off in
   mission; the code sum is capped at 213 (2 main + 2 post1 + pre + post2), where at slow the main switch and
   cascode sit just inside triode.
