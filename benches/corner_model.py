@@ -18,7 +18,7 @@ from ibis import ami_check
 from logicbench import runner
 from model import corner, sense, stateye
 from txslice import measure, spice
-from txslice.slice import TAPS, UI
+from txslice.slice import TAPS, UI, register_reset
 
 
 
@@ -254,7 +254,9 @@ def main():
     figures["cdr_update_words"] = report["cdr"]["update_words"]
     # the sequence trims the phases, then adapts the taps: its words on the worse channel
     figures["trim_words"] = trim_outcome["words"]
-    figures["training_words_total"] = trim_outcome["words"] + max(figures[f"train_words_{c}"] for c in reports)
+    # the whole sequence: DAC_ON and AUTOZERO at their register lengths, TERMCAL, TRIM, ADAPT on the worse channel
+    figures["training_words_total"] = (register_reset("dac_words") + register_reset("az_words") + term["words"]
+                                       + trim_outcome["words"] + max(figures[f"train_words_{c}"] for c in reports))
     for k, code in enumerate(trim_codes):
         figures[f"trim_code_ph{k}"] = code
     # each target's reading at the pads with nominal devices, every UI 50 ps by the gate-level tables: half the

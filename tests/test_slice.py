@@ -3,6 +3,7 @@ pins (term_leg's 5 bits, active low)."""
 import numpy as np
 import pytest
 
+from txslice import slice as slice_consts
 from txslice.slice import TERM_BITS, code_cap, code_sum, dac_cell, dac_code_nets, dac_code_ties, term_code_ties
 
 
@@ -97,3 +98,18 @@ def test_code_cap_reads_the_rtl_and_fails_on_a_disagreement_or_a_missing_file(tm
     (tmp_path / "ss_lms.sv").unlink()
     with pytest.raises(ValueError, match="missing"):
         code_cap(tmp_path)
+
+
+def test_register_reset_reads_tx_regs_and_fails_on_none_or_two(tmp_path):
+    assert slice_consts.register_reset("trim_main") == slice_consts.trim_main_code() == 63
+    assert slice_consts.register_reset("dac_words") == 256
+    (tmp_path / "tx_regs.sv").write_text("always_ff begin trim_main <= 6'd61; dac_words <= 16'd9; end\n")
+    assert slice_consts.trim_main_code(tmp_path) == 61
+    assert slice_consts.register_reset("dac_words", tmp_path) == 9
+    with pytest.raises(ValueError):
+        slice_consts.register_reset("az_words", tmp_path)          # no reset line
+    (tmp_path / "tx_regs.sv").write_text("trim_main <= 6'd61; trim_main <= 6'd62;\n")
+    with pytest.raises(ValueError):
+        slice_consts.trim_main_code(tmp_path)                       # two
+    with pytest.raises(ValueError):
+        slice_consts.register_reset("trim_main", tmp_path / "missing")

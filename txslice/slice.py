@@ -47,16 +47,22 @@ def code_cap(rtl=RTL):
     return found[CAP_FILES[0]]
 
 
-def trim_main_code(rtl=RTL):
-    """The main code the logic holds from DAC_ON through TRIM (tx_regs.sv's reset value of trim_main), which the
-    phase trim's calibration patterns swing the pads with; raises ValueError when the file lacks it."""
+def register_reset(name, rtl=RTL):
+    """A register's reset value in tx_regs.sv (its one `name <= N'dV;` line); raises ValueError when the file
+    lacks it or holds more than one."""
     path = Path(rtl) / "tx_regs.sv"
     if not path.is_file():
         raise ValueError(f"{path} is missing")
-    hits = re.findall(r"\btrim_main\s*<=\s*6'd(\d+)\s*;", path.read_text())
+    hits = re.findall(rf"\b{re.escape(name)}\s*<=\s*\d+'d(\d+)\s*;", path.read_text())
     if len(hits) != 1:
-        raise ValueError(f"{path} holds {len(hits)} reset values of trim_main, not one")
+        raise ValueError(f"{path} holds {len(hits)} reset values of {name}, not one")
     return int(hits[0])
+
+
+def trim_main_code(rtl=RTL):
+    """The main code the logic holds from DAC_ON through TRIM (trim_main's reset value), which the phase trim's
+    calibration patterns swing the pads with."""
+    return register_reset("trim_main", rtl)
 
 
 def dac_unit(tap):
