@@ -73,11 +73,11 @@ TABLES = {
     "term": (ALL, [
         ("code on the pads, nominal devices (rounded code of 50 ohm)", "{term.code_nominal}"),
         ("pad resistance at it, nominal devices, ohm", "{term.r_pad_nominal_ohm}"),
-        ("worst |R - 50 ohm| / 50 ohm, either pad, seeds 1-5, external resistor at +-1%, comparator offset +-2 mV, "
+        ("worst abs(R - 50 ohm) / 50 ohm, either pad, seeds 1-5, external resistor at +-1%, comparator offset +-2 mV, "
          "% (row <= 5)", "{term.resistance_error_pct}"),
         ("calibration comparator's wrong decisions at the code +-3, nominal and 5 seeds (row 0)",
          "{term.comparator_decisions_wrong}"),
-        ("|S22| of pad and termination at 5 / 10 GHz, dB", "{term.s22_db_5ghz} / {term.s22_db_10ghz}"),
+        ("S22 of pad and termination at 5 / 10 GHz, magnitude, dB", "{term.s22_db_5ghz} / {term.s22_db_10ghz}"),
         ("the same with an ideal resistor of the pad's DC value, dB", "{term.s22_ideal_db_5ghz} / {term.s22_ideal_db_10ghz}"),
         ("the legs' capacitance at 10 GHz, fF a pad", "{term.legs_c_ff_10ghz}"),
         ("calibration, words", "{term.words_max}"),
@@ -372,11 +372,21 @@ def worst(row, values):
     return corner, values[corner], margin(values[corner])
 
 
+class NotBuilt(Exception):
+    """A row whose figure the run lacks because what makes it is not built: listed in pending, or a stretch row
+    whose bench never ran."""
+
+
 def judge(row, run, config, pending_keys, name):
-    """(corners, worst corner, value, margin, status) of one row in the run; a missing figure fails."""
+    """(corners, worst corner, value, margin, status) of one row in the run; a missing figure fails, but for a
+    row not built (NotBuilt)."""
     bench, figure = row["figure"].split(".", 1)
     at = run.get(bench, {})
     corners = row.get("corners") or [c for c in CORNERS if c in at] or sorted(at)
+    listed = f"{config.stem}:spec:{row['name']}" in pending_keys
+    if not corners or not any(figure in at.get(c, {}) for c in corners):
+        if listed or (row.get("stretch") and not at):
+            raise NotBuilt(row["name"])
     values = {}
     for c in corners:
         text = at.get(c, {}).get(figure)
@@ -399,7 +409,14 @@ def results_table(run, config, pending_keys, name):
            "|---|---|---|---|---|---|---|---|"]
     own = []
     for row, locked in spec_rows(config):
-        corners, corner, value, margin, status = judge(row, run, config, pending_keys, name)
+        try:
+            corners, corner, value, margin, status = judge(row, run, config, pending_keys, name)
+        except NotBuilt:
+            where = ", ".join(row["corners"]) if row.get("corners") else "all"
+            bound = " and ".join(([f">= {row['min']:g}"] if "min" in row else []) + ([f"<= {row['max']:g}"] if "max" in row else []))
+            out.append(f"| {row['name']} | {row['figure']} | {bound} {row.get('unit', '')} | {where} | not built | - | "
+                       f"not built{' (stretch)' if row.get('stretch') else ', pending'} | - |")
+            continue
         if not locked:
             own.append((row["name"], status, value, corner if corners else None))
             continue

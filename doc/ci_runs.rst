@@ -16,6 +16,29 @@ is listed with what it had shown. Design failures met in these runs: doc/design_
      - CI time
      - CPU user+sys
      - exit, last line
+   * - ff71d32 (the termination calibration: term_leg, termrep and termcal, term_cal in the logic, the term
+       bench; every bench on its own calibrated code; the driver's Sparse retry; training_words_total over the
+       whole sequence)
+     - 8 cores, nothing else running
+     - 27 min 27 s
+     - 1,647 s
+     - 122.3 CPU-min (7,150 s user, 188 s sys)
+     - 1, ``SIGNOFF FAIL tx_slice``: spec 57 of 84, every failing row pending but for three pending rows under which
+       nothing failed (the stretch rows energy_25g_stretch, eye_height_short_25g_1e12_every_corner and
+       timing_margin_25g, not measured, which signoff wants off the list); faults 6 of 6 caught in 140 s
+   * - ab4f44a (the driver's Sparse retry)
+     - 8 cores
+     - stopped after 3 min
+     -
+     -
+     - stopped by hand during its benches, to run with the training total's change (ff71d32)
+   * - a5ffc0b (the termination calibration, the IBIS-AMI model regenerated on it)
+     - 8 cores, nothing else running
+     - 30 min 18 s
+     - 1,817 s
+     - 135.5 CPU-min (7,930 s user, 198 s sys)
+     - 1, ``SIGNOFF FAIL tx_slice``: the driver bench stopped at fast (its DC deck's operating point, KLU;
+       doc/design_notes.rst), and the same three stretch rows' pending lines; faults 6 of 6 caught in 142 s
    * - e32996e (the trim-polarity fault, the logic bench's reading of a failed case's report; documents
        generated from 44ec1d1)
      - 8 cores, nothing else running

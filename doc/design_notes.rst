@@ -254,10 +254,10 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - termrep's reference: with the divider's NMOS footer at 64 fins the divider read 0.4-0.7% low in ratio (footer 83-111 ohm against 20 kohm), which moves the calibrated resistance the same; fix: 256 fins (20.5 ohm at tt and fast, 28 at slow), 21 ohm taken off the lower resistor.
 - term bench's S22 deck: ``ac lin 2 5e9 10e9`` printed one row; cause: not found (ngspice 45 gave one data row for that sweep); fix: ``ac lin 6`` and ``meas ac ... find ... at=`` at 5 and 10 GHz, each read by name (a missing one fails).
 - the slice's new pins (tcb, rcb, tcal_en, tcal_en_n, zq, tcal_out) sit past its 99th node, where ngspice 45 reads a node named after a parameter (vdd) as the parameter: the lane ties them high on a net of its own (vdd_tie, a 0 V source from vdd) rather than on vdd.
-- sense_sensitivity with the calibrated termination alone (main code 60 in the calibration): 0.7416 mV/ps at slow_lowr (sense bench on the uncommitted tree, schematic); cause: the pads at 49.5 ohm beside the line's 50 give V_ppd 0.297 V, and the averaged difference is V_ppd / 400 ps; fix: the main DAC at 63 from DAC_ON through TRIM (trim_main): 0.7765 at slow_lowr, 0.7926 at fast (same runs); the post2 tap in phase was not needed and is not built.
-- eye_height_long_1e12 at slow with the calibrated termination: 28.10 mV (model bench at slow, uncommitted tree; 34.59 in the clean-clone CI run of e32996e at 60 ohm); cause: the pads at 49.2 ohm cut the swing ~8% while the ideal aggressors keep theirs, and the sign-sign LMS settles at 7/60/26/3; dev/long_eye_codes.py on the same blocks reads 32.54 mV at 10/60/29/2, the best of 336 code sets (pre 5-10, post1 24-31, post2 0-6, main 60); open (signoff/pending).
-- eye_height_long_1e12 at slow, attempt: the LMS started from the best code set of dev/long_eye_codes.py (10/60/29/2, START_CODES in a scratch copy of the uncommitted tree, model bench at slow): it settles back at 7/60/27/1 in 6,770 words and reads 29.06 mV; cause: sign-sign LMS balances the pre-cursor's error correlation at the recovered clock's instant, which is not where the 1e-12 eye with both aggressors peaks (pre 10); not kept.
+- sense_sensitivity with the calibrated termination alone (main code 60 in the calibration): 0.7416 mV/ps at slow_lowr (sense bench on the tree before e86e844, schematic); cause: the pads at 49.5 ohm beside the line's 50 give V_ppd 0.297 V, and the averaged difference is V_ppd / 400 ps; fix: the main DAC at 63 from DAC_ON through TRIM (trim_main): 0.7765 at slow_lowr, 0.7926 at fast (same runs); the post2 tap in phase was not needed and is not built.
+- eye_height_long_1e12 at slow with the calibrated termination: 28.10 mV (model bench at slow on the tree before e86e844; 34.59 in the clean-clone CI run of e32996e at 60 ohm); cause: the pads at 49.2 ohm cut the swing ~8% while the ideal aggressors keep theirs, and the sign-sign LMS settles at 7/60/26/3; dev/long_eye_codes.py on the same blocks reads 32.54 mV at 10/60/29/2, the best of 336 code sets (pre 5-10, post1 24-31, post2 0-6, main 60); open (signoff/pending).
+- eye_height_long_1e12 at slow, attempt: the LMS started from the best code set of dev/long_eye_codes.py (10/60/29/2, START_CODES in a scratch copy of the tree before e86e844, model bench at slow): it settles back at 7/60/27/1 in 6,770 words and reads 29.06 mV; cause: sign-sign LMS balances the pre-cursor's error correlation at the recovered clock's instant, which is not where the 1e-12 eye with both aggressors peaks (pre 10); not kept.
 - eye_height_long_1e12 at slow, attempt: the main tap at full scale (63) in mission (START_CODES main 63, scratch copy, model bench at slow): 7/63/27/4, 29.49 mV; cause: 5% more cursor against the same aggressors and ISI gains 1.4 mV, not 1.9; not kept (6.3 mA is past the specification's 6 mA main tap).
-- logic flow with the termination calibration (another register window, the TERM_OUT read-back): setup slack at slow -14.2 ps on the first run; cause: the code-cap check of a MAIN or SIDE write summed the register's new value behind the address decode, ~200 ps of hold buffers on reg_addr before it; fix: each write is checked against the room the other register leaves, computed from flops, so the address only gates the enable (the same writes are refused): +40.4 ps at slow, +214.3 at fast, hold +41.1 / +14.2 ps (benches/flow.py's readers on the uncommitted tree).
+- logic flow with the termination calibration (another register window, the TERM_OUT read-back): setup slack at slow -14.2 ps on the first run; cause: the code-cap check of a MAIN or SIDE write summed the register's new value behind the address decode, ~200 ps of hold buffers on reg_addr before it; fix: each write is checked against the room the other register leaves, computed from flops, so the address only gates the enable (the same writes are refused): +40.4 ps at slow, +214.3 at fast, hold +41.1 / +14.2 ps (benches/flow.py's readers on the tree before e86e844).
 - driver bench at fast in the clean-clone CI run of a5ffc0b: the nominal DC deck's second state (launch codes, data low) found no operating point under KLU ("Transient op failed, timestep too small"; singular-matrix warnings on the DAC's bit and bias nodes and a mux's precharge node), and the bench stopped; cause: with term_leg at code 3 the pads sit a few mV elsewhere and KLU's gmin and source stepping no longer reach the DAC loop's solution from zero (the same deck with gmin 1e-14, or 50 gmin and source steps, or itl1 1000 still failed); fix: a DC deck whose operating point KLU does not find runs once more under Sparse, where all eight states solve (benches/driver.py run_dc), and the bench prints which decks needed it.
 - CPU of the calibration: the lane's slice deck at slow from that CI run took 308 CPU-s run alone with termcal in the slice and 281 with its instance left out (the same 11,094 time points, 39,773 against 39,856 iterations): termcal's 114 devices, off in mission, cost ~10% of a lane, as ngspice evaluates every OSDI instance at every iteration; in the CI run, 8 benches side by side, the same deck took 479 CPU-s. The term bench took 34-43 CPU-s a corner there, each bench's own calibration 3-10 CPU-s.

@@ -608,7 +608,7 @@ test or run that covers it; "not built" marks work not built yet.
      - minor
      - a trimmed termination's legs load the pad: circuits/term_trim.sp added 48-55 fF a pad at code 1
      - term_leg's switches sit at VDD behind their leg resistors with half-sized fins (Ron ~20% of a leg, which
-       the replica tracks over PVT): 3.5-18 fF a pad over the corners' codes, |S22| of pad and termination
+       the replica tracks over PVT): 3.5-18 fF a pad over the corners' codes, S22 (magnitude) of pad and termination
        -11.9 against -12.8 dB at 10 GHz with an ideal resistor
      - ``term`` bench: s22_db_5ghz, s22_db_10ghz, legs_c_ff_* beside the ideal resistor's, every corner
    * - R48
@@ -634,3 +634,9 @@ test or run that covers it; "not built" marks work not built yet.
        (-23.6 mV, outstage bench at slow_lowr on the calibrated termination; +1.3 mV before)
      - not yet (signoff/pending code_cap_headroom)
      - ``outstage`` bench at slow and slow_lowr
+   * - R51
+     - minor
+     - training_words_total counted the trim and the adaptation alone: the sequence's DAC_ON and AUTOZERO (256
+       words each at reset) and now TERMCAL (521) ran uncounted against the 20,000-word limit
+     - the model bench counts the whole sequence, the register lengths read from tx_regs.sv
+     - ``model`` bench at every corner (row training_words_total); tests/test_slice.py (register_reset)

@@ -191,3 +191,18 @@ def test_results_of_a_configuration_without_include_hold_every_row(tmp_path):
     table = figures_table.results_table(figures_table.read_run(CASE / "spec"), config, set(), "results")
     assert table[2:] == ["| swing | driver.launch_swing_mvppd | >= 250 mVppd | tt, slow, fast | 260.7 (slow) | +10.7 | met "
                          "| transistors (schematic) |"]
+
+
+def test_results_row_not_built_reads_so_only_when_pending(tmp_path):
+    # mux_edge is pending in the fixture; with its figure gone at every corner the row reads "not built"
+    spec = copy_case(tmp_path)
+    for log in spec.glob("driver/*/command.log"):
+        log.write_text("\n".join(l for l in log.read_text().splitlines() if not l.startswith("mux_edge_ps")) + "\n")
+    listed = tmp_path / "listed"
+    listed.write_text("fixture:spec:mux_edge  not built\nfixture:spec:mux_edge_tt_fast  not built\n")
+    rows = {line.split(" | ")[0][2:]: line.split(" | ") for line in fixture_table(spec, listed) if line.startswith("| ")}
+    assert rows["mux_edge"][4] == "not built" and rows["mux_edge"][6] == "not built, pending"
+    empty = tmp_path / "pending"
+    empty.write_text("")
+    with pytest.raises(figures_table.TableError, match="no driver.mux_edge_ps"):   # not pending: a missing figure
+        fixture_table(spec, empty)
