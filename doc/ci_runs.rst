@@ -16,6 +16,14 @@ is listed with what it had shown. Design failures met in these runs: doc/design_
      - CI time
      - CPU user+sys
      - exit, last line
+   * - 1546446 (documents generated from ff71d32; the three stretch rows' pending lines under the project's key
+       stretch_25g)
+     - 8 cores, nothing else running
+     - 26 min 59 s
+     - 1,619 s
+     - 126.5 CPU-min (7,408 s user, 181 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``: spec 57 of 81, every failure pending; every bench figure as in ff71d32;
+       faults 6 of 6 caught in 126 s
    * - ff71d32 (the termination calibration: term_leg, termrep and termcal, term_cal in the logic, the term
        bench; every bench on its own calibrated code; the driver's Sparse retry; training_words_total over the
        whole sequence)

@@ -1015,16 +1015,16 @@ pad's pole (150 fF with term_leg and the 50 Ω line, already in the tap response
 Logic
 -----
 
-``tx_logic`` (``rtl/``, SystemVerilog, one 1 GHz clock; its cell count after the flow in the flow table below): registers,
-PRBS7/15/31 generator and checker, training sequencer with time-outs, phase-trim loop, sign-sign LMS of the
-three side taps. Rules, states and the register map: ``doc/logic.rst``. The logic bench (``benches/logic.py``,
-``make logic``) runs it in Icarus 13 under cocotb, its loops closed around the Python model: the sense path's
-averaged pad voltage for the trim loop (``model/sense.py``), and for the taps the corner model's bit-by-bit
-link (``model/corner.py`` BlockLink) with both aggressors on ideal channels (``model/link.py``) and a far end that
-adapts its target and returns error signs (``model/farend.py``). The ideal channels are one ngspice ``.ac`` of
-each ``channels/`` link and an inverse FFT of a one-UI pulse from an ideal 50 Ω current-mode stand-in with 22 ps
-edges (``benches/characterise.py``), one pulse for every tap and slot; the model and lane benches use the
-corner's model built from its block runs (above).
+``tx_logic`` (``rtl/``, SystemVerilog, one 1 GHz clock; its cell count after the flow in the flow table below):
+registers, PRBS7/15/31 generator and checker, training sequencer with time-outs, termination calibration,
+phase-trim loop, sign-sign LMS of the three side taps. Rules, states and the register map: ``doc/logic.rst``. The
+logic bench (``benches/logic.py``, ``make logic``) runs it in Icarus 13 under cocotb, its loops closed around the
+Python model: the sense path's averaged pad voltage for the trim loop (``model/sense.py``), and for the taps the
+corner model's bit-by-bit link (``model/corner.py`` BlockLink) with both aggressors on ideal channels
+(``model/link.py``) and a far end that adapts its target and returns error signs (``model/farend.py``). The ideal
+channels are one ngspice ``.ac`` of each ``channels/`` link and an inverse FFT of a one-UI pulse from an ideal 50 Ω
+current-mode stand-in with 22 ps edges (``benches/characterise.py``), one pulse for every tap and slot; the model
+and lane benches use the corner's model built from its block runs (above).
 
 .. list-table::
    :header-rows: 1
