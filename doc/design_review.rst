@@ -610,7 +610,9 @@ test or run that covers it; "not built" marks work not built yet.
      - term_leg's switches sit at VDD behind their leg resistors with half-sized fins (Ron ~20% of a leg, which
        the replica tracks over PVT): 3.5-18 fF a pad over the corners' codes, S22 (magnitude) of pad and termination
        -11.9 against -12.8 dB at 10 GHz with an ideal resistor
-     - ``term`` bench: s22_db_5ghz, s22_db_10ghz, legs_c_ff_* beside the ideal resistor's, every corner
+     - ``term`` bench: s22_db_5ghz, s22_db_10ghz, legs_c_ff_* beside the ideal resistor's, every corner; the long
+       1e-12 eye before (ideal 50 ohm x rscale, the clean-clone CI run of e32996e) and after (term_leg, that of
+       ff71d32) differs by the resistance as well: the legs' capacitance alone was not run on the eye
    * - R48
      - major
      - at slow the calibration lowers the terminations from 60 toward 50 ohm: the swing falls ~8% while the
