@@ -16,6 +16,12 @@ is listed with what it had shown. Design failures met in these runs: doc/design_
      - CI time
      - CPU user+sys
      - exit, last line
+   * - 56a2d29 (documents since 1546446)
+     - 2 cores (taskset -c 0,1), nothing else on them
+     - 1 h 2 min 49 s
+     - 3,770 s
+     - 120.8 CPU-min (7,062 s user, 186 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``: spec 57 of 81, every failure pending; faults 6 of 6 caught in 397 s
    * - 1546446 (documents generated from ff71d32; the three stretch rows' pending lines under the project's key
        stretch_25g)
      - 8 cores, nothing else running

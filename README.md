@@ -190,17 +190,19 @@ verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure s
 reason. The last clean-clone run, of 1546446 (8 cores, nothing else running), read `SIGNOFF OPEN tx_slice` (exit 0;
 spec 57 of 81, every other item pending) in 26 min 59 s and 126.5 CPU-minutes (7,408 s user, 181 s sys), past the
 115 allowed with the termination calibration (pending ci_cpu_budget); every figure as in the run of ff71d32 (122.3
-CPU-minutes), which the tables come from; every run: doc/ci_runs.rst. Six planted faults (`tests/faults/*.patch`,
-applied to a copy) must each fail a row: the DAC reference scaled with its unit (eye_height_short_tt), the
-auto-zero released crossbar first (sense_offset_tt), the replica's binary legs in the wrong order (term_error_tt:
-the pads calibrate ~20% off), the LMS error sign flipped and the trim loop's sense read upside down
-(logic_failures), the DAC codes' pins on the wrong edge (`make flow-pins`); the run of 1546446 caught 6 of 6 in 126
-s. `signoff/pending` holds the one missed row (eye_height_long_1e12 at slow, after three attempts on the calibrated
-design), the rows of later work not built (the three-sigma launch swing over 20 seeds, the short channel's FEXT,
-the 25 Gb/s mode, the aggressors launched by copies of this transmitter, the margin over every alignment), the LMS
-listed miss, the trim loop's common target, the headroom at the code cap (now at slow_lowr too), the trim bench's
-CPU at fast, the CI's CPU, two runs not made on the present design (the serializer at the flow's word arrivals, the
-DAC's seeds at fast, where its bench stops at its operating point), and the DACs' enable pin, not built.
+CPU-minutes), which the tables come from; on 2 cores (taskset -c 0,1) 56a2d29 (documents since 1546446) read
+SIGNOFF OPEN (exit 0) in 1 h 2 min 49 s and 120.8 CPU-minutes (7,062 s user, 186 s sys), the faults 6 of 6 in 397
+s; every run: doc/ci_runs.rst. Six planted faults (`tests/faults/*.patch`, applied to a copy) must each fail a row:
+the DAC reference scaled with its unit (eye_height_short_tt), the auto-zero released crossbar first
+(sense_offset_tt), the replica's binary legs in the wrong order (term_error_tt: the pads calibrate ~20% off), the
+LMS error sign flipped and the trim loop's sense read upside down (logic_failures), the DAC codes' pins on the
+wrong edge (`make flow-pins`); the run of 1546446 caught 6 of 6 in 126 s. `signoff/pending` holds the one missed
+row (eye_height_long_1e12 at slow, after three attempts on the calibrated design), the rows of later work not built
+(the three-sigma launch swing over 20 seeds, the short channel's FEXT, the 25 Gb/s mode, the aggressors launched by
+copies of this transmitter, the margin over every alignment), the LMS listed miss, the trim loop's common target,
+the headroom at the code cap (now at slow_lowr too), the trim bench's CPU at fast, the CI's CPU, two runs not made
+on the present design (the serializer at the flow's word arrivals, the DAC's seeds at fast, where its bench stops
+at its operating point), and the DACs' enable pin, not built.
 
 ## Known limits
 
