@@ -4,6 +4,7 @@ tx_slice/spec/<bench>/<corner>/command.log) and the limits; --results-only rewri
 the logs or from a doc/figures.rst that the same script wrote."""
 import argparse
 import re
+import textwrap
 import sys
 import tomllib
 from pathlib import Path
@@ -433,8 +434,10 @@ def results_table(run, config, pending_keys, name):
         met = [n for n, status, _, _ in own if status.startswith("met")]
         missed = [f"{n} ({v:g}{f' at {c}' if c else ''}, {status})" for n, status, v, c in own if not status.startswith("met")]
         where = config.resolve().relative_to(ROOT) if config.resolve().is_relative_to(ROOT) else config.name
-        out += ["", f"The project's own rows ({where}), {len(met)} of {len(own)} met: {', '.join(met) or 'none'}"
-                + (f"; missed: {', '.join(missed)}." if missed else "."),
+        sentence = (f"The project's own rows ({where}), {len(met)} of {len(own)} met: {', '.join(met) or 'none'}"
+                    + (f"; missed: {', '.join(missed)}." if missed else "."))
+        # wrapped as the README's prose is (markdown joins the lines)
+        out += [""] + textwrap.wrap(sentence, 115, break_on_hyphens=False, break_long_words=False) + [
                 "Their figures by corner: doc/datasheet.rst and doc/figures.rst."]
     return out
 

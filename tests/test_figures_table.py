@@ -139,7 +139,7 @@ def test_results_worst_follows_the_values_not_the_corner_order(tmp_path):
     assert rows["launch_swing"][4:6] == ["260.7 (fast)", "+10.7"]
     assert rows["deemphasis_off"][4:6] == ["-0.45 (slow)", "+0.05"]
     assert rows["mux_edge"][4:7] == ["41.2 (fast)", "-1.2", "missed, pending"]
-    assert "missed: power_every_corner (11.2 at slow, missed)." in table[-2]
+    assert "missed: power_every_corner (11.2 at slow, missed)." in " ".join(table[table.index("") + 1:-1])
 
 
 def test_results_fail_on_a_missing_figure_or_corner(tmp_path):

@@ -135,7 +135,10 @@ every corner: doc/datasheet.rst and doc/figures.rst, generated from the same run
 | train_words_short_25g | model25.train_words_short | <= 20000 words | all | not built | - | not built, pending | - |
 | flow_period_25g | flow.clock_period_ns | <= 0.8 ns | once | 1 | -0.2 | missed, pending | logic clock period signed off by the flow |
 
-The project's own rows (signoff/tx_slice.toml), 16 of 16 met: launch_swing_worst_seed, deemphasis_off_tt_fast, deemphasis_max_worst_seed, training_words_total, eye_height_short_tt, ami_pulse_agreement, ami_eye_agreement, term_comparator_decisions, term_error_tt, sense_offset_tt, trim_clamp_case_fail, trim_clamp_case_clamped, trim_clamp_case_ui_error, trim_stop_case_fail, trim_stop_case_ui_error, flow_pins_off_edge.
+The project's own rows (signoff/tx_slice.toml), 16 of 16 met: launch_swing_worst_seed, deemphasis_off_tt_fast,
+deemphasis_max_worst_seed, training_words_total, eye_height_short_tt, ami_pulse_agreement, ami_eye_agreement,
+term_comparator_decisions, term_error_tt, sense_offset_tt, trim_clamp_case_fail, trim_clamp_case_clamped,
+trim_clamp_case_ui_error, trim_stop_case_fail, trim_stop_case_ui_error, flow_pins_off_edge.
 Their figures by corner: doc/datasheet.rst and doc/figures.rst.
 
 <!-- end of generated table -->

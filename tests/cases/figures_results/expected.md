@@ -8,5 +8,6 @@
 | cells | flow.cell_count | >= 1000 cells | once | 12345 | +11,345 | met | logic through the flow |
 | mux_edge_tt_fast | driver.mux_edge_ps | <= 40 ps | tt, fast | 30.5 (tt) | +9.5 | met | transistors (schematic) |
 
-The project's own rows (tests/cases/figures_results/fixture.toml), 1 of 2 met: cells_project; missed: power_every_corner (11.2 at fast, missed).
+The project's own rows (tests/cases/figures_results/fixture.toml), 1 of 2 met: cells_project; missed:
+power_every_corner (11.2 at fast, missed).
 Their figures by corner: doc/datasheet.rst and doc/figures.rst.
