@@ -360,34 +360,42 @@ def read_compression(workdir):
 
 # ---- links: linear .ac, far-end transimpedance --------------------------------------------------------
 
-LINKS = ("short", "long_victim", "long_aggressor1", "long_aggressor2")
+# each link's paths: (path, near-end port pair, columns written), the victim first; every link carries the
+# victim between two aggressor lines (channels/link_*.sp)
+LINK_PATHS = {channel: ((f"{channel}_victim", ("txp", "txn"), ("vr", "vi")),
+                        (f"{channel}_aggressor1", ("a1p", "a1n"), ("a1r", "a1i")),
+                        (f"{channel}_aggressor2", ("a2p", "a2n"), ("a2r", "a2i"))) for channel in ("short", "long")}
+LINKS = tuple(path for paths in LINK_PATHS.values() for path, _, _ in paths)
+
+
+def link_lines(channel, r_near, far="0", victim=("txp", "txn"), victim_terminated=True):
+    """A link with every near end on r_near ohm a pad (the victim's and both neighbours': copies of this slice,
+    each on its calibrated termination), far ends 50 ohm a line to node far (the aggressor lines' inside link_*);
+    the victim's near end at nodes `victim`, left to the deck's own termination unless victim_terminated."""
+    if channel not in LINK_PATHS:
+        raise BlockError(f"no link {channel!r}")
+    if not r_near > 0:
+        raise BlockError(f"near-end termination {r_near!r} ohm must be positive")
+    lines = [f'.include "{spice.ROOT}/channels/link_{channel}.sp"',
+             f"xlink {victim[0]} {victim[1]} rxp rxn a1p a1n a2p a2n {far} link_{channel}"]
+    for path, ports, _ in LINK_PATHS[channel]:
+        if path.endswith("_victim"):
+            ports = victim if victim_terminated else ()
+        lines += [f"rn{node} {node} {far} {r_near:.6g}" for node in ports]
+    return lines + [f"rfp rxp {far} 50", f"rfn rxn {far} 50"]
 
 
 def link_ac_deck(which, r_near):
-    """Far-end transimpedance (V per A of differential current) of one link path, by .ac.
-
-    The victim is driven by a differential current into its near end, terminated by r_near ohm per pad to ac
-    ground (the corner's calibrated termination); an aggressor by a differential current into 50 ohm per line
-    (the lane's Thevenin aggressor), the victim's near end then quiet on r_near. Far ends 50 ohm per line; pads
+    """Far-end transimpedance (V per A of differential current) of one link path, by .ac: a differential current
+    into that path's near end (the victim's, or an aggressor line's), every near end on r_near ohm a pad (the
+    corner's calibrated termination: the neighbours are copies of this slice), far ends 50 ohm a line; pads
     inside link_*."""
-    if not r_near > 0:
-        raise BlockError(f"near-end termination {r_near!r} ohm must be positive")
-    if which == "short":
-        body = [f'.include "{spice.ROOT}/channels/link_short.sp"',
-                "xlink txp txn rxp rxn link_short"]
-        drive = ("txp", "txn")
-        near = [f"rtp txp 0 {r_near:.6g}", f"rtn txn 0 {r_near:.6g}"]
-    else:
-        body = [f'.include "{spice.ROOT}/channels/link_long.sp"',
-                "xlink txp txn rxp rxn a1p a1n a2p a2n 0 link_long"]
-        near = [f"rtp txp 0 {r_near:.6g}", f"rtn txn 0 {r_near:.6g}"]
-        ports = {"long_victim": ("txp", "txn"), "long_aggressor1": ("a1p", "a1n"),
-                 "long_aggressor2": ("a2p", "a2n")}
-        drive = ports[which]
-        for p, n in (("a1p", "a1n"), ("a2p", "a2n")):
-            near += [f"rq{p} {p} 0 50", f"rq{n} {n} 0 50"]
-    lines = body + near + ["rfp rxp 0 50", "rfn rxn 0 50",
-                           f"iacp 0 {drive[0]} dc 0 ac 0.5", f"iacn {drive[1]} 0 dc 0 ac 0.5"]
+    channel = which.partition("_")[0]
+    paths = {path: ports for path, ports, _ in LINK_PATHS.get(channel, ())}
+    if which not in paths:
+        raise BlockError(f"no link path {which!r}")
+    drive = paths[which]
+    lines = link_lines(channel, r_near) + [f"iacp 0 {drive[0]} dc 0 ac 0.5", f"iacn {drive[1]} 0 dc 0 ac 0.5"]
     f = ac_frequencies()
     control = (f"ac lin {f.size} {f[0]:.6e} {f[-1]:.6e}\n"
                + "let zr = real(v(rxp)-v(rxn))\nlet zi = imag(v(rxp)-v(rxn))\n"
@@ -408,41 +416,36 @@ def _check_ac_grid(f, workdir):
         raise BlockError(f"{workdir}: .ac frequencies do not match the grid ({f.size} of {want.size})")
 
 
-# the long link's three paths from one .ac: (path, near-end port, columns written)
-LONG_READS = (("long_victim", ("txp", "txn"), ("vr", "vi")), ("long_aggressor1", ("a1p", "a1n"), ("a1r", "a1i")),
-              ("long_aggressor2", ("a2p", "a2n"), ("a2r", "a2i")))
-
-
-def link_ac_long_deck(r_near):
-    """The long link's three far-end transimpedances (link_ac_deck's long_* paths, the victim's near end on
-    r_near ohm a pad) from one .ac: the same network and terminations, a differential current into the victim's
-    far end instead, read at the victim's and each aggressor's near end. R, L, C, coupled L and a lossless line
-    are reciprocal, so each near-end reading per amp is that path's far-end transimpedance (the three runs' files
-    to every written digit at slow), for one .ac in place of three."""
-    forward = link_ac_deck("long_victim", r_near).splitlines()
-    lines = [ln for ln in forward[1:forward.index(".control")] if not ln.startswith(("iacp ", "iacn "))]
-    lines += ["iacp 0 rxp dc 0 ac 0.5", "iacn rxn 0 dc 0 ac 0.5"]
+def link_paths_deck(channel, r_near):
+    """A link's three far-end transimpedances (link_ac_deck's paths) from one .ac: the same network and
+    terminations, a differential current into the victim's far end instead, read at the victim's and each
+    aggressor's near end. R, L, C, coupled L and a lossless line are reciprocal, so each near-end reading per amp
+    is that path's far-end transimpedance (the three runs' files to every written digit at slow), for one .ac in
+    place of three."""
+    lines = link_lines(channel, r_near) + ["iacp 0 rxp dc 0 ac 0.5", "iacn rxn 0 dc 0 ac 0.5"]
     f = ac_frequencies()
     control = [f"ac lin {f.size} {f[0]:.6e} {f[-1]:.6e}"]
-    for _, (p, n), (re_col, im_col) in LONG_READS:
+    for _, (p, n), (re_col, im_col) in LINK_PATHS[channel]:
         control += [f"let {re_col} = real(v({p})-v({n}))", f"let {im_col} = imag(v({p})-v({n}))"]
-    columns = [c for _, _, cols in LONG_READS for c in cols]
-    return ("* long link: near-end transimpedances from the victim's far end\n" + "\n".join(lines)
+    columns = [c for _, _, cols in LINK_PATHS[channel] for c in cols]
+    return (f"* {channel} link: near-end transimpedances from the victim's far end\n" + "\n".join(lines)
             + "\n.control\n" + "\n".join(control) + "\n" + spice.wrdata_lines("ac.txt", columns)
             + "echo DONE\n.endc\n.end\n")
 
 
-def read_link_ac_long(workdir):
-    """{path: far-end transimpedance} of the long link from link_ac_long_deck's run in workdir."""
-    columns = [c for _, _, cols in LONG_READS for c in cols]
+def read_link_paths(channel, workdir):
+    """{path: far-end transimpedance} of a link from link_paths_deck's run in workdir."""
+    if channel not in LINK_PATHS:
+        raise BlockError(f"no link {channel!r}")
+    columns = [c for _, _, cols in LINK_PATHS[channel] for c in cols]
     f, cols = spice.read_wrdata(Path(workdir) / "ac.txt", columns)
     _check_ac_grid(f, workdir)
-    return {path: cols[re_col] + 1j * cols[im_col] for path, _, (re_col, im_col) in LONG_READS}
+    return {path: cols[re_col] + 1j * cols[im_col] for path, _, (re_col, im_col) in LINK_PATHS[channel]}
 
 
 def link_transient_deck(edge, t_pulse, t_stop, r_near):
-    """Short link, ideal Thevenin one-UI pulse of 1 mA of differential current into r_near ohm a pad (the
-    calibrated termination's DC value): the .ac-to-pulse check's reference (a linear network: the stand-in here
+    """Short link's victim path, ideal Thevenin one-UI pulse of 1 mA of differential current into r_near ohm a pad
+    (the calibrated termination's DC value): the .ac-to-pulse check's reference (a linear network: the stand-in here
     is the bench's, not the IP's)."""
     if not r_near > 0:
         raise BlockError(f"near-end termination {r_near!r} ohm must be positive")
@@ -450,9 +453,14 @@ def link_transient_deck(edge, t_pulse, t_stop, r_near):
     v_line = 0.5e-3 * r_near
     src_p = stimulus.pwl([(t, v_line * v) for t, v in points])
     src_n = stimulus.pwl([(t, -v_line * v) for t, v in points])
-    lines = [f'.include "{spice.ROOT}/channels/link_short.sp"', f"vsp sp 0 {src_p}", f"vsn sn 0 {src_n}",
-             f"rsp sp txp {r_near:.6g}", f"rsn sn txn {r_near:.6g}", "xlink txp txn rxp rxn link_short",
-             "rfp rxp 0 50", "rfn rxn 0 50"]
+    # the victim's path alone: each quiet aggressor line ends at the breakout in line_short's matched lossless T
+    # line, so it stands there as 50 ohm until a wave sent back returns from its near end (2.2 ns and twice the
+    # line's loss later, coupled back at -30 dB); the whole link's four more ladders cost the transient 6x
+    lines = [f'.include "{spice.ROOT}/channels/link_short.sp"',
+             "xlink txp txn rxp rxn a1cp a1cn a2cp a2cn 0 link_short_victim"]
+    lines += [f"rq{node} {node} 0 50" for node in ("a1cp", "a1cn", "a2cp", "a2cn")]
+    lines += ["rfp rxp 0 50", "rfn rxn 0 50"]
+    lines += [f"vsp sp 0 {src_p}", f"vsn sn 0 {src_n}", f"rsp sp txp {r_near:.6g}", f"rsn sn txn {r_near:.6g}"]
     # 0.25 ps steps: at 1 ps the trapezoidal rule's phase error on the 1 ns ladder alone is ~1% of the peak
     control = (f"tran 0.1p {t_stop:.4e} 0 {LINK_CHECK_STEP:.1e}\n" + spice.wrdata_lines("far.txt", ["v(rxp)-v(rxn)"]))
     return "* short link: transient pulse\n" + "\n".join(lines) + "\n.control\n" + control + "echo DONE\n.endc\n.end\n"
@@ -480,13 +488,12 @@ def tap_streams(bits):
     return out
 
 
-def check_deck(delay, t_stop, term_code):
+def check_deck(delay, t_stop, term_code, r_near):
     """The output path (CHECK_CODES, the terminations at term_code) into the short link and a 50 ohm far end
-    instead of the stand-in."""
+    instead of the stand-in, the quiet neighbours' near ends on r_near ohm a pad (the model's calibrated pads)."""
     lines = output_stage_lines(tap_streams(check_bits()), delay, CHECK_CODES, t_stop, term_code)
     lines = [ln for ln in lines if not ln.startswith(("rline_", "cpad_"))]     # the link carries the pads
-    lines += [f'.include "{spice.ROOT}/channels/link_short.sp"', "xlink padp padn rxp rxn link_short",
-              "rfp rxp vfar 50", "rfn rxn vfar 50"]
+    lines += link_lines("short", r_near, far="vfar", victim=("padp", "padn"), victim_terminated=False)
     control = (f"tran {MAX_STEP / 2:.3e} {t_stop:.4e} 0 {MAX_STEP:.3e}\n"
                + spice.wrdata_lines("check.txt", ["v(rxp)-v(rxn)", "v(padp)-v(padn)"]))
     return _deck("output path into the short link", "\n".join(lines) + "\n", control)

@@ -46,9 +46,9 @@ echo DONE
 """
 
 
-def fext_deck(aggressor):
-    """link_long with aggressor k driven differentially and every other port in 50 ohm."""
-    return channel.fext_deck(LINK_FILE["long"], aggressor, f"lin {AC_POINTS} 10meg 30g", ["re(fext)", "im(fext)"])
+def fext_deck(name, aggressor):
+    """link_{name} with aggressor k driven differentially and every other port in 50 ohm."""
+    return channel.fext_deck(LINK_FILE[name], aggressor, f"lin {AC_POINTS} 10meg 30g", ["re(fext)", "im(fext)"])
 
 
 def through(name, workdir):
@@ -70,11 +70,16 @@ def through(name, workdir):
     }
 
 
-def fext(aggressor, workdir):
-    folder = workdir / f"fext{aggressor}"
-    spice.run(fext_deck(aggressor), folder, "fext")
-    freq, ac = channel.read_ac(folder / "ac.txt", ["fext"])
+def read_fext(folder):
+    """Frequency, complex FEXT and its dB at 10 GHz from the ac.txt in folder; missing or garbled raises."""
+    freq, ac = channel.read_ac(Path(folder) / "ac.txt", ["fext"])
     return freq, ac["fext"], -measure.loss_db_at(freq, ac["fext"], F_LOSS)
+
+
+def fext(name, aggressor, workdir):
+    folder = workdir / f"fext_{name}{aggressor}"
+    spice.run(fext_deck(name, aggressor), folder, "fext")
+    return read_fext(folder)
 
 
 def plot(curves, path):
@@ -82,15 +87,18 @@ def plot(curves, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(7.0, 4.5), dpi=100)
+    colours = {"short": "tab:blue", "long": "tab:red"}
+    styles = {"channel": "-", "1": "-", "2": "--"}
     for label, (freq, s) in curves.items():
-        ax.plot(freq / 1e9, 20 * np.log10(np.abs(s)), lw=1.2 if "channel" in label else 0.5, label=label)
+        ax.plot(freq / 1e9, 20 * np.log10(np.abs(s)), lw=1.2 if "channel" in label else 0.5,
+                color=colours[label.split()[0]], ls=styles[label.split()[-1]], label=label)
     ax.axvline(F_LOSS / 1e9, color="k", lw=0.6, ls=":")
     ax.set_xlim(0, 30)
     ax.set_ylim(-60, 2)
     ax.set_xlabel("frequency (GHz)")
     ax.set_ylabel("|S21| (dB)")
     from txslice.plots import run_label
-    ax.set_title("Channel models: trace alone (50 ohm ends) and FEXT into the long link's far end\n"
+    ax.set_title("Channel models: trace alone (50 ohm ends) and FEXT into each link's far end\n"
                  f"channel bench (RLGC ladders in ngspice .ac), {run_label()}", fontsize=9)
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=8, loc="lower left")
@@ -112,16 +120,21 @@ def main():
             freq, s21, found = through(name, workdir)
             figures.update(found)
             curves[f"{name} channel"] = (freq, s21)
-        found = {}
-        for k in (1, 2):
-            freq, s21, found[k] = fext(k, workdir)
-            curves[f"FEXT, aggressor {k}"] = (freq, s21)
+        found = {"short": {}, "long": {}}
+        for name in found:
+            for k in (1, 2):
+                freq, s21, found[name][k] = fext(name, k, workdir)
+                curves[f"{name} FEXT, aggressor {k}"] = (freq, s21)
     except (spice.SpiceError, channel.ChannelError, measure.MeasureError) as exc:
         print(f"channel bench failed: {exc}", file=sys.stderr)
         return 1
-    figures["fext_strongest_db"] = max(found.values())
-    figures["fext_weakest_db"] = min(found.values())
+    # the long channel's figures keep their first names
+    figures["fext_strongest_db"] = max(found["long"].values())
+    figures["fext_weakest_db"] = min(found["long"].values())
+    figures["fext_short_strongest_db"] = max(found["short"].values())
+    figures["fext_short_weakest_db"] = min(found["short"].values())
     order = ["short_loss_db", "long_loss_db", "fext_strongest_db", "fext_weakest_db",
+             "fext_short_strongest_db", "fext_short_weakest_db",
              "short_zin_dev_pct", "long_zin_dev_pct", "short_target_mag_err_db", "long_target_mag_err_db",
              "short_target_gd_err_ps", "long_target_gd_err_ps", "short_pulse_err_pct", "long_pulse_err_pct",
              "long_delay_ns"]

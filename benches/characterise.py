@@ -53,14 +53,15 @@ def read_transfer(workdir):
 
 
 def ac_response(network, workdir, t_stop):
-    """One network's pulse response (pulse_from_ac) from its .ac; the victim's near end on R_DRIVER."""
+    """One network's pulse response (pulse_from_ac) from its .ac; every near end on R_DRIVER."""
     spice.run(blocks.link_ac_deck(network, r_near=R_DRIVER), workdir, "ac")
     return pulse_from_ac(read_transfer(workdir), t_stop)
 
 
 def short_victim(workdir):
-    """link_short: far-end differential volts per amp of tap current, 50 ohm per line at each end."""
-    return ac_response("short", workdir, T_STOP["short"])
+    """link_short, victim driven, every other near end 50 ohm: far-end volts per amp of tap current (through
+    the breakout)."""
+    return ac_response("short_victim", workdir, T_STOP["short"])
 
 
 def long_victim(workdir):
@@ -88,23 +89,25 @@ def _pulse_sources(name_p, name_n, node_p, node_n):
             f"r{name_p} {name_p} {node_p} {R_DRIVER}\nr{name_n} {name_n} {node_n} {R_DRIVER}\n")
 
 
+# network: (link, driven near-end port pair), named as the .ac paths of benches/blocks.py
+NEAR_ENDS = {"victim": ("txp", "txn"), "aggressor1": ("a1p", "a1n"), "aggressor2": ("a2p", "a2n")}
+TRANSIENT_NETWORKS = {f"{link}_{path}": (link, ports)
+                      for link in ("short", "long") for path, ports in NEAR_ENDS.items()}
+
+
 def transient_deck(network, t_stop, step=REF_STEP):
     """link_short or link_long with one port pair driven by the Thevenin pulse, every other end 50 ohm."""
-    if network == "short":
-        body = (f'.include "{spice.ROOT}/channels/link_short.sp"\n' + _pulse_sources("sp", "sn", "txp", "txn")
-                + "xlink txp txn rxp rxn link_short\n")
-    else:
-        ports = {"long_victim": ("txp", "txn"), "long_aggressor1": ("a1p", "a1n"), "long_aggressor2": ("a2p", "a2n")}
-        if network not in ports:
-            raise ValueError(f"no network {network!r}")
-        body = f'.include "{spice.ROOT}/channels/link_long.sp"\n'
-        for name, (p, n) in ports.items():
-            if name == network:
-                body += _pulse_sources("sp", "sn", p, n)
-            else:
-                body += f"rq{p} {p} 0 {R_DRIVER}\nrq{n} {n} 0 {R_DRIVER}\n"   # a quiet driver's termination
-        # aggressor far ends sit inside link_long, 50 ohm per line to vt (ground here)
-        body += "xlink txp txn rxp rxn a1p a1n a2p a2n 0 link_long\n"
+    if network not in TRANSIENT_NETWORKS:
+        raise ValueError(f"no network {network!r}")
+    link, driven = TRANSIENT_NETWORKS[network]
+    body = f'.include "{spice.ROOT}/channels/link_{link}.sp"\n'
+    for p, n in NEAR_ENDS.values():
+        if (p, n) == driven:
+            body += _pulse_sources("sp", "sn", p, n)
+        else:
+            body += f"rq{p} {p} 0 {R_DRIVER}\nrq{n} {n} 0 {R_DRIVER}\n"   # a quiet driver's termination
+    # aggressor far ends sit inside link_*, 50 ohm per line to vt (ground here)
+    body += f"xlink txp txn rxp rxn a1p a1n a2p a2n 0 link_{link}\n"
     return (f"* {network}: transient pulse response\n{body}rfp rxp 0 50\nrfn rxn 0 50\n"
             f".control\ntran 0.1p {t_stop:.4e} 0 {step:.2e}\n"
             f"{spice.wrdata_lines('far.txt', ['v(rxp)-v(rxn)'])}echo DONE\n.endc\n.end\n")

@@ -2,8 +2,10 @@
 model built from them alone, the RTL's phase trim on its sense model (the calibration patterns' pad averages from a
 transistor run) and tap training (ss_lms in Icarus under cocotb) with the far end sampling where its tracking
 bang-bang CDR stands (model/cdr.py), the eyes at the trained taps over PRBS15, and the statistical eye at 1e-12
-(model/stateye.py: 1 mV rms noise, 0.5 ps rms random jitter assumed) with the timing margin from it, all read at
-the CDR's lock at the run's end. Figures are the model's."""
+(model/stateye.py: 1 mV rms noise, 0.5 ps rms random jitter assumed, the ui_error_trimmed bound as deterministic
+jitter) with the timing margin over every aggressor alignment, both channels with both aggressors launched by
+copies of this slice at the corner, all read at the CDR's lock once training's probes are done. Figures are
+the model's."""
 import argparse
 import json
 import os
@@ -22,15 +24,15 @@ from txslice.slice import TAPS, UI, register_reset
 
 
 
-def agreement(model, workdir, delay, term_code):
-    """The output path in transistors (its terminations at term_code) driving the real short link with
-    CHECK_PATTERN at CHECK_CODES, against
+def agreement(model, workdir, delay, term_code, r_pad):
+    """The output path in transistors (its terminations at term_code, the quiet neighbours' near ends on r_pad)
+    driving the real short link with CHECK_PATTERN at CHECK_CODES, against
     the model's far end for the same bits: (largest error, rms error, largest error at the equalised centre
     of each bit, the pattern's peak, the inner eye at those centres from the model and from the transistors),
     all in V."""
     n = blocks.check_bits().size
     t_stop = blocks.window_start(n, delay) + 1.5e-9
-    spice.run(blocks.check_deck(delay, t_stop, term_code), workdir, "check")
+    spice.run(blocks.check_deck(delay, t_stop, term_code, r_pad), workdir, "check")
     t, cols = spice.read_wrdata(Path(workdir) / "check.txt", ["v(rxp)-v(rxn)", "v(padp)-v(padn)"])
     far = cols["v(rxp)-v(rxn)"]
     bits = blocks.check_bits()
@@ -127,9 +129,10 @@ def plots(reports, eyes, corner_name, folder):
 
 
 def statistical_eyes(model, reports, eyes, dj_s):
-    """The statistical eye of each channel at its trained codes (long: both aggressors at their joint worst
-    alignment), and its linear pulses' eye over the PRBS15 bits of corner.channel_eye at that eye's alignment,
-    against it: {eyes, figures}."""
+    """The statistical eye of each channel at its trained codes, both aggressors at their joint worst alignment
+    for height and the margin the worst over every alignment; beside it the same eye with the clock recovery's
+    measured wander (its rms phase with the codes held) added to the random jitter; and its linear pulses' eye
+    over the PRBS15 bits of corner.channel_eye at that eye's alignment, against it: {eyes, figures}."""
     stat, figures = {}, {}
     for channel in ("short", "long"):
         codes = reports[channel]["codes"]
@@ -137,6 +140,19 @@ def statistical_eyes(model, reports, eyes, dj_s):
         figures[f"eye_height_{channel}_1e12_mv"] = 1e3 * e["height_v"]
         figures[f"eye_width_{channel}_1e12_ui"] = e["width_ui"]
         figures[f"timing_margin_{channel}_ui"] = e["margin_ui"]
+        # the margin's worst alignment, the scan behind it, and the margin at the height's worst alignment
+        for k, offset in enumerate(e["margin_alignment_ui"]):
+            figures[f"timing_margin_alignment_ui_{channel}_{k + 1}"] = offset
+        figures[f"timing_margin_alignments_{channel}"] = len(e["margin_scan"])
+        figures[f"timing_margin_model_grid_worst_ui_{channel}"] = min(e["margin_scan"].values())
+        figures[f"timing_margin_height_alignment_ui_{channel}"] = e["margin_height_alignment_ui"]
+        # beside the rows (which take the specification's 0.5 ps rms): the recovery's own wander added in
+        wander_s = reports[channel]["wander_rms"] * corner.DT
+        wandering = stateye.channel_eye(model, channel, codes, corner.NOISE_V, float(np.hypot(corner.JITTER_S,
+                                                                                                wander_s)), dj_s)
+        figures[f"cdr_wander_rms_ps_{channel}"] = 1e12 * wander_s
+        figures[f"eye_height_{channel}_1e12_with_wander_mv"] = 1e3 * wandering["height_v"]
+        figures[f"timing_margin_{channel}_with_wander_ui"] = wandering["margin_ui"]
         # the eye at its best phase beside the receiver's: what the instant costs
         figures[f"eye_height_{channel}_1e12_best_phase_mv"] = 1e3 * e["best_height_v"]
         figures[f"stateye_best_phase_ui_{channel}"] = e["best_phase_ui"]
@@ -151,6 +167,7 @@ def statistical_eyes(model, reports, eyes, dj_s):
     # the row's margin is the worse channel's (the specification names none): twice the distance from the
     # sampling instant to the nearer end of the opening at 1e-12 (corner.receiver_margin); both are printed
     figures["timing_margin_ui"] = min(stat["short"]["margin_ui"], stat["long"]["margin_ui"])
+    figures["timing_margin_with_wander_ui"] = min(figures[f"timing_margin_{c}_with_wander_ui"] for c in stat)
     figures["stateye_dj_ps"] = 1e12 * dj_s
     return {"eyes": stat, "figures": figures}
 
@@ -174,7 +191,7 @@ def stateye_plots(stat, corner_name, folder):
         ax.set_xlabel("sampling phase from the sampling instant (UI)")
         ax.grid(True, alpha=0.3)
     axes[0].set_ylabel("threshold (mV)")
-    fig.suptitle(f"statistical eye, log10 BER, {corner_name}, trained taps, long with both aggressors (model)",
+    fig.suptitle(f"statistical eye, log10 BER, {corner_name}, trained taps, both aggressors on each channel (model)",
                  fontsize=10)
     fig.tight_layout()
     fig.savefig(folder / f"model_stateye_{corner_name}.png", dpi=90)
@@ -186,7 +203,7 @@ def stateye_plots(stat, corner_name, folder):
     ax.set_ylim(-16, 0)                  # the FFT's round-off floor lies near 1e-16
     ax.set_xlabel("sampling phase from the sampling instant (UI)")
     ax.set_ylabel("log10 BER at 0 V")
-    ax.set_title(f"statistical bathtub, {corner_name}, 1 mV + 0.5 ps rms, trimmed UI error as DJ (model)",
+    ax.set_title(f"statistical bathtub, {corner_name}, 1 mV + 0.5 ps rms, 1.5 ps DJ (model)",
                  fontsize=9)
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=8)
@@ -222,14 +239,14 @@ def main():
         eyes = {channel: corner.channel_eye(model, channel, reports[channel]["codes"])
                 for channel in ("short", "long")}
         cpu_start = time.process_time()
-        stat = statistical_eyes(model, reports, eyes, stateye.trimmed_ui_error(corner_name))
+        stat = statistical_eyes(model, reports, eyes, stateye.deterministic_jitter())
         cpu_stat = time.process_time() - cpu_start
         lane_window = lane_window_eye(model, reports["long"]["codes"])
         # the IBIS-AMI executable built from this corner's tables against the model's long-channel pulse
         cpu_start = spice.cpu_seconds()
         ami = ami_check.bench_figures(model, reports["long"]["codes"], corner_name, workdir / "ami")
         cpu_ami = spice.cpu_seconds() - cpu_start
-        check = agreement(model, workdir / "check", result["delay"], term["code"]) if args.check else None
+        check = agreement(model, workdir / "check", result["delay"], term["code"], term["r_pad"]) if args.check else None
     except (spice.SpiceError, measure.MeasureError, blocks.BlockError, corner.ModelError, runner.BenchError,
             ami_check.CheckError, termcal_run.TermCalError, ValueError, OSError) as exc:
         print(f"model bench failed: {exc}", file=sys.stderr)
@@ -248,6 +265,8 @@ def main():
         figures[f"cdr_instant_from_pd_centre_ui_{channel}"] = (report["lock"] - report["pd_index"]) / corner.FINE
         figures[f"cdr_static_lock_from_instant_ui_{channel}"] = (report["static_lock"] - report["lock"]) / corner.FINE
         figures[f"cdr_phase_final_ui_{channel}"] = (report["phase_final"] - report["peak"]) / corner.FINE
+        # the instant read after the settle's probes, against the mean over the words that held them
+        figures[f"cdr_lock_after_probes_ui_{channel}"] = (report["lock"] - report["lock_before_hold"]) / corner.FINE
         for tap in ("pre", "post1", "post2"):
             figures[f"pd_code_{channel}_{tap}"] = report["pd_codes"][tap]
     figures["cdr_step_ui"] = report["cdr"]["step"] / corner.FINE
@@ -300,7 +319,8 @@ def main():
     (workdir / "figures.json").write_text(json.dumps(figures, indent=1))
     print("# model figures: eyes over one PRBS15 period are model figures, not error rates; the 1e-12 eyes and the "
           "timing margin are estimates from the statistical eye (model/stateye.py: independent symbols, 1 mV rms "
-          "noise and 0.5 ps rms random jitter assumed, the trimmed UI error as a dual Dirac)")
+          "noise and 0.5 ps rms random jitter assumed, the ui_error_trimmed bound as a dual Dirac; beside them the "
+          "same with the clock recovery's measured wander added to the random jitter)")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"model bench: {time.monotonic() - start:.0f} s wall, {spice.cpu_seconds():.0f} CPU-s "

@@ -91,11 +91,10 @@ def simulate_blocks(workdir, term, workers=2, link_check=True):
         dac_job = pool.submit(run, "dac", blocks.dac_deck())
         delays, _ = blocks.parse_trim(pool.submit(run, "trim", blocks.trim_deck()).result())
         pulse_job = pool.submit(run, "pulse", blocks.pulse_deck(delays[blocks.TRIM_CENTRE], code))
-        run("ac_short", blocks.link_ac_deck("short", r_pad))
-        run("ac_long", blocks.link_ac_long_deck(r_pad))
+        for channel in ("short", "long"):
+            run(f"ac_{channel}", blocks.link_paths_deck(channel, r_pad))
         if link_check:
-            run("link_transient", blocks.link_transient_deck(corner.AGGRESSOR_EDGE, LINK_CHECK_T0, LINK_CHECK_STOP,
-                                                             r_pad))
+            run("link_transient", blocks.link_transient_deck(LINK_CHECK_EDGE, LINK_CHECK_T0, LINK_CHECK_STOP, r_pad))
         run("compression", blocks.compression_deck(code))
         dac_job.result()
         pulse_job.result()
@@ -136,7 +135,8 @@ def parse_blocks(workdir, link_check=True):
     delays, slope = blocks.parse_trim((workdir / "trim" / "trim.log").read_text())
     delay = delays[blocks.TRIM_CENTRE]
     dac = blocks.parse_dac((workdir / "dac" / "dac.log").read_text())
-    linear = {"short": blocks.read_link_ac(workdir / "ac_short"), **blocks.read_link_ac_long(workdir / "ac_long")}
+    linear = {**blocks.read_link_paths("short", workdir / "ac_short"),
+              **blocks.read_link_paths("long", workdir / "ac_long")}
     t, waves = blocks.read_pulse_run(workdir / "pulse")
     starts = blocks.ui_starts(t, waves, delay, blocks.pulse_run_length_ui())
     offsets, widths = blocks.slot_timing(starts, delay)
@@ -147,7 +147,7 @@ def parse_blocks(workdir, link_check=True):
                "dac_nonlinearity_lsb": dac.worst_nonlinearity_lsb(), "pad_dc_ohm": r_dc,
                "compression_pct_at_pulse_codes": 100 * k_c * pad_levels["full_a"] ** 2}
     if link_check:
-        figures["ac_pulse_error_pct"] = 100 * ac_pulse_error(linear["short"], workdir / "link_transient")
+        figures["ac_pulse_error_pct"] = 100 * ac_pulse_error(linear["short_victim"], workdir / "link_transient")
     figures.update({f"dac_lsb_ua_{tap}": 1e6 * dac.lsb(tap) for tap in TAPS})
     figures.update({f"slot_width_ps_{k}": 1e12 * widths[k] for k in range(SLOTS)})
     figures["dac_in_stage_error_pct"] = 100 * (pad_levels["dac_in_stage_ratio"] - 1)
@@ -157,6 +157,7 @@ def parse_blocks(workdir, link_check=True):
 
 
 LINK_CHECK_T0 = 0.25e-9       # the .ac-to-pulse check's transient pulse starts here
+LINK_CHECK_EDGE = 20e-12      # and has linear 0-100% edges
 
 
 LINK_CHECK_STOP = 4e-9
@@ -167,7 +168,7 @@ def ac_pulse_error(z_short, workdir):
     transient's peak."""
     t, cols = spice.read_wrdata(Path(workdir) / "far.txt", ["v(rxp)-v(rxn)"])
     reference = cols["v(rxp)-v(rxn)"] / 1e-3                   # the deck sends 1 mA of signed current
-    built = np.fft.irfft(corner.rect_pulse_spectrum(corner.AGGRESSOR_EDGE) * corner.spectrum_on_grid(z_short), N_RECORD)
+    built = np.fft.irfft(corner.rect_pulse_spectrum(LINK_CHECK_EDGE) * corner.spectrum_on_grid(z_short), N_RECORD)
     times = LINK_CHECK_T0 + np.arange(N_RECORD) * DT
     inside = times <= t[-1]
     diff = built[inside] - np.interp(times[inside], t, reference)
@@ -238,7 +239,8 @@ def _train_pass(model, channels, banks, start_codes, workdir, settings):
         if not path.is_file():
             raise ModelError(f"the training case wrote no report for {channel}")
         report = json.loads(path.read_text())
-        for key in ("settled", "words", "codes", "trace", "lock", "phase_final", "phase_trace"):
+        for key in ("settled", "words", "codes", "trace", "lock", "phase_final", "phase_trace", "wander_rms",
+                    "lock_before_hold"):
             if key not in report:
                 raise ModelError(f"{path.name} lacks {key}")
         out[channel] = report
@@ -253,9 +255,10 @@ def train(model, channels, workdir, step=None, update_words=None):
     end sampling where its tracking bang-bang CDR stands (model/cdr.py TrackingCdr, `step` grid steps every
     `update_words` words, from the main pulse's far-end peak), the aggressors at the peak-distortion centre's
     worst launch offsets. Returns {channel: report}: words, settled, codes, trace, the CDR's phase trace, the
-    instant the eyes read at (index: the CDR's lock at the run's end, rounded; lock, fractional), the
-    bang-bang lock with the trained codes held (static_lock), the main pulse's peak and the peak-distortion
-    centre's instant, codes and eye."""
+    instant the eyes read at (index: the CDR's lock over the words it runs on with the settled codes held, once
+    the settle's probes are done, rounded; lock, fractional; lock_before_hold over the words before them), its
+    rms wander there (wander_rms, grid steps), the bang-bang lock with the trained codes held on the linear
+    pulses (static_lock), the main pulse's peak and the peak-distortion centre's instant, codes and eye."""
     step = cdr.STEP if step is None else step
     update_words = cdr.UPDATE_WORDS if update_words is None else update_words
     workdir = Path(workdir)

@@ -3,7 +3,8 @@ with both crosstalk aggressors, into a 50 ohm far end (read from a second run, o
 slice run's pad record); bits compared, eye, energy per bit. Its termination code is the one the logic's
 calibration finds at the corner, its tap codes those the RTL settles on for the long channel on this corner's
 model (built here from the corner's block simulations at that code), and the model's eye on the same bits is
-compared with the transistors'."""
+compared with the transistors'. The aggressors are copies of the slice at the corner, launched from that model
+(its edges, calibrated termination and trained codes) as Thevenin sources at the breakout."""
 import argparse
 import os
 import sys
@@ -16,13 +17,13 @@ from benches import corner_run, termcal_run, trim as trim_bench
 from model import cdr
 from model import corner as corner_model
 from txslice import aggressor, measure, spice, stimulus
-from txslice.slice import (BIT_RATE, IREF, IREF_NETS, LSB, SLICE_HIGH_TIE, TAPS, UI, WORD, slice_code_ties,
+from txslice.slice import (BIT_RATE, IREF, IREF_NETS, SLICE_HIGH_TIE, TAPS, UI, WORD, slice_code_ties,
                            slice_term_pins, trim_ties)
 
-# Every bench edge (phases, words, aggressors) is 20 ps (0-100%) and centred on a multiple of 50 ps. The sources
-# are B sources with pwl(time): a V source's PWL or pulse corner is a breakpoint, which restarts the step small.
+# Every bench edge (phases, words) is 20 ps (0-100%) and centred on a multiple of 50 ps. The sources are B
+# sources with pwl(time): a V source's PWL or pulse corner is a breakpoint, which restarts the step small.
 CLOCK_EDGE = 20e-12          # bench phase edges, fed through 50 ohm
-DATA_EDGE = 20e-12           # bench word-source and aggressor edges, fed through 100 and 50 ohm
+DATA_EDGE = 20e-12           # bench word-source edges, fed through 100 ohm
 WORD_OFFSET = 100e-12        # word changes land midway between ph0 edges, so one load per word takes it clean
 START = 100e-12              # first ph0 rising edge
 CHANNEL_DELAY_BOUND = 6.5e-9 # above the long link's 5.86 ns pulse-peak delay (dev/tap_codes.py)
@@ -46,7 +47,7 @@ LINK_DELAY_FLOOR = 5.5e-9
 # (doc/design_notes.rst: the lane's eye at both)
 SLICE_MAX_STEP = 2.4e-12
 
-AGGRESSOR_START = START + 2 * UI   # the aggressors' bit 0 boundary at their near ends
+AGGRESSOR_START = START + 2 * UI   # the aggressors' bit 0 crosses their near-end pads here
 SLICE_CELLS = ["tx_slice", "clkbuf"]
 
 
@@ -66,7 +67,7 @@ def slice_netlist(codes, trim, term_code):
             "xlogic_clk clk_word clk_word_b vdd vss clkbuf nf=2   ; stands in for the logic's clock input\n")
 
 
-def bench_netlist(words, agg_bits, codes, trim, t_stop, agg_transfer):
+def bench_netlist(words, agg_sources, t_stop, agg_transfer):
     vdd = spice.corner_value("vdd")
     lines = ["* bench sources",
              "vsupply vdd 0 {vdd}",
@@ -85,11 +86,33 @@ def bench_netlist(words, agg_bits, codes, trim, t_stop, agg_transfer):
         lines.append(f"rw{j} wsrc{j} w{j} 100")
     for tap in TAPS:
         lines.append(f"iref_{tap} vdd iref_{tap} {IREF}")
-    return "\n".join(lines) + "\n" + link_netlist(agg_bits, codes, t_stop, agg_transfer)
+    return "\n".join(lines) + "\n" + link_netlist(agg_sources, t_stop, agg_transfer)
 
 
-def link_netlist(agg_bits, codes, t_stop, agg_transfer):
-    """Everything beyond the pads: the victim's link, its 50 ohm far end and both aggressors' sources."""
+def aggressor_sources(link_model, codes, agg_bits, r_pad, vdd):
+    """Near-end sources of the aggressors, copies of this slice at the corner: for each, its bits' pad waveform
+    from the corner's model at these codes (its edges, DC compression included) into its calibrated pads (r_pad
+    ohm), as a Thevenin source behind r_pad per line, bit 0 crossing its pads at AGGRESSOR_START. Returns
+    [(p, n)] of (time, value) samples on the model's grid from time 0 (before it, the idle line's level)."""
+    i_total = sum(link_model.currents(codes).values())
+    shift = AGGRESSOR_START - link_model.pad_latency_s     # near_waveform's time 0 is the UI start at the gates
+    out = []
+    for bits in agg_bits:
+        t, x = corner_model.near_waveform(link_model, codes, bits)
+        v_p, v_n = aggressor.pad_sources(x, corner_model.DT, r_pad, i_total, vdd, corner_model.PAD_C,
+                                         corner_model.LINE_R)
+        t = t + shift
+        if not t[0] <= 0 < t[-1]:
+            raise aggressor.AggressorError(f"aggressor waveform from {t[0]:g} to {t[-1]:g} s does not cover the "
+                                           "run from time 0")
+        keep = t >= 0
+        out.append((np.column_stack((t[keep], v_p[keep])), np.column_stack((t[keep], v_n[keep]))))
+    return out
+
+
+def link_netlist(agg_sources, t_stop, agg_transfer):
+    """Everything beyond the pads: the victim's link, its 50 ohm far end and both aggressors' sources
+    (aggressor_sources, carried to the breakout by agg_transfer, the line's from their source resistance)."""
     vdd = spice.corner_value("vdd")
     lines = ["* link and aggressors",
              "vfar vfar 0 {vdd}         ; far-end termination supply"]
@@ -97,14 +120,11 @@ def link_netlist(agg_bits, codes, t_stop, agg_transfer):
     lines.append("xlink padp padn rxp rxn a1cp a1cn a2cp a2cn vfar link_long_victim")
     lines.append("rfarp rxp vfar 50")
     lines.append("rfarn rxn vfar 50")
-    # aggressors: Thevenin copies of a transmitter with the same taps, independent PRBS, same edge rate, each
-    # line carried through its own pad and line_long to the breakout by the line's linear transfer
-    # (txslice/aggressor.py): there it is twice the incident wave behind the T line's 50 ohm
-    taps_a = tuple(codes[t] * LSB[t] for t in TAPS)
-    for a, bits in enumerate(agg_bits, start=1):
-        i_p, i_n = stimulus.fir_current(bits, taps_a, AGGRESSOR_START, UI, 0)
-        for side, cur in (("p", i_p), ("n", i_n)):
-            pts = stimulus.pwl_points(vdd - 50 * cur, AGGRESSOR_START, UI, DATA_EDGE)
+    # aggressors: independent PRBS from copies of this slice, each line carried through its own pad and
+    # line_long to the breakout by the line's linear transfer (txslice/aggressor.py): there it is twice the
+    # incident wave behind the T line's 50 ohm
+    for a, sides in enumerate(agg_sources, start=1):
+        for side, pts in zip(("p", "n"), sides):
             far = aggressor.thevenin_points(pts, t_stop, vdd, agg_transfer)
             lines.append(f"bagg{a}{side} agg{a}{side}s 0 {stimulus.source_pwl(far)}")
             lines.append(f"ragg{a}{side} agg{a}{side}s a{a}c{side} {aggressor.Z0:g}")
@@ -132,12 +152,12 @@ def control(t_run, probes, output, digits=7, max_step=MAX_STEP):
         + "echo DONE\n.endc\n")
 
 
-def deck(words, agg_bits, codes, trim, t_stop, cells_text, slice_text, agg_transfer, t_run=None, probes=PROBES,
+def deck(words, agg_sources, t_stop, cells_text, slice_text, agg_transfer, t_run=None, probes=PROBES,
          max_step=MAX_STEP):
     """The whole lane; run to t_run (t_stop unless given) with every source defined to t_stop."""
     t_run = t_stop if t_run is None else t_run
     return ("* lane: transmitter slice, long channel, both aggressors\n" + spice.header() + cells_text
-            + slice_text + bench_netlist(words, agg_bits, codes, trim, t_stop, agg_transfer)
+            + slice_text + bench_netlist(words, agg_sources, t_stop, agg_transfer)
             + control(t_run, probes, "lane.txt", 12, max_step) + ".end\n")   # 12 digits: the link run's pad times
 
 
@@ -153,12 +173,12 @@ def pad_source(name, node, t, v):
     return f"{name} {node} 0 v=pwl(time, {pairs}, {t[-1] + 1.0:.12e}, {v[-1]:.9e})"
 
 
-def far_end_deck(t_pad, v_padp, v_padn, agg_bits, codes, t_stop, link_file, agg_transfer):
+def far_end_deck(t_pad, v_padp, v_padn, agg_sources, t_stop, link_file, agg_transfer):
     """The link alone from the slice run's pad waveforms to t_stop: the victim's far end with both aggressors."""
     text = ("* lane far end: the long channel from the slice run's pads, both aggressors\n" + spice.header()
             + f'.include "{link_file}"\n'
             + pad_source("bpadp", "padp", t_pad, v_padp) + "\n" + pad_source("bpadn", "padn", t_pad, v_padn) + "\n"
-            + link_netlist(agg_bits, codes, t_stop, agg_transfer))
+            + link_netlist(agg_sources, t_stop, agg_transfer))
     return text + control(t_stop, FAR_PROBES, "far.txt") + ".end\n"
 
 
@@ -208,7 +228,7 @@ def pad_bit0(t, vpad, sent):
 
 def model_comparison(link_model, codes, t_bit0, sent, agg_bits, res):
     """The model's far-end eye on the bits the lane compared, with its aggressor sequences and alignment:
-    the aggressors' bit 0 boundary is placed against the victim's bit 0 at its pad (t_bit0)."""
+    the aggressors' bit 0 crossing at their pads (AGGRESSOR_START) is placed against the victim's (t_bit0)."""
     delay_ui = (AGGRESSOR_START - t_bit0) / UI
     # the model launches an aggressor after the victim's bit 0: drop the aggressor bits sent before it
     dropped = max(0, int(np.ceil(-delay_ui - 1e-9)))
@@ -250,18 +270,21 @@ def main():
     agg_bits = [measure.prbs(15, int(t_stop / UI) + 8, seed=0x5a5),
                 measure.prbs(31, int(t_stop / UI) + 8, seed=0x2b7c1)]
     link_file = spice.ROOT / "channels/link_long.sp"
-    agg_transfer = aggressor.on_record(*aggressor.line_transfer(link_file, workdir / "aggressor"))
+    # the neighbouring lanes: this slice at the corner, its calibrated pads and trained codes
+    agg_sources = aggressor_sources(link_model, codes, agg_bits, term["r_pad"], vdd)
+    agg_transfer = aggressor.on_record(*aggressor.line_transfer(link_file, workdir / "aggressor",
+                                                                r_source=term["r_pad"]))
     cells_text = spice.cells(SLICE_CELLS) + f'.include "{link_file}"\n'
     t_slice = t_stop - LINK_DELAY_FLOOR
-    text = deck(words, agg_bits, codes, trim, t_stop, cells_text, slice_netlist(codes, trim, term["code"]),
-                agg_transfer, t_run=t_slice, probes=SLICE_PROBES, max_step=SLICE_MAX_STEP)
+    text = deck(words, agg_sources, t_stop, cells_text, slice_netlist(codes, trim, term["code"]), agg_transfer,
+                t_run=t_slice, probes=SLICE_PROBES, max_step=SLICE_MAX_STEP)
     spice.run(text, workdir, "lane", timeout=3 * 3600)
     t_pad, v = spice.read_wrdata(workdir / "lane.txt", SLICE_PROBES)
     if t_pad[-1] < t_slice * (1 - 1e-6):
         raise measure.MeasureError(f"the slice run ends at {t_pad[-1] * 1e9:.3f} ns, short of {t_slice * 1e9:.3f}")
     vpad = v["v(padp)"] - v["v(padn)"]
     i_gnd = v["i(vgnd)"]      # current into vgnd's + node: all the slice returns to ground
-    spice.run(far_end_deck(t_pad, v["v(padp)"], v["v(padn)"], agg_bits, codes, t_stop, link_file, agg_transfer),
+    spice.run(far_end_deck(t_pad, v["v(padp)"], v["v(padn)"], agg_sources, t_stop, link_file, agg_transfer),
               workdir, "far", timeout=3600)
     t, far = spice.read_wrdata(workdir / "far.txt", FAR_PROBES)
     vdiff = far["v(rxp)"] - far["v(rxn)"]

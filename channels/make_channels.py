@@ -141,8 +141,8 @@ def pads(nodes):
 
 
 def padded_line_subckt(name, line):
-    """One line with its near-end pad: an aggressor line of link_long, whose Thevenin transfer the lane takes
-    from an .ac of this subcircuit (txslice/aggressor.py)."""
+    """One line with its near-end pad: an aggressor line of link_short or link_long, whose Thevenin transfer the
+    lane takes from an .ac of this subcircuit (txslice/aggressor.py)."""
     return "\n".join([f"* {name}: {line} with the 150 fF pad + ESD at its near end",
                       f".subckt {name} in out"]
                      + pads(["in"])
@@ -150,21 +150,15 @@ def padded_line_subckt(name, line):
                         f".ends {name}"])
 
 
-def link_short_subckt():
-    return "\n".join(["* link_short: 150 fF pad + ESD at each end, then channel_short",
-                      ".subckt link_short txp txn rxp rxn"]
-                     + pads(["txp", "txn", "rxp", "rxn"])
-                     + ["xch txp txn rxp rxn channel_short",
-                        ".ends link_short"])
-
-
-def link_long_victim_subckt(coupling):
-    body = ["* link_long_victim: the victim's channel_long with 150 fF pads at both ends, and the far-end",
+def link_victim_subckt(channel, coupling):
+    """link_{channel}_victim: the victim's pads and channel and the far-end breakout."""
+    name = f"link_{channel}_victim"
+    body = [f"* {name}: the victim's channel_{channel} with 150 fF pads at both ends, and the far-end",
             "* breakout where the two aggressors couple in (FEXT): aggressor k enters it at a{k}cp/n (the far",
-            "* end of its own padded_line_long) and ends in a 150 fF pad and 50 ohm per line to vt",
-            ".subckt link_long_victim txp txn rxp rxn a1cp a1cn a2cp a2cn vt"]
+            f"* end of its own padded_line_{channel}) and ends in a 150 fF pad and 50 ohm per line to vt",
+            f".subckt {name} txp txn rxp rxn a1cp a1cn a2cp a2cn vt"]
     body += pads(["txp", "txn"])
-    body += ["xvictim txp txn vcp vcn channel_long"]
+    body += [f"xvictim txp txn vcp vcn channel_{channel}"]
     for side in ("p", "n"):
         ends = {"v": (f"vc{side}", f"rx{side}"), "a1": (f"a1c{side}", f"a1f{side}"),
                 "a2": (f"a2c{side}", f"a2f{side}")}
@@ -172,18 +166,21 @@ def link_long_victim_subckt(coupling):
         body += [_element_line(*e) for e in coupled_elements(coupling, ends, side)]
     body += pads(["rxp", "rxn", "a1fp", "a1fn", "a2fp", "a2fn"])
     body += [f"rterm_{n} {n} vt 50" for n in ("a1fp", "a1fn", "a2fp", "a2fn")]
-    body.append(".ends link_long_victim")
+    body.append(f".ends {name}")
     return "\n".join(body)
 
 
-def link_long_subckt():
-    body = ["* link_long: victim and two aggressors, each line its own line_long with 150 fF pads at both",
+def link_subckt(channel):
+    """link_{channel}: four padded_line_{channel} aggressor lines into link_{channel}_victim."""
+    name = f"link_{channel}"
+    body = [f"* {name}: victim and two aggressors, each line its own line_{channel} with 150 fF pads at both",
             "* ends; aggressor k (driven at agg{k}p/n by the bench) ends in 50 ohm per line to vt and",
             "* couples into the victim's far end in the breakout (FEXT)",
-            ".subckt link_long txp txn rxp rxn agg1p agg1n agg2p agg2n vt"]
-    body += [f"xagg{k}{side} agg{k}{side} a{k}c{side} padded_line_long" for k in (1, 2) for side in ("p", "n")]
-    body += ["xvictim_side txp txn rxp rxn a1cp a1cn a2cp a2cn vt link_long_victim",
-             ".ends link_long"]
+            f".subckt {name} txp txn rxp rxn agg1p agg1n agg2p agg2n vt"]
+    body += [f"xagg{k}{side} agg{k}{side} a{k}c{side} padded_line_{channel}"
+             for k in (1, 2) for side in ("p", "n")]
+    body += [f"xvictim_side txp txn rxp rxn a1cp a1cn a2cp a2cn vt {name}_victim",
+             f".ends {name}"]
     return "\n".join(body)
 
 
@@ -203,20 +200,22 @@ def load_constants():
 def main(out=HERE):
     """Writes the netlists into folder out (the channels folder itself unless told)."""
     fitted = load_constants()
-    short, long_, coupling = fitted.DESIGNS["short"], fitted.DESIGNS["long"], fitted.COUPLING
+    short, long_ = fitted.DESIGNS["short"], fitted.DESIGNS["long"]
     files = {
-        "link_short.sp": [header("Short channel: 10 cm board trace, 5 dB at 10 GHz (trace alone, 50 ohm ends)."),
+        "link_short.sp": [header("Short channel: 10 cm board trace, 5 dB at 10 GHz (trace alone); "
+                                 "two FEXT aggressors, -30 dB at 10 GHz each."),
                           line_subckt("line_short", short, "line_short: one 50 ohm line of the short channel"),
                           channel_subckt("channel_short", "line_short"),
                           padded_line_subckt("padded_line_short", "line_short"),
-                          link_short_subckt()],
+                          link_victim_subckt("short", fitted.COUPLING["short"]),
+                          link_subckt("short")],
         "link_long.sp": [header("Long channel: board traces and 1 m of twinax, 14 dB at 10 GHz (trace alone); "
                                 "two FEXT aggressors, -30 dB at 10 GHz each."),
                          line_subckt("line_long", long_, "line_long: one 50 ohm line of the long channel"),
                          channel_subckt("channel_long", "line_long"),
                          padded_line_subckt("padded_line_long", "line_long"),
-                         link_long_victim_subckt(coupling),
-                         link_long_subckt()],
+                         link_victim_subckt("long", fitted.COUPLING["long"]),
+                         link_subckt("long")],
     }
     for name, parts in files.items():
         (out / name).write_text("\n\n".join(parts) + "\n")

@@ -1,6 +1,7 @@
 """The benches' decks of this tree against those of another checkout (--base), device for device: every device,
 its values (mismatch offsets included) and its connections, internal net names aside. Needs no simulator."""
 import argparse
+import inspect
 import json
 import os
 import subprocess
@@ -64,7 +65,9 @@ def dump(root, out):
     decks["blocks_trim"] = blocks.trim_deck()
     decks["blocks_pulse"] = blocks.pulse_deck(60e-12, *term)
     decks["blocks_compression"] = blocks.compression_deck(*term)
-    decks["blocks_check"] = blocks.check_deck(60e-12, 3e-9, *term)
+    # the quiet neighbours' near ends on the calibrated pads, where the deck takes them
+    pads = (49.5,) if "r_near" in inspect.signature(blocks.check_deck).parameters else ()
+    decks["blocks_check"] = blocks.check_deck(60e-12, 3e-9, *term, *pads)
     for name, text in decks.items():
         (out / f"{name}.sp").write_text(text)
     (out / "names.json").write_text(json.dumps(sorted(decks)))

@@ -1,4 +1,4 @@
-"""Development deck of the lane: the slice replaced by behavioural FIR current sources at the pads, to close
+"""Development deck of the lane: the slice and its aggressor copies replaced by behavioural FIR sources, to close
 the bench (channel, aggressors, far end, latency search, eye, energy) before the transistor blocks go in."""
 import argparse
 
@@ -6,7 +6,7 @@ import numpy as np
 
 from benches import lane
 from txslice import aggressor, measure, spice, stimulus
-from txslice.slice import TRIM_CENTRE
+from txslice.slice import LSB, TAPS
 
 LATENCY = 1.3e-9   # stands in for the slice's pipeline
 # tap codes from the long channel's pulse response (dev/tap_codes.py)
@@ -15,7 +15,7 @@ HAND_CODES = {"pre": 10, "main": 60, "post1": 29, "post2": 2}
 
 def behavioural_slice(sent, codes):
     """FIR currents drawn from the pads by ideal sources, 50 ohm pad terminations: no transistors."""
-    taps = tuple(codes[t] * lane.LSB[t] for t in lane.TAPS)
+    taps = tuple(codes[t] * LSB[t] for t in TAPS)
     i_p, i_n = stimulus.fir_current(sent, taps, 0, lane.UI, 0)
     t0 = lane.START + LATENCY
     lines = ["* behavioural transmitter"]
@@ -25,6 +25,19 @@ def behavioural_slice(sent, codes):
     lines += ["rtermp padp vdd 50", "rtermn padn vdd 50"]
     lines += [f"riref_{tap} iref_{tap} vss 1k" for tap in lane.TAPS]  # the bench references need a sink
     return "\n".join(lines) + "\n"
+
+
+def ideal_aggressors(agg_bits, codes, vdd):
+    """Near-end sources of ideal aggressors for lane.link_netlist: the FIR current at ideal LSB weights times
+    50 ohm from vdd, 20 ps linear edges, behind 50 ohm (the line transfer's default), bit 0's boundary at
+    lane.AGGRESSOR_START."""
+    taps = tuple(codes[t] * LSB[t] for t in TAPS)
+    out = []
+    for bits in agg_bits:
+        currents = stimulus.fir_current(bits, taps, 0, lane.UI, 0)
+        out.append(tuple(stimulus.pwl_points(vdd - aggressor.Z0 * cur, lane.AGGRESSOR_START, lane.UI,
+                                             lane.DATA_EDGE) for cur in currents))
+    return out
 
 
 def main():
@@ -44,7 +57,7 @@ def main():
     link_file = spice.ROOT / "channels/link_long.sp"
     agg_transfer = aggressor.on_record(*aggressor.line_transfer(link_file, workdir / "aggressor"))
     cells = f'.include "{link_file}"\n'
-    text = lane.deck(words, agg_bits, HAND_CODES, [TRIM_CENTRE] * 4, t_stop, cells,
+    text = lane.deck(words, ideal_aggressors(agg_bits, HAND_CODES, vdd), t_stop, cells,
                      behavioural_slice(sent, HAND_CODES), agg_transfer)
     spice.run(text, workdir, "lane", timeout=3600)
     t, v = spice.read_wrdata(workdir / "lane.txt", lane.PROBES)

@@ -642,18 +642,22 @@ the bench runs no trim seeds).
 Channels (channel model)
 ------------------------
 
-Short: 10 cm board, 5.05 dB at 10 GHz. Long: board plus 1 m twinax, 14.08 dB at 10 GHz, 5.75 ns delay. FEXT of
-each aggressor -30.00 dB at 10 GHz. Against the analytic causal target: magnitude within 0.15 dB, group delay
-within 9.7 ps, \|Zin\| within 6.7% of 50 Ω, pulse within 1.1% of its peak (``benches/channel.py`` in the clean-clone
-CI run of 9c04e98, channel model; the same on 2a27b53). No
-compliance with any standard is claimed.
+Short: 10 cm board, 5.05 dB at 10 GHz. Long: board plus 1 m twinax, 14.08 dB at 10 GHz, 5.75 ns delay. Against
+the analytic causal target: magnitude within 0.15 dB, group delay within 9.7 ps, \|Zin\| within 6.7% of 50 Ω, pulse
+within 1.1% of its peak (``benches/channel.py`` in the clean-clone CI run of 9c04e98, channel model; the same on
+2a27b53). Both links carry the victim between two aggressor lines, each on its own channel, coupled in a 48 ps
+far-end breakout: FEXT of each aggressor -30.00 dB at 10 GHz on either link (long -30.004 / -30.005, short -30.002 /
+-30.002 dB, the channel bench in the clean-clone CI run of CIRUN, channel model). No compliance with any standard is
+claimed.
 
 Lane
 ----
 
-Whole slice in transistors, PRBS15 words, long channel with both aggressors (PRBS15 and PRBS31, the victim's
-codes; each aggressor line enters the far-end breakout as a Thevenin source from one ``.ac`` of its line, the
-victim's pads and ladders run in the transient), far end 50 Ω to VDD with 150 fF. Tap codes: those the RTL (ss_lms in Icarus under cocotb) settles on
+Whole slice in transistors, PRBS15 words, long channel with both aggressors (PRBS15 and PRBS31): each a copy of
+this slice at the corner, its pad waveform from the corner's model (its transistor edges, its calibrated
+termination, the victim's trained codes) as a Thevenin source behind the calibrated resistance, carried to the
+far-end breakout by one ``.ac`` of its line (the victim's pads and ladders run in the transient); far end 50 Ω to
+VDD with 150 fF. Tap codes: those the RTL (ss_lms in Icarus under cocotb) settles on
 for the long channel on the corner's own model, trained inside the lane bench; trim codes those its trim loop settles
 on for that model's phases (the bench clocks carry no spacing error). Run: the lane bench in CI (the clean-clone
 CI run of 9c04e98), schematic; the decision phase is the best of 20 across the UI. The lane is two transients: the slice with the link and
@@ -847,9 +851,10 @@ read at); the bang-bang CDR's lock at the trained codes is printed beside.
 
 .. end of generated table
 
-Limits of the model, as measured: the aggressors are the lane's: Thevenin copies of a transmitter at the victim's
-codes whose currents have ideal 20 ps linear edges, faster than the slice's own at slow (mux edge ~30 ps), so
-their FEXT is the larger; it carries no mismatch (the driver, trim, sense and DAC benches run the
+Limits of the model, as measured: each aggressor is this slice at the corner, its taps' slot-averaged bit pulses
+at its own calibrated pads at the victim's codes through its FEXT path (the .ac with every near end on the
+calibrated resistance); their edge-history terms and slot timing are left out (the compression is kept in the
+PRBS eyes, left out of the statistical eye as for the victim); it carries no mismatch (the driver, trim, sense and DAC benches run the
 seeds); its edges are taken at one code a tap (main 60, side taps at 16), scaled in proportion to each code's
 current, while a side tap's edge per amp of its current depends on its code (at slow ~1.04x the pad's DC
 transresistance at code 31, 1.11-1.13x at 16, 1.27-1.31x at 6, the model bench's pulse runs at slow on b58efe3:
@@ -881,20 +886,24 @@ bins, with the cursor and 1 mV rms Gaussian noise; the -1 level is its mirror, a
      - the edge-history families (asym, dwell), the output stage's compression, the slot-to-slot kernels (their
        timing is the dual Dirac's), mismatch; the pulse past its span: 0.78-0.82 mV short, 0.33-0.53 mV long of
        sum \|pulse\| at the centre, which moves the height by at most twice that
-   * - both aggressors at their joint worst alignment: 16 x 16 launch offsets across a UI, ranked on the model
-       grid, the four lowest re-read on the refined phases
-     - the alignment between the 16 offsets (4 grid steps apart)
+   * - both aggressors at their joint worst alignment for height: 16 x 16 launch offsets across a UI, ranked on
+       the model grid, the four lowest re-read on the refined phases; for the timing margin every pair of the 64
+       grid steps (4,096), each read from the BER at 0 V on the model grid, the four lowest and the height's
+       alignment re-read on the refined phases
+     - the height's alignment between the 16 offsets (4 grid steps apart); the margin's between grid steps
    * - phases every 0.2 ps (the model grid, 64 a UI, refined 4x by cubic splines: on the grid alone the slow long
        eye reads 0.05 mV and 0.005 UI less); 0.05 mV bins (0.025 mV reads +0.025 mV, 0.1 mV -0.22 mV)
      - probabilities under ~1e-16, the FFTs' round-off floor
-   * - 0.5 ps rms Gaussian jitter and a dual Dirac at +-ui_error_trimmed / 2: trim.ui_error_trimmed_ps of the
-       ui_error_trimmed row (trim bench, clean-clone CI run of a8ad40c: 0.7125 / 1.007 / 0.8974 / 0.6857 ps at
-       tt / slow / slow_lowr / fast), a constant in the module; the model bench's own trim runs nominal devices and
-       reads 6e-15 ps, which carries no polarity's error
+   * - 0.5 ps rms Gaussian jitter and a dual Dirac at +-1.5 ps / 2: the ui_error_trimmed row's bound, read from
+       the locked limits, which the trim holds at every corner (its measured worst is lower: the trim table); beside
+       the rows the same eye with the far end's clock recovery's measured wander (its rms phase over 2,048 words
+       with the codes held) added to the 0.5 ps rms
      - jitter that moves each symbol's edge apart from the others (transmit jitter)
 
-Height: the threshold range round 0 V where the BER is at or under 1e-12, at the best phase; width: the phases
-where it is at 0 V; timing_margin_ui is the worse channel's width. The linearisation is bounded by the linear
+Height: the threshold range round 0 V where the BER is at or under 1e-12, at the sampling instant (the far end's
+clock recovery's lock once training's probes are done); width: the phases where it is at 0 V; timing_margin_ui is
+the worse channel's receiver margin (twice the distance from the instant to the nearer end of that run), the worst
+over every aggressor alignment. The linearisation is bounded by the linear
 pulses' eye over channel_eye's own PRBS15 bits and alignment (no noise or jitter) against channel_eye's eye
 there: at slow it reads 14.8 mV under it on the short channel and 4.9 mV on the long, mostly the lone bit's
 dwell correction (without the dwell family channel_eye's short eye at slow reads 175.5 mV against 192.1).

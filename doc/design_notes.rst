@@ -2048,3 +2048,17 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
   termcal's 114 devices, off in mission, cost ~10% of a lane, as ngspice evaluates every OSDI instance at every
   iteration; in the CI run, 8 benches side by side, the same deck took 479 CPU-s. The term bench took 34-43 CPU-s a
   corner there, each bench's own calibration 3-10 CPU-s.
+- the model's .ac-to-pulse check with the crosstalk on the short link: the short link's transient took 30.0 CPU-s
+  (ngspice on the slow_lowr deck, run alone), as the whole link carries four more ladders of 568 nodes; cause: the
+  check had taken the victim's path through the whole nine-port link; fix: the check runs link_short_victim with
+  each quiet aggressor line at the breakout on 50 ohm, which it is (line_short ends in a matched lossless line)
+  until a wave sent back returns from its near end 2.2 ns and twice the line's loss later, coupled back at -30 dB:
+  8.8 CPU-s, ac_pulse_error_pct 0.14% at slow against the .ac of the whole link (model bench at slow on the tree of
+  this note).
+- eye_height_long_1e12 with both aggressors launched by copies of this slice at the corner and the dual Dirac at
+  the ui_error_trimmed bound (1.5 ps): 28.48 mV at slow, 33.79 at slow_lowr (model bench at slow and slow_lowr on
+  the tree of this note; 28.10 / 30.92 mV with ideal 50 ohm, 20 ps aggressors and 1.01 / 0.90 ps in the clean-clone
+  CI run of ff71d32); the wider dual Dirac alone costs 0.14 / 0.21 mV (the same models and codes at 1.007 / 0.897
+  ps: 28.62 / 34.00 mV), so the rest is the aggressors' launch and the codes the training settles on with them
+  (7/60/25/5 at slow against 7/60/26/3, 7/60/27/2 at slow_lowr against 8/60/26/2); still missed at slow
+  (signoff/pending), no further attempt on this figure.

@@ -642,3 +642,48 @@ test or run that covers it; "not built" marks work not built yet.
        words each at reset) and now TERMCAL (521) ran uncounted against the 20,000-word limit
      - the model bench counts the whole sequence, the register lengths read from tx_regs.sv
      - ``model`` bench at every corner (row training_words_total); tests/test_slice.py (register_reset)
+   * - R52
+     - major
+     - both aggressors launched from an ideal 50 ohm source with 20 ps linear edges at every corner (the model's
+       FEXT kernels, the .ac's aggressor near ends at 50 ohm, the lane's Thevenin sources), where the neighbouring
+       lanes are copies of this slice at the same corner
+     - the model's aggressor kernels are the corner's own tap pulses at its calibrated pads (slot-averaged, the
+       trained codes) through each FEXT path, every near end of the .ac on the calibrated resistance; the lane's
+       aggressors are Thevenin sources behind that resistance from the corner model's pad waveform (its edges,
+       compression and codes)
+     - ``model`` and ``lane`` benches at every corner; tests/test_model_corner.py (an aggressor tap is the victim's
+       far-end pulse through the same path), tests/test_lane_aggressors.py (an ideal 20 ps source fails the edge
+       check)
+   * - R53
+     - major
+     - the short channel carried no crosstalk: the specification's two neighbours at -30 dB FEXT at 10 GHz apply
+       to both channels, and eye_height_short read the victim alone
+     - link_short has the long link's far-end breakout (16 coupled LC cells of 3 ps, k_l fitted on ngspice), both
+       aggressors run on the short eye, its statistical eye and its training
+     - ``channel`` bench: rows channel_fext_short_strongest / _weakest; ``model`` bench: eye_height_short
+   * - R54
+     - major
+     - the timing margin was read at the aggressor alignment worst for height; over every alignment the margin is
+       lower (the aggressor's bump at the eye's edge, not its centre)
+     - the margin is the worst of every pair of launch offsets on the model grid (64 x 64), the four lowest and
+       the height's alignment re-read on the 0.2 ps phases
+     - ``model`` bench: timing_margin_ui, timing_margin_height_alignment_ui_*; tests/test_stateye.py (a closed
+       form over every launch)
+   * - R55
+     - minor
+     - the clock recovery wanders 0.5-0.7 ps rms with the codes held, at or past the 0.5 ps rms the rows assume
+     - the rows keep the specification's 0.5 ps rms; the bench prints beside them the eye and margin with the
+       measured wander added (root sum of squares)
+     - ``model`` bench: cdr_wander_rms_ps_*, eye_height_*_1e12_with_wander_mv, timing_margin_*_with_wander_ui
+   * - R56
+     - minor
+     - the eyes' instant was the recovery's mean phase over the last 512 words of training, which the settle's
+       probes (each tap 12 LSB either side) move
+     - after the settle the recovery runs 2,048 words with the codes held; its lock and wander are read there
+     - ``model`` bench: cdr_lock_after_probes_ui_*; logicbench/model_cases.py
+   * - R57
+     - minor
+     - the dual Dirac took a table of an earlier trim run's worst trimmed UI error (0.69-1.01 ps), not a figure a
+       receiver can rely on
+     - the dual Dirac is the ui_error_trimmed row's bound (1.5 ps), read from the locked limits
+     - ``model`` bench: stateye_dj_ps; tests/test_stateye.py (a missing limits file fails)

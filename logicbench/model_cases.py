@@ -2,13 +2,16 @@
 MODEL_KERNELS (name=kernel npz, comma separated), ADAPT from its codes in MODEL_START_CODES (JSON, by channel;
 pre 0, main 60, post1 0, post2 0 where not given) until settled; words, settled codes and the code trace go to
 MODEL_REPORT_DIR/train_<name>.json. A channel listed in MODEL_CDR (JSON, by channel: phase, step,
-update_words) names a kernel bank, and the far end samples where its tracking CDR (model/cdr.py) stands."""
+update_words) names a kernel bank, and the far end samples where its tracking CDR (model/cdr.py) stands; after the
+settle (its probes done) the CDR runs HOLD_WORDS more words with the settled codes held, and its lock and wander
+are read over them."""
 import json
 import os
 import time
 from pathlib import Path
 
 import cocotb
+import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge
 
@@ -18,6 +21,7 @@ from txslice.slice import TAPS, WORD_BITS
 
 WORD_PS = 1000
 TIMEOUT_WORDS = 30_000        # ADAPT's time-out (doc/logic.rst): above the specification's 20,000
+HOLD_WORDS = 2048             # words with the codes held after the settle: the lock and wander the eyes read
 START_CODES = corner.START_CODES
 REGISTERS = {"update_words": 32, "blank_words": 16, "settle_updates": 16, "main_min": 40}   # reset values
 
@@ -103,11 +107,11 @@ class Sampler:
     def __init__(self, kern, settings=None):
         self.cdr = None
         if settings is None:
-            self.line = corner.BlockLink(kern, TIMEOUT_WORDS)
+            self.line = corner.BlockLink(kern, TIMEOUT_WORDS + HOLD_WORDS)
             return
         self.bank = kern
         self.cdr = cdr.TrackingCdr(settings["phase"], settings["step"], settings["update_words"])
-        self.line = corner.BlockLink(kern.at(settings["phase"]), TIMEOUT_WORDS)
+        self.line = corner.BlockLink(kern.at(settings["phase"]), TIMEOUT_WORDS + HOLD_WORDS)
         self._readers = {}
 
     def word(self, bits, codes):
@@ -120,18 +124,26 @@ class Sampler:
         self.cdr.word(data, edge)
         return data
 
-    def report(self):
-        """The CDR's phase every 16 words, its last phase and its lock (LOCK_WORDS' mean); {} without one."""
+    def report(self, held=0):
+        """The CDR's phase every 16 words and its last phase; its lock and rms wander (grid steps) over the last
+        `held` words (the codes held), and the lock over the LOCK_WORDS before them (the settle's probes
+        among them); {} without a CDR."""
         if self.cdr is None:
             return {}
-        return {"phase_trace": self.cdr.history[::16], "phase_final": self.cdr.phase, "lock": self.cdr.lock()}
+        history = np.asarray(self.cdr.history, dtype=float)
+        if not 0 < held < history.size - cdr.LOCK_WORDS:
+            raise AssertionError(f"the CDR ran {history.size} words: too few for {held} held after the training")
+        return {"phase_trace": self.cdr.history[::16], "phase_final": self.cdr.phase,
+                "lock": float(history[-held:].mean()), "wander_rms": float(history[-held:].std()),
+                "lock_before_hold": float(history[-held - cdr.LOCK_WORDS:-held].mean()), "held_words": held}
 
 
 async def adapt(dut, kern, settings=None):
     """Start, then one word a cycle: the codes in force through the link model (sampled at the tracking CDR's
-    phase if settings are given), the far end's feedback pulsed on fb_valid, until settled or TIMEOUT_WORDS."""
-    bits = measure.prbs(corner.DATA_PRBS[0], TIMEOUT_WORDS * WORD_BITS, corner.DATA_PRBS[1])
-    bits = bits.reshape(TIMEOUT_WORDS, WORD_BITS)
+    phase if settings are given), the far end's feedback pulsed on fb_valid, until settled or TIMEOUT_WORDS; with
+    a CDR, then HOLD_WORDS more with the codes the logic holds."""
+    bits = measure.prbs(corner.DATA_PRBS[0], (TIMEOUT_WORDS + HOLD_WORDS) * WORD_BITS, corner.DATA_PRBS[1])
+    bits = bits.reshape(TIMEOUT_WORDS + HOLD_WORDS, WORD_BITS)
     line = Sampler(kern, settings)
     far = farend.FarEnd()
     dut.start.value = 1
@@ -157,9 +169,16 @@ async def adapt(dut, kern, settings=None):
     dut.fb_valid.value = 0
     dut.run.value = 0
     await FallingEdge(dut.clk)
+    held = 0
+    if settings is not None:
+        # the far end's clock recovery runs on with the codes held: its lock and wander once the probes are done
+        codes = codes_of(dut)
+        for k in range(HOLD_WORDS):
+            line.word(bits[w + 1 + k], codes)
+        held = HOLD_WORDS
     return {"settled": bool(int(dut.settled.value)), "words": int(dut.words.value), "codes": codes_of(dut),
             "rail": int(dut.rail.value), "trace": trace, "wall_s": time.perf_counter() - wall,
-            "target_mv": 1e3 * far.target_v, **line.report()}
+            "target_mv": 1e3 * far.target_v, **line.report(held)}
 
 
 @cocotb.test()

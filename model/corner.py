@@ -20,16 +20,19 @@ fall after a lone one), from a lone one and a run of six through the real clkpre
 into the calibrated terminations (term_leg at the corner's code), 150 fF pads and 50 ohm lines, settled to the
 pad's DC transresistance; o_s and W_s are slot s's offset and width from the clkpre edges; Z_pad = R_term || 150
 fF || 50 ohm per pad, R_term the calibrated pads' DC resistance, Z_link the far-end transimpedance of the link from
-the driver's Norton current (.ac of link_short or link_long, R_term at the near end, 50 ohm far ends).
-I_T(code) is the DAC's offset plus bit weights at the corner. Each aggressor is the lane's Thevenin copy:
-its FIR current with the victim's codes, 20 ps linear edges, through 50 ohm, times its .ac FEXT
-transimpedance.
+the driver's Norton current (.ac of link_short or link_long, every near end on R_term, 50 ohm far ends).
+I_T(code) is the DAC's offset plus bit weights at the corner. Each aggressor is a copy of this slice at the
+corner (a neighbouring lane): its taps' slot-averaged bit pulses p_T at its own calibrated pads, at its codes
+(the victim's), into the victim's far end, g_k,T = p_T * IFFT{ Z_fext,k(f) / Z_pad(f) }, Z_fext,k the .ac
+transimpedance from aggressor k's near end (every near end on R_term) to the victim's far end. Both links
+carry the two aggressors (channels/link_*.sp).
 
 Left out: the clock feedthrough at the pad (a few mV at 20 GHz, far less at the far end), the driver's
 output capacitance against the link's departure from 50 ohm, any dependence of an edge on the tap's history
 beyond a transition one UI before (the fall after a run of two or three is taken as after six), anything
-slower than the 6 UI edge window, mismatch. Eyes over PRBS bits are
-model figures, not error rates; a rate at 1e-12 is an estimate with the Gaussian noise and jitter it names.
+slower than the 6 UI edge window, mismatch, and in an aggressor its edge-history terms and slot timing. Eyes
+over PRBS bits are model figures, not error rates; a rate at 1e-12 is an estimate with the Gaussian noise and
+jitter it names.
 """
 from dataclasses import dataclass
 from pathlib import Path
@@ -53,12 +56,11 @@ LONG_RUN = 6
 FINE = 64                     # samples a UI on the model's grid
 DT = UI / FINE
 N_RECORD = int(round(1 / (AC_DF * DT)))      # 40 ns record: the .ac grid's resolution
-AGGRESSOR_EDGE = 20e-12       # lane's aggressor sources: linear 0-100% edges
 AGGRESSOR_PRBS = ((15, 0x5a5), (31, 0x2b7c1))
 DATA_PRBS = (15, 0x1d3)
 N_BEFORE = 8                  # pre-cursor UIs kept in sampled kernels
 N_AFTER = {"short": 120, "long": 400}               # post-cursor UIs kept (the long link's tail is slow)
-CHANNELS = {"short": ("short", ()), "long": ("long_victim", ("long_aggressor1", "long_aggressor2"))}
+CHANNELS = {c: (f"{c}_victim", (f"{c}_aggressor1", f"{c}_aggressor2")) for c in ("short", "long")}
 TAPER = (0.9 * AC_FMAX, AC_FMAX)      # raised-cosine roll-off to the .ac grid's end
 AGGRESSOR_OFFSETS = 16        # launch offsets scanned across a UI for the worst FEXT alignment
 
@@ -177,7 +179,8 @@ class CornerModel:
     """One corner's link model. near[family] is [tap, slot, :] on kernel_rel (V at the pad per A, time 0 at
     the UI's nominal start at the mux gates); h_link[channel] the far-end response per V at the pad on the
     model grid; far[channel][family] the same kernels at the far end, on the record (N_RECORD);
-    aggressors[channel] is [k, N_RECORD] per A, time 0 at the aggressor bit's launch boundary;
+    aggressors[channel] is [k, tap, N_RECORD] per A of the aggressor tap's signed current, time 0 at the
+    aggressor's UI start at its mux gates;
     dac_currents[tap][code] in A."""
     near: dict
     kernel_rel: np.ndarray
@@ -206,10 +209,11 @@ def build(blocks_result, r_term):
         h_link[channel] = np.fft.irfft(transfer, N_RECORD)
         far[channel] = {name: np.array([[through(to_record(kernel_rel, k[i, s]), transfer) for s in range(SLOTS)]
                                         for i in range(len(TAPS))]) for name, k in near.items()}
-        if aggressor_keys:
-            source = rect_pulse_spectrum(AGGRESSOR_EDGE)
-            aggressors[channel] = np.array([np.fft.irfft(source * spectrum_on_grid(blocks_result["ac"][k]),
-                                                         N_RECORD) for k in aggressor_keys])
+        # a neighbour is this slice at the corner: each tap's slot-averaged bit pulse at its own pads (the same
+        # calibrated termination, edges and codes), through its FEXT path
+        mean_pulses = [to_record(kernel_rel, near["pulses"][i].mean(axis=0)) for i in range(len(TAPS))]
+        aggressors[channel] = np.array([[through(p, spectrum_on_grid(blocks_result["ac"][k]) / z_pad)
+                                         for p in mean_pulses] for k in aggressor_keys])
     rise = blocks_result["edges"]["main"][0]
     rel = blocks_result["edge_rel"]
     latency = float(measure.crossings(rel, rise, 0.5 * rise[-1], "rise")[0])
@@ -257,9 +261,11 @@ def _shifted(h, k):
 
 
 def _signed_responses(h_by_tap, h_aggressors):
-    """The victim's and each aggressor's responses of each tap, shifted to the bit it carries and signed."""
-    victim = {t: _shifted(np.asarray(h_by_tap[t]), CURSOR[t]) * SIGN[t] for t in TAPS}
-    return [victim] + [{t: _shifted(np.asarray(h), CURSOR[t]) * SIGN[t] for t in TAPS} for h in h_aggressors]
+    """The victim's and each aggressor's responses of each tap, shifted to the bit it carries and signed; an
+    aggressor's response is one for every tap (an ideal driver's) or one a tap ({tap: h})."""
+    def signed(h):
+        return {t: _shifted(np.asarray(h[t] if isinstance(h, dict) else h), CURSOR[t]) * SIGN[t] for t in TAPS}
+    return [signed(h_by_tap)] + [signed(h) for h in h_aggressors]
 
 
 def _pd_eyes(dac, responses, main, pre_codes, post1_codes, post2_codes, n_before):
@@ -322,9 +328,14 @@ def best_codes(dac, h_by_tap, h_aggressors, main=60, n_before=N_BEFORE, exhausti
 
 
 def aggressor_kernel(model, channel, k, index, offset_index, n_before=N_BEFORE, n_after=100):
-    """Aggressor k sampled at the victim's instants `index` when it launches offset_index grid steps after
-    the victim's UI starts at the mux gates."""
-    return sampled(np.roll(model.aggressors[channel][k], offset_index), index, n_before, n_after)
+    """Aggressor k's response of each tap [tap, n] sampled at the victim's instants `index` when its UI starts
+    offset_index grid steps after the victim's at the mux gates."""
+    return sampled(np.roll(model.aggressors[channel][k], offset_index, axis=-1), index, n_before, n_after)
+
+
+def aggressor_taps(model, channel, k, index, offset_index, n_before=N_BEFORE, n_after=100):
+    """aggressor_kernel as {tap: h}."""
+    return dict(zip(TAPS, aggressor_kernel(model, channel, k, index, offset_index, n_before, n_after)))
 
 
 def worst_offsets(model, channel, index, codes):
@@ -336,8 +347,8 @@ def worst_offsets(model, channel, index, codes):
     steps = np.arange(AGGRESSOR_OFFSETS) * (FINE // AGGRESSOR_OFFSETS)
     out = []
     for k in range(model.aggressors[channel].shape[0]):
-        fext = [np.abs(equalised({t: aggressor_kernel(model, channel, k, index, s) for t in TAPS}, currents,
-                                 N_BEFORE)).sum() for s in steps]
+        fext = [np.abs(equalised(aggressor_taps(model, channel, k, index, s), currents, N_BEFORE)).sum()
+                for s in steps]
         out.append(int(steps[int(np.argmax(fext))]))
     return tuple(out)
 
@@ -352,7 +363,7 @@ def equalised_centre(model, channel, main=60, span_ui=0.5, step=2):
         h = {t: sampled(model.far[channel]["pulses"][i].mean(axis=0), index) for i, t in enumerate(TAPS)}
         codes, _ = best_codes(model.dac_currents, h, (), main)
         offsets = worst_offsets(model, channel, index, codes)
-        aggs = [aggressor_kernel(model, channel, k, index, s) for k, s in enumerate(offsets)]
+        aggs = [aggressor_taps(model, channel, k, index, s) for k, s in enumerate(offsets)]
         codes, eye = best_codes(model.dac_currents, h, aggs, main)
         if best is None or eye > best[2]:
             best = (index, codes, eye, offsets)
@@ -386,7 +397,8 @@ def _load_kernel_file(path, what, extra_keys):
 @dataclass
 class Kernels:
     """Far-end kernels sampled at one instant, m = n + n_before: families[name] is [tap, slot, m] for each of
-    FAMILIES (the terms of the model's equation), aggressors [k, m]; dac[tap] current per code; k_c."""
+    FAMILIES (the terms of the model's equation), aggressors [k, tap, m] per A of each aggressor tap's signed
+    current; dac[tap] current per code; k_c."""
     families: dict
     aggressors: np.ndarray
     dac: dict
@@ -407,7 +419,8 @@ class Kernels:
             raise ModelError(f"{path}: pulse kernels garbled, shape {shape}")
         if any(k.shape != shape or not np.all(np.isfinite(k)) for k in families.values()):
             raise ModelError(f"{path}: kernel families garbled")
-        if data["aggressors"].ndim != 2 or data["aggressors"].shape[1] != shape[2]:
+        aggs = data["aggressors"]
+        if aggs.ndim != 3 or aggs.shape[1:] != (len(TAPS), shape[2]) or not np.all(np.isfinite(aggs)):
             raise ModelError(f"{path}: aggressor kernels garbled")
         for t in TAPS:
             if data[f"dac_{t}"].shape != (2 ** BITS_OF[t],):
@@ -420,7 +433,7 @@ class Kernels:
 class KernelBank:
     """Kernels of one channel at every grid index first .. first + count - 1, the aggressors at fixed launch
     offsets: the instants a tracking clock recovery may sample at. families[name] is [index, tap, slot, m],
-    aggressors [index, k, m]; at(index) is the Kernels of one instant."""
+    aggressors [index, k, tap, m]; at(index) is the Kernels of one instant."""
     first: int
     families: dict
     aggressors: np.ndarray
@@ -455,7 +468,8 @@ class KernelBank:
         if any(k.shape != shape or not np.all(np.isfinite(k)) for k in families.values()):
             raise ModelError(f"{path}: kernel families garbled")
         aggs = data["aggressors"]
-        if aggs.ndim != 3 or aggs.shape[0] != shape[0] or aggs.shape[2] != shape[3]:
+        if aggs.ndim != 4 or aggs.shape[0] != shape[0] or aggs.shape[2:] != (len(TAPS), shape[3]) \
+                or not np.all(np.isfinite(aggs)):
             raise ModelError(f"{path}: aggressor kernels garbled")
         for t in TAPS:
             if data[f"dac_{t}"].shape != (2 ** BITS_OF[t],):
@@ -479,7 +493,7 @@ def kernels(model, channel, index, offsets, n_after=None):
     fam = {name: sampled(model.far[channel][name], index, N_BEFORE, n_after) for name in FAMILIES}
     aggs = [aggressor_kernel(model, channel, k, index, s, N_BEFORE, n_after) for k, s in enumerate(offsets)]
     width = fam["pulses"].shape[-1]
-    return Kernels(fam, np.array(aggs).reshape(len(aggs), width), model.dac_currents, model.compression)
+    return Kernels(fam, np.array(aggs).reshape(len(aggs), len(TAPS), width), model.dac_currents, model.compression)
 
 
 def family_weights(c, c_prev, changed_history):
@@ -516,7 +530,7 @@ SUM_ORDER = ("main",) + tuple(t for t in TAPS if t != "main")
 def _one_pulse(kern):
     """One pulse for every tap and slot, and no edge family: kernels of an ideal driver."""
     pulses = kern.families["pulses"]
-    return bool(np.all(pulses == pulses[0, 0])
+    return bool(np.all(pulses == pulses[0, 0]) and np.all(kern.aggressors == kern.aggressors[:, :1])
                 and not any(np.any(kern.families[name]) for name in FAMILIES if name != "pulses"))
 
 
@@ -550,7 +564,9 @@ class BlockLink:
         self._c = np.zeros((len(TAPS), total))                # signed launched current per tap and bit
         self._sym = np.zeros((len(TAPS), total))
         self._sym[:, :self._pad] = -1.0
-        self._agg_x = [np.zeros(total) for _ in self._agg_b]
+        self._agg_x = [np.zeros(total) for _ in self._agg_b]  # an aggressor's summed current (shared pulse)
+        # or its signed launched current per tap: a neighbour is a copy of this slice, each tap its own pulse
+        self._agg_c = [] if self._shared else [np.zeros((len(TAPS), total)) for _ in self._agg_b]
         self._x = np.zeros(total)                             # summed launched current per bit (shared pulse)
         self._sign = np.array([SIGN[t] for t in TAPS])[:, None]
         if self._shared:
@@ -573,7 +589,7 @@ class BlockLink:
         if self._shared:
             if not all(_one_pulse(kern) for kern in kerns):
                 raise ModelError("kernels of more than one pulse on a link that sums its taps")
-            return [[kern.families["pulses"][0, 0][::-1]] + [a[::-1] for a in kern.aggressors] for kern in kerns]
+            return [[kern.families["pulses"][0, 0][::-1]] + [a[0][::-1] for a in kern.aggressors] for kern in kerns]
         for kern in kerns:
             n_idx = np.arange(self.width) - kern.n_before
             cols = np.arange(self.width)
@@ -584,7 +600,7 @@ class BlockLink:
             for name in FAMILIES:
                 rev = np.stack([kern.families[name][:, (q - n_idx) % SLOTS, cols] for q in range(SLOTS)])[..., ::-1]
                 families[name].append(rev[slots])
-            aggressors.append(kern.aggressors[:, ::-1])
+            aggressors.append(kern.aggressors[..., ::-1])
         return ({name: np.ascontiguousarray(np.stack(f)) for name, f in families.items()},
                 np.ascontiguousarray(np.stack(aggressors)))
 
@@ -630,8 +646,8 @@ class BlockLink:
         rev_word, agg_rev = reader
         # a word is 20 bits, a multiple of the 4 slots: every word's samples take the same slots
         y = sum(np.einsum("tsm,rstm->rs", fam[name], rev_word[name]) for name in FAMILIES)
-        for k, agg_x in enumerate(self._agg_x):
-            y = y + (_windows(agg_x, first, self.width) @ agg_rev[:, k].T).T
+        for k, agg_c in enumerate(self._agg_c):
+            y = y + np.einsum("tsm,rtm->rs", _windows(agg_c, first, self.width), agg_rev[:, k])
         return y
 
     def run(self, bits, codes):
@@ -679,9 +695,11 @@ class BlockLink:
         # the last bit waits for the next word's bit 0 (its pre tap)
         first, last = start - 1, start + n - 1
         self._launch_range(first, last)
-        for agg_b, agg_x in zip(self._agg_b, self._agg_x):
-            agg_x[first:last] = (self._summed(agg_b, first, last) if self._shared
-                                 else self._launch(agg_b, first, last, False)[0].sum(axis=0))
+        for k, agg_b in enumerate(self._agg_b):
+            if self._shared:
+                self._agg_x[k][first:last] = self._summed(agg_b, first, last)
+            else:
+                self._agg_c[k][:, first:last] = self._launch(agg_b, first, last, True)[0]
         self.words_sent += n_words
         return start - self.latency_bits - (self.width - 1 - self.k.n_before)
 
@@ -790,8 +808,8 @@ def near_waveform(model, codes, bits, from_rest=False):
 
 def waveform(model, channel, codes, bits, aggressor_bits=(), aggressor_delays_s=(), from_rest=False):
     """Far-end differential waveform (V) on the model grid from time 0, bit 0's UI start at the mux gates;
-    the line sends zeros before bit 0 (from_rest: nothing). Aggressor k's bit 0 launches
-    aggressor_delays_s[k] after that instant, with the victim's codes."""
+    the line sends zeros before bit 0 (from_rest: nothing). Aggressor k's bit 0's UI starts
+    aggressor_delays_s[k] after that instant at its own mux gates, with the victim's codes."""
     from scipy import signal
     if channel not in model.h_link:
         raise ModelError(f"no channel {channel!r} in the model")
@@ -807,17 +825,28 @@ def waveform(model, channel, codes, bits, aggressor_bits=(), aggressor_delays_s=
     if aggressor_bits and channel not in model.aggressors:
         raise ModelError(f"channel {channel!r} has no aggressors")
     for k, (a_bits, delay) in enumerate(zip(aggressor_bits, aggressor_delays_s)):
-        a = _bits(a_bits, "aggressor bits")
-        xa = launched(model, codes, a, compressed=False)[0].sum(axis=0)
         shift = int(round(delay / DT))
         if shift < 0:
             raise ModelError("an aggressor must launch after the victim's first bit")
-        train = np.zeros(v.size)
-        pos = shift + np.arange(a.size) * FINE
-        inside = pos < v.size
-        train[pos[inside]] = xa[inside]
-        v = v + signal.oaconvolve(train, model.aggressors[channel][k])[:v.size]
+        v = v + aggressor_wave(model, channel, k, codes, a_bits, v.size, shift)
     return t, v
+
+
+def aggressor_wave(model, channel, k, codes, bits, length, shift=0):
+    """Aggressor k's FEXT at the victim's far end (V, `length` samples on the model grid) for its bits at these
+    codes, its bit 0's UI starting `shift` grid steps after time 0: each tap's launched current (a copy of this
+    slice, its compression included) as a train of one weight a UI, through that tap's aggressor kernel."""
+    from scipy import signal
+    a = _bits(bits, "aggressor bits")
+    c = launched(model, codes, a)[0]
+    pos = shift + np.arange(a.size) * FINE
+    inside = pos < length
+    out = np.zeros(length)
+    for i in range(len(TAPS)):
+        train = np.zeros(length)
+        train[pos[inside]] = c[i, inside]
+        out += signal.oaconvolve(train, model.aggressors[channel][k][i])[:length]
+    return out
 
 
 def eye_of(t, v, first_index, bits, phases=65, at_instant=True):
@@ -923,8 +952,8 @@ def sampling_index(model, channel, codes):
 def eye_on_bits(model, codes, sent_bits, aggressor_bits, aggressor_delay_ui, n_skip, n_compare,
                 channel="long", at_instant=False):
     """The model's far-end eye for exactly these bits: victim bits from bit 0, aggressor sequences whose bit
-    0 launches aggressor_delay_ui after the victim's bit 0 crosses its pad (the main tap's rising 50% point),
-    with the victim's codes through the lane's 50 ohm, 20 ps edges. Compared bits n_skip .. n_skip +
+    0 crosses its pad aggressor_delay_ui after the victim's bit 0 crosses its own (the main tap's rising 50%
+    point), each a copy of this slice at the victim's codes. Compared bits n_skip .. n_skip +
     n_compare - 1, read at the best phase over them (measure.eye), as the lane reads its transistors, or at the
     sampling instant (at_instant). Returns {height_v, width_ui, best_phase, width_1e12_ui}: the last an
     estimate at 1e-12 with NOISE_V and JITTER_S."""
@@ -932,7 +961,8 @@ def eye_on_bits(model, codes, sent_bits, aggressor_bits, aggressor_delay_ui, n_s
     if not isinstance(n_skip, (int, np.integer)) or not isinstance(n_compare, (int, np.integer)) \
             or n_skip < 0 or n_compare < 2 or n_skip + n_compare + 2 > sent.size:
         raise ModelError(f"compare window {n_skip}+{n_compare} does not fit {sent.size} bits")
-    delays = [aggressor_delay_ui * UI + model.pad_latency_s] * len(aggressor_bits)
+    # a neighbour is this slice: its bit 0 crosses its pad pad_latency_s after its UI starts, as the victim's does
+    delays = [aggressor_delay_ui * UI] * len(aggressor_bits)
     t, v = waveform(model, channel, codes, sent, list(aggressor_bits), delays)
     centre = sampling_index(model, channel, codes)
     first = centre + n_skip * FINE
@@ -967,7 +997,6 @@ def channel_eye(model, channel, codes, n_compare=EYE_BITS):
     Returns the eye (height and width at the instant, the best phase's height beside), the estimated bathtub
     (NOISE_V, JITTER_S, phase from the instant), its opening round the instant at 1e-12 and the receiver's
     margin there."""
-    from scipy import signal
     n_skip = SKIP_UI[channel]
     n = n_skip + n_compare + 8
     bits = measure.prbs(DATA_PRBS[0], n, DATA_PRBS[1])
@@ -977,13 +1006,8 @@ def channel_eye(model, channel, codes, n_compare=EYE_BITS):
     compared = bits[n_skip:n_skip + n_compare]
     alignment = ()
     if channel in model.aggressors:
-        a_bits = [measure.prbs(o, n, s) for o, s in AGGRESSOR_PRBS]
-        parts = []
-        for k, a in enumerate(a_bits):
-            xa = launched(model, codes, a, compressed=False)[0].sum(axis=0)
-            train_ = np.zeros(v.size)
-            train_[np.arange(a.size) * FINE] = xa
-            parts.append(signal.oaconvolve(train_, model.aggressors[channel][k])[:v.size])
+        parts = [aggressor_wave(model, channel, k, codes, measure.prbs(o, n, s), v.size)
+                 for k, (o, s) in enumerate(AGGRESSOR_PRBS)]
         worst = worst_offsets(model, channel, index, codes)
         candidates = [worst] + [tuple((w + s) % FINE for w in worst) for s in range(0, FINE, FINE // 16)]
         best = None

@@ -92,7 +92,9 @@ def kernels(channel):
     h = channel.h
     families = {name: np.zeros((len(TAPS), SLOTS, h.size)) for name in corner.FAMILIES}
     families["pulses"][:] = h
-    aggressors = np.array(channel.h_aggressors).reshape(len(channel.aggressors), h.size)
+    # an ideal driver: one FEXT response for every tap of an aggressor
+    shared = np.array(channel.h_aggressors).reshape(len(channel.aggressors), 1, h.size)
+    aggressors = np.repeat(shared, len(TAPS), axis=1)
     return corner.Kernels(families, aggressors, dac_table(), 0.0, channel.n_before)
 
 

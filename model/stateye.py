@@ -16,9 +16,11 @@ and the sampling instant's error tau (a dual Dirac at +-dj/2 convolved with a Ga
 it along the phase axis: BER_j(phi, y) = E[BER(phi - tau, y)].
 
 Takes the linear 'pulses' family, slot-averaged; leaves out the edge-history families (asym, dwell), the
-output stage's compression, the slot-to-slot timing (carried instead by the trimmed UI error as the dual
-Dirac) and the pulse beyond the kept span.
+output stage's compression, the slot-to-slot timing (carried instead by the ui_error_trimmed row's bound as the
+dual Dirac) and the pulse beyond the kept span.
 """
+from pathlib import Path
+
 import numpy as np
 from scipy import fft, interpolate, ndimage, signal, special
 
@@ -34,17 +36,26 @@ PHASE_SPAN_UI = 1.0           # phases scanned either side of the sampling insta
 NOISE_REACH = 10              # histogram reach past the worst pattern, in noise rms
 TARGET_LOG10_BER = corner.TARGET_LOG10_BER
 
-# the dual Dirac's width: trim.ui_error_trimmed_ps, the worst trimmed UI of either polarity (rise to rise, fall
-# to fall, bit widths of 1010 and 0101) over 5 seeds and 2 error sets, ui_error_trimmed row, trim bench in the
-# clean-clone CI run of a8ad40c. The model bench's own trim runs nominal devices and reads no UI error.
-UI_ERROR_TRIMMED_S = {"tt": 0.7125e-12, "slow": 1.007e-12, "slow_lowr": 0.8974e-12, "fast": 0.6857e-12}
+# the dual Dirac's width: the ui_error_trimmed row's bound (worst trimmed |UI - 50 ps| over both polarities, every
+# seed and error set), which the trim holds at every corner and a receiver can rely on; read from the locked limits
+# so it follows no one run
+LIMITS = Path(__file__).resolve().parents[1] / "signoff/tx_slice.limits.toml"
+DJ_ROW = "ui_error_trimmed"
 
 
-def trimmed_ui_error(corner_name):
-    """The trimmed UI error that sets the dual Dirac at this corner, s."""
-    if corner_name not in UI_ERROR_TRIMMED_S:
-        raise ModelError(f"no trimmed UI error recorded for corner {corner_name!r}")
-    return UI_ERROR_TRIMMED_S[corner_name]
+def deterministic_jitter(limits=LIMITS):
+    """The dual Dirac's width, s: the DJ_ROW row's max (ps) in the limits file; a missing file, row or bound
+    raises ModelError."""
+    import tomllib
+    try:
+        rows = tomllib.loads(Path(limits).read_text()).get("spec", [])
+    except (OSError, ValueError) as exc:
+        raise ModelError(f"no readable limits {limits}: {exc}") from exc
+    found = [r for r in rows if isinstance(r, dict) and r.get("name") == DJ_ROW]
+    if len(found) != 1 or found[0].get("unit") != "ps" or not isinstance(found[0].get("max"), (int, float)) \
+            or not 0 < found[0]["max"] < 50:
+        raise ModelError(f"{limits}: no single {DJ_ROW} row with a max in ps")
+    return 1e-12 * float(found[0]["max"])
 
 
 # ---- distributions on the voltage grid --------------------------------------------------------------------
@@ -305,9 +316,8 @@ def aggressor_pulses(model, channel, codes, k, steps, n_after=None):
     n_after = corner.N_AFTER[channel] if n_after is None else n_after
     centre = corner.sampling_index(model, channel, codes)
     currents = model.currents(codes)
-    return np.array([corner.equalised({t: corner.aggressor_kernel(model, channel, k, centre + r, 0, N_BEFORE,
-                                                                  n_after) for t in TAPS}, currents, N_BEFORE)
-                     for r in steps])
+    return np.array([corner.equalised(corner.aggressor_taps(model, channel, k, centre + r, 0, N_BEFORE, n_after),
+                                      currents, N_BEFORE) for r in steps])
 
 
 def refined(samples, first_step, factor, first, count):
@@ -402,23 +412,104 @@ def scan_window(spectra, phases, noise_v, weights, log10_target, keep):
     return phases[max(low - reach, 0):min(high + reach, phases[-1]) + 1]
 
 
+def zero_threshold_rates(spectra, window, rows_of, pairs, noise_v):
+    """BER at a 0 V threshold, no jitter yet, at victim phases `window` for each pair of launch offsets (two
+    aggressors): [phase, pair]. The victim and noise come from their level CDF round 0 V; the two aggressors'
+    levels A = A1 + A2 (each symmetric, independent) from their histograms on a small circle, so
+    P(v < 0) = sum_a P(A = a) P(V < -a) is one inner product of spectra a pair and phase."""
+    h1, h2 = spectra.aggressor_half
+    levels = h1 + h2
+    size, half = spectra.size(noise_v)
+    victim = spectra.victim_spectra(size)[window] * noise_spectrum(size, spectra.bin_v, noise_v)
+    cdf = level_cdf(victim, size, half, levels)             # P(V < i bin), i = -levels..levels
+    small = fft.next_fast_len(2 * levels + 1, real=True)
+    ring = np.zeros((window.size, small))
+    a = np.arange(-levels, levels + 1)
+    ring[:, a % small] = cdf[:, ::-1]                       # g(a) = P(V < -a) at a mod small
+    g = np.conj(np.fft.rfft(ring, axis=-1))
+    # sum over the circle of p(a) g(a) from rfft halves: each bin but DC (and an even circle's last) counts twice
+    w = np.full(small // 2 + 1, 2.0)
+    w[0] = 1.0
+    if small % 2 == 0:
+        w[-1] = 1.0
+    g *= w / small
+    shifts = sorted({s for pair in pairs for s in pair})
+    index = {s: j for j, s in enumerate(shifts)}
+    row1 = np.array(rows_of([s for s in shifts], 0))      # [shift, phase] rows of aggressor 1 at every phase
+    row2 = np.array(rows_of([s for s in shifts], 1))
+    spec1 = {r: circular_spectrum(level_histogram(0.0, spectra.aggressors[0][r], spectra.bin_v, h1), small)
+             for r in np.unique(row1[:, window])}
+    spec2 = {r: circular_spectrum(level_histogram(0.0, spectra.aggressors[1][r], spectra.bin_v, h2), small)
+             for r in np.unique(row2[:, window])}
+    i1 = np.array([index[p[0]] for p in pairs])
+    i2 = np.array([index[p[1]] for p in pairs])
+    out = np.zeros((window.size, len(pairs)))
+    for j, phase in enumerate(window):
+        a1 = np.array([spec1[r] for r in row1[:, phase]]) * g[j]
+        a2 = np.array([spec2[r] for r in row2[:, phase]])
+        # einsum, not @: numpy's BLAS would spread this over every core
+        full = np.einsum("ik,jk->ij", a1, a2).real
+        out[j] = full[i1, i2]
+    return np.clip(out, 0.0, 1.0)
+
+
+def margin_scan(pulses, noise_v, rj_s, dj_s, bin_v, log10_target=TARGET_LOG10_BER):
+    """The receiver's timing margin at the target (corner.receiver_margin at the sampling instant) for every pair
+    of the two aggressors' launch offsets in pulses.launches, on the model grid's phases: {(s1, s2): UI}. Phases
+    where the victim's eye alone is closed at the target count as closed (aggressors only widen the levels)."""
+    spectra, n_phase, rows = pulses.spectra(1, bin_v)
+    if len(spectra.aggressors) != 2:
+        raise ModelError("the margin scan takes two aggressors")
+    weights = jitter_weights(UI / FINE, rj_s, dj_s)
+    reach = (weights.size - 1) // 2
+    phases = np.arange(n_phase)
+    window = scan_window(spectra, phases, noise_v, weights, log10_target, n_phase // 2)
+    pairs = [(int(a), int(b)) for a in pulses.launches for b in pulses.launches]
+
+    def rows_of(shifts, k):
+        return [rows([s, s])[k] for s in shifts]
+    ber = zero_threshold_rates(spectra, window, rows_of, pairs, noise_v)
+    ber = jittered(ber, weights)
+    inner = slice(reach, window.size - reach) if window.size < n_phase else slice(None)
+    full = np.ones((n_phase, len(pairs)))
+    full[window[inner]] = ber[inner]
+    phase_ui = (phases - n_phase // 2) / FINE
+    log_ber = np.log10(np.maximum(full, 1e-300))
+    return {pair: corner.receiver_margin(phase_ui, log_ber[:, j], log10_target, at=0.0)
+            for j, pair in enumerate(pairs)}
+
+
+def margin_at(spectra, n_phase, rows, alignment, noise_v, weights, step_s, log10_target=TARGET_LOG10_BER):
+    """The receiver's margin (UI) at one alignment on the spectra's phases, from the BER at 0 V."""
+    phases = np.arange(n_phase)
+    _, ber = error_rates(spectra, phases, rows(alignment), noise_v, weights, levels=0)
+    phase_ui = (phases - n_phase // 2) * step_s / UI
+    return corner.receiver_margin(phase_ui, np.log10(np.maximum(ber[:, 0], 1e-300)), log10_target, at=0.0)
+
+
 def channel_eye(model, channel, codes, noise_v, rj_s, dj_s, bin_v=BIN_V, refine=REFINE,
                 offsets=corner.AGGRESSOR_OFFSETS, n_after=None, log10_target=TARGET_LOG10_BER, alignment=None):
     """Statistical eye of a channel at these codes on phases UI / (FINE refine), its aggressors (if any) at
     their joint worst alignment: the pair of launch offsets, each of `offsets` across a UI, with the smallest
     eye height at the target, scanned on the model grid and the SCAN_RECHECK lowest re-read on the refined
-    phases (or at `alignment`, grid steps, if given). Returns statistical_eye's readings and {span, left_out_v,
-    alignment_ui, scan}: the symbols kept (n from the cursor), the sum of |pulse| left outside them at the
-    centre (victim and each aggressor's worst launch), the offsets (UI) and the scan's heights on the model
-    grid."""
+    phases (or at `alignment`, grid steps, if given). The timing margin is the worst over every pair of launch
+    offsets (each of the FINE grid steps of a UI: margin_scan on the model grid, the SCAN_RECHECK lowest and the
+    height's alignment re-read on the refined phases), or at `alignment` if given. Returns statistical_eye's
+    readings and {span, left_out_v, alignment_ui, scan, margin_alignment_ui, margin_height_alignment_ui,
+    margin_scan}: the symbols kept (n from the cursor), the sum of |pulse| left outside them at the centre
+    (victim and each aggressor's worst launch), the height's offsets (UI) and the scan's heights on the model
+    grid, the margin's worst offsets (UI), the margin at the height's offsets, and the margin scan (UI by pair of
+    grid steps)."""
     if not isinstance(refine, (int, np.integer)) or refine < 1:
         raise ModelError(f"refine must be a positive integer, got {refine!r}")
     if not isinstance(offsets, (int, np.integer)) or not 1 <= offsets <= FINE or FINE % offsets:
         raise ModelError(f"offsets must divide the {FINE} grid steps of a UI, got {offsets!r}")
     has_aggressors = channel in model.aggressors
-    launches = np.arange(offsets) * (FINE // offsets) if has_aggressors and alignment is None else \
+    scanned = has_aggressors and alignment is None
+    launches = np.arange(offsets) * (FINE // offsets) if scanned else \
         np.asarray(alignment if alignment is not None else [], dtype=int)
-    pulses = ChannelPulses(model, channel, codes, launches, n_after)
+    # every grid step of a UI for the margin's scan (the height's launches are among them)
+    pulses = ChannelPulses(model, channel, codes, np.arange(FINE) if scanned else launches, n_after)
     n_aggressors = len(pulses.aggressors)
     fine_spectra, n_phase, fine_rows = pulses.spectra(refine, bin_v)
     step_s = UI / (FINE * refine)
@@ -449,7 +540,17 @@ def channel_eye(model, channel, codes, noise_v, rj_s, dj_s, bin_v=BIN_V, refine=
     if checked is not None and not checked[0] <= n_phase // 2 <= checked[-1]:
         raise ModelError("the sampling instant lies outside the phases the scan read")
     out.update({"span": pulses.span, "left_out_v": pulses.left_out_v,
-                "alignment_ui": tuple(s / FINE for s in alignment), "scan": scan})
+                "alignment_ui": tuple(s / FINE for s in alignment), "scan": scan,
+                "margin_height_alignment_ui": out["margin_ui"], "margin_scan": {}})
+    out["margin_alignment_ui"] = out["alignment_ui"]
+    if scanned and n_aggressors:
+        margins = margin_scan(pulses, noise_v, rj_s, dj_s, bin_v, log10_target)
+        fine = {pair: margin_at(fine_spectra, n_phase, fine_rows, pair, noise_v, weights, step_s, log10_target)
+                for pair in sorted(margins, key=margins.get)[:SCAN_RECHECK]}
+        fine[alignment] = out["margin_ui"]
+        worst = min(fine, key=fine.get)
+        out.update({"margin_ui": fine[worst], "margin_alignment_ui": tuple(s / FINE for s in worst),
+                    "margin_scan": margins})
     return out
 
 

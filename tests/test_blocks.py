@@ -149,11 +149,13 @@ def test_spectrum_on_grid_rejects_a_short_or_broken_result():
         corner.spectrum_on_grid(z)
 
 
-def test_long_ac_deck_is_the_forward_network_driven_from_the_far_end(monkeypatch):
+@pytest.mark.parametrize("channel", ["short", "long"])
+def test_paths_deck_is_the_forward_network_driven_from_the_far_end(monkeypatch, channel):
     monkeypatch.setenv("SIGNOFF_CORNER", "slow")
-    deck = blocks.link_ac_long_deck(49.3)
+    deck = blocks.link_paths_deck(channel, 49.3)
     elements = [ln for ln in deck.splitlines()[1:deck.splitlines().index(".control")]]
-    for path in ("long_victim", "long_aggressor1", "long_aggressor2"):
+    assert f"xlink txp txn rxp rxn a1p a1n a2p a2n 0 link_{channel}" in elements
+    for path in (f"{channel}_victim", f"{channel}_aggressor1", f"{channel}_aggressor2"):
         forward = blocks.link_ac_deck(path, 49.3).splitlines()
         kept = [ln for ln in forward[1:forward.index(".control")] if not ln.startswith(("iacp", "iacn"))]
         assert [ln for ln in elements if not ln.startswith(("iacp", "iacn"))] == kept
@@ -162,42 +164,54 @@ def test_long_ac_deck_is_the_forward_network_driven_from_the_far_end(monkeypatch
         assert f"let {col} = real(v({port})-v({port[:-1]}n))" in deck
 
 
-def test_link_decks_terminate_the_victims_near_end_on_the_calibrated_resistance():
-    # the victim's near end is the calibrated pad resistance the caller gives, not 50 ohm x rscale; an
-    # aggressor's stays the lane's 50 ohm Thevenin source
-    for which in ("short", "long_victim"):
+def test_link_decks_terminate_every_near_end_on_the_calibrated_resistance():
+    # the victim's near end and both neighbours' (copies of this slice) are the calibrated pad resistance the
+    # caller gives, not 50 ohm
+    for which in ("short_victim", "long_victim", "short_aggressor2", "long_aggressor1"):
         deck = blocks.link_ac_deck(which, 47.25)
-        assert "rtp txp 0 47.25" in deck and "rtn txn 0 47.25" in deck
-    assert "rqa1p a1p 0 50" in blocks.link_ac_deck("long_aggressor1", 47.25)
-    assert "rtp txp 0 51.5" in blocks.link_ac_long_deck(51.5)
+        for node in ("txp", "txn", "a1p", "a1n", "a2p", "a2n"):
+            assert f"rn{node} {node} 0 47.25" in deck, (which, node)
+    assert "iacp 0 a1p" in blocks.link_ac_deck("long_aggressor1", 47.25)
+    assert "rntxp txp 0 51.5" in blocks.link_paths_deck("long", 51.5)
     pulse = blocks.link_transient_deck(20e-12, 0.25e-9, 4e-9, 47.25)
     assert "rsp sp txp 47.25" in pulse and "rsn sn txn 47.25" in pulse
+    assert "rntxp" not in pulse and "rqa1cp a1cp 0 50" in pulse and "link_short_victim" in pulse
     # the Thevenin source of 1 mA into the termination: 0.5 mA x 47.25 ohm a line at the pulse's top
     assert " 0.023625 " in pulse.split("vsp ")[1].splitlines()[0]
+    check = blocks.check_deck(60e-12, 3e-9, 9, 47.25)
+    assert "xlink padp padn rxp rxn a1p a1n a2p a2n vfar link_short" in check
+    assert "rna2n a2n vfar 47.25" in check and "rnpadp" not in check
     for bad in (0.0, -50.0, float("nan")):
         with pytest.raises(blocks.BlockError):
-            blocks.link_ac_deck("short", bad)
+            blocks.link_ac_deck("short_victim", bad)
         with pytest.raises(blocks.BlockError):
             blocks.link_transient_deck(20e-12, 0.25e-9, 4e-9, bad)
+    for bad in ("short", "long_aggressor3", "medium_victim"):
+        with pytest.raises(blocks.BlockError):
+            blocks.link_ac_deck(bad, 50.0)
 
 
-def test_long_ac_reader_names_each_path_and_checks_the_grid(tmp_path):
+def test_paths_reader_names_each_path_and_checks_the_grid(tmp_path):
     f = blocks.ac_frequencies()
     rows = np.column_stack([f] + [np.full(f.size, float(k)) for k in range(1, 7)])
     text = " frequency vr vi a1r a1i a2r a2i\n" + "\n".join(" ".join(f"{x:.7e}" for x in r) for r in rows)
     (tmp_path / "ac.txt").write_text(text + "\n")
-    z = blocks.read_link_ac_long(tmp_path)
-    assert z["long_victim"][0] == 1 + 2j and z["long_aggressor1"][0] == 3 + 4j and z["long_aggressor2"][0] == 5 + 6j
+    for channel in ("short", "long"):
+        z = blocks.read_link_paths(channel, tmp_path)
+        assert (z[f"{channel}_victim"][0], z[f"{channel}_aggressor1"][0], z[f"{channel}_aggressor2"][0]) == \
+            (1 + 2j, 3 + 4j, 5 + 6j)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_link_paths("medium", tmp_path)
     (tmp_path / "ac.txt").write_text(" frequency vr vi a1r a1i a2r a2i\n" + "\n".join(text.splitlines()[1:100]))
     with pytest.raises(blocks.BlockError):
-        blocks.read_link_ac_long(tmp_path)
+        blocks.read_link_paths("long", tmp_path)
     (tmp_path / "ac.txt").write_text(" frequency vr vi\n 1 2 3\n 2 3 4\n")
     with pytest.raises(spice.SpiceError):
-        blocks.read_link_ac_long(tmp_path)
+        blocks.read_link_paths("short", tmp_path)
 
 
 def test_a_coupled_line_network_reads_the_same_from_either_end(tmp_path):
-    """The premise of link_ac_long_deck: R, L, C, coupled L and a lossless line, driven from either port."""
+    """The premise of link_paths_deck: R, L, C, coupled L and a lossless line, driven from either port."""
     net = ["l1 a m 1n", "l2 c 0 1n", "k1 l1 l2 0.3", "r1 m n 20", "c1 n 0 0.2p", "t1 n 0 b 0 z0=50 td=50p",
            "ra a 0 50", "rb b 0 50", "rc c 0 50"]
     out = {}

@@ -1,13 +1,16 @@
 """Known answers for the channel checks (txslice/channel.py) and the generated ladders' structure."""
+import re
 import subprocess
 import sys
+import tomllib
 from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from channels import fitted_constants, make_channels
+from benches import channel as channel_bench
+from channels import fit_channels, fitted_constants, make_channels
 from txslice import channel, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -151,3 +154,102 @@ def test_committed_netlists_are_the_generators_output(tmp_path):
     assert committed and written == committed
     stale = [name for name in committed if (tmp_path / name).read_text() != (ROOT / "channels" / name).read_text()]
     assert not stale, f"channels/{stale} differ from the generator's output: run channels/make_channels.py"
+
+
+def test_committed_constants_are_the_writers_output(tmp_path):
+    """fit_channels.write_constants of the committed values writes channels/fitted_constants.py byte for byte:
+    the COUPLING layout (one breakout a channel) is the writer's."""
+    out = tmp_path / "fitted_constants.py"
+    fit_channels.write_constants(fitted_constants.DESIGNS, fitted_constants.COUPLING, out)
+    assert out.read_text() == (ROOT / "channels/fitted_constants.py").read_text()
+
+
+def test_long_breakout_is_unchanged_and_the_short_one_has_its_run():
+    assert fitted_constants.COUPLING["long"] == {"cells": 16, "cell_delay": 3e-12, "k_c": {"a1": 0.05, "a2": 0.03},
+                                                 "k_l": {"a1": 0.158941614, "a2": 0.139125204}}
+    short = fitted_constants.COUPLING["short"]
+    assert set(fitted_constants.COUPLING) == {"short", "long"}
+    assert (short["cells"], short["cell_delay"], short["k_c"]) == (16, 3e-12, {"a1": 0.05, "a2": 0.03})
+    # the short channel loses less at 10 GHz, so it needs less inductive excess; k_l > k_c as on a microstrip
+    for a in ("a1", "a2"):
+        assert short["k_c"][a] < short["k_l"][a] < fitted_constants.COUPLING["long"]["k_l"][a]
+
+
+def subckt_ports(path):
+    text = path.read_text()
+    return {m.group(1): m.group(2).split() for m in re.finditer(r"(?m)^\.subckt (\S+) (.*)$", text)}
+
+
+def test_links_have_the_same_ports_on_both_channels():
+    for name in ("short", "long"):
+        ports = subckt_ports(ROOT / f"channels/link_{name}.sp")
+        assert ports[f"link_{name}"] == "txp txn rxp rxn agg1p agg1n agg2p agg2n vt".split()
+        assert ports[f"link_{name}_victim"] == "txp txn rxp rxn a1cp a1cn a2cp a2cn vt".split()
+        assert ports[f"channel_{name}"] == "inp inn outp outn".split()
+        assert ports[f"padded_line_{name}"] == ports[f"line_{name}"] == ["in", "out"]
+        head = (ROOT / f"channels/link_{name}.sp").read_text().splitlines()[1]
+        assert "two FEXT aggressors, -30 dB at 10 GHz each" in head
+
+
+def locked_limits(row):
+    specs = tomllib.loads((ROOT / "signoff/tx_slice.limits.toml").read_text())["spec"]
+    (spec,) = [s for s in specs if s["name"] == row]
+    return spec["min"], spec["max"]
+
+
+@pytest.mark.parametrize("name, rows", [("short", ("channel_fext_short_strongest", "channel_fext_short_weakest")),
+                                        ("long", ("channel_fext_strongest", "channel_fext_weakest"))])
+def test_generated_link_fext_at_10_ghz_is_within_its_limits(tmp_path, name, rows):
+    """ngspice on the committed link_{name}: FEXT of each aggressor at 10 GHz, every other port 50 ohm, within the
+    locked limits and within 0.05 dB of the -30 dB the breakout is fitted to."""
+    fext = {}
+    for k in (1, 2):
+        deck = channel.fext_deck(ROOT / f"channels/link_{name}.sp", k, "lin 3 9.99g 10.01g",
+                                 ["re(fext)", "im(fext)"])
+        assert f" 0 link_{name}\n" in deck
+        spice.run(deck, tmp_path / f"fext{k}", "fext")
+        fext[k] = channel_bench.read_fext(tmp_path / f"fext{k}")[2]
+    for row, value in zip(rows, (max(fext.values()), min(fext.values()))):
+        low, high = locked_limits(row)
+        assert low <= value <= high, (row, value)
+    assert all(abs(v + 30) < 0.05 for v in fext.values()), fext
+
+
+def test_fext_deck_names_the_link_and_refuses_a_third_aggressor():
+    deck = channel.fext_deck(ROOT / "channels/link_short.sp", 2, "lin 3 9.99g 10.01g", ["mag(fext)"])
+    assert "rap srcp agg2p 50" in deck and "rqp agg1p 0 50" in deck
+    assert deck.rstrip().splitlines()[0].startswith("* link_short:")
+    assert "agg2n 0 link_short\n" in deck
+    other = channel.fext_deck(ROOT / "channels/link_short.sp", 1, "lin 3 9.99g 10.01g", ["mag(fext)"],
+                              link="link_x")
+    assert "agg2n 0 link_x\n" in other
+    with pytest.raises(channel.ChannelError, match="aggressor"):
+        channel.fext_deck(ROOT / "channels/link_short.sp", 3, "lin 3 9.99g 10.01g", ["mag(fext)"])
+
+
+def write_fext(path, freq, fext):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(" frequency re(fext) im(fext)\n"
+                    + "".join(f" {f:.6e} {z.real:.9e} {z.imag:.9e}\n" for f, z in zip(freq, fext)))
+
+
+def test_fext_reading_known_answer_and_bad_input(tmp_path):
+    freq = np.array([9.99e9, 10e9, 10.01e9])
+    write_fext(tmp_path / "good/ac.txt", freq, 10 ** (-30 / 20) * np.exp(1j * np.array([0.1, 0.7, 1.3])))
+    assert channel_bench.read_fext(tmp_path / "good")[2] == pytest.approx(-30.0, abs=1e-6)
+    with pytest.raises(channel.ChannelError, match="missing"):
+        channel_bench.read_fext(tmp_path / "none")
+    (tmp_path / "garbled").mkdir()
+    (tmp_path / "garbled/ac.txt").write_text(" frequency re(fext) im(fext)\n 9.99e9 0.03 x\n 1e10 0.03\n")
+    with pytest.raises(channel.ChannelError):
+        channel_bench.read_fext(tmp_path / "garbled")
+    (tmp_path / "wrong").mkdir()
+    (tmp_path / "wrong/ac.txt").write_text(" frequency re(sdd) im(sdd)\n 9.99e9 0.03 0\n 1e10 0.03 0\n")
+    with pytest.raises(channel.ChannelError, match="columns"):
+        channel_bench.read_fext(tmp_path / "wrong")
+    write_fext(tmp_path / "below/ac.txt", freq - 1e9, np.full(3, 0.03 + 0j))      # does not reach 10 GHz
+    with pytest.raises(measure.MeasureError, match="outside"):
+        channel_bench.read_fext(tmp_path / "below")
+    write_fext(tmp_path / "zero/ac.txt", freq, np.zeros(3, complex))
+    with pytest.raises(measure.MeasureError):
+        channel_bench.read_fext(tmp_path / "zero")

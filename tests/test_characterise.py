@@ -13,8 +13,20 @@ def test_characterise_fails_when_ngspice_fails(tmp_path, monkeypatch):
     with pytest.raises(spice.SpiceError):
         characterise.short_victim(tmp_path / "run")
     with pytest.raises(spice.SpiceError):
-        characterise.transient_response("short", tmp_path / "tran", 1e-9)
+        characterise.transient_response("short_victim", tmp_path / "tran", 1e-9)
 
+
+
+def test_transient_decks_terminate_every_quiet_near_end_on_both_links():
+    for link in ("short", "long"):
+        deck = characterise.transient_deck(f"{link}_aggressor2", 1e-9)
+        assert f"xlink txp txn rxp rxn a1p a1n a2p a2n 0 link_{link}\n" in deck
+        assert all(f"rq{n} {n} 0 50.0\n" in deck for n in ("txp", "txn", "a1p", "a1n"))
+        assert "rsp sp a2p 50.0\n" in deck and "rqa2p" not in deck
+        victim = characterise.transient_deck(f"{link}_victim", 1e-9)
+        assert all(f"rq{n} {n} 0 50.0\n" in victim for n in ("a1p", "a1n", "a2p", "a2n"))
+    with pytest.raises(ValueError):
+        characterise.transient_deck("short", 1e-9)
 
 # characterisation: pulse responses from an .ac
 
@@ -74,10 +86,10 @@ CHECK_STOP = 2.5e-9           # s: the short link's pulse peaks at 1.4 ns
 
 
 def test_short_link_ac_pulse_matches_its_transient(tmp_path):
-    """The production path (.ac of link_short, 50 ohm near ends) against a 0.25 ps-step transient of the
-    Thevenin pulse: within 1% of the peak."""
-    built = characterise.ac_response("short", tmp_path / "ac", CHECK_STOP)
-    reference = characterise.transient_response("short", tmp_path / "tran", CHECK_STOP)
+    """The production path (.ac of link_short, every near end 50 ohm, the victim through the breakout) against a
+    0.25 ps-step transient of the Thevenin pulse: within 1% of the peak."""
+    built = characterise.ac_response("short_victim", tmp_path / "ac", CHECK_STOP)
+    reference = characterise.transient_response("short_victim", tmp_path / "tran", CHECK_STOP)
     assert 15 < reference.max() < 22                         # V/A: 25 ohm less the trace's loss
     assert characterise.pulse_error(built, reference) < 0.01
     assert characterise.pulse_error(-built, reference) > 1.9

@@ -71,8 +71,7 @@ def test_link_check_runs_and_parses_the_link_transient_only_when_asked(tmp_path,
     ran, parsed, given = [], [], {}
     monkeypatch.setattr(spice, "run", lambda deck, folder, name, **kw: ran.append(name) or "")
     monkeypatch.setattr(blocks, "parse_trim", lambda log: ({blocks.TRIM_CENTRE: 60e-12}, 0.2e-12))
-    for name in ("dac_deck", "trim_deck", "pulse_deck", "link_ac_deck", "link_ac_long_deck", "link_transient_deck",
-                 "compression_deck"):
+    for name in ("dac_deck", "trim_deck", "pulse_deck", "link_paths_deck", "link_transient_deck", "compression_deck"):
         monkeypatch.setattr(blocks, name, lambda *a, name=name, **k: given.setdefault(name, []).append(a)
                             or "* deck\n.end\n")
     monkeypatch.setattr(corner_run, "parse_blocks", lambda folder, check: parsed.append(check) or {"figures": {}})
@@ -81,7 +80,7 @@ def test_link_check_runs_and_parses_the_link_transient_only_when_asked(tmp_path,
                                  + (["link_transient"] if link_check else []))
     assert parsed == [link_check]
     assert given["pulse_deck"] == [(60e-12, 17)] and given["compression_deck"] == [(17,)]
-    assert given["link_ac_deck"] == [("short", 49.62)] and given["link_ac_long_deck"] == [(49.62,)]
+    assert given["link_paths_deck"] == [("short", 49.62), ("long", 49.62)]
     assert [a[-1] for a in given.get("link_transient_deck", [])] == ([49.62] if link_check else [])
     assert corner_run.read_term(tmp_path) == {"code": 17, "r_pad": 49.62}
 

@@ -11,7 +11,17 @@ from txslice import aggressor, measure, spice, stimulus
 ROOT = Path(__file__).resolve().parent.parent
 
 LINK = ROOT / "channels/link_long.sp"
-CODES = {"pre": 4, "main": 60, "post1": 26, "post2": 3}
+
+
+def agg_sources(seeds, vdd=0.7):
+    """Near-end sources of two aggressors, each line NRZ about vdd - 0.1 V with 20 ps edges from the aggressor
+    start: the split needs sources, not a slice's."""
+    out = []
+    for seed in seeds:
+        levels = measure.prbs(7, 700, seed=seed) * 0.1
+        out.append(tuple(stimulus.pwl_points(vdd - 0.1 + sign * (levels - 0.05), lane.AGGRESSOR_START, lane.UI,
+                                             20e-12) for sign in (1, -1)))
+    return out
 
 
 def pwl_values(text):
@@ -47,11 +57,11 @@ def test_pad_source_refuses_a_garbled_record(t, v):
 def test_slice_run_stops_early_with_its_sources_defined_to_t_stop():
     transfer = aggressor.on_record(1.0, np.ones(aggressor.ac_frequencies().size))
     words = np.zeros((40, 20), dtype=int)
-    agg = [measure.prbs(7, 700, seed=3), measure.prbs(7, 700, seed=5)]
-    text = lane.deck(words, agg, CODES, [64] * 4, 32e-9, "", "", transfer, t_run=27e-9, probes=lane.SLICE_PROBES)
+    agg = agg_sources((3, 5))
+    text = lane.deck(words, agg, 32e-9, "", "", transfer, t_run=27e-9, probes=lane.SLICE_PROBES)
     assert "tran 0.5p 2.7000e-08 0" in text
-    assert lane.deck(words, agg, CODES, [64] * 4, 32e-9, "", "", transfer).count("tran 0.5p 3.2000e-08 0") == 1
-    far = lane.far_end_deck([0.0, 1e-12], [0.6, 0.6], [0.6, 0.6], agg, CODES, 32e-9, LINK, transfer)
+    assert lane.deck(words, agg, 32e-9, "", "", transfer).count("tran 0.5p 3.2000e-08 0") == 1
+    far = lane.far_end_deck([0.0, 1e-12], [0.6, 0.6], [0.6, 0.6], agg, 32e-9, LINK, transfer)
     # the aggressors' sources are the same text in both runs
     for line in text.splitlines():
         if line.startswith("bagg"):
@@ -74,13 +84,13 @@ def whole_deck(bits, agg, transfer, t_end):
                     f"rdrv{side} src{side} pad{side} 50"]
     probes = ["v(padp)", "v(padn)", "v(rxp)", "v(rxn)"]
     return (spice.header() + f'.include "{LINK}"\n' + "\n".join(sources) + "\n"
-            + lane.link_netlist(agg, CODES, t_end, transfer) + lane.control(t_end, probes, "lane.txt") + ".end\n")
+            + lane.link_netlist(agg, t_end, transfer) + lane.control(t_end, probes, "lane.txt") + ".end\n")
 
 
 def test_link_run_from_the_pad_record_gives_the_far_end_of_the_whole_network(tmp_path):
     t_end = 7.5e-9
     bits = measure.prbs(7, int(t_end / lane.UI), seed=0x15)
-    agg = [measure.prbs(7, 200, seed=0x2a), measure.prbs(7, 200, seed=0x33)]
+    agg = agg_sources((0x2a, 0x33))
     transfer = aggressor.on_record(0.05, 0.05 * np.exp(-2j * np.pi * aggressor.ac_frequencies() * 5e-9))
     spice.run(whole_deck(bits, agg, transfer, t_end), tmp_path / "whole", "lane")
     t, v = spice.read_wrdata(tmp_path / "whole/lane.txt", ["v(padp)", "v(padn)", "v(rxp)", "v(rxn)"])
@@ -89,7 +99,7 @@ def test_link_run_from_the_pad_record_gives_the_far_end_of_the_whole_network(tmp
 
     def far_end_from(cut):
         keep = t <= cut
-        deck = lane.far_end_deck(t[keep], v["v(padp)"][keep], v["v(padn)"][keep], agg, CODES, t_end, LINK, transfer)
+        deck = lane.far_end_deck(t[keep], v["v(padp)"][keep], v["v(padn)"][keep], agg, t_end, LINK, transfer)
         spice.run(deck, tmp_path / f"far{cut:.3e}", "far")
         t2, v2 = spice.read_wrdata(tmp_path / f"far{cut:.3e}/far.txt", lane.FAR_PROBES)
         return np.interp(grid, t2, v2["v(rxp)"] - v2["v(rxn)"]) - np.interp(grid, t, far)

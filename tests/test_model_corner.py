@@ -19,10 +19,10 @@ def step(rel, t_edge=0.0, rise=10e-12):
 
 
 def synthetic_model(rise_shift=0.0, fall_shift=0.0, lone_shift=0.0, gain=0.5, offsets=None, widths=None,
-                    aggressor=False):
+                    aggressor=False, tap_spread=0.0):
     """A CornerModel whose taps all have ramp edges (rise and the fall after a long run late by their
     shifts, the fall one UI after a rise by lone_shift) and whose link is gain times a delay of
-    DELAY_STEPS."""
+    DELAY_STEPS; with aggressor, two aggressors of an impulse each, tap i's scaled by 1 + tap_spread i."""
     rel = np.arange(-FINE, 6 * FINE) * DT
     falls = {1: step(rel, lone_shift), 6: step(rel, fall_shift)}
     edges = {t: (step(rel, rise_shift), falls) for t in TAPS}
@@ -37,7 +37,8 @@ def synthetic_model(rise_shift=0.0, fall_shift=0.0, lone_shift=0.0, gain=0.5, of
     if aggressor:
         a = np.zeros(corner.N_RECORD)
         a[DELAY_STEPS + FINE // 2] = 0.1
-        aggressors["x"] = np.array([a, 0.5 * np.roll(a, 7)])
+        scale = 1 + tap_spread * np.arange(len(TAPS))[:, None]
+        aggressors["x"] = np.array([a * scale, 0.5 * np.roll(a, 7) * scale])
     dac = {t: np.arange(2 ** BITS_OF[t]) * LSB[t] for t in TAPS}
     return corner.CornerModel(near, kernel_rel, {"x": h}, far, aggressors, dac, 0.0, 0.0)
 
@@ -107,7 +108,8 @@ def test_slot_offsets_and_widths_move_the_boundaries():
 
 @pytest.mark.parametrize("edges", [(0.0, 0.0, 0.0), (4e-12, -2e-12, -5e-12)])
 def test_word_by_word_matches_the_waveform(edges):
-    model = synthetic_model(*edges, aggressor=True)
+    # each aggressor tap its own kernel (a neighbour is a copy of the slice): read tap by tap word by word too
+    model = synthetic_model(*edges, aggressor=True, tap_spread=0.3)
     words = 30
     bits = measure.prbs(15, words * WORD_BITS, 0x1d3)
     index = DELAY_STEPS + FINE // 2 + 3
@@ -184,7 +186,11 @@ def test_kernel_file_round_trip_and_garbled(tmp_path):
     back = corner.Kernels.load(kern.save(tmp_path / "k.npz"))
     width = kern.families["pulses"].shape[-1]
     assert all(np.array_equal(back.families[n], kern.families[n]) for n in corner.FAMILIES)
-    assert back.aggressors.shape == (2, width)
+    assert back.aggressors.shape == (2, len(TAPS), width)
+    np.savez(tmp_path / "flat_aggressors.npz", **{**dict(np.load(tmp_path / "k.npz")),
+                                                  "aggressors": kern.aggressors[:, 0]})
+    with pytest.raises(corner.ModelError):
+        corner.Kernels.load(tmp_path / "flat_aggressors.npz")
     np.savez(tmp_path / "bad.npz", family_pulses=kern.families["pulses"])
     with pytest.raises(corner.ModelError):
         corner.Kernels.load(tmp_path / "bad.npz")
@@ -375,7 +381,8 @@ def blocks_result():
     rel = np.arange(-FINE, 6 * FINE) * DT
     edges = {t: (step(rel), {1: step(rel), 6: step(rel)}) for t in TAPS}
     n_ac = corner.ac_frequencies().size
-    ac = {k: np.full(n_ac, 10.0 + 0j) for k in ("short", "long_victim", "long_aggressor1", "long_aggressor2")}
+    ac = {f"{c}_{k}": np.full(n_ac, 10.0 + 0j) for c in ("short", "long") for k in ("victim", "aggressor1",
+                                                                                     "aggressor2")}
     dac = DacTable({t: 0.0 for t in TAPS}, {t: [LSB[t] * 2 ** b for b in range(BITS_OF[t])] for t in TAPS}, {})
     return {"edges": edges, "edge_rel": rel, "slot_offset": np.zeros(SLOTS), "slot_width": np.full(SLOTS, UI),
             "ac": ac, "dac": dac, "compression": 0.0}
@@ -388,7 +395,13 @@ def test_build_refers_the_link_to_the_pad_at_the_termination_given():
     dc_50, dc_40 = at_50.h_link["short"].sum(), at_40.h_link["short"].sum()
     assert dc_50 == pytest.approx(10.0 / 25.0, rel=1e-6)
     assert dc_40 / dc_50 == pytest.approx(25.0 / (1 / (1 / 40 + 1 / 50)), rel=1e-6)
-    # the aggressors' FEXT is a Thevenin source's, not the victim's pad: the termination leaves it alone
-    assert np.allclose(at_50.aggressors["long"], at_40.aggressors["long"])
+    # a neighbour is this slice on the same termination: with its FEXT path's transimpedance the victim's own,
+    # each aggressor tap is the victim's far-end bit pulse of that tap
+    for model in (at_50, at_40):
+        for channel in ("short", "long"):
+            assert model.aggressors[channel].shape == (2, len(TAPS), corner.N_RECORD)
+            mean = model.far[channel]["pulses"].mean(axis=1)
+            assert np.allclose(model.aggressors[channel][0], mean, atol=1e-9 * np.abs(mean).max())
+    assert at_40.aggressors["long"].sum() / at_50.aggressors["long"].sum() == pytest.approx(dc_40 / dc_50, rel=1e-6)
     with pytest.raises(corner.ModelError):
         corner.build(result, -50.0)

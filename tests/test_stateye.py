@@ -1,5 +1,7 @@
 """Statistical eye: the four-point distribution of a cursor and two ISI terms against Q(), a doubled term, a
 swapped sign, noise and jitter against closed forms, the joint alignment scan, bad inputs."""
+from pathlib import Path
+
 import numpy as np
 import pytest
 from scipy import optimize, special
@@ -140,7 +142,7 @@ def test_bad_inputs_raise():
     with pytest.raises(corner.ModelError):
         stateye.span(np.array([]), 0)
     with pytest.raises(corner.ModelError):
-        stateye.trimmed_ui_error("nokit")
+        stateye.deterministic_jitter(Path("/nonexistent/limits.toml"))
 
 
 def test_worst_alignment_picks_the_smallest_in_both_orders():
@@ -178,8 +180,9 @@ def synthetic_model(bumps):
         x = np.clip(np.abs(t - peak) / (corner.FINE / 2), 0, 1)
         aggressors.append(amplitude * 0.5 * (1 + np.cos(np.pi * x)))
     dac = {tap: np.arange(2 ** BITS_OF[tap]) * LSB[tap] for tap in TAPS}
-    return corner.CornerModel({}, None, {"x": np.zeros(n)}, {"x": {"pulses": pulses}}, {"x": np.array(aggressors)},
-                              dac, 0.0, 0.0)
+    # the same FEXT response on every tap of an aggressor (only main carries current at CODES)
+    per_tap = np.repeat(np.array(aggressors)[:, None, :], len(TAPS), axis=1)
+    return corner.CornerModel({}, None, {"x": np.zeros(n)}, {"x": {"pulses": pulses}}, {"x": per_tap}, dac, 0.0, 0.0)
 
 
 CODES = {"pre": 0, "main": 60, "post1": 0, "post2": 0}
@@ -212,3 +215,47 @@ def test_channel_eye_without_aggressors_and_its_prbs_eye():
         2 * I_MAIN * 10.0, rel=1e-6)
     with pytest.raises(corner.ModelError):
         stateye.prbs_eye(model, "x", CODES, (12,), n_compare=2000, n_skip=20, n_after=8)   # no aggressor to place
+
+
+def closed_form_margin(amplitude, offset, s, sigma=1e-3, step=1 / 1024):
+    """The synthetic model's margin at 0 V with one aggressor bump launched at s, no jitter: the triangle's level
+    plus each of the bump's symbols (one a UI, +-1 each) that reaches the phase, averaged over their signs."""
+    phase = np.arange(-1.0, 1.0 + step / 2, step)
+    level = I_MAIN * 10.0 * np.clip(1 - np.abs(phase) / 0.75, 0, None)
+    bumps = [I_MAIN * amplitude * 0.5 * (1 + np.cos(np.pi * np.clip(np.abs(phase * corner.FINE + offset - s
+                                                                            + m * corner.FINE) / (corner.FINE / 2),
+                                                                     0, 1))) for m in (-2, -1, 0, 1, 2)]
+    ber = 0
+    signs = np.array(np.meshgrid(*[[1, -1]] * len(bumps))).reshape(len(bumps), -1).T
+    for sign in signs:           # a +1 symbol errs where its level plus noise falls below 0 V (a -1 mirrors it)
+        ber = ber + q((level + sum(b * a for b, a in zip(sign, bumps))) / sigma) / len(signs)
+    return corner.receiver_margin(phase, np.log10(np.maximum(ber, 1e-300)), -12.0, at=0.0)
+
+
+@pytest.mark.parametrize("bumps", [((3.0, 16), (0.0, 40)), ((0.0, 40), (3.0, 16))])
+def test_margin_is_the_worst_over_every_alignment(bumps):
+    model = synthetic_model(bumps)
+    eye = stateye.channel_eye(model, "x", CODES, 1e-3, 0.0, 0.0, bin_v=0.2e-3, offsets=8, n_after=8)
+    amplitude, offset = max(bumps)
+    want = min(closed_form_margin(amplitude, offset, s) for s in range(corner.FINE))
+    assert len(eye["margin_scan"]) == corner.FINE ** 2
+    assert eye["margin_ui"] == pytest.approx(want, abs=0.01)
+    # the bump at the eye's edge, not at the centre where it costs most height: the height's alignment is kinder
+    assert eye["margin_height_alignment_ui"] > eye["margin_ui"] + 0.05
+    alone = closed_form_margin(0.0, offset, 0)
+    assert alone - eye["margin_ui"] > 0.3                   # the aggressor costs what it should, not half of it
+
+
+def test_zero_threshold_rates_match_the_full_convolution():
+    model = synthetic_model(((3.0, 16), (1.5, 40)))
+    pulses = stateye.ChannelPulses(model, "x", CODES, np.arange(corner.FINE), 8)
+    spectra, n_phase, rows = pulses.spectra(1, 0.05e-3)
+    window = np.arange(n_phase)
+    pairs = [(0, 0), (16, 40), (40, 16), (63, 5)]
+    got = stateye.zero_threshold_rates(spectra, window, lambda shifts, k: [rows([s, s])[k] for s in shifts], pairs,
+                                       1e-3)
+    for j, pair in enumerate(pairs):
+        _, want = stateye.error_rates(spectra, window, rows(pair), 1e-3, np.ones(1), levels=0)
+        big = want[:, 0] > 1e-14
+        assert got[big, j] == pytest.approx(want[big, 0], rel=1e-6), pair
+        assert np.all(np.abs(got[~big, j]) < 1e-13)

@@ -45,7 +45,7 @@ def bench_decks():
         "model trim": blocks.trim_deck(),
         "model pulse": blocks.pulse_deck(60e-12, TERM_CODE),
         "model compression": blocks.compression_deck(TERM_CODE),
-        "model check": blocks.check_deck(60e-12, 3e-9, TERM_CODE),
+        "model check": blocks.check_deck(60e-12, 3e-9, TERM_CODE, 49.5),
         "outstage transient": outstage.build_deck("tt", vdd, outstage.bits_all(), 60e-12, TERM_CODE),
         "outstage zout": outstage.zout_deck("tt", vdd, outstage.ZOUT_CODES["full"], TERM_CODE),
         "outstage bias": outstage.bias_deck("tt", vdd, outstage.ENERGY_CODES, TERM_CODE),

@@ -239,11 +239,15 @@ def read_ac(path, names):
     return freq, {n: data[f"re({n})"] + 1j * data[f"im({n})"] for n in names}
 
 
-def fext_deck(link_file, aggressor, sweep, vectors):
-    """link_long with aggressor 1 or 2 driven differentially (1 V), every other port 50 ohm per line; the
-    far-end differential FEXT, 2 (v(rxp) - v(rxn)), written by wrdata to ac.txt as `vectors` of `fext`."""
+def fext_deck(link_file, aggressor, sweep, vectors, link=None):
+    """link (link_short or link_long; by default the file's name) with aggressor 1 or 2 driven differentially
+    (1 V), every other port 50 ohm per line; the far-end differential FEXT, 2 (v(rxp) - v(rxn)), written by
+    wrdata to ac.txt as `vectors` of `fext`."""
+    if aggressor not in (1, 2):
+        raise ChannelError(f"aggressor must be 1 or 2, got {aggressor!r}")
+    link = link or Path(link_file).stem
     quiet = 2 if aggressor == 1 else 1
-    return f"""* link_long: FEXT from aggressor {aggressor}, all ports 50 ohm per line
+    return f"""* {link}: FEXT from aggressor {aggressor}, all ports 50 ohm per line
 .include "{link_file}"
 vap srcp 0 dc 0 ac 0.5
 van srcn 0 dc 0 ac 0.5 180
@@ -255,7 +259,7 @@ rtp txp 0 50
 rtn txn 0 50
 rrp rxp 0 50
 rrn rxn 0 50
-xlink txp txn rxp rxn agg1p agg1n agg2p agg2n 0 link_long
+xlink txp txn rxp rxn agg1p agg1n agg2p agg2n 0 {link}
 .control
 ac {sweep}
 let fext = 2*(v(rxp)-v(rxn))

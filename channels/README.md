@@ -5,11 +5,11 @@ are generated; edit the fit or the generator, never the `.sp` files.
 
 | file | what |
 |---|---|
-| `fit_channels.py` | fits the ladders to the analytic targets of `txslice/channel.py`, trims the FEXT breakout on ngspice, writes `fitted_constants.py` and runs the generator |
-| `fitted_constants.py` | element values (generated) |
+| `fit_channels.py` | fits the ladders to the analytic targets of `txslice/channel.py`, trims each link's FEXT breakout on ngspice, writes `fitted_constants.py` and runs the generator; `--coupling-only [short] [long]` refits only the breakouts named (both if none), keeping the ladders |
+| `fitted_constants.py` | element values (generated): `DESIGNS` (ladders) and `COUPLING` (breakouts), one entry a channel |
 | `make_channels.py` | writes `link_short.sp` and `link_long.sp` from the constants |
-| `link_short.sp` | `line_short`, `channel_short inp inn outp outn`, `padded_line_short in out` (one line with its near-end pad), `link_short txp txn rxp rxn` |
-| `link_long.sp` | `line_long`, `channel_long inp inn outp outn`, `padded_line_long in out` (one aggressor line with its near-end pad), `link_long_victim txp txn rxp rxn a1cp a1cn a2cp a2cn vt` (the victim's pads and channel and the far-end breakout, the aggressors entering it at their channels' far ends), `link_long txp txn rxp rxn agg1p agg1n agg2p agg2n vt` (four `padded_line_long` and `link_long_victim`) |
+| `link_short.sp` | `line_short`, `channel_short inp inn outp outn`, `padded_line_short in out` (one aggressor line with its near-end pad), `link_short_victim txp txn rxp rxn a1cp a1cn a2cp a2cn vt` (the victim's pads and channel and the far-end breakout, the aggressors entering it at their channels' far ends), `link_short txp txn rxp rxn agg1p agg1n agg2p agg2n vt` (four `padded_line_short` and `link_short_victim`) |
+| `link_long.sp` | the same of the long channel, same ports: `line_long`, `channel_long`, `padded_line_long`, `link_long_victim`, `link_long` |
 
 Include one file, not both `link_*.sp` and a copy of its channel. Bench models: unscaled, ground node 0.
 
@@ -54,23 +54,39 @@ right half plane, so H is causal by construction.
 ## Pads and crosstalk
 
 - `link_*`: 150 fF pad + ESD to ground at each end of every line (victim and aggressors).
-- `link_long`: each aggressor has its own `channel_long`; after it, a 48 ps breakout (16 LC cells of
+- `link_short`, `link_long`: each aggressor has its own channel; after it, a 48 ps breakout (16 LC cells of
   3 ps) runs the victim between the two aggressors with mutual C (k_c) and mutual L (k_l > k_c, as on a
   microstrip), then 150 fF pads and 50 ohm per line to `vt`. The far-end wave, -(k_l - k_c)/2 times the
   run's delay times d/dt, rises with frequency and comes with the aggressor's own channel delay; each
   line's ground C is cut by its mutual C so a line beside quiet neighbours still sees 50 ohm.
-  The victim's path is 48 ps longer than `channel_long`.
+  The victim's path is 48 ps longer than its channel.
+- k_l is fitted for -30 dB at 10 GHz from each aggressor: secant steps on the Python model of the breakout
+  behind the aggressor's channel, then a trim on ngspice's whole link (the model leaves out the round trips
+  through the channels and pads). The short channel loses 9 dB less at 10 GHz, so it needs less:
+
+| link | k_c (a1, a2) | k_l (a1, a2) | FEXT at 10 GHz, ngspice |
+|---|---|---|---|
+| `link_short` | 0.05, 0.03 | 0.0884, 0.0684 | -30.002, -30.002 dB |
+| `link_long` | 0.05, 0.03 | 0.1589, 0.1391 | -30.005, -30.004 dB |
+
 - The lane bench runs `link_long_victim` and drives each aggressor line into the breakout from a Thevenin
   source behind 50 ohm (txslice/aggressor.py): a line ending in `line_long`'s matched lossless T line is
   exactly twice its incident wave behind 50 ohm until a wave sent back returns (two line delays and twice
   the ladder's loss later), and the incident wave is the line's response into 50 ohm, from one .ac of
-  `padded_line_long`, the subcircuit `link_long` itself uses. The four aggressor ladders then cost the lane nothing (a 32 ns run of the whole link with ideal
-  drivers, dev/lane_behavioural.py: 100.7 CPU-s with the aggressor channels, 30.9 with their Thevenin
-  sources; eye 76.61 against 76.82 mV over 597 bits, widths 0.629 and 0.628 UI).
+  `padded_line_long` (the subcircuit `link_long` itself uses) driven through the calibrated pad resistance
+  R_term. Each aggressor's near-end source is a copy of the slice at the corner: the corner model's
+  differential pad waveform x at the trained codes gives the Norton current i_d = x / Z_pad, with
+  Z_pad = R_term || 150 fF || 50 ohm per pad, and each line is driven from vdd - R_term (I_total -+ i_d) / 2
+  behind R_term (I_total the tap currents' sum). The four aggressor ladders then cost the lane nothing (a
+  32 ns run of the whole link with ideal drivers, dev/lane_behavioural.py: 100.7 CPU-s with the aggressor
+  channels, 30.9 with their Thevenin sources; eye 76.61 against 76.82 mV over 597 bits, widths 0.629 and
+  0.628 UI).
 
 ## Size
 
+Circuit equations from ngspice's `rusage all`.
+
 | | nodes | circuit equations |
 |---|---|---|
-| one line (ladder) | 568 | 932 |
-| `link_long` (victim, 2 aggressors, breakout) | | 5829 |
+| one line, `line_short` / `line_long` (ladder and T line, 50 ohm ends) | 737 / 751 | 1108 / 1129 |
+| `link_short` / `link_long` (victim, 2 aggressors, breakout; the FEXT deck of `txslice/channel.py`) | | 6827 / 6953 |
