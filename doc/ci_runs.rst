@@ -16,6 +16,15 @@ is listed with what it had shown. Design failures met in these runs: doc/design_
      - CI time
      - CPU user+sys
      - exit, last line
+   * - 7ef8518 (the aggressors launched by copies of this slice on both links, the short link's FEXT, the margin
+       over every alignment, the recovery's lock after the probes and its wander, the dual Dirac at the
+       ui_error_trimmed bound; plots from ef3879a)
+     - 8 cores, nothing else running
+     - 32 min 11 s
+     - 1,931 s
+     - 151.9 CPU-min (8,888 s user, 227 s sys); the benches left as they were read 12-43% more than in the run
+       of 1546446
+     - 0, ``SIGNOFF OPEN tx_slice``: spec 59 of 81, every failure pending; faults 6 of 6 caught in 133 s
    * - 56a2d29 (documents since 1546446)
      - 2 cores (taskset -c 0,1), nothing else on them
      - 1 h 2 min 49 s
@@ -100,7 +109,10 @@ is listed with what it had shown. Design failures met in these runs: doc/design_
      - 1 h 15 min 19 s
      - 4,520 s
      - 354.7 CPU-min (20,930 s user, 351 s sys)
-     - 1, ``SIGNOFF FAIL tx_slice``, ``ERROR spec 40 of 50``: the trim bench at fast stopped by its 20-minute time-out (19.1-19.7 min at the other corners under the run's load), so every trim row at fast failed; every other row met or pending (eye_height_long_1e12 at slow_lowr, sense_sensitivity); flow 33.1 min on 2 cores, 0 violations, slack as before; the time-out is 30 minutes since (c5faf7d), not yet run through CI
+     - 1, ``SIGNOFF FAIL tx_slice``, ``ERROR spec 40 of 50``: the trim bench at fast stopped by its 20-minute
+       time-out (19.1-19.7 min at the other corners under the run's load), so every trim row at fast failed; every
+       other row met or pending (eye_height_long_1e12 at slow_lowr, sense_sensitivity); flow 33.1 min on 2 cores, 0
+       violations, slack as before; the time-out is 30 minutes since (c5faf7d), not yet run through CI
    * - 23ac96f (the clamped mux, the tracking CDR, the two-run lane, the driver's seeded operating points)
      - 8 cores, nothing else running
      - stopped after ~60 min, unfinished
