@@ -16,6 +16,12 @@ is listed with what it had shown. Design failures met in these runs: doc/design_
      - CI time
      - CPU user+sys
      - exit, last line
+   * - fa2dba9 (documents generated from 7ef8518)
+     - 2 cores (taskset -c 0,1), nothing else on them
+     - 1 h 11 min 35 s
+     - 4,296 s
+     - 137.6 CPU-min (8,031 s user, 222 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``: spec 59 of 81, every failure pending; faults 6 of 6 caught in 426 s
    * - 7ef8518 (the aggressors launched by copies of this slice on both links, the short link's FEXT, the margin
        over every alignment, the recovery's lock after the probes and its wander, the dual Dirac at the
        ui_error_trimmed bound; plots from ef3879a)

@@ -674,7 +674,9 @@ test or run that covers it; "not built" marks work not built yet.
      - the clock recovery wanders 0.5-0.7 ps rms with the codes held, at or past the 0.5 ps rms the rows assume
      - the rows keep the specification's 0.5 ps rms; the bench prints beside them the eye and margin with the
        measured wander added (root sum of squares)
-     - ``model`` bench: cdr_wander_rms_ps_*, eye_height_*_1e12_with_wander_mv, timing_margin_*_with_wander_ui
+     - ``model`` bench: cdr_wander_rms_ps_*, eye_height_*_1e12_with_wander_mv, timing_margin_*_with_wander_ui;
+       in the clean-clone CI run of 7ef8518 the wander reads 0.44-0.56 / 0.66-0.69 ps rms (short / long), and with
+       it the long channel at slow reads 26.97 mV and 0.269 UI against 28.48 mV and 0.324 UI at 0.5 ps rms
    * - R56
      - minor
      - the eyes' instant was the recovery's mean phase over the last 512 words of training, which the settle's

@@ -194,7 +194,8 @@ reason. The last clean-clone run, of 7ef8518 (8 cores, nothing else running), re
 spec 59 of 81, every other item pending) in 32 min 11 s and 151.9 CPU-minutes (8,888 s user, 227 s sys), past the
 115 CPU-minutes and 30 minutes allowed (pending ci_cpu_budget: in it the benches this tree left as they were read
 12-43% more CPU than in the run of 1546446, 26 min 59 s and 126.5 CPU-minutes); the tables come from it; on 2 cores
-(taskset -c 0,1) 56a2d29 read SIGNOFF OPEN (exit 0) in 1 h 2 min 49 s and 120.8 CPU-minutes; every run:
+(taskset -c 0,1) fa2dba9 (documents since 7ef8518) read SIGNOFF OPEN (exit 0; spec 59 of 81) in 1 h 11 min 35 s,
+inside the 90 minutes, and 137.6 CPU-minutes (8,031 s user, 222 s sys), the faults 6 of 6 in 426 s; every run:
 doc/ci_runs.rst. Six planted faults (`tests/faults/*.patch`, applied to a copy) must each fail a row: the DAC
 reference scaled with its unit (eye_height_short_tt), the auto-zero released crossbar first (sense_offset_tt), the
 replica's binary legs in the wrong order (term_error_tt: the pads calibrate ~20% off), the LMS error sign flipped
