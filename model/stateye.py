@@ -414,7 +414,8 @@ def scan_window(spectra, phases, noise_v, weights, log10_target, keep):
 
 def zero_threshold_rates(spectra, window, rows_of, pairs, noise_v):
     """BER at a 0 V threshold, no jitter yet, at victim phases `window` for each pair of launch offsets (two
-    aggressors): [phase, pair]. The victim and noise come from their level CDF round 0 V; the two aggressors'
+    aggressors): [phase, pair]; rows_of(shift) gives the aggressors' pulse row at every phase for a launch offset
+    (ChannelPulses.spectra's rows, the same for either aggressor). The victim and noise come from their level CDF round 0 V; the two aggressors'
     levels A = A1 + A2 (each symmetric, independent) from their histograms on a small circle, so
     P(v < 0) = sum_a P(A = a) P(V < -a) is one inner product of spectra a pair and phase."""
     h1, h2 = spectra.aggressor_half
@@ -435,18 +436,18 @@ def zero_threshold_rates(spectra, window, rows_of, pairs, noise_v):
     g *= w / small
     shifts = sorted({s for pair in pairs for s in pair})
     index = {s: j for j, s in enumerate(shifts)}
-    row1 = np.array(rows_of([s for s in shifts], 0))      # [shift, phase] rows of aggressor 1 at every phase
-    row2 = np.array(rows_of([s for s in shifts], 1))
+    row = np.array([rows_of(s) for s in shifts])            # [shift, phase]
+    used = np.unique(row[:, window])
     spec1 = {r: circular_spectrum(level_histogram(0.0, spectra.aggressors[0][r], spectra.bin_v, h1), small)
-             for r in np.unique(row1[:, window])}
+             for r in used}
     spec2 = {r: circular_spectrum(level_histogram(0.0, spectra.aggressors[1][r], spectra.bin_v, h2), small)
-             for r in np.unique(row2[:, window])}
+             for r in used}
     i1 = np.array([index[p[0]] for p in pairs])
     i2 = np.array([index[p[1]] for p in pairs])
     out = np.zeros((window.size, len(pairs)))
     for j, phase in enumerate(window):
-        a1 = np.array([spec1[r] for r in row1[:, phase]]) * g[j]
-        a2 = np.array([spec2[r] for r in row2[:, phase]])
+        a1 = np.array([spec1[r] for r in row[:, phase]]) * g[j]
+        a2 = np.array([spec2[r] for r in row[:, phase]])
         # einsum, not @: numpy's BLAS would spread this over every core
         full = np.einsum("ik,jk->ij", a1, a2).real
         out[j] = full[i1, i2]
@@ -465,10 +466,7 @@ def margin_scan(pulses, noise_v, rj_s, dj_s, bin_v, log10_target=TARGET_LOG10_BE
     phases = np.arange(n_phase)
     window = scan_window(spectra, phases, noise_v, weights, log10_target, n_phase // 2)
     pairs = [(int(a), int(b)) for a in pulses.launches for b in pulses.launches]
-
-    def rows_of(shifts, k):
-        return [rows([s, s])[k] for s in shifts]
-    ber = zero_threshold_rates(spectra, window, rows_of, pairs, noise_v)
+    ber = zero_threshold_rates(spectra, window, lambda shift: rows([shift])[0], pairs, noise_v)
     ber = jittered(ber, weights)
     inner = slice(reach, window.size - reach) if window.size < n_phase else slice(None)
     full = np.ones((n_phase, len(pairs)))

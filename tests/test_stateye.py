@@ -252,8 +252,7 @@ def test_zero_threshold_rates_match_the_full_convolution():
     spectra, n_phase, rows = pulses.spectra(1, 0.05e-3)
     window = np.arange(n_phase)
     pairs = [(0, 0), (16, 40), (40, 16), (63, 5)]
-    got = stateye.zero_threshold_rates(spectra, window, lambda shifts, k: [rows([s, s])[k] for s in shifts], pairs,
-                                       1e-3)
+    got = stateye.zero_threshold_rates(spectra, window, lambda shift: rows([shift])[0], pairs, 1e-3)
     for j, pair in enumerate(pairs):
         _, want = stateye.error_rates(spectra, window, rows(pair), 1e-3, np.ones(1), levels=0)
         big = want[:, 0] > 1e-14
