@@ -16,6 +16,13 @@ is listed with what it had shown. Design failures met in these runs: doc/design_
      - CI time
      - CPU user+sys
      - exit, last line
+   * - 85c3ac4 (the margin scan's row lookup made one table; documents since 7ef8518)
+     - 8 cores, nothing else running
+     - 27 min 48 s
+     - 1,668 s
+     - 130.0 CPU-min (7,599 s user, 199 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``: spec 59 of 81, every failure pending; every bench figure as in 7ef8518;
+       faults 6 of 6 caught in 126 s
    * - fa2dba9 (documents generated from 7ef8518)
      - 2 cores (taskset -c 0,1), nothing else on them
      - 1 h 11 min 35 s

@@ -2062,3 +2062,9 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
   ps: 28.62 / 34.00 mV), so the rest is the aggressors' launch and the codes the training settles on with them
   (7/60/25/5 at slow against 7/60/26/3, 7/60/27/2 at slow_lowr against 8/60/26/2); still missed at slow
   (signoff/pending), no further attempt on this figure.
+- CI's CPU with the aggressors launched by copies of the slice: the clean-clone CI run of 7ef8518 took 151.9
+  CPU-minutes and 32 min 11 s on 8 cores, past both budgets; cause: mostly the machine, as the benches the change
+  left as they were read 12-43% more CPU than in the run of 1546446 (trim at tt 418 to 469 CPU-s), and that of
+  85c3ac4, the same benches and figures, took 130.0 CPU-minutes and 27 min 48 s; the change's own share, run alone,
+  is ~4-5 CPU-minutes (the model bench 122-143 CPU-s a corner against ~100, its statistical eye 12 CPU-s against
+  2.6); no cut made yet (signoff/pending ci_cpu_budget).
