@@ -234,8 +234,17 @@ def main():
         cpu_blocks = spice.cpu_seconds()
         patterns = trim_bench.nominal_patterns(corner_name, spice.corner_value("vdd"), corner_run.trim_tables(result),
                                                workdir / "patterns", term["code"])
-        trim_codes, trim_outcome = corner_run.train_trim(result, workdir / "trim", patterns)
+        # the trim on the nominal model, and on the specification's 5 ps phase-spacing errors (the trim bench's
+        # sets), whose words the sequence's total counts
+        trim_codes, trim_outcome, trim_errors = corner_run.train_trim(result, workdir / "trim", patterns,
+                                                                       trim_bench.ERROR_SETS)
         reports = corner_run.train(model, ["short", "long"], workdir / "train")
+        balance = None
+        if corner_name in BALANCE_CORNERS:
+            cpu_start = time.process_time()
+            balance = balance_figures(model, *corner_run.balance_cases(workdir / "train"),
+                                      stateye.deterministic_jitter())
+            cpu_balance = time.process_time() - cpu_start
         eyes = {channel: corner.channel_eye(model, channel, reports[channel]["codes"])
                 for channel in ("short", "long")}
         cpu_start = time.process_time()
@@ -271,11 +280,17 @@ def main():
             figures[f"pd_code_{channel}_{tap}"] = report["pd_codes"][tap]
     figures["cdr_step_ui"] = report["cdr"]["step"] / corner.FINE
     figures["cdr_update_words"] = report["cdr"]["update_words"]
-    # the sequence trims the phases, then adapts the taps: its words on the worse channel
-    figures["trim_words"] = trim_outcome["words"]
-    # the whole sequence: DAC_ON and AUTOZERO at their register lengths, TERMCAL, TRIM, ADAPT on the worse channel
+    # the sequence trims the phases, then adapts the taps: the trim's words with the specification's phase-spacing
+    # errors on the clocks (the worst set), beside the nominal model's
+    for name, outcome in trim_errors.items():
+        figures[f"trim_words_errors_{name.replace('/', '_')}"] = outcome["words"]
+        figures[f"trim_sweeps_errors_{name.replace('/', '_')}"] = outcome["sweeps"]
+    figures["trim_words_no_error"] = trim_outcome["words"]
+    figures["trim_words"] = max(o["words"] for o in trim_errors.values())
+    # the whole sequence: DAC_ON and AUTOZERO at their register lengths, TERMCAL, TRIM (5 ps errors), ADAPT on the
+    # worse channel
     figures["training_words_total"] = (register_reset("dac_words") + register_reset("az_words") + term["words"]
-                                       + trim_outcome["words"] + max(figures[f"train_words_{c}"] for c in reports))
+                                       + figures["trim_words"] + max(figures[f"train_words_{c}"] for c in reports))
     for k, code in enumerate(trim_codes):
         figures[f"trim_code_ph{k}"] = code
     # each target's reading at the pads with nominal devices, every UI 50 ps by the gate-level tables: half the
@@ -298,6 +313,8 @@ def main():
     figures["eye_height_long_lane_window_best_phase_mv"] = 1e3 * lane_window[1]["height_v"]
     figures["lane_window_first_bit"] = lane_window[2]
     figures["lane_window_bits"] = LANE_COMPARED
+    if balance is not None:
+        figures.update(balance)
     figures["eye_bits_compared"] = eyes["short"]["bits"]
     for k, offset in enumerate(eyes["long"]["alignment_ui"]):
         figures[f"fext_alignment_ui_{k + 1}"] = offset
@@ -327,11 +344,54 @@ def main():
           f"({cpu_blocks:.0f} to the model, {cpu_term:.0f} of them to the termination's calibration)", file=sys.stderr)
     print(f"statistical eye: {cpu_stat:.1f} CPU-s", file=sys.stderr)
     print(f"AMI step: {cpu_ami:.1f} CPU-s", file=sys.stderr)
+    if balance is not None:
+        print(f"balance cases: {cpu_balance:.1f} CPU-s (this process; Icarus's own time in the model's total)",
+              file=sys.stderr)
     return 0
 
 
+# the corner whose long channel carries the balance cases (logicbench/model_balance_cases.py): where the earlier
+# settle rule left post1 2 LSB off its balance (doc/design_review.rst R58); one corner for the CPU they take
+BALANCE_CORNERS = ("slow_lowr",)
+
+
+def balance_figures(model, results, reports, dj_s):
+    """Figures of the balance cases: each case's pass, the runs over feedback phases and seeds (misses, the worst
+    side code's distance from its balance, words), the long 1e-12 eye of every run at its own codes and clock
+    recovery's lock (its spread), the flipped-sign runs and the feedback stop's hold. The model's trained codes
+    and instant are restored after."""
+    figures = {f"case_{name}": int(ok) for name, ok in results.items()}
+    figures["model_case_failures"] = sum(not ok for ok in results.values())
+    runs = reports["balance_runs.json"]["runs"]
+    figures["balance_runs"] = len(runs)
+    figures["balance_misses"] = sum(not r["ok"] for r in runs)
+    figures["balance_offset_worst_lsb"] = max(abs(v) for r in runs for v in r["offset_lsb"].values())
+    figures["balance_words_max"] = max(r["words"] for r in runs)
+    tracked = dict(model.__dict__.get("_tracked", {}))
+    heights = []
+    try:
+        for r in runs:
+            codes = {t: int(r["codes"][t]) for t in TAPS}
+            model.__dict__.setdefault("_tracked", {})["long"] = (tuple(codes[t] for t in TAPS), int(round(r["lock"])))
+            heights.append(stateye.channel_eye(model, "long", codes, corner.NOISE_V, corner.JITTER_S, dj_s)["height_v"])
+    finally:
+        model.__dict__["_tracked"] = tracked
+    figures["eye_height_long_1e12_balance_runs_min_mv"] = 1e3 * min(heights)
+    figures["eye_height_long_1e12_balance_runs_max_mv"] = 1e3 * max(heights)
+    figures["eye_height_long_1e12_balance_runs_spread_mv"] = 1e3 * (max(heights) - min(heights))
+    flipped = reports["flipped_runs.json"]
+    figures["flipped_runs"] = len(flipped)
+    figures["flipped_misses"] = sum(not r["ok"] for r in flipped)
+    figures["flipped_settled"] = sum(bool(r["settled"]) for r in flipped)
+    figures["flipped_words_max"] = max(r["words"] for r in flipped)
+    hold = reports["fail_hold.json"]
+    figures["fail_hold_codes_balanced"] = int(hold["codes"] == hold["probe"].get("balanced"))
+    return figures
+
+
 def corner_timeout(report):
-    """An unsettled training reads as its words run, never under the limit."""
+    """An unsettled training (ADAPT's time-out at 20,000 words: FAIL) has no settle figure: it reads 30,000 words,
+    past the limit, so its row fails."""
     return max(int(report["words"]), 30_000)
 
 

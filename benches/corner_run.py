@@ -281,6 +281,33 @@ def train(model, channels, workdir, step=None, update_words=None):
     return reports
 
 
+BALANCE_REPORTS = ("balance_runs.json", "flipped_runs.json", "fail_hold.json")
+
+
+def balance_cases(workdir):
+    """The long channel's cases of logicbench/model_balance_cases.py on the kernel bank and clock recovery that
+    train() last used (its MODEL_* environment and its workdir's kernels_long.npz): {case: passed} and the
+    cases' reports by file name. A case that crashed or wrote no report raises ModelError."""
+    workdir = Path(workdir)
+    if "long=" not in os.environ.get("MODEL_KERNELS", ""):
+        raise ModelError("balance cases need train() on the long channel first")
+    os.environ["MODEL_REPORT_DIR"] = str(workdir)
+    for name in BALANCE_REPORTS:
+        (workdir / name).unlink(missing_ok=True)
+    results_file = workdir / "build_balance_cases" / "model_balance_cases.xml"
+    try:
+        results = dict(runner.run_cases("ss_lms", "model_balance_cases", workdir / "build_balance_cases"))
+    except SystemExit:                       # cocotb's runner exits when a case fails: its results file stays
+        results = dict(runner.read_results(results_file))
+    reports = {}
+    for name in BALANCE_REPORTS:
+        path = workdir / name
+        if not path.is_file():
+            raise ModelError(f"the balance cases wrote no {name} (results {results})")
+        reports[name] = json.loads(path.read_text())
+    return results, reports
+
+
 def long_channel_training(workdir, term):
     """Block simulations at the corner in force and the calibration term (the caller's), the model built from
     them, and the RTL trained on its long channel with both aggressors: returns (codes, model, block results).
@@ -310,15 +337,24 @@ def trim_tables(result):
     return np.tile(table, (SLOTS, 1))
 
 
-def train_trim(result, workdir, patterns):
-    """Trim codes of ph0..ph3 from the RTL's trim loop on the corner's sense model, and
-    the loop's outcome (words, sweeps). patterns: each calibration pattern's bias and slope from a transistor run
-    at the pads (sense.MeasuredPatterns' readings); their biases carry the boundaries' offsets at the pad, so the
-    model's clocks carry no error of their own. A run that flags fail raises ModelError."""
-    run = {"name": "mission", "tables_s": trim_tables(result).tolist(), "clock_errors_s": [0.0] * SLOTS,
-           "patterns": patterns, "offset_v": TRIM_OFFSET_V}
-    outcome = run_logic([run], workdir)["mission"]
-    if outcome["fail"]:
-        raise ModelError(f"the trim loop flagged fail on the corner's model (codes {outcome['codes']})")
-    return [int(c) for c in outcome["codes"]], outcome
-
+def train_trim(result, workdir, patterns, error_sets=None):
+    """Trim codes of ph0..ph3 from the RTL's trim loop on the corner's sense model, and the loop's outcome (words,
+    sweeps). patterns: each calibration pattern's bias and slope from a transistor run at the pads
+    (sense.MeasuredPatterns' readings); their biases carry the boundaries' offsets at the pad, so the model's
+    clocks carry no error of their own. error_sets ({name: the four phases' clock offsets, s}): the same loop run
+    on those clock errors as well, in the same Icarus run; their outcomes come back by name (the third value,
+    {} without). A run that flags fail raises ModelError."""
+    tables = trim_tables(result)
+    runs = [{"name": "mission", "tables_s": tables.tolist(), "clock_errors_s": [0.0] * SLOTS,
+             "patterns": patterns, "offset_v": TRIM_OFFSET_V}]
+    for name, offsets in (error_sets or {}).items():
+        errors = np.asarray(offsets, dtype=float) + tables[:, blocks.TRIM_CENTRE] - tables[0, blocks.TRIM_CENTRE]
+        runs.append({"name": f"errors {name}", "tables_s": tables.tolist(), "clock_errors_s": errors.tolist(),
+                     "patterns": patterns, "offset_v": TRIM_OFFSET_V})
+    outcomes = run_logic(runs, workdir)
+    for name, outcome in outcomes.items():
+        if outcome["fail"]:
+            raise ModelError(f"the trim loop flagged fail on the corner's model, {name} (codes {outcome['codes']})")
+    outcome = outcomes["mission"]
+    with_errors = {name[len("errors "):]: o for name, o in outcomes.items() if name != "mission"}
+    return [int(c) for c in outcome["codes"]], outcome, with_errors

@@ -29,7 +29,8 @@ PIN_EDGES = {
              "dac_en", "sense_en", "sense_az", "sense_swap", "cmp_clk", "cmp_out",
              "term_code_n", "rep_code_n", "tcal_en", "tcal_en_n", "tcal_out"),
     "west": ("clk_word", "rst_n_async", "reg_we", "reg_addr", "reg_wdata", "reg_rdata",
-             "fb_toggle", "fb_err", "fb_dec", "chk_valid", "chk_word", "state", "fail", "settled"),
+             "fb_toggle", "fb_n", "fb_pre", "fb_post1", "fb_post2", "fb_seen", "chk_valid", "chk_word",
+             "state", "fail", "settled"),
 }
 SUPPLY_USES = ("POWER", "GROUND")                     # the grid's VDD and VSS pins: no edge of their own
 PIN_SHAPE = re.compile(r"LAYER (\S+)(?: MASK \d+)? \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)")

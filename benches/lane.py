@@ -260,7 +260,7 @@ def main():
     codes, link_model, blocks_result = corner_run.long_channel_training(workdir / "model", term)
     patterns = trim_bench.nominal_patterns(corner, vdd, corner_run.trim_tables(blocks_result),
                                            workdir / "model" / "patterns", term["code"])
-    trim, trim_outcome = corner_run.train_trim(blocks_result, workdir / "model" / "trim", patterns)
+    trim, trim_outcome, _ = corner_run.train_trim(blocks_result, workdir / "model" / "trim", patterns)
     cpu_model = spice.cpu_seconds()
     t_compare = START + PIPELINE_BOUND + CHANNEL_DELAY_BOUND + ISI_SETTLE
     t_stop = START + PIPELINE_BOUND + CHANNEL_DELAY_BOUND + args.bits * UI

@@ -1094,7 +1094,7 @@ and lane benches use the corner's model built from its block runs (above).
    * - ph2 25 ps late against +-19 ps of trim
      - FAIL, cause 1 (trim_fail)
    * - error sign stuck at 1
-     - FAIL, cause 3 at 30,000 words: never reads as trained
+     - FAIL, cause 3 at 30,000 words (ADAPT's time-out then; 20,000 since): never reads as trained
 
 These are model figures (an estimate of the loops' behaviour), not transistor ones; no noise or jitter beyond
 the stated sense-path offset and noise is modelled.

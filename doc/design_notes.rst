@@ -2068,3 +2068,32 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
   85c3ac4, the same benches and figures, took 130.0 CPU-minutes and 27 min 48 s; the change's own share, run alone,
   is ~4-5 CPU-minutes (the model bench 122-143 CPU-s a corner against ~100, its statistical eye 12 CPU-s against
   2.6); no cut made yet (signoff/pending ci_cpu_budget).
+- the settle test's resolution: the centre leg (256 samples, one every 4 words, \|sum\| <= 40) passed post1 about
+  2 LSB and pre about 4 LSB from their balances on the long channel at slow_lowr (slopes 0.07 / 0.04 a sample a
+  LSB), and a longer leg can't help at that rate (1 LSB on pre needs ~16,000 sign products, 64,000 words); cause:
+  one error sign a transfer; fix: the far end sends per transfer the agreement counts of every bit it decided
+  (76 a transfer), the centre legs step each tap by the sign of its sum over 8,192 bits until it reverses and keep
+  the one of its two codes whose sum read smaller; on the slow_lowr corner model every side code of 8 runs (4
+  feedback phases x 2 data seeds) then sits within 0.72 LSB of its balance, in 2,632-3,626 words, and the long
+  1e-12 eye reads 36.12-37.75 mV (model bench at slow_lowr on the tree of this note; doc/design_review.rst R58).
+- main free to rise starved a cap-hungry channel: with main climbing to 63 first, its side taps met the cap at
+  21/63/21/21 and the ideal-link case's model eye read 39.0 mV against 46.9 at the best codes (lms_cases
+  cap_hungry_channel_trains_at_the_cap); cause: main's rise took room the side taps need; fix: main rises only
+  where a whole update of side steps still fits under the cap after it, and gives way a code whenever the side
+  up-steps meet the cap (25/57/21/28, 39.1 mV against 42.8 at the best codes at main 57).
+- a second data seed for the balance case, 0x5a5, trained the long channel to post1 31 and main 56-57; cause:
+  aggressor 1 sends PRBS15 from the same seed, so the crosstalk was the victim's own data (post1's correlation 0.36
+  against 0.02 at the same codes); fix: seed 0x2a1, whose sequence lies 11,961 bits from the default's and 27,937
+  from aggressor 1's, far past the channel's 400-UI memory.
+- the probe's above side was judged free on a 5-bit sum (code + 6 wrapped for codes of 26 and more), found when the
+  all-agreeing feedback of lms_cases.training_into_the_code_cap never passed pre's probe from 31; fix: a 6-bit
+  comparison (doc/design_review.rst R63).
+- eye_height_long_1e12 at slow with main free to rise and the balance held within 1 LSB: 33.73 mV at 10/63/29/0
+  (model bench at slow on the tree of this note) against 28.48 at 7/60/25/5; the earlier attempt with main at 63
+  (29.49 mV at 7/63/27/4) had kept the old settle rule.
+- the logic's setup slack at slow with the count bus: -18.6 ps over 25 endpoints (flow bench, 2 cores), 19 of
+  them in ss_lms from the 16-bit sums through the votes, the \|S\| comparison and the cap's adders into the codes
+  and the settle flags; cause: the decision took the sums' votes in the same word; fix: the votes and the \|S\|
+  comparison are registered every word and a window or leg decides the word after its count is full (its sums
+  stand still from then): +6.9 ps, the worst path now in trim_loop, unchanged (9,755 cells against 8,554;
+  flow bench on the tree of this note).

@@ -454,9 +454,9 @@ test or run that covers it; "not built" marks work not built yet.
        samples at its phase, one 1/64 UI step a word from its own votes on the codes in force, far faster than
        the LMS, so the instant is the lock of the codes in force; the eyes and timing_margin read at its lock at
        the run's end, the best phase beside. Training within 20,000 words and timing_margin over 0.3 UI at
-       every corner, eye_height_long_1e12 over 30 mV at tt, slow and fast; at slow_lowr it reads 25.97 mV (the
-       LMS's balance at the receiver's instant, post1 25, not the instant: the centre's codes read 30.06 mV
-       there; doc/design_notes.rst)
+       every corner, eye_height_long_1e12 over 30 mV at tt, slow and fast; at slow_lowr it read 25.97 mV. The
+       cause first given here, the LMS's balance at post1 25, was wrong: the settle rule accepted post1 about 2
+       LSB short of its balance (R58)
      - ``model`` bench at every corner on aec4182: training_words_total 17,174 / 19,510 / 11,910 / 17,174,
        eye_height_long_1e12 41.46 / 39.50 / 25.97 / 36.38 mV, timing_margin_ui 0.452 / 0.378 / 0.339 / 0.446
        (tt / slow / slow_lowr / fast); ``dev/cdr_tracking.py`` (loop rates at slow and slow_lowr); ``lane`` at
@@ -689,3 +689,60 @@ test or run that covers it; "not built" marks work not built yet.
        receiver can rely on
      - the dual Dirac is the ui_error_trimmed row's bound (1.5 ps), read from the locked limits
      - ``model`` bench: stateye_dj_ps; tests/test_stateye.py (a missing limits file fails)
+   * - R58
+     - major
+     - the settle test's centre leg passed a tap whose correlation over 256 samples (one sample every 4 words)
+       read within +-0.156: about 2 LSB on post1 and 4 on pre at slow_lowr, whose slopes are 0.07 and 0.04 a
+       sample a LSB. There the loop settled at 8/60/25/1 with post1's correlation still +0.172 (balance near
+       27), and with only the feedback phase or the data seed changed the long 1e-12 eye read 20.53-27.08 mV
+       over seven runs (model bench at slow_lowr, 0869e16). Holding pre within 1 LSB needs ~16,000 sign
+       products, 64,000 words at that rate
+     - the far end's receiver correlates every bit it decides and sends per transfer the agreement counts of
+       e_k with d_k+1, d_k-1 and d_k-2 (76 bits a transfer at the same 4-word rate); the centre legs step each
+       tap by its sum's sign over 8,192 bits until it reverses, and keep the code of the two whose sum read
+       smaller
+     - ``model`` bench at slow_lowr: case_balance_over_phases_and_seeds (4 feedback phases x 2 data seeds, every
+       side code within 1 LSB of the balance its held correlations and measured slopes give), balance_misses,
+       eye_height_long_1e12_balance_runs_min/max/spread_mv; tests/test_model_cases.py (the balance solver)
+   * - R59
+     - minor
+     - the loop only stepped main down, from its start at 60: 9/63/30/2 read 29.3 mV at its own instant at
+       slow_lowr against 22.56 mV at the settled 8/60/25/1 (0869e16)
+     - main rises, adapting, while post1 sits at 28 or below and a whole update of side steps still fits under
+       the cap after it, to its top code 63 (6.3 mA; the side taps' top codes sit likewise 3% above the
+       specification's 1.5 and 3 mA); it gives way when post1 is held at 31 or the side up-steps meet the cap
+       (with main at 63 a cap-hungry channel's side taps were held at 21/63/21/21: 39.0 mV against 46.9)
+     - ``model`` bench at slow_lowr: the balance case checks main at its top where post1 and the cap allow;
+       lms_cases.training_into_the_code_cap, cap_hungry_channel_trains_at_the_cap, post1_at_rail_steps_main
+   * - R60
+     - major
+     - FAIL after an ADAPT time-out held whatever code the loop stood at: feedback that stopped in pre's probe
+       left pre at 4 against a balanced 16 (15.56 against 22.56 mV on the slow_lowr corner model, 0869e16)
+     - when run falls before the loop settled, the codes go back to the last balanced codes (the last balance
+       or centre leg), never a probe's
+     - ``model`` bench at slow_lowr: case_feedback_stop_in_a_probe_holds_balanced_codes, fail_hold_codes_balanced;
+       logic bench: top_cases.adapt_timeout_holds_balanced_codes (the sequence's FAIL, cause 3)
+   * - R61
+     - minor
+     - error signs flipped at random ran only on the ideal link; on the corner model 30% flipped settled after
+       24,162 and 28,770 words or timed out, past the 20,000-word limit, as ADAPT's time-out was 30,000 (0869e16)
+     - ADAPT's time-out resets to the limit, 20,000 words: a training not settled by then ends in FAIL; the
+       flipped cases run on the corner model too
+     - ``model`` bench at slow_lowr: case_flipped_signs_on_the_corner_model (10, 20, 30%: settled within 20,000
+       words within 2 LSB of the balance, or FAIL holding the balanced codes), flipped_words_max
+   * - R62
+     - major
+     - training_words_total counted a trim with no clock error (one sweep, 4,996 words); with the
+       specification's 5 ps phase-spacing errors the trim bench's trims take 8,120-11,244 words, and the total
+       read 20,222 at slow_lowr and 21,850-24,974 at fast (0869e16)
+     - the model bench runs the trim loop on its sense model with the trim bench's two error sets beside the
+       nominal run, and the total counts the worst; the adaptation takes ~3,000 words (R58)
+     - ``model`` bench at every corner: row training_words_total, trim_words, trim_words_errors_*,
+       trim_words_no_error
+   * - R63
+     - minor
+     - the probe's above side was judged free on a 5-bit sum: for a balanced code of 26 or more, code + 6
+       wrapped, so a side tap near its top was probed above by the few LSB left instead of below twice (post1
+       at 27-29 on the long channel)
+     - the comparison is 6 bits wide
+     - lms_cases.training_into_the_code_cap (probes from 31 must pass)

@@ -10,7 +10,7 @@ Every output is a flop or a constant after reset: no output is unknown.
    cmp_out ──2FF──┐                   ┌────────────────── tx_regs (bus) ───────────────────┐
    tcal_out ─2FF──┤                   │  config ──►                           ◄── status   │
    fb_toggle ─2FF─┤   ┌───────────┐   │                                                    │
-   fb_err,fb_dec ─┴──►│ train_seq │───┴────┬────────────┬─────────────┬────────────────────┘
+   fb_n..fb_seen ─┴──►│ train_seq │───┴────┬────────────┬─────────────┬────────────────────┘
                       │ RESET ... │ start/ │            │             │
                       │ MISSION   │ done   ▼            ▼             ▼
                       └───────────┘     term_cal     trim_loop      ss_lms ──► tap codes ──► idac switches
@@ -203,81 +203,123 @@ back): two sweeps 7,964 words, three about 11,000, the cap of six about 20,200. 
 Tap adaptation (``ss_lms``)
 ---------------------------
 
-The far end samples each bit at its cursor, adapts its target level, and returns for one bit k at a time
-(toggle handshake, at most one every 4 words) the error sign e_k (1: y_k above target x d_k) and the
-decisions {d_k+1, d_k, d_k-1, d_k-2}. Side taps are cross-wired (negative weight), so
+The far end samples each bit at its cursor, adapts its target level, and takes the error sign e_k (1: y_k above
+target x d_k) of every bit. Its receiver correlates the signs with its decisions as it goes: every transfer (at
+most one every 4 words, the toggle handshake's rate) carries, over the bits decided since the last (bits 0..18 of
+each word: n = 76 at 4 words), how many e_k agree with d_k+1, d_k-1 and d_k-2, and which signs of e_k and d_k it
+saw (feedback bus, below). Side taps are cross-wired (negative weight), so, with S_j the sum of e_k d_k-j over a
+window's bits (2 x agreements - n, transfer by transfer),
 
-   code_pre   += sign(sum e_k d_k+1)     code_post1 += sign(sum e_k d_k-1)     code_post2 += sign(sum e_k d_k-2)
+   code_pre   += sign(S_pre)     code_post1 += sign(S_post1)     code_post2 += sign(S_post2)
 
-with each sum taken over one update window: feedback within ``blank_words`` (16) of an update is not counted
-(loop latency), then the next 4 samples are, and the window closes on the word after its 4th sample, but not
-before ``update_words`` (32) words. Every window thus votes on 4 samples, whatever the feedback's rate or its
-phase against the window (a fixed 32-word window counted 4 samples of three phases of a 4-word rate and 3 of
-the fourth, which never voted and settled untrained); feedback that stops stops the updates, and ADAPT times
-out. A code moves only when its sum reaches +-4 (a unanimous vote): a bare sign dithers each code by about
-1.5 LSB at the optimum, and the long channel then never meets the settle rule. Votes come from the registered
-sums, and the settle check takes the word after each update. When post1 sits at 31 and its vote is up, main steps down
-by one, not below ``main_min``. Balanced: every code within 1 LSB of its value at the window's start for
-``settle_updates`` (16) updates that saw both signs of e_k and both values of d_k (a stuck error sign never
-balances). A tap pushed against a rail or the cap during that window sets its ``rail`` bit.
+Adapting, a window counts whole transfers after ``blank_words`` (16) words of an update (loop latency) until it
+holds 256 bits, and closes then, but not before ``update_words`` (32) words: 4 transfers (304 bits) at the 4-word
+rate, 3 (342) at 6 words. A code moves when its \|S\| reaches 32 (1.8 sigma of 304 random signs): near its
+balance a tap steps on 7% of windows, and at a correlation of 0.3 a bit, a start far off, on every one. Votes
+come from the registered sums, and the settle check takes the word after each update.
 
-Balance is not convergence: a unanimous vote is rare under a weak correlation, so a code creeping 0.1 LSB an
-update, or feedback with no correlation at all, stands still long enough to read balanced (random e_k and d_k
-did so after 513 words). At the optimum real feedback looks like noise too, every correlation on the bus near
-zero (E[e_k d_k] included: the far end's target loop holds it there); what noise lacks is a restoring force.
-A balance therefore starts the settle test at the balanced codes, from raw sample sums S = sum e_k d_k-j:
+Main rises by one an update, adapting, while post1 sits at 28 or below and the sum of the codes after the update
+plus 2 for main leaves room for a whole update of side steps (4 units) under the cap; it steps down by one, not
+below ``main_min``, when post1 sits at 31 with its vote up, or when the update's side up-steps meet the cap
+(their equalisation goes before main's swing). On the long channel main reaches its top code 63 (6.3 mA) in
+the first three updates; the side taps' top codes likewise sit 3% above the specification's 1.5 and 3 mA (31 x
+50 and 31 x 100 uA).
+
+Balanced: every code within 1 LSB of its value at the window's start for ``settle_updates`` (16) updates that
+saw both signs of e_k and both values of d_k (a stuck error sign never balances). A tap pushed against a rail or
+the cap during that window sets its ``rail`` bit.
+
+Balance is not convergence: the vote is rare under a weak correlation, and feedback with no correlation at all
+stands still long enough to read balanced. At the optimum real feedback looks like noise too, every correlation
+near zero (E[e_k d_k] included: the far end's target loop holds it there); what noise lacks is a restoring
+force. A balance therefore starts the settle test at the balanced codes, from the raw sums S:
 
 .. list-table::
    :header-rows: 1
    :widths: 14 16 70
 
    * - leg
-     - samples
+     - bits
      - pass
    * - centre
-     - 256
-     - every tap's \|S\| <= 40 at the balanced codes (2.5 sigma of noise). A tap past it steps 1 LSB through
-       the update path (rails, cap and main's step as in adapting; a step held back sets its ``rail`` bit and
-       counts as passed) and the leg runs again; a tap that steps back has its balance within that LSB and
-       passes; a tap that steps the same way twice ends the test and the loop adapts on from there
+     - 8,192
+     - every tap steps 1 LSB the way of its sum's sign through the update path (rails, cap and main's step as
+       in adapting) and the leg runs again, until the tap reverses: its balance then lies between its last two
+       codes, and it keeps the one whose \|S\| read smaller (a step back when the code it left read the
+       smaller). A tap held by a rail or the cap, or whose sum is exactly zero, is done too. Six legs without
+       every tap done end the test and the loop adapts on from there
    * - below, above
-     - 128 each
-     - per side tap (pre, post1, post2; the others held): S_below - S_above >= 40 with the tap 12 LSB below and
+     - 512 each
+     - per side tap (pre, post1, post2; the others held): S_below - S_above >= 80 with the tap 12 LSB below and
        12 above its balanced code (within 0..31 and the cap). A side a rail or the cap keeps within 6 LSB is
-       replaced by the other side measured twice, whose sum must point back by 40. The tap then returns to
-       its balanced code.
+       replaced by the other side measured twice, whose sum must point back by 80. The tap then returns to its
+       balanced code.
 
-Settled when every leg passes, at the balanced codes; adaptation then stops. A probe miss goes back to
-adapting from the balanced codes with a new balance window. Each leg counts its samples after ``blank_words``,
-as an update window does; a test takes about 4 x (256 + 6 x 128) + 7 x 16 = 4,200 words at the 4-word rate,
-each further centre leg 1,040.
+Settled when every leg passes, at the balanced codes; adaptation then stops. A probe miss goes back to adapting
+from the balanced codes with a new balance window. Each leg counts its bits after ``blank_words``, as an update
+window does. On the long channel of the slow_lowr corner model a training takes 2,632-3,626 words over the four
+feedback phases and two data seeds (model bench at slow_lowr, balance case), each centre leg about 450 words.
 
-Uncorrelated feedback passes a tap's probe with 0.6% (S_below - S_above is the sum of 256 random signs), all
-three taps 2e-7 a test, and ADAPT times out. On the slow corner model the weakest probe is the long channel's
-post2, near its rail (one-sided, above: -0.26 a sample at +12, sum about 67 against the 40); pre's correlation
-there is 0.04 a sample a LSB near the balance, so the centre leg passes pre within about 4 LSB of its balance
-(the resolution is the noise of 256 samples: \|E[e_k d_k-j]\| <= 0.16) and post1 (0.07) within 2 to 3. Error
-signs flipped at random scale every correlation by 1 - 2 x share: the probes then miss more often, and the
-loop adapts on or times out rather than settle elsewhere.
+The centre's resolution: pre's and post2's correlations on the long channel at slow_lowr change by 0.033 and
+0.038 a bit a LSB near the balance (post1 0.063; the balance case's slopes); at 1 LSB off the sum over 8,192
+bits is then about 270-310 against a sigma of 91, so at worst (a balance on a code) a reversal keeps the
+neighbour 1 LSB further off about 2% of the time. The model
+bench's balance case holds every side code within 1 LSB of its balance (where the far end's correlations, read
+over 2,048 words with the codes held, are zero by the measured slopes) over 4 feedback phases x 2 data seeds.
+Uncorrelated feedback passes a tap's probe with 0.6% (S_below - S_above is the sum of 1,024 random signs), all
+three taps 2e-7 a test, and ADAPT times out. Error signs flipped at random scale every correlation by
+1 - 2 x share: the legs then read noisier, and the loop adapts on or times out rather than settle elsewhere.
+
+When ``run`` falls before the loop settled (ADAPT's time-out: FAIL), the codes go back to the last balanced
+codes: those of the last balance or centre leg, never a probe's code (a loop that never balanced holds where it
+stands).
+
 The training trace at slow, each code against words on both channels with the probes at the end, is
 doc/plots/model_training_slow.png (``python3 benches/corner_model.py --corner slow --plot``).
 
 Code cap: 2 main + 2 post1 + pre + post2 <= 213 (the summed tap current in 50 uA units, 10.65 mA). Past it,
 at slow with full-scale codes, the output switch and the main DAC's cascode go triode and \|Zout\| at the pad
 falls to 98 ohm at 1 GHz; at 213 it stays at 242 ohm or more (make outstage CORNER=slow on e21eaf4). An update
-whose steps together would pass the cap drops all its up-steps (its down-steps and main's step still go) and sets the ``rail`` bit of each tap
-it held back. A MAIN or SIDE write that would pass it is refused and the register keeps its value, so the
-start codes are inside the cap: lower MAIN before raising SIDE. The trained codes (slow 9/60/24/7: 184) sit
-well inside.
+whose side steps together would pass the cap drops all its up-steps (its down-steps still go), steps main down
+a code (not below ``main_min``) and sets the ``rail`` bit of each tap it held back. A MAIN or SIDE write that
+would pass it is refused and the register keeps its value, so the start codes are inside the cap: lower MAIN
+before raising SIDE. The trained codes (long channel at slow 10/63/29/0: 194, model bench at slow) sit inside.
 
 Feedback bus
 ~~~~~~~~~~~~
 
-No acknowledge: ``fb_err`` and ``fb_dec`` are taken 3 words after ``fb_toggle`` changes (two synchroniser
-flops and the edge flop), so the far end must send at most one sample every 4 words. A toggle edge within
-3 words of the one before counts in ``FB_LOST`` (8 bits, saturating at 255, bit 8 set while nonzero, cleared by
+The far end sends one transfer of counts over every bit k it decided since the last transfer (bits 0..18 of each
+word: bit 19's d_k+1 is in the next word). The bus is asynchronous to ``clk_word``; its data are stable before
+``fb_toggle`` changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - pin
+     - function
+   * - ``fb_toggle``
+     - changes once a transfer; a two-flop synchroniser and an edge flop
+   * - ``fb_n[6:0]``
+     - n, the bits the transfer counted
+   * - ``fb_pre[6:0]``
+     - of them, the bits whose error sign e_k (1: y_k above target x d_k) agrees with d_k+1
+   * - ``fb_post1[6:0]``
+     - the bits whose e_k agrees with d_k-1
+   * - ``fb_post2[6:0]``
+     - the bits whose e_k agrees with d_k-2
+   * - ``fb_seen[3:0]``
+     - {d_k = 1, d_k = 0, e_k = 1, e_k = 0} seen among them (the settle rule's both signs)
+
+A transfer adds 2 x agreements - n to its tap's sum S = sum e_k d_k-j. At most one transfer every 4 words, and
+n = 76 then (4 x 19 bits); the 7-bit counts hold at most 6 words a transfer (114 bits).
+
+No acknowledge: the whole bus is taken into registers 3 words after ``fb_toggle`` changes (two synchroniser flops
+and the edge flop), so the far end must send at most one transfer every 4 words. A toggle edge within 3 words of
+the one before counts in ``FB_LOST`` (8 bits, saturating at 255, bit 8 set while nonzero, cleared by
 ``train_start``): its predecessor's data may have been overwritten before it was taken. Two toggles within one
-word cancel in the synchroniser and are not seen at all.
+word cancel in the synchroniser and are not seen at all. The flow bounds each bus input to 300 ps from its pin to
+its flop (``flow/tx_logic.sdc``), well inside the 2 words or more from the toggle's change to the capture.
 
 Register writes during training
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -318,13 +360,14 @@ Sequencer (``train_seq``)
      - done (fail: cause 1), or ``trim_timeout`` words (cause 2); skipped by ``skip_trim``
    * - ADAPT
      - PRBS on the word, ``ss_lms`` runs
-     - settled, or ``adapt_timeout`` words (30,000: cause 3); skipped by ``skip_adapt``
+     - settled, or ``adapt_timeout`` words (20,000, the specification's limit: cause 3); skipped by ``skip_adapt``
    * - MISSION
      - PRBS (or the checker's loop) on the word, codes frozen, sense off
      - reset, or ``train_start`` again
    * - FAIL
-     - every code output (taps, trim0..3, ``term_code_n``) held as it was when the failure latched, through
-       register writes; replica and termcal off; ``fail`` and cause latched, PRBS on the word; ``trim_loop`` and
+     - every code output (trim0..3, ``term_code_n``) held as it was when the failure latched, through register
+       writes; after an adaptation the tap codes follow ``ss_lms``, which goes back to its last balanced codes
+       (never a probe's) and holds them; replica and termcal off; ``fail`` and cause latched, PRBS on the word; ``trim_loop`` and
        ``term_cal`` aborted (stopped, codes and flags held)
      - reset, or ``train_start`` again
 
@@ -383,8 +426,9 @@ Registers (``tx_regs``)
      - words
    * - 0x0a
      - ADAPT_TIMEOUT
-     - 30000
-     - words
+     - 20000
+     - words in ADAPT: the specification's 20,000-word limit on tap training; a training not settled by then
+       ends in FAIL, cause 3
    * - 0x0b
      - LMS
      - 0x1020
@@ -439,7 +483,7 @@ Registers (``tx_regs``)
    * - 0x17
      - FB_LOST
      - (ro)
-     - [7:0] feedback samples within 3 words of the one before since ``train_start`` (saturating), [8] any
+     - [7:0] feedback transfers within 3 words of the one before since ``train_start`` (saturating), [8] any
    * - 0x18
      - TERM_OUT
      - (ro)

@@ -29,7 +29,8 @@ set_load 2 $other_outputs
 set sync_inputs [get_ports {reg_we reg_addr[*] reg_wdata[*] chk_valid chk_word[*]}]
 set_input_delay -max 200 -clock clk_word $sync_inputs
 set_input_delay -min 0 -clock clk_word $sync_inputs    ;# no credit for the outside clock-to-Q: hold repaired here
-set async_inputs [get_ports {cmp_out tcal_out fb_toggle fb_err fb_dec[*] rst_n_async}]
+set fb_bus [get_ports {fb_n[*] fb_pre[*] fb_post1[*] fb_post2[*] fb_seen[*]}]   ;# far-end transfer: counts, seen flags
+set async_inputs [concat [get_ports {cmp_out tcal_out fb_toggle rst_n_async}] $fb_bus]
 set_input_delay 0 -clock clk_word $async_inputs        ;# reference only: the bounds below replace the cycle check
 set_input_transition 20 [concat $sync_inputs $async_inputs]   ;# edges of a small buffer outside
 
@@ -39,10 +40,11 @@ set_input_transition 20 [concat $sync_inputs $async_inputs]   ;# edges of a smal
 # latency known.
 set_max_delay -ignore_clock_latency 300 -from [get_ports {cmp_out tcal_out fb_toggle}]
 set_false_path -hold -from [get_ports {cmp_out tcal_out fb_toggle}]
-# fb_err and fb_dec are stable before fb_toggle changes and are taken two or more cycles after the toggle is
-# seen: a bound under one period keeps them settled at their flops by then, with no cycle check needed.
-set_max_delay -ignore_clock_latency 300 -from [get_ports {fb_err fb_dec[*]}]
-set_false_path -hold -from [get_ports {fb_err fb_dec[*]}]
+# The feedback bus (fb_n, fb_pre, fb_post1, fb_post2, fb_seen) is stable before fb_toggle changes and is taken
+# two or more cycles after the toggle is seen: a bound under one period keeps it settled at its flops by then,
+# with no cycle check needed.
+set_max_delay -ignore_clock_latency 300 -from $fb_bus
+set_false_path -hold -from $fb_bus
 # rst_n_async asserts asynchronously and is released through the two-flop reset synchroniser, whose first flop
 # may go metastable on release: removal is meaningless there, recovery is bounded.
 set_max_delay -ignore_clock_latency 300 -from [get_ports rst_n_async]

@@ -17,7 +17,7 @@ from txslice.slice import LSB, WORD_BITS
 
 WORD_PS = 1000
 LIMIT_WORDS = 20_000          # the specification's limit on tap training
-TIMEOUT_WORDS = 30_000        # ADAPT's time-out (doc/logic.rst), above the limit so it can't read as settled
+TIMEOUT_WORDS = 20_000        # ADAPT's time-out (doc/logic.rst): the limit; not settled by then is FAIL
 DATA_PRBS = (15, 0x1d3)
 START_CODES = {"pre": 0, "main": 60, "post1": 0, "post2": 0}
 REGISTERS = {"update_words": 32, "blank_words": 16, "settle_updates": 16, "main_min": 40}   # reset values
@@ -45,12 +45,23 @@ def show(codes):
     return f"pre {codes['pre']} main {codes['main']} post1 {codes['post1']} post2 {codes['post2']}"
 
 
+def drive_bus(dut, feedback):
+    """The feedback bus's ports from one transfer (farend.Feedback)."""
+    for name, v in feedback.bus().items():
+        getattr(dut, name).value = v
+
+
+def random_transfer(rng, n=farend.FEEDBACK_WORDS * farend.COUNTED_BITS):
+    """A transfer of random error signs and decisions, independent of each other and of the codes: each count
+    binomial(n, 1/2), every sign seen."""
+    return farend.Feedback(n, *(int(c) for c in rng.binomial(n, 0.5, 3)), 0b1111)
+
+
 def drive_idle(dut):
     dut.start.value = 0
     dut.run.value = 0
     dut.fb_valid.value = 0
-    dut.fb_err.value = 0
-    dut.fb_dec.value = 0
+    drive_bus(dut, farend.QUIET)
     dut.init_main.value = START_CODES["main"]
     dut.init_pre.value = START_CODES["pre"]
     dut.init_post1.value = START_CODES["post1"]
@@ -85,11 +96,10 @@ async def train(dut, channel, n_words=TIMEOUT_WORDS, stuck_err=None, main_min=RE
     codes0 = start or START_CODES
     for tap in ("pre", "main", "post1", "post2"):
         getattr(dut, f"init_{tap}").value = codes0[tap]
-    flips = np.random.default_rng(flip_seed).random(n_words) < flip
     bits = measure.prbs(DATA_PRBS[0], n_words * WORD_BITS, DATA_PRBS[1]).reshape(n_words, WORD_BITS)
     line = corner.BlockLink(link.kernels(channel), n_words, from_rest=True)
-    far = farend.FarEnd(feedback_words=feedback_words)
-    far.words = -feedback_phase          # the far end returns a sample when its word count is 0 mod the rate
+    far = farend.FarEnd(feedback_words=feedback_words, phase=feedback_phase, flip=flip, flip_seed=flip_seed,
+                        stuck_err=stuck_err)
     dut.main_min.value = main_min
     dut.start.value = 1
     await FallingEdge(dut.clk)
@@ -109,8 +119,7 @@ async def train(dut, channel, n_words=TIMEOUT_WORDS, stuck_err=None, main_min=RE
             dut.fb_valid.value = 0
         else:
             dut.fb_valid.value = 1
-            dut.fb_err.value = (feedback.err ^ int(flips[w])) if stuck_err is None else stuck_err
-            dut.fb_dec.value = feedback.fb_dec
+            drive_bus(dut, feedback)
         await FallingEdge(dut.clk)
         if int(dut.settled.value):
             break
@@ -219,14 +228,14 @@ async def short_channel_trains(dut):
 
 @cocotb.test()
 async def stuck_error_sign_never_trains(dut):
-    """fb_err stuck at 1 on the long channel: never settled, so ADAPT times out at 30,000 words and the
-    training time can't read under the 20,000-word limit."""
+    """fb_err stuck at 1 on the long channel: never settled, so ADAPT times out at its 20,000 words (FAIL):
+    the training never reads as settled within the limit."""
     channel = load("long")
     await reset(dut)
     result = await train(dut, channel, stuck_err=1)
     assert not result["settled"], (f"a stuck error sign read as settled after {result['words']} words at "
                                    f"{show(result['codes'])}, rail {result['rail']:03b}")
-    assert result["words"] == TIMEOUT_WORDS > LIMIT_WORDS, f"words {result['words']}, expected {TIMEOUT_WORDS}"
+    assert result["words"] == TIMEOUT_WORDS, f"words {result['words']}, expected {TIMEOUT_WORDS}"
 
 
 def post1_hungry_channel(channel, gain=1.4):
@@ -265,12 +274,12 @@ def code_sum(codes):
 
 @cocotb.test()
 async def training_into_the_code_cap(dut):
-    """Feedback whose error sign agrees with d_k+1, d_k-1 and d_k-2 on every sample: every side tap votes up
-    every window and they climb together from 0/60/0/0 (+4 a window) to 23/60/23/23 (sum 212), where the next
-    update would reach 216. The sum never passes 213 on any word, the codes settle there, and every tap's
-    rail bit reads the dropped up-steps."""
+    """Feedback whose error sign agrees with d_k+1, d_k-1 and d_k-2 on every bit: every side tap votes up
+    every window and they climb together from 0/60/0/0 (+4 a window), main first rising to 63 (3 windows);
+    from 21/63/21/21 (sum 210) an update would pass 213, so its up-steps drop and main gives way a code. The
+    side taps then climb on against main to their rails: 31/40/31/31 (sum 204), main at main_min 40. The sum
+    never passes 213 on any word, the codes settle there, and every tap's rail bit reads the pushes."""
     await reset(dut)
-    rng = np.random.default_rng(11)
     dut.start.value = 1
     await FallingEdge(dut.clk)
     dut.start.value = 0
@@ -282,10 +291,9 @@ async def training_into_the_code_cap(dut):
         if code_sum(codes) > CODE_CAP:
             over.append((w, codes))
         if w % farend.FEEDBACK_WORDS == 0:
-            err, dec = int(rng.integers(2)), int(rng.integers(2))     # both signs of e_k and d_k: settle can pass
-            dut.fb_valid.value = 1
-            dut.fb_err.value = err
-            dut.fb_dec.value = err << 3 | dec << 2 | err << 1 | err
+            n = farend.FEEDBACK_WORDS * farend.COUNTED_BITS
+            dut.fb_valid.value = 1                   # every sign seen: the settle rule can pass
+            drive_bus(dut, farend.Feedback(n, n, n, n, 0b1111))
         else:
             dut.fb_valid.value = 0
         await FallingEdge(dut.clk)
@@ -297,7 +305,7 @@ async def training_into_the_code_cap(dut):
                   f"at {show(final)} (sum {code_sum(final)}, highest {highest}), rail {rail:03b}")
     assert not over, f"code sum past {CODE_CAP} on {len(over)} words, first {over[:3]}"
     assert int(dut.settled.value), f"not settled in {TIMEOUT_WORDS} words at the cap"
-    assert final == {"pre": 23, "main": 60, "post1": 23, "post2": 23}, f"settled at {show(final)}"
+    assert final == {"pre": 31, "main": 40, "post1": 31, "post2": 31}, f"settled at {show(final)}"
     assert rail == 0b111, f"rail {rail:03b}: every tap's up-step was dropped at the cap"
 
 
@@ -316,9 +324,10 @@ def cap_hungry_channel(channel, gains=(1.6, 1.15, 2.3)):
 
 @cocotb.test()
 async def cap_hungry_channel_trains_at_the_cap(dut):
-    """A channel whose zero-forcing codes pass the cap: the sum never passes 213 on any word, the codes settle
-    within 20,000 words held at the cap (sum 210 or more, a rail bit set), and the model eye is within 10% of
-    the eye at the best peak-distortion codes, which lie past the cap."""
+    """A channel whose zero-forcing codes pass the cap: the sum never passes 213 on any word; main gives way
+    (below its start of 60) while the side taps' up-steps meet the cap, so the codes settle within 20,000 words
+    within one update of the cap (sum 207 or more: 4 units of side steps and main's 2; a rail bit set), and the
+    model eye is within 10% of the eye at the best peak-distortion codes at the same main."""
     channel = cap_hungry_channel(load("long"))
     wanted = link.zero_forcing_codes(channel, START_CODES["main"])
     dut._log.info(f"zero-forcing at main 60: {show(wanted)} (sum {code_sum(wanted)})")
@@ -333,7 +342,8 @@ async def cap_hungry_channel_trains_at_the_cap(dut):
                   f"peak-dist. {show(best)} (sum {code_sum(best)}): {eye_best * 1e3:.1f} mV")
     assert not over, f"code sum past {CODE_CAP} from word {over[0][0]}: {show(over[0][1])}"
     assert result["settled"] and result["words"] <= LIMIT_WORDS, f"settled {result['settled']} after {result['words']} words"
-    assert code_sum(final) >= CODE_CAP - 3 and result["rail"], f"not held at the cap: {show(final)}, rail {result['rail']:03b}"
+    assert final["main"] < START_CODES["main"], f"main did not give way at the cap: {show(final)}"
+    assert code_sum(final) >= CODE_CAP - 6 and result["rail"], f"not held at the cap: {show(final)}, rail {result['rail']:03b}"
     assert eye_trained >= (1 - EYE_LOSS_BOUND) * eye_best > 0, (
         f"model eye {eye_trained * 1e3:.1f} mV, {eye_best * 1e3:.1f} mV at the best codes")
 
@@ -359,8 +369,7 @@ async def outputs_known_through_reset(dut):
         dut.start.value = int(w == 10)
         dut.run.value = int(w > 10)
         dut.fb_valid.value = int(w % 4 == 0)
-        dut.fb_err.value = int(rng.integers(2))
-        dut.fb_dec.value = int(rng.integers(16))
+        drive_bus(dut, random_transfer(rng))
         await FallingEdge(dut.clk)
         assert not unknown(dut), f"unknown {w} words after release: {unknown(dut)}"
     # a second reset mid-run clears everything at once, without a clock edge
@@ -383,7 +392,7 @@ NOISE_RUNS = ((5, START_CODES), (6, START_CODES), (7, {"pre": 15, "main": 60, "p
 @cocotb.test()
 async def uncorrelated_feedback_never_settles(dut):
     """Error signs and decisions at random, independent of each other and of the codes, at the handshake's
-    rate, three runs: the loop must never read settled, so ADAPT times out at 30,000 words (FAIL, cause 3)."""
+    rate, three runs: the loop must never read settled, so ADAPT times out at 20,000 words (FAIL, cause 3)."""
     await reset(dut)
     settled = []
     for seed, start in NOISE_RUNS:
@@ -396,8 +405,7 @@ async def uncorrelated_feedback_never_settles(dut):
         dut.run.value = 1
         for w in range(TIMEOUT_WORDS):
             dut.fb_valid.value = int(w % farend.FEEDBACK_WORDS == 0)
-            dut.fb_err.value = int(rng.integers(2))
-            dut.fb_dec.value = int(rng.integers(16))
+            drive_bus(dut, random_transfer(rng))
             await FallingEdge(dut.clk)
             if int(dut.settled.value):
                 break
@@ -412,7 +420,7 @@ async def uncorrelated_feedback_never_settles(dut):
 
 async def flipped_signs_case(dut, share, seeds=(1,)):
     """Long channel, a share of the far end's error signs inverted (one run a seed of the flips): each run
-    settled within 20,000 words with a model eye within 10% of the best codes' eye, or not settled in 30,000
+    settled within 20,000 words with a model eye within 10% of the best codes' eye, or not settled in 20,000
     (ADAPT's time-out); never settled on a closed or poor eye."""
     channel = load("long")
     await reset(dut)

@@ -20,7 +20,7 @@ from txslice import measure
 from txslice.slice import TAPS, WORD_BITS
 
 WORD_PS = 1000
-TIMEOUT_WORDS = 30_000        # ADAPT's time-out (doc/logic.rst): above the specification's 20,000
+TIMEOUT_WORDS = 20_000        # ADAPT's time-out (doc/logic.rst): the limit; not settled by then is FAIL
 HOLD_WORDS = 2048             # words with the codes held after the settle: the lock and wander the eyes read
 START_CODES = corner.START_CODES
 REGISTERS = {"update_words": 32, "blank_words": 16, "settle_updates": 16, "main_min": 40}   # reset values
@@ -81,12 +81,17 @@ def codes_of(dut):
             "post1": int(dut.code_post1.value), "post2": int(dut.code_post2.value)}
 
 
+def drive_bus(dut, feedback):
+    """The feedback bus's ports from one transfer (farend.Feedback)."""
+    for name, v in feedback.bus().items():
+        getattr(dut, name).value = v
+
+
 async def reset(dut, codes):
     dut.start.value = 0
     dut.run.value = 0
     dut.fb_valid.value = 0
-    dut.fb_err.value = 0
-    dut.fb_dec.value = 0
+    drive_bus(dut, farend.QUIET)
     for tap in TAPS:
         getattr(dut, f"init_{tap}").value = codes[tap]
     for name, value in REGISTERS.items():
@@ -138,14 +143,20 @@ class Sampler:
                 "lock_before_hold": float(history[-held - cdr.LOCK_WORDS:-held].mean()), "held_words": held}
 
 
-async def adapt(dut, kern, settings=None):
+async def adapt(dut, kern, settings=None, phase=0, seed=corner.DATA_PRBS[1], flip=0.0, flip_seed=1, stop=None,
+                timeout_after_stop=None):
     """Start, then one word a cycle: the codes in force through the link model (sampled at the tracking CDR's
-    phase if settings are given), the far end's feedback pulsed on fb_valid, until settled or TIMEOUT_WORDS; with
-    a CDR, then HOLD_WORDS more with the codes the logic holds."""
-    bits = measure.prbs(corner.DATA_PRBS[0], (TIMEOUT_WORDS + HOLD_WORDS) * WORD_BITS, corner.DATA_PRBS[1])
+    phase if settings are given), the far end's feedback (its first transfer in word `phase` of its period, the
+    data a PRBS from `seed`, a share `flip` of its error signs inverted) pulsed on fb_valid, until settled or
+    TIMEOUT_WORDS, when run falls (ADAPT's time-out); stop(dut) true ends the feedback for good (and run falls
+    timeout_after_stop words later, if given). With a CDR, then HOLD_WORDS more with the codes the logic holds,
+    the far end counting on with no flipped sign: its correlations there (hold_rho, each side tap's mean
+    e_k d_k-j) say how far each code sits from its balance."""
+    bits = measure.prbs(corner.DATA_PRBS[0], (TIMEOUT_WORDS + HOLD_WORDS) * WORD_BITS, seed)
     bits = bits.reshape(TIMEOUT_WORDS + HOLD_WORDS, WORD_BITS)
     line = Sampler(kern, settings)
-    far = farend.FarEnd()
+    far = farend.FarEnd(phase=phase, flip=flip, flip_seed=flip_seed)
+    stopped = None
     dut.start.value = 1
     await FallingEdge(dut.clk)
     dut.start.value = 0
@@ -153,32 +164,45 @@ async def adapt(dut, kern, settings=None):
     trace = []
     wall = time.perf_counter()
     for w in range(TIMEOUT_WORDS):
+        if stopped is not None and timeout_after_stop is not None and w >= stopped + timeout_after_stop:
+            break
         codes = codes_of(dut)
         if not trace or trace[-1][1] != codes:
             trace.append((w, codes))
         feedback = far.word(line.word(bits[w], codes))
-        if feedback is None:
+        if stopped is None and stop is not None and stop(dut):
+            stopped = w
+        if feedback is None or stopped is not None:
             dut.fb_valid.value = 0
         else:
             dut.fb_valid.value = 1
-            dut.fb_err.value = feedback.err
-            dut.fb_dec.value = feedback.fb_dec
+            drive_bus(dut, feedback)
         await FallingEdge(dut.clk)
         if int(dut.settled.value):
             break
+    before = codes_of(dut)
+    balanced = {"main": int(dut.bal_main.value), "pre": int(dut.bal_pre.value), "post1": int(dut.bal_post1.value),
+                "post2": int(dut.bal_post2.value)} if int(dut.have_bal.value) else before
     dut.fb_valid.value = 0
     dut.run.value = 0
     await FallingEdge(dut.clk)
-    held = 0
+    held, counts = 0, np.zeros(4)
     if settings is not None:
-        # the far end's clock recovery runs on with the codes held: its lock and wander once the probes are done
+        # the far end's clock recovery runs on with the codes held: its lock and wander once the probes are done,
+        # and the far end's counts there
         codes = codes_of(dut)
+        far.flip = 0.0
         for k in range(HOLD_WORDS):
-            line.word(bits[w + 1 + k], codes)
+            feedback = far.word(line.word(bits[w + 1 + k], codes))
+            if feedback is not None:
+                counts += (feedback.n, feedback.pre, feedback.post1, feedback.post2)
         held = HOLD_WORDS
+    rho = {tap: float((2 * c - counts[0]) / counts[0]) if counts[0] else None
+           for tap, c in zip(("pre", "post1", "post2"), counts[1:])}
     return {"settled": bool(int(dut.settled.value)), "words": int(dut.words.value), "codes": codes_of(dut),
-            "rail": int(dut.rail.value), "trace": trace, "wall_s": time.perf_counter() - wall,
-            "target_mv": 1e3 * far.target_v, **line.report(held)}
+            "codes_before_run_fell": before, "balanced_codes": balanced, "feedback_stopped": stopped, "rail": int(dut.rail.value),
+            "trace": trace, "wall_s": time.perf_counter() - wall, "target_mv": 1e3 * far.target_v,
+            "hold_rho": rho, "hold_bits": int(counts[0]), **line.report(held)}
 
 
 @cocotb.test()

@@ -22,8 +22,8 @@ TERM, TERM_TIMEOUT, TRIM_MAIN = 0x0d, 0x0e, 0x0f
 STATUS, TRIM_OUT, TRIM_OUT3, CODES, SIDE_OUT, TRAIN_WORDS, CHK_ERRORS = 0x10, 0x11, 0x12, 0x13, 0x14, 0x15, 0x16
 TERM_OUT = 0x18
 SKIP_TERM = 1 << 6            # CTRL bit
-INPUTS = {"reg_we": 0, "reg_addr": 0, "reg_wdata": 0, "cmp_out": 0, "fb_toggle": 0, "fb_err": 0, "fb_dec": 0,
-          "chk_valid": 0, "chk_word": 0, "tcal_out": 0}
+INPUTS = {"reg_we": 0, "reg_addr": 0, "reg_wdata": 0, "cmp_out": 0, "fb_toggle": 0, "fb_n": 0, "fb_pre": 0,
+          "fb_post1": 0, "fb_post2": 0, "fb_seen": 0, "chk_valid": 0, "chk_word": 0, "tcal_out": 0}
 TERM_TABLES = json.loads((ROOT / "tests/cases/termcal_tables.json").read_text())["corners"]
 
 
@@ -219,9 +219,11 @@ TT_TRIM_STEP = 38 * PS / 127          # clkpre at tt: about +-19 ps over the cod
 PAD_LATENCY_WORDS = 3                 # output register, ser5 and tapalign: the pad sees a word this much later
 TRIM_UI_BOUND_PS = 0.7                # the loop's share of the UI error (quantisation at 0.5 ps steps)
 TRAIN_WORDS_LIMIT = 20000             # the specification's limit for training on either channel
-MAX_WORDS = 120000                    # harness bound: a default trim run is ~10-15k words, adaptation ~30k
+ADAPT_TIMEOUT_WORDS = 20000           # ADAPT_TIMEOUT's reset value: that limit
+MAX_WORDS = 120000                    # harness bound: a default trim run is ~10-15k words, adaptation ~20k
 EYE_SHARE_OF_BEST = 0.9               # trained eye against the eye at the best peak-distortion codes (model)
 TERM_OFFSET_V = 1.5 * MV              # termcal's comparator offset in the training cases, inside the 2 mV bound
+TRANSFER_BITS = 76                    # bits a far-end transfer counts at its 4-word rate (4 x 19)
 
 
 def replica_model(offset_v=TERM_OFFSET_V):
@@ -235,9 +237,23 @@ def term_code_now(dut):
     return ~value(dut, "term_code_n") & 31
 
 
+def drive_bus(dut, feedback):
+    """The feedback bus's ports from one transfer (farend.Feedback)."""
+    for name, level in feedback.bus().items():
+        getattr(dut, name).value = level
+
+
+def random_transfer(rng, n):
+    """A transfer of random error signs and decisions, independent of each other and of the codes: each count
+    binomial(n, 1/2), every sign seen."""
+    from model import farend
+    return farend.Feedback(n, *(int(c) for c in rng.binomial(n, 0.5, 3)), 0b1111)
+
+
 class SliceModel:
     """The slice and its surroundings as the logic sees them, a word at a time: termcal's replica comparator,
-    the pad's trim frames through the sense-path model, and the data through the link model and the far end."""
+    the pad's trim frames through the sense-path model, and the data through the link model and the far end.
+    `feedback` False stops the far end's transfers (no more toggles)."""
 
     def __init__(self, clocks, sense_path, channel_name, stuck_err=None, noise_seed=None):
         from model import corner, farend, link
@@ -249,15 +265,16 @@ class SliceModel:
             raise RuntimeError("LINK_RESPONSES is not set: the bench characterises the channels first")
         self.channel = link.load_channel(responses, channel_name)
         self.link = corner.BlockLink(link.kernels(self.channel), MAX_WORDS, from_rest=True)
-        self.far_end = farend.FarEnd()
-        self.stuck_err = stuck_err
-        # noise_seed: the far end's error signs and decisions replaced by random bits (feedback with no correlation)
+        self.far_end = farend.FarEnd(stuck_err=stuck_err)
+        # noise_seed: the far end's counts replaced by random ones (feedback with no correlation)
         self.noise = None if noise_seed is None else np.random.default_rng(noise_seed)
+        self.feedback = True
         self.words = [0] * PAD_LATENCY_WORDS
         self.toggle = 0
         self.last_cmp_clk = 0
         self.term_words = 0
         self.trim_words = 0
+        self.adapt_words = 0
 
     def step(self, dut):
         """One word: read the logic's outputs, move the models on, drive the logic's inputs."""
@@ -265,6 +282,7 @@ class SliceModel:
         word = self.words.pop(0)
         self.term_words += value(dut, "state") == 7
         self.trim_words += value(dut, "state") == 3
+        self.adapt_words += value(dut, "state") == 4
         codes = {"main": value(dut, "code_main"), "pre": value(dut, "code_pre"),
                  "post1": value(dut, "code_post1"), "post2": value(dut, "code_post2")}
         trims = tuple(value(dut, f"trim{k}") for k in range(4))
@@ -281,12 +299,10 @@ class SliceModel:
         self.last_cmp_clk = cmp_clk
         bits = [(word >> i) & 1 for i in range(20)]
         feedback = self.far_end.word(self.link.word(bits, codes))
-        if feedback is not None and value(dut, "state") == 4:
-            dut.fb_err.value = feedback.err if self.stuck_err is None else self.stuck_err
-            dut.fb_dec.value = feedback.fb_dec
+        if feedback is not None and value(dut, "state") == 4 and self.feedback:
             if self.noise is not None:
-                dut.fb_err.value = int(self.noise.integers(2))
-                dut.fb_dec.value = int(self.noise.integers(16))
+                feedback = random_transfer(self.noise, feedback.n)
+            drive_bus(dut, feedback)
             self.toggle ^= 1
             dut.fb_toggle.value = self.toggle     # data and toggle together: the logic takes data 2 flops later
 
@@ -424,9 +440,17 @@ async def calibration_cannot_succeed(dut):
     assert not changes, f"codes moved {len(changes)} times in FAIL: {changes[:3]}"
 
 
+def assert_adapt_timeout(model, state, outcome):
+    """FAIL with cause 3, unsettled, after ADAPT_TIMEOUT_WORDS words in ADAPT (the reset time-out)."""
+    assert state == 6 and outcome["cause"] == 3 and not outcome["settled"], \
+        f"ended in {STATES[state]}, cause {outcome['cause']}, settled {outcome['settled']}"
+    assert abs(model.adapt_words - ADAPT_TIMEOUT_WORDS) <= 2, \
+        f"{model.adapt_words} words in ADAPT, time-out {ADAPT_TIMEOUT_WORDS}"
+
+
 @cocotb.test()
 async def stuck_error_sign_times_out(dut):
-    """Error sign stuck at 1 from the far end: adaptation never settles, FAIL with cause 3 at 30,000 words,
+    """Error sign stuck at 1 from the far end: adaptation never settles, FAIL with cause 3 at 20,000 words,
     so a time-out can never read as trained."""
     await powered_up(dut)
     clocks, path = trim_model((0.0, 0.0, 0.0))
@@ -434,28 +458,89 @@ async def stuck_error_sign_times_out(dut):
     await write_reg(dut, CTRL, 0x10 | 0b011)                     # skip trim, train
     state, words = await train(dut, model)
     outcome = await read_outcome(dut)
-    dut._log.info(f"state {STATES[state]} after {words} words, cause {outcome['cause']}, "
-                  f"codes {outcome['codes']}, rail {outcome['rail']:03b}")
-    assert state == 6 and outcome["cause"] == 3 and not outcome["settled"], \
-        f"ended in {STATES[state]}, cause {outcome['cause']}, settled {outcome['settled']}"
+    dut._log.info(f"state {STATES[state]} after {words} words ({model.adapt_words} in ADAPT), cause "
+                  f"{outcome['cause']}, codes {outcome['codes']}, rail {outcome['rail']:03b}")
+    assert_adapt_timeout(model, state, outcome)
 
 
 @cocotb.test()
 async def noise_feedback_times_out(dut):
-    """Random error signs and decisions from the far end (no correlation with the codes): adaptation never
-    settles, FAIL with cause 3 at the ADAPT time-out, the codes frozen there."""
+    """Random counts from the far end (each binomial(n, 1/2), every sign seen: no correlation with the codes):
+    adaptation never settles, FAIL with cause 3 at the ADAPT time-out (20,000 words), the codes frozen there."""
     await powered_up(dut)
     clocks, path = trim_model((0.0, 0.0, 0.0))
     model = SliceModel(clocks, path, "long", noise_seed=3)
     await write_reg(dut, CTRL, 0x10 | 0b011)                     # skip trim, train
     state, words = await train(dut, model)
     outcome = await read_outcome(dut)
-    dut._log.info(f"state {STATES[state]} after {words} words, cause {outcome['cause']}, "
-                  f"codes {outcome['codes']}, train_words {outcome['train_words']}")
-    assert state == 6 and outcome["cause"] == 3 and not outcome["settled"], \
-        f"ended in {STATES[state]}, cause {outcome['cause']}, settled {outcome['settled']}"
+    dut._log.info(f"state {STATES[state]} after {words} words ({model.adapt_words} in ADAPT), cause "
+                  f"{outcome['cause']}, codes {outcome['codes']}, train_words {outcome['train_words']}")
+    assert_adapt_timeout(model, state, outcome)
     changes = await codes_frozen(dut)
     assert not changes, f"codes moved {len(changes)} times in FAIL: {changes[:3]}"
+
+
+ADAPT_TIMEOUT = 0x0a
+TAPS = ("main", "pre", "post1", "post2")
+STOP_TO_TIMEOUT_WORDS = 2000  # ADAPT's time-out this long after the feedback stops, the probe code then held
+
+
+def balanced_codes(dut):
+    """ss_lms's last balanced codes (what it falls back to when run falls unsettled)."""
+    return dict(zip(TAPS, (value(dut.lms, f"bal_{tap}") for tap in TAPS)))
+
+
+@cocotb.test()
+async def adapt_timeout_holds_balanced_codes(dut):
+    """The sequence (TERMCAL and TRIM skipped) on the ideal long channel, the far end's feedback stopping (no more
+    toggles) as the settle test begins its probe of pre: the probe code reaches the pins and its leg never ends,
+    ADAPT times out (ADAPT_TIMEOUT set 2,000 words past the stop), FAIL with cause 3, and the codes at the pins
+    are the balanced codes the loop held before the probe (those on the pins in the word before pre jumped), not
+    the probe code; they hold there in FAIL."""
+    await powered_up(dut)
+    clocks, path = trim_model((0.0, 0.0, 0.0))
+    model = SliceModel(clocks, path, "long")
+    await write_reg(dut, DAC_WORDS, 8)
+    await write_reg(dut, AZ_WORDS, 8)
+    await write_reg(dut, CTRL, SKIP_TERM | 0x10 | 0b011)         # skip TERMCAL and trim, train
+    before, balanced, probe_pre = None, None, None
+    for n in range(TRAIN_WORDS_LIMIT):
+        await FallingEdge(dut.clk_word)
+        pins = dict(zip(TAPS, codes_now(dut)))
+        model.step(dut)
+        state = value(dut, "state")
+        assert state not in (5, 6), f"state {STATES[state]} before the probe of pre"
+        if model.feedback and value(dut.lms, "phase") == 2 and value(dut.lms, "probe_tap") == 0:
+            model.feedback = False                               # the far end goes quiet
+            balanced = balanced_codes(dut)
+            stop_words = model.adapt_words
+        if not model.feedback:
+            if pins["pre"] != balanced["pre"]:                   # the probe code on the pins
+                probe_pre = pins["pre"]
+                break
+            before = pins
+    assert balanced is not None and probe_pre is not None, \
+        f"no probe of pre within {TRAIN_WORDS_LIMIT} words (phase {value(dut.lms, 'phase')})"
+    dut._log.info(f"feedback stopped {stop_words} words into ADAPT, at the probe of pre; balanced codes "
+                  f"{balanced}, on the pins before the jump {before}, probe pre {probe_pre}")
+    assert before == balanced, f"pins {before} before the probe, ss_lms's balanced codes {balanced}"
+    assert abs(probe_pre - balanced["pre"]) >= 6, f"probe pre {probe_pre} against balanced {balanced['pre']}"
+    await write_reg(dut, ADAPT_TIMEOUT, model.adapt_words + STOP_TO_TIMEOUT_WORDS)
+    state, _ = await train(dut, model)
+    outcome = await read_outcome(dut)
+    pins = dict(zip(TAPS, codes_now(dut)))
+    dut._log.info(f"state {STATES[state]} after {model.adapt_words} words in ADAPT ({model.adapt_words - stop_words} "
+                  f"after the stop), cause {outcome['cause']}, codes on the pins {pins}, CODES/SIDE_OUT "
+                  f"{outcome['codes']}")
+    assert state == 6 and outcome["cause"] == 3 and not outcome["settled"], \
+        f"ended in {STATES[state]}, cause {outcome['cause']}, settled {outcome['settled']}"
+    assert model.adapt_words - stop_words >= STOP_TO_TIMEOUT_WORDS - 4, "the time-out came before the stop"
+    assert pins == balanced and outcome["codes"] == balanced, \
+        f"codes on the pins {pins} (registers {outcome['codes']}) after the time-out, balanced {balanced}, " \
+        f"probe pre {probe_pre}"
+    assert_complements(dut)
+    changes = await codes_frozen(dut, 1000)
+    assert not changes, f"codes moved {len(changes)} times in FAIL after the time-out: {changes[:3]}"
 
 
 TRIM_INIT = 64                # TRIM_REF's reset start code of ph0 and of ph1..ph3
@@ -539,30 +624,44 @@ async def trim_timeout_after_commits(dut):
 FB_LOST = 0x17
 
 
-async def toggles(dut, count, spacing_words):
-    """count feedback samples, one every spacing_words words (data with its toggle, as the far end sends)."""
+FB_TAKEN = {"fb_n": "fb_n_q", "fb_pre": "fb_pre_q", "fb_post1": "fb_post1_q", "fb_post2": "fb_post2_q",
+            "fb_seen": "fb_seen_q"}       # the bus ports and tx_logic's registers that take them
+
+
+async def toggles(dut, count, spacing_words, rng):
+    """count feedback transfers, one every spacing_words words, each with new bus data (random counts) set with
+    its toggle, as the far end sends. Returns the transfers (at 4 words apart or more) that tx_logic's bus
+    registers did not hold whole 4 words after their toggle."""
+    missed = []
     for _ in range(count):
-        dut.fb_err.value = 1 - int(dut.fb_err.value)
+        transfer = random_transfer(rng, TRANSFER_BITS)
+        drive_bus(dut, transfer)
         dut.fb_toggle.value = 1 - int(dut.fb_toggle.value)
         for _ in range(spacing_words):
             await FallingEdge(dut.clk_word)
+        taken = {port: value(dut, reg) for port, reg in FB_TAKEN.items()}
+        if spacing_words >= 4 and taken != transfer.bus():
+            missed.append((transfer.bus(), taken))
+    return missed
 
 
 @cocotb.test()
 async def fast_feedback_counts_lost_samples(dut):
-    """Feedback at the handshake's rate (every 4 words) loses nothing; every sample within 3 words of the one
+    """Feedback at the handshake's rate (every 4 words) loses nothing; every transfer within 3 words of the one
     before counts in FB_LOST (its predecessor's data can be overwritten before the logic takes it), the flag
     bit with it; the count saturates at 255 and train_start clears it."""
     await powered_up(dut)
-    await toggles(dut, 20, 4)
-    assert await read_reg(dut, FB_LOST) == 0, "samples every 4 words counted as lost"
-    await toggles(dut, 10, 3)
-    await toggles(dut, 10, 2)
-    await toggles(dut, 1, 6)                 # the last fast sample's edge reaches the counter
+    rng = np.random.default_rng(5)
+    missed = await toggles(dut, 20, 4, rng)
+    assert not missed, f"transfers every 4 words not taken whole: {missed[:3]}"
+    assert await read_reg(dut, FB_LOST) == 0, "transfers every 4 words counted as lost"
+    await toggles(dut, 10, 3, rng)
+    await toggles(dut, 10, 2, rng)
+    await toggles(dut, 1, 6, rng)            # the last fast transfer's edge reaches the counter
     got = await read_reg(dut, FB_LOST)
-    assert got == (1 << 8 | 20), f"FB_LOST {got:#06x}: 20 samples within 3 words, want 0x0114"
-    await toggles(dut, 300, 2)
-    await toggles(dut, 1, 6)
+    assert got == (1 << 8 | 20), f"FB_LOST {got:#06x}: 20 transfers within 3 words, want 0x0114"
+    await toggles(dut, 300, 2, rng)
+    await toggles(dut, 1, 6, rng)
     got = await read_reg(dut, FB_LOST)
     assert got == (1 << 8 | 255), f"FB_LOST {got:#06x}: the count saturates at 255"
     await write_reg(dut, CTRL, 0x10 | 0b111)

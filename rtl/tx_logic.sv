@@ -23,9 +23,11 @@ module tx_logic (
   output logic [4:0]  rep_code_n,       // all ones (every leg off) outside TERMCAL
   output logic        tcal_en, tcal_en_n,
   input  logic        tcal_out,         // termcal's StrongARM, asynchronous: 1 = replica resistance too low
-  // far-end feedback, asynchronous: fb_err and fb_dec are stable before fb_toggle changes
-  input  logic        fb_toggle, fb_err,
-  input  logic [3:0]  fb_dec,           // {d_k+1, d_k, d_k-1, d_k-2}
+  // far-end feedback, asynchronous: one transfer of counts, stable before fb_toggle changes
+  input  logic        fb_toggle,
+  input  logic [6:0]  fb_n,             // bits the transfer counted (76 at 4 words)
+  input  logic [6:0]  fb_pre, fb_post1, fb_post2,   // of them, error signs agreeing with d_k+1, d_k-1, d_k-2
+  input  logic [3:0]  fb_seen,          // {d_k = 1, d_k = 0, e_k = 1, e_k = 0} among them
   // received words for the PRBS checker
   input  logic        chk_valid,
   input  logic [19:0] chk_word,
@@ -42,23 +44,27 @@ module tx_logic (
   // two-flop synchronisers; the feedback bus is taken on the synchronised toggle's edge
   logic [1:0] cmp_sync, tcal_sync;
   logic [2:0] fb_sync;                  // two synchroniser flops and one for the edge
-  logic       fb_valid, fb_err_q;
-  logic [3:0] fb_dec_q;
+  logic       fb_valid;
+  logic [6:0] fb_n_q, fb_pre_q, fb_post1_q, fb_post2_q;   // the bus as taken: ss_lms reads it with fb_valid
+  logic [3:0] fb_seen_q;
   always_ff @(posedge clk_word or negedge rst_n)
     if (!rst_n) begin
       cmp_sync <= 2'b00; tcal_sync <= 2'b00; fb_sync <= 3'b000;
-      fb_valid <= 1'b0;  fb_err_q <= 1'b0; fb_dec_q <= 4'd0;
+      fb_valid <= 1'b0;
+      fb_n_q <= 7'd0; fb_pre_q <= 7'd0; fb_post1_q <= 7'd0; fb_post2_q <= 7'd0; fb_seen_q <= 4'd0;
     end else begin
       cmp_sync <= {cmp_sync[0], cmp_out};
       tcal_sync <= {tcal_sync[0], tcal_out};
       fb_sync  <= {fb_sync[1:0], fb_toggle};
       fb_valid <= fb_sync[2] ^ fb_sync[1];
-      if (fb_sync[2] ^ fb_sync[1]) begin fb_err_q <= fb_err; fb_dec_q <= fb_dec; end
+      if (fb_sync[2] ^ fb_sync[1]) begin   // the whole bus at once, settled since before the toggle moved
+        fb_n_q <= fb_n; fb_pre_q <= fb_pre; fb_post1_q <= fb_post1; fb_post2_q <= fb_post2; fb_seen_q <= fb_seen;
+      end
     end
 
-  // the bus has no acknowledge: fb_err and fb_dec are taken 3 words after the toggle changes, so a sample
-  // that follows its predecessor within 3 words can have overwritten it first. Such edges are counted
-  // (saturating, cleared by train_start); toggles closer than a word cancel in the synchroniser unseen
+  // the bus has no acknowledge: it is taken 3 words after the toggle changes, so a transfer that follows its
+  // predecessor within 3 words can have overwritten it first. Such edges are counted (saturating, cleared by
+  // train_start); toggles closer than a word cancel in the synchroniser unseen
   logic [1:0] fb_gap;                  // words since the last toggle edge, saturating at 3
   logic [7:0] fb_lost;
   logic       train_start;
@@ -144,7 +150,8 @@ module tx_logic (
     .clk(clk_word), .rst_n, .start(lms_start), .run(lms_run),
     .init_main(main_reg), .init_pre(pre_init), .init_post1(post1_init), .init_post2(post2_init),
     .main_min, .update_words, .blank_words, .settle_updates,
-    .fb_valid, .fb_err(fb_err_q), .fb_dec(fb_dec_q),
+    .fb_valid, .fb_n(fb_n_q), .fb_pre(fb_pre_q), .fb_post1(fb_post1_q), .fb_post2(fb_post2_q),
+    .fb_seen(fb_seen_q),
     .code_main(lms_main), .code_pre(lms_pre), .code_post1(lms_post1), .code_post2(lms_post2),
     .settled(lms_settled), .words(train_words), .rail);
 
@@ -187,8 +194,10 @@ module tx_logic (
     end else begin
       word <= trim_run ? pat_word : prbs_word;
       // FAIL freezes every code as it was when the failure latched, and a register write must not reach the
-      // DACs either; the trim loop stops with FAIL (abort), its codes then the last committed ones
-      if (!seq_fail) begin
+      // DACs either; the trim loop stops with FAIL (abort), its codes then the last committed ones. After an
+      // ADAPT time-out (FAIL with adapted) the taps follow ss_lms, which goes back to its last balanced codes
+      // the word after run falls and holds them: a probe code must not stay on the DACs
+      if (!seq_fail || adapted) begin
         code_main    <= next_main;
         code_pre     <= next_pre;
         code_post1   <= next_post1;
@@ -197,6 +206,8 @@ module tx_logic (
         code_pre_n   <= ~next_pre;
         code_post1_n <= ~next_post1;
         code_post2_n <= ~next_post2;
+      end
+      if (!seq_fail) begin
         term_code_n  <= ~next_term;
         trim0 <= trimmed ? loop_code0 : trim_ph0;
         trim1 <= trimmed ? loop_code1 : trim_init;

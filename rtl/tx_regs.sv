@@ -90,7 +90,7 @@ module tx_regs (
       dac_words <= 16'd256; az_words <= 16'd256;
       settle_words <= 8'd32; max_sweeps <= 3'd6;   // rcavg to 1e-3 in 28 ns at slow, 4 words of pad latency
       trim_timeout <= 16'd60000;
-      adapt_timeout <= 16'd30000;              // above the 20,000-word limit: a time-out never reads as settled
+      adapt_timeout <= 16'd20000;              // the specification's 20,000-word limit on tap training: FAIL past it
       update_words <= 8'd32; settle_updates <= 5'd16;
       blank_words <= 8'd16;  main_min <= 6'd40;
     end else begin

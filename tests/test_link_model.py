@@ -208,11 +208,15 @@ def test_bad_codes_and_bits_fail():
 # far end
 
 def test_error_sign_against_target_and_decision():
-    cases = [(0.15, 1, 1), (0.05, 1, 0), (-0.15, 0, 0), (-0.05, 0, 1)]   # (y, d, e) with target 0.1 V
+    # (y, d, e) with target 0.1 V; e agrees with d_k+1, d_k-1 and d_k-2 (all d) exactly when e == d
+    cases = [(0.15, 1, 1), (0.05, 1, 0), (-0.15, 0, 0), (-0.05, 0, 1)]
     for y, d, e in cases:
         far = farend.FarEnd(target_v=0.1, step_v=1e-9)
-        fb = far.word(np.full(20, y))
-        assert (fb.dec, fb.err) == (d, e), y
+        fb = [far.word(np.full(20, y)) for _ in range(8)][-1]     # words 4..7: the history is this word's too
+        assert fb.n == 4 * farend.COUNTED_BITS
+        agree = fb.n if e == d else 0
+        assert (fb.pre, fb.post1, fb.post2) == (agree, agree, agree), y
+        assert fb.seen == (0b1000 if d else 0b0100) | (0b10 if e else 0b01), y
 
 
 @pytest.mark.parametrize("start_v", [0.0, 0.2])
@@ -225,23 +229,59 @@ def test_target_tracks_the_cursor_from_either_side(start_v):
     assert far.target_v == pytest.approx(0.080, abs=3e-3)
 
 
-def test_feedback_every_fourth_word_with_its_neighbours():
-    far = farend.FarEnd(target_v=0.05)
+def counts_by_hand(bits, errors, words):
+    """Agreements of e_k with d_k+1, d_k-1, d_k-2 over bits 0..18 of each listed word (d before bit 0: zeros)."""
+    d = np.concatenate(([0, 0], bits))
+    n = pre = post1 = post2 = 0
+    for w in words:
+        for i in range(19):
+            k = 20 * w + i
+            e = errors[k]
+            n += 1
+            pre += e == d[k + 3]
+            post1 += e == d[k + 1]
+            post2 += e == d[k]
+    return n, pre, post1, post2
+
+
+@pytest.mark.parametrize("phase", [0, 3])
+def test_feedback_counts_every_fourth_word(phase):
+    # samples +-0.1 V and +-0.02 V about a 0.05 V target: d from the sign, e from |y| against the target
+    far = farend.FarEnd(target_v=0.05, step_v=1e-9, phase=phase)
     rng = np.random.default_rng(9)
     words = [rng.integers(0, 2, 20) for _ in range(40)]
-    bits = np.concatenate(words)
+    big = [rng.integers(0, 2, 20) for _ in range(40)]
+    bits, errors = np.concatenate(words), np.concatenate([np.where(b == 1, w, 1 - w) for w, b in zip(words, big)])
     got = []
-    for w, word in enumerate(words):
-        fb = far.word(0.1 * (2 * word - 1))
-        assert (fb is not None) == (w % 4 == 0)
+    for w, (word, b) in enumerate(zip(words, big)):
+        y = np.where(b == 1, 0.1, 0.02) * (2 * word - 1)
+        fb = far.word(y)
+        assert (fb is not None) == (w >= phase and (w - phase) % 4 == 3), w
         if fb is not None:
             got.append((w, fb))
-    positions = [fb.position for _, fb in got]
-    assert len(set(positions)) == len(positions) and max(positions) <= 18
-    for w, fb in got[1:]:
-        k = 20 * w + fb.position
-        assert (fb.dec_next, fb.dec, fb.dec_prev1, fb.dec_prev2) == tuple(bits[[k + 1, k, k - 1, k - 2]])
-        assert fb.fb_dec == (bits[k + 1] << 3) | (bits[k] << 2) | (bits[k - 1] << 1) | bits[k - 2]
+    assert got
+    for w, fb in got:
+        assert (fb.n, fb.pre, fb.post1, fb.post2) == counts_by_hand(bits, errors, range(w - 3, w + 1)), w
+        assert fb.seen == 0b1111
+        assert fb.bus() == {"fb_n": fb.n, "fb_pre": fb.pre, "fb_post1": fb.post1, "fb_post2": fb.post2,
+                            "fb_seen": fb.seen}
+
+
+def test_flipped_and_stuck_error_signs():
+    y = np.full(20, 0.15)                      # e = d = 1 at target 0.1: every bit agrees
+    counts = []
+    for far in (farend.FarEnd(target_v=0.1, step_v=1e-9, flip=0.25, flip_seed=3),
+                farend.FarEnd(target_v=0.1, step_v=1e-9, stuck_err=0)):
+        fbs = [far.word(y) for _ in range(400)]
+        counts.append(sum(fb.pre for fb in fbs if fb) / sum(fb.n for fb in fbs if fb))
+    assert counts[0] == pytest.approx(0.75, abs=0.02) and counts[1] == 0.0
+
+
+@pytest.mark.parametrize("kwargs", [{"feedback_words": 7}, {"phase": 4}, {"flip": 1.5}, {"stuck_err": 2},
+                                    {"feedback_words": 0}])
+def test_far_end_rejects_bad_settings(kwargs):
+    with pytest.raises(farend.FarEndError):
+        farend.FarEnd(**kwargs)
 
 
 def test_far_end_rejects_a_bad_word():
