@@ -16,6 +16,15 @@ is listed with what it had shown. Design failures met in these runs: doc/design_
      - CI time
      - CPU user+sys
      - exit, last line
+   * - 9677b27 (tap training to its balance: the far end's agreement counts, the centre legs to a reversal, main
+       free to rise, FAIL at the balanced codes, ADAPT's time-out at 20,000, the trim counted with the 5 ps errors,
+       the balance cases at slow_lowr; the IBIS-AMI kit regenerated)
+     - 8 cores, nothing else running
+     - 30 min 2 s
+     - 1,802 s
+     - 135.8 CPU-min (7,938 s user, 212 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``: spec 61 of 82, every failure pending (eye_height_long_1e12 met at every
+       corner); faults 6 of 6 caught in 133 s
    * - 85c3ac4 (the margin scan's row lookup made one table; documents since 7ef8518)
      - 8 cores, nothing else running
      - 27 min 48 s

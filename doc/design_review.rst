@@ -703,7 +703,8 @@ test or run that covers it; "not built" marks work not built yet.
        smaller
      - ``model`` bench at slow_lowr: case_balance_over_phases_and_seeds (4 feedback phases x 2 data seeds, every
        side code within 1 LSB of the balance its held correlations and measured slopes give), balance_misses,
-       eye_height_long_1e12_balance_runs_min/max/spread_mv; tests/test_model_cases.py (the balance solver)
+       eye_height_long_1e12_balance_runs_min/max/spread_mv (the clean-clone CI run of 9677b27: every side code
+       within 0.71 LSB, 36.12-37.75 mV); tests/test_model_cases.py (the balance solver)
    * - R59
      - minor
      - the loop only stepped main down, from its start at 60: 9/63/30/2 read 29.3 mV at its own instant at
