@@ -228,7 +228,7 @@ async def short_channel_trains(dut):
 
 @cocotb.test()
 async def stuck_error_sign_never_trains(dut):
-    """fb_err stuck at 1 on the long channel: never settled, so ADAPT times out at its 20,000 words (FAIL):
+    """The error sign stuck at 1 on the long channel: never settled, so ADAPT times out at its 20,000 words (FAIL):
     the training never reads as settled within the limit."""
     channel = load("long")
     await reset(dut)
