@@ -11,6 +11,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, Timer
 
+from logicbench.runner import drive_bus
 from model import corner, farend, link
 from txslice import measure, slice as txslice_constants
 from txslice.slice import LSB, WORD_BITS
@@ -43,18 +44,6 @@ def codes_of(dut):
 
 def show(codes):
     return f"pre {codes['pre']} main {codes['main']} post1 {codes['post1']} post2 {codes['post2']}"
-
-
-def drive_bus(dut, feedback):
-    """The feedback bus's ports from one transfer (farend.Feedback)."""
-    for name, v in feedback.bus().items():
-        getattr(dut, name).value = v
-
-
-def random_transfer(rng, n=farend.FEEDBACK_WORDS * farend.COUNTED_BITS):
-    """A transfer of random error signs and decisions, independent of each other and of the codes: each count
-    binomial(n, 1/2), every sign seen."""
-    return farend.Feedback(n, *(int(c) for c in rng.binomial(n, 0.5, 3)), 0b1111)
 
 
 def drive_idle(dut):
@@ -369,7 +358,7 @@ async def outputs_known_through_reset(dut):
         dut.start.value = int(w == 10)
         dut.run.value = int(w > 10)
         dut.fb_valid.value = int(w % 4 == 0)
-        drive_bus(dut, random_transfer(rng))
+        drive_bus(dut, farend.random_transfer(rng))
         await FallingEdge(dut.clk)
         assert not unknown(dut), f"unknown {w} words after release: {unknown(dut)}"
     # a second reset mid-run clears everything at once, without a clock edge
@@ -405,7 +394,7 @@ async def uncorrelated_feedback_never_settles(dut):
         dut.run.value = 1
         for w in range(TIMEOUT_WORDS):
             dut.fb_valid.value = int(w % farend.FEEDBACK_WORDS == 0)
-            drive_bus(dut, random_transfer(rng))
+            drive_bus(dut, farend.random_transfer(rng))
             await FallingEdge(dut.clk)
             if int(dut.settled.value):
                 break

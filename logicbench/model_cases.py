@@ -15,6 +15,7 @@ import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge
 
+from logicbench.runner import drive_bus
 from model import cdr, corner, farend
 from txslice import measure
 from txslice.slice import TAPS, WORD_BITS
@@ -79,12 +80,6 @@ def cdr_settings(name):
 def codes_of(dut):
     return {"pre": int(dut.code_pre.value), "main": int(dut.code_main.value),
             "post1": int(dut.code_post1.value), "post2": int(dut.code_post2.value)}
-
-
-def drive_bus(dut, feedback):
-    """The feedback bus's ports from one transfer (farend.Feedback)."""
-    for name, v in feedback.bus().items():
-        getattr(dut, name).value = v
 
 
 async def reset(dut, codes):

@@ -27,6 +27,13 @@ def read_int(signal):
     return int(bits, 2)
 
 
+def drive_bus(dut, feedback):
+    """The logic's feedback ports (fb_n, fb_pre, fb_post1, fb_post2, fb_seen) from one far-end transfer
+    (model.farend.Feedback)."""
+    for name, level in feedback.bus().items():
+        getattr(dut, name).value = level
+
+
 def run_cases(toplevel, case_module, build_dir, sources=None, seed=1):
     """Build `toplevel` and run cocotb module logicbench/<case_module>.py; return [(case, passed)]."""
     from cocotb_tools.runner import get_runner

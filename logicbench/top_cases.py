@@ -10,7 +10,8 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from logicbench.runner import read_int
+from logicbench.runner import drive_bus, read_int
+from model import farend
 from txslice.measure import prbs
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -237,26 +238,13 @@ def term_code_now(dut):
     return ~value(dut, "term_code_n") & 31
 
 
-def drive_bus(dut, feedback):
-    """The feedback bus's ports from one transfer (farend.Feedback)."""
-    for name, level in feedback.bus().items():
-        getattr(dut, name).value = level
-
-
-def random_transfer(rng, n):
-    """A transfer of random error signs and decisions, independent of each other and of the codes: each count
-    binomial(n, 1/2), every sign seen."""
-    from model import farend
-    return farend.Feedback(n, *(int(c) for c in rng.binomial(n, 0.5, 3)), 0b1111)
-
-
 class SliceModel:
     """The slice and its surroundings as the logic sees them, a word at a time: termcal's replica comparator,
     the pad's trim frames through the sense-path model, and the data through the link model and the far end.
     `feedback` False stops the far end's transfers (no more toggles)."""
 
     def __init__(self, clocks, sense_path, channel_name, stuck_err=None, noise_seed=None):
-        from model import corner, farend, link
+        from model import corner, link
         self.clocks = clocks
         self.sense = sense_path
         self.replica = replica_model()          # termcal's comparator
@@ -301,7 +289,7 @@ class SliceModel:
         feedback = self.far_end.word(self.link.word(bits, codes))
         if feedback is not None and value(dut, "state") == 4 and self.feedback:
             if self.noise is not None:
-                feedback = random_transfer(self.noise, feedback.n)
+                feedback = farend.random_transfer(self.noise, feedback.n)
             drive_bus(dut, feedback)
             self.toggle ^= 1
             dut.fb_toggle.value = self.toggle     # data and toggle together: the logic takes data 2 flops later
@@ -634,7 +622,7 @@ async def toggles(dut, count, spacing_words, rng):
     registers did not hold whole 4 words after their toggle."""
     missed = []
     for _ in range(count):
-        transfer = random_transfer(rng, TRANSFER_BITS)
+        transfer = farend.random_transfer(rng, TRANSFER_BITS)
         drive_bus(dut, transfer)
         dut.fb_toggle.value = 1 - int(dut.fb_toggle.value)
         for _ in range(spacing_words):

@@ -37,6 +37,12 @@ class Feedback:
 QUIET = Feedback(0, 0, 0, 0, 0)              # the bus between transfers
 
 
+def random_transfer(rng, n=FEEDBACK_WORDS * COUNTED_BITS):
+    """A transfer of random error signs and decisions, independent of each other and of the codes: each count
+    binomial(n, 1/2), every sign seen (rng: a numpy Generator)."""
+    return Feedback(n, *(int(c) for c in rng.binomial(n, 0.5, 3)), 0b1111)
+
+
 class FarEnd:
     """Decides each sample y_k (d_k = y_k > 0), adapts its target to the median |y_k| by sign-sign steps, and
     every feedback_words words returns a transfer of the counts over the bits of those words (bits 0..18 of

@@ -292,3 +292,10 @@ def test_far_end_rejects_a_bad_word():
         far.word(np.full(20, np.nan))
     with pytest.raises(farend.FarEndError):
         far.word(None)
+
+
+def test_random_transfer_counts_half_of_its_bits():
+    rng = np.random.default_rng(4)
+    fbs = [farend.random_transfer(rng) for _ in range(400)]
+    assert all(fb.n == 76 and fb.seen == 0b1111 and 0 <= min(fb.pre, fb.post1, fb.post2) for fb in fbs)
+    assert sum(fb.post1 for fb in fbs) / sum(fb.n for fb in fbs) == pytest.approx(0.5, abs=0.01)
