@@ -16,6 +16,13 @@ is listed with what it had shown. Design failures met in these runs: doc/design_
      - CI time
      - CPU user+sys
      - exit, last line
+   * - 1ad455f (the feedback bus's driver and the random transfer written once; documents since 9677b27)
+     - 8 cores, nothing else running
+     - 32 min 17 s
+     - 1,937 s
+     - 147.5 CPU-min (8,623 s user, 225 s sys); the benches 1-17% more than in the run of 9677b27
+     - 0, ``SIGNOFF OPEN tx_slice``: spec 61 of 82, every failure pending; every bench figure as in 9677b27;
+       faults 6 of 6 caught in 168 s
    * - 9677b27 (tap training to its balance: the far end's agreement counts, the centre legs to a reversal, main
        free to rise, FAIL at the balanced codes, ADAPT's time-out at 20,000, the trim counted with the 5 ps errors,
        the balance cases at slow_lowr; the IBIS-AMI kit regenerated)

@@ -1193,4 +1193,5 @@ The word reaches its pins inside the 50-400 ps window after clk_word rises (tabl
 Pins: the ports to and from the analog column (word, the tap codes and their complements, trim0-3, dac_en,
 sense_en, sense_az, sense_swap, cmp_clk, cmp_out) on the east edge, the rest (clk_word, rst_n_async, the
 register port, the far end's feedback and check word, state, fail, settled) on the west (pins off their edge:
-table).
+table). The far end's feedback is fb_toggle and one transfer of counts a toggle, at most one every 4 words
+(fb_n, fb_pre, fb_post1, fb_post2 7 bits each, fb_seen 4 bits; doc/logic.rst, Feedback bus).

@@ -191,16 +191,18 @@ fast with a 5% derate; `benches/flow.py` prints violations, slack and pins off t
 `signoff` is a tool the project needs (the machine's own; the project holds none of its checks). `.ci/run` runs
 `make test`, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/`. The last line is the
 verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure stands in `signoff/pending` with its
-reason. The last clean-clone run, of 9677b27 (8 cores, nothing else running), read `SIGNOFF OPEN tx_slice` (exit 0;
-spec 61 of 82, every other item pending) in 30 min 2 s, 2 s past the 30 minutes aimed at, and 135.8 CPU-minutes
-(7,938 s user, 212 s sys), past the 115 allowed (pending ci_cpu_budget); the tables come from it. Before it, 85c3ac4
+reason. The last clean-clone run, of 1ad455f (8 cores, nothing else running), read `SIGNOFF OPEN tx_slice` (exit 0;
+spec 61 of 82, every other item pending) in 32 min 17 s and 147.5 CPU-minutes (8,623 s user, 225 s sys), past the
+30 minutes aimed at and the 115 CPU-minutes allowed (pending ci_cpu_budget), every bench figure as in the run of
+9677b27, whose tables these are: 30 min 2 s and 135.8 CPU-minutes (7,938 s user, 212 s sys); the benches read 1-17%
+more CPU in the later run (the lane at tt 496 to 545 CPU-s, the driver 125 to 147). Before them, 85c3ac4
 read the same verdict (spec 59 of 81) in 27 min 48 s and 130.0 CPU-minutes; on 2 cores (taskset -c 0,1) fa2dba9
 read SIGNOFF OPEN (exit 0; spec 59 of 81) in 1 h 11 min 35 s, inside the 90 minutes, and 137.6 CPU-minutes (8,031 s
 user, 222 s sys), the faults 6 of 6 in 426 s; every run: doc/ci_runs.rst. Six planted faults (`tests/faults/*.patch`, applied to a copy) must each fail a row: the DAC
 reference scaled with its unit (eye_height_short_tt), the auto-zero released crossbar first (sense_offset_tt), the
 replica's binary legs in the wrong order (term_error_tt: the pads calibrate ~20% off), the LMS error sign flipped
 and the trim loop's sense read upside down (logic_failures), the DAC codes' pins on the wrong edge (`make
-flow-pins`); the run of 9677b27 caught 6 of 6 in 133 s. `signoff/pending` holds no missed row of the
+flow-pins`); the run of 1ad455f caught 6 of 6 in 168 s (9677b27: 133 s). `signoff/pending` holds no missed row of the
 specification's table (eye_height_long_1e12, missed at slow before, reads 33.73 mV there now), the rows of later work not built
 (the three-sigma launch swing over 20 seeds, the 25 Gb/s mode), the LMS listed miss, the trim loop's common target,
 the headroom at the code cap (now at slow_lowr too), the trim bench's CPU at fast, the CI's CPU and time, two runs not made
