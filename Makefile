@@ -3,7 +3,7 @@ CORNER ?= tt
 JOBS ?= 1
 PY ?= python3
 
-.PHONY: all test lane model channel driver logic flow flow-pins dac outstage serializer clkpre trim sense term wire2x ibis signoff lock plots clean
+.PHONY: all test lane model channel driver logic flow flow-pins dac outstage serializer clkpre trim sense sense_noise term wire2x ibis signoff lock plots clean
 
 all: test
 
@@ -34,7 +34,7 @@ flow-pins:
 model:
 	$(PY) benches/corner_model.py --corner $(CORNER)
 
-outstage serializer clkpre trim sense term wire2x:
+outstage serializer clkpre trim sense sense_noise term wire2x:
 	$(PY) benches/$@.py --corner $(CORNER)
 
 # the DAC's mismatch seeds, JOBS of them side by side (one core each)

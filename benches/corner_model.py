@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import blocks, corner_run, lane as lane_bench, termcal_run, trim as trim_bench
+from benches import blocks, corner_run, lane as lane_bench, sense_noise, termcal_run, trim as trim_bench
 from ibis import ami_check
 from logicbench import runner
 from model import corner, sense, stateye
@@ -236,7 +236,9 @@ def main():
                                                workdir / "patterns", term["code"])
         # the trim on the nominal model, and on the specification's 5 ps phase-spacing errors (the trim bench's
         # sets), whose words the sequence's total counts
-        trim_codes, trim_outcome, trim_errors = corner_run.train_trim(result, workdir / "trim", patterns,
+        # the loop's comparator noise from the sense path's own .noise run at this corner
+        trim_noise = sense_noise.input_noise(corner_name, workdir / "noise", spice.corner_value("vdd"))
+        trim_codes, trim_outcome, trim_errors = corner_run.train_trim(result, workdir / "trim", patterns, trim_noise,
                                                                        trim_bench.ERROR_SETS)
         reports = corner_run.train(model, ["short", "long"], workdir / "train")
         balance = None

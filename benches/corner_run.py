@@ -326,6 +326,22 @@ def long_channel_training(workdir, term):
 TRIM_OFFSET_V = 2e-3
 
 
+def trim_comparator(noise, seed):
+    """The trim loop's comparator for one run, {offset_v, noise_v, seed}: noise from the sense path's .noise run
+    at the corner (benches/sense_noise.py, a SenseNoise): each decision draws noise.total_v rms from the run's
+    seeded generator (model/sense.py), and the offset is the specification's 2 mV bound plus one draw of the
+    preamp noise that the end of auto-zero stores (noise.az_offset_v rms; one auto-zero before the trim), from
+    a generator of the same fixed seed."""
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise ValueError(f"noise seed {seed!r} is not a positive integer")
+    for name in ("total_v", "az_offset_v"):
+        value = getattr(noise, name, None)
+        if value is None or not np.isfinite(value) or value < 0:
+            raise ValueError(f"sense noise {name} is {value!r}, not a finite rms")
+    az_draw = np.random.default_rng(seed).standard_normal()
+    return {"offset_v": TRIM_OFFSET_V + noise.az_offset_v * az_draw, "noise_v": float(noise.total_v), "seed": seed}
+
+
 def trim_tables(result):
     """Delay-versus-code table of each of the four phases (4 x 128, s): the trim deck's three codes of ph0's
     clkpre, interpolated; the four are alike without mismatch."""
@@ -337,20 +353,21 @@ def trim_tables(result):
     return np.tile(table, (SLOTS, 1))
 
 
-def train_trim(result, workdir, patterns, error_sets=None):
+def train_trim(result, workdir, patterns, noise, error_sets=None):
     """Trim codes of ph0..ph3 from the RTL's trim loop on the corner's sense model, and the loop's outcome (words,
     sweeps). patterns: each calibration pattern's bias and slope from a transistor run at the pads
     (sense.MeasuredPatterns' readings); their biases carry the boundaries' offsets at the pad, so the model's
-    clocks carry no error of their own. error_sets ({name: the four phases' clock offsets, s}): the same loop run
+    clocks carry no error of their own. noise: the sense path's (trim_comparator), seed 1 on the mission run and
+    2, 3, ... on the error sets in order. error_sets ({name: the four phases' clock offsets, s}): the same loop run
     on those clock errors as well, in the same Icarus run; their outcomes come back by name (the third value,
     {} without). A run that flags fail raises ModelError."""
     tables = trim_tables(result)
     runs = [{"name": "mission", "tables_s": tables.tolist(), "clock_errors_s": [0.0] * SLOTS,
-             "patterns": patterns, "offset_v": TRIM_OFFSET_V}]
-    for name, offsets in (error_sets or {}).items():
+             "patterns": patterns, **trim_comparator(noise, 1)}]
+    for i, (name, offsets) in enumerate((error_sets or {}).items()):
         errors = np.asarray(offsets, dtype=float) + tables[:, blocks.TRIM_CENTRE] - tables[0, blocks.TRIM_CENTRE]
         runs.append({"name": f"errors {name}", "tables_s": tables.tolist(), "clock_errors_s": errors.tolist(),
-                     "patterns": patterns, "offset_v": TRIM_OFFSET_V})
+                     "patterns": patterns, **trim_comparator(noise, 2 + i)})
     outcomes = run_logic(runs, workdir)
     for name, outcome in outcomes.items():
         if outcome["fail"]:

@@ -83,6 +83,48 @@ def build_deck(corner, vdd, table, points=None, nodeset=None, dump=False):
     return "\n".join(lines) + "\n"
 
 
+def unsolved_points(log, table):
+    """(tail, code) of each point whose table line carries no values: ngspice found no operating point there, and
+    a failed op leaves no vectors for the echo to print."""
+    return [(float(f[1]), int(f[2])) for f in map(str.split, log.splitlines()) if len(f) == 3 and f[0] == table]
+
+
+def retry_start(pt, unsolved):
+    """The point a failed point starts again from: the neighbouring code at the same tail that solved, the one
+    below first; None if neither did."""
+    vt, code = pt
+    for c in (code - 1, code + 1):
+        if 0 <= c < 64 and (vt, c) not in unsolved:
+            return (vt, c)
+    return None
+
+
+def run_nominal(corner, vdd, workdir):
+    """The nominal points, and {point: neighbour} of those that had no operating point from zero. Every point
+    runs from zero in one deck; if some find no operating point and nothing else fails, each of them runs again
+    in its own deck from its neighbour's solution, and the rest once more in one deck that must run clean."""
+    # at fast Sparse from zero found no operating point at (0.3 V, code 10), "timestep too small, trouble with node
+    # ref_main" after gmin and source stepping and the transient op, while the other 191 points solved; from code
+    # 9's solution (or under KLU) it solves at 1.0001 mA. A corner whose points all solve runs as before.
+    first_log = workdir / "dac.log"
+    first_log.unlink(missing_ok=True)
+    try:
+        return read_points(spice.run(build_deck(corner, vdd, "nominal", dump=True), workdir, "dac"), "nominal"), {}
+    except spice.SpiceError:
+        log = first_log.read_text() if first_log.is_file() else ""
+        unsolved = unsolved_points(log, "nominal")
+        starts = {pt: retry_start(pt, unsolved) for pt in unsolved}
+        if "DONE" not in log or not unsolved or None in starts.values():
+            raise
+    rest = [pt for pt in point_list() if pt not in starts]
+    logs = [spice.run(build_deck(corner, vdd, "nominal", rest, dump=True), workdir, "dac_rest")]
+    for (vt, code), start in starts.items():
+        start_nodes = spice.read_nodes(workdir / dump_name(*start))
+        deck = build_deck(corner, vdd, "nominal", [(vt, code)], start_nodes, dump=True)
+        logs.append(spice.run(deck, workdir, f"dac_retry_{round(vt * 1000)}_{code}"))
+    return read_points("\n".join(logs), "nominal"), starts
+
+
 def seed_decks(corner, vdd, seed, guesses):
     """The seed's decks, one a point of point_list(), each from that point's nominal solution (guesses). The
     mismatch pass runs once a seed, on the circuit alone: a point's .nodeset and control lines pass it unchanged,
@@ -306,9 +348,9 @@ def main():
             return 0
         for stale in workdir.glob("nodes_*.txt"):      # a dump is read only from this run
             stale.unlink()
-        deck = build_deck(args.corner, vdd, "nominal", dump=True)
-        points = read_points(spice.run(deck, workdir, "dac"), "nominal")
+        points, retried = run_nominal(args.corner, vdd, workdir)
         fig = figures(points)
+        fig["dac_nominal_retried"] = len(retried)
         # each seeded point starts from the nominal solution of that point, one deck a point: from zero an
         # operating point takes ~500 Newton iterations and some seeds' loops did not converge (driver bench, the
         # same loop); the answer is still the seeded circuit's own operating point
@@ -336,6 +378,9 @@ def main():
     print(f"# seeds {SEEDS[0]}..{SEEDS[args.seeds - 1]}, delvtrand N(0, {1e3 * mismatch.SIGMA:g} mV) per device instance; "
           f"worst error at {where['worst_at']}, smallest step at {where['step_at']}, lost regulation: {where['lost']}")
     print("# loop broken at the OTA's input gates; worst phase margin at " + ", ".join(f"{n} {w}" for n, w in loop_where.items()))
+    if retried:
+        print("# nominal points with no operating point from zero, solved from the neighbouring code's solution: "
+              + ", ".join(f"tail {vt} code {code} (from code {start[1]})" for (vt, code), start in retried.items()))
     for seed, why in failed.items():
         print(f"# seed {seed} did not run to its end: {why}")
     for name, value in fig.items():

@@ -25,7 +25,8 @@ PAD_C = 150e-15              # pad + ESD, each pad (bench load, unscaled)
 # against 0.5 ps at slow and slow_lowr: launch swing within 0.1 mV, de-emphasis within 0.01 dB, mux edge within
 # 0.05 ps, half the CPU (doc/design_notes.rst)
 MAX_STEP = 1e-12
-SEEDS = (1, 2, 3, 4, 5)      # mismatch seeds: delvtrand per device instance, mismatch.SIGMA
+# mismatch seeds: delvtrand per device instance, mismatch.SIGMA; 20, the fewest behind a mean less three sigma
+SEEDS = tuple(range(1, 21))
 CURSOR = {"pre": 1, "main": 0, "post1": -1, "post2": -2}  # tap carries b[n + CURSOR]
 TRIM = 64                    # mission trim code of every phase: t6 high, others low
 PHASES = "ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3"
@@ -309,18 +310,30 @@ def dc_figures(levels):
     return {"swing": levels[0] - levels[1], "off_db": ratio_db((0, 1), (2, 3)), "max_db": ratio_db((4, 5), (6, 7))}
 
 
+def spread(values):
+    """Mean and sample standard deviation (n - 1) of the seeds' figures; fewer than two, or one not finite, raises."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError(f"a spread needs two or more finite values, got {values}")
+    return float(np.mean(values)), float(np.std(values, ddof=1))
+
+
 def seed_figures(nominal_fig, dc_nominal, dc_seeds):
     """Worst seed: the nominal transient figure moved by each seed's DC change (swing as a ratio, de-emphasis
-    in dB); the lowest swing and max de-emphasis, the off de-emphasis farthest from 0 dB."""
+    in dB); the lowest swing and max de-emphasis, the off de-emphasis farthest from 0 dB; and the swing's mean less
+    three sample standard deviations over the seeds."""
     if not dc_seeds:
         raise measure.MeasureError("no seed ran")
     swing = {s: nominal_fig["launch_swing_mvppd"] * d["swing"] / dc_nominal["swing"] for s, d in dc_seeds.items()}
     dmax = {s: nominal_fig["deemphasis_max_db"] + d["max_db"] - dc_nominal["max_db"] for s, d in dc_seeds.items()}
     doff = {s: nominal_fig["deemphasis_off_db"] + d["off_db"] - dc_nominal["off_db"] for s, d in dc_seeds.items()}
     s_swing = min(swing, key=swing.get)
+    mean, sigma = spread(list(swing.values()))
     s_max = min(dmax, key=dmax.get)
     s_off = max(doff, key=lambda s: abs(doff[s]))
     return {"launch_swing_worst_seed_mvppd": swing[s_swing], "launch_swing_worst_seed": s_swing,
+            "launch_swing_mean_mvppd": mean, "launch_swing_sigma_mvppd": sigma,
+            "launch_swing_3sigma_mvppd": mean - 3 * sigma, "swing_seeds": len(swing),
             "deemphasis_max_worst_seed_db": dmax[s_max], "deemphasis_max_worst_seed": s_max,
             "deemphasis_off_worst_seed_db": doff[s_off], "deemphasis_off_worst_seed": s_off,
             "seeds": len(dc_seeds), "seed_sigma_mv": 1e3 * mismatch.SIGMA}
@@ -579,7 +592,7 @@ def main():
         return 1
     sparse = sorted(name for name, solver in solvers.items() if solver == "sparse")
     print(f"# DC operating points solved with Sparse where KLU found none: {', '.join(sparse) or 'none'}")
-    print(f"# seeds {', '.join(map(str, SEEDS))}: delvtrand N(0, {1e3 * mismatch.SIGMA:g} mV) on every device of the muxes,"
+    print(f"# seeds {SEEDS[0]}-{SEEDS[-1]}: delvtrand N(0, {1e3 * mismatch.SIGMA:g} mV) on every device of the muxes,"
           " output stage, DACs and terminations, the terminations at the seed's own code; each seed is one DC sweep of the 8 pad states (steady and transition bits, both"
           " polarities, launch and max de-emphasis codes, window 0 open), and its figure is the nominal transient's"
           " moved by the seed's DC change against the same DC sweep without mismatch (clkpre, timing only, not in it)")

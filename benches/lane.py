@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import corner_run, termcal_run, trim as trim_bench
+from benches import corner_run, sense_noise, termcal_run, trim as trim_bench
 from model import cdr
 from model import corner as corner_model
 from txslice import aggressor, measure, spice, stimulus
@@ -260,7 +260,9 @@ def main():
     codes, link_model, blocks_result = corner_run.long_channel_training(workdir / "model", term)
     patterns = trim_bench.nominal_patterns(corner, vdd, corner_run.trim_tables(blocks_result),
                                            workdir / "model" / "patterns", term["code"])
-    trim, trim_outcome, _ = corner_run.train_trim(blocks_result, workdir / "model" / "trim", patterns)
+    # the loop's comparator noise from the sense path's own .noise run at this corner
+    trim_noise = sense_noise.input_noise(corner, workdir / "model" / "noise", vdd)
+    trim, trim_outcome, _ = corner_run.train_trim(blocks_result, workdir / "model" / "trim", patterns, trim_noise)
     cpu_model = spice.cpu_seconds()
     t_compare = START + PIPELINE_BOUND + CHANNEL_DELAY_BOUND + ISI_SETTLE
     t_stop = START + PIPELINE_BOUND + CHANNEL_DELAY_BOUND + args.bits * UI

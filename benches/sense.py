@@ -492,6 +492,8 @@ def main():
         results = {s: seed_offset(args.corner, vdd, s, workdir) for s in SEEDS}
         cpu_fast = spice.cpu_seconds()
         trim_like = {s: trim_offset(args.corner, vdd, s, workdir) for s in args.trim_seeds}
+        from benches import sense_noise     # here: it builds its deck from this module's
+        noise = sense_noise.input_noise(args.corner, workdir / "noise", vdd)
     except (spice.SpiceError, SenseBenchError, mismatch.MismatchError, measure.MeasureError, ValueError,
             termcal_run.TermCalError, runner.BenchError) as exc:
         print(f"sense: {exc}", file=sys.stderr)
@@ -527,6 +529,9 @@ def main():
                "sensitivity_mv_per_ps": slope * 1e3 * 1e-12}
     figures.update(term["figures"])
     for name, value in figures.items():
+        print(f"{name} = {round(value, 9):.4g}")
+    print(sense_noise.describe(noise))
+    for name, value in sense_noise.figures(noise).items():
         print(f"{name} = {round(value, 9):.4g}")
     used = spice.cpu_seconds()
     print(f"sense bench: {time.monotonic() - start:.0f} s wall, {used:.0f} CPU-s ({cpu_term:.0f} to the "

@@ -1,7 +1,8 @@
 """Phase-trim bench: the four clkpre and the main-tap cmlmux4 into outsw, idac, the pads' terminations and the
 pads, 5 ps spacing errors on the bench clocks, mismatch seeds 1-5. Per seed: the termination's calibration (its
 code on the pads), each phase's delay-versus-code table on transistors, the RTL trim loop on the sense model built
-from it, then the UIs at the pad before and after trim on transistors."""
+from it (its comparator noise from the sense path's .noise run), then the UIs at the pad before and after trim on
+transistors."""
 import argparse
 import json
 import os
@@ -12,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import corner_run, termcal_run
+from benches import corner_run, sense_noise, termcal_run
 from benches.clkpre import trim_figures
 from logicbench import runner
 from logicbench.trim_runs import read_outcomes, run_logic  # noqa: F401
@@ -29,8 +30,10 @@ PAD_C = 150e-15              # pad + ESD, each pad (bench load, unscaled)
 MAIN_CODE = trim_main_code()  # the logic's main code through TRIM (63: full scale); side taps' pairs and DACs off, left out
 CODES = 2 ** TRIM_BITS
 SEEDS = (1, 2, 3, 4, 5)
-# phase offsets of the bench sources (ph0 the reference): spacings ph0-ph1, ph1-ph2, ph2-ph3, ph3-ph0
-ERROR_SETS = {"55/55/45/45": (0.0, 5e-12, 10e-12, 5e-12), "55/45/55/45": (0.0, 5e-12, 0.0, 5e-12)}
+# phase offsets of the bench sources (ph0 the reference): spacings ph0-ph1, ph1-ph2, ph2-ph3, ph3-ph0. The first
+# two move ph1 and ph3 together (the common and pair targets); the third moves them apart (the differential)
+ERROR_SETS = {"55/55/45/45": (0.0, 5e-12, 10e-12, 5e-12), "55/45/55/45": (0.0, 5e-12, 0.0, 5e-12),
+              "55/45/45/55": (0.0, 5e-12, 0.0, -5e-12)}
 # time step: at 2 ps a settled trimmed edge reads the same frame to frame within 0.003 ps rms, as at 1 ps, and
 # at 3 ps within 0.03 ps (slow, nominal); at 3 ps the check's UIs moved by up to 0.17 ps at fast against 2 ps
 MAX_STEP = 2e-12
@@ -498,10 +501,17 @@ def nominal_patterns(corner, vdd, tables, workdir, term_code):
     return pattern_readings(pattern_averages(t, w, vdd, centre), tables)
 
 
-def run_corner(corner, vdd, workdir, terms, seeds=SEEDS):
+def noise_seed(seed, set_index):
+    """Fixed seed of the comparator's noise in the trim run of a mismatch seed and error set (0-based)."""
+    return 100 * seed + set_index + 1
+
+
+def run_corner(corner, vdd, workdir, terms, noise, seeds=SEEDS):
     """Characterisation, the logic's trim and the checks for each seed, the pads at the seed's own termination
-    code (terms: {seed: its calibration, termcal_run.calibrate}); returns (figures, checks, outcomes, readings,
-    cpu_sweep, cpu_logic). A seed without its calibration, and every simulation or logic failure, raises."""
+    code (terms: {seed: its calibration, termcal_run.calibrate}), the loop's comparator with the sense path's
+    noise (a sense_noise.SenseNoise; corner_run.trim_comparator, seeds noise_seed); returns (figures, checks,
+    outcomes, readings, cpu_sweep, cpu_logic). A seed without its calibration, and every simulation or logic
+    failure, raises."""
     missing = [seed for seed in seeds if seed not in terms]
     if missing:
         raise ValueError(f"seeds {missing} have no termination calibration")
@@ -519,10 +529,10 @@ def run_corner(corner, vdd, workdir, terms, seeds=SEEDS):
     cpu_sweep = spice.cpu_seconds()
     runs = []
     for seed in seeds:
-        for set_name, offsets in ERROR_SETS.items():
+        for i, (set_name, offsets) in enumerate(ERROR_SETS.items()):
             runs.append({"name": f"seed {seed} {set_name}", "tables_s": tables[seed].tolist(),
                          "clock_errors_s": model_clock_errors(offsets, tables[seed]).tolist(),
-                         "patterns": readings[seed], "offset_v": corner_run.TRIM_OFFSET_V})
+                         "patterns": readings[seed], **corner_run.trim_comparator(noise, noise_seed(seed, i))})
     outcomes = run_logic(runs, workdir / "logic")
     cpu_logic = spice.cpu_seconds()
     checks = {}
@@ -586,17 +596,21 @@ def main():
         # each seed's own termination code, from the logic's calibration on that seed's replica (benches share no
         # results)
         terms = termcal_run.calibrate(workdir / "termcal", SEEDS)
+        noise = sense_noise.input_noise(args.corner, workdir / "noise", vdd)
         cpu_term = spice.cpu_seconds()
-        figures, checks, outcomes, readings, cpu_sweep, cpu_logic = run_corner(args.corner, vdd, workdir, terms)
+        figures, checks, outcomes, readings, cpu_sweep, cpu_logic = run_corner(args.corner, vdd, workdir, terms,
+                                                                               noise)
     except (spice.SpiceError, measure.MeasureError, mismatch.MismatchError, runner.BenchError, sense.SenseError,
-            termcal_run.TermCalError, ValueError, OSError) as exc:
+            termcal_run.TermCalError, sense_noise.SenseNoiseError, ValueError, OSError) as exc:
         print(f"trim: {exc}", file=sys.stderr)
         return 1
     print(f"# seeds {', '.join(map(str, SEEDS))}: delvtrand N(0, {1e3 * mismatch.SIGMA:g} mV) on every device of "
           "the clkpre, muxes, outsw and terminations (the idac and the load mux's clamps nominal); per seed the "
           "termination's calibration by the logic on the seed's replica, its code on the pads, one characterisation "
           "run (every phase's code stepped a frame) and one run of the six calibration patterns at the pads at two code "
-          "settings (the sense model's bias and slope of each), the RTL trim loop in Icarus on that sense model, and "
+          "settings (the sense model's bias and slope of each), the RTL trim loop in Icarus on that sense model (its "
+          "comparator: the 2 mV offset bound plus one draw of the auto-zero's stored noise, and the decision noise, "
+          "fixed seeds), and "
           "per error set one check run at the pad (codes 64, then the logic's codes; data 1010 and 0101; the UI "
           "error is the worst of each bit width, rise to rise and fall to fall). Schematic.")
     for seed, table in readings.items():
@@ -611,6 +625,8 @@ def main():
               + "; ".join(f"{key[3:]} {' '.join(f'{1e12 * u:.2f}' for u in tr[key])}" for key in UI_READINGS)
               + " ps")
     figures.update(seed_term_figures(terms))
+    figures.update(sense_noise.figures(noise))
+    print(sense_noise.describe(noise))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"trim bench: {time.monotonic() - start:.0f} s wall, {spice.cpu_seconds():.0f} CPU-s ({cpu_term:.0f} to "

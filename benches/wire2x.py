@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from benches import blocks, corner_run, termcal_run, trim
+from benches import blocks, corner_run, sense_noise, termcal_run, trim
 from logicbench import runner
 from model import corner
 from txslice import measure, spice
@@ -44,8 +44,10 @@ def main():
         trimmed, seed_terms = None, {}
         if corner_name in TRIM_CORNERS:
             seed_terms = termcal_run.calibrate(workdir / "termcal", TRIM_SEEDS)
+            # the loop's comparator noise from the sense path's own .noise run (its cells keep their wire loads)
+            noise = sense_noise.input_noise(corner_name, workdir / "noise", trim.corner_vdd(corner_name))
             trimmed = trim.run_corner(corner_name, trim.corner_vdd(corner_name), workdir / "trim", seed_terms,
-                                      TRIM_SEEDS)
+                                      noise, TRIM_SEEDS)
     except (spice.SpiceError, measure.MeasureError, blocks.BlockError, corner.ModelError, runner.BenchError,
             trim.mismatch.MismatchError, trim.sense.SenseError, termcal_run.TermCalError, ValueError,
             OSError) as exc:
@@ -61,7 +63,7 @@ def main():
     if trimmed:
         trim_figures, checks, outcomes = trimmed[:3]
         print(f"# phase trim with the wire loads doubled, seeds {', '.join(map(str, TRIM_SEEDS))} (delvtrand, "
-              f"10 mV), both error sets; the sense model from each seed's calibration patterns on the pads; the UI "
+              f"10 mV), every error set, the comparator's noise from the sense path's .noise run; the sense model from each seed's calibration patterns on the pads; the UI "
               f"error the worst of each bit width, rise to rise and fall to fall, schematic")
         for (seed, set_name), c in checks.items():
             print(f"# seed {seed} {set_name}: codes {outcomes[f'seed {seed} {set_name}']['codes']}, UIs trimmed "

@@ -44,6 +44,9 @@ TABLES = {
         ("driver power (launch setting, far end included), mW", "{driver.driver_power_mw}"),
         ("launch swing, worst of the seeds, mVppd (seed) (row >= 250 at slow corners)",
          "{driver.launch_swing_worst_seed_mvppd} ({driver.launch_swing_worst_seed})"),
+        ("launch swing over the seeds: mean less three sigma, mVppd (row >= 250 at slow corners); mean; sigma; seeds "
+         "(row >= 20)", "{driver.launch_swing_3sigma_mvppd}; {driver.launch_swing_mean_mvppd}; "
+         "{driver.launch_swing_sigma_mvppd}; {driver.swing_seeds}"),
         ("largest de-emphasis, worst of the seeds, dB (seed) (row >= 12 at slow corners)",
          "{driver.deemphasis_max_worst_seed_db} ({driver.deemphasis_max_worst_seed})"),
         ("de-emphasis side taps off, worst of the seeds, dB (seed)",
@@ -61,6 +64,8 @@ TABLES = {
         ("the model's own residual after trim, ps", "{trim.model_ui_error_trimmed_ps}"),
         ("runs the logic flagged fail, of seeds x error sets (row 0)", "{trim.trim_fail_runs}"),
         ("words of the longest trim run; runs that did not converge", "{trim.words_max}; {trim.unconverged_runs}"),
+        ("error sets; the comparator's decision noise / auto-zero's stored noise, mV rms (its .noise run)",
+         "{trim.error_sets}; {trim.input_noise_mv_rms} / {trim.az_noise_offset_mv_rms}"),
         ("bench CPU, s", "{trim.cpu_s}"),
     ]),
     "sense": (ALL, [
@@ -69,6 +74,10 @@ TABLES = {
          "{sense.sensitivity_mv_per_ps}"),
         ("the nominal calibration patterns' offset at the pads, ph2 / common / differential, ps (model bench)",
          "{model.pattern_offset_ps_ph2} / {model.pattern_offset_ps_common} / {model.pattern_offset_ps_differential}"),
+        ("a decision's noise, pad-referred, mV rms; of it the averager's / the preamp's; the preamp's sample stored at "
+         "auto-zero's end (an offset), mV rms (the .noise run, nominal devices)",
+         "{sense.input_noise_mv_rms}; {sense.input_noise_averager_mv_rms} / {sense.input_noise_preamp_mv_rms}; "
+         "{sense.az_noise_offset_mv_rms}"),
         ("bench CPU, s", "{sense.cpu_s}"),
     ]),
     "term": (ALL, [
@@ -117,8 +126,9 @@ TABLES = {
          "{model.pad_dc_ohm}; {model.compression_pct_at_pulse_codes}"),
         ("training words: trim (the worse 5 ps error set), short, long; total (row <= 20,000)",
          "{model.trim_words}, {model.train_words_short}, {model.train_words_long}; {model.training_words_total}"),
-        ("trim words with no clock error; with each 5 ps error set (55/55/45/45, 55/45/55/45)",
-         "{model.trim_words_no_error}; {model.trim_words_errors_55_55_45_45} / {model.trim_words_errors_55_45_55_45}"),
+        ("trim words with no clock error; with each 5 ps error set (55/55/45/45, 55/45/55/45, 55/45/45/55)",
+         "{model.trim_words_no_error}; {model.trim_words_errors_55_55_45_45} / {model.trim_words_errors_55_45_55_45}"
+         " / {model.trim_words_errors_55_45_45_55}"),
         ("trained codes, short channel", CODES_SHORT),
         ("trained codes, long channel", CODES_LONG),
         ("peak-distortion best side codes, long: pre / post1 / post2",

@@ -4,8 +4,8 @@ Datasheet: 20 Gb/s four-tap current-mode transmitter slice (ASAP7 LVT)
 Pre-layout figures from transistor schematics in ngspice 45 (ASAP7 BSIM-CMG models, junction areas,
 0.15 fF on every local net), unless marked *channel model*. Corners: tt (0.70 V, 25 °C), slow (ss, 0.665 V,
 100 °C, R and C +20%), slow_lowr (ss, 0.665 V, 100 °C, R -20%, C +20%), fast (ff, 0.735 V, 0 °C, R and C -20%).
-Mismatch (10 mV sigma delvtrand per device instance, fixed seeds) is run on the driver, the phase trim and the
-sense path (5 seeds each) and the DAC (20 seeds); no layout exists: the wire loads of the mux and predrivers are
+Mismatch (10 mV sigma delvtrand per device instance, fixed seeds) is run on the driver (20 seeds), the phase
+trim and the sense path (5 seeds each) and the DAC (20 seeds); no layout exists: the wire loads of the mux and predrivers are
 doubled instead (wire2x). Items not yet built or met stand in signoff/pending.
 
 Pins
@@ -187,8 +187,9 @@ Driver
 
 Taps, DACs and output stage into 100 Ω differential, pads through the clock path and the output path
 (``tx_clkpath``, ``tx_outpath``; ``benches/driver.py``, ``make driver CORNER=C``), schematic. The seed rows: 10 mV
-sigma delvtrand per device instance on the muxes, output stage and DACs, seeds 1-5, each seed's figure the nominal
-transient's moved by its DC change. The OFF-side share of the main pair is its OFF device's channel current (ids)
+sigma delvtrand per device instance on the muxes, output stage, DACs and terminations (each seed's at its own
+calibrated code), seeds 1-20, each seed's figure the nominal transient's moved by its DC change; the three-sigma
+launch swing is their mean less three sample standard deviations (n - 1). The OFF-side share of the main pair is its OFF device's channel current (ids)
 since the bench took the output path whole: the table's figures, read through 0 V sources on the pair's drains,
 carry the drains' displacement current at the UI centres (0.3353% at tt in the CI run of 9c04e98, 0.02878% on
 the channel; driver bench at tt on ed532e0, every other figure the same).
@@ -382,9 +383,10 @@ The driver's seeds are in the driver table above: each seed's figure is the nomi
 seed's DC change against the same DC sweep without mismatch (a DC run cannot see dynamics; clkpre, timing only,
 is left out of it); each seed's state starts from the nominal solution of that state. The DAC bench (``make dac
 JOBS=2 CORNER=C``, the circuit of bb053fe; re-run on the present DAC, idac5 as the side DAC, on 2731fc8 at tt and
-slow_lowr and on cfe3050 at slow, schematic, ~1,830-1,870 CPU-s a corner: every figure below the same to its last
-digit shown; at fast the present bench stops at its nominal deck's operating point, so the fast figures are
-bb053fe's: signoff/pending dac_mismatch_rerun)
+slow_lowr, on cfe3050 at slow and at fast on the tree after b9e7d7f (the nominal point at 0.3 V, code 10, that
+found no operating point from zero there runs again from code 9's solution and reads 1.0001 mA; 2,283 CPU-s,
+20 min wall on 2 cores), schematic, ~1,830-1,870 CPU-s a corner: every figure below the same to its last digit
+shown; loop phase margin at fast 62.96 degrees at least)
 runs every code of the main and a side DAC at each tail voltage, one operating point each from that point's
 nominal solution, on all 3,530 instances: at tt the worst seed reads -4.26% (seed 11, main code 16, tail
 0.15 V), sigma 1.53% at main code 60, smallest step 0.47 LSB; at fast -5.18% (seed 14, main code 1, tail
@@ -407,13 +409,15 @@ gates); the gate-switched mirror read 133 / 317 Ω.
 Phase trim (mismatch)
 ---------------------
 
-The four clkpre with their mux load, bench clocks with 5 ps spacing errors (55/55/45/45 and 55/45/55/45 ps, ph1..ph3
-against ph0), seeds 1-5. Per seed: each phase's 128-code delay table on transistors; the six calibration
+The four clkpre with their mux load, bench clocks with 5 ps spacing errors (55/55/45/45, 55/45/55/45 and
+55/45/45/55 ps: ph1 and ph3 moved together, and apart), seeds 1-5. Per seed: each phase's 128-code delay table on transistors; the six calibration
 patterns (0110, 1010, 1100 and complements, each frame the same) through the main-tap mux, outsw, idac at code
 63 (at nominal: its offsets move no phase against another), term_leg at the calibrated code and the pads at two code settings, whence each
-pattern's bias and slope; the RTL trim loop (Icarus, cocotb) on that sense model (+2 mV comparator offset); then
+pattern's bias and slope; the RTL trim loop (Icarus, cocotb) on that sense model, its comparator the 2 mV offset
+bound plus one draw of the preamp noise that auto-zero stores, and a decision noise drawn every decision (both
+from the sense path's .noise run at the corner, below; fixed seeds); then
 the pad's UIs at codes 64 and at the logic's codes, data 1010 and 0101. The UI error is the worst of every UI
-either polarity gives: each bit width of 1010 and 0101, rise to rise and fall to fall. Run: the trim bench in CI (the clean-clone CI run of 9c04e98), schematic; the loop trims ph0 against ph2, ph1 and ph3 together, and ph1 against ph3 (doc/logic.rst). With ph0 held as the reference (the CI run of dfa2dfd) 3 of 10 fast runs flagged fail: ph2 alone needed 10 ps plus its offsets.
+either polarity gives: each bit width of 1010 and 0101, rise to rise and fall to fall. Run: the trim bench in CI, schematic; the loop trims ph0 against ph2, ph1 and ph3 against ph0 and ph2, and ph1 against ph3 (doc/logic.rst). With ph0 held as the reference (the CI run of dfa2dfd) 3 of 10 fast runs flagged fail: ph2 alone needed 10 ps plus its offsets.
 
 .. table generated by dev/figures_table.py (trim) from the clean-clone CI run of 9677b27; not edited by hand
 
@@ -497,6 +501,16 @@ sense bench and (the pattern offsets) the model bench in CI, schematic. Before t
 pads sat at 40 Ω where R runs 20% low and the row missed at slow_lowr and fast (0.663 / 0.674 mV/ps, clean-clone
 CI run of e32996e); with it and main at 60 slow_lowr read 0.7416, at 63 0.7765 (fast 0.7926; development runs
 of the sense bench, doc/design_notes.rst).
+
+Input noise (``benches/sense_noise.py``, run by the sense, trim, model, lane and wire2x benches at their corner):
+an ngspice .noise run of rcavg and azpre in the amplify phase (auto-zero released, crossbar straight), the
+StrongARM's input as the load, the pads through 25 Ω with 150 fF, nominal devices, Sparse (KLU breaks .noise), the
+preamp's gate nodes held at their bias by 1e12 H chokes for the charge auto-zero leaves; the output noise over
+1 kHz-1 THz over the pad-to-output gain. A decision sees the averager's noise and one sample of the preamp's; the
+preamp's sample at the end of auto-zero holds until the next auto-zero (one before the trim), an offset. The
+table's noise row is the sense bench's (0.3 CPU-s a corner). Over half the preamp's power at slow is the crossbar's two pass PMOS (0.71 mV each), white up to the preamp's
+~1 GHz. The stored sample stands beside the sense_offset row's transient offset, which a noiseless run cannot
+see (signoff/pending sense_az_noise).
 
 .. table generated by dev/figures_table.py (sense) from the clean-clone CI run of 9677b27; not edited by hand
 
@@ -1106,10 +1120,10 @@ and lane benches use the corner's model built from its block runs (above).
      - result
    * - whole sequence, long channel, both aggressors, bench clocks 55/45/55/45 ps (tt trim table, +1.5 mV
        offset, 0.3 mV noise)
-     - MISSION after 12,691 words (TERMCAL 523, TRIM 8,122 in 2 sweeps); taps at 18/63/27/0, model eye 69.6 mV
+     - MISSION after 14,103 words (TERMCAL 523, TRIM 10,108 in 2 sweeps); taps at 18/63/27/0, model eye 69.6 mV
        (70.9 at the best peak-distortion codes 18/63/27/4); trim worst abs(UI - 50) 0.13 ps from 10.0 ps
    * - whole sequence, short channel
-     - MISSION after 11,155 words; taps at 5/63/10/3
+     - MISSION after 13,143 words; taps at 5/63/10/3
    * - ss_lms alone, feedback every 4th word at phases 0-3, every 6th at phases 0 and 3 (long channel)
      - settled after 2,986 / 2,699 / 2,664 / 2,825 and 3,848 / 2,879 words, all at 18/63/27/0; model eye
        69.6 mV (70.9 at the best codes)
@@ -1124,24 +1138,34 @@ and lane benches use the corner's model built from its block runs (above).
      - never settled: ADAPT's 20,000 words run out
    * - whole sequence, feedback stopped once pre sits at its probe code (ADAPT_TIMEOUT 2,000 words later)
      - FAIL, cause 3, 2,002 words after the stop; the pins back at the balanced 18/63/27/1, not the probe's pre
-   * - trim loop at the range ends (just inside: ph1 needing 0.6 with +2 mV, 126.6; ph3 needing 126.4 and 0.6
-       with -2 mV; just outside: ph1 needing -3.4 with +2 mV, ph3 needing 130.4 with -2 mV)
-     - inside: no fail, worst UI error 0.12-0.30 ps; outside: trim_fail
+   * - trim loop at the reach's ends (just inside: ph1 and ph3 needing codes 126.4-126.6 apart, ph0 and ph2
+       likewise, offsets +-2 mV pushing two searches past the end; just outside: 130.4 codes apart, and ph1 and
+       ph3 each 130.4 codes past ph0 and ph2)
+     - inside: no fail, worst UI error 0.12 ps; outside: trim_fail
+   * - trim loop, I/Q skew (ph1 and ph3 against ph0 and ph2) of +-10.5 and +-20 ps on a +-12 ps table (fast),
+       offsets +-2 mV
+     - no fail, worst UI error 0.16 ps; each phase moves half the skew
+   * - trim loop, errors inside the specification's +-10 ps a phase on a +-12 ps table: ph2 on ph0 and ph1 on ph3
+       20 ps each; ph1 alone 20 ps late; ph0 alone 20 ps early; offsets +-2 mV, 0 and 1 mV rms a decision
+     - no fail, converged in 2-3 sweeps, worst UI error 0.35 ps
+   * - trim loop stopped by max_sweeps (1) while still moving
+     - trim_fail (converged low); the same run with max_sweeps 6 ends converged, no fail
    * - 5,000 words in FAIL after a trim time-out, with MAIN, SIDE and TRIM_REF written
      - no code output moves
-   * - trim loop alone, 14 runs over the cases of the design review (each phase +-5 ps, 5 ps patterns, fast
+   * - trim loop alone, 17 runs over the cases of the design review (each phase +-5 ps, 5 ps patterns, fast
        corner clamp, slow corner small errors, noise near a range end, w = +-1 ps, offsets +-2 mV)
-     - worst trimmed UI error 0.60 ps (bound 0.7)
-   * - ph2 25 ps late against +-19 ps of trim
-     - FAIL, cause 1 (trim_fail)
+     - worst trimmed UI error 0.39 ps (bound 0.7)
+   * - ph2 40 ps late against ph0 on +-19 ps of trim (20 ps each for the pair)
+     - FAIL, cause 1 (trim_fail), after 14,818 words
    * - error sign stuck at 1, and random counts
      - FAIL, cause 3 at 20,000 words in ADAPT: never reads as trained
 
 These are model figures (an estimate of the loops' behaviour), not transistor ones; no noise or jitter beyond
 the stated sense-path offset and noise is modelled.
 
-The case figures above: the logic bench's case logs in the clean-clone CI run of 9677b27 for the tap cases and
-the whole sequences; the trim loop's rows from that of 9ad17ca (40 cases; its cases unchanged since). The
+The case figures above: the logic bench's case logs in the clean-clone CI run of 9677b27 for the tap cases; the
+whole sequences and the trim loop's rows from ``make logic`` on the tree after b9e7d7f (69 cases), whose trim
+loop and cases the clean-clone CI run of the same tree runs unchanged. The
 logic's cases on the slow_lowr corner model run in the model bench (its table above). The bench's counts now:
 
 .. table generated by dev/figures_table.py (logic) from the clean-clone CI run of 9677b27; not edited by hand

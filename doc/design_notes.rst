@@ -923,7 +923,8 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
   to one probe above the crossing; fix: the differential probes in half codes (code1 - code3 to one code) and sets
   the even delta nearest its crossing, which keeps code1 + code3: 60/59/61, 0.39 ps (static model of the rules, 300
   random +-6 ps sets at 0.5 ps a code, no offset: worst 0.82 -> 0.66 ps, 5% -> 0% over 0.7 ps).
-- trim_loop, stop rule with moves counted per target: at 1 mV rms noise (trim_cases noise_ends_on_one_lsb_rule,
+- trim_loop, stop rule with moves counted per target: at 1 mV rms noise (trim_cases noise_ends_on_one_lsb_rule, now
+  noise_ends_on_small_move_rule,
   seed 1) sweep 3 moved ph3 by 1 in the common target and 1 more in the differential, 2 codes net, and still ended
   on "none over 1 LSB"; and a phase beyond its range, moved and moved back within every sweep, ran all 6 sweeps
   (20,220 words); fix: a move is a code at the sweep's end against its start: seed 1 runs a fourth sweep, and
@@ -1964,8 +1965,8 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
   69.1 / 73.5 / 70.5 degrees; 1,828-1,874 CPU-s, ~16 min wall a corner); at fast the nominal deck stopped at its
   operating point ("timestep too small; trouble with node ref_main", singular matrix at xmain's OTA and bit nodes,
   after gmin and source stepping) with 191 of its 192 points solved, 72 CPU-s in; cause: not analysed (the node of
-  the tt failure above that rshunt fixed); fix: open (signoff/pending dac_mismatch_rerun), the fast seed figures
-  stay bb053fe's.
+  the tt failure above that rshunt fixed); the fast seed figures stayed bb053fe's until the retry from the
+  neighbouring code's solution (below) let make dac at fast run on the present circuit.
 - output-stage and IBIS buffer benches on the output path (tx_outpath; each tap's mux now drives its pair's gates,
   where bench sources 0.35 V apart had driven them through 100 ohm x 4/size): the outstage bench at slow read the
   DACs' bias power as the clocked run's ground current less the pairs' and muxes' channel currents (ids of the
@@ -2097,3 +2098,44 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
   comparison are registered every word and a window or leg decides the word after its count is full (its sums
   stand still from then): +6.9 ps, the worst path now in trim_loop, unchanged (9,755 cells against 8,554;
   flow bench on the tree of this note).
+- the trim's I/Q skew at fast: ph1 and ph3 together 10.5 ps late on ph0 and ph2 failed with each phase's reach
+  +-11.2 ps, as common moved ph1 and ph3 alone; fix: common moves all four phases and keeps the sum of the four
+  codes, over a 9-decision span (d = -255..255); the +-20 ps skew of the specification's range then trims within
+  0.16 ps on the +-12 ps table (trim_cases.iq_skew_within_range; doc/design_review.rst R66).
+- the four-phase common with ph0 and ph2 moved a code at a time on odd d: at 1 mV rms a decision two of six seeds
+  ended 0.75 ps off (slow table, ph1 5.25 ps late) against 0.25 ps with common on ph1 and ph3 alone; cause:
+  code0 + code2 took the noise's parity, and the pair's even d then could not reach the code2 - code0 it needed;
+  fix: ph0 and ph2 move in whole codes each (round(d/4)), ph1 + ph3 take the rest, so code0 + code2 stays even.
+- the four-phase common handing a clamped phase's excess to its partner: ph1 alone 20 ps late at fast took 5-6
+  sweeps (23,123-24,898 words, one noisy run stopped at max_sweeps unconverged), each common pass undoing part of
+  what the differential set; cause: the handover changed the pair's difference, the differential's setting;
+  fix: common keeps each pair's difference, a pair's sum stops where a code of it would pass 0..127 and the other
+  pair takes the excess: 3 sweeps (trim_cases.no_false_fail_within_range).
+- trim_fail on trims that reached their need: the beyond flag took every raw code outside 0..127, also where the
+  partner took the excess (fast, model residual 0.19-0.23 ps), and a search clipped by the offset at the reach's
+  end counted as no flip (needs 126.4-126.6 codes apart failed); fix: beyond only where a partner cannot take the
+  excess, and a clipped flip taken from its pattern partner moved by two measured offsets (doc/design_review.rst
+  R67).
+- the four-phase common's probe-to-codes arithmetic in one word: setup slack -740 ps at slow (flow bench on the
+  tree of this note, 13,045 cells against 9,755), the path from the state through the common's sums, bounds,
+  shift, clamp and split into the committed codes; fix: three stages (two registers and the code outputs'), the
+  settle counting the two extra words and TARGET waiting for them: 332 more words a two-sweep trim, setup slack
+  +9.9 ps at slow and +195 ps at fast, 12,177 cells (flow bench on the tree of this note, 2 threads).
+- three comparator clocks a decision at the sense path's noise: on the logic bench's linear tables with 1.40 and
+  1.64 mV rms a decision (slow), 30 runs each read up to 1.0 ps of model residual; fix: seven clocks on the
+  narrow span (its decisions sit near the crossing) and the stop rule's bound at 2 LSB: 0.5 ps, 14,341 words at
+  most (three sweeps) against 11,461 (development runs on the logic, before the code path's stages, which add
+  458 words to three sweeps; five votes read 0.48 ps at fast against 0.29, in 12,901 words).
+- the first split of the sense path's noise counted the preamp's sample at the end of auto-zero as decision noise
+  (1.91 mV rms at slow); cause: auto-zero runs once, before the termination calibration and the trim, so that
+  sample holds for the whole trim: an offset, not noise; fix: a decision sees the averager and one preamp sample
+  (1.40 mV), and the trim model adds one draw of the stored sample (1.30 mV rms) to its 2 mV offset
+  (doc/design_review.rst R71).
+- the .noise deck of the sense path found no operating point (NaN): the preamp's gate nodes hang on their
+  coupling capacitors with leakage alone once auto-zero releases; fix: in that deck alone, a 1e12 H choke from
+  each gate node to the bias level stands for the charge auto-zero left (a short at DC, noiseless, 6e15 ohm at
+  1 kHz against the coupling capacitor's 8e9); default gmin stepping sometimes ended on a wrong operating point
+  (a gate node 1.4-10 mV off), so the deck takes source stepping (gminsteps=0) and checks the operating point.
+- the DAC bench at fast stopped at its nominal deck (tail 0.3 V, code 10, Sparse from zero); fix: a point with no
+  operating point from zero runs again from the neighbouring code's solution (make dac at fast: every figure as
+  bb053fe's, the earlier note above; doc/design_review.rst R65).

@@ -369,10 +369,10 @@ test or run that covers it; "not built" marks work not built yet.
        both needing code 126.6 (tt, +-2 mV offset) flatten its reading once both clamp, two searches run off their
        span and trim_fail follows with no phase out of range; a 12 ps I/Q skew at fast reaches 20.7 of the 24 ps
        b1 + b3 needs and fails
-     - open: a common target that moves all four phases with a noflip rule that needs both searches of one input
-       order off the same end trimmed both on the model, but changed the clamp case's premise and two range-end
-       cases; not adopted in this version (doc/design_notes.rst)
-     - none yet in the project (the cases are worked through the loop's rules, no run); the bench's error sets lie inside the range
+     - common moves all four phases (code0 and code2 in whole codes each, code1 + code3 the rest) and keeps the
+       four codes' sum and each pair's difference, over a 9-decision span (R66); a clipped search is restored
+       from its partner and the measured offset (R67)
+     - logic bench: trim_cases.iq_skew_within_range, range_end_just_inside, range_end_just_outside_fails
    * - R22
      - minor
      - the pattern run's second setting moved no ph0 code, so ph0's trim gain never entered the slopes the pair
@@ -747,3 +747,77 @@ test or run that covers it; "not built" marks work not built yet.
        at 27-29 on the long channel)
      - the comparison is 6 bits wide
      - lms_cases.training_into_the_code_cap (probes from 31 must pass)
+   * - R64
+     - major
+     - launch swing was judged on the worst of 5 seeds: at slow_lowr 257.7 mVppd nominal, 252.2 the worst seed,
+       and 30 DAC copies at 1.15% sigma at code 60 put mean - 3 sigma near 248 mVppd, about 1% of slices under
+       250, before the pairs', muxes' and terminations' mismatch (0869e16)
+     - the driver bench runs 20 seeds of the whole output path (DACs, pairs, muxes, terminations at each seed's
+       own calibrated code) and reads the mean less three sample standard deviations; the present circuit reads
+       277.5 mVppd at slow_lowr and 282.1 at slow (sigma 3.20 / 2.77 mVppd; driver bench at each corner on this
+       tree, development runs, schematic; the CI figures are in doc/figures.rst)
+     - ``driver`` bench at slow and slow_lowr: rows launch_swing_3sigma, launch_swing_3sigma_seeds;
+       tests/test_driver_benches.py (mean and n - 1 sigma known answer, fewer than two or non-finite seeds fail)
+   * - R65
+     - minor
+     - the DAC bench stopped at fast at one nominal point (tail 0.3 V, code 10: "timestep too small, trouble with
+       node ref_main" under Sparse from zero, the other 191 points solved), so its fast seed figures were those
+       of an older circuit; with KLU, or from code 9's solution, the point solves at 1.0001 mA
+     - the solver, not the circuit: a point that finds no operating point from zero runs again from the
+       neighbouring code's solution at the same tail, Sparse kept (KLU would change every point's solver at
+       every corner, and lost eight points at slow before the 1 Gohm shunts), printed as dac_nominal_retried
+     - make dac at fast on this tree: 192 points and 20 seeds solve, every figure as the older circuit's
+       (-5.18% worst, seed 14, main code 1, tail 0.15 V; 1.83% sigma at code 60; 0.36 LSB smallest step;
+       none loses regulation; loop phase margin 62.96 deg at least); tests/test_output_stage_benches.py
+   * - R66
+     - major
+     - an I/Q skew (ph1 and ph3 together against ph0 and ph2) past one phase's reach failed: about 10.5 ps at
+       fast, where each phase reaches +-11.2 ps and the specification's range is +-10 ps a phase (R21)
+     - common moves all four phases, half the skew each, over d = -255..255 (9 decisions)
+     - logic bench: trim_cases.iq_skew_within_range (+-10.5 and +-20 ps on the +-12 ps table, +-2 mV: no fail,
+       within 0.16 ps)
+   * - R67
+     - major
+     - trim_fail on good trims near a range end (model residual 0.19-0.23 ps at fast): a phase past 0..127 set
+       the beyond flag even where its partner took the excess, and a search clipped by the offset at the reach's
+       end counted as no flip
+     - beyond only where a partner cannot take the excess; a clipped search takes its pattern partner's flip
+       moved by two offsets, measured on the last target with no clip (state ESTIMATE), so the mean stays the
+       crossing; only a pattern with both searches clipped, or a clip before any offset is measured, fails
+     - logic bench: trim_cases.no_false_fail_within_range (spec-range errors at fast, +-2 mV, 0 and 1 mV rms),
+       range_end_just_inside (needs 126.4-126.6 codes apart), fast_corner_clamped_first_step; and the fails
+       still caught: range_end_just_outside_fails, error_beyond_range_fails
+   * - R68
+     - minor
+     - a trim that stopped at max_sweeps still moving raised no flag: only ``converged``, in a status register
+     - trim_fail at a max_sweeps stop with a move over the stop rule's bound (cause 1 in the sequence)
+     - logic bench: trim_cases.unconverged_stop_fails (max_sweeps 1: fail; 6: converged, no fail)
+   * - R69
+     - minor
+     - both of the trim bench's clock-error sets moved ph1 and ph3 together (55/55/45/45, 55/45/55/45), so
+       the loop's ph1-against-ph3 target was exercised only by mismatch
+     - a third set, 55/45/45/55 (ph1 5 ps late, ph3 5 ps early)
+     - ``trim`` bench at every corner: rows ui_error_trimmed, trim_fails, trim_clock_error over three sets
+       (error_sets = 3)
+   * - R70
+     - major
+     - the loop's comparator was an ideal sign with a static offset: with 0.6-1.0 mV rms a decision the worst
+       trimmed UI rose to 1.07-1.25 ps at slow (0869e16)
+     - the sense path's .noise run (rcavg and azpre in the amplify phase, the StrongARM's input load; benches/
+       sense_noise.py) gives the decision noise, 1.40 / 1.64 / 1.11 mV rms at slow / slow_lowr / fast, schematic;
+       the trim, model, lane and wire2x benches draw it a decision with fixed seeds; seven comparator clocks a
+       decision on the narrow span, and the stop rule's bound 2 LSB
+     - ``trim`` bench: ui_error_trimmed 1.027 ps, no fail, at slow (development run on this tree; the CI
+       figures in doc/figures.rst); tests/test_sense_noise.py (integral, parts, bad output); logic bench:
+       noise_ends_on_small_move_rule
+   * - R71
+     - major
+     - the preamp's noise stored on its offset capacitors at the end of auto-zero (1.30 mV rms at slow, 1.55 at
+       slow_lowr, the same .noise run) stands as an offset until the next auto-zero (one before the trim); the
+       sense_offset row's noiseless transient does not see it, and its draw alone passes the specification's
+       2 mV of offset after auto-zero in about a fifth of slices at slow_lowr. Over half of its power at slow is the
+       crossbar's two pass PMOS (0.71 mV each), white up to the preamp's ~1 GHz
+     - open (signoff/pending sense_az_noise): a band limit ahead of the first stage; the trim model adds one
+       draw of it to the 2 mV offset in every run (the swap cancels it away from the reach's ends, R67)
+     - ``trim``, ``model`` and ``lane`` benches (the draw in every trim run); no row on the sense path's offset
+       with it yet

@@ -133,29 +133,35 @@ adds the same sign to both.
      - 1001
      - (UI1+UI2) - (UI3+UI0) = 2(b2 - b0) - 200 ps
      - code2 + ceil(d/2), code0 - floor(d/2); rises with d
-   * - ph1 and ph3, common
+   * - ph1 and ph3 against ph0 and ph2, common
      - 1010
      - 0101
      - (UI0+UI2) - (UI1+UI3) = 2(b0 + b2 - b1 - b3) + 200 ps
-     - code1 + ceil(d/2), code3 + floor(d/2); falls with d
+     - code0 and code2 each - round(d/4), code1 + code3 + (d - 2 round(d/4)) split as ceil/floor; falls with d
    * - ph1 against ph3, differential
      - 1100
      - 0011
      - (UI0+UI1) - (UI2+UI3) = 2(b1 - b3) + 200 ps
      - code1 + ceil(d/2), code3 - floor(d/2); rises with d
 
-All three read zero when every UI is 50 ps. Every target probes in half codes (an odd d moves ph2 or ph1
-alone): common then sets code1 + code3 to one code; pair and differential read code2 - code0 and code1 - code3
-to one code and set the even d nearest the crossing, which keeps code0 + code2 and code1 + code3. The pair thus
+All three read zero when every UI is 50 ps. Every target probes in half codes of its difference (an odd d moves
+one phase alone): common then sets (code1 + code3) - (code0 + code2) to one code and keeps the sum of all four,
+so an I/Q skew (ph1 and ph3 late on ph0 and ph2) moves each phase half of it: a 20 ps skew at fast's +-12 ps
+reach moves each phase 10 ps, where moving ph1 and ph3 alone failed past about 10.5 ps. Common moves ph0 and
+ph2 together in whole codes each, so code0 + code2 keeps its parity. Pair and differential read code2 - code0
+and code1 - code3 to one code and set the even d nearest the crossing, which keeps code0 + code2 and
+code1 + code3. The pair thus
 keeps b0 + b2, so 1010's reading does not move with it, and 1100 sees neither b0 nor b2: each target leaves
-the others' readings alone. A relative error of ph2 against ph0 needs half of it from each (10 ps late: 5 ps
-each). Whole steps on the differential would keep code1 + code3 at the parity of the start codes and read
+the others' readings alone; common keeps both differences. A relative error of ph2 against ph0 needs half of
+it from each (10 ps late: 5 ps each). Whole steps on the differential would keep code1 + code3 at the parity of the start codes and read
 code1 - code3 to two codes (static model of the ph0-fixed loop, 300 random +-6 ps sets at 0.5 ps a code, no
 offset: worst 0.82 ps, 5% over 0.7 ps; half codes: 0.66 ps, none over). The pair costs little there
 (``python3 dev/trim_static.py``, another draw of 300: ph0 fixed and pair both 0.671 ps worst, none over 0.7,
-mean 0.368 / 0.375 ps). A phase of a pair past 0 or 127 stops
-there and its partner takes the excess (common: the same way, pair and differential: the other), so the
-reading stays linear in d until both stop.
+mean 0.368 / 0.375 ps; both with common on ph1 and ph3 alone). A phase of the pair or the differential past 0
+or 127 stops there and its partner takes the excess the other way; on common a pair's sum stops where one of
+its codes would pass 0 or 127 with its difference kept, and the other pair takes the excess. Each reading so
+stays linear in d until every phase it moves has stopped: b2 - b0 and b1 - b3 reach 127 codes either way, the
+common difference 254.
 
 .. list-table::
    :header-rows: 1
@@ -164,41 +170,51 @@ reading stays linear in d until both stop.
    * - step
      - rule
    * - decision
-     - settle ``settle_words`` after any change of code, pattern or swap; then 3 comparator clocks, majority;
-       ``d = cmp ^ swap ^ inverted`` (and ^ 1 on the common target) is 0 below the flip and 1 above
+     - settle ``settle_words`` after any change of code, pattern or swap; then 3 comparator clocks on the full
+       span, 7 on the narrow, majority; ``d = cmp ^ swap ^ inverted`` (and ^ 1 on the common target) is 0 below
+       the flip and 1 above
    * - search
-     - binary search of the lowest d with decision 1. Sweep 1: d = -127..127 (8 decisions); a flip at
-       either end of that span is no flip (``noflip``). Later sweeps: d = -15..+16 (5 decisions), and a flip on
-       either end repeats the search over the full span
+     - binary search of the lowest d with decision 1. Sweep 1: d = -127..127 on pair and differential (8
+       decisions), -255..255 on common (9); a flip at either end of that span is no flip (the search clipped).
+       Later sweeps: d = -15..+16 (5 decisions), and a flip on either end repeats the search over the full span
    * - one target
      - four searches (normal/inverted pattern x straight/swapped inputs); new d = the nearest to the four
        flips' mean less 1/2 (a flip is the first d above the crossing; offset cancels in each pair, pulse-width
        distortion between the pairs); a tie rounds up on common; pair and differential take the nearest
-       even d
+       even d. A clipped search (a need within the offset of the reach's end) takes its pattern partner's flip
+       moved by two offsets, the offset (flip differences over straight and swapped) measured on the last
+       target with no clip: the mean stays the crossing. The estimate has its own word (state ESTIMATE)
    * - sweep
      - pair, then common, then differential; with linear equal tables one sweep lands every code
    * - stop
      - converged (``converged`` high at done): a sweep that moves no code, or from the third sweep on one that
-       moves none by more than 1 LSB (comparator noise); a move is the code at the sweep's end against its
+       moves none by more than 2 LSB (comparator noise); a move is the code at the sweep's end against its
        start (targets that undo each other within a sweep, as with a phase beyond its range, are a fixed
        point). ``max_sweeps`` (6) caps the run with ``converged`` low
    * - trim_fail
-     - from the last sweep only, valid with done: a phase needs a code over half a code outside 0..127 (the
-       rounded d puts it there), or a search found no flip in its whole span (``noflip``)
+     - valid with done: from the last sweep, a target whose estimate its phases cannot reach once every
+       partner has taken what it can, or a clip the offset cannot undo (both searches of a pattern clipped, or
+       no offset measured yet); and a run that met ``max_sweeps`` still moving. ``noflip`` (status) reads a
+       clip in the last sweep
    * - abort
      - level, from ``tx_logic`` in FAIL (a trim time-out): from the next edge busy, ``pat_word``, swap and
        ``cmp_clk`` low, from the edge after it the codes the committed ones (the start codes where none was committed), sweeps, done,
        fail, noflip and converged held; a start is ignored while it is high, and the loop stays idle after
    * - timing
-     - a decision, a search's end, a target's end and a sweep's end each take their own word (states STEP,
-       TARGET, SWEEP), so no path runs from the comparator to the codes in one 1 ns cycle; the codes leave
-       through a register (the probe arithmetic and tx_logic's code muxes read -4.7 ps of setup slack at slow in
-       one cycle, the flow in the clean-clone CI run of dfa2dfd), so a code reaches the switches a word after the loop sets it, and the settle counts that word
+     - a decision, a search's end, a target's estimate, its commit and a sweep's end each take their own word
+       (states STEP, ESTIMATE, TARGET, SWEEP), so no path runs from the comparator to the codes in one 1 ns
+       cycle. The probe-to-codes arithmetic runs in three stages, two registers and the code outputs' (in one
+       it read -740 ps of setup slack at slow, the flow bench on the four-phase common), so a code reaches the
+       switches three words after the loop sets its probe; the settle counts those words, and TARGET waits two
+       words for the estimate's codes before it commits them
 
-Words at 32 settle words: a decision 51 (settle, 18 for three comparator clocks, the step word); sweep 1
-3 x 4 x 8 decisions = 4,900 words, each later sweep 3 x 4 x 5 = 3,060 (13 decisions a search that falls
-back): two sweeps 7,964 words, three about 11,000, the cap of six about 20,200. 32 is the register default
-(rcavg settles to 1e-3 in 28 ns at slow; 4 words of pad latency).
+Words at 32 settle words: a full-span decision 53 (the code path's 2 stage words and the settle, 18 for three
+comparator clocks, the step word), a narrow one 77 (42 for seven); sweep 1 4 x (8 + 8 + 9) decisions = 5,413
+words, each later sweep 3 x 4 x 5 narrow decisions = 4,693 (a search that falls back adds its full span): two
+sweeps 10,106 words, three 14,799, as the logic bench's cases read them. 32 is the register default (rcavg settles to 1e-3 in 28 ns at slow; 4 words of
+pad latency). Seven votes near the crossing: at the sense path's decision noise (1.40 mV rms at slow, 1.64 at
+slow_lowr: its .noise run, schematic) three left the model's trim residual at up to 1.0 ps over 30 runs of
+the logic bench's tables, seven at 0.5 ps (development runs on the logic, linear tables).
 
 Tap adaptation (``ss_lms``)
 ---------------------------

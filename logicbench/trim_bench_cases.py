@@ -14,13 +14,13 @@ from model import sense
 
 def read_runs(path):
     """[(name, PhaseClocks, MeasuredSensePath)] from the bench's run file: each run's calibration patterns as
-    transistor runs read them on the pads (bias and slope), never ideal rectangles; a missing file or field
-    raises."""
+    transistor runs read them on the pads (bias and slope), never ideal rectangles, and its comparator's offset,
+    rms noise a decision and noise seed; a missing file or field raises."""
     runs = []
     for item in json.loads(Path(path).read_text()):
         clocks = sense.PhaseClocks(np.array(item["tables_s"]), np.array(item["clock_errors_s"]))
         path_model = sense.MeasuredSensePath(clocks, sense.MeasuredPatterns(item["patterns"]),
-                                             offset_v=item["offset_v"])
+                                             offset_v=item["offset_v"], noise_v=item["noise_v"], seed=item["seed"])
         runs.append((item["name"], clocks, path_model))
     if not runs:
         raise AssertionError(f"{path} lists no run")

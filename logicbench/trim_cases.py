@@ -25,16 +25,21 @@ UI_BOUND_PS = 0.7
 SETTLE_WORDS = 32
 MAX_SWEEPS = 6
 TRIM_WORD_BUDGET = 15000      # trim plus tap training within 20,000 words
-CMP_WORDS = 3 * 6            # three comparator clocks of 6 words a decision
+CMP_WORDS = 3 * 6            # three comparator clocks of 6 words a decision on the full span
+CMP_NARROW_WORDS = 7 * 6     # seven on the narrow span
+CODE_LATENCY = 2             # the code path's stage registers: a probe's codes reach the pins 3 words after it
 
 
 def word_limit(settle_words):
-    """Words of one run at most: the first sweep 3 targets x 4 searches x 8 decisions, each later one 5 + 8
-    (a narrow search that falls back to the full span), each decision the settle, three comparator clocks and
-    the step word; a word a target and a sweep; and a few to spare."""
-    decision = settle_words + CMP_WORDS + 1
-    first = 3 * (4 * 8 * decision + 1) + 1
-    later = 3 * (4 * 13 * decision + 1) + 1
+    """Words of one run at most: the first sweep 4 searches x 8 decisions on pair and differential and x 9 on
+    common, each later one 5 narrow decisions and 8 (9) full ones (a narrow search that falls back to the full
+    span), each decision the settle and the code path's latency, its comparator clocks (3 on the full span, 7 on
+    the narrow) and the step word; four words a target (estimate, the stages, commit) and one a sweep; and a few
+    to spare."""
+    full = settle_words + CODE_LATENCY + CMP_WORDS + 1
+    narrow = settle_words + CODE_LATENCY + CMP_NARROW_WORDS + 1
+    first = 4 * (8 + 8 + 9) * full + 12 + 1
+    later = 4 * (3 * 5 * narrow + (8 + 8 + 9) * full) + 12 + 1
     return first + (MAX_SWEEPS - 1) * later + 100
 
 
@@ -80,7 +85,7 @@ FRAME_WORDS = pattern_words()
 PATTERN = {v: w for w, v in FRAME_WORDS.items()}   # (target, inverted) -> word
 
 
-async def reset(dut):
+async def reset(dut, max_sweeps=MAX_SWEEPS):
     dut.rst_n.value = 0
     dut.start.value = 0
     dut.abort.value = 0
@@ -88,7 +93,7 @@ async def reset(dut):
     dut.init_code0.value = 64
     dut.init_code.value = 64
     dut.settle_words.value = SETTLE_WORDS
-    dut.max_sweeps.value = MAX_SWEEPS
+    dut.max_sweeps.value = max_sweeps
     for _ in range(3):
         await FallingEdge(dut.clk)
     dut.rst_n.value = 1
@@ -108,7 +113,8 @@ async def watch(trigger_of, changed):
         changed.set()
 
 
-async def trim_run(dut, clocks, path, init_code=64, settle_words=SETTLE_WORDS, abort_word=None, init_code0=None):
+async def trim_run(dut, clocks, path, init_code=64, settle_words=SETTLE_WORDS, abort_word=None, init_code0=None,
+                   max_sweeps=MAX_SWEEPS):
     """One trim from start to done against `path`; returns the outcome and the committed codes (code0..code3)
     per sweep. init_code starts ph1..ph3, init_code0 ph0 (init_code unless given).
 
@@ -117,7 +123,7 @@ async def trim_run(dut, clocks, path, init_code=64, settle_words=SETTLE_WORDS, a
     words in between carry the last pattern; each event checks that against pat_word.
     With abort_word, returns at the first event from that word on, busy still high, with "committed".
     """
-    await reset(dut)
+    await reset(dut, max_sweeps)
     init_code0 = init_code if init_code0 is None else init_code0
     dut.init_code0.value = init_code0
     dut.init_code.value = init_code
@@ -285,18 +291,28 @@ async def five_ps_patterns(dut):
     await trimmed_runs(dut, runs)
 
 
+def needing_codes(codes, offset_mv, step=TT_STEP, noise_mv=0.0, seed=1):
+    """(name, clocks, path) on a linear table of `step`: ph0..ph3 need `codes` (any reals, inside 0..127 or not)
+    to put every UI at 50 ps. Only the codes' differences matter: the loop keeps the sum of all four codes."""
+    tables = sense.linear_delay_tables(step)
+    errors = -(np.asarray(codes, dtype=float) - sense.CENTRE_CODE) * step
+    clocks = sense.PhaseClocks(tables, errors)
+    name = f"needs {'/'.join(f'{c:g}' for c in codes)}, offset {offset_mv:+g} mV" + (
+        f", noise {noise_mv:g} mV seed {seed}" if noise_mv else "")
+    return name, clocks, sense.SensePath(clocks, offset_v=offset_mv * MV, noise_v=noise_mv * MV, seed=seed)
+
+
 @cocotb.test()
 async def fast_corner_clamped_first_step(dut):
-    """Case 3: +-12 ps table, ph2 9 ps late against ph0 (ph0 4.5 ps early, ph2 4.5 ps late, so b0 + b2 is
-    right), ph1 11.9 ps early (needs code 127.0, the range end), offset +2 mV. Sweep 1 puts ph1 at 127, and the
-    differential searches on one side of the offset pass 127: ph1 stops there and ph3 goes on alone. No fail
-    (127 is the nearest code to the need), converged and within the bound."""
-    clocks = sense.PhaseClocks(sense.linear_delay_tables(FAST_STEP),
-                               errors_s(-63 * FAST_STEP / PS, 4.5, 0, ph0=-4.5))
+    """Case 3: +-12 ps table, ph1 126 codes above ph3 (needs 64/127/64/1: the differential's whole reach, ph1 at
+    the range end), offset +2 mV. The differential searches on one side of the offset pass 127: ph1 stops there
+    and ph3 goes on alone. Sweep 1 puts ph1 at 127; no fail (127 is the nearest code to the need), converged
+    and within the bound."""
+    name, clocks, path = needing_codes((64, 127, 64, 1), 2, FAST_STEP)
     Clock(dut.clk, WORD_PS, unit="ps", impl="gpi").start()   # C clock: the Python one costs most of the run
     started = time.perf_counter()
-    outcome = await trim_run(dut, clocks, sense.SensePath(clocks, offset_v=2 * MV))
-    report(dut, "fast, ph1 -11.9 ps, ph2 - ph0 +9 ps", clocks, outcome)
+    outcome = await trim_run(dut, clocks, path)
+    report(dut, f"fast, {name}", clocks, outcome)
     record("trim_clamp_case", outcome)
     dut._log.info(f"{outcome['words']} words, {time.perf_counter() - started:.1f} s wall")
     assert outcome["trace"][0][1] == 127, f"sweep 1 should put ph1 at 127, left {outcome['trace'][0][1]}"
@@ -309,7 +325,7 @@ async def fast_corner_clamped_first_step(dut):
 async def slow_corner_small_errors(dut):
     """Case 4: 0.5 ps steps, ph1..ph3 late by 1.84, 2.20, 1.59 ps, residual bias 0.1 mV, offset 0 (no dither
     from the offset: the hard case for quantisation). The stop (a sweep with no move, or after the second one
-    with no move over 1 LSB) must leave every UI within the bound."""
+    with no move over 2 LSB) must leave every UI within the bound."""
     clocks = sense.PhaseClocks(sense.linear_delay_tables(SLOW_STEP), errors_s(1.84, 2.20, 1.59))
     await trimmed_runs(dut, [("slow, 1.84/2.20/1.59 ps late", clocks, sense.SensePath(clocks, bias_v=0.1 * MV))],
                        case="trim_stop_case")
@@ -361,30 +377,25 @@ async def offset_both_signs(dut):
     await trimmed_runs(dut, runs)
 
 
-def needing(phase, code, offset_mv):
-    """(name, clocks, path) on the tt table: `phase` needs `code` (any real, inside the range or not), the
-    other phases need 64."""
-    tables = sense.linear_delay_tables(TT_STEP)
-    clocks = sense.PhaseClocks(tables, errors_s(**{f"ph{phase}": -(code - sense.CENTRE_CODE) * TT_STEP / PS}))
-    return (f"ph{phase} needs {code:g}, offset {offset_mv:+g} mV", clocks,
-            sense.SensePath(clocks, offset_v=offset_mv * MV))
-
-
 @cocotb.test()
 async def range_end_just_inside(dut):
-    """Case 9: a phase needing a code just inside either range end, with the offset pushing two of the
-    differential searches past that end (the partner goes on, so no search clips): no fail, converged and
-    within the bound."""
-    await trimmed_runs(dut, [needing(1, 0.6, 2), needing(1, 126.6, 0), needing(3, 126.4, -2), needing(3, 0.6, -2)])
+    """Case 9: two phases needing codes 126.4-126.6 apart (pair: ph2 against ph0, differential: ph1 against ph3,
+    just inside the 127 either reaches), with the offset pushing two of the searches past that end (the partner
+    goes on, so no search clips): no fail, converged and within the bound."""
+    await trimmed_runs(dut, [needing_codes((64, 0.6, 64, 127), 2), needing_codes((64, 126.6, 64, 0), 0),
+                             needing_codes((0.6, 64, 127, 64), -2), needing_codes((126.4, 64, 0, 64), 2)])
 
 
 @cocotb.test()
 async def range_end_just_outside_fails(dut):
-    """Case 10: a phase needing a code 3.4 codes (1 ps) past either range end, offset pushing two searches
-    back inside: done with fail = 1 in each."""
+    """Case 10: needs 3.4 codes (1 ps) past what the trim reaches, offset pushing two searches back inside:
+    ph1 130.4 codes below ph3 (differential), ph0 130.4 above ph2 (pair), and ph1 and ph3 together 130.4 codes
+    each above ph0 and ph2 (an I/Q skew past common's reach, every phase at a range end): done with fail = 1 in
+    each."""
     Clock(dut.clk, WORD_PS, unit="ps", impl="gpi").start()   # C clock: the Python one costs most of the run
     missed = []
-    for name, clocks, path in (needing(1, -3.4, 2), needing(3, 130.4, -2)):
+    for name, clocks, path in (needing_codes((64, -3.4, 64, 127), 2), needing_codes((130.4, 64, 0, 64), -2),
+                               needing_codes((-1.7, 128.7, -1.7, 128.7), 2)):
         outcome = await trim_run(dut, clocks, path)
         report(dut, name, clocks, outcome)
         if not outcome["fail"]:
@@ -414,7 +425,7 @@ async def slow_table_offset_converges(dut):
 @cocotb.test()
 async def slow_table_noise_converges(dut):
     """Slow table, UIs 55/55/45/45, offset +2 mV, 0.3 mV rms per decision, equal tables and ph1..ph3 steps
-    5% apart: still ends converged (a sweep after the second with no move over 1 LSB at most), within 15,000
+    5% apart: still ends converged (a sweep after the second with no move over 2 LSB at most), within 15,000
     words and within the bound."""
     Clock(dut.clk, WORD_PS, unit="ps", impl="gpi").start()   # C clock: the Python one costs most of the run
     missed = []
@@ -488,12 +499,14 @@ async def abort_holds_codes(dut):
 
 
 @cocotb.test()
-async def noise_ends_on_one_lsb_rule(dut):
-    """Slow table, UIs 55/55/45/45, offset +2 mV, 1 mV rms per decision: moves of one code go on sweep after
-    sweep, and a sweep after the second with none over 1 LSB ends the run converged, within 15,000 words and
-    within the bound. At least one seed must end on that rule (its last sweep moved a code)."""
+async def noise_ends_on_small_move_rule(dut):
+    """Slow table, ph1 5.25 ps late, ph2 10 and ph3 5 (ph1 + ph3 need half a code off the grid: the noise decides
+    between two codes of common), offset +2 mV, 1 mV rms per decision: moves of a code or two go on sweep after
+    sweep, and a sweep after the second with none over 2 LSB ends the run converged, within 15,000 words and
+    within the bound. At least one seed must end on that rule (its last sweep moved a code). On the grid (5/10/5
+    ps) every seed ends in two sweeps with no move, and the case tests nothing."""
     Clock(dut.clk, WORD_PS, unit="ps", impl="gpi").start()   # C clock: the Python one costs most of the run
-    clocks = sense.PhaseClocks(sense.linear_delay_tables(SLOW_STEP), errors_s(5, 10, 5))
+    clocks = sense.PhaseClocks(sense.linear_delay_tables(SLOW_STEP), errors_s(5.25, 10, 5))
     missed = []
     on_rule = 0
     for seed in range(1, 7):
@@ -503,14 +516,14 @@ async def noise_ends_on_one_lsb_rule(dut):
         # trace: the codes after each sweep, then the codes at done
         trace = outcome["trace"]
         last_move = max(abs(a - b) for a, b in zip(trace[-2], trace[-3])) if len(trace) >= 3 else 0
-        on_rule += outcome["converged"] and outcome["sweeps"] >= 3 and last_move == 1
+        on_rule += outcome["converged"] and outcome["sweeps"] >= 3 and 1 <= last_move <= 2
         if outcome["fail"] or not outcome["converged"] or outcome["words"] > TRIM_WORD_BUDGET \
                 or outcome["ui_err_ps"].max() > UI_BOUND_PS:
             missed.append(f"seed {seed}: fail {outcome['fail']}, converged {outcome['converged']}, "
                           f"{outcome['words']} words, worst {outcome['ui_err_ps'].max():.3f} ps")
-    dut._log.info(f"{on_rule} of 6 seeds ended on the 1 LSB rule")
+    dut._log.info(f"{on_rule} of 6 seeds ended on the 2 LSB rule")
     if not on_rule:
-        missed.append("no seed ended on the 1 LSB rule: the case does not test it")
+        missed.append("no seed ended on the 2 LSB rule: the case does not test it")
     assert not missed, "; ".join(missed)
 
 
@@ -533,4 +546,49 @@ async def fast_ph2_12ps_late_shared(dut):
         missed.append(f"worst {outcome['ui_err_ps'].max():.3f} ps")
     if max(abs(m) for m in moves_ps) > 8.0:
         missed.append(f"ph0 moved {moves_ps[0]:+.2f} ps, ph2 {moves_ps[1]:+.2f} ps: over 8 ps")
+    assert not missed, "; ".join(missed)
+
+
+@cocotb.test()
+async def iq_skew_within_range(dut):
+    """+-12 ps table (fast), ph1 and ph3 together 10.5 and 20 ps late and early against ph0 and ph2, offset +-2 mV:
+    common moves all four phases half the skew each (10 ps at 20 ps, inside each phase's 12 ps), so no fail,
+    converged and within the bound. With common on ph1 and ph3 alone a skew past one phase's reach failed."""
+    runs = []
+    for skew_ps, offset_mv in ((10.5, 2), (-10.5, -2), (20, -2), (-20, 2)):
+        clocks = sense.PhaseClocks(sense.linear_delay_tables(FAST_STEP), errors_s(skew_ps, 0, skew_ps))
+        runs.append((f"fast, I/Q skew {skew_ps:+g} ps, offset {offset_mv:+d} mV", clocks,
+                     sense.SensePath(clocks, offset_v=offset_mv * MV)))
+    await trimmed_runs(dut, runs)
+
+
+@cocotb.test()
+async def no_false_fail_within_range(dut):
+    """+-12 ps table (fast), clock errors that each phase's 10 ps (the specification's range) corrects about the
+    best common delay, offset +-2 mV, and 1 mV rms per decision: ph2 20 ps late on ph0 with ph1 20 ps late on
+    ph3; ph1 alone 20 ps late (the others move 10 ps, ph1 10 ps: the loop keeps the codes' sum, so the transfers
+    at ph1's range end carry the rest); ph0 alone 20 ps early. No fail, converged and within the bound."""
+    runs = []
+    for errors, offset_mv, noise_mv in (((-10, 10, 10, -10), 2, 0), ((-10, 10, 10, -10), -2, 1.0),
+                                        ((0, 20, 0, 0), 2, 0), ((0, 20, 0, 0), -2, 1.0), ((-20, 0, 0, 0), 2, 1.0)):
+        ph0, ph1, ph2, ph3 = errors
+        clocks = sense.PhaseClocks(sense.linear_delay_tables(FAST_STEP), errors_s(ph1, ph2, ph3, ph0=ph0))
+        runs.append((f"fast, errors {'/'.join(map(str, errors))} ps, offset {offset_mv:+d} mV, noise {noise_mv:g} mV",
+                     clocks, sense.SensePath(clocks, offset_v=offset_mv * MV, noise_v=noise_mv * MV, seed=7)))
+    await trimmed_runs(dut, runs)
+
+
+@cocotb.test()
+async def unconverged_stop_fails(dut):
+    """max_sweeps 1 with UIs 55/55/45/45: sweep 1 moves the codes, so the cap ends the run still moving: done with
+    converged 0 and fail 1; the same run with the cap at 6 ends converged, no fail."""
+    clocks = sense.PhaseClocks(sense.linear_delay_tables(TT_STEP), errors_s(5, 10, 5))
+    Clock(dut.clk, WORD_PS, unit="ps", impl="gpi").start()   # C clock: the Python one costs most of the run
+    missed = []
+    for cap, want_fail in ((1, 1), (MAX_SWEEPS, 0)):
+        outcome = await trim_run(dut, clocks, sense.SensePath(clocks, offset_v=2 * MV), max_sweeps=cap)
+        report(dut, f"max_sweeps {cap}", clocks, outcome)
+        if outcome["fail"] != want_fail or outcome["converged"] != 1 - want_fail:
+            missed.append(f"max_sweeps {cap}: fail {outcome['fail']}, converged {outcome['converged']}, "
+                          f"want fail {want_fail}")
     assert not missed, "; ".join(missed)

@@ -154,6 +154,25 @@ def test_seed_figures_scale_the_nominal_and_pick_the_worst_both_orders():
         driver.seed_figures(nominal, dc_nom, {})
 
 
+def test_three_sigma_swing_known_answer():
+    # swings 290, 280, 300 mVppd from DC ratios of a 300 mVppd nominal: mean 290, sample sigma 10 (n - 1), so
+    # mean - 3 sigma = 260; the population sigma (8.165) would read 265.5 and 6 sigma 230
+    nominal = {"launch_swing_mvppd": 300.0, "deemphasis_max_db": 16.0, "deemphasis_off_db": 0.0}
+    dc_nom = {"swing": 0.30, "max_db": 18.0, "off_db": 0.0}
+    seeds = {s: {"swing": 0.30 * v / 300.0, "max_db": 18.0, "off_db": 0.0} for s, v in ((1, 290), (2, 280), (3, 300))}
+    f = driver.seed_figures(nominal, dc_nom, seeds)
+    assert f["launch_swing_mean_mvppd"] == pytest.approx(290.0)
+    assert f["launch_swing_sigma_mvppd"] == pytest.approx(10.0)
+    assert f["launch_swing_3sigma_mvppd"] == pytest.approx(260.0)
+    assert f["swing_seeds"] == 3
+
+
+@pytest.mark.parametrize("bad", [[290.0], [], [290.0, np.nan], [290.0, np.inf, 280.0]])
+def test_spread_needs_two_finite_values(bad):
+    with pytest.raises(MeasureError):
+        driver.spread(bad)
+
+
 def test_dc_level_lines_missing_short_or_garbled_fail():
     with pytest.raises(driver.spice.SpiceError):
         driver.read_dc_levels("no levels here\n", "dcnominal")

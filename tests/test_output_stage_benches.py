@@ -1,4 +1,6 @@
 """Known-answer and bad-input tests of the figure code in benches/dac.py and benches/outstage.py."""
+import re
+
 import numpy as np
 import pytest
 
@@ -287,6 +289,61 @@ def test_dac_deck_points_nodeset_and_dump():
     assert "alter vcode0 dc=0.7\n" in one and "alter vcode1 dc=0\n" in one and "alter vcode5 dc=0.7\n" in one  # 37 = 100101b
     assert ".nodeset v(xmain.x)=1.000000000e-01\n" in one and one.index(".nodeset") < one.index(".control")
     assert "print all" not in one
+
+
+def test_dac_unsolved_points_and_their_retry_start():
+    log = table_log("nominal", range(64)) + "nominal 0.3 10\nnominal 0.5 0\nnominal 0.5 1\nseed2 0.15 3\n"
+    unsolved = dac.unsolved_points(log, "nominal")
+    assert unsolved == [(0.3, 10), (0.5, 0), (0.5, 1)]
+    assert dac.retry_start((0.3, 10), unsolved) == (0.3, 9)
+    assert dac.retry_start((0.5, 0), unsolved) is None                 # no code below, code 1 lost as well
+    assert dac.retry_start((0.5, 1), unsolved) == (0.5, 2)
+    assert dac.retry_start((0.15, 63), unsolved) == (0.15, 62)
+
+
+def fake_nominal_run(unsolvable, calls):
+    """spice.run for the nominal decks: a point of unsolvable echoes no values unless its deck has a nodeset, and
+    then the run raises after writing its log, as ngspice's failed op does."""
+    def run(deck, workdir, name="deck", timeout=3600):
+        calls.append((name, deck))
+        lines = []
+        for vt, code in re.findall(r"echo nominal (\S+) (\d+) ", deck):
+            lost = (float(vt), int(code)) in unsolvable and ".nodeset" not in deck
+            lines.append(f"nominal {vt} {code}" + ("" if lost else " 1e-3" * (len(dac.COLUMNS) - 1)))
+        for dump in re.findall(r"print all > (\S+)", deck):
+            (workdir / dump).write_text("v(xmain.x) = 1.0e-01\n")
+        log = "\n".join(lines + ["DONE"]) + "\n"
+        (workdir / f"{name}.log").write_text(log)
+        if any(len(line.split()) == 3 for line in lines):
+            raise spice.SpiceError(f"{name}: timestep too small")
+        return log
+    return run
+
+
+def test_dac_nominal_point_without_operating_point_retried_from_its_neighbour(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(spice, "run", fake_nominal_run({(0.3, 10)}, calls))
+    points, retried = dac.run_nominal("tt", 0.7, tmp_path)
+    assert len(points) == 64 * len(dac.TAIL_VOLTS) and retried == {(0.3, 10): (0.3, 9)}
+    assert [name for name, _ in calls] == ["dac", "dac_rest", "dac_retry_300_10"]
+    assert "echo nominal 0.3 10 " not in calls[1][1] and calls[1][1].count("\nop\n") == len(points) - 1
+    assert ".nodeset v(xmain.x)=1.000000000e-01\n" in calls[2][1] and "print all > nodes_300_10.txt" in calls[2][1]
+
+
+def test_dac_nominal_deck_that_solves_runs_once_and_other_failures_raise(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(spice, "run", fake_nominal_run(set(), calls))
+    assert dac.run_nominal("tt", 0.7, tmp_path)[1] == {} and [name for name, _ in calls] == ["dac"]
+
+    def fails_early(deck, workdir, name="deck", timeout=3600):
+        (workdir / f"{name}.log").write_text("nominal 0.3 10\n")               # stopped before its end
+        raise spice.SpiceError("aborted")
+    monkeypatch.setattr(spice, "run", fails_early)
+    with pytest.raises(spice.SpiceError, match="aborted"):
+        dac.run_nominal("tt", 0.7, tmp_path)
+    monkeypatch.setattr(spice, "run", fake_nominal_run({(0.5, 0), (0.5, 1)}, calls))   # no neighbour solved
+    with pytest.raises(spice.SpiceError):
+        dac.run_nominal("tt", 0.7, tmp_path)
 
 
 def test_seed_decks_are_the_mismatch_pass_of_each_point():

@@ -397,13 +397,14 @@ def ideal_patterns(v_ppd=0.3, bias_v=0.0):
 def test_logic_finds_the_codes_that_cancel_known_errors(tmp_path):
     from model import sense
     tables = sense.linear_delay_tables(0.3 * PS)
-    # ph1 3 ps early, ph2 3.6 ps early against ph0; code0 + code2 at the start's 128
-    errors = sense.clock_errors_for_codes(tables, (58, 54, 70, 64))
+    # ph2 3.6 ps late against ph0, ph1 3.6 ps early against ph3, ph1 + ph3 1.2 ps early against ph0 + ph2; the
+    # loop keeps the four codes' sum (the start's 256), so needs that sum to 256 are the codes it lands on
+    errors = sense.clock_errors_for_codes(tables, (60, 56, 72, 68))
     run = {"name": "known", "tables_s": tables.tolist(), "clock_errors_s": errors.tolist(),
-           "patterns": ideal_patterns(), "offset_v": 2e-3}
+           "patterns": ideal_patterns(), "offset_v": 2e-3, "noise_v": 0.0, "seed": 1}
     found = trim.run_logic([run], tmp_path)["known"]
     assert found["fail"] == 0
-    assert np.abs(np.array(found["codes"]) - [58, 54, 70, 64]).max() <= 1
+    assert np.abs(np.array(found["codes"]) - [60, 56, 72, 68]).max() <= 1
 
 
 def test_logic_follows_a_measured_pattern_bias(tmp_path):
@@ -415,7 +416,7 @@ def test_logic_follows_a_measured_pattern_bias(tmp_path):
     patterns = ideal_patterns()
     patterns["1100"]["bias_v"], patterns["0011"]["bias_v"] = 1.5e-3, -1.5e-3
     run = {"name": "bias", "tables_s": tables.tolist(), "clock_errors_s": [0.0] * 4, "patterns": patterns,
-           "offset_v": 2e-3}
+           "offset_v": 2e-3, "noise_v": 0.0, "seed": 1}
     codes = trim.run_logic([run], tmp_path)["bias"]["codes"]
     assert codes[1] < 64 and codes[3] > 64
     assert abs((codes[3] - codes[1]) * 0.3 - 1.0) <= 0.45
@@ -427,7 +428,7 @@ def test_logic_run_without_measured_patterns_fails(tmp_path):
     from model import sense
     tables = sense.linear_delay_tables(0.3 * PS)
     run = {"name": "rectangles", "tables_s": tables.tolist(), "clock_errors_s": [0.0] * 4, "v_ppd": 0.3,
-           "pwd_s": 0.0, "offset_v": 2e-3}
+           "pwd_s": 0.0, "offset_v": 2e-3, "noise_v": 0.0, "seed": 1}
     with pytest.raises(runner.BenchError):
         trim.run_logic([run], tmp_path)
 
@@ -443,9 +444,47 @@ def test_logic_case_that_fails_is_a_bench_error(tmp_path):
     # not monotonic: the case's sense model refuses it, so the case fails
     tables[1, 10] = tables[1, 12]
     run = {"name": "bad", "tables_s": tables.tolist(), "clock_errors_s": [0.0] * 4, "patterns": ideal_patterns(),
-           "offset_v": 2e-3}
+           "offset_v": 2e-3, "noise_v": 0.0, "seed": 1}
     with pytest.raises(runner.BenchError):
         trim.run_logic([run], tmp_path)
+
+
+def test_logic_run_without_its_noise_fails(tmp_path):
+    """A run that names no comparator noise is refused, never read as a noiseless comparator."""
+    from model import sense
+    run = {"name": "quiet", "tables_s": sense.linear_delay_tables(0.3 * PS).tolist(), "clock_errors_s": [0.0] * 4,
+           "patterns": ideal_patterns(), "offset_v": 2e-3, "seed": 1}
+    with pytest.raises(runner.BenchError):
+        trim.run_logic([run], tmp_path)
+
+
+class Noise:
+    def __init__(self, total_v, az_offset_v):
+        self.total_v, self.az_offset_v = total_v, az_offset_v
+
+
+def test_trim_comparator_known_answers():
+    from benches import corner_run
+    quiet = corner_run.trim_comparator(Noise(1.4e-3, 0.0), 3)
+    assert quiet == {"offset_v": pytest.approx(2e-3), "noise_v": pytest.approx(1.4e-3), "seed": 3}
+    draw = np.random.default_rng(3).standard_normal()
+    noisy = corner_run.trim_comparator(Noise(1.4e-3, 1.3e-3), 3)
+    assert noisy["offset_v"] == pytest.approx(2e-3 + 1.3e-3 * draw)
+    assert corner_run.trim_comparator(Noise(1.4e-3, 1.3e-3), 4)["offset_v"] != noisy["offset_v"]
+    assert corner_run.trim_comparator(Noise(1.4e-3, 1.3e-3), 3) == noisy        # a fixed seed repeats
+
+
+@pytest.mark.parametrize("noise, seed", [(Noise(-1e-3, 0.0), 1), (Noise(1e-3, np.nan), 1), (None, 1),
+                                         (Noise(1e-3, 1e-3), 0), (Noise(1e-3, 1e-3), True)])
+def test_trim_comparator_bad_input_fails(noise, seed):
+    from benches import corner_run
+    with pytest.raises(ValueError):
+        corner_run.trim_comparator(noise, seed)
+
+
+def test_noise_seeds_differ_over_seeds_and_sets():
+    seeds = [trim.noise_seed(s, i) for s in trim.SEEDS for i in range(len(trim.ERROR_SETS))]
+    assert len(set(seeds)) == len(seeds) and min(seeds) >= 1
 
 
 def test_sweep_step_is_finer_at_fast_alone():

@@ -162,9 +162,10 @@ names another run; the same code's CPU has moved by up to ~2.5x from one day to 
 | `make test` | the project's tests | ~58 s wall (ff71d32) |
 | `make lane CORNER=C` | the corner's calibration, model and training, then the slice in transistors through the long channel | 403-462 CPU-s |
 | `make model CORNER=C` | the calibration, block simulations, link model, the trim with and without the 5 ps errors, training on both channels, eyes, statistical eye, the IBIS-AMI executable against the model; at slow_lowr the balance cases | 106-111 CPU-s, 215 at slow_lowr (alone, development runs before 2f5888b) |
-| `make driver CORNER=C` | output path into 100 Ω: launch swing, de-emphasis, 5 mismatch seeds, each seed at its own calibrated code | 98-149 CPU-s |
-| `make trim CORNER=C` | phase trim over 5 mismatch seeds with the RTL trim loop | 355-372 CPU-s, 502 at fast |
-| `make sense CORNER=C` | sense path: offset after auto-zero over 5 seeds, sensitivity | 53-61 CPU-s |
+| `make driver CORNER=C` | output path into 100 Ω: launch swing, de-emphasis, 20 mismatch seeds (the swing's mean less three sigma), each seed at its own calibrated code | 230-231 CPU-s at slow and slow_lowr (alone, the tree after b9e7d7f) |
+| `make trim CORNER=C` | phase trim over 5 mismatch seeds and 3 error sets with the RTL trim loop, its comparator noise from the sense path's .noise run | 382 CPU-s at slow, 509 at fast (alone, the tree after b9e7d7f) |
+| `make sense CORNER=C` | sense path: offset after auto-zero over 5 seeds, sensitivity, input noise (.noise) | 53-61 CPU-s |
+| `make sense_noise CORNER=C` | the sense path's input noise alone: .noise of the averager and preamp, pad-referred, a decision's and auto-zero's stored sample | 0.3 CPU-s |
 | `make term CORNER=C` | termination: the logic's calibration on the replica over 5 seeds, the resistor's ends and the offset's signs, the comparator in transistors, \|S22\| | 31-39 CPU-s |
 | `make wire2x CORNER=C` | the model (and at slow the trim) with the mux's and predrivers' wire loads doubled | 215 / 64 CPU-s at slow / slow_lowr |
 | `make channel` | channel models: loss, FEXT, checks against the targets | 24 CPU-s (alone, 2a27b53) |
@@ -173,7 +174,7 @@ names another run; the same code's CPU has moved by up to ~2.5x from one day to 
 | `make flow-pins` | the flow as far as pin placement, the pins against their edges | 52 CPU-s (alone, 44ec1d1) |
 | `make ibis` | the IBIS-AMI model (`ibis/`): block simulations, training and the output stage's I-V and V-t at tt, slow and fast, then the generator and the executable | 253 CPU-s, 3 min 25 s on 4 cores (2f5888b) |
 | `make clkpre CORNER=C` | one clkpre's trim over 128 codes into the muxes' load | 238-256 CPU-s at slow, slow_lowr, fast (alone, e806c5f) |
-| `make dac CORNER=C JOBS=2` | DAC current against code and tail, 20 mismatch seeds on every instance | 1,828-1,874 CPU-s, ~16 min wall at tt, slow, slow_lowr (alone, 2731fc8); at fast it stops (pending) |
+| `make dac CORNER=C JOBS=2` | DAC current against code and tail, 20 mismatch seeds on every instance | 1,828-1,874 CPU-s, ~16 min wall at tt, slow, slow_lowr (alone, 2731fc8); 2,283 CPU-s, 20 min at fast (the tree after b9e7d7f, beside other runs) |
 | `make outstage CORNER=C` | output stage on the output path: energy, output impedance, headroom at the code cap | ~70 CPU-s a corner (e21eaf4) |
 | `make serializer CORNER=C` | div5 start states, crossing margins, word hand-over | 285-313 CPU-s a corner (bd85d5f) |
 | `make plots` | channel loss and the tt and slow eyes into `doc/plots/` | the channel bench and two lane corners |
