@@ -16,6 +16,15 @@ is listed with what it had shown. Design failures met in these runs: doc/design_
      - CI time
      - CPU user+sys
      - exit, last line
+   * - 50b0cd0 (launch swing over 20 seeds; the DAC bench's retry at fast; the trim loop's four-phase common,
+       clipped searches restored, unconverged fail, seven votes near the crossing, its code path in three stages;
+       the sense path's .noise in the loop's decisions; a third trim error set)
+     - 8 cores, nothing else running
+     - 35 min 6 s
+     - 2,106 s
+     - 155.6 CPU-min (9,052 s user, 285 s sys)
+     - 0, ``SIGNOFF OPEN tx_slice``: spec 63 of 82, every failure pending (the 25 Gb/s rows; launch_swing_3sigma
+       and its seeds met); faults 6 of 6 caught in 220 s
    * - 1ad455f (the feedback bus's driver and the random transfer written once; documents since 9677b27)
      - 8 cores, nothing else running
      - 32 min 17 s

@@ -2139,3 +2139,10 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
 - the DAC bench at fast stopped at its nominal deck (tail 0.3 V, code 10, Sparse from zero); fix: a point with no
   operating point from zero runs again from the neighbouring code's solution (make dac at fast: every figure as
   bb053fe's, the earlier note above; doc/design_review.rst R65).
+- the driver bench at fast with 20 seeds: 374 CPU-s in the clean-clone CI run of 50b0cd0 against its 6 CPU-minutes;
+  cause: 11 of the 160 seeded operating points take dynamic gmin stepping from the nominal guess (8-21 CPU-s each),
+  each the first launch or max de-emphasis state of its seed; tried: solving the max de-emphasis states first and
+  starting each seed's first launch state from its own max de-emphasis solution moved by the nominal's change (of
+  five seeds that had stepped, four then solved in 1.5-1.7 CPU-s at the same level), but over all 20 seeds six
+  others then stepped and the bench took 490 CPU-s alone, every figure the same; not taken (signoff/pending
+  driver_cpu_fast).

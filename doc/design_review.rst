@@ -754,8 +754,8 @@ test or run that covers it; "not built" marks work not built yet.
        250, before the pairs', muxes' and terminations' mismatch (0869e16)
      - the driver bench runs 20 seeds of the whole output path (DACs, pairs, muxes, terminations at each seed's
        own calibrated code) and reads the mean less three sample standard deviations; the present circuit reads
-       277.5 mVppd at slow_lowr and 282.1 at slow (sigma 3.20 / 2.77 mVppd; driver bench at each corner on this
-       tree, development runs, schematic; the CI figures are in doc/figures.rst)
+       277.5 mVppd at slow_lowr and 282.1 at slow (sigma 3.20 / 2.77 mVppd; the clean-clone CI run of 50b0cd0,
+       schematic)
      - ``driver`` bench at slow and slow_lowr: rows launch_swing_3sigma, launch_swing_3sigma_seeds;
        tests/test_driver_benches.py (mean and n - 1 sigma known answer, fewer than two or non-finite seeds fail)
    * - R65
@@ -766,7 +766,7 @@ test or run that covers it; "not built" marks work not built yet.
      - the solver, not the circuit: a point that finds no operating point from zero runs again from the
        neighbouring code's solution at the same tail, Sparse kept (KLU would change every point's solver at
        every corner, and lost eight points at slow before the 1 Gohm shunts), printed as dac_nominal_retried
-     - make dac at fast on this tree: 192 points and 20 seeds solve, every figure as the older circuit's
+     - make dac at fast (50b0cd0's bench, a development run before it): 192 points and 20 seeds solve, every figure as the older circuit's
        (-5.18% worst, seed 14, main code 1, tail 0.15 V; 1.83% sigma at code 60; 0.36 LSB smallest step;
        none loses regulation; loop phase margin 62.96 deg at least); tests/test_output_stage_benches.py
    * - R66
@@ -807,9 +807,9 @@ test or run that covers it; "not built" marks work not built yet.
        sense_noise.py) gives the decision noise, 1.40 / 1.64 / 1.11 mV rms at slow / slow_lowr / fast, schematic;
        the trim, model, lane and wire2x benches draw it a decision with fixed seeds; seven comparator clocks a
        decision on the narrow span, and the stop rule's bound 2 LSB
-     - ``trim`` bench: ui_error_trimmed 1.027 ps, no fail, at slow (development run on this tree; the CI
-       figures in doc/figures.rst); tests/test_sense_noise.py (integral, parts, bad output); logic bench:
-       noise_ends_on_small_move_rule
+     - ``trim`` bench at every corner over three error sets: ui_error_trimmed 0.886 / 1.027 / 1.144 / 0.694 ps
+       at tt / slow / slow_lowr / fast, no fail (the clean-clone CI run of 50b0cd0); tests/test_sense_noise.py
+       (integral, parts, bad output); logic bench: noise_ends_on_small_move_rule
    * - R71
      - major
      - the preamp's noise stored on its offset capacitors at the end of auto-zero (1.30 mV rms at slow, 1.55 at
