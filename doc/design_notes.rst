@@ -2144,5 +2144,6 @@ schematic runs (ngspice, transistor netlists) of the named bench unless a line s
   each the first launch or max de-emphasis state of its seed; tried: solving the max de-emphasis states first and
   starting each seed's first launch state from its own max de-emphasis solution moved by the nominal's change (of
   five seeds that had stepped, four then solved in 1.5-1.7 CPU-s at the same level), but over all 20 seeds six
-  others then stepped and the bench took 490 CPU-s alone, every figure the same; not taken (signoff/pending
-  driver_cpu_fast).
+  others then stepped and the bench took 490 CPU-s alone, every figure the same; not taken; a first try by direct
+  Newton alone (gmin and source stepping off) fell to ngspice's transient operating point, slower still, and was
+  stopped (signoff/pending driver_cpu_fast).

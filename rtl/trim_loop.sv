@@ -291,8 +291,8 @@ module trim_loop (
   assign index_code3 = common2 ? c3_3[6:0] : pd3_2;
   assign index_beyond = common2 ? beyond_c : beyond_pd_2;
   assign next_target = search != 2'd3 ? target : (target == T_DIFF ? T_PAIR : target + 2'd1);
-  // the codes leave through a register: the probe arithmetic and tx_logic's code muxes do not fit one 1 ns cycle
-  // at slow (-4.7 ps); a code reaches the switches a word later, inside the settle
+  // the last stage feeds the code outputs' register (with tx_logic's code muxes behind it the arithmetic does
+  // not fit one word): a probe's codes reach the switches three words after it, inside the settle
   logic [6:0] shown0, shown1, shown2, shown3;
   assign shown0 = probing ? index_code0 : trim0;
   assign shown1 = probing ? index_code1 : trim1;
