@@ -16,6 +16,14 @@ is listed with what it had shown. Design failures met in these runs: doc/design_
      - CI time
      - CPU user+sys
      - exit, last line
+   * - f20d216 (a comment of trim_loop and documents since 50b0cd0)
+     - 8 cores, nothing else running
+     - 35 min 52 s
+     - 2,152 s
+     - 167.2 CPU-min (9,734 s user, 295 s sys); every bench 15-30% more than in the run of 50b0cd0 (the lane's
+       fixed work 408-463 to 537-596 CPU-s a corner)
+     - 0, ``SIGNOFF OPEN tx_slice``: spec 63 of 82, every failure pending; every bench figure as in 50b0cd0
+       (29 bench logs compared, CPU lines aside); faults 6 of 6 caught in 174 s
    * - 50b0cd0 (launch swing over 20 seeds; the DAC bench's retry at fast; the trim loop's four-phase common,
        clipped searches restored, unconverged fail, seven votes near the crossing, its code path in three stages;
        the sense path's .noise in the loop's decisions; a third trim error set)

@@ -192,10 +192,11 @@ fast with a 5% derate; `benches/flow.py` prints violations, slack and pins off t
 `signoff` is a tool the project needs (the machine's own; the project holds none of its checks). `.ci/run` runs
 `make test`, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/`. The last line is the
 verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure stands in `signoff/pending` with its
-reason. The last clean-clone run, of 50b0cd0 (8 cores, nothing else running), read `SIGNOFF OPEN tx_slice` (exit 0;
-spec 63 of 82, every other item pending: the 25 Gb/s rows) in 35 min 6 s and 155.6 CPU-minutes (9,052 s user, 285 s
-sys), past the 30 minutes aimed at and the 115 CPU-minutes allowed (pending ci_cpu_budget); these tables are its
-figures. It adds the driver's 20 seeds (225-374 CPU-s a corner against 125-147), the trim's third error set and
+reason. The last clean-clone run, of f20d216 (8 cores, nothing else running), read `SIGNOFF OPEN tx_slice` (exit 0;
+spec 63 of 82, every other item pending: the 25 Gb/s rows) in 35 min 52 s and 167.2 CPU-minutes (9,734 s user, 295 s
+sys), every bench figure as in the run of 50b0cd0 (a comment and documents between them) and every bench 15-30% more
+CPU; that of 50b0cd0, whose figures these tables are, took 35 min 6 s and 155.6 CPU-minutes (9,052 s user, 285 s
+sys): both past the 30 minutes aimed at and the 115 CPU-minutes allowed (pending ci_cpu_budget). It adds the driver's 20 seeds (225-374 CPU-s a corner against 125-147), the trim's third error set and
 noisy comparator (413-598 CPU-s against 398-567) and the .noise runs. Before it, 1ad455f read spec 61 of 82 in
 32 min 17 s and 147.5 CPU-minutes, 9677b27 in 30 min 2 s and 135.8 CPU-minutes, 85c3ac4 spec 59 of 81 in 27 min
 48 s and 130.0; on 2 cores (taskset -c 0,1) fa2dba9 read SIGNOFF OPEN (exit 0; spec 59 of 81) in 1 h 11 min 35 s,
@@ -204,7 +205,7 @@ doc/ci_runs.rst. Six planted faults (`tests/faults/*.patch`, applied to a copy) 
 reference scaled with its unit (eye_height_short_tt), the auto-zero released crossbar first (sense_offset_tt), the
 replica's binary legs in the wrong order (term_error_tt: the pads calibrate ~20% off), the LMS error sign flipped
 and the trim loop's sense read upside down (logic_failures), the DAC codes' pins on the wrong edge (`make
-flow-pins`); the run of 50b0cd0 caught 6 of 6 in 220 s (1ad455f: 168 s). `signoff/pending` holds no missed row of
+flow-pins`); the run of f20d216 caught 6 of 6 in 174 s (50b0cd0: 220 s). `signoff/pending` holds no missed row of
 the specification's table, the rows of later work not built (the 25 Gb/s mode), the LMS listed miss, the headroom
 at the code cap (now at slow_lowr too), the auto-zero's stored noise as an offset the sense_offset row does not
 see, the driver's and the trim bench's CPU at fast, the CI's CPU and time, a run not made on the present design
