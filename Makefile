@@ -3,12 +3,13 @@ CORNER ?= tt
 JOBS ?= 1
 PY ?= python3
 
-.PHONY: all test lane model channel driver logic flow flow-pins dac outstage serializer clkpre trim sense sense_noise term wire2x ibis signoff lock plots clean
+.PHONY: all test lane model channel driver logic flow flow-pins dac outstage serializer clkpre trim sense sense_noise term wire2x modes ibis signoff lock plots clean
 
 all: test
 
+# the test files in four pytest processes side by side (tests/run_shards.py)
 test:
-	$(PY) -m pytest -q tests
+	$(PY) tests/run_shards.py
 
 # benches write under build/; only `make plots` writes doc/plots/
 lane:
@@ -36,6 +37,10 @@ model:
 
 outstage serializer clkpre trim sense sense_noise term wire2x:
 	$(PY) benches/$@.py --corner $(CORNER)
+
+# the datasheet's minimal deck through reset, mission, idle and power-down (CI runs it at tt)
+modes:
+	$(PY) benches/slice_modes.py --corner $(CORNER)
 
 # the DAC's mismatch seeds, JOBS of them side by side (one core each)
 dac:

@@ -26,7 +26,7 @@ PIN_EDGES = {
     "east": ("word", "code_main", "code_pre", "code_post1", "code_post2",
              "code_main_n", "code_pre_n", "code_post1_n", "code_post2_n",
              "trim0", "trim1", "trim2", "trim3",
-             "dac_en", "sense_en", "sense_az", "sense_swap", "cmp_clk", "cmp_out",
+             "dac_en", "idle_n", "slice_rst_n", "sense_en", "sense_az", "sense_swap", "cmp_clk", "cmp_out",
              "term_code_n", "rep_code_n", "tcal_en", "tcal_en_n", "tcal_out"),
     "west": ("clk_word", "rst_n_async", "reg_we", "reg_addr", "reg_wdata", "reg_rdata",
              "fb_toggle", "fb_n", "fb_pre", "fb_post1", "fb_post2", "fb_seen", "chk_valid", "chk_word",

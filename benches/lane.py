@@ -18,8 +18,8 @@ from ibis import standard_flow
 from model import cdr
 from model import corner as corner_model
 from txslice import aggressor, measure, spice, stimulus
-from txslice.slice import (BIT_RATE, IREF, IREF_NETS, SLICE_HIGH_TIE, TAPS, UI, WORD, slice_code_ties,
-                           slice_term_pins, trim_ties)
+from txslice.slice import (BIT_RATE, IREF, IREF_NETS, SLICE_HIGH_TIE, TAPS, UI, WORD, reset_lines, slice_code_ties,
+                           slice_mode_pins, slice_term_pins, trim_ties)
 
 # Every bench edge (phases, words) is 20 ps (0-100%) and centred on a multiple of 50 ps. The sources are B
 # sources with pwl(time): a V source's PWL or pulse corner is a breakpoint, which restarts the step small.
@@ -62,7 +62,7 @@ def slice_netlist(codes, trim, term_code):
     codes_text = slice_code_ties(codes)       # raises for a code that does not fit
     return ("* transmitter slice\n"
             f"xslice vdd vss {words} clk_word {phases} {trim_ties(trim)} {codes_text} {IREF_NETS} padp padn "
-            f"vss vss vss vss cmp_out {slice_term_pins(term_code)} tx_slice\n"
+            f"vss vss vss vss cmp_out {slice_term_pins(term_code)} {slice_mode_pins()} tx_slice\n"
             f"v{SLICE_HIGH_TIE} {SLICE_HIGH_TIE} vdd 0   ; the high tie of the slice's pins past its 99th node\n"
             f"rzq zq 0 {termcal_run.EXT_R:g}   ; the board's precision resistor on zq\n"
             "xlogic_clk clk_word clk_word_b vdd vss clkbuf nf=2   ; stands in for the logic's clock input\n")
@@ -87,6 +87,7 @@ def bench_netlist(words, agg_sources, t_stop, agg_transfer):
         lines.append(f"rw{j} wsrc{j} w{j} 100")
     for tap in TAPS:
         lines.append(f"iref_{tap} vdd iref_{tap} {IREF}")
+    lines += reset_lines(vdd)   # the serializer starts cleared, released before the first phase edge
     return "\n".join(lines) + "\n" + link_netlist(agg_sources, t_stop, agg_transfer)
 
 

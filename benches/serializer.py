@@ -73,7 +73,7 @@ def div5_deck(state, vdd):
     t_stop = START + DIV5_CYCLES * FRAME
     return ("* div5 from one power-up state\n" + spice.header() + spice.cells(["clkbuf", "dff", "div5"])
             + "vsupply vdd 0 {vdd}\nvbench vdd_bench 0 {vdd}\n" + clocks()
-            + "xdiv ph0 clk_word load vdd vss div5\nvgnd vss 0 0\n"
+            + "xdiv ph0 vdd clk_word load vdd vss div5\nvgnd vss 0 0\n"   # rst_n high: a power-up without reset
             # loads: the logic's clock input, and the load pins of four ser5 (one 2-fin inverter each)
             + inv("logic_ck", "clk_word", "logic_ckb", 2, "vdd_bench")
             + "".join(inv(f"ser{k}_load", "load", f"ser{k}_loadb", 2, "vdd_bench") for k in range(4))
@@ -197,12 +197,12 @@ def serializer_deck(words, change_times, vdd, t_stop):
              "vsupply vdd 0 {vdd}", "vbench vdd_bench 0 {vdd}", "vgnd vss 0 0", clocks(),
              word_sources(words, change_times, vdd),
              "xser " + " ".join(f"w{j}" for j in range(20)) + " clk_word ph0 ph1 ph2 ph3 " + " ".join(outputs())
-             + " vdd vss tx_serpath"]
+             + " vdd vdd vss tx_serpath"]   # rst_n high: the run starts from the .ic below
     lines.append(inv("logic_ck", "clk_word", "logic_ckb", 2, "vdd_bench").rstrip())
     # the muxes' clocks: the clock path at mid trim on the same phases, its own supply, stand-in mux clock gates
     trim = " ".join("vdd_bench" if CLKPRE_CODE >> b & 1 else "vss" for k in range(4) for b in range(7))
     lines.append(f"xclkpath ph0 ph1 ph2 ph3 {trim} " + " ".join(f"mph{k}" for k in range(4)) + " "
-                 + " ".join(f"mphb{k}" for k in range(4)) + " vdd_bench vss tx_clkpath")
+                 + " ".join(f"mphb{k}" for k in range(4)) + " vdd_bench vdd_bench vss tx_clkpath")
     for k in range(4):
         lines.append(gate_load(f"ld_mph{k}", f"mph{k}", CLKPRE_LOAD_FINS).rstrip())
         lines.append(gate_load(f"ld_mphb{k}", f"mphb{k}", CLKPRE_LOAD_FINS).rstrip())

@@ -31,11 +31,16 @@ Cw_vb vb vss {0.15f*cscale}
 
 .subckt azpre avgp avgn en az swap outp outn vdd vss
 xbias vb en vdd vss azbias
-* control: a1 = az buffered; a2..a4 and ain each fall ~1 ns after the one before (RC delay, OR),
+* control: a1 = az OR !en buffered; a2..a4 and ain each fall ~1 ns after the one before (RC delay, OR),
 * so each stage's switch opens while the next stage still holds its input: stage k's charge
-* injection and offset are stored on the next coupling cap; the crossbar leaves auto-zero last
-Nazb_n azn az vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Nazb_p azn az vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+* injection and offset are stored on the next coupling cap; the crossbar leaves auto-zero last. Off (en low)
+* the path sits in auto-zero: every coupling cap's far plate on vb, so no node floats at DC
+Nenb_n enb en vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nenb_p enb en vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nazb_n azn az vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}   ; azn = NOR(az, enb)
+Nazb_ne azn enb vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nazb_pe azb_m enb vdd vdd pmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}   ; 2-fin series pair: the 1-fin inverter's pull-up
+Nazb_p azn az azb_m vdd pmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
 Nazbuf_n a1 azn vss vss nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
 Nazbuf_p a1 azn vdd vdd pmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
 * delay 1
@@ -144,6 +149,8 @@ Cw_en en vss {0.15f*cscale}
 Cw_az az vss {0.15f*cscale}
 Cw_swap swap vss {0.15f*cscale}
 Cw_azn azn vss {0.15f*cscale}
+Cw_enb enb vss {0.15f*cscale}
+Cw_azb_m azb_m vss {0.15f*cscale}
 Cw_a1 a1 vss {0.15f*cscale}
 Cw_dl1b dl1b vss {0.15f*cscale}
 Cw_dl1r dl1r vss {0.15f*cscale}

@@ -1,15 +1,16 @@
 * Divide-by-5 on ph0: self-correcting ring q0 -> q1 -> q2 -> q3 with d0 = NOR(q0..q3), so any power-up
 * state flushes into the one-hot cycle within 5 cycles. clk_word = q0 (1 GHz, 20% duty); load = q2,
-* high before the third ph0 edge after clk_word rises, where the four ser5 take the word.
-.subckt div5 ph0 clk_word load vdd vss
+* high before the third ph0 edge after clk_word rises, where the four ser5 take the word. rst_n low stops the
+* ring at all-zero flops (clk_word and load low); the first ph0 rise after its release starts the count.
+.subckt div5 ph0 rst_n clk_word load vdd vss
 * clock buffer: 4 flops of 3 fin-gates each on ck and on ckn, and the 3-fin ckn inverter on ck
-xck ph0 ck ckn vdd vss clkbufc nf=4 nfb=3
+xck ph0 rst_n ck ckn vdd vss clkbufc nf=4 nfb=3
 * the ring in alternating polarity, r0 = q0, r1 = !q1, r2 = q2, r3 = !q3: each same-edge crossing passes one
 * stacked inverter besides the flop's own slow output (dffk: dffh with a slave keeper, so the ring has a DC state)
-xq0 d0 ck ckn r0 vdd vss dffk
-xq1 d1 ck ckn r1 vdd vss dffk
-xq2 d2 ck ckn r2 vdd vss dffk
-xq3 d3 ck ckn r3 vdd vss dffk
+xq0 d0 ck ckn r0 rst_n vdd vss dffk
+xq1 d1 ck ckn r1 rst_n vdd vss dffk
+xq2 d2 ck ckn r2 rst_n vdd vss dffk
+xq3 d3 ck ckn r3 rst_n vdd vss dffk
 * d1 = !q0, d2 = q1, d3 = !q2
 Npd1_n1 pd1_sn r0 vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}   ; stacked 1-fin: ~10 ps of hold padding at fast
 Npd1_n2 d1 r0 pd1_sn vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}

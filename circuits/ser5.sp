@@ -1,8 +1,9 @@
 * 5:1 serializer register for one slot stream: loads b0..b4 on the ph0 edge where load is high, then
-* shifts toward s (b0 first) on the next four ph0 edges. Each bit is a pass-gate mux into a flop.
-.subckt ser5 b0 b1 b2 b3 b4 load ph0 s vdd vss
+* shifts toward s (b0 first) on the next four ph0 edges. Each bit is a pass-gate mux into a flop. rst_n low
+* stops its clock and clears every flop.
+.subckt ser5 b0 b1 b2 b3 b4 load ph0 s rst_n vdd vss
 * clock buffer: 5 flops of 2 fin-gates each on ck and on ckn, and the 3-fin ckn inverter on ck
-xck ph0 ck ckn vdd vss clkbufc nf=5 nfb=3
+xck ph0 rst_n ck ckn vdd vss clkbufc nf=5 nfb=3
 * load strobe: loadb, then loadp = load again; each drives nine or ten 1-fin mux gates
 Nloadb_n loadb load vss vss nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}   ; 2 fins: the load pin sees one inverter
 Nloadb_p loadb load vdd vdd pmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
@@ -31,11 +32,11 @@ Nwb4_p b4 loadb d4 vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16}
 Nd4z d4 loadb vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 * f0 launches s into tapalign (100 and 150 ps crossings); f1..f4 launch the same-edge shift into the next mux:
 * hold flops (dffh) and 1 fF a shift net, 31 ps of hold at fast (17.5 ps with dff and 1 fF)
-xf0 d0 ck ckn s vdd vss dff
-xf1 d1 ck ckn q1 vdd vss dffh
-xf2 d2 ck ckn q2 vdd vss dffh
-xf3 d3 ck ckn q3 vdd vss dffh
-xf4 d4 ck ckn q4 vdd vss dffh
+xf0 d0 ck ckn s rst_n vdd vss dff
+xf1 d1 ck ckn q1 rst_n vdd vss dffh
+xf2 d2 ck ckn q2 rst_n vdd vss dffh
+xf3 d3 ck ckn q3 rst_n vdd vss dffh
+xf4 d4 ck ckn q4 rst_n vdd vss dffh
 Cpad_q1 q1 vss {1f*cscale}   ; hold padding of the same-edge shift
 Cpad_q2 q2 vss {1f*cscale}
 Cpad_q3 q3 vss {1f*cscale}

@@ -26,6 +26,40 @@ SLOW = ["slow", "slow_lowr"]
 CODES_LONG = "{model.code_long_pre} / {model.code_long_main} / {model.code_long_post1} / {model.code_long_post2}"
 CODES_SHORT = "{model.code_short_pre} / {model.code_short_main} / {model.code_short_post1} / {model.code_short_post2}"
 TABLES = {
+    "summary": (ALL, [
+        ("far-end eye, long channel, both aggressors, transistors: height mV, width UI; errors / bits",
+         "{lane.eye_height_mv}, {lane.eye_width_ui}; {lane.bit_errors} / {lane.bits_compared}"),
+        ("statistical eye at 1e-12 (model estimate, 1 mV and 0.5 ps rms): long height mV, timing margin UI",
+         "{model.eye_height_long_1e12_mv}, {model.timing_margin_long_ui}"),
+        ("the same, short channel: height mV, timing margin UI",
+         "{model.eye_height_short_1e12_mv}, {model.timing_margin_short_ui}"),
+        ("launch swing, mVppd; largest de-emphasis, dB", "{driver.launch_swing_mvppd}; {driver.deemphasis_max_db}"),
+        ("worst UI error after trim, ps; trim range, +- ps", "{trim.ui_error_trimmed_ps}; {trim.range_ps}"),
+        ("termination error after calibration, %; \\|S22\\| at 10 GHz, dB",
+         "{term.resistance_error_pct}; {term.s22_db_10ghz}"),
+        ("training words, whole sequence (long channel)", "{model.training_words_total}"),
+        ("energy, pJ/bit (lane, mission)", "{lane.energy_pj_per_bit}"),
+    ]),
+    "modes": (["tt"], [
+        ("operating point with rst_n low, no .ic, no rshunt (1: solved); supply, DACs on, mA", "{slice_modes.op_solved}; "
+         "{slice_modes.reset_supply_ma}"),
+        ("mission: errors / bits at the pads; supply, mA; pads' common mode, V", "{slice_modes.mission_errors} / "
+         "{slice_modes.mission_bits}; {slice_modes.mission_supply_ma}; {slice_modes.mission_cm_v}"),
+        ("latency, clk_word rise to the start of bit 0 at the pads, UI; first clk_word rise after rst_n, ps",
+         "{slice_modes.latency_ui}; {slice_modes.first_clk_word_ps}"),
+        ("idle: largest \\|padp - padn\\|, mV; common mode, V (shift from mission, mV); supply, mA",
+         "{slice_modes.idle_vdiff_mv}; {slice_modes.idle_cm_v} ({slice_modes.idle_cm_shift_mv}); "
+         "{slice_modes.idle_supply_ma}"),
+        ("idle to data: idle_n rise to the first of a run of right bits at 80% level, ps; errors / bits after",
+         "{slice_modes.idle_wake_ps}; {slice_modes.wake_errors} / {slice_modes.wake_bits}"),
+        ("power-down, phases running: supply, mA; pads, V", "{slice_modes.pd_supply_ma}; {slice_modes.pd_pad_v}"),
+        ("power-down, phases stopped low (operating point): supply, uA", "{slice_modes.pd_stopped_supply_ua}"),
+        ("the DACs' wake-up: dac_en rise to the pads' difference within 1%, ns", "{slice_modes.dac_wake_ns}"),
+        ("supply by block, mA: muxes and clkpre drivers (mission less idle); tap tails and DAC bias (idle less "
+         "power-down); serializer and clock inputs (power-down)", "{slice_modes.block_muxes_clkpre_ma}; "
+         "{slice_modes.block_taps_dacs_ma}; {slice_modes.block_serializer_clock_inputs_ma}"),
+        ("bench CPU, s", "{slice_modes.cpu_s}"),
+    ]),
     "driver": (ALL, [
         ("launch swing, main 6 mA, settled levels of 8-bit runs, mVppd (row >= 250 at slow corners, stretch at all)",
          "{driver.launch_swing_mvppd}"),

@@ -12,7 +12,7 @@ import numpy as np
 from benches import blocks, corner_run
 from model import corner, stateye
 from txslice import measure, spice, stimulus
-from txslice.slice import (BITS_OF, CURSOR, FRAME, IREF, SIGN, SIZE, SLOTS, TAPS, UI, dac_code_ties, dac_unit,
+from txslice.slice import (BITS_OF, CURSOR, FRAME, IREF, SIGN, SIZE, SLOTS, TAPS, UI, dac_code_ties, dac_unit, reset_lines,
                            term_code_ties)
 
 STREAM_LEAD_UI = 16           # idle UIs before the stream: start-up of the flops and the output path
@@ -93,7 +93,8 @@ def tapalign_deck(delay, codes, t_stop, term_code):
     outs = []
     for tap in TAPS:
         outs += [f"{tap}_s{k}" for k in range(SLOTS)] + [f"{tap}_s{k}b" for k in range(SLOTS)]
-    lines.append("xalign s0 s1 s2 s3 ck0 ck1 ck2 ck3 " + " ".join(outs) + " vdd vss tapalign")
+    lines.append("xalign s0 s1 s2 s3 ck0 ck1 ck2 ck3 " + " ".join(outs) + " rst_n vdd vss tapalign")
+    lines += reset_lines(vdd)
     phases = "ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3"
     for tap in TAPS:
         d = " ".join(f"{tap}_s{k}" for k in range(SLOTS))

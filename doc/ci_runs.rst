@@ -148,7 +148,7 @@ is listed with what it had shown. Design failures met in these runs: doc/design_
        trained move at tt (6/60/26/3 against 6/60/26/2) and fast (7/60/28/2 against 4/60/27/1): lane eyes 68.80 /
        78.76 / 60.35 / 68.76 mV at tt / slow / slow_lowr / fast (70.12 / 79.26 / 61.01 / 66.39), model_agreement
        0.36 / 1.52 / 6.39 / 3.72%; the same benches read ~2.5-3x less CPU than on the day before on unchanged code
-       (doc/design_notes.rst)
+       (`Notes on the runs`_)
    * - 1d34844 (documents since 9c04e98)
      - 8 cores, nothing else running
      - 58 min 52 s
@@ -448,3 +448,231 @@ evaluates every OSDI instance at every iteration. The flow costs ~21-24 CPU-minu
 17-19; five trials of other settings, none cheaper, in doc/design_notes.rst), more in CI; a driver corner ~1.6 (97
 CPU-s at slow, run alone), a model corner ~3 (175-187 CPU-s in the run of 8e51c4b); the logic bench took 101 s wall
 in that run (three Icarus workers) and its fault run 88 s.
+
+Notes on the runs
+-----------------
+
+What single runs showed beyond the table, newest first.
+
+44ec1d1: 98.5 CPU-minutes against 250.3 for 9c04e98 the day before; the same benches on unchanged code read ~3x
+less CPU on that day's machine (the model bench of 2a27b53 at tt 94 CPU-s alone against 285 in the run of 9c04e98),
+so the drop is the machine's, not the design's. Per corner (tt / slow / slow_lowr / fast): lane 355 / 332 / 328 /
+375 CPU-s, trim 335 / 318 / 317 / 464, driver 86 / 85 / 84 / 129, model 88 / 92 / 85 / 96, sense 55 / 54 / 52 / 56;
+wire2x 189 / 53 at slow / slow_lowr. The faults' benches alone on the same machine: model at tt 85 CPU-s and sense
+at tt 51 (their fault runs), the logic bench 124 and flow-pins 52 (/usr/bin/time, 44ec1d1): ~5.2 CPU-minutes for
+the four, ~7.3 with the trim-polarity fault's logic rerun.
+
+9c04e98: the trim bench at fast also read range 10.54 ps (10.53 in the run of c2c727b) and pulse-width distortion
+0.436 ps (0.431), six trimmed codes moved by one, in 1,164 CPU-s (806); the other benches read 0-25% above their
+figures in the run of c2c727b an hour before on the same code (the model 285-307 against 224-245 CPU-s), the
+machine's variation.
+
+c2c727b: the two misses read sense_sensitivity 0.663 / 0.674 mV/ps at slow_lowr / fast and eye_height_long_1e12
+22.56 mV at slow_lowr; the faults eye_height_short_tt 94.9 mV, sense_offset_tt 3 mV, logic_failures 10 and 42 pins
+off their edge; every figure as in the run of 4c7198c within the trim's 0.01 ps, and the trim rows at fast met
+(ui_error_trimmed 0.639 ps, range 10.53 ps). Bench CPU a corner (tt / slow / slow_lowr / fast): lane 813 / 729 /
+739 / 833, trim 770 / 762 / 735 / 806, driver 211 / 200 / 202 / 320, model 226 / 230 / 224 / 245, sense 129 / 126 /
+126 / 125, wire2x 453 / 141 at slow / slow_lowr, flow 2,842 CPU-s in 27.6 min. The same code but for the three cuts
+read 25-45% more a bench in the run of 4c7198c the day before, so most of the drop is the machine's; still past the
+190 CPU-minutes: the trim bench ~19 and the flow ~22 CPU-minutes past their shares (signoff/pending ci_cpu_budget).
+
+a8ad40c: the three misses read sense_sensitivity 0.677 / 0.683 mV/ps at slow_lowr / fast, eye_height_long_1e12
+29.995 mV at slow_lowr and deemphasis_off_tt_fast +0.81 / +0.70 dB. The run before it, of 19e8899, was stopped in
+its flow, unfinished: tests/faults/lms_sign.patch no longer applied to the settle test's ss_lms.sv
+(doc/design_notes.rst, Faults).
+
+8dc3a45: the model fault no longer crashes; the lane, trim, sense and driver figures are those of 5ff20d3, the
+flow's those of make flow on 57d10c2; the statistical eye reads 37.3 / 19.1 / 24.1 / 32.4 mV and 0.490 / 0.325 /
+0.440 / 0.492 UI at tt / slow / slow_lowr / fast; the CPU stands past its budget (signoff/pending ci_cpu_budget).
+
+5ff20d3: bench CPU a corner: lane 1,543-1,786 CPU-s, trim 915-973, driver 287-410, model 319-349, sense 143-150,
+wire2x 578 at slow; the unchanged lane code read 747-853 in the run of bb053fe, so the machine gave about twice the
+CPU-seconds for the same work.
+
+bb053fe met 45 of 45 rows. 80689c1, the same code, read 133.4 CPU-minutes against bb053fe's 151.3: the drop is the
+machine's.
+
+2d120b4: the 12 CPU-minutes under 2934323 are the machine's, as the code is the same.
+
+2934323: the lane (951 / 886 / 910 / 996 CPU-s) stood under its 15 CPU-minutes at slow alone; the lane and the trim
+bench stood over their 15 and 6 at three corners by 1-11%; not cut.
+
+9ad17ca: the faults' ~19-22 CPU-minutes were not cut. On 2 cores it read every figure as on 8 cores; its faults
+took 637 s there, against 327 s for the two faults of the 2-core run of 3b8477e.
+
+056a4b4 (the trim sense-model settings in one place, the lane calling train_trim itself) read every figure as the
+run of e08bcf1.
+
+e08bcf1 left open deemphasis_max_worst_seed (pending) and the sensitivity goal ('tool:' pending);
+wire2x_eye_height_long read 44.17 / 44.85 mV and wire2x_ui_error_trimmed 1.095 ps (stretch rows, met).
+
+e88022a: the spec rows were all met but deemphasis_max_worst_seed (pending) and the faults caught (2 of 2, 85 s);
+its two failures, the sensitivity goal that signoff could not see and the wire2x bench on signoff's include-only
+netlist, are in doc/design_notes.rst.
+
+8e51c4b: lane widths 0.783 / 0.635 / 0.683 / 0.592 UI at tt / slow / slow_lowr / fast, 0 errors over 448 bits at
+every corner. Beside the model bench's figures (CPU by bench), four runs of flow/run.sh on the machine that day
+read 1,281-1,437 CPU-s against 2,284 CPU-s for one flow bench run of the earlier version beside other work: more of
+the drop is the machine's.
+
+e25de1e: the model bench took 302-327 CPU-s a corner (183.0 CPU-minutes in all against 202.6 for 213a3b8).
+
+d19de96 to c5295c9: 272.2 CPU-minutes for d19de96 on 8 cores, 271.5 and 266.0 for 9a6b16c and c5295c9 on 6 cores
+(taskset), and 249.8 for 9a6b16c on 2 cores (taskset -c 0,1; 2 h 9 min 39 s wall, past CI's 120-minute limit, same
+figures), against 197.7 for 199d83a on the earlier machine, with the lanes ~10% and the flow and model benches
+1.5-2x dearer; the cause, as far as measured, is the machine (the same flow run alone took 19.0 minutes on 2 cores
+on that machine against ~13 on the earlier one, the lane at tt 35.3 CPU-minutes at 1 ps against 34.0); the lanes'
+~34-38 CPU-minutes each stay the larger part either way (open: the lane's 15 CPU-minutes a corner).
+
+Figures of earlier runs once quoted in the datasheet
+----------------------------------------------------
+
+History and run-by-run comparisons once in the datasheet, kept verbatim by the datasheet section they sat in. A comment
+line before a passage names the sentence it belonged to; the current figure of that sentence stays in the
+datasheet.
+
+Blocks
+~~~~~~
+
+.. cmlmux4 row; the datasheet now gives the driver table's 29.53 ps (clean-clone CI run of 03211d1)
+
+mux edge 29.7 ps at slow
+
+Driver
+~~~~~~
+
+.. after "The OFF-side share of the main pair is its OFF device's channel current (ids)"
+
+since the bench took the output path whole: the table's figures, read through 0 V sources on the pair's drains,
+carry the drains' displacement current at the UI centres (0.3353% at tt in the CI run of 9c04e98, 0.02878% on
+the channel; driver bench at tt on ed532e0, every other figure the same).
+
+Other block figures
+~~~~~~~~~~~~~~~~~~~
+
+.. the serializer figures from make serializer on bd85d5f (its circuits unchanged since ...)
+
+at tt every figure the same on f7c23f2
+
+.. the clkpre figures from make clkpre on e806c5f (...)
+
+before,
+as recorded in 18286c7 on the earlier mux, the range read 17.8 / 24.9 / 19.1 / 11.2 ps
+
+Mismatch
+~~~~~~~~
+
+.. the DAC bench's runs; the datasheet keeps the runs, the fast point's restart, the CPU figures and the phase
+   margin, reworded
+
+The DAC bench (``make dac
+JOBS=2 CORNER=C``, the circuit of bb053fe; re-run on the present DAC, idac5 as the side DAC, on 2731fc8 at tt and
+slow_lowr, on cfe3050 at slow and at fast on 50b0cd0's DAC bench (a development run before it; the nominal point at 0.3 V, code 10, that
+found no operating point from zero there runs again from code 9's solution and reads 1.0001 mA; 2,283 CPU-s,
+20 min wall on 2 cores), schematic, ~1,830-1,870 CPU-s a corner: every figure below the same to its last digit
+shown; loop phase margin at fast 62.96 degrees at least)
+
+.. after the DAC's nominal error and its leakage at code 1
+
+The earlier
+DACs (gate-switched mirror: +55.7% at slow, sigma 12.0%, non-monotonic; a triode-bit DAC; four-high stacks)
+are in doc/design_notes.rst.
+
+.. the output stage's |Zout| at slow (make outstage CORNER=slow on e21eaf4); its figures now stand under
+   "Other block figures", the reason for the low-frequency figure kept there
+
+Below 100 MHz
+that is about a third of what bench gates 0.35 V apart gave (1,493 / 415 Ω at 1 / 10 MHz on 6dafd1b):
+
+The capacitor on the cascode's source costs part of the 1 GHz figure: without it 129 / 311 Ω (bench
+gates); the gate-switched mirror read 133 / 317 Ω.
+
+Phase trim (mismatch)
+~~~~~~~~~~~~~~~~~~~~~
+
+.. end of the bench paragraph, after "the loop trims ph0 against ph2, ph1 and ph3 against ph0 and ph2, and ph1
+   against ph3 (doc/logic.rst)"
+
+With ph0 held as the reference (the CI run of dfa2dfd) 3 of 10 fast runs flagged fail: ph2 alone needed 10 ps plus its offsets.
+
+Sense path (mismatch)
+~~~~~~~~~~~~~~~~~~~~~
+
+.. after "Run: the sense bench and (the pattern offsets) the model bench in CI, schematic."; the present
+   sensitivity figures are in the sense table (clean-clone CI run of 03211d1)
+
+Before the calibrated termination the
+pads sat at 40 Ω where R runs 20% low and the row missed at slow_lowr and fast (0.663 / 0.674 mV/ps, clean-clone
+CI run of e32996e); with it and main at 60 slow_lowr read 0.7416, at 63 0.7765 (fast 0.7926; development runs
+of the sense bench, doc/design_notes.rst).
+
+Channels (channel model)
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. the channel figures against the analytic target, from benches/channel.py in the clean-clone CI run of 9c04e98
+
+the same on
+2a27b53
+
+Lane
+~~~~
+
+.. the bench's run, named before its table; the table is generated from the clean-clone CI run of 03211d1, which
+   the datasheet now names
+
+Run: the lane bench in CI (the clean-clone
+CI run of 9677b27), schematic;
+
+Model of each corner
+~~~~~~~~~~~~~~~~~~~~
+
+.. the bench's run, named before its table; the table is generated from the clean-clone CI run of 03211d1, which
+   the datasheet now names
+
+Model figures; run: the model bench
+in CI (the clean-clone CI run of 9677b27).
+
+.. limits of the model: the transistor check at slow on 490c8d0
+
+every other model figure at slow as in the clean-clone CI run of 9c04e98
+
+on b58efe3 with the gate-switched mirror DAC: 21.4%, 7.7 mV rms, 2.3%
+
+.. model_agreement; the datasheet now gives the lane table's 0.93 / 1.82 / 0.10 / 5.89% (clean-clone CI run of
+   03211d1)
+
+model_agreement reads 0.93 / 2.39 / 0.10 / 5.89% at tt /
+slow / slow_lowr / fast (limit 20; the clean-clone CI run of 9677b27).
+
+Statistical eye at 1e-12
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. the runs of the section's bounds and term-by-term figures (the model bench at tt and slow on 7175d27); the
+   datasheet now names the mux and DAC they were not run on
+
+worktree runs, not CI, before the 105 Ω mux
+and idac5
+
+IBIS-AMI model
+~~~~~~~~~~~~~~
+
+.. Against the transistors, after the kit's 2.5% shortfall at slow and its cause
+
+three attempts are in doc/design_notes.rst.
+
+Logic
+~~~~~
+
+.. before the logic table
+
+The bench's counts now:
+
+.. the flow paragraph, after "the pin floorplan of ``flow/pins.tcl``": the run of its 30.1 minutes, named twice, now
+   named once
+
+the flow bench in the clean-clone CI run of 9c04e98
+
+.. the word's window after clk_word; the datasheet now gives the third ph0 edge after clk_word rises, 535-540 ps
+   after it
+
+(ser5 takes it at 600 ps;

@@ -573,8 +573,8 @@ test or run that covers it; "not built" marks work not built yet.
    * - R43
      - minor
      - the logic drives dac_en (low in RESET), but the slice has no such pin: its DACs cannot be powered down
-     - not built (signoff/pending slice_dac_enable)
-     - none yet
+     - built: irefsw on the slice's iref pins, dac_en a slice pin (R80)
+     - ``slice_modes`` bench at tt (R80)
    * - R44
      - major
      - the pads' terminations follow the resistors: at slow_lowr (R 20% low) each pad is 40 ohm beside the line's
@@ -875,3 +875,64 @@ test or run that covers it; "not built" marks work not built yet.
      - open: the dual Dirac at +-E in model/stateye.py, or a bound on the edges rather than the intervals; the
        margin rows then read again
      - none yet
+   * - R77
+     - major
+     - a plain operating point of tx_slice failed (NaN after gmin and source stepping), so an integrator's deck
+       needed ``.option rshunt`` and the flops' ``.ic v(s)``: every dynamic flop's storage node floats at DC, and
+       so do azpre's coupling-cap plates with sense_en low
+     - rst_n stops every flop group's clock (clkbufc's first stage a NAND) and pulls each slave node high (dffc's
+       complement low); azpre sits in auto-zero while its en is low; the cells' .ic lines removed
+     - ``slice_modes`` bench at tt (row slice_op_solved: the minimal deck's operating point with no .ic and no
+       rshunt); tests/test_slice_modes.py (the deck's operating point and 300 ps in make test)
+   * - R78
+     - major
+     - no reset pin: the slice came up sending whatever state its flops held, and the first clk_word was undefined
+     - tx_slice rst_n (the logic's slice_rst_n, its reset input passed both ways since div5, which makes clk_word,
+       is among the flops it clears); clk_word rises first on the fourth ph0 edge after release
+     - logic bench case idle_power_down_and_reset; ``slice_modes`` bench at tt (first clk_word rise, the
+       deck's bits from reset release: row slice_deck_errors)
+   * - R79
+     - major
+     - no electrical idle: the pads could not be held at their common mode without data
+     - idle_n (the logic's POWER[0], and RESET): each clkpre's s2 stage a NAND with it, so every mux phase holds
+       low, no window opens, every mux output sits at VDD and each tap's pair splits its current (the common mode
+       of mission); the NAND's signal input kept at 14 fins so the trim's steps stay (design notes)
+     - ``slice_modes`` bench at tt (rows idle_vdiff, idle_cm_shift, idle_wake_errors); ``clkpre`` bench at tt
+       and slow (development runs: the trim's step and range as before)
+   * - R80
+     - minor
+     - the DACs could not be powered down (R43), and a power-down needs a wake-up the logic waits for
+     - irefsw: dac_en low shorts each iref pin to vss (16 fins, the reference flows on); POWER[1] takes dac_en and
+       idle_n low, and on release the logic holds the pads idle for DAC_WORDS words
+     - ``slice_modes`` bench at tt (row dac_wake against the 256 words; supply in power-down with the phases
+       running and stopped); logic bench case idle_power_down_and_reset
+   * - R81
+     - major
+     - the datasheet never said what a deck of the slice needs (includes, corner parameters, options, the start),
+       nor the output polarity, the latency, the clock and reference pins' needs, clk_word's drive, the trim
+       code's direction or the common mode; it put ser5's edge at 600 ps after clk_word (535-540 ps)
+     - a summary page (function, supply, rates, pins with electricals, key figures by corner, power by block),
+       the operating sequence and "Simulating the slice" with the minimal deck in tests/cases/
+     - tests/test_slice_modes.py (the deck as shipped: operating point, 300 ps); ``slice_modes`` bench in CI at
+       tt (latency, polarity through the deck's bits)
+   * - R82
+     - minor
+     - doc/design_notes.rst one heading over 2,000 lines, the datasheet a results log (commit references, run
+       history), nothing mapping a block to its bench and tests
+     - design notes a section a block, the run logs in doc/ci_runs.rst; the datasheet's history in ci_runs.rst;
+       the README's block table (circuit, benches, make target, tests)
+     - none (documents)
+   * - R83
+     - minor
+     - stale: doc/plots/eye_long_tt.png titled with an older commit (73.0 mV against 68.80); circuits/outsw.sp
+       said the OFF side carries under 0.1% (1.1-1.4% at the slow corners); flow/tx_logic.sdc put ser5's edge at
+       600 ps after clk_word
+     - the plots made again by ``make plots`` and the model bench on one commit, each titled with it; the
+       comments corrected
+     - the plots' titles
+   * - R84
+     - minor
+     - make test took 100-103 s alone and 112-140 s in CI against 60 s
+     - tests/run_shards.py: the test files in four shards of about equal measured time, a pytest process each;
+       every file in exactly one shard, any failure, crash, empty shard or time-out fails
+     - the CI run's make test time (README)

@@ -3,7 +3,10 @@ Logic of the transmitter slice
 
 SystemVerilog in ``rtl/``, one module a file, one clock: ``clk_word`` (1 GHz, 20 % duty from div5). Reset
 ``rst_n`` asserts asynchronously and releases synchronously (two-flop reset synchroniser in ``tx_logic``).
-Every output is a flop or a constant after reset: no output is unknown.
+Every output is a flop, a constant or ``slice_rst_n`` after reset: no output is unknown. ``slice_rst_n``, the
+serializer's reset (tx_slice ``rst_n``), is ``rst_n_async`` itself, asserted and released with it: div5, which
+makes ``clk_word``, is among the flops it clears, so its release cannot wait for ``clk_word``. ``idle_n`` is low in
+RESET and on the POWER register's bits; ``dac_en`` is high from DAC_ON on unless POWER[1].
 
 ::
 
@@ -506,3 +509,10 @@ Registers (``tx_regs``)
      - [4:0] termination code on the pads, [5] term_fail, [6] term_noflip, [7] TERMCAL ran since
        ``train_start``, [10:8] cause (1: trim_fail, 2: trim time-out, 3: adaptation time-out, 4: term_fail,
        5: TERMCAL time-out)
+   * - 0x19
+     - POWER
+     - 0x0000
+     - [0] electrical idle (``idle_n`` low: every mux phase held low, the pads at common mode with no data),
+       [1] power-down (``dac_en`` and ``idle_n`` low); on clearing [1] ``idle_n`` stays low for ``DAC_WORDS``
+       words while the DACs settle. The state and every code are kept; a power-down during training leaves its
+       loops without a signal (their time-outs then latch FAIL)

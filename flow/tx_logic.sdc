@@ -6,8 +6,9 @@ set_clock_uncertainty -setup 20 [get_clocks clk_word]  ;# div5 edge jitter and s
 set_clock_uncertainty -hold 10 [get_clocks clk_word]
 set_clock_transition 20 [get_clocks clk_word]          ;# div5's clock buffer edge
 
-# Outputs to the slice: ser5 takes the word on the third ph0 edge after clk_word rises, 600 ps later. Its mux and
-# flop need 200 ps of that (the serializer bench passes with the word at 400 ps), so the word settles by 400 ps.
+# Outputs to the slice: ser5 takes the word on the third ph0 edge after clk_word rises: 600 ps after the ph0 edge
+# that raised clk_word, 535-540 ps after clk_word at the pins (div5's delay). The serializer bench passes with the
+# word at 400 ps after clk_word (138.5 ps of setup left at tt), so the word settles by 400 ps (600 less 200).
 # The previous word was taken 400 ps before the edge; the bench also passes with the word at 50 ps, the bound kept
 # for hold. Code and trim outputs change only between words and are held to the same window.
 set load_point 600
@@ -20,7 +21,7 @@ set_load 2 $slice_outputs                              ;# ser5's 2-fin NAND inpu
 
 # Sense-path and termination-calibration controls, register read-back and status: static or taken by clk_word
 # logic elsewhere, 20% of the period outside
-set other_outputs [get_ports {dac_en sense_en sense_az sense_swap cmp_clk term_code_n[*] rep_code_n[*] tcal_en tcal_en_n reg_rdata[*] state[*] fail settled}]
+set other_outputs [get_ports {dac_en idle_n sense_en sense_az sense_swap cmp_clk term_code_n[*] rep_code_n[*] tcal_en tcal_en_n reg_rdata[*] state[*] fail settled}]
 set_output_delay -max 200 -clock clk_word $other_outputs
 set_output_delay -min 0 -clock clk_word $other_outputs   ;# no change at the pins before the edge
 set_load 2 $other_outputs
@@ -49,3 +50,6 @@ set_false_path -hold -from $fb_bus
 # may go metastable on release: removal is meaningless there, recovery is bounded.
 set_max_delay -ignore_clock_latency 300 -from [get_ports rst_n_async]
 set_false_path -hold -from [get_ports rst_n_async]
+# slice_rst_n is rst_n_async passed to the serializer (a wire and buffers): the same bound, no clock relation
+set_max_delay -ignore_clock_latency 300 -from [get_ports rst_n_async] -to [get_ports slice_rst_n]
+set_load 2 [get_ports slice_rst_n]

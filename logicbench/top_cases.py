@@ -21,7 +21,7 @@ STATES = {0: "RESET", 1: "DAC_ON", 2: "AUTOZERO", 3: "TRIM", 4: "ADAPT", 5: "MIS
 CTRL, SEED_LO, MAIN, SIDE, TRIM_REF, DAC_WORDS, AZ_WORDS = 0x00, 0x01, 0x03, 0x04, 0x05, 0x06, 0x07
 TERM, TERM_TIMEOUT, TRIM_MAIN = 0x0d, 0x0e, 0x0f
 STATUS, TRIM_OUT, TRIM_OUT3, CODES, SIDE_OUT, TRAIN_WORDS, CHK_ERRORS = 0x10, 0x11, 0x12, 0x13, 0x14, 0x15, 0x16
-TERM_OUT = 0x18
+TERM_OUT, POWER = 0x18, 0x19
 SKIP_TERM = 1 << 6            # CTRL bit
 INPUTS = {"reg_we": 0, "reg_addr": 0, "reg_wdata": 0, "cmp_out": 0, "fb_toggle": 0, "fb_n": 0, "fb_pre": 0,
           "fb_post1": 0, "fb_post2": 0, "fb_seen": 0, "chk_valid": 0, "chk_word": 0, "tcal_out": 0}
@@ -129,6 +129,50 @@ async def reset_no_unknown_output(dut):
     dut._log.info("outputs checked: %d, unknown: %s", len(names), sorted(seen) or "none")
     assert not seen, f"outputs unknown in or after reset: {sorted(seen)}"
     assert value(dut, "state") == 0 and value(dut, "dac_en") == 0, "reset must leave RESET with the DACs off"
+
+
+@cocotb.test()
+async def idle_power_down_and_reset(dut):
+    """POWER's idle bit holds idle_n low with the DACs on; its power-down bit takes dac_en low too, and on release
+    the pads stay idle for DAC_WORDS words; reset takes slice_rst_n with rst_n_async at once and leaves RESET idle."""
+    await powered_up(dut)
+    assert value(dut, "idle_n") == 0 and value(dut, "dac_en") == 0 and value(dut, "slice_rst_n") == 1, \
+        "RESET: idle with the DACs off, the serializer out of reset"
+    await write_reg(dut, DAC_WORDS, 12)
+    await write_reg(dut, AZ_WORDS, 8)
+    await write_reg(dut, CTRL, SKIP_TERM | 0x10 | 0b111)
+    await wait_state(dut, {5}, 60)
+    assert value(dut, "idle_n") == 1 and value(dut, "dac_en") == 1, "MISSION: pads driven"
+    await write_reg(dut, POWER, 1)
+    assert await read_reg(dut, POWER) == 1
+    assert value(dut, "idle_n") == 0 and value(dut, "dac_en") == 1, "idle: mux windows shut, the DACs on"
+    await write_reg(dut, POWER, 0)
+    await FallingEdge(dut.clk_word)
+    assert value(dut, "idle_n") == 1, "idle released the next word"
+    await write_reg(dut, POWER, 2)
+    await FallingEdge(dut.clk_word)
+    assert value(dut, "idle_n") == 0 and value(dut, "dac_en") == 0, "power-down: DACs off, pads idle"
+    await write_reg(dut, POWER, 0)
+    await FallingEdge(dut.clk_word)
+    assert value(dut, "dac_en") == 1, "DACs on the word after the power-down bit clears"
+    idle_words = 0
+    while value(dut, "idle_n") == 0:
+        idle_words += 1
+        assert idle_words < 40, "pads still idle 40 words after a power-down"
+        await FallingEdge(dut.clk_word)
+    assert 12 <= idle_words <= 14, f"idle {idle_words} words after the power-down, want DAC_WORDS (12) and the register"
+    assert value(dut, "state") == 5, "a power-down leaves the state as it was"
+    dut.rst_n_async.value = 0
+    await Timer(1, unit="ps")
+    assert value(dut, "slice_rst_n") == 0 and value(dut, "idle_n") == 0 and value(dut, "dac_en") == 0, \
+        "reset asserts the serializer's reset, idle and the DACs off at once"
+    await FallingEdge(dut.clk_word)
+    dut.rst_n_async.value = 1
+    await Timer(1, unit="ps")
+    assert value(dut, "slice_rst_n") == 1, "the serializer's reset releases with rst_n_async"
+    for _ in range(3):
+        await FallingEdge(dut.clk_word)
+    assert value(dut, "state") == 0 and value(dut, "idle_n") == 0 and await read_reg(dut, POWER) == 0
 
 
 @cocotb.test()

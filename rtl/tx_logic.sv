@@ -17,6 +17,8 @@ module tx_logic (
   output logic [4:0]  code_pre_n, code_post1_n, code_post2_n,
   output logic [6:0]  trim0, trim1, trim2, trim3,
   output logic        dac_en, sense_en, sense_az, sense_swap, cmp_clk,   // swap and clock shared with termcal
+  output logic        slice_rst_n,      // the serializer's reset (tx_slice rst_n): rst_n_async itself
+  output logic        idle_n,           // low: electrical idle (every mux window shut, both pads at common mode)
   input  logic        cmp_out,          // StrongARM latch, asynchronous to clk_word
   // termination: both pads' code and termcal's replica, active low (a low bit turns its leg on)
   output logic [4:0]  term_code_n,
@@ -35,7 +37,10 @@ module tx_logic (
   output logic [2:0]  state,
   output logic        fail, settled
 );
-  // reset: asynchronous assert, synchronous release
+  // reset: asynchronous assert, synchronous release. The slice's serializer follows rst_n_async both ways: the
+  // divider that makes clk_word sits in it, so its release can't wait for clk_word; these registers leave reset
+  // on the second clk_word rise after it
+  assign slice_rst_n = rst_n_async;
   logic rst_meta, rst_n;
   always_ff @(posedge clk_word or negedge rst_n_async)
     if (!rst_n_async) {rst_n, rst_meta} <= 2'b00;
@@ -108,6 +113,7 @@ module tx_logic (
   logic [5:0]  lms_main;
   logic [4:0]  lms_pre, lms_post1, lms_post2;
   logic        seq_dac_en, seq_sense_en, seq_sense_az, seq_fail;
+  logic        idle_req, pd_req;
   logic [2:0]  seq_state;
 
   tx_regs regs (
@@ -118,6 +124,7 @@ module tx_logic (
     .dac_words, .az_words, .settle_words, .max_sweeps, .trim_timeout, .adapt_timeout,
     .update_words, .settle_updates, .blank_words, .main_min,
     .state(seq_state), .fail(seq_fail), .cause, .trim_noflip, .trim_converged, .settled(lms_settled), .rail, .chk_locked,
+    .idle_req, .pd_req,
     .sweeps, .trim1(trim1), .trim2(trim2), .trim3(trim3),
     .code_main, .code_pre, .code_post1, .code_post2, .train_words, .chk_errors, .fb_lost,
     .term_code(~term_code_n), .term_fail, .term_noflip, .term_ran);
@@ -169,6 +176,13 @@ module tx_logic (
     .clk(clk_word), .rst_n, .order_sel(prbs_order), .clear(chk_clear),
     .valid(chk_valid), .word(chk_word), .locked(chk_locked), .err_count(chk_errors));
 
+  // power: after a power-down the pads stay idle for dac_words words (the DACs' wake-up, as DAC_ON waits)
+  logic [15:0] wake_left;
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n)               wake_left <= 16'd0;
+    else if (pd_req)          wake_left <= dac_words;
+    else if (wake_left != 0)  wake_left <= wake_left - 16'd1;
+
   // registered outputs: the word to ser5 and the codes (with their complements) to the DAC and trim switches
   logic [5:0] next_main;
   logic [4:0] next_pre, next_post1, next_post2, next_term;
@@ -189,7 +203,7 @@ module tx_logic (
       code_main_n <= '1; code_pre_n <= '1; code_post1_n <= '1; code_post2_n <= '1;
       term_code_n <= ~5'd15; rep_code_n <= '1; tcal_en <= 1'b0; tcal_en_n <= 1'b1;   // term_init's reset code
       trim0 <= 7'd64; trim1 <= 7'd64; trim2 <= 7'd64; trim3 <= 7'd64;
-      dac_en <= 1'b0; sense_en <= 1'b0; sense_az <= 1'b0; sense_swap <= 1'b0; cmp_clk <= 1'b0;
+      dac_en <= 1'b0; sense_en <= 1'b0; sense_az <= 1'b0; sense_swap <= 1'b0; cmp_clk <= 1'b0; idle_n <= 1'b0;
       state <= 3'd0; fail <= 1'b0; settled <= 1'b0;
     end else begin
       word <= trim_run ? pat_word : prbs_word;
@@ -219,7 +233,9 @@ module tx_logic (
         trim2 <= loop_code2;
         trim3 <= loop_code3;
       end
-      dac_en <= seq_dac_en; sense_en <= seq_sense_en; sense_az <= seq_sense_az;
+      dac_en <= seq_dac_en && !pd_req; sense_en <= seq_sense_en; sense_az <= seq_sense_az;
+      // idle in RESET (nothing to send, the DACs off) and on the POWER bits; a power-down idles the pads too
+      idle_n <= !(idle_req || pd_req || wake_left != 16'd0 || seq_state == 3'd0);
       // the replica and its comparator only in AUTOZERO and TERMCAL; off in FAIL (no legs, no divider current)
       rep_code_n <= term_run ? ~term_probe : '1;
       tcal_en <= seq_tcal_en; tcal_en_n <= !seq_tcal_en;

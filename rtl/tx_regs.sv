@@ -27,6 +27,7 @@ module tx_regs (
   output logic [4:0]  settle_updates,
   output logic [7:0]  blank_words,
   output logic [5:0]  main_min,
+  output logic        idle_req, pd_req,  // POWER: electrical idle; power-down (the DACs off, idle)
   // status
   input  logic [2:0]  state,
   input  logic        fail,
@@ -50,7 +51,7 @@ module tx_regs (
                          TERM = 5'h0d, TERM_TIMEOUT = 5'h0e, TRIM_MAIN = 5'h0f,
                          STATUS = 5'h10, TRIM_OUT = 5'h11, TRIM_OUT3 = 5'h12, CODES = 5'h13,
                          SIDE_OUT = 5'h14, TRAIN_WORDS = 5'h15, CHK_ERRORS = 5'h16,
-                         FB_LOST = 5'h17, TERM_OUT = 5'h18;
+                         FB_LOST = 5'h17, TERM_OUT = 5'h18, POWER = 5'h19;
 
   logic [15:0] seed_lo, seed_hi, side;
   assign prbs_seed = {seed_hi[14:0], seed_lo};
@@ -93,6 +94,7 @@ module tx_regs (
       adapt_timeout <= 16'd20000;              // the specification's 20,000-word limit on tap training: FAIL past it
       update_words <= 8'd32; settle_updates <= 5'd16;
       blank_words <= 8'd16;  main_min <= 6'd40;
+      idle_req <= 1'b0;      pd_req <= 1'b0;
     end else begin
       train_start <= reg_we && reg_addr == CTRL && reg_wdata[0];
       chk_clear <= reg_we && reg_addr == CTRL && reg_wdata[3];
@@ -117,6 +119,7 @@ module tx_regs (
           TERM:          term_init <= reg_wdata[4:0];
           TERM_TIMEOUT:  term_timeout <= reg_wdata;
           TRIM_MAIN:     trim_main <= reg_wdata[5:0];
+          POWER:         begin idle_req <= reg_wdata[0]; pd_req <= reg_wdata[1]; end
           default: ;
         endcase
     end
@@ -153,6 +156,7 @@ module tx_regs (
       CHK_ERRORS:    read_value = chk_errors;
       FB_LOST:       read_value = {7'd0, fb_lost != 8'd0, fb_lost};
       TERM_OUT:      read_value = {5'd0, cause, term_ran, term_noflip, term_fail, term_code};
+      POWER:         read_value = {14'd0, pd_req, idle_req};
       default:       read_value = 16'h0000;
     endcase
 

@@ -111,7 +111,7 @@ def test_a_leaf_pair_wired_in_python_fails():
 
 def test_a_leaf_fed_by_a_level_fails():
     text = (spice.cells(["tx_clkpath", "cmlmux4", "outsw"]) + "xclkpath ck0 ck1 ck2 ck3 " + " ".join(["vss"] * 28)
-            + " p0 p1 p2 p3 q0 q1 q2 q3 vdd vss tx_clkpath\n" + MUX.format(o="mp mn")
+            + " p0 p1 p2 p3 q0 q1 q2 q3 vdd vdd vss tx_clkpath\n" + MUX.format(o="mp mn")
             + "xsw mp mn tail padp padn vdd vss outsw size=4\n")
     faults = netlist.wiring_faults(text, CELLS)
     assert any("takes ph0 from xclkpath" in f for f in faults)
@@ -119,7 +119,7 @@ def test_a_leaf_fed_by_a_level_fails():
 
 def test_a_load_and_a_lone_block_into_a_load_pass():
     # clkpre into a mux whose outputs drive nothing: the load mux of the trim and model decks
-    deck = HEAD + "xclk ck t0 t1 t2 t3 t4 t5 t6 p0 q0 vdd vss clkpre\n" + MUX.format(o="lp ln")
+    deck = HEAD + "xclk ck t0 t1 t2 t3 t4 t5 t6 p0 q0 vdd vdd vss clkpre\n" + MUX.format(o="lp ln")
     assert netlist.wiring_faults(deck, CELLS) == []
     # the load's output picked up by anything makes it a block: clkpre -> mux -> resistor is a wired pair
     assert netlist.wiring_faults(deck + "rl lp vss 1k\n", CELLS)
@@ -148,7 +148,7 @@ def test_slice_pins_are_the_datasheets():
     pins = subckts["tx_slice"][0]
     table = (ROOT / "doc/datasheet.rst").read_text().split("Pins\n----")[1].split("Blocks\n------")[0]
     for name in ("w[19:0]", "clk_word", "ph0..ph3", "trim_3[6:0]", "code_pre_n[4:0]", "iref_post2", "padp, padn",
-                 "sense_en", "cmp_clk", "cmp_out", "tx_slice", "tx_outpath", "tx_tap5"):
+                 "sense_en", "cmp_clk", "cmp_out", "rst_n", "idle_n", "dac_en", "tx_slice", "tx_outpath", "tx_tap5"):
         assert name in table
     assert pins[:2] == ["vdd", "vss"]          # first: past the 99th node ngspice reads vdd as the parameter
     pins = pins[2:]
@@ -162,7 +162,7 @@ def test_slice_pins_are_the_datasheets():
     # the termination's pins after the sense path's: the pads' code, the replica's code, the calibration's
     # enables, the external resistor's pin and the calibration comparator's output
     assert pins[106:] == ([f"tcb{b}" for b in range(TERM_BITS)] + [f"rcb{b}" for b in range(TERM_BITS)]
-                          + ["tcal_en", "tcal_en_n", "zq", "tcal_out"])
+                          + ["tcal_en", "tcal_en_n", "zq", "tcal_out", "rst_n", "idle_n", "dac_en"])
     # the output path takes tapalign's outputs in tapalign's order
     assert subckts["tx_outpath"][0][:32] == subckts["tapalign"][0][8:40] == stream_pins()
 

@@ -213,6 +213,7 @@ OUTPUTS = {
     "dff": ("q",), "dffh": ("q",), "dffk": ("q",), "dffc": ("q", "qb"), "clkbuf": ("y",), "clkbufc": ("y", "yb"),
     "div5": ("clk_word", "load"), "ser5": ("s",), "tapalign": tuple(_STREAMS), "clkpre": ("ph", "phb"),
     "cmlmux4": ("outp", "outn"), "outsw": ("outp", "outn"), "idac": ("tail",), "idac5": ("tail",), "term_leg": (),
+    "irefsw": (),
     "termrep": ("zq", "ref"), "termcal": ("cmp_out",), "rcavg": ("avgp", "avgn"), "azstage": ("outp", "outn"),
     "azbias": ("vb",), "azpre": ("outp", "outn"), "strongarm": ("cmp_out",), "sense": ("cmp_out",),
     "tx_tap": ("outp", "outn"), "tx_tap5": ("outp", "outn"), "tx_outpath": ("padp", "padn"),

@@ -142,6 +142,8 @@ def outpath_line(streams, phases, code_pins, term_code, pads="padp padn", irefs=
 # tx_slice's pins past its 99th node cannot be tied to vdd by name (ngspice 45 reads such a node naming a
 # parameter as that parameter): a bench ties them high on this net, linked to vdd by a 0 V source
 SLICE_HIGH_TIE = "vdd_tie"
+RESET_RELEASE = 40e-12        # a bench's rst_n rises here (50%), before any phase edge: the flops start cleared
+RESET_EDGE = 20e-12           # 0-100%, through 100 ohm as the word pins
 
 
 def slice_term_pins(term_code, zq="zq", tcal_out="tcal_out", high=SLICE_HIGH_TIE, low="vss"):
@@ -149,6 +151,20 @@ def slice_term_pins(term_code, zq="zq", tcal_out="tcal_out", high=SLICE_HIGH_TIE
     high), the calibration off (tcal_en low, tcal_en_n high), then zq (the external resistor's pin) and the
     calibration comparator's output. They lie past the slice's 99th node: high must not name a parameter."""
     return " ".join([term_code_ties(term_code, high, low)] + [high] * TERM_BITS + [low, high, zq, tcal_out])
+
+
+def slice_mode_pins(rst_n="rst_n", idle_n=SLICE_HIGH_TIE, dac_en=SLICE_HIGH_TIE):
+    """tx_slice's last three pins: the serializer's reset (a bench's reset_lines net), electrical idle off and
+    the DACs on, as in mission. They lie past the slice's 99th node: a tie must not name a parameter."""
+    return f"{rst_n} {idle_n} {dac_en}"
+
+
+def reset_lines(vdd, node="rst_n", release=RESET_RELEASE):
+    """A bench's reset: node low through the operating point (every flop cleared, as the logic's reset holds it)
+    and released at `release` through 100 ohm with a RESET_EDGE edge."""
+    pts = [(0.0, 0.0), (release - RESET_EDGE / 2, 0.0), (release + RESET_EDGE / 2, vdd)]
+    pairs = ", ".join(f"{t:.4e}, {v:.4g}" for t, v in pts)
+    return [f"brst rstsrc_{node} 0 v=pwl(time, {pairs}, 1, {vdd:.4g})", f"rrst rstsrc_{node} {node} 100"]
 
 
 def trim_ties(trims, high="vdd", low="vss"):

@@ -151,6 +151,27 @@ compares 448 with those sent: that shows it carries data at every corner and pro
 devices are silent in transient). The 1e-12 figures are model estimates with 1 mV rms noise and 0.5 ps rms random
 jitter assumed.
 
+## Blocks, benches and tests
+
+Each block is one file of `circuits/`; a bench judges it at a corner (`make TARGET CORNER=C`), and its tests run
+in `make test`. The slice's levels (tx_slice, tx_serpath, tx_clkpath, tx_outpath, tx_tap) add no device.
+
+| block | circuit | benches (make target) | tests |
+|---|---|---|---|
+| serializer: dff, clkbuf, div5, ser5, tapalign | `dff.sp`, `clkbuf.sp`, `div5.sp`, `ser5.sp`, `tapalign.sp` | serializer, lane, slice_modes (`modes`) | test_serializer, test_wiring, test_slice_modes |
+| clock predriver with trim | `clkpre.sp` | clkpre, trim, driver, model, lane | test_trim, test_characterise, test_blocks |
+| CML mux | `cmlmux4.sp` | driver, model, trim, wire2x, lane | test_cmlmux4, test_driver_benches |
+| output pair | `outsw.sp` | driver, outstage, model, lane | test_output_stage_benches, test_driver_benches |
+| tap DACs | `idac.sp` (idac, idac5) | dac, outstage, driver, lane | test_slice, test_output_stage_benches, test_mismatch |
+| DAC power-down | `irefsw.sp` | slice_modes (`modes`), lane | test_slice_modes |
+| terminations | `term_leg.sp`, `termrep.sp`, `termcal.sp` | term, every output-path bench | test_term_bench, test_termcal_model |
+| sense path | `rcavg.sp`, `azpre.sp`, `strongarm.sp`, `sense.sp` | sense, sense_noise, trim | test_sense_bench, test_sense_noise, test_sense_model |
+| the slice | `tx_slice.sp` and its levels | lane, slice_modes (`modes`), ibis | test_wiring, test_slice_modes, test_lane_analysis, test_lane_split |
+| logic | `rtl/*.sv` | logic, flow, flow-pins | test_rtl, test_logic_bench, test_flow_report, test_model_cases |
+| link model | `model/` | model (`benches/corner_model.py`), lane | test_link_model, test_model_corner, test_stateye, test_cdr |
+| channels | `channels/` | channel | test_channel, test_aggressor |
+| IBIS-AMI kit | `ibis/` | ibis, lane | test_ibis_model, test_ibis_checks, test_ibis_flow |
+
 ## Targets and their cost
 
 CPU a corner, one core a bench, from the clean-clone CI run of ff71d32 (8 cores, nothing else running) unless a row
@@ -176,7 +197,8 @@ names another run; the same code's CPU has moved by up to ~2.5x from one day to 
 | `make clkpre CORNER=C` | one clkpre's trim over 128 codes into the muxes' load | 238-256 CPU-s at slow, slow_lowr, fast (alone, e806c5f) |
 | `make dac CORNER=C JOBS=2` | DAC current against code and tail, 20 mismatch seeds on every instance | 1,828-1,874 CPU-s, ~16 min wall at tt, slow, slow_lowr (alone, 2731fc8); 2,283 CPU-s, 20 min at fast (development run before 50b0cd0, beside other runs) |
 | `make outstage CORNER=C` | output stage on the output path: energy, output impedance, headroom at the code cap | ~70 CPU-s a corner (e21eaf4) |
-| `make serializer CORNER=C` | div5 start states, crossing margins, word hand-over | 285-313 CPU-s a corner (bd85d5f) |
+| `make serializer CORNER=C` | div5 start states, crossing margins, word hand-over | 285-313 CPU-s a corner (bd85d5f); 117 CPU-s at tt alone on the tree of the reset (development run) |
+| `make modes CORNER=C` | the minimal deck: its operating point in reset, then reset, mission, idle and power-down; the DACs' wake-up | 133 CPU-s at tt (development run) |
 | `make plots` | channel loss and the tt and slow eyes into `doc/plots/` | the channel bench and two lane corners |
 | `make signoff` | `signoff run signoff/tx_slice.toml`: every bench at every corner, the faults | 122.3 CPU-minutes, 27 min 27 s on 8 cores (the whole CI of ff71d32) |
 

@@ -11,14 +11,15 @@ l = 20 nm). Every cell follows the same three conventions:
 
 | block | what |
 |---|---|
-| `dff`, `clkbuf` | flip-flop and local clock buffer of the serializer |
+| `dff`, `clkbuf` | flip-flops and local clock buffers of the serializer; rst_n low stops a group's clock (clkbufc) and clears its flops |
 | `div5` | word-clock divider on ph0, load strobe |
 | `ser5` | 5:1 load/shift register of one slot stream |
 | `tapalign` | frame delays and retiming of the 16 tap-slot streams, complementary outputs |
-| `clkpre` | clock predriver of one phase with its 7-bit switched-cap trim |
+| `clkpre` | clock predriver of one phase with its 7-bit switched-cap trim; en low (electrical idle) holds its mux phase low |
 | `cmlmux4` | pseudo-differential 4:1 CML mux of one tap |
 | `outsw` | current-steering pair of one tap onto the pads |
 | `idac`, `idac5` | tap current DACs: `idac` 6 bits (main), `idac5` 5 bits (pre, post1, post2), one file |
+| `irefsw` | the DACs' power-down: dac_en low shorts the four iref pins to vss |
 | `term_leg` | one pad's termination to VDD: a fixed 67 ohm x rscale leg and five binary legs with PMOS switches at VDD, code cb0..cb4 active low; ~50 ohm at the calibrated code |
 | `termrep` | the termination calibration's front: a 1/8-scale replica of `term_leg` into the external 2 kohm on zq, and the divider reference at the balance level; off with en low |
 | `rcavg` | three-section RC averager on each pad (phase-trim sense path) |
@@ -34,7 +35,7 @@ load of the block that drives it. Pins: the datasheet's Pins table.
 
 | level | what |
 |---|---|
-| `tx_slice` | the slice: `tx_serpath`, `tx_clkpath`, `tx_outpath`, `sense` on the pads (off in mission, sense_en low) and `termcal` on zq (off in mission, tcal_en low; it shares the sense path's az, swap and comparator clock) |
+| `tx_slice` | the slice: `tx_serpath`, `tx_clkpath`, `tx_outpath`, `sense` on the pads (off in mission, sense_en low) and `termcal` on zq (off in mission, tcal_en low; it shares the sense path's az, swap and comparator clock) and `irefsw` on the DACs' references |
 | `tx_serpath` | div5, ser5 x4 and tapalign: the word in, the 16 tap-slot streams and complements out |
 | `tx_clkpath` | the four clkpre: the bench phases in, the trimmed mux phases out |
 | `tx_outpath` | the four taps cross-wired onto the pads (main straight, side taps crossed) and a `term_leg` on each pad, both at the termination code tcb0..tcb4 |
