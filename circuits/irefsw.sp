@@ -3,7 +3,7 @@
 .subckt irefsw iref_pre iref_main iref_post1 iref_post2 dac_en vdd vss
 Nen_n dac_en_n dac_en vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nen_p dac_en_n dac_en vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-* shunts, 16 fins: ~0.25 kohm in triode leaves a reference 50 uA at ~15 mV, far below the mirrors' threshold; their
+* shunts, 16 fins: ~0.33 kohm in triode leaves a reference 50 uA at 16.5 mV (tt), far below the mirrors' threshold; their
 * junctions add ~1% to each bias line's capacitance (Cbias 200 fF and the mirror gates)
 Nsh_pre iref_pre dac_en_n vss vss nmos_lvt l=20n nfin=16 asej={16*7.29e-16} adej={16*7.29e-16} psej={16*5.4e-8} pdej={16*5.4e-8}
 Nsh_main iref_main dac_en_n vss vss nmos_lvt l=20n nfin=16 asej={16*7.29e-16} adej={16*7.29e-16} psej={16*5.4e-8} pdej={16*5.4e-8}
