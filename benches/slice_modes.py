@@ -31,7 +31,7 @@ WAKE_LEVEL = 0.8             # awake: each bit decided right with |vdiff| at 80%
 SETTLE = 0.01                # the DACs' wake-up: the pads' difference within 1% of its final value
 REFERENCES_A = 4 * 50e-6     # the deck's four DAC references, drawn from vdd there: left out of the slice's supply
 DAC_EN_AT = 0.2e-9
-DAC_T_STOP = 80e-9          # slow settles in ~35 ns; the last fifth of the record must lie in the band
+DAC_T_STOP = 80e-9          # slow settles in 35.7 ns (past 0.8 of 40 ns); the last fifth must lie in the band
 
 
 class ModesError(RuntimeError):

@@ -43,7 +43,8 @@ test or run that covers it; "not built" marks work not built yet.
    * - B4
      - major
      - word hand-over on the first ph0 edge after clk_word: 300-330 ps path at slow against 200 ps
-     - load on the third ph0 edge after clk_word rises (600 ps)
+     - load on the third ph0 edge after clk_word rises (600 ps after the ph0 edge that raised it, 535-540 ps after
+       clk_word at the pins)
      - ``serializer`` bench: word_setup_ps, word_hold_ps (word at 50 and 400 ps); ``flow`` bench:
        word_arrival_min_ps, word_arrival_max_ps (105.07 / 217.94 ps in the clean-clone CI run of 9c04e98, inside
        that window); the serializer at the flow's own arrivals: not run (signoff/pending serializer_flow_arrivals)

@@ -193,7 +193,7 @@ names another run; the same code's CPU has moved by up to ~2.5x from one day to 
 | `make logic` | the logic in Icarus under cocotb, 66 cases | 121 CPU-s, 66 s on three workers (development run before 2f5888b) |
 | `make flow` | the logic through the stock OpenROAD flow, STA at slow and fast | 1,222 CPU-s in the flow's stages (detailed routing 1,050, 9 min on 2 threads) |
 | `make flow-pins` | the flow as far as pin placement, the pins against their edges | 52 CPU-s (alone, 44ec1d1) |
-| `make -j4 ibis` | the IBIS-AMI kit (`ibis/`): termination calibration, block simulations, training and the output stage's I-V and V-t (two fixtures) at tt, slow, fast and slow_lowr, then the generator; `make ibis-lib` builds the executable from the shipped sources | 400 CPU-s, 1 min 35 s on 4 cores (3b64a41; against 5 CPU-minutes, signoff/pending ibis_cpu) |
+| `make -j4 ibis` | the IBIS-AMI kit (`ibis/`): termination calibration, block simulations, training and the output stage's I-V and V-t (two fixtures) at tt, slow, fast and slow_lowr, then the generator; `make ibis-lib` builds the executable from the shipped sources | 279 CPU-s, 62 s on 4 cores (dec8201; 400 CPU-s and 1 min 35 s on 3b64a41; its budget 5 CPU-minutes) |
 | `make clkpre CORNER=C` | one clkpre's trim over 128 codes into the muxes' load | 238-256 CPU-s at slow, slow_lowr, fast (alone, e806c5f) |
 | `make dac CORNER=C JOBS=2` | DAC current against code and tail, 20 mismatch seeds on every instance | 1,828-1,874 CPU-s, ~16 min wall at tt, slow, slow_lowr (alone, 2731fc8); 2,283 CPU-s, 20 min at fast (development run before 50b0cd0, beside other runs) |
 | `make outstage CORNER=C` | output stage on the output path: energy, output impedance, headroom at the code cap | ~70 CPU-s a corner (e21eaf4) |
