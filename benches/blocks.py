@@ -128,7 +128,7 @@ def clock_lines(t_stop, trim_node_prefix="trim"):
         lines.append(f"bclk{k} clksrc{k} 0 {stimulus.source_pwl(pts)}")
         lines.append(f"rclk{k} clksrc{k} ck{k} 50")
     lines.append("xclkpath ck0 ck1 ck2 ck3 " + " ".join(f"{trim_node_prefix}{b}" for k in range(SLOTS)
-                                                       for b in range(TRIM_BITS)) + f" {PHASES} vdd vdd vss tx_clkpath")   # en high: no idle
+                                                       for b in range(TRIM_BITS)) + f" {PHASES} vdd vss tx_clkpath")
     return lines
 
 
@@ -161,7 +161,7 @@ def trim_deck():
             continue
         lines += trim_lines(code, f"tr{code}_")
         lines.append(f"xclk_c{code} ck0 " + " ".join(f"tr{code}_{b}" for b in range(TRIM_BITS))
-                     + f" ph_c{code} phb_c{code} vdd vdd vss clkpre")
+                     + f" ph_c{code} phb_c{code} vdd vss clkpre")
         # load: ph and phb each on a size-8 mux's gates; the other phase pins sit at levels of mid-frame
         lines.append(f"xload_c{code} dhi vss dhi vss vss dhi vss dhi ph_c{code} ph1 ph2 ph3 phb_c{code} phb1 "
                      f"phb2 phb3 lp_c{code} ln_c{code} vdd vss cmlmux4 size=8")
@@ -310,7 +310,7 @@ def compression_deck(term_code):
         lines.append(f"vclk{k} clksrc{k} 0 {vdd if level else 0}")
         lines.append(f"rclk{k} clksrc{k} ck{k} 50")
     lines.append("xclkpath ck0 ck1 ck2 ck3 " + " ".join(f"trim{b}" for k in range(SLOTS) for b in range(TRIM_BITS))
-                 + f" {PHASES} vdd vdd vss tx_clkpath")
+                 + f" {PHASES} vdd vss tx_clkpath")
     lines += trim_lines(TRIM_CENTRE)
     for tap in TAPS:
         lines += [f"vd_{tap} dsrc_{tap} 0 0", f"rd_{tap} dsrc_{tap} d_{tap} {DATA_R}",

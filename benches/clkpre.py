@@ -45,7 +45,7 @@ def build_deck(corner, vdd):
         lines.append(f"rclk{k} ck{k}_src ck{k} 50")
         # phase 0 swept; phases 1-3 at the mission code, so the stacks round phase 0's devices switch as in the lane
         trim = " ".join(f"t{b}" for b in range(7)) if k == 0 else "0 0 0 0 0 0 vdd"
-        lines.append(f"xclk{k} ck{k} {trim} ph{k} phb{k} vdd vdd 0 clkpre")   # en high
+        lines.append(f"xclk{k} ck{k} {trim} ph{k} phb{k} vdd 0 clkpre")
     for b in range(7):
         lines.append(f"vt{b} t{b} 0 0")
     # static data 1, 0, 1, 0 on slots 0..3: each side's stacks conduct in two windows

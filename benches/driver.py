@@ -78,7 +78,7 @@ def clock_sources(lines, vdd, t_stop, ground="vss"):
         lines.append(f"bclk{k} clksrc{k} 0 {stimulus.source_pwl(pts)}")
         lines.append(f"rclk{k} clksrc{k} ck{k} 50")
     lines.append("xclkpath ck0 ck1 ck2 ck3 " + " ".join(f"trim{b}" for k in range(4) for b in range(7))
-                 + f" {PHASES} vdd vdd {ground} tx_clkpath")   # en high: no idle
+                 + f" {PHASES} vdd {ground} tx_clkpath")
     for b in range(7):
         lines.append(f"vtrim{b} trim{b} vss {{vdd}}" if (TRIM >> b) & 1 else f"vtrim{b} trim{b} vss 0")
 

@@ -197,12 +197,12 @@ def serializer_deck(words, change_times, vdd, t_stop):
              "vsupply vdd 0 {vdd}", "vbench vdd_bench 0 {vdd}", "vgnd vss 0 0", clocks(),
              word_sources(words, change_times, vdd),
              "xser " + " ".join(f"w{j}" for j in range(20)) + " clk_word ph0 ph1 ph2 ph3 " + " ".join(outputs())
-             + " vdd vdd vss tx_serpath"]   # rst_n high: the run starts from the .ic below
+             + " vdd vdd vdd vss tx_serpath"]   # rst_n and idle_n high: the run starts from the .ic below
     lines.append(inv("logic_ck", "clk_word", "logic_ckb", 2, "vdd_bench").rstrip())
     # the muxes' clocks: the clock path at mid trim on the same phases, its own supply, stand-in mux clock gates
     trim = " ".join("vdd_bench" if CLKPRE_CODE >> b & 1 else "vss" for k in range(4) for b in range(7))
     lines.append(f"xclkpath ph0 ph1 ph2 ph3 {trim} " + " ".join(f"mph{k}" for k in range(4)) + " "
-                 + " ".join(f"mphb{k}" for k in range(4)) + " vdd_bench vdd_bench vss tx_clkpath")
+                 + " ".join(f"mphb{k}" for k in range(4)) + " vdd_bench vss tx_clkpath")
     for k in range(4):
         lines.append(gate_load(f"ld_mph{k}", f"mph{k}", CLKPRE_LOAD_FINS).rstrip())
         lines.append(gate_load(f"ld_mphb{k}", f"mphb{k}", CLKPRE_LOAD_FINS).rstrip())

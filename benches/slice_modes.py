@@ -248,11 +248,11 @@ def analyse(t, padp, padn, clk_word, i_supply, vdd):
     keep = (t >= POWER_DOWN[0]) & (t <= POWER_DOWN[1])
     out["pd_vdiff_mv"] = float(np.abs(vdiff[keep]).max()) * 1e3
     out["pd_pad_v"] = float(np.mean(cm[keep]))
-    # supply by block from the three states: idle shuts the mux windows and the clkpre drivers, power-down the
-    # tap tails and the DACs' bias; what is left runs on the phases (serializer, clkpre and clock-buffer inputs)
-    out["block_muxes_clkpre_ma"] = out["mission_supply_ma"] - out["idle_supply_ma"]
+    # supply by block from the three states: idle holds every mux's inputs low, power-down also the tap tails and
+    # the DACs' bias; what is left runs on the phases (serializer, clkpre into the mux gates, clock inputs)
+    out["block_muxes_ma"] = out["mission_supply_ma"] - out["idle_supply_ma"]
     out["block_taps_dacs_ma"] = out["idle_supply_ma"] - out["pd_supply_ma"]
-    out["block_serializer_clock_inputs_ma"] = out["pd_supply_ma"]
+    out["block_serializer_clkpre_ma"] = out["pd_supply_ma"]
     return out
 
 
@@ -295,8 +295,8 @@ def main():
     for key, digits in (("mission_min_mv", 2), ("first_clk_word_ps", 1), ("latency_ui", 2), ("mission_cm_v", 4),
                         ("mission_supply_ma", 3), ("idle_vdiff_mv", 3), ("idle_cm_v", 4), ("idle_cm_shift_mv", 2),
                         ("idle_supply_ma", 3), ("idle_wake_ps", 1), ("pd_supply_ma", 3), ("pd_vdiff_mv", 3),
-                        ("pd_pad_v", 4), ("block_muxes_clkpre_ma", 3), ("block_taps_dacs_ma", 3),
-                        ("block_serializer_clock_inputs_ma", 3)):
+                        ("pd_pad_v", 4), ("block_muxes_ma", 3), ("block_taps_dacs_ma", 3),
+                        ("block_serializer_clkpre_ma", 3)):
         print(f"{key} = {res[key]:.{digits}f}")
     print(f"dac_wake_ns = {dac_wake * 1e9:.2f}")
     print(f"cpu_s = {spice.cpu_seconds() - start:.0f}")

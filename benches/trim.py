@@ -115,7 +115,7 @@ def bench_lines(corner, vdd, offsets, t_stop, trim_sources, data_sources=None, t
             lines += [f"btr{k}_{b} trs{k}_{b} 0 {trim_sources[k][b]}", f"rtr{k}_{b} trs{k}_{b} tr{k}_{b} {BENCH_R}"]
     phases = "ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3"
     trims = " ".join(f"tr{k}_{b}" for k in range(4) for b in range(TRIM_BITS))
-    lines.append(f"xclkpath ck0 ck1 ck2 ck3 {trims} {phases} vdd vdd vss tx_clkpath")   # en high: no idle
+    lines.append(f"xclkpath ck0 ck1 ck2 ck3 {trims} {phases} vdd vss tx_clkpath")
     # load muxes: static data 1, 0, 1, 0, so each side's stacks conduct in two windows
     lines.append("vhi dhi 0 {vdd}")
     if not data_sources:

@@ -1,8 +1,7 @@
 * clkpre: predriver for one 5 GHz clock phase: buffers ph_in into a matched true/complement pair ph, phb.
 * 7-bit binary switched-cap trim (t6 MSB) on the shared mid node delays the falling ph / rising phb edge
-* (the window boundary); the rising ph edge is reset fast and left untrimmed. en low (electrical idle, power-down)
-* holds ph low and phb high: every mux window stays shut, so no mux draws current and each tap's pair splits.
-.subckt clkpre ph_in t0 t1 t2 t3 t4 t5 t6 ph phb en vdd vss
+* (the window boundary); the rising ph edge is reset fast and left untrimmed.
+.subckt clkpre ph_in t0 t1 t2 t3 t4 t5 t6 ph phb vdd vss
 * input stage: pull-up through Rtrim, pull-down resets mid each cycle so every code starts from 0 V
 Nin_p pu ph_in vdd vdd pmos_lvt l=20n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=2.592e-06 pdej=2.592e-06   ; ~150 ohm, small beside Rtrim
 Rtrim pu mid {0.66k*rscale}   ; delay a trim cap tracks R x C, not the PMOS: less slow/fast spread of the step
@@ -34,9 +33,7 @@ Cw_tc6 tc6 vss {64*0.15f*cscale}
 Nb1_p s1 mid vdd vdd pmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07   ; small 8n/6p gate: trips early on
 Nb1_n s1 mid vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.32e-07 pdej=4.32e-07   ; the slow RC edge, little crowbar
 Nb2_p s2 s1 vdd vdd pmos_lvt l=20n nfin=20 asej=1.458e-14 adej=1.458e-14 psej=1.08e-06 pdej=1.08e-06   ; FO ~3-4 taper to the splitter
-Nb2_n s2 s1 s2x vss nmos_lvt l=20n nfin=14 asej=1.021e-14 adej=1.021e-14 psej=7.56e-07 pdej=7.56e-07   ; s1's load as the inverter's: the trim's steps stay
-Nen_n s2x en vss vss nmos_lvt l=20n nfin=56 asej=4.082e-14 adej=4.082e-14 psej=3.024e-06 pdej=3.024e-06   ; NAND foot on en (static): 4x wide, so the stack pulls down near the 14-fin inverter
-Nen_p s2 en vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   ; holds s2 high with en low only
+Nb2_n s2 s1 vss vss nmos_lvt l=20n nfin=14 asej=1.021e-14 adej=1.021e-14 psej=7.56e-07 pdej=7.56e-07
 Nb3_p s3 s2 vdd vdd pmos_lvt l=20n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=2.592e-06 pdej=2.592e-06
 Nb3_n s3 s2 vss vss nmos_lvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06
 * splitter: inverter branch (s3 -> pa) against an always-on transmission gate (s3 -> pb) of equal delay
@@ -57,8 +54,6 @@ Cw_pu pu vss {0.15f*cscale}
 Cw_mid mid vss {0.15f*cscale}
 Cw_s1 s1 vss {0.15f*cscale}
 Cw_s2 s2 vss {0.15f*cscale}
-Cw_s2x s2x vss {0.15f*cscale}
-Cw_en en vss {0.15f*cscale}
 Cw_s3 s3 vss {0.15f*cscale}
 Cw_pa pa vss {0.15f*cscale}
 Cw_pb pb vss {0.15f*cscale}

@@ -88,7 +88,7 @@ Cw_sk_p sk_p vss {0.15f*cscale}
 * inverters, so q and qb switch on the same edge through equal paths (no splitter). The q side's charge
 * sharing on mb reaches mbb through mbinv, so mbinv is sized at or above minv (nb >= nd) to keep qb with q.
 * pre/post2 (2.5 fF): defaults; post1 (5 fF): nd=3 nb=3 nt=2 no=11 po=6; main (10 fF): nd=4 nb=5 nt=3 no=20 po=12
-.subckt dffc d clk ckn q qb rst_n rst vdd vss params: nd=2 nb=2 nt=1 no=7 po=4
+.subckt dffc d clk ckn q qb rst_n rst idle_n vdd vss params: nd=2 nb=2 nt=1 no=7 po=4
 * master: transparent while clk is low
 Nmtg_n d ckn m vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nmtg_p d clk m vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
@@ -107,6 +107,7 @@ Nqbinv_n qb sb vss vss nmos_lvt l=20n nfin={no} asej={no*7.29e-16} adej={no*7.29
 Nqbinv_p qb sb vdd vdd pmos_lvt l=20n nfin={po} asej={po*7.29e-16} adej={po*7.29e-16} psej={po*5.4e-8} pdej={po*5.4e-8}
 Nrst_s s rst_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}   ; reset: s high, q = 0 (1 fin: one junction on s)
 Nrst_sb sb rst vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}   ; reset: sb low, qb = 1
+Nidle_sb sb idle_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}   ; idle: sb high too, q = qb = 0 (rst then low)
 Cw_m m vss {0.15f*cscale}
 Cw_mb mb vss {0.15f*cscale}
 Cw_mbb mbb vss {0.15f*cscale}

@@ -2,9 +2,9 @@
 * output path, the phase-trim sense path on the pads (off in mission: sense_en low) and the termination
 * calibration against the external resistor on zq (off in mission: tcal_en low); the calibration shares the sense
 * path's az, swap and comparator clock. rst_n low stops and clears the serializer (its operating point then has
-* no floating node), idle_n low holds every mux phase low (electrical idle: both pads at the common mode), dac_en
-* low shorts the DACs' references (power-down). Pins as the datasheet's, the supplies first: ngspice reads a node
-* past an instance's 99th that names a parameter (vdd) as that parameter.
+* no floating node), idle_n low holds both inputs of every mux low (electrical idle: both pads at the common
+* mode), dac_en low shorts the DACs' references (power-down). Pins as the datasheet's, the supplies first: ngspice
+* reads a node past an instance's 99th that names a parameter (vdd) as that parameter.
 .subckt tx_slice vdd vss w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19 clk_word ph0 ph1 ph2
 + ph3 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim0_6 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 trim1_6
 + trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 trim2_6 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 trim3_6
@@ -18,10 +18,10 @@
 xser w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19 clk_word ph0 ph1 ph2 ph3 pre_s0 pre_s1
 + pre_s2 pre_s3 pre_s0b pre_s1b pre_s2b pre_s3b main_s0 main_s1 main_s2 main_s3 main_s0b main_s1b main_s2b main_s3b
 + post1_s0 post1_s1 post1_s2 post1_s3 post1_s0b post1_s1b post1_s2b post1_s3b post2_s0 post2_s1 post2_s2 post2_s3
-+ post2_s0b post2_s1b post2_s2b post2_s3b rst_n vdd vss tx_serpath
++ post2_s0b post2_s1b post2_s2b post2_s3b rst_n idle_n vdd vss tx_serpath
 xclk ph0 ph1 ph2 ph3 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim0_6 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4
 + trim1_5 trim1_6 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 trim2_6 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4
-+ trim3_5 trim3_6 mph0 mph1 mph2 mph3 mphb0 mphb1 mphb2 mphb3 idle_n vdd vss tx_clkpath
++ trim3_5 trim3_6 mph0 mph1 mph2 mph3 mphb0 mphb1 mphb2 mphb3 vdd vss tx_clkpath
 xout pre_s0 pre_s1 pre_s2 pre_s3 pre_s0b pre_s1b pre_s2b pre_s3b main_s0 main_s1 main_s2 main_s3 main_s0b main_s1b
 + main_s2b main_s3b post1_s0 post1_s1 post1_s2 post1_s3 post1_s0b post1_s1b post1_s2b post1_s3b post2_s0 post2_s1
 + post2_s2 post2_s3 post2_s0b post2_s1b post2_s2b post2_s3b mph0 mph1 mph2 mph3 mphb0 mphb1 mphb2 mphb3 code_pre0

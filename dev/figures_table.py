@@ -55,9 +55,9 @@ TABLES = {
         ("power-down, phases running: supply, mA; pads, V", "{slice_modes.pd_supply_ma}; {slice_modes.pd_pad_v}"),
         ("power-down, phases stopped low (operating point): supply, uA", "{slice_modes.pd_stopped_supply_ua}"),
         ("the DACs' wake-up: dac_en rise to the pads' difference within 1%, ns", "{slice_modes.dac_wake_ns}"),
-        ("supply by block, mA: muxes and clkpre drivers (mission less idle); tap tails and DAC bias (idle less "
-         "power-down); serializer and clock inputs (power-down)", "{slice_modes.block_muxes_clkpre_ma}; "
-         "{slice_modes.block_taps_dacs_ma}; {slice_modes.block_serializer_clock_inputs_ma}"),
+        ("supply by block, mA: muxes (mission less idle); tap tails and DAC bias (idle less power-down); serializer "
+         "and clkpre on the running phases (power-down)", "{slice_modes.block_muxes_ma}; "
+         "{slice_modes.block_taps_dacs_ma}; {slice_modes.block_serializer_clkpre_ma}"),
         ("bench CPU, s", "{slice_modes.cpu_s}"),
     ]),
     "driver": (ALL, [

@@ -93,7 +93,7 @@ def tapalign_deck(delay, codes, t_stop, term_code):
     outs = []
     for tap in TAPS:
         outs += [f"{tap}_s{k}" for k in range(SLOTS)] + [f"{tap}_s{k}b" for k in range(SLOTS)]
-    lines.append("xalign s0 s1 s2 s3 ck0 ck1 ck2 ck3 " + " ".join(outs) + " rst_n vdd vss tapalign")
+    lines.append("xalign s0 s1 s2 s3 ck0 ck1 ck2 ck3 " + " ".join(outs) + " rst_n vdd vdd vss tapalign")
     lines += reset_lines(vdd)
     phases = "ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3"
     for tap in TAPS:

@@ -214,6 +214,13 @@ Clock predriver
   28-fin gate on s1 (14 fin-gates more on the first buffer after the trim node) slows s1 and so the delay's slope
   against the trim caps; fix: the input NMOS kept at 14 fins over a 56-fin foot on the static en: 0.299 / 0.272,
   17.71 ps at tt and 0.445 / 0.346, 24.6 ps at slow, the figures before the gate (clkpre bench, development runs).
+- clkpre idle gate, its second sizing in the clean-clone CI run of 8476918: exit 1 on two rows met before:
+  training_words_total 21,034 at fast (20,000; the trim under the 55/45/55/45 error set took a third sweep, 17,175
+  words against 10,592, with a clkpre delay 0.058 ps longer and a slope 0.02% lower at fast in the model's blocks)
+  and ami_eye_agreement 5.23% at slow (5%; 4.9963 before, with the kit remade from those blocks); cause: any
+  device in the clock path moves the model and the kit, and both rows sat near their limits; fix: the idle gate left
+  the clock path (clkpre as before) for tapalign, whose clocks stop and whose 16 pairs go both low with idle_n
+  low, so no mux stack conducts; the model's blocks use bench stream sources and are the runs of before.
 
 CML mux
 -------

@@ -895,11 +895,11 @@ test or run that covers it; "not built" marks work not built yet.
    * - R79
      - major
      - no electrical idle: the pads could not be held at their common mode without data
-     - idle_n (the logic's POWER[0], and RESET): each clkpre's s2 stage a NAND with it, so every mux phase holds
-       low, no window opens, every mux output sits at VDD and each tap's pair splits its current (the common mode
-       of mission); the NAND's signal input kept at 14 fins so the trim's steps stay (design notes)
-     - ``slice_modes`` bench at tt (rows idle_vdiff, idle_cm_shift, idle_wake_errors); ``clkpre`` bench at tt
-       and slow (development runs: the trim's step and range as before)
+     - idle_n (the logic's POWER[0], and RESET): tapalign's clocks stop and both outputs of each of its 16 pairs
+       go low, so no mux stack conducts, every mux output sits at VDD and each tap's pair splits its current (the
+       common mode of mission); a gate in clkpre was tried first and moved the trim's sweeps (design notes)
+     - ``slice_modes`` bench at tt (rows idle_vdiff, idle_cm_shift, idle_wake_errors); the clock path and the
+       model's blocks unchanged by it
    * - R80
      - minor
      - the DACs could not be powered down (R43), and a power-down needs a wake-up the logic waits for

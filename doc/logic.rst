@@ -512,7 +512,8 @@ Registers (``tx_regs``)
    * - 0x19
      - POWER
      - 0x0000
-     - [0] electrical idle (``idle_n`` low: every mux phase held low, the pads at common mode with no data),
+     - [0] electrical idle (``idle_n`` low: tapalign stopped with both inputs of every mux low, the pads at common
+       mode with no data),
        [1] power-down (``dac_en`` and ``idle_n`` low); on clearing [1] ``idle_n`` stays low for ``DAC_WORDS``
        words while the DACs settle. The state and every code are kept; a power-down during training leaves its
        loops without a signal (their time-outs then latch FAIL)

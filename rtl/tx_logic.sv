@@ -18,7 +18,7 @@ module tx_logic (
   output logic [6:0]  trim0, trim1, trim2, trim3,
   output logic        dac_en, sense_en, sense_az, sense_swap, cmp_clk,   // swap and clock shared with termcal
   output logic        slice_rst_n,      // the serializer's reset (tx_slice rst_n): rst_n_async itself
-  output logic        idle_n,           // low: electrical idle (every mux window shut, both pads at common mode)
+  output logic        idle_n,           // low: electrical idle (both inputs of every mux low, pads at common mode)
   input  logic        cmp_out,          // StrongARM latch, asynchronous to clk_word
   // termination: both pads' code and termcal's replica, active low (a low bit turns its leg on)
   output logic [4:0]  term_code_n,

@@ -136,5 +136,5 @@ def test_analyse_reads_a_synthetic_run():
     assert res["pd_supply_ma"] == pytest.approx(1) and res["pd_pad_v"] == pytest.approx(0.7)
     assert res["idle_wake_ps"] == pytest.approx(150, abs=UI * 1e12) and res["wake_shift_held"] == 1
     assert res["mission_min_mv"] == pytest.approx(125)
-    assert res["block_muxes_clkpre_ma"] == pytest.approx(15) and res["block_taps_dacs_ma"] == pytest.approx(10)
-    assert res["block_serializer_clock_inputs_ma"] == pytest.approx(1)
+    assert res["block_muxes_ma"] == pytest.approx(15) and res["block_taps_dacs_ma"] == pytest.approx(10)
+    assert res["block_serializer_clkpre_ma"] == pytest.approx(1)

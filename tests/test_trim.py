@@ -349,19 +349,19 @@ def test_decks_carry_every_device_but_the_dac_under_mismatch():
                                                seed_names=trim.SWEEP_SEED_NAMES)
     check_text, check_offsets = mismatch.apply(check, 1, nominal=trim.CHECK_NOMINAL, nominal_devices=trim.LOAD_NOMINAL,
                                                seed_names=trim.PAD_SEED_NAMES)
-    # clkpre x4 (29 devices each), one size-8 load mux (32 stack and precharge devices; its two clamps nominal, one line each)
-    assert len(sweep_offsets) == 4 * 29 + 32
+    # clkpre x4 (27 devices each), one size-8 load mux (32 stack and precharge devices; its two clamps nominal, one line each)
+    assert len(sweep_offsets) == 4 * 27 + 32
     assert not any(p.startswith("xload.nlim") for p in sweep_offsets) and sweep_text.count("nfin=32 ") >= 2
     # clkpre x4, the main mux (clamps of 16 unit devices), the load mux's stacks, outsw (two sides of 32 unit
     # devices), both pads' term_leg (five switches each); the DAC nominal
-    assert len(check_offsets) == 4 * 29 + (32 + 2 * 16) + 32 + 2 * 32 + 2 * 5
+    assert len(check_offsets) == 4 * 27 + (32 + 2 * 16) + 32 + 2 * 32 + 2 * 5
     assert sum(p.startswith("xmain.xmux.nlim") for p in check_offsets) == 2 * 16
     assert trim.CHECK_NOMINAL == ("idac",) and not any(".xdac" in p or p.startswith("xdac") for p in check_offsets)
     dac = check_text.split(".subckt idac ")[1].split(".ends idac")[0]
     assert "delvtrand" not in dac and "m=128" in dac
     # the same seed puts the same offsets on the clkpre in both runs
     clkpre = [p for p in sweep_offsets if p.startswith("xclkpath.xclk")]
-    assert len(clkpre) == 4 * 29 and all(sweep_offsets[p] == check_offsets[p] for p in clkpre)
+    assert len(clkpre) == 4 * 27 and all(sweep_offsets[p] == check_offsets[p] for p in clkpre)
     # the pads' switches carry the offsets the seed's calibration put on them: its code is theirs
     from benches import termcal_run
     _, calibrated = mismatch.apply(termcal_run.dc_deck(corner="slow"), 1, seed_names=termcal_run.SEED_NAMES)

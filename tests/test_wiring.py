@@ -111,7 +111,7 @@ def test_a_leaf_pair_wired_in_python_fails():
 
 def test_a_leaf_fed_by_a_level_fails():
     text = (spice.cells(["tx_clkpath", "cmlmux4", "outsw"]) + "xclkpath ck0 ck1 ck2 ck3 " + " ".join(["vss"] * 28)
-            + " p0 p1 p2 p3 q0 q1 q2 q3 vdd vdd vss tx_clkpath\n" + MUX.format(o="mp mn")
+            + " p0 p1 p2 p3 q0 q1 q2 q3 vdd vss tx_clkpath\n" + MUX.format(o="mp mn")
             + "xsw mp mn tail padp padn vdd vss outsw size=4\n")
     faults = netlist.wiring_faults(text, CELLS)
     assert any("takes ph0 from xclkpath" in f for f in faults)
@@ -119,7 +119,7 @@ def test_a_leaf_fed_by_a_level_fails():
 
 def test_a_load_and_a_lone_block_into_a_load_pass():
     # clkpre into a mux whose outputs drive nothing: the load mux of the trim and model decks
-    deck = HEAD + "xclk ck t0 t1 t2 t3 t4 t5 t6 p0 q0 vdd vdd vss clkpre\n" + MUX.format(o="lp ln")
+    deck = HEAD + "xclk ck t0 t1 t2 t3 t4 t5 t6 p0 q0 vdd vss clkpre\n" + MUX.format(o="lp ln")
     assert netlist.wiring_faults(deck, CELLS) == []
     # the load's output picked up by anything makes it a block: clkpre -> mux -> resistor is a wired pair
     assert netlist.wiring_faults(deck + "rl lp vss 1k\n", CELLS)

@@ -39,7 +39,7 @@ sign-off command (below); `.ci/run` installs the Debian and Python packages and 
 export PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow   # the defaults .ci/run takes
 python3 -m pip install -r requirements.txt          # numpy, scipy, matplotlib, pytest, cocotb, pyibis-ami
 python3 -m pip install -e .                         # the project's own packages (pyproject.toml)
-make test                                           # pytest, ~100-140 s; most tests need no simulator
+make test                                           # pytest in four shards side by side (tests/run_shards.py)
 make driver CORNER=slow                             # one bench at one corner, into build/driver/slow/
 bash .ci/run                                        # the main job: the above, then signoff run signoff/tx_slice.toml
 ```
@@ -244,15 +244,21 @@ make test's wall time, the CI's CPU and time, a run not made on the present desi
   mission; the code sum is capped at 213 (2 main + 2 post1 + pre + post2), where at slow and (with the calibrated
   terminations) slow_lowr the main switch sits inside triode.
 - The channels are the project's own RLGC models; no 25 Gb/s mode is built.
+- Electrical idle keeps the taps' currents on (the pads hold their common mode through them): 13.0 mA at tt
+  against 26.0 in mission; power-down leaves the serializer and clkpre running on the phases (2.9 mA at tt), and
+  only stopping the phases low takes the slice to its leakage (48 uA at tt; slice_modes bench, supply less the
+  DACs' references).
+- The slice's operating point solves with rst_n low and the phases low; with the phases high it did not converge
+  in the runs made.
 
 ## Pointers
 
 doc/datasheet.rst (pins, every figure by corner, the model, mismatch, the logic), doc/figures.rst (every bench
 figure of the run above), doc/design_review.rst (failing cases, fixes, covering runs), doc/design_notes.rst (each
 design failure and each attempt not adopted, cause and fix), doc/ci_runs.rst (every CI run), doc/logic.rst (the
-logic's rules and registers), `doc/plots/` (channel loss and FEXT of both links, the lane's slow eye and the
-model's statistical eye and training at slow, from the clean-clone CI run of 9677b27; the lane's tt eye from the CI run of
-bb053fe, before the clamped mux and the tracking CDR; each title names its run). Folders: `circuits/` (one subcircuit a file; `circuits/README.md`), `channels/`
+logic's rules and registers), `doc/plots/` (channel loss and FEXT of both links, the lane's tt and slow eyes, the
+model's statistical eye and training at slow: each made on fab6871 by its bench's `--plot` in a clean clone, and its
+title names that commit). Folders: `circuits/` (one subcircuit a file; `circuits/README.md`), `channels/`
 (ladders and their generator), `benches/`, `model/` (the link model), `rtl/`, `logicbench/` (cocotb cases),
 `flow/`, `ibis/` (the IBIS-AMI kit: generator, C executable, generated files, the emulated standard flow, a loading example), `txslice/` (shared bench code), `dev/` (development scripts), `tests/` (with `cases/` and `faults/`),
 `signoff/` (configuration, locked limits, pending list).

@@ -14,8 +14,8 @@ l = 20 nm). Every cell follows the same three conventions:
 | `dff`, `clkbuf` | flip-flops and local clock buffers of the serializer; rst_n low stops a group's clock (clkbufc) and clears its flops |
 | `div5` | word-clock divider on ph0, load strobe |
 | `ser5` | 5:1 load/shift register of one slot stream |
-| `tapalign` | frame delays and retiming of the 16 tap-slot streams, complementary outputs |
-| `clkpre` | clock predriver of one phase with its 7-bit switched-cap trim; en low (electrical idle) holds its mux phase low |
+| `tapalign` | frame delays and retiming of the 16 tap-slot streams, complementary outputs; idle_n low stops it with both outputs of each pair low (electrical idle) |
+| `clkpre` | clock predriver of one phase with its 7-bit switched-cap trim |
 | `cmlmux4` | pseudo-differential 4:1 CML mux of one tap |
 | `outsw` | current-steering pair of one tap onto the pads |
 | `idac`, `idac5` | tap current DACs: `idac` 6 bits (main), `idac5` 5 bits (pre, post1, post2), one file |
