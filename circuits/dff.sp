@@ -105,7 +105,8 @@ Nqinv_n q s vss vss nmos_lvt l=20n nfin={no} asej={no*7.29e-16} adej={no*7.29e-1
 Nqinv_p q s vdd vdd pmos_lvt l=20n nfin={po} asej={po*7.29e-16} adej={po*7.29e-16} psej={po*5.4e-8} pdej={po*5.4e-8}   ; first, so N-heavy evens q rise and qb fall (~1 ps)
 Nqbinv_n qb sb vss vss nmos_lvt l=20n nfin={no} asej={no*7.29e-16} adej={no*7.29e-16} psej={no*5.4e-8} pdej={no*5.4e-8}
 Nqbinv_p qb sb vdd vdd pmos_lvt l=20n nfin={po} asej={po*7.29e-16} adej={po*7.29e-16} psej={po*5.4e-8} pdej={po*5.4e-8}
-Nrst_s s rst_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}   ; reset: s high, q = 0 (1 fin: one junction on s)
+Nrst_s s rst_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}   ; reset: s high, q = 0
+Nidle_s s idle_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}   ; idle: s high; two junctions on s as on sb, so q and qb stay matched
 Nrst_sb sb rst vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}   ; reset: sb low, qb = 1
 Nidle_sb sb idle_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}   ; idle: sb high too, q = qb = 0 (rst then low)
 Cw_m m vss {0.15f*cscale}

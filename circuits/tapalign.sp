@@ -25,28 +25,28 @@ xb3 a3 ck0 ckn0 b3 clr_n vdd vss dff
 * (100 or 150 ps); where post2 takes pre's qb its outputs are swapped, so each pre output carries one
 * extra flop input and d/db stay loaded alike.
 * pre = b[n+1]: s1 d1, s2 d1, s3 d1, s0 d0
-xpre_0 a1 ck0 ckn0 pre_s0 pre_s0b clr_n rsb idle_n vdd vss dffc
-xpre_1 a2 ck1 ckn1 pre_s1 pre_s1b clr_n rsb idle_n vdd vss dffc
-xpre_2 b3 ck2 ckn2 pre_s2 pre_s2b clr_n rsb idle_n vdd vss dffc
-xpre_3 s0 ck3 ckn3 pre_s3 pre_s3b clr_n rsb idle_n vdd vss dffc
+xpre_0 a1 ck0 ckn0 pre_s0 pre_s0b rst_n rsb idle_n vdd vss dffc
+xpre_1 a2 ck1 ckn1 pre_s1 pre_s1b rst_n rsb idle_n vdd vss dffc
+xpre_2 b3 ck2 ckn2 pre_s2 pre_s2b rst_n rsb idle_n vdd vss dffc
+xpre_3 s0 ck3 ckn3 pre_s3 pre_s3b rst_n rsb idle_n vdd vss dffc
 * main = b[n]: s0 d1, s1 d1, s2 d1, s3 d1
-xmain_0 a0 ck0 ckn0 main_s0 main_s0b clr_n rsb idle_n vdd vss dffc nd=4 nb=5 nt=3 no=20 po=12
-xmain_1 a1 ck1 ckn1 main_s1 main_s1b clr_n rsb idle_n vdd vss dffc nd=4 nb=5 nt=3 no=20 po=12
-xmain_2 b2 ck2 ckn2 main_s2 main_s2b clr_n rsb idle_n vdd vss dffc nd=4 nb=5 nt=3 no=20 po=12
-xmain_3 b3 ck3 ckn3 main_s3 main_s3b clr_n rsb idle_n vdd vss dffc nd=4 nb=5 nt=3 no=20 po=12
+xmain_0 a0 ck0 ckn0 main_s0 main_s0b rst_n rsb idle_n vdd vss dffc nd=4 nb=5 nt=3 no=20 po=12
+xmain_1 a1 ck1 ckn1 main_s1 main_s1b rst_n rsb idle_n vdd vss dffc nd=4 nb=5 nt=3 no=20 po=12
+xmain_2 b2 ck2 ckn2 main_s2 main_s2b rst_n rsb idle_n vdd vss dffc nd=4 nb=5 nt=3 no=20 po=12
+xmain_3 b3 ck3 ckn3 main_s3 main_s3b rst_n rsb idle_n vdd vss dffc nd=4 nb=5 nt=3 no=20 po=12
 * post1 = b[n-1]: s3 d2, s0 d1, s1 d1, s2 d1
-xpost1_0 pre_s2 ck0 ckn0 post1_s0 post1_s0b clr_n rsb idle_n vdd vss dffc nd=3 nb=3 nt=2 no=11 po=6
-xpost1_1 a0 ck1 ckn1 post1_s1 post1_s1b clr_n rsb idle_n vdd vss dffc nd=3 nb=3 nt=2 no=11 po=6
-xpost1_2 pre_s0 ck2 ckn2 post1_s2 post1_s2b clr_n rsb idle_n vdd vss dffc nd=3 nb=3 nt=2 no=11 po=6
-xpost1_3 b2 ck3 ckn3 post1_s3 post1_s3b clr_n rsb idle_n vdd vss dffc nd=3 nb=3 nt=2 no=11 po=6
+xpost1_0 pre_s2 ck0 ckn0 post1_s0 post1_s0b rst_n rsb idle_n vdd vss dffc nd=3 nb=3 nt=2 no=11 po=6
+xpost1_1 a0 ck1 ckn1 post1_s1 post1_s1b rst_n rsb idle_n vdd vss dffc nd=3 nb=3 nt=2 no=11 po=6
+xpost1_2 pre_s0 ck2 ckn2 post1_s2 post1_s2b rst_n rsb idle_n vdd vss dffc nd=3 nb=3 nt=2 no=11 po=6
+xpost1_3 b2 ck3 ckn3 post1_s3 post1_s3b rst_n rsb idle_n vdd vss dffc nd=3 nb=3 nt=2 no=11 po=6
 * post2 = b[n-2]: s2 d2, s3 d2, s0 d1, s1 d1
-xpost2_0 main_s2 ck0 ckn0 post2_s0 post2_s0b clr_n rsb idle_n vdd vss dffc
-xpost2_1 pre_s2b ck1 ckn1 post2_s1b post2_s1 clr_n rsb idle_n vdd vss dffc
-xpost2_2 main_s0 ck2 ckn2 post2_s2 post2_s2b clr_n rsb idle_n vdd vss dffc
-xpost2_3 pre_s0b ck3 ckn3 post2_s3b post2_s3 clr_n rsb idle_n vdd vss dffc
-* clear and stop: clr_n = rst_n AND idle_n (the four clkbufc and every slave pull-up); rsb = rst AND idle_n
+xpost2_0 main_s2 ck0 ckn0 post2_s0 post2_s0b rst_n rsb idle_n vdd vss dffc
+xpost2_1 pre_s2b ck1 ckn1 post2_s1b post2_s1 rst_n rsb idle_n vdd vss dffc
+xpost2_2 main_s0 ck2 ckn2 post2_s2 post2_s2b rst_n rsb idle_n vdd vss dffc
+xpost2_3 pre_s0b ck3 ckn3 post2_s3b post2_s3 rst_n rsb idle_n vdd vss dffc
+* clear and stop: clr_n = rst_n AND idle_n (the four clkbufc and the six dff's pull-ups); rsb = rst AND idle_n
 * (dffc's complement pull-down: in reset alone qb = 1, in idle both outputs low); static, 4-fin clr_n driver for
-* the four clkbufc feet (20 fin-gates) and 22 one-fin pull-ups
+* the four clkbufc feet (20 fin-gates) and six one-fin pull-ups
 Nrst_n rst rst_n vss vss nmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nrst_p rst rst_n vdd vdd pmos_lvt l=20n nfin=1 asej={1*7.29e-16} adej={1*7.29e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nclr_na clr rst_n clr_na vss nmos_lvt l=20n nfin=2 asej={2*7.29e-16} adej={2*7.29e-16} psej={2*5.4e-8} pdej={2*5.4e-8}   ; NAND(rst_n, idle_n)
