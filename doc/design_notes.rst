@@ -2116,6 +2116,12 @@ IBIS-AMI kit
   0.09 at tt, 1.13 / 1.34 at fast, 1.78 / 0.50 at slow_lowr (taken). The pulse row stays missed at slow
   (signoff/pending; all four from the lane records of development runs on this tree, the kit of a make ibis run on
   it).
+- ami_eye_agreement at slow after the reset, idle and power-down devices: 5.0493% on e578158 and 5.0459% on 559c572
+  (lane bench at slow, development runs; 4.9963% in the clean-clone CI run of 03211d1), the kit's eye 68.84 mV as
+  before (its blocks, the model's, are unchanged) against the transistor lane's 72.50 mV (72.46); cause: the kit's
+  deficit at slow (above) with the lane's eye 0.04 mV higher; tried: dffc's s and sb given matched reset devices
+  (one more junction on s; 5.0493 to 5.0459%); the lane is not made worse to meet the kit: the row at slow is
+  split off as ami_eye_agreement_slow and stands in signoff/pending with the pulse's three attempts.
 
 Faults
 ------

@@ -257,7 +257,7 @@ doc/datasheet.rst (pins, every figure by corner, the model, mismatch, the logic)
 figure of the run above), doc/design_review.rst (failing cases, fixes, covering runs), doc/design_notes.rst (each
 design failure and each attempt not adopted, cause and fix), doc/ci_runs.rst (every CI run), doc/logic.rst (the
 logic's rules and registers), `doc/plots/` (channel loss and FEXT of both links, the lane's tt and slow eyes, the
-model's statistical eye and training at slow: each made on fab6871 by its bench's `--plot` in a clean clone, and its
+model's statistical eye and training at slow: each made on 559c572 by its bench's `--plot` in a clean clone, and its
 title names that commit). Folders: `circuits/` (one subcircuit a file; `circuits/README.md`), `channels/`
 (ladders and their generator), `benches/`, `model/` (the link model), `rtl/`, `logicbench/` (cocotb cases),
 `flow/`, `ibis/` (the IBIS-AMI kit: generator, C executable, generated files, the emulated standard flow, a loading example), `txslice/` (shared bench code), `dev/` (development scripts), `tests/` (with `cases/` and `faults/`),
