@@ -37,7 +37,7 @@ TABLES = {
         ("worst UI error after trim, ps; trim range, +- ps", "{trim.ui_error_trimmed_ps}; {trim.range_ps}"),
         ("termination error after calibration, %; \\|S22\\| at 10 GHz, dB",
          "{term.resistance_error_pct}; {term.s22_db_10ghz}"),
-        ("training words, whole sequence (long channel)", "{model.training_words_total}"),
+        ("training words, the whole sequence on the worse channel (row <= 20,000)", "{model.training_words_total}"),
         ("energy, pJ/bit (lane, mission)", "{lane.energy_pj_per_bit}"),
     ]),
     "modes": (["tt"], [

@@ -16,6 +16,24 @@ is listed with what it had shown. Design failures met in these runs: doc/design_
      - CI time
      - CPU user+sys
      - exit, last line
+   * - dda6d7d (idle at tapalign, clkpre as before; dffc's matched reset devices; ami_eye_agreement at slow split
+       off and pending; plots of 559c572)
+     - 8 cores, nothing else running
+     - 28 min 43 s
+     - 1,724 s
+     - 135.2 CPU-min (7,856 s user, 255 s sys); make test 27.9 s (896 tests); the lane 400-459 CPU-s a corner, the
+       trim 366-499, the driver 213-339, slice_modes 132 at tt
+     - 0, ``SIGNOFF OPEN tx_slice``: spec 70 of 91, every failure pending (the 25 Gb/s rows, ami_pulse_agreement_slow
+       2.4985%, ami_eye_agreement_slow 5.0459%); faults 6 of 6 caught in 134 s
+   * - 8476918 (reset, electrical idle at clkpre, DAC power-down, the minimal deck and slice_modes; make test in
+       four shards)
+     - 8 cores, nothing else running
+     - 30 min 53 s
+     - 1,853 s
+     - 145.3 CPU-min (8,441 s user, 279 s sys); make test 28.8 s (896 tests)
+     - 1, ``SIGNOFF FAIL tx_slice``: spec 67 of 90; failed training_words_total (21,034 at fast, a third trim sweep),
+       ami_eye_agreement (5.2336% at slow) and idle_vdiff (printed 0.187 mV, read by signoff as a unit slip); the
+       idle gate then left clkpre (doc/design_notes.rst); faults 6 of 6 caught in 132 s
    * - 491e81e (documents and pending's text since 03211d1)
      - 8 cores, nothing else running
      - 38 min 35 s

@@ -793,7 +793,8 @@ Driver bench
   five seeds that had stepped, four then solved in 1.5-1.7 CPU-s at the same level), but over all 20 seeds six
   others then stepped and the bench took 490 CPU-s alone, every figure the same; not taken; a first try by direct
   Newton alone (gmin and source stepping off) fell to ngspice's transient operating point, slower still, and was
-  stopped (signoff/pending driver_cpu_fast).
+  stopped. In the clean-clone CI run of dda6d7d the bench at fast took 339 CPU-s, inside its 360 (the circuits of
+  its output path unchanged: the machine's day), and driver_cpu_fast left signoff/pending.
 
 Termination calibration
 -----------------------
