@@ -16,6 +16,15 @@ is listed with what it had shown. Design failures met in these runs: doc/design_
      - CI time
      - CPU user+sys
      - exit, last line
+   * - 882809e (documents since dda6d7d: tables, the datasheet's other corners of slice_modes, pending's text)
+     - 8 cores, nothing else running
+     - 33 min 26 s
+     - 2,006 s
+     - 153.6 CPU-min (9,032 s user, 181 s sys); make test 27.1 s (896 tests); every bench figure as in dda6d7d's
+       run (dev/figures_table.py on both: only the CPU lines differ), every bench 10-25% more CPU (the lane 428-497
+       CPU-s a corner, the trim 408-574, the driver 211-346, slice_modes 168 at tt)
+     - 0, ``SIGNOFF OPEN tx_slice``: spec 70 of 91, every failure pending (as dda6d7d); faults 6 of 6 caught in
+       167 s
    * - dda6d7d (idle at tapalign, clkpre as before; dffc's matched reset devices; ami_eye_agreement at slow split
        off and pending; plots of 559c572)
      - 8 cores, nothing else running

@@ -219,7 +219,9 @@ verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure s
 reason. The last clean-clone run, of dda6d7d (8 cores, nothing else running), whose figures these tables are, read
 `SIGNOFF OPEN tx_slice` (exit 0; spec 70 of 91, every other item pending: the 25 Gb/s rows and the IBIS-AMI kit's
 pulse and eye at slow) in 28 min 43 s, inside the 30 minutes aimed at, and 135.2 CPU-minutes (7,856 s user, 255 s
-sys), past the 115 allowed (pending ci_cpu_budget); make test took 27.9 s of it. The run before, of 8476918 (the
+sys), past the 115 allowed (pending ci_cpu_budget); make test took 27.9 s of it. A clean clone of 882809e (documents since
+dda6d7d) read the same verdict, every bench figure the same, in 33 min 26 s and 153.6 CPU-minutes (9,032 s user,
+181 s sys; every bench 10-25% more CPU on the machine that day; make test 27.1 s), faults 6 of 6 in 167 s. The run before, of 8476918 (the
 idle gate then in clkpre), exited 1 (training_words_total 21,034 at fast, ami_eye_agreement 5.23% at slow,
 idle_vdiff read as a unit slip) in 30 min 53 s and 145.3 CPU-minutes; that of 491e81e read 63 of 83 in 38 min 35 s
 and 176.3 CPU-minutes, that of 03211d1 in 38 min 32 s and 162.9. On 2 cores (taskset -c 0,1) fa2dba9 read SIGNOFF
