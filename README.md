@@ -182,27 +182,31 @@ names another run; the same code's CPU has moved by up to ~2.5x from one day to 
 
 | target | what | CPU |
 |---|---|---|
-| `make test` | the project's tests in four shards side by side (tests/run_shards.py) | 896 tests, 27.9 s wall in the clean-clone CI run of dda6d7d (its slowest shard; 28.8 s in that of 8476918), 27-34 s alone on this tree beside other runs; 100-103 s in one process on the tree of 03211d1 (budget 60 s) |
-| `make lane CORNER=C` | the corner's calibration, model and training, then the slice in transistors through the long channel; the shipped IBIS-AMI kit in an emulated standard flow against the run's own pads | 403-462 CPU-s |
+| `make test` | the project's tests in four shards side by side (tests/run_shards.py) | 896 tests, 27.1 s wall in the clean-clone CI run of 882809e and 27.9 s in that of dda6d7d (the slowest shard); budget 60 s |
+| `make lane CORNER=C` | the corner's calibration, model and training, then the slice in transistors through the long channel; the shipped IBIS-AMI kit in an emulated standard flow against the run's own pads | 400-459 CPU-s (dda6d7d's run), 428-497 (882809e's) |
 | `make model CORNER=C` | the calibration, block simulations, link model, the trim with and without the 5 ps errors, training on both channels, eyes, statistical eye; at slow_lowr the balance cases | 106-111 CPU-s, 215 at slow_lowr (alone, development runs before 2f5888b) |
-| `make driver CORNER=C` | output path into 100 Ω: launch swing, de-emphasis, 20 mismatch seeds (the swing's mean less three sigma), each seed at its own calibrated code | 213-339 CPU-s (the clean-clone CI run of dda6d7d; fast the most) |
-| `make trim CORNER=C` | phase trim over 5 mismatch seeds and 3 error sets with the RTL trim loop, its comparator noise from the sense path's .noise run | 382 CPU-s at slow, 509 at fast (alone, development runs before 50b0cd0) |
+| `make driver CORNER=C` | output path into 100 Ω: launch swing, de-emphasis, 20 mismatch seeds (the swing's mean less three sigma), each seed at its own calibrated code | 213-339 CPU-s (dda6d7d's run), 211-346 (882809e's); fast the most |
+| `make trim CORNER=C` | phase trim over 5 mismatch seeds and 3 error sets with the RTL trim loop, its comparator noise from the sense path's .noise run | 366-499 CPU-s (dda6d7d's run), 408-574 (882809e's); fast the most, past its 480 (pending trim_cpu_fast) |
 | `make sense CORNER=C` | sense path: offset after auto-zero over 5 seeds, sensitivity, input noise (.noise) | 53-61 CPU-s |
 | `make sense_noise CORNER=C` | the sense path's input noise alone: .noise of the averager and preamp, pad-referred, a decision's and auto-zero's stored sample | 0.3 CPU-s |
 | `make term CORNER=C` | termination: the logic's calibration on the replica over 5 seeds, the resistor's ends and the offset's signs, the comparator in transistors, \|S22\| | 31-39 CPU-s |
 | `make wire2x CORNER=C` | the model (and at slow the trim) with the mux's and predrivers' wire loads doubled | 215 / 64 CPU-s at slow / slow_lowr |
 | `make channel` | channel models: loss, FEXT, checks against the targets | 24 CPU-s (alone, 2a27b53) |
-| `make logic` | the logic in Icarus under cocotb, 66 cases | 121 CPU-s, 66 s on three workers (development run before 2f5888b) |
+| `make logic` | the logic in Icarus under cocotb, 70 cases | 121 CPU-s, 66 s on three workers with 66 cases (development run before 2f5888b; the CI runs print no CPU for it) |
 | `make flow` | the logic through the stock OpenROAD flow, STA at slow and fast | 1,222 CPU-s in the flow's stages (detailed routing 1,050, 9 min on 2 threads) |
 | `make flow-pins` | the flow as far as pin placement, the pins against their edges | 52 CPU-s (alone, 44ec1d1) |
-| `make -j4 ibis` | the IBIS-AMI kit (`ibis/`): termination calibration, block simulations, training and the output stage's I-V and V-t (two fixtures) at tt, slow, fast and slow_lowr, then the generator; `make ibis-lib` builds the executable from the shipped sources | 275 CPU-s, 60 s on 4 cores (the tree of e578158, the committed kit; 279 on dec8201, 400 CPU-s and 1 min 35 s on 3b64a41; its budget 5 CPU-minutes) |
+| `make -j4 ibis` | the IBIS-AMI kit (`ibis/`) at tt, slow, fast and slow_lowr, then its generator | 275 CPU-s, 60 s on 4 cores (the tree of e578158, the committed kit; budget 300 CPU-s) |
 | `make clkpre CORNER=C` | one clkpre's trim over 128 codes into the muxes' load | 238-256 CPU-s at slow, slow_lowr, fast (alone, e806c5f) |
 | `make dac CORNER=C JOBS=2` | DAC current against code and tail, 20 mismatch seeds on every instance | 1,828-1,874 CPU-s, ~16 min wall at tt, slow, slow_lowr (alone, 2731fc8); 2,283 CPU-s, 20 min at fast (development run before 50b0cd0, beside other runs) |
 | `make outstage CORNER=C` | output stage on the output path: energy, output impedance, headroom at the code cap | ~70 CPU-s a corner (e21eaf4) |
 | `make serializer CORNER=C` | div5 start states, crossing margins, word hand-over | 285-313 CPU-s a corner (bd85d5f); 117 CPU-s at tt alone on the tree of the reset (development run) |
-| `make modes CORNER=C` | the minimal deck: its operating point in reset, then reset, mission, idle and power-down; the DACs' wake-up | 132 CPU-s at tt (the clean-clone CI run of dda6d7d) |
+| `make modes CORNER=C` | the minimal deck: its operating point in reset, then reset, mission, idle and power-down; the DACs' wake-up | 132 CPU-s at tt (dda6d7d's run), 168 (882809e's); 130-149 at slow, slow_lowr, fast (development runs) |
 | `make plots` | channel loss and the tt and slow eyes into `doc/plots/` | the channel bench and two lane corners |
-| `make signoff` | `signoff run signoff/tx_slice.toml`: every bench at every corner, the faults | 122.3 CPU-minutes, 27 min 27 s on 8 cores (the whole CI of ff71d32) |
+| `make signoff` | `signoff run signoff/tx_slice.toml`: every bench at every corner, the faults | the whole CI: 153.6 CPU-minutes, 33 min 26 s on 8 cores (882809e); 135.2 and 28 min 43 s (dda6d7d) |
+
+`make -j4 ibis` runs, at each corner, the termination calibration, the block simulations, the training and the output
+stage's I-V and V-t on two fixtures. `make ibis-lib` builds the kit's executable from the shipped sources alone.
+The kit took 279 CPU-s on dec8201, and 400 CPU-s and 1 min 35 s on 3b64a41.
 
 ## Layout
 
@@ -219,23 +223,24 @@ verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure s
 reason. The last clean-clone run, of dda6d7d (8 cores, nothing else running), whose figures these tables are, read
 `SIGNOFF OPEN tx_slice` (exit 0; spec 70 of 91, every other item pending: the 25 Gb/s rows and the IBIS-AMI kit's
 pulse and eye at slow) in 28 min 43 s, inside the 30 minutes aimed at, and 135.2 CPU-minutes (7,856 s user, 255 s
-sys), past the 115 allowed (pending ci_cpu_budget); make test took 27.9 s of it. A clean clone of 882809e (documents since
-dda6d7d) read the same verdict, every bench figure the same, in 33 min 26 s and 153.6 CPU-minutes (9,032 s user,
-181 s sys; every bench 10-25% more CPU on the machine that day; make test 27.1 s), faults 6 of 6 in 167 s. The run before, of 8476918 (the
-idle gate then in clkpre), exited 1 (training_words_total 21,034 at fast, ami_eye_agreement 5.23% at slow,
-idle_vdiff read as a unit slip) in 30 min 53 s and 145.3 CPU-minutes; that of 491e81e read 63 of 83 in 38 min 35 s
-and 176.3 CPU-minutes, that of 03211d1 in 38 min 32 s and 162.9. On 2 cores (taskset -c 0,1) fa2dba9 read SIGNOFF
-OPEN (exit 0; spec 59 of 81) in 1 h 11 min 35 s, inside the 90 minutes, and 137.6 CPU-minutes; no 2-core run of
-the present tree was made. Every run: doc/ci_runs.rst. Six planted faults (`tests/faults/*.patch`, applied to a copy) must each fail a row: the DAC
-reference scaled with its unit (eye_height_short_tt), the auto-zero released crossbar first (sense_offset_tt), the
-replica's binary legs in the wrong order (term_error_tt: the pads calibrate ~20% off), the LMS error sign flipped
-and the trim loop's sense read upside down (logic_failures), the DAC codes' pins on the wrong edge (`make
-flow-pins`); the run of dda6d7d caught 6 of 6 in 134 s (03211d1: 198 s). `signoff/pending` holds no missed row of
-the specification's table, the rows of later work not built (the 25 Gb/s mode), the LMS listed miss, the headroom
-at the code cap (now at slow_lowr too), the auto-zero's stored noise as an offset the sense_offset row does not
-see, the IBIS-AMI kit's pulse and eye against the transistor lane at slow (2.50% of the cursor against 2, 5.05% of
-the eye against 5), the link model's deterministic jitter at half the trimmed bound's reach, the trim bench's CPU at
-fast, the CI's CPU, and a run not made on the present design (the serializer at the flow's word arrivals).
+sys), past the 115 allowed (pending ci_cpu_budget); make test took 27.9 s of it. A clean clone of 882809e (documents
+since dda6d7d) read the same verdict, every bench figure the same, in 33 min 26 s and 153.6 CPU-minutes (9,032 s
+user, 181 s sys; every bench 10-25% more CPU on the machine that day; make test 27.1 s), faults 6 of 6 in 167 s. The
+run before, of 8476918 (the idle gate then in clkpre), exited 1 (training_words_total 21,034 at fast,
+ami_eye_agreement 5.23% at slow, idle_vdiff read as a unit slip) in 30 min 53 s and 145.3 CPU-minutes; that of
+491e81e read 63 of 83 in 38 min 35 s and 176.3 CPU-minutes, that of 03211d1 in 38 min 32 s and 162.9. On 2 cores
+(taskset -c 0,1) fa2dba9 read SIGNOFF OPEN (exit 0; spec 59 of 81) in 1 h 11 min 35 s, inside the 90 minutes, and
+137.6 CPU-minutes; no 2-core run of the present tree was made. Every run: doc/ci_runs.rst. Six planted faults
+(`tests/faults/*.patch`, applied to a copy) must each fail a row: the DAC reference scaled with its unit
+(eye_height_short_tt), the auto-zero released crossbar first (sense_offset_tt), the replica's binary legs in the
+wrong order (term_error_tt: the pads calibrate ~20% off), the LMS error sign flipped and the trim loop's sense read
+upside down (logic_failures), the DAC codes' pins on the wrong edge (`make flow-pins`); the run of dda6d7d caught 6
+of 6 in 134 s (03211d1: 198 s). `signoff/pending` holds no missed row of the specification's table, the rows of
+later work not built (the 25 Gb/s mode), the LMS listed miss, the headroom at the code cap (now at slow_lowr too),
+the auto-zero's stored noise as an offset the sense_offset row does not see, the IBIS-AMI kit's pulse and eye
+against the transistor lane at slow (2.50% of the cursor against 2, 5.05% of the eye against 5), the link model's
+deterministic jitter at half the trimmed bound's reach, the trim bench's CPU at fast, the CI's CPU, and a run not
+made on the present design (the serializer at the flow's word arrivals).
 
 ## Known limits
 
@@ -260,7 +265,8 @@ figure of the run above), doc/design_review.rst (failing cases, fixes, covering 
 design failure and each attempt not adopted, cause and fix), doc/ci_runs.rst (every CI run), doc/logic.rst (the
 logic's rules and registers), `doc/plots/` (channel loss and FEXT of both links, the lane's tt and slow eyes, the
 model's statistical eye and training at slow: each made on 559c572 by its bench's `--plot` in a clean clone, and its
-title names that commit). Folders: `circuits/` (one subcircuit a file; `circuits/README.md`), `channels/`
-(ladders and their generator), `benches/`, `model/` (the link model), `rtl/`, `logicbench/` (cocotb cases),
-`flow/`, `ibis/` (the IBIS-AMI kit: generator, C executable, generated files, the emulated standard flow, a loading example), `txslice/` (shared bench code), `dev/` (development scripts), `tests/` (with `cases/` and `faults/`),
-`signoff/` (configuration, locked limits, pending list).
+title names that commit). Folders: `circuits/` (one subcircuit a file; `circuits/README.md`), `channels/` (ladders
+and their generator), `benches/`, `model/` (the link model), `rtl/`, `logicbench/` (cocotb cases), `flow/`, `ibis/`
+(the IBIS-AMI kit: generator, C executable, generated files, the emulated standard flow, a loading example),
+`txslice/` (shared bench code), `dev/` (development scripts), `tests/` (with `cases/` and `faults/`), `signoff/`
+(configuration, locked limits, pending list).
