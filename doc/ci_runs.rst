@@ -16,6 +16,15 @@ is listed with what it had shown. Design failures met in these runs: doc/design_
      - CI time
      - CPU user+sys
      - exit, last line
+   * - f2b38f3 (documents since 882809e: the README's targets table and wrapped lines, pending's text)
+     - 8 cores, nothing else running
+     - 36 min 59 s
+     - 2,219 s
+     - 168.1 CPU-min (9,892 s user, 194 s sys); make test 43.5 s (896 tests); every bench figure as in dda6d7d's
+       run (dev/figures_table.py on both: only the CPU lines differ), every bench 15-30% more CPU (the lane 503-569
+       CPU-s a corner, the trim 434-589, the driver 248-397, slice_modes 182 at tt)
+     - 0, ``SIGNOFF OPEN tx_slice``: spec 70 of 91, every failure pending (as dda6d7d); faults 6 of 6 caught in
+       164 s
    * - 882809e (documents since dda6d7d: tables, the datasheet's other corners of slice_modes, pending's text)
      - 8 cores, nothing else running
      - 33 min 26 s

@@ -793,8 +793,9 @@ Driver bench
   five seeds that had stepped, four then solved in 1.5-1.7 CPU-s at the same level), but over all 20 seeds six
   others then stepped and the bench took 490 CPU-s alone, every figure the same; not taken; a first try by direct
   Newton alone (gmin and source stepping off) fell to ngspice's transient operating point, slower still, and was
-  stopped. In the clean-clone CI run of dda6d7d the bench at fast took 339 CPU-s, inside its 360 (the circuits of
-  its output path unchanged: the machine's day), and driver_cpu_fast left signoff/pending.
+  stopped. In the clean-clone CI runs of dda6d7d and 882809e the bench at fast took 339 and 346 CPU-s, inside its
+  360 (its circuits unchanged: the machine's day), but in that of f2b38f3 397 CPU-s, every bench there 15-30% slower
+  than in dda6d7d's; so driver_cpu_fast stays in signoff/pending, its cause the stepped operating points above.
 
 Termination calibration
 -----------------------

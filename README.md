@@ -5,13 +5,13 @@ A 20 Gb/s NRZ transmitter slice, from a 20-bit parallel word at 1 GHz to the pad
 pseudo-differential 4:1 CML muxes on four quarter-rate phases (each with a 7-bit switched-cap trim) drive the
 current-steering pairs of a four-tap FIR (pre, main, post1, post2) whose binary DACs set 1.5, 6, 3 and 1.5 mA into
 50 Ω loads at the pad, each pad's termination calibrated by the logic against an external 2 kΩ precision resistor
-through a 1/8 replica and a comparator of its own. For phase calibration an RC averager, an auto-zeroed
-preamplifier and a StrongARM sense the pads. SystemVerilog logic (registers, PRBS generator and checker, training
-sequencer, termination calibration, phase-trim loop, sign-sign LMS) trains the taps and trims against a Python link
-model built from each corner's block simulations. Pre-layout: hand-written ngspice subcircuits on the kit's
-predictive models; the slice is one subcircuit with its levels (`circuits/tx_slice.sp`), which every bench
-instantiates. An IBIS-AMI kit of the transmitter comes from the same block simulations (`make ibis`), held against the
-transistor lane in an emulated standard flow. No compliance with any standard is claimed.
+through a 1/8 replica and a comparator of its own. For phase calibration an RC averager, an auto-zeroed preamplifier
+and a StrongARM sense the pads. SystemVerilog logic (registers, PRBS generator and checker, training sequencer,
+termination calibration, phase-trim loop, sign-sign LMS) trains the taps and trims against a Python link model built
+from each corner's block simulations. Pre-layout: hand-written ngspice subcircuits on the kit's predictive models;
+the slice is one subcircuit with its levels (`circuits/tx_slice.sp`), which every bench instantiates. An IBIS-AMI
+kit of the transmitter comes from the same block simulations (`make ibis`), held against the transistor lane in an
+emulated standard flow. No compliance with any standard is claimed.
 
 ```
  word[19:0] @1 GHz      ser5 x4 (5:1, ph0)     tapalign (frame delays, retime on ph(k))
@@ -182,11 +182,11 @@ names another run; the same code's CPU has moved by up to ~2.5x from one day to 
 
 | target | what | CPU |
 |---|---|---|
-| `make test` | the project's tests in four shards side by side (tests/run_shards.py) | 896 tests, 27.1 s wall in the clean-clone CI run of 882809e and 27.9 s in that of dda6d7d (the slowest shard); budget 60 s |
-| `make lane CORNER=C` | the corner's calibration, model and training, then the slice in transistors through the long channel; the shipped IBIS-AMI kit in an emulated standard flow against the run's own pads | 400-459 CPU-s (dda6d7d's run), 428-497 (882809e's) |
+| `make test` | the project's tests in four shards side by side (tests/run_shards.py) | 896 tests, 43.5 s wall in the clean-clone CI run of f2b38f3, 27.1 s in that of 882809e and 27.9 s in that of dda6d7d (the slowest shard); budget 60 s |
+| `make lane CORNER=C` | the corner's calibration, model and training, then the slice in transistors through the long channel; the shipped IBIS-AMI kit in an emulated standard flow against the run's own pads | 400-459 CPU-s (dda6d7d's run), 428-497 (882809e's), 503-569 (f2b38f3's) |
 | `make model CORNER=C` | the calibration, block simulations, link model, the trim with and without the 5 ps errors, training on both channels, eyes, statistical eye; at slow_lowr the balance cases | 106-111 CPU-s, 215 at slow_lowr (alone, development runs before 2f5888b) |
-| `make driver CORNER=C` | output path into 100 Ω: launch swing, de-emphasis, 20 mismatch seeds (the swing's mean less three sigma), each seed at its own calibrated code | 213-339 CPU-s (dda6d7d's run), 211-346 (882809e's); fast the most |
-| `make trim CORNER=C` | phase trim over 5 mismatch seeds and 3 error sets with the RTL trim loop, its comparator noise from the sense path's .noise run | 366-499 CPU-s (dda6d7d's run), 408-574 (882809e's); fast the most, past its 480 (pending trim_cpu_fast) |
+| `make driver CORNER=C` | output path into 100 Ω: launch swing, de-emphasis, 20 mismatch seeds (the swing's mean less three sigma), each seed at its own calibrated code | 213-339 CPU-s (dda6d7d's run), 211-346 (882809e's), 248-397 (f2b38f3's); fast the most, past its 360 in the last (pending driver_cpu_fast) |
+| `make trim CORNER=C` | phase trim over 5 mismatch seeds and 3 error sets with the RTL trim loop, its comparator noise from the sense path's .noise run | 366-499 CPU-s (dda6d7d's run), 408-574 (882809e's), 434-589 (f2b38f3's); fast the most, past its 480 (pending trim_cpu_fast) |
 | `make sense CORNER=C` | sense path: offset after auto-zero over 5 seeds, sensitivity, input noise (.noise) | 53-61 CPU-s |
 | `make sense_noise CORNER=C` | the sense path's input noise alone: .noise of the averager and preamp, pad-referred, a decision's and auto-zero's stored sample | 0.3 CPU-s |
 | `make term CORNER=C` | termination: the logic's calibration on the replica over 5 seeds, the resistor's ends and the offset's signs, the comparator in transistors, \|S22\| | 31-39 CPU-s |
@@ -200,13 +200,13 @@ names another run; the same code's CPU has moved by up to ~2.5x from one day to 
 | `make dac CORNER=C JOBS=2` | DAC current against code and tail, 20 mismatch seeds on every instance | 1,828-1,874 CPU-s, ~16 min wall at tt, slow, slow_lowr (alone, 2731fc8); 2,283 CPU-s, 20 min at fast (development run before 50b0cd0, beside other runs) |
 | `make outstage CORNER=C` | output stage on the output path: energy, output impedance, headroom at the code cap | ~70 CPU-s a corner (e21eaf4) |
 | `make serializer CORNER=C` | div5 start states, crossing margins, word hand-over | 285-313 CPU-s a corner (bd85d5f); 117 CPU-s at tt alone on the tree of the reset (development run) |
-| `make modes CORNER=C` | the minimal deck: its operating point in reset, then reset, mission, idle and power-down; the DACs' wake-up | 132 CPU-s at tt (dda6d7d's run), 168 (882809e's); 130-149 at slow, slow_lowr, fast (development runs) |
+| `make modes CORNER=C` | the minimal deck: its operating point in reset, then reset, mission, idle and power-down; the DACs' wake-up | 132 CPU-s at tt (dda6d7d's run), 168 (882809e's), 182 (f2b38f3's); 130-149 at slow, slow_lowr, fast (development runs) |
 | `make plots` | channel loss and the tt and slow eyes into `doc/plots/` | the channel bench and two lane corners |
-| `make signoff` | `signoff run signoff/tx_slice.toml`: every bench at every corner, the faults | the whole CI: 153.6 CPU-minutes, 33 min 26 s on 8 cores (882809e); 135.2 and 28 min 43 s (dda6d7d) |
+| `make signoff` | `signoff run signoff/tx_slice.toml`: every bench at every corner, the faults | the whole CI: 168.1 CPU-minutes, 36 min 59 s on 8 cores (f2b38f3); 153.6 and 33 min 26 s (882809e); 135.2 and 28 min 43 s (dda6d7d) |
 
-`make -j4 ibis` runs, at each corner, the termination calibration, the block simulations, the training and the output
-stage's I-V and V-t on two fixtures. `make ibis-lib` builds the kit's executable from the shipped sources alone.
-The kit took 279 CPU-s on dec8201, and 400 CPU-s and 1 min 35 s on 3b64a41.
+`make -j4 ibis` runs, at each corner, the termination calibration, the block simulations, the training and the
+output stage's I-V and V-t on two fixtures. `make ibis-lib` builds the kit's executable from the shipped sources
+alone. The kit took 279 CPU-s on dec8201, and 400 CPU-s and 1 min 35 s on 3b64a41.
 
 ## Layout
 
@@ -225,22 +225,25 @@ reason. The last clean-clone run, of dda6d7d (8 cores, nothing else running), wh
 pulse and eye at slow) in 28 min 43 s, inside the 30 minutes aimed at, and 135.2 CPU-minutes (7,856 s user, 255 s
 sys), past the 115 allowed (pending ci_cpu_budget); make test took 27.9 s of it. A clean clone of 882809e (documents
 since dda6d7d) read the same verdict, every bench figure the same, in 33 min 26 s and 153.6 CPU-minutes (9,032 s
-user, 181 s sys; every bench 10-25% more CPU on the machine that day; make test 27.1 s), faults 6 of 6 in 167 s. The
-run before, of 8476918 (the idle gate then in clkpre), exited 1 (training_words_total 21,034 at fast,
-ami_eye_agreement 5.23% at slow, idle_vdiff read as a unit slip) in 30 min 53 s and 145.3 CPU-minutes; that of
-491e81e read 63 of 83 in 38 min 35 s and 176.3 CPU-minutes, that of 03211d1 in 38 min 32 s and 162.9. On 2 cores
-(taskset -c 0,1) fa2dba9 read SIGNOFF OPEN (exit 0; spec 59 of 81) in 1 h 11 min 35 s, inside the 90 minutes, and
-137.6 CPU-minutes; no 2-core run of the present tree was made. Every run: doc/ci_runs.rst. Six planted faults
-(`tests/faults/*.patch`, applied to a copy) must each fail a row: the DAC reference scaled with its unit
-(eye_height_short_tt), the auto-zero released crossbar first (sense_offset_tt), the replica's binary legs in the
-wrong order (term_error_tt: the pads calibrate ~20% off), the LMS error sign flipped and the trim loop's sense read
-upside down (logic_failures), the DAC codes' pins on the wrong edge (`make flow-pins`); the run of dda6d7d caught 6
-of 6 in 134 s (03211d1: 198 s). `signoff/pending` holds no missed row of the specification's table, the rows of
-later work not built (the 25 Gb/s mode), the LMS listed miss, the headroom at the code cap (now at slow_lowr too),
-the auto-zero's stored noise as an offset the sense_offset row does not see, the IBIS-AMI kit's pulse and eye
-against the transistor lane at slow (2.50% of the cursor against 2, 5.05% of the eye against 5), the link model's
-deterministic jitter at half the trimmed bound's reach, the trim bench's CPU at fast, the CI's CPU, and a run not
-made on the present design (the serializer at the flow's word arrivals).
+user, 181 s sys; every bench 10-25% more CPU on the machine that day; make test 27.1 s), faults 6 of 6 in 167 s. A
+clean clone of f2b38f3 (documents since 882809e) read the same again in 36 min 59 s and 168.1 CPU-minutes (9,892 s
+user, 194 s sys; every bench 15-30% more CPU than in dda6d7d's run, the driver at fast 397 CPU-s against its 360;
+make test 43.5 s), faults 6 of 6 in 164 s. The run before, of 8476918 (the idle gate then in clkpre), exited 1
+(training_words_total 21,034 at fast, ami_eye_agreement 5.23% at slow, idle_vdiff read as a unit slip) in 30 min 53
+s and 145.3 CPU-minutes; that of 491e81e read 63 of 83 in 38 min 35 s and 176.3 CPU-minutes, that of 03211d1 in 38
+min 32 s and 162.9. On 2 cores (taskset -c 0,1) fa2dba9 read SIGNOFF OPEN (exit 0; spec 59 of 81) in 1 h 11 min 35
+s, inside the 90 minutes, and 137.6 CPU-minutes; no 2-core run of the present tree was made. Every run:
+doc/ci_runs.rst. Six planted faults (`tests/faults/*.patch`, applied to a copy) must each fail a row: the DAC
+reference scaled with its unit (eye_height_short_tt), the auto-zero released crossbar first (sense_offset_tt), the
+replica's binary legs in the wrong order (term_error_tt: the pads calibrate ~20% off), the LMS error sign flipped
+and the trim loop's sense read upside down (logic_failures), the DAC codes' pins on the wrong edge (`make
+flow-pins`); the run of dda6d7d caught 6 of 6 in 134 s (03211d1: 198 s). `signoff/pending` holds no missed row of
+the specification's table, the rows of later work not built (the 25 Gb/s mode), the LMS listed miss, the headroom at
+the code cap (now at slow_lowr too), the auto-zero's stored noise as an offset the sense_offset row does not see,
+the IBIS-AMI kit's pulse and eye against the transistor lane at slow (2.50% of the cursor against 2, 5.05% of the
+eye against 5), the link model's deterministic jitter at half the trimmed bound's reach, the driver's and the trim
+bench's CPU at fast, the CI's CPU, and a run not made on the present design (the serializer at the flow's word
+arrivals).
 
 ## Known limits
 
