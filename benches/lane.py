@@ -330,7 +330,8 @@ def main():
     from txslice import plots
     folder = spice.ROOT / "doc/plots" if args.plot else workdir
     plots.eye(t, vdiff, t_compare, UI, res, folder / f"eye_long_{corner}.png",
-              f"far-end eye, long channel, both aggressors, {corner}, transistors (schematic), codes from the logic\n"
+              f"far-end eye, long channel, both aggressors at one launch alignment (bit 0 at 0.2 ns, not the worst), "
+              f"{corner},\ntransistors (schematic), codes from the logic; "
               f"lane bench, {bits_simulated} bits simulated, {plots.run_label()}")
     print(f"lane bench: {time.monotonic() - start:.0f} s wall, {spice.cpu_seconds():.0f} CPU-s "
           f"({cpu_model:.0f} to the model and its training)", file=sys.stderr)

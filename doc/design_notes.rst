@@ -967,6 +967,12 @@ Sense path
   crossbar plates float at DC; fix: the auto-zero input is az OR NOT en (a NOR ahead of the buffer), so an off path
   sits in auto-zero with every plate on vb or avgp; the path's operating point then solves in 0.15 CPU-s (tt). The
   release sequence is unchanged: en and az rise together at AUTOZERO as before.
+- sense documents: the README read sense_offset as met and signoff/pending as holding no missed row, and pending's
+  sense_az_noise said the stored noise "passes" 2 mV in a fifth of slices; cause: the row's figure (1.519 mV at
+  fast, dda6d7d's run) is a noiseless transient, and the auto-zero's stored sample alone (1.553 mV rms at
+  slow_lowr, the .noise run) puts 20% of slices beyond ±2 mV (2 mV is 1.29 sigma); fix: the row's note (its
+  share computed from the run's rms and the row's bound), the Sign-off paragraph, the datasheet's sense section
+  and "exceeds" in sense_az_noise and design review R71; the circuit stands as R71 leaves it.
 
 Phase trim loop
 ---------------
@@ -2055,6 +2061,13 @@ Lane bench
   lane's decks as on theirs (1 Gohm from every node to ground): the same deck's ``op`` at fast converges in 16
   CPU-s with dynamic gmin stepping and fails without it (the deck of that CI run, op alone, both variants side by
   side).
+- lane documents: the README's results and the datasheet gave the long-channel eye "with both aggressors" (71.63
+  mV at slow in the clean-clone CI run of dda6d7d) with no word of their alignment; cause: the bench launches them
+  at one fixed time (their bit 0 at their pads at 0.2 ns, the victim's at 0.61-0.66 ns), so their edges fall 0.37
+  / 0.79 / 0.03 / 0.77 UI after the victim's at tt / slow / slow_lowr / fast, away from the worst that the model
+  bench's scan finds (0.50-0.56 UI; its long PRBS15 eye there 59.1 / 51.8 / 47.3 / 58.8 mV in the same run); fix:
+  the three eye rows, the summary and the lane table name the bench's alignment as not the worst, with the model's
+  eye at the worst beside it (dev/figures_table.py's row notes); no bench was run for it.
 
 Slice modes and the minimal deck
 --------------------------------

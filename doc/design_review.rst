@@ -815,7 +815,7 @@ test or run that covers it; "not built" marks work not built yet.
      - major
      - the preamp's noise stored on its offset capacitors at the end of auto-zero (1.30 mV rms at slow, 1.55 at
        slow_lowr, the same .noise run) stands as an offset until the next auto-zero (one before the trim); the
-       sense_offset row's noiseless transient does not see it, and its draw alone passes the specification's
+       sense_offset row's noiseless transient does not see it, and its draw alone exceeds the specification's
        2 mV of offset after auto-zero in about a fifth of slices at slow_lowr. Over half of its power at slow is the
        crossbar's two pass PMOS (0.71 mV each), white up to the preamp's ~1 GHz
      - open (signoff/pending sense_az_noise): a band limit ahead of the first stage; the trim model adds one
@@ -937,3 +937,23 @@ test or run that covers it; "not built" marks work not built yet.
      - tests/run_shards.py: the test files in four shards of about equal measured time, a pytest process each;
        every file in exactly one shard, any failure, crash, empty shard or time-out fails
      - the CI run's make test time (README)
+   * - R85
+     - minor
+     - the README's results and the datasheet gave the long-channel transistor eye "with both aggressors" as if
+       it held under any crosstalk; the lane bench launches them at one fixed time (their bit 0 at their pads at
+       0.2 ns), 0.37 / 0.79 / 0.03 / 0.77 UI after the victim's edges at tt / slow / slow_lowr / fast, away from
+       their worst (0.50-0.56 UI), where the model's long PRBS15 eye reads 51.8 mV at slow and 47.3 at slow_lowr
+       against the lane's 71.6 and 79.3
+     - the rows eye_height_long, eye_width_long and eye_height_long_every_corner, the datasheet's summary and the
+       lane table name the bench's alignment as not the worst and give the model's eye at the worst beside it
+       (dev/figures_table.py's row notes); the lane section gives each corner's alignment
+     - none (documents); tests/test_figures_table.py (the notes as generated from doc/figures.rst's run)
+   * - R86
+     - minor
+     - the README read sense_offset as met with signoff/pending holding no missed row of the specification, and
+       pending's sense_az_noise said the stored noise "passes" 2 mV in a fifth of slices: the row's figure is a
+       noiseless transient, and the auto-zero's stored noise alone (1.55 mV rms at slow_lowr) puts about a fifth
+       of slices beyond ±2 mV
+     - the sense_offset row's note and the Sign-off paragraph say so; "exceeds" in sense_az_noise and R71; the
+       circuit is as R71 leaves it (open)
+     - none (documents); tests/test_figures_table.py (the share beyond a bound, its known answers)

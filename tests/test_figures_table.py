@@ -206,3 +206,60 @@ def test_results_row_not_built_reads_so_only_when_pending(tmp_path):
     empty.write_text("")
     with pytest.raises(figures_table.TableError, match="no driver.mux_edge_ps"):   # not pending: a missing figure
         fixture_table(spec, empty)
+
+
+# ---- the notes beside a row's source: known answers, both orders, fields the run lacks
+def test_share_beyond_is_both_tails_of_the_gaussian():
+    assert figures_table.share_beyond(2, 1) == pytest.approx(0.04550, rel=1e-3)    # two sigma, both tails
+    assert figures_table.share_beyond(2, 2) == pytest.approx(0.31731, rel=1e-3)    # one sigma
+    assert figures_table.share_beyond(2, 1.553) == pytest.approx(0.1980, rel=1e-3)
+    for rms in (0, -1.0, float("nan")):
+        with pytest.raises(figures_table.TableError, match="no Gaussian share"):
+            figures_table.share_beyond(2, rms)
+
+
+NOTE_RUN = {"sense": {"tt": {"noise": "1.028", "eye": "59.1006"}, "slow": {"noise": "1.553", "eye": "47.3422"}}}
+
+
+def test_row_note_reads_each_corner_and_the_largest_share(monkeypatch):
+    monkeypatch.setattr(figures_table, "ROW_NOTES", {
+        "offset": "stored noise puts {beyond:sense.noise}", "eye": "worst {each:sense.eye}"})
+    offset = {"name": "offset", "max": 2, "unit": "mV"}
+    for corners in (["tt", "slow"], ["slow", "tt"]):     # the larger rms in either order
+        assert figures_table.row_note(offset, corners, NOTE_RUN, "t") == \
+            "stored noise puts about 20% of slices beyond +-2 mV at slow (1.553 mV rms)"
+    eye = {"name": "eye", "min": 30, "unit": "mV"}
+    assert figures_table.row_note(eye, ["tt", "slow"], NOTE_RUN, "t") == "worst 59.1 mV at tt, 47.34 mV at slow"
+    assert figures_table.row_note({"name": "other", "min": 1}, ["tt"], NOTE_RUN, "t") == ""
+
+
+def test_row_note_fails_on_what_it_cannot_read(monkeypatch):
+    monkeypatch.setattr(figures_table, "ROW_NOTES", {
+        "offset": "{beyond:sense.noise}", "eye": "{beyond:sense.eye}", "gone": "{each:sense.nosuch}",
+        "garbled": "{worst:sense.eye}"})
+    with pytest.raises(figures_table.TableError, match="no sense.noise at fast"):
+        figures_table.row_note({"name": "offset", "max": 2, "unit": "mV"}, ["tt", "fast"], NOTE_RUN, "t")
+    with pytest.raises(figures_table.TableError, match="no upper bound"):
+        figures_table.row_note({"name": "eye", "min": 30, "unit": "mV"}, ["tt"], NOTE_RUN, "t")
+    with pytest.raises(figures_table.TableError, match="no sense.nosuch at tt"):
+        figures_table.row_note({"name": "gone", "min": 30}, ["tt"], NOTE_RUN, "t")
+    with pytest.raises(figures_table.TableError, match="cannot read"):
+        figures_table.row_note({"name": "garbled", "min": 30}, ["tt"], NOTE_RUN, "t")
+    with pytest.raises(figures_table.TableError, match="needs corners"):
+        figures_table.row_note({"name": "gone", "min": 30}, None, NOTE_RUN, "t")
+
+
+def test_readme_and_datasheet_tables_are_those_of_the_figures_run(tmp_path):
+    # the generated tables as committed are what the generator makes of doc/figures.rst's run, notes included
+    run, name = figures_table.read_figures_rst(figures_table.ROOT / "doc/figures.rst")
+    readme, sheet = tmp_path / "README.md", tmp_path / "datasheet.rst"
+    readme.write_text((figures_table.ROOT / "README.md").read_text())
+    sheet.write_text((figures_table.ROOT / "doc/datasheet.rst").read_text())
+    figures_table.fill_readme(readme, run, name, figures_table.ROOT / "signoff/tx_slice.toml",
+                              figures_table.ROOT / "signoff/pending")
+    figures_table.fill_datasheet(sheet, run, name)
+    assert readme.read_text() == (figures_table.ROOT / "README.md").read_text()
+    assert sheet.read_text() == (figures_table.ROOT / "doc/datasheet.rst").read_text()
+    rows = {l.split(" | ")[0][2:]: l for l in readme.read_text().splitlines() if l.startswith("| ")}
+    assert "not the worst" in rows["eye_height_long"] and "not the worst" in rows["eye_width_long"]
+    assert "pending sense_az_noise" in rows["sense_offset"]

@@ -63,9 +63,9 @@ every corner: doc/datasheet.rst and doc/figures.rst, generated from the same run
 | prbs_typical_bits | lane.bits_compared | >= 400 bits | tt | 448 (tt) | +48 | met | transistors (schematic) |
 | prbs_every_corner | lane.bit_errors | <= 0 bits | tt, slow, slow_lowr, fast | 0 (tt) | +0 | met | transistors (schematic) |
 | prbs_every_corner_bits | lane.bits_compared | >= 400 bits | tt, slow, slow_lowr, fast | 448 (tt) | +48 | met | transistors (schematic) |
-| eye_height_long | lane.eye_height_mv | >= 30 mV | slow, slow_lowr | 71.63 (slow) | +41.63 | met | transistors (schematic) |
-| eye_width_long | lane.eye_width_ui | >= 0.5 UI | slow, slow_lowr | 0.56 (slow) | +0.06 | met | transistors (schematic) |
-| eye_height_long_every_corner | lane.eye_height_mv | >= 30 mV | tt, slow, slow_lowr, fast | 71.63 (slow) | +41.63 | met (stretch) | transistors (schematic) |
+| eye_height_long | lane.eye_height_mv | >= 30 mV | slow, slow_lowr | 71.63 (slow) | +41.63 | met | transistors (schematic); both aggressors at the lane bench's one launch alignment (their bit 0 at their pads at 0.2 ns), not the worst; at their worst alignment the long PRBS15 eye (model) reads 51.78 mV at slow, 47.34 mV at slow_lowr |
+| eye_width_long | lane.eye_width_ui | >= 0.5 UI | slow, slow_lowr | 0.56 (slow) | +0.06 | met | transistors (schematic); both aggressors at the lane bench's one launch alignment (their bit 0 at their pads at 0.2 ns), not the worst; at their worst alignment for height the long PRBS15 eye's width (model) reads 0.6161 UI at slow, 0.593 UI at slow_lowr |
+| eye_height_long_every_corner | lane.eye_height_mv | >= 30 mV | tt, slow, slow_lowr, fast | 71.63 (slow) | +41.63 | met (stretch) | transistors (schematic); both aggressors at the lane bench's one launch alignment (their bit 0 at their pads at 0.2 ns), not the worst; at their worst the long PRBS15 eye (model) reads 59.1 mV at tt, 51.78 mV at slow, 47.34 mV at slow_lowr, 58.79 mV at fast |
 | model_agreement | lane.model_agreement_pct | <= 20 % | tt, slow, slow_lowr, fast | 5.81 (fast) | +14.19 | met | model against transistors (schematic) |
 | energy | lane.energy_pj_per_bit | <= 3.5 pJ/bit | tt | 0.9203 (tt) | +2.58 | met | transistors (schematic) |
 | energy_stretch | lane.energy_pj_per_bit | <= 1.6 pJ/bit | tt | 0.9203 (tt) | +0.6797 | met (stretch) | transistors (schematic) |
@@ -83,7 +83,7 @@ every corner: doc/datasheet.rst and doc/figures.rst, generated from the same run
 | trim_monotonic | trim.step_min_ps | >= 0 ps | tt, slow, slow_lowr, fast | 0.1628 (fast) | +0.1628 | met | transistors (schematic) |
 | trim_seeds | trim.seeds | >= 5 seeds | tt, slow, slow_lowr, fast | 5 (tt) | +0 | met | bench |
 | trim_fails | trim.trim_fail_runs | <= 0 runs | tt, slow, slow_lowr, fast | 0 (tt) | +0 | met | RTL trim loop |
-| sense_offset | sense.offset_mv | <= 2 mV | tt, slow, slow_lowr, fast | 1.519 (fast) | +0.481 | met | transistors (schematic) with mismatch |
+| sense_offset | sense.offset_mv | <= 2 mV | tt, slow, slow_lowr, fast | 1.519 (fast) | +0.481 | met | transistors (schematic) with mismatch; the noiseless transient: the auto-zero's stored noise alone puts about 20% of slices beyond +-2 mV at slow_lowr (1.553 mV rms); pending sense_az_noise |
 | sense_seeds | sense.seeds | >= 5 seeds | tt, slow, slow_lowr, fast | 5 (tt) | +0 | met | bench |
 | sense_sensitivity | sense.sensitivity_mv_per_ps | >= 0.75 mV/ps | tt, slow, slow_lowr, fast | 0.7765 (slow_lowr) | +0.0265 | met | transistors (schematic) |
 | term_error | term.resistance_error_pct | <= 5 % | tt, slow, slow_lowr, fast | 2.35624 (fast) | +2.644 | met | transistors (schematic) with mismatch |
@@ -237,13 +237,14 @@ doc/ci_runs.rst. Six planted faults (`tests/faults/*.patch`, applied to a copy) 
 reference scaled with its unit (eye_height_short_tt), the auto-zero released crossbar first (sense_offset_tt), the
 replica's binary legs in the wrong order (term_error_tt: the pads calibrate ~20% off), the LMS error sign flipped
 and the trim loop's sense read upside down (logic_failures), the DAC codes' pins on the wrong edge (`make
-flow-pins`); the run of dda6d7d caught 6 of 6 in 134 s (03211d1: 198 s). `signoff/pending` holds no missed row of
-the specification's table, the rows of later work not built (the 25 Gb/s mode), the LMS listed miss, the headroom at
-the code cap (now at slow_lowr too), the auto-zero's stored noise as an offset the sense_offset row does not see,
-the IBIS-AMI kit's pulse and eye against the transistor lane at slow (2.50% of the cursor against 2, 5.05% of the
-eye against 5), the link model's deterministic jitter at half the trimmed bound's reach, the driver's and the trim
-bench's CPU at fast, the CI's CPU, and a run not made on the present design (the serializer at the flow's word
-arrivals).
+flow-pins`); the run of dda6d7d caught 6 of 6 in 134 s (03211d1: 198 s). `signoff/pending` holds no row of the
+specification's table that its bench reads as missed; the sense_offset row's figure, though, is the noiseless
+transient: with the auto-zero's stored noise about a fifth of slices exceed ±2 mV at slow_lowr (pending
+sense_az_noise). It also holds the rows of later work not built (the 25 Gb/s mode), the LMS listed miss, the
+headroom at the code cap (now at slow_lowr too), the IBIS-AMI kit's pulse and eye against the transistor lane at
+slow (2.50% of the cursor against 2, 5.05% of the eye against 5), the link model's deterministic jitter at half the
+trimmed bound's reach, the driver's and the trim bench's CPU at fast, the CI's CPU, and a run not made on the
+present design (the serializer at the flow's word arrivals).
 
 ## Known limits
 
@@ -266,10 +267,11 @@ arrivals).
 doc/datasheet.rst (pins, every figure by corner, the model, mismatch, the logic), doc/figures.rst (every bench
 figure of the run above), doc/design_review.rst (failing cases, fixes, covering runs), doc/design_notes.rst (each
 design failure and each attempt not adopted, cause and fix), doc/ci_runs.rst (every CI run), doc/logic.rst (the
-logic's rules and registers), `doc/plots/` (channel loss and FEXT of both links, the lane's tt and slow eyes, the
-model's statistical eye and training at slow: each made on 559c572 by its bench's `--plot` in a clean clone, and its
-title names that commit). Folders: `circuits/` (one subcircuit a file; `circuits/README.md`), `channels/` (ladders
-and their generator), `benches/`, `model/` (the link model), `rtl/`, `logicbench/` (cocotb cases), `flow/`, `ibis/`
-(the IBIS-AMI kit: generator, C executable, generated files, the emulated standard flow, a loading example),
-`txslice/` (shared bench code), `dev/` (development scripts), `tests/` (with `cases/` and `faults/`), `signoff/`
-(configuration, locked limits, pending list).
+logic's rules and registers), `doc/plots/` (channel loss and FEXT of both links, the lane's tt and slow eyes (both
+aggressors at the bench's one launch alignment, not the worst), the model's statistical eye and training at slow:
+each made on 559c572 by its bench's `--plot` in a clean clone, and its title names that commit; the lane's titles
+on that commit say "both aggressors" without their alignment). Folders: `circuits/` (one subcircuit a file;
+`circuits/README.md`), `channels/` (ladders and their generator), `benches/`, `model/` (the link model), `rtl/`,
+`logicbench/` (cocotb cases), `flow/`, `ibis/` (the IBIS-AMI kit: generator, C executable, generated files, the
+emulated standard flow, a loading example), `txslice/` (shared bench code), `dev/` (development scripts), `tests/`
+(with `cases/` and `faults/`), `signoff/` (configuration, locked limits, pending list).
