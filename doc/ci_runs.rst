@@ -16,6 +16,16 @@ is listed with what it had shown. Design failures met in these runs: doc/design_
      - CI time
      - CPU user+sys
      - exit, last line
+   * - 7fe4cbd (documents since f2b38f3: the results' notes on the long eye's aggressor alignment and the sense
+       offset's stored noise, the datasheet's rows of the model's eye at the worst alignment)
+     - 8 cores, nothing else running
+     - 35 min 4 s
+     - 2,104 s
+     - 166.1 CPU-min (9,663 s user, 303 s sys); make test 31.8 s (900 tests); every bench figure as in dda6d7d's
+       run (dev/figures_table.py on both: only the CPU lines differ), the lane 502-567 CPU-s a corner, the trim
+       421-615, the driver 266-414, slice_modes 192 at tt
+     - 0, ``SIGNOFF OPEN tx_slice``: spec 70 of 91, every failure pending (as dda6d7d); faults 6 of 6 caught in
+       157 s
    * - f2b38f3 (documents since 882809e: the README's targets table and wrapped lines, pending's text)
      - 8 cores, nothing else running
      - 36 min 59 s
