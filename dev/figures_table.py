@@ -431,15 +431,14 @@ MD_END = "<!-- end of generated table -->"
 # What a row's figure leaves out, beside its source in the README's results: {row name: note}. In a note
 # {each:bench.figure} reads that figure at each of the row's corners in the row's unit ("51.78 mV at slow, 47.34 mV
 # at slow_lowr"); {beyond:bench.figure} takes that figure as the rms of a zero-mean Gaussian offset and reads the
-# largest share of slices beyond the row's upper bound over the row's corners ("20% of slices beyond +-2 mV at
-# slow_lowr (1.553 mV rms)"). A note whose figure the run lacks fails.
+# largest share of slices beyond the row's upper bound over the row's corners ("about 20% of slices beyond +-2 mV
+# at slow_lowr (1.553 mV rms)"). A note whose figure the run lacks fails.
 LANE_ALIGNMENT = ("both aggressors at the lane bench's one launch alignment (their bit 0 at their pads at 0.2 ns), "
                   "not the worst")
+LANE_EYE_NOTE = LANE_ALIGNMENT + "; at their worst the long PRBS15 eye (model) reads {each:model.eye_height_long_mv}"
 ROW_NOTES = {
-    "eye_height_long": LANE_ALIGNMENT + "; at their worst alignment the long PRBS15 eye (model) reads "
-                       "{each:model.eye_height_long_mv}",
-    "eye_height_long_every_corner": LANE_ALIGNMENT + "; at their worst the long PRBS15 eye (model) reads "
-                                    "{each:model.eye_height_long_mv}",
+    "eye_height_long": LANE_EYE_NOTE,
+    "eye_height_long_every_corner": LANE_EYE_NOTE,
     "eye_width_long": LANE_ALIGNMENT + "; at their worst alignment for height the long PRBS15 eye's width (model) "
                       "reads {each:model.eye_width_long_ui}",
     "sense_offset": "the noiseless transient: the auto-zero's stored noise alone puts "

@@ -63,7 +63,7 @@ every corner: doc/datasheet.rst and doc/figures.rst, generated from the same run
 | prbs_typical_bits | lane.bits_compared | >= 400 bits | tt | 448 (tt) | +48 | met | transistors (schematic) |
 | prbs_every_corner | lane.bit_errors | <= 0 bits | tt, slow, slow_lowr, fast | 0 (tt) | +0 | met | transistors (schematic) |
 | prbs_every_corner_bits | lane.bits_compared | >= 400 bits | tt, slow, slow_lowr, fast | 448 (tt) | +48 | met | transistors (schematic) |
-| eye_height_long | lane.eye_height_mv | >= 30 mV | slow, slow_lowr | 71.63 (slow) | +41.63 | met | transistors (schematic); both aggressors at the lane bench's one launch alignment (their bit 0 at their pads at 0.2 ns), not the worst; at their worst alignment the long PRBS15 eye (model) reads 51.78 mV at slow, 47.34 mV at slow_lowr |
+| eye_height_long | lane.eye_height_mv | >= 30 mV | slow, slow_lowr | 71.63 (slow) | +41.63 | met | transistors (schematic); both aggressors at the lane bench's one launch alignment (their bit 0 at their pads at 0.2 ns), not the worst; at their worst the long PRBS15 eye (model) reads 51.78 mV at slow, 47.34 mV at slow_lowr |
 | eye_width_long | lane.eye_width_ui | >= 0.5 UI | slow, slow_lowr | 0.56 (slow) | +0.06 | met | transistors (schematic); both aggressors at the lane bench's one launch alignment (their bit 0 at their pads at 0.2 ns), not the worst; at their worst alignment for height the long PRBS15 eye's width (model) reads 0.6161 UI at slow, 0.593 UI at slow_lowr |
 | eye_height_long_every_corner | lane.eye_height_mv | >= 30 mV | tt, slow, slow_lowr, fast | 71.63 (slow) | +41.63 | met (stretch) | transistors (schematic); both aggressors at the lane bench's one launch alignment (their bit 0 at their pads at 0.2 ns), not the worst; at their worst the long PRBS15 eye (model) reads 59.1 mV at tt, 51.78 mV at slow, 47.34 mV at slow_lowr, 58.79 mV at fast |
 | model_agreement | lane.model_agreement_pct | <= 20 % | tt, slow, slow_lowr, fast | 5.81 (fast) | +14.19 | met | model against transistors (schematic) |
