@@ -16,6 +16,15 @@ is listed with what it had shown. Design failures met in these runs: doc/design_
      - CI time
      - CPU user+sys
      - exit, last line
+   * - 89a03db (since 7fe4cbd: the two long-eye rows' notes share one text in dev/figures_table.py, its comment)
+     - 8 cores, nothing else running
+     - 38 min 40 s
+     - 2,320 s
+     - 185.5 CPU-min (10,809 s user, 319 s sys); make test 42.3 s (900 tests); every bench figure as in dda6d7d's
+       run (dev/figures_table.py on both: only the CPU lines differ), every bench 5-26% more CPU than in 7fe4cbd's
+       run (the lane 567-643 CPU-s a corner, the trim 523-742, the driver 279-444, slice_modes 204 at tt)
+     - 0, ``SIGNOFF OPEN tx_slice``: spec 70 of 91, every failure pending (as dda6d7d); faults 6 of 6 caught in
+       167 s
    * - 7fe4cbd (documents since f2b38f3: the results' notes on the long eye's aggressor alignment and the sense
        offset's stored noise, the datasheet's rows of the model's eye at the worst alignment)
      - 8 cores, nothing else running

@@ -182,11 +182,11 @@ names another run; the same code's CPU has moved by up to ~2.5x from one day to 
 
 | target | what | CPU |
 |---|---|---|
-| `make test` | the project's tests in four shards side by side (tests/run_shards.py) | 900 tests, 31.8 s wall in the clean-clone CI run of 7fe4cbd (896: 43.5 s in that of f2b38f3), 27.1 s in that of 882809e and 27.9 s in that of dda6d7d (the slowest shard); budget 60 s |
-| `make lane CORNER=C` | the corner's calibration, model and training, then the slice in transistors through the long channel; the shipped IBIS-AMI kit in an emulated standard flow against the run's own pads | 400-459 CPU-s (dda6d7d's run), 428-497 (882809e's), 503-569 (f2b38f3's), 502-567 (7fe4cbd's) |
+| `make test` | the project's tests in four shards side by side (tests/run_shards.py) | 900 tests, 42.3 s wall in the clean-clone CI run of 89a03db, 31.8 s in that of 7fe4cbd (896: 43.5 s in that of f2b38f3), 27.1 s in that of 882809e and 27.9 s in that of dda6d7d (the slowest shard); budget 60 s |
+| `make lane CORNER=C` | the corner's calibration, model and training, then the slice in transistors through the long channel; the shipped IBIS-AMI kit in an emulated standard flow against the run's own pads | 400-459 CPU-s (dda6d7d's run), 428-497 (882809e's), 503-569 (f2b38f3's), 502-567 (7fe4cbd's), 567-643 (89a03db's) |
 | `make model CORNER=C` | the calibration, block simulations, link model, the trim with and without the 5 ps errors, training on both channels, eyes, statistical eye; at slow_lowr the balance cases | 106-111 CPU-s, 215 at slow_lowr (alone, development runs before 2f5888b) |
-| `make driver CORNER=C` | output path into 100 Ω: launch swing, de-emphasis, 20 mismatch seeds (the swing's mean less three sigma), each seed at its own calibrated code | 213-339 CPU-s (dda6d7d's run), 211-346 (882809e's), 248-397 (f2b38f3's), 266-414 (7fe4cbd's); fast the most, past its 360 in the last two (pending driver_cpu_fast) |
-| `make trim CORNER=C` | phase trim over 5 mismatch seeds and 3 error sets with the RTL trim loop, its comparator noise from the sense path's .noise run | 366-499 CPU-s (dda6d7d's run), 408-574 (882809e's), 434-589 (f2b38f3's), 421-615 (7fe4cbd's); fast the most, past its 480 (pending trim_cpu_fast) |
+| `make driver CORNER=C` | output path into 100 Ω: launch swing, de-emphasis, 20 mismatch seeds (the swing's mean less three sigma), each seed at its own calibrated code | 213-339 CPU-s (dda6d7d's run), 211-346 (882809e's), 248-397 (f2b38f3's), 266-414 (7fe4cbd's), 279-444 (89a03db's); fast the most, past its 360 in the last three (pending driver_cpu_fast) |
+| `make trim CORNER=C` | phase trim over 5 mismatch seeds and 3 error sets with the RTL trim loop, its comparator noise from the sense path's .noise run | 366-499 CPU-s (dda6d7d's run), 408-574 (882809e's), 434-589 (f2b38f3's), 421-615 (7fe4cbd's), 523-742 (89a03db's); fast the most, past its 480 (pending trim_cpu_fast) |
 | `make sense CORNER=C` | sense path: offset after auto-zero over 5 seeds, sensitivity, input noise (.noise) | 53-61 CPU-s |
 | `make sense_noise CORNER=C` | the sense path's input noise alone: .noise of the averager and preamp, pad-referred, a decision's and auto-zero's stored sample | 0.3 CPU-s |
 | `make term CORNER=C` | termination: the logic's calibration on the replica over 5 seeds, the resistor's ends and the offset's signs, the comparator in transistors, \|S22\| | 31-39 CPU-s |
@@ -230,23 +230,25 @@ clean clone of f2b38f3 (documents since 882809e) read the same again in 36 min 5
 user, 194 s sys; every bench 15-30% more CPU than in dda6d7d's run, the driver at fast 397 CPU-s against its 360;
 make test 43.5 s), faults 6 of 6 in 164 s. A clean clone of 7fe4cbd (documents and the results' notes since f2b38f3)
 read the same again in 35 min 4 s and 166.1 CPU-minutes (9,663 s user, 303 s sys; the driver at fast 414 CPU-s, the
-trim at fast 615; make test 31.8 s), faults 6 of 6 in 157 s. The run before dda6d7d's, of 8476918 (the idle gate
-then in clkpre), exited 1 (training_words_total 21,034 at fast, ami_eye_agreement 5.23% at slow, idle_vdiff read as
-a unit slip) in 30 min 53 s and 145.3 CPU-minutes; that of 491e81e read 63 of 83 in 38 min 35 s and 176.3
-CPU-minutes, that of 03211d1 in 38 min 32 s and 162.9. On 2 cores (taskset -c 0,1) fa2dba9 read SIGNOFF OPEN (exit
-0; spec 59 of 81) in 1 h 11 min 35 s, inside the 90 minutes, and 137.6 CPU-minutes; no 2-core run of the present
-tree was made. Every run: doc/ci_runs.rst. Six planted faults (`tests/faults/*.patch`, applied to a copy) must each
-fail a row: the DAC reference scaled with its unit (eye_height_short_tt), the auto-zero released crossbar first
-(sense_offset_tt), the replica's binary legs in the wrong order (term_error_tt: the pads calibrate ~20% off), the
-LMS error sign flipped and the trim loop's sense read upside down (logic_failures), the DAC codes' pins on the wrong
-edge (`make flow-pins`); the run of dda6d7d caught 6 of 6 in 134 s (03211d1: 198 s). `signoff/pending` holds no row
-of the specification's table that its bench reads as missed; the sense_offset row's figure, though, is the noiseless
-transient: with the auto-zero's stored noise about a fifth of slices exceed ±2 mV at slow_lowr (pending
-sense_az_noise). It also holds the rows of later work not built (the 25 Gb/s mode), the LMS listed miss, the
-headroom at the code cap (now at slow_lowr too), the IBIS-AMI kit's pulse and eye against the transistor lane at
-slow (2.50% of the cursor against 2, 5.05% of the eye against 5), the link model's deterministic jitter at half the
-trimmed bound's reach, the driver's and the trim bench's CPU at fast, the CI's CPU, and a run not made on the
-present design (the serializer at the flow's word arrivals).
+trim at fast 615; make test 31.8 s), faults 6 of 6 in 157 s. A clean clone of 89a03db (one note's text since
+7fe4cbd) read the same again in 38 min 40 s and 185.5 CPU-minutes (10,809 s user, 319 s sys; every bench 5-26% more
+CPU than in 7fe4cbd's run, the driver at fast 444 CPU-s, the trim at fast 742; make test 42.3 s), faults 6 of 6 in
+167 s. The run before dda6d7d's, of 8476918 (the idle gate then in clkpre), exited 1 (training_words_total 21,034 at
+fast, ami_eye_agreement 5.23% at slow, idle_vdiff read as a unit slip) in 30 min 53 s and 145.3 CPU-minutes; that of
+491e81e read 63 of 83 in 38 min 35 s and 176.3 CPU-minutes, that of 03211d1 in 38 min 32 s and 162.9. On 2 cores
+(taskset -c 0,1) fa2dba9 read SIGNOFF OPEN (exit 0; spec 59 of 81) in 1 h 11 min 35 s, inside the 90 minutes, and
+137.6 CPU-minutes; no 2-core run of the present tree was made. Every run: doc/ci_runs.rst. Six planted faults
+(`tests/faults/*.patch`, applied to a copy) must each fail a row: the DAC reference scaled with its unit
+(eye_height_short_tt), the auto-zero released crossbar first (sense_offset_tt), the replica's binary legs in the
+wrong order (term_error_tt: the pads calibrate ~20% off), the LMS error sign flipped and the trim loop's sense read
+upside down (logic_failures), the DAC codes' pins on the wrong edge (`make flow-pins`); the run of dda6d7d caught 6
+of 6 in 134 s (03211d1: 198 s). `signoff/pending` holds no row of the specification's table that its bench reads as
+missed; the sense_offset row's figure, though, is the noiseless transient: with the auto-zero's stored noise about a
+fifth of slices exceed ±2 mV at slow_lowr (pending sense_az_noise). It also holds the rows of later work not built
+(the 25 Gb/s mode), the LMS listed miss, the headroom at the code cap (now at slow_lowr too), the IBIS-AMI kit's
+pulse and eye against the transistor lane at slow (2.50% of the cursor against 2, 5.05% of the eye against 5), the
+link model's deterministic jitter at half the trimmed bound's reach, the driver's and the trim bench's CPU at fast,
+the CI's CPU, and a run not made on the present design (the serializer at the flow's word arrivals).
 
 ## Known limits
 
